@@ -1,0 +1,55 @@
+# Shared shell functions for Pasco's bench scripts. Source it: . benches/lib/spice.sh
+# Every function that finds a fault prints what it found on stderr and exits non-zero,
+# so a bench never prints a figure from a run that did not finish.
+
+# need_file PATH WHAT: stop unless PATH is a non-empty file.
+need_file() {
+  [ -s "$1" ] || { echo "bench: $2 is missing or empty: $1" >&2; exit 3; }
+}
+
+# need_signoff_env: stop unless signoff has given this script its corner header and netlist.
+need_signoff_env() {
+  [ -n "${SIGNOFF_HEADER:-}" ] || { echo "bench: SIGNOFF_HEADER is not set (run through signoff)" >&2; exit 3; }
+  [ -n "${SIGNOFF_NETLIST:-}" ] || { echo "bench: SIGNOFF_NETLIST is not set (run through signoff)" >&2; exit 3; }
+  need_file "$SIGNOFF_HEADER" "the corner header"
+  need_file "$SIGNOFF_NETLIST" "the cell netlist"
+}
+
+# spice_run DECK LOG [TSTOP]: run ngspice in batch mode on DECK, writing LOG, and stop on
+#   - a non-zero exit, or a missing log;
+#   - any ngspice error line, an aborted or interrupted analysis, a too-small time step;
+#   - a failed measure ("... failed!");
+#   - with TSTOP: a deck that did not echo "pasco_tend = T" with T >= TSTOP, which is how
+#     an analysis that ngspice cut short (and still exited 0 from) is caught.
+# Decks end their .control block with:
+#     let pasco_tlast = time[length(time)-1]
+#     echo "pasco_tend = $&pasco_tlast"
+spice_run() {
+  local deck=$1 log=$2 tstop=${3:-}
+  need_file "$deck" "the ngspice deck"
+  local rc=0
+  ngspice -b "$deck" > "$log" 2>&1 || rc=$?
+  [ "$rc" = 0 ] || { echo "bench: ngspice exited with $rc on $deck (log $log)" >&2; tail -n 20 "$log" >&2; exit 4; }
+  need_file "$log" "the ngspice log"
+  local bad
+  bad=$(grep -n -i -E '^ *error|error:|aborted|interrupted|timestep too small|no simulations run|singular matrix|failed!|cannot|could not|not found|unknown (sub|model|parameter)|undefined' "$log" \
+        | grep -v -i -E 'unrecognized parameter \((version|coremod|capmod|nseg)\)' | head -n 5 || true)
+  [ -z "$bad" ] || { echo "bench: ngspice reported a fault in $deck (log $log):" >&2; echo "$bad" >&2; exit 5; }
+  if [ -n "$tstop" ]; then
+    local tend
+    tend=$(sed -n 's/^pasco_tend = *\([-+0-9.eE]*\).*/\1/p' "$log" | tail -n 1)
+    [ -n "$tend" ] || { echo "bench: $deck never reached the end of its analysis (no pasco_tend line in $log)" >&2; exit 6; }
+    awk -v a="$tend" -v b="$tstop" 'BEGIN{exit !(a >= b*(1-1e-6))}' \
+      || { echo "bench: $deck stopped at t = $tend s, short of $tstop s (log $log)" >&2; exit 6; }
+  fi
+}
+
+# log_value LOG NAME: the number that ngspice printed as "NAME = number" (the last one),
+# and stop if there is none or it does not parse as a number.
+log_value() {
+  local v
+  v=$(sed -n "s/^ *$2 *= *\([-+0-9.eE]*\).*/\1/p" "$1" | tail -n 1)
+  [[ "$v" =~ ^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$ ]] \
+    || { echo "bench: no number for $2 in $1" >&2; exit 7; }
+  echo "$v"
+}

@@ -1,0 +1,2 @@
+#!/bin/bash
+env | grep -v '^SIGNOFF' | sed 's/=/: /' 

@@ -1,2 +1,0 @@
-#!/bin/bash
-env | grep -v '^SIGNOFF' | sed 's/=/: /' 

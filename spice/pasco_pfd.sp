@@ -1,0 +1,3 @@
+* placeholder, replaced by the block design
+.subckt pasco_pfd
+.ends

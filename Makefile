@@ -1,0 +1,49 @@
+# Pasco's build, tests and simulations. Run from the project's root.
+#   make build   the kit-cell copy for ngspice, the C++ code (measurement, later the model),
+#                the logic's Verilator tests and its d_cosim library
+#   make check   the unit tests: C++ known-answer tests and the logic's tests
+#   make sim     the closed loop on transistors at the typical corner, printing its figures
+#   make test    what CI runs: build, unit tests, the whole sign-off, and the pending list
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+NPROC ?= $(shell nproc 2>/dev/null || echo 2)
+
+KIT_CELLS := build/kit/asap7sc7p5t_28_L_osdi.sp
+
+.PHONY: all build check test sim kit cxx cxx-test signoff pending clean
+all: build
+
+-include tests/logic/logic.mk
+
+kit: $(KIT_CELLS)
+$(KIT_CELLS): benches/lib/kit_cells.sh
+	bash benches/lib/kit_cells.sh $@
+
+cxx:
+	cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release
+	cmake --build build/cmake -j $(NPROC)
+
+cxx-test: cxx
+	ctest --test-dir build/cmake --output-on-failure
+
+build: kit cxx logic-build cosim-build
+
+check: build cxx-test logic-test
+
+sim: build
+	signoff sim signoff/pasco.toml loop --corner tt
+
+signoff: build
+	signoff run signoff/pasco.toml
+
+pending:
+	@echo "== signoff/pending: rows, cells and faults not met or not built yet =="
+	@cat signoff/pending
+
+test: check
+	signoff run signoff/pasco.toml; rc=$$?; \
+	echo "== signoff/pending: rows, cells and faults not met or not built yet =="; \
+	cat signoff/pending; exit $$rc
+
+clean:
+	rm -rf build

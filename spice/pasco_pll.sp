@@ -1,0 +1,37 @@
+* pasco_pll: the top level of Pasco's analog part. Wiring only: no devices of its own.
+*
+* Signal path (docs/architecture.md):
+*   ref -> pasco_pfd -> up/dn -> pasco_cp -> vctrl (pasco_lpf) -> pasco_vco -> p0..p7
+*   p0..p7 -> pasco_pmux -> ck -> pasco_counter -> tc -> pasco_retime (sampled by ck) -> fb -> pfd
+*   p0 -> pasco_outbuf -> clkout
+*   pasco_bias -> vbn/vbp (pump, LDO) and vref -> pasco_ldo -> vreg (ring supply)
+* ld of the mux is wired to tc, so the mux takes a new sel on the edge where the counter
+* takes a new n; fb rises on that same edge. The logic (MASH and divider control, outside
+* this netlist) is clocked by fb and drives n and sel through kit buffer cells, and band
+* and trim through the same kind of buffers.
+*
+* Ports:
+*   vdd vss        supply (0.70 V nominal) and ground
+*   en             enables bias and LDO (logic level)
+*   ref            the 250 MHz reference, at logic levels
+*   band0..band3   the ring's band code (higher code, lower frequency)
+*   trim0..trim3   the pump's trim code, Icp = Iu*(4 + code)
+*   n0..n3         the counter's modulus for the next division (from the logic)
+*   sel0..sel2     the mux's phase target for the next division (from the logic)
+*   rstb           holds the counter (and mux) in reset while low
+*   fb             the divider's output, to the PFD and to the logic's clock
+*   clkout         the output clock to the serializer
+*   vctrl          the loop filter node, a port so that benches can preset and watch it
+.subckt pasco_pll vdd vss en ref band0 band1 band2 band3 trim0 trim1 trim2 trim3
++ n0 n1 n2 n3 sel0 sel1 sel2 rstb fb clkout vctrl
+Xbias vdd vss en vbn vbp vref pasco_bias
+Xldo vdd vss en vref vbn vreg pasco_ldo
+Xvco vreg vss vctrl band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 pasco_vco
+Xpmux vdd vss p0 p1 p2 p3 p4 p5 p6 p7 sel0 sel1 sel2 tc ck pasco_pmux
+Xcnt vdd vss ck n0 n1 n2 n3 rstb tc pasco_counter
+Xret vdd vss tc ck fb fbb pasco_retime
+Xpfd vdd vss ref fb up upb dn dnb pasco_pfd
+Xcp vdd vss up upb dn dnb vbn vbp trim0 trim1 trim2 trim3 vctrl pasco_cp
+Xlpf vctrl vss pasco_lpf
+Xob vdd vss p0 clkout pasco_outbuf
+.ends pasco_pll

@@ -10,7 +10,7 @@ NPROC ?= $(shell nproc 2>/dev/null || echo 2)
 
 KIT_CELLS := build/kit/asap7sc7p5t_28_L_osdi.sp
 
-.PHONY: all build check test sim kit cxx cxx-test signoff pending clean
+.PHONY: all build check test sim kit cxx cxx-test signoff pending clean behavioural-build
 all: build
 
 -include tests/logic/logic.mk
@@ -44,6 +44,18 @@ test: check
 	signoff run signoff/pasco.toml; rc=$$?; \
 	echo "== signoff/pending: rows, cells and faults not met or not built yet =="; \
 	cat signoff/pending; exit $$rc
+
+# The development deck's behavioural divider (benches/behavioural/), joined with the logic as
+# one d_cosim model. No signoff bench uses it.
+behavioural-build: build/behavioural/bh_divider_logic.so
+build/behavioural/bh_divider_logic.so: benches/behavioural/bh_divider_logic.v benches/behavioural/bh_pmux.v \
+		benches/behavioural/bh_counter.v benches/behavioural/bh_retime.v $(wildcard rtl/*.sv)
+	rm -rf build/behavioural/bh_divider_logic_obj_dir $@
+	mkdir -p build/behavioural
+	cd build/behavioural && ngspice vlnggen -- -Wno-fatal --top-module bh_divider_logic \
+	  -I$(CURDIR)/benches/behavioural $(abspath $(wildcard rtl/*.sv)) \
+	  $(CURDIR)/benches/behavioural/bh_divider_logic.v > vlnggen.log 2>&1 || { tail -n 30 vlnggen.log; exit 1; }
+	[ -s $@ ]
 
 clean:
 	rm -rf build

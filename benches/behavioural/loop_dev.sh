@@ -1,0 +1,62 @@
+#!/bin/bash
+# Development deck of the closed loop with behavioural stand-ins (this folder) for the blocks
+# named in STANDIN, and the transistor blocks of spice/ for the rest. No signoff bench runs it.
+#   STANDIN="vco pfd cp divider supply" bash benches/behavioural/loop_dev.sh RUNDIR [CORNER]
+# Stand-ins: vco (bh_vco.sp), pfd (bh_pfd.sp), cp (bh_cp.sp), supply (bh_supply.sp: bias and
+# LDO), divider (mux, counter and retime together with the divider logic, as one d_cosim model
+# in the development top bh_pll_top.sp; `make behavioural-build` makes its library).
+set -euo pipefail
+ROOT=$(cd "$(dirname "$0")/../.." && pwd)
+. "$ROOT/benches/lib/spice.sh"
+. "$ROOT/benches/lib/loop_deck.sh"
+run=${1:?run folder}; corner=${2:-tt}
+mkdir -p "$run"; run=$(cd "$run" && pwd)
+case $corner in
+  tt) proc=TT; temp=25; vdd=0.70; rs=1.0 ;;
+  ss_hot) proc=SS; temp=125; vdd=0.665; rs=1.2 ;;
+  ff_cold) proc=FF; temp=-40; vdd=0.735; rs=0.8 ;;
+esac
+cat > "$run/.spiceinit" <<EOI
+set num_threads=1
+set ng_nomodcheck
+osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
+EOI
+cat > "$run/header.spice" <<EOI
+* $corner (development header, as signoff's)
+.include /opt/pdk/asap7/models/ngspice/7nm_$proc.pm
+.temp $temp
+.param vdd=$vdd
+.param rscale=$rs
+.param cscale=$rs
+.param cwire=1.5e-16
+.param vt_sigma=0.01
+EOI
+declare -A bh=( [vco]=bh_vco.sp [pfd]=bh_pfd.sp [cp]=bh_cp.sp [divider]= [supply]=bh_supply.sp )
+declare -A real=( [vco]="pasco_vco" [pfd]="pasco_pfd" [cp]="pasco_cp" [divider]="pasco_pmux pasco_counter pasco_retime" [supply]="pasco_bias pasco_ldo" )
+NETLISTS="$ROOT/spice/pasco_lpf.sp $ROOT/spice/pasco_outbuf.sp"
+for b in vco pfd cp divider supply; do
+  if [[ " ${STANDIN:-} " == *" $b "* ]]; then
+    [ -z "${bh[$b]}" ] || NETLISTS="$NETLISTS $ROOT/benches/behavioural/${bh[$b]}"
+  else for c in ${real[$b]}; do NETLISTS="$NETLISTS $ROOT/spice/$c.sp"; done; fi
+done
+HEADER=$run/header.spice
+COSIM_LIB=$ROOT/build/cosim/pasco_logic.so
+M=${M:-12}; F=${F:-419430}; BAND=${BAND:-6}; TRIM=${TRIM:-6}; VCTRL0=${VCTRL0:-0.30}
+TRST=${TRST:-5e-9}; TREF0=${TREF0:-10e-9}; TSTOP=${TSTOP:-1.5e-6}; TSTEP=${TSTEP:-5e-12}
+WAVE=$run/wave.txt
+TOP=$ROOT/spice/pasco_pll.sp; NO_LOGIC=0
+if [[ " ${STANDIN:-} " == *" divider "* ]]; then
+  TOP=$run/bh_pll_top.sp; NO_LOGIC=1
+  { sed -n '1,/RATIO_BITS/p' "$ROOT/benches/behavioural/bh_pll_top.sp"
+    for i in 0 1 2 3; do echo "Adm$i dm$i bh_$([ $(( (M >> i) & 1 )) = 1 ] && echo one || echo zero)"; done
+    for i in $(seq 0 18); do echo "Adf$i df$i bh_$([ $(( (F >> i) & 1 )) = 1 ] && echo one || echo zero)"; done
+    sed -n '/RATIO_BITS/,$p' "$ROOT/benches/behavioural/bh_pll_top.sp" | tail -n +2
+  } > "$TOP"
+fi
+write_loop_deck "$run/loop.sp"
+cd "$ROOT"
+t0=$(date +%s)
+SPICE_USERINIT_DIR=$run spice_run "$run/loop.sp" "$run/loop.log" "$TSTOP"
+echo "wall_s = $(( $(date +%s) - t0 ))"
+nf=$(awk -v m=$M -v f=$F 'BEGIN{printf "%.10f", m + f/524288}')
+"$ROOT/build/cmake/measure/pasco_measure" lock "$WAVE" --vco 'v(clkout)' --ref 'v(ref)' --level "$(awk -v v=$vdd 'BEGIN{print v/2}')" --ref-level "$(awk -v v=$vdd 'BEGIN{print v/2}')" --cycles 100 --ratio "$nf"

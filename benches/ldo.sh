@@ -1,0 +1,89 @@
+#!/bin/bash
+# Bench `ldo`: pasco_bias and pasco_ldo with the real ring (pasco_vco) as the load, at one
+# corner. Run through signoff:
+#   signoff sim signoff/pasco.toml ldo --corner tt
+# Decks:
+#   benches/ldo_start.sp  transient, 190 ns at a 5 ps step: start-up from 0 V as the closed
+#                         loop starts (uic, en high through 1 kohm), ring at band 8 and
+#                         vctrl 0.325 V; then 10 mV pp at 100 MHz on vdd with the ring running
+#   benches/ldo_ac.sp     operating point, AC and DC sweep with the ring replaced by the
+#                         resistor that draws its measured mean current: supply rejection,
+#                         loop gain, load regulation
+# Figures, one `name = number` line each:
+#   vreg_v       vreg with the ring running (mean over 80-100 ns)
+#   vref_v       the bias's vref (same window)
+#   ibias_ua     current of a 4-fin nmos_lvt mirror of vbn (drain at 0.3 V)
+#   start_ns     en through vdd/2 to the last moment vreg is outside 2 % of vreg_v
+#   psrr_1mhz_db, psrr_10mhz_db, psrr_25mhz_db, psrr_100mhz_db   vreg/vdd (AC, bias included;
+#                negative is rejection)
+#   psrr_100mhz_ring_db   the same at 100 MHz from the transient with the ring running
+#   load_reg_mv_per_ma    vreg's drop from 0.1 to 2 mA of DC load, per mA
+#   and also iring_ma, fring_ghz, vbn_v, vbp_v, vreg_pp_mv (ring ripple on vreg), start_peak_v
+#   (highest vreg during start-up), psrr_worst_db (10 kHz-1 GHz), loop_dc_db, ugb_mhz, pm_deg.
+# The script stops with a non-zero exit when ngspice fails, a measure fails or the analysis ends
+# short (benches/lib/spice.sh).
+set -euo pipefail
+. benches/lib/spice.sh
+need_signoff_env
+ROOT=$(pwd)
+KIT="$ROOT/build/kit/asap7sc7p5t_28_L_osdi.sp"
+[ -s "$KIT" ] || bash benches/lib/kit_cells.sh "$KIT" >&2
+need_file "$KIT" "the kit's cells in OSDI form"
+need_file "$ROOT/spice/pasco_ldo.sp" "the LDO's netlist"
+cd "$SIGNOFF_DIR"
+
+num() { awk -v x="$1" 'BEGIN{printf "%.6g", x}'; }
+
+# ---- deck 1: start-up and 100 MHz ripple with the ring running
+sed -e "s#@HEADER@#$SIGNOFF_HEADER#" -e "s#@NETLIST@#$SIGNOFF_NETLIST#" -e "s#@KIT@#$KIT#" \
+    "$ROOT/benches/ldo_start.sp" > ldo_start.sp
+spice_run ldo_start.sp ldo_start.log 1.9e-7
+need_file ldo_start.dat "the start-up waveform"
+vreg=$(log_value ldo_start.log vreg_v)
+vref=$(log_value ldo_start.log vref_v)
+vbn=$(log_value ldo_start.log vbn_v)
+vbp=$(log_value ldo_start.log vbp_v)
+ib=$(log_value ldo_start.log ibias_a)
+ir=$(log_value ldo_start.log iring_a)
+vpp=$(log_value ldo_start.log vreg_pp_v)
+ten=$(log_value ldo_start.log t_en)
+vpk=$(log_value ldo_start.log vreg_peak_v)
+ta=$(log_value ldo_start.log tp0a); tb=$(log_value ldo_start.log tp0b)
+sr=$(log_value ldo_start.log sr_i); cr=$(log_value ldo_start.log cr_i)
+sd=$(log_value ldo_start.log sd_i); cd=$(log_value ldo_start.log cd_i)
+awk -v i="$ir" 'BEGIN{exit !(i > 1e-5)}' || { echo "ldo: the ring draws $ir A: it is not running" >&2; exit 8; }
+# start-up: the last moment before 100 ns at which vreg is outside 2 % of its final value
+tout=$(awk -v ten="$ten" -v v0="$vreg" 'NR>1 && $1>=ten && $1<100e-9 { d=$2-v0; if (d<0) d=-d; if (d>0.02*v0) t=$1 }
+        END { if (t=="") t=ten; print t }' ldo_start.dat)
+awk -v t="$tout" 'BEGIN{exit !(t < 79e-9)}' || { echo "ldo: vreg has not settled by 80 ns (last outside 2 % at $tout s)" >&2; exit 8; }
+
+# ---- deck 2: AC and DC about the operating point, the ring as its mean resistance
+rload=$(awk -v v="$vreg" -v i="$ir" 'BEGIN{printf "%.6g", v/i}')
+sed -e 's/^\(Nm1 d1\) vreg /\1 fbi /' -e 's/^\.subckt pasco_ldo /.subckt pasco_ldo_brk /' \
+    -e 's/^\.ends pasco_ldo/Vbrk fbi vreg DC 0 AC 1\n.ends pasco_ldo_brk/' \
+    "$ROOT/spice/pasco_ldo.sp" > pasco_ldo_brk.sp
+grep -q '^Nm1 d1 fbi ' pasco_ldo_brk.sp || { echo "ldo: could not break the loop at Nm1 in spice/pasco_ldo.sp" >&2; exit 3; }
+sed -e "s#@HEADER@#$SIGNOFF_HEADER#" -e "s#@NETLIST@#$SIGNOFF_NETLIST#" -e "s#@BROKEN@#$PWD/pasco_ldo_brk.sp#" \
+    -e "s#@RLOAD@#$rload#g" "$ROOT/benches/ldo_ac.sp" > ldo_ac.sp
+spice_run ldo_ac.sp ldo_ac.log
+vlo=$(log_value ldo_ac.log vreg_lo); vhi=$(log_value ldo_ac.log vreg_hi)
+
+echo "vreg_v = $(num "$vreg")"
+echo "vref_v = $(num "$vref")"
+echo "ibias_ua = $(awk -v i="$ib" 'BEGIN{printf "%.4g", -i*1e6}')"
+echo "start_ns = $(awk -v a="$tout" -v b="$ten" 'BEGIN{printf "%.4g", (a-b)*1e9}')"
+for f in 1mhz 10mhz 25mhz 100mhz; do
+  echo "psrr_${f}_db = $(awk -v x="$(log_value ldo_ac.log psrr_${f}_db)" 'BEGIN{printf "%.4g", x}')"
+done
+echo "psrr_100mhz_ring_db = $(awk -v s="$sr" -v c="$cr" -v S="$sd" -v C="$cd" 'BEGIN{printf "%.4g", 20*log(sqrt(s*s+c*c)/sqrt(S*S+C*C))/log(10)}')"
+echo "load_reg_mv_per_ma = $(awk -v a="$vlo" -v b="$vhi" 'BEGIN{printf "%.4g", (a-b)*1e3/1.9}')"
+echo "iring_ma = $(awk -v i="$ir" 'BEGIN{printf "%.4g", i*1e3}')"
+echo "fring_ghz = $(awk -v a="$ta" -v b="$tb" 'BEGIN{printf "%.4g", 20/(b-a)/1e9}')"
+echo "vbn_v = $(num "$vbn")"
+echo "vbp_v = $(num "$vbp")"
+echo "vreg_pp_mv = $(awk -v a="$vpp" 'BEGIN{printf "%.4g", a*1e3}')"
+echo "start_peak_v = $(num "$vpk")"
+echo "psrr_worst_db = $(awk -v x="$(log_value ldo_ac.log psrr_worst_db)" 'BEGIN{printf "%.4g", x}')"
+echo "loop_dc_db = $(awk -v x="$(log_value ldo_ac.log loop_dc_db)" 'BEGIN{printf "%.4g", x}')"
+echo "ugb_mhz = $(awk -v x="$(log_value ldo_ac.log ugb_hz)" 'BEGIN{printf "%.4g", x/1e6}')"
+echo "pm_deg = $(awk -v x="$(log_value ldo_ac.log pm_deg)" 'BEGIN{printf "%.4g", x}')"

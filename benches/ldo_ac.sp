@@ -1,0 +1,51 @@
+* ldo bench, deck 2: supply rejection, loop gain and load regulation about the operating point.
+* The ring is replaced here by a resistor @RLOAD@ ohm that draws the ring's mean current at the
+* ring's mean vreg, both measured in deck 1 (ldo_start.sp) at this corner; the ring's own
+* capacitance on vreg is left out (deck 1's 100 MHz figure has it). en is held high by a DC
+* level through 1 kohm.
+* Copy a: bias and LDO on vdda, which carries the AC stimulus: psrr = vreg/vdd, bias included
+*   (vref's own supply rejection is part of it).
+* Copy b: bias and pasco_ldo_brk, the LDO with its loop broken at the OTA's feedback gate (the
+*   script writes it from spice/pasco_ldo.sp: Nm1's gate moved from vreg to fbi, and a 0 V
+*   source with AC 1 from fbi to vreg), so T = -v(vreg)/v(fbi), at the same load.
+* Copy c: bias and LDO with a DC current load swept from 0.1 to 2 mA: load regulation.
+.include "@HEADER@"
+.include "@NETLIST@"
+.include "@BROKEN@"
+.options method=trap reltol=1e-4
+Vdda vdda 0 DC {vdd} AC 1
+Vdd vdd 0 {vdd}
+Ven ensrc 0 {vdd}
+Ren ensrc en 1k
+Xba vdda 0 en vbna vbpa vrefa pasco_bias
+Xla vdda 0 en vrefa vbna vrega pasco_ldo
+Rla vrega 0 @RLOAD@
+Xbb vdd 0 en vbnb vbpb vrefb pasco_bias
+Xlb vdd 0 en vrefb vbnb vregb pasco_ldo_brk
+Rlb vregb 0 @RLOAD@
+Xbc vdd 0 en vbnc vbpc vrefc pasco_bias
+Xlc vdd 0 en vrefc vbnc vregc pasco_ldo
+Ilc vregc 0 DC 1m
+.control
+op
+let vreg_op = v(vrega)
+echo "vreg_op_v = $&vreg_op"
+ac dec 20 1e4 1e10
+let pdb = db(v(vrega))
+let tdb = db(-v(vregb)/v(xlb.fbi))
+let tph = 180/pi*cph(-v(vregb)/v(xlb.fbi))
+meas ac psrr_1mhz_db find pdb at=1e6
+meas ac psrr_10mhz_db find pdb at=1e7
+meas ac psrr_25mhz_db find pdb at=2.5e7
+meas ac psrr_100mhz_db find pdb at=1e8
+meas ac psrr_worst_db max pdb from=1e4 to=1e9
+meas ac loop_dc_db find tdb at=1e4
+meas ac ugb_hz when tdb=0
+meas ac ph_ugb find tph when tdb=0
+let pm = 180 + ph_ugb
+echo "pm_deg = $&pm"
+dc Ilc 0.1m 2m 0.1m
+meas dc vreg_lo find v(vregc) at=0.1m
+meas dc vreg_hi find v(vregc) at=2m
+.endc
+.end

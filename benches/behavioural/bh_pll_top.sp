@@ -21,7 +21,7 @@ Acos [df18 df17 df16 df15 df14 df13 df12 df11 df10 df9 df8 df7 df6 df5 df4 df3 d
 + dm3 dm2 dm1 dm0 drst dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0]
 + [ds2 ds1 ds0 dn3 dn2 dn1 dn0 dtc dck dfb] bh_top_cosim
 Adac [dfb dck dtc] [fb ck tc] bh_top_dac
-.model bh_top_cosim d_cosim(simulation="build/behavioural/bh_divider_logic.so" delay=2e-12 queue_size=8192)
-.model bh_top_adc_ph adc_bridge(in_low=0.25 in_high=0.25 rise_delay=1e-12 fall_delay=1e-12)
+.model bh_top_cosim d_cosim(simulation="build/behavioural/bh_divider_logic.so" delay=3e-12 queue_size=8192)
+.model bh_top_adc_ph adc_bridge(in_low=0.22 in_high=0.33 rise_delay=1e-12 fall_delay=1e-12)
 .model bh_top_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10e-12 t_fall=10e-12)
 .ends pasco_pll

@@ -91,6 +91,8 @@ write_loop_deck() {
       echo "set wr_vecnames"
       echo "wrdata $WAVE v(clkout) v(ref) v(fb) v(vctrl)"
     fi
+    echo "let vctrl_end = v(vctrl)[length(time)-1]"
+    echo "echo \"vctrl_end = \$&vctrl_end\""
     echo "rusage trantime traniter tranpoints"
     echo "let pasco_tlast = time[length(time)-1]"
     echo "echo \"pasco_tend = \$&pasco_tlast\""

@@ -1,0 +1,71 @@
+# ring_sweep_run: the ring behind the LDO, swept over band codes and control voltages in one
+# transient (deck benches/ring_sweep.sp). Shared by the benches `ring` and `vco`. Source it
+# after benches/lib/spice.sh, from the project's root, with SIGNOFF_* set; then call
+#   ring_sweep_run "V1 V2 ..."
+# It works in $SIGNOFF_DIR and leaves ring_freq.txt there, one line "band vctrl freq_hz" for
+# each segment, and sets VREG_V (the mean of vreg over the run).
+# Segments: for each control voltage of the list in turn, the band code runs 0..15 when the
+# list position is even and 15..0 when it is odd (so the band steps by one between segments,
+# and the control voltage moves only at the ends). Each segment lasts 6.5 periods of its band
+# at the slow end of the slowest corner (a bound, T(b) = 0.31 + 0.022*b ns): the first 2.3 let
+# the ring and the LDO settle after the step, the last 4.2 are measured; the first segment
+# gets 3 ns more and the first at each new control voltage 2 ns more. A segment's frequency is
+# that of p0's rising edges through vreg/2 in its measured window (pasco_measure freq:
+# (edges - 1) / (last edge - first edge)); a window with fewer than 3 edges stops the bench.
+ring_sweep_run() {
+  local vlist=$1 root meas vdd tstep tstop
+  root=$(pwd)
+  meas="$root/build/cmake/measure/pasco_measure"
+  [ -x "$meas" ] || { echo "ring sweep: $meas is missing (make build)" >&2; exit 3; }
+  vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
+  tstep=${RING_TSTEP:-4e-12}
+  (
+    cd "$SIGNOFF_DIR"
+    awk -v vl="$vlist" '
+      function T(b) { return (0.31 + 0.022 * b) * 1e-9 }
+      BEGIN {
+        nv = split(vl, V, " "); t = 0; j = 0
+        for (k = 1; k <= nv; k++)
+          for (i = 0; i < 16; i++) {
+            b = (k % 2 == 1) ? i : 15 - i
+            extra = (j == 0) ? 3e-9 : ((i == 0) ? 2e-9 : 0)
+            s = t + extra + 2.3 * T(b); e = s + 4.2 * T(b)
+            printf "%d %d %s %.6e %.6e %.6e\n", j, b, V[k], t, s, e
+            t = e; j++
+          }
+      }' > ring_segments.txt
+    tstop=$(awk 'END { printf "%.6e", $6 }' ring_segments.txt)
+    pwl() {  # pwl AWK_EXPR: "t v t v ..." of the level that the expression gives per segment
+      awk -v vdd="$vdd" -v tstop="$tstop" "
+        { val = $1 }
+        NR == 1 { printf \"0 %g\", val; last = val; next }
+        val != last { printf \" %.6e %g %.6e %g\", \$4, last, \$4 + 20e-12, val; last = val }
+        END { printf \" %.6e %g\n\", tstop, last }" ring_segments.txt
+    }
+    sed -e "s#@HEADER@#$SIGNOFF_HEADER#" -e "s#@NETLIST@#$SIGNOFF_NETLIST#" \
+        -e "s#@KIT@#$root/build/kit/asap7sc7p5t_28_L_osdi.sp#" \
+        -e "s#@VCTRL@#$(pwl '$3')#" -e "s#@B0@#$(pwl 'int($2 / 1) % 2 * vdd')#" \
+        -e "s#@B1@#$(pwl 'int($2 / 2) % 2 * vdd')#" -e "s#@B2@#$(pwl 'int($2 / 4) % 2 * vdd')#" \
+        -e "s#@B3@#$(pwl 'int($2 / 8) % 2 * vdd')#" \
+        -e "s#@TSTOP@#$tstop#g" -e "s#@TSTEP@#$tstep#g" \
+        "${RING_DECK:-$root/benches/ring_sweep.sp}" > ring_sweep.sp
+    spice_run ring_sweep.sp ring_sweep.log "$tstop"
+    need_file ring_sweep.dat "the ring's waveform"
+    local vreg level j b v t0 ts te out f n
+    vreg=$(log_value ring_sweep.log vreg_v)
+    level=$(awk -v v="$vreg" 'BEGIN { printf "%.4f", v / 2 }')
+    : > ring_freq.txt
+    while read -r j b v t0 ts te; do
+      out=$("$meas" freq ring_sweep.dat --col 'v(p0)' --level "$level" --hyst 0.05 \
+            --from "$ts" --to "$te" --tstop "$tstop") \
+        || { echo "ring sweep: no frequency for band $b at vctrl = $v V (segment $j)" >&2; exit 8; }
+      f=$(echo "$out" | sed -n 's/^freq_hz = *//p')
+      n=$(echo "$out" | sed -n 's/^edges = *//p')
+      [ -n "$f" ] && [ "${n:-0}" -ge 3 ] \
+        || { echo "ring sweep: band $b at vctrl = $v V: $n edges in its window (segment $j)" >&2; exit 8; }
+      echo "$b $v $f" >> ring_freq.txt
+    done < ring_segments.txt
+    echo "$vreg" > ring_vreg.txt
+  ) || exit $?
+  VREG_V=$(cat "$SIGNOFF_DIR/ring_vreg.txt")
+}

@@ -1,0 +1,52 @@
+* ring bench deck: pasco_bias, pasco_ldo and pasco_vco as transistors, fed from {vdd}, every
+* phase loaded by one input of pasco_pmux; one transient that steps the band code and the
+* control voltage through the segments that benches/ring.sh lists.
+* benches/ring.sh fills in the fields marked with at-signs: the corner header, the cell netlist
+* and the kit's standard cells; the PWL points of vctrl and of the four band bits (volts); the
+* analysis' end and its largest time step (seconds).
+* Boundary: vdd is the supply source; en, the band bits and the mux's sel and ld are levels
+* (PWL sources with 20 ps edges, or DC) each through a 1 kohm source resistance; vctrl is a
+* PWL source through 1 kohm (a DC level for each segment, moved with 20 ps edges), a real node;
+* the mux's output ck drives a kit inverter (INVx2) as the counter's input would.
+* The analysis uses KLU (docs/notes/loop-sparse-solver-stall.md).
+* The ring is started by its initial condition: q0 high and q4 low while the operating point
+* is found (everything else, LDO and bias included, starts at its DC point), released at t = 0.
+.include "@HEADER@"
+.include "@NETLIST@"
+.include "@KIT@"
+.options method=trap gminsteps=0 klu
+Vdd vdd 0 {vdd}
+Ven ensrc 0 {vdd}
+Ren ensrc en 1k
+Xbias vdd 0 en vbn vbp vref pasco_bias
+Xldo vdd 0 en vref vbn vreg pasco_ldo
+Vctl vcsrc 0 PWL(@VCTRL@)
+Rctl vcsrc vctrl 1k
+Vb0 bsrc0 0 PWL(@B0@)
+Vb1 bsrc1 0 PWL(@B1@)
+Vb2 bsrc2 0 PWL(@B2@)
+Vb3 bsrc3 0 PWL(@B3@)
+Rb0 bsrc0 band0 1k
+Rb1 bsrc1 band1 1k
+Rb2 bsrc2 band2 1k
+Rb3 bsrc3 band3 1k
+Xvco vreg 0 vctrl band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 pasco_vco
+Vsel selsrc 0 0
+Rsel0 selsrc sel0 1k
+Rsel1 selsrc sel1 1k
+Rsel2 selsrc sel2 1k
+Rld selsrc ld 1k
+Xmux vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 sel0 sel1 sel2 ld ck pasco_pmux
+Xckl 0 vdd ck ckb INVx2_ASAP7_75t_L
+.ic v(xvco.q0)=0.55 v(xvco.q4)=0
+.control
+save v(p0) v(vreg) v(vctrl)
+tran @TSTEP@ @TSTOP@ 0 @TSTEP@
+let pasco_tlast = time[length(time)-1]
+echo "pasco_tend = $&pasco_tlast"
+meas tran vreg_v avg v(vreg) from=1n to=@TSTOP@
+set wr_singlescale
+set wr_vecnames
+wrdata ring_sweep.dat v(p0) v(vreg)
+.endc
+.end

@@ -1,3 +1,135 @@
-* placeholder, replaced by the block design
-.subckt pasco_pfd
-.ends
+* pasco_pfd: tri-state phase-frequency detector of NAND gates, with a delay in its reset.
+*
+* Ports: vdd vss ref fb up upb dn dnb. ref comes from a kit BUFx4, fb from the retiming flop,
+* both at vdd levels. up rises on a rising edge of ref, dn on a rising edge of fb; when both are
+* high the reset clears them. upb and dn drive the pump's switches (pmos and nmos); up and dnb
+* are their complements.
+*
+* Topology (56 FinFETs, one capacitor):
+*   - input inverters r = not ref, v = not fb: the NAND core acts on falling edges of its inputs,
+*     so the PFD acts on the rising edges of ref and fb (fb carries the mux's edge on its rise).
+*   - per side the classic NAND state machine: a = nand(r, ub), the latch b = nand(a, c),
+*     c = nand(b, xd), and ub = nand(a, b, xd) (active-low up); the same on fb with e, f, g, db.
+*   - reset x = nand(up, dn) taken from the output inverters (in place of the 9-gate PFD's
+*     four-input nand of the latch nodes): the output inverters are then part of the reset loop
+*     and add to its delay, and the reset gate has two inputs, not four.
+*   - reset delay x -> l1 -> xd: a one-fin inverter into Cd (2 fF, scaled by cscale) and a
+*     three-fin inverter. xd low forces c, g, ub and db high; it rises again once up and dn
+*     have fallen, so the reset ends itself.
+*   - outputs up = not ub (3 fins), upb = not up (4 fins, drives the pump's 38 pmos switch fins),
+*     dn = not db (4 fins, drives the 38 nmos switch fins and the reset gate), dnb = not dn (1 fin).
+*
+* Sizes: two fins in the logic (enough at 250 MHz; the latches switch in about 10 ps), three
+* fins on the series nmos of the three-input nands. The reset delay sets the shortest up and
+* dn pulses to about 66 ps at tt: long enough for the pump's switches and cascodes to settle
+* (the charge at 5 ps of phase error is that of the pump's full current, no dead zone), short
+* against the 4 ns period. The pulse through the reset loop is ub fall -> up -> x -> l1 -> xd ->
+* ub rise, six gate delays and the capacitor's ramp.
+*
+* Measured (bench pump: PFD into pasco_cp at trim 6, biased by pasco_bias, loaded by pasco_lpf
+* held at 0.325 V; ref and fb 250 MHz through 100 ohm and kit BUFx4 cells):
+*   signoff sim signoff/pasco.toml pump --corner tt
+*   run folder build/signoff/pasco.sim.pump/spec/pump/tt (tt, 25 C, 0.70 V), trim 6:
+*     pfd_up_pulse_ps = 66.26, pfd_dn_pulse_ps = 68.46 (the shortest pulses, at zero phase error)
+*     net charge a cycle at phase error -200, -20, -5, 0, +5, +20, +200 ps (fC):
+*       -5.2833, -0.5316, -0.1331, 0.0014, 0.1337, 0.5216, 5.1657
+*     charge / phase error (uA) at -200, -20, -5, +5, +20, +200 ps:
+*       26.416, 26.578, 26.610, 26.743, 26.081, 25.828
+*     gain_ua_per_2pi = 26.3499 (fit over errors of 20 ps and less; icp_mean_ua = 26.1454): no dead zone
+.subckt pasco_pfd vdd vss ref fb up upb dn dnb
+.param cdly=2f
+* input inverters
+Nir_p r ref vdd vdd pmos_lvt nfin=2
+Nir_n r ref vss vss nmos_lvt nfin=2
+Niv_p v fb vdd vdd pmos_lvt nfin=2
+Niv_n v fb vss vss nmos_lvt nfin=2
+* a = nand(r, ub)
+Na_p1 a r vdd vdd pmos_lvt nfin=2
+Na_p2 a ub vdd vdd pmos_lvt nfin=2
+Na_n1 a r a_s vss nmos_lvt nfin=2
+Na_n2 a_s ub vss vss nmos_lvt nfin=2
+* b = nand(a, c)
+Nb_p1 b a vdd vdd pmos_lvt nfin=2
+Nb_p2 b c vdd vdd pmos_lvt nfin=2
+Nb_n1 b a b_s vss nmos_lvt nfin=2
+Nb_n2 b_s c vss vss nmos_lvt nfin=2
+* c = nand(b, xd)
+Nc_p1 c b vdd vdd pmos_lvt nfin=2
+Nc_p2 c xd vdd vdd pmos_lvt nfin=2
+Nc_n1 c b c_s vss nmos_lvt nfin=2
+Nc_n2 c_s xd vss vss nmos_lvt nfin=2
+* ub = nand(a, b, xd)
+Nu_p1 ub a vdd vdd pmos_lvt nfin=2
+Nu_p2 ub b vdd vdd pmos_lvt nfin=2
+Nu_p3 ub xd vdd vdd pmos_lvt nfin=2
+Nu_n1 ub a u_s1 vss nmos_lvt nfin=3
+Nu_n2 u_s1 b u_s2 vss nmos_lvt nfin=3
+Nu_n3 u_s2 xd vss vss nmos_lvt nfin=3
+* e = nand(v, db)
+Ne_p1 e v vdd vdd pmos_lvt nfin=2
+Ne_p2 e db vdd vdd pmos_lvt nfin=2
+Ne_n1 e v e_s vss nmos_lvt nfin=2
+Ne_n2 e_s db vss vss nmos_lvt nfin=2
+* f = nand(e, g)
+Nf_p1 f e vdd vdd pmos_lvt nfin=2
+Nf_p2 f g vdd vdd pmos_lvt nfin=2
+Nf_n1 f e f_s vss nmos_lvt nfin=2
+Nf_n2 f_s g vss vss nmos_lvt nfin=2
+* g = nand(f, xd)
+Ng_p1 g f vdd vdd pmos_lvt nfin=2
+Ng_p2 g xd vdd vdd pmos_lvt nfin=2
+Ng_n1 g f g_s vss nmos_lvt nfin=2
+Ng_n2 g_s xd vss vss nmos_lvt nfin=2
+* db = nand(e, f, xd)
+Nd_p1 db e vdd vdd pmos_lvt nfin=2
+Nd_p2 db f vdd vdd pmos_lvt nfin=2
+Nd_p3 db xd vdd vdd pmos_lvt nfin=2
+Nd_n1 db e d_s1 vss nmos_lvt nfin=3
+Nd_n2 d_s1 f d_s2 vss nmos_lvt nfin=3
+Nd_n3 d_s2 xd vss vss nmos_lvt nfin=3
+* x = nand(up, dn): the reset
+Nx_p1 x up vdd vdd pmos_lvt nfin=2
+Nx_p2 x dn vdd vdd pmos_lvt nfin=2
+Nx_n1 x up x_s vss nmos_lvt nfin=2
+Nx_n2 x_s dn vss vss nmos_lvt nfin=2
+* reset delay: x -> l1 (capacitor) -> xd
+Nl1_p l1 x vdd vdd pmos_lvt nfin=1
+Nl1_n l1 x vss vss nmos_lvt nfin=1
+Cd l1 vss {cdly*cscale}
+Nl2_p xd l1 vdd vdd pmos_lvt nfin=3
+Nl2_n xd l1 vss vss nmos_lvt nfin=3
+* outputs
+Nou_p up ub vdd vdd pmos_lvt nfin=3
+Nou_n up ub vss vss nmos_lvt nfin=3
+Noub_p upb up vdd vdd pmos_lvt nfin=4
+Noub_n upb up vss vss nmos_lvt nfin=4
+Nod_p dn db vdd vdd pmos_lvt nfin=4
+Nod_n dn db vss vss nmos_lvt nfin=4
+Nodb_p dnb dn vdd vdd pmos_lvt nfin=1
+Nodb_n dnb dn vss vss nmos_lvt nfin=1
+* wire load on every local net
+Cw_r r vss {cwire}
+Cw_v v vss {cwire}
+Cw_a a vss {cwire}
+Cw_as a_s vss {cwire}
+Cw_b b vss {cwire}
+Cw_bs b_s vss {cwire}
+Cw_c c vss {cwire}
+Cw_cs c_s vss {cwire}
+Cw_ub ub vss {cwire}
+Cw_us1 u_s1 vss {cwire}
+Cw_us2 u_s2 vss {cwire}
+Cw_e e vss {cwire}
+Cw_es e_s vss {cwire}
+Cw_f f vss {cwire}
+Cw_fs f_s vss {cwire}
+Cw_g g vss {cwire}
+Cw_gs g_s vss {cwire}
+Cw_db db vss {cwire}
+Cw_ds1 d_s1 vss {cwire}
+Cw_ds2 d_s2 vss {cwire}
+Cw_x x vss {cwire}
+Cw_xs x_s vss {cwire}
+Cw_l1 l1 vss {cwire}
+Cw_xd xd vss {cwire}
+.ends pasco_pfd

@@ -1,0 +1,214 @@
+#!/bin/bash
+# Bench pump: pasco_pfd driving pasco_cp, biased by pasco_bias, at one corner.
+#
+# Run: signoff sim signoff/pasco.toml pump --corner tt   (cells pasco_bias pasco_pfd pasco_cp pasco_lpf)
+#
+# Prints (name = number, on stdout):
+#   icp_up_ua_0p15, icp_up_ua_0p325, icp_up_ua_0p50    trim 6: up current (uA) with the output at
+#   icp_dn_ua_0p15, icp_dn_ua_0p325, icp_dn_ua_0p50    0.15, 0.325 and 0.50 V; down current likewise
+#   mismatch_pct_0p15, mismatch_pct_0p325, mismatch_pct_0p50
+#                                trim 6: (Iup - Idn) / mean(Iup, Idn) in percent at those outputs
+#   window_lo_v, window_hi_v     trim 6: the span of the output, around 0.325 V, over which the up and
+#                                down currents stay within 10% of their values at 0.325 V and within
+#                                5% of each other
+#   icp_up_t0_ua, icp_dn_t0_ua, icp_up_t15_ua, icp_dn_t15_ua
+#                                trims 0 and 15 at 0.325 V (window_lo_tT_v, window_hi_tT_v beside them)
+#   pfd_up_pulse_ps, pfd_dn_pulse_ps, pfd_min_pulse_ps
+#                                widths of up and dn (at vdd/2) at zero phase error (the reset delay);
+#                                the least of them
+#   q_pe_NNps_fc                 trim 6: net charge the pump delivers into the filter in one reference
+#                                cycle at phase error NNN ps (m = minus; positive: ref leads fb)
+#   kpd_pe_NNps_ua               q / phase error, in uA: the pump's current seen by the loop at that
+#                                error (Icp with no dead zone; 0 inside a dead zone)
+#   q_zero_pe_fc                 the net charge a cycle at zero phase error
+#   gain_ua_per_2pi              trim 6: slope of a straight fit of q against phase error over the
+#                                errors of 20 ps and less, as average current per 2 pi of phase
+#                                (4 ns = 2 pi); gain_fc_per_ps the same slope in fC a ps; icp_mean_ua
+#                                = (Iup + Idn)/2 at 0.325 V from the static sweeps beside it
+#
+# Static currents: DC sweeps of the pump's output by a source through 100 ohm, with the pump's
+# switch inputs held at the latched PFD's rail levels by kit inverters (pump_static.sp; in DC the
+# PFD's latch settles at its metastable point, and a transient ramp read 2% high because the
+# ramp's dV/dt couples through the cascodes' gate-drain capacitance into the bias nodes). Dynamic
+# figures: ref at 250 MHz, fb stepped through the phase errors, the pump into pasco_lpf held at
+# 0.325 V by a source through 100 ohm, its current read by a 0 V source (pump_phase.sp). ref and
+# fb come from sources with 20 ps edges through 100 ohm into the kit's BUFx4 cells.
+#
+# Environment: the signoff command-bench variables. PUMP_BIAS_STANDIN, if set, names a development
+# deck that defines pump_bias_standin (vdd vss vbn vbp) to use in place of pasco_bias.
+set -euo pipefail
+. benches/lib/spice.sh
+need_signoff_env
+root=$(pwd)
+kit="$root/build/kit/asap7sc7p5t_28_L_osdi.sp"
+[ -s "$kit" ] || bash benches/lib/kit_cells.sh "$kit" >&2
+need_file "$kit" "the kit's cells"
+vdd=${SIGNOFF_VDD:?}
+
+if [ -n "${PUMP_BIAS_STANDIN:-}" ]; then
+  standin=$(cd "$root" && readlink -f "$PUMP_BIAS_STANDIN")
+  need_file "$standin" "the bias stand-in"
+  echo "pump: bias from the development stand-in $standin, not pasco_bias" >&2
+  biasdef=".include \"$standin\""
+  bias="Xbias vdd 0 vbn vbp pump_bias_standin"
+else
+  grep -q '^ *N' "$root/spice/pasco_bias.sp" \
+    || { echo "bench: spice/pasco_bias.sp has no devices yet (set PUMP_BIAS_STANDIN for development)" >&2; exit 3; }
+  biasdef="* bias: pasco_bias from the cell netlist"
+  bias="Xbias vdd 0 vdd vbn vbp vref pasco_bias"
+fi
+
+cd "$SIGNOFF_DIR"
+
+# pulse_pts WIDTH_NS EDGE_NS...: PWL points of pulses 0 -> vdd with 20 ps edges, WIDTH_NS wide
+pulse_pts() {
+  local width=$1; shift
+  printf '%s\n' "$@" | awk -v w="$width" -v v="$vdd" '
+    { t=$1; printf " %.4fn 0 %.4fn %s %.4fn %s %.4fn 0", t, t+0.02, v, t+w, v, t+w+0.02 }'
+}
+
+fill() { # TEMPLATE OUT KEY=VALUE...
+  local tpl=$1 out=$2; shift 2
+  cp "$root/benches/$tpl" "$out"
+  local kv k v
+  for kv in "$@"; do
+    k=${kv%%=*}; v=${kv#*=}
+    K="@$k@" V="$v" perl -0pi -e 's/\Q$ENV{K}\E/$ENV{V}/g' "$out"
+  done
+  ! grep -q '@[A-Z0-9]*@' "$out" || { echo "bench: unfilled placeholder in $out" >&2; exit 3; }
+}
+
+common=(HEADER="$SIGNOFF_HEADER" NETLIST="$SIGNOFF_NETLIST" KIT="$kit" BIASDEF="$biasdef" BIAS="$bias")
+bits() { echo "B0=$(( $1 & 1 )) B1=$(( ($1 >> 1) & 1 )) B2=$(( ($1 >> 2) & 1 )) B3=$(( ($1 >> 3) & 1 ))"; }
+
+# ---- static currents and window, trims 0, 6, 15: DC sweeps, pump switched up, then down
+# first the operating point at trim 6, switched up: its node voltages of the bias and the pump
+# start the dynamic run below (whose own DC operating point does not converge at -40 C)
+sweeps=""
+for k in 0 1 2 3; do sweeps+="alter Vt$k dc = $(( (6 >> k) & 1 ? 1 : 0 ))*$vdd"$'\n'; done
+sweeps+="op"$'\n'"wrnodev static_op.ic"$'\n'
+for t in 0 6 15; do
+  for k in 0 1 2 3; do sweeps+="alter Vt$k dc = $(( (t >> k) & 1 ? 1 : 0 ))*$vdd"$'\n'; done
+  sweeps+="alter Vsu dc = $vdd"$'\n'"alter Vsd dc = 0"$'\n'"dc Vh 0 $vdd 0.002"$'\n'
+  sweeps+="wrdata static_up_t$t.txt v(out) i(vh) v(upb) v(dn)"$'\n'
+  sweeps+="alter Vsu dc = 0"$'\n'"alter Vsd dc = $vdd"$'\n'"dc Vh 0 $vdd 0.002"$'\n'
+  sweeps+="wrdata static_dn_t$t.txt v(out) i(vh) v(upb) v(dn)"$'\n'
+done
+fill pump_static.sp static.sp "${common[@]}" VDD="$vdd" SWEEPS="$sweeps"
+spice_run static.sp static.log
+log_value static.log pasco_static_done > /dev/null
+need_file static_op.ic "the operating point of the static deck"
+for t in 0 6 15; do
+  need_file static_up_t$t.txt "the DC sweep of trim $t, up"
+  need_file static_dn_t$t.txt "the DC sweep of trim $t, down"
+  # columns: vhold vout vhold i(vh) vhold v(up) vhold v(dn)
+  awk -v vdd="$vdd" '
+    function interp(n, X, Y, x,   i) {
+      for (i = 1; i < n; i++)
+        if ((X[i] - x) * (X[i + 1] - x) <= 0 && X[i] != X[i + 1])
+          return Y[i] + (Y[i + 1] - Y[i]) * (x - X[i]) / (X[i + 1] - X[i]);
+      return "nan"
+    }
+    function ok(v,   iu, id) {
+      iu = interp(nu, UX, UY, v); id = interp(nd, DX, DY, v)
+      if (iu == "nan" || id == "nan") return 0
+      return (iu / iu0 - 1 <= 0.1 && 1 - iu / iu0 <= 0.1 && id / id0 - 1 <= 0.1 && 1 - id / id0 <= 0.1 \
+              && (iu - id) / ((iu + id) / 2) <= 0.05 && (id - iu) / ((iu + id) / 2) <= 0.05)
+    }
+    FNR == 1 { f++ }
+    f == 1 { if ($6 > 0.1 * vdd || $8 > 0.1 * vdd) bad = 1; UX[++nu] = $2; UY[nu] = $4 }
+    f == 2 { if ($6 < 0.9 * vdd || $8 < 0.9 * vdd) bad = 1; DX[++nd] = $2; DY[nd] = -$4 }
+    END {
+      if (bad) { print "bench: the switch inputs were not at their levels in a DC sweep" > "/dev/stderr"; exit 1 }
+      if (nu < 100 || nd < 100) { print "bench: too few DC points" > "/dev/stderr"; exit 1 }
+      iu0 = interp(nu, UX, UY, 0.325); id0 = interp(nd, DX, DY, 0.325)
+      if (iu0 == "nan" || id0 == "nan" || iu0 <= 0 || id0 <= 0) { print "bench: no current at 0.325 V" > "/dev/stderr"; exit 1 }
+      hi = 0.325; for (v = 0.325; v <= vdd; v += 0.001) { if (!ok(v)) break; hi = v }
+      lo = 0.325; for (v = 0.325; v >= 0; v -= 0.001) { if (!ok(v)) break; lo = v }
+      n = split("0.15 0.325 0.50", VS, " ")
+      for (k = 1; k <= n; k++) {
+        iu = interp(nu, UX, UY, VS[k]); id = interp(nd, DX, DY, VS[k])
+        if (iu == "nan" || id == "nan") { print "bench: no current at " VS[k] " V" > "/dev/stderr"; exit 1 }
+        printf "iup_%s %.6g\nidn_%s %.6g\n", VS[k], iu, VS[k], id
+      }
+      printf "lo %.4f\nhi %.4f\n", lo, hi
+    }' static_up_t$t.txt static_dn_t$t.txt > static_t$t.res
+  res() { awk -v k="$1" '$1 == k { print $2 }' static_t$t.res; }
+  lo=$(res lo); hi=$(res hi)
+  [ -n "$lo" ] && [ -n "$hi" ] || { echo "bench: no window for trim $t" >&2; exit 7; }
+  if [ "$t" = 6 ]; then
+    for v in 0.15 0.325 0.50; do
+      iu=$(res "iup_$v"); id=$(res "idn_$v"); tag=0p${v#0.}
+      [ -n "$iu" ] && [ -n "$id" ] || { echo "bench: no current at $v V for trim 6" >&2; exit 7; }
+      awk -v a="$iu" -v b="$id" -v g="$tag" 'BEGIN { printf "icp_up_ua_%s = %.4f\nicp_dn_ua_%s = %.4f\nmismatch_pct_%s = %.3f\n",
+        g, a * 1e6, g, b * 1e6, g, 100 * (a - b) / ((a + b) / 2) }'
+    done
+    echo "window_lo_v = $lo"; echo "window_hi_v = $hi"
+    icp6=$(awk -v a="$(res iup_0.325)" -v b="$(res idn_0.325)" 'BEGIN { printf "%.6g", (a + b) / 2 }')
+  else
+    iu=$(res iup_0.325); id=$(res idn_0.325)
+    [ -n "$iu" ] && [ -n "$id" ] || { echo "bench: no current at 0.325 V for trim $t" >&2; exit 7; }
+    awk -v a="$iu" -v b="$id" -v t="$t" 'BEGIN { printf "icp_up_t%s_ua = %.4f\nicp_dn_t%s_ua = %.4f\n", t, a * 1e6, t, b * 1e6 }'
+    echo "window_lo_t${t}_v = $lo"; echo "window_hi_t${t}_v = $hi"
+  fi
+done
+
+# ---- dynamic: phase errors, trim 6
+# each segment holds one phase error for two cycles: the first settles, the second is integrated
+# (the 0 V source Vm reads the pump's own output current, so the charge of one whole cycle is the
+# pump's net charge at that error)
+pes=(-200 -20 -5 0 5 20 200)   # ps, positive: ref leads fb
+t0=4          # ns, first periodic ref edge
+warm=3        # cycles at the first phase error before the first segment
+seg=2         # cycles a segment
+ncyc=$((warm + seg * ${#pes[@]}))
+ref_edges=(); fb_edges=()
+for ((j = 0; j < ncyc; j++)); do
+  if ((j < warm)); then k=0; else k=$(((j - warm) / seg)); fi
+  ref_edges+=("$(echo "$t0 + 4 * $j" | bc)")
+  fb_edges+=("$(echo "$t0 + 4 * $j + ${pes[$k]} / 1000" | bc -l)")
+done
+# preamble: two fb edges, then one ref edge, leave the PFD idle from any state it starts in
+ref_pwl="0 0$(pulse_pts 0.25 1.5)$(pulse_pts 2 "${ref_edges[@]}")"
+fb_pwl="0 0$(pulse_pts 0.25 0.3 0.9)$(pulse_pts 2 "${fb_edges[@]}")"
+tstop_ph=$((t0 + 4 * ncyc))
+meas=""
+h=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v / 2 }')
+for k in "${!pes[@]}"; do
+  te=$(echo "$t0 + 4 * ($warm + $seg * $k + 1)" | bc)   # the integrated cycle's ref edge
+  a=$(echo "$te - 2" | bc); b=$(echo "$te + 2" | bc)
+  meas+="meas tran q$k integ i(vm) from=${a}n to=${b}n"$'\n'
+  meas+="echo \"qcyc_$k = \$&q$k\""$'\n'
+  if [ "${pes[$k]}" = 0 ]; then
+    td=$(echo "$te - 0.5" | bc)
+    meas+="meas tran wup trig v(up) val=$h td=${td}n rise=1 targ v(up) val=$h td=${td}n fall=1"$'\n'
+    meas+="meas tran wdn trig v(dn) val=$h td=${td}n rise=1 targ v(dn) val=$h td=${td}n fall=1"$'\n'
+    meas+="echo \"wup_ps = \$&wup\""$'\n'"echo \"wdn_ps = \$&wdn\""$'\n'
+  fi
+done
+# initial conditions: the static deck's operating point on the bias and the pump, the filter at 0.325 V
+ic=$(grep -E '^\.ic v\((vdd|vbn|vbp|xcp\.[^)]*|xbias\.[^)]*)\) = ' static_op.ic | sed 's/ = /=/')
+[ -n "$ic" ] || { echo "bench: no operating point to start the dynamic run from" >&2; exit 7; }
+ic+=$'\n'".ic v(out)=0.325 v(cpo)=0.325 v(xlpf.mid)=0.325"
+# shellcheck disable=SC2046
+fill pump_phase.sp phase.sp "${common[@]}" $(bits 6) REFPWL="$ref_pwl" FBPWL="$fb_pwl" VHOLD=0.325 \
+     TSTOP="${tstop_ph}n" MAXSTEP=2p MEAS="$meas" IC="$ic"
+spice_run phase.sp phase.log "${tstop_ph}e-9"
+
+wup=$(log_value phase.log wup_ps); wdn=$(log_value phase.log wdn_ps)
+awk -v a="$wup" -v b="$wdn" 'BEGIN { printf "pfd_up_pulse_ps = %.2f\npfd_dn_pulse_ps = %.2f\npfd_min_pulse_ps = %.2f\n", a * 1e12, b * 1e12, (a < b ? a : b) * 1e12 }'
+pts=""
+for k in "${!pes[@]}"; do
+  q=$(log_value phase.log "qcyc_$k")
+  pe=${pes[$k]}; name=${pe/-/m}
+  if [ "$pe" = 0 ]; then
+    awk -v q="$q" 'BEGIN { printf "q_zero_pe_fc = %.4f\n", q * 1e15 }'
+  else
+    awk -v q="$q" -v n="$name" -v pe="$pe" 'BEGIN { printf "q_pe_%sps_fc = %.4f\nkpd_pe_%sps_ua = %.3f\n", n, q * 1e15, n, q / (pe * 1e-12) * 1e6 }'
+  fi
+  pts+="$pe $q"$'\n'
+done
+printf '%s' "$pts" | awk -v icp="$icp6" '
+  $1 >= -20 && $1 <= 20 { x = $1; y = $2 * 1e15; n++; sx += x; sy += y; sxx += x * x; sxy += x * y }
+  END { s = (n * sxy - sx * sy) / (n * sxx - sx * sx)   # fC a ps
+        printf "gain_fc_per_ps = %.5f\ngain_ua_per_2pi = %.4f\nicp_mean_ua = %.4f\n", s, s * 1e3, icp * 1e6 }'

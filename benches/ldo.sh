@@ -3,7 +3,7 @@
 # corner. Run through signoff:
 #   signoff sim signoff/pasco.toml ldo --corner tt
 # Decks:
-#   benches/ldo_start.sp  transient, 190 ns at a 5 ps step: start-up from 0 V as the closed
+#   benches/ldo_start.sp  transient, 190 ns at a 4 ps step: start-up from 0 V as the closed
 #                         loop starts (uic, en high through 1 kohm), ring at band 8 and
 #                         vctrl 0.325 V; then 10 mV pp at 100 MHz on vdd with the ring running
 #   benches/ldo_ac.sp     operating point, AC and DC sweep with the ring replaced by the

@@ -40,7 +40,7 @@ Xp6 0 vdd p6 y6 INVx1_ASAP7_75t_L
 Xp7 0 vdd p7 y7 INVx1_ASAP7_75t_L
 .control
 save v(vreg) v(vref) v(vbn) v(vbp) v(en) v(p0) v(vdd) i(Vri) i(Vmn)
-tran 5p 190n 0 5p uic
+tran 4p 190n 0 4p uic
 let pasco_tlast = time[length(time)-1]
 echo "pasco_tend = $&pasco_tlast"
 meas tran vreg_v avg v(vreg) from=80n to=100n

@@ -6,25 +6,36 @@
 * R1 = 6.2 kohm (Vgs(N1) - Vgs(N2) = I*R1 in weak inversion). N1 and P1 are the 4-fin
 * diode-connected devices of the contract (docs/architecture.md): 2.5 uA a fin, so a one-fin
 * minimum-length mirror copies Iu. Cbn and Cbp (0.2 pF) hold vbn and vbp against the kick of
-* the mirrors that copy them; at 0.2 pF the 10 uA core slews them in a few ns.
-* Reference: P3 (4 fins, gate vbp) copies I into R2 (6 kohm) and a Vgs multiplier (Nd, 4 fins,
-* with Ra 72k and Rb 80k): vref = I*R2 + (1 + Ra/Rb)*Vgs(Nd), the first term rising and the
-* second falling with temperature; the fit over tt/ss/ff at -40/25/125 C gave 0.539 to
-* 0.555 V (docs/notes/bias-vref-headroom.md). Rf (5 kohm) and Cf (0.2 pF) filter it with a
-* time constant of 1 ns, short against the 30 ns start-up budget.
+* the mirrors that copy them; at 0.2 pF the core slews them within a few ns of en.
+* Reference: P3 (16 fins, gate vbp, 40 uA) feeds r = 4*I*R2 + (1 + Ra/Rb)*Vgs(Nd) through R2
+* (1.5 kohm) into a Vgs multiplier (Nd, 16 fins, with Ra 18k and Rb 20k): the first term
+* rises and the second falls with temperature. These are the voltages of the fit made with a
+* quarter of the current (4 fins, 6k, 72k, 80k; docs/notes/bias-vref-headroom.md), which an
+* operating point at tt/ss_hot/ff_cold x -40/25/125 C puts at 0.539 to 0.555 V. The branch
+* runs four times the core's current so that it charges the filter quickly.
+* Filter: vref = r through Rf (2 Mohm) with Cf (0.2 pF), a 400 kHz low-pass: P3 has only
+* vdd - vref = 0.15 V across it, and r follows vdd by about 0.31 V/V. A PMOS (Nbyp, 4 fins)
+* across Rf bypasses the filter while its gate dly, which follows en through Rdl (450 kohm)
+* and Cdl (0.1 pF), is low: shorted for the first 10 ns or so after en, open by about 25 ns
+* (docs/notes/bias-vref-supply-rejection.md). Below 400 kHz the reference still follows vdd.
 * Start-up: while vbn is low, Nns is off and y rises through Rsu (1 Mohm, from vdd through Npsw
 * while en is high); Nk then pulls vbp down and current flows; once vbn is up, Nns holds y at a
-* few mV. Enable: enb = not en (Npi, Nni); en low holds vbp at vdd and vbn, r and vref at vss,
-* and Nyo holds y low.
+* few mV. Enable: enb = not en (Npi, Nni); en low holds vbp at vdd and vbn and r at vss (vref
+* follows through Nbyp, whose gate is then low), and Nnyo holds y low. No pull-down sits on
+* vref itself: one leaked 3 nA at 125 C, 7 mV across Rf.
 * Devices: 16 FinFETs.
 *
-* Measured (bench ldo: the LDO and the real ring running as its load, from 0 V with en high
-* through 1 kohm), with
-*   signoff sim signoff/pasco.toml ldo --corner tt
-* in build/signoff/pasco.sim.ldo/spec/ldo/tt: vref_v = 0.5496, ibias_ua = 9.96 (4-fin nmos_lvt
-* mirror of vbn, drain at 0.3 V), vbn_v = 0.2983, vbp_v = 0.3873. vref follows vdd by about
-* 0.3 V/V at low frequency (an AC run of the bias alone), which sets the LDO's supply
-* rejection below 25 MHz (psrr_1mhz_db = -13.2).
+* Measured by the bench ldo (the LDO with the real ring running as its load, started from 0 V
+* with en high through 1 kohm; AC about the operating point), with
+*   signoff sim signoff/pasco.toml ldo --corner tt --out build/signoff/ldo_tt
+* in build/signoff/ldo_tt/spec/ldo/tt: vref_v = 0.5498, ibias_ua = 9.96 (a 4-fin nmos_lvt
+* mirror of vbn, drain at 0.3 V), vbn_v = 0.2983, vbp_v = 0.3873; the LDO's psrr_1mhz_db =
+* -19.2 and psrr_worst_db = -10.4 (below 400 kHz, where vref follows vdd), bias included.
+* The same at --corner ss_hot (0.665 V, 125 C; build/signoff/ldo_ss_hot): vref_v = 0.5392,
+* ibias_ua = 10.81, psrr_worst_db = -6.7; at --corner ff_cold (0.735 V, -40 C;
+* build/signoff/ldo_ff_cold): vref_v = 0.5511, ibias_ua = 10.51; at --corner ss_hot
+* --at temp=-40 (build/signoff/ldo_ss_m40): vref_v = 0.5515, ibias_ua = 5.98; at
+* --corner ff_cold --at temp=125 (build/signoff/ldo_ff_125): vref_v = 0.5548, ibias_ua = 18.57.
 .subckt pasco_bias vdd vss en vbn vbp vref
 * core: N1 diode (4 fins, its gate is vbn), N2 (16 fins, K = 4) over R1, P1 diode (vbp), P2
 Nn1 vbn vbn vss vss nmos_lvt nfin=4
@@ -34,27 +45,30 @@ Np1 vbp vbp vdd vdd pmos_lvt nfin=4
 Np2 vbn vbp vdd vdd pmos_lvt nfin=4
 Cbn vbn vss {0.2p*cscale}
 Cbp vbp vdd {0.2p*cscale}
-* reference: P3 copies I into R2 and a Vgs multiplier (Nd with Ra, Rb): vref = I*R2 + 2*Vgs(Nd)
-Np3 r vbp vdd vdd pmos_lvt nfin=4
-R2 r t {6k*rscale}
-Ra t gd {72k*rscale}
-Rb gd vss {80k*rscale}
-Nnd t gd vss vss nmos_lvt nfin=4
-Rf r vref {5k*rscale}
+* reference: P3 copies I into R2 and a Vgs multiplier (Nd with Ra, Rb): r = 4*I*R2 + (1 + Ra/Rb)*Vgs(Nd)
+Np3 r vbp vdd vdd pmos_lvt nfin=16
+R2 r t {1.5k*rscale}
+Ra t gd {18k*rscale}
+Rb gd vss {20k*rscale}
+Nnd t gd vss vss nmos_lvt nfin=16
+Rf r vref {2Meg*rscale}
 Cf vref vss {0.2p*cscale}
+* start-up bypass of the filter: Nbyp shorts Rf until dly (en through Rdl, Cdl) has risen
+Nbyp vref dly r vdd pmos_lvt nfin=4
+Rdl en dly {450k*rscale}
+Cdl dly vss {0.1p*cscale}
 * start-up: y is high while vbn is low; Nk then pulls vbp down
 Npsw ru enb vdd vdd pmos_lvt nfin=1
 Rsu ru y {1Meg*rscale}
 Nns y vbn vss vss nmos_lvt nfin=2
 Nnk vbp y vss vss nmos_lvt nfin=1
 Nnyo y enb vss vss nmos_lvt nfin=1
-* enable: enb = not en; en low holds vbn and vref at vss and vbp at vdd
+* enable: enb = not en; en low holds vbn and r at vss (vref follows through Nbyp) and vbp at vdd
 Npi enb en vdd vdd pmos_lvt nfin=1
 Nni enb en vss vss nmos_lvt nfin=1
 Npd1 vbp en vdd vdd pmos_lvt nfin=2
 Nnd1 vbn enb vss vss nmos_lvt nfin=2
 Nnd2 r enb vss vss nmos_lvt nfin=1
-Nnd3 vref enb vss vss nmos_lvt nfin=1
 * wire load on every net
 Cw1 vbn vss {cwire}
 Cw2 vbp vss {cwire}
@@ -67,4 +81,5 @@ Cw8 ru vss {cwire}
 Cw9 y vss {cwire}
 Cw10 enb vss {cwire}
 Cw11 en vss {cwire}
+Cw12 dly vss {cwire}
 .ends pasco_bias

@@ -1,7 +1,7 @@
 #!/bin/bash
 # Development script: loop gain, unity-gain frequency and phase margin of pasco_ldo at each
-# corner and temperature end, at light (1833 ohm, 0.3 mA), full (183.3 ohm, 3 mA) and near-zero
-# (bleeder only; 1 Mohm) load. Runs ngspice directly, one run at a time, in
+# corner and temperature end, at 1.2 kohm (the ring's mean load at tt, 0.46 mA), 300 ohm
+# (1.8 mA) and 5 kohm (0.11 mA). Runs ngspice directly, one run at a time, in
 # /tmp/pasco_runs/ldo/loopgain (or $1). Run from the project's root:
 #   bash benches/dev/ldo_loopgain.sh
 set -euo pipefail
@@ -14,7 +14,7 @@ sed -e 's/^Nm1 d1 vreg /Nm1 d1 fbi /' -e 's/^\.ends pasco_ldo/Vbrk fbi vreg dc 0
 grep -q '^Nm1 d1 fbi ' "$RUN/ldo_broken.sp" || { echo "could not break the loop at Nm1" >&2; exit 1; }
 M=/opt/pdk/asap7/models/ngspice
 while read -r name proc vdd rs cs temp; do
-  for rl in 1833.3 183.33 1e6; do
+  for rl in 1200 300 5000; do
     sed -e "s#@MODELS@#$M/7nm_$proc.pm#" -e "s#@TEMP@#$temp#" -e "s#@VDD@#$vdd#" -e "s#@RS@#$rs#" \
         -e "s#@CS@#$cs#" -e "s#@BIAS@#$ROOT/spice/pasco_bias.sp#" -e "s#@LDO@#$RUN/ldo_broken.sp#" \
         -e "s#@RLOAD@#$rl#" "$ROOT/benches/dev/ldo_loopgain.sp" > "$RUN/lg.sp"

@@ -25,3 +25,16 @@ LDO and ring start together without an edge on `en`; the AC deck holds `en` high
 from the enabled operating point, which converges at every corner. A bench that does switch
 `en` should keep its largest step at 10 ps (0 failures in 28 runs at 20 ps over seven
 corner-temperature pairs and four edge delays; 2 of 28 failed at 50 ps).
+
+**Seen again with the ring as the load.** The ldo bench's start-up deck (every node from 0 V,
+`en` high through 1 kohm, the ring pasco_vco as the load) stopped at ff_cold with `Timestep
+too small ... trouble with node "en"` 7 to 30 ns into the run, at a 5 ps largest step. Scratch
+runs to 12 ns at ff_cold: it still failed with the model cards' `igcmod` set to 0, with `en`
+driven through 1 ohm instead of 1 kohm, with 1 pF on `en`, with the bias's and LDO's
+en-gated pull-ups removed and with `gmin=1e-15`; it ran through with the ring replaced by a
+1.2 kohm resistor, and with a largest step of 4 or 2 ps. So the node named is not where
+Newton fails: the failure comes with the ring's own start-up (the same runs print
+`singular matrix` warnings at the ring's nodes). Two things were changed: the LDO lost its
+tail and bleeder switches (Ntsw, Nbsw, 64 and 8 fins gated by `en`; vbn is held at vss by the
+bias while `en` is low, so the tail is off without them), after which one 60 ns run at
+ff_cold went through at 5 ps; and the start-up deck's largest step is 4 ps.

@@ -15,3 +15,7 @@ Nm3's drain and the common gate): the diode's source-drain voltage is then about
 less than its source-gate voltage, which moves the balance point into the middle of the
 output's working range; (3) the bleeder (a vbn mirror) keeps a minimum load. The light-load
 error fell to 2 to 9 mV over corners (see the ldo bench).
+
+**Later.** With the ring as the load (0.35 to 0.62 mA) the 3000-fin pass device was again too
+wide for the OTA's output range; docs/notes/ldo-pass-size-light-load.md has the resizing
+(600 fins, Rd 300 ohm for a 100 uA side current).

@@ -18,3 +18,9 @@ with its switch 64 fins), Cq 10 pF and Rg 1 kohm: the gate slews at about 40 mV/
 zero of Rg and Cq moves from 2 to 16 MHz. The ldo bench at tt then gives start_ns = 23.4
 (en to vreg within 2 %), a peak of 0.553 V, and 70.6 deg of phase margin at the ring's load.
 A slower slew is the price of a larger Cq or Rg: keep their product and the tail together.
+
+**Later.** The OTA was then resized for the ring's load (docs/notes/ldo-pass-size-light-load.md):
+a 200 uA tail (80 fins, no switch) into Cq = 2.5 pF through Rg = 4 kohm, which keeps the zero
+at 16 MHz and slews at 80 mV/ns; and vref's filter became a 400 kHz one with a start-up bypass
+(docs/notes/bias-vref-supply-rejection.md). The ldo bench then gives start_ns = 10.8 at tt,
+22.5 at ss_hot and 6.7 at ff_cold.

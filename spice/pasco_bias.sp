@@ -13,16 +13,16 @@
 * quarter of the current (4 fins, 6k, 72k, 80k; docs/notes/bias-vref-headroom.md), which an
 * operating point at tt/ss_hot/ff_cold x -40/25/125 C puts at 0.539 to 0.555 V. The branch
 * runs four times the core's current so that it charges the filter quickly.
-* Filter: vref = r through Rf (2 Mohm) with Cf (0.2 pF), a 400 kHz low-pass: P3 has only
+* Filter: vref = r through Rf (8 Mohm) with Cf (0.2 pF), a 100 kHz low-pass: P3 has only
 * vdd - vref = 0.15 V across it, and r follows vdd by about 0.31 V/V. A PMOS (Nbyp, 4 fins)
 * across Rf bypasses the filter while its gate dly, which follows en through Rdl (450 kohm)
 * and Cdl (0.1 pF), is low: shorted for the first 10 ns or so after en, open by about 25 ns
-* (docs/notes/bias-vref-supply-rejection.md). Below 400 kHz the reference still follows vdd.
+* (docs/notes/bias-vref-supply-rejection.md). Below 100 kHz the reference still follows vdd.
 * Start-up: while vbn is low, Nns is off and y rises through Rsu (1 Mohm, from vdd through Npsw
 * while en is high); Nk then pulls vbp down and current flows; once vbn is up, Nns holds y at a
 * few mV. Enable: enb = not en (Npi, Nni); en low holds vbp at vdd and vbn and r at vss (vref
 * follows through Nbyp, whose gate is then low), and Nnyo holds y low. No pull-down sits on
-* vref itself: one leaked 3 nA at 125 C, 7 mV across Rf.
+* vref itself: one leaked 3 nA at 125 C, 7 mV across 2 Mohm.
 * Devices: 16 FinFETs.
 *
 * Measured by the bench ldo (the LDO with the real ring running as its load, started from 0 V
@@ -30,10 +30,10 @@
 *   signoff sim signoff/pasco.toml ldo --corner tt --out build/signoff/ldo_tt
 * in build/signoff/ldo_tt/spec/ldo/tt: vref_v = 0.5498, ibias_ua = 9.96 (a 4-fin nmos_lvt
 * mirror of vbn, drain at 0.3 V), vbn_v = 0.2983, vbp_v = 0.3873; the LDO's psrr_1mhz_db =
-* -19.2 and psrr_worst_db = -10.4 (below 400 kHz, where vref follows vdd), bias included.
+* -30.6 and psrr_worst_db = -10.5 (below 100 kHz, where vref follows vdd), bias included.
 * The same at --corner ss_hot (0.665 V, 125 C; build/signoff/ldo_ss_hot): vref_v = 0.5392,
-* ibias_ua = 10.81, psrr_worst_db = -6.7; at --corner ff_cold (0.735 V, -40 C;
-* build/signoff/ldo_ff_cold): vref_v = 0.5511, ibias_ua = 10.51; at --corner ss_hot
+* ibias_ua = 10.81, psrr_worst_db = -6.8; at --corner ff_cold (0.735 V, -40 C;
+* build/signoff/ldo_ff_cold): vref_v = 0.5512, ibias_ua = 10.51; at --corner ss_hot
 * --at temp=-40 (build/signoff/ldo_ss_m40): vref_v = 0.5515, ibias_ua = 5.98; at
 * --corner ff_cold --at temp=125 (build/signoff/ldo_ff_125): vref_v = 0.5548, ibias_ua = 18.57.
 .subckt pasco_bias vdd vss en vbn vbp vref
@@ -51,7 +51,7 @@ R2 r t {1.5k*rscale}
 Ra t gd {18k*rscale}
 Rb gd vss {20k*rscale}
 Nnd t gd vss vss nmos_lvt nfin=16
-Rf r vref {2Meg*rscale}
+Rf r vref {8Meg*rscale}
 Cf vref vss {0.2p*cscale}
 * start-up bypass of the filter: Nbyp shorts Rf until dly (en through Rdl, Cdl) has risen
 Nbyp vref dly r vdd pmos_lvt nfin=4

@@ -28,21 +28,21 @@
 * started from 0 V with en high through 1 kohm; AC with the ring as its mean resistance), with
 *   signoff sim signoff/pasco.toml ldo --corner tt --out build/signoff/ldo_tt
 * in build/signoff/ldo_tt/spec/ldo/tt: vreg_v = 0.5511 (vref 0.5498), iring_ma = 0.461,
-* fring_ghz = 2.938, start_ns = 10.8 (en to vreg within 2 %), start_peak_v = 0.553,
-* psrr_1mhz_db = -19.2, psrr_10mhz_db = -39.7, psrr_25mhz_db = -51.8, psrr_100mhz_db = -55.4
-* (AC, bias included), psrr_100mhz_ring_db = -55.0 (transient, ring running),
-* psrr_worst_db = -10.4 (below 400 kHz), load_reg_mv_per_ma = 4.3, loop_dc_db = 43.9,
-* ugb_mhz = 80.5, pm_deg = 81.2.
+* fring_ghz = 2.939, start_ns = 10.8 (en to vreg within 2 %), start_peak_v = 0.553,
+* psrr_1mhz_db = -30.6, psrr_10mhz_db = -48.3, psrr_25mhz_db = -52.5, psrr_100mhz_db = -53.5
+* (AC, bias included), psrr_100mhz_ring_db = -53.8 (transient, ring running),
+* psrr_worst_db = -10.5 (below 100 kHz, the bias's vref), load_reg_mv_per_ma = 4.3,
+* loop_dc_db = 43.8, ugb_mhz = 80.5, pm_deg = 81.2.
 * Other corners (same command with --corner and --out as named):
 *   ss_hot (0.665 V, 125 C), build/signoff/ldo_ss_hot: vreg_v = 0.5443 (vref 0.5392, 5 mV
-*     over), start_ns = 22.5, psrr -18.0 / -33.4 / -38.1 / -47.4 dB at 1 / 10 / 25 / 100 MHz,
-*     psrr_worst_db = -6.7, load_reg_mv_per_ma = 15.1, loop_dc_db = 32.3, pm_deg = 80.9;
-*   ss_hot --at temp=-40, build/signoff/ldo_ss_m40: vreg_v = 0.5520, start_ns = 17.6,
-*     psrr -21.6 / -45.8 / -48.8 / -50.4 dB, pm_deg = 81.9;
-*   ff_cold (0.735 V, -40 C), build/signoff/ldo_ff_cold: vreg_v = 0.5514, start_ns = 6.7,
-*     psrr -17.7 / -37.0 / -44.7 / -43.1 dB, iring_ma = 0.623, ugb_mhz = 185.5, pm_deg = 80.2;
+*     over), start_ns = 22.5, psrr -27.4 / -33.8 / -38.0 / -47.3 dB at 1 / 10 / 25 / 100 MHz,
+*     psrr_worst_db = -6.8, load_reg_mv_per_ma = 15.1, loop_dc_db = 32.3, pm_deg = 81.0;
+*   ss_hot --at temp=-40, build/signoff/ldo_ss_m40: vreg_v = 0.5521, start_ns = 17.6,
+*     psrr -33.5 / -53.2 / -46.7 / -49.9 dB, pm_deg = 81.9;
+*   ff_cold (0.735 V, -40 C), build/signoff/ldo_ff_cold: vreg_v = 0.5516, start_ns = 6.6,
+*     psrr -28.4 / -46.9 / -45.2 / -42.5 dB, iring_ma = 0.624, ugb_mhz = 185.6, pm_deg = 80.3;
 *   ff_cold --at temp=125, build/signoff/ldo_ff_125: vreg_v = 0.5587 (vref 0.5548), start_ns
-*     = 7.7, psrr -14.6 / -33.0 / -39.9 / -46.8 dB, pm_deg = 81.6.
+*     = 7.7, psrr -25.1 / -39.8 / -42.2 / -46.7 dB, pm_deg = 81.6.
 .subckt pasco_ldo vdd vss en vref vbn vreg
 * OTA: NMOS pair, PMOS mirror load (diode side through Rd), tail mirrored from vbn
 Nm1 d1 vreg tn vss nmos_lvt nfin=60 l=42n

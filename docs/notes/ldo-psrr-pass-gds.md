@@ -16,3 +16,8 @@ rejection is about gds_pass / (gm * Rg * gm_pass). Rg went to 4 kohm and the pas
 3000 fins (deeper in weak inversion, more gm and less triode at the same current). The output
 capacitor (120 pF) then only sets the phase margin: 59 deg at worst (ff_cold, -40 C, 3 mA)
 in the loop-break deck.
+
+**Later.** These figures were for a 3 mA load. The ring draws 0.35 to 0.62 mA at band 8, and
+the pass device is now 600 fins with Rg 4 kohm and Cq 2.5 pF
+(docs/notes/ldo-pass-size-light-load.md): the ldo bench gives psrr_25mhz_db = -52.5 at tt
+and -38.0 at ss_hot, bias included.

@@ -18,9 +18,10 @@
 #                                the least of them
 #   q_pe_NNps_fc                 trim 6: net charge the pump delivers into the filter in one reference
 #                                cycle at phase error NNN ps (m = minus; positive: ref leads fb)
-#   kpd_pe_NNps_ua               q / phase error, in uA: the pump's current seen by the loop at that
-#                                error (Icp with no dead zone; 0 inside a dead zone)
-#   q_zero_pe_fc                 the net charge a cycle at zero phase error
+#   q_zero_pe_fc                 the net charge a cycle at zero phase error (the pump's offset), and
+#   static_offset_ps             that charge over Icp (ps): the loop settles with fb leading ref by it
+#   kpd_pe_NNps_ua               (q - q_zero) / phase error, in uA: the pump's current seen by the loop
+#                                between zero and that error (Icp with no dead zone; 0 inside one)
 #   gain_ua_per_2pi              trim 6: slope of a straight fit of q against phase error over the
 #                                errors of 20 ps and less, as average current per 2 pi of phase
 #                                (4 ns = 2 pi); gain_fc_per_ps the same slope in fC a ps; icp_mean_ua
@@ -35,7 +36,8 @@
 # fb come from sources with 20 ps edges through 100 ohm into the kit's BUFx4 cells.
 #
 # Environment: the signoff command-bench variables. PUMP_BIAS_STANDIN, if set, names a development
-# deck that defines pump_bias_standin (vdd vss vbn vbp) to use in place of pasco_bias.
+# deck that defines pump_bias_standin (vdd vss vbn vbp) to use in place of pasco_bias;
+# PUMP_STATIC_ONLY, if set, stops the bench after the static figures (development runs).
 set -euo pipefail
 . benches/lib/spice.sh
 need_signoff_env
@@ -81,7 +83,9 @@ fill() { # TEMPLATE OUT KEY=VALUE...
 common=(HEADER="$SIGNOFF_HEADER" NETLIST="$SIGNOFF_NETLIST" KIT="$kit" BIASDEF="$biasdef" BIAS="$bias")
 bits() { echo "B0=$(( $1 & 1 )) B1=$(( ($1 >> 1) & 1 )) B2=$(( ($1 >> 2) & 1 )) B3=$(( ($1 >> 3) & 1 ))"; }
 
-# ---- static currents and window, trims 0, 6, 15: DC sweeps, pump switched up, then down
+# ---- static currents and window, trims 0, 6, 15: DC sweeps, pump switched up, then down; each
+# sweep starts where its own side is in saturation (up from 0 V, down from vdd): at ff, -40 C the
+# down sweep of trim 15 found no operating point at 0 V
 # first the operating point at trim 6, switched up: its node voltages of the bias and the pump
 # start the dynamic run below (whose own DC operating point does not converge at -40 C)
 sweeps=""
@@ -91,7 +95,7 @@ for t in 0 6 15; do
   for k in 0 1 2 3; do sweeps+="alter Vt$k dc = $(( (t >> k) & 1 ? 1 : 0 ))*$vdd"$'\n'; done
   sweeps+="alter Vsu dc = $vdd"$'\n'"alter Vsd dc = 0"$'\n'"dc Vh 0 $vdd 0.002"$'\n'
   sweeps+="wrdata static_up_t$t.txt v(out) i(vh) v(upb) v(dn)"$'\n'
-  sweeps+="alter Vsu dc = 0"$'\n'"alter Vsd dc = $vdd"$'\n'"dc Vh 0 $vdd 0.002"$'\n'
+  sweeps+="alter Vsu dc = 0"$'\n'"alter Vsd dc = $vdd"$'\n'"dc Vh $vdd 0 -0.002"$'\n'
   sweeps+="wrdata static_dn_t$t.txt v(out) i(vh) v(upb) v(dn)"$'\n'
 done
 fill pump_static.sp static.sp "${common[@]}" VDD="$vdd" SWEEPS="$sweeps"
@@ -153,6 +157,9 @@ for t in 0 6 15; do
   fi
 done
 
+# PUMP_STATIC_ONLY (development): stop after the static figures
+[ -z "${PUMP_STATIC_ONLY:-}" ] || exit 0
+
 # ---- dynamic: phase errors, trim 6
 # each segment holds one phase error for two cycles: the first settles, the second is integrated
 # (the 0 V source Vm reads the pump's own output current, so the charge of one whole cycle is the
@@ -197,14 +204,17 @@ spice_run phase.sp phase.log "${tstop_ph}e-9"
 
 wup=$(log_value phase.log wup_ps); wdn=$(log_value phase.log wdn_ps)
 awk -v a="$wup" -v b="$wdn" 'BEGIN { printf "pfd_up_pulse_ps = %.2f\npfd_dn_pulse_ps = %.2f\npfd_min_pulse_ps = %.2f\n", a * 1e12, b * 1e12, (a < b ? a : b) * 1e12 }'
-pts=""
+pts=""; q0=""
+for k in "${!pes[@]}"; do
+  [ "${pes[$k]}" = 0 ] && q0=$(log_value phase.log "qcyc_$k")
+done
+[ -n "$q0" ] || { echo "bench: no segment at zero phase error" >&2; exit 7; }
+awk -v q="$q0" -v i="$icp6" 'BEGIN { printf "q_zero_pe_fc = %.4f\nstatic_offset_ps = %.3f\n", q * 1e15, q / i * 1e12 }'
 for k in "${!pes[@]}"; do
   q=$(log_value phase.log "qcyc_$k")
   pe=${pes[$k]}; name=${pe/-/m}
-  if [ "$pe" = 0 ]; then
-    awk -v q="$q" 'BEGIN { printf "q_zero_pe_fc = %.4f\n", q * 1e15 }'
-  else
-    awk -v q="$q" -v n="$name" -v pe="$pe" 'BEGIN { printf "q_pe_%sps_fc = %.4f\nkpd_pe_%sps_ua = %.3f\n", n, q * 1e15, n, q / (pe * 1e-12) * 1e6 }'
+  if [ "$pe" != 0 ]; then
+    awk -v q="$q" -v q0="$q0" -v n="$name" -v pe="$pe" 'BEGIN { printf "q_pe_%sps_fc = %.4f\nkpd_pe_%sps_ua = %.3f\n", n, q * 1e15, n, (q - q0) / (pe * 1e-12) * 1e6 }'
   fi
   pts+="$pe $q"$'\n'
 done

@@ -21,21 +21,35 @@
 *
 * Sizes: two fins in the logic (enough at 250 MHz; the latches switch in about 10 ps), three
 * fins on the series nmos of the three-input nands. The reset delay sets the shortest up and
-* dn pulses to about 66 ps at tt: long enough for the pump's switches and cascodes to settle
-* (the charge at 5 ps of phase error is that of the pump's full current, no dead zone), short
-* against the 4 ns period. The pulse through the reset loop is ub fall -> up -> x -> l1 -> xd ->
-* ub rise, six gate delays and the capacitor's ramp.
+* dn pulses to about 66 ps at tt (45 ps at ff_cold, 101 ps at ss_hot): long enough for the
+* pump's switches and cascodes to settle (the charge at 5 ps of phase error is that of the
+* pump's full current: no dead zone), short against the 4 ns period. The pulse runs through the
+* reset loop ub fall -> up -> x -> l1 -> xd -> ub rise: six gate delays and the capacitor's ramp.
 *
-* Measured (bench pump: PFD into pasco_cp at trim 6, biased by pasco_bias, loaded by pasco_lpf
-* held at 0.325 V; ref and fb 250 MHz through 100 ohm and kit BUFx4 cells):
-*   signoff sim signoff/pasco.toml pump --corner tt
-*   run folder build/signoff/pasco.sim.pump/spec/pump/tt (tt, 25 C, 0.70 V), trim 6:
-*     pfd_up_pulse_ps = 66.26, pfd_dn_pulse_ps = 68.46 (the shortest pulses, at zero phase error)
-*     net charge a cycle at phase error -200, -20, -5, 0, +5, +20, +200 ps (fC):
-*       -5.2833, -0.5316, -0.1331, 0.0014, 0.1337, 0.5216, 5.1657
-*     charge / phase error (uA) at -200, -20, -5, +5, +20, +200 ps:
-*       26.416, 26.578, 26.610, 26.743, 26.081, 25.828
-*     gain_ua_per_2pi = 26.3499 (fit over errors of 20 ps and less; icp_mean_ua = 26.1454): no dead zone
+* Measured (bench pump: the PFD into pasco_cp at trim 6, biased by pasco_bias, loaded by
+* pasco_lpf held at 0.325 V; ref and fb 250 MHz, 20 ps edges, through 100 ohm and kit BUFx4):
+*   signoff sim signoff/pasco.toml pump --corner tt,ss_hot,ff_cold -j 3
+*   run folders build/signoff/pasco.sim.pump/spec/pump/{tt,ss_hot,ff_cold}
+*                                                           tt    ss_hot   ff_cold
+*     up pulse at zero error (ps)                        66.26    101.04     45.24
+*     dn pulse at zero error (ps)                        68.46    102.62     47.59
+*     charge a cycle at -200 ps (fC)                   -5.3689   -5.3011   -5.6019
+*     at -20 ps                                        -0.5400   -0.1480   -0.5689
+*     at -5 ps                                         -0.1362    0.2891   -0.1471
+*     at 0                                             -0.0006    0.4399   -0.0086
+*     at +5 ps                                          0.1319    0.5841    0.1271
+*     at +20 ps                                         0.5197    1.0036    0.5450
+*     at +200 ps                                        5.1607    5.9779    5.5098
+*     (q - q0)/error at -5 ps (uA)                      27.131    30.149    27.697
+*     at +5 ps                                          26.497    28.846    27.152
+*     gain, fit over |error| <= 20 ps (uA per 2 pi)    26.5095   28.8313   27.8219
+*     pump current, static (uA)                        26.1265   27.8864   28.0300
+*     static offset q0/Icp (ps)                         -0.022    15.773    -0.308
+*   No dead zone at any of the three corners: the charge at +-5 ps is that of the pump's current.
+*   The offset at ss_hot is the pump's leakage between pulses at 125 C (see pasco_cp), not the
+*   PFD: its up and dn pulses differ by 1.6 ps there.
+*   The dynamic deck steps at 2 ps at most: at 4 ps and more ngspice stopped in the PFD's
+*   reset (docs/notes/pfd-timestep-limit.md).
 .subckt pasco_pfd vdd vss ref fb up upb dn dnb
 .param cdly=2f
 * input inverters

@@ -1,7 +1,8 @@
 #!/bin/bash
 # Bench pump: pasco_pfd driving pasco_cp, biased by pasco_bias, at one corner.
 #
-# Run: signoff sim signoff/pasco.toml pump --corner tt   (cells pasco_bias pasco_pfd pasco_cp pasco_lpf)
+# Run: signoff sim signoff/pasco.toml pump --corner tt   (cells pasco_bias pasco_pfd pasco_cp pasco_lpf;
+#      --corner tt,ss_hot,ff_cold -j 3 for the three corners at once)
 #
 # Prints (name = number, on stdout):
 #   icp_up_ua_0p15, icp_up_ua_0p325, icp_up_ua_0p50    trim 6: up current (uA) with the output at
@@ -34,6 +35,9 @@
 # figures: ref at 250 MHz, fb stepped through the phase errors, the pump into pasco_lpf held at
 # 0.325 V by a source through 100 ohm, its current read by a 0 V source (pump_phase.sp). ref and
 # fb come from sources with 20 ps edges through 100 ohm into the kit's BUFx4 cells.
+# The dynamic deck runs 72 ns (three cycles to settle from the static deck's operating point,
+# then two a phase error) with a largest step of 2 ps (docs/notes/pfd-timestep-limit.md): about
+# 4 minutes a corner on this machine, the static sweeps about 15 s.
 #
 # Environment: the signoff command-bench variables. PUMP_BIAS_STANDIN, if set, names a development
 # deck that defines pump_bias_standin (vdd vss vbn vbp) to use in place of pasco_bias;

@@ -19,9 +19,17 @@
 * Sizes: one fin, but the TSPC stage-2 pull-down and stage-3 PMOS (2 fins, see pasco_retime)
 *   and the NOR gates' series PMOS (2 fins). The longest path (ck -> c0 -> b2 -> b3 -> dec3
 *   -> d3) is about seven gate delays, far inside a VCO period (250 ps at 4 GHz).
-* Measured (first cut, tt): `signoff sim signoff/pasco.toml divider --corner tt`, run folder
-*   build/signoff/pasco.sim.divider/spec/divider/tt: figures in the bench's output (see
-*   benches/divider.sh); the fuller record follows in this comment once all cases are in.
+* Measured: `signoff sim signoff/pasco.toml divider --corner tt` (run folder
+*   build/signoff/pasco.sim.divider/spec/divider/tt; first run, the last 12 fb periods averaged,
+*   outbuf with 3/3, 10/10, 32/32 fins): ring at band 6, vctrl 0.325 V, Tvco 304.5 ps (3.28 GHz);
+*   ratio_err_ppm_a = -41.2 (M 12, Fi 3), _b = -43.6 (M 9, Fi 7), _c = -2.0 (M 14, integer);
+*   ck_min_high_ps = 151.0, ck_min_low_ps = 147.2 (no short pulse: no glitch from reset's
+*   release on); clkout_rise_ps = 25.0. The fractional errors come from the ring's uneven phase
+*   spacing over a window of 12 divisions (docs/notes/divider-ratio-window.md); the bench now
+*   averages 16. Single stepped ck periods read 1.11 to 1.15 Tvco (9/8 nominal).
+*   Own deck (ngspice -b in /tmp/pasco_runs/divider, static n = 12, sel = 3): fb period
+*   3750 ps = 12.0 Tvco; ptr settled on the target.
+*   Not run yet: ss_hot and ff_cold (started, cut short for time), mismatch.
 .subckt pasco_counter vdd vss ck n0 n1 n2 n3 rstb tc
 * state flops c0..c3: D_k from the load mux; stage 3 cb_k (= NOT c_k), inverter c_k
 Nc0p10 c0_a d0 vdd vdd pmos_lvt nfin=1

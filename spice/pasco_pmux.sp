@@ -34,9 +34,21 @@
 * Timing: ptr settles about 40 ps after the ck edge, well inside the 5/8 Tvco (156 ps at
 *   4 GHz) before the first en flop that it feeds samples.
 * Sizes: one fin for logic, 2 fins on series PMOS (NOR gates) and the TSPC stage-2 pull-down.
-* Measured (first cut, tt): `signoff sim signoff/pasco.toml divider --corner tt`, run folder
-*   build/signoff/pasco.sim.divider/spec/divider/tt: figures in the bench's output (see
-*   benches/divider.sh); the fuller record follows in this comment once all cases are in.
+* Measured: `signoff sim signoff/pasco.toml divider --corner tt` (run folder
+*   build/signoff/pasco.sim.divider/spec/divider/tt; first run, the last 12 fb periods averaged,
+*   outbuf with 3/3, 10/10, 32/32 fins): ring at band 6, vctrl 0.325 V, Tvco 304.5 ps (3.28 GHz);
+*   ratio_err_ppm_a = -41.2 (M 12, Fi 3), _b = -43.6 (M 9, Fi 7), _c = -2.0 (M 14, integer);
+*   ck_min_high_ps = 151.0, ck_min_low_ps = 147.2 (no short pulse: no glitch from reset's
+*   release on); clkout_rise_ps = 25.0. The fractional errors come from the ring's uneven phase
+*   spacing over a window of 12 divisions (docs/notes/divider-ratio-window.md); the bench now
+*   averages 16. Single stepped ck periods read 1.11 to 1.15 Tvco (9/8 nominal).
+*   Own deck (ngspice -b in /tmp/pasco_runs/divider, static n = 12, sel = 3): fb period
+*   3750 ps = 12.0 Tvco; ptr settled on the target.
+*   Not run yet: ss_hot and ff_cold (started, cut short for time), mismatch.
+*   Device count 332, over the 250 aimed at: the en flops' decode (8 x 13) and the Gray
+*   pointer's compare and increment (72) are the bulk.
+*   Known: an operating point with this mux on the ring (the ring bench's start) did not
+*   converge in a test deck (docs/notes/divider-op-start.md).
 .subckt pasco_pmux vdd vss p0 p1 p2 p3 p4 p5 p6 p7 sel0 sel1 sel2 ld ck
 * level restoring inverters: r_k = NOT p_k at full vdd swing (r_k = p_(k+4) logically)
 Nr0n r0 p0 vss vss nmos_lvt nfin=2

@@ -1,0 +1,168 @@
+#!/bin/bash
+# Bench `divider`: pasco_pmux -> pasco_counter -> pasco_retime on transistors behind the real
+# ring (pasco_bias, pasco_ldo, pasco_vco), pasco_outbuf on p0 into 50 fF, the logic under d_cosim.
+# Run through signoff:
+#   signoff sim signoff/pasco.toml divider --corner tt
+# Decks: benches/divider_op.sp (the supply chain's operating point, written as initial
+# conditions) and benches/divider_case.sp (one transient a case, started from them with uic).
+# signoff lists the bench's cells as the four divider blocks; the ring's cells (pasco_bias,
+# pasco_ldo, pasco_vco) are taken from the cell netlist when it holds them and else included
+# from spice/ (the script says so on stderr).
+# The ring runs at a fixed band and vctrl (band 6, 0.325 V by default; DIVIDER_BAND and
+# DIVIDER_VCTRL override them). Three cases, each an ngspice run of its own (one d_cosim a
+# process), with the fraction an exact number of eighths so that the MASH's output is 0 and
+# K = 8*M + Fi is constant (F = Fi * 65536):
+#   a  M = 12, Fi = 3  (K =  99, 12.375 VCO periods a division, 3 steps a division)
+#   b  M =  9, Fi = 7  (K =  79,  9.875, 7 steps in 9 periods)
+#   c  M = 14, Fi = 0  (K = 112, integer)
+# Each run: reset released at 3 ns, then 21 divisions' worth of time at a bound of 0.40 ns a
+# VCO period. Measured on the last DIVIDER_NMEAS (16) fb periods: their mean against the mean
+# VCO period on p0 (through vreg/2) over the same span. The pointer's position repeats every
+# 8 divisions, so over a multiple of 8 the ring's phase-spacing errors cancel from the mean
+# (a single division is longer or shorter by the spacing errors of the eighths it steps over).
+# Figures, one `name = number` line each:
+#   ratio_err_ppm_a, _b, _c   (mean fb period / mean Tvco) / (K/8) - 1, in ppm
+#   ck_min_high_ps, ck_min_low_ps   the shortest high and low pulses of ck (at vdd/2) from the
+#                 reset's release to the end, over the three runs (a glitch shows as a short pulse)
+#   clkout_rise_ps  the slowest 20-80 % rise of clkout (50 fF) in the measured windows
+#   tvco_ps_a, _b, _c  the mean VCO period in each window; vreg_v the mean vreg of run a
+#   fb_spread_ps_a, _b, _c  the largest minus the smallest fb period in the window (the ring's
+#                 phase-spacing errors, summed over the eighths that a division steps over)
+# The script stops with a non-zero exit when ngspice fails, a measure fails, an analysis ends
+# short, or a window holds too few edges.
+set -euo pipefail
+. benches/lib/spice.sh
+need_signoff_env
+ROOT=$(pwd)
+KIT="$ROOT/build/kit/asap7sc7p5t_28_L_osdi.sp"
+[ -s "$KIT" ] || bash benches/lib/kit_cells.sh "$KIT" >&2
+need_file "$KIT" "the kit's cells in OSDI form"
+MEAS="$ROOT/build/cmake/measure/pasco_measure"
+[ -x "$MEAS" ] || { echo "divider: $MEAS is missing (make build)" >&2; exit 3; }
+COSIM="$ROOT/build/cosim/pasco_logic.so"
+need_file "$COSIM" "the logic's d_cosim library (make build)"
+VDD=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
+BAND=${DIVIDER_BAND:-6}
+VCTRL=${DIVIDER_VCTRL:-0.325}
+TSTEP=${DIVIDER_TSTEP:-3e-12}
+NMEAS=${DIVIDER_NMEAS:-16}
+TRST=3e-9
+CASES=${DIVIDER_CASES:-a b c}
+
+# The ring's cells: from signoff's cell netlist when the bench lists them, else from spice/.
+RINGCELLS=""
+for c in pasco_bias pasco_ldo pasco_vco; do
+  if ! grep -q "/$c\.sp" "$SIGNOFF_NETLIST"; then
+    need_file "$ROOT/spice/$c.sp" "the cell $c"
+    RINGCELLS+=".include \"$ROOT/spice/$c.sp\"\\n"
+    echo "divider: $c is not in the bench's cell netlist; included from spice/$c.sp" >&2
+  fi
+done
+cd "$SIGNOFF_DIR"
+
+fill() {  # fill TEMPLATE OUT KEY=VALUE...
+  local tpl=$1 out=$2; shift 2
+  cp "$ROOT/benches/$tpl" "$out"
+  local kv
+  for kv in "$@"; do
+    K="@${kv%%=*}@" V="${kv#*=}" perl -0pi -e 's/\Q$ENV{K}\E/$ENV{V}/g' "$out"
+  done
+  perl -0pi -e 's/\\n/\n/g' "$out"
+  ! grep -q '@[A-Z0-9]*@' "$out" || { echo "divider: unfilled field in $out" >&2; exit 3; }
+}
+bandbits=(B0=$(( BAND & 1 )) B1=$(( (BAND >> 1) & 1 )) B2=$(( (BAND >> 2) & 1 )) B3=$(( (BAND >> 3) & 1 )))
+common=(HEADER="$SIGNOFF_HEADER" NETLIST="$SIGNOFF_NETLIST" RINGCELLS="$RINGCELLS" KIT="$KIT"
+        VCTRL="$VCTRL" "${bandbits[@]}")
+
+# ---- deck 1: the operating point, then the ring's start (q0 high, q4 low)
+fill divider_op.sp divider_op.sp "${common[@]}"
+# The stepping that finds this point meets singular matrices on its way at the inner nodes of
+# the ring's MOS capacitors and reports them as warnings; spice_run would take those for a
+# fault, so this run is checked here: exit status, no error, stepping completed, echo reached.
+rc=0; ngspice -b divider_op.sp > divider_op.log 2>&1 || rc=$?
+[ "$rc" = 0 ] || { echo "divider: ngspice exited with $rc on divider_op.sp" >&2; tail -n 20 divider_op.log >&2; exit 4; }
+! grep -i -E '^ *error|error:|aborted|failed|timestep too small|no simulations run' divider_op.log | grep -v -i 'unrecognized parameter' | grep -q . \
+  || { echo "divider: the operating point failed (divider_op.log)" >&2; exit 5; }
+grep -q 'stepping completed' divider_op.log && grep -q '^pasco_op_done = 1' divider_op.log \
+  || { echo "divider: no operating point (divider_op.log)" >&2; exit 6; }
+need_file divider_op.ic "the operating point's node file"
+q0=$(awk -v v="$VDD" 'BEGIN { printf "%.4g", 0.8 * v }')
+sed -e '/^\*/d' -e "s/^\.ic v(xvco\.q0) = .*/.ic v(xvco.q0) = $q0/" \
+    -e 's/^\.ic v(xvco\.q4) = .*/.ic v(xvco.q4) = 0/' divider_op.ic > divider_ic.inc
+grep -q "xvco\.q0) = $q0" divider_ic.inc || { echo "divider: no ring node q0 in divider_op.ic" >&2; exit 6; }
+
+# ---- deck 2: one run a case, in parallel
+declare -A MC=( [a]="12 3" [b]="9 7" [c]="14 0" )
+pids=()
+for cs in $CASES; do
+  read -r m fi <<< "${MC[$cs]}"
+  f=$(( fi * 65536 ))
+  k=$(( 8 * m + fi ))
+  tstop=$(awk -v t="$TRST" -v k="$k" 'BEGIN { printf "%.6e", t + 21 * k / 8 * 0.40e-9 }')
+  src=""
+  for i in 0 1 2 3; do src+="Vm$i m$i 0 {$(( (m >> i) & 1 ))*vdd}\\n"; done
+  for i in $(seq 0 18); do src+="Vf$i f$i 0 {$(( (f >> i) & 1 ))*vdd}\\n"; done
+  fill divider_case.sp "divider_$cs.sp" "${common[@]}" COSIM="$COSIM" IC="$SIGNOFF_DIR/divider_ic.inc" \
+       TRST="$TRST" TRST2="$(awk -v t="$TRST" 'BEGIN{printf "%.6e", t + 20e-12}')" MFSRC="$src" \
+       TSTEP="$TSTEP" TSTOP="$tstop" CASE="$cs"
+  echo "$cs $m $fi $k $tstop" >> divider_cases.txt
+  ( spice_run "divider_$cs.sp" "divider_$cs.log" "$tstop" ) &
+  pids+=($!)
+done
+rc=0
+for p in "${pids[@]}"; do wait "$p" || rc=$?; done
+[ "$rc" = 0 ] || { echo "divider: a case's run failed (exit $rc)" >&2; exit "$rc"; }
+
+# ---- figures
+half=$(awk -v v="$VDD" 'BEGIN { printf "%.5g", v / 2 }')
+minhi=""; minlo=""; rise=""
+while read -r cs m fi k tstop; do
+  dat="divider_$cs.dat"
+  need_file "$dat" "the waveform of case $cs"
+  vreg=$(awk 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(vreg)") c = i; next }
+              { s += $c; n++ } END { if (n) printf "%.5g", s / n }' "$dat")
+  [ -n "$vreg" ] || { echo "divider: no vreg in $dat" >&2; exit 7; }
+  lvl=$(awk -v v="$vreg" 'BEGIN { printf "%.5g", v / 2 }')
+  # fb's rising edges after the reset
+  "$MEAS" periods "$dat" --col 'v(fb)' --level "$half" --hyst 0.05 --from "$TRST" --tstop "$tstop" > "fb_periods_$cs.txt" \
+    || { echo "divider: no fb periods in case $cs" >&2; exit 8; }
+  first=$("$MEAS" freq "$dat" --col 'v(fb)' --level "$half" --hyst 0.05 --from "$TRST" --tstop "$tstop" | sed -n 's/^first_edge_s = //p')
+  n=$(grep -c . "fb_periods_$cs.txt" || true)
+  [ "$n" -ge $(( NMEAS + 3 )) ] || { echo "divider: case $cs has $n fb periods, fewer than $(( NMEAS + 3 ))" >&2; exit 8; }
+  read -r ta tb < <(awk -v t0="$first" -v nm="$NMEAS" '{ t[NR] = (NR == 1 ? t0 : t[NR-1]) + $1; p[NR] = $1 }
+      END { tb = t[NR]; ta = t[NR - nm]; printf "%.9e %.9e\n", ta, tb }' "fb_periods_$cs.txt")
+  tfb=$(awk -v n="$n" -v nm="$NMEAS" 'NR > n - nm { s += $1; c++ } END { printf "%.9e", s / c }' "fb_periods_$cs.txt")
+  out=$("$MEAS" freq "$dat" --col 'v(p0)' --level "$lvl" --hyst 0.05 --from "$ta" --to "$tb" --tstop "$tstop") \
+    || { echo "divider: no VCO frequency in case $cs" >&2; exit 8; }
+  fv=$(echo "$out" | sed -n 's/^freq_hz = *//p')
+  [ -n "$fv" ] || { echo "divider: no VCO frequency in case $cs" >&2; exit 8; }
+  awk -v tfb="$tfb" -v fv="$fv" -v k="$k" -v cs="$cs" -v n="$n" -v nm="$NMEAS" -v f="fb_periods_$cs.txt" 'BEGIN {
+      tv = 1 / fv
+      printf "ratio_err_ppm_%s = %.4g\n", cs, ((tfb / tv) / (k / 8) - 1) * 1e6
+      printf "tvco_ps_%s = %.5g\n", cs, tv * 1e12
+      i = 0; lo = 1; hi = 0
+      while ((getline p < f) > 0) { i++; if (i > n - nm) { if (p < lo) lo = p; if (p > hi) hi = p } }
+      printf "fb_spread_ps_%s = %.4g\n", cs, (hi - lo) * 1e12 }'
+  [ "$cs" = a ] && echo "vreg_v = $vreg"
+  # ck pulses and clkout's rise
+  read -r hi lo rs < <(awk -v h="$half" -v vdd="$VDD" -v t0="$TRST" -v ta="$ta" -v tb="$tb" '
+      NR == 1 { for (i = 1; i <= NF; i++) { if ($i == "v(ck)") c = i; if ($i == "v(clkout)") o = i }; next }
+      { t = $1; v = $c; w = $o
+        if (NR > 2 && t > t0) {
+          if (pv <= h && v > h) { tx = pt + (h - pv) * (t - pt) / (v - pv); if (tf != "") { d = tx - tf; if (lo == "" || d < lo) lo = d }; tr = tx }
+          if (pv > h && v <= h) { tx = pt + (h - pv) * (t - pt) / (v - pv); if (tr != "") { d = tx - tr; if (hi == "" || d < hi) hi = d }; tf = tx }
+        }
+        if (NR > 2 && t > ta && t < tb) {
+          a = 0.2 * vdd; b = 0.8 * vdd
+          if (pw <= a && w > a) t20 = pt + (a - pw) * (t - pt) / (w - pw)
+          if (pw <= b && w > b && t20 != "") { r = pt + (b - pw) * (t - pt) / (w - pw) - t20; if (r > rmax) rmax = r; t20 = "" }
+        }
+        pt = t; pv = v; pw = w }
+      END { printf "%.6g %.6g %.6g\n", hi * 1e12, lo * 1e12, rmax * 1e12 }' "$dat")
+  minhi=$(awk -v a="$hi" -v b="$minhi" 'BEGIN { print (b == "" || a < b) ? a : b }')
+  minlo=$(awk -v a="$lo" -v b="$minlo" 'BEGIN { print (b == "" || a < b) ? a : b }')
+  rise=$(awk -v a="$rs" -v b="$rise" 'BEGIN { print (b == "" || a > b) ? a : b }')
+done < divider_cases.txt
+echo "ck_min_high_ps = $minhi"
+echo "ck_min_low_ps = $minlo"
+echo "clkout_rise_ps = $rise"

@@ -54,7 +54,14 @@
 *   Window: both currents within 10 % of their values at 0.325 V and within 5 % of each other.
 *   Against docs/architecture.md's window of 0.15 to 0.50 V: held at tt and ff_cold; at ss_hot
 *   (0.665 V, 125 C) the window is 0.149 to 0.490 V, 10 mV short at the top (the up side's
-*   three devices have 0.165 V there). Not run at ss -40 C or ff 125 C.
+*   three devices have 0.165 V there).
+*   The other temperature ends (signoff sim signoff/pasco.toml pump --corner ss_hot,ff_cold
+*   --at temp=-40,125 -j 4 --out build/signoff/pasco.sim.pump.temps), trim 6 at 0.325 V:
+*     ss, 0.665 V, -40 C: up / down 15.31 / 15.36 uA, window 0.092 to 0.559 V, gain 15.99 uA
+*     ff, 0.735 V, 125 C: up / down 49.29 / 49.35 uA, window 0.154 to 0.545 V, gain 49.10 uA,
+*       charge at zero error 0.52 fC (leakage, as at ss_hot)
+*   The pump's current follows pasco_bias's (6.0 uA at ss -40 C, 18.6 uA at ff 125 C against
+*   10 at tt), so Icp at trim 6 spans 15 to 49 uA over the corners and temperatures.
 *   Leakage: at ss_hot, with both switches off, the pump sources about 0.10 uA into out (the
 *   low-threshold devices' off current at 125 C: about 0.17 uA up, 0.06 uA down, much of it
 *   through the mirrors of the trimmed-off groups, whose sources the clamps hold at the rail;

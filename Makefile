@@ -34,14 +34,14 @@ sim: build
 	signoff sim signoff/pasco.toml loop --corner tt
 
 signoff: build
-	signoff run signoff/pasco.toml
+	signoff run signoff/pasco.toml -j $(NPROC)
 
 pending:
 	@echo "== signoff/pending: rows, cells and faults not met or not built yet =="
 	@cat signoff/pending
 
 test: check
-	signoff run signoff/pasco.toml; rc=$$?; \
+	signoff run signoff/pasco.toml -j $(NPROC); rc=$$?; \
 	echo "== signoff/pending: rows, cells and faults not met or not built yet =="; \
 	cat signoff/pending; exit $$rc
 

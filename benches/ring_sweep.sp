@@ -9,15 +9,17 @@
 * PWL source through 1 kohm (a DC level for each segment, moved with 20 ps edges), a real node;
 * the mux's output ck drives a kit inverter (INVx2) as the counter's input would.
 * The analysis uses KLU (docs/notes/loop-sparse-solver-stall.md).
-* The ring is started by its initial condition: q0 high and q4 low while the operating point
-* is found (everything else, LDO and bias included, starts at its DC point), released at t = 0.
+* Start: a power-up, as in the closed-loop deck. vdd ramps from 0 to {vdd} in the first
+* nanosecond and en follows it through 1 kohm; the analysis starts from 0 V on every node (uic)
+* but one node of the ring (q0 at 0.3 V, so that the symmetric ring starts at once). No operating
+* point is sought: with the phase mux's flops in the deck ngspice found none (gmin and source
+* stepping failed); bias, LDO and ring start up in the first segment, which is 45 ns longer.
 .include "@HEADER@"
 .include "@NETLIST@"
 .include "@KIT@"
-.options method=trap gminsteps=0 klu
-Vdd vdd 0 {vdd}
-Ven ensrc 0 {vdd}
-Ren ensrc en 1k
+.options method=trap klu
+Vdd vdd 0 PWL(0 0 1n {vdd})
+Ren vdd en 1k
 Xbias vdd 0 en vbn vbp vref pasco_bias
 Xldo vdd 0 en vref vbn vreg pasco_ldo
 Vctl vcsrc 0 PWL(@VCTRL@)
@@ -38,13 +40,13 @@ Rsel2 selsrc sel2 1k
 Rld selsrc ld 1k
 Xmux vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 sel0 sel1 sel2 ld ck pasco_pmux
 Xckl 0 vdd ck ckb INVx2_ASAP7_75t_L
-.ic v(xvco.q0)=0.55 v(xvco.q4)=0
+.ic v(xvco.q0)=0.3
 .control
 save v(p0) v(vreg) v(vctrl)
-tran @TSTEP@ @TSTOP@ 0 @TSTEP@
+tran @TSTEP@ @TSTOP@ 0 @TSTEP@ uic
 let pasco_tlast = time[length(time)-1]
 echo "pasco_tend = $&pasco_tlast"
-meas tran vreg_v avg v(vreg) from=1n to=@TSTOP@
+meas tran vreg_v avg v(vreg) from=45n to=@TSTOP@
 set wr_singlescale
 set wr_vecnames
 wrdata ring_sweep.dat v(p0) v(vreg)

@@ -13,20 +13,25 @@
 * quarter of the current (4 fins, 6k, 72k, 80k; docs/notes/bias-vref-headroom.md), which an
 * operating point at tt/ss_hot/ff_cold x -40/25/125 C puts at 0.539 to 0.555 V. The branch
 * runs four times the core's current so that it charges the filter quickly.
-* Filter: vref = r through Rf (8 Mohm) with Cf (0.2 pF), a 100 kHz low-pass: P3 has only
-* vdd - vref = 0.15 V across it, and r follows vdd by about 0.31 V/V. A PMOS (Nbyp, 4 fins)
-* across Rf bypasses the filter while its gate dly, which follows en through Rdl (450 kohm)
-* and Cdl (0.1 pF), is low: shorted for the first 10 ns or so after en, open by about 25 ns
-* (docs/notes/bias-vref-supply-rejection.md). Below 100 kHz the reference still follows vdd.
+* Filter: vref = r through Rf (50 kohm) with Cf (0.2 pF), a 16 MHz low-pass with a 10 ns time
+* constant, so that vref is up within the LDO's start-up: P3 has only vdd - vref = 0.15 V across
+* it, and r follows vdd by about 0.31 V/V, which the filter rejects above 16 MHz only. An
+* earlier cut had an 8 Mohm filter (100 kHz) with a PMOS bypass across it for the start-up,
+* turned off slowly by an RC from en: that device, passing from on to off with no voltage
+* across it, stopped every closed-loop and ring transient at a step above 4 ps ("Timestep too
+* small" about 10 ns after en; docs/notes/bias-bypass-timestep.md), so it went, and with it the
+* rejection from 100 kHz to 16 MHz (a supply-jitter matter, measured by a later bench).
 * Start-up: while vbn is low, Nns is off and y rises through Rsu (1 Mohm, from vdd through Npsw
 * while en is high); Nk then pulls vbp down and current flows; once vbn is up, Nns holds y at a
 * few mV. Enable: enb = not en (Npi, Nni); en low holds vbp at vdd and vbn and r at vss (vref
-* follows through Nbyp, whose gate is then low), and Nnyo holds y low. No pull-down sits on
+* follows through Rf), and Nnyo holds y low. No pull-down sits on
 * vref itself: one leaked 3 nA at 125 C, 7 mV across 2 Mohm.
-* Devices: 16 FinFETs.
+* Devices: 15 FinFETs.
 *
-* Measured by the bench ldo (the LDO with the real ring running as its load, started from 0 V
-* with en high through 1 kohm; AC about the operating point), with
+* Measured (with the earlier 8 Mohm filter and its bypass; the bench ldo has not been run again
+* since the filter became 50 kohm, so the rejection figures below are those of that cut) by the
+* bench ldo (the LDO with the real ring running as its load, started from 0 V with en high
+* through 1 kohm; AC about the operating point), with
 *   signoff sim signoff/pasco.toml ldo --corner tt --out build/signoff/ldo_tt
 * in build/signoff/ldo_tt/spec/ldo/tt: vref_v = 0.5498, ibias_ua = 9.96 (a 4-fin nmos_lvt
 * mirror of vbn, drain at 0.3 V), vbn_v = 0.2983, vbp_v = 0.3873; the LDO's psrr_1mhz_db =
@@ -51,19 +56,15 @@ R2 r t {1.5k*rscale}
 Ra t gd {18k*rscale}
 Rb gd vss {20k*rscale}
 Nnd t gd vss vss nmos_lvt nfin=16
-Rf r vref {8Meg*rscale}
+Rf r vref {50k*rscale}
 Cf vref vss {0.2p*cscale}
-* start-up bypass of the filter: Nbyp shorts Rf until dly (en through Rdl, Cdl) has risen
-Nbyp vref dly r vdd pmos_lvt nfin=4
-Rdl en dly {450k*rscale}
-Cdl dly vss {0.1p*cscale}
 * start-up: y is high while vbn is low; Nk then pulls vbp down
 Npsw ru enb vdd vdd pmos_lvt nfin=1
 Rsu ru y {1Meg*rscale}
 Nns y vbn vss vss nmos_lvt nfin=2
 Nnk vbp y vss vss nmos_lvt nfin=1
 Nnyo y enb vss vss nmos_lvt nfin=1
-* enable: enb = not en; en low holds vbn and r at vss (vref follows through Nbyp) and vbp at vdd
+* enable: enb = not en; en low holds vbn and r at vss (vref follows through Rf) and vbp at vdd
 Npi enb en vdd vdd pmos_lvt nfin=1
 Nni enb en vss vss nmos_lvt nfin=1
 Npd1 vbp en vdd vdd pmos_lvt nfin=2
@@ -81,5 +82,4 @@ Cw8 ru vss {cwire}
 Cw9 y vss {cwire}
 Cw10 enb vss {cwire}
 Cw11 en vss {cwire}
-Cw12 dly vss {cwire}
 .ends pasco_bias

@@ -1,3 +1,177 @@
-* placeholder, replaced by the block design
-.subckt pasco_vco
-.ends
+* pasco_vco: four-stage differential ring oscillator with eight phases, lightly starved by
+* vctrl, with four binary-weighted switched-capacitor bands and a buffer on every phase.
+*
+* Topology. Eight ring nodes q0..q7 form four differential stages: q(k) is driven by a main
+* inverter from q(k+3) (indices mod 8), and a weaker latch inverter from q(k+4) holds q(k) and
+* q(k+4) complementary. Around the ring, q(k) = NOT q(k+3) delayed by one inverter, which
+* closes with eight inverter delays in a period: each delay is Tvco/8, so q(k) lags q(k-1) by
+* exactly one eighth of a period, the step of the phase mux. All NMOS sources share one node,
+* vsn, the starving node: a fixed footer (gate at vreg) carries most of the current, a second
+* footer with its gate on vctrl adds to it, and a PMOS from vreg into vsn, also gated by vctrl,
+* lifts vsn while vctrl is low. Higher vctrl gives more current and a higher frequency
+* (positive gain, docs/architecture.md). Cvsn (1 pF) holds vsn steady within a cycle, so the
+* footers act on the mean current and not on single edges. Bands: each bit b puts a MOS
+* capacitor of 38*2^b fins (gate on the ring node, source and drain on the bit's node x_b) on
+* every ring node; x_b is pulled to vss when the bit is set (the capacitor in inversion, its
+* full value) and to vreg when it is clear (gate at or below its channel: depleted, a small
+* value); a 10 Mohm keeper from each x_b to vreg gives it a DC path while both switches are off
+* at power-up (docs/notes/loop-start-singular-matrix.md). A higher code gives a lower frequency.
+* Phase buffers: p(k) = NOT q(k), an inverter from vreg on every node, so that every ring node
+* sees the same load whatever drives the phase (the mux's inputs and the output buffer).
+*
+* Sizes and why. Main inverters 32/40 fins (n/p) and latch inverters 12/16 fins, all at twice the
+* minimum length (l = 40 nm): flicker noise sets a ring's phase noise, and the longer channel
+* cuts it while the ring still reaches 3.5 GHz at the slow corner; the latch at 3/8 of the main
+* inverter keeps the pairs complementary without slowing the ring much. P/N 40/32 balances the
+* edges at vreg = 0.55 V. Footers 48 fins fixed and 40 fins on vctrl, and the 20-fin PMOS lift,
+* give a gain of about 0.6 of the frequency per volt over the 0.15 to 0.50 V window: light
+* starving, so that noise on vctrl moves the frequency little and the bands set the range. Band
+* capacitors 38, 76, 152 and 304 fins a node: each band spans about 20 % of its frequency over
+* the window and adjacent bands are 4 to 8 % apart, so the overlap is wide; 16 bands cover 1.9
+* to 5 GHz at tt. Band switches 4/2 to 32/16 fins (n/p) at l = 20 nm, scaled with the capacitance
+* they carry. Phase buffers 3/4 fins: a small load on the ring, enough to drive one mux input.
+* Devices: 91 FinFETs.
+*
+* Measured. Ring behind the LDO, every phase loaded by 0.6 fF (the deck of the bench ring,
+* benches/ring_sweep.sp, with capacitors in place of the mux: a development sweep, run folders
+* /tmp/pasco_runs/me/ring2_*, not kept), frequency at vctrl 0.15 / 0.50 V:
+*   tt 25 C:      band 0 4.13 / 4.95 GHz, band 6 2.85 / 3.52 GHz, band 15 1.94 / 2.46 GHz
+*   ss 125 C:     band 0 3.45 / 4.11 GHz, band 3 2.85 / 3.47 GHz, band 15 1.68 / 2.13 GHz
+*   ss -40 C:     band 0 3.87 / 4.63 GHz, band 15 1.98 / 2.47 GHz
+*   ff -40 C:     band 0 5.24 / 6.28 GHz, band 9 2.90 / 3.63 GHz, band 15 2.23 / 2.82 GHz
+* The ring draws 0.46 mA from vreg at 2.94 GHz at tt (bench ldo). With the phase mux as the load,
+* the oscillator gain of every band at the corner's temperature is the bench vco's:
+*   signoff sim signoff/pasco.toml vco --corner tt
+.subckt pasco_vco vreg vss vctrl band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7
+* ---- ring: q(k) = NOT q(k+3) through the main inverters; the latch holds q(k) and q(k+4) apart
+Nmn0 q0 q3 vsn vss nmos_lvt nfin=32 l=40n
+Nmp0 q0 q3 vreg vreg pmos_lvt nfin=40 l=40n
+Nmn1 q1 q4 vsn vss nmos_lvt nfin=32 l=40n
+Nmp1 q1 q4 vreg vreg pmos_lvt nfin=40 l=40n
+Nmn2 q2 q5 vsn vss nmos_lvt nfin=32 l=40n
+Nmp2 q2 q5 vreg vreg pmos_lvt nfin=40 l=40n
+Nmn3 q3 q6 vsn vss nmos_lvt nfin=32 l=40n
+Nmp3 q3 q6 vreg vreg pmos_lvt nfin=40 l=40n
+Nmn4 q4 q7 vsn vss nmos_lvt nfin=32 l=40n
+Nmp4 q4 q7 vreg vreg pmos_lvt nfin=40 l=40n
+Nmn5 q5 q0 vsn vss nmos_lvt nfin=32 l=40n
+Nmp5 q5 q0 vreg vreg pmos_lvt nfin=40 l=40n
+Nmn6 q6 q1 vsn vss nmos_lvt nfin=32 l=40n
+Nmp6 q6 q1 vreg vreg pmos_lvt nfin=40 l=40n
+Nmn7 q7 q2 vsn vss nmos_lvt nfin=32 l=40n
+Nmp7 q7 q2 vreg vreg pmos_lvt nfin=40 l=40n
+Nln0 q0 q4 vsn vss nmos_lvt nfin=12 l=40n
+Nlp0 q0 q4 vreg vreg pmos_lvt nfin=16 l=40n
+Nln1 q1 q5 vsn vss nmos_lvt nfin=12 l=40n
+Nlp1 q1 q5 vreg vreg pmos_lvt nfin=16 l=40n
+Nln2 q2 q6 vsn vss nmos_lvt nfin=12 l=40n
+Nlp2 q2 q6 vreg vreg pmos_lvt nfin=16 l=40n
+Nln3 q3 q7 vsn vss nmos_lvt nfin=12 l=40n
+Nlp3 q3 q7 vreg vreg pmos_lvt nfin=16 l=40n
+Nln4 q4 q0 vsn vss nmos_lvt nfin=12 l=40n
+Nlp4 q4 q0 vreg vreg pmos_lvt nfin=16 l=40n
+Nln5 q5 q1 vsn vss nmos_lvt nfin=12 l=40n
+Nlp5 q5 q1 vreg vreg pmos_lvt nfin=16 l=40n
+Nln6 q6 q2 vsn vss nmos_lvt nfin=12 l=40n
+Nlp6 q6 q2 vreg vreg pmos_lvt nfin=16 l=40n
+Nln7 q7 q3 vsn vss nmos_lvt nfin=12 l=40n
+Nlp7 q7 q3 vreg vreg pmos_lvt nfin=16 l=40n
+* ---- starving: the ring's shared source node vsn, held by a fixed and a controlled footer and
+* ---- pushed up by a PMOS while vctrl is low
+Nfix vsn vreg vss vss nmos_lvt nfin=48 l=40n
+Nctl vsn vctrl vss vss nmos_lvt nfin=40 l=40n
+Npctl vsn vctrl vreg vreg pmos_lvt nfin=20 l=40n
+Cvsn vsn vss {1p*cscale}
+* ---- bands: bit b puts a MOS capacitor of 38*2^b fins (gate on the ring node, source and drain
+* ---- on xb) on every ring node; xb is vss when the bit is set, vreg (capacitor depleted) when not
+Nsn0 x0 band0 vss vss nmos_lvt nfin=4 l=20n
+Nsp0 x0 band0 vreg vreg pmos_lvt nfin=2 l=20n
+Nsn1 x1 band1 vss vss nmos_lvt nfin=8 l=20n
+Nsp1 x1 band1 vreg vreg pmos_lvt nfin=4 l=20n
+Nsn2 x2 band2 vss vss nmos_lvt nfin=16 l=20n
+Nsp2 x2 band2 vreg vreg pmos_lvt nfin=8 l=20n
+Nsn3 x3 band3 vss vss nmos_lvt nfin=32 l=20n
+Nsp3 x3 band3 vreg vreg pmos_lvt nfin=16 l=20n
+Nc00 x0 q0 x0 vss nmos_lvt nfin=38 l=40n
+Nc01 x0 q1 x0 vss nmos_lvt nfin=38 l=40n
+Nc02 x0 q2 x0 vss nmos_lvt nfin=38 l=40n
+Nc03 x0 q3 x0 vss nmos_lvt nfin=38 l=40n
+Nc04 x0 q4 x0 vss nmos_lvt nfin=38 l=40n
+Nc05 x0 q5 x0 vss nmos_lvt nfin=38 l=40n
+Nc06 x0 q6 x0 vss nmos_lvt nfin=38 l=40n
+Nc07 x0 q7 x0 vss nmos_lvt nfin=38 l=40n
+Nc10 x1 q0 x1 vss nmos_lvt nfin=76 l=40n
+Nc11 x1 q1 x1 vss nmos_lvt nfin=76 l=40n
+Nc12 x1 q2 x1 vss nmos_lvt nfin=76 l=40n
+Nc13 x1 q3 x1 vss nmos_lvt nfin=76 l=40n
+Nc14 x1 q4 x1 vss nmos_lvt nfin=76 l=40n
+Nc15 x1 q5 x1 vss nmos_lvt nfin=76 l=40n
+Nc16 x1 q6 x1 vss nmos_lvt nfin=76 l=40n
+Nc17 x1 q7 x1 vss nmos_lvt nfin=76 l=40n
+Nc20 x2 q0 x2 vss nmos_lvt nfin=152 l=40n
+Nc21 x2 q1 x2 vss nmos_lvt nfin=152 l=40n
+Nc22 x2 q2 x2 vss nmos_lvt nfin=152 l=40n
+Nc23 x2 q3 x2 vss nmos_lvt nfin=152 l=40n
+Nc24 x2 q4 x2 vss nmos_lvt nfin=152 l=40n
+Nc25 x2 q5 x2 vss nmos_lvt nfin=152 l=40n
+Nc26 x2 q6 x2 vss nmos_lvt nfin=152 l=40n
+Nc27 x2 q7 x2 vss nmos_lvt nfin=152 l=40n
+Nc30 x3 q0 x3 vss nmos_lvt nfin=304 l=40n
+Nc31 x3 q1 x3 vss nmos_lvt nfin=304 l=40n
+Nc32 x3 q2 x3 vss nmos_lvt nfin=304 l=40n
+Nc33 x3 q3 x3 vss nmos_lvt nfin=304 l=40n
+Nc34 x3 q4 x3 vss nmos_lvt nfin=304 l=40n
+Nc35 x3 q5 x3 vss nmos_lvt nfin=304 l=40n
+Nc36 x3 q6 x3 vss nmos_lvt nfin=304 l=40n
+Nc37 x3 q7 x3 vss nmos_lvt nfin=304 l=40n
+* ---- keepers: each band node has a DC path while both of its switches are off (at power-up,
+* ---- before vreg rises, it would otherwise float on capacitors alone)
+Rkx0 x0 vreg {10Meg*rscale}
+Rkx1 x1 vreg {10Meg*rscale}
+Rkx2 x2 vreg {10Meg*rscale}
+Rkx3 x3 vreg {10Meg*rscale}
+* ---- phase buffers from vreg: p(k) = NOT q(k), each driving one input of the phase mux
+Nbn0 p0 q0 vss vss nmos_lvt nfin=3 l=20n
+Nbp0 p0 q0 vreg vreg pmos_lvt nfin=4 l=20n
+Nbn1 p1 q1 vss vss nmos_lvt nfin=3 l=20n
+Nbp1 p1 q1 vreg vreg pmos_lvt nfin=4 l=20n
+Nbn2 p2 q2 vss vss nmos_lvt nfin=3 l=20n
+Nbp2 p2 q2 vreg vreg pmos_lvt nfin=4 l=20n
+Nbn3 p3 q3 vss vss nmos_lvt nfin=3 l=20n
+Nbp3 p3 q3 vreg vreg pmos_lvt nfin=4 l=20n
+Nbn4 p4 q4 vss vss nmos_lvt nfin=3 l=20n
+Nbp4 p4 q4 vreg vreg pmos_lvt nfin=4 l=20n
+Nbn5 p5 q5 vss vss nmos_lvt nfin=3 l=20n
+Nbp5 p5 q5 vreg vreg pmos_lvt nfin=4 l=20n
+Nbn6 p6 q6 vss vss nmos_lvt nfin=3 l=20n
+Nbp6 p6 q6 vreg vreg pmos_lvt nfin=4 l=20n
+Nbn7 p7 q7 vss vss nmos_lvt nfin=3 l=20n
+Nbp7 p7 q7 vreg vreg pmos_lvt nfin=4 l=20n
+* ---- wire load on every local net
+Cwq0 q0 vss {cwire}
+Cwq1 q1 vss {cwire}
+Cwq2 q2 vss {cwire}
+Cwq3 q3 vss {cwire}
+Cwq4 q4 vss {cwire}
+Cwq5 q5 vss {cwire}
+Cwq6 q6 vss {cwire}
+Cwq7 q7 vss {cwire}
+Cwvsn vsn vss {cwire}
+Cwx0 x0 vss {cwire}
+Cwx1 x1 vss {cwire}
+Cwx2 x2 vss {cwire}
+Cwx3 x3 vss {cwire}
+Cwp0 p0 vss {cwire}
+Cwp1 p1 vss {cwire}
+Cwp2 p2 vss {cwire}
+Cwp3 p3 vss {cwire}
+Cwp4 p4 vss {cwire}
+Cwp5 p5 vss {cwire}
+Cwp6 p6 vss {cwire}
+Cwp7 p7 vss {cwire}
+Cwvc vctrl vss {cwire}
+Cwb0 band0 vss {cwire}
+Cwb1 band1 vss {cwire}
+Cwb2 band2 vss {cwire}
+Cwb3 band3 vss {cwire}
+.ends pasco_vco

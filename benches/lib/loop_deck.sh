@@ -18,12 +18,16 @@
 #               instance a run): no logic here, and n and sel are held low
 #
 # What sits at the bench's boundary, and how it reaches the IP:
-#   - vdd is the supply source;
+#   - vdd is the supply source, ramped from 0 to {vdd} in the first nanosecond (a power-up:
+#     with uic every node starts at 0 V, which is then the true state of the circuit; a
+#     supply present at t = 0 over nodes held at 0 V left floating nodes and a singular
+#     matrix in development runs);
 #   - the reference is a PULSE of 20 ps edges through 100 ohm into a kit buffer
 #     (BUFx4), whose output is the PLL's ref, so it arrives with a real source impedance
 #     and real edges;
-#   - en, band, trim and the logic's M and F are static DC levels: en, band and trim reach
-#     the IP through 1 kohm source resistances; M and F enter the logic through adc_bridge;
+#   - en follows the supply through 1 kohm; band, trim and the logic's M and F are static DC
+#     levels: band and trim reach the IP through 1 kohm source resistances; M and F enter the
+#     logic through adc_bridge;
 #   - rstb, which releases the divider and the logic, reaches them through a kit buffer;
 #   - the logic (pasco_logic, under d_cosim) is clocked by fb through adc_bridge, and its
 #     n and sel outputs reach the counter and mux through dac_bridge and kit buffers
@@ -31,7 +35,9 @@
 #   - clkout drives the serializer's clock input, taken as 50 fF;
 #   - the analysis starts from the .ic values with uic (no operating point: a ring has no
 #     useful one): the loop filter's nodes at VCTRL0, the preset control voltage; every other
-#     node at 0, so the bias and LDO start up before TRST.
+#     node at 0 but one node of the ring (q0, at 0.3 V: a symmetric differential ring started
+#     from an all-zero state sat still for 30 ns in a development run, until numerical noise
+#     started it), so the bias, LDO and ring start up with the supply ramp, before TRST.
 # The analysis uses KLU: with several kit cells (extracted, with parasitics) Sparse 1.3 let the
 # time step collapse in development runs (docs/notes/loop-sparse-solver-stall.md).
 write_loop_deck() {
@@ -43,14 +49,13 @@ write_loop_deck() {
     for i in $NETLISTS; do echo ".include $i"; done
     echo ".include $ROOT/build/kit/asap7sc7p5t_28_L_osdi.sp"
     echo ".include ${TOP:-$ROOT/spice/pasco_pll.sp}"
-    echo "Vdd vdd 0 {vdd}"
+    echo "Vdd vdd 0 PWL(0 0 1n {vdd})"
     echo "* reference: real edges through a source impedance into a kit buffer"
     echo "Vref refsrc 0 PULSE(0 {vdd} $TREF0 20p 20p 1.98n 4n)"
     echo "Rref refsrc refa 100"
     echo "Xrefbuf 0 vdd refa ref BUFx4_ASAP7_75t_L"
-    echo "* enable, band and trim: static DC levels, each through a 1 kohm source resistance"
-    echo "Ven ensrc 0 {vdd}"
-    echo "Ren ensrc en 1k"
+    echo "* enable: follows the supply; band and trim: static DC levels; each through 1 kohm"
+    echo "Ren vdd en 1k"
     for i in 0 1 2 3; do
       echo "Vband$i bandsrc$i 0 {$(( (BAND >> i) & 1 ))*vdd}"
       echo "Rband$i bandsrc$i band$i 1k"
@@ -82,7 +87,9 @@ write_loop_deck() {
     echo "Xpll vdd 0 en ref band0 band1 band2 band3 trim0 trim1 trim2 trim3"
     echo "+ n0 n1 n2 n3 sel0 sel1 sel2 rstb fb clkout vctrl pasco_pll"
     echo "Cload clkout 0 50f"
-    echo ".ic v(vctrl)=$VCTRL0 v(xpll.xlpf.mid)=$VCTRL0"
+    echo "* the filter at the preset; one ring node (q0) starts at 0.3 V so that the ring, symmetric"
+    echo "* by design, starts at once rather than from numerical noise"
+    echo ".ic v(vctrl)=$VCTRL0 v(xpll.xlpf.mid)=$VCTRL0 v(xpll.xvco.q0)=0.3"
     echo ".options method=trap klu"
     echo ".control"
     echo "tran $TSTEP $TSTOP 0 $TSTEP uic"

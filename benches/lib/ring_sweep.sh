@@ -9,7 +9,8 @@
 # and the control voltage moves only at the ends). Each segment lasts 6.5 periods of its band
 # at the slow end of the slowest corner (a bound, T(b) = 0.31 + 0.022*b ns): the first 2.3 let
 # the ring and the LDO settle after the step, the last 4.2 are measured; the first segment
-# gets 3 ns more and the first at each new control voltage 2 ns more. A segment's frequency is
+# gets 45 ns more (the power-up of bias, LDO and ring; the ring, symmetric, started 27 to 33 ns
+# after the supply in development runs of the closed loop) and the first at each new control voltage 2 ns more. A segment's frequency is
 # that of p0's rising edges through vreg/2 in its measured window (pasco_measure freq:
 # (edges - 1) / (last edge - first edge)); a window with fewer than 3 edges stops the bench.
 ring_sweep_run() {
@@ -28,7 +29,7 @@ ring_sweep_run() {
         for (k = 1; k <= nv; k++)
           for (i = 0; i < 16; i++) {
             b = (k % 2 == 1) ? i : 15 - i
-            extra = (j == 0) ? 3e-9 : ((i == 0) ? 2e-9 : 0)
+            extra = (j == 0) ? 45e-9 : ((i == 0) ? 2e-9 : 0)
             s = t + extra + 2.3 * T(b); e = s + 4.2 * T(b)
             printf "%d %d %s %.6e %.6e %.6e\n", j, b, V[k], t, s, e
             t = e; j++

@@ -21,6 +21,10 @@ need_signoff_env() {
 #   - a failed measure ("... failed!");
 #   - with TSTOP: a deck that did not echo "pasco_tend = T" with T >= TSTOP, which is how
 #     an analysis that ngspice cut short (and still exited 0 from) is caught.
+# A "singular matrix" warning alone is not a fault: ngspice's gmin and source stepping print it
+# on the way to an operating point that they then find (seen in the ring's deck with the phase
+# mux); an operating point that is not found ends in "op failed" or "timestep too small", and a
+# transient that stops early fails the TSTOP check.
 # Decks end their .control block with:
 #     let pasco_tlast = time[length(time)-1]
 #     echo "pasco_tend = $&pasco_tlast"
@@ -32,7 +36,7 @@ spice_run() {
   [ "$rc" = 0 ] || { echo "bench: ngspice exited with $rc on $deck (log $log)" >&2; tail -n 20 "$log" >&2; exit 4; }
   need_file "$log" "the ngspice log"
   local bad
-  bad=$(grep -n -i -E '^ *error|error:|aborted|interrupted|timestep too small|no simulations run|singular matrix|failed!|cannot|could not|not found|unknown (sub|model|parameter)|undefined' "$log" \
+  bad=$(grep -n -i -E '^ *error|error:|aborted|interrupted|timestep too small|no simulations run|failed!|cannot|could not|not found|unknown (sub|model|parameter)|undefined' "$log" \
         | grep -v -i -E 'unrecognized parameter \((version|coremod|capmod|nseg)\)' | head -n 5 || true)
   [ -z "$bad" ] || { echo "bench: ngspice reported a fault in $deck (log $log):" >&2; echo "$bad" >&2; exit 5; }
   if [ -n "$tstop" ]; then

@@ -12,12 +12,13 @@
 # preset band, trim and control voltage (benches/loop_presets.txt). The divider and logic
 # leave reset at TRST; a first, short run without the reference finds the time of the first
 # fb edge, and the reference's first edge is then placed 1 ns before it, so that the loop
-# starts with a 1 ns phase error. The main run then goes on for SETTLE (500 ns) and 100 more
+# starts with a 1 ns phase error. The main run then goes on for SETTLE (400 ns) and 100 more
 # reference cycles. The loop's slowest closed-loop pole, near the filter's zero, leaves a tail
-# of about 250 ns: a hand calculation of the linear loop (spice/pasco_lpf.sp's filter, 1.93
-# GHz/V, 25 uA) puts the mean frequency error of the last 100 cycles at 96 ppm after 500 ns for
-# the 1 ns step alone, and at 164 ppm with a 0.3 % error in the preset's frequency on top
-# (against 209 and 365 ppm after 300 ns), so the preset must be close.
+# of about 250 ns: a hand calculation of the linear loop (spice/pasco_lpf.sp's filter at its
+# designed 4 MHz) puts the mean frequency error of the last 100 cycles at 146 ppm after 400 ns
+# for the 1 ns step alone, 96 ppm after 500 ns and 209 ppm after 300 ns; a 0.3 % error in the
+# preset's frequency adds about 100 ppm at 400 ns, so the preset must be close. 400 ns is a
+# compromise with the run's cost (docs/notes/loop-timestep-cost.md).
 #
 # Prints (pasco_measure, from the waveform the main run writes):
 #   freq_error_ppm   mean VCO frequency over the last 100 reference cycles against
@@ -51,8 +52,8 @@ M=12; F=419430
 NF=$(awk -v m=$M -v f=$F 'BEGIN{printf "%.12f", m + f/524288}')
 HALF=$(awk -v v="$SIGNOFF_VDD" 'BEGIN{print v/2}')
 TRST=${LOOP_TRST:-50e-9}      # after the power-up: bias, LDO and ring are running by about 30 ns at tt
-TSTEP=${LOOP_TSTEP:-8e-12}     # 39 steps a cycle at 3.2 GHz: the loop sets the frequency, so the step bounds run time, not the figure
-SETTLE=${LOOP_SETTLE:-500e-9}    # from the first reference edge to the start of the last 100 cycles
+TSTEP=${LOOP_TSTEP:-3e-12}     # the kit's models stop ngspice at larger steps (docs/notes/loop-timestep-cost.md)
+SETTLE=${LOOP_SETTLE:-400e-9}    # from the first reference edge to the start of the last 100 cycles
 cd "$SIGNOFF_DIR"
 
 # 1. Without the reference: when does fb first rise after reset?

@@ -13,14 +13,15 @@
 * quarter of the current (4 fins, 6k, 72k, 80k; docs/notes/bias-vref-headroom.md), which an
 * operating point at tt/ss_hot/ff_cold x -40/25/125 C puts at 0.539 to 0.555 V. The branch
 * runs four times the core's current so that it charges the filter quickly.
-* Filter: vref = r through Rf (50 kohm) with Cf (0.2 pF), a 16 MHz low-pass with a 10 ns time
-* constant, so that vref is up within the LDO's start-up: P3 has only vdd - vref = 0.15 V across
-* it, and r follows vdd by about 0.31 V/V, which the filter rejects above 16 MHz only. An
+* Filter: vref = r through Rf (50 kohm) with Cf (50 fF), a 64 MHz low-pass with a 2.5 ns time
+* constant, so that vref is up within the LDO's start-up (with 0.2 pF, 10 ns, vreg was still
+* 1.5 % low 45 ns after the supply in the bench vco at tt, build/signoff/vco_tt): P3 has only vdd - vref = 0.15 V across
+* it, and r follows vdd by about 0.31 V/V, which the filter rejects above 64 MHz only. An
 * earlier cut had an 8 Mohm filter (100 kHz) with a PMOS bypass across it for the start-up,
 * turned off slowly by an RC from en: that device, passing from on to off with no voltage
 * across it, stopped every closed-loop and ring transient at a step above 4 ps ("Timestep too
 * small" about 10 ns after en; docs/notes/bias-bypass-timestep.md), so it went, and with it the
-* rejection from 100 kHz to 16 MHz (a supply-jitter matter, measured by a later bench).
+* rejection from 100 kHz to 64 MHz (a supply-jitter matter, measured by a later bench).
 * Start-up: while vbn is low, Nns is off and y rises through Rsu (1 Mohm, from vdd through Npsw
 * while en is high); Nk then pulls vbp down and current flows; once vbn is up, Nns holds y at a
 * few mV. Enable: enb = not en (Npi, Nni); en low holds vbp at vdd and vbn and r at vss (vref
@@ -28,19 +29,16 @@
 * vref itself: one leaked 3 nA at 125 C, 7 mV across 2 Mohm.
 * Devices: 15 FinFETs.
 *
-* Measured (with the earlier 8 Mohm filter and its bypass; the bench ldo has not been run again
-* since the filter became 50 kohm, so the rejection figures below are those of that cut) by the
-* bench ldo (the LDO with the real ring running as its load, started from 0 V with en high
-* through 1 kohm; AC about the operating point), with
-*   signoff sim signoff/pasco.toml ldo --corner tt --out build/signoff/ldo_tt
-* in build/signoff/ldo_tt/spec/ldo/tt: vref_v = 0.5498, ibias_ua = 9.96 (a 4-fin nmos_lvt
-* mirror of vbn, drain at 0.3 V), vbn_v = 0.2983, vbp_v = 0.3873; the LDO's psrr_1mhz_db =
-* -30.6 and psrr_worst_db = -10.5 (below 100 kHz, where vref follows vdd), bias included.
-* The same at --corner ss_hot (0.665 V, 125 C; build/signoff/ldo_ss_hot): vref_v = 0.5392,
-* ibias_ua = 10.81, psrr_worst_db = -6.8; at --corner ff_cold (0.735 V, -40 C;
-* build/signoff/ldo_ff_cold): vref_v = 0.5512, ibias_ua = 10.51; at --corner ss_hot
-* --at temp=-40 (build/signoff/ldo_ss_m40): vref_v = 0.5515, ibias_ua = 5.98; at
-* --corner ff_cold --at temp=125 (build/signoff/ldo_ff_125): vref_v = 0.5548, ibias_ua = 18.57.
+* Measured by the bench ldo (the LDO with the real ring running as its load, started from 0 V
+* with en high through 1 kohm; AC about the operating point), with
+*   signoff sim signoff/pasco.toml ldo --corner tt --out build/signoff/ldo_tt2
+* in build/signoff/ldo_tt2/spec/ldo/tt: vref_v = 0.5496, ibias_ua = 9.96 (a 4-fin nmos_lvt
+* mirror of vbn, drain at 0.3 V), vbn_v = 0.2983, vbp_v = 0.3873; the LDO's start_ns = 11.9,
+* psrr_1mhz_db = -10.4, psrr_10mhz_db = -10.4, psrr_100mhz_db = -23.4, bias included: the
+* reference now follows vdd up to 64 MHz, where the earlier cut (8 Mohm filter with its bypass,
+* run build/signoff/ldo_tt) gave -30.6 dB at 1 MHz and -48.3 dB at 10 MHz. The other corners
+* were run with that earlier cut only (build/signoff/ldo_ss_hot, ldo_ff_cold, ldo_ss_m40,
+* ldo_ff_125: vref_v 0.539 to 0.555 V, ibias_ua 6.0 to 18.6); not run again since.
 .subckt pasco_bias vdd vss en vbn vbp vref
 * core: N1 diode (4 fins, its gate is vbn), N2 (16 fins, K = 4) over R1, P1 diode (vbp), P2
 Nn1 vbn vbn vss vss nmos_lvt nfin=4
@@ -57,7 +55,7 @@ Ra t gd {18k*rscale}
 Rb gd vss {20k*rscale}
 Nnd t gd vss vss nmos_lvt nfin=16
 Rf r vref {50k*rscale}
-Cf vref vss {0.2p*cscale}
+Cf vref vss {50f*cscale}
 * start-up: y is high while vbn is low; Nk then pulls vbp down
 Npsw ru enb vdd vdd pmos_lvt nfin=1
 Rsu ru y {1Meg*rscale}

@@ -19,7 +19,12 @@
 * Sizes: one fin, but the TSPC stage-2 pull-down and stage-3 PMOS (2 fins, see pasco_retime)
 *   and the NOR gates' series PMOS (2 fins). The longest path (ck -> c0 -> b2 -> b3 -> dec3
 *   -> d3) is about seven gate delays, far inside a VCO period (250 ps at 4 GHz).
-* Measured: `signoff sim signoff/pasco.toml divider --corner tt` (run folder
+* Measured: `signoff sim signoff/pasco.toml divider --corner tt --out build/signoff/divider_tt`
+*   (run folder build/signoff/divider_tt/spec/divider/tt; the blocks as they stand, the last 16
+*   fb periods averaged): ring at band 6, vctrl 0.325 V, Tvco 309.4 ps; ratio_err_ppm_a = -0.36
+*   (M 12, Fi 3), _b = 2.12 (M 9, Fi 7), _c = -0.16 (M 14, integer); ck_min_high_ps = 153.4,
+*   ck_min_low_ps = 145.5 (no glitch); clkout_rise_ps = 17.1 (20-80 %, 50 fF); vreg 0.551 V.
+* An earlier run: `signoff sim signoff/pasco.toml divider --corner tt` (run folder
 *   build/signoff/pasco.sim.divider/spec/divider/tt; first run, the last 12 fb periods averaged,
 *   outbuf with 3/3, 10/10, 32/32 fins): ring at band 6, vctrl 0.325 V, Tvco 304.5 ps (3.28 GHz);
 *   ratio_err_ppm_a = -41.2 (M 12, Fi 3), _b = -43.6 (M 9, Fi 7), _c = -2.0 (M 14, integer);

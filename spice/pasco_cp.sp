@@ -65,7 +65,7 @@
 *   Leakage: at ss_hot, with both switches off, the pump sources about 0.10 uA into out (the
 *   low-threshold devices' off current at 125 C: about 0.17 uA up, 0.06 uA down, much of it
 *   through the mirrors of the trimmed-off groups, whose sources the clamps hold at the rail;
-*   a DC operating point of the static deck, run by hand with the cascodes at 8 fins a unit).
+*   a DC operating point of the static deck, run outside the bench with the cascodes at 8 fins a unit).
 *   That is the 0.44 fC a cycle at zero phase error there; the loop would settle with fb about
 *   16 ps ahead of ref to cancel it. Not compensated in this cut.
 .subckt pasco_cp vdd vss up upb dn dnb vbn vbp trim0 trim1 trim2 trim3 out

@@ -25,7 +25,13 @@
 * Devices: 11 FinFETs.
 *
 * Measured by the bench ldo (the ring pasco_vco running as the load at band 8 and vctrl 0.325 V,
-* started from 0 V with en high through 1 kohm; AC with the ring as its mean resistance), with
+* started from 0 V with en high through 1 kohm; AC with the ring as its mean resistance). With
+* the bias's present reference filter (50 kohm, 50 fF, no bypass; spice/pasco_bias.sp):
+*   signoff sim signoff/pasco.toml ldo --corner tt --out build/signoff/ldo_tt2
+* vreg_v = 0.5509, start_ns = 11.9, psrr_1mhz_db = -10.4, psrr_10mhz_db = -10.4,
+* psrr_100mhz_db = -23.4 (the reference now follows vdd up to 64 MHz), load_reg_mv_per_ma = 4.3,
+* loop_dc_db = 43.9, ugb_mhz = 77.0, pm_deg = 78.7. The figures below are of the bias's
+* earlier cut (8 Mohm filter with a start-up bypass), not run again since:
 *   signoff sim signoff/pasco.toml ldo --corner tt --out build/signoff/ldo_tt
 * in build/signoff/ldo_tt/spec/ldo/tt: vreg_v = 0.5511 (vref 0.5498), iring_ma = 0.461,
 * fring_ghz = 2.939, start_ns = 10.8 (en to vreg within 2 %), start_peak_v = 0.553,

@@ -19,7 +19,7 @@ ring_sweep_run() {
   meas="$root/build/cmake/measure/pasco_measure"
   [ -x "$meas" ] || { echo "ring sweep: $meas is missing (make build)" >&2; exit 3; }
   vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
-  tstep=${RING_TSTEP:-4e-12}
+  tstep=${RING_TSTEP:-2e-12}   # 3 ps stopped ngspice at ff_cold, -40 C (docs/notes/loop-timestep-cost.md)
   (
     cd "$SIGNOFF_DIR"
     awk -v vl="$vlist" '

@@ -11,8 +11,9 @@ gives what the others may rely on. Ports are in the order of the block's `.subck
   phase buffers also run from `vreg`, so `p0..p7` swing 0 to `vreg`; the blocks that receive
   them (`pasco_pmux`, `pasco_outbuf`) restore full `vdd` swing in their first stage.
 - `vctrl`: the loop filter's node. The control window, the span over which the charge pump
-  holds its current, is 0.15 to 0.50 V (to be confirmed by the pump's bench at every corner;
-  the ring bench sweeps exactly this window).
+  holds its current, is 0.15 to 0.50 V, which the ring bench sweeps. The pump's bench measured
+  0.114 to 0.559 V at tt and 0.099 to 0.599 V at ff_cold, but 0.149 to 0.490 V at ss_hot: the
+  window is 10 mV short at the slow corner's top (spice/pasco_cp.sp).
 - Every local net carries `{cwire}` to `vss`. Resistors and capacitors are ideal,
   `{R*rscale}` and `{C*cscale}`.
 

@@ -13,6 +13,7 @@ point instead of 2. The bench ldo had met the same failure at ff_cold and had go
 conduction over tens of ns with almost no voltage across it. With that device deleted and
 nothing else changed, the same deck ran its 30 ns at 8 ps with 2.05 iterations a point.
 
-**Fix.** No bypass: the filter is 50 kohm with 0.2 pF (10 ns, 16 MHz), fast enough for the
-start-up on its own. The reference's rejection of supply ripple between 100 kHz and 16 MHz is
-lost with it; the supply-jitter bench that measures it comes later.
+**Fix.** No bypass: the filter is 50 kohm with 50 fF (2.5 ns, 64 MHz), fast enough for the
+start-up on its own. The reference's rejection of supply ripple between 100 kHz and 64 MHz is
+lost with it; the supply-jitter bench that measures it comes later. (A first choice of 0.2 pF,
+10 ns, left vreg 1.5 % low 45 ns after the supply.)

@@ -1,0 +1,97 @@
+# Pasco
+
+Pasco is a spread-spectrum transmit-clock PLL for the serializer of a serial-link PHY: 2.48 to
+3.5 GHz from a 250 MHz reference, fractional-N by multiphase switching (an eight-phase ring
+oscillator, a phase mux that steps the divider's clock in eighths of a VCO period, under a
+third-order MASH 1-1-1), 0.5 % triangle down-spread at 31.25 kHz, on the ASAP7 kit's
+low-threshold FinFETs at 0.7 V, -40 to 125 C. It is pre-layout and uses the kit's predictive
+models. A chip team receives SPICE netlists of the analog blocks (`spice/`), the logic in
+SystemVerilog (`rtl/`), a C++ loop model (`model/`, not built yet) and a datasheet (not written
+yet; `docs/architecture.md` holds the interface contract between the blocks).
+
+## Block diagram
+
+```
+ ref 250 MHz -> pasco_pfd -up/dn-> pasco_cp -> pasco_lpf -vctrl-> pasco_vco (4-stage ring, 16 bands) -p0..p7-> pasco_pmux -ck-> pasco_counter -tc-> pasco_retime -fb-+
+                  ^                   ^                              ^ vreg                                  ^ sel, ld=tc     ^ n                              |
+                  |             pasco_bias -vref-> pasco_ldo --------+             p0 -> pasco_outbuf -> clkout (50 fF)                                     |
+                  |                   +-- vbn/vbp to pump and LDO                                                                                           |
+                  +------------------------------------------------------------------------ logic (rtl/pasco_logic.sv: MASH 1-1-1 and divider control) <---+
+```
+
+Each analog block is one hand-written SPICE subcircuit in `spice/`, whose opening comment gives
+its topology, the reasons for its sizes and what its bench measured; `spice/pasco_pll.sp` wires
+them. The logic (`rtl/`) runs at the reference rate, clocked by `fb`; in ngspice it runs under
+`d_cosim` and reaches the transistor blocks through kit buffer cells.
+
+## Results
+
+Every figure below is from a simulation of the transistor netlists (transistors) or, where so
+marked, from a hand calculation; the C++ loop model is not built yet, so no figure comes from it.
+The run that made each figure is named. Rows of the specification not met or not built are in
+`signoff/pending`, which CI prints.
+
+| Figure | Value | Limit | Source | Run |
+|---|---|---|---|---|
+| Lock at typical, `lock_typical` (mean VCO frequency over the last 100 reference cycles, fractional N_F = 12.8) | LOCK_FIGURE | at most 200 ppm | transistors | LOCK_RUN |
+| Lock at every corner, `lock_corners` | not measured: the bench's 10-minute time-out in CI ends each run (pending) | at most 200 ppm | transistors | CI, `signoff run` |
+| Lowest frequency, `range_low` (band 15 at vctrl 0.15 V; worst of tt, ss_hot, ff_cold at -40 and 125 C) | RANGE_LOW | at most 2.48 GHz | transistors | RING_RUN |
+| Highest frequency, `range_high` (band 0 at vctrl 0.50 V; worst) | RANGE_HIGH | at least 3.5 GHz | transistors | RING_RUN |
+| Band overlap, `band_overlap` (worst adjacent pair) | OVERLAP | at least 5 % | transistors | RING_RUN |
+| Oscillator gain at mid-window, band 6 (the band of 3.2 GHz at tt) | KVCO | (design input) | transistors | VCO_RUN |
+| Loop bandwidth and peaking at tt, band 6, trim 4 | 4.0 MHz, 1.12 dB | 3 to 5 MHz, under 1.5 dB | hand calculation of the linear loop from the measured gain and pump current (spice/pasco_lpf.sp); the model's rows are pending | - |
+| Pump current at trim 6, vctrl 0.325 V, up / down | 26.06 / 26.19 uA (window 0.114 to 0.559 V; 0.149 to 0.490 V at ss_hot) | - | transistors | `signoff sim signoff/pasco.toml pump --corner tt`, build/signoff/pasco.sim.pump |
+| PFD shortest up/dn pulse (reset delay), no dead zone down to 5 ps | 66 ps | - | transistors | as above |
+| LDO output, start-up, rejection at 1 / 10 / 100 MHz (tt) | 0.551 V, 11.9 ns, -10.4 / -10.4 / -23.4 dB | - | transistors | `signoff sim signoff/pasco.toml ldo --corner tt`, build/signoff/ldo_tt2 |
+| Divider ratio error against K/8, cases 12.375 / 9.875 / 14 (tt) | DIVIDER | - | transistors, logic under d_cosim | DIVIDER_RUN |
+| MASH: mean output over 2^16 cycles equals F's fraction; range -3..+4; first 32 outputs against a C++ reference | all pass | - | logic (Verilator) | `make check` |
+| Output bits unknown after reset, `logic_reset` | 0 bits | 0 | logic (Icarus) | `make check`, and bench reset in CI |
+
+
+Random jitter and phase noise are not estimated yet (the `.noise` and impulse-sensitivity
+estimate comes with the loop model). No figure here is a random jitter.
+
+## Commands
+
+    make sim     # the main job: the closed loop on transistors at the typical corner, printing its figures
+    make test    # what .ci/run calls: build, unit tests, `signoff run signoff/pasco.toml` whole, and signoff/pending
+
+`make sim` runs `signoff sim signoff/pasco.toml loop --corner tt`: the whole loop (`pasco_pll`,
+every block as transistors) with the MASH acting, in fractional mode at N_F = 12.8 (3.2 GHz),
+from a preset band, trim and control voltage with a 1 ns phase error. It prints
+`freq_error_ppm` (the mean VCO frequency over the last 100 reference cycles against
+N_F x 250 MHz), the error over the 50 cycles before them, the start's phase error, the final
+control voltage and the cost of the run. `make build` alone builds the kit-cell copy, the
+measurement tool, the logic's tests and its d_cosim library; `make check` runs the unit tests.
+
+`.ci/run` installs what it uses (Debian packages through apt where missing), builds from source,
+runs `make test` and prints its wall time. It expects `../shared` beside the clone.
+
+### Tools
+
+The project needs `signoff`, the machine's sign-off command: `make test` ends with
+`signoff run signoff/pasco.toml`, whose last line is its verdict. Only SIGNOFF PASS is signed
+off; SIGNOFF OPEN means that everything that failed is on `signoff/pending` with its reason.
+It also needs ngspice 45 with the kit's BSIM-CMG OSDI models (`$PDK_ROOT/asap7`), Verilator,
+Icarus Verilog, g++ and cmake.
+
+## Cost of a run
+
+COST_TABLE
+
+## Layout of the project
+
+- `spice/` one block a file, and `pasco_pll.sp`, the top (wiring only)
+- `rtl/` the logic: `pasco_mash.sv`, `pasco_divctl.sv`, `pasco_logic.sv`
+- `benches/` the benches' scripts and decks (`loop`, `ring`, `vco`, `ldo`, `pump`, `divider`,
+  `reset`), `benches/lib/` their shared shell code and the loop deck's writer,
+  `benches/behavioural/` the stand-ins of the development deck (no signoff bench uses them),
+  `benches/dev/` development decks
+- `measure/` the C++ measurement code (`pasco_measure`: frequency, time-interval error,
+  periods, lock), with its known-answer tests in `tests/measure/`
+- `tests/logic/` the logic's Verilator known-answer tests and the Icarus reset bench;
+  `tests/cases/` the inputs the tests use
+- `signoff/` the configuration (`pasco.toml`), the locked copy of the limits
+  (`pasco.limits.toml`) and `pending`
+- `docs/architecture.md` the contract between the blocks; `docs/notes/` one note for each design
+  failure met, with its cause and fix

@@ -42,7 +42,7 @@ pending:
 	@cat signoff/pending
 
 test: check
-	signoff run signoff/pasco.toml -j $(NPROC); rc=$$?; \
+	rc=0; signoff run signoff/pasco.toml -j $(NPROC) || rc=$$?; \
 	echo "== signoff/pending: rows, cells and faults not met or not built yet =="; \
 	cat signoff/pending; exit $$rc
 

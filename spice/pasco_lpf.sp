@@ -18,9 +18,8 @@
 * peaking 1.35 and 1.04 dB (hand calculation of the equation above; the C++ loop model that
 * holds the bandwidth and peaking rows is not built yet).
 *
-* With the phase mux as the ring's load (bench vco at tt, build/signoff/vco_tt, a run that
-* stopped at 284 of its 290 ns, its last segments missing), band 6's gain at the middle of the
-* window is 2.27 GHz/V, and the pump gives 26.1 uA at trim 6 (bench pump at tt): by the same
+* With the phase mux as the ring's load (bench vco at tt, build/signoff/vco_tt3), band 6's gain
+* at the middle of the window is 2.275 GHz/V, and the pump gives 26.1 uA at trim 6 (bench pump at tt): by the same
 * equation the loop's bandwidth is then 5.0 MHz and its peaking 0.96 dB at trim 6; trim 4
 * (about 21 uA) brings it back to 4.0 MHz, 1.12 dB. The trim that holds 4 MHz over M and bands is the
 * sequencer's (not built yet); the loop bench runs at trim 4 at tt (benches/loop_presets.txt).

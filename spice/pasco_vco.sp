@@ -40,8 +40,16 @@
 *   ss -40 C:     band 0 3.87 / 4.63 GHz, band 15 1.98 / 2.47 GHz
 *   ff -40 C:     band 0 5.24 / 6.28 GHz, band 9 2.90 / 3.63 GHz, band 15 2.23 / 2.82 GHz
 * The ring draws 0.46 mA from vreg at 2.94 GHz at tt (bench ldo). With the phase mux as the load,
-* the oscillator gain of every band at the corner's temperature is the bench vco's:
-*   signoff sim signoff/pasco.toml vco --corner tt
+* the oscillator gain of every band at the corner's temperature, from
+*   signoff sim signoff/pasco.toml vco --corner tt --out build/signoff/vco_tt3
+* (3 ps step; figures in build/signoff/vco_tt3/spec/vco/tt): kvco at the window's middle (0.25 to
+* 0.40 V) 2.755 GHz/V for band 0 down to 1.729 GHz/V for band 15, 2.275 GHz/V for band 6;
+* band 6 gives 2.856 / 3.056 / 3.232 / 3.397 / 3.533 GHz at 0.15 / 0.25 / 0.325 / 0.40 / 0.50 V,
+* band 0 4.143 to 4.962 GHz and band 15 1.942 to 2.461 GHz over the window. The bench ring at
+* tt, ss_hot and ff_cold, -40 and 125 C: f_low 1.62 (ss_hot, 125 C) to 2.23 GHz (ff_cold, -40 C),
+* f_high 3.90 (ss_hot, 125 C) to 6.29 GHz (ff_cold, -40 C), overlap of adjacent bands at least
+* 10.1 % (build/signoff/ring_all at 3 ps, with its ff_cold -40 C point from
+* build/signoff/ring_ffm40_2ps at 2 ps).
 .subckt pasco_vco vreg vss vctrl band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7
 * ---- ring: q(k) = NOT q(k+3) through the main inverters; the latch holds q(k) and q(k+4) apart
 Nmn0 q0 q3 vsn vss nmos_lvt nfin=32 l=40n

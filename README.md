@@ -33,17 +33,17 @@ The run that made each figure is named. Rows of the specification not met or not
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| Lock at typical, `lock_typical` (mean VCO frequency over the last 100 reference cycles, fractional N_F = 12.8) | LOCK_FIGURE | at most 200 ppm | transistors | LOCK_RUN |
+| Lock at typical, `lock_typical` (mean VCO frequency over the last 100 reference cycles, fractional N_F = 12.8) | not measured yet (pending): CI's run of bench `loop` is ended by its time-out before the first 70 ns are simulated; LOCK_DEV | at most 200 ppm | transistors | CI, `signoff run` (see Cost of a run) |
 | Lock at every corner, `lock_corners` | not measured: the bench's 10-minute time-out in CI ends each run (pending) | at most 200 ppm | transistors | CI, `signoff run` |
-| Lowest frequency, `range_low` (band 15 at vctrl 0.15 V; worst of tt, ss_hot, ff_cold at -40 and 125 C) | RANGE_LOW | at most 2.48 GHz | transistors | RING_RUN |
-| Highest frequency, `range_high` (band 0 at vctrl 0.50 V; worst) | RANGE_HIGH | at least 3.5 GHz | transistors | RING_RUN |
-| Band overlap, `band_overlap` (worst adjacent pair) | OVERLAP | at least 5 % | transistors | RING_RUN |
-| Oscillator gain at mid-window, band 6 (the band of 3.2 GHz at tt) | KVCO | (design input) | transistors | VCO_RUN |
+| Lowest frequency, `range_low` (band 15 at vctrl 0.15 V; worst of tt, ss_hot, ff_cold at -40 and 125 C) | 2.229 GHz (ff_cold, -40 C); 1.62 to 2.23 GHz over the six points | at most 2.48 GHz | transistors | CI, `signoff run` (bench ring at tt, ss_hot, ff_cold, each at -40 and 125 C) |
+| Highest frequency, `range_high` (band 0 at vctrl 0.50 V; worst) | 3.902 GHz (ss_hot, 125 C); 3.90 to 6.29 GHz | at least 3.5 GHz | transistors | as above |
+| Band overlap, `band_overlap` (worst adjacent pair) | 10.14 % (ff_cold, -40 C); 10.1 to 22.0 % | at least 5 % | transistors | as above |
+| Oscillator gain at mid-window, band 6 (the band of 3.2 GHz at tt) | 2.275 GHz/V (band 0 2.755, band 15 1.729) | (design input) | transistors | `signoff sim signoff/pasco.toml vco --corner tt`, build/signoff/vco_tt3 |
 | Loop bandwidth and peaking at tt, band 6, trim 4 | 4.0 MHz, 1.12 dB | 3 to 5 MHz, under 1.5 dB | hand calculation of the linear loop from the measured gain and pump current (spice/pasco_lpf.sp); the model's rows are pending | - |
 | Pump current at trim 6, vctrl 0.325 V, up / down | 26.06 / 26.19 uA (window 0.114 to 0.559 V; 0.149 to 0.490 V at ss_hot) | - | transistors | `signoff sim signoff/pasco.toml pump --corner tt`, build/signoff/pasco.sim.pump |
 | PFD shortest up/dn pulse (reset delay), no dead zone down to 5 ps | 66 ps | - | transistors | as above |
 | LDO output, start-up, rejection at 1 / 10 / 100 MHz (tt) | 0.551 V, 11.9 ns, -10.4 / -10.4 / -23.4 dB | - | transistors | `signoff sim signoff/pasco.toml ldo --corner tt`, build/signoff/ldo_tt2 |
-| Divider ratio error against K/8, cases 12.375 / 9.875 / 14 (tt) | DIVIDER | - | transistors, logic under d_cosim | DIVIDER_RUN |
+| Divider ratio error against K/8, cases 12.375 / 9.875 / 14 (tt) | -0.36 / 2.12 / -0.16 ppm; shortest ck pulse 145 ps (no glitch); clkout rise 17.1 ps into 50 fF | - | transistors, logic under d_cosim | `signoff sim signoff/pasco.toml divider --corner tt`, build/signoff/divider_tt |
 | MASH: mean output over 2^16 cycles equals F's fraction; range -3..+4; first 32 outputs against a C++ reference | all pass | - | logic (Verilator) | `make check` |
 | Output bits unknown after reset, `logic_reset` | 0 bits | 0 | logic (Icarus) | `make check`, and bench reset in CI |
 
@@ -56,9 +56,13 @@ estimate comes with the loop model). No figure here is a random jitter.
     make sim     # the main job: the closed loop on transistors at the typical corner, printing its figures
     make test    # what .ci/run calls: build, unit tests, `signoff run signoff/pasco.toml` whole, and signoff/pending
 
-`make sim` runs `signoff sim signoff/pasco.toml loop --corner tt`: the whole loop (`pasco_pll`,
-every block as transistors) with the MASH acting, in fractional mode at N_F = 12.8 (3.2 GHz),
-from a preset band, trim and control voltage with a 1 ns phase error. It prints
+`make sim` runs `signoff sim signoff/pasco.toml loop_full --corner tt`: the whole loop
+(`pasco_pll`, every block as transistors) with the MASH acting, in fractional mode at
+N_F = 12 + 419430/2^19 = 12.8 (3.2 GHz, a fraction that is not a multiple of 1/8), from a preset
+band, trim and control voltage (benches/loop_presets.txt) with a 1 ns phase error, for 400 ns of
+settling and 100 measured reference cycles. It takes 2 to 3 hours of one core (see the cost
+below); bench `loop_full` is the bench `loop` without the 10-minute time-out that CI's run of
+`loop` has (docs/notes/loop-timestep-cost.md). It prints
 `freq_error_ppm` (the mean VCO frequency over the last 100 reference cycles against
 N_F x 250 MHz), the error over the 50 cycles before them, the start's phase error, the final
 control voltage and the cost of the run. `make build` alone builds the kit-cell copy, the
@@ -77,7 +81,15 @@ Icarus Verilog, g++ and cmake.
 
 ## Cost of a run
 
-COST_TABLE
+| What | Figure | Run |
+|---|---|---|
+| One Newton iteration of the whole transistor loop (about 770 BSIM-CMG devices, OSDI) | 7.4 ms (9.5 to 11 us a device) | development runs of the loop deck, /tmp/pasco_runs/me/ (not kept); docs/notes/loop-timestep-cost.md |
+| Largest time step at which the transistor decks run through | 3 ps for the loop and divider, 2 ps for the ring sweep (larger steps stopped ngspice) | as above |
+| Closed loop at tt: simulated ns per wall minute | 8.2 ns/min at a 4 ps step for the first 45 ns (3.8 iterations a point, 84 steps a VCO cycle at 3.2 GHz); the bench's own first run (70 ns at 3 ps, reference held low) did not end within 30 minutes in CI | development run diag/a (45 ns, 4 ps); CI, `signoff run`, build/signoff/pasco/spec/loop/tt |
+| Closed loop at tt: steps per VCO cycle | 104 at the bench's 3 ps step (the step is the bound: 1/(3.2 GHz x 3 ps)) | bench loop's settings |
+| Closed loop, whole bench run at one corner (about 0.9 us at 3 ps) | 2 to 3 hours of one core (estimate from the figures above); more than CI's 30 minutes, so CI ends it by time-out | - |
+| CI (`.ci/run` on a clean clone, 8 cores) | CI_WALL | CI_RUN |
+
 
 ## Layout of the project
 

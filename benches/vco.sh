@@ -15,9 +15,6 @@ set -euo pipefail
 . benches/lib/spice.sh
 . benches/lib/ring_sweep.sh
 need_signoff_env
-KIT="$(pwd)/build/kit/asap7sc7p5t_28_L_osdi.sp"
-[ -s "$KIT" ] || bash benches/lib/kit_cells.sh "$KIT" >&2
-need_file "$KIT" "the kit's cells in OSDI form"
 ring_sweep_run "0.15 0.25 0.325 0.40 0.50"
 awk '
   { f[$1 "," $2 + 0] = $3 / 1e9 }

@@ -16,6 +16,9 @@
 ring_sweep_run() {
   local vlist=$1 root meas vdd tstep tstop
   root=$(pwd)
+  local kit="$root/build/kit/asap7sc7p5t_28_L_osdi.sp"
+  [ -s "$kit" ] || bash benches/lib/kit_cells.sh "$kit" >&2
+  need_file "$kit" "the kit's cells in OSDI form"
   meas="$root/build/cmake/measure/pasco_measure"
   [ -x "$meas" ] || { echo "ring sweep: $meas is missing (make build)" >&2; exit 3; }
   vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
@@ -44,7 +47,7 @@ ring_sweep_run() {
         END { printf \" %.6e %g\n\", tstop, last }" ring_segments.txt
     }
     sed -e "s#@HEADER@#$SIGNOFF_HEADER#" -e "s#@NETLIST@#$SIGNOFF_NETLIST#" \
-        -e "s#@KIT@#$root/build/kit/asap7sc7p5t_28_L_osdi.sp#" \
+        -e "s#@KIT@#$kit#" \
         -e "s#@VCTRL@#$(pwl '$3')#" -e "s#@B0@#$(pwl 'int($2 / 1) % 2 * vdd')#" \
         -e "s#@B1@#$(pwl 'int($2 / 2) % 2 * vdd')#" -e "s#@B2@#$(pwl 'int($2 / 4) % 2 * vdd')#" \
         -e "s#@B3@#$(pwl 'int($2 / 8) % 2 * vdd')#" \

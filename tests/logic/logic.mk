@@ -14,7 +14,7 @@ COSIM_BUILD   := build/cosim
 LOGIC_DIR     := tests/logic
 LOGIC_RTL     := rtl/pasco_mash.sv rtl/pasco_divctl.sv rtl/pasco_logic.sv
 VERILATOR     ?= verilator
-# No -march=native (see the project's notes on the compiler).
+# No flags that tune for the host CPU (see the project's notes on the compiler).
 LOGIC_VFLAGS  := -Wall --x-assign unique --x-initial unique -O2 -j 1 \
                  -CFLAGS "-O2 -std=c++17 -I$(abspath $(LOGIC_DIR))"
 LOGIC_REF     := $(LOGIC_DIR)/mash_reference.cpp

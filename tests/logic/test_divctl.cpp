@@ -2,7 +2,7 @@
 //
 //  4a. After reset, before the first edge: sel = 0 and n = M (n follows M while it waits).
 //  4b. Typed known answers: a short sequence of (M, Fi, y) from reset and the (n, sel)
-//      expected after each edge, worked by hand from K = 8M + Fi + y.
+//      expected after each edge, worked out step by step from K = 8M + Fi + y.
 //  4c. Over many cycles of seeded random M (9..14), Fi (0..7) and y (-3..+4): every cycle
 //      n = floor(K/8) and (sel' - sel) mod 8 = K mod 8, and over the run
 //      sum(8 n + ((sel' - sel) mod 8)) == sum(K) exactly; n stays within 8..15.

@@ -10,7 +10,7 @@
 //      sum * Q == P * x. For odd x the period is a multiple of 2^16.
 //  2.  The output never leaves -3..+4, over long runs for many x, and both ends are reached.
 //  3.  The first 32 outputs equal the independent reference (mash_reference.cpp), whose own
-//      answers for x = 32768 (worked by hand) and x = 12345 are typed in below.
+//      answers for x = 32768 (worked out step by step from the equations) and x = 12345 are typed in below.
 //  Checker self-tests: the same checks, given a corrupted sequence, must report failure.
 #include <cstdint>
 #include <cstdio>
@@ -158,7 +158,7 @@ int main(int argc, char** argv) {
 
     // ---- 3: first 32 outputs against the independent reference -----------------------------
     {
-        // Typed known answers of the reference. x = 32768 by hand: the three residues run
+        // Typed known answers of the reference. x = 32768, worked out step by step: the three residues run
         // 32768,0 / 32768,32768,0,0 / 32768,0,0,0 with carries c1 = 0,1,0,1, c2 = 0,0,1,0,
         // c3 = 0,1,0,0 (period 4), so y = 0,2,-1,1 repeating (mean 2/4 = 1/2).
         const int ka_32768[4] = {0, 2, -1, 1};

@@ -33,7 +33,7 @@ The run that made each figure is named. Rows of the specification not met or not
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| Lock at typical, `lock_typical` (mean VCO frequency over the last 100 reference cycles, fractional N_F = 12.8) | not measured yet (pending): CI's run of bench `loop` is ended by its time-out before the first 70 ns are simulated; LOCK_DEV | at most 200 ppm | transistors | CI, `signoff run` (see Cost of a run) |
+| Lock at typical, `lock_typical` (mean VCO frequency over the last 100 reference cycles, fractional N_F = 12.8) | not measured yet (pending): CI's run of bench `loop` is ended by its 10-minute time-out before the first 70 ns are simulated. No development run reached lock either: runs at 4 to 8 ps stopped with "Timestep too small", runs at 2.5 and 3 ps were too slow to finish in the time there was, and one with the kit's schematic buffers stopped at the reference's first edge (docs/notes/loop-timestep-cost.md, loop-kit-buffer-cost.md) | at most 200 ppm | transistors | CI, `signoff run` (see Cost of a run) |
 | Lock at every corner, `lock_corners` | not measured: the bench's 10-minute time-out in CI ends each run (pending) | at most 200 ppm | transistors | CI, `signoff run` |
 | Lowest frequency, `range_low` (band 15 at vctrl 0.15 V; worst of tt, ss_hot, ff_cold at -40 and 125 C) | 2.229 GHz (ff_cold, -40 C); 1.62 to 2.23 GHz over the six points | at most 2.48 GHz | transistors | CI, `signoff run` (bench ring at tt, ss_hot, ff_cold, each at -40 and 125 C) |
 | Highest frequency, `range_high` (band 0 at vctrl 0.50 V; worst) | 3.902 GHz (ss_hot, 125 C); 3.90 to 6.29 GHz | at least 3.5 GHz | transistors | as above |
@@ -85,10 +85,10 @@ Icarus Verilog, g++ and cmake.
 |---|---|---|
 | One Newton iteration of the whole transistor loop (about 770 BSIM-CMG devices, OSDI) | 7.4 ms (9.5 to 11 us a device) | development runs of the loop deck, /tmp/pasco_runs/me/ (not kept); docs/notes/loop-timestep-cost.md |
 | Largest time step at which the transistor decks run through | 3 ps for the loop and divider, 2 ps for the ring sweep (larger steps stopped ngspice) | as above |
-| Closed loop at tt: simulated ns per wall minute | 8.2 ns/min at a 4 ps step for the first 45 ns (3.8 iterations a point, 84 steps a VCO cycle at 3.2 GHz); the bench's own first run (70 ns at 3 ps, reference held low) did not end within 30 minutes in CI | development run diag/a (45 ns, 4 ps); CI, `signoff run`, build/signoff/pasco/spec/loop/tt |
+| Closed loop at tt: simulated ns per wall minute | 8.2 ns/min at a 4 ps step for the first 45 ns (3.8 iterations a point); under 1.4 ns/min for the power-up at the bench's 3 ps step (its first run, 70 ns, did not end within its 10 minutes in CI); about 6 ns/min at 3 ps with the kit's schematic buffers at the bench's edge in place of the extracted ones | development runs diag/a, diag2/x1 and loopK in /tmp/pasco_runs/me (not kept); CI, `signoff run`, build/signoff/pasco/spec/loop/tt |
 | Closed loop at tt: steps per VCO cycle | 104 at the bench's 3 ps step (the step is the bound: 1/(3.2 GHz x 3 ps)) | bench loop's settings |
 | Closed loop, whole bench run at one corner (about 0.9 us at 3 ps) | 2 to 3 hours of one core (estimate from the figures above); more than CI's 30 minutes, so CI ends it by time-out | - |
-| CI (`.ci/run` on a clean clone, 8 cores) | CI_WALL | CI_RUN |
+| CI (`.ci/run` on a clean clone, 8 cores) | 1408 s (23.5 minutes): build and unit tests about 2 minutes, the sign-off 21.5 minutes, of which the ring sweeps at 2 ps take about 20 and the loop bench its 10-minute time-out at each corner; verdict SIGNOFF OPEN | `.ci/run` on commit f79cad2, 2026-12-19 02:33 UTC |
 
 
 ## Layout of the project

@@ -21,5 +21,15 @@ What was run, in order, and what it showed. Runs were made in /tmp/pasco_runs/me
    run. The failures it met are in loop-start-singular-matrix.md, bias-bypass-timestep.md,
    loop-ring-start-delay.md and pfd-timestep-limit.md.
 
-So the step-by-step swap with lock kept at each step was not carried out as such; each failure
-that the transistor loop met has its own note.
+4. **Runs of the transistor loop toward a lock figure** (bench `loop`'s script with the corner
+   header of signoff, outside it, at tt): at 8, 5 and 4 ps every run stopped with "Timestep
+   too small" between 10 and 40 ns (bias-bypass-timestep.md, loop-timestep-cost.md); at 3 and
+   2.5 ps the runs went on but their first, short run (70 ns, reference low) took over 50
+   minutes, so none reached the main run's measured window in the time there was; a run with
+   the reference placed directly at 53 ns (no first run) and one with the kit's schematic
+   buffers at the edge (loop-kit-buffer-cost.md) were the last tries, and the second stopped at
+   the reference's first edge. No lock figure on transistors came out of them.
+
+So the step-by-step swap with lock kept at each step was not carried out as such, and the loop
+is not yet shown locked on transistors; each failure that the transistor loop met has its own
+note.

@@ -33,7 +33,9 @@ about 300 000 points, so 2 to 3 hours of one core for one corner.
 runs at every corner; the ring and vco benches use 2 ps. The loop bench's run does not fit in CI's time: its bench has a
 time-out of 10 minutes, so the rows lock_typical and lock_corners fail in CI by time-out and
 stand in signoff/pending with that reason; the bench loop_full (`make sim`) is the same script
-without that time-out. What would bring the run into CI's time: fewer
-devices in the divider (the phase mux's enable flops and pointer are 43 % of the loop's
+without that time-out. What would bring the run into CI's time: buffers
+at the bench's edge without the kit's extracted parasitics (loop-kit-buffer-cost.md: they slow
+the deck by an order of magnitude), a PFD that runs at the loop's step, fewer devices in the
+divider (the phase mux's enable flops and pointer are 43 % of the loop's
 devices), a start that does not wait for the ring to start from numerical noise
 (loop-ring-start-delay.md), and finding what in the models stops ngspice at larger steps.

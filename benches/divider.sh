@@ -34,9 +34,7 @@ set -euo pipefail
 . benches/lib/spice.sh
 need_signoff_env
 ROOT=$(pwd)
-KIT="$ROOT/build/kit/asap7sc7p5t_28_L_osdi.sp"
-[ -s "$KIT" ] || bash benches/lib/kit_cells.sh "$KIT" >&2
-need_file "$KIT" "the kit's cells in OSDI form"
+need_kit_cells
 MEAS="$ROOT/build/cmake/measure/pasco_measure"
 [ -x "$MEAS" ] || { echo "divider: $MEAS is missing (make build)" >&2; exit 3; }
 COSIM="$ROOT/build/cosim/pasco_logic.so"

@@ -26,9 +26,7 @@ set -euo pipefail
 . benches/lib/spice.sh
 need_signoff_env
 ROOT=$(pwd)
-KIT="$ROOT/build/kit/asap7sc7p5t_28_L_osdi.sp"
-[ -s "$KIT" ] || bash benches/lib/kit_cells.sh "$KIT" >&2
-need_file "$KIT" "the kit's cells in OSDI form"
+need_kit_cells
 need_file "$ROOT/spice/pasco_ldo.sp" "the LDO's netlist"
 cd "$SIGNOFF_DIR"
 

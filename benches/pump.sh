@@ -46,9 +46,8 @@ set -euo pipefail
 . benches/lib/spice.sh
 need_signoff_env
 root=$(pwd)
-kit="$root/build/kit/asap7sc7p5t_28_L_osdi.sp"
-[ -s "$kit" ] || bash benches/lib/kit_cells.sh "$kit" >&2
-need_file "$kit" "the kit's cells"
+need_kit_cells
+kit=$KIT
 vdd=${SIGNOFF_VDD:?}
 
 if [ -n "${PUMP_BIAS_STANDIN:-}" ]; then

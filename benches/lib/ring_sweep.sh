@@ -16,9 +16,8 @@
 ring_sweep_run() {
   local vlist=$1 root meas vdd tstep tstop
   root=$(pwd)
-  local kit="$root/build/kit/asap7sc7p5t_28_L_osdi.sp"
-  [ -s "$kit" ] || bash benches/lib/kit_cells.sh "$kit" >&2
-  need_file "$kit" "the kit's cells in OSDI form"
+  need_kit_cells
+  local kit=$KIT
   meas="$root/build/cmake/measure/pasco_measure"
   [ -x "$meas" ] || { echo "ring sweep: $meas is missing (make build)" >&2; exit 3; }
   vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}

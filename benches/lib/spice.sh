@@ -57,3 +57,11 @@ log_value() {
     || { echo "bench: no number for $2 in $1" >&2; exit 7; }
   echo "$v"
 }
+
+# need_kit_cells: the run-time copy of the kit's cells (build/kit/asap7sc7p5t_28_L_osdi.sp,
+# made by benches/lib/kit_cells.sh if missing); sets KIT to its absolute path, or stops.
+need_kit_cells() {
+  KIT="$(pwd)/build/kit/asap7sc7p5t_28_L_osdi.sp"
+  [ -s "$KIT" ] || bash benches/lib/kit_cells.sh "$KIT" >&2
+  need_file "$KIT" "the kit's cells in OSDI form"
+}

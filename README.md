@@ -88,7 +88,7 @@ Icarus Verilog, g++ and cmake.
 | Closed loop at tt: simulated ns per wall minute | 8.2 ns/min at a 4 ps step for the first 45 ns (3.8 iterations a point); under 1.4 ns/min for the power-up at the bench's 3 ps step (its first run, 70 ns, did not end within its 10 minutes in CI); about 6 ns/min at 3 ps with the kit's schematic buffers at the bench's edge in place of the extracted ones | development runs diag/a, diag2/x1 and loopK in /tmp/pasco_runs/me (not kept); CI, `signoff run`, build/signoff/pasco/spec/loop/tt |
 | Closed loop at tt: steps per VCO cycle | 104 at the bench's 3 ps step (the step is the bound: 1/(3.2 GHz x 3 ps)) | bench loop's settings |
 | Closed loop, whole bench run at one corner (about 0.9 us at 3 ps) | 2 to 3 hours of one core (estimate from the figures above); more than CI's 30 minutes, so CI ends it by time-out | - |
-| CI (`.ci/run` on a clean clone, 8 cores) | 1408 s (23.5 minutes): build and unit tests about 2 minutes, the sign-off 21.5 minutes, of which the ring sweeps at 2 ps take about 20 and the loop bench its 10-minute time-out at each corner; verdict SIGNOFF OPEN | `.ci/run` on commit f79cad2, 2026-12-19 02:33 UTC |
+| CI (`.ci/run` on a clean clone, 8 cores) | 1864 s (31 minutes), verdict SIGNOFF OPEN: build and unit tests about 2 minutes, the sign-off 29 minutes, most of it the six ring sweeps at 2 ps, while the loop bench runs its 10-minute time-out at each corner; two development runs shared the machine. The run before, on commit f79cad2 with one development run beside it, took 1408 s | `.ci/run` on commit b525911, 2026-12-19 03:32 UTC |
 
 
 ## Layout of the project

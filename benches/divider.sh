@@ -75,12 +75,11 @@ common=(HEADER="$SIGNOFF_HEADER" NETLIST="$SIGNOFF_NETLIST" RINGCELLS="$RINGCELL
 # ---- deck 1: the operating point, then the ring's start (q0 high, q4 low)
 fill divider_op.sp divider_op.sp "${common[@]}"
 # The stepping that finds this point meets singular matrices on its way at the inner nodes of
-# the ring's MOS capacitors and reports them as warnings; spice_run would take those for a
-# fault, so this run is checked here: exit status, no error, stepping completed, echo reached.
-rc=0; ngspice -b divider_op.sp > divider_op.log 2>&1 || rc=$?
-[ "$rc" = 0 ] || { echo "divider: ngspice exited with $rc on divider_op.sp" >&2; tail -n 20 divider_op.log >&2; exit 4; }
-! grep -i -E '^ *error|error:|aborted|failed|timestep too small|no simulations run' divider_op.log | grep -v -i 'unrecognized parameter' | grep -q . \
-  || { echo "divider: the operating point failed (divider_op.log)" >&2; exit 5; }
+# the ring's MOS capacitors and reports them as warnings, which spice_run does not count as
+# faults; on top of its checks, the stepping must have completed and the echo been reached.
+spice_run divider_op.sp divider_op.log
+! grep -i 'failed' divider_op.log | grep -v -i 'unrecognized parameter' | grep -q . \
+  || { echo "divider: a step toward the operating point failed (divider_op.log)" >&2; exit 5; }
 grep -q 'stepping completed' divider_op.log && grep -q '^pasco_op_done = 1' divider_op.log \
   || { echo "divider: no operating point (divider_op.log)" >&2; exit 6; }
 need_file divider_op.ic "the operating point's node file"

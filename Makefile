@@ -9,7 +9,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 NPROC ?= $(shell nproc 2>/dev/null || echo 2)
 
-KIT_CELLS := build/kit/asap7sc7p5t_28_L_osdi.sp
+KIT_CELLS := build/kit/asap7sc7p5t_28_L_schematic.sp
 
 .PHONY: all build check test sim kit cxx cxx-test signoff pending clean behavioural-build
 all: build

@@ -19,7 +19,7 @@
 Vdd vdd 0 {vdd}
 Ven ensrc 0 {vdd}
 Ren ensrc ena 1k
-Xenb 0 vdd ena en BUFx2_ASAP7_75t_L
+Xenb ena vdd 0 en BUFx2_ASAP7_75t_L
 Xbias vdd 0 en vbn vbp vref pasco_bias
 Xldo vdd 0 en vref vbn vreg pasco_ldo
 Vctl vcsrc 0 @VCTRL@
@@ -39,11 +39,11 @@ Xcnt vdd 0 ck n0 n1 n2 n3 rstb tc pasco_counter
 Xret vdd 0 tc ck fb fbb pasco_retime
 Xob vdd 0 p0 clkout pasco_outbuf
 Cload clkout 0 50f
-Xfbl 0 vdd fb fbl INVx2_ASAP7_75t_L
+Xfbl fb vdd 0 fbl INVx2_ASAP7_75t_L
 * ---- reset, released at @TRST@ s
 Vrst rstsrc 0 PWL(0 0 @TRST@ 0 @TRST2@ {vdd})
 Rrst rstsrc rsta 1k
-Xrstbuf 0 vdd rsta rstb BUFx2_ASAP7_75t_L
+Xrstbuf rsta vdd 0 rstb BUFx2_ASAP7_75t_L
 * ---- the logic: M and F as DC levels, clocked by fb
 @MFSRC@
 .model pasco_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12)
@@ -54,13 +54,13 @@ Alogic [ di24 di23 di22 di21 di20 di19 di18 di17 di16 di15 di14 di13 di12 di11 d
 + [ do6 do5 do4 do3 do2 do1 do0 ] pasco_cosim
 .model pasco_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=2e-11 t_fall=2e-11)
 Adac [ do6 do5 do4 do3 do2 do1 do0 ] [ a_s2 a_s1 a_s0 a_n3 a_n2 a_n1 a_n0 ] pasco_dac
-Xsb2 0 vdd a_s2 sel2 BUFx2_ASAP7_75t_L
-Xsb1 0 vdd a_s1 sel1 BUFx2_ASAP7_75t_L
-Xsb0 0 vdd a_s0 sel0 BUFx2_ASAP7_75t_L
-Xnb3 0 vdd a_n3 n3 BUFx2_ASAP7_75t_L
-Xnb2 0 vdd a_n2 n2 BUFx2_ASAP7_75t_L
-Xnb1 0 vdd a_n1 n1 BUFx2_ASAP7_75t_L
-Xnb0 0 vdd a_n0 n0 BUFx2_ASAP7_75t_L
+Xsb2 a_s2 vdd 0 sel2 BUFx2_ASAP7_75t_L
+Xsb1 a_s1 vdd 0 sel1 BUFx2_ASAP7_75t_L
+Xsb0 a_s0 vdd 0 sel0 BUFx2_ASAP7_75t_L
+Xnb3 a_n3 vdd 0 n3 BUFx2_ASAP7_75t_L
+Xnb2 a_n2 vdd 0 n2 BUFx2_ASAP7_75t_L
+Xnb1 a_n1 vdd 0 n1 BUFx2_ASAP7_75t_L
+Xnb0 a_n0 vdd 0 n0 BUFx2_ASAP7_75t_L
 * ---- initial conditions: deck 1's operating point, the ring started
 .include "@IC@"
 .control

@@ -13,7 +13,7 @@
 Vdd vdd 0 {vdd}
 Ven ensrc 0 {vdd}
 Ren ensrc ena 1k
-Xenb 0 vdd ena en BUFx2_ASAP7_75t_L
+Xenb ena vdd 0 en BUFx2_ASAP7_75t_L
 Xbias vdd 0 en vbn vbp vref pasco_bias
 Xldo vdd 0 en vref vbn vreg pasco_ldo
 Vctl vcsrc 0 @VCTRL@

@@ -30,14 +30,14 @@ Rb3 bhi band3 1k
 Vct vcs 0 0.325
 Rct vcs vctrl 1k
 Xv vring 0 vctrl band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 pasco_vco
-Xp0 0 vdd p0 y0 INVx1_ASAP7_75t_L
-Xp1 0 vdd p1 y1 INVx1_ASAP7_75t_L
-Xp2 0 vdd p2 y2 INVx1_ASAP7_75t_L
-Xp3 0 vdd p3 y3 INVx1_ASAP7_75t_L
-Xp4 0 vdd p4 y4 INVx1_ASAP7_75t_L
-Xp5 0 vdd p5 y5 INVx1_ASAP7_75t_L
-Xp6 0 vdd p6 y6 INVx1_ASAP7_75t_L
-Xp7 0 vdd p7 y7 INVx1_ASAP7_75t_L
+Xp0 p0 vdd 0 y0 INVx1_ASAP7_75t_L
+Xp1 p1 vdd 0 y1 INVx1_ASAP7_75t_L
+Xp2 p2 vdd 0 y2 INVx1_ASAP7_75t_L
+Xp3 p3 vdd 0 y3 INVx1_ASAP7_75t_L
+Xp4 p4 vdd 0 y4 INVx1_ASAP7_75t_L
+Xp5 p5 vdd 0 y5 INVx1_ASAP7_75t_L
+Xp6 p6 vdd 0 y6 INVx1_ASAP7_75t_L
+Xp7 p7 vdd 0 y7 INVx1_ASAP7_75t_L
 .control
 save v(vreg) v(vref) v(vbn) v(vbp) v(en) v(p0) v(vdd) i(Vri) i(Vmn)
 tran 4p 190n 0 4p uic

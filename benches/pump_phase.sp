@@ -16,11 +16,14 @@ Vt2 t2 0 {@B2@*vdd}
 Vt3 t3 0 {@B3@*vdd}
 Vref refs 0 PWL(@REFPWL@)
 Rref refs refi 100
-Xbr 0 vdd refi ref BUFx4_ASAP7_75t_L
+Xbr refi vdd 0 ref BUFx4_ASAP7_75t_L
 Vfb fbs 0 PWL(@FBPWL@)
 Rfb fbs fbi 100
-Xbf 0 vdd fbi fb BUFx4_ASAP7_75t_L
-Xpfd vdd 0 ref fb up upb dn dnb pasco_pfd
+Xbf fbi vdd 0 fb BUFx4_ASAP7_75t_L
+* the PFD's reset released: a static level through 1 kohm
+Vrstb rstbsrc 0 {vdd}
+Rrstb rstbsrc rstb 1k
+Xpfd vdd 0 ref fb up upb dn dnb rstb pasco_pfd
 Xcp vdd 0 up upb dn dnb vbn vbp t0 t1 t2 t3 cpo pasco_cp
 Vm cpo out 0
 Xlpf out 0 pasco_lpf

@@ -17,12 +17,12 @@ Vt3 t3 0 0
 * switch inputs: each a kit inverter whose input is a static level through 1 kohm
 Vsu su 0 {vdd}
 Rsu su sui 1k
-Xiu 0 vdd sui upb INVx2_ASAP7_75t_L
-Xiub 0 vdd upb up INVx2_ASAP7_75t_L
+Xiu sui vdd 0 upb INVx2_ASAP7_75t_L
+Xiub upb vdd 0 up INVx2_ASAP7_75t_L
 Vsd sd 0 0
 Rsd sd sdi 1k
-Xid 0 vdd sdi dnb INVx2_ASAP7_75t_L
-Xidb 0 vdd dnb dn INVx2_ASAP7_75t_L
+Xid sdi vdd 0 dnb INVx2_ASAP7_75t_L
+Xidb dnb vdd 0 dn INVx2_ASAP7_75t_L
 Xcp vdd 0 up upb dn dnb vbn vbp t0 t1 t2 t3 out pasco_cp
 * bench boundary: the hold source through 100 ohm
 Vh hold 0 0.325

@@ -39,7 +39,7 @@ Rsel1 selsrc sel1 1k
 Rsel2 selsrc sel2 1k
 Rld selsrc ld 1k
 Xmux vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 sel0 sel1 sel2 ld ck pasco_pmux
-Xckl 0 vdd ck ckb INVx2_ASAP7_75t_L
+Xckl ck vdd 0 ckb INVx2_ASAP7_75t_L
 .ic v(xvco.q0)=0.3
 .control
 save v(p0) v(vreg) v(vctrl)

@@ -5,29 +5,34 @@
 * cscale; the kit has no resistors or capacitors. The one local net (mid, between R1 and C1)
 * carries {cwire}.
 *
-* Sizes: R1 = 5 kohm, C1 = 60 pF, C2 = 2 pF (zero at 0.53 MHz, C1/C2 = 30), designed for the
-* specification's 4 MHz closed-loop bandwidth with peaking under 1.5 dB from the oscillator gain
-* measured on the transistor ring at tt, 25 C, band 6 (the band of 3.2 GHz): 1.93 GHz/V at the
-* middle of the control window (ring behind the LDO, every phase loaded by 0.6 fF in the
-* development sweep of the ring bench's deck; the bench `vco` measures every band's gain with
-* the phase mux as the load: signoff sim signoff/pasco.toml vco --corner tt), a pump current of
-* 25 uA (trim code 6) and N = 12.8. For that gain the type-II third-order loop
+* Sizes: R1 = 10 kohm, C1 = 100 pF, C2 = 2 pF (zero at 159 kHz, C1/C2 = 50), for the
+* specification's 4 MHz closed-loop bandwidth from band 6's oscillator gain measured on the
+* transistor ring at tt (2.275 GHz/V at the middle of the control window with the phase mux as
+* the load: signoff sim signoff/pasco.toml vco --corner tt, run folder build/signoff/vco_tt3),
+* a pump current of 10 uA (trim 4 of a 1.25 uA unit: Icp = Iu*(4 + t)) and N = 12.8. The
+* type-II third-order loop
 *   G(s) = Icp*Kvco/N * (1 + s*R1*C1) / (s^2 * (C1 + C2) * (1 + s*R1*C1*C2/(C1 + C2)))
-* has its closed-loop -3 dB bandwidth at 4.07 MHz, peaking 1.11 dB, unity gain at 2.9 MHz with
-* 69.6 degrees of phase margin; at 1.6 and 2.3 GHz/V the bandwidth is 3.4 and 4.9 MHz and the
-* peaking 1.35 and 1.04 dB (hand calculation of the equation above; the C++ loop model that
-* holds the bandwidth and peaking rows is not built yet).
-*
-* With the phase mux as the ring's load (bench vco at tt, build/signoff/vco_tt3), band 6's gain
-* at the middle of the window is 2.275 GHz/V, and the pump gives 26.1 uA at trim 6 (bench pump at tt): by the same
-* equation the loop's bandwidth is then 5.0 MHz and its peaking 0.96 dB at trim 6; trim 4
-* (about 21 uA) brings it back to 4.0 MHz, 1.12 dB. The trim that holds 4 MHz over M and bands is the
-* sequencer's (not built yet); the loop bench runs at trim 4 at tt (benches/loop_presets.txt).
+* then has its closed-loop -3 dB bandwidth at 3.94 MHz, peaking 0.43 dB, unity gain at
+* 2.65 MHz with 68.5 degrees of phase margin; with R and C 20 % low (ff_cold) the peaking is
+* 0.72 dB, 20 % high (ss_hot) 0.41 dB (hand calculation of the equation above; the C++ loop
+* model that holds the bandwidth and peaking rows is not built yet).
+* Why so damped: the loop must settle a 1 ns phase error fast (the lock rows measure the mean
+* frequency over 100 reference cycles after a settle, and the transistor loop costs about a
+* minute of simulation for every 5 to 10 ns). A time-domain model of the linear loop (the
+* pump's mean current Icp*error/Tref into this filter, the ring's gain, phase integrated per
+* step of 0.5 ns), searched over R1 3 to 16 kohm, C1 20 to 140 pF, C1/C2 8 to 80 and Icp 10 to
+* 15 uA with the bandwidth held at 3.6 to 4.6 MHz and the peaking under 1.2 dB (1.5 dB with R and
+* C 20 % off), put this filter among the fastest: the mean frequency error of the 100 reference
+* cycles after a 250 ns settle is 54 ppm for the 1 ns step alone, 97 ppm with the preset's
+* frequency 0.1 % off and 139 ppm with 0.2 % (the previous filter, R1 5 kohm, C1 60 pF, C2 2 pF
+* with 21 uA, left 209 ppm after 300 ns for the step alone: docs/notes/loop-settling-tail.md).
+* Its price is a slow integral path: a preset 0.5 % off still leaves 130 to 190 ppm after
+* 250 ns, so the presets must be close (benches/loop_presets.txt).
 *
 * Measured: as the load of the pump in bench pump, and in the closed loop (bench loop).
 *   signoff sim signoff/pasco.toml loop --corner tt
 .subckt pasco_lpf vctrl vss
-.param r1=5k c1=60p c2=2p
+.param r1=10k c1=100p c2=2p
 R1 vctrl mid {r1*rscale}
 C1 mid vss {c1*cscale}
 C2 vctrl vss {c2*cscale}

@@ -1,11 +1,14 @@
 * pasco_pfd: tri-state phase-frequency detector of NAND gates, with a delay in its reset.
 *
-* Ports: vdd vss ref fb up upb dn dnb. ref comes from a kit BUFx4, fb from the retiming flop,
-* both at vdd levels. up rises on a rising edge of ref, dn on a rising edge of fb; when both are
-* high the reset clears them. upb and dn drive the pump's switches (pmos and nmos); up and dnb
-* are their complements.
+* Ports: vdd vss ref fb up upb dn dnb rstb. ref comes from a kit BUFx4, fb from the retiming
+* flop, both at vdd levels. up rises on a rising edge of ref, dn on a rising edge of fb; when both
+* are high the reset clears them. upb and dn drive the pump's switches (pmos and nmos); up and dnb
+* are their complements. rstb low holds the PFD in its reset (up and dn low, the pump off); the
+* loop releases it with the divider, so that the PFD starts from its idle state whatever the
+* supply's ramp or fb did before (without it the PFD could wake with dn latched and pump the
+* filter away from its preset before the first reference edge).
 *
-* Topology (56 FinFETs, one capacitor):
+* Topology (58 FinFETs, one capacitor):
 *   - input inverters r = not ref, v = not fb: the NAND core acts on falling edges of its inputs,
 *     so the PFD acts on the rising edges of ref and fb (fb carries the mux's edge on its rise).
 *   - per side the classic NAND state machine: a = nand(r, ub), the latch b = nand(a, c),
@@ -13,9 +16,11 @@
 *   - reset x = nand(up, dn) taken from the output inverters (in place of the 9-gate PFD's
 *     four-input nand of the latch nodes): the output inverters are then part of the reset loop
 *     and add to its delay, and the reset gate has two inputs, not four.
-*   - reset delay x -> l1 -> xd: a one-fin inverter into Cd (2 fF, scaled by cscale) and a
+*   - reset delay x -> l1 -> xd: l1 = nand(x, rstb) into Cd (2 fF, scaled by cscale), then a
 *     three-fin inverter. xd low forces c, g, ub and db high; it rises again once up and dn
-*     have fallen, so the reset ends itself.
+*     have fallen, so the reset ends itself. rstb low holds l1 high and so xd low: the reset
+*     is held. The nand's pull-up (one fin on x) is the one-fin inverter's, so the reset's
+*     delay is unchanged; its series pull-down has two fins a device, as strong as one fin.
 *   - outputs up = not ub (3 fins), upb = not up (4 fins, drives the pump's 38 pmos switch fins),
 *     dn = not db (4 fins, drives the 38 nmos switch fins and the reset gate), dnb = not dn (1 fin).
 *
@@ -50,7 +55,7 @@
 *   PFD: its up and dn pulses differ by 1.6 ps there.
 *   The dynamic deck steps at 2 ps at most: at 4 ps and more ngspice stopped in the PFD's
 *   reset (docs/notes/pfd-timestep-limit.md).
-.subckt pasco_pfd vdd vss ref fb up upb dn dnb
+.subckt pasco_pfd vdd vss ref fb up upb dn dnb rstb
 .param cdly=2f
 * input inverters
 Nir_p r ref vdd vdd pmos_lvt nfin=2
@@ -106,9 +111,11 @@ Nx_p1 x up vdd vdd pmos_lvt nfin=2
 Nx_p2 x dn vdd vdd pmos_lvt nfin=2
 Nx_n1 x up x_s vss nmos_lvt nfin=2
 Nx_n2 x_s dn vss vss nmos_lvt nfin=2
-* reset delay: x -> l1 (capacitor) -> xd
+* reset delay: l1 = nand(x, rstb) (capacitor) -> xd; rstb low holds the reset
 Nl1_p l1 x vdd vdd pmos_lvt nfin=1
-Nl1_n l1 x vss vss nmos_lvt nfin=1
+Nl1_pr l1 rstb vdd vdd pmos_lvt nfin=1
+Nl1_n l1 x l1_s vss nmos_lvt nfin=2
+Nl1_nr l1_s rstb vss vss nmos_lvt nfin=2
 Cd l1 vss {cdly*cscale}
 Nl2_p xd l1 vdd vdd pmos_lvt nfin=3
 Nl2_n xd l1 vss vss nmos_lvt nfin=3
@@ -145,5 +152,6 @@ Cw_ds2 d_s2 vss {cwire}
 Cw_x x vss {cwire}
 Cw_xs x_s vss {cwire}
 Cw_l1 l1 vss {cwire}
+Cw_l1s l1_s vss {cwire}
 Cw_xd xd vss {cwire}
 .ends pasco_pfd

@@ -18,7 +18,7 @@
 *   trim0..trim3   the pump's trim code, Icp = Iu*(4 + code)
 *   n0..n3         the counter's modulus for the next division (from the logic)
 *   sel0..sel2     the mux's phase target for the next division (from the logic)
-*   rstb           holds the counter (and mux) in reset while low
+*   rstb           holds the counter (and mux) and the PFD in reset while low
 *   fb             the divider's output, to the PFD and to the logic's clock
 *   clkout         the output clock to the serializer
 *   vctrl          the loop filter node, a port so that benches can preset and watch it
@@ -30,7 +30,7 @@ Xvco vreg vss vctrl band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 pasco_vco
 Xpmux vdd vss p0 p1 p2 p3 p4 p5 p6 p7 sel0 sel1 sel2 tc ck pasco_pmux
 Xcnt vdd vss ck n0 n1 n2 n3 rstb tc pasco_counter
 Xret vdd vss tc ck fb fbb pasco_retime
-Xpfd vdd vss ref fb up upb dn dnb pasco_pfd
+Xpfd vdd vss ref fb up upb dn dnb rstb pasco_pfd
 Xcp vdd vss up upb dn dnb vbn vbp trim0 trim1 trim2 trim3 vctrl pasco_cp
 Xlpf vctrl vss pasco_lpf
 Xob vdd vss p0 clkout pasco_outbuf

@@ -9,7 +9,7 @@
 Xbias vdd vss en vbn vbp vref pasco_bias
 Xldo vdd vss en vref vbn vreg pasco_ldo
 Xvco vreg vss vctrl band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 pasco_vco
-Xpfd vdd vss ref fb up upb dn dnb pasco_pfd
+Xpfd vdd vss ref fb up upb dn dnb rstb pasco_pfd
 Xcp vdd vss up upb dn dnb vbn vbp trim0 trim1 trim2 trim3 vctrl pasco_cp
 Xlpf vctrl vss pasco_lpf
 Xob vdd vss p0 clkout pasco_outbuf

@@ -16,8 +16,8 @@ deck=benches/dev/cosim_smoke.sp
 wave=build/cosim/cosim_smoke_wave.txt
 need_file "$lib" "the d_cosim library (make cosim-build)"
 need_file "$deck" "the smoke deck"
-[ -s build/kit/asap7sc7p5t_28_L_osdi.sp ] || bash benches/lib/kit_cells.sh
-need_file build/kit/asap7sc7p5t_28_L_osdi.sp "the kit cells in OSDI form"
+[ -s build/kit/asap7sc7p5t_28_L_schematic.sp ] || bash benches/lib/kit_cells.sh
+need_file build/kit/asap7sc7p5t_28_L_schematic.sp "the kit cells in OSDI form"
 
 run=${PASCO_RUN_DIR:-/tmp/pasco_runs/logic}
 mkdir -p "$run"

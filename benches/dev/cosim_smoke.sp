@@ -19,7 +19,7 @@
 * The maximum step of 1 ps bounds the adc_bridge's timing jitter on the clock.
 
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.include build/kit/asap7sc7p5t_28_L_osdi.sp
+.include build/kit/asap7sc7p5t_28_L_schematic.sp
 .temp 25
 .param vdd=0.7
 * N_F = 11 + 498752/(8*2^16) = 11.951171875: Fi = 7, F[15:0] = 40000, so n steps between 11 and 12
@@ -28,7 +28,7 @@
 Vdd vdd 0 {vdd}
 Vclk clk_src 0 PULSE(0 {vdd} 5n 20p 20p 1.98n 4n)
 Rclk clk_src clk_a 100
-Xclkbuf 0 vdd clk_a clk BUFx2_ASAP7_75t_L
+Xclkbuf clk_a vdd 0 clk BUFx2_ASAP7_75t_L
 Vrst rst_n 0 PWL(0 {vdd} 1n {vdd} 1.02n 0 3n 0 3.02n {vdd})
 Vm0 m0 0 {vdd*(floor(mval/1)-2*floor(mval/2))}
 Vm1 m1 0 {vdd*(floor(mval/2)-2*floor(mval/4))}
@@ -66,26 +66,26 @@ Alogic [ di24 di23 di22 di21 di20 di19 di18 di17 di16 di15 di14 di13 di12 di11 d
 Adac [ do6 do5 do4 do3 do2 do1 do0 ]
 + [ a_s2 a_s1 a_s0 a_n3 a_n2 a_n1 a_n0 ] dacb
 Rs_n0 a_n0 ar_n0 100
-Xb_n0 0 vdd ar_n0 y_n0 BUFx2_ASAP7_75t_L
-Xl_n0 0 vdd y_n0 z_n0 BUFx2_ASAP7_75t_L
+Xb_n0 ar_n0 vdd 0 y_n0 BUFx2_ASAP7_75t_L
+Xl_n0 y_n0 vdd 0 z_n0 BUFx2_ASAP7_75t_L
 Rs_n1 a_n1 ar_n1 100
-Xb_n1 0 vdd ar_n1 y_n1 BUFx2_ASAP7_75t_L
-Xl_n1 0 vdd y_n1 z_n1 BUFx2_ASAP7_75t_L
+Xb_n1 ar_n1 vdd 0 y_n1 BUFx2_ASAP7_75t_L
+Xl_n1 y_n1 vdd 0 z_n1 BUFx2_ASAP7_75t_L
 Rs_n2 a_n2 ar_n2 100
-Xb_n2 0 vdd ar_n2 y_n2 BUFx2_ASAP7_75t_L
-Xl_n2 0 vdd y_n2 z_n2 BUFx2_ASAP7_75t_L
+Xb_n2 ar_n2 vdd 0 y_n2 BUFx2_ASAP7_75t_L
+Xl_n2 y_n2 vdd 0 z_n2 BUFx2_ASAP7_75t_L
 Rs_n3 a_n3 ar_n3 100
-Xb_n3 0 vdd ar_n3 y_n3 BUFx2_ASAP7_75t_L
-Xl_n3 0 vdd y_n3 z_n3 BUFx2_ASAP7_75t_L
+Xb_n3 ar_n3 vdd 0 y_n3 BUFx2_ASAP7_75t_L
+Xl_n3 y_n3 vdd 0 z_n3 BUFx2_ASAP7_75t_L
 Rs_s0 a_s0 ar_s0 100
-Xb_s0 0 vdd ar_s0 y_s0 BUFx2_ASAP7_75t_L
-Xl_s0 0 vdd y_s0 z_s0 BUFx2_ASAP7_75t_L
+Xb_s0 ar_s0 vdd 0 y_s0 BUFx2_ASAP7_75t_L
+Xl_s0 y_s0 vdd 0 z_s0 BUFx2_ASAP7_75t_L
 Rs_s1 a_s1 ar_s1 100
-Xb_s1 0 vdd ar_s1 y_s1 BUFx2_ASAP7_75t_L
-Xl_s1 0 vdd y_s1 z_s1 BUFx2_ASAP7_75t_L
+Xb_s1 ar_s1 vdd 0 y_s1 BUFx2_ASAP7_75t_L
+Xl_s1 y_s1 vdd 0 z_s1 BUFx2_ASAP7_75t_L
 Rs_s2 a_s2 ar_s2 100
-Xb_s2 0 vdd ar_s2 y_s2 BUFx2_ASAP7_75t_L
-Xl_s2 0 vdd y_s2 z_s2 BUFx2_ASAP7_75t_L
+Xb_s2 ar_s2 vdd 0 y_s2 BUFx2_ASAP7_75t_L
+Xl_s2 y_s2 vdd 0 z_s2 BUFx2_ASAP7_75t_L
 
 .options method=trap abstol=1e-10
 .control

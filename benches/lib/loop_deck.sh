@@ -1,45 +1,140 @@
-# write_loop_deck: writes Pasco's closed-loop ngspice deck. Source it, then call
-#   write_loop_deck OUT
+# Pasco's closed-loop ngspice decks. Source it, then call
+#   write_loop_op_deck OUT     the operating point of the loop's analog part, written as
+#                              initial conditions (ngspice's wrnodev) to $ICRAW
+#   loop_ic_from_op RAW OUT    turns that file into the closed-loop deck's initial conditions
+#   write_loop_deck OUT        the closed loop itself
 # with these shell variables set (the caller checks them):
 #   ROOT        the project's root (absolute)
 #   HEADER      the corner header (models, .temp, .param vdd and the corner's params)
 #   NETLISTS    the block netlists to include, space-separated (signoff's cell netlist for
 #               the transistor loop; the development deck may mix in behavioural stand-ins)
+#   KIT         the kit's schematic cells (build/kit/asap7sc7p5t_28_L_schematic.sp, absolute)
 #   COSIM_LIB   the logic's d_cosim library (absolute path)
 #   M F         the ratio N_F = M + F/(8*2^16)
 #   BAND TRIM   the preset band and trim codes (0..15)
 #   VCTRL0      the preset control voltage (V)
 #   TREF0       the time of the reference's first rising edge (s)
-#   TRST        the time at which the divider and the logic leave reset (s)
+#   TRST        the time at which rstb releases the divider, the logic and the PFD (s)
 #   TSTOP TSTEP the analysis' end and its largest time step (s)
-#   WAVE        the wrdata file for clkout, ref and vctrl (empty: no waveform written)
+#   WAVE        the wrdata file for clkout, ref, fb and vctrl (empty: no waveform written)
+#   IC          the initial conditions from loop_ic_from_op (empty: a power-up from 0 V, which
+#               the development deck uses)
+#   ICRAW       the file that write_loop_op_deck's run writes
 #   TOP         the top-level netlist (default spice/pasco_pll.sp)
 #   NO_LOGIC    1 in the development deck whose top carries the logic itself (one d_cosim
 #               instance a run): no logic here, and n and sel are held low
 #
 # What sits at the bench's boundary, and how it reaches the IP:
-#   - vdd is the supply source, ramped from 0 to {vdd} in the first nanosecond (a power-up:
-#     with uic every node starts at 0 V, which is then the true state of the circuit; a
-#     supply present at t = 0 over nodes held at 0 V left floating nodes and a singular
-#     matrix in development runs);
-#   - the reference is a PULSE of 20 ps edges through 100 ohm into a kit buffer
-#     (BUFx4), whose output is the PLL's ref, so it arrives with a real source impedance
-#     and real edges;
+#   - vdd is the supply source (at {vdd} from the start, the deck starting from the operating
+#     point below; in a power-up start it ramps from 0 in the first nanosecond);
+#   - the reference is a PULSE of 20 ps edges through 100 ohm into a kit buffer (BUFx4), whose
+#     output is the PLL's ref, so it arrives with a real source impedance and real edges;
 #   - en follows the supply through 1 kohm; band, trim and the logic's M and F are static DC
 #     levels: band and trim reach the IP through 1 kohm source resistances; M and F enter the
 #     logic through adc_bridge;
-#   - rstb, which releases the divider and the logic, reaches them through a kit buffer;
+#   - rstb, which releases the divider, the logic and the PFD, reaches them through a kit buffer
+#     (BUFx2);
 #   - the logic (pasco_logic, under d_cosim) is clocked by fb through adc_bridge, and its
-#     n and sel outputs reach the counter and mux through dac_bridge and kit buffers
-#     (BUFx2), which give real edges;
-#   - clkout drives the serializer's clock input, taken as 50 fF;
-#   - the analysis starts from the .ic values with uic (no operating point: a ring has no
-#     useful one): the loop filter's nodes at VCTRL0, the preset control voltage; every other
-#     node at 0 but one node of the ring (q0, at 0.3 V: a symmetric differential ring started
-#     from an all-zero state sat still for 30 ns in a development run, until numerical noise
-#     started it), so the bias, LDO and ring start up with the supply ramp, before TRST.
-# The analysis uses KLU: with several kit cells (extracted, with parasitics) Sparse 1.3 let the
-# time step collapse in development runs (docs/notes/loop-sparse-solver-stall.md).
+#     n and sel outputs reach the counter and mux through dac_bridge and kit buffers (BUFx2),
+#     which give real edges;
+#   - clkout drives the serializer's clock input, taken as 50 fF.
+# The kit's cells are its schematic cells (ports A VDD VSS Y): the extracted ones made the
+# transient ten times slower (docs/notes/loop-kit-buffer-cost.md).
+#
+# The start. A ring has no useful operating point and the divider's dynamic flops have none
+# that ngspice finds (docs/notes/divider-op-start.md), so the loop starts in two steps:
+#   1. write_loop_op_deck: the operating point of every block but the divider (pasco_pll with
+#      its pasco_pmux, pasco_counter and pasco_retime lines left out), with the loop filter held
+#      at the preset VCTRL0 by a source, rstb low (the PFD in its reset, the pump off), fb held
+#      low where the retiming flop would drive it, and the reference low;
+#   2. write_loop_deck with IC: the closed loop from those node voltages (uic), every divider
+#      node from 0 V, and one of the ring's differential pairs set apart (q0 at vreg, q4 at 0)
+#      so that the symmetric ring starts at once rather than from numerical noise; rstb low
+#      until TRST, while the divider's flops settle.
+# The analysis uses trap and KLU (docs/notes/loop-sparse-solver-stall.md).
+
+# The kit buffers and sources common to both decks, and the loop's top instance.
+_loop_boundary() {
+  local vddline=$1 refline=$2 rstline=$3 i
+  echo "$vddline"
+  echo "* reference: real edges through a source impedance into a kit buffer"
+  echo "$refline"
+  echo "Rref refsrc refa 100"
+  echo "Xrefbuf refa vdd 0 ref BUFx4_ASAP7_75t_L"
+  echo "* enable: follows the supply; band and trim: static DC levels; each through 1 kohm"
+  echo "Ren vdd en 1k"
+  for i in 0 1 2 3; do
+    echo "Vband$i bandsrc$i 0 {$(( (BAND >> i) & 1 ))*vdd}"
+    echo "Rband$i bandsrc$i band$i 1k"
+    echo "Vtrim$i trimsrc$i 0 {$(( (TRIM >> i) & 1 ))*vdd}"
+    echo "Rtrim$i trimsrc$i trim$i 1k"
+  done
+  echo "* reset of divider, logic and PFD, through a kit buffer"
+  echo "$rstline"
+  echo "Xrstbuf rstsrc vdd 0 rstb BUFx2_ASAP7_75t_L"
+}
+
+write_loop_op_deck() {
+  local out=$1 top=${TOP:-$ROOT/spice/pasco_pll.sp}
+  local optop; optop="$(dirname "$out")/pasco_pll_op.sp"
+  # the top without the divider's blocks, written beside the deck
+  {
+    echo "* pasco_pll without pasco_pmux, pasco_counter and pasco_retime: written from $top by"
+    echo "* benches/lib/loop_deck.sh for the operating point of the loop's analog part."
+    grep -v -E '^X(pmux|cnt|ret) ' "$top"
+  } > "$optop"
+  grep -q -E '^Xvco ' "$optop" && ! grep -q -E '^Xpmux ' "$optop" \
+    || { echo "loop: the operating point's top could not be written from $top" >&2; exit 3; }
+  {
+    echo "* Pasco closed loop, the operating point of its analog part (no divider)."
+    echo "* Written by benches/lib/loop_deck.sh; do not edit."
+    echo ".include $HEADER"
+    for i in $NETLISTS; do echo ".include $i"; done
+    echo ".include ${KIT:-$ROOT/build/kit/asap7sc7p5t_28_L_schematic.sp}"
+    echo ".include $optop"
+    _loop_boundary "Vdd vdd 0 {vdd}" "Vref refsrc 0 0" "Vrst rstsrc 0 0"
+    echo "* the divider's absent: fb held low, and n and sel low, through 1 kohm"
+    echo "Vlow lowsrc 0 0"
+    echo "Rfb lowsrc fb 1k"
+    for i in 0 1 2 3; do echo "Rn$i lowsrc n$i 1k"; done
+    for i in 0 1 2; do echo "Rs$i lowsrc sel$i 1k"; done
+    echo "Xpll vdd 0 en ref band0 band1 band2 band3 trim0 trim1 trim2 trim3"
+    echo "+ n0 n1 n2 n3 sel0 sel1 sel2 rstb fb clkout vctrl pasco_pll"
+    echo "Cload clkout 0 50f"
+    echo "* the loop filter held at the preset control voltage"
+    echo "Vhold holdsrc 0 $VCTRL0"
+    echo "Rhold holdsrc vctrl 1"
+    echo ".options method=trap klu gminsteps=0 noopiter"
+    echo ".control"
+    echo "op"
+    echo "wrnodev $ICRAW"
+    echo "let vreg_op = v(xpll.vreg)"
+    echo "echo \"vreg_op = \$&vreg_op\""
+    echo "echo \"pasco_op_done = 1\""
+    echo ".endc"
+    echo ".end"
+  } > "$out"
+}
+
+# loop_ic_from_op RAW OUT: the closed-loop deck's initial conditions from the operating point:
+# every node of it but those of the operating point's own holding sources (holdsrc, lowsrc),
+# with the ring's pair q0/q4 set apart. vdd must stay in: with uic a capacitor to vdd (the
+# LDO's Cq, the pump's filters) takes its initial charge from the nodes' initial values, an
+# unlisted node counting as 0 V, and a missing vdd charged those by 0.7 V at t = 0 in a
+# development run (docs/notes/loop-start-op.md).
+loop_ic_from_op() {
+  local raw=$1 out=$2 vreg
+  need_file "$raw" "the operating point's node file"
+  vreg=$(sed -n 's/^\.ic v(xpll\.vreg) = *\([-+0-9.eE]*\).*/\1/p' "$raw")
+  [ -n "$vreg" ] || { echo "loop: no vreg in $raw" >&2; exit 6; }
+  grep -E '^\.ic v\(' "$raw" | grep -v -E '^\.ic v\((holdsrc|lowsrc)\) = ' \
+    | sed -e "s/^\.ic v(xpll\.xvco\.q0) = .*/.ic v(xpll.xvco.q0) = $vreg/" \
+          -e 's/^\.ic v(xpll\.xvco\.q4) = .*/.ic v(xpll.xvco.q4) = 0/' > "$out"
+  grep -q "xvco\.q0) = $vreg" "$out" && grep -q 'xvco\.q4) = 0$' "$out" && grep -q '^\.ic v(vctrl) = ' "$out" \
+    && grep -q '^\.ic v(vdd) = ' "$out" \
+    || { echo "loop: vdd, vctrl or the ring's nodes are missing from $raw" >&2; exit 6; }
+}
+
 write_loop_deck() {
   local out=$1 i bits
   {
@@ -47,24 +142,12 @@ write_loop_deck() {
     echo "* Written by benches/lib/loop_deck.sh; do not edit."
     echo ".include $HEADER"
     for i in $NETLISTS; do echo ".include $i"; done
-    echo ".include $ROOT/build/kit/asap7sc7p5t_28_L_osdi.sp"
+    echo ".include ${KIT:-$ROOT/build/kit/asap7sc7p5t_28_L_schematic.sp}"
     echo ".include ${TOP:-$ROOT/spice/pasco_pll.sp}"
-    echo "Vdd vdd 0 PWL(0 0 1n {vdd})"
-    echo "* reference: real edges through a source impedance into a kit buffer"
-    echo "Vref refsrc 0 PULSE(0 {vdd} $TREF0 20p 20p 1.98n 4n)"
-    echo "Rref refsrc refa 100"
-    echo "Xrefbuf 0 vdd refa ref BUFx4_ASAP7_75t_L"
-    echo "* enable: follows the supply; band and trim: static DC levels; each through 1 kohm"
-    echo "Ren vdd en 1k"
-    for i in 0 1 2 3; do
-      echo "Vband$i bandsrc$i 0 {$(( (BAND >> i) & 1 ))*vdd}"
-      echo "Rband$i bandsrc$i band$i 1k"
-      echo "Vtrim$i trimsrc$i 0 {$(( (TRIM >> i) & 1 ))*vdd}"
-      echo "Rtrim$i trimsrc$i trim$i 1k"
-    done
-    echo "* reset of divider and logic, released at TRST through a kit buffer"
-    echo "Vrst rstsrc 0 PWL(0 0 $TRST 0 $(awk -v t="$TRST" 'BEGIN{printf "%.6e", t+20e-12}') {vdd})"
-    echo "Xrstbuf 0 vdd rstsrc rstb BUFx2_ASAP7_75t_L"
+    local vddline="Vdd vdd 0 {vdd}"
+    [ -n "${IC:-}" ] || vddline="Vdd vdd 0 PWL(0 0 1n {vdd})"
+    _loop_boundary "$vddline" "Vref refsrc 0 PULSE(0 {vdd} $TREF0 20p 20p 1.98n 4n)" \
+      "Vrst rstsrc 0 PWL(0 0 $TRST 0 $(awk -v t="$TRST" 'BEGIN{printf "%.6e", t+20e-12}') {vdd})"
     echo "* the logic's constant inputs M and F"
     for i in 0 1 2 3; do echo "Vm$i m$i 0 {$(( (M >> i) & 1 ))*vdd}"; done
     for i in $(seq 0 18); do echo "Vf$i f$i 0 {$(( (F >> i) & 1 ))*vdd}"; done
@@ -81,15 +164,20 @@ write_loop_deck() {
     echo "Alogic [$bits ] [ do6 do5 do4 do3 do2 do1 do0 ] pasco_cosim"
     echo ".model pasco_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=2e-11 t_fall=2e-11)"
     echo "Adac [ do6 do5 do4 do3 do2 do1 do0 ] [ a_s2 a_s1 a_s0 a_n3 a_n2 a_n1 a_n0 ] pasco_dac"
-    for i in 0 1 2 3; do echo "Xnbuf$i 0 vdd a_n$i n$i BUFx2_ASAP7_75t_L"; done
-    for i in 0 1 2; do echo "Xsbuf$i 0 vdd a_s$i sel$i BUFx2_ASAP7_75t_L"; done
+    for i in 0 1 2 3; do echo "Xnbuf$i a_n$i vdd 0 n$i BUFx2_ASAP7_75t_L"; done
+    for i in 0 1 2; do echo "Xsbuf$i a_s$i vdd 0 sel$i BUFx2_ASAP7_75t_L"; done
     fi
     echo "Xpll vdd 0 en ref band0 band1 band2 band3 trim0 trim1 trim2 trim3"
     echo "+ n0 n1 n2 n3 sel0 sel1 sel2 rstb fb clkout vctrl pasco_pll"
     echo "Cload clkout 0 50f"
-    echo "* the filter at the preset; one ring node (q0) starts at 0.3 V so that the ring, symmetric"
-    echo "* by design, starts at once rather than from numerical noise"
-    echo ".ic v(vctrl)=$VCTRL0 v(xpll.xlpf.mid)=$VCTRL0 v(xpll.xvco.q0)=0.3"
+    if [ -n "${IC:-}" ]; then
+      echo "* the operating point of the analog part, the ring's pair q0/q4 set apart (loop_ic_from_op)"
+      echo ".include $IC"
+    else
+      echo "* a power-up: the filter at the preset, one ring node (q0) at 0.3 V so that the ring,"
+      echo "* symmetric by design, starts at once rather than from numerical noise"
+      echo ".ic v(vctrl)=$VCTRL0 v(xpll.xlpf.mid)=$VCTRL0 v(xpll.xvco.q0)=0.3"
+    fi
     echo ".options method=trap klu"
     echo ".control"
     echo "tran $TSTEP $TSTOP 0 $TSTEP uic"

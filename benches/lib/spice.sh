@@ -58,10 +58,10 @@ log_value() {
   echo "$v"
 }
 
-# need_kit_cells: the run-time copy of the kit's cells (build/kit/asap7sc7p5t_28_L_osdi.sp,
+# need_kit_cells: the run-time copy of the kit's cells (build/kit/asap7sc7p5t_28_L_schematic.sp,
 # made by benches/lib/kit_cells.sh if missing); sets KIT to its absolute path, or stops.
 need_kit_cells() {
-  KIT="$(pwd)/build/kit/asap7sc7p5t_28_L_osdi.sp"
+  KIT="$(pwd)/build/kit/asap7sc7p5t_28_L_schematic.sp"
   [ -s "$KIT" ] || bash benches/lib/kit_cells.sh "$KIT" >&2
   need_file "$KIT" "the kit's cells in OSDI form"
 }

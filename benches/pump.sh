@@ -14,6 +14,8 @@
 #                                5% of each other
 #   icp_up_t0_ua, icp_dn_t0_ua, icp_up_t15_ua, icp_dn_t15_ua
 #                                trims 0 and 15 at 0.325 V (window_lo_tT_v, window_hi_tT_v beside them)
+#   leak_na                      trim 6, both switches off, output at 0.325 V: the pump's output
+#                                current in nA (positive: sourced into the output)
 #   pfd_up_pulse_ps, pfd_dn_pulse_ps, pfd_min_pulse_ps
 #                                widths of up and dn (at vdd/2) at zero phase error (the reset delay);
 #                                the least of them
@@ -21,6 +23,9 @@
 #                                cycle at phase error NNN ps (m = minus; positive: ref leads fb)
 #   q_zero_pe_fc                 the net charge a cycle at zero phase error (the pump's offset), and
 #   static_offset_ps             that charge over Icp (ps): the loop settles with fb leading ref by it
+#   q_zero_pe_0p15_fc, q_zero_pe_0p50_fc
+#                                the same charge with the filter held at 0.15 and 0.50 V (two short
+#                                runs of the same deck at zero phase error only)
 #   kpd_pe_NNps_ua               (q - q_zero) / phase error, in uA: the pump's current seen by the loop
 #                                between zero and that error (Icp with no dead zone; 0 inside one)
 #   gain_ua_per_2pi              trim 6: slope of a straight fit of q against phase error over the
@@ -36,12 +41,16 @@
 # 0.325 V by a source through 100 ohm, its current read by a 0 V source (pump_phase.sp). ref and
 # fb come from sources with 20 ps edges through 100 ohm into the kit's BUFx4 cells.
 # The dynamic deck runs 72 ns (three cycles to settle from the static deck's operating point,
-# then two a phase error) with a largest step of 2 ps (docs/notes/pfd-timestep-limit.md): about
-# 4 minutes a corner on this machine, the static sweeps about 15 s.
+# then two a phase error) with a largest step of 2 ps, PUMP_MAXSTEP if set (3p and 4p, the loop
+# deck's steps, run through as well, but the charge a cycle then moved by up to 0.13 and 0.15 fC
+# from the 2 ps run's, against the 0.065 fC that 5 ps of error gives at 13 uA: the figures come
+# from 2 ps); the two short runs at 0.15 and 0.50 V take 24 ns each. 1.5 to 3 minutes a corner
+# on this machine in all.
 #
 # Environment: the signoff command-bench variables. PUMP_BIAS_STANDIN, if set, names a development
 # deck that defines pump_bias_standin (vdd vss vbn vbp) to use in place of pasco_bias;
-# PUMP_STATIC_ONLY, if set, stops the bench after the static figures (development runs).
+# PUMP_STATIC_ONLY, if set, stops the bench after the static figures (development runs);
+# PUMP_MAXSTEP, if set (an ngspice time such as 3p), is the dynamic decks' largest step.
 set -euo pipefail
 . benches/lib/spice.sh
 need_signoff_env
@@ -101,9 +110,14 @@ for t in 0 6 15; do
   sweeps+="alter Vsu dc = 0"$'\n'"alter Vsd dc = $vdd"$'\n'"dc Vh $vdd 0 -0.002"$'\n'
   sweeps+="wrdata static_dn_t$t.txt v(out) i(vh) v(upb) v(dn)"$'\n'
 done
+# leakage: trim 6, both switches off, the output held at 0.325 V
+for k in 0 1 2 3; do sweeps+="alter Vt$k dc = $(( (6 >> k) & 1 ? 1 : 0 ))*$vdd"$'\n'; done
+sweeps+="alter Vsu dc = 0"$'\n'"alter Vsd dc = 0"$'\n'"alter Vh dc = 0.325"$'\n'"op"$'\n'
+sweeps+="let pasco_leak = i(vh)"$'\n'"echo \"pasco_leak_a = \$&pasco_leak\""$'\n'
 fill pump_static.sp static.sp "${common[@]}" VDD="$vdd" SWEEPS="$sweeps"
 spice_run static.sp static.log
 log_value static.log pasco_static_done > /dev/null
+leak=$(log_value static.log pasco_leak_a)
 need_file static_op.ic "the operating point of the static deck"
 for t in 0 6 15; do
   need_file static_up_t$t.txt "the DC sweep of trim $t, up"
@@ -160,6 +174,8 @@ for t in 0 6 15; do
   fi
 done
 
+awk -v a="$leak" 'BEGIN { printf "leak_na = %.4f\n", a * 1e9 }'
+
 # PUMP_STATIC_ONLY (development): stop after the static figures
 [ -z "${PUMP_STATIC_ONLY:-}" ] || exit 0
 
@@ -167,43 +183,53 @@ done
 # each segment holds one phase error for two cycles: the first settles, the second is integrated
 # (the 0 V source Vm reads the pump's own output current, so the charge of one whole cycle is the
 # pump's net charge at that error)
-pes=(-200 -20 -5 0 5 20 200)   # ps, positive: ref leads fb
+maxstep=${PUMP_MAXSTEP:-2p}
 t0=4          # ns, first periodic ref edge
 warm=3        # cycles at the first phase error before the first segment
 seg=2         # cycles a segment
-ncyc=$((warm + seg * ${#pes[@]}))
-ref_edges=(); fb_edges=()
-for ((j = 0; j < ncyc; j++)); do
-  if ((j < warm)); then k=0; else k=$(((j - warm) / seg)); fi
-  ref_edges+=("$(echo "$t0 + 4 * $j" | bc)")
-  fb_edges+=("$(echo "$t0 + 4 * $j + ${pes[$k]} / 1000" | bc -l)")
-done
-# preamble: two fb edges, then one ref edge, leave the PFD idle from any state it starts in
-ref_pwl="0 0$(pulse_pts 0.25 1.5)$(pulse_pts 2 "${ref_edges[@]}")"
-fb_pwl="0 0$(pulse_pts 0.25 0.3 0.9)$(pulse_pts 2 "${fb_edges[@]}")"
-tstop_ph=$((t0 + 4 * ncyc))
-meas=""
 h=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v / 2 }')
-for k in "${!pes[@]}"; do
-  te=$(echo "$t0 + 4 * ($warm + $seg * $k + 1)" | bc)   # the integrated cycle's ref edge
-  a=$(echo "$te - 2" | bc); b=$(echo "$te + 2" | bc)
-  meas+="meas tran q$k integ i(vm) from=${a}n to=${b}n"$'\n'
-  meas+="echo \"qcyc_$k = \$&q$k\""$'\n'
-  if [ "${pes[$k]}" = 0 ]; then
-    td=$(echo "$te - 0.5" | bc)
-    meas+="meas tran wup trig v(up) val=$h td=${td}n rise=1 targ v(up) val=$h td=${td}n fall=1"$'\n'
-    meas+="meas tran wdn trig v(dn) val=$h td=${td}n rise=1 targ v(dn) val=$h td=${td}n fall=1"$'\n'
-    meas+="echo \"wup_ps = \$&wup\""$'\n'"echo \"wdn_ps = \$&wdn\""$'\n'
-  fi
-done
-# initial conditions: the static deck's operating point on the bias and the pump, the filter at 0.325 V
-ic=$(grep -E '^\.ic v\((vdd|vbn|vbp|xcp\.[^)]*|xbias\.[^)]*)\) = ' static_op.ic | sed 's/ = /=/')
-[ -n "$ic" ] || { echo "bench: no operating point to start the dynamic run from" >&2; exit 7; }
-ic+=$'\n'".ic v(out)=0.325 v(cpo)=0.325 v(xlpf.mid)=0.325"
-# shellcheck disable=SC2046
-fill pump_phase.sp phase.sp "${common[@]}" $(bits 6) REFPWL="$ref_pwl" FBPWL="$fb_pwl" VHOLD=0.325 \
-     TSTOP="${tstop_ph}n" MAXSTEP=2p MEAS="$meas" IC="$ic"
-spice_run phase.sp phase.log "${tstop_ph}e-9"
+# initial conditions: the static deck's operating point on the bias and the pump
+ic0=$(grep -E '^\.ic v\((vdd|vbn|vbp|xcp\.[^)]*|xbias\.[^)]*)\) = ' static_op.ic | sed 's/ = /=/')
+[ -n "$ic0" ] || { echo "bench: no operating point to start the dynamic run from" >&2; exit 7; }
+# phase_run NAME VHOLD PE...: the dynamic deck with the filter held at VHOLD through the phase
+# errors PE (ps), written to NAME.sp and run into NAME.log
+phase_run() {
+  local name=$1 vhold=$2; shift 2
+  local pes=("$@") ncyc j k te a b td
+  ncyc=$((warm + seg * ${#pes[@]}))
+  local ref_edges=() fb_edges=()
+  for ((j = 0; j < ncyc; j++)); do
+    if ((j < warm)); then k=0; else k=$(((j - warm) / seg)); fi
+    ref_edges+=("$(echo "$t0 + 4 * $j" | bc)")
+    fb_edges+=("$(echo "$t0 + 4 * $j + ${pes[$k]} / 1000" | bc -l)")
+  done
+  # preamble: two fb edges, then one ref edge, leave the PFD idle from any state it starts in
+  local ref_pwl fb_pwl tstop meas="" ic
+  ref_pwl="0 0$(pulse_pts 0.25 1.5)$(pulse_pts 2 "${ref_edges[@]}")"
+  fb_pwl="0 0$(pulse_pts 0.25 0.3 0.9)$(pulse_pts 2 "${fb_edges[@]}")"
+  tstop=$((t0 + 4 * ncyc))
+  for k in "${!pes[@]}"; do
+    te=$(echo "$t0 + 4 * ($warm + $seg * $k + 1)" | bc)   # the integrated cycle's ref edge
+    a=$(echo "$te - 2" | bc); b=$(echo "$te + 2" | bc)
+    meas+="meas tran q$k integ i(vm) from=${a}n to=${b}n"$'\n'
+    meas+="echo \"qcyc_$k = \$&q$k\""$'\n'
+    if [ "${pes[$k]}" = 0 ]; then
+      td=$(echo "$te - 0.5" | bc)
+      meas+="meas tran wup trig v(up) val=$h td=${td}n rise=1 targ v(up) val=$h td=${td}n fall=1"$'\n'
+      meas+="meas tran wdn trig v(dn) val=$h td=${td}n rise=1 targ v(dn) val=$h td=${td}n fall=1"$'\n'
+      meas+="echo \"wup_ps = \$&wup\""$'\n'"echo \"wdn_ps = \$&wdn\""$'\n'
+    fi
+  done
+  ic="$ic0"$'\n'".ic v(out)=$vhold v(cpo)=$vhold v(xlpf.mid)=$vhold"
+  # shellcheck disable=SC2046
+  fill pump_phase.sp "$name.sp" "${common[@]}" $(bits 6) REFPWL="$ref_pwl" FBPWL="$fb_pwl" VHOLD="$vhold" \
+       TSTOP="${tstop}n" MAXSTEP="$maxstep" MEAS="$meas" IC="$ic"
+  spice_run "$name.sp" "$name.log" "${tstop}e-9"
+}
+pes=(-200 -20 -5 0 5 20 200)   # ps, positive: ref leads fb
+phase_run phase 0.325 "${pes[@]}"
+phase_run phase_0p15 0.15 0
+phase_run phase_0p50 0.50 0
 
 wup=$(log_value phase.log wup_ps); wdn=$(log_value phase.log wdn_ps)
 awk -v a="$wup" -v b="$wdn" 'BEGIN { printf "pfd_up_pulse_ps = %.2f\npfd_dn_pulse_ps = %.2f\npfd_min_pulse_ps = %.2f\n", a * 1e12, b * 1e12, (a < b ? a : b) * 1e12 }'
@@ -213,6 +239,10 @@ for k in "${!pes[@]}"; do
 done
 [ -n "$q0" ] || { echo "bench: no segment at zero phase error" >&2; exit 7; }
 awk -v q="$q0" -v i="$icp6" 'BEGIN { printf "q_zero_pe_fc = %.4f\nstatic_offset_ps = %.3f\n", q * 1e15, q / i * 1e12 }'
+for v in 0p15 0p50; do
+  q=$(log_value "phase_$v.log" qcyc_0)
+  awk -v q="$q" -v n="$v" 'BEGIN { printf "q_zero_pe_%s_fc = %.4f\n", n, q * 1e15 }'
+done
 for k in "${!pes[@]}"; do
   q=$(log_value phase.log "qcyc_$k")
   pe=${pes[$k]}; name=${pe/-/m}

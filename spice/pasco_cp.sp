@@ -1,203 +1,171 @@
-* pasco_cp: cascoded charge pump with a four-bit trim of its current.
+* pasco_cp: cascoded current-steering charge pump, its four-bit trim in the reference.
 *
-* Ports: vdd vss up upb dn dnb vbn vbp trim0 trim1 trim2 trim3 out. upb low sources Icp into out
-* (vctrl), dn high sinks it; up and dnb are not used (the pump switches with one polarity a
-* side). vbn and vbp are the gates of pasco_bias's 4-fin diode-connected mirrors (10 uA each,
-* 2.5 uA a fin). Icp = Iu*(4 + t), t = 8*trim3 + 4*trim2 + 2*trim1 + trim0, Iu = 2.5 uA.
+* Ports: vdd vss up upb dn dnb vbn vbp trim0 trim1 trim2 trim3 out. up high (upb low) sources
+* Icp into out (vctrl), dn high (dnb low) sinks it; between pulses up low and dnb high steer both
+* currents away from out. The pump uses all four of pasco_pfd's outputs. vbn and vbp are the gates
+* of pasco_bias's 4-fin diode-connected mirrors (2.5 uA a fin at tt). Icp = Iu*(4 + t),
+* t = 8*trim3 + 4*trim2 + 2*trim1 + trim0, Iu = 1.25 uA at tt.
 *
-* Topology (71 FinFETs; two RC filters and two gate capacitors):
-*   - vcn = vbn and vcp = vbp through 20 kohm / 0.2 pF: they bias the cascodes, and vcn biases
-*     the one-fin master Nin, which sinks one unit Iu from the p reference.
-*   - p reference: a low-voltage cascode (cascode 16 fins at vcp, mirror 2 fins, dummy switch
-*     held on), its mirror gate ap at the cascode's drain; a copy of it (mirror 2 fins, cascode
-*     16 fins, sharing the reference's 4-fin dummy switch, which carries both units) sources one
-*     unit into the n reference (the same stack in nmos, dummy 2 fins), whose gate is an. The
-*     down current is thus a copy of the up current, which keeps up and down matched.
-*   - output groups, each a cascode (16 fins a unit), a mirror (2 fins a unit, gate an or ap)
-*     and a switch (2 fins a unit, gate dn or upb), the same stack and current density as the
-*     references: a base of 4 units always enabled and trim groups of 1, 2, 4 and 8 units.
-*   - trim: group k's mirror gate reaches an (ap) through one pass device while trimk is high,
-*     and is held at vss (vdd) while it is low; one-fin inverters make trimk's complement; a
-*     one-fin clamp holds the switch node of a trimmed-off group at its rail (without it that
-*     node floats between two off devices and DC fails at -40 C).
+* Topology (23 FinFETs; two RC filters and two gate capacitors):
+*   - vcn = vbn and vcp = vbp through 20 kohm / 0.2 pF: the gates of every cascode.
+*   - trim DAC: one-fin mirrors of vbn (2.5 uA each at tt), a base of 4 always on and groups of
+*     1, 2, 4 and 8 fins, each group through a switch (gate trimk) at its drain; it sinks
+*     Iref = 2.5 uA*(4 + t) from the p reference. The trim is static and every node has a
+*     conducting path (a group's mirror holds its own drain at vss while its switch is off).
+*   - p reference: a low-voltage cascode (mirror 126 fins, cascode 164 fins at vcp), its mirror
+*     gate ap at the cascode's drain. The output stacks (mirror 60, cascode 78) carry
+*     Iref*60/126 = Iref/2.1.
+*   - p copy: one output stack's copy (mirror 60 on ap, cascode 78 on vcp) sources Icp into the
+*     n reference, the same low-voltage cascode in nmos (mirror 30 on an, cascode 78 on vcn). The
+*     down current is thus a copy of the up current, one output stack each side.
+*   - outputs: per side mirror and cascode, and at the cascode's drain (pc, nc) a steering pair:
+*     the output switch (16 fins; gate upb, dn) to out, and a dump device of the same type whose
+*     gate is at the rail that turns it on between pulses (up low: a pmos follower from pc to vss,
+*     12 fins; dnb high: an nmos follower from vdd to nc, 2 fins). The current sources never stop:
+*     between pulses the followers hold pc at 0.270 V and nc at 0.344 V (tt, trim 6, out at
+*     0.325 V), near the output's middle; with the switches on, pc is 0.344 V and nc 0.316 V, and
+*     the mirrors' drains (xu, yd) move by 2 mV and 0.5 mV (operating points outside the bench).
+*     No node is left between two off devices and none snaps from a rail when a switch turns on.
 *
-* Sizes: the mirrors run at 1.25 uA a fin, in weak inversion; the cascodes at 0.16 uA a fin,
-* so that the mirrors' drains sit high enough under the cascodes' gates (vbn, vbp) for the
-* window (docs/notes/cp-window-headroom.md). Each group's switch carries its own group's
-* current at the density of the references' dummy switches (drop about 7 mV), so the switches
-* do not unbalance the mirrors. The pass devices and clamps carry no current and are one fin.
+* Sizes: the mirrors are wide and 42 nm long (p 0.21 uA a fin, n 0.42 uA a fin at trim 6, tt):
+* at low density they stay in weak inversion, where they saturate a few thermal voltages from
+* their rail, and the length raises their output resistance. In static sweeps at ss_hot outside
+* the bench, 40-fin 21 nm mirrors on both sides gave a window of 0.128 to 0.484 V and -1.27 %
+* at 0.30 V, these 0.133 to 0.502 V and -0.58 %. The n mirror has half the p mirror's fins so
+* that an (0.254 V at tt), the p copy's drain, sits nearer the output's 0.325 V: with 60 fins
+* the same sweep gave -0.97 % and 0.126 to 0.498 V. The cascodes run at 0.16 uA a fin (78 fins
+* at trim 6) under gates at the bias's 2.5 uA a fin, so the mirrors' drains sit about 0.1 V from
+* their rails at tt; with 40 fins the mirrors had 43 and 50 mV at trim 15 and -40 C, and the
+* trim-15 window at ff_cold closed at 0.450 V (0.605 V now). The p reference's cascode has only
+* 44 mV across it at ss_hot (its mirror's gate is 0.18 V below vdd there): it leaves
+* saturation, which moves the current of both sides alike and not their match. The output
+* switches (16 fins) drop 19 mV at 0.325 V (tt) and 13 mV at the window's top at ss_hot
+* (12.5 to 13.6 uA). The dump followers are sized for the idle levels above: at zero phase error
+* the charge that pc and nc give to out when their switches turn on then about cancels the skew
+* of the PFD's complementary outputs at 0.325 V (docs note "Charge pump: the steering pump's
+* charge at zero phase error"); with 1 fin the nmos follower could not carry trim 15 at ss_hot
+* (nc fell to 0.085 V, below the cascode's saturation). The reference's 126 fins (not 120) take
+* out the 5 % by which Icp came out above Iu*(4 + t) with 120 (13.11 uA at trim 6, tt: the DAC's
+* mirrors run with their drains at ap, 0.466 V, against the bias diode's 0.298 V).
 *
-* Measured (bench pump: DC sweeps of out through 100 ohm with kit inverters on the switch
-* inputs; then the PFD driving the pump into pasco_lpf at 250 MHz; bias from pasco_bias):
-*   signoff sim signoff/pasco.toml pump --corner tt,ss_hot,ff_cold -j 3
-*   run folders build/signoff/pasco.sim.pump/spec/pump/{tt,ss_hot,ff_cold}
+* Measured (bench pump: DC sweeps of out through 100 ohm with kit inverters on the switch inputs;
+* then the PFD driving the pump into pasco_lpf at 250 MHz; bias from pasco_bias; transistors):
+*   signoff sim signoff/pasco.toml pump --corner tt,ss_hot,ff_cold -j 2 --out build/signoff/cp_pump
+*   run folders build/signoff/cp_pump/spec/pump/{tt,ss_hot,ff_cold}
 *                                                           tt    ss_hot   ff_cold
-*     trim 6 up at 0.15 V (uA)                         26.3345   28.1369   28.3622
-*     trim 6 down at 0.15 V                            25.7357   26.7947   27.7394
-*     mismatch at 0.15 V (%)                             2.300     4.887     2.220
-*     trim 6 up at 0.325 V                             26.0613   27.9072   27.9509
-*     trim 6 down at 0.325 V                           26.1917   27.8656   28.1092
-*     mismatch at 0.325 V (%)                           -0.499     0.149    -0.565
-*     trim 6 up at 0.50 V                              25.6899   26.3692   27.4894
-*     trim 6 down at 0.50 V                            26.3709   28.0532   28.3378
-*     mismatch at 0.50 V (%)                            -2.616    -6.189    -3.039
-*     window, low end (V)                               0.1140    0.1490    0.0990
-*     window, high end (V)                              0.5590    0.4900    0.5990
-*     trim 0 up at 0.325 V (uA)                        10.4252   11.2322   11.1803
-*     trim 0 down                                      10.4764   11.0909   11.2437
-*     trim 15 up                                       49.5155   52.9208   53.1066
-*     trim 15 down                                     49.7647   53.0308   53.4074
-*     trim 15 window, low end (V)                       0.1140    0.1460    0.0990
-*     trim 15 window, high end (V)                      0.5590    0.4870    0.5990
-*     with the PFD: gain (uA per 2 pi)                 26.5095   28.8313   27.8219
-*     with the PFD: charge at zero error (fC)          -0.0006    0.4399   -0.0086
-*   Window: both currents within 10 % of their values at 0.325 V and within 5 % of each other.
-*   Against docs/architecture.md's window of 0.15 to 0.50 V: held at tt and ff_cold; at ss_hot
-*   (0.665 V, 125 C) the window is 0.149 to 0.490 V, 10 mV short at the top (the up side's
-*   three devices have 0.165 V there).
+*     trim 6 up at 0.15 V (uA)                         12.5125   13.6518   13.4104
+*     trim 6 down at 0.15 V                            12.3648   13.2270   13.3170
+*     mismatch at 0.15 V (%)                             1.187     3.161     0.699
+*     trim 6 up at 0.325 V                             12.4809   13.6110   13.3790
+*     trim 6 down at 0.325 V                           12.5480   13.7133   13.4530
+*     mismatch at 0.325 V (%)                           -0.536    -0.749    -0.552
+*     trim 6 up at 0.50 V                              12.3889   13.1169   13.2728
+*     trim 6 down at 0.50 V                            12.5968   13.7612   13.5202
+*     mismatch at 0.50 V (%)                            -1.664    -4.794    -1.847
+*     window, low end (V)                               0.1020    0.1330    0.0820
+*     window, high end (V)                              0.5830    0.5020    0.6400
+*     trim 0 up at 0.325 V (uA)                         5.1331    5.7911    5.4698
+*     trim 0 down                                       5.1582    5.8614    5.4943
+*     trim 15 up                                       23.5009   25.3374   25.2445
+*     trim 15 down                                     23.6614   25.5323   25.4412
+*     trim 15 window, low end (V)                       0.1140    0.1480    0.0940
+*     trim 15 window, high end (V)                      0.5600    0.4770    0.6050
+*     leakage, both switches off, 0.325 V (nA)         -0.0053   -0.0120   -0.0071
+*     with the PFD: up / dn pulse at zero error (ps)   70.8/71.3 107.5/108.1 48.4/49.0
+*     with the PFD: gain (uA per 2 pi)                 12.3679   13.5578   13.3938
+*     (q - q0)/error at -5 ps / +5 ps (uA)          10.50/13.96 13.30/12.96 17.16/17.31
+*     charge a cycle at zero error, 0.325 V (fC)        0.0547    0.0026    0.1377
+*       the same with out at 0.15 V                     0.4302    0.4360    0.5355
+*       the same with out at 0.50 V                    -0.4287   -0.5810   -0.3174
+*   Window: both currents within 10 % of their values at 0.325 V and within 5 % of each other,
+*   trim 6. The window of 0.15 to 0.50 V (the architecture document, section Supplies and
+*   levels) holds at all three corners, ss_hot (0.665 V, 125 C) with 2 mV to spare at the top,
+*   where the up side's two devices and switch have 0.165 V; at trim 15 (twice the current in
+*   the same stacks) it is 0.148 to 0.477 V there.
+*   No dead zone: the charge at +-5 ps of error is that of the pump's current, within 0.01 fC
+*   at tt (10.5 and 14.0 uA against 12.5 uA) and ss_hot; at ff_cold it is 28 % above Icp*5 ps
+*   on both sides (a run of the same deck outside the bench, with the pulse widths measured at
+*   each error, gave 5.1 ps of width difference for 5 ps of error, so the excess is the pump's).
+*   Leakage: the off switches have almost no voltage across them (pc and nc idle near out) and
+*   their gates are 0.3 V or more beyond off: 12 pA at ss_hot, where the previous cut of this
+*   pump, which switched each stack at its source, leaked 0.10 uA.
+*   Offset: the charge a cycle at zero error is that of pc's and nc's swing between their idle
+*   levels and out, plus the skew of up/upb and dn/dnb; it is near zero at 0.325 V and moves by
+*   -2.4 to -2.9 fC per volt of vctrl (static phase offset q/Icp at tt: +34 ps at 0.15 V,
+*   -34 ps at 0.50 V, 4.4 ps at 0.325 V). The loop's presets sit at 0.29 to 0.35 V.
+*   Time step: the dynamic decks ran to their ends with largest steps of 2, 3 and 4 ps at all
+*   three corners, with no "Timestep too small":
+*     PUMP_MAXSTEP=3p signoff sim signoff/pasco.toml pump --corner tt,ss_hot,ff_cold -j 2
+*       --out build/signoff/cp_pump_3p   (and 4p, --out build/signoff/cp_pump_4p)
+*   Their static figures are those above; their charges a cycle differ from the 2 ps run's by up
+*   to 0.13 fC (3 ps) and 0.15 fC (4 ps), their gains by up to 9 % (3 ps) and 30 % (ff_cold,
+*   4 ps): the figures above are from 2 ps (docs note "Pump bench: the charge a cycle at 3 and
+*   4 ps").
 *   The other temperature ends (signoff sim signoff/pasco.toml pump --corner ss_hot,ff_cold
-*   --at temp=-40,125 -j 4 --out build/signoff/pasco.sim.pump.temps), trim 6 at 0.325 V:
-*     ss, 0.665 V, -40 C: up / down 15.31 / 15.36 uA, window 0.092 to 0.559 V, gain 15.99 uA
-*     ff, 0.735 V, 125 C: up / down 49.29 / 49.35 uA, window 0.154 to 0.545 V, gain 49.10 uA,
-*       charge at zero error 0.52 fC (leakage, as at ss_hot)
-*   The pump's current follows pasco_bias's (6.0 uA at ss -40 C, 18.6 uA at ff 125 C against
-*   10 at tt), so Icp at trim 6 spans 15 to 49 uA over the corners and temperatures.
-*   Leakage: at ss_hot, with both switches off, the pump sources about 0.10 uA into out (the
-*   low-threshold devices' off current at 125 C: about 0.17 uA up, 0.06 uA down, much of it
-*   through the mirrors of the trimmed-off groups, whose sources the clamps hold at the rail;
-*   a DC operating point of the static deck, run outside the bench with the cascodes at 8 fins a unit).
-*   That is the 0.44 fC a cycle at zero phase error there; the loop would settle with fb about
-*   16 ps ahead of ref to cancel it. Not compensated in this cut.
+*   --at temp=-40,125 -j 2 --out build/signoff/cp_pump_temps), trim 6 at 0.325 V:
+*     ss, 0.665 V, -40 C: up / down 7.334 / 7.361 uA, window 0.080 to 0.578 V, gain 7.43 uA,
+*       charge at zero error 0.028 fC, leakage -3.6 pA
+*     ff, 0.735 V, 125 C: up / down 23.97 / 24.20 uA, window 0.136 to 0.564 V, gain 24.54 uA,
+*       charge at zero error 0.083 fC, leakage -6.5 pA
+*   The pump's current follows pasco_bias's (6.0 uA at ss -40 C, 18.6 uA at ff 125 C against 10
+*   at tt, from the bias's own comment), so Icp at trim 6 spans 7.3 to 24 uA over the corners and
+*   temperatures.
+*   Supply current of the pump (an operating point outside the bench, tt, idle, out at 0.325 V):
+*   63.7 uA at trim 6, 120 uA at trim 15: the reference (2.1 Icp), its copy and both output
+*   currents flow all the time.
 .subckt pasco_cp vdd vss up upb dn dnb vbn vbp trim0 trim1 trim2 trim3 out
 * cascode gate biases: vbn and vbp through RC filters
 Rfn vbn vcn {20k*rscale}
 Cfn vcn vss {0.2p*cscale}
 Rfp vbp vcp {20k*rscale}
 Cfp vcp vdd {0.2p*cscale}
-* master: one unit sunk from the p reference
-Nin ap vcn vss vss nmos_lvt nfin=1
-* p reference (low-voltage cascode: the mirror's gate is the cascode's drain)
-Ncrp ap vcp brp vdd pmos_lvt nfin=16
-Nmrp brp ap srp vdd pmos_lvt nfin=2
-Nsrp srp vss vdd vdd pmos_lvt nfin=4
+* trim DAC: mirrors of vbn, 4 + t fins in all, sinking Iref from the p reference
+Ndb ap vbn vss vss nmos_lvt nfin=4
+Nd0 d0 vbn vss vss nmos_lvt nfin=1
+Nd1 d1 vbn vss vss nmos_lvt nfin=2
+Nd2 d2 vbn vss vss nmos_lvt nfin=4
+Nd3 d3 vbn vss vss nmos_lvt nfin=8
+Ns0 ap trim0 d0 vss nmos_lvt nfin=1
+Ns1 ap trim1 d1 vss nmos_lvt nfin=2
+Ns2 ap trim2 d2 vss nmos_lvt nfin=4
+Ns3 ap trim3 d3 vss nmos_lvt nfin=8
+* p reference (low-voltage cascode: the mirror's gate ap is the cascode's drain)
+Nprm xr ap vdd vdd pmos_lvt nfin=126 l=42n
+Nprc ap vcp xr vdd pmos_lvt nfin=164
 Cap ap vdd {0.2p*cscale}
-* p copy, one unit into the n reference
-Nmcp xcp ap srp vdd pmos_lvt nfin=2
-Nccp an vcp xcp vdd pmos_lvt nfin=16
-* n reference
-Ncrn an vcn brn vss nmos_lvt nfin=16
-Nmrn brn an srn vss nmos_lvt nfin=2
-Nsrn srn vdd vss vss nmos_lvt nfin=2
+* p copy: one output stack's current into the n reference
+Npcm xc ap vdd vdd pmos_lvt nfin=60 l=42n
+Npcc an vcp xc vdd pmos_lvt nfin=78
+* n reference (low-voltage cascode: gate an)
+Nnrc an vcn yr vss nmos_lvt nfin=78
+Nnrm yr an vss vss nmos_lvt nfin=30 l=42n
 Can an vss {0.2p*cscale}
-* trim inverters
-Nt0_p tb0 trim0 vdd vdd pmos_lvt nfin=1
-Nt0_n tb0 trim0 vss vss nmos_lvt nfin=1
-Nt1_p tb1 trim1 vdd vdd pmos_lvt nfin=1
-Nt1_n tb1 trim1 vss vss nmos_lvt nfin=1
-Nt2_p tb2 trim2 vdd vdd pmos_lvt nfin=1
-Nt2_n tb2 trim2 vss vss nmos_lvt nfin=1
-Nt3_p tb3 trim3 vdd vdd pmos_lvt nfin=1
-Nt3_n tb3 trim3 vss vss nmos_lvt nfin=1
-* trim gates: group k's mirror gates reach an (ap) through one pass device, else are held at
-* the rail that turns the mirror off
-Ngn0_t gn0 trim0 an vss nmos_lvt nfin=1
-Ngn0_off gn0 tb0 vss vss nmos_lvt nfin=1
-Ngn1_t gn1 trim1 an vss nmos_lvt nfin=1
-Ngn1_off gn1 tb1 vss vss nmos_lvt nfin=1
-Ngn2_t gn2 trim2 an vss nmos_lvt nfin=1
-Ngn2_off gn2 tb2 vss vss nmos_lvt nfin=1
-Ngn3_t gn3 trim3 an vss nmos_lvt nfin=1
-Ngn3_off gn3 tb3 vss vss nmos_lvt nfin=1
-Ngp0_t gp0 tb0 ap vdd pmos_lvt nfin=1
-Ngp0_off gp0 trim0 vdd vdd pmos_lvt nfin=1
-Ngp1_t gp1 tb1 ap vdd pmos_lvt nfin=1
-Ngp1_off gp1 trim1 vdd vdd pmos_lvt nfin=1
-Ngp2_t gp2 tb2 ap vdd pmos_lvt nfin=1
-Ngp2_off gp2 trim2 vdd vdd pmos_lvt nfin=1
-Ngp3_t gp3 tb3 ap vdd pmos_lvt nfin=1
-Ngp3_off gp3 trim3 vdd vdd pmos_lvt nfin=1
-* clamps: a trimmed-off group's switch node is held at its rail (else it floats between two off
-* devices, and DC operating points at -40 C fail to converge)
-Ncln0 sn0 tb0 vss vss nmos_lvt nfin=1
-Ncln1 sn1 tb1 vss vss nmos_lvt nfin=1
-Ncln2 sn2 tb2 vss vss nmos_lvt nfin=1
-Ncln3 sn3 tb3 vss vss nmos_lvt nfin=1
-Nclp0 sp0 trim0 vdd vdd pmos_lvt nfin=1
-Nclp1 sp1 trim1 vdd vdd pmos_lvt nfin=1
-Nclp2 sp2 trim2 vdd vdd pmos_lvt nfin=1
-Nclp3 sp3 trim3 vdd vdd pmos_lvt nfin=1
-* dn groups: cascode (8 fins a unit), mirror (2), switch (2); units 4, 1, 2, 4, 8
-Ncnb out vcn xnb vss nmos_lvt nfin=64
-Nmnb xnb an snb vss nmos_lvt nfin=8
-Nsnb snb dn vss vss nmos_lvt nfin=8
-Ncn0 out vcn xn0 vss nmos_lvt nfin=16
-Nmn0 xn0 gn0 sn0 vss nmos_lvt nfin=2
-Nsn0 sn0 dn vss vss nmos_lvt nfin=2
-Ncn1 out vcn xn1 vss nmos_lvt nfin=32
-Nmn1 xn1 gn1 sn1 vss nmos_lvt nfin=4
-Nsn1 sn1 dn vss vss nmos_lvt nfin=4
-Ncn2 out vcn xn2 vss nmos_lvt nfin=64
-Nmn2 xn2 gn2 sn2 vss nmos_lvt nfin=8
-Nsn2 sn2 dn vss vss nmos_lvt nfin=8
-Ncn3 out vcn xn3 vss nmos_lvt nfin=128
-Nmn3 xn3 gn3 sn3 vss nmos_lvt nfin=16
-Nsn3 sn3 dn vss vss nmos_lvt nfin=16
-* up groups
-Ncpb out vcp xpb vdd pmos_lvt nfin=64
-Nmpb xpb ap spb vdd pmos_lvt nfin=8
-Nspb spb upb vdd vdd pmos_lvt nfin=8
-Ncp0 out vcp xp0 vdd pmos_lvt nfin=16
-Nmp0 xp0 gp0 sp0 vdd pmos_lvt nfin=2
-Nsp0 sp0 upb vdd vdd pmos_lvt nfin=2
-Ncp1 out vcp xp1 vdd pmos_lvt nfin=32
-Nmp1 xp1 gp1 sp1 vdd pmos_lvt nfin=4
-Nsp1 sp1 upb vdd vdd pmos_lvt nfin=4
-Ncp2 out vcp xp2 vdd pmos_lvt nfin=64
-Nmp2 xp2 gp2 sp2 vdd pmos_lvt nfin=8
-Nsp2 sp2 upb vdd vdd pmos_lvt nfin=8
-Ncp3 out vcp xp3 vdd pmos_lvt nfin=128
-Nmp3 xp3 gp3 sp3 vdd pmos_lvt nfin=16
-Nsp3 sp3 upb vdd vdd pmos_lvt nfin=16
+* up output: mirror, cascode, and at the cascode's drain pc the steering pair: to out while
+* upb is low, into a follower to vss (gate up) while up is low
+Nupm xu ap vdd vdd pmos_lvt nfin=60 l=42n
+Nupc pc vcp xu vdd pmos_lvt nfin=78
+Nups out upb pc vdd pmos_lvt nfin=16
+Nupd vss up pc vdd pmos_lvt nfin=12
+* down output: the same in nmos; from out while dn is high, from a follower to vdd (gate dnb)
+* while dnb is high
+Ndnm yd an vss vss nmos_lvt nfin=30 l=42n
+Ndnc nc vcn yd vss nmos_lvt nfin=78
+Ndns out dn nc vss nmos_lvt nfin=16
+Ndnd vdd dnb nc vss nmos_lvt nfin=2
 * wire load on every local net
 Cw_vcn vcn vss {cwire}
 Cw_vcp vcp vss {cwire}
 Cw_ap ap vss {cwire}
-Cw_brp brp vss {cwire}
-Cw_srp srp vss {cwire}
-Cw_xcp xcp vss {cwire}
+Cw_d0 d0 vss {cwire}
+Cw_d1 d1 vss {cwire}
+Cw_d2 d2 vss {cwire}
+Cw_d3 d3 vss {cwire}
+Cw_xr xr vss {cwire}
+Cw_xc xc vss {cwire}
 Cw_an an vss {cwire}
-Cw_brn brn vss {cwire}
-Cw_srn srn vss {cwire}
-Cw_tb0 tb0 vss {cwire}
-Cw_tb1 tb1 vss {cwire}
-Cw_tb2 tb2 vss {cwire}
-Cw_tb3 tb3 vss {cwire}
-Cw_gn0 gn0 vss {cwire}
-Cw_gn1 gn1 vss {cwire}
-Cw_gn2 gn2 vss {cwire}
-Cw_gn3 gn3 vss {cwire}
-Cw_gp0 gp0 vss {cwire}
-Cw_gp1 gp1 vss {cwire}
-Cw_gp2 gp2 vss {cwire}
-Cw_gp3 gp3 vss {cwire}
-Cw_xnb xnb vss {cwire}
-Cw_snb snb vss {cwire}
-Cw_xn0 xn0 vss {cwire}
-Cw_sn0 sn0 vss {cwire}
-Cw_xn1 xn1 vss {cwire}
-Cw_sn1 sn1 vss {cwire}
-Cw_xn2 xn2 vss {cwire}
-Cw_sn2 sn2 vss {cwire}
-Cw_xn3 xn3 vss {cwire}
-Cw_sn3 sn3 vss {cwire}
-Cw_xpb xpb vss {cwire}
-Cw_spb spb vss {cwire}
-Cw_xp0 xp0 vss {cwire}
-Cw_sp0 sp0 vss {cwire}
-Cw_xp1 xp1 vss {cwire}
-Cw_sp1 sp1 vss {cwire}
-Cw_xp2 xp2 vss {cwire}
-Cw_sp2 sp2 vss {cwire}
-Cw_xp3 xp3 vss {cwire}
-Cw_sp3 sp3 vss {cwire}
+Cw_yr yr vss {cwire}
+Cw_xu xu vss {cwire}
+Cw_pc pc vss {cwire}
+Cw_yd yd vss {cwire}
+Cw_nc nc vss {cwire}
 .ends pasco_cp

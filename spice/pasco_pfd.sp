@@ -21,40 +21,41 @@
 *     have fallen, so the reset ends itself. rstb low holds l1 high and so xd low: the reset
 *     is held. The nand's pull-up (one fin on x) is the one-fin inverter's, so the reset's
 *     delay is unchanged; its series pull-down has two fins a device, as strong as one fin.
-*   - outputs up = not ub (3 fins), upb = not up (4 fins, drives the pump's 38 pmos switch fins),
-*     dn = not db (4 fins, drives the 38 nmos switch fins and the reset gate), dnb = not dn (1 fin).
+*   - outputs up = not ub (3 fins; drives the reset gate and the pump's 12-fin up-side dump
+*     device), upb = not up (4 fins, drives the pump's 16-fin pmos output switch), dn = not db
+*     (4 fins, drives the 16-fin nmos output switch and the reset gate), dnb = not dn (1 fin,
+*     drives the pump's 2-fin down-side dump device).
 *
 * Sizes: two fins in the logic (enough at 250 MHz; the latches switch in about 10 ps), three
 * fins on the series nmos of the three-input nands. The reset delay sets the shortest up and
-* dn pulses to about 66 ps at tt (45 ps at ff_cold, 101 ps at ss_hot): long enough for the
+* dn pulses to about 71 ps at tt (48 ps at ff_cold, 108 ps at ss_hot): long enough for the
 * pump's switches and cascodes to settle (the charge at 5 ps of phase error is that of the
 * pump's full current: no dead zone), short against the 4 ns period. The pulse runs through the
 * reset loop ub fall -> up -> x -> l1 -> xd -> ub rise: six gate delays and the capacitor's ramp.
 *
 * Measured (bench pump: the PFD into pasco_cp at trim 6, biased by pasco_bias, loaded by
-* pasco_lpf held at 0.325 V; ref and fb 250 MHz, 20 ps edges, through 100 ohm and kit BUFx4):
-*   signoff sim signoff/pasco.toml pump --corner tt,ss_hot,ff_cold -j 3
-*   run folders build/signoff/pasco.sim.pump/spec/pump/{tt,ss_hot,ff_cold}
+* pasco_lpf held at 0.325 V; ref and fb 250 MHz, 20 ps edges, through 100 ohm and kit BUFx4;
+* transistors, the pump's steering cut of 23 devices, rstb held high):
+*   signoff sim signoff/pasco.toml pump --corner tt,ss_hot,ff_cold -j 2 --out build/signoff/cp_pump
+*   run folders build/signoff/cp_pump/spec/pump/{tt,ss_hot,ff_cold}
 *                                                           tt    ss_hot   ff_cold
-*     up pulse at zero error (ps)                        66.26    101.04     45.24
-*     dn pulse at zero error (ps)                        68.46    102.62     47.59
-*     charge a cycle at -200 ps (fC)                   -5.3689   -5.3011   -5.6019
-*     at -20 ps                                        -0.5400   -0.1480   -0.5689
-*     at -5 ps                                         -0.1362    0.2891   -0.1471
-*     at 0                                             -0.0006    0.4399   -0.0086
-*     at +5 ps                                          0.1319    0.5841    0.1271
-*     at +20 ps                                         0.5197    1.0036    0.5450
-*     at +200 ps                                        5.1607    5.9779    5.5098
-*     (q - q0)/error at -5 ps (uA)                      27.131    30.149    27.697
-*     at +5 ps                                          26.497    28.846    27.152
-*     gain, fit over |error| <= 20 ps (uA per 2 pi)    26.5095   28.8313   27.8219
-*     pump current, static (uA)                        26.1265   27.8864   28.0300
-*     static offset q0/Icp (ps)                         -0.022    15.773    -0.308
-*   No dead zone at any of the three corners: the charge at +-5 ps is that of the pump's current.
-*   The offset at ss_hot is the pump's leakage between pulses at 125 C (see pasco_cp), not the
-*   PFD: its up and dn pulses differ by 1.6 ps there.
-*   The dynamic deck steps at 2 ps at most: at 4 ps and more ngspice stopped in the PFD's
-*   reset (docs/notes/pfd-timestep-limit.md).
+*     up pulse at zero error (ps)                        70.77    107.50     48.39
+*     dn pulse at zero error (ps)                        71.33    108.13     48.95
+*     charge a cycle at -200 ps (fC)                   -2.4158   -2.7096   -2.5322
+*     at -20 ps                                        -0.1826   -0.2704   -0.1216
+*     at -5 ps                                          0.0022   -0.0639    0.0519
+*     at 0                                              0.0547    0.0026    0.1377
+*     at +5 ps                                          0.1245    0.0674    0.2242
+*     at +20 ps                                         0.3124    0.2730    0.4046
+*     at +200 ps                                        2.5594    2.7240    2.8055
+*     gain, fit over |error| <= 20 ps (uA per 2 pi)    12.3679   13.5578   13.3938
+*   No dead zone at any of the three corners: the charge at +-5 ps is that of the pump's current
+*   (spice/pasco_cp.sp gives the pump's side of these figures, its offset among them).
+*   The bench's dynamic deck steps at 2 ps (the pump's charge per cycle moves by 0.1 fC at 3 and
+*   4 ps: docs/notes/cp-bench-step-error.md); with cshunt in every corner header it runs at 4 ps
+*   too, where without it ngspice had stopped in the PFD's reset (docs/notes/pfd-timestep-limit.md,
+*   docs/notes/loop-cshunt.md). The earlier figures, with the pump's first cut (71 devices), are in
+*   the history of this file.
 .subckt pasco_pfd vdd vss ref fb up upb dn dnb rstb
 .param cdly=2f
 * input inverters

@@ -12,8 +12,8 @@ gives what the others may rely on. Ports are in the order of the block's `.subck
   them (`pasco_pmux`, `pasco_outbuf`) restore full `vdd` swing in their first stage.
 - `vctrl`: the loop filter's node. The control window, the span over which the charge pump
   holds its current, is 0.15 to 0.50 V, which the ring bench sweeps. The pump's bench measured
-  0.114 to 0.559 V at tt and 0.099 to 0.599 V at ff_cold, but 0.149 to 0.490 V at ss_hot: the
-  window is 10 mV short at the slow corner's top (spice/pasco_cp.sp).
+  0.102 to 0.583 V at tt, 0.082 to 0.640 V at ff_cold and 0.133 to 0.502 V at ss_hot at trim 6
+  (spice/pasco_cp.sp).
 - Every local net carries `{cwire}` to `vss`. Resistors and capacitors are ideal,
   `{R*rscale}` and `{C*cscale}`.
 
@@ -24,12 +24,14 @@ gives what the others may rely on. Ports are in the order of the block's `.subck
 - Band code `b = 8*band3 + 4*band2 + 2*band1 + band0`: each set bit switches its binary share of
   the band capacitance onto every ring node, so a higher code gives a lower frequency.
 - Trim code `t = 8*trim3 + 4*trim2 + 2*trim1 + trim0`: pump current `Icp = Iu*(4 + t)`, with
-  `Iu` about 2.5 uA at typical (10 to 47.5 uA over the code).
+  `Iu` about 1.25 uA at typical (5 to 23.75 uA over the code; trim 4, 10 uA, is the design point
+  of the loop filter at band 6).
 
 ## Bias currents
 `pasco_bias` gives `vbn` and `vbp` as the gate voltages of diode-connected mirrors: `vbn` that
 of a 4-fin `nmos_lvt` sinking 10 uA, `vbp` that of a 4-fin `pmos_lvt` sourcing 10 uA, at
-typical (so 2.5 uA a fin; a one-fin mirror device copies `Iu`). `vref` sets the LDO's output.
+typical (so 2.5 uA a fin; the pump's trim DAC is one-fin mirrors of `vbn`, and its output
+stacks carry half their sum, `Iu` = 1.25 uA a unit). `vref` sets the LDO's output.
 
 ## Phases
 `p0..p7` are the ring's eight phases: `p(k)` lags `p(k-1)` by Tvco/8 and `p(k+4)` is the
@@ -64,6 +66,6 @@ fractional word and `y` (-3..+4) the MASH output for `F[15:0]`.
   9 to 14; the counter counts any `n` from 8 to 15.
 
 ## The loop
-`ref` (250 MHz) and `fb` go to the PFD; `up/dn` drive the pump into the second-order filter
+`ref` (250 MHz) and `fb` go to the PFD; `up/dn` (and their complements, which steer the pump's currents between pulses) drive the pump into the second-order filter
 (R1 in series with C1, C2 across) whose node is `vctrl`. Bandwidth 4 MHz, peaking under
 1.5 dB, designed from the measured oscillator gain of each band.

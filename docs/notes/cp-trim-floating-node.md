@@ -11,3 +11,5 @@ at trim 15 (no group off) the same sweeps converged.
 to vdd on the up side, gate trim) holds that node at its rail while the group is off. It is off
 and costs only its diffusion while the group is on. The static sweeps of bench `pump` then
 converge at every corner and temperature.
+
+**Since then.** The pump was cut again as a current-steering pump of 23 devices with its trim in the reference (spice/pasco_cp.sp); this note is of the first cut, whose trim groups sat at the output.

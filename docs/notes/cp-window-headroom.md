@@ -16,3 +16,5 @@ that drain through the cascode. Longer cascodes or mirrors (L = 42 nm) made it w
 mirrors' drains rise by about n*Vt*ln 2. Window 0.114 to 0.559 V at tt, 0.149 to 0.490 V at
 ss_hot, 0.099 to 0.599 V at ff_cold. 32 fins a unit gave no more at ss_hot (0.151 to 0.490 V),
 where the 0.665 V supply leaves 0.165 V for the up side's three devices at 0.50 V.
+
+**Since then.** The pump was cut again as a current-steering pump of 23 devices with its trim in the reference (spice/pasco_cp.sp); this note is of the first cut, whose trim groups sat at the output.

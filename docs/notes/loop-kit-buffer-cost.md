@@ -20,12 +20,12 @@ the whole transient by an order of magnitude or more, and several of the time-st
 earlier named their nodes (ra at a BUFx4 input, xrstbuf's internal nodes;
 loop-timestep-cost.md).
 
-**Fix, not made yet.** The bench's edge needs buffers with real edges, but not necessarily the
-extracted cells: the kit's schematic netlist (asap7sc7p5t_28_L.cdl: BUFx2 is four transistors,
-ports A VDD VSS Y, a different order from the .sp) or hand-written inverter pairs would serve.
-A development run of the closed loop with the schematic BUFx2/BUFx4 in their place (run loopK,
-/tmp/pasco_runs/me/loopK, not kept: the bench's deck at tt, 3 ps, reference from 53 ns) ran its
-power-up at about 6 ns of simulated time a minute, against under 1.4 with the extracted cells,
-and then stopped with "Timestep too small" at 53.1 ns, as the reference's first edge reached
-the PFD: the PFD's own limit (pfd-timestep-limit.md: it runs at 2 ps) holds at 3 ps too. The
-loop deck still uses the extracted cells and 3 ps; both are for the next round of the loop.
+**Fix.** Every bench's edge now uses the kit's schematic cells (benches/lib/kit_cells.sh makes
+the run-time copy from asap7sc7p5t_28_L.cdl; BUFx2 is four transistors, ports A VDD VSS Y). A
+development run of the closed loop with them (run loopK, /tmp/pasco_runs/me/loopK, not kept:
+the bench's deck at tt, 3 ps, reference from 53 ns) ran its power-up at about 6 ns of simulated
+time a minute, against under 1.4 with the extracted cells, and then stopped with "Timestep too
+small" at 53.1 ns, as the reference's first edge reached the PFD: a stop of the kind that
+docs/notes/loop-cshunt.md is about. With the schematic cells and without cshunt, a 15 ns
+power-up of the whole loop deck at 3 ps took 72 s at 2.06 Newton iterations a point (run x2 in
+/tmp/pr, not kept).

@@ -3,7 +3,7 @@
 #                the logic's Verilator tests and its d_cosim library
 #   make check   the unit tests: C++ known-answer tests and the logic's tests
 #   make sim     the closed loop on transistors at the typical corner, printing its figures
-#                (bench loop_full: the loop bench without the 10-minute time-out; 2 to 3 hours)
+#                (bench loop at tt, as CI runs it: about an hour of one core)
 #   make test    what CI runs: build, unit tests, the whole sign-off, and the pending list
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
@@ -32,7 +32,7 @@ build: kit cxx logic-build cosim-build
 check: build cxx-test logic-test
 
 sim: build
-	signoff sim signoff/pasco.toml loop_full --corner tt
+	signoff sim signoff/pasco.toml loop --corner tt
 
 signoff: build
 	signoff run signoff/pasco.toml -j $(NPROC)

@@ -12,15 +12,16 @@
 # trim and control voltage (benches/loop_presets.txt). Three ngspice runs:
 #   1. the operating point of the analog part with the filter held at the preset (seconds);
 #   2. a short run from it without the reference: rstb releases the divider, the logic and
-#      the PFD at TRST, and the run finds the first fb edge after that, and the ring's free-
-#      running frequency at the preset (preset_error_ppm);
+#      the PFD at TRST (40 ns), and the run finds the first fb edge after that, and the ring's
+#      free-running frequency at the preset (preset_error_ppm);
 #   3. the main run, identical to run 2 up to the reference's first edge, which is placed
 #      1 ns before that fb edge, so that the loop starts with a 1 ns phase error (the reference
-#      leads); it goes on for SETTLE (250 ns) and 100 more reference cycles.
+#      leads); it goes on for SETTLE (200 ns) and 100 more reference cycles.
 # The settle: the loop's linear model (spice/pasco_lpf.sp's filter at the pump's trim 4,
-# band 6's measured gain) puts the mean frequency error of the 100 cycles after a 250 ns
-# settle at 54 ppm for the 1 ns step alone, 97 ppm with a preset 0.1 % off and 139 ppm with
-# one 0.2 % off; the preset's own error is printed so that one that drifted shows.
+# band 6's measured gain) puts the mean frequency error of the 100 cycles after a 200 ns
+# settle at 58 ppm for the 1 ns step alone, about 100 ppm with a preset 0.1 % off and 150 ppm
+# with one 0.2 % off (250 ns does no better: a slow tail of the heavily damped loop is left);
+# the preset's own error is printed so that one that drifted shows.
 #
 # Prints (pasco_measure, from the waveforms the runs write):
 #   freq_error_ppm   mean VCO frequency over the last 100 reference cycles against
@@ -28,8 +29,8 @@
 #   freq_error_prev_ppm  the same over the 50 cycles before them (from refavg): a settled
 #                    loop has both small
 #   phase_error_start_ns the first fb edge's lag behind the first reference edge (main run)
-#   preset_error_ppm the ring's free-running frequency at the preset, from run 2, against
-#                    N_F x f_ref
+#   preset_error_ppm the ring's free-running frequency at the preset (run 2, from the release
+#                    to the first fb edge), against N_F x f_ref
 #   vctrl_end_v      the control voltage at the end
 #   sim_ns_per_min, steps_per_vco_cycle, iterations_per_step, wall_min   the main run's cost
 set -euo pipefail
@@ -56,17 +57,17 @@ NETLISTS=$SIGNOFF_NETLIST
 M=12; F=419430
 NF=$(awk -v m=$M -v f=$F 'BEGIN{printf "%.12f", m + f/524288}')
 HALF=$(awk -v v="$SIGNOFF_VDD" 'BEGIN{print v/2}')
-TRST=${LOOP_TRST:-12e-9}       # after the start-up from the operating point has settled (see below)
-TSTEP=${LOOP_TSTEP:-4e-12}     # the largest step (docs/notes/loop-timestep-cost.md)
-SETTLE=${LOOP_SETTLE:-250e-9}  # from the first reference edge to the start of the last 100 cycles
+TRST=${LOOP_TRST:-40e-9}       # vreg settles from the static ring's load to the running ring's first
+                               # (2.2 mV, about 10 ns of time constant: docs/notes/loop-start-op.md)
+TSTEP=${LOOP_TSTEP:-5e-12}     # the largest step (docs/notes/loop-timestep-cost.md)
+SETTLE=${LOOP_SETTLE:-200e-9}  # from the first reference edge to the start of the last 100 cycles
 cd "$SIGNOFF_DIR"
 
 # 1. The operating point of the analog part.
 ICRAW=$SIGNOFF_DIR/loop_op.ic
 write_loop_op_deck "$SIGNOFF_DIR/loop_op.sp"
 spice_run "$SIGNOFF_DIR/loop_op.sp" "$SIGNOFF_DIR/loop_op.log"
-grep -q '^pasco_op_done = 1' loop_op.log && ! grep -i 'failed' loop_op.log | grep -v -i 'unrecognized parameter' | grep -q . \
-  || { echo "loop: no operating point (loop_op.log)" >&2; exit 6; }
+loop_op_ok "$SIGNOFF_DIR/loop_op.log"
 IC=$SIGNOFF_DIR/loop_ic.inc
 loop_ic_from_op "$ICRAW" "$IC"
 
@@ -76,7 +77,9 @@ write_loop_deck "$SIGNOFF_DIR/loop_pre.sp"
 spice_run "$SIGNOFF_DIR/loop_pre.sp" "$SIGNOFF_DIR/loop_pre.log" "$TSTOP"
 tfb=$("$MEAS" freq "$WAVE" --col 'v(fb)' --level "$HALF" --from "$TRST" --tstop "$TSTOP" | sed -n 's/^first_edge_s = //p')
 [ -n "$tfb" ] || { echo "loop: no fb edge after the reset's release in the first run" >&2; exit 8; }
-fpre=$("$MEAS" freq "$WAVE" --col 'v(clkout)' --level "$HALF" --from "$TRST" --tstop "$TSTOP" | sed -n 's/^freq_hz = //p')
+# the ring's free-running frequency at the preset: from the release to that first fb edge, while
+# the PFD is still idle and the filter holds the preset
+fpre=$("$MEAS" freq "$WAVE" --col 'v(clkout)' --level "$HALF" --from "$TRST" --to "$tfb" --tstop "$TSTOP" | sed -n 's/^freq_hz = //p')
 [ -n "$fpre" ] || { echo "loop: no clkout frequency in the first run" >&2; exit 8; }
 
 # 3. The main run: the reference's first edge 1 ns before that fb edge.

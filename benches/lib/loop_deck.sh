@@ -47,10 +47,11 @@
 #      its pasco_pmux, pasco_counter and pasco_retime lines left out), with the loop filter held
 #      at the preset VCTRL0 by a source, rstb low (the PFD in its reset, the pump off), fb held
 #      low where the retiming flop would drive it, and the reference low;
-#   2. write_loop_deck with IC: the closed loop from those node voltages (uic), every divider
-#      node from 0 V, and one of the ring's differential pairs set apart (q0 at vreg, q4 at 0)
-#      so that the symmetric ring starts at once rather than from numerical noise; rstb low
-#      until TRST, while the divider's flops settle.
+#   2. write_loop_deck with IC: the closed loop's transient from an operating point that ngspice
+#      computes with every node held at those voltages, every divider node at 0 V and one of
+#      the ring's differential pairs set apart (q0 at vreg, q4 at 0), so that the symmetric ring
+#      starts at once rather than from numerical noise; the nodes are let go at t = 0; rstb
+#      stays low until TRST, while the divider's flops and the LDO settle.
 # The analysis uses trap and KLU (docs/notes/loop-sparse-solver-stall.md).
 
 # The kit buffers and sources common to both decks, and the loop's top instance.
@@ -104,7 +105,11 @@ write_loop_op_deck() {
     echo "* the loop filter held at the preset control voltage"
     echo "Vhold holdsrc 0 $VCTRL0"
     echo "Rhold holdsrc vctrl 1"
-    echo ".options method=trap klu gminsteps=0 noopiter"
+    echo "* ngspice's default route to the operating point (Newton, then gmin stepping, then source"
+    echo "* stepping): source stepping first (gminsteps=0 noopiter) failed at tt with the filter at"
+    echo "* 0.33 V, at a singular inner node of a band capacitor; this converged at tt, ss_hot and"
+    echo "* ff_cold at 0.25 to 0.40 V in development runs"
+    echo ".options method=trap klu"
     echo ".control"
     echo "op"
     echo "wrnodev $ICRAW"
@@ -116,14 +121,28 @@ write_loop_op_deck() {
   } > "$out"
 }
 
-# loop_ic_from_op RAW OUT: the closed-loop deck's initial conditions from the operating point:
-# every node of it but those of the operating point's own holding sources (holdsrc, lowsrc),
-# with the ring's pair q0/q4 set apart. vdd must stay in: with uic a capacitor to vdd (the
-# LDO's Cq, the pump's filters) takes its initial charge from the nodes' initial values, an
-# unlisted node counting as 0 V, and a missing vdd charged those by 0.7 V at t = 0 in a
-# development run (docs/notes/loop-start-op.md).
+# loop_op_ok LOG: stop unless the operating point's run found its point: the deck's last echo,
+# a number for vreg, no failed analysis, and a completed stepping after any that failed.
+loop_op_ok() {
+  local log=$1
+  grep -q '^pasco_op_done = 1' "$log" || { echo "loop: no operating point ($log)" >&2; exit 6; }
+  ! grep -q -i -E 'op failed|solution failed' "$log" || { echo "loop: the operating point failed ($log)" >&2; exit 6; }
+  if grep -q -i 'stepping failed' "$log"; then
+    tail -n "+$(grep -n -i 'stepping failed' "$log" | tail -n 1 | cut -d: -f1)" "$log" | grep -q -i 'stepping completed' \
+      || { echo "loop: the operating point's stepping failed ($log)" >&2; exit 6; }
+  fi
+  log_value "$log" vreg_op > /dev/null
+}
+
+# loop_ic_from_op RAW OUT: the closed-loop deck's initial conditions: every node of the operating
+# point but those of its own holding sources (holdsrc, lowsrc), with the ring's pair q0/q4 set
+# apart, and every local net of the divider's blocks (pasco_pmux, pasco_counter, pasco_retime, as
+# the cell netlists in NETLISTS define them) and the divider's nets of the top (ck, tc, fb, fbb)
+# at 0 V. The closed loop's transient then starts from an operating point that ngspice computes
+# with all these nodes held (no uic), so the device models' inner nodes start where their
+# terminals put them; the nodes are let go at t = 0 (docs/notes/loop-start-op.md).
 loop_ic_from_op() {
-  local raw=$1 out=$2 vreg
+  local raw=$1 out=$2 vreg files f
   need_file "$raw" "the operating point's node file"
   vreg=$(sed -n 's/^\.ic v(xpll\.vreg) = *\([-+0-9.eE]*\).*/\1/p' "$raw")
   [ -n "$vreg" ] || { echo "loop: no vreg in $raw" >&2; exit 6; }
@@ -133,6 +152,22 @@ loop_ic_from_op() {
   grep -q "xvco\.q0) = $vreg" "$out" && grep -q 'xvco\.q4) = 0$' "$out" && grep -q '^\.ic v(vctrl) = ' "$out" \
     && grep -q '^\.ic v(vdd) = ' "$out" \
     || { echo "loop: vdd, vctrl or the ring's nodes are missing from $raw" >&2; exit 6; }
+  # the block files: NETLISTS itself, and the files that it includes (signoff's cell netlist)
+  files=""
+  for f in $NETLISTS; do
+    files="$files $f $(sed -n 's/^\.include *"\{0,1\}\([^"]*\)"\{0,1\} *$/\1/p' "$f")"
+  done
+  awk 'BEGIN { pre["pasco_pmux"] = "xpll.xpmux"; pre["pasco_counter"] = "xpll.xcnt"; pre["pasco_retime"] = "xpll.xret" }
+       tolower($1) == ".subckt" { cur = ($2 in pre) ? $2 : ""; split("", port); for (i = 3; i <= NF; i++) port[$i] = 1; next }
+       tolower($1) == ".ends" { cur = ""; next }
+       cur != "" && $1 ~ /^[NnCcRr]/ {
+         last = ($1 ~ /^[Nn]/) ? 5 : 3
+         for (i = 2; i <= last && i <= NF; i++)
+           if (!($i in port) && $i != "0" && !((cur, $i) in seen)) { seen[cur, $i] = 1; n[cur]++; print ".ic v(" pre[cur] "." $i ") = 0" }
+       }
+       END { for (c in pre) if (!(c in n)) { print "loop: no local nets of " c " found" > "/dev/stderr"; exit 1 } }' $files >> "$out" \
+    || { echo "loop: the divider's nets could not be listed from $files" >&2; exit 6; }
+  printf '.ic v(xpll.ck) = 0\n.ic v(xpll.tc) = 0\n.ic v(xpll.fbb) = 0\n.ic v(fb) = 0\n' >> "$out"
 }
 
 write_loop_deck() {
@@ -171,7 +206,8 @@ write_loop_deck() {
     echo "+ n0 n1 n2 n3 sel0 sel1 sel2 rstb fb clkout vctrl pasco_pll"
     echo "Cload clkout 0 50f"
     if [ -n "${IC:-}" ]; then
-      echo "* the operating point of the analog part, the ring's pair q0/q4 set apart (loop_ic_from_op)"
+      echo "* held for the transient's operating point: the analog part at its own operating point,"
+      echo "* the ring's pair q0/q4 set apart, the divider at 0 V (loop_ic_from_op)"
       echo ".include $IC"
     else
       echo "* a power-up: the filter at the preset, one ring node (q0) at 0.3 V so that the ring,"
@@ -179,8 +215,11 @@ write_loop_deck() {
       echo ".ic v(vctrl)=$VCTRL0 v(xpll.xlpf.mid)=$VCTRL0 v(xpll.xvco.q0)=0.3"
     fi
     echo ".options method=trap klu"
+    echo "* XSPICE devices make ngspice tighten the truncation-error tolerance sevenfold (trtol 1);"
+    echo "* xtrtol puts back its default, trtol 7 (docs/notes/loop-timestep-cost.md)"
     echo ".control"
-    echo "tran $TSTEP $TSTOP 0 $TSTEP uic"
+    echo "set xtrtol=7"
+    if [ -n "${IC:-}" ]; then echo "tran $TSTEP $TSTOP 0 $TSTEP"; else echo "tran $TSTEP $TSTOP 0 $TSTEP uic"; fi
     if [ -n "$WAVE" ]; then
       echo "set wr_singlescale"
       echo "set wr_vecnames"

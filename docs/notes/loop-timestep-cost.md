@@ -1,41 +1,39 @@
 # Closed loop on transistors: the step that the models allow, and what a run costs
 
-**Seen.** Runs of the transistor decks stopped with "Timestep too small" (step 1e-23 s, Newton
-failing at every step size from the last accepted point) whenever the largest step was above
-a few ps; the node that ngspice names changes from run to run (en, ra, the mux's or the pump's
-nodes). What was run (run folders under /tmp/pasco_runs/, not kept):
-- PFD alone on kit buffers, ref and fb at 250 MHz (pfd/): stops at the first edges at 8 and 6 ps
-  with fb 5 ps behind ref; runs 100 ns at 5 ps and 40 ns at 4 ps; trtol 100, chgtol 1e-12, itl4
-  100 and reltol 1e-2 left the stop where it was, to the same time point. The bench pump met it
-  at 4 ps in the locked case and runs at 2 ps (pfd-timestep-limit.md).
-- Ring, LDO, bias and the divider blocks with static n and sel (perf2/): at 8 ps stopped about
-  10 ns after en with the bias's first cut (bias-bypass-timestep.md); without its bypass device
-  30 ns ran at 8 ps with 2.05 Newton iterations a point.
-- The ring deck with the phase mux as the load (bench vco at tt, 4 ps): stopped at 284 ns;
-  the bench ring at 3 ps ran at five of its six corner and temperature points and stopped at
-  ff_cold, -40 C, 17.6 ns in (build/signoff/ring_all); at 2 ps that point ran through
-  (build/signoff/ring_ffm40_2ps).
-- The whole loop deck (diag/, 45 ns, divider released at 30 ns, 4 ps): three of four variants
-  (logic under d_cosim, logic left out, reference held low) stopped 6 to 7 ns after the
-  divider's release; the one that ran took 3.8 iterations a point.
-- The divider bench runs at 3 ps at every corner.
+**Seen, first.** Runs of the transistor decks stopped with "Timestep too small" (step 1e-23 s,
+Newton failing at every step size from the last accepted point) whenever the largest step was
+above 2 to 4 ps; the node that ngspice names changes from run to run. The PFD alone stopped at
+4 ps, the pump bench's deck at 4 ps, the ring bench at 3 ps at ff_cold, -40 C, and the whole
+loop deck at 3 ps at its PFD's first edges (runs in /tmp/pasco_runs/ and /tmp/pr, not kept).
+No tolerance, integration method or solver option moved it. One BSIM-CMG evaluation costs 7 to
+11 us per device and Newton iteration, so the loop of about 750 devices at 3 ps, 3.8 iterations
+a point and 0.9 us of simulated time needed 2 to 3 hours of one core: more than CI's time.
 
-**Cost.** One Newton iteration costs about 9.5 to 11 us per BSIM-CMG device (OSDI), whatever
-the device's size: 7.4 ms for the whole loop's 770 devices (pasco_pmux 332, pasco_counter
-115, pasco_vco 91, pasco_cp 71, pasco_pfd 56, pasco_bias 15, pasco_ldo 11, pasco_retime 13,
-pasco_outbuf 8, and about 60 in the kit buffers at the bench's edge), and the loop takes 3 to
-4 iterations a point. The loop bench needs about 0.9 us of simulated time (50 ns of power-up,
-the 70 ns of its first, short run, 400 ns for the 1 ns phase error to settle,
-loop-settling-tail.md, and the 400 ns of the 100 measured reference cycles): at 3 ps that is
-about 300 000 points, so 2 to 3 hours of one core for one corner.
+**Fixes.**
+1. `cshunt=1e-16` in every corner header (docs/notes/loop-cshunt.md): with it the PFD ran its
+   33 offsets at 5 and 6 ps with no stop (7 of 33 stopped at 8 ps), and the PFD with the pump
+   ran at 4 ps.
+2. The kit's schematic cells at the benches' edges (docs/notes/loop-kit-buffer-cost.md).
+3. `set xtrtol=7` in the loop's decks: ngspice tightens the truncation-error tolerance to trtol 1
+   when XSPICE devices (the logic's bridges and d_cosim) are in a deck; xtrtol puts back its
+   default of 7. The whole loop deck, 16 ns from its start with the divider held in reset
+   (runs xt_5, xt_6, xt_8 and x8 in /tmp/pr, not kept, tt):
 
-**Fix, for now.** The loop bench uses a largest step of 3 ps, at which the divider's bench
-runs at every corner; the ring and vco benches use 2 ps. The loop bench's run does not fit in CI's time: its bench has a
-time-out of 10 minutes, so the rows lock_typical and lock_corners fail in CI by time-out and
-stand in signoff/pending with that reason; the bench loop_full (`make sim`) is the same script
-without that time-out. What would bring the run into CI's time: buffers
-at the bench's edge without the kit's extracted parasitics (loop-kit-buffer-cost.md: they slow
-the deck by an order of magnitude), a PFD that runs at the loop's step, fewer devices in the
-divider (the phase mux's enable flops and pointer are 43 % of the loop's
-devices), a start that does not wait for the ring to start from numerical noise
-(loop-ring-start-delay.md), and finding what in the models stops ngspice at larger steps.
+   | largest step, trtol | points | Newton iterations | ring frequency, 13 to 16 ns |
+   |---|---|---|---|
+   | 4 ps, trtol 1 (forced) | 4317 | 17 500 | 3.1738 GHz |
+   | 5 ps, trtol 7 | 3219 | 13 896 | 3.1720 GHz (-0.06 %) |
+   | 6 ps, trtol 7 | 2686 | 12 702 | 3.1703 GHz (-0.11 %) |
+   | 8 ps, trtol 7 | 2056 | 10 724 | 3.1664 GHz (-0.23 %) |
+
+   (the 4 ps row scaled from its 20 ns run). The loop bench takes 5 ps with trtol 7: 21 % fewer
+   iterations than 4 ps, where the PFD had no stop at 5 and 6 ps. The presets bench runs at the
+   same step, so the presets carry the same 0.06 % (benches/presets.sh).
+4. A shorter run: the start from an operating point (docs/notes/loop-start-op.md) in place of a
+   power-up, and a loop filter that settles in 200 ns (docs/notes/loop-settling-tail.md).
+
+**Cost, as run.** The whole loop at tt with the earlier pump (750 devices), a 4 ps step and trtol
+1, from an operating point (run lead_loop3, build/signoff/lead_loop3, not kept): 667 ns of main
+run in 101 minutes, 6.6 simulated ns a minute, 85.6 steps a VCO period and 4.08 Newton iterations
+a step, on a machine shared with one or two other runs. The README's "Cost of a run" has the
+figures of the bench as it is.

@@ -12,16 +12,17 @@
 # trim and control voltage (benches/loop_presets.txt). Three ngspice runs:
 #   1. the operating point of the analog part with the filter held at the preset (seconds);
 #   2. a short run from it without the reference: rstb releases the divider, the logic and
-#      the PFD at TRST (40 ns), and the run finds the first fb edge after that, and the ring's
+#      the PFD at TRST (30 ns), and the run finds the first fb edge after that, and the ring's
 #      free-running frequency at the preset (preset_error_ppm);
 #   3. the main run, identical to run 2 up to the reference's first edge, which is placed
 #      1 ns before that fb edge, so that the loop starts with a 1 ns phase error (the reference
-#      leads); it goes on for SETTLE (200 ns) and 100 more reference cycles.
-# The settle: the loop's linear model (spice/pasco_lpf.sp's filter at the pump's trim 4,
-# band 6's measured gain) puts the mean frequency error of the 100 cycles after a 200 ns
-# settle at 58 ppm for the 1 ns step alone, about 100 ppm with a preset 0.1 % off and 150 ppm
-# with one 0.2 % off (250 ns does no better: a slow tail of the heavily damped loop is left);
-# the preset's own error is printed so that one that drifted shows.
+#      leads); it goes on for SETTLE (150 ns) and 100 more reference cycles.
+# The settle: the loop's linear model (spice/pasco_lpf.sp's filter at the pump's trim 4, the
+# ring's gain 2.2 to 2.7 GHz/V) puts the mean frequency error of the 100 cycles after a 150 ns
+# settle at -84 to 24 ppm for the 1 ns step alone and within -104 to 49 ppm with the preset
+# 0.05 % off either way (at 200 ns: -67 to -52 ppm; a slow tail of the heavily damped loop is
+# left, so a longer settle buys little); the preset's own error is printed so that one that has
+# drifted shows.
 #
 # Prints (pasco_measure, from the waveforms the runs write):
 #   freq_error_ppm   mean VCO frequency over the last 100 reference cycles against
@@ -57,10 +58,10 @@ NETLISTS=$SIGNOFF_NETLIST
 M=12; F=419430
 NF=$(awk -v m=$M -v f=$F 'BEGIN{printf "%.12f", m + f/524288}')
 HALF=$(awk -v v="$SIGNOFF_VDD" 'BEGIN{print v/2}')
-TRST=${LOOP_TRST:-40e-9}       # vreg settles from the static ring's load to the running ring's first
+TRST=${LOOP_TRST:-30e-9}       # vreg settles from the static ring's load to the running ring's first
                                # (2.2 mV, about 10 ns of time constant: docs/notes/loop-start-op.md)
 TSTEP=${LOOP_TSTEP:-5e-12}     # the largest step (docs/notes/loop-timestep-cost.md)
-SETTLE=${LOOP_SETTLE:-200e-9}  # from the first reference edge to the start of the last 100 cycles
+SETTLE=${LOOP_SETTLE:-150e-9}  # from the first reference edge to the start of the last 100 cycles
 cd "$SIGNOFF_DIR"
 
 # 1. The operating point of the analog part.

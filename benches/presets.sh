@@ -8,8 +8,8 @@
 # held low (divider, logic and PFD in reset, the pump off), so the ring runs free at that
 # voltage with exactly the loads and supply it has in the loop. Three runs, one a control voltage
 # (PRESETS_VCTRL, default 0.28 0.32 0.36 V), side by side; each measures clkout's frequency from
-# 40 to 48 ns, after the start has settled (the loop bench releases the divider at 40 ns:
-# docs/notes/loop-start-op.md).
+# 40 to 48 ns, after the start has settled (docs/notes/loop-start-op.md; the loop bench releases
+# its divider at 30 ns, when vreg is within 0.1 mV of where it settles, 0.03 % of frequency).
 # Band and trim: the corner's line of benches/loop_presets.txt (PRESETS_BAND overrides the band).
 # Prints:
 #   f_<v>_ghz          clkout's frequency at each control voltage (v as 0p28 ...)

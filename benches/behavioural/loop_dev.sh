@@ -1,10 +1,16 @@
 #!/bin/bash
 # Development deck of the closed loop with behavioural stand-ins (this folder) for the blocks
 # named in STANDIN, and the transistor blocks of spice/ for the rest. No signoff bench runs it.
-#   STANDIN="vco pfd cp divider supply" bash benches/behavioural/loop_dev.sh RUNDIR [CORNER]
+#   STANDIN="pfd cp" bash benches/behavioural/loop_dev.sh RUNDIR [CORNER]
 # Stand-ins: vco (bh_vco.sp), pfd (bh_pfd.sp), cp (bh_cp.sp), supply (bh_supply.sp: bias and
 # LDO), divider (mux, counter and retime together with the divider logic, as one d_cosim model
 # in the development top bh_pll_top.sp; `make behavioural-build` makes its library).
+# The run follows the bench loop (benches/loop.sh) with the same decks (benches/lib/loop_deck.sh):
+# the operating point of the analog part, a short run without the reference that finds the first
+# fb edge after rstb's release, and the main run with the reference's first edge 1 ns before it;
+# the corner's preset from benches/loop_presets.txt. The divider stand-in carries the logic
+# itself, so with it the operating point's deck and the main deck have no logic of their own.
+# Prints the same lock figures as the bench (pasco_measure lock and the start's phase error).
 set -euo pipefail
 ROOT=$(cd "$(dirname "$0")/../.." && pwd)
 . "$ROOT/benches/lib/spice.sh"
@@ -15,15 +21,17 @@ case $corner in
   tt) proc=TT; temp=25; vdd=0.70; rs=1.0 ;;
   ss_hot) proc=SS; temp=125; vdd=0.665; rs=1.2 ;;
   ff_cold) proc=FF; temp=-40; vdd=0.735; rs=0.8 ;;
+  *) echo "loop_dev: unknown corner $corner" >&2; exit 3 ;;
 esac
 cat > "$run/.spiceinit" <<EOI
 set num_threads=1
 set ng_nomodcheck
-osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
+osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
 EOI
 cat > "$run/header.spice" <<EOI
 * $corner (development header, as signoff's)
-.include /opt/pdk/asap7/models/ngspice/7nm_$proc.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_$proc.pm
+.option seed=1 cshunt=1e-16
 .temp $temp
 .param vdd=$vdd
 .param rscale=$rs
@@ -40,10 +48,16 @@ for b in vco pfd cp divider supply; do
   else for c in ${real[$b]}; do NETLISTS="$NETLISTS $ROOT/spice/$c.sp"; done; fi
 done
 HEADER=$run/header.spice
+KIT=$ROOT/build/kit/asap7sc7p5t_28_L_schematic.sp
 COSIM_LIB=$ROOT/build/cosim/pasco_logic.so
-M=${M:-12}; F=${F:-419430}; BAND=${BAND:-6}; TRIM=${TRIM:-6}; VCTRL0=${VCTRL0:-0.30}
-TRST=${TRST:-5e-9}; TREF0=${TREF0:-10e-9}; TSTOP=${TSTOP:-1.5e-6}; TSTEP=${TSTEP:-5e-12}
-WAVE=$run/wave.txt
+need_file "$KIT" "the kit's cells (make build)"
+need_file "$COSIM_LIB" "the logic's d_cosim library (make build)"
+MEAS=$ROOT/build/cmake/measure/pasco_measure
+read -r BAND TRIM VCTRL0 < <(awk -v c="$corner" '$1 == c {print $2, $3, $4}' "$ROOT/benches/loop_presets.txt")
+M=${M:-12}; F=${F:-419430}
+TRST=${TRST:-40e-9}; TSTEP=${TSTEP:-5e-12}; SETTLE=${SETTLE:-200e-9}
+HALF=$(awk -v v=$vdd 'BEGIN{print v/2}')
+NF=$(awk -v m=$M -v f=$F 'BEGIN{printf "%.10f", m + f/524288}')
 TOP=$ROOT/spice/pasco_pll.sp; NO_LOGIC=0
 if [[ " ${STANDIN:-} " == *" divider "* ]]; then
   TOP=$run/bh_pll_top.sp; NO_LOGIC=1
@@ -53,10 +67,27 @@ if [[ " ${STANDIN:-} " == *" divider "* ]]; then
     sed -n '/RATIO_BITS/,$p' "$ROOT/benches/behavioural/bh_pll_top.sp" | tail -n +2
   } > "$TOP"
 fi
+export SPICE_USERINIT_DIR=$run
+cd "$run"
+ICRAW=$run/loop_op.ic
+write_loop_op_deck "$run/loop_op.sp"
+spice_run "$run/loop_op.sp" "$run/loop_op.log"
+loop_op_ok "$run/loop_op.log"
+IC=$run/loop_ic.inc
+loop_ic_from_op "$ICRAW" "$IC"
+TREF0=1; TSTOP=$(awk -v t="$TRST" 'BEGIN{printf "%.6e", t + 9e-9}'); WAVE=$run/pre.txt
+write_loop_deck "$run/loop_pre.sp"
+spice_run "$run/loop_pre.sp" "$run/loop_pre.log" "$TSTOP"
+tfb=$("$MEAS" freq "$WAVE" --col 'v(fb)' --level "$HALF" --from "$TRST" --tstop "$TSTOP" | sed -n 's/^first_edge_s = //p')
+[ -n "$tfb" ] || { echo "loop_dev: no fb edge after the reset's release" >&2; exit 8; }
+TREF0=$(awk -v t="$tfb" 'BEGIN{printf "%.6e", t - 1e-9}')
+TSTOP=$(awk -v t="$TREF0" -v s="$SETTLE" 'BEGIN{printf "%.6e", t + s + 100*4e-9 + 2e-9}')
+WAVE=$run/loop.txt
 write_loop_deck "$run/loop.sp"
-cd "$ROOT"
 t0=$(date +%s)
-SPICE_USERINIT_DIR=$run spice_run "$run/loop.sp" "$run/loop.log" "$TSTOP"
+spice_run "$run/loop.sp" "$run/loop.log" "$TSTOP"
 echo "wall_s = $(( $(date +%s) - t0 ))"
-nf=$(awk -v m=$M -v f=$F 'BEGIN{printf "%.10f", m + f/524288}')
-"$ROOT/build/cmake/measure/pasco_measure" lock "$WAVE" --vco 'v(clkout)' --ref 'v(ref)' --level "$(awk -v v=$vdd 'BEGIN{print v/2}')" --ref-level "$(awk -v v=$vdd 'BEGIN{print v/2}')" --cycles 100 --ratio "$nf"
+"$MEAS" lock "$WAVE" --vco 'v(clkout)' --ref 'v(ref)' --level "$HALF" --ref-level "$HALF" --cycles 100 --ratio "$NF" --tstop "$TSTOP"
+first_ref=$("$MEAS" freq "$WAVE" --col 'v(ref)' --level "$HALF" --tstop "$TSTOP" | sed -n 's/^first_edge_s = //p')
+first_fb=$("$MEAS" freq "$WAVE" --col 'v(fb)' --level "$HALF" --from "$TRST" --tstop "$TSTOP" | sed -n 's/^first_edge_s = //p')
+awk -v r="$first_ref" -v f="$first_fb" 'BEGIN{printf "phase_error_start_ns = %.4f\n", (f - r)*1e9}'

@@ -17,16 +17,28 @@ kept). Every lock run paid the power-up twice (its first, short run and the main
    singular matrices at the models' inner nodes in a development run). So the bench takes the
    operating point of every block but the divider (bias, LDO, ring, PFD held in reset, pump,
    filter held at the preset, output buffer) in a deck of its own, and starts the closed loop
-   from those node voltages with uic, the divider's nodes from 0 V and one differential pair of
-   the ring (q0, q4) set apart so that the ring starts at once.
-3. vdd is among the initial conditions. Without it the first such start charged every
+   from those node voltages, the divider's nodes from 0 V and one differential pair of the ring
+   (q0, q4) set apart so that the ring starts at once; at first with uic (3, 4).
+3. vdd is among the initial conditions. Without it the first start with uic charged every
    capacitor that ends on vdd by 0.7 V at t = 0 (uic takes a capacitor's initial voltage from
    its nodes' initial values, an unlisted node counting as 0 V): the LDO's gate network went
    to 1.12 V, above the supply, and vref fell to 9 mV within 20 ns (run x8 in /tmp/pr).
+4. No uic. Under uic ngspice starts the device models' inner nodes at 0 V (it accepts no
+   initial condition on them), and their charge kicked the nodes around the largest devices at
+   t = 0: the LDO's pass gate jumped from 0.457 to 0.953 V, en to 0.86 V and the reference node
+   r from 0.550 to 0.298 V, and how they came back depended on the first time steps (run x8 in
+   /tmp/pr). The closed loop's transient now starts from an operating point that ngspice
+   computes with every node held (.ic without uic): the analog part at its own operating point,
+   the divider's local nets and nets of the top at 0 V (listed from the cell netlists by
+   benches/lib/loop_deck.sh), the ring's pair set apart. With every node held that point
+   converged at once (no gmin or source stepping) where the whole loop's own operating point
+   had failed, the inner nodes start where their terminals put them, and the bias held vbn at
+   0.2983 V and vref at 0.5496 V from the first step on (run x10, 80 ns, the divider in reset).
 
-**Left as it is, and why.** uic starts the device models' inner nodes at 0 V (ngspice accepts
-no initial condition on them), so the start still kicks the nodes around the largest devices:
-at t = 0 the LDO's pass gate jumped from 0.457 to 0.953 V and en to 0.86 V. They recover: at tt
-vreg peaked 13 mV high at 2 ns and was back within 1 mV by 12 ns, and the ring's period, 304.6
-ps at 2 ns, settled at 315.0 ps by 13 ns (run x8, 20 ns, the divider held in reset). The bench
-releases the divider, the logic and the PFD at 12 ns, after that.
+**What is left.** The operating point is that of a ring held at its metastable middle, whose
+current differs from the running ring's: vreg moves from 0.5487 V to 0.5509 V after the start
+with a time constant of about 10 ns (the LDO's Rg-Cq lag), 0.5508 V at 30 ns and 0.5509 V from
+39 ns on (run x10), and with it the ring's period, 0.5 % over the first 20 ns. The loop bench
+releases the divider, the logic and the PFD at 30 ns, when vreg is within 0.1 mV (0.03 % of
+frequency) of where it settles; the bench presets measures the free-running ring from 40 to 48
+ns.

@@ -3,7 +3,7 @@
 #                the logic's Verilator tests and its d_cosim library
 #   make check   the unit tests: C++ known-answer tests and the logic's tests
 #   make sim     the closed loop on transistors at the typical corner, printing its figures
-#                (bench loop at tt, as CI runs it: about an hour of one core)
+#                (bench loop at tt, as CI runs it: about 80 minutes of one core)
 #   make test    what CI runs: build, unit tests, the whole sign-off, and the pending list
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c

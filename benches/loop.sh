@@ -25,10 +25,12 @@
 # drifted shows.
 #
 # Prints (pasco_measure, from the waveforms the runs write):
-#   freq_error_ppm   mean VCO frequency over the last 100 reference cycles against
-#                    N_F x f_ref, in ppm (rows lock_typical, lock_corners)
-#   freq_error_prev_ppm  the same over the 50 cycles before them (from refavg): a settled
-#                    loop has both small
+#   freq_error_ppm   the size of the error of the mean VCO frequency over the last 100
+#                    reference cycles against N_F x f_ref, in ppm (rows lock_typical,
+#                    lock_corners, whose limit is a maximum: an error either way counts)
+#   freq_error_signed_ppm  the same error with its sign (negative: the VCO runs slow)
+#   freq_error_prev_ppm  the signed error over the 25 reference cycles before them (from
+#                    refavg): the end of the settling, to set beside the measured window
 #   phase_error_start_ns the first fb edge's lag behind the first reference edge (main run)
 #   preset_error_ppm the ring's free-running frequency at the preset (run 2, from the release
 #                    to the first fb edge), against N_F x f_ref
@@ -95,9 +97,13 @@ wall=$(( $(date +%s) - t0 ))
 "$MEAS" lock "$WAVE" --vco 'v(clkout)' --ref 'v(ref)' --level "$HALF" --ref-level "$HALF" \
   --cycles 100 --ratio "$NF" --tstop "$TSTOP" > lock.txt
 "$MEAS" refavg "$WAVE" --vco 'v(clkout)' --ref 'v(ref)' --level "$HALF" --ref-level "$HALF" > refavg.txt
-# the mean VCO frequency over the 50 reference periods before the last 100
-prev=$(tail -n 150 refavg.txt | head -n 50 | awk -v nf="$NF" 'NF == 2 {s += $2; n++} END {if (n == 50) printf "%.3f", (s/n/(nf*250e6) - 1)*1e6}')
-[ -n "$prev" ] || { echo "loop: fewer than 150 reference periods in $WAVE" >&2; exit 8; }
+# the mean VCO frequency over the 25 reference periods that end where the last 100 begin
+# (refavg: one line a reference period, its midpoint and the VCO's mean frequency over it)
+wfrom=$(sed -n 's/^window_from_s = //p' lock.txt)
+[ -n "$wfrom" ] || { echo "loop: no window start in lock.txt" >&2; exit 8; }
+prev=$(awk -v nf="$NF" -v w="$wfrom" 'NF == 2 && $1 < w - 1e-12 {t[n++] = $2}
+  END {if (n >= 25) {for (i = n - 25; i < n; i++) s += t[i]; printf "%.3f", (s/25/(nf*250e6) - 1)*1e6}}' refavg.txt)
+[ -n "$prev" ] || { echo "loop: fewer than 25 reference periods before the measured window in $WAVE" >&2; exit 8; }
 first_ref=$("$MEAS" freq "$WAVE" --col 'v(ref)' --level "$HALF" --tstop "$TSTOP" | sed -n 's/^first_edge_s = //p')
 first_fb=$("$MEAS" freq "$WAVE" --col 'v(fb)' --level "$HALF" --from "$TRST" --tstop "$TSTOP" | sed -n 's/^first_edge_s = //p')
 [ -n "$first_ref" ] && [ -n "$first_fb" ] || { echo "loop: no first ref or fb edge in $WAVE" >&2; exit 8; }
@@ -106,7 +112,11 @@ iters=$(sed -n 's/^Transient iterations = *//p' "$SIGNOFF_DIR/loop.log" | tail -
 [ -n "$points" ] && [ -n "$iters" ] || { echo "loop: no time-point count in loop.log" >&2; exit 8; }
 vco_hz=$(sed -n 's/^vco_hz = //p' lock.txt)
 
-echo "freq_error_ppm = $(sed -n 's/^freq_error_ppm = //p' lock.txt)"
+err_abs=$(sed -n 's/^freq_error_abs_ppm = //p' lock.txt)
+err=$(sed -n 's/^freq_error_ppm = //p' lock.txt)
+[ -n "$err_abs" ] && [ -n "$err" ] || { echo "loop: no frequency error in lock.txt" >&2; exit 8; }
+echo "freq_error_ppm = $err_abs"
+echo "freq_error_signed_ppm = $err"
 echo "freq_error_prev_ppm = $prev"
 awk -v r="$first_ref" -v f="$first_fb" 'BEGIN{printf "phase_error_start_ns = %.4f\n", (f - r)*1e9}'
 awk -v f="$fpre" -v nf="$NF" 'BEGIN{printf "preset_error_ppm = %.1f\n", (f/(nf*250e6) - 1)*1e6}'

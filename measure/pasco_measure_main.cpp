@@ -33,6 +33,7 @@
 //         vco_hz = F           (VCO phase advance over the window / the window)
 //         ref_hz = F           (N / the window)
 //         freq_error_ppm = X   ((vco_hz / (NF * ref_hz) - 1) * 1e6)
+//         freq_error_abs_ppm = |X|  (its size, for a limit on the error either way)
 //         window_from_s = T
 //         window_to_s = T
 //         cycles = N
@@ -89,7 +90,8 @@ const char* kHelp =
     "       [--edge rise|fall] [--ref-edge rise|fall] [--hyst V] [--ref-hyst V]\n"
     "      over the last N reference periods (ending at the last reference edge that a VCO\n"
     "      edge follows); prints vco_hz = F, ref_hz = F,\n"
-    "      freq_error_ppm = X (= (vco_hz/(NF*ref_hz) - 1)*1e6), window_from_s = T,\n"
+    "      freq_error_ppm = X (= (vco_hz/(NF*ref_hz) - 1)*1e6), freq_error_abs_ppm = |X|,\n"
+    "      window_from_s = T,\n"
     "      window_to_s = T, cycles = N\n"
     "  refavg FILE --vco NAME --ref NAME --level V --ref-level V [--from T0] [--to T1]\n"
     "         [--edge rise|fall] [--ref-edge rise|fall] [--hyst V] [--ref-hyst V]\n"
@@ -288,6 +290,7 @@ void run(const std::string& cmd, const std::string& file, int argc, char** argv,
                 put("vco_hz = %.12g\n", l.vco_hz);
                 put("ref_hz = %.12g\n", l.ref_hz);
                 put("freq_error_ppm = %.6f\n", l.ppm);
+                put("freq_error_abs_ppm = %.6f\n", std::fabs(l.ppm));
                 put("window_from_s = %.12g\n", l.from);
                 put("window_to_s = %.12g\n", l.to);
                 put("cycles = %.0f\n", static_cast<double>(l.cycles));

@@ -3,7 +3,8 @@
 //   12.34375 * 250 MHz * (1 + 5000e-6) until 160 ns, then at +150 ppm; VCO B at -3000 ppm,
 //   then -150 ppm. Over the last 100 reference periods (197 ns to 597 ns) lock reads
 //   +150 ppm and -150 ppm within 1 ppm (a window from the start of the record, or a sign
-//   slip, would not), with vco_hz and ref_hz within 1 ppm of theirs.
+//   slip, would not), freq_error_abs_ppm 150 for both, with vco_hz and ref_hz within 1 ppm
+//   of theirs.
 // - refavg on the same pair: 149 periods; those before 157 ns at +5000 ppm, those from 161 ns
 //   on at +150 ppm, each within 1 ppm.
 // - A VCO that stops at 550 ns, a window longer than the record, and data that end just
@@ -55,6 +56,8 @@ int main(int argc, char** argv) {
             tl::Run r = lock(file, x.col, "100");
             CHECK_MSG(r.code == 0, r.err);
             CHECK_NEAR(tl::value(r.out, "freq_error_ppm"), x.ppm, 1.0);
+            // the size of the error, the same for +150 and -150 ppm
+            CHECK_NEAR(tl::value(r.out, "freq_error_abs_ppm"), 150, 1.0);
             CHECK_MSG(tl::within_ppm(tl::value(r.out, "vco_hz"), NF * fref * (1 + x.ppm * 1e-6), 1), r.out);
             CHECK_MSG(tl::within_ppm(tl::value(r.out, "ref_hz"), fref, 1), r.out);
             CHECK_NEAR(tl::value(r.out, "window_from_s"), 197e-9, 1e-14);

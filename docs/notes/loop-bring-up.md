@@ -30,6 +30,23 @@ What was run, in order, and what it showed. Runs were made in /tmp/pasco_runs/me
    buffers at the edge (loop-kit-buffer-cost.md) were the last tries, and the second stopped at
    the reference's first edge. No lock figure on transistors came out of them.
 
-So the step-by-step swap with lock kept at each step was not carried out as such, and the loop
-is not yet shown locked on transistors; each failure that the transistor loop met has its own
-note.
+5. **Swaps from the behavioural loop, one block back at a time** (`benches/behavioural/loop_dev.sh`
+   with the bench's start from an operating point, tt; runs in /tmp/pr, not kept): with the
+   pump alone behavioural (`STANDIN="cp"`) the run stopped with "Timestep too small" at 67 ns;
+   with the PFD and the pump behavioural (`STANDIN="pfd cp"`) it stopped the same way at
+   550.6 ns, before its measured window. The cause was not looked into (the behavioural pump,
+   a B-source, switches its current in one step); no lock figure came from either, and the
+   swap went on to the whole transistor loop.
+6. **The whole transistor loop, first lock** (bench `loop`'s script at tt with the release at
+   40 ns, a 200 ns settle, a largest step of 5 ps and trtol 7; run lead_loop4, build/signoff,
+   not kept): it locked. Over the last 100 reference cycles before it stopped the mean
+   frequency was -54 ppm from N_F x 250 MHz, the phase error of each cycle within -40 to 0 ps,
+   the preset's error -150 ppm. It stopped with "Timestep too small" at 634.7 ns of 644.6 ns,
+   at a reference edge that coincided with an fb edge (the PFD's reset with both inputs
+   rising), after 181 minutes of main run with four or five other runs on the machine
+   (1.137 million Newton iterations), so the bench's measure had no end to read: not a lock
+   figure of the bench. It showed that the loop locks and that the run was too long for CI;
+   the bench now releases at 30 ns and settles for 150 ns (loop-timestep-cost.md).
+
+So the step-by-step swap with lock kept at each step was not carried out as such; each failure
+that the transistor loop met has its own note.

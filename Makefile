@@ -8,6 +8,11 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 NPROC ?= $(shell nproc 2>/dev/null || echo 2)
+# The sign-off's benches run all at once: three loop runs (about 85 minutes each) and six ring
+# sweeps (about 40). With one job a core (8) one loop run waited for a ring sweep to end, so
+# CI's wall time would have been the sweep's plus the loop's; ten jobs on eight cores start every
+# run at once, one thread each.
+SIGNOFF_JOBS ?= 10
 
 KIT_CELLS := build/kit/asap7sc7p5t_28_L_schematic.sp
 
@@ -35,14 +40,14 @@ sim: build
 	signoff sim signoff/pasco.toml loop --corner tt
 
 signoff: build
-	signoff run signoff/pasco.toml -j $(NPROC)
+	signoff run signoff/pasco.toml -j $(SIGNOFF_JOBS)
 
 pending:
 	@echo "== signoff/pending: rows, cells and faults not met or not built yet =="
 	@cat signoff/pending
 
 test: check
-	rc=0; signoff run signoff/pasco.toml -j $(NPROC) || rc=$$?; \
+	rc=0; signoff run signoff/pasco.toml -j $(SIGNOFF_JOBS) || rc=$$?; \
 	echo "== signoff/pending: rows, cells and faults not met or not built yet =="; \
 	cat signoff/pending; exit $$rc
 

@@ -43,10 +43,7 @@ ROOT=$(pwd)
 need_signoff_env
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_CORNER:?}" "${SIGNOFF_VDD:?}"
 need_kit_cells
-MEAS=$ROOT/build/cmake/measure/pasco_measure
-COSIM_LIB=$ROOT/build/cosim/pasco_logic.so
-need_file "$MEAS" "the measurement tool (make build)"
-need_file "$COSIM_LIB" "the logic's d_cosim library (make build)"
+loop_tools
 need_file "$ROOT/spice/pasco_pll.sp" "the top-level netlist"
 PRESETS=${LOOP_PRESETS:-$ROOT/benches/loop_presets.txt}   # another file only in development runs
 need_file "$PRESETS" "the loop's presets"
@@ -66,29 +63,13 @@ TSTEP=${LOOP_TSTEP:-5e-12}     # the largest step (docs/notes/loop-timestep-cost
 SETTLE=${LOOP_SETTLE:-150e-9}  # from the first reference edge to the start of the last 100 cycles
 cd "$SIGNOFF_DIR"
 
-# 1. The operating point of the analog part.
-ICRAW=$SIGNOFF_DIR/loop_op.ic
-write_loop_op_deck "$SIGNOFF_DIR/loop_op.sp"
-spice_run "$SIGNOFF_DIR/loop_op.sp" "$SIGNOFF_DIR/loop_op.log"
-loop_op_ok "$SIGNOFF_DIR/loop_op.log"
-IC=$SIGNOFF_DIR/loop_ic.inc
-loop_ic_from_op "$ICRAW" "$IC"
+# 1, 2. The operating point of the analog part, and the short run without the reference: the
+# first fb edge after rstb rises (TFB) and the free-running frequency (FPRE); 3 starts with the
+# reference's first edge 1 ns before that fb edge (benches/lib/loop_deck.sh, loop_start).
+loop_start "$SIGNOFF_DIR"
+fpre=$FPRE
 
-# 2. Without the reference: the first fb edge after rstb rises, and the free-running frequency.
-TREF0=1; TSTOP=$(awk -v t="$TRST" 'BEGIN{printf "%.6e", t + 9e-9}'); WAVE=$SIGNOFF_DIR/pre.txt
-write_loop_deck "$SIGNOFF_DIR/loop_pre.sp"
-spice_run "$SIGNOFF_DIR/loop_pre.sp" "$SIGNOFF_DIR/loop_pre.log" "$TSTOP"
-tfb=$("$MEAS" freq "$WAVE" --col 'v(fb)' --level "$HALF" --from "$TRST" --tstop "$TSTOP" | sed -n 's/^first_edge_s = //p')
-[ -n "$tfb" ] || { echo "loop: no fb edge after the reset's release in the first run" >&2; exit 8; }
-# the ring's free-running frequency at the preset: from the release to that first fb edge, while
-# the PFD is still idle and the filter holds the preset
-fpre=$("$MEAS" freq "$WAVE" --col 'v(clkout)' --level "$HALF" --from "$TRST" --to "$tfb" --tstop "$TSTOP" | sed -n 's/^freq_hz = //p')
-[ -n "$fpre" ] || { echo "loop: no clkout frequency in the first run" >&2; exit 8; }
-
-# 3. The main run: the reference's first edge 1 ns before that fb edge.
-TREF0=$(awk -v t="$tfb" 'BEGIN{printf "%.6e", t - 1e-9}')
-TSTOP=$(awk -v t="$TREF0" -v s="$SETTLE" 'BEGIN{printf "%.6e", t + s + 100*4e-9 + 2e-9}')
-WAVE=$SIGNOFF_DIR/loop.txt
+# 3. The main run.
 write_loop_deck "$SIGNOFF_DIR/loop.sp"
 t0=$(date +%s)
 spice_run "$SIGNOFF_DIR/loop.sp" "$SIGNOFF_DIR/loop.log" "$TSTOP"

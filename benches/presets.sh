@@ -23,10 +23,7 @@ ROOT=$(pwd)
 need_signoff_env
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_CORNER:?}" "${SIGNOFF_VDD:?}"
 need_kit_cells
-MEAS=$ROOT/build/cmake/measure/pasco_measure
-COSIM_LIB=$ROOT/build/cosim/pasco_logic.so
-need_file "$MEAS" "the measurement tool (make build)"
-need_file "$COSIM_LIB" "the logic's d_cosim library (make build)"
+loop_tools
 need_file "$ROOT/benches/loop_presets.txt" "the loop's presets"
 read -r BAND TRIM VCTRL_NOW < <(awk -v c="$SIGNOFF_CORNER" '$1 == c {print $2, $3, $4}' "$ROOT/benches/loop_presets.txt")
 [ -n "${VCTRL_NOW:-}" ] || { echo "presets: no line for corner $SIGNOFF_CORNER in benches/loop_presets.txt" >&2; exit 3; }

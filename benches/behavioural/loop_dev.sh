@@ -49,10 +49,8 @@ for b in vco pfd cp divider supply; do
 done
 HEADER=$run/header.spice
 KIT=$ROOT/build/kit/asap7sc7p5t_28_L_schematic.sp
-COSIM_LIB=$ROOT/build/cosim/pasco_logic.so
 need_file "$KIT" "the kit's cells (make build)"
-need_file "$COSIM_LIB" "the logic's d_cosim library (make build)"
-MEAS=$ROOT/build/cmake/measure/pasco_measure
+loop_tools
 read -r BAND TRIM VCTRL0 < <(awk -v c="$corner" '$1 == c {print $2, $3, $4}' "$ROOT/benches/loop_presets.txt")
 M=${M:-12}; F=${F:-419430}
 TRST=${TRST:-40e-9}; TSTEP=${TSTEP:-5e-12}; SETTLE=${SETTLE:-200e-9}
@@ -69,20 +67,7 @@ if [[ " ${STANDIN:-} " == *" divider "* ]]; then
 fi
 export SPICE_USERINIT_DIR=$run
 cd "$run"
-ICRAW=$run/loop_op.ic
-write_loop_op_deck "$run/loop_op.sp"
-spice_run "$run/loop_op.sp" "$run/loop_op.log"
-loop_op_ok "$run/loop_op.log"
-IC=$run/loop_ic.inc
-loop_ic_from_op "$ICRAW" "$IC"
-TREF0=1; TSTOP=$(awk -v t="$TRST" 'BEGIN{printf "%.6e", t + 9e-9}'); WAVE=$run/pre.txt
-write_loop_deck "$run/loop_pre.sp"
-spice_run "$run/loop_pre.sp" "$run/loop_pre.log" "$TSTOP"
-tfb=$("$MEAS" freq "$WAVE" --col 'v(fb)' --level "$HALF" --from "$TRST" --tstop "$TSTOP" | sed -n 's/^first_edge_s = //p')
-[ -n "$tfb" ] || { echo "loop_dev: no fb edge after the reset's release" >&2; exit 8; }
-TREF0=$(awk -v t="$tfb" 'BEGIN{printf "%.6e", t - 1e-9}')
-TSTOP=$(awk -v t="$TREF0" -v s="$SETTLE" 'BEGIN{printf "%.6e", t + s + 100*4e-9 + 2e-9}')
-WAVE=$run/loop.txt
+loop_start "$run"
 write_loop_deck "$run/loop.sp"
 t0=$(date +%s)
 spice_run "$run/loop.sp" "$run/loop.log" "$TSTOP"

@@ -3,6 +3,11 @@
 #                              initial conditions (ngspice's wrnodev) to $ICRAW
 #   loop_ic_from_op RAW OUT    turns that file into the closed-loop deck's initial conditions
 #   write_loop_deck OUT        the closed loop itself
+#   loop_tools                 sets MEAS and COSIM_LIB (the measurement tool and the logic's
+#                              d_cosim library under $ROOT/build) and stops if either is missing
+#   loop_start DIR             the bench's start in DIR: the operating point, its initial
+#                              conditions and the short run without the reference; sets TFB,
+#                              FPRE, and TREF0, TSTOP and WAVE for the main run (see there)
 # with these shell variables set (the caller checks them):
 #   ROOT        the project's root (absolute)
 #   HEADER      the corner header (models, .temp, .param vdd and the corner's params)
@@ -233,4 +238,43 @@ write_loop_deck() {
     echo ".endc"
     echo ".end"
   } > "$out"
+}
+
+# loop_tools: the measurement tool and the logic's d_cosim library, both built by `make build`.
+loop_tools() {
+  MEAS=$ROOT/build/cmake/measure/pasco_measure
+  COSIM_LIB=$ROOT/build/cosim/pasco_logic.so
+  need_file "$MEAS" "the measurement tool (make build)"
+  need_file "$COSIM_LIB" "the logic's d_cosim library (make build)"
+}
+
+# loop_start DIR: the start of a lock run, in DIR (the caller's variables above, and MEAS, HALF,
+# TRST and SETTLE, set).
+#   1. the operating point of the analog part (write_loop_op_deck), and the initial conditions
+#      that the transient decks take from it (loop_ic_from_op);
+#   2. a short run without the reference, to TRST + 9 ns: rstb releases the divider, the logic
+#      and the PFD at TRST. It sets TFB, the first fb edge after the release, and FPRE, the
+#      ring's free-running frequency at the preset on clkout from the release to that edge,
+#      while the PFD is still idle and the filter holds the preset;
+#   3. for the main run, identical to run 2 up to the reference's first edge: TREF0 = TFB - 1 ns
+#      (the loop starts with a 1 ns phase error, the reference leading), TSTOP = TREF0 + SETTLE
+#      + 100 reference cycles + 2 ns, WAVE = DIR/loop.txt.
+loop_start() {
+  local dir=$1
+  ICRAW=$dir/loop_op.ic
+  write_loop_op_deck "$dir/loop_op.sp"
+  spice_run "$dir/loop_op.sp" "$dir/loop_op.log"
+  loop_op_ok "$dir/loop_op.log"
+  IC=$dir/loop_ic.inc
+  loop_ic_from_op "$ICRAW" "$IC"
+  TREF0=1; TSTOP=$(awk -v t="$TRST" 'BEGIN{printf "%.6e", t + 9e-9}'); WAVE=$dir/pre.txt
+  write_loop_deck "$dir/loop_pre.sp"
+  spice_run "$dir/loop_pre.sp" "$dir/loop_pre.log" "$TSTOP"
+  TFB=$("$MEAS" freq "$WAVE" --col 'v(fb)' --level "$HALF" --from "$TRST" --tstop "$TSTOP" | sed -n 's/^first_edge_s = //p')
+  [ -n "$TFB" ] || { echo "loop: no fb edge after the reset's release in the first run" >&2; exit 8; }
+  FPRE=$("$MEAS" freq "$WAVE" --col 'v(clkout)' --level "$HALF" --from "$TRST" --to "$TFB" --tstop "$TSTOP" | sed -n 's/^freq_hz = //p')
+  [ -n "$FPRE" ] || { echo "loop: no clkout frequency in the first run" >&2; exit 8; }
+  TREF0=$(awk -v t="$TFB" 'BEGIN{printf "%.6e", t - 1e-9}')
+  TSTOP=$(awk -v t="$TREF0" -v s="$SETTLE" 'BEGIN{printf "%.6e", t + s + 100*4e-9 + 2e-9}')
+  WAVE=$dir/loop.txt
 }

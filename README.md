@@ -13,60 +13,59 @@ yet; `docs/architecture.md` holds the interface contract between the blocks).
 
 ```
  ref 250 MHz -> pasco_pfd -up/dn-> pasco_cp -> pasco_lpf -vctrl-> pasco_vco (4-stage ring, 16 bands) -p0..p7-> pasco_pmux -ck-> pasco_counter -tc-> pasco_retime -fb-+
-                  ^                   ^                              ^ vreg                                  ^ sel, ld=tc     ^ n                              |
-                  |             pasco_bias -vref-> pasco_ldo --------+             p0 -> pasco_outbuf -> clkout (50 fF)                                     |
+                  ^  ^                ^ trim                         ^ vreg                                  ^ sel, ld=tc     ^ n                              |
+                  |  rstb       pasco_bias -vref-> pasco_ldo --------+             p0 -> pasco_outbuf -> clkout (50 fF)                                     |
                   |                   +-- vbn/vbp to pump and LDO                                                                                           |
                   +------------------------------------------------------------------------ logic (rtl/pasco_logic.sv: MASH 1-1-1 and divider control) <---+
 ```
 
 Each analog block is one hand-written SPICE subcircuit in `spice/`, whose opening comment gives
-its topology, the reasons for its sizes and what its bench measured; `spice/pasco_pll.sp` wires
-them. The logic (`rtl/`) runs at the reference rate, clocked by `fb`; in ngspice it runs under
-`d_cosim` and reaches the transistor blocks through kit buffer cells.
+its topology, the reasons for its sizes and what its bench measured, with the command that
+measured it; `spice/pasco_pll.sp` wires them. The logic (`rtl/`) runs at the reference rate,
+clocked by `fb`; in ngspice it runs under `d_cosim` and reaches the transistor blocks through
+the kit's buffer cells. `rstb` holds the PFD, the divider and the logic in reset.
 
 ## Results
 
-Every figure below is from a simulation of the transistor netlists (transistors) or, where so
-marked, from a hand calculation; the C++ loop model is not built yet, so no figure comes from it.
-The run that made each figure is named. Rows of the specification not met or not built are in
-`signoff/pending`, which CI prints.
+Every figure below is from a simulation of the transistor netlists (transistors), of the logic,
+or, where so marked, from a hand calculation; the C++ loop model is not built yet, so no figure
+comes from it. The run that made each figure is named. Rows of the specification not met or not
+built are in `signoff/pending`, which CI prints. No figure here is a random jitter: no noise
+estimate has been made yet.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| Lock at typical, `lock_typical` (mean VCO frequency over the last 100 reference cycles, fractional N_F = 12.8) | not measured yet (pending): CI's run of bench `loop` is ended by its 10-minute time-out before the first 70 ns are simulated. No development run reached lock either: runs at 4 to 8 ps stopped with "Timestep too small", runs at 2.5 and 3 ps were too slow to finish in the time there was, and one with the kit's schematic buffers stopped at the reference's first edge (docs/notes/loop-timestep-cost.md, loop-kit-buffer-cost.md) | at most 200 ppm | transistors | CI, `signoff run` (see Cost of a run) |
-| Lock at every corner, `lock_corners` | not measured: the bench's 10-minute time-out in CI ends each run (pending) | at most 200 ppm | transistors | CI, `signoff run` |
-| Lowest frequency, `range_low` (band 15 at vctrl 0.15 V; worst of tt, ss_hot, ff_cold at -40 and 125 C) | 2.229 GHz (ff_cold, -40 C); 1.62 to 2.23 GHz over the six points | at most 2.48 GHz | transistors | CI, `signoff run` (bench ring at tt, ss_hot, ff_cold, each at -40 and 125 C) |
-| Highest frequency, `range_high` (band 0 at vctrl 0.50 V; worst) | 3.902 GHz (ss_hot, 125 C); 3.90 to 6.29 GHz | at least 3.5 GHz | transistors | as above |
-| Band overlap, `band_overlap` (worst adjacent pair) | 10.14 % (ff_cold, -40 C); 10.1 to 22.0 % | at least 5 % | transistors | as above |
-| Oscillator gain at mid-window, band 6 (the band of 3.2 GHz at tt) | 2.275 GHz/V (band 0 2.755, band 15 1.729) | (design input) | transistors | `signoff sim signoff/pasco.toml vco --corner tt`, build/signoff/vco_tt3 |
-| Loop bandwidth and peaking at tt, band 6, trim 4 | 4.0 MHz, 1.12 dB | 3 to 5 MHz, under 1.5 dB | hand calculation of the linear loop from the measured gain and pump current (spice/pasco_lpf.sp); the model's rows are pending | - |
-| Pump current at trim 6, vctrl 0.325 V, up / down | 26.06 / 26.19 uA (window 0.114 to 0.559 V; 0.149 to 0.490 V at ss_hot) | - | transistors | `signoff sim signoff/pasco.toml pump --corner tt`, build/signoff/pasco.sim.pump |
-| PFD shortest up/dn pulse (reset delay), no dead zone down to 5 ps | 66 ps | - | transistors | as above |
-| LDO output, start-up, rejection at 1 / 10 / 100 MHz (tt) | 0.551 V, 11.9 ns, -10.4 / -10.4 / -23.4 dB | - | transistors | `signoff sim signoff/pasco.toml ldo --corner tt`, build/signoff/ldo_tt2 |
-| Divider ratio error against K/8, cases 12.375 / 9.875 / 14 (tt) | -0.36 / 2.12 / -0.16 ppm; shortest ck pulse 145 ps (no glitch); clkout rise 17.1 ps into 50 fF | - | transistors, logic under d_cosim | `signoff sim signoff/pasco.toml divider --corner tt`, build/signoff/divider_tt |
+| Lock at typical, `lock_typical`: mean VCO frequency over the last 100 reference cycles against N_F x 250 MHz, fractional N_F = 12.79999924, the MASH acting, from the preset with a 1 ns phase error and a 150 ns settle | @CI_TT@; the same deck outside CI: -46.2 ppm (the 25 cycles before the window +3712 ppm, the end of the acquisition), vctrl 0.3177 V at the end | error at most 200 ppm either way | transistors, logic under d_cosim | @CI_RUN@, bench `loop` at tt; outside CI the bench's main deck run by ngspice, build/exp/FA (not kept; docs/notes/loop-timestep-cost.md) |
+| Lock at every corner, `lock_corners` | @CI_CORNERS@ | at most 200 ppm | transistors | @CI_RUN@, bench `loop` at tt, ss_hot, ff_cold |
+| Lowest frequency, `range_low` (band 15 at vctrl 0.15 V; worst of tt, ss_hot, ff_cold at -40 and 125 C) | @RANGE_LOW@ | at most 2.48 GHz | transistors | @CI_RUN@, bench `ring` at the three corners, each at -40 and 125 C |
+| Highest frequency, `range_high` (band 0 at vctrl 0.50 V; worst) | @RANGE_HIGH@ | at least 3.5 GHz | transistors | as above |
+| Band overlap, `band_overlap` (worst adjacent pair) | @OVERLAP@ | at least 5 % | transistors | as above |
+| Oscillator gain at 0.28 to 0.36 V in the loop's own deck, and where the ring runs at 3.2 GHz | tt band 6: 2.431 GHz/V, 0.3176 V; ss_hot band 2: 2.152 GHz/V, 0.3147 V; ff_cold band 9: 2.724 GHz/V, 0.3049 V | (design input) | transistors | `signoff sim signoff/pasco.toml presets --corner tt,ss_hot,ff_cold -j 3 --out build/signoff/presets_3` (benches/loop_presets.txt) |
+| Oscillator gain at mid-window, band 6, in the ring bench's deck | 2.275 GHz/V (band 0 2.755, band 15 1.729) | (design input) | transistors | `signoff sim signoff/pasco.toml vco --corner tt --out build/signoff/vco_tt3` |
+| Loop bandwidth and peaking at tt, band 6, trim 4 (10 uA) | 3.94 MHz, 0.43 dB at 2.275 GHz/V; 4.24 MHz, 0.41 dB at 2.431 GHz/V; 0.72 dB with R and C 20 % low | 3 to 5 MHz, under 1.5 dB | hand calculation of the linear loop from the measured gains and pump current (spice/pasco_lpf.sp), at tt only; the rows `bandwidth` and `peaking` belong to the model and are pending | - |
+| Pump current at trim 6, vctrl 0.325 V, up / down (tt) | 12.48 / 12.55 uA; window 0.102 to 0.583 V (0.133 to 0.502 V at ss_hot, 0.082 to 0.640 V at ff_cold) | - | transistors | `signoff sim signoff/pasco.toml pump --corner tt,ss_hot,ff_cold -j 2 --out build/signoff/cp_pump` |
+| PFD shortest up / dn pulse at zero error (reset delay), tt | 70.8 / 71.3 ps (48.4 ps at ff_cold, 107.5 ps at ss_hot); the charge at 5 ps of error is the pump's full current (no dead zone) | - | transistors | as above |
+| LDO output, start-up, rejection at 1 / 10 / 100 MHz (tt) | 0.551 V, 11.9 ns, -10.4 / -10.4 / -23.4 dB | - | transistors | `signoff sim signoff/pasco.toml ldo --corner tt --out build/signoff/ldo_tt2` |
+| Divider ratio error against K/8, cases 12.375 / 9.875 / 14 (tt) | -0.36 / 2.12 / -0.16 ppm; shortest ck pulse 145 ps (no glitch); clkout rise 17.1 ps into 50 fF | - | transistors, logic under d_cosim | `signoff sim signoff/pasco.toml divider --corner tt --out build/signoff/divider_tt` |
 | MASH: mean output over 2^16 cycles equals F's fraction; range -3..+4; first 32 outputs against a C++ reference | all pass | - | logic (Verilator) | `make check` |
 | Output bits unknown after reset, `logic_reset` | 0 bits | 0 | logic (Icarus) | `make check`, and bench reset in CI |
-
-
-Random jitter and phase noise are not estimated yet (the `.noise` and impulse-sensitivity
-estimate comes with the loop model). No figure here is a random jitter.
 
 ## Commands
 
     make sim     # the main job: the closed loop on transistors at the typical corner, printing its figures
     make test    # what .ci/run calls: build, unit tests, `signoff run signoff/pasco.toml` whole, and signoff/pending
 
-`make sim` runs `signoff sim signoff/pasco.toml loop_full --corner tt`: the whole loop
-(`pasco_pll`, every block as transistors) with the MASH acting, in fractional mode at
-N_F = 12 + 419430/2^19 = 12.8 (3.2 GHz, a fraction that is not a multiple of 1/8), from a preset
-band, trim and control voltage (benches/loop_presets.txt) with a 1 ns phase error, for 400 ns of
-settling and 100 measured reference cycles. It takes 2 to 3 hours of one core (see the cost
-below); bench `loop_full` is the bench `loop` without the 10-minute time-out that CI's run of
-`loop` has (docs/notes/loop-timestep-cost.md). It prints
-`freq_error_ppm` (the mean VCO frequency over the last 100 reference cycles against
-N_F x 250 MHz), the error over the 50 cycles before them, the start's phase error, the final
-control voltage and the cost of the run. `make build` alone builds the kit-cell copy, the
-measurement tool, the logic's tests and its d_cosim library; `make check` runs the unit tests.
+`make sim` runs `signoff sim signoff/pasco.toml loop --corner tt`, the same bench that CI's
+sign-off runs at every corner: the whole loop (`pasco_pll`, every block as transistors) with the
+MASH acting, in fractional mode at N_F = 12 + 419430/2^19 = 12.79999924 (3.2 GHz; the fraction
+is not a multiple of 1/8), from the corner's preset band, trim and control voltage
+(`benches/loop_presets.txt`, measured by bench `presets`) with a 1 ns phase error, for 150 ns of
+settling and 100 measured reference cycles (benches/loop.sh). It takes about an hour and a half
+of one core (see the cost below) and prints `freq_error_ppm` (the mean VCO frequency over the
+last 100 reference cycles against N_F x 250 MHz), the error over the 50 cycles before them, the
+start's phase error, the preset's error, the final control voltage and the cost of the run.
+`make build` alone builds the kit-cell copy, the measurement tool, the logic's tests and its
+d_cosim library; `make check` runs the unit tests.
 
 `.ci/run` installs what it uses (Debian packages through apt where missing), builds from source,
 runs `make test` and prints its wall time. It expects `../shared` beside the clone.
@@ -83,20 +82,24 @@ Icarus Verilog, g++ and cmake.
 
 | What | Figure | Run |
 |---|---|---|
-| One Newton iteration of the whole transistor loop (about 770 BSIM-CMG devices, OSDI) | 7.4 ms (9.5 to 11 us a device) | development runs of the loop deck, /tmp/pasco_runs/me/ (not kept); docs/notes/loop-timestep-cost.md |
-| Largest time step at which the transistor decks run through | 3 ps for the loop and divider, 2 ps for the ring sweep (larger steps stopped ngspice) | as above |
-| Closed loop at tt: simulated ns per wall minute | 8.2 ns/min at a 4 ps step for the first 45 ns (3.8 iterations a point); under 1.4 ns/min for the power-up at the bench's 3 ps step (its first run, 70 ns, did not end within its 10 minutes in CI); about 6 ns/min at 3 ps with the kit's schematic buffers at the bench's edge in place of the extracted ones | development runs diag/a, diag2/x1 and loopK in /tmp/pasco_runs/me (not kept); CI, `signoff run`, build/signoff/pasco/spec/loop/tt |
-| Closed loop at tt: steps per VCO cycle | 104 at the bench's 3 ps step (the step is the bound: 1/(3.2 GHz x 3 ps)) | bench loop's settings |
-| Closed loop, whole bench run at one corner (about 0.9 us at 3 ps) | 2 to 3 hours of one core (estimate from the figures above); more than CI's 30 minutes, so CI ends it by time-out | - |
-| CI (`.ci/run` on a clean clone, 8 cores) | 1864 s (31 minutes), verdict SIGNOFF OPEN: build and unit tests about 2 minutes, the sign-off 29 minutes, most of it the six ring sweeps at 2 ps, while the loop bench runs its 10-minute time-out at each corner; two development runs shared the machine. The run before, on commit f79cad2 with one development run beside it, took 1408 s | `.ci/run` on commit b525911, 2026-12-19 03:32 UTC |
+| One BSIM-CMG evaluation, per device and Newton iteration | 6 to 7 us on an idle machine, 10 to 14 us with four to six other runs on it; the loop has about 700 devices (phase mux 332, counter 115, ring 91, PFD 58, the kit's buffers at the edge 36, pump 23) | development runs, docs/notes/loop-timestep-cost.md |
+| Largest time step of the loop bench | 5 ps with trtol 7: its deck ran through at tt; 6 and 7 ps, and 4 ps with trtol 7, stopped with "Timestep too small" | build/exp/ runs, docs/notes/loop-timestep-cost.md |
+| Closed loop at tt, main run: simulated ns per wall minute | 7.7 ns/min (584.6 ns in 75.6 minutes, five other runs on the machine); in CI @CI_RATE@ | build/exp/FA; @CI_RUN@ |
+| Closed loop at tt: steps per VCO cycle, Newton iterations per step | 63.9 (the 5 ps step is the bound: 1/(3.2 GHz x 5 ps) = 62.5), 4.38 | as above |
+| Closed loop, whole bench at one corner (operating point, a 39 ns first run, the 585 ns main run) | about 83 minutes; in CI @CI_LOOP_MIN@ | as above |
+| CI (`.ci/run` on a clean clone, 8 cores) | @CI_WALL@ | @CI_RUN@ |
 
+CI aims at 30 minutes; the loop bench alone takes well over an hour of one core, since its
+cost is about 700 devices x 4.4 iterations x 117 000 steps. Device count and the run's length
+are the levers left (the phase mux's 332 devices first); the step is bounded by the models.
 
 ## Layout of the project
 
 - `spice/` one block a file, and `pasco_pll.sp`, the top (wiring only)
 - `rtl/` the logic: `pasco_mash.sv`, `pasco_divctl.sv`, `pasco_logic.sv`
-- `benches/` the benches' scripts and decks (`loop`, `ring`, `vco`, `ldo`, `pump`, `divider`,
-  `reset`), `benches/lib/` their shared shell code and the loop deck's writer,
+- `benches/` the benches' scripts and decks (`loop`, `ring`, `reset`, which the sign-off runs;
+  `presets`, `vco`, `ldo`, `pump`, `divider`, the blocks' own benches), the loop's presets
+  (`loop_presets.txt`), `benches/lib/` their shared shell code and the loop deck's writer,
   `benches/behavioural/` the stand-ins of the development deck (no signoff bench uses them),
   `benches/dev/` development decks
 - `measure/` the C++ measurement code (`pasco_measure`: frequency, time-interval error,

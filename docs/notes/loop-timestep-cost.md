@@ -32,8 +32,42 @@ a point and 0.9 us of simulated time needed 2 to 3 hours of one core: more than 
 4. A shorter run: the start from an operating point (docs/notes/loop-start-op.md) in place of a
    power-up, and a loop filter that settles in 200 ns (docs/notes/loop-settling-tail.md).
 
-**Cost, as run.** The whole loop at tt with the earlier pump (750 devices), a 4 ps step and trtol
-1, from an operating point (run lead_loop3, build/signoff/lead_loop3, not kept): 667 ns of main
-run in 101 minutes, 6.6 simulated ns a minute, 85.6 steps a VCO period and 4.08 Newton iterations
-a step, on a machine shared with one or two other runs. The README's "Cost of a run" has the
-figures of the bench as it is.
+**Which step survives a whole run.** Whether a run ends is a matter of its whole length: a
+stop can come at any fb edge (the PFD's reset, the logic's event, the counter's reload and the
+mux's step all at once) or reference edge. The first lock (run lead_loop4, 5 ps, trtol 7, a
+release at 40 ns and a 200 ns settle: docs/notes/loop-bring-up.md) stopped at 634.7 ns of
+644.6 ns, at a reference edge that met an fb edge. Runs of the bench's own main deck at tt
+(written by `LOOP_SETTLE=-385e-9 signoff sim signoff/pasco.toml loop --corner tt --out
+build/exp/base`, its first reference edge at 32.644 ns, then copied with the step and trtol
+changed and run with ngspice directly, with a stop and a resume every 50 ns to print the
+progress; runs in build/exp/, not kept; six or seven runs side by side on the 8 cores):
+
+| largest step, trtol | to 80 ns: iterations, points, wall | run to 584.6 ns |
+|---|---|---|
+| 5 ps, 7 (the bench) | 70 833, 16 234, 617 s | ran through (run FA): 522 923 iterations, 119 484 points, 4534 s |
+| 5 ps, 3 | - | ran through (FI): 531 241 iterations, 4561 s |
+| 5 ps, 7, reference through BUFx2 | - | ran through (FR): 522 335 iterations, 4457 s |
+| 4.5 ps, 7 | - | running at 550 ns when stopped to free the machine |
+| 5 ps, 1 | 79 656, 18 814 (1532 rejected), 687 s | running at 500 ns when stopped |
+| 4 ps, 1 | 88 869, 21 858 (960 rejected), 774 s | running at 450 ns when stopped |
+| 4 ps, 7 | stopped at 34.64 ns (the reference's falling edge) | - |
+| 6 ps, 7 | 64 787, 13 563, 562 s | stopped at 85.04 ns (an fb edge, 0.4 ns after the reference's) |
+| 6 ps, 1 | - | stopped at 41.37 ns |
+| 7 ps, 7 | - | stopped at 53.64 ns (the fb edge, 1 ns after the reference's) |
+
+`itl4=30` (Newton's limit of iterations a point, 10 by default) changed nothing: the same 88 809
+iterations to 100 ns as the bench's deck. The three runs that ended agree: -46.2, -45.4 and
+-46.4 ppm over the last 100 reference cycles. Every 50 ns of the bench's run took the same
+44 800 iterations, before lock and after it (4.38 a point), so lead_loop4's 1.137 million
+iterations were spent around the stop it met. Larger steps save little (6 ps: 9 % fewer
+iterations to 80 ns) and stopped within 90 ns; 4 ps with trtol 7 stopped sooner than 5 ps. The
+bench keeps 5 ps and trtol 7: the one setting of the bench's own deck that is seen to run
+through (a deck that differed only in a limit that never bit, itl4, took the same 88 809
+iterations to 100 ns: the same deck takes the same steps). A change to any block
+or to the presets gives a new sequence of steps, which can meet a stop: a stopped run fails the
+bench (benches/lib/spice.sh), it is never read as a figure.
+
+**Cost, as run.** The bench's main run at tt (run FA above): 584.6 ns in 75.6 minutes with five
+other runs on the machine, 7.7 simulated ns a minute, 63.9 steps a VCO period and 4.38 Newton
+iterations a step; with the operating point and the first run (39 ns), about 83 minutes. The
+README's "Cost of a run" has the figures of CI's run.

@@ -40,10 +40,7 @@ set -euo pipefail
 ROOT=$(pwd)
 . "$ROOT/benches/lib/spice.sh"
 . "$ROOT/benches/lib/loop_deck.sh"
-need_signoff_env
-: "${SIGNOFF_DIR:?}" "${SIGNOFF_CORNER:?}" "${SIGNOFF_VDD:?}"
-need_kit_cells
-loop_tools
+loop_bench_env
 need_file "$ROOT/spice/pasco_pll.sp" "the top-level netlist"
 PRESETS=${LOOP_PRESETS:-$ROOT/benches/loop_presets.txt}   # another file only in development runs
 need_file "$PRESETS" "the loop's presets"

@@ -20,10 +20,7 @@ set -euo pipefail
 ROOT=$(pwd)
 . "$ROOT/benches/lib/spice.sh"
 . "$ROOT/benches/lib/loop_deck.sh"
-need_signoff_env
-: "${SIGNOFF_DIR:?}" "${SIGNOFF_CORNER:?}" "${SIGNOFF_VDD:?}"
-need_kit_cells
-loop_tools
+loop_bench_env
 need_file "$ROOT/benches/loop_presets.txt" "the loop's presets"
 read -r BAND TRIM VCTRL_NOW < <(awk -v c="$SIGNOFF_CORNER" '$1 == c {print $2, $3, $4}' "$ROOT/benches/loop_presets.txt")
 [ -n "${VCTRL_NOW:-}" ] || { echo "presets: no line for corner $SIGNOFF_CORNER in benches/loop_presets.txt" >&2; exit 3; }

@@ -25,6 +25,12 @@
 //   periods FILE --col NAME --level V [--edge rise|fall] [--hyst V] [--from T0] [--to T1]
 //       One period (s) a line: the differences of successive edges in [T0, T1].
 //
+//   first FILE --col NAME --level V [--edge rise|fall] [--hyst V] [--from T0] [--to T1]
+//       The first edge in [T0, T1], for a clock that may have made only one there (the
+//       divider's first output edge after its release); no edge in the window is a fault.
+//         first_edge_s = T
+//         edges = N            (the edges in the window)
+//
 //   lock FILE --vco NAME --ref NAME --level V --ref-level V --cycles N --ratio NF
 //        [--edge rise|fall] [--ref-edge rise|fall] [--hyst V] [--ref-hyst V]
 //       Frequency error over the last N reference periods. The window ends at the last
@@ -86,6 +92,8 @@ const char* kHelp =
     "      with --series, one 't tie_ps' line an edge instead\n"
     "  periods FILE --col NAME --level V [--edge rise|fall] [--hyst V] [--from T0] [--to T1]\n"
     "      one period (s) a line\n"
+    "  first FILE --col NAME --level V [--edge rise|fall] [--hyst V] [--from T0] [--to T1]\n"
+    "      the first edge in [T0,T1] (one is enough); prints first_edge_s = T, edges = N\n"
     "  lock FILE --vco NAME --ref NAME --level V --ref-level V --cycles N --ratio NF\n"
     "       [--edge rise|fall] [--ref-edge rise|fall] [--hyst V] [--ref-hyst V]\n"
     "      over the last N reference periods (ending at the last reference edge that a VCO\n"
@@ -204,7 +212,7 @@ void run(const std::string& cmd, const std::string& file, int argc, char** argv,
         out += line;
     };
     const double inf = pasco::kNoLimit;
-    if (cmd == "freq" || cmd == "tie" || cmd == "periods") {
+    if (cmd == "freq" || cmd == "tie" || cmd == "periods" || cmd == "first") {
         std::set<std::string> valued = {"col", "level", "edge", "hyst", "from", "to", "tstop"};
         std::set<std::string> flagged;
         if (cmd == "tie") flagged.insert("series");
@@ -221,6 +229,16 @@ void run(const std::string& cmd, const std::string& file, int argc, char** argv,
         const std::string what = clock_name(col, e, level);
         try {
             std::vector<double> all = edges_of(w, col, level, e, hyst);
+            if (cmd == "first") {
+                if (!(from <= to)) throw UsageError{"--from must not be after --to"};
+                std::vector<double> in = pasco::in_window(all, from, to);
+                if (in.empty())
+                    throw pasco::MeasureError(what + ": no edge in the window " + std::to_string(std::max(from, w.t_begin())) +
+                                              " to " + std::to_string(std::min(to, w.t_end())) + " s");
+                put("first_edge_s = %.12g\n", in.front());
+                put("edges = %.0f\n", static_cast<double>(in.size()));
+                return;
+            }
             std::vector<double> ed =
                 pasco::window_edges(all, from, to, w.t_begin(), w.t_end(), cmd == "tie" ? 3 : 2, what);
             if (cmd == "freq") {

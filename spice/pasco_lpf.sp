@@ -29,8 +29,11 @@
 * Its price is a slow integral path: a preset 0.5 % off still leaves 130 to 190 ppm after
 * 250 ns, so the presets must be close (benches/loop_presets.txt).
 *
-* Measured: as the load of the pump in bench pump, and in the closed loop (bench loop).
-*   signoff sim signoff/pasco.toml loop --corner tt
+* Measured: as the load of the pump in bench pump, and in the closed loop (bench loop, in CI's
+* `signoff run` and alone as `signoff sim signoff/pasco.toml loop --corner tt`): from a 1 ns
+* phase error the loop settles to -46.2 ppm at tt and -54.7 ppm at ss_hot over the 100 reference
+* cycles after a 150 ns settle (CI on commit 1cb4942; at ff_cold the run stops before lock:
+* docs/notes/loop-first-run-second-fb-edge.md).
 .subckt pasco_lpf vctrl vss
 .param r1=10k c1=100p c2=2p
 R1 vctrl mid {r1*rscale}

@@ -18,7 +18,8 @@
 *   trim0..trim3   the pump's trim code, Icp = Iu*(4 + code)
 *   n0..n3         the counter's modulus for the next division (from the logic)
 *   sel0..sel2     the mux's phase target for the next division (from the logic)
-*   rstb           holds the counter (and mux) and the PFD in reset while low
+*   rstb           holds the counter and the PFD in reset while low (the mux has no reset:
+*                  it walks to its target from any state, spice/pasco_pmux.sp)
 *   fb             the divider's output, to the PFD and to the logic's clock
 *   clkout         the output clock to the serializer
 *   vctrl          the loop filter node, a port so that benches can preset and watch it

@@ -3,6 +3,7 @@
 #                              initial conditions (ngspice's wrnodev) to $ICRAW
 #   loop_ic_from_op RAW OUT    turns that file into the closed-loop deck's initial conditions
 #   write_loop_deck OUT        the closed loop itself
+#   loop_bench_env             a signoff bench's checks and tools (below)
 #   loop_tools                 sets MEAS and COSIM_LIB (the measurement tool and the logic's
 #                              d_cosim library under $ROOT/build) and stops if either is missing
 #   loop_start DIR             the bench's start in DIR: the operating point, its initial
@@ -240,6 +241,15 @@ write_loop_deck() {
   } > "$out"
 }
 
+# loop_bench_env: what a signoff bench on the loop deck needs: signoff's environment, the kit's
+# cells (KIT), the measurement tool and the logic's library (loop_tools).
+loop_bench_env() {
+  need_signoff_env
+  : "${SIGNOFF_DIR:?}" "${SIGNOFF_CORNER:?}" "${SIGNOFF_VDD:?}"
+  need_kit_cells
+  loop_tools
+}
+
 # loop_tools: the measurement tool and the logic's d_cosim library, both built by `make build`.
 loop_tools() {
   MEAS=$ROOT/build/cmake/measure/pasco_measure
@@ -252,10 +262,14 @@ loop_tools() {
 # TRST and SETTLE, set).
 #   1. the operating point of the analog part (write_loop_op_deck), and the initial conditions
 #      that the transient decks take from it (loop_ic_from_op);
-#   2. a short run without the reference, to TRST + 9 ns: rstb releases the divider, the logic
-#      and the PFD at TRST. It sets TFB, the first fb edge after the release, and FPRE, the
-#      ring's free-running frequency at the preset on clkout from the release to that edge,
-#      while the PFD is still idle and the filter holds the preset;
+#   2. a short run without the reference, to TRST + 6 ns: rstb releases the divider, the
+#      logic and the PFD at TRST. The first fb edge came 3.6 ns after it at every corner and
+#      the second 7.4 ns after it (bench loop in CI on commit 1cb4942): the run ends between
+#      them, since every fb edge is a chance of a stop (docs/notes/loop-timestep-cost.md); at
+#      ff_cold the run to TRST + 9 ns stopped 20 ps after the second. It sets TFB, the first fb
+#      edge after the release, and FPRE, the ring's free-running frequency at the preset on
+#      clkout from the release to that edge, while the PFD is still idle and the filter holds
+#      the preset;
 #   3. for the main run, identical to run 2 up to the reference's first edge: TREF0 = TFB - 1 ns
 #      (the loop starts with a 1 ns phase error, the reference leading), TSTOP = TREF0 + SETTLE
 #      + 100 reference cycles + 2 ns, WAVE = DIR/loop.txt.
@@ -267,10 +281,10 @@ loop_start() {
   loop_op_ok "$dir/loop_op.log"
   IC=$dir/loop_ic.inc
   loop_ic_from_op "$ICRAW" "$IC"
-  TREF0=1; TSTOP=$(awk -v t="$TRST" 'BEGIN{printf "%.6e", t + 9e-9}'); WAVE=$dir/pre.txt
+  TREF0=1; TSTOP=$(awk -v t="$TRST" 'BEGIN{printf "%.6e", t + 6e-9}'); WAVE=$dir/pre.txt
   write_loop_deck "$dir/loop_pre.sp"
   spice_run "$dir/loop_pre.sp" "$dir/loop_pre.log" "$TSTOP"
-  TFB=$("$MEAS" freq "$WAVE" --col 'v(fb)' --level "$HALF" --from "$TRST" --tstop "$TSTOP" | sed -n 's/^first_edge_s = //p')
+  TFB=$("$MEAS" first "$WAVE" --col 'v(fb)' --level "$HALF" --from "$TRST" --tstop "$TSTOP" | sed -n 's/^first_edge_s = //p')
   [ -n "$TFB" ] || { echo "loop: no fb edge after the reset's release in the first run" >&2; exit 8; }
   FPRE=$("$MEAS" freq "$WAVE" --col 'v(clkout)' --level "$HALF" --from "$TRST" --to "$TFB" --tstop "$TSTOP" | sed -n 's/^freq_hz = //p')
   [ -n "$FPRE" ] || { echo "loop: no clkout frequency in the first run" >&2; exit 8; }

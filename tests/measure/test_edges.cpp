@@ -6,6 +6,8 @@
 //   0.3*tr earlier than at mid-swing: a wrong level shows.
 // - A level above the swing finds no edge, and the tool fails rather than print a figure.
 // - `periods` prints T for every period.
+// - `first` gives the first rise or fall after a time, from a window that holds one edge,
+//   and fails on a window that holds none.
 // - An edge with a dip near the level gives two crossings without hysteresis, one with it.
 #include "pasco_measure.h"
 #include "testlib.h"
@@ -81,6 +83,30 @@ int main(int argc, char** argv) {
         r = tl::run({a.tool, "freq", file, "--col", "v(p0)", "--level", "0.275", "--edge", "rise"}, a.scratch);
         CHECK_MSG(r.code == 0, r.err);
         CHECK_NEAR(tl::value(r.out, "first_edge_s"), t0, 0.01e-12);
+
+        // first: the first rise at or after 1 ns is k = 3, 1.0375 ns; the first fall 1.19375 ns
+        // (a swapped edge reads the other); a window that holds one edge is enough (freq fails
+        // there), and a window with none fails.
+        r = tl::run({a.tool, "first", file, "--col", "v(p0)", "--level", "0.275", "--from", "1e-9"}, a.scratch);
+        CHECK_MSG(r.code == 0, r.err);
+        CHECK_NEAR(tl::value(r.out, "first_edge_s"), t0 + 3 * T, 0.01e-12);
+        r = tl::run({a.tool, "first", file, "--col", "v(p0)", "--level", "0.275", "--from", "1e-9", "--edge", "fall"},
+                    a.scratch);
+        CHECK_MSG(r.code == 0, r.err);
+        CHECK_NEAR(tl::value(r.out, "first_edge_s"), t0 + T / 2 + 3 * T, 0.01e-12);
+        r = tl::run({a.tool, "first", file, "--col", "v(p0)", "--level", "0.275", "--from", "1e-9", "--to", "1.1e-9"},
+                    a.scratch);
+        CHECK_MSG(r.code == 0, r.err);
+        CHECK_NEAR(tl::value(r.out, "first_edge_s"), t0 + 3 * T, 0.01e-12);
+        CHECK(tl::value(r.out, "edges") == 1);
+        r = tl::run({a.tool, "freq", file, "--col", "v(p0)", "--level", "0.275", "--from", "1e-9", "--to", "1.1e-9"},
+                    a.scratch);
+        CHECK(r.code == 1);
+        r = tl::run({a.tool, "first", file, "--col", "v(p0)", "--level", "0.275", "--from", "1.04e-9", "--to", "1.1e-9"},
+                    a.scratch);
+        CHECK(r.code == 1);
+        CHECK(r.out.empty());
+        CHECK_MSG(tl::contains(r.err, file) && tl::contains(r.err, "no edge"), r.err);
 
         // Hysteresis: 0 -> 0.3 V, dips to 0.25 V, -> 0.55 V (a rise with a dip across 0.275 V).
         {

@@ -35,11 +35,11 @@ estimate has been made yet.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| Lock at typical, `lock_typical`: mean VCO frequency over the last 100 reference cycles against N_F x 250 MHz, fractional N_F = 12.79999924, the MASH acting, from the preset with a 1 ns phase error and a 150 ns settle | @CI_TT@; the same deck outside CI: -46.2 ppm (the 25 cycles before the window +3712 ppm, the end of the acquisition), vctrl 0.3177 V at the end | error at most 200 ppm either way | transistors, logic under d_cosim | @CI_RUN@, bench `loop` at tt; outside CI the bench's main deck run by ngspice, build/exp/FA (not kept; docs/notes/loop-timestep-cost.md) |
-| Lock at every corner, `lock_corners` | @CI_CORNERS@ | at most 200 ppm | transistors | @CI_RUN@, bench `loop` at tt, ss_hot, ff_cold |
-| Lowest frequency, `range_low` (band 15 at vctrl 0.15 V; worst of tt, ss_hot, ff_cold at -40 and 125 C) | @RANGE_LOW@ | at most 2.48 GHz | transistors | @CI_RUN@, bench `ring` at the three corners, each at -40 and 125 C |
-| Highest frequency, `range_high` (band 0 at vctrl 0.50 V; worst) | @RANGE_HIGH@ | at least 3.5 GHz | transistors | as above |
-| Band overlap, `band_overlap` (worst adjacent pair) | @OVERLAP@ | at least 5 % | transistors | as above |
+| Lock at typical, `lock_typical`: mean VCO frequency over the last 100 reference cycles against N_F x 250 MHz, fractional N_F = 12.79999924, the MASH acting, from the preset with a 1 ns phase error and a 150 ns settle | 46.2 ppm (signed -46.2 ppm: the VCO a little slow; the 25 cycles before the window +3712 ppm, the end of the acquisition; start phase error 0.976 ns; vctrl 0.3177 V at the end); the bench's main deck outside CI, with a stop time 4 fs earlier and a pause every 50 ns: -46.17 ppm | error at most 200 ppm either way | transistors, logic under d_cosim | CI, `.ci/run` on commit 1cb4942 on a clean clone (2026-12-19, build/signoff/pasco), bench `loop` at tt; outside CI the bench's main deck run by ngspice, build/exp/FA (not kept; docs/notes/loop-timestep-cost.md) |
+| Lock at every corner, `lock_corners` | tt 46.2 ppm, ss_hot 54.7 ppm; ff_cold: no figure, the run stops with "Timestep too small" 20 ps after the divider's second edge after its release (docs/notes/loop-first-run-second-fb-edge.md; pending) | at most 200 ppm | transistors | CI, `.ci/run` on commit 1cb4942 on a clean clone (2026-12-19, build/signoff/pasco), bench `loop` at tt, ss_hot, ff_cold |
+| Lowest frequency, `range_low` (band 15 at vctrl 0.15 V; worst of tt, ss_hot, ff_cold at -40 and 125 C) | 2.2255 GHz (ff_cold, -40 C); 1.62 to 2.23 GHz over the six points | at most 2.48 GHz | transistors | CI, `.ci/run` on commit 1cb4942 on a clean clone (2026-12-19, build/signoff/pasco), bench `ring` at the three corners, each at -40 and 125 C |
+| Highest frequency, `range_high` (band 0 at vctrl 0.50 V; worst) | 3.8835 GHz (ss_hot, 125 C); 3.88 to 6.27 GHz | at least 3.5 GHz | transistors | as above |
+| Band overlap, `band_overlap` (worst adjacent pair) | 10.18 % (ff_cold, -40 C); 10.2 to 12.4 % | at least 5 % | transistors | as above |
 | Oscillator gain at 0.28 to 0.36 V in the loop's own deck, and where the ring runs at 3.2 GHz | tt band 6: 2.431 GHz/V, 0.3176 V; ss_hot band 2: 2.152 GHz/V, 0.3147 V; ff_cold band 9: 2.724 GHz/V, 0.3049 V | (design input) | transistors | `signoff sim signoff/pasco.toml presets --corner tt,ss_hot,ff_cold -j 3 --out build/signoff/presets_3` (benches/loop_presets.txt) |
 | Oscillator gain at mid-window, band 6, in the ring bench's deck | 2.275 GHz/V (band 0 2.755, band 15 1.729) | (design input) | transistors | `signoff sim signoff/pasco.toml vco --corner tt --out build/signoff/vco_tt3` |
 | Loop bandwidth and peaking at tt, band 6, trim 4 (10 uA) | 3.94 MHz, 0.43 dB at 2.275 GHz/V; 4.24 MHz, 0.41 dB at 2.431 GHz/V; 0.72 dB with R and C 20 % low | 3 to 5 MHz, under 1.5 dB | hand calculation of the linear loop from the measured gains and pump current (spice/pasco_lpf.sp), at tt only; the rows `bandwidth` and `peaking` belong to the model and are pending | - |
@@ -84,10 +84,10 @@ Icarus Verilog, g++ and cmake.
 |---|---|---|
 | One BSIM-CMG evaluation, per device and Newton iteration | 6 to 7 us on an idle machine, 10 to 14 us with four to six other runs on it; the loop has about 700 devices (phase mux 332, counter 115, ring 91, PFD 58, the kit's buffers at the edge 36, pump 23) | development runs, docs/notes/loop-timestep-cost.md |
 | Largest time step of the loop bench | 5 ps with trtol 7: its deck ran through at tt; 6 and 7 ps, and 4 ps with trtol 7, stopped with "Timestep too small" | build/exp/ runs, docs/notes/loop-timestep-cost.md |
-| Closed loop at tt, main run: simulated ns per wall minute | 7.7 ns/min (584.6 ns in 75.6 minutes, five other runs on the machine); in CI @CI_RATE@ | build/exp/FA; @CI_RUN@ |
+| Closed loop at tt, main run: simulated ns per wall minute | 7.7 ns/min (584.6 ns in 75.6 minutes, five other runs on the machine); in CI 7.80 ns/min at tt (75.0 minutes) and 8.31 at ss_hot, beside each other and, for the first 40 minutes, six ring sweeps | build/exp/FA; CI, `.ci/run` on commit 1cb4942 on a clean clone (2026-12-19, build/signoff/pasco) |
 | Closed loop at tt: steps per VCO cycle, Newton iterations per step | 63.9 (the 5 ps step is the bound: 1/(3.2 GHz x 5 ps) = 62.5), 4.38 | as above |
-| Closed loop, whole bench at one corner (operating point, a 39 ns first run, the 585 ns main run) | about 83 minutes; in CI @CI_LOOP_MIN@ | as above |
-| CI (`.ci/run` on a clean clone, 8 cores) | @CI_WALL@ | @CI_RUN@ |
+| Closed loop, whole bench at one corner (operating point, a 36 ns first run, the 585 ns main run) | about 83 minutes; in CI 80 minutes at tt, 75 at ss_hot | as above |
+| CI (`.ci/run` on a clean clone, 8 cores) | 4954 s (83 minutes), verdict SIGNOFF OPEN: build and unit tests about 2 minutes, then the sign-off, whose longest path is the loop at tt (80 minutes); the six ring sweeps took about 38 minutes beside it | CI, `.ci/run` on commit 1cb4942 on a clean clone (2026-12-19, build/signoff/pasco) |
 
 CI aims at 30 minutes; the loop bench alone takes well over an hour of one core, since its
 cost is about 700 devices x 4.4 iterations x 117 000 steps. Device count and the run's length

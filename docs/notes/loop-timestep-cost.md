@@ -69,5 +69,5 @@ bench (benches/lib/spice.sh), it is never read as a figure.
 
 **Cost, as run.** The bench's main run at tt (run FA above): 584.6 ns in 75.6 minutes with five
 other runs on the machine, 7.7 simulated ns a minute, 63.9 steps a VCO period and 4.38 Newton
-iterations a step; with the operating point and the first run (39 ns), about 83 minutes. The
+iterations a step; with the operating point and the first run (39 ns then, 36 ns now), about 83 minutes. The
 README's "Cost of a run" has the figures of CI's run.

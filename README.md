@@ -86,7 +86,7 @@ Icarus Verilog, g++ and cmake.
 | Largest time step of the loop bench | 5 ps with trtol 7: its deck ran through at tt; 6 and 7 ps, and 4 ps with trtol 7, stopped with "Timestep too small" | build/exp/ runs, docs/notes/loop-timestep-cost.md |
 | Closed loop at tt, main run: simulated ns per wall minute | 7.7 ns/min (584.6 ns in 75.6 minutes, five other runs on the machine); in CI 7.80 ns/min at tt (75.0 minutes) and 8.31 at ss_hot, beside each other and, for the first 40 minutes, six ring sweeps | build/exp/FA; CI, `.ci/run` on commit 1cb4942 on a clean clone (2026-12-19, build/signoff/pasco) |
 | Closed loop at tt: steps per VCO cycle, Newton iterations per step | 63.9 (the 5 ps step is the bound: 1/(3.2 GHz x 5 ps) = 62.5), 4.38 | as above |
-| Closed loop, whole bench at one corner (operating point, a 36 ns first run, the 585 ns main run) | about 83 minutes; in CI 80 minutes at tt, 75 at ss_hot | as above |
+| Closed loop, whole bench at one corner (operating point, a 36 ns first run, the 585 ns main run) | about 83 minutes; in CI (its first run then 39 ns) 80 minutes at tt, 75 at ss_hot | as above |
 | CI (`.ci/run` on a clean clone, 8 cores) | 4954 s (83 minutes), verdict SIGNOFF OPEN: build and unit tests about 2 minutes, then the sign-off, whose longest path is the loop at tt (80 minutes); the six ring sweeps took about 38 minutes beside it | CI, `.ci/run` on commit 1cb4942 on a clean clone (2026-12-19, build/signoff/pasco) |
 
 CI aims at 30 minutes; the loop bench alone takes well over an hour of one core, since its

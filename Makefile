@@ -8,7 +8,7 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 NPROC ?= $(shell nproc 2>/dev/null || echo 2)
-# The sign-off's benches run all at once: three loop runs (about 85 minutes each) and six ring
+# The sign-off's benches run all at once: three loop runs (75 to 80 minutes each in CI) and six ring
 # sweeps (about 40). With one job a core (8) one loop run waited for a ring sweep to end, so
 # CI's wall time would have been the sweep's plus the loop's; ten jobs on eight cores start every
 # run at once, one thread each.

@@ -64,7 +64,6 @@ cd "$SIGNOFF_DIR"
 # first fb edge after rstb rises (TFB) and the free-running frequency (FPRE); 3 starts with the
 # reference's first edge 1 ns before that fb edge (benches/lib/loop_deck.sh, loop_start).
 loop_start "$SIGNOFF_DIR"
-fpre=$FPRE
 
 # 3. The main run.
 write_loop_deck "$SIGNOFF_DIR/loop.sp"
@@ -97,7 +96,7 @@ echo "freq_error_ppm = $err_abs"
 echo "freq_error_signed_ppm = $err"
 echo "freq_error_prev_ppm = $prev"
 awk -v r="$first_ref" -v f="$first_fb" 'BEGIN{printf "phase_error_start_ns = %.4f\n", (f - r)*1e9}'
-awk -v f="$fpre" -v nf="$NF" 'BEGIN{printf "preset_error_ppm = %.1f\n", (f/(nf*250e6) - 1)*1e6}'
+awk -v f="$FPRE" -v nf="$NF" 'BEGIN{printf "preset_error_ppm = %.1f\n", (f/(nf*250e6) - 1)*1e6}'
 echo "vctrl_end_v = $(log_value "$SIGNOFF_DIR/loop.log" vctrl_end)"
 awk -v t="$TSTOP" -v w="$wall" -v p="$points" -v it="$iters" -v f="$vco_hz" 'BEGIN{
   printf "sim_ns_per_min = %.2f\n", t*1e9/(w/60.0);

@@ -23,7 +23,7 @@ Each analog block is one hand-written SPICE subcircuit in `spice/`, whose openin
 its topology, the reasons for its sizes and what its bench measured, with the command that
 measured it; `spice/pasco_pll.sp` wires them. The logic (`rtl/`) runs at the reference rate,
 clocked by `fb`; in ngspice it runs under `d_cosim` and reaches the transistor blocks through
-the kit's buffer cells. `rstb` holds the PFD, the divider and the logic in reset.
+the kit's buffer cells. `rstb` holds the PFD, the counter and the logic in reset (the phase mux has none).
 
 ## Results
 
@@ -60,10 +60,10 @@ sign-off runs at every corner: the whole loop (`pasco_pll`, every block as trans
 MASH acting, in fractional mode at N_F = 12 + 419430/2^19 = 12.79999924 (3.2 GHz; the fraction
 is not a multiple of 1/8), from the corner's preset band, trim and control voltage
 (`benches/loop_presets.txt`, measured by bench `presets`) with a 1 ns phase error, for 150 ns of
-settling and 100 measured reference cycles (benches/loop.sh). It takes about an hour and a half
-of one core (see the cost below) and prints `freq_error_ppm` (the mean VCO frequency over the
-last 100 reference cycles against N_F x 250 MHz), the error over the 50 cycles before them, the
-start's phase error, the preset's error, the final control voltage and the cost of the run.
+settling and 100 measured reference cycles (benches/loop.sh). It takes about 80 minutes of one
+core (see the cost below) and prints `freq_error_ppm` (the size of the error of the mean VCO
+frequency over the last 100 reference cycles against N_F x 250 MHz), the same error with its sign,
+the signed error over the 25 cycles before them, the start's phase error, the preset's error, the final control voltage and the cost of the run.
 `make build` alone builds the kit-cell copy, the measurement tool, the logic's tests and its
 d_cosim library; `make check` runs the unit tests.
 

@@ -39,6 +39,7 @@ cd "$SIGNOFF_DIR"
 run_one() {  # run_one VCTRL: a folder of its own, the operating point, then 48 ns
   local v=$1 d="$SIGNOFF_DIR/v$1"
   mkdir -p "$d"
+  cd "$d"   # the operating point's run writes its node file here (benches/lib/loop_deck.sh)
   VCTRL0=$v ICRAW=$d/loop_op.ic write_loop_op_deck "$d/loop_op.sp"
   spice_run "$d/loop_op.sp" "$d/loop_op.log"
   loop_op_ok "$d/loop_op.log"

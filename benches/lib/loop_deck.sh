@@ -25,7 +25,8 @@
 #   WAVE        the wrdata file for clkout, ref, fb and vctrl (empty: no waveform written)
 #   IC          the initial conditions from loop_ic_from_op (empty: a power-up from 0 V, which
 #               the development deck uses)
-#   ICRAW       the file that write_loop_op_deck's run writes
+#   ICRAW       the file that write_loop_op_deck's run writes (its name in lower case: ngspice
+#               writes it in the folder where it runs, which must be ICRAW's)
 #   TOP         the top-level netlist (default spice/pasco_pll.sp)
 #   NO_LOGIC    1 in the development deck whose top carries the logic itself (one d_cosim
 #               instance a run): no logic here, and n and sel are held low
@@ -118,7 +119,9 @@ write_loop_op_deck() {
     echo ".options method=trap klu"
     echo ".control"
     echo "op"
-    echo "wrnodev $ICRAW"
+    # wrnodev lowercases its path (a run folder with capitals was not found), so the file is
+    # named alone, and ngspice runs in ICRAW's folder (loop_start, benches/presets.sh)
+    echo "wrnodev $(basename "$ICRAW")"
     echo "let vreg_op = v(xpll.vreg)"
     echo "echo \"vreg_op = \$&vreg_op\""
     echo "echo \"pasco_op_done = 1\""
@@ -277,7 +280,7 @@ loop_start() {
   local dir=$1
   ICRAW=$dir/loop_op.ic
   write_loop_op_deck "$dir/loop_op.sp"
-  spice_run "$dir/loop_op.sp" "$dir/loop_op.log"
+  (cd "$dir" && spice_run "$dir/loop_op.sp" "$dir/loop_op.log")
   loop_op_ok "$dir/loop_op.log"
   IC=$dir/loop_ic.inc
   loop_ic_from_op "$ICRAW" "$IC"

@@ -29,8 +29,9 @@
 #                    reference cycles against N_F x f_ref, in ppm (rows lock_typical,
 #                    lock_corners, whose limit is a maximum: an error either way counts)
 #   freq_error_signed_ppm  the same error with its sign (negative: the VCO runs slow)
-#   freq_error_prev_ppm  the signed error over the 25 reference cycles before them (from
-#                    refavg): the end of the settling, to set beside the measured window
+#   freq_error_prev_ppm  the signed error over the 25 reference cycles before them
+#                    (pasco_measure lock --end-at): the end of the settling, to set beside
+#                    the measured window
 #   phase_error_start_ns the first fb edge's lag behind the first reference edge (main run)
 #   preset_error_ppm the ring's free-running frequency at the preset (run 2, from the release
 #                    to the first fb edge), against N_F x f_ref
@@ -73,14 +74,13 @@ wall=$(( $(date +%s) - t0 ))
 
 "$MEAS" lock "$WAVE" --vco 'v(clkout)' --ref 'v(ref)' --level "$HALF" --ref-level "$HALF" \
   --cycles 100 --ratio "$NF" --tstop "$TSTOP" > lock.txt
-"$MEAS" refavg "$WAVE" --vco 'v(clkout)' --ref 'v(ref)' --level "$HALF" --ref-level "$HALF" > refavg.txt
-# the mean VCO frequency over the 25 reference periods that end where the last 100 begin
-# (refavg: one line a reference period, its midpoint and the VCO's mean frequency over it)
+# the 25 reference periods that end where the last 100 begin: the end of the settling
 wfrom=$(sed -n 's/^window_from_s = //p' lock.txt)
 [ -n "$wfrom" ] || { echo "loop: no window start in lock.txt" >&2; exit 8; }
-prev=$(awk -v nf="$NF" -v w="$wfrom" 'NF == 2 && $1 < w - 1e-12 {t[n++] = $2}
-  END {if (n >= 25) {for (i = n - 25; i < n; i++) s += t[i]; printf "%.3f", (s/25/(nf*250e6) - 1)*1e6}}' refavg.txt)
-[ -n "$prev" ] || { echo "loop: fewer than 25 reference periods before the measured window in $WAVE" >&2; exit 8; }
+"$MEAS" lock "$WAVE" --vco 'v(clkout)' --ref 'v(ref)' --level "$HALF" --ref-level "$HALF" \
+  --cycles 25 --ratio "$NF" --tstop "$TSTOP" --end-at "$wfrom" > lock_prev.txt
+prev=$(sed -n 's/^freq_error_ppm = //p' lock_prev.txt)
+[ -n "$prev" ] || { echo "loop: no frequency error in lock_prev.txt" >&2; exit 8; }
 first_ref=$("$MEAS" freq "$WAVE" --col 'v(ref)' --level "$HALF" --tstop "$TSTOP" | sed -n 's/^first_edge_s = //p')
 first_fb=$("$MEAS" freq "$WAVE" --col 'v(fb)' --level "$HALF" --from "$TRST" --tstop "$TSTOP" | sed -n 's/^first_edge_s = //p')
 [ -n "$first_ref" ] && [ -n "$first_fb" ] || { echo "loop: no first ref or fb edge in $WAVE" >&2; exit 8; }

@@ -348,7 +348,7 @@ std::vector<RefPeriod> ref_averaged_frequency(const std::vector<double>& vco_edg
 }
 
 Lock lock_error(const std::vector<double>& vco_edges, const std::vector<double>& ref_edges, int cycles,
-                double ratio, double t_end) {
+                double ratio, double t_end, double end_at) {
     if (cycles < 1) throw MeasureError("cycles must be 1 or more");
     if (!(ratio > 0) || !std::isfinite(ratio)) throw MeasureError("the ratio must be a positive number");
     check_running(ref_edges, t_end, "reference");
@@ -358,6 +358,11 @@ Lock lock_error(const std::vector<double>& vco_edges, const std::vector<double>&
     std::size_t last = ref_edges.size() - 1;
     while (ref_edges[last] > vco_edges.back()) {
         if (last == 0) throw MeasureError("no reference edge lies within the VCO's edges");
+        --last;
+    }
+    // A window asked to end earlier ends at the last reference edge at or before end_at.
+    while (ref_edges[last] > end_at) {
+        if (last == 0) throw MeasureError("no reference edge lies at or before " + fmt(end_at) + " s");
         --last;
     }
     const std::size_t need = static_cast<std::size_t>(cycles);

@@ -109,7 +109,8 @@ std::vector<RefPeriod> ref_averaged_frequency(const std::vector<double>& vco_edg
 // Frequency error over the last CYCLES reference periods. The window ends at the last
 // reference edge that a VCO edge follows, and starts CYCLES reference edges earlier; both
 // clocks must still run at T_END (see check_running), and the VCO's edges must span the
-// window. ref_hz = cycles / window; vco_hz = VCO phase advance over the window / window;
+// window. With END_AT given, the window ends at the last such reference edge at or before
+// END_AT (the settling before a later window). ref_hz = cycles / window; vco_hz = VCO phase advance over the window / window;
 // ppm = (vco_hz / (ratio * ref_hz) - 1) * 1e6.
 struct Lock {
     double vco_hz = 0, ref_hz = 0, ppm = 0;
@@ -117,6 +118,7 @@ struct Lock {
     int cycles = 0;
 };
 Lock lock_error(const std::vector<double>& vco_edges, const std::vector<double>& ref_edges,
-                int cycles, double ratio, double t_end);
+                int cycles, double ratio, double t_end,
+                double end_at = std::numeric_limits<double>::infinity());
 
 }  // namespace pasco

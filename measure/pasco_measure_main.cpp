@@ -32,10 +32,11 @@
 //         edges = N            (the edges in the window)
 //
 //   lock FILE --vco NAME --ref NAME --level V --ref-level V --cycles N --ratio NF
-//        [--edge rise|fall] [--ref-edge rise|fall] [--hyst V] [--ref-hyst V]
+//        [--edge rise|fall] [--ref-edge rise|fall] [--hyst V] [--ref-hyst V] [--end-at T]
 //       Frequency error over the last N reference periods. The window ends at the last
-//       reference edge that a VCO edge follows and starts N reference edges earlier; both
-//       clocks must still be running at the end of the data.
+//       reference edge that a VCO edge follows (with --end-at, the last such edge at or
+//       before T) and starts N reference edges earlier; both clocks must still be running at
+//       the end of the data.
 //         vco_hz = F           (VCO phase advance over the window / the window)
 //         ref_hz = F           (N / the window)
 //         freq_error_ppm = X   ((vco_hz / (NF * ref_hz) - 1) * 1e6)
@@ -95,9 +96,9 @@ const char* kHelp =
     "  first FILE --col NAME --level V [--edge rise|fall] [--hyst V] [--from T0] [--to T1]\n"
     "      the first edge in [T0,T1] (one is enough); prints first_edge_s = T, edges = N\n"
     "  lock FILE --vco NAME --ref NAME --level V --ref-level V --cycles N --ratio NF\n"
-    "       [--edge rise|fall] [--ref-edge rise|fall] [--hyst V] [--ref-hyst V]\n"
+    "       [--edge rise|fall] [--ref-edge rise|fall] [--hyst V] [--ref-hyst V] [--end-at T]\n"
     "      over the last N reference periods (ending at the last reference edge that a VCO\n"
-    "      edge follows); prints vco_hz = F, ref_hz = F,\n"
+    "      edge follows, at or before T with --end-at); prints vco_hz = F, ref_hz = F,\n"
     "      freq_error_ppm = X (= (vco_hz/(NF*ref_hz) - 1)*1e6), freq_error_abs_ppm = |X|,\n"
     "      window_from_s = T,\n"
     "      window_to_s = T, cycles = N\n"
@@ -272,6 +273,7 @@ void run(const std::string& cmd, const std::string& file, int argc, char** argv,
         if (cmd == "lock") {
             valued.insert("cycles");
             valued.insert("ratio");
+            valued.insert("end-at");
         } else {
             valued.insert("from");
             valued.insert("to");
@@ -283,12 +285,13 @@ void run(const std::string& cmd, const std::string& file, int argc, char** argv,
         const double hyst = o.num_or("hyst", 0.0), ref_hyst = o.num_or("ref-hyst", 0.0);
         if (hyst < 0 || ref_hyst < 0) throw UsageError{"--hyst and --ref-hyst must not be negative"};
         int cycles = 0;
-        double ratio = 0, from = -inf, to = inf;
+        double ratio = 0, from = -inf, to = inf, end_at = inf;
         if (cmd == "lock") {
             cycles = o.integer("cycles");
             ratio = o.num("ratio");
             if (cycles < 1) throw UsageError{"--cycles must be 1 or more"};
             if (!(ratio > 0)) throw UsageError{"--ratio must be positive"};
+            end_at = o.num_or("end-at", inf);
         } else {
             from = o.num_or("from", -inf);
             to = o.num_or("to", inf);
@@ -304,7 +307,7 @@ void run(const std::string& cmd, const std::string& file, int argc, char** argv,
             if (ve.size() < 2) throw pasco::MeasureError(clock_name(vco, e, level) + ": " + std::to_string(ve.size()) + " edge(s)");
             if (rfe.size() < 2) throw pasco::MeasureError(clock_name(ref, re, ref_level) + ": " + std::to_string(rfe.size()) + " edge(s)");
             if (cmd == "lock") {
-                pasco::Lock l = pasco::lock_error(ve, rfe, cycles, ratio, w.t_end());
+                pasco::Lock l = pasco::lock_error(ve, rfe, cycles, ratio, w.t_end(), end_at);
                 put("vco_hz = %.12g\n", l.vco_hz);
                 put("ref_hz = %.12g\n", l.ref_hz);
                 put("freq_error_ppm = %.6f\n", l.ppm);

@@ -82,6 +82,26 @@ int main(int argc, char** argv) {
             CHECK_NEAR(l.from, 197e-9, 1e-14);
         }
 
+        // --end-at: the 25 periods that end at the last reference edge at or before 150 ns
+        // (149 ns, from 49 ns) lie in the first segment: +5000 ppm for A, -3000 ppm for B (a
+        // window left at the record's end would read +150 and -150).
+        for (Want x : {Want{"v(xpll.vcoa)", 5000}, Want{"v(xpll.vcob)", -3000}}) {
+            tl::Run r = tl::run({a.tool, "lock", file, "--vco", x.col, "--ref", "v(ref)", "--level", "0.275",
+                                 "--ref-level", "0.35", "--cycles", "25", "--ratio", ratio, "--end-at", "150e-9"},
+                                a.scratch);
+            CHECK_MSG(r.code == 0, r.err);
+            CHECK_NEAR(tl::value(r.out, "freq_error_ppm"), x.ppm, 1.0);
+            CHECK_NEAR(tl::value(r.out, "window_from_s"), 49e-9, 1e-14);
+            CHECK_NEAR(tl::value(r.out, "window_to_s"), 149e-9, 1e-14);
+        }
+        // --end-at with too few reference edges before it: a fault.
+        {
+            tl::Run r = tl::run({a.tool, "lock", file, "--vco", "v(xpll.vcoa)", "--ref", "v(ref)", "--level", "0.275",
+                                 "--ref-level", "0.35", "--cycles", "25", "--ratio", ratio, "--end-at", "60e-9"},
+                                a.scratch);
+            CHECK(r.code == 1);
+            CHECK_MSG(tl::contains(r.err, "reference edges"), r.err);
+        }
         // A VCO that stops: a fault, not a figure.
         {
             tl::Run r = lock(file, "v(dead)", "100");

@@ -11,10 +11,15 @@
 # The ring runs at a fixed band and vctrl (band 6, 0.325 V by default; DIVIDER_BAND and
 # DIVIDER_VCTRL override them). Three cases, each an ngspice run of its own (one d_cosim a
 # process), with the fraction an exact number of eighths so that the MASH's output is 0 and
-# K = 8*M + Fi is constant (F = Fi * 65536):
+# K = 8*M + Fi is constant (F = Fi * 65536; with x = 0 the MASH, seeded at 1, first gives a
+# nonzero output at its 362nd edge, far past these runs):
 #   a  M = 12, Fi = 3  (K =  99, 12.375 VCO periods a division, 3 steps a division)
-#   b  M =  9, Fi = 7  (K =  79,  9.875, 7 steps in 9 periods)
+#   b  M = 10, Fi = 7  (K =  87, 10.875, 7 steps in 10 periods: the most steps a division
+#      inside the specification's N_F of 9.95 to 14, which the logic holds N_F to)
 #   c  M = 14, Fi = 0  (K = 112, integer)
+# The logic runs its preset start (M and F on its preset pins). Its fb domain leaves reset
+# on the second fb edge after rstb rises, so the divisions up to the fourth fb edge are by M
+# (sel 0); the window below starts after them.
 # Each run: reset released at 3 ns, then 21 divisions' worth of time at a bound of 0.40 ns a
 # VCO period. Measured on the last DIVIDER_NMEAS (16) fb periods: their mean against the mean
 # VCO period on p0 (through vreg/2) over the same span. The pointer's position repeats every
@@ -89,7 +94,7 @@ sed -e '/^\*/d' -e "s/^\.ic v(xvco\.q0) = .*/.ic v(xvco.q0) = $q0/" \
 grep -q "xvco\.q0) = $q0" divider_ic.inc || { echo "divider: no ring node q0 in divider_op.ic" >&2; exit 6; }
 
 # ---- deck 2: one run a case, in parallel
-declare -A MC=( [a]="12 3" [b]="9 7" [c]="14 0" )
+declare -A MC=( [a]="12 3" [b]="10 7" [c]="14 0" )
 pids=()
 for cs in $CASES; do
   read -r m fi <<< "${MC[$cs]}"

@@ -6,7 +6,8 @@
 * drives pasco_outbuf into 50 fF, the serializer's clock input. fb loads a kit inverter (INVx2)
 * for the PFD's input and drives the logic (pasco_logic, build/cosim/pasco_logic.so) through
 * adc_bridge; the logic's n and sel reach the counter and the mux through dac_bridge (20 ps
-* edges) and kit buffers (BUFx2). M and F are DC levels into adc_bridge; rstb is a PWL with a
+* edges) and kit buffers (BUFx2). M and F are DC levels on the logic's preset pins through
+* adc_bridge (its preset start; out[20:7] unwired); rstb is a PWL with a
 * 20 ps edge through 1 kohm into BUFx2, to the counter and the logic. Every XSPICE delay is set
 * (1 ps). The analysis starts (uic) from deck 1's operating point of the supply chain and the
 * ring (q0 high, q4 low, released at t = 0); every divider node starts at 0 V.
@@ -44,14 +45,18 @@ Xfbl fb vdd 0 fbl INVx2_ASAP7_75t_L
 Vrst rstsrc 0 PWL(0 0 @TRST@ 0 @TRST2@ {vdd})
 Rrst rstsrc rsta 1k
 Xrstbuf rsta vdd 0 rstb BUFx2_ASAP7_75t_L
-* ---- the logic: M and F as DC levels, clocked by fb
+* ---- the logic: its preset start (in[5] high) with M and F as DC levels on its preset pins,
+* clocked by fb; the reference, up and dn held low (the fb domain does not read them)
 @MFSRC@
+Vpre pre 0 {vdd}
+Vlow lowl 0 0
 .model pasco_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12)
-Aadc [ f18 f17 f16 f15 f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 m3 m2 m1 m0 rstb fb ]
-+ [ di24 di23 di22 di21 di20 di19 di18 di17 di16 di15 di14 di13 di12 di11 di10 di9 di8 di7 di6 di5 di4 di3 di2 di1 di0 ] pasco_adc
+* in[28:0] = {M, F, preset, dn, up, rstb, fb, ref}, listed from in[28] down
+Aadc [ m3 m2 m1 m0 f18 f17 f16 f15 f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 pre lowl lowl rstb fb lowl ]
++ [ di28 di27 di26 di25 di24 di23 di22 di21 di20 di19 di18 di17 di16 di15 di14 di13 di12 di11 di10 di9 di8 di7 di6 di5 di4 di3 di2 di1 di0 ] pasco_adc
 .model pasco_cosim d_cosim(simulation="@COSIM@" delay=1e-12 queue_size=1024)
-Alogic [ di24 di23 di22 di21 di20 di19 di18 di17 di16 di15 di14 di13 di12 di11 di10 di9 di8 di7 di6 di5 di4 di3 di2 di1 di0 ]
-+ [ do6 do5 do4 do3 do2 do1 do0 ] pasco_cosim
+Alogic [ di28 di27 di26 di25 di24 di23 di22 di21 di20 di19 di18 di17 di16 di15 di14 di13 di12 di11 di10 di9 di8 di7 di6 di5 di4 di3 di2 di1 di0 ]
++ [ do20 do19 do18 do17 do16 do15 do14 do13 do12 do11 do10 do9 do8 do7 do6 do5 do4 do3 do2 do1 do0 ] pasco_cosim
 .model pasco_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=2e-11 t_fall=2e-11)
 Adac [ do6 do5 do4 do3 do2 do1 do0 ] [ a_s2 a_s1 a_s0 a_n3 a_n2 a_n1 a_n0 ] pasco_dac
 Xsb2 a_s2 vdd 0 sel2 BUFx2_ASAP7_75t_L

@@ -28,10 +28,11 @@ rm -f "$wave"
 spice_run "$deck" "$run/cosim_smoke.log" 66e-9
 need_file "$wave" "the smoke deck's waveform"
 
-# M = 11, F = 7*2^16 + 40000: K = 95 + y with the MASH's y for x = 40000 (0, 2, 0, 0, 1, 1,
-# 0, 1, 0, 2, -1, 2, -1, ...), y = 0 at the first edge, so n = K div 8 and
+# M = 11, F = 7*2^16 + 40000: the logic's fb domain leaves reset on the second edge, so edges
+# 1 and 2 keep the reset pair (11, 0); from edge 3, K = 95 + y with the MASH's y for x = 40000
+# (0, 2, 0, 0, 1, 1, 0, 1, 0, 2, -1, 2, -1, ...), y = 0 at edge 3, so n = K div 8 and
 # sel = (sel + K) mod 8 run as below, one pair per edge. Before the first edge: n=11 sel=0.
-expected="11:7 11:6 12:7 11:6 11:5 12:5 12:5 11:4 12:4 11:3 12:4 11:2 12:3 11:1 12:2"
+expected="11:0 11:0 11:7 11:6 12:7 11:6 11:5 12:5 12:5 11:4 12:4 11:3 12:4 11:2 12:3"
 
 awk -v expected="$expected" -v vh=0.35 '
   NR == 1 { next }                                   # column names

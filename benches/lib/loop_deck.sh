@@ -16,7 +16,9 @@
 #               the transistor loop; the development deck may mix in behavioural stand-ins)
 #   KIT         the kit's schematic cells (build/kit/asap7sc7p5t_28_L_schematic.sp, absolute)
 #   COSIM_LIB   the logic's d_cosim library (absolute path)
-#   M F         the ratio N_F = M + F/(8*2^16)
+#   M F         the ratio N_F = M + F/(8*2^16), on the logic's preset pins
+#   FSTEP_T FSTEP_F  optional: at FSTEP_T (s) the preset pins' F steps to FSTEP_F (20 ps
+#               edges); unset or empty: no step (benches/loop.sh sets neither)
 #   BAND TRIM   the preset band and trim codes (0..15)
 #   VCTRL0      the preset control voltage (V)
 #   TREF0       the time of the reference's first rising edge (s)
@@ -36,14 +38,20 @@
 #     point below; in a power-up start it ramps from 0 in the first nanosecond);
 #   - the reference is a PULSE of 20 ps edges through 100 ohm into a kit buffer (BUFx4), whose
 #     output is the PLL's ref, so it arrives with a real source impedance and real edges;
-#   - en follows the supply through 1 kohm; band, trim and the logic's M and F are static DC
-#     levels: band and trim reach the IP through 1 kohm source resistances; M and F enter the
-#     logic through adc_bridge;
+#   - en follows the supply through 1 kohm; band and trim are static DC levels (the preset),
+#     through 1 kohm source resistances;
 #   - rstb, which releases the divider, the logic and the PFD, reaches them through a kit buffer
 #     (BUFx2);
-#   - the logic (pasco_logic, under d_cosim) is clocked by fb through adc_bridge, and its
-#     n and sel outputs reach the counter and mux through dac_bridge and kit buffers (BUFx2),
-#     which give real edges;
+#   - the logic (pasco_logic, under d_cosim; rtl/pasco_logic.sv gives its vectors' bits) starts
+#     from its preset (in[5] high: the sequencer bypassed, the loop closed from the release):
+#     M and F are DC levels on its preset pins (F a step at FSTEP_T when set), and it takes
+#     the reference (ref, after the kit buffer), fb, rstb and the PFD's up and dn through
+#     adc_bridge (every delay 1 ps; the step bound TSTEP bounds its timing jitter); its n and
+#     sel outputs reach the counter and mux through dac_bridge and kit buffers (BUFx2), which
+#     give real edges. Its band, trim, ldo_en, vc_hold and div_rstb outputs are not wired to
+#     the IP: the preset start gives band and trim from registers that this deck cannot write
+#     (the wrapper has no room for the register port beside the preset pins), so band, trim
+#     and en stay the deck's static levels and rstb the deck's own, as before;
 #   - clkout drives the serializer's clock input, taken as 50 fF.
 # The kit's cells are its schematic cells (ports A VDD VSS Y): the extracted ones made the
 # transient ten times slower (docs/notes/loop-kit-buffer-cost.md).
@@ -192,21 +200,35 @@ write_loop_deck() {
     [ -n "${IC:-}" ] || vddline="Vdd vdd 0 PWL(0 0 1n {vdd})"
     _loop_boundary "$vddline" "Vref refsrc 0 PULSE(0 {vdd} $TREF0 20p 20p 1.98n 4n)" \
       "Vrst rstsrc 0 PWL(0 0 $TRST 0 $(awk -v t="$TRST" 'BEGIN{printf "%.6e", t+20e-12}') {vdd})"
-    echo "* the logic's constant inputs M and F"
+    echo "* the logic's preset pins: M, and F (stepped at FSTEP_T to FSTEP_F when set)"
     for i in 0 1 2 3; do echo "Vm$i m$i 0 {$(( (M >> i) & 1 ))*vdd}"; done
-    for i in $(seq 0 18); do echo "Vf$i f$i 0 {$(( (F >> i) & 1 ))*vdd}"; done
+    local fa fb_ t1
+    for i in $(seq 0 18); do
+      fa=$(( (F >> i) & 1 ))
+      if [ -n "${FSTEP_T:-}" ]; then
+        fb_=$(( (FSTEP_F >> i) & 1 ))
+        t1=$(awk -v t="$FSTEP_T" 'BEGIN{printf "%.6e", t+20e-12}')
+        echo "Vf$i f$i 0 PWL(0 {$fa*vdd} $FSTEP_T {$fa*vdd} $t1 {$fb_*vdd})"
+      else
+        echo "Vf$i f$i 0 {$fa*vdd}"
+      fi
+    done
+    echo "Vpre pre 0 {vdd}"
     if [ "${NO_LOGIC:-0}" = 1 ]; then
       for i in 0 1 2 3; do echo "Xnbuf$i 0 vdd 0 n$i BUFx2_ASAP7_75t_L"; done
       for i in 0 1 2; do echo "Xsbuf$i 0 vdd 0 sel$i BUFx2_ASAP7_75t_L"; done
     else
     echo ".model pasco_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12)"
+    # in[28:0] = {M, F, preset, dn, up, rstb, fb, ref}, listed from in[28] down
     bits=""; for i in $(seq 18 -1 0); do bits="$bits f$i"; done
-    echo "Aadc [$bits m3 m2 m1 m0 rstb fb ]"
-    bits=""; for i in $(seq 24 -1 0); do bits="$bits di$i"; done
+    echo "Aadc [ m3 m2 m1 m0$bits pre xpll.dn xpll.up rstb fb ref ]"
+    bits=""; for i in $(seq 28 -1 0); do bits="$bits di$i"; done
     echo "+ [$bits ] pasco_adc"
-    echo ".model pasco_cosim d_cosim(simulation=\"$COSIM_LIB\" delay=1e-12 queue_size=1024)"
-    echo "Alogic [$bits ] [ do6 do5 do4 do3 do2 do1 do0 ] pasco_cosim"
+    echo ".model pasco_cosim d_cosim(simulation=\"$COSIM_LIB\" delay=1e-12 queue_size=4096)"
+    local obits=""; for i in $(seq 20 -1 0); do obits="$obits do$i"; done
+    echo "Alogic [$bits ] [$obits ] pasco_cosim"
     echo ".model pasco_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=2e-11 t_fall=2e-11)"
+    echo "* out[6:0] = {sel, n} to the divider; out[20:7] (band, trim, en, vc_hold, div_rstb, status) unwired"
     echo "Adac [ do6 do5 do4 do3 do2 do1 do0 ] [ a_s2 a_s1 a_s0 a_n3 a_n2 a_n1 a_n0 ] pasco_dac"
     for i in 0 1 2 3; do echo "Xnbuf$i a_n$i vdd 0 n$i BUFx2_ASAP7_75t_L"; done
     for i in 0 1 2; do echo "Xsbuf$i a_s$i vdd 0 sel$i BUFx2_ASAP7_75t_L"; done

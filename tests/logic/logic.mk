@@ -12,7 +12,7 @@ LOGIC_SAVED_GOAL := $(.DEFAULT_GOAL)
 LOGIC_BUILD   := build/logic
 COSIM_BUILD   := build/cosim
 LOGIC_DIR     := tests/logic
-LOGIC_RTL     := rtl/pasco_mash.sv rtl/pasco_divctl.sv rtl/pasco_logic.sv
+LOGIC_RTL     := $(wildcard rtl/*.sv)
 VERILATOR     ?= verilator
 # No flags that tune for the host CPU (see the project's notes on the compiler).
 LOGIC_VFLAGS  := -Wall --x-assign unique --x-initial unique -O2 -j 1 \
@@ -22,7 +22,8 @@ LOGIC_HDRS    := $(LOGIC_DIR)/check.h $(LOGIC_DIR)/mash_reference.h
 
 LOGIC_TESTS := $(LOGIC_BUILD)/test_mash/test_mash \
                $(LOGIC_BUILD)/test_divctl/test_divctl \
-               $(LOGIC_BUILD)/test_logic/test_logic
+               $(LOGIC_BUILD)/test_logic/test_logic \
+               $(LOGIC_BUILD)/test_loopdeck/test_loopdeck
 
 .PHONY: logic-build logic-test cosim-build
 
@@ -40,6 +41,7 @@ endef
 $(eval $(call logic_test_rule,test_mash,pasco_mash,rtl/pasco_mash.sv))
 $(eval $(call logic_test_rule,test_divctl,pasco_divctl,rtl/pasco_divctl.sv))
 $(eval $(call logic_test_rule,test_logic,pasco_logic,$(LOGIC_RTL)))
+$(eval $(call logic_test_rule,test_loopdeck,pasco_logic,$(LOGIC_RTL)))
 
 logic-test: logic-build
 	@set -e; for t in $(LOGIC_TESTS); do echo "== $$t"; $$t; done
@@ -77,10 +79,10 @@ $(COSIM_BUILD)/pasco_logic.so: $(COSIM_RTL) $(LOGIC_DIR)/logic.mk
 	@[ -s $@ ] || { echo "cosim-build: vlnggen made no library (see $(COSIM_BUILD)/vlnggen.log)"; \
 	   tail -n 30 $(COSIM_BUILD)/vlnggen.log; exit 1; }
 	@[ "$$(grep -c '^VL_DATA' $(COSIM_BUILD)/pasco_logic_obj_dir/inputs.h)" = 1 ] && \
-	 grep -q '^VL_DATA([0-9]*,in,24,0)$$' $(COSIM_BUILD)/pasco_logic_obj_dir/inputs.h && \
+	 grep -q '^VL_DATA([0-9]*,in,28,0)$$' $(COSIM_BUILD)/pasco_logic_obj_dir/inputs.h && \
 	 [ "$$(grep -c '^VL_DATA' $(COSIM_BUILD)/pasco_logic_obj_dir/outputs.h)" = 1 ] && \
-	 grep -q '^VL_DATA([0-9]*,out,6,0)$$' $(COSIM_BUILD)/pasco_logic_obj_dir/outputs.h || \
-	 { rm -f $@; echo "cosim-build: the library's ports are not one in[24:0] and one out[6:0]"; exit 1; }
+	 grep -q '^VL_DATA([0-9]*,out,20,0)$$' $(COSIM_BUILD)/pasco_logic_obj_dir/outputs.h || \
+	 { rm -f $@; echo "cosim-build: the library's ports are not one in[28:0] and one out[20:0]"; exit 1; }
 	@echo "cosim-build: wrote $@"
 
 .DEFAULT_GOAL := $(LOGIC_SAVED_GOAL)

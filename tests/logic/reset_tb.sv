@@ -1,7 +1,9 @@
 `timescale 1ns / 1ps
 // Reset test of pasco_logic in Icarus Verilog (four-state): with every input driven, reset
-// is asserted and released and the 250 MHz clock runs; every output bit that is X or Z at
-// any sampling point from the reset's assertion to the end is counted once.
+// is asserted and released while the reference (250 MHz) and fb run, and every output bit
+// of pasco_logic (all 21: n, sel, band, trim, ldo_en, vc_hold, div_rstb, lock, lol,
+// cal_fail) that is X or Z at any sampling point from the reset's assertion to the end is
+// counted once.
 //
 // It prints, for the bench script to read:
 //     reset_tb: unknown_before_reset = <bits unknown before reset, for information>
@@ -9,47 +11,65 @@
 //     reset_tb: unknown_bits = <count>
 //     reset_tb: sequence_mismatches = <count>
 //     reset_tb: finished
-// The sequence check compares (n, sel) after each of the first 15 edges with the values
-// that the C++ tests and the d_cosim smoke deck expect for M = 11, F = 7*2^16 + 40000:
-// it guards against a four-state simulator reading the RTL differently from Verilator.
+// The run uses the preset start (in[5] high) with M = 11, F = 7*2^16 + 40000 on the preset
+// pins. The sequence check compares (n, sel) after each of the first 15 fb edges with the
+// values that the C++ tests expect: it guards against a four-state simulator reading the
+// RTL differently from Verilator.
 // With +float_f the fractional word F is left undriven (Z), which must show as unknown
 // output bits: the bench's self-test uses it to prove that unknown bits are counted.
 module reset_tb;
     localparam int M_VAL = 11;
     localparam int F_VAL = 7 * 65536 + 40000;
-    // (n, sel) after edges 1..15, K = 95 + y with the MASH's y for x = 40000, one hex digit
-    // an edge, edge 1 first: n = 11 11 12 11 11 12 12 11 12 11 12 11 12 11 12,
-    // sel = 7 6 7 6 5 5 5 4 4 3 4 2 3 1 2
-    localparam logic [59:0] EXP_N   = 60'hBBCBBCCBCBCBCBC;
-    localparam logic [59:0] EXP_SEL = 60'h767655544342312;
+    localparam int NOUT = 21;
+    // (n, sel) after fb edges 1..15, one hex digit an edge, edge 1 first. The fb domain
+    // leaves reset at edge 2, so edges 1 and 2 keep the reset pair (11, 0); from edge 3,
+    // K = 95 + y with the MASH's y for x = 40000 (y = 0 at edge 3):
+    // n = 11 11 11 11 12 11 11 12 12 11 12 11 12 11 12, sel = 0 0 7 6 7 6 5 5 5 4 4 3 4 2 3
+    localparam logic [59:0] EXP_N   = 60'hBBBBCBBCCBCBCBC;
+    localparam logic [59:0] EXP_SEL = 60'h007676555443423;
 
-    logic        clk = 1'b0;
+    logic        ref_clk = 1'b0;
+    logic        fb = 1'b0;
     logic        rst_n = 1'b1;
+    logic        up = 1'b0, dn = 1'b0;
     logic [3:0]  m = 4'(M_VAL);
     logic [18:0] f = 19'(F_VAL);
-    logic [6:0]  out;
-    logic [6:0]  unknown_mask = '0;
+    logic [NOUT-1:0] out;
+    logic [NOUT-1:0] unknown_mask = '0;
     int          n_before = 0;
     int          count;
     int          mismatches = 0;
     int          edge_no = 0;
     bit          float_f;
+    bit          done = 0;
 
-    wire [24:0] in = {f, m, rst_n, clk};
+    wire [28:0] in = {m, f, 1'b1, dn, up, rst_n, fb, ref_clk};
 
     pasco_logic dut (.in(in), .out(out));
 
-    function automatic logic [6:0] unknown(input logic [6:0] v);
-        logic [6:0] u;
-        for (int i = 0; i < 7; i++) u[i] = (v[i] === 1'bx) || (v[i] === 1'bz);
+    function automatic logic [NOUT-1:0] unknown(input logic [NOUT-1:0] v);
+        logic [NOUT-1:0] u;
+        for (int i = 0; i < NOUT; i++) u[i] = (v[i] === 1'bx) || (v[i] === 1'bz);
         return u;
     endfunction
 
-    function automatic int ones(input logic [6:0] v);
+    function automatic int ones(input logic [NOUT-1:0] v);
         int c = 0;
-        for (int i = 0; i < 7; i++) c += (v[i] === 1'b1) ? 1 : 0;
+        for (int i = 0; i < NOUT; i++) c += (v[i] === 1'b1) ? 1 : 0;
         return c;
     endfunction
+
+    // the reference: 250 MHz from 0.3 ns, with up pulsed for 50 ps after each rising edge
+    initial begin
+        #0.3;
+        while (!done) begin
+            ref_clk = 1'b1;
+            up = 1'b1;
+            #0.05 up = 1'b0;
+            #1.95 ref_clk = 1'b0;
+            #2;
+        end
+    end
 
     initial begin
         float_f = $test$plusargs("float_f");
@@ -60,12 +80,14 @@ module reset_tb;
         rst_n = 1'b0;                       // assert reset (asynchronous)
         #1 unknown_mask |= unknown(out);
         #6 unknown_mask |= unknown(out);
-        rst_n = 1'b1;                       // release, clock still low
+        rst_n = 1'b1;                       // release, fb still low
         #1 unknown_mask |= unknown(out);
         $display("reset_tb: values_after_reset n=%0d sel=%0d (expected n=%0d, sel=0)", out[3:0], out[6:4], M_VAL);
-        repeat (40) begin                   // 250 MHz: 2 ns high, 2 ns low
-            #1 clk = 1'b1;
-            #0.5 unknown_mask |= unknown(out);
+        repeat (60) begin                   // fb: about 250 MHz, 3.9 ns a period, unrelated to ref
+            #1 fb = 1'b1;
+            dn = 1'b1;
+            #0.05 dn = 1'b0;
+            #0.45 unknown_mask |= unknown(out);
             edge_no++;
             if (edge_no <= 15 && (out[3:0] !== EXP_N[4*(15-edge_no) +: 4] ||
                                   out[6:4] !== EXP_SEL[4*(15-edge_no) +: 3])) begin
@@ -73,10 +95,11 @@ module reset_tb;
                 $display("reset_tb: edge %0d: n=%0d sel=%0d, expected n=%0d sel=%0d", edge_no, out[3:0], out[6:4],
                          EXP_N[4*(15-edge_no) +: 4], EXP_SEL[4*(15-edge_no) +: 3]);
             end
-            #1.5 unknown_mask |= unknown(out);
-            clk = 1'b0;
+            #1.4 unknown_mask |= unknown(out);
+            fb = 1'b0;
             #1 unknown_mask |= unknown(out);
         end
+        done = 1;
         count = ones(unknown_mask);
         $display("reset_tb: unknown_bits = %0d", count);
         $display("reset_tb: sequence_mismatches = %0d", mismatches);

@@ -1,19 +1,25 @@
-// Known-answer tests of pasco_logic, the logic's top as ngspice's d_cosim sees it
-// (Verilated, top pasco_logic, built with --public-flat-rw to read the MASH's registers).
+// Known-answer tests of pasco_logic, the d_cosim wrapper of pasco_core (Verilated, top
+// pasco_logic, built with --public-flat-rw to read the MASH's registers), in the preset
+// start that the transistor loop deck uses (in[5] high, the ratio word on in[28:6]).
 //
-// Vectors: in[0] clk, in[1] rst_n, in[5:2] M, in[24:6] F; out[3:0] n, out[6:4] sel.
-// Pipeline: the MASH output is registered and divctl registers (n, sel), so the pair
-// that appears after edge t (t = 1, 2, ...) was computed with y = 0 at t = 1 and with the
-// MASH's y[t-2] after that (y[0] is the MASH's first output).
+// Vectors (rtl/pasco_logic.sv): in[0] ref_clk, in[1] fb_clk, in[2] rst_n, in[3] pfd_up,
+// in[4] pfd_dn, in[5] preset, in[24:6] F, in[28:25] M; out[3:0] n, out[6:4] sel, out[10:7]
+// band, out[14:11] trim, out[15] ldo_en, out[16] vc_hold, out[17] div_rstb, out[18] lock,
+// out[19] lol, out[20] cal_fail.
+// Pipeline: the fb domain leaves reset on the second fb edge after rst_n rises
+// (pasco_rstsync), so after edges 1 and 2 the pair is still the reset pair (n = floor(N_F),
+// sel = 0); the pair after edge t >= 3 was computed with y = 0 at t = 3 (the MASH's reset
+// value) and with the MASH's y[t-4] after that (y[0] is the MASH's first output, at edge 3).
 //
-//  L1. After reset: out = {sel = 0, n = M} for several M, and the field positions.
+//  L1. After reset, and after the first two fb edges: n = floor(N_F), sel = 0, for several
+//      M; the field positions (M = 10, F = 7*2^16: after edge 3, K = 87, out = 0x7A).
 //  L2. The first 70000 pairs equal those built from the independent MASH reference and
-//      K = 8M + Fi + y, for several (M, F), some with nonzero F[18:16].
-//  L3. (check 1 with nonzero F[18:16]) Over one whole period P of the MASH's state, found
-//      by when its registers return to zero, the mean division K/8, K = 8n + dsel read
-//      from the outputs, equals N_F = M + F/(8*2^16) exactly: Q*sum(K) == P*(Q*(8M+Fi) + x).
-//  L4. For N_F over 9.95..14 the count n stays within 8..15 (and, as the architecture
-//      states, within 9..14).
+//      K = 8M + Fi + y, for several (M, F) inside the specification, some with nonzero
+//      F[18:16].
+//  L3. Over one whole period of the MASH's state (found by reading its registers, from the
+//      state 2^17 edges after reset) the mean division K/8, K = 8n + dsel read from the
+//      outputs, equals N_F = M + F/(8*2^16) exactly: Q*sum(K) == P*(Q*(8M+Fi) + x).
+//  L4. For N_F over 9.95..14, and for words outside it (M = 0, 9, 15), n stays within 9..14.
 #include <cmath>
 #include <cstdint>
 #include <cstdio>
@@ -36,8 +42,9 @@ struct Dut {
     std::unique_ptr<Vpasco_logic> top{new Vpasco_logic{ctx.get()}};
     uint32_t m = 9, f = 0;
 
-    void drive(int clk, int rst_n) {
-        top->in = (uint32_t(clk) & 1) | ((uint32_t(rst_n) & 1) << 1) | ((m & 0xF) << 2) | ((f & 0x7FFFF) << 6);
+    void drive(int fb, int rst_n) {
+        top->in = (uint32_t(fb) & 1) << 1 | ((uint32_t(rst_n) & 1) << 2) | (1u << 5) | ((f & 0x7FFFF) << 6) |
+                  ((m & 0xF) << 25);
         top->eval();
     }
     void reset(uint32_t m_, uint32_t f_) {
@@ -53,11 +60,19 @@ struct Dut {
     }
     int n() const { return top->out & 0xF; }
     int sel() const { return (top->out >> 4) & 0x7; }
-    bool mash_at_reset_state() const {
+    struct St {
+        uint32_t a1, a2, a3, c2d, c3d, c3dd;
+        bool operator==(const St& o) const {
+            return a1 == o.a1 && a2 == o.a2 && a3 == o.a3 && c2d == o.c2d && c3d == o.c3d && c3dd == o.c3dd;
+        }
+    };
+    St mash_state() const {
         auto* r = top->rootp;
-        return r->pasco_logic__DOT__u_mash__DOT__a1 == 0 && r->pasco_logic__DOT__u_mash__DOT__a2 == 0 &&
-               r->pasco_logic__DOT__u_mash__DOT__a3 == 0 && r->pasco_logic__DOT__u_mash__DOT__c2_d == 0 &&
-               r->pasco_logic__DOT__u_mash__DOT__c3_d == 0 && r->pasco_logic__DOT__u_mash__DOT__c3_dd == 0;
+        return {r->pasco_logic__DOT__u_core__DOT__u_mash__DOT__a1, r->pasco_logic__DOT__u_core__DOT__u_mash__DOT__a2,
+                r->pasco_logic__DOT__u_core__DOT__u_mash__DOT__a3,
+                r->pasco_logic__DOT__u_core__DOT__u_mash__DOT__c2_d,
+                r->pasco_logic__DOT__u_core__DOT__u_mash__DOT__c3_d,
+                r->pasco_logic__DOT__u_core__DOT__u_mash__DOT__c3_dd};
     }
 };
 
@@ -68,27 +83,33 @@ int main(int argc, char** argv) {
     Dut d;
 
     // ---- L1 ------------------------------------------------------------------------------
-    for (uint32_t m : {9u, 11u, 14u}) {
-        d.reset(m, 5u * 65536u + 12345u);
-        bool ok = d.n() == int(m) && d.sel() == 0 && (d.top->out >> 7) == 0;
-        check(ok, "L1: after reset with M=%u: out=0x%02x (n=%d sel=%d), expected n=%u sel=0", m, d.top->out, d.n(),
+    for (uint32_t m : {10u, 11u, 14u}) {
+        d.reset(m, m == 14 ? 0u : 5u * 65536u + 12345u);
+        bool ok = d.n() == int(m) && d.sel() == 0;
+        d.edge();
+        ok = ok && d.n() == int(m) && d.sel() == 0;
+        d.edge();
+        ok = ok && d.n() == int(m) && d.sel() == 0;
+        check(ok, "L1: M=%u: the pair after reset and two edges is n=%d sel=%d, expected n=%u sel=0", m, d.n(),
               d.sel(), m);
-        std::printf("L1: after reset M=%2u: out=0x%02x n=%d sel=%d [%s]\n", m, d.top->out, d.n(), d.sel(),
-                    ok ? "ok" : "FAIL");
+        std::printf("L1: M=%2u: after reset and edges 1, 2: n=%d sel=%d [%s]\n", m, d.n(), d.sel(), ok ? "ok" : "FAIL");
     }
-    // Field positions: M = 9, F = 7*2^16 (y stays 0): after the first edge K = 79,
-    // so n = 9 in out[3:0] and sel = 7 in out[6:4]: out = 0x79.
-    d.reset(9, 7u * 65536u);
+    // Field positions: M = 10, F = 7*2^16 (y stays 0 at edge 3): K = 87, n = 10 in out[3:0],
+    // sel = 7 in out[6:4]: out[6:0] = 0x7A.
+    d.reset(10, 7u * 65536u);
     d.edge();
-    check(d.top->out == 0x79, "L1: M=9 F=7*2^16, after one edge out=0x%02x, expected 0x79", d.top->out);
-    std::printf("L1: M=9 F=7*2^16 after one edge: out=0x%02x (expected 0x79)\n", d.top->out);
+    d.edge();
+    d.edge();
+    check((d.top->out & 0x7F) == 0x7A, "L1: M=10 F=7*2^16, after edge 3 out[6:0]=0x%02x, expected 0x7A",
+          d.top->out & 0x7F);
+    std::printf("L1: M=10 F=7*2^16 after edge 3: out[6:0]=0x%02x (expected 0x7A)\n", d.top->out & 0x7F);
 
     // ---- L2 ------------------------------------------------------------------------------
     struct Case {
         uint32_t m, f;
     };
     const Case cases[] = {{9, 7u * 65536u + 39322u}, {11, 5u * 65536u + 12345u}, {12, 3u * 65536u + 32768u},
-                          {13, 7u * 65536u + 65535u}, {14, 0u}, {10, 1u}, {9, 2u * 65536u + 40000u}};
+                          {13, 7u * 65536u + 65535u}, {14, 0u},  {10, 1u},  {12, 419430u}};
     for (const Case& c : cases) {
         const uint32_t fi = c.f >> 16, x = c.f & 0xFFFF;
         const int edges = 70000;
@@ -96,10 +117,13 @@ int main(int argc, char** argv) {
         d.reset(c.m, c.f);
         int sel = 0, mism = 0;
         for (int t = 1; t <= edges; ++t) {
-            int yin = t == 1 ? 0 : y[t - 2];
-            int k = 8 * int(c.m) + int(fi) + yin;
-            int n = k / 8;
-            sel = (sel + k) % 8;
+            int n = int(c.m);
+            if (t >= 3) {
+                int yin = t == 3 ? 0 : y[t - 4];
+                int k = 8 * int(c.m) + int(fi) + yin;
+                n = k / 8;
+                sel = (sel + k) % 8;
+            }
             d.edge();
             if (d.n() != n || d.sel() != sel) {
                 if (mism < 3)
@@ -118,19 +142,21 @@ int main(int argc, char** argv) {
     for (const Case& c : cases) {
         const int64_t fi = c.f >> 16, x = c.f & 0xFFFF;
         d.reset(c.m, c.f);
-        // Edge 1 uses y = 0 (the MASH's reset value); edges 2..P+1 use y[0..P-1], where
-        // P is the first edge after which the MASH's registers are back at zero.
-        d.edge();
-        int64_t period = d.mash_at_reset_state() ? 1 : 0, sum_k = 0, e = 1;
+        for (int i = 0; i < (1 << 17); ++i) d.edge();
+        // The pair after edge e was computed from the MASH output of edge e-1, so the state
+        // read after an edge belongs with the K of the next edge.
+        const Dut::St start = d.mash_state();
         int sel_prev = d.sel();
-        const int64_t limit = int64_t(1) << 21;
-        while (e <= limit) {
+        int64_t period = 0, sum_k = 0;
+        const int64_t limit = int64_t(1) << 20;
+        for (int64_t e = 1; e <= limit; ++e) {
             d.edge();
-            ++e;  // edge e consumes y[e-2]
             sum_k += 8 * d.n() + ((d.sel() - sel_prev) % 8 + 8) % 8;
             sel_prev = d.sel();
-            if (period) break;  // edge P+1 has been summed
-            if (d.mash_at_reset_state()) period = e;
+            if (d.mash_state() == start) {
+                period = e;
+                break;
+            }
         }
         check(period > 0, "L3 M=%u F=%u: no period found within %lld edges", c.m, c.f, (long long)limit);
         const int64_t want = period * (Q * (8 * int64_t(c.m) + fi) + x);
@@ -146,17 +172,18 @@ int main(int argc, char** argv) {
     // ---- L4 ------------------------------------------------------------------------------
     {
         int nmin = 99, nmax = -99, points = 0;
-        // 9.95 .. 14 in 401 steps, and the two ends exactly: F rounded to the nearest code.
+        std::vector<std::pair<uint32_t, uint32_t>> words;
         for (int i = 0; i <= 400; ++i) {
             double nf = 9.95 + (14.0 - 9.95) * i / 400.0;
             int64_t code = std::llround(nf * 8.0 * Q);  // 8Q * N_F = 8Q*M + F
-            if (code < std::llround(9.95 * 8.0 * Q)) code = std::llround(9.95 * 8.0 * Q);
-            uint32_t m = uint32_t(code / (8 * Q)), f = uint32_t(code % (8 * Q));
-            if (m == 14 && f > 0) {  // above 14 is outside the range
-                m = 14;
-                f = 0;
-            }
-            d.reset(m, f);
+            if (code < 5216666) code = 5216666;
+            if (code > 7340032) code = 7340032;
+            words.push_back({uint32_t(code / (8 * Q)), uint32_t(code % (8 * Q))});
+        }
+        const std::pair<uint32_t, uint32_t> outside[] = {{0, 0}, {9, 0}, {9, 7u << 16}, {15, 0x7FFFF}, {14, 1}};
+        for (auto w : outside) words.push_back(w);
+        for (auto w : words) {
+            d.reset(w.first, w.second);
             for (int t = 0; t < 20000; ++t) {
                 d.edge();
                 nmin = d.n() < nmin ? d.n() : nmin;
@@ -164,11 +191,8 @@ int main(int argc, char** argv) {
             }
             ++points;
         }
-        check(nmin >= 8 && nmax <= 15, "L4: n ranged %d..%d for N_F in 9.95..14, outside 8..15", nmin, nmax);
-        check(nmin >= 9 && nmax <= 14, "L4: n ranged %d..%d for N_F in 9.95..14, outside the architecture's 9..14",
-              nmin, nmax);
-        std::printf("L4: %d ratios over N_F 9.95..14, 20000 edges each: n range %d..%d (allowed 8..15)\n", points, nmin,
-                    nmax);
+        check(nmin >= 9 && nmax <= 14, "L4: n ranged %d..%d, outside 9..14", nmin, nmax);
+        std::printf("L4: %d words (N_F 9.95..14 and 5 outside), 20000 edges each: n %d..%d\n", points, nmin, nmax);
     }
 
     return pasco_test::finish("test_logic");

@@ -62,10 +62,96 @@ fractional word and `y` (-3..+4) the MASH output for `F[15:0]`.
   `n*Tvco + ((sel' - sel) mod 8)*Tvco/8 = K*Tvco/8`. The new `n` and `sel` reach the counter
   and mux one full division later, so the pipeline is one reference cycle deep and no edge
   races: the values change just after the `fb` edge and are taken at the next one.
-- With `N_F` from 9.95 to 14 the instantaneous modulus `K/8` spans 9.5 to 14.5 and `n` spans
-  9 to 14; the counter counts any `n` from 8 to 15.
+- The logic clamps the ratio word to the specification's `N_F` of 9.95 to 14 before it
+  reads it, so `K` spans 76 to 116 (the instantaneous modulus `K/8`, 9.5 to 14.5) and `n`
+  spans 9 to 14 whatever the registers or pins hold. The counter counts any `n` from 8 to 15
+  (`spice/pasco_counter.sp`); 8 and 15 are never asked for.
+- From reset, `n` is `floor(N_F)` and `sel` 0. The logic's `fb` domain leaves reset on the
+  second `fb` edge after the counter's release (its reset is released synchronously, and
+  `fb` does not run while the counter is in reset), so its first pair comes at the third
+  edge and governs the division from the fourth edge: the divisions up to the fourth `fb`
+  edge are by `floor(N_F)` (up to the second before the release was synchronised).
 
 ## The loop
 `ref` (250 MHz) and `fb` go to the PFD; `up/dn` (and their complements, which steer the pump's currents between pulses) drive the pump into the second-order filter
 (R1 in series with C1, C2 across) whose node is `vctrl`. Bandwidth 4 MHz, peaking under
 1.5 dB, designed from the measured oscillator gain of each band.
+
+## The logic
+`rtl/pasco_core.sv` (module `pasco_core`, named ports) holds the logic; `rtl/pasco_logic.sv`
+is its thin wrapper for ngspice's `d_cosim` (one input and one output vector), and the C++
+model instantiates `pasco_core` itself.
+
+### Ports of `pasco_core`
+| port | dir | domain | what it is |
+|---|---|---|---|
+| `ref_clk` | in | ref | the 250 MHz reference |
+| `fb_clk` | in | fb | the divider's output `fb` |
+| `rst_n` | in | both | asynchronous active-low reset, released synchronously in each domain |
+| `pfd_up`, `pfd_dn` | in | ref | the PFD's `up` and `dn`, for the lock detector |
+| `reg_we`, `reg_addr[3:0]`, `reg_wdata[15:0]` | in | ref | the register write port |
+| `reg_rdata[15:0]` | out | ref | read data for `reg_addr` |
+| `ldo_en` | out | ref | the analog `en` (bias and LDO) |
+| `band[3:0]`, `trim[3:0]` | out | ref | the ring's band and the pump's trim |
+| `vc_hold` | out | ref | holds `vctrl` at mid-window during band search |
+| `div_rstb` | out | ref | releases the counter and the PFD (the analog `rstb`), on a `ref_clk` edge |
+| `n[3:0]`, `sel[2:0]` | out | fb | the counter's modulus and the mux's select |
+| `lock`, `lol`, `cal_fail` | out | ref | status |
+| `preset_i` | in | static | added at the end: the preset start (below) |
+| `preset_w_i[22:0]` | in | pins | added at the end: the preset ratio word `{M, F}` |
+
+### Clock domains
+- `fb` (`fb_clk`): the ratio word's crossing (`pasco_wordsync`), `pasco_mash` and
+  `pasco_divctl`. Its reset is `rst_n` and, except in the preset start, `div_rstb` (the
+  counter's reset): the MASH restarts with the divider. Released by `pasco_rstsync` on the
+  second `fb` edge.
+- `ref` (`ref_clk`): the rest. Released by `pasco_rstsync` on the second `ref` edge.
+
+### Crossings
+- Ratio word, ref (or the preset pins) to fb: `pasco_wordsync` samples the word on `fb`
+  through three flops and takes it when two successive samples agree, so a word caught while
+  it changed is never used; the source holds each value for at least three `fb` periods. While
+  the `fb` domain is in reset the word is loaded through the first flop, and `n` reads the
+  source word directly (it is held still while the divider starts).
+- Integer mode, ref to fb: a two-flop synchroniser (`pasco_sync`).
+- `div_rstb`, ref to fb: an asynchronous assertion of the fb domain's reset, released by its
+  synchroniser.
+
+### Preset start
+With `preset_i` high (a static strap, tied low in a chip) the fb domain takes its ratio word
+from the pins `preset_w_i` (`N_F = preset_w_i / 2^19`) in fractional mode, and its reset
+follows `rst_n` alone: the transistor loop bench starts this way, the loop closed from the
+release, with no reference running before it (`benches/lib/loop_deck.sh`).
+
+### `pasco_logic`'s vectors (bit 0 first)
+| bits | field |
+|---|---|
+| `in[0]` | `ref_clk` |
+| `in[1]` | `fb_clk` |
+| `in[2]` | `rst_n` |
+| `in[3]` | `pfd_up` |
+| `in[4]` | `pfd_dn` |
+| `in[5]` | `preset_i` |
+| `in[24:6]` | `F` = `preset_w_i[18:0]` |
+| `in[28:25]` | `M` = `preset_w_i[22:19]` |
+| `out[3:0]` | `n` |
+| `out[6:4]` | `sel` |
+| `out[10:7]` | `band` |
+| `out[14:11]` | `trim` |
+| `out[15]` | `ldo_en` |
+| `out[16]` | `vc_hold` |
+| `out[17]` | `div_rstb` |
+| `out[18]` | `lock` |
+| `out[19]` | `lol` |
+| `out[20]` | `cal_fail` |
+
+The register port is tied off in the wrapper (no write, read data not brought out): the
+vectors would need 26 and 16 more bits than `d_cosim` takes (32 a vector). The preset pins,
+the clocks and the reset alone take 27 bits, so preset band and trim codes do not fit beside
+them: the loop deck drives band and trim as static levels.
+
+### Blocks not built yet
+The ref domain's blocks (`pasco_regs`, `pasco_seq`, `pasco_lockdet`, `pasco_triangle`) are
+not built yet: `pasco_core` holds its ref-domain outputs at fixed levels (`ldo_en` and
+`div_rstb` high after the ref domain's release in the preset start and low otherwise; band,
+trim, `vc_hold`, status and read data low) and the registers' ratio word at 12.

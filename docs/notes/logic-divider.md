@@ -62,5 +62,5 @@ this machine with Verilator 5.046, Icarus Verilog 13 and ngspice 45.
   between thresholds keeps its last value, so drive every input and pulse reset.
 - The clock reaches the logic through `adc_bridge`, which acts at the first time point past
   the threshold: with a 1 ps maximum step the edge is late by at most 1 ps.
-- Reset is asynchronous and released without synchronisation; the sequencer that comes later
-  should release it away from an fb edge.
+- Reset was asynchronous and released without synchronisation; it is now released
+  synchronously in each domain (docs/notes/logic-reset-release.md).

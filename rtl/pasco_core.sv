@@ -3,25 +3,34 @@
 // pasco_core: Pasco's logic with named ports (docs/architecture.md, "The logic").
 //
 // Two clock domains:
-//   fb   (fb_clk, the divider's output): the ratio word's crossing, pasco_mash and
-//        pasco_divctl, which give the counter's n and the mux's sel for each division;
-//   ref  (ref_clk, 250 MHz): registers, sequencer, lock detector, triangle.
+//   fb   (fb_clk, the divider's output): the ratio word's crossing (pasco_wordsync),
+//        pasco_mash and pasco_divctl, which give the counter's n and the mux's sel for each
+//        division, and a Gray-coded count of fb's edges for the band search;
+//   ref  (ref_clk, 250 MHz): registers (pasco_regs), sequencer (pasco_seq, with the trim
+//        table pasco_trim_table), lock detector (pasco_lockdet), triangle (pasco_triangle).
 // rst_n is asserted asynchronously and released synchronously in each domain
 // (pasco_rstsync). The fb domain is also held in reset while div_rstb is low (the counter
 // is then in reset and fb does not run), so the MASH starts afresh with the divider.
+//
+// Crossings (each in docs/architecture.md, "Crossings"):
+//   ratio word  ref -> fb: word_x, a ref register that changes only at a tick (one
+//               reference cycle in 8), taken by pasco_wordsync on fb when two samples agree;
+//   mode        ref -> fb: integer mode, a level, through pasco_sync;
+//   div_rstb    ref -> fb: asserts the fb domain's reset; pasco_rstsync releases it on fb;
+//   fb count    fb -> ref: a 12-bit Gray counter of fb's edges, through pasco_sync (one bit
+//               changes an edge, so a sample is the count before or after an edge), then
+//               turned to binary;
+//   up, dn      PFD -> ref: sampled in pasco_lockdet through two falling-edge flops.
 //
 // Preset start (ports added at the end of the agreed list: preset_i, preset_w_i). With
 // preset_i high the fb domain takes its ratio word from the pins preset_w_i = {M, F}
 // (N_F = preset_w_i / 2^19) rather than from the registers, in fractional mode, and its
 // reset follows rst_n alone: the transistor loop bench starts this way, with the loop
 // closed from its release and no reference running before it (benches/lib/loop_deck.sh).
-// preset_i is a static strap (tied low in a chip); the pins may change while running (a
-// step of F), and reach the fb domain through pasco_wordsync.
-//
-// The ref domain's blocks (pasco_regs, pasco_seq, pasco_lockdet, pasco_triangle) are not
-// built yet: until they are, its outputs are held at fixed levels (ldo_en and div_rstb
-// high after the ref domain's release in preset mode, low otherwise; band, trim, vc_hold,
-// status and read data low) and the registers' ratio word is 12 * 2^19.
+// The sequencer then closes the loop at once on OVR's band and the trim (pasco_seq). The
+// ref domain reads the registers' M for the trim table, not the pins'. preset_i is a
+// static strap (tied low in a chip); the pins may change while running (a step of F), and
+// reach the fb domain through pasco_wordsync.
 module pasco_core (
     input  logic        ref_clk,
     input  logic        fb_clk,
@@ -46,36 +55,129 @@ module pasco_core (
     input  logic        preset_i,
     input  logic [22:0] preset_w_i
 );
+    localparam logic [1:0] MODE_INT = 2'd0, MODE_SPREAD = 2'd2;
+
     // ---- ref domain --------------------------------------------------------------------
     logic        rst_ref_n;
-    logic        div_rstb_q, ldo_en_q;
-    logic [22:0] word_x;      // the ratio word toward the fb domain (ref register)
-    logic        int_mode_x;  // integer mode toward the fb domain (ref register)
+    logic [2:0]  pre_q;       // the tick: one cycle in 8
+    logic        tick;
+    logic [1:0]  mode;
+    logic        preset_reg, band_ovr, trim_ovr, restart, clear;
+    logic [22:0] word, word_tri;
+    logic [8:0]  depth;
+    logic [3:0]  ovr_band, ovr_trim, table_trim, seq_state;
+    logic        running, lockdet_en, seq_div_rstb;
+    logic [22:0] word_x;      // the ratio word toward the fb domain
+    logic        int_mode_x;  // integer mode toward the fb domain
+    logic [11:0] fb_gray_r, fb_count;
+    logic [11:0] fb_gray_f;   // fb's edge count, Gray-coded, in the fb domain (below)
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [15:0] tri_depth_unused;
+    /* verilator lint_on UNUSEDSIGNAL */
 
     pasco_rstsync u_rst_ref (.clk(ref_clk), .arst_n(rst_n), .rst_n_o(rst_ref_n));
 
     always_ff @(posedge ref_clk or negedge rst_ref_n) begin
-        if (!rst_ref_n) begin
-            div_rstb_q <= 1'b0;
-            ldo_en_q   <= 1'b0;
-        end else begin
-            div_rstb_q <= preset_i;
-            ldo_en_q   <= preset_i;
-        end
+        if (!rst_ref_n) pre_q <= 3'd0;
+        else            pre_q <= pre_q + 3'd1;
+    end
+    assign tick = (pre_q == 3'd7);
+
+    pasco_regs u_regs (
+        .clk         (ref_clk),
+        .rst_n       (rst_ref_n),
+        .reg_we      (reg_we),
+        .reg_addr    (reg_addr),
+        .reg_wdata   (reg_wdata),
+        .reg_rdata   (reg_rdata),
+        .mode_o      (mode),
+        .preset_o    (preset_reg),
+        .band_ovr_o  (band_ovr),
+        .trim_ovr_o  (trim_ovr),
+        .word_o      (word),
+        .depth_o     (depth),
+        .ovr_band_o  (ovr_band),
+        .ovr_trim_o  (ovr_trim),
+        .restart_o   (restart),
+        .clear_o     (clear),
+        .lock_i      (lock),
+        .lol_i       (lol),
+        .cal_fail_i  (cal_fail),
+        .running_i   (running),
+        .band_i      (band),
+        .trim_i      (trim),
+        .seq_state_i (seq_state),
+        .vc_hold_i   (vc_hold),
+        .div_rstb_i  (div_rstb),
+        .ldo_en_i    (ldo_en)
+    );
+
+    pasco_trim_table u_trim (.band(band), .m(word[22:19]), .trim(table_trim));
+
+    // fb's edge count, Gray-coded in the fb domain (below), read here
+    pasco_sync #(.W(12)) u_gsync (.clk(ref_clk), .d(fb_gray_f), .q(fb_gray_r));
+    // Gray to binary: bit i is the parity of the Gray bits from i up
+    always_comb begin
+        for (int i = 0; i < 12; i++) fb_count[i] = ^(fb_gray_r >> i);
     end
 
-    assign word_x     = 23'(12) << 19;
-    assign int_mode_x = 1'b0;
+    pasco_seq u_seq (
+        .clk        (ref_clk),
+        .rst_n      (rst_ref_n),
+        .preset_pin (preset_i),
+        .preset_reg (preset_reg),
+        .band_ovr   (band_ovr),
+        .trim_ovr   (trim_ovr),
+        .ovr_band   (ovr_band),
+        .ovr_trim   (ovr_trim),
+        .table_trim (table_trim),
+        .restart    (restart),
+        .lock       (lock),
+        .fb_count   (fb_count),
+        .ldo_en     (ldo_en),
+        .vc_hold    (vc_hold),
+        .div_rstb   (seq_div_rstb),
+        .band_o     (band),
+        .trim_o     (trim),
+        .cal_fail   (cal_fail),
+        .running    (running),
+        .lockdet_en (lockdet_en),
+        .state_o    (seq_state)
+    );
+    assign div_rstb = seq_div_rstb;   // a flop of pasco_seq: synchronous to ref_clk
 
-    assign reg_rdata = 16'd0;
-    assign ldo_en    = ldo_en_q;
-    assign band      = 4'd0;
-    assign trim      = 4'd0;
-    assign vc_hold   = 1'b0;
-    assign div_rstb  = div_rstb_q;
-    assign lock      = 1'b0;
-    assign lol       = 1'b0;
-    assign cal_fail  = 1'b0;
+    pasco_lockdet u_lockdet (
+        .clk   (ref_clk),
+        .rst_n (rst_ref_n),
+        .en    (lockdet_en),
+        .up    (pfd_up),
+        .dn    (pfd_dn),
+        .clear (clear | restart),
+        .lock  (lock),
+        .lol   (lol)
+    );
+
+    pasco_triangle u_tri (
+        .clk     (ref_clk),
+        .rst_n   (rst_ref_n),
+        .run     (mode == MODE_SPREAD && running),
+        .tick    (tick),
+        .w       (word),
+        .d       (depth),
+        .w_o     (word_tri),
+        .depth_o (tri_depth_unused)
+    );
+
+    // the crossing's source registers: they change only at a tick
+    always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+        if (!rst_ref_n) begin
+            word_x     <= 23'(12) << 19;
+            int_mode_x <= 1'b0;
+        end else if (tick) begin
+            word_x     <= word_tri;
+            int_mode_x <= (mode == MODE_INT);
+        end
+    end
 
     // ---- fb domain ---------------------------------------------------------------------
     logic              arst_fb_n, rst_fb_n;
@@ -83,9 +185,10 @@ module pasco_core (
     logic              int_src, int_fb;
     logic [15:0]       x;
     logic signed [3:0] y;
+    logic [11:0]       fb_bin_q;
 
     // In preset mode the divider runs from rst_n alone; otherwise from div_rstb's release.
-    assign arst_fb_n = rst_n & (preset_i | div_rstb_q);
+    assign arst_fb_n = rst_n & (preset_i | seq_div_rstb);
     pasco_rstsync u_rst_fb (.clk(fb_clk), .arst_n(arst_fb_n), .rst_n_o(rst_fb_n));
 
     assign w_src   = preset_i ? preset_w_i : word_x;
@@ -113,9 +216,16 @@ module pasco_core (
         .sel   (sel)
     );
 
-    // reg_we, reg_addr, reg_wdata, pfd_up and pfd_dn are read by the ref domain's blocks
-    // (not built yet).
-    logic unused_ok;
-    assign unused_ok = &{1'b0, reg_we, reg_addr, reg_wdata, pfd_up, pfd_dn};
+    // fb's edge count for the band search: binary, and its Gray code registered so that one
+    // bit changes an edge
+    always_ff @(posedge fb_clk or negedge rst_fb_n) begin
+        if (!rst_fb_n) begin
+            fb_bin_q  <= '0;
+            fb_gray_f <= '0;
+        end else begin
+            fb_bin_q  <= fb_bin_q + 12'd1;
+            fb_gray_f <= (fb_bin_q + 12'd1) ^ ((fb_bin_q + 12'd1) >> 1);
+        end
+    end
 endmodule
 `default_nettype wire

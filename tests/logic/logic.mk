@@ -3,7 +3,8 @@
 #
 #   logic-build  Verilate and compile the C++ known-answer tests into build/logic/
 #   logic-test   run them, the Icarus reset bench, and the reset bench's own self-test;
-#                any failure fails the target
+#                any failure fails the target; then check that rtl/pasco_trim_table.sv is what
+#                tools/gen_trim_table.py writes
 #   cosim-build  build/cosim/pasco_logic.so, pasco_logic under ngspice's d_cosim (Verilator)
 
 # Keep the including Makefile's default goal.
@@ -23,7 +24,13 @@ LOGIC_HDRS    := $(LOGIC_DIR)/check.h $(LOGIC_DIR)/mash_reference.h
 LOGIC_TESTS := $(LOGIC_BUILD)/test_mash/test_mash \
                $(LOGIC_BUILD)/test_divctl/test_divctl \
                $(LOGIC_BUILD)/test_logic/test_logic \
-               $(LOGIC_BUILD)/test_loopdeck/test_loopdeck
+               $(LOGIC_BUILD)/test_loopdeck/test_loopdeck \
+               $(LOGIC_BUILD)/test_triangle/test_triangle \
+               $(LOGIC_BUILD)/test_lockdet/test_lockdet \
+               $(LOGIC_BUILD)/test_regs/test_regs \
+               $(LOGIC_BUILD)/test_seq/test_seq \
+               $(LOGIC_BUILD)/test_trim_table/test_trim_table \
+               $(LOGIC_BUILD)/test_core/test_core
 
 .PHONY: logic-build logic-test cosim-build
 
@@ -42,6 +49,12 @@ $(eval $(call logic_test_rule,test_mash,pasco_mash,rtl/pasco_mash.sv))
 $(eval $(call logic_test_rule,test_divctl,pasco_divctl,rtl/pasco_divctl.sv))
 $(eval $(call logic_test_rule,test_logic,pasco_logic,$(LOGIC_RTL)))
 $(eval $(call logic_test_rule,test_loopdeck,pasco_logic,$(LOGIC_RTL)))
+$(eval $(call logic_test_rule,test_triangle,pasco_triangle,rtl/pasco_triangle.sv))
+$(eval $(call logic_test_rule,test_lockdet,pasco_lockdet,rtl/pasco_lockdet.sv))
+$(eval $(call logic_test_rule,test_regs,pasco_regs,rtl/pasco_regs.sv))
+$(eval $(call logic_test_rule,test_seq,pasco_seq,rtl/pasco_seq.sv))
+$(eval $(call logic_test_rule,test_trim_table,pasco_trim_table,rtl/pasco_trim_table.sv))
+$(eval $(call logic_test_rule,test_core,pasco_core,$(LOGIC_RTL)))
 
 logic-test: logic-build
 	@set -e; for t in $(LOGIC_TESTS); do echo "== $$t"; $$t; done
@@ -57,6 +70,11 @@ logic-test: logic-build
 	 echo "$$out"; \
 	 n=$$(echo "$$out" | sed -n 's/^unknown_bits = \([0-9][0-9]*\)$$/\1/p'); \
 	 [ -n "$$n" ] && [ "$$n" -gt 0 ] || { echo "logic-test: FAIL, the reset bench did not see undriven inputs"; exit 1; }
+	@echo "== rtl/pasco_trim_table.sv against its generator"; mkdir -p $(LOGIC_BUILD); \
+	 python3 tools/gen_trim_table.py $(LOGIC_BUILD)/pasco_trim_table.sv > /dev/null \
+	   || { echo "logic-test: tools/gen_trim_table.py failed"; exit 1; }; \
+	 cmp -s $(LOGIC_BUILD)/pasco_trim_table.sv rtl/pasco_trim_table.sv \
+	   || { echo "logic-test: FAIL, rtl/pasco_trim_table.sv is not what tools/gen_trim_table.py writes"; exit 1; }
 	@echo "logic-test: all passed"
 
 # ---- d_cosim library ---------------------------------------------------------------------

@@ -1,14 +1,19 @@
 `timescale 1ns / 1ps
-// Reset test of pasco_logic in Icarus Verilog (four-state): with every input driven, reset
-// is asserted and released while the reference (250 MHz) and fb run, and every output bit
-// of pasco_logic (all 21: n, sel, band, trim, ldo_en, vc_hold, div_rstb, lock, lol,
-// cal_fail) that is X or Z at any sampling point from the reset's assertion to the end is
-// counted once.
+// Reset test of pasco_logic and pasco_core in Icarus Verilog (four-state): with every input
+// driven, reset is asserted and released while the reference (250 MHz) and fb run, and every
+// output bit that is X or Z at any sampling point from the reset's assertion to the end is
+// counted once: all 21 of pasco_logic (n, sel, band, trim, ldo_en, vc_hold, div_rstb, lock,
+// lol, cal_fail), in the preset start, and all 37 of a second instance, pasco_core itself
+// (reg_rdata as well), in the cold start, sampled every nanosecond for 11.3 us: through the
+// LDO's wait, the band search (its fb a free-running 259 MHz clock, faster than the target
+// at every band, so the search ends in its failure) and register writes and reads of every
+// address.
 //
 // It prints, for the bench script to read:
 //     reset_tb: unknown_before_reset = <bits unknown before reset, for information>
 //     reset_tb: values_after_reset n=<n> sel=<sel> (expected n=M, sel=0)
-//     reset_tb: unknown_bits = <count>
+//     reset_tb: unknown_bits = <count>      (both instances)
+//     reset_tb: core_state_end = <the sequencer's state at the end: 10, FAIL>
 //     reset_tb: sequence_mismatches = <count>
 //     reset_tb: finished
 // The run uses the preset start (in[5] high) with M = 11, F = 7*2^16 + 40000 on the preset
@@ -47,6 +52,46 @@ module reset_tb;
 
     pasco_logic dut (.in(in), .out(out));
 
+    // pasco_core in the cold start: its own fb, the register port driven
+    localparam int NCORE = 37;
+    logic        fb2 = 1'b0;
+    logic        we = 1'b0;
+    logic [3:0]  addr = 4'd0;
+    logic [15:0] wdata = 16'd0;
+    wire  [NCORE-1:0] cout;
+    logic [NCORE-1:0] cunknown_mask = '0;
+    pasco_core core (
+        .ref_clk(ref_clk), .fb_clk(fb2), .rst_n(rst_n), .pfd_up(1'b0), .pfd_dn(1'b0),
+        .reg_we(we), .reg_addr(addr), .reg_wdata(wdata), .reg_rdata(cout[15:0]),
+        .ldo_en(cout[16]), .band(cout[20:17]), .trim(cout[24:21]), .vc_hold(cout[25]),
+        .div_rstb(cout[26]), .n(cout[30:27]), .sel(cout[33:31]), .lock(cout[34]), .lol(cout[35]),
+        .cal_fail(cout[36]), .preset_i(1'b0), .preset_w_i(23'd0)
+    );
+    initial begin
+        #0.7;
+        forever begin
+            fb2 = 1'b1;
+            #0.3 fb2 = 1'b0;
+            #3.557;
+        end
+    end
+    initial begin
+        #3.5;
+        forever begin
+            #1;
+            for (int i = 0; i < NCORE; i++)
+                if (cout[i] === 1'bx || cout[i] === 1'bz) cunknown_mask[i] = 1'b1;
+        end
+    end
+    // register traffic after the release: a word, then reads of every address
+    initial begin
+        #40;
+        @(negedge ref_clk) begin we = 1'b1; addr = 4'h2; wdata = 16'd26214; end
+        @(negedge ref_clk) begin addr = 4'h1; wdata = 16'((12 << 3) | 6); end
+        @(negedge ref_clk) we = 1'b0;
+        for (int a = 0; a < 16; a++) @(negedge ref_clk) addr = 4'(a);
+    end
+
     function automatic logic [NOUT-1:0] unknown(input logic [NOUT-1:0] v);
         logic [NOUT-1:0] u;
         for (int i = 0; i < NOUT; i++) u[i] = (v[i] === 1'bx) || (v[i] === 1'bz);
@@ -83,7 +128,7 @@ module reset_tb;
         rst_n = 1'b1;                       // release, fb still low
         #1 unknown_mask |= unknown(out);
         $display("reset_tb: values_after_reset n=%0d sel=%0d (expected n=%0d, sel=0)", out[3:0], out[6:4], M_VAL);
-        repeat (60) begin                   // fb: about 250 MHz, 3.9 ns a period, unrelated to ref
+        repeat (2900) begin                 // fb: about 250 MHz, 3.9 ns a period, unrelated to ref
             #1 fb = 1'b1;
             dn = 1'b1;
             #0.05 dn = 1'b0;
@@ -101,7 +146,9 @@ module reset_tb;
         end
         done = 1;
         count = ones(unknown_mask);
+        for (int i = 0; i < NCORE; i++) count += (cunknown_mask[i] === 1'b1) ? 1 : 0;
         $display("reset_tb: unknown_bits = %0d", count);
+        $display("reset_tb: core_state_end = %0d", core.u_seq.st_q);
         $display("reset_tb: sequence_mismatches = %0d", mismatches);
         $display("reset_tb: finished");
         $finish;

@@ -1,0 +1,238 @@
+// Known-answer tests of pasco_seq (Verilated, top pasco_seq, default parameters: LDO_WAIT
+// 1250, SETTLE 16, WINDOW 256, CLOSE_RST 8, LOCK_TIMEOUT 2500, RELOCK_WAIT 2048), around a
+// behavioural ring and divider written here: with the divider released (div_rstb high) fb's
+// edges accrue at f(band) / (N_F * 250 MHz) a reference cycle, f(b) = F0 / (1 + 0.06 b) at
+// mid-window, and the count restarts from 0 while div_rstb is low (as the core's Gray count
+// does with the fb domain's reset). table_trim is driven as (band + 3) mod 16, so the test
+// sees which band the trim was looked up for.
+//
+//  Q1. Cold start, F0 = 5 GHz, N_F 12.8 (3.2 GHz): ldo_en rises at the release; vc_hold high
+//      and div_rstb low for the LDO's 1250 cycles; the search picks band 9 (f = 3.289 GHz,
+//      the highest code still faster than 3.2; band 10 gives 3.125), the trim is the table's
+//      for band 9; the loop closes (vc_hold low and div_rstb high on the same edge, after
+//      div_rstb low for 8 cycles); with lock given, running rises. Every cycle count is
+//      checked against the one worked out from the parameters.
+//  Q2. A search that cannot succeed, too fast (F0 = 50 GHz: even band 15 runs fast): FAIL
+//      with cal_fail, band 15, ldo_en high, vc_hold high, div_rstb low, within the stated
+//      bound, held for 20000 cycles; a restart clears cal_fail and starts again.
+//  Q3. A dead ring (no fb edges): FAIL with band 0, within the same bound.
+//  Q4. The preset pin: band from OVR (11), the table's trim for it, the loop closed 11 cycles
+//      after the release (IDLE, PRESET, TRIM and CLOSE's 8 cycles), no search. With trim
+//      override: OVR's trim.
+//  Q5. Band override (a register bit): no search, band from OVR.
+//  Q6. No lock within 2500 cycles of closing: FAIL, the loop opened as in Q2.
+//  Q7. Relock: lock dropped in RUN and back within 2048 cycles: RUN again, no search; lock
+//      gone longer: the band is searched again (vc_hold high) and the loop closed anew.
+//  Q8. A restart with preset (CTRL) set: the LDO's wait, then the preset path.
+#include <cmath>
+#include <cstdint>
+#include <cstdio>
+#include <memory>
+
+#include "Vpasco_seq.h"
+#include "check.h"
+#include "verilated.h"
+
+using pasco_test::check;
+
+namespace {
+
+enum { S_IDLE = 0, S_LDO, S_SET, S_SETTLE, S_COUNT, S_TRIM, S_CLOSE, S_LOCKWAIT, S_RUN, S_RELOCK, S_FAIL, S_PRESET };
+
+struct Plant {
+    double f0 = 5e9, nf = 12.8;
+    bool dead = false;
+    double acc = 0;  // fb edges, fractional
+};
+
+struct Dut {
+    std::unique_ptr<VerilatedContext> ctx{new VerilatedContext};
+    std::unique_ptr<Vpasco_seq> top{new Vpasco_seq{ctx.get()}};
+    Plant p;
+    bool lock_in = false;
+    long cyc = 0;
+
+    void reset(bool preset_pin = false) {
+        top->clk = 0;
+        top->preset_pin = preset_pin;
+        top->preset_reg = 0;
+        top->band_ovr = 0;
+        top->trim_ovr = 0;
+        top->ovr_band = 11;
+        top->ovr_trim = 13;
+        top->restart = 0;
+        top->lock = 0;
+        top->fb_count = 0;
+        top->rst_n = 1;
+        top->eval();
+        top->rst_n = 0;
+        top->eval();
+        top->rst_n = 1;
+        top->eval();
+        p.acc = 0;
+        cyc = 0;
+        lock_in = false;
+        drive();
+    }
+    void drive() {
+        top->table_trim = (top->band_o + 3) & 0xF;
+        top->lock = lock_in;
+        top->fb_count = uint32_t(p.acc) & 0xFFF;
+        top->eval();
+    }
+    void cycle() {
+        drive();
+        top->clk = 1;
+        top->eval();
+        top->clk = 0;
+        ++cyc;
+        // the plant: fb edges over this reference cycle
+        if (top->div_rstb && !p.dead) p.acc += (p.f0 / (1 + 0.06 * top->band_o)) / (p.nf * 250e6);
+        if (!top->div_rstb) p.acc = 0;
+        drive();
+    }
+    int st() const { return top->state_o; }
+    // runs until the state is s (or limit cycles); returns the cycles taken, -1 if not reached
+    long until(int s, long limit) {
+        long c0 = cyc;
+        while (cyc - c0 < limit) {
+            if (st() == s) return cyc - c0;
+            cycle();
+        }
+        return st() == s ? cyc - c0 : -1;
+    }
+};
+
+const long kSearch = 5 * (1 + 16 + 256);  // five counts: SET, SETTLE, COUNT
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    Verilated::commandArgs(argc, argv);
+    Dut d;
+
+    // ---- Q1 ---------------------------------------------------------------------------------
+    {
+        d.reset();
+        d.cycle();  // IDLE -> LDO
+        bool ldo_ok = d.top->ldo_en && d.top->vc_hold && !d.top->div_rstb && d.st() == S_LDO;
+        long t_ldo = d.until(S_SET, 5000);
+        long t_search = d.until(S_TRIM, 5000);
+        int band = d.top->band_o;
+        d.cycle();  // TRIM -> CLOSE
+        int trim = d.top->trim_o;
+        bool open_in_close = !d.top->div_rstb && d.top->vc_hold;
+        long t_close = d.until(S_LOCKWAIT, 100);
+        bool closed = d.top->div_rstb && !d.top->vc_hold;
+        for (int i = 0; i < 300; ++i) d.cycle();
+        bool no_run_yet = d.st() == S_LOCKWAIT && !d.top->running;
+        d.lock_in = true;
+        long t_lock = d.until(S_RUN, 10);
+        bool running = d.top->running && d.top->lockdet_en && !d.top->cal_fail;
+        bool ok = ldo_ok && t_ldo == 1250 && t_search == kSearch && band == 9 && trim == 12 && open_in_close &&
+                  t_close == 8 && closed && no_run_yet && t_lock == 1 && running;
+        check(ok, "Q1: ldo %d, LDO wait %ld (1250), search %ld (%ld), band %d (9), trim %d (12), close %ld (8) "
+                  "closed %d, run %d", ldo_ok, t_ldo, t_search, kSearch, band, trim, t_close, closed, running);
+        std::printf("Q1: cold start: LDO wait %ld cycles, search %ld cycles -> band %d, trim %d (table), close %ld "
+                    "cycles, running on lock [%s]\n", t_ldo, t_search, band, trim, t_close, ok ? "ok" : "FAIL");
+    }
+    // ---- Q2, Q3 -----------------------------------------------------------------------------
+    const long bound = 1 + 1250 + kSearch + 2;  // IDLE, LDO, the five counts, the decision
+    for (int q = 2; q <= 3; ++q) {
+        d.reset();
+        d.p.f0 = q == 2 ? 50e9 : 5e9;
+        d.p.dead = q == 3;
+        long t = d.until(S_FAIL, 20000);
+        int want_band = q == 2 ? 15 : 0;
+        bool st = d.top->cal_fail && d.top->band_o == want_band && d.top->ldo_en && d.top->vc_hold &&
+                  !d.top->div_rstb && !d.top->running && d.top->trim_o == ((want_band + 3) & 15);
+        int left = 0;
+        for (int i = 0; i < 20000; ++i) {
+            d.cycle();
+            left += d.st() != S_FAIL || !d.top->cal_fail || d.top->div_rstb;
+        }
+        d.p.f0 = 5e9;
+        d.p.dead = false;
+        d.top->restart = 1;
+        d.cycle();
+        d.top->restart = 0;
+        bool restarted = !d.top->cal_fail && d.st() == S_LDO;
+        long t2 = d.until(S_TRIM, 5000);
+        bool ok = t > 0 && t <= bound && st && left == 0 && restarted && t2 > 0 && d.top->band_o == 9;
+        check(ok, "Q%d: FAIL after %ld cycles (bound %ld), state ok %d, left it %d times, restart %d, then band %d",
+              q, t, bound, st, left, restarted, d.top->band_o);
+        std::printf("Q%d: %s: FAIL after %ld cycles (bound %ld): band %d, cal_fail, vc_hold high, div_rstb low; "
+                    "held; a restart searches again -> band %d [%s]\n", q, q == 2 ? "too fast" : "dead ring", t,
+                    bound, want_band, d.top->band_o, ok ? "ok" : "FAIL");
+    }
+    // ---- Q4 ---------------------------------------------------------------------------------
+    for (int trim_ovr = 0; trim_ovr <= 1; ++trim_ovr) {
+        d.reset(true);
+        d.top->trim_ovr = trim_ovr;
+        long t = d.until(S_LOCKWAIT, 100);
+        int want_trim = trim_ovr ? 13 : (11 + 3) & 15;
+        bool ok = t == 11 && d.top->band_o == 11 && d.top->trim_o == want_trim && d.top->div_rstb &&
+                  !d.top->vc_hold && d.top->ldo_en;
+        check(ok, "Q4: preset pin (trim override %d): closed after %ld cycles (11), band %d trim %d (%d)", trim_ovr, t,
+              d.top->band_o, d.top->trim_o, want_trim);
+        std::printf("Q4: preset pin, trim override %d: loop closed %ld cycles after the release, band %d, trim %d [%s]\n",
+                    trim_ovr, t, d.top->band_o, d.top->trim_o, ok ? "ok" : "FAIL");
+    }
+    // ---- Q5 ---------------------------------------------------------------------------------
+    {
+        d.reset();
+        d.top->band_ovr = 1;
+        long t = d.until(S_LOCKWAIT, 5000);
+        bool ok = t == 1 + 1250 + 1 + 8 && d.top->band_o == 11 && d.top->trim_o == 14;
+        check(ok, "Q5: band override: closed after %ld cycles (1260), band %d", t, d.top->band_o);
+        std::printf("Q5: band override: no search, closed after %ld cycles on band %d [%s]\n", t, d.top->band_o,
+                    ok ? "ok" : "FAIL");
+    }
+    // ---- Q6 ---------------------------------------------------------------------------------
+    {
+        d.reset();
+        d.until(S_LOCKWAIT, 5000);
+        long t = d.until(S_FAIL, 5000);
+        bool ok = t == 2500 && d.top->cal_fail && !d.top->div_rstb && d.top->vc_hold;
+        check(ok, "Q6: lock timeout after %ld cycles (2500)", t);
+        std::printf("Q6: no lock: FAIL %ld cycles after closing, the loop opened [%s]\n", t, ok ? "ok" : "FAIL");
+    }
+    // ---- Q7 ---------------------------------------------------------------------------------
+    {
+        d.reset();
+        d.until(S_LOCKWAIT, 5000);
+        d.lock_in = true;
+        d.until(S_RUN, 10);
+        d.lock_in = false;
+        for (int i = 0; i < 1000; ++i) d.cycle();
+        bool relock_state = d.st() == S_RELOCK && !d.top->vc_hold && d.top->div_rstb;
+        d.lock_in = true;
+        d.cycle();
+        d.cycle();
+        bool back = d.st() == S_RUN;
+        d.lock_in = false;
+        long t = d.until(S_SET, 5000);
+        bool searching = d.top->vc_hold;
+        long t2 = d.until(S_LOCKWAIT, 5000);
+        bool ok = relock_state && back && t == 2048 + 1 && searching && t2 > 0 && d.top->band_o == 9;
+        check(ok, "Q7: relock %d back %d, search after %ld (2049), searching %d, closed again %ld band %d",
+              relock_state, back, t, searching, t2, d.top->band_o);
+        std::printf("Q7: lock back within the wait: RUN again; lock gone 2048 cycles: search again and close on band %d "
+                    "[%s]\n", d.top->band_o, ok ? "ok" : "FAIL");
+    }
+    // ---- Q8 ---------------------------------------------------------------------------------
+    {
+        d.reset();
+        d.top->preset_reg = 1;
+        d.cycle();
+        d.top->restart = 1;
+        d.cycle();
+        d.top->restart = 0;
+        long t = d.until(S_LOCKWAIT, 5000);
+        bool ok = t == 1250 + 1 + 1 + 8 && d.top->band_o == 11;
+        check(ok, "Q8: preset register: closed after %ld cycles (1260), band %d", t, d.top->band_o);
+        std::printf("Q8: restart with preset set: the LDO's wait, then closed on band %d after %ld cycles [%s]\n",
+                    d.top->band_o, t, ok ? "ok" : "FAIL");
+    }
+    return pasco_test::finish("test_seq");
+}

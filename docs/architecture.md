@@ -101,27 +101,106 @@ model instantiates `pasco_core` itself.
 | `preset_w_i[22:0]` | in | pins | added at the end: the preset ratio word `{M, F}` |
 
 ### Clock domains
-- `fb` (`fb_clk`): the ratio word's crossing (`pasco_wordsync`), `pasco_mash` and
-  `pasco_divctl`. Its reset is `rst_n` and, except in the preset start, `div_rstb` (the
-  counter's reset): the MASH restarts with the divider. Released by `pasco_rstsync` on the
-  second `fb` edge.
-- `ref` (`ref_clk`): the rest. Released by `pasco_rstsync` on the second `ref` edge.
+- `fb` (`fb_clk`): the ratio word's crossing (`pasco_wordsync`), `pasco_mash`,
+  `pasco_divctl`, and a 12-bit Gray count of `fb`'s edges for the band search. Its reset is
+  `rst_n` and, except in the preset start, `div_rstb` (the counter's reset): the MASH
+  restarts with the divider. Released by `pasco_rstsync` on the second `fb` edge.
+- `ref` (`ref_clk`): `pasco_regs`, `pasco_seq` (with `pasco_trim_table`), `pasco_lockdet`,
+  `pasco_triangle`, and the crossing's source registers. Released by `pasco_rstsync` on the
+  second `ref` edge. The lock detector's first sampling flops run on the falling edge.
 
 ### Crossings
-- Ratio word, ref (or the preset pins) to fb: `pasco_wordsync` samples the word on `fb`
+Each is tested in `tests/logic/test_core.cpp` with `fb` from a clock unrelated to the
+reference (259.3 MHz or a behavioural ring, its period drifting by up to 0.5 %).
+- Ratio word, ref (or the preset pins) to fb: the ref side's `word_x` changes only at a tick
+  (one reference cycle in 8, a prescaler of `pasco_core`); `pasco_wordsync` samples it on `fb`
   through three flops and takes it when two successive samples agree, so a word caught while
-  it changed is never used; the source holds each value for at least three `fb` periods. While
-  the `fb` domain is in reset the word is loaded through the first flop, and `n` reads the
-  source word directly (it is held still while the divider starts).
-- Integer mode, ref to fb: a two-flop synchroniser (`pasco_sync`).
-- `div_rstb`, ref to fb: an asynchronous assertion of the fb domain's reset, released by its
-  synchroniser.
+  it changed is never used; the source holds each value for at least three `fb` periods.
+  While the `fb` domain is in reset the word is loaded through the first flop, and `n` reads
+  the source word directly (it is held still while the divider starts). Test X1: in spread
+  mode every word taken is one that `word_x` held, each within 6 `fb` edges.
+- Integer mode, ref to fb: a level, taken at a tick, through a two-flop synchroniser
+  (`pasco_sync`); the MASH is held cleared while it is high (test X2).
+- `div_rstb`, ref to fb: it asserts the fb domain's reset at once (with `fb` stopped), and the
+  fb domain's synchroniser releases it on the second `fb` edge (test X4).
+- `fb`'s edge count, fb to ref: a 12-bit Gray counter, registered in the fb domain, through a
+  two-flop synchroniser on `ref` (one bit changes an edge, so a sample is the count before or
+  after an edge), then turned to binary. The band search takes differences over its window
+  (test X3: every sample lies between the true count three reference cycles earlier and now).
+- `pfd_up`, `pfd_dn`, the PFD to ref: each sampled on the reference's falling edge by a flop
+  that may go metastable and settles for a full period before a second falling-edge flop
+  takes it (`pasco_lockdet`; test X6 and `test_lockdet`).
+- `preset_i`: a static strap, read by both domains without synchronisation.
 
-### Preset start
-With `preset_i` high (a static strap, tied low in a chip) the fb domain takes its ratio word
-from the pins `preset_w_i` (`N_F = preset_w_i / 2^19`) in fractional mode, and its reset
-follows `rst_n` alone: the transistor loop bench starts this way, the loop closed from the
-release, with no reference running before it (`benches/lib/loop_deck.sh`).
+### Modes (register CTRL)
+- integer (0): the MASH is cleared and held (output 0): the ratio is `M + F[18:16]/8`, a whole
+  number of eighths, exact without the modulator;
+- fractional (1, the default): the MASH on `F[15:0]`, `N_F = M + F/2^19`;
+- spread (2): fractional, with `pasco_triangle` moving the whole word `{M, F}` down from `N_F`
+  by up to the depth once the sequencer is in its locked state.
+
+### Registers (`pasco_regs`; write at `ref_clk`'s rising edge, read combinational)
+| addr | name | access | bits |
+|---|---|---|---|
+| 0x0 | CTRL | rw | [1:0] mode (0 integer, 1 fractional, 2 spread; 3 refused); [2] preset: the next restart closes the loop at once on OVR's band; [3] band override: OVR's band, no search; [4] trim override: OVR's trim, not the table. Reset 0x0001 |
+| 0x1 | WORD_HI | rw | [3:0] M, [6:4] F[18:16]; a write commits {M, F[18:16], F_LO} as one word. Reset M 12, F 0 |
+| 0x2 | F_LO | rw | F[15:0], held until the next WORD_HI write; reads give the committed word's |
+| 0x3 | DEPTH | rw | [8:0] d: the spread depth is d/2^16 of N_F. Reset 327 (0.499 %) |
+| 0x4 | OVR | rw | [3:0] band, [7:4] trim. Reset band 6, trim 4 (where 3.2 GHz sits at tt, and the filter's design point) |
+| 0x5 | CMD | w | [0] restart the sequencer; [1] clear the sticky flags (lol, err_*). Reads 0 |
+| 0x6 | STATUS | r | [0] lock, [1] lol (sticky), [2] cal_fail, [3] err_m, [4] err_nf, [5] err_depth, [6] err_mode (sticky), [7] running, [11:8] band, [15:12] trim |
+| 0x7 | SEQ | r | [3:0] the sequencer's state (0 idle, 1 LDO, 2 set, 3 settle, 4 count, 5 trim, 6 close, 7 lock wait, 8 run, 9 relock, 10 fail, 11 preset), [4] vc_hold, [5] div_rstb, [6] ldo_en |
+| 0x8..0xF | - | r | 0 |
+
+A write to CTRL, WORD_HI or DEPTH that would leave M outside 9..14 (err_m), N_F outside
+9.95..14 (err_nf; in integer mode the ratio `M + F[18:16]/8`; in spread mode also the
+triangle's bottom `N_F*(1 - d/2^16)`), d above 327 (err_depth: over 0.5 %) or the mode at 3
+(err_mode) is refused whole: the register keeps its value, the flag is set, and the value
+never reaches the divider. `pasco_divctl` clamps N_F to 9.95..14 as a last guard.
+
+### Sequencer (`pasco_seq`; parameters with their defaults)
+From the ref domain's release (and after CMD's restart):
+1. LDO: `ldo_en` high, `div_rstb` low, `vc_hold` high, for `LDO_WAIT` = 1250 cycles (5 us):
+   the LDO alone starts in about 11 ns (bench ldo), but the bias's vref filter is being
+   slowed to 100 kHz or lower, a time constant of 1.6 us at 100 kHz.
+2. Band search (skipped with band override): successive approximation from code bit 3, with
+   `vc_hold` high and the divider running; per trial `SETTLE` = 16 cycles, then `fb`'s edges
+   over `WINDOW` = 256 reference cycles: more than 256 means the ring runs faster than
+   `N_F * f_ref` at mid-window and the bit stays set. Then the chosen code is counted once
+   more. If code 15 still runs fast or code 0 runs slow (a dead ring counts nothing), the
+   search ends in FAIL, 2616 cycles after the release at most.
+3. Trim: `pasco_trim_table` (generated by `tools/gen_trim_table.py`: Icp*Kvco/N held at band
+   6, trim 4, N_F 12.8, from the typical corner's gains at bands 0, 6 and 15), or OVR's.
+4. Close: `div_rstb` low for `CLOSE_RST` = 8 cycles, then `vc_hold` low and `div_rstb` high on
+   the same reference edge.
+5. Lock wait: the lock detector; `LOCK_TIMEOUT` = 2500 cycles without lock ends in FAIL.
+6. Run: `running` high (the triangle runs in spread mode). If lock drops, `RELOCK_WAIT` =
+   2048 cycles for the loop to lock again on its own; then the band is searched again.
+
+From the release to the loop's closing a cold start takes 2625 cycles (10.5 us) with these
+defaults; lock follows 128 clean samples after the loop has pulled in.
+
+FAIL leaves `cal_fail` high, `ldo_en` high, `vc_hold` high (vctrl at mid-window), `div_rstb`
+low (divider and PFD in reset, the pump idle), the band where the search ended (0 or 15) and
+the table's trim for it, until a restart. The preset start (the `preset_i` strap at the
+release, or a restart with CTRL's preset) goes to OVR's band, the trim and the close at once
+(the loop closed 11 cycles after the release; the pin is read at the release only); with the
+register, after the LDO's wait.
+
+### Lock detector (`pasco_lockdet`)
+Window: `pfd_up` and `pfd_dn` sampled at the reference's falling edge, 2 ns after its rising
+edge: both low unless the phase error is more than about T_ref/2 less the PFD's reset delay
+(1.9 ns either way); a coarse window that tells a tracking loop from one that slips cycles.
+Lock after `LOCK_CYCLES` = 128 consecutive clean samples; loss after `LOL_CYCLES` = 2
+consecutive unclean ones, which drops lock and sets the sticky `lol`; relock: lock rises
+again after 128 clean samples, `lol` kept until cleared (CMD[1] or a restart).
+
+### Triangle (`pasco_triangle`)
+Down-spread on the whole word: `w - v`, `v` from 0 to `A = floor(w*d/2^16)` and back in
+500 steps each way, one step a tick (8 reference cycles): period 8000 cycles exactly
+(31.25 kHz), the bottom exactly `w - A` and never lower (steps `A div 500`, plus one when a
+remainder of `A mod 500` a step passes 500). With N_F 10.0 at d = 327 the bottom is 9.95001,
+M = 9.
 
 ### `pasco_logic`'s vectors (bit 0 first)
 | bits | field |
@@ -148,10 +227,6 @@ release, with no reference running before it (`benches/lib/loop_deck.sh`).
 The register port is tied off in the wrapper (no write, read data not brought out): the
 vectors would need 26 and 16 more bits than `d_cosim` takes (32 a vector). The preset pins,
 the clocks and the reset alone take 27 bits, so preset band and trim codes do not fit beside
-them: the loop deck drives band and trim as static levels.
-
-### Blocks not built yet
-The ref domain's blocks (`pasco_regs`, `pasco_seq`, `pasco_lockdet`, `pasco_triangle`) are
-not built yet: `pasco_core` holds its ref-domain outputs at fixed levels (`ldo_en` and
-`div_rstb` high after the ref domain's release in the preset start and low otherwise; band,
-trim, `vc_hold`, status and read data low) and the registers' ratio word at 12.
+them: the loop deck drives band and trim as static levels. Under the wrapper the preset
+start's band and trim are OVR's reset values, band 6 and trim 4: the loop bench's preset at
+tt (benches/loop_presets.txt), not those at ss_hot (2, 2) or ff_cold (9, 4).

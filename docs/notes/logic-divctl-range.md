@@ -14,5 +14,7 @@ edge, so a word outside the specification reached the counter as a different rat
 `tests/logic/test_divctl.cpp` checks n before the first edge for words from 0 to the top (4a), K
 and n from the outputs over a million random words over the whole 23-bit span, both ends of each
 reached (4d), and the register block flags a word outside the span before it gets here. The
-divider bench's case b moved from M = 9, Fi = 7 (N_F 9.875, now clamped) to M = 10, Fi = 7.
-Run with `make logic-test`.
+divider bench's case b moved from M = 9, Fi = 7 (N_F 9.875, now clamped) to M = 10, Fi = 7:
+`DIVIDER_CASES=b signoff sim signoff/pasco.toml divider --corner tt --out build/signoff/divider_b`
+gave ratio_err_ppm_b = -1.578, ck_min_high_ps = 155.71, ck_min_low_ps = 142.62 (no glitch),
+clkout_rise_ps = 17.144, tvco_ps_b = 310.4 (cases a and c not rerun). Run with `make logic-test`.

@@ -40,3 +40,8 @@ pasco_core"`).
   clocks, not its behaviour when a flop is caught mid-change. A binary count in place of the
   Gray count, or a word taken without its second sample, would pass it; the code's review
   and docs/architecture.md's "Crossings" carry that part.
+- The loop bench's short run with these blocks in the d_cosim library
+  (`LOOP_SETTLE=-345e-9 signoff sim signoff/pasco.toml loop --corner tt`, stopped 60 ns after
+  the release; its lock measure refuses the short window, as it must): K from each fb period
+  over clkout's period, 96, 96, 96, 102, 102, 103, 103, 101, 103, 102, 103, 102, 103, 102, as
+  in the same run of the loop-ready logic, whose 15 fb edges it meets within 0.5 ps.

@@ -62,10 +62,171 @@ fractional word and `y` (-3..+4) the MASH output for `F[15:0]`.
   `n*Tvco + ((sel' - sel) mod 8)*Tvco/8 = K*Tvco/8`. The new `n` and `sel` reach the counter
   and mux one full division later, so the pipeline is one reference cycle deep and no edge
   races: the values change just after the `fb` edge and are taken at the next one.
-- With `N_F` from 9.95 to 14 the instantaneous modulus `K/8` spans 9.5 to 14.5 and `n` spans
-  9 to 14; the counter counts any `n` from 8 to 15.
+- The logic clamps the ratio word to the specification's `N_F` of 9.95 to 14 before it
+  reads it, so `K` spans 76 to 116 (the instantaneous modulus `K/8`, 9.5 to 14.5) and `n`
+  spans 9 to 14 whatever the registers or pins hold. The counter counts any `n` from 8 to 15
+  (`spice/pasco_counter.sp`); 8 and 15 are never asked for.
+- From reset, `n` is `floor(N_F)` and `sel` 0. The logic's `fb` domain leaves reset on the
+  second `fb` edge after the counter's release (its reset is released synchronously, and
+  `fb` does not run while the counter is in reset), so its first pair comes at the third
+  edge and governs the division from the fourth edge: the divisions up to the fourth `fb`
+  edge are by `floor(N_F)` (up to the second before the release was synchronised).
 
 ## The loop
 `ref` (250 MHz) and `fb` go to the PFD; `up/dn` (and their complements, which steer the pump's currents between pulses) drive the pump into the second-order filter
 (R1 in series with C1, C2 across) whose node is `vctrl`. Bandwidth 4 MHz, peaking under
 1.5 dB, designed from the measured oscillator gain of each band.
+
+## The logic
+`rtl/pasco_core.sv` (module `pasco_core`, named ports) holds the logic; `rtl/pasco_logic.sv`
+is its thin wrapper for ngspice's `d_cosim` (one input and one output vector), and the C++
+model instantiates `pasco_core` itself.
+
+### Ports of `pasco_core`
+| port | dir | domain | what it is |
+|---|---|---|---|
+| `ref_clk` | in | ref | the 250 MHz reference |
+| `fb_clk` | in | fb | the divider's output `fb` |
+| `rst_n` | in | both | asynchronous active-low reset, released synchronously in each domain |
+| `pfd_up`, `pfd_dn` | in | ref | the PFD's `up` and `dn`, for the lock detector |
+| `reg_we`, `reg_addr[3:0]`, `reg_wdata[15:0]` | in | ref | the register write port |
+| `reg_rdata[15:0]` | out | ref | read data for `reg_addr` |
+| `ldo_en` | out | ref | the analog `en` (bias and LDO) |
+| `band[3:0]`, `trim[3:0]` | out | ref | the ring's band and the pump's trim |
+| `vc_hold` | out | ref | holds `vctrl` at mid-window during band search |
+| `div_rstb` | out | ref | releases the counter and the PFD (the analog `rstb`), on a `ref_clk` edge |
+| `n[3:0]`, `sel[2:0]` | out | fb | the counter's modulus and the mux's select |
+| `lock`, `lol`, `cal_fail` | out | ref | status |
+| `preset_i` | in | static | added at the end: the preset start (below) |
+| `preset_w_i[22:0]` | in | pins | added at the end: the preset ratio word `{M, F}` |
+
+### Clock domains
+- `fb` (`fb_clk`): the ratio word's crossing (`pasco_wordsync`), `pasco_mash`,
+  `pasco_divctl`, and a 12-bit Gray count of `fb`'s edges for the band search. Its reset is
+  `rst_n` and, except in the preset start, `div_rstb` (the counter's reset): the MASH
+  restarts with the divider. Released by `pasco_rstsync` on the second `fb` edge.
+- `ref` (`ref_clk`): `pasco_regs`, `pasco_seq` (with `pasco_trim_table`), `pasco_lockdet`,
+  `pasco_triangle`, and the crossing's source registers. Released by `pasco_rstsync` on the
+  second `ref` edge. The lock detector's first sampling flops run on the falling edge.
+
+### Crossings
+Each is tested in `tests/logic/test_core.cpp` with `fb` from a clock unrelated to the
+reference (259.3 MHz or a behavioural ring, its period drifting by up to 0.5 %).
+- Ratio word, ref (or the preset pins) to fb: the ref side's `word_x` changes only at a tick
+  (one reference cycle in 8, a prescaler of `pasco_core`); `pasco_wordsync` samples it on `fb`
+  through three flops and takes it when two successive samples agree, so a word caught while
+  it changed is never used; the source holds each value for at least three `fb` periods.
+  While the `fb` domain is in reset the word is loaded through the first flop, and `n` reads
+  the source word directly (it is held still while the divider starts). Test X1: in spread
+  mode every word taken is one that `word_x` held, each within 6 `fb` edges.
+- Integer mode, ref to fb: a level, taken at a tick, through a two-flop synchroniser
+  (`pasco_sync`); the MASH is held cleared while it is high (test X2).
+- `div_rstb`, ref to fb: it asserts the fb domain's reset at once (with `fb` stopped), and the
+  fb domain's synchroniser releases it on the second `fb` edge (test X4).
+- `fb`'s edge count, fb to ref: a 12-bit Gray counter, registered in the fb domain, through a
+  two-flop synchroniser on `ref` (one bit changes an edge, so a sample is the count before or
+  after an edge), then turned to binary. The band search takes differences over its window
+  (test X3: every sample lies between the true count three reference cycles earlier and now).
+- `pfd_up`, `pfd_dn`, the PFD to ref: each sampled on the reference's falling edge by a flop
+  that may go metastable and settles for a full period before a second falling-edge flop
+  takes it (`pasco_lockdet`; test X6 and `test_lockdet`).
+- `preset_i`: a static strap, read by both domains without synchronisation.
+
+### Modes (register CTRL)
+- integer (0): the MASH is cleared and held (output 0): the ratio is `M + F[18:16]/8`, a whole
+  number of eighths, exact without the modulator;
+- fractional (1, the default): the MASH on `F[15:0]`, `N_F = M + F/2^19`;
+- spread (2): fractional, with `pasco_triangle` moving the whole word `{M, F}` down from `N_F`
+  by up to the depth once the sequencer is in its locked state.
+
+### Registers (`pasco_regs`; write at `ref_clk`'s rising edge, read combinational)
+| addr | name | access | bits |
+|---|---|---|---|
+| 0x0 | CTRL | rw | [1:0] mode (0 integer, 1 fractional, 2 spread; 3 refused); [2] preset: the next restart closes the loop at once on OVR's band; [3] band override: OVR's band, no search; [4] trim override: OVR's trim, not the table. Reset 0x0001 |
+| 0x1 | WORD_HI | rw | [3:0] M, [6:4] F[18:16]; a write commits {M, F[18:16], F_LO} as one word. Reset M 12, F 0 |
+| 0x2 | F_LO | rw | F[15:0], held until the next WORD_HI write; reads give the committed word's |
+| 0x3 | DEPTH | rw | [8:0] d: the spread depth is d/2^16 of N_F. Reset 327 (0.499 %) |
+| 0x4 | OVR | rw | [3:0] band, [7:4] trim. Reset band 6, trim 4 (where 3.2 GHz sits at tt, and the filter's design point) |
+| 0x5 | CMD | w | [0] restart the sequencer; [1] clear the sticky flags (lol, err_*). Reads 0 |
+| 0x6 | STATUS | r | [0] lock, [1] lol (sticky), [2] cal_fail, [3] err_m, [4] err_nf, [5] err_depth, [6] err_mode (sticky), [7] running, [11:8] band, [15:12] trim |
+| 0x7 | SEQ | r | [3:0] the sequencer's state (0 idle, 1 LDO, 2 set, 3 settle, 4 count, 5 trim, 6 close, 7 lock wait, 8 run, 9 relock, 10 fail, 11 preset), [4] vc_hold, [5] div_rstb, [6] ldo_en |
+| 0x8..0xF | - | r | 0 |
+
+A write to CTRL, WORD_HI or DEPTH that would leave M outside 9..14 (err_m), N_F outside
+9.95..14 (err_nf; in integer mode the ratio `M + F[18:16]/8`; in spread mode also the
+triangle's bottom `N_F*(1 - d/2^16)`), d above 327 (err_depth: over 0.5 %) or the mode at 3
+(err_mode) is refused whole: the register keeps its value, the flag is set, and the value
+never reaches the divider. `pasco_divctl` clamps N_F to 9.95..14 as a last guard.
+
+### Sequencer (`pasco_seq`; parameters with their defaults)
+From the ref domain's release (and after CMD's restart):
+1. LDO: `ldo_en` high, `div_rstb` low, `vc_hold` high, for `LDO_WAIT` = 1250 cycles (5 us):
+   the LDO alone starts in about 11 ns (bench ldo), but the bias's vref filter is being
+   slowed to 100 kHz or lower, a time constant of 1.6 us at 100 kHz.
+2. Band search (skipped with band override): successive approximation from code bit 3, with
+   `vc_hold` high and the divider running; per trial `SETTLE` = 16 cycles, then `fb`'s edges
+   over `WINDOW` = 256 reference cycles: more than 256 means the ring runs faster than
+   `N_F * f_ref` at mid-window and the bit stays set. Then the chosen code is counted once
+   more. If code 15 still runs fast or code 0 runs slow (a dead ring counts nothing), the
+   search ends in FAIL, 2616 cycles after the release at most.
+3. Trim: `pasco_trim_table` (generated by `tools/gen_trim_table.py`: Icp*Kvco/N held at band
+   6, trim 4, N_F 12.8, from the typical corner's gains at bands 0, 6 and 15), or OVR's.
+4. Close: `div_rstb` low for `CLOSE_RST` = 8 cycles, then `vc_hold` low and `div_rstb` high on
+   the same reference edge.
+5. Lock wait: the lock detector; `LOCK_TIMEOUT` = 2500 cycles without lock ends in FAIL.
+6. Run: `running` high (the triangle runs in spread mode). If lock drops, `RELOCK_WAIT` =
+   2048 cycles for the loop to lock again on its own; then the band is searched again.
+
+From the release to the loop's closing a cold start takes 2625 cycles (10.5 us) with these
+defaults; lock follows 128 clean samples after the loop has pulled in.
+
+FAIL leaves `cal_fail` high, `ldo_en` high, `vc_hold` high (vctrl at mid-window), `div_rstb`
+low (divider and PFD in reset, the pump idle), the band where the search ended (0 or 15) and
+the table's trim for it, until a restart. The preset start (the `preset_i` strap at the
+release, or a restart with CTRL's preset) goes to OVR's band, the trim and the close at once
+(the loop closed 11 cycles after the release; the pin is read at the release only); with the
+register, after the LDO's wait.
+
+### Lock detector (`pasco_lockdet`)
+Window: `pfd_up` and `pfd_dn` sampled at the reference's falling edge, 2 ns after its rising
+edge: both low unless the phase error is more than about T_ref/2 less the PFD's reset delay
+(1.9 ns either way); a coarse window that tells a tracking loop from one that slips cycles.
+Lock after `LOCK_CYCLES` = 128 consecutive clean samples; loss after `LOL_CYCLES` = 2
+consecutive unclean ones, which drops lock and sets the sticky `lol`; relock: lock rises
+again after 128 clean samples, `lol` kept until cleared (CMD[1] or a restart).
+
+### Triangle (`pasco_triangle`)
+Down-spread on the whole word: `w - v`, `v` from 0 to `A = floor(w*d/2^16)` and back in
+500 steps each way, one step a tick (8 reference cycles): period 8000 cycles exactly
+(31.25 kHz), the bottom exactly `w - A` and never lower (steps `A div 500`, plus one when a
+remainder of `A mod 500` a step passes 500). With N_F 10.0 at d = 327 the bottom is 9.95001,
+M = 9.
+
+### `pasco_logic`'s vectors (bit 0 first)
+| bits | field |
+|---|---|
+| `in[0]` | `ref_clk` |
+| `in[1]` | `fb_clk` |
+| `in[2]` | `rst_n` |
+| `in[3]` | `pfd_up` |
+| `in[4]` | `pfd_dn` |
+| `in[5]` | `preset_i` |
+| `in[24:6]` | `F` = `preset_w_i[18:0]` |
+| `in[28:25]` | `M` = `preset_w_i[22:19]` |
+| `out[3:0]` | `n` |
+| `out[6:4]` | `sel` |
+| `out[10:7]` | `band` |
+| `out[14:11]` | `trim` |
+| `out[15]` | `ldo_en` |
+| `out[16]` | `vc_hold` |
+| `out[17]` | `div_rstb` |
+| `out[18]` | `lock` |
+| `out[19]` | `lol` |
+| `out[20]` | `cal_fail` |
+
+The register port is tied off in the wrapper (no write, read data not brought out): the
+vectors would need 26 and 16 more bits than `d_cosim` takes (32 a vector). The preset pins,
+the clocks and the reset alone take 27 bits, so preset band and trim codes do not fit beside
+them: the loop deck drives band and trim as static levels. Under the wrapper the preset
+start's band and trim are OVR's reset values, band 6 and trim 4: the loop bench's preset at
+tt (benches/loop_presets.txt), not those at ss_hot (2, 2) or ff_cold (9, 4).

@@ -4,23 +4,37 @@
 # Run: signoff sim signoff/pasco.toml pump --corner tt   (cells pasco_bias pasco_pfd pasco_cp pasco_lpf;
 #      --corner tt,ss_hot,ff_cold -j 3 for the three corners at once)
 #
-# Prints (name = number, on stdout):
-#   icp_up_ua_0p15, icp_up_ua_0p325, icp_up_ua_0p50    trim 6: up current (uA) with the output at
-#   icp_dn_ua_0p15, icp_dn_ua_0p325, icp_dn_ua_0p50    0.15, 0.325 and 0.50 V; down current likewise
+# Prints (name = number, on stdout); "the bench's trim" is PUMP_TRIM, 9 unless set (the trim that
+# the lock presets use at tt and ss_hot, benches/loop_presets.txt):
+#   icp_up_ua_0p15, icp_up_ua_0p325, icp_up_ua_0p50    the bench's trim: up current (uA) with the
+#   icp_dn_ua_0p15, icp_dn_ua_0p325, icp_dn_ua_0p50    output at 0.15, 0.325 and 0.50 V; down likewise
 #   mismatch_pct_0p15, mismatch_pct_0p325, mismatch_pct_0p50
-#                                trim 6: (Iup - Idn) / mean(Iup, Idn) in percent at those outputs
-#   window_lo_v, window_hi_v     trim 6: the span of the output, around 0.325 V, over which the up and
-#                                down currents stay within 10% of their values at 0.325 V and within
-#                                5% of each other
+#                                (Iup - Idn) / mean(Iup, Idn) in percent at those outputs
+#   window_lo_v, window_hi_v     the bench's trim: the span of the output, around 0.325 V, over which
+#                                the up and down currents stay within 10% of their values at 0.325 V
+#                                and within 5% of each other
 #   icp_up_t0_ua, icp_dn_t0_ua, icp_up_t15_ua, icp_dn_t15_ua
 #                                trims 0 and 15 at 0.325 V (window_lo_tT_v, window_hi_tT_v beside them)
-#   leak_na                      trim 6, both switches off, output at 0.325 V: the pump's output
-#                                current in nA (positive: sourced into the output)
+#   leak_na                      the bench's trim, both switches and the hold off, output at 0.325 V:
+#                                the pump's output current in nA (positive: sourced into the output)
+#   icp_op_up_tT_ua, icp_op_dn_tT_ua, mismatch_op_tT_pct
+#                                every trim T from 0 to 15: up and down current and their mismatch
+#                                at 0.325 V (operating points)
+#   hold_v_idle, hold_v_up, hold_v_dn
+#                                the bench's trim, hold on: the output voltage at which the output
+#                                current is zero, with the pump idle, switched up, switched down
+#   hold_res_kohm                the hold's source resistance (the slope there, pump idle)
+#   window_mid_v, hold_from_mid_mv
+#                                the middle of the window above, and hold_v_idle less it (mV)
+#   hold_release_v, hold_release_kick_mv, hold_release_step_mv
+#                                the hold's release, pump idle, out into pasco_lpf alone: out before
+#                                the release, its largest move after it, and its move 9 ns after it
 #   pfd_up_pulse_ps, pfd_dn_pulse_ps, pfd_min_pulse_ps
 #                                widths of up and dn (at vdd/2) at zero phase error (the reset delay);
 #                                the least of them
-#   q_pe_NNps_fc                 trim 6: net charge the pump delivers into the filter in one reference
-#                                cycle at phase error NNN ps (m = minus; positive: ref leads fb)
+#   q_pe_NNps_fc                 the bench's trim: net charge the pump delivers into the filter in one
+#                                reference cycle at phase error NNN ps (m = minus; positive: ref
+#                                leads fb)
 #   q_zero_pe_fc                 the net charge a cycle at zero phase error (the pump's offset), and
 #   static_offset_ps             that charge over Icp (ps): the loop settles with fb leading ref by it
 #   q_zero_pe_0p15_fc, q_zero_pe_0p50_fc
@@ -28,13 +42,13 @@
 #                                runs of the same deck at zero phase error only)
 #   kpd_pe_NNps_ua               (q - q_zero) / phase error, in uA: the pump's current seen by the loop
 #                                between zero and that error (Icp with no dead zone; 0 inside one)
-#   gain_ua_per_2pi              trim 6: slope of a straight fit of q against phase error over the
-#                                errors of 20 ps and less, as average current per 2 pi of phase
-#                                (4 ns = 2 pi); gain_fc_per_ps the same slope in fC a ps; icp_mean_ua
-#                                = (Iup + Idn)/2 at 0.325 V from the static sweeps beside it
+#   gain_ua_per_2pi              the bench's trim: slope of a straight fit of q against phase error
+#                                over the errors of 20 ps and less, as average current per 2 pi of
+#                                phase (4 ns = 2 pi); gain_fc_per_ps the same slope in fC a ps;
+#                                icp_mean_ua = (Iup + Idn)/2 at 0.325 V from the static sweeps
 #
 # Static currents: DC sweeps of the pump's output by a source through 100 ohm, with the pump's
-# switch inputs held at the latched PFD's rail levels by kit inverters (pump_static.sp; in DC the
+# switch inputs and hold held at their levels by kit inverters (pump_static.sp; in DC the
 # PFD's latch settles at its metastable point, and a transient ramp read 2% high because the
 # ramp's dV/dt couples through the cascodes' gate-drain capacitance into the bias nodes). Dynamic
 # figures: ref at 250 MHz, fb stepped through the phase errors, the pump into pasco_lpf held at
@@ -42,15 +56,17 @@
 # fb come from sources with 20 ps edges through 100 ohm into the kit's BUFx4 cells.
 # The dynamic deck runs 72 ns (three cycles to settle from the static deck's operating point,
 # then two a phase error) with a largest step of 2 ps, PUMP_MAXSTEP if set (3p and 4p, the loop
-# deck's steps, run through as well, but the charge a cycle then moved by up to 0.13 and 0.15 fC
-# from the 2 ps run's, against the 0.065 fC that 5 ps of error gives at 13 uA: the figures come
-# from 2 ps); the two short runs at 0.15 and 0.50 V take 24 ns each. 1.5 to 3 minutes a corner
-# on this machine in all.
+# deck's steps, ran through as well with the previous cut of the pump, but the charge a cycle
+# then moved by up to 0.13 and 0.15 fC from the 2 ps run's, against the 0.065 fC that 5 ps of
+# error gave at 13 uA: the figures come from 2 ps); the two short runs at 0.15 and 0.50 V take
+# 24 ns each. The hold's release (pump_hold.sp) is a 12 ns transient from the operating point
+# with the hold on. 2 to 4 minutes a corner on this machine in all.
 #
 # Environment: the signoff command-bench variables. PUMP_BIAS_STANDIN, if set, names a development
 # deck that defines pump_bias_standin (vdd vss vbn vbp) to use in place of pasco_bias;
 # PUMP_STATIC_ONLY, if set, stops the bench after the static figures (development runs);
-# PUMP_MAXSTEP, if set (an ngspice time such as 3p), is the dynamic decks' largest step.
+# PUMP_MAXSTEP, if set (an ngspice time such as 3p), is the dynamic decks' largest step; PUMP_TRIM,
+# if set (1 to 14), is the bench's trim (9 unless set).
 set -euo pipefail
 . benches/lib/spice.sh
 need_signoff_env
@@ -95,31 +111,49 @@ fill() { # TEMPLATE OUT KEY=VALUE...
 common=(HEADER="$SIGNOFF_HEADER" NETLIST="$SIGNOFF_NETLIST" KIT="$kit" BIASDEF="$biasdef" BIAS="$bias")
 bits() { echo "B0=$(( $1 & 1 )) B1=$(( ($1 >> 1) & 1 )) B2=$(( ($1 >> 2) & 1 )) B3=$(( ($1 >> 3) & 1 ))"; }
 
-# ---- static currents and window, trims 0, 6, 15: DC sweeps, pump switched up, then down; each
+# ---- static currents and window, trims 0, the bench's, 15: DC sweeps, pump switched up, then down; each
 # sweep starts where its own side is in saturation (up from 0 V, down from vdd): at ff, -40 C the
 # down sweep of trim 15 found no operating point at 0 V
-# first the operating point at trim 6, switched up: its node voltages of the bias and the pump
+# first the operating point at the bench's trim, switched up: its node voltages of the bias and the pump
 # start the dynamic run below (whose own DC operating point does not converge at -40 C)
+tbench=${PUMP_TRIM:-9}
+[[ "$tbench" =~ ^[0-9]+$ ]] && [ "$tbench" -ge 1 ] && [ "$tbench" -le 14 ] || { echo "bench: PUMP_TRIM must be 1 to 14" >&2; exit 3; }
 sweeps=""
-for k in 0 1 2 3; do sweeps+="alter Vt$k dc = $(( (6 >> k) & 1 ? 1 : 0 ))*$vdd"$'\n'; done
+for k in 0 1 2 3; do sweeps+="alter Vt$k dc = $(( (tbench >> k) & 1 ? 1 : 0 ))*$vdd"$'\n'; done
 sweeps+="op"$'\n'"wrnodev static_op.ic"$'\n'
-for t in 0 6 15; do
+for t in 0 $tbench 15; do
   for k in 0 1 2 3; do sweeps+="alter Vt$k dc = $(( (t >> k) & 1 ? 1 : 0 ))*$vdd"$'\n'; done
   sweeps+="alter Vsu dc = $vdd"$'\n'"alter Vsd dc = 0"$'\n'"dc Vh 0 $vdd 0.002"$'\n'
   sweeps+="wrdata static_up_t$t.txt v(out) i(vh) v(upb) v(dn)"$'\n'
   sweeps+="alter Vsu dc = 0"$'\n'"alter Vsd dc = $vdd"$'\n'"dc Vh $vdd 0 -0.002"$'\n'
   sweeps+="wrdata static_dn_t$t.txt v(out) i(vh) v(upb) v(dn)"$'\n'
 done
-# leakage: trim 6, both switches off, the output held at 0.325 V
-for k in 0 1 2 3; do sweeps+="alter Vt$k dc = $(( (6 >> k) & 1 ? 1 : 0 ))*$vdd"$'\n'; done
+# leakage: the bench's trim, both switches and the hold off, the output held at 0.325 V
+for k in 0 1 2 3; do sweeps+="alter Vt$k dc = $(( (tbench >> k) & 1 ? 1 : 0 ))*$vdd"$'\n'; done
 sweeps+="alter Vsu dc = 0"$'\n'"alter Vsd dc = 0"$'\n'"alter Vh dc = 0.325"$'\n'"op"$'\n'
 sweeps+="let pasco_leak = i(vh)"$'\n'"echo \"pasco_leak_a = \$&pasco_leak\""$'\n'
+# every trim: up and down current with the output held at 0.325 V (operating points)
+for t in $(seq 0 15); do
+  for k in 0 1 2 3; do sweeps+="alter Vt$k dc = $(( (t >> k) & 1 ? 1 : 0 ))*$vdd"$'\n'; done
+  sweeps+="alter Vsu dc = $vdd"$'\n'"alter Vsd dc = 0"$'\n'"op"$'\n'"wrdata op_up_t$t.txt i(vh)"$'\n'
+  sweeps+="alter Vsu dc = 0"$'\n'"alter Vsd dc = $vdd"$'\n'"op"$'\n'"wrdata op_dn_t$t.txt i(vh)"$'\n'
+done
+# the hold on, the bench's trim: DC sweeps of the output with the pump idle, switched up, and
+# switched down; the hold off again at the end
+for k in 0 1 2 3; do sweeps+="alter Vt$k dc = $(( (tbench >> k) & 1 ? 1 : 0 ))*$vdd"$'\n'; done
+sweeps+="alter Vhl dc = $vdd"$'\n'
+for m in idle:0:0 up:$vdd:0 dn:0:$vdd; do
+  IFS=: read -r mode su sd <<< "$m"
+  sweeps+="alter Vsu dc = $su"$'\n'"alter Vsd dc = $sd"$'\n'"dc Vh 0 $vdd 0.002"$'\n'
+  sweeps+="wrdata hold_$mode.txt v(out) i(vh) v(hl)"$'\n'
+done
+sweeps+="alter Vhl dc = 0"$'\n'"alter Vsu dc = 0"$'\n'"alter Vsd dc = 0"$'\n'
 fill pump_static.sp static.sp "${common[@]}" VDD="$vdd" SWEEPS="$sweeps"
 spice_run static.sp static.log
 log_value static.log pasco_static_done > /dev/null
 leak=$(log_value static.log pasco_leak_a)
 need_file static_op.ic "the operating point of the static deck"
-for t in 0 6 15; do
+for t in 0 $tbench 15; do
   need_file static_up_t$t.txt "the DC sweep of trim $t, up"
   need_file static_dn_t$t.txt "the DC sweep of trim $t, down"
   # columns: vhold vout vhold i(vh) vhold v(up) vhold v(dn)
@@ -157,15 +191,16 @@ for t in 0 6 15; do
   res() { awk -v k="$1" '$1 == k { print $2 }' static_t$t.res; }
   lo=$(res lo); hi=$(res hi)
   [ -n "$lo" ] && [ -n "$hi" ] || { echo "bench: no window for trim $t" >&2; exit 7; }
-  if [ "$t" = 6 ]; then
+  if [ "$t" = "$tbench" ]; then
     for v in 0.15 0.325 0.50; do
       iu=$(res "iup_$v"); id=$(res "idn_$v"); tag=0p${v#0.}
-      [ -n "$iu" ] && [ -n "$id" ] || { echo "bench: no current at $v V for trim 6" >&2; exit 7; }
+      [ -n "$iu" ] && [ -n "$id" ] || { echo "bench: no current at $v V for trim $tbench" >&2; exit 7; }
       awk -v a="$iu" -v b="$id" -v g="$tag" 'BEGIN { printf "icp_up_ua_%s = %.4f\nicp_dn_ua_%s = %.4f\nmismatch_pct_%s = %.3f\n",
         g, a * 1e6, g, b * 1e6, g, 100 * (a - b) / ((a + b) / 2) }'
     done
     echo "window_lo_v = $lo"; echo "window_hi_v = $hi"
-    icp6=$(awk -v a="$(res iup_0.325)" -v b="$(res idn_0.325)" 'BEGIN { printf "%.6g", (a + b) / 2 }')
+    wlo=$lo; whi=$hi
+    icpd=$(awk -v a="$(res iup_0.325)" -v b="$(res idn_0.325)" 'BEGIN { printf "%.6g", (a + b) / 2 }')
   else
     iu=$(res iup_0.325); id=$(res idn_0.325)
     [ -n "$iu" ] && [ -n "$id" ] || { echo "bench: no current at 0.325 V for trim $t" >&2; exit 7; }
@@ -176,10 +211,63 @@ done
 
 awk -v a="$leak" 'BEGIN { printf "leak_na = %.4f\n", a * 1e9 }'
 
+# every trim at 0.325 V
+op_value() { # FILE [-]: the current in an operating point's wrdata file (negated with -)
+  need_file "$1" "an operating point's current"
+  awk -v neg="${2:-}" 'NF == 2 && $2 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ { n++; v = $2 }
+    END { if (n != 1) { print "bench: " FILENAME " has no single current" > "/dev/stderr"; exit 1 }
+          printf "%.8g\n", (neg == "-") ? -v : v }' "$1"
+}
+for t in $(seq 0 15); do
+  # wrdata of an operating point: one line, the scale and i(vh); a file per point, since ngspice's
+  # notes on stderr can break into an echoed line of the log
+  iu=$(op_value "op_up_t$t.txt"); id=$(op_value "op_dn_t$t.txt" -)
+  awk -v a="$iu" -v b="$id" -v t="$t" 'BEGIN { printf "icp_op_up_t%s_ua = %.4f\nicp_op_dn_t%s_ua = %.4f\nmismatch_op_t%s_pct = %.3f\n",
+    t, a * 1e6, t, b * 1e6, t, 100 * (a - b) / ((a + b) / 2) }'
+done
+
+# the hold: where the output current crosses zero with the pump idle, up and down, and the slope
+# there (the hold's source resistance)
+for mode in idle up dn; do
+  need_file hold_$mode.txt "the hold's DC sweep ($mode)"
+  # columns: vhold vout vhold i(vh) vhold v(hl)
+  awk -v vdd="$vdd" -v m="$mode" '
+    { if ($6 < 0.9 * vdd) bad = 1; X[++n] = $2; Y[n] = $4 }
+    END {
+      if (bad) { print "bench: the hold input was not high in its DC sweep" > "/dev/stderr"; exit 1 }
+      if (n < 100) { print "bench: too few DC points in the hold sweep" > "/dev/stderr"; exit 1 }
+      for (i = 1; i < n; i++)
+        if (Y[i] * Y[i + 1] <= 0 && Y[i] != Y[i + 1]) {
+          v = X[i] + (X[i + 1] - X[i]) * (0 - Y[i]) / (Y[i + 1] - Y[i]); k = i; break
+        }
+      if (v == "") { print "bench: the hold sweep (" m ") never crosses zero current" > "/dev/stderr"; exit 1 }
+      a = (k > 5) ? k - 5 : 1; b = (k + 6 <= n) ? k + 6 : n
+      r = -(X[b] - X[a]) / (Y[b] - Y[a])
+      printf "hold_v_%s = %.4f\n", m, v
+      if (m == "idle") printf "hold_res_kohm = %.3f\n", r / 1e3
+    }' hold_$mode.txt > hold_$mode.res
+  cat hold_$mode.res
+done
+hv=$(awk '$1 == "hold_v_idle" { print $3 }' hold_idle.res)
+[ -n "$hv" ] && [ -n "${wlo:-}" ] && [ -n "${whi:-}" ] || { echo "bench: no hold level or window" >&2; exit 7; }
+awk -v v="$hv" -v lo="$wlo" -v hi="$whi" 'BEGIN { printf "window_mid_v = %.4f\nhold_from_mid_mv = %.2f\n", (lo + hi) / 2, 1e3 * (v - (lo + hi) / 2) }'
+
+# the hold's release into the filter, pump idle: the kick on out
+trel=3n; tstop_h=12n
+# shellcheck disable=SC2046
+fill pump_hold.sp hold.sp "${common[@]}" $(bits "$tbench") TREL="$trel" TRELE=3.02n TBEF=2.9n TSTOP="$tstop_h" \
+     MAXSTEP="${PUMP_MAXSTEP:-2p}"
+spice_run hold.sp hold.log 12e-9
+hb=$(log_value hold.log hold_vbefore); hmax=$(log_value hold.log hold_vmax)
+hmin=$(log_value hold.log hold_vmin); hend=$(log_value hold.log hold_vend)
+awk -v b="$hb" -v x="$hmax" -v n="$hmin" -v e="$hend" 'BEGIN {
+  k = (x - b > b - n) ? x - b : n - b
+  printf "hold_release_v = %.4f\nhold_release_kick_mv = %.3f\nhold_release_step_mv = %.3f\n", b, 1e3 * k, 1e3 * (e - b) }'
+
 # PUMP_STATIC_ONLY (development): stop after the static figures
 [ -z "${PUMP_STATIC_ONLY:-}" ] || exit 0
 
-# ---- dynamic: phase errors, trim 6
+# ---- dynamic: phase errors, the bench's trim
 # each segment holds one phase error for two cycles: the first settles, the second is integrated
 # (the 0 V source Vm reads the pump's own output current, so the charge of one whole cycle is the
 # pump's net charge at that error)
@@ -222,7 +310,7 @@ phase_run() {
   done
   ic="$ic0"$'\n'".ic v(out)=$vhold v(cpo)=$vhold v(xlpf.mid)=$vhold"
   # shellcheck disable=SC2046
-  fill pump_phase.sp "$name.sp" "${common[@]}" $(bits 6) REFPWL="$ref_pwl" FBPWL="$fb_pwl" VHOLD="$vhold" \
+  fill pump_phase.sp "$name.sp" "${common[@]}" $(bits "$tbench") REFPWL="$ref_pwl" FBPWL="$fb_pwl" VHOLD="$vhold" \
        TSTOP="${tstop}n" MAXSTEP="$maxstep" MEAS="$meas" IC="$ic"
   spice_run "$name.sp" "$name.log" "${tstop}e-9"
 }
@@ -238,7 +326,7 @@ for k in "${!pes[@]}"; do
   [ "${pes[$k]}" = 0 ] && q0=$(log_value phase.log "qcyc_$k")
 done
 [ -n "$q0" ] || { echo "bench: no segment at zero phase error" >&2; exit 7; }
-awk -v q="$q0" -v i="$icp6" 'BEGIN { printf "q_zero_pe_fc = %.4f\nstatic_offset_ps = %.3f\n", q * 1e15, q / i * 1e12 }'
+awk -v q="$q0" -v i="$icpd" 'BEGIN { printf "q_zero_pe_fc = %.4f\nstatic_offset_ps = %.3f\n", q * 1e15, q / i * 1e12 }'
 for v in 0p15 0p50; do
   q=$(log_value "phase_$v.log" qcyc_0)
   awk -v q="$q" -v n="$v" 'BEGIN { printf "q_zero_pe_%s_fc = %.4f\n", n, q * 1e15 }'
@@ -251,7 +339,7 @@ for k in "${!pes[@]}"; do
   fi
   pts+="$pe $q"$'\n'
 done
-printf '%s' "$pts" | awk -v icp="$icp6" '
+printf '%s' "$pts" | awk -v icp="$icpd" '
   $1 >= -20 && $1 <= 20 { x = $1; y = $2 * 1e15; n++; sx += x; sy += y; sxx += x * x; sxy += x * y }
   END { s = (n * sxy - sx * sy) / (n * sxx - sx * sx)   # fC a ps
         printf "gain_fc_per_ps = %.5f\ngain_ua_per_2pi = %.4f\nicp_mean_ua = %.4f\n", s, s * 1e3, icp * 1e6 }'

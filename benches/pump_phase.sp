@@ -24,7 +24,10 @@ Xbf fbi vdd 0 fb BUFx4_ASAP7_75t_L
 Vrstb rstbsrc 0 {vdd}
 Rrstb rstbsrc rstb 1k
 Xpfd vdd 0 ref fb up upb dn dnb rstb pasco_pfd
-Xcp vdd 0 up upb dn dnb vbn vbp t0 t1 t2 t3 cpo pasco_cp
+* the pump's hold off: a static level through 1 kohm
+Vhl hls 0 0
+Rhl hls hl 1k
+Xcp vdd 0 up upb dn dnb vbn vbp t0 t1 t2 t3 cpo hl pasco_cp
 Vm cpo out 0
 Xlpf out 0 pasco_lpf
 * bench boundary: the hold source through 100 ohm

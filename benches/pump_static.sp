@@ -1,5 +1,6 @@
 * Pump bench, static currents: DC sweeps of the pump's output by a source through 100 ohm, for
-* trims 0, 6 and 15, with the pump switched up, then down. In DC the PFD's latch settles at its
+* trims 0, the bench's trim and 15, with the pump switched up, then down; operating points of
+* every trim; the same sweeps with the hold on. In DC the PFD's latch settles at its
 * metastable point (both outputs near vdd/2), so here kit inverters hold the pump's four switch
 * inputs at the rail levels that the latched PFD gives. Placeholders @...@ are filled by
 * benches/pump.sh.
@@ -23,7 +24,12 @@ Vsd sd 0 0
 Rsd sd sdi 1k
 Xid sdi vdd 0 dnb INVx2_ASAP7_75t_L
 Xidb dnb vdd 0 dn INVx2_ASAP7_75t_L
-Xcp vdd 0 up upb dn dnb vbn vbp t0 t1 t2 t3 out pasco_cp
+* the pump's hold input: a kit inverter pair whose input is a static level through 1 kohm
+Vhl hls 0 0
+Rhl hls hli 1k
+Xih hli vdd 0 hlb INVx2_ASAP7_75t_L
+Xihb hlb vdd 0 hl INVx2_ASAP7_75t_L
+Xcp vdd 0 up upb dn dnb vbn vbp t0 t1 t2 t3 out hl pasco_cp
 * bench boundary: the hold source through 100 ohm
 Vh hold 0 0.325
 Rh out hold 100

@@ -5,37 +5,40 @@
 * cscale; the kit has no resistors or capacitors. The one local net (mid, between R1 and C1)
 * carries {cwire}.
 *
-* Sizes: R1 = 10 kohm, C1 = 100 pF, C2 = 2 pF (zero at 159 kHz, C1/C2 = 50), for the
-* specification's 4 MHz closed-loop bandwidth from band 6's oscillator gain measured on the
-* transistor ring at tt (2.275 GHz/V at the middle of the control window with the phase mux as
-* the load: signoff sim signoff/pasco.toml vco --corner tt, run folder build/signoff/vco_tt3),
-* a pump current of 10 uA (trim 4 of a 1.25 uA unit: Icp = Iu*(4 + t)) and N = 12.8. The
-* type-II third-order loop
-*   G(s) = Icp*Kvco/N * (1 + s*R1*C1) / (s^2 * (C1 + C2) * (1 + s*R1*C1*C2/(C1 + C2)))
-* then has its closed-loop -3 dB bandwidth at 3.94 MHz, peaking 0.43 dB, unity gain at
-* 2.65 MHz with 68.5 degrees of phase margin; with R and C 20 % low (ff_cold) the peaking is
-* 0.72 dB, 20 % high (ss_hot) 0.41 dB (hand calculation of the equation above; the C++ loop
-* model that holds the bandwidth and peaking rows is not built yet).
-* Why so damped: the loop must settle a 1 ns phase error fast (the lock rows measure the mean
-* frequency over 100 reference cycles after a settle, and the transistor loop costs about a
-* minute of simulation for every 5 to 10 ns). A time-domain model of the linear loop (the
-* pump's mean current Icp*error/Tref into this filter, the ring's gain, phase integrated per
-* step of 0.5 ns), searched over R1 3 to 16 kohm, C1 20 to 140 pF, C1/C2 8 to 80 and Icp 10 to
-* 15 uA with the bandwidth held at 3.6 to 4.6 MHz and the peaking under 1.2 dB (1.5 dB with R and
-* C 20 % off), put this filter among the fastest: the mean frequency error of the 100 reference
-* cycles after a 250 ns settle is 54 ppm for the 1 ns step alone, 97 ppm with the preset's
-* frequency 0.1 % off and 139 ppm with 0.2 % (the previous filter, R1 5 kohm, C1 60 pF, C2 2 pF
-* with 21 uA, left 209 ppm after 300 ns for the step alone: docs/notes/loop-settling-tail.md).
-* Its price is a slow integral path: a preset 0.5 % off still leaves 130 to 190 ppm after
-* 250 ns, so the presets must be close (benches/loop_presets.txt).
+* Sizes: R1 = 20 kohm, C1 = 30 pF, C2 = 0.25 pF (zero at 265 kHz, pole at 32 MHz, C1/C2 = 120).
+* The loop holds K = Icp*Kvco/N at 1006 A*Hz/V (the sequencer's trim, spice/pasco_cp.sp: 5.66 uA
+* at band 6's 2.275 GHz/V and N = 12.8). The type-II third-order loop
+*   G(s) = K * (1 + s*R1*C1) / (s^2 * (C1 + C2) * (1 + s*R1*C1*C2/(C1 + C2)))
+* then has, at K exactly (hand calculation of the equation above; the C++ loop model that holds
+* the bandwidth and peaking rows is not built yet):
+*   R and C nominal (tt):       -3 dB bandwidth 3.83 MHz, peaking 0.54 dB, unity gain 3.17 MHz,
+*                               phase margin 79.6 degrees
+*   R and C 20 % low (ff_cold): 3.10 MHz, 0.92 dB
+*   R and C 20 % high (ss_hot): 4.78 MHz, 0.34 dB
+* With R and C 20 % off the bandwidth moves with R1 (the proportional path sets the crossover),
+* so the design centres it in the 3 to 5 MHz row: with K 3.8 % off either way (half a trim step
+* at the trims the loop uses) the span over the three scales is 3.01 to 5.01 MHz and the peaking
+* at most 0.95 dB.
+* Why these values: the loop must settle a 1 ns phase error fast (the lock rows take the mean
+* frequency over 100 reference cycles after a settle, and the transistor loop costs about a minute
+* of simulation for every 5 to 10 ns). In a time-domain model of the same linear loop (the pump's
+* mean current Icp*error/Tref into this filter, the ring's gain, integrated exactly in steps of
+* 0.5 ns), the mean frequency error of the 100 cycles that start 150 ns after the 1 ns step is
+* 36 ppm at nominal R and C, 93 ppm with them 20 % low and 0 ppm 20 % high, and the last time
+* that the 100-cycle mean is off by more than 200 ppm is 112, 132 and 92 ns after the step.
+* A search over R1 8 to 50 kohm, C1 5 to 100 pF, C2 0.25 to 3 pF and K (bandwidth centred in
+* 3 to 5 MHz over the scales and K 3.5 to 5 % off, peaking under 1.5 dB) found none faster:
+* the bandwidth row, not the filter, bounds the settling. The previous filter (R1 10 kohm,
+* C1 100 pF, C2 2 pF at K 1778) came to 2.96 MHz with R and C 20 % low, under the row, and left
+* 208 ppm at 150 ns there and -197 ppm 20 % high. C2 is small: a charge q a reference cycle
+* moves vctrl by q/C2 (0.4 mV for 0.1 fC), and the reference spur that it gives (its 250 MHz
+* component through C2 into the ring's gain) is near -65 dBc for 0.1 fC, by hand.
+* The development scripts of this calculation are not kept; the C++ model is to redo it.
 *
-* Measured: as the load of the pump in bench pump, and in the closed loop (bench loop, in CI's
-* `signoff run` and alone as `signoff sim signoff/pasco.toml loop --corner tt`): from a 1 ns
-* phase error the loop settles to -46.2 ppm at tt and -54.7 ppm at ss_hot over the 100 reference
-* cycles after a 150 ns settle (CI on commit 1cb4942; at ff_cold the run stops before lock:
-* docs/notes/loop-first-run-second-fb-edge.md).
+* Measured: as the load of the pump in bench pump (`signoff sim signoff/pasco.toml pump
+* --corner tt`); in the closed loop (bench loop) this filter has not been run yet.
 .subckt pasco_lpf vctrl vss
-.param r1=10k c1=100p c2=2p
+.param r1=20k c1=30p c2=0.25p
 R1 vctrl mid {r1*rscale}
 C1 mid vss {c1*cscale}
 C2 vctrl vss {c2*cscale}

@@ -7,8 +7,8 @@
 *   pasco_bias -> vbn/vbp (pump, LDO) and vref -> pasco_ldo -> vreg (ring supply)
 * ld of the mux is wired to tc, so the mux takes a new sel on the edge where the counter
 * takes a new n; fb rises on that same edge. The logic (MASH and divider control, outside
-* this netlist) is clocked by fb and drives n and sel through kit buffer cells, and band
-* and trim through the same kind of buffers.
+* this netlist) is clocked by fb and drives n and sel through kit buffer cells, and band,
+* trim and hold through the same kind of buffers.
 *
 * Ports:
 *   vdd vss        supply (0.70 V nominal) and ground
@@ -23,8 +23,10 @@
 *   fb             the divider's output, to the PFD and to the logic's clock
 *   clkout         the output clock to the serializer
 *   vctrl          the loop filter node, a port so that benches can preset and watch it
+*   hold           logic level: while high the pump holds vctrl at the middle of its window
+*                  (the sequencer's band search, spice/pasco_cp.sp); low in closed loop
 .subckt pasco_pll vdd vss en ref band0 band1 band2 band3 trim0 trim1 trim2 trim3
-+ n0 n1 n2 n3 sel0 sel1 sel2 rstb fb clkout vctrl
++ n0 n1 n2 n3 sel0 sel1 sel2 rstb fb clkout vctrl hold
 Xbias vdd vss en vbn vbp vref pasco_bias
 Xldo vdd vss en vref vbn vreg pasco_ldo
 Xvco vreg vss vctrl band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 pasco_vco
@@ -32,7 +34,7 @@ Xpmux vdd vss p0 p1 p2 p3 p4 p5 p6 p7 sel0 sel1 sel2 tc ck pasco_pmux
 Xcnt vdd vss ck n0 n1 n2 n3 rstb tc pasco_counter
 Xret vdd vss tc ck fb fbb pasco_retime
 Xpfd vdd vss ref fb up upb dn dnb rstb pasco_pfd
-Xcp vdd vss up upb dn dnb vbn vbp trim0 trim1 trim2 trim3 vctrl pasco_cp
+Xcp vdd vss up upb dn dnb vbn vbp trim0 trim1 trim2 trim3 vctrl hold pasco_cp
 Xlpf vctrl vss pasco_lpf
 Xob vdd vss p0 clkout pasco_outbuf
 .ends pasco_pll

@@ -12,7 +12,7 @@ gives what the others may rely on. Ports are in the order of the block's `.subck
   them (`pasco_pmux`, `pasco_outbuf`) restore full `vdd` swing in their first stage.
 - `vctrl`: the loop filter's node. The control window, the span over which the charge pump
   holds its current, is 0.15 to 0.50 V, which the ring bench sweeps. The pump's bench measured
-  0.102 to 0.583 V at tt, 0.082 to 0.640 V at ff_cold and 0.133 to 0.502 V at ss_hot at trim 6
+  0.101 to 0.586 V at tt, 0.081 to 0.643 V at ff_cold and 0.133 to 0.506 V at ss_hot at trim 9
   (spice/pasco_cp.sp).
 - Every local net carries `{cwire}` to `vss`. Resistors and capacitors are ideal,
   `{R*rscale}` and `{C*cscale}`.
@@ -24,14 +24,18 @@ gives what the others may rely on. Ports are in the order of the block's `.subck
 - Band code `b = 8*band3 + 4*band2 + 2*band1 + band0`: each set bit switches its binary share of
   the band capacitance onto every ring node, so a higher code gives a lower frequency.
 - Trim code `t = 8*trim3 + 4*trim2 + 2*trim1 + trim0`: pump current `Icp = Iu*(4 + t)`, with
-  `Iu` about 1.25 uA at typical (5 to 23.75 uA over the code; trim 4, 10 uA, is the design point
-  of the loop filter at band 6).
+  `Iu` about 0.41 uA at typical (1.72 to 7.88 uA over the code at tt; the sequencer picks the
+  trim that holds Icp*Kvco/N at the loop filter's design value, 1006 A*Hz/V: trim 9 at band 6
+  and N = 12.8 at tt with the gain of the loop's own deck).
+- `hold` (the pump's last port, and pasco_pll's): while high the pump holds `vctrl` at the
+  middle of its window through a switched resistor divider (the sequencer's band search, with
+  the PFD in reset); low in closed loop.
 
 ## Bias currents
 `pasco_bias` gives `vbn` and `vbp` as the gate voltages of diode-connected mirrors: `vbn` that
 of a 4-fin `nmos_lvt` sinking 10 uA, `vbp` that of a 4-fin `pmos_lvt` sourcing 10 uA, at
 typical (so 2.5 uA a fin; the pump's trim DAC is one-fin mirrors of `vbn`, and its output
-stacks carry half their sum, `Iu` = 1.25 uA a unit). `vref` sets the LDO's output.
+stacks carry 20/126 of their sum, `Iu` = 0.41 uA a unit). `vref` sets the LDO's output.
 
 ## Phases
 `p0..p7` are the ring's eight phases: `p(k)` lags `p(k-1)` by Tvco/8 and `p(k+4)` is the

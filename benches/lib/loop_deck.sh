@@ -39,7 +39,7 @@
 #   - the reference is a PULSE of 20 ps edges through 100 ohm into a kit buffer (BUFx4), whose
 #     output is the PLL's ref, so it arrives with a real source impedance and real edges;
 #   - en follows the supply through 1 kohm; band and trim are static DC levels (the preset),
-#     through 1 kohm source resistances;
+#     through 1 kohm source resistances, and so is the pump's vctrl hold, low throughout;
 #   - rstb, which releases the divider, the logic and the PFD, reaches them through a kit buffer
 #     (BUFx2);
 #   - the logic (pasco_logic, under d_cosim; rtl/pasco_logic.sv gives its vectors' bits) starts
@@ -85,9 +85,18 @@ _loop_boundary() {
     echo "Vtrim$i trimsrc$i 0 {$(( (TRIM >> i) & 1 ))*vdd}"
     echo "Rtrim$i trimsrc$i trim$i 1k"
   done
+  echo "* the pump's vctrl hold (the sequencer's, for band search): low for the whole run, through 1 kohm"
+  echo "Vvchold vcholdsrc 0 0"
+  echo "Rvchold vcholdsrc vchold 1k"
   echo "* reset of divider, logic and PFD, through a kit buffer"
   echo "$rstline"
   echo "Xrstbuf rstsrc vdd 0 rstb BUFx2_ASAP7_75t_L"
+}
+
+# The loop's top instance, the same in both decks.
+_loop_xpll() {
+  echo "Xpll vdd 0 en ref band0 band1 band2 band3 trim0 trim1 trim2 trim3"
+  echo "+ n0 n1 n2 n3 sel0 sel1 sel2 rstb fb clkout vctrl vchold pasco_pll"
 }
 
 write_loop_op_deck() {
@@ -114,8 +123,7 @@ write_loop_op_deck() {
     echo "Rfb lowsrc fb 1k"
     for i in 0 1 2 3; do echo "Rn$i lowsrc n$i 1k"; done
     for i in 0 1 2; do echo "Rs$i lowsrc sel$i 1k"; done
-    echo "Xpll vdd 0 en ref band0 band1 band2 band3 trim0 trim1 trim2 trim3"
-    echo "+ n0 n1 n2 n3 sel0 sel1 sel2 rstb fb clkout vctrl pasco_pll"
+    _loop_xpll
     echo "Cload clkout 0 50f"
     echo "* the loop filter held at the preset control voltage"
     echo "Vhold holdsrc 0 $VCTRL0"
@@ -233,8 +241,7 @@ write_loop_deck() {
     for i in 0 1 2 3; do echo "Xnbuf$i a_n$i vdd 0 n$i BUFx2_ASAP7_75t_L"; done
     for i in 0 1 2; do echo "Xsbuf$i a_s$i vdd 0 sel$i BUFx2_ASAP7_75t_L"; done
     fi
-    echo "Xpll vdd 0 en ref band0 band1 band2 band3 trim0 trim1 trim2 trim3"
-    echo "+ n0 n1 n2 n3 sel0 sel1 sel2 rstb fb clkout vctrl pasco_pll"
+    _loop_xpll
     echo "Cload clkout 0 50f"
     if [ -n "${IC:-}" ]; then
       echo "* held for the transient's operating point: the analog part at its own operating point,"

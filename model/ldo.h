@@ -1,0 +1,36 @@
+// Ldo: pasco_ldo with pasco_bias, as the ring's supply vreg.
+//
+// Start: en low holds vreg at 0; from en's rise at t_en, vreg = V (1 - exp(-(t - t_en)/tau))
+// with tau = t_start / ln(50), t_start the bench's time from en to vreg within 2 % of V.
+// Ripple: a sinusoid of a (V peak) and frequency f on vdd reaches vreg as
+//     vreg_ripple(t) = a |H(f)| cos(2 pi f t),
+// |H| the measured rejection at 1, 10 and 100 MHz, interpolated in dB against log f and held
+// at the end values outside 1 to 100 MHz. The rejection's phase is not measured and not
+// modelled (vreg's ripple is taken in phase with vdd's). Not modelled: the ring's own current
+// pulses on vreg, the start's overshoot, the load regulation.
+// Parameters: ldo_vreg_v, ldo_start_ns, ldo_psrr_1mhz_db, ldo_psrr_10mhz_db, ldo_psrr_100mhz_db
+// (bench ldo's vreg_v, start_ns and psrr_*_db).
+#pragma once
+
+#include "params.h"
+
+namespace pasco {
+
+class Ldo {
+public:
+    explicit Ldo(const ParamFile& p);
+    void set_ripple(double amp_v_peak, double freq_hz) { amp_ = amp_v_peak; fr_ = freq_hz; }
+    void enable(double t) { if (!on_) { on_ = true; t_en_ = t; } }
+    void disable() { on_ = false; }
+    void preset_on() { on_ = true; t_en_ = -1.0; }  // up and settled since long before t = 0
+    double vreg(double t) const;
+    double nominal() const { return v_; }
+    double rejection(double freq_hz) const;  // |H(f)| as a ratio
+private:
+    double v_, tau_, h1_, h10_, h100_;
+    double amp_ = 0.0, fr_ = 0.0;
+    bool on_ = false;
+    double t_en_ = 0.0;
+};
+
+}  // namespace pasco

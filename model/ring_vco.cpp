@@ -1,0 +1,97 @@
+#include "ring_vco.h"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+#include <string>
+
+namespace pasco {
+
+const std::array<double, 5> RingVco::kTableV = {0.15, 0.25, 0.325, 0.40, 0.50};
+static const char* kTableName[5] = {"0p15", "0p25", "0p325", "0p4", "0p5"};
+
+Pchip::Pchip(std::vector<double> x, std::vector<double> y) : x_(std::move(x)), y_(std::move(y)) {
+    const size_t n = x_.size();
+    if (n < 2 || y_.size() != n) throw std::invalid_argument("Pchip: need two points or more");
+    std::vector<double> h(n - 1), s(n - 1);
+    for (size_t i = 0; i + 1 < n; ++i) {
+        h[i] = x_[i + 1] - x_[i];
+        if (!(h[i] > 0)) throw std::invalid_argument("Pchip: abscissae must rise");
+        s[i] = (y_[i + 1] - y_[i]) / h[i];
+    }
+    d_.assign(n, 0.0);
+    if (n == 2) {
+        d_[0] = d_[1] = s[0];
+        return;
+    }
+    for (size_t i = 1; i + 1 < n; ++i) {
+        if (s[i - 1] * s[i] <= 0) {
+            d_[i] = 0;
+        } else {  // weighted harmonic mean (Fritsch-Butland form used by pchip)
+            const double w1 = 2 * h[i] + h[i - 1], w2 = h[i] + 2 * h[i - 1];
+            d_[i] = (w1 + w2) / (w1 / s[i - 1] + w2 / s[i]);
+        }
+    }
+    auto end = [](double h0, double h1, double s0, double s1) {
+        double d = ((2 * h0 + h1) * s0 - h0 * s1) / (h0 + h1);
+        if (d * s0 <= 0) d = 0;
+        else if (s0 * s1 <= 0 && std::fabs(d) > std::fabs(3 * s0)) d = 3 * s0;
+        return d;
+    };
+    d_[0] = end(h[0], h[1], s[0], s[1]);
+    d_[n - 1] = end(h[n - 2], h[n - 3], s[n - 2], s[n - 3]);
+}
+
+double Pchip::operator()(double x) const {
+    const size_t n = x_.size();
+    if (x <= x_[0]) return y_[0] + d_[0] * (x - x_[0]);
+    if (x >= x_[n - 1]) return y_[n - 1] + d_[n - 1] * (x - x_[n - 1]);
+    size_t i = std::upper_bound(x_.begin(), x_.end(), x) - x_.begin() - 1;
+    const double h = x_[i + 1] - x_[i], t = (x - x_[i]) / h;
+    const double h00 = (1 + 2 * t) * (1 - t) * (1 - t), h10 = t * (1 - t) * (1 - t);
+    const double h01 = t * t * (3 - 2 * t), h11 = t * t * (t - 1);
+    return h00 * y_[i] + h10 * h * d_[i] + h01 * y_[i + 1] + h11 * h * d_[i + 1];
+}
+
+double Pchip::slope(double x) const {
+    const size_t n = x_.size();
+    if (x <= x_[0]) return d_[0];
+    if (x >= x_[n - 1]) return d_[n - 1];
+    size_t i = std::upper_bound(x_.begin(), x_.end(), x) - x_.begin() - 1;
+    const double h = x_[i + 1] - x_[i], t = (x - x_[i]) / h;
+    const double dh00 = 6 * t * t - 6 * t, dh10 = 3 * t * t - 4 * t + 1;
+    const double dh01 = -6 * t * t + 6 * t, dh11 = 3 * t * t - 2 * t;
+    return (dh00 * y_[i] + dh01 * y_[i + 1]) / h + dh10 * d_[i] + dh11 * d_[i + 1];
+}
+
+static FmNoise make_noise(const ParamFile& p, uint64_t seed, bool noisy) {
+    const double l = p.get("vco_pn_dbc_hz", -250.0, -20.0);
+    const double fm = p.get("vco_pn_offset_mhz", 1e-3, 1e4) * 1e6;
+    const double fc = p.get("vco_pn_flicker_corner_mhz", 0.0, 1e4) * 1e6;
+    return FmNoise(noisy ? white_fm_from_phase_noise(l, fm) : 0.0, fc, seed);
+}
+
+RingVco::RingVco(const ParamFile& p, uint64_t seed, bool noisy)
+    : vreg_table_(p.get("vco_table_vreg_v", 0.1, 2.0)),
+      kvreg_(p.get("vco_kvreg_ghz_per_v", -1e3, 1e3) * 1e9),
+      noise_(make_noise(p, seed, noisy)) {
+    for (int b = 0; b < kBands; ++b) {
+        std::vector<double> x(kTableV.begin(), kTableV.end()), y;
+        for (int k = 0; k < 5; ++k) {
+            std::string key = "vco_f_b" + std::to_string(b) + "_" + kTableName[k] + "_ghz";
+            y.push_back(p.get(key, 0.01, 100.0));
+        }
+        for (int k = 1; k < 5; ++k)
+            if (!(y[k] > y[k - 1]))
+                throw ParamError("parameter file " + p.name() + ": band " + std::to_string(b) +
+                                 "'s frequency does not rise with vctrl (the gain must be positive)");
+        tables_[b] = Pchip(x, y);
+    }
+}
+
+double RingVco::freq(int band, double vctrl, double vreg) const {
+    const double f = tables_[band](vctrl) * 1e9 + kvreg_ * (vreg - vreg_table_);
+    return std::max(f, 0.0);
+}
+
+}  // namespace pasco

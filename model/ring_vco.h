@@ -1,0 +1,62 @@
+// RingVco: pasco_vco behind pasco_ldo, as a phase in cycles (p0's rising edge at each integer).
+//
+// Frequency, for band b (0..15, higher code lower frequency):
+//     f(t) = f_b(vctrl) + kvreg * (vreg - vreg_table) + df_noise(t)
+// f_b is the band's measured frequency against vctrl at the vco bench's five control
+// voltages (0.15, 0.25, 0.325, 0.40, 0.50 V), interpolated by a monotone piecewise cubic
+// (Fritsch-Carlson) and continued outside the window by straight lines with the end slopes;
+// it never goes below zero. vreg_table is vreg in the run that measured f_b, kvreg the
+// ring's frequency against vreg, so that ripple on vdd reaches the frequency through the
+// LDO's rejection (Ldo). df_noise is the ring's phase noise as a frequency noise (FmNoise):
+// white FM from L at one offset, flicker FM below a corner. Not modelled: the ISF weighting of
+// each device's .noise source at the cycle's bias points (the bench must give L directly),
+// the bands' change with temperature within a run, the ring's own supply current.
+// Phase: dphi/dt = f(t) (Loop integrates it between events).
+// Parameters:
+//   vco_f_b<b>_<v>_ghz   (b 0..15, v in 0p15 0p25 0p325 0p4 0p5)  bench vco's f_b<b>_<v>_ghz
+//   vco_table_vreg_v     bench vco's vreg_v
+//   vco_kvreg_ghz_per_v  frequency against vreg (a ring bench sweeping vreg; none yet)
+//   vco_pn_dbc_hz, vco_pn_offset_mhz, vco_pn_flicker_corner_mhz   phase noise
+#pragma once
+
+#include <array>
+#include <vector>
+
+#include "noise.h"
+#include "params.h"
+
+namespace pasco {
+
+// A monotone piecewise-cubic interpolant (Fritsch-Carlson) with linear ends.
+class Pchip {
+public:
+    Pchip() = default;
+    Pchip(std::vector<double> x, std::vector<double> y);
+    double operator()(double x) const;
+    double slope(double x) const;
+private:
+    std::vector<double> x_, y_, d_;
+};
+
+class RingVco {
+public:
+    static constexpr int kBands = 16;
+    static const std::array<double, 5> kTableV;   // the vco bench's control voltages
+
+    RingVco(const ParamFile& p, uint64_t seed, bool noisy);
+
+    // The clean frequency (Hz) of band b at vctrl and vreg.
+    double freq(int band, double vctrl, double vreg) const;
+    // d f / d vctrl (Hz/V) of band b at vctrl: the oscillator gain.
+    double kvco(int band, double vctrl) const { return tables_[band].slope(vctrl) * 1e9; }
+    // The noise offset (Hz) to hold over the next step of h seconds.
+    double noise_step(double h) { return noise_.step(h); }
+    double table_vreg() const { return vreg_table_; }
+
+private:
+    std::array<Pchip, kBands> tables_;
+    double vreg_table_, kvreg_;
+    FmNoise noise_;
+};
+
+}  // namespace pasco

@@ -1,0 +1,359 @@
+#include "run.h"
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <complex>
+#include <fstream>
+#include <iomanip>
+#include <limits>
+#include <ostream>
+#include <sstream>
+#include <stdexcept>
+#include <vector>
+
+#include "constants.h"
+#include "ldo.h"
+#include "loop.h"
+#include "ring_vco.h"
+#include "small_signal.h"
+#include "stub_core.h"
+#ifdef PASCO_HAVE_VERILATED
+#include "verilated_core.h"
+#endif
+
+namespace pasco {
+
+bool have_verilated_core() {
+#ifdef PASCO_HAVE_VERILATED
+    return true;
+#else
+    return false;
+#endif
+}
+
+std::unique_ptr<Core> make_core(const std::string& kind) {
+    if (kind == "stub") return std::make_unique<StubCore>();
+#ifdef PASCO_HAVE_VERILATED
+    if (kind == "verilated") return std::make_unique<VerilatedCore>();
+#endif
+    throw std::runtime_error("core \"" + kind + "\" is not built into this program (the RTL's pasco_core was not Verilated)");
+}
+
+void choose_preset(const ParamFile& p, double nf, int& band, double& vctrl) {
+    RingVco vco(p, 0, false);
+    Ldo ldo(p);
+    const double fref = p.get("ref_freq_mhz") * 1e6;
+    const double target = nf * fref;
+    if (band < 0) {
+        double best = 1e300;
+        for (int b = 0; b < RingVco::kBands; ++b) {
+            const double d = std::fabs(vco.freq(b, 0.325, ldo.nominal()) - target);
+            if (d < best) { best = d; band = b; }
+        }
+    }
+    double lo = 0.0, hi = p.get("vdd_v");
+    if (vco.freq(band, lo, ldo.nominal()) > target || vco.freq(band, hi, ldo.nominal()) < target)
+        throw std::runtime_error("preset: band " + std::to_string(band) + " cannot reach the ratio's frequency");
+    for (int k = 0; k < 100; ++k) {
+        const double mid = 0.5 * (lo + hi);
+        if (vco.freq(band, mid, ldo.nominal()) < target) lo = mid; else hi = mid;
+    }
+    vctrl = 0.5 * (lo + hi);
+}
+
+static double nf_of(int m, long f) { return m + static_cast<double>(f) / 524288.0; }
+
+namespace {
+
+struct Built {
+    std::unique_ptr<Core> core;
+    std::unique_ptr<Loop> loop;
+    CoreSetup setup;
+};
+
+Built build(const ParamFile& p, const Scenario& s, int m, long f, Mode mode) {
+    Built b;
+    b.core = make_core(s.core);
+    LoopConfig cfg;
+    cfg.noisy = s.noise;
+    cfg.seed = static_cast<uint64_t>(s.seed);
+    cfg.ripple_v_pp = s.ripple_mv_pp * 1e-3;
+    cfg.ripple_hz = s.ripple_mhz * 1e6;
+    cfg.preset = s.start == "preset";
+    cfg.phase_error = s.phase_error_ns * 1e-9;
+    b.setup.mode = mode;
+    b.setup.m = m;
+    b.setup.f = static_cast<uint32_t>(f);
+    b.setup.spread_depth = s.spread_depth_pct / 100.0;
+    b.setup.preset = cfg.preset;
+    b.setup.trim = s.preset_trim;
+    if (cfg.preset) {
+        int band = s.preset_band;
+        double v = s.preset_vctrl_v;
+        double vv;
+        choose_preset(p, mode == Mode::Integer ? m : nf_of(m, f), band, vv);
+        if (v < 0) v = vv;
+        b.setup.band = band;
+        cfg.preset_vctrl = v;
+    }
+    b.loop = std::make_unique<Loop>(p, *b.core, cfg);
+    p.require_all_used();
+    return b;
+}
+
+struct Trace {
+    std::vector<double> t, f, v;
+    std::vector<CoreOutputs> o;
+};
+
+// Mean of f over the `w` cycles that end at index i (inclusive).
+double window_mean(const std::vector<double>& f, size_t i, int w) {
+    const size_t a = i + 1 >= static_cast<size_t>(w) ? i + 1 - w : 0;
+    double s = 0;
+    for (size_t k = a; k <= i; ++k) s += f[k];
+    return s / static_cast<double>(i + 1 - a);
+}
+
+std::string fmt(double x, int prec = 6) {
+    if (!std::isfinite(x)) return "none";
+    std::ostringstream o;
+    o << std::setprecision(prec) << x;
+    return o.str();
+}
+
+}  // namespace
+
+int run_transient(const ParamFile& p, const Scenario& s, std::ostream& out) {
+    const auto wall0 = std::chrono::steady_clock::now();
+    Built b = build(p, s, s.m, s.f, s.mode);
+    Loop& loop = *b.loop;
+    const double fref = loop.reference().freq();
+    Trace tr;
+    std::ofstream series;
+    if (!s.series.empty()) {
+        series.open(s.series);
+        if (!series) throw std::runtime_error("cannot write the series file " + s.series);
+        series << "# t_us f_vco_hz vctrl_v band trim lock ldo_en vc_hold div_rstb  (f_vco: the ring's mean frequency over the reference cycle that ends at t)\n";
+        series << std::setprecision(10);
+    }
+    long kseries = 0;
+    loop.on_ref = [&](const RefSample& r) {
+        tr.t.push_back(r.t);
+        tr.f.push_back(r.f_avg);
+        tr.v.push_back(r.vctrl);
+        tr.o.push_back(r.out);
+        if (series.is_open() && (kseries++ % s.series_every) == 0)
+            series << r.t * 1e6 << ' ' << r.f_avg << ' ' << r.vctrl << ' ' << r.out.band << ' ' << r.out.trim << ' '
+                   << r.out.lock << ' ' << r.out.ldo_en << ' ' << r.out.vc_hold << ' ' << r.out.div_rstb << '\n';
+    };
+    loop.start(b.setup);
+    const double t_end = s.t_end_us * 1e-6;
+    const bool step = s.step_time_us >= 0 && s.step_time_us * 1e-6 < t_end;
+    size_t k_step = 0;
+    if (step) {
+        loop.run_until(s.step_time_us * 1e-6);
+        k_step = tr.t.size();
+        loop.set_word(s.step_m, static_cast<uint32_t>(s.step_f));
+    }
+    loop.run_until(t_end);
+    const double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - wall0).count();
+
+    const double nf0 = s.mode == Mode::Integer ? s.m : nf_of(s.m, s.f);
+    const double nf1 = step ? (s.mode == Mode::Integer ? s.step_m : nf_of(s.step_m, s.step_f)) : nf0;
+    const size_t n = tr.t.size();
+    if (n < static_cast<size_t>(s.window_cycles) + 2) throw std::runtime_error("the run is shorter than the mean frequency's window");
+
+    out << "core = " << b.core->name() << "\n";
+    out << "start = " << s.start << "\n";
+    out << "n_f = " << fmt(nf1, 10) << "\n";
+    out << "t_end_us = " << fmt(s.t_end_us) << "\n";
+    // The core's lock: the first reference edge after which it stays high to the end.
+    double t_lock = NAN;
+    for (size_t k = n; k-- > 0;) {
+        if (!tr.o[k].lock) break;
+        t_lock = tr.t[k];
+    }
+    out << "lock_time_us = " << fmt(t_lock * 1e6) << "\n";
+    // Settling: the last reference edge at which the window's mean frequency is off by more
+    // than the tolerance (against the ratio in force), after the start or the step.
+    auto settle_after = [&](size_t k0, double nf) {
+        const double target = nf * fref;
+        double t_last = std::numeric_limits<double>::quiet_NaN();
+        for (size_t k = k0 + s.window_cycles; k < n; ++k) {
+            const double e = (window_mean(tr.f, k, s.window_cycles) / target - 1) * 1e6;
+            if (std::fabs(e) > s.settle_tol_ppm) t_last = tr.t[k];
+        }
+        const double e_end = (window_mean(tr.f, n - 1, s.window_cycles) / target - 1) * 1e6;
+        if (std::fabs(e_end) > s.settle_tol_ppm) return std::numeric_limits<double>::quiet_NaN();  // not settled by the end
+        return std::isfinite(t_last) ? t_last - (k0 ? tr.t[k0] : 0.0) : 0.0;
+    };
+    if (s.mode != Mode::Spread) {
+        const double e = (window_mean(tr.f, n - 1, s.window_cycles) / (nf1 * fref) - 1) * 1e6;
+        out << "freq_error_ppm = " << fmt(e) << "\n";
+        out << "freq_error_abs_ppm = " << fmt(std::fabs(e)) << "\n";
+        out << "settle_time_us = " << fmt(settle_after(0, step ? nf0 : nf1) * 1e6) << "\n";
+        if (step) out << "settle_after_step_us = " << fmt(settle_after(k_step, nf1) * 1e6) << "\n";
+    } else {
+        // Over the last whole triangle (8000 reference cycles): the window mean's largest and
+        // smallest frequency, and their depth.
+        const size_t per = 8000;
+        if (n < per + s.window_cycles) {
+            out << "spread_depth_pct = none\n";
+        } else {
+            double fmax = 0, fmin = 1e300, fsum = 0;
+            for (size_t k = n - per; k < n; ++k) {
+                const double m = window_mean(tr.f, k, s.window_cycles);
+                fmax = std::max(fmax, m);
+                fmin = std::min(fmin, m);
+                fsum += tr.f[k];
+            }
+            out << "spread_fmax_hz = " << fmt(fmax, 10) << "\n";
+            out << "spread_fmin_hz = " << fmt(fmin, 10) << "\n";
+            out << "spread_depth_pct = " << fmt((fmax - fmin) / (nf1 * fref) * 100) << "\n";
+            out << "spread_mean_error_ppm = " << fmt((fsum / per / (nf1 * fref * (1 - s.spread_depth_pct / 200)) - 1) * 1e6) << "\n";
+        }
+    }
+    const CoreOutputs& o = loop.outputs();
+    out << "final_vctrl_v = " << fmt(loop.vctrl()) << "\n";
+    out << "final_band = " << o.band << "\n";
+    out << "final_trim = " << o.trim << "\n";
+    out << "lock = " << o.lock << "\n";
+    out << "lol = " << o.lol << "\n";
+    out << "cal_fail = " << o.cal_fail << "\n";
+    out << "divider_timing_violations = " << loop.divider_timing_violations() << "\n";
+    out << "events = " << loop.events() << "\n";
+    out << "wall_s = " << fmt(wall, 4) << "\n";
+    out << "speed_us_per_s = " << fmt(s.t_end_us / wall, 4) << "\n";
+    return 0;
+}
+
+namespace {
+
+// The transfer from the reference's phase to fb's at fm, from a run already locked: the
+// reference is modulated by amp seconds at fm; after a settle, the complex amplitudes of the
+// modulation and of fb's edge displacement over whole periods give H = Cf / Cr.
+std::complex<double> measure_h(Loop& loop, double fm, double amp, double settle, double measure) {
+    const double t0 = loop.time();
+    Reference& ref = loop.reference();
+    ref.set_modulation(amp, fm, t0);
+    loop.run_until(t0 + std::max(settle, 3.0 / fm));
+    const double tm = loop.time();
+    const double len = std::ceil(std::max(measure, 4.0 / fm) * fm) / fm;
+    std::vector<double> tfb, tref;
+    loop.on_fb = [&](double t, int64_t) { tfb.push_back(t); };
+    loop.on_ref = [&](const RefSample& r) { tref.push_back(ref.ideal(r.k)); };
+    loop.run_until(tm + len);
+    loop.on_fb = nullptr;
+    loop.on_ref = nullptr;
+    ref.set_modulation(0.0, 0.0, 0.0);
+    const double T = ref.period();
+    const size_t nfb = tfb.size();
+    if (nfb < 16) throw std::runtime_error("bandwidth: too few fb edges in the window");
+    // fb's displacement against a uniform grid; the mean is removed.
+    std::vector<double> e(nfb), ti(nfb);
+    double mean = 0;
+    for (size_t j = 0; j < nfb; ++j) {
+        ti[j] = tfb[0] + static_cast<double>(j) * T;
+        e[j] = tfb[j] - ti[j];
+        mean += e[j];
+    }
+    mean /= static_cast<double>(nfb);
+    std::complex<double> cf = 0, cr = 0;
+    const double w = 2 * kPi * fm;
+    for (size_t j = 0; j < nfb; ++j) cf += (e[j] - mean) * std::polar(1.0, -w * ti[j]);
+    for (double t : tref) cr += Reference::modulation_at(t, amp, fm, t0) * std::polar(1.0, -w * t);
+    cr *= static_cast<double>(nfb) / static_cast<double>(tref.size());
+    return cf / cr;
+}
+
+}  // namespace
+
+int run_bandwidth(const ParamFile& p, const Scenario& s, std::ostream& out) {
+    const auto wall0 = std::chrono::steady_clock::now();
+    double sim_total = 0;
+    double bw_min = 1e300, bw_max = 0, pk_max = -1e300;
+    std::ofstream series;
+    if (!s.series.empty()) {
+        series.open(s.series);
+        if (!series) throw std::runtime_error("cannot write the series file " + s.series);
+        series << "# m f_mod_hz h_mag_db h_phase_deg  (the linearised run's transfer, reference phase to fb)\n";
+    }
+    int fails = 0;
+    for (int m : s.bw_m) {
+        Built b = build(p, s, m, 0, Mode::Integer);
+        Loop& loop = *b.loop;
+        const double fref = loop.reference().freq();
+        std::vector<double> f;
+        loop.on_ref = [&](const RefSample& r) { f.push_back(r.f_avg); };
+        loop.start(b.setup);
+        loop.run_until(s.bw_lock_us * 1e-6);
+        loop.on_ref = nullptr;
+        const std::string k = "_m" + std::to_string(m);
+        const double err = (window_mean(f, f.size() - 1, s.window_cycles) / (m * fref) - 1) * 1e6;
+        out << "bw" << k << "_lock_error_ppm = " << fmt(err) << "\n";
+        if (std::fabs(err) > s.settle_tol_ppm) {
+            out << "bw" << k << "_mhz = none\n";
+            ++fails;
+            continue;
+        }
+        const CoreOutputs o = loop.outputs();
+        const double v = loop.vctrl();
+        SmallSignal ss{loop.pump().icp(v), loop.vco().kvco(o.band, v), static_cast<double>(m),
+                       loop.filter().r1(), loop.filter().c1(), loop.filter().c2()};
+        out << "bw" << k << "_band = " << o.band << "\n";
+        out << "bw" << k << "_trim = " << o.trim << "\n";
+        out << "bw" << k << "_vctrl_v = " << fmt(v) << "\n";
+        out << "bw" << k << "_icp_ua = " << fmt(ss.icp_a * 1e6) << "\n";
+        out << "bw" << k << "_kvco_ghz_per_v = " << fmt(ss.kvco_hz_per_v * 1e-9) << "\n";
+        out << "bw" << k << "_eq_mhz = " << fmt(ss.bandwidth() * 1e-6) << "\n";
+        out << "peaking" << k << "_eq_db = " << fmt(ss.peaking_db(), 4) << "\n";
+        out << "pm" << k << "_eq_deg = " << fmt(ss.phase_margin_deg(), 4) << "\n";
+        // The linearised run: |H| on a logarithmic sweep, then bisection on the -3 dB crossing.
+        const double amp = s.bw_pm_ps * 1e-12;
+        std::vector<double> fm(s.bw_points), db(s.bw_points);
+        for (int i = 0; i < s.bw_points; ++i) {
+            fm[i] = s.bw_f_min_mhz * 1e6 * std::pow(s.bw_f_max_mhz / s.bw_f_min_mhz, i / (s.bw_points - 1.0));
+            const std::complex<double> h = measure_h(loop, fm[i], amp, s.bw_settle_us * 1e-6, s.bw_measure_us * 1e-6);
+            db[i] = 20 * std::log10(std::abs(h));
+            if (series.is_open()) series << m << ' ' << fm[i] << ' ' << db[i] << ' ' << std::arg(h) * 180 / kPi << '\n';
+        }
+        const double m3 = 10 * std::log10(0.5);
+        int ic = -1;
+        for (int i = 0; i + 1 < s.bw_points; ++i)
+            if (db[i] >= m3 && db[i + 1] < m3) ic = i;
+        double bw = NAN;
+        if (ic >= 0) {
+            double lo = fm[ic], hi = fm[ic + 1];
+            for (int it = 0; it < 5; ++it) {
+                const double mid = std::sqrt(lo * hi);
+                const double d = 20 * std::log10(std::abs(measure_h(loop, mid, amp, s.bw_settle_us * 1e-6, s.bw_measure_us * 1e-6)));
+                if (d >= m3) lo = mid; else hi = mid;
+            }
+            bw = std::sqrt(lo * hi);
+        }
+        // Peaking: the largest point, refined by a parabola in log f through it and its neighbours.
+        int ib = static_cast<int>(std::max_element(db.begin(), db.end()) - db.begin());
+        double pk = db[ib];
+        if (ib > 0 && ib + 1 < s.bw_points) {
+            const double y0 = db[ib - 1], y1 = db[ib], y2 = db[ib + 1];
+            const double den = y0 - 2 * y1 + y2;
+            if (den < 0) pk = y1 - (y2 - y0) * (y2 - y0) / (8 * den);
+        }
+        out << "bw" << k << "_run_mhz = " << fmt(bw * 1e-6) << "\n";
+        out << "peaking" << k << "_run_db = " << fmt(pk, 4) << "\n";
+        if (std::isfinite(bw)) { bw_min = std::min(bw_min, bw); bw_max = std::max(bw_max, bw); }
+        else ++fails;
+        pk_max = std::max(pk_max, pk);
+        sim_total += loop.time();
+    }
+    const double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - wall0).count();
+    out << "bw_min_mhz = " << fmt(bw_min < 1e300 ? bw_min * 1e-6 : NAN) << "\n";
+    out << "bw_max_mhz = " << fmt(bw_max > 0 ? bw_max * 1e-6 : NAN) << "\n";
+    out << "peaking_max_db = " << fmt(pk_max > -1e300 ? pk_max : NAN, 4) << "\n";
+    out << "wall_s = " << fmt(wall, 4) << "\n";
+    out << "speed_us_per_s = " << fmt(sim_total * 1e6 / wall, 4) << "\n";
+    return fails;
+}
+
+}  // namespace pasco

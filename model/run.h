@@ -1,0 +1,28 @@
+// The model's analyses: a transient scenario and the bandwidth analysis. Each prints
+// `key = value` lines to `out`.
+#pragma once
+
+#include <iosfwd>
+#include <memory>
+
+#include "core.h"
+#include "params.h"
+#include "scenario.h"
+
+namespace pasco {
+
+// A new core of the scenario's kind ("verilated" fails if the model was built without it).
+std::unique_ptr<Core> make_core(const std::string& kind);
+bool have_verilated_core();
+
+// Prints the transient figures (see the program's usage). Returns the number of failures of
+// the run itself (0 when it ran to its end).
+int run_transient(const ParamFile& p, const Scenario& s, std::ostream& out);
+int run_bandwidth(const ParamFile& p, const Scenario& s, std::ostream& out);
+
+// The preset start's band and control voltage for ratio nf: the band whose frequency at the
+// middle of the control window (0.325 V) is nearest nf f_ref, and the vctrl at which that band
+// gives nf f_ref at the LDO's vreg (bisection on the ring's table).
+void choose_preset(const ParamFile& p, double nf, int& band, double& vctrl);
+
+}  // namespace pasco

@@ -1,0 +1,99 @@
+#include "scenario.h"
+
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+
+#include "params.h"
+
+namespace pasco {
+
+static double as_num(const std::string& v, const std::string& key, const std::string& where) {
+    double x;
+    if (!parse_number(v, x)) throw std::runtime_error(where + ": " + key + " = \"" + v + "\" is not a number");
+    return x;
+}
+static long as_int(const std::string& v, const std::string& key, const std::string& where) {
+    const double x = as_num(v, key, where);
+    if (x != static_cast<double>(static_cast<long>(x))) throw std::runtime_error(where + ": " + key + " = \"" + v + "\" is not an integer");
+    return static_cast<long>(x);
+}
+static std::string one_of(const std::string& v, const std::string& key, const std::string& where,
+                          std::initializer_list<const char*> ok) {
+    for (const char* o : ok)
+        if (v == o) return v;
+    std::string list;
+    for (const char* o : ok) list += std::string(list.empty() ? "" : " | ") + o;
+    throw std::runtime_error(where + ": " + key + " = \"" + v + "\" is not one of " + list);
+}
+
+void Scenario::set(const std::string& key, const std::string& v, const std::string& where) {
+    if (key == "analysis") analysis = one_of(v, key, where, {"transient", "bandwidth"});
+    else if (key == "core") core = one_of(v, key, where, {"verilated", "stub"});
+    else if (key == "start") start = one_of(v, key, where, {"cold", "preset"});
+    else if (key == "mode") {
+        const std::string s = one_of(v, key, where, {"integer", "fractional", "spread"});
+        mode = s == "integer" ? Mode::Integer : s == "fractional" ? Mode::Fractional : Mode::Spread;
+    } else if (key == "m") m = static_cast<int>(as_int(v, key, where));
+    else if (key == "f") f = as_int(v, key, where);
+    else if (key == "spread_depth_pct") spread_depth_pct = as_num(v, key, where);
+    else if (key == "preset_band") preset_band = static_cast<int>(as_int(v, key, where));
+    else if (key == "preset_trim") preset_trim = static_cast<int>(as_int(v, key, where));
+    else if (key == "preset_vctrl_v") preset_vctrl_v = as_num(v, key, where);
+    else if (key == "phase_error_ns") phase_error_ns = as_num(v, key, where);
+    else if (key == "t_end_us") t_end_us = as_num(v, key, where);
+    else if (key == "step_time_us") step_time_us = as_num(v, key, where);
+    else if (key == "step_m") step_m = static_cast<int>(as_int(v, key, where));
+    else if (key == "step_f") step_f = as_int(v, key, where);
+    else if (key == "ripple_mv_pp") ripple_mv_pp = as_num(v, key, where);
+    else if (key == "ripple_mhz") ripple_mhz = as_num(v, key, where);
+    else if (key == "noise") noise = as_int(v, key, where) != 0;
+    else if (key == "seed") seed = as_int(v, key, where);
+    else if (key == "window_cycles") window_cycles = static_cast<int>(as_int(v, key, where));
+    else if (key == "settle_tol_ppm") settle_tol_ppm = as_num(v, key, where);
+    else if (key == "series") series = v;
+    else if (key == "series_every") series_every = static_cast<int>(as_int(v, key, where));
+    else if (key == "bw_m") {
+        bw_m.clear();
+        std::istringstream in(v);
+        std::string w;
+        while (in >> w) bw_m.push_back(static_cast<int>(as_int(w, key, where)));
+        if (bw_m.empty()) throw std::runtime_error(where + ": bw_m is empty");
+    } else if (key == "bw_pm_ps") bw_pm_ps = as_num(v, key, where);
+    else if (key == "bw_f_min_mhz") bw_f_min_mhz = as_num(v, key, where);
+    else if (key == "bw_f_max_mhz") bw_f_max_mhz = as_num(v, key, where);
+    else if (key == "bw_points") bw_points = static_cast<int>(as_int(v, key, where));
+    else if (key == "bw_settle_us") bw_settle_us = as_num(v, key, where);
+    else if (key == "bw_measure_us") bw_measure_us = as_num(v, key, where);
+    else if (key == "bw_lock_us") bw_lock_us = as_num(v, key, where);
+    else throw std::runtime_error(where + ": unknown scenario key \"" + key + "\"");
+}
+
+Scenario Scenario::load(const std::string& path, const std::vector<std::string>& overrides) {
+    Scenario s;
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error("scenario file " + path + ": cannot be opened");
+    std::string line;
+    int no = 0;
+    while (std::getline(in, line)) {
+        ++no;
+        std::string body = trim(line.substr(0, line.find('#')));
+        if (body.empty()) continue;
+        const std::string where = "scenario file " + path + ", line " + std::to_string(no);
+        const size_t eq = body.find('=');
+        if (eq == std::string::npos) throw std::runtime_error(where + ": no '=' in \"" + body + "\"");
+        s.set(trim(body.substr(0, eq)), trim(body.substr(eq + 1)), where);
+    }
+    for (const auto& o : overrides) {
+        const size_t eq = o.find('=');
+        if (eq == std::string::npos) throw std::runtime_error("command line: \"" + o + "\" is not key=value");
+        s.set(trim(o.substr(0, eq)), trim(o.substr(eq + 1)), "command line");
+    }
+    if (s.m < 9 || s.m > 14) throw std::runtime_error("scenario: m = " + std::to_string(s.m) + " is outside 9..14");
+    if (s.f < 0 || s.f >= (1L << 19)) throw std::runtime_error("scenario: f is outside 0 .. 2^19-1");
+    if (s.step_f < 0 || s.step_f >= (1L << 19)) throw std::runtime_error("scenario: step_f is outside 0 .. 2^19-1");
+    if (s.window_cycles < 1 || s.series_every < 1 || s.bw_points < 2) throw std::runtime_error("scenario: window_cycles, series_every must be >= 1 and bw_points >= 2");
+    return s;
+}
+
+}  // namespace pasco

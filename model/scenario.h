@@ -1,0 +1,67 @@
+// Scenario: what a run of the model does, read from a `key = value` file (the same syntax as
+// the parameter file, but values may be words) with overrides from the command line. Every
+// key has a default (a scenario is the user's choice, not a measured figure); an unknown key,
+// a garbled line or a value of the wrong kind fails.
+//
+// analysis        transient | bandwidth
+// core            verilated | stub (stub: the C++ divider logic alone, preset starts only)
+// start           cold (from reset: LDO wait, band search, trim) | preset
+// mode            integer | fractional | spread
+// m, f            the ratio N_F = m + f / 2^19 (f 0 .. 2^19-1)
+// spread_depth_pct  down-spread depth (spread mode)
+// preset_band, preset_trim, preset_vctrl_v   the preset start's codes and control voltage
+//                 (preset_band = -1: the band whose middle is nearest N_F f_ref, vctrl where
+//                 it gives N_F f_ref: the ring's own table)
+// phase_error_ns  the preset start's phase error (positive: fb late)
+// t_end_us        length of a transient run
+// step_time_us, step_m, step_f   a ratio step at a stated time (step_time_us < 0: none)
+// ripple_mv_pp, ripple_mhz       a sinusoid on vdd
+// noise (0/1), seed
+// window_cycles   the mean frequency's window (reference cycles), as the transistor bench's 100
+// settle_tol_ppm  the settling figure's tolerance on that mean
+// series          a file for the time series (empty: none); series_every: every k-th reference cycle
+// bw_m            the ratios of the bandwidth analysis (a list, "9 12 14")
+// bw_pm_ps, bw_f_min_mhz, bw_f_max_mhz, bw_points, bw_settle_us, bw_measure_us, bw_lock_us
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "core.h"
+
+namespace pasco {
+
+struct Scenario {
+    std::string analysis = "transient";
+    std::string core = "verilated";
+    std::string start = "preset";
+    Mode mode = Mode::Fractional;
+    int m = 12;
+    long f = 419430;
+    double spread_depth_pct = 0.5;
+    int preset_band = -1, preset_trim = 4;
+    double preset_vctrl_v = -1.0;
+    double phase_error_ns = 1.0;
+    double t_end_us = 2.0;
+    double step_time_us = -1.0;
+    int step_m = 12;
+    long step_f = 0;
+    double ripple_mv_pp = 0.0, ripple_mhz = 25.0;
+    bool noise = false;
+    long seed = 1;
+    int window_cycles = 100;
+    double settle_tol_ppm = 200.0;
+    std::string series;
+    int series_every = 1;
+    std::vector<int> bw_m = {9, 12, 14};
+    double bw_pm_ps = 10.0, bw_f_min_mhz = 0.3, bw_f_max_mhz = 30.0;
+    int bw_points = 16;
+    double bw_settle_us = 2.0, bw_measure_us = 2.0, bw_lock_us = 6.0;
+
+    static Scenario load(const std::string& path, const std::vector<std::string>& overrides);
+    // Applies one `key = value` (throws std::runtime_error naming `where`).
+    void set(const std::string& key, const std::string& value, const std::string& where);
+};
+
+}  // namespace pasco

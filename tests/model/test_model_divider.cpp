@@ -1,0 +1,109 @@
+// The divider's edges from a ring of constant frequency f0 (every band's table flat to 1 kHz/V,
+// no vreg term), through the whole loop with the stub logic: the fb period must be
+//   integer N = 12:                 12 / f0 every cycle
+//   fractional, F = 3 * 2^16:       K = 99 eighths, 99 / (8 f0) every cycle
+//   fractional, F = 419430 (MASH):  every period a whole number of eighths of 1/f0 (K in
+//                                   8M - 3 .. 8M + Fi + 4), and the total over the run within
+//                                   3 eighths of N_F times the count
+//   a phase error of +2 ps at 3.5 GHz on p3: the periods that end on p3 are longer, and those
+//   that start on it shorter, by 2 ps x 3.5 GHz / f0.
+#include <vector>
+
+#include "loop.h"
+#include "model_test.h"
+#include "stub_core.h"
+
+namespace {
+
+const double kF0 = 3.2e9;
+
+pasco::ParamFile flat(const mt::Args& a, std::map<std::string, double> extra = {}) {
+    const char* v[5] = {"0p15", "0p25", "0p325", "0p4", "0p5"};
+    for (int b = 0; b < 16; ++b)
+        for (int k = 0; k < 5; ++k) extra["vco_f_b" + std::to_string(b) + "_" + v[k] + "_ghz"] = kF0 * 1e-9 + 1e-7 * k;
+    extra["vco_kvreg_ghz_per_v"] = 0.0;
+    return mt::dev_params(a, extra);
+}
+
+std::vector<double> fb_times(const pasco::ParamFile& p, pasco::Mode mode, int m, uint32_t f, double t_end) {
+    pasco::StubCore core;
+    pasco::LoopConfig cfg;
+    cfg.preset = true;
+    cfg.preset_vctrl = 0.325;
+    pasco::Loop loop(p, core, cfg);
+    std::vector<double> t;
+    loop.on_fb = [&](double tt, int64_t) { t.push_back(tt); };
+    pasco::CoreSetup s;
+    s.mode = mode;
+    s.m = m;
+    s.f = f;
+    s.preset = true;
+    s.band = 6;
+    s.trim = 4;
+    loop.start(s);
+    loop.run_until(t_end);
+    return t;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    return mt::run_test("test_model_divider", argc, argv, [](const mt::Args& a) {
+        const pasco::ParamFile p = flat(a);
+        const double tv = 1.0 / kF0;
+        {
+            auto t = fb_times(p, pasco::Mode::Integer, 12, 0, 2e-6);
+            CHECK(t.size() > 400);
+            double worst = 0;
+            for (size_t k = 5; k + 1 < t.size(); ++k) worst = std::max(worst, std::fabs((t[k + 1] - t[k]) - 12 * tv));
+            CHECK_NEAR(worst, 0.0, 1e-15);
+        }
+        {
+            auto t = fb_times(p, pasco::Mode::Integer, 9, 0, 1e-6);
+            CHECK_NEAR(t[20] - t[19], 9 * tv, 1e-15);
+        }
+        {
+            auto t = fb_times(p, pasco::Mode::Fractional, 12, 3u << 16, 2e-6);
+            double worst = 0;
+            for (size_t k = 5; k + 1 < t.size(); ++k) worst = std::max(worst, std::fabs((t[k + 1] - t[k]) - 99.0 / 8 * tv));
+            CHECK_NEAR(worst, 0.0, 1e-15);
+        }
+        {
+            const uint32_t f = 419430;  // N_F = 12.79999924
+            auto t = fb_times(p, pasco::Mode::Fractional, 12, f, 20e-6);
+            const double nf = 12 + f / 524288.0;
+            double off = 0;
+            int kmin = 1000, kmax = -1000;
+            for (size_t k = 5; k + 1 < t.size(); ++k) {
+                const double e8 = (t[k + 1] - t[k]) / tv * 8;
+                const int kk = static_cast<int>(std::lround(e8));
+                off = std::max(off, std::fabs(e8 - kk));
+                kmin = std::min(kmin, kk);
+                kmax = std::max(kmax, kk);
+            }
+            CHECK_NEAR(off, 0.0, 1e-5);
+            CHECK(kmin >= 8 * 12 + 6 - 3);
+            CHECK(kmax <= 8 * 12 + 6 + 4);
+            CHECK(kmin < kmax);  // the MASH acts
+            const size_t cnt = t.size() - 1 - 5;
+            CHECK_NEAR((t.back() - t[5]) / tv * 8, 8 * nf * cnt, 3.0);
+        }
+        {
+            // p3 late by 2 ps at 3.5 GHz: sel steps by 3 (F = 3 * 2^16) and visits p3 every 8th edge.
+            const pasco::ParamFile q = flat(a, {{"div_phase_err_p3_ps", 2.0}});
+            auto t = fb_times(q, pasco::Mode::Fractional, 12, 3u << 16, 1e-6);
+            const double shift = 2e-12 * 3.5e9 * tv;
+            int longer = 0, shorter = 0, plain = 0;
+            for (size_t k = 5; k + 1 < t.size(); ++k) {
+                const double d = (t[k + 1] - t[k]) - 99.0 / 8 * tv;
+                if (std::fabs(d - shift) < 1e-15) ++longer;
+                else if (std::fabs(d + shift) < 1e-15) ++shorter;
+                else if (std::fabs(d) < 1e-15) ++plain;
+            }
+            const int n = static_cast<int>(t.size()) - 6;
+            CHECK(longer >= n / 8 - 1 && longer <= n / 8 + 1);
+            CHECK(shorter >= n / 8 - 1 && shorter <= n / 8 + 1);
+            CHECK(longer + shorter + plain == n);
+        }
+    });
+}

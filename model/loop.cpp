@@ -35,6 +35,9 @@ void Loop::start(const CoreSetup& s) {
     if (cfg_.preset) {
         ldo_.preset_on();
         filter_.set(cfg_.preset_vctrl, cfg_.preset_vctrl);
+        out_.band = cfg_.preset_band;
+        out_.trim = cfg_.preset_trim;
+        cp_.set_trim(cfg_.preset_trim);
     }
     ref_.start(cfg_.t_ref0);
     k_ref_ = 0;
@@ -76,7 +79,12 @@ void Loop::advance_to(double t1, double i) {
     t_ = t1;
 }
 
-void Loop::apply_outputs(const CoreOutputs& o) {
+void Loop::apply_outputs(const CoreOutputs& oc) {
+    CoreOutputs o = oc;
+    if (cfg_.preset) {
+        o.band = cfg_.preset_band;
+        o.trim = cfg_.preset_trim;
+    }
     if (o.ldo_en && !out_.ldo_en) ldo_.enable(t_);
     if (!o.ldo_en && out_.ldo_en) ldo_.disable();
     cp_.set_trim(o.trim);

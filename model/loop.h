@@ -45,7 +45,10 @@ struct LoopConfig {
     // Preset start: LDO settled, both capacitors at vctrl, and the ring's phase set so that the
     // first fb edge comes phase_error seconds after the reference edge that follows the
     // divider's release (positive: fb late, the reference leads).
+    // The band and trim of a preset start reach the ring and the pump directly, as the
+    // transistor loop bench's static levels do, whatever the logic's band and trim outputs.
     bool preset = false;
+    int preset_band = 0, preset_trim = 0;
     double preset_vctrl = 0.325;
     double phase_error = 0.0;
 };
@@ -85,7 +88,7 @@ private:
     double phase_gain(double dt, double i) const; // Simpson over [t, t + dt]
     double current() const;
     void advance_to(double t1, double i);
-    void apply_outputs(const CoreOutputs& o);
+    void apply_outputs(const CoreOutputs& oc);
     void ref_edge();
     void reload(double tc);
 

@@ -95,6 +95,8 @@ Built build(const ParamFile& p, const Scenario& s, int m, long f, Mode mode) {
         choose_preset(p, mode == Mode::Integer ? m : nf_of(m, f), band, vv);
         if (v < 0) v = vv;
         b.setup.band = band;
+        cfg.preset_band = band;
+        cfg.preset_trim = s.preset_trim;
         cfg.preset_vctrl = v;
     }
     b.loop = std::make_unique<Loop>(p, *b.core, cfg);
@@ -177,14 +179,16 @@ int run_transient(const ParamFile& p, const Scenario& s, std::ostream& out) {
     out << "lock_time_us = " << fmt(t_lock * 1e6) << "\n";
     // Settling: the last reference edge at which the window's mean frequency is off by more
     // than the tolerance (against the ratio in force), after the start or the step.
-    auto settle_after = [&](size_t k0, double nf) {
+    // Over reference edges k0 .. k1-1; NaN if the window's mean is still off at k1-1.
+    auto settle_after = [&](size_t k0, size_t k1, double nf) {
         const double target = nf * fref;
         double t_last = std::numeric_limits<double>::quiet_NaN();
-        for (size_t k = k0 + s.window_cycles; k < n; ++k) {
+        if (k1 < k0 + s.window_cycles + 1) return t_last;
+        for (size_t k = k0 + s.window_cycles; k < k1; ++k) {
             const double e = (window_mean(tr.f, k, s.window_cycles) / target - 1) * 1e6;
             if (std::fabs(e) > s.settle_tol_ppm) t_last = tr.t[k];
         }
-        const double e_end = (window_mean(tr.f, n - 1, s.window_cycles) / target - 1) * 1e6;
+        const double e_end = (window_mean(tr.f, k1 - 1, s.window_cycles) / target - 1) * 1e6;
         if (std::fabs(e_end) > s.settle_tol_ppm) return std::numeric_limits<double>::quiet_NaN();  // not settled by the end
         return std::isfinite(t_last) ? t_last - (k0 ? tr.t[k0] : 0.0) : 0.0;
     };
@@ -192,8 +196,8 @@ int run_transient(const ParamFile& p, const Scenario& s, std::ostream& out) {
         const double e = (window_mean(tr.f, n - 1, s.window_cycles) / (nf1 * fref) - 1) * 1e6;
         out << "freq_error_ppm = " << fmt(e) << "\n";
         out << "freq_error_abs_ppm = " << fmt(std::fabs(e)) << "\n";
-        out << "settle_time_us = " << fmt(settle_after(0, step ? nf0 : nf1) * 1e6) << "\n";
-        if (step) out << "settle_after_step_us = " << fmt(settle_after(k_step, nf1) * 1e6) << "\n";
+        out << "settle_time_us = " << fmt(settle_after(0, step ? k_step : n, nf0) * 1e6) << "\n";
+        if (step) out << "settle_after_step_us = " << fmt(settle_after(k_step, n, nf1) * 1e6) << "\n";
     } else {
         // Over the last whole triangle (8000 reference cycles): the window mean's largest and
         // smallest frequency, and their depth.

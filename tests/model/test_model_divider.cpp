@@ -29,6 +29,8 @@ std::vector<double> fb_times(const pasco::ParamFile& p, pasco::Mode mode, int m,
     pasco::StubCore core;
     pasco::LoopConfig cfg;
     cfg.preset = true;
+    cfg.preset_band = 6;
+    cfg.preset_trim = 4;
     cfg.preset_vctrl = 0.325;
     pasco::Loop loop(p, core, cfg);
     std::vector<double> t;

@@ -24,6 +24,8 @@ Out run(const pasco::ParamFile& p, pasco::Mode mode, uint32_t f, double pe, doub
     pasco::StubCore core;
     pasco::LoopConfig cfg;
     cfg.preset = true;
+    cfg.preset_band = 6;
+    cfg.preset_trim = 4;
     cfg.preset_vctrl = vpre;
     cfg.phase_error = pe;
     pasco::Loop loop(p, core, cfg);

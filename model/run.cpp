@@ -328,13 +328,15 @@ int run_bandwidth(const ParamFile& p, const Scenario& s, std::ostream& out) {
             if (db[i] >= m3 && db[i + 1] < m3) ic = i;
         double bw = NAN;
         if (ic >= 0) {
-            double lo = fm[ic], hi = fm[ic + 1];
+            double lo = fm[ic], hi = fm[ic + 1], dlo = db[ic], dhi = db[ic + 1];
             for (int it = 0; it < 5; ++it) {
                 const double mid = std::sqrt(lo * hi);
                 const double d = 20 * std::log10(std::abs(measure_h(loop, mid, amp, s.bw_settle_us * 1e-6, s.bw_measure_us * 1e-6)));
-                if (d >= m3) lo = mid; else hi = mid;
+                if (d >= m3) { lo = mid; dlo = d; } else { hi = mid; dhi = d; }
             }
-            bw = std::sqrt(lo * hi);
+            // Within the last bracket, |H| in dB is taken as linear in log f.
+            const double x = dlo > dhi ? (dlo - m3) / (dlo - dhi) : 0.5;
+            bw = lo * std::pow(hi / lo, x);
         }
         // Peaking: the largest point, refined by a parabola in log f through it and its neighbours.
         int ib = static_cast<int>(std::max_element(db.begin(), db.end()) - db.begin());

@@ -1,0 +1,110 @@
+# Pasco's loop model
+
+An event-driven simulator of the whole loop around the logic: the reference's edges, the PFD
+with its reset delay, the pump's currents, the loop filter solved exactly between events, the
+ring's phase from its measured band tables and vreg, the phase mux, counter and retiming flop
+in eighths of the VCO period, and the logic itself, `rtl/pasco_core.sv` Verilated (the same RTL
+that runs under ngspice's d_cosim), or a C++ stub of its divider logic. Each block is one class
+(`model/<block>.h`, `.cpp`) whose opening comment gives its equation and the keys it reads.
+Every figure that a bench measures comes from the parameter file; the model holds only
+physical constants and numerical settings (`model/constants.h`).
+
+Build and test: `make cxx`, `make cxx-test` (ctest runs `tests/model/` among the others).
+
+## Usage
+
+    build/cmake/model/pasco_model PARAMS SCENARIO [key=value ...]
+
+`PARAMS` is the parameter file (below); `SCENARIO` a scenario file, `key = value` a line (its
+keys, defaults and meanings are in `model/scenario.h`); any scenario key may be given again on
+the command line. It prints `key = value` figures on stdout; a figure that could not be found
+prints `none`. Exit status: 0 the run ended and every figure was found, 1 a figure could not be
+found (no lock, no -3 dB crossing), 2 a usage, parameter or scenario error (the message names
+the file, line and key), 3 any other failure.
+
+Examples, with the development parameters:
+
+    P=tests/cases/model/dev_params.txt
+    # the transistor loop bench's start: N_F = 12.79999924, band 6, trim 4, 1 ns phase error
+    pasco_model $P tests/cases/model/preset_frac.txt t_end_us=0.58 series=build/exp/f.txt
+    # a fractional-word step at 3 us
+    pasco_model $P tests/cases/model/preset_frac.txt t_end_us=8 step_time_us=3 step_m=12 step_f=450000
+    # bandwidth and peaking at M = 9, 12, 14
+    pasco_model $P tests/cases/model/bandwidth.txt
+
+Transient figures: `lock_time_us` (the logic's `lock` from the reference edge after which it
+stays high to the end; `none` with the stub, which has no lock detector), `settle_time_us` (the
+last time the mean frequency over `window_cycles` reference cycles is off the ratio by more
+than `settle_tol_ppm`), `settle_after_step_us`, `freq_error_ppm` (the mean frequency over the
+last `window_cycles` reference cycles against N_F f_ref, as the transistor loop bench measures
+it), `spread_depth_pct` and `spread_mean_error_ppm` (spread mode, over the last triangle),
+`final_vctrl_v`, `final_band`, `final_trim`, `lock`, `lol`, `cal_fail`,
+`divider_timing_violations`, `events`, `wall_s`, `speed_us_per_s` (simulated microseconds a
+wall second). The time series (`series = FILE`) has one line a reference cycle: time, the
+ring's mean frequency over that cycle, vctrl, band, trim and the logic's status.
+
+Bandwidth figures, for each ratio M of `bw_m` in integer mode after the start (and, with the
+sequencer, the trim), from the operating point that the loop reached (band, trim, vctrl):
+- `bw_m<M>_eq_mhz`, `peaking_m<M>_eq_db`, `pm_m<M>_eq_deg`: the small-signal equations
+  (`model/small_signal.h`) with the pump's mean current and the band's gain at that vctrl;
+- `bw_m<M>_run_mhz`, `peaking_m<M>_run_db`: a linearised run of the event model itself: the
+  reference's phase is modulated by `bw_pm_ps` at `bw_points` frequencies from `bw_f_min_mhz`
+  to `bw_f_max_mhz`; after a settle, the complex amplitudes of the modulation and of fb's edge
+  displacement over whole modulation periods give |H|; the -3 dB point is refined by five
+  bisection runs and a log-linear interpolation, the peaking by a parabola through the largest
+  point and its neighbours. It includes what the equations leave out: the PFD's sampling,
+  its reset delay, the pump's mismatch and offset charge.
+
+## Parameter file
+
+One `key = value` a line, `#` comments, units in the key names. A missing key, a key given
+twice, a line without `=`, a value that is not a finite number or is outside its range, and a
+key that no block reads all fail with the file, the line and the key named. Keys and what
+measures them (the bench that must write them, at the corner's own temperature, supply,
+rscale and cscale):
+
+| keys | meaning | measured by |
+|---|---|---|
+| `ref_freq_mhz` | reference frequency | the specification (250) |
+| `ref_jitter_fs_rms` | reference edge jitter, white | the reference source's data (none yet) |
+| `vdd_v` | the corner's supply | the corner |
+| `lpf_r1_kohm`, `lpf_c1_pf`, `lpf_c2_pf` | the filter, rscale and cscale applied | spice/pasco_lpf.sp's values at the corner |
+| `pfd_up_min_ps`, `pfd_dn_min_ps` | shortest up / dn pulse at zero error (the reset delay) | bench pump |
+| `cp_up_trim{0,6,15}_ua`, `cp_dn_trim{0,6,15}_ua` | pump current up / down at 0.325 V | bench pump |
+| `cp_{up,dn}_trim6_v0p15_ua`, `cp_{up,dn}_trim6_v0p5_ua` | trim 6 at 0.15 and 0.50 V | bench pump |
+| `cp_window_lo_v`, `cp_window_hi_v` | the pump's window | bench pump |
+| `cp_leak_na` | leakage with both switches off | bench pump |
+| `cp_q0_v0p15_fc`, `cp_q0_v0p325_fc`, `cp_q0_v0p5_fc` | charge a cycle at zero phase error, PFD and pump | bench pump |
+| `cp_noise_pa_rthz` | pump noise current density while on | `.noise` of the pump (not built) |
+| `cp_vchold_v` | vctrl held by vc_hold during band search | the pump bench once the hold port exists |
+| `ldo_vreg_v`, `ldo_start_ns` | vreg and its start time (en to within 2 %) | bench ldo |
+| `ldo_psrr_1mhz_db`, `ldo_psrr_10mhz_db`, `ldo_psrr_100mhz_db` | vdd to vreg | bench ldo |
+| `vco_f_b<b>_<v>_ghz` (b 0..15, v 0p15 0p25 0p325 0p4 0p5) | each band's frequency at five vctrl | bench vco (its `f_b<b>_<v>_ghz`) |
+| `vco_table_vreg_v` | vreg during that sweep | bench vco (`vreg_v`) |
+| `vco_kvreg_ghz_per_v` | ring frequency against vreg | a ring sweep of vreg (none yet) |
+| `vco_pn_dbc_hz`, `vco_pn_offset_mhz`, `vco_pn_flicker_corner_mhz` | ring phase noise (1/f^2 level at an offset, 1/f^3 corner) | `.noise` at the cycle's bias points weighted by the ISF (none yet) |
+| `div_phase_err_p<k>_ps` (k 0..7), `div_phase_err_ghz` | each phase's edge error at ck against k/8, and the frequency of that measurement | the mismatch bench (none yet) |
+| `div_mux_delay_ps` | phase edge to ck | a divider bench (none yet) |
+| `div_counter_delay_ps` | ck to tc (checked against the ck period) | a divider bench (none yet) |
+| `div_retime_delay_ps` | ck to fb | a divider bench (none yet) |
+
+`tests/cases/model/dev_params.txt` (written by `tests/cases/model/dev_params.sh`) is the
+development file at tt, typed from the blocks' headers and the README's results, each line
+saying where its figure came from and which have none yet; it is for the tests and for
+development only.
+
+## What is modelled and what is not
+
+In: the PFD's reset delay per side and lost edges during a reset; the pump's up and down
+currents against trim and vctrl, its collapse outside the window, leakage and offset charge;
+the filter exactly; the ring's nonlinear band tables, vreg's start and ripple through the
+LDO's rejection; the mux's stepping, phase errors and delays; the counter's reload after
+rstb's release; the logic cycle by cycle; white and flicker frequency noise of the ring, white
+noise of the pump's current and the reference's edges, from fixed seeds.
+
+Not in (yet): the ring's noise computed from each device's `.noise` source weighted by its
+impulse sensitivity function at the cycle's bias points (the model takes the resulting phase
+noise as parameters); the rejection's phase (vreg's ripple is taken in phase with vdd's); the
+pump's flicker noise and its offset charge's dependence on trim (measured at trim 6 only); the
+LDO's load regulation and the ring's current pulses on vreg; temperature or supply changes
+within a run; the PFD's and pump's edges (currents switch at once).

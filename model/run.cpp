@@ -62,7 +62,13 @@ void choose_preset(const ParamFile& p, double nf, int& band, double& vctrl) {
     vctrl = 0.5 * (lo + hi);
 }
 
-static double nf_of(int m, long f) { return m + static_cast<double>(f) / 524288.0; }
+// The ratio that the logic gives for {M, F} in a mode: the word clamped to N_F 9.95 .. 14
+// (pasco_divctl); in integer mode the MASH is held, leaving F's integer eighths.
+static double ratio(Mode mode, int m, long f) {
+    long w = (static_cast<long>(m) << 19) + f;
+    w = std::clamp(w, 5216666L, 7340032L);
+    return mode == Mode::Integer ? static_cast<double>(w >> 16) / 8.0 : static_cast<double>(w) / 524288.0;
+}
 
 namespace {
 
@@ -72,7 +78,8 @@ struct Built {
     CoreSetup setup;
 };
 
-Built build(const ParamFile& p, const Scenario& s, int m, long f, Mode mode) {
+// nf_preset: the ratio for which a preset start picks its band and vctrl.
+Built build(const ParamFile& p, const Scenario& s, int m, long f, Mode mode, double nf_preset) {
     Built b;
     b.core = make_core(s.core);
     LoopConfig cfg;
@@ -92,7 +99,7 @@ Built build(const ParamFile& p, const Scenario& s, int m, long f, Mode mode) {
         int band = s.preset_band;
         double v = s.preset_vctrl_v;
         double vv;
-        choose_preset(p, mode == Mode::Integer ? m : nf_of(m, f), band, vv);
+        choose_preset(p, nf_preset, band, vv);
         if (v < 0) v = vv;
         b.setup.band = band;
         cfg.preset_band = band;
@@ -128,7 +135,7 @@ std::string fmt(double x, int prec = 6) {
 
 int run_transient(const ParamFile& p, const Scenario& s, std::ostream& out) {
     const auto wall0 = std::chrono::steady_clock::now();
-    Built b = build(p, s, s.m, s.f, s.mode);
+    Built b = build(p, s, s.m, s.f, s.mode, ratio(s.mode, s.m, s.f));
     Loop& loop = *b.loop;
     const double fref = loop.reference().freq();
     Trace tr;
@@ -161,8 +168,8 @@ int run_transient(const ParamFile& p, const Scenario& s, std::ostream& out) {
     loop.run_until(t_end);
     const double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - wall0).count();
 
-    const double nf0 = s.mode == Mode::Integer ? s.m : nf_of(s.m, s.f);
-    const double nf1 = step ? (s.mode == Mode::Integer ? s.step_m : nf_of(s.step_m, s.step_f)) : nf0;
+    const double nf0 = ratio(s.mode, s.m, s.f);
+    const double nf1 = step ? ratio(s.mode, s.step_m, s.step_f) : nf0;
     const size_t n = tr.t.size();
     if (n < static_cast<size_t>(s.window_cycles) + 2) throw std::runtime_error("the run is shorter than the mean frequency's window");
 
@@ -285,7 +292,8 @@ int run_bandwidth(const ParamFile& p, const Scenario& s, std::ostream& out) {
     }
     int fails = 0;
     for (int m : s.bw_m) {
-        Built b = build(p, s, m, 0, Mode::Integer);
+        // The logic clamps N_F to the specification's 9.95 .. 14 (pasco_divctl).
+        Built b = build(p, s, m, 0, Mode::Integer, std::clamp(static_cast<double>(m), 9.95, 14.0));
         Loop& loop = *b.loop;
         const double fref = loop.reference().freq();
         std::vector<double> f;
@@ -294,16 +302,24 @@ int run_bandwidth(const ParamFile& p, const Scenario& s, std::ostream& out) {
         loop.run_until(s.bw_lock_us * 1e-6);
         loop.on_ref = nullptr;
         const std::string k = "_m" + std::to_string(m);
-        const double err = (window_mean(f, f.size() - 1, s.window_cycles) / (m * fref) - 1) * 1e6;
-        out << "bw" << k << "_lock_error_ppm = " << fmt(err) << "\n";
-        if (std::fabs(err) > s.settle_tol_ppm) {
-            out << "bw" << k << "_mhz = none\n";
+        // The ratio that the logic gave (the RTL clamps N_F to 9.95 .. 14: M = 9 runs at 9.95),
+        // from the mean frequency; locked if two successive windows agree within the tolerance
+        // and the ratio is within an eighth of M.
+        const size_t nf = f.size();
+        if (nf < 2 * static_cast<size_t>(s.window_cycles) + 2) throw std::runtime_error("bandwidth: bw_lock_us is shorter than two windows");
+        const double fa = window_mean(f, nf - 1, s.window_cycles), fb = window_mean(f, nf - 1 - s.window_cycles, s.window_cycles);
+        const double n_eff = fa / fref;
+        const double drift = (fa / fb - 1) * 1e6;
+        out << "bw" << k << "_n = " << fmt(n_eff, 8) << "\n";
+        out << "bw" << k << "_lock_drift_ppm = " << fmt(drift) << "\n";
+        if (std::fabs(drift) > s.settle_tol_ppm || std::fabs(n_eff - m) > 1.0) {
+            out << "bw" << k << "_run_mhz = none\n";
             ++fails;
             continue;
         }
         const CoreOutputs o = loop.outputs();
         const double v = loop.vctrl();
-        SmallSignal ss{loop.pump().icp(v), loop.vco().kvco(o.band, v), static_cast<double>(m),
+        SmallSignal ss{loop.pump().icp(v), loop.vco().kvco(o.band, v), n_eff,
                        loop.filter().r1(), loop.filter().c1(), loop.filter().c2()};
         out << "bw" << k << "_band = " << o.band << "\n";
         out << "bw" << k << "_trim = " << o.trim << "\n";

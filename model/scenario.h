@@ -7,7 +7,8 @@
 // core            verilated | stub (stub: the C++ divider logic alone, preset starts only)
 // start           cold (from reset: LDO wait, band search, trim) | preset
 // mode            integer | fractional | spread
-// m, f            the ratio N_F = m + f / 2^19 (f 0 .. 2^19-1)
+// m, f            the ratio N_F = m + f / 2^19 (f 0 .. 2^19-1), clamped by the logic to
+//                 9.95 .. 14; integer mode keeps f's integer eighths, f[18:16]
 // spread_depth_pct  down-spread depth (spread mode)
 // preset_band, preset_trim, preset_vctrl_v   the preset start's codes and control voltage
 //                 (preset_band = -1: the band whose middle is nearest N_F f_ref, vctrl where

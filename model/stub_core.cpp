@@ -44,9 +44,10 @@ void StubCore::ref_edge(bool, bool) {
 
 void StubCore::fb_edge() {
     if (!rst_n_ || !out_.div_rstb) return;
-    const uint64_t w = w_now_ ? w_now_ : (static_cast<uint64_t>(m_) << 19) + f_;
-    const int m = static_cast<int>(w >> 19);
-    const int fi = static_cast<int>((w >> 16) & 7);
+    uint64_t w = w_now_ ? w_now_ : (static_cast<uint64_t>(m_) << 19) + f_;
+    // The word clamped to N_F 9.95 .. 14, as pasco_divctl does.
+    const uint64_t w_min = 5216666, w_max = 7340032;
+    w = w < w_min ? w_min : (w > w_max ? w_max : w);
     const uint32_t x = static_cast<uint32_t>(w & 0xffff);
     int y = 0;
     if (s_.mode != Mode::Integer) {
@@ -61,7 +62,7 @@ void StubCore::fb_edge() {
         c3dd_ = c3d_;
         c3d_ = static_cast<int>(c3);
     }
-    const int k = 8 * (s_.mode == Mode::Integer ? m_ : m) + (s_.mode == Mode::Integer ? 0 : fi) + y;
+    const int k = static_cast<int>(w >> 16) + y;
     out_.sel = (out_.sel + k) & 7;
     int n = k >> 3;
     out_.n = n < 8 ? 8 : (n > 15 ? 15 : n);

@@ -2,9 +2,10 @@
 // and for runs without the RTL. It has no sequencer, lock detector or register block: after
 // rst_n's release it enables the LDO at once and releases the divider (div_rstb) at the second
 // reference edge, with the band and trim of the setup (a preset start only). On each fb edge,
-// as pasco_mash and pasco_divctl:
-//     K = 8 M + Fi + y,   sel <= (sel + K) mod 8,   n <= floor(K / 8)
-// y the output of a MASH 1-1-1 with 16-bit accumulators on F[15:0] (zero in integer mode).
+// as pasco_mash and pasco_divctl: the word w = M 2^19 + F clamped to N_F 9.95 .. 14, then
+//     K = floor(w / 2^16) + y = 8 M + Fi + y,   sel <= (sel + K) mod 8,   n <= floor(K / 8)
+// y the output of a MASH 1-1-1 with 16-bit accumulators on w's low 16 bits (zero in integer
+// mode, where the MASH is cleared and held: the ratio is then K/8 with Fi's eighths).
 // Spread mode: the word W = M 2^19 + F follows a triangle of 8000 reference cycles from W0
 // down to W0 (1 - depth) and back (taken in the fb domain at each fb edge).
 #pragma once

@@ -1,6 +1,7 @@
 // The divider's edges from a ring of constant frequency f0 (every band's table flat to 1 kHz/V,
 // no vreg term), through the whole loop with the stub logic: the fb period must be
-//   integer N = 12:                 12 / f0 every cycle
+//   integer N = 12:                 12 / f0 every cycle; M = 9 and 14 + 3/8 clamped to
+//                                   79/8 and 14 (the logic's span of N_F, 9.95 to 14)
 //   fractional, F = 3 * 2^16:       K = 99 eighths, 99 / (8 f0) every cycle
 //   fractional, F = 419430 (MASH):  every period a whole number of eighths of 1/f0 (K in
 //                                   8M - 3 .. 8M + Fi + 4), and the total over the run within
@@ -61,8 +62,12 @@ int main(int argc, char** argv) {
             CHECK_NEAR(worst, 0.0, 1e-15);
         }
         {
+            // M = 9 is below the logic's span: the word is clamped to N_F = 9.95, whose integer
+            // eighths are 79 (integer mode holds the MASH).
             auto t = fb_times(p, pasco::Mode::Integer, 9, 0, 1e-6);
-            CHECK_NEAR(t[20] - t[19], 9 * tv, 1e-15);
+            CHECK_NEAR(t[20] - t[19], 79.0 / 8 * tv, 1e-15);
+            auto u = fb_times(p, pasco::Mode::Integer, 14, 3u << 16, 1e-6);
+            CHECK_NEAR(u[20] - u[19], 14 * tv, 1e-15);  // clamped to 14 from 14.375
         }
         {
             auto t = fb_times(p, pasco::Mode::Fractional, 12, 3u << 16, 2e-6);

@@ -1,0 +1,61 @@
+// The ring's tables and the LDO, against the figures they are built from.
+//   Ring: every band reproduces its five table points exactly (band 6: 2.856 .. 3.533 GHz), is
+//   monotone between them, and its gain at 0.325 V lies between the slopes of the segments on
+//   either side (band 6: 2.347 and 2.200 GHz/V); a step of vreg of 10 mV moves the frequency by
+//   kvreg x 10 mV (58.7 MHz with 5.87 GHz/V), upward for a higher vreg.
+//   LDO: vreg is 0 before en, within 2 % of ldo_vreg_v exactly ldo_start_ns after en (0.98 V),
+//   and the rejection is the bench's at 1, 10 and 100 MHz (-10.4, -10.4, -23.4 dB), the mean
+//   of the two in dB at 31.6 MHz (-16.9 dB), held outside 1 .. 100 MHz; a 10 mV peak-to-peak
+//   ripple at 25 MHz gives vreg a peak of 5 mV at -15.6 dB (-10.4 - 13 log10(2.5)), 0.83 mV.
+#include "ldo.h"
+#include "model_test.h"
+#include "ring_vco.h"
+
+int main(int argc, char** argv) {
+    return mt::run_test("test_model_supply", argc, argv, [](const mt::Args& a) {
+        const pasco::ParamFile p = mt::dev_params(a);
+        pasco::RingVco vco(p, 1, false);
+        const double vr = vco.table_vreg();
+        CHECK_NEAR(vr, 0.5509, 1e-12);
+        const double b6[5] = {2.856, 3.056, 3.232, 3.397, 3.533};
+        for (int k = 0; k < 5; ++k) CHECK_NEAR(vco.freq(6, pasco::RingVco::kTableV[k], vr), b6[k] * 1e9, 1.0);
+        CHECK_NEAR(vco.freq(0, 0.15, vr), 4.143e9, 1.0);
+        CHECK_NEAR(vco.freq(15, 0.50, vr), 2.461e9, 1.0);
+        bool mono = true;
+        for (int b = 0; b < 16; ++b)
+            for (double v = 0.10; v < 0.55; v += 0.001) mono = mono && vco.freq(b, v + 0.001, vr) > vco.freq(b, v, vr);
+        CHECK(mono);
+        // Higher code, lower frequency, at the middle of the window.
+        bool down = true;
+        for (int b = 0; b < 15; ++b) down = down && vco.freq(b + 1, 0.325, vr) < vco.freq(b, 0.325, vr);
+        CHECK(down);
+        const double k6 = vco.kvco(6, 0.325);
+        CHECK(k6 < (3.232 - 3.056) / 0.075 * 1e9 && k6 > (3.397 - 3.232) / 0.075 * 1e9);
+        CHECK_NEAR(vco.freq(6, 0.30, vr + 0.01) - vco.freq(6, 0.30, vr), 5.87e9 * 0.01, 1.0);
+
+        pasco::Ldo ldo(p);
+        CHECK_NEAR(ldo.vreg(1e-6), 0.0, 0.0);
+        ldo.enable(10e-9);
+        CHECK_NEAR(ldo.vreg(10e-9), 0.0, 1e-15);
+        CHECK_NEAR(ldo.vreg(10e-9 + 11.9e-9), 0.98 * 0.5509, 1e-12);
+        CHECK_NEAR(ldo.vreg(1e-6), 0.5509, 1e-9);
+        CHECK_NEAR(20 * std::log10(ldo.rejection(1e6)), -10.4, 1e-9);
+        CHECK_NEAR(20 * std::log10(ldo.rejection(1e7)), -10.4, 1e-9);
+        CHECK_NEAR(20 * std::log10(ldo.rejection(1e8)), -23.4, 1e-9);
+        CHECK_NEAR(20 * std::log10(ldo.rejection(std::sqrt(1e7 * 1e8))), -16.9, 1e-9);
+        CHECK_NEAR(20 * std::log10(ldo.rejection(1e3)), -10.4, 1e-9);
+        CHECK_NEAR(20 * std::log10(ldo.rejection(1e9)), -23.4, 1e-9);
+        // 10 mV peak-to-peak at 25 MHz: vreg's peak, sampled over a period.
+        pasco::Ldo rip(p);
+        rip.preset_on();
+        rip.set_ripple(0.005, 25e6);
+        double hi = -1, lo = 1;
+        for (int k = 0; k < 400; ++k) {
+            const double v = rip.vreg(1e-6 + k * 0.1e-9);
+            hi = std::max(hi, v);
+            lo = std::min(lo, v);
+        }
+        const double db25 = -10.4 + (-23.4 + 10.4) * std::log10(2.5);
+        CHECK_NEAR(0.5 * (hi - lo), 0.005 * std::pow(10.0, db25 / 20), 1e-7);
+    });
+}

@@ -100,16 +100,22 @@ int main(int argc, char** argv) {
             const pasco::ParamFile q = flat(a, {{"div_phase_err_p3_ps", 2.0}});
             auto t = fb_times(q, pasco::Mode::Fractional, 12, 3u << 16, 1e-6);
             const double shift = 2e-12 * 3.5e9 * tv;
-            int longer = 0, shorter = 0, plain = 0;
-            for (size_t k = 5; k + 1 < t.size(); ++k) {
-                const double d = (t[k + 1] - t[k]) - 99.0 / 8 * tv;
-                if (std::fabs(d - shift) < 1e-15) ++longer;
-                else if (std::fabs(d + shift) < 1e-15) ++shorter;
-                else if (std::fabs(d) < 1e-15) ++plain;
+            int longer = 0, shorter = 0, plain = 0, late_then_early = 0;
+            std::vector<double> d;
+            for (size_t k = 5; k + 1 < t.size(); ++k) d.push_back((t[k + 1] - t[k]) - 99.0 / 8 * tv);
+            for (size_t k = 0; k < d.size(); ++k) {
+                if (std::fabs(d[k] - shift) < 1e-15) {
+                    ++longer;
+                    // The edge on p3 is late: the period that ends on it is longer and the
+                    // next, which starts on it, shorter (a swapped sign gives the reverse).
+                    if (k + 1 < d.size() && std::fabs(d[k + 1] + shift) < 1e-15) ++late_then_early;
+                } else if (std::fabs(d[k] + shift) < 1e-15) ++shorter;
+                else if (std::fabs(d[k]) < 1e-15) ++plain;
             }
-            const int n = static_cast<int>(t.size()) - 6;
+            const int n = static_cast<int>(d.size());
             CHECK(longer >= n / 8 - 1 && longer <= n / 8 + 1);
             CHECK(shorter >= n / 8 - 1 && shorter <= n / 8 + 1);
+            CHECK(late_then_early >= longer - 1 && longer > 10);
             CHECK(longer + shorter + plain == n);
         }
     });

@@ -60,7 +60,13 @@ double Loop::freq_at(double dt, double i) const {
 
 double Loop::phase_gain(double dt, double i) const {
     if (dt <= 0) return 0.0;
-    return dt / 6.0 * (freq_at(0.0, i) + 4.0 * freq_at(0.5 * dt, i) + freq_at(dt, i));
+    if (out_.vc_hold) return dt / 6.0 * (freq_at(0.0, i) + 4.0 * freq_at(0.5 * dt, i) + freq_at(dt, i));
+    // Simpson's rule on vctrl's exact course (LoopFilter's closed form, one exponential).
+    double v0, vm, v1;
+    filter_.course(dt, i, v0, vm, v1);
+    const double r0 = ldo_.vreg(t_), rm = ldo_.vreg(t_ + 0.5 * dt), r1 = ldo_.vreg(t_ + dt);
+    const int b = out_.band;
+    return dt / 6.0 * (vco_.freq(b, v0, r0) + 4.0 * vco_.freq(b, vm, rm) + vco_.freq(b, v1, r1)) + df_noise_ * dt;
 }
 
 void Loop::advance_to(double t1, double i) {

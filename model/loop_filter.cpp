@@ -20,6 +20,17 @@ double LoopFilter::vctrl_at(double dt, double i_a) const {
     return (q + c1_ * d) / cs;
 }
 
+void LoopFilter::course(double dt, double i_a, double& v0, double& vm, double& v1) const {
+    const double cs = c1_ + c2_;
+    const double q0 = c1_ * v1_ + c2_ * v2_;
+    const double dinf = i_a * r1_ * c1_ / cs;
+    const double e1 = std::exp(-0.5 * dt / tau_);
+    const double dd = (v2_ - v1_) - dinf;
+    v0 = v2_;
+    vm = (q0 + i_a * 0.5 * dt + c1_ * (dinf + dd * e1)) / cs;
+    v1 = (q0 + i_a * dt + c1_ * (dinf + dd * e1 * e1)) / cs;
+}
+
 void LoopFilter::advance(double dt, double i_a) {
     const double cs = c1_ + c2_;
     const double q = c1_ * v1_ + c2_ * v2_ + i_a * dt;

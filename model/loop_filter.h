@@ -27,6 +27,8 @@ public:
     void advance(double dt, double i_a);
     // vctrl at dt seconds into an interval of constant current i_a, without advancing.
     double vctrl_at(double dt, double i_a) const;
+    // vctrl at the start, middle and end of an interval dt of constant current i_a.
+    void course(double dt, double i_a, double& v0, double& vm, double& v1) const;
     // Adds a charge q (coulomb) to vctrl's node at once (the pump's charge kicks).
     void kick(double q) { v2_ += q / c2_; }
 

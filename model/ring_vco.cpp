@@ -46,7 +46,8 @@ double Pchip::operator()(double x) const {
     const size_t n = x_.size();
     if (x <= x_[0]) return y_[0] + d_[0] * (x - x_[0]);
     if (x >= x_[n - 1]) return y_[n - 1] + d_[n - 1] * (x - x_[n - 1]);
-    size_t i = std::upper_bound(x_.begin(), x_.end(), x) - x_.begin() - 1;
+    size_t i = 0;
+    while (x >= x_[i + 1]) ++i;  // a handful of points: a linear search
     const double h = x_[i + 1] - x_[i], t = (x - x_[i]) / h;
     const double h00 = (1 + 2 * t) * (1 - t) * (1 - t), h10 = t * (1 - t) * (1 - t);
     const double h01 = t * t * (3 - 2 * t), h11 = t * t * (t - 1);

@@ -91,6 +91,7 @@ RingVco::RingVco(const ParamFile& p, uint64_t seed, bool noisy)
 }
 
 double RingVco::freq(int band, double vctrl, double vreg) const {
+    if (vreg <= 0.0) return 0.0;  // the LDO off holds vreg at vss: the ring is still
     const double f = tables_[band](vctrl) * 1e9 + kvreg_ * (vreg - vreg_table_);
     return std::max(f, 0.0);
 }

@@ -5,7 +5,7 @@
 // f_b is the band's measured frequency against vctrl at the vco bench's five control
 // voltages (0.15, 0.25, 0.325, 0.40, 0.50 V), interpolated by a monotone piecewise cubic
 // (Fritsch-Carlson) and continued outside the window by straight lines with the end slopes;
-// it never goes below zero. vreg_table is vreg in the run that measured f_b, kvreg the
+// it never goes below zero, and it is zero while vreg is (the LDO off). vreg_table is vreg in the run that measured f_b, kvreg the
 // ring's frequency against vreg, so that ripple on vdd reaches the frequency through the
 // LDO's rejection (Ldo). df_noise is the ring's phase noise as a frequency noise (FmNoise):
 // white FM from L at one offset, flicker FM below a corner. Not modelled: the ISF weighting of

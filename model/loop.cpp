@@ -112,6 +112,7 @@ void Loop::apply_outputs(const CoreOutputs& oc) {
         p_next_ = mux_.first_edge_after(phi_) + 8 * (n - 1);
         phi_target_ = mux_.edge_phase(p_next_);
         t_last_ck_ = -1.0;
+        eighths_ = 0;
         if (cfg_.preset && !released_once_) {
             // Place the ring's phase so that this first reload's fb edge lands phase_error
             // after the next reference edge, at the ring's present frequency.
@@ -135,8 +136,10 @@ void Loop::ref_edge() {
     s.f_avg = t_ > t_ref_last_ ? (phi_ - phi_ref_last_) / (t_ - t_ref_last_) : 0.0;
     t_ref_last_ = t_;
     phi_ref_last_ = phi_;
+    // The logic's flops sample up and dn as they were just before this edge.
+    const bool up = pfd_.up(), dn = pfd_.dn();
     if (running_) pfd_.ref_edge(t_);
-    core_.ref_edge(pfd_.up(), pfd_.dn());
+    core_.ref_edge(up, dn);
     ++k_ref_;
     t_ref_next_ = ref_.edge(k_ref_);
     if (!(t_ref_next_ > t_)) throw std::runtime_error("reference edges out of order (jitter larger than a period?)");
@@ -148,11 +151,13 @@ void Loop::ref_edge() {
 
 void Loop::reload(double tc) {
     // The ck edge of index p_next_: the counter takes n and the mux sel.
-    if (t_last_ck_ >= 0) counter_.check_period((tc - t_last_ck_) / 8.0);
+    // The ring's period over the division that ends here, against the counter's delay.
+    if (t_last_ck_ >= 0 && eighths_ > 0) counter_.check_period((tc - t_last_ck_) * 8.0 / eighths_);
     t_last_ck_ = tc;
     const int n = counter_.reload(out_.n);
     const int d = mux_.reload(p_next_, out_.sel);
-    p_next_ += 8 * n + d;
+    eighths_ = 8 * n + d;
+    p_next_ += eighths_;
     phi_target_ = mux_.edge_phase(p_next_);
     if (t_fb_pending_ != kInf) throw std::runtime_error("two fb edges pending: a division shorter than the divider's delay");
     t_fb_pending_ = tc + mux_.delay() + retime_.delay();

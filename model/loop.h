@@ -8,7 +8,7 @@
 // (the time at which the ring's phase reaches the mux's next edge, found by Newton's method
 // on the same integral to kEdgeTol), fb edges (a reload edge plus the mux's and the retiming
 // flop's delays), the noise grid, and the scenario's own times. At a reference edge the logic
-// (Core) clocks with the PFD's up and dn and its outputs take effect at once: ldo_en starts
+// (Core) clocks with the PFD's up and dn as they were just before the edge, and its outputs take effect at once: ldo_en starts
 // the LDO, band and trim switch, vc_hold holds vctrl at the pump's hold voltage (both
 // capacitors, the pump's current ignored), div_rstb releases the PFD and the counter. At an fb
 // edge the PFD takes the fb edge and the logic clocks its fb domain. The counter and the mux
@@ -114,6 +114,7 @@ private:
     bool running_ = false, released_once_ = false;
     int64_t p_next_ = 0;
     double phi_target_ = 0.0, t_last_ck_ = -1.0;
+    int eighths_ = 0;  // the division in progress, in eighths
     double t_fb_pending_ = std::numeric_limits<double>::infinity();
     int64_t k_fb_ = 0;
     long events_ = 0;

@@ -8,8 +8,10 @@ namespace pasco {
 
 Reference::Reference(const ParamFile& p, uint64_t seed, bool noisy)
     : period_(1.0 / (p.get("ref_freq_mhz", 1.0, 1e4) * 1e6)),
-      sigma_(noisy ? p.get("ref_jitter_fs_rms", 0.0, 1e6) * 1e-15 : (p.get("ref_jitter_fs_rms", 0.0, 1e6), 0.0)),
-      rng_(seed) {}
+      sigma_(p.get("ref_jitter_fs_rms", 0.0, 1e6) * 1e-15),
+      rng_(seed) {
+    if (!noisy) sigma_ = 0.0;
+}
 
 double Reference::modulation_at(double t, double amp, double fm, double t_origin) {
     if (amp == 0.0 || t < t_origin) return 0.0;

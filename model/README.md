@@ -108,3 +108,18 @@ noise as parameters); the rejection's phase (vreg's ripple is taken in phase wit
 pump's flicker noise and its offset charge's dependence on trim (measured at trim 6 only); the
 LDO's load regulation and the ring's current pulses on vreg; temperature or supply changes
 within a run; the PFD's and pump's edges (currents switch at once).
+
+## Tests (tests/model/, run by ctest)
+
+| test | known answer |
+|---|---|
+| `test_model_filter` | the filter's step response against its closed form, in one interval and in 997 unequal ones; charge conservation; relaxation by e in one tau |
+| `test_model_divider` | a ring of constant frequency: fb period 12/f0 (integer), 99/8 f0 (fixed eighths), whole eighths and the MASH's total within 3 eighths (fractional), the ratio clamped as the logic clamps it, a late phase lengthening the period that ends on it |
+| `test_model_lock` | a locked integer loop at 0 ppm (0.01 ppm after 12 us); the first move of vctrl the right way for either sign of the phase error; a fractional loop within 10 ppm over 4000 cycles; the program's figure |
+| `test_model_bandwidth` | a second-order loop's closed-form -3 dB bandwidth and peaking: the small-signal equations within 1 % and 0.05 dB, the linearised run within 5 % and 0.3 dB; the filter's design figures (3.94 MHz, 0.43 dB, 68.5 degrees) |
+| `test_model_params` | a missing, empty or garbled parameter file, a missing, doubled, stray or out-of-range key, a falling band table, a bad scenario: status 2 and a message naming the fault |
+| `test_model_noise` | white FM's period jitter sqrt(L df^2 / f0^3) within 5 %; flicker FM's Allan variance 2 ln2 S_w f_c within 25 %; seeds |
+| `test_model_supply` | the band tables through their points, monotone, gain between the neighbouring slopes, vreg's term; the LDO's start and rejection |
+| `test_model_pump` | the PFD's pulse widths for either edge first, lost edges, rstb; the pump's currents against trim and vctrl, its window, the charge at zero error |
+| `test_model_sequence` | a scripted start: the ring still before ldo_en, vreg's start, vctrl held during a search, fb's period while held, lock after the release, fb stopped by div_rstb |
+| `test_model_core` | (built with the RTL) the Verilated pasco_core in the loop: fb periods for integer and fractional ratios, the MASH's total, a step on the preset pins |

@@ -12,7 +12,8 @@ void StubCore::set_rst_n(bool rst_n) {
         out_.n = m_;
         started_ = false;
         ref_count_ = 0;
-        a1_ = a2_ = a3_ = 0;
+        a1_ = 1;  // odd, as pasco_mash's seed
+        a2_ = a3_ = 0;
         c2d_ = c3d_ = c3dd_ = 0;
     }
 }

@@ -1,7 +1,8 @@
 // The Verilated logic (pasco_core) in the loop, against the stub and the ratio, with a ring of
 // constant frequency f0 (every band's table flat to 1 kHz/V, no vreg term), preset start:
-//   N_F = 12 (F = 0): every fb period 12 / f0 after the start;
-//   N_F = 12 + 3/8: every period 99/8 / f0;
+//   N_F = 12 (F = 0): every fb period 12 / f0 until the seeded MASH's third stage first
+//     carries (about 362 divisions), then whole eighths with the total 12 a division;
+//   N_F = 12 + 3/8: every period 99/8 / f0 over the first 1 us;
 //   N_F = 12.79999924 (the MASH acting): every period a whole number of eighths, K within
 //     8M + Fi - 3 .. 8M + Fi + 4, the total within 3 eighths of N_F x count, as with the stub;
 //   a step of F at 3 us (the preset pins): the mean period afterwards is the new ratio's.
@@ -65,11 +66,24 @@ int main(int argc, char** argv) {
         const double tv = 1 / kF0;
         {
             pasco::VerilatedCore c;
+            // The first 1 us, before the seeded MASH's third stage first carries.
             auto t = fb_times(c, p, 0, 1e-6);
             CHECK(t.size() > 200);
             double worst = 0;
             for (size_t k = 5; k + 1 < t.size(); ++k) worst = std::max(worst, std::fabs(t[k + 1] - t[k] - 12 * tv));
             CHECK_NEAR(worst, 0.0, 1e-15);
+            // Over 8 us, its zero-mean dither: whole eighths, the total 12 a division.
+            pasco::VerilatedCore c2;
+            auto u = fb_times(c2, p, 0, 8e-6);
+            double off = 0, dev = 0;
+            for (size_t k = 5; k + 1 < u.size(); ++k) {
+                const double e8 = (u[k + 1] - u[k]) / tv * 8;
+                off = std::max(off, std::fabs(e8 - std::lround(e8)));
+                dev = std::max(dev, std::fabs(e8 - 96));
+            }
+            CHECK_NEAR(off, 0.0, 1e-5);
+            CHECK(dev >= 1);
+            CHECK_NEAR((u.back() - u[5]) / tv * 8, 96.0 * static_cast<double>(u.size() - 6), 3.0);
         }
         {
             pasco::VerilatedCore c;

@@ -2,7 +2,8 @@
 // no vreg term), through the whole loop with the stub logic: the fb period must be
 //   integer N = 12:                 12 / f0 every cycle; M = 9 and 14 + 3/8 clamped to
 //                                   79/8 and 14 (the logic's span of N_F, 9.95 to 14)
-//   fractional, F = 3 * 2^16:       K = 99 eighths, 99 / (8 f0) every cycle
+//   integer, F = 3 * 2^16:          K = 99 eighths, 99 / (8 f0) every cycle (fractional: the
+//                                   seeded MASH's zero-mean dither, whole eighths, mean 99/8)
 //   fractional, F = 419430 (MASH):  every period a whole number of eighths of 1/f0 (K in
 //                                   8M - 3 .. 8M + Fi + 4), and the total over the run within
 //                                   3 eighths of N_F times the count
@@ -70,10 +71,26 @@ int main(int argc, char** argv) {
             CHECK_NEAR(u[20] - u[19], 14 * tv, 1e-15);  // clamped to 14 from 14.375
         }
         {
-            auto t = fb_times(p, pasco::Mode::Fractional, 12, 3u << 16, 2e-6);
+            // Integer mode keeps F's integer eighths: K = 99 every division.
+            auto t = fb_times(p, pasco::Mode::Integer, 12, 3u << 16, 2e-6);
             double worst = 0;
             for (size_t k = 5; k + 1 < t.size(); ++k) worst = std::max(worst, std::fabs((t[k + 1] - t[k]) - 99.0 / 8 * tv));
             CHECK_NEAR(worst, 0.0, 1e-15);
+        }
+        {
+            // Fractional mode with F's fine part 0: the seeded MASH (first accumulator 1, as
+            // pasco_mash) dithers once its third stage carries (after about 362 divisions), with
+            // a zero mean: whole eighths, the total within 3 eighths of 99/8 a division.
+            auto t = fb_times(p, pasco::Mode::Fractional, 12, 3u << 16, 8e-6);
+            double off = 0, worst = 0;
+            for (size_t k = 5; k + 1 < t.size(); ++k) {
+                const double e8 = (t[k + 1] - t[k]) / tv * 8;
+                off = std::max(off, std::fabs(e8 - std::lround(e8)));
+                worst = std::max(worst, std::fabs(e8 - 99));
+            }
+            CHECK_NEAR(off, 0.0, 1e-5);
+            CHECK(worst >= 1);  // the dither acts
+            CHECK_NEAR((t.back() - t[5]) / tv * 8, 99.0 * static_cast<double>(t.size() - 6), 3.0);
         }
         {
             const uint32_t f = 419430;  // N_F = 12.79999924
@@ -98,7 +115,7 @@ int main(int argc, char** argv) {
         {
             // p3 late by 2 ps at 3.5 GHz: sel steps by 3 (F = 3 * 2^16) and visits p3 every 8th edge.
             const pasco::ParamFile q = flat(a, {{"div_phase_err_p3_ps", 2.0}});
-            auto t = fb_times(q, pasco::Mode::Fractional, 12, 3u << 16, 1e-6);
+            auto t = fb_times(q, pasco::Mode::Integer, 12, 3u << 16, 1e-6);
             const double shift = 2e-12 * 3.5e9 * tv;
             int longer = 0, shorter = 0, plain = 0, late_then_early = 0;
             std::vector<double> d;

@@ -39,8 +39,10 @@ public:
     virtual void setup(const CoreSetup& s) = 0;
     // A new ratio {M, F} (the fractional-word step); written over the next reference edges.
     virtual void set_word(int m, uint32_t f) = 0;
-    // One rising edge of ref_clk (and its fall), with up and dn as the PFD has them.
+    // A rising edge of ref_clk, with up and dn as the PFD has them just before it.
     virtual void ref_edge(bool pfd_up, bool pfd_dn) = 0;
+    // The falling edge half a period later (the lock detector samples up and dn there).
+    virtual void ref_fall(bool pfd_up, bool pfd_dn) { (void)pfd_up; (void)pfd_dn; }
     // One rising edge of fb_clk (and its fall).
     virtual void fb_edge() = 0;
     virtual CoreOutputs out() const = 0;

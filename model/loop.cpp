@@ -140,6 +140,7 @@ void Loop::ref_edge() {
     const bool up = pfd_.up(), dn = pfd_.dn();
     if (running_) pfd_.ref_edge(t_);
     core_.ref_edge(up, dn);
+    t_ref_fall_ = t_ + 0.5 * ref_.period();
     ++k_ref_;
     t_ref_next_ = ref_.edge(k_ref_);
     if (!(t_ref_next_ > t_)) throw std::runtime_error("reference edges out of order (jitter larger than a period?)");
@@ -169,7 +170,7 @@ void Loop::run_until(double t_end) {
             df_noise_ = vco_.noise_step(kMaxStep);
             t_noise_next_ = t_ + kMaxStep;
         }
-        double tn = std::min({t_end, t_ref_next_, pfd_.next_event(), t_fb_pending_, t_noise_next_});
+        double tn = std::min({t_end, t_ref_next_, t_ref_fall_, pfd_.next_event(), t_fb_pending_, t_noise_next_});
         const double i = current();
         ++events_;
         if (running_) {
@@ -211,6 +212,10 @@ void Loop::run_until(double t_end) {
                 if (on_fb) on_fb(t_, k_fb_);
                 ++k_fb_;
             }
+        }
+        if (t_ >= t_ref_fall_) {
+            t_ref_fall_ = kInf;
+            core_.ref_fall(pfd_.up(), pfd_.dn());
         }
         if (t_ >= t_ref_next_) ref_edge();
     }

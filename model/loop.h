@@ -4,7 +4,7 @@
 // interval the filter is solved exactly (LoopFilter), and the ring's phase
 //     phi(t1) = phi(t0) + integral f(band, vctrl(t), vreg(t)) dt + df_noise (t1 - t0)
 // is integrated by Simpson's rule over vctrl's exact course (intervals at most kMaxStep).
-// Events: reference edges (Reference), the PFD's resets (Pfd), the counter's reload edges
+// Events: reference edges (Reference) and their falls half a period later, the PFD's resets (Pfd), the counter's reload edges
 // (the time at which the ring's phase reaches the mux's next edge, found by Newton's method
 // on the same integral to kEdgeTol), fb edges (a reload edge plus the mux's and the retiming
 // flop's delays), the noise grid, and the scenario's own times. At a reference edge the logic
@@ -111,6 +111,7 @@ private:
     double t_noise_next_ = 0.0;
     int64_t k_ref_ = 0;
     double t_ref_next_ = 0.0, t_ref_last_ = 0.0, phi_ref_last_ = 0.0;
+    double t_ref_fall_ = std::numeric_limits<double>::infinity();
     bool running_ = false, released_once_ = false;
     int64_t p_next_ = 0;
     double phi_target_ = 0.0, t_last_ck_ = -1.0;

@@ -1,5 +1,8 @@
 #include "verilated_core.h"
 
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
 #include <stdexcept>
 
 #include "Vpasco_core.h"
@@ -31,30 +34,73 @@ VerilatedCore::~VerilatedCore() {
 }
 
 void VerilatedCore::set_rst_n(bool rst_n) {
+    if (!rst_n) edges_ = 0;
     top_->rst_n = rst_n ? 1 : 0;
     top_->eval();
 }
 
+// The register map of rtl/pasco_regs.sv (docs/architecture.md, "Registers").
+namespace reg {
+constexpr int kCtrl = 0x0, kWordHi = 0x1, kFLo = 0x2, kDepth = 0x3, kOvr = 0x4, kStatus = 0x6;
+constexpr uint16_t kCtrlTrimOvr = 1u << 4;
+constexpr uint16_t kStatusErrs = 0xf << 3;  // err_m, err_nf, err_depth, err_mode (sticky)
+}  // namespace reg
+
 void VerilatedCore::setup(const CoreSetup& s) {
     s_ = s;
-    if (!s.preset)
-        throw std::runtime_error("pasco_core: a cold start needs the register block and the sequencer, which the RTL does not have yet");
-    if (s.mode == Mode::Spread)
-        throw std::runtime_error("pasco_core: spread mode needs the triangle and the register block, which the RTL does not have yet");
-    set_word(s.m, s.mode == Mode::Integer ? 0u : s.f);
+    const uint16_t mode = s.mode == Mode::Integer ? 0 : s.mode == Mode::Fractional ? 1 : 2;
+    // Spread depth in units of 2^-16 of N_F, at most 327 (0.499 %) as the register allows.
+    const double dq = std::floor(s.spread_depth * 65536.0);
+    const uint16_t depth = static_cast<uint16_t>(std::clamp(dq, 0.0, 327.0));
+    if (s.preset) {
+        // The strap and the pins: the fb domain runs on them, fractional; integer mode is the
+        // word with F's fine part cleared (the seeded MASH then dithers about it).
+        if (s.mode == Mode::Spread)
+            throw std::runtime_error("pasco_core: a preset start runs on the preset pins in fractional mode; spread needs a cold start");
+        top_->preset_i = 1;
+        const uint32_t f = s.mode == Mode::Integer ? (s.f & 0x70000u) : s.f;
+        top_->preset_w_i = (static_cast<uint32_t>(s.m) << 19) | (f & 0x7ffff);
+        top_->eval();
+        queue_word(s.m, f);  // the registers' M feeds the trim table
+        writes_.push_back({reg::kOvr, static_cast<uint16_t>((s.band & 15) | ((s.trim & 15) << 4))});
+        writes_.push_back({reg::kCtrl, static_cast<uint16_t>(1 | reg::kCtrlTrimOvr)});
+    } else {
+        queue_word(s.m, s.f);
+        writes_.push_back({reg::kDepth, depth});
+        writes_.push_back({reg::kCtrl, mode});
+        // Read back once written: a refused write or another register map fails the run.
+        // (A preset start's writes are not read back: its band and trim reach the analog
+        // blocks directly and its word comes from the pins.)
+        check_pending_ = true;
+    }
 }
 
 void VerilatedCore::set_word(int m, uint32_t f) {
-    if (!s_.preset) throw std::runtime_error("pasco_core: a ratio step outside a preset start needs the register block");
-    top_->preset_i = 1;
-    top_->preset_w_i = (static_cast<uint32_t>(m) << 19) | (f & 0x7ffff);
-    top_->eval();
+    if (s_.preset) {
+        top_->preset_w_i = (static_cast<uint32_t>(m) << 19) | (f & 0x7ffff);
+        top_->eval();
+        return;
+    }
+    queue_word(m, f);
+    check_pending_ = true;
+}
+
+void VerilatedCore::queue_word(int m, uint32_t f) {
+    // F_LO holds F[15:0] until WORD_HI commits the word: WORD_HI is the word's bits 22:16,
+    // {M, F[18:16]} (pasco_regs: word = {wdata[6:0], F_LO}).
+    const uint32_t w = (static_cast<uint32_t>(m) << 19) | (f & 0x7ffff);
+    writes_.push_back({reg::kFLo, static_cast<uint16_t>(w & 0xffff)});
+    writes_.push_back({reg::kWordHi, static_cast<uint16_t>(w >> 16)});
+    word_ = w;
 }
 
 void VerilatedCore::ref_edge(bool pfd_up, bool pfd_dn) {
     top_->pfd_up = pfd_up;
     top_->pfd_dn = pfd_dn;
-    if (!writes_.empty()) {
+    // The register block leaves its reset two reference edges after rst_n (pasco_rstsync):
+    // writes start at the fourth edge.
+    if (top_->rst_n) ++edges_;
+    if (!writes_.empty() && edges_ >= 4) {
         top_->reg_we = 1;
         top_->reg_addr = writes_.front().first & 0xf;
         top_->reg_wdata = writes_.front().second;
@@ -64,6 +110,38 @@ void VerilatedCore::ref_edge(bool pfd_up, bool pfd_dn) {
     }
     top_->eval();
     top_->ref_clk = 1;
+    top_->eval();
+    if (writes_.empty() && check_pending_ && edges_ >= 4) {
+        // Every write taken? The register block refuses a value outside the specification and
+        // sets a sticky error flag in STATUS.
+        check_pending_ = false;
+        top_->reg_we = 0;
+        top_->reg_addr = reg::kStatus;
+        top_->eval();
+        const uint16_t st = top_->reg_rdata;
+        if (st & reg::kStatusErrs) {
+            char m[160];
+            std::snprintf(m, sizeof m, "pasco_core: the register block refused a write (STATUS 0x%04x: err_m, err_nf, err_depth, err_mode in bits 3 to 6)", st);
+            throw std::runtime_error(m);
+        }
+        // The word reads back as written (WORD_HI its bits 22:16, F_LO its bits 15:0).
+        top_->reg_addr = reg::kWordHi;
+        top_->eval();
+        const uint32_t hi = top_->reg_rdata;
+        top_->reg_addr = reg::kFLo;
+        top_->eval();
+        const uint32_t w = (hi << 16) | top_->reg_rdata;
+        if (word_ != 0 && w != word_) {
+            char m[160];
+            std::snprintf(m, sizeof m, "pasco_core: the ratio word reads back as 0x%06x, written 0x%06x (the register map differs)", w, word_);
+            throw std::runtime_error(m);
+        }
+    }
+}
+
+void VerilatedCore::ref_fall(bool pfd_up, bool pfd_dn) {
+    top_->pfd_up = pfd_up;
+    top_->pfd_dn = pfd_dn;
     top_->eval();
     top_->ref_clk = 0;
     top_->eval();

@@ -1,13 +1,19 @@
 // VerilatedCore: the logic itself, rtl/pasco_core.sv Verilated (Vpasco_core), behind Core.
-// Each reference edge drives ref_clk high and low with pfd_up, pfd_dn and the next queued
-// register write on the port (reg_we, reg_addr, reg_wdata) set before the rising edge; each
-// fb edge drives fb_clk high and low. rst_n is driven explicitly (the Verilated model is
+// Each reference rising edge drives ref_clk high with pfd_up, pfd_dn and the next queued
+// register write on the port (reg_we, reg_addr, reg_wdata) set before it; its falling edge,
+// half a period later, drives ref_clk low with up and dn as they are then (the lock
+// detector samples them on the falling edge); each fb edge drives fb_clk high and low. rst_n is driven explicitly (the Verilated model is
 // two-state; every register starts at 0, --x-initial 0).
+// Registers (rtl/pasco_regs.sv): a cold start writes F_LO, WORD_HI, DEPTH and CTRL (mode)
+// from the fourth reference edge after rst_n's release (the register block's reset is
+// released on the second), then reads STATUS and fails if a write was refused; a ratio step
+// writes F_LO and WORD_HI. The sequencer starts by itself after the reset (LDO wait, band
+// search, trim, close, lock).
 // Preset start: the strap preset_i high and the ratio word on preset_w_i = {M, F}
-// (N_F = w / 2^19), as the transistor loop bench starts; a ratio step changes preset_w_i.
-// Integer mode in a preset start is the word M 2^19 (F = 0). What the RTL does not have yet
-// fails with a message: a cold start and the modes other than a preset's need the register
-// block and the sequencer.
+// (N_F = w / 2^19), as the transistor loop bench starts, with OVR = the preset band and trim
+// and CTRL's trim override set; the fb domain runs on the pins in fractional mode, so integer
+// mode there is the word with F's fine part cleared (the seeded MASH dithers about it with a
+// zero mean) and spread mode is refused; a ratio step changes the pins.
 #pragma once
 
 #include <deque>
@@ -30,14 +36,19 @@ public:
     void setup(const CoreSetup& s) override;
     void set_word(int m, uint32_t f) override;
     void ref_edge(bool pfd_up, bool pfd_dn) override;
+    void ref_fall(bool pfd_up, bool pfd_dn) override;
     void fb_edge() override;
     CoreOutputs out() const override;
     bool busy() const override { return !writes_.empty(); }
 private:
+    void queue_word(int m, uint32_t f);
     std::unique_ptr<VerilatedContext> ctx_;
     std::unique_ptr<Vpasco_core> top_;
     std::deque<std::pair<int, uint16_t>> writes_;
     CoreSetup s_;
+    uint32_t word_ = 0;          // the ratio word last written
+    long edges_ = 0;             // reference edges since rst_n's release
+    bool check_pending_ = false; // STATUS to be read once the writes are made
 };
 
 }  // namespace pasco

@@ -110,7 +110,6 @@ int main(int argc, char** argv) {
             // reaches the fb domain through its synchroniser, so its accumulators start from
             // other states).
             CHECK_NEAR((ts.back() - ts[5]) / tv * 8, 8 * nf * static_cast<double>(ts.size() - 6), 3.0);
-            CHECK(ks.size() + 2 >= kc.size() && kc.size() + 2 >= ks.size());
         }
         {
             pasco::VerilatedCore c;

@@ -292,8 +292,13 @@ int run_bandwidth(const ParamFile& p, const Scenario& s, std::ostream& out) {
     }
     int fails = 0;
     for (int m : s.bw_m) {
-        // The logic clamps N_F to the specification's 9.95 .. 14 (pasco_divctl).
-        Built b = build(p, s, m, 0, Mode::Integer, std::clamp(static_cast<double>(m), 9.95, 14.0));
+        // Integer mode at M; below the specification's span of N_F (9.95 .. 14, which the
+        // register block enforces and pasco_divctl clamps to) the lowest ratio, N_F = 9.95
+        // (the word 5216666 / 2^19), in fractional mode.
+        const long w = static_cast<long>(m) << 19;
+        const bool low = w < 5216666L;
+        Built b = low ? build(p, s, 9, 5216666L - (9L << 19), Mode::Fractional, 5216666.0 / 524288.0)
+                      : build(p, s, m, 0, Mode::Integer, std::min(static_cast<double>(m), 14.0));
         Loop& loop = *b.loop;
         const double fref = loop.reference().freq();
         std::vector<double> f;

@@ -43,8 +43,9 @@ it), `spread_depth_pct` and `spread_mean_error_ppm` (spread mode, over the last 
 wall second). The time series (`series = FILE`) has one line a reference cycle: time, the
 ring's mean frequency over that cycle, vctrl, band, trim and the logic's status.
 
-Bandwidth figures, for each ratio M of `bw_m` in integer mode after the start (and, with the
-sequencer, the trim), from the operating point that the loop reached (band, trim, vctrl):
+Bandwidth figures, for each ratio M of `bw_m` in integer mode (M = 9, below the specification's
+span of N_F, runs at its bottom, N_F = 9.95, in fractional mode) after the start (and, with
+the sequencer, the trim), from the operating point that the loop reached (band, trim, vctrl):
 - `bw_m<M>_eq_mhz`, `peaking_m<M>_eq_db`, `pm_m<M>_eq_deg`: the small-signal equations
   (`model/small_signal.h`) with the pump's mean current and the band's gain at that vctrl;
 - `bw_m<M>_run_mhz`, `peaking_m<M>_run_db`: a linearised run of the event model itself: the

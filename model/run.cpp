@@ -184,6 +184,8 @@ int run_transient(const ParamFile& p, const Scenario& s, std::ostream& out) {
         t_lock = tr.t[k];
     }
     out << "lock_time_us = " << fmt(t_lock * 1e6) << "\n";
+    int fails = 0;
+    if (!std::isfinite(t_lock) && b.core->name() != "stub") ++fails;  // the stub has no lock detector
     // Settling: the last reference edge at which the window's mean frequency is off by more
     // than the tolerance (against the ratio in force), after the start or the step.
     // Over reference edges k0 .. k1-1; NaN if the window's mean is still off at k1-1.
@@ -203,8 +205,14 @@ int run_transient(const ParamFile& p, const Scenario& s, std::ostream& out) {
         const double e = (window_mean(tr.f, n - 1, s.window_cycles) / (nf1 * fref) - 1) * 1e6;
         out << "freq_error_ppm = " << fmt(e) << "\n";
         out << "freq_error_abs_ppm = " << fmt(std::fabs(e)) << "\n";
-        out << "settle_time_us = " << fmt(settle_after(0, step ? k_step : n, nf0) * 1e6) << "\n";
-        if (step) out << "settle_after_step_us = " << fmt(settle_after(k_step, n, nf1) * 1e6) << "\n";
+        const double ts0 = settle_after(0, step ? k_step : n, nf0);
+        out << "settle_time_us = " << fmt(ts0 * 1e6) << "\n";
+        if (!step && !std::isfinite(ts0)) ++fails;
+        if (step) {
+            const double ts1 = settle_after(k_step, n, nf1);
+            out << "settle_after_step_us = " << fmt(ts1 * 1e6) << "\n";
+            if (!std::isfinite(ts1)) ++fails;
+        }
     } else {
         // Over the last whole triangle (8000 reference cycles): the window mean's largest and
         // smallest frequency, and their depth.
@@ -236,7 +244,7 @@ int run_transient(const ParamFile& p, const Scenario& s, std::ostream& out) {
     out << "events = " << loop.events() << "\n";
     out << "wall_s = " << fmt(wall, 4) << "\n";
     out << "speed_us_per_s = " << fmt(s.t_end_us / wall, 4) << "\n";
-    return 0;
+    return fails;
 }
 
 namespace {

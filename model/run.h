@@ -15,8 +15,9 @@ namespace pasco {
 std::unique_ptr<Core> make_core(const std::string& kind);
 bool have_verilated_core();
 
-// Prints the transient figures (see the program's usage). Returns the number of failures of
-// the run itself (0 when it ran to its end).
+// Prints the transient figures (see the program's usage). Returns the number of figures that
+// could not be found: no lock from the logic's detector (not counted with the stub, which has
+// none), a loop not settled by the end (before and after a step).
 int run_transient(const ParamFile& p, const Scenario& s, std::ostream& out);
 int run_bandwidth(const ParamFile& p, const Scenario& s, std::ostream& out);
 

@@ -146,6 +146,7 @@ void Loop::ref_edge() {
     if (!(t_ref_next_ > t_)) throw std::runtime_error("reference edges out of order (jitter larger than a period?)");
     apply_outputs(core_.out());
     s.vctrl = filter_.vctrl();
+    s.phase = phi_;
     s.out = out_;
     if (on_ref) on_ref(s);
 }

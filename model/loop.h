@@ -58,6 +58,7 @@ struct RefSample {
     double t;         // its time
     double f_avg;     // the ring's mean frequency over the reference period that ended here
     double vctrl;
+    double phase;     // the ring's phase (cycles) at this edge
     CoreOutputs out;  // the logic's outputs after this edge
 };
 
@@ -74,6 +75,7 @@ public:
     Reference& reference() { return ref_; }
     const RingVco& vco() const { return vco_; }
     const ChargePump& pump() const { return cp_; }
+    const Pfd& pfd() const { return pfd_; }
     const LoopFilter& filter() const { return filter_; }
     long divider_timing_violations() const { return counter_.violations(); }
     long events() const { return events_; }

@@ -10,6 +10,7 @@ Reference::Reference(const ParamFile& p, uint64_t seed, bool noisy)
     : period_(1.0 / (p.get("ref_freq_mhz", 1.0, 1e4) * 1e6)),
       sigma_(p.get("ref_jitter_fs_rms", 0.0, 1e6) * 1e-15),
       rng_(seed) {
+    sigma_param_ = sigma_;
     if (!noisy) sigma_ = 0.0;
 }
 

@@ -28,8 +28,9 @@ public:
     double ideal(int64_t k) const { return t0_ + static_cast<double>(k) * period_; }
     double period() const { return period_; }
     double freq() const { return 1.0 / period_; }
+    double jitter_param() const { return sigma_param_; }  // the parameter, noisy or not
 private:
-    double period_, sigma_;
+    double period_, sigma_, sigma_param_;
     double amp_ = 0.0, fm_ = 0.0, tm_ = 0.0, t0_ = 0.0;
     int64_t k_ = 0;
     Rng rng_;

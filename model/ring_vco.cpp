@@ -76,6 +76,8 @@ RingVco::RingVco(const ParamFile& p, uint64_t seed, bool noisy)
     : vreg_table_(p.get("vco_table_vreg_v", 0.1, 2.0)),
       kvreg_(p.get("vco_kvreg_ghz_per_v", -1e3, 1e3) * 1e9),
       noise_(make_noise(p, seed, noisy)) {
+    sw_ = white_fm_from_phase_noise(p.get("vco_pn_dbc_hz"), p.get("vco_pn_offset_mhz") * 1e6);
+    fc_ = p.get("vco_pn_flicker_corner_mhz") * 1e6;
     for (int b = 0; b < kBands; ++b) {
         std::vector<double> x(kTableV.begin(), kTableV.end()), y;
         for (int k = 0; k < 5; ++k) {

@@ -52,10 +52,15 @@ public:
     // The noise offset (Hz) to hold over the next step of h seconds.
     double noise_step(double h) { return noise_.step(h); }
     double table_vreg() const { return vreg_table_; }
+    // The phase noise's frequency-noise levels from the parameters (whether or not the run is
+    // noisy): S_w (Hz^2/Hz) and the flicker corner (Hz).
+    double noise_sw() const { return sw_; }
+    double noise_corner() const { return fc_; }
 
 private:
     std::array<Pchip, kBands> tables_;
     double vreg_table_, kvreg_;
+    double sw_ = 0.0, fc_ = 0.0;
     FmNoise noise_;
 };
 

@@ -112,7 +112,7 @@ Built build(const ParamFile& p, const Scenario& s, int m, long f, Mode mode, dou
 }
 
 struct Trace {
-    std::vector<double> t, f, v;
+    std::vector<double> t, f, v, ph;
     std::vector<CoreOutputs> o;
 };
 
@@ -151,6 +151,7 @@ int run_transient(const ParamFile& p, const Scenario& s, std::ostream& out) {
         tr.t.push_back(r.t);
         tr.f.push_back(r.f_avg);
         tr.v.push_back(r.vctrl);
+        tr.ph.push_back(r.phase);
         tr.o.push_back(r.out);
         if (series.is_open() && (kseries++ % s.series_every) == 0)
             series << r.t * 1e6 << ' ' << r.f_avg << ' ' << r.vctrl << ' ' << r.out.band << ' ' << r.out.trim << ' '
@@ -232,6 +233,31 @@ int run_transient(const ParamFile& p, const Scenario& s, std::ostream& out) {
             out << "spread_depth_pct = " << fmt((fmax - fmin) / (nf1 * fref) * 100) << "\n";
             out << "spread_mean_error_ppm = " << fmt((fsum / per / (nf1 * fref * (1 - s.spread_depth_pct / 200)) - 1) * 1e6) << "\n";
         }
+    }
+    if (s.jitter_window_us > 0) {
+        // The ring's phase at the reference's edges over the window, a straight line removed
+        // (least squares): its rms over the fitted frequency is the jitter from about 1/window
+        // up, every frequency above f_ref/2 aliased in (the sampling does not change the
+        // variance). From the parameter file's noise figures and the MASH's shaped phase.
+        const double t0 = tr.t[n - 1] - s.jitter_window_us * 1e-6;
+        size_t a = n - 1;
+        while (a > 0 && tr.t[a - 1] >= t0) --a;
+        const size_t m = n - a;
+        if (m < 16 || tr.t[a] < 0) throw std::runtime_error("jitter_window_us is longer than the run");
+        double sx = 0, sy = 0, sxx = 0, sxy = 0;
+        for (size_t k = a; k < n; ++k) {
+            const double x = tr.t[k] - tr.t[a], y = tr.ph[k] - tr.ph[a];
+            sx += x; sy += y; sxx += x * x; sxy += x * y;
+        }
+        const double mm = static_cast<double>(m);
+        const double slope = (mm * sxy - sx * sy) / (mm * sxx - sx * sx), icpt = (sy - slope * sx) / mm;
+        double ss = 0;
+        for (size_t k = a; k < n; ++k) {
+            const double r = (tr.ph[k] - tr.ph[a]) - (icpt + slope * (tr.t[k] - tr.t[a]));
+            ss += r * r;
+        }
+        out << "tie_rms_ps = " << fmt(std::sqrt(ss / mm) / slope * 1e12) << "\n";
+        out << "tie_window_us = " << fmt(s.jitter_window_us) << "\n";
     }
     const CoreOutputs& o = loop.outputs();
     out << "final_vctrl_v = " << fmt(loop.vctrl()) << "\n";
@@ -342,6 +368,13 @@ int run_bandwidth(const ParamFile& p, const Scenario& s, std::ostream& out) {
         out << "bw" << k << "_eq_mhz = " << fmt(ss.bandwidth() * 1e-6) << "\n";
         out << "peaking" << k << "_eq_db = " << fmt(ss.peaking_db(), 4) << "\n";
         out << "pm" << k << "_eq_deg = " << fmt(ss.phase_margin_deg(), 4) << "\n";
+        // The jitter from 10 kHz to f_ref/2 with the parameter file's noise figures (ring,
+        // reference, pump on for the PFD's two shortest pulses a cycle).
+        const double f0 = n_eff * fref;
+        out << "jitter" << k << "_eq_ps = "
+            << fmt(ss.jitter(f0, loop.vco().noise_sw(), loop.vco().noise_corner(), loop.reference().jitter_param(), fref,
+                             loop.pump().noise_density(), loop.pfd().d_up() + loop.pfd().d_dn(), 1e4, fref / 2) * 1e12, 4)
+            << "\n";
         // The linearised run: |H| on a logarithmic sweep, then bisection on the -3 dB crossing.
         const double amp = s.bw_pm_ps * 1e-12;
         std::vector<double> fm(s.bw_points), db(s.bw_points);

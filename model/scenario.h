@@ -20,6 +20,8 @@
 // noise (0/1), seed
 // window_cycles   the mean frequency's window (reference cycles), as the transistor bench's 100
 // settle_tol_ppm  the settling figure's tolerance on that mean
+// jitter_window_us  the jitter figure's window, the last so many us (0: none): tie_rms_ps, the
+//                 ring's phase at the reference's edges against a straight line over it
 // series          a file for the time series (empty: none); series_every: every k-th reference cycle
 // bw_m            the ratios of the bandwidth analysis (a list, "9 12 14")
 // bw_pm_ps, bw_f_min_mhz, bw_f_max_mhz, bw_points, bw_settle_us, bw_measure_us, bw_lock_us
@@ -53,6 +55,7 @@ struct Scenario {
     long seed = 1;
     int window_cycles = 100;
     double settle_tol_ppm = 200.0;
+    double jitter_window_us = 0.0;
     std::string series;
     int series_every = 1;
     std::vector<int> bw_m = {9, 12, 14};

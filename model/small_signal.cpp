@@ -75,6 +75,27 @@ double SmallSignal::phase_margin_deg() const {
     return 180.0 + std::arg(g) * 180.0 / kPi;
 }
 
+double SmallSignal::jitter(double f0, double s_w, double f_c, double s_ref, double fref, double i_n, double t_on,
+                           double f1, double f2) const {
+    const int per_decade = 200;
+    const int count = static_cast<int>(std::ceil(std::log10(f2 / f1) * per_decade));
+    auto s_out = [&](double f) {
+        const std::complex<double> hh = h(f);
+        const double ring = s_w * (1 + f_c / f) / (4 * kPi * kPi * f * f) * std::norm(1.0 - hh);
+        const double in = n * n * std::norm(hh) * (2 * s_ref * s_ref * fref + i_n * i_n * t_on * fref / (icp_a * icp_a));
+        return ring + in;
+    };
+    double sum = 0, fa = f1, sa = s_out(f1);
+    for (int k = 1; k <= count; ++k) {
+        const double fb = f1 * std::pow(f2 / f1, static_cast<double>(k) / count);
+        const double sb = s_out(fb);
+        sum += 0.5 * (sa + sb) * (fb - fa);
+        fa = fb;
+        sa = sb;
+    }
+    return std::sqrt(sum) / f0;
+}
+
 double second_order_bandwidth(double icp, double kvco, double n, double r1, double c1) {
     const double wn = std::sqrt(icp * kvco / (n * c1));
     const double zeta = r1 * c1 * wn / 2;

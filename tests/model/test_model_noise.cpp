@@ -7,12 +7,20 @@
 //   (of the mean frequency over tau, Hz^2) is 2 ln2 S_w f_c at any tau inside the band of the
 //   generator's corners: checked at tau = 1 us within 25 %.
 //   The same seed gives the same sequence, another seed another.
+//   In the loop (the program, stub logic, integer N = 12, the development parameters): the
+//   ring's phase jitter at the reference's edges over 60 us of an 80 us noisy run against the
+//   small-signal integral of the same sources, S_w / (2 pi f)^2 |1 - H|^2 (and the reference's
+//   and the pump's through N^2 |H|^2), from 10 kHz to 125 MHz: ring white FM alone within
+//   10 % (0.65 ps; a phase PSD taken as S_w / f^2 would give 6.3 times more), every source
+//   (flicker corner 1 MHz, reference 100 fs, pump 0.5 pA/rtHz) within 15 %.
+#include <map>
+
 #include "constants.h"
 #include "model_test.h"
 #include "noise.h"
 
 int main(int argc, char** argv) {
-    return mt::run_test("test_model_noise", argc, argv, [](const mt::Args&) {
+    return mt::run_test("test_model_noise", argc, argv, [](const mt::Args& a) {
         const double sw = pasco::white_fm_from_phase_noise(-100.0, 1e6);
         CHECK_NEAR(sw, 200.0, 1e-9);
         {
@@ -49,10 +57,37 @@ int main(int argc, char** argv) {
             CHECK_NEAR(flick, want, 0.25 * want);
         }
         {
-            pasco::Rng a(5), b(5), c(6);
+            const std::string dev = mt::read_text(a.cases + "/dev_params.txt");
+            auto set = [](const std::string& text, const std::map<std::string, std::string>& kv) {
+                std::istringstream in(text);
+                std::string line, out;
+                while (std::getline(in, line)) {
+                    for (const auto& e : kv)
+                        if (line.rfind(e.first + " ", 0) == 0) line = e.first + " = " + e.second;
+                    out += line + "\n";
+                }
+                return out;
+            };
+            const std::string white = set(dev, {{"ref_jitter_fs_rms", "0"}, {"cp_noise_pa_rthz", "0"}, {"vco_pn_flicker_corner_mhz", "0"}});
+            mt::write_text(a.scratch + "/white.txt", white);
+            mt::write_text(a.scratch + "/tie.scn", "core = stub\nstart = preset\nmode = integer\nm = 12\nf = 0\npreset_band = -1\n"
+                                                   "t_end_us = 80\nnoise = 1\njitter_window_us = 60\n");
+            mt::write_text(a.scratch + "/eq.scn", "analysis = bandwidth\ncore = stub\nstart = preset\nbw_m = 12\nbw_points = 2\n");
+            for (const std::string& pf : {a.scratch + "/white.txt", a.cases + "/dev_params.txt"}) {
+                const bool all = pf.find("dev_params") != std::string::npos;
+                mt::Result run = mt::run(a, "'" + pf + "' '" + a.scratch + "/tie.scn'", all ? "tie_all" : "tie_white");
+                mt::Result eq = mt::run(a, "'" + pf + "' '" + a.scratch + "/eq.scn'", all ? "eq_all" : "eq_white");
+                CHECK(run.status == 0);
+                const double j_run = run.fig("tie_rms_ps"), j_eq = eq.fig("jitter_m12_eq_ps");
+                CHECK_NEAR(j_run, j_eq, (all ? 0.15 : 0.10) * j_eq);
+                if (!all) CHECK_NEAR(j_eq, 0.65, 0.05);
+            }
+        }
+        {
+            pasco::Rng r5(5), b(5), c(6);
             bool same = true, differ = false;
             for (int k = 0; k < 100; ++k) {
-                const double x = a.normal(), y = b.normal(), z = c.normal();
+                const double x = r5.normal(), y = b.normal(), z = c.normal();
                 same = same && x == y;
                 differ = differ || x != z;
             }

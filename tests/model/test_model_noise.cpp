@@ -11,8 +11,9 @@
 //   ring's phase jitter at the reference's edges over 60 us of an 80 us noisy run against the
 //   small-signal integral of the same sources, S_w / (2 pi f)^2 |1 - H|^2 (and the reference's
 //   and the pump's through N^2 |H|^2), from 10 kHz to 125 MHz: ring white FM alone within
-//   10 % (0.65 ps; a phase PSD taken as S_w / f^2 would give 6.3 times more), every source
-//   (flicker corner 1 MHz, reference 100 fs, pump 0.5 pA/rtHz) within 15 %.
+//   10 % (0.65 ps; a phase PSD taken as S_w / f^2 would give 6.3 times more); the pump alone
+//   (20 pA/rtHz while on), the reference alone (3 ps rms an edge) and every source of the
+//   development file (flicker corner 1 MHz, reference 100 fs, pump 0.5 pA/rtHz) within 15 %.
 #include <map>
 
 #include "constants.h"
@@ -68,19 +69,22 @@ int main(int argc, char** argv) {
                 }
                 return out;
             };
-            const std::string white = set(dev, {{"ref_jitter_fs_rms", "0"}, {"cp_noise_pa_rthz", "0"}, {"vco_pn_flicker_corner_mhz", "0"}});
-            mt::write_text(a.scratch + "/white.txt", white);
+            mt::write_text(a.scratch + "/white.txt", set(dev, {{"ref_jitter_fs_rms", "0"}, {"cp_noise_pa_rthz", "0"}, {"vco_pn_flicker_corner_mhz", "0"}}));
+            mt::write_text(a.scratch + "/pump.txt", set(dev, {{"ref_jitter_fs_rms", "0"}, {"cp_noise_pa_rthz", "20"}, {"vco_pn_dbc_hz", "-250"}}));
+            mt::write_text(a.scratch + "/ref.txt", set(dev, {{"ref_jitter_fs_rms", "3000"}, {"cp_noise_pa_rthz", "0"}, {"vco_pn_dbc_hz", "-250"}}));
             mt::write_text(a.scratch + "/tie.scn", "core = stub\nstart = preset\nmode = integer\nm = 12\nf = 0\npreset_band = -1\n"
                                                    "t_end_us = 80\nnoise = 1\njitter_window_us = 60\n");
             mt::write_text(a.scratch + "/eq.scn", "analysis = bandwidth\ncore = stub\nstart = preset\nbw_m = 12\nbw_points = 2\n");
-            for (const std::string& pf : {a.scratch + "/white.txt", a.cases + "/dev_params.txt"}) {
-                const bool all = pf.find("dev_params") != std::string::npos;
-                mt::Result run = mt::run(a, "'" + pf + "' '" + a.scratch + "/tie.scn'", all ? "tie_all" : "tie_white");
-                mt::Result eq = mt::run(a, "'" + pf + "' '" + a.scratch + "/eq.scn'", all ? "eq_all" : "eq_white");
+            struct Case { std::string tag, file; double tol; };
+            const std::vector<Case> cases = {{"white", a.scratch + "/white.txt", 0.10}, {"pump", a.scratch + "/pump.txt", 0.15},
+                                             {"ref", a.scratch + "/ref.txt", 0.15}, {"all", a.cases + "/dev_params.txt", 0.15}};
+            for (const Case& c : cases) {
+                mt::Result run = mt::run(a, "'" + c.file + "' '" + a.scratch + "/tie.scn'", "tie_" + c.tag);
+                mt::Result eq = mt::run(a, "'" + c.file + "' '" + a.scratch + "/eq.scn'", "eq_" + c.tag);
                 CHECK(run.status == 0);
                 const double j_run = run.fig("tie_rms_ps"), j_eq = eq.fig("jitter_m12_eq_ps");
-                CHECK_NEAR(j_run, j_eq, (all ? 0.15 : 0.10) * j_eq);
-                if (!all) CHECK_NEAR(j_eq, 0.65, 0.05);
+                mt::check(std::fabs(j_run - j_eq) <= c.tol * j_eq, c.tag + ": run " + mt::num(j_run) + " ps against " + mt::num(j_eq) + " ps", __FILE__, __LINE__);
+                if (c.tag == "white") CHECK_NEAR(j_eq, 0.65, 0.05);
             }
         }
         {

@@ -38,6 +38,10 @@ last time the mean frequency over `window_cycles` reference cycles is off the ra
 than `settle_tol_ppm`), `settle_after_step_us`, `freq_error_ppm` (the mean frequency over the
 last `window_cycles` reference cycles against N_F f_ref, as the transistor loop bench measures
 it), `spread_depth_pct` and `spread_mean_error_ppm` (spread mode, over the last triangle),
+`tie_rms_ps` (with `jitter_window_us` > 0: the ring's phase at the reference's edges over the
+last window, a straight line removed, over the fitted frequency: its jitter from about
+1/window up, what lies above f_ref/2 aliased in; with `noise = 1` it holds the parameter
+file's noise sources, in fractional mode also the MASH's shaped phase),
 `final_vctrl_v`, `final_band`, `final_trim`, `lock`, `lol`, `cal_fail`,
 `divider_timing_violations`, `events`, `wall_s`, `speed_us_per_s` (simulated microseconds a
 wall second). The time series (`series = FILE`) has one line a reference cycle: time, the
@@ -48,6 +52,11 @@ span of N_F, runs at its bottom, N_F = 9.95, in fractional mode) after the start
 the sequencer, the trim), from the operating point that the loop reached (band, trim, vctrl):
 - `bw_m<M>_eq_mhz`, `peaking_m<M>_eq_db`, `pm_m<M>_eq_deg`: the small-signal equations
   (`model/small_signal.h`) with the pump's mean current and the band's gain at that vctrl;
+- `jitter_m<M>_eq_ps`: the jitter integrated from 10 kHz to f_ref/2 from the same
+  equations and the parameter file's noise figures: the ring's S_w (1 + f_c/f) / (2 pi f)^2
+  through |1 - H|^2, the reference's white edge jitter and the pump's white noise (on for the
+  PFD's two shortest pulses a cycle) through N^2 |H|^2. An estimate from the noise
+  parameters, no better than they are (the development file's are not measured);
 - `bw_m<M>_run_mhz`, `peaking_m<M>_run_db`: a linearised run of the event model itself: the
   reference's phase is modulated by `bw_pm_ps` at `bw_points` frequencies from `bw_f_min_mhz`
   to `bw_f_max_mhz`; after a settle, the complex amplitudes of the modulation and of fb's edge
@@ -119,7 +128,7 @@ within a run; the PFD's and pump's edges (currents switch at once).
 | `test_model_lock` | a locked integer loop at 0 ppm (0.01 ppm after 12 us); the first move of vctrl the right way for either sign of the phase error; a fractional loop within 10 ppm over 4000 cycles; the program's figure |
 | `test_model_bandwidth` | a second-order loop's closed-form -3 dB bandwidth and peaking: the small-signal equations within 1 % and 0.05 dB, the linearised run within 5 % and 0.3 dB; the filter's design figures (3.94 MHz, 0.43 dB, 68.5 degrees) |
 | `test_model_params` | a missing, empty or garbled parameter file, a missing, doubled, stray or out-of-range key, a falling band table, a bad scenario: status 2 and a message naming the fault |
-| `test_model_noise` | white FM's period jitter sqrt(L df^2 / f0^3) within 5 %; flicker FM's Allan variance 2 ln2 S_w f_c within 25 %; seeds |
+| `test_model_noise` | white FM's period jitter sqrt(L df^2 / f0^3) within 5 %; flicker FM's Allan variance 2 ln2 S_w f_c within 25 %; seeds; the loop's jitter in a noisy run against the small-signal integral, for the ring, the pump, the reference alone and all together (10 to 15 %) |
 | `test_model_supply` | the band tables through their points, monotone, gain between the neighbouring slopes, vreg's term; the LDO's start and rejection |
 | `test_model_pump` | the PFD's pulse widths for either edge first, lost edges, rstb; the pump's currents against trim and vctrl, its window, the charge at zero error |
 | `test_model_sequence` | a scripted start: the ring still before ldo_en, vreg's start, vctrl held during a search, fb's period while held, lock after the release, fb stopped by div_rstb |

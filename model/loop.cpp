@@ -30,7 +30,9 @@ Loop::Loop(const ParamFile& p, Core& core, const LoopConfig& cfg)
 void Loop::start(const CoreSetup& s) {
     core_.set_rst_n(false);
     out_ = core_.out();
-    core_.set_rst_n(true);
+    // A cold start releases rst_n before the first reference edge; a preset start at its
+    // release edge, with the divider (as the transistor bench's rstb does both).
+    if (!cfg_.preset) core_.set_rst_n(true);
     core_.setup(s);
     if (cfg_.preset) {
         ldo_.preset_on();
@@ -88,8 +90,14 @@ void Loop::advance_to(double t1, double i) {
 void Loop::apply_outputs(const CoreOutputs& oc) {
     CoreOutputs o = oc;
     if (cfg_.preset) {
+        // As in the transistor loop bench: band and trim are static levels, the LDO is on,
+        // vctrl is not held, and the divider and the PFD are released at the release edge
+        // (the deck's own rstb), whatever the logic's outputs say.
         o.band = cfg_.preset_band;
         o.trim = cfg_.preset_trim;
+        o.ldo_en = true;
+        o.vc_hold = false;
+        o.div_rstb = k_ref_ > kPresetRelease;
     }
     if (o.ldo_en && !out_.ldo_en) ldo_.enable(t_);
     if (!o.ldo_en && out_.ldo_en) ldo_.disable();
@@ -139,6 +147,7 @@ void Loop::ref_edge() {
     // The logic's flops sample up and dn as they were just before this edge.
     const bool up = pfd_.up(), dn = pfd_.dn();
     if (running_) pfd_.ref_edge(t_);
+    if (cfg_.preset && k_ref_ == kPresetRelease) core_.set_rst_n(true);
     core_.ref_edge(up, dn);
     t_ref_fall_ = t_ + 0.5 * ref_.period();
     ++k_ref_;

@@ -46,7 +46,10 @@ struct LoopConfig {
     // first fb edge comes phase_error seconds after the reference edge that follows the
     // divider's release (positive: fb late, the reference leads).
     // The band and trim of a preset start reach the ring and the pump directly, as the
-    // transistor loop bench's static levels do, whatever the logic's band and trim outputs.
+    // transistor loop bench's static levels do, whatever the logic's band and trim outputs;
+    // as there, the logic's ldo_en, vc_hold and div_rstb are not wired (the LDO is on, vctrl
+    // free, and the divider, the PFD and the logic's rst_n are released together at the
+    // second reference edge, kPresetRelease).
     bool preset = false;
     int preset_band = 0, preset_trim = 0;
     double preset_vctrl = 0.325;
@@ -64,6 +67,7 @@ struct RefSample {
 
 class Loop {
 public:
+    static constexpr int64_t kPresetRelease = 1;  // the preset start's release: reference edge 1
     Loop(const ParamFile& p, Core& core, const LoopConfig& cfg);
     // Resets the logic, programs it and starts the reference.
     void start(const CoreSetup& s);

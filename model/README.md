@@ -65,6 +65,15 @@ the sequencer, the trim), from the operating point that the loop reached (band, 
   point and its neighbours. It includes what the equations leave out: the PFD's sampling,
   its reset delay, the pump's mismatch and offset charge.
 
+Starts. `start = cold`: rst_n released before the first reference edge, the registers written
+(mode, ratio, depth), and the sequencer does the rest (LDO wait, band search with vctrl held,
+trim from its table, the loop closed by the divider's release, lock). `start = preset`: as the
+transistor loop bench starts (benches/lib/loop_deck.sh): the logic's preset pins carry the
+ratio, band and trim are static levels, the LDO is settled, both capacitors sit at the preset
+vctrl, the logic's ldo_en, vc_hold and div_rstb are not wired, and the logic's rst_n, the
+divider and the PFD are released together at the second reference edge; the ring's phase is
+placed so that the first fb edge comes `phase_error_ns` after the reference edge that follows.
+
 ## Parameter file
 
 One `key = value` a line, `#` comments, units in the key names. A missing key, a key given

@@ -4,15 +4,17 @@
 // interval the filter is solved exactly (LoopFilter), and the ring's phase
 //     phi(t1) = phi(t0) + integral f(band, vctrl(t), vreg(t)) dt + df_noise (t1 - t0)
 // is integrated by Simpson's rule over vctrl's exact course (intervals at most kMaxStep).
-// Events: reference edges (Reference) and their falls half a period later, the PFD's resets (Pfd), the counter's reload edges
-// (the time at which the ring's phase reaches the mux's next edge, found by Newton's method
-// on the same integral to kEdgeTol), fb edges (a reload edge plus the mux's and the retiming
-// flop's delays), the noise grid, and the scenario's own times. At a reference edge the logic
-// (Core) clocks with the PFD's up and dn as they were just before the edge, and its outputs take effect at once: ldo_en starts
-// the LDO, band and trim switch, vc_hold holds vctrl at the pump's hold voltage (both
-// capacitors, the pump's current ignored), div_rstb releases the PFD and the counter. At an fb
-// edge the PFD takes the fb edge and the logic clocks its fb domain. The counter and the mux
-// take the logic's n and sel at the reload edge (the logic changed them one fb edge before).
+// Events: reference edges (Reference) and their falls half a period later; the PFD's resets
+// (Pfd); the counter's reload edges (the time at which the ring's phase reaches the mux's
+// next edge, found by Newton's method on the same integral to kEdgeTol); fb edges (a reload
+// edge plus the mux's and the retiming flop's delays); the noise grid. At a reference edge
+// the logic (Core) clocks with the PFD's up and dn as they were just before the edge, and at
+// its fall with them as they are then; its outputs take effect at once: ldo_en starts the
+// LDO, band and trim switch, vc_hold holds vctrl at the pump's hold voltage (both capacitors,
+// the pump's current ignored), div_rstb releases the PFD and the counter. At an fb edge the
+// PFD takes the fb edge and the logic clocks its fb domain. The counter and the mux take the
+// logic's n and sel at the reload edge (the logic changed them one fb edge before). A step of
+// the ratio is the scenario's, between two calls of run_until.
 // Parameter of its own: cp_vchold_v (the pump's hold voltage; the pump bench once the hold
 // port exists; the middle of the control window by the logic's interface).
 #pragma once

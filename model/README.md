@@ -25,8 +25,12 @@ the file, line and key), 3 any other failure.
 Examples, with the development parameters:
 
     P=tests/cases/model/dev_params.txt
+    # cold start: LDO wait, band search, trim, lock (N_F = 12.79999924)
+    pasco_model $P tests/cases/model/cold_start.txt series=build/exp/model/cold.txt
+    # the same in spread mode, over more than two triangles
+    pasco_model $P tests/cases/model/cold_start.txt mode=spread t_end_us=80
     # the transistor loop bench's start: N_F = 12.79999924, band 6, trim 4, 1 ns phase error
-    pasco_model $P tests/cases/model/preset_frac.txt t_end_us=0.58 series=build/exp/f.txt
+    pasco_model $P tests/cases/model/preset_frac.txt t_end_us=0.557 series=build/exp/model/preset.txt
     # a fractional-word step at 3 us
     pasco_model $P tests/cases/model/preset_frac.txt t_end_us=8 step_time_us=3 step_m=12 step_f=450000
     # bandwidth and peaking at M = 9, 12, 14
@@ -141,4 +145,5 @@ within a run; the PFD's and pump's edges (currents switch at once).
 | `test_model_supply` | the band tables through their points, monotone, gain between the neighbouring slopes, vreg's term; the LDO's start and rejection |
 | `test_model_pump` | the PFD's pulse widths for either edge first, lost edges, rstb; the pump's currents against trim and vctrl, its window, the charge at zero error |
 | `test_model_sequence` | a scripted start: the ring still before ldo_en, vreg's start, vctrl held during a search, fb's period while held, lock after the release, fb stopped by div_rstb |
-| `test_model_core` | (built with the RTL) the Verilated pasco_core in the loop: fb periods for integer and fractional ratios, the MASH's total, a step on the preset pins |
+| `test_model_core` | the Verilated pasco_core in the loop: fb periods for integer and fractional ratios, the seeded MASH's dither and total, a step on the preset pins |
+| `test_model_cold` | a cold start through the sequencer: lock within 20 us, the band's span holds the target, 10 ppm over 2000 cycles; a ring 40 % slow: cal_fail, no lock, status 1 |

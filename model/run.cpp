@@ -251,12 +251,15 @@ int run_transient(const ParamFile& p, const Scenario& s, std::ostream& out) {
         }
         const double mm = static_cast<double>(m);
         const double slope = (mm * sxy - sx * sy) / (mm * sxx - sx * sx), icpt = (sy - slope * sx) / mm;
-        double ss = 0;
+        double ss = 0, rmax = -1e300, rmin = 1e300;
         for (size_t k = a; k < n; ++k) {
             const double r = (tr.ph[k] - tr.ph[a]) - (icpt + slope * (tr.t[k] - tr.t[a]));
             ss += r * r;
+            rmax = std::max(rmax, r);
+            rmin = std::min(rmin, r);
         }
         out << "tie_rms_ps = " << fmt(std::sqrt(ss / mm) / slope * 1e12) << "\n";
+        out << "tie_pp_ps = " << fmt((rmax - rmin) / slope * 1e12) << "\n";
         out << "tie_window_us = " << fmt(s.jitter_window_us) << "\n";
     }
     const CoreOutputs& o = loop.outputs();

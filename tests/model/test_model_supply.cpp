@@ -7,7 +7,13 @@
 //   and the rejection is the bench's at 1, 10 and 100 MHz (-10.4, -10.4, -23.4 dB), the mean
 //   of the two in dB at 31.6 MHz (-16.9 dB), held outside 1 .. 100 MHz; a 10 mV peak-to-peak
 //   ripple at 25 MHz gives vreg a peak of 5 mV at -15.6 dB (-10.4 - 13 log10(2.5)), 0.83 mV.
+//   In the loop (the program, stub logic, integer N = 12, no noise): that ripple moves the ring
+//   by kvreg x 0.83 mV = 4.89 MHz peak, a phase of 4.89 MHz / (2 pi 25 MHz) cycles peak, which
+//   the loop passes as |1 - H(25 MHz)|: a peak-to-peak time-interval error of
+//   2 x 0.0311 / 3 GHz x |1 - H| = 20.7 ps x |1 - H|, within 5 %.
+#include "charge_pump.h"
 #include "ldo.h"
+#include "small_signal.h"
 #include "model_test.h"
 #include "ring_vco.h"
 
@@ -57,5 +63,20 @@ int main(int argc, char** argv) {
         }
         const double db25 = -10.4 + (-23.4 + 10.4) * std::log10(2.5);
         CHECK_NEAR(0.5 * (hi - lo), 0.005 * std::pow(10.0, db25 / 20), 1e-7);
+
+        mt::write_text(a.scratch + "/ripple.scn", "core = stub\nstart = preset\nmode = integer\nm = 12\nf = 0\npreset_band = -1\n"
+                                                  "preset_trim = 4\nt_end_us = 12\nripple_mv_pp = 10\nripple_mhz = 25\njitter_window_us = 4\n");
+        mt::Result r = mt::run(a, "'" + a.cases + "/dev_params.txt' '" + a.scratch + "/ripple.scn'", "ripple");
+        CHECK(r.status == 0);
+        const double v = r.fig("final_vctrl_v");
+        const int band = static_cast<int>(r.fig("final_band"));
+        pasco::ChargePump cp(p, 70.77e-12, 71.33e-12);
+        cp.set_trim(4);
+        pasco::SmallSignal ss{cp.icp(v), vco.kvco(band, v), 12, 10e3, 100e-12, 2e-12};
+        const double vrip = 0.005 * std::pow(10.0, db25 / 20);
+        const double phase_pk = 5.87e9 * vrip / (2 * 3.14159265358979 * 25e6);
+        const double want = 2 * phase_pk / 3e9 * std::abs(1.0 - ss.h(25e6)) * 1e12;
+        CHECK_NEAR(want, 20.7 * std::abs(1.0 - ss.h(25e6)), 0.2);
+        CHECK_NEAR(r.fig("tie_pp_ps"), want, 0.05 * want);
     });
 }

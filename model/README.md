@@ -143,7 +143,7 @@ within a run; the PFD's and pump's edges (currents switch at once).
 | `test_model_bandwidth` | a second-order loop's closed-form -3 dB bandwidth and peaking: the small-signal equations within 1 % and 0.05 dB, the linearised run within 5 % and 0.3 dB; the filter's design figures (3.94 MHz, 0.43 dB, 68.5 degrees) |
 | `test_model_params` | a missing, empty or garbled parameter file, a missing, doubled, stray or out-of-range key, a falling band table, a bad scenario: status 2 and a message naming the fault |
 | `test_model_noise` | white FM's period jitter sqrt(L df^2 / f0^3) within 5 %; flicker FM's Allan variance 2 ln2 S_w f_c within 25 %; seeds; the loop's jitter in a noisy run against the small-signal integral, for the ring, the pump, the reference alone and all together (10 to 15 %) |
-| `test_model_supply` | the band tables through their points, monotone, gain between the neighbouring slopes, vreg's term; the LDO's start and rejection; 10 mV of 25 MHz ripple on vdd giving the time-interval error that the rejection, kvreg and |1 - H| predict (5 %) |
+| `test_model_supply` | the band tables through their points, monotone, gain between the neighbouring slopes, vreg's term; the LDO's start and rejection; 10 mV of 25 MHz ripple on vdd giving the time-interval error that the rejection, kvreg and the loop's 1 - H predict (5 %) |
 | `test_model_pump` | the PFD's pulse widths for either edge first, lost edges, rstb; the pump's currents against trim and vctrl, its window, the charge at zero error |
 | `test_model_sequence` | a scripted start: the ring still before ldo_en, vreg's start, vctrl held during a search, fb's period while held, lock after the release, fb stopped by div_rstb |
 | `test_model_core` | the Verilated pasco_core in the loop: fb periods for integer and fractional ratios, the seeded MASH's dither and total, a step on the preset pins |

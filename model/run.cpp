@@ -234,7 +234,10 @@ int run_transient(const ParamFile& p, const Scenario& s, std::ostream& out) {
             out << "spread_mean_error_ppm = " << fmt((fsum / per / (nf1 * fref * (1 - s.spread_depth_pct / 200)) - 1) * 1e6) << "\n";
         }
     }
-    if (s.jitter_window_us > 0) {
+    if (s.jitter_window_us > 0 && s.mode == Mode::Spread) {
+        // The triangle's own phase is not a jitter: the figure is for spread off.
+        out << "tie_rms_ps = none\ntie_pp_ps = none\n";
+    } else if (s.jitter_window_us > 0) {
         // The ring's phase at the reference's edges over the window, a straight line removed
         // (least squares): its rms over the fitted frequency is the jitter from about 1/window
         // up, every frequency above f_ref/2 aliased in (the sampling does not change the

@@ -42,7 +42,7 @@ last time the mean frequency over `window_cycles` reference cycles is off the ra
 than `settle_tol_ppm`), `settle_after_step_us`, `freq_error_ppm` (the mean frequency over the
 last `window_cycles` reference cycles against N_F f_ref, as the transistor loop bench measures
 it), `spread_depth_pct` and `spread_mean_error_ppm` (spread mode, over the last triangle),
-`tie_rms_ps` (with `jitter_window_us` > 0: the ring's phase at the reference's edges over the
+`tie_rms_ps` (spread off, with `jitter_window_us` > 0: the ring's phase at the reference's edges over the
 last window, a straight line removed, over the fitted frequency: its jitter from about
 1/window up, what lies above f_ref/2 aliased in; with `noise = 1` it holds the parameter
 file's noise sources, in fractional mode also the MASH's shaped phase; `tie_pp_ps` its peak

@@ -1,5 +1,7 @@
 #include "ring_vco.h"
 
+#include "constants.h"
+
 #include <algorithm>
 #include <cmath>
 #include <stdexcept>
@@ -65,19 +67,19 @@ double Pchip::slope(double x) const {
     return (dh00 * y_[i] + dh01 * y_[i + 1]) / h + dh10 * d_[i] + dh11 * d_[i + 1];
 }
 
-static FmNoise make_noise(const ParamFile& p, uint64_t seed, bool noisy) {
-    const double l = p.get("vco_pn_dbc_hz", -250.0, -20.0);
-    const double fm = p.get("vco_pn_offset_mhz", 1e-3, 1e4) * 1e6;
-    const double fc = p.get("vco_pn_flicker_corner_mhz", 0.0, 1e4) * 1e6;
-    return FmNoise(noisy ? white_fm_from_phase_noise(l, fm) : 0.0, fc, seed);
-}
-
 RingVco::RingVco(const ParamFile& p, uint64_t seed, bool noisy)
     : vreg_table_(p.get("vco_table_vreg_v", 0.1, 2.0)),
       kvreg_(p.get("vco_kvreg_ghz_per_v", -1e3, 1e3) * 1e9),
-      noise_(make_noise(p, seed, noisy)) {
-    sw_ = white_fm_from_phase_noise(p.get("vco_pn_dbc_hz"), p.get("vco_pn_offset_mhz") * 1e6);
-    fc_ = p.get("vco_pn_flicker_corner_mhz") * 1e6;
+      noise_(0.0, 0.0, seed) {
+    const double nodes = p.get("vco_noise_nodes", 1.0, 64.0);
+    const double si = p.get("vco_noise_in_pa2_per_hz", 0.0, 1e9) * 1e-24;
+    const double f1 = p.get("vco_noise_flicker_corner_mhz", 0.0, 1e4) * 1e6;
+    const double g_rms = p.get("vco_isf_eff_rms", 1e-6, 10.0);
+    const double g_dc = p.get("vco_isf_eff_dc", -10.0, 10.0);
+    const double qmax = p.get("vco_qmax_fc", 1e-6, 1e6) * 1e-15;
+    sw_ = nodes * g_rms * g_rms * si / (4 * kPi * kPi * qmax * qmax);
+    fc_ = f1 * (g_dc / g_rms) * (g_dc / g_rms);
+    noise_ = FmNoise(noisy ? sw_ : 0.0, fc_, seed);
     for (int b = 0; b < kBands; ++b) {
         std::vector<double> x(kTableV.begin(), kTableV.end()), y;
         for (int k = 0; k < 5; ++k) {
@@ -90,6 +92,10 @@ RingVco::RingVco(const ParamFile& p, uint64_t seed, bool noisy)
                                  "'s frequency does not rise with vctrl (the gain must be positive)");
         tables_[b] = Pchip(x, y);
     }
+}
+
+double RingVco::phase_noise_dbc_hz(double f) const {
+    return 10 * std::log10(sw_ * (1 + fc_ / f) / (2 * f * f));
 }
 
 double RingVco::freq(int band, double vctrl, double vreg) const {

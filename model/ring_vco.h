@@ -5,18 +5,29 @@
 // f_b is the band's measured frequency against vctrl at the vco bench's five control
 // voltages (0.15, 0.25, 0.325, 0.40, 0.50 V), interpolated by a monotone piecewise cubic
 // (Fritsch-Carlson) and continued outside the window by straight lines with the end slopes;
-// it never goes below zero, and it is zero while vreg is (the LDO off). vreg_table is vreg in the run that measured f_b, kvreg the
-// ring's frequency against vreg, so that ripple on vdd reaches the frequency through the
-// LDO's rejection (Ldo). df_noise is the ring's phase noise as a frequency noise (FmNoise):
-// white FM from L at one offset, flicker FM below a corner. Not modelled: the ISF weighting of
-// each device's .noise source at the cycle's bias points (the bench must give L directly),
-// the bands' change with temperature within a run, the ring's own supply current.
+// it never goes below zero, and it is zero while vreg is (the LDO off). vreg_table is vreg in
+// the run that measured f_b, kvreg the ring's frequency against vreg, so that ripple on vdd
+// reaches the frequency through the LDO's rejection (Ldo).
+// Noise: df_noise is the ring's phase noise as a frequency noise (FmNoise), from its devices'
+// noise weighted by the impulse sensitivity function (Hajimiri and Lee). With n nodes, each
+// with a white noise current of one-sided density S_i (the devices on the node, from .noise
+// at the cycle's bias points: the largest over the cycle), an effective ISF Gamma_eff(x) =
+// Gamma(x) alpha(x) (the ISF times the noise's modulation over the cycle, normalised to that
+// largest), q_max the node's charge swing: the excess phase diffuses at
+// Gamma_rms^2 S_i / (2 q_max^2) rad^2/s a node, so that
+//     L(f) = n Gamma_rms^2 S_i / (8 pi^2 f^2 q_max^2),    S_w = 2 L f^2 = n Gamma_rms^2 S_i / (4 pi^2 q_max^2)
+// (white FM, Hz^2/Hz), and the devices' flicker below their corner f_1 comes up through
+// Gamma_dc as flicker FM below f_c = f_1 (Gamma_dc / Gamma_rms)^2. Not modelled: the cycle's
+// modulation beyond its rms and mean (the noise is stationary), correlated sources, the
+// bands' and vctrl's effect on the noise within a run (one set of figures a run).
 // Phase: dphi/dt = f(t) (Loop integrates it between events).
 // Parameters:
 //   vco_f_b<b>_<v>_ghz   (b 0..15, v in 0p15 0p25 0p325 0p4 0p5)  bench vco's f_b<b>_<v>_ghz
 //   vco_table_vreg_v     bench vco's vreg_v
 //   vco_kvreg_ghz_per_v  frequency against vreg (a ring bench sweeping vreg; none yet)
-//   vco_pn_dbc_hz, vco_pn_offset_mhz, vco_pn_flicker_corner_mhz   phase noise
+//   vco_noise_nodes, vco_noise_in_pa2_per_hz, vco_noise_flicker_corner_mhz (.noise at the
+//   cycle's bias points), vco_isf_eff_rms, vco_isf_eff_dc, vco_qmax_fc (charge kicks in one
+//   transient: the ISF; none of these benches exists yet)
 #pragma once
 
 #include <array>
@@ -53,7 +64,8 @@ public:
     double noise_step(double h) { return noise_.step(h); }
     double table_vreg() const { return vreg_table_; }
     // The phase noise's frequency-noise levels from the parameters (whether or not the run is
-    // noisy): S_w (Hz^2/Hz) and the flicker corner (Hz).
+    // noisy): S_w (Hz^2/Hz) and the flicker corner (Hz); L(f) in dBc/Hz.
+    double phase_noise_dbc_hz(double f) const;
     double noise_sw() const { return sw_; }
     double noise_corner() const { return fc_; }
 

@@ -331,6 +331,12 @@ int run_bandwidth(const ParamFile& p, const Scenario& s, std::ostream& out) {
         series << "# m f_mod_hz h_mag_db h_phase_deg  (the linearised run's transfer, reference phase to fb)\n";
     }
     int fails = 0;
+    {
+        // The ring's phase noise that the noise parameters give (RingVco: from the ISF).
+        RingVco vco(p, 0, false);
+        out << "vco_pn_1mhz_dbc_hz = " << fmt(vco.phase_noise_dbc_hz(1e6), 5) << "\n";
+        out << "vco_pn_corner_mhz = " << fmt(vco.noise_corner() * 1e-6, 4) << "\n";
+    }
     for (int m : s.bw_m) {
         // Integer mode at M; below the specification's span of N_F (9.95 .. 14, which the
         // register block enforces and pasco_divctl clamps to) the lowest ratio, N_F = 9.95

@@ -1,4 +1,9 @@
 // The noise generators against theory.
+//   The ring's noise from its ISF (Hajimiri and Lee): 8 nodes, S_i = 0.48 pA^2/Hz, Gamma_rms
+//   0.25, q_max 5.5 fC give L = 8 x 0.25^2 x 0.48e-24 / (8 pi^2 f^2 (5.5e-15)^2), -99.98 dBc/Hz
+//   at 1 MHz (white FM S_w = 200.96 Hz^2/Hz); Gamma_dc 0.1 with a 6.25 MHz device corner puts
+//   the 1/f^3 corner at 1 MHz (L at 1 MHz 3.01 dB higher); half the nodes, 3.01 dB lower;
+//   Gamma_dc 0, no flicker.
 //   White FM from L = -100 dBc/Hz at 1 MHz: S_w = 2 x 10^-10 x (1e6)^2 = 200 Hz^2/Hz; the phase
 //   gathered over T = 1/3.2 GHz has variance S_w T / 2 (cycles^2), i.e. a period jitter of
 //   sqrt(L df^2 / f0^3) = 55.2 fs rms: within 5 % over 40000 periods. A factor of 2 in S_w
@@ -19,9 +24,22 @@
 #include "constants.h"
 #include "model_test.h"
 #include "noise.h"
+#include "ring_vco.h"
 
 int main(int argc, char** argv) {
     return mt::run_test("test_model_noise", argc, argv, [](const mt::Args& a) {
+        {
+            const pasco::ParamFile p = mt::dev_params(a);
+            pasco::RingVco r(p, 1, false);
+            CHECK_NEAR(r.noise_sw(), 8 * 0.0625 * 0.48e-24 / (4 * pasco::kPi * pasco::kPi * 5.5e-15 * 5.5e-15), 1e-9);
+            CHECK_NEAR(r.noise_sw(), 200.96, 0.01);
+            CHECK_NEAR(r.noise_corner(), 1e6, 1e-3);
+            CHECK_NEAR(r.phase_noise_dbc_hz(1e6), -99.979 + 10 * std::log10(2.0), 0.002);
+            CHECK_NEAR(r.phase_noise_dbc_hz(1e7), -119.979 + 10 * std::log10(1.1), 0.002);
+            pasco::RingVco h(mt::dev_params(a, {{"vco_noise_nodes", 4}, {"vco_isf_eff_dc", 0}}), 1, false);
+            CHECK_NEAR(h.phase_noise_dbc_hz(1e6), -99.979 - 10 * std::log10(2.0), 0.002);
+            CHECK_NEAR(h.noise_corner(), 0.0, 0.0);
+        }
         const double sw = pasco::white_fm_from_phase_noise(-100.0, 1e6);
         CHECK_NEAR(sw, 200.0, 1e-9);
         {
@@ -69,9 +87,9 @@ int main(int argc, char** argv) {
                 }
                 return out;
             };
-            mt::write_text(a.scratch + "/white.txt", set(dev, {{"ref_jitter_fs_rms", "0"}, {"cp_noise_pa_rthz", "0"}, {"vco_pn_flicker_corner_mhz", "0"}}));
-            mt::write_text(a.scratch + "/pump.txt", set(dev, {{"ref_jitter_fs_rms", "0"}, {"cp_noise_pa_rthz", "20"}, {"vco_pn_dbc_hz", "-250"}}));
-            mt::write_text(a.scratch + "/ref.txt", set(dev, {{"ref_jitter_fs_rms", "3000"}, {"cp_noise_pa_rthz", "0"}, {"vco_pn_dbc_hz", "-250"}}));
+            mt::write_text(a.scratch + "/white.txt", set(dev, {{"ref_jitter_fs_rms", "0"}, {"cp_noise_pa_rthz", "0"}, {"vco_isf_eff_dc", "0"}}));
+            mt::write_text(a.scratch + "/pump.txt", set(dev, {{"ref_jitter_fs_rms", "0"}, {"cp_noise_pa_rthz", "20"}, {"vco_noise_in_pa2_per_hz", "0"}}));
+            mt::write_text(a.scratch + "/ref.txt", set(dev, {{"ref_jitter_fs_rms", "3000"}, {"cp_noise_pa_rthz", "0"}, {"vco_noise_in_pa2_per_hz", "0"}}));
             mt::write_text(a.scratch + "/tie.scn", "core = stub\nstart = preset\nmode = integer\nm = 12\nf = 0\npreset_band = -1\n"
                                                    "t_end_us = 80\nnoise = 1\njitter_window_us = 60\n");
             mt::write_text(a.scratch + "/eq.scn", "analysis = bandwidth\ncore = stub\nstart = preset\nbw_m = 12\nbw_points = 2\n");

@@ -73,9 +73,15 @@ vco_table_vreg_v = 0.5509      # no figure of the vco bench's vreg in the reposi
                                # bench's vreg_v at tt (the divider bench's is 0.551 V)
 vco_kvreg_ghz_per_v = 5.87     # no figure: a development estimate, f proportional to vreg at
                                # band 6 (3.232 GHz / 0.5509 V)
-vco_pn_dbc_hz = -100           # no figure: a development value (noise runs only)
-vco_pn_offset_mhz = 1
-vco_pn_flicker_corner_mhz = 1  # no figure: a development value
+# Ring noise (no figure: .noise at the cycle's bias points and the ISF have not been run):
+# development values that give L = -100 dBc/Hz at 1 MHz and a 1/f^3 corner of 1 MHz
+# (8 x 0.25^2 x 0.48e-24 / (8 pi^2 (1e6)^2 (5.5e-15)^2) = 1.0e-10; 6.25 MHz x (0.1/0.25)^2)
+vco_noise_nodes = 8
+vco_noise_in_pa2_per_hz = 0.48
+vco_noise_flicker_corner_mhz = 6.25
+vco_isf_eff_rms = 0.25
+vco_isf_eff_dc = 0.1
+vco_qmax_fc = 5.5
 # Band tables. Typed: band 6 at all five points (3.056 / 3.232 / 3.397 GHz at 0.25 / 0.325 / 0.40 V
 # among them); band 0 and band 15 at 0.15 and 0.50 V only (4.143 / 4.962 and 1.942 / 2.461 GHz).
 # Derived here, not measured: bands 0 and 15 at 0.25, 0.325 and 0.40 V from band 6's shape

@@ -57,6 +57,8 @@ span of N_F, runs at its bottom, N_F = 9.95, in fractional mode) after the start
 the sequencer, the trim), from the operating point that the loop reached (band, trim, vctrl):
 - `bw_m<M>_eq_mhz`, `peaking_m<M>_eq_db`, `pm_m<M>_eq_deg`: the small-signal equations
   (`model/small_signal.h`) with the pump's mean current and the band's gain at that vctrl;
+- `vco_pn_1mhz_dbc_hz`, `vco_pn_corner_mhz`: the ring's phase noise at 1 MHz and its 1/f^3
+  corner, as the noise parameters give them;
 - `jitter_m<M>_eq_ps`: the jitter integrated from 10 kHz to f_ref/2 from the same
   equations and the parameter file's noise figures: the ring's S_w (1 + f_c/f) / (2 pi f)^2
   through |1 - H|^2, the reference's white edge jitter and the pump's white noise (on for the
@@ -106,7 +108,8 @@ rscale and cscale):
 | `vco_f_b<b>_<v>_ghz` (b 0..15, v 0p15 0p25 0p325 0p4 0p5) | each band's frequency at five vctrl | bench vco (its `f_b<b>_<v>_ghz`) |
 | `vco_table_vreg_v` | vreg during that sweep | bench vco (`vreg_v`) |
 | `vco_kvreg_ghz_per_v` | ring frequency against vreg | a ring sweep of vreg (none yet) |
-| `vco_pn_dbc_hz`, `vco_pn_offset_mhz`, `vco_pn_flicker_corner_mhz` | ring phase noise (1/f^2 level at an offset, 1/f^3 corner) | `.noise` at the cycle's bias points weighted by the ISF (none yet) |
+| `vco_noise_nodes`, `vco_noise_in_pa2_per_hz`, `vco_noise_flicker_corner_mhz` | ring nodes with their own sources; a node's white noise current density (one-sided, the largest over the cycle) and the devices' 1/f corner | `.noise` at the cycle's bias points (none yet) |
+| `vco_isf_eff_rms`, `vco_isf_eff_dc`, `vco_qmax_fc` | the effective ISF (the ISF times the noise's modulation over the cycle), its rms and mean; the node's charge swing | 20 to 50 charge kicks in one transient, and the bias points' noise (none yet) |
 | `div_phase_err_p<k>_ps` (k 0..7), `div_phase_err_ghz` | each phase's edge error at ck against k/8, and the frequency of that measurement | the mismatch bench (none yet) |
 | `div_mux_delay_ps` | phase edge to ck | a divider bench (none yet) |
 | `div_counter_delay_ps` | ck to tc (checked against the ck period) | a divider bench (none yet) |
@@ -126,9 +129,10 @@ LDO's rejection; the mux's stepping, phase errors and delays; the counter's relo
 rstb's release; the logic cycle by cycle; white and flicker frequency noise of the ring, white
 noise of the pump's current and the reference's edges, from fixed seeds.
 
-Not in (yet): the ring's noise computed from each device's `.noise` source weighted by its
-impulse sensitivity function at the cycle's bias points (the model takes the resulting phase
-noise as parameters); the rejection's phase (vreg's ripple is taken in phase with vdd's); the
+The ring's noise: L(f) = n Gamma_rms^2 S_i / (8 pi^2 f^2 q_max^2) from the effective ISF and
+the nodes' noise (model/ring_vco.h), flicker FM below f_1 (Gamma_dc / Gamma_rms)^2; injected
+as a frequency noise of the same spectrum. Not in (yet): the noise's own cyclostationary
+course beyond the effective ISF's rms and mean, correlated sources; the rejection's phase (vreg's ripple is taken in phase with vdd's); the
 pump's flicker noise and its offset charge's dependence on trim (measured at trim 6 only); the
 LDO's load regulation and the ring's current pulses on vreg; temperature or supply changes
 within a run; the PFD's and pump's edges (currents switch at once).

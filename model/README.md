@@ -1,0 +1,154 @@
+# Pasco's loop model
+
+An event-driven simulator of the whole loop around the logic: the reference's edges, the PFD
+with its reset delay, the pump's currents, the loop filter solved exactly between events, the
+ring's phase from its measured band tables and vreg, the phase mux, counter and retiming flop
+in eighths of the VCO period, and the logic itself, `rtl/pasco_core.sv` Verilated (the same RTL
+that runs under ngspice's d_cosim), or a C++ stub of its divider logic. Each block is one class
+(`model/<block>.h`, `.cpp`) whose opening comment gives its equation and the keys it reads.
+Every figure that a bench measures comes from the parameter file; the model holds only
+physical constants and numerical settings (`model/constants.h`).
+
+Build and test: `make cxx`, `make cxx-test` (ctest runs `tests/model/` among the others).
+
+## Usage
+
+    build/cmake/model/pasco_model PARAMS SCENARIO [key=value ...]
+
+`PARAMS` is the parameter file (below); `SCENARIO` a scenario file, `key = value` a line (its
+keys, defaults and meanings are in `model/scenario.h`); any scenario key may be given again on
+the command line. It prints `key = value` figures on stdout; a figure that could not be found
+prints `none`. Exit status: 0 the run ended and every figure was found, 1 a figure could not be
+found (no lock, no -3 dB crossing), 2 a usage, parameter or scenario error (the message names
+the file, line and key), 3 any other failure.
+
+Examples, with the development parameters:
+
+    P=tests/cases/model/dev_params.txt
+    # cold start: LDO wait, band search, trim, lock (N_F = 12.79999924)
+    pasco_model $P tests/cases/model/cold_start.txt series=build/exp/model/cold.txt
+    # the same in spread mode, over more than two triangles
+    pasco_model $P tests/cases/model/cold_start.txt mode=spread t_end_us=80
+    # the transistor loop bench's start: N_F = 12.79999924, band 6, trim 4, 1 ns phase error
+    pasco_model $P tests/cases/model/preset_frac.txt t_end_us=0.557 series=build/exp/model/preset.txt
+    # a fractional-word step at 3 us
+    pasco_model $P tests/cases/model/preset_frac.txt t_end_us=8 step_time_us=3 step_m=12 step_f=450000
+    # bandwidth and peaking at M = 9, 12, 14
+    pasco_model $P tests/cases/model/bandwidth.txt
+
+Transient figures: `lock_time_us` (the logic's `lock` from the reference edge after which it
+stays high to the end; `none` with the stub, which has no lock detector), `settle_time_us` (the
+last time the mean frequency over `window_cycles` reference cycles is off the ratio by more
+than `settle_tol_ppm`), `settle_after_step_us`, `freq_error_ppm` (the mean frequency over the
+last `window_cycles` reference cycles against N_F f_ref, as the transistor loop bench measures
+it), `spread_depth_pct` and `spread_mean_error_ppm` (spread mode, over the last triangle),
+`tie_rms_ps` (spread off, with `jitter_window_us` > 0: the ring's phase at the reference's edges over the
+last window, a straight line removed, over the fitted frequency: its jitter from about
+1/window up, what lies above f_ref/2 aliased in; with `noise = 1` it holds the parameter
+file's noise sources, in fractional mode also the MASH's shaped phase; `tie_pp_ps` its peak
+to peak, e.g. under `ripple_mv_pp` at `ripple_mhz` on vdd),
+`final_vctrl_v`, `final_band`, `final_trim`, `lock`, `lol`, `cal_fail`,
+`divider_timing_violations`, `events`, `wall_s`, `speed_us_per_s` (simulated microseconds a
+wall second). The time series (`series = FILE`) has one line a reference cycle: time, the
+ring's mean frequency over that cycle, vctrl, band, trim and the logic's status.
+
+Bandwidth figures, for each ratio M of `bw_m` in integer mode (M = 9, below the specification's
+span of N_F, runs at its bottom, N_F = 9.95, in fractional mode) after the start (and, with
+the sequencer, the trim), from the operating point that the loop reached (band, trim, vctrl):
+- `bw_m<M>_eq_mhz`, `peaking_m<M>_eq_db`, `pm_m<M>_eq_deg`: the small-signal equations
+  (`model/small_signal.h`) with the pump's mean current and the band's gain at that vctrl;
+- `vco_pn_1mhz_dbc_hz`, `vco_pn_corner_mhz`: the ring's phase noise at 1 MHz and its 1/f^3
+  corner, as the noise parameters give them;
+- `jitter_m<M>_eq_ps`: the jitter integrated from 10 kHz to f_ref/2 from the same
+  equations and the parameter file's noise figures: the ring's S_w (1 + f_c/f) / (2 pi f)^2
+  through |1 - H|^2, the reference's white edge jitter and the pump's white noise (on for the
+  PFD's two shortest pulses a cycle) through N^2 |H|^2. An estimate from the noise
+  parameters, no better than they are (the development file's are not measured);
+- `bw_m<M>_run_mhz`, `peaking_m<M>_run_db`: a linearised run of the event model itself: the
+  reference's phase is modulated by `bw_pm_ps` at `bw_points` frequencies from `bw_f_min_mhz`
+  to `bw_f_max_mhz`; after a settle, the complex amplitudes of the modulation and of fb's edge
+  displacement over whole modulation periods give |H|; the -3 dB point is refined by five
+  bisection runs and a log-linear interpolation, the peaking by a parabola through the largest
+  point and its neighbours. It includes what the equations leave out: the PFD's sampling,
+  its reset delay, the pump's mismatch and offset charge.
+
+Starts. `start = cold`: rst_n released before the first reference edge, the registers written
+(mode, ratio, depth), and the sequencer does the rest (LDO wait, band search with vctrl held,
+trim from its table, the loop closed by the divider's release, lock). `start = preset`: as the
+transistor loop bench starts (benches/lib/loop_deck.sh): the logic's preset pins carry the
+ratio, band and trim are static levels, the LDO is settled, both capacitors sit at the preset
+vctrl, the logic's ldo_en, vc_hold and div_rstb are not wired, and the logic's rst_n, the
+divider and the PFD are released together at the second reference edge; the ring's phase is
+placed so that the first fb edge comes `phase_error_ns` after the reference edge that follows.
+
+## Parameter file
+
+One `key = value` a line, `#` comments, units in the key names. A missing key, a key given
+twice, a line without `=`, a value that is not a finite number or is outside its range, and a
+key that no block reads all fail with the file, the line and the key named. Keys and what
+measures them (the bench that must write them, at the corner's own temperature, supply,
+rscale and cscale):
+
+| keys | meaning | measured by |
+|---|---|---|
+| `ref_freq_mhz` | reference frequency | the specification (250) |
+| `ref_jitter_fs_rms` | reference edge jitter, white | the reference source's data (none yet) |
+| `vdd_v` | the corner's supply | the corner |
+| `lpf_r1_kohm`, `lpf_c1_pf`, `lpf_c2_pf` | the filter, rscale and cscale applied | spice/pasco_lpf.sp's values at the corner |
+| `pfd_up_min_ps`, `pfd_dn_min_ps` | shortest up / dn pulse at zero error (the reset delay) | bench pump |
+| `cp_up_trim{0,6,15}_ua`, `cp_dn_trim{0,6,15}_ua` | pump current up / down at 0.325 V | bench pump |
+| `cp_{up,dn}_trim6_v0p15_ua`, `cp_{up,dn}_trim6_v0p5_ua` | trim 6 at 0.15 and 0.50 V | bench pump |
+| `cp_window_lo_v`, `cp_window_hi_v` | the pump's window | bench pump |
+| `cp_leak_na` | leakage with both switches off | bench pump |
+| `cp_q0_v0p15_fc`, `cp_q0_v0p325_fc`, `cp_q0_v0p5_fc` | charge a cycle at zero phase error, PFD and pump | bench pump |
+| `cp_noise_pa_rthz` | pump noise current density while on | `.noise` of the pump (not built) |
+| `cp_vchold_v` | vctrl held by vc_hold during band search | the pump bench once the hold port exists |
+| `ldo_vreg_v`, `ldo_start_ns` | vreg and its start time (en to within 2 %) | bench ldo |
+| `ldo_psrr_1mhz_db`, `ldo_psrr_10mhz_db`, `ldo_psrr_100mhz_db` | vdd to vreg | bench ldo |
+| `vco_f_b<b>_<v>_ghz` (b 0..15, v 0p15 0p25 0p325 0p4 0p5) | each band's frequency at five vctrl | bench vco (its `f_b<b>_<v>_ghz`) |
+| `vco_table_vreg_v` | vreg during that sweep | bench vco (`vreg_v`) |
+| `vco_kvreg_ghz_per_v` | ring frequency against vreg | a ring sweep of vreg (none yet) |
+| `vco_noise_nodes`, `vco_noise_in_pa2_per_hz`, `vco_noise_flicker_corner_mhz` | ring nodes with their own sources; a node's white noise current density (one-sided, the largest over the cycle) and the devices' 1/f corner | `.noise` at the cycle's bias points (none yet) |
+| `vco_isf_eff_rms`, `vco_isf_eff_dc`, `vco_qmax_fc` | the effective ISF (the ISF times the noise's modulation over the cycle), its rms and mean; the node's charge swing | 20 to 50 charge kicks in one transient, and the bias points' noise (none yet) |
+| `div_phase_err_p<k>_ps` (k 0..7), `div_phase_err_ghz` | each phase's edge error at ck against k/8, and the frequency of that measurement | the mismatch bench (none yet) |
+| `div_mux_delay_ps` | phase edge to ck | a divider bench (none yet) |
+| `div_counter_delay_ps` | ck to tc (checked against the ck period) | a divider bench (none yet) |
+| `div_retime_delay_ps` | ck to fb | a divider bench (none yet) |
+
+`tests/cases/model/dev_params.txt` (written by `tests/cases/model/dev_params.sh`) is the
+development file at tt, typed from the blocks' headers and the README's results, each line
+saying where its figure came from and which have none yet; it is for the tests and for
+development only.
+
+## What is modelled and what is not
+
+In: the PFD's reset delay per side and lost edges during a reset; the pump's up and down
+currents against trim and vctrl, its collapse outside the window, leakage and offset charge;
+the filter exactly; the ring's nonlinear band tables, vreg's start and ripple through the
+LDO's rejection; the mux's stepping, phase errors and delays; the counter's reload after
+rstb's release; the logic cycle by cycle; white and flicker frequency noise of the ring, white
+noise of the pump's current and the reference's edges, from fixed seeds.
+
+The ring's noise: L(f) = n Gamma_rms^2 S_i / (8 pi^2 f^2 q_max^2) from the effective ISF and
+the nodes' noise (model/ring_vco.h), flicker FM below f_1 (Gamma_dc / Gamma_rms)^2; injected
+as a frequency noise of the same spectrum. Not in (yet): the noise's own cyclostationary
+course beyond the effective ISF's rms and mean, correlated sources; the rejection's phase (vreg's ripple is taken in phase with vdd's); the
+pump's flicker noise and its offset charge's dependence on trim (measured at trim 6 only); the
+LDO's load regulation and the ring's current pulses on vreg; temperature or supply changes
+within a run; the PFD's and pump's edges (currents switch at once).
+
+## Tests (tests/model/, run by ctest)
+
+| test | known answer |
+|---|---|
+| `test_model_filter` | the filter's step response against its closed form, in one interval and in 997 unequal ones; charge conservation; relaxation by e in one tau |
+| `test_model_divider` | a ring of constant frequency: fb period 12/f0 (integer), 99/8 f0 (fixed eighths), whole eighths and the MASH's total within 3 eighths (fractional), the ratio clamped as the logic clamps it, a late phase lengthening the period that ends on it |
+| `test_model_lock` | a locked integer loop at 0 ppm (0.01 ppm after 12 us); the first move of vctrl the right way for either sign of the phase error; a fractional loop within 10 ppm over 4000 cycles; the program's figure |
+| `test_model_bandwidth` | a second-order loop's closed-form -3 dB bandwidth and peaking: the small-signal equations within 1 % and 0.05 dB, the linearised run within 5 % and 0.3 dB; the filter's design figures (3.94 MHz, 0.43 dB, 68.5 degrees) |
+| `test_model_params` | a missing, empty or garbled parameter file, a missing, doubled, stray or out-of-range key, a falling band table, a bad scenario: status 2 and a message naming the fault |
+| `test_model_noise` | white FM's period jitter sqrt(L df^2 / f0^3) within 5 %; flicker FM's Allan variance 2 ln2 S_w f_c within 25 %; seeds; the loop's jitter in a noisy run against the small-signal integral, for the ring, the pump, the reference alone and all together (10 to 15 %) |
+| `test_model_supply` | the band tables through their points, monotone, gain between the neighbouring slopes, vreg's term; the LDO's start and rejection; 10 mV of 25 MHz ripple on vdd giving the time-interval error that the rejection, kvreg and the loop's 1 - H predict (5 %) |
+| `test_model_pump` | the PFD's pulse widths for either edge first, lost edges, rstb; the pump's currents against trim and vctrl, its window, the charge at zero error |
+| `test_model_sequence` | a scripted start: the ring still before ldo_en, vreg's start, vctrl held during a search, fb's period while held, lock after the release, fb stopped by div_rstb |
+| `test_model_core` | the Verilated pasco_core in the loop: fb periods for integer and fractional ratios, the seeded MASH's dither and total, a step on the preset pins |
+| `test_model_cold` | a cold start through the sequencer: lock within 20 us, the band's span holds the target, 10 ppm over 2000 cycles; a ring 40 % slow: cal_fail, no lock, status 1 |

@@ -20,7 +20,10 @@ Vdd vdd 0 {vdd}
 Ven ensrc 0 {vdd}
 Ren ensrc ena 1k
 Xenb ena vdd 0 en BUFx2_ASAP7_75t_L
-Xbias vdd 0 en vbn vbp vref pasco_bias
+* the bias's fast-start input held low: this deck starts from an operating point
+Vfst fstsrc 0 0
+Rfst fstsrc fst 1k
+Xbias vdd 0 en vbn vbp vref fst pasco_bias
 Xldo vdd 0 en vref vbn vreg pasco_ldo
 Vctl vcsrc 0 @VCTRL@
 Rctl vcsrc vctrl 1k
@@ -32,7 +35,7 @@ Rb0 bsrc0 band0 1k
 Rb1 bsrc1 band1 1k
 Rb2 bsrc2 band2 1k
 Rb3 bsrc3 band3 1k
-Xvco vreg 0 vctrl band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 pasco_vco
+Xvco vreg 0 vctrl band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 vref pasco_vco
 * ---- the divider, wired as in pasco_pll
 Xpmux vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 sel0 sel1 sel2 tc ck pasco_pmux
 Xcnt vdd 0 ck n0 n1 n2 n3 rstb tc pasco_counter

@@ -3,17 +3,27 @@
 # corner. Run through signoff:
 #   signoff sim signoff/pasco.toml ldo --corner tt
 # Decks:
-#   benches/ldo_start.sp  transient, 190 ns at a 4 ps step: start-up from 0 V as the closed
-#                         loop starts (uic, en high through 1 kohm), ring at band 8 and
-#                         vctrl 0.325 V; then 10 mV pp at 100 MHz on vdd with the ring running
+#   benches/ldo_start.sp  transient, 240 ns at a 4 ps step (2 ps at ff_cold): a power-up (vdd ramped from 0 in
+#                         1 ns, every node from 0 V, en following vdd through 1 kohm), the
+#                         bias's fast-start input fst high until LDO_TFST (default 128 ns: the
+#                         time that the sequencer holds it after en), the bias loaded by the
+#                         pump (pasco_cp) as in the loop, ring at band 8 and vctrl 0.325 V;
+#                         then 10 mV pp at 100 MHz on vdd from 150 ns with the ring running
 #   benches/ldo_ac.sp     operating point, AC and DC sweep with the ring replaced by the
 #                         resistor that draws its measured mean current: supply rejection,
 #                         loop gain, load regulation
 # Figures, one `name = number` line each:
-#   vreg_v       vreg with the ring running (mean over 80-100 ns)
+#   vreg_v       vreg with the ring running (mean over 135-150 ns)
 #   vref_v       the bias's vref (same window)
 #   ibias_ua     current of a 4-fin nmos_lvt mirror of vbn (drain at 0.3 V)
-#   start_ns     en through vdd/2 to the last moment vreg is outside 2 % of vreg_v
+#   start_ns     en through vdd/2 to the last moment (before 150 ns) vreg is outside 2 % of vreg_v
+#   fst_step_mv  vref's step when fst falls (mean over 1-3 ns after against 2-0.1 ns before)
+#   vref_start_err_mv   vref after the start (135-150 ns) less vref at the operating point
+#                (deck 2): the error that the filter then holds and lets go with its 3 us
+#                time constant
+#   rf_drop_mv   vref less r (the filter's input) at the operating point: the leakage of the
+#                gates on vref (the OTA's input, the ring's footer) and of the off switch
+#                across the filter's 12 Mohm
 #   psrr_1mhz_db, psrr_10mhz_db, psrr_25mhz_db, psrr_100mhz_db   vreg/vdd (AC, bias included;
 #                negative is rejection)
 #   psrr_100mhz_ring_db   the same at 100 MHz from the transient with the ring running
@@ -29,13 +39,25 @@ ROOT=$(pwd)
 need_kit_cells
 need_file "$ROOT/spice/pasco_ldo.sp" "the LDO's netlist"
 cd "$SIGNOFF_DIR"
+TFST=${LDO_TFST:-128e-9}
+# the start-up deck's largest step: 4 ps; at ff_cold the power-up with the pump on the bias
+# stopped at 4 ps ("Timestep too small" 25 ns in, as vreg rose; docs/notes/ldo-en-edge-newton.md)
+TSTEP=${LDO_TSTEP:-4e-12}
+[ "$SIGNOFF_CORNER" != ff_cold ] || TSTEP=${LDO_TSTEP:-2e-12}
+# pasco_cp loads the bias as in the loop: from the cell netlist if it is there, else from spice/
+EXTRA="* every cell from the cell netlist"
+if ! grep -q -i -E '^\.include .*/pasco_cp\.sp"?$' "$SIGNOFF_NETLIST"; then
+  need_file "$ROOT/spice/pasco_cp.sp" "the pump's netlist"
+  echo "ldo: pasco_cp is not in this bench's cell netlist; taken from spice/pasco_cp.sp" >&2
+  EXTRA=".include \"$ROOT/spice/pasco_cp.sp\""
+fi
 
 num() { awk -v x="$1" 'BEGIN{printf "%.6g", x}'; }
 
 # ---- deck 1: start-up and 100 MHz ripple with the ring running
 sed -e "s#@HEADER@#$SIGNOFF_HEADER#" -e "s#@NETLIST@#$SIGNOFF_NETLIST#" -e "s#@KIT@#$KIT#" \
-    "$ROOT/benches/ldo_start.sp" > ldo_start.sp
-spice_run ldo_start.sp ldo_start.log 1.9e-7
+    -e "s#@TFST@#$TFST#g" -e "s#@TSTEP@#$TSTEP#g" -e "s#@EXTRA@#$EXTRA#" "$ROOT/benches/ldo_start.sp" > ldo_start.sp
+spice_run ldo_start.sp ldo_start.log 2.4e-7
 need_file ldo_start.dat "the start-up waveform"
 vreg=$(log_value ldo_start.log vreg_v)
 vref=$(log_value ldo_start.log vref_v)
@@ -49,11 +71,14 @@ vpk=$(log_value ldo_start.log vreg_peak_v)
 ta=$(log_value ldo_start.log tp0a); tb=$(log_value ldo_start.log tp0b)
 sr=$(log_value ldo_start.log sr_i); cr=$(log_value ldo_start.log cr_i)
 sd=$(log_value ldo_start.log sd_i); cd=$(log_value ldo_start.log cd_i)
+vfa=$(log_value ldo_start.log vref_pre_v); vfb=$(log_value ldo_start.log vref_post_v)
+tfs=$(log_value ldo_start.log t_fst)
+awk -v t="$tfs" -v T="$TFST" 'BEGIN{exit !(t > T - 1e-9 && t < T + 1e-9)}' || { echo "ldo: fst fell at $tfs s, not at $TFST s" >&2; exit 8; }
 awk -v i="$ir" 'BEGIN{exit !(i > 1e-5)}' || { echo "ldo: the ring draws $ir A: it is not running" >&2; exit 8; }
 # start-up: the last moment before 100 ns at which vreg is outside 2 % of its final value
-tout=$(awk -v ten="$ten" -v v0="$vreg" 'NR>1 && $1>=ten && $1<100e-9 { d=$2-v0; if (d<0) d=-d; if (d>0.02*v0) t=$1 }
+tout=$(awk -v ten="$ten" -v v0="$vreg" 'NR>1 && $1>=ten && $1<150e-9 { d=$2-v0; if (d<0) d=-d; if (d>0.02*v0) t=$1 }
         END { if (t=="") t=ten; print t }' ldo_start.dat)
-awk -v t="$tout" 'BEGIN{exit !(t < 79e-9)}' || { echo "ldo: vreg has not settled by 80 ns (last outside 2 % at $tout s)" >&2; exit 8; }
+awk -v t="$tout" 'BEGIN{exit !(t < 134e-9)}' || { echo "ldo: vreg has not settled by 135 ns (last outside 2 % at $tout s)" >&2; exit 8; }
 
 # ---- deck 2: AC and DC about the operating point, the ring as its mean resistance
 rload=$(awk -v v="$vreg" -v i="$ir" 'BEGIN{printf "%.6g", v/i}')
@@ -65,11 +90,16 @@ sed -e "s#@HEADER@#$SIGNOFF_HEADER#" -e "s#@NETLIST@#$SIGNOFF_NETLIST#" -e "s#@B
     -e "s#@RLOAD@#$rload#g" "$ROOT/benches/ldo_ac.sp" > ldo_ac.sp
 spice_run ldo_ac.sp ldo_ac.log
 vlo=$(log_value ldo_ac.log vreg_lo); vhi=$(log_value ldo_ac.log vreg_hi)
+vrop=$(log_value ldo_ac.log vref_op_v)
+rfd=$(log_value ldo_ac.log rf_drop_v)
 
 echo "vreg_v = $(num "$vreg")"
 echo "vref_v = $(num "$vref")"
 echo "ibias_ua = $(awk -v i="$ib" 'BEGIN{printf "%.4g", -i*1e6}')"
 echo "start_ns = $(awk -v a="$tout" -v b="$ten" 'BEGIN{printf "%.4g", (a-b)*1e9}')"
+echo "fst_step_mv = $(awk -v a="$vfa" -v b="$vfb" 'BEGIN{printf "%.4g", (b-a)*1e3}')"
+echo "vref_start_err_mv = $(awk -v a="$vref" -v b="$vrop" 'BEGIN{printf "%.4g", (a-b)*1e3}')"
+echo "rf_drop_mv = $(awk -v a="$rfd" 'BEGIN{printf "%.4g", a*1e3}')"
 for f in 1mhz 10mhz 25mhz 100mhz; do
   echo "psrr_${f}_db = $(awk -v x="$(log_value ldo_ac.log psrr_${f}_db)" 'BEGIN{printf "%.4g", x}')"
 done

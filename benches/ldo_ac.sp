@@ -2,9 +2,10 @@
 * The ring is replaced here by a resistor @RLOAD@ ohm that draws the ring's mean current at the
 * ring's mean vreg, both measured in deck 1 (ldo_start.sp) at this corner; the ring's own
 * capacitance on vreg is left out (deck 1's 100 MHz figure has it). en is held high by a DC
-* level through 1 kohm.
+* level through 1 kohm, the bias's fast-start input fst is held low (the switch across the
+* reference's filter off, as in operation).
 * Copy a: bias and LDO on vdda, which carries the AC stimulus: psrr = vreg/vdd, bias included
-*   (vref's own supply rejection is part of it).
+*   (vref's own supply rejection is part of it), with the ring's footer gate on vref.
 * Copy b: bias and pasco_ldo_brk, the LDO with its loop broken at the OTA's feedback gate (the
 *   script writes it from spice/pasco_ldo.sp: Nm1's gate moved from vreg to fbi, and a 0 V
 *   source with AC 1 from fbi to vreg), so T = -v(vreg)/v(fbi), at the same load.
@@ -17,19 +18,28 @@ Vdda vdda 0 DC {vdd} AC 1
 Vdd vdd 0 {vdd}
 Ven ensrc 0 {vdd}
 Ren ensrc en 1k
-Xba vdda 0 en vbna vbpa vrefa pasco_bias
+Vfst fstsrc 0 0
+Rfst fstsrc fst 1k
+Xba vdda 0 en vbna vbpa vrefa fst pasco_bias
 Xla vdda 0 en vrefa vbna vrega pasco_ldo
 Rla vrega 0 @RLOAD@
-Xbb vdd 0 en vbnb vbpb vrefb pasco_bias
+* the ring's fixed footer's gate on vref (pasco_vco's Nfix, 48 fins at l = 40 nm; its drain
+* and source at vss here): its gate leakage and capacitance on the reference's filter
+Nfxa 0 vrefa 0 0 nmos_lvt nfin=48 l=40n
+Xbb vdd 0 en vbnb vbpb vrefb fst pasco_bias
 Xlb vdd 0 en vrefb vbnb vregb pasco_ldo_brk
 Rlb vregb 0 @RLOAD@
-Xbc vdd 0 en vbnc vbpc vrefc pasco_bias
+Xbc vdd 0 en vbnc vbpc vrefc fst pasco_bias
 Xlc vdd 0 en vrefc vbnc vregc pasco_ldo
 Ilc vregc 0 DC 1m
 .control
 op
 let vreg_op = v(vrega)
 echo "vreg_op_v = $&vreg_op"
+let vref_op = v(vrefa)
+echo "vref_op_v = $&vref_op"
+let rf_drop = v(vrefa) - v(xba.r)
+echo "rf_drop_v = $&rf_drop"
 ac dec 20 1e4 1e10
 let pdb = db(v(vrega))
 let tdb = db(-v(vregb)/v(xlb.fbi))

@@ -69,7 +69,7 @@ else
   grep -q '^ *N' "$root/spice/pasco_bias.sp" \
     || { echo "bench: spice/pasco_bias.sp has no devices yet (set PUMP_BIAS_STANDIN for development)" >&2; exit 3; }
   biasdef="* bias: pasco_bias from the cell netlist"
-  bias="Xbias vdd 0 vdd vbn vbp vref pasco_bias"
+  bias="Xbias vdd 0 vdd vbn vbp vref 0 pasco_bias"
 fi
 
 cd "$SIGNOFF_DIR"

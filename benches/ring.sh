@@ -1,35 +1,56 @@
 #!/bin/bash
-# Bench `ring`: the ring behind the LDO, as transistors, over every band and the control window.
+# Bench `ring`: the ring behind the LDO, as transistors, over every band and the pump's control
+# window at the run's corner and temperature.
 # Run through signoff (rows range_low, range_high, band_overlap, at temp = -40 and 125):
 #   signoff sim signoff/pasco.toml ring --corner tt   [--at temp=-40]
-# Deck: benches/ring_sweep.sp, one transient (pasco_bias, pasco_ldo and pasco_vco fed from
-# {vdd}, every phase loaded by one input of pasco_pmux, whose ck drives a kit inverter as the
-# counter's input would). The sweep (benches/lib/ring_sweep.sh) holds vctrl at 0.15 V and steps
-# the band code 0..15, then holds it at 0.50 V and steps the code back 15..0: 32 segments.
-# 0.15 to 0.50 V is the control window over which the charge pump holds its current
-# (docs/architecture.md).
-# Figures (GHz and %), one `name = number` line each:
-#   f_low_ghz     band 15 at vctrl = 0.15 V: the lowest frequency (the specification's limit
-#                 is at most 2.48 GHz)
-#   f_high_ghz    band 0 at vctrl = 0.50 V: the highest frequency (at least 3.5 GHz)
+# Two decks in one run:
+#   1. the pump's control window (benches/lib/pump_window.sh): the pump bench's static deck
+#      (benches/pump_static.sp: pasco_bias and pasco_cp, DC sweeps of the output for trims 0, 6
+#      and 15), at this corner and temperature; the window is the span, around 0.325 V, over
+#      which every one of those trims holds its up and down currents within 10 % of their
+#      values at 0.325 V and within 5 % of each other (the pump bench's test), shared by the
+#      three trims;
+#   2. benches/ring_sweep.sp, one transient (pasco_bias, pasco_ldo and pasco_vco fed from
+#      {vdd}, every phase loaded by one input of pasco_pmux, p0 also by pasco_outbuf into
+#      50 fF, as in the loop; the mux's ck drives a kit inverter as the counter's input would).
+#      The sweep (benches/lib/ring_sweep.sh) holds vctrl at the window's lower end and steps the
+#      band code 0..15, then holds it at the upper end and steps the code back 15..0: 32
+#      segments.
+# Figures (GHz, V and %), one `name = number` line each:
+#   window_lo_v, window_hi_v   the pump's control window (deck 1) over which the ring is swept;
+#                 window_t<T>_lo_v, window_t<T>_hi_v   each trim's own (T = 0, 6, 15)
+#   f_low_ghz     band 15 at vctrl = window_lo_v: the lowest frequency (the specification's
+#                 limit is at most 2.48 GHz)
+#   f_high_ghz    band 0 at vctrl = window_hi_v: the highest frequency (at least 3.5 GHz)
 #   overlap_pct   15 lines, one for each pair of adjacent bands b (faster) and b+1 (slower),
 #                 b = 0..14 in order: the span that both bands reach, as a share of the
 #                 frequency at its middle:
 #                   overlap(b) = 100 * (f_hi(b+1) - f_lo(b)) / ((f_hi(b+1) + f_lo(b)) / 2)
-#                 with f_lo(b) band b at 0.15 V and f_hi(b+1) band b+1 at 0.50 V; negative for
-#                 a gap (at least 5 %)
-#   f_b<b>_lo_ghz, f_b<b>_hi_ghz   every band at 0.15 V and at 0.50 V
+#                 with f_lo(b) band b at the window's lower end and f_hi(b+1) band b+1 at its
+#                 upper end; negative for a gap (at least 5 %)
+#   f_b<b>_lo_ghz, f_b<b>_hi_ghz   every band at the window's two ends
 #   vreg_v        the mean of vreg over the run
 # The script stops with a non-zero exit when ngspice fails, a measure fails, the analysis ends
-# short, or a window holds too few edges.
+# short, a trim has no window, or a window holds too few edges.
 set -euo pipefail
 . benches/lib/spice.sh
 . benches/lib/ring_sweep.sh
+. benches/lib/pump_window.sh
 need_signoff_env
-ring_sweep_run "0.15 0.50"
-awk '
-  $2 == 0.15 { lo[$1] = $3 / 1e9 }
-  $2 == 0.50 { hi[$1] = $3 / 1e9 }
+need_kit_cells
+mkdir -p "$SIGNOFF_DIR/window"
+pump_window_run "$SIGNOFF_DIR/window"
+echo "window_lo_v = $WIN_LO"
+echo "window_hi_v = $WIN_HI"
+for t in 0 6 15; do
+  w=$(eval echo "\$WIN_T$t")
+  echo "window_t${t}_lo_v = ${w% *}"
+  echo "window_t${t}_hi_v = ${w#* }"
+done
+ring_sweep_run "$WIN_LO $WIN_HI"
+awk -v vlo="$WIN_LO" -v vhi="$WIN_HI" '
+  $2 + 0 == vlo + 0 { lo[$1] = $3 / 1e9 }
+  $2 + 0 == vhi + 0 { hi[$1] = $3 / 1e9 }
   END {
     for (b = 0; b < 16; b++) if (!(b in lo) || !(b in hi)) { print "ring: band " b " incomplete" > "/dev/stderr"; exit 9 }
     printf "f_low_ghz = %.5g\n", lo[15]

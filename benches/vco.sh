@@ -10,6 +10,14 @@
 #                         points: (f(0.40) - f(0.25)) / 0.15 V
 #   kvco_min_ghz_per_v, kvco_max_ghz_per_v   the smallest and largest of those gains
 #   vreg_v                the mean of vreg over the run
+#   preset_band, preset_vctrl_v, preset_kvco_ghz_per_v
+#                         the loop's preset at this corner (benches/loop_presets.txt): of the
+#                         bands that reach N_F x 250 MHz = 3.2 GHz (N_F = 12 + 419430/2^19) inside
+#                         0.15 to 0.50 V, the one whose crossing lies nearest the window's
+#                         middle, 0.325 V; the crossing by straight lines between the five
+#                         points, and the gain of the segment that holds it
+# RING_BANDS (benches/lib/ring_sweep.sh), if set, sweeps only those bands (the presets' runs:
+# the figures of the other bands are then absent, and kvco_min/max are over the bands swept).
 # The loop's filter is designed from these gains (spice/pasco_lpf.sp).
 set -euo pipefail
 . benches/lib/spice.sh
@@ -22,6 +30,8 @@ awk '
     n = split("0.15 0.25 0.325 0.4 0.5", V, " ")
     kmin = 1e9; kmax = -1e9
     for (b = 0; b < 16; b++) {
+      if (!((b "," V[1]) in f) && ENVIRON["RING_BANDS"] != "") continue
+      sw[b] = 1
       for (k = 1; k <= n; k++) {
         key = b "," V[k]
         if (!(key in f)) { print "vco: band " b " at " V[k] " V is missing" > "/dev/stderr"; exit 9 }
@@ -34,5 +44,20 @@ awk '
     }
     printf "kvco_min_ghz_per_v = %.4g\n", kmin
     printf "kvco_max_ghz_per_v = %.4g\n", kmax
+    t = (12 + 419430 / 524288) * 0.25
+    best = -1
+    for (b = 0; b < 16; b++)
+      for (k = 1; k < n && (b in sw); k++) {
+        fa = f[b "," V[k]]; fb = f[b "," V[k + 1]]
+        if ((fa - t) * (fb - t) <= 0 && fa != fb) {
+          x = V[k] + (V[k + 1] - V[k]) * (t - fa) / (fb - fa)
+          d = x - 0.325; if (d < 0) d = -d
+          if (best < 0 || d < bd) { best = b; bd = d; bx = x; bk = (fb - fa) / (V[k + 1] - V[k]) }
+        }
+      }
+    if (best < 0) { print "vco: no band reaches 3.2 GHz inside the window" > "/dev/stderr"; exit 9 }
+    printf "preset_band = %d\n", best
+    printf "preset_vctrl_v = %.4f\n", bx
+    printf "preset_kvco_ghz_per_v = %.4g\n", bk
   }' "$SIGNOFF_DIR/ring_freq.txt"
 echo "vreg_v = $VREG_V"

@@ -13,33 +13,52 @@
 * quarter of the current (4 fins, 6k, 72k, 80k; docs/notes/bias-vref-headroom.md), which an
 * operating point at tt/ss_hot/ff_cold x -40/25/125 C puts at 0.539 to 0.555 V. The branch
 * runs four times the core's current so that it charges the filter quickly.
-* Filter: vref = r through Rf (50 kohm) with Cf (50 fF), a 64 MHz low-pass with a 2.5 ns time
-* constant, so that vref is up within the LDO's start-up (with 0.2 pF, 10 ns, vreg was still
-* 1.5 % low 45 ns after the supply in the bench vco at tt, build/signoff/vco_tt): P3 has only vdd - vref = 0.15 V across
-* it, and r follows vdd by about 0.31 V/V, which the filter rejects above 64 MHz only. An
-* earlier cut had an 8 Mohm filter (100 kHz) with a PMOS bypass across it for the start-up,
-* turned off slowly by an RC from en: that device, passing from on to off with no voltage
-* across it, stopped every closed-loop and ring transient at a step above 4 ps ("Timestep too
-* small" about 10 ns after en; docs/notes/bias-bypass-timestep.md), so it went, and with it the
-* rejection from 100 kHz to 64 MHz (a supply-jitter matter, measured by a later bench).
+* Filter: vref = r through Rf (12 Mohm) with Cf (0.25 pF): a 53 kHz low-pass (3 us), 83 kHz at
+* ff_cold (rscale and cscale 0.8) and 37 kHz at ss_hot. P3 has only vdd - vref = 0.15 V across
+* it, and r follows vdd by about 0.31 V/V (docs/notes/bias-vref-supply-rejection.md); the filter
+* rejects that above its corner, so the LDO's reference does not follow supply ripple at the
+* 25 MHz of the supply-jitter row. vref also biases the ring's fixed footer (pasco_pll).
+* Fast start: a filter this slow would take about 15 us to bring vref up from en. Nfs (PMOS,
+* 2 fins) shorts Rf while fst is high (fsb = not fst, from Npf and Nnf), so vref comes up with r
+* (Cf is small so that P3's 40 uA charges it within a few ns). fst is a logic input from the
+* sequencer: it rises with en and must be held high for at least 128 ns after en rises (32
+* cycles of the 250 MHz reference), and then falls with a logic edge: with the pump on vbn and
+* vbp the core takes about 100 ns to settle within 0.1 mV at tt (docs/notes/ldo-start-power-up.md),
+* and vref keeps, for the filter's 3 us, whatever error r has when fst falls. The earlier
+* bypass, a PMOS whose gate followed en through an RC, passed from on to off over tens of ns
+* with no voltage across it and stopped every transient ("Timestep too small";
+* docs/notes/bias-bypass-timestep.md); Nfs is switched by a kit-cell edge in every bench that
+* starts from a power-up, and the ldo bench's start-up runs through at its 4 ps step (2 ps at
+* ff_cold). When fst falls, Nfs's channel and overlap charge would kick vref; Nfsd (1 fin, half
+* of Nfs, source and drain on vref, gate on fst) takes it back: the step is under 0.1 mV
+* (fst_step_mv below). While fst is low the off switch has r - vref across it: the leakage of
+* the gates on vref across Rf, 0.3 mV at tt and 0.6 mV at ss_hot (rf_drop_mv below).
 * Start-up: while vbn is low, Nns is off and y rises through Rsu (1 Mohm, from vdd through Npsw
 * while en is high); Nk then pulls vbp down and current flows; once vbn is up, Nns holds y at a
 * few mV. Enable: enb = not en (Npi, Nni); en low holds vbp at vdd and vbn and r at vss (vref
-* follows through Rf), and Nnyo holds y low. No pull-down sits on
-* vref itself: one leaked 3 nA at 125 C, 7 mV across 2 Mohm.
-* Devices: 15 FinFETs.
+* follows through Rf, or through Nfs if fst is high), and Nnyo holds y low. No pull-down sits
+* on vref itself: one leaked 3 nA at 125 C, 7 mV across 2 Mohm.
+* Devices: 19 FinFETs.
 *
-* Measured by the bench ldo (the LDO with the real ring running as its load, started from 0 V
-* with en high through 1 kohm; AC about the operating point), with
-*   signoff sim signoff/pasco.toml ldo --corner tt --out build/signoff/ldo_tt2
-* in build/signoff/ldo_tt2/spec/ldo/tt: vref_v = 0.5496, ibias_ua = 9.96 (a 4-fin nmos_lvt
-* mirror of vbn, drain at 0.3 V), vbn_v = 0.2983, vbp_v = 0.3873; the LDO's start_ns = 11.9,
-* psrr_1mhz_db = -10.4, psrr_10mhz_db = -10.4, psrr_100mhz_db = -23.4, bias included: the
-* reference now follows vdd up to 64 MHz, where the earlier cut (8 Mohm filter with its bypass,
-* run build/signoff/ldo_tt) gave -30.6 dB at 1 MHz and -48.3 dB at 10 MHz. The other corners
-* were run with that earlier cut only (build/signoff/ldo_ss_hot, ldo_ff_cold, ldo_ss_m40,
-* ldo_ff_125: vref_v 0.539 to 0.555 V, ibias_ua 6.0 to 18.6); not run again since.
-.subckt pasco_bias vdd vss en vbn vbp vref
+* Measured by the bench ldo (a power-up: vdd ramped from 0 in 1 ns, en following it through
+* 1 kohm, fst high until 128 ns from a kit buffer, the bias loaded by the pump as in pasco_pll;
+* the LDO with the real ring running as its load; AC about the operating point with fst low,
+* a stand-in for the ring's footer gate on vref), with
+*   signoff sim signoff/pasco.toml ldo --corner tt
+* vref_v = 0.5496, ibias_ua = 9.96 (a 4-fin nmos_lvt mirror of vbn, drain at 0.3 V), vbn_v =
+* 0.2983, vbp_v = 0.3873; the LDO's start_ns = 46.7 (the core's settling under the pump's load),
+* fst_step_mv = 0.014, vref_start_err_mv = 0.28 (vref after the start less its operating point),
+* rf_drop_mv = -0.28 (the gates' leakage on vref across Rf), psrr_1mhz_db = -35.8,
+* psrr_10mhz_db = -46.7, psrr_25mhz_db = -49.9, psrr_100mhz_db = -52.9 (bias included);
+* psrr_worst_db = -10.6, below the filter's corner, where the PLL's loop follows the ring.
+* At ss_hot (--corner ss_hot): vref_v = 0.5390, ibias_ua = 10.81, start_ns = 65.8,
+* fst_step_mv = 0.023, vref_start_err_mv = 0.41, rf_drop_mv = -0.59, psrr -30.0 / -33.3 / -37.4 /
+* -46.7 dB at 1 / 10 / 25 / 100 MHz, psrr_worst_db = -7.1.
+* At ff_cold (--corner ff_cold, its start-up deck at 2 ps): vref_v = 0.5504, ibias_ua = 10.51,
+* start_ns = 29.0, fst_step_mv = 0.016, vref_start_err_mv = 0.13, rf_drop_mv = -0.12, psrr
+* -34.1 / -50.0 / -46.2 / -43.6 dB, psrr_worst_db = -12.1. Not run at the other temperature ends
+* (ss_hot -40 C, ff_cold 125 C).
+.subckt pasco_bias vdd vss en vbn vbp vref fst
 * core: N1 diode (4 fins, its gate is vbn), N2 (16 fins, K = 4) over R1, P1 diode (vbp), P2
 Nn1 vbn vbn vss vss nmos_lvt nfin=4
 Nn2 vbp vbn s vss nmos_lvt nfin=16
@@ -54,8 +73,15 @@ R2 r t {1.5k*rscale}
 Ra t gd {18k*rscale}
 Rb gd vss {20k*rscale}
 Nnd t gd vss vss nmos_lvt nfin=16
-Rf r vref {50k*rscale}
-Cf vref vss {50f*cscale}
+Rf r vref {12Meg*rscale}
+Cf vref vss {0.25p*cscale}
+* fast start: Nfs shorts Rf while fst is high (fsb low); fst is a logic level from the sequencer.
+* Nfsd, half of Nfs with source and drain on vref and its gate on fst, takes back the charge
+* that Nfs's channel and overlap put on vref when it turns off.
+Nfs vref fsb r vdd pmos_lvt nfin=2
+Nfsd vref fst vref vdd pmos_lvt nfin=1
+Npf fsb fst vdd vdd pmos_lvt nfin=1
+Nnf fsb fst vss vss nmos_lvt nfin=1
 * start-up: y is high while vbn is low; Nk then pulls vbp down
 Npsw ru enb vdd vdd pmos_lvt nfin=1
 Rsu ru y {1Meg*rscale}
@@ -80,4 +106,6 @@ Cw8 ru vss {cwire}
 Cw9 y vss {cwire}
 Cw10 enb vss {cwire}
 Cw11 en vss {cwire}
+Cw12 fst vss {cwire}
+Cw13 fsb vss {cwire}
 .ends pasco_bias

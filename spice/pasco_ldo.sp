@@ -16,7 +16,8 @@
 * dominant pole and holds vreg against the ring's current pulses. Above the zero of Rg and
 * Cq (16 MHz) the OTA's gain is gm*Rg, which sets the crossover; Cq to vdd makes the gate
 * follow vdd there, so the pass device's source-gate voltage holds against ripple. The tail
-* slews Cq at 80 mV/ns, so vreg settles within 25 ns of en (docs/notes/ldo-start-up-slew.md).
+* slews Cq at 80 mV/ns (docs/notes/ldo-start-up-slew.md); vreg then follows vref, which follows
+* the bias core's settling.
 * Enable: en low turns the pass device off (Npoff pulls g to vdd) and pulls vreg to vss (Nvoff,
 * from a local inverter Npi/Nni); the tail and the bleeder are off then because the bias holds
 * vbn at vss, so they carry no enable switch (docs/notes/ldo-en-edge-newton.md). Rtn gives tn a
@@ -24,31 +25,27 @@
 * Bleeder: Nbl, a 20-fin vbn mirror (50 uA), a minimum load on vreg.
 * Devices: 11 FinFETs.
 *
-* Measured by the bench ldo (the ring pasco_vco running as the load at band 8 and vctrl 0.325 V,
-* started from 0 V with en high through 1 kohm; AC with the ring as its mean resistance). With
-* the bias's present reference filter (50 kohm, 50 fF, no bypass; spice/pasco_bias.sp):
-*   signoff sim signoff/pasco.toml ldo --corner tt --out build/signoff/ldo_tt2
-* vreg_v = 0.5509, start_ns = 11.9, psrr_1mhz_db = -10.4, psrr_10mhz_db = -10.4,
-* psrr_100mhz_db = -23.4 (the reference now follows vdd up to 64 MHz), load_reg_mv_per_ma = 4.3,
-* loop_dc_db = 43.9, ugb_mhz = 77.0, pm_deg = 78.7. The figures below are of the bias's
-* earlier cut (8 Mohm filter with a start-up bypass), not run again since:
-*   signoff sim signoff/pasco.toml ldo --corner tt --out build/signoff/ldo_tt
-* in build/signoff/ldo_tt/spec/ldo/tt: vreg_v = 0.5511 (vref 0.5498), iring_ma = 0.461,
-* fring_ghz = 2.939, start_ns = 10.8 (en to vreg within 2 %), start_peak_v = 0.553,
-* psrr_1mhz_db = -30.6, psrr_10mhz_db = -48.3, psrr_25mhz_db = -52.5, psrr_100mhz_db = -53.5
-* (AC, bias included), psrr_100mhz_ring_db = -53.8 (transient, ring running),
-* psrr_worst_db = -10.5 (below 100 kHz, the bias's vref), load_reg_mv_per_ma = 4.3,
-* loop_dc_db = 43.8, ugb_mhz = 80.5, pm_deg = 81.2.
-* Other corners (same command with --corner and --out as named):
-*   ss_hot (0.665 V, 125 C), build/signoff/ldo_ss_hot: vreg_v = 0.5443 (vref 0.5392, 5 mV
-*     over), start_ns = 22.5, psrr -27.4 / -33.8 / -38.0 / -47.3 dB at 1 / 10 / 25 / 100 MHz,
-*     psrr_worst_db = -6.8, load_reg_mv_per_ma = 15.1, loop_dc_db = 32.3, pm_deg = 81.0;
-*   ss_hot --at temp=-40, build/signoff/ldo_ss_m40: vreg_v = 0.5521, start_ns = 17.6,
-*     psrr -33.5 / -53.2 / -46.7 / -49.9 dB, pm_deg = 81.9;
-*   ff_cold (0.735 V, -40 C), build/signoff/ldo_ff_cold: vreg_v = 0.5516, start_ns = 6.6,
-*     psrr -28.4 / -46.9 / -45.2 / -42.5 dB, iring_ma = 0.624, ugb_mhz = 185.6, pm_deg = 80.3;
-*   ff_cold --at temp=125, build/signoff/ldo_ff_125: vreg_v = 0.5587 (vref 0.5548), start_ns
-*     = 7.7, psrr -25.1 / -39.8 / -42.2 / -46.7 dB, pm_deg = 81.6.
+* Measured by the bench ldo (a power-up as in the loop's: vdd ramped from 0 in 1 ns, en following
+* it through 1 kohm, the bias's fast start held until 128 ns, the bias loaded by the pump; the
+* ring pasco_vco running as the load at band 8 and vctrl 0.325 V; AC with the ring as its mean
+* resistance and the bias's fast start off), with the bias's reference filter of 12 Mohm and
+* 0.25 pF (spice/pasco_bias.sp):
+*   signoff sim signoff/pasco.toml ldo --corner tt
+* vreg_v = 0.5509 (vref 0.5496), iring_ma = 0.458, fring_ghz = 2.927, start_ns = 46.7 (en to
+* vreg within 2 %: the bias core's settling under the pump's load, docs/notes/ldo-start-power-up.md),
+* start_peak_v = 0.5509, psrr_1mhz_db = -35.8, psrr_10mhz_db = -46.7, psrr_25mhz_db = -49.9,
+* psrr_100mhz_db = -52.9 (AC, bias included), psrr_100mhz_ring_db = -52.5 (transient, ring
+* running), psrr_worst_db = -10.6 (below the bias filter's 53 kHz), load_reg_mv_per_ma = 4.3,
+* loop_dc_db = 43.9, ugb_mhz = 80.6, pm_deg = 81.2.
+* ss_hot (0.665 V, 125 C; --corner ss_hot): vreg_v = 0.5442 (vref 0.5390), start_ns = 65.8,
+* psrr -30.0 / -33.3 / -37.4 / -46.7 dB at 1 / 10 / 25 / 100 MHz, psrr_worst_db = -7.1,
+* load_reg_mv_per_ma = 15.1, loop_dc_db = 32.3, ugb_mhz = 30.0, pm_deg = 80.9.
+* ff_cold (0.735 V, -40 C; --corner ff_cold, start-up deck at 2 ps): vreg_v = 0.5508 (vref
+*   0.5504), start_ns = 29.0, psrr -34.1 / -50.0 / -46.2 / -43.6 dB, iring_ma = 0.617,
+*   load_reg_mv_per_ma = 1.75, loop_dc_db = 49.7, ugb_mhz = 186, pm_deg = 80.2.
+* The other temperature ends (ss_hot at -40 C, ff_cold at 125 C) were run with an earlier cut of
+* the bias (8 Mohm filter with a start-up bypass) only: psrr -33.5 / -53.2 / -46.7 / -49.9 dB and
+* -25.1 / -39.8 / -42.2 / -46.7 dB, pm_deg 81.9 and 81.6; not run again since.
 .subckt pasco_ldo vdd vss en vref vbn vreg
 * OTA: NMOS pair, PMOS mirror load (diode side through Rd), tail mirrored from vbn
 Nm1 d1 vreg tn vss nmos_lvt nfin=60 l=42n

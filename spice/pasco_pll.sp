@@ -4,7 +4,8 @@
 *   ref -> pasco_pfd -> up/dn -> pasco_cp -> vctrl (pasco_lpf) -> pasco_vco -> p0..p7
 *   p0..p7 -> pasco_pmux -> ck -> pasco_counter -> tc -> pasco_retime (sampled by ck) -> fb -> pfd
 *   p0 -> pasco_outbuf -> clkout
-*   pasco_bias -> vbn/vbp (pump, LDO) and vref -> pasco_ldo -> vreg (ring supply)
+*   pasco_bias -> vbn/vbp (pump, LDO) and vref -> pasco_ldo -> vreg (ring supply); vref also
+*   biases the ring's fixed footer (pasco_vco's vfix), which then does not follow vdd or vreg
 * ld of the mux is wired to tc, so the mux takes a new sel on the edge where the counter
 * takes a new n; fb rises on that same edge. The logic (MASH and divider control, outside
 * this netlist) is clocked by fb and drives n and sel through kit buffer cells, and band
@@ -23,11 +24,16 @@
 *   fb             the divider's output, to the PFD and to the logic's clock
 *   clkout         the output clock to the serializer
 *   vctrl          the loop filter node, a port so that benches can preset and watch it
+*   fst            the bias's fast start (logic level from the sequencer): high, it shorts the
+*                  reference's 2 Mohm filter resistor so that vref comes up with the core; the
+*                  sequencer raises it with en and holds it for at least 128 ns (32 cycles of
+*                  the 250 MHz reference) after en rises, then drops it with a logic edge; low
+*                  in operation and in any start from an operating point (spice/pasco_bias.sp)
 .subckt pasco_pll vdd vss en ref band0 band1 band2 band3 trim0 trim1 trim2 trim3
-+ n0 n1 n2 n3 sel0 sel1 sel2 rstb fb clkout vctrl
-Xbias vdd vss en vbn vbp vref pasco_bias
++ n0 n1 n2 n3 sel0 sel1 sel2 rstb fb clkout vctrl fst
+Xbias vdd vss en vbn vbp vref fst pasco_bias
 Xldo vdd vss en vref vbn vreg pasco_ldo
-Xvco vreg vss vctrl band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 pasco_vco
+Xvco vreg vss vctrl band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 vref pasco_vco
 Xpmux vdd vss p0 p1 p2 p3 p4 p5 p6 p7 sel0 sel1 sel2 tc ck pasco_pmux
 Xcnt vdd vss ck n0 n1 n2 n3 rstb tc pasco_counter
 Xret vdd vss tc ck fb fbb pasco_retime

@@ -6,8 +6,9 @@
 * q(k+4) complementary. Around the ring, q(k) = NOT q(k+3) delayed by one inverter, which
 * closes with eight inverter delays in a period: each delay is Tvco/8, so q(k) lags q(k-1) by
 * exactly one eighth of a period, the step of the phase mux. All NMOS sources share one node,
-* vsn, the starving node: a fixed footer (gate at vreg) carries most of the current, a second
-* footer with its gate on vctrl adds to it, and a PMOS from vreg into vsn, also gated by vctrl,
+* vsn, the starving node: a fixed footer (gate on vfix, the bias's vref in pasco_pll: a voltage
+* that follows neither vdd above 80 kHz nor vreg) carries most of the current, a second footer
+* with its gate on vctrl adds to it, and a PMOS from vreg into vsn, also gated by vctrl,
 * lifts vsn while vctrl is low. Higher vctrl gives more current and a higher frequency
 * (positive gain, docs/architecture.md). Cvsn (1 pF) holds vsn steady within a cycle, so the
 * footers act on the mean current and not on single edges. Bands: each bit b puts a MOS
@@ -16,6 +17,9 @@
 * full value) and to vreg when it is clear (gate at or below its channel: depleted, a small
 * value); a 10 Mohm keeper from each x_b to vreg gives it a DC path while both switches are off
 * at power-up (docs/notes/loop-start-singular-matrix.md). A higher code gives a lower frequency.
+* The fixed footer's gate was on vreg: every millivolt on vreg then moved the ring's current
+* twice, through the inverters and through the footer (docs/notes/vco-footer-gate.md); vfix is a
+* port added at the end of the list for it.
 * Phase buffers: p(k) = NOT q(k), an inverter from vreg on every node, so that every ring node
 * sees the same load whatever drives the phase (the mux's inputs and the output buffer).
 *
@@ -50,7 +54,26 @@
 * f_high 3.90 (ss_hot, 125 C) to 6.29 GHz (ff_cold, -40 C), overlap of adjacent bands at least
 * 10.1 % (build/signoff/ring_all at 3 ps, with its ff_cold -40 C point from
 * build/signoff/ring_ffm40_2ps at 2 ps).
-.subckt pasco_vco vreg vss vctrl band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7
+* With the footer's gate on vfix (the bias's vref) and pasco_outbuf on p0, as in pasco_pll, the
+* figures above were not all run again. Run since:
+*   RING_BANDS="5 6 7" RING_TSTEP=3e-12 signoff sim signoff/pasco.toml vco --corner tt
+*     band 6: 2.8436 / 3.0438 / 3.2176 / 3.3812 / 3.5155 GHz at 0.15 / 0.25 / 0.325 / 0.40 / 0.50 V,
+*     kvco_b6 2.249 GHz/V (bands 5 and 7: 2.325 and 2.179);
+*   RING_BANDS="2 3 4" RING_TSTEP=3e-12 signoff sim signoff/pasco.toml vco --corner ss_hot
+*     band 2: 2.8556 / 3.049 / 3.2218 / 3.3511 / 3.4593 GHz, kvco_b2 2.014 GHz/V;
+*   RING_BANDS="8 9 10" signoff sim signoff/pasco.toml vco --corner ff_cold
+*     band 9: 2.8962 / 3.0889 / 3.2564 / 3.4598 / 3.6204 GHz, kvco_b9 2.473 GHz/V;
+*   signoff sim signoff/pasco.toml ring --corner ss_hot --at temp=125 (swept over the pump's
+*     window there, 0.148 to 0.477 V): f_low_ghz = 1.6025, f_high_ghz = 3.852, overlap 11.52
+*     to 20.22 %;
+*   signoff sim signoff/pasco.toml ring --corner ff_cold --at temp=-40 (window 0.094 to
+*     0.605 V, at 1.5 ps): f_low_ghz = 2.0746, f_high_ghz = 6.3674, overlap 17.23 to 28.89 %.
+*   The other temperature ends (ss_hot -40 C, ff_cold 125 C, tt at both) were not run again
+*   with these changes before this cut was fixed.
+* Gain to vreg (benches/dev/ring_vreg_gain.sh, development script: the ring alone on a vreg
+* source at 0.545 and 0.555 V, band 6 at vctrl 0.325 V, tt): 6.52 GHz/V with vfix held,
+* 8.44 GHz/V with the footer's gate on vreg as before (docs/notes/vco-footer-gate.md).
+.subckt pasco_vco vreg vss vctrl band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 vfix
 * ---- ring: q(k) = NOT q(k+3) through the main inverters; the latch holds q(k) and q(k+4) apart
 Nmn0 q0 q3 vsn vss nmos_lvt nfin=32 l=40n
 Nmp0 q0 q3 vreg vreg pmos_lvt nfin=40 l=40n
@@ -84,9 +107,9 @@ Nln6 q6 q2 vsn vss nmos_lvt nfin=12 l=40n
 Nlp6 q6 q2 vreg vreg pmos_lvt nfin=16 l=40n
 Nln7 q7 q3 vsn vss nmos_lvt nfin=12 l=40n
 Nlp7 q7 q3 vreg vreg pmos_lvt nfin=16 l=40n
-* ---- starving: the ring's shared source node vsn, held by a fixed and a controlled footer and
-* ---- pushed up by a PMOS while vctrl is low
-Nfix vsn vreg vss vss nmos_lvt nfin=48 l=40n
+* ---- starving: the ring's shared source node vsn, held by a fixed footer (gate on vfix) and a
+* ---- controlled one, and pushed up by a PMOS while vctrl is low
+Nfix vsn vfix vss vss nmos_lvt nfin=48 l=40n
 Nctl vsn vctrl vss vss nmos_lvt nfin=40 l=40n
 Npctl vsn vctrl vreg vreg pmos_lvt nfin=20 l=40n
 Cvsn vsn vss {1p*cscale}
@@ -182,4 +205,5 @@ Cwb0 band0 vss {cwire}
 Cwb1 band1 vss {cwire}
 Cwb2 band2 vss {cwire}
 Cwb3 band3 vss {cwire}
+Cwvf vfix vss {cwire}
 .ends pasco_vco

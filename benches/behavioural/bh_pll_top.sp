@@ -5,10 +5,10 @@
 * own). The ratio's bits are written in by benches/behavioural/loop_dev.sh. For the development deck
 * only; no signoff bench includes it. The other blocks are whatever the deck includes.
 .subckt pasco_pll vdd vss en ref band0 band1 band2 band3 trim0 trim1 trim2 trim3
-+ n0 n1 n2 n3 sel0 sel1 sel2 rstb fb clkout vctrl
-Xbias vdd vss en vbn vbp vref pasco_bias
++ n0 n1 n2 n3 sel0 sel1 sel2 rstb fb clkout vctrl fst
+Xbias vdd vss en vbn vbp vref fst pasco_bias
 Xldo vdd vss en vref vbn vreg pasco_ldo
-Xvco vreg vss vctrl band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 pasco_vco
+Xvco vreg vss vctrl band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 vref pasco_vco
 Xpfd vdd vss ref fb up upb dn dnb rstb pasco_pfd
 Xcp vdd vss up upb dn dnb vbn vbp trim0 trim1 trim2 trim3 vctrl pasco_cp
 Xlpf vctrl vss pasco_lpf

@@ -5,7 +5,7 @@
 * Stage 1 takes the complement of stage 4, so the ring has one inversion and oscillates with
 * period 8*ln(2)*c0/g nearly, giving x1..x4 an eighth of a period apart; p4..p7 are their
 * complements. The gain of each band is set to resemble the transistor ring's.
-.subckt pasco_vco vreg vss vctrl band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7
+.subckt pasco_vco vreg vss vctrl band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 vfix
 .param c0=1f a=12 vm=0.275
 * band frequency at mid-window (Hz), fraction per volt of control
 .param fmax=4.2e9 rband=0.06 kfrac=0.55 vmid=0.325

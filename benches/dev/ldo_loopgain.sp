@@ -11,7 +11,8 @@
 .options method=trap
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
-Xb vdd 0 en vbn vbp vref pasco_bias
+Vfst fst 0 0
+Xb vdd 0 en vbn vbp vref fst pasco_bias
 Xl vdd 0 en vref vbn vreg pasco_ldo
 Rl vreg 0 @RLOAD@
 .control

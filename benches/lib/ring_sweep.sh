@@ -4,6 +4,8 @@
 #   ring_sweep_run "V1 V2 ..."
 # It works in $SIGNOFF_DIR and leaves ring_freq.txt there, one line "band vctrl freq_hz" for
 # each segment, and sets VREG_V (the mean of vreg over the run).
+# RING_BANDS, if set, is the list of band codes to sweep (ascending; default 0..15: the benches
+# ring and vco as their rows and figures stand; a shorter list for the presets' runs).
 # Segments: for each control voltage of the list in turn, the band code runs 0..15 when the
 # list position is even and 15..0 when it is odd (so the band steps by one between segments,
 # and the control voltage moves only at the ends). Each segment lasts 6.5 periods of its band
@@ -21,16 +23,32 @@ ring_sweep_run() {
   meas="$root/build/cmake/measure/pasco_measure"
   [ -x "$meas" ] || { echo "ring sweep: $meas is missing (make build)" >&2; exit 3; }
   vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
-  tstep=${RING_TSTEP:-2e-12}   # 3 ps stopped ngspice at ff_cold, -40 C (docs/notes/loop-timestep-cost.md)
+  local tfst=${RING_TFST:-40e-9}   # the end of the bias's fast-start pulse (benches/ring_sweep.sp says why 40 ns)
+  local extra="" c
+  # pasco_outbuf loads p0 as in the loop: from the cell netlist when it is there, else from
+  # spice/ with a note (a fault planted in it through signoff then does not reach this bench)
+  for c in pasco_outbuf; do
+    if ! grep -q -i -E "^\.include .*/$c\.sp\"?$" "$SIGNOFF_NETLIST"; then
+      need_file "$root/spice/$c.sp" "the netlist of $c"
+      echo "ring sweep: $c is not in this bench's cell netlist; taken from spice/$c.sp" >&2
+      extra+=".include \"$root/spice/$c.sp\" "
+    fi
+  done
+  # 3 ps stopped ngspice at ff_cold, -40 C (docs/notes/loop-timestep-cost.md), and 2 ps there too
+  # once the window reached 0.605 V ("Timestep too small" 1.9 ns after a band step, band 7 at
+  # 0.605 V; docs/notes/vco-range-pump-window.md): ff_cold runs at 1.5 ps
+  local tdef=2e-12
+  [ "${SIGNOFF_CORNER:-}" != ff_cold ] || tdef=1.5e-12
+  tstep=${RING_TSTEP:-$tdef}
   (
     cd "$SIGNOFF_DIR"
-    awk -v vl="$vlist" '
+    awk -v vl="$vlist" -v bl="${RING_BANDS:-0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}" '
       function T(b) { return (0.31 + 0.022 * b) * 1e-9 }
       BEGIN {
-        nv = split(vl, V, " "); t = 0; j = 0
+        nv = split(vl, V, " "); nb = split(bl, B, " "); t = 0; j = 0
         for (k = 1; k <= nv; k++)
-          for (i = 0; i < 16; i++) {
-            b = (k % 2 == 1) ? i : 15 - i
+          for (i = 0; i < nb; i++) {
+            b = (k % 2 == 1) ? B[i + 1] : B[nb - i]
             extra = (j == 0) ? 45e-9 : ((i == 0) ? 2e-9 : 0)
             s = t + extra + 2.3 * T(b); e = s + 4.2 * T(b)
             printf "%d %d %s %.6e %.6e %.6e\n", j, b, V[k], t, s, e
@@ -50,7 +68,8 @@ ring_sweep_run() {
         -e "s#@VCTRL@#$(pwl '$3')#" -e "s#@B0@#$(pwl 'int($2 / 1) % 2 * vdd')#" \
         -e "s#@B1@#$(pwl 'int($2 / 2) % 2 * vdd')#" -e "s#@B2@#$(pwl 'int($2 / 4) % 2 * vdd')#" \
         -e "s#@B3@#$(pwl 'int($2 / 8) % 2 * vdd')#" \
-        -e "s#@TSTOP@#$tstop#g" -e "s#@TSTEP@#$tstep#g" \
+        -e "s#@TSTOP@#$tstop#g" -e "s#@TSTEP@#$tstep#g" -e "s#@TFST@#$tfst#g" \
+        -e "s#@EXTRA@#${extra:-* every cell from the cell netlist}#" \
         "${RING_DECK:-$root/benches/ring_sweep.sp}" > ring_sweep.sp
     spice_run ring_sweep.sp ring_sweep.log "$tstop"
     need_file ring_sweep.dat "the ring's waveform"

@@ -11,7 +11,9 @@ gives what the others may rely on. Ports are in the order of the block's `.subck
   phase buffers also run from `vreg`, so `p0..p7` swing 0 to `vreg`; the blocks that receive
   them (`pasco_pmux`, `pasco_outbuf`) restore full `vdd` swing in their first stage.
 - `vctrl`: the loop filter's node. The control window, the span over which the charge pump
-  holds its current, is 0.15 to 0.50 V, which the ring bench sweeps. The pump's bench measured
+  holds its current, is nominally 0.15 to 0.50 V; it moves with corner and temperature, and the
+  ring bench measures it by the pump's static sweep at its own corner and temperature (the span
+  that trims 0, 6 and 15 share) and sweeps the ring over it (benches/ring.sh). The pump's bench measured
   0.102 to 0.583 V at tt, 0.082 to 0.640 V at ff_cold and 0.133 to 0.502 V at ss_hot at trim 6
   (spice/pasco_cp.sp).
 - Every local net carries `{cwire}` to `vss`. Resistors and capacitors are ideal,
@@ -31,7 +33,10 @@ gives what the others may rely on. Ports are in the order of the block's `.subck
 `pasco_bias` gives `vbn` and `vbp` as the gate voltages of diode-connected mirrors: `vbn` that
 of a 4-fin `nmos_lvt` sinking 10 uA, `vbp` that of a 4-fin `pmos_lvt` sourcing 10 uA, at
 typical (so 2.5 uA a fin; the pump's trim DAC is one-fin mirrors of `vbn`, and its output
-stacks carry half their sum, `Iu` = 1.25 uA a unit). `vref` sets the LDO's output.
+stacks carry half their sum, `Iu` = 1.25 uA a unit). `vref` sets the LDO's output and biases
+the ring's fixed footer (`pasco_vco`'s last port, `vfix`); it is filtered at about 53 kHz, and
+`pasco_bias`'s last port, `fst`, a logic input from the sequencer, shorts that filter for the
+start-up: high with `en`, held for at least 128 ns after `en` rises, low in operation.
 
 ## Phases
 `p0..p7` are the ring's eight phases: `p(k)` lags `p(k-1)` by Tvco/8 and `p(k+4)` is the

@@ -39,7 +39,8 @@
 #   - the reference is a PULSE of 20 ps edges through 100 ohm into a kit buffer (BUFx4), whose
 #     output is the PLL's ref, so it arrives with a real source impedance and real edges;
 #   - en follows the supply through 1 kohm; band and trim are static DC levels (the preset),
-#     through 1 kohm source resistances, and so is the pump's vctrl hold, low throughout;
+#     through 1 kohm source resistances, and so are the pump's vctrl hold and the bias's fast
+#     start, low throughout (in a power-up, fst is high until 140 ns, through a kit buffer);
 #   - rstb, which releases the divider, the logic and the PFD, reaches them through a kit buffer
 #     (BUFx2);
 #   - the logic (pasco_logic, under d_cosim; rtl/pasco_logic.sv gives its vectors' bits) starts
@@ -88,6 +89,17 @@ _loop_boundary() {
   echo "* the pump's vctrl hold (the sequencer's, for band search): low for the whole run, through 1 kohm"
   echo "Vvchold vcholdsrc 0 0"
   echo "Rvchold vcholdsrc vchold 1k"
+  if [ -n "${IC:-}" ] || [ "${OPDECK:-0}" = 1 ]; then
+    echo "* the bias's fast start: low, as in any start from an operating point, through 1 kohm"
+    echo "Vfst fstsrc 0 0"
+    echo "Rfst fstsrc fsta 1k"
+  else
+    echo "* the bias's fast start in a power-up: high with the supply, falling at 140 ns (at least"
+    echo "* 128 ns after en, spice/pasco_bias.sp), through 1 kohm into a kit buffer"
+    echo "Vfst fstsrc 0 PWL(0 0 1n {vdd} 140n {vdd} 140.02n 0)"
+    echo "Rfst fstsrc fstr 1k"
+    echo "Xfstbuf fstr vdd 0 fsta BUFx2_ASAP7_75t_L"
+  fi
   echo "* reset of divider, logic and PFD, through a kit buffer"
   echo "$rstline"
   echo "Xrstbuf rstsrc vdd 0 rstb BUFx2_ASAP7_75t_L"
@@ -96,7 +108,7 @@ _loop_boundary() {
 # The loop's top instance, the same in both decks.
 _loop_xpll() {
   echo "Xpll vdd 0 en ref band0 band1 band2 band3 trim0 trim1 trim2 trim3"
-  echo "+ n0 n1 n2 n3 sel0 sel1 sel2 rstb fb clkout vctrl vchold pasco_pll"
+  echo "+ n0 n1 n2 n3 sel0 sel1 sel2 rstb fb clkout vctrl vchold fsta pasco_pll"
 }
 
 write_loop_op_deck() {
@@ -117,7 +129,7 @@ write_loop_op_deck() {
     for i in $NETLISTS; do echo ".include $i"; done
     echo ".include ${KIT:-$ROOT/build/kit/asap7sc7p5t_28_L_schematic.sp}"
     echo ".include $optop"
-    _loop_boundary "Vdd vdd 0 {vdd}" "Vref refsrc 0 0" "Vrst rstsrc 0 0"
+    OPDECK=1 _loop_boundary "Vdd vdd 0 {vdd}" "Vref refsrc 0 0" "Vrst rstsrc 0 0"
     echo "* the divider's absent: fb held low, and n and sel low, through 1 kohm"
     echo "Vlow lowsrc 0 0"
     echo "Rfb lowsrc fb 1k"

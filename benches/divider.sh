@@ -2,19 +2,24 @@
 # Bench `divider`: pasco_pmux -> pasco_counter -> pasco_retime on transistors behind the real
 # ring (pasco_bias, pasco_ldo, pasco_vco), pasco_outbuf on p0 into 50 fF, the logic under d_cosim.
 # Run through signoff:
-#   signoff sim signoff/pasco.toml divider --corner tt
+#   signoff sim signoff/pasco.toml divider --corner tt      (also ss_hot, ff_cold)
 # Decks: benches/divider_op.sp (the supply chain's operating point, written as initial
 # conditions) and benches/divider_case.sp (one transient a case, started from them with uic).
 # signoff lists the bench's cells as the four divider blocks; the ring's cells (pasco_bias,
 # pasco_ldo, pasco_vco) are taken from the cell netlist when it holds them and else included
 # from spice/ (the script says so on stderr).
-# The ring runs at a fixed band and vctrl (band 6, 0.325 V by default; DIVIDER_BAND and
-# DIVIDER_VCTRL override them). Three cases, each an ngspice run of its own (one d_cosim a
-# process), with the fraction an exact number of eighths so that the MASH's output is 0 and
-# K = 8*M + Fi is constant (F = Fi * 65536):
+# The ring runs at a fixed band and vctrl, by corner where it runs at about 3.5 GHz (the
+# specification's frequency for the phase-spacing row): tt band 4 at 0.29 V, ss_hot band 1 at
+# 0.38 V, ff_cold band 7 at 0.31 V, estimates from the presets' 3.2 GHz points; DIVIDER_BAND and
+# DIVIDER_VCTRL override them. Four cases, each an ngspice run of its own (one d_cosim a
+# process), at most DIVIDER_JOBS (2) at once. In a, b and c the fraction is an exact number of
+# eighths, so that the MASH's output is 0 and K = 8*M + Fi is constant (F = Fi * 65536); in d
+# the MASH acts:
 #   a  M = 12, Fi = 3  (K =  99, 12.375 VCO periods a division, 3 steps a division)
 #   b  M =  9, Fi = 7  (K =  79,  9.875, 7 steps in 9 periods)
 #   c  M = 14, Fi = 0  (K = 112, integer)
+#   d  M = 12, F = 3 * 65536 + x, x = DIVIDER_XFINE (23130): K_t = 99 + y_t, y_t the MASH's
+#      output (-3..+4), so each division steps 0 to 7 eighths
 # Each run: reset released at 3 ns, then 21 divisions' worth of time at a bound of 0.40 ns a
 # VCO period. Measured on the last DIVIDER_NMEAS (16) fb periods: their mean against the mean
 # VCO period on p0 (through vreg/2) over the same span. The pointer's position repeats every
@@ -22,10 +27,21 @@
 # (a single division is longer or shorter by the spacing errors of the eighths it steps over).
 # Figures, one `name = number` line each:
 #   ratio_err_ppm_a, _b, _c   (mean fb period / mean Tvco) / (K/8) - 1, in ppm
+#   ratio_err_ppm_d  the window's summed fb periods against its summed K_t / 8 VCO periods
+#   mash_mismatches_d  fb periods of run d (all after the first two) whose length in whole
+#                 eighths differs from the reference MASH's K_t (build/logic/mash_sequence,
+#                 from tests/logic/mash_reference.*) at the best alignment; 0 when the divider
+#                 follows the logic; mash_k_span_d the range of K_t over the run
+#   spacing_sys_rms_ps  the systematic spacing error of the eight phases at ck: the rms of the
+#                 eight steps of ck's phase, as the mux walks the phases in case a's window,
+#                 against Tvco/8 (pasco_measure spacing); _a and _b the same in cases a and b,
+#                 spacing_step_max_ps_a/_b the largest step error, spacing_step_err_ps_a_J /
+#                 _b_J the step from phase J to J+1 (phase 0 the window's first ck edge's),
+#                 spacing_resid_rms_ps_a/_b the rms residual of the fit (the ring's drift)
 #   ck_min_high_ps, ck_min_low_ps   the shortest high and low pulses of ck (at vdd/2) from the
-#                 reset's release to the end, over the three runs (a glitch shows as a short pulse)
+#                 reset's release to the end, over the runs (a glitch shows as a short pulse)
 #   clkout_rise_ps  the slowest 20-80 % rise of clkout (50 fF) in the measured windows
-#   tvco_ps_a, _b, _c  the mean VCO period in each window; vreg_v the mean vreg of run a
+#   tvco_ps_a.._d  the mean VCO period in each window; vreg_v the mean vreg of run a
 #   fb_spread_ps_a, _b, _c  the largest minus the smallest fb period in the window (the ring's
 #                 phase-spacing errors, summed over the eighths that a division steps over)
 # The script stops with a non-zero exit when ngspice fails, a measure fails, an analysis ends
@@ -38,14 +54,27 @@ need_kit_cells
 MEAS="$ROOT/build/cmake/measure/pasco_measure"
 [ -x "$MEAS" ] || { echo "divider: $MEAS is missing (make build)" >&2; exit 3; }
 COSIM="$ROOT/build/cosim/pasco_logic.so"
+MASHSEQ="$ROOT/build/logic/mash_sequence"
+[ -x "$MASHSEQ" ] || { echo "divider: $MASHSEQ is missing (make build)" >&2; exit 3; }
+XFINE=${DIVIDER_XFINE:-23130}
 need_file "$COSIM" "the logic's d_cosim library (make build)"
 VDD=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
-BAND=${DIVIDER_BAND:-6}
-VCTRL=${DIVIDER_VCTRL:-0.325}
+# Band and vctrl where the ring runs at about 3.5 GHz at each corner (the specification's
+# frequency for the spacing row), estimated from the presets' 3.2 GHz points
+# (benches/loop_presets.txt) and the bands' spacing in the vco bench; the bench prints the
+# ring's period that it measured (tvco_ps_*). Another corner takes tt's.
+case "${SIGNOFF_CORNER:-tt}" in
+  ss_hot)  BAND0=1; VCTRL0=0.38 ;;
+  ff_cold) BAND0=7; VCTRL0=0.31 ;;
+  *)       BAND0=4; VCTRL0=0.29 ;;
+esac
+BAND=${DIVIDER_BAND:-$BAND0}
+VCTRL=${DIVIDER_VCTRL:-$VCTRL0}
+JOBS=${DIVIDER_JOBS:-2}
 TSTEP=${DIVIDER_TSTEP:-3e-12}
 NMEAS=${DIVIDER_NMEAS:-16}
 TRST=3e-9
-CASES=${DIVIDER_CASES:-a b c}
+CASES=${DIVIDER_CASES:-a b c d}
 
 # The ring's cells: from signoff's cell netlist when the bench lists them, else from spice/.
 RINGCELLS=""
@@ -89,12 +118,15 @@ sed -e '/^\*/d' -e "s/^\.ic v(xvco\.q0) = .*/.ic v(xvco.q0) = $q0/" \
 grep -q "xvco\.q0) = $q0" divider_ic.inc || { echo "divider: no ring node q0 in divider_op.ic" >&2; exit 6; }
 
 # ---- deck 2: one run a case, in parallel
-declare -A MC=( [a]="12 3" [b]="9 7" [c]="14 0" )
+# M, Fi and the fine fraction x (F = Fi * 65536 + x); case d's MASH output varies
+declare -A MC=( [a]="12 3 0" [b]="9 7 0" [c]="14 0 0" [d]="12 3 $XFINE" )
 pids=()
 for cs in $CASES; do
-  read -r m fi <<< "${MC[$cs]}"
-  f=$(( fi * 65536 ))
+  [ -n "${MC[$cs]:-}" ] || { echo "divider: no case '$cs'" >&2; exit 3; }
+  read -r m fi x <<< "${MC[$cs]}"
+  f=$(( fi * 65536 + x ))
   k=$(( 8 * m + fi ))
+  [ "$x" = 0 ] || k=$(( k + 4 ))  # the time bound takes the longest division, y = +4
   tstop=$(awk -v t="$TRST" -v k="$k" 'BEGIN { printf "%.6e", t + 21 * k / 8 * 0.40e-9 }')
   src=""
   for i in 0 1 2 3; do src+="Vm$i m$i 0 {$(( (m >> i) & 1 ))*vdd}\\n"; done
@@ -102,18 +134,20 @@ for cs in $CASES; do
   fill divider_case.sp "divider_$cs.sp" "${common[@]}" COSIM="$COSIM" IC="$SIGNOFF_DIR/divider_ic.inc" \
        TRST="$TRST" TRST2="$(awk -v t="$TRST" 'BEGIN{printf "%.6e", t + 20e-12}')" MFSRC="$src" \
        TSTEP="$TSTEP" TSTOP="$tstop" CASE="$cs"
-  echo "$cs $m $fi $k $tstop" >> divider_cases.txt
+  echo "$cs $m $fi $k $tstop $x" >> divider_cases.txt
+  # at most JOBS runs at once
+  while [ "$(jobs -rp | wc -l)" -ge "$JOBS" ]; do wait -n || { echo "divider: a case's run failed" >&2; wait; exit 4; }; done
   ( spice_run "divider_$cs.sp" "divider_$cs.log" "$tstop" ) &
-  pids+=($!)
 done
 rc=0
-for p in "${pids[@]}"; do wait "$p" || rc=$?; done
+while [ "$(jobs -rp | wc -l)" -gt 0 ]; do wait -n || rc=$?; done
+wait || rc=$?
 [ "$rc" = 0 ] || { echo "divider: a case's run failed (exit $rc)" >&2; exit "$rc"; }
 
 # ---- figures
 half=$(awk -v v="$VDD" 'BEGIN { printf "%.5g", v / 2 }')
 minhi=""; minlo=""; rise=""
-while read -r cs m fi k tstop; do
+while read -r cs m fi k tstop x; do
   dat="divider_$cs.dat"
   need_file "$dat" "the waveform of case $cs"
   vreg=$(awk 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(vreg)") c = i; next }
@@ -133,14 +167,58 @@ while read -r cs m fi k tstop; do
     || { echo "divider: no VCO frequency in case $cs" >&2; exit 8; }
   fv=$(echo "$out" | sed -n 's/^freq_hz = *//p')
   [ -n "$fv" ] || { echo "divider: no VCO frequency in case $cs" >&2; exit 8; }
-  awk -v tfb="$tfb" -v fv="$fv" -v k="$k" -v cs="$cs" -v n="$n" -v nm="$NMEAS" -v f="fb_periods_$cs.txt" 'BEGIN {
-      tv = 1 / fv
-      printf "ratio_err_ppm_%s = %.4g\n", cs, ((tfb / tv) / (k / 8) - 1) * 1e6
-      printf "tvco_ps_%s = %.5g\n", cs, tv * 1e12
-      i = 0; lo = 1; hi = 0
-      while ((getline p < f) > 0) { i++; if (i > n - nm) { if (p < lo) lo = p; if (p > hi) hi = p } }
-      printf "fb_spread_ps_%s = %.4g\n", cs, (hi - lo) * 1e12 }'
+  if [ "$x" = 0 ]; then
+    awk -v tfb="$tfb" -v fv="$fv" -v k="$k" -v cs="$cs" -v n="$n" -v nm="$NMEAS" -v f="fb_periods_$cs.txt" 'BEGIN {
+        tv = 1 / fv
+        printf "ratio_err_ppm_%s = %.4g\n", cs, ((tfb / tv) / (k / 8) - 1) * 1e6
+        printf "tvco_ps_%s = %.5g\n", cs, tv * 1e12
+        i = 0; lo = 1; hi = 0
+        while ((getline p < f) > 0) { i++; if (i > n - nm) { if (p < lo) lo = p; if (p > hi) hi = p } }
+        printf "fb_spread_ps_%s = %.4g\n", cs, (hi - lo) * 1e12 }'
+  else
+    # The MASH acts: each division lasts K_t / 8 VCO periods, K_t = 8 M + Fi + y_t. Every fb
+    # period of the run (the first two after the reset left out) is rounded to whole eighths
+    # of the window's VCO period and aligned with the reference MASH's sequence for x
+    # (build/logic/mash_sequence, tests/logic/mash_reference.*) at the offset that matches
+    # most of them; mash_mismatches_d counts the periods that differ from it there (0 when the
+    # divider follows the logic), mash_k_span_d gives the range of K_t over the run, and
+    # ratio_err_ppm_d is the window's summed fb periods against its summed K_t / 8 VCO periods.
+    "$MASHSEQ" "$x" 200 > "mash_ref_$cs.txt" || { echo "divider: no reference MASH sequence" >&2; exit 8; }
+    awk -v fv="$fv" -v m="$m" -v fi="$fi" -v cs="$cs" -v n="$n" -v nm="$NMEAS" -v ref="mash_ref_$cs.txt" '
+      { p[NR] = $1 }
+      END {
+        tv = 1 / fv
+        nr = 0; while ((getline y < ref) > 0) kr[nr++] = 8 * m + fi + y
+        best = -1; bm = n + 1
+        for (o = -8; o <= 60; o++) {
+          mis = 0; ok = 1
+          for (i = 3; i <= n; i++) { j = i - 1 + o; if (j < 0 || j >= nr) { ok = 0; break }
+                                     if (int(p[i] / tv * 8 + 0.5) != kr[j]) mis++ }
+          if (ok && mis < bm) { bm = mis; best = o }
+        }
+        if (best < 0) { print "divider: case " cs ": no alignment with the reference sequence" > "/dev/stderr"; exit 1 }
+        lo = 999; hi = 0; sp = 0; sk = 0
+        for (i = 3; i <= n; i++) { kk = kr[i - 1 + best]; if (kk < lo) lo = kk; if (kk > hi) hi = kk }
+        for (i = n - nm + 1; i <= n; i++) { sp += p[i]; sk += kr[i - 1 + best] }
+        printf "mash_mismatches_%s = %d\n", cs, bm
+        printf "mash_k_span_%s = %d\n", cs, hi - lo
+        printf "ratio_err_ppm_%s = %.4g\n", cs, ((sp / tv) / (sk / 8) - 1) * 1e6
+        printf "tvco_ps_%s = %.5g\n", cs, tv * 1e12
+      }' "fb_periods_$cs.txt" || exit 8
+  fi
   [ "$cs" = a ] && echo "vreg_v = $vreg"
+  # the systematic spacing of the eight phases at ck, where the case walks all of them
+  # (3 eighths a division in case a, 7 in case b: over the window's 16 divisions every phase
+  # carries ck for 2 divisions or more)
+  if [ "$x" = 0 ] && { [ "$fi" = 3 ] || [ "$fi" = 7 ]; }; then
+    sp=$("$MEAS" spacing "$dat" --col 'v(ck)' --level "$half" --hyst 0.05 --ref 'v(p0)' --ref-level "$lvl" \
+         --ref-hyst 0.05 --from "$ta" --to "$tb" --min-per-phase 8 --tstop "$tstop") \
+      || { echo "divider: no phase spacing in case $cs" >&2; exit 8; }
+    echo "$sp" | sed -n -e "s/^spacing_sys_rms_ps = /spacing_sys_rms_ps_$cs = /p" \
+      -e "s/^spacing_step_max_ps = /spacing_step_max_ps_$cs = /p" -e "s/^resid_rms_ps = /spacing_resid_rms_ps_$cs = /p"
+    echo "$sp" | sed -n "s/^step_err_ps_\([0-7]\) = /spacing_step_err_ps_${cs}_\1 = /p"
+    if [ "$cs" = a ]; then echo "$sp" | sed -n 's/^spacing_sys_rms_ps = /spacing_sys_rms_ps = /p'; fi
+  fi
   # ck pulses and clkout's rise
   read -r hi lo rs < <(awk -v h="$half" -v vdd="$VDD" -v t0="$TRST" -v ta="$ta" -v tb="$tb" '
       NR == 1 { for (i = 1; i <= NF; i++) { if ($i == "v(ck)") c = i; if ($i == "v(clkout)") o = i }; next }

@@ -381,3 +381,93 @@ Lock lock_error(const std::vector<double>& vco_edges, const std::vector<double>&
 }
 
 }  // namespace pasco
+
+namespace pasco {
+
+Spacing phase_spacing(const std::vector<double>& edges, double tvco_guess, std::size_t min_per_phase) {
+    if (!(tvco_guess > 0) || !std::isfinite(tvco_guess))
+        throw MeasureError("phase spacing: the period guess must be a positive number");
+    if (min_per_phase < 2) min_per_phase = 2;
+    if (edges.size() < 8 * min_per_phase)
+        throw MeasureError("phase spacing: " + std::to_string(edges.size()) + " edges, fewer than " +
+                           std::to_string(8 * min_per_phase) + " (eight phases, " + std::to_string(min_per_phase) +
+                           " a phase)");
+    const double eighth = tvco_guess / 8;
+    std::vector<long> e(edges.size(), 0);
+    Spacing s;
+    for (std::size_t k = 0; k < edges.size(); ++k) {
+        if (!std::isfinite(edges[k])) throw MeasureError("phase spacing: edge " + std::to_string(k) + " is not a number");
+        if (k == 0) continue;
+        const double gap = (edges[k] - edges[k - 1]) / eighth;
+        if (!(gap > 0)) throw MeasureError("phase spacing: edge " + std::to_string(k) + " is not after the one before");
+        const long n = std::lround(gap);
+        if ((n != 8 && n != 9) || std::fabs(gap - static_cast<double>(n)) > 0.4) {
+            char buf[200];
+            std::snprintf(buf, sizeof buf,
+                          "phase spacing: the gap before edge %zu (t = %.6g s) is %.3f eighths of the period guess, "
+                          "not 8 or 9 (a glitch, a missed edge, a backward step or a wrong period)",
+                          k, edges[k], gap);
+            throw MeasureError(buf);
+        }
+        if (n == 9) ++s.steps;
+        e[k] = e[k - 1] + n;
+    }
+    // Means of e and t on each phase, then the common slope.
+    double se[8] = {}, st[8] = {};
+    for (std::size_t k = 0; k < edges.size(); ++k) {
+        const int j = static_cast<int>(e[k] % 8);
+        ++s.count[j];
+        se[j] += static_cast<double>(e[k]);
+        st[j] += edges[k] - edges[0];
+    }
+    for (int j = 0; j < 8; ++j) {
+        if (s.count[j] < min_per_phase)
+            throw MeasureError("phase spacing: phase " + std::to_string(j) + " (counted from the first edge's) has " +
+                               std::to_string(s.count[j]) + " edge(s), fewer than " + std::to_string(min_per_phase) +
+                               ": the walk does not cover the eight phases");
+        se[j] /= static_cast<double>(s.count[j]);
+        st[j] /= static_cast<double>(s.count[j]);
+    }
+    double sxy = 0, sxx = 0;
+    for (std::size_t k = 0; k < edges.size(); ++k) {
+        const int j = static_cast<int>(e[k] % 8);
+        const double dx = static_cast<double>(e[k]) - se[j], dy = edges[k] - edges[0] - st[j];
+        sxy += dx * dy;
+        sxx += dx * dx;
+    }
+    if (!(sxx > 0)) throw MeasureError("phase spacing: every phase has its edges at one eighth only");
+    const double slope = sxy / sxx;
+    s.period = 8 * slope;
+    double c[8], cm = 0;
+    for (int j = 0; j < 8; ++j) {
+        c[j] = st[j] - slope * se[j];
+        cm += c[j] / 8;
+    }
+    for (int j = 0; j < 8; ++j) s.offset[j] = c[j] - cm;
+    double r2 = 0;
+    for (std::size_t k = 0; k < edges.size(); ++k) {
+        const int j = static_cast<int>(e[k] % 8);
+        const double r = edges[k] - edges[0] - c[j] - slope * static_cast<double>(e[k]);
+        r2 += r * r;
+        s.resid_max = std::max(s.resid_max, std::fabs(r));
+    }
+    s.resid_rms = std::sqrt(r2 / static_cast<double>(edges.size()));
+    if (s.resid_max > s.period / 16) {
+        char buf[160];
+        std::snprintf(buf, sizeof buf, "phase spacing: a residual of the fit is %.4g s, over T/16 = %.4g s",
+                      s.resid_max, s.period / 16);
+        throw MeasureError(buf);
+    }
+    double d2 = 0, o2 = 0;
+    for (int j = 0; j < 8; ++j) {
+        s.step_err[j] = s.offset[(j + 1) % 8] - s.offset[j];
+        d2 += s.step_err[j] * s.step_err[j];
+        o2 += s.offset[j] * s.offset[j];
+        s.step_max = std::max(s.step_max, std::fabs(s.step_err[j]));
+    }
+    s.step_rms = std::sqrt(d2 / 8);
+    s.offset_rms = std::sqrt(o2 / 8);
+    return s;
+}
+
+}  // namespace pasco

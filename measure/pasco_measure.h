@@ -120,3 +120,35 @@ Lock lock_error(const std::vector<double>& vco_edges, const std::vector<double>&
                 int cycles, double ratio, double t_end);
 
 }  // namespace pasco
+
+namespace pasco {
+
+// Systematic spacing of the eight phases seen at a phase mux's output. EDGES are the rising
+// edges of the mux's output (ck) while the mux walks the phases forward; every edge is a
+// rising edge of one of the eight phases of a ring of period T, so consecutive edges lie a
+// whole number of eighths of T apart: 8 in a period in which the mux holds its phase, 9 in
+// one in which it steps forward by one (the only two that a glitch-free, forward-stepping mux
+// makes). TVCO_GUESS (for example 1 / the mean frequency of one ring phase over the same
+// span) sets that count for each pair: the gap over T/8 must lie within 0.4 of 8 or 9.
+// Edge k then sits at the eighth e_k (e_0 = 0) of phase j = e_k mod 8 (phase 0 is the first
+// edge's), and the least-squares fit t_k = c_j + e_k * s, one intercept c_j for each phase and
+// one slope s = T/8 for all, gives T = 8 s and the phase offsets o_j = c_j - mean(c). The
+// step from phase j to phase j+1 (mod 8) is s + (c_(j+1) - c_j) long, so its error against
+// T/8 is step_err[j] = o_((j+1) mod 8) - o_j (the eight add up to zero), and
+// step_rms = sqrt(mean of step_err^2). Faults (thrown): fewer than MIN_PER_PHASE edges on any
+// of the eight phases, edges out of time order, a gap that is not 8 or 9 eighths, or a
+// residual of the fit larger than T/16 (the ring's period drifting or the count wrong).
+struct Spacing {
+    double period = 0;                 // fitted T, s
+    double offset[8] = {};             // o_j, s (mean zero), phase 0 the first edge's
+    double step_err[8] = {};           // o_(j+1) - o_j, s
+    double step_rms = 0;               // s
+    double step_max = 0;               // largest |step_err|, s
+    double offset_rms = 0;             // sqrt(mean o_j^2), s
+    std::size_t count[8] = {};         // edges on each phase
+    std::size_t steps = 0;             // gaps of 9 eighths
+    double resid_rms = 0, resid_max = 0;  // of the fit, s
+};
+Spacing phase_spacing(const std::vector<double>& edges, double tvco_guess, std::size_t min_per_phase = 2);
+
+}  // namespace pasco

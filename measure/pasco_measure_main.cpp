@@ -51,6 +51,22 @@
 //       between them, advanced over the period, divided by the period), one "t f" line a
 //       period, t being the period's midpoint (s) and f in Hz.
 //
+//   spacing FILE --col NAME --level V --ref NAME --ref-level V [--hyst V] [--ref-hyst V]
+//           [--from T0] [--to T1] [--min-per-phase N]
+//       Systematic spacing error of the eight phases at a phase mux's output: NAME's rising
+//       edges in [T0, T1] while the mux walks the phases (each a whole 8 or 9 eighths of the
+//       ring's period after the one before; the ring's period guessed from REF's mean
+//       frequency over the same window), fitted with one intercept a phase and one slope
+//       (pasco::phase_spacing). Every phase needs N edges (default 2).
+//         spacing_sys_rms_ps = X    rms of the eight step errors against Tvco/8
+//         spacing_step_max_ps = X   the largest |step error|
+//         spacing_offset_rms_ps = X rms of the eight phase offsets
+//         step_err_ps_J = X         J = 0..7, the step from phase J to J+1 (phase 0 the first edge's)
+//         tvco_ps = X               the fitted period
+//         edges = N, steps = N      edges fitted; gaps of 9 eighths among them
+//         min_edges_per_phase = N
+//         resid_rms_ps = X, resid_max_ps = X   of the fit
+//
 //   help, --help, -h: this text.
 //
 // Every command also takes --tstop T: the transient's stop time; the data must reach it (to
@@ -68,6 +84,7 @@
 // non-numeric value), with a message on stderr.
 #include "pasco_measure.h"
 
+#include <algorithm>
 #include <charconv>
 #include <cmath>
 #include <cstdio>
@@ -105,6 +122,12 @@ const char* kHelp =
     "         [--edge rise|fall] [--ref-edge rise|fall] [--hyst V] [--ref-hyst V]\n"
     "      the VCO's mean frequency over each reference period (phase interpolated linearly\n"
     "      between VCO edges); one 't f' line a period, t its midpoint (s), f in Hz\n"
+    "  spacing FILE --col NAME --level V --ref NAME --ref-level V [--hyst V] [--ref-hyst V]\n"
+    "          [--from T0] [--to T1] [--min-per-phase N]\n"
+    "      systematic eight-phase spacing at a mux output whose edges walk the phases (gaps of\n"
+    "      8 or 9 eighths of REF's mean period); prints spacing_sys_rms_ps, spacing_step_max_ps,\n"
+    "      spacing_offset_rms_ps, step_err_ps_0..7, tvco_ps, edges, steps, min_edges_per_phase,\n"
+    "      resid_rms_ps, resid_max_ps\n"
     "  help  this text\n"
     "\n"
     "--level/--ref-level are required; --edge/--ref-edge default to rise, --hyst/--ref-hyst to 0\n"
@@ -325,6 +348,50 @@ void run(const std::string& cmd, const std::string& file, int argc, char** argv,
                 }
                 if (n == 0) throw pasco::MeasureError("no reference period lies within the window and the VCO's edges");
             }
+        } catch (const pasco::MeasureError& x) {
+            throw DataError{file + ": " + x.what()};
+        }
+        return;
+    }
+    if (cmd == "spacing") {
+        std::set<std::string> valued = {"col", "level", "ref", "ref-level", "hyst", "ref-hyst", "from", "to",
+                                        "min-per-phase", "tstop"};
+        Options o = parse(argc, argv, 3, valued, {});
+        const std::string col = o.str("col"), ref = o.str("ref");
+        const double level = o.num("level"), ref_level = o.num("ref-level");
+        const double hyst = o.num_or("hyst", 0.0), ref_hyst = o.num_or("ref-hyst", 0.0);
+        if (hyst < 0 || ref_hyst < 0) throw UsageError{"--hyst and --ref-hyst must not be negative"};
+        const double from = o.num_or("from", -inf), to = o.num_or("to", inf);
+        if (!(from <= to)) throw UsageError{"--from must not be after --to"};
+        const int mpp = o.has("min-per-phase") ? o.integer("min-per-phase") : 2;
+        if (mpp < 2) throw UsageError{"--min-per-phase must be 2 or more"};
+        if (col == ref) throw UsageError{"--col and --ref name the same column"};
+        const double tstop = o.num_or("tstop", -inf);
+        pasco::Waveform w = pasco::read_wrdata(file, {col, ref});
+        check_tstop(w, tstop);
+        try {
+            const pasco::Edge e = pasco::Edge::Rise;
+            std::vector<double> ck = pasco::window_edges(edges_of(w, col, level, e, hyst), from, to, w.t_begin(),
+                                                         w.t_end(), 8 * static_cast<std::size_t>(mpp),
+                                                         clock_name(col, e, level));
+            std::vector<double> rf = pasco::window_edges(edges_of(w, ref, ref_level, e, ref_hyst), from, to,
+                                                         w.t_begin(), w.t_end(), 2, clock_name(ref, e, ref_level));
+            pasco::Spacing sp = pasco::phase_spacing(ck, 1.0 / pasco::mean_frequency(rf), static_cast<std::size_t>(mpp));
+            put("spacing_sys_rms_ps = %.4f\n", sp.step_rms * 1e12);
+            put("spacing_step_max_ps = %.4f\n", sp.step_max * 1e12);
+            put("spacing_offset_rms_ps = %.4f\n", sp.offset_rms * 1e12);
+            for (int j = 0; j < 8; ++j) {
+                std::snprintf(line, sizeof line, "step_err_ps_%d = %.4f\n", j, sp.step_err[j] * 1e12);
+                out += line;
+            }
+            put("tvco_ps = %.6f\n", sp.period * 1e12);
+            put("edges = %.0f\n", static_cast<double>(ck.size()));
+            put("steps = %.0f\n", static_cast<double>(sp.steps));
+            std::size_t mn = sp.count[0];
+            for (int j = 1; j < 8; ++j) mn = std::min(mn, sp.count[j]);
+            put("min_edges_per_phase = %.0f\n", static_cast<double>(mn));
+            put("resid_rms_ps = %.4f\n", sp.resid_rms * 1e12);
+            put("resid_max_ps = %.4f\n", sp.resid_max * 1e12);
         } catch (const pasco::MeasureError& x) {
             throw DataError{file + ": " + x.what()};
         }

@@ -1,7 +1,8 @@
 # Pasco logic: tests, reset bench and the d_cosim library. Included by the top-level
 # Makefile; every path is relative to the project root, which is the working directory.
 #
-#   logic-build  Verilate and compile the C++ known-answer tests into build/logic/
+#   logic-build  Verilate and compile the C++ known-answer tests into build/logic/, and the
+#                reference MASH's sequence printer build/logic/mash_sequence
 #   logic-test   run them, the Icarus reset bench, and the reset bench's own self-test;
 #                any failure fails the target
 #   cosim-build  build/cosim/pasco_logic.so, pasco_logic under ngspice's d_cosim (Verilator)
@@ -26,7 +27,13 @@ LOGIC_TESTS := $(LOGIC_BUILD)/test_mash/test_mash \
 
 .PHONY: logic-build logic-test cosim-build
 
-logic-build: $(LOGIC_TESTS)
+logic-build: $(LOGIC_TESTS) $(LOGIC_BUILD)/mash_sequence
+
+# The reference MASH's output sequence for a constant input, for the divider bench's
+# fractional case (benches/divider.sh).
+$(LOGIC_BUILD)/mash_sequence: $(LOGIC_DIR)/mash_sequence.cpp $(LOGIC_REF) $(LOGIC_HDRS)
+	@mkdir -p $(LOGIC_BUILD)
+	$(CXX) -O2 -std=c++17 -Wall -Wextra -I$(LOGIC_DIR) -o $@ $(LOGIC_DIR)/mash_sequence.cpp $(LOGIC_REF)
 
 # $(1) test name, $(2) top module, $(3) RTL files
 define logic_test_rule

@@ -40,3 +40,11 @@ why, and what was done.
 - `refavg --from 197e-9` dropped the period starting at the 197 ns reference edge: the
   interpolated edge lands at 196.99999998 ns. Windows select edges by their measured times;
   put window bounds between edges, not on them.
+
+## Phase spacing: the first gap tolerance was too tight for the errors it measures
+- `spacing` counts the eighths between consecutive ck edges from a period guess (REF's mean
+  period) and first required each gap to lie within 0.25 eighth of 8 or 9. Its own known
+  answer (offsets up to 6 ps apart at 285.7 ps, a guess 1 % off) failed: the gap read 8.606
+  eighths, 0.17 of it from the spacing errors being measured and 0.09 from the guess. Fix:
+  0.4 eighth, which still tells 8 and 9 from 7 and 10 (a glitch or a lost edge); the fit's
+  residual check (at most T/16) catches a count that is wrong anyway.

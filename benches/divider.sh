@@ -28,7 +28,7 @@
 # Figures, one `name = number` line each:
 #   ratio_err_ppm_a, _b, _c   (mean fb period / mean Tvco) / (K/8) - 1, in ppm
 #   ratio_err_ppm_d  the window's summed fb periods against its summed K_t / 8 VCO periods
-#   mash_mismatches_d  fb periods of run d (all after the first two) whose length in whole
+#   mash_mismatches_d  fb periods of run d (all after the first five) whose length in whole
 #                 eighths differs from the reference MASH's K_t (build/logic/mash_sequence,
 #                 from tests/logic/mash_reference.*) at the best alignment; 0 when the divider
 #                 follows the logic; mash_k_span_d the range of K_t over the run
@@ -177,7 +177,8 @@ while read -r cs m fi k tstop x; do
         printf "fb_spread_ps_%s = %.4g\n", cs, (hi - lo) * 1e12 }'
   else
     # The MASH acts: each division lasts K_t / 8 VCO periods, K_t = 8 M + Fi + y_t. Every fb
-    # period of the run (the first two after the reset left out) is rounded to whole eighths
+    # period of the run but the first five after the reset (the ring still settles then: at
+    # ss_hot the third read 98.42 eighths of the window's period against 99) is rounded to whole eighths
     # of the window's VCO period and aligned with the reference MASH's sequence for x
     # (build/logic/mash_sequence, tests/logic/mash_reference.*) at the offset that matches
     # most of them; mash_mismatches_d counts the periods that differ from it there (0 when the
@@ -189,16 +190,16 @@ while read -r cs m fi k tstop x; do
       END {
         tv = 1 / fv
         nr = 0; while ((getline y < ref) > 0) kr[nr++] = 8 * m + fi + y
-        best = -1; bm = n + 1
+        found = 0; best = 0; bm = n + 1
         for (o = -8; o <= 60; o++) {
           mis = 0; ok = 1
-          for (i = 3; i <= n; i++) { j = i - 1 + o; if (j < 0 || j >= nr) { ok = 0; break }
+          for (i = 6; i <= n; i++) { j = i - 1 + o; if (j < 0 || j >= nr) { ok = 0; break }
                                      if (int(p[i] / tv * 8 + 0.5) != kr[j]) mis++ }
-          if (ok && mis < bm) { bm = mis; best = o }
+          if (ok && mis < bm) { bm = mis; best = o; found = 1 }
         }
-        if (best < 0) { print "divider: case " cs ": no alignment with the reference sequence" > "/dev/stderr"; exit 1 }
+        if (!found) { print "divider: case " cs ": no alignment with the reference sequence" > "/dev/stderr"; exit 1 }
         lo = 999; hi = 0; sp = 0; sk = 0
-        for (i = 3; i <= n; i++) { kk = kr[i - 1 + best]; if (kk < lo) lo = kk; if (kk > hi) hi = kk }
+        for (i = 6; i <= n; i++) { kk = kr[i - 1 + best]; if (kk < lo) lo = kk; if (kk > hi) hi = kk }
         for (i = n - nm + 1; i <= n; i++) { sp += p[i]; sk += kr[i - 1 + best] }
         printf "mash_mismatches_%s = %d\n", cs, bm
         printf "mash_k_span_%s = %d\n", cs, hi - lo

@@ -1,5 +1,5 @@
-* pasco_pmux: the eight-to-one phase mux. ck = OR_i (p_i AND en_i) with one-hot enables; the
-* select moves forward by one eighth of Tvco in a VCO period, glitch-free.
+* pasco_pmux: the eight-to-one phase mux. ck = p_i for the one phase i whose enable en_i is set
+* (one-hot); the select moves forward by one eighth of Tvco in a VCO period, glitch-free.
 *
 * Behaviour (docs/architecture.md, fractional division by multiphase switching): a pointer
 * ptr (0..7) and a target. At the ck rising edge at which ld is high, the target takes
@@ -12,16 +12,38 @@
 * holds exactly one enable after one VCO period. Without any ld (the ring bench) ck runs at
 * the ring's frequency on the phase of the power-up target.
 *
-* Topology (332 devices):
-*   r_k = NOT p_k       8 inverters, 2/1 fins: the first stage restores full vdd swing (its
-*                       threshold below vreg/2, the PMOS only weakly on with p_k at vreg);
-*                       every phase sees one of them. r_k is also p_(k+4) in logic.
+* Symmetry (the eight phases' spacing at ck is a row of the specification): every phase takes
+* the same path to ck through the same gate positions and carries the same load.
+*   - Each p_k drives one input inverter r_k and one inverter of pasco_outbuf's first stage's
+*     size (2/1 fins): on p0 that is pasco_outbuf itself (spice/pasco_pll.sp), on p1..p7 a dummy
+*     dm_k here, its output loaded by its wire only. (The outbuf's own first stage drives its
+*     second stage, 4/4 fins, which the dummies do not: the difference is Miller charge through
+*     one stage's gate-drain capacitance, a second-order part of the 2.2 ps that the whole
+*     stage put on p0; the bench's step errors below show what is left.)
+*   - Each r_k drives one branch of the combiner and clocks one en flop (en_(k-1)).
+*   - The combiner is eight identical tri-state inverters onto one node, bus; branch i is
+*     pulled up through P(r_i) then P(enb_i) and down through N(en_i) then N(r_i), the enable
+*     devices next to bus. Which branch drives, bus sees the same devices in the same places:
+*     its own branch, the seven others' off enable devices (their inner nodes, which follow
+*     their phases, are held off bus by those devices) and the output inverter; the earlier
+*     combiner, NOR(r_i, enb_i) into two NOR4 and a NAND2, gave each phase its own position in
+*     the NOR4 stacks and the NAND2, and read 5.15 ps rms (tt) and 6.42 ps (ss_hot) of step
+*     error at ck (below; docs/notes/pmux-phase-symmetry.md). bus has ck's polarity; ck = bus
+*     through two inverters (2/2, 6/6 fins).
+*   - During a hand-over (one eighth of Tvco, both phases low) no branch drives bus: it stays
+*     low on its capacitance, as the dynamic nodes of the TSPC flops do for half a period.
+*
+* Topology (342 devices):
+*   r_k = NOT p_k       8 inverters, 2/1 fins: restore full vdd swing (threshold below
+*                       vreg/2, the PMOS only weakly on with p_k at vreg); r_k = p_(k+4) in logic
+*   dm_k                7 dummy inverters, 2/1 fins, on p1..p7 (see Symmetry)
 *   en_i flops          TSPC (as in pasco_retime) clocked by r_(i+1) = p(i+5); stage 1 is a
 *                       NAND3 of the Gray literals of i (the decode of ptr == i); the stage-3
-*                       output is enb_i = NOT en_i, held while p(i+5) is low (p_i high)
-*   s_i = NOR(r_i, enb_i) = p_i AND en_i; ck = NAND(NOR4(s0..s3), NOR4(s4..s7)), then two
-*                       inverters (2/2, 6/6 fins) to drive the counter, the retime flop and the
-*                       mux's own flops
+*                       output is enb_i = NOT en_i, held while p(i+5) is low (p_i high);
+*                       en_i = NOT enb_i (1/1 fins)
+*   combiner            8 tri-state inverters (PMOS 2 fins, NMOS 1 fin) onto bus; ck = bus
+*                       through inverters of 2/2 and 6/6 fins, which drive the counter, the
+*                       retime flop and the mux's own flops
 *   ptr                 3 TSPC flops on ck holding the Gray code g2 g1 g0, static outputs g_k,
 *                       gb_k. A Gray code changes one bit a step, so the decode of the other
 *                       six values cannot glitch while ptr settles: the en flops sample at
@@ -31,29 +53,47 @@
 *                       e2 = g2^t2, e1 = a^t1, e0 = pp^t0; eq = NOR(e2, e1, e0), ne = NOT eq.
 *                       Gray increment when ne: toggle g0 when pp = 0, g1 when pp = 1 and g0 = 1,
 *                       g2 when pp = 1 and g0 = 0 (three NOR gates, transmission-gate muxes).
-* Timing: ptr settles about 40 ps after the ck edge, well inside the 5/8 Tvco (156 ps at
-*   4 GHz) before the first en flop that it feeds samples.
-* Sizes: one fin for logic, 2 fins on series PMOS (NOR gates) and the TSPC stage-2 pull-down.
-* Measured: `signoff sim signoff/pasco.toml divider --corner tt --out build/signoff/divider_tt`
-*   (run folder build/signoff/divider_tt/spec/divider/tt; the blocks as they stand, the last 16
-*   fb periods averaged): ring at band 6, vctrl 0.325 V, Tvco 309.4 ps; ratio_err_ppm_a = -0.36
-*   (M 12, Fi 3), _b = 2.12 (M 9, Fi 7), _c = -0.16 (M 14, integer); ck_min_high_ps = 153.4,
-*   ck_min_low_ps = 145.5 (no glitch); clkout_rise_ps = 17.1 (20-80 %, 50 fF); vreg 0.551 V.
-* An earlier run: `signoff sim signoff/pasco.toml divider --corner tt` (run folder
-*   build/signoff/pasco.sim.divider/spec/divider/tt; first run, the last 12 fb periods averaged,
-*   outbuf with 3/3, 10/10, 32/32 fins): ring at band 6, vctrl 0.325 V, Tvco 304.5 ps (3.28 GHz);
-*   ratio_err_ppm_a = -41.2 (M 12, Fi 3), _b = -43.6 (M 9, Fi 7), _c = -2.0 (M 14, integer);
-*   ck_min_high_ps = 151.0, ck_min_low_ps = 147.2 (no short pulse: no glitch from reset's
-*   release on); clkout_rise_ps = 25.0. The fractional errors come from the ring's uneven phase
-*   spacing over a window of 12 divisions (docs/notes/divider-ratio-window.md); the bench now
-*   averages 16. Single stepped ck periods read 1.11 to 1.15 Tvco (9/8 nominal).
-*   Own deck (ngspice -b in /tmp/pasco_runs/divider, static n = 12, sel = 3): fb period
-*   3750 ps = 12.0 Tvco; ptr settled on the target.
-*   Not run yet: ss_hot and ff_cold (started, cut short for time), mismatch.
-*   Device count 332, over the 250 aimed at: the en flops' decode (8 x 13) and the Gray
-*   pointer's compare and increment (72) are the bulk.
-*   Known: an operating point with this mux on the ring (the ring bench's start) did not
-*   converge in a test deck (docs/notes/divider-op-start.md).
+* Timing: ptr settles some five gate delays after the ck edge (about 40 ps, an estimate, not
+*   measured), well inside the 5/8 Tvco (156 ps at 4 GHz) before the first en flop that it
+*   feeds samples.
+* Sizes: one fin for logic, 2 fins on series PMOS (NOR gates, the combiner's pull-up) and the
+*   TSPC stage-2 pull-down.
+* Device count 342 (332 with the earlier combiner and no dummies: the combiner is 48 devices
+*   against 52, the dummies 14). The en flops' decode (8 x 13) and the Gray pointer's compare
+*   and increment (72) are the bulk.
+* Phase spacing at ck (bench divider's spacing_sys_rms_ps: the rms of the eight steps of ck's
+*   phase against Tvco/8 as the mux walks the phases in case a's last 16 divisions,
+*   `pasco_measure spacing`), with the commands below: 0.76 ps at tt and 1.13 ps at ss_hot
+*   (case b 0.69 and 0.94 ps); largest step error 1.54 and 2.22 ps; fb_spread_ps_a 3.05 ps
+*   (tt). Six of the eight steps are within 0.45 ps of Tvco/8; the two on either side of p0 are
+*   not: timed against p0's own edges, p0 reaches ck 1.5 ps (tt) later than the other seven
+*   phases. Likely parts of it, not tested yet: p0's net carries one more wire load ({cwire}
+*   of pasco_outbuf's input port) than the dummies' inputs, and the dummies drive no second
+*   stage as pasco_outbuf's first stage does. The earlier combiner (NOR/NOR4/NAND2, no dummies;
+*   pasco_pmux.sp of commit 6025f04 in the same bench, case a) read 5.15 ps at tt and 6.42 ps
+*   at ss_hot, largest steps 9.5 and 12.1 ps, fb_spread_ps_a 16.1 ps (tt).
+* Measured with the divider bench, the ring at about 3.5 GHz (tt band 4 at 0.29 V, Tvco
+*   287.0 ps; ss_hot band 1 at 0.38 V, 283.9 ps), `signoff sim signoff/pasco.toml divider
+*   --corner tt` and `--corner ss_hot`, cases a and b (a: M 12, Fi 3; b: M 9, Fi 7):
+*   ratio_err_ppm_a / _b = -0.43 / -0.21 (tt), 2.91 / 3.03 (ss_hot); ck_min_high_ps /
+*   ck_min_low_ps = 145.3 / 132.8 (tt), 152.6 / 125.9 (ss_hot), no glitch; clkout_rise_ps =
+*   17.1 (tt), 28.9 (ss_hot), 20-80 % into 50 fF; vreg 0.551 V (tt), 0.545 V (ss_hot).
+*   Case d (M 12, F = 3 * 65536 + 23130, the MASH acting, `DIVIDER_CASES=d` in the same
+*   command): the divider follows the reference MASH's sequence
+*   (K_t = 98 to 100 at this x) in each of the 24 fb periods from the sixth after the reset,
+*   mash_mismatches_d = 0 at tt and ss_hot (at tt also from the third; at ss_hot the third, in
+*   the ring's settling, read 98.42 eighths of the window's Tvco against 99);
+*   ratio_err_ppm_d = -28.7 (tt), -40.0 (ss_hot) over 16 divisions, over which the spacing
+*   errors at the window's two ends do not cancel; ck_min_low_ps 132.8 (tt), 125.9 (ss_hot).
+*   That run stopped on a fault of the bench's own alignment check (a best offset below zero
+*   read as none), fixed since; its figures are the fixed figure code run on its waveforms.
+*   Cases a and b ran in one run of the bench at each corner (DIVIDER_JOBS=1), which signoff's
+*   30-minute limit for a bench stopped during case c: the figures of a and b are the bench's
+*   own figure code run on their waveforms afterwards, and no figure of case c (integer) is from
+*   this netlist. Case d ran in a run of its own. Not run: ff_cold, mismatch.
+* Known: an operating point with the earlier combiner on the ring (the ring bench's start) did
+*   not converge in a test deck (docs/notes/divider-op-start.md); the divider bench starts the divider
+*   from 0 V with uic.
 .subckt pasco_pmux vdd vss p0 p1 p2 p3 p4 p5 p6 p7 sel0 sel1 sel2 ld ck
 * level restoring inverters: r_k = NOT p_k at full vdd swing (r_k = p_(k+4) logically)
 Nr0n r0 p0 vss vss nmos_lvt nfin=2
@@ -178,63 +218,78 @@ Ne7nc2 e7_b r0 vss vss nmos_lvt nfin=2
 Ne7p3 enb7 e7_y vdd vdd pmos_lvt nfin=2
 Ne7nc3 enb7 r0 e7_c vss nmos_lvt nfin=1
 Ne7n3 e7_c e7_y vss vss nmos_lvt nfin=1
-* gating: s_i = p_i AND en_i = NOR(r_i, enb_i); ck = OR of s_i
-Ngs0p0 gs0_s0 r0 vdd vdd pmos_lvt nfin=2
-Ngs0p1 s0 enb0 gs0_s0 vdd pmos_lvt nfin=2
-Ngs0n0 s0 r0 vss vss nmos_lvt nfin=1
-Ngs0n1 s0 enb0 vss vss nmos_lvt nfin=1
-Ngs1p0 gs1_s0 r1 vdd vdd pmos_lvt nfin=2
-Ngs1p1 s1 enb1 gs1_s0 vdd pmos_lvt nfin=2
-Ngs1n0 s1 r1 vss vss nmos_lvt nfin=1
-Ngs1n1 s1 enb1 vss vss nmos_lvt nfin=1
-Ngs2p0 gs2_s0 r2 vdd vdd pmos_lvt nfin=2
-Ngs2p1 s2 enb2 gs2_s0 vdd pmos_lvt nfin=2
-Ngs2n0 s2 r2 vss vss nmos_lvt nfin=1
-Ngs2n1 s2 enb2 vss vss nmos_lvt nfin=1
-Ngs3p0 gs3_s0 r3 vdd vdd pmos_lvt nfin=2
-Ngs3p1 s3 enb3 gs3_s0 vdd pmos_lvt nfin=2
-Ngs3n0 s3 r3 vss vss nmos_lvt nfin=1
-Ngs3n1 s3 enb3 vss vss nmos_lvt nfin=1
-Ngs4p0 gs4_s0 r4 vdd vdd pmos_lvt nfin=2
-Ngs4p1 s4 enb4 gs4_s0 vdd pmos_lvt nfin=2
-Ngs4n0 s4 r4 vss vss nmos_lvt nfin=1
-Ngs4n1 s4 enb4 vss vss nmos_lvt nfin=1
-Ngs5p0 gs5_s0 r5 vdd vdd pmos_lvt nfin=2
-Ngs5p1 s5 enb5 gs5_s0 vdd pmos_lvt nfin=2
-Ngs5n0 s5 r5 vss vss nmos_lvt nfin=1
-Ngs5n1 s5 enb5 vss vss nmos_lvt nfin=1
-Ngs6p0 gs6_s0 r6 vdd vdd pmos_lvt nfin=2
-Ngs6p1 s6 enb6 gs6_s0 vdd pmos_lvt nfin=2
-Ngs6n0 s6 r6 vss vss nmos_lvt nfin=1
-Ngs6n1 s6 enb6 vss vss nmos_lvt nfin=1
-Ngs7p0 gs7_s0 r7 vdd vdd pmos_lvt nfin=2
-Ngs7p1 s7 enb7 gs7_s0 vdd pmos_lvt nfin=2
-Ngs7n0 s7 r7 vss vss nmos_lvt nfin=1
-Ngs7n1 s7 enb7 vss vss nmos_lvt nfin=1
-Nghap0 gha_s0 s0 vdd vdd pmos_lvt nfin=2
-Nghap1 gha_s1 s1 gha_s0 vdd pmos_lvt nfin=2
-Nghap2 gha_s2 s2 gha_s1 vdd pmos_lvt nfin=2
-Nghap3 ha s3 gha_s2 vdd pmos_lvt nfin=2
-Nghan0 ha s0 vss vss nmos_lvt nfin=1
-Nghan1 ha s1 vss vss nmos_lvt nfin=1
-Nghan2 ha s2 vss vss nmos_lvt nfin=1
-Nghan3 ha s3 vss vss nmos_lvt nfin=1
-Nghbp0 ghb_s0 s4 vdd vdd pmos_lvt nfin=2
-Nghbp1 ghb_s1 s5 ghb_s0 vdd pmos_lvt nfin=2
-Nghbp2 ghb_s2 s6 ghb_s1 vdd pmos_lvt nfin=2
-Nghbp3 hb s7 ghb_s2 vdd pmos_lvt nfin=2
-Nghbn0 hb s4 vss vss nmos_lvt nfin=1
-Nghbn1 hb s5 vss vss nmos_lvt nfin=1
-Nghbn2 hb s6 vss vss nmos_lvt nfin=1
-Nghbn3 hb s7 vss vss nmos_lvt nfin=1
-Ngckn1 cko ha gck_m vss nmos_lvt nfin=2
-Ngckn2 gck_m hb vss vss nmos_lvt nfin=2
-Ngckp1 cko ha vdd vdd pmos_lvt nfin=2
-Ngckp2 cko hb vdd vdd pmos_lvt nfin=2
-Nick1n ckb cko vss vss nmos_lvt nfin=2
-Nick1p ckb cko vdd vdd pmos_lvt nfin=2
+* combiner: one tri-state inverter a phase onto the shared node bus, the same gate in the same
+* position for every phase; bus = NOT r_i = p_i while en_i. Enable devices next to bus, the
+* phase devices next to the rails; en_i = NOT enb_i
+Nien0n en0 enb0 vss vss nmos_lvt nfin=1
+Nien0p en0 enb0 vdd vdd pmos_lvt nfin=1
+Nb0p0 bu0 r0 vdd vdd pmos_lvt nfin=2
+Nb0p1 bus enb0 bu0 vdd pmos_lvt nfin=2
+Nb0n1 bus en0 bd0 vss nmos_lvt nfin=1
+Nb0n0 bd0 r0 vss vss nmos_lvt nfin=1
+Nien1n en1 enb1 vss vss nmos_lvt nfin=1
+Nien1p en1 enb1 vdd vdd pmos_lvt nfin=1
+Nb1p0 bu1 r1 vdd vdd pmos_lvt nfin=2
+Nb1p1 bus enb1 bu1 vdd pmos_lvt nfin=2
+Nb1n1 bus en1 bd1 vss nmos_lvt nfin=1
+Nb1n0 bd1 r1 vss vss nmos_lvt nfin=1
+Nien2n en2 enb2 vss vss nmos_lvt nfin=1
+Nien2p en2 enb2 vdd vdd pmos_lvt nfin=1
+Nb2p0 bu2 r2 vdd vdd pmos_lvt nfin=2
+Nb2p1 bus enb2 bu2 vdd pmos_lvt nfin=2
+Nb2n1 bus en2 bd2 vss nmos_lvt nfin=1
+Nb2n0 bd2 r2 vss vss nmos_lvt nfin=1
+Nien3n en3 enb3 vss vss nmos_lvt nfin=1
+Nien3p en3 enb3 vdd vdd pmos_lvt nfin=1
+Nb3p0 bu3 r3 vdd vdd pmos_lvt nfin=2
+Nb3p1 bus enb3 bu3 vdd pmos_lvt nfin=2
+Nb3n1 bus en3 bd3 vss nmos_lvt nfin=1
+Nb3n0 bd3 r3 vss vss nmos_lvt nfin=1
+Nien4n en4 enb4 vss vss nmos_lvt nfin=1
+Nien4p en4 enb4 vdd vdd pmos_lvt nfin=1
+Nb4p0 bu4 r4 vdd vdd pmos_lvt nfin=2
+Nb4p1 bus enb4 bu4 vdd pmos_lvt nfin=2
+Nb4n1 bus en4 bd4 vss nmos_lvt nfin=1
+Nb4n0 bd4 r4 vss vss nmos_lvt nfin=1
+Nien5n en5 enb5 vss vss nmos_lvt nfin=1
+Nien5p en5 enb5 vdd vdd pmos_lvt nfin=1
+Nb5p0 bu5 r5 vdd vdd pmos_lvt nfin=2
+Nb5p1 bus enb5 bu5 vdd pmos_lvt nfin=2
+Nb5n1 bus en5 bd5 vss nmos_lvt nfin=1
+Nb5n0 bd5 r5 vss vss nmos_lvt nfin=1
+Nien6n en6 enb6 vss vss nmos_lvt nfin=1
+Nien6p en6 enb6 vdd vdd pmos_lvt nfin=1
+Nb6p0 bu6 r6 vdd vdd pmos_lvt nfin=2
+Nb6p1 bus enb6 bu6 vdd pmos_lvt nfin=2
+Nb6n1 bus en6 bd6 vss nmos_lvt nfin=1
+Nb6n0 bd6 r6 vss vss nmos_lvt nfin=1
+Nien7n en7 enb7 vss vss nmos_lvt nfin=1
+Nien7p en7 enb7 vdd vdd pmos_lvt nfin=1
+Nb7p0 bu7 r7 vdd vdd pmos_lvt nfin=2
+Nb7p1 bus enb7 bu7 vdd pmos_lvt nfin=2
+Nb7n1 bus en7 bd7 vss nmos_lvt nfin=1
+Nb7n0 bd7 r7 vss vss nmos_lvt nfin=1
+* ck = bus through two inverters (2/2, 6/6 fins)
+Nick1n ckb bus vss vss nmos_lvt nfin=2
+Nick1p ckb bus vdd vdd pmos_lvt nfin=2
 Nick2n ck ckb vss vss nmos_lvt nfin=6
 Nick2p ck ckb vdd vdd pmos_lvt nfin=6
+* dummies of pasco_outbuf's first stage (2/1 fins) on p1..p7: p0 drives that stage, so every
+* phase carries one mux input inverter and one outbuf first stage
+Ndm1n dm1 p1 vss vss nmos_lvt nfin=2
+Ndm1p dm1 p1 vdd vdd pmos_lvt nfin=1
+Ndm2n dm2 p2 vss vss nmos_lvt nfin=2
+Ndm2p dm2 p2 vdd vdd pmos_lvt nfin=1
+Ndm3n dm3 p3 vss vss nmos_lvt nfin=2
+Ndm3p dm3 p3 vdd vdd pmos_lvt nfin=1
+Ndm4n dm4 p4 vss vss nmos_lvt nfin=2
+Ndm4p dm4 p4 vdd vdd pmos_lvt nfin=1
+Ndm5n dm5 p5 vss vss nmos_lvt nfin=2
+Ndm5p dm5 p5 vdd vdd pmos_lvt nfin=1
+Ndm6n dm6 p6 vss vss nmos_lvt nfin=2
+Ndm6p dm6 p6 vdd vdd pmos_lvt nfin=1
+Ndm7n dm7 p7 vss vss nmos_lvt nfin=2
+Ndm7p dm7 p7 vdd vdd pmos_lvt nfin=1
 * pointer: 3-bit Gray code g2 g1 g0 on ck; static outputs g_k and gb_k
 Ng0p10 g0_a dg0 vdd vdd pmos_lvt nfin=1
 Ng0pc1 g0_x ck g0_a vdd pmos_lvt nfin=1
@@ -400,7 +455,6 @@ Nmg2bp dg2 tg2 g2 vdd pmos_lvt nfin=1
 Cw_a a vss {cwire}
 Cw_ab ab vss {cwire}
 Cw_ckb ckb vss {cwire}
-Cw_cko cko vss {cwire}
 Cw_dg0 dg0 vss {cwire}
 Cw_dg1 dg1 vss {cwire}
 Cw_dg2 dg2 vss {cwire}
@@ -496,33 +550,16 @@ Cw_g2_y g2_y vss {cwire}
 Cw_gb0 gb0 vss {cwire}
 Cw_gb1 gb1 vss {cwire}
 Cw_gb2 gb2 vss {cwire}
-Cw_gck_m gck_m vss {cwire}
 Cw_geq_s0 geq_s0 vss {cwire}
 Cw_geq_s1 geq_s1 vss {cwire}
-Cw_gha_s0 gha_s0 vss {cwire}
-Cw_gha_s1 gha_s1 vss {cwire}
-Cw_gha_s2 gha_s2 vss {cwire}
-Cw_ghb_s0 ghb_s0 vss {cwire}
-Cw_ghb_s1 ghb_s1 vss {cwire}
-Cw_ghb_s2 ghb_s2 vss {cwire}
 Cw_gi0 gi0 vss {cwire}
 Cw_gi1 gi1 vss {cwire}
 Cw_gi2 gi2 vss {cwire}
-Cw_gs0_s0 gs0_s0 vss {cwire}
-Cw_gs1_s0 gs1_s0 vss {cwire}
-Cw_gs2_s0 gs2_s0 vss {cwire}
-Cw_gs3_s0 gs3_s0 vss {cwire}
-Cw_gs4_s0 gs4_s0 vss {cwire}
-Cw_gs5_s0 gs5_s0 vss {cwire}
-Cw_gs6_s0 gs6_s0 vss {cwire}
-Cw_gs7_s0 gs7_s0 vss {cwire}
 Cw_gt0_s0 gt0_s0 vss {cwire}
 Cw_gt1_s0 gt1_s0 vss {cwire}
 Cw_gt1_s1 gt1_s1 vss {cwire}
 Cw_gt2_s0 gt2_s0 vss {cwire}
 Cw_gt2_s1 gt2_s1 vss {cwire}
-Cw_ha ha vss {cwire}
-Cw_hb hb vss {cwire}
 Cw_ldb ldb vss {cwire}
 Cw_ne ne vss {cwire}
 Cw_pp pp vss {cwire}
@@ -535,14 +572,6 @@ Cw_r4 r4 vss {cwire}
 Cw_r5 r5 vss {cwire}
 Cw_r6 r6 vss {cwire}
 Cw_r7 r7 vss {cwire}
-Cw_s0 s0 vss {cwire}
-Cw_s1 s1 vss {cwire}
-Cw_s2 s2 vss {cwire}
-Cw_s3 s3 vss {cwire}
-Cw_s4 s4 vss {cwire}
-Cw_s5 s5 vss {cwire}
-Cw_s6 s6 vss {cwire}
-Cw_s7 s7 vss {cwire}
 Cw_t0 t0 vss {cwire}
 Cw_t0_a t0_a vss {cwire}
 Cw_t0_b t0_b vss {cwire}
@@ -570,6 +599,38 @@ Cw_tg2 tg2 vss {cwire}
 Cw_tgb0 tgb0 vss {cwire}
 Cw_tgb1 tgb1 vss {cwire}
 Cw_tgb2 tgb2 vss {cwire}
+Cw_bus bus vss {cwire}
+Cw_en0 en0 vss {cwire}
+Cw_bu0 bu0 vss {cwire}
+Cw_bd0 bd0 vss {cwire}
+Cw_en1 en1 vss {cwire}
+Cw_bu1 bu1 vss {cwire}
+Cw_bd1 bd1 vss {cwire}
+Cw_en2 en2 vss {cwire}
+Cw_bu2 bu2 vss {cwire}
+Cw_bd2 bd2 vss {cwire}
+Cw_en3 en3 vss {cwire}
+Cw_bu3 bu3 vss {cwire}
+Cw_bd3 bd3 vss {cwire}
+Cw_en4 en4 vss {cwire}
+Cw_bu4 bu4 vss {cwire}
+Cw_bd4 bd4 vss {cwire}
+Cw_en5 en5 vss {cwire}
+Cw_bu5 bu5 vss {cwire}
+Cw_bd5 bd5 vss {cwire}
+Cw_en6 en6 vss {cwire}
+Cw_bu6 bu6 vss {cwire}
+Cw_bd6 bd6 vss {cwire}
+Cw_en7 en7 vss {cwire}
+Cw_bu7 bu7 vss {cwire}
+Cw_bd7 bd7 vss {cwire}
+Cw_dm1 dm1 vss {cwire}
+Cw_dm2 dm2 vss {cwire}
+Cw_dm3 dm3 vss {cwire}
+Cw_dm4 dm4 vss {cwire}
+Cw_dm5 dm5 vss {cwire}
+Cw_dm6 dm6 vss {cwire}
+Cw_dm7 dm7 vss {cwire}
 Cw_p0 p0 vss {cwire}
 Cw_p1 p1 vss {cwire}
 Cw_p2 p2 vss {cwire}

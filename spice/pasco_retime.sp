@@ -14,22 +14,25 @@
 *   then kept small) and stage 3's PMOS (2 fins, restores qbi fast after that dip).
 * Hold: d (tc) changes a counter flop's delay plus an inverter (about 25 ps at tt) after the
 *   ck edge; stage 2 has decided by then.
-* Measured: `signoff sim signoff/pasco.toml divider --corner tt --out build/signoff/divider_tt`
-*   (run folder build/signoff/divider_tt/spec/divider/tt; the blocks as they stand, the last 16
-*   fb periods averaged): ring at band 6, vctrl 0.325 V, Tvco 309.4 ps; ratio_err_ppm_a = -0.36
-*   (M 12, Fi 3), _b = 2.12 (M 9, Fi 7), _c = -0.16 (M 14, integer); ck_min_high_ps = 153.4,
-*   ck_min_low_ps = 145.5 (no glitch); clkout_rise_ps = 17.1 (20-80 %, 50 fF); vreg 0.551 V.
-* An earlier run: `signoff sim signoff/pasco.toml divider --corner tt` (run folder
-*   build/signoff/pasco.sim.divider/spec/divider/tt; first run, the last 12 fb periods averaged,
-*   outbuf with 3/3, 10/10, 32/32 fins): ring at band 6, vctrl 0.325 V, Tvco 304.5 ps (3.28 GHz);
-*   ratio_err_ppm_a = -41.2 (M 12, Fi 3), _b = -43.6 (M 9, Fi 7), _c = -2.0 (M 14, integer);
-*   ck_min_high_ps = 151.0, ck_min_low_ps = 147.2 (no short pulse: no glitch from reset's
-*   release on); clkout_rise_ps = 25.0. The fractional errors come from the ring's uneven phase
-*   spacing over a window of 12 divisions (docs/notes/divider-ratio-window.md); the bench now
-*   averages 16. Single stepped ck periods read 1.11 to 1.15 Tvco (9/8 nominal).
-*   Own deck (ngspice -b in /tmp/pasco_runs/divider, static n = 12, sel = 3): fb period
-*   3750 ps = 12.0 Tvco; ptr settled on the target.
-*   Not run yet: ss_hot and ff_cold (started, cut short for time), mismatch.
+* Measured with the divider bench, the ring at about 3.5 GHz (tt band 4 at 0.29 V, Tvco
+*   287.0 ps; ss_hot band 1 at 0.38 V, 283.9 ps), `signoff sim signoff/pasco.toml divider
+*   --corner tt` and `--corner ss_hot`, cases a and b (a: M 12, Fi 3; b: M 9, Fi 7):
+*   ratio_err_ppm_a / _b = -0.43 / -0.21 (tt), 2.91 / 3.03 (ss_hot); ck_min_high_ps /
+*   ck_min_low_ps = 145.3 / 132.8 (tt), 152.6 / 125.9 (ss_hot), no glitch; clkout_rise_ps =
+*   17.1 (tt), 28.9 (ss_hot), 20-80 % into 50 fF; vreg 0.551 V (tt), 0.545 V (ss_hot).
+*   Case d (M 12, F = 3 * 65536 + 23130, the MASH acting, `DIVIDER_CASES=d` in the same
+*   command): the divider follows the reference MASH's sequence
+*   (K_t = 98 to 100 at this x) in each of the 24 fb periods from the sixth after the reset,
+*   mash_mismatches_d = 0 at tt and ss_hot (at tt also from the third; at ss_hot the third, in
+*   the ring's settling, read 98.42 eighths of the window's Tvco against 99);
+*   ratio_err_ppm_d = -28.7 (tt), -40.0 (ss_hot) over 16 divisions, over which the spacing
+*   errors at the window's two ends do not cancel; ck_min_low_ps 132.8 (tt), 125.9 (ss_hot).
+*   That run stopped on a fault of the bench's own alignment check (a best offset below zero
+*   read as none), fixed since; its figures are the fixed figure code run on its waveforms.
+*   Cases a and b ran in one run of the bench at each corner (DIVIDER_JOBS=1), which signoff's
+*   30-minute limit for a bench stopped during case c: the figures of a and b are the bench's
+*   own figure code run on their waveforms afterwards, and no figure of case c (integer) is from
+*   this netlist. Case d ran in a run of its own. Not run: ff_cold, mismatch.
 .subckt pasco_retime vdd vss d ck q qb
 * TSPC flop: d sampled on the rising edge of ck
 Nfp10 f_a d vdd vdd pmos_lvt nfin=1

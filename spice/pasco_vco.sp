@@ -32,24 +32,20 @@
 * they carry. Phase buffers 3/4 fins: a small load on the ring, enough to drive one mux input.
 * Devices: 91 FinFETs.
 *
-* Measured. Ring behind the LDO, every phase loaded by 0.6 fF (the deck of the bench ring,
-* benches/ring_sweep.sp, with capacitors in place of the mux: a development sweep, run folders
-* /tmp/pasco_runs/me/ring2_*, not kept), frequency at vctrl 0.15 / 0.50 V:
-*   tt 25 C:      band 0 4.13 / 4.95 GHz, band 6 2.85 / 3.52 GHz, band 15 1.94 / 2.46 GHz
-*   ss 125 C:     band 0 3.45 / 4.11 GHz, band 3 2.85 / 3.47 GHz, band 15 1.68 / 2.13 GHz
-*   ss -40 C:     band 0 3.87 / 4.63 GHz, band 15 1.98 / 2.47 GHz
-*   ff -40 C:     band 0 5.24 / 6.28 GHz, band 9 2.90 / 3.63 GHz, band 15 2.23 / 2.82 GHz
-* The ring draws 0.46 mA from vreg at 2.94 GHz at tt (bench ldo). With the phase mux as the load,
-* the oscillator gain of every band at the corner's temperature, from
-*   signoff sim signoff/pasco.toml vco --corner tt --out build/signoff/vco_tt3
-* (3 ps step; figures in build/signoff/vco_tt3/spec/vco/tt): kvco at the window's middle (0.25 to
-* 0.40 V) 2.755 GHz/V for band 0 down to 1.729 GHz/V for band 15, 2.275 GHz/V for band 6;
-* band 6 gives 2.856 / 3.056 / 3.232 / 3.397 / 3.533 GHz at 0.15 / 0.25 / 0.325 / 0.40 / 0.50 V,
-* band 0 4.143 to 4.962 GHz and band 15 1.942 to 2.461 GHz over the window. The bench ring at
-* tt, ss_hot and ff_cold, -40 and 125 C: f_low 1.62 (ss_hot, 125 C) to 2.23 GHz (ff_cold, -40 C),
-* f_high 3.90 (ss_hot, 125 C) to 6.29 GHz (ff_cold, -40 C), overlap of adjacent bands at least
-* 10.1 % (build/signoff/ring_all at 3 ps, with its ff_cold -40 C point from
-* build/signoff/ring_ffm40_2ps at 2 ps).
+* Measured (every phase loaded by one input inverter of pasco_pmux; pasco_pmux's dummies of the
+* output buffer's first stage, added later on p1..p7, load the phase buffers and not the ring's
+* nodes, and these figures were not measured again with them):
+*   - the ring bench as the sign-off runs it (`signoff run signoff/pasco.toml`, in CI on commit
+*     1cb4942; one point: `signoff sim signoff/pasco.toml ring --corner ss_hot --at temp=125`),
+*     tt, ss_hot and ff_cold each at -40 and 125 C: band 15 at 0.15 V 1.62 to 2.2255 GHz
+*     (the highest ff_cold, -40 C), band 0 at 0.50 V 3.8835 (ss_hot, 125 C) to 6.27 GHz, adjacent
+*     bands overlapping by 10.18 % (ff_cold, -40 C) to 12.4 %;
+*   - `signoff sim signoff/pasco.toml vco --corner tt` (3 ps step): kvco at the window's middle
+*     (0.25 to 0.40 V) 2.755 GHz/V for band 0 down to 1.729 GHz/V for band 15, 2.275 GHz/V for
+*     band 6; band 6 gives 2.856 / 3.056 / 3.232 / 3.397 / 3.533 GHz at 0.15 / 0.25 / 0.325 /
+*     0.40 / 0.50 V, band 0 4.143 to 4.962 GHz and band 15 1.942 to 2.461 GHz over the window;
+*   - `signoff sim signoff/pasco.toml ldo --corner tt`: the ring draws 0.46 mA from vreg at
+*     2.94 GHz.
 .subckt pasco_vco vreg vss vctrl band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7
 * ---- ring: q(k) = NOT q(k+3) through the main inverters; the latch holds q(k) and q(k+4) apart
 Nmn0 q0 q3 vsn vss nmos_lvt nfin=32 l=40n

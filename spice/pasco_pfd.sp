@@ -35,9 +35,10 @@
 *
 * Measured (bench pump: the PFD into pasco_cp at trim 6, biased by pasco_bias, loaded by
 * pasco_lpf held at 0.325 V; ref and fb 250 MHz, 20 ps edges, through 100 ohm and kit BUFx4;
-* transistors, the pump's steering cut of 23 devices, rstb held high):
-*   signoff sim signoff/pasco.toml pump --corner tt,ss_hot,ff_cold -j 2 --out build/signoff/cp_pump
-*   run folders build/signoff/cp_pump/spec/pump/{tt,ss_hot,ff_cold}
+* transistors, rstb held high), with the pump's earlier cut (23 devices, 12.5 uA at trim 6; the
+* pulses are the PFD's own, the charges and gains are the old pump's and were not measured
+* again with today's 27-device pump of 0.41 uA a unit, whose own figures spice/pasco_cp.sp gives):
+*   signoff sim signoff/pasco.toml pump --corner tt,ss_hot,ff_cold -j 2
 *                                                           tt    ss_hot   ff_cold
 *     up pulse at zero error (ps)                        70.77    107.50     48.39
 *     dn pulse at zero error (ps)                        71.33    108.13     48.95

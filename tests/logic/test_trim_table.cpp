@@ -1,11 +1,12 @@
 // Known-answer test of pasco_trim_table (Verilated, top pasco_trim_table), the generated table
 // of the pump's trim by band and M (tools/gen_trim_table.py), against the rule worked out
-// here again from its inputs: Icp * Kvco / N held at band 6, trim 4, N_F 12.8, with
-// Icp = Iu * (4 + trim), N = M + 0.5, Kvco at tt 2.755 / 2.275 / 1.729 GHz/V at bands 0 / 6 /
-// 15, linear in the band code between them; trim = round(8 * Kvco(6)/Kvco(b) * N/12.8) - 4,
-// held to 0..15.
-//  K1. All 96 entries (bands 0..15, M 9..14) equal the rule; band 6 with M 12 gives 4 (the
-//      design point); the trim rises with M and with the band code (Kvco falls with it).
+// here again from its inputs: Icp * Kvco / N held at the filter's design value, 5.66 uA at
+// band 6 and N_F 12.8, with Icp = Iu * (4 + trim), Iu = 0.41 uA, N = M + 0.5, Kvco at tt
+// 2.755 / 2.275 / 1.729 GHz/V at bands 0 / 6 / 15, linear in the band code between them;
+// trim = round(5.66/0.41 * Kvco(6)/Kvco(b) * N/12.8) - 4, held to 0..15.
+//  K1. All 96 entries (bands 0..15, M 9..14) equal the rule; band 6 with M 12 gives 9 (the
+//      design point: 13.48 units); the trim rises with M and with the band code (Kvco falls
+//      with it).
 //  K2. M outside 9..14 reads as the nearest end (M 0 and 8 as 9, 15 as 14).
 //  Self-test: the rule with the gains swapped end for end must disagree with the table.
 #include <cmath>
@@ -24,7 +25,7 @@ double kvco(int b, bool swapped) {
     return b <= 6 ? k0 + (k6 - k0) * b / 6.0 : k6 + (k15 - k6) * (b - 6) / 9.0;
 }
 int rule(int b, int m, bool swapped = false) {
-    double units = 8.0 * (2.275 / kvco(b, swapped)) * ((m + 0.5) / 12.8);
+    double units = (5.66 / 0.41) * (2.275 / kvco(b, swapped)) * ((m + 0.5) / 12.8);
     int t = int(std::lround(units)) - 4;
     return t < 0 ? 0 : t > 15 ? 15 : t;
 }
@@ -50,7 +51,7 @@ int main(int argc, char** argv) {
             diff_swapped += t != rule(b, m, true);
         }
     check(bad == 0, "K1: %d of 96 entries differ from the rule", bad);
-    check(look(6, 12) == 4, "K1: band 6, M 12 gives %d, expected the design point's 4", look(6, 12));
+    check(look(6, 12) == 9, "K1: band 6, M 12 gives %d, expected the design point's 9", look(6, 12));
     check(mono == 0, "K1: the trim falls %d times with M or band", mono);
     check(look(3, 0) == look(3, 9) && look(3, 8) == look(3, 9) && look(3, 15) == look(3, 14),
           "K2: M outside 9..14 does not read as the nearest end");

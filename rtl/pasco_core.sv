@@ -31,6 +31,11 @@
 // ref domain reads the registers' M for the trim table, not the pins'. preset_i is a
 // static strap (tied low in a chip); the pins may change while running (a step of F), and
 // reach the fb domain through pasco_wordsync.
+//
+// Fast start (a port added after the preset pins: fst): the bias's fast-start input
+// (spice/pasco_bias.sp's last port), a flop of pasco_seq in the ref domain: high from the
+// reference edge at which ldo_en rises for 36 reference periods (144 ns; the bias needs at
+// least 128 ns), then low.
 module pasco_core (
     input  logic        ref_clk,
     input  logic        fb_clk,
@@ -53,7 +58,9 @@ module pasco_core (
     output logic        cal_fail,
     // added at the end: the preset start
     input  logic        preset_i,
-    input  logic [22:0] preset_w_i
+    input  logic [22:0] preset_w_i,
+    // added at the end: the bias's fast start (pasco_seq)
+    output logic        fst
 );
     localparam logic [1:0] MODE_INT = 2'd0, MODE_SPREAD = 2'd2;
 
@@ -135,6 +142,7 @@ module pasco_core (
         .lock       (lock),
         .fb_count   (fb_count),
         .ldo_en     (ldo_en),
+        .fst        (fst),
         .vc_hold    (vc_hold),
         .div_rstb   (seq_div_rstb),
         .band_o     (band),

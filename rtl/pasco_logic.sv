@@ -26,6 +26,9 @@
 //     out[18]    lock
 //     out[19]    lol         sticky loss of lock
 //     out[20]    cal_fail
+//     out[21]    fst         the bias's fast start (added at the end: every bit below keeps
+//                            its place, and a deck that wires out[20:0] alone leaves it
+//                            unwired)
 // The register port is tied off here (no write; read data not brought out): both vectors
 // would need 26 and 16 more bits than d_cosim takes, and the ngspice decks start the loop
 // from the preset pins (benches/lib/loop_deck.sh). The C++ model, on pasco_core, writes
@@ -36,7 +39,7 @@
 `ifndef SYNTHESIS
 module pasco_logic (
     input  logic [28:0] in,
-    output logic [20:0] out
+    output logic [21:0] out
 );
     logic [15:0] reg_rdata_unused;
 
@@ -61,7 +64,8 @@ module pasco_logic (
         .lol        (out[19]),
         .cal_fail   (out[20]),
         .preset_i   (in[5]),
-        .preset_w_i (in[28:6])
+        .preset_w_i (in[28:6]),
+        .fst        (out[21])
     );
 endmodule
 `endif

@@ -12,8 +12,10 @@
 //                    the override band and trim; [3] band override: the band from OVR, no
 //                    search; [4] trim override: the trim from OVR, not the table.
 //                    Reset: fractional, the rest 0.
-//   0x1 WORD_HI  rw  [3:0] M, [6:4] F[18:16]. A write commits the ratio word {M, F[18:16],
-//                    F_LO} as one (so a word is never half-written). Reset: M = 12, F = 0.
+//   0x1 WORD_HI  rw  [6:0] the ratio word's bits 22:16: [6:3] M, [2:0] F[18:16] (so
+//                    WORD_HI = (M << 3) | F[18:16]). A write commits the ratio word
+//                    {M, F[18:16], F_LO} as one (so a word is never half-written); reads give
+//                    the committed word's bits 22:16. Reset: M = 12, F = 0 (reads 0x60).
 //   0x2 F_LO     rw  F[15:0], held until the next write of WORD_HI; reads give the
 //                    committed word's.
 //   0x3 DEPTH    rw  [8:0] the spread depth d, in units of 2^-16 of N_F (A = N_F*d/2^16).

@@ -2,6 +2,14 @@
 `default_nettype none
 // pasco_seq: the start-up sequencer, ref domain.
 //
+// Fast start of the bias: fst rises with ldo_en (on the same reference edge) and falls
+// FST_CYCLES edges later, so it is high for FST_CYCLES reference periods after ldo_en rises:
+// the bias (spice/pasco_bias.sp) shorts its 53 kHz reference filter while fst is high, and
+// needs it for at least 128 ns (32 cycles) after en rises for its core to settle under the
+// pump's load; the default, 36 cycles (144 ns), leaves four cycles for en's and fst's paths
+// to the bias. ldo_en rises once after each reset (in IDLE) and stays high (a restart leaves
+// it on, so fst does not rise again then).
+//
 // Cold start (the default after reset, and after a restart command):
 //   LDO      ldo_en high (bias and LDO), the divider and PFD held in reset (div_rstb low),
 //            vctrl held at mid-window (vc_hold high); wait LDO_WAIT reference cycles. The LDO
@@ -49,7 +57,8 @@ module pasco_seq #(
     parameter int WINDOW       = 256,
     parameter int CLOSE_RST    = 8,
     parameter int LOCK_TIMEOUT = 2500,
-    parameter int RELOCK_WAIT  = 2048
+    parameter int RELOCK_WAIT  = 2048,
+    parameter int FST_CYCLES   = 36
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -64,6 +73,7 @@ module pasco_seq #(
     input  logic        lock,
     input  logic [11:0] fb_count,      // fb's rising edges, modulo 4096, read in the ref domain
     output logic        ldo_en,
+    output logic        fst,           // the bias's fast start (above)
     output logic        vc_hold,
     output logic        div_rstb,
     output logic [3:0]  band_o,
@@ -89,6 +99,9 @@ module pasco_seq #(
     logic        verify_q;      // counting the chosen code
     logic [11:0] c0_q;          // fb_count at the window's start
     logic        ldo_q, hold_q, rstb_q, fail_q;
+
+    logic        fst_q, ldo_rise;
+    logic [$clog2(FST_CYCLES + 1) - 1:0] fst_t_q;
 
     logic [11:0] edges;
     logic        fast;
@@ -218,7 +231,24 @@ module pasco_seq #(
         end
     end
 
+    // fst: high from the edge at which ldo_en rises (ldo_q is set in IDLE, or by a restart,
+    // and cleared only by the reset) for FST_CYCLES reference periods
+    assign ldo_rise = !ldo_q && (restart || st_q == S_IDLE);
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            fst_q   <= 1'b0;
+            fst_t_q <= '0;
+        end else if (ldo_rise) begin
+            fst_q   <= 1'b1;
+            fst_t_q <= '0;
+        end else if (fst_q) begin
+            if (32'(fst_t_q) >= FST_CYCLES - 1) fst_q <= 1'b0;
+            fst_t_q <= fst_t_q + 1'b1;
+        end
+    end
+
     assign ldo_en     = ldo_q;
+    assign fst        = fst_q;
     assign vc_hold    = hold_q;
     assign div_rstb   = rstb_q;
     assign band_o     = band_q;

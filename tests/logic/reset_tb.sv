@@ -2,8 +2,8 @@
 // Reset test of pasco_logic and pasco_core in Icarus Verilog (four-state): with every input
 // driven, reset is asserted and released while the reference (250 MHz) and fb run, and every
 // output bit that is X or Z at any sampling point from the reset's assertion to the end is
-// counted once: all 21 of pasco_logic (n, sel, band, trim, ldo_en, vc_hold, div_rstb, lock,
-// lol, cal_fail), in the preset start, and all 37 of a second instance, pasco_core itself
+// counted once: all 22 of pasco_logic (n, sel, band, trim, ldo_en, vc_hold, div_rstb, lock,
+// lol, cal_fail, fst), in the preset start, and all 38 of a second instance, pasco_core itself
 // (reg_rdata as well), in the cold start, sampled every nanosecond for 11.3 us: through the
 // LDO's wait, the band search (its fb a free-running 259 MHz clock, faster than the target
 // at every band, so the search ends in its failure) and register writes and reads of every
@@ -25,7 +25,7 @@
 module reset_tb;
     localparam int M_VAL = 11;
     localparam int F_VAL = 7 * 65536 + 40000;
-    localparam int NOUT = 21;
+    localparam int NOUT = 22;
     // (n, sel) after fb edges 1..15, one hex digit an edge, edge 1 first. The fb domain
     // leaves reset at edge 2, so edges 1 and 2 keep the reset pair (11, 0); from edge 3,
     // K = 95 + y with the MASH's y for x = 40000 (y = 0 at edge 3):
@@ -53,7 +53,7 @@ module reset_tb;
     pasco_logic dut (.in(in), .out(out));
 
     // pasco_core in the cold start: its own fb, the register port driven
-    localparam int NCORE = 37;
+    localparam int NCORE = 38;
     logic        fb2 = 1'b0;
     logic        we = 1'b0;
     logic [3:0]  addr = 4'd0;
@@ -65,7 +65,7 @@ module reset_tb;
         .reg_we(we), .reg_addr(addr), .reg_wdata(wdata), .reg_rdata(cout[15:0]),
         .ldo_en(cout[16]), .band(cout[20:17]), .trim(cout[24:21]), .vc_hold(cout[25]),
         .div_rstb(cout[26]), .n(cout[30:27]), .sel(cout[33:31]), .lock(cout[34]), .lol(cout[35]),
-        .cal_fail(cout[36]), .preset_i(1'b0), .preset_w_i(23'd0)
+        .cal_fail(cout[36]), .preset_i(1'b0), .preset_w_i(23'd0), .fst(cout[37])
     );
     initial begin
         #0.7;

@@ -24,6 +24,10 @@
 //  Q7. Relock: lock dropped in RUN and back within 2048 cycles: RUN again, no search; lock
 //      gone longer: the band is searched again (vc_hold high) and the loop closed anew.
 //  Q8. A restart with preset (CTRL) set: the LDO's wait, then the preset path.
+//  Q9. The bias's fast start: fst low in reset, high from the edge at which ldo_en rises
+//      (the first after the release) for exactly FST_CYCLES = 36 reference periods (the
+//      bias needs at least 32, 128 ns), then low through the search, the close and a restart
+//      (ldo_en stays high); the same in the preset pin's start.
 #include <cmath>
 #include <cstdint>
 #include <cstdio>
@@ -233,6 +237,26 @@ int main(int argc, char** argv) {
         check(ok, "Q8: preset register: closed after %ld cycles (1260), band %d", t, d.top->band_o);
         std::printf("Q8: restart with preset set: the LDO's wait, then closed on band %d after %ld cycles [%s]\n",
                     d.top->band_o, t, ok ? "ok" : "FAIL");
+    }
+    // ---- Q9 ---------------------------------------------------------------------------------
+    for (int preset = 0; preset <= 1; ++preset) {
+        d.reset(preset != 0);
+        bool low_in_reset = !d.top->fst && !d.top->ldo_en;
+        d.cycle();  // the edge at which ldo_en rises
+        bool with_ldo = d.top->ldo_en && d.top->fst;
+        long high = 0;  // reference periods from ldo_en's edge to the edge at which fst falls
+        while (d.top->fst && high < 1000) { d.cycle(); ++high; }
+        int rose_again = 0;
+        for (int i = 0; i < 4000; ++i) {
+            d.cycle();
+            rose_again += d.top->fst;
+            if (i == 2000) { d.top->restart = 1; d.cycle(); d.top->restart = 0; rose_again += d.top->fst; }
+        }
+        bool ok = low_in_reset && with_ldo && high == 36 && rose_again == 0 && d.top->ldo_en;
+        check(ok, "Q9: preset %d: fst low in reset %d, rose with ldo_en %d, high for %ld periods (36), high again %d "
+                  "cycles after it fell", preset, low_in_reset, with_ldo, high, rose_again);
+        std::printf("Q9: %s: fst rises with ldo_en, high for %ld reference periods (36; at least 32 = 128 ns), then low "
+                    "through the start and a restart [%s]\n", preset ? "preset pin" : "cold start", high, ok ? "ok" : "FAIL");
     }
     return pasco_test::finish("test_seq");
 }

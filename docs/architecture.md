@@ -108,6 +108,7 @@ model instantiates `pasco_core` itself.
 | `lock`, `lol`, `cal_fail` | out | ref | status |
 | `preset_i` | in | static | added at the end: the preset start (below) |
 | `preset_w_i[22:0]` | in | pins | added at the end: the preset ratio word `{M, F}` |
+| `fst` | out | ref | added after the preset pins: the bias's fast start (`pasco_bias`'s last port), high from the reference edge at which `ldo_en` rises for 36 reference periods (144 ns; the bias needs at least 128 ns), then low |
 
 ### Clock domains
 - `fb` (`fb_clk`): the ratio word's crossing (`pasco_wordsync`), `pasco_mash`,
@@ -152,7 +153,7 @@ reference (259.3 MHz or a behavioural ring, its period drifting by up to 0.5 %).
 | addr | name | access | bits |
 |---|---|---|---|
 | 0x0 | CTRL | rw | [1:0] mode (0 integer, 1 fractional, 2 spread; 3 refused); [2] preset: the next restart closes the loop at once on OVR's band; [3] band override: OVR's band, no search; [4] trim override: OVR's trim, not the table. Reset 0x0001 |
-| 0x1 | WORD_HI | rw | [3:0] M, [6:4] F[18:16]; a write commits {M, F[18:16], F_LO} as one word. Reset M 12, F 0 |
+| 0x1 | WORD_HI | rw | [6:0] the ratio word's bits 22:16: [6:3] M, [2:0] F[18:16] (WORD_HI = (M << 3) \| F[18:16]); a write commits {M, F[18:16], F_LO} as one word; reads give the committed word's bits 22:16. Reset M 12, F 0 (0x0060) |
 | 0x2 | F_LO | rw | F[15:0], held until the next WORD_HI write; reads give the committed word's |
 | 0x3 | DEPTH | rw | [8:0] d: the spread depth is d/2^16 of N_F. Reset 327 (0.499 %) |
 | 0x4 | OVR | rw | [3:0] band, [7:4] trim. Reset band 6, trim 4 (where 3.2 GHz sits at tt, and the filter's design point) |
@@ -169,6 +170,11 @@ never reaches the divider. `pasco_divctl` clamps N_F to 9.95..14 as a last guard
 
 ### Sequencer (`pasco_seq`; parameters with their defaults)
 From the ref domain's release (and after CMD's restart):
+0. Fast start: `fst` rises with `ldo_en` (the same reference edge, the first after the
+   release) and falls `FST_CYCLES` = 36 edges later, so the bias's reference filter is shorted
+   for 144 ns after `en` rises (the bias needs at least 128 ns, 32 cycles; four cycles are left
+   for the paths of `en` and `fst`). `ldo_en` stays high after it rises (a restart leaves it
+   on), so `fst` does not rise again until the next reset.
 1. LDO: `ldo_en` high, `div_rstb` low, `vc_hold` high, for `LDO_WAIT` = 1250 cycles (5 us):
    the LDO alone starts in about 11 ns (bench ldo), but the bias's vref filter is being
    slowed to 100 kHz or lower, a time constant of 1.6 us at 100 kHz.
@@ -232,6 +238,7 @@ M = 9.
 | `out[18]` | `lock` |
 | `out[19]` | `lol` |
 | `out[20]` | `cal_fail` |
+| `out[21]` | `fst` (added at the end: the bits below keep their places; a deck that wires `out[20:0]` alone leaves it unwired) |
 
 The register port is tied off in the wrapper (no write, read data not brought out): the
 vectors would need 26 and 16 more bits than `d_cosim` takes (32 a vector). The preset pins,

@@ -26,9 +26,16 @@
 //            ring runs faster than N_F * f_ref at mid-window, so the bit stays set (a higher
 //            code is a lower frequency); otherwise it is cleared. Then the chosen code is
 //            counted once more. WINDOW = 256 resolves 0.4 %, against bands 4 to 8 % apart.
-//            A search that cannot succeed: no band reaches the target if even code 15 runs
-//            fast or code 0 runs slow (a dead ring counts no edges: slow); the search then
-//            ends in FAIL after its five counts, 5 * (SETTLE + WINDOW + 1) + 2 cycles at most.
+//            The search counts at the hold voltage, the middle of the control window, but the
+//            loop may still lock on code 15 below it (or on code 0 above it): each band spans
+//            about 20 % of its frequency over the window, at least 10 % below the hold level
+//            and about 8 % above it at every corner (spice/pasco_vco.sp). So code 15 counted
+//            fast by no more than REACH edges (20 of 256: 7.8 %), or code 0 slow by no more,
+//            is taken and the loop closed on it; the lock wait then tells whether it reached.
+//            A search that cannot succeed: code 15 fast by more than REACH edges, or code 0 slow
+//            by more (a dead ring counts no edges: slow); the search then ends in FAIL after
+//            its five counts, 5 * (SETTLE + WINDOW + 1) + 2 cycles at most. A target just
+//            beyond the end band's reach ends in FAIL at the lock wait's timeout.
 //            With band override set (CTRL) the search is skipped and the band is OVR's.
 //   trim     the pump's trim from the table (pasco_trim_table: by band and M), or OVR's
 //            with trim override set.
@@ -58,7 +65,8 @@ module pasco_seq #(
     parameter int CLOSE_RST    = 8,
     parameter int LOCK_TIMEOUT = 2500,
     parameter int RELOCK_WAIT  = 2048,
-    parameter int FST_CYCLES   = 36
+    parameter int FST_CYCLES   = 36,
+    parameter int REACH        = 20
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -171,7 +179,8 @@ module pasco_seq #(
                         if (bit_q == 2'd0) verify_q <= 1'b1;
                         else               bit_q <= bit_q - 2'd1;
                         st_q <= S_SET;
-                    end else if ((band_q == 4'd15 && fast) || (band_q == 4'd0 && edges < 12'(WINDOW))) begin
+                    end else if ((band_q == 4'd15 && edges > 12'(WINDOW + REACH)) ||
+                                 (band_q == 4'd0 && edges < 12'(WINDOW - REACH))) begin
                         rstb_q <= 1'b0;                         // no band reaches the target
                         fail_q <= 1'b1;
                         st_q   <= S_FAIL;

@@ -28,6 +28,10 @@
 //      (the first after the release) for exactly FST_CYCLES = 36 reference periods (the
 //      bias needs at least 32, 128 ns), then low through the search, the close and a restart
 //      (ldo_en stays high); the same in the preset pin's start.
+//  Q10. The end bands' reach (REACH = 20 edges of 256): band 15 counted 4 % fast at the hold
+//      voltage is taken and the loop closed on it (it can still reach the target lower in the
+//      window), 12 % fast ends in FAIL within the search's bound; band 0 4 % slow is taken,
+//      12 % slow ends in FAIL.
 #include <cmath>
 #include <cstdint>
 #include <cstdio>
@@ -257,6 +261,24 @@ int main(int argc, char** argv) {
                   "cycles after it fell", preset, low_in_reset, with_ldo, high, rose_again);
         std::printf("Q9: %s: fst rises with ldo_en, high for %ld reference periods (36; at least 32 = 128 ns), then low "
                     "through the start and a restart [%s]\n", preset ? "preset pin" : "cold start", high, ok ? "ok" : "FAIL");
+    }
+    // ---- Q10 --------------------------------------------------------------------------------
+    {
+        struct R { const char* what; double f0; int band; bool fail; };
+        const R rs[] = {{"band 15, 4 % fast", 1.9 * 3.2e9 * 1.04, 15, false}, {"band 15, 12 % fast", 1.9 * 3.2e9 * 1.12, 15, true},
+                        {"band 0, 4 % slow", 3.2e9 * 0.96, 0, false}, {"band 0, 12 % slow", 3.2e9 * 0.88, 0, true}};
+        for (const R& q : rs) {
+            d.reset();
+            d.p.f0 = q.f0;
+            long t = d.until(q.fail ? S_FAIL : S_LOCKWAIT, 5000);
+            bool ok = t > 0 && t <= (q.fail ? bound : 1 + 1250 + kSearch + 1 + 8) && d.top->band_o == q.band &&
+                      d.top->cal_fail == q.fail && (q.fail ? !d.top->div_rstb : (d.top->div_rstb && !d.top->vc_hold));
+            check(ok, "Q10: %s: %s after %ld cycles, band %d, cal_fail %d", q.what, q.fail ? "FAIL" : "closed", t,
+                  d.top->band_o, d.top->cal_fail);
+            std::printf("Q10: %s at the hold voltage: %s after %ld cycles on band %d [%s]\n", q.what,
+                        q.fail ? "FAIL" : "loop closed", t, d.top->band_o, ok ? "ok" : "FAIL");
+        }
+        d.p.f0 = 5e9;
     }
     return pasco_test::finish("test_seq");
 }

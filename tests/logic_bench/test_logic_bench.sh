@@ -1,0 +1,67 @@
+#!/bin/bash
+# Tests of the logic bench itself (benches/logic.sh, build/.../pasco_logic_bench), run by ctest
+# from the project root: test_logic_bench.sh BENCH_PROGRAM SCRATCH_DIR
+#  B1. Unplanted, a few cases at tt (a cold start, spread, a relock, a band search that cannot
+#      succeed): each passes, failures = 0, exit 0.
+#  B2. Each planted wrong expectation makes its case fail and is counted (failures = 1, the
+#      case listed as fail, exit 0): the lock bound 20 -> 5 us, the band one code off, fst's
+#      least length 32 -> 40 cycles (it is 36), the triangle's period 8000 -> 4000 cycles and
+#      its depth twice the register's, cal_fail's band 0 and 15 swapped, relock within 0.1 us,
+#      a frequency tolerance of 0.001 ppm.
+#  B3. The program on a missing cases folder, on a garbled parameter file and with an unknown
+#      plant: exit 2 and no failures line; benches/logic.sh on a copy of the parameter files:
+#      the whole bench, failures = 0; with a missing program, and with a parameter file that is
+#      not its generator's (a line added to the copy): non-zero and no failures line.
+set -uo pipefail
+bin=$1
+scratch=$2
+mkdir -p "$scratch"
+fails=0
+pass() { echo "$1: ok"; }
+bad() { echo "$1: FAIL ($2)"; fails=$((fails + 1)); }
+cases=tests/cases/model
+
+# B1
+out=$("$bin" "$cases" --only cold_tt_nf12.8 --only spread_tt_nf14 --only relock_tt_p3 --only calfail_tt_slow 2>&1); rc=$?
+if [ "$rc" = 0 ] && echo "$out" | grep -q '^failures = 0$' && [ "$(echo "$out" | grep -c ': pass (')" = 4 ]; then
+  pass "B1 unplanted: four cases pass"
+else
+  echo "$out"; bad "B1 unplanted" "rc $rc"
+fi
+
+# B2: plant, case
+plants=("lock_max_us=5 cold_tt_nf12.8" "band_offset=1 cold_tt_nf12.8" "fst_min_cycles=40 cold_tt_nf12.8"
+        "period_cycles=4000 spread_tt_nf14" "depth_scale=2 spread_tt_nf14" "calfail_band_swap=1 calfail_tt_slow"
+        "relock_max_us=0.1 relock_tt_p3" "freq_tol_ppm=0.001 badwrite_tt_frac")
+for pc in "${plants[@]}"; do
+  plant=${pc% *}; case_=${pc#* }
+  out=$("$bin" "$cases" --only "$case_" --plant "$plant" 2>&1); rc=$?
+  if [ "$rc" = 0 ] && echo "$out" | grep -q '^failures = 1$' && echo "$out" | grep -q "^case $case_: fail (.*FAILED"; then
+    pass "B2 planted $plant: $case_ fails"
+  else
+    echo "$out"; bad "B2 planted $plant" "rc $rc, the case did not fail"
+  fi
+done
+
+# B3
+out=$("$bin" "$scratch/no_such_folder" 2>&1); rc=$?
+{ [ "$rc" = 2 ] && ! echo "$out" | grep -q '^failures'; } && pass "B3 missing cases folder: exit 2" || { echo "$out"; bad "B3 missing folder" "rc $rc"; }
+mkdir -p "$scratch/garbled"
+cp "$cases"/corner_*.txt "$scratch/garbled/"
+sed -i 's/^lpf_c1_pf = .*/lpf_c1_pf 30/' "$scratch/garbled/corner_ss_hot.txt"
+out=$("$bin" "$scratch/garbled" 2>&1); rc=$?
+{ [ "$rc" = 2 ] && ! echo "$out" | grep -q '^failures'; } && pass "B3 garbled parameter line: exit 2" || { echo "$out"; bad "B3 garbled" "rc $rc"; }
+out=$("$bin" "$cases" --plant no_such_key=1 2>&1); rc=$?
+{ [ "$rc" = 2 ] && ! echo "$out" | grep -q '^failures'; } && pass "B3 unknown plant: exit 2" || { echo "$out"; bad "B3 unknown plant" "rc $rc"; }
+out=$(LOGIC_BENCH_BIN="$scratch/no_such_program" bash benches/logic.sh 2>&1); rc=$?
+{ [ "$rc" != 0 ] && ! echo "$out" | grep -q '^failures'; } && pass "B3 logic.sh, missing program: exit $rc" || { echo "$out"; bad "B3 logic.sh missing program" "rc $rc"; }
+mkdir -p "$scratch/edited"
+cp "$cases"/corner_*.txt "$scratch/edited/"
+out=$(LOGIC_BENCH_CASES="$scratch/edited" bash benches/logic.sh 2>&1); rc=$?
+{ [ "$rc" = 0 ] && echo "$out" | grep -q '^failures = 0$'; } && pass "B3 logic.sh on a copy of the parameter files: runs, failures = 0" || { echo "$out"; bad "B3 logic.sh on a copy" "rc $rc"; }
+echo "# a stray line" >> "$scratch/edited/corner_tt.txt"
+out=$(LOGIC_BENCH_CASES="$scratch/edited" bash benches/logic.sh 2>&1); rc=$?
+{ [ "$rc" != 0 ] && ! echo "$out" | grep -q '^failures'; } && pass "B3 logic.sh, a parameter file not its generator's: exit $rc" || { echo "$out"; bad "B3 logic.sh edited parameter file" "rc $rc"; }
+
+if [ "$fails" = 0 ]; then echo "test_logic_bench: PASS"; exit 0; fi
+echo "test_logic_bench: FAIL ($fails)"; exit 1

@@ -34,6 +34,14 @@
 //                   8 N_F after lock; the ring's mean frequency over the last 2000 cycles within
 //                   10 ppm of N_F f_ref; lock held, no lol, no cal_fail, no divider timing
 //                   violation, vctrl inside the pump's window.
+//                   The start's sequence: ldo_en from the ref domain's release (within four
+//                   edges), vc_hold high and lock low until the loop's closing, div_rstb low
+//                   through the LDO's 1250 cycles, then vc_hold low and div_rstb high. (The trim is not checked against the table
+//                   here: tests/logic/test_trim_table.cpp holds the table.)
+//   preset_tt       the preset start through the registers (OVR band and trim 5, CTRL preset and
+//                   trim override, CMD restart, in the LDO's wait): closed 1252 to 1262 cycles
+//                   after the restart's write,
+//                   no search, OVR's band and trim, lock, 10 ppm.
 //   integer_C       integer mode, M = 11, F = 3*2^16 + 12345: the fine part dropped, every K after
 //                   lock 91 exactly, the frequency within 1 ppm of 11.375 f_ref.
 //   spread_C_nfX    spread mode at N_F = 10.0 and 14.0, depth register 327: the triangle on the
@@ -54,7 +62,8 @@
 //                   within 99 .. 106 throughout (12.8's), lock held, 10 ppm at the end.
 //   badwrite_tt_spread  spread at 12.8 with DEPTH 200 (0.305 %): a word of N_F 9.97 (the
 //                   triangle's bottom below 9.95) and DEPTH 400 (0.61 %) refused (err_nf,
-//                   err_depth); the triangle measured after them still 12.8's top and 200's depth.
+//                   err_depth); every K within 99 .. 106 after them; the triangle measured after
+//                   them still 12.8's top and 200's depth.
 //   badwrite_tt_mode  fractional at N_F 9.96, then CTRL spread (the bottom below 9.95): refused
 //                   (err_nf), the mode reads fractional, the frequency flat (100-cycle means
 //                   within 50 ppm of each other over 40 us).
@@ -154,6 +163,7 @@ public:
         if (top_->rst_n) ++edges_;
         // the register block leaves its reset on the second edge: writes from the fourth
         if (!writes_.empty() && edges_ >= 4) {
+            if ((writes_.front().first & 0xf) == reg::kCmd) last_cmd_edge = edges_ - 1;
             top_->reg_we = 1;
             top_->reg_addr = writes_.front().first & 0xf;
             top_->reg_wdata = writes_.front().second;
@@ -197,6 +207,7 @@ public:
     bool busy() const override { return !writes_.empty(); }
     bool fst() const { return top_->fst; }
     uint16_t depth_raw = 327;
+    long last_cmd_edge = -1;     // the reference edge (from 0) of the last CMD write
 
 private:
     std::unique_ptr<VerilatedContext> ctx_;
@@ -371,6 +382,24 @@ void check_fst(const Sim& sim, int min_cycles, Result& r) {
     r.need(high >= min_cycles, fmt("fst high for at least %d cycles", min_cycles));
 }
 
+// the start's sequence: ldo_en high from the ref domain's release (within the first four
+// edges) on; vc_hold high and lock low until the loop's closing (the first sample in
+// LOCKWAIT); div_rstb low through the LDO's wait (1250 cycles); vc_hold low and div_rstb high
+// from the closing on
+void check_start(const Sim& sim, Result& r) {
+    size_t i_close = 0, i_ldo = sim.s.size();
+    for (size_t i = 0; i < sim.s.size(); ++i)
+        if (sim.s[i].seq == S_LOCKWAIT) { i_close = i; break; }
+    for (size_t i = 0; i < sim.s.size(); ++i)
+        if (sim.s[i].o.ldo_en) { i_ldo = i; break; }
+    bool ok = i_close > 1250 && i_ldo <= 3;
+    for (size_t i = 0; ok && i < i_close; ++i) ok = (i < i_ldo || sim.s[i].o.ldo_en) && sim.s[i].o.vc_hold && !sim.s[i].o.lock;
+    for (size_t i = 0; ok && i < i_ldo + 1250; ++i) ok = !sim.s[i].o.div_rstb;
+    for (size_t i = i_close; ok && i < sim.s.size(); ++i) ok = sim.s[i].o.ldo_en && !sim.s[i].o.vc_hold && sim.s[i].o.div_rstb;
+    r.note(fmt("ldo_en at edge %ld, loop closed at edge %ld", static_cast<long>(i_ldo), static_cast<long>(i_close)));
+    r.need(ok, "the start's sequence (ldo_en, vc_hold, div_rstb, lock before the closing)");
+}
+
 double nf_of(int m, uint32_t f) { return (static_cast<double>(m) * 524288.0 + f) / 524288.0; }
 
 // ---- cases -----------------------------------------------------------------------------------
@@ -401,6 +430,7 @@ Result case_cold(const Ctx& c, const std::string& corner, int m, uint32_t f) {
     const double v = sim.loop->vctrl();
     r.need(v > p.get("cp_window_lo_v") && v < p.get("cp_window_hi_v"), "vctrl inside the pump's window");
     check_fst(sim, c.e.fst_min_cycles, r);
+    check_start(sim, r);
     // divisions after lock
     const int base = 8 * m + static_cast<int>(f >> 16);
     long n = 0, out = 0;
@@ -415,6 +445,43 @@ Result case_cold(const Ctx& c, const std::string& corner, int m, uint32_t f) {
     r.note(fmt("mean K %.4f over %ld divisions (8 N_F %.4f)", kmean, n, 8 * nf));
     r.need(n > 1000 && out == 0, "every K within 8M + F[18:16] -3..+4");
     r.need(std::fabs(kmean - 8 * nf) < 0.01, "mean K within 0.01 of 8 N_F");
+    return r;
+}
+
+// the preset start through the registers: OVR's band and trim, CTRL's preset and trim
+// override, a restart: the LDO's wait, then the loop closed at once (no search) on OVR's codes
+Result case_preset(const Ctx& c, const std::string& corner) {
+    Result r;
+    const ParamFile& p = c.corner.at(corner);
+    const int m = 12;
+    const uint32_t f = 419430;
+    const double nf = nf_of(m, f);
+    const BandCheck bc = expected_band(p, nf);
+    const int band = bc.lo + c.e.band_offset, trim = 5;
+    Sim sim(p, Mode::Fractional, m, f, 327);
+    sim.core.write(0x4, static_cast<uint16_t>(band | (trim << 4)));
+    sim.core.write(reg::kCtrl, 1 | 4 | 16);  // fractional, preset, trim override
+    sim.core.write(reg::kCmd, 1);            // restart
+    sim.run_until_us(20.0);
+    // sample i is reference edge i; the restart's write is taken at edge i_rs
+    const size_t i_rs = sim.core.last_cmd_edge > 0 ? static_cast<size_t>(sim.core.last_cmd_edge) : 0;
+    size_t i_close = 0;
+    bool searched = false;
+    for (size_t i = 0; i < sim.s.size(); ++i) {
+        if (i_rs && i > i_rs && !i_close && sim.s[i].seq == S_LOCKWAIT) i_close = i;
+        searched |= sim.s[i].seq == S_SET || sim.s[i].seq == S_COUNT;
+    }
+    const CoreOutputs& o = sim.s.back().o;
+    const double tl = sim.lock_time_us(0, sim.s.size());
+    const double err = sim.err_ppm(nf, 2000);
+    const long t_close = i_close && i_rs ? static_cast<long>(i_close - i_rs) : -1;
+    r.note(fmt("restart at edge %ld, loop closed %ld cycles later, band %d, trim %d, lock %.3f us, error %.3f ppm",
+               static_cast<long>(i_rs), t_close, o.band, o.trim, tl, err));
+    // the write's edge, restart_o a cycle later, the LDO's 1250 cycles, PRESET, TRIM, CLOSE's 8
+    r.need(!searched && t_close >= 1250 + 2 && t_close <= 1250 + 12, "closed at once after the LDO's wait, no search");
+    r.need(o.band == band && o.trim == trim, "OVR's band and trim");
+    r.need(std::isfinite(tl) && o.lock && !o.lol, "lock");
+    r.need(std::fabs(err) <= c.e.freq_tol_ppm, "frequency at the end");
     return r;
 }
 
@@ -633,6 +700,12 @@ Result case_badwrite_spread(const Ctx& c) {
     r.need(st2 == reg::kErrDepth, "DEPTH 400 refused with err_depth");
     r.need(regs, "the registers unchanged");
     r.need(sim.s.back().o.lock && !sim.s.back().o.lol, "lock held");
+    // 12.8 down by 0.305 % is 12.761: K = 102 + y (-3..+4) throughout; 9.97 would give 79..86
+    long n = 0, off = 0;
+    for (size_t i = 0; i < sim.k.size(); ++i)
+        if (sim.tk[i] * 1e6 >= 20.0) { ++n; off += sim.k[i] < 99 || sim.k[i] > 106; }
+    r.note(fmt("%ld divisions after the writes, %ld outside 99..106", n, off));
+    r.need(n > 1000 && off == 0, "no refused value at the divider");
     check_triangle(sim, sim.at(21.0), nf, 200, c.e, r, false);  // from the writes to the end, 139 us
     return r;
 }
@@ -782,6 +855,7 @@ int main(int argc, char** argv) {
         for (const Ratio& q : cold)
             cases.push_back({"cold_" + k + "_nf" + q.name, [&c, k, q] { return case_cold(c, k, q.m, q.f); }});
     for (const std::string& k : corners) cases.push_back({"integer_" + k, [&c, k] { return case_integer(c, k); }});
+    cases.push_back({"preset_tt", [&c] { return case_preset(c, "tt"); }});
     for (const std::string& k : corners) {
         cases.push_back({"spread_" + k + "_nf10", [&c, k] { return case_spread(c, k, 10, 0); }});
         cases.push_back({"spread_" + k + "_nf14", [&c, k] { return case_spread(c, k, 14, 0); }});

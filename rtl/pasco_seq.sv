@@ -27,11 +27,13 @@
 //            code is a lower frequency); otherwise it is cleared. Then the chosen code is
 //            counted once more. WINDOW = 256 resolves 0.4 %, against bands 4 to 8 % apart.
 //            The search counts at the hold voltage, the middle of the control window, but the
-//            loop may still lock on code 15 below it (or on code 0 above it): each band spans
-//            about 20 % of its frequency over the window, at least 10 % below the hold level
-//            and about 8 % above it at every corner (spice/pasco_vco.sp). So code 15 counted
-//            fast by no more than REACH edges (20 of 256: 7.8 %), or code 0 slow by no more,
-//            is taken and the loop closed on it; the lock wait then tells whether it reached.
+//            loop may still lock on code 15 below it (or on code 0 above it): over 0.15 to
+//            0.50 V band 15 reaches 11 to 14 % below its frequency at the hold level and band
+//            0 7 to 9 % above it, at the three corners (spice/pasco_vco.sp's figures, as the
+//            corners' parameter files tests/cases/model/corner_*.txt hold them). So code 15
+//            counted fast by no more than REACH edges (20 of 256: 7.8 %), or code 0 slow by no
+//            more, is taken and the loop closed on it; the lock wait then tells whether it
+//            reached (FAIL at its timeout if not).
 //            A search that cannot succeed: code 15 fast by more than REACH edges, or code 0 slow
 //            by more (a dead ring counts no edges: slow); the search then ends in FAIL after
 //            its five counts, 5 * (SETTLE + WINDOW + 1) + 2 cycles at most. A target just

@@ -89,7 +89,9 @@ fractional word and `y` (-3..+4) the MASH output for `F[15:0]`.
 ## The logic
 `rtl/pasco_core.sv` (module `pasco_core`, named ports) holds the logic; `rtl/pasco_logic.sv`
 is its thin wrapper for ngspice's `d_cosim` (one input and one output vector), and the C++
-model instantiates `pasco_core` itself.
+model instantiates `pasco_core` itself. Its self-checking bench closed around the model,
+bench `logic` (`signoff sim signoff/pasco.toml logic --corner tt`, benches/logic.sh), runs the
+cases listed in benches/logic/logic_bench.cpp's header at the three corners' parameter files.
 
 ### Ports of `pasco_core`
 | port | dir | domain | what it is |
@@ -182,8 +184,9 @@ From the ref domain's release (and after CMD's restart):
    `vc_hold` high and the divider running; per trial `SETTLE` = 16 cycles, then `fb`'s edges
    over `WINDOW` = 256 reference cycles: more than 256 means the ring runs faster than
    `N_F * f_ref` at mid-window and the bit stays set. Then the chosen code is counted once
-   more. The count is at the hold voltage, the window's middle, and a band reaches about
-   10 % below and 8 % above its frequency there: so code 15 counted fast by up to `REACH` =
+   more. The count is at the hold voltage, the window's middle; over 0.15 to 0.50 V band 15
+   reaches 11 to 14 % below its frequency there and band 0 7 to 9 % above it at the three
+   corners (spice/pasco_vco.sp): so code 15 counted fast by up to `REACH` =
    20 edges (7.8 %), or code 0 slow by up to 20, is taken and the loop closed on it (the lock
    wait tells whether it reached). If code 15 runs faster than that, or code 0 slower (a dead
    ring counts nothing), the search ends in FAIL, 2616 cycles after the release at most; a

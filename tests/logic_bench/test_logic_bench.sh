@@ -12,6 +12,8 @@
 #      plant: exit 2 and no failures line; benches/logic.sh on a copy of the parameter files:
 #      the whole bench, failures = 0; with a missing program, and with a parameter file that is
 #      not its generator's (a line added to the copy): non-zero and no failures line.
+#  B4. A case that cannot run (a falling band table in tt's copy): listed as failed and counted,
+#      the other corner's case still passes, exit 3.
 set -uo pipefail
 bin=$1
 scratch=$2
@@ -62,6 +64,19 @@ out=$(LOGIC_BENCH_CASES="$scratch/edited" bash benches/logic.sh 2>&1); rc=$?
 echo "# a stray line" >> "$scratch/edited/corner_tt.txt"
 out=$(LOGIC_BENCH_CASES="$scratch/edited" bash benches/logic.sh 2>&1); rc=$?
 { [ "$rc" != 0 ] && ! echo "$out" | grep -q '^failures'; } && pass "B3 logic.sh, a parameter file not its generator's: exit $rc" || { echo "$out"; bad "B3 logic.sh edited parameter file" "rc $rc"; }
+
+# B4: a case that cannot run (a falling band table: the model refuses it when the case builds
+# its loop) is listed as failed, counted, and the program exits 3
+mkdir -p "$scratch/falling"
+cp "$cases"/corner_*.txt "$scratch/falling/"
+sed -i 's/^vco_f_b6_0p25_ghz = .*/vco_f_b6_0p25_ghz = 2.0/' "$scratch/falling/corner_tt.txt"
+out=$("$bin" "$scratch/falling" --only cold_tt_nf12.8 --only cold_ss_hot_nf12.8 2>&1); rc=$?
+if [ "$rc" = 3 ] && echo "$out" | grep -q '^case cold_tt_nf12.8: fail (could not run' && echo "$out" | grep -q '^case cold_ss_hot_nf12.8: pass' &&
+   echo "$out" | grep -q '^failures = 1$'; then
+  pass "B4 a case that cannot run: listed as failed, counted, exit 3"
+else
+  echo "$out"; bad "B4 a case that cannot run" "rc $rc"
+fi
 
 if [ "$fails" = 0 ]; then echo "test_logic_bench: PASS"; exit 0; fi
 echo "test_logic_bench: FAIL ($fails)"; exit 1

@@ -7,7 +7,7 @@
 * for the PFD's input and drives the logic (pasco_logic, build/cosim/pasco_logic.so) through
 * adc_bridge; the logic's n and sel reach the counter and the mux through dac_bridge (20 ps
 * edges) and kit buffers (BUFx2). M and F are DC levels on the logic's preset pins through
-* adc_bridge (its preset start; out[20:7] unwired); rstb is a PWL with a
+* adc_bridge (its preset start; out[21:7] unwired); rstb is a PWL with a
 * 20 ps edge through 1 kohm into BUFx2, to the counter and the logic. Every XSPICE delay is set
 * (1 ps). The analysis starts (uic) from deck 1's operating point of the supply chain and the
 * ring (q0 high, q4 low, released at t = 0); every divider node starts at 0 V.
@@ -59,7 +59,7 @@ Aadc [ m3 m2 m1 m0 f18 f17 f16 f15 f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f
 + [ di28 di27 di26 di25 di24 di23 di22 di21 di20 di19 di18 di17 di16 di15 di14 di13 di12 di11 di10 di9 di8 di7 di6 di5 di4 di3 di2 di1 di0 ] pasco_adc
 .model pasco_cosim d_cosim(simulation="@COSIM@" delay=1e-12 queue_size=1024)
 Alogic [ di28 di27 di26 di25 di24 di23 di22 di21 di20 di19 di18 di17 di16 di15 di14 di13 di12 di11 di10 di9 di8 di7 di6 di5 di4 di3 di2 di1 di0 ]
-+ [ do20 do19 do18 do17 do16 do15 do14 do13 do12 do11 do10 do9 do8 do7 do6 do5 do4 do3 do2 do1 do0 ] pasco_cosim
++ [ do21 do20 do19 do18 do17 do16 do15 do14 do13 do12 do11 do10 do9 do8 do7 do6 do5 do4 do3 do2 do1 do0 ] pasco_cosim
 .model pasco_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=2e-11 t_fall=2e-11)
 Adac [ do6 do5 do4 do3 do2 do1 do0 ] [ a_s2 a_s1 a_s0 a_n3 a_n2 a_n1 a_n0 ] pasco_dac
 Xsb2 a_s2 vdd 0 sel2 BUFx2_ASAP7_75t_L

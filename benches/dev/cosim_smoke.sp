@@ -3,10 +3,10 @@
 *
 * The logic (build/cosim/pasco_logic.so, Verilated by ngspice's vlnggen) sees one input vector
 * in[28:0] = {M[3:0], F[18:0], preset, dn, up, rst_n, fb, ref} (rtl/pasco_logic.sv) and drives
-* one output vector out[20:0], of which out[6:0] = {sel, n} are brought out here. The preset
+* one output vector out[21:0], of which out[6:0] = {sel, n} are brought out here. The preset
 * start is used (M and F on the preset pins); ref, up and dn are held low. d_cosim lists a
 * vector's bits most significant first (the shim maps port index 0 to the vector's top bit),
-* so the bracketed lists below run from in[28] down to in[0] and from out[20] down to out[0].
+* so the bracketed lists below run from in[28] down to in[0] and from out[21] down to out[0].
 *
 * Stimulus: a 250 MHz clock with 20 ps edges through 100 ohm into a kit buffer (node clk, the
 * stand-in for fb), reset low from 1 ns to 3 ns, M and F from DC sources, all through
@@ -63,7 +63,7 @@ Aadc [ m3 m2 m1 m0 f18 f17 f16 f15 f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f
 
 .model pasco_cosim d_cosim(simulation="build/cosim/pasco_logic.so" delay=1e-12 queue_size=1024)
 Alogic [ di28 di27 di26 di25 di24 di23 di22 di21 di20 di19 di18 di17 di16 di15 di14 di13 di12 di11 di10 di9 di8 di7 di6 di5 di4 di3 di2 di1 di0 ]
-+ [ do20 do19 do18 do17 do16 do15 do14 do13 do12 do11 do10 do9 do8 do7 do6 do5 do4 do3 do2 do1 do0 ] pasco_cosim
++ [ do21 do20 do19 do18 do17 do16 do15 do14 do13 do12 do11 do10 do9 do8 do7 do6 do5 do4 do3 do2 do1 do0 ] pasco_cosim
 
 .model dacb dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=2e-11 t_fall=2e-11)
 Adac [ do6 do5 do4 do3 do2 do1 do0 ]

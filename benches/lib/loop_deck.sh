@@ -245,10 +245,10 @@ write_loop_deck() {
     bits=""; for i in $(seq 28 -1 0); do bits="$bits di$i"; done
     echo "+ [$bits ] pasco_adc"
     echo ".model pasco_cosim d_cosim(simulation=\"$COSIM_LIB\" delay=1e-12 queue_size=4096)"
-    local obits=""; for i in $(seq 20 -1 0); do obits="$obits do$i"; done
+    local obits=""; for i in $(seq 21 -1 0); do obits="$obits do$i"; done
     echo "Alogic [$bits ] [$obits ] pasco_cosim"
     echo ".model pasco_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=2e-11 t_fall=2e-11)"
-    echo "* out[6:0] = {sel, n} to the divider; out[20:7] (band, trim, en, vc_hold, div_rstb, status) unwired"
+    echo "* out[6:0] = {sel, n} to the divider; out[21:7] (band, trim, en, vc_hold, div_rstb, status, fst) unwired"
     echo "Adac [ do6 do5 do4 do3 do2 do1 do0 ] [ a_s2 a_s1 a_s0 a_n3 a_n2 a_n1 a_n0 ] pasco_dac"
     for i in 0 1 2 3; do echo "Xnbuf$i a_n$i vdd 0 n$i BUFx2_ASAP7_75t_L"; done
     for i in 0 1 2; do echo "Xsbuf$i a_s$i vdd 0 sel$i BUFx2_ASAP7_75t_L"; done

@@ -2,9 +2,11 @@
 # Bench `loop`: Pasco's whole closed loop on transistors, with the MASH acting.
 #
 # Every analog block of spice/pasco_pll.sp is the transistor netlist that signoff gives in
-# $SIGNOFF_NETLIST; the logic (rtl/pasco_logic.sv: MASH 1-1-1 and divider control) runs
-# under ngspice's d_cosim, clocked by fb, and drives the counter's n and the mux's sel
-# through kit buffer cells. The decks are written by benches/lib/loop_deck.sh, which says
+# $SIGNOFF_NETLIST; the logic (rtl/pasco_logic.sv, the wrapper of rtl/pasco_core.sv, in its
+# preset start: the sequencer bypassed, the loop closed from the release) runs under ngspice's
+# d_cosim, clocked by ref and fb, and drives the counter's n and the mux's sel through kit
+# buffer cells; band, trim, en, the pump's hold and the bias's fast start are the deck's static
+# levels (the preset's band and trim, hold and fast start low). The decks are written by benches/lib/loop_deck.sh, which says
 # what sits at the bench's boundary and how the loop starts.
 #
 # The run: fractional mode at N_F = 12 + 419430/2^19 = 12.79999924 (F's integer eighths 6,
@@ -16,13 +18,16 @@
 #      free-running frequency at the preset (preset_error_ppm);
 #   3. the main run, identical to run 2 up to the reference's first edge, which is placed
 #      1 ns before that fb edge, so that the loop starts with a 1 ns phase error (the reference
-#      leads); it goes on for SETTLE (150 ns) and 100 more reference cycles.
-# The settle: the loop's linear model (spice/pasco_lpf.sp's filter at the pump's trim 4, the
-# ring's gain 2.2 to 2.7 GHz/V) puts the mean frequency error of the 100 cycles after a 150 ns
-# settle at -84 to 24 ppm for the 1 ns step alone and within -104 to 49 ppm with the preset
-# 0.05 % off either way (at 200 ns: -67 to -52 ppm; a slow tail of the heavily damped loop is
-# left, so a longer settle buys little); the preset's own error is printed so that one that has
-# drifted shows.
+#      leads); it goes on for SETTLE (150 ns) and 100 more reference cycles. The logic's fb
+#      domain leaves its reset two fb edges after rstb rises (a synchronous release), so the
+#      divisions up to the fourth fb edge are by M (12, not 12.8): they take back about 0.8 ns
+#      of the 1 ns lead before the loop's own response does (the phase error is printed).
+# The settle: the loop's linear model (spice/pasco_lpf.sp's filter and equation, the pump at the
+# presets' trims, R and C at the corner's scale; a hand calculation) puts the mean frequency
+# error of the 100 cycles after a 150 ns settle for the 1 ns step alone at 24 to 42 ppm at tt,
+# within 6 ppm at ss_hot and 71 to 116 ppm at ff_cold, and the last time that a 100-cycle mean
+# is off by more than 200 ppm at 114, 95 and 136 ns; the preset's own error is printed so that
+# one that has drifted shows.
 #
 # Prints (pasco_measure, from the waveforms the runs write):
 #   freq_error_ppm   the size of the error of the mean VCO frequency over the last 100

@@ -6,48 +6,60 @@ oscillator, a phase mux that steps the divider's clock in eighths of a VCO perio
 third-order MASH 1-1-1), 0.5 % triangle down-spread at 31.25 kHz, on the ASAP7 kit's
 low-threshold FinFETs at 0.7 V, -40 to 125 C. It is pre-layout and uses the kit's predictive
 models. A chip team receives SPICE netlists of the analog blocks (`spice/`), the logic in
-SystemVerilog (`rtl/`), a C++ loop model (`model/`, not built yet) and a datasheet (not written
-yet; `docs/architecture.md` holds the interface contract between the blocks).
+SystemVerilog (`rtl/`), a C++ loop model (`model/`, with its own README) and a datasheet (not
+written yet; `docs/architecture.md` holds the interface contract between the blocks, the
+logic's ports, registers, clock domains and crossings).
 
 ## Block diagram
 
 ```
  ref 250 MHz -> pasco_pfd -up/dn-> pasco_cp -> pasco_lpf -vctrl-> pasco_vco (4-stage ring, 16 bands) -p0..p7-> pasco_pmux -ck-> pasco_counter -tc-> pasco_retime -fb-+
-                  ^  ^                ^ trim                         ^ vreg                                  ^ sel, ld=tc     ^ n                              |
-                  |  rstb       pasco_bias -vref-> pasco_ldo --------+             p0 -> pasco_outbuf -> clkout (50 fF)                                     |
-                  |                   +-- vbn/vbp to pump and LDO                                                                                           |
-                  +------------------------------------------------------------------------ logic (rtl/pasco_logic.sv: MASH 1-1-1 and divider control) <---+
+                  ^  ^            ^ trim, hold                       ^ vreg     ^ vfix = vref            ^ sel, ld=tc     ^ n                              |
+                  |  rstb   pasco_bias -vref-> pasco_ldo ------------+                 p0 -> pasco_outbuf -> clkout (50 fF)                                 |
+                  |          ^ en, fst  +-- vbn/vbp to pump and LDO                                                                                         |
+                  +-------- logic (rtl/pasco_core.sv: registers, sequencer, lock detector, triangle on ref; MASH 1-1-1 and divider control on fb) <--------+
 ```
 
 Each analog block is one hand-written SPICE subcircuit in `spice/`, whose opening comment gives
 its topology, the reasons for its sizes and what its bench measured, with the command that
-measured it; `spice/pasco_pll.sp` wires them. The logic (`rtl/`) runs at the reference rate,
-clocked by `fb`; in ngspice it runs under `d_cosim` and reaches the transistor blocks through
-the kit's buffer cells. `rstb` holds the PFD, the counter and the logic in reset (the phase mux has none).
+measured it; `spice/pasco_pll.sp` wires them. The logic (`rtl/pasco_core.sv` and its blocks)
+has two clock domains: the registers (`pasco_regs`), the start-up sequencer (`pasco_seq`: LDO
+enable and the bias's fast start, band search with `vctrl` held, pump trim from a generated
+table, closing the loop), the lock detector (`pasco_lockdet`) and the triangle (`pasco_triangle`)
+run on the reference; the MASH (`pasco_mash`) and the divider's control (`pasco_divctl`) run on
+`fb`. `rtl/pasco_logic.sv` is its thin `d_cosim` wrapper: in ngspice the logic reaches the
+transistor blocks through the kit's buffer cells. `rstb` holds the PFD and the counter in
+reset (the phase mux has none). Modes: integer (the MASH cleared and held), fractional, spread.
 
 ## Results
 
 Every figure below is from a simulation of the transistor netlists (transistors), of the logic,
-or, where so marked, from a hand calculation; the C++ loop model is not built yet, so no figure
-comes from it. The run that made each figure is named. Rows of the specification not met or not
-built are in `signoff/pending`, which CI prints. No figure here is a random jitter: no noise
-estimate has been made yet.
+or of the C++ loop model (model), or, where so marked, from a hand calculation. The run that made
+each figure is named. Rows of the specification not met or not built are in `signoff/pending`,
+which CI prints. No figure here is a random jitter: no noise estimate has been made from measured
+device noise yet. The model's rows (bandwidth, peaking, jitter, spread depth, cold start, spurs)
+wait for the bench that measures its parameters at each corner; until then the model runs on a
+development parameter file typed from block headers (`tests/cases/model/`), whose figures are
+not results and are not given here.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| Lock at typical, `lock_typical`: mean VCO frequency over the last 100 reference cycles against N_F x 250 MHz, fractional N_F = 12.79999924, the MASH acting, from the preset with a 1 ns phase error and a 150 ns settle | 46.2 ppm (signed -46.2 ppm: the VCO a little slow; the 25 cycles before the window +3712 ppm, the end of the acquisition; start phase error 0.976 ns; vctrl 0.3177 V at the end); the bench's main deck outside CI, with a stop time 4 fs earlier and a pause every 50 ns: -46.17 ppm | error at most 200 ppm either way | transistors, logic under d_cosim | CI, `.ci/run` on commit 1cb4942 on a clean clone (2026-12-19, build/signoff/pasco), bench `loop` at tt; outside CI the bench's main deck run by ngspice, build/exp/FA (not kept; docs/notes/loop-timestep-cost.md) |
-| Lock at every corner, `lock_corners` | tt 46.2 ppm, ss_hot 54.7 ppm; ff_cold: no figure, the run stops with "Timestep too small" 20 ps after the divider's second edge after its release (docs/notes/loop-first-run-second-fb-edge.md; pending) | at most 200 ppm | transistors | CI, `.ci/run` on commit 1cb4942 on a clean clone (2026-12-19, build/signoff/pasco), bench `loop` at tt, ss_hot, ff_cold |
-| Lowest frequency, `range_low` (band 15 at vctrl 0.15 V; worst of tt, ss_hot, ff_cold at -40 and 125 C) | 2.2255 GHz (ff_cold, -40 C); 1.62 to 2.23 GHz over the six points | at most 2.48 GHz | transistors | CI, `.ci/run` on commit 1cb4942 on a clean clone (2026-12-19, build/signoff/pasco), bench `ring` at the three corners, each at -40 and 125 C |
-| Highest frequency, `range_high` (band 0 at vctrl 0.50 V; worst) | 3.8835 GHz (ss_hot, 125 C); 3.88 to 6.27 GHz | at least 3.5 GHz | transistors | as above |
-| Band overlap, `band_overlap` (worst adjacent pair) | 10.18 % (ff_cold, -40 C); 10.2 to 12.4 % | at least 5 % | transistors | as above |
-| Oscillator gain at 0.28 to 0.36 V in the loop's own deck, and where the ring runs at 3.2 GHz | tt band 6: 2.431 GHz/V, 0.3176 V; ss_hot band 2: 2.152 GHz/V, 0.3147 V; ff_cold band 9: 2.724 GHz/V, 0.3049 V | (design input) | transistors | `signoff sim signoff/pasco.toml presets --corner tt,ss_hot,ff_cold -j 3 --out build/signoff/presets_3` (benches/loop_presets.txt) |
-| Oscillator gain at mid-window, band 6, in the ring bench's deck | 2.275 GHz/V (band 0 2.755, band 15 1.729) | (design input) | transistors | `signoff sim signoff/pasco.toml vco --corner tt --out build/signoff/vco_tt3` |
-| Loop bandwidth and peaking at tt, band 6, trim 4 (10 uA) | 3.94 MHz, 0.43 dB at 2.275 GHz/V; 4.24 MHz, 0.41 dB at 2.431 GHz/V; 0.72 dB with R and C 20 % low | 3 to 5 MHz, under 1.5 dB | hand calculation of the linear loop from the measured gains and pump current (spice/pasco_lpf.sp), at tt only; the rows `bandwidth` and `peaking` belong to the model and are pending | - |
-| Pump current at trim 6, vctrl 0.325 V, up / down (tt) | 12.48 / 12.55 uA; window 0.102 to 0.583 V (0.133 to 0.502 V at ss_hot, 0.082 to 0.640 V at ff_cold) | - | transistors | `signoff sim signoff/pasco.toml pump --corner tt,ss_hot,ff_cold -j 2 --out build/signoff/cp_pump` |
-| PFD shortest up / dn pulse at zero error (reset delay), tt | 70.8 / 71.3 ps (48.4 ps at ff_cold, 107.5 ps at ss_hot); the charge at 5 ps of error is the pump's full current (no dead zone) | - | transistors | as above |
-| LDO output, start-up, rejection at 1 / 10 / 100 MHz (tt) | 0.551 V, 11.9 ns, -10.4 / -10.4 / -23.4 dB | - | transistors | `signoff sim signoff/pasco.toml ldo --corner tt --out build/signoff/ldo_tt2` |
-| Divider ratio error against K/8, cases 12.375 / 9.875 / 14 (tt) | -0.36 / 2.12 / -0.16 ppm; shortest ck pulse 145 ps (no glitch); clkout rise 17.1 ps into 50 fF | - | transistors, logic under d_cosim | `signoff sim signoff/pasco.toml divider --corner tt --out build/signoff/divider_tt` |
-| MASH: mean output over 2^16 cycles equals F's fraction; range -3..+4; first 32 outputs against a C++ reference | all pass | - | logic (Verilator) | `make check` |
+@@LOOP_ROWS@@
+| Lowest frequency, `range_low` (band 15 at the low end of the pump's own window at that corner and temperature) | @@RANGE_LOW@@ | at most 2.48 GHz | transistors | @@RANGE_RUN@@ |
+| Highest frequency, `range_high` (band 0 at the high end of the window) | @@RANGE_HIGH@@ | at least 3.5 GHz | transistors | as above |
+| Band overlap, `band_overlap` (worst adjacent pair) | @@OVERLAP@@ | at least 5 % | transistors | as above |
+| Presets of the loop bench: band, trim and vctrl where the ring runs at 3.2 GHz, and the gain there | tt band 6, trim 9, 0.3174 V, 2.318 GHz/V; ss_hot band 2, trim 8, 0.3155 V, 2.304 GHz/V; ff_cold band 9, trim 9, 0.2997 V, 2.233 GHz/V | (design input) | transistors | `RING_BANDS="5 6 7" RING_TSTEP=3e-12 signoff sim signoff/pasco.toml vco --corner tt` and the same at ss_hot (bands 2 to 4) and ff_cold (8 to 10, 2 ps), as `benches/loop_presets.txt` gives |
+| Loop bandwidth and peaking at the presets (pump 5.41, 5.48 and 5.80 uA; R and C at the corner's scale) | tt 3.70 MHz, 0.55 dB; ss_hot 4.65 MHz, 0.35 dB; ff_cold 3.11 MHz, 0.92 dB | 3 to 5 MHz, at most 1.5 dB | hand calculation of the linear third-order loop (spice/pasco_lpf.sp's equation) from the figures above; the rows `bandwidth` and `peaking` belong to the model and are pending | - |
+| Pump current at trim 9, vctrl 0.325 V, up / down (tt); its window; up/down mismatch at 0.325 V | 5.40 / 5.43 uA (ss_hot 5.90 / 5.94, ff_cold 5.79 / 5.82); window 0.101 to 0.586 V (ss_hot 0.133 to 0.506, ff_cold 0.081 to 0.643); -0.52 % (ss_hot -0.68, ff_cold -0.52) | - | transistors | `signoff sim signoff/pasco.toml pump --corner tt` (and ss_hot, ff_cold) |
+| Pump's vctrl hold (band search): level against the window's middle, release kick (tt) | 0.335 V against 0.344 V, 13.8 kohm, 0.21 mV | - | transistors | as above |
+| PFD shortest up / dn pulse at zero error (reset delay), tt | 70.8 / 71.3 ps (48.4 ps at ff_cold, 107.5 ps at ss_hot), with the pump's earlier cut; no dead zone | - | transistors | `signoff sim signoff/pasco.toml pump --corner tt,ss_hot,ff_cold -j 2` on the pump's earlier cut (spice/pasco_pfd.sp) |
+| LDO output, start-up (with the bias's fast start), rejection at 1 / 10 / 25 / 100 MHz, bias included | tt 0.551 V, 46.7 ns, -35.8 / -46.7 / -49.9 / -52.9 dB; ss_hot 65.8 ns, -30.0 / -33.3 / -37.4 / -46.7 dB; ff_cold 29.0 ns, -34.1 / -50.0 / -46.2 / -43.6 dB | - | transistors | `signoff sim signoff/pasco.toml ldo --corner tt` (and ss_hot, ff_cold) |
+| Supply-induced jitter for 10 mV pp at 25 MHz, an estimate from the rejection at 25 MHz and the ring's gain to vreg (6.52 GHz/V, band 6, tt), not a simulation of jitter | 0.38 ps pp at tt, 2.1 at ss_hot, 0.73 at ff_cold | at most 15 ps pp (row `supply_jitter`, whose bench is not built: pending) | hand calculation from transistor figures | the ldo runs above and `benches/dev/ring_vreg_gain.sh` |
+| Systematic spacing of the eight phases at ck (rms of the eight steps' errors against Tvco/8), ring at about 3.5 GHz, no mismatch | tt 0.76 ps, ss_hot 1.13 ps (5.15 and 6.42 ps before the mux's combiner was made symmetric) | the row `phase_spacing` (3 ps rms with mismatch) is pending: its bench is not built | transistors, logic under d_cosim | `signoff sim signoff/pasco.toml divider --corner tt` (and ss_hot) |
+| Divider ratio error against K/8, cases 12.375 / 10.875 (tt); a case with the MASH acting | -0.43 / -0.21 ppm (ss_hot 2.91 / 3.03); MASH case: every division equals the reference MASH's (0 mismatches in 24 at tt and ss_hot); shortest ck pulse 132.8 ps (no glitch); clkout rise 17.1 ps into 50 fF (28.9 at ss_hot) | - | transistors, logic under d_cosim | as above |
+| MASH: period from its odd seed, mean, range | 2^17 for each of 20 fractions tried, the mean exact; -3..+4 | - | logic (Verilator) | `make check` |
+| Sequencer: cold start from the release to the loop's closing; a band search that cannot succeed | 2625 reference cycles (10.5 us); ends in calibration failure after 2616 cycles (bound 2618), the loop held open | - | logic (Verilator) | `make check` |
+| Logic bench around the model, `logic_bench`: 44 cases (cold starts at N_F 9.95 to 14 at three corners' parameters, every mode, loss of lock and relock, refused register writes, searches that cannot succeed) | 0 failures | 0 | logic (Verilator) in the model, on development parameters | `signoff sim signoff/pasco.toml logic --corner tt`, and bench logic in CI |
 | Output bits unknown after reset, `logic_reset` | 0 bits | 0 | logic (Icarus) | `make check`, and bench reset in CI |
 
 ## Commands

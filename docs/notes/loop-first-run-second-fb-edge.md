@@ -27,3 +27,22 @@ ff_cold the divider's second edge after the release is a point where the run sto
 reference runs or not; `lock_corners` stays pending with this as its reason. What to try next:
 the release and the first reference edge at another phase of the ring (a different TRST), or
 a smaller step for the first 10 ns after the release only.
+
+**Again with the repaired blocks (second attempt).** With the symmetric phase mux, the pump of
+0.41 uA a unit and its filter (R1 20 kohm, C1 30 pF, C2 0.25 pF), the ring's footer on vref and
+the logic's synchronous release (`signoff sim signoff/pasco.toml loop --corner tt,ss_hot,ff_cold
+-j 3 --out build/signoff/loopv1`, commit b28cb58), the first run at ff_cold went through, and
+the main run stopped with "Timestep too small" ("cause unrecorded") at 41.451 ns. Its fb edges
+came at 33.698, 37.412 and 41.124 ns: the stop is one VCO period (0.31 ns) after the third, the
+edge at which the mux first takes a target other than 0 (the logic's fb domain leaves its reset
+at the second edge), so it is the mux's first step of a phase, at the next ck edge. At tt and
+ss_hot the same run went on.
+
+**Third attempt: a smaller step.** The same main deck (build/exp/ffc, not kept) with its largest
+step at 3 ps stopped at 41.811 ns (two VCO periods after that fb edge, "cause unrecorded"), and
+at 4 ps at 36.705 ns, before the second fb edge ("trouble with node vrst#branch"). A smaller
+step moves the stop and does not remove it, and 3 ps would make the run 5/3 as long, past CI's
+time. Not fixed: `lock_corners` stays pending at ff_cold. Left to try: the mux's first step
+without the reference (a first run that goes past it), and a look at which device's model
+diverges at ff_cold, -40 C (the kit's BSIM-CMG has no Newton limiting: known-here, "What a
+transistor loop run costs").

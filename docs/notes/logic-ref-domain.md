@@ -38,7 +38,7 @@ pasco_core"`).
 - What the crossing tests cannot show: Verilator's flops take exact values, with no
   metastability, so test_core checks each crossing's protocol and latency with unrelated
   clocks, not its behaviour when a flop is caught mid-change. A binary count in place of the
-  Gray count, or a word taken without its second sample, would pass it; the code's review
+  Gray count, or a word taken without its second sample, would pass it; reading the code
   and docs/architecture.md's "Crossings" carry that part.
 - The loop bench's short run with these blocks in the d_cosim library
   (`LOOP_SETTLE=-345e-9 signoff sim signoff/pasco.toml loop --corner tt`, stopped 60 ns after

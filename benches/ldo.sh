@@ -30,6 +30,9 @@
 #   load_reg_mv_per_ma    vreg's drop from 0.1 to 2 mA of DC load, per mA
 #   and also iring_ma, fring_ghz, vbn_v, vbp_v, vreg_pp_mv (ring ripple on vreg), start_peak_v
 #   (highest vreg during start-up), psrr_worst_db (10 kHz-1 GHz), loop_dc_db, ugb_mhz, pm_deg.
+# pasco_cp comes from the cell netlist when it is there; this bench's cell list in
+# signoff/pasco.toml does not hold it, so it is taken from spice/pasco_cp.sp, with a note on
+# stderr (a fault that signoff plants in pasco_cp then does not reach this bench).
 # The script stops with a non-zero exit when ngspice fails, a measure fails or the analysis ends
 # short (benches/lib/spice.sh).
 set -euo pipefail

@@ -37,6 +37,8 @@ at 40 ns) runs through at its 4 ps step at every corner it was run at.
 - ff_cold: -34.1 / -50.0 / -46.2 / -43.6 dB, fst_step_mv = 0.016, vref_start_err_mv = 0.13,
   rf_drop_mv = -0.12, start_ns = 29.0 (its start-up deck at 2 ps: at 4 ps it stopped with
   "Timestep too small" 25 ns in).
+The AC deck (benches/ldo_ac.sp) leaves the pump off the bias; with pasco_cp on the rejecting
+copy's vbn and vbp (a development run at tt) psrr_25mhz_db was -48.6 instead of -49.9.
 Below the filter's corner vref still follows vdd (psrr_worst_db = -10.6 at tt, at 10 kHz),
 where the loop follows the ring.
 

@@ -30,10 +30,24 @@ pasco_cp on vbn and vbp (switch inputs at a PFD-in-reset's levels, trim 4), at t
   error r has when fst falls, so fst must outlast the core's creep. Released at 40 ns with the
   pump on the bias, vref froze 23 mV low (0.5259 V against 0.5496 V, development run at tt);
   the sequencer holds fst for at least 128 ns (32 reference cycles), when r is within 0.1 mV.
-- Not done: a faster core start under the pump's load (the start-up held on until vbn is
-  nearer its point, or less capacitance on vbn and vbp), which would shorten both the hold and
+- Not done: a faster core start under the pump's load, which would shorten both the hold and
   every power-up deck; the 128 ns hold is the bound until then. The closed loop's lock runs
   start from an operating point and do not meet this.
+
+**Which part of the pump.** Two more development runs of the same deck (tt, the earlier cut of
+the bias, build/exp, not kept):
+- pasco_cp with its cascode-gate filter capacitors (Cfn on vcn, Cfp on vcp, 0.2 pF each behind
+  20 kohm from vbn and vbp) cut to 1 fF: vbn 0.3060 V at 8 ns and 0.2991 V at 16 ns, vreg
+  0.5519 V at 16 ns and 0.5509 V from 40 ns: as fast as without the pump. The two filters are
+  the whole of the slow start: they double the capacitance on the core's nodes, which only the
+  core's own 10 uA charges, and Cfp, tied to vdd, follows the supply up and must be drawn down
+  through vbp.
+- the bias's start-up device Nns at 1 fin (instead of 2), or 1 fin at l = 40 nm, so that it lets
+  go later: r within 0.1 mV of its point at about 88 and 80 ns instead of about 100 ns, with y
+  left at 17 and 28 mV in operation. Not worth its cost to the start-up's margin.
+So the cure lies in the pump's filters (smaller capacitors, or the filters driven from a buffered
+copy of vbn and vbp) or in a bias output for the cascodes of its own; pasco_cp is not part of
+this change.
 
 **Figures** (`signoff sim signoff/pasco.toml ldo --corner C`, fst released at 128 ns):
 - tt: start_ns = 46.7, vref_start_err_mv = 0.28; ss_hot: 65.8 and 0.41; ff_cold: 29.0 and

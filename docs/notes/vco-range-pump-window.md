@@ -26,5 +26,8 @@ see the loop's loads.
   At this window the ring's deck stopped at the bench's 2 ps step ("Timestep too small" at
   127.6 ns, 1.9 ns after the band stepped from 8 to 7 with vctrl at 0.605 V); ff_cold now runs
   at 1.5 ps (benches/lib/ring_sweep.sh).
-The other temperature ends (tt at -40 and 125 C, ss_hot at -40 C, ff_cold at 125 C) were not
-run with these changes when this was written.
+- ss_hot, -40 C: window 0.090 to 0.563 V; f_low_ghz = 1.8258, f_high_ghz = 4.6127, overlap
+  19.49 to 27.22 %;
+- ff_cold, 125 C (1.5 ps): window 0.153 to 0.531 V (0.125-0.567, 0.136-0.564, 0.153-0.531 V);
+  f_low_ghz = 1.8842, f_high_ghz = 5.5356, overlap 10.84 to 22.7 %;
+@TT@

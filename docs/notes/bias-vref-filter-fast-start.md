@@ -54,3 +54,9 @@ the loop's bandwidth, is a time error of df / (2 pi fm f0) pp at f0 = 3.5 GHz:
 The estimate leaves out what vdd does to the blocks that run from it after the ring (the phase
 mux and the output buffer, whose delays move with vdd); the supply-jitter bench that simulates
 the whole path is not built.
+
+**The loop's start from an operating point.** The loop deck (benches/lib/loop_deck.sh) does not
+drive fst yet. A development copy of its operating-point deck (write_loop_op_deck's output with
+fst added to the Xpll line and held low through 1 kohm, the presets of benches/loop_presets.txt;
+build/exp, not kept) converged at tt, ss_hot and ff_cold: vreg_op = 0.55174, 0.54427 and
+0.55170 V, vref_op = 0.54938, 0.53873 and 0.55028 V.

@@ -14,3 +14,7 @@ whose crossing lies nearest 0.325 V), after the changes to the bias's filter and
 footer, with the output buffer on p0 as in the loop; benches/loop_presets.txt lists the
 commands and figures. The bench presets (benches/presets.sh) measures the preset in the loop's
 own deck and is the check of it.
+
+The ff_cold line came from a run at 2 ps (RING_TSTEP=2e-12), the bench's step when it was run;
+the bench now runs ff_cold at 1.5 ps (benches/lib/ring_sweep.sh), and the same command at
+1.5 ps gives band 9 at 0.2996 V (f 3.0892 / 3.2567 / 3.4602 GHz at 0.25 / 0.325 / 0.40 V).

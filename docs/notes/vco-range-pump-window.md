@@ -30,4 +30,10 @@ see the loop's loads.
   19.49 to 27.22 %;
 - ff_cold, 125 C (1.5 ps): window 0.153 to 0.531 V (0.125-0.567, 0.136-0.564, 0.153-0.531 V);
   f_low_ghz = 1.8842, f_high_ghz = 5.5356, overlap 10.84 to 22.7 %;
-@TT@
+- tt, -40 C: window 0.091 to 0.588 V; f_low_ghz = 1.9675, f_high_ghz = 5.3944, overlap 18.74
+  to 28.08 %;
+- tt, 125 C: window 0.149 to 0.506 V; f_low_ghz = 1.7616, f_high_ghz = 4.6212, overlap 11.78
+  to 21.44 %.
+Every row is met at every corner's both temperature ends; the lowest f_high is 3.852 GHz
+(ss_hot, 125 C), the highest f_low 2.0746 GHz (ff_cold, -40 C), the least overlap 10.84 %
+(ff_cold, 125 C).

@@ -37,6 +37,8 @@ at 40 ns) runs through at its 4 ps step at every corner it was run at.
 - ff_cold: -34.1 / -50.0 / -46.2 / -43.6 dB, fst_step_mv = 0.016, vref_start_err_mv = 0.13,
   rf_drop_mv = -0.12, start_ns = 29.0 (its start-up deck at 2 ps: at 4 ps it stopped with
   "Timestep too small" 25 ns in).
+The AC deck (benches/ldo_ac.sp) leaves the pump off the bias; with pasco_cp on the rejecting
+copy's vbn and vbp (a development run at tt) psrr_25mhz_db was -48.6 instead of -49.9.
 Below the filter's corner vref still follows vdd (psrr_worst_db = -10.6 at tt, at 10 kHz),
 where the loop follows the ring.
 
@@ -52,3 +54,9 @@ the loop's bandwidth, is a time error of df / (2 pi fm f0) pp at f0 = 3.5 GHz:
 The estimate leaves out what vdd does to the blocks that run from it after the ring (the phase
 mux and the output buffer, whose delays move with vdd); the supply-jitter bench that simulates
 the whole path is not built.
+
+**The loop's start from an operating point.** The loop deck (benches/lib/loop_deck.sh) does not
+drive fst yet. A development copy of its operating-point deck (write_loop_op_deck's output with
+fst added to the Xpll line and held low through 1 kohm, the presets of benches/loop_presets.txt;
+build/exp, not kept) converged at tt, ss_hot and ff_cold: vreg_op = 0.55174, 0.54427 and
+0.55170 V, vref_op = 0.54938, 0.53873 and 0.55028 V.

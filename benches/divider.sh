@@ -12,7 +12,7 @@
 # specification's frequency for the phase-spacing row): tt band 4 at 0.29 V, ss_hot band 1 at
 # 0.38 V, ff_cold band 7 at 0.31 V, estimates from the presets' 3.2 GHz points; DIVIDER_BAND and
 # DIVIDER_VCTRL override them. Four cases, each an ngspice run of its own (one d_cosim a
-# process), at most DIVIDER_JOBS (2) at once. In a, b and c the fraction is an exact number of
+# process), at most DIVIDER_JOBS at once (default: all). In a, b and c the fraction is an exact number of
 # eighths, so that the MASH's output is 0 and K = 8*M + Fi is constant (F = Fi * 65536); in d
 # the MASH acts:
 #   a  M = 12, Fi = 3  (K =  99, 12.375 VCO periods a division, 3 steps a division)
@@ -70,11 +70,14 @@ case "${SIGNOFF_CORNER:-tt}" in
 esac
 BAND=${DIVIDER_BAND:-$BAND0}
 VCTRL=${DIVIDER_VCTRL:-$VCTRL0}
-JOBS=${DIVIDER_JOBS:-2}
+CASES=${DIVIDER_CASES:-a b c d}
+# Every case at once by default: a case takes 11 to 16 minutes of one core, and signoff stops a
+# bench after 30 (docs/notes/divider-bench-runs.md); DIVIDER_JOBS bounds the runs at once, and
+# with DIVIDER_CASES a subset of the cases runs.
+JOBS=${DIVIDER_JOBS:-$(wc -w <<< "$CASES")}
 TSTEP=${DIVIDER_TSTEP:-3e-12}
 NMEAS=${DIVIDER_NMEAS:-16}
 TRST=3e-9
-CASES=${DIVIDER_CASES:-a b c d}
 
 # The ring's cells: from signoff's cell netlist when the bench lists them, else from spice/.
 RINGCELLS=""

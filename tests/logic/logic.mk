@@ -62,6 +62,13 @@ logic-test: logic-build
 	 echo "$$out"; \
 	 n=$$(echo "$$out" | sed -n 's/^unknown_bits = \([0-9][0-9]*\)$$/\1/p'); \
 	 [ -n "$$n" ] && [ "$$n" -gt 0 ] || { echo "logic-test: FAIL, the reset bench did not see undriven inputs"; exit 1; }
+	@echo "== $(LOGIC_BUILD)/mash_sequence (x = 0: zeros; x = 40000 over 4096 cycles: sum 2500 within 4; a bad x fails)"; \
+	 z=$$($(LOGIC_BUILD)/mash_sequence 0 8 | tr '\n' ' '); [ "$$z" = "0 0 0 0 0 0 0 0 " ] \
+	   || { echo "logic-test: FAIL, mash_sequence 0 8 printed '$$z'"; exit 1; }; \
+	 s=$$($(LOGIC_BUILD)/mash_sequence 40000 4096 | awk '{ s += $$1; n++; if ($$1 < -3 || $$1 > 4) bad++ } END { if (n != 4096 || bad) print "x"; else print s }'); \
+	 awk -v s="$$s" 'BEGIN { exit !(s != "x" && s - 2500 <= 4 && 2500 - s <= 4) }' \
+	   || { echo "logic-test: FAIL, mash_sequence 40000 4096 summed to '$$s', not 2500 within 4"; exit 1; }; \
+	 if $(LOGIC_BUILD)/mash_sequence 70000 8 > /dev/null 2>&1; then echo "logic-test: FAIL, mash_sequence took x = 70000"; exit 1; fi
 	@echo "logic-test: all passed"
 
 # ---- d_cosim library ---------------------------------------------------------------------

@@ -69,15 +69,20 @@ not results and are not given here.
 
 `make sim` runs `signoff sim signoff/pasco.toml loop --corner tt`, the same bench that CI's
 sign-off runs at every corner: the whole loop (`pasco_pll`, every block as transistors) with the
-MASH acting, in fractional mode at N_F = 12 + 419430/2^19 = 12.79999924 (3.2 GHz; the fraction
-is not a multiple of 1/8), from the corner's preset band, trim and control voltage
-(`benches/loop_presets.txt`, measured by bench `presets`) with a 1 ns phase error, for 150 ns of
-settling and 100 measured reference cycles (benches/loop.sh). It takes about 80 minutes of one
-core (see the cost below) and prints `freq_error_ppm` (the size of the error of the mean VCO
-frequency over the last 100 reference cycles against N_F x 250 MHz), the same error with its sign,
-the signed error over the 25 cycles before them, the start's phase error, the preset's error, the final control voltage and the cost of the run.
-`make build` alone builds the kit-cell copy, the measurement tool, the logic's tests and its
-d_cosim library; `make check` runs the unit tests.
+logic acting under `d_cosim` (its preset start: the sequencer bypassed, the loop closed from the
+release), in fractional mode at N_F = 12 + 419430/2^19 = 12.79999924 (3.2 GHz; the fraction is
+not a multiple of 1/8), from the corner's preset band, trim and control voltage
+(`benches/loop_presets.txt`) with a 1 ns phase error, for 150 ns of settling and 100 measured
+reference cycles (benches/loop.sh). It takes about @@LOOP_MIN@@ minutes of one core (see the
+cost below) and prints `freq_error_ppm` (the size of the error of the mean VCO frequency over
+the last 100 reference cycles against N_F x 250 MHz), the same error with its sign, the signed
+error over the 25 cycles before them, the start's phase error, the preset's error, the final
+control voltage and the cost of the run.
+`make build` alone builds the kit-cell copy, the measurement tool, the model, the logic bench,
+the logic's tests and its d_cosim library; `make check` runs the unit tests (C++ known-answer
+tests of the measurement code, the model and the logic bench; the logic's Verilator tests and
+the Icarus reset bench). The model runs alone as `build/cmake/model/pasco_model PARAMS SCENARIO`
+(`model/README.md`); the logic bench as `bash benches/logic.sh` (about half a minute).
 
 `.ci/run` installs what it uses (Debian packages through apt where missing), builds from source,
 runs `make test` and prints its wall time. It expects `../shared` beside the clone.
@@ -88,37 +93,43 @@ The project needs `signoff`, the machine's sign-off command: `make test` ends wi
 `signoff run signoff/pasco.toml`, whose last line is its verdict. Only SIGNOFF PASS is signed
 off; SIGNOFF OPEN means that everything that failed is on `signoff/pending` with its reason.
 It also needs ngspice 45 with the kit's BSIM-CMG OSDI models (`$PDK_ROOT/asap7`), Verilator,
-Icarus Verilog, g++ and cmake.
+Icarus Verilog, g++, cmake and python3 (the trim table's and the parameter files' generators).
 
 ## Cost of a run
 
 | What | Figure | Run |
 |---|---|---|
-| One BSIM-CMG evaluation, per device and Newton iteration | 6 to 7 us on an idle machine, 10 to 14 us with four to six other runs on it; the loop has about 700 devices (phase mux 332, counter 115, ring 91, PFD 58, the kit's buffers at the edge 36, pump 23) | development runs, docs/notes/loop-timestep-cost.md |
-| Largest time step of the loop bench | 5 ps with trtol 7: its deck ran through at tt; 6 and 7 ps, and 4 ps with trtol 7, stopped with "Timestep too small" | build/exp/ runs, docs/notes/loop-timestep-cost.md |
-| Closed loop at tt, main run: simulated ns per wall minute | 7.7 ns/min (584.6 ns in 75.6 minutes, five other runs on the machine); in CI 7.80 ns/min at tt (75.0 minutes) and 8.31 at ss_hot, beside each other and, for the first 40 minutes, six ring sweeps | build/exp/FA; CI, `.ci/run` on commit 1cb4942 on a clean clone (2026-12-19, build/signoff/pasco) |
-| Closed loop at tt: steps per VCO cycle, Newton iterations per step | 63.9 (the 5 ps step is the bound: 1/(3.2 GHz x 5 ps) = 62.5), 4.38 | as above |
-| Closed loop, whole bench at one corner (operating point, a 36 ns first run, the 585 ns main run) | about 83 minutes; in CI (its first run then 39 ns) 80 minutes at tt, 75 at ss_hot | as above |
-| CI (`.ci/run` on a clean clone, 8 cores) | 4954 s (83 minutes), verdict SIGNOFF OPEN: build and unit tests about 2 minutes, then the sign-off, whose longest path is the loop at tt (80 minutes); the six ring sweeps took about 38 minutes beside it | CI, `.ci/run` on commit 1cb4942 on a clean clone (2026-12-19, build/signoff/pasco) |
+| One BSIM-CMG evaluation, per device and Newton iteration | 6 to 7 us on an idle machine, 10 to 14 us with four to six other runs on it; the loop has about 700 devices (phase mux 342, counter 115, ring 91, PFD 58, the kit's buffers at the edge 36, pump 27, bias 19, retiming flop 13, LDO 11, output buffer 8) | development runs, docs/notes/loop-timestep-cost.md |
+| Largest time step of the loop bench | 5 ps with trtol 7: its deck ran through at tt; 6 and 7 ps, and 4 ps with trtol 7, stopped with "Timestep too small" | development runs, docs/notes/loop-timestep-cost.md |
+@@LOOP_COST@@
+| The C++ model against the transistor loop | @@MODEL_RATIO@@ | @@MODEL_RUN@@ |
 
-CI aims at 30 minutes; the loop bench alone takes well over an hour of one core, since its
-cost is about 700 devices x 4.4 iterations x 117 000 steps. Device count and the run's length
-are the levers left (the phase mux's 332 devices first); the step is bounded by the models.
+CI aims at 30 minutes; the loop bench alone takes over an hour of one core, since its cost is
+about 700 devices x 4.4 iterations x 117 000 steps. Device count and the run's length are the
+levers left (the phase mux's 342 devices first: its symmetric combiner came first); the step
+is bounded by the models.
 
 ## Layout of the project
 
 - `spice/` one block a file, and `pasco_pll.sp`, the top (wiring only)
-- `rtl/` the logic: `pasco_mash.sv`, `pasco_divctl.sv`, `pasco_logic.sv`
-- `benches/` the benches' scripts and decks (`loop`, `ring`, `reset`, which the sign-off runs;
-  `presets`, `vco`, `ldo`, `pump`, `divider`, the blocks' own benches), the loop's presets
-  (`loop_presets.txt`), `benches/lib/` their shared shell code and the loop deck's writer,
-  `benches/behavioural/` the stand-ins of the development deck (no signoff bench uses them),
-  `benches/dev/` development decks
+- `rtl/` the logic: `pasco_core.sv` (the top, named ports) and its blocks (`pasco_regs`,
+  `pasco_seq`, `pasco_trim_table` (generated by `tools/gen_trim_table.py`), `pasco_lockdet`,
+  `pasco_triangle`, `pasco_mash`, `pasco_divctl`, the synchronisers), `pasco_logic.sv` its
+  d_cosim wrapper
+- `model/` the C++ event-driven loop model around the Verilated `pasco_core` (`model/README.md`)
+- `benches/` the benches' scripts and decks (`loop`, `ring`, `logic`, `reset`, which the
+  sign-off runs; `presets`, `vco`, `ldo`, `pump`, `divider`, the blocks' own benches), the loop's
+  presets (`loop_presets.txt`), `benches/logic/` the logic bench's program, `benches/lib/` their
+  shared shell code and the loop deck's writer, `benches/behavioural/` the stand-ins of the
+  development deck (no signoff bench uses them), `benches/dev/` development decks
 - `measure/` the C++ measurement code (`pasco_measure`: frequency, time-interval error,
-  periods, lock), with its known-answer tests in `tests/measure/`
+  periods, lock, phase spacing), with its known-answer tests in `tests/measure/`
 - `tests/logic/` the logic's Verilator known-answer tests and the Icarus reset bench;
-  `tests/cases/` the inputs the tests use
+  `tests/model/` the model's, `tests/logic_bench/` the logic bench's own tests;
+  `tests/cases/` the inputs the tests use (the model's parameter files with their generators);
+  `tests/faults/` the planted faults (patches), which the sign-off applies to a copy
+- `tools/` generators of committed files
 - `signoff/` the configuration (`pasco.toml`), the locked copy of the limits
   (`pasco.limits.toml`) and `pending`
-- `docs/architecture.md` the contract between the blocks; `docs/notes/` one note for each design
-  failure met, with its cause and fix
+- `docs/architecture.md` the contract between the blocks and the logic's ports, registers,
+  domains and crossings; `docs/notes/` one note for each design failure met, with its cause and fix

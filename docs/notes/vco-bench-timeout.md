@@ -1,0 +1,16 @@
+# Bench vco: over signoff's 30-minute time-out on a busy machine
+
+**What was seen.** `signoff sim signoff/pasco.toml vco --corner ss_hot` stopped with "the command
+of bench vco had not finished after 30 minutes", with six to eight other ngspice runs on the
+eight cores. The same script, run outside signoff with signoff's environment for the corner
+(its header, cell list and start-up file), took about 30 minutes at ss_hot, 31 at tt and 34 at
+ff_cold beside each other and those other runs.
+
+**Cause.** The bench is one transient of 80 segments (16 bands at five control voltages) of the
+ring behind the LDO with the phase mux as its load, at a largest step of 2 ps: on a loaded
+machine its length sits at the time-out.
+
+**Fix.** Not made here: the bench and the configuration's time-outs are unchanged. Runs that need
+the gains of every band on a busy machine can run the script outside signoff as above; the bench
+itself needs a shorter deck (fewer control voltages, or the bands split over runs) or a machine
+with fewer runs on it to stay inside the time-out.

@@ -10,7 +10,7 @@ ff_cold beside each other and those other runs.
 ring behind the LDO with the phase mux as its load, at a largest step of 2 ps: on a loaded
 machine its length sits at the time-out.
 
-**Fix.** Not made here: the bench and the configuration's time-outs are unchanged. Runs that need
-the gains of every band on a busy machine can run the script outside signoff as above; the bench
-itself needs a shorter deck (fewer control voltages, or the bands split over runs) or a machine
-with fewer runs on it to stay inside the time-out.
+**Fix.** Not made here: the bench and the configuration are unchanged, and figures from the runs
+outside signoff are design inputs, not bench results. To stay inside the time-out the bench needs
+a shorter deck (fewer control voltages, or the bands split over runs) or a machine with fewer
+runs on it.

@@ -44,10 +44,11 @@ not results and are not given here.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-@@LOOP_ROWS@@
-| Lowest frequency, `range_low` (band 15 at the low end of the pump's own window at that corner and temperature) | @@RANGE_LOW@@ | at most 2.48 GHz | transistors | @@RANGE_RUN@@ |
-| Highest frequency, `range_high` (band 0 at the high end of the window) | @@RANGE_HIGH@@ | at least 3.5 GHz | transistors | as above |
-| Band overlap, `band_overlap` (worst adjacent pair) | @@OVERLAP@@ | at least 5 % | transistors | as above |
+| Lock at typical, `lock_typical`: mean VCO frequency over the last 100 reference cycles against N_F x 250 MHz, fractional N_F = 12.79999924, the MASH acting, from the preset with a 1 ns phase error and a 150 ns settle | 25.0 ppm (signed +25.0 ppm; the 25 cycles before the window +138 ppm; start phase error 0.972 ns; the preset's free-running error -1143 ppm; vctrl 0.3184 V at the end) | error at most 200 ppm either way | transistors, logic under d_cosim | `signoff sim signoff/pasco.toml loop --corner tt,ss_hot,ff_cold -j 3 --out build/signoff/loopv1` on commit b28cb58 (the blocks and logic as here, the loop bench's figure code before its comments' last edit); the bench's script was edited while the run went on, so its figures were computed after the runs by a copy of the same figure code on the runs' waveforms and logs (build/exp/post.sh, not kept) |
+| Lock at every corner, `lock_corners` | tt 25.0 ppm; ss_hot 104.5 ppm (signed +104.5; the 25 cycles before -205 ppm; preset -3313 ppm); ff_cold: no figure, the main run stops with "Timestep too small" at 41.45 ns, one VCO period after the third fb edge, where the mux takes its first step (docs/notes/loop-first-run-second-fb-edge.md; pending) | at most 200 ppm | transistors | as above |
+| Lowest frequency, `range_low` (band 15 at the low end of the pump's own window at that corner and temperature) | 2.0746 GHz (ff_cold, -40 C; window 0.094 to 0.605 V); 1.60 to 2.07 GHz over the six points | at most 2.48 GHz | transistors | `signoff sim signoff/pasco.toml ring --corner C --at temp=T` at each corner and temperature end, on commit bd30e53 (the ring, bias, LDO and pump as here; the phase mux before its inputs' loads changed: CI's run of the bench measures them again) |
+| Highest frequency, `range_high` (band 0 at the high end of the window) | 3.852 GHz (ss_hot, 125 C; window 0.148 to 0.477 V); 3.85 to 6.37 GHz | at least 3.5 GHz | transistors | as above |
+| Band overlap, `band_overlap` (worst adjacent pair) | 10.84 % (ff_cold, 125 C); 10.8 to 28.9 % | at least 5 % | transistors | as above |
 | Presets of the loop bench: band, trim and vctrl where the ring runs at 3.2 GHz, and the gain there | tt band 6, trim 9, 0.3174 V, 2.318 GHz/V; ss_hot band 2, trim 8, 0.3155 V, 2.304 GHz/V; ff_cold band 9, trim 9, 0.2997 V, 2.233 GHz/V | (design input) | transistors | `RING_BANDS="5 6 7" RING_TSTEP=3e-12 signoff sim signoff/pasco.toml vco --corner tt` and the same at ss_hot (bands 2 to 4) and ff_cold (8 to 10, 2 ps), as `benches/loop_presets.txt` gives |
 | Loop bandwidth and peaking at the presets (pump 5.41, 5.48 and 5.80 uA; R and C at the corner's scale) | tt 3.70 MHz, 0.55 dB; ss_hot 4.65 MHz, 0.35 dB; ff_cold 3.11 MHz, 0.92 dB | 3 to 5 MHz, at most 1.5 dB | hand calculation of the linear third-order loop (spice/pasco_lpf.sp's equation) from the figures above; the rows `bandwidth` and `peaking` belong to the model and are pending | - |
 | Pump current at trim 9, vctrl 0.325 V, up / down (tt); its window; up/down mismatch at 0.325 V | 5.40 / 5.43 uA (ss_hot 5.90 / 5.94, ff_cold 5.79 / 5.82); window 0.101 to 0.586 V (ss_hot 0.133 to 0.506, ff_cold 0.081 to 0.643); -0.52 % (ss_hot -0.68, ff_cold -0.52) | - | transistors | `signoff sim signoff/pasco.toml pump --corner tt` (and ss_hot, ff_cold) |
@@ -73,7 +74,7 @@ logic acting under `d_cosim` (its preset start: the sequencer bypassed, the loop
 release), in fractional mode at N_F = 12 + 419430/2^19 = 12.79999924 (3.2 GHz; the fraction is
 not a multiple of 1/8), from the corner's preset band, trim and control voltage
 (`benches/loop_presets.txt`) with a 1 ns phase error, for 150 ns of settling and 100 measured
-reference cycles (benches/loop.sh). It takes about @@LOOP_MIN@@ minutes of one core (see the
+reference cycles (benches/loop.sh). It takes about 65 minutes of one core (see the
 cost below) and prints `freq_error_ppm` (the size of the error of the mean VCO frequency over
 the last 100 reference cycles against N_F x 250 MHz), the same error with its sign, the signed
 error over the 25 cycles before them, the start's phase error, the preset's error, the final
@@ -101,11 +102,14 @@ Icarus Verilog, g++, cmake and python3 (the trim table's and the parameter files
 |---|---|---|
 | One BSIM-CMG evaluation, per device and Newton iteration | 6 to 7 us on an idle machine, 10 to 14 us with four to six other runs on it; the loop has about 700 devices (phase mux 342, counter 115, ring 91, PFD 58, the kit's buffers at the edge 36, pump 27, bias 19, retiming flop 13, LDO 11, output buffer 8) | development runs, docs/notes/loop-timestep-cost.md |
 | Largest time step of the loop bench | 5 ps with trtol 7: its deck ran through at tt; 6 and 7 ps, and 4 ps with trtol 7, stopped with "Timestep too small" | development runs, docs/notes/loop-timestep-cost.md |
-@@LOOP_COST@@
-| The C++ model against the transistor loop | @@MODEL_RATIO@@ | @@MODEL_RUN@@ |
+| Closed loop, main run: simulated ns per wall minute | 10.1 ns/min at tt (584.6 ns in 57.9 minutes), 10.6 at ss_hot, side by side and beside four to eight other runs | `signoff sim signoff/pasco.toml loop --corner tt,ss_hot,ff_cold -j 3 --out build/signoff/loopv1` on commit b28cb58 (the blocks and logic as here, the loop bench's figure code before its comments' last edit); the bench's script was edited while the run went on, so its figures were computed after the runs by a copy of the same figure code on the runs' waveforms and logs (build/exp/post.sh, not kept) |
+| Closed loop at tt: steps per VCO cycle, Newton iterations per step | 63.9 (the 5 ps step is the bound: 1/(3.2 GHz x 5 ps) = 62.5), 4.34 | as above |
+| Closed loop, whole bench at one corner (operating point, a 36 ns first run, the 585 ns main run) | about 62 minutes at tt (the first two about 4) | as above |
+| CI (`.ci/run` on a clean clone, 8 cores), the last run before these blocks | 4954 s (83 minutes), verdict SIGNOFF OPEN: build and unit tests about 2 minutes, then the sign-off, whose longest path was the loop at tt (80 minutes) | CI, `.ci/run` on commit 1cb4942 on a clean clone (2026-12-19) |
+| The C++ model against the transistor loop | the model ran the loop bench's scenario (preset start, N_F 12.79999924, 1 ns phase error) for 20 us at 207.7 simulated us a wall second; the transistor loop at tt ran 10.1 ns a wall minute (0.168 ns a second): about 1.2 million times faster (the model on development parameters, `tests/cases/model/dev_params.txt`) | `build/cmake/model/pasco_model tests/cases/model/dev_params.txt tests/cases/model/preset_frac.txt t_end_us=20` (speed_us_per_s), against the loop run above |
 
-CI aims at 30 minutes; the loop bench alone takes over an hour of one core, since its cost is
-about 700 devices x 4.4 iterations x 117 000 steps. Device count and the run's length are the
+CI aims at 30 minutes; the loop bench alone takes about an hour of one core, since its cost is
+about 700 devices x 4.3 iterations x 117 000 steps. Device count and the run's length are the
 levers left (the phase mux's 342 devices first: its symmetric combiner came first); the step
 is bounded by the models.
 

@@ -63,10 +63,12 @@ VDD=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
 # frequency for the spacing row), estimated from the presets' 3.2 GHz points
 # (benches/loop_presets.txt) and the bands' spacing in the vco bench; the bench prints the
 # ring's period that it measured (tvco_ps_*). Another corner takes tt's.
+# The largest step: 3 ps, and 2 ps at ff_cold, where 3 ps stopped both runs of cases a and b
+# with "Timestep too small" at an edge of fb (20.8 and 27.5 ns; docs/notes/divider-ff-cold-step.md).
 case "${SIGNOFF_CORNER:-tt}" in
-  ss_hot)  BAND0=1; VCTRL0=0.38 ;;
-  ff_cold) BAND0=7; VCTRL0=0.31 ;;
-  *)       BAND0=4; VCTRL0=0.29 ;;
+  ss_hot)  BAND0=1; VCTRL0=0.38; TSTEP0=3e-12 ;;
+  ff_cold) BAND0=7; VCTRL0=0.31; TSTEP0=2e-12 ;;
+  *)       BAND0=4; VCTRL0=0.29; TSTEP0=3e-12 ;;
 esac
 BAND=${DIVIDER_BAND:-$BAND0}
 VCTRL=${DIVIDER_VCTRL:-$VCTRL0}
@@ -75,7 +77,7 @@ CASES=${DIVIDER_CASES:-a b c d}
 # bench after 30 (docs/notes/divider-bench-runs.md); DIVIDER_JOBS bounds the runs at once, and
 # with DIVIDER_CASES a subset of the cases runs.
 JOBS=${DIVIDER_JOBS:-$(wc -w <<< "$CASES")}
-TSTEP=${DIVIDER_TSTEP:-3e-12}
+TSTEP=${DIVIDER_TSTEP:-$TSTEP0}
 NMEAS=${DIVIDER_NMEAS:-16}
 TRST=3e-9
 

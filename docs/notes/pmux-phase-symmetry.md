@@ -15,6 +15,15 @@ no other phase had.
 
 Fix: eight identical tri-state inverters onto one node (enable devices next to it), so every
 phase drives ck through the same devices in the same places and sees the same seven idle
-branches; a dummy of pasco_outbuf's first stage on each of p1..p7. The figures after the fix
-are in spice/pasco_pmux.sp, from `signoff sim signoff/pasco.toml divider --corner tt` and
-`--corner ss_hot`.
+branches; a dummy of pasco_outbuf's first stage on each of p1..p7. After the fix the same bench
+and case read 0.76 ps rms at tt and 1.13 ps at ss_hot (`signoff sim signoff/pasco.toml divider
+--corner tt`, `--corner ss_hot`; spice/pasco_pmux.sp has the rest), and 0.55 ps at ff_cold
+(3.56 GHz, at a largest step of 2 ps: benches/divider.sh with signoff's ff_cold header and cell
+netlist, run outside signoff; case b through `signoff sim signoff/pasco.toml divider --corner
+ff_cold` read 0.51 ps).
+
+Left: six of the eight steps are within 0.45 ps of Tvco/8, but p0 still reaches ck about
+1.5 ps (tt) later than the other phases. The dummies do not copy two things of pasco_outbuf:
+the wire load of its input port (one more {cwire} on p0's net) and the second stage that its
+first stage drives. Which of them it is has not been simulated yet. Mismatch is not in these
+figures (the specification's row is for the mismatch bench, not built).

@@ -25,5 +25,10 @@ ff_cold` read 0.51 ps).
 Left: six of the eight steps are within 0.45 ps of Tvco/8, but p0 still reaches ck about
 1.5 ps (tt) later than the other phases. The dummies do not copy two things of pasco_outbuf:
 the wire load of its input port (one more {cwire} on p0's net) and the second stage that its
-first stage drives. Which of them it is has not been simulated yet. Mismatch is not in these
-figures (the specification's row is for the mismatch bench, not built).
+first stage drives. A development run of the divider bench's case-a deck at tt (ngspice on that
+deck with a changed copy of pasco_pmux.sp; the copies are not kept, and spice/ was not changed)
+tried both: one {cwire} more on each dummy's input net read 0.049 ps rms (largest step
+0.098 ps); with a 4/4-fin inverter behind each dummy as well, 0.079 ps. So the wire load is the
+whole of it, and the next change to pasco_pmux is seven capacitors, `Cw_dmi<k> p<k> vss {cwire}`
+for k = 1..7 (no devices), measured again with the bench at the three corners. Mismatch is not
+in these figures (the specification's row is for the mismatch bench, not built).

@@ -56,7 +56,7 @@ not results and are not given here.
 | PFD shortest up / dn pulse at zero error (reset delay), tt | 70.8 / 71.3 ps (48.4 ps at ff_cold, 107.5 ps at ss_hot), with the pump's earlier cut; no dead zone | - | transistors | `signoff sim signoff/pasco.toml pump --corner tt,ss_hot,ff_cold -j 2` on the pump's earlier cut (spice/pasco_pfd.sp) |
 | LDO output, start-up (with the bias's fast start), rejection at 1 / 10 / 25 / 100 MHz, bias included | tt 0.551 V, 46.7 ns, -35.8 / -46.7 / -49.9 / -52.9 dB; ss_hot 65.8 ns, -30.0 / -33.3 / -37.4 / -46.7 dB; ff_cold 29.0 ns, -34.1 / -50.0 / -46.2 / -43.6 dB | - | transistors | `signoff sim signoff/pasco.toml ldo --corner tt` (and ss_hot, ff_cold) |
 | Supply-induced jitter for 10 mV pp at 25 MHz, an estimate from the rejection at 25 MHz and the ring's gain to vreg (6.52 GHz/V, band 6, tt), not a simulation of jitter | 0.38 ps pp at tt, 2.1 at ss_hot, 0.73 at ff_cold | at most 15 ps pp (row `supply_jitter`, whose bench is not built: pending) | hand calculation from transistor figures | the ldo runs above and `benches/dev/ring_vreg_gain.sh` |
-| Systematic spacing of the eight phases at ck (rms of the eight steps' errors against Tvco/8), ring at about 3.5 GHz, no mismatch | tt 0.76 ps, ss_hot 1.13 ps (5.15 and 6.42 ps before the mux's combiner was made symmetric) | the row `phase_spacing` (3 ps rms with mismatch) is pending: its bench is not built | transistors, logic under d_cosim | `signoff sim signoff/pasco.toml divider --corner tt` (and ss_hot) |
+| Systematic spacing of the eight phases at ck (rms of the eight steps' errors against Tvco/8), ring at about 3.5 GHz, no mismatch | tt 0.76 ps, ss_hot 1.13 ps, ff_cold 0.55 ps (5.15 and 6.42 ps at tt and ss_hot before the mux's combiner was made symmetric); what is left is p0, about 1.5 ps late at tt: the output buffer's input carries one more wire load than the dummies of its first stage on p1..p7 (a development run with that load on the dummies gave 0.049 ps; not in the netlist yet, docs/notes/pmux-phase-symmetry.md) | the row `phase_spacing` (3 ps rms with mismatch) is pending: its bench is not built | transistors, logic under d_cosim | `signoff sim signoff/pasco.toml divider --corner tt` (and ss_hot; ff_cold at 2 ps, cases a and d outside signoff with its header and netlist) |
 | Divider ratio error against K/8, cases 12.375 / 10.875 (tt); a case with the MASH acting | -0.43 / -0.21 ppm (ss_hot 2.91 / 3.03); MASH case: every division equals the reference MASH's (0 mismatches in 24 at tt and ss_hot); shortest ck pulse 132.8 ps (no glitch); clkout rise 17.1 ps into 50 fF (28.9 at ss_hot) | - | transistors, logic under d_cosim | as above |
 | MASH: period from its odd seed, mean, range | 2^17 for each of 20 fractions tried, the mean exact; -3..+4 | - | logic (Verilator) | `make check` |
 | Sequencer: cold start from the release to the loop's closing; a band search that cannot succeed | 2625 reference cycles (10.5 us); ends in calibration failure after 2616 cycles (bound 2618), the loop held open | - | logic (Verilator) | `make check` |

@@ -1,0 +1,397 @@
+#!/bin/bash
+# Bench `model`: the loop model at one corner, from block decks run here at the same corner.
+#   signoff sim signoff/pasco.toml model --corner tt      (also ss_hot, ff_cold)
+# Benches share no results and write no cache: each run simulates every block it uses, writes
+# the model's parameter file (model_params.txt in the run folder) and runs
+# build/cmake/model/pasco_model on it. Stages, in order, each in its own folder of the run:
+#   pump/     benches/pump.sh's decks (pasco_bias, pasco_pfd, pasco_cp, pasco_lpf; PUMP_TRIM = 6):
+#             up and down current at 0.325 V for every trim, trim 6 at 0.15 and 0.50 V, each
+#             trim's window, leakage, the hold's level, the PFD's shortest up and dn pulses and
+#             the charge a cycle at zero phase error at 0.15, 0.325 and 0.50 V
+#   ldo/      benches/ldo.sh's decks (pasco_bias loaded by pasco_cp, pasco_ldo, the real ring as
+#             its load): vreg, its start from en (the sequencer's 128 ns fast start), the supply
+#             rejection at 1, 10 and 100 MHz
+#   ring/     every band at vctrl 0.15, 0.25, 0.325, 0.40 and 0.50 V (the model's table) in one
+#             transient (benches/lib/ring_sweep.sh with benches/model_ring.sp): pasco_bias,
+#             pasco_ldo and pasco_vco from {vdd}, p0 into pasco_outbuf and 50 fF, and every phase
+#             loaded by the phase mux's first stage (its level-restoring inverter, whose own
+#             fan-out is one 8-fin inverter) in place of the whole mux: 161 devices against 461.
+#             At tt that load gave band 6 at 0.15 and 0.50 V within 0.05 % of the bench `vco`'s
+#             deck with the whole mux (2.8441 / 3.5170 against 2.8436 / 3.5155 GHz, the same
+#             blocks). The pump's window at each trim is printed by the pump stage; the table's
+#             points are the model's fixed keys, and the window's ends are the model's cp_window
+#             keys, not a table point.
+#   op/       the supply chain's operating point at the band and vctrl where the ring runs at
+#             3.5 GHz (from ring/: the band whose crossing lies nearest 0.325 V)
+#   kvreg/    from that point: vreg moved by -10 and +10 mV through the LDO's own reference input
+#             (a source Vkick between the bias's vref and the LDO's, 0 V at the operating point),
+#             ring loaded as in ring/, 10 ns a level, p0's frequency and vreg's mean over the
+#             last 4 ns: the ring's gain to vreg
+#   divider/  from that point: pasco_pmux -> pasco_counter (n = 9) -> pasco_retime behind the
+#             ring, pasco_outbuf on p0, sel stepped 0..7 by levels through kit buffers (no
+#             logic): the mean delay from phase k's edge to ck, each phase's error at ck against
+#             k/8 of the ring's period (mean removed), ck to tc, ck to fb
+# Noise: no .noise of the pump or the ring and no impulse sensitivity function is run yet. The
+# parameter file's noise keys carry the development file's values, marked "not measured"; no
+# figure that rests on them is printed: no rj_ps (the row random_jitter stays pending), and no
+# ref_spur_dbc or ppr_db (they need C++ spectrum code with known-answer tests in measure/, which
+# does not exist yet).
+# Figures, one `name = number` line each (figures of the rows first):
+#   bw_mhz, peaking_db   six lines each, M = 9 to 14 in order: the model's linearised run
+#                 (bw_m<M>_run_mhz, peaking_m<M>_run_db) after a cold start through the
+#                 sequencer's band search and trim (benches/model_bandwidth.txt; M = 9 runs at
+#                 N_F = 9.95, the bottom of the ratio's span); beside them bw_m<M>_band, _trim,
+#                 _vctrl_v, _icp_ua, _kvco_ghz_per_v, and the small-signal equations' bw_m<M>_eq_mhz,
+#                 peaking_m<M>_eq_db, pm_m<M>_eq_deg
+#   spread_depth_pct   two lines, 2.48 GHz (N_F = 9.95: m = 9, f = 498074, its spread reaching
+#                 down to 2.475 GHz) then 3.5 GHz (N_F = 14): spread mode from a cold start, 80 us,
+#                 over the last triangle (spread_<g>_mean_error_ppm beside it)
+#   cold_lock_us  two lines, the same two ratios in fractional mode: reset to the logic's lock
+#                 through the LDO's start, the band search and the trim (benches/model_cold.txt,
+#                 25 us); cold_<g>_band, _trim, _vctrl_v, _freq_error_ppm, _cal_fail beside it
+#   model_us_per_s  the model's speed, the slowest of its four transient runs
+#   band_3p5ghz, vctrl_3p5ghz_v, kvreg_*, div_*   the op, kvreg and divider stages' figures
+#   bench_minutes   the bench's wall time
+# Cost (wall minutes a corner, one ngspice at a time): COST-PLACEHOLDER
+# Development: MODEL_STAGES (a list of pump ldo ring op kvreg divider params model) runs only
+# those stages in an existing folder; signoff empties the folder, so through signoff every
+# stage runs.
+# The script stops with a non-zero exit when a deck fails, a figure is missing (the parameter
+# file must be whole) or the model fails; a scenario without its figure exits 1 after printing
+# the others.
+set -euo pipefail
+. benches/lib/spice.sh
+. benches/lib/ring_sweep.sh
+need_signoff_env
+need_kit_cells
+ROOT=$(pwd)
+D=$SIGNOFF_DIR
+VDD=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
+MEAS="$ROOT/build/cmake/measure/pasco_measure"
+MODEL="$ROOT/build/cmake/model/pasco_model"
+[ -x "$MEAS" ] || { echo "model: $MEAS is missing (make build)" >&2; exit 3; }
+[ -x "$MODEL" ] || { echo "model: $MODEL is missing (make build)" >&2; exit 3; }
+STAGES=${MODEL_STAGES:-pump ldo ring op kvreg divider params model}
+T_START=$(date +%s)
+stage_done() { echo "model: stage $1 took $(( $(date +%s) - T_STAGE )) s" >&2; T_STAGE=$(date +%s); }
+has() { [[ " $STAGES " == *" $1 "* ]]; }
+T_STAGE=$T_START
+
+# fig FILE NAME: the number of the line "NAME = number" in FILE (one only), or stop
+fig() {
+  local v n
+  need_file "$1" "a stage's figures"
+  n=$(grep -c -E "^$2 = " "$1" || true)
+  [ "$n" = 1 ] || { echo "model: $n lines of $2 in $1 (one wanted)" >&2; exit 7; }
+  v=$(sed -n "s/^$2 = *//p" "$1")
+  [[ "$v" =~ ^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$ ]] || { echo "model: $2 in $1 is not a number: $v" >&2; exit 7; }
+  echo "$v"
+}
+num() { awk "BEGIN { printf \"%.6g\", $1 }"; }
+# fill TEMPLATE OUT KEY=VALUE...: the template with every @KEY@ replaced; none may be left
+fill() {
+  local tpl=$1 out=$2; shift 2
+  cp "$ROOT/benches/$tpl" "$out"
+  local kv
+  for kv in "$@"; do K="@${kv%%=*}@" V="${kv#*=}" perl -0pi -e 's/\Q$ENV{K}\E/$ENV{V}/g' "$out"; done
+  ! grep -q '@[A-Z0-9]*@' "$out" || { echo "model: unfilled placeholder in $out" >&2; exit 3; }
+}
+# edges DAT COL LEVEL FROM TO: the rising edges' times (s) in [FROM, TO], one a line
+edges() {
+  local first
+  first=$("$MEAS" first "$1" --col "$2" --level "$3" --hyst 0.05 --from "$4" --to "$5" | sed -n 's/^first_edge_s = //p')
+  [ -n "$first" ] || { echo "model: no edge of $2 in $1 from $4 to $5" >&2; exit 8; }
+  { echo "$first"; "$MEAS" periods "$1" --col "$2" --level "$3" --hyst 0.05 --from "$4" --to "$5"; } \
+    | awk 'NR == 1 { t = $1; print t; next } { t += $1; printf "%.12e\n", t }'
+}
+
+mkdir -p "$D/pump" "$D/ldo" "$D/ring" "$D/op" "$D/kvreg" "$D/divider"
+
+# ---- 1. pump and PFD: the pump bench's decks at trim 6
+if has pump; then
+  SIGNOFF_DIR="$D/pump" PUMP_TRIM=6 bash benches/pump.sh > "$D/pump/figures.txt"
+  stage_done pump
+fi
+# ---- 2. LDO: the ldo bench's decks
+if has ldo; then
+  SIGNOFF_DIR="$D/ldo" bash benches/ldo.sh > "$D/ldo/figures.txt"
+  stage_done ldo
+fi
+# ---- 3. every band at five control voltages, the phases loaded by the mux's first stage
+if has ring; then
+  ( SIGNOFF_DIR="$D/ring" RING_DECK="$ROOT/benches/model_ring.sp" RING_BANDS="" \
+      ring_sweep_run "0.15 0.25 0.325 0.40 0.50" )
+  stage_done ring
+fi
+need_file "$D/ring/ring_freq.txt" "the band table"
+# the band and vctrl at which the ring runs at 3.5 GHz: of the bands that reach it inside
+# 0.15 to 0.50 V, the one whose crossing lies nearest 0.325 V (straight lines between points)
+read -r B35 V35 < <(awk '
+  { f[$1 "," $2 + 0] = $3 / 1e9 }
+  END {
+    n = split("0.15 0.25 0.325 0.4 0.5", V, " "); t = 3.5; best = -1
+    for (b = 0; b < 16; b++)
+      for (k = 1; k < n; k++) {
+        if (!((b "," V[k]) in f) || !((b "," V[k + 1]) in f)) { print "model: band " b " incomplete" > "/dev/stderr"; exit 9 }
+        fa = f[b "," V[k]]; fb = f[b "," V[k + 1]]
+        if ((fa - t) * (fb - t) <= 0 && fa != fb) {
+          x = V[k] + (V[k + 1] - V[k]) * (t - fa) / (fb - fa); d = x - 0.325; if (d < 0) d = -d
+          if (best < 0 || d < bd) { best = b; bd = d; bx = x }
+        }
+      }
+    if (best < 0) { print "model: no band reaches 3.5 GHz inside 0.15 to 0.50 V" > "/dev/stderr"; exit 9 }
+    printf "%d %.4f\n", best, bx
+  }' "$D/ring/ring_freq.txt")
+[ -n "${B35:-}" ] || { echo "model: no band for 3.5 GHz" >&2; exit 9; }
+BITS=(B0=$(( B35 & 1 )) B1=$(( (B35 >> 1) & 1 )) B2=$(( (B35 >> 2) & 1 )) B3=$(( (B35 >> 3) & 1 )))
+common=(HEADER="$SIGNOFF_HEADER" NETLIST="$SIGNOFF_NETLIST" KIT="$KIT" VCTRL="$V35" "${BITS[@]}")
+
+# ---- 4. the supply chain's operating point at that band, the ring started from it
+if has op; then
+  ( cd "$D/op"
+    fill model_op.sp model_op.sp "${common[@]}"
+    spice_run model_op.sp model_op.log
+    ! grep -i 'failed' model_op.log | grep -v -i 'unrecognized parameter' | grep -q . \
+      || { echo "model: a step toward the operating point failed (op/model_op.log)" >&2; exit 5; }
+    grep -q '^pasco_op_done = 1' model_op.log || { echo "model: no operating point (op/model_op.log)" >&2; exit 6; }
+    need_file model_op.ic "the operating point's node file"
+    q0=$(awk -v v="$VDD" 'BEGIN { printf "%.4g", 0.8 * v }')
+    sed -e '/^\*/d' -e "s/^\.ic v(xvco\.q0) = .*/.ic v(xvco.q0) = $q0/" \
+        -e 's/^\.ic v(xvco\.q4) = .*/.ic v(xvco.q4) = 0/' model_op.ic > model_ic.inc
+    grep -q "xvco\.q0) = $q0" model_ic.inc || { echo "model: no ring node q0 in model_op.ic" >&2; exit 6; } )
+  stage_done op
+fi
+IC="$D/op/model_ic.inc"
+
+# ---- 5. the ring's gain to vreg: vreg moved by +-KICK through the LDO's own reference
+KICK=0.01; KSEG=10e-9; KMEAS=4e-9
+if has kvreg; then
+  ( cd "$D/kvreg"
+    need_file "$IC" "the operating point's initial conditions"
+    tstop=$(num "3 * $KSEG")
+    pwl=$(awk -v s="$KSEG" -v k="$KICK" 'BEGIN { printf "0 0 %.6e 0 %.6e %g %.6e %g %.6e %g %.6e %g", s, s + 20e-12, -k, 2 * s, -k, 2 * s + 20e-12, k, 3 * s, k }')
+    fill model_kvreg.sp model_kvreg.sp "${common[@]}" IC="$IC" KICK="$KICK" TSEG="$KSEG" TMEAS="$KMEAS" \
+         KICKPWL="$pwl" TSTEP=2e-12 TSTOP="$tstop"
+    spice_run model_kvreg.sp model_kvreg.log "$tstop"
+    need_file model_kvreg.dat "the kvreg deck's waveform"
+    : > kvreg.txt
+    for j in 0 1 2; do
+      a=$(num "($j + 1) * $KSEG - $KMEAS"); b=$(num "($j + 1) * $KSEG")
+      vr=$(awk -v a="$a" -v b="$b" 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(vreg)") c = i; next }
+            $1 >= a && $1 <= b { if (n) { s += (pv + $c) / 2 * ($1 - pt); w += $1 - pt }; pt = $1; pv = $c; n++ }
+            END { if (w > 0) printf "%.8g", s / w }' model_kvreg.dat)
+      [ -n "$vr" ] || { echo "model: no vreg in the kvreg deck's segment $j" >&2; exit 8; }
+      out=$("$MEAS" freq model_kvreg.dat --col 'v(p0)' --level "$(num "$vr / 2")" --hyst 0.05 --from "$a" --to "$b")
+      f=$(echo "$out" | sed -n 's/^freq_hz = *//p'); n=$(echo "$out" | sed -n 's/^edges = *//p')
+      [ -n "$f" ] && [ "${n:-0}" -ge 5 ] || { echo "model: kvreg segment $j: $n edges" >&2; exit 8; }
+      echo "$j $vr $f" >> kvreg.txt
+    done
+    awk '{ v[$1] = $2; f[$1] = $3 }
+      END { dv = v[2] - v[1]
+            if (dv < 0.004) { print "model: the kick moved vreg by " dv " V only" > "/dev/stderr"; exit 9 }
+            k = (f[2] - f[1]) / dv / 1e9
+            printf "kvreg_ghz_per_v = %.5g\nkvreg_dvreg_mv = %.4g\nkvreg_f0_ghz = %.5g\nkvreg_vreg0_v = %.5g\n", k, 1e3 * dv, f[0] / 1e9, v[0]
+            printf "kvreg_lin_pct = %.3g\n", 100 * ((f[0] - f[1]) / (v[0] - v[1]) / 1e9 - k) / k }' kvreg.txt > figures.txt )
+  stage_done kvreg
+fi
+
+# ---- 6. the divider: delays and the phase spacing at ck, at the 3.5 GHz band
+if has divider; then
+  ( cd "$D/divider"
+    need_file "$IC" "the operating point's initial conditions"
+    # the ring's period there, from the band table (the bench measures it below)
+    tv=$(awk -v b="$B35" -v x="$V35" '$1 == b { V[++n] = $2; F[n] = $3 }
+         END { for (k = 1; k < n; k++) if ((V[k] - x) * (V[k + 1] - x) <= 0) { f = F[k] + (F[k + 1] - F[k]) * (x - V[k]) / (V[k + 1] - V[k]); printf "%.6e", 1 / f; exit } }' "$D/ring/ring_freq.txt")
+    [ -n "$tv" ] || { echo "model: no ring period at band $B35, $V35 V" >&2; exit 9; }
+    trst=3e-9
+    tseg=$(num "2 * 9.125 * $tv")
+    t1=$(num "$trst + 10 * $tv")      # the first segment's start: one division after the release
+    tstop=$(num "$t1 + 8 * $tseg")
+    spwl() { awk -v bit="$1" -v t1="$t1" -v s="$tseg" -v v="$VDD" 'BEGIN {
+      printf "0 0"; last = 0
+      for (j = 0; j < 8; j++) { l = int(j / 2 ^ bit) % 2 * v; t = t1 + j * s
+        if (l != last) { printf " %.6e %g %.6e %g", t, last, t + 20e-12, l; last = l } }
+      printf " %.6e %g", t1 + 8 * s, last }'; }
+    fill model_divider.sp model_divider.sp "${common[@]}" IC="$IC" TRST="$trst" TRST2="$(num "$trst + 20e-12")" \
+         TSEG="$tseg" S0="$(spwl 0)" S1="$(spwl 1)" S2="$(spwl 2)" TSTEP="${MODEL_DIV_TSTEP:-3e-12}" TSTOP="$tstop"
+    spice_run model_divider.sp model_divider.log "$tstop"
+    dat=model_divider.dat
+    need_file "$dat" "the divider deck's waveform"
+    vreg=$(log_value model_divider.log vreg_v)
+    half=$(num "$VDD / 2")
+    edges "$dat" 'v(p0)' "$(num "$vreg / 2")" "$trst" "$tstop" > p0.txt
+    edges "$dat" 'v(ck)' "$half" "$trst" "$tstop" > ck.txt
+    edges "$dat" 'v(tc)' "$half" "$t1" "$tstop" > tc.txt
+    edges "$dat" 'v(fb)' "$half" "$t1" "$tstop" > fb.txt
+    awk -v t1="$t1" -v s="$tseg" '
+      FNR == 1 { f++ }
+      f == 1 { p[++np] = $1 } f == 2 { c[++nc] = $1 } f == 3 { tc[++nt] = $1 } f == 4 { fb[++nf] = $1 }
+      function prev(A, n, t,   i) { for (i = n; i >= 1; i--) if (A[i] < t) return A[i]; return "" }
+      END {
+        # the ring period: p0 over the whole segmented span
+        k = 0; for (i = 1; i <= np; i++) if (p[i] >= t1) { if (!k) a = p[i]; b = p[i]; k++ }
+        if (k < 20) { print "model: too few p0 edges" > "/dev/stderr"; exit 9 }
+        T = (b - a) / (k - 1)
+        sum = 0
+        for (j = 0; j < 8; j++) {
+          lo = t1 + (j + 0.6) * s; hi = t1 + (j + 1) * s; m = 0; xs = 0; xmin = 1; xmax = -1
+          for (i = 1; i <= nc; i++) if (c[i] >= lo && c[i] <= hi) {
+            q = prev(p, np, c[i]); if (q == "") continue
+            x = c[i] - q - j * T / 8
+            while (x >= T / 2) x -= T; while (x < -T / 2) x += T
+            xs += x; m++; if (x < xmin) xmin = x; if (x > xmax) xmax = x
+          }
+          if (m < 3) { print "model: segment " j " (sel " j ") has " m " ck edges" > "/dev/stderr"; exit 9 }
+          if (xmax - xmin > T / 16) { print "model: ck edges of segment " j " spread by " (xmax - xmin) * 1e12 " ps: the pointer was not settled" > "/dev/stderr"; exit 9 }
+          X[j] = xs / m; sum += X[j]
+        }
+        md = sum / 8; r = 0
+        printf "div_mux_delay_ps = %.4g\n", md * 1e12
+        for (j = 0; j < 8; j++) { printf "div_phase_err_p%d_ps = %.4g\n", j, (X[j] - md) * 1e12; r += (X[j] - md) ^ 2 }
+        printf "div_spacing_rms_ps = %.4g\n", sqrt(r / 8) * 1e12
+        printf "div_phase_err_ghz = %.5g\n", 1 / T / 1e9
+        # ck to tc and ck to fb: each rising edge against the last ck rise before it
+        for (i = 1; i <= nt; i++) { q = prev(c, nc, tc[i]); if (q != "") { st += tc[i] - q; ns++ } }
+        for (i = 1; i <= nf; i++) { q = prev(c, nc, fb[i]); if (q != "") { sf += fb[i] - q; nn++ } }
+        if (ns < 5 || nn < 5) { print "model: too few tc or fb edges (" ns ", " nn ")" > "/dev/stderr"; exit 9 }
+        printf "div_counter_delay_ps = %.4g\ndiv_retime_delay_ps = %.4g\n", st / ns * 1e12, sf / nn * 1e12
+        printf "div_tc_edges = %d\ndiv_fb_edges = %d\n", ns, nn
+      }' p0.txt ck.txt tc.txt fb.txt > figures.txt
+    echo "div_vreg_v = $vreg" >> figures.txt )
+  stage_done divider
+fi
+echo "band_3p5ghz = $B35"
+echo "vctrl_3p5ghz_v = $V35"
+cat "$D/kvreg/figures.txt" "$D/divider/figures.txt"
+
+# ---- 7. the parameter file: every key from this run's decks but the noise's
+P="$D/model_params.txt"
+if has params; then
+  PF="$D/pump/figures.txt"; LF="$D/ldo/figures.txt"; KF="$D/kvreg/figures.txt"; DF="$D/divider/figures.txt"
+  # the filter's values at this corner: pasco_lpf's .param line, times rscale and cscale
+  lpf=$(sed -n 's/^\.include "\(.*\/pasco_lpf\.sp\)"$/\1/p' "$SIGNOFF_NETLIST" | head -n 1)
+  need_file "$lpf" "pasco_lpf's netlist (from the cell netlist)"
+  read -r R1 C1 C2 < <(awk -v rs="${SIGNOFF_RSCALE:?}" -v cs="${SIGNOFF_CSCALE:?}" '
+    function val(x,   m, u) { u = tolower(x); m = 1
+      if (u ~ /meg$/) { m = 1e6; sub(/meg$/, "", u) } else if (u ~ /k$/) { m = 1e3; sub(/k$/, "", u) }
+      else if (u ~ /p$/) { m = 1e-12; sub(/p$/, "", u) } else if (u ~ /f$/) { m = 1e-15; sub(/f$/, "", u) }
+      else if (u ~ /n$/) { m = 1e-9; sub(/n$/, "", u) }
+      if (u !~ /^[0-9.]+(e[-+]?[0-9]+)?$/) return "bad"; return u * m }
+    tolower($1) == ".param" { for (i = 2; i <= NF; i++) { split($i, kv, "="); v[kv[1]] = val(kv[2]) } }
+    END { if (!("r1" in v) || !("c1" in v) || !("c2" in v) || v["r1"] == "bad" || v["c1"] == "bad" || v["c2"] == "bad") exit 1
+          printf "%.6g %.6g %.6g\n", v["r1"] * rs / 1e3, v["c1"] * cs * 1e12, v["c2"] * cs * 1e12 }' "$lpf") \
+    || { echo "model: no r1, c1, c2 in $lpf" >&2; exit 7; }
+  [ -n "${R1:-}" ] || { echo "model: no filter values from $lpf" >&2; exit 7; }
+  # the pump's window: the part that trims 0, 6 and 15 share (the sequencer's trim may be any)
+  wlo=$(awk -v a="$(fig "$PF" window_lo_t0_v)" -v b="$(fig "$PF" window_lo_v)" -v c="$(fig "$PF" window_lo_t15_v)" \
+        'BEGIN { m = a; if (b > m) m = b; if (c > m) m = c; print m }')
+  whi=$(awk -v a="$(fig "$PF" window_hi_t0_v)" -v b="$(fig "$PF" window_hi_v)" -v c="$(fig "$PF" window_hi_t15_v)" \
+        'BEGIN { m = a; if (b < m) m = b; if (c < m) m = c; print m }')
+  {
+    echo "# Generated by benches/model.sh (bench model) at corner ${SIGNOFF_CORNER:-?}, ${SIGNOFF_TEMP:-?} C, vdd $VDD V,"
+    echo "# rscale ${SIGNOFF_RSCALE} and cscale ${SIGNOFF_CSCALE}: every figure from this run's decks (the"
+    echo "# folders beside this file) but the noise keys at the end, which no deck measures yet."
+    echo "ref_freq_mhz = 250                # the specification's reference"
+    echo "vdd_v = $VDD"
+    echo "lpf_r1_kohm = $R1                 # pasco_lpf at this corner's rscale and cscale"
+    echo "lpf_c1_pf = $C1"
+    echo "lpf_c2_pf = $C2"
+    echo "# PFD and pump: benches/pump.sh's decks at trim 6 (pump/)"
+    echo "pfd_up_min_ps = $(fig "$PF" pfd_up_pulse_ps)"
+    echo "pfd_dn_min_ps = $(fig "$PF" pfd_dn_pulse_ps)"
+    for t in 0 6 15; do
+      echo "cp_up_trim${t}_ua = $(fig "$PF" icp_op_up_t${t}_ua)"
+      echo "cp_dn_trim${t}_ua = $(fig "$PF" icp_op_dn_t${t}_ua)"
+    done
+    echo "cp_up_trim6_v0p15_ua = $(fig "$PF" icp_up_ua_0p15)"
+    echo "cp_dn_trim6_v0p15_ua = $(fig "$PF" icp_dn_ua_0p15)"
+    echo "cp_up_trim6_v0p5_ua = $(fig "$PF" icp_up_ua_0p50)"
+    echo "cp_dn_trim6_v0p5_ua = $(fig "$PF" icp_dn_ua_0p50)"
+    echo "cp_window_lo_v = $wlo             # shared by trims 0, 6 and 15"
+    echo "cp_window_hi_v = $whi"
+    echo "cp_leak_na = $(fig "$PF" leak_na)"
+    echo "cp_q0_v0p15_fc = $(fig "$PF" q_zero_pe_0p15_fc)"
+    echo "cp_q0_v0p325_fc = $(fig "$PF" q_zero_pe_fc)"
+    echo "cp_q0_v0p5_fc = $(fig "$PF" q_zero_pe_0p50_fc)"
+    echo "cp_vchold_v = $(fig "$PF" hold_v_idle)             # the hold on, pump idle"
+    echo "# LDO: benches/ldo.sh's decks (ldo/)"
+    echo "ldo_vreg_v = $(fig "$LF" vreg_v)"
+    echo "ldo_start_ns = $(fig "$LF" start_ns)"
+    echo "ldo_psrr_1mhz_db = $(fig "$LF" psrr_1mhz_db)"
+    echo "ldo_psrr_10mhz_db = $(fig "$LF" psrr_10mhz_db)"
+    echo "ldo_psrr_100mhz_db = $(fig "$LF" psrr_100mhz_db)"
+    echo "# Ring: benches/model_ring.sp (ring/), kvreg deck (kvreg/)"
+    echo "vco_table_vreg_v = $(cat "$D/ring/ring_vreg.txt")"
+    echo "vco_kvreg_ghz_per_v = $(fig "$KF" kvreg_ghz_per_v)"
+    awk '{ f[$1 "," $2 + 0] = $3 / 1e9 }
+      END { n = split("0.15 0.25 0.325 0.4 0.5", V, " "); split("0p15 0p25 0p325 0p4 0p5", N, " ")
+            for (b = 0; b < 16; b++) for (k = 1; k <= n; k++) {
+              if (!((b "," V[k]) in f)) { print "model: band " b " at " V[k] " V is missing" > "/dev/stderr"; exit 9 }
+              printf "vco_f_b%d_%s_ghz = %.6g\n", b, N[k], f[b "," V[k]] } }' "$D/ring/ring_freq.txt"
+    echo "# Divider: benches/model_divider.sp (divider/), at band $B35, vctrl $V35 V"
+    for k in mux_delay counter_delay retime_delay; do echo "div_${k}_ps = $(fig "$DF" div_${k}_ps)"; done
+    echo "div_phase_err_ghz = $(fig "$DF" div_phase_err_ghz)"
+    for k in 0 1 2 3 4 5 6 7; do echo "div_phase_err_p${k}_ps = $(fig "$DF" div_phase_err_p${k}_ps)"; done
+    echo "# Noise: NOT MEASURED. No .noise of the pump or the ring and no impulse sensitivity function"
+    echo "# run in this bench yet: the values below are the development file's"
+    echo "# (tests/cases/model/dev_params.sh), so that the parameter file is whole. No figure that rests"
+    echo "# on them is printed (no rj_ps; the row random_jitter stays pending)."
+    for k in ref_jitter_fs_rms cp_noise_pa_rthz vco_noise_nodes vco_noise_in_pa2_per_hz \
+             vco_noise_flicker_corner_mhz vco_isf_eff_rms vco_isf_eff_dc vco_qmax_fc; do
+      v=$(sed -n "s/^$k = *\([-+0-9.eE]*\).*/\1/p" "$ROOT/tests/cases/model/dev_params.txt")
+      [ -n "$v" ] || { echo "model: no development value of $k" >&2; exit 7; }
+      echo "$k = $v          # not measured"
+    done
+  } > "$P.tmp"
+  mv "$P.tmp" "$P"
+  stage_done params
+fi
+need_file "$P" "the model's parameter file"
+
+# ---- 8. the model's scenarios
+if has model; then
+  fail=0
+  mrun() { # OUT SCENARIO KEY=VALUE...: one model run; its status is kept, not fatal here
+    local out=$1; shift
+    local rc=0
+    "$MODEL" "$P" "$@" > "$D/$out.txt" 2> "$D/$out.err" || rc=$?
+    [ "$rc" = 0 ] || { echo "model: pasco_model $* exited with $rc ($D/$out.err):" >&2; tail -n 5 "$D/$out.err" >&2; fail=1; }
+    [ "$rc" -le 1 ] || { echo "model: pasco_model failed: no figures from it" >&2; exit 10; }
+  }
+  mval() { sed -n "s/^$2 = *//p" "$D/$1.txt" | head -n 1; }
+  isnum() { [[ "$1" =~ ^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$ ]]; }
+  mrun bandwidth "$ROOT/benches/model_bandwidth.txt"
+  for m in 9 10 11 12 13 14; do
+    bw=$(mval bandwidth "bw_m${m}_run_mhz"); pk=$(mval bandwidth "peaking_m${m}_run_db")
+    band=$(mval bandwidth "bw_m${m}_band"); trim=$(mval bandwidth "bw_m${m}_trim")
+    if isnum "$bw" && isnum "$pk"; then
+      echo "bw_mhz = $bw"; echo "peaking_db = $pk"
+    else
+      echo "model: no bandwidth or peaking at M = $m ($bw, $pk)" >&2; fail=1
+    fi
+    for k in band trim vctrl_v icp_ua kvco_ghz_per_v eq_mhz; do
+      v=$(mval bandwidth "bw_m${m}_$k"); isnum "$v" && echo "bw_m${m}_$k = $v"
+    done
+    for k in peaking_m${m}_eq_db pm_m${m}_eq_deg; do v=$(mval bandwidth "$k"); isnum "$v" && echo "$k = $v"; done
+  done
+  speed=""
+  for c in "2p48:9:498074" "3p5:14:0"; do
+    IFS=: read -r tag m f <<< "$c"
+    mrun "cold_$tag" "$ROOT/benches/model_cold.txt" mode=fractional m="$m" f="$f" t_end_us=25
+    v=$(mval "cold_$tag" lock_time_us)
+    if isnum "$v"; then echo "cold_lock_us = $v"; else echo "model: no lock at $tag GHz from cold ($v)" >&2; fail=1; fi
+    for k in final_band final_trim final_vctrl_v freq_error_ppm cal_fail; do
+      v=$(mval "cold_$tag" "$k"); isnum "$v" && echo "cold_${tag}_${k#final_} = $v"
+    done
+    s=$(mval "cold_$tag" speed_us_per_s); isnum "$s" && speed+="$s "
+    mrun "spread_$tag" "$ROOT/benches/model_cold.txt" mode=spread m="$m" f="$f" t_end_us=80
+    v=$(mval "spread_$tag" spread_depth_pct)
+    if isnum "$v"; then echo "spread_depth_pct = $v"; else echo "model: no spread depth at $tag GHz ($v)" >&2; fail=1; fi
+    v=$(mval "spread_$tag" spread_mean_error_ppm); isnum "$v" && echo "spread_${tag}_mean_error_ppm = $v"
+    s=$(mval "spread_$tag" speed_us_per_s); isnum "$s" && speed+="$s "
+  done
+  [ -n "$speed" ] && echo "model_us_per_s = $(echo "$speed" | awk '{ m = $1; for (i = 2; i <= NF; i++) if ($i < m) m = $i; print m }')"
+  stage_done model
+fi
+echo "bench_minutes = $(awk -v s="$(( $(date +%s) - T_START ))" 'BEGIN { printf "%.1f", s / 60 }')"
+[ "${fail:-0}" = 0 ] || { echo "model: a scenario gave no figure (above)" >&2; exit 1; }

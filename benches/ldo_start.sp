@@ -14,8 +14,8 @@
 * The bias also feeds the pump (pasco_cp) as in pasco_pll: its vbn and vbp drive the pump's
 * reference and cascode gates, whose capacitance slows the bias core's settling
 * (docs/notes/ldo-start-power-up.md); the pump's switch inputs sit at the levels of a PFD held
-* in reset (up and dn low, upb and dnb high) and its trim at 4, each through 1 kohm, and its
-* output is the ring's vctrl.
+* in reset (up and dn low, upb and dnb high), its vctrl hold off (hold low) and its trim at 4,
+* each through 1 kohm, and its output is the ring's vctrl.
 * Load: pasco_vco at band 8 (band3 high), vctrl 0.325 V through 1 kohm, its band pins at static
 * levels through 1 kohm, its footer's gate on the bias's vref as in pasco_pll; each phase p0..p7
 * drives one kit INVx1 on vdd, in place of the phase mux's input stage. The ring's current is
@@ -56,7 +56,8 @@ Rtr0 0 tr0 1k
 Rtr1 0 tr1 1k
 Rtr2 vdd tr2 1k
 Rtr3 0 tr3 1k
-Xcp vdd 0 cup cupb cdn cdnb vbn vbp tr0 tr1 tr2 tr3 vctrl pasco_cp
+Rhl 0 chold 1k
+Xcp vdd 0 cup cupb cdn cdnb vbn vbp tr0 tr1 tr2 tr3 vctrl chold pasco_cp
 Xv vring 0 vctrl band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 vref pasco_vco
 Xp0 p0 vdd 0 y0 INVx1_ASAP7_75t_L
 Xp1 p1 vdd 0 y1 INVx1_ASAP7_75t_L

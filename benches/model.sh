@@ -165,13 +165,17 @@ IC="$D/op/model_ic.inc"
 
 # ---- 5. the ring's gain to vreg: vreg moved by +-KICK through the LDO's own reference
 KICK=0.01; KSEG=10e-9; KMEAS=4e-9
+# largest steps: the ring deck's (2 ps, 1.5 ps at ff_cold: benches/lib/ring_sweep.sh) for the
+# kvreg deck; the divider bench's 3 ps for the divider deck, 2 ps at ff_cold
+KSTEP=2e-12; DSTEP=3e-12
+[ "${SIGNOFF_CORNER:-}" != ff_cold ] || { KSTEP=1.5e-12; DSTEP=2e-12; }
 if has kvreg; then
   ( cd "$D/kvreg"
     need_file "$IC" "the operating point's initial conditions"
     tstop=$(num "3 * $KSEG")
     pwl=$(awk -v s="$KSEG" -v k="$KICK" 'BEGIN { printf "0 0 %.6e 0 %.6e %g %.6e %g %.6e %g %.6e %g", s, s + 20e-12, -k, 2 * s, -k, 2 * s + 20e-12, k, 3 * s, k }')
     fill model_kvreg.sp model_kvreg.sp "${common[@]}" IC="$IC" KICK="$KICK" TSEG="$KSEG" TMEAS="$KMEAS" \
-         KICKPWL="$pwl" TSTEP=2e-12 TSTOP="$tstop"
+         KICKPWL="$pwl" TSTEP="$KSTEP" TSTOP="$tstop"
     spice_run model_kvreg.sp model_kvreg.log "$tstop"
     need_file model_kvreg.dat "the kvreg deck's waveform"
     : > kvreg.txt
@@ -213,7 +217,7 @@ if has divider; then
         if (l != last) { printf " %.6e %g %.6e %g", t, last, t + 20e-12, l; last = l } }
       printf " %.6e %g", t1 + 8 * s, last }'; }
     fill model_divider.sp model_divider.sp "${common[@]}" IC="$IC" TRST="$trst" TRST2="$(num "$trst + 20e-12")" \
-         TSEG="$tseg" S0="$(spwl 0)" S1="$(spwl 1)" S2="$(spwl 2)" TSTEP="${MODEL_DIV_TSTEP:-3e-12}" TSTOP="$tstop"
+         TSEG="$tseg" S0="$(spwl 0)" S1="$(spwl 1)" S2="$(spwl 2)" TSTEP="$DSTEP" TSTOP="$tstop"
     spice_run model_divider.sp model_divider.log "$tstop"
     dat=model_divider.dat
     need_file "$dat" "the divider deck's waveform"
@@ -263,6 +267,7 @@ fi
 echo "band_3p5ghz = $B35"
 echo "vctrl_3p5ghz_v = $V35"
 cat "$D/kvreg/figures.txt" "$D/divider/figures.txt"
+echo "ring_table_vreg_v = $(cat "$D/ring/ring_vreg.txt")"
 
 # ---- 7. the parameter file: every key from this run's decks but the noise's
 P="$D/model_params.txt"
@@ -344,6 +349,7 @@ if has params; then
     done
   } > "$P.tmp"
   mv "$P.tmp" "$P"
+  echo "cp_window_lo_v = $wlo"; echo "cp_window_hi_v = $whi"
   stage_done params
 fi
 need_file "$P" "the model's parameter file"
@@ -375,20 +381,27 @@ if has model; then
     for k in peaking_m${m}_eq_db pm_m${m}_eq_deg; do v=$(mval bandwidth "$k"); isnum "$v" && echo "$k = $v"; done
   done
   speed=""
-  for c in "2p48:9:498074" "3p5:14:0"; do
-    IFS=: read -r tag m f <<< "$c"
-    mrun "cold_$tag" "$ROOT/benches/model_cold.txt" mode=fractional m="$m" f="$f" t_end_us=25
-    v=$(mval "cold_$tag" lock_time_us)
-    if isnum "$v"; then echo "cold_lock_us = $v"; else echo "model: no lock at $tag GHz from cold ($v)" >&2; fail=1; fi
-    for k in final_band final_trim final_vctrl_v freq_error_ppm cal_fail; do
-      v=$(mval "cold_$tag" "$k"); isnum "$v" && echo "cold_${tag}_${k#final_} = $v"
-    done
-    s=$(mval "cold_$tag" speed_us_per_s); isnum "$s" && speed+="$s "
-    mrun "spread_$tag" "$ROOT/benches/model_cold.txt" mode=spread m="$m" f="$f" t_end_us=80
-    v=$(mval "spread_$tag" spread_depth_pct)
-    if isnum "$v"; then echo "spread_depth_pct = $v"; else echo "model: no spread depth at $tag GHz ($v)" >&2; fail=1; fi
-    v=$(mval "spread_$tag" spread_mean_error_ppm); isnum "$v" && echo "spread_${tag}_mean_error_ppm = $v"
-    s=$(mval "spread_$tag" speed_us_per_s); isnum "$s" && speed+="$s "
+  # cold start at the ratio's bottom (N_F = 9.95, 2.4875 GHz) and top (14, 3.5 GHz); spread at
+  # the lowest ratio that the register block takes in spread mode (its triangle's bottom
+  # N_F (1 - d/2^16) at or above 9.95: N_F = 10, 2.5 GHz spread down to 2.4875 GHz) and at 14
+  for c in "cold:2p48:9:498074" "cold:3p5:14:0" "spread:2p48:10:0" "spread:3p5:14:0"; do
+    IFS=: read -r kind tag m f <<< "$c"
+    if [ "$kind" = cold ]; then
+      mrun "cold_$tag" "$ROOT/benches/model_cold.txt" mode=fractional m="$m" f="$f" t_end_us=25
+      v=$(mval "cold_$tag" lock_time_us)
+      if isnum "$v"; then echo "cold_lock_us = $v"; else echo "model: no lock at $tag GHz from cold ($v)" >&2; fail=1; fi
+      for k in final_band final_trim final_vctrl_v freq_error_ppm cal_fail; do
+        v=$(mval "cold_$tag" "$k"); isnum "$v" && echo "cold_${tag}_${k#final_} = $v"
+      done
+    else
+      mrun "spread_$tag" "$ROOT/benches/model_cold.txt" mode=spread m="$m" f="$f" t_end_us=80
+      v=$(mval "spread_$tag" spread_depth_pct)
+      if isnum "$v"; then echo "spread_depth_pct = $v"; else echo "model: no spread depth at $tag GHz ($v)" >&2; fail=1; fi
+      for k in spread_mean_error_ppm spread_fmax_hz spread_fmin_hz; do
+        v=$(mval "spread_$tag" "$k"); isnum "$v" && echo "spread_${tag}_${k#spread_} = $v"
+      done
+    fi
+    s=$(mval "${kind}_$tag" speed_us_per_s); isnum "$s" && speed+="$s "
   done
   [ -n "$speed" ] && echo "model_us_per_s = $(echo "$speed" | awk '{ m = $1; for (i = 2; i <= NF; i++) if ($i < m) m = $i; print m }')"
   stage_done model

@@ -2,6 +2,14 @@
 `default_nettype none
 // pasco_seq: the start-up sequencer, ref domain.
 //
+// Fast start of the bias: fst rises with ldo_en (on the same reference edge) and falls
+// FST_CYCLES edges later, so it is high for FST_CYCLES reference periods after ldo_en rises:
+// the bias (spice/pasco_bias.sp) shorts its 53 kHz reference filter while fst is high, and
+// needs it for at least 128 ns (32 cycles) after en rises for its core to settle under the
+// pump's load; the default, 36 cycles (144 ns), leaves four cycles for en's and fst's paths
+// to the bias. ldo_en rises once after each reset (in IDLE) and stays high (a restart leaves
+// it on, so fst does not rise again then).
+//
 // Cold start (the default after reset, and after a restart command):
 //   LDO      ldo_en high (bias and LDO), the divider and PFD held in reset (div_rstb low),
 //            vctrl held at mid-window (vc_hold high); wait LDO_WAIT reference cycles. The LDO
@@ -18,9 +26,18 @@
 //            ring runs faster than N_F * f_ref at mid-window, so the bit stays set (a higher
 //            code is a lower frequency); otherwise it is cleared. Then the chosen code is
 //            counted once more. WINDOW = 256 resolves 0.4 %, against bands 4 to 8 % apart.
-//            A search that cannot succeed: no band reaches the target if even code 15 runs
-//            fast or code 0 runs slow (a dead ring counts no edges: slow); the search then
-//            ends in FAIL after its five counts, 5 * (SETTLE + WINDOW + 1) + 2 cycles at most.
+//            The search counts at the hold voltage, the middle of the control window, but the
+//            loop may still lock on code 15 below it (or on code 0 above it): over 0.15 to
+//            0.50 V band 15 reaches 11 to 14 % below its frequency at the hold level and band
+//            0 7 to 9 % above it, at the three corners (spice/pasco_vco.sp's figures, as the
+//            corners' parameter files tests/cases/model/corner_*.txt hold them). So code 15
+//            counted fast by no more than REACH edges (20 of 256: 7.8 %), or code 0 slow by no
+//            more, is taken and the loop closed on it; the lock wait then tells whether it
+//            reached (FAIL at its timeout if not).
+//            A search that cannot succeed: code 15 fast by more than REACH edges, or code 0 slow
+//            by more (a dead ring counts no edges: slow); the search then ends in FAIL after
+//            its five counts, 5 * (SETTLE + WINDOW + 1) + 2 cycles at most. A target just
+//            beyond the end band's reach ends in FAIL at the lock wait's timeout.
 //            With band override set (CTRL) the search is skipped and the band is OVR's.
 //   trim     the pump's trim from the table (pasco_trim_table: by band and M), or OVR's
 //            with trim override set.
@@ -49,7 +66,9 @@ module pasco_seq #(
     parameter int WINDOW       = 256,
     parameter int CLOSE_RST    = 8,
     parameter int LOCK_TIMEOUT = 2500,
-    parameter int RELOCK_WAIT  = 2048
+    parameter int RELOCK_WAIT  = 2048,
+    parameter int FST_CYCLES   = 36,
+    parameter int REACH        = 20
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -64,6 +83,7 @@ module pasco_seq #(
     input  logic        lock,
     input  logic [11:0] fb_count,      // fb's rising edges, modulo 4096, read in the ref domain
     output logic        ldo_en,
+    output logic        fst,           // the bias's fast start (above)
     output logic        vc_hold,
     output logic        div_rstb,
     output logic [3:0]  band_o,
@@ -89,6 +109,9 @@ module pasco_seq #(
     logic        verify_q;      // counting the chosen code
     logic [11:0] c0_q;          // fb_count at the window's start
     logic        ldo_q, hold_q, rstb_q, fail_q;
+
+    logic        fst_q, ldo_rise;
+    logic [$clog2(FST_CYCLES + 1) - 1:0] fst_t_q;
 
     logic [11:0] edges;
     logic        fast;
@@ -158,7 +181,8 @@ module pasco_seq #(
                         if (bit_q == 2'd0) verify_q <= 1'b1;
                         else               bit_q <= bit_q - 2'd1;
                         st_q <= S_SET;
-                    end else if ((band_q == 4'd15 && fast) || (band_q == 4'd0 && edges < 12'(WINDOW))) begin
+                    end else if ((band_q == 4'd15 && edges > 12'(WINDOW + REACH)) ||
+                                 (band_q == 4'd0 && edges < 12'(WINDOW - REACH))) begin
                         rstb_q <= 1'b0;                         // no band reaches the target
                         fail_q <= 1'b1;
                         st_q   <= S_FAIL;
@@ -218,7 +242,24 @@ module pasco_seq #(
         end
     end
 
+    // fst: high from the edge at which ldo_en rises (ldo_q is set in IDLE, or by a restart,
+    // and cleared only by the reset) for FST_CYCLES reference periods
+    assign ldo_rise = !ldo_q && (restart || st_q == S_IDLE);
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            fst_q   <= 1'b0;
+            fst_t_q <= '0;
+        end else if (ldo_rise) begin
+            fst_q   <= 1'b1;
+            fst_t_q <= '0;
+        end else if (fst_q) begin
+            if (32'(fst_t_q) >= FST_CYCLES - 1) fst_q <= 1'b0;
+            fst_t_q <= fst_t_q + 1'b1;
+        end
+    end
+
     assign ldo_en     = ldo_q;
+    assign fst        = fst_q;
     assign vc_hold    = hold_q;
     assign div_rstb   = rstb_q;
     assign band_o     = band_q;

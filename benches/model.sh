@@ -14,11 +14,12 @@
 #   ring/     every band at vctrl 0.15, 0.25, 0.325, 0.40 and 0.50 V (the model's table) in one
 #             transient (benches/lib/ring_sweep.sh with benches/model_ring.sp): pasco_bias,
 #             pasco_ldo and pasco_vco from {vdd}, p0 into pasco_outbuf and 50 fF, and every phase
-#             loaded by the phase mux's first stage (its level-restoring inverter, whose own
-#             fan-out is one 8-fin inverter) in place of the whole mux: 161 devices against 461.
-#             At tt that load gave band 6 at 0.15 and 0.50 V within 0.05 % of the bench `vco`'s
-#             deck with the whole mux (2.8441 / 3.5170 against 2.8436 / 3.5155 GHz, the same
-#             blocks). The pump's window at each trim is printed by the pump stage; the table's
+#             loaded by what it drives in the phase mux (its level-restoring inverter, whose own
+#             fan-out is one 8-fin inverter, and on p1..p7 the mux's dummy of the outbuf's first
+#             stage) in place of the whole mux: 175 devices against 479. With the earlier,
+#             unsymmetric mux (no dummies) that load gave band 6 at 0.15 and 0.50 V within 0.05 %
+#             of the bench `vco`'s deck with that whole mux at tt (2.8441 / 3.5170 against
+#             2.8436 / 3.5155 GHz). The pump's window at each trim is printed by the pump stage; the table's
 #             points are the model's fixed keys, and the window's ends are the model's cp_window
 #             keys, not a table point.
 #   op/       the supply chain's operating point at the band and vctrl where the ring runs at
@@ -117,7 +118,7 @@ if has ldo; then
   SIGNOFF_DIR="$D/ldo" bash benches/ldo.sh > "$D/ldo/figures.txt"
   stage_done ldo
 fi
-# ---- 3. every band at five control voltages, the phases loaded by the mux's first stage
+# ---- 3. every band at five control voltages, the phases loaded by what they drive in the mux
 if has ring; then
   ( SIGNOFF_DIR="$D/ring" RING_DECK="$ROOT/benches/model_ring.sp" RING_BANDS="" \
       ring_sweep_run "0.15 0.25 0.325 0.40 0.50" )

@@ -4,21 +4,22 @@
 * transient that steps the band code and the control voltage through the segments that
 * benches/lib/ring_sweep.sh lists (it fills the fields marked with at-signs, as for
 * benches/ring_sweep.sp, of which this deck is a copy but for the phases' load).
-* The phases' load: in place of the whole pasco_pmux (332 devices), its first stage on each
-* phase, the level-restoring inverter r_k = NOT p_k with pasco_pmux's sizes (2 fins NMOS, 1 fin
-* PMOS), each r_k loaded by one inverter of 4 + 4 fins, the eight fins of gate that r_k drives in
-* the mux (its enable flop's clock, 5 fins, and its NOR, 3 fins), and {cwire} on every net. A
-* phase sees exactly the mux's first-stage gate; what lies behind it reaches the phase only
-* through that inverter's gate-drain capacitance, which the 8-fin load keeps at the mux's edge
-* rate. It saves 300 devices (161 against 461), about a factor of 3 in run time; the bench
-* `vco` (benches/ring_sweep.sp) keeps the whole mux.
+* The phases' load: in place of the whole pasco_pmux (342 devices), what each phase drives in
+* it: its level-restoring inverter r_k = NOT p_k with pasco_pmux's sizes (2 fins NMOS, 1 fin
+* PMOS) and, on p1..p7, the mux's dummy of pasco_outbuf's first stage (2/1 fins, its output on
+* its wire only, as in the mux); each r_k is loaded by one inverter of 4 + 4 fins, the gates
+* that r_k drives in the mux (its enable flop's clock, 2 + 3 fins, and its combiner branch,
+* 2 + 1), and every net carries {cwire}. A phase sees exactly the mux's gates; what lies
+* behind r_k reaches the phase only through r_k's gate-drain capacitance, which the 8-fin load
+* keeps at the mux's edge rate. It saves 304 devices (175 against 479), about a factor of 3 in
+* run time; the bench `vco` (benches/ring_sweep.sp) keeps the whole mux.
 .include "@HEADER@"
 .include "@NETLIST@"
 .include "@KIT@"
 @EXTRA@
 .options method=trap klu
-* the mux's first stage on each phase (pasco_pmux's r_k inverters) and r_k's fan-out as one
-* 4 + 4 fin inverter
+* what each phase drives in the mux: r_k (2/1 fins) with r_k's fan-out as one 4 + 4 fin
+* inverter, and on p1..p7 the dummy dm_k (2/1 fins, its output on its wire)
 .subckt pmux_front vdd vss p0 p1 p2 p3 p4 p5 p6 p7
 Nr0n r0 p0 vss vss nmos_lvt nfin=2
 Nr0p r0 p0 vdd vdd pmos_lvt nfin=1
@@ -68,6 +69,27 @@ Nl7n l7 r7 vss vss nmos_lvt nfin=4
 Nl7p l7 r7 vdd vdd pmos_lvt nfin=4
 Cwr7 r7 vss {cwire}
 Cwl7 l7 vss {cwire}
+Ndm1n dm1 p1 vss vss nmos_lvt nfin=2
+Ndm1p dm1 p1 vdd vdd pmos_lvt nfin=1
+Cwdm1 dm1 vss {cwire}
+Ndm2n dm2 p2 vss vss nmos_lvt nfin=2
+Ndm2p dm2 p2 vdd vdd pmos_lvt nfin=1
+Cwdm2 dm2 vss {cwire}
+Ndm3n dm3 p3 vss vss nmos_lvt nfin=2
+Ndm3p dm3 p3 vdd vdd pmos_lvt nfin=1
+Cwdm3 dm3 vss {cwire}
+Ndm4n dm4 p4 vss vss nmos_lvt nfin=2
+Ndm4p dm4 p4 vdd vdd pmos_lvt nfin=1
+Cwdm4 dm4 vss {cwire}
+Ndm5n dm5 p5 vss vss nmos_lvt nfin=2
+Ndm5p dm5 p5 vdd vdd pmos_lvt nfin=1
+Cwdm5 dm5 vss {cwire}
+Ndm6n dm6 p6 vss vss nmos_lvt nfin=2
+Ndm6p dm6 p6 vdd vdd pmos_lvt nfin=1
+Cwdm6 dm6 vss {cwire}
+Ndm7n dm7 p7 vss vss nmos_lvt nfin=2
+Ndm7p dm7 p7 vdd vdd pmos_lvt nfin=1
+Cwdm7 dm7 vss {cwire}
 .ends pmux_front
 Vdd vdd 0 PWL(0 0 1n {vdd})
 Ren vdd en 1k

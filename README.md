@@ -37,15 +37,20 @@ Every figure below is from a simulation of the transistor netlists (transistors)
 or of the C++ loop model (model), or, where so marked, from a hand calculation. The run that made
 each figure is named. Rows of the specification not met or not built are in `signoff/pending`,
 which CI prints. No figure here is a random jitter: no noise estimate has been made from measured
-device noise yet. The model's rows (bandwidth, peaking, jitter, spread depth, cold start, spurs)
-wait for the bench that measures its parameters at each corner; until then the model runs on a
-development parameter file typed from block headers (`tests/cases/model/`), whose figures are
-not results and are not given here.
+device noise yet. The model's figures come from the bench `model`, which measures every block
+at the corner with short decks of its own and runs the model on the parameter file it writes;
+the model's noise and spectrum are not built, so it gives no jitter, spur or peak power
+reduction figure yet. The logic bench and the model's tests run on development parameter files
+typed from block headers (`tests/cases/model/`), whose figures are not results.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
 | Lock at typical, `lock_typical`: mean VCO frequency over the last 100 reference cycles against N_F x 250 MHz, fractional N_F = 12.79999924, the MASH acting, from the preset with a 1 ns phase error and a 150 ns settle | 25.0 ppm (signed +25.0 ppm; the 25 cycles before the window +138 ppm; start phase error 0.972 ns; the preset's free-running error -1143 ppm; vctrl 0.3184 V at the end) | error at most 200 ppm either way | transistors, logic under d_cosim | `signoff sim signoff/pasco.toml loop --corner tt,ss_hot,ff_cold -j 3 --out build/signoff/loopv1` on commit b28cb58 (the blocks and logic as here, the loop bench's figure code before its comments' last edit); the bench's script was edited while the run went on, so its figures were computed after the runs by a copy of the same figure code on the runs' waveforms and logs (build/exp/post.sh, not kept) |
 | Lock at every corner, `lock_corners` | tt 25.0 ppm; ss_hot 104.5 ppm (signed +104.5; the 25 cycles before -205 ppm; preset -3313 ppm); ff_cold: no figure, the main run stops with "Timestep too small" at 41.45 ns, one VCO period after the third fb edge, where the mux takes its first step (docs/notes/loop-first-run-second-fb-edge.md; pending) | at most 200 ppm | transistors | as above |
+| Bandwidth, `bandwidth`: the model's closed-loop -3 dB bandwidth after the sequencer's band search and trim, M = 9 (at N_F = 9.95) to 14 | tt 3.64 to 4.31 MHz; ss_hot 4.51 to 5.11 MHz (5.11 at M = 14, over the row); ff_cold 3.41 to 5.01 MHz (5.01 at M = 14, over the row): pending | 3 to 5 MHz | model, on the corner's measured parameters | `signoff sim signoff/pasco.toml model --corner C --out build/signoff/model_C` for tt, ss_hot and ff_cold, with the bench model's scripts of commit 2c30db5 (the blocks and logic as here) |
+| Peaking, `peaking`, the same runs | at most 0.55 dB at tt, 0.35 dB at ss_hot, 0.85 dB at ff_cold | at most 1.5 dB | model | as above |
+| Spread depth, `spread_depth`: the triangle's drop of the mean frequency, at 2.48 and 3.5 GHz | 0.498 and 0.496 % at tt (0.499 and 0.496 at ss_hot, 0.499 and 0.497 at ff_cold) | 0.45 to 0.55 % | model | as above |
+| Cold start, `cold_start`: reset release to the lock flag through the LDO's wait, band search and trim, at 2.48 and 3.5 GHz | 11.02 us at every corner and both frequencies (the sequencer's fixed count to the loop's closing, 2625 reference cycles, and the lock detector's 128) | at most 20 us | model | as above |
 | Lowest frequency, `range_low` (band 15 at the low end of the pump's own window at that corner and temperature) | 2.0746 GHz (ff_cold, -40 C; window 0.094 to 0.605 V); 1.60 to 2.07 GHz over the six points | at most 2.48 GHz | transistors | `signoff sim signoff/pasco.toml ring --corner C --at temp=T` at each corner and temperature end, on commit bd30e53 (the ring, bias, LDO and pump as here; the phase mux before its inputs' loads changed: CI's run of the bench measures them again) |
 | Highest frequency, `range_high` (band 0 at the high end of the window) | 3.852 GHz (ss_hot, 125 C; window 0.148 to 0.477 V); 3.85 to 6.37 GHz | at least 3.5 GHz | transistors | as above |
 | Band overlap, `band_overlap` (worst adjacent pair) | 10.84 % (ff_cold, 125 C); 10.8 to 28.9 % | at least 5 % | transistors | as above |
@@ -106,6 +111,7 @@ Icarus Verilog, g++, cmake and python3 (the trim table's and the parameter files
 | Closed loop at tt: steps per VCO cycle, Newton iterations per step | 63.9 (the 5 ps step is the bound: 1/(3.2 GHz x 5 ps) = 62.5), 4.34 | as above |
 | Closed loop, whole bench at one corner (operating point, a 36 ns first run, the 585 ns main run) | about 62 minutes at tt (the first two about 4) | as above |
 | CI (`.ci/run` on a clean clone, 8 cores), the last run before these blocks | 4954 s (83 minutes), verdict SIGNOFF OPEN: build and unit tests about 2 minutes, then the sign-off, whose longest path was the loop at tt (80 minutes) | CI, `.ci/run` on commit 1cb4942 on a clean clone (2026-12-19) |
+| Bench `model` at one corner (its block decks and the model's runs) | 24.4 minutes at tt, 22.4 at ss_hot, 31.1 at ff_cold, beside the loop runs and other benches | `signoff sim signoff/pasco.toml model --corner C` (bench_minutes) |
 | The C++ model against the transistor loop | the model ran the loop bench's scenario (preset start, N_F 12.79999924, 1 ns phase error) for 20 us at 207.7 simulated us a wall second; the transistor loop at tt ran 10.1 ns a wall minute (0.168 ns a second): about 1.2 million times faster (the model on development parameters, `tests/cases/model/dev_params.txt`) | `build/cmake/model/pasco_model tests/cases/model/dev_params.txt tests/cases/model/preset_frac.txt t_end_us=20` (speed_us_per_s), against the loop run above |
 
 CI aims at 30 minutes; the loop bench alone takes about an hour of one core, since its cost is
@@ -121,8 +127,8 @@ is bounded by the models.
   `pasco_triangle`, `pasco_mash`, `pasco_divctl`, the synchronisers), `pasco_logic.sv` its
   d_cosim wrapper
 - `model/` the C++ event-driven loop model around the Verilated `pasco_core` (`model/README.md`)
-- `benches/` the benches' scripts and decks (`loop`, `ring`, `logic`, `reset`, which the
-  sign-off runs; `presets`, `vco`, `ldo`, `pump`, `divider`, the blocks' own benches), the loop's
+- `benches/` the benches' scripts and decks (`loop`, `model`, `ring`, `logic`, `reset`, which
+  the sign-off runs; `presets`, `vco`, `ldo`, `pump`, `divider`, the blocks' own benches), the loop's
   presets (`loop_presets.txt`), `benches/logic/` the logic bench's program, `benches/lib/` their
   shared shell code and the loop deck's writer, `benches/behavioural/` the stand-ins of the
   development deck (no signoff bench uses them), `benches/dev/` development decks

@@ -45,15 +45,15 @@ typed from block headers (`tests/cases/model/`), whose figures are not results.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| Lock at typical, `lock_typical`: mean VCO frequency over the last 100 reference cycles against N_F x 250 MHz, fractional N_F = 12.79999924, the MASH acting, from the preset with a 1 ns phase error and a 150 ns settle | 25.0 ppm (signed +25.0 ppm; the 25 cycles before the window +138 ppm; start phase error 0.972 ns; the preset's free-running error -1143 ppm; vctrl 0.3184 V at the end) | error at most 200 ppm either way | transistors, logic under d_cosim | `signoff sim signoff/pasco.toml loop --corner tt,ss_hot,ff_cold -j 3 --out build/signoff/loopv1` on commit b28cb58 (the blocks and logic as here, the loop bench's figure code before its comments' last edit); the bench's script was edited while the run went on, so its figures were computed after the runs by a copy of the same figure code on the runs' waveforms and logs (build/exp/post.sh, not kept) |
-| Lock at every corner, `lock_corners` | tt 25.0 ppm; ss_hot 104.5 ppm (signed +104.5; the 25 cycles before -205 ppm; preset -3313 ppm); ff_cold: no figure, the main run stops with "Timestep too small" at 41.45 ns, one VCO period after the third fb edge, where the mux takes its first step (docs/notes/loop-first-run-second-fb-edge.md; pending) | at most 200 ppm | transistors | as above |
-| Bandwidth, `bandwidth`: the model's closed-loop -3 dB bandwidth after the sequencer's band search and trim, M = 9 (at N_F = 9.95) to 14 | tt 3.64 to 4.31 MHz; ss_hot 4.51 to 5.11 MHz (5.11 at M = 14, over the row); ff_cold 3.41 to 5.01 MHz (5.01 at M = 14, over the row): pending | 3 to 5 MHz | model, on the corner's measured parameters | `signoff sim signoff/pasco.toml model --corner C --out build/signoff/model_C` for tt, ss_hot and ff_cold, with the bench model's scripts of commit 2c30db5 (the blocks and logic as here) |
+| Lock at typical, `lock_typical`: mean VCO frequency over the last 100 reference cycles against N_F x 250 MHz, fractional N_F = 12.79999924, the MASH acting, from the preset with a 1 ns phase error and a 150 ns settle | 25.0 ppm (signed +25.0 ppm; the 25 cycles before the window +138 ppm; start phase error 0.972 ns; the preset's free-running error -1143 ppm; vctrl 0.3184 V at the end) | error at most 200 ppm either way | transistors, logic under d_cosim | CI, `.ci/run` on a clean clone of commit 259c528 (2026-12-20), bench `loop` at tt (the same figures, to 0.01 ppm, as the development run `signoff sim signoff/pasco.toml loop --corner tt,ss_hot,ff_cold -j 3` on commit b28cb58) |
+| Lock at every corner, `lock_corners` | tt 25.0 ppm; ss_hot 104.5 ppm (signed +104.5; the 25 cycles before -205 ppm; preset -3313 ppm); ff_cold: no figure, the main run stops with "Timestep too small" at 41.45 ns, one VCO period after the third fb edge, where the mux takes its first step (docs/notes/loop-first-run-second-fb-edge.md; pending) | at most 200 ppm | transistors | CI, `.ci/run` on a clean clone of commit 259c528 (2026-12-20), bench `loop` at tt, ss_hot and ff_cold |
+| Bandwidth, `bandwidth`: the model's closed-loop -3 dB bandwidth after the sequencer's band search and trim, M = 9 (at N_F = 9.95) to 14 | tt 3.64 to 4.31 MHz; ss_hot 4.51 to 5.11 MHz (5.11 at M = 14, over the row); ff_cold 3.41 to 5.01 MHz (5.01 at M = 14, over the row): pending | 3 to 5 MHz | model, on the corner's measured parameters | `signoff sim signoff/pasco.toml model --corner C --out build/signoff/model_C` for tt, ss_hot and ff_cold, with the bench model's scripts of commit 2c30db5 (the blocks and logic as here); CI on a clean clone of commit 259c528 gave the same figures |
 | Peaking, `peaking`, the same runs | at most 0.55 dB at tt, 0.35 dB at ss_hot, 0.85 dB at ff_cold | at most 1.5 dB | model | as above |
 | Spread depth, `spread_depth`: the triangle's drop of the mean frequency, at 2.48 and 3.5 GHz | 0.498 and 0.496 % at tt (0.499 and 0.496 at ss_hot, 0.499 and 0.497 at ff_cold) | 0.45 to 0.55 % | model | as above |
 | Cold start, `cold_start`: reset release to the lock flag through the LDO's wait, band search and trim, at 2.48 and 3.5 GHz | 11.02 us at every corner and both frequencies (the sequencer's fixed count to the loop's closing, 2625 reference cycles, and the lock detector's 128) | at most 20 us | model | as above |
-| Lowest frequency, `range_low` (band 15 at the low end of the pump's own window at that corner and temperature) | 2.0746 GHz (ff_cold, -40 C; window 0.094 to 0.605 V); 1.60 to 2.07 GHz over the six points | at most 2.48 GHz | transistors | `signoff sim signoff/pasco.toml ring --corner C --at temp=T` at each corner and temperature end, on commit bd30e53 (the ring, bias, LDO and pump as here; the phase mux before its inputs' loads changed: CI's run of the bench measures them again) |
-| Highest frequency, `range_high` (band 0 at the high end of the window) | 3.852 GHz (ss_hot, 125 C; window 0.148 to 0.477 V); 3.85 to 6.37 GHz | at least 3.5 GHz | transistors | as above |
-| Band overlap, `band_overlap` (worst adjacent pair) | 10.84 % (ff_cold, 125 C); 10.8 to 28.9 % | at least 5 % | transistors | as above |
+| Lowest frequency, `range_low` (band 15 at the low end of the pump's own window at that corner and temperature) | 2.0464 GHz (ff_cold, -40 C); 1.59 to 2.05 GHz over the six points | at most 2.48 GHz | transistors | CI, `.ci/run` on a clean clone of commit 259c528 (2026-12-20), bench `ring` at the three corners, each at -40 and 125 C, over the pump's window there (before the mux's inputs' loads changed, on commit bd30e53: 2.0746 GHz, 3.852 GHz and 10.84 %) |
+| Highest frequency, `range_high` (band 0 at the high end of the window) | 3.8693 GHz (ss_hot, 125 C); 3.87 to 6.39 GHz | at least 3.5 GHz | transistors | as above |
+| Band overlap, `band_overlap` (worst adjacent pair) | 12.03 % (ff_cold, 125 C); at least 12.0 % at every point | at least 5 % | transistors | as above |
 | Presets of the loop bench: band, trim and vctrl where the ring runs at 3.2 GHz, and the gain there | tt band 6, trim 9, 0.3174 V, 2.318 GHz/V; ss_hot band 2, trim 8, 0.3155 V, 2.304 GHz/V; ff_cold band 9, trim 9, 0.2997 V, 2.233 GHz/V | (design input) | transistors | `RING_BANDS="5 6 7" RING_TSTEP=3e-12 signoff sim signoff/pasco.toml vco --corner tt` and the same at ss_hot (bands 2 to 4) and ff_cold (8 to 10, 2 ps), as `benches/loop_presets.txt` gives |
 | Loop bandwidth and peaking at the presets (pump 5.41, 5.48 and 5.80 uA; R and C at the corner's scale) | tt 3.70 MHz, 0.55 dB; ss_hot 4.65 MHz, 0.35 dB; ff_cold 3.11 MHz, 0.92 dB | 3 to 5 MHz, at most 1.5 dB | hand calculation of the linear third-order loop (spice/pasco_lpf.sp's equation) from the figures above; the rows `bandwidth` and `peaking` belong to the model and are pending | - |
 | Pump current at trim 9, vctrl 0.325 V, up / down (tt); its window; up/down mismatch at 0.325 V | 5.40 / 5.43 uA (ss_hot 5.90 / 5.94, ff_cold 5.79 / 5.82); window 0.101 to 0.586 V (ss_hot 0.133 to 0.506, ff_cold 0.081 to 0.643); -0.52 % (ss_hot -0.68, ff_cold -0.52) | - | transistors | `signoff sim signoff/pasco.toml pump --corner tt` (and ss_hot, ff_cold) |
@@ -107,11 +107,11 @@ Icarus Verilog, g++, cmake and python3 (the trim table's and the parameter files
 |---|---|---|
 | One BSIM-CMG evaluation, per device and Newton iteration | 6 to 7 us on an idle machine, 10 to 14 us with four to six other runs on it; the loop has about 700 devices (phase mux 342, counter 115, ring 91, PFD 58, the kit's buffers at the edge 36, pump 27, bias 19, retiming flop 13, LDO 11, output buffer 8) | development runs, docs/notes/loop-timestep-cost.md |
 | Largest time step of the loop bench | 5 ps with trtol 7: its deck ran through at tt; 6 and 7 ps, and 4 ps with trtol 7, stopped with "Timestep too small" | development runs, docs/notes/loop-timestep-cost.md |
-| Closed loop, main run: simulated ns per wall minute | 10.1 ns/min at tt (584.6 ns in 57.9 minutes), 10.6 at ss_hot, side by side and beside four to eight other runs | `signoff sim signoff/pasco.toml loop --corner tt,ss_hot,ff_cold -j 3 --out build/signoff/loopv1` on commit b28cb58 (the blocks and logic as here, the loop bench's figure code before its comments' last edit); the bench's script was edited while the run went on, so its figures were computed after the runs by a copy of the same figure code on the runs' waveforms and logs (build/exp/post.sh, not kept) |
+| Closed loop, main run: simulated ns per wall minute | in CI 12.38 ns/min at tt (584.6 ns in 47.2 minutes) and 15.43 at ss_hot (37.9 minutes), side by side with the other benches; 10.1 and 10.6 ns/min in the development run beside four to eight other runs | CI, `.ci/run` on a clean clone of commit 259c528; the development run `signoff sim signoff/pasco.toml loop --corner tt,ss_hot,ff_cold -j 3 --out build/signoff/loopv1` on b28cb58 |
 | Closed loop at tt: steps per VCO cycle, Newton iterations per step | 63.9 (the 5 ps step is the bound: 1/(3.2 GHz x 5 ps) = 62.5), 4.34 | as above |
-| Closed loop, whole bench at one corner (operating point, a 36 ns first run, the 585 ns main run) | about 62 minutes at tt (the first two about 4) | as above |
-| CI (`.ci/run` on a clean clone, 8 cores), the last run before these blocks | 4954 s (83 minutes), verdict SIGNOFF OPEN: build and unit tests about 2 minutes, then the sign-off, whose longest path was the loop at tt (80 minutes) | CI, `.ci/run` on commit 1cb4942 on a clean clone (2026-12-19) |
-| Bench `model` at one corner (its block decks and the model's runs) | 24.4 minutes at tt, 22.4 at ss_hot, 31.1 at ff_cold, beside the loop runs and other benches | `signoff sim signoff/pasco.toml model --corner C` (bench_minutes) |
+| Closed loop, whole bench at one corner (operating point, a 36 ns first run, the 585 ns main run) | about 62 minutes at tt in the development run (the first two about 4); in CI the ss_hot and ff_cold runs started about 13 minutes after tt's, once the sign-off's ten jobs had room | as above |
+| CI (`.ci/run` on a clean clone, 8 cores) | 3840 s (64 minutes), verdict SIGNOFF OPEN (9 of 21 rows met, every other on `signoff/pending`; the fault caught): build and unit tests about 4 minutes, the sign-off's benches 57.5 minutes (longest path: the loop at ss_hot, started after tt's), the fault 2 minutes | CI, `.ci/run` on a clean clone of commit 259c528 (2026-12-20) |
+| Bench `model` at one corner (its block decks and the model's runs) | 24.4 minutes at tt, 22.4 at ss_hot, 31.1 at ff_cold, beside the loop runs and other benches; in CI 25.4, 24.6 and 35.2 | `signoff sim signoff/pasco.toml model --corner C` (bench_minutes) |
 | The C++ model against the transistor loop | the model ran the loop bench's scenario (preset start, N_F 12.79999924, 1 ns phase error) for 20 us at 207.7 simulated us a wall second; the transistor loop at tt ran 10.1 ns a wall minute (0.168 ns a second): about 1.2 million times faster (the model on development parameters, `tests/cases/model/dev_params.txt`) | `build/cmake/model/pasco_model tests/cases/model/dev_params.txt tests/cases/model/preset_frac.txt t_end_us=20` (speed_us_per_s), against the loop run above |
 
 CI aims at 30 minutes; the loop bench alone takes about an hour of one core, since its cost is

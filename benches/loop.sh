@@ -23,7 +23,7 @@
 #      divisions up to the fourth fb edge are by M (12, not 12.8): they take back about 0.8 ns
 #      of the 1 ns lead before the loop's own response does (the phase error is printed).
 # The settle: the loop's linear model (spice/pasco_lpf.sp's filter and equation, the pump at the
-# presets' trims, R and C at the corner's scale; a hand calculation) puts the mean frequency
+# presets' trims, R and C at the corner's scale; a calculation, not a simulation) puts the mean frequency
 # error of the 100 cycles after a 150 ns settle for the 1 ns step alone at 24 to 42 ppm at tt,
 # within 6 ppm at ss_hot and 71 to 116 ppm at ff_cold, and the last time that a 100-cycle mean
 # is off by more than 200 ppm at 114, 95 and 136 ns; the preset's own error is printed so that

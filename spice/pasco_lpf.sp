@@ -9,7 +9,7 @@
 * The loop holds K = Icp*Kvco/N at 1006 A*Hz/V (the sequencer's trim, spice/pasco_cp.sp: 5.66 uA
 * at band 6's 2.275 GHz/V and N = 12.8). The type-II third-order loop
 *   G(s) = K * (1 + s*R1*C1) / (s^2 * (C1 + C2) * (1 + s*R1*C1*C2/(C1 + C2)))
-* then has, at K exactly (hand calculation of the equation above; the C++ loop model that holds
+* then has, at K exactly (a calculation of the equation above, not a simulation; the C++ loop model that holds
 * the bandwidth and peaking rows is not built yet):
 *   R and C nominal (tt):       -3 dB bandwidth 3.83 MHz, peaking 0.54 dB, unity gain 3.17 MHz,
 *                               phase margin 79.6 degrees
@@ -32,7 +32,7 @@
 * C1 100 pF, C2 2 pF at K 1778) came to 2.96 MHz with R and C 20 % low, under the row, and left
 * 208 ppm at 150 ns there and -197 ppm 20 % high. C2 is small: a charge q a reference cycle
 * moves vctrl by q/C2 (0.4 mV for 0.1 fC), and the reference spur that it gives (its 250 MHz
-* component through C2 into the ring's gain) is near -65 dBc for 0.1 fC, by hand.
+* component through C2 into the ring's gain) is near -65 dBc for 0.1 fC (from that relation and the ring's gain; not simulated).
 * The development scripts of this calculation are not kept; the C++ model is to redo it.
 *
 * Measured: as the load of the pump in bench pump (`signoff sim signoff/pasco.toml pump

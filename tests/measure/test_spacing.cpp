@@ -62,7 +62,7 @@ int main(int argc, char** argv) {
         const double sw[8] = {0, 3 * ps, 2 * ps, 1.5 * ps, -4 * ps, -2 * ps, 0.5 * ps, -1 * ps};
         double o2[8];
         for (int j = 0; j < 8; ++j) o2[j] = 2 * o[j];
-        CHECK_NEAR(rms_steps(o) / ps, 3.8406, 1e-4);  // the known answer, by hand as well
+        CHECK_NEAR(rms_steps(o) / ps, 3.8406, 1e-4);  // the known answer: sqrt(sum of (o[(k+1) mod 8] - o[k])^2 / 8) = 3.8406 ps
 
         // Library: step errors in the walk's order from phase 3, the period, the offsets.
         for (const double* oo : std::initializer_list<const double*>{o, sw, o2}) {

@@ -34,7 +34,7 @@ reset (the phase mux has none). Modes: integer (the MASH cleared and held), frac
 ## Results
 
 Every figure below is from a simulation of the transistor netlists (transistors), of the logic,
-or of the C++ loop model (model), or, where so marked, from a hand calculation. The run that made
+or of the C++ loop model (model), or, where so marked, from a calculation with an equation (no simulation). The run that made
 each figure is named. Rows of the specification not met or not built are in `signoff/pending`,
 which CI prints. No figure here is a random jitter: no noise estimate has been made from measured
 device noise yet. The model's figures come from the bench `model`, which measures every block
@@ -55,12 +55,12 @@ typed from block headers (`tests/cases/model/`), whose figures are not results.
 | Highest frequency, `range_high` (band 0 at the high end of the window) | 3.8693 GHz (ss_hot, 125 C); 3.87 to 6.39 GHz | at least 3.5 GHz | transistors | as above |
 | Band overlap, `band_overlap` (worst adjacent pair) | 12.03 % (ff_cold, 125 C); at least 12.0 % at every point | at least 5 % | transistors | as above |
 | Presets of the loop bench: band, trim and vctrl where the ring runs at 3.2 GHz, and the gain there | tt band 6, trim 9, 0.3174 V, 2.318 GHz/V; ss_hot band 2, trim 8, 0.3155 V, 2.304 GHz/V; ff_cold band 9, trim 9, 0.2997 V, 2.233 GHz/V | (design input) | transistors | `RING_BANDS="5 6 7" RING_TSTEP=3e-12 signoff sim signoff/pasco.toml vco --corner tt` and the same at ss_hot (bands 2 to 4) and ff_cold (8 to 10, 2 ps), as `benches/loop_presets.txt` gives |
-| Loop bandwidth and peaking at the presets (pump 5.41, 5.48 and 5.80 uA; R and C at the corner's scale) | tt 3.70 MHz, 0.55 dB; ss_hot 4.65 MHz, 0.35 dB; ff_cold 3.11 MHz, 0.92 dB | 3 to 5 MHz, at most 1.5 dB | hand calculation of the linear third-order loop (spice/pasco_lpf.sp's equation) from the figures above; the rows `bandwidth` and `peaking` belong to the model and are pending | - |
+| Loop bandwidth and peaking at the presets (pump 5.41, 5.48 and 5.80 uA; R and C at the corner's scale) | tt 3.70 MHz, 0.55 dB; ss_hot 4.65 MHz, 0.35 dB; ff_cold 3.11 MHz, 0.92 dB | 3 to 5 MHz, at most 1.5 dB | calculation of the linear third-order loop (spice/pasco_lpf.sp's equation) from the figures above; the rows `bandwidth` and `peaking` belong to the model and are pending | - |
 | Pump current at trim 9, vctrl 0.325 V, up / down (tt); its window; up/down mismatch at 0.325 V | 5.40 / 5.43 uA (ss_hot 5.90 / 5.94, ff_cold 5.79 / 5.82); window 0.101 to 0.586 V (ss_hot 0.133 to 0.506, ff_cold 0.081 to 0.643); -0.52 % (ss_hot -0.68, ff_cold -0.52) | - | transistors | `signoff sim signoff/pasco.toml pump --corner tt` (and ss_hot, ff_cold) |
 | Pump's vctrl hold (band search): level against the window's middle, release kick (tt) | 0.335 V against 0.344 V, 13.8 kohm, 0.21 mV | - | transistors | as above |
 | PFD shortest up / dn pulse at zero error (reset delay), tt | 70.8 / 71.3 ps (48.4 ps at ff_cold, 107.5 ps at ss_hot), with the pump's earlier cut; no dead zone | - | transistors | `signoff sim signoff/pasco.toml pump --corner tt,ss_hot,ff_cold -j 2` on the pump's earlier cut (spice/pasco_pfd.sp) |
 | LDO output, start-up (with the bias's fast start), rejection at 1 / 10 / 25 / 100 MHz, bias included | tt 0.551 V, 46.7 ns, -35.8 / -46.7 / -49.9 / -52.9 dB; ss_hot 65.8 ns, -30.0 / -33.3 / -37.4 / -46.7 dB; ff_cold 29.0 ns, -34.1 / -50.0 / -46.2 / -43.6 dB | - | transistors | `signoff sim signoff/pasco.toml ldo --corner tt` (and ss_hot, ff_cold) |
-| Supply-induced jitter for 10 mV pp at 25 MHz, an estimate from the rejection at 25 MHz and the ring's gain to vreg (6.52 GHz/V, band 6, tt), not a simulation of jitter | 0.38 ps pp at tt, 2.1 at ss_hot, 0.73 at ff_cold | at most 15 ps pp (row `supply_jitter`, whose bench is not built: pending) | hand calculation from transistor figures | the ldo runs above and `benches/dev/ring_vreg_gain.sh` |
+| Supply-induced jitter for 10 mV pp at 25 MHz, an estimate from the rejection at 25 MHz and the ring's gain to vreg (6.52 GHz/V, band 6, tt), not a simulation of jitter | 0.38 ps pp at tt, 2.1 at ss_hot, 0.73 at ff_cold | at most 15 ps pp (row `supply_jitter`, whose bench is not built: pending) | calculation from transistor figures (no simulation of jitter) | the ldo runs above and `benches/dev/ring_vreg_gain.sh` |
 | Systematic spacing of the eight phases at ck (rms of the eight steps' errors against Tvco/8), ring at about 3.5 GHz, no mismatch | tt 0.76 ps, ss_hot 1.13 ps, ff_cold 0.55 ps (5.15 and 6.42 ps at tt and ss_hot before the mux's combiner was made symmetric); what is left is p0, about 1.5 ps late at tt: the output buffer's input carries one more wire load than the dummies of its first stage on p1..p7 (a development run with that load on the dummies gave 0.049 ps; not in the netlist yet, docs/notes/pmux-phase-symmetry.md) | the row `phase_spacing` (3 ps rms with mismatch) is pending: its bench is not built | transistors, logic under d_cosim | `signoff sim signoff/pasco.toml divider --corner tt` (and ss_hot; ff_cold at 2 ps, cases a and d outside signoff with its header and netlist) |
 | Divider ratio error against K/8, cases 12.375 / 10.875 (tt); a case with the MASH acting | -0.43 / -0.21 ppm (ss_hot 2.91 / 3.03); MASH case: every division equals the reference MASH's (0 mismatches in 24 at tt and ss_hot); shortest ck pulse 132.8 ps (no glitch); clkout rise 17.1 ps into 50 fF (28.9 at ss_hot) | - | transistors, logic under d_cosim | as above |
 | MASH: period from its odd seed, mean, range | 2^17 for each of 20 fractions tried, the mean exact; -3..+4 | - | logic (Verilator) | `make check` |

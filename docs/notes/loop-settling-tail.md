@@ -1,6 +1,6 @@
 # Closed loop: the 1 ns phase error settles with a slow tail
 
-**Seen.** Designing the loop bench's run length: a hand calculation of the linear loop
+**Seen.** Designing the loop bench's run length: a calculation of the linear loop (its equation, no simulation)
 (charge pump 25 uA, 1.93 GHz/V, N = 12.8, the filter of spice/pasco_lpf.sp: R1 5 kohm, C1 60 pF,
 C2 2 pF) gave a mean frequency error over the 100 reference cycles after a 300 ns settle of
 209 ppm for the 1 ns initial phase error alone and 365 ppm with a 0.3 % frequency error of the

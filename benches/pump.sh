@@ -156,38 +156,9 @@ need_file static_op.ic "the operating point of the static deck"
 for t in 0 $tbench 15; do
   need_file static_up_t$t.txt "the DC sweep of trim $t, up"
   need_file static_dn_t$t.txt "the DC sweep of trim $t, down"
-  # columns: vhold vout vhold i(vh) vhold v(up) vhold v(dn)
-  awk -v vdd="$vdd" '
-    function interp(n, X, Y, x,   i) {
-      for (i = 1; i < n; i++)
-        if ((X[i] - x) * (X[i + 1] - x) <= 0 && X[i] != X[i + 1])
-          return Y[i] + (Y[i + 1] - Y[i]) * (x - X[i]) / (X[i + 1] - X[i]);
-      return "nan"
-    }
-    function ok(v,   iu, id) {
-      iu = interp(nu, UX, UY, v); id = interp(nd, DX, DY, v)
-      if (iu == "nan" || id == "nan") return 0
-      return (iu / iu0 - 1 <= 0.1 && 1 - iu / iu0 <= 0.1 && id / id0 - 1 <= 0.1 && 1 - id / id0 <= 0.1 \
-              && (iu - id) / ((iu + id) / 2) <= 0.05 && (id - iu) / ((iu + id) / 2) <= 0.05)
-    }
-    FNR == 1 { f++ }
-    f == 1 { if ($6 > 0.1 * vdd || $8 > 0.1 * vdd) bad = 1; UX[++nu] = $2; UY[nu] = $4 }
-    f == 2 { if ($6 < 0.9 * vdd || $8 < 0.9 * vdd) bad = 1; DX[++nd] = $2; DY[nd] = -$4 }
-    END {
-      if (bad) { print "bench: the switch inputs were not at their levels in a DC sweep" > "/dev/stderr"; exit 1 }
-      if (nu < 100 || nd < 100) { print "bench: too few DC points" > "/dev/stderr"; exit 1 }
-      iu0 = interp(nu, UX, UY, 0.325); id0 = interp(nd, DX, DY, 0.325)
-      if (iu0 == "nan" || id0 == "nan" || iu0 <= 0 || id0 <= 0) { print "bench: no current at 0.325 V" > "/dev/stderr"; exit 1 }
-      hi = 0.325; for (v = 0.325; v <= vdd; v += 0.001) { if (!ok(v)) break; hi = v }
-      lo = 0.325; for (v = 0.325; v >= 0; v -= 0.001) { if (!ok(v)) break; lo = v }
-      n = split("0.15 0.325 0.50", VS, " ")
-      for (k = 1; k <= n; k++) {
-        iu = interp(nu, UX, UY, VS[k]); id = interp(nd, DX, DY, VS[k])
-        if (iu == "nan" || id == "nan") { print "bench: no current at " VS[k] " V" > "/dev/stderr"; exit 1 }
-        printf "iup_%s %.6g\nidn_%s %.6g\n", VS[k], iu, VS[k], id
-      }
-      printf "lo %.4f\nhi %.4f\n", lo, hi
-    }' static_up_t$t.txt static_dn_t$t.txt > static_t$t.res
+  # the window's test, shared with the ring's window (benches/lib/pump_window.awk)
+  awk -v vdd="$vdd" -f "$root/benches/lib/pump_window.awk" static_up_t$t.txt static_dn_t$t.txt > static_t$t.res \
+    || { echo "bench: no window for trim $t" >&2; exit 7; }
   res() { awk -v k="$1" '$1 == k { print $2 }' static_t$t.res; }
   lo=$(res lo); hi=$(res hi)
   [ -n "$lo" ] && [ -n "$hi" ] || { echo "bench: no window for trim $t" >&2; exit 7; }

@@ -54,33 +54,10 @@ pump_window_run() {
     for t in 0 6 15; do
       need_file win_up_t$t.txt "the DC sweep of trim $t, up"
       need_file win_dn_t$t.txt "the DC sweep of trim $t, down"
-      # columns: vhold vout vhold i(vh) vhold v(up) vhold v(dn); the same test as benches/pump.sh
-      awk -v vdd="$vdd" -v t="$t" '
-        function interp(n, X, Y, x,   i) {
-          for (i = 1; i < n; i++)
-            if ((X[i] - x) * (X[i + 1] - x) <= 0 && X[i] != X[i + 1])
-              return Y[i] + (Y[i + 1] - Y[i]) * (x - X[i]) / (X[i + 1] - X[i]);
-          return "nan"
-        }
-        function ok(v,   iu, id) {
-          iu = interp(nu, UX, UY, v); id = interp(nd, DX, DY, v)
-          if (iu == "nan" || id == "nan") return 0
-          return (iu / iu0 - 1 <= 0.1 && 1 - iu / iu0 <= 0.1 && id / id0 - 1 <= 0.1 && 1 - id / id0 <= 0.1 \
-                  && (iu - id) / ((iu + id) / 2) <= 0.05 && (id - iu) / ((iu + id) / 2) <= 0.05)
-        }
-        FNR == 1 { f++ }
-        f == 1 { if ($6 > 0.1 * vdd || $8 > 0.1 * vdd) bad = 1; UX[++nu] = $2; UY[nu] = $4 }
-        f == 2 { if ($6 < 0.9 * vdd || $8 < 0.9 * vdd) bad = 1; DX[++nd] = $2; DY[nd] = -$4 }
-        END {
-          if (bad) { print "pump window: the switch inputs were not at their levels in a DC sweep" > "/dev/stderr"; exit 1 }
-          if (nu < 100 || nd < 100) { print "pump window: too few DC points" > "/dev/stderr"; exit 1 }
-          iu0 = interp(nu, UX, UY, 0.325); id0 = interp(nd, DX, DY, 0.325)
-          if (iu0 == "nan" || id0 == "nan" || iu0 <= 0 || id0 <= 0) { print "pump window: no current at 0.325 V" > "/dev/stderr"; exit 1 }
-          hi = 0.325; for (v = 0.325; v <= vdd; v += 0.001) { if (!ok(v)) break; hi = v }
-          lo = 0.325; for (v = 0.325; v >= 0; v -= 0.001) { if (!ok(v)) break; lo = v }
-          if (hi - lo < 0.05) { print "pump window: trim " t " holds its current over less than 50 mV" > "/dev/stderr"; exit 1 }
-          printf "%d %.3f %.3f\n", t, lo, hi
-        }' win_up_t$t.txt win_dn_t$t.txt >> win.txt || exit 7
+      # the pump bench's test (benches/lib/pump_window.awk): its lo and hi lines
+      awk -v vdd="$vdd" -f "$root/benches/lib/pump_window.awk" win_up_t$t.txt win_dn_t$t.txt > win_t$t.res || exit 7
+      awk -v t="$t" '$1 == "lo" { lo = $2 } $1 == "hi" { hi = $2 } END { if (lo == "" || hi == "") exit 1; printf "%d %.3f %.3f\n", t, lo, hi }' \
+        win_t$t.res >> win.txt || { echo "pump window: no window for trim $t" >&2; exit 7; }
     done
     [ "$(wc -l < win.txt)" = 3 ] || { echo "pump window: a trim has no window" >&2; exit 7; }
   ) || exit $?

@@ -85,10 +85,12 @@ awk -v t="$tout" 'BEGIN{exit !(t < 134e-9)}' || { echo "ldo: vreg has not settle
 
 # ---- deck 2: AC and DC about the operating point, the ring as its mean resistance
 rload=$(awk -v v="$vreg" -v i="$ir" 'BEGIN{printf "%.6g", v/i}')
+# (the copy's junction rule by its absolute path: the copy lives in the run folder)
 sed -e 's/^\(Nm1 d1\) vreg /\1 fbi /' -e 's/^\.subckt pasco_ldo /.subckt pasco_ldo_brk /' \
+    -e "s#^\.include pasco_junctions\.inc\$#.include $ROOT/spice/pasco_junctions.inc#" \
     -e 's/^\.ends pasco_ldo/Vbrk fbi vreg DC 0 AC 1\n.ends pasco_ldo_brk/' \
     "$ROOT/spice/pasco_ldo.sp" > pasco_ldo_brk.sp
-grep -q '^Nm1 d1 fbi ' pasco_ldo_brk.sp || { echo "ldo: could not break the loop at Nm1 in spice/pasco_ldo.sp" >&2; exit 3; }
+grep -q '^Nm1 d1 fbi ' pasco_ldo_brk.sp && grep -q "^\.include $ROOT/spice/pasco_junctions\.inc\$" pasco_ldo_brk.sp || { echo "ldo: could not break the loop at Nm1 in spice/pasco_ldo.sp" >&2; exit 3; }
 sed -e "s#@HEADER@#$SIGNOFF_HEADER#" -e "s#@NETLIST@#$SIGNOFF_NETLIST#" -e "s#@BROKEN@#$PWD/pasco_ldo_brk.sp#" \
     -e "s#@RLOAD@#$rload#g" "$ROOT/benches/ldo_ac.sp" > ldo_ac.sp
 spice_run ldo_ac.sp ldo_ac.log

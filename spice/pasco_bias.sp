@@ -58,42 +58,44 @@
 * start_ns = 29.0, fst_step_mv = 0.016, vref_start_err_mv = 0.13, rf_drop_mv = -0.12, psrr
 * -34.1 / -50.0 / -46.2 / -43.6 dB, psrr_worst_db = -12.1. Not run at the other temperature ends
 * (ss_hot -40 C, ff_cold 125 C).
+* every FinFET's source and drain junctions, by one rule (fj_area, fj_perim)
+.include pasco_junctions.inc
 .subckt pasco_bias vdd vss en vbn vbp vref fst
 * core: N1 diode (4 fins, its gate is vbn), N2 (16 fins, K = 4) over R1, P1 diode (vbp), P2
-Nn1 vbn vbn vss vss nmos_lvt nfin=4
-Nn2 vbp vbn s vss nmos_lvt nfin=16
+Nn1 vbn vbn vss vss nmos_lvt nfin=4 asej={fj_area(4)} adej={fj_area(4)} psej={fj_perim(4)} pdej={fj_perim(4)}
+Nn2 vbp vbn s vss nmos_lvt nfin=16 asej={fj_area(16)} adej={fj_area(16)} psej={fj_perim(16)} pdej={fj_perim(16)}
 R1 s vss {6.2k*rscale}
-Np1 vbp vbp vdd vdd pmos_lvt nfin=4
-Np2 vbn vbp vdd vdd pmos_lvt nfin=4
+Np1 vbp vbp vdd vdd pmos_lvt nfin=4 asej={fj_area(4)} adej={fj_area(4)} psej={fj_perim(4)} pdej={fj_perim(4)}
+Np2 vbn vbp vdd vdd pmos_lvt nfin=4 asej={fj_area(4)} adej={fj_area(4)} psej={fj_perim(4)} pdej={fj_perim(4)}
 Cbn vbn vss {0.2p*cscale}
 Cbp vbp vdd {0.2p*cscale}
 * reference: P3 copies I into R2 and a Vgs multiplier (Nd with Ra, Rb): r = 4*I*R2 + (1 + Ra/Rb)*Vgs(Nd)
-Np3 r vbp vdd vdd pmos_lvt nfin=16
+Np3 r vbp vdd vdd pmos_lvt nfin=16 asej={fj_area(16)} adej={fj_area(16)} psej={fj_perim(16)} pdej={fj_perim(16)}
 R2 r t {1.5k*rscale}
 Ra t gd {18k*rscale}
 Rb gd vss {20k*rscale}
-Nnd t gd vss vss nmos_lvt nfin=16
+Nnd t gd vss vss nmos_lvt nfin=16 asej={fj_area(16)} adej={fj_area(16)} psej={fj_perim(16)} pdej={fj_perim(16)}
 Rf r vref {12Meg*rscale}
 Cf vref vss {0.25p*cscale}
 * fast start: Nfs shorts Rf while fst is high (fsb low); fst is a logic level from the sequencer.
 * Nfsd, half of Nfs with source and drain on vref and its gate on fst, takes back the charge
 * that Nfs's channel and overlap put on vref when it turns off.
-Nfs vref fsb r vdd pmos_lvt nfin=2
-Nfsd vref fst vref vdd pmos_lvt nfin=1
-Npf fsb fst vdd vdd pmos_lvt nfin=1
-Nnf fsb fst vss vss nmos_lvt nfin=1
+Nfs vref fsb r vdd pmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Nfsd vref fst vref vdd pmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
+Npf fsb fst vdd vdd pmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
+Nnf fsb fst vss vss nmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
 * start-up: y is high while vbn is low; Nk then pulls vbp down
-Npsw ru enb vdd vdd pmos_lvt nfin=1
+Npsw ru enb vdd vdd pmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
 Rsu ru y {1Meg*rscale}
-Nns y vbn vss vss nmos_lvt nfin=2
-Nnk vbp y vss vss nmos_lvt nfin=1
-Nnyo y enb vss vss nmos_lvt nfin=1
+Nns y vbn vss vss nmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Nnk vbp y vss vss nmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
+Nnyo y enb vss vss nmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
 * enable: enb = not en; en low holds vbn and r at vss (vref follows through Rf) and vbp at vdd
-Npi enb en vdd vdd pmos_lvt nfin=1
-Nni enb en vss vss nmos_lvt nfin=1
-Npd1 vbp en vdd vdd pmos_lvt nfin=2
-Nnd1 vbn enb vss vss nmos_lvt nfin=2
-Nnd2 r enb vss vss nmos_lvt nfin=1
+Npi enb en vdd vdd pmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
+Nni enb en vss vss nmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
+Npd1 vbp en vdd vdd pmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Nnd1 vbn enb vss vss nmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Nnd2 r enb vss vss nmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
 * wire load on every net
 Cw1 vbn vss {cwire}
 Cw2 vbp vss {cwire}

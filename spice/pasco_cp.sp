@@ -135,6 +135,8 @@
 *   inverter pair, the pump idle, out into pasco_lpf) moves out by under 0.3 mV.
 *   Not run for this cut: the other temperature ends (--at temp=-40,125), largest steps of 3 and
 *   4 ps, and the pump's supply current.
+* every FinFET's source and drain junctions, by one rule (fj_area, fj_perim)
+.include pasco_junctions.inc
 .subckt pasco_cp vdd vss up upb dn dnb vbn vbp trim0 trim1 trim2 trim3 out hold
 * cascode gate biases: vbn and vbp through RC filters
 Rfn vbn vcn {20k*rscale}
@@ -142,46 +144,46 @@ Cfn vcn vss {0.2p*cscale}
 Rfp vbp vcp {20k*rscale}
 Cfp vcp vdd {0.2p*cscale}
 * trim DAC: mirrors of vbn, 4 + t fins in all, sinking Iref from the p reference
-Ndb ap vbn vss vss nmos_lvt nfin=4
-Nd0 d0 vbn vss vss nmos_lvt nfin=1
-Nd1 d1 vbn vss vss nmos_lvt nfin=2
-Nd2 d2 vbn vss vss nmos_lvt nfin=4
-Nd3 d3 vbn vss vss nmos_lvt nfin=8
-Ns0 ap trim0 d0 vss nmos_lvt nfin=1
-Ns1 ap trim1 d1 vss nmos_lvt nfin=2
-Ns2 ap trim2 d2 vss nmos_lvt nfin=4
-Ns3 ap trim3 d3 vss nmos_lvt nfin=8
+Ndb ap vbn vss vss nmos_lvt nfin=4 asej={fj_area(4)} adej={fj_area(4)} psej={fj_perim(4)} pdej={fj_perim(4)}
+Nd0 d0 vbn vss vss nmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
+Nd1 d1 vbn vss vss nmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Nd2 d2 vbn vss vss nmos_lvt nfin=4 asej={fj_area(4)} adej={fj_area(4)} psej={fj_perim(4)} pdej={fj_perim(4)}
+Nd3 d3 vbn vss vss nmos_lvt nfin=8 asej={fj_area(8)} adej={fj_area(8)} psej={fj_perim(8)} pdej={fj_perim(8)}
+Ns0 ap trim0 d0 vss nmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
+Ns1 ap trim1 d1 vss nmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Ns2 ap trim2 d2 vss nmos_lvt nfin=4 asej={fj_area(4)} adej={fj_area(4)} psej={fj_perim(4)} pdej={fj_perim(4)}
+Ns3 ap trim3 d3 vss nmos_lvt nfin=8 asej={fj_area(8)} adej={fj_area(8)} psej={fj_perim(8)} pdej={fj_perim(8)}
 * p reference (low-voltage cascode: the mirror's gate ap is the cascode's drain)
-Nprm xr ap vdd vdd pmos_lvt nfin=189 l=42n
-Nprc ap vcp xr vdd pmos_lvt nfin=246
+Nprm xr ap vdd vdd pmos_lvt nfin=189 l=42n asej={fj_area(189)} adej={fj_area(189)} psej={fj_perim(189)} pdej={fj_perim(189)}
+Nprc ap vcp xr vdd pmos_lvt nfin=246 asej={fj_area(246)} adej={fj_area(246)} psej={fj_perim(246)} pdej={fj_perim(246)}
 Cap ap vdd {0.2p*cscale}
 * p copy: one output stack's current into the n reference
-Npcm xc ap vdd vdd pmos_lvt nfin=30 l=42n
-Npcc an vcp xc vdd pmos_lvt nfin=39
+Npcm xc ap vdd vdd pmos_lvt nfin=30 l=42n asej={fj_area(30)} adej={fj_area(30)} psej={fj_perim(30)} pdej={fj_perim(30)}
+Npcc an vcp xc vdd pmos_lvt nfin=39 asej={fj_area(39)} adej={fj_area(39)} psej={fj_perim(39)} pdej={fj_perim(39)}
 * n reference (low-voltage cascode: gate an)
-Nnrc an vcn yr vss nmos_lvt nfin=39
-Nnrm yr an vss vss nmos_lvt nfin=15 l=42n
+Nnrc an vcn yr vss nmos_lvt nfin=39 asej={fj_area(39)} adej={fj_area(39)} psej={fj_perim(39)} pdej={fj_perim(39)}
+Nnrm yr an vss vss nmos_lvt nfin=15 l=42n asej={fj_area(15)} adej={fj_area(15)} psej={fj_perim(15)} pdej={fj_perim(15)}
 Can an vss {0.2p*cscale}
 * up output: mirror, cascode, and at the cascode's drain pc the steering pair: to out while
 * upb is low, into a follower to vss (gate up) while up is low
-Nupm xu ap vdd vdd pmos_lvt nfin=30 l=42n
-Nupc pc vcp xu vdd pmos_lvt nfin=39
-Nups out upb pc vdd pmos_lvt nfin=8
-Nupd vss up pc vdd pmos_lvt nfin=6
+Nupm xu ap vdd vdd pmos_lvt nfin=30 l=42n asej={fj_area(30)} adej={fj_area(30)} psej={fj_perim(30)} pdej={fj_perim(30)}
+Nupc pc vcp xu vdd pmos_lvt nfin=39 asej={fj_area(39)} adej={fj_area(39)} psej={fj_perim(39)} pdej={fj_perim(39)}
+Nups out upb pc vdd pmos_lvt nfin=8 asej={fj_area(8)} adej={fj_area(8)} psej={fj_perim(8)} pdej={fj_perim(8)}
+Nupd vss up pc vdd pmos_lvt nfin=6 asej={fj_area(6)} adej={fj_area(6)} psej={fj_perim(6)} pdej={fj_perim(6)}
 * down output: the same in nmos; from out while dn is high, from a follower to vdd (gate dnb)
 * while dnb is high
-Ndnm yd an vss vss nmos_lvt nfin=15 l=42n
-Ndnc nc vcn yd vss nmos_lvt nfin=39
-Ndns out dn nc vss nmos_lvt nfin=8
-Ndnd vdd dnb nc vss nmos_lvt nfin=1
+Ndnm yd an vss vss nmos_lvt nfin=15 l=42n asej={fj_area(15)} adej={fj_area(15)} psej={fj_perim(15)} pdej={fj_perim(15)}
+Ndnc nc vcn yd vss nmos_lvt nfin=39 asej={fj_area(39)} adej={fj_area(39)} psej={fj_perim(39)} pdej={fj_perim(39)}
+Ndns out dn nc vss nmos_lvt nfin=8 asej={fj_area(8)} adej={fj_area(8)} psej={fj_perim(8)} pdej={fj_perim(8)}
+Ndnd vdd dnb nc vss nmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
 * vctrl hold: while hold is high, out is pulled to the divider's level through Rht from vdd
 * and Rhb to vss, each behind its own switch; while hold is low both switches are off and the
 * divider draws nothing. holdb comes from a one-fin inverter of hold.
-Nhip holdb hold vdd vdd pmos_lvt nfin=1
-Nhin holdb hold vss vss nmos_lvt nfin=1
-Nhp hp holdb vdd vdd pmos_lvt nfin=1
+Nhip holdb hold vdd vdd pmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
+Nhin holdb hold vss vss nmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
+Nhp hp holdb vdd vdd pmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
 Rht hp out {20k*rscale}
-Nhn hn hold vss vss nmos_lvt nfin=1
+Nhn hn hold vss vss nmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
 Rhb hn out {20k*rscale}
 * wire load on every local net
 Cw_vcn vcn vss {cwire}
@@ -202,4 +204,17 @@ Cw_nc nc vss {cwire}
 Cw_holdb holdb vss {cwire}
 Cw_hp hp vss {cwire}
 Cw_hn hn vss {cwire}
+* the ports' wires inside the block
+Cw_up up vss {cwire}
+Cw_upb upb vss {cwire}
+Cw_dn dn vss {cwire}
+Cw_dnb dnb vss {cwire}
+Cw_vbn vbn vss {cwire}
+Cw_vbp vbp vss {cwire}
+Cw_trim0 trim0 vss {cwire}
+Cw_trim1 trim1 vss {cwire}
+Cw_trim2 trim2 vss {cwire}
+Cw_trim3 trim3 vss {cwire}
+Cw_hold hold vss {cwire}
+Cw_out out vss {cwire}
 .ends pasco_cp

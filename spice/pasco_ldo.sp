@@ -46,28 +46,30 @@
 * The other temperature ends (ss_hot at -40 C, ff_cold at 125 C) were run with an earlier cut of
 * the bias (8 Mohm filter with a start-up bypass) only: psrr -33.5 / -53.2 / -46.7 / -49.9 dB and
 * -25.1 / -39.8 / -42.2 / -46.7 dB, pm_deg 81.9 and 81.6; not run again since.
+* every FinFET's source and drain junctions, by one rule (fj_area, fj_perim)
+.include pasco_junctions.inc
 .subckt pasco_ldo vdd vss en vref vbn vreg
 * OTA: NMOS pair, PMOS mirror load (diode side through Rd), tail mirrored from vbn
-Nm1 d1 vreg tn vss nmos_lvt nfin=60 l=42n
-Nm2 g vref tn vss nmos_lvt nfin=60 l=42n
-Nm3 d1a d1 vdd vdd pmos_lvt nfin=96 l=42n
+Nm1 d1 vreg tn vss nmos_lvt nfin=60 l=42n asej={fj_area(60)} adej={fj_area(60)} psej={fj_perim(60)} pdej={fj_perim(60)}
+Nm2 g vref tn vss nmos_lvt nfin=60 l=42n asej={fj_area(60)} adej={fj_area(60)} psej={fj_perim(60)} pdej={fj_perim(60)}
+Nm3 d1a d1 vdd vdd pmos_lvt nfin=96 l=42n asej={fj_area(96)} adej={fj_area(96)} psej={fj_perim(96)} pdej={fj_perim(96)}
 Rd d1a d1 {300*rscale}
-Nm4 g d1 vdd vdd pmos_lvt nfin=96 l=42n
-Nt tn vbn vss vss nmos_lvt nfin=80
+Nm4 g d1 vdd vdd pmos_lvt nfin=96 l=42n asej={fj_area(96)} adej={fj_area(96)} psej={fj_perim(96)} pdej={fj_perim(96)}
+Nt tn vbn vss vss nmos_lvt nfin=80 asej={fj_area(80)} adej={fj_area(80)} psej={fj_perim(80)} pdej={fj_perim(80)}
 * keep-alive resistor: while en is low vbn is at vss and tn is otherwise held only by leakage
 Rtn tn vss {2Meg*rscale}
 * pass device and the gate's lag network (Rg, Cq to vdd)
-Npass vreg g vdd vdd pmos_lvt nfin=600
+Npass vreg g vdd vdd pmos_lvt nfin=600 asej={fj_area(600)} adej={fj_area(600)} psej={fj_perim(600)} pdej={fj_perim(600)}
 Rg g q {4k*rscale}
 Cq q vdd {2.5p*cscale}
 * en low: gate to vdd (pass off); the tail and the bleeder are off with vbn at vss
-Npoff g en vdd vdd pmos_lvt nfin=4
+Npoff g en vdd vdd pmos_lvt nfin=4 asej={fj_area(4)} adej={fj_area(4)} psej={fj_perim(4)} pdej={fj_perim(4)}
 * en low: vreg held at vss (enb from a local inverter)
-Npi enb en vdd vdd pmos_lvt nfin=1
-Nni enb en vss vss nmos_lvt nfin=1
-Nvoff vreg enb vss vss nmos_lvt nfin=2
+Npi enb en vdd vdd pmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
+Nni enb en vss vss nmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
+Nvoff vreg enb vss vss nmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
 * bleeder: a vbn mirror that holds a minimum load on vreg
-Nbl vreg vbn vss vss nmos_lvt nfin=20
+Nbl vreg vbn vss vss nmos_lvt nfin=20 asej={fj_area(20)} adej={fj_area(20)} psej={fj_perim(20)} pdej={fj_perim(20)}
 Cout vreg vss {120p*cscale}
 Cw1 d1 vss {cwire}
 Cw2 d1a vss {cwire}
@@ -77,4 +79,7 @@ Cw6 q vss {cwire}
 Cw8 vreg vss {cwire}
 Cw9 en vss {cwire}
 Cw10 enb vss {cwire}
+* the ports' wires inside the block
+Cw_vref vref vss {cwire}
+Cw_vbn vbn vss {cwire}
 .ends pasco_ldo

@@ -43,4 +43,6 @@ R1 vctrl mid {r1*rscale}
 C1 mid vss {c1*cscale}
 C2 vctrl vss {c2*cscale}
 Cw_mid mid vss {cwire}
+* the ports' wires inside the block
+Cw_vctrl vctrl vss {cwire}
 .ends pasco_lpf

@@ -30,16 +30,18 @@
 *   30-minute limit for a bench stopped during case c: the figures of a and b are the bench's
 *   own figure code run on their waveforms afterwards, and no figure of case c (integer) is from
 *   this netlist. Case d ran in a run of its own. Not run: ff_cold, mismatch.
+* every FinFET's source and drain junctions, by one rule (fj_area, fj_perim)
+.include pasco_junctions.inc
 .subckt pasco_outbuf vdd vss a y
 * stage 1 the size of one mux input (2/1 fins, threshold below vreg/2), then a taper to 50 fF
-Ns1n o1 a vss vss nmos_lvt nfin=2
-Ns1p o1 a vdd vdd pmos_lvt nfin=1
-Ns2n o2 o1 vss vss nmos_lvt nfin=4
-Ns2p o2 o1 vdd vdd pmos_lvt nfin=4
-Ns3n o3 o2 vss vss nmos_lvt nfin=14
-Ns3p o3 o2 vdd vdd pmos_lvt nfin=14
-Ns4n y o3 vss vss nmos_lvt nfin=48
-Ns4p y o3 vdd vdd pmos_lvt nfin=48
+Ns1n o1 a vss vss nmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Ns1p o1 a vdd vdd pmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
+Ns2n o2 o1 vss vss nmos_lvt nfin=4 asej={fj_area(4)} adej={fj_area(4)} psej={fj_perim(4)} pdej={fj_perim(4)}
+Ns2p o2 o1 vdd vdd pmos_lvt nfin=4 asej={fj_area(4)} adej={fj_area(4)} psej={fj_perim(4)} pdej={fj_perim(4)}
+Ns3n o3 o2 vss vss nmos_lvt nfin=14 asej={fj_area(14)} adej={fj_area(14)} psej={fj_perim(14)} pdej={fj_perim(14)}
+Ns3p o3 o2 vdd vdd pmos_lvt nfin=14 asej={fj_area(14)} adej={fj_area(14)} psej={fj_perim(14)} pdej={fj_perim(14)}
+Ns4n y o3 vss vss nmos_lvt nfin=48 asej={fj_area(48)} adej={fj_area(48)} psej={fj_perim(48)} pdej={fj_perim(48)}
+Ns4p y o3 vdd vdd pmos_lvt nfin=48 asej={fj_area(48)} adej={fj_area(48)} psej={fj_perim(48)} pdej={fj_perim(48)}
 * ---- wire load on every local net
 Cw_o1 o1 vss {cwire}
 Cw_o2 o2 vss {cwire}

@@ -57,79 +57,81 @@
 *   too, where without it ngspice had stopped in the PFD's reset (docs/notes/pfd-timestep-limit.md,
 *   docs/notes/loop-cshunt.md). The earlier figures, with the pump's first cut (71 devices), are in
 *   the history of this file.
+* every FinFET's source and drain junctions, by one rule (fj_area, fj_perim)
+.include pasco_junctions.inc
 .subckt pasco_pfd vdd vss ref fb up upb dn dnb rstb
 .param cdly=2f
 * input inverters
-Nir_p r ref vdd vdd pmos_lvt nfin=2
-Nir_n r ref vss vss nmos_lvt nfin=2
-Niv_p v fb vdd vdd pmos_lvt nfin=2
-Niv_n v fb vss vss nmos_lvt nfin=2
+Nir_p r ref vdd vdd pmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Nir_n r ref vss vss nmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Niv_p v fb vdd vdd pmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Niv_n v fb vss vss nmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
 * a = nand(r, ub)
-Na_p1 a r vdd vdd pmos_lvt nfin=2
-Na_p2 a ub vdd vdd pmos_lvt nfin=2
-Na_n1 a r a_s vss nmos_lvt nfin=2
-Na_n2 a_s ub vss vss nmos_lvt nfin=2
+Na_p1 a r vdd vdd pmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Na_p2 a ub vdd vdd pmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Na_n1 a r a_s vss nmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Na_n2 a_s ub vss vss nmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
 * b = nand(a, c)
-Nb_p1 b a vdd vdd pmos_lvt nfin=2
-Nb_p2 b c vdd vdd pmos_lvt nfin=2
-Nb_n1 b a b_s vss nmos_lvt nfin=2
-Nb_n2 b_s c vss vss nmos_lvt nfin=2
+Nb_p1 b a vdd vdd pmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Nb_p2 b c vdd vdd pmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Nb_n1 b a b_s vss nmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Nb_n2 b_s c vss vss nmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
 * c = nand(b, xd)
-Nc_p1 c b vdd vdd pmos_lvt nfin=2
-Nc_p2 c xd vdd vdd pmos_lvt nfin=2
-Nc_n1 c b c_s vss nmos_lvt nfin=2
-Nc_n2 c_s xd vss vss nmos_lvt nfin=2
+Nc_p1 c b vdd vdd pmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Nc_p2 c xd vdd vdd pmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Nc_n1 c b c_s vss nmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Nc_n2 c_s xd vss vss nmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
 * ub = nand(a, b, xd)
-Nu_p1 ub a vdd vdd pmos_lvt nfin=2
-Nu_p2 ub b vdd vdd pmos_lvt nfin=2
-Nu_p3 ub xd vdd vdd pmos_lvt nfin=2
-Nu_n1 ub a u_s1 vss nmos_lvt nfin=3
-Nu_n2 u_s1 b u_s2 vss nmos_lvt nfin=3
-Nu_n3 u_s2 xd vss vss nmos_lvt nfin=3
+Nu_p1 ub a vdd vdd pmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Nu_p2 ub b vdd vdd pmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Nu_p3 ub xd vdd vdd pmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Nu_n1 ub a u_s1 vss nmos_lvt nfin=3 asej={fj_area(3)} adej={fj_area(3)} psej={fj_perim(3)} pdej={fj_perim(3)}
+Nu_n2 u_s1 b u_s2 vss nmos_lvt nfin=3 asej={fj_area(3)} adej={fj_area(3)} psej={fj_perim(3)} pdej={fj_perim(3)}
+Nu_n3 u_s2 xd vss vss nmos_lvt nfin=3 asej={fj_area(3)} adej={fj_area(3)} psej={fj_perim(3)} pdej={fj_perim(3)}
 * e = nand(v, db)
-Ne_p1 e v vdd vdd pmos_lvt nfin=2
-Ne_p2 e db vdd vdd pmos_lvt nfin=2
-Ne_n1 e v e_s vss nmos_lvt nfin=2
-Ne_n2 e_s db vss vss nmos_lvt nfin=2
+Ne_p1 e v vdd vdd pmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Ne_p2 e db vdd vdd pmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Ne_n1 e v e_s vss nmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Ne_n2 e_s db vss vss nmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
 * f = nand(e, g)
-Nf_p1 f e vdd vdd pmos_lvt nfin=2
-Nf_p2 f g vdd vdd pmos_lvt nfin=2
-Nf_n1 f e f_s vss nmos_lvt nfin=2
-Nf_n2 f_s g vss vss nmos_lvt nfin=2
+Nf_p1 f e vdd vdd pmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Nf_p2 f g vdd vdd pmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Nf_n1 f e f_s vss nmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Nf_n2 f_s g vss vss nmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
 * g = nand(f, xd)
-Ng_p1 g f vdd vdd pmos_lvt nfin=2
-Ng_p2 g xd vdd vdd pmos_lvt nfin=2
-Ng_n1 g f g_s vss nmos_lvt nfin=2
-Ng_n2 g_s xd vss vss nmos_lvt nfin=2
+Ng_p1 g f vdd vdd pmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Ng_p2 g xd vdd vdd pmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Ng_n1 g f g_s vss nmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Ng_n2 g_s xd vss vss nmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
 * db = nand(e, f, xd)
-Nd_p1 db e vdd vdd pmos_lvt nfin=2
-Nd_p2 db f vdd vdd pmos_lvt nfin=2
-Nd_p3 db xd vdd vdd pmos_lvt nfin=2
-Nd_n1 db e d_s1 vss nmos_lvt nfin=3
-Nd_n2 d_s1 f d_s2 vss nmos_lvt nfin=3
-Nd_n3 d_s2 xd vss vss nmos_lvt nfin=3
+Nd_p1 db e vdd vdd pmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Nd_p2 db f vdd vdd pmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Nd_p3 db xd vdd vdd pmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Nd_n1 db e d_s1 vss nmos_lvt nfin=3 asej={fj_area(3)} adej={fj_area(3)} psej={fj_perim(3)} pdej={fj_perim(3)}
+Nd_n2 d_s1 f d_s2 vss nmos_lvt nfin=3 asej={fj_area(3)} adej={fj_area(3)} psej={fj_perim(3)} pdej={fj_perim(3)}
+Nd_n3 d_s2 xd vss vss nmos_lvt nfin=3 asej={fj_area(3)} adej={fj_area(3)} psej={fj_perim(3)} pdej={fj_perim(3)}
 * x = nand(up, dn): the reset
-Nx_p1 x up vdd vdd pmos_lvt nfin=2
-Nx_p2 x dn vdd vdd pmos_lvt nfin=2
-Nx_n1 x up x_s vss nmos_lvt nfin=2
-Nx_n2 x_s dn vss vss nmos_lvt nfin=2
+Nx_p1 x up vdd vdd pmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Nx_p2 x dn vdd vdd pmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Nx_n1 x up x_s vss nmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Nx_n2 x_s dn vss vss nmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
 * reset delay: l1 = nand(x, rstb) (capacitor) -> xd; rstb low holds the reset
-Nl1_p l1 x vdd vdd pmos_lvt nfin=1
-Nl1_pr l1 rstb vdd vdd pmos_lvt nfin=1
-Nl1_n l1 x l1_s vss nmos_lvt nfin=2
-Nl1_nr l1_s rstb vss vss nmos_lvt nfin=2
+Nl1_p l1 x vdd vdd pmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
+Nl1_pr l1 rstb vdd vdd pmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
+Nl1_n l1 x l1_s vss nmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Nl1_nr l1_s rstb vss vss nmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
 Cd l1 vss {cdly*cscale}
-Nl2_p xd l1 vdd vdd pmos_lvt nfin=3
-Nl2_n xd l1 vss vss nmos_lvt nfin=3
+Nl2_p xd l1 vdd vdd pmos_lvt nfin=3 asej={fj_area(3)} adej={fj_area(3)} psej={fj_perim(3)} pdej={fj_perim(3)}
+Nl2_n xd l1 vss vss nmos_lvt nfin=3 asej={fj_area(3)} adej={fj_area(3)} psej={fj_perim(3)} pdej={fj_perim(3)}
 * outputs
-Nou_p up ub vdd vdd pmos_lvt nfin=3
-Nou_n up ub vss vss nmos_lvt nfin=3
-Noub_p upb up vdd vdd pmos_lvt nfin=4
-Noub_n upb up vss vss nmos_lvt nfin=4
-Nod_p dn db vdd vdd pmos_lvt nfin=4
-Nod_n dn db vss vss nmos_lvt nfin=4
-Nodb_p dnb dn vdd vdd pmos_lvt nfin=1
-Nodb_n dnb dn vss vss nmos_lvt nfin=1
+Nou_p up ub vdd vdd pmos_lvt nfin=3 asej={fj_area(3)} adej={fj_area(3)} psej={fj_perim(3)} pdej={fj_perim(3)}
+Nou_n up ub vss vss nmos_lvt nfin=3 asej={fj_area(3)} adej={fj_area(3)} psej={fj_perim(3)} pdej={fj_perim(3)}
+Noub_p upb up vdd vdd pmos_lvt nfin=4 asej={fj_area(4)} adej={fj_area(4)} psej={fj_perim(4)} pdej={fj_perim(4)}
+Noub_n upb up vss vss nmos_lvt nfin=4 asej={fj_area(4)} adej={fj_area(4)} psej={fj_perim(4)} pdej={fj_perim(4)}
+Nod_p dn db vdd vdd pmos_lvt nfin=4 asej={fj_area(4)} adej={fj_area(4)} psej={fj_perim(4)} pdej={fj_perim(4)}
+Nod_n dn db vss vss nmos_lvt nfin=4 asej={fj_area(4)} adej={fj_area(4)} psej={fj_perim(4)} pdej={fj_perim(4)}
+Nodb_p dnb dn vdd vdd pmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
+Nodb_n dnb dn vss vss nmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
 * wire load on every local net
 Cw_r r vss {cwire}
 Cw_v v vss {cwire}
@@ -156,4 +158,12 @@ Cw_xs x_s vss {cwire}
 Cw_l1 l1 vss {cwire}
 Cw_l1s l1_s vss {cwire}
 Cw_xd xd vss {cwire}
+* the ports' wires inside the block
+Cw_ref ref vss {cwire}
+Cw_fb fb vss {cwire}
+Cw_rstb rstb vss {cwire}
+Cw_up up vss {cwire}
+Cw_upb upb vss {cwire}
+Cw_dn dn vss {cwire}
+Cw_dnb dnb vss {cwire}
 .ends pasco_pfd

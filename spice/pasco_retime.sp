@@ -33,22 +33,24 @@
 *   30-minute limit for a bench stopped during case c: the figures of a and b are the bench's
 *   own figure code run on their waveforms afterwards, and no figure of case c (integer) is from
 *   this netlist. Case d ran in a run of its own. Not run: ff_cold, mismatch.
+* every FinFET's source and drain junctions, by one rule (fj_area, fj_perim)
+.include pasco_junctions.inc
 .subckt pasco_retime vdd vss d ck q qb
 * TSPC flop: d sampled on the rising edge of ck
-Nfp10 f_a d vdd vdd pmos_lvt nfin=1
-Nfpc1 f_x ck f_a vdd pmos_lvt nfin=1
-Nfn10 f_x d vss vss nmos_lvt nfin=1
-Nfpc2 y ck vdd vdd pmos_lvt nfin=1
-Nfn2 y f_x f_b vss nmos_lvt nfin=2
-Nfnc2 f_b ck vss vss nmos_lvt nfin=2
-Nfp3 qbi y vdd vdd pmos_lvt nfin=2
-Nfnc3 qbi ck f_c vss nmos_lvt nfin=1
-Nfn3 f_c y vss vss nmos_lvt nfin=1
+Nfp10 f_a d vdd vdd pmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
+Nfpc1 f_x ck f_a vdd pmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
+Nfn10 f_x d vss vss nmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
+Nfpc2 y ck vdd vdd pmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
+Nfn2 y f_x f_b vss nmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Nfnc2 f_b ck vss vss nmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Nfp3 qbi y vdd vdd pmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Nfnc3 qbi ck f_c vss nmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
+Nfn3 f_c y vss vss nmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
 * output inverters: q static, qb its complement
-Noqn q qbi vss vss nmos_lvt nfin=2
-Noqp q qbi vdd vdd pmos_lvt nfin=2
-Nobn qb q vss vss nmos_lvt nfin=1
-Nobp qb q vdd vdd pmos_lvt nfin=1
+Noqn q qbi vss vss nmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Noqp q qbi vdd vdd pmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Nobn qb q vss vss nmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
+Nobp qb q vdd vdd pmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
 * ---- wire load on every local net
 Cw_f_a f_a vss {cwire}
 Cw_f_b f_b vss {cwire}

@@ -61,88 +61,90 @@
 * Gain to vreg (benches/dev/ring_vreg_gain.sh, development script: the ring alone on a vreg
 * source at 0.545 and 0.555 V, band 6 at vctrl 0.325 V, tt): 6.52 GHz/V with vfix held,
 * 8.44 GHz/V with the footer's gate on vreg as before (docs/notes/vco-footer-gate.md).
+* every FinFET's source and drain junctions, by one rule (fj_area, fj_perim)
+.include pasco_junctions.inc
 .subckt pasco_vco vreg vss vctrl band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 vfix
 * ---- ring: q(k) = NOT q(k+3) through the main inverters; the latch holds q(k) and q(k+4) apart
-Nmn0 q0 q3 vsn vss nmos_lvt nfin=32 l=40n
-Nmp0 q0 q3 vreg vreg pmos_lvt nfin=40 l=40n
-Nmn1 q1 q4 vsn vss nmos_lvt nfin=32 l=40n
-Nmp1 q1 q4 vreg vreg pmos_lvt nfin=40 l=40n
-Nmn2 q2 q5 vsn vss nmos_lvt nfin=32 l=40n
-Nmp2 q2 q5 vreg vreg pmos_lvt nfin=40 l=40n
-Nmn3 q3 q6 vsn vss nmos_lvt nfin=32 l=40n
-Nmp3 q3 q6 vreg vreg pmos_lvt nfin=40 l=40n
-Nmn4 q4 q7 vsn vss nmos_lvt nfin=32 l=40n
-Nmp4 q4 q7 vreg vreg pmos_lvt nfin=40 l=40n
-Nmn5 q5 q0 vsn vss nmos_lvt nfin=32 l=40n
-Nmp5 q5 q0 vreg vreg pmos_lvt nfin=40 l=40n
-Nmn6 q6 q1 vsn vss nmos_lvt nfin=32 l=40n
-Nmp6 q6 q1 vreg vreg pmos_lvt nfin=40 l=40n
-Nmn7 q7 q2 vsn vss nmos_lvt nfin=32 l=40n
-Nmp7 q7 q2 vreg vreg pmos_lvt nfin=40 l=40n
-Nln0 q0 q4 vsn vss nmos_lvt nfin=12 l=40n
-Nlp0 q0 q4 vreg vreg pmos_lvt nfin=16 l=40n
-Nln1 q1 q5 vsn vss nmos_lvt nfin=12 l=40n
-Nlp1 q1 q5 vreg vreg pmos_lvt nfin=16 l=40n
-Nln2 q2 q6 vsn vss nmos_lvt nfin=12 l=40n
-Nlp2 q2 q6 vreg vreg pmos_lvt nfin=16 l=40n
-Nln3 q3 q7 vsn vss nmos_lvt nfin=12 l=40n
-Nlp3 q3 q7 vreg vreg pmos_lvt nfin=16 l=40n
-Nln4 q4 q0 vsn vss nmos_lvt nfin=12 l=40n
-Nlp4 q4 q0 vreg vreg pmos_lvt nfin=16 l=40n
-Nln5 q5 q1 vsn vss nmos_lvt nfin=12 l=40n
-Nlp5 q5 q1 vreg vreg pmos_lvt nfin=16 l=40n
-Nln6 q6 q2 vsn vss nmos_lvt nfin=12 l=40n
-Nlp6 q6 q2 vreg vreg pmos_lvt nfin=16 l=40n
-Nln7 q7 q3 vsn vss nmos_lvt nfin=12 l=40n
-Nlp7 q7 q3 vreg vreg pmos_lvt nfin=16 l=40n
+Nmn0 q0 q3 vsn vss nmos_lvt nfin=32 l=40n asej={fj_area(32)} adej={fj_area(32)} psej={fj_perim(32)} pdej={fj_perim(32)}
+Nmp0 q0 q3 vreg vreg pmos_lvt nfin=40 l=40n asej={fj_area(40)} adej={fj_area(40)} psej={fj_perim(40)} pdej={fj_perim(40)}
+Nmn1 q1 q4 vsn vss nmos_lvt nfin=32 l=40n asej={fj_area(32)} adej={fj_area(32)} psej={fj_perim(32)} pdej={fj_perim(32)}
+Nmp1 q1 q4 vreg vreg pmos_lvt nfin=40 l=40n asej={fj_area(40)} adej={fj_area(40)} psej={fj_perim(40)} pdej={fj_perim(40)}
+Nmn2 q2 q5 vsn vss nmos_lvt nfin=32 l=40n asej={fj_area(32)} adej={fj_area(32)} psej={fj_perim(32)} pdej={fj_perim(32)}
+Nmp2 q2 q5 vreg vreg pmos_lvt nfin=40 l=40n asej={fj_area(40)} adej={fj_area(40)} psej={fj_perim(40)} pdej={fj_perim(40)}
+Nmn3 q3 q6 vsn vss nmos_lvt nfin=32 l=40n asej={fj_area(32)} adej={fj_area(32)} psej={fj_perim(32)} pdej={fj_perim(32)}
+Nmp3 q3 q6 vreg vreg pmos_lvt nfin=40 l=40n asej={fj_area(40)} adej={fj_area(40)} psej={fj_perim(40)} pdej={fj_perim(40)}
+Nmn4 q4 q7 vsn vss nmos_lvt nfin=32 l=40n asej={fj_area(32)} adej={fj_area(32)} psej={fj_perim(32)} pdej={fj_perim(32)}
+Nmp4 q4 q7 vreg vreg pmos_lvt nfin=40 l=40n asej={fj_area(40)} adej={fj_area(40)} psej={fj_perim(40)} pdej={fj_perim(40)}
+Nmn5 q5 q0 vsn vss nmos_lvt nfin=32 l=40n asej={fj_area(32)} adej={fj_area(32)} psej={fj_perim(32)} pdej={fj_perim(32)}
+Nmp5 q5 q0 vreg vreg pmos_lvt nfin=40 l=40n asej={fj_area(40)} adej={fj_area(40)} psej={fj_perim(40)} pdej={fj_perim(40)}
+Nmn6 q6 q1 vsn vss nmos_lvt nfin=32 l=40n asej={fj_area(32)} adej={fj_area(32)} psej={fj_perim(32)} pdej={fj_perim(32)}
+Nmp6 q6 q1 vreg vreg pmos_lvt nfin=40 l=40n asej={fj_area(40)} adej={fj_area(40)} psej={fj_perim(40)} pdej={fj_perim(40)}
+Nmn7 q7 q2 vsn vss nmos_lvt nfin=32 l=40n asej={fj_area(32)} adej={fj_area(32)} psej={fj_perim(32)} pdej={fj_perim(32)}
+Nmp7 q7 q2 vreg vreg pmos_lvt nfin=40 l=40n asej={fj_area(40)} adej={fj_area(40)} psej={fj_perim(40)} pdej={fj_perim(40)}
+Nln0 q0 q4 vsn vss nmos_lvt nfin=12 l=40n asej={fj_area(12)} adej={fj_area(12)} psej={fj_perim(12)} pdej={fj_perim(12)}
+Nlp0 q0 q4 vreg vreg pmos_lvt nfin=16 l=40n asej={fj_area(16)} adej={fj_area(16)} psej={fj_perim(16)} pdej={fj_perim(16)}
+Nln1 q1 q5 vsn vss nmos_lvt nfin=12 l=40n asej={fj_area(12)} adej={fj_area(12)} psej={fj_perim(12)} pdej={fj_perim(12)}
+Nlp1 q1 q5 vreg vreg pmos_lvt nfin=16 l=40n asej={fj_area(16)} adej={fj_area(16)} psej={fj_perim(16)} pdej={fj_perim(16)}
+Nln2 q2 q6 vsn vss nmos_lvt nfin=12 l=40n asej={fj_area(12)} adej={fj_area(12)} psej={fj_perim(12)} pdej={fj_perim(12)}
+Nlp2 q2 q6 vreg vreg pmos_lvt nfin=16 l=40n asej={fj_area(16)} adej={fj_area(16)} psej={fj_perim(16)} pdej={fj_perim(16)}
+Nln3 q3 q7 vsn vss nmos_lvt nfin=12 l=40n asej={fj_area(12)} adej={fj_area(12)} psej={fj_perim(12)} pdej={fj_perim(12)}
+Nlp3 q3 q7 vreg vreg pmos_lvt nfin=16 l=40n asej={fj_area(16)} adej={fj_area(16)} psej={fj_perim(16)} pdej={fj_perim(16)}
+Nln4 q4 q0 vsn vss nmos_lvt nfin=12 l=40n asej={fj_area(12)} adej={fj_area(12)} psej={fj_perim(12)} pdej={fj_perim(12)}
+Nlp4 q4 q0 vreg vreg pmos_lvt nfin=16 l=40n asej={fj_area(16)} adej={fj_area(16)} psej={fj_perim(16)} pdej={fj_perim(16)}
+Nln5 q5 q1 vsn vss nmos_lvt nfin=12 l=40n asej={fj_area(12)} adej={fj_area(12)} psej={fj_perim(12)} pdej={fj_perim(12)}
+Nlp5 q5 q1 vreg vreg pmos_lvt nfin=16 l=40n asej={fj_area(16)} adej={fj_area(16)} psej={fj_perim(16)} pdej={fj_perim(16)}
+Nln6 q6 q2 vsn vss nmos_lvt nfin=12 l=40n asej={fj_area(12)} adej={fj_area(12)} psej={fj_perim(12)} pdej={fj_perim(12)}
+Nlp6 q6 q2 vreg vreg pmos_lvt nfin=16 l=40n asej={fj_area(16)} adej={fj_area(16)} psej={fj_perim(16)} pdej={fj_perim(16)}
+Nln7 q7 q3 vsn vss nmos_lvt nfin=12 l=40n asej={fj_area(12)} adej={fj_area(12)} psej={fj_perim(12)} pdej={fj_perim(12)}
+Nlp7 q7 q3 vreg vreg pmos_lvt nfin=16 l=40n asej={fj_area(16)} adej={fj_area(16)} psej={fj_perim(16)} pdej={fj_perim(16)}
 * ---- starving: the ring's shared source node vsn, held by a fixed footer (gate on vfix) and a
 * ---- controlled one, and pushed up by a PMOS while vctrl is low
-Nfix vsn vfix vss vss nmos_lvt nfin=48 l=40n
-Nctl vsn vctrl vss vss nmos_lvt nfin=40 l=40n
-Npctl vsn vctrl vreg vreg pmos_lvt nfin=20 l=40n
+Nfix vsn vfix vss vss nmos_lvt nfin=48 l=40n asej={fj_area(48)} adej={fj_area(48)} psej={fj_perim(48)} pdej={fj_perim(48)}
+Nctl vsn vctrl vss vss nmos_lvt nfin=40 l=40n asej={fj_area(40)} adej={fj_area(40)} psej={fj_perim(40)} pdej={fj_perim(40)}
+Npctl vsn vctrl vreg vreg pmos_lvt nfin=20 l=40n asej={fj_area(20)} adej={fj_area(20)} psej={fj_perim(20)} pdej={fj_perim(20)}
 Cvsn vsn vss {1p*cscale}
 * ---- bands: bit b puts a MOS capacitor of 38*2^b fins (gate on the ring node, source and drain
 * ---- on xb) on every ring node; xb is vss when the bit is set, vreg (capacitor depleted) when not
-Nsn0 x0 band0 vss vss nmos_lvt nfin=4 l=20n
-Nsp0 x0 band0 vreg vreg pmos_lvt nfin=2 l=20n
-Nsn1 x1 band1 vss vss nmos_lvt nfin=8 l=20n
-Nsp1 x1 band1 vreg vreg pmos_lvt nfin=4 l=20n
-Nsn2 x2 band2 vss vss nmos_lvt nfin=16 l=20n
-Nsp2 x2 band2 vreg vreg pmos_lvt nfin=8 l=20n
-Nsn3 x3 band3 vss vss nmos_lvt nfin=32 l=20n
-Nsp3 x3 band3 vreg vreg pmos_lvt nfin=16 l=20n
-Nc00 x0 q0 x0 vss nmos_lvt nfin=38 l=40n
-Nc01 x0 q1 x0 vss nmos_lvt nfin=38 l=40n
-Nc02 x0 q2 x0 vss nmos_lvt nfin=38 l=40n
-Nc03 x0 q3 x0 vss nmos_lvt nfin=38 l=40n
-Nc04 x0 q4 x0 vss nmos_lvt nfin=38 l=40n
-Nc05 x0 q5 x0 vss nmos_lvt nfin=38 l=40n
-Nc06 x0 q6 x0 vss nmos_lvt nfin=38 l=40n
-Nc07 x0 q7 x0 vss nmos_lvt nfin=38 l=40n
-Nc10 x1 q0 x1 vss nmos_lvt nfin=76 l=40n
-Nc11 x1 q1 x1 vss nmos_lvt nfin=76 l=40n
-Nc12 x1 q2 x1 vss nmos_lvt nfin=76 l=40n
-Nc13 x1 q3 x1 vss nmos_lvt nfin=76 l=40n
-Nc14 x1 q4 x1 vss nmos_lvt nfin=76 l=40n
-Nc15 x1 q5 x1 vss nmos_lvt nfin=76 l=40n
-Nc16 x1 q6 x1 vss nmos_lvt nfin=76 l=40n
-Nc17 x1 q7 x1 vss nmos_lvt nfin=76 l=40n
-Nc20 x2 q0 x2 vss nmos_lvt nfin=152 l=40n
-Nc21 x2 q1 x2 vss nmos_lvt nfin=152 l=40n
-Nc22 x2 q2 x2 vss nmos_lvt nfin=152 l=40n
-Nc23 x2 q3 x2 vss nmos_lvt nfin=152 l=40n
-Nc24 x2 q4 x2 vss nmos_lvt nfin=152 l=40n
-Nc25 x2 q5 x2 vss nmos_lvt nfin=152 l=40n
-Nc26 x2 q6 x2 vss nmos_lvt nfin=152 l=40n
-Nc27 x2 q7 x2 vss nmos_lvt nfin=152 l=40n
-Nc30 x3 q0 x3 vss nmos_lvt nfin=304 l=40n
-Nc31 x3 q1 x3 vss nmos_lvt nfin=304 l=40n
-Nc32 x3 q2 x3 vss nmos_lvt nfin=304 l=40n
-Nc33 x3 q3 x3 vss nmos_lvt nfin=304 l=40n
-Nc34 x3 q4 x3 vss nmos_lvt nfin=304 l=40n
-Nc35 x3 q5 x3 vss nmos_lvt nfin=304 l=40n
-Nc36 x3 q6 x3 vss nmos_lvt nfin=304 l=40n
-Nc37 x3 q7 x3 vss nmos_lvt nfin=304 l=40n
+Nsn0 x0 band0 vss vss nmos_lvt nfin=4 l=20n asej={fj_area(4)} adej={fj_area(4)} psej={fj_perim(4)} pdej={fj_perim(4)}
+Nsp0 x0 band0 vreg vreg pmos_lvt nfin=2 l=20n asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Nsn1 x1 band1 vss vss nmos_lvt nfin=8 l=20n asej={fj_area(8)} adej={fj_area(8)} psej={fj_perim(8)} pdej={fj_perim(8)}
+Nsp1 x1 band1 vreg vreg pmos_lvt nfin=4 l=20n asej={fj_area(4)} adej={fj_area(4)} psej={fj_perim(4)} pdej={fj_perim(4)}
+Nsn2 x2 band2 vss vss nmos_lvt nfin=16 l=20n asej={fj_area(16)} adej={fj_area(16)} psej={fj_perim(16)} pdej={fj_perim(16)}
+Nsp2 x2 band2 vreg vreg pmos_lvt nfin=8 l=20n asej={fj_area(8)} adej={fj_area(8)} psej={fj_perim(8)} pdej={fj_perim(8)}
+Nsn3 x3 band3 vss vss nmos_lvt nfin=32 l=20n asej={fj_area(32)} adej={fj_area(32)} psej={fj_perim(32)} pdej={fj_perim(32)}
+Nsp3 x3 band3 vreg vreg pmos_lvt nfin=16 l=20n asej={fj_area(16)} adej={fj_area(16)} psej={fj_perim(16)} pdej={fj_perim(16)}
+Nc00 x0 q0 x0 vss nmos_lvt nfin=38 l=40n asej={fj_area(38)} adej={fj_area(38)} psej={fj_perim(38)} pdej={fj_perim(38)}
+Nc01 x0 q1 x0 vss nmos_lvt nfin=38 l=40n asej={fj_area(38)} adej={fj_area(38)} psej={fj_perim(38)} pdej={fj_perim(38)}
+Nc02 x0 q2 x0 vss nmos_lvt nfin=38 l=40n asej={fj_area(38)} adej={fj_area(38)} psej={fj_perim(38)} pdej={fj_perim(38)}
+Nc03 x0 q3 x0 vss nmos_lvt nfin=38 l=40n asej={fj_area(38)} adej={fj_area(38)} psej={fj_perim(38)} pdej={fj_perim(38)}
+Nc04 x0 q4 x0 vss nmos_lvt nfin=38 l=40n asej={fj_area(38)} adej={fj_area(38)} psej={fj_perim(38)} pdej={fj_perim(38)}
+Nc05 x0 q5 x0 vss nmos_lvt nfin=38 l=40n asej={fj_area(38)} adej={fj_area(38)} psej={fj_perim(38)} pdej={fj_perim(38)}
+Nc06 x0 q6 x0 vss nmos_lvt nfin=38 l=40n asej={fj_area(38)} adej={fj_area(38)} psej={fj_perim(38)} pdej={fj_perim(38)}
+Nc07 x0 q7 x0 vss nmos_lvt nfin=38 l=40n asej={fj_area(38)} adej={fj_area(38)} psej={fj_perim(38)} pdej={fj_perim(38)}
+Nc10 x1 q0 x1 vss nmos_lvt nfin=76 l=40n asej={fj_area(76)} adej={fj_area(76)} psej={fj_perim(76)} pdej={fj_perim(76)}
+Nc11 x1 q1 x1 vss nmos_lvt nfin=76 l=40n asej={fj_area(76)} adej={fj_area(76)} psej={fj_perim(76)} pdej={fj_perim(76)}
+Nc12 x1 q2 x1 vss nmos_lvt nfin=76 l=40n asej={fj_area(76)} adej={fj_area(76)} psej={fj_perim(76)} pdej={fj_perim(76)}
+Nc13 x1 q3 x1 vss nmos_lvt nfin=76 l=40n asej={fj_area(76)} adej={fj_area(76)} psej={fj_perim(76)} pdej={fj_perim(76)}
+Nc14 x1 q4 x1 vss nmos_lvt nfin=76 l=40n asej={fj_area(76)} adej={fj_area(76)} psej={fj_perim(76)} pdej={fj_perim(76)}
+Nc15 x1 q5 x1 vss nmos_lvt nfin=76 l=40n asej={fj_area(76)} adej={fj_area(76)} psej={fj_perim(76)} pdej={fj_perim(76)}
+Nc16 x1 q6 x1 vss nmos_lvt nfin=76 l=40n asej={fj_area(76)} adej={fj_area(76)} psej={fj_perim(76)} pdej={fj_perim(76)}
+Nc17 x1 q7 x1 vss nmos_lvt nfin=76 l=40n asej={fj_area(76)} adej={fj_area(76)} psej={fj_perim(76)} pdej={fj_perim(76)}
+Nc20 x2 q0 x2 vss nmos_lvt nfin=152 l=40n asej={fj_area(152)} adej={fj_area(152)} psej={fj_perim(152)} pdej={fj_perim(152)}
+Nc21 x2 q1 x2 vss nmos_lvt nfin=152 l=40n asej={fj_area(152)} adej={fj_area(152)} psej={fj_perim(152)} pdej={fj_perim(152)}
+Nc22 x2 q2 x2 vss nmos_lvt nfin=152 l=40n asej={fj_area(152)} adej={fj_area(152)} psej={fj_perim(152)} pdej={fj_perim(152)}
+Nc23 x2 q3 x2 vss nmos_lvt nfin=152 l=40n asej={fj_area(152)} adej={fj_area(152)} psej={fj_perim(152)} pdej={fj_perim(152)}
+Nc24 x2 q4 x2 vss nmos_lvt nfin=152 l=40n asej={fj_area(152)} adej={fj_area(152)} psej={fj_perim(152)} pdej={fj_perim(152)}
+Nc25 x2 q5 x2 vss nmos_lvt nfin=152 l=40n asej={fj_area(152)} adej={fj_area(152)} psej={fj_perim(152)} pdej={fj_perim(152)}
+Nc26 x2 q6 x2 vss nmos_lvt nfin=152 l=40n asej={fj_area(152)} adej={fj_area(152)} psej={fj_perim(152)} pdej={fj_perim(152)}
+Nc27 x2 q7 x2 vss nmos_lvt nfin=152 l=40n asej={fj_area(152)} adej={fj_area(152)} psej={fj_perim(152)} pdej={fj_perim(152)}
+Nc30 x3 q0 x3 vss nmos_lvt nfin=304 l=40n asej={fj_area(304)} adej={fj_area(304)} psej={fj_perim(304)} pdej={fj_perim(304)}
+Nc31 x3 q1 x3 vss nmos_lvt nfin=304 l=40n asej={fj_area(304)} adej={fj_area(304)} psej={fj_perim(304)} pdej={fj_perim(304)}
+Nc32 x3 q2 x3 vss nmos_lvt nfin=304 l=40n asej={fj_area(304)} adej={fj_area(304)} psej={fj_perim(304)} pdej={fj_perim(304)}
+Nc33 x3 q3 x3 vss nmos_lvt nfin=304 l=40n asej={fj_area(304)} adej={fj_area(304)} psej={fj_perim(304)} pdej={fj_perim(304)}
+Nc34 x3 q4 x3 vss nmos_lvt nfin=304 l=40n asej={fj_area(304)} adej={fj_area(304)} psej={fj_perim(304)} pdej={fj_perim(304)}
+Nc35 x3 q5 x3 vss nmos_lvt nfin=304 l=40n asej={fj_area(304)} adej={fj_area(304)} psej={fj_perim(304)} pdej={fj_perim(304)}
+Nc36 x3 q6 x3 vss nmos_lvt nfin=304 l=40n asej={fj_area(304)} adej={fj_area(304)} psej={fj_perim(304)} pdej={fj_perim(304)}
+Nc37 x3 q7 x3 vss nmos_lvt nfin=304 l=40n asej={fj_area(304)} adej={fj_area(304)} psej={fj_perim(304)} pdej={fj_perim(304)}
 * ---- keepers: each band node has a DC path while both of its switches are off (at power-up,
 * ---- before vreg rises, it would otherwise float on capacitors alone)
 Rkx0 x0 vreg {10Meg*rscale}
@@ -150,22 +152,22 @@ Rkx1 x1 vreg {10Meg*rscale}
 Rkx2 x2 vreg {10Meg*rscale}
 Rkx3 x3 vreg {10Meg*rscale}
 * ---- phase buffers from vreg: p(k) = NOT q(k), each driving one input of the phase mux
-Nbn0 p0 q0 vss vss nmos_lvt nfin=3 l=20n
-Nbp0 p0 q0 vreg vreg pmos_lvt nfin=4 l=20n
-Nbn1 p1 q1 vss vss nmos_lvt nfin=3 l=20n
-Nbp1 p1 q1 vreg vreg pmos_lvt nfin=4 l=20n
-Nbn2 p2 q2 vss vss nmos_lvt nfin=3 l=20n
-Nbp2 p2 q2 vreg vreg pmos_lvt nfin=4 l=20n
-Nbn3 p3 q3 vss vss nmos_lvt nfin=3 l=20n
-Nbp3 p3 q3 vreg vreg pmos_lvt nfin=4 l=20n
-Nbn4 p4 q4 vss vss nmos_lvt nfin=3 l=20n
-Nbp4 p4 q4 vreg vreg pmos_lvt nfin=4 l=20n
-Nbn5 p5 q5 vss vss nmos_lvt nfin=3 l=20n
-Nbp5 p5 q5 vreg vreg pmos_lvt nfin=4 l=20n
-Nbn6 p6 q6 vss vss nmos_lvt nfin=3 l=20n
-Nbp6 p6 q6 vreg vreg pmos_lvt nfin=4 l=20n
-Nbn7 p7 q7 vss vss nmos_lvt nfin=3 l=20n
-Nbp7 p7 q7 vreg vreg pmos_lvt nfin=4 l=20n
+Nbn0 p0 q0 vss vss nmos_lvt nfin=3 l=20n asej={fj_area(3)} adej={fj_area(3)} psej={fj_perim(3)} pdej={fj_perim(3)}
+Nbp0 p0 q0 vreg vreg pmos_lvt nfin=4 l=20n asej={fj_area(4)} adej={fj_area(4)} psej={fj_perim(4)} pdej={fj_perim(4)}
+Nbn1 p1 q1 vss vss nmos_lvt nfin=3 l=20n asej={fj_area(3)} adej={fj_area(3)} psej={fj_perim(3)} pdej={fj_perim(3)}
+Nbp1 p1 q1 vreg vreg pmos_lvt nfin=4 l=20n asej={fj_area(4)} adej={fj_area(4)} psej={fj_perim(4)} pdej={fj_perim(4)}
+Nbn2 p2 q2 vss vss nmos_lvt nfin=3 l=20n asej={fj_area(3)} adej={fj_area(3)} psej={fj_perim(3)} pdej={fj_perim(3)}
+Nbp2 p2 q2 vreg vreg pmos_lvt nfin=4 l=20n asej={fj_area(4)} adej={fj_area(4)} psej={fj_perim(4)} pdej={fj_perim(4)}
+Nbn3 p3 q3 vss vss nmos_lvt nfin=3 l=20n asej={fj_area(3)} adej={fj_area(3)} psej={fj_perim(3)} pdej={fj_perim(3)}
+Nbp3 p3 q3 vreg vreg pmos_lvt nfin=4 l=20n asej={fj_area(4)} adej={fj_area(4)} psej={fj_perim(4)} pdej={fj_perim(4)}
+Nbn4 p4 q4 vss vss nmos_lvt nfin=3 l=20n asej={fj_area(3)} adej={fj_area(3)} psej={fj_perim(3)} pdej={fj_perim(3)}
+Nbp4 p4 q4 vreg vreg pmos_lvt nfin=4 l=20n asej={fj_area(4)} adej={fj_area(4)} psej={fj_perim(4)} pdej={fj_perim(4)}
+Nbn5 p5 q5 vss vss nmos_lvt nfin=3 l=20n asej={fj_area(3)} adej={fj_area(3)} psej={fj_perim(3)} pdej={fj_perim(3)}
+Nbp5 p5 q5 vreg vreg pmos_lvt nfin=4 l=20n asej={fj_area(4)} adej={fj_area(4)} psej={fj_perim(4)} pdej={fj_perim(4)}
+Nbn6 p6 q6 vss vss nmos_lvt nfin=3 l=20n asej={fj_area(3)} adej={fj_area(3)} psej={fj_perim(3)} pdej={fj_perim(3)}
+Nbp6 p6 q6 vreg vreg pmos_lvt nfin=4 l=20n asej={fj_area(4)} adej={fj_area(4)} psej={fj_perim(4)} pdej={fj_perim(4)}
+Nbn7 p7 q7 vss vss nmos_lvt nfin=3 l=20n asej={fj_area(3)} adej={fj_area(3)} psej={fj_perim(3)} pdej={fj_perim(3)}
+Nbp7 p7 q7 vreg vreg pmos_lvt nfin=4 l=20n asej={fj_area(4)} adej={fj_area(4)} psej={fj_perim(4)} pdej={fj_perim(4)}
 * ---- wire load on every local net
 Cwq0 q0 vss {cwire}
 Cwq1 q1 vss {cwire}

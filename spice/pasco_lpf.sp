@@ -9,8 +9,8 @@
 * The loop holds K = Icp*Kvco/N at 1006 A*Hz/V (the sequencer's trim, spice/pasco_cp.sp: 5.66 uA
 * at band 6's 2.275 GHz/V and N = 12.8). The type-II third-order loop
 *   G(s) = K * (1 + s*R1*C1) / (s^2 * (C1 + C2) * (1 + s*R1*C1*C2/(C1 + C2)))
-* then has, at K exactly (a calculation of the equation above, not a simulation; the C++ loop model that holds
-* the bandwidth and peaking rows is not built yet):
+* then has, at K exactly (a calculation of the equation above, not a simulation; the rows
+* bandwidth and peaking are the C++ loop model's, bench model, whose figures the README gives):
 *   R and C nominal (tt):       -3 dB bandwidth 3.83 MHz, peaking 0.54 dB, unity gain 3.17 MHz,
 *                               phase margin 79.6 degrees
 *   R and C 20 % low (ff_cold): 3.10 MHz, 0.92 dB
@@ -35,8 +35,9 @@
 * component through C2 into the ring's gain) is near -65 dBc for 0.1 fC (from that relation and the ring's gain; not simulated).
 * The development scripts of this calculation are not kept; the C++ model is to redo it.
 *
-* Measured: as the load of the pump in bench pump (`signoff sim signoff/pasco.toml pump
-* --corner tt`); in the closed loop (bench loop) this filter has not been run yet.
+* Run as the load of the pump in bench pump (`signoff sim signoff/pasco.toml pump --corner tt`),
+* in the closed transistor loop (bench loop: `signoff sim signoff/pasco.toml loop --corner tt`)
+* and in the C++ loop model (bench model), which reads R1, C1 and C2 from this file.
 .subckt pasco_lpf vctrl vss
 .param r1=20k c1=30p c2=0.25p
 R1 vctrl mid {r1*rscale}

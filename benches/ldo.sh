@@ -12,6 +12,9 @@
 #   benches/ldo_ac.sp     operating point, AC and DC sweep with the ring replaced by the
 #                         resistor that draws its measured mean current: supply rejection,
 #                         loop gain, load regulation
+#   benches/ldo_noise.sp  .noise about the same operating point (bias and LDO, the ring as that
+#                         resistor, noiseless, and its footer's gate on vref; ngspice's default
+#                         solver: KLU breaks .noise): vref's and vreg's device noise
 # Figures, one `name = number` line each:
 #   vreg_v       vreg with the ring running (mean over 135-150 ns)
 #   vref_v       the bias's vref (same window)
@@ -23,11 +26,24 @@
 #                time constant
 #   rf_drop_mv   vref less r (the filter's input) at the operating point: the leakage of the
 #                gates on vref (the OTA's input, the ring's footer) and of the off switch
-#                across the filter's 12 Mohm
+#                across the filter's resistor
 #   psrr_1mhz_db, psrr_10mhz_db, psrr_25mhz_db, psrr_100mhz_db   vreg/vdd (AC, bias included;
 #                negative is rejection)
 #   psrr_100mhz_ring_db   the same at 100 MHz from the transient with the ring running
 #   load_reg_mv_per_ma    vreg's drop from 0.1 to 2 mA of DC load, per mA
+#   vref_noise_nv_10khz, _100khz, _500khz, _1mhz, _10mhz, and vreg_noise_nv_... the same: the
+#                spectral density of vref and vreg (nV/rtHz, .noise, deck 3)
+#   vref_noise_uv_int, vreg_noise_uv_int   its integral over 10 kHz to 125 MHz (uV rms)
+#   vref_noise_uv_lp4m, vreg_noise_uv_lp4m   the same integral through a first-order 4 MHz
+#                low-pass (uV rms): sqrt(fb^2 * integral of S(f) / (f^2 + fb^2) df), fb = 4 MHz.
+#                A ring whose frequency moves by K Hz/V with the node, inside a loop of 4 MHz
+#                bandwidth taken as a first-order high-pass on the ring's phase, has from the
+#                node an integrated jitter (10 kHz to 125 MHz) of K * (this) / (fb * 2 pi f0) at
+#                the carrier f0: a calculation from simulated device noise, not a random-jitter
+#                figure. vreg's noise holds most of vref's (the LDO follows vref), so the ring's
+#                share from the bias and the LDO is at most (Kvreg * vreg_lp + Kfix * vref_lp) /
+#                (fb * 2 pi f0), with Kvreg the ring's gain to vreg with its footer held and Kfix
+#                the footer's own gain (the two added as amplitudes: an upper bound).
 #   and also iring_ma, fring_ghz, vbn_v, vbp_v, vreg_pp_mv (ring ripple on vreg), start_peak_v
 #   (highest vreg during start-up), psrr_worst_db (10 kHz-1 GHz), loop_dc_db, ugb_mhz, pm_deg.
 # pasco_cp comes from the cell netlist when it is there; this bench's cell list in
@@ -98,6 +114,18 @@ vlo=$(log_value ldo_ac.log vreg_lo); vhi=$(log_value ldo_ac.log vreg_hi)
 vrop=$(log_value ldo_ac.log vref_op_v)
 rfd=$(log_value ldo_ac.log rf_drop_v)
 
+# ---- deck 3: .noise about the same operating point (ngspice's default solver: KLU breaks .noise)
+sed -e "s#@HEADER@#$SIGNOFF_HEADER#" -e "s#@NETLIST@#$SIGNOFF_NETLIST#" \
+    -e "s#@RLOAD@#$rload#g" "$ROOT/benches/ldo_noise.sp" > ldo_noise.sp
+! grep -q -i -E '^[^*]*\bklu\b' ldo_noise.sp || { echo "ldo: the noise deck asks for KLU, which breaks .noise" >&2; exit 3; }
+spice_run ldo_noise.sp ldo_noise.log
+n_noise=$(grep -c '^vre[fg]_\(int_v\|lp4m_v\|sd_[0-9a-z]*\) = ' ldo_noise.log || true)
+[ "$n_noise" = 14 ] || { echo "ldo: the noise deck printed $n_noise of its 14 figures (ldo_noise.log)" >&2; exit 7; }
+n_solver=$(grep -c 'Using SPARSE' ldo_noise.log || true)
+[ "$n_solver" -ge 15 ] && ! grep -q -i 'KLU' ldo_noise.log || { echo "ldo: the noise analyses did not all run on ngspice's default solver (ldo_noise.log)" >&2; exit 7; }
+nop=$(log_value ldo_noise.log noise_vref_op_v)
+awk -v a="$nop" -v b="$vrop" 'BEGIN{d=a-b; if (d<0) d=-d; exit !(d < 1e-4)}' || { echo "ldo: the noise deck's operating point (vref $nop V) is not deck 2's ($vrop V)" >&2; exit 8; }
+
 echo "vreg_v = $(num "$vreg")"
 echo "vref_v = $(num "$vref")"
 echo "ibias_ua = $(awk -v i="$ib" 'BEGIN{printf "%.4g", -i*1e6}')"
@@ -120,3 +148,10 @@ echo "psrr_worst_db = $(awk -v x="$(log_value ldo_ac.log psrr_worst_db)" 'BEGIN{
 echo "loop_dc_db = $(awk -v x="$(log_value ldo_ac.log loop_dc_db)" 'BEGIN{printf "%.4g", x}')"
 echo "ugb_mhz = $(awk -v x="$(log_value ldo_ac.log ugb_hz)" 'BEGIN{printf "%.4g", x/1e6}')"
 echo "pm_deg = $(awk -v x="$(log_value ldo_ac.log pm_deg)" 'BEGIN{printf "%.4g", x}')"
+for n in vref vreg; do
+  for f in 10khz 100khz 500khz 1mhz 10mhz; do
+    echo "${n}_noise_nv_${f} = $(awk -v x="$(log_value ldo_noise.log ${n}_sd_${f})" 'BEGIN{printf "%.4g", x*1e9}')"
+  done
+  echo "${n}_noise_uv_int = $(awk -v x="$(log_value ldo_noise.log ${n}_int_v)" 'BEGIN{printf "%.4g", x*1e6}')"
+  echo "${n}_noise_uv_lp4m = $(awk -v x="$(log_value ldo_noise.log ${n}_lp4m_v)" 'BEGIN{printf "%.4g", x*1e6}')"
+done

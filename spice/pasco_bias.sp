@@ -1,5 +1,5 @@
 * pasco_bias: beta-multiplier current reference with start-up and enable, and the LDO's
-* reference voltage vref.
+* reference voltage vref behind a 53 kHz filter of low noise, with a fast start.
 *
 * Topology. Core: N1 (4 fins, diode, its gate is vbn) and N2 (16 fins, K = 4, source over R1)
 * below, P1 (4 fins, diode, its gate is vbp) and P2 (4 fins) above; I = 10 uA at tt, set by
@@ -7,57 +7,132 @@
 * diode-connected devices of the contract (docs/architecture.md): 2.5 uA a fin, so a one-fin
 * minimum-length mirror copies Iu. Cbn and Cbp (0.2 pF) hold vbn and vbp against the kick of
 * the mirrors that copy them; at 0.2 pF the core slews them within a few ns of en.
-* Reference: P3 (16 fins, gate vbp, 40 uA) feeds r = 4*I*R2 + (1 + Ra/Rb)*Vgs(Nd) through R2
-* (1.5 kohm) into a Vgs multiplier (Nd, 16 fins, with Ra 18k and Rb 20k): the first term
-* rises and the second falls with temperature. These are the voltages of the fit made with a
-* quarter of the current (4 fins, 6k, 72k, 80k; docs/notes/bias-vref-headroom.md), which an
-* operating point at tt/ss_hot/ff_cold x -40/25/125 C puts at 0.539 to 0.555 V. The branch
-* runs four times the core's current so that it charges the filter quickly.
-* Filter: vref = r through Rf (12 Mohm) with Cf (0.25 pF): a 53 kHz low-pass (3 us), 83 kHz at
-* ff_cold (rscale and cscale 0.8) and 37 kHz at ss_hot. P3 has only vdd - vref = 0.15 V across
-* it, and r follows vdd by about 0.31 V/V (docs/notes/bias-vref-supply-rejection.md); the filter
-* rejects that above its corner, so the LDO's reference does not follow supply ripple at the
-* 25 MHz of the supply-jitter row. vref also biases the ring's fixed footer (pasco_pll).
-* Fast start: a filter this slow would take about 15 us to bring vref up from en. Nfs (PMOS,
-* 2 fins) shorts Rf while fst is high (fsb = not fst, from Npf and Nnf), so vref comes up with r
-* (Cf is small so that P3's 40 uA charges it within a few ns). fst is a logic input from the
-* sequencer: it rises with en and must be held high for at least 128 ns after en rises (32
-* cycles of the 250 MHz reference), and then falls with a logic edge: with the pump on vbn and
-* vbp the core takes about 100 ns to settle within 0.1 mV at tt (docs/notes/ldo-start-power-up.md),
-* and vref keeps, for the filter's 3 us, whatever error r has when fst falls. The earlier
+* Reference: P3 (16 fins, gate vbp, 40 uA) feeds r = 4*I*R2 + (1 + Ra/Rb)*Vgs(Nd) + Vsw through
+* R2 (1.5 kohm) into a Vgs multiplier (Nd, 16 fins, with Ra 17.6k and Rb 20k) whose foot, sm,
+* sits on Nswm (32 fins, gate on vdd): a switch held on, the twin of the fast-start branch's foot
+* switch Nswf (below) at the same current a fin, so that both branches carry the same drop Vsw
+* (about 4 mV) and aim at the same r. Ra was 18k before Nswm; 17.6k gives those 4 mV back. The
+* first term rises and the second falls with temperature (docs/notes/bias-vref-headroom.md). The
+* branch runs four times the core's current.
+* Filter: vref = r through Rf (120 kohm) with Cf (25 pF): a 53 kHz low-pass (3 us) at tt, 37 kHz
+* at ss_hot and 83 kHz at ff_cold (rscale and cscale 1.2 and 0.8). P3 has only vdd - vref =
+* 0.15 V across it, and r follows vdd by about 0.31 V/V (docs/notes/bias-vref-supply-rejection.md);
+* the filter rejects that above its corner, so the LDO's reference does not follow supply ripple
+* at the 25 MHz of the supply-jitter row. vref also biases the ring's fixed footer (pasco_pll).
+* Why 120 kohm and 25 pF (docs/notes/bias-vref-noise.md). A resistor's noise 4kTR passes to vref
+* below the corner and falls as 1/(R C^2) above it; at a fixed corner its integral is kT/C, so
+* only more capacitance lowers it. The earlier 12 Mohm and 0.25 pF left 446 nV/rtHz below 53 kHz,
+* 47 nV/rtHz at 500 kHz and 129 uV rms on vref, which vreg and the ring's footer follow; 120 kohm
+* and 25 pF leave 44.6 nV/rtHz, 4.7 nV/rtHz and 12.9 uV rms (calculation, 4kTR and kT/C at
+* 300 K). What is left on vref is the core's flicker noise, which r carries below the corner:
+* of vref's noise weighted as a 4 MHz loop weights it (vref_noise_uv_lp4m), P1 gives 50 %, N1
+* 16 %, P2 14 %, Rf 9 %, P3 4 % (a development .noise run with the bench's noise deck at tt,
+* with each device's parts summed by name). N1 and P1 are the contract's diodes; a larger
+* capacitor would buy little while they dominate.
+* Cf as a capacitor of the kit: a MOS capacitor (nmos_lvt at l = 500 nm in inversion at 0.55 V)
+* gives 1.0 fF a fin (model, tt, a development AC run), so 25 pF is about 25 000 fins, some
+* 360 um^2 of device (a fin pitch of 27 nm by 534 nm a gate, before wells and routing). Its gate
+* leakage rules it out here: 4.4 pA a fin at tt and 9.0 pA at ss_hot (model), 0.11 and 0.23 uA
+* on vref, which would drop 13 and 33 mV across Rf. That drop is the leakage a farad times RC
+* (4.4 nA/pF times 3 us at tt), whatever R and C are, so the 0.25 pF filter had it too. Cf wants
+* a metal capacitor, which the kit does not model: at an assumed 2 fF/um^2, about 12 500 um^2.
+* Fast start: the filter's 3 us would bring vref up from en in about 15 us, and P3's 40 uA alone
+* would take about 0.3 us to slew 25 pF and some 0.5 us more to settle within 0.1 mV (r's source
+* impedance, about 3 kohm, times 25 pF is 78 ns; calculation). While fst is high:
+* - a transmission gate (Nfsp, 80 fins, gate fsb; Nfsn, 80 fins, gate fst) shorts Rf, so vref
+*   joins r (the NMOS carries the charge while vref is low, the PMOS near its level);
+* - a replica of the reference branch at twenty times its current drives r: Np3f (320 fins, its
+*   gate g3f on vbp through Nnfg), R2f 75 ohm, Raf 880 ohm, Rbf 1 kohm, Nndf (320 fins) and its
+*   foot switch Nswf (640 fins): 0.8 mA at the current densities of the branch, so it aims at
+*   the same r (within 0.2 mV at tt, fst high against low, a development operating point) and
+*   r's source impedance falls to about 150 ohm, so r and vref come up with the core.
+* When fst falls the gate opens first (Nfsn with fst, Nfsp with fsb from Npf/Nnf, 4 fins) and
+* the replica only then lets go (fs2, a second inverter Npf2/Nnf2 after fsb: Nnfg opens, Npfg
+* pulls g3f to vdd, Nswf opens its foot), so the replica's release never reaches vref: released
+* together, vref took a 0.48 mV kick at ss_hot (a development run with a replica of 24). vref
+* then holds, for the filter's 3 us, whatever error it has when fst falls. The replica carries
+* no current while fst is low; its off devices' leakage (Np3f into r, Nswf out of it, up to about
+* 1 uA each at ss_hot: 3.8 and 1.9 nA a fin off, model) lands on r, whose source impedance is
+* about 3 kohm, not on vref.
+* What the replica does in silicon: its mismatch is not the main branch's, and vref keeps the
+* difference when fst falls. Each FinFET's threshold drawn with 10 mV (the specification's
+* vt_sigma) moves r by 18 mV for P3 or Np3f and by 13 mV for Nd or Nndf (development operating
+* points at tt), so vref's step when fst falls is about 31 mV rms (the two branches' 22 and
+* 23 mV rms), decaying with the filter's 3 us: about 5.9 mV at 5 us (the sequencer's LDO_WAIT)
+* and 1.1 mV at 10 us (calculation). The loop follows a drift that slow. The same 23 mV rms is
+* vref's own spread from P3 and Nd, fast start or not. The bench, without mismatch, sees none.
+* fst is a logic input from the sequencer: it rises with en and must be held high for at least
+* 128 ns after en rises (32 cycles of the 250 MHz reference), and then falls with a logic edge:
+* with the pump on vbn and vbp the core takes about 100 ns to settle within 0.1 mV at tt
+* (docs/notes/ldo-start-power-up.md). The sequencer holds it for 36 cycles (144 ns); released at
+* 128 ns, the start leaves vref 0.18 mV (tt), -0.39 mV (ss_hot) and 0.04 mV (ff_cold) from its
+* operating point (vref_start_err_mv below), so the fast start needs no longer pulse. The earlier
 * bypass, a PMOS whose gate followed en through an RC, passed from on to off over tens of ns
 * with no voltage across it and stopped every transient ("Timestep too small";
-* docs/notes/bias-bypass-timestep.md); Nfs is switched by a kit-cell edge in every bench that
-* starts from a power-up, and the ldo bench's start-up runs through at its 4 ps step (2 ps at
-* ff_cold). When fst falls, Nfs's channel and overlap charge would kick vref; Nfsd (1 fin, half
-* of Nfs, source and drain on vref, gate on fst) takes it back: the step is under 0.1 mV
-* (fst_step_mv below). While fst is low the off switch has r - vref across it: the leakage of
-* the gates on vref across Rf, 0.3 mV at tt and 0.6 mV at ss_hot (rf_drop_mv below).
+* docs/notes/bias-bypass-timestep.md); here every switch is driven by a logic edge.
 * Start-up: while vbn is low, Nns is off and y rises through Rsu (1 Mohm, from vdd through Npsw
 * while en is high); Nk then pulls vbp down and current flows; once vbn is up, Nns holds y at a
 * few mV. Enable: enb = not en (Npi, Nni); en low holds vbp at vdd and vbn and r at vss (vref
-* follows through Rf, or through Nfs if fst is high), and Nnyo holds y low. No pull-down sits
-* on vref itself: one leaked 3 nA at 125 C, 7 mV across 2 Mohm.
-* Devices: 19 FinFETs.
+* follows through Rf, or through the gate if fst is high), and Nnyo holds y low. No pull-down
+* sits on vref itself: one leaked 3 nA at 125 C, 7 mV across 2 Mohm.
+* Devices: 27 FinFETs.
 *
 * Measured by the bench ldo (a power-up: vdd ramped from 0 in 1 ns, en following it through
 * 1 kohm, fst high until 128 ns from a kit buffer, the bias loaded by the pump as in pasco_pll;
-* the LDO with the real ring running as its load; AC about the operating point with fst low,
-* a stand-in for the ring's footer gate on vref), with
-*   signoff sim signoff/pasco.toml ldo --corner tt
-* vref_v = 0.5496, ibias_ua = 9.96 (a 4-fin nmos_lvt mirror of vbn, drain at 0.3 V), vbn_v =
-* 0.2983, vbp_v = 0.3873; the LDO's start_ns = 46.7 (the core's settling under the pump's load),
-* fst_step_mv = 0.014, vref_start_err_mv = 0.28 (vref after the start less its operating point),
-* rf_drop_mv = -0.28 (the gates' leakage on vref across Rf), psrr_1mhz_db = -35.8,
-* psrr_10mhz_db = -46.7, psrr_25mhz_db = -49.9, psrr_100mhz_db = -52.9 (bias included);
-* psrr_worst_db = -10.6, below the filter's corner, where the PLL's loop follows the ring.
-* At ss_hot (--corner ss_hot): vref_v = 0.5390, ibias_ua = 10.81, start_ns = 65.8,
-* fst_step_mv = 0.023, vref_start_err_mv = 0.41, rf_drop_mv = -0.59, psrr -30.0 / -33.3 / -37.4 /
-* -46.7 dB at 1 / 10 / 25 / 100 MHz, psrr_worst_db = -7.1.
-* At ff_cold (--corner ff_cold, its start-up deck at 2 ps): vref_v = 0.5504, ibias_ua = 10.51,
-* start_ns = 29.0, fst_step_mv = 0.016, vref_start_err_mv = 0.13, rf_drop_mv = -0.12, psrr
-* -34.1 / -50.0 / -46.2 / -43.6 dB, psrr_worst_db = -12.1. Not run at the other temperature ends
-* (ss_hot -40 C, ff_cold 125 C).
+* the LDO with the real ring running as its load; AC and .noise about the operating point with
+* fst low, a stand-in for the ring's footer gate on vref; transistors), with
+*   signoff sim signoff/pasco.toml ldo --corner tt --out build/signoff/ldo_tt
+* vref_v = 0.5499, ibias_ua = 9.96 (a 4-fin nmos_lvt mirror of vbn, drain at 0.3 V), vbn_v =
+* 0.2983, vbp_v = 0.3873; the LDO's start_ns = 58.97 (en to vreg within 2 %: vref comes up with
+* the core and the replica), fst_step_mv = 0.0045, vref_start_err_mv = 0.178 (vref after the
+* start less its operating point), rf_drop_mv = -0.027 (the gates' leakage on vref across Rf),
+* psrr_1mhz_db = -35.16, psrr_10mhz_db = -42.75, psrr_25mhz_db = -45.11, psrr_100mhz_db = -48.73
+* (bias included); psrr_worst_db = -10.5, below the filter's corner, where the PLL's loop follows
+* the ring. The bench ran 5.9 wall minutes (353 s) beside other runs.
+* At ss_hot (signoff sim signoff/pasco.toml ldo --corner ss_hot --out build/signoff/ldo_ss_hot):
+* vref_v = 0.5402, ibias_ua = 10.8, start_ns = 82.83, fst_step_mv = 0.052, vref_start_err_mv =
+* -0.388, rf_drop_mv = -0.029, psrr -29.34 / -32.16 / -36.01 / -45.2 dB at 1 / 10 / 25 / 100 MHz,
+* psrr_worst_db = -6.83; 4.7 wall minutes (282 s).
+* At ff_cold (signoff sim signoff/pasco.toml ldo --corner ff_cold --out build/signoff/ldo_ff_cold,
+* its start-up deck at 2 ps):
+* vref_v = 0.5496, ibias_ua = 10.51, start_ns = 38.99, fst_step_mv = -0.009, vref_start_err_mv =
+* 0.037, rf_drop_mv = -0.028, psrr -34.01 / -64.05 / -54.22 / -48.91 dB, psrr_worst_db = -12.03;
+* 12.9 wall minutes (775 s).
+* Not run at the other temperature ends (ss_hot -40 C, ff_cold 125 C). The same command on commit
+* 40c518a (12 Mohm, 0.25 pF; 6.4, 6.5 and 13.4 wall minutes) gave start_ns 45.38 / 64.7 / 28.91,
+* vref_start_err_mv 0.278 / 0.417 / 0.13 and psrr at 1 / 10 / 25 / 100 MHz of -35.94 / -48.5 /
+* -51.25 / -52.72 dB (tt), -30.19 / -33.62 / -37.85 / -47.05 (ss_hot), -34.01 / -47.63 / -44.57
+* / -42.43 (ff_cold). vref now rejects the supply better above its corner (-56 against -50 dB
+* at 10 MHz, a development AC run at tt), but the old vref's feedthrough partly cancelled the
+* LDO's own supply path to vreg at tt and ss_hot, so vreg's rejection at 10 to 100 MHz is now
+* the LDO's own there: 2 to 6 dB less than before (more at ff_cold, where the two added).
+* Noise (vref_noise_*, vreg_noise_*: density in nV/rtHz at 10 kHz / 100 kHz / 500 kHz / 1 MHz /
+* 10 MHz, its integral over 10 kHz to 125 MHz in uV rms, and that integral through a first-order
+* 4 MHz low-pass, lp4m; the bias's and the LDO's device noise, the ring's own not included), the
+* same runs; before this filter (12 Mohm, 0.25 pF), the same command on commit 40c518a:
+*   tt:      vref 274.5 / 50.36 / 8.1 / 3.821 / 0.3541 nV/rtHz, int 39.43 uV, lp4m 39.37 uV;
+*            vreg 284.6 / 52.4 / 9.881 / 6.401 / 4.97 nV/rtHz, int 61.85 uV, lp4m 42.58 uV
+*            (before: vref 510.8 / 209.5 / 46.3 / 23.2 / 2.329, 124.5, 123.6; vreg 519.7 / 211.9 /
+*            47.08 / 23.98 / 5.485, 134.2, 125.8);
+*   ss_hot:  vref 232 / 34.94 / 5.653 / 2.7 / 0.2534, int 30.74, lp4m 30.7; vreg 264.3 / 40.71 /
+*            10.68 / 8.551 / 7.544, int 58.78, lp4m 39.48 (before: vref 568.6 / 199.5 / 42.45 /
+*            21.26 / 2.133, 126.1, 125.4; vreg 598.4 / 207.3 / 44.8 / 23.4 / 7.764, 139.3, 131.8);
+*   ff_cold: vref 237.7 / 60.04 / 11.13 / 5.307 / 0.4997, int 39.57, lp4m 39.45; vreg 240.7 /
+*            60.82 / 11.87 / 6.515 / 3.665, int 56.79, lp4m 40.93 (before: vref 418 / 225.9 /
+*            56.14 / 28.28 / 2.843, 124.9, 123.7; vreg 419.9 / 226.3 / 56.35 / 28.56 / 4.625,
+*            131.5, 124.3).
+* vreg's noise above 1 MHz is the LDO's own (its OTA, about 5 nV/rtHz up to its bandwidth).
+* Jitter from this noise, an estimate (a calculation from the simulated device noise above and
+* the ring's gain, not a random-jitter figure): with the loop taken as a first-order high-pass
+* at 4 MHz on the ring's phase, J <= (Kvreg * vreg_lp4m + Kfix * vref_lp4m) / (4 MHz * 2 pi f0)
+* at f0 = 3.5 GHz, Kvreg the ring's gain to vreg with its footer held, Kfix the footer's own:
+*   tt (Kvreg 6.29, Kfix 1.77 GHz/V, band 6 at 0.325 V, 2.96 GHz): 3.8 ps rms (11.5 before);
+*   ss_hot (7.72 and 1.09 GHz/V, band 1 at 0.40 V, 3.22 GHz): 3.8 ps rms (13.1 before);
+*   ff_cold (8.03 and 2.11 GHz/V, band 6 at 0.325 V, 3.55 GHz): 4.7 ps rms (14.3 before).
+* The gains are from `bash benches/dev/ring_vreg_gain.sh HEADER BAND VCTRL` (a development
+* script, transistors) with each corner's header of the runs on commit 40c518a; the ring's
+* own, the pump's and the divider's noise are not in these figures. What is left is the core's
+* flicker noise (above); docs/notes/bias-vref-noise.md.
 * every FinFET's source and drain junctions, by one rule (fj_area, fj_perim)
 .include pasco_junctions.inc
 .subckt pasco_bias vdd vss en vbn vbp vref fst
@@ -69,21 +144,34 @@ Np1 vbp vbp vdd vdd pmos_lvt nfin=4 asej={fj_area(4)} adej={fj_area(4)} psej={fj
 Np2 vbn vbp vdd vdd pmos_lvt nfin=4 asej={fj_area(4)} adej={fj_area(4)} psej={fj_perim(4)} pdej={fj_perim(4)}
 Cbn vbn vss {0.2p*cscale}
 Cbp vbp vdd {0.2p*cscale}
-* reference: P3 copies I into R2 and a Vgs multiplier (Nd with Ra, Rb): r = 4*I*R2 + (1 + Ra/Rb)*Vgs(Nd)
+* reference: P3 copies I into R2 and a Vgs multiplier (Nd with Ra, Rb) on Nswm (held on):
+* r = 4*I*R2 + (1 + Ra/Rb)*Vgs(Nd) + Vsw
 Np3 r vbp vdd vdd pmos_lvt nfin=16 asej={fj_area(16)} adej={fj_area(16)} psej={fj_perim(16)} pdej={fj_perim(16)}
 R2 r t {1.5k*rscale}
-Ra t gd {18k*rscale}
-Rb gd vss {20k*rscale}
-Nnd t gd vss vss nmos_lvt nfin=16 asej={fj_area(16)} adej={fj_area(16)} psej={fj_perim(16)} pdej={fj_perim(16)}
-Rf r vref {12Meg*rscale}
-Cf vref vss {0.25p*cscale}
-* fast start: Nfs shorts Rf while fst is high (fsb low); fst is a logic level from the sequencer.
-* Nfsd, half of Nfs with source and drain on vref and its gate on fst, takes back the charge
-* that Nfs's channel and overlap put on vref when it turns off.
-Nfs vref fsb r vdd pmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
-Nfsd vref fst vref vdd pmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
-Npf fsb fst vdd vdd pmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
-Nnf fsb fst vss vss nmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
+Ra t gd {17.6k*rscale}
+Rb gd sm {20k*rscale}
+Nnd t gd sm vss nmos_lvt nfin=16 asej={fj_area(16)} adej={fj_area(16)} psej={fj_perim(16)} pdej={fj_perim(16)}
+Nswm sm vdd vss vss nmos_lvt nfin=32 asej={fj_area(32)} adej={fj_area(32)} psej={fj_perim(32)} pdej={fj_perim(32)}
+* filter: 120 kohm, 25 pF (53 kHz)
+Rf r vref {120k*rscale}
+Cf vref vss {25p*cscale}
+* fast start, 1: the gate across Rf while fst is high (fsb = not fst from Npf and Nnf)
+Nfsn vref fst r vss nmos_lvt nfin=80 asej={fj_area(80)} adej={fj_area(80)} psej={fj_perim(80)} pdej={fj_perim(80)}
+Nfsp vref fsb r vdd pmos_lvt nfin=80 asej={fj_area(80)} adej={fj_area(80)} psej={fj_perim(80)} pdej={fj_perim(80)}
+Npf fsb fst vdd vdd pmos_lvt nfin=4 asej={fj_area(4)} adej={fj_area(4)} psej={fj_perim(4)} pdej={fj_perim(4)}
+Nnf fsb fst vss vss nmos_lvt nfin=4 asej={fj_area(4)} adej={fj_area(4)} psej={fj_perim(4)} pdej={fj_perim(4)}
+* fast start, 2: the replica branch (20 times the reference branch) on r while fs2 is high;
+* fs2 = not fsb (Npf2, Nnf2) falls after the gate has opened
+Npf2 fs2 fsb vdd vdd pmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Nnf2 fs2 fsb vss vss nmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Nnfg g3f fs2 vbp vss nmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Npfg g3f fs2 vdd vdd pmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
+Np3f r g3f vdd vdd pmos_lvt nfin=320 asej={fj_area(320)} adej={fj_area(320)} psej={fj_perim(320)} pdej={fj_perim(320)}
+R2f r tf {75*rscale}
+Raf tf gdf {880*rscale}
+Rbf gdf sf {1k*rscale}
+Nndf tf gdf sf vss nmos_lvt nfin=320 asej={fj_area(320)} adej={fj_area(320)} psej={fj_perim(320)} pdej={fj_perim(320)}
+Nswf sf fs2 vss vss nmos_lvt nfin=640 asej={fj_area(640)} adej={fj_area(640)} psej={fj_perim(640)} pdej={fj_perim(640)}
 * start-up: y is high while vbn is low; Nk then pulls vbp down
 Npsw ru enb vdd vdd pmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
 Rsu ru y {1Meg*rscale}
@@ -110,4 +198,10 @@ Cw10 enb vss {cwire}
 Cw11 en vss {cwire}
 Cw12 fst vss {cwire}
 Cw13 fsb vss {cwire}
+Cw14 sm vss {cwire}
+Cw15 fs2 vss {cwire}
+Cw16 g3f vss {cwire}
+Cw17 tf vss {cwire}
+Cw18 gdf vss {cwire}
+Cw19 sf vss {cwire}
 .ends pasco_bias

@@ -66,7 +66,10 @@
 * with the pump on vbn and vbp the core takes about 100 ns to settle within 0.1 mV at tt
 * (docs/notes/ldo-start-power-up.md). The sequencer holds it for 36 cycles (144 ns); released at
 * 128 ns, the start leaves vref 0.18 mV (tt), -0.39 mV (ss_hot) and 0.04 mV (ff_cold) from its
-* operating point (vref_start_err_mv below), so the fast start needs no longer pulse. The earlier
+* operating point (vref_start_err_mv below), so the fast start needs no longer pulse. A bench
+* that releases fst sooner must hold it for at least 100 ns even without the pump's load: at
+* 40 ns vref was 5.6 mV low at tt and 29.8 mV low at ss_hot (development runs, no pump; at
+* ss_hot 0.57 mV low at 80 ns, within 0.13 mV from 100 ns; docs/notes/bias-vref-noise.md). The earlier
 * bypass, a PMOS whose gate followed en through an RC, passed from on to off over tens of ns
 * with no voltage across it and stopped every transient ("Timestep too small";
 * docs/notes/bias-bypass-timestep.md); here every switch is driven by a logic edge.

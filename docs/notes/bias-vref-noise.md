@@ -101,6 +101,14 @@ instead of amplitudes the new figures are 3.2, 3.5 and 3.9 ps.
   at tt, 9.0 pA at ss_hot, model) would drop 13 mV at tt and 33 mV at ss_hot across Rf. The drop
   is the leakage a farad times RC, whatever R and C are: the 0.25 pF filter had it too. Cf wants
   a metal capacitor, which the kit does not model (about 12 500 um^2 at an assumed 2 fF/um^2).
+- Benches that release fst sooner than the sequencer: the ring sweep (benches/lib/ring_sweep.sh,
+  `RING_TFST`, 40 ns by default, used by the ring, vco and model benches) chose 40 ns because
+  the old bias without the pump's load had vref up by then. With 25 pF it has not: released at
+  40 ns, with no pump on the bias (development runs of bias and LDO, the ring as a resistor),
+  vref is 5.6 mV low at tt, 29.8 mV low at ss_hot and 0.35 mV low at ff_cold, and then creeps up
+  with the filter's 3 us; at ss_hot a release at 80 ns leaves it 0.57 mV low, at 100 ns 0.03 mV
+  high, at 128 ns 0.13 mV high. Those benches need fst held for at least 100 ns, the sequencer's
+  128 ns to be safe, or the ring is measured on a vreg that is low and drifting.
 - The replica's mismatch: with each threshold drawn at 10 mV, r moves by 18 mV for P3 or its
   replica and by 13 mV for Nd or its replica (development operating points at tt), so in silicon
   vref's step when fst falls is about 31 mV rms, decaying with the filter's 3 us: about 5.9 mV at

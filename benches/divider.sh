@@ -111,7 +111,9 @@ bandbits=(B0=$(( BAND & 1 )) B1=$(( (BAND >> 1) & 1 )) B2=$(( (BAND >> 2) & 1 ))
 common=(HEADER="$SIGNOFF_HEADER" NETLIST="$SIGNOFF_NETLIST" RINGCELLS="$RINGCELLS" KIT="$KIT"
         VCTRL="$VCTRL" "${bandbits[@]}")
 
-# ---- deck 1: the operating point, then the ring's start (q0 high, q4 low)
+# ---- deck 1: the operating point, then the ring's start (q0 high, q4 low). This bench starts from
+# an operating point, where the ring's own start-up (spice/pasco_vco.sp) is off, so it sets one
+# pair apart; the power-up start is the ring bench's (docs/notes/vco-ring-dead-state.md).
 fill divider_op.sp divider_op.sp "${common[@]}"
 # The stepping that finds this point meets singular matrices on its way at the inner nodes of
 # the ring's MOS capacitors and reports them as warnings, which spice_run does not count as

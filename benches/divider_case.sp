@@ -10,7 +10,10 @@
 * adc_bridge (its preset start; out[21:7] unwired); rstb is a PWL with a
 * 20 ps edge through 1 kohm into BUFx2, to the counter and the logic. Every XSPICE delay is set
 * (1 ps). The analysis starts (uic) from deck 1's operating point of the supply chain and the
-* ring (q0 high, q4 low, released at t = 0); every divider node starts at 0 V.
+* ring (q0 high, q4 low, released at t = 0); every divider node starts at 0 V. The pair is set
+* apart because the deck starts from an operating point, not a power-up: the ring's own start-up
+* is off there (its timer node at vreg), and from the symmetric point that deck 1 finds the ring
+* could latch (docs/notes/vco-ring-dead-state.md); the ring bench proves the start from a power-up.
 * benches/divider.sh fills in the fields marked with at-signs.
 .include "@HEADER@"
 .include "@NETLIST@"

@@ -7,7 +7,11 @@
 * the bias's vref and vctrl on its level, so the frequency moves by vreg alone. The bench reads
 * p0's frequency and vreg's mean over the last @TMEAS@ s of each segment.
 * The analysis starts (uic) from the op deck's operating point (q0 high, q4 low, released at
-* t = 0); the loads' nodes start at 0 V. benches/model.sh fills in the fields marked with
+* t = 0); the loads' nodes start at 0 V. That pair is set apart because this deck starts from an
+* operating point, not a power-up: there the ring's own start-up is off (its timer node at vreg),
+* and the symmetric point that the op deck finds would otherwise let the ring start from numerical
+* noise or latch (docs/notes/vco-ring-dead-state.md); the ring bench proves the start from a
+* power-up. benches/model.sh fills in the fields marked with
 * at-signs.
 .include "@HEADER@"
 .include "@NETLIST@"

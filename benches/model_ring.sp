@@ -112,7 +112,9 @@ Xvco vreg 0 vctrl band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 vref pasco_vco
 Xob vdd 0 p0 clkout pasco_outbuf
 Cload clkout 0 50f
 Xmf vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 pmux_front
-.ic v(xvco.q0)=0.3
+* Start: a power-up with no initial condition on any node (uic from 0 V): the ring starts by its
+* own start-up, which holds its four pairs apart while vreg comes up (spice/pasco_vco.sp;
+* docs/notes/vco-ring-dead-state.md), in the sweep's longer first segment (benches/lib/ring_sweep.sh).
 .control
 save v(p0) v(vreg) v(vctrl)
 tran @TSTEP@ @TSTOP@ 0 @TSTEP@ uic

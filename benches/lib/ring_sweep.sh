@@ -3,18 +3,27 @@
 # after benches/lib/spice.sh, from the project's root, with SIGNOFF_* set; then call
 #   ring_sweep_run "V1 V2 ..."
 # It works in $SIGNOFF_DIR and leaves ring_freq.txt there, one line "band vctrl freq_hz" for
-# each segment, and sets VREG_V (the mean of vreg over the run).
+# each segment, and sets VREG_V (the mean of vreg that the deck measures: benches/ring_sweep.sp
+# takes it from the first measured window to the end).
 # RING_BANDS, if set, is the list of band codes to sweep (ascending; default 0..15: the benches
 # ring and vco as their rows and figures stand; a shorter list for the presets' runs).
 # Segments: for each control voltage of the list in turn, the band code runs 0..15 when the
 # list position is even and 15..0 when it is odd (so the band steps by one between segments,
-# and the control voltage moves only at the ends). Each segment lasts 6.5 periods of its band
-# at the slow end of the slowest corner (a bound, T(b) = 0.31 + 0.022*b ns): the first 2.3 let
-# the ring and the LDO settle after the step, the last 4.2 are measured; the first segment
-# gets 45 ns more (the power-up of bias, LDO and ring; the ring, symmetric, started 27 to 33 ns
-# after the supply in development runs of the closed loop) and the first at each new control voltage 2 ns more. A segment's frequency is
-# that of p0's rising edges through vreg/2 in its measured window (pasco_measure freq:
-# (edges - 1) / (last edge - first edge)); a window with fewer than 3 edges stops the bench.
+# and the control voltage moves only at the ends). Each segment lasts 5.6 periods of its band
+# at the slow end of the slowest point (a bound, T(b) = 0.34 + 0.018*b ns, over the periods of
+# spice/pasco_vco.sp's bands at ss_hot, 125 C, vctrl 0.138 V: 0.321 ns at band 0, 0.579 at band
+# 15): the first 2.3 let the ring and the LDO settle after the step (in the ring bench at
+# ss_hot, 125 C, the third period after a band step was within 0.1 % of the segment's last, the
+# fourth within 0.03 %), the last 3.3 are measured (3 or 4 rising edges). The first
+# segment gets RING_TFIRST (60 ns) more: the power-up of bias and LDO (vreg within 5 % 6 to
+# 22 ns after the supply in the ring bench) and the ring's own start-up, whose forcing ended 18
+# to 48 ns after the supply in development runs at the six points (spice/pasco_vco.sp;
+# docs/notes/vco-ring-dead-state.md); the first segment at each new
+# control voltage gets 2 ns more. A segment's frequency is that of p0's rising edges through
+# vreg/2 in its measured window (pasco_measure freq: (edges - 1) / (last edge - first edge)); a
+# window with fewer than 3 edges stops the bench.
+# The phases' load is benches/lib/pmux_front.sp (benches/ring_sweep.sp says why); a deck given
+# by RING_DECK fills the same fields.
 ring_sweep_run() {
   local vlist=$1 root meas vdd tstep tstop
   root=$(pwd)
@@ -24,6 +33,7 @@ ring_sweep_run() {
   [ -x "$meas" ] || { echo "ring sweep: $meas is missing (make build)" >&2; exit 3; }
   vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
   local tfst=${RING_TFST:-40e-9}   # the end of the bias's fast-start pulse (benches/ring_sweep.sp says why 40 ns)
+  local tfirst=${RING_TFIRST:-60e-9}   # the first segment's extra length: the supply's and the ring's start (above)
   local extra="" c
   # pasco_outbuf loads p0 as in the loop: from the cell netlist when it is there, else from
   # spice/ with a note (a fault planted in it through signoff then does not reach this bench)
@@ -42,15 +52,15 @@ ring_sweep_run() {
   tstep=${RING_TSTEP:-$tdef}
   (
     cd "$SIGNOFF_DIR"
-    awk -v vl="$vlist" -v bl="${RING_BANDS:-0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}" '
-      function T(b) { return (0.31 + 0.022 * b) * 1e-9 }
+    awk -v t0="$tfirst" -v vl="$vlist" -v bl="${RING_BANDS:-0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}" '
+      function T(b) { return (0.34 + 0.018 * b) * 1e-9 }
       BEGIN {
         nv = split(vl, V, " "); nb = split(bl, B, " "); t = 0; j = 0
         for (k = 1; k <= nv; k++)
           for (i = 0; i < nb; i++) {
             b = (k % 2 == 1) ? B[i + 1] : B[nb - i]
-            extra = (j == 0) ? 45e-9 : ((i == 0) ? 2e-9 : 0)
-            s = t + extra + 2.3 * T(b); e = s + 4.2 * T(b)
+            extra = (j == 0) ? t0 : ((i == 0) ? 2e-9 : 0)
+            s = t + extra + 2.3 * T(b); e = s + 3.3 * T(b)
             printf "%d %d %s %.6e %.6e %.6e\n", j, b, V[k], t, s, e
             t = e; j++
           }
@@ -68,6 +78,8 @@ ring_sweep_run() {
         -e "s#@VCTRL@#$(pwl '$3')#" -e "s#@B0@#$(pwl 'int($2 / 1) % 2 * vdd')#" \
         -e "s#@B1@#$(pwl 'int($2 / 2) % 2 * vdd')#" -e "s#@B2@#$(pwl 'int($2 / 4) % 2 * vdd')#" \
         -e "s#@B3@#$(pwl 'int($2 / 8) % 2 * vdd')#" \
+        -e "s#@FRONT@#$root/benches/lib/pmux_front.sp#g" \
+        -e "s#@TMEAS0@#$(awk 'NR == 1 { print $5 }' ring_segments.txt)#g" \
         -e "s#@TSTOP@#$tstop#g" -e "s#@TSTEP@#$tstep#g" -e "s#@TFST@#$tfst#g" \
         -e "s#@EXTRA@#${extra:-* every cell from the cell netlist}#" \
         "${RING_DECK:-$root/benches/ring_sweep.sp}" > ring_sweep.sp

@@ -1,0 +1,54 @@
+#!/bin/bash
+# Development script (not a bench of the sign-off): the ring sweep of the benches ring and vco
+# (benches/lib/ring_sweep.sh) at a few bands and control voltages, outside signoff, through a
+# corner header that a `signoff sim` run wrote. For design iterations only; its figures are
+# design inputs, not bench results.
+#   bash benches/dev/ring_points.sh RUNDIR OUT "BANDS" "VCTRLS" [VCO_SP]
+# RUNDIR  a folder of a signoff sim run of bench ring or vco (build/signoff/<out>/spec/<bench>/
+#         <corner>[_temp_T]), whose header.spice and cells.spice it uses
+# OUT     the folder to work in (emptied first)
+# BANDS   band codes, ascending ("0 15"); VCTRLS control voltages ("0.138 0.496")
+# RING_NOSTART=1 uses spice/pasco_vco.sp without its start-up (a control).
+# VCO_SP  a candidate netlist of pasco_vco in place of spice/pasco_vco.sp (optional)
+# It runs ngspice with that signoff run's start-up file (build/signoff/<out>/spice/.spiceinit).
+# RING_DECK, RING_TSTEP and RING_TFST pass through to ring_sweep_run. It prints ring_freq.txt
+# (band, vctrl, frequency in Hz) and vreg's mean.
+set -euo pipefail
+run=$1 out=$2 bands=$3 vlist=$4 vco=${5:-}
+cd "$(dirname "$0")/../.."
+. benches/lib/spice.sh
+. benches/lib/ring_sweep.sh
+need_file "$run/header.spice" "the corner header"
+need_file "$run/cells.spice" "the cell list"
+# signoff's ngspice start-up file (one thread, the kit's OSDI models): build/signoff/<out>/spice
+init=$(cd "$run/../../.." && pwd)/spice
+need_file "$init/.spiceinit" "signoff's ngspice start-up file"
+export SPICE_USERINIT_DIR="$init"
+rm -rf "$out"; mkdir -p "$out"
+out=$(cd "$out" && pwd)
+cp "$run/header.spice" "$out/header.spice"
+if [ -n "${RING_NOSTART:-}" ] && [ -z "$vco" ]; then
+  # pasco_vco without its start-up: the lines of Rpu, Cpu, the two inverters, the eight forcing
+  # devices and the three nets' wire loads taken out (a control for the start-up's figures)
+  vco="$out/pasco_vco_nostart.sp"
+  sed -E -e '/^(Rpu|Cpu|Npi1|Nni1|Npi2|Nni2|Nfp[0-3]|Nfn[4-7]|Cwps|Cwpk|Cwpkb) /d' \
+      -e "s#^\.include pasco_junctions\.inc#.include $(pwd)/spice/pasco_junctions.inc#" spice/pasco_vco.sp > "$vco"
+  ! grep -v '^\*' "$vco" | grep -q -E ' (ps|pk|pkb)( |$)' || { echo "ring dev: the start-up is still in $vco" >&2; exit 3; }
+fi
+if [ -n "$vco" ]; then
+  vco=$(cd "$(dirname "$vco")" && pwd)/$(basename "$vco")
+  sed -e "s#^\.include \".*/pasco_vco\.sp\"#.include \"$vco\"#" "$run/cells.spice" > "$out/cells.spice"
+  grep -q "$vco" "$out/cells.spice" || { echo "ring_points: no pasco_vco line in $run/cells.spice" >&2; exit 3; }
+else
+  cp "$run/cells.spice" "$out/cells.spice"
+fi
+export SIGNOFF_HEADER="$out/header.spice" SIGNOFF_NETLIST="$out/cells.spice" SIGNOFF_DIR="$out"
+SIGNOFF_VDD=$(sed -n 's/^\.param vdd=\([0-9.]*\).*/\1/p' "$out/header.spice")
+SIGNOFF_CORNER=$(sed -n '1s/^\* \([a-z_]*\).*/\1/p' "$out/header.spice")
+export SIGNOFF_VDD SIGNOFF_CORNER
+export RING_BANDS="$bands"
+t0=$(date +%s)
+ring_sweep_run "$vlist"
+cat "$out/ring_freq.txt"
+echo "vreg_v = $VREG_V"
+echo "wall_s = $(( $(date +%s) - t0 ))"

@@ -14,3 +14,10 @@ machine its length sits at the time-out.
 outside signoff are design inputs, not bench results. To stay inside the time-out the bench needs
 a shorter deck (fewer control voltages, or the bands split over runs) or a machine with fewer
 runs on it.
+
+**Since.** The benches ring and vco load the phases with what each drives in the mux
+(benches/lib/pmux_front.sp) in place of the whole pasco_pmux: 191 devices in the deck against
+489, at the same frequencies to within 1 ppm (benches/ring_sweep.sp), and their segments are
+5.6 periods long against 6.5. `signoff sim signoff/pasco.toml vco --corner tt` took 16.2 minutes
+of wall time beside five to eight other runs, and the bench ring 8 to 11 minutes a point
+(bench_minutes) with four points side by side.

@@ -25,7 +25,7 @@ Xla vdda 0 en vrefa vbna vrega pasco_ldo
 Rla vrega 0 @RLOAD@
 * the ring's fixed footer's gate on vref (pasco_vco's Nfix, 48 fins at l = 40 nm; its drain
 * and source at vss here): its gate leakage and capacitance on the reference's filter
-Nfxa 0 vrefa 0 0 nmos_lvt nfin=48 l=40n
+Nfxa 0 vrefa 0 0 nmos_lvt nfin=48 l=40n asej={fj_area(48)} adej={fj_area(48)} psej={fj_perim(48)} pdej={fj_perim(48)}
 Xbb vdd 0 en vbnb vbpb vrefb fst pasco_bias
 Xlb vdd 0 en vrefb vbnb vregb pasco_ldo_brk
 Rlb vregb 0 @RLOAD@

@@ -4,14 +4,11 @@
 * of the fast-start pulse (s).
 * Start: a power-up, as in the closed loop's power-up deck (benches/lib/loop_deck.sh) and the
 * ring bench: vdd ramps from 0 to {vdd} in the first nanosecond, en follows it through 1 kohm,
-* and the analysis starts from 0 V on every node (uic) but one ring node (q0 at 0.3 V, so that
-* the symmetric ring starts at once, as device noise starts it in silicon).
-* The forced start (.ic on q0, at the end of this deck) stays here on purpose: this bench
-* measures the bias and the LDO with the ring as their load, and judges no row of the
-* specification; it needs the ring running, not the ring's own start. That the ring starts by
-* itself from a power-up with no initial condition (a ring whose main path closes an even
-* number of inversions also has a latched state) is for the ring bench's power-up case to
-* prove, not this deck. A start with vdd
+* and the analysis starts from 0 V on every node (uic), with no initial condition on the ring:
+* the ring starts by its own start-up (spice/pasco_vco.sp; docs/notes/vco-ring-dead-state.md),
+* here with the pump on the bias, whose slower start (vreg up some 40 to 85 ns after en) is the
+* case that the start-up's timer must outlast; the deck's measures of p0 after 135 ns fail, and
+* with them the bench, if the ring has not started. A start with vdd
 * already at {vdd} at t = 0 under uic puts 0.7 V across every capacitor that ends on vdd (Cbp,
 * the LDO's Cq), which turns the bias's PMOS and the pass device fully on at t = 0 and is no
 * start that silicon makes (docs/notes/ldo-start-power-up.md).
@@ -44,7 +41,7 @@ Xfsb fsa vdd 0 fst BUFx2_ASAP7_75t_L
 Xb vdd 0 en vbn vbp vref fst pasco_bias
 Xl vdd 0 en vref vbn vreg pasco_ldo
 Vmn dn 0 0.3
-Nmn dn vbn 0 0 nmos_lvt nfin=4
+Nmn dn vbn 0 0 nmos_lvt nfin=4 asej={fj_area(4)} adej={fj_area(4)} psej={fj_perim(4)} pdej={fj_perim(4)}
 Vri vreg vring 0
 Vblo blo 0 0
 Vbhi bhi 0 {vdd}
@@ -73,9 +70,6 @@ Xp4 p4 vdd 0 y4 INVx1_ASAP7_75t_L
 Xp5 p5 vdd 0 y5 INVx1_ASAP7_75t_L
 Xp6 p6 vdd 0 y6 INVx1_ASAP7_75t_L
 Xp7 p7 vdd 0 y7 INVx1_ASAP7_75t_L
-* the forced start of the ring (see the opening comment: this bench does not prove the ring's
-* own start; the ring bench's power-up case does)
-.ic v(xv.q0)=0.3
 .control
 save v(vreg) v(vref) v(vbn) v(vbp) v(en) v(fst) v(p0) v(vdd) v(xb.r) i(Vri) i(Vmn)
 tran @TSTEP@ 240n 0 @TSTEP@ uic

@@ -12,11 +12,11 @@
 #             its load): vreg, its start from en (the sequencer's 128 ns fast start), the supply
 #             rejection at 1, 10 and 100 MHz
 #   ring/     every band at vctrl 0.15, 0.25, 0.325, 0.40 and 0.50 V (the model's table) in one
-#             transient (benches/lib/ring_sweep.sh with benches/model_ring.sp): pasco_bias,
+#             transient (benches/lib/ring_sweep.sh, the ring bench's deck): pasco_bias,
 #             pasco_ldo and pasco_vco from {vdd}, p0 into pasco_outbuf and 50 fF, and every phase
-#             loaded by what it drives in the phase mux (its level-restoring inverter, whose own
-#             fan-out is one 8-fin inverter, and on p1..p7 the mux's dummy of the outbuf's first
-#             stage) in place of the whole mux: 175 devices against 479. With the earlier,
+#             loaded by what it drives in the phase mux (benches/lib/pmux_front.sp: its
+#             level-restoring inverter, whose own fan-out is one 8-fin inverter, and on p1..p7 the
+#             mux's dummy of the outbuf's first stage) in place of the whole mux. With the earlier,
 #             unsymmetric mux (no dummies) that load gave band 6 at 0.15 and 0.50 V within 0.05 %
 #             of the bench `vco`'s deck with that whole mux at tt (2.8441 / 3.5170 against
 #             2.8436 / 3.5155 GHz). The pump's window at each trim is printed by the pump stage; the table's
@@ -122,7 +122,7 @@ if has ldo; then
 fi
 # ---- 3. every band at five control voltages, the phases loaded by what they drive in the mux
 if has ring; then
-  ( SIGNOFF_DIR="$D/ring" RING_DECK="$ROOT/benches/model_ring.sp" RING_BANDS="" \
+  ( SIGNOFF_DIR="$D/ring" RING_BANDS="" \
       ring_sweep_run "0.15 0.25 0.325 0.40 0.50" )
   stage_done ring
 fi
@@ -177,7 +177,7 @@ if has kvreg; then
     need_file "$IC" "the operating point's initial conditions"
     tstop=$(num "3 * $KSEG")
     pwl=$(awk -v s="$KSEG" -v k="$KICK" 'BEGIN { printf "0 0 %.6e 0 %.6e %g %.6e %g %.6e %g %.6e %g", s, s + 20e-12, -k, 2 * s, -k, 2 * s + 20e-12, k, 3 * s, k }')
-    fill model_kvreg.sp model_kvreg.sp "${common[@]}" IC="$IC" KICK="$KICK" TSEG="$KSEG" TMEAS="$KMEAS" \
+    fill model_kvreg.sp model_kvreg.sp "${common[@]}" FRONT="$ROOT/benches/lib/pmux_front.sp" IC="$IC" KICK="$KICK" TSEG="$KSEG" TMEAS="$KMEAS" \
          KICKPWL="$pwl" TSTEP="$KSTEP" TSTOP="$tstop"
     spice_run model_kvreg.sp model_kvreg.log "$tstop"
     need_file model_kvreg.dat "the kvreg deck's waveform"
@@ -328,7 +328,7 @@ if has params; then
     echo "ldo_psrr_1mhz_db = $(fig "$LF" psrr_1mhz_db)"
     echo "ldo_psrr_10mhz_db = $(fig "$LF" psrr_10mhz_db)"
     echo "ldo_psrr_100mhz_db = $(fig "$LF" psrr_100mhz_db)"
-    echo "# Ring: benches/model_ring.sp (ring/), kvreg deck (kvreg/)"
+    echo "# Ring: benches/ring_sweep.sp (ring/), kvreg deck (kvreg/)"
     echo "vco_table_vreg_v = $(cat "$D/ring/ring_vreg.txt")"
     echo "vco_kvreg_ghz_per_v = $(fig "$KF" kvreg_ghz_per_v)"
     awk '{ f[$1 "," $2 + 0] = $3 / 1e9 }

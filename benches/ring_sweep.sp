@@ -22,10 +22,10 @@
 * edges, or DC) each through a 1 kohm source resistance; vctrl is a PWL source through 1 kohm (a
 * DC level for each segment, moved with 20 ps edges), a real node. The bias's fast-start input
 * fst comes from a kit buffer (BUFx2) whose input is a PWL source through 1 kohm: high with the
-* supply and low at @TFST@ s with a 20 ps edge. That is sooner than the sequencer's 128 ns
-* (spice/pasco_bias.sp): here the bias feeds no pump, and without the pump's gates on vbn and
-* vbp its core settles within about 25 ns (docs/notes/ldo-start-power-up.md); the ldo bench at
-* ss_hot left vref 0.3 mV low with fst released at 40 ns.
+* supply and low at @TFST@ s (100 ns) with a 20 ps edge. That is sooner than the sequencer's
+* 144 ns: here the bias feeds no pump, and spice/pasco_bias.sp asks for at least 100 ns without
+* the pump's load (its 25 pF filter: with fst released at 40 ns vref was 5.6 mV low at tt and
+* 29.8 mV low at ss_hot, at 100 ns within 0.13 mV at ss_hot; docs/notes/bias-vref-noise.md).
 * The analysis uses KLU (docs/notes/loop-sparse-solver-stall.md).
 * Start: a power-up with no initial condition on any node. vdd ramps from 0 to {vdd} in the
 * first nanosecond and en follows it through 1 kohm; the analysis starts from 0 V on every node

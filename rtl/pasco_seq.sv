@@ -25,12 +25,14 @@
 //            read here through a synchroniser: pasco_core). More than WINDOW edges means the
 //            ring runs faster than N_F * f_ref at mid-window, so the bit stays set (a higher
 //            code is a lower frequency); otherwise it is cleared. Then the chosen code is
-//            counted once more. WINDOW = 256 resolves 0.4 %, against bands 4 to 8 % apart.
+//            counted once more. WINDOW = 256 resolves 0.4 %, against bands 3 to 6 % apart (tt:
+//            3.2 to 5.7 %, spice/pasco_vco.sp).
 //            The search counts at the hold voltage, the middle of the control window, but the
 //            loop may still lock on code 15 below it (or on code 0 above it): over 0.15 to
 //            0.50 V band 15 reaches 11 to 14 % below its frequency at the hold level and band
 //            0 7 to 9 % above it, at the three corners (spice/pasco_vco.sp's figures, as the
-//            corners' parameter files tests/cases/model/corner_*.txt hold them). So code 15
+//            corners' parameter files tests/cases/model/corner_*.txt hold them; at tt with the
+//            junctions, 12.5 % below and 7.8 % above, bench vco). So code 15
 //            counted fast by no more than REACH edges (20 of 256: 7.8 %), or code 0 slow by no
 //            more, is taken and the loop closed on it; the lock wait then tells whether it
 //            reached (FAIL at its timeout if not).

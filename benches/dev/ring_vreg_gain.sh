@@ -3,7 +3,7 @@
 # held (vfix at the bias's vref, as in pasco_pll) and, for comparison, tied to vreg (the earlier
 # cut), from two 10 mV apart supply levels around 0.55 V (benches/dev/ring_vreg_gain.sp).
 # Runs ngspice directly with the header of a signoff run folder (its .spiceinit beside it):
-#   bash benches/dev/ring_vreg_gain.sh HEADER BAND VCTRL [RUN]
+#   bash benches/dev/ring_vreg_gain.sh HEADER BAND VCTRL [RUN]   (VREF: the footer's held gate, V)
 # e.g. HEADER=build/signoff/ldo_tt/spec/ldo/tt/header.spice (from
 #   signoff sim signoff/pasco.toml ldo --corner tt --out build/signoff/ldo_tt).
 # Prints one line a case: f at vreg 0.545 and 0.555 V and the gain.
@@ -16,7 +16,7 @@ INIT=$(dirname "$(dirname "$(dirname "$(dirname "$HEADER")")")")/spice
 [ -s "$INIT/.spiceinit" ] || { echo "no .spiceinit in $INIT" >&2; exit 3; }
 KIT=$ROOT/build/kit/asap7sc7p5t_28_L_schematic.sp
 [ -s "$KIT" ] || { echo "no kit cells (make build)" >&2; exit 3; }
-VREF=0.5496
+VREF=${VREF:-0.5496}   # the bias's vref at tt (spice/pasco_bias.sp); set VREF for another corner
 for mode in held tied; do
   if [ $mode = held ]; then vl="Vfix vfix 0 $VREF"; else vl="Rfix vreg vfix 1"; fi
   sed -e "s#@HEADER@#$HEADER#" -e "s#@VCO@#$ROOT/spice/pasco_vco.sp#" -e "s#@KIT@#$KIT#" \

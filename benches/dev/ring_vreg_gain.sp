@@ -2,15 +2,17 @@
 * (vfix) either held at @VFIX@ V or tied to vreg (@VFIX@ = vreg), for the supply-jitter estimate.
 * pasco_vco alone on a vreg source (the quantity measured is the ring's own sensitivity to vreg,
 * so vreg is set, not regulated); each phase drives one kit INVx1 on vdd in place of the mux's
-* input stage; vctrl @VCTRL@ V and the band bits through 1 kohm. vreg is @V1@ V to 30 ns and
-* @V2@ V from 30 ns (a 20 ps step); the frequency of p0 is taken over 18-30 ns and 48-60 ns.
+* input stage; vctrl @VCTRL@ V and the band bits through 1 kohm. vreg is @V1@ V to 60 ns and
+* @V2@ V from 60 ns (a 20 ps step); the frequency of p0 is taken over 30 rises from 45 ns and
+* from 72 ns. No initial condition: the ring starts by its own start-up (spice/pasco_vco.sp),
+* whose forcing, on a vreg present from t = 0, ends within about 40 ns (ss_hot).
 * Filled in by benches/dev/ring_vreg_gain.sh.
 .include "@HEADER@"
 .include "@VCO@"
 .include "@KIT@"
 .options method=trap klu
 Vdd vdd 0 {vdd}
-Vreg vreg 0 PWL(0 @V1@ 30n @V1@ 30.02n @V2@)
+Vreg vreg 0 PWL(0 @V1@ 60n @V1@ 60.02n @V2@)
 @VFIXLINE@
 Vct vcs 0 @VCTRL@
 Rct vcs vctrl 1k
@@ -31,14 +33,13 @@ Xp4 p4 vdd 0 y4 INVx1_ASAP7_75t_L
 Xp5 p5 vdd 0 y5 INVx1_ASAP7_75t_L
 Xp6 p6 vdd 0 y6 INVx1_ASAP7_75t_L
 Xp7 p7 vdd 0 y7 INVx1_ASAP7_75t_L
-.ic v(xv.q0)=0.3
 .control
 save v(p0)
-tran 2p 60n 0 2p uic
-meas tran ta1 when v(p0)=0.275 rise=1 from=18n
-meas tran tb1 when v(p0)=0.275 rise=31 from=18n
-meas tran ta2 when v(p0)=0.275 rise=1 from=48n
-meas tran tb2 when v(p0)=0.275 rise=31 from=48n
+tran 2p 85n 0 2p uic
+meas tran ta1 when v(p0)=0.275 rise=1 from=45n
+meas tran tb1 when v(p0)=0.275 rise=31 from=45n
+meas tran ta2 when v(p0)=0.275 rise=1 from=72n
+meas tran tb2 when v(p0)=0.275 rise=31 from=72n
 let f1 = 30/(tb1-ta1)
 let f2 = 30/(tb2-ta2)
 echo "f1_hz = $&f1"

@@ -15,15 +15,15 @@
 # 15): the first 2.3 let the ring and the LDO settle after the step (in the ring bench at
 # ss_hot, 125 C, the third period after a band step was within 0.1 % of the segment's last, the
 # fourth within 0.03 %), the last 3.3 are measured (3 or 4 rising edges). The first
-# segment gets RING_TFIRST (60 ns) more: the power-up of bias and LDO (vreg within 5 % 6 to
-# 22 ns after the supply in the ring bench) and the ring's own start-up, whose forcing ended 18
+# segment gets RING_TFIRST (110 ns) more: the power-up of bias and LDO (vreg within 5 % 6 to
+# 22 ns after the supply in the ring bench), the ring's own start-up, whose forcing ended 18
 # to 48 ns after the supply in development runs at the six points (spice/pasco_vco.sp;
-# docs/notes/vco-ring-dead-state.md); the first segment at each new
+# docs/notes/vco-ring-dead-state.md), and the bias's fast start, released at RING_TFST
+# (100 ns), 10 ns before the segment's settling begins; the first segment at each new
 # control voltage gets 2 ns more. A segment's frequency is that of p0's rising edges through
 # vreg/2 in its measured window (pasco_measure freq: (edges - 1) / (last edge - first edge)); a
 # window with fewer than 3 edges stops the bench.
-# The phases' load is benches/lib/pmux_front.sp (benches/ring_sweep.sp says why); a deck given
-# by RING_DECK fills the same fields.
+# The phases' load is benches/lib/pmux_front.sp (benches/ring_sweep.sp says why).
 ring_sweep_run() {
   local vlist=$1 root meas vdd tstep tstop
   root=$(pwd)
@@ -32,8 +32,8 @@ ring_sweep_run() {
   meas="$root/build/cmake/measure/pasco_measure"
   [ -x "$meas" ] || { echo "ring sweep: $meas is missing (make build)" >&2; exit 3; }
   vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
-  local tfst=${RING_TFST:-40e-9}   # the end of the bias's fast-start pulse (benches/ring_sweep.sp says why 40 ns)
-  local tfirst=${RING_TFIRST:-60e-9}   # the first segment's extra length: the supply's and the ring's start (above)
+  local tfst=${RING_TFST:-100e-9}   # the end of the bias's fast-start pulse (benches/ring_sweep.sp says why 100 ns)
+  local tfirst=${RING_TFIRST:-110e-9}   # the first segment's extra length: the start and fst's release (above)
   local extra="" c
   # pasco_outbuf loads p0 as in the loop: from the cell netlist when it is there, else from
   # spice/ with a note (a fault planted in it through signoff then does not reach this bench)
@@ -82,7 +82,7 @@ ring_sweep_run() {
         -e "s#@TMEAS0@#$(awk 'NR == 1 { print $5 }' ring_segments.txt)#g" \
         -e "s#@TSTOP@#$tstop#g" -e "s#@TSTEP@#$tstep#g" -e "s#@TFST@#$tfst#g" \
         -e "s#@EXTRA@#${extra:-* every cell from the cell netlist}#" \
-        "${RING_DECK:-$root/benches/ring_sweep.sp}" > ring_sweep.sp
+        "$root/benches/ring_sweep.sp" > ring_sweep.sp
     spice_run ring_sweep.sp ring_sweep.log "$tstop"
     need_file ring_sweep.dat "the ring's waveform"
     local vreg level j b v t0 ts te out f n

@@ -81,17 +81,26 @@
 * inverter r_k with r_k's fan-out, and on p1..p7 the mux's dummy of the output buffer's first
 * stage: benches/lib/pmux_front.sp), every FinFET with its junctions, every net with its wire
 * load, the ring behind pasco_ldo and pasco_bias from a power-up with no initial condition:
-*   signoff sim signoff/pasco.toml ring --corner C -j 2, C = tt, ss_hot and ff_cold, each at -40
-*   and 125 C (swept over the pump's window at that point; f_low_ghz is band 15 at its low end,
+*   signoff sim signoff/pasco.toml ring --corner tt,ss_hot,ff_cold -j 6, each corner at -40 and
+*   125 C (swept over the pump's window at that point; f_low_ghz is band 15 at its low end,
 *   f_high_ghz band 0 at its high end, overlap_pct the 15 adjacent pairs, start_ns from en's rise
-*   to p0's first full swing: benches/ring.sh):
+*   to p0's first full swing: benches/ring.sh; the bias with its 25 pF filter, fst released at
+*   100 ns):
 *     point       window (V)      f_low_ghz  f_high_ghz  overlap_pct    start_ns
-*     tt, -40     0.083 - 0.605   2.1381     5.3118      21.09 - 29.18   8.82
-*     tt, 125     0.138 - 0.526   1.9213     4.5587      14.28 - 22.60  11.62
-*     ss_hot, -40 0.082 - 0.574   1.9582     4.5010      21.52 - 28.30  15.27
-*     ss_hot, 125 0.138 - 0.496   1.7265     3.7695      14.15 - 21.40  19.23
-*     ff_cold, -40 0.085 - 0.633  2.2846     6.3227      20.01 - 30.22   5.09
-*     ff_cold, 125 0.141 - 0.553  2.0814     5.5010      13.53 - 23.91   6.84
+*     tt, -40     0.083 - 0.605   2.1321     5.2961      21.23 - 29.26  24.00
+*     tt, 125     0.138 - 0.526   1.9289     4.5913      14.37 - 22.67  22.26
+*     ss_hot, -40 0.082 - 0.574   1.9468     4.4681      21.64 - 28.33  39.18
+*     ss_hot, 125 0.138 - 0.496   1.7324     3.7905      14.57 - 21.44  34.89
+*     ff_cold, -40 0.085 - 0.633  2.2812     6.3202      20.23 - 30.35  13.73
+*     ff_cold, 125 0.141 - 0.553  2.0906     5.5525      13.63 - 24.06  13.56
+*   The same bench with the bias's earlier filter (12 Mohm, 0.25 pF) and fst released at 40 ns
+*   gave f_low_ghz 1.7265 to 2.2846, f_high_ghz 3.7695 to 6.3227, overlap 13.53 % at least and
+*   start_ns 5.09 to 19.23: the bias's slower start moves the start, not the range.
+*   The ring also starts with no initial condition in the ldo bench's power-up, where the pump on
+*   the bias slows vreg's start to 39 to 82 ns (`signoff sim signoff/pasco.toml ldo --corner C`,
+*   C = tt, ss_hot, ff_cold; benches/ldo_start.sp).
+*   The vco bench's figures below ran with the bias's earlier filter (vref's level the same
+*   within 1.2 mV at the three corners, spice/pasco_bias.sp), fst released at 40 ns:
 *   signoff sim signoff/pasco.toml vco --corner tt (25 C):
 *     kvco_b0_ghz_per_v = 2.702, kvco_b6_ghz_per_v = 2.32, kvco_b15_ghz_per_v = 1.852 (every band
 *     1.852 to 2.702); band 0 4.0498 / 4.2912 / 4.501 / 4.6965 / 4.8524 GHz at 0.15 / 0.25 / 0.325 /

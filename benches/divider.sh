@@ -67,13 +67,13 @@ VDD=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
 # Band and vctrl where the ring runs at about 3.5 GHz at each corner (the specification's
 # frequency for the spacing row), from the vco bench's points (`signoff sim signoff/pasco.toml
 # vco --corner tt`, and at ss_hot and ff_cold with RING_BANDS="1 2 3" and "10 11 12"): tt band 5
-# at 0.325 V 3.510 GHz; ss_hot band 1 3.494 GHz at 0.40 V, 0.41 V by straight lines to 0.50 V;
-# ff_cold band 10 3.376 / 3.585 GHz at 0.325 / 0.40 V, 0.37 V between them. The bench prints the
+# at 0.325 V 3.510 GHz; ss_hot band 1 3.375 / 3.511 GHz at 0.325 / 0.40 V, 0.39 V between them;
+# ff_cold band 10 3.371 / 3.581 GHz at 0.325 / 0.40 V, 0.37 V between them. The bench prints the
 # ring's period that it measured (tvco_ps_*). Another corner takes tt's.
 # The largest step: 3 ps, and 2 ps at ff_cold, where 3 ps stopped both runs of cases a and b
 # with "Timestep too small" at an edge of fb (20.8 and 27.5 ns; docs/notes/divider-ff-cold-step.md).
 case "${SIGNOFF_CORNER:-tt}" in
-  ss_hot)  BAND0=1; VCTRL0=0.41; TSTEP0=3e-12 ;;
+  ss_hot)  BAND0=1; VCTRL0=0.39; TSTEP0=3e-12 ;;
   ff_cold) BAND0=10; VCTRL0=0.37; TSTEP0=2e-12 ;;
   *)       BAND0=5; VCTRL0=0.325; TSTEP0=3e-12 ;;
 esac

@@ -99,20 +99,20 @@
 *   The ring also starts with no initial condition in the ldo bench's power-up, where the pump on
 *   the bias slows vreg's start to 39 to 82 ns (`signoff sim signoff/pasco.toml ldo --corner C`,
 *   C = tt, ss_hot, ff_cold; benches/ldo_start.sp).
-*   The vco bench's figures below ran with the bias's earlier filter (vref's level the same
-*   within 1.2 mV at the three corners, spice/pasco_bias.sp), fst released at 40 ns:
 *   signoff sim signoff/pasco.toml vco --corner tt (25 C):
-*     kvco_b0_ghz_per_v = 2.702, kvco_b6_ghz_per_v = 2.32, kvco_b15_ghz_per_v = 1.852 (every band
-*     1.852 to 2.702); band 0 4.0498 / 4.2912 / 4.501 / 4.6965 / 4.8524 GHz at 0.15 / 0.25 / 0.325 /
-*     0.40 / 0.50 V, band 6 2.9778 / 3.1817 / 3.3613 / 3.5297 / 3.6675, band 7 2.8518 / 3.0486 /
-*     3.2251 / 3.3872 / 3.5242, band 15 2.1284 / 2.2901 / 2.4328 / 2.5679 / 2.6817; 3.2 GHz nearest
-*     0.325 V: band 7 at 0.3143 V (2.354 GHz/V there);
+*     kvco_b0_ghz_per_v = 2.722, kvco_b6_ghz_per_v = 2.334, kvco_b15_ghz_per_v = 1.86; band 0
+*     4.0529 / 4.2961 / 4.5074 / 4.7044 / 4.8616 GHz at 0.15 / 0.25 / 0.325 / 0.40 / 0.50 V, band 6
+*     2.9798 / 3.1846 / 3.3653 / 3.5347 / 3.6734, band 7 2.8537 / 3.0515 / 3.2288 / 3.3918 /
+*     3.5297, band 15 2.1296 / 2.2918 / 2.4351 / 2.5708 / 2.6852; 3.2 GHz nearest 0.325 V: band 7
+*     at 0.3128 V (2.364 GHz/V there);
 *   RING_BANDS="1 2 3" signoff sim signoff/pasco.toml vco --corner ss_hot
-*     (125 C): band 2 at 0.321 V (2.254 GHz/V there; band 2 2.842 / 3.04 / 3.209 / 3.3414 / 3.4454
-*     GHz, kvco_b2 2.009 GHz/V);
+*     (125 C): band 2 at 0.3157 V (2.296 GHz/V there; band 2 2.847 / 3.0492 / 3.2214 / 3.3567 /
+*     3.4626 GHz, kvco_b2 2.05 GHz/V; band 1 3.5108 GHz at 0.40 V);
 *   RING_BANDS="10 11 12" signoff sim signoff/pasco.toml vco --corner ff_cold
-*     (-40 C): band 11 at 0.3058 V (2.224 GHz/V there; band 11 2.884 / 3.076 / 3.2428 / 3.4456 /
-*     3.6057 GHz, kvco_b11 2.464 GHz/V).
+*     (-40 C): band 11 at 0.3078 V (2.232 GHz/V there; band 11 2.8792 / 3.071 / 3.2384 / 3.4422 /
+*     3.6031 GHz, kvco_b11 2.475 GHz/V).
+*   (The same three runs with the bias's earlier filter gave band 6's gain 2.32 GHz/V at tt and
+*   the same preset bands within 0.006 V.)
 * Start-up (development runs, `RING_SHIFT=0.03 bash benches/dev/ring_start.sh RUNDIR OUT 0 0.335
 * 70e-9` and RING_SHIFT=-0.03, through those runs' corner headers: the same deck at band 0 and
 * vctrl 0.335 V, where the sequencer holds the ring while the LDO comes up (its band register

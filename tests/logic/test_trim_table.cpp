@@ -1,11 +1,12 @@
 // Known-answer test of pasco_trim_table (Verilated, top pasco_trim_table), the generated table
 // of the pump's trim by band and M (tools/gen_trim_table.py), against the rule worked out
-// here again from its inputs: Icp * Kvco / N held at the filter's design value, 5.66 uA at
-// band 6 and N_F 12.8, with Icp = Iu * (4 + trim), Iu = 0.41 uA, N = M + 0.5, Kvco at tt
-// 2.755 / 2.275 / 1.729 GHz/V at bands 0 / 6 / 15, linear in the band code between them;
-// trim = round(5.66/0.41 * Kvco(6)/Kvco(b) * N/12.8) - 4, held to 0..15.
+// here again from its inputs: Icp * Kvco / N held at the filter's design value, K = 1006
+// A*Hz/V, so Icp0 = 1006 * 12.8 / 2.334e9 = 5.517 uA at band 6 and N_F 12.8, with Icp = Iu *
+// (4 + trim), Iu = 0.41 uA, N = M + 0.5, Kvco at tt 2.722 / 2.334 / 1.860 GHz/V at bands
+// 0 / 6 / 15, linear in the band code between them;
+// trim = round(Icp0/0.41 * Kvco(6)/Kvco(b) * N/12.8) - 4, held to 0..15.
 //  K1. All 96 entries (bands 0..15, M 9..14) equal the rule; band 6 with M 12 gives 9 (the
-//      design point: 13.48 units); the trim rises with M and with the band code (Kvco falls
+//      design point: 13.14 units); the trim rises with M and with the band code (Kvco falls
 //      with it).
 //  K2. M outside 9..14 reads as the nearest end (M 0 and 8 as 9, 15 as 14).
 //  Self-test: the rule with the gains swapped end for end must disagree with the table.
@@ -21,11 +22,11 @@ using pasco_test::check;
 
 namespace {
 double kvco(int b, bool swapped) {
-    double k0 = swapped ? 1.729 : 2.755, k15 = swapped ? 2.755 : 1.729, k6 = 2.275;
+    double k0 = swapped ? 1.860 : 2.722, k15 = swapped ? 2.722 : 1.860, k6 = 2.334;
     return b <= 6 ? k0 + (k6 - k0) * b / 6.0 : k6 + (k15 - k6) * (b - 6) / 9.0;
 }
 int rule(int b, int m, bool swapped = false) {
-    double units = (5.66 / 0.41) * (2.275 / kvco(b, swapped)) * ((m + 0.5) / 12.8);
+    double units = (1006.0 * 12.8 / 2.334e9 * 1e6 / 0.41) * (2.334 / kvco(b, swapped)) * ((m + 0.5) / 12.8);
     int t = int(std::lround(units)) - 4;
     return t < 0 ? 0 : t > 15 ? 15 : t;
 }

@@ -2,32 +2,46 @@
 # Bench `loop`: Pasco's whole closed loop on transistors, with the MASH acting.
 #
 # Every analog block of spice/pasco_pll.sp is the transistor netlist that signoff gives in
-# $SIGNOFF_NETLIST; the logic (rtl/pasco_logic.sv, the wrapper of rtl/pasco_core.sv, in its
-# preset start: the sequencer bypassed, the loop closed from the release) runs under ngspice's
-# d_cosim, clocked by ref and fb, and drives the counter's n and the mux's sel through kit
-# buffer cells; band, trim, en, the pump's hold and the bias's fast start are the deck's static
-# levels (the preset's band and trim, hold and fast start low). The decks are written by benches/lib/loop_deck.sh, which says
-# what sits at the bench's boundary and how the loop starts.
+# $SIGNOFF_NETLIST; the logic (rtl/pasco_logic.sv, the wrapper of rtl/pasco_core.sv) runs under
+# ngspice's d_cosim, clocked by ref and fb, and drives every pin of the IP that the chip's logic
+# drives (n, sel, band, trim, en, the pump's hold, the PFD's and divider's rstb and the bias's
+# fast start) through kit buffer cells; its lock detector reads the PFD's own lock-detector
+# outputs (up_ld, dn_ld) through kit buffers. It runs the chip's logic, with the registers
+# holding the preset: the deck writes them on reference edges as software would (OVR's band and
+# trim, the ratio word, CTRL's preset and trim override, then CMD's restart), and the sequencer
+# closes the loop and releases the divider and the PFD on a reference edge; one strap,
+# op_start, holds the analog part's operating-point levels (en high, fst and hold low) from
+# reset. The decks are written by benches/lib/loop_deck.sh, which says what sits at the bench's
+# boundary and how the loop starts.
 #
 # The run: fractional mode at N_F = 12 + 419430/2^19 = 12.79999924 (F's integer eighths 6,
 # its fraction 26214/65536, so not a multiple of 1/8), 3.2 GHz, from the corner's preset band,
-# trim and control voltage (benches/loop_presets.txt). Three ngspice runs:
+# trim and control voltage (benches/loop_presets.txt). Two ngspice runs:
 #   1. the operating point of the analog part with the filter held at the preset (seconds);
-#   2. a short run from it without the reference: rstb releases the divider, the logic and
-#      the PFD at TRST (30 ns), and the run finds the first fb edge after that, and the ring's
-#      free-running frequency at the preset (preset_error_ppm);
-#   3. the main run, identical to run 2 up to the reference's first edge, which is placed
-#      1 ns before that fb edge, so that the loop starts with a 1 ns phase error (the reference
-#      leads); it goes on for SETTLE (150 ns) and 100 more reference cycles. The logic's fb
-#      domain leaves its reset two fb edges after rstb rises (a synchronous release), so the
-#      divisions up to the fourth fb edge are by M (12, not 12.8): they take back about 0.8 ns
-#      of the 1 ns lead before the loop's own response does (the phase error is printed).
-# The settle: the loop's linear model (spice/pasco_lpf.sp's filter and equation, the pump at the
-# presets' trims, R and C at the corner's scale; a calculation, not a simulation) puts the mean frequency
-# error of the 100 cycles after a 150 ns settle for the 1 ns step alone at 24 to 42 ppm at tt,
-# within 6 ppm at ss_hot and 71 to 116 ppm at ff_cold, and the last time that a 100-cycle mean
-# is off by more than 200 ppm at 114, 95 and 136 ns; the preset's own error is printed so that
-# one that has drifted shows.
+#   2. the main run from it: the reference from 1 ns, the logic's reset released at 0.5 ns,
+#      software's five writes on the reference's edges 3 to 7, and the loop's release by the
+#      logic on edge 18 (69 ns); then SETTLE (150 ns) from the next reference edge (73 ns, the
+#      first that the released PFD sees) and 100 more reference cycles. The ring runs free at
+#      the preset band from edge 4 (13 ns; at tt band 6 from edge 3) with the pump off, so the
+#      preset's free-running frequency is measured before the release, over edges 11 to 18.
+# The start's phase error. No first run is needed to place it: the divider is released by the
+# reference's edge 18, and its first fb edge follows n = 12 VCO periods later less its
+# latency (3.6 ns in the earlier deck at every corner), before the PFD's first reference
+# edge (edge 19, 4 ns after the release): the loop starts with fb leading by about 0.4 ns
+# (phase_error_start_ns, negative). The logic's fb domain leaves its reset two fb edges after
+# the release (a synchronous release), so the divisions up to the fourth fb edge are by M (12,
+# not 12.8), each 0.8 VCO period (0.25 ns) short: fb leads by about 1.15 ns at the fourth fb
+# edge (phase_error_fb4_ns), where the loop's own divisions begin. That is the step that the
+# loop settles: the same size as the earlier deck's design, 1 ns, with the other sign (there the
+# short divisions took back 0.75 ns of a 1 ns lag). The settle: the loop's linear model
+# (spice/pasco_lpf.sp's filter and equation, the pump at the presets' trims, R and C at the
+# corner's scale; a calculation, not a simulation) put the mean frequency error of the 100
+# cycles after a 150 ns settle for a 1 ns step at 24 to 42 ppm at tt, within 6 ppm at ss_hot
+# and 71 to 116 ppm at ff_cold, and the last time that a 100-cycle mean is off by more than 200
+# ppm at 114, 95 and 136 ns; the response is linear in the step, so 1.15 ns gives 1.15 times
+# those errors (28 to 48 ppm at tt) and moves those times later by the loop's settling time
+# constant times ln(1.15), a few ns: within the 150 ns. The preset's own error is printed so
+# that one that has drifted shows; its tail (R1 C1, about 0.6 us) is not settled by 150 ns.
 #
 # Prints (pasco_measure, from the waveforms the runs write):
 #   freq_error_ppm   the size of the error of the mean VCO frequency over the last 100
@@ -37,9 +51,19 @@
 #   freq_error_prev_ppm  the signed error over the 25 reference cycles before them
 #                    (pasco_measure lock --end-at): the end of the settling, to set beside
 #                    the measured window
-#   phase_error_start_ns the first fb edge's lag behind the first reference edge (main run)
-#   preset_error_ppm the ring's free-running frequency at the preset (run 2, from the release
-#                    to the first fb edge), against N_F x f_ref
+#   phase_error_start_ns the first fb edge after the release less the first reference edge
+#                    after it (negative: fb leads)
+#   phase_error_fb4_ns   the same for the fourth fb edge and the fourth reference edge after
+#                    the release, where the divisions by N_F begin
+#   preset_error_ppm the ring's free-running frequency at the preset (clkout over the
+#                    reference's edges 11 to 18, before the release), against N_F x f_ref
+#   release_ns       where rstb crosses vdd/2 rising (the logic's div_rstb through its kit
+#                    buffer): the reference's edge 18 at 69 ns and the path's delay
+#   en_min_v, vchold_max_v, fst_max_v  the IP's en at its lowest and hold and fst at their
+#                    highest over the run (the operating point's levels: vdd, 0 and 0)
+#   lock_flag        1 if the logic's lock flag rose in the run (its detector counts 128 clean
+#                    samples from the release, so it can rise only in the last 10 cycles or so),
+#                    and lock_flag_ns, when it rose
 #   vctrl_end_v      the control voltage at the end
 #   sim_ns_per_min, steps_per_vco_cycle, iterations_per_step, wall_min   the main run's cost
 set -euo pipefail
@@ -60,18 +84,15 @@ NETLISTS=$SIGNOFF_NETLIST
 M=12; F=419430
 NF=$(awk -v m=$M -v f=$F 'BEGIN{printf "%.12f", m + f/524288}')
 HALF=$(awk -v v="$SIGNOFF_VDD" 'BEGIN{print v/2}')
-TRST=${LOOP_TRST:-30e-9}       # vreg settles from the static ring's load to the running ring's first
-                               # (2.2 mV, about 10 ns of time constant: docs/notes/loop-start-op.md)
 TSTEP=${LOOP_TSTEP:-5e-12}     # the largest step (docs/notes/loop-timestep-cost.md)
-SETTLE=${LOOP_SETTLE:-150e-9}  # from the first reference edge to the start of the last 100 cycles
+SETTLE=${LOOP_SETTLE:-150e-9}  # from the first reference edge after the release to the start of the last 100 cycles
 cd "$SIGNOFF_DIR"
 
-# 1, 2. The operating point of the analog part, and the short run without the reference: the
-# first fb edge after rstb rises (TFB) and the free-running frequency (FPRE); 3 starts with the
-# reference's first edge 1 ns before that fb edge (benches/lib/loop_deck.sh, loop_start).
+# 1. The operating point of the analog part and its initial conditions; the schedule (TREL,
+# TPFD0, TSTOP: benches/lib/loop_deck.sh, loop_start).
 loop_start "$SIGNOFF_DIR"
 
-# 3. The main run.
+# 2. The main run.
 write_loop_deck "$SIGNOFF_DIR/loop.sp"
 t0=$(date +%s)
 spice_run "$SIGNOFF_DIR/loop.sp" "$SIGNOFF_DIR/loop.log" "$TSTOP"
@@ -86,9 +107,28 @@ wfrom=$(sed -n 's/^window_from_s = //p' lock.txt)
   --cycles 25 --ratio "$NF" --tstop "$TSTOP" --end-at "$wfrom" > lock_prev.txt
 prev=$(sed -n 's/^freq_error_ppm = //p' lock_prev.txt)
 [ -n "$prev" ] || { echo "loop: no frequency error in lock_prev.txt" >&2; exit 8; }
-first_ref=$("$MEAS" freq "$WAVE" --col 'v(ref)' --level "$HALF" --tstop "$TSTOP" | sed -n 's/^first_edge_s = //p')
-first_fb=$("$MEAS" freq "$WAVE" --col 'v(fb)' --level "$HALF" --from "$TRST" --tstop "$TSTOP" | sed -n 's/^first_edge_s = //p')
-[ -n "$first_ref" ] && [ -n "$first_fb" ] || { echo "loop: no first ref or fb edge in $WAVE" >&2; exit 8; }
+# the start: the release as rstb shows it, and fb's first and fourth edges after it against
+# the reference's first and fourth edges after it
+rel=$("$MEAS" first "$WAVE" --col 'v(rstb)' --level "$HALF" --from 0 --tstop "$TSTOP" | sed -n 's/^first_edge_s = //p')
+[ -n "$rel" ] || { echo "loop: rstb never rose (the logic did not release the loop)" >&2; exit 8; }
+awk -v r="$rel" -v t="$TREL" 'BEGIN { exit !(r > t && r < t + 0.5e-9) }' \
+  || { echo "loop: rstb rose at $rel s, not within 0.5 ns after the reference's edge $LOOP_REL_EDGE ($TREL s)" >&2; exit 8; }
+fbk=$rel
+for k in 1 2 3 4; do
+  fbk=$("$MEAS" first "$WAVE" --col 'v(fb)' --level "$HALF" --from "$(awk -v t="$fbk" 'BEGIN{printf "%.6e", t + 1e-12}')" --tstop "$TSTOP" \
+        | sed -n 's/^first_edge_s = //p')
+  [ -n "$fbk" ] || { echo "loop: no fb edge $k after the release in $WAVE" >&2; exit 8; }
+  [ "$k" = 1 ] && fb1=$fbk
+done
+fb4=$fbk
+fpre=$("$MEAS" freq "$WAVE" --col 'v(clkout)' --level "$HALF" --from "$(loop_ref_edge 11)" --to "$TREL" --tstop "$TSTOP" \
+       | sed -n 's/^freq_hz = //p')
+[ -n "$fpre" ] || { echo "loop: no clkout frequency before the release" >&2; exit 8; }
+if lk=$("$MEAS" first "$WAVE" --col 'v(lockflag)' --level "$HALF" --from "$TREL" --tstop "$TSTOP" 2> /dev/null); then
+  lock_ns=$(echo "$lk" | sed -n 's/^first_edge_s = //p')
+else
+  lock_ns=""
+fi
 points=$(sed -n 's/^Transient timepoints = *//p' "$SIGNOFF_DIR/loop.log" | tail -n 1)
 iters=$(sed -n 's/^Transient iterations = *//p' "$SIGNOFF_DIR/loop.log" | tail -n 1)
 [ -n "$points" ] && [ -n "$iters" ] || { echo "loop: no time-point count in loop.log" >&2; exit 8; }
@@ -100,8 +140,19 @@ err=$(sed -n 's/^freq_error_ppm = //p' lock.txt)
 echo "freq_error_ppm = $err_abs"
 echo "freq_error_signed_ppm = $err"
 echo "freq_error_prev_ppm = $prev"
-awk -v r="$first_ref" -v f="$first_fb" 'BEGIN{printf "phase_error_start_ns = %.4f\n", (f - r)*1e9}'
-awk -v f="$FPRE" -v nf="$NF" 'BEGIN{printf "preset_error_ppm = %.1f\n", (f/(nf*250e6) - 1)*1e6}'
+awk -v f="$fb1" -v r="$TPFD0" 'BEGIN{printf "phase_error_start_ns = %.4f\n", (f - r)*1e9}'
+awk -v f="$fb4" -v r="$(loop_ref_edge $((LOOP_REL_EDGE + 4)))" 'BEGIN{printf "phase_error_fb4_ns = %.4f\n", (f - r)*1e9}'
+awk -v f="$fpre" -v nf="$NF" 'BEGIN{printf "preset_error_ppm = %.1f\n", (f/(nf*250e6) - 1)*1e6}'
+awk -v r="$rel" 'BEGIN{printf "release_ns = %.4f\n", r*1e9}'
+echo "en_min_v = $(log_value "$SIGNOFF_DIR/loop.log" en_min)"
+echo "vchold_max_v = $(log_value "$SIGNOFF_DIR/loop.log" vchold_max)"
+echo "fst_max_v = $(log_value "$SIGNOFF_DIR/loop.log" fst_max)"
+if [ -n "$lock_ns" ]; then
+  echo "lock_flag = 1"
+  awk -v t="$lock_ns" 'BEGIN{printf "lock_flag_ns = %.2f\n", t*1e9}'
+else
+  echo "lock_flag = 0"
+fi
 echo "vctrl_end_v = $(log_value "$SIGNOFF_DIR/loop.log" vctrl_end)"
 awk -v t="$TSTOP" -v w="$wall" -v p="$points" -v it="$iters" -v f="$vco_hz" 'BEGIN{
   printf "sim_ns_per_min = %.2f\n", t*1e9/(w/60.0);

@@ -4,12 +4,17 @@
 #   signoff sim signoff/pasco.toml presets --corner tt
 # The deck is the loop bench's (benches/lib/loop_deck.sh: every block of pasco_pll on
 # transistors, the logic under d_cosim, the same kit buffers, start and step), started from the
-# operating point of its analog part with the filter held at a control voltage, and run with rstb
-# held low (divider, logic and PFD in reset, the pump off), so the ring runs free at that
-# voltage with exactly the loads and supply it has in the loop. Three runs, one a control voltage
-# (PRESETS_VCTRL, default 0.28 0.32 0.36 V), side by side; each measures clkout's frequency from
-# 40 to 48 ns, after the start has settled (docs/notes/loop-start-op.md; the loop bench releases
-# its divider at 30 ns, when vreg is within 0.1 mV of where it settles, 0.03 % of frequency).
+# operating point of its analog part with the filter held at a control voltage, and run with the
+# loop never released (the deck's software writes OVR's band and trim, the ratio word and CTRL,
+# but not CMD's restart: LOOP_RELEASE=0, so div_rstb stays low, the divider and PFD in reset and
+# the pump off), so the ring runs free at that voltage with exactly the loads and supply it has in
+# the loop. Three runs, one a control voltage (PRESETS_VCTRL, default 0.28 0.32 0.36 V), side by
+# side; each measures clkout's frequency from 40 to 48 ns. The band is the preset from the
+# reference's fourth edge (13 ns; band 0, the logic's reset value, at the operating point, and
+# OVR's reset value 6 from the third edge, 9 ns), so the window starts 27 ns after the band's
+# last step, as the loop bench's own window for the preset's error (edges 11 to 18, 41 to 69 ns)
+# starts 28 ns after it (docs/notes/loop-start-op.md: vreg settles with a time constant of about
+# 10 ns).
 # Band and trim: the corner's line of benches/loop_presets.txt (PRESETS_BAND overrides the band).
 # Prints:
 #   f_<v>_ghz          clkout's frequency at each control voltage (v as 0p28 ...)
@@ -33,7 +38,7 @@ M=12; F=419430
 NF=$(awk -v m=$M -v f=$F 'BEGIN{printf "%.12f", m + f/524288}')
 HALF=$(awk -v v="$SIGNOFF_VDD" 'BEGIN{print v/2}')
 TSTEP=${LOOP_TSTEP:-5e-12}     # the loop bench's step: the ring's frequency moves by 0.06 % from 4 to 5 ps
-TREF0=1; TRST=1e-6; TSTOP=48e-9
+TSTOP=48e-9; LOOP_RELEASE=0
 cd "$SIGNOFF_DIR"
 
 run_one() {  # run_one VCTRL: a folder of its own, the operating point, then 48 ns

@@ -32,6 +32,11 @@
 #   pfd_up_pulse_ps, pfd_dn_pulse_ps, pfd_min_pulse_ps
 #                                widths of up and dn (at vdd/2) at zero phase error (the reset delay);
 #                                the least of them
+#   ld_up_pulse_ps, ld_dn_pulse_ps, ld_up_delay_ps, ld_dn_delay_ps
+#                                the lock detector's path at zero phase error: the widths of up and
+#                                dn after the PFD's own buffers (up_ld, dn_ld) and the kit buffer
+#                                that stands for the logic's input cell, and the delay of their
+#                                rising edges from up's and dn's (at vdd/2)
 #   q_pe_NNps_fc                 the bench's trim: net charge the pump delivers into the filter in one
 #                                reference cycle at phase error NNN ps (m = minus; positive: ref
 #                                leads fb)
@@ -277,6 +282,12 @@ phase_run() {
       meas+="meas tran wup trig v(up) val=$h td=${td}n rise=1 targ v(up) val=$h td=${td}n fall=1"$'\n'
       meas+="meas tran wdn trig v(dn) val=$h td=${td}n rise=1 targ v(dn) val=$h td=${td}n fall=1"$'\n'
       meas+="echo \"wup_ps = \$&wup\""$'\n'"echo \"wdn_ps = \$&wdn\""$'\n'
+      meas+="meas tran wupl trig v(up_lk) val=$h td=${td}n rise=1 targ v(up_lk) val=$h td=${td}n fall=1"$'\n'
+      meas+="meas tran wdnl trig v(dn_lk) val=$h td=${td}n rise=1 targ v(dn_lk) val=$h td=${td}n fall=1"$'\n'
+      meas+="meas tran dupl trig v(up) val=$h td=${td}n rise=1 targ v(up_lk) val=$h td=${td}n rise=1"$'\n'
+      meas+="meas tran ddnl trig v(dn) val=$h td=${td}n rise=1 targ v(dn_lk) val=$h td=${td}n rise=1"$'\n'
+      meas+="echo \"wupl_ps = \$&wupl\""$'\n'"echo \"wdnl_ps = \$&wdnl\""$'\n'
+      meas+="echo \"dupl_ps = \$&dupl\""$'\n'"echo \"ddnl_ps = \$&ddnl\""$'\n'
     fi
   done
   ic="$ic0"$'\n'".ic v(out)=$vhold v(cpo)=$vhold v(xlpf.mid)=$vhold"
@@ -292,6 +303,9 @@ phase_run phase_0p50 0.50 0
 
 wup=$(log_value phase.log wup_ps); wdn=$(log_value phase.log wdn_ps)
 awk -v a="$wup" -v b="$wdn" 'BEGIN { printf "pfd_up_pulse_ps = %.2f\npfd_dn_pulse_ps = %.2f\npfd_min_pulse_ps = %.2f\n", a * 1e12, b * 1e12, (a < b ? a : b) * 1e12 }'
+wupl=$(log_value phase.log wupl_ps); wdnl=$(log_value phase.log wdnl_ps)
+dupl=$(log_value phase.log dupl_ps); ddnl=$(log_value phase.log ddnl_ps)
+awk -v a="$wupl" -v b="$wdnl" -v c="$dupl" -v d="$ddnl" 'BEGIN { printf "ld_up_pulse_ps = %.2f\nld_dn_pulse_ps = %.2f\nld_up_delay_ps = %.2f\nld_dn_delay_ps = %.2f\n", a * 1e12, b * 1e12, c * 1e12, d * 1e12 }'
 pts=""; q0=""
 for k in "${!pes[@]}"; do
   [ "${pes[$k]}" = 0 ] && q0=$(log_value phase.log "qcyc_$k")

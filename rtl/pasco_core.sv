@@ -32,6 +32,18 @@
 // static strap (tied low in a chip); the pins may change while running (a step of F), and
 // reach the fb domain through pasco_wordsync.
 //
+// Start from an operating point (a port added at the end: op_start_i, a static strap tied
+// low in a chip). A transistor deck that starts from the operating point of its analog part
+// (benches/lib/loop_deck.sh) has the bias and LDO up, the loop filter at a preset and the PFD
+// and divider in reset at t = 0. With op_start_i high (and preset_i low) the logic holds
+// those levels from reset (ldo_en high, fst low, vc_hold low, div_rstb low, band and trim
+// OVR's) and waits for software: the registers are written as in a chip (the ratio word, OVR,
+// CTRL with preset and trim override, then CMD's restart), and the sequencer closes the loop
+// 11 reference cycles after the restart's edge, releasing div_rstb on a reference edge
+// (pasco_seq). Everything else is the chip's logic: the fb domain's word comes from the
+// registers through the crossing, its reset from div_rstb, the lock detector reads pfd_up
+// and pfd_dn. The wrapper pasco_logic starts this way.
+//
 // Fast start (a port added after the preset pins: fst): the bias's fast-start input
 // (spice/pasco_bias.sp's last port), a flop of pasco_seq in the ref domain: high from the
 // reference edge at which ldo_en rises for 36 reference periods (144 ns; the bias needs at
@@ -60,7 +72,9 @@ module pasco_core (
     input  logic        preset_i,
     input  logic [22:0] preset_w_i,
     // added at the end: the bias's fast start (pasco_seq)
-    output logic        fst
+    output logic        fst,
+    // added at the end: the start from an operating point (pasco_seq), a strap
+    input  logic        op_start_i
 );
     localparam logic [1:0] MODE_INT = 2'd0, MODE_SPREAD = 2'd2;
 
@@ -132,6 +146,7 @@ module pasco_core (
         .clk        (ref_clk),
         .rst_n      (rst_ref_n),
         .preset_pin (preset_i),
+        .op_start   (op_start_i),
         .preset_reg (preset_reg),
         .band_ovr   (band_ovr),
         .trim_ovr   (trim_ovr),

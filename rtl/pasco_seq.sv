@@ -57,6 +57,20 @@
 // the table's) and close as above, the loop closed 11 cycles after the release; then lock
 // and run. The pin is read at the release only: a later restart follows CTRL. A restart with
 // preset (CTRL) set does the same after the LDO's wait.
+// Start from an operating point: with op_start high (a strap, tied low in a chip) the analog
+// part is taken as already up at its operating point, the loop filter at a preset and the
+// PFD and divider in reset, as in a transistor deck that starts from the operating point of
+// its analog part (benches/lib/loop_deck.sh). From reset, and until the loop first closes,
+// the outputs stay at that point's levels: ldo_en high, fst low (it never rises under the
+// strap: the bias is already settled), vc_hold low (the filter keeps its preset rather than
+// being pulled to mid-window) and div_rstb low; band and trim follow OVR while the sequencer
+// waits (from 0, their reset values, to OVR's a cycle after the reset's release, and to a new
+// OVR a cycle after its write). The sequencer waits in IDLE for software: a restart
+// with preset (CTRL) set then goes to PRESET at once (the LDO's wait is skipped: the LDO is
+// up), and on to trim and close as above, so the loop closes 11 cycles after the restart's
+// edge with the divider released on a reference edge; a restart without preset is a cold
+// start (the LDO's wait, the search). With preset_pin high as well, preset_pin's start is
+// taken. After the first close every output follows the sequencer as without the strap.
 // Timing of a cold start from the release to the loop's closing: 1 + LDO_WAIT + the search's
 // 5 * (SETTLE + WINDOW + 1) + 1 + CLOSE_RST = 2625 cycles (10.5 us) with the defaults; the lock
 // detector then needs LOCK_CYCLES clean samples after the loop has pulled in.
@@ -73,6 +87,7 @@ module pasco_seq #(
     input  logic        clk,
     input  logic        rst_n,
     input  logic        preset_pin,
+    input  logic        op_start,      // the start from an operating point (above); a strap
     input  logic        preset_reg,
     input  logic        band_ovr,
     input  logic        trim_ovr,
@@ -109,6 +124,7 @@ module pasco_seq #(
     logic        verify_q;      // counting the chosen code
     logic [11:0] c0_q;          // fb_count at the window's start
     logic        ldo_q, hold_q, rstb_q, fail_q;
+    logic        closed_q;      // the loop has closed once since reset (op_start's levels end)
 
     logic        fst_q, ldo_rise;
     logic [$clog2(FST_CYCLES + 1) - 1:0] fst_t_q;
@@ -132,8 +148,11 @@ module pasco_seq #(
             hold_q   <= 1'b1;
             rstb_q   <= 1'b0;
             fail_q   <= 1'b0;
+            closed_q <= 1'b0;
         end else if (restart) begin
-            st_q   <= S_LDO;
+            // from an operating point (op_start) the LDO is up: a preset restart skips its wait
+            if (op_start && preset_reg) st_q <= S_PRESET;
+            else                        st_q <= S_LDO;
             t_q    <= '0;
             ldo_q  <= 1'b1;
             hold_q <= 1'b1;
@@ -145,8 +164,12 @@ module pasco_seq #(
                 S_IDLE: begin
                     t_q   <= '0;
                     ldo_q <= 1'b1;
-                    if (preset_pin) st_q <= S_PRESET;
-                    else            st_q <= S_LDO;
+                    if (preset_pin)    st_q <= S_PRESET;
+                    else if (!op_start) st_q <= S_LDO;
+                    else begin      // from an operating point: wait for software's restart
+                        band_q <= ovr_band;
+                        trim_q <= ovr_trim;
+                    end
                 end
                 S_LDO: if (32'(t_q) >= LDO_WAIT - 1) begin
                     t_q <= '0;
@@ -197,8 +220,9 @@ module pasco_seq #(
                     st_q   <= S_CLOSE;
                 end
                 S_CLOSE: if (32'(t_q) >= CLOSE_RST - 1) begin
-                    rstb_q <= 1'b1;
-                    hold_q <= 1'b0;
+                    rstb_q   <= 1'b1;
+                    hold_q   <= 1'b0;
+                    closed_q <= 1'b1;
                     t_q    <= '0;
                     st_q   <= S_LOCKWAIT;
                 end
@@ -244,7 +268,8 @@ module pasco_seq #(
 
     // fst: high from the edge at which ldo_en rises (ldo_q is set in IDLE, or by a restart,
     // and cleared only by the reset) for FST_CYCLES reference periods
-    assign ldo_rise = !ldo_q && (restart || st_q == S_IDLE);
+    // (never under op_start: the bias is already up and settled)
+    assign ldo_rise = !ldo_q && !op_start && (restart || st_q == S_IDLE);
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             fst_q   <= 1'b0;
@@ -258,9 +283,9 @@ module pasco_seq #(
         end
     end
 
-    assign ldo_en     = ldo_q;
+    assign ldo_en     = ldo_q || op_start;
     assign fst        = fst_q;
-    assign vc_hold    = hold_q;
+    assign vc_hold    = hold_q && !(op_start && !closed_q);
     assign div_rstb   = rstb_q;
     assign band_o     = band_q;
     assign trim_o     = (st_q == S_FAIL) ? table_trim : trim_q;

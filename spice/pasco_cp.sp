@@ -72,8 +72,11 @@
 *
 * Measured (bench pump: DC sweeps and operating points of out through 100 ohm with kit inverters
 * on the switch and hold inputs; the hold's release into pasco_lpf; then the PFD driving the pump
-* into pasco_lpf at 250 MHz; bias from pasco_bias; transistors; largest step 2 ps), at the
-* bench's trim 9 unless named:
+* into pasco_lpf at 250 MHz, the PFD's lock-detector outputs each into a kit buffer; bias from
+* pasco_bias; transistors, every FinFET with its junctions and every net with its wire load;
+* largest step 2 ps), at the bench's trim 9 unless named (the DC figures did not move with the
+* junctions and wire loads; the dynamic ones, from "with the PFD" down, and the hold's release
+* are this netlist's):
 *   signoff sim signoff/pasco.toml pump --corner tt      (and --corner ss_hot, --corner ff_cold)
 *                                                             tt      ss_hot     ff_cold
 *     trim  0: up / down at 0.325 V (uA)               1.72/1.73   1.98/2.00   1.83/1.84
@@ -95,23 +98,23 @@
 *       trim 0                                       0.100/0.589 0.125/0.499 0.080/0.648
 *       trim 15                                      0.105/0.577 0.138/0.496 0.085/0.633
 *     leakage, both switches off, 0.325 V (nA)            0.0187      2.7496     -0.0057
-*     with the PFD: up / dn pulse, zero error (ps)     70.0/70.3 106.4/106.8   47.8/48.0
-*     with the PFD: gain (uA per 2 pi)                     4.783       5.830       5.677
+*     with the PFD: up / dn pulse, zero error (ps)     85.5/85.9 129.3/129.9   58.4/58.7
+*     with the PFD: gain (uA per 2 pi)                     5.325       5.898       5.326
 *       Icp, mean of up and down at 0.325 V (uA)           5.412       5.920       5.804
-*     (q - q0)/error at -5 / +5 ps (uA)                6.07/3.69   6.62/5.50   6.92/2.48
-*     (q - q0)/error at -20 / +20 ps (uA)              4.70/4.86   6.00/5.63   5.67/5.81
-*     (q - q0)/error at -200 / +200 ps (uA)            5.35/5.38   5.88/5.87   5.76/5.77
-*     charge a cycle at zero error, 0.325 V (fC)          0.0287     -0.0109      0.0836
-*       the same with out at 0.15 V                       0.2719      0.2606      0.2972
-*       the same with out at 0.50 V                      -0.2378     -0.3221     -0.2052
-*       static offset q/Icp at 0.325 V (ps)                 5.30       -1.84       14.40
+*     (q - q0)/error at -5 / +5 ps (uA)                5.38/4.29   5.80/5.55   5.52/4.70
+*     (q - q0)/error at -20 / +20 ps (uA)              5.49/5.22   5.95/5.88   5.13/5.55
+*     (q - q0)/error at -200 / +200 ps (uA)            5.35/5.39   5.87/5.89   5.76/5.79
+*     charge a cycle at zero error, 0.325 V (fC)          0.0112     -0.1236      0.1387
+*       the same with out at 0.15 V                       0.5963      0.5698      0.6716
+*       the same with out at 0.50 V                      -0.6891     -0.8970     -0.6068
+*       static offset q/Icp at 0.325 V (ps)                 2.06      -20.88       23.89
 *     hold: level, pump idle (V)                          0.3350      0.3094      0.3572
 *       middle of the window (V)                          0.3435      0.3195      0.3620
 *       level less the middle (mV)                          -8.5       -10.1        -4.8
 *       source resistance (kohm)                           13.81       17.98       10.63
 *       level, pump switched up / down (V)           0.409/0.260 0.414/0.203 0.418/0.295
-*       release: largest move of out (mV)                  0.208       0.197       0.288
-*       release: out 9 ns after it (mV)                    0.036       0.106       0.020
+*       release: largest move of out (mV)                  0.263       0.247       0.325
+*       release: out 9 ns after it (mV)                    0.046       0.121       0.023
 *   Window: both currents within 10 % of their values at 0.325 V and within 5 % of each other.
 *   At trim 9 (the lock presets' trims are 7 and 9) the window of 0.15 to 0.50 V (the
 *   architecture document, section Supplies and levels) holds at all three corners, ss_hot
@@ -119,20 +122,22 @@
 *   0.496 V at trim 15, 1 and 4 mV short (the window at other trims is not measured).
 *   No dead zone: the charge at +-5 ps and +-20 ps of error grows with the error on both sides
 *   at every corner (q at -20, -5, 0, +5, +20 ps rises at each step); at 5 ps the charge (about
-*   0.03 fC) is of the size of the bench's own error in a cycle's charge (docs note "Pump bench:
-*   the charge a cycle at 3 and 4 ps"), so the figures at 5 ps scatter by up to 57 % about Icp;
-*   those at 20 ps are within 14 % and those at 200 ps within 1.2 %. The gain's fit over 20 ps
-*   and less is 12 % under Icp at tt and 2 % under at ss_hot and ff_cold: whether tt's is the
-*   bench's scatter or the pump's is not settled (a run at a 1 ps step would tell).
+*   0.02 fC) is of the size of the bench's own error in a cycle's charge (docs note "Pump bench:
+*   the charge a cycle at 3 and 4 ps"), so the figures at 5 ps scatter by up to 21 % about Icp;
+*   those at 20 ps are within 12 % and those at 200 ps within 1.2 %. The gain's fit over 20 ps
+*   and less is 1.6 % under Icp at tt, 0.4 % at ss_hot and 8.2 % at ff_cold (before the
+*   junctions: 12, 2 and 2 %): whether ff_cold's is the bench's scatter or the pump's is not
+*   settled (a run at a 1 ps step would tell).
 *   Leakage: at ss_hot it is the hold's off switches (12 pA without them in the previous cut).
 *   Offset: the charge a cycle at zero error is that of pc's and nc's swing between their idle
 *   levels and out, plus the skew of up/upb and dn/dnb (and at ss_hot the hold's leakage,
-*   0.011 fC a cycle); it moves by -1.4 to -1.7 fC per volt of vctrl. The loop's presets sit at 0.30
-*   to 0.32 V.
+*   0.011 fC a cycle); it moves by -3.7 to -4.2 fC per volt of vctrl (-1.4 to -1.7 before the
+*   junctions, whose capacitance on pc and nc adds to that swing's charge). The loop's presets
+*   sit at 0.30 to 0.32 V.
 *   Hold: the level is measured where the output current crosses zero with the hold on; with
 *   the pump switched fully up or down (not what the band search does: the PFD is in reset) the
 *   level moves by Icp times the source resistance. The release (hold falling through a kit
-*   inverter pair, the pump idle, out into pasco_lpf) moves out by under 0.3 mV.
+*   inverter pair, the pump idle, out into pasco_lpf) moves out by under 0.33 mV.
 *   Not run for this cut: the other temperature ends (--at temp=-40,125), largest steps of 3 and
 *   4 ps, and the pump's supply current.
 * every FinFET's source and drain junctions, by one rule (fj_area, fj_perim)

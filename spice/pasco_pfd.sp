@@ -1,14 +1,18 @@
 * pasco_pfd: tri-state phase-frequency detector of NAND gates, with a delay in its reset.
 *
-* Ports: vdd vss ref fb up upb dn dnb rstb. ref comes from a kit BUFx4, fb from the retiming
-* flop, both at vdd levels. up rises on a rising edge of ref, dn on a rising edge of fb; when both
-* are high the reset clears them. upb and dn drive the pump's switches (pmos and nmos); up and dnb
-* are their complements. rstb low holds the PFD in its reset (up and dn low, the pump off); the
-* loop releases it with the divider, so that the PFD starts from its idle state whatever the
-* supply's ramp or fb did before (without it the PFD could wake with dn latched and pump the
-* filter away from its preset before the first reference edge).
+* Ports: vdd vss ref fb up upb dn dnb rstb up_ld dn_ld. ref comes from a kit BUFx4, fb from the
+* retiming flop, both at vdd levels. up rises on a rising edge of ref, dn on a rising edge of
+* fb; when both are high the reset clears them. upb and dn drive the pump's switches (pmos and
+* nmos); up and dnb are their complements. rstb low holds the PFD in its reset (up and dn low,
+* the pump off); the logic releases it with the divider, on a reference edge, so that the PFD
+* starts from its idle state whatever the supply's ramp or fb did before (without it the PFD
+* could wake with dn latched and pump the filter away from its preset before the first
+* reference edge). up_ld and dn_ld (added at the end) are up and dn again, through the block's
+* own buffers, for the logic's lock detector (pasco_core's pfd_up and pfd_dn): each drives a
+* logic cell's input over its route, so that up and dn, which steer the pump, carry the lock
+* detector's path as a load in the product as on the bench.
 *
-* Topology (58 FinFETs, one capacitor):
+* Topology (66 FinFETs, one capacitor):
 *   - input inverters r = not ref, v = not fb: the NAND core acts on falling edges of its inputs,
 *     so the PFD acts on the rising edges of ref and fb (fb carries the mux's edge on its rise).
 *   - per side the classic NAND state machine: a = nand(r, ub), the latch b = nand(a, c),
@@ -21,45 +25,67 @@
 *     have fallen, so the reset ends itself. rstb low holds l1 high and so xd low: the reset
 *     is held. The nand's pull-up (one fin on x) is the one-fin inverter's, so the reset's
 *     delay is unchanged; its series pull-down has two fins a device, as strong as one fin.
-*   - outputs up = not ub (3 fins; drives the reset gate and the pump's 12-fin up-side dump
-*     device), upb = not up (4 fins, drives the pump's 16-fin pmos output switch), dn = not db
-*     (4 fins, drives the 16-fin nmos output switch and the reset gate), dnb = not dn (1 fin,
-*     drives the pump's 2-fin down-side dump device).
+*   - outputs up = not ub (3 fins; drives the reset gate, the pump's 12-fin up-side dump
+*     device and the lock detector's buffer), upb = not up (4 fins, drives the pump's 16-fin
+*     pmos output switch), dn = not db (4 fins, drives the 16-fin nmos output switch, the reset
+*     gate and the lock detector's buffer), dnb = not dn (1 fin, drives the pump's 2-fin
+*     down-side dump device).
+*   - the lock detector's outputs: per side two inverters, up -> uli -> up_ld and dn -> dli ->
+*     dn_ld, the first of one fin, the second of two.
 *
 * Sizes: two fins in the logic (enough at 250 MHz; the latches switch in about 10 ps), three
 * fins on the series nmos of the three-input nands. The reset delay sets the shortest up and
-* dn pulses to about 71 ps at tt (48 ps at ff_cold, 108 ps at ss_hot): long enough for the
-* pump's switches and cascodes to settle (the charge at 5 ps of phase error is that of the
-* pump's full current: no dead zone), short against the 4 ns period. The pulse runs through the
-* reset loop ub fall -> up -> x -> l1 -> xd -> ub rise: six gate delays and the capacitor's ramp.
+* dn pulses (85 ps at tt, 58 ps at ff_cold, 129 ps at ss_hot): long enough for the pump's
+* switches and cascodes to settle (the charge at 5 ps of phase error is that of the pump's
+* current: no dead zone), short against the 4 ns period. The pulse runs through the reset
+* loop ub fall -> up -> x -> l1 -> xd -> ub rise: six gate delays and the capacitor's ramp.
+* The lock detector's buffers: the first inverter is one fin so that the path loads up and dn
+* by one fin pair each (about 0.1 fF of gate beside the pump's 12 and 16 fins: the shortest
+* pulse moved by 0.6 ps at tt, 84.85 to 85.45 ps, against the same netlist without them); the
+* second, of two fins, drives a kit buffer's input (four fins of gate) over a 1 fF route: from
+* up to that buffer's output takes 32 ps at tt. The lock detector samples up and dn 2 ns after the reference's edge, so the
+* path's delay and its pulse's width (within 1 ps of up's and dn's) do not matter to it.
 *
-* Measured (bench pump: the PFD into pasco_cp at trim 6, biased by pasco_bias, loaded by
+* Measured (bench pump: the PFD into pasco_cp at trim 9, biased by pasco_bias, loaded by
 * pasco_lpf held at 0.325 V; ref and fb 250 MHz, 20 ps edges, through 100 ohm and kit BUFx4;
-* transistors, rstb held high), with the pump's earlier cut (23 devices, 12.5 uA at trim 6; the
-* pulses are the PFD's own, the charges and gains are the old pump's and were not measured
-* again with today's 27-device pump of 0.41 uA a unit, whose own figures spice/pasco_cp.sp gives):
-*   signoff sim signoff/pasco.toml pump --corner tt,ss_hot,ff_cold -j 2
+* up_ld and dn_ld each over 1 fF into a kit BUFx2, the logic's input cell; transistors, every
+* FinFET with its junctions and every net with its wire load; rstb held high; largest step 2 ps):
+*   signoff sim signoff/pasco.toml pump --corner tt      (and --corner ss_hot, --corner ff_cold)
 *                                                           tt    ss_hot   ff_cold
-*     up pulse at zero error (ps)                        70.77    107.50     48.39
-*     dn pulse at zero error (ps)                        71.33    108.13     48.95
-*     charge a cycle at -200 ps (fC)                   -2.4158   -2.7096   -2.5322
-*     at -20 ps                                        -0.1826   -0.2704   -0.1216
-*     at -5 ps                                          0.0022   -0.0639    0.0519
-*     at 0                                              0.0547    0.0026    0.1377
-*     at +5 ps                                          0.1245    0.0674    0.2242
-*     at +20 ps                                         0.3124    0.2730    0.4046
-*     at +200 ps                                        2.5594    2.7240    2.8055
-*     gain, fit over |error| <= 20 ps (uA per 2 pi)    12.3679   13.5578   13.3938
-*   No dead zone at any of the three corners: the charge at +-5 ps is that of the pump's current
-*   (spice/pasco_cp.sp gives the pump's side of these figures, its offset among them).
+*     up pulse at zero error (ps)                        85.45    129.28     58.38
+*     dn pulse at zero error (ps)                        85.87    129.90     58.68
+*     up_ld / dn_ld pulse at zero error, after the
+*       kit buffer (ps)                            85.17/85.63 128.47/129.31 58.18/58.33
+*     up_ld / dn_ld delay from up / dn, rising (ps)  32.67/31.53 45.42/43.78 24.16/23.35
+*     charge a cycle at -200 ps (fC)                   -1.0582   -1.2966   -1.0137
+*     at -20 ps                                        -0.0987   -0.2425    0.0361
+*     at -5 ps                                         -0.0157   -0.1526    0.1111
+*     at 0                                              0.0112   -0.1236    0.1387
+*     at +5 ps                                          0.0326   -0.0959    0.1622
+*     at +20 ps                                         0.1155   -0.0061    0.2497
+*     at +200 ps                                        1.0900    1.0548    1.2972
+*     (q - q0)/error at -5 / +5 ps (uA)              5.38/4.29  5.80/5.55  5.52/4.70
+*     gain, fit over |error| <= 20 ps (uA per 2 pi)     5.3247    5.8982    5.3255
+*       the pump's Icp, mean of up and down (uA)        5.4116    5.9199    5.8042
+*   No dead zone at any of the three corners: the charge grows with the error at every step
+*   from -20 to +20 ps, and (q - q0)/error at +-5 ps is 79 to 99 % of Icp (at 5 ps the charge,
+*   about 0.02 fC, is of the size of the bench's own error in a cycle's charge: docs note "Pump
+*   bench: the charge a cycle at 3 and 4 ps"). The gain near zero error is 1.6 % under Icp at
+*   tt, 0.4 % at ss_hot and 8.2 % at ff_cold. The charge at zero error is the pump's offset
+*   (spice/pasco_cp.sp gives the pump's side of these figures).
+*   With the junctions and the wire loads on every net (and these buffers) the shortest pulse
+*   rose from 70.0 / 106.4 / 47.8 ps (this cut without junctions, tt / ss_hot / ff_cold) to the
+*   figures above; without the lock detector's buffers the PFD gave 84.85 / 85.26 ps at tt
+*   (signoff sim signoff/pasco.toml pump --corner tt on commit 40c518a, whose PFD is this one
+*   less the buffers).
 *   The bench's dynamic deck steps at 2 ps (the pump's charge per cycle moves by 0.1 fC at 3 and
 *   4 ps: docs/notes/cp-bench-step-error.md); with cshunt in every corner header it runs at 4 ps
 *   too, where without it ngspice had stopped in the PFD's reset (docs/notes/pfd-timestep-limit.md,
-*   docs/notes/loop-cshunt.md). The earlier figures, with the pump's first cut (71 devices), are in
-*   the history of this file.
+*   docs/notes/loop-cshunt.md). The earlier figures, with the pump's earlier cuts, are in the
+*   history of this file.
 * every FinFET's source and drain junctions, by one rule (fj_area, fj_perim)
 .include pasco_junctions.inc
-.subckt pasco_pfd vdd vss ref fb up upb dn dnb rstb
+.subckt pasco_pfd vdd vss ref fb up upb dn dnb rstb up_ld dn_ld
 .param cdly=2f
 * input inverters
 Nir_p r ref vdd vdd pmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
@@ -132,6 +158,16 @@ Nod_p dn db vdd vdd pmos_lvt nfin=4 asej={fj_area(4)} adej={fj_area(4)} psej={fj
 Nod_n dn db vss vss nmos_lvt nfin=4 asej={fj_area(4)} adej={fj_area(4)} psej={fj_perim(4)} pdej={fj_perim(4)}
 Nodb_p dnb dn vdd vdd pmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
 Nodb_n dnb dn vss vss nmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
+* the lock detector's outputs: a buffer of two inverters from up and from dn, the first of one
+* fin (the load that the lock detector's path puts on up and dn), the second of two fins
+Nlu1_p uli up vdd vdd pmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
+Nlu1_n uli up vss vss nmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
+Nlu2_p up_ld uli vdd vdd pmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Nlu2_n up_ld uli vss vss nmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Nld1_p dli dn vdd vdd pmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
+Nld1_n dli dn vss vss nmos_lvt nfin=1 asej={fj_area(1)} adej={fj_area(1)} psej={fj_perim(1)} pdej={fj_perim(1)}
+Nld2_p dn_ld dli vdd vdd pmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
+Nld2_n dn_ld dli vss vss nmos_lvt nfin=2 asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}
 * wire load on every local net
 Cw_r r vss {cwire}
 Cw_v v vss {cwire}
@@ -158,6 +194,8 @@ Cw_xs x_s vss {cwire}
 Cw_l1 l1 vss {cwire}
 Cw_l1s l1_s vss {cwire}
 Cw_xd xd vss {cwire}
+Cw_uli uli vss {cwire}
+Cw_dli dli vss {cwire}
 * the ports' wires inside the block
 Cw_ref ref vss {cwire}
 Cw_fb fb vss {cwire}
@@ -166,4 +204,6 @@ Cw_up up vss {cwire}
 Cw_upb upb vss {cwire}
 Cw_dn dn vss {cwire}
 Cw_dnb dnb vss {cwire}
+Cw_upld up_ld vss {cwire}
+Cw_dnld dn_ld vss {cwire}
 .ends pasco_pfd

@@ -9,7 +9,9 @@
 * ld of the mux is wired to tc, so the mux takes a new sel on the edge where the counter
 * takes a new n; fb rises on that same edge. The logic (MASH and divider control, outside
 * this netlist) is clocked by fb and drives n and sel through kit buffer cells, and band,
-* trim and hold through the same kind of buffers.
+* trim, en, hold, fst and rstb through the same kind of buffers; its lock detector reads the
+* PFD's own buffered copies of up and dn (up_ld, dn_ld), so that up and dn, which steer the
+* pump, carry the lock detector's load as in the product.
 *
 * Ports:
 *   vdd vss        supply (0.70 V nominal) and ground
@@ -31,15 +33,18 @@
 *                  sequencer raises it with en and holds it for at least 128 ns (32 cycles of
 *                  the 250 MHz reference) after en rises, then drops it with a logic edge; low
 *                  in operation and in any start from an operating point (spice/pasco_bias.sp)
+*   up_ld dn_ld    added at the end: the PFD's up and dn through its own two-inverter buffers
+*                  (spice/pasco_pfd.sp), for the logic's lock detector (pasco_core's pfd_up,
+*                  pfd_dn): each drives a logic cell's input and its route
 .subckt pasco_pll vdd vss en ref band0 band1 band2 band3 trim0 trim1 trim2 trim3
-+ n0 n1 n2 n3 sel0 sel1 sel2 rstb fb clkout vctrl hold fst
++ n0 n1 n2 n3 sel0 sel1 sel2 rstb fb clkout vctrl hold fst up_ld dn_ld
 Xbias vdd vss en vbn vbp vref fst pasco_bias
 Xldo vdd vss en vref vbn vreg pasco_ldo
 Xvco vreg vss vctrl band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 vref pasco_vco
 Xpmux vdd vss p0 p1 p2 p3 p4 p5 p6 p7 sel0 sel1 sel2 tc ck pasco_pmux
 Xcnt vdd vss ck n0 n1 n2 n3 rstb tc pasco_counter
 Xret vdd vss tc ck fb fbb pasco_retime
-Xpfd vdd vss ref fb up upb dn dnb rstb pasco_pfd
+Xpfd vdd vss ref fb up upb dn dnb rstb up_ld dn_ld pasco_pfd
 Xcp vdd vss up upb dn dnb vbn vbp trim0 trim1 trim2 trim3 vctrl hold pasco_cp
 Xlpf vctrl vss pasco_lpf
 Xob vdd vss p0 clkout pasco_outbuf

@@ -6,54 +6,70 @@
 #   loop_bench_env             a signoff bench's checks and tools (below)
 #   loop_tools                 sets MEAS and COSIM_LIB (the measurement tool and the logic's
 #                              d_cosim library under $ROOT/build) and stops if either is missing
-#   loop_start DIR             the bench's start in DIR: the operating point, its initial
-#                              conditions and the short run without the reference; sets TFB,
-#                              FPRE, and TREF0, TSTOP and WAVE for the main run (see there)
+#   loop_start DIR             the bench's start in DIR: the operating point and its initial
+#                              conditions; sets the main run's schedule (see there)
+#   loop_ref_edge K            the time (s) of the reference's K-th rising edge (K from 1)
 # with these shell variables set (the caller checks them):
 #   ROOT        the project's root (absolute)
 #   HEADER      the corner header (models, .temp, .param vdd and the corner's params)
-#   NETLISTS    the block netlists to include, space-separated (signoff's cell netlist for
-#               the transistor loop; the development deck may mix in behavioural stand-ins)
+#   NETLISTS    the block netlists to include, space-separated (signoff's cell netlist)
 #   KIT         the kit's schematic cells (build/kit/asap7sc7p5t_28_L_schematic.sp, absolute)
 #   COSIM_LIB   the logic's d_cosim library (absolute path)
-#   M F         the ratio N_F = M + F/(8*2^16), on the logic's preset pins
-#   FSTEP_T FSTEP_F  optional: at FSTEP_T (s) the preset pins' F steps to FSTEP_F (20 ps
-#               edges); unset or empty: no step (benches/loop.sh sets neither)
-#   BAND TRIM   the preset band and trim codes (0..15)
+#   M F         the ratio N_F = M + F/(8*2^16), written to the logic's registers
+#   BAND TRIM   the preset band and trim codes (0..15), written to the register OVR
 #   VCTRL0      the preset control voltage (V)
-#   TREF0       the time of the reference's first rising edge (s)
-#   TRST        the time at which rstb releases the divider, the logic and the PFD (s)
 #   TSTOP TSTEP the analysis' end and its largest time step (s)
-#   WAVE        the wrdata file for clkout, ref, fb and vctrl (empty: no waveform written)
-#   IC          the initial conditions from loop_ic_from_op (empty: a power-up from 0 V, which
-#               the development deck uses)
+#   WAVE        the wrdata file for clkout, ref, fb, vctrl, vreg and the lock flag (empty: none)
+#   IC          the initial conditions from loop_ic_from_op (required: every deck starts from
+#               the analog part's operating point)
 #   ICRAW       the file that write_loop_op_deck's run writes (its name in lower case: ngspice
 #               writes it in the folder where it runs, which must be ICRAW's)
 #   TOP         the top-level netlist (default spice/pasco_pll.sp)
-#   NO_LOGIC    1 in the development deck whose top carries the logic itself (one d_cosim
-#               instance a run): no logic here, and n and sel are held low
+#   LOOP_RELEASE 1 (default): software's last write is CMD's restart, which closes the loop;
+#               0: that write is left out, so the divider and PFD stay in reset and the ring runs
+#               free at the preset with the pump off (benches/presets.sh)
+# The development deck's divider stand-in (NO_LOGIC=1, whose top carries the logic itself) and
+# a power-up without initial conditions are no longer written: the logic drives the boundary,
+# and only a start from the operating point is timed for it.
 #
 # What sits at the bench's boundary, and how it reaches the IP:
-#   - vdd is the supply source (at {vdd} from the start, the deck starting from the operating
-#     point below; in a power-up start it ramps from 0 in the first nanosecond);
+#   - vdd is the supply source, at {vdd} from the start (the deck starts from the operating
+#     point below);
 #   - the reference is a PULSE of 20 ps edges through 100 ohm into a kit buffer (BUFx4), whose
-#     output is the PLL's ref, so it arrives with a real source impedance and real edges;
-#   - en follows the supply through 1 kohm; band and trim are static DC levels (the preset),
-#     through 1 kohm source resistances, and so are the pump's vctrl hold and the bias's fast
-#     start, low throughout (in a power-up, fst is high until 140 ns, through a kit buffer);
-#   - rstb, which releases the divider, the logic and the PFD, reaches them through a kit buffer
-#     (BUFx2);
-#   - the logic (pasco_logic, under d_cosim; rtl/pasco_logic.sv gives its vectors' bits) starts
-#     from its preset (in[5] high: the sequencer bypassed, the loop closed from the release):
-#     M and F are DC levels on its preset pins (F a step at FSTEP_T when set), and it takes
-#     the reference (ref, after the kit buffer), fb, rstb and the PFD's up and dn through
-#     adc_bridge (every delay 1 ps; the step bound TSTEP bounds its timing jitter); its n and
-#     sel outputs reach the counter and mux through dac_bridge and kit buffers (BUFx2), which
-#     give real edges. Its band, trim, ldo_en, vc_hold and div_rstb outputs are not wired to
-#     the IP: the preset start gives band and trim from registers that this deck cannot write
-#     (the wrapper has no room for the register port beside the preset pins), so band, trim
-#     and en stay the deck's static levels and rstb the deck's own, as before;
+#     output is the PLL's ref, so it arrives with a real source impedance and real edges; it
+#     runs from its first rising edge at LOOP_TREF0 (1 ns), every 4 ns;
+#   - the logic (pasco_logic, the d_cosim wrapper of pasco_core; rtl/pasco_logic.sv gives its
+#     vectors' bits) is the chip's logic with the op_start strap high (rtl/pasco_seq.sv): from
+#     reset its en is high and its fst, vc_hold and div_rstb low, the analog part's operating
+#     point levels. Every one of its outputs that reaches the IP (n, sel, band, trim, en,
+#     vc_hold, div_rstb, fst) goes through a dac_bridge (20 ps edges) into a kit buffer (BUFx2),
+#     whose output drives the IP's pin over a route estimate of {croute} (1 fF: the logic's
+#     cells sit beside the analog part, and the wire from an output cell to a block's pin is
+#     longer than a block's own nets, which carry {cwire}). en is carried inverted by the
+#     wrapper and restored by an inverting dac_bridge: every d_cosim output is 0 until its
+#     first step, so this keeps en high from the operating point on (rtl/pasco_logic.sv);
+#   - the logic's inputs through adc_bridge (every delay 1 ps; the step bound TSTEP bounds its
+#     timing jitter): the reference (ref, after the kit buffer), fb, the PFD's lock-detector
+#     outputs up_ld and dn_ld, each over {croute} into a kit buffer (BUFx2) as into the logic's
+#     input cell, the reset rst_n (a source: low at t = 0, high at LOOP_TRSTN, 0.5 ns), the
+#     op_start strap (high), and the register write port (we, addr, wdata), driven by sources
+#     that change at the reference's falling edges, so that each write is taken at the rising
+#     edge between them, as a chip's software writes through the register block;
+#   - software's writes (one a reference edge, from the third, once the ref domain has left
+#     its reset on the second): OVR (band and trim), F_LO, WORD_HI (the ratio word, committed),
+#     CTRL (fractional mode, preset, trim override), CMD (restart). The logic then closes the
+#     loop on its own: the restart sends the sequencer to PRESET (band from OVR), TRIM (OVR's
+#     trim) and CLOSE (div_rstb held low for 8 cycles), and div_rstb rises on the reference's
+#     edge LOOP_REL_EDGE (18, checked by tests/logic/test_loopdeck.cpp), releasing the counter
+#     and the PFD through its kit buffer; the fb domain leaves its reset two fb edges later and
+#     takes the word that the registers hold through the crossing;
+#   - the lock flag (out[18]) is brought out through a dac_bridge alone to a node (lockflag),
+#     for the bench's print: it is no pin of the IP;
 #   - clkout drives the serializer's clock input, taken as 50 fF.
+# Band and trim at the operating point are 0, the logic's reset values (d_cosim's outputs are
+# 0 until its first step); the sequencer, waiting for software, gives OVR's reset values
+# (band 6, trim 4) from the third reference edge and the preset from the fourth, once OVR is
+# written: at tt band 6 is the preset itself.
 # The kit's cells are its schematic cells (ports A VDD VSS Y): the extracted ones made the
 # transient ten times slower (docs/notes/loop-kit-buffer-cost.md).
 #
@@ -61,54 +77,67 @@
 # that ngspice finds (docs/notes/divider-op-start.md), so the loop starts in two steps:
 #   1. write_loop_op_deck: the operating point of every block but the divider (pasco_pll with
 #      its pasco_pmux, pasco_counter and pasco_retime lines left out), with the loop filter held
-#      at the preset VCTRL0 by a source, rstb low (the PFD in its reset, the pump off), fb held
-#      low where the retiming flop would drive it, and the reference low;
+#      at the preset VCTRL0 by a source, the logic's outputs at their levels before its first
+#      step (the kit buffers' inputs driven by sources at those levels: en's high, every other
+#      low, so rstb is low: the PFD in its reset, the pump off), fb held low where the retiming
+#      flop would drive it, and the reference low;
 #   2. write_loop_deck with IC: the closed loop's transient from an operating point that ngspice
 #      computes with every node held at those voltages, every divider node at 0 V and one of
-#      the ring's differential pairs set apart (q0 at vreg, q4 at 0), so that the symmetric ring
-#      starts at once rather than from numerical noise; the nodes are let go at t = 0; rstb
-#      stays low until TRST, while the divider's flops and the LDO settle.
+#      the ring's differential pairs set apart (q0 at vreg, q4 at 0); the nodes are let go at
+#      t = 0. The loop's release comes from the logic (above), at about 69 ns: the ring and
+#      vreg have settled at the preset band for over 50 ns by then.
 # The analysis uses trap and KLU (docs/notes/loop-sparse-solver-stall.md).
 
-# The kit buffers and sources common to both decks, and the loop's top instance.
+# The boundary's schedule (the reference's edges are numbered from 1; see loop_start).
+LOOP_TREF0=${LOOP_TREF0:-1e-9}   # the reference's first rising edge (s)
+LOOP_TRSTN=0.5e-9                # the logic's rst_n rises (s), before that edge
+LOOP_WRITE_EDGE=3                # the first write's edge: the ref domain leaves reset on the 2nd
+LOOP_REL_EDGE=18                 # the edge on which div_rstb rises: CMD's write (edge 7) + 11
+LOOP_RELEASE=${LOOP_RELEASE:-1}
+
+loop_ref_edge() { awk -v t0="$LOOP_TREF0" -v k="$1" 'BEGIN{printf "%.6e", t0 + (k - 1)*4e-9}'; }
+
+# The logic's outputs that reach the IP, each with its kit buffer's name, the buffer's input
+# node and the IP's pin net: "buffer input pin out-bit". en's bit is carried inverted.
+_loop_outs() {
+  local i
+  echo "Xenbuf a_en en 15"
+  for i in 0 1 2 3; do echo "Xbbuf$i a_b$i band$i $((7 + i))"; done
+  for i in 0 1 2 3; do echo "Xtbuf$i a_t$i trim$i $((11 + i))"; done
+  echo "Xhbuf a_hold vchold 16"
+  echo "Xrstbuf a_rstb rstb 17"
+  echo "Xfbuf a_fst fst 21"
+  for i in 0 1 2 3; do echo "Xnbuf$i a_n$i n$i $i"; done
+  for i in 0 1 2; do echo "Xsbuf$i a_s$i sel$i $((4 + i))"; done
+}
+
+# The kit buffers and sources common to both decks.
 _loop_boundary() {
-  local vddline=$1 refline=$2 rstline=$3 i
+  local vddline=$1 refline=$2 b a p k
   echo "$vddline"
+  echo ".param croute=1f"
   echo "* reference: real edges through a source impedance into a kit buffer"
   echo "$refline"
   echo "Rref refsrc refa 100"
   echo "Xrefbuf refa vdd 0 ref BUFx4_ASAP7_75t_L"
-  echo "* enable: follows the supply; band and trim: static DC levels; each through 1 kohm"
-  echo "Ren vdd en 1k"
-  for i in 0 1 2 3; do
-    echo "Vband$i bandsrc$i 0 {$(( (BAND >> i) & 1 ))*vdd}"
-    echo "Rband$i bandsrc$i band$i 1k"
-    echo "Vtrim$i trimsrc$i 0 {$(( (TRIM >> i) & 1 ))*vdd}"
-    echo "Rtrim$i trimsrc$i trim$i 1k"
-  done
-  echo "* the pump's vctrl hold (the sequencer's, for band search): low for the whole run, through 1 kohm"
-  echo "Vvchold vcholdsrc 0 0"
-  echo "Rvchold vcholdsrc vchold 1k"
-  if [ -n "${IC:-}" ] || [ "${OPDECK:-0}" = 1 ]; then
-    echo "* the bias's fast start: low, as in any start from an operating point, through 1 kohm"
-    echo "Vfst fstsrc 0 0"
-    echo "Rfst fstsrc fsta 1k"
-  else
-    echo "* the bias's fast start in a power-up: high with the supply, falling at 140 ns (at least"
-    echo "* 128 ns after en, spice/pasco_bias.sp), through 1 kohm into a kit buffer"
-    echo "Vfst fstsrc 0 PWL(0 0 1n {vdd} 140n {vdd} 140.02n 0)"
-    echo "Rfst fstsrc fstr 1k"
-    echo "Xfstbuf fstr vdd 0 fsta BUFx2_ASAP7_75t_L"
-  fi
-  echo "* reset of divider, logic and PFD, through a kit buffer"
-  echo "$rstline"
-  echo "Xrstbuf rstsrc vdd 0 rstb BUFx2_ASAP7_75t_L"
+  echo "* the logic's outputs to the IP: each a kit buffer (its input from the logic) driving the"
+  echo "* IP's pin over a route estimate"
+  while read -r b a p k; do
+    echo "$b $a vdd 0 $p BUFx2_ASAP7_75t_L"
+    echo "Cr_$p $p 0 {croute}"
+  done < <(_loop_outs)
+  echo "* the PFD's lock-detector outputs to the logic: over a route estimate into a kit buffer each,"
+  echo "* the logic's input cell"
+  echo "Cr_up_ld up_ld 0 {croute}"
+  echo "Cr_dn_ld dn_ld 0 {croute}"
+  echo "Xupbuf up_ld vdd 0 up_lk BUFx2_ASAP7_75t_L"
+  echo "Xdnbuf dn_ld vdd 0 dn_lk BUFx2_ASAP7_75t_L"
 }
 
 # The loop's top instance, the same in both decks.
 _loop_xpll() {
   echo "Xpll vdd 0 en ref band0 band1 band2 band3 trim0 trim1 trim2 trim3"
-  echo "+ n0 n1 n2 n3 sel0 sel1 sel2 rstb fb clkout vctrl vchold fsta pasco_pll"
+  echo "+ n0 n1 n2 n3 sel0 sel1 sel2 rstb fb clkout vctrl vchold fst up_ld dn_ld pasco_pll"
 }
 
 write_loop_op_deck() {
@@ -129,12 +158,15 @@ write_loop_op_deck() {
     for i in $NETLISTS; do echo ".include $i"; done
     echo ".include ${KIT:-$ROOT/build/kit/asap7sc7p5t_28_L_schematic.sp}"
     echo ".include $optop"
-    OPDECK=1 _loop_boundary "Vdd vdd 0 {vdd}" "Vref refsrc 0 0" "Vrst rstsrc 0 0"
-    echo "* the divider's absent: fb held low, and n and sel low, through 1 kohm"
+    _loop_boundary "Vdd vdd 0 {vdd}" "Vref refsrc 0 0"
+    echo "* the logic's outputs at their levels before its first step: every kit buffer's input"
+    echo "* low but en's, which is high (the inverting dac_bridge's level for a 0: write_loop_deck)"
+    while read -r b a p k; do
+      if [ "$a" = a_en ]; then echo "V$a $a 0 {vdd}"; else echo "V$a $a 0 0"; fi
+    done < <(_loop_outs)
+    echo "* the divider's absent: fb held low through 1 kohm"
     echo "Vlow lowsrc 0 0"
     echo "Rfb lowsrc fb 1k"
-    for i in 0 1 2 3; do echo "Rn$i lowsrc n$i 1k"; done
-    for i in 0 1 2; do echo "Rs$i lowsrc sel$i 1k"; done
     _loop_xpll
     echo "Cload clkout 0 50f"
     echo "* the loop filter held at the preset control voltage"
@@ -172,8 +204,8 @@ loop_op_ok() {
 }
 
 # loop_ic_from_op RAW OUT: the closed-loop deck's initial conditions: every node of the operating
-# point but those of its own holding sources (holdsrc, lowsrc), with the ring's pair q0/q4 set
-# apart, and every local net of the divider's blocks (pasco_pmux, pasco_counter, pasco_retime, as
+# point but those of its own holding sources (holdsrc, lowsrc, the logic's outputs a_*), with the
+# ring's pair q0/q4 set apart, and every local net of the divider's blocks (pasco_pmux, pasco_counter, pasco_retime, as
 # the cell netlists in NETLISTS define them) and the divider's nets of the top (ck, tc, fb, fbb)
 # at 0 V. The closed loop's transient then starts from an operating point that ngspice computes
 # with all these nodes held (no uic), so the device models' inner nodes start where their
@@ -183,9 +215,17 @@ loop_ic_from_op() {
   need_file "$raw" "the operating point's node file"
   vreg=$(sed -n 's/^\.ic v(xpll\.vreg) = *\([-+0-9.eE]*\).*/\1/p' "$raw")
   [ -n "$vreg" ] || { echo "loop: no vreg in $raw" >&2; exit 6; }
-  grep -E '^\.ic v\(' "$raw" | grep -v -E '^\.ic v\((holdsrc|lowsrc)\) = ' \
-    | sed -e "s/^\.ic v(xpll\.xvco\.q0) = .*/.ic v(xpll.xvco.q0) = $vreg/" \
-          -e 's/^\.ic v(xpll\.xvco\.q4) = .*/.ic v(xpll.xvco.q4) = 0/' > "$out"
+  # The ring's pair forced apart (q0 at vreg, q4 at 0): this deck starts from an operating
+  # point, where a symmetric ring sits at its unstable mid-point and would leave it only on
+  # numerical noise; the forced pair starts it at once, in its oscillating state. The ring's
+  # own start from a power-up, with no initial condition, is proven by the ring bench's
+  # power-up case, not here.
+  local force_q0="s/^\.ic v(xpll\.xvco\.q0) = .*/.ic v(xpll.xvco.q0) = $vreg/"
+  local force_q4='s/^\.ic v(xpll\.xvco\.q4) = .*/.ic v(xpll.xvco.q4) = 0/'
+  # every node but the op deck's own holding sources (holdsrc, lowsrc, and the logic's outputs
+  # a_*, which the main deck's dac_bridges drive at the same levels)
+  grep -E '^\.ic v\(' "$raw" | grep -v -E '^\.ic v\((holdsrc|lowsrc|a_[a-z0-9]*)\) = ' \
+    | sed -e "$force_q0" -e "$force_q4" > "$out"
   grep -q "xvco\.q0) = $vreg" "$out" && grep -q 'xvco\.q4) = 0$' "$out" && grep -q '^\.ic v(vctrl) = ' "$out" \
     && grep -q '^\.ic v(vdd) = ' "$out" \
     || { echo "loop: vdd, vctrl or the ring's nodes are missing from $raw" >&2; exit 6; }
@@ -207,8 +247,37 @@ loop_ic_from_op() {
   printf '.ic v(xpll.ck) = 0\n.ic v(xpll.tc) = 0\n.ic v(xpll.fbb) = 0\n.ic v(fb) = 0\n' >> "$out"
 }
 
+# _loop_writes: software's register writes, one a line, "edge addr data" (edges from 1): OVR,
+# F_LO, WORD_HI, CTRL and, unless LOOP_RELEASE is 0, CMD's restart (docs/architecture.md,
+# "Registers"; tests/logic/test_loopdeck.cpp replays the same writes).
+_loop_writes() {
+  local e=$LOOP_WRITE_EDGE
+  echo "$e 4 $(( (BAND & 15) | ((TRIM & 15) << 4) ))"               # OVR: band, trim
+  echo "$((e + 1)) 2 $(( F & 0xffff ))"                              # F_LO: F[15:0]
+  echo "$((e + 2)) 1 $(( ((M & 15) << 3) | ((F >> 16) & 7) ))"       # WORD_HI: commits {M, F}
+  echo "$((e + 3)) 0 $(( 1 | (1 << 2) | (1 << 4) ))"                 # CTRL: fractional, preset, trim override
+  [ "$LOOP_RELEASE" = 0 ] || echo "$((e + 4)) 5 1"                   # CMD: restart
+}
+
+# _loop_write_pwl BIT: the PWL points of the write port's input bit BIT (0 we, 1..4 addr[3:0],
+# 5..20 wdata[15:0]): each write's levels from the falling edge before its rising edge to the
+# falling edge after it (20 ps edges), 0 elsewhere.
+_loop_write_pwl() {
+  local bit=$1
+  _loop_writes | awk -v bit="$bit" -v t0="$LOOP_TREF0" '
+    function lvl(a, d) { if (bit == 0) return 1; if (bit <= 4) return int(a / 2^(bit - 1)) % 2; return int(d / 2^(bit - 5)) % 2 }
+    function go(t, v) { if (v != cur) { printf " %.6e {%d*vdd} %.6e {%d*vdd}", t, cur, t + 20e-12, v; cur = v } }
+    BEGIN { cur = 0; off = -1; printf "0 0" }
+    { t = t0 + ($1 - 1) * 4e-9
+      if (off >= 0 && t - 2e-9 > off + 1e-12) go(off, 0)   # a gap since the last write
+      go(t - 2e-9, lvl($2, $3)); off = t + 2e-9 }
+    END { if (off >= 0) go(off, 0); printf "\n" }'
+}
+
 write_loop_deck() {
-  local out=$1 i bits
+  local out=$1 i bits obits b a p k
+  [ "${NO_LOGIC:-0}" != 1 ] || { echo "loop: NO_LOGIC decks are not written: the logic drives the boundary" >&2; exit 3; }
+  [ -n "${IC:-}" ] || { echo "loop: no initial conditions (IC): every loop deck starts from the operating point" >&2; exit 3; }
   {
     echo "* Pasco closed loop: every analog block in pasco_pll, the logic under d_cosim."
     echo "* Written by benches/lib/loop_deck.sh; do not edit."
@@ -216,67 +285,60 @@ write_loop_deck() {
     for i in $NETLISTS; do echo ".include $i"; done
     echo ".include ${KIT:-$ROOT/build/kit/asap7sc7p5t_28_L_schematic.sp}"
     echo ".include ${TOP:-$ROOT/spice/pasco_pll.sp}"
-    local vddline="Vdd vdd 0 {vdd}"
-    [ -n "${IC:-}" ] || vddline="Vdd vdd 0 PWL(0 0 1n {vdd})"
-    _loop_boundary "$vddline" "Vref refsrc 0 PULSE(0 {vdd} $TREF0 20p 20p 1.98n 4n)" \
-      "Vrst rstsrc 0 PWL(0 0 $TRST 0 $(awk -v t="$TRST" 'BEGIN{printf "%.6e", t+20e-12}') {vdd})"
-    echo "* the logic's preset pins: M, and F (stepped at FSTEP_T to FSTEP_F when set)"
-    for i in 0 1 2 3; do echo "Vm$i m$i 0 {$(( (M >> i) & 1 ))*vdd}"; done
-    local fa fb_ t1
-    for i in $(seq 0 18); do
-      fa=$(( (F >> i) & 1 ))
-      if [ -n "${FSTEP_T:-}" ]; then
-        fb_=$(( (FSTEP_F >> i) & 1 ))
-        t1=$(awk -v t="$FSTEP_T" 'BEGIN{printf "%.6e", t+20e-12}')
-        echo "Vf$i f$i 0 PWL(0 {$fa*vdd} $FSTEP_T {$fa*vdd} $t1 {$fb_*vdd})"
-      else
-        echo "Vf$i f$i 0 {$fa*vdd}"
-      fi
-    done
-    echo "Vpre pre 0 {vdd}"
-    if [ "${NO_LOGIC:-0}" = 1 ]; then
-      for i in 0 1 2 3; do echo "Xnbuf$i 0 vdd 0 n$i BUFx2_ASAP7_75t_L"; done
-      for i in 0 1 2; do echo "Xsbuf$i 0 vdd 0 sel$i BUFx2_ASAP7_75t_L"; done
-    else
+    _loop_boundary "Vdd vdd 0 {vdd}" "Vref refsrc 0 PULSE(0 {vdd} $LOOP_TREF0 20p 20p 1.98n 4n)"
+    echo "* the logic's reset (low at t = 0), its op_start strap (high), and software's register"
+    echo "* writes on the port (we, addr, wdata), each level changing at a falling edge of ref"
+    echo "Vrstn rstn 0 PWL(0 0 $LOOP_TRSTN 0 $(awk -v t="$LOOP_TRSTN" 'BEGIN{printf "%.6e", t+20e-12}') {vdd})"
+    echo "Vops ops 0 {vdd}"
+    echo "* writes (edge addr data): $(_loop_writes | paste -s -d ';')"
+    echo "Vw0 w0 0 PWL($(_loop_write_pwl 0))"
+    for i in $(seq 1 20); do echo "Vw$i w$i 0 PWL($(_loop_write_pwl "$i"))"; done
     echo ".model pasco_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12)"
-    # in[28:0] = {M, F, preset, dn, up, rstb, fb, ref}, listed from in[28] down
-    bits=""; for i in $(seq 18 -1 0); do bits="$bits f$i"; done
-    echo "Aadc [ m3 m2 m1 m0$bits pre xpll.dn xpll.up rstb fb ref ]"
-    bits=""; for i in $(seq 28 -1 0); do bits="$bits di$i"; done
+    # in[26:0] = {wdata[15:0], addr[3:0], we, op_start, dn, up, rst_n, fb, ref}, listed from in[26] down
+    bits=""; for i in $(seq 20 -1 0); do bits="$bits w$i"; done
+    echo "Aadc [$bits ops dn_lk up_lk rstn fb ref ]"
+    bits=""; for i in $(seq 26 -1 0); do bits="$bits di$i"; done
     echo "+ [$bits ] pasco_adc"
     echo ".model pasco_cosim d_cosim(simulation=\"$COSIM_LIB\" delay=1e-12 queue_size=4096)"
-    local obits=""; for i in $(seq 21 -1 0); do obits="$obits do$i"; done
+    obits=""; for i in $(seq 21 -1 0); do obits="$obits do$i"; done
     echo "Alogic [$bits ] [$obits ] pasco_cosim"
     echo ".model pasco_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=2e-11 t_fall=2e-11)"
-    echo "* out[6:0] = {sel, n} to the divider; out[21:7] (band, trim, en, vc_hold, div_rstb, status, fst) unwired"
-    echo "Adac [ do6 do5 do4 do3 do2 do1 do0 ] [ a_s2 a_s1 a_s0 a_n3 a_n2 a_n1 a_n0 ] pasco_dac"
-    for i in 0 1 2 3; do echo "Xnbuf$i a_n$i vdd 0 n$i BUFx2_ASAP7_75t_L"; done
-    for i in 0 1 2; do echo "Xsbuf$i a_s$i vdd 0 sel$i BUFx2_ASAP7_75t_L"; done
-    fi
+    echo "* en's bit is ldo_en inverted (rtl/pasco_logic.sv): this bridge maps 0 to vdd"
+    echo ".model pasco_dacn dac_bridge(out_low={vdd} out_high=0 out_undef={vdd/2} input_load=1e-15 t_rise=2e-11 t_fall=2e-11)"
+    bits=""; obits=""
+    while read -r b a p k; do
+      if [ "$a" = a_en ]; then echo "Adacen [ do$k ] [ $a ] pasco_dacn"
+      else bits="$bits do$k"; obits="$obits $a"; fi
+    done < <(_loop_outs)
+    echo "Adac [$bits ] [$obits ] pasco_dac"
+    echo "* the lock flag (out[18]), for the bench's print: no pin of the IP"
+    echo "Adaclk [ do18 ] [ lockflag ] pasco_dac"
     _loop_xpll
     echo "Cload clkout 0 50f"
-    if [ -n "${IC:-}" ]; then
-      echo "* held for the transient's operating point: the analog part at its own operating point,"
-      echo "* the ring's pair q0/q4 set apart, the divider at 0 V (loop_ic_from_op)"
-      echo ".include $IC"
-    else
-      echo "* a power-up: the filter at the preset, one ring node (q0) at 0.3 V so that the ring,"
-      echo "* symmetric by design, starts at once rather than from numerical noise"
-      echo ".ic v(vctrl)=$VCTRL0 v(xpll.xlpf.mid)=$VCTRL0 v(xpll.xvco.q0)=0.3"
-    fi
+    echo "* held for the transient's operating point: the analog part at its own operating point,"
+    echo "* the ring's pair q0/q4 set apart, the divider at 0 V (loop_ic_from_op)"
+    echo ".include $IC"
     echo ".options method=trap klu"
     echo "* XSPICE devices make ngspice tighten the truncation-error tolerance sevenfold (trtol 1);"
     echo "* xtrtol puts back its default, trtol 7 (docs/notes/loop-timestep-cost.md)"
     echo ".control"
     echo "set xtrtol=7"
-    if [ -n "${IC:-}" ]; then echo "tran $TSTEP $TSTOP 0 $TSTEP"; else echo "tran $TSTEP $TSTOP 0 $TSTEP uic"; fi
+    echo "tran $TSTEP $TSTOP 0 $TSTEP"
     if [ -n "$WAVE" ]; then
       echo "set wr_singlescale"
       echo "set wr_vecnames"
-      echo "wrdata $WAVE v(clkout) v(ref) v(fb) v(vctrl)"
+      echo "wrdata $WAVE v(clkout) v(ref) v(fb) v(vctrl) v(xpll.vreg) v(lockflag) v(en) v(rstb)"
     fi
     echo "let vctrl_end = v(vctrl)[length(time)-1]"
     echo "echo \"vctrl_end = \$&vctrl_end\""
+    echo "* the operating point's levels from the logic: en's least, vc_hold's and fst's most, at the"
+    echo "* IP's pins over the whole run"
+    echo "meas tran en_min min v(en)"
+    echo "meas tran vchold_max max v(vchold)"
+    echo "meas tran fst_max max v(fst)"
+    echo "echo \"en_min = \$&en_min\""
+    echo "echo \"vchold_max = \$&vchold_max\""
+    echo "echo \"fst_max = \$&fst_max\""
     echo "rusage trantime traniter tranpoints"
     echo "let pasco_tlast = time[length(time)-1]"
     echo "echo \"pasco_tend = \$&pasco_tlast\""
@@ -302,21 +364,16 @@ loop_tools() {
   need_file "$COSIM_LIB" "the logic's d_cosim library (make build)"
 }
 
-# loop_start DIR: the start of a lock run, in DIR (the caller's variables above, and MEAS, HALF,
-# TRST and SETTLE, set).
+# loop_start DIR: the start of a lock run, in DIR (the caller's variables above, and SETTLE,
+# set):
 #   1. the operating point of the analog part (write_loop_op_deck), and the initial conditions
-#      that the transient decks take from it (loop_ic_from_op);
-#   2. a short run without the reference, to TRST + 6 ns: rstb releases the divider, the
-#      logic and the PFD at TRST. The first fb edge came 3.6 ns after it at every corner and
-#      the second 7.4 ns after it (bench loop in CI on commit 1cb4942): the run ends between
-#      them, since every fb edge is a chance of a stop (docs/notes/loop-timestep-cost.md); at
-#      ff_cold the run to TRST + 9 ns stopped 20 ps after the second. It sets TFB, the first fb
-#      edge after the release, and FPRE, the ring's free-running frequency at the preset on
-#      clkout from the release to that edge, while the PFD is still idle and the filter holds
-#      the preset;
-#   3. for the main run, identical to run 2 up to the reference's first edge: TREF0 = TFB - 1 ns
-#      (the loop starts with a 1 ns phase error, the reference leading), TSTOP = TREF0 + SETTLE
-#      + 100 reference cycles + 2 ns, WAVE = DIR/loop.txt.
+#      that the main run takes from it (loop_ic_from_op);
+#   2. the main run's schedule, which the logic's timing fixes (no first run is needed): the
+#      release TREL (the reference's edge LOOP_REL_EDGE, where div_rstb rises), TPFD0 (the
+#      edge after it, the first that the released PFD sees; the first fb edge follows the
+#      release by about 3.6 ns, n = 12 VCO periods less the divider's latency, so the loop
+#      starts with fb leading the reference by about 0.4 ns: benches/loop.sh), TSTOP = TPFD0 +
+#      SETTLE + 100 reference cycles + 2 ns, and WAVE = DIR/loop.txt.
 loop_start() {
   local dir=$1
   ICRAW=$dir/loop_op.ic
@@ -325,14 +382,8 @@ loop_start() {
   loop_op_ok "$dir/loop_op.log"
   IC=$dir/loop_ic.inc
   loop_ic_from_op "$ICRAW" "$IC"
-  TREF0=1; TSTOP=$(awk -v t="$TRST" 'BEGIN{printf "%.6e", t + 6e-9}'); WAVE=$dir/pre.txt
-  write_loop_deck "$dir/loop_pre.sp"
-  spice_run "$dir/loop_pre.sp" "$dir/loop_pre.log" "$TSTOP"
-  TFB=$("$MEAS" first "$WAVE" --col 'v(fb)' --level "$HALF" --from "$TRST" --tstop "$TSTOP" | sed -n 's/^first_edge_s = //p')
-  [ -n "$TFB" ] || { echo "loop: no fb edge after the reset's release in the first run" >&2; exit 8; }
-  FPRE=$("$MEAS" freq "$WAVE" --col 'v(clkout)' --level "$HALF" --from "$TRST" --to "$TFB" --tstop "$TSTOP" | sed -n 's/^freq_hz = //p')
-  [ -n "$FPRE" ] || { echo "loop: no clkout frequency in the first run" >&2; exit 8; }
-  TREF0=$(awk -v t="$TFB" 'BEGIN{printf "%.6e", t - 1e-9}')
-  TSTOP=$(awk -v t="$TREF0" -v s="$SETTLE" 'BEGIN{printf "%.6e", t + s + 100*4e-9 + 2e-9}')
+  TREL=$(loop_ref_edge "$LOOP_REL_EDGE")
+  TPFD0=$(loop_ref_edge $((LOOP_REL_EDGE + 1)))
+  TSTOP=$(awk -v t="$TPFD0" -v s="$SETTLE" 'BEGIN{printf "%.6e", t + s + 100*4e-9 + 2e-9}')
   WAVE=$dir/loop.txt
 }

@@ -111,10 +111,10 @@ $(COSIM_BUILD)/pasco_logic.so: $(COSIM_RTL) $(LOGIC_DIR)/logic.mk
 	@[ -s $@ ] || { echo "cosim-build: vlnggen made no library (see $(COSIM_BUILD)/vlnggen.log)"; \
 	   tail -n 30 $(COSIM_BUILD)/vlnggen.log; exit 1; }
 	@[ "$$(grep -c '^VL_DATA' $(COSIM_BUILD)/pasco_logic_obj_dir/inputs.h)" = 1 ] && \
-	 grep -q '^VL_DATA([0-9]*,in,28,0)$$' $(COSIM_BUILD)/pasco_logic_obj_dir/inputs.h && \
+	 grep -q '^VL_DATA([0-9]*,in,26,0)$$' $(COSIM_BUILD)/pasco_logic_obj_dir/inputs.h && \
 	 [ "$$(grep -c '^VL_DATA' $(COSIM_BUILD)/pasco_logic_obj_dir/outputs.h)" = 1 ] && \
 	 grep -q '^VL_DATA([0-9]*,out,21,0)$$' $(COSIM_BUILD)/pasco_logic_obj_dir/outputs.h || \
-	 { rm -f $@; echo "cosim-build: the library's ports are not one in[28:0] and one out[21:0]"; exit 1; }
+	 { rm -f $@; echo "cosim-build: the library's ports are not one in[26:0] and one out[21:0]"; exit 1; }
 	@echo "cosim-build: wrote $@"
 
 .DEFAULT_GOAL := $(LOGIC_SAVED_GOAL)

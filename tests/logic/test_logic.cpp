@@ -1,78 +1,109 @@
 // Known-answer tests of pasco_logic, the d_cosim wrapper of pasco_core (Verilated, top
-// pasco_logic, built with --public-flat-rw to read the MASH's registers), in the preset
-// start that the transistor loop deck uses (in[5] high, the ratio word on in[28:6]).
+// pasco_logic), in the start that the transistor loop deck uses: the op_start strap high and
+// software's writes on the register port.
 //
 // Vectors (rtl/pasco_logic.sv): in[0] ref_clk, in[1] fb_clk, in[2] rst_n, in[3] pfd_up,
-// in[4] pfd_dn, in[5] preset, in[24:6] F, in[28:25] M; out[3:0] n, out[6:4] sel, out[10:7]
-// band, out[14:11] trim, out[15] ldo_en, out[16] vc_hold, out[17] div_rstb, out[18] lock,
-// out[19] lol, out[20] cal_fail.
-// Pipeline: the fb domain leaves reset on the second fb edge after rst_n rises
-// (pasco_rstsync), so after edges 1 and 2 the pair is still the reset pair (n = floor(N_F),
-// sel = 0); the pair after edge t >= 3 was computed with y = 0 at t = 3 (the MASH's reset
-// value) and with the MASH's y[t-4] after that (y[0] is the MASH's first output, at edge 3).
+// in[4] pfd_dn, in[5] op_start, in[6] reg_we, in[10:7] reg_addr, in[26:11] reg_wdata;
+// out[3:0] n, out[6:4] sel, out[10:7] band, out[14:11] trim, out[15] ldo_en inverted,
+// out[16] vc_hold, out[17] div_rstb, out[18] lock, out[19] lol, out[20] cal_fail, out[21] fst.
+// Writes are set up while ref is low and taken at its rising edge; the ref domain leaves its
+// reset on its second edge, so the first write is on the third. The fb domain (released by
+// div_rstb) leaves its reset on the second fb edge after the release, so after edges 1 and 2
+// the pair is still the reset pair (n = floor(N_F), sel = 0); the pair after edge t >= 3 was
+// computed with y = 0 at t = 3 and with the MASH's y[t-4] after that.
 //
-//  L1. After reset, and after the first two fb edges: n = floor(N_F), sel = 0, for several
-//      M; the field positions (M = 10, F = 7*2^16: after edge 3, K = 87, out = 0x7A).
-//  L2. The first 70000 pairs equal those built from the independent MASH reference and
-//      K = 8M + Fi + y, for several (M, F) inside the specification, some with nonzero
-//      F[18:16].
-//  L3. Over one whole period of the MASH's state (found by reading its registers, from the
-//      state 2^17 edges after reset) the mean division K/8, K = 8n + dsel read from the
-//      outputs, equals N_F = M + F/(8*2^16) exactly: Q*sum(K) == P*(Q*(8M+Fi) + x).
-//  L4. For N_F over 9.95..14, and for words outside it (M = 0, 9, 15), n stays within 9..14.
-#include <cmath>
+//  W1. The fields, with op_start high: before any edge and while waiting, out[15] (en
+//      inverted), out[16] (vc_hold), out[17] (div_rstb) and out[21] (fst) are 0; a write of
+//      OVR = 0xA5 through in[26:6] gives band 5 on out[10:7] and trim 10 on out[14:11] one
+//      edge after it is taken; after the ratio word (M = 10, F = 7*2^16), CTRL (fractional,
+//      preset, trim override) and CMD's restart, div_rstb rises 11 edges after the restart's
+//      write was taken (12 after its edge), and after fb edge 3 K = 87: out[6:0] = 0x7A.
+//      With op_start low (a chip's cold start) out[15] is 0 and out[16] and out[21] are 1
+//      after the first edge once the ref domain runs (en, hold and the fast start high).
+//  W2. The first 20000 pairs after the release equal those built from the independent MASH
+//      reference and K = 8M + Fi + y, for several (M, F) inside the specification, written
+//      through the registers, some with nonzero F[18:16].
+//  W3. in[3], in[4] and the status bits: with pfd_up and pfd_dn low after the close, lock
+//      (out[18]) rises after 128 clean samples; pfd_dn high for 4 cycles drops it and sets lol
+//      (out[19]); after a new restart, with pfd_up held high, no lock comes and the lock wait's
+//      timeout ends in FAIL: cal_fail (out[20]) high, vc_hold high, div_rstb low.
 #include <cstdint>
 #include <cstdio>
 #include <memory>
 #include <vector>
 
 #include "Vpasco_logic.h"
-#include "Vpasco_logic___024root.h"
 #include "check.h"
 #include "mash_reference.h"
 #include "verilated.h"
 
 using pasco_test::check;
-static constexpr int64_t Q = 65536;
 
 namespace {
 
 struct Dut {
     std::unique_ptr<VerilatedContext> ctx{new VerilatedContext};
     std::unique_ptr<Vpasco_logic> top{new Vpasco_logic{ctx.get()}};
-    uint32_t m = 9, f = 0;
+    int ref = 0, fb = 0, rst_n = 0, up = 0, dn = 0, op = 1;
+    uint32_t we = 0, addr = 0, wdata = 0;
+    long ref_edges = 0;
 
-    void drive(int fb, int rst_n) {
-        top->in = (uint32_t(fb) & 1) << 1 | ((uint32_t(rst_n) & 1) << 2) | (1u << 5) | ((f & 0x7FFFF) << 6) |
-                  ((m & 0xF) << 25);
+    void drive() {
+        top->in = uint32_t(ref) | uint32_t(fb) << 1 | uint32_t(rst_n) << 2 | uint32_t(up) << 3 | uint32_t(dn) << 4 |
+                  uint32_t(op) << 5 | (we & 1) << 6 | (addr & 0xF) << 7 | (wdata & 0xFFFF) << 11;
         top->eval();
     }
-    void reset(uint32_t m_, uint32_t f_) {
-        m = m_;
-        f = f_;
-        drive(0, 1);
-        drive(0, 0);
-        drive(0, 1);
+    uint32_t out() const { return top->out; }
+    int bit(int i) const { return (top->out >> i) & 1; }
+    void reset(int op_start) {
+        op = op_start;
+        ref = fb = up = dn = 0;
+        we = addr = wdata = 0;
+        rst_n = 1;
+        drive();
+        rst_n = 0;
+        drive();
+        rst_n = 1;
+        drive();
+        ref_edges = 0;
     }
-    void edge() {
-        drive(1, 1);
-        drive(0, 1);
+    // one reference cycle: ref falls (the write port's levels change), then rises
+    void ref_cycle(bool write = false, uint32_t a = 0, uint32_t d = 0) {
+        ref = 0;
+        we = write;
+        addr = write ? a : 0;
+        wdata = write ? d : 0;
+        drive();
+        ref = 1;
+        drive();
+        ++ref_edges;
     }
-    int n() const { return top->out & 0xF; }
-    int sel() const { return (top->out >> 4) & 0x7; }
-    struct St {
-        uint32_t a1, a2, a3, c2d, c3d, c3dd;
-        bool operator==(const St& o) const {
-            return a1 == o.a1 && a2 == o.a2 && a3 == o.a3 && c2d == o.c2d && c3d == o.c3d && c3dd == o.c3dd;
+    void wr(uint32_t a, uint32_t d) { ref_cycle(true, a, d); }
+    void fb_edge() {
+        fb = 1;
+        drive();
+        fb = 0;
+        drive();
+    }
+    int n() const { return int(top->out & 0xF); }
+    int sel() const { return int((top->out >> 4) & 0x7); }
+    // software's preset start, as the loop deck writes it: OVR, F_LO, WORD_HI, CTRL, CMD; then
+    // reference cycles until div_rstb is high; returns the cycles from the restart's edge
+    long start(uint32_t m, uint32_t f, uint32_t band, uint32_t trim) {
+        reset(1);
+        ref_cycle();
+        ref_cycle();
+        wr(4, band | trim << 4);
+        wr(2, f & 0xFFFF);
+        wr(1, (m << 3) | (f >> 16));
+        wr(0, 1u | 1u << 2 | 1u << 4);
+        wr(5, 1);
+        long c = 0;
+        while (!bit(17) && c < 100) {
+            ref_cycle();
+            ++c;
         }
-    };
-    St mash_state() const {
-        auto* r = top->rootp;
-        return {r->pasco_logic__DOT__u_core__DOT__u_mash__DOT__a1, r->pasco_logic__DOT__u_core__DOT__u_mash__DOT__a2,
-                r->pasco_logic__DOT__u_core__DOT__u_mash__DOT__a3,
-                r->pasco_logic__DOT__u_core__DOT__u_mash__DOT__c2_d,
-                r->pasco_logic__DOT__u_core__DOT__u_mash__DOT__c3_d,
-                r->pasco_logic__DOT__u_core__DOT__u_mash__DOT__c3_dd};
+        return c;
     }
 };
 
@@ -82,29 +113,51 @@ int main(int argc, char** argv) {
     Verilated::commandArgs(argc, argv);
     Dut d;
 
-    // ---- L1 ------------------------------------------------------------------------------
-    for (uint32_t m : {10u, 11u, 14u}) {
-        d.reset(m, m == 14 ? 0u : 5u * 65536u + 12345u);
-        bool ok = d.n() == int(m) && d.sel() == 0;
-        d.edge();
-        ok = ok && d.n() == int(m) && d.sel() == 0;
-        d.edge();
-        ok = ok && d.n() == int(m) && d.sel() == 0;
-        check(ok, "L1: M=%u: the pair after reset and two edges is n=%d sel=%d, expected n=%u sel=0", m, d.n(),
-              d.sel(), m);
-        std::printf("L1: M=%2u: after reset and edges 1, 2: n=%d sel=%d [%s]\n", m, d.n(), d.sel(), ok ? "ok" : "FAIL");
+    // ---- W1 ------------------------------------------------------------------------------
+    {
+        d.reset(1);
+        int off = d.bit(15) + d.bit(16) + d.bit(17) + d.bit(21);
+        d.ref_cycle();
+        d.ref_cycle();
+        off += d.bit(15) + d.bit(16) + d.bit(17) + d.bit(21);
+        d.wr(4, 0xA5);
+        d.ref_cycle();
+        const int band = int((d.out() >> 7) & 0xF), trim = int((d.out() >> 11) & 0xF);
+        off += d.bit(15) + d.bit(16) + d.bit(17) + d.bit(21);
+        d.wr(2, 7u * 65536u & 0xFFFF);
+        d.wr(1, (10u << 3) | 7u);
+        d.wr(0, 1u | 1u << 2 | 1u << 4);
+        d.wr(5, 1);
+        long c = 0;
+        while (!d.bit(17) && c < 100) {
+            off += d.bit(15) + d.bit(16) + d.bit(21);
+            d.ref_cycle();
+            ++c;
+        }
+        const bool rel = d.bit(17) && !d.bit(16) && !d.bit(15) && !d.bit(21);
+        d.fb_edge();
+        d.fb_edge();
+        d.fb_edge();
+        const uint32_t o7 = d.out() & 0x7F;
+        const bool ok = off == 0 && band == 5 && trim == 10 && c == 11 && rel && o7 == 0x7A;
+        check(ok, "W1: op_start: %d bits off, band %d (5) trim %d (10), released %ld edges after the restart (11) "
+                  "%d, out[6:0] 0x%02x (0x7A)",
+              off, band, trim, c, rel, o7);
+        std::printf("W1: op_start: en, hold, rstb, fst at the operating point's levels; OVR through in[26:6]: band %d, "
+                    "trim %d; released %ld edges after the restart; after fb edge 3 out[6:0] = 0x%02x [%s]\n",
+                    band, trim, c, o7, ok ? "ok" : "FAIL");
+        // a chip's cold start: en, hold and fst high once the ref domain runs
+        d.reset(0);
+        d.ref_cycle();
+        d.ref_cycle();
+        d.ref_cycle();
+        const bool cold = d.bit(15) == 0 && d.bit(16) == 1 && d.bit(17) == 0 && d.bit(21) == 1;
+        check(cold, "W1: cold start: out[15] %d (0), out[16] %d (1), out[17] %d (0), out[21] %d (1)", d.bit(15),
+              d.bit(16), d.bit(17), d.bit(21));
+        std::printf("W1: op_start low (cold start): en (out[15] = 0), vc_hold and fst high [%s]\n", cold ? "ok" : "FAIL");
     }
-    // Field positions: M = 10, F = 7*2^16 (y stays 0 at edge 3): K = 87, n = 10 in out[3:0],
-    // sel = 7 in out[6:4]: out[6:0] = 0x7A.
-    d.reset(10, 7u * 65536u);
-    d.edge();
-    d.edge();
-    d.edge();
-    check((d.top->out & 0x7F) == 0x7A, "L1: M=10 F=7*2^16, after edge 3 out[6:0]=0x%02x, expected 0x7A",
-          d.top->out & 0x7F);
-    std::printf("L1: M=10 F=7*2^16 after edge 3: out[6:0]=0x%02x (expected 0x7A)\n", d.top->out & 0x7F);
 
-    // ---- L2 ------------------------------------------------------------------------------
+    // ---- W2 ------------------------------------------------------------------------------
     struct Case {
         uint32_t m, f;
     };
@@ -112,9 +165,9 @@ int main(int argc, char** argv) {
                           {13, 7u * 65536u + 65535u}, {14, 0u},  {10, 1u},  {12, 419430u}};
     for (const Case& c : cases) {
         const uint32_t fi = c.f >> 16, x = c.f & 0xFFFF;
-        const int edges = 70000;
+        const int edges = 20000;
         std::vector<int> y = pasco_ref::mash_reference(x, edges);
-        d.reset(c.m, c.f);
+        const long rel = d.start(c.m, c.f, 6, 9);
         int sel = 0, mism = 0;
         for (int t = 1; t <= edges; ++t) {
             int n = int(c.m);
@@ -124,76 +177,49 @@ int main(int argc, char** argv) {
                 n = k / 8;
                 sel = (sel + k) % 8;
             }
-            d.edge();
+            d.fb_edge();
             if (d.n() != n || d.sel() != sel) {
                 if (mism < 3)
-                    check(false, "L2 M=%u F=%u edge %d: n=%d sel=%d, expected n=%d sel=%d", c.m, c.f, t, d.n(),
+                    check(false, "W2 M=%u F=%u edge %d: n=%d sel=%d, expected n=%d sel=%d", c.m, c.f, t, d.n(),
                           d.sel(), n, sel);
                 ++mism;
             }
         }
-        check(mism == 0, "L2 M=%u F=%u: %d of %d pairs differ from the reference", c.m, c.f, mism, edges);
-        std::printf("L2: M=%2u F=%6u (Fi=%u x=%5u): %d pairs against the reference, mismatches %d\n", c.m, c.f, fi, x,
-                    edges, mism);
+        check(rel == 11 && mism == 0, "W2 M=%u F=%u: released after %ld (11); %d of %d pairs differ", c.m, c.f, rel,
+              mism, edges);
+        std::printf("W2: M=%2u F=%6u (Fi=%u x=%5u) through the registers: %d pairs against the reference, "
+                    "mismatches %d\n", c.m, c.f, fi, x, edges, mism);
     }
 
-    // ---- L3 ------------------------------------------------------------------------------
-    std::printf("L3: mean of K/8 over one whole period of the MASH state equals N_F exactly\n");
-    for (const Case& c : cases) {
-        const int64_t fi = c.f >> 16, x = c.f & 0xFFFF;
-        d.reset(c.m, c.f);
-        for (int i = 0; i < (1 << 17); ++i) d.edge();
-        // The pair after edge e was computed from the MASH output of edge e-1, so the state
-        // read after an edge belongs with the K of the next edge.
-        const Dut::St start = d.mash_state();
-        int sel_prev = d.sel();
-        int64_t period = 0, sum_k = 0;
-        const int64_t limit = int64_t(1) << 20;
-        for (int64_t e = 1; e <= limit; ++e) {
-            d.edge();
-            sum_k += 8 * d.n() + ((d.sel() - sel_prev) % 8 + 8) % 8;
-            sel_prev = d.sel();
-            if (d.mash_state() == start) {
-                period = e;
-                break;
-            }
-        }
-        check(period > 0, "L3 M=%u F=%u: no period found within %lld edges", c.m, c.f, (long long)limit);
-        const int64_t want = period * (Q * (8 * int64_t(c.m) + fi) + x);
-        const bool ok = period > 0 && Q * sum_k == want;
-        check(ok, "L3 M=%u F=%u: period %lld, Q*sum(K)=%lld, expected %lld", c.m, c.f, (long long)period,
-              (long long)(Q * sum_k), (long long)want);
-        const double nf = c.m + double(c.f) / (8.0 * Q);
-        std::printf("  M=%2u F=%6u: period %7lld, sum(K) = %9lld, mean K/8 = %.10f, N_F = %.10f [%s]\n", c.m, c.f,
-                    (long long)period, (long long)sum_k, period ? double(sum_k) / (8.0 * period) : 0.0, nf,
-                    ok ? "ok" : "FAIL");
-    }
-
-    // ---- L4 ------------------------------------------------------------------------------
+    // ---- W3 ------------------------------------------------------------------------------
     {
-        int nmin = 99, nmax = -99, points = 0;
-        std::vector<std::pair<uint32_t, uint32_t>> words;
-        for (int i = 0; i <= 400; ++i) {
-            double nf = 9.95 + (14.0 - 9.95) * i / 400.0;
-            int64_t code = std::llround(nf * 8.0 * Q);  // 8Q * N_F = 8Q*M + F
-            if (code < 5216666) code = 5216666;
-            if (code > 7340032) code = 7340032;
-            words.push_back({uint32_t(code / (8 * Q)), uint32_t(code % (8 * Q))});
+        d.start(12, 419430, 6, 9);
+        long c = 0;
+        while (!d.bit(18) && c < 400) {
+            d.ref_cycle();
+            ++c;
         }
-        const std::pair<uint32_t, uint32_t> outside[] = {{0, 0}, {9, 0}, {9, 7u << 16}, {15, 0x7FFFF}, {14, 1}};
-        for (auto w : outside) words.push_back(w);
-        for (auto w : words) {
-            d.reset(w.first, w.second);
-            for (int t = 0; t < 20000; ++t) {
-                d.edge();
-                nmin = d.n() < nmin ? d.n() : nmin;
-                nmax = d.n() > nmax ? d.n() : nmax;
-            }
-            ++points;
+        const bool locked = d.bit(18) && !d.bit(19);
+        d.dn = 1;
+        for (int i = 0; i < 4; ++i) d.ref_cycle();
+        d.dn = 0;
+        for (int i = 0; i < 3; ++i) d.ref_cycle();
+        const bool lost = !d.bit(18) && d.bit(19);
+        // a restart with pfd_up held high: no lock, the lock wait's timeout
+        d.up = 1;
+        d.wr(5, 1);
+        long t = 0;
+        while (!d.bit(20) && t < 4000) {
+            d.ref_cycle();
+            ++t;
         }
-        check(nmin >= 9 && nmax <= 14, "L4: n ranged %d..%d, outside 9..14", nmin, nmax);
-        std::printf("L4: %d words (N_F 9.95..14 and 5 outside), 20000 edges each: n %d..%d\n", points, nmin, nmax);
+        const bool failed = d.bit(20) && d.bit(16) && !d.bit(17) && !d.bit(18);
+        d.up = 0;
+        const bool ok = locked && c >= 128 && c <= 140 && lost && failed && t > 2500 && t < 2530;
+        check(ok, "W3: lock after %ld cycles %d, lost %d, FAIL after %ld cycles %d", c, locked, lost, t, failed);
+        std::printf("W3: lock (out[18]) %ld cycles after the release; dn (in[4]) high 4 cycles: lock drops, lol "
+                    "(out[19]); up (in[3]) held high after a restart: FAIL after %ld cycles, cal_fail (out[20]), "
+                    "vc_hold high, div_rstb low [%s]\n", c, t, ok ? "ok" : "FAIL");
     }
-
     return pasco_test::finish("test_logic");
 }

@@ -28,6 +28,15 @@
 //      (the first after the release) for exactly FST_CYCLES = 36 reference periods (the
 //      bias needs at least 32, 128 ns), then low through the search, the close and a restart
 //      (ldo_en stays high); the same in the preset pin's start.
+//  Q11. The start from an operating point (op_start high, preset_pin low): from reset, before
+//      any edge, ldo_en high and fst, vc_hold and div_rstb low, band and trim 0; waiting in
+//      IDLE for 50 cycles at those levels, band and trim OVR's from the first cycle on and a
+//      new OVR's one cycle after it changes; a restart with preset (CTRL) set closes the loop
+//      11 cycles after the restart's cycle (PRESET, TRIM, CLOSE's 8 cycles: no LDO wait), on
+//      OVR's band and, with trim override, trim; ldo_en high, fst low and vc_hold low at every
+//      cycle up to the close, and band never off OVR's; after the close vc_hold follows the
+//      sequencer again (the lock timeout's FAIL raises it). A restart without preset is a cold
+//      start (the LDO's wait), fst still low. With the strap low Q1 to Q10 hold as before.
 //  Q10. The end bands' reach (REACH = 20 edges of 256): band 15 counted 4 % fast at the hold
 //      voltage is taken and the loop closed on it (it can still reach the target lower in the
 //      window), 12 % fast ends in FAIL within the search's bound; band 0 4 % slow is taken,
@@ -60,9 +69,10 @@ struct Dut {
     bool lock_in = false;
     long cyc = 0;
 
-    void reset(bool preset_pin = false) {
+    void reset(bool preset_pin = false, bool op_start = false) {
         top->clk = 0;
         top->preset_pin = preset_pin;
+        top->op_start = op_start;
         top->preset_reg = 0;
         top->band_ovr = 0;
         top->trim_ovr = 0;
@@ -279,6 +289,63 @@ int main(int argc, char** argv) {
                         q.fail ? "FAIL" : "loop closed", t, d.top->band_o, ok ? "ok" : "FAIL");
         }
         d.p.f0 = 5e9;
+    }
+    // ---- Q11 --------------------------------------------------------------------------------
+    {
+        d.reset(false, true);
+        bool at_reset = d.top->ldo_en && !d.top->fst && !d.top->vc_hold && !d.top->div_rstb && d.top->band_o == 0 &&
+                        d.top->trim_o == 0;
+        int off = 0, band_off = 0;  // cycles off the operating point's levels; cycles with band not OVR's
+        auto levels = [&]() { off += !d.top->ldo_en || d.top->fst || d.top->vc_hold || d.top->div_rstb; };
+        for (int i = 0; i < 50; ++i) {
+            d.cycle();
+            levels();
+            band_off += d.top->band_o != 11 || d.top->trim_o != 13;
+        }
+        bool waiting = d.st() == S_IDLE;
+        d.top->ovr_band = 6;
+        d.top->ovr_trim = 9;
+        d.cycle();
+        levels();
+        bool followed = d.top->band_o == 6 && d.top->trim_o == 9;
+        d.cycle();
+        levels();
+        d.top->preset_reg = 1;
+        d.top->trim_ovr = 1;
+        d.top->restart = 1;
+        d.cycle();
+        levels();
+        d.top->restart = 0;
+        bool to_preset = d.st() == S_PRESET;
+        long t = 1;
+        while (d.st() != S_LOCKWAIT && t < 100) {
+            band_off += d.top->band_o != 6;
+            d.cycle();
+            ++t;
+            if (d.st() != S_LOCKWAIT) levels();
+        }
+        bool closed = d.top->div_rstb && !d.top->vc_hold && d.top->ldo_en && !d.top->fst && d.top->band_o == 6 &&
+                      d.top->trim_o == 9;
+        long t_fail = d.until(S_FAIL, 5000);
+        bool hold_back = d.top->vc_hold && !d.top->div_rstb;
+        // a restart without preset: a cold start, the LDO's wait, fst still low
+        d.top->preset_reg = 0;
+        d.top->restart = 1;
+        d.cycle();
+        d.top->restart = 0;
+        bool cold = d.st() == S_LDO;
+        int fst_seen = 0;
+        for (int i = 0; i < 1300; ++i) { d.cycle(); fst_seen += d.top->fst; }
+        bool searched = d.st() == S_SET || d.st() == S_SETTLE || d.st() == S_COUNT;
+        bool ok = at_reset && off == 0 && band_off == 0 && waiting && followed && to_preset && t == 11 && closed &&
+                  t_fail == 2500 && hold_back && cold && fst_seen == 0 && searched;
+        check(ok, "Q11: op_start: reset levels %d, off-level cycles %d, band off OVR %d, waiting %d, followed %d, "
+                  "preset %d, closed %ld cycles after the restart (11) %d, FAIL %ld (2500) hold %d, cold %d fst %d, search %d",
+              at_reset, off, band_off, waiting, followed, to_preset, t, closed, t_fail, hold_back, cold, fst_seen,
+              searched);
+        std::printf("Q11: op_start: en high, fst, hold, rstb low from reset and while waiting; band and trim follow "
+                    "OVR; a preset restart closes the loop %ld cycles later (11); after it hold follows the "
+                    "sequencer; a plain restart is a cold start [%s]\n", t, ok ? "ok" : "FAIL");
     }
     return pasco_test::finish("test_seq");
 }

@@ -86,6 +86,20 @@ fractional word and `y` (-3..+4) the MASH output for `F[15:0]`.
 (R1 in series with C1, C2 across) whose node is `vctrl`. Bandwidth 4 MHz, peaking under
 1.5 dB, designed from the measured oscillator gain of each band.
 
+The lock detector reads `up` and `dn` through the PFD's own buffers: `pasco_pfd`'s last two
+ports, `up_ld` and `dn_ld` (and `pasco_pll`'s), each two inverters from `up` and `dn` (the
+first of one fin), so that the nets that steer the pump carry the lock detector's path as
+their load. Each drives one logic cell's input over its route; the logic samples them on the
+reference's falling edge (below), where their delay of about 30 ps does not matter.
+
+## The logic's pins on the analog part
+Every logic output that reaches a block (`n`, `sel`, `band`, `trim`, `en` = `ldo_en`, `hold` =
+`vc_hold`, `rstb` = `div_rstb`, `fst`) is driven by a logic output cell (in the loop bench a
+kit BUFx2) over its route (the bench takes 1 fF); the logic's inputs from the analog part
+(`ref`, `fb`, `up_ld`, `dn_ld`) each enter a logic cell. `rstb` comes from the logic's
+`div_rstb`, released on a reference edge, so the divider and the PFD start at a known phase
+of the reference.
+
 ## The logic
 `rtl/pasco_core.sv` (module `pasco_core`, named ports) holds the logic; `rtl/pasco_logic.sv`
 is its thin wrapper for ngspice's `d_cosim` (one input and one output vector), and the C++
@@ -99,7 +113,7 @@ cases listed in benches/logic/logic_bench.cpp's header at the three corners' par
 | `ref_clk` | in | ref | the 250 MHz reference |
 | `fb_clk` | in | fb | the divider's output `fb` |
 | `rst_n` | in | both | asynchronous active-low reset, released synchronously in each domain |
-| `pfd_up`, `pfd_dn` | in | ref | the PFD's `up` and `dn`, for the lock detector |
+| `pfd_up`, `pfd_dn` | in | ref | the PFD's `up` and `dn`, for the lock detector (its buffered copies `up_ld`, `dn_ld`) |
 | `reg_we`, `reg_addr[3:0]`, `reg_wdata[15:0]` | in | ref | the register write port |
 | `reg_rdata[15:0]` | out | ref | read data for `reg_addr` |
 | `ldo_en` | out | ref | the analog `en` (bias and LDO) |
@@ -111,6 +125,7 @@ cases listed in benches/logic/logic_bench.cpp's header at the three corners' par
 | `preset_i` | in | static | added at the end: the preset start (below) |
 | `preset_w_i[22:0]` | in | pins | added at the end: the preset ratio word `{M, F}` |
 | `fst` | out | ref | added after the preset pins: the bias's fast start (`pasco_bias`'s last port), high from the reference edge at which `ldo_en` rises for 36 reference periods (144 ns; the bias needs at least 128 ns), then low |
+| `op_start_i` | in | static | added at the end: the start from an operating point, a strap tied low in a chip (below) |
 
 ### Clock domains
 - `fb` (`fb_clk`): the ratio word's crossing (`pasco_wordsync`), `pasco_mash`,
@@ -142,7 +157,7 @@ reference (259.3 MHz or a behavioural ring, its period drifting by up to 0.5 %).
 - `pfd_up`, `pfd_dn`, the PFD to ref: each sampled on the reference's falling edge by a flop
   that may go metastable and settles for a full period before a second falling-edge flop
   takes it (`pasco_lockdet`; test X6 and `test_lockdet`).
-- `preset_i`: a static strap, read by both domains without synchronisation.
+- `preset_i`, `op_start_i`: static straps, read without synchronisation.
 
 ### Modes (register CTRL)
 - integer (0): the MASH is cleared and held (output 0): the ratio is `M + F[18:16]/8`, a whole
@@ -209,6 +224,19 @@ release, or a restart with CTRL's preset) goes to OVR's band, the trim and the c
 (the loop closed 11 cycles after the release; the pin is read at the release only); with the
 register, after the LDO's wait.
 
+The start from an operating point (the `op_start_i` strap high, `preset_i` low), which the
+transistor loop bench uses: its deck starts from the analog part's operating point (bias and
+LDO on, the filter at a preset, the PFD and divider in reset). From reset until the loop first
+closes, `ldo_en` is high and `fst`, `vc_hold` and `div_rstb` low; `fst` never rises; band and
+trim follow OVR (0 at reset, OVR's a cycle after the ref domain's release or a write). The
+sequencer waits in IDLE for software: the registers are written as in a chip (OVR, F_LO,
+WORD_HI, CTRL with preset and trim override, CMD's restart), and a restart with CTRL's preset
+goes to PRESET at once (no LDO wait), then TRIM and CLOSE: `div_rstb` rises on the reference
+edge 11 cycles after the restart's edge (the register block's one-cycle `restart`, PRESET,
+TRIM, CLOSE's 8). The fb domain then runs as in a chip: its reset from `div_rstb`, its word
+from the registers through the crossing. A restart without preset is a cold start. After the
+first close every output follows the sequencer.
+
 ### Lock detector (`pasco_lockdet`)
 Window: `pfd_up` and `pfd_dn` sampled at the reference's falling edge, 2 ns after its rising
 edge: both low unless the phase error is more than about T_ref/2 less the PFD's reset delay
@@ -230,26 +258,32 @@ M = 9.
 | `in[0]` | `ref_clk` |
 | `in[1]` | `fb_clk` |
 | `in[2]` | `rst_n` |
-| `in[3]` | `pfd_up` |
-| `in[4]` | `pfd_dn` |
-| `in[5]` | `preset_i` |
-| `in[24:6]` | `F` = `preset_w_i[18:0]` |
-| `in[28:25]` | `M` = `preset_w_i[22:19]` |
+| `in[3]` | `pfd_up` (from `up_ld`) |
+| `in[4]` | `pfd_dn` (from `dn_ld`) |
+| `in[5]` | `op_start_i` |
+| `in[6]` | `reg_we` |
+| `in[10:7]` | `reg_addr` |
+| `in[26:11]` | `reg_wdata` |
 | `out[3:0]` | `n` |
 | `out[6:4]` | `sel` |
 | `out[10:7]` | `band` |
 | `out[14:11]` | `trim` |
-| `out[15]` | `ldo_en` |
+| `out[15]` | `ldo_en` inverted (`ldo_en_n`) |
 | `out[16]` | `vc_hold` |
 | `out[17]` | `div_rstb` |
 | `out[18]` | `lock` |
 | `out[19]` | `lol` |
 | `out[20]` | `cal_fail` |
-| `out[21]` | `fst` (added at the end: the bits below keep their places; a deck that wires `out[20:0]` alone leaves it unwired) |
+| `out[21]` | `fst` |
 
-The register port is tied off in the wrapper (no write, read data not brought out): the
-vectors would need 26 and 16 more bits than `d_cosim` takes (32 a vector). The preset pins,
-the clocks and the reset alone take 27 bits, so preset band and trim codes do not fit beside
-them: the loop deck drives band and trim as static levels. Under the wrapper the preset
-start's band and trim are OVR's reset values, band 6 and trim 4: the loop bench's preset at
-tt (benches/loop_presets.txt), not those at ss_hot (2, 2) or ff_cold (9, 4).
+The wrapper carries the register write port (21 bits), so that a deck writes the registers on
+reference edges as a chip's software does, and the logic in the deck is the chip's; `preset_i`
+and the preset word pins are tied off (there is no room for the 23-bit word beside the write
+port in `d_cosim`'s 32 bits; the C++ model, on `pasco_core`, keeps them). The read data is not
+brought out (22 + 16 bits would pass 32); status is on `out[20:18]`. `out[15]` is `ldo_en`'s
+complement: `d_cosim` posts every output with its delay, so each output bit is 0 until its
+first step, in the transient's operating point too; `en` is the one output high at the
+operating point (under `op_start_i`), and carried inverted, through an inverting `dac_bridge`
+in the deck, it is high from t = 0 with no step. The loop deck (`benches/lib/loop_deck.sh`)
+writes OVR, F_LO, WORD_HI, CTRL and CMD on the reference's edges 3 to 7 and the logic
+releases the loop on edge 18 (`tests/logic/test_loopdeck.cpp` replays it).

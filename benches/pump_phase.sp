@@ -25,11 +25,14 @@ Vrstb rstbsrc 0 {vdd}
 Rrstb rstbsrc rstb 1k
 Xpfd vdd 0 ref fb up upb dn dnb rstb up_ld dn_ld pasco_pfd
 * the lock detector's path, as in the loop deck: each of the PFD's lock-detector outputs over
-* a route estimate (1 fF) into a kit buffer's input, the logic's input cell
+* a route estimate (1 fF) into a kit buffer's input, the logic's input cell, whose output
+* drives the lock detector's first flop over another 1 fF
 Cr_upld up_ld 0 1f
 Cr_dnld dn_ld 0 1f
 Xbul up_ld vdd 0 up_lk BUFx2_ASAP7_75t_L
 Xbdl dn_ld vdd 0 dn_lk BUFx2_ASAP7_75t_L
+Cr_uplk up_lk 0 1f
+Cr_dnlk dn_lk 0 1f
 * the pump's hold off: a static level through 1 kohm
 Vhl hls 0 0
 Rhl hls hl 1k

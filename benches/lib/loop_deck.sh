@@ -51,7 +51,7 @@
 #   - the logic's inputs through adc_bridge (every delay 1 ps; the step bound TSTEP bounds its
 #     timing jitter): the reference (ref, after the kit buffer), fb, the PFD's lock-detector
 #     outputs up_ld and dn_ld, each over {croute} into a kit buffer (BUFx2) as into the logic's
-#     input cell, the reset rst_n (a source: low at t = 0, high at LOOP_TRSTN, 0.5 ns), the
+#     input cell, whose output drives the lock detector's first flop over another {croute}, the reset rst_n (a source: low at t = 0, high at LOOP_TRSTN, 0.5 ns), the
 #     op_start strap (high), and the register write port (we, addr, wdata), driven by sources
 #     that change at the reference's falling edges, so that each write is taken at the rising
 #     edge between them, as a chip's software writes through the register block;
@@ -132,6 +132,11 @@ _loop_boundary() {
   echo "Cr_dn_ld dn_ld 0 {croute}"
   echo "Xupbuf up_ld vdd 0 up_lk BUFx2_ASAP7_75t_L"
   echo "Xdnbuf dn_ld vdd 0 dn_lk BUFx2_ASAP7_75t_L"
+  echo "* each input cell's output drives the lock detector's first flop over its wire: a route"
+  echo "* estimate (unloaded, the buffer's 12-fin output switched within a step and ngspice stopped"
+  echo "* with 'Timestep too small' on its edge: docs/notes/loop-logic-interface.md)"
+  echo "Cr_up_lk up_lk 0 {croute}"
+  echo "Cr_dn_lk dn_lk 0 {croute}"
 }
 
 # The loop's top instance, the same in both decks.
@@ -188,6 +193,13 @@ write_loop_op_deck() {
     echo ".endc"
     echo ".end"
   } > "$out"
+}
+
+# loop_log_ok LOG: stop if ngspice's log of a loop deck says that the logic's vectors and the
+# d_cosim library disagree (ngspice only warns, and then runs on with its bits misplaced).
+loop_log_ok() {
+  ! grep -q -i 'mismatched XSPICE/co-simulator' "$1" \
+    || { echo "loop: the deck's d_cosim vectors do not match the library's ports ($1)" >&2; exit 6; }
 }
 
 # loop_op_ok LOG: stop unless the operating point's run found its point: the deck's last echo,

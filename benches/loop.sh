@@ -20,14 +20,18 @@
 #   1. the operating point of the analog part with the filter held at the preset (seconds);
 #   2. the main run from it: the reference from 1 ns, the logic's reset released at 0.5 ns,
 #      software's five writes on the reference's edges 3 to 7, and the loop's release by the
-#      logic on edge 18 (69 ns); then SETTLE (150 ns) from the next reference edge (73 ns, the
-#      first that the released PFD sees) and 100 more reference cycles. The ring runs free at
-#      the preset band from edge 4 (13 ns; at tt band 6 from edge 3) with the pump off, so the
-#      preset's free-running frequency is measured before the release, over edges 11 to 18.
+#      logic on edge 11 (41 ns, the earliest after the ratio word's tick on edge 10); then
+#      SETTLE (150 ns) from the next reference edge (45 ns, the first that the released PFD
+#      sees) and 100 more reference cycles: 597 ns in all, where the earlier start took a first
+#      run of 36 ns and a main run of 585 ns. The ring runs free at the preset band from edge 4
+#      (13 ns; at tt band 6 from edge 3) with the pump off, so the preset's free-running
+#      frequency is measured before the release, over edges 7 to 11 (25 to 41 ns; in a run of
+#      this deck at tt, clkout's mean frequency over 20 to 69 ns and over 41 to 69 ns, the
+#      release then on edge 18, differed by 130 ppm).
 # The start's phase error. No first run is needed to place it: the divider is released by the
-# reference's edge 18, and its first fb edge follows n = 12 VCO periods later less its
+# reference's edge 11, and its first fb edge follows n = 12 VCO periods later less its
 # latency (3.6 ns in the earlier deck at every corner), before the PFD's first reference
-# edge (edge 19, 4 ns after the release): the loop starts with fb leading by about 0.4 ns
+# edge (edge 12, 4 ns after the release): the loop starts with fb leading by about 0.4 ns
 # (phase_error_start_ns, negative). The logic's fb domain leaves its reset two fb edges after
 # the release (a synchronous release), so the divisions up to the fourth fb edge are by M (12,
 # not 12.8), each 0.8 VCO period (0.25 ns) short: fb leads by about 1.15 ns at the fourth fb
@@ -56,9 +60,9 @@
 #   phase_error_fb4_ns   the same for the fourth fb edge and the fourth reference edge after
 #                    the release, where the divisions by N_F begin
 #   preset_error_ppm the ring's free-running frequency at the preset (clkout over the
-#                    reference's edges 11 to 18, before the release), against N_F x f_ref
+#                    reference's edges 7 to 11, before the release), against N_F x f_ref
 #   release_ns       where rstb crosses vdd/2 rising (the logic's div_rstb through its kit
-#                    buffer): the reference's edge 18 at 69 ns and the path's delay
+#                    buffer): the reference's edge 11 at 41 ns and the path's delay
 #   en_min_v, vchold_max_v, fst_max_v  the IP's en at its lowest and hold and fst at their
 #                    highest over the run (the operating point's levels: vdd, 0 and 0)
 #   lock_flag        1 if the logic's lock flag rose in the run (its detector counts 128 clean
@@ -122,7 +126,7 @@ for k in 1 2 3 4; do
   [ "$k" = 1 ] && fb1=$fbk
 done
 fb4=$fbk
-fpre=$("$MEAS" freq "$WAVE" --col 'v(clkout)' --level "$HALF" --from "$(loop_ref_edge 11)" --to "$TREL" --tstop "$TSTOP" \
+fpre=$("$MEAS" freq "$WAVE" --col 'v(clkout)' --level "$HALF" --from "$(loop_ref_edge 7)" --to "$TREL" --tstop "$TSTOP" \
        | sed -n 's/^freq_hz = //p')
 [ -n "$fpre" ] || { echo "loop: no clkout frequency before the release" >&2; exit 8; }
 if lk=$("$MEAS" first "$WAVE" --col 'v(lockflag)' --level "$HALF" --from "$TREL" --tstop "$TSTOP" 2> /dev/null); then

@@ -12,9 +12,9 @@
 # side; each measures clkout's frequency from 40 to 48 ns. The band is the preset from the
 # reference's fourth edge (13 ns; band 0, the logic's reset value, at the operating point, and
 # OVR's reset value 6 from the third edge, 9 ns), so the window starts 27 ns after the band's
-# last step, as the loop bench's own window for the preset's error (edges 11 to 18, 41 to 69 ns)
-# starts 28 ns after it (docs/notes/loop-start-op.md: vreg settles with a time constant of about
-# 10 ns).
+# last step (docs/notes/loop-start-op.md: vreg settles with a time constant of about 10 ns); the
+# loop bench's own window for the preset's error (edges 7 to 11, 25 to 41 ns) starts 12 ns after
+# it, before its release.
 # Band and trim: the corner's line of benches/loop_presets.txt (PRESETS_BAND overrides the band).
 # Prints:
 #   f_<v>_ghz          clkout's frequency at each control voltage (v as 0p28 ...)

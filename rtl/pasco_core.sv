@@ -39,7 +39,7 @@
 // those levels from reset (ldo_en high, fst low, vc_hold low, div_rstb low, band and trim
 // OVR's) and waits for software: the registers are written as in a chip (the ratio word, OVR,
 // CTRL with preset and trim override, then CMD's restart), and the sequencer closes the loop
-// 11 reference cycles after the restart's edge, releasing div_rstb on a reference edge
+// 4 reference cycles after the restart reaches it, releasing div_rstb on a reference edge
 // (pasco_seq). Everything else is the chip's logic: the fb domain's word comes from the
 // registers through the crossing, its reset from div_rstb, the lock detector reads pfd_up
 // and pfd_dn. The wrapper pasco_logic starts this way.

@@ -67,9 +67,10 @@
 // waits (from 0, their reset values, to OVR's a cycle after the reset's release, and to a new
 // OVR a cycle after its write). The sequencer waits in IDLE for software: a restart
 // with preset (CTRL) set then goes to PRESET at once (the LDO's wait is skipped: the LDO is
-// up), and on to trim and close as above, so the loop closes 11 cycles after the restart's
-// edge with the divider released on a reference edge; a restart without preset is a cold
-// start (the LDO's wait, the search). With preset_pin high as well, preset_pin's start is
+// up), and on to trim and close as above, the close without its CLOSE_RST cycles of div_rstb
+// low (the divider and the PFD have been in reset since reset), so the loop closes 4 cycles
+// after the restart's cycle, the divider released on a reference edge; a restart without
+// preset is a cold start (the LDO's wait, the search, the close's full hold). With preset_pin high as well, preset_pin's start is
 // taken. After the first close every output follows the sequencer as without the strap.
 // Timing of a cold start from the release to the loop's closing: 1 + LDO_WAIT + the search's
 // 5 * (SETTLE + WINDOW + 1) + 1 + CLOSE_RST = 2625 cycles (10.5 us) with the defaults; the lock
@@ -219,7 +220,10 @@ module pasco_seq #(
                     t_q    <= '0;
                     st_q   <= S_CLOSE;
                 end
-                S_CLOSE: if (32'(t_q) >= CLOSE_RST - 1) begin
+                // the close's hold of div_rstb (CLOSE_RST cycles) starts the divider and the PFD
+                // afresh after a search; from an operating point they have been held in reset
+                // since reset, so the first close releases them on its first cycle
+                S_CLOSE: if (32'(t_q) >= CLOSE_RST - 1 || (op_start && !closed_q)) begin
                     rstb_q   <= 1'b1;
                     hold_q   <= 1'b0;
                     closed_q <= 1'b1;

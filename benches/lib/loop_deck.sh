@@ -59,10 +59,12 @@
 #     its reset on the second): OVR (band and trim), F_LO, WORD_HI (the ratio word, committed),
 #     CTRL (fractional mode, preset, trim override), CMD (restart). The logic then closes the
 #     loop on its own: the restart sends the sequencer to PRESET (band from OVR), TRIM (OVR's
-#     trim) and CLOSE (div_rstb held low for 8 cycles), and div_rstb rises on the reference's
-#     edge LOOP_REL_EDGE (18, checked by tests/logic/test_loopdeck.cpp), releasing the counter
-#     and the PFD through its kit buffer; the fb domain leaves its reset two fb edges later and
-#     takes the word that the registers hold through the crossing;
+#     trim) and CLOSE (whose hold of div_rstb the strap skips: the divider and PFD have been in
+#     reset since t = 0), and div_rstb rises on the reference's edge LOOP_REL_EDGE (11, checked
+#     by tests/logic/test_loopdeck.cpp), releasing the counter and the PFD through its kit
+#     buffer; the fb domain leaves its reset two fb edges later and takes the word that the
+#     registers hold through the crossing (the word reaches the crossing's source register at
+#     the tick on edge 10, the earliest after its write on edge 5);
 #   - the lock flag (out[18]) is brought out through a dac_bridge alone to a node (lockflag),
 #     for the bench's print: it is no pin of the IP;
 #   - clkout drives the serializer's clock input, taken as 50 fF.
@@ -84,15 +86,16 @@
 #   2. write_loop_deck with IC: the closed loop's transient from an operating point that ngspice
 #      computes with every node held at those voltages, every divider node at 0 V and one of
 #      the ring's differential pairs set apart (q0 at vreg, q4 at 0); the nodes are let go at
-#      t = 0. The loop's release comes from the logic (above), at about 69 ns: the ring and
-#      vreg have settled at the preset band for over 50 ns by then.
+#      t = 0. The loop's release comes from the logic (above), at 41 ns: the ring has run at
+#      the preset band for 28 ns by then (32 at tt, where band 6 is OVR's reset value too), and
+#      vreg settles with a time constant of about 10 ns (docs/notes/loop-start-op.md).
 # The analysis uses trap and KLU (docs/notes/loop-sparse-solver-stall.md).
 
 # The boundary's schedule (the reference's edges are numbered from 1; see loop_start).
 LOOP_TREF0=${LOOP_TREF0:-1e-9}   # the reference's first rising edge (s)
 LOOP_TRSTN=0.5e-9                # the logic's rst_n rises (s), before that edge
 LOOP_WRITE_EDGE=3                # the first write's edge: the ref domain leaves reset on the 2nd
-LOOP_REL_EDGE=18                 # the edge on which div_rstb rises: CMD's write (edge 7) + 11
+LOOP_REL_EDGE=11                 # the edge on which div_rstb rises: CMD's write (edge 7) + 4
 LOOP_RELEASE=${LOOP_RELEASE:-1}
 
 loop_ref_edge() { awk -v t0="$LOOP_TREF0" -v k="$1" 'BEGIN{printf "%.6e", t0 + (k - 1)*4e-9}'; }

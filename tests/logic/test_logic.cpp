@@ -16,8 +16,8 @@
 //      inverted), out[16] (vc_hold), out[17] (div_rstb) and out[21] (fst) are 0; a write of
 //      OVR = 0xA5 through in[26:6] gives band 5 on out[10:7] and trim 10 on out[14:11] one
 //      edge after it is taken; after the ratio word (M = 10, F = 7*2^16), CTRL (fractional,
-//      preset, trim override) and CMD's restart, div_rstb rises 11 edges after the restart's
-//      write was taken (12 after its edge), and after fb edge 3 K = 87: out[6:0] = 0x7A.
+//      preset, trim override) and CMD's restart, div_rstb rises 4 edges after the edge that
+//      took the restart's write, and after fb edge 3 K = 87: out[6:0] = 0x7A.
 //      With op_start low (a chip's cold start) out[15] is 0 and out[16] and out[21] are 1
 //      after the first edge once the ref domain runs (en, hold and the fast start high).
 //  W2. The first 20000 pairs after the release equal those built from the independent MASH
@@ -139,8 +139,8 @@ int main(int argc, char** argv) {
         d.fb_edge();
         d.fb_edge();
         const uint32_t o7 = d.out() & 0x7F;
-        const bool ok = off == 0 && band == 5 && trim == 10 && c == 11 && rel && o7 == 0x7A;
-        check(ok, "W1: op_start: %d bits off, band %d (5) trim %d (10), released %ld edges after the restart (11) "
+        const bool ok = off == 0 && band == 5 && trim == 10 && c == 4 && rel && o7 == 0x7A;
+        check(ok, "W1: op_start: %d bits off, band %d (5) trim %d (10), released %ld edges after the restart (4) "
                   "%d, out[6:0] 0x%02x (0x7A)",
               off, band, trim, c, rel, o7);
         std::printf("W1: op_start: en, hold, rstb, fst at the operating point's levels; OVR through in[26:6]: band %d, "
@@ -185,7 +185,7 @@ int main(int argc, char** argv) {
                 ++mism;
             }
         }
-        check(rel == 11 && mism == 0, "W2 M=%u F=%u: released after %ld (11); %d of %d pairs differ", c.m, c.f, rel,
+        check(rel == 4 && mism == 0, "W2 M=%u F=%u: released after %ld (4); %d of %d pairs differ", c.m, c.f, rel,
               mism, edges);
         std::printf("W2: M=%2u F=%6u (Fi=%u x=%5u) through the registers: %d pairs against the reference, "
                     "mismatches %d\n", c.m, c.f, fi, x, edges, mism);

@@ -14,7 +14,7 @@
 // of fb's edges and of the word's changes, so these times need not be the deck's to the
 // picosecond.
 //
-//  D1. The deck's schedule: div_rstb rises on the reference's 18th edge (benches/lib/
+//  D1. The deck's schedule: div_rstb rises on the reference's 11th edge (benches/lib/
 //      loop_deck.sh, LOOP_REL_EDGE), and the outputs that reach the analog part's operating
 //      point hold its levels from the start to the release: en high (out[15], ldo_en
 //      inverted, 0), vc_hold and fst low; band and trim 0 before the third edge, OVR's reset
@@ -52,7 +52,7 @@ using pasco_test::check;
 namespace {
 
 constexpr int kEdges = 1000;
-constexpr int kRelEdge = 18;  // benches/lib/loop_deck.sh, LOOP_REL_EDGE
+constexpr int kRelEdge = 11;  // benches/lib/loop_deck.sh, LOOP_REL_EDGE
 
 struct Pair {
     int n, sel;

@@ -32,11 +32,12 @@
 //      any edge, ldo_en high and fst, vc_hold and div_rstb low, band and trim 0; waiting in
 //      IDLE for 50 cycles at those levels, band and trim OVR's from the first cycle on and a
 //      new OVR's one cycle after it changes; a restart with preset (CTRL) set closes the loop
-//      11 cycles after the restart's cycle (PRESET, TRIM, CLOSE's 8 cycles: no LDO wait), on
-//      OVR's band and, with trim override, trim; ldo_en high, fst low and vc_hold low at every
+//      4 cycles after the restart's cycle (PRESET, TRIM, and CLOSE's first cycle: no LDO wait,
+//      no hold of div_rstb, which has been low since reset), on OVR's band and, with trim
+//      override, trim; ldo_en high, fst low and vc_hold low at every
 //      cycle up to the close, and band never off OVR's; after the close vc_hold follows the
 //      sequencer again (the lock timeout's FAIL raises it). A restart without preset is a cold
-//      start (the LDO's wait), fst still low. With the strap low Q1 to Q10 hold as before.
+//      start (the LDO's wait), fst still low, and its close holds div_rstb low for 8 cycles. With the strap low Q1 to Q10 hold as before.
 //  Q10. The end bands' reach (REACH = 20 edges of 256): band 15 counted 4 % fast at the hold
 //      voltage is taken and the loop closed on it (it can still reach the target lower in the
 //      window), 12 % fast ends in FAIL within the search's bound; band 0 4 % slow is taken,
@@ -337,15 +338,20 @@ int main(int argc, char** argv) {
         int fst_seen = 0;
         for (int i = 0; i < 1300; ++i) { d.cycle(); fst_seen += d.top->fst; }
         bool searched = d.st() == S_SET || d.st() == S_SETTLE || d.st() == S_COUNT;
-        bool ok = at_reset && off == 0 && band_off == 0 && waiting && followed && to_preset && t == 11 && closed &&
-                  t_fail == 2500 && hold_back && cold && fst_seen == 0 && searched;
+        // after the first close, a later close holds div_rstb low for its 8 cycles again
+        d.until(S_CLOSE, 5000);
+        long t_close2 = d.until(S_LOCKWAIT, 100);
+        bool ok = at_reset && off == 0 && band_off == 0 && waiting && followed && to_preset && t == 4 && closed &&
+                  t_fail == 2500 && hold_back && cold && fst_seen == 0 && searched && t_close2 == 8;
         check(ok, "Q11: op_start: reset levels %d, off-level cycles %d, band off OVR %d, waiting %d, followed %d, "
-                  "preset %d, closed %ld cycles after the restart (11) %d, FAIL %ld (2500) hold %d, cold %d fst %d, search %d",
+                  "preset %d, closed %ld cycles after the restart (4) %d, FAIL %ld (2500) hold %d, cold %d fst %d, search %d, "
+                  "a later close %ld (8)",
               at_reset, off, band_off, waiting, followed, to_preset, t, closed, t_fail, hold_back, cold, fst_seen,
-              searched);
+              searched, t_close2);
         std::printf("Q11: op_start: en high, fst, hold, rstb low from reset and while waiting; band and trim follow "
-                    "OVR; a preset restart closes the loop %ld cycles later (11); after it hold follows the "
-                    "sequencer; a plain restart is a cold start [%s]\n", t, ok ? "ok" : "FAIL");
+                    "OVR; a preset restart closes the loop %ld cycles later (4); after it hold follows the "
+                    "sequencer; a plain restart is a cold start, its close holding div_rstb %ld cycles [%s]\n", t,
+                    t_close2, ok ? "ok" : "FAIL");
     }
     return pasco_test::finish("test_seq");
 }

@@ -231,9 +231,11 @@ closes, `ldo_en` is high and `fst`, `vc_hold` and `div_rstb` low; `fst` never ri
 trim follow OVR (0 at reset, OVR's a cycle after the ref domain's release or a write). The
 sequencer waits in IDLE for software: the registers are written as in a chip (OVR, F_LO,
 WORD_HI, CTRL with preset and trim override, CMD's restart), and a restart with CTRL's preset
-goes to PRESET at once (no LDO wait), then TRIM and CLOSE: `div_rstb` rises on the reference
-edge 11 cycles after the restart's edge (the register block's one-cycle `restart`, PRESET,
-TRIM, CLOSE's 8). The fb domain then runs as in a chip: its reset from `div_rstb`, its word
+goes to PRESET at once (no LDO wait), then TRIM and CLOSE, which releases `div_rstb` on its
+first cycle (no CLOSE_RST hold: the divider and the PFD have been in reset since reset):
+`div_rstb` rises on the reference edge 4 cycles after the edge that takes the restart's write
+(the register block's one-cycle `restart`, PRESET, TRIM, CLOSE). Later closes hold it low for
+CLOSE_RST cycles as in a chip. The fb domain then runs as in a chip: its reset from `div_rstb`, its word
 from the registers through the crossing. A restart without preset is a cold start. After the
 first close every output follows the sequencer.
 
@@ -286,4 +288,4 @@ first step, in the transient's operating point too; `en` is the one output high 
 operating point (under `op_start_i`), and carried inverted, through an inverting `dac_bridge`
 in the deck, it is high from t = 0 with no step. The loop deck (`benches/lib/loop_deck.sh`)
 writes OVR, F_LO, WORD_HI, CTRL and CMD on the reference's edges 3 to 7 and the logic
-releases the loop on edge 18 (`tests/logic/test_loopdeck.cpp` replays it).
+releases the loop on edge 11 (`tests/logic/test_loopdeck.cpp` replays it).

@@ -19,8 +19,12 @@ and `fst`, `vc_hold` and `div_rstb` low from reset until the loop first closes, 
 follow OVR while the sequencer waits in IDLE for software, and a restart with CTRL's preset
 goes to PRESET at once, skipping the LDO's wait (`rtl/pasco_seq.sv`). The rest is the chip's
 logic: the word through the registers and the crossing, the sequencer's PRESET, TRIM and CLOSE,
-`div_rstb` released on the reference edge 11 cycles after the restart's, and the fb domain's
-reset from `div_rstb`. `tests/logic/test_seq.cpp` (Q11), `test_logic.cpp` (W1 to W3) and
+`div_rstb` released on a reference edge, and the fb domain's reset from `div_rstb`. The strap's
+first close skips CLOSE_RST's 8 cycles of `div_rstb` low (the divider and the PFD have been in
+reset since reset), so the release comes 4 cycles after the restart reaches the sequencer; in
+the loop deck that is the reference's edge 11 (41 ns), the earliest at which the ratio word,
+written on edge 5, has reached the crossing's source register (its tick, on edge 10). With the
+hold the release was on edge 18, 28 ns later: 4.5 % of the bench's main run. `tests/logic/test_seq.cpp` (Q11), `test_logic.cpp` (W1 to W3) and
 `test_loopdeck.cpp` (D1, D2) check it; the fb domain's pairs in the loop deck's replay are the
 same 1000 as with the preset pins (`tests/cases/logic/loop_deck_nsel.txt`, the bench's run
 unchanged). The preset pins' own tests moved to `test_core.cpp` (P1 to P4).

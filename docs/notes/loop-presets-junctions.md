@@ -2,8 +2,8 @@
 
 **Seen.** With the junctions on every FinFET and a wire load on every net, the loop bench's tt
 preset (band 6, trim 9, vctrl 0.3174 V, from the vco bench before the junctions) runs the ring
-at 2.950 GHz, 7.8 % under N_F x 250 MHz = 3.2 GHz: clkout from the reference's edge 11 to the
-release (41 to 69 ns) in a short run of the loop bench (`LOOP_SETTLE=-385e-9 signoff sim
+at 2.950 GHz, 7.8 % under N_F x 250 MHz = 3.2 GHz: clkout from 41 to 69 ns, before the
+release (then on the reference's edge 18), in a short run of the loop bench (`LOOP_SETTLE=-385e-9 signoff sim
 signoff/pasco.toml loop --corner tt`, 90 ns, its lock measure refusing the short window as it
 must), the pump off and the PFD in reset. The bench presets in the loop's own deck
 (`signoff sim signoff/pasco.toml presets --corner tt`) gave 2.86544 / 2.95606 / 3.04484 GHz at

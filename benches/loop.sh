@@ -31,11 +31,14 @@
 # The start's phase error. No first run is needed to place it: the divider is released by the
 # reference's edge 11, and its first fb edge follows n = 12 VCO periods later less its
 # latency (3.6 ns in the earlier deck at every corner), before the PFD's first reference
-# edge (edge 12, 4 ns after the release): the loop starts with fb leading by about 0.4 ns
-# (phase_error_start_ns, negative). The logic's fb domain leaves its reset two fb edges after
+# edge (edge 12, 4 ns after the release): the loop starts with fb leading by 0.1 to 0.4 ns
+# (phase_error_start_ns, negative), the ring's phase at the release placing the first fb edge
+# within one VCO period (0.31 ns). The logic's fb domain leaves its reset two fb edges after
 # the release (a synchronous release), so the divisions up to the fourth fb edge are by M (12,
-# not 12.8), each 0.8 VCO period (0.25 ns) short: fb leads by about 1.15 ns at the fourth fb
-# edge (phase_error_fb4_ns), where the loop's own divisions begin. That is the step that the
+# not 12.8), each 0.8 VCO period (0.25 ns) short: fb leads by 0.85 to 1.15 ns at the fourth fb
+# edge (phase_error_fb4_ns), where the loop's own divisions begin (a development run at tt on a
+# preset 272 ppm from N_F x f_ref: -0.164 ns at the first fb edge, -0.851 ns at the fourth, and
+# 35.4 ppm over the 100 cycles after the settle; docs/notes/loop-logic-interface.md). That is the step that the
 # loop settles: the same size as the earlier deck's design, 1 ns, with the other sign (there the
 # short divisions took back 0.75 ns of a 1 ns lag). The settle: the loop's linear model
 # (spice/pasco_lpf.sp's filter and equation, the pump at the presets' trims, R and C at the

@@ -72,7 +72,8 @@
 *
 * Measured (bench pump: DC sweeps and operating points of out through 100 ohm with kit inverters
 * on the switch and hold inputs; the hold's release into pasco_lpf; then the PFD driving the pump
-* into pasco_lpf at 250 MHz, the PFD's lock-detector outputs each into a kit buffer; bias from
+* into pasco_lpf at 250 MHz, the PFD's lock-detector outputs each into a kit buffer over 1 fF,
+* the buffer's output on another 1 fF; bias from
 * pasco_bias; transistors, every FinFET with its junctions and every net with its wire load;
 * largest step 2 ps), at the bench's trim 9 unless named (the DC figures did not move with the
 * junctions and wire loads; the dynamic ones, from "with the PFD" down, and the hold's release
@@ -99,10 +100,10 @@
 *       trim 15                                      0.105/0.577 0.138/0.496 0.085/0.633
 *     leakage, both switches off, 0.325 V (nA)            0.0187      2.7496     -0.0057
 *     with the PFD: up / dn pulse, zero error (ps)     85.5/85.9 129.3/129.9   58.4/58.7
-*     with the PFD: gain (uA per 2 pi)                     5.325       5.898       5.326
+*     with the PFD: gain (uA per 2 pi)                     5.323       5.898       5.322
 *       Icp, mean of up and down at 0.325 V (uA)           5.412       5.920       5.804
 *     (q - q0)/error at -5 / +5 ps (uA)                5.38/4.29   5.80/5.55   5.52/4.70
-*     (q - q0)/error at -20 / +20 ps (uA)              5.49/5.22   5.95/5.88   5.13/5.55
+*     (q - q0)/error at -20 / +20 ps (uA)              5.49/5.22   5.95/5.88   5.12/5.55
 *     (q - q0)/error at -200 / +200 ps (uA)            5.35/5.39   5.87/5.89   5.76/5.79
 *     charge a cycle at zero error, 0.325 V (fC)          0.0112     -0.1236      0.1387
 *       the same with out at 0.15 V                       0.5963      0.5698      0.6716
@@ -125,7 +126,7 @@
 *   0.02 fC) is of the size of the bench's own error in a cycle's charge (docs note "Pump bench:
 *   the charge a cycle at 3 and 4 ps"), so the figures at 5 ps scatter by up to 21 % about Icp;
 *   those at 20 ps are within 12 % and those at 200 ps within 1.2 %. The gain's fit over 20 ps
-*   and less is 1.6 % under Icp at tt, 0.4 % at ss_hot and 8.2 % at ff_cold (before the
+*   and less is 1.6 % under Icp at tt, 0.4 % at ss_hot and 8.3 % at ff_cold (before the
 *   junctions: 12, 2 and 2 %): whether ff_cold's is the bench's scatter or the pump's is not
 *   settled (a run at a 1 ps step would tell).
 *   Leakage: at ss_hot it is the hold's off switches (12 pA without them in the previous cut).

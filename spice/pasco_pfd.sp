@@ -43,35 +43,37 @@
 * by one fin pair each (about 0.1 fF of gate beside the pump's 12 and 16 fins: the shortest
 * pulse moved by 0.6 ps at tt, 84.85 to 85.45 ps, against the same netlist without them); the
 * second, of two fins, drives a kit buffer's input (four fins of gate) over a 1 fF route: from
-* up to that buffer's output takes 32 ps at tt. The lock detector samples up and dn 2 ns after the reference's edge, so the
-* path's delay and its pulse's width (within 1 ps of up's and dn's) do not matter to it.
+* up to that buffer's output takes 35 ps at tt. The lock detector samples up and dn 2 ns after
+* the reference's edge, so the path's delay and its pulse's width (within 1 ps of up's and
+* dn's) do not matter to it.
 *
 * Measured (bench pump: the PFD into pasco_cp at trim 9, biased by pasco_bias, loaded by
 * pasco_lpf held at 0.325 V; ref and fb 250 MHz, 20 ps edges, through 100 ohm and kit BUFx4;
-* up_ld and dn_ld each over 1 fF into a kit BUFx2, the logic's input cell; transistors, every
+* up_ld and dn_ld each over 1 fF into a kit BUFx2, the logic's input cell, whose output carries
+* another 1 fF (the lock detector's flop and its wire); transistors, every
 * FinFET with its junctions and every net with its wire load; rstb held high; largest step 2 ps):
 *   signoff sim signoff/pasco.toml pump --corner tt      (and --corner ss_hot, --corner ff_cold)
 *                                                           tt    ss_hot   ff_cold
 *     up pulse at zero error (ps)                        85.45    129.28     58.38
 *     dn pulse at zero error (ps)                        85.87    129.90     58.68
 *     up_ld / dn_ld pulse at zero error, after the
-*       kit buffer (ps)                            85.17/85.63 128.47/129.31 58.18/58.33
-*     up_ld / dn_ld delay from up / dn, rising (ps)  32.67/31.53 45.42/43.78 24.16/23.35
+*       kit buffer (ps)                            85.12/85.56 128.28/129.13 58.29/58.44
+*     up_ld / dn_ld delay from up / dn, rising (ps)  35.31/34.15 49.18/47.54 26.03/25.23
 *     charge a cycle at -200 ps (fC)                   -1.0582   -1.2966   -1.0137
-*     at -20 ps                                        -0.0987   -0.2425    0.0361
+*     at -20 ps                                        -0.0986   -0.2425    0.0363
 *     at -5 ps                                         -0.0157   -0.1526    0.1111
 *     at 0                                              0.0112   -0.1236    0.1387
 *     at +5 ps                                          0.0326   -0.0959    0.1622
 *     at +20 ps                                         0.1155   -0.0061    0.2497
 *     at +200 ps                                        1.0900    1.0548    1.2972
 *     (q - q0)/error at -5 / +5 ps (uA)              5.38/4.29  5.80/5.55  5.52/4.70
-*     gain, fit over |error| <= 20 ps (uA per 2 pi)     5.3247    5.8982    5.3255
+*     gain, fit over |error| <= 20 ps (uA per 2 pi)     5.3229    5.8982    5.3223
 *       the pump's Icp, mean of up and down (uA)        5.4116    5.9199    5.8042
 *   No dead zone at any of the three corners: the charge grows with the error at every step
 *   from -20 to +20 ps, and (q - q0)/error at +-5 ps is 79 to 99 % of Icp (at 5 ps the charge,
 *   about 0.02 fC, is of the size of the bench's own error in a cycle's charge: docs note "Pump
 *   bench: the charge a cycle at 3 and 4 ps"). The gain near zero error is 1.6 % under Icp at
-*   tt, 0.4 % at ss_hot and 8.2 % at ff_cold. The charge at zero error is the pump's offset
+*   tt, 0.4 % at ss_hot and 8.3 % at ff_cold. The charge at zero error is the pump's offset
 *   (spice/pasco_cp.sp gives the pump's side of these figures).
 *   With the junctions and the wire loads on every net (and these buffers) the shortest pulse
 *   rose from 70.0 / 106.4 / 47.8 ps (this cut without junctions, tt / ss_hot / ff_cold) to the

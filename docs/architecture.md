@@ -96,7 +96,9 @@ reference's falling edge (below), where their delay of about 30 ps does not matt
 Every logic output that reaches a block (`n`, `sel`, `band`, `trim`, `en` = `ldo_en`, `hold` =
 `vc_hold`, `rstb` = `div_rstb`, `fst`) is driven by a logic output cell (in the loop bench a
 kit BUFx2) over its route (the bench takes 1 fF); the logic's inputs from the analog part
-(`ref`, `fb`, `up_ld`, `dn_ld`) each enter a logic cell. `rstb` comes from the logic's
+(`fb`, `up_ld`, `dn_ld`) each enter a logic cell (in the loop bench `up_ld` and `dn_ld` each a
+kit BUFx2 over 1 fF, whose output carries another 1 fF; `fb` reaches the bench's adc_bridge
+with no cell of its own, a load that the bench does not yet model). `rstb` comes from the logic's
 `div_rstb`, released on a reference edge, so the divider and the PFD start at a known phase
 of the reference.
 

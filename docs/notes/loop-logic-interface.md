@@ -32,10 +32,33 @@ at tt on the presets as they stand at 115.18 ns, 160 ps after an fb edge, and on
 development preset (band 4, docs/notes/loop-presets-junctions.md) at 73.09 ns, 70 ps after the
 first reference edge that the released PFD saw; six "singular matrix" warnings (at
 `xpll.xvco.vsn`, the first node that ngspice checks) came before each. That is the time at which
-the lock detector's input cell (the kit BUFx2 on `up_ld`) switches, 32 ps after `up` (bench
-pump): its 12-fin output drove nothing but the adc_bridge and ngspice's 0.1 fF cshunt, and
+the lock detector's input cell (the kit BUFx2 on `up_ld`) switches, 33 ps after `up` (bench
+pump, its output then unloaded as in the deck): its 12-fin output drove nothing but the adc_bridge and ngspice's 0.1 fF cshunt, and
 switched within one 5 ps step. Two development runs of the band-4 deck to 76 ns at the bench's
 5 ps step went through: one with the buffers' first inverters tied to vss (no switching on
 that path, no load on `up` and `dn`), and one with the fix now in the deck, 1 fF on each input
 cell's output (the lock detector's first flop and its wire, a load the product has). Each took
 15470 points and 4.06 Newton iterations a point (605 and 610 s beside other runs).
+
+**Runs of the final deck** (transistors, the logic under d_cosim; bench loop at tt, its main run
+597 ns at a largest step of 5 ps; the two runs side by side on an otherwise quiet machine):
+- `signoff sim signoff/pasco.toml loop --corner tt --out build/signoff/loop_tt`, the presets of
+  `benches/loop_presets.txt` as they stand (band 6, trim 9, 0.3174 V): preset_error_ppm -78283,
+  freq_error_ppm 14702 (signed -14702; the 25 cycles before -32558): the loop is still pulling
+  in (vctrl 0.4628 V at the end) and the lock flag did not rise (docs/notes/loop-presets-junctions.md).
+  The run went through without a stop; phase_error_start_ns -0.0946, phase_error_fb4_ns +0.1171
+  (the ring 7.8 % slow), release_ns 41.049, en_min_v 0.699998, vchold_max_v 1.5e-6, fst_max_v
+  1.2e-6; 80.30 minutes, 7.43 ns a minute, 64.8 steps a VCO cycle, 4.08 iterations a step.
+- The same with `LOOP_PRESETS` on the development preset `tt 4 10 0.2979`
+  (`--out build/signoff/iface_loop_b4_tt`): preset_error_ppm -271.5, freq_error_ppm 35.40
+  (signed -35.40; the 25 cycles before -3982, the loop still taking back the start's phase
+  lead), phase_error_start_ns -0.1643, phase_error_fb4_ns -0.8505, release_ns 41.049, the lock
+  flag up at 553.04 ns (the reference's edge 139, as tests/logic/test_loopdeck.cpp's replay
+  gives), en_min_v 0.699998; 79.23 minutes, 7.53 ns a minute, 63.9 steps a VCO cycle, 4.08
+  iterations a step. With the release on edge 18 (the close's full hold, an earlier cut of this
+  deck) the same preset gave 38.94 ppm, -0.3502 and -1.0063 ns, the lock flag at 581.04 ns, 77.18
+  minutes for 625 ns (8.10 ns a minute, beside more runs).
+The main run's cost against the earlier bench: 597 simulated ns, where the earlier start ran a
+first run of 36 ns and a main run of 585 ns (621 in all, 4 % more); 52 more devices at the
+deck's edge (13 kit buffers) and 8 in the PFD, about 8 % more per Newton iteration; 4.08
+iterations a step against 4.34.

@@ -24,3 +24,8 @@ against the filter's 1006; trim 9 gives 958) and 0.2979 V, which a development r
 bench used (`LOOP_PRESETS=FILE` with the line `tt 4 10 0.2979`); its figures are in
 docs/notes/loop-logic-interface.md. `benches/loop_presets.txt` is left as it stands until the
 ring's bands are settled.
+
+**Runs.** The loop bench at tt on the presets as they stand gave freq_error_ppm 14702 (limit
+200) with preset_error_ppm -78283, vctrl still rising (0.4628 V at the end); on the development
+preset it gave 35.40 ppm with preset_error_ppm -271.5 (docs/notes/loop-logic-interface.md, both
+transistors, the logic under d_cosim).

@@ -104,7 +104,6 @@ write_loop_deck "$SIGNOFF_DIR/loop.sp"
 t0=$(date +%s)
 spice_run "$SIGNOFF_DIR/loop.sp" "$SIGNOFF_DIR/loop.log" "$TSTOP"
 wall=$(( $(date +%s) - t0 ))
-loop_log_ok "$SIGNOFF_DIR/loop.log"
 
 "$MEAS" lock "$WAVE" --vco 'v(clkout)' --ref 'v(ref)' --level "$HALF" --ref-level "$HALF" \
   --cycles 100 --ratio "$NF" --tstop "$TSTOP" > lock.txt

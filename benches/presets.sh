@@ -51,7 +51,6 @@ run_one() {  # run_one VCTRL: a folder of its own, the operating point, then 48 
   loop_ic_from_op "$d/loop_op.ic" "$d/loop_ic.inc"
   VCTRL0=$v IC=$d/loop_ic.inc WAVE=$d/free.txt write_loop_deck "$d/loop_free.sp"
   spice_run "$d/loop_free.sp" "$d/loop_free.log" "$TSTOP"
-  loop_log_ok "$d/loop_free.log"
 }
 pids=()
 for v in $VLIST; do ( run_one "$v" ) & pids+=($!); done

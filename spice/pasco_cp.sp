@@ -127,8 +127,10 @@
 *   the charge a cycle at 3 and 4 ps"), so the figures at 5 ps scatter by up to 21 % about Icp;
 *   those at 20 ps are within 12 % and those at 200 ps within 1.2 %. The gain's fit over 20 ps
 *   and less is 1.6 % under Icp at tt, 0.4 % at ss_hot and 8.3 % at ff_cold (before the
-*   junctions: 12, 2 and 2 %): whether ff_cold's is the bench's scatter or the pump's is not
-*   settled (a run at a 1 ps step would tell).
+*   junctions: 12, 2 and 2 %). The shortfall is the bench's 2 ps step, not the pump: the same
+*   bench at a 1 ps step (PUMP_MAXSTEP=1p) put the gain within 1 % of Icp at all three corners
+*   before the junctions (docs/notes/cp-bench-step-gain.md); that 1 ps run was not repeated with
+*   the junctions, so a model that takes the gain near zero error takes it from a 1 ps run.
 *   Leakage: at ss_hot it is the hold's off switches (12 pA without them in the previous cut).
 *   Offset: the charge a cycle at zero error is that of pc's and nc's swing between their idle
 *   levels and out, plus the skew of up/upb and dn/dnb (and at ss_hot the hold's leakage,

@@ -198,13 +198,6 @@ write_loop_op_deck() {
   } > "$out"
 }
 
-# loop_log_ok LOG: stop if ngspice's log of a loop deck says that the logic's vectors and the
-# d_cosim library disagree (ngspice only warns, and then runs on with its bits misplaced).
-loop_log_ok() {
-  ! grep -q -i 'mismatched XSPICE/co-simulator' "$1" \
-    || { echo "loop: the deck's d_cosim vectors do not match the library's ports ($1)" >&2; exit 6; }
-}
-
 # loop_op_ok LOG: stop unless the operating point's run found its point: the deck's last echo,
 # a number for vreg, no failed analysis, and a completed stepping after any that failed.
 loop_op_ok() {

@@ -18,6 +18,8 @@ need_signoff_env() {
 # spice_run DECK LOG [TSTOP]: run ngspice in batch mode on DECK, writing LOG, and stop on
 #   - a non-zero exit, or a missing log;
 #   - any ngspice error line, an aborted or interrupted analysis, a too-small time step;
+#   - a d_cosim instance whose vectors do not match the logic's ports (ngspice only warns
+#     "mismatched XSPICE/co-simulator input counts" and runs on with bits out of place);
 #   - a failed measure ("... failed!");
 #   - with TSTOP: a deck that did not echo "pasco_tend = T" with T >= TSTOP, which is how
 #     an analysis that ngspice cut short (and still exited 0 from) is caught.
@@ -36,7 +38,7 @@ spice_run() {
   [ "$rc" = 0 ] || { echo "bench: ngspice exited with $rc on $deck (log $log)" >&2; tail -n 20 "$log" >&2; exit 4; }
   need_file "$log" "the ngspice log"
   local bad
-  bad=$(grep -n -i -E '^ *error|error:|aborted|interrupted|timestep too small|no simulations run|failed!|cannot|could not|not found|unknown (sub|model|parameter)|undefined' "$log" \
+  bad=$(grep -n -i -E '^ *error|error:|aborted|interrupted|timestep too small|no simulations run|failed!|cannot|could not|not found|unknown (sub|model|parameter)|undefined|mismatched xspice/co-simulator' "$log" \
         | grep -v -i -E 'unrecognized parameter \((version|coremod|capmod|nseg)\)' | head -n 5 || true)
   [ -z "$bad" ] || { echo "bench: ngspice reported a fault in $deck (log $log):" >&2; echo "$bad" >&2; exit 5; }
   if [ -n "$tstop" ]; then

@@ -11,37 +11,15 @@
 # RING_NOSTART=1 uses spice/pasco_vco.sp without its start-up (a control).
 # VCO_SP  a candidate netlist of pasco_vco in place of spice/pasco_vco.sp (optional)
 # It runs ngspice with that signoff run's start-up file (build/signoff/<out>/spice/.spiceinit).
-# RING_DECK, RING_TSTEP and RING_TFST pass through to ring_sweep_run. It prints ring_freq.txt
+# RING_TSTEP and RING_TFST pass through to ring_sweep_run. It prints ring_freq.txt
 # (band, vctrl, frequency in Hz) and vreg's mean.
 set -euo pipefail
 run=$1 out=$2 bands=$3 vlist=$4 vco=${5:-}
 cd "$(dirname "$0")/../.."
 . benches/lib/spice.sh
 . benches/lib/ring_sweep.sh
-need_file "$run/header.spice" "the corner header"
-need_file "$run/cells.spice" "the cell list"
-# signoff's ngspice start-up file (one thread, the kit's OSDI models): build/signoff/<out>/spice
-init=$(cd "$run/../../.." && pwd)/spice
-need_file "$init/.spiceinit" "signoff's ngspice start-up file"
-export SPICE_USERINIT_DIR="$init"
-rm -rf "$out"; mkdir -p "$out"
-out=$(cd "$out" && pwd)
-cp "$run/header.spice" "$out/header.spice"
-if [ -n "${RING_NOSTART:-}" ] && [ -z "$vco" ]; then
-  # pasco_vco without its start-up: the lines of Rpu, Cpu, the two inverters, the eight forcing
-  # devices and the three nets' wire loads taken out (a control for the start-up's figures)
-  vco="$out/pasco_vco_nostart.sp"
-  sed -E -e '/^(Rpu|Cpu|Npi1|Nni1|Npi2|Nni2|Nfp[0-3]|Nfn[4-7]|Cwps|Cwpk|Cwpkb) /d' \
-      -e "s#^\.include pasco_junctions\.inc#.include $(pwd)/spice/pasco_junctions.inc#" spice/pasco_vco.sp > "$vco"
-  ! grep -v '^\*' "$vco" | grep -q -E ' (ps|pk|pkb)( |$)' || { echo "ring dev: the start-up is still in $vco" >&2; exit 3; }
-fi
-if [ -n "$vco" ]; then
-  vco=$(cd "$(dirname "$vco")" && pwd)/$(basename "$vco")
-  sed -e "s#^\.include \".*/pasco_vco\.sp\"#.include \"$vco\"#" "$run/cells.spice" > "$out/cells.spice"
-  grep -q "$vco" "$out/cells.spice" || { echo "ring_points: no pasco_vco line in $run/cells.spice" >&2; exit 3; }
-else
-  cp "$run/cells.spice" "$out/cells.spice"
-fi
+. benches/dev/ring_dev_run.sh
+ring_dev_folder "$run" "$out" "$vco"; out=$OUT
 export SIGNOFF_HEADER="$out/header.spice" SIGNOFF_NETLIST="$out/cells.spice" SIGNOFF_DIR="$out"
 SIGNOFF_VDD=$(sed -n 's/^\.param vdd=\([0-9.]*\).*/\1/p' "$out/header.spice")
 SIGNOFF_CORNER=$(sed -n '1s/^\* \([a-z_]*\).*/\1/p' "$out/header.spice")

@@ -11,7 +11,7 @@
 # RING_ALTER holds control lines run before the transient (alter of instance parameters, e.g.
 # "alter @n.xvco.nmn0[delvtrand] = 0.03", lines separated by a literal \n). RING_SAVE adds
 # vectors to the waveform file (e.g. "v(xvco.pk)"); RING_TSTEP sets the step (2 ps; 1.5 ps at
-# ff_cold); RING_TFST the end of the bias's fast start (40 ns). RING_SHIFT=X adds to RING_ALTER
+# ff_cold); RING_TFST the end of the bias's fast start (100 ns, as the ring bench). RING_SHIFT=X adds to RING_ALTER
 # a pattern of thresholds towards one of the ring's latched states: delvtrand +X V on the main
 # and latch NMOS of the even nodes (Nmn0, Nln0, Nmn2, ...) and -X V on those of the odd nodes
 # (a negative X gives the other state).
@@ -24,26 +24,8 @@ cd "$(dirname "$0")/../.."
 root=$(pwd)
 . benches/lib/spice.sh
 need_kit_cells
-need_file "$run/header.spice" "the corner header"
-init=$(cd "$run/../../.." && pwd)/spice
-need_file "$init/.spiceinit" "signoff's ngspice start-up file"
-export SPICE_USERINIT_DIR="$init"
-rm -rf "$out"; mkdir -p "$out"; out=$(cd "$out" && pwd)
-cp "$run/header.spice" "$out/header.spice"
-if [ -n "${RING_NOSTART:-}" ] && [ -z "$vco" ]; then
-  # pasco_vco without its start-up: the lines of Rpu, Cpu, the two inverters, the eight forcing
-  # devices and the three nets' wire loads taken out (a control for the start-up's figures)
-  vco="$out/pasco_vco_nostart.sp"
-  sed -E -e '/^(Rpu|Cpu|Npi1|Nni1|Npi2|Nni2|Nfp[0-3]|Nfn[4-7]|Cwps|Cwpk|Cwpkb) /d' \
-      -e "s#^\.include pasco_junctions\.inc#.include $(pwd)/spice/pasco_junctions.inc#" spice/pasco_vco.sp > "$vco"
-  ! grep -v '^\*' "$vco" | grep -q -E ' (ps|pk|pkb)( |$)' || { echo "ring dev: the start-up is still in $vco" >&2; exit 3; }
-fi
-if [ -n "$vco" ]; then
-  vco=$(cd "$(dirname "$vco")" && pwd)/$(basename "$vco")
-  sed -e "s#^\.include \".*/pasco_vco\.sp\"#.include \"$vco\"#" "$run/cells.spice" > "$out/cells.spice"
-else
-  cp "$run/cells.spice" "$out/cells.spice"
-fi
+. benches/dev/ring_dev_run.sh
+ring_dev_folder "$run" "$out" "$vco"; out=$OUT
 vdd=$(sed -n 's/^\.param vdd=\([0-9.]*\).*/\1/p' "$out/header.spice")
 corner=$(sed -n '1s/^\* \([a-z_]*\).*/\1/p' "$out/header.spice")
 tdef=2e-12; [ "$corner" != ff_cold ] || tdef=1.5e-12
@@ -61,7 +43,7 @@ extra=""
 grep -q "pasco_outbuf" "$out/cells.spice" || extra=".include \"$root/spice/pasco_outbuf.sp\""
 sed -e "s#@HEADER@#$out/header.spice#" -e "s#@NETLIST@#$out/cells.spice#" -e "s#@KIT@#$KIT#" \
     -e "s#@EXTRA@#${extra:-*}#" -e "s#@FRONT@#.include \"$root/benches/lib/pmux_front.sp\"#" \
-    -e "s#@VDDSRC@#$vsrc#" -e "s#@TFST@#${RING_TFST:-40e-9}#g" -e "s#@VCTRL@#DC $vc#" \
+    -e "s#@VDDSRC@#$vsrc#" -e "s#@TFST@#${RING_TFST:-100e-9}#g" -e "s#@VCTRL@#DC $vc#" \
     -e "s#@B0@#$(bit 0)#" -e "s#@B1@#$(bit 1)#" -e "s#@B2@#$(bit 2)#" -e "s#@B3@#$(bit 3)#" \
     -e "s#@IC@#$ic#" -e "s#@PRETRAN@#${alter:-* no alter}#" -e "s#@UIC@#$uic#" -e "s#@SAVE@#${RING_SAVE:-}#g" -e "s#@TSTEP@#$tstep#g" -e "s#@TSTOP@#$tstop#g" \
     benches/dev/ring_start.sp > "$out/ring_start.sp"

@@ -20,7 +20,7 @@ VERILATOR     ?= verilator
 LOGIC_VFLAGS  := -Wall --x-assign unique --x-initial unique -O2 -j 1 \
                  -CFLAGS "-O2 -std=c++17 -I$(abspath $(LOGIC_DIR))"
 LOGIC_REF     := $(LOGIC_DIR)/mash_reference.cpp
-LOGIC_HDRS    := $(LOGIC_DIR)/check.h $(LOGIC_DIR)/mash_reference.h
+LOGIC_HDRS    := $(LOGIC_DIR)/check.h $(LOGIC_DIR)/mash_reference.h $(LOGIC_DIR)/divider_expect.h
 
 LOGIC_TESTS := $(LOGIC_BUILD)/test_mash/test_mash \
                $(LOGIC_BUILD)/test_divctl/test_divctl \

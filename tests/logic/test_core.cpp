@@ -53,6 +53,7 @@
 #include "Vpasco_core.h"
 #include "Vpasco_core___024root.h"
 #include "check.h"
+#include "divider_expect.h"
 #include "mash_reference.h"
 #include "verilated.h"
 
@@ -425,33 +426,14 @@ int main(int argc, char** argv) {
     std::printf("P1: M=10 F=7*2^16 after edge 3: {sel, n}=0x%02x (expected 0x7A)\n", (d.top->sel << 4 | d.top->n));
 
     // ---- P2 ------------------------------------------------------------------------------
-    struct Case {
-        uint32_t m, f;
-    };
-    const Case cases[] = {{9, 7u * 65536u + 39322u}, {11, 5u * 65536u + 12345u}, {12, 3u * 65536u + 32768u},
-                          {13, 7u * 65536u + 65535u}, {14, 0u},  {10, 1u},  {12, 419430u}};
+    using Case = pasco_ref::DividerCase;
+    const auto& cases = pasco_ref::kDividerCases;
     for (const Case& c : cases) {
         const uint32_t fi = c.f >> 16, x = c.f & 0xFFFF;
         const int edges = 70000;
-        std::vector<int> y = pasco_ref::mash_reference(x, edges);
         d.reset(c.m, c.f);
-        int sel = 0, mism = 0;
-        for (int t = 1; t <= edges; ++t) {
-            int n = int(c.m);
-            if (t >= 3) {
-                int yin = t == 3 ? 0 : y[t - 4];
-                int k = 8 * int(c.m) + int(fi) + yin;
-                n = k / 8;
-                sel = (sel + k) % 8;
-            }
-            d.edge();
-            if (d.n() != n || d.sel() != sel) {
-                if (mism < 3)
-                    check(false, "P2 M=%u F=%u edge %d: n=%d sel=%d, expected n=%d sel=%d", c.m, c.f, t, d.n(),
-                          d.sel(), n, sel);
-                ++mism;
-            }
-        }
+        const int mism = pasco_ref::divider_mismatches(
+            "P2", c.m, c.f, edges, [&] { d.edge(); }, [&] { return int(d.n()); }, [&] { return int(d.sel()); });
         check(mism == 0, "P2 M=%u F=%u: %d of %d pairs differ from the reference", c.m, c.f, mism, edges);
         std::printf("P2: M=%2u F=%6u (Fi=%u x=%5u): %d pairs against the reference, mismatches %d\n", c.m, c.f, fi, x,
                     edges, mism);

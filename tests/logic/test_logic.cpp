@@ -34,6 +34,7 @@
 
 #include "Vpasco_logic.h"
 #include "check.h"
+#include "divider_expect.h"
 #include "mash_reference.h"
 #include "verilated.h"
 
@@ -158,33 +159,14 @@ int main(int argc, char** argv) {
     }
 
     // ---- W2 ------------------------------------------------------------------------------
-    struct Case {
-        uint32_t m, f;
-    };
-    const Case cases[] = {{9, 7u * 65536u + 39322u}, {11, 5u * 65536u + 12345u}, {12, 3u * 65536u + 32768u},
-                          {13, 7u * 65536u + 65535u}, {14, 0u},  {10, 1u},  {12, 419430u}};
+    using Case = pasco_ref::DividerCase;
+    const auto& cases = pasco_ref::kDividerCases;
     for (const Case& c : cases) {
         const uint32_t fi = c.f >> 16, x = c.f & 0xFFFF;
         const int edges = 20000;
-        std::vector<int> y = pasco_ref::mash_reference(x, edges);
         const long rel = d.start(c.m, c.f, 6, 9);
-        int sel = 0, mism = 0;
-        for (int t = 1; t <= edges; ++t) {
-            int n = int(c.m);
-            if (t >= 3) {
-                int yin = t == 3 ? 0 : y[t - 4];
-                int k = 8 * int(c.m) + int(fi) + yin;
-                n = k / 8;
-                sel = (sel + k) % 8;
-            }
-            d.fb_edge();
-            if (d.n() != n || d.sel() != sel) {
-                if (mism < 3)
-                    check(false, "W2 M=%u F=%u edge %d: n=%d sel=%d, expected n=%d sel=%d", c.m, c.f, t, d.n(),
-                          d.sel(), n, sel);
-                ++mism;
-            }
-        }
+        const int mism = pasco_ref::divider_mismatches(
+            "W2", c.m, c.f, edges, [&] { d.fb_edge(); }, [&] { return int(d.n()); }, [&] { return int(d.sel()); });
         check(rel == 4 && mism == 0, "W2 M=%u F=%u: released after %ld (4); %d of %d pairs differ", c.m, c.f, rel,
               mism, edges);
         std::printf("W2: M=%2u F=%6u (Fi=%u x=%5u) through the registers: %d pairs against the reference, "

@@ -16,8 +16,13 @@ gives what the others may rely on. Ports are in the order of the block's `.subck
   that trims 0, 6 and 15 share) and sweeps the ring over it (benches/ring.sh). The pump's bench measured
   0.101 to 0.586 V at tt, 0.081 to 0.643 V at ff_cold and 0.133 to 0.506 V at ss_hot at trim 9
   (spice/pasco_cp.sp).
-- Every local net carries `{cwire}` to `vss`. Resistors and capacitors are ideal,
-  `{R*rscale}` and `{C*cscale}`.
+- Every local net carries `{cwire}` to `vss`: each block puts one on every net it has, its
+  ports included, so a net between two blocks carries one from each. Resistors and capacitors
+  are ideal, `{R*rscale}` and `{C*cscale}`.
+- Every FinFET carries its source and drain junctions by one rule, `spice/pasco_junctions.inc`
+  (an unshared diffusion as wide as its fins, nfin x 27 nm, and 34 nm long: area and perimeter
+  from the fin count), which every block file includes; `tests/netlist` holds every netlist to
+  both rules.
 
 ## Polarities
 - Higher `vctrl`, higher frequency (positive oscillator gain).
@@ -45,6 +50,12 @@ start-up: high with `en`, held for at least 128 ns after `en` rises, low in oper
 ## Phases
 `p0..p7` are the ring's eight phases: `p(k)` lags `p(k-1)` by Tvco/8 and `p(k+4)` is the
 complement of `p(k)`, indices modulo 8. Each phase sees the same load.
+The ring starts by itself: its main inverters close one loop of eight inversions, which also
+has a latched state, so a start-up inside `pasco_vco` holds the four pairs apart while `vreg`
+comes up (a timer from `vreg`, about 30 ns at tt) and then lets go; a start from an operating
+point, where that timer is already done, must set a pair apart itself (the loop bench does).
+The ring bench proves the start from a power-up with no initial condition at every corner and
+both temperature ends (`start_ns`).
 
 ## Fractional division by multiphase switching
 Each reference cycle the divider must span `K` eighths of a VCO period, with

@@ -16,7 +16,7 @@ SIGNOFF_JOBS ?= 10
 
 KIT_CELLS := build/kit/asap7sc7p5t_28_L_schematic.sp
 
-.PHONY: all build check test sim kit cxx cxx-test signoff pending clean behavioural-build
+.PHONY: all build check test sim kit cxx cxx-test signoff pending clean
 all: build
 
 -include tests/logic/logic.mk
@@ -50,18 +50,6 @@ test: check
 	rc=0; signoff run signoff/pasco.toml -j $(SIGNOFF_JOBS) || rc=$$?; \
 	echo "== signoff/pending: rows, cells and faults not met or not built yet =="; \
 	cat signoff/pending; exit $$rc
-
-# The development deck's behavioural divider (benches/behavioural/), joined with the logic as
-# one d_cosim model. No signoff bench uses it.
-behavioural-build: build/behavioural/bh_divider_logic.so
-build/behavioural/bh_divider_logic.so: benches/behavioural/bh_divider_logic.v benches/behavioural/bh_pmux.v \
-		benches/behavioural/bh_counter.v benches/behavioural/bh_retime.v $(wildcard rtl/*.sv)
-	rm -rf build/behavioural/bh_divider_logic_obj_dir $@
-	mkdir -p build/behavioural
-	cd build/behavioural && ngspice vlnggen -- -Wno-fatal --top-module bh_divider_logic \
-	  -I$(CURDIR)/benches/behavioural $(abspath $(wildcard rtl/*.sv)) \
-	  $(CURDIR)/benches/behavioural/bh_divider_logic.v > vlnggen.log 2>&1 || { tail -n 30 vlnggen.log; exit 1; }
-	[ -s $@ ]
 
 clean:
 	rm -rf build

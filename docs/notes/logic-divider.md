@@ -64,3 +64,10 @@ this machine with Verilator 5.046, Icarus Verilog 13 and ngspice 45.
   the threshold: with a 1 ps maximum step the edge is late by at most 1 ps.
 - Reset was asynchronous and released without synchronisation; it is now released
   synchronously in each domain (docs/notes/logic-reset-release.md).
+
+## Later
+- The smoke deck `benches/dev/cosim_smoke.*` was removed once the wrapper's ports changed
+  (software's register port in place of the preset pins, the PFD's lock-detector inputs): it
+  drove the earlier 32-bit input vector. The loop bench and the divider bench now run the
+  wrapper through the loop deck's writer (benches/lib/loop_deck.sh), with the same kit
+  buffers at its outputs.

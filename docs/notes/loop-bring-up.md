@@ -50,3 +50,9 @@ What was run, in order, and what it showed. Runs were made in /tmp/pasco_runs/me
 
 So the step-by-step swap with lock kept at each step was not carried out as such; each failure
 that the transistor loop met has its own note.
+
+Later: the behavioural stand-ins of this note (`benches/behavioural/`, with `loop_dev.sh`
+and the Makefile's `behavioural-build`) were removed. Their divider stand-in carried the
+logic itself through the wrapper's earlier preset pins, which the wrapper no longer has, and
+the loop deck's writer no longer writes decks without the logic; no bench had used them since
+the whole transistor loop ran.

@@ -28,14 +28,15 @@
 //            counted once more. WINDOW = 256 resolves 0.4 %, against bands 3 to 6 % apart (tt:
 //            3.2 to 5.7 %, spice/pasco_vco.sp).
 //            The search counts at the hold voltage, the middle of the control window, but the
-//            loop may still lock on code 15 below it (or on code 0 above it): over 0.15 to
-//            0.50 V band 15 reaches 11 to 14 % below its frequency at the hold level and band
-//            0 7 to 9 % above it, at the three corners (spice/pasco_vco.sp's figures, as the
-//            corners' parameter files tests/cases/model/corner_*.txt hold them; at tt with the
-//            junctions, 12.5 % below and 7.8 % above, bench vco). So code 15
-//            counted fast by no more than REACH edges (20 of 256: 7.8 %), or code 0 slow by no
-//            more, is taken and the loop closed on it; the lock wait then tells whether it
-//            reached (FAIL at its timeout if not).
+//            loop may still lock on code 15 below it (or on code 0 above it). Over the pump's
+//            own window band 15 reaches 16.5 % below its frequency at the hold level at tt,
+//            14 % at ss_hot and 18 % at ff_cold (the model bench's ring tables, bench model at
+//            each corner, with the junctions: band 15 at the hold level and at the window's
+//            low end); at ff_cold (-40 C) N_F = 9.95 (2.4875 GHz) counts code 15 15.7 % fast.
+//            So code 15 counted fast by no more than REACH edges (48 of 256: 18.75 %, above
+//            the largest of those reaches), or code 0 slow by no more, is taken and the loop
+//            closed on it; the lock wait then tells whether it reached (FAIL at its timeout if
+//            not).
 //            A search that cannot succeed: code 15 fast by more than REACH edges, or code 0 slow
 //            by more (a dead ring counts no edges: slow); the search then ends in FAIL after
 //            its five counts, 5 * (SETTLE + WINDOW + 1) + 2 cycles at most. A target just
@@ -85,7 +86,7 @@ module pasco_seq #(
     parameter int LOCK_TIMEOUT = 2500,
     parameter int RELOCK_WAIT  = 2048,
     parameter int FST_CYCLES   = 36,
-    parameter int REACH        = 20
+    parameter int REACH        = 48
 ) (
     input  logic        clk,
     input  logic        rst_n,

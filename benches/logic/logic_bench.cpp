@@ -67,8 +67,9 @@
 //   badwrite_tt_mode  fractional at N_F 9.96, then CTRL spread (the bottom below 9.95): refused
 //                   (err_nf), the mode reads fractional, the frequency flat (100-cycle means
 //                   within 50 ppm of each other over 40 us).
-//   calfail_C_slow, calfail_C_fast  the ring's every table point times 0.5 (N_F 14: the
-//                   target above every band) and times 2 (N_F 9.95: below every band):
+//   calfail_C_slow, calfail_C_fast  the ring's every table point times 0.4 (N_F 14: the
+//                   target above every band) and times 2 (N_F 9.95: below every band), the end
+//                   band at the hold voltage beyond the search's reach (REACH, 48 edges):
 //                   cal_fail within 1 + LDO_WAIT + 5 (SETTLE + WINDOW + 1) + 2 = 2618 reference
 //                   cycles of the release, the state FAIL, then held 20 us: band 0 (slow) or 15
 //                   (fast), ldo_en high, vc_hold high with vctrl at the hold voltage within 1 mV,
@@ -230,6 +231,7 @@ struct Expect {
 
 constexpr double kTref = 4e-9;
 constexpr int kCalFailBound = 1 + 1250 + 5 * (16 + 256 + 1) + 2;  // pasco_seq's bound
+constexpr int kReach = 48;                                         // pasco_seq's REACH
 
 enum SeqState { S_IDLE = 0, S_LDO, S_SET, S_SETTLE, S_COUNT, S_TRIM, S_CLOSE, S_LOCKWAIT, S_RUN, S_RELOCK, S_FAIL, S_PRESET };
 
@@ -742,7 +744,11 @@ Result case_badwrite_mode(const Ctx& c) {
 Result case_calfail(const Ctx& c, const std::string& corner, bool slow) {
     Result r;
     ParamFile p = c.corner.at(corner);
-    const double k = slow ? 0.5 : 2.0;
+    // 0.4 and 2: the end band at the hold voltage beyond the search's reach (pasco_seq's REACH,
+    // 48 edges of 256) at every corner, so the search itself must fail. (At 0.5, the factor
+    // while REACH was 20 edges, band 0 at ff_cold counted 17 % slow, within today's REACH: a
+    // target just beyond the band's reach, which fails at the lock wait's timeout instead.)
+    const double k = slow ? 0.4 : 2.0;
     const char* pts[] = {"0p15", "0p25", "0p325", "0p4", "0p5"};
     for (int b = 0; b < 16; ++b)
         for (const char* v : pts) {
@@ -759,6 +765,11 @@ Result case_calfail(const Ctx& c, const std::string& corner, bool slow) {
         bool outside = true;
         for (int b = 0; b < 16; ++b) outside &= !band_reaches(p, b, nf);
         r.need(outside, "the target outside every band (the case's premise)");
+        const double fe = vco.freq(slow ? 0 : 15, p.get("cp_vchold_v"), ldo.nominal()), target = nf * 250e6;
+        const double edges = 256.0 * fe / target;
+        r.need(slow ? edges < 256 - kReach : edges > 256 + kReach,
+               fmt("the end band at the hold voltage beyond the search's reach (%.1f edges of 256, reach %d; the case's premise)",
+                   edges, kReach));
     }
     Sim sim(p, Mode::Fractional, m, f, 327);
     sim.run_until_us(32.0);

@@ -38,10 +38,10 @@
 //      cycle up to the close, and band never off OVR's; after the close vc_hold follows the
 //      sequencer again (the lock timeout's FAIL raises it). A restart without preset is a cold
 //      start (the LDO's wait), fst still low, and its close holds div_rstb low for 8 cycles. With the strap low Q1 to Q10 hold as before.
-//  Q10. The end bands' reach (REACH = 20 edges of 256): band 15 counted 4 % fast at the hold
-//      voltage is taken and the loop closed on it (it can still reach the target lower in the
-//      window), 12 % fast ends in FAIL within the search's bound; band 0 4 % slow is taken,
-//      12 % slow ends in FAIL.
+//  Q10. The end bands' reach (REACH = 48 edges of 256, 18.75 %): band 15 counted 16 % fast at
+//      the hold voltage is taken and the loop closed on it (it can still reach the target lower
+//      in the window), 24 % fast ends in FAIL within the search's bound; band 0 16 % slow is
+//      taken, 24 % slow ends in FAIL.
 #include <cmath>
 #include <cstdint>
 #include <cstdio>
@@ -276,8 +276,8 @@ int main(int argc, char** argv) {
     // ---- Q10 --------------------------------------------------------------------------------
     {
         struct R { const char* what; double f0; int band; bool fail; };
-        const R rs[] = {{"band 15, 4 % fast", 1.9 * 3.2e9 * 1.04, 15, false}, {"band 15, 12 % fast", 1.9 * 3.2e9 * 1.12, 15, true},
-                        {"band 0, 4 % slow", 3.2e9 * 0.96, 0, false}, {"band 0, 12 % slow", 3.2e9 * 0.88, 0, true}};
+        const R rs[] = {{"band 15, 16 % fast", 1.9 * 3.2e9 * 1.16, 15, false}, {"band 15, 24 % fast", 1.9 * 3.2e9 * 1.24, 15, true},
+                        {"band 0, 16 % slow", 3.2e9 * 0.84, 0, false}, {"band 0, 24 % slow", 3.2e9 * 0.76, 0, true}};
         for (const R& q : rs) {
             d.reset();
             d.p.f0 = q.f0;

@@ -3,8 +3,10 @@
 //   the loop locks (the logic's lock) within the specification's 20 us, with cal_fail low;
 //   the band chosen holds N_F x 250 MHz inside its span over the control window at 0.15 to
 //   0.50 V; the mean frequency over the last 2000 reference cycles of 30 us is within 10 ppm;
-//   a ring 40 % slow in every band (no band reaches 3.2 GHz): the search cannot succeed,
-//   cal_fail is high, the logic never locks and the program exits with status 1.
+//   a ring 40 % slow in every band (no band reaches 3.2 GHz): band 0 at the hold voltage
+//   counts within the search's reach (pasco_seq's REACH, 48 edges of 256), so the loop is
+//   closed on it and the lock wait's timeout ends in FAIL (about 20.5 us after the release):
+//   over 25 us cal_fail is high, the logic never locks and the program exits with status 1.
 #include "model_test.h"
 #include "ring_vco.h"
 
@@ -36,7 +38,7 @@ int main(int argc, char** argv) {
             slow += line + "\n";
         }
         mt::write_text(a.scratch + "/slow.txt", slow);
-        mt::Result f = mt::run(a, "'" + a.scratch + "/slow.txt' '" + a.scratch + "/cold.scn' t_end_us=20 window_cycles=100", "slow");
+        mt::Result f = mt::run(a, "'" + a.scratch + "/slow.txt' '" + a.scratch + "/cold.scn' t_end_us=25 window_cycles=100", "slow");
         CHECK(f.status == 1);
         CHECK(f.fig("cal_fail") == 1);
         CHECK(f.fig("lock") == 0);

@@ -212,10 +212,11 @@ From the ref domain's release (and after CMD's restart):
    `vc_hold` high and the divider running; per trial `SETTLE` = 16 cycles, then `fb`'s edges
    over `WINDOW` = 256 reference cycles: more than 256 means the ring runs faster than
    `N_F * f_ref` at mid-window and the bit stays set. Then the chosen code is counted once
-   more. The count is at the hold voltage, the window's middle; over 0.15 to 0.50 V band 15
-   reaches 11 to 14 % below its frequency there and band 0 7 to 9 % above it at the three
-   corners (spice/pasco_vco.sp): so code 15 counted fast by up to `REACH` =
-   20 edges (7.8 %), or code 0 slow by up to 20, is taken and the loop closed on it (the lock
+   more. The count is at the hold voltage, the window's middle; over the pump's own window
+   band 15 reaches 16.5 % below its frequency there at tt, 14 % at ss_hot and 18 % at
+   ff_cold (the model bench's ring tables), and N_F = 9.95 counts code 15 15.7 % fast at
+   ff_cold (-40 C): so code 15 counted fast by up to `REACH` = 48 edges (18.75 %), or code 0
+   slow by up to 48, is taken and the loop closed on it (the lock
    wait tells whether it reached). If code 15 runs faster than that, or code 0 slower (a dead
    ring counts nothing), the search ends in FAIL, 2616 cycles after the release at most; a
    target just beyond the end band's reach ends in FAIL at the lock wait's timeout.

@@ -12,7 +12,7 @@ from an earlier ring whose band 15 reached 11 to 14 % below its hold-level frequ
 0.15 to 0.50 V. The re-banded ring (band unit 31 fins, chosen for the range rows with the
 junctions) runs band 15 at ff_cold (-40 C) at 2.877 GHz at the hold level and 2.476 GHz at
 0.15 V (the model bench's ring table): 2.4875 GHz counts 15.7 % fast, beyond REACH, although
-the loop reaches it at about 0.155 V, inside the pump's window there (0.080 to 0.646 V).
+the loop reaches it at about 0.157 V, inside the pump's window there (0.080 to 0.646 V).
 Over the pump's own window band 15 reaches 16.5 % below its hold-level frequency at tt, 14 %
 at ss_hot and 18 % at ff_cold.
 
@@ -28,7 +28,7 @@ mode=... `, the bench's own scenario lines). Tests moved with it: the sequencer'
 so that band 0 at the hold level stays beyond the reach: a premise the case now checks), and
 the model's slow-ring test (25 us, the timeout's FAIL).
 
-**Left.** At ff_cold the lowest ratio locks 5 mV above, and its spread's bottom about 10 mV
-below, the 0.15 V of the architecture's control window, inside the pump's window at that
-corner. A ring whose bands reach lower at ff_cold (a larger band unit: band 0 does not move,
-band 15 does) would centre it; that re-banding was not done.
+**Left.** At ff_cold the lowest ratio (and the spread's bottom, the same 2.4875 GHz) runs
+band 15 at about 0.157 V, 7 mV above the 0.15 V end of the architecture's control window,
+where the ring's gain is lowest. A ring whose bands reach lower at ff_cold (a larger band unit:
+band 0 does not move, band 15 does) would centre it; that re-banding was not done.

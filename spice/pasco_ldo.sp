@@ -25,24 +25,29 @@
 * Bleeder: Nbl, a 20-fin vbn mirror (50 uA), a minimum load on vreg.
 * Devices: 11 FinFETs.
 *
-* Measured by the bench ldo (a power-up as in the loop's: vdd ramped from 0 in 1 ns, en following
-* it through 1 kohm, the bias's fast start held until 128 ns, the bias loaded by the pump; the
-* ring pasco_vco running as the load at band 8 and vctrl 0.325 V; AC with the ring as its mean
-* resistance and the bias's fast start off), with the bias's reference filter of 12 Mohm and
-* 0.25 pF (spice/pasco_bias.sp):
-*   signoff sim signoff/pasco.toml ldo --corner tt
-* vreg_v = 0.5509 (vref 0.5496), iring_ma = 0.458, fring_ghz = 2.927, start_ns = 46.7 (en to
-* vreg within 2 %: the bias core's settling under the pump's load, docs/notes/ldo-start-power-up.md),
-* start_peak_v = 0.5509, psrr_1mhz_db = -35.8, psrr_10mhz_db = -46.7, psrr_25mhz_db = -49.9,
-* psrr_100mhz_db = -52.9 (AC, bias included), psrr_100mhz_ring_db = -52.5 (transient, ring
-* running), psrr_worst_db = -10.6 (below the bias filter's 53 kHz), load_reg_mv_per_ma = 4.3,
-* loop_dc_db = 43.9, ugb_mhz = 80.6, pm_deg = 81.2.
-* ss_hot (0.665 V, 125 C; --corner ss_hot): vreg_v = 0.5442 (vref 0.5390), start_ns = 65.8,
-* psrr -30.0 / -33.3 / -37.4 / -46.7 dB at 1 / 10 / 25 / 100 MHz, psrr_worst_db = -7.1,
-* load_reg_mv_per_ma = 15.1, loop_dc_db = 32.3, ugb_mhz = 30.0, pm_deg = 80.9.
-* ff_cold (0.735 V, -40 C; --corner ff_cold, start-up deck at 2 ps): vreg_v = 0.5508 (vref
-*   0.5504), start_ns = 29.0, psrr -34.1 / -50.0 / -46.2 / -43.6 dB, iring_ma = 0.617,
-*   load_reg_mv_per_ma = 1.75, loop_dc_db = 49.7, ugb_mhz = 186, pm_deg = 80.2.
+* Measured by the bench ldo (transistors, every FinFET with its junctions and every net with its
+* wire load: a power-up as in the loop's, vdd ramped from 0 in 1 ns, en following it through
+* 1 kohm, the bias's fast start held until 128 ns, the bias loaded by the pump; the ring
+* pasco_vco running as the load at band 8 and vctrl 0.325 V, with no initial condition; AC with
+* the ring as its mean resistance and the bias's fast start off; .noise at the bias point), with
+* the bias's reference filter of 120 kohm and 25 pF (spice/pasco_bias.sp):
+*   signoff sim signoff/pasco.toml ldo --corner tt      (and --corner ss_hot, --corner ff_cold)
+*                                             tt        ss_hot      ff_cold
+*   vreg_v (V)                               0.5512     0.5454      0.5500
+*   start_ns (en to vreg within 2 %)          58.7       82.3        38.9
+*   psrr at 1 / 10 / 25 / 100 MHz (dB)  -35.2/-42.8/  -29.4/-32.2/  -34.0/-64.1/
+*     (AC, bias included)                 -45.2/-48.8  -36.1/-45.3  -54.2/-48.9
+*   psrr_100mhz_ring_db (transient, ring)    -48.6      -45.3       -49.0
+*   psrr_worst_db (below the bias's 53 kHz)  -10.5       -6.8       -12.0
+*   load_reg_mv_per_ma                        4.34      15.4         1.74
+*   loop_dc_db / ugb_mhz / pm_deg        43.8/82.6/80.7 32.0/30.4/80.8 49.7/192/79.2
+*   iring_ma, fring_ghz (band 8, 0.325 V)  0.462, 3.10  0.353, 2.53  0.619, 3.67
+*   vreg noise (nV/rtHz) at 10 k / 100 k /   284.6/52.4/  264.3/40.7/  240.6/60.8/
+*     500 k / 1 M / 10 MHz                   9.88/6.40/4.97 10.7/8.55/7.54 11.9/6.51/3.67
+*   vreg noise, 10 kHz to 125 MHz (uV rms)    61.9       58.8        56.8
+*   vreg noise through a 4 MHz low-pass (uV)  42.6       39.5        40.9
+* The noise is .noise of the LDO and the bias (every device's noise model as the kit gives it) at
+* the bias point, an estimate from device noise; vref's own noise is in spice/pasco_bias.sp.
 * The other temperature ends (ss_hot at -40 C, ff_cold at 125 C) were run with an earlier cut of
 * the bias (8 Mohm filter with a start-up bypass) only: psrr -33.5 / -53.2 / -46.7 / -49.9 dB and
 * -25.1 / -39.8 / -42.2 / -46.7 dB, pm_deg 81.9 and 81.6; not run again since.

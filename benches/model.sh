@@ -158,6 +158,8 @@ if has op; then
       || { echo "model: a step toward the operating point failed (op/model_op.log)" >&2; exit 5; }
     grep -q '^pasco_op_done = 1' model_op.log || { echo "model: no operating point (op/model_op.log)" >&2; exit 6; }
     need_file model_op.ic "the operating point's node file"
+    # the ring's pair q0/q4 set apart: the kvreg and divider decks start from this operating
+    # point, where the ring's own start-up has ended (spice/pasco_vco.sp), so they must
     q0=$(awk -v v="$VDD" 'BEGIN { printf "%.4g", 0.8 * v }')
     sed -e '/^\*/d' -e "s/^\.ic v(xvco\.q0) = .*/.ic v(xvco.q0) = $q0/" \
         -e 's/^\.ic v(xvco\.q4) = .*/.ic v(xvco.q4) = 0/' model_op.ic > model_ic.inc

@@ -13,7 +13,9 @@
 * phase k's edge (k = sel).
 * The analysis starts (uic) from the operating point of the supply chain and the ring (the
 * model bench's op deck, benches/divider_op.sp; q0 high, q4 low, released at t = 0); every
-* divider node starts at 0 V.
+* divider node starts at 0 V. That pair is set apart because this deck starts from an operating
+* point, where the ring's own start-up (spice/pasco_vco.sp) has ended: a start from there must
+* set a pair apart itself. The ring bench proves the start from a power-up.
 * benches/model.sh fills in the fields marked with at-signs.
 .include "@HEADER@"
 .include "@NETLIST@"

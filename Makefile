@@ -8,11 +8,12 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 NPROC ?= $(shell nproc 2>/dev/null || echo 2)
-# The sign-off's benches run all at once: three loop runs (75 to 80 minutes each in CI) and six ring
-# sweeps (about 40). With one job a core (8) one loop run waited for a ring sweep to end, so
-# CI's wall time would have been the sweep's plus the loop's; ten jobs on eight cores start every
-# run at once, one thread each.
-SIGNOFF_JOBS ?= 10
+# The sign-off's benches run all at once: three loop runs (75 to 83 minutes of one core each),
+# three model runs (37 to 54) and six ring sweeps (10 to 15). With ten jobs, the loop runs at
+# ss_hot and ff_cold waited about 20 minutes for ring sweeps to end, and CI's wall time was the
+# sweeps' and the loop's; twelve jobs, one a run, start every run at once on the eight cores,
+# one thread each, so that the loops, the longest path, start first.
+SIGNOFF_JOBS ?= 12
 
 KIT_CELLS := build/kit/asap7sc7p5t_28_L_schematic.sp
 

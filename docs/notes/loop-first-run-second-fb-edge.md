@@ -46,3 +46,10 @@ time. Not fixed: `lock_corners` stays pending at ff_cold. Left to try: the mux's
 without the reference (a first run that goes past it), and a look at which device's model
 diverges at ff_cold, -40 C (the kit's BSIM-CMG has no Newton limiting: known-here, "What a
 transistor loop run costs").
+
+Later: the loop bench no longer has a first run (the logic releases the divider on a reference
+edge and the main run starts from the operating point), and every FinFET has its junctions.
+On that deck the ff_cold run went through at the 5 ps step: 62.0 ppm over the 100 measured
+cycles (`signoff sim signoff/pasco.toml loop --corner tt,ss_hot,ff_cold -j 3`, with the phase
+mux's cut before its pointer's compare moved to Gray code; the ss_hot run of the same command
+read 4538 ppm, the pointer's timing failure of docs/notes/pmux-pointer-timing.md).

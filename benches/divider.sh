@@ -9,27 +9,36 @@
 # pasco_ldo, pasco_vco) are taken from the cell netlist when it holds them and else included
 # from spice/ (the script says so on stderr).
 # The ring runs at a fixed band and vctrl, by corner where it runs at about 3.5 GHz (the
-# specification's frequency for the phase-spacing row): tt band 4 at 0.29 V, ss_hot band 1 at
-# 0.38 V, ff_cold band 7 at 0.31 V, estimates from the presets' 3.2 GHz points; DIVIDER_BAND and
+# specification's frequency for the phase-spacing row): tt band 5 at 0.325 V, ss_hot band 1 at
+# 0.39 V, ff_cold band 10 at 0.37 V (the vco bench's points, below); DIVIDER_BAND and
 # DIVIDER_VCTRL override them. Four cases, each an ngspice run of its own (one d_cosim a
 # process), at most DIVIDER_JOBS at once (default: all). In a, b and c the fraction is an exact
 # number of eighths, so that the MASH's output is 0 and K = 8*M + Fi is constant (F = Fi * 65536;
-# with x = 0 the MASH, seeded at 1, first gives a nonzero output at its 362nd edge, far past
-# these runs); in d the MASH acts:
+# a and b in fractional mode, where with x = 0 the MASH, seeded at 1, first gives a nonzero
+# output at its 362nd edge, far past these runs; c in integer mode); in d the MASH acts:
 #   a  M = 12, Fi = 3  (K =  99, 12.375 VCO periods a division, 3 steps a division)
 #   b  M = 10, Fi = 7  (K =  87, 10.875, 7 steps in 10 periods: the most steps a division
 #      inside the specification's N_F of 9.95 to 14, which the logic holds N_F to)
-#   c  M = 14, Fi = 0  (K = 112, integer)
+#   c  M = 14, F = 0  (K = 112), in integer mode (CTRL's mode 0: the MASH cleared and held)
 #   d  M = 12, F = 3 * 65536 + x, x = DIVIDER_XFINE (23130): K_t = 99 + y_t, y_t the MASH's
 #      output (-3..+4), so each division steps 0 to 7 eighths
-# The logic runs its preset start (M and F on its preset pins). Its fb domain leaves reset
-# on the second fb edge after rstb rises, so the divisions up to the fourth fb edge are by M
-# (sel 0); the window below starts after them.
-# Each run: reset released at 3 ns, then 21 divisions' worth of time at a bound of 0.40 ns a
-# VCO period. Measured on the last DIVIDER_NMEAS (16) fb periods: their mean against the mean
-# VCO period on p0 (through vreg/2) over the same span. The pointer's position repeats every
-# 8 divisions, so over a multiple of 8 the ring's phase-spacing errors cancel from the mean
-# (a single division is longer or shorter by the spacing errors of the eighths it steps over).
+# The logic runs as in a chip, through its d_cosim wrapper (rtl/pasco_logic.sv) and the loop
+# deck's boundary (benches/lib/loop_deck.sh writes the logic's lines of both decks): the
+# reference (250 MHz, through 100 ohm into a kit buffer) clocks its ref domain, software writes
+# its registers on reference edges 3 to 7 (OVR with the bench's band and trim 4, OVR's reset
+# value: no pump here; F_LO; WORD_HI, which commits {M, F}; CTRL with the case's mode, preset
+# and trim override; CMD's restart), the op_start strap holds the operating point's levels,
+# and the sequencer releases the counter through div_rstb and its kit buffer on the
+# reference's edge 11 (41 ns; TREL). The bench checks that rstb rose within 0.5 ns after that
+# edge. The fb domain leaves its reset two fb edges after the release, so the divisions up to
+# the fourth fb edge are by M (sel 0); the window below starts after them.
+# Each run: to the release, then DIVIDER_NDIV (21) divisions' worth of time at a bound of
+# DIVIDER_TBOUND (0.32 ns) a VCO period (the ring runs at about 0.286 ns; 19 fb periods after
+# the release are needed, and a slower ring fails on that count). Measured on the last
+# DIVIDER_NMEAS (16) fb periods: their mean against the mean VCO period on p0 (through vreg/2)
+# over the same span. The pointer's position repeats every 8 divisions, so over a multiple of
+# 8 the ring's phase-spacing errors cancel from the mean (a single division is longer or
+# shorter by the spacing errors of the eighths it steps over).
 # Figures, one `name = number` line each:
 #   ratio_err_ppm_a, _b, _c   (mean fb period / mean Tvco) / (K/8) - 1, in ppm
 #   ratio_err_ppm_d  the window's summed fb periods against its summed K_t / 8 VCO periods
@@ -45,24 +54,29 @@
 #                 spacing_resid_rms_ps_a/_b the rms residual of the fit (the ring's drift)
 #   ck_min_high_ps, ck_min_low_ps   the shortest high and low pulses of ck (at vdd/2) from the
 #                 reset's release to the end, over the runs (a glitch shows as a short pulse)
+#   release_ns_a.._d  the time at which the counter's rstb rose (the logic's div_rstb)
+#   run_minutes_a.._d  the wall minutes of each case's ngspice run
 #   clkout_rise_ps  the slowest 20-80 % rise of clkout (50 fF) in the measured windows
 #   tvco_ps_a.._d  the mean VCO period in each window; vreg_v the mean vreg of run a
 #   fb_spread_ps_a, _b, _c  the largest minus the smallest fb period in the window (the ring's
 #                 phase-spacing errors, summed over the eighths that a division steps over)
-# The script stops with a non-zero exit when ngspice fails, a measure fails, an analysis ends
-# short, or a window holds too few edges.
+# The script stops with a non-zero exit when ngspice fails (benches/lib/spice.sh's spice_run: also
+# on d_cosim vectors that do not match the logic's ports), a measure fails, an analysis ends
+# short, rstb does not rise on the reference's edge 11, or a window holds too few edges.
 set -euo pipefail
 . benches/lib/spice.sh
 need_signoff_env
 ROOT=$(pwd)
+# the logic's boundary (reference, reset, strap, register writes, bridges): the loop deck's
+. benches/lib/loop_deck.sh
 need_kit_cells
 MEAS="$ROOT/build/cmake/measure/pasco_measure"
 [ -x "$MEAS" ] || { echo "divider: $MEAS is missing (make build)" >&2; exit 3; }
-COSIM="$ROOT/build/cosim/pasco_logic.so"
+COSIM_LIB="$ROOT/build/cosim/pasco_logic.so"
 MASHSEQ="$ROOT/build/logic/mash_sequence"
 [ -x "$MASHSEQ" ] || { echo "divider: $MASHSEQ is missing (make build)" >&2; exit 3; }
 XFINE=${DIVIDER_XFINE:-23130}
-need_file "$COSIM" "the logic's d_cosim library (make build)"
+need_file "$COSIM_LIB" "the logic's d_cosim library (make build)"
 VDD=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
 # Band and vctrl where the ring runs at about 3.5 GHz at each corner (the specification's
 # frequency for the spacing row), from the vco bench's points (`signoff sim signoff/pasco.toml
@@ -80,13 +94,18 @@ esac
 BAND=${DIVIDER_BAND:-$BAND0}
 VCTRL=${DIVIDER_VCTRL:-$VCTRL0}
 CASES=${DIVIDER_CASES:-a b c d}
-# Every case at once by default: a case takes 11 to 16 minutes of one core, and signoff stops a
-# bench after 30 (docs/notes/divider-bench-runs.md); DIVIDER_JOBS bounds the runs at once, and
-# with DIVIDER_CASES a subset of the cases runs.
+# Every case at once by default: signoff stops a bench after 40 minutes (signoff/pasco.toml), and
+# a case, 114 to 135 simulated ns (the release at 41 ns, then 21 divisions at the bound), costs
+# about 10 wall minutes of one core for 53 ns at tt on a busy machine (docs/notes/divider-bench-runs.md);
+# DIVIDER_JOBS bounds the runs at once, and with DIVIDER_CASES a subset of the cases runs (two at
+# a time where only two cores may be used).
 JOBS=${DIVIDER_JOBS:-$(wc -w <<< "$CASES")}
 TSTEP=${DIVIDER_TSTEP:-$TSTEP0}
 NMEAS=${DIVIDER_NMEAS:-16}
-TRST=3e-9
+NDIV=${DIVIDER_NDIV:-21}
+TBOUND=${DIVIDER_TBOUND:-0.32e-9}
+# the counter's release: the logic's div_rstb on the reference's edge LOOP_REL_EDGE
+TRST=$(loop_ref_edge "$LOOP_REL_EDGE")
 
 # The ring's cells: from signoff's cell netlist when the bench lists them, else from spice/.
 RINGCELLS=""
@@ -132,26 +151,43 @@ sed -e '/^\*/d' -e "s/^\.ic v(xvco\.q0) = .*/.ic v(xvco.q0) = $q0/" \
 grep -q "xvco\.q0) = $q0" divider_ic.inc || { echo "divider: no ring node q0 in divider_op.ic" >&2; exit 6; }
 
 # ---- deck 2: one run a case, in parallel
-# M, Fi and the fine fraction x (F = Fi * 65536 + x); case d's MASH output varies
-declare -A MC=( [a]="12 3 0" [b]="10 7 0" [c]="14 0 0" [d]="12 3 $XFINE" )
+# the logic and its boundary for one case (M, F, LOOP_MODE, BAND and TRIM set): the loop deck's
+# reference, reset, strap, register writes and d_cosim instance (the PFD's up and dn held low at
+# node lowl), and the outputs that this deck's blocks take (n, sel, div_rstb), each through a
+# dac_bridge into its kit buffer over the route estimate, as in the loop deck
+logic_lines() {
+  local b a p k bits="" nodes=""
+  logic_ref_lines "$(logic_ref_pulse)"
+  logic_in_lines lowl lowl
+  echo ".model pasco_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=2e-11 t_fall=2e-11)"
+  while read -r b a p k; do
+    case "$p" in n[0-3]|sel[0-2]|rstb) ;; *) continue ;; esac
+    echo "$b $a vdd 0 $p BUFx2_ASAP7_75t_L"
+    echo "Cr_$p $p 0 {croute}"
+    bits+=" do$k"; nodes+=" $a"
+  done < <(logic_outs)
+  [ "$(wc -w <<< "$nodes")" = 8 ] || { echo "divider: the logic's n, sel and div_rstb were not all found" >&2; exit 3; }
+  echo "Adac [$bits ] [$nodes ] pasco_dac"
+}
+# M, Fi, the fine fraction x (F = Fi * 65536 + x) and CTRL's mode; case d's MASH output varies
+declare -A MC=( [a]="12 3 0 1" [b]="10 7 0 1" [c]="14 0 0 0" [d]="12 3 $XFINE 1" )
+TRIM=4   # OVR's trim, its reset value: no pump in this deck
 pids=()
 for cs in $CASES; do
   [ -n "${MC[$cs]:-}" ] || { echo "divider: no case '$cs'" >&2; exit 3; }
-  read -r m fi x <<< "${MC[$cs]}"
+  read -r m fi x mode <<< "${MC[$cs]}"
   f=$(( fi * 65536 + x ))
   k=$(( 8 * m + fi ))
   [ "$x" = 0 ] || k=$(( k + 4 ))  # the time bound takes the longest division, y = +4
-  tstop=$(awk -v t="$TRST" -v k="$k" 'BEGIN { printf "%.6e", t + 21 * k / 8 * 0.40e-9 }')
-  src=""
-  for i in 0 1 2 3; do src+="Vm$i m$i 0 {$(( (m >> i) & 1 ))*vdd}\\n"; done
-  for i in $(seq 0 18); do src+="Vf$i f$i 0 {$(( (f >> i) & 1 ))*vdd}\\n"; done
-  fill divider_case.sp "divider_$cs.sp" "${common[@]}" COSIM="$COSIM" IC="$SIGNOFF_DIR/divider_ic.inc" \
-       TRST="$TRST" TRST2="$(awk -v t="$TRST" 'BEGIN{printf "%.6e", t + 20e-12}')" MFSRC="$src" \
-       TSTEP="$TSTEP" TSTOP="$tstop" CASE="$cs"
+  tstop=$(awk -v t="$TRST" -v k="$k" -v nd="$NDIV" -v b="$TBOUND" 'BEGIN { printf "%.6e", t + nd * k / 8 * b }')
+  lines=$(M=$m F=$f LOOP_MODE=$mode logic_lines)
+  fill divider_case.sp "divider_$cs.sp" "${common[@]}" IC="$SIGNOFF_DIR/divider_ic.inc" \
+       LOGIC="$lines" TSTEP="$TSTEP" TSTOP="$tstop" CASE="$cs"
   echo "$cs $m $fi $k $tstop $x" >> divider_cases.txt
   # at most JOBS runs at once
   while [ "$(jobs -rp | wc -l)" -ge "$JOBS" ]; do wait -n || { echo "divider: a case's run failed" >&2; wait; exit 4; }; done
-  ( spice_run "divider_$cs.sp" "divider_$cs.log" "$tstop" ) &
+  ( t0=$(date +%s); spice_run "divider_$cs.sp" "divider_$cs.log" "$tstop"
+    echo $(( $(date +%s) - t0 )) > "divider_$cs.wall" ) &
 done
 rc=0
 while [ "$(jobs -rp | wc -l)" -gt 0 ]; do wait -n || rc=$?; done
@@ -160,10 +196,20 @@ wait || rc=$?
 
 # ---- figures
 half=$(awk -v v="$VDD" 'BEGIN { printf "%.5g", v / 2 }')
-minhi=""; minlo=""; rise=""
+minhi=""; minlo=""; rise=""; failed=""
 while read -r cs m fi k tstop x; do
   dat="divider_$cs.dat"
   need_file "$dat" "the waveform of case $cs"
+  # the counter's release: rstb (the logic's div_rstb through its kit buffer) within 0.5 ns
+  # after the reference's edge LOOP_REL_EDGE, and low before it
+  rel=$("$MEAS" first "$dat" --col 'v(rstb)' --level "$half" --from 0 --tstop "$tstop" | sed -n 's/^first_edge_s = //p')
+  [ -n "$rel" ] || { echo "divider: case $cs: rstb never rose (the logic did not release the counter)" >&2; exit 8; }
+  awk -v r="$rel" -v t="$TRST" 'BEGIN { exit !(r > t && r < t + 0.5e-9) }' \
+    || { echo "divider: case $cs: rstb rose at $rel s, not within 0.5 ns after the reference's edge $LOOP_REL_EDGE ($TRST s)" >&2; exit 8; }
+  awk -v r="$rel" -v cs="$cs" 'BEGIN { printf "release_ns_%s = %.4f\n", cs, r * 1e9 }'
+  wall=$(cat "divider_$cs.wall" 2> /dev/null || true)
+  [ -n "$wall" ] || { echo "divider: no wall time for case $cs" >&2; exit 8; }
+  awk -v w="$wall" -v cs="$cs" 'BEGIN { printf "run_minutes_%s = %.1f\n", cs, w / 60 }'
   vreg=$(awk 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(vreg)") c = i; next }
               { s += $c; n++ } END { if (n) printf "%.5g", s / n }' "$dat")
   [ -n "$vreg" ] || { echo "divider: no vreg in $dat" >&2; exit 7; }
@@ -226,9 +272,12 @@ while read -r cs m fi k tstop x; do
   # (3 eighths a division in case a, 7 in case b: over the window's 16 divisions every phase
   # carries ck for 2 divisions or more)
   if [ "$x" = 0 ] && { [ "$fi" = 3 ] || [ "$fi" = 7 ]; }; then
-    sp=$("$MEAS" spacing "$dat" --col 'v(ck)' --level "$half" --hyst 0.05 --ref 'v(p0)' --ref-level "$lvl" \
-         --ref-hyst 0.05 --from "$ta" --to "$tb" --min-per-phase 8 --tstop "$tstop") \
-      || { echo "divider: no phase spacing in case $cs" >&2; exit 8; }
+    # a spacing that cannot be measured (a gap of ck's that is not 8 or 9 eighths) fails the
+    # bench at its end, after the other figures
+    if ! sp=$("$MEAS" spacing "$dat" --col 'v(ck)' --level "$half" --hyst 0.05 --ref 'v(p0)' --ref-level "$lvl" \
+         --ref-hyst 0.05 --from "$ta" --to "$tb" --min-per-phase 8 --tstop "$tstop"); then
+      echo "divider: no phase spacing in case $cs" >&2; failed+=" spacing_$cs"; sp=""
+    fi
     echo "$sp" | sed -n -e "s/^spacing_sys_rms_ps = /spacing_sys_rms_ps_$cs = /p" \
       -e "s/^spacing_step_max_ps = /spacing_step_max_ps_$cs = /p" -e "s/^resid_rms_ps = /spacing_resid_rms_ps_$cs = /p"
     echo "$sp" | sed -n "s/^step_err_ps_\([0-7]\) = /spacing_step_err_ps_${cs}_\1 = /p"
@@ -256,3 +305,4 @@ done < divider_cases.txt
 echo "ck_min_high_ps = $minhi"
 echo "ck_min_low_ps = $minlo"
 echo "clkout_rise_ps = $rise"
+[ -z "$failed" ] || { echo "divider: figures that could not be measured:$failed" >&2; exit 9; }

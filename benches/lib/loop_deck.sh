@@ -9,6 +9,17 @@
 #   loop_start DIR             the bench's start in DIR: the operating point and its initial
 #                              conditions; sets the main run's schedule (see there)
 #   loop_ref_edge K            the time (s) of the reference's K-th rising edge (K from 1)
+# and, for any deck that runs the logic under d_cosim as the loop deck does (the divider bench,
+# benches/divider.sh, writes its logic with them):
+#   logic_ref_lines SRC        the reference: the source line SRC (node refsrc) through 100 ohm
+#                              into a kit buffer (BUFx4), whose output is ref
+#   logic_ref_pulse            the reference's source line for a transient (250 MHz, 20 ps
+#                              edges, the first rising edge at LOOP_TREF0)
+#   logic_in_lines UP DN       the logic's reset, strap and register writes (software's, on
+#                              reference edges: below), its input bridges and its d_cosim
+#                              instance, with UP and DN the nodes of its pfd_up and pfd_dn
+#                              inputs and fb, ref, rstn the others'; its outputs are do0..do21
+#   logic_outs                 the logic's outputs that reach the IP: "buffer input pin bit"
 # with these shell variables set (the caller checks them):
 #   ROOT        the project's root (absolute)
 #   HEADER      the corner header (models, .temp, .param vdd and the corner's params)
@@ -28,6 +39,8 @@
 #   LOOP_RELEASE 1 (default): software's last write is CMD's restart, which closes the loop;
 #               0: that write is left out, so the divider and PFD stay in reset and the ring runs
 #               free at the preset with the pump off (benches/presets.sh)
+#   LOOP_MODE   CTRL's mode field in software's writes: 1 (default) fractional, 0 integer (the
+#               MASH cleared and held; the divider bench's integer case)
 # The development deck's divider stand-in (NO_LOGIC=1, whose top carries the logic itself) and
 # a power-up without initial conditions are no longer written: the logic drives the boundary,
 # and only a start from the operating point is timed for it.
@@ -102,7 +115,7 @@ loop_ref_edge() { awk -v t0="$LOOP_TREF0" -v k="$1" 'BEGIN{printf "%.6e", t0 + (
 
 # The logic's outputs that reach the IP, each with its kit buffer's name, the buffer's input
 # node and the IP's pin net: "buffer input pin out-bit". en's bit is carried inverted.
-_loop_outs() {
+logic_outs() {
   local i
   echo "Xenbuf a_en en 15"
   for i in 0 1 2 3; do echo "Xbbuf$i a_b$i band$i $((7 + i))"; done
@@ -119,16 +132,13 @@ _loop_boundary() {
   local vddline=$1 refline=$2 b a p k
   echo "$vddline"
   echo ".param croute=1f"
-  echo "* reference: real edges through a source impedance into a kit buffer"
-  echo "$refline"
-  echo "Rref refsrc refa 100"
-  echo "Xrefbuf refa vdd 0 ref BUFx4_ASAP7_75t_L"
+  logic_ref_lines "$refline"
   echo "* the logic's outputs to the IP: each a kit buffer (its input from the logic) driving the"
   echo "* IP's pin over a route estimate"
   while read -r b a p k; do
     echo "$b $a vdd 0 $p BUFx2_ASAP7_75t_L"
     echo "Cr_$p $p 0 {croute}"
-  done < <(_loop_outs)
+  done < <(logic_outs)
   echo "* the PFD's lock-detector outputs to the logic: over a route estimate into a kit buffer each,"
   echo "* the logic's input cell"
   echo "Cr_up_ld up_ld 0 {croute}"
@@ -141,6 +151,19 @@ _loop_boundary() {
   echo "Cr_up_lk up_lk 0 {croute}"
   echo "Cr_dn_lk dn_lk 0 {croute}"
 }
+
+# logic_ref_lines SRC: the reference, the source line SRC (from node refsrc) through a source
+# impedance into a kit buffer, whose output is ref: real edges into the IP and the logic.
+logic_ref_lines() {
+  echo "* reference: real edges through a source impedance into a kit buffer"
+  echo "$1"
+  echo "Rref refsrc refa 100"
+  echo "Xrefbuf refa vdd 0 ref BUFx4_ASAP7_75t_L"
+}
+
+# logic_ref_pulse: the reference's source for a transient: 250 MHz, 20 ps edges, its first
+# rising edge at LOOP_TREF0.
+logic_ref_pulse() { echo "Vref refsrc 0 PULSE(0 {vdd} $LOOP_TREF0 20p 20p 1.98n 4n)"; }
 
 # The loop's top instance, the same in both decks.
 _loop_xpll() {
@@ -171,7 +194,7 @@ write_loop_op_deck() {
     echo "* low but en's, which is high (the inverting dac_bridge's level for a 0: write_loop_deck)"
     while read -r b a p k; do
       if [ "$a" = a_en ]; then echo "V$a $a 0 {vdd}"; else echo "V$a $a 0 0"; fi
-    done < <(_loop_outs)
+    done < <(logic_outs)
     echo "* the divider's absent: fb held low through 1 kohm"
     echo "Vlow lowsrc 0 0"
     echo "Rfb lowsrc fb 1k"
@@ -263,7 +286,7 @@ _loop_writes() {
   echo "$e 4 $(( (BAND & 15) | ((TRIM & 15) << 4) ))"               # OVR: band, trim
   echo "$((e + 1)) 2 $(( F & 0xffff ))"                              # F_LO: F[15:0]
   echo "$((e + 2)) 1 $(( ((M & 15) << 3) | ((F >> 16) & 7) ))"       # WORD_HI: commits {M, F}
-  echo "$((e + 3)) 0 $(( 1 | (1 << 2) | (1 << 4) ))"                 # CTRL: fractional, preset, trim override
+  echo "$((e + 3)) 0 $(( ${LOOP_MODE:-1} | (1 << 2) | (1 << 4) ))"   # CTRL: mode (fractional), preset, trim override
   [ "$LOOP_RELEASE" = 0 ] || echo "$((e + 4)) 5 1"                   # CMD: restart
 }
 
@@ -282,6 +305,30 @@ _loop_write_pwl() {
     END { if (off >= 0) go(off, 0); printf "\n" }'
 }
 
+# logic_in_lines UP DN: the logic's input side: its reset rst_n (node rstn), its op_start strap
+# (high), software's register writes on the write port (_loop_writes), the input bridges from
+# the nodes wdata, addr, we (w20..w0), ops, DN, UP, rstn, fb and ref, and the d_cosim instance
+# of the logic (COSIM_LIB), whose outputs are the digital nodes do0..do21 (rtl/pasco_logic.sv).
+logic_in_lines() {
+  local up=$1 dn=$2 i bits obits
+  echo "* the logic's reset (low at t = 0), its op_start strap (high), and software's register"
+  echo "* writes on the port (we, addr, wdata), each level changing at a falling edge of ref"
+  echo "Vrstn rstn 0 PWL(0 0 $LOOP_TRSTN 0 $(awk -v t="$LOOP_TRSTN" 'BEGIN{printf "%.6e", t+20e-12}') {vdd})"
+  echo "Vops ops 0 {vdd}"
+  echo "* writes (edge addr data): $(_loop_writes | paste -s -d ';')"
+  echo "Vw0 w0 0 PWL($(_loop_write_pwl 0))"
+  for i in $(seq 1 20); do echo "Vw$i w$i 0 PWL($(_loop_write_pwl "$i"))"; done
+  echo ".model pasco_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12)"
+  # in[26:0] = {wdata[15:0], addr[3:0], we, op_start, dn, up, rst_n, fb, ref}, listed from in[26] down
+  bits=""; for i in $(seq 20 -1 0); do bits="$bits w$i"; done
+  echo "Aadc [$bits ops $dn $up rstn fb ref ]"
+  bits=""; for i in $(seq 26 -1 0); do bits="$bits di$i"; done
+  echo "+ [$bits ] pasco_adc"
+  echo ".model pasco_cosim d_cosim(simulation=\"$COSIM_LIB\" delay=1e-12 queue_size=4096)"
+  obits=""; for i in $(seq 21 -1 0); do obits="$obits do$i"; done
+  echo "Alogic [$bits ] [$obits ] pasco_cosim"
+}
+
 write_loop_deck() {
   local out=$1 i bits obits b a p k
   [ "${NO_LOGIC:-0}" != 1 ] || { echo "loop: NO_LOGIC decks are not written: the logic drives the boundary" >&2; exit 3; }
@@ -293,23 +340,8 @@ write_loop_deck() {
     for i in $NETLISTS; do echo ".include $i"; done
     echo ".include ${KIT:-$ROOT/build/kit/asap7sc7p5t_28_L_schematic.sp}"
     echo ".include ${TOP:-$ROOT/spice/pasco_pll.sp}"
-    _loop_boundary "Vdd vdd 0 {vdd}" "Vref refsrc 0 PULSE(0 {vdd} $LOOP_TREF0 20p 20p 1.98n 4n)"
-    echo "* the logic's reset (low at t = 0), its op_start strap (high), and software's register"
-    echo "* writes on the port (we, addr, wdata), each level changing at a falling edge of ref"
-    echo "Vrstn rstn 0 PWL(0 0 $LOOP_TRSTN 0 $(awk -v t="$LOOP_TRSTN" 'BEGIN{printf "%.6e", t+20e-12}') {vdd})"
-    echo "Vops ops 0 {vdd}"
-    echo "* writes (edge addr data): $(_loop_writes | paste -s -d ';')"
-    echo "Vw0 w0 0 PWL($(_loop_write_pwl 0))"
-    for i in $(seq 1 20); do echo "Vw$i w$i 0 PWL($(_loop_write_pwl "$i"))"; done
-    echo ".model pasco_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12)"
-    # in[26:0] = {wdata[15:0], addr[3:0], we, op_start, dn, up, rst_n, fb, ref}, listed from in[26] down
-    bits=""; for i in $(seq 20 -1 0); do bits="$bits w$i"; done
-    echo "Aadc [$bits ops dn_lk up_lk rstn fb ref ]"
-    bits=""; for i in $(seq 26 -1 0); do bits="$bits di$i"; done
-    echo "+ [$bits ] pasco_adc"
-    echo ".model pasco_cosim d_cosim(simulation=\"$COSIM_LIB\" delay=1e-12 queue_size=4096)"
-    obits=""; for i in $(seq 21 -1 0); do obits="$obits do$i"; done
-    echo "Alogic [$bits ] [$obits ] pasco_cosim"
+    _loop_boundary "Vdd vdd 0 {vdd}" "$(logic_ref_pulse)"
+    logic_in_lines up_lk dn_lk
     echo ".model pasco_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=2e-11 t_fall=2e-11)"
     echo "* en's bit is ldo_en inverted (rtl/pasco_logic.sv): this bridge maps 0 to vdd"
     echo ".model pasco_dacn dac_bridge(out_low={vdd} out_high=0 out_undef={vdd/2} input_load=1e-15 t_rise=2e-11 t_fall=2e-11)"
@@ -317,7 +349,7 @@ write_loop_deck() {
     while read -r b a p k; do
       if [ "$a" = a_en ]; then echo "Adacen [ do$k ] [ $a ] pasco_dacn"
       else bits="$bits do$k"; obits="$obits $a"; fi
-    done < <(_loop_outs)
+    done < <(logic_outs)
     echo "Adac [$bits ] [$obits ] pasco_dac"
     echo "* the lock flag (out[18]), for the bench's print: no pin of the IP"
     echo "Adaclk [ do18 ] [ lockflag ] pasco_dac"

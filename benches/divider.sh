@@ -10,12 +10,13 @@
 # from spice/ (the script says so on stderr).
 # The ring runs at a fixed band and vctrl, by corner where it runs at about 3.5 GHz (the
 # specification's frequency for the phase-spacing row): tt band 5 at 0.325 V, ss_hot band 1 at
-# 0.39 V, ff_cold band 10 at 0.37 V (the vco bench's points, below); DIVIDER_BAND and
-# DIVIDER_VCTRL override them. Four cases, each an ngspice run of its own (one d_cosim a
-# process), at most DIVIDER_JOBS at once (default: all). In a, b and c the fraction is an exact
-# number of eighths, so that the MASH's output is 0 and K = 8*M + Fi is constant (F = Fi * 65536;
-# a and b in fractional mode, where with x = 0 the MASH, seeded at 1, first gives a nonzero
-# output at its 362nd edge, far past these runs; c in integer mode); in d the MASH acts:
+# 0.39 V, ff_cold band 10 at 0.37 V (the vco bench's points on the ring of 16 bands, unit 31
+# fins, below); DIVIDER_BAND and DIVIDER_VCTRL override them. Four cases, each an ngspice run
+# of its own (one d_cosim a process), at most DIVIDER_JOBS at once (default: all). In a, b and c
+# the fraction is an exact number of eighths, so that the MASH's output is 0 and K = 8*M + Fi
+# is constant (F = Fi * 65536; a and b in fractional mode, where with x = 0 the MASH, seeded at
+# 1, first gives a nonzero output at its 362nd edge, far past these runs; c in integer mode); in
+# d the MASH acts:
 #   a  M = 12, Fi = 3  (K =  99, 12.375 VCO periods a division, 3 steps a division)
 #   b  M = 10, Fi = 7  (K =  87, 10.875, 7 steps in 10 periods: the most steps a division
 #      inside the specification's N_F of 9.95 to 14, which the logic holds N_F to)
@@ -62,7 +63,32 @@
 #                 phase-spacing errors, summed over the eighths that a division steps over)
 # The script stops with a non-zero exit when ngspice fails (benches/lib/spice.sh's spice_run: also
 # on d_cosim vectors that do not match the logic's ports), a measure fails, an analysis ends
-# short, rstb does not rise on the reference's edge 11, or a window holds too few edges.
+# short, rstb does not rise on the reference's edge 11, or a window holds too few edges; a
+# spacing that cannot be measured (a gap of ck's that is not 8 or 9 eighths) fails the bench
+# (exit 9) after it has printed every other figure.
+# DIVIDER_CASES runs a subset of the cases and prints that subset's figures (spacing_sys_rms_ps
+# and vreg_v come with case a; ck_min_* and clkout_rise_ps are over the cases run).
+# Results on this deck (transistors, the logic under d_cosim), at tt only: ss_hot and ff_cold
+# were not run on it. Each case ran as a bench run of its own, at most two at once, on a machine
+# with six to eight other runs:
+#   DIVIDER_JOBS=1 DIVIDER_CASES=X signoff sim signoff/pasco.toml divider --corner tt \
+#     --out build/signoff/hdiv_tt_X        for X = a, b, c and d
+#   release_ns = 41.0493 in every case (49 ps after the reference's edge 11); tvco_ps = 284.92
+#   in every case (3.510 GHz); vreg_v = 0.55058 (case a)
+#   ratio_err_ppm_a / _b / _c / _d = 2.643 / 3.22 / -0.7331 / 1.146
+#   mash_mismatches_d = 0 (every fb period from the sixth, K_t over a span of 2, mash_k_span_d)
+#   fb_spread_ps_a / _b / _c = 0.718 / 0.8288 / 0.2889
+#   ck_min_high_ps / ck_min_low_ps = 153.96 / 125.42 (a), 153.92 / 125.58 (b), 158.6 / 125.9
+#   (c), 153.9 / 125.6 (d): no glitch
+#   clkout_rise_ps = 17.95 (a), 17.95 (b), 17.96 (c), 17.95 (d)
+#   spacing: no figure. In cases a and b `pasco_measure spacing` stops on a gap of 9.70 eighths:
+#   the first ck edge on p4 after each step of the mux's pointer from 3 to 4 comes 24.9 to
+#   25.2 ps early (every such step, no other), because the mux's en3 clears one VCO period late
+#   at 3.51 GHz (spice/pasco_pmux.sp; docs/notes/pmux-enable-decode-timing.md). The bench
+#   therefore exits 9 in cases a and b at tt. Each division's length, and so the ratio and the
+#   MASH's sequence, is unaffected: the edge after the early one is late by as much.
+#   run_minutes_a / _b / _c / _d = 20.6 / 18.4 / 22.5 / 19.6 (each bench run a few seconds
+#   more: the operating point and the figures)
 set -euo pipefail
 . benches/lib/spice.sh
 need_signoff_env
@@ -80,10 +106,12 @@ need_file "$COSIM_LIB" "the logic's d_cosim library (make build)"
 VDD=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
 # Band and vctrl where the ring runs at about 3.5 GHz at each corner (the specification's
 # frequency for the spacing row), from the vco bench's points (`signoff sim signoff/pasco.toml
-# vco --corner tt`, and at ss_hot and ff_cold with RING_BANDS="1 2 3" and "10 11 12"): tt band 5
-# at 0.325 V 3.510 GHz; ss_hot band 1 3.375 / 3.511 GHz at 0.325 / 0.40 V, 0.39 V between them;
-# ff_cold band 10 3.371 / 3.581 GHz at 0.325 / 0.40 V, 0.37 V between them. The bench prints the
-# ring's period that it measured (tvco_ps_*). Another corner takes tt's.
+# vco --corner tt`, and at ss_hot and ff_cold with RING_BANDS="1 2 3" and "10 11 12", on the
+# current ring, 16 bands of unit 31 fins): tt band 5 3.514 GHz at 0.325 V (this bench's windows
+# read Tvco 284.92 ps, 3.510 GHz); ss_hot band 1 3.3753 / 3.5108 GHz at 0.325 / 0.40 V, 0.39 V
+# between them (3.5 GHz at 0.394 V by a straight line); ff_cold band 10 3.3712 / 3.5814 GHz at
+# 0.325 / 0.40 V, 0.37 V between them (3.5 GHz at 0.371 V). The bench prints the ring's period
+# that it measured (tvco_ps_*). Another corner takes tt's.
 # The largest step: 3 ps, and 2 ps at ff_cold, where 3 ps stopped both runs of cases a and b
 # with "Timestep too small" at an edge of fb (20.8 and 27.5 ns; docs/notes/divider-ff-cold-step.md).
 case "${SIGNOFF_CORNER:-tt}" in
@@ -94,11 +122,12 @@ esac
 BAND=${DIVIDER_BAND:-$BAND0}
 VCTRL=${DIVIDER_VCTRL:-$VCTRL0}
 CASES=${DIVIDER_CASES:-a b c d}
-# Every case at once by default: signoff stops a bench after 40 minutes (signoff/pasco.toml), and
-# a case, 114 to 135 simulated ns (the release at 41 ns, then 21 divisions at the bound), costs
-# about 10 wall minutes of one core for 53 ns at tt on a busy machine (docs/notes/divider-bench-runs.md);
-# DIVIDER_JOBS bounds the runs at once, and with DIVIDER_CASES a subset of the cases runs (two at
-# a time where only two cores may be used).
+# Every case at once by default: signoff stops a bench after 34 minutes (signoff/pasco.toml), and
+# a case, 114 to 135 simulated ns (the release at 41 ns, then 21 divisions at the bound), took
+# 18.4 to 22.5 wall minutes of one core at tt on a busy machine (the results above), so four
+# cases at once take about 22.5 minutes of four cores; DIVIDER_JOBS bounds the runs at once, and
+# with DIVIDER_CASES a subset of the cases runs (one or two at a time where only two cores may
+# be used: two cases one after the other do not fit the 34 minutes).
 JOBS=${DIVIDER_JOBS:-$(wc -w <<< "$CASES")}
 TSTEP=${DIVIDER_TSTEP:-$TSTEP0}
 NMEAS=${DIVIDER_NMEAS:-16}

@@ -68,11 +68,11 @@
 # (exit 9) after it has printed every other figure.
 # DIVIDER_CASES runs a subset of the cases and prints that subset's figures (spacing_sys_rms_ps
 # and vreg_v come with case a; ck_min_* and clkout_rise_ps are over the cases run).
-# Results on this deck (transistors, the logic under d_cosim), at tt only: ss_hot and ff_cold
-# were not run on it. Each case ran as a bench run of its own, at most two at once, on a machine
-# with six to eight other runs:
-#   DIVIDER_JOBS=1 DIVIDER_CASES=X signoff sim signoff/pasco.toml divider --corner tt \
-#     --out build/signoff/hdiv_tt_X        for X = a, b, c and d
+# Results on this deck (transistors, the logic under d_cosim): tt in every case, ss_hot in cases
+# a and d only, ff_cold not run on it. Each case ran as a bench run of its own, at most two at
+# once, on a machine with six to eight other runs:
+#   DIVIDER_JOBS=1 DIVIDER_CASES=X signoff sim signoff/pasco.toml divider --corner tt
+#   for X = a, b, c and d, and --corner ss_hot for X = a and d. At tt:
 #   release_ns = 41.0493 in every case (49 ps after the reference's edge 11); tvco_ps = 284.92
 #   in every case (3.510 GHz); vreg_v = 0.55058 (case a)
 #   ratio_err_ppm_a / _b / _c / _d = 2.643 / 3.22 / -0.7331 / 1.146
@@ -89,6 +89,15 @@
 #   MASH's sequence, is unaffected: the edge after the early one is late by as much.
 #   run_minutes_a / _b / _c / _d = 20.6 / 18.4 / 22.5 / 19.6 (each bench run a few seconds
 #   more: the operating point and the figures)
+# At ss_hot (band 1 at 0.39 V, tvco_ps 286.01, 3.496 GHz; vreg_v 0.54525) the mux loses whole
+# ck pulses: in case a, 8 of the 21 divisions after the release last one VCO period more than
+# K/8 (13.375 or 13.274 periods against 12.375), ratio_err_ppm_a = 4.04e+04, fb_spread_ps_a =
+# 286.2, and the spacing measurement stops on a gap of 16.98 eighths; in case d,
+# mash_mismatches_d = 12, ratio_err_ppm_d = 5.032e+04. ck_min_low_ps 92.5 (a and d),
+# ck_min_high_ps 163.3 / 161.8, clkout_rise_ps 27.23 / 27.22, release_ns 41.055, run_minutes
+# 16.8 / 17.8. Case a exits 9; case d exits 0 with its figures (no row judges
+# mash_mismatches_d). Likely the same cause as at tt with less margin at the slow corner (a
+# missed set of the next enable drops a pulse); the mux's inner nodes were not read at ss_hot.
 set -euo pipefail
 . benches/lib/spice.sh
 need_signoff_env

@@ -11,25 +11,14 @@
 *   stages 2-4  4/4, 14/14, 48/48 fins: a taper of about 3.5 a stage up to the 50 fF load
 *            (3/3, 10/10, 32/32 fins gave a 25 ps 20-80 % rise at tt,
 *            docs/notes/divider-outbuf-rise.md)
-* Measured with the divider bench, the ring at about 3.5 GHz (tt band 4 at 0.29 V, Tvco
-*   287.0 ps; ss_hot band 1 at 0.38 V, 283.9 ps), `signoff sim signoff/pasco.toml divider
-*   --corner tt` and `--corner ss_hot`, cases a and b (a: M 12, Fi 3; b: M 9, Fi 7):
-*   ratio_err_ppm_a / _b = -0.43 / -0.21 (tt), 2.91 / 3.03 (ss_hot); ck_min_high_ps /
-*   ck_min_low_ps = 145.3 / 132.8 (tt), 152.6 / 125.9 (ss_hot), no glitch; clkout_rise_ps =
-*   17.1 (tt), 28.9 (ss_hot), 20-80 % into 50 fF; vreg 0.551 V (tt), 0.545 V (ss_hot).
-*   Case d (M 12, F = 3 * 65536 + 23130, the MASH acting, `DIVIDER_CASES=d` in the same
-*   command): the divider follows the reference MASH's sequence
-*   (K_t = 98 to 100 at this x) in each of the 24 fb periods from the sixth after the reset,
-*   mash_mismatches_d = 0 at tt and ss_hot (at tt also from the third; at ss_hot the third, in
-*   the ring's settling, read 98.42 eighths of the window's Tvco against 99);
-*   ratio_err_ppm_d = -28.7 (tt), -40.0 (ss_hot) over 16 divisions, over which the spacing
-*   errors at the window's two ends do not cancel; ck_min_low_ps 132.8 (tt), 125.9 (ss_hot).
-*   That run stopped on a fault of the bench's own alignment check (a best offset below zero
-*   read as none), fixed since; its figures are the fixed figure code run on its waveforms.
-*   Cases a and b ran in one run of the bench at each corner (DIVIDER_JOBS=1), which signoff's
-*   30-minute limit for a bench stopped during case c: the figures of a and b are the bench's
-*   own figure code run on their waveforms afterwards, and no figure of case c (integer) is from
-*   this netlist. Case d ran in a run of its own. Not run: ff_cold, mismatch.
+* Measured with the divider bench at tt on this netlist, the ring at band 5 and 0.325 V (Tvco
+*   284.92 ps, 3.510 GHz), `DIVIDER_JOBS=1 DIVIDER_CASES=X signoff sim signoff/pasco.toml
+*   divider --corner tt`, X = a, b, c, d, each a run of its own: clkout_rise_ps = 17.95 / 17.95 /
+*   17.96 / 17.95 (cases a / b / c / d; the slowest 20-80 % rise into 50 fF in each case's
+*   window); vreg 0.5506 V. At ss_hot (band 1 at 0.39 V, Tvco 286.01 ps; the same command with
+*   `--corner ss_hot`, cases a and d only): 27.23 / 27.22 ps, vreg 0.5453 V. ff_cold was not run
+*   on this netlist. (Before the junctions and the wire loads, ring band 4 at 0.29 V: 17.1 ps at
+*   tt, 28.9 ps at ss_hot.)
 * every FinFET's source and drain junctions, by one rule (fj_area, fj_perim)
 .include pasco_junctions.inc
 .subckt pasco_outbuf vdd vss a y

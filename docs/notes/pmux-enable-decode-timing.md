@@ -36,3 +36,12 @@ clocked a phase later with the hand-over re-checked. Its header's timing line ("
 some five gate delays after the ck edge, about 40 ps, an estimate, not measured") is what
 failed: from ck's edge to e3_x settled it is above 121 ps at tt. ss_hot, ff_cold and the loop's
 3.2 GHz were not run with this deck; at 3.2 GHz the window would be about 138 ps (a calculation: 5/8 of Tvco less 62 ps, plus r4's own delay of about 5 ps).
+
+At ss_hot (`DIVIDER_JOBS=1 DIVIDER_CASES=a signoff sim signoff/pasco.toml divider --corner
+ss_hot`, and the same with d; band 1 at 0.39 V, Tvco 286.01 ps) it is worse: whole ck pulses
+are lost. In case a, 8 of the 21 divisions after the release last 13.375 or 13.274 VCO periods
+against 12.375 (ratio_err_ppm_a 4.04e+04, a gap of 16.98 eighths at ck), and in case d 12 fb
+periods differ from the reference MASH's (ratio_err_ppm_d 5.032e+04); ck's shortest low pulse
+is 92.5 ps. The mux's inner nodes were not read there; a missed set of the next enable (both
+enables off through a phase's edge) would give exactly a lost pulse, so the cause is likely the
+same window. The divider bench at 3.5 GHz fails at tt and ss_hot until the mux is changed.

@@ -11,7 +11,8 @@
 *   stages 2-4  4/4, 14/14, 48/48 fins: a taper of about 3.5 a stage up to the 50 fF load
 *            (3/3, 10/10, 32/32 fins gave a 25 ps 20-80 % rise at tt,
 *            docs/notes/divider-outbuf-rise.md)
-* Measured with the divider bench at tt on this netlist, the ring at band 5 and 0.325 V (Tvco
+* Measured with the divider bench at tt on this netlist (with the phase mux before its Gray-code
+*   compare; the output buffer is on p0, apart from the mux), the ring at band 5 and 0.325 V (Tvco
 *   284.92 ps, 3.510 GHz), `DIVIDER_JOBS=1 DIVIDER_CASES=X signoff sim signoff/pasco.toml
 *   divider --corner tt`, X = a, b, c, d, each a run of its own: clkout_rise_ps = 17.95 / 17.95 /
 *   17.96 / 17.95 (cases a / b / c / d; the slowest 20-80 % rise into 50 fF in each case's

@@ -1,5 +1,8 @@
 # Phase mux: the step from p3 to p4 leaves en3 on for one VCO period more (tt, 3.5 GHz)
 
+(The mux as it was before its compare went to Gray code with 2-fin pointer inverters,
+docs/notes/pmux-pointer-timing.md; the runs below are on that earlier cut, 342 devices.)
+
 What was seen: the divider bench at tt (the ring at band 5, 0.325 V, Tvco 284.92 ps, 3.510 GHz;
 the mux with junctions on every device and the wire loads of every net) could not measure the
 phases' spacing in cases a and b. `pasco_measure spacing` stops on "the gap before edge 39

@@ -68,7 +68,8 @@
 # (exit 9) after it has printed every other figure.
 # DIVIDER_CASES runs a subset of the cases and prints that subset's figures (spacing_sys_rms_ps
 # and vreg_v come with case a; ck_min_* and clkout_rise_ps are over the cases run).
-# Results on this deck (transistors, the logic under d_cosim): tt in every case, ss_hot in cases
+# Results on this deck (transistors, the logic under d_cosim), first with the phase mux before
+# its Gray-code compare (docs/notes/pmux-pointer-timing.md): tt in every case, ss_hot in cases
 # a and d only, ff_cold not run on it. Each case ran as a bench run of its own, at most two at
 # once, on a machine with six to eight other runs:
 #   DIVIDER_JOBS=1 DIVIDER_CASES=X signoff sim signoff/pasco.toml divider --corner tt
@@ -98,6 +99,13 @@
 # 16.8 / 17.8. Case a exits 9; case d exits 0 with its figures (no row judges
 # mash_mismatches_d). Likely the same cause as at tt with less margin at the slow corner (a
 # missed set of the next enable drops a pulse); the mux's inner nodes were not read at ss_hot.
+# On the mux with the Gray-code compare (as merged from main), at tt, cases a and b (the same
+# command): spacing_sys_rms_ps_a = 0.0589 (largest step 0.1184), spacing_sys_rms_ps_b = 0.0768
+# (0.1569); ratio_err_ppm_a / _b = 0.03051 / -0.06069; fb_spread_ps_a / _b = 0.5592 / 0.5722;
+# ck_min_high_ps / ck_min_low_ps 158.59 / 125.34 (a), 158.6 / 125.37 (b); clkout_rise_ps 17.955;
+# release_ns 41.0493; run_minutes 23.3 / 22.0 (with the d_cosim library built before the merge:
+# the merged sequencer's change is in its band search, which this deck does not use). Cases c
+# and d, ss_hot and ff_cold were not run on this mux.
 set -euo pipefail
 . benches/lib/spice.sh
 need_signoff_env

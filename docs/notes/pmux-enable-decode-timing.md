@@ -48,3 +48,7 @@ periods differ from the reference MASH's (ratio_err_ppm_d 5.032e+04); ck's short
 is 92.5 ps. The mux's inner nodes were not read there; a missed set of the next enable (both
 enables off through a phase's edge) would give exactly a lost pulse, so the cause is likely the
 same window. The divider bench at 3.5 GHz fails at tt and ss_hot until the mux is changed.
+
+Since: the mux with the Gray-code compare and 2-fin pointer inverters (merged from main) passes
+at tt in cases a and b (spacing 0.0589 and 0.0768 ps rms; benches/divider.sh's header); its
+cases c and d and ss_hot, where the earlier cut lost pulses, were not run on it yet.

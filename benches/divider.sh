@@ -9,27 +9,37 @@
 # pasco_ldo, pasco_vco) are taken from the cell netlist when it holds them and else included
 # from spice/ (the script says so on stderr).
 # The ring runs at a fixed band and vctrl, by corner where it runs at about 3.5 GHz (the
-# specification's frequency for the phase-spacing row): tt band 4 at 0.29 V, ss_hot band 1 at
-# 0.38 V, ff_cold band 7 at 0.31 V, estimates from the presets' 3.2 GHz points; DIVIDER_BAND and
-# DIVIDER_VCTRL override them. Four cases, each an ngspice run of its own (one d_cosim a
-# process), at most DIVIDER_JOBS at once (default: all). In a, b and c the fraction is an exact
-# number of eighths, so that the MASH's output is 0 and K = 8*M + Fi is constant (F = Fi * 65536;
-# with x = 0 the MASH, seeded at 1, first gives a nonzero output at its 362nd edge, far past
-# these runs); in d the MASH acts:
+# specification's frequency for the phase-spacing row): tt band 5 at 0.325 V, ss_hot band 1 at
+# 0.39 V, ff_cold band 10 at 0.37 V (the vco bench's points on the ring of 16 bands, unit 31
+# fins, below); DIVIDER_BAND and DIVIDER_VCTRL override them. Four cases, each an ngspice run
+# of its own (one d_cosim a process), at most DIVIDER_JOBS at once (default: all). In a, b and c
+# the fraction is an exact number of eighths, so that the MASH's output is 0 and K = 8*M + Fi
+# is constant (F = Fi * 65536; a and b in fractional mode, where with x = 0 the MASH, seeded at
+# 1, first gives a nonzero output at its 362nd edge, far past these runs; c in integer mode); in
+# d the MASH acts:
 #   a  M = 12, Fi = 3  (K =  99, 12.375 VCO periods a division, 3 steps a division)
 #   b  M = 10, Fi = 7  (K =  87, 10.875, 7 steps in 10 periods: the most steps a division
 #      inside the specification's N_F of 9.95 to 14, which the logic holds N_F to)
-#   c  M = 14, Fi = 0  (K = 112, integer)
+#   c  M = 14, F = 0  (K = 112), in integer mode (CTRL's mode 0: the MASH cleared and held)
 #   d  M = 12, F = 3 * 65536 + x, x = DIVIDER_XFINE (23130): K_t = 99 + y_t, y_t the MASH's
 #      output (-3..+4), so each division steps 0 to 7 eighths
-# The logic runs its preset start (M and F on its preset pins). Its fb domain leaves reset
-# on the second fb edge after rstb rises, so the divisions up to the fourth fb edge are by M
-# (sel 0); the window below starts after them.
-# Each run: reset released at 3 ns, then 21 divisions' worth of time at a bound of 0.40 ns a
-# VCO period. Measured on the last DIVIDER_NMEAS (16) fb periods: their mean against the mean
-# VCO period on p0 (through vreg/2) over the same span. The pointer's position repeats every
-# 8 divisions, so over a multiple of 8 the ring's phase-spacing errors cancel from the mean
-# (a single division is longer or shorter by the spacing errors of the eighths it steps over).
+# The logic runs as in a chip, through its d_cosim wrapper (rtl/pasco_logic.sv) and the loop
+# deck's boundary (benches/lib/loop_deck.sh writes the logic's lines of both decks): the
+# reference (250 MHz, through 100 ohm into a kit buffer) clocks its ref domain, software writes
+# its registers on reference edges 3 to 7 (OVR with the bench's band and trim 4, OVR's reset
+# value: no pump here; F_LO; WORD_HI, which commits {M, F}; CTRL with the case's mode, preset
+# and trim override; CMD's restart), the op_start strap holds the operating point's levels,
+# and the sequencer releases the counter through div_rstb and its kit buffer on the
+# reference's edge 11 (41 ns; TREL). The bench checks that rstb rose within 0.5 ns after that
+# edge. The fb domain leaves its reset two fb edges after the release, so the divisions up to
+# the fourth fb edge are by M (sel 0); the window below starts after them.
+# Each run: to the release, then DIVIDER_NDIV (21) divisions' worth of time at a bound of
+# DIVIDER_TBOUND (0.32 ns) a VCO period (the ring runs at about 0.286 ns; 19 fb periods after
+# the release are needed, and a slower ring fails on that count). Measured on the last
+# DIVIDER_NMEAS (16) fb periods: their mean against the mean VCO period on p0 (through vreg/2)
+# over the same span. The pointer's position repeats every 8 divisions, so over a multiple of
+# 8 the ring's phase-spacing errors cancel from the mean (a single division is longer or
+# shorter by the spacing errors of the eighths it steps over).
 # Figures, one `name = number` line each:
 #   ratio_err_ppm_a, _b, _c   (mean fb period / mean Tvco) / (K/8) - 1, in ppm
 #   ratio_err_ppm_d  the window's summed fb periods against its summed K_t / 8 VCO periods
@@ -45,31 +55,80 @@
 #                 spacing_resid_rms_ps_a/_b the rms residual of the fit (the ring's drift)
 #   ck_min_high_ps, ck_min_low_ps   the shortest high and low pulses of ck (at vdd/2) from the
 #                 reset's release to the end, over the runs (a glitch shows as a short pulse)
+#   release_ns_a.._d  the time at which the counter's rstb rose (the logic's div_rstb)
+#   run_minutes_a.._d  the wall minutes of each case's ngspice run
 #   clkout_rise_ps  the slowest 20-80 % rise of clkout (50 fF) in the measured windows
 #   tvco_ps_a.._d  the mean VCO period in each window; vreg_v the mean vreg of run a
 #   fb_spread_ps_a, _b, _c  the largest minus the smallest fb period in the window (the ring's
 #                 phase-spacing errors, summed over the eighths that a division steps over)
-# The script stops with a non-zero exit when ngspice fails, a measure fails, an analysis ends
-# short, or a window holds too few edges.
+# The script stops with a non-zero exit when ngspice fails (benches/lib/spice.sh's spice_run: also
+# on d_cosim vectors that do not match the logic's ports), a measure fails, an analysis ends
+# short, rstb does not rise on the reference's edge 11, or a window holds too few edges; a
+# spacing that cannot be measured (a gap of ck's that is not 8 or 9 eighths) fails the bench
+# (exit 9) after it has printed every other figure.
+# DIVIDER_CASES runs a subset of the cases and prints that subset's figures (spacing_sys_rms_ps
+# and vreg_v come with case a; ck_min_* and clkout_rise_ps are over the cases run).
+# Results on this deck (transistors, the logic under d_cosim), first with the phase mux before
+# its Gray-code compare (docs/notes/pmux-pointer-timing.md): tt in every case, ss_hot in cases
+# a and d only, ff_cold not run on it. Each case ran as a bench run of its own, at most two at
+# once, on a machine with six to eight other runs:
+#   DIVIDER_JOBS=1 DIVIDER_CASES=X signoff sim signoff/pasco.toml divider --corner tt
+#   for X = a, b, c and d, and --corner ss_hot for X = a and d. At tt:
+#   release_ns = 41.0493 in every case (49 ps after the reference's edge 11); tvco_ps = 284.92
+#   in every case (3.510 GHz); vreg_v = 0.55058 (case a)
+#   ratio_err_ppm_a / _b / _c / _d = 2.643 / 3.22 / -0.7331 / 1.146
+#   mash_mismatches_d = 0 (every fb period from the sixth, K_t over a span of 2, mash_k_span_d)
+#   fb_spread_ps_a / _b / _c = 0.718 / 0.8288 / 0.2889
+#   ck_min_high_ps / ck_min_low_ps = 153.96 / 125.42 (a), 153.92 / 125.58 (b), 158.6 / 125.9
+#   (c), 153.9 / 125.6 (d): no glitch
+#   clkout_rise_ps = 17.95 (a), 17.95 (b), 17.96 (c), 17.95 (d)
+#   spacing: no figure. In cases a and b `pasco_measure spacing` stops on a gap of 9.70 eighths:
+#   the first ck edge on p4 after each step of the mux's pointer from 3 to 4 comes 24.9 to
+#   25.2 ps early (every such step, no other), because the mux's en3 clears one VCO period late
+#   at 3.51 GHz (spice/pasco_pmux.sp; docs/notes/pmux-enable-decode-timing.md). The bench
+#   therefore exits 9 in cases a and b at tt. Each division's length, and so the ratio and the
+#   MASH's sequence, is unaffected: the edge after the early one is late by as much.
+#   run_minutes_a / _b / _c / _d = 20.6 / 18.4 / 22.5 / 19.6 (each bench run a few seconds
+#   more: the operating point and the figures)
+# At ss_hot (band 1 at 0.39 V, tvco_ps 286.01, 3.496 GHz; vreg_v 0.54525) the mux loses whole
+# ck pulses: in case a, 8 of the 21 divisions after the release last one VCO period more than
+# K/8 (13.375 or 13.274 periods against 12.375), ratio_err_ppm_a = 4.04e+04, fb_spread_ps_a =
+# 286.2, and the spacing measurement stops on a gap of 16.98 eighths; in case d,
+# mash_mismatches_d = 12, ratio_err_ppm_d = 5.032e+04. ck_min_low_ps 92.5 (a and d),
+# ck_min_high_ps 163.3 / 161.8, clkout_rise_ps 27.23 / 27.22, release_ns 41.055, run_minutes
+# 16.8 / 17.8. Case a exits 9; case d exits 0 with its figures (no row judges
+# mash_mismatches_d). Likely the same cause as at tt with less margin at the slow corner (a
+# missed set of the next enable drops a pulse); the mux's inner nodes were not read at ss_hot.
+# On the mux with the Gray-code compare (as merged from main), at tt, cases a and b (the same
+# command): spacing_sys_rms_ps_a = 0.0589 (largest step 0.1184), spacing_sys_rms_ps_b = 0.0768
+# (0.1569); ratio_err_ppm_a / _b = 0.03051 / -0.06069; fb_spread_ps_a / _b = 0.5592 / 0.5722;
+# ck_min_high_ps / ck_min_low_ps 158.59 / 125.34 (a), 158.6 / 125.37 (b); clkout_rise_ps 17.955;
+# release_ns 41.0493; run_minutes 23.3 / 22.0 (with the d_cosim library built before the merge:
+# the merged sequencer's change is in its band search, which this deck does not use). Cases c
+# and d, ss_hot and ff_cold were not run on this mux.
 set -euo pipefail
 . benches/lib/spice.sh
 need_signoff_env
 ROOT=$(pwd)
+# the logic's boundary (reference, reset, strap, register writes, bridges): the loop deck's
+. benches/lib/loop_deck.sh
 need_kit_cells
 MEAS="$ROOT/build/cmake/measure/pasco_measure"
 [ -x "$MEAS" ] || { echo "divider: $MEAS is missing (make build)" >&2; exit 3; }
-COSIM="$ROOT/build/cosim/pasco_logic.so"
+COSIM_LIB="$ROOT/build/cosim/pasco_logic.so"
 MASHSEQ="$ROOT/build/logic/mash_sequence"
 [ -x "$MASHSEQ" ] || { echo "divider: $MASHSEQ is missing (make build)" >&2; exit 3; }
 XFINE=${DIVIDER_XFINE:-23130}
-need_file "$COSIM" "the logic's d_cosim library (make build)"
+need_file "$COSIM_LIB" "the logic's d_cosim library (make build)"
 VDD=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
 # Band and vctrl where the ring runs at about 3.5 GHz at each corner (the specification's
 # frequency for the spacing row), from the vco bench's points (`signoff sim signoff/pasco.toml
-# vco --corner tt`, and at ss_hot and ff_cold with RING_BANDS="1 2 3" and "10 11 12"): tt band 5
-# at 0.325 V 3.510 GHz; ss_hot band 1 3.375 / 3.511 GHz at 0.325 / 0.40 V, 0.39 V between them;
-# ff_cold band 10 3.371 / 3.581 GHz at 0.325 / 0.40 V, 0.37 V between them. The bench prints the
-# ring's period that it measured (tvco_ps_*). Another corner takes tt's.
+# vco --corner tt`, and at ss_hot and ff_cold with RING_BANDS="1 2 3" and "10 11 12", on the
+# current ring, 16 bands of unit 31 fins): tt band 5 3.514 GHz at 0.325 V (this bench's windows
+# read Tvco 284.92 ps, 3.510 GHz); ss_hot band 1 3.3753 / 3.5108 GHz at 0.325 / 0.40 V, 0.39 V
+# between them (3.5 GHz at 0.394 V by a straight line); ff_cold band 10 3.3712 / 3.5814 GHz at
+# 0.325 / 0.40 V, 0.37 V between them (3.5 GHz at 0.371 V). The bench prints the ring's period
+# that it measured (tvco_ps_*). Another corner takes tt's.
 # The largest step: 3 ps, and 2 ps at ff_cold, where 3 ps stopped both runs of cases a and b
 # with "Timestep too small" at an edge of fb (20.8 and 27.5 ns; docs/notes/divider-ff-cold-step.md).
 case "${SIGNOFF_CORNER:-tt}" in
@@ -80,13 +139,19 @@ esac
 BAND=${DIVIDER_BAND:-$BAND0}
 VCTRL=${DIVIDER_VCTRL:-$VCTRL0}
 CASES=${DIVIDER_CASES:-a b c d}
-# Every case at once by default: a case takes 11 to 16 minutes of one core, and signoff stops a
-# bench after 30 (docs/notes/divider-bench-runs.md); DIVIDER_JOBS bounds the runs at once, and
-# with DIVIDER_CASES a subset of the cases runs.
+# Every case at once by default: signoff stops a bench after 34 minutes (signoff/pasco.toml), and
+# a case, 114 to 135 simulated ns (the release at 41 ns, then 21 divisions at the bound), took
+# 18.4 to 22.5 wall minutes of one core at tt on a busy machine (the results above), so four
+# cases at once take about 22.5 minutes of four cores; DIVIDER_JOBS bounds the runs at once, and
+# with DIVIDER_CASES a subset of the cases runs (one or two at a time where only two cores may
+# be used: two cases one after the other do not fit the 34 minutes).
 JOBS=${DIVIDER_JOBS:-$(wc -w <<< "$CASES")}
 TSTEP=${DIVIDER_TSTEP:-$TSTEP0}
 NMEAS=${DIVIDER_NMEAS:-16}
-TRST=3e-9
+NDIV=${DIVIDER_NDIV:-21}
+TBOUND=${DIVIDER_TBOUND:-0.32e-9}
+# the counter's release: the logic's div_rstb on the reference's edge LOOP_REL_EDGE
+TRST=$(loop_ref_edge "$LOOP_REL_EDGE")
 
 # The ring's cells: from signoff's cell netlist when the bench lists them, else from spice/.
 RINGCELLS=""
@@ -132,26 +197,43 @@ sed -e '/^\*/d' -e "s/^\.ic v(xvco\.q0) = .*/.ic v(xvco.q0) = $q0/" \
 grep -q "xvco\.q0) = $q0" divider_ic.inc || { echo "divider: no ring node q0 in divider_op.ic" >&2; exit 6; }
 
 # ---- deck 2: one run a case, in parallel
-# M, Fi and the fine fraction x (F = Fi * 65536 + x); case d's MASH output varies
-declare -A MC=( [a]="12 3 0" [b]="10 7 0" [c]="14 0 0" [d]="12 3 $XFINE" )
+# the logic and its boundary for one case (M, F, LOOP_MODE, BAND and TRIM set): the loop deck's
+# reference, reset, strap, register writes and d_cosim instance (the PFD's up and dn held low at
+# node lowl), and the outputs that this deck's blocks take (n, sel, div_rstb), each through a
+# dac_bridge into its kit buffer over the route estimate, as in the loop deck
+logic_lines() {
+  local b a p k bits="" nodes=""
+  logic_ref_lines "$(logic_ref_pulse)"
+  logic_in_lines lowl lowl
+  echo ".model pasco_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=2e-11 t_fall=2e-11)"
+  while read -r b a p k; do
+    case "$p" in n[0-3]|sel[0-2]|rstb) ;; *) continue ;; esac
+    echo "$b $a vdd 0 $p BUFx2_ASAP7_75t_L"
+    echo "Cr_$p $p 0 {croute}"
+    bits+=" do$k"; nodes+=" $a"
+  done < <(logic_outs)
+  [ "$(wc -w <<< "$nodes")" = 8 ] || { echo "divider: the logic's n, sel and div_rstb were not all found" >&2; exit 3; }
+  echo "Adac [$bits ] [$nodes ] pasco_dac"
+}
+# M, Fi, the fine fraction x (F = Fi * 65536 + x) and CTRL's mode; case d's MASH output varies
+declare -A MC=( [a]="12 3 0 1" [b]="10 7 0 1" [c]="14 0 0 0" [d]="12 3 $XFINE 1" )
+TRIM=4   # OVR's trim, its reset value: no pump in this deck
 pids=()
 for cs in $CASES; do
   [ -n "${MC[$cs]:-}" ] || { echo "divider: no case '$cs'" >&2; exit 3; }
-  read -r m fi x <<< "${MC[$cs]}"
+  read -r m fi x mode <<< "${MC[$cs]}"
   f=$(( fi * 65536 + x ))
   k=$(( 8 * m + fi ))
   [ "$x" = 0 ] || k=$(( k + 4 ))  # the time bound takes the longest division, y = +4
-  tstop=$(awk -v t="$TRST" -v k="$k" 'BEGIN { printf "%.6e", t + 21 * k / 8 * 0.40e-9 }')
-  src=""
-  for i in 0 1 2 3; do src+="Vm$i m$i 0 {$(( (m >> i) & 1 ))*vdd}\\n"; done
-  for i in $(seq 0 18); do src+="Vf$i f$i 0 {$(( (f >> i) & 1 ))*vdd}\\n"; done
-  fill divider_case.sp "divider_$cs.sp" "${common[@]}" COSIM="$COSIM" IC="$SIGNOFF_DIR/divider_ic.inc" \
-       TRST="$TRST" TRST2="$(awk -v t="$TRST" 'BEGIN{printf "%.6e", t + 20e-12}')" MFSRC="$src" \
-       TSTEP="$TSTEP" TSTOP="$tstop" CASE="$cs"
+  tstop=$(awk -v t="$TRST" -v k="$k" -v nd="$NDIV" -v b="$TBOUND" 'BEGIN { printf "%.6e", t + nd * k / 8 * b }')
+  lines=$(M=$m F=$f LOOP_MODE=$mode logic_lines)
+  fill divider_case.sp "divider_$cs.sp" "${common[@]}" IC="$SIGNOFF_DIR/divider_ic.inc" \
+       LOGIC="$lines" TSTEP="$TSTEP" TSTOP="$tstop" CASE="$cs"
   echo "$cs $m $fi $k $tstop $x" >> divider_cases.txt
   # at most JOBS runs at once
   while [ "$(jobs -rp | wc -l)" -ge "$JOBS" ]; do wait -n || { echo "divider: a case's run failed" >&2; wait; exit 4; }; done
-  ( spice_run "divider_$cs.sp" "divider_$cs.log" "$tstop" ) &
+  ( t0=$(date +%s); spice_run "divider_$cs.sp" "divider_$cs.log" "$tstop"
+    echo $(( $(date +%s) - t0 )) > "divider_$cs.wall" ) &
 done
 rc=0
 while [ "$(jobs -rp | wc -l)" -gt 0 ]; do wait -n || rc=$?; done
@@ -160,10 +242,20 @@ wait || rc=$?
 
 # ---- figures
 half=$(awk -v v="$VDD" 'BEGIN { printf "%.5g", v / 2 }')
-minhi=""; minlo=""; rise=""
+minhi=""; minlo=""; rise=""; failed=""
 while read -r cs m fi k tstop x; do
   dat="divider_$cs.dat"
   need_file "$dat" "the waveform of case $cs"
+  # the counter's release: rstb (the logic's div_rstb through its kit buffer) within 0.5 ns
+  # after the reference's edge LOOP_REL_EDGE, and low before it
+  rel=$("$MEAS" first "$dat" --col 'v(rstb)' --level "$half" --from 0 --tstop "$tstop" | sed -n 's/^first_edge_s = //p')
+  [ -n "$rel" ] || { echo "divider: case $cs: rstb never rose (the logic did not release the counter)" >&2; exit 8; }
+  awk -v r="$rel" -v t="$TRST" 'BEGIN { exit !(r > t && r < t + 0.5e-9) }' \
+    || { echo "divider: case $cs: rstb rose at $rel s, not within 0.5 ns after the reference's edge $LOOP_REL_EDGE ($TRST s)" >&2; exit 8; }
+  awk -v r="$rel" -v cs="$cs" 'BEGIN { printf "release_ns_%s = %.4f\n", cs, r * 1e9 }'
+  wall=$(cat "divider_$cs.wall" 2> /dev/null || true)
+  [ -n "$wall" ] || { echo "divider: no wall time for case $cs" >&2; exit 8; }
+  awk -v w="$wall" -v cs="$cs" 'BEGIN { printf "run_minutes_%s = %.1f\n", cs, w / 60 }'
   vreg=$(awk 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(vreg)") c = i; next }
               { s += $c; n++ } END { if (n) printf "%.5g", s / n }' "$dat")
   [ -n "$vreg" ] || { echo "divider: no vreg in $dat" >&2; exit 7; }
@@ -226,9 +318,12 @@ while read -r cs m fi k tstop x; do
   # (3 eighths a division in case a, 7 in case b: over the window's 16 divisions every phase
   # carries ck for 2 divisions or more)
   if [ "$x" = 0 ] && { [ "$fi" = 3 ] || [ "$fi" = 7 ]; }; then
-    sp=$("$MEAS" spacing "$dat" --col 'v(ck)' --level "$half" --hyst 0.05 --ref 'v(p0)' --ref-level "$lvl" \
-         --ref-hyst 0.05 --from "$ta" --to "$tb" --min-per-phase 8 --tstop "$tstop") \
-      || { echo "divider: no phase spacing in case $cs" >&2; exit 8; }
+    # a spacing that cannot be measured (a gap of ck's that is not 8 or 9 eighths) fails the
+    # bench at its end, after the other figures
+    if ! sp=$("$MEAS" spacing "$dat" --col 'v(ck)' --level "$half" --hyst 0.05 --ref 'v(p0)' --ref-level "$lvl" \
+         --ref-hyst 0.05 --from "$ta" --to "$tb" --min-per-phase 8 --tstop "$tstop"); then
+      echo "divider: no phase spacing in case $cs" >&2; failed+=" spacing_$cs"; sp=""
+    fi
     echo "$sp" | sed -n -e "s/^spacing_sys_rms_ps = /spacing_sys_rms_ps_$cs = /p" \
       -e "s/^spacing_step_max_ps = /spacing_step_max_ps_$cs = /p" -e "s/^resid_rms_ps = /spacing_resid_rms_ps_$cs = /p"
     echo "$sp" | sed -n "s/^step_err_ps_\([0-7]\) = /spacing_step_err_ps_${cs}_\1 = /p"
@@ -256,3 +351,4 @@ done < divider_cases.txt
 echo "ck_min_high_ps = $minhi"
 echo "ck_min_low_ps = $minlo"
 echo "clkout_rise_ps = $rise"
+[ -z "$failed" ] || { echo "divider: figures that could not be measured:$failed" >&2; exit 9; }

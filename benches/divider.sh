@@ -64,8 +64,9 @@
 # The script stops with a non-zero exit when ngspice fails (benches/lib/spice.sh's spice_run: also
 # on d_cosim vectors that do not match the logic's ports), a measure fails, an analysis ends
 # short, rstb does not rise on the reference's edge 11, or a window holds too few edges; a
-# spacing that cannot be measured (a gap of ck's that is not 8 or 9 eighths) fails the bench
-# (exit 9) after it has printed every other figure.
+# spacing that cannot be measured (a gap of ck's that is not 8 or 9 eighths), or in case d a
+# division whose length differs from the reference MASH's (mash_mismatches_d above 0), fails
+# the bench (exit 9) after it has printed every other figure.
 # DIVIDER_CASES runs a subset of the cases and prints that subset's figures (spacing_sys_rms_ps
 # and vreg_v come with case a; ck_min_* and clkout_rise_ps are over the cases run).
 # Results on this deck (transistors, the logic under d_cosim), first with the phase mux before
@@ -311,7 +312,11 @@ while read -r cs m fi k tstop x; do
         printf "mash_k_span_%s = %d\n", cs, hi - lo
         printf "ratio_err_ppm_%s = %.4g\n", cs, ((sp / tv) / (sk / 8) - 1) * 1e6
         printf "tvco_ps_%s = %.5g\n", cs, tv * 1e12
-      }' "fb_periods_$cs.txt" || exit 8
+      }' "fb_periods_$cs.txt" > "mash_$cs.txt" || exit 8
+    cat "mash_$cs.txt"
+    # a division that differs from the logic's MASH fails the bench at its end
+    mm=$(sed -n "s/^mash_mismatches_$cs = //p" "mash_$cs.txt")
+    [ "$mm" = 0 ] || failed+=" mash_$cs($mm mismatches)"
   fi
   [ "$cs" = a ] && echo "vreg_v = $vreg"
   # the systematic spacing of the eight phases at ck, where the case walks all of them
@@ -351,4 +356,4 @@ done < divider_cases.txt
 echo "ck_min_high_ps = $minhi"
 echo "ck_min_low_ps = $minlo"
 echo "clkout_rise_ps = $rise"
-[ -z "$failed" ] || { echo "divider: figures that could not be measured:$failed" >&2; exit 9; }
+[ -z "$failed" ] || { echo "divider: figures that could not be measured, or divisions off the MASH's:$failed" >&2; exit 9; }

@@ -69,44 +69,23 @@
 # the bench (exit 9) after it has printed every other figure.
 # DIVIDER_CASES runs a subset of the cases and prints that subset's figures (spacing_sys_rms_ps
 # and vreg_v come with case a; ck_min_* and clkout_rise_ps are over the cases run).
-# Results on this deck (transistors, the logic under d_cosim), first with the phase mux before
-# its Gray-code compare (docs/notes/pmux-pointer-timing.md): tt in every case, ss_hot in cases
-# a and d only, ff_cold not run on it. Each case ran as a bench run of its own, at most two at
-# once, on a machine with six to eight other runs:
-#   DIVIDER_JOBS=1 DIVIDER_CASES=X signoff sim signoff/pasco.toml divider --corner tt
-#   for X = a, b, c and d, and --corner ss_hot for X = a and d. At tt:
+# Results (transistors, the logic under d_cosim), tt only, each case a bench run of its own,
+# two at a time beside six to twelve other runs:
+#   DIVIDER_JOBS=1 DIVIDER_CASES=X signoff sim signoff/pasco.toml divider --corner tt, X = a, b, c, d
 #   release_ns = 41.0493 in every case (49 ps after the reference's edge 11); tvco_ps = 284.92
-#   in every case (3.510 GHz); vreg_v = 0.55058 (case a)
-#   ratio_err_ppm_a / _b / _c / _d = 2.643 / 3.22 / -0.7331 / 1.146
-#   mash_mismatches_d = 0 (every fb period from the sixth, K_t over a span of 2, mash_k_span_d)
-#   fb_spread_ps_a / _b / _c = 0.718 / 0.8288 / 0.2889
-#   ck_min_high_ps / ck_min_low_ps = 153.96 / 125.42 (a), 153.92 / 125.58 (b), 158.6 / 125.9
-#   (c), 153.9 / 125.6 (d): no glitch
-#   clkout_rise_ps = 17.95 (a), 17.95 (b), 17.96 (c), 17.95 (d)
-#   spacing: no figure. In cases a and b `pasco_measure spacing` stops on a gap of 9.70 eighths:
-#   the first ck edge on p4 after each step of the mux's pointer from 3 to 4 comes 24.9 to
-#   25.2 ps early (every such step, no other), because the mux's en3 clears one VCO period late
-#   at 3.51 GHz (spice/pasco_pmux.sp; docs/notes/pmux-enable-decode-timing.md). The bench
-#   therefore exits 9 in cases a and b at tt. Each division's length, and so the ratio and the
-#   MASH's sequence, is unaffected: the edge after the early one is late by as much.
-#   run_minutes_a / _b / _c / _d = 20.6 / 18.4 / 22.5 / 19.6 (each bench run a few seconds
-#   more: the operating point and the figures)
-# At ss_hot (band 1 at 0.39 V, tvco_ps 286.01, 3.496 GHz; vreg_v 0.54525) the mux loses whole
-# ck pulses: in case a, 8 of the 21 divisions after the release last one VCO period more than
-# K/8 (13.375 or 13.274 periods against 12.375), ratio_err_ppm_a = 4.04e+04, fb_spread_ps_a =
-# 286.2, and the spacing measurement stops on a gap of 16.98 eighths; in case d,
-# mash_mismatches_d = 12, ratio_err_ppm_d = 5.032e+04. ck_min_low_ps 92.5 (a and d),
-# ck_min_high_ps 163.3 / 161.8, clkout_rise_ps 27.23 / 27.22, release_ns 41.055, run_minutes
-# 16.8 / 17.8. Case a exits 9; case d exits 0 with its figures (no row judges
-# mash_mismatches_d). Likely the same cause as at tt with less margin at the slow corner (a
-# missed set of the next enable drops a pulse); the mux's inner nodes were not read at ss_hot.
-# On the mux with the Gray-code compare (as merged from main), at tt, cases a and b (the same
-# command): spacing_sys_rms_ps_a = 0.0589 (largest step 0.1184), spacing_sys_rms_ps_b = 0.0768
-# (0.1569); ratio_err_ppm_a / _b = 0.03051 / -0.06069; fb_spread_ps_a / _b = 0.5592 / 0.5722;
-# ck_min_high_ps / ck_min_low_ps 158.59 / 125.34 (a), 158.6 / 125.37 (b); clkout_rise_ps 17.955;
-# release_ns 41.0493; run_minutes 23.3 / 22.0 (with the d_cosim library built before the merge:
-# the merged sequencer's change is in its band search, which this deck does not use). Cases c
-# and d, ss_hot and ff_cold were not run on this mux.
+#   (3.510 GHz, band 5 at 0.325 V)
+#   spacing_sys_rms_ps_a / _b = 0.0589 / 0.0768 (largest step 0.1184 / 0.1569)
+#   ratio_err_ppm_a / _b / _c / _d = 0.03051 / -0.06069 / -0.8234 / -1.378
+#   mash_mismatches_d = 0 (every fb period from the sixth; K_t over a span of 2)
+#   fb_spread_ps_a / _b / _c = 0.5592 / 0.5722 / 0.2876
+#   ck_min_high_ps / ck_min_low_ps 158.59 / 125.34 (a), 158.6 / 125.37 (b), 158.58 / 125.94 (c),
+#   158.59 / 125.39 (d): no glitch; clkout_rise_ps 17.955 to 17.96
+#   run_minutes 23.3 / 22.0 / 30.7 / 28.3 (a, b: with the d_cosim library built before the
+#   sequencer's last change, which is in its band search, unused here)
+# Not run on this netlist: ss_hot and ff_cold, and case d's failure check (added after these
+# runs). On the phase mux before its Gray-code compare this bench failed: at tt the first ck
+# edge on p4 after each step from 3 to 4 came 25 ps early (docs/notes/pmux-enable-decode-timing.md),
+# at ss_hot the mux lost whole ck pulses (mash_mismatches_d = 12; docs/notes/pmux-pointer-timing.md).
 set -euo pipefail
 . benches/lib/spice.sh
 need_signoff_env

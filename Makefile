@@ -8,8 +8,8 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 NPROC ?= $(shell nproc 2>/dev/null || echo 2)
-# The sign-off's benches run all at once: three loop runs (75 to 83 minutes of one core each),
-# three model runs (37 to 54) and six ring sweeps (10 to 15). With ten jobs, the loop runs at
+# The sign-off's benches run all at once: three loop runs (89 to 96 minutes of one core each in CI),
+# three model runs (51 to 70) and six ring sweeps (21 to 28). With ten jobs, the loop runs at
 # ss_hot and ff_cold waited about 20 minutes for ring sweeps to end, and CI's wall time was the
 # sweeps' and the loop's; twelve jobs, one a run, start every run at once on the eight cores,
 # one thread each, so that the loops, the longest path, start first.

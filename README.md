@@ -13,60 +13,78 @@ logic's ports, registers, clock domains and crossings).
 ## Block diagram
 
 ```
- ref 250 MHz -> pasco_pfd -up/dn-> pasco_cp -> pasco_lpf -vctrl-> pasco_vco (4-stage ring, 16 bands) -p0..p7-> pasco_pmux -ck-> pasco_counter -tc-> pasco_retime -fb-+
-                  ^  ^            ^ trim, hold                       ^ vreg     ^ vfix = vref            ^ sel, ld=tc     ^ n                              |
-                  |  rstb   pasco_bias -vref-> pasco_ldo ------------+                 p0 -> pasco_outbuf -> clkout (50 fF)                                 |
-                  |          ^ en, fst  +-- vbn/vbp to pump and LDO                                                                                         |
-                  +-------- logic (rtl/pasco_core.sv: registers, sequencer, lock detector, triangle on ref; MASH 1-1-1 and divider control on fb) <--------+
+ ref 250 MHz -> pasco_pfd -up/dn-> pasco_cp -> pasco_lpf -vctrl-> pasco_vco (4-stage ring, 16 bands, own start-up) -p0..p7-> pasco_pmux -ck-> pasco_counter -tc-> pasco_retime -fb-+
+                  ^  ^  |          ^ trim, hold                       ^ vreg     ^ vfix = vref                      ^ sel, ld=tc     ^ n                              |
+                  |  |  +-up_ld/dn_ld (buffered, to the lock detector)                 p0 -> pasco_outbuf -> clkout (50 fF)                                       |
+                  |  rstb   pasco_bias -vref-> pasco_ldo ------------+                                                                                            |
+                  |          ^ en, fst  +-- vbn/vbp to pump and LDO                                                                                               |
+                  +-------- logic (rtl/pasco_core.sv: registers, sequencer, lock detector, triangle on ref; MASH 1-1-1 and divider control on fb) <--------------+
 ```
 
 Each analog block is one hand-written SPICE subcircuit in `spice/`, whose opening comment gives
 its topology, the reasons for its sizes and what its bench measured, with the command that
-measured it; `spice/pasco_pll.sp` wires them. The logic (`rtl/pasco_core.sv` and its blocks)
-has two clock domains: the registers (`pasco_regs`), the start-up sequencer (`pasco_seq`: LDO
-enable and the bias's fast start, band search with `vctrl` held, pump trim from a generated
-table, closing the loop), the lock detector (`pasco_lockdet`) and the triangle (`pasco_triangle`)
-run on the reference; the MASH (`pasco_mash`) and the divider's control (`pasco_divctl`) run on
-`fb`. `rtl/pasco_logic.sv` is its thin `d_cosim` wrapper: in ngspice the logic reaches the
-transistor blocks through the kit's buffer cells. `rstb` holds the PFD and the counter in
+measured it; `spice/pasco_pll.sp` wires them. Every FinFET carries its source and drain
+junctions by one rule, stated where it is defined (`spice/pasco_junctions.inc`: an unshared
+diffusion nfin x 27 nm wide and 34 nm long; the kit's model cards leave their junction section
+empty, so BSIM-CMG's default junction parameters apply to those areas), and every local net
+carries its wire load `{cwire}`, ports included; `tests/netlist` holds every netlist in
+`spice/` to both rules and names what breaks them. The logic (`rtl/pasco_core.sv` and its
+blocks) has two clock domains: the registers (`pasco_regs`), the start-up sequencer
+(`pasco_seq`: LDO enable and the bias's fast start, band search with `vctrl` held, pump trim
+from a generated table, closing the loop), the lock detector (`pasco_lockdet`, fed by the PFD's
+buffered `up_ld` and `dn_ld`) and the triangle (`pasco_triangle`) run on the reference; the
+MASH (`pasco_mash`) and the divider's control (`pasco_divctl`) run on `fb`.
+`rtl/pasco_logic.sv` is its thin `d_cosim` wrapper: in ngspice the logic reaches the transistor
+blocks through the kit's buffer cells, and every bench that runs the loop runs the chip's logic
+(software's register writes, the sequencer's release). `rstb` holds the PFD and the counter in
 reset (the phase mux has none). Modes: integer (the MASH cleared and held), fractional, spread.
 
 ## Results
 
 Every figure below is from a simulation of the transistor netlists (transistors), of the logic,
-or of the C++ loop model (model), or, where so marked, from a calculation with an equation (no simulation). The run that made
-each figure is named. Rows of the specification not met or not built are in `signoff/pending`,
-which CI prints. No figure here is a random jitter: no noise estimate has been made from measured
-device noise yet. The model's figures come from the bench `model`, which measures every block
-at the corner with short decks of its own and runs the model on the parameter file it writes;
-the model's noise and spectrum are not built, so it gives no jitter, spur or peak power
-reduction figure yet. The logic bench and the model's tests run on development parameter files
-typed from block headers (`tests/cases/model/`), whose figures are not results.
+or of the C++ loop model (model), or, where so marked, from a calculation with an equation (no
+simulation). The run that made each figure is named. Every transistor figure here is with
+every FinFET's junctions and every net's wire load. Rows of the specification not met or not
+built are in `signoff/pending`, which CI prints. No figure here is a random jitter: the jitter
+figures below are estimates from simulated device noise or supply rejection and the ring's
+gain, by a calculation, and say so. The model's figures come from the bench `model`, which
+measures every block at the corner with short decks of its own and runs the model on the
+parameter file it writes; the model's noise and spectrum are not built, so it gives no jitter,
+spur or peak power reduction figure yet. The logic bench and the model's tests run on
+development parameter files typed from block headers (`tests/cases/model/`), whose figures are
+not results; the logic bench's corner files are still typed from the headers of the blocks
+before the junctions and the ring's re-banding (they test the logic, not the blocks).
+
+CI below means `.ci/run` on a clean clone of commit fe71e80 (2026-12-20, 8 cores, ../shared
+beside it, an empty HOME): 6322 s (105 minutes), SIGNOFF FAIL, and only for two rows of `signoff/pending`: the specification's stretch rows `reference_spur` and `peak_power_reduction` gate nothing, so nothing failed under their pending rows, which signoff counts as a failure; every row of the specification was met or failed under its pending row (10 of 23 items met), and the fault was caught. Those two rows now stand under the project's own keys (no colon) on `signoff/pending`; the whole CI was not run again after that change.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| Lock at typical, `lock_typical`: mean VCO frequency over the last 100 reference cycles against N_F x 250 MHz, fractional N_F = 12.79999924, the MASH acting, from the preset with a 1 ns phase error and a 150 ns settle | 25.0 ppm (signed +25.0 ppm; the 25 cycles before the window +138 ppm; start phase error 0.972 ns; the preset's free-running error -1143 ppm; vctrl 0.3184 V at the end) | error at most 200 ppm either way | transistors, logic under d_cosim | CI, `.ci/run` on a clean clone of commit 259c528 (2026-12-20), bench `loop` at tt (the same figures, to 0.01 ppm, as the development run `signoff sim signoff/pasco.toml loop --corner tt,ss_hot,ff_cold -j 3` on commit b28cb58) |
-| Lock at every corner, `lock_corners` | tt 25.0 ppm; ss_hot 104.5 ppm (signed +104.5; the 25 cycles before -205 ppm; preset -3313 ppm); ff_cold: no figure, the main run stops with "Timestep too small" at 41.45 ns, one VCO period after the third fb edge, where the mux takes its first step (docs/notes/loop-first-run-second-fb-edge.md; pending) | at most 200 ppm | transistors | CI, `.ci/run` on a clean clone of commit 259c528 (2026-12-20), bench `loop` at tt, ss_hot and ff_cold |
-| Bandwidth, `bandwidth`: the model's closed-loop -3 dB bandwidth after the sequencer's band search and trim, M = 9 (at N_F = 9.95) to 14 | tt 3.64 to 4.31 MHz; ss_hot 4.51 to 5.11 MHz (5.11 at M = 14, over the row); ff_cold 3.41 to 5.01 MHz (5.01 at M = 14, over the row): pending | 3 to 5 MHz | model, on the corner's measured parameters | `signoff sim signoff/pasco.toml model --corner C --out build/signoff/model_C` for tt, ss_hot and ff_cold, with the bench model's scripts of commit 2c30db5 (the blocks and logic as here); CI on a clean clone of commit 259c528 gave the same figures |
-| Peaking, `peaking`, the same runs | at most 0.55 dB at tt, 0.35 dB at ss_hot, 0.85 dB at ff_cold | at most 1.5 dB | model | as above |
-| Spread depth, `spread_depth`: the triangle's drop of the mean frequency, at 2.48 and 3.5 GHz | 0.498 and 0.496 % at tt (0.499 and 0.496 at ss_hot, 0.499 and 0.497 at ff_cold) | 0.45 to 0.55 % | model | as above |
-| Cold start, `cold_start`: reset release to the lock flag through the LDO's wait, band search and trim, at 2.48 and 3.5 GHz | 11.02 us at every corner and both frequencies (the sequencer's fixed count to the loop's closing, 2625 reference cycles, and the lock detector's 128) | at most 20 us | model | as above |
-| Lowest frequency, `range_low` (band 15 at the low end of the pump's own window at that corner and temperature) | 2.0464 GHz (ff_cold, -40 C); 1.59 to 2.05 GHz over the six points | at most 2.48 GHz | transistors | CI, `.ci/run` on a clean clone of commit 259c528 (2026-12-20), bench `ring` at the three corners, each at -40 and 125 C, over the pump's window there (before the mux's inputs' loads changed, on commit bd30e53: 2.0746 GHz, 3.852 GHz and 10.84 %) |
-| Highest frequency, `range_high` (band 0 at the high end of the window) | 3.8693 GHz (ss_hot, 125 C); 3.87 to 6.39 GHz | at least 3.5 GHz | transistors | as above |
-| Band overlap, `band_overlap` (worst adjacent pair) | 12.03 % (ff_cold, 125 C); at least 12.0 % at every point | at least 5 % | transistors | as above |
-| Presets of the loop bench: band, trim and vctrl where the ring runs at 3.2 GHz, and the gain there | tt band 6, trim 9, 0.3174 V, 2.318 GHz/V; ss_hot band 2, trim 8, 0.3155 V, 2.304 GHz/V; ff_cold band 9, trim 9, 0.2997 V, 2.233 GHz/V | (design input) | transistors | `RING_BANDS="5 6 7" RING_TSTEP=3e-12 signoff sim signoff/pasco.toml vco --corner tt` and the same at ss_hot (bands 2 to 4) and ff_cold (8 to 10, 2 ps), as `benches/loop_presets.txt` gives |
-| Loop bandwidth and peaking at the presets (pump 5.41, 5.48 and 5.80 uA; R and C at the corner's scale) | tt 3.70 MHz, 0.55 dB; ss_hot 4.65 MHz, 0.35 dB; ff_cold 3.11 MHz, 0.92 dB | 3 to 5 MHz, at most 1.5 dB | calculation of the linear third-order loop (spice/pasco_lpf.sp's equation) from the figures above; the rows `bandwidth` and `peaking` belong to the model and are pending | - |
-| Pump current at trim 9, vctrl 0.325 V, up / down (tt); its window; up/down mismatch at 0.325 V | 5.40 / 5.43 uA (ss_hot 5.90 / 5.94, ff_cold 5.79 / 5.82); window 0.101 to 0.586 V (ss_hot 0.133 to 0.506, ff_cold 0.081 to 0.643); -0.52 % (ss_hot -0.68, ff_cold -0.52) | - | transistors | `signoff sim signoff/pasco.toml pump --corner tt` (and ss_hot, ff_cold) |
-| Pump's vctrl hold (band search): level against the window's middle, release kick (tt) | 0.335 V against 0.344 V, 13.8 kohm, 0.21 mV | - | transistors | as above |
-| PFD shortest up / dn pulse at zero error (reset delay), tt | 70.8 / 71.3 ps (48.4 ps at ff_cold, 107.5 ps at ss_hot), with the pump's earlier cut; no dead zone | - | transistors | `signoff sim signoff/pasco.toml pump --corner tt,ss_hot,ff_cold -j 2` on the pump's earlier cut (spice/pasco_pfd.sp) |
-| LDO output, start-up (with the bias's fast start), rejection at 1 / 10 / 25 / 100 MHz, bias included | tt 0.551 V, 46.7 ns, -35.8 / -46.7 / -49.9 / -52.9 dB; ss_hot 65.8 ns, -30.0 / -33.3 / -37.4 / -46.7 dB; ff_cold 29.0 ns, -34.1 / -50.0 / -46.2 / -43.6 dB | - | transistors | `signoff sim signoff/pasco.toml ldo --corner tt` (and ss_hot, ff_cold) |
-| Supply-induced jitter for 10 mV pp at 25 MHz, an estimate from the rejection at 25 MHz and the ring's gain to vreg (6.52 GHz/V, band 6, tt), not a simulation of jitter | 0.38 ps pp at tt, 2.1 at ss_hot, 0.73 at ff_cold | at most 15 ps pp (row `supply_jitter`, whose bench is not built: pending) | calculation from transistor figures (no simulation of jitter) | the ldo runs above and `benches/dev/ring_vreg_gain.sh` |
-| Systematic spacing of the eight phases at ck (rms of the eight steps' errors against Tvco/8), ring at about 3.5 GHz, no mismatch | tt 0.76 ps, ss_hot 1.13 ps, ff_cold 0.55 ps (5.15 and 6.42 ps at tt and ss_hot before the mux's combiner was made symmetric); what is left is p0, about 1.5 ps late at tt: the output buffer's input carries one more wire load than the dummies of its first stage on p1..p7 (a development run with that load on the dummies gave 0.049 ps; not in the netlist yet, docs/notes/pmux-phase-symmetry.md) | the row `phase_spacing` (3 ps rms with mismatch) is pending: its bench is not built | transistors, logic under d_cosim | `signoff sim signoff/pasco.toml divider --corner tt` (and ss_hot; ff_cold at 2 ps, cases a and d outside signoff with its header and netlist) |
-| Divider ratio error against K/8, cases 12.375 / 10.875 (tt); a case with the MASH acting | -0.43 / -0.21 ppm (ss_hot 2.91 / 3.03); MASH case: every division equals the reference MASH's (0 mismatches in 24 at tt and ss_hot); shortest ck pulse 132.8 ps (no glitch); clkout rise 17.1 ps into 50 fF (28.9 at ss_hot) | - | transistors, logic under d_cosim | as above |
+| Lock at typical, `lock_typical`: mean VCO frequency over the last 100 reference cycles against N_F x 250 MHz, fractional N_F = 12.79999924, the MASH acting, the logic's preset start (software's writes, the release on reference edge 11), a 150 ns settle | 46.9 ppm (signed -46.9 ppm; the 25 cycles before the window -3872 ppm, the tail of the start: the frequency dips to about -1.2 % over the first 50 ns after the release and is within 150 ppm from 245 ns; start phase error -0.14 ns at the first fb edge, -0.83 ns at the fourth; the preset's free-running error -1.5 ppm; vctrl 0.3155 V at the end; the lock flag up at 553 ns) | error at most 200 ppm either way | transistors, logic under d_cosim | CI, bench `loop` at tt |
+| Lock at every corner, `lock_corners` | tt 46.9 ppm; ss_hot 22.2 ppm (signed -22.2; the 25 cycles before -1523 ppm; preset -31.9 ppm); ff_cold 61.8 ppm (signed -61.8; before -1676 ppm; preset +135.4 ppm): met at all three (it was pending at ff_cold, where the earlier deck's first run stopped with "Timestep too small") | at most 200 ppm | transistors, logic under d_cosim | CI, bench `loop` at tt, ss_hot and ff_cold |
+| Bandwidth, `bandwidth`: the model's closed-loop -3 dB bandwidth after the sequencer's band search and trim, M = 9 (at N_F = 9.95) to 14 | tt 3.74 / 3.93 / 4.24 / 3.95 / 4.07 / 4.07 MHz at M = 9 / 10 / 11 / 12 / 13 / 14; ss_hot 4.25 / 4.86 / 5.25 / 5.05 / 4.74 / 4.68 (over at M = 11 and 12); ff_cold 2.77 / 3.02 / 3.78 / 4.14 / 4.22 / 3.93 (under at M = 9, band 15 at 0.157 V): pending | 3 to 5 MHz | model, on the corner's measured parameters | CI, bench `model` at tt, ss_hot and ff_cold |
+| Peaking, `peaking`, the same runs | at most 0.54 dB at tt, 0.36 dB at ss_hot, 0.98 dB at ff_cold (M = 9) | at most 1.5 dB | model | as above |
+| Spread depth, `spread_depth`: the triangle's drop of the mean frequency, at 2.5 GHz (N_F = 10, its bottom at 2.4875 GHz) and 3.5 GHz | 0.498 and 0.496 % at tt, 0.499 and 0.496 % at ss_hot, 0.497 and 0.497 % at ff_cold | 0.45 to 0.55 % | model | as above |
+| Cold start, `cold_start`: reset release to the lock flag through the LDO's wait, band search and trim, at 2.4875 and 3.5 GHz | 11.02 us at tt and ss_hot at both frequencies and at ff_cold at 3.5 GHz (the sequencer's fixed count to the loop's closing, 2625 reference cycles, and the lock detector's 128); 12.15 us at ff_cold at 2.4875 GHz, where the loop closes on band 15 counted 15.7 % fast at the hold level and pulls vctrl down to 0.157 V (docs/notes/seq-band-reach-ff-cold.md) | at most 20 us | model | as above |
+| Lowest frequency, `range_low` (band 15 at the low end of the pump's own window at that corner and temperature) | 2.2812 GHz (ff_cold, -40 C; 7.9 % under 2.48); 1.73 to 2.28 GHz over the six points (tt 2.1321 / 1.9289 at -40 / 125 C, ss_hot 1.9468 / 1.7324, ff_cold 2.2812 / 2.0906) | at most 2.48 GHz | transistors | CI, bench `ring` at the three corners, each at -40 and 125 C, over the pump's window there |
+| Highest frequency, `range_high` (band 0 at the high end of the window) | 3.7905 GHz (ss_hot, 125 C; 8.3 % over 3.5); 3.79 to 6.32 GHz (tt 5.2961 / 4.5913, ss_hot 4.4681 / 3.7905, ff_cold 6.3202 / 5.5525) | at least 3.5 GHz | transistors | as above |
+| Band overlap, `band_overlap` (worst adjacent pair) | 13.63 % (ff_cold, 125 C); at least 13.6 % at every point (tt 21.23 / 14.37, ss_hot 21.64 / 14.57, ff_cold 20.23 / 13.63) | at least 5 % | transistors | as above |
+| The ring's start from a power-up (vdd from 0, no initial condition on any node): en to p0's first full swing | 13.6 to 39.2 ns at every point: tt 24.0 / 22.3 ns (-40 / 125 C), ss_hot 39.2 / 34.9, ff_cold 13.7 / 13.6; the ring started at all six | (the ring starts by itself) | transistors | as above |
+| Presets of the loop bench: band, trim and vctrl where the ring runs at 3.2 GHz in the loop's own deck (the logic's preset start without the release) | tt band 7, trim 9, 0.3162 V; ss_hot band 2, trim 8, 0.3178 V; ff_cold band 11, trim 7, 0.3133 V (`benches/loop_presets.txt`); the bench `vco` put 3.2 GHz at 0.3128, 0.3157 and 0.3078 V on the same bands | (design input) | transistors | `PRESETS_VCTRL="0.27 0.31 0.35" signoff sim signoff/pasco.toml presets --corner C` for C = tt, ss_hot, ff_cold; `signoff sim signoff/pasco.toml vco --corner C` |
+| Oscillator gain at tt, bands 0, 6 and 15 (the trim table's points) | 2.722, 2.334 and 1.860 GHz/V; the trim table (Icp*Kvco/N at 1006 A*Hz/V, `tools/gen_trim_table.py`) puts trim 9 at band 6 and M = 12 | - | transistors | `signoff sim signoff/pasco.toml vco --corner tt` |
+| Pump current at trim 9, vctrl 0.325 V, up / down (tt); its window; up/down mismatch at 0.325 V | 5.40 / 5.43 uA (ss_hot 5.90 / 5.94, ff_cold 5.79 / 5.82); window 0.101 to 0.586 V (ss_hot 0.133 to 0.506, ff_cold 0.081 to 0.643); -0.52 % (ss_hot -0.68, ff_cold -0.52) | - | transistors | `signoff sim signoff/pasco.toml pump --corner C` for C = tt, ss_hot, ff_cold |
+| PFD with the pump: shortest up / dn pulse at zero error; the detector's gain near zero error against Icp | 85.5 / 85.9 ps at tt, 129.3 / 129.9 at ss_hot, 58.4 / 58.7 at ff_cold; no dead zone; 5.32, 5.90 and 5.32 uA per 2 pi against Icp 5.41, 5.92 and 5.80 uA (the bench's 2 ps step takes part of the shortfall: docs/notes/cp-bench-step-gain.md) | - | transistors | as above |
+| Pump's vctrl hold (band search): level against the window's middle, source resistance, release kick (tt) | 0.335 V against 0.344 V, 13.8 kohm, 0.26 mV | - | transistors | as above |
+| LDO output, start-up from en (the bias's fast start included), rejection at 1 / 10 / 25 / 100 MHz, bias included | tt 0.551 V, 58.7 ns, -35.2 / -42.8 / -45.2 / -48.8 dB; ss_hot 0.545 V, 82.3 ns, -29.4 / -32.2 / -36.1 / -45.3 dB; ff_cold 0.550 V, 38.9 ns, -34.0 / -64.1 / -54.2 / -48.9 dB | - | transistors | `signoff sim signoff/pasco.toml ldo --corner tt,ss_hot,ff_cold -j 3` on commit 96288c9 |
+| Bias noise at vref and vreg, .noise at the bias point (the bias's and the LDO's device noise): density at 500 kHz, integral over 10 kHz to 125 MHz | vref 8.1 nV/rtHz, 39.4 uV rms at tt (30.7 at ss_hot, 39.6 at ff_cold); vreg 9.9 nV/rtHz, 61.9 uV rms at tt (58.8, 56.8); with the earlier 12 Mohm / 0.25 pF filter vref read 46.3 nV/rtHz and 124.5 uV | - | transistors (.noise: an estimate from the kit's device noise models) | as above |
+| Jitter from the bias's and LDO's noise, an estimate: the ring's gain to vreg and to its footer's gate times the noise through a 4 MHz first-order high-pass on the ring's phase, at 3.5 GHz | 3.8 ps rms at tt, 3.8 at ss_hot, 4.7 at ff_cold (11.5, 13.1 and 14.3 with the earlier filter); the core's flicker noise (its 4-fin diode P1, 50 %) dominates what is left | the row `random_jitter` (6 ps rms) is pending: its noise stage is not built | calculation from transistor figures (no simulation of jitter) | the ldo runs above and `benches/dev/ring_vreg_gain.sh` (spice/pasco_bias.sp) |
+| Supply-induced jitter for 10 mV pp at 25 MHz, an estimate from the rejection at 25 MHz and the ring's gain to vreg | 0.78 ps pp at tt, 2.35 at ss_hot, 0.25 at ff_cold: vreg's ripple (10 mV times the rejection at 25 MHz, -45.2 / -36.1 / -54.2 dB) times the ring's gain to vreg at its 3.5 GHz band (7.76, 8.22 and 7.12 GHz/V, the model bench's kvreg stage in CI), over 2 pi x 25 MHz x 3.5 GHz | at most 15 ps pp (row `supply_jitter`, whose bench is not built: pending) | calculation from transistor figures (no simulation of jitter) | the ldo runs above and CI's bench `model` |
+| Phase mux: each phase's place at ck against k/8 of Tvco, the ring at its 3.5 GHz band, sel held at 0 to 7 in turn, no mismatch: rms of the eight errors; mean delay from phase k's edge to ck | 0.163 ps rms at tt, 0.196 at ss_hot, 0.116 at ff_cold; delay 63.0, 83.2 and 47.1 ps (the pointer's compare in Gray code: docs/notes/pmux-pointer-timing.md) | the row `phase_spacing` (3 ps rms with mismatch) is pending: its bench is not built | transistors | CI, bench `model` (its divider stage) at tt, ss_hot and ff_cold |
+| Divider bench (the whole divider behind the ring with the logic under d_cosim, its MASH case) | tt, the ring at 3.51 GHz: systematic spacing at ck 0.059 and 0.077 ps rms (cases a and b); ratio errors 0.03 / -0.06 / -0.82 / -1.38 ppm in cases a / b / c (integer) / d (the MASH acting); every division of case d the reference MASH's; shortest ck pulse 125.3 ps (no glitch); clkout's rise 17.96 ps into 50 fF; ss_hot and ff_cold not run on this phase mux | - | transistors, logic under d_cosim | `DIVIDER_JOBS=1 DIVIDER_CASES=X signoff sim signoff/pasco.toml divider --corner tt`, X = a, b, c, d, each its own run (benches/divider.sh) |
 | MASH: period from its odd seed, mean, range | 2^17 for each of 20 fractions tried, the mean exact; -3..+4 | - | logic (Verilator) | `make check` |
-| Sequencer: cold start from the release to the loop's closing; a band search that cannot succeed | 2625 reference cycles (10.5 us); ends in calibration failure after 2616 cycles (bound 2618), the loop held open | - | logic (Verilator) | `make check` |
-| Logic bench around the model, `logic_bench`: 44 cases (cold starts at N_F 9.95 to 14 at three corners' parameters, every mode, loss of lock and relock, refused register writes, searches that cannot succeed) | 0 failures | 0 | logic (Verilator) in the model, on development parameters | `signoff sim signoff/pasco.toml logic --corner tt`, and bench logic in CI |
-| Output bits unknown after reset, `logic_reset` | 0 bits | 0 | logic (Icarus) | `make check`, and bench reset in CI |
+| Sequencer: cold start from the release to the loop's closing; a band search that cannot succeed; the end bands' reach | 2625 reference cycles (10.5 us); ends in calibration failure after 2616 cycles (bound 2618), the loop held open; code 15 counted up to 48 edges of 256 fast (18.75 %), or code 0 as slow, is taken and the loop closed on it (docs/notes/seq-band-reach-ff-cold.md) | - | logic (Verilator) | `make check` |
+| Logic bench around the model, `logic_bench`: 44 cases (cold starts at N_F 9.95 to 14 at three corners' parameters, every mode, loss of lock and relock, refused register writes, searches that cannot succeed) | 0 failures | 0 | logic (Verilator) in the model, on development parameters | CI, bench `logic` |
+| Output bits unknown after reset, `logic_reset` | 0 bits | 0 | logic (Icarus) | CI, bench `reset` |
 
 ## Commands
 
@@ -75,15 +93,17 @@ typed from block headers (`tests/cases/model/`), whose figures are not results.
 
 `make sim` runs `signoff sim signoff/pasco.toml loop --corner tt`, the same bench that CI's
 sign-off runs at every corner: the whole loop (`pasco_pll`, every block as transistors) with the
-logic acting under `d_cosim` (its preset start: the sequencer bypassed, the loop closed from the
-release), in fractional mode at N_F = 12 + 419430/2^19 = 12.79999924 (3.2 GHz; the fraction is
-not a multiple of 1/8), from the corner's preset band, trim and control voltage
-(`benches/loop_presets.txt`) with a 1 ns phase error, for 150 ns of settling and 100 measured
-reference cycles (benches/loop.sh). It takes about 65 minutes of one core (see the
-cost below) and prints `freq_error_ppm` (the size of the error of the mean VCO frequency over
-the last 100 reference cycles against N_F x 250 MHz), the same error with its sign, the signed
-error over the 25 cycles before them, the start's phase error, the preset's error, the final
-control voltage and the cost of the run.
+chip's logic acting under `d_cosim`: software's register writes on the reference's edges 3 to 7
+(the preset band and trim, the ratio word, the mode and CMD's restart), then the sequencer's
+release of the divider and the PFD on edge 11; fractional mode at
+N_F = 12 + 419430/2^19 = 12.79999924 (3.2 GHz; the fraction is not a multiple of 1/8), from the
+corner's preset band, trim and control voltage (`benches/loop_presets.txt`), for a 150 ns
+settle and 100 measured reference cycles: one main run of 597 ns after an operating point
+(benches/loop.sh). It takes about 75 to 83 minutes of one core (see the cost below) and prints
+`freq_error_ppm` (the size of the error of the mean VCO frequency over the last 100 reference
+cycles against N_F x 250 MHz), the same error with its sign, the signed error over the 25
+cycles before them, the start's phase error, the preset's free-running error, the lock flag,
+the final control voltage and the cost of the run.
 `make build` alone builds the kit-cell copy, the measurement tool, the model, the logic bench,
 the logic's tests and its d_cosim library; `make check` runs the unit tests (C++ known-answer
 tests of the measurement code, the model and the logic bench; the logic's Verilator tests and
@@ -103,41 +123,48 @@ Icarus Verilog, g++, cmake and python3 (the trim table's and the parameter files
 
 ## Cost of a run
 
+Core-minutes are wall minutes of one ngspice thread (one core) a run; CI ran twelve jobs at
+once on eight cores (`SIGNOFF_JOBS`), so every run shared its core for the first half hour.
+
 | What | Figure | Run |
 |---|---|---|
-| One BSIM-CMG evaluation, per device and Newton iteration | 6 to 7 us on an idle machine, 10 to 14 us with four to six other runs on it; the loop has about 700 devices (phase mux 342, counter 115, ring 91, PFD 58, the kit's buffers at the edge 36, pump 27, bias 19, retiming flop 13, LDO 11, output buffer 8) | development runs, docs/notes/loop-timestep-cost.md |
-| Largest time step of the loop bench | 5 ps with trtol 7: its deck ran through at tt; 6 and 7 ps, and 4 ps with trtol 7, stopped with "Timestep too small" | development runs, docs/notes/loop-timestep-cost.md |
-| Closed loop, main run: simulated ns per wall minute | in CI 12.38 ns/min at tt (584.6 ns in 47.2 minutes) and 15.43 at ss_hot (37.9 minutes), side by side with the other benches; 10.1 and 10.6 ns/min in the development run beside four to eight other runs | CI, `.ci/run` on a clean clone of commit 259c528; the development run `signoff sim signoff/pasco.toml loop --corner tt,ss_hot,ff_cold -j 3 --out build/signoff/loopv1` on b28cb58 |
-| Closed loop at tt: steps per VCO cycle, Newton iterations per step | 63.9 (the 5 ps step is the bound: 1/(3.2 GHz x 5 ps) = 62.5), 4.34 | as above |
-| Closed loop, whole bench at one corner (operating point, a 36 ns first run, the 585 ns main run) | about 62 minutes at tt in the development run (the first two about 4); in CI the ss_hot and ff_cold runs started about 13 minutes after tt's, once the sign-off's ten jobs had room | as above |
-| CI (`.ci/run` on a clean clone, 8 cores) | 3840 s (64 minutes), verdict SIGNOFF OPEN (9 of 21 rows met, every other on `signoff/pending`; the fault caught): build and unit tests about 4 minutes, the sign-off's benches 57.5 minutes (longest path: the loop at ss_hot, started after tt's), the fault 2 minutes | CI, `.ci/run` on a clean clone of commit 259c528 (2026-12-20) |
-| Bench `model` at one corner (its block decks and the model's runs) | 24.4 minutes at tt, 22.4 at ss_hot, 31.1 at ff_cold, beside the loop runs and other benches; in CI 25.4, 24.6 and 35.2 | `signoff sim signoff/pasco.toml model --corner C` (bench_minutes) |
-| The C++ model against the transistor loop | the model ran the loop bench's scenario (preset start, N_F 12.79999924, 1 ns phase error) for 20 us at 207.7 simulated us a wall second; the transistor loop at tt ran 10.1 ns a wall minute (0.168 ns a second): about 1.2 million times faster (the model on development parameters, `tests/cases/model/dev_params.txt`) | `build/cmake/model/pasco_model tests/cases/model/dev_params.txt tests/cases/model/preset_frac.txt t_end_us=20` (speed_us_per_s), against the loop run above |
+| CI (`.ci/run` on a clean clone, 8 cores) | 6322 s (105 minutes): build and unit tests about 6 minutes, the sign-off's benches 96 minutes (longest path: the loop at ff_cold), the fault 3.2 minutes | CI on commit fe71e80 |
+| Bench `loop`, core-minutes | 88.5 (tt), 88.8 (ss_hot), 95.8 (ff_cold): 273 in all; 6.2 to 6.8 simulated ns a wall minute, 63.6 to 63.9 steps a VCO cycle (the 5 ps step is the bound), 4.0 to 4.4 Newton iterations a step; beside fewer runs, 74 to 83 minutes (7.4 to 8.1 ns a minute) | CI; the development run `signoff sim signoff/pasco.toml loop --corner tt,ss_hot,ff_cold -j 3` |
+| Bench `model`, core-minutes | 53.5 (tt), 50.5 (ss_hot), 70.2 (ff_cold): 174 in all; its stages one after another, at ff_cold pump 8.5, ldo 23.1, ring 26.0, kvreg 1.8, divider 10.8 minutes, the model's runs seconds | CI |
+| Bench `ring`, core-minutes | 21.3 to 27.7 a point, 143 for the six | CI |
+| Benches `logic` and `reset`, the fault | under a minute each; the fault (a rebuild and the logic bench on a patched copy) 3.2 minutes | CI |
+| The sign-off's sum | about 594 core-minutes, 74 minutes of eight cores if they were packed without a gap; the wall time is the slowest loop run's | CI |
+| One BSIM-CMG evaluation, per device and Newton iteration | 6 to 7 us on an idle machine, 10 to 14 us with four to six other runs on it; the loop has about 780 devices (phase mux 373, counter 115, ring 103, PFD 66, the kit's buffers at the edge 36 and more, pump 27, bias 19, retiming flop 13, LDO 11, output buffer 8) | development runs, docs/notes/loop-timestep-cost.md |
+| The C++ model against the transistor loop | the model runs its scenarios at 88 to 100 simulated us a wall second (model_us_per_s, the slowest of its runs at each corner); the transistor loop at about 0.11 ns a wall second: about a million times faster | CI, bench `model`, against the loop runs above |
 
-CI aims at 30 minutes; the loop bench alone takes about an hour of one core, since its cost is
-about 700 devices x 4.3 iterations x 117 000 steps. Device count and the run's length are the
-levers left (the phase mux's 342 devices first: its symmetric combiner came first); the step
-is bounded by the models.
+CI aims at 60 minutes and takes 105: the loop bench alone takes about 90 minutes of one core a
+corner in CI (about 780 devices x 4.1 iterations x 120 000 steps), and the model bench's stages
+run one after another. Device count, the run's length and the model bench's order are the
+levers left; the step is bounded by the models.
 
 ## Layout of the project
 
-- `spice/` one block a file, and `pasco_pll.sp`, the top (wiring only)
+- `spice/` one block a file, and `pasco_pll.sp`, the top (wiring only); `pasco_junctions.inc`,
+  the junction rule that every block includes
 - `rtl/` the logic: `pasco_core.sv` (the top, named ports) and its blocks (`pasco_regs`,
   `pasco_seq`, `pasco_trim_table` (generated by `tools/gen_trim_table.py`), `pasco_lockdet`,
   `pasco_triangle`, `pasco_mash`, `pasco_divctl`, the synchronisers), `pasco_logic.sv` its
   d_cosim wrapper
 - `model/` the C++ event-driven loop model around the Verilated `pasco_core` (`model/README.md`)
 - `benches/` the benches' scripts and decks (`loop`, `model`, `ring`, `logic`, `reset`, which
-  the sign-off runs; `presets`, `vco`, `ldo`, `pump`, `divider`, the blocks' own benches), the loop's
-  presets (`loop_presets.txt`), `benches/logic/` the logic bench's program, `benches/lib/` their
-  shared shell code and the loop deck's writer, `benches/behavioural/` the stand-ins of the
-  development deck (no signoff bench uses them), `benches/dev/` development decks
+  the sign-off runs; `presets`, `vco`, `ldo`, `pump`, `divider`, the blocks' own benches), the
+  loop's presets (`loop_presets.txt`), `benches/logic/` the logic bench's program,
+  `benches/lib/` their shared shell code, the loop deck's writer and the phase mux's input
+  stage as a load (`pmux_front.sp`), `benches/dev/` development decks (no signoff bench uses
+  them)
 - `measure/` the C++ measurement code (`pasco_measure`: frequency, time-interval error,
   periods, lock, phase spacing), with its known-answer tests in `tests/measure/`
-- `tests/logic/` the logic's Verilator known-answer tests and the Icarus reset bench;
-  `tests/model/` the model's, `tests/logic_bench/` the logic bench's own tests;
-  `tests/cases/` the inputs the tests use (the model's parameter files with their generators);
-  `tests/faults/` the planted faults (patches), which the sign-off applies to a copy
+- `tests/netlist/` the netlist rules' check (junctions on every FinFET, a wire load on every
+  net) and its known-answer cases; `tests/logic/` the logic's Verilator known-answer tests and
+  the Icarus reset bench; `tests/model/` the model's, `tests/logic_bench/` the logic bench's own
+  tests; `tests/cases/` the inputs the tests use (the model's parameter files with their
+  generators, the netlist check's cases); `tests/faults/` the planted faults (patches), which
+  the sign-off applies to a copy
 - `tools/` generators of committed files
 - `signoff/` the configuration (`pasco.toml`), the locked copy of the limits
   (`pasco.limits.toml`) and `pending`

@@ -56,7 +56,7 @@ not results; the logic bench's corner files are still typed from the headers of 
 before the junctions and the ring's re-banding (they test the logic, not the blocks).
 
 CI below means `.ci/run` on a clean clone of commit fe71e80 (2026-12-20, 8 cores, ../shared
-beside it, an empty HOME): 6322 s (105 minutes), SIGNOFF FAIL, and only for two rows of `signoff/pending`: the specification's stretch rows `reference_spur` and `peak_power_reduction` gate nothing, so nothing failed under their pending rows, which signoff counts as a failure; every row of the specification was met or failed under its pending row (10 of 23 items met), and the fault was caught. Those two rows now stand under the project's own keys (no colon) on `signoff/pending`; the whole CI was not run again after that change.
+beside it, an empty HOME): 6322 s (105 minutes), SIGNOFF FAIL, and only for two rows of `signoff/pending`: the specification's stretch rows `reference_spur` and `peak_power_reduction` gate nothing, so nothing failed under their pending rows, which signoff counts as a failure; every row of the specification was met or failed under its pending row (10 of 23 items met), and the fault was caught. Those two rows now stand under the project's own keys (no colon) on `signoff/pending`, and CI on commit bdf3220, which has that change, passed: 5310 s (89 minutes), SIGNOFF OPEN, exit 0, with the same figures (loop wall minutes 74.2, 73.5 and 79.5).
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|

@@ -6,16 +6,22 @@
 //   fb   (fb_clk, the divider's output): the ratio word's crossing (pasco_wordsync),
 //        pasco_mash and pasco_divctl, which give the counter's n and the mux's sel for each
 //        division, and a Gray-coded count of fb's edges for the band search;
-//   ref  (ref_clk, 250 MHz): registers (pasco_regs), sequencer (pasco_seq, with the trim
-//        table pasco_trim_table), lock detector (pasco_lockdet), triangle (pasco_triangle).
+//   ref  (ref_clk, 250 MHz): registers (pasco_regs), sequencer (pasco_seq, with the gain
+//        measurement's trim table pasco_gain_table), lock detector (pasco_lockdet), triangle
+//        (pasco_triangle).
 // rst_n is asserted asynchronously and released synchronously in each domain
 // (pasco_rstsync). The fb domain is also held in reset while div_rstb is low (the counter
 // is then in reset and fb does not run), so the MASH starts afresh with the divider.
 //
 // Crossings (each in docs/architecture.md, "Crossings"):
-//   ratio word  ref -> fb: word_x, a ref register that changes only at a tick (one
-//               reference cycle in 8), taken by pasco_wordsync on fb when two samples agree;
-//   mode        ref -> fb: integer mode, a level, through pasco_sync;
+//   ratio word  ref -> fb: {int_mode_x, word_x}, the integer mode and the ratio word as one
+//   and mode    24-bit word: ref registers that change only at a tick (one reference cycle in
+//               8), taken by one pasco_wordsync on fb when two samples agree, so that no
+//               division takes a new mode with an old word (or an old mode with a new one
+//               that came with it); pasco_divctl reads the MASH's output as 0 in integer mode,
+//               from the division that takes it. While the sequencer holds the start word
+//               (pasco_seq's word_hold: from the search's start, or the preset's, to RUN) the
+//               source registers keep what they took at the interval's first tick;
 //   div_rstb    ref -> fb: asserts the fb domain's reset; pasco_rstsync releases it on fb;
 //   fb count    fb -> ref: a 12-bit Gray counter of fb's edges, through pasco_sync (one bit
 //               changes an edge, so a sample is the count before or after an edge), then
@@ -48,6 +54,18 @@
 // (spice/pasco_bias.sp's last port), a flop of pasco_seq in the ref domain: high from the
 // reference edge at which ldo_en rises for 36 reference periods (144 ns; the bias needs at
 // least 128 ns), then low.
+//
+// The PFD's own reset (a port added at the end: pfd_rstb), a flop of pasco_seq: low (the PFD
+// in reset, the pump idle) from reset through the LDO's wait, the band search, the gain counts
+// and the trim; high with div_rstb low in the gain measurement's forced-up step; it rises with
+// div_rstb on one reference edge when the loop closes (pasco_seq).
+//
+// Constants for the C++ model and the logic bench. The localparams below marked
+// /*verilator public*/ are the values that the logic uses (passed to its blocks from here);
+// a program that Verilates pasco_core with the prefix Vpasco_core reads each as
+// Vpasco_core_pasco_core::NAME (#include "Vpasco_core_pasco_core.h"), and the gain table's
+// K and a (in thousandths) as Vpasco_core_pasco_gain_table::K_MILLI and A_MILLI
+// (#include "Vpasco_core_pasco_gain_table.h"). Nothing else reads them.
 module pasco_core (
     input  logic        ref_clk,
     input  logic        fb_clk,
@@ -74,22 +92,68 @@ module pasco_core (
     // added at the end: the bias's fast start (pasco_seq)
     output logic        fst,
     // added at the end: the start from an operating point (pasco_seq), a strap
-    input  logic        op_start_i
+    input  logic        op_start_i,
+    // added at the end: the PFD's own reset (pasco_seq)
+    output logic        pfd_rstb
 );
     localparam logic [1:0] MODE_INT = 2'd0, MODE_SPREAD = 2'd2;
 
+    // ---- constants (above) ------------------------------------------------------------------
+    // (some are read only by the C++ side)
+    /* verilator lint_off UNUSEDPARAM */
+    // the ratio word's span, N_F 9.95 .. 14 in units of 2^-19: the registers refuse a word
+    // outside it and pasco_divctl clamps to it
+    localparam int WORD_MIN      /*verilator public*/ = 5216666;  // ceil(9.95 * 2^19)
+    localparam int WORD_MAX      /*verilator public*/ = 7340032;  // 14 * 2^19
+    // the triangle: TRI_STEPS steps a half period, one a tick of TRI_TICK cycles
+    localparam int TRI_TICK      /*verilator public*/ = 8;
+    localparam int TRI_STEPS     /*verilator public*/ = 500;
+    localparam int TRI_PERIOD    /*verilator public*/ = 2 * TRI_STEPS * TRI_TICK;  // 8000
+    localparam int DEPTH_MAX     /*verilator public*/ = 327;      // floor(0.005 * 2^16)
+    localparam int DEPTH_RESET   /*verilator public*/ = 327;      // DEPTH's reset value
+    // the sequencer (pasco_seq: what each is, and its timing)
+    localparam int LDO_WAIT      /*verilator public*/ = 1250;
+    localparam int HOLD_SETTLE   /*verilator public*/ = 1250;
+    localparam int SETTLE        /*verilator public*/ = 16;
+    localparam int WINDOW        /*verilator public*/ = 128;
+    localparam int REACH         /*verilator public*/ = 24;
+    localparam int GAIN_WIN      /*verilator public*/ = 512;
+    localparam int GAIN_SETTLE   /*verilator public*/ = 1250;
+    localparam int GAIN_TRIM     /*verilator public*/ = 15;
+    localparam int DELTA_MIN     /*verilator public*/ = 8;
+    localparam int TRIM_RESET    /*verilator public*/ = 9;
+    localparam int CLOSE_RST     /*verilator public*/ = 8;
+    localparam int LOCK_TIMEOUT  /*verilator public*/ = 2500;
+    localparam int RELOCK_WAIT   /*verilator public*/ = 2048;
+    localparam int FST_CYCLES    /*verilator public*/ = 36;
+    // a search that cannot succeed ends in FAIL within this many cycles of the ref domain's
+    // release: IDLE, the LDO's wait, five counts at most, the decision
+    localparam int CAL_FAIL_BOUND /*verilator public*/ = 1 + LDO_WAIT + 5 * (1 + SETTLE + WINDOW) + 2;
+    // a cold start's cycles from the ref domain's release to the loop's close: the SAR's four
+    // trials (COLD_CLOSE), or five counts when it ends on code 0 (COLD_CLOSE_MAX)
+    localparam int COLD_CLOSE    /*verilator public*/ = 1 + LDO_WAIT + 4 * (1 + SETTLE + WINDOW) +
+                                                        2 * (SETTLE + GAIN_WIN) + GAIN_SETTLE + 1 + CLOSE_RST;
+    localparam int COLD_CLOSE_MAX /*verilator public*/ = COLD_CLOSE + 1 + SETTLE + WINDOW;
+    // the lock detector (pasco_lockdet)
+    localparam int LOCK_CYCLES   /*verilator public*/ = 128;
+    localparam int LOL_K         /*verilator public*/ = 4;
+    localparam int LOL_N         /*verilator public*/ = 16;
+    /* verilator lint_on UNUSEDPARAM */
+
     // ---- ref domain --------------------------------------------------------------------
     logic        rst_ref_n;
-    logic [2:0]  pre_q;       // the tick: one cycle in 8
+    logic [$clog2(TRI_TICK)-1:0] pre_q;   // the tick: one cycle in TRI_TICK (8)
     logic        tick;
     logic [1:0]  mode;
     logic        preset_reg, band_ovr, trim_ovr, restart, clear;
     logic [22:0] word, word_tri;
     logic [8:0]  depth;
-    logic [3:0]  ovr_band, ovr_trim, table_trim, seq_state;
-    logic        running, lockdet_en, seq_div_rstb;
+    logic [3:0]  ovr_band, ovr_trim, seq_state;
+    logic        running, relock, lockdet_en, seq_div_rstb, word_hold;
+    logic [11:0] delta;
     logic [22:0] word_x;      // the ratio word toward the fb domain
-    logic        int_mode_x;  // integer mode toward the fb domain
+    logic        int_mode_x;  // integer mode toward the fb domain, with word_x
+    logic        frozen_q;    // word_x and int_mode_x hold the start word (word_hold)
     logic [11:0] fb_gray_r, fb_count;
     logic [11:0] fb_gray_f;   // fb's edge count, Gray-coded, in the fb domain (below)
     /* verilator lint_off UNUSEDSIGNAL */
@@ -99,12 +163,17 @@ module pasco_core (
     pasco_rstsync u_rst_ref (.clk(ref_clk), .arst_n(rst_n), .rst_n_o(rst_ref_n));
 
     always_ff @(posedge ref_clk or negedge rst_ref_n) begin
-        if (!rst_ref_n) pre_q <= 3'd0;
-        else            pre_q <= pre_q + 3'd1;
+        if (!rst_ref_n) pre_q <= '0;
+        else            pre_q <= pre_q + 1'b1;
     end
-    assign tick = (pre_q == 3'd7);
+    assign tick = (32'(pre_q) == TRI_TICK - 1);
 
-    pasco_regs u_regs (
+    pasco_regs #(
+        .W_MIN       (23'(WORD_MIN)),
+        .W_MAX       (23'(WORD_MAX)),
+        .DEPTH_MAX   (DEPTH_MAX),
+        .DEPTH_RESET (DEPTH_RESET)
+    ) u_regs (
         .clk         (ref_clk),
         .rst_n       (rst_ref_n),
         .reg_we      (reg_we),
@@ -130,10 +199,10 @@ module pasco_core (
         .seq_state_i (seq_state),
         .vc_hold_i   (vc_hold),
         .div_rstb_i  (div_rstb),
-        .ldo_en_i    (ldo_en)
+        .pfd_rstb_i  (pfd_rstb),
+        .ldo_en_i    (ldo_en),
+        .delta_i     (delta)
     );
-
-    pasco_trim_table u_trim (.band(band), .m(word[22:19]), .trim(table_trim));
 
     // fb's edge count, Gray-coded in the fb domain (below), read here
     pasco_sync #(.W(12)) u_gsync (.clk(ref_clk), .d(fb_gray_f), .q(fb_gray_r));
@@ -142,7 +211,22 @@ module pasco_core (
         for (int i = 0; i < 12; i++) fb_count[i] = ^(fb_gray_r >> i);
     end
 
-    pasco_seq u_seq (
+    pasco_seq #(
+        .LDO_WAIT     (LDO_WAIT),
+        .HOLD_SETTLE  (HOLD_SETTLE),
+        .SETTLE       (SETTLE),
+        .WINDOW       (WINDOW),
+        .REACH        (REACH),
+        .GAIN_WIN     (GAIN_WIN),
+        .GAIN_SETTLE  (GAIN_SETTLE),
+        .GAIN_TRIM    (GAIN_TRIM),
+        .DELTA_MIN    (DELTA_MIN),
+        .TRIM_RESET   (TRIM_RESET),
+        .CLOSE_RST    (CLOSE_RST),
+        .LOCK_TIMEOUT (LOCK_TIMEOUT),
+        .RELOCK_WAIT  (RELOCK_WAIT),
+        .FST_CYCLES   (FST_CYCLES)
+    ) u_seq (
         .clk        (ref_clk),
         .rst_n      (rst_ref_n),
         .preset_pin (preset_i),
@@ -152,7 +236,6 @@ module pasco_core (
         .trim_ovr   (trim_ovr),
         .ovr_band   (ovr_band),
         .ovr_trim   (ovr_trim),
-        .table_trim (table_trim),
         .restart    (restart),
         .lock       (lock),
         .fb_count   (fb_count),
@@ -160,16 +243,24 @@ module pasco_core (
         .fst        (fst),
         .vc_hold    (vc_hold),
         .div_rstb   (seq_div_rstb),
+        .pfd_rstb   (pfd_rstb),
         .band_o     (band),
         .trim_o     (trim),
         .cal_fail   (cal_fail),
         .running    (running),
         .lockdet_en (lockdet_en),
+        .word_hold  (word_hold),
+        .relock_o   (relock),
+        .delta_o    (delta),
         .state_o    (seq_state)
     );
     assign div_rstb = seq_div_rstb;   // a flop of pasco_seq: synchronous to ref_clk
 
-    pasco_lockdet u_lockdet (
+    pasco_lockdet #(
+        .LOCK_CYCLES (LOCK_CYCLES),
+        .LOL_K       (LOL_K),
+        .LOL_N       (LOL_N)
+    ) u_lockdet (
         .clk   (ref_clk),
         .rst_n (rst_ref_n),
         .en    (lockdet_en),
@@ -180,10 +271,13 @@ module pasco_core (
         .lol   (lol)
     );
 
-    pasco_triangle u_tri (
+    // the triangle runs in spread mode while the loop is locked, and stands still while the
+    // sequencer waits for a relock (pasco_triangle's hold)
+    pasco_triangle #(.STEPS(TRI_STEPS)) u_tri (
         .clk     (ref_clk),
         .rst_n   (rst_ref_n),
-        .run     (mode == MODE_SPREAD && running),
+        .run     (mode == MODE_SPREAD && (running || relock)),
+        .hold    (relock),
         .tick    (tick),
         .w       (word),
         .d       (depth),
@@ -191,14 +285,20 @@ module pasco_core (
         .depth_o (tri_depth_unused)
     );
 
-    // the crossing's source registers: they change only at a tick
+    // the crossing's source registers: they change only at a tick; while word_hold is high
+    // they take the word at its first tick and then keep it (the start word)
     always_ff @(posedge ref_clk or negedge rst_ref_n) begin
         if (!rst_ref_n) begin
             word_x     <= 23'(12) << 19;
             int_mode_x <= 1'b0;
-        end else if (tick) begin
-            word_x     <= word_tri;
-            int_mode_x <= (mode == MODE_INT);
+            frozen_q   <= 1'b0;
+        end else begin
+            if (!word_hold) frozen_q <= 1'b0;
+            else if (tick)  frozen_q <= 1'b1;
+            if (tick && !(word_hold && frozen_q)) begin
+                word_x     <= word_tri;
+                int_mode_x <= (mode == MODE_INT);
+            end
         end
     end
 
@@ -206,6 +306,7 @@ module pasco_core (
     logic              arst_fb_n, rst_fb_n;
     logic [22:0]       w_src, w_fb;
     logic              int_src, int_fb;
+    logic [23:0]       wm_fb;        // {int_fb, w_fb}: the mode and the word, as they crossed
     logic [15:0]       x;
     logic signed [3:0] y;
     logic [11:0]       fb_bin_q;
@@ -217,8 +318,10 @@ module pasco_core (
     assign w_src   = preset_i ? preset_w_i : word_x;
     assign int_src = preset_i ? 1'b0 : int_mode_x;
 
-    pasco_wordsync #(.W(23)) u_wsync (.clk(fb_clk), .rst_n(rst_fb_n), .d(w_src), .q(w_fb));
-    pasco_sync #(.W(1)) u_isync (.clk(fb_clk), .d(int_src), .q(int_fb));
+    // the mode and the word through one synchroniser, taken together
+    pasco_wordsync #(.W(24)) u_wsync (.clk(fb_clk), .rst_n(rst_fb_n), .d({int_src, w_src}), .q(wm_fb));
+    assign int_fb = wm_fb[23];
+    assign w_fb   = wm_fb[22:0];
 
     pasco_mash u_mash (
         .clk   (fb_clk),
@@ -228,10 +331,14 @@ module pasco_core (
         .y     (y)
     );
 
-    pasco_divctl u_divctl (
-        .clk   (fb_clk),
-        .rst_n (rst_fb_n),
-        .w     (w_fb),
+    pasco_divctl #(
+        .W_MIN (23'(WORD_MIN)),
+        .W_MAX (23'(WORD_MAX))
+    ) u_divctl (
+        .clk      (fb_clk),
+        .rst_n    (rst_fb_n),
+        .w        (w_fb),
+        .int_mode (int_fb),
         .w0    (w_src),
         .y     (y),
         .x_o   (x),

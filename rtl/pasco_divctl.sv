@@ -12,7 +12,10 @@
 // Each cycle the divider must span K eighths of a VCO period,
 //     K = wc[22:16] + y = 8*M + Fi + y,
 // with Fi = F[18:16] the integer eighths of the fractional word and y (-3..+4) the MASH
-// output for the fine fraction x = wc[15:0] (output x_o, to pasco_mash). At each rising
+// output for the fine fraction x = wc[15:0] (output x_o, to pasco_mash); in integer mode
+// (int_mode high) y is taken as 0, so that the division that first takes the integer mode
+// also takes the word that came with it (they cross as one word, pasco_core), whatever the
+// MASH's register held before its clear reached it. At each rising
 // edge of clk (the divider output fb):
 //     sel <= (sel + K) mod 8
 //     n   <= floor(K / 8)
@@ -31,19 +34,20 @@
 // first edge after the release (a flag selects it until then), so that the divider
 // divides by the integer part from reset. w0 is the word's source before the fb domain's
 // own copy is loaded; it is held still while the divider starts (pasco_core).
-module pasco_divctl (
+module pasco_divctl #(
+    parameter logic [22:0] W_MIN = 23'd5216666,  // ceil(9.95 * 2^19): N_F = 9.9500008
+    parameter logic [22:0] W_MAX = 23'd7340032   // 14 * 2^19
+) (
     input  logic              clk,
     input  logic              rst_n,
     input  logic [22:0]       w,      // running ratio word, fb domain
+    input  logic              int_mode, // integer mode, taken with w (y read as 0)
     input  logic [22:0]       w0,     // start word: n before the first edge
     input  logic signed [3:0] y,      // MASH output
     output logic [15:0]       x_o,    // fine fraction of the clamped word, to the MASH
     output logic [3:0]        n,
     output logic [2:0]        sel
 );
-    localparam logic [22:0] W_MIN = 23'd5216666;  // ceil(9.95 * 2^19): N_F = 9.9500008
-    localparam logic [22:0] W_MAX = 23'd7340032;  // 14 * 2^19
-
     logic [22:0]       wc;
     /* verilator lint_off UNUSEDSIGNAL */
     logic [22:0]       w0c;      // only its integer part is read
@@ -57,7 +61,7 @@ module pasco_divctl (
     assign wc  = (w < W_MIN)  ? W_MIN : (w > W_MAX)  ? W_MAX : w;
     assign w0c = (w0 < W_MIN) ? W_MIN : (w0 > W_MAX) ? W_MAX : w0;
     assign x_o = wc[15:0];
-    assign k   = $signed({1'b0, wc[22:16]}) + 8'(y);    // y sign-extended to 8 bits
+    assign k   = $signed({1'b0, wc[22:16]}) + (int_mode ? 8'sd0 : 8'(y));  // y sign-extended
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

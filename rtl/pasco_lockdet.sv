@@ -20,14 +20,25 @@
 //
 // Lock: LOCK_CYCLES consecutive clean cycles (default 128, 0.51 us: many loop time
 // constants at 4 MHz of bandwidth, few enough for the cold start's 20 us) raise lock.
-// Loss: LOL_CYCLES consecutive unclean cycles (default 2: one sample at the window's edge
-// may settle either way) drop lock and set the sticky lol, which clear (from the registers)
-// resets. Relock: the clean count starts again from zero, so lock rises again after
-// LOCK_CYCLES clean cycles, with lol still set until it is cleared. en low (the sequencer
-// not in a closed-loop state) holds lock low and the counts at zero, and leaves lol alone.
+// Loss: LOL_K unclean samples among the last LOL_N (defaults 4 of 16) drop lock and set the
+// sticky lol, which clear (from the registers) resets. Why a count in a window and why 4 of
+// 16: a loop that tracks gives an unclean sample only when its phase error reaches the
+// window's edge (1.9 ns, about 6 VCO periods), which happens alone, in a transient, and a
+// sample taken right at the edge may settle either way; so an isolated unclean sample, or
+// even three in sixteen, must not drop lock. A loop that slips cycles beats against the
+// reference: its phase error crosses the window's edges again and again, at least every
+// other sample once it slips by a period in two, so it gives 8 or more unclean samples in 16
+// (a pattern that two consecutive ones, the rule before this one, never caught); 4 of 16
+// catches every other sample within 7 samples and a steady slip (every sample unclean) within
+// 4, so the sequencer learns of a lost loop within 6 reference cycles of its first unclean
+// sample (2 of sampling). Relock: the clean count starts again from zero, so lock rises again
+// after LOCK_CYCLES clean cycles (the window is clean by then), with lol still set until it
+// is cleared. en low (the sequencer not in a closed-loop state) holds lock low, the counts at
+// zero and the window clean, and leaves lol alone.
 module pasco_lockdet #(
     parameter int LOCK_CYCLES = 128,
-    parameter int LOL_CYCLES  = 2
+    parameter int LOL_K       = 4,
+    parameter int LOL_N       = 16
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -41,7 +52,9 @@ module pasco_lockdet #(
     logic [1:0] up_s, dn_s;       // falling-edge samples: [0] first flop, [1] settled
     logic       clean;
     logic [$clog2(LOCK_CYCLES + 1) - 1:0] good_q;
-    logic [$clog2(LOL_CYCLES + 1) - 1:0]  bad_q;
+    logic [LOL_N-1:0]                     hist_q;   // the last LOL_N samples, 1 unclean
+    logic [$clog2(LOL_N + 1) - 1:0]       bad_q;    // the ones in hist_q
+    logic [$clog2(LOL_N + 1) - 1:0]       bad_n;
     logic       lock_q, lol_q;
 
     always_ff @(negedge clk or negedge rst_n) begin
@@ -55,10 +68,14 @@ module pasco_lockdet #(
     end
 
     assign clean = !up_s[1] && !dn_s[1];
+    // the window's count after this sample: the new sample in, the oldest out
+    assign bad_n = bad_q + {{($bits(bad_q) - 1){1'b0}}, !clean} -
+                   {{($bits(bad_q) - 1){1'b0}}, hist_q[LOL_N-1]};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             good_q <= '0;
+            hist_q <= '0;
             bad_q  <= '0;
             lock_q <= 1'b0;
             lol_q  <= 1'b0;
@@ -66,19 +83,21 @@ module pasco_lockdet #(
             if (clear) lol_q <= 1'b0;
             if (!en) begin
                 good_q <= '0;
+                hist_q <= '0;
                 bad_q  <= '0;
                 lock_q <= 1'b0;
-            end else if (clean) begin
-                bad_q <= '0;
-                if (32'(good_q) < LOCK_CYCLES)      good_q <= good_q + 1'b1;
-                if (32'(good_q) >= LOCK_CYCLES - 1) lock_q <= 1'b1;   // the LOCK_CYCLES-th
             end else begin
-                good_q <= '0;
-                if (32'(bad_q) < LOL_CYCLES - 1) begin
-                    bad_q <= bad_q + 1'b1;
-                end else if (lock_q) begin
-                    lock_q <= 1'b0;
-                    lol_q  <= 1'b1;
+                hist_q <= {hist_q[LOL_N-2:0], !clean};
+                bad_q  <= bad_n;
+                if (clean) begin
+                    if (32'(good_q) < LOCK_CYCLES)      good_q <= good_q + 1'b1;
+                    if (32'(good_q) >= LOCK_CYCLES - 1) lock_q <= 1'b1;   // the LOCK_CYCLES-th
+                end else begin
+                    good_q <= '0;
+                    if (lock_q && 32'(bad_n) >= LOL_K) begin
+                        lock_q <= 1'b0;
+                        lol_q  <= 1'b1;
+                    end
                 end
             end
         end

@@ -29,6 +29,7 @@
 //     out[19]    lol         sticky loss of lock
 //     out[20]    cal_fail
 //     out[21]    fst         the bias's fast start
+//     out[22]    pfd_rstb    the PFD's own reset (pasco_seq): rises with div_rstb at the close
 //
 // Why these fields. The 32-bit limit leaves room for the register write port (21 bits) beside
 // the clocks, the reset, up, dn and one strap, but not also for the 23-bit preset word pins, so
@@ -38,14 +39,14 @@
 // path and its release of div_rstb on a reference edge), its one difference the op_start_i
 // strap, which holds the analog part's operating-point levels (en high, fst and vc_hold low)
 // from reset and lets a preset restart skip the LDO's wait. The read data (16 bits) does not
-// fit in the output beside the 22 bits above and is not brought out; status is on out[20:18].
+// fit in the output beside the 23 bits above and is not brought out; status is on out[20:18].
 // The C++ model, on pasco_core, keeps the preset pins.
 //
 // Why out[15] is inverted. d_cosim posts every output with its delay, so until its first step
 // (at t = delay) each output bit is 0, in the transient's operating point too. A deck that
 // starts from the analog part's operating point needs en high from t = 0 (no power-down
 // glitch of the LDO and bias), and en is the one output whose level there is high (vc_hold,
-// fst, div_rstb, band and trim are 0 under op_start_i's reset): carried as its complement, it
+// fst, div_rstb, pfd_rstb, band and trim are 0 under op_start_i's reset): carried as its complement, it
 // is 0 from the start and stays 0, and the deck's dac_bridge for it maps 0 to vdd and 1 to 0
 // (benches/lib/loop_deck.sh), so en is high from the operating point on without a step.
 //
@@ -54,7 +55,7 @@
 `ifndef SYNTHESIS
 module pasco_logic (
     input  logic [26:0] in,
-    output logic [21:0] out
+    output logic [22:0] out
 );
     logic [15:0] reg_rdata_unused;
     logic        ldo_en;
@@ -82,7 +83,8 @@ module pasco_logic (
         .preset_i   (1'b0),
         .preset_w_i (23'd0),
         .fst        (out[21]),
-        .op_start_i (in[5])
+        .op_start_i (in[5]),
+        .pfd_rstb   (out[22])
     );
     assign out[15] = ~ldo_en;
 endmodule

@@ -25,9 +25,12 @@
 //                    filter's design point: benches/loop_presets.txt).
 //   0x5 CMD      w   [0] restart the sequencer; [1] clear the sticky flags. Reads 0.
 //   0x6 STATUS   r   [0] lock, [1] lol (sticky), [2] cal_fail, [3] err_m, [4] err_nf,
-//                    [5] err_depth, [6] err_mode (the four sticky), [7] running (the
-//                    sequencer in its closed-loop state), [11:8] band, [15:12] trim.
-//   0x7 SEQ      r   [3:0] the sequencer's state, [4] vc_hold, [5] div_rstb, [6] ldo_en.
+//                    [5] err_depth, [6] err_mode, [7] err_wide (the five sticky), [11:8] band,
+//                    [15:12] trim.
+//   0x7 SEQ      r   [3:0] the sequencer's state, [4] vc_hold, [5] div_rstb, [6] ldo_en,
+//                    [7] running (the sequencer in its closed-loop state), [8] pfd_rstb.
+//   0x8 CAL      r   the last gain measurement's Delta = N1 - N0 (pasco_seq), in fb edges,
+//                    two's complement sign-extended to 16 bits; 0 before the first.
 //   other        r   0.
 //
 // Values outside the specification. A write to CTRL, WORD_HI or DEPTH that would leave
@@ -39,7 +42,23 @@
 //              mode also the triangle's bottom, N_F * (1 - d/2^16), at or above 9.95;
 //   err_depth  d at most 327 (0.5 % of N_F at most);
 //   err_mode   mode 0, 1 or 2.
-module pasco_regs (
+// Bits above the fields. A write to CTRL, WORD_HI, DEPTH, OVR or CMD with a bit set above
+// its register's fields (CTRL[15:5], WORD_HI[15:7], DEPTH[15:9], OVR[15:8], CMD[15:2]) is
+// refused whole in the same way (the register keeps its value; CMD gives no restart and no
+// clear) and sets the sticky err_wide; the bits are not dropped. Why refused rather than
+// truncated or saturated: truncation turns a request into another value that passes every
+// check (M = 28 written as WORD_HI = 28 << 3 would become M = 12, DEPTH 600 would become 88),
+// and saturation (M = 14, DEPTH 327) gives a frequency or a depth that software did not ask
+// for, with no sign of it but the flag; a refusal leaves the chip as it was, as every other
+// out-of-range write does, and software reads why. The value as written (with its high bits)
+// is also checked against the fields' limits, so M = 28 sets err_m and err_nf as well (N_F
+// would be above 14) and DEPTH 600 sets err_depth. F_LO has no bits above its field.
+module pasco_regs #(
+    parameter logic [22:0] W_MIN = 23'd5216666,  // ceil(9.95 * 2^19): N_F at least (err_nf)
+    parameter logic [22:0] W_MAX = 23'd7340032,  // 14 * 2^19: N_F at most
+    parameter int DEPTH_MAX   = 327,   // floor(0.005 * 2^16): d at most (err_depth above)
+    parameter int DEPTH_RESET = 327    // DEPTH's reset value (0.499 %; 328 would be 0.5005 %)
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        reg_we,
@@ -67,14 +86,15 @@ module pasco_regs (
     input  logic [3:0]  seq_state_i,
     input  logic        vc_hold_i,
     input  logic        div_rstb_i,
-    input  logic        ldo_en_i
+    input  logic        pfd_rstb_i,
+    input  logic        ldo_en_i,
+    input  logic [11:0] delta_i         // pasco_seq's last Delta, two's complement
 );
     localparam logic [3:0]  A_CTRL = 4'h0, A_WORD_HI = 4'h1, A_F_LO = 4'h2, A_DEPTH = 4'h3,
-                            A_OVR = 4'h4, A_CMD = 4'h5, A_STATUS = 4'h6, A_SEQ = 4'h7;
+                            A_OVR = 4'h4, A_CMD = 4'h5, A_STATUS = 4'h6, A_SEQ = 4'h7,
+                            A_CAL = 4'h8;
     localparam logic [1:0]  MODE_INT = 2'd0, MODE_FRAC = 2'd1, MODE_SPREAD = 2'd2;
-    localparam logic [22:0] W_MIN = 23'd5216666;  // ceil(9.95 * 2^19)
-    localparam logic [22:0] W_MAX = 23'd7340032;  // 14 * 2^19
-    localparam logic [8:0]  D_MAX = 9'd327;       // floor(0.005 * 2^16)
+    localparam logic [8:0]  D_MAX = 9'(DEPTH_MAX);
 
     logic [1:0]  mode_q;
     logic        preset_q, band_ovr_q, trim_ovr_q;
@@ -82,7 +102,7 @@ module pasco_regs (
     logic [15:0] f_lo_q;        // F_LO as written, until WORD_HI commits it
     logic [8:0]  depth_q;
     logic [3:0]  ovr_band_q, ovr_trim_q;
-    logic        err_m_q, err_nf_q, err_depth_q, err_mode_q;
+    logic        err_m_q, err_nf_q, err_depth_q, err_mode_q, err_wide_q;
 
     // ---- the candidate of a write, and its checks ----------------------------------------
     logic [1:0]  c_mode;
@@ -94,14 +114,21 @@ module pasco_regs (
     /* verilator lint_on UNUSEDSIGNAL */
     logic [22:0] c_bottom;
     logic        bad_m, bad_nf, bad_depth, bad_mode, checked;
+    logic        wide, wide_hi;   // bits above the fields (above); WORD_HI's: M above 15
 
     // continuous assignments rather than always_comb: Icarus does not take constant
     // part-selects inside always_* processes
-    logic wr_ctrl, wr_hi, wr_depth;
+    logic wr_ctrl, wr_hi, wr_depth, wr_ovr, wr_cmd;
     assign wr_ctrl  = reg_we && (reg_addr == A_CTRL);
     assign wr_hi    = reg_we && (reg_addr == A_WORD_HI);
     assign wr_depth = reg_we && (reg_addr == A_DEPTH);
+    assign wr_ovr   = reg_we && (reg_addr == A_OVR);
+    assign wr_cmd   = reg_we && (reg_addr == A_CMD);
     assign checked  = wr_ctrl || wr_hi || wr_depth;
+    assign wide_hi  = wr_hi && (reg_wdata[15:7] != '0);
+    assign wide     = (wr_ctrl && reg_wdata[15:5] != '0) || wide_hi ||
+                      (wr_depth && reg_wdata[15:9] != '0) || (wr_ovr && reg_wdata[15:8] != '0) ||
+                      (wr_cmd && reg_wdata[15:2] != '0);
     assign c_mode   = wr_ctrl  ? reg_wdata[1:0] : mode_q;
     assign c_word   = wr_hi    ? {reg_wdata[6:0], f_lo_q} : word_q;
     assign c_depth  = wr_depth ? reg_wdata[8:0] : depth_q;
@@ -109,14 +136,14 @@ module pasco_regs (
     assign c_ratio   = (c_mode == MODE_INT) ? {c_word[22:16], 16'd0} : c_word;
     assign c_prod    = 32'(c_word) * 32'(c_depth);
     assign c_bottom  = c_word - {7'd0, c_prod[31:16]};
-    assign bad_m     = (c_word[22:19] < 4'd9) || (c_word[22:19] > 4'd14);
+    assign bad_m     = (c_word[22:19] < 4'd9) || (c_word[22:19] > 4'd14) || wide_hi;
     assign bad_mode  = (c_mode == 2'd3);
-    assign bad_depth = (c_depth > D_MAX);
+    assign bad_depth = (c_depth > D_MAX) || (wr_depth && reg_wdata[15:9] != '0);
     assign bad_nf    = (c_ratio < W_MIN) || (c_ratio > W_MAX) ||
-                       ((c_mode == MODE_SPREAD) && (c_bottom < W_MIN));
+                       ((c_mode == MODE_SPREAD) && (c_bottom < W_MIN)) || wide_hi;
 
     logic refuse;
-    assign refuse = checked && (bad_m || bad_mode || bad_depth || bad_nf);
+    assign refuse = (checked && (bad_m || bad_mode || bad_depth || bad_nf)) || wide;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -126,34 +153,37 @@ module pasco_regs (
             trim_ovr_q  <= 1'b0;
             word_q      <= 23'(12) << 19;
             f_lo_q      <= '0;
-            depth_q     <= D_MAX;
+            depth_q     <= 9'(DEPTH_RESET);
             ovr_band_q  <= 4'd6;
             ovr_trim_q  <= 4'd4;
             err_m_q     <= 1'b0;
             err_nf_q    <= 1'b0;
             err_depth_q <= 1'b0;
             err_mode_q  <= 1'b0;
+            err_wide_q  <= 1'b0;
             restart_o   <= 1'b0;
             clear_o     <= 1'b0;
         end else begin
             restart_o <= 1'b0;
             clear_o   <= 1'b0;
+            // (written "if (refuse) keep, else write" so that an unknown value in a
+            // four-state simulation is written, and shows, rather than taken as a refusal)
             if (reg_we) begin
                 case (reg_addr)
-                    A_CTRL: if (!refuse) begin
+                    A_CTRL: if (refuse) begin end else begin
                         mode_q     <= reg_wdata[1:0];
                         preset_q   <= reg_wdata[2];
                         band_ovr_q <= reg_wdata[3];
                         trim_ovr_q <= reg_wdata[4];
                     end
-                    A_WORD_HI: if (!refuse) word_q <= c_word;
+                    A_WORD_HI: if (refuse) begin end else word_q <= c_word;
                     A_F_LO:    f_lo_q <= reg_wdata;
-                    A_DEPTH:   if (!refuse) depth_q <= reg_wdata[8:0];
-                    A_OVR: begin
+                    A_DEPTH:   if (refuse) begin end else depth_q <= reg_wdata[8:0];
+                    A_OVR: if (refuse) begin end else begin
                         ovr_band_q <= reg_wdata[3:0];
                         ovr_trim_q <= reg_wdata[7:4];
                     end
-                    A_CMD: begin
+                    A_CMD: if (refuse) begin end else begin
                         restart_o <= reg_wdata[0];
                         clear_o   <= reg_wdata[1];
                     end
@@ -161,29 +191,33 @@ module pasco_regs (
                 endcase
             end
             // sticky flags: a clear and a refusal in the same cycle cannot meet (one write a cycle)
-            if (reg_we && reg_addr == A_CMD && reg_wdata[1]) begin
+            if (wr_cmd && reg_wdata[1] && !wide) begin
                 err_m_q     <= 1'b0;
                 err_nf_q    <= 1'b0;
                 err_depth_q <= 1'b0;
                 err_mode_q  <= 1'b0;
+                err_wide_q  <= 1'b0;
             end else if (refuse) begin
-                err_m_q     <= err_m_q     | bad_m;
-                err_nf_q    <= err_nf_q    | bad_nf;
-                err_depth_q <= err_depth_q | bad_depth;
-                err_mode_q  <= err_mode_q  | bad_mode;
+                // the field checks count only for the registers that have them
+                err_m_q     <= err_m_q     | (checked && bad_m);
+                err_nf_q    <= err_nf_q    | (checked && bad_nf);
+                err_depth_q <= err_depth_q | (checked && bad_depth);
+                err_mode_q  <= err_mode_q  | (checked && bad_mode);
+                err_wide_q  <= err_wide_q  | wide;
             end
         end
     end
 
-    logic [15:0] rd_ctrl, rd_hi, rd_lo, rd_depth, rd_ovr, rd_status, rd_seq;
+    logic [15:0] rd_ctrl, rd_hi, rd_lo, rd_depth, rd_ovr, rd_status, rd_seq, rd_cal;
     assign rd_ctrl   = {11'd0, trim_ovr_q, band_ovr_q, preset_q, mode_q};
     assign rd_hi     = {9'd0, word_q[22:16]};
     assign rd_lo     = word_q[15:0];
     assign rd_depth  = {7'd0, depth_q};
     assign rd_ovr    = {8'd0, ovr_trim_q, ovr_band_q};
-    assign rd_status = {trim_i, band_i, running_i, err_mode_q, err_depth_q, err_nf_q, err_m_q,
+    assign rd_status = {trim_i, band_i, err_wide_q, err_mode_q, err_depth_q, err_nf_q, err_m_q,
                         cal_fail_i, lol_i, lock_i};
-    assign rd_seq    = {9'd0, ldo_en_i, div_rstb_i, vc_hold_i, seq_state_i};
+    assign rd_seq    = {7'd0, pfd_rstb_i, running_i, ldo_en_i, div_rstb_i, vc_hold_i, seq_state_i};
+    assign rd_cal    = {{4{delta_i[11]}}, delta_i};
 
     always_comb begin
         case (reg_addr)
@@ -194,6 +228,7 @@ module pasco_regs (
             A_OVR:     reg_rdata = rd_ovr;
             A_STATUS:  reg_rdata = rd_status;
             A_SEQ:     reg_rdata = rd_seq;
+            A_CAL:     reg_rdata = rd_cal;
             default:   reg_rdata = 16'd0;
         endcase
     end

@@ -22,17 +22,26 @@
 // rises, or w or d changes while it runs, the triangle restarts from its top: w_o = w for
 // the division's 16 cycles and until the next tick, which is step 0 of the period. The
 // cycle in which w or d changes still gives the old word less the old v, a valid word.
-module pasco_triangle (
+// Hold. While run and hold are both high (pasco_core: the sequencer waits for the loop to
+// relock after a loss of lock) the triangle stands still: no step, no restart, w_o the word
+// where it was, so that a loss of lock does not move the ratio by up to the whole depth in
+// one cycle. When hold falls with run still high (the loop relocked) it goes on from there,
+// in the same direction, with the same steps (a change of w or d made meanwhile then
+// restarts it from its top); when run falls (a new search) it returns to its top.
+// STEPS (the steps a half period) is at most 511 (the widths of rem_q, r_q and step_q).
+module pasco_triangle #(
+    parameter int STEPS = 500       // steps a half period: 2 * 8 * STEPS cycles a period
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        run,
+    input  logic        hold,       // stand still (above)
     input  logic        tick,       // one cycle in 8: the steps' times
     input  logic [22:0] w,
     input  logic [8:0]  d,
     output logic [22:0] w_o,
     output logic [15:0] depth_o     // A of the running triangle, for the tests
 );
-    localparam int STEPS = 500;     // steps a half period
 
     // A = floor(w * d / 2^16): at most 7340032 * 511 / 65536 = 57232, 16 bits
     /* verilator lint_off UNUSEDSIGNAL */
@@ -60,7 +69,7 @@ module pasco_triangle (
     logic        carry;
     logic [15:0] dv;
 
-    assign restart   = run && ((st_q == T_IDLE) || (w != w_q) || (d != d_q));
+    assign restart   = run && !hold && ((st_q == T_IDLE) || (w != w_q) || (d != d_q));
     assign rem_shift = {rem_q, a_q[4'd15 - bit_q]};
     assign r_sum     = {1'b0, r_q} + {1'b0, rem_q};
     assign carry     = r_sum >= 10'(STEPS);
@@ -83,6 +92,8 @@ module pasco_triangle (
             v_q    <= '0;
             r_q    <= '0;
             step_q <= '0;
+        end else if (hold) begin
+            // stand still: every register keeps its value
         end else if (restart) begin
             st_q   <= T_DIV;
             w_q    <= w;

@@ -4,8 +4,8 @@
 #   logic-build  Verilate and compile the C++ known-answer tests into build/logic/, and the
 #                reference MASH's sequence printer build/logic/mash_sequence
 #   logic-test   run them, the Icarus reset bench, and the reset bench's own self-test;
-#                any failure fails the target; then check that rtl/pasco_trim_table.sv is what
-#                tools/gen_trim_table.py writes
+#                any failure fails the target; then check that rtl/pasco_gain_table.sv is what
+#                tools/gen_gain_table.py writes
 #   cosim-build  build/cosim/pasco_logic.so, pasco_logic under ngspice's d_cosim (Verilator)
 
 # Keep the including Makefile's default goal.
@@ -30,7 +30,7 @@ LOGIC_TESTS := $(LOGIC_BUILD)/test_mash/test_mash \
                $(LOGIC_BUILD)/test_lockdet/test_lockdet \
                $(LOGIC_BUILD)/test_regs/test_regs \
                $(LOGIC_BUILD)/test_seq/test_seq \
-               $(LOGIC_BUILD)/test_trim_table/test_trim_table \
+               $(LOGIC_BUILD)/test_gain_table/test_gain_table \
                $(LOGIC_BUILD)/test_core/test_core
 
 .PHONY: logic-build logic-test cosim-build
@@ -59,8 +59,8 @@ $(eval $(call logic_test_rule,test_loopdeck,pasco_logic,$(LOGIC_RTL)))
 $(eval $(call logic_test_rule,test_triangle,pasco_triangle,rtl/pasco_triangle.sv))
 $(eval $(call logic_test_rule,test_lockdet,pasco_lockdet,rtl/pasco_lockdet.sv))
 $(eval $(call logic_test_rule,test_regs,pasco_regs,rtl/pasco_regs.sv))
-$(eval $(call logic_test_rule,test_seq,pasco_seq,rtl/pasco_seq.sv))
-$(eval $(call logic_test_rule,test_trim_table,pasco_trim_table,rtl/pasco_trim_table.sv))
+$(eval $(call logic_test_rule,test_seq,pasco_seq,rtl/pasco_seq.sv rtl/pasco_gain_table.sv))
+$(eval $(call logic_test_rule,test_gain_table,pasco_gain_table,rtl/pasco_gain_table.sv))
 $(eval $(call logic_test_rule,test_core,pasco_core,$(LOGIC_RTL)))
 
 logic-test: logic-build
@@ -77,11 +77,11 @@ logic-test: logic-build
 	 echo "$$out"; \
 	 n=$$(echo "$$out" | sed -n 's/^unknown_bits = \([0-9][0-9]*\)$$/\1/p'); \
 	 [ -n "$$n" ] && [ "$$n" -gt 0 ] || { echo "logic-test: FAIL, the reset bench did not see undriven inputs"; exit 1; }
-	@echo "== rtl/pasco_trim_table.sv against its generator"; mkdir -p $(LOGIC_BUILD); \
-	 python3 tools/gen_trim_table.py $(LOGIC_BUILD)/pasco_trim_table.sv > /dev/null \
-	   || { echo "logic-test: tools/gen_trim_table.py failed"; exit 1; }; \
-	 cmp -s $(LOGIC_BUILD)/pasco_trim_table.sv rtl/pasco_trim_table.sv \
-	   || { echo "logic-test: FAIL, rtl/pasco_trim_table.sv is not what tools/gen_trim_table.py writes"; exit 1; }
+	@echo "== rtl/pasco_gain_table.sv against its generator"; mkdir -p $(LOGIC_BUILD); \
+	 python3 tools/gen_gain_table.py $(LOGIC_BUILD)/pasco_gain_table.sv > /dev/null \
+	   || { echo "logic-test: tools/gen_gain_table.py failed"; exit 1; }; \
+	 cmp -s $(LOGIC_BUILD)/pasco_gain_table.sv rtl/pasco_gain_table.sv \
+	   || { echo "logic-test: FAIL, rtl/pasco_gain_table.sv is not what tools/gen_gain_table.py writes"; exit 1; }
 	@echo "== $(LOGIC_BUILD)/mash_sequence (x = 0: zeros; x = 40000 over 4096 cycles: sum 2500 within 4; a bad x fails)"; \
 	 z=$$($(LOGIC_BUILD)/mash_sequence 0 8 | tr '\n' ' '); [ "$$z" = "0 0 0 0 0 0 0 0 " ] \
 	   || { echo "logic-test: FAIL, mash_sequence 0 8 printed '$$z'"; exit 1; }; \
@@ -113,8 +113,8 @@ $(COSIM_BUILD)/pasco_logic.so: $(COSIM_RTL) $(LOGIC_DIR)/logic.mk
 	@[ "$$(grep -c '^VL_DATA' $(COSIM_BUILD)/pasco_logic_obj_dir/inputs.h)" = 1 ] && \
 	 grep -q '^VL_DATA([0-9]*,in,26,0)$$' $(COSIM_BUILD)/pasco_logic_obj_dir/inputs.h && \
 	 [ "$$(grep -c '^VL_DATA' $(COSIM_BUILD)/pasco_logic_obj_dir/outputs.h)" = 1 ] && \
-	 grep -q '^VL_DATA([0-9]*,out,21,0)$$' $(COSIM_BUILD)/pasco_logic_obj_dir/outputs.h || \
-	 { rm -f $@; echo "cosim-build: the library's ports are not one in[26:0] and one out[21:0]"; exit 1; }
+	 grep -q '^VL_DATA([0-9]*,out,22,0)$$' $(COSIM_BUILD)/pasco_logic_obj_dir/outputs.h || \
+	 { rm -f $@; echo "cosim-build: the library's ports are not one in[26:0] and one out[22:0]"; exit 1; }
 	@echo "cosim-build: wrote $@"
 
 .DEFAULT_GOAL := $(LOGIC_SAVED_GOAL)

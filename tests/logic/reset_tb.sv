@@ -2,13 +2,14 @@
 // Reset test of pasco_logic and pasco_core in Icarus Verilog (four-state): with every input
 // driven, reset is asserted and released while the reference (250 MHz) and fb run, and every
 // output bit that is X or Z at any sampling point from the reset's assertion to the end is
-// counted once: all 22 of pasco_logic (n, sel, band, trim, ldo_en inverted, vc_hold, div_rstb,
-// lock, lol, cal_fail, fst), in the loop deck's start (the op_start strap high, software's
-// writes on the register port), and all 38 of a second instance, pasco_core itself
+// counted once: all 23 of pasco_logic (n, sel, band, trim, ldo_en inverted, vc_hold, div_rstb,
+// lock, lol, cal_fail, fst, pfd_rstb), in the loop deck's start (the op_start strap high,
+// software's writes on the register port), and all 39 of a second instance, pasco_core itself
 // (reg_rdata as well), in the cold start, sampled every nanosecond for 11.3 us: through the
-// LDO's wait, the band search (its fb a free-running 259 MHz clock, faster than the target
-// at every band, so the search ends in its failure) and register writes and reads of every
-// address.
+// LDO's wait, the band search (its fb a free-running 259 MHz clock, 3.7 % faster than the
+// target at every band, so the search takes band 15 within its reach), the gain
+// measurement's N0 and its forced-up step (where the run ends, state 12), and register writes
+// and reads of every address.
 //
 // It prints, for the bench script to read:
 //     reset_tb: unknown_before_reset = <bits unknown before reset, for information>
@@ -28,7 +29,7 @@
 module reset_tb;
     localparam int M_VAL = 11;
     localparam int F_VAL = 7 * 65536 + 40000;
-    localparam int NOUT = 22;
+    localparam int NOUT = 23;
     // (n, sel) after fb edges 1..15, one hex digit an edge, edge 1 first. The fb domain
     // leaves reset at edge 2, so edges 1 and 2 keep the reset pair (11, 0); from edge 3,
     // K = 95 + y with the MASH's y for x = 40000 (y = 0 at edge 3):
@@ -58,7 +59,7 @@ module reset_tb;
     pasco_logic dut (.in(in), .out(out));
 
     // pasco_core in the cold start: its own fb, the register port driven
-    localparam int NCORE = 38;
+    localparam int NCORE = 39;
     logic        fb2 = 1'b0;
     logic        we = 1'b0;
     logic [3:0]  addr = 4'd0;
@@ -70,7 +71,8 @@ module reset_tb;
         .reg_we(we), .reg_addr(addr), .reg_wdata(wdata), .reg_rdata(cout[15:0]),
         .ldo_en(cout[16]), .band(cout[20:17]), .trim(cout[24:21]), .vc_hold(cout[25]),
         .div_rstb(cout[26]), .n(cout[30:27]), .sel(cout[33:31]), .lock(cout[34]), .lol(cout[35]),
-        .cal_fail(cout[36]), .preset_i(1'b0), .preset_w_i(23'd0), .fst(cout[37]), .op_start_i(1'b0)
+        .cal_fail(cout[36]), .preset_i(1'b0), .preset_w_i(23'd0), .fst(cout[37]), .op_start_i(1'b0),
+        .pfd_rstb(cout[38])
     );
     initial begin
         #0.7;

@@ -4,6 +4,8 @@
 // behavioural ring: f(b) = 5 GHz / (1 + 0.06 b), fb = f / N_F), with a slow fixed-seed drift
 // of its period (+-0.5 %) so that the edges wander through every phase of the reference.
 //
+// (Cases whose fb is a free-running clock use CTRL's band and trim override: no search and no
+// gain measurement, which a free-running fb would fail.)
 //  X1. Ratio word, ref -> fb, in spread mode (N_F 10.0, depth 327, the triangle running once
 //      locked): every word that the fb domain takes (pasco_wordsync's output) is one of the
 //      last 64 that the ref side held (word_x), never a mix of two, and each word_x value,
@@ -18,9 +20,24 @@
 //  X4. div_rstb, ref -> fb: when the sequencer drops div_rstb (a restart) the fb domain is in
 //      reset at once, with fb stopped (n = floor(N_F), sel = 0); after div_rstb rises it
 //      leaves reset at the second fb edge.
-//  X5. The band search through the real crossing: N_F 12.8, the search picks band 9 (as in
-//      test_seq's worked case) and closes; with a ring too fast for every band (50 GHz) it
-//      ends in cal_fail with band 15, div_rstb low and vc_hold high.
+//  X5. The band search and the gain through the real crossing, with test_seq's fake of the
+//      analog side (the ring's frequency also rising with vctrl, the hold and the forced-up
+//      level): N_F 12.8, the search ends on c = 9 and takes band 10, Delta (read from CAL) is
+//      above DELTA_MIN, the loop closes; with a ring too fast for every band (50 GHz) it ends in
+//      cal_fail with band 15, div_rstb and pfd_rstb low and vc_hold high.
+//  X7. pfd_rstb through the core: high with div_rstb low for exactly the forced step's 1250
+//      cycles, low at every other edge before the close, and high with div_rstb on the close's
+//      edge.
+//  X8. The start word: a word written during the forced-up step (12.8 -> 13.125) does not
+//      reach the fb domain before RUN (word_x and the fb domain's word stay 12.8, and n stays 12
+//      while the counter is in reset); it reaches the fb domain within 14 fb edges of RUN (a tick's 8 cycles, then the
+//      synchroniser's edges).
+//  X9. The mode and the ratio word cross as one: 16 changes of both in one write sequence
+//      (F_LO, WORD_HI, CTRL on three successive edges, at every phase of the tick), integer
+//      10.375 and fractional 12.8 in turn: every pair (mode, word) that the fb domain takes is
+//      one that the ref side held, and every division is its pair's: K = 8M + Fi exactly in
+//      integer mode, within 8M + Fi - 3 .. + 4 in fractional (with two synchronisers the mode
+//      arrived one or two edges before the word: integer at 12.8's word).
 //  X6. up and dn: with both low the lock detector locks after closing; a dn held high for
 //      4 reference cycles drops lock and sets lol (STATUS bit 1).
 //
@@ -51,7 +68,7 @@
 #include <vector>
 
 #include "Vpasco_core.h"
-#include "Vpasco_core___024root.h"
+#include "Vpasco_core_pasco_core.h"
 #include "check.h"
 #include "divider_expect.h"
 #include "mash_reference.h"
@@ -59,6 +76,9 @@
 
 using pasco_test::check;
 static constexpr int64_t Q = 65536;
+// CTRL's band override and trim override: the loop closed after the LDO's wait with no search
+// and no gain measurement (the cases whose fb is a free-running clock)
+static constexpr int kOvr = (1 << 3) | (1 << 4);
 
 namespace {
 
@@ -70,13 +90,18 @@ struct Sim {
     double fb_hz = 259.3e6;       // a free-running fb (used when ring is false)
     bool ring = false;            // fb from the behavioural ring and band instead
     double ring_f0 = 5e9, nf = 12.8;
+    // the analog fake of test_seq: f = ring_f0 / (1 + 0.06 b) * (1 + kv (v - 0.335)); vc_hold
+    // pulls v to 0.335 V, or with the PFD's up on (pfd_rstb high a cycle, div_rstb low) to
+    // 0.335 + Icp(trim) * 13.8 kohm, Icp(t) = 0.41 uA (4.19 + t), tau 1 us; else v floats
+    double kv = 1.4, v = 0.335;
+    bool pfd_prev = false;
     double drift = 0;
     long ref_edges = 0, fb_edges = 0;
     bool up = false, dn = false;
     // hooks run after each edge
     std::function<void()> on_ref, on_fb;
 
-    auto* r() { return top->rootp; }
+    auto* r() { return top->pasco_core; }
     void eval() {
         top->pfd_up = up;
         top->pfd_dn = dn;
@@ -97,7 +122,7 @@ struct Sim {
         run_ref(4);  // the ref domain leaves reset at its second edge: writes after that
     }
     double fb_period() {
-        double f = ring ? ring_f0 / (1 + 0.06 * top->band) / nf : fb_hz;
+        double f = ring ? ring_f0 / (1 + 0.06 * top->band) * (1 + kv * (v - 0.335)) / nf : fb_hz;
         drift += (double(rng() % 2001) - 1000.0) * 1e-6;  // a slow random walk of the period
         if (drift > 5e-3) drift = 5e-3;
         if (drift < -5e-3) drift = -5e-3;
@@ -116,6 +141,12 @@ struct Sim {
         if (kind == 1) {
             top->ref_clk = 1;
             eval();
+            const bool up_on = top->pfd_rstb && pfd_prev && !top->div_rstb;
+            pfd_prev = top->pfd_rstb;
+            if (top->vc_hold) {
+                const double tgt = 0.335 + (up_on ? 0.41e-6 * (4.19 + top->trim) * 13.8e3 : 0.0);
+                v += (tgt - v) * (1 - std::exp(-4e-9 / 1e-6));
+            }
             t_ref += 4e-9;
             ++ref_edges;
             if (on_ref) on_ref();
@@ -200,12 +231,12 @@ struct PinDut {
         }
     };
     St mash_state() const {
-        auto* r = top->rootp;
-        return {r->pasco_core__DOT__u_mash__DOT__a1, r->pasco_core__DOT__u_mash__DOT__a2,
-                r->pasco_core__DOT__u_mash__DOT__a3,
-                r->pasco_core__DOT__u_mash__DOT__c2_d,
-                r->pasco_core__DOT__u_mash__DOT__c3_d,
-                r->pasco_core__DOT__u_mash__DOT__c3_dd};
+        auto* r = top->pasco_core;
+        return {r->u_mash__DOT__a1, r->u_mash__DOT__a2,
+                r->u_mash__DOT__a3,
+                r->u_mash__DOT__c2_d,
+                r->u_mash__DOT__c3_d,
+                r->u_mash__DOT__c3_dd};
     }
 };
 
@@ -219,21 +250,21 @@ int main(int argc, char** argv) {
     {
         Sim s;
         s.reset();
-        s.wr(0, 1 | (1 << 3));          // fractional, band override (no search: fb is free-running)
+        s.wr(0, kOvr | 1);             // fractional, band and trim override (no search, no gain: fb free-running)
         s.wr(2, 0);
         s.wr(1, 10 << 3);               // N_F 10.0
         s.wr(5, 1);                     // restart with these
         s.run_until_state(S_RUN, 20000);
         bool ran = s.state() == S_RUN;
-        s.wr(0, 2 | (1 << 3));          // spread
+        s.wr(0, kOvr | 2);             // spread
         std::deque<uint32_t> held;      // word_x values, in order
         std::vector<uint32_t> taken;    // the fb domain's words, in order
-        uint32_t last_x = s.r()->pasco_core__DOT__word_x, last_q = s.r()->pasco_core__DOT__w_fb;
+        uint32_t last_x = s.r()->word_x, last_q = s.r()->w_fb;
         held.push_back(last_x);
         long order_bad = 0, fb_since_change = 0, late = 0;
         bool pending = false;
         s.on_ref = [&]() {
-            uint32_t x = s.r()->pasco_core__DOT__word_x;
+            uint32_t x = s.r()->word_x;
             if (x != last_x) {
                 if (pending) ++late;   // the previous value never reached the fb domain
                 held.push_back(x);
@@ -244,7 +275,7 @@ int main(int argc, char** argv) {
             }
         };
         s.on_fb = [&]() {
-            uint32_t q = s.r()->pasco_core__DOT__w_fb;
+            uint32_t q = s.r()->w_fb;
             if (q != last_q) {
                 taken.push_back(q);
                 // q must be a held value, newer than the previous taken one
@@ -276,21 +307,21 @@ int main(int argc, char** argv) {
     {
         Sim s;
         s.reset();
-        s.wr(0, 1 | (1 << 3));
+        s.wr(0, kOvr | 1);
         s.wr(2, 26214);
         s.wr(1, (12 << 3) | 6);         // 12.8
         s.wr(5, 1);
         s.run_until_state(S_RUN, 20000);
-        s.wr(0, 0 | (1 << 3));          // integer
+        s.wr(0, kOvr | 0);             // integer
         s.run_ref(2);
         long fb0 = s.fb_edges;
         long fb_at_clear = -1;
         while (s.fb_edges - fb0 < 20 && s.ref_edges < 1000000) {
             s.step();
-            if (fb_at_clear < 0 && s.r()->pasco_core__DOT__int_fb) fb_at_clear = s.fb_edges - fb0;
+            if (fb_at_clear < 0 && s.r()->int_fb) fb_at_clear = s.fb_edges - fb0;
         }
-        bool cleared = s.r()->pasco_core__DOT__u_mash__DOT__a1 == 1 && s.r()->pasco_core__DOT__u_mash__DOT__a2 == 0 &&
-                       s.r()->pasco_core__DOT__y == 0;
+        bool cleared = s.r()->u_mash__DOT__a1 == 1 && s.r()->u_mash__DOT__a2 == 0 &&
+                       s.r()->y == 0;
         // K from the outputs over 100 divisions: 8*12 + 6 = 102 each
         int kbad = 0, sel_prev = s.top->sel;
         s.on_fb = [&]() {
@@ -301,9 +332,9 @@ int main(int argc, char** argv) {
         long e0 = s.fb_edges;
         while (s.fb_edges - e0 < 100 && s.ref_edges < 1000000) s.step();
         s.on_fb = nullptr;
-        s.wr(0, 1 | (1 << 3));          // fractional again
+        s.wr(0, kOvr | 1);             // fractional again
         s.run_ref(40);
-        bool runs = s.r()->pasco_core__DOT__u_mash__DOT__a1 != 1;
+        bool runs = s.r()->u_mash__DOT__a1 != 1;
         bool ok = fb_at_clear > 0 && fb_at_clear <= 4 + 3 && cleared && kbad == 0 && runs;
         check(ok, "X2: int_fb after %ld fb edges, cleared %d, %d wrong K, runs again %d", fb_at_clear, cleared, kbad,
               runs);
@@ -314,15 +345,15 @@ int main(int argc, char** argv) {
     {
         Sim s;
         s.reset();
-        s.wr(0, 1 | (1 << 3));
+        s.wr(0, kOvr | 1);
         s.wr(5, 1);
         s.run_until_state(S_LOCKWAIT, 20000);
         std::deque<long> hist;
         long bad = 0, back = 0, prev = -1, samples = 0;
         long base = -1;
         s.on_ref = [&]() {
-            long fbc = long(s.r()->pasco_core__DOT__fb_count);
-            long truth = long(s.r()->pasco_core__DOT__fb_bin_q);
+            long fbc = long(s.r()->fb_count);
+            long truth = long(s.r()->fb_bin_q);
             hist.push_back(truth);
             if (hist.size() > 4) hist.pop_front();
             if (hist.size() == 4) {
@@ -344,26 +375,26 @@ int main(int argc, char** argv) {
     {
         Sim s;
         s.reset();
-        s.wr(0, 1 | (1 << 3));
+        s.wr(0, kOvr | 1);
         s.wr(2, 26214);
         s.wr(1, (12 << 3) | 6);
         s.wr(5, 1);
         s.run_until_state(S_RUN, 20000);
         s.wr(5, 1);                     // restart: div_rstb falls
         s.run_ref(1);
-        bool in_reset = !s.top->div_rstb && !s.r()->pasco_core__DOT__rst_fb_n && s.top->n == 12 && s.top->sel == 0;
+        bool in_reset = !s.top->div_rstb && !s.r()->rst_fb_n && s.top->n == 12 && s.top->sel == 0;
         s.run_until_state(S_LOCKWAIT, 20000);
         long fb0 = s.fb_edges, rel = -1;
         while (s.fb_edges - fb0 < 5 && s.ref_edges < 1000000) {
             s.step();
-            if (rel < 0 && s.r()->pasco_core__DOT__rst_fb_n) rel = s.fb_edges - fb0;
+            if (rel < 0 && s.r()->rst_fb_n) rel = s.fb_edges - fb0;
         }
         bool ok = in_reset && rel == 2;
         check(ok, "X4: in reset %d, released at fb edge %ld (2)", in_reset, rel);
         std::printf("X4: div_rstb low: the fb domain in reset at once (n 12, sel 0); released at fb edge %ld after "
                     "div_rstb rises [%s]\n", rel, ok ? "ok" : "FAIL");
     }
-    // ---- X5: the band search -----------------------------------------------------------------
+    // ---- X5, X7, X8: the band search, the gain, pfd_rstb, the start word ------------------------
     for (int q = 0; q < 2; ++q) {
         Sim s;
         s.ring = true;
@@ -372,21 +403,130 @@ int main(int argc, char** argv) {
         s.wr(2, 26214);
         s.wr(1, (12 << 3) | 6);         // 12.8
         s.wr(5, 1);                     // restart: cold start with this word
+        // X7 and X8 along the way: at every reference edge the levels, and the word in the fb
+        // domain after a write during the forced-up step
+        long pfd_only = 0, pfd_early = 0, apart = 0, n_leak = 0, w_leak = 0, ref_n = 0;
+        bool wrote = false, in_run = false;
+        const uint32_t w_old = (12u << 19) | 419430u, w_new = (13u << 19) | (1u << 16);  // 12.8, 13.125
+        long fb_after_run = -1, fb_at_run = 0;
+        int prev_state = -1;
+        s.on_ref = [&]() {
+            auto* c = s.top->pasco_core;
+            const int st = int(c->seq_state);
+            const bool pr = s.top->pfd_rstb, dr = s.top->div_rstb;
+            if (st == 12) pfd_only += pr && !dr;               // the forced-up step
+            if (st >= 1 && st <= 6 && st != 12) pfd_early += pr;
+            if (st == 7 && prev_state == 6) apart += !(pr && dr); // both up on the close's edge
+            if (wrote && !in_run) {
+                if (!dr) { ++ref_n; n_leak += s.top->n != 12; }   // the counter in reset: n of 12.8
+                w_leak += c->w_fb != w_old || c->word_x != w_old;
+            }
+            if (st == 8 && !in_run && wrote) { in_run = true; fb_at_run = s.fb_edges; }
+            if (in_run && fb_after_run < 0 && c->w_fb == w_new) fb_after_run = s.fb_edges - fb_at_run;
+            prev_state = st;
+        };
+        if (q == 0) {
+            s.run_until_state(12, 20000);              // the forced-up step (FORCE)
+            s.run_ref(100);
+            s.wr(2, 1u << 16 & 0xFFFF);
+            s.wr(1, (13 << 3) | 1);                     // 13.125, during the forced step
+            wrote = true;
+        }
         s.run_until_state(q == 0 ? S_LOCKWAIT : S_FAIL, 20000);
-        bool ok = q == 0 ? (s.state() == S_LOCKWAIT && s.top->band == 9 && !s.top->vc_hold && s.top->div_rstb)
+        const int band_closed = s.top->band;
+        const bool closed = s.state() == S_LOCKWAIT && !s.top->vc_hold && s.top->div_rstb && s.top->pfd_rstb;
+        const int delta = int(int16_t(s.rd(8)));
+        if (q == 0) s.run_until_state(S_RUN, 2000);
+        s.run_ref(200);
+        s.on_ref = nullptr;
+        bool ok = q == 0 ? (closed && band_closed == 10 && delta > 8 && s.state() == S_RUN)
                          : (s.state() == S_FAIL && s.top->band == 15 && s.top->cal_fail && !s.top->div_rstb &&
-                            s.top->vc_hold && ((s.rd(6) >> 2) & 1));
-        check(ok, "X5 %s: state %d band %d cal_fail %d", q ? "too fast" : "5 GHz", s.state(), s.top->band,
-              s.top->cal_fail);
-        std::printf("X5: band search through the crossing, ring %s: state %d, band %d, cal_fail %d [%s]\n",
-                    q ? "too fast (50 GHz)" : "5 GHz/(1+0.06b)", s.state(), s.top->band, s.top->cal_fail,
-                    ok ? "ok" : "FAIL");
+                            !s.top->pfd_rstb && s.top->vc_hold && ((s.rd(6) >> 2) & 1));
+        check(ok, "X5 %s: state %d band %d (10) cal_fail %d, Delta %d", q ? "too fast" : "5 GHz", s.state(),
+              band_closed, s.top->cal_fail, delta);
+        std::printf("X5: band search and gain through the crossing, ring %s: state %d, band %d, Delta %d (CAL), "
+                    "trim %d, cal_fail %d [%s]\n", q ? "too fast (50 GHz)" : "5 GHz/(1+0.06b)", s.state(), band_closed,
+                    delta, s.top->trim, s.top->cal_fail, ok ? "ok" : "FAIL");
+        if (q == 0) {
+            const bool ok7 = pfd_only == 1250 && pfd_early == 0 && apart == 0;
+            check(ok7, "X7: pfd_rstb high with div_rstb low %ld cycles (1250), high before the close %ld (0), apart "
+                       "at the close %ld (0)", pfd_only, pfd_early, apart);
+            std::printf("X7: pfd_rstb: high with div_rstb low for the forced step's %ld cycles, low elsewhere before "
+                        "the close, rising with div_rstb at the close [%s]\n", pfd_only, ok7 ? "ok" : "FAIL");
+            const bool ok8 = ref_n > 1000 && n_leak == 0 && w_leak == 0 && fb_after_run >= 0 && fb_after_run <= 14;
+            check(ok8, "X8: a write during the forced step: n off 12 in %ld of %ld cycles in reset, the word moved "
+                       "before RUN %ld times, the new word at fb %ld edges after RUN", n_leak, ref_n, w_leak,
+                  fb_after_run);
+            std::printf("X8: a word written during the forced step (12.8 -> 13.125): n stays 12 through the counter's "
+                        "reset (%ld cycles), the fb domain keeps 12.8 to RUN; the new word reaches it %ld fb edges "
+                        "after RUN [%s]\n", ref_n, fb_after_run, ok8 ? "ok" : "FAIL");
+        }
+    }
+    // ---- X9: the mode and the word together --------------------------------------------------
+    {
+        Sim s;
+        s.reset();
+        s.wr(0, kOvr | 1);
+        s.wr(2, 26214);
+        s.wr(1, (12 << 3) | 6);         // 12.8 fractional
+        s.wr(5, 1);
+        s.run_until_state(S_RUN, 20000);
+        // the ref side's held pairs and the fb side's, and every division against its pair
+        std::deque<uint64_t> held;
+        auto pair_of = [](bool i, uint32_t w) { return (uint64_t(i) << 23) | w; };
+        held.push_back(pair_of(s.top->pasco_core->int_mode_x, s.top->pasco_core->word_x));
+        long not_held = 0, bad_k = 0, divisions = 0, mode_changes = 0;
+        s.on_ref = [&]() {
+            const uint64_t p = pair_of(s.top->pasco_core->int_mode_x, s.top->pasco_core->word_x);
+            if (p != held.back()) { held.push_back(p); if (held.size() > 16) held.pop_front(); }
+        };
+        uint64_t prev = pair_of(s.top->pasco_core->int_fb, s.top->pasco_core->w_fb);
+        int sel_prev = s.top->sel;
+        bool prev_int = s.top->pasco_core->int_fb;
+        s.on_fb = [&]() {
+            // the division that this edge set was computed from the pair before the edge
+            const uint32_t w = uint32_t(prev & 0x7FFFFF);
+            const bool is_int = (prev >> 23) & 1;
+            const int k = 8 * s.top->n + ((s.top->sel - sel_prev) % 8 + 8) % 8;
+            sel_prev = s.top->sel;
+            const int base = int(w >> 16);
+            bad_k += is_int ? k != base : (k < base - 3 || k > base + 4);
+            ++divisions;
+            const uint64_t now = pair_of(s.top->pasco_core->int_fb, s.top->pasco_core->w_fb);
+            bool found = false;
+            for (uint64_t h : held) found |= h == now;
+            not_held += !found;
+            if (((now >> 23) & 1) != prev_int) ++mode_changes;
+            prev_int = (now >> 23) & 1;
+            prev = now;
+        };
+        for (int k = 0; k < 16; ++k) {
+            s.run_ref(k % 8 + 100);
+            if (k % 2 == 0) {           // to integer at 10.375: F_LO, WORD_HI, CTRL on three edges
+                s.wr(2, 0);
+                s.wr(1, (10 << 3) | 3);
+                s.wr(0, kOvr | 0);
+            } else {                    // back to fractional at 12.8
+                s.wr(2, 26214);
+                s.wr(1, (12 << 3) | 6);
+                s.wr(0, kOvr | 1);
+            }
+        }
+        s.run_ref(100);
+        s.on_ref = nullptr;
+        s.on_fb = nullptr;
+        const bool ok = not_held == 0 && bad_k == 0 && mode_changes == 16 && divisions > 1500 && s.state() == S_RUN;
+        check(ok, "X9: %ld divisions, %ld pairs not held on the ref side, %ld divisions off their pair's K, %ld mode "
+                  "changes (16)", divisions, not_held, bad_k, mode_changes);
+        std::printf("X9: 16 changes of mode and word together (integer 10.375 <-> fractional 12.8, at 8 phases of the "
+                    "tick): %ld divisions, every pair one that the ref side held (%ld not), every K its pair's (%ld "
+                    "off) [%s]\n", divisions, not_held, bad_k, ok ? "ok" : "FAIL");
     }
     // ---- X6: up and dn -----------------------------------------------------------------------
     {
         Sim s;
         s.reset();
-        s.wr(0, 1 | (1 << 3));
+        s.wr(0, kOvr | 1);
         s.wr(5, 1);
         s.run_until_state(S_RUN, 20000);
         bool locked = s.top->lock && !s.top->lol;

@@ -13,6 +13,9 @@
 //      most of them outside the specification) and y (-3..+4): K read from the outputs
 //      (8 n + the sel step) stays within 76..116 and n within 9..14, both ends of each are
 //      reached, and K and x_o are those of the clamped word.
+//  4e. Integer mode (int_mode high): y is read as 0, whatever it is: K = wc[22:16] at every
+//      edge for y from -3 to +4 (N_F 12.8: K = 102, n = 12, sel steps by 6); int_mode low
+//      again, K = 102 + y.
 //  Checker self-test: the sum identity, given a sequence with one sel step off by one,
 //  must fail; the range check, given K = 75 or 117, must fail.
 #include <cstdint>
@@ -39,7 +42,9 @@ struct Dut {
     std::unique_ptr<VerilatedContext> ctx{new VerilatedContext};
     std::unique_ptr<Vpasco_divctl> top{new Vpasco_divctl{ctx.get()}};
 
+    int int_mode = 0;
     void set(uint32_t w, uint32_t w0, int y) {
+        top->int_mode = int_mode;
         top->w = w & 0x7FFFFF;
         top->w0 = w0 & 0x7FFFFF;
         top->y = y & 0xF;  // 4-bit two's complement
@@ -236,6 +241,30 @@ int main(int argc, char** argv) {
         // Checker self-test: the range check must refuse 75 and 117.
         check(!k_in_range(75) && !k_in_range(117) && k_in_range(76) && k_in_range(116),
               "self-test: the K range check does not refuse 75 or 117");
+    }
+
+    // ---- 4e: integer mode -------------------------------------------------------------------
+    {
+        const uint32_t w = word(12, 6u * 65536u + 26214u);
+        d.int_mode = 0;
+        d.reset(w, w, 0);
+        int bad_int = 0, bad_frac = 0;
+        for (int pass = 0; pass < 2; ++pass) {
+            d.int_mode = pass == 0 ? 1 : 0;
+            for (int y = -3; y <= 4; ++y) {
+                int s0 = d.sel();
+                d.set(w, w, y);
+                d.edge();
+                int k = 8 * d.n() + (((d.sel() - s0) % 8) + 8) % 8;
+                if (pass == 0) bad_int += k != 102;
+                else bad_frac += k != 102 + y;
+            }
+        }
+        d.int_mode = 0;
+        check(bad_int == 0 && bad_frac == 0, "4e: integer mode: %d divisions not 102; fractional: %d not 102 + y",
+              bad_int, bad_frac);
+        std::printf("4e: int_mode high: K = 102 for y = -3..+4 (%d off); low: K = 102 + y (%d off)\n", bad_int,
+                    bad_frac);
     }
 
     return pasco_test::finish("test_divctl");

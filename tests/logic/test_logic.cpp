@@ -5,7 +5,8 @@
 // Vectors (rtl/pasco_logic.sv): in[0] ref_clk, in[1] fb_clk, in[2] rst_n, in[3] pfd_up,
 // in[4] pfd_dn, in[5] op_start, in[6] reg_we, in[10:7] reg_addr, in[26:11] reg_wdata;
 // out[3:0] n, out[6:4] sel, out[10:7] band, out[14:11] trim, out[15] ldo_en inverted,
-// out[16] vc_hold, out[17] div_rstb, out[18] lock, out[19] lol, out[20] cal_fail, out[21] fst.
+// out[16] vc_hold, out[17] div_rstb, out[18] lock, out[19] lol, out[20] cal_fail, out[21] fst,
+// out[22] pfd_rstb.
 // Writes are set up while ref is low and taken at its rising edge; the ref domain leaves its
 // reset on its second edge, so the first write is on the third. The fb domain (released by
 // div_rstb) leaves its reset on the second fb edge after the release, so after edges 1 and 2
@@ -13,11 +14,12 @@
 // computed with y = 0 at t = 3 and with the MASH's y[t-4] after that.
 //
 //  W1. The fields, with op_start high: before any edge and while waiting, out[15] (en
-//      inverted), out[16] (vc_hold), out[17] (div_rstb) and out[21] (fst) are 0; a write of
+//      inverted), out[16] (vc_hold), out[17] (div_rstb), out[21] (fst) and out[22] (pfd_rstb)
+//      are 0; a write of
 //      OVR = 0xA5 through in[26:6] gives band 5 on out[10:7] and trim 10 on out[14:11] one
 //      edge after it is taken; after the ratio word (M = 10, F = 7*2^16), CTRL (fractional,
-//      preset, trim override) and CMD's restart, div_rstb rises 4 edges after the edge that
-//      took the restart's write, and after fb edge 3 K = 87: out[6:0] = 0x7A.
+//      preset, trim override) and CMD's restart, div_rstb and pfd_rstb rise together 4 edges
+//      after the edge that took the restart's write, and after fb edge 3 K = 87: out[6:0] = 0x7A.
 //      With op_start low (a chip's cold start) out[15] is 0 and out[16] and out[21] are 1
 //      after the first edge once the ref domain runs (en, hold and the fast start high).
 //  W2. The first 20000 pairs after the release equal those built from the independent MASH
@@ -26,7 +28,7 @@
 //  W3. in[3], in[4] and the status bits: with pfd_up and pfd_dn low after the close, lock
 //      (out[18]) rises after 128 clean samples; pfd_dn high for 4 cycles drops it and sets lol
 //      (out[19]); after a new restart, with pfd_up held high, no lock comes and the lock wait's
-//      timeout ends in FAIL: cal_fail (out[20]) high, vc_hold high, div_rstb low.
+//      timeout ends in FAIL: cal_fail (out[20]) high, vc_hold high, div_rstb and pfd_rstb low.
 #include <cstdint>
 #include <cstdio>
 #include <memory>
@@ -117,25 +119,25 @@ int main(int argc, char** argv) {
     // ---- W1 ------------------------------------------------------------------------------
     {
         d.reset(1);
-        int off = d.bit(15) + d.bit(16) + d.bit(17) + d.bit(21);
+        int off = d.bit(15) + d.bit(16) + d.bit(17) + d.bit(21) + d.bit(22);
         d.ref_cycle();
         d.ref_cycle();
-        off += d.bit(15) + d.bit(16) + d.bit(17) + d.bit(21);
+        off += d.bit(15) + d.bit(16) + d.bit(17) + d.bit(21) + d.bit(22);
         d.wr(4, 0xA5);
         d.ref_cycle();
         const int band = int((d.out() >> 7) & 0xF), trim = int((d.out() >> 11) & 0xF);
-        off += d.bit(15) + d.bit(16) + d.bit(17) + d.bit(21);
+        off += d.bit(15) + d.bit(16) + d.bit(17) + d.bit(21) + d.bit(22);
         d.wr(2, 7u * 65536u & 0xFFFF);
         d.wr(1, (10u << 3) | 7u);
         d.wr(0, 1u | 1u << 2 | 1u << 4);
         d.wr(5, 1);
         long c = 0;
         while (!d.bit(17) && c < 100) {
-            off += d.bit(15) + d.bit(16) + d.bit(21);
+            off += d.bit(15) + d.bit(16) + d.bit(21) + d.bit(22);
             d.ref_cycle();
             ++c;
         }
-        const bool rel = d.bit(17) && !d.bit(16) && !d.bit(15) && !d.bit(21);
+        const bool rel = d.bit(17) && d.bit(22) && !d.bit(16) && !d.bit(15) && !d.bit(21);
         d.fb_edge();
         d.fb_edge();
         d.fb_edge();
@@ -195,7 +197,7 @@ int main(int argc, char** argv) {
             d.ref_cycle();
             ++t;
         }
-        const bool failed = d.bit(20) && d.bit(16) && !d.bit(17) && !d.bit(18);
+        const bool failed = d.bit(20) && d.bit(16) && !d.bit(17) && !d.bit(22) && !d.bit(18);
         d.up = 0;
         const bool ok = locked && c >= 128 && c <= 140 && lost && failed && t > 2500 && t < 2530;
         check(ok, "W3: lock after %ld cycles %d, lost %d, FAIL after %ld cycles %d", c, locked, lost, t, failed);

@@ -17,7 +17,8 @@
 //  D1. The deck's schedule: div_rstb rises on the reference's 11th edge (benches/lib/
 //      loop_deck.sh, LOOP_REL_EDGE), and the outputs that reach the analog part's operating
 //      point hold its levels from the start to the release: en high (out[15], ldo_en
-//      inverted, 0), vc_hold and fst low; band and trim 0 before the third edge, OVR's reset
+//      inverted, 0), vc_hold and fst low, pfd_rstb (out[22]) equal to div_rstb at every sample
+//      (low until the release, rising with it on edge 11); band and trim 0 before the third edge, OVR's reset
 //      values (6, 4) after it and the preset (6, 9) from the fourth edge on; after the release
 //      vc_hold and fst stay low, en high; the lock flag rises once 128 clean samples have
 //      passed (the edge is printed: the bench's run can see it near its end).
@@ -97,8 +98,12 @@ Result replay(double wstep_t, uint32_t wstep_f) {
     drive();
     Result r;
     auto o = [&]() { return uint32_t(top->out); };
-    // D1's levels: out[15] (ldo_en inverted) 0, vc_hold (16) and fst (21) 0
-    auto levels = [&]() { r.level_faults += ((o() >> 15) & 1) || ((o() >> 16) & 1) || ((o() >> 21) & 1); };
+    // D1's levels: out[15] (ldo_en inverted) 0, vc_hold (16) and fst (21) 0, pfd_rstb (22) with
+    // div_rstb (17)
+    auto levels = [&]() {
+        r.level_faults += ((o() >> 15) & 1) || ((o() >> 16) & 1) || ((o() >> 21) & 1) ||
+                          (((o() >> 22) & 1) != ((o() >> 17) & 1));
+    };
     levels();
     // events in time order: ref's falling edge (where the write port's levels change) and
     // rising edge, fb's edges, the pulses' ends, the reset's release
@@ -220,8 +225,8 @@ int main(int argc, char** argv) {
         check(ok, "loopdeck D1 (%s): div_rstb rose on edge %d (%d), %d samples off the levels, %d off band/trim, "
                   "lock on edge %d",
               r == &bench ? "bench" : "step", r->rel_edge, kRelEdge, r->level_faults, r->band_faults, r->lock_edge);
-        std::printf("loopdeck D1 (%s): div_rstb rises on reference edge %d (%d); en high, vc_hold and fst low "
-                    "throughout (%d samples off); band and trim on schedule (%d off); lock on edge %d [%s]\n",
+        std::printf("loopdeck D1 (%s): div_rstb and pfd_rstb rise on reference edge %d (%d); en high, vc_hold and "
+                    "fst low throughout, pfd_rstb with div_rstb (%d samples off); band and trim on schedule (%d off); lock on edge %d [%s]\n",
                     r == &bench ? "bench" : "step", r->rel_edge, kRelEdge, r->level_faults, r->band_faults,
                     r->lock_edge, ok ? "ok" : "FAIL");
     }

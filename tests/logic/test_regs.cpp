@@ -11,7 +11,14 @@
 //      with N_F 10.0 at 327 (bottom 9.950, passes), integer mode with N_F 9.99 (the divider's
 //      ratio 9.875, err_nf); a depth that would put a spread's bottom under 9.95 (err_nf).
 //  R4. Flags are sticky and CMD[1] clears them; CMD[0] and CMD[1] give one-cycle pulses.
-//  R5. STATUS and SEQ show their inputs in the documented bits.
+//  R5. STATUS, SEQ and CAL show their inputs in the documented bits (running in SEQ[7],
+//      pfd_rstb in SEQ[8]; CAL the Delta sign-extended: 76 reads 0x004C, -40 reads 0xFFD8).
+//  R6. Bits above a field: DEPTH 600 (bit 9 set: it would have been 88), WORD_HI with M = 28
+//      (28 << 3: it would have been M = 12), CTRL with bits 15:5 set (0x0021, 0xFFE1), OVR with
+//      bits 15:8 (0x01A5), CMD with bits 15:2 (0x0005: no restart; 0x0006: no clear): each
+//      refused whole (every register as before, no CMD pulse), err_wide (STATUS[7]) set, with
+//      err_depth for DEPTH 600 and err_m and err_nf for M = 28 and no other flag; CMD[1] clears
+//      err_wide.
 #include <cstdint>
 #include <cstdio>
 #include <memory>
@@ -57,7 +64,7 @@ struct Dut {
         top->eval();
         return top->reg_rdata;
     }
-    int flags() { return (rd(6) >> 3) & 0xF; }  // err_m, err_nf, err_depth, err_mode
+    int flags() { return (rd(6) >> 3) & 0x1F; }  // err_m, err_nf, err_depth, err_mode, err_wide
     void set_word(uint32_t w) {
         wr(2, w & 0xFFFF);
         wr(1, w >> 16);
@@ -181,11 +188,58 @@ int main(int argc, char** argv) {
         d.top->seq_state_i = 8;
         d.top->vc_hold_i = 0;
         d.top->div_rstb_i = 1;
+        d.top->pfd_rstb_i = 1;
         d.top->ldo_en_i = 1;
-        int st = d.rd(6), sq = d.rd(7);
-        check(st == (1 | 4 | 0x80 | (9 << 8) | (5 << 12)) && sq == (8 | 0x20 | 0x40), "R5: STATUS 0x%04x SEQ 0x%04x",
-              st, sq);
-        std::printf("R5: STATUS 0x%04x SEQ 0x%04x\n", st, sq);
+        d.top->delta_i = 76;
+        int st = d.rd(6), sq = d.rd(7), cal = d.rd(8);
+        d.top->delta_i = 0xFD8;  // -40
+        int cal_neg = d.rd(8);
+        check(st == (1 | 4 | (9 << 8) | (5 << 12)) && sq == (8 | 0x20 | 0x40 | 0x80 | 0x100) && cal == 0x004C &&
+              cal_neg == 0xFFD8, "R5: STATUS 0x%04x SEQ 0x%04x CAL 0x%04x 0x%04x", st, sq, cal, cal_neg);
+        std::printf("R5: STATUS 0x%04x SEQ 0x%04x CAL 0x%04x (76), 0x%04x (-40)\n", st, sq, cal, cal_neg);
+    }
+    // ---- R6 --------------------------------------------------------------------------------
+    {
+        struct Wide { const char* what; int addr; int value; int flags; };
+        const Wide ws[] = {{"DEPTH 600", 3, 600, 0x10 | 0x4}, {"WORD_HI M = 28", 1, 28 << 3, 0x10 | 0x1 | 0x2},
+                           {"CTRL 0x0021", 0, 0x0021, 0x10}, {"CTRL 0xFFE1", 0, 0xFFE1, 0x10},
+                           {"OVR 0x01A5", 4, 0x01A5, 0x10}, {"CMD 0x0005", 5, 0x0005, 0x10}};
+        int bad6 = 0;
+        for (const Wide& w : ws) {
+            d.reset();
+            d.wr(4, 0x73);
+            const int r0[] = {d.rd(0), d.rd(1), d.rd(2), d.rd(3), d.rd(4)};
+            const uint32_t w0 = d.top->word_o;
+            d.top->reg_we = 1;
+            d.top->reg_addr = w.addr;
+            d.top->reg_wdata = w.value;
+            d.top->eval();
+            d.tick();
+            d.top->reg_we = 0;
+            d.top->eval();
+            const bool pulse = d.top->restart_o || d.top->clear_o;
+            const int r1[] = {d.rd(0), d.rd(1), d.rd(2), d.rd(3), d.rd(4)};
+            bool same = d.top->word_o == w0;
+            for (int i = 0; i < 5; ++i) same &= r0[i] == r1[i];
+            const int f = d.flags();
+            const bool ok = same && !pulse && f == w.flags && ((d.rd(6) >> 7) & 1);
+            bad6 += !ok;
+            std::printf("R6: %-16s refused %d, flags wide/mode/depth/nf/m = %d%d%d%d%d (expected %d%d%d%d%d), no pulse %d "
+                        "[%s]\n", w.what, same, (f >> 4) & 1, (f >> 3) & 1, (f >> 2) & 1, (f >> 1) & 1, f & 1,
+                        (w.flags >> 4) & 1, (w.flags >> 3) & 1, (w.flags >> 2) & 1, (w.flags >> 1) & 1, w.flags & 1,
+                        !pulse, ok ? "ok" : "FAIL");
+        }
+        check(bad6 == 0, "R6: %d of %zu wide writes not refused with their flags", bad6, sizeof ws / sizeof ws[0]);
+        // a clear with a bit above CMD's fields is refused too; a plain clear then clears err_wide
+        d.reset();
+        d.wr(3, 600);
+        d.wr(5, 0x0006);
+        const int kept = d.flags();
+        d.wr(5, 2);
+        const int cleared = d.flags();
+        check(kept == 0x14 && cleared == 0, "R6: flags after a wide clear 0x%x (0x14), after CMD[1] 0x%x (0)", kept,
+              cleared);
+        std::printf("R6: a wide CMD clear refused (flags 0x%x kept); CMD[1] clears err_wide (0x%x)\n", kept, cleared);
     }
     return pasco_test::finish("test_regs");
 }

@@ -12,6 +12,11 @@
 //      (N_F 9.95..14, d 1..327, the bottom at or above 9.95).
 //  T3. run low: w_o = w at every cycle; a change of w while running restarts the triangle
 //      from its top (w_o = the new w until the first step).
+//  T4. hold (the sequencer waiting for a relock): N_F 10.0, d 327, hold raised 3000 cycles into
+//      the run (on the way down) for 2000 cycles: w_o stays exactly where it was at every cycle
+//      of the hold (no step, no snap to the top); when hold falls the triangle goes on from
+//      there: every w_o after it equals the run without a hold 2000 cycles earlier; run low
+//      then returns it to its top (w_o = w).
 //  Self-test: the formula check, given the sequence of a triangle one step off, must fail.
 #include <cstdint>
 #include <cstdio>
@@ -35,6 +40,7 @@ struct Dut {
     void reset() {
         top->clk = 0;
         top->run = 0;
+        top->hold = 0;
         top->tick = 0;
         top->rst_n = 1;   // a falling edge of rst_n, whatever the model's initial value
         top->eval();
@@ -162,6 +168,36 @@ int main(int argc, char** argv) {
         for (int k = 0; k < 1000; ++k) diff += (v_formula(a, k) + (k == 250)) != v_formula(a, k);
         check(diff == 1 && v_formula(a, 500) == a && v_formula(a, 0) == 0 && v_formula(a, 999) > 0,
               "self-test: the formula does not tell a one-LSB error or its ends are wrong");
+    }
+    // ---- T4: hold --------------------------------------------------------------------------
+    {
+        const uint32_t w = 10u << 19;
+        std::vector<uint32_t> ref_seq, held;
+        d.reset();
+        d.top->w = w;
+        d.top->d = 327;
+        d.top->run = 1;
+        for (int i = 0; i < 9000; ++i) ref_seq.push_back(d.cycle());
+        d.reset();
+        d.top->w = w;
+        d.top->d = 327;
+        d.top->run = 1;
+        int moved = 0, after_bad = 0;
+        for (int i = 0; i < 11000; ++i) {
+            d.top->hold = (i >= 3000 && i < 5000);
+            held.push_back(d.cycle());
+            if (i >= 3000 && i < 5000) moved += held.back() != held[2999];
+            if (i >= 5000) after_bad += held.back() != ref_seq[i - 2000];
+        }
+        const uint32_t at_hold = held[2999];
+        d.top->run = 0;
+        d.cycle();
+        const bool top_back = d.top->w_o == w;
+        const bool ok = moved == 0 && after_bad == 0 && at_hold < w && at_hold > w - 26160 && top_back;
+        check(ok, "T4: hold: %d cycles moved, %d after it off the unheld run, word at hold %u, top after run low %d",
+              moved, after_bad, at_hold, top_back);
+        std::printf("T4: hold 2000 cycles at %u (N_F %.5f): %d cycles moved; after it %d off the run without a hold; "
+                    "run low: top [%s]\n", at_hold, at_hold / 524288.0, moved, after_bad, ok ? "ok" : "FAIL");
     }
     return pasco_test::finish("test_triangle");
 }

@@ -28,15 +28,16 @@
 //                   lock within 20 us of the reset's release (the cold-start row's limit); fst
 //                   high from ldo_en's rising edge for at least 32 reference cycles (128 ns),
 //                   then low, once; the band the search's rule gives for the ring's table at the
-//                   hold voltage (the highest code faster than N_F f_ref, within the count's
-//                   resolution) and whose span over the pump's window holds the target; every
+//                   hold voltage (c + 1, c the highest code faster than N_F f_ref, within the
+//                   count's resolution; 15 or 0 at the ends) and whose span over the pump's window holds the target; every
 //                   division K within 8M + F[18:16] - 3 .. + 4 and their mean within 0.01 of
 //                   8 N_F after lock; the ring's mean frequency over the last 2000 cycles within
 //                   10 ppm of N_F f_ref; lock held, no lol, no cal_fail, no divider timing
 //                   violation, vctrl inside the pump's window.
 //                   The start's sequence: ldo_en from the ref domain's release (within four
 //                   edges), vc_hold high and lock low until the loop's closing, div_rstb low
-//                   through the LDO's 1250 cycles, then vc_hold low and div_rstb high. (The trim is not checked against the table
+//                   through the LDO's 1250 cycles, vc_hold high to the gain measurement's N1, then low,
+//                   and div_rstb high from the close. (The trim is not checked against the table
 //                   here: tests/logic/test_trim_table.cpp holds the table.)
 //   preset_tt       the preset start through the registers (OVR band and trim 5, CTRL preset and
 //                   trim override, CMD restart, in the LDO's wait): closed 1252 to 1262 cycles
@@ -69,12 +70,16 @@
 //                   within 50 ppm of each other over 40 us).
 //   calfail_C_slow, calfail_C_fast  the ring's every table point times 0.4 (N_F 14: the
 //                   target above every band) and times 2 (N_F 9.95: below every band), the end
-//                   band at the hold voltage beyond the search's reach (REACH, 48 edges):
-//                   cal_fail within 1 + LDO_WAIT + 5 (SETTLE + WINDOW + 1) + 2 = 2618 reference
+//                   band at the hold voltage beyond the search's reach (REACH, 24 edges of 128):
+//                   cal_fail within 1 + LDO_WAIT + 5 (SETTLE + WINDOW + 1) + 2 = 1978 reference
 //                   cycles of the release, the state FAIL, then held 20 us: band 0 (slow) or 15
 //                   (fast), ldo_en high, vc_hold high with vctrl at the hold voltage within 1 mV,
 //                   div_rstb low and no fb edge, no lock; a restart (CMD) clears cal_fail and
 //                   fails again within the same bound.
+// The logic's constants (REACH, WINDOW, LDO_WAIT, RELOCK_WAIT, the cal-fail bound, the
+// triangle's period) are read from the Verilated pasco_core (Vpasco_core_pasco_core::NAME),
+// not copied here. The gain measurement needs a model with the hold's source resistance and
+// the PFD's own reset (pfd_rstb, the forced-up step); the cases run on whatever model/ holds.
 // Run time: about half a minute on one core (benches/logic.sh prints it).
 #include <chrono>
 #include <cmath>
@@ -94,6 +99,7 @@
 #include <vector>
 
 #include "Vpasco_core.h"
+#include "Vpasco_core_pasco_core.h"
 #include "bench_measure.h"
 #include "core.h"
 #include "ldo.h"
@@ -114,6 +120,13 @@ constexpr int kCtrl = 0x0, kWordHi = 0x1, kFLo = 0x2, kDepth = 0x3, kCmd = 0x5, 
 constexpr uint16_t kLock = 1, kLol = 2, kCalFail = 4, kErrM = 8, kErrNf = 16, kErrDepth = 32, kErrMode = 64;
 constexpr uint16_t kErrs = kErrM | kErrNf | kErrDepth | kErrMode;
 }  // namespace reg
+
+// CoreOutputs carries the PFD's own reset once the model has it (the PFD reset apart from the
+// counter's, pasco_core's pfd_rstb); with a model that has no such member this sets nothing.
+template <class O>
+auto set_pfd_rstb(O& o, bool v, int) -> decltype(o.pfd_rstb = v, void()) { o.pfd_rstb = v; }
+template <class O>
+void set_pfd_rstb(O&, bool, long) {}
 
 class BenchCore : public Core {
 public:
@@ -203,6 +216,7 @@ public:
         o.trim = top_->trim;
         o.n = top_->n;
         o.sel = top_->sel;
+        set_pfd_rstb(o, top_->pfd_rstb != 0, 0);
         return o;
     }
     bool busy() const override { return !writes_.empty(); }
@@ -222,18 +236,24 @@ struct Expect {
     double lock_max_us = 20.0;      // the cold-start row's limit
     int band_offset = 0;            // added to the expected band
     int fst_min_cycles = 32;        // 128 ns (spice/pasco_bias.sp)
-    double period_cycles = 8000;    // 31.25 kHz
+    double period_cycles = Vpasco_core_pasco_core::TRI_PERIOD;  // 8000: 31.25 kHz
     double depth_scale = 1.0;       // the expected depth's factor
     int calfail_band_swap = 0;      // 1: expect band 15 where 0 is due and back
-    double relock_max_us = 2048 * 4e-3;  // RELOCK_WAIT
+    double relock_max_us = Vpasco_core_pasco_core::RELOCK_WAIT * 4e-3;
     double freq_tol_ppm = 10.0;
 };
 
 constexpr double kTref = 4e-9;
-constexpr int kCalFailBound = 1 + 1250 + 5 * (16 + 256 + 1) + 2;  // pasco_seq's bound
-constexpr int kReach = 48;                                         // pasco_seq's REACH
+// the logic's own constants, read from the Verilated pasco_core (rtl/pasco_core.sv)
+using Vc = Vpasco_core_pasco_core;
+constexpr int kCalFailBound = static_cast<int>(Vc::CAL_FAIL_BOUND);  // a search's FAIL bound
+constexpr int kReach = static_cast<int>(Vc::REACH);                  // edges of WINDOW
+constexpr int kWindow = static_cast<int>(Vc::WINDOW);                // the search's window
+constexpr int kLdoWait = static_cast<int>(Vc::LDO_WAIT);
+constexpr int kRelockWait = static_cast<int>(Vc::RELOCK_WAIT);
 
-enum SeqState { S_IDLE = 0, S_LDO, S_SET, S_SETTLE, S_COUNT, S_TRIM, S_CLOSE, S_LOCKWAIT, S_RUN, S_RELOCK, S_FAIL, S_PRESET };
+enum SeqState { S_IDLE = 0, S_LDO, S_SET, S_SETTLE, S_COUNT, S_TRIM, S_CLOSE, S_LOCKWAIT, S_RUN, S_RELOCK, S_FAIL, S_PRESET,
+                S_FORCE };
 
 // ---- one run of the loop around BenchCore -------------------------------------------------------
 struct Sample {
@@ -312,10 +332,11 @@ struct Sim {
 };
 
 // ---- the expected band: the search's rule on the ring's table --------------------------------
-// Each trial counts fb's edges over 256 reference cycles with vctrl held: more than 256 keeps
-// the code's bit (the ring fast). So the band is the highest code whose frequency at the hold
-// voltage exceeds N_F f_ref; within the count's resolution (2/256 either side) either
-// neighbour is taken as right.
+// Each trial counts fb's edges over WINDOW reference cycles with vctrl held: more than WINDOW
+// keeps the code's bit (the ring fast). So the SAR ends on c, the highest code whose frequency
+// at the hold voltage exceeds N_F f_ref, and the band taken is c + 1 (slow at the hold
+// voltage), 15 if code 15 is fast, 0 if no code is; within the count's resolution (2/WINDOW
+// either side) either neighbour is taken as right.
 struct BandCheck {
     int lo = -1, hi = -1;   // the acceptable codes
 };
@@ -324,14 +345,16 @@ BandCheck expected_band(const ParamFile& p, double nf) {
     RingVco vco(p, 0, false);
     Ldo ldo(p);
     const double vh = p.get("cp_vchold_v"), target = nf * 250e6, vreg = ldo.nominal();
-    BandCheck c;
+    int c_lo = -1, c_hi = -1;   // the SAR's end, c, for a surely and a maybe fast count
     for (int b = 0; b < RingVco::kBands; ++b) {
         const double f = vco.freq(b, vh, vreg);
-        const bool surely_fast = f > target * (1 + 2.0 / 256), maybe_fast = f > target * (1 - 2.0 / 256);
-        if (surely_fast) c.lo = b;
-        if (maybe_fast) c.hi = b;
+        if (f > target * (1 + 2.0 / kWindow)) c_lo = b;
+        if (f > target * (1 - 2.0 / kWindow)) c_hi = b;
     }
-    if (c.lo < 0) c.lo = 0;
+    BandCheck c;
+    c.lo = c_lo < 0 ? 0 : std::min(c_lo + 1, 15);
+    c.hi = c_hi < 0 ? 0 : std::min(c_hi + 1, 15);
+    if (c_lo < 0 && c_hi >= 0) c.lo = 0;
     return c;
 }
 
@@ -385,20 +408,25 @@ void check_fst(const Sim& sim, int min_cycles, Result& r) {
 }
 
 // the start's sequence: ldo_en high from the ref domain's release (within the first four
-// edges) on; vc_hold high and lock low until the loop's closing (the first sample in
-// LOCKWAIT); div_rstb low through the LDO's wait (1250 cycles); vc_hold low and div_rstb high
-// from the closing on
+// edges) on; div_rstb low through the LDO's wait (LDO_WAIT cycles); vc_hold high and lock low
+// until the gain measurement's N1 (the first sample after the forced-up step), then vc_hold low
+// to the end; pfd_rstb (where the model carries it: CoreOutputs) is not checked here; vc_hold
+// low and div_rstb high from the closing (the first sample in LOCKWAIT) on
 void check_start(const Sim& sim, Result& r) {
-    size_t i_close = 0, i_ldo = sim.s.size();
+    size_t i_close = 0, i_ldo = sim.s.size(), i_n1 = 0;
     for (size_t i = 0; i < sim.s.size(); ++i)
         if (sim.s[i].seq == S_LOCKWAIT) { i_close = i; break; }
     for (size_t i = 0; i < sim.s.size(); ++i)
         if (sim.s[i].o.ldo_en) { i_ldo = i; break; }
-    bool ok = i_close > 1250 && i_ldo <= 3;
-    for (size_t i = 0; ok && i < i_close; ++i) ok = (i < i_ldo || sim.s[i].o.ldo_en) && sim.s[i].o.vc_hold && !sim.s[i].o.lock;
-    for (size_t i = 0; ok && i < i_ldo + 1250; ++i) ok = !sim.s[i].o.div_rstb;
+    for (size_t i = 1; i < sim.s.size(); ++i)
+        if (sim.s[i - 1].seq == S_FORCE && sim.s[i].seq != S_FORCE) { i_n1 = i; break; }
+    bool ok = i_close > static_cast<size_t>(kLdoWait) && i_ldo <= 3 && i_n1 > 0 && i_n1 < i_close;
+    for (size_t i = 0; ok && i < i_n1; ++i) ok = (i < i_ldo || sim.s[i].o.ldo_en) && sim.s[i].o.vc_hold && !sim.s[i].o.lock;
+    for (size_t i = i_n1; ok && i < i_close; ++i) ok = !sim.s[i].o.vc_hold && !sim.s[i].o.lock;
+    for (size_t i = 0; ok && i < i_ldo + static_cast<size_t>(kLdoWait); ++i) ok = !sim.s[i].o.div_rstb;
     for (size_t i = i_close; ok && i < sim.s.size(); ++i) ok = sim.s[i].o.ldo_en && !sim.s[i].o.vc_hold && sim.s[i].o.div_rstb;
-    r.note(fmt("ldo_en at edge %ld, loop closed at edge %ld", static_cast<long>(i_ldo), static_cast<long>(i_close)));
+    r.note(fmt("ldo_en at edge %ld, N1 from edge %ld, loop closed at edge %ld", static_cast<long>(i_ldo),
+               static_cast<long>(i_n1), static_cast<long>(i_close)));
     r.need(ok, "the start's sequence (ldo_en, vc_hold, div_rstb, lock before the closing)");
 }
 
@@ -480,7 +508,7 @@ Result case_preset(const Ctx& c, const std::string& corner) {
     r.note(fmt("restart at edge %ld, loop closed %ld cycles later, band %d, trim %d, lock %.3f us, error %.3f ppm",
                static_cast<long>(i_rs), t_close, o.band, o.trim, tl, err));
     // the write's edge, restart_o a cycle later, the LDO's 1250 cycles, PRESET, TRIM, CLOSE's 8
-    r.need(!searched && t_close >= 1250 + 2 && t_close <= 1250 + 12, "closed at once after the LDO's wait, no search");
+    r.need(!searched && t_close >= kLdoWait + 2 && t_close <= kLdoWait + 12, "closed at once after the LDO's wait, no search");
     r.need(o.band == band && o.trim == trim, "OVR's band and trim");
     r.need(std::isfinite(tl) && o.lock && !o.lol, "lock");
     r.need(std::fabs(err) <= c.e.freq_tol_ppm, "frequency at the end");
@@ -612,7 +640,7 @@ Result case_research(const Ctx& c, const std::string& corner) {
                bc.lo + c.e.band_offset, bc.hi + c.e.band_offset, tl - 20.0, err));
     r.need(locked, "locked before the step");
     r.need(i_drop > 0 && sim.s.back().o.lol, "lock lost, lol set");
-    r.need(wait >= 2048 && wait <= 2048 + 16, "a new search after RELOCK_WAIT");
+    r.need(wait >= kRelockWait && wait <= kRelockWait + 16, "a new search after RELOCK_WAIT");
     r.need(band >= bc.lo + c.e.band_offset && band <= bc.hi + c.e.band_offset, "the searched band for 10.0");
     r.need(std::isfinite(tl) && tl - 20.0 <= 25.0 && sim.s[i_back].o.lock, "lock again within 25 us");
     r.need(std::fabs(err) <= c.e.freq_tol_ppm, "frequency at the end");
@@ -745,7 +773,7 @@ Result case_calfail(const Ctx& c, const std::string& corner, bool slow) {
     Result r;
     ParamFile p = c.corner.at(corner);
     // 0.4 and 2: the end band at the hold voltage beyond the search's reach (pasco_seq's REACH,
-    // 48 edges of 256) at every corner, so the search itself must fail. (At 0.5, the factor
+    // 24 edges of 128) at every corner, so the search itself must fail. (At 0.5, the factor
     // while REACH was 20 edges, band 0 at ff_cold counted 17 % slow, within today's REACH: a
     // target just beyond the band's reach, which fails at the lock wait's timeout instead.)
     const double k = slow ? 0.4 : 2.0;
@@ -766,10 +794,10 @@ Result case_calfail(const Ctx& c, const std::string& corner, bool slow) {
         for (int b = 0; b < 16; ++b) outside &= !band_reaches(p, b, nf);
         r.need(outside, "the target outside every band (the case's premise)");
         const double fe = vco.freq(slow ? 0 : 15, p.get("cp_vchold_v"), ldo.nominal()), target = nf * 250e6;
-        const double edges = 256.0 * fe / target;
-        r.need(slow ? edges < 256 - kReach : edges > 256 + kReach,
-               fmt("the end band at the hold voltage beyond the search's reach (%.1f edges of 256, reach %d; the case's premise)",
-                   edges, kReach));
+        const double edges = kWindow * fe / target;
+        r.need(slow ? edges < kWindow - kReach : edges > kWindow + kReach,
+               fmt("the end band at the hold voltage beyond the search's reach (%.1f edges of %d, reach %d; the case's premise)",
+                   edges, kWindow, kReach));
     }
     Sim sim(p, Mode::Fractional, m, f, 327);
     sim.run_until_us(32.0);

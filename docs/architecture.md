@@ -134,20 +134,29 @@ cases listed in benches/logic/logic_bench.cpp's header at the three corners' par
 | `ldo_en` | out | ref | the analog `en` (bias and LDO) |
 | `band[3:0]`, `trim[3:0]` | out | ref | the ring's band and the pump's trim |
 | `vc_hold` | out | ref | holds `vctrl` at mid-window during band search |
-| `div_rstb` | out | ref | releases the counter and the PFD (the analog `rstb`), on a `ref_clk` edge |
+| `div_rstb` | out | ref | releases the counter and the fb domain (the analog `rstb`), on a `ref_clk` edge |
 | `n[3:0]`, `sel[2:0]` | out | fb | the counter's modulus and the mux's select |
 | `lock`, `lol`, `cal_fail` | out | ref | status |
 | `preset_i` | in | static | added at the end: the preset start (below) |
 | `preset_w_i[22:0]` | in | pins | added at the end: the preset ratio word `{M, F}` |
 | `fst` | out | ref | added after the preset pins: the bias's fast start (`pasco_bias`'s last port), high from the reference edge at which `ldo_en` rises for 36 reference periods (144 ns; the bias needs at least 128 ns), then low |
 | `op_start_i` | in | static | added at the end: the start from an operating point, a strap tied low in a chip (below) |
+| `pfd_rstb` | out | ref | added at the end: the PFD's own reset (the PFD's `rstb` in `pasco_pll`): low from reset through the LDO's wait, the band search, the gain counts and the trim; high with `div_rstb` low in the gain measurement's forced-up step; rising with `div_rstb` on one reference edge when the loop closes; low in FAIL |
+
+Constants: `pasco_core`'s localparams marked `/*verilator public*/` (the word's span `WORD_MIN`,
+`WORD_MAX`; the triangle's `TRI_TICK`, `TRI_STEPS`, `TRI_PERIOD`; `DEPTH_MAX`, `DEPTH_RESET`;
+the sequencer's parameters and `CAL_FAIL_BOUND`, `COLD_CLOSE`, `COLD_CLOSE_MAX`; the lock
+detector's `LOCK_CYCLES`, `LOL_K`, `LOL_N`) are the values the logic uses, passed to its blocks
+from there; a program that Verilates `pasco_core` with the prefix `Vpasco_core` reads them as
+`Vpasco_core_pasco_core::NAME`, and the gain table's K and a (thousandths) as
+`Vpasco_core_pasco_gain_table::K_MILLI` and `A_MILLI`.
 
 ### Clock domains
 - `fb` (`fb_clk`): the ratio word's crossing (`pasco_wordsync`), `pasco_mash`,
   `pasco_divctl`, and a 12-bit Gray count of `fb`'s edges for the band search. Its reset is
   `rst_n` and, except in the preset start, `div_rstb` (the counter's reset): the MASH
   restarts with the divider. Released by `pasco_rstsync` on the second `fb` edge.
-- `ref` (`ref_clk`): `pasco_regs`, `pasco_seq` (with `pasco_trim_table`), `pasco_lockdet`,
+- `ref` (`ref_clk`): `pasco_regs`, `pasco_seq` (with `pasco_gain_table`), `pasco_lockdet`,
   `pasco_triangle`, and the crossing's source registers. Released by `pasco_rstsync` on the
   second `ref` edge. The lock detector's first sampling flops run on the falling edge.
 
@@ -161,8 +170,15 @@ reference (259.3 MHz or a behavioural ring, its period drifting by up to 0.5 %).
   While the `fb` domain is in reset the word is loaded through the first flop, and `n` reads
   the source word directly (it is held still while the divider starts). Test X1: in spread
   mode every word taken is one that `word_x` held, each within 6 `fb` edges.
-- Integer mode, ref to fb: a level, taken at a tick, through a two-flop synchroniser
-  (`pasco_sync`); the MASH is held cleared while it is high (test X2).
+- Integer mode, ref to fb: taken at the same tick as the word and carried with it as bit 23 of
+  one 24-bit word through the same `pasco_wordsync`, so that no division takes a new mode with
+  an old word; the MASH is held cleared while it is high and `pasco_divctl` reads its output as
+  0 from the division that takes the mode (tests X2, X9).
+- The start word: from the start of the band search (or of the preset's PRESET state) through
+  the close and the lock wait (`pasco_seq`'s `word_hold`) the crossing's source registers keep
+  the word and mode they took at the interval's first tick (within 8 cycles of its start, before
+  any count): the band, the gain and the lock are for one word, and a register write in that
+  interval reaches the fb domain once the sequencer is in RUN (test X8).
 - `div_rstb`, ref to fb: it asserts the fb domain's reset at once (with `fb` stopped), and the
   fb domain's synchroniser releases it on the second `fb` edge (test X4).
 - `fb`'s edge count, fb to ref: a 12-bit Gray counter, registered in the fb domain, through a
@@ -190,9 +206,10 @@ reference (259.3 MHz or a behavioural ring, its period drifting by up to 0.5 %).
 | 0x3 | DEPTH | rw | [8:0] d: the spread depth is d/2^16 of N_F. Reset 327 (0.499 %) |
 | 0x4 | OVR | rw | [3:0] band, [7:4] trim. Reset band 6, trim 4 (where 3.2 GHz sits at tt, and the filter's design point) |
 | 0x5 | CMD | w | [0] restart the sequencer; [1] clear the sticky flags (lol, err_*). Reads 0 |
-| 0x6 | STATUS | r | [0] lock, [1] lol (sticky), [2] cal_fail, [3] err_m, [4] err_nf, [5] err_depth, [6] err_mode (sticky), [7] running, [11:8] band, [15:12] trim |
-| 0x7 | SEQ | r | [3:0] the sequencer's state (0 idle, 1 LDO, 2 set, 3 settle, 4 count, 5 trim, 6 close, 7 lock wait, 8 run, 9 relock, 10 fail, 11 preset), [4] vc_hold, [5] div_rstb, [6] ldo_en |
-| 0x8..0xF | - | r | 0 |
+| 0x6 | STATUS | r | [0] lock, [1] lol (sticky), [2] cal_fail, [3] err_m, [4] err_nf, [5] err_depth, [6] err_mode, [7] err_wide (the five sticky), [11:8] band, [15:12] trim |
+| 0x7 | SEQ | r | [3:0] the sequencer's state (0 idle, 1 LDO, 2 set, 3 settle, 4 count, 5 trim, 6 close, 7 lock wait, 8 run, 9 relock, 10 fail, 11 preset, 12 forced up), [4] vc_hold, [5] div_rstb, [6] ldo_en, [7] running, [8] pfd_rstb |
+| 0x8 | CAL | r | the last gain measurement's Delta = N1 - N0 in fb edges, two's complement, sign-extended to 16 bits; 0 before the first |
+| 0x9..0xF | - | r | 0 |
 
 A write to CTRL, WORD_HI or DEPTH that would leave M outside 9..14 (err_m), N_F outside
 9.95..14 (err_nf; in integer mode the ratio `M + F[18:16]/8`; in spread mode also the
@@ -200,45 +217,66 @@ triangle's bottom `N_F*(1 - d/2^16)`), d above 327 (err_depth: over 0.5 %) or th
 (err_mode) is refused whole: the register keeps its value, the flag is set, and the value
 never reaches the divider. `pasco_divctl` clamps N_F to 9.95..14 as a last guard.
 
+A write with a bit set above its register's fields (CTRL[15:5], WORD_HI[15:7], DEPTH[15:9],
+OVR[15:8], CMD[15:2]) is refused whole in the same way (the register keeps its value; CMD gives
+no restart and no clear) and sets the sticky `err_wide`, STATUS bit 7 (`running` moved to SEQ
+bit 7 to make room). The value as written is also checked against the fields' limits: WORD_HI
+with M = 28 sets err_m and err_nf as well, DEPTH 600 err_depth. Refused rather than truncated
+(M = 28 would have become 12 and DEPTH 600 would have become 88, values that pass every check)
+or saturated (a frequency or a depth that software did not ask for): a refusal leaves the chip
+as it was, as every other out-of-range write does, and software reads why (test_regs R6).
+
 ### Sequencer (`pasco_seq`; parameters with their defaults)
-From the ref domain's release (and after CMD's restart):
+Why: the bandwidth goes as Icp * R1 * Kvco / N, each factor moving with the corner; the
+sequencer measures that product at the chip's own corner, band and ratio and takes the trim
+from the measurement. From the ref domain's release (and after CMD's restart):
 0. Fast start: `fst` rises with `ldo_en` (the same reference edge, the first after the
-   release) and falls `FST_CYCLES` = 36 edges later, so the bias's reference filter is shorted
-   for 144 ns after `en` rises (the bias needs at least 128 ns, 32 cycles; four cycles are left
-   for the paths of `en` and `fst`). `ldo_en` stays high after it rises (a restart leaves it
-   on), so `fst` does not rise again until the next reset.
-1. LDO: `ldo_en` high, `div_rstb` low, `vc_hold` high, for `LDO_WAIT` = 1250 cycles (5 us):
-   the LDO alone starts in about 11 ns (bench ldo), but the bias's vref filter is being
-   slowed to 100 kHz or lower, a time constant of 1.6 us at 100 kHz.
-2. Band search (skipped with band override): successive approximation from code bit 3, with
-   `vc_hold` high and the divider running; per trial `SETTLE` = 16 cycles, then `fb`'s edges
-   over `WINDOW` = 256 reference cycles: more than 256 means the ring runs faster than
-   `N_F * f_ref` at mid-window and the bit stays set. Then the chosen code is counted once
-   more. The count is at the hold voltage, the window's middle; over the pump's own window
-   band 15 reaches 16.5 % below its frequency there at tt, 14 % at ss_hot and 18 % at
-   ff_cold (the model bench's ring tables), and N_F = 9.95 counts code 15 15.7 % fast at
-   ff_cold (-40 C): so code 15 counted fast by up to `REACH` = 48 edges (18.75 %), or code 0
-   slow by up to 48, is taken and the loop closed on it (the lock
-   wait tells whether it reached). If code 15 runs faster than that, or code 0 slower (a dead
-   ring counts nothing), the search ends in FAIL, 2616 cycles after the release at most; a
-   target just beyond the end band's reach ends in FAIL at the lock wait's timeout.
-3. Trim: `pasco_trim_table` (generated by `tools/gen_trim_table.py`: Icp*Kvco/N held at band
-   6, trim 4, N_F 12.8, from the typical corner's gains at bands 0, 6 and 15), or OVR's.
-4. Close: `div_rstb` low for `CLOSE_RST` = 8 cycles, then `vc_hold` low and `div_rstb` high on
-   the same reference edge.
-5. Lock wait: the lock detector; `LOCK_TIMEOUT` = 2500 cycles without lock ends in FAIL.
-6. Run: `running` high (the triangle runs in spread mode). If lock drops, `RELOCK_WAIT` =
-   2048 cycles for the loop to lock again on its own; then the band is searched again.
+   release) and falls `FST_CYCLES` = 36 edges later (the bias needs at least 128 ns, 32
+   cycles). `ldo_en` stays high after it rises, so `fst` does not rise again until the next
+   reset.
+1. LDO: `ldo_en` high, `div_rstb` and `pfd_rstb` low, `vc_hold` high, for `LDO_WAIT` = 1250
+   cycles (5 us: three time constants of a 100 kHz vref filter).
+2. Hold settle: no count of the band search or of N0 starts sooner than `HOLD_SETTLE` = 1250
+   cycles after `vc_hold` last rose (the hold's (Rh + R1) C1 is about 1.0 us at tt, 1.46 us at
+   ss_hot); in a cold start the LDO's wait covers it, after a loss of lock the first trial waits.
+3. Band search (skipped with band override): successive approximation from code bit 3, vctrl
+   held at Vh (`vc_hold` high, `pfd_rstb` low: the pump idle), the divider running; per trial
+   `SETTLE` = 16 cycles, then `fb`'s edges over `WINDOW` = 128 cycles: more than 128 keeps the
+   bit. The SAR ends on c, the largest code fast at Vh; the band taken is c + 1 (slow at Vh, so
+   the loop locks above Vh, inside the gain's chord), 15 if code 15 is fast (within `REACH` =
+   24 edges, 18.75 %), 0 if no code is (code 0 is then counted once more; within 24 edges slow).
+   Beyond the reach the search ends in FAIL (1831 cycles after the release too fast, 1976 too
+   slow; `CAL_FAIL_BOUND` = 1978).
+4. N0: at the band taken, vctrl held, the PFD in reset: `SETTLE`, then `fb`'s edges over
+   `GAIN_WIN` = 512 cycles.
+5. Forced up: `div_rstb` low, `pfd_rstb` high, trim `GAIN_TRIM` = 15, `vc_hold` high for
+   `GAIN_SETTLE` = 1250 cycles: the PFD's up stays high and vctrl settles to V1 = Vh + Icp(15) Rh.
+6. N1: `pfd_rstb` and `vc_hold` low on one edge (vctrl floats at V1), `div_rstb` high; `SETTLE`,
+   then `fb`'s edges over `GAIN_WIN`.
+7. Trim: Delta = N1 - N0 = GAIN_WIN Icp(15) Rh (Kvco/N) / f_ref (CAL); the trim is
+   `pasco_gain_table`'s, generated by `tools/gen_gain_table.py`: t = round((a + 15) K / Delta - a)
+   held to 0..15, a = 4.19, K = 28.4 counts (the design's Delta at trim 15: 1006 A*Hz/V * 512 *
+   13.8 kohm / 250 MHz; to be tuned on the model: one number in the generator). Delta under
+   `DELTA_MIN` = 8 ends in FAIL (a dead pump or hold, or a pump pushing the wrong way). With trim
+   override steps 4 to 6 are skipped and the trim is OVR's.
+8. Close: `div_rstb` and `pfd_rstb` low for `CLOSE_RST` = 8 cycles, then `vc_hold` low and both
+   high on one reference edge, from wherever vctrl is.
+9. Lock wait: `LOCK_TIMEOUT` = 2500 cycles without lock end in FAIL.
+10. Run: `running` high (the triangle runs in spread mode). If lock drops, `RELOCK_WAIT` = 2048
+   cycles for the loop to relock (the triangle stands still meanwhile and goes on from there if
+   it does); then vc_hold rises, pfd_rstb falls and the band and the gain are measured again.
 
-From the release to the loop's closing a cold start takes 2625 cycles (10.5 us) with these
-defaults; lock follows 128 clean samples after the loop has pulled in.
+From the release to the loop's close a cold start takes 4146 cycles (16.584 us) with these
+defaults, 4291 (17.164 us) when the SAR ends on code 0; the lock flag follows 128 clean samples
+after the loop has pulled in, and the specification's 20 us to the lock flag leaves 2.9 us (2.3)
+for the pull-in.
 
-FAIL leaves `cal_fail` high, `ldo_en` high, `vc_hold` high (vctrl at mid-window), `div_rstb`
-low (divider and PFD in reset, the pump idle), the band where the search ended (0 or 15) and
-the table's trim for it, until a restart. The preset start (the `preset_i` strap at the
-release, or a restart with CTRL's preset) goes to OVR's band, the trim and the close at once
-(the loop closed 11 cycles after the release; the pin is read at the release only); with the
-register, after the LDO's wait.
+FAIL leaves `cal_fail` high, `ldo_en` high, `vc_hold` high (vctrl at Vh), `div_rstb` and
+`pfd_rstb` low (divider and PFD in reset, the pump idle), the band where it ended, until a
+restart. The preset start (the `preset_i` strap at the release, or a restart with CTRL's preset)
+goes to OVR's band, the trim (OVR's with trim override, else the last measured, `TRIM_RESET` =
+9 before any) and the close at once (11 cycles after the release; with the register, after the
+LDO's wait); no gain is measured.
 
 The start from an operating point (the `op_start_i` strap high, `preset_i` low), which the
 transistor loop bench uses: its deck starts from the analog part's operating point (bias and
@@ -249,7 +287,7 @@ sequencer waits in IDLE for software: the registers are written as in a chip (OV
 WORD_HI, CTRL with preset and trim override, CMD's restart), and a restart with CTRL's preset
 goes to PRESET at once (no LDO wait), then TRIM and CLOSE, which releases `div_rstb` on its
 first cycle (no CLOSE_RST hold: the divider and the PFD have been in reset since reset):
-`div_rstb` rises on the reference edge 4 cycles after the edge that takes the restart's write
+`div_rstb` and `pfd_rstb` rise on the reference edge 4 cycles after the edge that takes the restart's write
 (the register block's one-cycle `restart`, PRESET, TRIM, CLOSE). Later closes hold it low for
 CLOSE_RST cycles as in a chip. The fb domain then runs as in a chip: its reset from `div_rstb`, its word
 from the registers through the crossing. A restart without preset is a cold start. After the
@@ -259,16 +297,21 @@ first close every output follows the sequencer.
 Window: `pfd_up` and `pfd_dn` sampled at the reference's falling edge, 2 ns after its rising
 edge: both low unless the phase error is more than about T_ref/2 less the PFD's reset delay
 (1.9 ns either way); a coarse window that tells a tracking loop from one that slips cycles.
-Lock after `LOCK_CYCLES` = 128 consecutive clean samples; loss after `LOL_CYCLES` = 2
-consecutive unclean ones, which drops lock and sets the sticky `lol`; relock: lock rises
-again after 128 clean samples, `lol` kept until cleared (CMD[1] or a restart).
+Lock after `LOCK_CYCLES` = 128 consecutive clean samples; loss at `LOL_K` = 4 unclean samples
+among the last `LOL_N` = 16, which drops lock and sets the sticky `lol`: an isolated unclean
+sample (a transient at the window's edge, or a sample that settled either way) or three in 16
+keep lock, while a loop that slips cycles gives one every other sample or more and is caught
+within 7 samples (every sample unclean: within 4); relock: lock rises again after 128 clean
+samples, `lol` kept until cleared (CMD[1] or a restart).
 
 ### Triangle (`pasco_triangle`)
 Down-spread on the whole word: `w - v`, `v` from 0 to `A = floor(w*d/2^16)` and back in
 500 steps each way, one step a tick (8 reference cycles): period 8000 cycles exactly
 (31.25 kHz), the bottom exactly `w - A` and never lower (steps `A div 500`, plus one when a
 remainder of `A mod 500` a step passes 500). With N_F 10.0 at d = 327 the bottom is 9.95001,
-M = 9.
+M = 9. While the sequencer waits for a relock (RELOCK) the triangle stands still where it was
+(no snap to its top); if the loop relocks it goes on from there, and if a new search starts it
+returns to its top, whose word the search then holds.
 
 ### `pasco_logic`'s vectors (bit 0 first)
 | bits | field |
@@ -293,12 +336,13 @@ M = 9.
 | `out[19]` | `lol` |
 | `out[20]` | `cal_fail` |
 | `out[21]` | `fst` |
+| `out[22]` | `pfd_rstb` |
 
 The wrapper carries the register write port (21 bits), so that a deck writes the registers on
 reference edges as a chip's software does, and the logic in the deck is the chip's; `preset_i`
 and the preset word pins are tied off (there is no room for the 23-bit word beside the write
 port in `d_cosim`'s 32 bits; the C++ model, on `pasco_core`, keeps them). The read data is not
-brought out (22 + 16 bits would pass 32); status is on `out[20:18]`. `out[15]` is `ldo_en`'s
+brought out (23 + 16 bits would pass 32); status is on `out[20:18]`. `out[15]` is `ldo_en`'s
 complement: `d_cosim` posts every output with its delay, so each output bit is 0 until its
 first step, in the transient's operating point too; `en` is the one output high at the
 operating point (under `op_start_i`), and carried inverted, through an inverting `dac_bridge`

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <string>
 
 namespace pasco {
 
@@ -12,7 +13,7 @@ static double lin3(const double x[3], const double y[3], double v) {
     return y[1] + (y[2] - y[1]) * (v - x[1]) / (x[2] - x[1]);
 }
 
-ChargePump::ChargePump(const ParamFile& p, double pfd_d_up, double pfd_d_dn) : d_up_(pfd_d_up), d_dn_(pfd_d_dn) {
+ChargePump::ChargePump(const ParamFile& p, double, double) {
     const char* tr[3] = {"0", "6", "15"};
     for (int k = 0; k < 3; ++k) {
         up_[k] = p.get(std::string("cp_up_trim") + tr[k] + "_ua", 0.01, 1e4) * 1e-6;
@@ -32,6 +33,24 @@ ChargePump::ChargePump(const ParamFile& p, double pfd_d_up, double pfd_d_dn) : d
     win_hi_ = p.get("cp_window_hi_v", win_lo_, vdd_);
     leak_ = p.get("cp_leak_na", -1e6, 1e6) * 1e-9;
     in_ = p.get("cp_noise_pa_rthz", 0.0, 1e6) * 1e-12;
+    const int n = static_cast<int>(p.get("cp_qtab_n", 2, 1000));
+    if (n != p.get("cp_qtab_n")) throw ParamError("parameter file " + p.name() + ": cp_qtab_n is not an integer");
+    for (int i = 0; i < n; ++i) {
+        qe_.push_back(p.get("cp_qtab_ps_" + std::to_string(i), -1e4, 1e4) * 1e-12);
+        qq_.push_back(p.get("cp_qtab_fc_" + std::to_string(i), -1e4, 1e4) * 1e-15);
+        if (i > 0 && !(qe_[i] > qe_[i - 1]))
+            throw ParamError("parameter file " + p.name() + ": cp_qtab_ps_" + std::to_string(i) + " does not rise (the table must ascend in ps)");
+    }
+    if (!(qe_.front() < 0.0 && qe_.back() > 0.0))
+        throw ParamError("parameter file " + p.name() + ": the pump's charge table (cp_qtab) must hold zero error inside it");
+    q6_0_ = qtab(0.0);
+}
+
+double ChargePump::qtab(double e) const {
+    // Linear between the points; only called inside the table.
+    size_t i = std::upper_bound(qe_.begin(), qe_.end(), e) - qe_.begin();
+    i = std::clamp<size_t>(i, 1, qe_.size() - 1);
+    return qq_[i - 1] + (qq_[i] - qq_[i - 1]) * (e - qe_[i - 1]) / (qe_[i] - qe_[i - 1]);
 }
 
 double ChargePump::side(const double at[3], const double r[3], double v) const {
@@ -52,10 +71,31 @@ double ChargePump::i_dn(double v) const {
     return side(dn_, rdn_, v) * w;
 }
 
-double ChargePump::reset_charge(double v) const {
-    // q_c from the trim-6 currents, whatever the trim now is.
-    const double i6u = up_[1] * lin3(kV, rup_, v), i6d = dn_[1] * lin3(kV, rdn_, v);
-    return lin3(kV, q0_, v) - (i6u * d_up_ - i6d * d_dn_);
+double ChargePump::cycle_charge(double e, double v) const {
+    const double iu = i_up(v), id = i_dn(v);
+    const double ku = iu / up_[1], kd = id / dn_[1];
+    const double q0 = lin3(kV, q0_, v);
+    auto inside = [&](double x) { return q0 + (x >= 0 ? ku : kd) * (qtab(x) - q6_0_); };
+    if (e > qe_.back()) return inside(qe_.back()) + iu * (e - qe_.back());
+    if (e < qe_.front()) return inside(qe_.front()) + id * (e - qe_.front());
+    return inside(e);
+}
+
+double ChargePump::static_error(double v, double t_ref) const {
+    // Q(e) + leak t_ref = 0 by bisection over +-2 ns (Q rises with e: the table ascends in
+    // charge wherever the pump works; a crossing outside the span gives its end).
+    double lo = -2e-9, hi = 2e-9;
+    const double ql = leak_ * t_ref;
+    for (int k = 0; k < 100; ++k) {
+        const double mid = 0.5 * (lo + hi);
+        if (cycle_charge(mid, v) + ql < 0) lo = mid; else hi = mid;
+    }
+    return 0.5 * (lo + hi);
+}
+
+double ChargePump::kpd(double v, double t_ref) const {
+    const double e = static_error(v, t_ref), h = 5e-12;
+    return (cycle_charge(e + h, v) - cycle_charge(e - h, v)) / (2 * h);
 }
 
 }  // namespace pasco

@@ -1,4 +1,5 @@
-// ChargePump: pasco_cp, its current into vctrl while the PFD's up or dn is high.
+// ChargePump: pasco_cp, its current into vctrl while the PFD's up or dn is high, and its charge
+// a reference cycle against the phase error.
 //
 //     i(t) = up(t) I_up(trim, vctrl) - dn(t) I_dn(trim, vctrl) + I_leak
 // with, for each side s,
@@ -8,19 +9,36 @@
 // current at 0.15, 0.325 and 0.50 V over its value at 0.325 V, linear between the points and
 // beyond them; w_s: the pump's collapse outside its window, 1 inside, falling linearly to 0
 // at the rail that starves that side (up at vdd above the window's top, dn at 0 V below its
-// bottom). Each reset of the PFD (both sides fallen) adds the charge
-//     q_c(v) = q0(v) - (I_up d_up - I_dn d_dn)       (trim 6)
-// q0(v) the bench's charge a cycle at zero error at 0.15, 0.325 and 0.50 V (linear between),
-// d_up, d_dn the PFD's shortest pulses: so that at zero error the model gives the bench's
-// charge, what the steering nodes' swing and the switches' skew add beyond the currents.
-// q_c is taken at trim 6 at every trim (the bench measured it there only).
+// bottom).
+// The charge of a cycle. The currents above are the pump's static ones; in a short pulse the
+// switches and the steering nodes do not deliver them (the bench measured 3.6 uA of charge per
+// second of phase error near zero error at tt, against a static 4.18 uA). So the charge that a
+// pair of pulses with phase error e (s; positive: ref first, up longer) delivers in all is
+// the bench's table Q_6(e) (cp_qtab: trim 6, 0.325 V, the PFD and the pump together), scaled:
+//     Q(e, trim, v) = q0(v) + k_s(trim, v) (Q_6(e) - Q_6(0))   inside the table,
+//     k_s = I_s(trim, v) / I_s(6, 0.325 V),  s = up for e >= 0, dn for e < 0,
+// and beyond the table's ends Q grows with the side's static current:
+//     Q(e) = Q(e_last) + I_up(trim, v) (e - e_last),  Q(e) = Q(e_first) + I_dn(trim, v) (e - e_first).
+// Q_6 is linear between its points. q0(v): the bench's charge a cycle at zero error at 0.15,
+// 0.325 and 0.50 V (linear between), the offset that the switches' charge and skew add. How
+// it scales with trim: the error-dependent part with the side's current (a short pulse's lost
+// charge is a fraction of the current that it switches); the offset q0 is taken as it is at
+// every trim (the bench measured it at trim 6 only; it comes from the switches, whose size
+// the trim does not change). The loop applies it at each reset of the PFD: the currents flow
+// during the pulses, and the reset adds Q minus the charge that they delivered.
+// The detector's gain: kpd(v) = dQ/de (A: the current whose 1/(2 pi) is the gain per radian)
+// at the error where the cycle's net charge, leakage included, is zero, as the chord over
+// +-5 ps about it.
 // Noise: a white current noise of density i_n (A/sqrt(Hz), one-sided) while a side is on,
 // as a charge of variance i_n^2 T/2 added at the end of each pulse of length T.
 // Parameters: cp_up_trim{0,6,15}_ua, cp_dn_trim{0,6,15}_ua (at 0.325 V),
 // cp_up_trim6_v0p15_ua, cp_up_trim6_v0p5_ua, cp_dn_trim6_v0p15_ua, cp_dn_trim6_v0p5_ua,
-// cp_window_lo_v, cp_window_hi_v, cp_leak_na, cp_q0_v0p15_fc, cp_q0_v0p325_fc, cp_q0_v0p5_fc
-// (bench pump), cp_noise_pa_rthz (a pump noise bench; none yet), vdd_v (the corner's supply).
+// cp_window_lo_v, cp_window_hi_v, cp_leak_na, cp_q0_v0p15_fc, cp_q0_v0p325_fc, cp_q0_v0p5_fc,
+// cp_qtab_n, cp_qtab_ps_<i>, cp_qtab_fc_<i> (i = 0 .. n-1, ascending in ps, holding 0 inside;
+// bench pump), cp_noise_pa_rthz (a pump noise bench; none yet), vdd_v (the corner's supply).
 #pragma once
+
+#include <vector>
 
 #include "params.h"
 
@@ -34,16 +52,26 @@ public:
     double i_up(double v) const;          // A
     double i_dn(double v) const;          // A
     double current(bool up, bool dn, double v) const { return (up ? i_up(v) : 0.0) - (dn ? i_dn(v) : 0.0) + leak_; }
-    double reset_charge(double v) const;  // q_c(v), coulomb
+    double leak() const { return leak_; }
+    // Q(e, trim, v): the charge (C) of a pair of pulses with phase error e (s), at this trim.
+    double cycle_charge(double e, double v) const;
+    // The detector's gain (A) at vctrl v, at the error where the charge of a cycle of the
+    // reference's period t_ref, leakage included, is zero.
+    double kpd(double v, double t_ref) const;
+    // That error (s).
+    double static_error(double v, double t_ref) const;
     double noise_density() const { return in_; }
-    // The pump's mean current at trim t, vctrl v: (I_up + I_dn)/2 (the loop's gain).
+    // The pump's mean static current at trim t, vctrl v: (I_up + I_dn)/2.
     double icp(double v) const { return 0.5 * (i_up(v) + i_dn(v)); }
 private:
     double side(const double at[3], const double r[3], double v) const;
+    double qtab(double e) const;
     double up_[3], dn_[3];       // trims 0, 6, 15 at 0.325 V
     double rup_[3], rdn_[3];     // trim 6 at 0.15, 0.325, 0.50 V, relative to 0.325 V
     double q0_[3];
-    double win_lo_, win_hi_, leak_, in_, vdd_, d_up_, d_dn_;
+    std::vector<double> qe_, qq_;  // the table: error (s), charge (C)
+    double q6_0_ = 0.0;            // Q_6(0)
+    double win_lo_, win_hi_, leak_, in_, vdd_;
     int trim_ = 0;
 };
 

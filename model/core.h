@@ -1,7 +1,7 @@
 // Core: the loop's view of the logic, pasco_core (rtl/pasco_core.sv), through its agreed ports:
 // ref_clk and fb_clk edges, rst_n, the PFD's up and dn (sampled by the lock detector), the
-// register port, and the outputs ldo_en, band, trim, vc_hold, div_rstb, n, sel, lock, lol,
-// cal_fail. Two implementations: VerilatedCore (the RTL itself) and StubCore (a C++ stand-in
+// register port, and the outputs ldo_en, band, trim, vc_hold, pfd_rstb (the PFD's own reset),
+// div_rstb (the counter's and the fb domain's), n, sel, lock, lol, cal_fail. Two implementations: VerilatedCore (the RTL itself) and StubCore (a C++ stand-in
 // with the divider's logic alone, for the loop's own tests and for runs without the RTL).
 #pragma once
 
@@ -13,7 +13,7 @@ namespace pasco {
 enum class Mode { Integer, Fractional, Spread };
 
 struct CoreOutputs {
-    bool ldo_en = false, vc_hold = false, div_rstb = false;
+    bool ldo_en = false, vc_hold = false, pfd_rstb = false, div_rstb = false;
     bool lock = false, lol = false, cal_fail = false;
     int band = 0, trim = 0, n = 8, sel = 0;
 };
@@ -48,6 +48,9 @@ public:
     virtual CoreOutputs out() const = 0;
     // True while register writes wait to be made.
     virtual bool busy() const = 0;
+    // True if out() sets pfd_rstb. A core written before the PFD had its own reset leaves it
+    // false, and the loop then resets the PFD with div_rstb, as the PFD was wired then.
+    virtual bool drives_pfd_rstb() const { return false; }
 };
 
 }  // namespace pasco

@@ -1,6 +1,8 @@
 #include "ldo.h"
 
+#include <algorithm>
 #include <cmath>
+#include <string>
 
 #include "constants.h"
 
@@ -8,18 +10,30 @@ namespace pasco {
 
 Ldo::Ldo(const ParamFile& p)
     : v_(p.get("ldo_vreg_v", 0.1, 2.0)),
-      tau_(p.get("ldo_start_ns", 1e-3, 1e5) * 1e-9 / std::log(50.0)),
-      h1_(p.get("ldo_psrr_1mhz_db", -200.0, 20.0)),
-      h10_(p.get("ldo_psrr_10mhz_db", -200.0, 20.0)),
-      h100_(p.get("ldo_psrr_100mhz_db", -200.0, 20.0)) {}
+      tau_(p.get("ldo_start_ns", 1e-3, 1e5) * 1e-9 / std::log(50.0)) {
+    const double nd = p.get("ldo_psrr_n", 2, 1000);
+    if (nd != std::floor(nd)) throw ParamError("parameter file " + p.name() + ": ldo_psrr_n is not an integer");
+    const int n = static_cast<int>(nd);
+    for (int i = 0; i < n; ++i) {
+        const double f = p.get("ldo_psrr_hz_" + std::to_string(i), 1.0, 1e12);
+        lf_.push_back(std::log10(f));
+        db_.push_back(p.get("ldo_psrr_db_" + std::to_string(i), -200.0, 20.0));
+        if (i > 0 && !(lf_[i] > lf_[i - 1]))
+            throw ParamError("parameter file " + p.name() + ": ldo_psrr_hz_" + std::to_string(i) + " does not rise (the table must ascend in Hz)");
+    }
+    // The table must span the range that the model interpolates over.
+    if (lf_.front() > 4.0 + 1e-9 || lf_.back() < 9.0 - 1e-9)
+        throw ParamError("parameter file " + p.name() + ": the LDO's rejection table (ldo_psrr) must span 10 kHz to 1 GHz");
+}
 
 double Ldo::rejection(double f) const {
     double db;
-    if (f <= 1e6) db = h1_;
-    else if (f >= 1e8) db = h100_;
+    const double x = std::log10(std::max(f, 1e-30));
+    if (x <= lf_.front()) db = db_.front();
+    else if (x >= lf_.back()) db = db_.back();
     else {
-        const double x = std::log10(f / 1e6);  // 0..2
-        db = x <= 1 ? h1_ + (h10_ - h1_) * x : h10_ + (h100_ - h10_) * (x - 1);
+        size_t i = std::upper_bound(lf_.begin(), lf_.end(), x) - lf_.begin();
+        db = db_[i - 1] + (db_[i] - db_[i - 1]) * (x - lf_[i - 1]) / (lf_[i] - lf_[i - 1]);
     }
     return std::pow(10.0, db / 20.0);
 }

@@ -4,13 +4,17 @@
 // with tau = t_start / ln(50), t_start the bench's time from en to vreg within 2 % of V.
 // Ripple: a sinusoid of a (V peak) and frequency f on vdd reaches vreg as
 //     vreg_ripple(t) = a |H(f)| cos(2 pi f t),
-// |H| the measured rejection at 1, 10 and 100 MHz, interpolated in dB against log f and held
-// at the end values outside 1 to 100 MHz. The rejection's phase is not measured and not
+// |H| the measured rejection, a table over 10 kHz to 1 GHz (ascending in frequency, its first
+// point at or below 10 kHz and its last at or above 1 GHz), interpolated in dB against log f
+// between its points and held at its end values outside it: that is, only outside the
+// measured range. The rejection's phase is not measured and not
 // modelled (vreg's ripple is taken in phase with vdd's). Not modelled: the ring's own current
 // pulses on vreg, the start's overshoot, the load regulation.
-// Parameters: ldo_vreg_v, ldo_start_ns, ldo_psrr_1mhz_db, ldo_psrr_10mhz_db, ldo_psrr_100mhz_db
-// (bench ldo's vreg_v, start_ns and psrr_*_db).
+// Parameters: ldo_vreg_v, ldo_start_ns (bench ldo's vreg_v and start_ns), ldo_psrr_n,
+// ldo_psrr_hz_<i>, ldo_psrr_db_<i> (i = 0 .. n-1; bench ldo's rejection sweep).
 #pragma once
+
+#include <vector>
 
 #include "params.h"
 
@@ -26,8 +30,10 @@ public:
     double vreg(double t) const;
     double nominal() const { return v_; }
     double rejection(double freq_hz) const;  // |H(f)| as a ratio
+    double tau() const { return tau_; }
 private:
-    double v_, tau_, h1_, h10_, h100_;
+    double v_, tau_;
+    std::vector<double> lf_, db_;  // log10 of the table's frequencies, its rejection in dB
     double amp_ = 0.0, fr_ = 0.0;
     bool on_ = false;
     double t_en_ = 0.0;

@@ -23,13 +23,34 @@ Loop::Loop(const ParamFile& p, Core& core, const LoopConfig& cfg)
       retime_(p),
       ref_(p, cfg.seed * 4 + 2, cfg.noisy),
       pump_rng_(cfg.seed * 4 + 3),
-      vhold_(p.get("cp_vchold_v", 0.0, 2.0)) {
+      r1_rng_(cfg.seed * 4 + 4),
+      vhold_(p.get("cp_vchold_v", 0.0, 2.0)),
+      rhold_(p.get("cp_hold_r_kohm", 1e-3, 1e6) * 1e3),
+      hold_up_bench_(p.get("cp_vchold_up_t15_v", 0.0, 2.0)) {
     ldo_.set_ripple(cfg.ripple_v_pp / 2.0, cfg.ripple_hz);
+    // R1's noise needs the corner's temperature: a noisy run fails without it.
+    if (cfg.noisy || p.has("temp_c")) {
+        const double t_k = p.get("temp_c", -kZeroCelsius, 1000.0) + kZeroCelsius;
+        if (cfg.noisy) r1_noise_ = 4 * kBoltzmann * t_k * filter_.r1();
+    }
+    // The panel: half the shortest time constant of vctrl (free: tau; held: the fast
+    // eigenvalue, about (Rh || R1) C2) and of vreg's start, a sixteenth of the ripple's period.
+    LoopFilter held = filter_;
+    held.set_hold(true, vhold_, rhold_);
+    panel_ = std::min({kMaxPanel, 0.5 * filter_.tau(), 0.5 / std::fabs(held.hold_l_fast()), 0.5 * ldo_.tau()});
+    if (cfg.ripple_v_pp != 0.0 && cfg.ripple_hz > 0) panel_ = std::min(panel_, 1.0 / (16.0 * cfg.ripple_hz));
+}
+
+CoreOutputs Loop::core_out() const {
+    CoreOutputs o = core_.out();
+    if (!core_.drives_pfd_rstb()) o.pfd_rstb = o.div_rstb;  // a core without the PFD's own reset
+    if (cfg_.pfd_reset_while_held) o.pfd_rstb = o.div_rstb && !o.vc_hold;
+    return o;
 }
 
 void Loop::start(const CoreSetup& s) {
     core_.set_rst_n(false);
-    out_ = core_.out();
+    out_ = core_out();
     // A cold start releases rst_n before the first reference edge; a preset start at its
     // release edge, with the divider (as the transistor bench's rstb does both).
     if (!cfg_.preset) core_.set_rst_n(true);
@@ -39,50 +60,54 @@ void Loop::start(const CoreSetup& s) {
         filter_.set(cfg_.preset_vctrl, cfg_.preset_vctrl);
         out_.band = cfg_.preset_band;
         out_.trim = cfg_.preset_trim;
+        out_.vc_hold = out_.pfd_rstb = out_.div_rstb = false;
+        out_.ldo_en = true;
         cp_.set_trim(cfg_.preset_trim);
     }
+    filter_.set_hold(out_.vc_hold, vhold_, rhold_);
+    pfd_.set_rstb(out_.pfd_rstb);
+    q_pulse_ = 0.0;
     ref_.start(cfg_.t_ref0);
     k_ref_ = 0;
     t_ref_next_ = ref_.edge(0);
     t_ref_last_ = 0.0;
     phi_ref_last_ = 0.0;
     t_ = 0.0;
-    t_noise_next_ = 0.0;
+    // The noise grid runs only in a noisy run (or when a grid is asked for).
+    t_noise_next_ = cfg_.noisy || cfg_.grid > 0 ? 0.0 : kInf;
 }
 
-double Loop::current() const {
-    if (out_.vc_hold) return 0.0;
-    return cp_.current(pfd_.up(), pfd_.dn(), filter_.vctrl());
+double Loop::current() const { return cp_.current(pfd_.up(), pfd_.dn(), filter_.vctrl()); }
+
+double Loop::clean_at(double dt, double i) const {
+    return vco_.freq(out_.band, filter_.vctrl_at(dt, i), ldo_.vreg(t_ + dt));
 }
 
-double Loop::freq_at(double dt, double i) const {
-    const double v = out_.vc_hold ? vhold_ : filter_.vctrl_at(dt, i);
-    return vco_.freq(out_.band, v, ldo_.vreg(t_ + dt)) + df_noise_;
-}
+double Loop::freq_at(double dt, double i) const { return clean_at(dt, i) + df_noise_; }
 
 double Loop::phase_gain(double dt, double i) const {
     if (dt <= 0) return 0.0;
-    if (out_.vc_hold) return dt / 6.0 * (freq_at(0.0, i) + 4.0 * freq_at(0.5 * dt, i) + freq_at(dt, i));
-    // Simpson's rule on vctrl's exact course (LoopFilter's closed form, one exponential).
-    double v0, vm, v1;
-    filter_.course(dt, i, v0, vm, v1);
-    const double r0 = ldo_.vreg(t_), rm = ldo_.vreg(t_ + 0.5 * dt), r1 = ldo_.vreg(t_ + dt);
-    const int b = out_.band;
-    return dt / 6.0 * (vco_.freq(b, v0, r0) + 4.0 * vco_.freq(b, vm, rm) + vco_.freq(b, v1, r1)) + df_noise_ * dt;
+    // Composite Simpson's rule on vctrl's exact course (LoopFilter's closed form).
+    const int m = std::max(1, static_cast<int>(std::ceil(dt / panel_ - 1e-9)));
+    const double h = dt / m;
+    double sum = 0.0, fa = clean_at(0.0, i);
+    for (int k = 0; k < m; ++k) {
+        const double fm = clean_at((k + 0.5) * h, i), fb = clean_at((k + 1) * h, i);
+        sum += h / 6.0 * (fa + 4.0 * fm + fb);
+        fa = fb;
+    }
+    return sum + df_noise_ * dt;
 }
 
 void Loop::advance_to(double t1, double i) {
     const double dt = t1 - t_;
     if (dt <= 0) return;
     phi_ += phase_gain(dt, i);
-    if (out_.vc_hold) {
-        filter_.set(vhold_, vhold_);
-    } else {
-        filter_.advance(dt, i);
-        if (cfg_.noisy && cp_.noise_density() > 0 && (pfd_.up() || pfd_.dn())) {
-            const double sides = (pfd_.up() ? 1.0 : 0.0) + (pfd_.dn() ? 1.0 : 0.0);
-            filter_.kick(cp_.noise_density() * std::sqrt(0.5 * dt * sides) * pump_rng_.normal());
-        }
+    filter_.advance(dt, i);
+    if (pfd_.up() || pfd_.dn()) q_pulse_ += (i - cp_.leak()) * dt;
+    if (cfg_.noisy && cp_.noise_density() > 0 && (pfd_.up() || pfd_.dn())) {
+        const double sides = (pfd_.up() ? 1.0 : 0.0) + (pfd_.dn() ? 1.0 : 0.0);
+        filter_.kick(cp_.noise_density() * std::sqrt(0.5 * dt * sides) * pump_rng_.normal());
     }
     t_ = t1;
 }
@@ -97,23 +122,27 @@ void Loop::apply_outputs(const CoreOutputs& oc) {
         o.trim = cfg_.preset_trim;
         o.ldo_en = true;
         o.vc_hold = false;
-        o.div_rstb = k_ref_ > kPresetRelease;
+        o.div_rstb = o.pfd_rstb = k_ref_ > kPresetRelease;
     }
     if (o.ldo_en && !out_.ldo_en) ldo_.enable(t_);
     if (!o.ldo_en && out_.ldo_en) ldo_.disable();
     cp_.set_trim(o.trim);
     const bool release = o.div_rstb && !out_.div_rstb;
     const bool hold = !o.div_rstb && out_.div_rstb;
+    const bool pfd_change = o.pfd_rstb != out_.pfd_rstb;
+    const bool hold_change = o.vc_hold != out_.vc_hold;
     out_ = o;
-    if (o.vc_hold) filter_.set(vhold_, vhold_);
+    if (hold_change) filter_.set_hold(o.vc_hold, vhold_, rhold_);
+    if (pfd_change) {
+        pfd_.set_rstb(o.pfd_rstb);
+        q_pulse_ = 0.0;
+    }
     if (hold) {
         running_ = false;
-        pfd_.set_rstb(false);
         t_fb_pending_ = kInf;
     }
     if (release) {
         running_ = true;
-        pfd_.set_rstb(true);
         // The counter loads n at every edge while held; it first reloads at the n-th ck edge
         // after the release.
         const int n = counter_.reload(o.n);
@@ -146,14 +175,14 @@ void Loop::ref_edge() {
     phi_ref_last_ = phi_;
     // The logic's flops sample up and dn as they were just before this edge.
     const bool up = pfd_.up(), dn = pfd_.dn();
-    if (running_) pfd_.ref_edge(t_);
+    pfd_.ref_edge(t_);  // nothing while pfd_rstb holds it in reset
     if (cfg_.preset && k_ref_ == kPresetRelease) core_.set_rst_n(true);
     core_.ref_edge(up, dn);
     t_ref_fall_ = t_ + 0.5 * ref_.period();
     ++k_ref_;
     t_ref_next_ = ref_.edge(k_ref_);
     if (!(t_ref_next_ > t_)) throw std::runtime_error("reference edges out of order (jitter larger than a period?)");
-    apply_outputs(core_.out());
+    apply_outputs(core_out());
     s.vctrl = filter_.vctrl();
     s.phase = phi_;
     s.out = out_;
@@ -177,8 +206,10 @@ void Loop::reload(double tc) {
 void Loop::run_until(double t_end) {
     while (t_ < t_end) {
         if (t_noise_next_ <= t_) {
-            df_noise_ = vco_.noise_step(kMaxStep);
-            t_noise_next_ = t_ + kMaxStep;
+            const double h = cfg_.grid > 0 ? cfg_.grid : kMaxStep;
+            df_noise_ = vco_.noise_step(h);
+            if (r1_noise_ > 0) filter_.set_noise(std::sqrt(r1_noise_ / (2.0 * h)) * r1_rng_.normal());
+            t_noise_next_ = t_ + h;
         }
         double tn = std::min({t_end, t_ref_next_, t_ref_fall_, pfd_.next_event(), t_fb_pending_, t_noise_next_});
         const double i = current();
@@ -207,7 +238,11 @@ void Loop::run_until(double t_end) {
         advance_to(tn, i);
         if (t_ >= pfd_.next_event()) {
             const double v = filter_.vctrl();
-            if (pfd_.fire(t_) && !out_.vc_hold) filter_.kick(cp_.reset_charge(v));
+            if (pfd_.fire(t_)) {
+                // The cycle's charge from the pump's table, less what the pulses delivered.
+                filter_.kick(cp_.cycle_charge(pfd_.error(), v) - q_pulse_);
+                q_pulse_ = 0.0;
+            }
         }
         if (t_ >= t_fb_pending_) {
             t_fb_pending_ = kInf;

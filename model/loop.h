@@ -1,22 +1,35 @@
 // Loop: the event-driven loop around the logic. Between two events every input of the
 // analog blocks is constant: the pump's current i (from the PFD's up and dn, the trim and
-// vctrl at the interval's start), the band, the oscillator's noise offset. Over such an
-// interval the filter is solved exactly (LoopFilter), and the ring's phase
+// vctrl at the interval's start), the band, the hold, the oscillator's noise offset and R1's
+// noise voltage. Over such an interval the filter is solved exactly (LoopFilter), and the
+// ring's phase
 //     phi(t1) = phi(t0) + integral f(band, vctrl(t), vreg(t)) dt + df_noise (t1 - t0)
-// is integrated by Simpson's rule over vctrl's exact course (intervals at most kMaxStep).
+// is integrated by composite Simpson's rule over vctrl's exact course, in panels no longer
+// than half the filter's shortest time constant, half the LDO's start and a sixteenth of the
+// supply ripple's period (panel()); the interval itself ends only at an event.
 // Events: reference edges (Reference) and their falls half a period later; the PFD's resets
 // (Pfd); the counter's reload edges (the time at which the ring's phase reaches the mux's
 // next edge, found by Newton's method on the same integral to kEdgeTol); fb edges (a reload
-// edge plus the mux's and the retiming flop's delays); the noise grid. At a reference edge
-// the logic (Core) clocks with the PFD's up and dn as they were just before the edge, and at
-// its fall with them as they are then; its outputs take effect at once: ldo_en starts the
-// LDO, band and trim switch, vc_hold holds vctrl at the pump's hold voltage (both capacitors,
-// the pump's current ignored), div_rstb releases the PFD and the counter. At an fb edge the
-// PFD takes the fb edge and the logic clocks its fb domain. The counter and the mux take the
-// logic's n and sel at the reload edge (the logic changed them one fb edge before). A step of
-// the ratio is the scenario's, between two calls of run_until.
-// Parameter of its own: cp_vchold_v (the pump's hold voltage; the pump bench once the hold
-// port exists; the middle of the control window by the logic's interface).
+// edge plus the mux's and the retiming flop's delays); and, in a noisy run only, the noise
+// grid of kMaxStep (the noise is held over each step). With noise off there is no grid: the
+// loop steps from event to event. At a reference edge the PFD takes the edge (if its reset
+// pfd_rstb is high), then the logic (Core) clocks with the PFD's up and dn as they were just
+// before the edge, and at its fall with them as they are then; its outputs take effect at
+// once: ldo_en starts the LDO, band and trim switch, vc_hold pulls vctrl toward the pump's
+// hold level through the hold's resistance (LoopFilter, the pump's current still flowing),
+// pfd_rstb releases or resets the PFD, div_rstb the counter (fb). So with pfd_rstb high and
+// div_rstb low the PFD's up rises at the next reference edge and stays high, and the pump's
+// up current flows into the held node. At an fb edge the PFD takes the fb edge and the logic
+// clocks its fb domain. The counter and the mux take the logic's n and sel at the reload
+// edge (the logic changed them one fb edge before). At each reset of the PFD the filter gets
+// the cycle's charge from the pump's table (ChargePump::cycle_charge) less what the pulses'
+// currents delivered. A step of the ratio is the scenario's, between two calls of run_until.
+// R1's thermal noise (noisy runs): a voltage of one-sided density 4 k T R1 in series with R1,
+// held over each noise step (variance 4 k T R1 / (2 h)), T the corner's temperature.
+// Parameters of its own: cp_vchold_v (the hold's level, the pump idle), cp_hold_r_kohm (the
+// hold's source resistance; both bench pump), cp_vchold_up_t15_v (the bench's held level with
+// up on at trim 15, read to be printed beside the model's), temp_c (the corner's temperature; needed only by
+// a noisy run, which fails without it).
 #pragma once
 
 #include <cstdint>
@@ -49,13 +62,20 @@ struct LoopConfig {
     // divider's release (positive: fb late, the reference leads).
     // The band and trim of a preset start reach the ring and the pump directly, as the
     // transistor loop bench's static levels do, whatever the logic's band and trim outputs;
-    // as there, the logic's ldo_en, vc_hold and div_rstb are not wired (the LDO is on, vctrl
-    // free, and the divider, the PFD and the logic's rst_n are released together at the
-    // second reference edge, kPresetRelease).
+    // as there, the logic's ldo_en, vc_hold, pfd_rstb and div_rstb are not wired (the LDO is
+    // on, vctrl free, and the divider, the PFD and the logic's rst_n are released together at
+    // the second reference edge, kPresetRelease).
     bool preset = false;
     int preset_band = 0, preset_trim = 0;
     double preset_vctrl = 0.325;
     double phase_error = 0.0;
+    // A fixed grid (s) even without noise (0: none; the comparison of event-driven stepping
+    // with the grid that the model stepped on before).
+    double grid = 0.0;
+    // The PFD's reset held while vctrl is held (pfd_rstb = div_rstb and not vc_hold) whatever
+    // the core says: the shared interface's levels but its forced-up step, for a core that
+    // does not have pfd_rstb yet (a what-if; false: the core's pfd_rstb).
+    bool pfd_reset_while_held = false;
 };
 
 struct RefSample {
@@ -85,6 +105,11 @@ public:
     const LoopFilter& filter() const { return filter_; }
     long divider_timing_violations() const { return counter_.violations(); }
     long events() const { return events_; }
+    // The pump bench's held level with up on at trim 15 (cp_vchold_up_t15_v), to print beside
+    // the model's own (hold_up_level in run.h).
+    double hold_up_bench() const { return hold_up_bench_; }
+    // The longest panel of the phase integral's Simpson rule (s).
+    double panel() const { return panel_; }
     // Observers.
     std::function<void(const RefSample&)> on_ref;
     std::function<void(double t, int64_t k)> on_fb;   // fb edge time and its count
@@ -93,8 +118,10 @@ public:
 
 private:
     double freq_at(double dt, double i) const;    // clean frequency dt into the interval + noise
-    double phase_gain(double dt, double i) const; // Simpson over [t, t + dt]
+    double clean_at(double dt, double i) const;   // the same without the noise
+    double phase_gain(double dt, double i) const; // composite Simpson over [t, t + dt]
     double current() const;
+    CoreOutputs core_out() const;  // the core's outputs, pfd_rstb from div_rstb if it has none
     void advance_to(double t1, double i);
     void apply_outputs(const CoreOutputs& oc);
     void ref_edge();
@@ -111,8 +138,11 @@ private:
     Counter counter_;
     Retime retime_;
     Reference ref_;
-    Rng pump_rng_;
-    double vhold_;
+    Rng pump_rng_, r1_rng_;
+    double vhold_, rhold_, hold_up_bench_;
+    double r1_noise_ = 0.0;   // 4 k T R1 (V^2/Hz), noisy runs
+    double panel_ = 1e-9;
+    double q_pulse_ = 0.0;    // the pump's charge since the PFD's last reset (C)
 
     CoreOutputs out_;
     double t_ = 0.0, phi_ = 0.0, df_noise_ = 0.0;

@@ -26,12 +26,14 @@ void Pfd::both_high(double t) {
 void Pfd::ref_edge(double t) {
     if (!rstb_ || up_ || in_reset_) return;
     up_ = true;
+    t_up_rise_ = t;
     if (dn_) both_high(t);
 }
 
 void Pfd::fb_edge(double t) {
     if (!rstb_ || dn_ || in_reset_) return;
     dn_ = true;
+    t_dn_rise_ = t;
     if (up_) both_high(t);
 }
 

@@ -15,6 +15,10 @@
 #include "constants.h"
 #include "ldo.h"
 #include "loop.h"
+#include "loop_filter.h"
+#include "charge_pump.h"
+#include "pfd.h"
+#include "rtl_constants.h"
 #include "ring_vco.h"
 #include "small_signal.h"
 #include "stub_core.h"
@@ -66,16 +70,43 @@ void choose_preset(const ParamFile& p, double nf, int& band, double& vctrl) {
 // (pasco_divctl); in integer mode the MASH is held, leaving F's integer eighths.
 static double ratio(Mode mode, int m, long f) {
     long w = (static_cast<long>(m) << 19) + f;
-    w = std::clamp(w, 5216666L, 7340032L);
+    w = std::clamp(w, rtl::kWordMin, rtl::kWordMax);
     return mode == Mode::Integer ? static_cast<double>(w >> 16) / 8.0 : static_cast<double>(w) / 524288.0;
 }
 
+double hold_up_level(const ParamFile& p) {
+    // The filter held (Vh behind Rh) with the pump's up on at trim 15, from Vh on both
+    // capacitors, in steps of 10 ns (the current taken at each step's start) for 40 us, 40
+    // of the hold's slow time constants at tt.
+    LoopFilter f(p);
+    Pfd pfd(p);
+    ChargePump cp(p, pfd.d_up(), pfd.d_dn());
+    cp.set_trim(15);
+    const double vh = p.get("cp_vchold_v", 0.0, 2.0), rh = p.get("cp_hold_r_kohm", 1e-3, 1e6) * 1e3;
+    f.set(vh, vh);
+    f.set_hold(true, vh, rh);
+    for (int k = 0; k < 4000; ++k) f.advance(10e-9, cp.current(true, false, f.vctrl()));
+    return f.vctrl();
+}
+
 namespace {
+
+// Where the PFD's reset comes from in this run: the logic's own pfd_rstb port ("port"), the
+// logic's div_rstb (a logic without the port), the stub's, or the what-if "unheld".
+std::string pfd_rstb_source(const Scenario& s, const Core& c) {
+    if (s.pfd_rstb == "unheld") return "unheld";
+    if (c.name() == "stub") return "stub";
+#ifdef PASCO_HAVE_VERILATED
+    if (s.core == "verilated") return VerilatedCore::has_pfd_rstb_port() ? "port" : "div_rstb";
+#endif
+    return c.drives_pfd_rstb() ? "port" : "div_rstb";
+}
 
 struct Built {
     std::unique_ptr<Core> core;
     std::unique_ptr<Loop> loop;
     CoreSetup setup;
+    double hold_up_model = NAN, hold_up_bench = NAN;
 };
 
 // nf_preset: the ratio for which a preset start picks its band and vctrl.
@@ -89,6 +120,9 @@ Built build(const ParamFile& p, const Scenario& s, int m, long f, Mode mode, dou
     cfg.ripple_hz = s.ripple_mhz * 1e6;
     cfg.preset = s.start == "preset";
     cfg.phase_error = s.phase_error_ns * 1e-9;
+    if (s.grid_ps < 0) throw std::runtime_error("scenario: grid_ps must be >= 0");
+    cfg.grid = s.grid_ps * 1e-12;
+    cfg.pfd_reset_while_held = s.pfd_rstb == "unheld";
     b.setup.mode = mode;
     b.setup.m = m;
     b.setup.f = static_cast<uint32_t>(f);
@@ -98,15 +132,20 @@ Built build(const ParamFile& p, const Scenario& s, int m, long f, Mode mode, dou
     if (cfg.preset) {
         int band = s.preset_band;
         double v = s.preset_vctrl_v;
-        double vv;
-        choose_preset(p, nf_preset, band, vv);
-        if (v < 0) v = vv;
+        if (band < 0 || v < 0) {
+            // The ring's own table picks what the scenario leaves open.
+            double vv;
+            choose_preset(p, nf_preset, band, vv);
+            if (v < 0) v = vv;
+        }
         b.setup.band = band;
         cfg.preset_band = band;
         cfg.preset_trim = s.preset_trim;
         cfg.preset_vctrl = v;
     }
     b.loop = std::make_unique<Loop>(p, *b.core, cfg);
+    b.hold_up_model = hold_up_level(p);
+    b.hold_up_bench = b.loop->hold_up_bench();
     p.require_all_used();
     return b;
 }
@@ -131,6 +170,14 @@ std::string fmt(double x, int prec = 6) {
     return o.str();
 }
 
+// The hold's level with the pump's up on at trim 15: the model's own (hold_up_level) beside
+// the pump bench's (cp_vchold_up_t15_v).
+void print_hold(const Built& b, std::ostream& out) {
+    out << "hold_up_level_v = " << fmt(b.hold_up_model) << "\n";
+    out << "hold_up_bench_v = " << fmt(b.hold_up_bench) << "\n";
+    out << "hold_up_diff_mv = " << fmt((b.hold_up_model - b.hold_up_bench) * 1e3, 4) << "\n";
+}
+
 }  // namespace
 
 int run_transient(const ParamFile& p, const Scenario& s, std::ostream& out) {
@@ -143,7 +190,7 @@ int run_transient(const ParamFile& p, const Scenario& s, std::ostream& out) {
     if (!s.series.empty()) {
         series.open(s.series);
         if (!series) throw std::runtime_error("cannot write the series file " + s.series);
-        series << "# t_us f_vco_hz vctrl_v band trim lock ldo_en vc_hold div_rstb  (f_vco: the ring's mean frequency over the reference cycle that ends at t)\n";
+        series << "# t_us f_vco_hz vctrl_v band trim lock ldo_en vc_hold div_rstb pfd_rstb  (f_vco: the ring's mean frequency over the reference cycle that ends at t)\n";
         series << std::setprecision(10);
     }
     long kseries = 0;
@@ -155,7 +202,8 @@ int run_transient(const ParamFile& p, const Scenario& s, std::ostream& out) {
         tr.o.push_back(r.out);
         if (series.is_open() && (kseries++ % s.series_every) == 0)
             series << r.t * 1e6 << ' ' << r.f_avg << ' ' << r.vctrl << ' ' << r.out.band << ' ' << r.out.trim << ' '
-                   << r.out.lock << ' ' << r.out.ldo_en << ' ' << r.out.vc_hold << ' ' << r.out.div_rstb << '\n';
+                   << r.out.lock << ' ' << r.out.ldo_en << ' ' << r.out.vc_hold << ' ' << r.out.div_rstb << ' '
+                   << r.out.pfd_rstb << '\n';
     };
     loop.start(b.setup);
     const double t_end = s.t_end_us * 1e-6;
@@ -176,6 +224,7 @@ int run_transient(const ParamFile& p, const Scenario& s, std::ostream& out) {
 
     out << "core = " << b.core->name() << "\n";
     out << "start = " << s.start << "\n";
+    out << "pfd_rstb_from = " << pfd_rstb_source(s, *b.core) << "\n";
     out << "n_f = " << fmt(nf1, 10) << "\n";
     out << "t_end_us = " << fmt(s.t_end_us) << "\n";
     // The core's lock: the first reference edge after which it stays high to the end.
@@ -203,21 +252,28 @@ int run_transient(const ParamFile& p, const Scenario& s, std::ostream& out) {
         return std::isfinite(t_last) ? t_last - (k0 ? tr.t[k0] : 0.0) : 0.0;
     };
     if (s.mode != Mode::Spread) {
+        // The settling time beside the lock time: the last reference edge at which the mean
+        // over window_cycles is off by more than settle_tol_ppm, from t = 0 as lock_time_us.
+        const double ts0 = settle_after(0, step ? k_step : n, nf0);
+        out << "settle_time_us = " << fmt(ts0 * 1e6) << "\n";
+        out << "settle_tol_ppm = " << fmt(s.settle_tol_ppm) << "\n";
+        out << "settle_window_cycles = " << s.window_cycles << "\n";
+        if (!step && !std::isfinite(ts0)) ++fails;
         const double e = (window_mean(tr.f, n - 1, s.window_cycles) / (nf1 * fref) - 1) * 1e6;
         out << "freq_error_ppm = " << fmt(e) << "\n";
         out << "freq_error_abs_ppm = " << fmt(std::fabs(e)) << "\n";
-        const double ts0 = settle_after(0, step ? k_step : n, nf0);
-        out << "settle_time_us = " << fmt(ts0 * 1e6) << "\n";
-        if (!step && !std::isfinite(ts0)) ++fails;
         if (step) {
             const double ts1 = settle_after(k_step, n, nf1);
             out << "settle_after_step_us = " << fmt(ts1 * 1e6) << "\n";
             if (!std::isfinite(ts1)) ++fails;
         }
     } else {
-        // Over the last whole triangle (8000 reference cycles): the window mean's largest and
-        // smallest frequency, and their depth.
-        const size_t per = 8000;
+        // Over the last whole triangle (rtl::kTriangleCycles, 8000 reference cycles): the window
+        // mean's largest and smallest frequency, and their depth. The mean is compared with the
+        // triangle's middle at the depth that the registers programme (floor(d 2^16) / 2^16,
+        // at most 327 / 2^16 = 0.499 %), not the depth asked for.
+        const size_t per = static_cast<size_t>(rtl::kTriangleCycles);
+        const double d_prog = rtl::programmed_depth(s.spread_depth_pct / 100.0);
         if (n < per + s.window_cycles) {
             out << "spread_depth_pct = none\n";
         } else {
@@ -231,7 +287,8 @@ int run_transient(const ParamFile& p, const Scenario& s, std::ostream& out) {
             out << "spread_fmax_hz = " << fmt(fmax, 10) << "\n";
             out << "spread_fmin_hz = " << fmt(fmin, 10) << "\n";
             out << "spread_depth_pct = " << fmt((fmax - fmin) / (nf1 * fref) * 100) << "\n";
-            out << "spread_mean_error_ppm = " << fmt((fsum / per / (nf1 * fref * (1 - s.spread_depth_pct / 200)) - 1) * 1e6) << "\n";
+            out << "spread_depth_programmed_pct = " << fmt(d_prog * 100) << "\n";
+            out << "spread_mean_error_ppm = " << fmt((fsum / per / (nf1 * fref * (1 - d_prog / 2)) - 1) * 1e6) << "\n";
         }
     }
     if (s.jitter_window_us > 0 && s.mode == Mode::Spread) {
@@ -265,6 +322,31 @@ int run_transient(const ParamFile& p, const Scenario& s, std::ostream& out) {
         out << "tie_pp_ps = " << fmt((rmax - rmin) / slope * 1e12) << "\n";
         out << "tie_window_us = " << fmt(s.jitter_window_us) << "\n";
     }
+    if (s.start == "cold") {
+        // The held search: the first stretch of reference edges with vctrl held and the divider
+        // running (the band search's counts); vctrl's change over it, and whether the PFD was
+        // in reset all along (pfd_rstb low: the pump idle) or not.
+        size_t a = 0;
+        while (a < n && !(tr.o[a].vc_hold && tr.o[a].div_rstb)) ++a;
+        size_t z = a;
+        bool pfd_reset = true;
+        while (z < n && tr.o[z].vc_hold && tr.o[z].div_rstb) {
+            if (tr.o[z].pfd_rstb) pfd_reset = false;
+            ++z;
+        }
+        if (z > a + 1) {
+            out << "held_search_us = " << fmt((tr.t[z - 1] - tr.t[a]) * 1e6) << "\n";
+            out << "held_search_start_vctrl_v = " << fmt(tr.v[a]) << "\n";
+            out << "held_search_drift_mv = " << fmt((tr.v[z - 1] - tr.v[a]) * 1e3, 4) << "\n";
+            double vmin = 1e300, vmax = -1e300;
+            for (size_t k = a; k < z; ++k) { vmin = std::min(vmin, tr.v[k]); vmax = std::max(vmax, tr.v[k]); }
+            out << "held_search_span_mv = " << fmt((vmax - vmin) * 1e3, 4) << "\n";
+            out << "held_search_pfd_reset = " << (pfd_reset ? 1 : 0) << "\n";
+        } else {
+            out << "held_search_us = none\nheld_search_drift_mv = none\n";
+        }
+    }
+    print_hold(b, out);
     const CoreOutputs& o = loop.outputs();
     out << "final_vctrl_v = " << fmt(loop.vctrl()) << "\n";
     out << "final_band = " << o.band << "\n";
@@ -340,10 +422,10 @@ int run_bandwidth(const ParamFile& p, const Scenario& s, std::ostream& out) {
     for (int m : s.bw_m) {
         // Integer mode at M; below the specification's span of N_F (9.95 .. 14, which the
         // register block enforces and pasco_divctl clamps to) the lowest ratio, N_F = 9.95
-        // (the word 5216666 / 2^19), in fractional mode.
+        // (the word rtl::kWordMin = 5216666 / 2^19), in fractional mode.
         const long w = static_cast<long>(m) << 19;
-        const bool low = w < 5216666L;
-        Built b = low ? build(p, s, 9, 5216666L - (9L << 19), Mode::Fractional, 5216666.0 / 524288.0)
+        const bool low = w < rtl::kWordMin;
+        Built b = low ? build(p, s, 9, rtl::kWordMin - (9L << 19), Mode::Fractional, rtl::kWordMin / 524288.0)
                       : build(p, s, m, 0, Mode::Integer, std::min(static_cast<double>(m), 14.0));
         Loop& loop = *b.loop;
         const double fref = loop.reference().freq();
@@ -368,25 +450,37 @@ int run_bandwidth(const ParamFile& p, const Scenario& s, std::ostream& out) {
             ++fails;
             continue;
         }
+        if (m == s.bw_m.front()) print_hold(b, out);
         const CoreOutputs o = loop.outputs();
         const double v = loop.vctrl();
-        SmallSignal ss{loop.pump().icp(v), loop.vco().kvco(o.band, v), n_eff,
+        // The detector's gain from the pump's charge table at the static error (ChargePump::kpd),
+        // not its static current (printed beside it).
+        const double kpd = loop.pump().kpd(v, 1.0 / fref);
+        SmallSignal ss{kpd, loop.vco().kvco(o.band, v), n_eff,
                        loop.filter().r1(), loop.filter().c1(), loop.filter().c2()};
         out << "bw" << k << "_band = " << o.band << "\n";
         out << "bw" << k << "_trim = " << o.trim << "\n";
         out << "bw" << k << "_vctrl_v = " << fmt(v) << "\n";
-        out << "bw" << k << "_icp_ua = " << fmt(ss.icp_a * 1e6) << "\n";
+        out << "bw" << k << "_icp_ua = " << fmt(loop.pump().icp(v) * 1e6) << "\n";
+        out << "bw" << k << "_kpd_ua = " << fmt(kpd * 1e6) << "\n";
+        out << "bw" << k << "_static_error_ps = " << fmt(loop.pump().static_error(v, 1.0 / fref) * 1e12, 4) << "\n";
         out << "bw" << k << "_kvco_ghz_per_v = " << fmt(ss.kvco_hz_per_v * 1e-9) << "\n";
         out << "bw" << k << "_eq_mhz = " << fmt(ss.bandwidth() * 1e-6) << "\n";
         out << "peaking" << k << "_eq_db = " << fmt(ss.peaking_db(), 4) << "\n";
         out << "pm" << k << "_eq_deg = " << fmt(ss.phase_margin_deg(), 4) << "\n";
         // The jitter from 10 kHz to f_ref/2 with the parameter file's noise figures (ring,
         // reference, pump on for the PFD's two shortest pulses a cycle).
+        // R1's thermal noise, 4 k T R1 at the corner's temperature (temp_c; without it the
+        // figures that need it are none).
         const double f0 = n_eff * fref;
+        const double s_r1 = p.has("temp_c") ? 4 * kBoltzmann * (p.get("temp_c") + kZeroCelsius) * loop.filter().r1() : NAN;
+        const double ton = loop.pfd().d_up() + loop.pfd().d_dn();
         out << "jitter" << k << "_eq_ps = "
             << fmt(ss.jitter(f0, loop.vco().noise_sw(), loop.vco().noise_corner(), loop.reference().jitter_param(), fref,
-                             loop.pump().noise_density(), loop.pfd().d_up() + loop.pfd().d_dn(), 1e4, fref / 2) * 1e12, 4)
+                             loop.pump().noise_density(), ton, 1e4, fref / 2, s_r1) * 1e12, 4)
             << "\n";
+        out << "jitter" << k << "_r1_eq_ps = "
+            << fmt(ss.jitter(f0, 0.0, 0.0, 0.0, fref, 0.0, ton, 1e4, fref / 2, s_r1) * 1e12, 4) << "\n";
         // The linearised run: |H| on a logarithmic sweep, then bisection on the -3 dB crossing.
         const double amp = s.bw_pm_ps * 1e-12;
         std::vector<double> fm(s.bw_points), db(s.bw_points);

@@ -37,6 +37,8 @@ void Scenario::set(const std::string& key, const std::string& v, const std::stri
     } else if (key == "m") m = static_cast<int>(as_int(v, key, where));
     else if (key == "f") f = as_int(v, key, where);
     else if (key == "spread_depth_pct") spread_depth_pct = as_num(v, key, where);
+    else if (key == "preset_file") preset_file = v;
+    else if (key == "corner") corner = v;
     else if (key == "preset_band") preset_band = static_cast<int>(as_int(v, key, where));
     else if (key == "preset_trim") preset_trim = static_cast<int>(as_int(v, key, where));
     else if (key == "preset_vctrl_v") preset_vctrl_v = as_num(v, key, where);
@@ -49,6 +51,8 @@ void Scenario::set(const std::string& key, const std::string& v, const std::stri
     else if (key == "ripple_mhz") ripple_mhz = as_num(v, key, where);
     else if (key == "noise") noise = as_int(v, key, where) != 0;
     else if (key == "seed") seed = as_int(v, key, where);
+    else if (key == "grid_ps") grid_ps = as_num(v, key, where);
+    else if (key == "pfd_rstb") pfd_rstb = one_of(v, key, where, {"core", "unheld"});
     else if (key == "window_cycles") window_cycles = static_cast<int>(as_int(v, key, where));
     else if (key == "settle_tol_ppm") settle_tol_ppm = as_num(v, key, where);
     else if (key == "jitter_window_us") jitter_window_us = as_num(v, key, where);
@@ -70,6 +74,35 @@ void Scenario::set(const std::string& key, const std::string& v, const std::stri
     else throw std::runtime_error(where + ": unknown scenario key \"" + key + "\"");
 }
 
+void Scenario::read_presets() {
+    const std::string where = "preset file " + preset_file;
+    if (corner.empty()) throw std::runtime_error("scenario: preset_file " + preset_file + " needs corner (tt, ss_hot, ff_cold: the parameter file's corner)");
+    std::ifstream in(preset_file);
+    if (!in) throw std::runtime_error(where + ": cannot be opened");
+    std::string line;
+    int no = 0, found = 0;
+    while (std::getline(in, line)) {
+        ++no;
+        const std::string body = trim(line.substr(0, line.find('#')));
+        if (body.empty()) continue;
+        std::istringstream ws(body);
+        std::string c, b, t, v, extra;
+        const std::string at = where + ", line " + std::to_string(no);
+        if (!(ws >> c >> b >> t >> v) || (ws >> extra)) throw std::runtime_error(at + ": not \"corner band trim vctrl_V\"");
+        if (c != corner) continue;
+        if (found) throw std::runtime_error(at + ": corner " + corner + " is given twice (first on line " + std::to_string(found) + ")");
+        found = no;
+        const long band = as_int(b, "band", at), tr = as_int(t, "trim", at);
+        const double vc = as_num(v, "vctrl", at);
+        if (band < 0 || band > 15 || tr < 0 || tr > 15 || !(vc > 0.0 && vc < 2.0))
+            throw std::runtime_error(at + ": band " + b + ", trim " + t + ", vctrl " + v + " out of range (0..15, 0..15, 0..2 V)");
+        preset_band = static_cast<int>(band);
+        preset_trim = static_cast<int>(tr);
+        preset_vctrl_v = vc;
+    }
+    if (!found) throw std::runtime_error(where + ": no line for corner " + corner);
+}
+
 Scenario Scenario::load(const std::string& path, const std::vector<std::string>& overrides) {
     Scenario s;
     std::ifstream in(path);
@@ -83,13 +116,21 @@ Scenario Scenario::load(const std::string& path, const std::vector<std::string>&
         const std::string where = "scenario file " + path + ", line " + std::to_string(no);
         const size_t eq = body.find('=');
         if (eq == std::string::npos) throw std::runtime_error(where + ": no '=' in \"" + body + "\"");
-        s.set(trim(body.substr(0, eq)), trim(body.substr(eq + 1)), where);
+        const std::string key = trim(body.substr(0, eq));
+        std::string val = trim(body.substr(eq + 1));
+        // A relative preset file in a scenario file: from the scenario file's folder.
+        if (key == "preset_file" && !val.empty() && val[0] != '/') {
+            const size_t slash = path.rfind('/');
+            if (slash != std::string::npos) val = path.substr(0, slash + 1) + val;
+        }
+        s.set(key, val, where);
     }
     for (const auto& o : overrides) {
         const size_t eq = o.find('=');
         if (eq == std::string::npos) throw std::runtime_error("command line: \"" + o + "\" is not key=value");
         s.set(trim(o.substr(0, eq)), trim(o.substr(eq + 1)), "command line");
     }
+    if (s.start == "preset" && !s.preset_file.empty()) s.read_presets();
     if (s.m < 9 || s.m > 14) throw std::runtime_error("scenario: m = " + std::to_string(s.m) + " is outside 9..14");
     if (s.f < 0 || s.f >= (1L << 19)) throw std::runtime_error("scenario: f is outside 0 .. 2^19-1");
     if (s.step_f < 0 || s.step_f >= (1L << 19)) throw std::runtime_error("scenario: step_f is outside 0 .. 2^19-1");

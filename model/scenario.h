@@ -10,14 +10,28 @@
 // m, f            the ratio N_F = m + f / 2^19 (f 0 .. 2^19-1), clamped by the logic to
 //                 9.95 .. 14; integer mode keeps f's integer eighths, f[18:16]
 // spread_depth_pct  down-spread depth (spread mode)
+// preset_file, corner   the preset start's band, trim and vctrl from the transistor loop
+//                 bench's presets (benches/loop_presets.txt: "corner band trim vctrl_V" a line),
+//                 the line of `corner` (tt, ss_hot, ff_cold: the corner of the parameter file,
+//                 which the model cannot tell; no default: a preset file without a corner, or
+//                 a corner that it lacks, fails). A relative path in a scenario file is taken
+//                 from that file's folder, on the command line from the working folder. An
+//                 empty preset_file (preset_file=) takes the three keys below instead.
 // preset_band, preset_trim, preset_vctrl_v   the preset start's codes and control voltage
-//                 (preset_band = -1: the band whose middle is nearest N_F f_ref, vctrl where
-//                 it gives N_F f_ref: the ring's own table)
+//                 without a preset file (preset_band = -1: the band whose middle is nearest
+//                 N_F f_ref; preset_vctrl_v < 0: vctrl where it gives N_F f_ref: the ring's
+//                 own table)
 // phase_error_ns  the preset start's phase error (positive: fb late)
 // t_end_us        length of a transient run
 // step_time_us, step_m, step_f   a ratio step at a stated time (step_time_us < 0: none)
 // ripple_mv_pp, ripple_mhz       a sinusoid on vdd
 // noise (0/1), seed
+// pfd_rstb        core (the default: the logic's pfd_rstb, or div_rstb for a logic without it) |
+//                 unheld (div_rstb and not vc_hold: the PFD in reset while vctrl is held, the
+//                 shared interface's levels without its forced-up step; a what-if for the RTL
+//                 before it had pfd_rstb)
+// grid_ps         a fixed step grid even with noise off (0, the default: event-driven; a
+//                 noisy run steps on a 50 ps grid whatever it is): for comparing the stepping
 // window_cycles   the mean frequency's window (reference cycles), as the transistor bench's 100
 // settle_tol_ppm  the settling figure's tolerance on that mean
 // jitter_window_us  the jitter figure's window, the last so many us (0: none): tie_rms_ps, the
@@ -43,6 +57,7 @@ struct Scenario {
     int m = 12;
     long f = 419430;
     double spread_depth_pct = 0.5;
+    std::string preset_file, corner;
     int preset_band = -1, preset_trim = 4;
     double preset_vctrl_v = -1.0;
     double phase_error_ns = 1.0;
@@ -53,6 +68,8 @@ struct Scenario {
     double ripple_mv_pp = 0.0, ripple_mhz = 25.0;
     bool noise = false;
     long seed = 1;
+    double grid_ps = 0.0;
+    std::string pfd_rstb = "core";
     int window_cycles = 100;
     double settle_tol_ppm = 200.0;
     double jitter_window_us = 0.0;
@@ -66,6 +83,8 @@ struct Scenario {
     static Scenario load(const std::string& path, const std::vector<std::string>& overrides);
     // Applies one `key = value` (throws std::runtime_error naming `where`).
     void set(const std::string& key, const std::string& value, const std::string& where);
+    // Reads preset_file's line for corner into preset_band, preset_trim and preset_vctrl_v.
+    void read_presets();
 };
 
 }  // namespace pasco

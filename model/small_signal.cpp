@@ -76,14 +76,17 @@ double SmallSignal::phase_margin_deg() const {
 }
 
 double SmallSignal::jitter(double f0, double s_w, double f_c, double s_ref, double fref, double i_n, double t_on,
-                           double f1, double f2) const {
+                           double f1, double f2, double s_r1) const {
     const int per_decade = 200;
     const int count = static_cast<int>(std::ceil(std::log10(f2 / f1) * per_decade));
     auto s_out = [&](double f) {
         const std::complex<double> hh = h(f);
         const double ring = s_w * (1 + f_c / f) / (4 * kPi * kPi * f * f) * std::norm(1.0 - hh);
         const double in = n * n * std::norm(hh) * (2 * s_ref * s_ref * fref + i_n * i_n * t_on * fref / (icp_a * icp_a));
-        return ring + in;
+        const double tau = r1 * c1 * c2 / (c1 + c2);
+        const double share = std::norm(c1 / (c1 + c2) / std::complex<double>(1.0, 2 * kPi * f * tau));
+        const double r1n = s_r1 * kvco_hz_per_v * kvco_hz_per_v * share / (4 * kPi * kPi * f * f) * std::norm(1.0 - hh);
+        return ring + in + r1n;
     };
     double sum = 0, fa = f1, sa = s_out(f1);
     for (int k = 1; k <= count; ++k) {

@@ -26,10 +26,14 @@ struct SmallSignal {
     //   S_out(f) = S_w (1 + f_c/f) / (2 pi f)^2 |1 - H|^2          ring (cycles^2/Hz)
     //            + N^2 |H|^2 (2 s_ref^2 f_ref)                    reference edge jitter s_ref
     //            + N^2 |H|^2 i_n^2 (t_on f_ref) / Icp^2           pump noise, on t_on a cycle
+    //            + S_r1 Kvco^2 |C1/((C1 + C2)(1 + s tau))|^2 / (2 pi f)^2 |1 - H|^2
+    //                                                             R1's thermal noise (4 k T R1,
+    //                                                             V^2/Hz) in series with R1: its
+    //                                                             share of vctrl, tau = R1 C1 C2 / (C1 + C2)
     // (phases in cycles of the ring and of the reference; the reference's and the pump's white
     // over 0 .. f_ref/2), jitter = sqrt(integral S_out df) / f0. Trapezoids in log f, 200 a decade.
     double jitter(double f0, double s_w, double f_c, double s_ref, double fref, double i_n, double t_on,
-                  double f1, double f2) const;
+                  double f1, double f2, double s_r1 = 0.0) const;
 };
 
 // A second-order type-II loop's -3 dB bandwidth in closed form (C2 = 0):

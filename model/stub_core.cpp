@@ -1,5 +1,7 @@
 #include "stub_core.h"
 
+#include "rtl_constants.h"
+
 #include <cmath>
 #include <stdexcept>
 
@@ -32,12 +34,13 @@ void StubCore::ref_edge(bool, bool) {
     out_.ldo_en = true;
     out_.band = s_.band;
     out_.trim = s_.trim;
-    if (ref_count_ >= 2) out_.div_rstb = true;
+    if (ref_count_ >= 2) out_.div_rstb = out_.pfd_rstb = true;  // the PFD with the divider
     const uint64_t w0 = (static_cast<uint64_t>(m_) << 19) + f_;
     if (s_.mode == Mode::Spread) {
-        const long k = ref_count_ % 8000;
-        const double tri = k < 4000 ? k / 4000.0 : (8000 - k) / 4000.0;
-        w_now_ = w0 - static_cast<uint64_t>(std::llround(static_cast<double>(w0) * s_.spread_depth * tri));
+        const long per = rtl::kTriangleCycles, half = per / 2;
+        const long k = ref_count_ % per;
+        const double tri = k < half ? static_cast<double>(k) / half : static_cast<double>(per - k) / half;
+        w_now_ = w0 - static_cast<uint64_t>(std::llround(static_cast<double>(w0) * rtl::programmed_depth(s_.spread_depth) * tri));
     } else {
         w_now_ = w0;
     }
@@ -47,7 +50,7 @@ void StubCore::fb_edge() {
     if (!rst_n_ || !out_.div_rstb) return;
     uint64_t w = w_now_ ? w_now_ : (static_cast<uint64_t>(m_) << 19) + f_;
     // The word clamped to N_F 9.95 .. 14, as pasco_divctl does.
-    const uint64_t w_min = 5216666, w_max = 7340032;
+    const uint64_t w_min = rtl::kWordMin, w_max = rtl::kWordMax;
     w = w < w_min ? w_min : (w > w_max ? w_max : w);
     const uint32_t x = static_cast<uint32_t>(w & 0xffff);
     int y = 0;

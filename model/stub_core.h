@@ -1,7 +1,7 @@
 // StubCore: a C++ stand-in for pasco_core with the divider's logic alone, for the loop's tests
 // and for runs without the RTL. It has no sequencer, lock detector or register block: after
-// rst_n's release it enables the LDO at once and releases the divider (div_rstb) at the second
-// reference edge, with the band and trim of the setup (a preset start only). On each fb edge,
+// rst_n's release it enables the LDO at once and releases the divider (div_rstb) and the PFD
+// (pfd_rstb) together at the second reference edge, with the band and trim of the setup (a preset start only). On each fb edge,
 // as pasco_mash and pasco_divctl: the word w = M 2^19 + F clamped to N_F 9.95 .. 14, then
 //     K = floor(w / 2^16) + y = 8 M + Fi + y,   sel <= (sel + K) mod 8,   n <= floor(K / 8)
 // y the output of a MASH 1-1-1 with 16-bit accumulators on w's low 16 bits, its first
@@ -23,6 +23,7 @@ public:
     void ref_edge(bool pfd_up, bool pfd_dn) override;
     void fb_edge() override;
     CoreOutputs out() const override { return out_; }
+    bool drives_pfd_rstb() const override { return true; }
     bool busy() const override { return false; }
 private:
     CoreSetup s_;

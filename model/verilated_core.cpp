@@ -1,5 +1,7 @@
 #include "verilated_core.h"
 
+#include "rtl_constants.h"
+
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
@@ -12,6 +14,28 @@
 double sc_time_stamp() { return 0.0; }
 
 namespace pasco {
+
+namespace {
+// pfd_rstb: pasco_core's output once the RTL has it (the shared interface puts it at the end of
+// the port list). Until then the Verilated model has no such member and the PFD's reset is
+// taken from div_rstb, as the PFD was wired before (spice/pasco_pll.sp: Xpfd on rstb): the
+// same level at every edge but for the gain measurement's forced-up step, which that RTL does
+// not have. The overloads pick the port when the generated class has it.
+template <typename T>
+auto pfd_rstb_of(const T& top, int) -> decltype(static_cast<bool>(top.pfd_rstb)) {
+    return top.pfd_rstb;
+}
+template <typename T>
+bool pfd_rstb_of(const T& top, long) {
+    return top.div_rstb;  // no pfd_rstb port yet: div_rstb (see above)
+}
+template <typename T>
+auto has_port(const T* t, int) -> decltype(static_cast<void>(t->pfd_rstb), true) { return true; }
+template <typename T>
+bool has_port(const T*, long) { return false; }
+}  // namespace
+
+bool VerilatedCore::has_pfd_rstb_port() { return has_port(static_cast<const Vpasco_core*>(nullptr), 0); }
 
 VerilatedCore::VerilatedCore() : ctx_(std::make_unique<VerilatedContext>()) {
     ctx_->randReset(0);
@@ -49,9 +73,7 @@ constexpr uint16_t kStatusErrs = 0xf << 3;  // err_m, err_nf, err_depth, err_mod
 void VerilatedCore::setup(const CoreSetup& s) {
     s_ = s;
     const uint16_t mode = s.mode == Mode::Integer ? 0 : s.mode == Mode::Fractional ? 1 : 2;
-    // Spread depth in units of 2^-16 of N_F, at most 327 (0.499 %) as the register allows.
-    const double dq = std::floor(s.spread_depth * 65536.0);
-    const uint16_t depth = static_cast<uint16_t>(std::clamp(dq, 0.0, 327.0));
+    const uint16_t depth = static_cast<uint16_t>(rtl::depth_code(s.spread_depth));
     if (s.preset) {
         // The strap and the pins: the fb domain runs on them, fractional; integer mode is the
         // word with F's fine part cleared (the seeded MASH then dithers about it).
@@ -159,6 +181,7 @@ CoreOutputs VerilatedCore::out() const {
     o.ldo_en = top_->ldo_en;
     o.vc_hold = top_->vc_hold;
     o.div_rstb = top_->div_rstb;
+    o.pfd_rstb = pfd_rstb_of(*top_, 0);
     o.lock = top_->lock;
     o.lol = top_->lol;
     o.cal_fail = top_->cal_fail;

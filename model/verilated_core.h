@@ -14,6 +14,7 @@
 // and CTRL's trim override set; the fb domain runs on the pins in fractional mode, so integer
 // mode there is the word with F's fine part cleared (the seeded MASH dithers about it with a
 // zero mean) and spread mode is refused; a ratio step changes the pins.
+// pfd_rstb: the port once pasco_core has it; until then div_rstb (verilated_core.cpp).
 #pragma once
 
 #include <deque>
@@ -39,7 +40,10 @@ public:
     void ref_fall(bool pfd_up, bool pfd_dn) override;
     void fb_edge() override;
     CoreOutputs out() const override;
+    bool drives_pfd_rstb() const override { return true; }
     bool busy() const override { return !writes_.empty(); }
+    // True if the Verilated pasco_core has its own pfd_rstb port (else the PFD follows div_rstb).
+    static bool has_pfd_rstb_port();
 private:
     void queue_word(int m, uint32_t f);
     std::unique_ptr<VerilatedContext> ctx_;

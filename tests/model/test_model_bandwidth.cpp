@@ -6,7 +6,7 @@
 // largest of |H|^2 = (1 + 4 zeta^2 x^2) / ((1 - x^2)^2 + 4 zeta^2 x^2), x = w / wn (2.7 dB).
 // Checked: SmallSignal within 1 % and 0.05 dB; the program's linearised run (the event
 // model with the reference's phase modulated) within 5 % and 0.3 dB, and its small-signal
-// figures; the development loop's small-signal figures against the filter's design comment
+// figures (the pump's charge table 10 uA x the error, so that the detector's gain is 10 uA); the development loop's small-signal figures against the filter's design comment
 // (3.94 MHz, 0.43 dB at 2.275 GHz/V, 10 uA, N 12.8).
 #include "model_test.h"
 #include "small_signal.h"
@@ -46,6 +46,12 @@ int main(int argc, char** argv) {
             set[std::string("cp_") + side + "_trim6_v0p5_ua"] = 10.0;
         }
         set["cp_q0_v0p15_fc"] = 0; set["cp_q0_v0p325_fc"] = 0; set["cp_q0_v0p5_fc"] = 0;
+        // The charge table of the same pump: 10 uA x the error, no offset.
+        const double qps[5] = {-200, -20, 0, 20, 200};
+        for (int i = 0; i < 5; ++i) {
+            set["cp_qtab_ps_" + std::to_string(i)] = qps[i];
+            set["cp_qtab_fc_" + std::to_string(i)] = 10e-6 * qps[i] * 1e-12 * 1e15;
+        }
         set["cp_leak_na"] = 0;
         set["pfd_dn_min_ps"] = 70.77;
         set["vco_kvreg_ghz_per_v"] = 0;
@@ -74,6 +80,7 @@ int main(int argc, char** argv) {
         CHECK_NEAR(r.fig("bw_m12_run_mhz"), bw * 1e-6, 0.05 * bw * 1e-6);
         CHECK_NEAR(r.fig("peaking_m12_run_db"), pk, 0.3);
         CHECK_NEAR(r.fig("bw_m12_icp_ua"), 10.0, 1e-6);
+        CHECK_NEAR(r.fig("bw_m12_kpd_ua"), 10.0, 1e-6);
         CHECK_NEAR(r.fig("bw_m12_kvco_ghz_per_v"), 2.0, 1e-6);
     });
 }

@@ -18,7 +18,11 @@
 //   and the pump's through N^2 |H|^2), from 10 kHz to 125 MHz: ring white FM alone within
 //   10 % (0.65 ps; a phase PSD taken as S_w / f^2 would give 6.3 times more); the pump alone
 //   (20 pA/rtHz while on), the reference alone (3 ps rms an edge) and every source of the
-//   development file (flicker corner 1 MHz, reference 100 fs, pump 0.5 pA/rtHz) within 15 %.
+//   development file (flicker corner 1 MHz, reference 100 fs, pump 0.5 pA/rtHz, R1 at 25 C)
+//   within 15 %; R1's thermal noise alone (4 k T R1 in series with R1, 10 kohm at 25 C and at
+//   125 C) within 10 %, its small-signal figure going as sqrt(T) (1.1556 from 25 to 125 C);
+//   the other cases at 0 K (temp_c = -273.15: no thermal noise). A noisy run without temp_c
+//   fails (status 2).
 #include <map>
 
 #include "constants.h"
@@ -87,15 +91,20 @@ int main(int argc, char** argv) {
                 }
                 return out;
             };
-            mt::write_text(a.scratch + "/white.txt", set(dev, {{"ref_jitter_fs_rms", "0"}, {"cp_noise_pa_rthz", "0"}, {"vco_isf_eff_dc", "0"}}));
-            mt::write_text(a.scratch + "/pump.txt", set(dev, {{"ref_jitter_fs_rms", "0"}, {"cp_noise_pa_rthz", "20"}, {"vco_noise_in_pa2_per_hz", "0"}}));
-            mt::write_text(a.scratch + "/ref.txt", set(dev, {{"ref_jitter_fs_rms", "3000"}, {"cp_noise_pa_rthz", "0"}, {"vco_noise_in_pa2_per_hz", "0"}}));
+            // temp_c = -273.15: 0 K, R1 without thermal noise (its own cases below).
+            mt::write_text(a.scratch + "/white.txt", set(dev, {{"ref_jitter_fs_rms", "0"}, {"cp_noise_pa_rthz", "0"}, {"vco_isf_eff_dc", "0"}, {"temp_c", "-273.15"}}));
+            mt::write_text(a.scratch + "/r1.txt", set(dev, {{"ref_jitter_fs_rms", "0"}, {"cp_noise_pa_rthz", "0"}, {"vco_noise_in_pa2_per_hz", "0"}}));
+            mt::write_text(a.scratch + "/r1_hot.txt", set(dev, {{"ref_jitter_fs_rms", "0"}, {"cp_noise_pa_rthz", "0"}, {"vco_noise_in_pa2_per_hz", "0"}, {"temp_c", "125"}}));
+            mt::write_text(a.scratch + "/pump.txt", set(dev, {{"ref_jitter_fs_rms", "0"}, {"cp_noise_pa_rthz", "20"}, {"vco_noise_in_pa2_per_hz", "0"}, {"temp_c", "-273.15"}}));
+            mt::write_text(a.scratch + "/ref.txt", set(dev, {{"ref_jitter_fs_rms", "3000"}, {"cp_noise_pa_rthz", "0"}, {"vco_noise_in_pa2_per_hz", "0"}, {"temp_c", "-273.15"}}));
             mt::write_text(a.scratch + "/tie.scn", "core = stub\nstart = preset\nmode = integer\nm = 12\nf = 0\npreset_band = -1\n"
                                                    "t_end_us = 80\nnoise = 1\njitter_window_us = 60\n");
             mt::write_text(a.scratch + "/eq.scn", "analysis = bandwidth\ncore = stub\nstart = preset\nbw_m = 12\nbw_points = 2\n");
             struct Case { std::string tag, file; double tol; };
             const std::vector<Case> cases = {{"white", a.scratch + "/white.txt", 0.10}, {"pump", a.scratch + "/pump.txt", 0.15},
-                                             {"ref", a.scratch + "/ref.txt", 0.15}, {"all", a.cases + "/dev_params.txt", 0.15}};
+                                             {"ref", a.scratch + "/ref.txt", 0.15}, {"r1", a.scratch + "/r1.txt", 0.10},
+                                             {"r1_hot", a.scratch + "/r1_hot.txt", 0.10}, {"all", a.cases + "/dev_params.txt", 0.15}};
+            std::map<std::string, double> eqs;
             for (const Case& c : cases) {
                 mt::Result run = mt::run(a, "'" + c.file + "' '" + a.scratch + "/tie.scn'", "tie_" + c.tag);
                 mt::Result eq = mt::run(a, "'" + c.file + "' '" + a.scratch + "/eq.scn'", "eq_" + c.tag);
@@ -103,7 +112,21 @@ int main(int argc, char** argv) {
                 const double j_run = run.fig("tie_rms_ps"), j_eq = eq.fig("jitter_m12_eq_ps");
                 mt::check(std::fabs(j_run - j_eq) <= c.tol * j_eq, c.tag + ": run " + mt::num(j_run) + " ps against " + mt::num(j_eq) + " ps", __FILE__, __LINE__);
                 if (c.tag == "white") CHECK_NEAR(j_eq, 0.65, 0.05);
+                if (c.tag == "r1" || c.tag == "r1_hot") CHECK_NEAR(eq.fig("jitter_m12_r1_eq_ps"), j_eq, 1e-3);
+                eqs[c.tag] = j_eq;
             }
+            // 4 k T R1: the jitter goes as sqrt(T).
+            CHECK_NEAR(eqs["r1_hot"] / eqs["r1"], std::sqrt(398.15 / 298.15), 0.002);
+            // A noisy run needs the temperature.
+            std::string no_t;
+            {
+                std::istringstream in(dev);
+                std::string line;
+                while (std::getline(in, line)) if (line.rfind("temp_c ", 0) != 0) no_t += line + "\n";
+            }
+            mt::write_text(a.scratch + "/no_temp.txt", no_t);
+            mt::Result nt = mt::run(a, "'" + a.scratch + "/no_temp.txt' '" + a.scratch + "/tie.scn'", "no_temp");
+            CHECK(nt.status == 2 && nt.err.find("missing key temp_c") != std::string::npos);
         }
         {
             pasco::Rng r5(5), b(5), c(6);

@@ -4,9 +4,10 @@
 //   a second ref edge while up is high is lost; rstb low holds both low and drops any edge.
 //   Pump (tt figures): at 0.325 V the currents at trims 0, 6 and 15 are the bench's, trim 4 is
 //   linear between 0 and 6 (up 10.032 uA); at 0.15 and 0.50 V trim 6 gives the bench's; up
-//   falls linearly to 0 at vdd above the window and dn to 0 at 0 V below it; the charge of a reset at
-//   zero error, I_up d_up - I_dn d_dn + q_c, is the bench's charge a cycle at zero error at
-//   0.15, 0.325 and 0.50 V (0.4302, 0.0547, -0.4287 fC).
+//   falls linearly to 0 at vdd above the window and dn to 0 at 0 V below it; the charge of a
+//   cycle at zero error is the bench's charge a cycle at zero error at 0.15, 0.325 and 0.50 V
+//   (0.4302, 0.0547, -0.4287 fC) at any trim; the PFD gives the pair's error, t(fb) - t(ref)
+//   (+300 ps and -300 ps). The charge table itself: test_model_qtab.
 #include "charge_pump.h"
 #include "model_test.h"
 #include "pfd.h"
@@ -29,6 +30,7 @@ int main(int argc, char** argv) {
             CHECK_NEAR(f.next_event(), 300e-12 + dd, 1e-18);
             CHECK(f.fire(300e-12 + dd));
             CHECK(!f.up() && !f.dn());
+            CHECK_NEAR(f.error(), 300e-12, 1e-18);
         }
         {
             pasco::Pfd f(p);
@@ -41,6 +43,7 @@ int main(int argc, char** argv) {
             CHECK(!f.up() && f.dn());
             f.fire(300e-12 + dd);
             CHECK(!f.dn());
+            CHECK_NEAR(f.error(), -300e-12, 1e-18);
         }
         {
             pasco::Pfd f(p);
@@ -75,7 +78,9 @@ int main(int argc, char** argv) {
         CHECK_NEAR(cp.i_up(0.64), (12.4809 + (12.3889 - 12.4809) * 0.315 / 0.175) * 0.06 / 0.117 * 1e-6, 1e-12);
         CHECK_NEAR(cp.i_dn(0.05), (12.3648 + (12.5480 - 12.3648) * -0.10 / 0.175) * 0.05 / 0.102 * 1e-6, 1e-12);
         const double vs[3] = {0.15, 0.325, 0.50}, q0[3] = {0.4302e-15, 0.0547e-15, -0.4287e-15};
-        for (int k = 0; k < 3; ++k)
-            CHECK_NEAR(cp.i_up(vs[k]) * du - cp.i_dn(vs[k]) * dd + cp.reset_charge(vs[k]), q0[k], 1e-21);
+        for (int t : {0, 6, 15}) {
+            cp.set_trim(t);
+            for (int k = 0; k < 3; ++k) CHECK_NEAR(cp.cycle_charge(0.0, vs[k]), q0[k], 1e-21);
+        }
     });
 }

@@ -1,16 +1,26 @@
 // The loop's handling of the logic's start-up outputs, with a scripted logic (the sequence a
-// sequencer makes, at fixed reference edges) and the development parameters:
-//   edge 5: ldo_en; the ring is still (vreg 0) before it, and 11.9 ns after it vreg is within
-//     2 % (the ring's frequency then within kvreg x 2 % of vreg of its full value);
-//   edges 5 .. 300: vc_hold, vctrl exactly cp_vchold_v (0.325 V) whatever the pump does;
-//   edge 40: div_rstb, band 8 (the band that N = 12 needs), trim 4: fb runs at N / f_b8(0.325 V)
-//     while held;
-//   edge 300: vc_hold falls: the loop closes and the mean frequency over the last 100 cycles of
-//     16 us is 12 x 250 MHz within 0.05 ppm; lowering div_rstb again stops fb.
+// sequencer makes, at fixed reference edges, edge k at 1 ns + 4 ns (k - 1)) and the development
+// parameters (hold: 0.325 V behind 13.8 kohm; R1 10 kohm, C1 100 pF, C2 2 pF):
+//   edge 5: ldo_en and vc_hold; the ring is still (vreg 0) before it, and 11.9 ns after it vreg is
+//     within 2 % (the ring's frequency then kvreg x 2 % of vreg under its full value at that vctrl);
+//   edges 5 .. 4000: vctrl, from 0 V, follows the held filter's response, integrated here
+//     independently (fourth-order Runge-Kutta, 0.1 ns steps), within 20 uV at edges 100, 1000
+//     and 3990 (the slow time constant (Rh + R1) C1 is 2.4 us: at edge 1000, 4 us, vctrl is
+//     still 0.2 to 0.3 V);
+//     the PFD in reset (pfd_rstb low), so the pump is idle;
+//   edge 40: div_rstb, band 8 (the band that N = 12 needs), trim 4: fb runs at N / f_b8(vctrl);
+//   edge 4000: div_rstb low, pfd_rstb high (the forced-up step): up rises at the next
+//     reference edge and stays high, fb stops, and at edge 7999 vctrl has settled to the level
+//     v = Vh + Rh (I_up(trim 4, v) + I_leak) within 0.1 mV (0.4636 V, 139 mV above the hold);
+//   edge 8000: vc_hold low, div_rstb high: the loop closes and the mean frequency over the
+//     last 100 cycles of 48 us is 12 x 250 MHz within 0.05 ppm; lowering div_rstb (and
+//     pfd_rstb) again at edge 12100 stops fb.
 #include <vector>
 
+#include "charge_pump.h"
 #include "loop.h"
 #include "model_test.h"
+#include "pfd.h"
 #include "ring_vco.h"
 
 namespace {
@@ -26,13 +36,14 @@ public:
         ++k_;
         if (k_ == 5) { o_.ldo_en = true; o_.vc_hold = true; }
         if (k_ == 40) { o_.div_rstb = true; o_.band = 8; o_.trim = 4; }
-        if (k_ == 300) o_.vc_hold = false;
-        if (k_ == stop_) o_.div_rstb = false;
+        if (k_ == 4000) { o_.div_rstb = false; o_.pfd_rstb = true; }
+        if (k_ == 8000) { o_.vc_hold = false; o_.div_rstb = true; }
+        if (k_ == 12100) { o_.div_rstb = false; o_.pfd_rstb = false; }
     }
     void fb_edge() override { o_.n = 12; o_.sel = 0; }
     pasco::CoreOutputs out() const override { return o_; }
     bool busy() const override { return false; }
-    long stop_ = -1;
+    bool drives_pfd_rstb() const override { return true; }
 private:
     bool rst_ = false;
     long k_ = 0;
@@ -46,7 +57,6 @@ int main(int argc, char** argv) {
         const pasco::ParamFile p = mt::dev_params(a);
         pasco::RingVco vco(p, 1, false);
         ScriptCore core;
-        core.stop_ = 4100;
         pasco::LoopConfig cfg;
         pasco::Loop loop(p, core, cfg);
         std::vector<double> tr, f, v, tfb;
@@ -57,28 +67,62 @@ int main(int argc, char** argv) {
         loop.run_until(16e-9);
         CHECK_NEAR(loop.phase(), 0.0, 1e-9);
         loop.run_until(17e-9 + 11.9e-9);
-        const double f_full = vco.freq(0, 0.325, 0.5509);
+        const double f_full = vco.freq(0, loop.vctrl(), 0.5509);
         // The ring's frequency just now, from its phase over the next picosecond.
         const double ph = loop.phase();
         loop.run_until(17e-9 + 11.9e-9 + 1e-12);
         const double f_now = (loop.phase() - ph) / 1e-12;
         CHECK_NEAR(f_now, f_full - 5.87e9 * 0.02 * 0.5509, 2e6);
-        loop.run_until(1.3e-6);
-        CHECK(v.size() > 300);
-        bool held = true;
-        for (size_t k = 5; k < 299; ++k) if (v[k] != 0.325) { held = false; std::fprintf(stderr, "k %zu v %.9f\n", k, v[k]); break; }
-        CHECK(held);
-        // While held, fb's period is 12 ring periods at band 8, 0.325 V.
-        size_t j = 0;
-        while (j + 1 < tfb.size() && tfb[j] < 0.6e-6) ++j;
-        CHECK_NEAR(tfb[j + 1] - tfb[j], 12.0 / vco.freq(8, 0.325, 0.5509), 1e-15);
-        loop.run_until(16e-6);
+
+        // The held filter's response from 0 V at edge 5, by Runge-Kutta.
+        const double vh = 0.325, rh = 13.8e3, r1 = 10e3, c1 = 100e-12, c2 = 2e-12, leak = -0.0053e-9;
+        auto deriv = [&](double x2, double x1, double& d2, double& d1) {
+            const double ir = (x2 - x1) / r1;
+            d2 = ((vh - x2) / rh - ir + leak) / c2;
+            d1 = ir / c1;
+        };
+        std::vector<double> rk(8001, 0.0);
+        {
+            double x2 = 0, x1 = 0;
+            const double h = 0.1e-9;
+            for (int k = 5; k < 4000; ++k) {
+                rk[k] = x2;
+                for (int s = 0; s < 40; ++s) {
+                    double a2, a1, b2, b1, c2_, c1_, d2, d1;
+                    deriv(x2, x1, a2, a1);
+                    deriv(x2 + 0.5 * h * a2, x1 + 0.5 * h * a1, b2, b1);
+                    deriv(x2 + 0.5 * h * b2, x1 + 0.5 * h * b1, c2_, c1_);
+                    deriv(x2 + h * c2_, x1 + h * c1_, d2, d1);
+                    x2 += h / 6 * (a2 + 2 * b2 + 2 * c2_ + d2);
+                    x1 += h / 6 * (a1 + 2 * b1 + 2 * c1_ + d1);
+                }
+            }
+        }
+        loop.run_until(15.99e-6);
+        CHECK(v.size() > 3990);
+        // v[k - 1] is vctrl after edge k.
+        for (int k : {100, 1000, 3990}) CHECK_NEAR(v[k - 1], rk[k], 20e-6);
+        CHECK(v[999] > 0.2 && v[999] < 0.3);  // not yet at the hold: no reset of the capacitors
+        // While held, fb's period is 12 ring periods at band 8 at the held vctrl.
+        CHECK(tfb.size() > 2);
+        CHECK_NEAR(tfb[tfb.size() - 1] - tfb[tfb.size() - 2], 12.0 / vco.freq(8, loop.vctrl(), 0.5509), 2e-15);
+        // The forced-up step: the settled level against v = vh + rh (I_up(4, v) + leak).
+        loop.run_until(31.99e-6);
+        pasco::Pfd pfd(p);
+        pasco::ChargePump cp(p, pfd.d_up(), pfd.d_dn());
+        cp.set_trim(4);
+        double vs = vh;
+        for (int it = 0; it < 50; ++it) vs = vh + rh * (cp.current(true, false, vs));
+        CHECK_NEAR(loop.vctrl(), vs, 0.1e-3);
+        CHECK_NEAR(vs, 0.4636, 0.001);
+        CHECK(loop.pfd().up() && !loop.pfd().dn());
+        CHECK(tfb.back() < 16.05e-6);  // fb stopped at the forced-up step
+        loop.run_until(48e-6);
         double s = 0;
         for (size_t k = f.size() - 100; k < f.size(); ++k) s += f[k];
         CHECK_NEAR((s / 100 / 3e9 - 1) * 1e6, 0.0, 0.05);
-        CHECK(std::fabs(v.back() - 0.325) > 1e-3);  // band 8 locks N = 12 away from the hold voltage
         const size_t nfb = tfb.size();
-        loop.run_until(16.6e-6);  // div_rstb fell at edge 4100 (16.4 us)
-        CHECK(tfb.size() > nfb && tfb.back() < 16.41e-6);
+        loop.run_until(48.6e-6);  // div_rstb fell at edge 12100 (48.4 us)
+        CHECK(tfb.size() > nfb && tfb.back() < 48.41e-6);
     });
 }

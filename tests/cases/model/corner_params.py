@@ -30,17 +30,22 @@ CORNERS = {
 # spice/pasco_cp.sp's table (bench pump: signoff sim signoff/pasco.toml pump --corner C), at the
 # bench's trim 9 unless named: up / down at 0.325 V (uA) for trims 0, 6, 9, 15; trim 9 at 0.15
 # and 0.50 V; the window; leakage; the PFD's up / dn pulse at zero error; the charge a cycle at
-# zero error at 0.15, 0.325 and 0.50 V; the hold's level with the pump idle.
+# zero error at 0.15, 0.325 and 0.50 V; the hold's level with the pump idle and its source
+# resistance (kohm); kq: (q - q0)/error (uA) at -/+200, -/+20 and -/+5 ps (the header's
+# "with the PFD" rows, at trim 9).
 PUMP = {
     "tt": dict(t0=(1.72, 1.73), t6=(4.17, 4.19), t9=(5.40, 5.43), t15=(7.85, 7.90),
                t9_015=(5.41, 5.35), t9_050=(5.36, 5.45), win=(0.101, 0.586), leak=0.0187,
-               pfd=(70.0, 70.3), q0=(0.2719, 0.0287, -0.2378), hold=0.3350),
+               pfd=(70.0, 70.3), q0=(0.2719, 0.0287, -0.2378), hold=0.3350,
+               hold_r=13.81, kq=((5.35, 5.39), (5.49, 5.22), (5.38, 4.29))),
     "ss_hot": dict(t0=(1.98, 2.00), t6=(4.59, 4.63), t9=(5.90, 5.94), t15=(8.51, 8.57),
                    t9_015=(5.92, 5.74), t9_050=(5.70, 5.96), win=(0.133, 0.506), leak=2.7496,
-                   pfd=(106.4, 106.8), q0=(0.2606, -0.0109, -0.3221), hold=0.3094),
+                   pfd=(106.4, 106.8), q0=(0.2606, -0.0109, -0.3221), hold=0.3094,
+                   hold_r=17.98, kq=((5.87, 5.89), (5.95, 5.88), (5.80, 5.55))),
     "ff_cold": dict(t0=(1.83, 1.84), t6=(4.47, 4.49), t9=(5.79, 5.82), t15=(8.43, 8.48),
                     t9_015=(5.80, 5.77), t9_050=(5.75, 5.85), win=(0.081, 0.643), leak=-0.0057,
-                    pfd=(47.8, 48.0), q0=(0.2972, 0.0836, -0.2052), hold=0.3572),
+                    pfd=(47.8, 48.0), q0=(0.2972, 0.0836, -0.2052), hold=0.3572,
+                    hold_r=10.63, kq=((5.76, 5.79), (5.12, 5.55), (5.52, 4.70))),
 }
 
 # spice/pasco_ldo.sp's figures (bench ldo: signoff sim signoff/pasco.toml ldo --corner C):
@@ -50,6 +55,9 @@ LDO = {
     "ss_hot": dict(vreg=0.5442, start=65.8, psrr=(-30.0, -33.3, -46.7)),
     "ff_cold": dict(vreg=0.5508, start=29.0, psrr=(-34.1, -50.0, -43.6)),
 }
+# The LDO's rejection below the bias's 53 kHz filter, at 10 kHz (spice/pasco_ldo.sp's header,
+# psrr_worst_db, the same command).
+LDO_10KHZ = {"tt": -10.5, "ss_hot": -6.8, "ff_cold": -12.0}
 
 # The ring (spice/pasco_vco.sp's header). The anchor band: the band that holds 3.2 GHz at the
 # corner, measured at all five points with the current cut (footer on vfix, pasco_outbuf on p0):
@@ -95,6 +103,7 @@ def write(corner):
     o.append("ref_freq_mhz = 250")
     o.append("ref_jitter_fs_rms = 100        # no figure: a development value (noise runs only)")
     o.append("vdd_v = %g" % c["vdd"])
+    o.append("temp_c = %g                    # the corner's temperature (R1's thermal noise)" % c["temp"])
     o.append("")
     o.append("# Loop filter: spice/pasco_lpf.sp's R1 20 kohm, C1 30 pF, C2 0.25 pF at rscale %g, cscale %g"
              % (c["rscale"], c["cscale"]))
@@ -126,13 +135,36 @@ def write(corner):
     o.append("cp_q0_v0p5_fc = %g" % p["q0"][2])
     o.append("cp_noise_pa_rthz = 0.5           # no figure: a development value (noise runs only)")
     o.append("cp_vchold_v = %g               # the table's hold level, pump idle" % p["hold"])
+    o.append("cp_hold_r_kohm = %g            # the table's hold source resistance" % p["hold_r"])
+    o.append("cp_vchold_up_t15_v = %s        # no figure: a calculation, the hold level + trim 15's up current x"
+             % f4(p["hold"] + p["t15"][0] * p["hold_r"] * 1e-3))
+    o.append("                               # the source resistance")
+    o.append("# The pump's charge a cycle against the phase error at trim 6, 0.325 V: derived, not measured")
+    o.append("# there: q0 (cp_q0_v0p325_fc) + (q - q0)/error x error, the table's (q - q0)/error at trim 9")
+    o.append("# times trim 6's current over trim 9's (the up side for e > 0, dn for e < 0)")
+    pts = [-200, -20, -5, 0, 5, 20, 200]
+    o.append("cp_qtab_n = %d" % len(pts))
+    kidx = {200: 0, 20: 1, 5: 2}
+    for i, e in enumerate(pts):
+        if e == 0:
+            q = p["q0"][1]
+        else:
+            side = 0 if e < 0 else 1
+            ua = p["kq"][kidx[abs(e)]][side] * p["t6"][side] / p["t9"][side]
+            q = p["q0"][1] + ua * e * 1e-3
+        o.append("cp_qtab_ps_%d = %d" % (i, e))
+        o.append("cp_qtab_fc_%d = %s" % (i, f4(q)))
     o.append("")
     o.append("# LDO, spice/pasco_ldo.sp (%s)" % ldo_cmd)
     o.append("ldo_vreg_v = %g" % l["vreg"])
     o.append("ldo_start_ns = %g" % l["start"])
-    o.append("ldo_psrr_1mhz_db = %g" % l["psrr"][0])
-    o.append("ldo_psrr_10mhz_db = %g" % l["psrr"][1])
-    o.append("ldo_psrr_100mhz_db = %g" % l["psrr"][2])
+    o.append("# rejection: 10 kHz the header's psrr_worst_db; 1, 10 and 100 MHz the table's; 1 GHz no")
+    o.append("# figure, the 100 MHz figure held")
+    o.append("ldo_psrr_n = 5")
+    for i, (hz, db) in enumerate(((1e4, LDO_10KHZ[corner]), (1e6, l["psrr"][0]), (1e7, l["psrr"][1]),
+                                  (1e8, l["psrr"][2]), (1e9, l["psrr"][2]))):
+        o.append("ldo_psrr_hz_%d = %g" % (i, hz))
+        o.append("ldo_psrr_db_%d = %g" % (i, db))
     o.append("")
     o.append("# Divider (phase mux, counter, retiming flop): no figures at this corner")
     o.append("div_phase_err_ghz = 3.5          # the specification's spacing row is at 3.5 GHz")

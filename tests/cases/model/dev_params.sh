@@ -17,6 +17,7 @@ cat <<'HDR'
 ref_freq_mhz = 250
 ref_jitter_fs_rms = 100        # no figure: a development value (noise runs only)
 vdd_v = 0.70
+temp_c = 25                    # the corner's temperature (R1's thermal noise)
 
 # Loop filter, spice/pasco_lpf.sp at rscale = cscale = 1
 lpf_r1_kohm = 10
@@ -48,13 +49,41 @@ cp_q0_v0p5_fc = -0.4287
 cp_noise_pa_rthz = 0.5         # no figure: a development value (noise runs only)
 cp_vchold_v = 0.325            # no figure: the middle of the control window 0.15 to 0.50 V
                                # (the architecture's section on supplies and levels)
+cp_hold_r_kohm = 13.8          # the hold's source resistance: the shared interface's figure at tt
+                               # (the model bench's hold_res_kohm, 13.809 kohm, with R1 at 20 kohm)
+cp_vchold_up_t15_v = 0.6493    # no figure: a calculation, cp_vchold_v + cp_up_trim15_ua x cp_hold_r_kohm
+                               # (0.325 + 23.5009 uA x 13.8 kohm; above the window's top)
+# The pump's charge a cycle against the phase error at trim 6, 0.325 V: no figure at these
+# currents; a development table, q0 + I e with this file's trim-6 currents (up for e > 0, dn
+# for e < 0) and cp_q0_v0p325_fc, so that it gives the static currents' gain
+cp_qtab_n = 5
+cp_qtab_ps_0 = -200
+cp_qtab_fc_0 = -2.4549
+cp_qtab_ps_1 = -20
+cp_qtab_fc_1 = -0.19626
+cp_qtab_ps_2 = 0
+cp_qtab_fc_2 = 0.0547
+cp_qtab_ps_3 = 20
+cp_qtab_fc_3 = 0.304318
+cp_qtab_ps_4 = 200
+cp_qtab_fc_4 = 2.55088
 
 # LDO, spice/pasco_ldo.sp, tt (signoff sim signoff/pasco.toml ldo --corner tt --out build/signoff/ldo_tt2)
 ldo_vreg_v = 0.5509
 ldo_start_ns = 11.9
-ldo_psrr_1mhz_db = -10.4
-ldo_psrr_10mhz_db = -10.4
-ldo_psrr_100mhz_db = -23.4
+# rejection: -10.4 dB at 1 and 10 MHz, -23.4 dB at 100 MHz (the same command); 10 kHz and
+# 1 GHz: no figure, the 1 MHz and 100 MHz figures held
+ldo_psrr_n = 5
+ldo_psrr_hz_0 = 1e4
+ldo_psrr_db_0 = -10.4
+ldo_psrr_hz_1 = 1e6
+ldo_psrr_db_1 = -10.4
+ldo_psrr_hz_2 = 1e7
+ldo_psrr_db_2 = -10.4
+ldo_psrr_hz_3 = 1e8
+ldo_psrr_db_3 = -23.4
+ldo_psrr_hz_4 = 1e9
+ldo_psrr_db_4 = -23.4
 
 # Divider (phase mux, counter, retiming flop)
 div_phase_err_ghz = 3.5        # the specification's spacing row is at 3.5 GHz

@@ -1,0 +1,63 @@
+// The preset start from the transistor loop bench's presets (benches/loop_presets.txt), as
+// tests/cases/model/preset_frac.txt runs it (stub logic, 0.6 us):
+//   corner=tt starts on tt's line, band 7, trim 9 (final_band, final_trim), vctrl 0.3162 V
+//   (the first reference cycle's vctrl in the series, before the first pump pulse);
+//   ss_hot and ff_cold on theirs (bands 2 and 11, trims 8 and 7);
+//   a file of its own with "tt 3 5 0.300" gives band 3, trim 5, vctrl 0.300 V;
+//   no corner, a corner that the file lacks, a garbled line, a corner given twice and a
+//   missing file fail with status 2 and a message naming the fault.
+#include <sstream>
+
+#include "model_test.h"
+
+int main(int argc, char** argv) {
+    return mt::run_test("test_model_preset", argc, argv, [](const mt::Args& a) {
+        const std::string P = "'" + a.cases + "/dev_params.txt' '" + a.cases + "/preset_frac.txt' core=stub t_end_us=0.6 ";
+        auto first_vctrl = [&](const std::string& series) {
+            std::istringstream in(mt::read_text(series));
+            std::string line;
+            while (std::getline(in, line)) {
+                if (line.empty() || line[0] == '#') continue;
+                std::istringstream ws(line);
+                double t, f, v;
+                ws >> t >> f >> v;
+                return v;
+            }
+            return -1.0;
+        };
+        struct Want { const char* c; int band, trim; double v; };
+        for (const Want& w : {Want{"tt", 7, 9, 0.3162}, Want{"ss_hot", 2, 8, 0.3178}, Want{"ff_cold", 11, 7, 0.3133}}) {
+            const std::string ser = a.scratch + "/series_" + w.c + ".txt";
+            const mt::Result r = mt::run(a, P + "corner=" + w.c + " series=" + ser, std::string("preset_") + w.c);
+            CHECK(r.status == 0 || r.status == 1);  // the stub has no lock detector
+            CHECK_NEAR(r.fig("final_band"), w.band, 0);
+            CHECK_NEAR(r.fig("final_trim"), w.trim, 0);
+            CHECK_NEAR(first_vctrl(ser), w.v, 1e-6);
+        }
+        {
+            const std::string f = a.scratch + "/own_presets.txt";
+            mt::write_text(f, "# corner band trim vctrl\nss_hot 1 1 0.31\ntt 3 5 0.300\n");
+            const std::string ser = a.scratch + "/series_own.txt";
+            const mt::Result r = mt::run(a, P + "corner=tt preset_file=" + f + " series=" + ser, "preset_own");
+            CHECK_NEAR(r.fig("final_band"), 3, 0);
+            CHECK_NEAR(r.fig("final_trim"), 5, 0);
+            CHECK_NEAR(first_vctrl(ser), 0.300, 1e-6);
+        }
+        auto fails = [&](const std::string& args, const std::string& tag, const std::string& says) {
+            const mt::Result r = mt::run(a, P + args, tag);
+            CHECK(r.status == 2);
+            const bool named = r.err.find(says) != std::string::npos;
+            CHECK(named);
+            if (!named) std::fprintf(stderr, "  %s: %s\n", tag.c_str(), r.err.c_str());
+        };
+        fails("", "no_corner", "needs corner");
+        fails("corner=nokit", "no_line", "no line for corner nokit");
+        const std::string g = a.scratch + "/garbled.txt";
+        mt::write_text(g, "tt 7 9\n");
+        fails("corner=tt preset_file=" + g, "garbled", "line 1: not \"corner band trim vctrl_V\"");
+        const std::string d = a.scratch + "/twice.txt";
+        mt::write_text(d, "tt 7 9 0.31\ntt 6 9 0.31\n");
+        fails("corner=tt preset_file=" + d, "twice", "line 2: corner tt is given twice");
+        fails("corner=tt preset_file=" + a.scratch + "/none.txt", "missing", "cannot be opened");
+    });
+}

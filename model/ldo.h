@@ -2,6 +2,9 @@
 //
 // Start: en low holds vreg at 0; from en's rise at t_en, vreg = V (1 - exp(-(t - t_en)/tau))
 // with tau = t_start / ln(50), t_start the bench's time from en to vreg within 2 % of V.
+// The settled level V: ldo_vreg_v (the LDO bench's), unless set_level replaces it: the loop
+// takes the ring table's vreg (vco_table_vreg_v), which the ring bench measured with this LDO
+// carrying the ring, as the loop's LDO does (Loop).
 // Ripple: a sinusoid of a (V peak) and frequency f on vdd reaches vreg as
 //     vreg_ripple(t) = a |H(f)| cos(2 pi f t),
 // |H| the measured rejection, a table over 10 kHz to 1 GHz (ascending in frequency, its first
@@ -29,6 +32,8 @@ public:
     void preset_on() { on_ = true; t_en_ = -1.0; }  // up and settled since long before t = 0
     double vreg(double t) const;
     double nominal() const { return v_; }
+    // The settled level that the ring sees (the loop sets it to the ring table's vreg: Loop).
+    void set_level(double v) { v_ = v; }
     double rejection(double freq_hz) const;  // |H(f)| as a ratio
     double tau() const { return tau_; }
 private:

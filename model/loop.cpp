@@ -28,6 +28,10 @@ Loop::Loop(const ParamFile& p, Core& core, const LoopConfig& cfg)
       rhold_(p.get("cp_hold_r_kohm", 1e-3, 1e6) * 1e3),
       hold_up_bench_(p.get("cp_vchold_up_t15_v", 0.0, 2.0)) {
     ldo_.set_ripple(cfg.ripple_v_pp / 2.0, cfg.ripple_hz);
+    // The ring's vreg once the LDO has settled is the ring table's own (the ring bench ran the
+    // LDO with the ring as its load, as the loop does): kvreg acts on vreg's start and ripple
+    // only, not on the difference between the LDO bench's vreg and the table's.
+    ldo_.set_level(vco_.table_vreg());
     // R1's noise needs the corner's temperature: a noisy run fails without it.
     if (cfg.noisy || p.has("temp_c")) {
         const double t_k = p.get("temp_c", -kZeroCelsius, 1000.0) + kZeroCelsius;

@@ -24,6 +24,8 @@
 // edge (the logic changed them one fb edge before). At each reset of the PFD the filter gets
 // the cycle's charge from the pump's table (ChargePump::cycle_charge) less what the pulses'
 // currents delivered. A step of the ratio is the scenario's, between two calls of run_until.
+// vreg: the LDO's start and ripple about the ring table's vreg (vco_table_vreg_v), the level
+// that the ring bench measured with the LDO carrying the ring (Ldo::set_level).
 // R1's thermal noise (noisy runs): a voltage of one-sided density 4 k T R1 in series with R1,
 // held over each noise step (variance 4 k T R1 / (2 h)), T the corner's temperature.
 // Parameters of its own: cp_vchold_v (the hold's level, the pump idle), cp_hold_r_kohm (the

@@ -7,7 +7,8 @@
 // (Fritsch-Carlson) and continued outside the window by straight lines with the end slopes;
 // it never goes below zero, and it is zero while vreg is (the LDO off). vreg_table is vreg in
 // the run that measured f_b, kvreg the ring's frequency against vreg, so that ripple on vdd
-// reaches the frequency through the LDO's rejection (Ldo).
+// reaches the frequency through the LDO's rejection (Ldo); in the loop vreg settles at
+// vreg_table (Loop), so kvreg moves the frequency only by vreg's start and ripple.
 // Noise: df_noise is the ring's phase noise as a frequency noise (FmNoise), from its devices'
 // noise weighted by the impulse sensitivity function (Hajimiri and Lee). With n nodes, each
 // with a white noise current of one-sided density S_i (the devices on the node, from .noise

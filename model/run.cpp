@@ -47,6 +47,7 @@ std::unique_ptr<Core> make_core(const std::string& kind) {
 void choose_preset(const ParamFile& p, double nf, int& band, double& vctrl) {
     RingVco vco(p, 0, false);
     Ldo ldo(p);
+    ldo.set_level(vco.table_vreg());  // as the loop runs it (Loop)
     const double fref = p.get("ref_freq_mhz") * 1e6;
     const double target = nf * fref;
     if (band < 0) {

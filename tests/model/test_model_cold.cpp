@@ -6,7 +6,10 @@
 //   a ring 40 % slow in every band (no band reaches 3.2 GHz): band 0 at the hold voltage
 //   counts within the search's reach (pasco_seq's REACH, 48 edges of 256), so the loop is
 //   closed on it and the lock wait's timeout ends in FAIL (about 20.5 us after the release):
-//   over 25 us cal_fail is high, the logic never locks and the program exits with status 1.
+//   over 25 us cal_fail is high, the logic never locks and the program exits with status 1;
+//   spread mode (0.5 % asked, 327 / 2^16 = 0.49896 % programmed) over 80 us: the mean over the
+//   last triangle within 1.5 ppm of N_F (1 - 0.49896 % / 2) (against 0.5 % the figure would be
+//   5.2 ppm off), and settle_time_us printed beside lock_time_us.
 #include "model_test.h"
 #include "ring_vco.h"
 
@@ -22,6 +25,13 @@ int main(int argc, char** argv) {
         CHECK(r.fig("cal_fail") == 0);
         CHECK(r.fig("lock") == 1);
         CHECK_NEAR(r.fig("freq_error_ppm"), 0.0, 10.0);
+        CHECK(r.fig("settle_time_us") > 0 && r.fig("settle_time_us") < 30);
+        CHECK(r.out.find("lock_time_us = ") + 0 < r.out.find("settle_time_us = "));
+        {
+            mt::Result sp = mt::run(a, "'" + dev + "' '" + a.scratch + "/cold.scn' mode=spread m=14 f=0 t_end_us=80 window_cycles=100", "spread");
+            CHECK_NEAR(sp.fig("spread_depth_programmed_pct"), 327.0 / 65536 * 100, 1e-5);
+            CHECK_NEAR(sp.fig("spread_mean_error_ppm"), 0.0, 1.5);
+        }
         const int band = static_cast<int>(r.fig("final_band"));
         pasco::RingVco vco(pasco::ParamFile::load(dev), 1, false);
         const double target = (12 + 419430 / 524288.0) * 250e6;

@@ -5,6 +5,13 @@
 // checked at several times, once in one interval and once in many unequal ones (the exact
 // solution must not depend on how the interval is cut), and the charge conservation and the
 // middle node's course. A swapped C1 and C2 or a factor of 2 in tau fails the checks.
+// The hold (Vh = 0.325 V behind Rh = 13.8 kohm, pump current I): from v1 = v2 = 0 the state
+// against a fourth-order Runge-Kutta integration of the same equations (1 ps steps) within
+// 1 uV at 5 ns, 50 ns and 2 us, in one interval and in 997 unequal ones; the eigenvalues' sum
+// and product (the trace and determinant, -(1/Rh + 1/R1)/C2 - 1/(R1 C1) and 1/(Rh R1 C1 C2));
+// the settled level Vh + I Rh on both nodes (0.4975 V with 12.5 uA); with I = 0 it settles to
+// Vh. R1's series noise voltage e (free): d relaxes to e, so a constant e = 1 mV leaves v2 - v1
+// = 1 mV and the charge unchanged.
 #include "loop_filter.h"
 #include "model_test.h"
 
@@ -25,6 +32,61 @@ int main(int argc, char** argv) {
             pasco::LoopFilter g(r1, c1, c2);
             CHECK_NEAR(g.vctrl_at(t, i), v2(t), 1e-12 + 1e-9 * std::fabs(v2(t)));
             CHECK_NEAR(g.vctrl(), 0.0, 0.0);
+        }
+        {
+            // The hold against Runge-Kutta.
+            const double vh = 0.325, rh = 13.8e3;
+            auto deriv = [&](double x2, double x1, double& d2, double& d1) {
+                const double ir = (x2 - x1) / r1;
+                d2 = (i + (vh - x2) / rh - ir) / c2;
+                d1 = ir / c1;
+            };
+            double x2 = 0, x1 = 0, t = 0;
+            const double h = 1e-12;
+            for (double tt : {5e-9, 50e-9, 2e-6}) {
+                while (t < tt - 0.5 * h) {
+                    double a2, a1, b2, b1, e2, e1, d2, d1;
+                    deriv(x2, x1, a2, a1);
+                    deriv(x2 + 0.5 * h * a2, x1 + 0.5 * h * a1, b2, b1);
+                    deriv(x2 + 0.5 * h * b2, x1 + 0.5 * h * b1, e2, e1);
+                    deriv(x2 + h * e2, x1 + h * e1, d2, d1);
+                    x2 += h / 6 * (a2 + 2 * b2 + 2 * e2 + d2);
+                    x1 += h / 6 * (a1 + 2 * b1 + 2 * e1 + d1);
+                    t += h;
+                }
+                pasco::LoopFilter g(r1, c1, c2);
+                g.set_hold(true, vh, rh);
+                g.advance(tt, i);
+                CHECK_NEAR(g.vctrl(), x2, 1e-6);
+                CHECK_NEAR(g.vmid(), x1, 1e-6);
+                pasco::LoopFilter m(r1, c1, c2);
+                m.set_hold(true, vh, rh);
+                double wsum = 0;
+                for (int k = 0; k < 997; ++k) wsum += 0.5 + (k % 7) / 6.0;
+                for (int k = 0; k < 997; ++k) m.advance(tt * (0.5 + (k % 7) / 6.0) / wsum, i);
+                CHECK_NEAR(m.vctrl(), x2, 1e-6);
+            }
+            pasco::LoopFilter g(r1, c1, c2);
+            g.set_hold(true, vh, rh);
+            CHECK_NEAR(g.hold_l_fast() + g.hold_l_slow(), -(1 / rh + 1 / r1) / c2 - 1 / (r1 * c1), 1e-6 * std::fabs(g.hold_l_fast()));
+            CHECK_NEAR(g.hold_l_fast() * g.hold_l_slow(), 1 / (rh * r1 * c1 * c2), 1e-9 / (rh * r1 * c1 * c2));
+            g.advance(100e-6, i);
+            CHECK_NEAR(g.vctrl(), vh + i * rh, 1e-9);
+            CHECK_NEAR(g.vmid(), vh + i * rh, 1e-9);
+            CHECK_NEAR(vh + i * rh, 0.4975, 1e-9);
+            g.advance(100e-6, 0.0);
+            CHECK_NEAR(g.vctrl(), vh, 1e-9);
+            // Off again: free, the charge kept.
+            g.set_hold(false, 0, 0);
+            g.advance(1e-6, 0.0);
+            CHECK_NEAR(g.vctrl(), vh, 1e-9);
+            // R1's series noise voltage.
+            pasco::LoopFilter e(r1, c1, c2);
+            e.set(0.3, 0.3);
+            e.set_noise(1e-3);
+            e.advance(1e-6, 0.0);
+            CHECK_NEAR(e.vctrl() - e.vmid(), 1e-3, 1e-12);
+            CHECK_NEAR(c1 * e.vmid() + c2 * e.vctrl(), 0.3 * (c1 + c2), 1e-24);
         }
         // The same 50 ns in 997 unequal intervals.
         pasco::LoopFilter f(r1, c1, c2);

@@ -7,6 +7,8 @@
 //   fractional N_F = 12.79999924: over the last 4000 reference cycles of 24 us, within 10 ppm
 //     (over 100 cycles the MASH's phase leaves up to a few hundred ppm, as in the transistor
 //     bench's figure).
+// Event-driven stepping (no grid with noise off) gives the figures of a 50 ps grid within
+// one reference cycle of settling, 0.05 ppm and 10 uV, with ten times fewer events or more.
 #include <vector>
 
 #include "loop.h"
@@ -84,6 +86,19 @@ int main(int argc, char** argv) {
             CHECK(r.status == 0);
             CHECK_NEAR(r.fig("freq_error_ppm"), 0.0, 0.01);
             CHECK(r.fig("speed_us_per_s") > 0);
+        }
+        {
+            // Event-driven stepping against the 50 ps grid that the model stepped on before
+            // (grid_ps = 50): the fractional preset start, 3 us, the same figures within the
+            // stated tolerance (settle time within one reference cycle, frequency error within
+            // 0.05 ppm, vctrl within 10 uV), with at least ten times fewer events.
+            const std::string args = "'" + a.cases + "/dev_params.txt' '" + a.cases + "/preset_frac.txt' core=stub corner=tt t_end_us=3";
+            mt::Result ev = mt::run(a, args, "event");
+            mt::Result gr = mt::run(a, args + " grid_ps=50", "grid");
+            CHECK_NEAR(ev.fig("settle_time_us"), gr.fig("settle_time_us"), 0.0041);
+            CHECK_NEAR(ev.fig("freq_error_ppm"), gr.fig("freq_error_ppm"), 0.05);
+            CHECK_NEAR(ev.fig("final_vctrl_v"), gr.fig("final_vctrl_v"), 10e-6);
+            CHECK(ev.fig("events") * 10 < gr.fig("events"));
         }
     });
 }

@@ -12,6 +12,8 @@
 //   edge 4000: div_rstb low, pfd_rstb high (the forced-up step): up rises at the next
 //     reference edge and stays high, fb stops, and at edge 7999 vctrl has settled to the level
 //     v = Vh + Rh (I_up(trim 4, v) + I_leak) within 0.1 mV (0.4636 V, 139 mV above the hold);
+//   the program's hold_up_level (trim 15) is that level at trim 15 (0.60 V here: above the
+//   window's top, where the up current falls);
 //   edge 8000: vc_hold low, div_rstb high: the loop closes and the mean frequency over the
 //     last 100 cycles of 48 us is 12 x 250 MHz within 0.05 ppm; lowering div_rstb (and
 //     pfd_rstb) again at edge 12100 stops fb.
@@ -22,6 +24,7 @@
 #include "model_test.h"
 #include "pfd.h"
 #include "ring_vco.h"
+#include "run.h"
 
 namespace {
 
@@ -116,6 +119,18 @@ int main(int argc, char** argv) {
         CHECK_NEAR(loop.vctrl(), vs, 0.1e-3);
         CHECK_NEAR(vs, 0.4636, 0.001);
         CHECK(loop.pfd().up() && !loop.pfd().dn());
+        // The program's hold_up_level (trim 15) against the same level found by bisection
+        // (above the window's top at 0.583 V the up current falls: v = vh + rh I(v) has one root).
+        {
+            cp.set_trim(15);
+            double lo = vh, hi = 0.7;
+            for (int it = 0; it < 100; ++it) {
+                const double mid = 0.5 * (lo + hi);
+                if (vh + rh * cp.current(true, false, mid) > mid) lo = mid; else hi = mid;
+            }
+            CHECK_NEAR(pasco::hold_up_level(p), 0.5 * (lo + hi), 0.1e-3);
+            CHECK(0.5 * (lo + hi) > 0.59 && 0.5 * (lo + hi) < 0.61);
+        }
         CHECK(tfb.back() < 16.05e-6);  // fb stopped at the forced-up step
         loop.run_until(48e-6);
         double s = 0;

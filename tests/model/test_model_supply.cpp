@@ -7,6 +7,13 @@
 //   and the rejection is the bench's at 1, 10 and 100 MHz (-10.4, -10.4, -23.4 dB), the mean
 //   of the two in dB at 31.6 MHz (-16.9 dB), held outside 1 .. 100 MHz; a 10 mV peak-to-peak
 //   ripple at 25 MHz gives vreg a peak of 5 mV at -15.6 dB (-10.4 - 13 log10(2.5)), 0.83 mV.
+//   The rejection table (ldo_psrr_*) of its own: -10, -20, -30, -45, -50 dB at 10 kHz, 100 kHz,
+//   1 MHz, 10 MHz and 1 GHz gives -25 dB at 316 kHz, -47.5 dB at 100 MHz (log f), -10 dB at
+//   1 kHz and -50 dB at 10 GHz (held only outside 10 kHz .. 1 GHz); a table that does not span
+//   10 kHz to 1 GHz, one that falls in Hz and one with a point missing fail.
+//   In the loop the ring's vreg settles at the table's (the ring bench ran the LDO with the ring
+//   as its load): with the LDO bench's vreg 10 mV above the table's, the ring free-running at a
+//   preset (band 6, 0.325 V) runs at the table's 3.232 GHz, not 58.7 MHz faster.
 //   In the loop (the program, stub logic, integer N = 12, no noise): that ripple moves the ring
 //   by kvreg x 0.83 mV = 4.89 MHz peak, a phase of 4.89 MHz / (2 pi 25 MHz) cycles peak, which
 //   the loop passes as |1 - H(25 MHz)|: a peak-to-peak time-interval error of
@@ -51,6 +58,53 @@ int main(int argc, char** argv) {
         CHECK_NEAR(20 * std::log10(ldo.rejection(std::sqrt(1e7 * 1e8))), -16.9, 1e-9);
         CHECK_NEAR(20 * std::log10(ldo.rejection(1e3)), -10.4, 1e-9);
         CHECK_NEAR(20 * std::log10(ldo.rejection(1e9)), -23.4, 1e-9);
+        {
+            std::map<std::string, double> t{{"ldo_psrr_n", 5}};
+            const double hz[5] = {1e4, 1e5, 1e6, 1e7, 1e9}, db[5] = {-10, -20, -30, -45, -50};
+            for (int k = 0; k < 5; ++k) {
+                t["ldo_psrr_hz_" + std::to_string(k)] = hz[k];
+                t["ldo_psrr_db_" + std::to_string(k)] = db[k];
+            }
+            pasco::Ldo tab(mt::dev_params(a, t));
+            CHECK_NEAR(20 * std::log10(tab.rejection(std::sqrt(1e5 * 1e6))), -25.0, 1e-9);
+            CHECK_NEAR(20 * std::log10(tab.rejection(1e8)), -47.5, 1e-9);
+            CHECK_NEAR(20 * std::log10(tab.rejection(1e3)), -10.0, 1e-9);
+            CHECK_NEAR(20 * std::log10(tab.rejection(1e10)), -50.0, 1e-9);
+            auto throws = [&](std::map<std::string, double> bad, const std::string& says) {
+                std::map<std::string, double> u = t;
+                for (auto& kv : bad) u[kv.first] = kv.second;
+                std::string msg;
+                try {
+                    pasco::Ldo l(mt::dev_params(a, u));
+                } catch (const pasco::ParamError& e) {
+                    msg = e.what();
+                }
+                CHECK(msg.find(says) != std::string::npos);
+            };
+            throws({{"ldo_psrr_hz_0", 2e4}}, "must span 10 kHz to 1 GHz");
+            throws({{"ldo_psrr_hz_4", 5e8}}, "must span 10 kHz to 1 GHz");
+            throws({{"ldo_psrr_hz_2", 1e4}}, "ldo_psrr_hz_2 does not rise");
+            throws({{"ldo_psrr_n", 6}}, "missing key ldo_psrr_hz_5");
+        }
+        {
+            const std::string f = a.scratch + "/vreg_up.txt", ser = a.scratch + "/vreg_up_series.txt";
+            std::string txt = mt::read_text(a.cases + "/dev_params.txt");
+            const size_t at = txt.find("ldo_vreg_v = 0.5509");
+            CHECK(at != std::string::npos);
+            if (at != std::string::npos) txt.replace(at, 19, "ldo_vreg_v = 0.5609");
+            mt::write_text(f, txt);
+            mt::run(a, "'" + f + "' '" + a.cases + "/preset_frac.txt' core=stub preset_file= preset_band=6 preset_vctrl_v=0.325 t_end_us=0.6 series=" + ser, "vreg_up");
+            std::istringstream in(mt::read_text(ser));
+            std::string line;
+            int n = 0;
+            double fr = 0;
+            while (std::getline(in, line)) {
+                if (line.empty() || line[0] == '#') continue;
+                if (++n == 3) { std::istringstream ws(line); double t; ws >> t >> fr; break; }
+            }
+            CHECK_NEAR(fr, vco.freq(6, 0.325, 0.5509), 1e3);
+            CHECK_NEAR(fr, 3.232e9, 1e6);
+        }
         // 10 mV peak-to-peak at 25 MHz: vreg's peak, sampled over a period.
         pasco::Ldo rip(p);
         rip.preset_on();

@@ -1,13 +1,28 @@
 # Pasco's loop model
 
 An event-driven simulator of the whole loop around the logic: the reference's edges, the PFD
-with its reset delay, the pump's currents, the loop filter solved exactly between events, the
+with its reset delay, the pump's currents and its charge a cycle against the phase error, the
+loop filter and the pump's resistive hold solved exactly between events, the
 ring's phase from its measured band tables and vreg, the phase mux, counter and retiming flop
 in eighths of the VCO period, and the logic itself, `rtl/pasco_core.sv` Verilated (the same RTL
 that runs under ngspice's d_cosim), or a C++ stub of its divider logic. Each block is one class
 (`model/<block>.h`, `.cpp`) whose opening comment gives its equation and the keys it reads.
 Every figure that a bench measures comes from the parameter file; the model holds only
-physical constants and numerical settings (`model/constants.h`).
+physical constants and numerical settings (`model/constants.h`) and the constants that it
+copies from the RTL, gathered in `model/rtl_constants.h` with the RTL parameter each copies
+(the word's clamp, the largest spread depth, the triangle's period).
+
+Stepping: with noise off the model steps from event to event (reference edges and their
+falls, the PFD's resets, the counter's reloads, fb edges); between two events the filter is
+solved in closed form and the ring's phase integrated by composite Simpson's rule in panels no
+longer than half the filter's and the LDO's shortest time constants (1 ns at most). A noisy run
+adds a 50 ps grid on which the noise sources are held. `grid_ps = 50` puts the old fixed grid
+back for comparison: at tt, on the parameter file that CI's bench model wrote with this
+round's new keys added (some of them estimates), the fractional preset start (2 us), the cold
+start (25 us) and the bandwidth at M = 12 gave the same figures within 0.0002 ppm of frequency
+error, none in settling and lock time, under 1 uV of vctrl, 0.002 % of bandwidth and 0.0001 dB
+of peaking, with 14 to 16 times fewer events and 4.2 to 5.5 times less wall time (model runs
+`pasco_model P SCENARIO` with and without `grid_ps=50`; docs/notes/model-event-stepping.md).
 
 Build and test: `make cxx`, `make cxx-test` (ctest runs `tests/model/` among the others).
 
@@ -29,19 +44,30 @@ Examples, with the development parameters:
     pasco_model $P tests/cases/model/cold_start.txt series=build/exp/model/cold.txt
     # the same in spread mode, over more than two triangles
     pasco_model $P tests/cases/model/cold_start.txt mode=spread t_end_us=80
-    # the transistor loop bench's start: N_F = 12.79999924, band 6, trim 4, 1 ns phase error
-    pasco_model $P tests/cases/model/preset_frac.txt t_end_us=0.557 series=build/exp/model/preset.txt
+    # the transistor loop bench's start: N_F = 12.79999924 from the loop bench's presets for the
+    # parameter file's corner (benches/loop_presets.txt), 1 ns phase error
+    pasco_model $P tests/cases/model/preset_frac.txt corner=tt t_end_us=0.597 series=build/exp/model/preset.txt
     # a fractional-word step at 3 us
-    pasco_model $P tests/cases/model/preset_frac.txt t_end_us=8 step_time_us=3 step_m=12 step_f=450000
+    pasco_model $P tests/cases/model/preset_frac.txt corner=tt t_end_us=8 step_time_us=3 step_m=12 step_f=450000
     # bandwidth and peaking at M = 9, 12, 14
     pasco_model $P tests/cases/model/bandwidth.txt
 
 Transient figures: `lock_time_us` (the logic's `lock` from the reference edge after which it
-stays high to the end; `none` with the stub, which has no lock detector), `settle_time_us` (the
-last time the mean frequency over `window_cycles` reference cycles is off the ratio by more
-than `settle_tol_ppm`), `settle_after_step_us`, `freq_error_ppm` (the mean frequency over the
+stays high to the end; `none` with the stub, which has no lock detector), `settle_time_us`
+beside it (the last time the mean frequency over `window_cycles` reference cycles is off the
+ratio by more than `settle_tol_ppm`, both printed with it; from t = 0, as the lock time), `settle_after_step_us`, `freq_error_ppm` (the mean frequency over the
 last `window_cycles` reference cycles against N_F f_ref, as the transistor loop bench measures
-it), `spread_depth_pct` and `spread_mean_error_ppm` (spread mode, over the last triangle),
+it), `spread_depth_pct` and `spread_mean_error_ppm` (spread mode, over the last triangle; the mean
+against N_F (1 - d/2), d the depth that the registers programme, `spread_depth_programmed_pct`:
+floor(d 2^16) / 2^16, at most 327 / 2^16 = 0.499 %),
+`held_search_us`, `held_search_drift_mv`, `held_search_span_mv`, `held_search_pfd_reset` (cold
+start: over the band search, the first stretch with vc_hold high and the divider running,
+vctrl's change from its first to its last reference edge, its span, and 1 if the PFD was in
+reset all along),
+`hold_up_level_v` (the model's held level with the pump's up on at trim 15, the filter held
+at `cp_vchold_v` through `cp_hold_r_kohm`) beside `hold_up_bench_v` (the bench's
+`cp_vchold_up_t15_v`) and their difference `hold_up_diff_mv`, `pfd_rstb_from` (where the
+PFD's reset came from: the logic's port, its div_rstb, the stub's, or the what-if `unheld`),
 `tie_rms_ps` (spread off, with `jitter_window_us` > 0: the ring's phase at the reference's edges over the
 last window, a straight line removed, over the fitted frequency: its jitter from about
 1/window up, what lies above f_ref/2 aliased in; with `noise = 1` it holds the parameter
@@ -52,18 +78,22 @@ to peak, e.g. under `ripple_mv_pp` at `ripple_mhz` on vdd),
 wall second). The time series (`series = FILE`) has one line a reference cycle: time, the
 ring's mean frequency over that cycle, vctrl, band, trim and the logic's status.
 
-Bandwidth figures, for each ratio M of `bw_m` in integer mode (M = 9, below the specification's
+Bandwidth figures (after `hold_up_level_v` and its two neighbours), for each ratio M of `bw_m` in integer mode (M = 9, below the specification's
 span of N_F, runs at its bottom, N_F = 9.95, in fractional mode) after the start (and, with
 the sequencer, the trim), from the operating point that the loop reached (band, trim, vctrl):
 - `bw_m<M>_eq_mhz`, `peaking_m<M>_eq_db`, `pm_m<M>_eq_deg`: the small-signal equations
-  (`model/small_signal.h`) with the pump's mean current and the band's gain at that vctrl;
+  (`model/small_signal.h`) with the detector's gain from the pump's charge table at the static
+  phase error (`bw_m<M>_kpd_ua`, the chord over +-5 ps about `bw_m<M>_static_error_ps`; the
+  static mean current `bw_m<M>_icp_ua` printed beside it) and the band's gain at that vctrl;
 - `vco_pn_1mhz_dbc_hz`, `vco_pn_corner_mhz`: the ring's phase noise at 1 MHz and its 1/f^3
   corner, as the noise parameters give them;
 - `jitter_m<M>_eq_ps`: the jitter integrated from 10 kHz to f_ref/2 from the same
   equations and the parameter file's noise figures: the ring's S_w (1 + f_c/f) / (2 pi f)^2
   through |1 - H|^2, the reference's white edge jitter and the pump's white noise (on for the
-  PFD's two shortest pulses a cycle) through N^2 |H|^2. An estimate from the noise
-  parameters, no better than they are (the development file's are not measured);
+  PFD's two shortest pulses a cycle) through N^2 |H|^2, and R1's thermal noise (4 k T R1 at
+  `temp_c`, in series with R1, its share C1/((C1 + C2)(1 + s tau)) of vctrl through Kvco and
+  |1 - H|^2; `jitter_m<M>_r1_eq_ps` that term alone). An estimate from the noise parameters,
+  no better than they are (the development file's are not measured);
 - `bw_m<M>_run_mhz`, `peaking_m<M>_run_db`: a linearised run of the event model itself: the
   reference's phase is modulated by `bw_pm_ps` at `bw_points` frequencies from `bw_f_min_mhz`
   to `bw_f_max_mhz`; after a settle, the complex amplitudes of the modulation and of fb's edge
@@ -76,10 +106,24 @@ Starts. `start = cold`: rst_n released before the first reference edge, the regi
 (mode, ratio, depth), and the sequencer does the rest (LDO wait, band search with vctrl held,
 trim from its table, the loop closed by the divider's release, lock). `start = preset`: as the
 transistor loop bench starts (benches/lib/loop_deck.sh): the logic's preset pins carry the
-ratio, band and trim are static levels, the LDO is settled, both capacitors sit at the preset
-vctrl, the logic's ldo_en, vc_hold and div_rstb are not wired, and the logic's rst_n, the
+ratio, band and trim are static levels (with `preset_file`, the loop bench's own presets,
+benches/loop_presets.txt, at the line of `corner`: the model cannot tell the parameter file's
+corner, so it must be given), the LDO is settled, both capacitors sit at the preset vctrl, the
+logic's ldo_en, vc_hold, pfd_rstb and div_rstb are not wired, and the logic's rst_n, the
 divider and the PFD are released together at the second reference edge; the ring's phase is
 placed so that the first fb edge comes `phase_error_ns` after the reference edge that follows.
+
+The hold and the PFD's reset. vc_hold pulls vctrl toward `cp_vchold_v` through
+`cp_hold_r_kohm`, solved with R1, C1 and C2 (two real poles: (Rh + R1) C1, 1.0 us at tt, and
+about (Rh || R1) C2); it resets no capacitor, and the pump's current (with its leakage) flows
+into the held node. The PFD is reset by the logic's `pfd_rstb`, the counter by `div_rstb`: with
+pfd_rstb high and the divider in reset the PFD's up rises at the next reference edge and stays
+high (the gain measurement's forced-up step). The Verilated pasco_core gives pfd_rstb once the
+RTL has that port; until then the model takes div_rstb for it (as the PFD was wired on rstb),
+so with that RTL the PFD runs during the band search and the pump moves the held vctrl (the
+figures `held_search_*`); `pfd_rstb = unheld` (scenario) holds the PFD in reset while vctrl is
+held, the shared interface's levels but for its forced-up step, as a what-if. A core class
+that does not set pfd_rstb (`Core::drives_pfd_rstb()` false) gets div_rstb for it.
 
 ## Parameter file
 
@@ -101,12 +145,16 @@ rscale and cscale):
 | `cp_window_lo_v`, `cp_window_hi_v` | the pump's window | bench pump |
 | `cp_leak_na` | leakage with both switches off | bench pump |
 | `cp_q0_v0p15_fc`, `cp_q0_v0p325_fc`, `cp_q0_v0p5_fc` | charge a cycle at zero phase error, PFD and pump | bench pump |
+| `cp_qtab_n`, `cp_qtab_ps_<i>`, `cp_qtab_fc_<i>` | the pump's net charge a reference cycle (fC) against the phase error (ps, ascending, zero inside) at trim 6 and 0.325 V: its error part scaled with the side's current at other trims and vctrl, its zero-error offset as `cp_q0_*` (`model/charge_pump.h`) | bench pump (the PFD-and-pump deck) |
 | `cp_noise_pa_rthz` | pump noise current density while on | `.noise` of the pump (not built) |
-| `cp_vchold_v` | vctrl held by vc_hold during band search | the pump bench once the hold port exists |
+| `cp_vchold_v` | the hold's level, pump idle | bench pump |
+| `cp_hold_r_kohm` | the hold's source resistance | bench pump (the hold's operating points) |
+| `cp_vchold_up_t15_v` | the hold's level with the pump's up on at trim 15 (printed beside the model's `hold_up_level_v`) | bench pump (operating point) |
+| `temp_c` | the corner's temperature (R1's thermal noise); needed by a noisy run (which fails without it) and by the jitter figures (`none` without it) | the corner (not written by the model bench yet) |
 | `ldo_vreg_v`, `ldo_start_ns` | vreg and its start time (en to within 2 %) | bench ldo |
-| `ldo_psrr_1mhz_db`, `ldo_psrr_10mhz_db`, `ldo_psrr_100mhz_db` | vdd to vreg | bench ldo |
+| `ldo_psrr_n`, `ldo_psrr_hz_<i>`, `ldo_psrr_db_<i>` | vdd to vreg over 10 kHz to 1 GHz (ascending; its first point at or below 10 kHz, its last at or above 1 GHz), interpolated in dB against log f, held at its end values only outside it | bench ldo |
 | `vco_f_b<b>_<v>_ghz` (b 0..15, v 0p15 0p25 0p325 0p4 0p5) | each band's frequency at five vctrl | bench vco (its `f_b<b>_<v>_ghz`) |
-| `vco_table_vreg_v` | vreg during that sweep | bench vco (`vreg_v`) |
+| `vco_table_vreg_v` | vreg during that sweep (the LDO carrying the ring): in the loop vreg settles at it, so `vco_kvreg` acts on vreg's start and ripple only | bench vco (`vreg_v`) |
 | `vco_kvreg_ghz_per_v` | ring frequency against vreg | a ring sweep of vreg (none yet) |
 | `vco_noise_nodes`, `vco_noise_in_pa2_per_hz`, `vco_noise_flicker_corner_mhz` | ring nodes with their own sources; a node's white noise current density (one-sided, the largest over the cycle) and the devices' 1/f corner | `.noise` at the cycle's bias points (none yet) |
 | `vco_isf_eff_rms`, `vco_isf_eff_dc`, `vco_qmax_fc` | the effective ISF (the ISF times the noise's modulation over the cycle), its rms and mean; the node's charge swing | 20 to 50 charge kicks in one transient, and the bias points' noise (none yet) |
@@ -122,18 +170,21 @@ development only.
 
 ## What is modelled and what is not
 
-In: the PFD's reset delay per side and lost edges during a reset; the pump's up and down
-currents against trim and vctrl, its collapse outside the window, leakage and offset charge;
-the filter exactly; the ring's nonlinear band tables, vreg's start and ripple through the
-LDO's rejection; the mux's stepping, phase errors and delays; the counter's reload after
+In: the PFD's reset delay per side and lost edges during a reset, its own reset (pfd_rstb); the
+pump's up and down currents against trim and vctrl, its collapse outside the window, leakage,
+its charge a cycle against the phase error (the bench's table) and offset charge; the filter
+and the resistive hold exactly; the ring's nonlinear band tables, vreg's start and ripple
+through the LDO's rejection; the mux's stepping, phase errors and delays; the counter's reload after
 rstb's release; the logic cycle by cycle; white and flicker frequency noise of the ring, white
-noise of the pump's current and the reference's edges, from fixed seeds.
+noise of the pump's current and the reference's edges, R1's thermal noise, from fixed seeds.
 
 The ring's noise: L(f) = n Gamma_rms^2 S_i / (8 pi^2 f^2 q_max^2) from the effective ISF and
 the nodes' noise (model/ring_vco.h), flicker FM below f_1 (Gamma_dc / Gamma_rms)^2; injected
 as a frequency noise of the same spectrum. Not in (yet): the noise's own cyclostationary
 course beyond the effective ISF's rms and mean, correlated sources; the rejection's phase (vreg's ripple is taken in phase with vdd's); the
-pump's flicker noise and its offset charge's dependence on trim (measured at trim 6 only); the
+pump's flicker noise, its offset charge's dependence on trim and the charge table's (measured at
+trim 6 only: the error part is scaled with the current, the offset kept); the hold's own
+noise; the
 LDO's load regulation and the ring's current pulses on vreg; temperature or supply changes
 within a run; the PFD's and pump's edges (currents switch at once).
 
@@ -141,14 +192,16 @@ within a run; the PFD's and pump's edges (currents switch at once).
 
 | test | known answer |
 |---|---|
-| `test_model_filter` | the filter's step response against its closed form, in one interval and in 997 unequal ones; charge conservation; relaxation by e in one tau |
+| `test_model_filter` | the filter's step response against its closed form, in one interval and in 997 unequal ones; charge conservation; relaxation by e in one tau; the hold against Runge-Kutta, its eigenvalues, its settled level Vh + I Rh; R1's series noise voltage |
 | `test_model_divider` | a ring of constant frequency: fb period 12/f0 (integer), 99/8 f0 (fixed eighths), whole eighths and the MASH's total within 3 eighths (fractional), the ratio clamped as the logic clamps it, a late phase lengthening the period that ends on it |
-| `test_model_lock` | a locked integer loop at 0 ppm (0.01 ppm after 12 us); the first move of vctrl the right way for either sign of the phase error; a fractional loop within 10 ppm over 4000 cycles; the program's figure |
+| `test_model_lock` | a locked integer loop at 0 ppm (0.01 ppm after 12 us); the first move of vctrl the right way for either sign of the phase error; a fractional loop within 10 ppm over 4000 cycles; the program's figure; event-driven stepping against the 50 ps grid (one cycle, 0.05 ppm, 10 uV; ten times fewer events) |
 | `test_model_bandwidth` | a second-order loop's closed-form -3 dB bandwidth and peaking: the small-signal equations within 1 % and 0.05 dB, the linearised run within 5 % and 0.3 dB; the filter's design figures (3.94 MHz, 0.43 dB, 68.5 degrees) |
 | `test_model_params` | a missing, empty or garbled parameter file, a missing, doubled, stray or out-of-range key, a falling band table, a bad scenario: status 2 and a message naming the fault |
-| `test_model_noise` | white FM's period jitter sqrt(L df^2 / f0^3) within 5 %; flicker FM's Allan variance 2 ln2 S_w f_c within 25 %; seeds; the loop's jitter in a noisy run against the small-signal integral, for the ring, the pump, the reference alone and all together (10 to 15 %) |
-| `test_model_supply` | the band tables through their points, monotone, gain between the neighbouring slopes, vreg's term; the LDO's start and rejection; 10 mV of 25 MHz ripple on vdd giving the time-interval error that the rejection, kvreg and the loop's 1 - H predict (5 %) |
-| `test_model_pump` | the PFD's pulse widths for either edge first, lost edges, rstb; the pump's currents against trim and vctrl, its window, the charge at zero error |
-| `test_model_sequence` | a scripted start: the ring still before ldo_en, vreg's start, vctrl held during a search, fb's period while held, lock after the release, fb stopped by div_rstb |
+| `test_model_noise` | white FM's period jitter sqrt(L df^2 / f0^3) within 5 %; flicker FM's Allan variance 2 ln2 S_w f_c within 25 %; seeds; the loop's jitter in a noisy run against the small-signal integral, for the ring, the pump, the reference, R1's thermal noise (at 25 and 125 C, going as sqrt(T)) alone and all together (10 to 15 %); a noisy run without temp_c fails |
+| `test_model_supply` | the band tables through their points, monotone, gain between the neighbouring slopes, vreg's term; the LDO's start and rejection, a rejection table interpolated in log f and held outside 10 kHz to 1 GHz, tables that fail; the loop's vreg at the ring table's; 10 mV of 25 MHz ripple on vdd giving the time-interval error that the rejection, kvreg and the loop's 1 - H predict (5 %) |
+| `test_model_pump` | the PFD's pulse widths for either edge first, lost edges, rstb, the pair's error; the pump's currents against trim and vctrl, its window, the charge at zero error at every trim |
+| `test_model_qtab` | the charge table at its points and between, beyond its ends, scaled at trim 15; the static error and the gain (3.804 uA against 12.5 static); a locked loop holding that static error (0.2 ps); tables that fail |
+| `test_model_preset` | the preset start from benches/loop_presets.txt at each corner (band, trim, vctrl), a file of its own; no corner, a missing corner, a garbled or doubled line, a missing file: status 2 |
+| `test_model_sequence` | a scripted start: the ring still before ldo_en, vreg's start, the held vctrl against Runge-Kutta with the PFD in reset, fb's period while held, the forced-up step's settled level (pfd_rstb high, div_rstb low), hold_up_level, lock after the release, fb stopped by div_rstb |
 | `test_model_core` | the Verilated pasco_core in the loop: fb periods for integer and fractional ratios, the seeded MASH's dither and total, a step on the preset pins |
-| `test_model_cold` | a cold start through the sequencer: lock within 20 us, the band's span holds the target, 10 ppm over 2000 cycles; a ring 40 % slow: cal_fail, no lock, status 1 |
+| `test_model_cold` | a cold start through the sequencer: lock within 20 us, the band's span holds the target, 10 ppm over 2000 cycles, the settling time beside the lock time; spread mode's mean within 1.5 ppm against the programmed depth; a ring 40 % slow: cal_fail, no lock, status 1 |

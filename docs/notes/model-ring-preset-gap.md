@@ -1,0 +1,39 @@
+# Model: the ring ran 0.15 to 0.33 % fast at the loop bench's presets
+
+**Seen.** The model's ring at the transistor loop bench's preset ran fast where the loop's own
+ring ran on frequency. At the present presets (benches/loop_presets.txt: tt band 7 at 0.3162 V,
+ss_hot band 2 at 0.3178 V, ff_cold band 11 at 0.3133 V), the model's free-running frequency
+on the parameter files that CI's bench model wrote, against the loop deck's own (the presets
+file's three vctrl levels a corner, and 3.2 GHz at the preset by its parabola):
+
+| corner | 0.27 V | 0.31 V | 0.35 V | preset | the loop's own preset error (CI, bench loop) |
+|---|---|---|---|---|---|
+| tt, before | +2877 | +3143 | +1268 | +2999 ppm | -1.5 ppm |
+| tt, after | +2526 | +2803 | +937 | +2660 ppm | |
+| ss_hot, before | +1133 | +1719 | +862 | +1747 ppm | -31.9 ppm |
+| ss_hot, after | +911 | +1503 | +651 | +1532 ppm | |
+| ff_cold, before | +4425 | +3720 | +192 | +3501 ppm | +135.4 ppm |
+| ff_cold, after | +4232 | +3532 | +11 | +3314 ppm | |
+
+(model runs: `pasco_model P tests/cases/model/preset_frac.txt preset_file= preset_band=B
+preset_trim=9 preset_vctrl_v=V core=stub t_end_us=0.6 series=S`, the ring's mean frequency over
+the reference cycle from 5 to 9 ns, before the PFD's first pulse; P the parameter file of CI's
+bench model at the corner with this round's keys added.)
+
+**Cause, the model's part.** The model added kvreg x (ldo_vreg_v - vco_table_vreg_v) to the
+ring table: the LDO bench's vreg against the ring bench's. The ring bench (benches/ring_sweep.sp)
+runs pasco_bias and pasco_ldo with the ring as their load, as the loop does, so its table holds
+the loop's vreg already; the difference (0.14, 0.08 and 0.08 mV) is the two benches' loads, and
+with kvreg of 7.1 to 8.2 GHz/V it gave +339, +215 and +187 ppm (tt, ss_hot, ff_cold).
+
+**Fix (model).** In the loop vreg settles at the ring table's vreg; kvreg acts on vreg's start
+and ripple only (model/loop.cpp, Ldo::set_level; test_model_supply).
+
+**What is left: the ring table's loads.** After the fix the model still runs +2660, +1532 and
++3314 ppm fast at the presets, and at 0.325 V, a point of the table itself (no interpolation),
+band 7 at tt is 3.2288 GHz in the ring bench's table against about 3.222 GHz in the loop deck,
++2000 ppm. The gap shrinks toward 0.35 V at every corner (the loop deck's gain over 0.27 to
+0.35 V is 2.43, 2.23 and 2.60 GHz/V against the table's 2.37, 2.22 and 2.44): the ring bench's
+phases carry less load than the loop's, most at low vctrl. That belongs to the ring bench's
+deck (its stage loads: benches/lib/pmux_front.sp and what else each phase drives in
+pasco_pll), not to the model.

@@ -67,7 +67,7 @@ void VerilatedCore::set_rst_n(bool rst_n) {
 namespace reg {
 constexpr int kCtrl = 0x0, kWordHi = 0x1, kFLo = 0x2, kDepth = 0x3, kOvr = 0x4, kStatus = 0x6;
 constexpr uint16_t kCtrlTrimOvr = 1u << 4;
-constexpr uint16_t kStatusErrs = 0xf << 3;  // err_m, err_nf, err_depth, err_mode (sticky)
+constexpr uint16_t kStatusErrs = 0x1f << 3;  // err_m, err_nf, err_depth, err_mode, err_wide (sticky)
 }  // namespace reg
 
 void VerilatedCore::setup(const CoreSetup& s) {
@@ -143,7 +143,7 @@ void VerilatedCore::ref_edge(bool pfd_up, bool pfd_dn) {
         const uint16_t st = top_->reg_rdata;
         if (st & reg::kStatusErrs) {
             char m[160];
-            std::snprintf(m, sizeof m, "pasco_core: the register block refused a write (STATUS 0x%04x: err_m, err_nf, err_depth, err_mode in bits 3 to 6)", st);
+            std::snprintf(m, sizeof m, "pasco_core: the register block refused a write (STATUS 0x%04x: err_m, err_nf, err_depth, err_mode, err_wide in bits 3 to 7)", st);
             throw std::runtime_error(m);
         }
         // The word reads back as written (WORD_HI its bits 22:16, F_LO its bits 15:0).

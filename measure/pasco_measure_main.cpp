@@ -68,6 +68,8 @@
 //         min_edges_per_phase = N
 //         resid_rms_ps = X, resid_max_ps = X   of the fit
 //
+//   compare FILE_A --with FILE_B ...: two series compared (measure/series_compare.h).
+//
 //   help, --help, -h: this text.
 //
 // Every command also takes --tstop T: the transient's stop time; the data must reach it (to
@@ -84,6 +86,7 @@
 // nothing on stdout; 2 for a usage error (unknown command or option, a missing or
 // non-numeric value), with a message on stderr.
 #include "pasco_measure.h"
+#include "series_compare.h"
 
 #include <algorithm>
 #include <charconv>
@@ -129,6 +132,8 @@ const char* kHelp =
     "      8 or 9 eighths of REF's mean period); prints spacing_sys_rms_ps, spacing_step_max_ps,\n"
     "      spacing_offset_rms_ps, step_err_ps_0..7, tvco_ps, edges, steps, min_edges_per_phase,\n"
     "      resid_rms_ps, resid_max_ps\n"
+    "  compare FILE_A --with FILE_B --target HZ --from T0 --to T1 [...]\n"
+    "      two frequency series compared point by point (measure/series_compare.h)\n"
     "  help  this text\n"
     "\n"
     "--level/--ref-level are required; --edge/--ref-edge default to rise, --hyst/--ref-hyst to 0\n"
@@ -411,6 +416,7 @@ int main(int argc, char** argv) {
         std::fputs(kHelp, stdout);
         return 0;
     }
+    if (argc >= 2 && std::strcmp(argv[1], "compare") == 0) return pasco::series_compare_main(argc, argv);
     if (argc < 3) {
         std::fprintf(stderr, "pasco_measure: a command and a file are needed\n%s", kHelp);
         return 2;

@@ -1,0 +1,120 @@
+# The model against the transistor loop from the loop bench's preset start. Source it (with
+# benches/lib/spice.sh), then, from the project's root, in a signoff bench whose cells are every
+# block of spice/pasco_pll.sp (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER, SIGNOFF_VDD set):
+#   preset_agreement PARAMS DIR
+# PARAMS is the model's parameter file at the corner, DIR a folder of its own (made if missing;
+# its files are overwritten). It runs in a subshell: it sets none of the caller's variables, and
+# a fault ends it (and so a caller under set -e) with a non-zero status and a message on stderr.
+#
+# 1. The transistor loop: the deck of benches/loop.sh, written by benches/lib/loop_deck.sh's
+#    loop_start and write_loop_deck with the same presets (benches/loop_presets.txt, or
+#    LOOP_PRESETS), the same ratio (M = 12, F = 419430, N_F = 12.79999924), the same largest
+#    step (LOOP_TSTEP, 5 ps) and the same start (the operating point, the logic's writes, its
+#    release of the divider and PFD on the reference's edge 11, TREL), stopped AGREE_SPAN
+#    (150 ns) after TPFD0, the first reference edge that the released PFD sees: about 195 ns in
+#    all. Its waveform is DIR/loop.txt; pasco_measure refavg writes clkout's frequency averaged
+#    over each reference cycle that lies within [TPFD0, TPFD0 + AGREE_SPAN] to
+#    DIR/transistor_series.txt ("t f", t the cycle's midpoint).
+# 2. The model (build/cmake/model/pasco_model) on PARAMS and its preset start
+#    (tests/cases/model/preset_frac.txt) with the transistor run's band, trim and vctrl from the
+#    presets file and its start phase error (fb's first edge after the release less TPFD0, as
+#    benches/loop.sh prints phase_error_start_ns) on the command line, for 0.5 us, its time
+#    series in DIR/model_series.txt (one line a reference cycle, at the cycle's end).
+# 3. The comparison (pasco_measure compare, measure/series_compare.h): the model's cycles moved
+#    so that its release (the first reference edge of its series with div_rstb high) falls on
+#    TREL, and half a reference period back (its times are the cycles' ends, the transistor
+#    series' their midpoints), matched cycle by cycle to the transistor series over the window.
+# Prints, one `name = number` a line:
+#   preset_agreement_rms_pct   the rms of (model - transistors) over the window's cycles, as a
+#                              share of the transistor loop's peak error there (the largest
+#                              |f - N_F f_ref|), in %
+#   preset_agreement_max_pct   the largest |model - transistors|, the same share
+#   preset_agreement_tr_peak_ppm, preset_agreement_model_peak_ppm   each one's error of largest
+#                              size against N_F f_ref in the window, signed, in ppm
+#   preset_agreement_mean_diff_ppm  the mean of (model - transistors), ppm of N_F f_ref
+#   preset_agreement_cycles    the reference cycles compared
+#   preset_agreement_phase_error_start_ns  the transistor run's start phase error, given to the model
+#   preset_agreement_spice_wall_min  the transistor run's wall minutes (its main run)
+# Cost: the main run is a third of the loop bench's (195 of 597 ns).
+
+preset_agreement() (
+  set -euo pipefail
+  local params=$1 dir=$2
+  ROOT=$(pwd)
+  . "$ROOT/benches/lib/spice.sh"
+  . "$ROOT/benches/lib/loop_deck.sh"
+  loop_bench_env
+  need_file "$params" "the model's parameter file"
+  need_file "$ROOT/spice/pasco_pll.sp" "the top-level netlist"
+  local model=$ROOT/build/cmake/model/pasco_model scen=$ROOT/tests/cases/model/preset_frac.txt
+  [ -x "$model" ] || { echo "preset_agreement: $model is missing (make build)" >&2; exit 3; }
+  need_file "$scen" "the model's preset scenario"
+  local presets=${LOOP_PRESETS:-$ROOT/benches/loop_presets.txt}
+  need_file "$presets" "the loop's presets"
+  read -r BAND TRIM VCTRL0 < <(awk -v c="$SIGNOFF_CORNER" '$1 == c {print $2, $3, $4}' "$presets")
+  [ -n "${VCTRL0:-}" ] || { echo "preset_agreement: no preset for corner $SIGNOFF_CORNER in $presets" >&2; exit 3; }
+  params=$(cd "$(dirname "$params")" && pwd)/$(basename "$params")
+  mkdir -p "$dir"
+  dir=$(cd "$dir" && pwd)
+
+  HEADER=$SIGNOFF_HEADER
+  NETLISTS=$SIGNOFF_NETLIST
+  M=12; F=419430
+  local nf half span=${AGREE_SPAN:-150e-9}
+  nf=$(awk -v m=$M -v f=$F 'BEGIN{printf "%.12f", m + f/524288}')
+  half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN{print v/2}')
+  TSTEP=${LOOP_TSTEP:-5e-12}
+  SETTLE=150e-9   # loop_start's own TSTOP (the loop bench's) is set aside below
+
+  # 1. The transistor loop, stopped span after TPFD0.
+  cd "$dir"
+  loop_start "$dir"
+  TSTOP=$(awk -v t="$TPFD0" -v s="$span" 'BEGIN{printf "%.6e", t + s}')
+  write_loop_deck "$dir/loop.sp"
+  local t0 wall
+  t0=$(date +%s)
+  spice_run "$dir/loop.sp" "$dir/loop.log" "$TSTOP"
+  wall=$(( $(date +%s) - t0 ))
+  local wto
+  wto=$(awk -v t="$TPFD0" -v s="$span" 'BEGIN{printf "%.6e", t + s}')
+  "$MEAS" refavg "$WAVE" --vco 'v(clkout)' --ref 'v(ref)' --level "$half" --ref-level "$half" \
+    --from "$TPFD0" --to "$wto" --tstop "$TSTOP" > "$dir/transistor_series.txt"
+  # the start phase error, as benches/loop.sh measures it: rstb's rise within 0.5 ns after TREL,
+  # then fb's first edge after it, less TPFD0
+  local rel fb1 pe
+  rel=$("$MEAS" first "$WAVE" --col 'v(rstb)' --level "$half" --from 0 --tstop "$TSTOP" | sed -n 's/^first_edge_s = //p')
+  [ -n "$rel" ] || { echo "preset_agreement: rstb never rose (the logic did not release the loop)" >&2; exit 8; }
+  awk -v r="$rel" -v t="$TREL" 'BEGIN { exit !(r > t && r < t + 0.5e-9) }' \
+    || { echo "preset_agreement: rstb rose at $rel s, not within 0.5 ns after TREL ($TREL s)" >&2; exit 8; }
+  fb1=$("$MEAS" first "$WAVE" --col 'v(fb)' --level "$half" --from "$(awk -v t="$rel" 'BEGIN{printf "%.6e", t + 1e-12}')" \
+        --tstop "$TSTOP" | sed -n 's/^first_edge_s = //p')
+  [ -n "$fb1" ] || { echo "preset_agreement: no fb edge after the release in $WAVE" >&2; exit 8; }
+  pe=$(awk -v f="$fb1" -v r="$TPFD0" 'BEGIN{printf "%.4f", (f - r)*1e9}')
+
+  # 2. The model from the same preset and start phase error.
+  local rc=0
+  "$model" "$params" "$scen" preset_band="$BAND" preset_trim="$TRIM" preset_vctrl_v="$VCTRL0" \
+    phase_error_ns="$pe" t_end_us=0.5 series="$dir/model_series.txt" > "$dir/model.txt" 2> "$dir/model.err" || rc=$?
+  # status 1 is a figure of the model's own not found (its lock flag in 0.5 us): the series is whole
+  [ "$rc" -le 1 ] || { echo "preset_agreement: pasco_model exited with $rc ($dir/model.err):" >&2; tail -n 5 "$dir/model.err" >&2; exit 9; }
+  need_file "$dir/model_series.txt" "the model's series"
+  # the model's release: the first cycle end (us) at which its div_rstb (column 9) is high
+  local mrel shift
+  mrel=$(awk '!/^#/ && NF >= 9 && $9 == 1 { print $1; exit }' "$dir/model_series.txt")
+  [ -n "$mrel" ] || { echo "preset_agreement: the model's series never releases the divider ($dir/model_series.txt)" >&2; exit 9; }
+  shift=$(awk -v tr="$TREL" -v m="$mrel" 'BEGIN{printf "%.9e", tr - m*1e-6 - 0.5*4e-9}')
+
+  # 3. The comparison.
+  "$MEAS" compare "$dir/transistor_series.txt" --with "$dir/model_series.txt" --b-time-scale 1e-6 \
+    --shift "$shift" --from "$TPFD0" --to "$wto" --target "$(awk -v n="$nf" 'BEGIN{printf "%.6f", n*250e6}')" \
+    --min-points 30 > "$dir/compare.txt"
+  local k v
+  for k in rms_diff_pct:rms_pct max_diff_pct:max_pct a_peak_error_ppm:tr_peak_ppm \
+           b_peak_error_ppm:model_peak_ppm mean_diff_ppm:mean_diff_ppm points:cycles; do
+    v=$(sed -n "s/^${k%%:*} = //p" "$dir/compare.txt")
+    [ -n "$v" ] || { echo "preset_agreement: no ${k%%:*} in $dir/compare.txt" >&2; exit 10; }
+    echo "preset_agreement_${k##*:} = $v"
+  done
+  echo "preset_agreement_phase_error_start_ns = $pe"
+  awk -v w="$wall" 'BEGIN{printf "preset_agreement_spice_wall_min = %.2f\n", w/60.0}'
+)

@@ -51,7 +51,7 @@ preset_agreement() (
   need_file "$scen" "the model's preset scenario"
   local presets=${LOOP_PRESETS:-$ROOT/benches/loop_presets.txt}
   need_file "$presets" "the loop's presets"
-  read -r BAND TRIM VCTRL0 < <(awk -v c="$SIGNOFF_CORNER" '$1 == c {print $2, $3, $4}' "$presets")
+  read -r BAND TRIM VCTRL0 < <(awk -v c="$SIGNOFF_CORNER" '$1 == c {print $2, $3, $4}' "$presets") || true
   [ -n "${VCTRL0:-}" ] || { echo "preset_agreement: no preset for corner $SIGNOFF_CORNER in $presets" >&2; exit 3; }
   params=$(cd "$(dirname "$params")" && pwd)/$(basename "$params")
   mkdir -p "$dir"

@@ -16,10 +16,11 @@
 #    over each reference cycle that lies within [TPFD0, TPFD0 + AGREE_SPAN] to
 #    DIR/transistor_series.txt ("t f", t the cycle's midpoint).
 # 2. The model (build/cmake/model/pasco_model) on PARAMS and its preset start
-#    (tests/cases/model/preset_frac.txt) with the transistor run's band, trim and vctrl from the
-#    presets file and its start phase error (fb's first edge after the release less TPFD0, as
-#    benches/loop.sh prints phase_error_start_ns) on the command line, for 0.5 us, its time
-#    series in DIR/model_series.txt (one line a reference cycle, at the cycle's end).
+#    (tests/cases/model/preset_frac.txt) with the transistor run's presets file and corner
+#    (preset_file, corner: the same band, trim and vctrl) and its start phase error (fb's first
+#    edge after the release less TPFD0, as benches/loop.sh prints phase_error_start_ns) on the
+#    command line, for 0.5 us, its time series in DIR/model_series.txt (one line a reference
+#    cycle, at the cycle's end).
 # 3. The comparison (pasco_measure compare, measure/series_compare.h): the model's cycles moved
 #    so that its release (the first reference edge of its series with div_rstb high) falls on
 #    TREL, and half a reference period back (its times are the cycles' ends, the transistor
@@ -93,14 +94,16 @@ preset_agreement() (
 
   # 2. The model from the same preset and start phase error.
   local rc=0
-  "$model" "$params" "$scen" preset_band="$BAND" preset_trim="$TRIM" preset_vctrl_v="$VCTRL0" \
+  "$model" "$params" "$scen" preset_file="$presets" corner="$SIGNOFF_CORNER" \
     phase_error_ns="$pe" t_end_us=0.5 series="$dir/model_series.txt" > "$dir/model.txt" 2> "$dir/model.err" || rc=$?
   # status 1 is a figure of the model's own not found (its lock flag in 0.5 us): the series is whole
   [ "$rc" -le 1 ] || { echo "preset_agreement: pasco_model exited with $rc ($dir/model.err):" >&2; tail -n 5 "$dir/model.err" >&2; exit 9; }
   need_file "$dir/model_series.txt" "the model's series"
-  # the model's release: the first cycle end (us) at which its div_rstb (column 9) is high
+  # the model's release: the first cycle end (us) at which its div_rstb is high (its column
+  # named by the series' header line, "# t_us f_vco_hz ... div_rstb ...")
   local mrel shift
-  mrel=$(awk '!/^#/ && NF >= 9 && $9 == 1 { print $1; exit }' "$dir/model_series.txt")
+  mrel=$(awk 'NR == 1 && /^#/ { for (i = 2; i <= NF; i++) if ($i == "div_rstb") c = i - 1; next }
+              c && !/^#/ && NF >= c && $c == 1 { print $1; exit }' "$dir/model_series.txt")
   [ -n "$mrel" ] || { echo "preset_agreement: the model's series never releases the divider ($dir/model_series.txt)" >&2; exit 9; }
   shift=$(awk -v tr="$TREL" -v m="$mrel" 'BEGIN{printf "%.9e", tr - m*1e-6 - 0.5*4e-9}')
 

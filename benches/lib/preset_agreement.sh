@@ -65,6 +65,8 @@ preset_agreement() (
   nf=$(awk -v m=$M -v f=$F 'BEGIN{printf "%.12f", m + f/524288}')
   half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN{print v/2}')
   TSTEP=${LOOP_TSTEP:-5e-12}
+  awk -v s="$span" 'BEGIN { exit !(s + 0 >= 40e-9 && s + 0 <= 600e-9) }' \
+    || { echo "preset_agreement: AGREE_SPAN $span is not 40 to 600 ns" >&2; exit 3; }
   SETTLE=150e-9   # loop_start's own TSTOP (the loop bench's) is set aside below
 
   # 1. The transistor loop, stopped span after TPFD0.

@@ -19,12 +19,13 @@
 #    (tests/cases/model/preset_frac.txt) with the transistor run's presets file and corner
 #    (preset_file, corner: the same band, trim and vctrl) and its start phase error (fb's first
 #    edge after the release less TPFD0, as benches/loop.sh prints phase_error_start_ns) on the
-#    command line, for 0.5 us, its time series in DIR/model_series.txt (one line a reference
-#    cycle, at the cycle's end).
+#    command line, for 0.5 us (or AGREE_SPAN + 0.1 us if longer), its time series in
+#    DIR/model_series.txt (one line a reference cycle, at the cycle's end).
 # 3. The comparison (pasco_measure compare, measure/series_compare.h): the model's cycles moved
 #    so that its release (the first reference edge of its series with div_rstb high) falls on
 #    TREL, and half a reference period back (its times are the cycles' ends, the transistor
-#    series' their midpoints), matched cycle by cycle to the transistor series over the window.
+#    series' their midpoints), matched cycle by cycle to the transistor series over the window
+#    (every reference cycle in it but one at most must be there: AGREE_SPAN / 4 ns - 1).
 # Prints, one `name = number` a line:
 #   preset_agreement_rms_pct   the rms of (model - transistors) over the window's cycles, as a
 #                              share of the transistor loop's peak error there (the largest
@@ -36,7 +37,16 @@
 #   preset_agreement_cycles    the reference cycles compared
 #   preset_agreement_phase_error_start_ns  the transistor run's start phase error, given to the model
 #   preset_agreement_spice_wall_min  the transistor run's wall minutes (its main run)
-# Cost: the main run is a third of the loop bench's (195 of 597 ns).
+# Cost: the main run is a third of the loop bench's (195 of 597 ns): 26.9 wall minutes at tt
+# (7.3 simulated ns a minute, 4.08 iterations a step) beside four to six other runs.
+# Measured at tt (transistors against the model; preset_agreement called from a development
+# bench through `signoff sim ... --corner tt`, on commit 6ba1c2d's netlists and logic and CI's
+# tt parameter file of commit bdf3220's bench model): 37 cycles, rms 9.71 %, largest 18.81 %,
+# the transistor loop's peak error -15386 ppm (67 ns), the model's -12603 ppm, the model
+# 1021 ppm above on average; the model starts 2900 ppm fast at the presets' 0.3162 V on band 7
+# (its ring table, from the ring bench's deck, against the loop's own deck), which makes most
+# of the difference: started where its own table gives N_F f_ref (preset_vctrl_v < 0,
+# 0.3121 V) the same comparison read rms 1.95 %, largest 4.45 %.
 
 preset_agreement() (
   set -euo pipefail
@@ -95,9 +105,10 @@ preset_agreement() (
   pe=$(awk -v f="$fb1" -v r="$TPFD0" 'BEGIN{printf "%.4f", (f - r)*1e9}')
 
   # 2. The model from the same preset and start phase error.
-  local rc=0
+  local rc=0 tend
+  tend=$(awk -v s="$span" 'BEGIN { t = s*1e6 + 0.1; printf "%.3f", t > 0.5 ? t : 0.5 }')  # past its release and span
   "$model" "$params" "$scen" preset_file="$presets" corner="$SIGNOFF_CORNER" \
-    phase_error_ns="$pe" t_end_us=0.5 series="$dir/model_series.txt" > "$dir/model.txt" 2> "$dir/model.err" || rc=$?
+    phase_error_ns="$pe" t_end_us="$tend" series="$dir/model_series.txt" > "$dir/model.txt" 2> "$dir/model.err" || rc=$?
   # status 1 is a figure of the model's own not found (its lock flag in 0.5 us): the series is whole
   [ "$rc" -le 1 ] || { echo "preset_agreement: pasco_model exited with $rc ($dir/model.err):" >&2; tail -n 5 "$dir/model.err" >&2; exit 9; }
   need_file "$dir/model_series.txt" "the model's series"
@@ -112,7 +123,7 @@ preset_agreement() (
   # 3. The comparison.
   "$MEAS" compare "$dir/transistor_series.txt" --with "$dir/model_series.txt" --b-time-scale 1e-6 \
     --shift "$shift" --from "$TPFD0" --to "$wto" --target "$(awk -v n="$nf" 'BEGIN{printf "%.6f", n*250e6}')" \
-    --min-points 30 > "$dir/compare.txt"
+    --min-points "$(awk -v s="$span" 'BEGIN { printf "%d", s/4e-9 - 1 }')" > "$dir/compare.txt"
   local k v
   for k in rms_diff_pct:rms_pct max_diff_pct:max_pct a_peak_error_ppm:tr_peak_ppm \
            b_peak_error_ppm:model_peak_ppm mean_diff_ppm:mean_diff_ppm points:cycles; do

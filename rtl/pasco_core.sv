@@ -119,7 +119,7 @@ module pasco_core (
     localparam int REACH         /*verilator public*/ = 24;
     localparam int GAIN_WIN      /*verilator public*/ = 512;
     localparam int GAIN_SETTLE   /*verilator public*/ = 1250;
-    localparam int GAIN_TRIM     /*verilator public*/ = 15;
+    localparam int GAIN_TRIM     /*verilator public*/ = 6;   // tools/gen_gain_table.py checks it (pasco_seq: why 6)
     localparam int DELTA_MIN     /*verilator public*/ = 8;
     localparam int TRIM_RESET    /*verilator public*/ = 9;
     localparam int CLOSE_RST     /*verilator public*/ = 8;

@@ -121,13 +121,6 @@ constexpr uint16_t kLock = 1, kLol = 2, kCalFail = 4, kErrM = 8, kErrNf = 16, kE
 constexpr uint16_t kErrs = kErrM | kErrNf | kErrDepth | kErrMode;
 }  // namespace reg
 
-// CoreOutputs carries the PFD's own reset once the model has it (the PFD reset apart from the
-// counter's, pasco_core's pfd_rstb); with a model that has no such member this sets nothing.
-template <class O>
-auto set_pfd_rstb(O& o, bool v, int) -> decltype(o.pfd_rstb = v, void()) { o.pfd_rstb = v; }
-template <class O>
-void set_pfd_rstb(O&, bool, long) {}
-
 class BenchCore : public Core {
 public:
     BenchCore() : ctx_(std::make_unique<VerilatedContext>()) {
@@ -216,9 +209,13 @@ public:
         o.trim = top_->trim;
         o.n = top_->n;
         o.sel = top_->sel;
-        set_pfd_rstb(o, top_->pfd_rstb != 0, 0);
+        o.pfd_rstb = top_->pfd_rstb;
         return o;
     }
+    // pasco_core's own pfd_rstb resets the PFD (without this the loop would reset the PFD with
+    // div_rstb, as before the PFD had its own reset: the pump would then run during the band
+    // search and N0 with vctrl held, and be idle in the forced-up step)
+    bool drives_pfd_rstb() const override { return true; }
     bool busy() const override { return !writes_.empty(); }
     bool fst() const { return top_->fst; }
     uint16_t depth_raw = 327;

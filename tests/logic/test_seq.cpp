@@ -1,6 +1,6 @@
 // Known-answer tests of pasco_seq (Verilated, top pasco_seq with its gain table, default
 // parameters: LDO_WAIT 1250, HOLD_SETTLE 1250, SETTLE 16, WINDOW 128, REACH 24, GAIN_WIN 512,
-// GAIN_SETTLE 1250, GAIN_TRIM 15, DELTA_MIN 8, TRIM_RESET 9, CLOSE_RST 8, LOCK_TIMEOUT 2500,
+// GAIN_SETTLE 1250, GAIN_TRIM 6, DELTA_MIN 8, TRIM_RESET 9, CLOSE_RST 8, LOCK_TIMEOUT 2500,
 // RELOCK_WAIT 2048), around a fake of the analog side written here:
 //   ring   f(b, v) = F0 / (1 + 0.06 b) * (1 + KV (v - VH)): a higher code is slower, a higher
 //          vctrl faster; with div_rstb high fb's edges accrue at f / (N_F * 250 MHz) a
@@ -13,20 +13,27 @@
 //          low leave vctrl where it is (floating).
 // The expected counts come from the fake: N0 = GAIN_WIN f(band, VH) / (N_F f_ref) and N1 the
 // same at V1 less its settling (exp(-1249 / 250)), each within 1 edge; the trim is the rule
-// trim = round((4.19 + 15) * 28.4 / Delta - 4.19) held to 0..15, worked out here, and each
+// trim = round((4.19 + 6) * 28.4 / Delta - 4.19) held to 0..15, worked out here, and each
 // case's Delta is placed where every Delta within 2 of it gives the same trim (checked).
+// The forced trim is GAIN_TRIM = 6 (it was 15: trim 15's chord Vh .. V1, about 110 mV, reached
+// into the bend of the ring's frequency against vctrl and measured a gain up to 1.48 times below
+// the lock point's; trim 6's, about 57 mV, sits where the loop locks). So V1 = VH + Icp(6) RH and
+// Delta is (4.19 + 6) / (4.19 + 15) of what it was for the same ring: the cases' Deltas moved
+// with it (Q1's trim 3 from 76 to 40), and where the rule's steps are narrower than 4 counts
+// (trims 4 to 14) no Delta is placed, so Q2 takes trims 15, 2, 1 and 0 and a second ring at 3.
 //
-//  Q1. Cold start, F0 = 5 GHz, N_F 12.8, KV chosen for Delta 76 (trim 3): ldo_en rises at the
+//  Q1. Cold start, F0 = 5 GHz, N_F 12.8, KV chosen for Delta 40 (trim 3): ldo_en rises at the
 //      release; the LDO's 1250 cycles with vc_hold high, div_rstb and pfd_rstb low; the search
 //      (four trials, 580 cycles) ends on c = 9 (3.289 GHz, the largest code faster than 3.2)
 //      and takes band 10 (c + 1: 3.125 GHz, slow at VH); N0 (528 cycles) at band 10 with vctrl
 //      held and the PFD in reset; the forced step (1250 cycles): div_rstb low, pfd_rstb high,
-//      vc_hold high, trim 15; N1 (528): pfd_rstb and vc_hold low on one edge, div_rstb high;
+//      vc_hold high, trim GAIN_TRIM = 6; N1 (528): pfd_rstb and vc_hold low on one edge, div_rstb high;
 //      N0, N1 within 1 of the fake's, Delta = N1 - N0 on delta_o; the trim from the rule; TRIM,
 //      then CLOSE_RST's 8 cycles with both resets low, then div_rstb and pfd_rstb high on one
 //      edge: closed 4146 cycles after the release. Every cycle's levels are checked against the
 //      phase it is in. With lock given, running rises.
-//  Q2. More Deltas (trims 15, 6, 1, 0) and a band search on another ring: band, N0, N1 and trim.
+//  Q2. More Deltas (11, 46, 56, 80: trims 15, 2, 1, 0) and a band search on another ring (Delta
+//      40, trim 3): band, N0, N1 and trim.
 //  Q3. A search that cannot succeed, too fast (F0 = 50 GHz): FAIL after 1831 cycles (the fourth
 //      trial's end: code 15 beyond the reach) with band 15, cal_fail, ldo_en and vc_hold high,
 //      div_rstb and pfd_rstb low, held for 20000 cycles; a restart clears cal_fail and searches
@@ -35,7 +42,7 @@
 //  Q4. The gain's failures: a pump that pushes too little (Delta about 4), none (a dead pump,
 //      Delta 0) and a ring whose frequency falls with vctrl (Delta negative: N0 and N1 in the
 //      other order) each end in FAIL at the TRIM state (4138 cycles), band kept, vc_hold high,
-//      both resets low; the one with Delta 20 just above the bound closes (trim 15).
+//      both resets low; the one with Delta 11 just above the bound closes (trim 15).
 //  Q5. The preset pin: band from OVR (11), the loop closed 11 cycles after the release (IDLE,
 //      PRESET, TRIM, CLOSE's 8), no search and no gain; trim TRIM_RESET = 9 (no measurement
 //      yet) or, with trim override, OVR's (13); div_rstb and pfd_rstb rise on one edge.
@@ -83,11 +90,13 @@ enum { S_IDLE = 0, S_LDO, S_SET, S_SETTLE, S_COUNT, S_TRIM, S_CLOSE, S_LOCKWAIT,
 
 constexpr double kVh = 0.335, kRh = 13.8e3, kIu = 0.41e-6, kA = 4.19, kTau = 250.0, kFref = 250e6;
 constexpr int kWin = 128, kGainWin = 512, kGainSettle = 1250;
+constexpr int kT0 = 6;  // the forced trim of the gain measurement (GAIN_TRIM)
+constexpr double kDeltaQ1 = 40;  // Q1's Delta: trim 3 (38..42 all give 3)
 constexpr long kClose = 1 + 1250 + 4 * (1 + 16 + 128) + 2 * (16 + 512) + 1250 + 1 + 8;  // 4146
 
 int rule(double delta) {
     if (delta <= 0) return 15;
-    const double t = std::floor((kA + 15) * 28.4 / delta - kA + 0.5);
+    const double t = std::floor((kA + kT0) * 28.4 / delta - kA + 0.5);
     return t < 0 ? 0 : t > 15 ? 15 : int(t);
 }
 
@@ -98,7 +107,7 @@ struct Plant {
     double acc = 0;    // fb edges, fractional
     bool pfd_prev = false;
     double f(int b, double vv) const { return f0 / (1 + 0.06 * b) * (1 + kv * (vv - kVh)); }
-    double dv1() const { return iu * (kA + 15) * kRh; }
+    double dv1() const { return iu * (kA + kT0) * kRh; }
 };
 
 struct Dut {
@@ -202,7 +211,7 @@ struct Levels {
             case S_SETTLE: case S_COUNT:
                 // the search and N0: held, the divider running, the PFD in reset; N1: floating
                 ok = r && !f; break;
-            case S_FORCE: ok = h && !r && f && d.top->trim_o == 15; break;
+            case S_FORCE: ok = h && !r && f && d.top->trim_o == kT0; break;
             case S_TRIM: ok = !f; break;       // the divider's reset falls at its end
             case S_CLOSE: ok = !r && !f; break;
             case S_LOCKWAIT: case S_RUN: case S_RELOCK: ok = r && f && !h; break;
@@ -222,7 +231,7 @@ int main(int argc, char** argv) {
     // ---- Q1 ---------------------------------------------------------------------------------
     {
         d.reset();
-        d.p.kv = kv_for(d.p, 10, 76);
+        d.p.kv = kv_for(d.p, 10, kDeltaQ1);
         const Want w = want(d.p, 10);
         Levels lv;
         d.cycle();  // IDLE -> LDO
@@ -276,8 +285,8 @@ int main(int argc, char** argv) {
     // ---- Q2 ---------------------------------------------------------------------------------
     {
         struct G { double f0, nf, delta; int band, trim; };
-        const G gs[] = {{5e9, 12.8, 20, 10, 15}, {5e9, 12.8, 53.5, 10, 6}, {5e9, 12.8, 106, 10, 1},
-                        {5e9, 12.8, 150, 10, 0}, {4.2e9, 10.3, 60, 11, 5}};
+        const G gs[] = {{5e9, 12.8, 11, 10, 15}, {5e9, 12.8, 46, 10, 2}, {5e9, 12.8, 56, 10, 1},
+                        {5e9, 12.8, 80, 10, 0}, {4.2e9, 10.3, 40, 11, 3}};
         for (const G& g : gs) {
             d.reset();
             d.p.f0 = g.f0;
@@ -288,7 +297,7 @@ int main(int argc, char** argv) {
             const int n0 = d.n0(), dl = d.delta();
             const bool ok = t == kClose && d.top->band_o == g.band && std::fabs(n0 - w.n0) <= 1 &&
                             std::fabs(n0 + dl - w.n1) <= 1 && d.top->trim_o == rule(dl) && d.top->trim_o == g.trim &&
-                            (g.delta > 117 || placed(w.delta));
+                            placed(w.delta);
             check(ok, "Q2: F0 %.2g N_F %.2f Delta %.1f: closed %ld, band %d (%d), N0 %d (%.2f), N1 %d (%.2f), trim %d (%d)",
                   g.f0, g.nf, g.delta, t, d.top->band_o, g.band, n0, w.n0, n0 + dl, w.n1, d.top->trim_o, g.trim);
             std::printf("Q2: F0 %.1f GHz, N_F %.2f: band %d, N0 %d, N1 %d, Delta %d -> trim %d (%d) [%s]\n", g.f0 * 1e-9,
@@ -301,7 +310,7 @@ int main(int argc, char** argv) {
         d.reset();
         d.p.f0 = q == 0 ? 50e9 : 5e9;
         d.p.dead = q == 1;
-        d.p.kv = kv_for(d.p, 10, 76);
+        d.p.kv = kv_for(d.p, 10, kDeltaQ1);
         Levels lv;
         long t = 0;
         while (d.st() != S_FAIL && t < 20000) { lv.at(d); d.cycle(); ++t; }
@@ -332,8 +341,8 @@ int main(int argc, char** argv) {
     // ---- Q4 ---------------------------------------------------------------------------------
     {
         struct F { const char* what; double kv_delta; double iu; bool fail; };
-        const F fs[] = {{"Delta about 4", 4, kIu, true}, {"a dead pump", 76, 0.0, true},
-                        {"vctrl slowing the ring (Delta -40)", -40, kIu, true}, {"Delta 20", 20, kIu, false}};
+        const F fs[] = {{"Delta about 4", 4, kIu, true}, {"a dead pump", kDeltaQ1, 0.0, true},
+                        {"vctrl slowing the ring (Delta -40)", -40, kIu, true}, {"Delta 11", 11, kIu, false}};
         for (const F& f : fs) {
             d.reset();
             d.p.iu = kIu;
@@ -371,7 +380,7 @@ int main(int argc, char** argv) {
         const O os[] = {{1, 0, 1 + 1250 + 2 * 528 + 1250 + 1 + 8}, {0, 1, 1 + 1250 + 580 + 1 + 8}, {1, 1, 1260}};
         for (const O& o : os) {
             d.reset();
-            d.p.kv = kv_for(d.p, 11, 76);
+            d.p.kv = kv_for(d.p, 11, kDeltaQ1);
             d.top->band_ovr = o.band_ovr;
             d.top->trim_ovr = o.trim_ovr;
             int off = 0;
@@ -398,7 +407,7 @@ int main(int argc, char** argv) {
     // ---- Q7 ---------------------------------------------------------------------------------
     {
         d.reset();
-        d.p.kv = kv_for(d.p, 10, 76);
+        d.p.kv = kv_for(d.p, 10, kDeltaQ1);
         d.until(S_LOCKWAIT, 6000);
         const long t = d.until(S_FAIL, 5000);
         const bool ok = t == 2500 && d.top->cal_fail && !d.top->div_rstb && !d.top->pfd_rstb && d.top->vc_hold;
@@ -408,7 +417,7 @@ int main(int argc, char** argv) {
     // ---- Q8 ---------------------------------------------------------------------------------
     {
         d.reset();
-        d.p.kv = kv_for(d.p, 10, 76);
+        d.p.kv = kv_for(d.p, 10, kDeltaQ1);
         d.until(S_LOCKWAIT, 6000);
         d.lock_in = true;
         d.until(S_RUN, 10);
@@ -438,7 +447,7 @@ int main(int argc, char** argv) {
     // ---- Q9 ---------------------------------------------------------------------------------
     {
         d.reset();
-        d.p.kv = kv_for(d.p, 10, 76);
+        d.p.kv = kv_for(d.p, 10, kDeltaQ1);
         d.until(S_LOCKWAIT, 6000);
         const int measured = d.top->trim_o;
         d.top->preset_reg = 1;
@@ -483,7 +492,7 @@ int main(int argc, char** argv) {
         for (const R& q : rs) {
             d.reset();
             d.p.f0 = q.f0;
-            d.p.kv = kv_for(d.p, q.band, 76);
+            d.p.kv = kv_for(d.p, q.band, kDeltaQ1);
             const long t = d.until(q.fail ? S_FAIL : S_LOCKWAIT, 8000);
             const bool ok = t == q.t && d.top->band_o == q.band && d.top->cal_fail == q.fail &&
                             (q.fail ? (!d.top->div_rstb && !d.top->pfd_rstb) : (d.top->div_rstb && d.top->pfd_rstb));

@@ -32,19 +32,22 @@
 //                   count's resolution; 15 or 0 at the ends) and whose span over the pump's window holds the target; every
 //                   division K within 8M + F[18:16] - 3 .. + 4 and their mean within 0.01 of
 //                   8 N_F after lock; the ring's mean frequency over the last 2000 cycles within
-//                   10 ppm of N_F f_ref; lock held, no lol, no cal_fail, no divider timing
+//                   10 ppm of N_F f_ref (the run ends 15.5 us after a cold start's latest close,
+//                   COLD_CLOSE_MAX cycles: the window starts 7.5 us after it); lock held, no lol, no cal_fail, no divider timing
 //                   violation, vctrl inside the pump's window.
 //                   The start's sequence: ldo_en from the ref domain's release (within four
 //                   edges), vc_hold high and lock low until the loop's closing, div_rstb low
 //                   through the LDO's 1250 cycles, vc_hold high to the gain measurement's N1, then low,
-//                   and div_rstb high from the close. (The trim is not checked against the table
+//                   and div_rstb high from the close; pfd_rstb low before the close but for the
+//                   forced-up step (GAIN_SETTLE cycles high, div_rstb low), high from the close. (The trim is not checked against the table
 //                   here: tests/logic/test_trim_table.cpp holds the table.)
 //   preset_tt       the preset start through the registers (OVR band and trim 5, CTRL preset and
 //                   trim override, CMD restart, in the LDO's wait): closed 1252 to 1262 cycles
 //                   after the restart's write,
 //                   no search, OVR's band and trim, lock, 10 ppm.
 //   integer_C       integer mode, M = 11, F = 3*2^16 + 12345: the fine part dropped, every K after
-//                   lock 91 exactly, the frequency within 1 ppm of 11.375 f_ref.
+//                   lock 91 exactly, the frequency within 1 ppm of 11.375 f_ref over the last
+//                   2000 cycles of a run as long as a cold start's.
 //   spread_C_nfX    spread mode at N_F = 10.0 and 14.0, depth register 327: the triangle on the
 //                   frequency (100-cycle means after lock): period 8000 reference cycles within
 //                   0.5 %, depth within 0.45 .. 0.55 % and within 2 % of 327/2^16, mean within
@@ -53,10 +56,12 @@
 //                   lock dropped within 8 cycles, lol set, lock back within RELOCK_WAIT (2048
 //                   cycles) without a new search (vc_hold stays low, the band kept), lol sticky
 //                   until CMD's clear, the frequency within 10 ppm at the end.
-//   research_C      a ratio step once locked, 12.8 to 10.0, outside the band's reach: lock lost,
-//                   lol set, a new search (vc_hold high again) after RELOCK_WAIT, the band the
-//                   search's rule gives for 10.0, lock again within 25 us of the step, 10 ppm.
-//   badwrite_tt_frac  once locked at 12.8: WORD_HI with M = 8 and M = 15 (err_m, and err_nf:
+//   research_C      a ratio step once locked, 14 to 10.0, outside the band's reach down to 0 V (the
+//                   premise, checked): lock lost, lol set, a new search (vc_hold high again) after
+//                   RELOCK_WAIT, the band the search's rule gives for 10.0, lock again within
+//                   28.2 us of the step (the search's and the gain's cycles and the cold-start
+//                   row's allowance after a close: case_research), 10 ppm.
+//   badwrite_tt_frac  once locked at 12.8 (5.5 us after a cold start's latest close): WORD_HI with M = 8 and M = 15 (err_m, and err_nf:
 //                   N_F is then outside 9.95 .. 14 too), N_F 9.9 and 14.01 (err_nf), DEPTH 328
 //                   and 511 (err_depth), CTRL mode 3 (err_mode): each refused with its flags
 //                   and no other, the word reading back as before, every K
@@ -248,6 +253,18 @@ constexpr int kReach = static_cast<int>(Vc::REACH);                  // edges of
 constexpr int kWindow = static_cast<int>(Vc::WINDOW);                // the search's window
 constexpr int kLdoWait = static_cast<int>(Vc::LDO_WAIT);
 constexpr int kRelockWait = static_cast<int>(Vc::RELOCK_WAIT);
+constexpr int kHoldSettle = static_cast<int>(Vc::HOLD_SETTLE);
+constexpr int kColdCloseMax = static_cast<int>(Vc::COLD_CLOSE_MAX);  // a cold start's latest close
+// Times after a cold start's latest close. Before the gain measurement the sequencer closed the
+// loop 2625 cycles (10.5 us) after the release, and the cases were timed from it: a cold start's
+// run ended at 26 us (its 2000-cycle window starting 7.5 us after the close), and the writes of
+// badwrite_tt_frac came at 16 us, 5.5 us after it. The gain measurement (N0, the forced-up step,
+// N1) closes the loop 1521 cycles later (4146, or 4291 when the SAR ends on code 0), and the loop
+// then pulls in from V1 rather than from Vh; so those times are kept from the close: the same
+// settle, not a shorter one. A figure measured before the close would test the start's tail.
+constexpr double kColdCloseUs = kColdCloseMax * kTref * 1e6;   // 17.164 us
+constexpr double kColdEndUs = kColdCloseUs + 15.5;             // 32.664 us: the window from 7.5 us after it
+constexpr double kLockedUs = kColdCloseUs + 5.5;               // 22.664 us: locked, settled
 
 enum SeqState { S_IDLE = 0, S_LDO, S_SET, S_SETTLE, S_COUNT, S_TRIM, S_CLOSE, S_LOCKWAIT, S_RUN, S_RELOCK, S_FAIL, S_PRESET,
                 S_FORCE };
@@ -407,8 +424,9 @@ void check_fst(const Sim& sim, int min_cycles, Result& r) {
 // the start's sequence: ldo_en high from the ref domain's release (within the first four
 // edges) on; div_rstb low through the LDO's wait (LDO_WAIT cycles); vc_hold high and lock low
 // until the gain measurement's N1 (the first sample after the forced-up step), then vc_hold low
-// to the end; pfd_rstb (where the model carries it: CoreOutputs) is not checked here; vc_hold
-// low and div_rstb high from the closing (the first sample in LOCKWAIT) on
+// to the end; pfd_rstb (the PFD's own reset) low before the close but in the forced-up step
+// (FORCE), where it is high with div_rstb low; vc_hold low and div_rstb and pfd_rstb high from
+// the closing (the first sample in LOCKWAIT) on, both low in the sample before it (CLOSE)
 void check_start(const Sim& sim, Result& r) {
     size_t i_close = 0, i_ldo = sim.s.size(), i_n1 = 0;
     for (size_t i = 0; i < sim.s.size(); ++i)
@@ -422,9 +440,20 @@ void check_start(const Sim& sim, Result& r) {
     for (size_t i = i_n1; ok && i < i_close; ++i) ok = !sim.s[i].o.vc_hold && !sim.s[i].o.lock;
     for (size_t i = 0; ok && i < i_ldo + static_cast<size_t>(kLdoWait); ++i) ok = !sim.s[i].o.div_rstb;
     for (size_t i = i_close; ok && i < sim.s.size(); ++i) ok = sim.s[i].o.ldo_en && !sim.s[i].o.vc_hold && sim.s[i].o.div_rstb;
-    r.note(fmt("ldo_en at edge %ld, N1 from edge %ld, loop closed at edge %ld", static_cast<long>(i_ldo),
-               static_cast<long>(i_n1), static_cast<long>(i_close)));
     r.need(ok, "the start's sequence (ldo_en, vc_hold, div_rstb, lock before the closing)");
+    long force = 0, pfd_off = 0;
+    for (size_t i = 0; i < i_close; ++i) {
+        const bool in_force = sim.s[i].seq == S_FORCE;
+        force += in_force;
+        pfd_off += in_force ? !(sim.s[i].o.pfd_rstb && !sim.s[i].o.div_rstb) : sim.s[i].o.pfd_rstb;
+    }
+    bool pfd_ok = i_close > 0 && pfd_off == 0 && force == static_cast<long>(Vc::GAIN_SETTLE) && !sim.s[i_close - 1].o.pfd_rstb &&
+                  !sim.s[i_close - 1].o.div_rstb;
+    for (size_t i = i_close; pfd_ok && i < sim.s.size(); ++i) pfd_ok = sim.s[i].o.pfd_rstb;
+    r.note(fmt("ldo_en at edge %ld, N1 from edge %ld, loop closed at edge %ld, pfd_rstb high with div_rstb low %ld cycles "
+               "(forced up), %ld samples off", static_cast<long>(i_ldo), static_cast<long>(i_n1), static_cast<long>(i_close),
+               force, pfd_off));
+    r.need(pfd_ok, "pfd_rstb: low before the close but in the forced-up step, rising with div_rstb at the close");
 }
 
 double nf_of(int m, uint32_t f) { return (static_cast<double>(m) * 524288.0 + f) / 524288.0; }
@@ -440,7 +469,7 @@ Result case_cold(const Ctx& c, const std::string& corner, int m, uint32_t f) {
     const ParamFile& p = c.corner.at(corner);
     const double nf = nf_of(m, f);
     Sim sim(p, Mode::Fractional, m, f, 327);
-    sim.run_until_us(26.0);
+    sim.run_until_us(kColdEndUs);
     const double tl = sim.lock_time_us(0, sim.s.size());
     const CoreOutputs& o = sim.s.back().o;
     const BandCheck bc = expected_band(p, nf);
@@ -519,7 +548,7 @@ Result case_integer(const Ctx& c, const std::string& corner) {
     const uint32_t f = 3u * 65536u + 12345u;
     const double nf = 11.375;
     Sim sim(p, Mode::Integer, m, f, 327);
-    sim.run_until_us(26.0);
+    sim.run_until_us(kColdEndUs);
     const double tl = sim.lock_time_us(0, sim.s.size());
     const double err = sim.err_ppm(nf, 2000);
     long n = 0, off = 0;
@@ -610,17 +639,41 @@ Result case_relock(const Ctx& c, const std::string& corner, double jump_ns) {
     return r;
 }
 
+// The step is from 14 to 10.0: the band that the search takes for 14 cannot come down to 10.0's
+// frequency at any vctrl down to 0 V (checked: the case's premise). From 12.8, as this case was
+// before, the band is now c + 1, one code slower than the search's c (slow at the hold level,
+// so that the loop locks above it, in the gain measurement's chord): at tt band 7, which the
+// model's ring table, extrapolated below 0.15 V, takes down to 10.0's 2.5 GHz between 0 V and the
+// pump's window (0.101 V), where the model's pump keeps part of its down current (it falls to 0
+// at 0 V): the loop relocked there without a search.
+// The new search's time: RELOCK_WAIT, then the first count HOLD_SETTLE cycles after vc_hold
+// rose and the rest as in a cold start after its LDO wait, then the pull-in and the lock flag,
+// allowed what the cold-start row allows a cold start after its latest close:
+//     bound = (RELOCK_WAIT + 8 + HOLD_SETTLE + COLD_CLOSE_MAX - 1 - LDO_WAIT) cycles
+//             + (20 us - COLD_CLOSE_MAX cycles) = 28.2 us from the step
+// (it was 25 us, before the hold's settle and the gain measurement made the search 2771 cycles,
+// 11.1 us, longer). The run goes on 15.5 us after the new search's latest close, as a cold
+// start's does.
 Result case_research(const Ctx& c, const std::string& corner) {
     Result r;
     const ParamFile& p = c.corner.at(corner);
-    Sim sim(p, Mode::Fractional, 12, 419430, 327);
-    sim.run_until_us(20.0);
+    Sim sim(p, Mode::Fractional, 14, 0, 327);
+    sim.run_until_us(kLockedUs);
+    const double t_step = kLockedUs;
     const size_t i0 = sim.s.size();
     const bool locked = sim.s.back().o.lock;
     const int band0 = sim.s.back().o.band;
     const double nf = 10.0;
+    {
+        RingVco vco(p, 0, false);
+        Ldo ldo(p);
+        const double f0v = vco.freq(band0, 0.0, ldo.nominal());
+        r.need(f0v > nf * 250e6, fmt("band %d at 0 V (%.4f GHz) above 10.0's 2.5 GHz (the case's premise)", band0, f0v * 1e-9));
+    }
+    const double research_us = (kRelockWait + 8 + kHoldSettle + kColdCloseMax - 1 - kLdoWait) * kTref * 1e6;
+    const double bound_us = research_us + (20.0 - kColdCloseUs);
     sim.core.set_word(10, 0);
-    sim.run_until_us(52.0);
+    sim.run_until_us(t_step + research_us + 15.5);
     size_t i_drop = 0, i_hold = 0;
     for (size_t i = i0; i < sim.s.size(); ++i) {
         if (!i_drop && !sim.s[i].o.lock) i_drop = i;
@@ -633,13 +686,13 @@ Result case_research(const Ctx& c, const std::string& corner) {
     const double err = sim.err_ppm(nf, 2000);
     const long wait = i_hold && i_drop ? static_cast<long>(i_hold - i_drop) : -1;
     r.note(fmt("step to 10.0 from band %d: lock dropped after %ld cycles, search %ld cycles after that, band %d (rule %d..%d), "
-               "lock %.3f us after the step, error %.3f ppm", band0, i_drop ? static_cast<long>(i_drop - i0) : -1L, wait, band,
-               bc.lo + c.e.band_offset, bc.hi + c.e.band_offset, tl - 20.0, err));
+               "lock %.3f us after the step (bound %.3f), error %.3f ppm", band0, i_drop ? static_cast<long>(i_drop - i0) : -1L,
+               wait, band, bc.lo + c.e.band_offset, bc.hi + c.e.band_offset, tl - t_step, bound_us, err));
     r.need(locked, "locked before the step");
     r.need(i_drop > 0 && sim.s.back().o.lol, "lock lost, lol set");
     r.need(wait >= kRelockWait && wait <= kRelockWait + 16, "a new search after RELOCK_WAIT");
     r.need(band >= bc.lo + c.e.band_offset && band <= bc.hi + c.e.band_offset, "the searched band for 10.0");
-    r.need(std::isfinite(tl) && tl - 20.0 <= 25.0 && sim.s[i_back].o.lock, "lock again within 25 us");
+    r.need(std::isfinite(tl) && tl - t_step <= bound_us && sim.s[i_back].o.lock, fmt("lock again within %.3g us", bound_us));
     r.need(std::fabs(err) <= c.e.freq_tol_ppm, "frequency at the end");
     return r;
 }
@@ -655,7 +708,7 @@ Result case_badwrite_frac(const Ctx& c) {
     Result r;
     const ParamFile& p = c.corner.at("tt");
     Sim sim(p, Mode::Fractional, 12, 419430, 327);
-    sim.run_until_us(16.0);
+    sim.run_until_us(kLockedUs);
     const double nf = nf_of(12, 419430);
     const bool locked = sim.s.back().o.lock;
     const uint16_t hi0 = sim.core.read(reg::kWordHi), lo0 = sim.core.read(reg::kFLo);
@@ -669,7 +722,7 @@ Result case_badwrite_frac(const Ctx& c) {
         {"DEPTH 511", {{reg::kDepth, 511}}, reg::kErrDepth},
         {"mode 3", {{reg::kCtrl, 3}}, reg::kErrMode},
     };
-    double t = 16.0;
+    double t = kLockedUs;
     int bad = 0;
     std::string seen;
     for (const BadWrite& b : bw) {
@@ -690,9 +743,9 @@ Result case_badwrite_frac(const Ctx& c) {
     sim.run_until_us(t + 10.0);
     long n = 0, off = 0;
     for (size_t i = 0; i < sim.k.size(); ++i)
-        if (sim.tk[i] * 1e6 >= 16.0) { ++n; off += sim.k[i] < 99 || sim.k[i] > 106; }
+        if (sim.tk[i] * 1e6 >= kLockedUs) { ++n; off += sim.k[i] < 99 || sim.k[i] > 106; }
     bool lock_held = true;
-    for (size_t i = sim.at(16.0); i < sim.s.size(); ++i) lock_held &= sim.s[i].o.lock && !sim.s[i].o.lol;
+    for (size_t i = sim.at(kLockedUs); i < sim.s.size(); ++i) lock_held &= sim.s[i].o.lock && !sim.s[i].o.lol;
     const double err = sim.err_ppm(nf, 2000);
     r.note(fmt("flags (err_mode..err_m) %s; %ld divisions after the writes, %ld outside 99..106; error %.3f ppm", seen.c_str(), n,
                off, err));

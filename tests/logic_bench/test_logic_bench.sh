@@ -4,7 +4,8 @@
 #  B1. Unplanted, a few cases at tt (a cold start, spread, a relock, a band search that cannot
 #      succeed): each passes, failures = 0, exit 0.
 #  B2. Each planted wrong expectation makes its case fail and is counted (failures = 1, the
-#      case listed as fail, exit 0): the lock bound 20 -> 5 us, the band one code off, fst's
+#      case listed as fail, exit 0): the lock bound 20 -> 5 us, the band one code off (at N_F 14,
+#      where the rule allows one band), fst's
 #      least length 32 -> 40 cycles (it is 36), the triangle's period 8000 -> 4000 cycles and
 #      its depth twice the register's, cal_fail's band 0 and 15 swapped, relock within 0.1 us,
 #      a frequency tolerance of 0.001 ppm.
@@ -32,7 +33,10 @@ else
 fi
 
 # B2: plant, case
-plants=("lock_max_us=5 cold_tt_nf12.8" "band_offset=1 cold_tt_nf12.8" "fst_min_cycles=40 cold_tt_nf12.8"
+# band_offset on cold_tt_nf14, whose search's rule allows one band (5): at 12.8 the rule allows
+# bands 6 and 7 (band 6 runs within the count's resolution of 3.2 GHz at the hold level, so c is
+# 5 or 6 and the band c + 1 is 6 or 7), and the band taken, 7, is inside the planted 7..8 too
+plants=("lock_max_us=5 cold_tt_nf12.8" "band_offset=1 cold_tt_nf14" "fst_min_cycles=40 cold_tt_nf12.8"
         "period_cycles=4000 spread_tt_nf14" "depth_scale=2 spread_tt_nf14" "calfail_band_swap=1 calfail_tt_slow"
         "relock_max_us=0.1 relock_tt_p3" "freq_tol_ppm=0.001 badwrite_tt_frac")
 for pc in "${plants[@]}"; do

@@ -53,8 +53,17 @@ VerilatedCore::VerilatedCore() : ctx_(std::make_unique<VerilatedContext>()) {
     top_->eval();
 }
 
+// The model's scopes unregister themselves from the thread's current context
+// (Verilated::threadContextp(), VerilatedScope's destructor), which is the context constructed
+// last, not necessarily this core's: with two cores alive at once and the later destroyed first,
+// the earlier one's model then erased its scopes from a freed context and its mutex, and the
+// thread waited on it for ever (test_model_core hung at its first block's end). So the thread's
+// context is set to this core's own before its model is finished and destroyed.
 VerilatedCore::~VerilatedCore() {
-    if (top_) top_->final();
+    if (!top_) return;
+    Verilated::threadContextp(ctx_.get());
+    top_->final();
+    top_.reset();
 }
 
 void VerilatedCore::set_rst_n(bool rst_n) {

@@ -143,7 +143,13 @@ public:
         top_->preset_w_i = 0;
         top_->eval();
     }
-    ~BenchCore() override { top_->final(); }
+    // the thread's context set to this core's own before its model goes (as VerilatedCore does:
+    // the model's scopes unregister from the thread's current context)
+    ~BenchCore() override {
+        Verilated::threadContextp(ctx_.get());
+        top_->final();
+        top_.reset();
+    }
     std::string name() const override { return "pasco_core (logic bench)"; }
     void set_rst_n(bool rst_n) override {
         if (!rst_n) edges_ = 0;

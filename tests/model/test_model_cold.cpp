@@ -1,24 +1,38 @@
-// A cold start through the logic's sequencer (pasco_core Verilated), the development
-// parameters, fractional N_F = 12.79999924:
+// A cold start through the logic's sequencer (pasco_core Verilated), fractional
+// N_F = 12.79999924, on tt's corner file (tests/cases/model/corner_tt.txt):
 //   the loop locks (the logic's lock) within the specification's 20 us, with cal_fail low;
 //   the band chosen holds N_F x 250 MHz inside its span over the control window at 0.15 to
 //   0.50 V; the mean frequency over the last 2000 reference cycles of 30 us is within 10 ppm;
 //   a ring 40 % slow in every band (no band reaches 3.2 GHz): band 0 at the hold voltage
-//   counts within the search's reach (pasco_seq's REACH, 48 edges of 256), so the loop is
-//   closed on it and the lock wait's timeout ends in FAIL (about 20.5 us after the release):
-//   over 25 us cal_fail is high, the logic never locks and the program exits with status 1;
-//   spread mode (0.5 % asked, 327 / 2^16 = 0.49896 % programmed) over 80 us: the mean over the
-//   last triangle within 1.5 ppm of N_F (1 - 0.49896 % / 2) (against 0.5 % the figure would be
-//   5.2 ppm off), and settle_time_us printed beside lock_time_us.
+//   counts within the search's reach (pasco_seq's REACH, 24 edges of 128), so the loop is
+//   closed on it (4291 cycles, 17.16 us, after the release: the SAR ends on code 0) and the
+//   lock wait's timeout (2500 cycles) ends in FAIL about 27.2 us after the release: over 32 us
+//   cal_fail is high, the logic never locks and the program exits with status 1;
+//   spread mode (0.5 % asked, 327 / 2^16 = 0.49896 % programmed) over 80 us, on the development
+//   parameters: the mean over the last triangle within 1.5 ppm of N_F (1 - 0.49896 % / 2)
+//   (against 0.5 % the figure would be 5.2 ppm off), and settle_time_us printed beside
+//   lock_time_us.
+// Why the cold start runs on tt's corner file and not on the development file
+// (dev_params.txt): the sequencer's waits are sized for the present loop filter, R1 20 kohm,
+// C1 30 pF (spice/pasco_lpf.sp), whose hold time constant (Rh + R1) C1 is 1.0 us at tt: the
+// hold's settle and the forced-up step are 1250 cycles (5 us) each. The development file holds
+// the previous filter (R1 10 kohm, C1 100 pF: 2.4 us) and a pump three times the present one
+// (12.5 uA at trim 6 against 4.17), so the hold had not settled when the search counted (vctrl
+// 20 mV under the hold level at its start), the forced-up step pushed vctrl 160 mV up, and the
+// loop, closed from there on a C1 of 100 pF, locked at 20.1 us and was 18 ppm off at 30 us. The
+// corner file carries the present blocks' figures (tests/cases/model/corner_params.py). The
+// slow case's run went from 25 to 32 us because the close moved from 11.1 to 17.2 us with the
+// gain measurement (N0, the forced-up step, N1), and its timeout with it.
 #include "model_test.h"
 #include "ring_vco.h"
 
 int main(int argc, char** argv) {
     return mt::run_test("test_model_cold", argc, argv, [](const mt::Args& a) {
         const std::string dev = a.cases + "/dev_params.txt";
+        const std::string tt = a.cases + "/corner_tt.txt";
         mt::write_text(a.scratch + "/cold.scn", "core = verilated\nstart = cold\nmode = fractional\nm = 12\nf = 419430\n"
                                                 "t_end_us = 30\nwindow_cycles = 2000\nsettle_tol_ppm = 200\n");
-        mt::Result r = mt::run(a, "'" + dev + "' '" + a.scratch + "/cold.scn'", "cold");
+        mt::Result r = mt::run(a, "'" + tt + "' '" + a.scratch + "/cold.scn'", "cold");
         CHECK(r.status == 0);
         const double t_lock = r.fig("lock_time_us");
         CHECK(t_lock > 5 && t_lock < 20);  // after the LDO's wait (5 us), within 20 us
@@ -33,12 +47,12 @@ int main(int argc, char** argv) {
             CHECK_NEAR(sp.fig("spread_mean_error_ppm"), 0.0, 1.5);
         }
         const int band = static_cast<int>(r.fig("final_band"));
-        pasco::RingVco vco(pasco::ParamFile::load(dev), 1, false);
+        pasco::RingVco vco(pasco::ParamFile::load(tt), 1, false);
         const double target = (12 + 419430 / 524288.0) * 250e6;
         CHECK(vco.freq(band, 0.15, 0.5509) < target && vco.freq(band, 0.50, 0.5509) > target);
 
         // Every band 40 % slow.
-        std::istringstream in(mt::read_text(dev));
+        std::istringstream in(mt::read_text(tt));
         std::string line, slow;
         while (std::getline(in, line)) {
             if (line.rfind("vco_f_b", 0) == 0) {
@@ -48,7 +62,7 @@ int main(int argc, char** argv) {
             slow += line + "\n";
         }
         mt::write_text(a.scratch + "/slow.txt", slow);
-        mt::Result f = mt::run(a, "'" + a.scratch + "/slow.txt' '" + a.scratch + "/cold.scn' t_end_us=25 window_cycles=100", "slow");
+        mt::Result f = mt::run(a, "'" + a.scratch + "/slow.txt' '" + a.scratch + "/cold.scn' t_end_us=32 window_cycles=100", "slow");
         CHECK(f.status == 1);
         CHECK(f.fig("cal_fail") == 1);
         CHECK(f.fig("lock") == 0);

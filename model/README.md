@@ -204,4 +204,4 @@ within a run; the PFD's and pump's edges (currents switch at once).
 | `test_model_preset` | the preset start from benches/loop_presets.txt at each corner (band, trim, vctrl), a file of its own; no corner, a missing corner, a garbled or doubled line, a missing file: status 2 |
 | `test_model_sequence` | a scripted start: the ring still before ldo_en, vreg's start, the held vctrl against Runge-Kutta with the PFD in reset, fb's period while held, the forced-up step's settled level (pfd_rstb high, div_rstb low), hold_up_level, lock after the release, fb stopped by div_rstb |
 | `test_model_core` | the Verilated pasco_core in the loop: fb periods for integer and fractional ratios, the seeded MASH's dither and total, a step on the preset pins |
-| `test_model_cold` | a cold start through the sequencer: lock within 20 us, the band's span holds the target, 10 ppm over 2000 cycles, the settling time beside the lock time; spread mode's mean within 1.5 ppm against the programmed depth; a ring 40 % slow: cal_fail, no lock, status 1 |
+| `test_model_cold` | a cold start through the sequencer on tt's corner file (the development file holds the previous loop filter, for which the sequencer's waits are too short): lock within 20 us, the band's span holds the target, 10 ppm over 2000 cycles, the settling time beside the lock time; spread mode's mean within 1.5 ppm against the programmed depth; a ring 40 % slow: cal_fail, no lock, status 1 |

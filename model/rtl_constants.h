@@ -19,6 +19,9 @@ constexpr int kDepthMax = static_cast<int>(Core::DEPTH_MAX);
 // The spread triangle's period in reference cycles (pasco_core's TRI_PERIOD = 2 TRI_STEPS
 // TRI_TICK: 500 steps a half period, a step every 8 reference cycles).
 constexpr long kTriangleCycles = static_cast<long>(Core::TRI_PERIOD);
+// The gain measurement's forced trim (pasco_core's GAIN_TRIM, pasco_seq: the pump's up on at
+// this trim pushes the held vctrl from Vh to V1, the chord over which the ring's gain is counted).
+constexpr int kGainTrim = static_cast<int>(Core::GAIN_TRIM);
 
 // The depth code that a depth (a fraction of N_F) programmes: floor(d 2^16), at most kDepthMax.
 inline int depth_code(double depth) {

@@ -75,14 +75,14 @@ static double ratio(Mode mode, int m, long f) {
     return mode == Mode::Integer ? static_cast<double>(w >> 16) / 8.0 : static_cast<double>(w) / 524288.0;
 }
 
-double hold_up_level(const ParamFile& p) {
-    // The filter held (Vh behind Rh) with the pump's up on at trim 15, from Vh on both
+double hold_up_level(const ParamFile& p, int trim) {
+    // The filter held (Vh behind Rh) with the pump's up on at the trim, from Vh on both
     // capacitors, in steps of 10 ns (the current taken at each step's start) for 40 us, 40
     // of the hold's slow time constants at tt.
     LoopFilter f(p);
     Pfd pfd(p);
     ChargePump cp(p, pfd.d_up(), pfd.d_dn());
-    cp.set_trim(15);
+    cp.set_trim(trim);
     const double vh = p.get("cp_vchold_v", 0.0, 2.0), rh = p.get("cp_hold_r_kohm", 1e-3, 1e6) * 1e3;
     f.set(vh, vh);
     f.set_hold(true, vh, rh);
@@ -466,6 +466,21 @@ int run_bandwidth(const ParamFile& p, const Scenario& s, std::ostream& out) {
         out << "bw" << k << "_kpd_ua = " << fmt(kpd * 1e6) << "\n";
         out << "bw" << k << "_static_error_ps = " << fmt(loop.pump().static_error(v, 1.0 / fref) * 1e12, 4) << "\n";
         out << "bw" << k << "_kvco_ghz_per_v = " << fmt(ss.kvco_hz_per_v * 1e-9) << "\n";
+        // The gain measurement's chord at this band: the ring's gain from the hold level Vh to
+        // V1, the held level with the pump's up on at the logic's forced trim (GAIN_TRIM), and
+        // the gain at the lock point over it (1: the chord measures the lock point's gain; above
+        // 1 the chord's gain is lower, and the trim comes out larger); also for trim 15's chord.
+        {
+            const double vh = p.get("cp_vchold_v");
+            auto chord = [&](int t) {
+                const double v1 = hold_up_level(p, t);
+                return (loop.vco().freq(o.band, v1, 1.0) - loop.vco().freq(o.band, vh, 1.0)) / (v1 - vh);
+            };
+            const double c0 = chord(rtl::kGainTrim), c15 = chord(15);
+            out << "bw" << k << "_chord_mv = " << fmt((hold_up_level(p, rtl::kGainTrim) - vh) * 1e3, 4) << "\n";
+            out << "bw" << k << "_chord_gain_ratio = " << fmt(ss.kvco_hz_per_v / c0, 4) << "\n";
+            out << "bw" << k << "_chord15_gain_ratio = " << fmt(ss.kvco_hz_per_v / c15, 4) << "\n";
+        }
         out << "bw" << k << "_eq_mhz = " << fmt(ss.bandwidth() * 1e-6) << "\n";
         out << "peaking" << k << "_eq_db = " << fmt(ss.peaking_db(), 4) << "\n";
         out << "pm" << k << "_eq_deg = " << fmt(ss.phase_margin_deg(), 4) << "\n";

@@ -26,8 +26,9 @@ int run_bandwidth(const ParamFile& p, const Scenario& s, std::ostream& out);
 // gives nf f_ref at the LDO's vreg (bisection on the ring's table).
 void choose_preset(const ParamFile& p, double nf, int& band, double& vctrl);
 
-// The model's held level with the pump's up on at trim 15 (the gain measurement's forced-up
-// step): vctrl settled on the filter held at cp_vchold_v through cp_hold_r_kohm (V).
-double hold_up_level(const ParamFile& p);
+// The model's held level with the pump's up on at a trim (the gain measurement's forced-up
+// step at the logic's GAIN_TRIM; trim 15 for hold_up_level_v, beside the bench's
+// cp_vchold_up_t15_v): vctrl settled on the filter held at cp_vchold_v through cp_hold_r_kohm (V).
+double hold_up_level(const ParamFile& p, int trim = 15);
 
 }  // namespace pasco

@@ -66,11 +66,17 @@
 //            above about 0.4 V), so the gain measured over the chord Vh .. V1 is the gain at the
 //            lock point only if the chord is short and sits where the loop locks. The band taken
 //            is c + 1, which locks just above Vh. Trim 15's chord, Icp(15) * Rh, is about 110 mV
-//            at tt and reaches into the bend: in the model on the corners' parameter files the
-//            chord's gain was 0.94 to 1.48 times below the gain at the lock points, and the
-//            bandwidth came out too low where the ring bends most. Trim 6's chord, about 57 mV
-//            at tt, sits where the loop locks: the ratio is 0.94 to 1.22. The table's K does not
-//            move with GAIN_TRIM (see trim, below).
+//            at tt and reaches into the bend; trim 6's, 57 mV at tt (82 at ss_hot, 47 at
+//            ff_cold), sits where the loop locks. In the model, at the lock points of its
+//            bandwidth runs (build/cmake/model/pasco_model P benches/model_bandwidth.txt, P the
+//            model bench's parameter files at tt, ss_hot and ff_cold; bw_m<M>_chord_gain_ratio
+//            and bw_m<M>_chord15_gain_ratio, M = 9 .. 14), the gain at the lock point over the
+//            chord's is 1.01 to 1.44 for trim 15's chord and 0.89 to 1.22 for trim 6's (but at
+//            ff_cold M = 9 and 10, band 15 locking at 0.157 V, below Vh: 0.77 and 0.78 against
+//            0.67 and 0.68); the bandwidth at M = 9 .. 14 moved from tt 3.87-4.51, ss_hot
+//            4.47-5.42, ff_cold 3.01-4.64 MHz (trim 15) to tt 3.48-4.15, ss_hot 3.75-4.63,
+//            ff_cold 2.62-4.17 MHz (trim 6; ff_cold's M = 9 and 10 under 3 MHz). The table's K
+//            does not move with GAIN_TRIM (see trim, below).
 //   N1       pfd_rstb low and vc_hold low on the same edge (vctrl floats at V1 on C1 and C2,
 //            the pump idle), div_rstb high; SETTLE cycles, then fb's edges over GAIN_WIN.
 //   trim     Delta = N1 - N0 = GAIN_WIN * Icp(GAIN_TRIM) * Rh * (Kvco / N) / f_ref, the product

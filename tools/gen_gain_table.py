@@ -13,12 +13,15 @@ resistors as Rh), measured at the corner with trim T0's current.
 Why T0 = GAIN_TRIM = 6 (it was 15). The ring's frequency against vctrl bends (its gain falls
 above about 0.4 V), so the chord Vh .. V1 gives the gain at the lock point only where the chord
 is short and sits where the loop locks (the band c + 1 locks just above Vh). Trim 15's chord,
-Icp(15) * Rh, about 110 mV at tt, measured a gain 0.94 to 1.48 times below the gain at the lock
-points in the model on the corners' parameter files; trim 6's, about 57 mV at tt, gives 0.94 to
-1.22. The bandwidth at M = 9 .. 14 in the model (build/cmake/model/pasco_model P
-benches/model_bandwidth.txt, P the model bench's parameter files at tt, ss_hot and ff_cold)
-went from tt 3.87-4.51, ss_hot 4.47-5.42, ff_cold 3.01-4.64 MHz (trim 15) to tt 3.48-4.15,
-ss_hot 3.75-4.63, ff_cold 2.62-4.17 MHz (trim 6), with K unchanged.
+Icp(15) * Rh, is about 110 mV at tt; trim 6's 57 mV (82 at ss_hot, 47 at ff_cold). In the
+model, at the lock points of its bandwidth runs (build/cmake/model/pasco_model P
+benches/model_bandwidth.txt, P the model bench's parameter files at tt, ss_hot and ff_cold;
+its bw_m<M>_chord_gain_ratio and bw_m<M>_chord15_gain_ratio, M = 9 .. 14), the gain at the
+lock point over the chord's is 1.01 to 1.44 with trim 15's chord and 0.89 to 1.22 with trim
+6's (but at ff_cold M = 9 and 10, where band 15 locks at 0.157 V, below Vh: 0.77 and 0.78
+against 0.67 and 0.68). The same runs' bandwidth at M = 9 .. 14 went from tt 3.87-4.51, ss_hot
+4.47-5.42, ff_cold 3.01-4.64 MHz (trim 15) to tt 3.48-4.15, ss_hot 3.75-4.63, ff_cold
+2.62-4.17 MHz (trim 6; ff_cold's M = 9 and 10 under the 3 MHz floor), with K unchanged.
 
 The rule. The pump's current is Icp(t) = Iu * (a + t), a = I(trim 0) / Iu, so trim t gives
 the product (a + t) / (a + T0) of trim T0's. The bandwidth is on target when that product is

@@ -2,8 +2,8 @@
 // of the pump's trim from the gain measurement Delta = N1 - N0 (tools/gen_gain_table.py),
 // against the rule worked out here again from its constants: the forced trim T0 = GAIN_TRIM = 6
 // (the gain is measured with the pump at trim 6, not 15: trim 15's 110 mV chord reached into the
-// bend of the ring's frequency against vctrl, above about 0.4 V, and measured a gain up to 1.48
-// times below the lock point's; trim 6's 57 mV chord sits where the loop locks), K = 28.4 counts
+// bend of the ring's frequency against vctrl, above about 0.4 V, and measured a gain up to 1.44
+// times below the lock point's (the model's bandwidth runs: rtl/pasco_seq.sv); trim 6's 57 mV chord sits where the loop locks), K = 28.4 counts
 // (the design's Delta, the same for any T0: 1006 A*Hz/V * 512 * 13.8 kohm / 250 MHz = 28.43) and
 // a = 4.19 (I(trim 0) / I(unit), 1.72 / 0.41 uA):
 //     trim = round((a + T0) * K / Delta - a), held to 0..15 (15 for Delta <= 0).

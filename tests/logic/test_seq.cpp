@@ -16,8 +16,8 @@
 // trim = round((4.19 + 6) * 28.4 / Delta - 4.19) held to 0..15, worked out here, and each
 // case's Delta is placed where every Delta within 2 of it gives the same trim (checked).
 // The forced trim is GAIN_TRIM = 6 (it was 15: trim 15's chord Vh .. V1, about 110 mV, reached
-// into the bend of the ring's frequency against vctrl and measured a gain up to 1.48 times below
-// the lock point's; trim 6's, about 57 mV, sits where the loop locks). So V1 = VH + Icp(6) RH and
+// into the bend of the ring's frequency against vctrl and measured a gain up to 1.44 times below
+// the lock point's (the model's bandwidth runs: rtl/pasco_seq.sv); trim 6's, about 57 mV, sits where the loop locks). So V1 = VH + Icp(6) RH and
 // Delta is (4.19 + 6) / (4.19 + 15) of what it was for the same ring: the cases' Deltas moved
 // with it (Q1's trim 3 from 76 to 40), and where the rule's steps are narrower than 4 counts
 // (trims 4 to 14) no Delta is placed, so Q2 takes trims 15, 2, 1 and 0 and a second ring at 3.

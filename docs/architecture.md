@@ -252,9 +252,10 @@ from the measurement. From the ref domain's release (and after CMD's restart):
 5. Forced up: `div_rstb` low, `pfd_rstb` high, trim `GAIN_TRIM` = 6, `vc_hold` high for
    `GAIN_SETTLE` = 1250 cycles: the PFD's up stays high and vctrl settles to V1 = Vh + Icp(6) Rh
    (about 57 mV above Vh at tt). Trim 6, not 15: the ring's frequency against vctrl bends (its
-   gain falls above about 0.4 V), and trim 15's chord of about 110 mV measured a gain up to 1.48
+   gain falls above about 0.4 V), and trim 15's chord of about 110 mV measured a gain up to 1.44
    times below the gain at the lock point (band c + 1 locks just above Vh); trim 6's chord sits
-   where the loop locks (0.94 to 1.22 in the model).
+   where the loop locks (0.89 to 1.22 in the model's bandwidth runs but at ff_cold's band 15,
+   `pasco_seq` gives the figures and their runs).
 6. N1: `pfd_rstb` and `vc_hold` low on one edge (vctrl floats at V1), `div_rstb` high; `SETTLE`,
    then `fb`'s edges over `GAIN_WIN`.
 7. Trim: Delta = N1 - N0 = GAIN_WIN Icp(T0) Rh (Kvco/N) / f_ref (CAL), T0 = `GAIN_TRIM`; the trim

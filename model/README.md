@@ -66,7 +66,9 @@ vctrl's change from its first to its last reference edge, its span, and 1 if the
 reset all along),
 `hold_up_level_v` (the model's held level with the pump's up on at trim 15, the filter held
 at `cp_vchold_v` through `cp_hold_r_kohm`) beside `hold_up_bench_v` (the bench's
-`cp_vchold_up_t15_v`) and their difference `hold_up_diff_mv`, `pfd_rstb_from` (where the
+`cp_vchold_up_t15_v`) and their difference `hold_up_diff_mv` (a check of the hold against the
+bench at trim 15; the sequencer's forced-up step is now at trim 6, GAIN_TRIM, whose chord the
+bandwidth figures give as `bw_m<M>_chord_mv`), `pfd_rstb_from` (where the
 PFD's reset came from: the logic's port, its div_rstb, the stub's, or the what-if `unheld`),
 `tie_rms_ps` (spread off, with `jitter_window_us` > 0: the ring's phase at the reference's edges over the
 last window, a straight line removed, over the fitted frequency: its jitter from about
@@ -85,6 +87,13 @@ the sequencer, the trim), from the operating point that the loop reached (band, 
   (`model/small_signal.h`) with the detector's gain from the pump's charge table at the static
   phase error (`bw_m<M>_kpd_ua`, the chord over +-5 ps about `bw_m<M>_static_error_ps`; the
   static mean current `bw_m<M>_icp_ua` printed beside it) and the band's gain at that vctrl;
+- `bw_m<M>_chord_mv`, `bw_m<M>_chord_gain_ratio`, `bw_m<M>_chord15_gain_ratio`: the gain
+  measurement's chord, from the hold level Vh (`cp_vchold_v`) to the held level with the pump's
+  up on at the logic's forced trim (pasco_core's GAIN_TRIM, read from the Verilated core), and
+  the ring's gain at the lock point (the band's slope at the vctrl reached) over the chord's
+  mean gain at the band reached, for that chord and for trim 15's (1: the chord measures the
+  lock point's gain; above 1 the chord's gain is lower and the table's trim comes out larger);
+  a calculation on the ring's table at the run's operating point;
 - `vco_pn_1mhz_dbc_hz`, `vco_pn_corner_mhz`: the ring's phase noise at 1 MHz and its 1/f^3
   corner, as the noise parameters give them;
 - `jitter_m<M>_eq_ps`: the jitter integrated from 10 kHz to f_ref/2 from the same

@@ -28,4 +28,4 @@ Still open. At ff_cold, M = 9 and 10 lock on band 15 at 0.157 V, below Vh (no fa
 reaches 2.48 GHz there: docs/notes/seq-band-reach-ff-cold.md), where the ring's gain is lower
 than the chord's (ratio 0.67 and 0.68): the trim comes out small and the bandwidth is 2.62 and
 2.64 MHz, under the 3 MHz floor. Delta has a resolution of about +-2 counts in some 22 at tt's
-design point: about one trim step.
+design point: one to two trim steps there.

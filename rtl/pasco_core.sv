@@ -126,6 +126,9 @@ module pasco_core (
     localparam int LOCK_TIMEOUT  /*verilator public*/ = 2500;
     localparam int RELOCK_WAIT   /*verilator public*/ = 2048;
     localparam int FST_CYCLES    /*verilator public*/ = 36;
+    // the reach's correction of Delta, BETA = NUM / DEN = 1.25 (pasco_seq: reach)
+    localparam int REACH_BETA_NUM /*verilator public*/ = 5;
+    localparam int REACH_BETA_DEN /*verilator public*/ = 4;
     // a search that cannot succeed ends in FAIL within this many cycles of the ref domain's
     // release: IDLE, the LDO's wait, five counts at most, the decision
     localparam int CAL_FAIL_BOUND /*verilator public*/ = 1 + LDO_WAIT + 5 * (1 + SETTLE + WINDOW) + 2;
@@ -225,7 +228,9 @@ module pasco_core (
         .CLOSE_RST    (CLOSE_RST),
         .LOCK_TIMEOUT (LOCK_TIMEOUT),
         .RELOCK_WAIT  (RELOCK_WAIT),
-        .FST_CYCLES   (FST_CYCLES)
+        .FST_CYCLES   (FST_CYCLES),
+        .REACH_BETA_NUM (REACH_BETA_NUM),
+        .REACH_BETA_DEN (REACH_BETA_DEN)
     ) u_seq (
         .clk        (ref_clk),
         .rst_n      (rst_ref_n),

@@ -48,7 +48,8 @@
 //            band 15 below Vh, or on band 0 above it, as far as the band's reach over the
 //            pump's window: band 15 reaches 16.5 % below its frequency at Vh at tt, 14 % at
 //            ss_hot and 18 % at ff_cold (the model bench's ring tables), and at ff_cold
-//            (-40 C) N_F = 9.95 counts code 15 15.7 % fast. So code 15 counted fast by no more
+//            (-40 C) N_F = 9.95 counts code 15 15.7 % fast (its trim is then corrected for
+//            the lock below Vh: reach, below). So code 15 counted fast by no more
 //            than REACH = 24 edges of 128 (18.75 %), or code 0 slow by no more, is taken;
 //            beyond that the search ends in FAIL (a dead ring counts no edges: slow). Whether
 //            code 0 is fast is not known from the trials (they count codes 8, 4 or 12, ..., 1
@@ -92,6 +93,34 @@
 //            under the bandwidth row's floor (3 of about 4 MHz).
 //            With trim override (CTRL) N0, the forced step and N1 are skipped and the trim is
 //            OVR's; vctrl then stays held at Vh until the close.
+//   reach    When the search runs out of bands (code 15 fast at Vh, band 15 taken by the
+//            REACH rule) the loop locks BELOW Vh, on the ring's starved end, where its gain
+//            falls, outside the chord that Delta measures. The sequencer knows how far: N0 at
+//            band 15 with vctrl at Vh counts D0 = N0 - GAIN_WIN > 0 edges over the target's
+//            GAIN_WIN, a share D0 / GAIN_WIN of the frequency. In that case, and only then,
+//            the table reads
+//                Delta_eff = Delta (1 - BETA D0 / GAIN_WIN),  BETA = REACH_BETA_NUM /
+//                REACH_BETA_DEN = 5 / 4 = 1.25,
+//            exactly in integers as Delta - ((Delta D0 NUM) >> SH), 2^SH = GAIN_WIN DEN
+//            (Delta - ((Delta D0 5) >> 11) with the defaults; GAIN_WIN DEN must be a power of
+//            two, and BETA under GAIN_WIN / D0's bound, both checked at elaboration), D0 held
+//            to 0 .. REACH / WINDOW of GAIN_WIN (96: the reach's own bound), never negative.
+//            A smaller Delta_eff takes a larger trim: the pump's current rises by the gain's
+//            loss. The DELTA_MIN check reads the raw Delta, and so does CAL (delta_o): the
+//            16-bit CAL register has no free field for Delta_eff (its bits 15:12 carry the
+//            sign), so Delta_eff is not exposed. Why 1.25 (a calculation, no simulation): the
+//            model bench's band-15 ring tables at tt, ss_hot and ff_cold from the last CI
+//            (five points, 0.15 to 0.5 V, through the model's monotone cubic, model/ring_vco),
+//            the lock where band 15's frequency is a share s below its frequency at Vh: at tt
+//            the gain there over the chord's (Vh .. Vh + 57 mV, what Delta measures) is 0.96 at
+//            s = 6.6 %, 0.89 at 10 % and 0.81 at 12.6 % (over the slope at Vh: 0.92, 0.85,
+//            0.78); ss_hot 0.94 at 11.9 % (chord 82 mV; slope 0.81); ff_cold, whose curve
+//            falls faster, 0.68 at 13.3 % (chord 47 mV; slope 0.60). At tt the loss is 0.6 to
+//            1.5 times the share over the chord, 1.2 to 1.8 over the slope; BETA = 1.25 sits
+//            inside. At ff_cold the correction is partial: N_F = 9.95 counts code 15 15.7 %
+//            fast (D0 about 80), so Delta_eff is 0.80 Delta against a gain at the lock 0.67 of
+//            the chord's (the model's bw_m9_chord_gain_ratio, bench model_bandwidth).
+//            override, or band 0 (no code fast) or c + 1, Delta is used as it is.
 //   close    div_rstb and pfd_rstb low for CLOSE_RST = 8 cycles, then vc_hold low (already low
 //            after N1) and div_rstb and pfd_rstb high on one reference edge: the loop closes
 //            from wherever vctrl is (V1 after N1), with the divider and the PFD released by the
@@ -163,7 +192,9 @@ module pasco_seq #(
     parameter int CLOSE_RST    = 8,
     parameter int LOCK_TIMEOUT = 2500,
     parameter int RELOCK_WAIT  = 2048,
-    parameter int FST_CYCLES   = 36
+    parameter int FST_CYCLES   = 36,
+    parameter int REACH_BETA_NUM = 5,    // BETA = NUM / DEN = 1.25, the reach's gain loss
+    parameter int REACH_BETA_DEN = 4     // (above: reach); GAIN_WIN * DEN a power of two
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -205,6 +236,20 @@ module pasco_seq #(
     localparam int TW = $clog2(LDO_WAIT + LOCK_TIMEOUT + RELOCK_WAIT + WINDOW + GAIN_WIN +
                                GAIN_SETTLE + SETTLE + 2);
     localparam int HW = $clog2(HOLD_SETTLE + 1);
+    // the reach's correction (above: reach): D0 = N0 - GAIN_WIN held to 0 .. D0_MAX, the
+    // reach's own bound REACH / WINDOW of GAIN_WIN; Delta_eff = Delta - ((Delta D0 NUM) >> SH),
+    // 2^SH = GAIN_WIN * DEN
+    localparam int D0_MAX = (REACH * GAIN_WIN) / WINDOW;            // 96
+    localparam int D0W    = $clog2(D0_MAX + 1);                     // 7
+    localparam int BD0W   = $clog2(D0_MAX * REACH_BETA_NUM + 1);    // 9: D0 NUM <= 480
+    localparam int SH     = $clog2(GAIN_WIN * REACH_BETA_DEN);      // 11
+    if ((1 << SH) != GAIN_WIN * REACH_BETA_DEN) begin : g_beta_den_check
+        $error("pasco_seq: GAIN_WIN * REACH_BETA_DEN must be a power of two");
+    end
+    if (REACH_BETA_NUM * D0_MAX >= REACH_BETA_DEN * GAIN_WIN) begin : g_beta_check
+        // at the reach's bound BETA D0 / GAIN_WIN must stay under 1: Delta_eff >= 0
+        $error("pasco_seq: REACH_BETA_NUM / REACH_BETA_DEN too large for the reach");
+    end
 
     state_t        st_q;
     phase_t        ph_q;
@@ -218,6 +263,7 @@ module pasco_seq #(
     logic [12:0]   delta_q;     // N1 - N0, signed
     logic          ldo_q, hold_q, rstb_q, pfd_q, fail_q;
     logic          closed_q;    // the loop has closed once since reset (op_start's levels end)
+    logic          reach_q;     // the band is band 15 taken by the reach (code 15 fast at Vh)
 
     logic        fst_q, ldo_rise;
     logic [$clog2(FST_CYCLES + 1) - 1:0] fst_t_q;
@@ -226,7 +272,13 @@ module pasco_seq #(
     logic [12:0] delta_n;       // N1 - N0 at the end of N1's window
     logic        fast, hold_ok, count_end;
     logic [3:0]  trial_code, acc_next, table_trim;
-    logic [11:0] table_delta;
+    logic [11:0] table_delta;   // Delta_eff, the table's input (above: reach)
+    logic [11:0] delta_pos;     // Delta, 0 for a negative one
+    logic [12:0] d0_raw;        // N0 - GAIN_WIN, signed
+    logic [D0W-1:0]  d0;        // D0, held to 0 .. D0_MAX; 0 outside the reach
+    logic [BD0W-1:0] bd0;       // D0 * REACH_BETA_NUM
+    logic [11+BD0W:0] prod;     // Delta * D0 * REACH_BETA_NUM
+    logic [11:0] corr;          // (Delta * D0 * NUM) >> SH, under Delta
 
     assign edges       = fb_count - c0_q;
     assign fast        = edges > 12'(WINDOW);
@@ -236,7 +288,14 @@ module pasco_seq #(
     assign trial_code  = acc_q | (4'd1 << bit_q);
     assign acc_next    = fast ? band_q : acc_q;
     assign delta_n     = {1'b0, edges} - {1'b0, n0_q};
-    assign table_delta = delta_q[12] ? 12'd0 : delta_q[11:0];
+    assign delta_pos   = delta_q[12] ? 12'd0 : delta_q[11:0];
+    assign d0_raw      = {1'b0, n0_q} - 13'(GAIN_WIN);
+    assign d0          = !reach_q || d0_raw[12] ? '0
+                       : (d0_raw > 13'(D0_MAX)) ? D0W'(D0_MAX) : d0_raw[D0W-1:0];
+    assign bd0         = BD0W'(d0) * BD0W'(REACH_BETA_NUM);
+    assign prod        = (12+BD0W)'(delta_pos) * (12+BD0W)'(bd0);
+    assign corr        = 12'(prod >> SH);
+    assign table_delta = delta_pos - corr;
 
     pasco_gain_table u_table (.delta(table_delta), .trim(table_trim));
 
@@ -265,6 +324,7 @@ module pasco_seq #(
             pfd_q      <= 1'b0;
             fail_q     <= 1'b0;
             closed_q   <= 1'b0;
+            reach_q    <= 1'b0;
         end else if (restart) begin
             // from an operating point (op_start) the LDO is up: a preset restart skips its wait
             if (op_start && preset_reg) st_q <= S_PRESET;
@@ -293,7 +353,8 @@ module pasco_seq #(
                     if (preset_reg) begin
                         st_q <= S_PRESET;
                     end else if (band_ovr) begin
-                        band_q <= ovr_band;
+                        band_q  <= ovr_band;
+                        reach_q <= 1'b0;            // OVR's band: not the reach
                         if (trim_ovr) begin
                             st_q <= S_TRIM;
                         end else begin              // N0 at OVR's band
@@ -310,6 +371,7 @@ module pasco_seq #(
                 end
                 S_SET: begin        // the trial code, the divider running, vctrl held, PFD reset
                     band_q <= (ph_q == P_CODE0) ? 4'd0 : trial_code;
+                    reach_q <= 1'b0;
                     rstb_q <= 1'b1;
                     pfd_q  <= 1'b0;
                     hold_q <= 1'b1;
@@ -338,7 +400,8 @@ module pasco_seq #(
                                     fail_q <= 1'b1;
                                     st_q   <= S_FAIL;
                                 end else begin
-                                    band_q <= 4'd15;
+                                    band_q  <= 4'd15;
+                                    reach_q <= 1'b1;    // the lock lies below Vh
                                     ph_q   <= P_N0;
                                     if (trim_ovr) st_q <= S_TRIM; else st_q <= S_SETTLE;
                                 end
@@ -455,7 +518,8 @@ module pasco_seq #(
                         if (!band_ovr) begin
                             st_q <= S_SET;
                         end else begin
-                            band_q <= ovr_band;
+                            band_q  <= ovr_band;
+                            reach_q <= 1'b0;
                             if (trim_ovr) begin
                                 st_q <= S_TRIM;
                             end else begin

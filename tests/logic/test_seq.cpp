@@ -69,6 +69,20 @@
 //      then; after the close vc_hold follows the sequencer (the lock timeout's FAIL raises it).
 //      A restart without preset is a cold start (the LDO's wait), fst still low, and its close
 //      holds both resets low for 8 cycles.
+//  Q13. The reach's correction of Delta (rtl/pasco_seq.sv: reach): when band 15 is taken by the
+//      reach, the table reads Delta_eff = Delta - ((Delta D0 5) >> 11), D0 = N0 - GAIN_WIN held
+//      to 0..96 (REACH / WINDOW of GAIN_WIN), BETA = 5/4. Known answers on the combinational
+//      path (N0, Delta, the reach flag written into the flops): (592, 22, reach) gives 18 (trim
+//      12); the same without the reach 22 (trim 9); N0 500 (slow: D0 held at 0) 22; N0 700 (D0
+//      held at 96) with Delta 40 gives 31; Delta 4095 at D0 96 gives 3136; a negative Delta 0.
+//      Through the fake: F0 7.03 GHz puts code 15 at VH 15.6 % fast (N0 about 592, 148 edges of
+//      128 in a trial: within the reach) and KV a Delta of about 22: band 15, and the trim is
+//      the rule's for Delta_eff of the measured N0 and Delta (18: trim 12), not for Delta (9),
+//      for BETA doubled (14: 15), for its sign swapped (26: 7) or for D0 taken as
+//      GAIN_WIN - N0 (negative, held at 0: 9), each checked to differ on the measured counts.
+//      Not corrected: the same ring with band override 15 (N0 592, not the reach), a search
+//      ending on c + 1 (band 10, Delta about 22), and band 0 with no code fast (code 0 10 %
+//      slow, N0 about 461: a correction by |D0| would give 20, trim 10, against 9).
 //  Self-test: the fake's Delta for Q1 with twice the window, with band c instead of c + 1, or
 //  with N0 and N1 swapped, gives another trim (or a failure), so each of those faults fails Q1.
 #include <cmath>
@@ -194,6 +208,16 @@ double kv_for(const Plant& p0, int b, double d) {
     Plant p = p0;
     p.kv = 1.0;
     return d / want(p, b).delta;
+}
+// Delta_eff, the table's input, as pasco_seq computes it (reach: band 15 taken by the reach),
+// with BETA = num / den and D0 held to 0..96; the variants are the faults Q13 must catch
+int delta_eff(int n0, int delta, bool reach, int num = 5, int den = 4, bool swap_d0 = false, int sign = 1) {
+    if (delta <= 0) return 0;
+    int d0 = swap_d0 ? kGainWin - n0 : n0 - kGainWin;
+    if (!reach || d0 < 0) d0 = 0;
+    if (d0 > 96) d0 = 96;
+    const long corr = (long(delta) * d0 * num) / (long(kGainWin) * den);  // a shift for den 4
+    return int(delta - sign * corr);
 }
 // the trim is the same for every Delta within 2 of d (the case is well placed)
 bool placed(double d) { return rule(d - 2) == rule(d + 2); }
@@ -567,6 +591,64 @@ int main(int argc, char** argv) {
         std::printf("Q12: op_start: en high, fst, hold, div_rstb and pfd_rstb low from reset and while waiting; a preset "
                     "restart closes the loop %ld cycles later (4), both resets rising on one edge; a plain restart is "
                     "a cold start, its close holding both resets %ld cycles [%s]\n", t, t_close2, ok ? "ok" : "FAIL");
+    }
+    // ---- Q13 --------------------------------------------------------------------------------
+    {
+        // known answers on the combinational path: N0, Delta and the reach flag in the flops
+        struct K { int n0, delta; bool reach; int want; };
+        const K ks[] = {{592, 22, true, 18}, {592, 22, false, 22}, {500, 22, true, 22}, {512, 22, true, 22},
+                        {700, 40, true, 31}, {608, 40, true, 31}, {608, 4095, true, 3136}, {592, -40, true, 0}};
+        for (const K& k : ks) {
+            d.reset();
+            d.top->pasco_seq->n0_q = uint32_t(k.n0);
+            d.top->pasco_seq->delta_q = uint32_t(k.delta) & 0x1FFF;
+            d.top->pasco_seq->reach_q = k.reach;
+            d.top->eval();
+            const int got = int(d.top->pasco_seq->table_delta);
+            const bool ok = got == k.want && got == delta_eff(k.n0, k.delta, k.reach);
+            check(ok, "Q13: N0 %d Delta %d reach %d: Delta_eff %d (%d, the C++ rule %d)", k.n0, k.delta, k.reach, got,
+                  k.want, delta_eff(k.n0, k.delta, k.reach));
+            std::printf("Q13: N0 %d, Delta %d, reach %d: Delta_eff %d (%d) [%s]\n", k.n0, k.delta, k.reach, got, k.want,
+                        ok ? "ok" : "FAIL");
+        }
+        const bool known = delta_eff(592, 22, true) == 18 && rule(18) == 12 && rule(22) == 9;
+        check(known, "Q13: the worked case (592, 22) gives %d, trim %d", delta_eff(592, 22, true), rule(18));
+        // through the fake
+        struct C { const char* what; double f0; int band_ovr; int band; bool reach; double delta; };
+        const double f15 = 592.3 / 512 * 1.9 * 3.2e9;  // F0: N0 about 592 at band 15, 12.8, VH
+        const C cs[] = {{"reach: band 15, code 15 15.6 % fast", f15, -1, 15, true, 22},
+                        {"band override 15 on the same ring", f15, 15, 15, false, 22},
+                        {"c + 1 (band 10)", 5e9, -1, 10, false, 22},
+                        {"band 0, no code fast (code 0 10 % slow)", 3.2e9 * 0.90, -1, 0, false, 22}};
+        for (const C& c : cs) {
+            d.reset();
+            d.p.f0 = c.f0;
+            d.p.kv = kv_for(d.p, c.band, c.delta);
+            if (c.band_ovr >= 0) { d.top->band_ovr = 1; d.top->ovr_band = c.band_ovr; }
+            const long t = d.until(S_LOCKWAIT, 8000);
+            const int n0 = d.n0(), dl = d.delta(), trim = d.top->trim_o;
+            const int de = delta_eff(n0, dl, c.reach);
+            const int want = rule(de);
+            // the faults that must give another trim on these counts
+            const int t_raw = rule(dl), t_2b = rule(delta_eff(n0, dl, true, 10, 4)),
+                      t_neg = rule(delta_eff(n0, dl, true, 5, 4, false, -1)), t_swap = rule(delta_eff(n0, dl, true, 5, 4, true)),
+                      t_abs = rule(delta_eff(n0 < kGainWin ? 2 * kGainWin - n0 : n0, dl, true));
+            bool apart;
+            if (c.reach) apart = want != t_raw && want != t_2b && want != t_neg && want != t_swap;
+            else apart = c.band_ovr >= 0 ? want != rule(delta_eff(n0, dl, true)) : (c.band != 0 || want != t_abs);
+            const bool counts_ok = std::fabs(dl - c.delta) <= 1 &&
+                                   (c.reach || c.band_ovr >= 0 ? std::abs(n0 - 592) <= 1 : true);
+            const bool ok = t > 0 && d.top->band_o == c.band && d.top->pasco_seq->reach_q == c.reach && trim == want &&
+                            int(d.top->pasco_seq->table_delta) == de && apart && counts_ok &&
+                            (c.reach ? de < dl : de == dl) && (c.band != 0 || n0 < kGainWin);
+            check(ok, "Q13: %s: closed %ld, band %d (%d), reach %d, N0 %d, Delta %d, Delta_eff %d (table %d), trim %d "
+                      "(%d; uncorrected %d, BETA doubled %d, sign swapped %d, D0 swapped %d, |D0| %d), apart %d",
+                  c.what, t, d.top->band_o, c.band, int(d.top->pasco_seq->reach_q), n0, dl, de,
+                  int(d.top->pasco_seq->table_delta), trim, want, t_raw, t_2b, t_neg, t_swap, t_abs, apart);
+            std::printf("Q13: %s: band %d, N0 %d, Delta %d -> Delta_eff %d -> trim %d (uncorrected %d) [%s]\n", c.what,
+                        d.top->band_o, n0, dl, de, trim, t_raw, ok ? "ok" : "FAIL");
+        }
+        d.p = Plant();
     }
     return pasco_test::finish("test_seq");
 }

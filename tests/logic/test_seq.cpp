@@ -77,9 +77,10 @@
 //      held at 96) with Delta 40 gives 31; Delta 4095 at D0 96 gives 3136; a negative Delta 0.
 //      Through the fake: F0 7.03 GHz puts code 15 at VH 15.6 % fast (N0 about 592, 148 edges of
 //      128 in a trial: within the reach) and KV a Delta of about 22: band 15, and the trim is
-//      the rule's for Delta_eff of the measured N0 and Delta (18: trim 12), not for Delta (9),
-//      for BETA doubled (14: 15), for its sign swapped (26: 7) or for D0 taken as
-//      GAIN_WIN - N0 (negative, held at 0: 9), each checked to differ on the measured counts.
+//      the rule's for Delta_eff of the measured N0 and Delta (the fake counts N0 593 and Delta
+//      21: Delta_eff 17, trim 13), not for Delta (10), for BETA doubled (13: 15), for its sign
+//      swapped (25: 7) or for D0 taken as GAIN_WIN - N0 (negative, held at 0: 10), each
+//      checked to differ on the measured counts; N0 within 1 of 592 and Delta within 1 of 22.
 //      Not corrected: the same ring with band override 15 (N0 592, not the reach), a search
 //      ending on c + 1 (band 10, Delta about 22), and band 0 with no code fast (code 0 10 %
 //      slow, N0 about 461: a correction by |D0| would give 20, trim 10, against 9).

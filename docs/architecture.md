@@ -244,7 +244,7 @@ from the measurement. From the ref domain's release (and after CMD's restart):
    `SETTLE` = 16 cycles, then `fb`'s edges over `WINDOW` = 128 cycles: more than 128 keeps the
    bit. The SAR ends on c, the largest code fast at Vh; the band taken is c + 1 (slow at Vh, so
    the loop locks above Vh, inside the gain's chord), 15 if code 15 is fast (within `REACH` =
-   24 edges, 18.75 %), 0 if no code is (code 0 is then counted once more; within 24 edges slow).
+   24 edges, 18.75 %: the reach, whose trim is corrected at step 7), 0 if no code is (code 0 is then counted once more; within 24 edges slow).
    Beyond the reach the search ends in FAIL (1831 cycles after the release too fast, 1976 too
    slow; `CAL_FAIL_BOUND` = 1978).
 4. N0: at the band taken, vctrl held, the PFD in reset: `SETTLE`, then `fb`'s edges over
@@ -265,6 +265,15 @@ from the measurement. From the ref domain's release (and after CMD's restart):
    to be tuned on the model: one number in the generator). Delta under
    `DELTA_MIN` = 8 ends in FAIL (a dead pump or hold, or a pump pushing the wrong way). With trim
    override steps 4 to 6 are skipped and the trim is OVR's.
+   The reach: when band 15 was taken by the reach (code 15 fast at Vh), the loop locks below
+   Vh, where band 15's gain falls, and N0 tells how far: D0 = N0 - `GAIN_WIN`, held to 0 .. 96
+   (`REACH` / `WINDOW` of `GAIN_WIN`). Then, and only then, the table reads
+   Delta_eff = Delta (1 - BETA D0 / GAIN_WIN), BETA = `REACH_BETA_NUM` / `REACH_BETA_DEN` = 5/4
+   (public in `pasco_core`), in integers Delta - ((Delta D0 5) >> 11): a larger trim, the pump's
+   current raised by the gain's loss. `DELTA_MIN` and CAL keep the raw Delta (CAL has no free
+   field for Delta_eff). BETA comes from a calculation on the model bench's band-15 ring tables
+   (`pasco_seq` gives the figures); at ff_cold, whose curve falls faster, the correction is
+   partial (0.80 of Delta against a gain at the lock 0.67 of the chord's at N_F = 9.95).
 8. Close: `div_rstb` and `pfd_rstb` low for `CLOSE_RST` = 8 cycles, then `vc_hold` low and both
    high on one reference edge, from wherever vctrl is.
 9. Lock wait: `LOCK_TIMEOUT` = 2500 cycles without lock end in FAIL.

@@ -20,7 +20,7 @@ stays in CAL and in the DELTA_MIN check. Known-answer tests: tests/logic/test_se
 
 **Left.** At ff_cold, whose curve falls faster than the nominal, the correction is partial:
 Delta_eff is about 0.80 of Delta at N_F 9.95 against a gain of 0.67 of the chord's. A ring whose
-band 15 reaches lower at ff_cold (docs/notes/seq-band-reach-ff-cold.md) would remove the case.
+band 15 reaches lower at ff_cold (the note "Sequencer: the band search refused 2.48 GHz at ff_cold after the ring's re-banding", its Left) would remove the case.
 With the correction (model, `build/cmake/model/pasco_model P benches/model_bandwidth.txt` on the
 model bench's parameter files at the three corners): ff_cold M = 9 and 10 moved from 2.61 and
 2.64 MHz (trim 8) to 3.24 and 3.23 MHz (trim 11), peaking from 1.07 and 1.05 to 0.89 and

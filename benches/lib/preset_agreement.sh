@@ -3,7 +3,11 @@
 # block of spice/pasco_pll.sp (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER, SIGNOFF_VDD set):
 #   preset_agreement PARAMS DIR
 # PARAMS is the model's parameter file at the corner, DIR a folder of its own (made if missing;
-# its files are overwritten). It runs in a subshell: it sets none of the caller's variables, and
+# its files are overwritten). The two halves also run apart, so that a bench can start the
+# transistor run at once and compare once its parameter file is written:
+#   preset_agreement_loop DIR            step 1 below; its figures in DIR/loop_figures.txt
+#   preset_agreement_compare PARAMS DIR  steps 2 and 3, on DIR/loop_figures.txt
+# preset_agreement PARAMS DIR is the two in turn. It runs in a subshell: it sets none of the caller's variables, and
 # a fault ends it (and so a caller under set -e) with a non-zero status and a message on stderr.
 #
 # 1. The transistor loop: the deck of benches/loop.sh, written by benches/lib/loop_deck.sh's
@@ -48,36 +52,40 @@
 # of the difference: started where its own table gives N_F f_ref (preset_vctrl_v < 0,
 # 0.3121 V) the same comparison read rms 1.95 %, largest 4.45 %.
 
-preset_agreement() (
-  set -euo pipefail
-  local params=$1 dir=$2
+preset_agreement() {
+  preset_agreement_loop "$2" && preset_agreement_compare "$1" "$2"
+}
+
+# the settings that both halves share (in the half's own subshell)
+preset_agreement_env() {
   ROOT=$(pwd)
   . "$ROOT/benches/lib/spice.sh"
   . "$ROOT/benches/lib/loop_deck.sh"
   loop_bench_env
-  need_file "$params" "the model's parameter file"
   need_file "$ROOT/spice/pasco_pll.sp" "the top-level netlist"
-  local model=$ROOT/build/cmake/model/pasco_model scen=$ROOT/tests/cases/model/preset_frac.txt
-  [ -x "$model" ] || { echo "preset_agreement: $model is missing (make build)" >&2; exit 3; }
-  need_file "$scen" "the model's preset scenario"
-  local presets=${LOOP_PRESETS:-$ROOT/benches/loop_presets.txt}
+  presets=${LOOP_PRESETS:-$ROOT/benches/loop_presets.txt}
   need_file "$presets" "the loop's presets"
   read -r BAND TRIM VCTRL0 < <(awk -v c="$SIGNOFF_CORNER" '$1 == c {print $2, $3, $4}' "$presets") || true
   [ -n "${VCTRL0:-}" ] || { echo "preset_agreement: no preset for corner $SIGNOFF_CORNER in $presets" >&2; exit 3; }
-  params=$(cd "$(dirname "$params")" && pwd)/$(basename "$params")
-  mkdir -p "$dir"
-  dir=$(cd "$dir" && pwd)
-
   HEADER=$SIGNOFF_HEADER
   NETLISTS=$SIGNOFF_NETLIST
   M=12; F=419430
-  local nf half span=${AGREE_SPAN:-150e-9}
+  span=${AGREE_SPAN:-150e-9}
   nf=$(awk -v m=$M -v f=$F 'BEGIN{printf "%.12f", m + f/524288}')
   half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN{print v/2}')
   TSTEP=${LOOP_TSTEP:-5e-12}
   awk -v s="$span" 'BEGIN { exit !(s + 0 >= 40e-9 && s + 0 <= 600e-9) }' \
     || { echo "preset_agreement: AGREE_SPAN $span is not 40 to 600 ns" >&2; exit 3; }
   SETTLE=150e-9   # loop_start's own TSTOP (the loop bench's) is set aside below
+}
+
+preset_agreement_loop() (
+  set -euo pipefail
+  local dir=$1
+  preset_agreement_env
+  mkdir -p "$dir"
+  dir=$(cd "$dir" && pwd)
+  rm -f "$dir/loop_figures.txt"
 
   # 1. The transistor loop, stopped span after TPFD0.
   cd "$dir"
@@ -103,10 +111,32 @@ preset_agreement() (
         --tstop "$TSTOP" | sed -n 's/^first_edge_s = //p')
   [ -n "$fb1" ] || { echo "preset_agreement: no fb edge after the release in $WAVE" >&2; exit 8; }
   pe=$(awk -v f="$fb1" -v r="$TPFD0" 'BEGIN{printf "%.4f", (f - r)*1e9}')
+  printf 'trel = %s\ntpfd0 = %s\nwto = %s\npe = %s\nwall = %s\n' "$TREL" "$TPFD0" "$wto" "$pe" "$wall" \
+    > "$dir/loop_figures.txt"
+)
+
+preset_agreement_compare() (
+  set -euo pipefail
+  local params=$1 dir=$2
+  preset_agreement_env
+  need_file "$params" "the model's parameter file"
+  local model=$ROOT/build/cmake/model/pasco_model scen=$ROOT/tests/cases/model/preset_frac.txt
+  [ -x "$model" ] || { echo "preset_agreement: $model is missing (make build)" >&2; exit 3; }
+  need_file "$scen" "the model's preset scenario"
+  params=$(cd "$(dirname "$params")" && pwd)/$(basename "$params")
+  dir=$(cd "$dir" && pwd)
+  need_file "$dir/loop_figures.txt" "the transistor run's figures (preset_agreement_loop)"
+  need_file "$dir/transistor_series.txt" "the transistor run's series (preset_agreement_loop)"
+  local TREL TPFD0 wto pe wall k
+  for k in trel tpfd0 wto pe wall; do
+    v=$(sed -n "s/^$k = //p" "$dir/loop_figures.txt")
+    [ -n "$v" ] || { echo "preset_agreement: no $k in $dir/loop_figures.txt" >&2; exit 10; }
+    case $k in trel) TREL=$v;; tpfd0) TPFD0=$v;; wto) wto=$v;; pe) pe=$v;; wall) wall=$v;; esac
+  done
 
   # 2. The model from the same preset and start phase error.
   local rc=0 tend
-  tend=$(awk -v s="$span" 'BEGIN { t = s*1e6 + 0.1; printf "%.3f", t > 0.5 ? t : 0.5 }')  # past its release and span
+  tend=$(awk -v s="$span" 'BEGIN { t = s*1e6 + 0.1; printf "%.3f", (t > 0.5) ? t : 0.5 }')  # past its release and span
   "$model" "$params" "$scen" preset_file="$presets" corner="$SIGNOFF_CORNER" \
     phase_error_ns="$pe" t_end_us="$tend" series="$dir/model_series.txt" > "$dir/model.txt" 2> "$dir/model.err" || rc=$?
   # status 1 is a figure of the model's own not found (its lock flag in 0.5 us): the series is whole

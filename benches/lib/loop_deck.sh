@@ -18,7 +18,7 @@
 #   logic_in_lines UP DN       the logic's reset, strap and register writes (software's, on
 #                              reference edges: below), its input bridges and its d_cosim
 #                              instance, with UP and DN the nodes of its pfd_up and pfd_dn
-#                              inputs and fb, ref, rstn the others'; its outputs are do0..do21
+#                              inputs and fb, ref, rstn the others'; its outputs are do0..do22
 #   logic_outs                 the logic's outputs that reach the IP: "buffer input pin bit"
 # with these shell variables set (the caller checks them):
 #   ROOT        the project's root (absolute)
@@ -55,10 +55,10 @@
 #     vectors' bits) is the chip's logic with the op_start strap high (rtl/pasco_seq.sv): from
 #     reset its en is high and its fst, vc_hold and div_rstb low, the analog part's operating
 #     point levels. Every one of its outputs that reaches the IP (n, sel, band, trim, en,
-#     vc_hold, div_rstb, fst) goes through a dac_bridge (20 ps edges) into a kit buffer (BUFx2),
-#     whose output drives the IP's pin over a route estimate of {croute} (1 fF: the logic's
-#     cells sit beside the analog part, and the wire from an output cell to a block's pin is
-#     longer than a block's own nets, which carry {cwire}). en is carried inverted by the
+#     vc_hold, div_rstb, fst, pfd_rstb) goes through a dac_bridge (20 ps edges) into a kit
+#     buffer (BUFx2), whose output drives the IP's pin over a route estimate of {croute}
+#     (1 fF: the logic's cells sit beside the analog part, and the wire from an output cell to
+#     a block's pin is longer than a block's own nets, which carry {cwire}). en is carried inverted by the
 #     wrapper and restored by an inverting dac_bridge: every d_cosim output is 0 until its
 #     first step, so this keeps en high from the operating point on (rtl/pasco_logic.sv);
 #   - the logic's inputs through adc_bridge (every delay 1 ps; the step bound TSTEP bounds its
@@ -72,12 +72,13 @@
 #     its reset on the second): OVR (band and trim), F_LO, WORD_HI (the ratio word, committed),
 #     CTRL (fractional mode, preset, trim override), CMD (restart). The logic then closes the
 #     loop on its own: the restart sends the sequencer to PRESET (band from OVR), TRIM (OVR's
-#     trim) and CLOSE (whose hold of div_rstb the strap skips: the divider and PFD have been in
-#     reset since t = 0), and div_rstb rises on the reference's edge LOOP_REL_EDGE (11, checked
-#     by tests/logic/test_loopdeck.cpp), releasing the counter and the PFD through its kit
-#     buffer; the fb domain leaves its reset two fb edges later and takes the word that the
-#     registers hold through the crossing (the word reaches the crossing's source register at
-#     the tick on edge 10, the earliest after its write on edge 5);
+#     trim) and CLOSE (whose hold of div_rstb and pfd_rstb the strap skips: the divider and PFD
+#     have been in reset since t = 0), and div_rstb and pfd_rstb rise on the reference's edge
+#     LOOP_REL_EDGE (11, checked by tests/logic/test_loopdeck.cpp), releasing the counter (rstb)
+#     and the PFD (pfd_rstb), each through its own kit buffer and route estimate; the fb
+#     domain leaves its reset two fb edges later and takes the word that the registers hold
+#     through the crossing (the word reaches the crossing's source register at the tick on
+#     edge 10, the earliest after its write on edge 5);
 #   - the lock flag (out[18]) is brought out through a dac_bridge alone to a node (lockflag),
 #     for the bench's print: it is no pin of the IP;
 #   - clkout drives the serializer's clock input, taken as 50 fF.
@@ -94,8 +95,8 @@
 #      its pasco_pmux, pasco_counter and pasco_retime lines left out), with the loop filter held
 #      at the preset VCTRL0 by a source, the logic's outputs at their levels before its first
 #      step (the kit buffers' inputs driven by sources at those levels: en's high, every other
-#      low, so rstb is low: the PFD in its reset, the pump off), fb held low where the retiming
-#      flop would drive it, and the reference low;
+#      low, so rstb and pfd_rstb are low: the PFD in its reset, the pump off), fb held low
+#      where the retiming flop would drive it, and the reference low;
 #   2. write_loop_deck with IC: the closed loop's transient from an operating point that ngspice
 #      computes with every node held at those voltages, every divider node at 0 V and one of
 #      the ring's differential pairs set apart (q0 at vreg, q4 at 0); the nodes are let go at
@@ -123,6 +124,7 @@ logic_outs() {
   echo "Xhbuf a_hold vchold 16"
   echo "Xrstbuf a_rstb rstb 17"
   echo "Xfbuf a_fst fst 21"
+  echo "Xprstbuf a_prstb pfd_rstb 22"
   for i in 0 1 2 3; do echo "Xnbuf$i a_n$i n$i $i"; done
   for i in 0 1 2; do echo "Xsbuf$i a_s$i sel$i $((4 + i))"; done
 }
@@ -168,7 +170,7 @@ logic_ref_pulse() { echo "Vref refsrc 0 PULSE(0 {vdd} $LOOP_TREF0 20p 20p 1.98n 
 # The loop's top instance, the same in both decks.
 _loop_xpll() {
   echo "Xpll vdd 0 en ref band0 band1 band2 band3 trim0 trim1 trim2 trim3"
-  echo "+ n0 n1 n2 n3 sel0 sel1 sel2 rstb fb clkout vctrl vchold fst up_ld dn_ld pasco_pll"
+  echo "+ n0 n1 n2 n3 sel0 sel1 sel2 rstb fb clkout vctrl vchold fst up_ld dn_ld pfd_rstb pasco_pll"
 }
 
 write_loop_op_deck() {
@@ -308,7 +310,7 @@ _loop_write_pwl() {
 # logic_in_lines UP DN: the logic's input side: its reset rst_n (node rstn), its op_start strap
 # (high), software's register writes on the write port (_loop_writes), the input bridges from
 # the nodes wdata, addr, we (w20..w0), ops, DN, UP, rstn, fb and ref, and the d_cosim instance
-# of the logic (COSIM_LIB), whose outputs are the digital nodes do0..do21 (rtl/pasco_logic.sv).
+# of the logic (COSIM_LIB), whose outputs are the digital nodes do0..do22 (rtl/pasco_logic.sv).
 logic_in_lines() {
   local up=$1 dn=$2 i bits obits
   echo "* the logic's reset (low at t = 0), its op_start strap (high), and software's register"
@@ -325,7 +327,7 @@ logic_in_lines() {
   bits=""; for i in $(seq 26 -1 0); do bits="$bits di$i"; done
   echo "+ [$bits ] pasco_adc"
   echo ".model pasco_cosim d_cosim(simulation=\"$COSIM_LIB\" delay=1e-12 queue_size=4096)"
-  obits=""; for i in $(seq 21 -1 0); do obits="$obits do$i"; done
+  obits=""; for i in $(seq 22 -1 0); do obits="$obits do$i"; done
   echo "Alogic [$bits ] [$obits ] pasco_cosim"
 }
 

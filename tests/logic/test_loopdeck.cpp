@@ -19,7 +19,10 @@
 //      point hold its levels from the start to the release: en high (out[15], ldo_en
 //      inverted, 0), vc_hold and fst low; band and trim 0 before the third edge, OVR's reset
 //      values (6, 4) after it and the preset (6, 9) from the fourth edge on; after the release
-//      vc_hold and fst stay low, en high; the lock flag rises once 128 clean samples have
+//      vc_hold and fst stay low, en high; pfd_rstb (out[22], the PFD's own reset, which the
+//      deck drives through its own kit buffer) rises on the same reference edge as div_rstb
+//      and equals it at every sample of the run (in this start the PFD and the divider leave
+//      their resets together and stay out of them); the lock flag rises once 128 clean samples have
 //      passed (the edge is printed: the bench's run can see it near its end).
 //  D2. Two runs: the bench's, and one with a step of the word by software (F_LO, then
 //      WORD_HI, on the first two reference edges after 200 ns) to F = 445644. For each, the
@@ -68,6 +71,8 @@ struct Result {
     int rel_edge = -1;        // the reference edge after which div_rstb was first high
     int level_faults = 0;     // samples off the operating point's levels (D1)
     int band_faults = 0;      // samples with band or trim off the schedule (D1)
+    int pfd_rel_edge = -1;    // the reference edge after which pfd_rstb was first high
+    int pfd_faults = 0;       // samples with pfd_rstb (out[22]) unlike div_rstb (out[17]) (D1)
     int lock_edge = -1;       // the reference edge after which lock was first high
 };
 
@@ -98,7 +103,10 @@ Result replay(double wstep_t, uint32_t wstep_f) {
     Result r;
     auto o = [&]() { return uint32_t(top->out); };
     // D1's levels: out[15] (ldo_en inverted) 0, vc_hold (16) and fst (21) 0
-    auto levels = [&]() { r.level_faults += ((o() >> 15) & 1) || ((o() >> 16) & 1) || ((o() >> 21) & 1); };
+    auto levels = [&]() {
+        r.level_faults += ((o() >> 15) & 1) || ((o() >> 16) & 1) || ((o() >> 21) & 1);
+        r.pfd_faults += ((o() >> 22) & 1) != ((o() >> 17) & 1);
+    };
     levels();
     // events in time order: ref's falling edge (where the write port's levels change) and
     // rising edge, fb's edges, the pulses' ends, the reset's release
@@ -151,6 +159,7 @@ Result replay(double wstep_t, uint32_t wstep_f) {
                 r.rel_edge = k;
                 t_fb = t_rise + tfb_lat;
             }
+            if (r.pfd_rel_edge < 0 && ((o() >> 22) & 1)) r.pfd_rel_edge = k;
             if (r.lock_edge < 0 && ((o() >> 18) & 1)) r.lock_edge = k;
             // band and trim: 0 before the third edge, OVR's reset values (6, 4) after it, the
             // preset after the fourth
@@ -216,14 +225,17 @@ int main(int argc, char** argv) {
 
     // D1
     for (const Result* r : {&bench, &step}) {
-        const bool ok = r->rel_edge == kRelEdge && r->level_faults == 0 && r->band_faults == 0 && r->lock_edge > 0;
-        check(ok, "loopdeck D1 (%s): div_rstb rose on edge %d (%d), %d samples off the levels, %d off band/trim, "
-                  "lock on edge %d",
-              r == &bench ? "bench" : "step", r->rel_edge, kRelEdge, r->level_faults, r->band_faults, r->lock_edge);
-        std::printf("loopdeck D1 (%s): div_rstb rises on reference edge %d (%d); en high, vc_hold and fst low "
-                    "throughout (%d samples off); band and trim on schedule (%d off); lock on edge %d [%s]\n",
-                    r == &bench ? "bench" : "step", r->rel_edge, kRelEdge, r->level_faults, r->band_faults,
-                    r->lock_edge, ok ? "ok" : "FAIL");
+        const bool ok = r->rel_edge == kRelEdge && r->pfd_rel_edge == kRelEdge && r->pfd_faults == 0 &&
+                        r->level_faults == 0 && r->band_faults == 0 && r->lock_edge > 0;
+        check(ok, "loopdeck D1 (%s): div_rstb rose on edge %d, pfd_rstb on edge %d (%d), %d samples of pfd_rstb "
+                  "unlike div_rstb, %d samples off the levels, %d off band/trim, lock on edge %d",
+              r == &bench ? "bench" : "step", r->rel_edge, r->pfd_rel_edge, kRelEdge, r->pfd_faults,
+              r->level_faults, r->band_faults, r->lock_edge);
+        std::printf("loopdeck D1 (%s): div_rstb and pfd_rstb rise on reference edges %d and %d (%d), pfd_rstb "
+                    "unlike div_rstb in %d samples; en high, vc_hold and fst low throughout (%d samples off); "
+                    "band and trim on schedule (%d off); lock on edge %d [%s]\n",
+                    r == &bench ? "bench" : "step", r->rel_edge, r->pfd_rel_edge, kRelEdge, r->pfd_faults,
+                    r->level_faults, r->band_faults, r->lock_edge, ok ? "ok" : "FAIL");
     }
     // D2: against the independent reference, the bench's run
     {

@@ -24,6 +24,13 @@
 #                                the bench's trim, hold on: the output voltage at which the output
 #                                current is zero, with the pump idle, switched up, switched down
 #   hold_res_kohm                the hold's source resistance (the slope there, pump idle)
+#   hold_op_idle_v, hold_op_up_t15_v, hold_op_up_t15_ua, hold_r_kohm
+#                                trim 15, the hold on and the output left to it (operating
+#                                points, the bench's source resistor at 1e12 ohm): the level with
+#                                the pump idle and with up on (the gain measurement's forced-up
+#                                step), trim 15's up current at that level (its DC sweep with the
+#                                hold off, read there), and the hold's source resistance as the
+#                                chord: (hold_op_up_t15_v - hold_op_idle_v) / that current
 #   window_mid_v, hold_from_mid_mv
 #                                the middle of the window above, and hold_v_idle less it (mV)
 #   hold_release_v, hold_release_kick_mv, hold_release_step_mv
@@ -40,6 +47,9 @@
 #   q_pe_NNps_fc                 the bench's trim: net charge the pump delivers into the filter in one
 #                                reference cycle at phase error NNN ps (m = minus; positive: ref
 #                                leads fb)
+#   qtab_n, qtab_ps_<i>, qtab_fc_<i>
+#                                the same charges as a table, ascending in phase error (13 errors
+#                                from -200 to 200 ps, denser near zero; the model's cp_qtab_*)
 #   q_zero_pe_fc                 the net charge a cycle at zero phase error (the pump's offset), and
 #   static_offset_ps             that charge over Icp (ps): the loop settles with fb leading ref by it
 #   q_zero_pe_0p15_fc, q_zero_pe_0p50_fc
@@ -51,6 +61,18 @@
 #                                over the errors of 20 ps and less, as average current per 2 pi of
 #                                phase (4 ns = 2 pi); gain_fc_per_ps the same slope in fC a ps;
 #                                icp_mean_ua = (Iup + Idn)/2 at 0.325 V from the static sweeps
+#   held_search_drift_mv, held_search_drift_running_mv
+#                                the band search's hold: the hold on, ref at 250 MHz, fb from its
+#                                own driver 2.9 % slow (4.12 ns), the pump at the bench's trim into
+#                                pasco_lpf alone (no source) from the hold's level: vctrl's drift
+#                                over 240 ns (its mean over the reference cycle ending at 264 ns
+#                                less that over the cycle ending at 24 ns) with the PFD held in
+#                                reset (pfd_rstb low, the search's wiring) and with the PFD running
+#                                (the earlier wiring: up or dn high nearly every cycle); beside
+#                                them search_<held|running>_span_mv (out's range over the span),
+#                                _v0 (the level at the start), _qnet_fc (the pump's net charge over
+#                                the span), _updn_max_v (up's or dn's highest level), and
+#                                search_fb_period_ns
 #
 # Static currents: DC sweeps of the pump's output by a source through 100 ohm, with the pump's
 # switch inputs and hold held at their levels by kit inverters (pump_static.sp; in DC the
@@ -59,19 +81,22 @@
 # figures: ref at 250 MHz, fb stepped through the phase errors, the pump into pasco_lpf held at
 # 0.325 V by a source through 100 ohm, its current read by a 0 V source (pump_phase.sp). ref and
 # fb come from sources with 20 ps edges through 100 ohm into the kit's BUFx4 cells.
-# The dynamic deck runs 72 ns (three cycles to settle from the static deck's operating point,
+# The dynamic deck runs 120 ns (three cycles to settle from the static deck's operating point,
 # then two a phase error) with a largest step of 2 ps, PUMP_MAXSTEP if set (3p and 4p, the loop
 # deck's steps, ran through as well with the previous cut of the pump, but the charge a cycle
 # then moved by up to 0.13 and 0.15 fC from the 2 ps run's, against the 0.065 fC that 5 ps of
 # error gave at 13 uA: the figures come from 2 ps); the two short runs at 0.15 and 0.50 V take
 # 24 ns each. The hold's release (pump_hold.sp) is a 12 ns transient from the operating point
-# with the hold on. 2 to 4 minutes a corner on this machine in all.
+# with the hold on. The search decks (pump_search.sp) run 264 ns each, the two side by side.
+# Each deck's wall time goes to stderr ("pump: deck NAME took N s").
 #
 # Environment: the signoff command-bench variables. PUMP_BIAS_STANDIN, if set, names a development
 # deck that defines pump_bias_standin (vdd vss vbn vbp) to use in place of pasco_bias;
 # PUMP_STATIC_ONLY, if set, stops the bench after the static figures (development runs);
 # PUMP_MAXSTEP, if set (an ngspice time such as 3p), is the dynamic decks' largest step; PUMP_TRIM,
-# if set (1 to 14), is the bench's trim (9 unless set).
+# if set (1 to 14), is the bench's trim (9 unless set); PUMP_FOR_MODEL=1 (benches/model.sh) runs
+# only the decks that the model's parameters come from: no hold release, no search decks;
+# PUMP_SEARCH_FBPER, if set, is fb's period (ns) in the search decks.
 set -euo pipefail
 . benches/lib/spice.sh
 need_signoff_env
@@ -94,6 +119,11 @@ else
 fi
 
 cd "$SIGNOFF_DIR"
+# PUMP_FOR_MODEL=1 (benches/model.sh's pump stage): only the decks that the model's parameters
+# come from (no hold release, no search decks)
+model_only=0; [ "${PUMP_FOR_MODEL:-0}" = 0 ] || model_only=1
+# timed NAME CMD...: run CMD, and say on stderr how long it took (each deck's wall time)
+timed() { local name=$1 t0; shift; t0=$(date +%s); "$@"; echo "pump: deck $name took $(( $(date +%s) - t0 )) s" >&2; }
 
 # pulse_pts WIDTH_NS EDGE_NS...: PWL points of pulses 0 -> vdd with 20 ps edges, WIDTH_NS wide
 pulse_pts() {
@@ -152,9 +182,19 @@ for m in idle:0:0 up:$vdd:0 dn:0:$vdd; do
   sweeps+="alter Vsu dc = $su"$'\n'"alter Vsd dc = $sd"$'\n'"dc Vh 0 $vdd 0.002"$'\n'
   sweeps+="wrdata hold_$mode.txt v(out) i(vh) v(hl)"$'\n'
 done
+# the hold alone (the source's resistor 1e12 ohm), trim 15: operating points with the pump idle
+# and with up on; out's level in each
+for k in 0 1 2 3; do sweeps+="alter Vt$k dc = 1*$vdd"$'\n'; done
+sweeps+="alter Rh = 1e12"$'\n'
+for m in idle:0:0 up15:$vdd:0; do
+  IFS=: read -r mode su sd <<< "$m"
+  sweeps+="alter Vsu dc = $su"$'\n'"alter Vsd dc = $sd"$'\n'"op"$'\n'
+  sweeps+="wrdata holdop_${mode}_v.txt v(out)"$'\n'"wrdata holdop_${mode}_hl.txt v(hl)"$'\n'
+done
+sweeps+="alter Rh = 100"$'\n'
 sweeps+="alter Vhl dc = 0"$'\n'"alter Vsu dc = 0"$'\n'"alter Vsd dc = 0"$'\n'
 fill pump_static.sp static.sp "${common[@]}" VDD="$vdd" SWEEPS="$sweeps"
-spice_run static.sp static.log
+timed static spice_run static.sp static.log
 log_value static.log pasco_static_done > /dev/null
 leak=$(log_value static.log pasco_leak_a)
 need_file static_op.ic "the operating point of the static deck"
@@ -227,18 +267,39 @@ done
 hv=$(awk '$1 == "hold_v_idle" { print $3 }' hold_idle.res)
 [ -n "$hv" ] && [ -n "${wlo:-}" ] && [ -n "${whi:-}" ] || { echo "bench: no hold level or window" >&2; exit 7; }
 awk -v v="$hv" -v lo="$wlo" -v hi="$whi" 'BEGIN { printf "window_mid_v = %.4f\nhold_from_mid_mv = %.2f\n", (lo + hi) / 2, 1e3 * (v - (lo + hi) / 2) }'
+# the hold alone at trim 15 (operating points, the source's resistor at 1e12 ohm): out's level
+# V_idle with the pump idle and V_up with up on, and the hold's source resistance as the chord
+# between them, (V_up - V_idle) / I_up(V_up), where I_up(V) is trim 15's up current with the
+# output held at V (its DC sweep above, the hold off, read at V_up by straight lines between
+# its points): the current that the pump drives into the hold at V_up
+for m in idle up15; do
+  awk -v h="$(op_value holdop_${m}_hl.txt)" -v vdd="$vdd" 'BEGIN { exit !(h > 0.9 * vdd) }' \
+    || { echo "bench: the hold input was not high at the hold's operating point ($m)" >&2; exit 7; }
+done
+vi=$(op_value holdop_idle_v.txt); vu=$(op_value holdop_up15_v.txt)
+# columns of the sweep: vhold v(out) vhold i(vh) ...
+iu=$(awk -v x="$vu" '{ if (n && (X - x) * ($2 - x) <= 0 && $2 != X) { printf "%.8g\n", Y + ($4 - Y) * (x - X) / ($2 - X); f = 1; exit }
+       X = $2; Y = $4; n++ } END { if (!f) exit 1 }' static_up_t15.txt) \
+  || { echo "bench: trim 15's up sweep does not reach $vu V" >&2; exit 7; }
+awk -v vi="$vi" -v vu="$vu" -v iu="$iu" 'BEGIN {
+  if (iu < 1e-7 || vu - vi < 1e-3) { print "bench: up at trim 15 moved the hold by " (vu - vi) " V with " iu " A" > "/dev/stderr"; exit 1 }
+  printf "hold_op_idle_v = %.4f\nhold_op_up_t15_v = %.4f\nhold_op_up_t15_ua = %.4f\nhold_r_kohm = %.3f\n",
+    vi, vu, iu * 1e6, (vu - vi) / iu / 1e3 }'
 
-# the hold's release into the filter, pump idle: the kick on out
-trel=3n; tstop_h=12n
-# shellcheck disable=SC2046
-fill pump_hold.sp hold.sp "${common[@]}" $(bits "$tbench") TREL="$trel" TRELE=3.02n TBEF=2.9n TSTOP="$tstop_h" \
-     MAXSTEP="${PUMP_MAXSTEP:-2p}"
-spice_run hold.sp hold.log 12e-9
-hb=$(log_value hold.log hold_vbefore); hmax=$(log_value hold.log hold_vmax)
-hmin=$(log_value hold.log hold_vmin); hend=$(log_value hold.log hold_vend)
-awk -v b="$hb" -v x="$hmax" -v n="$hmin" -v e="$hend" 'BEGIN {
-  k = (x - b > b - n) ? x - b : n - b
-  printf "hold_release_v = %.4f\nhold_release_kick_mv = %.3f\nhold_release_step_mv = %.3f\n", b, 1e3 * k, 1e3 * (e - b) }'
+# the hold's release into the filter, pump idle: the kick on out (not in the model's run:
+# no parameter comes from it)
+if [ "$model_only" = 0 ]; then
+  trel=3n; tstop_h=12n
+  # shellcheck disable=SC2046
+  fill pump_hold.sp hold.sp "${common[@]}" $(bits "$tbench") TREL="$trel" TRELE=3.02n TBEF=2.9n TSTOP="$tstop_h" \
+       MAXSTEP="${PUMP_MAXSTEP:-2p}"
+  timed hold spice_run hold.sp hold.log 12e-9
+  hb=$(log_value hold.log hold_vbefore); hmax=$(log_value hold.log hold_vmax)
+  hmin=$(log_value hold.log hold_vmin); hend=$(log_value hold.log hold_vend)
+  awk -v b="$hb" -v x="$hmax" -v n="$hmin" -v e="$hend" 'BEGIN {
+    k = (x - b > b - n) ? x - b : n - b
+    printf "hold_release_v = %.4f\nhold_release_kick_mv = %.3f\nhold_release_step_mv = %.3f\n", b, 1e3 * k, 1e3 * (e - b) }'
+fi
 
 # PUMP_STATIC_ONLY (development): stop after the static figures
 [ -z "${PUMP_STATIC_ONLY:-}" ] || exit 0
@@ -294,9 +355,11 @@ phase_run() {
   # shellcheck disable=SC2046
   fill pump_phase.sp "$name.sp" "${common[@]}" $(bits "$tbench") REFPWL="$ref_pwl" FBPWL="$fb_pwl" VHOLD="$vhold" \
        TSTOP="${tstop}n" MAXSTEP="$maxstep" MEAS="$meas" IC="$ic"
-  spice_run "$name.sp" "$name.log" "${tstop}e-9"
+  timed "$name" spice_run "$name.sp" "$name.log" "${tstop}e-9"
 }
-pes=(-200 -20 -5 0 5 20 200)   # ps, positive: ref leads fb
+# ps, positive: ref leads fb; denser near zero, where the detector's gain is fitted (|error| of
+# 20 ps and less), out to the 200 ps that the loop's start reaches
+pes=(-200 -100 -50 -20 -10 -5 0 5 10 20 50 100 200)
 phase_run phase 0.325 "${pes[@]}"
 phase_run phase_0p15 0.15 0
 phase_run phase_0p50 0.50 0
@@ -324,7 +387,51 @@ for k in "${!pes[@]}"; do
   fi
   pts+="$pe $q"$'\n'
 done
+# the table: net charge a cycle against phase error, ascending in ps
+echo "qtab_n = ${#pes[@]}"
+for k in "${!pes[@]}"; do
+  awk -v i="$k" -v pe="${pes[$k]}" -v q="$(log_value phase.log "qcyc_$k")" 'BEGIN { printf "qtab_ps_%d = %d\nqtab_fc_%d = %.4f\n", i, pe, i, q * 1e15 }'
+done
 printf '%s' "$pts" | awk -v icp="$icpd" '
   $1 >= -20 && $1 <= 20 { x = $1; y = $2 * 1e15; n++; sx += x; sy += y; sxx += x * x; sxy += x * y }
   END { s = (n * sxy - sx * sy) / (n * sxx - sx * sx)   # fC a ps
         printf "gain_fc_per_ps = %.5f\ngain_ua_per_2pi = %.4f\nicp_mean_ua = %.4f\n", s, s * 1e3, icp * 1e6 }'
+
+# ---- the band search's hold (not in the model's run): the hold on, ref at 250 MHz and fb from
+# its own driver a few percent slow (PUMP_SEARCH_FBPER ns a period, 4.12 unless set: 2.9 %
+# slow), the pump at the bench's trim into pasco_lpf alone from the hold's level; the PFD held
+# in reset (pfd_rstb low, as the sequencer holds it through the search) against the PFD
+# running (the earlier wiring, its reset the divider's). vctrl's drift: out's mean over the
+# reference cycle that ends at TB1 less its mean over the cycle that ends at TA1 (240 ns apart)
+[ "$model_only" = 0 ] || exit 0
+fbper=${PUMP_SEARCH_FBPER:-4.12}
+ta0=20; ta1=24; tb0=260; tb1=264; tstop_s=$tb1
+sref=(); sfb=()
+for ((j = 1; 4 * j < tstop_s; j++)); do sref+=("$((4 * j))"); done
+for ((j = 0; ; j++)); do t=$(echo "4 + $fbper * $j" | bc -l); awk -v t="$t" -v e="$tstop_s" 'BEGIN { exit !(t < e) }' || break; sfb+=("$t"); done
+srefpwl="0 0$(pulse_pts 0.25 1.5)$(pulse_pts 2 "${sref[@]}")"
+sfbpwl="0 0$(pulse_pts 0.25 0.3 0.9)$(pulse_pts 2 "${sfb[@]}")"
+sic="$ic0"$'\n'".ic v(out)=$hv v(cpo)=$hv v(xlpf.mid)=$hv"
+search_run() { # NAME RSTB_LEVEL
+  # shellcheck disable=SC2046
+  fill pump_search.sp "$1.sp" "${common[@]}" $(bits "$tbench") REFPWL="$srefpwl" FBPWL="$sfbpwl" FBPER="$fbper" \
+       RSTBV="$2" TSTOP="${tstop_s}n" MAXSTEP="$maxstep" IC="$sic" NAME="$1" \
+       TA0="${ta0}n" TA1="${ta1}n" TB0="${tb0}n" TB1="${tb1}n"
+  timed "$1" spice_run "$1.sp" "$1.log" "${tstop_s}e-9"
+}
+( search_run search_held 0 ) & p1=$!
+( search_run search_running "$vdd" ) & p2=$!
+rc=0; wait "$p1" || rc=$?; wait "$p2" || rc=$?
+[ "$rc" = 0 ] || { echo "bench: a search deck failed (exit $rc)" >&2; exit "$rc"; }
+for n in held running; do
+  va=$(log_value "search_$n.log" search_va); vb=$(log_value "search_$n.log" search_vb)
+  vh=$(log_value "search_$n.log" search_vhi); vl=$(log_value "search_$n.log" search_vlo)
+  qn=$(log_value "search_$n.log" search_qnet); um=$(log_value "search_$n.log" search_upmax)
+  dm=$(log_value "search_$n.log" search_dnmax)
+  key=held_search_drift_mv; [ "$n" = held ] || key=held_search_drift_running_mv
+  awk -v a="$va" -v b="$vb" -v h="$vh" -v l="$vl" -v q="$qn" -v u="$um" -v d="$dm" -v k="$key" -v n="$n" -v v="$vdd" 'BEGIN {
+    printf "%s = %.3f\nsearch_%s_span_mv = %.3f\nsearch_%s_v0 = %.4f\nsearch_%s_qnet_fc = %.3f\nsearch_%s_updn_max_v = %.3f\n",
+      k, 1e3 * (b - a), n, 1e3 * (h - l), n, a, n, q * 1e15, n, (u > d ? u : d) }'
+done
+echo "search_fb_period_ns = $fbper"
+

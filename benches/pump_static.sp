@@ -1,6 +1,7 @@
 * Pump bench, static currents: DC sweeps of the pump's output by a source through 100 ohm, for
 * trims 0, the bench's trim and 15, with the pump switched up, then down; operating points of
-* every trim; the same sweeps with the hold on. In DC the PFD's latch settles at its
+* every trim; the same sweeps with the hold on; operating points of the hold alone (the source's
+* resistor made 1e12 ohm) with the pump idle and with up on at trim 15. In DC the PFD's latch settles at its
 * metastable point (both outputs near vdd/2), so here kit inverters hold the pump's four switch
 * inputs at the rail levels that the latched PFD gives. Placeholders @...@ are filled by
 * benches/pump.sh.
@@ -30,7 +31,8 @@ Rhl hls hli 1k
 Xih hli vdd 0 hlb INVx2_ASAP7_75t_L
 Xihb hlb vdd 0 hl INVx2_ASAP7_75t_L
 Xcp vdd 0 up upb dn dnb vbn vbp t0 t1 t2 t3 out hl pasco_cp
-* bench boundary: the hold source through 100 ohm
+* bench boundary: the hold source through 100 ohm (1e12 ohm, the output left to the hold alone,
+* for the hold's operating points)
 Vh hold 0 0.325
 Rh out hold 100
 .control

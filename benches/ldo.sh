@@ -29,6 +29,9 @@
 #                across the filter's resistor
 #   psrr_1mhz_db, psrr_10mhz_db, psrr_25mhz_db, psrr_100mhz_db   vreg/vdd (AC, bias included;
 #                negative is rejection)
+#   psrr_n, psrr_hz_<i>, psrr_db_<i>   the same rejection as a table, 3 points a decade from
+#                10 kHz to 1 GHz (16 points, i from 0, ascending in Hz): the model's table
+#                (benches/model.sh writes it as ldo_psrr_*)
 #   psrr_100mhz_ring_db   the same at 100 MHz from the transient with the ring running
 #   load_reg_mv_per_ma    vreg's drop from 0.1 to 2 mA of DC load, per mA
 #   vref_noise_nv_10khz, _100khz, _500khz, _1mhz, _10mhz, and vreg_noise_nv_... the same: the
@@ -46,6 +49,9 @@
 #                the footer's own gain (the two added as amplitudes: an upper bound).
 #   and also iring_ma, fring_ghz, vbn_v, vbp_v, vreg_pp_mv (ring ripple on vreg), start_peak_v
 #   (highest vreg during start-up), psrr_worst_db (10 kHz-1 GHz), loop_dc_db, ugb_mhz, pm_deg.
+# LDO_FOR_MODEL=1 (the model bench's ldo stage) runs deck 1 to 150 ns without the 100 MHz
+# ripple (no psrr_100mhz_ring_db), deck 2, and not deck 3 (no noise figures): only what the
+# model's parameters come from. Each deck's wall time goes to stderr.
 # pasco_cp comes from the cell netlist when it is there; this bench's cell list in
 # signoff/pasco.toml does not hold it, so it is taken from spice/pasco_cp.sp, with a note on
 # stderr (a fault that signoff plants in pasco_cp then does not reach this bench).
@@ -73,10 +79,19 @@ fi
 
 num() { awk -v x="$1" 'BEGIN{printf "%.6g", x}'; }
 
+# LDO_FOR_MODEL=1 (benches/model.sh's ldo stage): only what the model's parameters come from:
+# deck 1 to 150 ns (vreg and the start; no 100 MHz ripple, whose figure is no parameter),
+# deck 2, and no deck 3 (the noise: the model's noise keys are not measured yet)
+FOR_MODEL=${LDO_FOR_MODEL:-0}
+TEND=240n; TEND_S=2.4e-7; [ "$FOR_MODEL" = 0 ] || { TEND=150n; TEND_S=1.5e-7; }
+# timed NAME CMD...: run CMD, and say on stderr how long it took (each deck's wall time)
+timed() { local name=$1 t0; shift; t0=$(date +%s); "$@"; echo "ldo: deck $name took $(( $(date +%s) - t0 )) s" >&2; }
 # ---- deck 1: start-up and 100 MHz ripple with the ring running
 sed -e "s#@HEADER@#$SIGNOFF_HEADER#" -e "s#@NETLIST@#$SIGNOFF_NETLIST#" -e "s#@KIT@#$KIT#" \
-    -e "s#@TFST@#$TFST#g" -e "s#@TSTEP@#$TSTEP#g" -e "s#@EXTRA@#$EXTRA#" "$ROOT/benches/ldo_start.sp" > ldo_start.sp
-spice_run ldo_start.sp ldo_start.log 2.4e-7
+    -e "s#@TFST@#$TFST#g" -e "s#@TSTEP@#$TSTEP#g" -e "s#@EXTRA@#$EXTRA#" -e "s#@TEND@#$TEND#g" \
+    "$ROOT/benches/ldo_start.sp" > ldo_start.sp
+[ "$FOR_MODEL" = 0 ] || sed -i -e '/^meas tran [sc][rd]_i integ /d' ldo_start.sp
+timed start spice_run ldo_start.sp ldo_start.log "$TEND_S"
 need_file ldo_start.dat "the start-up waveform"
 vreg=$(log_value ldo_start.log vreg_v)
 vref=$(log_value ldo_start.log vref_v)
@@ -88,8 +103,8 @@ vpp=$(log_value ldo_start.log vreg_pp_v)
 ten=$(log_value ldo_start.log t_en)
 vpk=$(log_value ldo_start.log vreg_peak_v)
 ta=$(log_value ldo_start.log tp0a); tb=$(log_value ldo_start.log tp0b)
-sr=$(log_value ldo_start.log sr_i); cr=$(log_value ldo_start.log cr_i)
-sd=$(log_value ldo_start.log sd_i); cd=$(log_value ldo_start.log cd_i)
+[ "$FOR_MODEL" != 0 ] || { sr=$(log_value ldo_start.log sr_i); cr=$(log_value ldo_start.log cr_i); }
+[ "$FOR_MODEL" != 0 ] || { sd=$(log_value ldo_start.log sd_i); cd=$(log_value ldo_start.log cd_i); }
 vfa=$(log_value ldo_start.log vref_pre_v); vfb=$(log_value ldo_start.log vref_post_v)
 tfs=$(log_value ldo_start.log t_fst)
 awk -v t="$tfs" -v T="$TFST" 'BEGIN{exit !(t > T - 1e-9 && t < T + 1e-9)}' || { echo "ldo: fst fell at $tfs s, not at $TFST s" >&2; exit 8; }
@@ -109,22 +124,28 @@ sed -e 's/^\(Nm1 d1\) vreg /\1 fbi /' -e 's/^\.subckt pasco_ldo /.subckt pasco_l
 grep -q '^Nm1 d1 fbi ' pasco_ldo_brk.sp && grep -q "^\.include $ROOT/spice/pasco_junctions\.inc\$" pasco_ldo_brk.sp || { echo "ldo: could not break the loop at Nm1 in spice/pasco_ldo.sp" >&2; exit 3; }
 sed -e "s#@HEADER@#$SIGNOFF_HEADER#" -e "s#@NETLIST@#$SIGNOFF_NETLIST#" -e "s#@BROKEN@#$PWD/pasco_ldo_brk.sp#" \
     -e "s#@RLOAD@#$rload#g" "$ROOT/benches/ldo_ac.sp" > ldo_ac.sp
-spice_run ldo_ac.sp ldo_ac.log
+timed ac spice_run ldo_ac.sp ldo_ac.log
+need_file psrr_tab.txt "the supply rejection's table"
+# 16 points (3 a decade, 10 kHz to 1 GHz), ascending, each a frequency and a number in dB
+awk 'NF != 2 || $1 !~ /^[-+0-9.eE]+$/ || $2 !~ /^[-+0-9.eE]+$/ { bad = 1 } { if (n && $1 <= f) bad = 1; f = $1; n++ }
+     END { exit !(n == 16 && !bad) }' psrr_tab.txt || { echo "ldo: psrr_tab.txt is not 16 ascending points" >&2; exit 7; }
 vlo=$(log_value ldo_ac.log vreg_lo); vhi=$(log_value ldo_ac.log vreg_hi)
 vrop=$(log_value ldo_ac.log vref_op_v)
 rfd=$(log_value ldo_ac.log rf_drop_v)
 
 # ---- deck 3: .noise about the same operating point (ngspice's default solver: KLU breaks .noise)
+if [ "$FOR_MODEL" = 0 ]; then
 sed -e "s#@HEADER@#$SIGNOFF_HEADER#" -e "s#@NETLIST@#$SIGNOFF_NETLIST#" \
     -e "s#@RLOAD@#$rload#g" "$ROOT/benches/ldo_noise.sp" > ldo_noise.sp
 ! grep -q -i -E '^[^*]*\bklu\b' ldo_noise.sp || { echo "ldo: the noise deck asks for KLU, which breaks .noise" >&2; exit 3; }
-spice_run ldo_noise.sp ldo_noise.log
+timed noise spice_run ldo_noise.sp ldo_noise.log
 n_noise=$(grep -c '^vre[fg]_\(int_v\|lp4m_v\|sd_[0-9a-z]*\) = ' ldo_noise.log || true)
 [ "$n_noise" = 14 ] || { echo "ldo: the noise deck printed $n_noise of its 14 figures (ldo_noise.log)" >&2; exit 7; }
 n_solver=$(grep -c 'Using SPARSE' ldo_noise.log || true)
 [ "$n_solver" -ge 15 ] && ! grep -q -i 'KLU' ldo_noise.log || { echo "ldo: the noise analyses did not all run on ngspice's default solver (ldo_noise.log)" >&2; exit 7; }
 nop=$(log_value ldo_noise.log noise_vref_op_v)
 awk -v a="$nop" -v b="$vrop" 'BEGIN{d=a-b; if (d<0) d=-d; exit !(d < 1e-4)}' || { echo "ldo: the noise deck's operating point (vref $nop V) is not deck 2's ($vrop V)" >&2; exit 8; }
+fi
 
 echo "vreg_v = $(num "$vreg")"
 echo "vref_v = $(num "$vref")"
@@ -136,7 +157,8 @@ echo "rf_drop_mv = $(awk -v a="$rfd" 'BEGIN{printf "%.4g", a*1e3}')"
 for f in 1mhz 10mhz 25mhz 100mhz; do
   echo "psrr_${f}_db = $(awk -v x="$(log_value ldo_ac.log psrr_${f}_db)" 'BEGIN{printf "%.4g", x}')"
 done
-echo "psrr_100mhz_ring_db = $(awk -v s="$sr" -v c="$cr" -v S="$sd" -v C="$cd" 'BEGIN{printf "%.4g", 20*log(sqrt(s*s+c*c)/sqrt(S*S+C*C))/log(10)}')"
+awk '{ printf "psrr_hz_%d = %.6g\npsrr_db_%d = %.4f\n", NR - 1, $1, NR - 1, $2 } END { printf "psrr_n = %d\n", NR }' psrr_tab.txt
+[ "$FOR_MODEL" != 0 ] || echo "psrr_100mhz_ring_db = $(awk -v s="$sr" -v c="$cr" -v S="$sd" -v C="$cd" 'BEGIN{printf "%.4g", 20*log(sqrt(s*s+c*c)/sqrt(S*S+C*C))/log(10)}')"
 echo "load_reg_mv_per_ma = $(awk -v a="$vlo" -v b="$vhi" 'BEGIN{printf "%.4g", (a-b)*1e3/1.9}')"
 echo "iring_ma = $(awk -v i="$ir" 'BEGIN{printf "%.4g", i*1e3}')"
 echo "fring_ghz = $(awk -v a="$ta" -v b="$tb" 'BEGIN{printf "%.4g", 20/(b-a)/1e9}')"
@@ -148,6 +170,7 @@ echo "psrr_worst_db = $(awk -v x="$(log_value ldo_ac.log psrr_worst_db)" 'BEGIN{
 echo "loop_dc_db = $(awk -v x="$(log_value ldo_ac.log loop_dc_db)" 'BEGIN{printf "%.4g", x}')"
 echo "ugb_mhz = $(awk -v x="$(log_value ldo_ac.log ugb_hz)" 'BEGIN{printf "%.4g", x/1e6}')"
 echo "pm_deg = $(awk -v x="$(log_value ldo_ac.log pm_deg)" 'BEGIN{printf "%.4g", x}')"
+[ "$FOR_MODEL" = 0 ] || exit 0
 for n in vref vreg; do
   for f in 10khz 100khz 500khz 1mhz 10mhz; do
     echo "${n}_noise_nv_${f} = $(awk -v x="$(log_value ldo_noise.log ${n}_sd_${f})" 'BEGIN{printf "%.4g", x*1e9}')"

@@ -10,6 +10,7 @@
 *   script writes it from spice/pasco_ldo.sp: Nm1's gate moved from vreg to fbi, and a 0 V
 *   source with AC 1 from fbi to vreg), so T = -v(vreg)/v(fbi), at the same load.
 * Copy c: bias and LDO with a DC current load swept from 0.1 to 2 mA: load regulation.
+* Last, copy a's rejection at 3 points a decade from 10 kHz to 1 GHz, into psrr_tab.txt.
 .include "@HEADER@"
 .include "@NETLIST@"
 .include "@BROKEN@"
@@ -57,5 +58,10 @@ echo "pm_deg = $&pm"
 dc Ilc 0.1m 2m 0.1m
 meas dc vreg_lo find v(vregc) at=0.1m
 meas dc vreg_hi find v(vregc) at=2m
+* the supply rejection's table: 3 points a decade from 10 kHz to 1 GHz (16), written to a file
+ac dec 3 1e4 1e9
+let ptab = db(v(vrega))
+set wr_singlescale
+wrdata psrr_tab.txt ptab
 .endc
 .end

@@ -26,7 +26,8 @@
 * of vbn, drain held at 0.3 V.
 * From 150 ns vdd carries 10 mV peak-to-peak at 100 MHz (from its own source); the 100 MHz
 * Fourier component of vreg over 160-240 ns (eight cycles) against that of vdd gives the
-* rejection with the ring running.
+* rejection with the ring running. The run ends at @TEND@ (240 ns; 150 ns in the model bench's
+* run, benches/ldo.sh with LDO_FOR_MODEL, which writes the deck without the ripple's figures).
 .include "@HEADER@"
 .include "@NETLIST@"
 .include "@KIT@"
@@ -72,7 +73,7 @@ Xp6 p6 vdd 0 y6 INVx1_ASAP7_75t_L
 Xp7 p7 vdd 0 y7 INVx1_ASAP7_75t_L
 .control
 save v(vreg) v(vref) v(vbn) v(vbp) v(en) v(fst) v(p0) v(vdd) v(xb.r) i(Vri) i(Vmn)
-tran @TSTEP@ 240n 0 @TSTEP@ uic
+tran @TSTEP@ @TEND@ 0 @TSTEP@ uic
 let pasco_tlast = time[length(time)-1]
 echo "pasco_tend = $&pasco_tlast"
 meas tran vreg_v avg v(vreg) from=135n to=150n

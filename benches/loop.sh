@@ -4,9 +4,9 @@
 # Every analog block of spice/pasco_pll.sp is the transistor netlist that signoff gives in
 # $SIGNOFF_NETLIST; the logic (rtl/pasco_logic.sv, the wrapper of rtl/pasco_core.sv) runs under
 # ngspice's d_cosim, clocked by ref and fb, and drives every pin of the IP that the chip's logic
-# drives (n, sel, band, trim, en, the pump's hold, the PFD's and divider's rstb and the bias's
-# fast start) through kit buffer cells; its lock detector reads the PFD's own lock-detector
-# outputs (up_ld, dn_ld) through kit buffers. It runs the chip's logic, with the registers
+# drives (n, sel, band, trim, en, the pump's hold, the divider's rstb, the PFD's pfd_rstb and
+# the bias's fast start) through kit buffer cells; its lock detector reads the PFD's own
+# lock-detector outputs (up_ld, dn_ld) through kit buffers. It runs the chip's logic, with the registers
 # holding the preset: the deck writes them on reference edges as software would (OVR's band and
 # trim, the ratio word, CTRL's preset and trim override, then CMD's restart), and the sequencer
 # closes the loop and releases the divider and the PFD on a reference edge; one strap,
@@ -66,6 +66,8 @@
 #                    reference's edges 7 to 11, before the release), against N_F x f_ref
 #   release_ns       where rstb crosses vdd/2 rising (the logic's div_rstb through its kit
 #                    buffer): the reference's edge 11 at 41 ns and the path's delay
+#   pfd_release_ns   the same for pfd_rstb (the logic's pfd_rstb, the PFD's own reset), which
+#                    rises on the same edge
 #   en_min_v, vchold_max_v, fst_max_v  the IP's en at its lowest and hold and fst at their
 #                    highest over the run (the operating point's levels: vdd, 0 and 0)
 #   lock_flag        1 if the logic's lock flag rose in the run (its detector counts 128 clean
@@ -120,6 +122,12 @@ rel=$("$MEAS" first "$WAVE" --col 'v(rstb)' --level "$HALF" --from 0 --tstop "$T
 [ -n "$rel" ] || { echo "loop: rstb never rose (the logic did not release the loop)" >&2; exit 8; }
 awk -v r="$rel" -v t="$TREL" 'BEGIN { exit !(r > t && r < t + 0.5e-9) }' \
   || { echo "loop: rstb rose at $rel s, not within 0.5 ns after the reference's edge $LOOP_REL_EDGE ($TREL s)" >&2; exit 8; }
+# the PFD's own reset (pfd_rstb, the logic's pfd_rstb through its kit buffer): released on the
+# same reference edge
+prel=$("$MEAS" first "$WAVE" --col 'v(pfd_rstb)' --level "$HALF" --from 0 --tstop "$TSTOP" | sed -n 's/^first_edge_s = //p')
+[ -n "$prel" ] || { echo "loop: pfd_rstb never rose (the logic did not release the PFD)" >&2; exit 8; }
+awk -v r="$prel" -v t="$TREL" 'BEGIN { exit !(r > t && r < t + 0.5e-9) }' \
+  || { echo "loop: pfd_rstb rose at $prel s, not within 0.5 ns after the reference's edge $LOOP_REL_EDGE ($TREL s)" >&2; exit 8; }
 fbk=$rel
 for k in 1 2 3 4; do
   fbk=$("$MEAS" first "$WAVE" --col 'v(fb)' --level "$HALF" --from "$(awk -v t="$fbk" 'BEGIN{printf "%.6e", t + 1e-12}')" --tstop "$TSTOP" \
@@ -151,6 +159,7 @@ awk -v f="$fb1" -v r="$TPFD0" 'BEGIN{printf "phase_error_start_ns = %.4f\n", (f 
 awk -v f="$fb4" -v r="$(loop_ref_edge $((LOOP_REL_EDGE + 4)))" 'BEGIN{printf "phase_error_fb4_ns = %.4f\n", (f - r)*1e9}'
 awk -v f="$fpre" -v nf="$NF" 'BEGIN{printf "preset_error_ppm = %.1f\n", (f/(nf*250e6) - 1)*1e6}'
 awk -v r="$rel" 'BEGIN{printf "release_ns = %.4f\n", r*1e9}'
+awk -v r="$prel" 'BEGIN{printf "pfd_release_ns = %.4f\n", r*1e9}'
 echo "en_min_v = $(log_value "$SIGNOFF_DIR/loop.log" en_min)"
 echo "vchold_max_v = $(log_value "$SIGNOFF_DIR/loop.log" vchold_max)"
 echo "fst_max_v = $(log_value "$SIGNOFF_DIR/loop.log" fst_max)"

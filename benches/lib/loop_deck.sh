@@ -30,7 +30,8 @@
 #   BAND TRIM   the preset band and trim codes (0..15), written to the register OVR
 #   VCTRL0      the preset control voltage (V)
 #   TSTOP TSTEP the analysis' end and its largest time step (s)
-#   WAVE        the wrdata file for clkout, ref, fb, vctrl, vreg and the lock flag (empty: none)
+#   WAVE        the wrdata file for clkout, ref, fb, vctrl, vreg (xpll.vreg), the lock flag, en,
+#               rstb, pfd_rstb and the PFD's up and dn (xpll.up, xpll.dn) (empty: none)
 #   IC          the initial conditions from loop_ic_from_op (required: every deck starts from
 #               the analog part's operating point)
 #   ICRAW       the file that write_loop_op_deck's run writes (its name in lower case: ngspice
@@ -369,7 +370,7 @@ write_loop_deck() {
     if [ -n "$WAVE" ]; then
       echo "set wr_singlescale"
       echo "set wr_vecnames"
-      echo "wrdata $WAVE v(clkout) v(ref) v(fb) v(vctrl) v(xpll.vreg) v(lockflag) v(en) v(rstb)"
+      echo "wrdata $WAVE v(clkout) v(ref) v(fb) v(vctrl) v(xpll.vreg) v(lockflag) v(en) v(rstb) v(pfd_rstb) v(xpll.up) v(xpll.dn)"
     fi
     echo "let vctrl_end = v(vctrl)[length(time)-1]"
     echo "echo \"vctrl_end = \$&vctrl_end\""

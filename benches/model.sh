@@ -3,14 +3,22 @@
 #   signoff sim signoff/pasco.toml model --corner tt      (also ss_hot, ff_cold)
 # Benches share no results and write no cache: each run simulates every block it uses, writes
 # the model's parameter file (model_params.txt in the run folder) and runs
-# build/cmake/model/pasco_model on it. Stages, in order, each in its own folder of the run:
-#   pump/     benches/pump.sh's decks (pasco_bias, pasco_pfd, pasco_cp, pasco_lpf; PUMP_TRIM = 6):
-#             up and down current at 0.325 V for every trim, trim 6 at 0.15 and 0.50 V, each
-#             trim's window, leakage, the hold's level, the PFD's shortest up and dn pulses and
-#             the charge a cycle at zero phase error at 0.15, 0.325 and 0.50 V
+# build/cmake/model/pasco_model on it. It runs only what the parameter file takes. Stages,
+# each in its own folder of the run; pump, ldo and ring run side by side as background jobs
+# (one ngspice thread each), op waits for ring, kvreg and divider run side by side after op,
+# params waits for every one of them, and the bench fails if any stage fails:
+#   pump/     benches/pump.sh's decks (pasco_bias, pasco_pfd, pasco_cp, pasco_lpf; PUMP_TRIM = 6,
+#             PUMP_FOR_MODEL = 1, PUMP_MAXSTEP = 1p): up and down current at 0.325 V for every trim, trim 6 at 0.15
+#             and 0.50 V, each trim's window, leakage, the hold's level (pump idle; and with up
+#             on at trim 15, with the hold's source resistance from the two), the PFD's shortest
+#             up and dn pulses, the charge a cycle against phase error at 0.325 V (13 errors,
+#             -200 to 200 ps) and at zero error at 0.15 and 0.50 V. Left out (no parameter
+#             comes from them): the hold's release deck and the band search's decks
 #   ldo/      benches/ldo.sh's decks (pasco_bias loaded by pasco_cp, pasco_ldo, the real ring as
-#             its load): vreg, its start from en (the sequencer's 128 ns fast start), the supply
-#             rejection at 1, 10 and 100 MHz
+#             its load; LDO_FOR_MODEL = 1): vreg, its start from en (the sequencer's 128 ns fast
+#             start), the supply rejection at 3 points a decade from 10 kHz to 1 GHz. Left out
+#             (no parameter comes from them): the start deck's 100 MHz ripple after 150 ns and
+#             the noise deck (the noise keys are not measured yet, below)
 #   ring/     every band at vctrl 0.15, 0.25, 0.325, 0.40 and 0.50 V (the model's table) in one
 #             transient (benches/lib/ring_sweep.sh, the ring bench's deck): pasco_bias,
 #             pasco_ldo and pasco_vco from {vdd}, p0 into pasco_outbuf and 50 fF, and every phase
@@ -53,9 +61,13 @@
 #   model_us_per_s  the model's speed, the slowest of its four transient runs
 #   band_3p5ghz, vctrl_3p5ghz_v, kvreg_*, div_*   the op, kvreg and divider stages' figures
 #   bench_minutes   the bench's wall time
-# Cost (wall minutes a corner, one ngspice at a time, beside the transistor loop runs and four to
-# six other runs): 24.4 at tt, 22.4 at ss_hot, 31.1 at ff_cold (its figure bench_minutes, in
-# `signoff sim signoff/pasco.toml model --corner C`)
+#   stage_<name>_min   each stage's wall minutes (the background stages' from their start)
+# Cost: CI, its stages one after another, 45.6 minutes at tt, 43.3 at ss_hot, 59.2 at ff_cold;
+# side by side, the bench takes the ring stage, op and the divider stage one after another: at
+# tt 26.0 minutes (pump 9.2, ldo 5.4, ring 17.6, op 0.0, kvreg 1.4, divider 8.4, params 0.0),
+# beside three to five other ngspice runs (`MODEL_STAGES="pump ldo ring op kvreg divider
+# params" signoff sim signoff/pasco.toml model --corner tt`; the figures bench_minutes and
+# stage_*_min)
 # Development: MODEL_STAGES (a list of pump ldo ring op kvreg divider params model) runs only
 # those stages in an existing folder; signoff empties the folder, so through signoff every
 # stage runs.
@@ -76,7 +88,31 @@ MODEL="$ROOT/build/cmake/model/pasco_model"
 [ -x "$MODEL" ] || { echo "model: $MODEL is missing (make build)" >&2; exit 3; }
 STAGES=${MODEL_STAGES:-pump ldo ring op kvreg divider params model}
 T_START=$(date +%s)
-stage_done() { echo "model: stage $1 took $(( $(date +%s) - T_STAGE )) s" >&2; T_STAGE=$(date +%s); }
+declare -A JPID JT0 SSEC
+# stage_done NAME: a stage run in the foreground has ended (its time from T_STAGE)
+stage_done() { SSEC[$1]=$(( $(date +%s) - T_STAGE )); echo "model: stage $1 took ${SSEC[$1]} s" >&2; T_STAGE=$(date +%s); }
+# job_started NAME PID: a stage started in the background (its stderr in NAME/stage.err; its
+# subshell writes its end time to NAME/stage.end, its EXIT trap: the stage's own time, whenever
+# the bench waits for it)
+job_started() { JPID[$1]=$2; JT0[$1]=$(date +%s); }
+# job_wait NAME: wait for a background stage, pass its stderr on, and stop if it failed (once
+# every other running stage has ended: no orphaned run)
+job_wait() {
+  local n=$1 rc=0 o
+  [ -n "${JPID[$n]:-}" ] || return 0
+  wait "${JPID[$n]}" || rc=$?
+  unset "JPID[$n]"
+  [ ! -s "$D/$n/stage.err" ] || cat "$D/$n/stage.err" >&2
+  local t1; t1=$(cat "$D/$n/stage.end" 2> /dev/null || date +%s)
+  SSEC[$n]=$(( t1 - JT0[$n] ))
+  echo "model: stage $n took ${SSEC[$n]} s" >&2
+  if [ "$rc" != 0 ]; then
+    echo "model: stage $n failed (exit $rc); waiting for the stages still running" >&2
+    for o in "${!JPID[@]}"; do wait "${JPID[$o]}" || true; done
+    exit "$rc"
+  fi
+  T_STAGE=$(date +%s)
+}
 has() { [[ " $STAGES " == *" $1 "* ]]; }
 T_STAGE=$T_START
 
@@ -109,23 +145,33 @@ edges() {
 }
 
 mkdir -p "$D/pump" "$D/ldo" "$D/ring" "$D/op" "$D/kvreg" "$D/divider"
+rm -f "$D"/*/stage.end
 
-# ---- 1. pump and PFD: the pump bench's decks at trim 6
+# Stages 1 to 3 are independent and run side by side, each a background job (one ngspice
+# thread at a time) in its own folder; 4 waits for 3; 5 and 6 run side by side after 4; 7 waits
+# for all of them.
+# ---- 1. pump and PFD: the pump bench's decks at trim 6, only those that parameters come from
 if has pump; then
-  SIGNOFF_DIR="$D/pump" PUMP_TRIM=6 bash benches/pump.sh > "$D/pump/figures.txt"
-  stage_done pump
+  # the phase decks at a 1 ps step: at 2 ps the bench's own error in a cycle's charge is of the
+  # size of 5 to 20 ps of error's, and the model takes the detector's gain near zero from the
+  # table (docs/notes/cp-bench-step-gain.md)
+  ( trap 'date +%s > "$D/pump/stage.end"' EXIT
+    SIGNOFF_DIR="$D/pump" PUMP_TRIM=6 PUMP_FOR_MODEL=1 PUMP_MAXSTEP=1p bash benches/pump.sh ) > "$D/pump/figures.txt" 2> "$D/pump/stage.err" &
+  job_started pump $!
 fi
-# ---- 2. LDO: the ldo bench's decks
+# ---- 2. LDO: the ldo bench's decks, only those that parameters come from
 if has ldo; then
-  SIGNOFF_DIR="$D/ldo" bash benches/ldo.sh > "$D/ldo/figures.txt"
-  stage_done ldo
+  ( trap 'date +%s > "$D/ldo/stage.end"' EXIT
+    SIGNOFF_DIR="$D/ldo" LDO_FOR_MODEL=1 bash benches/ldo.sh ) > "$D/ldo/figures.txt" 2> "$D/ldo/stage.err" &
+  job_started ldo $!
 fi
 # ---- 3. every band at five control voltages, the phases loaded by what they drive in the mux
 if has ring; then
-  ( SIGNOFF_DIR="$D/ring" RING_BANDS="" \
-      ring_sweep_run "0.15 0.25 0.325 0.40 0.50" )
-  stage_done ring
+  ( trap 'date +%s > "$D/ring/stage.end"' EXIT
+    SIGNOFF_DIR="$D/ring" RING_BANDS="" ring_sweep_run "0.15 0.25 0.325 0.40 0.50" ) > "$D/ring/stage.out" 2> "$D/ring/stage.err" &
+  job_started ring $!
 fi
+job_wait ring
 need_file "$D/ring/ring_freq.txt" "the band table"
 # the band and vctrl at which the ring runs at 3.5 GHz: of the bands that reach it inside
 # 0.15 to 0.50 V, the one whose crossing lies nearest 0.325 V (straight lines between points)
@@ -175,7 +221,8 @@ KICK=0.01; KSEG=10e-9; KMEAS=4e-9
 KSTEP=2e-12; DSTEP=3e-12
 [ "${SIGNOFF_CORNER:-}" != ff_cold ] || { KSTEP=1.5e-12; DSTEP=2e-12; }
 if has kvreg; then
-  ( cd "$D/kvreg"
+  ( trap 'date +%s > "$D/kvreg/stage.end"' EXIT
+    cd "$D/kvreg"
     need_file "$IC" "the operating point's initial conditions"
     tstop=$(num "3 * $KSEG")
     pwl=$(awk -v s="$KSEG" -v k="$KICK" 'BEGIN { printf "0 0 %.6e 0 %.6e %g %.6e %g %.6e %g %.6e %g", s, s + 20e-12, -k, 2 * s, -k, 2 * s + 20e-12, k, 3 * s, k }')
@@ -200,13 +247,15 @@ if has kvreg; then
             if (dv < 0.004) { print "model: the kick moved vreg by " dv " V only" > "/dev/stderr"; exit 9 }
             k = (f[2] - f[1]) / dv / 1e9
             printf "kvreg_ghz_per_v = %.5g\nkvreg_dvreg_mv = %.4g\nkvreg_f0_ghz = %.5g\nkvreg_vreg0_v = %.5g\n", k, 1e3 * dv, f[0] / 1e9, v[0]
-            printf "kvreg_lin_pct = %.3g\n", 100 * ((f[0] - f[1]) / (v[0] - v[1]) / 1e9 - k) / k }' kvreg.txt > figures.txt )
-  stage_done kvreg
+            printf "kvreg_lin_pct = %.3g\n", 100 * ((f[0] - f[1]) / (v[0] - v[1]) / 1e9 - k) / k }' kvreg.txt > figures.txt ) \
+    > "$D/kvreg/stage.out" 2> "$D/kvreg/stage.err" &
+  job_started kvreg $!
 fi
 
 # ---- 6. the divider: delays and the phase spacing at ck, at the 3.5 GHz band
 if has divider; then
-  ( cd "$D/divider"
+  ( trap 'date +%s > "$D/divider/stage.end"' EXIT
+    cd "$D/divider"
     need_file "$IC" "the operating point's initial conditions"
     # the ring's period there, from the band table (the bench measures it below)
     tv=$(awk -v b="$B35" -v x="$V35" '$1 == b { V[++n] = $2; F[n] = $3 }
@@ -266,9 +315,10 @@ if has divider; then
         printf "div_counter_delay_ps = %.4g\ndiv_retime_delay_ps = %.4g\n", st / ns * 1e12, sf / nn * 1e12
         printf "div_tc_edges = %d\ndiv_fb_edges = %d\n", ns, nn
       }' p0.txt ck.txt tc.txt fb.txt > figures.txt
-    echo "div_vreg_v = $vreg" >> figures.txt )
-  stage_done divider
+    echo "div_vreg_v = $vreg" >> figures.txt ) > "$D/divider/stage.out" 2> "$D/divider/stage.err" &
+  job_started divider $!
 fi
+for j in kvreg divider pump ldo; do job_wait "$j"; done
 echo "band_3p5ghz = $B35"
 echo "vctrl_3p5ghz_v = $V35"
 cat "$D/kvreg/figures.txt" "$D/divider/figures.txt"
@@ -324,12 +374,28 @@ if has params; then
     echo "cp_q0_v0p325_fc = $(fig "$PF" q_zero_pe_fc)"
     echo "cp_q0_v0p5_fc = $(fig "$PF" q_zero_pe_0p50_fc)"
     echo "cp_vchold_v = $(fig "$PF" hold_v_idle)             # the hold on, pump idle"
+    echo "cp_hold_r_kohm = $(fig "$PF" hold_r_kohm)          # the hold's source resistance: its level's move with up on at trim 15 over that current"
+    echo "cp_vchold_up_t15_v = $(fig "$PF" hold_op_up_t15_v)      # the hold on, up on at trim 15 (operating point)"
+    echo "# the pump's net charge a reference cycle against phase error (ps, positive: ref leads),"
+    echo "# trim 6, 0.325 V: pump/phase.sp"
+    qn=$(fig "$PF" qtab_n)
+    [[ "$qn" =~ ^[0-9]+$ ]] && [ "$qn" -ge 5 ] || { echo "model: qtab_n = $qn in $PF" >&2; exit 7; }
+    echo "cp_qtab_n = $qn"
+    for ((i = 0; i < qn; i++)); do
+      echo "cp_qtab_ps_$i = $(fig "$PF" "qtab_ps_$i")"
+      echo "cp_qtab_fc_$i = $(fig "$PF" "qtab_fc_$i")"
+    done
     echo "# LDO: benches/ldo.sh's decks (ldo/)"
     echo "ldo_vreg_v = $(fig "$LF" vreg_v)"
     echo "ldo_start_ns = $(fig "$LF" start_ns)"
-    echo "ldo_psrr_1mhz_db = $(fig "$LF" psrr_1mhz_db)"
-    echo "ldo_psrr_10mhz_db = $(fig "$LF" psrr_10mhz_db)"
-    echo "ldo_psrr_100mhz_db = $(fig "$LF" psrr_100mhz_db)"
+    echo "# the supply rejection vreg/vdd (bias included), 3 points a decade from 10 kHz to 1 GHz: ldo/ldo_ac.sp"
+    ln=$(fig "$LF" psrr_n)
+    [[ "$ln" =~ ^[0-9]+$ ]] && [ "$ln" -ge 5 ] || { echo "model: psrr_n = $ln in $LF" >&2; exit 7; }
+    echo "ldo_psrr_n = $ln"
+    for ((i = 0; i < ln; i++)); do
+      echo "ldo_psrr_hz_$i = $(fig "$LF" "psrr_hz_$i")"
+      echo "ldo_psrr_db_$i = $(fig "$LF" "psrr_db_$i")"
+    done
     echo "# Ring: benches/ring_sweep.sp (ring/), kvreg deck (kvreg/)"
     echo "vco_table_vreg_v = $(cat "$D/ring/ring_vreg.txt")"
     echo "vco_kvreg_ghz_per_v = $(fig "$KF" kvreg_ghz_per_v)"
@@ -411,5 +477,8 @@ if has model; then
   [ -n "$speed" ] && echo "model_us_per_s = $(echo "$speed" | awk '{ m = $1; for (i = 2; i <= NF; i++) if ($i < m) m = $i; print m }')"
   stage_done model
 fi
+for j in pump ldo ring op kvreg divider params model; do
+  [ -z "${SSEC[$j]:-}" ] || echo "stage_${j}_min = $(awk -v s="${SSEC[$j]}" 'BEGIN { printf "%.1f", s / 60 }')"
+done
 echo "bench_minutes = $(awk -v s="$(( $(date +%s) - T_START ))" 'BEGIN { printf "%.1f", s / 60 }')"
 [ "${fail:-0}" = 0 ] || { echo "model: a scenario gave no figure (above)" >&2; exit 1; }

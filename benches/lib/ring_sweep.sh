@@ -46,7 +46,10 @@ ring_sweep_run() {
   done
   # 3 ps stopped ngspice at ff_cold, -40 C (docs/notes/loop-timestep-cost.md), and 2 ps there too
   # once the window reached 0.605 V ("Timestep too small" 1.9 ns after a band step, band 7 at
-  # 0.605 V; docs/notes/vco-range-pump-window.md): ff_cold runs at 1.5 ps
+  # 0.605 V; docs/notes/vco-range-pump-window.md): ff_cold runs at 1.5 ps. The loop deck's 5 ps
+  # makes the same ring 0.12 % slower than 2 ps does (tt, band 7, 0.27 to 0.35 V, segments of
+  # 20 + 30 periods; the segments' 2.3 + 3.3 periods moved it by 0.03 % at most):
+  # docs/notes/vco-model-table-step.md
   local tdef=2e-12
   [ "${SIGNOFF_CORNER:-}" != ff_cold ] || tdef=1.5e-12
   tstep=${RING_TSTEP:-$tdef}

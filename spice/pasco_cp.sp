@@ -114,11 +114,11 @@
 *       level less the middle (mV)                          -8.5       -10.1        -4.8
 *       source resistance (kohm)                           13.81       17.98       10.63
 *       level, pump switched up / down (V)           0.409/0.260 0.414/0.203 0.418/0.295
-*       trim 15, out left to the hold: level with up on (V)  0.4427  0.4592      -
-*         trim 15's up current at that level (uA)          7.814       8.368      -
-*         source resistance as that chord (kohm)          13.781      17.907      -
+*       trim 15, out left to the hold: level with up on (V)  0.4427  0.4592     0.4462
+*         trim 15's up current at that level (uA)          7.814       8.368      8.376
+*         source resistance as that chord (kohm)          13.781      17.907     10.620
 *       band search, fb 2.9 % slow, out into pasco_lpf alone from the hold's level: vctrl's
-*       drift over 240 ns, PFD in reset / running (mV)  0.003/35.76 -0.001/47.81    -
+*       drift over 240 ns, PFD in reset / running (mV)  0.003/35.76 -0.001/47.81 0.003/31.22
 *       release: largest move of out (mV)                  0.263       0.247       0.325
 *       release: out 9 ns after it (mV)                    0.046       0.121       0.023
 *   Window: both currents within 10 % of their values at 0.325 V and within 5 % of each other.
@@ -151,9 +151,9 @@
 *   left to the hold; the chord is within 0.5 % of the slope. In the band search the PFD is held
 *   in reset (pfd_rstb low): with ref and fb running 2.9 % apart, out stays within 0.004 mV of
 *   the hold's level over 240 ns; with the PFD running (the earlier wiring, its reset the
-*   divider's) up or dn is high nearly every cycle and out is pulled 36 mV (tt) and 48 mV
-*   (ss_hot) off it in the same 240 ns (docs/notes/pfd-reset-band-search.md). Those rows come
-*   from the pump bench at its trim 9 (ff_cold not run for them).
+*   divider's) up or dn is high nearly every cycle and out is pulled 31 to 48 mV off it in the
+*   same 240 ns (docs/notes/pfd-reset-band-search.md). Those rows come from the pump bench at
+*   its trim 9.
 *   Not run for this cut: the other temperature ends (--at temp=-40,125), largest steps of 3 and
 *   4 ps, and the pump's supply current.
 * every FinFET's source and drain junctions, by one rule (fj_area, fj_perim)

@@ -6,9 +6,9 @@ releases for the counts, so the PFD ran through them with fb off the reference's
 search decks (benches/pump_search.sp: the hold on, ref at 250 MHz, fb from its own driver at
 4.12 ns, 2.9 % slow, the pump at trim 9 into pasco_lpf alone from the hold's level; transistors)
 with the PFD running: up or dn high nearly every cycle (up to 0.71 V), a net charge of 243 fC
-over 240 ns, and vctrl 35.8 mV above the hold's level at tt (47.8 mV at ss_hot, 31.2 at ff_cold), where the hold
-is to give the search a known vctrl (its time constant of about 1 us, far longer than a count's
-window, lets the pump's charge build up).
+over 240 ns, and vctrl 35.8 mV above the hold's level at tt (47.8 mV at ss_hot, 31.2 at
+ff_cold), where the hold is to give the search a known vctrl (its time constant of about 1 us,
+far longer than a count's window, lets the pump's charge build up).
 
 **Cause.** The hold is a 13.8 kohm source (18 kohm at ss_hot), not a short: a pump that runs
 pushes vctrl by Icp times its duty times that resistance, along (Rh + R1) C1.

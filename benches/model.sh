@@ -64,9 +64,10 @@
 #   stage_<name>_min   each stage's wall minutes (the background stages' from their start)
 # Cost: CI, its stages one after another, 45.6 minutes at tt, 43.3 at ss_hot, 59.2 at ff_cold;
 # side by side, the bench takes the ring stage, op and the divider stage one after another: at
-# tt 26.0 minutes (pump 9.2, ldo 5.4, ring 17.6, op 0.0, kvreg 1.4, divider 8.4, params 0.0),
+# tt 26.0 minutes (pump 9.2, ldo 5.4, ring 17.6, op 0.0, kvreg 1.4, divider 8.4, params 0.0), at
+# ff_cold 35.7 (pump 8.1, ldo 8.9, ring 25.7, op 0.0, kvreg 2.2, divider 9.9, params 0.0),
 # beside three to five other ngspice runs (`MODEL_STAGES="pump ldo ring op kvreg divider
-# params" signoff sim signoff/pasco.toml model --corner tt`; the figures bench_minutes and
+# params" signoff sim signoff/pasco.toml model --corner C`; the figures bench_minutes and
 # stage_*_min)
 # Development: MODEL_STAGES (a list of pump ldo ring op kvreg divider params model) runs only
 # those stages in an existing folder; signoff empties the folder, so through signoff every
@@ -353,6 +354,7 @@ if has params; then
     echo "# folders beside this file) but the noise keys at the end, which no deck measures yet."
     echo "ref_freq_mhz = 250                # the specification's reference"
     echo "vdd_v = $VDD"
+    echo "temp_c = ${SIGNOFF_TEMP:?SIGNOFF_TEMP is not set}              # the corner's temperature (R1's thermal noise in the model)"
     echo "lpf_r1_kohm = $R1                 # pasco_lpf at this corner's rscale and cscale"
     echo "lpf_c1_pf = $C1"
     echo "lpf_c2_pf = $C2"

@@ -40,6 +40,11 @@
 #             ring, pasco_outbuf on p0, sel stepped 0..7 by levels through kit buffers (no
 #             logic): the mean delay from phase k's edge to ck, each phase's error at ck against
 #             k/8 of the ring's period (mean removed), ck to tc, ck to fb
+#   agree/    at tt only, from the bench's start, side by side with the stages above: the whole
+#             loop on transistors from the loop bench's preset start (benches/lib/loop_deck.sh's
+#             deck, stopped 150 ns after the released PFD's first reference edge: about 195 ns,
+#             benches/lib/preset_agreement.sh); at the end the model from the same preset and
+#             start phase error, and the two compared cycle by cycle (pasco_measure compare)
 # Noise: no .noise of the pump or the ring and no impulse sensitivity function is run yet. The
 # parameter file's noise keys carry the development file's values, marked "not measured"; no
 # figure that rests on them is printed: no rj_ps (the row random_jitter stays pending), and no
@@ -58,10 +63,20 @@
 #   cold_lock_us  two lines, the same two ratios in fractional mode: reset to the logic's lock
 #                 through the LDO's start, the band search and the trim (benches/model_cold.txt,
 #                 25 us); cold_<g>_band, _trim, _vctrl_v, _freq_error_ppm, _cal_fail beside it
+#   cold_<g>_settle_time_us  beside each cold_lock_us: the last time the 100-cycle mean is off
+#                 N_F f_ref by more than 200 ppm; cold_<g>_held_search_drift_mv (vctrl over the
+#                 band search with the PFD in reset), cold_<g>_hold_up_level_v (the model's held
+#                 level with up on at trim 15) beside cold_<g>_hold_up_bench_v (the pump stage's)
+#   preset_agreement_rms_pct, _max_pct, ...  at tt: the model's reference-cycle-averaged
+#                 frequency against the transistor loop's over the first 150 ns from the preset
+#                 start, rms and largest difference as a share of the transistor loop's peak
+#                 error there (benches/lib/preset_agreement.sh)
 #   model_us_per_s  the model's speed, the slowest of its four transient runs
 #   band_3p5ghz, vctrl_3p5ghz_v, kvreg_*, div_*   the op, kvreg and divider stages' figures
 #   bench_minutes   the bench's wall time
 #   stage_<name>_min   each stage's wall minutes (the background stages' from their start)
+#   core_minutes   the sum of the stages' own minutes: every stage runs one ngspice thread at a
+#                 time, so this is the bench's cost in core-minutes (tools/run_cost.sh)
 # Cost: CI, its stages one after another, 45.6 minutes at tt, 43.3 at ss_hot, 59.2 at ff_cold;
 # side by side, the bench takes the ring stage, op and the divider stage one after another: at
 # tt 26.0 minutes (pump 9.2, ldo 5.4, ring 17.6, op 0.0, kvreg 1.4, divider 8.4, params 0.0), at
@@ -69,7 +84,7 @@
 # beside three to five other ngspice runs (`MODEL_STAGES="pump ldo ring op kvreg divider
 # params" signoff sim signoff/pasco.toml model --corner C`; the figures bench_minutes and
 # stage_*_min)
-# Development: MODEL_STAGES (a list of pump ldo ring op kvreg divider params model) runs only
+# Development: MODEL_STAGES (a list of pump ldo ring op kvreg divider params model agree) runs only
 # those stages in an existing folder; signoff empties the folder, so through signoff every
 # stage runs.
 # The script stops with a non-zero exit when a deck fails, a figure is missing (the parameter
@@ -78,6 +93,7 @@
 set -euo pipefail
 . benches/lib/spice.sh
 . benches/lib/ring_sweep.sh
+. benches/lib/preset_agreement.sh
 need_signoff_env
 need_kit_cells
 ROOT=$(pwd)
@@ -87,7 +103,7 @@ MEAS="$ROOT/build/cmake/measure/pasco_measure"
 MODEL="$ROOT/build/cmake/model/pasco_model"
 [ -x "$MEAS" ] || { echo "model: $MEAS is missing (make build)" >&2; exit 3; }
 [ -x "$MODEL" ] || { echo "model: $MODEL is missing (make build)" >&2; exit 3; }
-STAGES=${MODEL_STAGES:-pump ldo ring op kvreg divider params model}
+STAGES=${MODEL_STAGES:-pump ldo ring op kvreg divider params model agree}
 T_START=$(date +%s)
 declare -A JPID JT0 SSEC
 # stage_done NAME: a stage run in the foreground has ended (its time from T_STAGE)
@@ -116,6 +132,9 @@ job_wait() {
 }
 has() { [[ " $STAGES " == *" $1 "* ]]; }
 T_STAGE=$T_START
+# a stop in the foreground (a deck, a figure or the model failing) waits for the background
+# stages still running, so that no ngspice run outlives the bench
+trap 'rc=$?; if [ "$rc" != 0 ]; then for o in "${!JPID[@]}"; do wait "${JPID[$o]}" 2> /dev/null || true; done; fi' EXIT
 
 # fig FILE NAME: the number of the line "NAME = number" in FILE (one only), or stop
 fig() {
@@ -171,6 +190,17 @@ if has ring; then
   ( trap 'date +%s > "$D/ring/stage.end"' EXIT
     SIGNOFF_DIR="$D/ring" RING_BANDS="" ring_sweep_run "0.15 0.25 0.325 0.40 0.50" ) > "$D/ring/stage.out" 2> "$D/ring/stage.err" &
   job_started ring $!
+fi
+# ---- 9a. at tt: the transistor loop from the loop bench's preset start for the agreement
+# (benches/lib/preset_agreement.sh: 150 ns after the PFD's first edge), side by side with the
+# stages above; its comparison with the model comes at the end (9b)
+AGREE=0
+if has agree && [ "$SIGNOFF_CORNER" = tt ]; then
+  AGREE=1
+  mkdir -p "$D/agree"; rm -f "$D/agree/stage.end"
+  ( trap 'date +%s > "$D/agree/stage.end"' EXIT
+    preset_agreement_loop "$D/agree" ) > "$D/agree/stage.out" 2> "$D/agree/stage.err" &
+  job_started agree $!
 fi
 job_wait ring
 need_file "$D/ring/ring_freq.txt" "the band table"
@@ -463,7 +493,7 @@ if has model; then
       mrun "cold_$tag" "$ROOT/benches/model_cold.txt" mode=fractional m="$m" f="$f" t_end_us=25
       v=$(mval "cold_$tag" lock_time_us)
       if isnum "$v"; then echo "cold_lock_us = $v"; else echo "model: no lock at $tag GHz from cold ($v)" >&2; fail=1; fi
-      for k in final_band final_trim final_vctrl_v freq_error_ppm cal_fail; do
+      for k in settle_time_us final_band final_trim final_vctrl_v freq_error_ppm cal_fail held_search_drift_mv hold_up_level_v hold_up_bench_v; do
         v=$(mval "cold_$tag" "$k"); isnum "$v" && echo "cold_${tag}_${k#final_} = $v"
       done
     else
@@ -479,8 +509,17 @@ if has model; then
   [ -n "$speed" ] && echo "model_us_per_s = $(echo "$speed" | awk '{ m = $1; for (i = 2; i <= NF; i++) if ($i < m) m = $i; print m }')"
   stage_done model
 fi
-for j in pump ldo ring op kvreg divider params model; do
+# ---- 9b. at tt: the model against the transistor loop's first 150 ns from the preset start
+if [ "$AGREE" = 1 ]; then
+  job_wait agree
+  preset_agreement_compare "$P" "$D/agree"
+fi
+for j in pump ldo ring op kvreg divider params model agree; do
   [ -z "${SSEC[$j]:-}" ] || echo "stage_${j}_min = $(awk -v s="${SSEC[$j]}" 'BEGIN { printf "%.1f", s / 60 }')"
 done
+# core-minutes: every stage runs one ngspice thread at a time, so the bench's core time is the
+# sum of its stages' own times (tools/run_cost.sh reads it)
+csum=0; for j in "${!SSEC[@]}"; do csum=$(( csum + SSEC[$j] )); done
+echo "core_minutes = $(awk -v s="$csum" 'BEGIN { printf "%.1f", s / 60 }')"
 echo "bench_minutes = $(awk -v s="$(( $(date +%s) - T_START ))" 'BEGIN { printf "%.1f", s / 60 }')"
 [ "${fail:-0}" = 0 ] || { echo "model: a scenario gave no figure (above)" >&2; exit 1; }

@@ -147,6 +147,18 @@ fig() {
   echo "$v"
 }
 num() { awk "BEGIN { printf \"%.6g\", $1 }"; }
+# table_keys FILE SRC DST X Y: a stage's table (SRC_n points, SRC_X_i and SRC_Y_i, i from 0) as
+# the parameter file's DST_n, DST_X_i and DST_Y_i; five points at least, each a number
+table_keys() {
+  local f=$1 src=$2 dst=$3 x=$4 y=$5 n i
+  n=$(fig "$f" "${src}_n")
+  [[ "$n" =~ ^[0-9]+$ ]] && [ "$n" -ge 5 ] || { echo "model: ${src}_n = $n in $f" >&2; exit 7; }
+  echo "${dst}_n = $n"
+  for ((i = 0; i < n; i++)); do
+    echo "${dst}_${x}_$i = $(fig "$f" "${src}_${x}_$i")"
+    echo "${dst}_${y}_$i = $(fig "$f" "${src}_${y}_$i")"
+  done
+}
 # fill TEMPLATE OUT KEY=VALUE...: the template with every @KEY@ replaced; none may be left
 fill() {
   local tpl=$1 out=$2; shift 2
@@ -410,24 +422,12 @@ if has params; then
     echo "cp_vchold_up_t15_v = $(fig "$PF" hold_op_up_t15_v)      # the hold on, up on at trim 15 (operating point)"
     echo "# the pump's net charge a reference cycle against phase error (ps, positive: ref leads),"
     echo "# trim 6, 0.325 V: pump/phase.sp"
-    qn=$(fig "$PF" qtab_n)
-    [[ "$qn" =~ ^[0-9]+$ ]] && [ "$qn" -ge 5 ] || { echo "model: qtab_n = $qn in $PF" >&2; exit 7; }
-    echo "cp_qtab_n = $qn"
-    for ((i = 0; i < qn; i++)); do
-      echo "cp_qtab_ps_$i = $(fig "$PF" "qtab_ps_$i")"
-      echo "cp_qtab_fc_$i = $(fig "$PF" "qtab_fc_$i")"
-    done
+    table_keys "$PF" qtab cp_qtab ps fc
     echo "# LDO: benches/ldo.sh's decks (ldo/)"
     echo "ldo_vreg_v = $(fig "$LF" vreg_v)"
     echo "ldo_start_ns = $(fig "$LF" start_ns)"
     echo "# the supply rejection vreg/vdd (bias included), 3 points a decade from 10 kHz to 1 GHz: ldo/ldo_ac.sp"
-    ln=$(fig "$LF" psrr_n)
-    [[ "$ln" =~ ^[0-9]+$ ]] && [ "$ln" -ge 5 ] || { echo "model: psrr_n = $ln in $LF" >&2; exit 7; }
-    echo "ldo_psrr_n = $ln"
-    for ((i = 0; i < ln; i++)); do
-      echo "ldo_psrr_hz_$i = $(fig "$LF" "psrr_hz_$i")"
-      echo "ldo_psrr_db_$i = $(fig "$LF" "psrr_db_$i")"
-    done
+    table_keys "$LF" psrr ldo_psrr hz db
     echo "# Ring: benches/ring_sweep.sp (ring/), kvreg deck (kvreg/)"
     echo "vco_table_vreg_v = $(cat "$D/ring/ring_vreg.txt")"
     echo "vco_kvreg_ghz_per_v = $(fig "$KF" kvreg_ghz_per_v)"

@@ -114,4 +114,18 @@ inline Result run(const Args& a, const std::string& args, const std::string& tag
     return r;
 }
 
+// One classical Runge-Kutta step of h for a two-state system (x2, x1) whose derivatives
+// deriv(x2, x1, d2, d1) gives: the reference against which the tests hold the filter's exact
+// solutions.
+template <class Deriv>
+void rk4_step(const Deriv& deriv, double& x2, double& x1, double h) {
+    double a2, a1, b2, b1, c2, c1, d2, d1;
+    deriv(x2, x1, a2, a1);
+    deriv(x2 + 0.5 * h * a2, x1 + 0.5 * h * a1, b2, b1);
+    deriv(x2 + 0.5 * h * b2, x1 + 0.5 * h * b1, c2, c1);
+    deriv(x2 + h * c2, x1 + h * c1, d2, d1);
+    x2 += h / 6 * (a2 + 2 * b2 + 2 * c2 + d2);
+    x1 += h / 6 * (a1 + 2 * b1 + 2 * c1 + d1);
+}
+
 }  // namespace mt

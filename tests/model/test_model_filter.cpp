@@ -45,13 +45,7 @@ int main(int argc, char** argv) {
             const double h = 1e-12;
             for (double tt : {5e-9, 50e-9, 2e-6}) {
                 while (t < tt - 0.5 * h) {
-                    double a2, a1, b2, b1, e2, e1, d2, d1;
-                    deriv(x2, x1, a2, a1);
-                    deriv(x2 + 0.5 * h * a2, x1 + 0.5 * h * a1, b2, b1);
-                    deriv(x2 + 0.5 * h * b2, x1 + 0.5 * h * b1, e2, e1);
-                    deriv(x2 + h * e2, x1 + h * e1, d2, d1);
-                    x2 += h / 6 * (a2 + 2 * b2 + 2 * e2 + d2);
-                    x1 += h / 6 * (a1 + 2 * b1 + 2 * e1 + d1);
+                    mt::rk4_step(deriv, x2, x1, h);
                     t += h;
                 }
                 pasco::LoopFilter g(r1, c1, c2);

@@ -90,15 +90,7 @@ int main(int argc, char** argv) {
             const double h = 0.1e-9;
             for (int k = 5; k < 4000; ++k) {
                 rk[k] = x2;
-                for (int s = 0; s < 40; ++s) {
-                    double a2, a1, b2, b1, c2_, c1_, d2, d1;
-                    deriv(x2, x1, a2, a1);
-                    deriv(x2 + 0.5 * h * a2, x1 + 0.5 * h * a1, b2, b1);
-                    deriv(x2 + 0.5 * h * b2, x1 + 0.5 * h * b1, c2_, c1_);
-                    deriv(x2 + h * c2_, x1 + h * c1_, d2, d1);
-                    x2 += h / 6 * (a2 + 2 * b2 + 2 * c2_ + d2);
-                    x1 += h / 6 * (a1 + 2 * b1 + 2 * c1_ + d1);
-                }
+                for (int s = 0; s < 40; ++s) mt::rk4_step(deriv, x2, x1, h);
             }
         }
         loop.run_until(15.99e-6);

@@ -16,7 +16,7 @@ logic's ports, registers, clock domains and crossings).
  ref 250 MHz -> pasco_pfd -up/dn-> pasco_cp -> pasco_lpf -vctrl-> pasco_vco (4-stage ring, 16 bands, own start-up) -p0..p7-> pasco_pmux -ck-> pasco_counter -tc-> pasco_retime -fb-+
                   ^  ^  |          ^ trim, hold                       ^ vreg     ^ vfix = vref                      ^ sel, ld=tc     ^ n                              |
                   |  |  +-up_ld/dn_ld (buffered, to the lock detector)                 p0 -> pasco_outbuf -> clkout (50 fF)                                       |
-                  |  rstb   pasco_bias -vref-> pasco_ldo ------------+                                                                                            |
+                  |  pfd_rstb pasco_bias -vref-> pasco_ldo ----------+                                                                                            |
                   |          ^ en, fst  +-- vbn/vbp to pump and LDO                                                                                               |
                   +-------- logic (rtl/pasco_core.sv: registers, sequencer, lock detector, triangle on ref; MASH 1-1-1 and divider control on fb) <--------------+
 ```
@@ -30,14 +30,30 @@ empty, so BSIM-CMG's default junction parameters apply to those areas), and ever
 carries its wire load `{cwire}`, ports included; `tests/netlist` holds every netlist in
 `spice/` to both rules and names what breaks them. The logic (`rtl/pasco_core.sv` and its
 blocks) has two clock domains: the registers (`pasco_regs`), the start-up sequencer
-(`pasco_seq`: LDO enable and the bias's fast start, band search with `vctrl` held, pump trim
-from a generated table, closing the loop), the lock detector (`pasco_lockdet`, fed by the PFD's
+(`pasco_seq`: LDO enable and the bias's fast start, band search with `vctrl` held and the PFD
+in reset, a measurement of the loop's gain at the searched band and the pump trim taken from it,
+closing the loop), the lock detector (`pasco_lockdet`, fed by the PFD's
 buffered `up_ld` and `dn_ld`) and the triangle (`pasco_triangle`) run on the reference; the
 MASH (`pasco_mash`) and the divider's control (`pasco_divctl`) run on `fb`.
 `rtl/pasco_logic.sv` is its thin `d_cosim` wrapper: in ngspice the logic reaches the transistor
 blocks through the kit's buffer cells, and every bench that runs the loop runs the chip's logic
-(software's register writes, the sequencer's release). `rstb` holds the PFD and the counter in
-reset (the phase mux has none). Modes: integer (the MASH cleared and held), fractional, spread.
+(software's register writes, the sequencer's release). `rstb` holds the counter in reset and
+`pfd_rstb`, the last port of `pasco_pll`, the PFD (the phase mux has none): the sequencer keeps
+the PFD in reset through the band search and the gain measurement, except in the gain
+measurement's forced step, and releases both on one reference edge when it closes the loop.
+
+The calibration (`rtl/pasco_seq.sv`, `docs/architecture.md`). Bandwidth goes as
+Icp x R1 x Kvco / N, and all four move with the corner and the band. After the band search the
+sequencer counts fb's edges over 512 reference cycles twice at the searched band: N0 with vctrl
+held at the hold's level Vh and the PFD in reset, and N1 with vctrl left floating at the level
+V1 = Vh + Icp(6) x Rh to which the pump's up current at trim 6 pushed the hold (the divider in
+reset, so the PFD's up stays on). Rh, the hold's source resistance, is made of the same
+resistors as R1, so Delta = N1 - N0 is the product that sets the bandwidth, measured at the
+corner; the trim is the one that brings it to the loop filter's design value (a generated
+table, `tools/gen_gain_table.py`). The band search takes the band just slow at Vh, so that the
+loop locks inside the measured chord; where it runs out of bands (band 15 still fast) the loop
+locks below the chord on the ring's starved end, and the trim adds the gain that the ring's
+nominal curve loses there (`docs/notes/seq-reach-gain.md`). Modes: integer (the MASH cleared and held), fractional, spread.
 
 ## Results
 
@@ -119,7 +135,7 @@ The project needs `signoff`, the machine's sign-off command: `make test` ends wi
 `signoff run signoff/pasco.toml`, whose last line is its verdict. Only SIGNOFF PASS is signed
 off; SIGNOFF OPEN means that everything that failed is on `signoff/pending` with its reason.
 It also needs ngspice 45 with the kit's BSIM-CMG OSDI models (`$PDK_ROOT/asap7`), Verilator,
-Icarus Verilog, g++, cmake and python3 (the trim table's and the parameter files' generators).
+Icarus Verilog, g++, cmake and python3 (the gain table's and the parameter files' generators).
 
 ## Cost of a run
 
@@ -147,25 +163,28 @@ levers left; the step is bounded by the models.
 - `spice/` one block a file, and `pasco_pll.sp`, the top (wiring only); `pasco_junctions.inc`,
   the junction rule that every block includes
 - `rtl/` the logic: `pasco_core.sv` (the top, named ports) and its blocks (`pasco_regs`,
-  `pasco_seq`, `pasco_trim_table` (generated by `tools/gen_trim_table.py`), `pasco_lockdet`,
+  `pasco_seq`, `pasco_gain_table` (generated by `tools/gen_gain_table.py`), `pasco_lockdet`,
   `pasco_triangle`, `pasco_mash`, `pasco_divctl`, the synchronisers), `pasco_logic.sv` its
   d_cosim wrapper
 - `model/` the C++ event-driven loop model around the Verilated `pasco_core` (`model/README.md`)
 - `benches/` the benches' scripts and decks (`loop`, `model`, `ring`, `logic`, `reset`, which
   the sign-off runs; `presets`, `vco`, `ldo`, `pump`, `divider`, the blocks' own benches), the
   loop's presets (`loop_presets.txt`), `benches/logic/` the logic bench's program,
-  `benches/lib/` their shared shell code, the loop deck's writer and the phase mux's input
+  `benches/lib/` their shared shell code, the loop deck's writer, the model's comparison with
+  the transistor loop from the preset start (`preset_agreement.sh`) and the phase mux's input
   stage as a load (`pmux_front.sp`), `benches/dev/` development decks (no signoff bench uses
   them)
 - `measure/` the C++ measurement code (`pasco_measure`: frequency, time-interval error,
-  periods, lock, phase spacing), with its known-answer tests in `tests/measure/`
+  periods, lock, phase spacing, the comparison of two frequency series), with its known-answer
+  tests in `tests/measure/`
 - `tests/netlist/` the netlist rules' check (junctions on every FinFET, a wire load on every
   net) and its known-answer cases; `tests/logic/` the logic's Verilator known-answer tests and
   the Icarus reset bench; `tests/model/` the model's, `tests/logic_bench/` the logic bench's own
   tests; `tests/cases/` the inputs the tests use (the model's parameter files with their
   generators, the netlist check's cases); `tests/faults/` the planted faults (patches), which
   the sign-off applies to a copy
-- `tools/` generators of committed files
+- `tools/` generators of committed files, and `run_cost.sh`, the cost of a sign-off run bench
+  by bench (CI prints it)
 - `signoff/` the configuration (`pasco.toml`), the locked copy of the limits
   (`pasco.limits.toml`) and `pending`
 - `docs/architecture.md` the contract between the blocks and the logic's ports, registers,

@@ -71,34 +71,41 @@ development parameter files typed from block headers (`tests/cases/model/`), who
 not results; the logic bench's corner files are still typed from the headers of the blocks
 before the junctions and the ring's re-banding (they test the logic, not the blocks).
 
-CI below means `.ci/run` on a clean clone of commit fe71e80 (2026-12-20, 8 cores, ../shared
-beside it, an empty HOME): 6322 s (105 minutes), SIGNOFF FAIL, and only for two rows of `signoff/pending`: the specification's stretch rows `reference_spur` and `peak_power_reduction` gate nothing, so nothing failed under their pending rows, which signoff counts as a failure; every row of the specification was met or failed under its pending row (10 of 23 items met), and the fault was caught. Those two rows now stand under the project's own keys (no colon) on `signoff/pending`, and CI on commit bdf3220, which has that change, passed: 5310 s (89 minutes), SIGNOFF OPEN, exit 0, with the same figures (loop wall minutes 74.2, 73.5 and 79.5).
+CI below means `.ci/run` on a clean clone of commit ede54b1 (2026-12-20, 8 cores, ../shared
+beside it, an empty HOME): 6423 s (107 minutes), SIGNOFF OPEN, exit 0: every row of the
+specification was met or failed under its pending row (11 of 21 items met, `bandwidth` among
+them now), and the fault was caught. The commits after it change the README, the model bench's
+writer of the parameter file's two tables (its output checked byte for byte against the file
+that the earlier writer made) and the model tests' Runge-Kutta step (the two tests rebuilt and
+run); CI was not run again on them. The loop's figures are those of the CI before (commit
+fe71e80), to the last digit: the PFD's own reset rises with the divider's at the release.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
 | Lock at typical, `lock_typical`: mean VCO frequency over the last 100 reference cycles against N_F x 250 MHz, fractional N_F = 12.79999924, the MASH acting, the logic's preset start (software's writes, the release on reference edge 11), a 150 ns settle | 46.9 ppm (signed -46.9 ppm; the 25 cycles before the window -3872 ppm, the tail of the start: the frequency dips to about -1.2 % over the first 50 ns after the release and is within 150 ppm from 245 ns; start phase error -0.14 ns at the first fb edge, -0.83 ns at the fourth; the preset's free-running error -1.5 ppm; vctrl 0.3155 V at the end; the lock flag up at 553 ns) | error at most 200 ppm either way | transistors, logic under d_cosim | CI, bench `loop` at tt |
 | Lock at every corner, `lock_corners` | tt 46.9 ppm; ss_hot 22.2 ppm (signed -22.2; the 25 cycles before -1523 ppm; preset -31.9 ppm); ff_cold 61.8 ppm (signed -61.8; before -1676 ppm; preset +135.4 ppm): met at all three (it was pending at ff_cold, where the earlier deck's first run stopped with "Timestep too small") | at most 200 ppm | transistors, logic under d_cosim | CI, bench `loop` at tt, ss_hot and ff_cold |
-| Bandwidth, `bandwidth`: the model's closed-loop -3 dB bandwidth after the sequencer's band search and trim, M = 9 (at N_F = 9.95) to 14 | tt 3.74 / 3.93 / 4.24 / 3.95 / 4.07 / 4.07 MHz at M = 9 / 10 / 11 / 12 / 13 / 14; ss_hot 4.25 / 4.86 / 5.25 / 5.05 / 4.74 / 4.68 (over at M = 11 and 12); ff_cold 2.77 / 3.02 / 3.78 / 4.14 / 4.22 / 3.93 (under at M = 9, band 15 at 0.157 V): pending | 3 to 5 MHz | model, on the corner's measured parameters | CI, bench `model` at tt, ss_hot and ff_cold |
-| Peaking, `peaking`, the same runs | at most 0.54 dB at tt, 0.36 dB at ss_hot, 0.98 dB at ff_cold (M = 9) | at most 1.5 dB | model | as above |
-| Spread depth, `spread_depth`: the triangle's drop of the mean frequency, at 2.5 GHz (N_F = 10, its bottom at 2.4875 GHz) and 3.5 GHz | 0.498 and 0.496 % at tt, 0.499 and 0.496 % at ss_hot, 0.497 and 0.497 % at ff_cold | 0.45 to 0.55 % | model | as above |
-| Cold start, `cold_start`: reset release to the lock flag through the LDO's wait, band search and trim, at 2.4875 and 3.5 GHz | 11.02 us at tt and ss_hot at both frequencies and at ff_cold at 3.5 GHz (the sequencer's fixed count to the loop's closing, 2625 reference cycles, and the lock detector's 128); 12.15 us at ff_cold at 2.4875 GHz, where the loop closes on band 15 counted 15.7 % fast at the hold level and pulls vctrl down to 0.157 V (docs/notes/seq-band-reach-ff-cold.md) | at most 20 us | model | as above |
+| The model against the transistor loop from the loop bench's preset start, at tt: the frequency averaged over each reference cycle, over the first 150 ns after the released PFD's first reference edge (37 cycles), both from the same band, trim, vctrl and start phase error (-0.136 ns) | rms difference 8.98 % of the transistor loop's peak error there (-15386 ppm), largest 17.41 %; the model's peak error -12780 ppm, the model 938 ppm above on average: most of what is left is the model's ring table, 0.24 % fast against the loop's own ring at the preset (the loop's 5 ps step against the table's 2 ps, and the table's interpolation between its five points: docs/notes/vco-model-table-step.md) | the row `model_agreement` judges a fractional-word step, not built yet (pending) | transistors against model | CI, bench `model` at tt (preset_agreement_*; its transistor run 34.2 wall minutes) |
+| Bandwidth, `bandwidth`: the model's closed-loop -3 dB bandwidth after the sequencer's band search, gain measurement and trim, M = 9 (at N_F = 9.95) to 14 | tt 3.89 / 4.09 / 4.00 / 3.92 / 3.78 / 3.23 MHz at M = 9 / 10 / 11 / 12 / 13 / 14 (bands 15, 15, 12, 9, 7, 6; trims 9, 10, 10, 10, 10, 10); ss_hot 4.71 / 4.11 / 3.75 / 3.87 / 3.75 / 4.27 (bands 8, 8, 6, 4, 2, 0; trims 7, 6, 7, 8, 8, 8); ff_cold 3.15 / 3.21 / 3.52 / 4.02 / 4.11 / 4.36 (bands 15, 15, 15, 14, 12, 10; trims 11, 11, 10, 10, 11, 12): met at every M and corner, 3.15 to 4.71 MHz (the earlier trim table, by band and M from tt's gains, gave 2.77 to 5.25 in CI on commit fe71e80). The aim of 3.6 to 4.4 MHz is missed at five of the eighteen points (tt M = 14, ss_hot M = 9, ff_cold M = 9, 10 and 11): the gain measurement's count of about 20 edges resolves one trim step at best (docs/notes/seq-gain-trim-chord.md), the ring's gain bends across the chord (tt M = 14 locks 47 mV above Vh, where the gain is 0.92 of the chord's), and at ff_cold M = 9 and 10 the loop locks on band 15 at 0.157 V, where the reach correction takes back part of the gain lost (docs/notes/seq-reach-gain.md) | 3 to 5 MHz | model, on the corner's measured parameters | CI, bench `model` at tt, ss_hot and ff_cold |
+| Peaking, `peaking`, the same runs | at most 0.60 dB at tt, 0.39 dB at ss_hot, 0.90 dB at ff_cold (M = 9) | at most 1.5 dB | model | as above |
+| Spread depth, `spread_depth`: the triangle's drop of the mean frequency, at 2.5 GHz (N_F = 10, its bottom at 2.4875 GHz) and 3.5 GHz | 0.498 and 0.496 % at tt, 0.498 and 0.496 % at ss_hot, 0.498 and 0.497 % at ff_cold (the registers programme 0.499 %) | 0.45 to 0.55 % | model | as above |
+| Cold start, `cold_start`: reset release to the lock flag through the LDO's wait, band search, gain measurement and trim, at 2.4875 and 3.5 GHz; beside it the settling time, the last time the 100-cycle mean is more than 200 ppm off | tt 17.10 and 17.10 us (settled to 200 ppm at 18.29 and 17.54 us); ss_hot 17.48 and 17.96 (19.23 and 19.72); ff_cold 18.33 and 17.10 (19.10 and 17.89): the sequencer's 4146 reference cycles (16.58 us) to the loop's closing, 4291 when the search ends on code 0, then the pull-in and the lock detector's 128 clean samples. The margin under 20 us is 1.7 us at ff_cold at 2.4875 GHz | at most 20 us | model | as above |
 | Lowest frequency, `range_low` (band 15 at the low end of the pump's own window at that corner and temperature) | 2.2812 GHz (ff_cold, -40 C; 7.9 % under 2.48); 1.73 to 2.28 GHz over the six points (tt 2.1321 / 1.9289 at -40 / 125 C, ss_hot 1.9468 / 1.7324, ff_cold 2.2812 / 2.0906) | at most 2.48 GHz | transistors | CI, bench `ring` at the three corners, each at -40 and 125 C, over the pump's window there |
 | Highest frequency, `range_high` (band 0 at the high end of the window) | 3.7905 GHz (ss_hot, 125 C; 8.3 % over 3.5); 3.79 to 6.32 GHz (tt 5.2961 / 4.5913, ss_hot 4.4681 / 3.7905, ff_cold 6.3202 / 5.5525) | at least 3.5 GHz | transistors | as above |
 | Band overlap, `band_overlap` (worst adjacent pair) | 13.63 % (ff_cold, 125 C); at least 13.6 % at every point (tt 21.23 / 14.37, ss_hot 21.64 / 14.57, ff_cold 20.23 / 13.63) | at least 5 % | transistors | as above |
 | The ring's start from a power-up (vdd from 0, no initial condition on any node): en to p0's first full swing | 13.6 to 39.2 ns at every point: tt 24.0 / 22.3 ns (-40 / 125 C), ss_hot 39.2 / 34.9, ff_cold 13.7 / 13.6; the ring started at all six | (the ring starts by itself) | transistors | as above |
 | Presets of the loop bench: band, trim and vctrl where the ring runs at 3.2 GHz in the loop's own deck (the logic's preset start without the release) | tt band 7, trim 9, 0.3162 V; ss_hot band 2, trim 8, 0.3178 V; ff_cold band 11, trim 7, 0.3133 V (`benches/loop_presets.txt`); the bench `vco` put 3.2 GHz at 0.3128, 0.3157 and 0.3078 V on the same bands | (design input) | transistors | `PRESETS_VCTRL="0.27 0.31 0.35" signoff sim signoff/pasco.toml presets --corner C` for C = tt, ss_hot, ff_cold; `signoff sim signoff/pasco.toml vco --corner C` |
-| Oscillator gain at tt, bands 0, 6 and 15 (the trim table's points) | 2.722, 2.334 and 1.860 GHz/V; the trim table (Icp*Kvco/N at 1006 A*Hz/V, `tools/gen_trim_table.py`) puts trim 9 at band 6 and M = 12 | - | transistors | `signoff sim signoff/pasco.toml vco --corner tt` |
+| Oscillator gain at tt, bands 0, 6 and 15 | 2.722, 2.334 and 1.860 GHz/V | - | transistors | `signoff sim signoff/pasco.toml vco --corner tt` |
 | Pump current at trim 9, vctrl 0.325 V, up / down (tt); its window; up/down mismatch at 0.325 V | 5.40 / 5.43 uA (ss_hot 5.90 / 5.94, ff_cold 5.79 / 5.82); window 0.101 to 0.586 V (ss_hot 0.133 to 0.506, ff_cold 0.081 to 0.643); -0.52 % (ss_hot -0.68, ff_cold -0.52) | - | transistors | `signoff sim signoff/pasco.toml pump --corner C` for C = tt, ss_hot, ff_cold |
-| PFD with the pump: shortest up / dn pulse at zero error; the detector's gain near zero error against Icp | 85.5 / 85.9 ps at tt, 129.3 / 129.9 at ss_hot, 58.4 / 58.7 at ff_cold; no dead zone; 5.32, 5.90 and 5.32 uA per 2 pi against Icp 5.41, 5.92 and 5.80 uA (the bench's 2 ps step takes part of the shortfall: docs/notes/cp-bench-step-gain.md) | - | transistors | as above |
-| Pump's vctrl hold (band search): level against the window's middle, source resistance, release kick (tt) | 0.335 V against 0.344 V, 13.8 kohm, 0.26 mV | - | transistors | as above |
-| LDO output, start-up from en (the bias's fast start included), rejection at 1 / 10 / 25 / 100 MHz, bias included | tt 0.551 V, 58.7 ns, -35.2 / -42.8 / -45.2 / -48.8 dB; ss_hot 0.545 V, 82.3 ns, -29.4 / -32.2 / -36.1 / -45.3 dB; ff_cold 0.550 V, 38.9 ns, -34.0 / -64.1 / -54.2 / -48.9 dB | - | transistors | `signoff sim signoff/pasco.toml ldo --corner tt,ss_hot,ff_cold -j 3` on commit 96288c9 |
+| PFD with the pump: shortest up / dn pulse at zero error; the detector's gain near zero error against Icp | 85.5 / 85.9 ps at tt, 129.3 / 129.9 at ss_hot, 58.4 / 58.7 at ff_cold; no dead zone; from the charge a cycle against phase error at trim 6 (13 errors, -200 to 200 ps, a 1 ps step; the model reads the table): 4.14, 4.59 and 4.43 uA per 2 pi near zero against Icp(6) of about 4.18 uA at tt | - | transistors | as above; the gain and the table from CI, bench `model`, its pump stage |
+| Pump's vctrl hold (band search and gain measurement): level, pump idle and with up on at trim 15; the hold's source resistance from the two; vctrl's drift over 240 ns of a search (ref and fb running, fb 2.9 % slow) with the PFD in reset, and as the earlier wiring had it (PFD running) | 0.3350 / 0.4427 V, 13.78 kohm at tt (ss_hot 0.3094 / 0.4592 V, 17.91 kohm; ff_cold 0.3572 / 0.4462 V, 10.62 kohm); drift 0.003 mV at tt, -0.001 at ss_hot, 0.003 at ff_cold with the PFD in reset, against 35.8, 47.8 and 31.2 mV with it running (docs/notes/pfd-reset-band-search.md). The model's hold: its level with up on at trim 15 0.4428, 0.4582 and 0.4463 V beside the bench's; over its own band search vctrl moves by 0.97, 4.6 and 0.06 mV, the hold still settling from the cold start (pump idle), not the pump | - | transistors; model | `signoff sim signoff/pasco.toml pump --corner C`; CI, bench `model` (cold_*_held_search_drift_mv, cold_*_hold_up_level_v) |
+| LDO output, start-up from en (the bias's fast start included), rejection at 1 / 10 / 25 / 100 MHz, bias included; the rejection from 10 kHz to 1 GHz that the model reads | tt 0.551 V, 58.7 ns, -35.2 / -42.8 / -45.2 / -48.8 dB; ss_hot 0.545 V, 82.3 ns, -29.4 / -32.2 / -36.1 / -45.3 dB; ff_cold 0.550 V, 38.9 ns, -34.0 / -64.1 / -54.2 / -48.9 dB; at tt -10.5 dB at 10 kHz, -17.1 at 100 kHz, -35.2 at 1 MHz, -42.8 at 10 MHz, -48.8 at 100 MHz, -52.6 at 1 GHz (16 points) | - | transistors | `signoff sim signoff/pasco.toml ldo --corner tt,ss_hot,ff_cold -j 3` on commit 96288c9; the table from CI, bench `model`, its ldo stage |
 | Bias noise at vref and vreg, .noise at the bias point (the bias's and the LDO's device noise): density at 500 kHz, integral over 10 kHz to 125 MHz | vref 8.1 nV/rtHz, 39.4 uV rms at tt (30.7 at ss_hot, 39.6 at ff_cold); vreg 9.9 nV/rtHz, 61.9 uV rms at tt (58.8, 56.8); with the earlier 12 Mohm / 0.25 pF filter vref read 46.3 nV/rtHz and 124.5 uV | - | transistors (.noise: an estimate from the kit's device noise models) | as above |
 | Jitter from the bias's and LDO's noise, an estimate: the ring's gain to vreg and to its footer's gate times the noise through a 4 MHz first-order high-pass on the ring's phase, at 3.5 GHz | 3.8 ps rms at tt, 3.8 at ss_hot, 4.7 at ff_cold (11.5, 13.1 and 14.3 with the earlier filter); the core's flicker noise (its 4-fin diode P1, 50 %) dominates what is left | the row `random_jitter` (6 ps rms) is pending: its noise stage is not built | calculation from transistor figures (no simulation of jitter) | the ldo runs above and `benches/dev/ring_vreg_gain.sh` (spice/pasco_bias.sp) |
 | Supply-induced jitter for 10 mV pp at 25 MHz, an estimate from the rejection at 25 MHz and the ring's gain to vreg | 0.78 ps pp at tt, 2.35 at ss_hot, 0.25 at ff_cold: vreg's ripple (10 mV times the rejection at 25 MHz, -45.2 / -36.1 / -54.2 dB) times the ring's gain to vreg at its 3.5 GHz band (7.76, 8.22 and 7.12 GHz/V, the model bench's kvreg stage in CI), over 2 pi x 25 MHz x 3.5 GHz | at most 15 ps pp (row `supply_jitter`, whose bench is not built: pending) | calculation from transistor figures (no simulation of jitter) | the ldo runs above and CI's bench `model` |
 | Phase mux: each phase's place at ck against k/8 of Tvco, the ring at its 3.5 GHz band, sel held at 0 to 7 in turn, no mismatch: rms of the eight errors; mean delay from phase k's edge to ck | 0.163 ps rms at tt, 0.196 at ss_hot, 0.116 at ff_cold; delay 63.0, 83.2 and 47.1 ps (the pointer's compare in Gray code: docs/notes/pmux-pointer-timing.md) | the row `phase_spacing` (3 ps rms with mismatch) is pending: its bench is not built | transistors | CI, bench `model` (its divider stage) at tt, ss_hot and ff_cold |
 | Divider bench (the whole divider behind the ring with the logic under d_cosim, its MASH case) | tt, the ring at 3.51 GHz: systematic spacing at ck 0.059 and 0.077 ps rms (cases a and b); ratio errors 0.03 / -0.06 / -0.82 / -1.38 ppm in cases a / b / c (integer) / d (the MASH acting); every division of case d the reference MASH's; shortest ck pulse 125.3 ps (no glitch); clkout's rise 17.96 ps into 50 fF; ss_hot and ff_cold not run on this phase mux | - | transistors, logic under d_cosim | `DIVIDER_JOBS=1 DIVIDER_CASES=X signoff sim signoff/pasco.toml divider --corner tt`, X = a, b, c, d, each its own run (benches/divider.sh) |
 | MASH: period from its odd seed, mean, range | 2^17 for each of 20 fractions tried, the mean exact; -3..+4 | - | logic (Verilator) | `make check` |
-| Sequencer: cold start from the release to the loop's closing; a band search that cannot succeed; the end bands' reach | 2625 reference cycles (10.5 us); ends in calibration failure after 2616 cycles (bound 2618), the loop held open; code 15 counted up to 48 edges of 256 fast (18.75 %), or code 0 as slow, is taken and the loop closed on it (docs/notes/seq-band-reach-ff-cold.md) | - | logic (Verilator) | `make check` |
+| Sequencer: cold start from the release to the loop's closing; a band search that cannot succeed; the end bands' reach; the gain measurement | 4146 reference cycles (16.58 us; 4291 when the search ends on code 0); a search that cannot succeed ends in calibration failure after 1831 or 1976 cycles (bound 1978), the loop held open; code 15 counted up to 24 edges of 128 fast (18.75 %), or code 0 as slow, is taken and the loop closed on it; Delta = N1 - N0 over 512 cycles at the forced trim 6, the trim from the generated table (K = 28.4 counts), a Delta under 8 counts ends in calibration failure | - | logic (Verilator) | `make check` |
 | Logic bench around the model, `logic_bench`: 44 cases (cold starts at N_F 9.95 to 14 at three corners' parameters, every mode, loss of lock and relock, refused register writes, searches that cannot succeed) | 0 failures | 0 | logic (Verilator) in the model, on development parameters | CI, bench `logic` |
 | Output bits unknown after reset, `logic_reset` | 0 bits | 0 | logic (Icarus) | CI, bench `reset` |
 
@@ -115,7 +122,7 @@ release of the divider and the PFD on edge 11; fractional mode at
 N_F = 12 + 419430/2^19 = 12.79999924 (3.2 GHz; the fraction is not a multiple of 1/8), from the
 corner's preset band, trim and control voltage (`benches/loop_presets.txt`), for a 150 ns
 settle and 100 measured reference cycles: one main run of 597 ns after an operating point
-(benches/loop.sh). It takes about 75 to 83 minutes of one core (see the cost below) and prints
+(benches/loop.sh). It takes about 75 to 95 minutes of one core (see the cost below) and prints
 `freq_error_ppm` (the size of the error of the mean VCO frequency over the last 100 reference
 cycles against N_F x 250 MHz), the same error with its sign, the signed error over the 25
 cycles before them, the start's phase error, the preset's free-running error, the lock flag,
@@ -139,24 +146,40 @@ Icarus Verilog, g++, cmake and python3 (the gain table's and the parameter files
 
 ## Cost of a run
 
-Core-minutes are wall minutes of one ngspice thread (one core) a run; CI ran twelve jobs at
-once on eight cores (`SIGNOFF_JOBS`), so every run shared its core for the first half hour.
+CI prints this table after the sign-off (`tools/run_cost.sh`): each bench run's wall minutes,
+from its deck header's writing to its log's last line, and its core-minutes, the same for a
+bench that runs one ngspice thread at a time and, for the bench `model`, which runs its stages
+side by side, the sum of its stages' own minutes (its figure `core_minutes`). CI ran twelve
+jobs at once on eight cores (`SIGNOFF_JOBS`), so every run shared its core for most of its time.
+From CI on commit ede54b1:
+
+| Bench | Corner | Wall minutes | Core-minutes |
+|---|---|---|---|
+| `loop` | tt / ss_hot / ff_cold | 87.5 / 86.3 / 95.0 | 87.5 / 86.3 / 95.0 (6.8, 6.9 and 6.3 simulated ns a wall minute; 63.9 steps a VCO cycle, the 5 ps step the bound; 4.0 to 4.4 Newton iterations a step) |
+| `model` | tt / ss_hot / ff_cold | 35.0 / 33.3 / 42.6 | 104.0 / 67.2 / 86.4 (at tt: pump 20.6, ldo 12.9, ring 29.1, kvreg 1.1, divider 5.8, the transistor loop of the preset agreement 34.3, the model's runs seconds) |
+| `ring` | tt, ss_hot, ff_cold at -40 / 125 C | 23.9 / 23.2, 23.3 / 22.6, 26.3 / 26.1 | the same: 145.4 for the six |
+| `logic`, `reset` | - | 0.1, 0.0 | 0.1, 0.0 |
+| The fault (a rebuild and the logic bench on a patched copy) | - | 5.9 | 5.9 |
+| Sum of the sign-off's runs | | | 671.9: 84 minutes of eight cores if packed without a gap |
+| CI (`.ci/run`, 8 cores) | | 107 (6423 s): build and unit tests about 6 minutes, the sign-off's benches 95 (the longest path the loop at ff_cold), the fault 5.9 | |
+
+Against the CI before (commit bdf3220, 5310 s): the bench `model` now takes 33 to 43 wall minutes
+a corner instead of 43 to 59, but its stages side by side and the preset agreement's
+transistor run at tt put more runs on the eight cores at once, so every run went slower (the
+loop 86 to 95 minutes instead of 74 to 80, the ring sweeps 23 to 26 instead of 19 to 23), and
+CI's wall time, the slowest loop run's, rose. Each stage's core-minutes rise with the load as
+well (the model bench's pump stage took 9.2 minutes beside two or three other runs, 20.6 in CI).
 
 | What | Figure | Run |
 |---|---|---|
-| CI (`.ci/run` on a clean clone, 8 cores) | 6322 s (105 minutes): build and unit tests about 6 minutes, the sign-off's benches 96 minutes (longest path: the loop at ff_cold), the fault 3.2 minutes | CI on commit fe71e80 |
-| Bench `loop`, core-minutes | 88.5 (tt), 88.8 (ss_hot), 95.8 (ff_cold): 273 in all; 6.2 to 6.8 simulated ns a wall minute, 63.6 to 63.9 steps a VCO cycle (the 5 ps step is the bound), 4.0 to 4.4 Newton iterations a step; beside fewer runs, 74 to 83 minutes (7.4 to 8.1 ns a minute) | CI; the development run `signoff sim signoff/pasco.toml loop --corner tt,ss_hot,ff_cold -j 3` |
-| Bench `model`, core-minutes | 53.5 (tt), 50.5 (ss_hot), 70.2 (ff_cold): 174 in all; its stages one after another, at ff_cold pump 8.5, ldo 23.1, ring 26.0, kvreg 1.8, divider 10.8 minutes, the model's runs seconds | CI |
-| Bench `ring`, core-minutes | 21.3 to 27.7 a point, 143 for the six | CI |
-| Benches `logic` and `reset`, the fault | under a minute each; the fault (a rebuild and the logic bench on a patched copy) 3.2 minutes | CI |
-| The sign-off's sum | about 594 core-minutes, 74 minutes of eight cores if they were packed without a gap; the wall time is the slowest loop run's | CI |
 | One BSIM-CMG evaluation, per device and Newton iteration | 6 to 7 us on an idle machine, 10 to 14 us with four to six other runs on it; the loop has about 780 devices (phase mux 373, counter 115, ring 103, PFD 66, the kit's buffers at the edge 36 and more, pump 27, bias 19, retiming flop 13, LDO 11, output buffer 8) | development runs, docs/notes/loop-timestep-cost.md |
-| The C++ model against the transistor loop | the model runs its scenarios at 88 to 100 simulated us a wall second (model_us_per_s, the slowest of its runs at each corner); the transistor loop at about 0.11 ns a wall second: about a million times faster | CI, bench `model`, against the loop runs above |
+| The C++ model against the transistor loop | the model runs its scenarios at 270 to 510 simulated us a wall second (model_us_per_s, the slowest of its runs at each corner; event-driven since this CI: 4 to 5 times the fixed 50 ps grid's speed); the transistor loop at about 0.11 ns a wall second | CI, bench `model`, against the loop runs above |
 
-CI aims at 60 minutes and takes 105: the loop bench alone takes about 90 minutes of one core a
-corner in CI (about 780 devices x 4.1 iterations x 120 000 steps), and the model bench's stages
-run one after another. Device count, the run's length and the model bench's order are the
-levers left; the step is bounded by the models.
+CI aims at 60 minutes and takes 107: the loop bench alone takes 86 to 95 minutes of one core a
+corner in CI (about 780 devices x 4.1 iterations x 120 000 steps), and it is the longest path.
+Its 150 ns settle could drop to about 132 ns and keep twice the margin on every corner's error
+(a calculation on CI's waveforms), about 2 minutes a corner; the phase mux's device count and
+the run's length are the levers left, the step being bounded by the models.
 
 ## Layout of the project
 

@@ -13,7 +13,7 @@ static double lin3(const double x[3], const double y[3], double v) {
     return y[1] + (y[2] - y[1]) * (v - x[1]) / (x[2] - x[1]);
 }
 
-ChargePump::ChargePump(const ParamFile& p, double, double) {
+ChargePump::ChargePump(const ParamFile& p) {
     const char* tr[3] = {"0", "6", "15"};
     for (int k = 0; k < 3; ++k) {
         up_[k] = p.get(std::string("cp_up_trim") + tr[k] + "_ua", 0.01, 1e4) * 1e-6;

@@ -46,7 +46,7 @@ namespace pasco {
 
 class ChargePump {
 public:
-    ChargePump(const ParamFile& p, double pfd_d_up, double pfd_d_dn);
+    explicit ChargePump(const ParamFile& p);
     void set_trim(int trim) { trim_ = trim; }
     int trim() const { return trim_; }
     double i_up(double v) const;          // A

@@ -17,7 +17,7 @@ Loop::Loop(const ParamFile& p, Core& core, const LoopConfig& cfg)
       vco_(p, cfg.seed * 4 + 1, cfg.noisy),
       ldo_(p),
       pfd_(p),
-      cp_(p, pfd_.d_up(), pfd_.d_dn()),
+      cp_(p),
       mux_(p),
       counter_(p),
       retime_(p),

@@ -2,6 +2,10 @@
 // Verilated pasco_core (rtl/pasco_core.sv exposes them to Verilator as public parameters), so
 // that the model copies none of them: a change in the RTL reaches the model at its next build.
 #pragma once
+// Verilator's generated headers are not held to the project's warning flags (as its generated
+// code is not: model/CMakeLists.txt), so this header, which only reads constants, includes them
+// as a system header.
+#pragma GCC system_header
 
 #include "Vpasco_core_pasco_core.h"
 

@@ -81,7 +81,7 @@ double hold_up_level(const ParamFile& p, int trim) {
     // of the hold's slow time constants at tt.
     LoopFilter f(p);
     Pfd pfd(p);
-    ChargePump cp(p, pfd.d_up(), pfd.d_dn());
+    ChargePump cp(p);
     cp.set_trim(trim);
     const double vh = p.get("cp_vchold_v", 0.0, 2.0), rh = p.get("cp_hold_r_kohm", 1e-3, 1e6) * 1e3;
     f.set(vh, vh);

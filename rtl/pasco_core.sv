@@ -137,6 +137,11 @@ module pasco_core (
     localparam int COLD_CLOSE    /*verilator public*/ = 1 + LDO_WAIT + 4 * (1 + SETTLE + WINDOW) +
                                                         2 * (SETTLE + GAIN_WIN) + GAIN_SETTLE + 1 + CLOSE_RST;
     localparam int COLD_CLOSE_MAX /*verilator public*/ = COLD_CLOSE + 1 + SETTLE + WINDOW;
+    // CAL_FAIL_BOUND and COLD_CLOSE count the search from the LDO's wait: they hold while the
+    // hold's settle (counted from reset, vc_hold high from it) ends within that wait
+    if (HOLD_SETTLE > LDO_WAIT) begin : g_hold_settle_check
+        $error("pasco_core: HOLD_SETTLE > LDO_WAIT: CAL_FAIL_BOUND and COLD_CLOSE would not hold");
+    end
     // the lock detector (pasco_lockdet)
     localparam int LOCK_CYCLES   /*verilator public*/ = 128;
     localparam int LOL_K         /*verilator public*/ = 4;

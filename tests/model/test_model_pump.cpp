@@ -55,7 +55,7 @@ int main(int argc, char** argv) {
             f.set_rstb(false);
             CHECK(!f.up());
         }
-        pasco::ChargePump cp(p, du, dd);
+        pasco::ChargePump cp(p);
         cp.set_trim(0);
         CHECK_NEAR(cp.i_up(0.325), 5.1331e-6, 1e-12);
         CHECK_NEAR(cp.i_dn(0.325), 5.1582e-6, 1e-12);

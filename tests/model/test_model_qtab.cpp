@@ -31,7 +31,7 @@ int main(int argc, char** argv) {
         }
         const pasco::ParamFile p = mt::dev_params(a, set);
         pasco::Pfd pfd(p);
-        pasco::ChargePump cp(p, pfd.d_up(), pfd.d_dn());
+        pasco::ChargePump cp(p);
         cp.set_trim(6);
         for (int i = 0; i < 7; ++i) CHECK_NEAR(cp.cycle_charge(ps[i] * 1e-12, 0.325), fc[i] * 1e-15, 1e-21);
         CHECK_NEAR(cp.cycle_charge(2.5e-12, 0.325), 0.0144e-15, 1e-21);

@@ -104,7 +104,7 @@ int main(int argc, char** argv) {
         // The forced-up step: the settled level against v = vh + rh (I_up(4, v) + leak).
         loop.run_until(31.99e-6);
         pasco::Pfd pfd(p);
-        pasco::ChargePump cp(p, pfd.d_up(), pfd.d_dn());
+        pasco::ChargePump cp(p);
         cp.set_trim(4);
         double vs = vh;
         for (int it = 0; it < 50; ++it) vs = vh + rh * (cp.current(true, false, vs));

@@ -124,7 +124,7 @@ int main(int argc, char** argv) {
         CHECK(r.status == 0);
         const double v = r.fig("final_vctrl_v");
         const int band = static_cast<int>(r.fig("final_band"));
-        pasco::ChargePump cp(p, 70.77e-12, 71.33e-12);
+        pasco::ChargePump cp(p);
         cp.set_trim(4);
         pasco::SmallSignal ss{cp.icp(v), vco.kvco(band, v), 12, 10e3, 100e-12, 2e-12};
         const double vrip = 0.005 * std::pow(10.0, db25 / 20);

@@ -44,12 +44,7 @@ void split(const char* b, const char* e, std::vector<Token>& tokens) {
     }
 }
 
-bool parse_number(const Token& tk, double& out) {
-    const char* b = tk.b;
-    if (b < tk.e && *b == '+') ++b;  // from_chars takes no leading '+'
-    auto r = std::from_chars(b, tk.e, out);
-    return r.ec == std::errc() && r.ptr == tk.e;
-}
+bool parse_number(const Token& tk, double& out) { return pasco::parse_number(tk.b, tk.e, out); }
 
 std::string show(const Token& tk) {
     std::string s(tk.b, tk.e);
@@ -160,6 +155,14 @@ private:
 };
 
 }  // namespace
+
+bool parse_number(const char* b, const char* e, double& out) {
+    if (b < e && *b == '+') ++b;  // from_chars takes no leading '+'
+    auto r = std::from_chars(b, e, out);
+    return r.ec == std::errc() && r.ptr == e && b < e;
+}
+
+std::string fmt_number(double x) { return fmt(x); }
 
 const std::vector<double>& Waveform::column(const std::string& name) const {
     for (std::size_t i = 0; i < loaded.size(); ++i)

@@ -21,6 +21,12 @@ public:
 
 constexpr double kNoLimit = std::numeric_limits<double>::infinity();
 
+// The number that the text [b, e) is, whole (a leading '+' allowed): false if it is not one.
+// The one number parser of the measurement code (wrdata files and series alike).
+bool parse_number(const char* b, const char* e, double& out);
+// Numbers: the same with format %.9g for messages.
+std::string fmt_number(double x);
+
 // The time column and the requested columns of one wrdata file.
 struct Waveform {
     std::string path;

@@ -16,19 +16,12 @@ namespace pasco {
 
 namespace {
 
-bool parse_number(const std::string& s, double& x) {
-    const char* b = s.c_str();
-    const char* e = b + s.size();
-    if (b < e && *b == '+') ++b;
-    auto r = std::from_chars(b, e, x);
-    return r.ec == std::errc() && r.ptr == e && b < e && std::isfinite(x);
+// a finite number, whole (pasco_measure's parser, and no inf or nan)
+bool parse_finite(const std::string& s, double& x) {
+    return parse_number(s.c_str(), s.c_str() + s.size(), x) && std::isfinite(x);
 }
 
-std::string g(double x) {
-    char buf[64];
-    std::snprintf(buf, sizeof buf, "%.9g", x);
-    return buf;
-}
+std::string g(double x) { return fmt_number(x); }
 
 }  // namespace
 
@@ -50,7 +43,7 @@ Series read_series(const std::string& path, int col, double time_scale) {
         std::string tok;
         while (ls >> tok) {
             double x = 0;
-            if (!parse_number(tok, x))
+            if (!parse_finite(tok, x))
                 throw MeasureError(path + ":" + std::to_string(lineno) + ": '" + tok + "' is not a finite number");
             v.push_back(x);
         }
@@ -166,7 +159,7 @@ double num(const std::map<std::string, std::string>& o, const std::string& k, do
         return dflt;
     }
     double x = 0;
-    if (!parse_number(it->second, x)) throw Usage{"--" + k + " wants a number, not '" + it->second + "'"};
+    if (!parse_finite(it->second, x)) throw Usage{"--" + k + " wants a number, not '" + it->second + "'"};
     return x;
 }
 

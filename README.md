@@ -74,10 +74,13 @@ before the junctions and the ring's re-banding (they test the logic, not the blo
 CI below means `.ci/run` on a clean clone of commit ede54b1 (2026-12-20, 8 cores, ../shared
 beside it, an empty HOME): 6423 s (107 minutes), SIGNOFF OPEN, exit 0: every row of the
 specification was met or failed under its pending row (11 of 21 items met, `bandwidth` among
-them now), and the fault was caught. The commits after it change the README, the model bench's
+them now), and the fault was caught. The commits after it change the README; the model bench's
 writer of the parameter file's two tables (its output checked byte for byte against the file
-that the earlier writer made) and the model tests' Runge-Kutta step (the two tests rebuilt and
-run); CI was not run again on them. The loop's figures are those of the CI before (commit
+that the earlier writer made); the model tests' Runge-Kutta step, the pump model's constructor
+and the measurement code's number parser, each in one place now; a check at elaboration in
+`pasco_core`; and the model bench's time-out (106 to 64 minutes, 1.5 times its slowest corner
+here). `make build`, the unit tests (`ctest`, `make logic-test`) and the preset agreement's
+comparison on this CI's waveform (the same figures) were run on them; CI was not run again. The loop's figures are those of the CI before (commit
 fe71e80), to the last digit: the PFD's own reset rises with the divider's at the release.
 
 | Figure | Value | Limit | Source | Run |

@@ -17,7 +17,7 @@ SIGNOFF_JOBS ?= 12
 
 KIT_CELLS := build/kit/asap7sc7p5t_28_L_schematic.sp
 
-.PHONY: all build check test sim kit cxx cxx-test signoff pending clean
+.PHONY: all build check test sim kit cxx cxx-test logic-bench-bin signoff pending clean
 all: build
 
 -include tests/logic/logic.mk
@@ -29,6 +29,12 @@ $(KIT_CELLS): benches/lib/kit_cells.sh
 cxx:
 	cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release
 	cmake --build build/cmake -j $(NPROC)
+
+# the logic bench's program alone (benches/logic.sh): a planted logic fault's build
+# (signoff/pasco.toml) remakes only this, in about a minute, where the whole C++ build takes five
+logic-bench-bin:
+	cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release
+	cmake --build build/cmake -j $(NPROC) --target pasco_logic_bench
 
 cxx-test: cxx
 	ctest --test-dir build/cmake --output-on-failure
@@ -47,7 +53,10 @@ pending:
 	@echo "== signoff/pending: rows, cells and faults not met or not built yet =="
 	@cat signoff/pending
 
-test: check
+# the build and the unit tests in parallel (their parts are independent Verilator and C++
+# builds, about six minutes one after another), then the sign-off
+test:
+	$(MAKE) -j $(NPROC) check
 	rc=0; signoff run signoff/pasco.toml -j $(SIGNOFF_JOBS) || rc=$$?; \
 	echo "== signoff/pending: rows, cells and faults not met or not built yet =="; \
 	cat signoff/pending; exit $$rc

@@ -74,15 +74,27 @@
 #                    samples from the release, so it can rise only in the last 10 cycles or so),
 #                    and lock_flag_ns, when it rose
 #   vctrl_end_v      the control voltage at the end
+#   preset_agreement_rms_pct, _max_pct, _tr_peak_ppm, _model_peak_ppm, _mean_diff_ppm,
+#                    _cycles, _phase_error_start_ns   the model against this run's first 150 ns
+#                    after the first reference edge that the released PFD sees
+#                    (benches/lib/preset_agreement.sh): the model from the same preset and
+#                    start phase error, on the bench model's parameter file at this corner from
+#                    CI (benches/model_params/<corner>.txt, LOOP_MODEL_PARAMS in development
+#                    runs); the reference-cycle-averaged frequencies' rms and largest difference
+#                    as a share of the transistor loop's peak error there
 #   sim_ns_per_min, steps_per_vco_cycle, iterations_per_step, wall_min   the main run's cost
 set -euo pipefail
 ROOT=$(pwd)
 . "$ROOT/benches/lib/spice.sh"
 . "$ROOT/benches/lib/loop_deck.sh"
+. "$ROOT/benches/lib/preset_agreement.sh"
 loop_bench_env
 need_file "$ROOT/spice/pasco_pll.sp" "the top-level netlist"
 PRESETS=${LOOP_PRESETS:-$ROOT/benches/loop_presets.txt}   # another file only in development runs
 need_file "$PRESETS" "the loop's presets"
+# the model's measured parameters at this corner (copied from CI's run of the bench model)
+AGREE_PARAMS=${LOOP_MODEL_PARAMS:-$ROOT/benches/model_params/$SIGNOFF_CORNER.txt}
+need_file "$AGREE_PARAMS" "the model's parameters at $SIGNOFF_CORNER"
 
 # The corner's preset: band, trim, control voltage.
 read -r BAND TRIM VCTRL0 < <(awk -v c="$SIGNOFF_CORNER" '$1 == c {print $2, $3, $4}' "$PRESETS")
@@ -144,6 +156,10 @@ if lk=$("$MEAS" first "$WAVE" --col 'v(lockflag)' --level "$HALF" --from "$TREL"
 else
   lock_ns=""
 fi
+# the model against this run's first 150 ns after TPFD0, from the same preset start
+# (benches/lib/preset_agreement.sh, run from the project's root)
+( cd "$ROOT" && preset_agreement_wave "$WAVE" "$SIGNOFF_DIR/agree" "$TREL" "$TPFD0" "$fb1" "$TSTOP" "$wall" \
+    && preset_agreement_compare "$AGREE_PARAMS" "$SIGNOFF_DIR/agree" ) > "$SIGNOFF_DIR/agree.txt"
 points=$(sed -n 's/^Transient timepoints = *//p' "$SIGNOFF_DIR/loop.log" | tail -n 1)
 iters=$(sed -n 's/^Transient iterations = *//p' "$SIGNOFF_DIR/loop.log" | tail -n 1)
 [ -n "$points" ] && [ -n "$iters" ] || { echo "loop: no time-point count in loop.log" >&2; exit 8; }
@@ -170,6 +186,7 @@ else
   echo "lock_flag = 0"
 fi
 echo "vctrl_end_v = $(log_value "$SIGNOFF_DIR/loop.log" vctrl_end)"
+grep -E '^preset_agreement_[a-z_]+ = ' "$SIGNOFF_DIR/agree.txt" | grep -v '^preset_agreement_spice_wall_min'
 awk -v t="$TSTOP" -v w="$wall" -v p="$points" -v it="$iters" -v f="$vco_hz" 'BEGIN{
   printf "sim_ns_per_min = %.2f\n", t*1e9/(w/60.0);
   printf "steps_per_vco_cycle = %.1f\n", p/(t*f);

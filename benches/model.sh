@@ -40,11 +40,6 @@
 #             ring, pasco_outbuf on p0, sel stepped 0..7 by levels through kit buffers (no
 #             logic): the mean delay from phase k's edge to ck, each phase's error at ck against
 #             k/8 of the ring's period (mean removed), ck to tc, ck to fb
-#   agree/    at tt only, from the bench's start, side by side with the stages above: the whole
-#             loop on transistors from the loop bench's preset start (benches/lib/loop_deck.sh's
-#             deck, stopped 150 ns after the released PFD's first reference edge: about 195 ns,
-#             benches/lib/preset_agreement.sh); at the end the model from the same preset and
-#             start phase error, and the two compared cycle by cycle (pasco_measure compare)
 # Noise: no .noise of the pump or the ring and no impulse sensitivity function is run yet. The
 # parameter file's noise keys carry the development file's values, marked "not measured"; no
 # figure that rests on them is printed: no rj_ps (the row random_jitter stays pending), and no
@@ -67,10 +62,8 @@
 #                 N_F f_ref by more than 200 ppm; cold_<g>_held_search_drift_mv (vctrl over the
 #                 band search with the PFD in reset), cold_<g>_hold_up_level_v (the model's held
 #                 level with up on at trim 15) beside cold_<g>_hold_up_bench_v (the pump stage's)
-#   preset_agreement_rms_pct, _max_pct, ...  at tt: the model's reference-cycle-averaged
-#                 frequency against the transistor loop's over the first 150 ns from the preset
-#                 start, rms and largest difference as a share of the transistor loop's peak
-#                 error there (benches/lib/preset_agreement.sh)
+#   (the model against the transistor loop from the loop bench's preset start is the bench
+#   loop's, on this bench's parameter files copied from CI: benches/lib/preset_agreement.sh)
 #   model_us_per_s  the model's speed, the slowest of its four transient runs
 #   band_3p5ghz, vctrl_3p5ghz_v, kvreg_*, div_*   the op, kvreg and divider stages' figures
 #   bench_minutes   the bench's wall time
@@ -84,7 +77,7 @@
 # beside three to five other ngspice runs (`MODEL_STAGES="pump ldo ring op kvreg divider
 # params" signoff sim signoff/pasco.toml model --corner C`; the figures bench_minutes and
 # stage_*_min)
-# Development: MODEL_STAGES (a list of pump ldo ring op kvreg divider params model agree) runs only
+# Development: MODEL_STAGES (a list of pump ldo ring op kvreg divider params model) runs only
 # those stages in an existing folder; signoff empties the folder, so through signoff every
 # stage runs.
 # The script stops with a non-zero exit when a deck fails, a figure is missing (the parameter
@@ -93,7 +86,9 @@
 set -euo pipefail
 . benches/lib/spice.sh
 . benches/lib/ring_sweep.sh
-. benches/lib/preset_agreement.sh
+# every deck of this bench at niceness 10: in CI it runs beside the three loop runs, the
+# sign-off's longest path, which keep a core each where the runs outnumber the cores
+export SPICE_NICE=${SPICE_NICE:-10}
 need_signoff_env
 need_kit_cells
 ROOT=$(pwd)
@@ -103,7 +98,7 @@ MEAS="$ROOT/build/cmake/measure/pasco_measure"
 MODEL="$ROOT/build/cmake/model/pasco_model"
 [ -x "$MEAS" ] || { echo "model: $MEAS is missing (make build)" >&2; exit 3; }
 [ -x "$MODEL" ] || { echo "model: $MODEL is missing (make build)" >&2; exit 3; }
-STAGES=${MODEL_STAGES:-pump ldo ring op kvreg divider params model agree}
+STAGES=${MODEL_STAGES:-pump ldo ring op kvreg divider params model}
 T_START=$(date +%s)
 declare -A JPID JT0 SSEC
 # stage_done NAME: a stage run in the foreground has ended (its time from T_STAGE)
@@ -202,17 +197,6 @@ if has ring; then
   ( trap 'date +%s > "$D/ring/stage.end"' EXIT
     SIGNOFF_DIR="$D/ring" RING_BANDS="" ring_sweep_run "0.15 0.25 0.325 0.40 0.50" ) > "$D/ring/stage.out" 2> "$D/ring/stage.err" &
   job_started ring $!
-fi
-# ---- 9a. at tt: the transistor loop from the loop bench's preset start for the agreement
-# (benches/lib/preset_agreement.sh: 150 ns after the PFD's first edge), side by side with the
-# stages above; its comparison with the model comes at the end (9b)
-AGREE=0
-if has agree && [ "$SIGNOFF_CORNER" = tt ]; then
-  AGREE=1
-  mkdir -p "$D/agree"; rm -f "$D/agree/stage.end"
-  ( trap 'date +%s > "$D/agree/stage.end"' EXIT
-    preset_agreement_loop "$D/agree" ) > "$D/agree/stage.out" 2> "$D/agree/stage.err" &
-  job_started agree $!
 fi
 job_wait ring
 need_file "$D/ring/ring_freq.txt" "the band table"
@@ -509,12 +493,7 @@ if has model; then
   [ -n "$speed" ] && echo "model_us_per_s = $(echo "$speed" | awk '{ m = $1; for (i = 2; i <= NF; i++) if ($i < m) m = $i; print m }')"
   stage_done model
 fi
-# ---- 9b. at tt: the model against the transistor loop's first 150 ns from the preset start
-if [ "$AGREE" = 1 ]; then
-  job_wait agree
-  preset_agreement_compare "$P" "$D/agree"
-fi
-for j in pump ldo ring op kvreg divider params model agree; do
+for j in pump ldo ring op kvreg divider params model; do
   [ -z "${SSEC[$j]:-}" ] || echo "stage_${j}_min = $(awk -v s="${SSEC[$j]}" 'BEGIN { printf "%.1f", s / 60 }')"
 done
 # core-minutes: every stage runs one ngspice thread at a time, so the bench's core time is the

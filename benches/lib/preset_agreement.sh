@@ -3,12 +3,22 @@
 # block of spice/pasco_pll.sp (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER, SIGNOFF_VDD set):
 #   preset_agreement PARAMS DIR
 # PARAMS is the model's parameter file at the corner, DIR a folder of its own (made if missing;
-# its files are overwritten). The two halves also run apart, so that a bench can start the
-# transistor run at once and compare once its parameter file is written:
-#   preset_agreement_loop DIR            step 1 below; its figures in DIR/loop_figures.txt
+# its files are overwritten). The halves also run apart:
+#   preset_agreement_loop DIR            step 1 below, a transistor run of its own; its figures
+#                                        in DIR/loop_figures.txt
+#   preset_agreement_wave WAVE DIR TREL TPFD0 FB1 TSTOP WALL   step 1's measurement alone, on
+#                                        the waveform of a loop deck that has run (the bench
+#                                        loop's own run: benches/loop.sh calls this)
 #   preset_agreement_compare PARAMS DIR  steps 2 and 3, on DIR/loop_figures.txt
-# preset_agreement PARAMS DIR is the two in turn. It runs in a subshell: it sets none of the caller's variables, and
-# a fault ends it (and so a caller under set -e) with a non-zero status and a message on stderr.
+# preset_agreement PARAMS DIR is the first and the last in turn. Each runs in a subshell: it sets
+# none of the caller's variables, and a fault ends it (and so a caller under set -e) with a
+# non-zero status and a message on stderr.
+# The bench loop (benches/loop.sh) runs it at every corner on its own run's first 150 ns after
+# TPFD0, which is this deck's whole run (the same deck, start and schedule), with PARAMS the
+# bench model's parameter file at the corner from CI (benches/model_params/<corner>.txt, copied
+# by tools/import_model_params.sh; its header names the run): benches share no results, so the
+# bench model's own run of this transistor loop, which repeated the bench loop's first 195 ns,
+# is gone.
 #
 # 1. The transistor loop: the deck of benches/loop.sh, written by benches/lib/loop_deck.sh's
 #    loop_start and write_loop_deck with the same presets (benches/loop_presets.txt, or
@@ -40,17 +50,21 @@
 #   preset_agreement_mean_diff_ppm  the mean of (model - transistors), ppm of N_F f_ref
 #   preset_agreement_cycles    the reference cycles compared
 #   preset_agreement_phase_error_start_ns  the transistor run's start phase error, given to the model
-#   preset_agreement_spice_wall_min  the transistor run's wall minutes (its main run)
-# Cost: the main run is a third of the loop bench's (195 of 597 ns): 26.9 wall minutes at tt
-# (7.3 simulated ns a minute, 4.08 iterations a step) beside four to six other runs.
-# Measured at tt (transistors against the model; preset_agreement called from a development
-# bench through `signoff sim ... --corner tt`, on commit 6ba1c2d's netlists and logic and CI's
-# tt parameter file of commit bdf3220's bench model): 37 cycles, rms 9.71 %, largest 18.81 %,
-# the transistor loop's peak error -15386 ppm (67 ns), the model's -12603 ppm, the model
-# 1021 ppm above on average; the model starts 2900 ppm fast at the presets' 0.3162 V on band 7
-# (its ring table, from the ring bench's deck, against the loop's own deck), which makes most
-# of the difference: started where its own table gives N_F f_ref (preset_vctrl_v < 0,
-# 0.3121 V) the same comparison read rms 1.95 %, largest 4.45 %.
+#   preset_agreement_spice_wall_min  the transistor run's wall minutes (its main run; the bench
+#                              loop leaves it out: its own wall_min is the same run's)
+# Cost: the model's run and the comparison take seconds; the transistor run, where it is a run
+# of its own (preset_agreement_loop), is a third of the loop bench's (195 of 597 ns): 26.9 wall
+# minutes at tt (7.3 simulated ns a minute, 4.08 iterations a step) beside four to six other runs.
+# Measured (transistors against the model): with preset_agreement_wave and _compare on the
+# waveforms of CI's bench loop at commit ede54b1 and the parameter files of the same CI's bench
+# model (a development call of the two functions, no new simulation): tt rms 8.98 %, largest
+# 17.41 % (37 cycles; the transistor loop's peak error -15386 ppm, the model's -12780 ppm), the
+# same as that CI's bench model printed from its own transistor run of this deck; ss_hot rms
+# 14.22 %, largest 31.27 % (peaks -5477 and +6381 ppm); ff_cold rms 30.93 %, largest 61.35 %
+# (peaks +5755 and +8425 ppm). At tt most of the difference is the model's ring table at the
+# preset (docs/notes/model-ring-preset-gap.md); at ss_hot and ff_cold the two runs' first peaks
+# differ in sign or size, which is not explained yet (the model's preset start at those corners
+# was not compared before).
 
 preset_agreement() {
   preset_agreement_loop "$2" && preset_agreement_compare "$1" "$2"
@@ -96,13 +110,9 @@ preset_agreement_loop() (
   t0=$(date +%s)
   spice_run "$dir/loop.sp" "$dir/loop.log" "$TSTOP"
   wall=$(( $(date +%s) - t0 ))
-  local wto
-  wto=$(awk -v t="$TPFD0" -v s="$span" 'BEGIN{printf "%.6e", t + s}')
-  "$MEAS" refavg "$WAVE" --vco 'v(clkout)' --ref 'v(ref)' --level "$half" --ref-level "$half" \
-    --from "$TPFD0" --to "$wto" --tstop "$TSTOP" > "$dir/transistor_series.txt"
   # the start phase error, as benches/loop.sh measures it: rstb's rise within 0.5 ns after TREL,
   # then fb's first edge after it, less TPFD0
-  local rel fb1 pe
+  local rel fb1
   rel=$("$MEAS" first "$WAVE" --col 'v(rstb)' --level "$half" --from 0 --tstop "$TSTOP" | sed -n 's/^first_edge_s = //p')
   [ -n "$rel" ] || { echo "preset_agreement: rstb never rose (the logic did not release the loop)" >&2; exit 8; }
   awk -v r="$rel" -v t="$TREL" 'BEGIN { exit !(r > t && r < t + 0.5e-9) }' \
@@ -110,8 +120,32 @@ preset_agreement_loop() (
   fb1=$("$MEAS" first "$WAVE" --col 'v(fb)' --level "$half" --from "$(awk -v t="$rel" 'BEGIN{printf "%.6e", t + 1e-12}')" \
         --tstop "$TSTOP" | sed -n 's/^first_edge_s = //p')
   [ -n "$fb1" ] || { echo "preset_agreement: no fb edge after the release in $WAVE" >&2; exit 8; }
-  pe=$(awk -v f="$fb1" -v r="$TPFD0" 'BEGIN{printf "%.4f", (f - r)*1e9}')
-  printf 'trel = %s\ntpfd0 = %s\nwto = %s\npe = %s\nwall = %s\n' "$TREL" "$TPFD0" "$wto" "$pe" "$wall" \
+  preset_agreement_wave "$WAVE" "$dir" "$TREL" "$TPFD0" "$fb1" "$TSTOP" "$wall"
+)
+
+# preset_agreement_wave WAVE DIR TREL TPFD0 FB1 TSTOP WALL: the transistor half from a loop
+# deck's waveform WAVE (clkout and ref; its run ended at TSTOP, at or after TPFD0 + span): the
+# series of clkout's frequency averaged over each reference cycle within [TPFD0, TPFD0 + span]
+# (pasco_measure refavg) in DIR/transistor_series.txt, and DIR/loop_figures.txt with the release
+# TREL, TPFD0, the start phase error FB1 - TPFD0 (FB1 the first fb edge after the release) and
+# WALL, the run's wall seconds. benches/loop.sh calls it on its own run's waveform, whose first
+# span after TPFD0 is the same deck's start.
+preset_agreement_wave() (
+  set -euo pipefail
+  local wave=$1 dir=$2 trel=$3 tpfd0=$4 fb1=$5 tstop=$6 wall=$7
+  preset_agreement_env
+  need_file "$wave" "the loop deck's waveform"
+  mkdir -p "$dir"
+  dir=$(cd "$dir" && pwd)
+  rm -f "$dir/loop_figures.txt"
+  local wto pe
+  wto=$(awk -v t="$tpfd0" -v s="$span" 'BEGIN{printf "%.6e", t + s}')
+  awk -v a="$tstop" -v b="$wto" 'BEGIN { exit !(a + 0 >= b - 1e-12) }' \
+    || { echo "preset_agreement: the run ends at $tstop s, before the window's end $wto s" >&2; exit 8; }
+  "$MEAS" refavg "$wave" --vco 'v(clkout)' --ref 'v(ref)' --level "$half" --ref-level "$half" \
+    --from "$tpfd0" --to "$wto" --tstop "$tstop" > "$dir/transistor_series.txt"
+  pe=$(awk -v f="$fb1" -v r="$tpfd0" 'BEGIN{printf "%.4f", (f - r)*1e9}')
+  printf 'trel = %s\ntpfd0 = %s\nwto = %s\npe = %s\nwall = %s\n' "$trel" "$tpfd0" "$wto" "$pe" "$wall" \
     > "$dir/loop_figures.txt"
 )
 

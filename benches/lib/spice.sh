@@ -27,14 +27,21 @@ need_signoff_env() {
 # on the way to an operating point that they then find (seen in the ring's deck with the phase
 # mux); an operating point that is not found ends in "op failed" or "timestep too small", and a
 # transient that stops early fails the TSTOP check.
+# SPICE_NICE, if set (an integer 1 to 19), runs ngspice at that niceness: the benches that run
+# beside the loop bench, the sign-off's longest path, set it (benches/ring.sh, benches/model.sh),
+# so that where CI's runs outnumber its cores the three loop runs keep a core each.
 # Decks end their .control block with:
 #     let pasco_tlast = time[length(time)-1]
 #     echo "pasco_tend = $&pasco_tlast"
 spice_run() {
   local deck=$1 log=$2 tstop=${3:-}
   need_file "$deck" "the ngspice deck"
-  local rc=0
-  ngspice -b "$deck" > "$log" 2>&1 || rc=$?
+  local rc=0 pre=()
+  if [ -n "${SPICE_NICE:-}" ]; then
+    [[ "$SPICE_NICE" =~ ^([1-9]|1[0-9])$ ]] || { echo "bench: SPICE_NICE is '$SPICE_NICE', not 1 to 19" >&2; exit 3; }
+    pre=(nice -n "$SPICE_NICE")
+  fi
+  "${pre[@]}" ngspice -b "$deck" > "$log" 2>&1 || rc=$?
   [ "$rc" = 0 ] || { echo "bench: ngspice exited with $rc on $deck (log $log)" >&2; tail -n 20 "$log" >&2; exit 4; }
   need_file "$log" "the ngspice log"
   local bad

@@ -20,6 +20,18 @@
 #   vref_v       the bias's vref (same window)
 #   ibias_ua     current of a 4-fin nmos_lvt mirror of vbn (drain at 0.3 V)
 #   start_ns     en through vdd/2 to the last moment (before 150 ns) vreg is outside 2 % of vreg_v
+#   ring_start_ns   the ring's start from the power-up (deck 1, no initial condition on any node:
+#                the ring starts by its own start-up or not at all): from en's rise (v(en) through
+#                vdd/2) to the first full swing of p0 from which p0 keeps swinging. A full swing is
+#                a rise of p0 through 90 % of vreg_v after p0 was below 10 % of it (pasco_measure
+#                first and periods, level 0.9 vreg_v, hysteresis 0.8 vreg_v, over 0 to 150 ns); the
+#                start is the first full swing after the last interval between full swings longer
+#                than two of the ring's periods at 135-150 ns (fring_ghz), and the bench fails
+#                unless there is one, p0 still swings fully within two such periods of 150 ns, and
+#                the start comes before 135 ns (the window where vreg_v, iring_ma and fring_ghz are
+#                measured). The ring bench's start_ns had the same definition and tests while its
+#                sweep was a power-up, with its first segment's period and measured window in
+#                place of the ring's period here and 135 ns (docs/notes/vco-sweep-op-start.md)
 #   fst_step_mv  vref's step when fst falls (mean over 1-3 ns after against 2-0.1 ns before)
 #   vref_start_err_mv   vref after the start (135-150 ns) less vref at the operating point
 #                (deck 2): the error that the filter then holds and lets go with its 3 us
@@ -55,8 +67,8 @@
 # pasco_cp comes from the cell netlist when it is there; this bench's cell list in
 # signoff/pasco.toml does not hold it, so it is taken from spice/pasco_cp.sp, with a note on
 # stderr (a fault that signoff plants in pasco_cp then does not reach this bench).
-# The script stops with a non-zero exit when ngspice fails, a measure fails or the analysis ends
-# short (benches/lib/spice.sh).
+# The script stops with a non-zero exit when ngspice fails, a measure fails, the analysis ends
+# short (benches/lib/spice.sh), or the ring does not start (ring_start_ns).
 set -euo pipefail
 . benches/lib/spice.sh
 need_signoff_env
@@ -113,6 +125,34 @@ awk -v i="$ir" 'BEGIN{exit !(i > 1e-5)}' || { echo "ldo: the ring draws $ir A: i
 tout=$(awk -v ten="$ten" -v v0="$vreg" 'NR>1 && $1>=ten && $1<150e-9 { d=$2-v0; if (d<0) d=-d; if (d>0.02*v0) t=$1 }
         END { if (t=="") t=ten; print t }' ldo_start.dat)
 awk -v t="$tout" 'BEGIN{exit !(t < 134e-9)}' || { echo "ldo: vreg has not settled by 135 ns (last outside 2 % at $tout s)" >&2; exit 8; }
+# the ring's start from the power-up: the first full swing of p0 from which it keeps swinging
+# (the header gives the definition), against two of its periods at 135-150 ns
+MEAS=$ROOT/build/cmake/measure/pasco_measure
+need_file "$MEAS" "the measurement tool (make build)"
+lvl() { awk -v v="$vreg" -v k="$1" 'BEGIN { printf "%.5f", k * v }'; }
+# en's rise through vdd/2 from the waveform (the deck's t_en, a measure inside .control, takes
+# {vdd/2} as half of the node vdd's vector, not of the parameter, and so falls within the first
+# picoseconds of the supply's ramp)
+half=$(awk -v v="${SIGNOFF_VDD:?SIGNOFF_VDD is not set}" 'BEGIN { print v / 2 }')
+ten_ring=$("$MEAS" first ldo_start.dat --col 'v(en)' --level "$half" --from 0 --to 150e-9 \
+           | sed -n 's/^first_edge_s = *//p') || true
+[ -n "$ten_ring" ] || { echo "ldo: en never rose through vdd/2" >&2; exit 8; }
+t1=$("$MEAS" first ldo_start.dat --col 'v(p0)' --level "$(lvl 0.9)" --hyst "$(lvl 0.8)" --from 0 --to 150e-9 \
+     | sed -n 's/^first_edge_s = *//p') || true
+[ -n "$t1" ] || { echo "ldo: the ring did not start (no full swing of p0 before 150 ns)" >&2; exit 8; }
+"$MEAS" periods ldo_start.dat --col 'v(p0)' --level "$(lvl 0.9)" --hyst "$(lvl 0.8)" --from 0 --to 150e-9 \
+  > ring_start_periods.txt \
+  || { echo "ldo: the ring did not start (fewer than two full swings of p0 before 150 ns)" >&2; exit 8; }
+f0=$(awk -v a="$ta" -v b="$tb" 'BEGIN{printf "%.9g", 20/(b-a)}')   # the ring's frequency at 135-150 ns
+ring_start=$(awk -v t1="$t1" -v te=150e-9 -v ts=135e-9 -v f0="$f0" -v ten="$ten_ring" '
+  { e += $1; if ($1 > 2 / f0) s = e; n++ }
+  END {
+    last = t1 + e
+    if (te - last > 2 / f0) { print "ldo: the ring stopped swinging " (te - last) * 1e9 " ns before 150 ns" > "/dev/stderr"; exit 1 }
+    st = t1 + s
+    if (st > ts) { print "ldo: the ring started at " st * 1e9 " ns, after 135 ns" > "/dev/stderr"; exit 1 }
+    printf "%.3f\n", (st - ten) * 1e9
+  }' ring_start_periods.txt) || exit 8
 
 # ---- deck 2: AC and DC about the operating point, the ring as its mean resistance
 rload=$(awk -v v="$vreg" -v i="$ir" 'BEGIN{printf "%.6g", v/i}')
@@ -151,6 +191,7 @@ echo "vreg_v = $(num "$vreg")"
 echo "vref_v = $(num "$vref")"
 echo "ibias_ua = $(awk -v i="$ib" 'BEGIN{printf "%.4g", -i*1e6}')"
 echo "start_ns = $(awk -v a="$tout" -v b="$ten" 'BEGIN{printf "%.4g", (a-b)*1e9}')"
+echo "ring_start_ns = $ring_start"
 echo "fst_step_mv = $(awk -v a="$vfa" -v b="$vfb" 'BEGIN{printf "%.4g", (b-a)*1e3}')"
 echo "vref_start_err_mv = $(awk -v a="$vref" -v b="$vrop" 'BEGIN{printf "%.4g", (a-b)*1e3}')"
 echo "rf_drop_mv = $(awk -v a="$rfd" 'BEGIN{printf "%.4g", a*1e3}')"

@@ -8,7 +8,11 @@
 * the ring starts by its own start-up (spice/pasco_vco.sp; docs/notes/vco-ring-dead-state.md),
 * here with the pump on the bias, whose slower start (vreg up some 40 to 85 ns after en) is the
 * case that the start-up's timer must outlast; the deck's measures of p0 after 135 ns fail, and
-* with them the bench, if the ring has not started. A start with vdd
+* with them the bench, if the ring has not started, and benches/ldo.sh times the ring's start
+* from p0 and en (ring_start_ns; it fails unless the ring starts before 135 ns and keeps
+* swinging to 150 ns). This is the project's check of the ring's start from a power-up with no
+* initial condition: the ring bench's sweep starts from the operating point
+* (benches/ring_sweep.sp). A start with vdd
 * already at {vdd} at t = 0 under uic puts 0.7 V across every capacitor that ends on vdd (Cbp,
 * the LDO's Cq), which turns the bias's PMOS and the pass device fully on at t = 0 and is no
 * start that silicon makes (docs/notes/ldo-start-power-up.md).
@@ -102,6 +106,6 @@ meas tran sd_i integ sd from=160n to=240n
 meas tran cd_i integ cd from=160n to=240n
 set wr_singlescale
 set wr_vecnames
-wrdata ldo_start.dat v(vreg) v(vref)
+wrdata ldo_start.dat v(vreg) v(vref) v(p0) v(en)
 .endc
 .end

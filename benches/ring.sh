@@ -12,14 +12,22 @@
 #      three trims;
 #   2. benches/ring_sweep.sp, one transient (pasco_bias, pasco_ldo and pasco_vco fed from
 #      {vdd}, every phase loaded by what it drives in pasco_pmux (benches/lib/pmux_front.sp),
-#      p0 also by pasco_outbuf into 50 fF, as in the loop), a power-up with no initial
-#      condition on any node: vdd ramped from 0 in 1 ns, en following it through 1 kohm.
-#      The sweep (benches/lib/ring_sweep.sh) holds vctrl at the window's lower end and steps the
-#      band code 0..15, then holds it at the upper end and steps the code back 15..0: 32
-#      segments, the first 60 ns longer for the start.
-# Cost: 8 to 11 minutes of one core a point (bench_minutes, four points side by side on an
-# eight-core machine with other runs on it); the deck has 191 FinFETs (489 with the whole
-# pasco_pmux and its load in place of the front).
+#      p0 also by pasco_outbuf into 50 fF, as in the loop), from the circuit's operating point
+#      (en high, the bias's fast start off) with the ring's pair q0/q4 set apart, after an
+#      operating-point run of the same circuit (benches/lib/ring_sweep.sh).
+#      The sweep holds vctrl at the window's lower end and steps the band code 0..15, then holds
+#      it at the upper end and steps the code back 15..0: 32 segments, the first 60 ns
+#      longer for vreg and the ring to settle from the operating point.
+# The ring's start from a power-up with no initial condition is not timed here: the ldo bench's
+# start deck (benches/ldo_start.sp: bias, LDO and the ring powered up from 0 V, with the pump on
+# the bias) times it and fails if the ring does not start (ring_start_ns, benches/ldo.sh), in the
+# bench ldo and in the model bench's ldo stage.
+# Cost: 7.6 and 9.4 minutes of one core a point at tt and ff_cold, -40 C (bench_minutes, the two
+# points side by side on an eight-core machine with other runs on it); the sweep runs 147
+# simulated ns (197 as the power-up that it was before, which took 23.9 and 26.3 minutes at
+# those points in CI beside the loop and model runs, and 579 s against 461 s from the operating
+# point at tt, -40 C side by side on one machine: benches/lib/ring_sweep.sh); the deck has 191
+# FinFETs (489 with the whole pasco_pmux and its load in place of the front).
 # Figures (GHz, V and %), one `name = number` line each:
 #   window_lo_v, window_hi_v   the pump's control window (deck 1) over which the ring is swept;
 #                 window_t<T>_lo_v, window_t<T>_hi_v   each trim's own (T = 0, 6, 15)
@@ -34,23 +42,15 @@
 #                 upper end; negative for a gap (at least 5 %)
 #   f_b<b>_lo_ghz, f_b<b>_hi_ghz   every band at the window's two ends
 #   vreg_v        the mean of vreg over the run's measured part
-#   start_ns      the ring's start: from en's rise (v(en) through vdd/2) to the first full swing
-#                 of p0 from which p0 keeps swinging. A full swing is a rise of p0 through 90 %
-#                 of vreg_v after p0 was below 10 % of it (pasco_measure first and periods, with
-#                 level 0.9 vreg_v and hysteresis 0.8 vreg_v); the start is the first full swing
-#                 after the last interval between full swings longer than two periods of the
-#                 first segment (band 0 at window_lo_v), and the bench fails unless there is one,
-#                 p0 still swings fully within two periods of the first segment's end, and the
-#                 start comes before that segment's measured window
 #   bench_minutes the bench's wall time (both decks)
 # The script stops with a non-zero exit when ngspice fails, a measure fails, the analysis ends
-# short, a trim has no window, a window holds too few edges, or the ring does not start.
+# short, the operating point is not found, a trim has no window, or a window holds too few
+# edges.
 set -euo pipefail
 . benches/lib/spice.sh
 . benches/lib/ring_sweep.sh
 . benches/lib/pump_window.sh
 T_START=$(date +%s)
-MEAS="$(pwd)/build/cmake/measure/pasco_measure"
 need_signoff_env
 need_kit_cells
 mkdir -p "$SIGNOFF_DIR/window"
@@ -78,29 +78,4 @@ awk -v vlo="$WIN_LO" -v vhi="$WIN_HI" '
     }
   }' "$SIGNOFF_DIR/ring_freq.txt"
 echo "vreg_v = $VREG_V"
-# ---- the ring's start: the deck is a power-up with no initial condition on any node (vdd from 0,
-# en following), so the ring starts by its own start-up or not at all
-dat="$SIGNOFF_DIR/ring_sweep.dat"
-read -r _ _ _ _ ts0 te0 < "$SIGNOFF_DIR/ring_segments.txt"
-f0=$(awk 'NR == 1 { print $3 }' "$SIGNOFF_DIR/ring_freq.txt")
-lvl() { awk -v v="$VREG_V" -v k="$1" 'BEGIN { printf "%.5f", k * v }'; }
-ten=$("$MEAS" first "$dat" --col 'v(en)' --level "$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')" \
-      --from 0 --to "$te0" | sed -n 's/^first_edge_s = *//p')
-[ -n "$ten" ] || { echo "ring: en never rose" >&2; exit 8; }
-t1=$("$MEAS" first "$dat" --col 'v(p0)' --level "$(lvl 0.9)" --hyst "$(lvl 0.8)" --from 0 --to "$te0" \
-     | sed -n 's/^first_edge_s = *//p') || true
-[ -n "$t1" ] || { echo "ring: the ring did not start (no full swing of p0 in the first segment)" >&2; exit 8; }
-"$MEAS" periods "$dat" --col 'v(p0)' --level "$(lvl 0.9)" --hyst "$(lvl 0.8)" --from 0 --to "$te0" \
-  > "$SIGNOFF_DIR/ring_start_periods.txt" \
-  || { echo "ring: the ring did not start (fewer than two full swings of p0 in the first segment)" >&2; exit 8; }
-start=$(awk -v t1="$t1" -v te="$te0" -v ts="$ts0" -v f0="$f0" -v ten="$ten" '
-  { e += $1; if ($1 > 2 / f0) s = e; n++ }
-  END {
-    last = t1 + e
-    if (te - last > 2 / f0) { print "ring: the ring stopped swinging " (te - last) * 1e9 " ns before the end of the first segment" > "/dev/stderr"; exit 1 }
-    st = t1 + s
-    if (st > ts) { print "ring: the ring started at " st * 1e9 " ns, after the first measured window began" > "/dev/stderr"; exit 1 }
-    printf "%.3f\n", (st - ten) * 1e9
-  }' "$SIGNOFF_DIR/ring_start_periods.txt") || exit 8
-echo "start_ns = $start"
 echo "bench_minutes = $(awk -v s="$(( $(date +%s) - T_START ))" 'BEGIN { printf "%.1f", s / 60 }')"

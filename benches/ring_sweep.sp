@@ -6,7 +6,8 @@
 * benches/lib/ring_sweep.sh fills in the fields marked with at-signs: the corner header, the cell
 * netlist, the kit's standard cells and the phases' load (benches/lib/pmux_front.sp); the PWL
 * points of vctrl and of the four band bits (volts); the analysis' end and its largest time step
-* (seconds).
+* (seconds); the line marked IC (the initial conditions' include, or the operating point's
+* guess). For the operating point's deck it writes its own .control block in place of this one.
 * The phases' load: in place of the whole pasco_pmux (342 devices), what each phase drives in it
 * (pmux_front, benches/lib/pmux_front.sp): its level-restoring inverter r_k = NOT p_k (2/1
 * fins), r_k's fan-out as one inverter of 4 + 4 fins (the gates that r_k drives in the mux: its
@@ -18,30 +19,35 @@
 * frequencies to within 1 ppm (2.846779 against 2.846780 GHz, band 0 at 0.138 V), in 116 s of
 * wall time against 381 s (development runs of benches/dev/ring_points.sh with this deck and
 * with one that held pasco_pmux, on the ring's earlier band unit of 38 fins).
-* Boundary: vdd is the supply source; en and the band bits are levels (PWL sources with 20 ps
-* edges, or DC) each through a 1 kohm source resistance; vctrl is a PWL source through 1 kohm (a
-* DC level for each segment, moved with 20 ps edges), a real node. The bias's fast-start input
-* fst comes from a kit buffer (BUFx2) whose input is a PWL source through 1 kohm: high with the
-* supply and low at @TFST@ s (100 ns) with a 20 ps edge. That is sooner than the sequencer's
-* 144 ns: here the bias feeds no pump, and spice/pasco_bias.sp asks for at least 100 ns without
-* the pump's load (its 25 pF filter: with fst released at 40 ns vref was 5.6 mV low at tt and
-* 29.8 mV low at ss_hot, at 100 ns within 0.13 mV at ss_hot; docs/notes/bias-vref-noise.md).
+* Boundary: vdd is the supply source, at {vdd} from the start; en follows it through 1 kohm (high
+* from the start); the band bits are levels (PWL sources with 20 ps edges) each through a 1 kohm
+* source resistance; vctrl is a PWL source through 1 kohm (a DC level for each segment, moved
+* with 20 ps edges), a real node. The bias's fast-start input fst comes from a kit buffer (BUFx2)
+* whose input is held low through 1 kohm: the fast start shortens a power-up's settling of vref
+* (spice/pasco_bias.sp), and this deck starts from the operating point, where vref is at its DC
+* level (as a power-up, with fst released at 100 ns, this sweep met vref still near the fast
+* start's level, 0.04 to 2.4 mV above it: docs/notes/vco-sweep-op-start.md).
 * The analysis uses KLU (docs/notes/loop-sparse-solver-stall.md).
-* Start: a power-up with no initial condition on any node. vdd ramps from 0 to {vdd} in the
-* first nanosecond and en follows it through 1 kohm; the analysis starts from 0 V on every node
-* (uic), so the ring must start by its own start-up (spice/pasco_vco.sp: it holds the four pairs
-* apart while vreg comes up; docs/notes/vco-ring-dead-state.md). No operating point is sought:
-* the bench times a power-up, and bias, LDO and ring start up in the first segment, which is
-* longer (benches/lib/ring_sweep.sh). benches/ring.sh reads the ring's start from v(en) and v(p0).
+* Start: from the operating point, as the closed loop starts (benches/lib/loop_deck.sh,
+* docs/notes/loop-start-op.md). benches/lib/ring_sweep.sh first runs this circuit's operating
+* point with every source at its level at t = 0 (en high, fst low, the first segment's band code
+* and vctrl) and writes it as initial conditions; the ring has no useful operating point (a
+* symmetric ring sits at its unstable mid-point, its start-up off with ps at vreg), so its pair
+* q0/q4 is set apart there (q0 at vreg, q4 at 0). The transient then starts from an operating
+* point that ngspice computes with every node held at those voltages (.ic, no uic), and the
+* nodes are let go at t = 0. The first segment is longer by the time that vreg and the ring take
+* to settle from that point (benches/lib/ring_sweep.sh; docs/notes/vco-sweep-op-start.md). The
+* ring's own start from a power-up is checked in the ldo bench's start deck
+* (benches/ldo_start.sp: ring_start_ns, benches/ldo.sh).
 .include "@HEADER@"
 .include "@NETLIST@"
 .include "@KIT@"
 @EXTRA@
 .include "@FRONT@"
 .options method=trap klu
-Vdd vdd 0 PWL(0 0 1n {vdd})
+Vdd vdd 0 {vdd}
 Ren vdd en 1k
-Vfs fssrc 0 PWL(0 0 1n {vdd} @TFST@ {vdd} {@TFST@+20e-12} 0)
+Vfs fssrc 0 0
 Rfs fssrc fsa 1k
 Xfsb fsa vdd 0 fst BUFx2_ASAP7_75t_L
 Xbias vdd 0 en vbn vbp vref fst pasco_bias
@@ -60,14 +66,17 @@ Xvco vreg 0 vctrl band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 vref pasco_vco
 Xob vdd 0 p0 clkout pasco_outbuf
 Cload clkout 0 50f
 Xmf vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 pmux_front
+* the transient's initial conditions (the circuit's own operating point, the ring's pair q0/q4
+* set apart), or in the operating point's deck its guess (benches/lib/ring_sweep.sh)
+@IC@
 .control
-save v(p0) v(vreg) v(vctrl) v(en)
-tran @TSTEP@ @TSTOP@ 0 @TSTEP@ uic
+save v(p0) v(vreg) v(vctrl)
+tran @TSTEP@ @TSTOP@ 0 @TSTEP@
 let pasco_tlast = time[length(time)-1]
 echo "pasco_tend = $&pasco_tlast"
 meas tran vreg_v avg v(vreg) from=@TMEAS0@ to=@TSTOP@
 set wr_singlescale
 set wr_vecnames
-wrdata ring_sweep.dat v(p0) v(vreg) v(en)
+wrdata ring_sweep.dat v(p0) v(vreg)
 .endc
 .end

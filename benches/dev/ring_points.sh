@@ -11,7 +11,7 @@
 # RING_NOSTART=1 uses spice/pasco_vco.sp without its start-up (a control).
 # VCO_SP  a candidate netlist of pasco_vco in place of spice/pasco_vco.sp (optional)
 # It runs ngspice with that signoff run's start-up file (build/signoff/<out>/spice/.spiceinit).
-# RING_TSTEP and RING_TFST pass through to ring_sweep_run. It prints ring_freq.txt
+# RING_TSTEP and RING_TFIRST pass through to ring_sweep_run. It prints ring_freq.txt
 # (band, vctrl, frequency in Hz) and vreg's mean.
 set -euo pipefail
 run=$1 out=$2 bands=$3 vlist=$4 vco=${5:-}

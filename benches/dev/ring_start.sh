@@ -11,10 +11,11 @@
 # RING_ALTER holds control lines run before the transient (alter of instance parameters, e.g.
 # "alter @n.xvco.nmn0[delvtrand] = 0.03", lines separated by a literal \n). RING_SAVE adds
 # vectors to the waveform file (e.g. "v(xvco.pk)"); RING_TSTEP sets the step (2 ps; 1.5 ps at
-# ff_cold); RING_TFST the end of the bias's fast start (100 ns, as the ring bench). RING_SHIFT=X adds to RING_ALTER
-# a pattern of thresholds towards one of the ring's latched states: delvtrand +X V on the main
-# and latch NMOS of the even nodes (Nmn0, Nln0, Nmn2, ...) and -X V on those of the odd nodes
-# (a negative X gives the other state).
+# ff_cold); RING_TFST the end of the bias's fast start (100 ns, as the ring bench's power-up had
+# before its sweep started from the operating point). RING_SHIFT=X adds to RING_ALTER a pattern
+# of thresholds towards one of the ring's latched states: delvtrand +X V on the main and latch
+# NMOS of the even nodes (Nmn0, Nln0, Nmn2, ...) and -X V on those of the odd nodes (a negative X
+# gives the other state).
 # It prints, from ring_start.dat: vreg's rise (t at 50 % and 95 % of its last value), the first
 # full swing of p0 (a rise through 90 % of vreg's last value after p0 was below 10 % of it:
 # pasco_measure first), p0's frequency over the last 2 ns, and the last values of q0..q7.

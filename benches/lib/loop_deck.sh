@@ -252,8 +252,8 @@ loop_ic_from_op() {
   # The ring's pair forced apart (q0 at vreg, q4 at 0): this deck starts from an operating
   # point, where a symmetric ring sits at its unstable mid-point and would leave it only on
   # numerical noise; the forced pair starts it at once, in its oscillating state. The ring's
-  # own start from a power-up, with no initial condition, is proven by the ring bench's
-  # power-up case, not here.
+  # own start from a power-up, with no initial condition, is proven by the ldo bench's
+  # power-up deck (benches/ldo_start.sp, ring_start_ns), not here.
   local force_q0="s/^\.ic v(xpll\.xvco\.q0) = .*/.ic v(xpll.xvco.q0) = $vreg/"
   local force_q4='s/^\.ic v(xpll\.xvco\.q4) = .*/.ic v(xpll.xvco.q4) = 0/'
   # every node but the op deck's own holding sources (holdsrc, lowsrc, and the logic's outputs

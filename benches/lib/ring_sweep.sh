@@ -14,16 +14,45 @@
 # spice/pasco_vco.sp's bands at ss_hot, 125 C, vctrl 0.138 V: 0.321 ns at band 0, 0.579 at band
 # 15): the first 2.3 let the ring and the LDO settle after the step (in the ring bench at
 # ss_hot, 125 C, the third period after a band step was within 0.1 % of the segment's last, the
-# fourth within 0.03 %), the last 3.3 are measured (3 or 4 rising edges). The first
-# segment gets RING_TFIRST (110 ns) more: the power-up of bias and LDO (vreg within 5 % 6 to
-# 22 ns after the supply in the ring bench), the ring's own start-up, whose forcing ended 18
-# to 48 ns after the supply in development runs at the six points (spice/pasco_vco.sp;
-# docs/notes/vco-ring-dead-state.md), and the bias's fast start, released at RING_TFST
-# (100 ns), 10 ns before the segment's settling begins; the first segment at each new
-# control voltage gets 2 ns more. A segment's frequency is that of p0's rising edges through
-# vreg/2 in its measured window (pasco_measure freq: (edges - 1) / (last edge - first edge)); a
-# window with fewer than 3 edges stops the bench.
+# fourth within 0.03 %), the last 3.3 are measured (3 or 4 rising edges). The deck starts from
+# the operating point (benches/ring_sweep.sp): a first run finds the circuit's operating point
+# at the first segment's band code and vctrl, en high and fst low (ring_op.sp, which writes
+# ring_op.ic), and the transient starts from it with the ring's pair q0/q4 set apart
+# (ring_ic.inc). The first segment gets RING_TFIRST (60 ns) more: the time that vreg and
+# the ring take to settle from that point (the operating point is that of a ring held at its
+# metastable middle, whose current is not the running ring's; vreg then settles with the LDO's
+# time constant of about 10 ns: docs/notes/loop-start-op.md). Measured (development runs of
+# benches/dev/ring_points.sh, band 0 at the window's low end, the first segment 80 ns longer;
+# docs/notes/vco-sweep-op-start.md): band 0's frequency rose towards its settled value as
+# f_inf - A exp(-t/tau), tau 13 ns at ss_hot, 125 C, 9.1 ns at tt, -40 C and 6.0 ns at ff_cold,
+# -40 C; it is within 100 ppm of f_inf from 47 ns at ss_hot, 125 C (the slowest; 26 ns at ff_cold,
+# -40 C). 60 ns is that with one time constant more as margin: 36 ppm left at ss_hot, 125 C, 15 at
+# tt, -40 C and below 1 at ff_cold, -40 C, against the 0.03 % to which each segment settles
+# after its band step (above).
+# The first segment at each new control voltage gets 2 ns more. A segment's frequency is that of
+# p0's rising edges through vreg/2 in its measured window (pasco_measure freq: (edges - 1) /
+# (last edge - first edge)); a window with fewer than 3 edges stops the bench.
+# Cost: the ring bench's 32 segments run 147 simulated ns, the model bench's 80 run 281 ns; the
+# operating point's run about a second. The power-up that this deck was before (the first
+# segment 110 ns longer, for the start and the bias's fast start held 100 ns) ran 197 and 331
+# ns: at tt, -40 C the ring bench's sweep took 579 s of one core as a power-up and 461 s from the
+# operating point, the two side by side on one machine (development runs of
+# benches/dev/ring_points.sh with every band at the window's two ends; the same frequencies as
+# the bench's runs to every digit: docs/notes/vco-sweep-op-start.md).
 # The phases' load is benches/lib/pmux_front.sp (benches/ring_sweep.sp says why).
+# ring_op_ok LOG: stop unless the operating point's run found its point: the deck's last echo,
+# a number for vreg, no failed analysis, and a completed stepping after any that failed (as
+# benches/lib/loop_deck.sh's loop_op_ok).
+ring_op_ok() {
+  local log=$1
+  grep -q '^pasco_op_done = 1' "$log" || { echo "ring sweep: no operating point ($log)" >&2; exit 6; }
+  ! grep -q -i -E 'op failed|solution failed' "$log" || { echo "ring sweep: the operating point failed ($log)" >&2; exit 6; }
+  if grep -q -i 'stepping failed' "$log"; then
+    tail -n "+$(grep -n -i 'stepping failed' "$log" | tail -n 1 | cut -d: -f1)" "$log" | grep -q -i 'stepping completed' \
+      || { echo "ring sweep: the operating point's stepping failed ($log)" >&2; exit 6; }
+  fi
+  log_value "$log" vreg_op > /dev/null
+}
 ring_sweep_run() {
   local vlist=$1 root meas vdd tstep tstop
   root=$(pwd)
@@ -32,8 +61,7 @@ ring_sweep_run() {
   meas="$root/build/cmake/measure/pasco_measure"
   [ -x "$meas" ] || { echo "ring sweep: $meas is missing (make build)" >&2; exit 3; }
   vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
-  local tfst=${RING_TFST:-100e-9}   # the end of the bias's fast-start pulse (benches/ring_sweep.sp says why 100 ns)
-  local tfirst=${RING_TFIRST:-110e-9}   # the first segment's extra length: the start and fst's release (above)
+  local tfirst=${RING_TFIRST:-60e-9}   # the first segment's extra length: the settling from the operating point (above)
   local extra="" c
   # pasco_outbuf loads p0 as in the loop: from the cell netlist when it is there, else from
   # spice/ with a note (a fault planted in it through signoff then does not reach this bench)
@@ -76,16 +104,57 @@ ring_sweep_run() {
         val != last { printf \" %.6e %g %.6e %g\", \$4, last, \$4 + 20e-12, val; last = val }
         END { printf \" %.6e %g\n\", tstop, last }" ring_segments.txt
     }
-    sed -e "s#@HEADER@#$SIGNOFF_HEADER#" -e "s#@NETLIST@#$SIGNOFF_NETLIST#" \
-        -e "s#@KIT@#$kit#" \
-        -e "s#@VCTRL@#$(pwl '$3')#" -e "s#@B0@#$(pwl 'int($2 / 1) % 2 * vdd')#" \
-        -e "s#@B1@#$(pwl 'int($2 / 2) % 2 * vdd')#" -e "s#@B2@#$(pwl 'int($2 / 4) % 2 * vdd')#" \
-        -e "s#@B3@#$(pwl 'int($2 / 8) % 2 * vdd')#" \
-        -e "s#@FRONT@#$root/benches/lib/pmux_front.sp#g" \
-        -e "s#@TMEAS0@#$(awk 'NR == 1 { print $5 }' ring_segments.txt)#g" \
-        -e "s#@TSTOP@#$tstop#g" -e "s#@TSTEP@#$tstep#g" -e "s#@TFST@#$tfst#g" \
-        -e "s#@EXTRA@#${extra:-* every cell from the cell netlist}#" \
-        "$root/benches/ring_sweep.sp" > ring_sweep.sp
+    # deck FILE IC_LINE: the deck, its fields filled, with IC_LINE in the place of @IC@
+    deck() {
+      sed -e "s#@HEADER@#$SIGNOFF_HEADER#" -e "s#@NETLIST@#$SIGNOFF_NETLIST#" \
+          -e "s#@KIT@#$kit#" \
+          -e "s#@VCTRL@#$(pwl '$3')#" -e "s#@B0@#$(pwl 'int($2 / 1) % 2 * vdd')#" \
+          -e "s#@B1@#$(pwl 'int($2 / 2) % 2 * vdd')#" -e "s#@B2@#$(pwl 'int($2 / 4) % 2 * vdd')#" \
+          -e "s#@B3@#$(pwl 'int($2 / 8) % 2 * vdd')#" \
+          -e "s#@FRONT@#$root/benches/lib/pmux_front.sp#g" \
+          -e "s#@TMEAS0@#$(awk 'NR == 1 { print $5 }' ring_segments.txt)#g" \
+          -e "s#@TSTOP@#$tstop#g" -e "s#@TSTEP@#$tstep#g" \
+          -e "s#@EXTRA@#${extra:-* every cell from the cell netlist}#" \
+          -e "s#^@IC@\$#$2#" \
+          "$root/benches/ring_sweep.sp" > "$1"
+      ! grep -v '^\*' "$1" | grep -q '@[A-Z0-9]\+@' || { echo "ring sweep: a field of benches/ring_sweep.sp was not filled in $1" >&2; exit 3; }
+    }
+    # 1. the operating point: the same circuit with every source at its level at t = 0 (the PWL
+    # sources' first points: en high, fst low, the first segment's band code and vctrl), written
+    # by wrnodev as initial conditions. ngspice's default route (Newton, gmin stepping, source
+    # stepping) from a guess (.nodeset) of vreg and vref at 0.55 V, their design level, and of
+    # the ring's nodes at 0.29 V, about half of it: with no guess every route failed at ff_cold,
+    # -40 C (Newton's iterates to NaN, then "Timestep too small" in the transient op); with it
+    # the point converged at once at the six points of the ring bench and the model's three
+    # (band 0 at the window's low end, and at 0.15 V), the same point to the last digit of vreg
+    # where the run without a guess converged too (docs/notes/vco-sweep-op-start.md)
+    rm -f ring_op.ic ring_ic.inc
+    local guess=".nodeset v(vreg)=0.55 v(vref)=0.55" k
+    for k in 0 1 2 3 4 5 6 7; do guess+=" v(xvco.q$k)=0.29"; done
+    deck ring_op.sp "$guess"
+    sed -i -e '/^\.control$/,$d' ring_op.sp
+    printf '%s\n' '.control' 'op' 'wrnodev ring_op.ic' 'let vreg_op = v(vreg)' 'echo "vreg_op = $&vreg_op"' \
+      'echo "pasco_op_done = 1"' '.endc' '.end' >> ring_op.sp
+    spice_run ring_op.sp ring_op.log
+    ring_op_ok ring_op.log
+    need_file ring_op.ic "the operating point's node file"
+    # 2. the transient's initial conditions: every node of that point, but the sources' own
+    # nodes (the PWL sources drive them at the same levels at t = 0), with the ring's pair q0/q4
+    # set apart (q0 at vreg, q4 at 0): at the operating point the symmetric ring sits at its
+    # unstable mid-point and would leave it only on numerical noise, and its start-up is off
+    # (ps at vreg: spice/pasco_vco.sp); the forced pair starts it at once, in its oscillating
+    # state. The ring's own start from a power-up is the ldo bench's (benches/ldo.sh).
+    local vop
+    vop=$(sed -n 's/^\.ic v(vreg) = *\([-+0-9.eE]*\).*/\1/p' ring_op.ic)
+    [ -n "$vop" ] || { echo "ring sweep: no vreg in ring_op.ic" >&2; exit 6; }
+    grep -E '^\.ic v\(' ring_op.ic | grep -v -E '^\.ic v\((fssrc|vcsrc|bsrc[0-3])\) = ' \
+      | sed -e "s/^\.ic v(xvco\.q0) = .*/.ic v(xvco.q0) = $vop/" -e 's/^\.ic v(xvco\.q4) = .*/.ic v(xvco.q4) = 0/' \
+      > ring_ic.inc
+    grep -q "^\.ic v(xvco\.q0) = $vop\$" ring_ic.inc && grep -q '^\.ic v(xvco\.q4) = 0$' ring_ic.inc \
+      && grep -q '^\.ic v(vdd) = ' ring_ic.inc && grep -q '^\.ic v(vctrl) = ' ring_ic.inc \
+      || { echo "ring sweep: vdd, vctrl or the ring's nodes are missing from ring_op.ic" >&2; exit 6; }
+    # 3. the sweep's transient from that point
+    deck ring_sweep.sp ".include \"$PWD/ring_ic.inc\""
     spice_run ring_sweep.sp ring_sweep.log "$tstop"
     need_file ring_sweep.dat "the ring's waveform"
     local vreg level j b v t0 ts te out f n

@@ -16,7 +16,9 @@
 #             comes from them): the hold's release deck and the band search's decks
 #   ldo/      benches/ldo.sh's decks (pasco_bias loaded by pasco_cp, pasco_ldo, the real ring as
 #             its load; LDO_FOR_MODEL = 1): vreg, its start from en (the sequencer's 128 ns fast
-#             start), the supply rejection at 3 points a decade from 10 kHz to 1 GHz. Left out
+#             start), the ring's start from the power-up (ring_start_ns: the stage fails if the
+#             ring does not start), the supply rejection at 3 points a decade from 10 kHz to
+#             1 GHz. Left out
 #             (no parameter comes from them): the start deck's 100 MHz ripple after 150 ns and
 #             the noise deck (the noise keys are not measured yet, below)
 #   ring/     every band at vctrl 0.15, 0.25, 0.325, 0.40 and 0.50 V (the model's table) in one

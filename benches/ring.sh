@@ -49,6 +49,9 @@
 set -euo pipefail
 . benches/lib/spice.sh
 . benches/lib/ring_sweep.sh
+# every deck of this bench at niceness 10: in CI it runs beside the three loop runs, the
+# sign-off's longest path, which keep a core each where the runs outnumber the cores
+export SPICE_NICE=${SPICE_NICE:-10}
 . benches/lib/pump_window.sh
 T_START=$(date +%s)
 need_signoff_env

@@ -80,7 +80,11 @@
 * into 50 fF, as in pasco_pll, every phase loaded by what it drives in pasco_pmux (its input
 * inverter r_k with r_k's fan-out, and on p1..p7 the mux's dummy of the output buffer's first
 * stage: benches/lib/pmux_front.sp), every FinFET with its junctions, every net with its wire
-* load, the ring behind pasco_ldo and pasco_bias from a power-up with no initial condition:
+* load, the ring behind pasco_ldo and pasco_bias from a power-up with no initial condition (the
+* ring bench's earlier deck, CI on commit ede54b1; its sweep started 110 ns after the power-up,
+* before the bias's vref filter had settled, so vreg sat up to 2.4 mV high and the frequencies
+* up to 0.59 % high against the deck that now starts from the operating point:
+* docs/notes/vco-sweep-op-start.md; the README gives the bench's figures from CI's latest run):
 *   signoff sim signoff/pasco.toml ring --corner tt,ss_hot,ff_cold -j 6, each corner at -40 and
 *   125 C (swept over the pump's window at that point; f_low_ghz is band 15 at its low end,
 *   f_high_ghz band 0 at its high end, overlap_pct the 15 adjacent pairs, start_ns from en's rise

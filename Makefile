@@ -8,11 +8,12 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 NPROC ?= $(shell nproc 2>/dev/null || echo 2)
-# The sign-off's benches run all at once: three loop runs (89 to 96 minutes of one core each in CI),
-# three model runs (51 to 70) and six ring sweeps (21 to 28). With ten jobs, the loop runs at
-# ss_hot and ff_cold waited about 20 minutes for ring sweeps to end, and CI's wall time was the
-# sweeps' and the loop's; twelve jobs, one a run, start every run at once on the eight cores,
-# one thread each, so that the loops, the longest path, start first.
+# The sign-off's benches run all at once: three loop runs (81 to 90 minutes of one core each in
+# CI on commit e625266), three model runs (39 to 50, up to three decks side by side) and six ring
+# sweeps (23 to 27). With ten jobs, the loop runs at ss_hot and ff_cold once waited about 20
+# minutes for ring sweeps to end, and CI's wall time was the sweeps' and the loop's; twelve
+# jobs, one a run, start every run at once on the eight cores, one thread each, so that the
+# loops, the longest path, start first; the others' decks run at niceness 10 (SPICE_NICE).
 SIGNOFF_JOBS ?= 12
 
 KIT_CELLS := build/kit/asap7sc7p5t_28_L_schematic.sp

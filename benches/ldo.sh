@@ -101,6 +101,7 @@ timed() { local name=$1 t0; shift; t0=$(date +%s); "$@"; echo "ldo: deck $name t
 # ---- deck 1: start-up and 100 MHz ripple with the ring running
 sed -e "s#@HEADER@#$SIGNOFF_HEADER#" -e "s#@NETLIST@#$SIGNOFF_NETLIST#" -e "s#@KIT@#$KIT#" \
     -e "s#@TFST@#$TFST#g" -e "s#@TSTEP@#$TSTEP#g" -e "s#@EXTRA@#$EXTRA#" -e "s#@TEND@#$TEND#g" \
+    -e "s#@VHALF@#$(awk -v v="${SIGNOFF_VDD:?SIGNOFF_VDD is not set}" 'BEGIN { print v / 2 }')#g" \
     "$ROOT/benches/ldo_start.sp" > ldo_start.sp
 [ "$FOR_MODEL" = 0 ] || sed -i -e '/^meas tran [sc][rd]_i integ /d' ldo_start.sp
 timed start spice_run ldo_start.sp ldo_start.log "$TEND_S"
@@ -112,7 +113,16 @@ vbp=$(log_value ldo_start.log vbp_v)
 ib=$(log_value ldo_start.log ibias_a)
 ir=$(log_value ldo_start.log iring_a)
 vpp=$(log_value ldo_start.log vreg_pp_v)
-ten=$(log_value ldo_start.log t_en)
+# en's rise through vdd/2 from the waveform: the deck's own t_en (a measure inside .control)
+# takes {vdd/2} as half of the node vdd's vector, not of the parameter, and so fell within the
+# first picoseconds of the supply's ramp, which made start_ns about 0.5 ns long
+# (docs/notes/ldo-start-en-threshold.md)
+half=$(awk -v v="${SIGNOFF_VDD:?SIGNOFF_VDD is not set}" 'BEGIN { print v / 2 }')
+MEAS=$ROOT/build/cmake/measure/pasco_measure
+need_file "$MEAS" "the measurement tool (make build)"
+ten=$("$MEAS" first ldo_start.dat --col 'v(en)' --level "$half" --from 0 --to 150e-9 \
+      | sed -n 's/^first_edge_s = *//p') || true
+[ -n "$ten" ] || { echo "ldo: en never rose through vdd/2" >&2; exit 8; }
 vpk=$(log_value ldo_start.log vreg_peak_v)
 ta=$(log_value ldo_start.log tp0a); tb=$(log_value ldo_start.log tp0b)
 [ "$FOR_MODEL" != 0 ] || { sr=$(log_value ldo_start.log sr_i); cr=$(log_value ldo_start.log cr_i); }
@@ -127,16 +137,7 @@ tout=$(awk -v ten="$ten" -v v0="$vreg" 'NR>1 && $1>=ten && $1<150e-9 { d=$2-v0; 
 awk -v t="$tout" 'BEGIN{exit !(t < 134e-9)}' || { echo "ldo: vreg has not settled by 135 ns (last outside 2 % at $tout s)" >&2; exit 8; }
 # the ring's start from the power-up: the first full swing of p0 from which it keeps swinging
 # (the header gives the definition), against two of its periods at 135-150 ns
-MEAS=$ROOT/build/cmake/measure/pasco_measure
-need_file "$MEAS" "the measurement tool (make build)"
 lvl() { awk -v v="$vreg" -v k="$1" 'BEGIN { printf "%.5f", k * v }'; }
-# en's rise through vdd/2 from the waveform (the deck's t_en, a measure inside .control, takes
-# {vdd/2} as half of the node vdd's vector, not of the parameter, and so falls within the first
-# picoseconds of the supply's ramp)
-half=$(awk -v v="${SIGNOFF_VDD:?SIGNOFF_VDD is not set}" 'BEGIN { print v / 2 }')
-ten_ring=$("$MEAS" first ldo_start.dat --col 'v(en)' --level "$half" --from 0 --to 150e-9 \
-           | sed -n 's/^first_edge_s = *//p') || true
-[ -n "$ten_ring" ] || { echo "ldo: en never rose through vdd/2" >&2; exit 8; }
 t1=$("$MEAS" first ldo_start.dat --col 'v(p0)' --level "$(lvl 0.9)" --hyst "$(lvl 0.8)" --from 0 --to 150e-9 \
      | sed -n 's/^first_edge_s = *//p') || true
 [ -n "$t1" ] || { echo "ldo: the ring did not start (no full swing of p0 before 150 ns)" >&2; exit 8; }
@@ -144,7 +145,7 @@ t1=$("$MEAS" first ldo_start.dat --col 'v(p0)' --level "$(lvl 0.9)" --hyst "$(lv
   > ring_start_periods.txt \
   || { echo "ldo: the ring did not start (fewer than two full swings of p0 before 150 ns)" >&2; exit 8; }
 f0=$(awk -v a="$ta" -v b="$tb" 'BEGIN{printf "%.9g", 20/(b-a)}')   # the ring's frequency at 135-150 ns
-ring_start=$(awk -v t1="$t1" -v te=150e-9 -v ts=135e-9 -v f0="$f0" -v ten="$ten_ring" '
+ring_start=$(awk -v t1="$t1" -v te=150e-9 -v ts=135e-9 -v f0="$f0" -v ten="$ten" '
   { e += $1; if ($1 > 2 / f0) s = e; n++ }
   END {
     last = t1 + e

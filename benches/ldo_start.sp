@@ -75,6 +75,9 @@ Xp4 p4 vdd 0 y4 INVx1_ASAP7_75t_L
 Xp5 p5 vdd 0 y5 INVx1_ASAP7_75t_L
 Xp6 p6 vdd 0 y6 INVx1_ASAP7_75t_L
 Xp7 p7 vdd 0 y7 INVx1_ASAP7_75t_L
+* The fst measure below takes vdd/2 as a number that benches/ldo.sh fills in: inside .control,
+* {vdd/2} is read from the node vdd's vector, not the parameter
+* (docs/notes/ldo-start-en-threshold.md).
 .control
 save v(vreg) v(vref) v(vbn) v(vbp) v(en) v(fst) v(p0) v(vdd) v(xb.r) i(Vri) i(Vmn)
 tran @TSTEP@ @TEND@ 0 @TSTEP@ uic
@@ -87,8 +90,7 @@ meas tran vbp_v avg v(vbp) from=135n to=150n
 meas tran ibias_a avg i(Vmn) from=135n to=150n
 meas tran iring_a avg i(Vri) from=135n to=150n
 meas tran vreg_pp_v pp v(vreg) from=135n to=150n
-meas tran t_en when v(en)={vdd/2} rise=1
-meas tran t_fst when v(fst)={vdd/2} fall=1
+meas tran t_fst when v(fst)=@VHALF@ fall=1
 meas tran vreg_peak_v max v(vreg) from=0 to=150n
 meas tran vref_pre_v avg v(vref) from={@TFST@-2e-9} to={@TFST@-1e-10}
 meas tran vref_post_v avg v(vref) from={@TFST@+1e-9} to={@TFST@+3e-9}

@@ -40,7 +40,12 @@
 # preset 272 ppm from N_F x f_ref: -0.164 ns at the first fb edge, -0.851 ns at the fourth, and
 # 35.4 ppm over the 100 cycles after the settle; docs/notes/loop-logic-interface.md). That is the step that the
 # loop settles: the same size as the earlier deck's design, 1 ns, with the other sign (there the
-# short divisions took back 0.75 ns of a 1 ns lag). The settle: the loop's linear model
+# short divisions took back 0.75 ns of a 1 ns lag). Not so at every corner as run now: in CI
+# (commits ede54b1 and e625266, the same figures) the first fb edge came -0.136 ns from TPFD0 at
+# tt, but +0.535 ns at ss_hot and +0.474 ns at ff_cold (fb lagging, the ring's phase at the
+# release one VCO period or more later than at tt), so the fourth fb edge led by 0.828 ns at
+# tt and only 0.263 and 0.321 ns at ss_hot and ff_cold: there the loop settles a step of about a
+# third of the rows' 1 ns. The start is to be placed again at those corners (signoff/pending). The settle: the loop's linear model
 # (spice/pasco_lpf.sp's filter and equation, the pump at the presets' trims, R and C at the
 # corner's scale; a calculation, not a simulation) put the mean frequency error of the 100
 # cycles after a 150 ns settle for a 1 ns step at 24 to 42 ppm at tt, within 6 ppm at ss_hot

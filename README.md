@@ -71,41 +71,41 @@ development parameter files typed from block headers (`tests/cases/model/`), who
 not results; the logic bench's corner files are still typed from the headers of the blocks
 before the junctions and the ring's re-banding (they test the logic, not the blocks).
 
-CI below means `.ci/run` on a clean clone of commit ede54b1 (2026-12-20, 8 cores, ../shared
-beside it, an empty HOME): 6423 s (107 minutes), SIGNOFF OPEN, exit 0: every row of the
-specification was met or failed under its pending row (11 of 21 items met, `bandwidth` among
-them now), and the fault was caught. The commits after it change the README; the model bench's
-writer of the parameter file's two tables (its output checked byte for byte against the file
-that the earlier writer made); the model tests' Runge-Kutta step, the pump model's constructor
-and the measurement code's number parser, each in one place now; a check at elaboration in
-`pasco_core`; and the model bench's time-out (106 to 64 minutes, 1.5 times its slowest corner
-here). `make build`, the unit tests (`ctest`, `make logic-test`) and the preset agreement's
-comparison on this CI's waveform (the same figures) were run on them; CI was not run again. The loop's figures are those of the CI before (commit
-fe71e80), to the last digit: the PFD's own reset rises with the divider's at the release.
+CI below means `.ci/run` on a clean clone of commit e625266 (2026-12-21, 8 cores, ../shared
+beside it, an empty HOME): 5612 s (94 minutes), SIGNOFF OPEN, exit 0: every row of the
+specification was met or failed under its pending row (11 of 21 items met), and the fault was
+caught. The loop's deck did not change since CI on commit ede54b1, and its figures are the same
+to the last digit; the ring bench's sweep now starts from the operating point, which moved the
+model's ring table and with it four trims. The commits after this CI change the README, the
+notes, signoff/pending (a row for the loop's start at ss_hot and ff_cold, below), the time-outs'
+comments and the model bench's time-out (64 to 75 minutes, 1.5 times its slowest corner here),
+and the LDO start deck's measure of en's rise (docs/notes/ldo-start-en-threshold.md: start_ns
+read about 0.5 ns long), which a development run of the deck checked
+(docs/notes/ldo-start-en-threshold.md gives the figures); CI was not run again on them.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
 | Lock at typical, `lock_typical`: mean VCO frequency over the last 100 reference cycles against N_F x 250 MHz, fractional N_F = 12.79999924, the MASH acting, the logic's preset start (software's writes, the release on reference edge 11), a 150 ns settle | 46.9 ppm (signed -46.9 ppm; the 25 cycles before the window -3872 ppm, the tail of the start: the frequency dips to about -1.2 % over the first 50 ns after the release and is within 150 ppm from 245 ns; start phase error -0.14 ns at the first fb edge, -0.83 ns at the fourth; the preset's free-running error -1.5 ppm; vctrl 0.3155 V at the end; the lock flag up at 553 ns) | error at most 200 ppm either way | transistors, logic under d_cosim | CI, bench `loop` at tt |
-| Lock at every corner, `lock_corners` | tt 46.9 ppm; ss_hot 22.2 ppm (signed -22.2; the 25 cycles before -1523 ppm; preset -31.9 ppm); ff_cold 61.8 ppm (signed -61.8; before -1676 ppm; preset +135.4 ppm): met at all three (it was pending at ff_cold, where the earlier deck's first run stopped with "Timestep too small") | at most 200 ppm | transistors, logic under d_cosim | CI, bench `loop` at tt, ss_hot and ff_cold |
-| The model against the transistor loop from the loop bench's preset start, at tt: the frequency averaged over each reference cycle, over the first 150 ns after the released PFD's first reference edge (37 cycles), both from the same band, trim, vctrl and start phase error (-0.136 ns) | rms difference 8.98 % of the transistor loop's peak error there (-15386 ppm), largest 17.41 %; the model's peak error -12780 ppm, the model 938 ppm above on average: most of what is left is the model's ring table, 0.24 % fast against the loop's own ring at the preset (the loop's 5 ps step against the table's 2 ps, and the table's interpolation between its five points: docs/notes/vco-model-table-step.md) | the row `model_agreement` judges a fractional-word step, not built yet (pending) | transistors against model | CI, bench `model` at tt (preset_agreement_*; its transistor run 34.2 wall minutes) |
-| Bandwidth, `bandwidth`: the model's closed-loop -3 dB bandwidth after the sequencer's band search, gain measurement and trim, M = 9 (at N_F = 9.95) to 14 | tt 3.89 / 4.09 / 4.00 / 3.92 / 3.78 / 3.23 MHz at M = 9 / 10 / 11 / 12 / 13 / 14 (bands 15, 15, 12, 9, 7, 6; trims 9, 10, 10, 10, 10, 10); ss_hot 4.71 / 4.11 / 3.75 / 3.87 / 3.75 / 4.27 (bands 8, 8, 6, 4, 2, 0; trims 7, 6, 7, 8, 8, 8); ff_cold 3.15 / 3.21 / 3.52 / 4.02 / 4.11 / 4.36 (bands 15, 15, 15, 14, 12, 10; trims 11, 11, 10, 10, 11, 12): met at every M and corner, 3.15 to 4.71 MHz (the earlier trim table, by band and M from tt's gains, gave 2.77 to 5.25 in CI on commit fe71e80). The aim of 3.6 to 4.4 MHz is missed at five of the eighteen points (tt M = 14, ss_hot M = 9, ff_cold M = 9, 10 and 11): the gain measurement's count of about 20 edges resolves one trim step at best (docs/notes/seq-gain-trim-chord.md), the ring's gain bends across the chord (tt M = 14 locks 47 mV above Vh, where the gain is 0.92 of the chord's), and at ff_cold M = 9 and 10 the loop locks on band 15 at 0.157 V, where the reach correction takes back part of the gain lost (docs/notes/seq-reach-gain.md) | 3 to 5 MHz | model, on the corner's measured parameters | CI, bench `model` at tt, ss_hot and ff_cold |
-| Peaking, `peaking`, the same runs | at most 0.60 dB at tt, 0.39 dB at ss_hot, 0.90 dB at ff_cold (M = 9) | at most 1.5 dB | model | as above |
+| Lock at every corner, `lock_corners` | tt 46.9 ppm; ss_hot 22.2 ppm (signed -22.2; the 25 cycles before -1523 ppm; preset -31.9 ppm); ff_cold 61.8 ppm (signed -61.8; before -1676 ppm; preset +135.4 ppm): met at all three. But at ss_hot and ff_cold the start is short of the rows' 1 ns phase error: the first fb edge lags the reference by 0.535 and 0.474 ns, so the fourth, where the loop's own divisions begin, leads by only 0.263 and 0.321 ns (0.828 ns at tt); the start is to be placed again there (signoff/pending, lock_corners_start_phase) | at most 200 ppm | transistors, logic under d_cosim | CI, bench `loop` at tt, ss_hot and ff_cold |
+| The model against the transistor loop from the loop bench's preset start: the frequency averaged over each reference cycle, over the first 150 ns after the released PFD's first reference edge (37 cycles), both from the same band, trim, vctrl and start phase error; the model on the bench model's parameter files from CI on commit ede54b1 (`benches/model_params/`) | tt: rms difference 8.98 % of the transistor loop's peak error there (-15386 ppm), largest 17.41 % (the model's peak -12780 ppm, the model 938 ppm above on average: most of it the model's ring table, fast against the loop's own ring at the preset: docs/notes/vco-model-table-step.md); ss_hot: rms 14.22 %, largest 31.27 % (peaks -5477 and +6381 ppm); ff_cold: rms 30.93 %, largest 61.35 % (peaks +5755 and +8425 ppm). At ss_hot and ff_cold the first peaks differ in sign or size, which is not explained yet: the comparison ran only at tt before | the row `model_agreement` judges a fractional-word step, not built yet (pending) | transistors against model | CI, bench `loop` at every corner (preset_agreement_*), on its own run's waveform |
+| Bandwidth, `bandwidth`: the model's closed-loop -3 dB bandwidth after the sequencer's band search, gain measurement and trim, M = 9 (at N_F = 9.95) to 14 | tt 3.42 / 3.79 / 3.99 / 3.92 / 3.78 / 3.66 MHz at M = 9 / 10 / 11 / 12 / 13 / 14 (bands 15, 15, 12, 9, 7, 6; trims 8, 9, 10, 10, 10, 12); ss_hot 4.71 / 4.09 / 3.76 / 3.53 / 3.76 / 4.26 (bands 8, 8, 6, 4, 2, 0; trims 7, 6, 7, 7, 8, 8); ff_cold 3.15 / 3.21 / 3.52 / 4.02 / 4.11 / 4.36 (bands 15, 15, 15, 14, 12, 10; trims 11, 11, 10, 10, 11, 12): met at every M and corner, 3.15 to 4.71 MHz. The aim of 3.6 to 4.4 MHz is missed at six of the eighteen points (tt M = 9, ss_hot M = 9 and 12, ff_cold M = 9, 10 and 11): the gain measurement's count of about 20 edges resolves one trim step at best (docs/notes/seq-gain-trim-chord.md), the ring's gain bends across the chord, and at ff_cold M = 9 and 10 the loop locks on band 15 at 0.157 V, where the reach correction takes back part of the gain lost (docs/notes/seq-reach-gain.md). Against CI on commit ede54b1 the ring's table now comes from its operating point (docs/notes/vco-sweep-op-start.md), 385 to 624 ppm slower at tt, and four trims moved (tt M = 9 from 9 to 8, M = 10 from 10 to 9, M = 14 from 10 to 12; ss_hot M = 12 from 8 to 7): tt M = 14 went from 3.23 to 3.66 MHz, tt M = 9 from 3.89 to 3.42 and ss_hot M = 12 from 3.87 to 3.53 | 3 to 5 MHz | model, on the corner's measured parameters | CI, bench `model` at tt, ss_hot and ff_cold |
+| Peaking, `peaking`, the same runs | at most 0.56 dB at tt, 0.41 dB at ss_hot, 0.90 dB at ff_cold (M = 9) | at most 1.5 dB | model | as above |
 | Spread depth, `spread_depth`: the triangle's drop of the mean frequency, at 2.5 GHz (N_F = 10, its bottom at 2.4875 GHz) and 3.5 GHz | 0.498 and 0.496 % at tt, 0.498 and 0.496 % at ss_hot, 0.498 and 0.497 % at ff_cold (the registers programme 0.499 %) | 0.45 to 0.55 % | model | as above |
-| Cold start, `cold_start`: reset release to the lock flag through the LDO's wait, band search, gain measurement and trim, at 2.4875 and 3.5 GHz; beside it the settling time, the last time the 100-cycle mean is more than 200 ppm off | tt 17.10 and 17.10 us (settled to 200 ppm at 18.29 and 17.54 us); ss_hot 17.48 and 17.96 (19.23 and 19.72); ff_cold 18.33 and 17.10 (19.10 and 17.89): the sequencer's 4146 reference cycles (16.58 us) to the loop's closing, 4291 when the search ends on code 0, then the pull-in and the lock detector's 128 clean samples. The margin under 20 us is 1.7 us at ff_cold at 2.4875 GHz | at most 20 us | model | as above |
-| Lowest frequency, `range_low` (band 15 at the low end of the pump's own window at that corner and temperature) | 2.2812 GHz (ff_cold, -40 C; 7.9 % under 2.48); 1.73 to 2.28 GHz over the six points (tt 2.1321 / 1.9289 at -40 / 125 C, ss_hot 1.9468 / 1.7324, ff_cold 2.2812 / 2.0906) | at most 2.48 GHz | transistors | CI, bench `ring` at the three corners, each at -40 and 125 C, over the pump's window there |
-| Highest frequency, `range_high` (band 0 at the high end of the window) | 3.7905 GHz (ss_hot, 125 C; 8.3 % over 3.5); 3.79 to 6.32 GHz (tt 5.2961 / 4.5913, ss_hot 4.4681 / 3.7905, ff_cold 6.3202 / 5.5525) | at least 3.5 GHz | transistors | as above |
-| Band overlap, `band_overlap` (worst adjacent pair) | 13.63 % (ff_cold, 125 C); at least 13.6 % at every point (tt 21.23 / 14.37, ss_hot 21.64 / 14.57, ff_cold 20.23 / 13.63) | at least 5 % | transistors | as above |
-| The ring's start from a power-up (vdd from 0, no initial condition on any node): en to p0's first full swing | 13.6 to 39.2 ns at every point: tt 24.0 / 22.3 ns (-40 / 125 C), ss_hot 39.2 / 34.9, ff_cold 13.7 / 13.6; the ring started at all six | (the ring starts by itself) | transistors | as above |
+| Cold start, `cold_start`: reset release to the lock flag through the LDO's wait, band search, gain measurement and trim, at 2.4875 and 3.5 GHz; beside it the settling time, the last time the 100-cycle mean is more than 200 ppm off | tt 17.10 and 17.10 us (settled to 200 ppm at 18.33 and 17.39 us); ss_hot 17.48 and 17.95 (19.23 and 19.71); ff_cold 18.33 and 17.10 (19.10 and 17.89): the sequencer's 4146 reference cycles (16.58 us) to the loop's closing, 4291 when the search ends on code 0, then the pull-in and the lock detector's 128 clean samples. The margin under 20 us is 1.7 us at ff_cold at 2.4875 GHz | at most 20 us | model | as above |
+| Lowest frequency, `range_low` (band 15 at the low end of the pump's own window at that corner and temperature; the sweep from the bias's, LDO's and ring's operating point, docs/notes/vco-sweep-op-start.md) | 2.2811 GHz (ff_cold, -40 C; 8.0 % under 2.48); 1.73 to 2.28 GHz over the six points (tt 2.1320 / 1.9245 at -40 / 125 C, ss_hot 1.9491 / 1.7323, ff_cold 2.2811 / 2.0837) | at most 2.48 GHz | transistors | CI, bench `ring` at the three corners, each at -40 and 125 C, over the pump's window there |
+| Highest frequency, `range_high` (band 0 at the high end of the window) | 3.7901 GHz (ss_hot, 125 C; 8.3 % over 3.5); 3.79 to 6.32 GHz (tt 5.2957 / 4.5754, ss_hot 4.4754 / 3.7901, ff_cold 6.3195 / 5.5208) | at least 3.5 GHz | transistors | as above |
+| Band overlap, `band_overlap` (worst adjacent pair) | 13.68 % (ff_cold, 125 C); at least 13.6 % at every point (tt 21.23 / 14.40, ss_hot 21.69 / 14.61, ff_cold 20.23 / 13.68) | at least 5 % | transistors | as above |
+| The ring's start from a power-up (vdd from 0, no initial condition on any node; bias, LDO and ring with the pump on the bias, band 8 at 0.325 V): en through vdd/2 to p0's first full swing from which it keeps swinging | 41.8 ns at tt, 60.2 at ss_hot, 27.4 at ff_cold (each corner at its own temperature); the ring started at all three (the ring bench, which now starts from the operating point, measured it at its six points from its own power-up before: 13.6 to 39.2 ns, CI on commit ede54b1) | (the ring starts by itself) | transistors | CI, bench `model`, its ldo stage (ring_start_ns in the stage's figures) |
 | Presets of the loop bench: band, trim and vctrl where the ring runs at 3.2 GHz in the loop's own deck (the logic's preset start without the release) | tt band 7, trim 9, 0.3162 V; ss_hot band 2, trim 8, 0.3178 V; ff_cold band 11, trim 7, 0.3133 V (`benches/loop_presets.txt`); the bench `vco` put 3.2 GHz at 0.3128, 0.3157 and 0.3078 V on the same bands | (design input) | transistors | `PRESETS_VCTRL="0.27 0.31 0.35" signoff sim signoff/pasco.toml presets --corner C` for C = tt, ss_hot, ff_cold; `signoff sim signoff/pasco.toml vco --corner C` |
 | Oscillator gain at tt, bands 0, 6 and 15 | 2.722, 2.334 and 1.860 GHz/V | - | transistors | `signoff sim signoff/pasco.toml vco --corner tt` |
 | Pump current at trim 9, vctrl 0.325 V, up / down (tt); its window; up/down mismatch at 0.325 V | 5.40 / 5.43 uA (ss_hot 5.90 / 5.94, ff_cold 5.79 / 5.82); window 0.101 to 0.586 V (ss_hot 0.133 to 0.506, ff_cold 0.081 to 0.643); -0.52 % (ss_hot -0.68, ff_cold -0.52) | - | transistors | `signoff sim signoff/pasco.toml pump --corner C` for C = tt, ss_hot, ff_cold |
 | PFD with the pump: shortest up / dn pulse at zero error; the detector's gain near zero error against Icp | 85.5 / 85.9 ps at tt, 129.3 / 129.9 at ss_hot, 58.4 / 58.7 at ff_cold; no dead zone; from the charge a cycle against phase error at trim 6 (13 errors, -200 to 200 ps, a 1 ps step; the model reads the table): 4.14, 4.59 and 4.43 uA per 2 pi near zero against Icp(6) of about 4.18 uA at tt | - | transistors | as above; the gain and the table from CI, bench `model`, its pump stage |
 | Pump's vctrl hold (band search and gain measurement): level, pump idle and with up on at trim 15; the hold's source resistance from the two; vctrl's drift over 240 ns of a search (ref and fb running, fb 2.9 % slow) with the PFD in reset, and as the earlier wiring had it (PFD running) | 0.3350 / 0.4427 V, 13.78 kohm at tt (ss_hot 0.3094 / 0.4592 V, 17.91 kohm; ff_cold 0.3572 / 0.4462 V, 10.62 kohm); drift 0.003 mV at tt, -0.001 at ss_hot, 0.003 at ff_cold with the PFD in reset, against 35.8, 47.8 and 31.2 mV with it running (docs/notes/pfd-reset-band-search.md). The model's hold: its level with up on at trim 15 0.4428, 0.4582 and 0.4463 V beside the bench's; over its own band search vctrl moves by 0.97, 4.6 and 0.06 mV, the hold still settling from the cold start (pump idle), not the pump | - | transistors; model | `signoff sim signoff/pasco.toml pump --corner C`; CI, bench `model` (cold_*_held_search_drift_mv, cold_*_hold_up_level_v) |
-| LDO output, start-up from en (the bias's fast start included), rejection at 1 / 10 / 25 / 100 MHz, bias included; the rejection from 10 kHz to 1 GHz that the model reads | tt 0.551 V, 58.7 ns, -35.2 / -42.8 / -45.2 / -48.8 dB; ss_hot 0.545 V, 82.3 ns, -29.4 / -32.2 / -36.1 / -45.3 dB; ff_cold 0.550 V, 38.9 ns, -34.0 / -64.1 / -54.2 / -48.9 dB; at tt -10.5 dB at 10 kHz, -17.1 at 100 kHz, -35.2 at 1 MHz, -42.8 at 10 MHz, -48.8 at 100 MHz, -52.6 at 1 GHz (16 points) | - | transistors | `signoff sim signoff/pasco.toml ldo --corner tt,ss_hot,ff_cold -j 3` on commit 96288c9; the table from CI, bench `model`, its ldo stage |
+| LDO output, start-up from en (the bias's fast start included), rejection at 1 / 10 / 25 / 100 MHz, bias included; the rejection from 10 kHz to 1 GHz that the model reads | tt 0.551 V, 58.7 ns, -35.2 / -42.8 / -45.2 / -48.8 dB; ss_hot 0.545 V, 82.3 ns, -29.4 / -32.2 / -36.1 / -45.3 dB; ff_cold 0.550 V, 38.9 ns, -34.0 / -64.1 / -54.2 / -48.9 dB (the start times read about 0.5 ns long: the deck's en threshold, docs/notes/ldo-start-en-threshold.md; 58.21 ns at tt with the fix, a development run); at tt -10.5 dB at 10 kHz, -17.1 at 100 kHz, -35.2 at 1 MHz, -42.8 at 10 MHz, -48.8 at 100 MHz, -52.6 at 1 GHz (16 points) | - | transistors | `signoff sim signoff/pasco.toml ldo --corner tt,ss_hot,ff_cold -j 3` on commit 96288c9; the table from CI, bench `model`, its ldo stage |
 | Bias noise at vref and vreg, .noise at the bias point (the bias's and the LDO's device noise): density at 500 kHz, integral over 10 kHz to 125 MHz | vref 8.1 nV/rtHz, 39.4 uV rms at tt (30.7 at ss_hot, 39.6 at ff_cold); vreg 9.9 nV/rtHz, 61.9 uV rms at tt (58.8, 56.8); with the earlier 12 Mohm / 0.25 pF filter vref read 46.3 nV/rtHz and 124.5 uV | - | transistors (.noise: an estimate from the kit's device noise models) | as above |
 | Jitter from the bias's and LDO's noise, an estimate: the ring's gain to vreg and to its footer's gate times the noise through a 4 MHz first-order high-pass on the ring's phase, at 3.5 GHz | 3.8 ps rms at tt, 3.8 at ss_hot, 4.7 at ff_cold (11.5, 13.1 and 14.3 with the earlier filter); the core's flicker noise (its 4-fin diode P1, 50 %) dominates what is left | the row `random_jitter` (6 ps rms) is pending: its noise stage is not built | calculation from transistor figures (no simulation of jitter) | the ldo runs above and `benches/dev/ring_vreg_gain.sh` (spice/pasco_bias.sp) |
 | Supply-induced jitter for 10 mV pp at 25 MHz, an estimate from the rejection at 25 MHz and the ring's gain to vreg | 0.78 ps pp at tt, 2.35 at ss_hot, 0.25 at ff_cold: vreg's ripple (10 mV times the rejection at 25 MHz, -45.2 / -36.1 / -54.2 dB) times the ring's gain to vreg at its 3.5 GHz band (7.76, 8.22 and 7.12 GHz/V, the model bench's kvreg stage in CI), over 2 pi x 25 MHz x 3.5 GHz | at most 15 ps pp (row `supply_jitter`, whose bench is not built: pending) | calculation from transistor figures (no simulation of jitter) | the ldo runs above and CI's bench `model` |
-| Phase mux: each phase's place at ck against k/8 of Tvco, the ring at its 3.5 GHz band, sel held at 0 to 7 in turn, no mismatch: rms of the eight errors; mean delay from phase k's edge to ck | 0.163 ps rms at tt, 0.196 at ss_hot, 0.116 at ff_cold; delay 63.0, 83.2 and 47.1 ps (the pointer's compare in Gray code: docs/notes/pmux-pointer-timing.md) | the row `phase_spacing` (3 ps rms with mismatch) is pending: its bench is not built | transistors | CI, bench `model` (its divider stage) at tt, ss_hot and ff_cold |
+| Phase mux: each phase's place at ck against k/8 of Tvco, the ring at its 3.5 GHz band, sel held at 0 to 7 in turn, no mismatch: rms of the eight errors; mean delay from phase k's edge to ck | 0.163 ps rms at tt, 0.187 at ss_hot, 0.117 at ff_cold; delay 63.0, 83.2 and 47.1 ps (the pointer's compare in Gray code: docs/notes/pmux-pointer-timing.md) | the row `phase_spacing` (3 ps rms with mismatch) is pending: its bench is not built | transistors | CI, bench `model` (its divider stage) at tt, ss_hot and ff_cold |
 | Divider bench (the whole divider behind the ring with the logic under d_cosim, its MASH case) | tt, the ring at 3.51 GHz: systematic spacing at ck 0.059 and 0.077 ps rms (cases a and b); ratio errors 0.03 / -0.06 / -0.82 / -1.38 ppm in cases a / b / c (integer) / d (the MASH acting); every division of case d the reference MASH's; shortest ck pulse 125.3 ps (no glitch); clkout's rise 17.96 ps into 50 fF; ss_hot and ff_cold not run on this phase mux | - | transistors, logic under d_cosim | `DIVIDER_JOBS=1 DIVIDER_CASES=X signoff sim signoff/pasco.toml divider --corner tt`, X = a, b, c, d, each its own run (benches/divider.sh) |
 | MASH: period from its odd seed, mean, range | 2^17 for each of 20 fractions tried, the mean exact; -3..+4 | - | logic (Verilator) | `make check` |
 | Sequencer: cold start from the release to the loop's closing; a band search that cannot succeed; the end bands' reach; the gain measurement | 4146 reference cycles (16.58 us; 4291 when the search ends on code 0); a search that cannot succeed ends in calibration failure after 1831 or 1976 cycles (bound 1978), the loop held open; code 15 counted up to 24 edges of 128 fast (18.75 %), or code 0 as slow, is taken and the loop closed on it; Delta = N1 - N0 over 512 cycles at the forced trim 6, the trim from the generated table (K = 28.4 counts), a Delta under 8 counts ends in calibration failure | - | logic (Verilator) | `make check` |
@@ -125,11 +125,13 @@ release of the divider and the PFD on edge 11; fractional mode at
 N_F = 12 + 419430/2^19 = 12.79999924 (3.2 GHz; the fraction is not a multiple of 1/8), from the
 corner's preset band, trim and control voltage (`benches/loop_presets.txt`), for a 150 ns
 settle and 100 measured reference cycles: one main run of 597 ns after an operating point
-(benches/loop.sh). It takes about 75 to 95 minutes of one core (see the cost below) and prints
+(benches/loop.sh). It takes about 80 to 90 minutes of one core (see the cost below) and prints
 `freq_error_ppm` (the size of the error of the mean VCO frequency over the last 100 reference
 cycles against N_F x 250 MHz), the same error with its sign, the signed error over the 25
 cycles before them, the start's phase error, the preset's free-running error, the lock flag,
-the final control voltage and the cost of the run.
+the final control voltage, the model against the run's first 150 ns from the same preset start
+(on the bench model's parameter file at the corner from CI, `benches/model_params/`) and the
+cost of the run.
 `make build` alone builds the kit-cell copy, the measurement tool, the model, the logic bench,
 the logic's tests and its d_cosim library; `make check` runs the unit tests (C++ known-answer
 tests of the measurement code, the model and the logic bench; the logic's Verilator tests and
@@ -153,36 +155,44 @@ CI prints this table after the sign-off (`tools/run_cost.sh`): each bench run's 
 from its deck header's writing to its log's last line, and its core-minutes, the same for a
 bench that runs one ngspice thread at a time and, for the bench `model`, which runs its stages
 side by side, the sum of its stages' own minutes (its figure `core_minutes`). CI ran twelve
-jobs at once on eight cores (`SIGNOFF_JOBS`), so every run shared its core for most of its time.
-From CI on commit ede54b1:
+jobs at once on eight cores (`SIGNOFF_JOBS`); the benches `ring` and `model` run their decks at
+niceness 10 (`SPICE_NICE`, benches/lib/spice.sh), so that the three loop runs, the longest path,
+keep a core each while the other runs outnumber the cores: in CI each loop run had 99.7 % of a
+core over its first 29 minutes, while the model bench's ring sweeps had about 45 %. Their wall minutes, and so
+their core-minutes here, hold that wait: they are not their CPU time. From CI on commit e625266:
 
 | Bench | Corner | Wall minutes | Core-minutes |
 |---|---|---|---|
-| `loop` | tt / ss_hot / ff_cold | 87.5 / 86.3 / 95.0 | 87.5 / 86.3 / 95.0 (6.8, 6.9 and 6.3 simulated ns a wall minute; 63.9 steps a VCO cycle, the 5 ps step the bound; 4.0 to 4.4 Newton iterations a step) |
-| `model` | tt / ss_hot / ff_cold | 35.0 / 33.3 / 42.6 | 104.0 / 67.2 / 86.4 (at tt: pump 20.6, ldo 12.9, ring 29.1, kvreg 1.1, divider 5.8, the transistor loop of the preset agreement 34.3, the model's runs seconds) |
-| `ring` | tt, ss_hot, ff_cold at -40 / 125 C | 23.9 / 23.2, 23.3 / 22.6, 26.3 / 26.1 | the same: 145.4 for the six |
+| `loop` | tt / ss_hot / ff_cold | 81.3 / 80.7 / 89.7 | the same (7.36, 7.41 and 6.67 simulated ns a wall minute; 63.9 steps a VCO cycle, the 5 ps step the bound; 4.0 to 4.4 Newton iterations a step); the preset agreement on its waveform and the model's run seconds |
+| `model` | tt / ss_hot / ff_cold | 40.8 / 38.8 / 49.5 | 82.2 / 79.1 / 100.9 (at ff_cold: pump 24.4, ldo 25.1, ring 38.9, kvreg 1.8, divider 10.5, the model's runs seconds) |
+| `ring` | tt, ss_hot, ff_cold at -40 / 125 C | 24.3 / 23.0, 24.3 / 23.1, 27.0 / 26.6 | the same: 148.3 for the six (7.6 and 9.4 minutes a point with two runs side by side, no niceness, in development runs: docs/notes/vco-sweep-op-start.md) |
 | `logic`, `reset` | - | 0.1, 0.0 | 0.1, 0.0 |
-| The fault (a rebuild and the logic bench on a patched copy) | - | 5.9 | 5.9 |
-| Sum of the sign-off's runs | | | 671.9: 84 minutes of eight cores if packed without a gap |
-| CI (`.ci/run`, 8 cores) | | 107 (6423 s): build and unit tests about 6 minutes, the sign-off's benches 95 (the longest path the loop at ff_cold), the fault 5.9 | |
+| The fault (a rebuild of the logic bench's program and the logic bench on a patched copy) | - | 1.8 | 1.8 |
+| Sum of the sign-off's runs | | | 662.3: 83 minutes of eight cores if packed without a gap |
+| CI (`.ci/run`, 8 cores) | | 94 (5612 s): build and unit tests 2.0 minutes (in parallel now), the sign-off's benches 90 (the longest path the loop at ff_cold), the fault 1.8 | |
 
-Against the CI before (commit bdf3220, 5310 s): the bench `model` now takes 33 to 43 wall minutes
-a corner instead of 43 to 59, but its stages side by side and the preset agreement's
-transistor run at tt put more runs on the eight cores at once, so every run went slower (the
-loop 86 to 95 minutes instead of 74 to 80, the ring sweeps 23 to 26 instead of 19 to 23), and
-CI's wall time, the slowest loop run's, rose. Each stage's core-minutes rise with the load as
-well (the model bench's pump stage took 9.2 minutes beside two or three other runs, 20.6 in CI).
+Against CI on commit ede54b1 (6423 s): the build and unit tests take 2 minutes instead of about
+6 (`make -j` over the Verilator builds); the fault rebuilds only the logic bench's program (1.8
+minutes instead of 5.9); the bench `model` no longer runs the transistor loop of the preset
+agreement at tt, which repeated the loop bench's first 195 ns (34 minutes of a core; the loop
+bench compares its own run with the model now); the ring sweeps start from the operating point
+(147 simulated ns instead of 197, 281 instead of 331 in the model's ring stage); and the loop
+runs, ahead of the others, took 81 to 90 minutes instead of 86 to 95.
 
 | What | Figure | Run |
 |---|---|---|
-| One BSIM-CMG evaluation, per device and Newton iteration | 6 to 7 us on an idle machine, 10 to 14 us with four to six other runs on it; the loop has about 780 devices (phase mux 373, counter 115, ring 103, PFD 66, the kit's buffers at the edge 36 and more, pump 27, bias 19, retiming flop 13, LDO 11, output buffer 8) | development runs, docs/notes/loop-timestep-cost.md |
-| The C++ model against the transistor loop | the model runs its scenarios at 270 to 510 simulated us a wall second (model_us_per_s, the slowest of its runs at each corner; event-driven since this CI: 4 to 5 times the fixed 50 ps grid's speed); the transistor loop at about 0.11 ns a wall second | CI, bench `model`, against the loop runs above |
+| One BSIM-CMG evaluation, per device and Newton iteration | about 9.7 us alone on the machine, 11.7 to 12.6 us with two to seventeen other runs on it (in CI: 4869 s for 498 287 iterations at tt); the loop has 835 FinFETs (phase mux 373, counter 115, ring 103, the kit's cells at the edge 96, PFD 66, pump 27, bias 27, retiming flop 13, LDO 11, output buffer 8) | development runs, docs/notes/loop-timestep-cost.md |
+| The loop deck's cost against its step and tolerances | 6 ps: 11.7 % fewer iterations at tt, 7.5 % at ff_cold, the ring 637 ppm slower; 8 ps: 24.5 % fewer at tt, and ff_cold stopped at 73 ns ("Timestep too small"); reltol, vntol and abstol move the iterations by 3 % at most; the same 30 ns 23 % faster alone on the machine than beside two other loop runs | development runs, docs/notes/loop-timestep-cost.md |
+| The C++ model against the transistor loop | the model runs its scenarios at 289 to 347 simulated us a wall second (model_us_per_s, the slowest of its runs at each corner); the transistor loop at about 0.12 ns a wall second | CI, bench `model`, against the loop runs above |
 
-CI aims at 60 minutes and takes 107: the loop bench alone takes 86 to 95 minutes of one core a
-corner in CI (about 780 devices x 4.1 iterations x 120 000 steps), and it is the longest path.
-Its 150 ns settle could drop to about 132 ns and keep twice the margin on every corner's error
-(a calculation on CI's waveforms), about 2 minutes a corner; the phase mux's device count and
-the run's length are the levers left, the step being bounded by the models.
+CI aims at 60 minutes and takes 94: the loop bench alone takes 81 to 90 minutes of one core a
+corner (835 devices x about 4.1 iterations x 120 000 steps), and it is the longest path. Its
+run's length is set by the rows' scenario (the 1 ns start, a settle of 150 ns, which CI's
+waveforms show cannot shrink by much: a window that starts 20 ns earlier reads -116 ppm at tt
+against -47, and 100 ns earlier -855; then 100 reference cycles), and the step by the models
+(docs/notes/loop-timestep-cost.md). The lever left is the divider's device count: the phase mux
+and the counter are 488 of the 835 devices. The kit cells at the logic's outputs cannot simply
+be made inverters: that moved the start's phase error (docs/notes/loop-logic-output-cells.md).
 
 ## Layout of the project
 
@@ -195,7 +205,9 @@ the run's length are the levers left, the step being bounded by the models.
 - `model/` the C++ event-driven loop model around the Verilated `pasco_core` (`model/README.md`)
 - `benches/` the benches' scripts and decks (`loop`, `model`, `ring`, `logic`, `reset`, which
   the sign-off runs; `presets`, `vco`, `ldo`, `pump`, `divider`, the blocks' own benches), the
-  loop's presets (`loop_presets.txt`), `benches/logic/` the logic bench's program,
+  loop's presets (`loop_presets.txt`), the bench model's parameter files from CI that the loop
+  bench runs the model on (`model_params/`, copied by `tools/import_model_params.sh`),
+  `benches/logic/` the logic bench's program,
   `benches/lib/` their shared shell code, the loop deck's writer, the model's comparison with
   the transistor loop from the preset start (`preset_agreement.sh`) and the phase mux's input
   stage as a load (`pmux_front.sp`), `benches/dev/` development decks (no signoff bench uses

@@ -71,3 +71,33 @@ bench (benches/lib/spice.sh), it is never read as a figure.
 other runs on the machine, 7.7 simulated ns a minute, 63.9 steps a VCO period and 4.38 Newton
 iterations a step; with the operating point and the first run (39 ns then, 36 ns now), about 83 minutes. The
 README's "Cost of a run" has the figures of CI's run.
+
+**Measured again on the current deck (junctions on every device, the PFD's own reset, CI's
+decks of commit ede54b1).** The bench's main deck at tt and ff_cold, copied from CI's run folder
+with its stop cut short and one option changed at a time, run with ngspice directly (runs in
+/tmp/exp, not kept):
+
+| corner, change | span | iterations | points | wall, runs beside it |
+|---|---|---|---|---|
+| tt, the bench (5 ps) | 0 to 60 ns | 49 747 | 12 234 | 497 s, six |
+| tt, 6 ps | 0 to 60 ns | 43 928 (-11.7 %) | 10 225 | 445 s, six |
+| tt, 8 ps | 0 to 60 ns | 37 545 (-24.5 %) | 7 806 | 374 s, six |
+| tt, gear | 0 to 60 ns | 51 427 (+3.4 %) | 12 452 | 508 s, six |
+| tt, reltol 2e-3 | 0 to 60 ns | 49 378 | 12 234 | 490 s, six |
+| tt, vntol 1e-5 | 0 to 60 ns | 49 501 | 12 234 | 491 s, six |
+| tt, abstol 1e-9 | 0 to 30 ns | 24 865 (the same) | 6 126 | 273 s, three |
+| tt, abstol 1e-9, reltol 5e-3, vntol 1e-5, chgtol 1e-13 | 0 to 30 ns | 24 208 (-2.6 %) | 6 126 | 254 s, three |
+| tt, the bench, alone on the machine | 0 to 30 ns | 24 865 | 6 126 | 201 s, none |
+| ff_cold, 6 ps | 0 to 150 ns | 122 698 (818 a ns; the bench, CI: 884 a ns, -7.5 %) | 25 931 | 1126 s, two |
+| ff_cold, 7 ps | 0 to 120 ns | 90 702 (756 a ns, -14.5 %) | 18 209 | 845 s, two |
+| ff_cold, 8 ps | stopped at 73.1 ns ("Timestep too small") | - | - | - |
+
+The tolerances do not set the iterations (about 4.06 a point at tt whatever reltol, vntol and
+abstol are): the switching within each 5 ps step does. Larger steps buy less at ff_cold than at
+tt, where the iterations a point rise with the step (4.42 at 5 ps, 4.98 at 7 ps), and they move
+the ring: clkout over the reference's edges 7 to 11 at tt ran at 3.199995 GHz at 5 ps, 3.197959
+at 6 ps (-637 ppm) and 3.192657 at 8 ps (-2294 ppm), against which the presets (benches/presets.sh,
+at the bench's step) would have to be measured again. The same 30 ns ran 23 % faster alone on
+the machine than with two other loop runs and a build beside it (201 s against 262 s): the
+runs beside the loop slow it even where they leave cores idle. The bench keeps 5 ps and
+trtol 7.

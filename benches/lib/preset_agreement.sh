@@ -61,7 +61,10 @@
 # 17.41 % (37 cycles; the transistor loop's peak error -15386 ppm, the model's -12780 ppm), the
 # same as that CI's bench model printed from its own transistor run of this deck; ss_hot rms
 # 14.22 %, largest 31.27 % (peaks -5477 and +6381 ppm); ff_cold rms 30.93 %, largest 61.35 %
-# (peaks +5755 and +8425 ppm). At tt most of the difference is the model's ring table at the
+# (peaks +5755 and +8425 ppm). The same call on the waveforms of CI's bench loop at commit
+# e625266 (the same loop deck and figures) with that CI's parameter files (the ring's table from
+# its operating point, benches/model_params/ since): tt rms 7.63 %, largest 14.73 %; ss_hot
+# 13.46 / 29.44 %; ff_cold 30.32 / 60.31 %. At tt most of the difference is the model's ring table at the
 # preset (docs/notes/model-ring-preset-gap.md); at ss_hot and ff_cold the two runs' first peaks
 # differ in sign or size, which is not explained yet (the model's preset start at those corners
 # was not compared before).

@@ -98,10 +98,11 @@ FOR_MODEL=${LDO_FOR_MODEL:-0}
 TEND=240n; TEND_S=2.4e-7; [ "$FOR_MODEL" = 0 ] || { TEND=150n; TEND_S=1.5e-7; }
 # timed NAME CMD...: run CMD, and say on stderr how long it took (each deck's wall time)
 timed() { local name=$1 t0; shift; t0=$(date +%s); "$@"; echo "ldo: deck $name took $(( $(date +%s) - t0 )) s" >&2; }
+half=$(awk -v v="${SIGNOFF_VDD:?SIGNOFF_VDD is not set}" 'BEGIN { print v / 2 }')   # vdd/2 as a number
 # ---- deck 1: start-up and 100 MHz ripple with the ring running
 sed -e "s#@HEADER@#$SIGNOFF_HEADER#" -e "s#@NETLIST@#$SIGNOFF_NETLIST#" -e "s#@KIT@#$KIT#" \
     -e "s#@TFST@#$TFST#g" -e "s#@TSTEP@#$TSTEP#g" -e "s#@EXTRA@#$EXTRA#" -e "s#@TEND@#$TEND#g" \
-    -e "s#@VHALF@#$(awk -v v="${SIGNOFF_VDD:?SIGNOFF_VDD is not set}" 'BEGIN { print v / 2 }')#g" \
+    -e "s#@VHALF@#$half#g" \
     "$ROOT/benches/ldo_start.sp" > ldo_start.sp
 [ "$FOR_MODEL" = 0 ] || sed -i -e '/^meas tran [sc][rd]_i integ /d' ldo_start.sp
 timed start spice_run ldo_start.sp ldo_start.log "$TEND_S"
@@ -117,7 +118,6 @@ vpp=$(log_value ldo_start.log vreg_pp_v)
 # takes {vdd/2} as half of the node vdd's vector, not of the parameter, and so fell within the
 # first picoseconds of the supply's ramp, which made start_ns about 0.5 ns long
 # (docs/notes/ldo-start-en-threshold.md)
-half=$(awk -v v="${SIGNOFF_VDD:?SIGNOFF_VDD is not set}" 'BEGIN { print v / 2 }')
 MEAS=$ROOT/build/cmake/measure/pasco_measure
 need_file "$MEAS" "the measurement tool (make build)"
 ten=$("$MEAS" first ldo_start.dat --col 'v(en)' --level "$half" --from 0 --to 150e-9 \

@@ -163,8 +163,8 @@ else
 fi
 # the model against this run's first 150 ns after TPFD0, from the same preset start
 # (benches/lib/preset_agreement.sh, run from the project's root)
-( cd "$ROOT" && preset_agreement_wave "$WAVE" "$SIGNOFF_DIR/agree" "$TREL" "$TPFD0" "$fb1" "$TSTOP" "$wall" \
-    && preset_agreement_compare "$AGREE_PARAMS" "$SIGNOFF_DIR/agree" ) > "$SIGNOFF_DIR/agree.txt"
+( cd "$ROOT" && preset_agreement "$AGREE_PARAMS" "$WAVE" "$SIGNOFF_DIR/agree" "$TREL" "$TPFD0" "$fb1" "$TSTOP" ) \
+  > "$SIGNOFF_DIR/agree.txt"
 points=$(sed -n 's/^Transient timepoints = *//p' "$SIGNOFF_DIR/loop.log" | tail -n 1)
 iters=$(sed -n 's/^Transient iterations = *//p' "$SIGNOFF_DIR/loop.log" | tail -n 1)
 [ -n "$points" ] && [ -n "$iters" ] || { echo "loop: no time-point count in loop.log" >&2; exit 8; }
@@ -191,7 +191,7 @@ else
   echo "lock_flag = 0"
 fi
 echo "vctrl_end_v = $(log_value "$SIGNOFF_DIR/loop.log" vctrl_end)"
-grep -E '^preset_agreement_[a-z_]+ = ' "$SIGNOFF_DIR/agree.txt" | grep -v '^preset_agreement_spice_wall_min'
+grep -E '^preset_agreement_[a-z_]+ = ' "$SIGNOFF_DIR/agree.txt"
 awk -v t="$TSTOP" -v w="$wall" -v p="$points" -v it="$iters" -v f="$vco_hz" 'BEGIN{
   printf "sim_ns_per_min = %.2f\n", t*1e9/(w/60.0);
   printf "steps_per_vco_cycle = %.1f\n", p/(t*f);

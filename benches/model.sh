@@ -72,13 +72,14 @@
 #   stage_<name>_min   each stage's wall minutes (the background stages' from their start)
 #   core_minutes   the sum of the stages' own minutes: every stage runs one ngspice thread at a
 #                 time, so this is the bench's cost in core-minutes (tools/run_cost.sh)
-# Cost: CI, its stages one after another, 45.6 minutes at tt, 43.3 at ss_hot, 59.2 at ff_cold;
-# side by side, the bench takes the ring stage, op and the divider stage one after another: at
-# tt 26.0 minutes (pump 9.2, ldo 5.4, ring 17.6, op 0.0, kvreg 1.4, divider 8.4, params 0.0), at
-# ff_cold 35.7 (pump 8.1, ldo 8.9, ring 25.7, op 0.0, kvreg 2.2, divider 9.9, params 0.0),
-# beside three to five other ngspice runs (`MODEL_STAGES="pump ldo ring op kvreg divider
-# params" signoff sim signoff/pasco.toml model --corner C`; the figures bench_minutes and
-# stage_*_min)
+# Cost: the bench takes the ring stage, op and the divider stage one after another, the pump and
+# ldo stages beside them. In CI (`.ci/run` on a clean clone of commit e625266, at niceness 10
+# beside the three loop runs and six ring runs) 40.8, 38.8 and 49.5 wall minutes at tt, ss_hot
+# and ff_cold; at ff_cold pump 24.4, ldo 25.1, ring 38.9, kvreg 1.8, divider 10.5 (the figures
+# bench_minutes and stage_*_min). Beside three to five other runs and with no niceness, before
+# the ring's sweep started from its operating point: tt 26.0 minutes (ring 17.6), ff_cold 35.7
+# (`MODEL_STAGES="pump ldo ring op kvreg divider params" signoff sim signoff/pasco.toml model
+# --corner C`).
 # Development: MODEL_STAGES (a list of pump ldo ring op kvreg divider params model) runs only
 # those stages in an existing folder; signoff empties the folder, so through signoff every
 # stage runs.

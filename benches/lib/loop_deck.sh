@@ -224,18 +224,9 @@ write_loop_op_deck() {
   } > "$out"
 }
 
-# loop_op_ok LOG: stop unless the operating point's run found its point: the deck's last echo,
-# a number for vreg, no failed analysis, and a completed stepping after any that failed.
-loop_op_ok() {
-  local log=$1
-  grep -q '^pasco_op_done = 1' "$log" || { echo "loop: no operating point ($log)" >&2; exit 6; }
-  ! grep -q -i -E 'op failed|solution failed' "$log" || { echo "loop: the operating point failed ($log)" >&2; exit 6; }
-  if grep -q -i 'stepping failed' "$log"; then
-    tail -n "+$(grep -n -i 'stepping failed' "$log" | tail -n 1 | cut -d: -f1)" "$log" | grep -q -i 'stepping completed' \
-      || { echo "loop: the operating point's stepping failed ($log)" >&2; exit 6; }
-  fi
-  log_value "$log" vreg_op > /dev/null
-}
+# loop_op_ok LOG: stop unless the operating point's run found its point (benches/lib/spice.sh,
+# op_run_ok).
+loop_op_ok() { op_run_ok "$1" loop; }
 
 # loop_ic_from_op RAW OUT: the closed-loop deck's initial conditions: every node of the operating
 # point but those of its own holding sources (holdsrc, lowsrc, the logic's outputs a_*), with the

@@ -40,19 +40,6 @@
 # benches/dev/ring_points.sh with every band at the window's two ends; the same frequencies as
 # the bench's runs to every digit: docs/notes/vco-sweep-op-start.md).
 # The phases' load is benches/lib/pmux_front.sp (benches/ring_sweep.sp says why).
-# ring_op_ok LOG: stop unless the operating point's run found its point: the deck's last echo,
-# a number for vreg, no failed analysis, and a completed stepping after any that failed (as
-# benches/lib/loop_deck.sh's loop_op_ok).
-ring_op_ok() {
-  local log=$1
-  grep -q '^pasco_op_done = 1' "$log" || { echo "ring sweep: no operating point ($log)" >&2; exit 6; }
-  ! grep -q -i -E 'op failed|solution failed' "$log" || { echo "ring sweep: the operating point failed ($log)" >&2; exit 6; }
-  if grep -q -i 'stepping failed' "$log"; then
-    tail -n "+$(grep -n -i 'stepping failed' "$log" | tail -n 1 | cut -d: -f1)" "$log" | grep -q -i 'stepping completed' \
-      || { echo "ring sweep: the operating point's stepping failed ($log)" >&2; exit 6; }
-  fi
-  log_value "$log" vreg_op > /dev/null
-}
 ring_sweep_run() {
   local vlist=$1 root meas vdd tstep tstop
   root=$(pwd)
@@ -136,7 +123,7 @@ ring_sweep_run() {
     printf '%s\n' '.control' 'op' 'wrnodev ring_op.ic' 'let vreg_op = v(vreg)' 'echo "vreg_op = $&vreg_op"' \
       'echo "pasco_op_done = 1"' '.endc' '.end' >> ring_op.sp
     spice_run ring_op.sp ring_op.log
-    ring_op_ok ring_op.log
+    op_run_ok ring_op.log "ring sweep"
     need_file ring_op.ic "the operating point's node file"
     # 2. the transient's initial conditions: every node of that point, but the sources' own
     # nodes (the PWL sources drive them at the same levels at t = 0), with the ring's pair q0/q4

@@ -57,6 +57,21 @@ spice_run() {
   fi
 }
 
+# op_run_ok LOG WHO: stop unless an operating point's run (a deck whose .control block runs op,
+# then echoes "vreg_op = V" and "pasco_op_done = 1") found its point: the deck's last echo, a
+# number for vreg, no failed analysis, and a completed stepping after any that failed. WHO
+# names the bench in the messages. The loop deck's and the ring sweep's operating points use it.
+op_run_ok() {
+  local log=$1 who=$2
+  grep -q '^pasco_op_done = 1' "$log" || { echo "$who: no operating point ($log)" >&2; exit 6; }
+  ! grep -q -i -E 'op failed|solution failed' "$log" || { echo "$who: the operating point failed ($log)" >&2; exit 6; }
+  if grep -q -i 'stepping failed' "$log"; then
+    tail -n "+$(grep -n -i 'stepping failed' "$log" | tail -n 1 | cut -d: -f1)" "$log" | grep -q -i 'stepping completed' \
+      || { echo "$who: the operating point's stepping failed ($log)" >&2; exit 6; }
+  fi
+  log_value "$log" vreg_op > /dev/null
+}
+
 # log_value LOG NAME: the number that ngspice printed as "NAME = number" (the last one),
 # and stop if there is none or it does not parse as a number.
 log_value() {

@@ -159,7 +159,8 @@ side by side, the sum of its stages' own minutes (its figure `core_minutes`). CI
 jobs at once on eight cores (`SIGNOFF_JOBS`); the benches `ring` and `model` run their decks at
 niceness 10 (`SPICE_NICE`, benches/lib/spice.sh), so that the three loop runs, the longest path,
 keep a core each while the other runs outnumber the cores: in CI each loop run had 99.7 % of a
-core over its first 29 minutes, while the model bench's ring sweeps had about 45 %. Their wall minutes, and so
+core over its first 29 minutes, while the model bench's ring sweeps had about 45 % (CPU time
+against elapsed time of each ngspice process, read with `ps` during that CI's run). Their wall minutes, and so
 their core-minutes here, hold that wait: they are not their CPU time. From CI on commit e625266:
 
 | Bench | Corner | Wall minutes | Core-minutes |

@@ -82,7 +82,12 @@ model's parameter files that the loop bench runs the model on (now this CI's), t
 comments and the model bench's time-out (64 to 75 minutes, 1.5 times its slowest corner here),
 and the LDO start deck's measure of en's rise (docs/notes/ldo-start-en-threshold.md: start_ns
 read about 0.5 ns long), which a development run of the deck checked
-(docs/notes/ldo-start-en-threshold.md gives the figures); CI was not run again on them.
+(docs/notes/ldo-start-en-threshold.md gives the figures); and a review's folds in the benches'
+shell code (one operating-point check for the loop deck and the ring sweep, the preset agreement
+as one function), checked by a development run of the bench `ring` at tt, -40 C (its band table
+the same as CI's to every digit), of the model bench's ldo stage at tt and of the loop bench's
+script on CI's waveform at tt (its operating point run anew; the same figures). CI was not run
+again on them.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|

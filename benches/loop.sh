@@ -30,23 +30,21 @@
 #      release then on edge 18, differed by 130 ppm).
 # The start's phase error. No first run is needed to place it: the divider is released by the
 # reference's edge 11, and its first fb edge follows n = 12 VCO periods later less its
-# latency (3.6 ns in the earlier deck at every corner), before the PFD's first reference
-# edge (edge 12, 4 ns after the release): the loop starts with fb leading by 0.1 to 0.4 ns
-# (phase_error_start_ns, negative), the ring's phase at the release placing the first fb edge
-# within one VCO period (0.31 ns). The logic's fb domain leaves its reset two fb edges after
-# the release (a synchronous release), so the divisions up to the fourth fb edge are by M (12,
-# not 12.8), each 0.8 VCO period (0.25 ns) short: fb leads by 0.85 to 1.15 ns at the fourth fb
-# edge (phase_error_fb4_ns), where the loop's own divisions begin (a development run at tt on a
-# preset 272 ppm from N_F x f_ref: -0.164 ns at the first fb edge, -0.851 ns at the fourth, and
-# 35.4 ppm over the 100 cycles after the settle; docs/notes/loop-logic-interface.md). That is the step that the
-# loop settles: the same size as the earlier deck's design, 1 ns, with the other sign (there the
-# short divisions took back 0.75 ns of a 1 ns lag). Not so at every corner as run now: in CI
-# (commits ede54b1 and e625266, the same figures) the first fb edge came -0.136 ns from TPFD0 at
-# tt, but +0.535 ns at ss_hot and +0.474 ns at ff_cold (fb lagging, the ring's phase at the
-# release one VCO period or more later than at tt), so the fourth fb edge led by 0.828 ns at
-# tt and only 0.263 and 0.321 ns at ss_hot and ff_cold: there the loop settles a step of about a
-# third of the rows' 1 ns. The start is to be placed again at those corners (signoff/pending). The settle: the loop's linear model
-# (spice/pasco_lpf.sp's filter and equation, the pump at the presets' trims, R and C at the
+# latency; the logic's fb domain leaves its reset two fb edges after the release (a synchronous
+# release), so the divisions up to the fourth fb edge are by M (12, not 12.8), each 0.8 VCO
+# period (0.25 ns) short, and fb gains about 0.7 ns on the reference by the fourth fb edge, where
+# the loop's own divisions begin (docs/notes/loop-logic-interface.md). Where the first fb edge
+# falls depends on the corner (the divider's latency and the ring's phase at the release): in CI
+# on commits ede54b1 and e625266 it came -0.136 ns from the PFD's first reference edge at tt but
+# +0.535 and +0.474 ns at ss_hot and ff_cold, so the fourth fb edge led by 0.828 ns at tt and only
+# 0.263 and 0.321 ns at the other two. So the reference takes a phase step at the release: every
+# edge after edge 11 comes the corner's ref_step_ns later (benches/loop_presets.txt, 0.172, 0.737
+# and 0.679 ns; benches/lib/loop_deck.sh's LOOP_REF_STEP writes the reference as a PWL of the
+# same edges), which puts the fourth fb edge 1 ns ahead of the reference's fourth edge after the
+# release at every corner: the rows' 1 ns phase error, fb leading. Nothing before the release
+# changes, so the first fb edge falls where it did; the bench stops if the run's phase error at
+# the fourth fb edge (phase_error_fb4_ns) is more than 0.15 ns from 1 ns.
+# The settle: the loop's linear model (spice/pasco_lpf.sp's filter and equation, the pump at the presets' trims, R and C at the
 # corner's scale; a calculation, not a simulation) put the mean frequency error of the 100
 # cycles after a 150 ns settle for a 1 ns step at 24 to 42 ppm at tt, within 6 ppm at ss_hot
 # and 71 to 116 ppm at ff_cold, and the last time that a 100-cycle mean is off by more than 200
@@ -66,7 +64,9 @@
 #   phase_error_start_ns the first fb edge after the release less the first reference edge
 #                    after it (negative: fb leads)
 #   phase_error_fb4_ns   the same for the fourth fb edge and the fourth reference edge after
-#                    the release, where the divisions by N_F begin
+#                    the release, where the divisions by N_F begin: -1 ns +- 0.15 ns, or the
+#                    bench stops
+#   ref_step_ns      the reference's phase step at the release that placed it (the presets)
 #   preset_error_ppm the ring's free-running frequency at the preset (clkout over the
 #                    reference's edges 7 to 11, before the release), against N_F x f_ref
 #   release_ns       where rstb crosses vdd/2 rising (the logic's div_rstb through its kit
@@ -101,9 +101,16 @@ need_file "$PRESETS" "the loop's presets"
 AGREE_PARAMS=${LOOP_MODEL_PARAMS:-$ROOT/benches/model_params/$SIGNOFF_CORNER.txt}
 need_file "$AGREE_PARAMS" "the model's parameters at $SIGNOFF_CORNER"
 
-# The corner's preset: band, trim, control voltage.
-read -r BAND TRIM VCTRL0 < <(awk -v c="$SIGNOFF_CORNER" '$1 == c {print $2, $3, $4}' "$PRESETS")
-[ -n "${VCTRL0:-}" ] || { echo "loop: no preset for corner $SIGNOFF_CORNER in $PRESETS" >&2; exit 3; }
+# The corner's preset: band, trim, control voltage, and the reference's phase step at the
+# release (ns: benches/loop_presets.txt says how it was set).
+read -r BAND TRIM VCTRL0 REFSTEP_NS < <(awk -v c="$SIGNOFF_CORNER" '$1 == c {print $2, $3, $4, $5}' "$PRESETS")
+[ -n "${REFSTEP_NS:-}" ] || { echo "loop: no preset (band, trim, vctrl, reference step) for corner $SIGNOFF_CORNER in $PRESETS" >&2; exit 3; }
+awk -v d="$REFSTEP_NS" 'BEGIN { exit !(d ~ /^[0-9.]+$/ && d + 0 < 3) }' \
+  || { echo "loop: the reference step '$REFSTEP_NS' ns for $SIGNOFF_CORNER in $PRESETS is not 0 to 3 ns" >&2; exit 3; }
+LOOP_REF_STEP=$(awk -v d="$REFSTEP_NS" 'BEGIN{printf "%.4e", d*1e-9}')
+# the start's phase error at the fourth fb edge that the rows name (fb leading), and how far
+# the run's may lie from it before the run is not the rows' scenario
+PE_WANT_NS=-1.0; PE_TOL_NS=0.15
 
 HEADER=$SIGNOFF_HEADER
 NETLISTS=$SIGNOFF_NETLIST
@@ -153,6 +160,12 @@ for k in 1 2 3 4; do
   [ "$k" = 1 ] && fb1=$fbk
 done
 fb4=$fbk
+# the start's phase error: the rows' scenario is a start 1 ns from lock (fb leading at the fourth
+# fb edge after the release, where the loop's own divisions begin); a run that starts elsewhere
+# measures another scenario and stops the bench
+pe4=$(awk -v f="$fb4" -v r="$(loop_ref_edge $((LOOP_REL_EDGE + 4)))" 'BEGIN{printf "%.4f", (f - r)*1e9}')
+awk -v p="$pe4" -v w="$PE_WANT_NS" -v t="$PE_TOL_NS" 'BEGIN { d = p - w; if (d < 0) d = -d; exit !(d <= t) }' \
+  || { echo "loop: the start's phase error at the fourth fb edge is $pe4 ns, not $PE_WANT_NS +- $PE_TOL_NS ns: the reference step $REFSTEP_NS ns in $PRESETS is to be set again (benches/loop_presets.txt)" >&2; exit 8; }
 fpre=$("$MEAS" freq "$WAVE" --col 'v(clkout)' --level "$HALF" --from "$(loop_ref_edge 7)" --to "$TREL" --tstop "$TSTOP" \
        | sed -n 's/^freq_hz = //p')
 [ -n "$fpre" ] || { echo "loop: no clkout frequency before the release" >&2; exit 8; }
@@ -177,7 +190,8 @@ echo "freq_error_ppm = $err_abs"
 echo "freq_error_signed_ppm = $err"
 echo "freq_error_prev_ppm = $prev"
 awk -v f="$fb1" -v r="$TPFD0" 'BEGIN{printf "phase_error_start_ns = %.4f\n", (f - r)*1e9}'
-awk -v f="$fb4" -v r="$(loop_ref_edge $((LOOP_REL_EDGE + 4)))" 'BEGIN{printf "phase_error_fb4_ns = %.4f\n", (f - r)*1e9}'
+echo "phase_error_fb4_ns = $pe4"
+echo "ref_step_ns = $REFSTEP_NS"
 awk -v f="$fpre" -v nf="$NF" 'BEGIN{printf "preset_error_ppm = %.1f\n", (f/(nf*250e6) - 1)*1e6}'
 awk -v r="$rel" 'BEGIN{printf "release_ns = %.4f\n", r*1e9}'
 awk -v r="$prel" 'BEGIN{printf "pfd_release_ns = %.4f\n", r*1e9}'

@@ -21,7 +21,8 @@
 #             1 GHz. Left out
 #             (no parameter comes from them): the start deck's 100 MHz ripple after 150 ns and
 #             the noise deck (the noise keys are not measured yet, below)
-#   ring/     every band at vctrl 0.15, 0.25, 0.325, 0.40 and 0.50 V (the model's table) in one
+#   ring/     every band at vctrl 0.15 to 0.50 V by 0.05 V and at 0.325 V (the model's nine-point
+#             table), at the loop deck's largest step of 5 ps (below), in one
 #             transient (benches/lib/ring_sweep.sh, the ring bench's deck): pasco_bias,
 #             pasco_ldo and pasco_vco from {vdd}, p0 into pasco_outbuf and 50 fF, and every phase
 #             loaded by what it drives in the phase mux (benches/lib/pmux_front.sp: its
@@ -30,8 +31,8 @@
 #             unsymmetric mux (no dummies) that load gave band 6 at 0.15 and 0.50 V within 0.05 %
 #             of the bench `vco`'s deck with that whole mux at tt (2.8441 / 3.5170 against
 #             2.8436 / 3.5155 GHz). The pump's window at each trim is printed by the pump stage; the table's
-#             points are the model's fixed keys, and the window's ends are the model's cp_window
-#             keys, not a table point.
+#             points are the model's fixed keys (model/ring_vco.h), and the window's ends are the
+#             model's cp_window keys, not a table point.
 #   op/       the supply chain's operating point at the band and vctrl where the ring runs at
 #             3.5 GHz (from ring/: the band whose crossing lies nearest 0.325 V)
 #   kvreg/    from that point: vreg moved by -10 and +10 mV through the LDO's own reference input
@@ -195,20 +196,28 @@ if has ldo; then
     SIGNOFF_DIR="$D/ldo" LDO_FOR_MODEL=1 bash benches/ldo.sh ) > "$D/ldo/figures.txt" 2> "$D/ldo/stage.err" &
   job_started ldo $!
 fi
-# ---- 3. every band at five control voltages, the phases loaded by what they drive in the mux
+# ---- 3. every band at nine control voltages, the phases loaded by what they drive in the mux
+# The model's table is to match the transistor loop, so it is measured at the loop deck's largest
+# step (5 ps, benches/loop.sh): the same ring runs 0.12 to 0.13 % slower at 5 ps than at 2 ps, and
+# the loop's ring is the one at 5 ps (docs/notes/vco-model-table-step.md). The ring bench keeps its
+# finer step for the range rows. Nine points, 0.05 V apart and 0.325 V, where the five of the
+# earlier table (0.15, 0.25, 0.325, 0.40, 0.50 V) read by PCHIP were 0.08 to 0.12 % over the
+# direct points between 0.25 and 0.325 V, where the loop's presets lie.
+RING_VLIST="0.15 0.2 0.25 0.3 0.325 0.35 0.4 0.45 0.5"
+RSTEP=5e-12
 if has ring; then
   ( trap 'date +%s > "$D/ring/stage.end"' EXIT
-    SIGNOFF_DIR="$D/ring" RING_BANDS="" ring_sweep_run "0.15 0.25 0.325 0.40 0.50" ) > "$D/ring/stage.out" 2> "$D/ring/stage.err" &
+    SIGNOFF_DIR="$D/ring" RING_BANDS="" RING_TSTEP=$RSTEP ring_sweep_run "$RING_VLIST" ) > "$D/ring/stage.out" 2> "$D/ring/stage.err" &
   job_started ring $!
 fi
 job_wait ring
 need_file "$D/ring/ring_freq.txt" "the band table"
 # the band and vctrl at which the ring runs at 3.5 GHz: of the bands that reach it inside
 # 0.15 to 0.50 V, the one whose crossing lies nearest 0.325 V (straight lines between points)
-read -r B35 V35 < <(awk '
+read -r B35 V35 < <(awk -v vl="$RING_VLIST" '
   { f[$1 "," $2 + 0] = $3 / 1e9 }
   END {
-    n = split("0.15 0.25 0.325 0.4 0.5", V, " "); t = 3.5; best = -1
+    n = split(vl, V, " "); t = 3.5; best = -1
     for (b = 0; b < 16; b++)
       for (k = 1; k < n; k++) {
         if (!((b "," V[k]) in f) || !((b "," V[k + 1]) in f)) { print "model: band " b " incomplete" > "/dev/stderr"; exit 9 }
@@ -418,8 +427,9 @@ if has params; then
     echo "# Ring: benches/ring_sweep.sp (ring/), kvreg deck (kvreg/)"
     echo "vco_table_vreg_v = $(cat "$D/ring/ring_vreg.txt")"
     echo "vco_kvreg_ghz_per_v = $(fig "$KF" kvreg_ghz_per_v)"
-    awk '{ f[$1 "," $2 + 0] = $3 / 1e9 }
-      END { n = split("0.15 0.25 0.325 0.4 0.5", V, " "); split("0p15 0p25 0p325 0p4 0p5", N, " ")
+    awk -v vl="$RING_VLIST" '{ f[$1 "," $2 + 0] = $3 / 1e9 }
+      END { n = split(vl, V, " ")
+            for (k = 1; k <= n; k++) { N[k] = V[k] + 0; sub(/^0\./, "0p", N[k]) }
             for (b = 0; b < 16; b++) for (k = 1; k <= n; k++) {
               if (!((b "," V[k]) in f)) { print "model: band " b " at " V[k] " V is missing" > "/dev/stderr"; exit 9 }
               printf "vco_f_b%d_%s_ghz = %.6g\n", b, N[k], f[b "," V[k]] } }' "$D/ring/ring_freq.txt"

@@ -6,11 +6,15 @@
 #include <cmath>
 #include <stdexcept>
 #include <string>
+#include <utility>
+#include <vector>
 
 namespace pasco {
 
 const std::array<double, 5> RingVco::kTableV = {0.15, 0.25, 0.325, 0.40, 0.50};
 static const char* kTableName[5] = {"0p15", "0p25", "0p325", "0p4", "0p5"};
+const std::array<double, 4> RingVco::kTableVFine = {0.20, 0.30, 0.35, 0.45};
+static const char* kTableNameFine[4] = {"0p2", "0p3", "0p35", "0p45"};
 
 Pchip::Pchip(std::vector<double> x, std::vector<double> y) : x_(std::move(x)), y_(std::move(y)) {
     const size_t n = x_.size();
@@ -80,13 +84,26 @@ RingVco::RingVco(const ParamFile& p, uint64_t seed, bool noisy)
     sw_ = nodes * g_rms * g_rms * si / (4 * kPi * kPi * qmax * qmax);
     fc_ = f1 * (g_dc / g_rms) * (g_dc / g_rms);
     noise_ = FmNoise(noisy ? sw_ : 0.0, fc_, seed);
+    // the fine table: all four of its points at every band, or none at any
+    int fine = 0;
+    for (int b = 0; b < kBands; ++b)
+        for (int k = 0; k < 4; ++k)
+            fine += p.has("vco_f_b" + std::to_string(b) + "_" + kTableNameFine[k] + "_ghz");
+    if (fine != 0 && fine != 4 * kBands)
+        throw ParamError("parameter file " + p.name() + ": the ring's table holds " + std::to_string(fine) +
+                         " of the 64 points at 0.20, 0.30, 0.35 and 0.45 V: all of them or none");
     for (int b = 0; b < kBands; ++b) {
-        std::vector<double> x(kTableV.begin(), kTableV.end()), y;
-        for (int k = 0; k < 5; ++k) {
-            std::string key = "vco_f_b" + std::to_string(b) + "_" + kTableName[k] + "_ghz";
-            y.push_back(p.get(key, 0.01, 100.0));
+        std::vector<std::pair<double, std::string>> pts;
+        for (int k = 0; k < 5; ++k) pts.emplace_back(kTableV[k], kTableName[k]);
+        if (fine)
+            for (int k = 0; k < 4; ++k) pts.emplace_back(kTableVFine[k], kTableNameFine[k]);
+        std::sort(pts.begin(), pts.end());
+        std::vector<double> x, y;
+        for (const auto& pt : pts) {
+            x.push_back(pt.first);
+            y.push_back(p.get("vco_f_b" + std::to_string(b) + "_" + pt.second + "_ghz", 0.01, 100.0));
         }
-        for (int k = 1; k < 5; ++k)
+        for (size_t k = 1; k < y.size(); ++k)
             if (!(y[k] > y[k - 1]))
                 throw ParamError("parameter file " + p.name() + ": band " + std::to_string(b) +
                                  "'s frequency does not rise with vctrl (the gain must be positive)");

@@ -2,8 +2,10 @@
 //
 // Frequency, for band b (0..15, higher code lower frequency):
 //     f(t) = f_b(vctrl) + kvreg * (vreg - vreg_table) + df_noise(t)
-// f_b is the band's measured frequency against vctrl at the vco bench's five control
-// voltages (0.15, 0.25, 0.325, 0.40, 0.50 V), interpolated by a monotone piecewise cubic
+// f_b is the band's measured frequency against vctrl at five control voltages (0.15, 0.25,
+// 0.325, 0.40, 0.50 V: the vco bench's) or at nine (those and 0.20, 0.30, 0.35, 0.45 V: the
+// bench model's ring stage, where the five read by PCHIP were 0.08 to 0.12 % over the ring
+// between 0.25 and 0.325 V: docs/notes/vco-model-table-step.md), interpolated by a monotone piecewise cubic
 // (Fritsch-Carlson) and continued outside the window by straight lines with the end slopes;
 // it never goes below zero, and it is zero while vreg is (the LDO off). vreg_table is vreg in
 // the run that measured f_b, kvreg the ring's frequency against vreg, so that ripple on vdd
@@ -23,7 +25,9 @@
 // bands' and vctrl's effect on the noise within a run (one set of figures a run).
 // Phase: dphi/dt = f(t) (Loop integrates it between events).
 // Parameters:
-//   vco_f_b<b>_<v>_ghz   (b 0..15, v in 0p15 0p25 0p325 0p4 0p5)  bench vco's f_b<b>_<v>_ghz
+//   vco_f_b<b>_<v>_ghz   (b 0..15, v in 0p15 0p25 0p325 0p4 0p5, and 0p2 0p3 0p35 0p45 at
+//                        every band or at none)  bench vco's f_b<b>_<v>_ghz, or the bench
+//                        model's ring stage
 //   vco_table_vreg_v     bench vco's vreg_v
 //   vco_kvreg_ghz_per_v  frequency against vreg (a ring bench sweeping vreg; none yet)
 //   vco_noise_nodes, vco_noise_in_pa2_per_hz, vco_noise_flicker_corner_mhz (.noise at the
@@ -53,7 +57,8 @@ private:
 class RingVco {
 public:
     static constexpr int kBands = 16;
-    static const std::array<double, 5> kTableV;   // the vco bench's control voltages
+    static const std::array<double, 5> kTableV;   // the table's five control voltages, always there
+    static const std::array<double, 4> kTableVFine;  // its four more, all or none (0.20 ... 0.45 V)
 
     RingVco(const ParamFile& p, uint64_t seed, bool noisy);
 

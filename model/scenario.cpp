@@ -86,16 +86,21 @@ void Scenario::read_presets() {
         const std::string body = trim(line.substr(0, line.find('#')));
         if (body.empty()) continue;
         std::istringstream ws(body);
-        std::string c, b, t, v, extra;
+        std::string c, b, t, v, st, extra;
         const std::string at = where + ", line " + std::to_string(no);
-        if (!(ws >> c >> b >> t >> v) || (ws >> extra)) throw std::runtime_error(at + ": not \"corner band trim vctrl_V\"");
+        if (!(ws >> c >> b >> t >> v >> st) || (ws >> extra))
+            throw std::runtime_error(at + ": not \"corner band trim vctrl_V ref_step_ns\"");
         if (c != corner) continue;
         if (found) throw std::runtime_error(at + ": corner " + corner + " is given twice (first on line " + std::to_string(found) + ")");
         found = no;
         const long band = as_int(b, "band", at), tr = as_int(t, "trim", at);
         const double vc = as_num(v, "vctrl", at);
-        if (band < 0 || band > 15 || tr < 0 || tr > 15 || !(vc > 0.0 && vc < 2.0))
-            throw std::runtime_error(at + ": band " + b + ", trim " + t + ", vctrl " + v + " out of range (0..15, 0..15, 0..2 V)");
+        // the transistor bench's reference step at the release (its means of placing the start's
+        // phase error): checked, not used; the model takes that phase error as phase_error_ns
+        const double step = as_num(st, "ref_step_ns", at);
+        if (band < 0 || band > 15 || tr < 0 || tr > 15 || !(vc > 0.0 && vc < 2.0) || !(step >= 0.0 && step < 3.0))
+            throw std::runtime_error(at + ": band " + b + ", trim " + t + ", vctrl " + v + ", ref_step_ns " + st +
+                                     " out of range (0..15, 0..15, 0..2 V, 0..3 ns)");
         preset_band = static_cast<int>(band);
         preset_trim = static_cast<int>(tr);
         preset_vctrl_v = vc;

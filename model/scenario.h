@@ -11,7 +11,10 @@
 //                 9.95 .. 14; integer mode keeps f's integer eighths, f[18:16]
 // spread_depth_pct  down-spread depth (spread mode)
 // preset_file, corner   the preset start's band, trim and vctrl from the transistor loop
-//                 bench's presets (benches/loop_presets.txt: "corner band trim vctrl_V" a line),
+//                 bench's presets (benches/loop_presets.txt: "corner band trim vctrl_V
+//                 ref_step_ns" a line; the last, the bench's reference step at the release
+//                 that places its start's phase error, is checked and not used: the model
+//                 takes that phase error as phase_error_ns),
 //                 the line of `corner` (tt, ss_hot, ff_cold: the corner of the parameter file,
 //                 which the model cannot tell; no default: a preset file without a corner, or
 //                 a corner that it lacks, fails). A relative path in a scenario file is taken

@@ -112,8 +112,16 @@ LOOP_TRSTN=0.5e-9                # the logic's rst_n rises (s), before that edge
 LOOP_WRITE_EDGE=3                # the first write's edge: the ref domain leaves reset on the 2nd
 LOOP_REL_EDGE=11                 # the edge on which div_rstb rises: CMD's write (edge 7) + 4
 LOOP_RELEASE=${LOOP_RELEASE:-1}
+# The start's phase step (s): every reference edge after LOOP_REL_EDGE comes this much later (one
+# reference period of 4 ns + LOOP_REF_STEP at the release), so that the loop starts from the
+# phase error that the bench names whatever the divider's latency and the ring's phase at the
+# release are at the corner (benches/loop.sh, benches/loop_presets.txt); 0: the plain PULSE.
+LOOP_REF_STEP=${LOOP_REF_STEP:-0}
 
-loop_ref_edge() { awk -v t0="$LOOP_TREF0" -v k="$1" 'BEGIN{printf "%.6e", t0 + (k - 1)*4e-9}'; }
+loop_ref_edge() {
+  awk -v t0="$LOOP_TREF0" -v k="$1" -v r="$LOOP_REL_EDGE" -v d="$LOOP_REF_STEP" \
+    'BEGIN{printf "%.6e", t0 + (k - 1)*4e-9 + (k > r ? d : 0)}'
+}
 
 # The logic's outputs that reach the IP, each with its kit buffer's name, the buffer's input
 # node and the IP's pin net: "buffer input pin out-bit". en's bit is carried inverted.
@@ -167,6 +175,25 @@ logic_ref_lines() {
 # logic_ref_pulse: the reference's source for a transient: 250 MHz, 20 ps edges, its first
 # rising edge at LOOP_TREF0.
 logic_ref_pulse() { echo "Vref refsrc 0 PULSE(0 {vdd} $LOOP_TREF0 20p 20p 1.98n 4n)"; }
+
+# logic_ref_source TEND: the loop deck's reference up to TEND (s): logic_ref_pulse when
+# LOOP_REF_STEP is 0; otherwise the same edges (20 ps rise, high to 2 ns after the rise's start,
+# 20 ps fall) written out as a PWL, each edge at loop_ref_edge's time, so that the edges after
+# the release come LOOP_REF_STEP later.
+logic_ref_source() {
+  local tend=$1
+  if awk -v d="$LOOP_REF_STEP" 'BEGIN { exit !(d + 0 == 0) }'; then logic_ref_pulse; return; fi
+  awk -v t0="$LOOP_TREF0" -v r="$LOOP_REL_EDGE" -v d="$LOOP_REF_STEP" -v te="$tend" 'BEGIN {
+    if (d + 0 < 0 || d + 0 >= 3e-9) { print "loop: LOOP_REF_STEP " d " s is not 0 to 3 ns" > "/dev/stderr"; exit 3 }
+    printf "Vref refsrc 0 PWL(0 0"
+    for (k = 1; ; k++) {
+      t = t0 + (k - 1)*4e-9 + (k > r ? d : 0)
+      if (t > te) break
+      printf "\n+ %.6e 0 %.6e {vdd} %.6e {vdd} %.6e 0", t, t + 20e-12, t + 2e-9, t + 2.02e-9
+    }
+    printf ")\n"
+  }'
+}
 
 # The loop's top instance, the same in both decks.
 _loop_xpll() {
@@ -334,7 +361,7 @@ write_loop_deck() {
     for i in $NETLISTS; do echo ".include $i"; done
     echo ".include ${KIT:-$ROOT/build/kit/asap7sc7p5t_28_L_schematic.sp}"
     echo ".include ${TOP:-$ROOT/spice/pasco_pll.sp}"
-    _loop_boundary "Vdd vdd 0 {vdd}" "$(logic_ref_pulse)"
+    _loop_boundary "Vdd vdd 0 {vdd}" "$(logic_ref_source "$TSTOP")"
     logic_in_lines up_lk dn_lk
     echo ".model pasco_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=2e-11 t_fall=2e-11)"
     echo "* en's bit is ldo_en inverted (rtl/pasco_logic.sv): this bridge maps 0 to vdd"

@@ -28,7 +28,8 @@
 # 3. The comparison (pasco_measure compare, measure/series_compare.h): the model's cycles moved
 #    so that its release (the first reference edge of its series with div_rstb high) falls on
 #    TREL, and half a reference period back (its times are the cycles' ends, the transistor
-#    series' their midpoints), matched cycle by cycle to the transistor series over the window
+#    series' their midpoints; TREL is taken as TPFD0 less 4 ns, so that a phase step of the bench's
+#    reference at the release, benches/lib/loop_deck.sh's LOOP_REF_STEP, moves both alike), matched cycle by cycle to the transistor series over the window
 #    (every reference cycle in it but one at most must be there: AGREE_SPAN / 4 ns - 1).
 # Prints, one `name = number` a line:
 #   preset_agreement_rms_pct   the rms of (model - transistors) over the window's cycles, as a
@@ -101,7 +102,9 @@ preset_agreement() (
   mrel=$(awk 'NR == 1 && /^#/ { for (i = 2; i <= NF; i++) if ($i == "div_rstb") c = i - 1; next }
               c && !/^#/ && NF >= c && $c == 1 { print $1; exit }' "$dir/model_series.txt")
   [ -n "$mrel" ] || { echo "preset_agreement: the model's series never releases the divider ($dir/model_series.txt)" >&2; exit 9; }
-  shift=$(awk -v tr="$TREL" -v m="$mrel" 'BEGIN{printf "%.9e", tr - m*1e-6 - 0.5*4e-9}')
+  # (TPFD0 less one reference period: the release's edge as the model's own reference has it,
+  # which has no phase step; TREL itself when the bench's reference has none, LOOP_REF_STEP 0)
+  shift=$(awk -v tp="$TPFD0" -v m="$mrel" 'BEGIN{printf "%.9e", tp - 4e-9 - m*1e-6 - 0.5*4e-9}')
 
   # 3. The comparison.
   "$MEAS" compare "$dir/transistor_series.txt" --with "$dir/model_series.txt" --b-time-scale 1e-6 \

@@ -14,6 +14,8 @@
 //   In the loop the ring's vreg settles at the table's (the ring bench ran the LDO with the ring
 //   as its load): with the LDO bench's vreg 10 mV above the table's, the ring free-running at a
 //   preset (band 6, 0.325 V) runs at the table's 3.232 GHz, not 58.7 MHz faster.
+//   The nine-point table (the bench model's ring stage): its four more points are read where
+//   all 64 are there, reproduced exactly, and a partial set or a falling one fails.
 //   In the loop (the program, stub logic, integer N = 12, no noise): that ripple moves the ring
 //   by kvreg x 0.83 mV = 4.89 MHz peak, a phase of 4.89 MHz / (2 pi 25 MHz) cycles peak, which
 //   the loop passes as |1 - H(25 MHz)|: a peak-to-peak time-interval error of
@@ -45,6 +47,39 @@ int main(int argc, char** argv) {
         const double k6 = vco.kvco(6, 0.325);
         CHECK(k6 < (3.232 - 3.056) / 0.075 * 1e9 && k6 > (3.397 - 3.232) / 0.075 * 1e9);
         CHECK_NEAR(vco.freq(6, 0.30, vr + 0.01) - vco.freq(6, 0.30, vr), 5.87e9 * 0.01, 1.0);
+        // The nine-point table: band 6 given 2.960, 3.150, 3.315 and 3.470 GHz at 0.20, 0.30,
+        // 0.35 and 0.45 V (every other band its five-point values there) reproduces all nine
+        // points, and at 0.30 V differs from the five-point table's PCHIP value; one of the 64
+        // fine points missing, or a fine point that breaks the rise, fails.
+        {
+            const double v4[4] = {0.20, 0.30, 0.35, 0.45};
+            const char* n4[4] = {"0p2", "0p3", "0p35", "0p45"};
+            const double b6f[4] = {2.960, 3.150, 3.315, 3.470};
+            pasco::ParamFile q = p;
+            for (int b = 0; b < 16; ++b)
+                for (int k = 0; k < 4; ++k)
+                    q = q.with("vco_f_b" + std::to_string(b) + "_" + n4[k] + "_ghz",
+                               b == 6 ? b6f[k] : vco.freq(b, v4[k], vr) / 1e9);
+            pasco::RingVco fine(q, 1, false);
+            for (int k = 0; k < 5; ++k) CHECK_NEAR(fine.freq(6, pasco::RingVco::kTableV[k], vr), b6[k] * 1e9, 1.0);
+            for (int k = 0; k < 4; ++k) CHECK_NEAR(fine.freq(6, v4[k], vr), b6f[k] * 1e9, 1.0);
+            CHECK(std::fabs(vco.freq(6, 0.30, vr) - 3.150e9) > 1e6);
+            CHECK_NEAR(fine.freq(7, 0.30, vr), vco.freq(7, 0.30, vr), 1.0);
+            bool threw = false;
+            try {
+                pasco::RingVco partial(p.with("vco_f_b3_0p35_ghz", vco.freq(3, 0.35, vr) / 1e9), 1, false);
+            } catch (const pasco::ParamError& e) {
+                threw = std::string(e.what()).find("holds 1 of the 64 points") != std::string::npos;
+            }
+            CHECK(threw);
+            threw = false;
+            try {
+                pasco::RingVco bad(q.with("vco_f_b6_0p3_ghz", 3.300), 1, false);
+            } catch (const pasco::ParamError& e) {
+                threw = std::string(e.what()).find("does not rise with vctrl") != std::string::npos;
+            }
+            CHECK(threw);
+        }
 
         pasco::Ldo ldo(p);
         CHECK_NEAR(ldo.vreg(1e-6), 0.0, 0.0);

@@ -33,6 +33,13 @@ Rb1 bsrc1 band1 1k
 Rb2 bsrc2 band2 1k
 Rb3 bsrc3 band3 1k
 Xvco vreg 0 vctrl band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 vref pasco_vco
+* a guess for the operating point, as the ring sweep's (benches/lib/ring_sweep.sh): vreg and vref
+* at 0.55 V, their design level, and the ring's nodes at 0.29 V, about half of it. Without it,
+* at ff_cold, band 9 at 0.3214 V (the 3.5 GHz point of the ring table at the loop's 5 ps step),
+* source stepping met a singular matrix at a ring node and the transient op stopped
+* ("Timestep too small"); with it the same deck converged (docs/notes/model-op-guess.md)
+.nodeset v(vreg)=0.55 v(vref)=0.55 v(xvco.q0)=0.29 v(xvco.q1)=0.29 v(xvco.q2)=0.29 v(xvco.q3)=0.29
++ v(xvco.q4)=0.29 v(xvco.q5)=0.29 v(xvco.q6)=0.29 v(xvco.q7)=0.29
 .control
 op
 wrnodev model_op.ic

@@ -3,7 +3,8 @@
 # model's measured parameters that the bench loop runs the model on (benches/lib/preset_agreement.sh).
 #   bash tools/import_model_params.sh RUN COMMIT
 # RUN is signoff's folder of a run that holds the bench model at every corner
-# (RUN/spec/model/<corner>/model_params.txt, written by benches/model.sh), COMMIT the commit
+# (RUN/spec/model/<corner>/model_params.txt, written by benches/model.sh: a `signoff run`, or
+# one folder holding the corners' `signoff sim ... model --corner C` runs), COMMIT the commit
 # that run was made on (its hash, as `git log` gives it). Each file is copied whole under a
 # header that names the run; nothing in it is edited. A corner without a parameter file, or a
 # file without the bench's own header line, is an error: nothing is written then.
@@ -23,7 +24,7 @@ done
 for c in $corners; do
   {
     echo "# Copied by tools/import_model_params.sh (edit nothing here: rerun it) from the bench model's"
-    echo "# parameter file at $c in the sign-off run of commit $commit."
+    echo "# parameter file at $c in a run of signoff (signoff run, or signoff sim of the bench) on commit $commit."
     echo "# The bench loop runs the model on it (benches/lib/preset_agreement.sh). The bench's own header follows."
     cat "$run/spec/model/$c/model_params.txt"
   } > "$out/$c.txt"

@@ -101,3 +101,11 @@ at the bench's step) would have to be measured again. The same 30 ns ran 23 % fa
 the machine than with two other loop runs and a build beside it (201 s against 262 s): the
 runs beside the loop slow it even where they leave cores idle. The bench keeps 5 ps and
 trtol 7.
+
+**Where a step's time goes (a profile).** `perf record` of the bench's main deck at tt cut to
+8 ns (CI's deck as `LOOP_SETTLE=-385e-9 signoff sim signoff/pasco.toml loop --corner tt` wrote
+it on commit f692957, alone on the machine, 37.8 s): 68.7 % of the samples in the kit's
+bsimcmg.osdi (61.2 % its eval function, 5.5 % its Jacobian load), 18.2 % in libm (pow, log and
+exp, called by it), and about 10 % in ngspice itself, KLU's factorisation and the XSPICE event
+code included. So a run's cost is the BSIM-CMG evaluations, FinFETs x Newton iterations x
+steps; the solver, the logic's co-simulation and the tolerances are not where it goes.

@@ -40,3 +40,22 @@ docs/notes/loop-timestep-cost.md): the loop's ring is the one that is 0.12 % slo
 converged step, so a model that is to match the loop deck rather than the ring needs its
 table at the loop's step, and one that is to match the ring keeps 2 ps. The table's points are
 the model's fixed keys; more points near the presets' 0.31 to 0.32 V would take most of (2).
+
+**Fix (later).** The bench model's ring stage now measures the table at the loop deck's step,
+5 ps at every corner (ff_cold's ring bench runs at 1.5 ps), and at nine control voltages: 0.15
+to 0.50 V by 0.05 V and 0.325 V (benches/model.sh; the model reads the five points or all
+nine, model/ring_vco.h). The ring bench keeps its finer step for the range rows. Development
+runs of the ring stage alone (`MODEL_STAGES=ring signoff sim signoff/pasco.toml model --corner
+C`, commit 254a521's scripts), their tables put into a copy of each corner's
+benches/model_params file, and the model's free-running frequency at the loop's presets (the
+method of docs/notes/model-ring-preset-gap.md), against N_F x f_ref:
+
+| corner | the model, five points at 2 ps (1.5 ps at ff_cold) | the model, nine points at 5 ps | the loop's own ring at the preset (CI on commit e625266, preset_error_ppm) |
+|---|---|---|---|
+| tt, band 7, 0.3162 V | +2161 ppm | +158 ppm | -1.5 ppm |
+| ss_hot, band 2, 0.3178 V | +1430 ppm | -35 ppm | -31.9 ppm |
+| ff_cold, band 11, 0.3133 V | +3240 ppm | +144 ppm | +135.4 ppm |
+
+At 0.325 V, a point of both tables, band 11 at ff_cold reads 3.23441 GHz at 5 ps against
+3.2387 at 1.5 ps (-0.13 %). The ring stage at ff_cold took 7.6 minutes beside three loop runs
+(144 segments at 5 ps), where CI's five-point stage at 1.5 ps took 38.9 minutes at niceness 10.

@@ -37,3 +37,9 @@ band 7 at tt is 3.2288 GHz in the ring bench's table against about 3.222 GHz in 
 phases carry less load than the loop's, most at low vctrl. That belongs to the ring bench's
 deck (its stage loads: benches/lib/pmux_front.sp and what else each phase drives in
 pasco_pll), not to the model.
+
+**Since.** The ring stage's table is now measured at the loop deck's 5 ps step and at nine
+control voltages (docs/notes/vco-model-table-step.md): the model's free-running frequency at the
+presets is +158, -35 and +144 ppm at tt, ss_hot and ff_cold against the loop's own -1.5, -31.9
+and +135.4 ppm (the parameter files of development runs of the bench model on commit ab2c428,
+benches/model_params/). What is left at tt, 160 ppm, was not traced further.

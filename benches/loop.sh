@@ -5,7 +5,7 @@
 # $SIGNOFF_NETLIST; the logic (rtl/pasco_logic.sv, the wrapper of rtl/pasco_core.sv) runs under
 # ngspice's d_cosim, clocked by ref and fb, and drives every pin of the IP that the chip's logic
 # drives (n, sel, band, trim, en, the pump's hold, the divider's rstb, the PFD's pfd_rstb and
-# the bias's fast start) through kit buffer cells; its lock detector reads the PFD's own
+# the bias's fast start) through kit inverter cells; its lock detector reads the PFD's own
 # lock-detector outputs (up_ld, dn_ld) through kit buffers. It runs the chip's logic, with the registers
 # holding the preset: the deck writes them on reference edges as software would (OVR's band and
 # trim, the ratio word, CTRL's preset and trim override, then CMD's restart), and the sequencer
@@ -37,10 +37,11 @@
 # falls depends on the corner (the divider's latency and the ring's phase at the release): in CI
 # on commits ede54b1 and e625266 it came -0.136 ns from the PFD's first reference edge at tt but
 # +0.535 and +0.474 ns at ss_hot and ff_cold, so the fourth fb edge led by 0.828 ns at tt and only
-# 0.263 and 0.321 ns at the other two. So the reference takes a phase step at the release: every
-# edge after edge 11 comes the corner's ref_step_ns later (benches/loop_presets.txt, 0.172, 0.737
-# and 0.679 ns; benches/lib/loop_deck.sh's LOOP_REF_STEP writes the reference as a PWL of the
-# same edges), which puts the fourth fb edge 1 ns ahead of the reference's fourth edge after the
+# 0.263 and 0.321 ns at the other two (and the logic's output cells, kit inverters since, move it
+# by whole VCO periods). So the reference takes a phase step at the release: every edge after
+# edge 11 comes the corner's ref_step_ns later (benches/loop_presets.txt, which says how each was
+# set; benches/lib/loop_deck.sh's LOOP_REF_STEP writes the reference as a PWL of the same
+# edges), which puts the fourth fb edge 1 ns ahead of the reference's fourth edge after the
 # release at every corner: the rows' 1 ns phase error, fb leading. Nothing before the release
 # changes, so the first fb edge falls where it did; the bench stops if the run's phase error at
 # the fourth fb edge (phase_error_fb4_ns) is more than 0.15 ns from 1 ns.
@@ -70,7 +71,7 @@
 #   preset_error_ppm the ring's free-running frequency at the preset (clkout over the
 #                    reference's edges 7 to 11, before the release), against N_F x f_ref
 #   release_ns       where rstb crosses vdd/2 rising (the logic's div_rstb through its kit
-#                    buffer): the reference's edge 11 at 41 ns and the path's delay
+#                    inverter): the reference's edge 11 at 41 ns and the path's delay
 #   pfd_release_ns   the same for pfd_rstb (the logic's pfd_rstb, the PFD's own reset), which
 #                    rises on the same edge
 #   en_min_v, vchold_max_v, fst_max_v  the IP's en at its lowest and hold and fst at their
@@ -105,8 +106,8 @@ need_file "$AGREE_PARAMS" "the model's parameters at $SIGNOFF_CORNER"
 # release (ns: benches/loop_presets.txt says how it was set).
 read -r BAND TRIM VCTRL0 REFSTEP_NS < <(awk -v c="$SIGNOFF_CORNER" '$1 == c {print $2, $3, $4, $5}' "$PRESETS")
 [ -n "${REFSTEP_NS:-}" ] || { echo "loop: no preset (band, trim, vctrl, reference step) for corner $SIGNOFF_CORNER in $PRESETS" >&2; exit 3; }
-awk -v d="$REFSTEP_NS" 'BEGIN { exit !(d ~ /^[0-9.]+$/ && d + 0 < 3) }' \
-  || { echo "loop: the reference step '$REFSTEP_NS' ns for $SIGNOFF_CORNER in $PRESETS is not 0 to 3 ns" >&2; exit 3; }
+awk -v d="$REFSTEP_NS" 'BEGIN { exit !(d ~ /^-?[0-9.]+$/ && d + 0 > -1 && d + 0 < 3) }' \
+  || { echo "loop: the reference step '$REFSTEP_NS' ns for $SIGNOFF_CORNER in $PRESETS is not -1 to 3 ns" >&2; exit 3; }
 LOOP_REF_STEP=$(awk -v d="$REFSTEP_NS" 'BEGIN{printf "%.4e", d*1e-9}')
 # the start's phase error at the fourth fb edge that the rows name (fb leading), and how far
 # the run's may lie from it before the run is not the rows' scenario
@@ -146,7 +147,7 @@ rel=$("$MEAS" first "$WAVE" --col 'v(rstb)' --level "$HALF" --from 0 --tstop "$T
 [ -n "$rel" ] || { echo "loop: rstb never rose (the logic did not release the loop)" >&2; exit 8; }
 awk -v r="$rel" -v t="$TREL" 'BEGIN { exit !(r > t && r < t + 0.5e-9) }' \
   || { echo "loop: rstb rose at $rel s, not within 0.5 ns after the reference's edge $LOOP_REL_EDGE ($TREL s)" >&2; exit 8; }
-# the PFD's own reset (pfd_rstb, the logic's pfd_rstb through its kit buffer): released on the
+# the PFD's own reset (pfd_rstb, the logic's pfd_rstb through its kit inverter): released on the
 # same reference edge
 prel=$("$MEAS" first "$WAVE" --col 'v(pfd_rstb)' --level "$HALF" --from 0 --tstop "$TSTOP" | sed -n 's/^first_edge_s = //p')
 [ -n "$prel" ] || { echo "loop: pfd_rstb never rose (the logic did not release the PFD)" >&2; exit 8; }

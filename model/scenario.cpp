@@ -98,9 +98,9 @@ void Scenario::read_presets() {
         // the transistor bench's reference step at the release (its means of placing the start's
         // phase error): checked, not used; the model takes that phase error as phase_error_ns
         const double step = as_num(st, "ref_step_ns", at);
-        if (band < 0 || band > 15 || tr < 0 || tr > 15 || !(vc > 0.0 && vc < 2.0) || !(step >= 0.0 && step < 3.0))
+        if (band < 0 || band > 15 || tr < 0 || tr > 15 || !(vc > 0.0 && vc < 2.0) || !(step > -1.0 && step < 3.0))
             throw std::runtime_error(at + ": band " + b + ", trim " + t + ", vctrl " + v + ", ref_step_ns " + st +
-                                     " out of range (0..15, 0..15, 0..2 V, 0..3 ns)");
+                                     " out of range (0..15, 0..15, 0..2 V, -1..3 ns)");
         preset_band = static_cast<int>(band);
         preset_trim = static_cast<int>(tr);
         preset_vctrl_v = vc;

@@ -57,11 +57,14 @@
 #     reset its en is high and its fst, vc_hold and div_rstb low, the analog part's operating
 #     point levels. Every one of its outputs that reaches the IP (n, sel, band, trim, en,
 #     vc_hold, div_rstb, fst, pfd_rstb) goes through a dac_bridge (20 ps edges) into a kit
-#     buffer (BUFx2), whose output drives the IP's pin over a route estimate of {croute}
-#     (1 fF: the logic's cells sit beside the analog part, and the wire from an output cell to
-#     a block's pin is longer than a block's own nets, which carry {cwire}). en is carried inverted by the
-#     wrapper and restored by an inverting dac_bridge: every d_cosim output is 0 until its
-#     first step, so this keeps en high from the operating point on (rtl/pasco_logic.sv);
+#     inverter (INVx2, the output stage of the BUFx2 that stood here, 6 + 6 fins: the deck's
+#     cost is linear in its devices, and this saves 40 of them, 4.8 % of the main run's time;
+#     docs/notes/loop-logic-output-cells.md), whose output drives the IP's pin over a route
+#     estimate of {croute} (1 fF: the logic's cells sit beside the analog part, and the wire
+#     from an output cell to a block's pin is longer than a block's own nets, which carry
+#     {cwire}). Each bridge inverts, so that the pin carries the logic's level; en's, which the
+#     wrapper carries inverted, does not: every d_cosim output is 0 until its first step, so
+#     this keeps en high from the operating point on (rtl/pasco_logic.sv);
 #   - the logic's inputs through adc_bridge (every delay 1 ps; the step bound TSTEP bounds its
 #     timing jitter): the reference (ref, after the kit buffer), fb, the PFD's lock-detector
 #     outputs up_ld and dn_ld, each over {croute} into a kit buffer (BUFx2) as into the logic's
@@ -76,7 +79,7 @@
 #     trim) and CLOSE (whose hold of div_rstb and pfd_rstb the strap skips: the divider and PFD
 #     have been in reset since t = 0), and div_rstb and pfd_rstb rise on the reference's edge
 #     LOOP_REL_EDGE (11, checked by tests/logic/test_loopdeck.cpp), releasing the counter (rstb)
-#     and the PFD (pfd_rstb), each through its own kit buffer and route estimate; the fb
+#     and the PFD (pfd_rstb), each through its own kit inverter and route estimate; the fb
 #     domain leaves its reset two fb edges later and takes the word that the registers hold
 #     through the crossing (the word reaches the crossing's source register at the tick on
 #     edge 10, the earliest after its write on edge 5);
@@ -95,8 +98,8 @@
 #   1. write_loop_op_deck: the operating point of every block but the divider (pasco_pll with
 #      its pasco_pmux, pasco_counter and pasco_retime lines left out), with the loop filter held
 #      at the preset VCTRL0 by a source, the logic's outputs at their levels before its first
-#      step (the kit buffers' inputs driven by sources at those levels: en's high, every other
-#      low, so rstb and pfd_rstb are low: the PFD in its reset, the pump off), fb held low
+#      step (the kit inverters' inputs driven by sources at those levels: en's low, every other
+#      high, so en is high and rstb and pfd_rstb low: the PFD in its reset, the pump off), fb held low
 #      where the retiming flop would drive it, and the reference low;
 #   2. write_loop_deck with IC: the closed loop's transient from an operating point that ngspice
 #      computes with every node held at those voltages, every divider node at 0 V and one of
@@ -112,8 +115,8 @@ LOOP_TRSTN=0.5e-9                # the logic's rst_n rises (s), before that edge
 LOOP_WRITE_EDGE=3                # the first write's edge: the ref domain leaves reset on the 2nd
 LOOP_REL_EDGE=11                 # the edge on which div_rstb rises: CMD's write (edge 7) + 4
 LOOP_RELEASE=${LOOP_RELEASE:-1}
-# The start's phase step (s): every reference edge after LOOP_REL_EDGE comes this much later (one
-# reference period of 4 ns + LOOP_REF_STEP at the release), so that the loop starts from the
+# The start's phase step (s): every reference edge after LOOP_REL_EDGE comes this much later,
+# earlier if negative (one reference period of 4 ns + LOOP_REF_STEP at the release), so that the loop starts from the
 # phase error that the bench names whatever the divider's latency and the ring's phase at the
 # release are at the corner (benches/loop.sh, benches/loop_presets.txt); 0: the plain PULSE.
 LOOP_REF_STEP=${LOOP_REF_STEP:-0}
@@ -123,8 +126,8 @@ loop_ref_edge() {
     'BEGIN{printf "%.6e", t0 + (k - 1)*4e-9 + (k > r ? d : 0)}'
 }
 
-# The logic's outputs that reach the IP, each with its kit buffer's name, the buffer's input
-# node and the IP's pin net: "buffer input pin out-bit". en's bit is carried inverted.
+# The logic's outputs that reach the IP, each with its kit inverter's name, the inverter's input
+# node and the IP's pin net: "cell input pin out-bit". en's bit is carried inverted.
 logic_outs() {
   local i
   echo "Xenbuf a_en en 15"
@@ -138,16 +141,16 @@ logic_outs() {
   for i in 0 1 2; do echo "Xsbuf$i a_s$i sel$i $((4 + i))"; done
 }
 
-# The kit buffers and sources common to both decks.
+# The kit cells and sources common to both decks.
 _loop_boundary() {
   local vddline=$1 refline=$2 b a p k
   echo "$vddline"
   echo ".param croute=1f"
   logic_ref_lines "$refline"
-  echo "* the logic's outputs to the IP: each a kit buffer (its input from the logic) driving the"
-  echo "* IP's pin over a route estimate"
+  echo "* the logic's outputs to the IP: each a kit inverter (its input from the logic's inverting"
+  echo "* bridge) driving the IP's pin over a route estimate"
   while read -r b a p k; do
-    echo "$b $a vdd 0 $p BUFx2_ASAP7_75t_L"
+    echo "$b $a vdd 0 $p INVx2_ASAP7_75t_L"
     echo "Cr_$p $p 0 {croute}"
   done < <(logic_outs)
   echo "* the PFD's lock-detector outputs to the logic: over a route estimate into a kit buffer each,"
@@ -184,7 +187,7 @@ logic_ref_source() {
   local tend=$1
   if awk -v d="$LOOP_REF_STEP" 'BEGIN { exit !(d + 0 == 0) }'; then logic_ref_pulse; return; fi
   awk -v t0="$LOOP_TREF0" -v r="$LOOP_REL_EDGE" -v d="$LOOP_REF_STEP" -v te="$tend" 'BEGIN {
-    if (d + 0 < 0 || d + 0 >= 3e-9) { print "loop: LOOP_REF_STEP " d " s is not 0 to 3 ns" > "/dev/stderr"; exit 3 }
+    if (d + 0 <= -1e-9 || d + 0 >= 3e-9) { print "loop: LOOP_REF_STEP " d " s is not -1 to 3 ns" > "/dev/stderr"; exit 3 }
     printf "Vref refsrc 0 PWL(0 0"
     for (k = 1; ; k++) {
       t = t0 + (k - 1)*4e-9 + (k > r ? d : 0)
@@ -220,10 +223,10 @@ write_loop_op_deck() {
     echo ".include ${KIT:-$ROOT/build/kit/asap7sc7p5t_28_L_schematic.sp}"
     echo ".include $optop"
     _loop_boundary "Vdd vdd 0 {vdd}" "Vref refsrc 0 0"
-    echo "* the logic's outputs at their levels before its first step: every kit buffer's input"
-    echo "* low but en's, which is high (the inverting dac_bridge's level for a 0: write_loop_deck)"
+    echo "* the logic's outputs at their levels before its first step: every kit inverter's input"
+    echo "* high (the inverting dac_bridge's level for a 0: write_loop_deck) but en's, which is low"
     while read -r b a p k; do
-      if [ "$a" = a_en ]; then echo "V$a $a 0 {vdd}"; else echo "V$a $a 0 0"; fi
+      if [ "$a" = a_en ]; then echo "V$a $a 0 0"; else echo "V$a $a 0 {vdd}"; fi
     done < <(logic_outs)
     echo "* the divider's absent: fb held low through 1 kohm"
     echo "Vlow lowsrc 0 0"
@@ -364,14 +367,15 @@ write_loop_deck() {
     _loop_boundary "Vdd vdd 0 {vdd}" "$(logic_ref_source "$TSTOP")"
     logic_in_lines up_lk dn_lk
     echo ".model pasco_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=2e-11 t_fall=2e-11)"
-    echo "* en's bit is ldo_en inverted (rtl/pasco_logic.sv): this bridge maps 0 to vdd"
+    echo "* the bridges into the kit inverters invert (0 to vdd), so that each pin carries its bit;"
+    echo "* en's bit is ldo_en inverted (rtl/pasco_logic.sv), so its bridge does not"
     echo ".model pasco_dacn dac_bridge(out_low={vdd} out_high=0 out_undef={vdd/2} input_load=1e-15 t_rise=2e-11 t_fall=2e-11)"
     bits=""; obits=""
     while read -r b a p k; do
-      if [ "$a" = a_en ]; then echo "Adacen [ do$k ] [ $a ] pasco_dacn"
+      if [ "$a" = a_en ]; then echo "Adacen [ do$k ] [ $a ] pasco_dac"
       else bits="$bits do$k"; obits="$obits $a"; fi
     done < <(logic_outs)
-    echo "Adac [$bits ] [$obits ] pasco_dac"
+    echo "Adac [$bits ] [$obits ] pasco_dacn"
     echo "* the lock flag (out[18]), for the bench's print: no pin of the IP"
     echo "Adaclk [ do18 ] [ lockflag ] pasco_dac"
     _loop_xpll

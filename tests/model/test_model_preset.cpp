@@ -3,9 +3,9 @@
 //   corner=tt starts on tt's line, band 7, trim 9 (final_band, final_trim), vctrl 0.3162 V
 //   (the first reference cycle's vctrl in the series, before the first pump pulse);
 //   ss_hot and ff_cold on theirs (bands 2 and 11, trims 8 and 7);
-//   a file of its own with "tt 3 5 0.300 0.2" gives band 3, trim 5, vctrl 0.300 V;
+//   a file of its own with "tt 3 5 0.300 -0.2" gives band 3, trim 5, vctrl 0.300 V;
 //   no corner, a corner that the file lacks, a garbled line (four fields, or a reference step
-//   of 3 ns or more), a corner given twice and a missing file fail with status 2 and a message naming the fault.
+//   of 3 ns or more, or of -1 ns or less), a corner given twice and a missing file fail with status 2 and a message naming the fault.
 #include <sstream>
 
 #include "model_test.h"
@@ -36,7 +36,7 @@ int main(int argc, char** argv) {
         }
         {
             const std::string f = a.scratch + "/own_presets.txt";
-            mt::write_text(f, "# corner band trim vctrl ref_step\nss_hot 1 1 0.31 0\ntt 3 5 0.300 0.2\n");
+            mt::write_text(f, "# corner band trim vctrl ref_step\nss_hot 1 1 0.31 0\ntt 3 5 0.300 -0.2\n");
             const std::string ser = a.scratch + "/series_own.txt";
             const mt::Result r = mt::run(a, P + "corner=tt preset_file=" + f + " series=" + ser, "preset_own");
             CHECK_NEAR(r.fig("final_band"), 3, 0);
@@ -58,6 +58,9 @@ int main(int argc, char** argv) {
         const std::string g2 = a.scratch + "/step.txt";
         mt::write_text(g2, "tt 7 9 0.31 3.0\n");
         fails("corner=tt preset_file=" + g2, "step", "line 1: band 7, trim 9, vctrl 0.31, ref_step_ns 3.0 out of range");
+        const std::string g3 = a.scratch + "/step_neg.txt";
+        mt::write_text(g3, "tt 7 9 0.31 -1.0\n");
+        fails("corner=tt preset_file=" + g3, "step_neg", "line 1: band 7, trim 9, vctrl 0.31, ref_step_ns -1.0 out of range");
         const std::string d = a.scratch + "/twice.txt";
         mt::write_text(d, "tt 7 9 0.31 0\ntt 6 9 0.31 0\n");
         fails("corner=tt preset_file=" + d, "twice", "line 2: corner tt is given twice");

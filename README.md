@@ -94,10 +94,10 @@ again on them.
 | Lock at typical, `lock_typical`: mean VCO frequency over the last 100 reference cycles against N_F x 250 MHz, fractional N_F = 12.79999924, the MASH acting, the logic's preset start (software's writes, the release on reference edge 11), a 150 ns settle | 46.9 ppm (signed -46.9 ppm; the 25 cycles before the window -3872 ppm, the tail of the start: the frequency dips to about -1.2 % over the first 50 ns after the release and is within 150 ppm from 245 ns; start phase error -0.14 ns at the first fb edge, -0.83 ns at the fourth; the preset's free-running error -1.5 ppm; vctrl 0.3155 V at the end; the lock flag up at 553 ns) | error at most 200 ppm either way | transistors, logic under d_cosim | CI, bench `loop` at tt |
 | Lock at every corner, `lock_corners` | tt 46.9 ppm; ss_hot 22.2 ppm (signed -22.2; the 25 cycles before -1523 ppm; preset -31.9 ppm); ff_cold 61.8 ppm (signed -61.8; before -1676 ppm; preset +135.4 ppm): met at all three. But at ss_hot and ff_cold the start is short of the rows' 1 ns phase error: the first fb edge lags the reference by 0.535 and 0.474 ns, so the fourth, where the loop's own divisions begin, leads by only 0.263 and 0.321 ns (0.828 ns at tt); the start is to be placed again there (signoff/pending, lock_corners_start_phase) | at most 200 ppm | transistors, logic under d_cosim | CI, bench `loop` at tt, ss_hot and ff_cold |
 | The model against the transistor loop from the loop bench's preset start: the frequency averaged over each reference cycle, over the first 150 ns after the released PFD's first reference edge (37 cycles), both from the same band, trim, vctrl and start phase error; the model on the bench model's parameter files from CI on commit ede54b1 (`benches/model_params/`) | tt: rms difference 8.98 % of the transistor loop's peak error there (-15386 ppm), largest 17.41 % (the model's peak -12780 ppm, the model 938 ppm above on average: most of it the model's ring table, fast against the loop's own ring at the preset: docs/notes/vco-model-table-step.md); ss_hot: rms 14.22 %, largest 31.27 % (peaks -5477 and +6381 ppm); ff_cold: rms 30.93 %, largest 61.35 % (peaks +5755 and +8425 ppm). At ss_hot and ff_cold the first peaks differ in sign or size, which is not explained yet: the comparison ran only at tt before. Since this CI `benches/model_params/` holds the parameter files of this CI's bench model (the ring's table from its operating point); the same comparison on this CI's loop waveforms with them (a development call of benches/lib/preset_agreement.sh's functions, no new simulation): tt rms 7.63 %, largest 14.73 %; ss_hot 13.46 / 29.44 %; ff_cold 30.32 / 60.31 % | the row `model_agreement` judges a fractional-word step, not built yet (pending) | transistors against model | CI, bench `loop` at every corner (preset_agreement_*), on its own run's waveform |
-| Bandwidth, `bandwidth`: the model's closed-loop -3 dB bandwidth after the sequencer's band search, gain measurement and trim, M = 9 (at N_F = 9.95) to 14 | tt 3.42 / 3.79 / 3.99 / 3.92 / 3.78 / 3.66 MHz at M = 9 / 10 / 11 / 12 / 13 / 14 (bands 15, 15, 12, 9, 7, 6; trims 8, 9, 10, 10, 10, 12); ss_hot 4.71 / 4.09 / 3.76 / 3.53 / 3.76 / 4.26 (bands 8, 8, 6, 4, 2, 0; trims 7, 6, 7, 7, 8, 8); ff_cold 3.15 / 3.21 / 3.52 / 4.02 / 4.11 / 4.36 (bands 15, 15, 15, 14, 12, 10; trims 11, 11, 10, 10, 11, 12): met at every M and corner, 3.15 to 4.71 MHz. The aim of 3.6 to 4.4 MHz is missed at six of the eighteen points (tt M = 9, ss_hot M = 9 and 12, ff_cold M = 9, 10 and 11): the gain measurement's count of about 20 edges resolves one trim step at best (docs/notes/seq-gain-trim-chord.md), the ring's gain bends across the chord, and at ff_cold M = 9 and 10 the loop locks on band 15 at 0.157 V, where the reach correction takes back part of the gain lost (docs/notes/seq-reach-gain.md). Against CI on commit ede54b1 the ring's table now comes from its operating point (docs/notes/vco-sweep-op-start.md), 385 to 624 ppm slower at tt, and four trims moved (tt M = 9 from 9 to 8, M = 10 from 10 to 9, M = 14 from 10 to 12; ss_hot M = 12 from 8 to 7): tt M = 14 went from 3.23 to 3.66 MHz, tt M = 9 from 3.89 to 3.42 and ss_hot M = 12 from 3.87 to 3.53 | 3 to 5 MHz | model, on the corner's measured parameters | CI, bench `model` at tt, ss_hot and ff_cold |
-| Peaking, `peaking`, the same runs | at most 0.56 dB at tt, 0.41 dB at ss_hot, 0.90 dB at ff_cold (M = 9) | at most 1.5 dB | model | as above |
-| Spread depth, `spread_depth`: the triangle's drop of the mean frequency, at 2.5 GHz (N_F = 10, its bottom at 2.4875 GHz) and 3.5 GHz | 0.498 and 0.496 % at tt, 0.498 and 0.496 % at ss_hot, 0.498 and 0.497 % at ff_cold (the registers programme 0.499 %) | 0.45 to 0.55 % | model | as above |
-| Cold start, `cold_start`: reset release to the lock flag through the LDO's wait, band search, gain measurement and trim, at 2.4875 and 3.5 GHz; beside it the settling time, the last time the 100-cycle mean is more than 200 ppm off | tt 17.10 and 17.10 us (settled to 200 ppm at 18.33 and 17.39 us); ss_hot 17.48 and 17.95 (19.23 and 19.71); ff_cold 18.33 and 17.10 (19.10 and 17.89): the sequencer's 4146 reference cycles (16.58 us) to the loop's closing, 4291 when the search ends on code 0, then the pull-in and the lock detector's 128 clean samples. The margin under 20 us is 1.7 us at ff_cold at 2.4875 GHz | at most 20 us | model | as above |
+| Bandwidth, `bandwidth`: the model's closed-loop -3 dB bandwidth after the sequencer's band search, gain measurement and trim, M = 9 (at N_F = 9.95) to 14 | tt 4.02 / 3.94 / 3.81 / 4.15 / 4.13 / 3.52 MHz at M = 9 / 10 / 11 / 12 / 13 / 14 (bands 15, 15, 12, 9, 7, 6; trims 10, 10, 10, 10, 11, 12); ss_hot 4.24 / 4.05 / 3.78 / 3.32 / 3.73 / 4.41 (bands 8, 8, 6, 4, 2, 0; trims 6, 6, 7, 7, 8, 8); ff_cold 4.96 / 4.67 / 4.44 / 4.32 / 4.11 / 4.33 (bands 15, 15, 15, 14, 12, 10; trims 12, 12, 11, 12, 12, 13): met at every M and corner, 3.32 to 4.96 MHz, but ff_cold M = 9 is 0.04 MHz (0.8 %) under the 5 MHz limit. The aim of 3.6 to 4.4 MHz is missed at five of the eighteen points (tt M = 14, ss_hot M = 12, ff_cold M = 9, 10 and 11): the gain measurement's count of about 20 edges resolves one trim step at best (docs/notes/seq-gain-trim-chord.md), the ring's gain bends across the chord, and at ff_cold M = 9 to 11 the loop locks on band 15 near the window's low end, where the reach correction adds the gain that the ring's nominal curve loses there (docs/notes/seq-reach-gain.md). Against CI on commit e625266 the model's ring table is now measured at the loop's 5 ps step and at nine control voltages (docs/notes/vco-model-table-step.md): its gain near the window's low end is higher with the points at 0.20 and 0.30 V, and ff_cold M = 9 went from 3.15 to 4.96 MHz, tt M = 9 from 3.42 to 4.02, tt M = 14 from 3.66 to 3.52, ss_hot M = 12 from 3.53 to 3.32 | 3 to 5 MHz | model, on the corner's measured parameters | CI, bench `model` at tt, ss_hot and ff_cold |
+| Peaking, `peaking`, the same runs | at most 0.56 dB at tt (M = 14), 0.43 dB at ss_hot (M = 12), 0.71 dB at ff_cold (M = 13) | at most 1.5 dB | model | as above |
+| Spread depth, `spread_depth`: the triangle's drop of the mean frequency, at 2.5 GHz (N_F = 10, its bottom at 2.4875 GHz) and 3.5 GHz | 0.498 and 0.496 % at tt, 0.498 and 0.496 % at ss_hot, 0.499 and 0.496 % at ff_cold (the registers programme 0.499 %) | 0.45 to 0.55 % | model | as above |
+| Cold start, `cold_start`: reset release to the lock flag through the LDO's wait, band search, gain measurement and trim, at 2.4875 and 3.5 GHz; beside it the settling time, the last time the 100-cycle mean is more than 200 ppm off | tt 17.10 and 17.10 us (settled to 200 ppm at 18.23 and 17.17 us); ss_hot 17.53 and 17.92 (19.28 and 19.68); ff_cold 18.26 and 17.10 (19.09 and 17.86): the sequencer's 4146 reference cycles (16.58 us) to the loop's closing, 4291 when the search ends on code 0, then the pull-in and the lock detector's 128 clean samples. The margin under 20 us is 1.7 us at ff_cold at 2.4875 GHz | at most 20 us | model | as above |
 | Lowest frequency, `range_low` (band 15 at the low end of the pump's own window at that corner and temperature; the sweep from the bias's, LDO's and ring's operating point, docs/notes/vco-sweep-op-start.md) | 2.2811 GHz (ff_cold, -40 C; 8.0 % under 2.48); 1.73 to 2.28 GHz over the six points (tt 2.1320 / 1.9245 at -40 / 125 C, ss_hot 1.9491 / 1.7323, ff_cold 2.2811 / 2.0837) | at most 2.48 GHz | transistors | CI, bench `ring` at the three corners, each at -40 and 125 C, over the pump's window there |
 | Highest frequency, `range_high` (band 0 at the high end of the window) | 3.7901 GHz (ss_hot, 125 C; 8.3 % over 3.5); 3.79 to 6.32 GHz (tt 5.2957 / 4.5754, ss_hot 4.4754 / 3.7901, ff_cold 6.3195 / 5.5208) | at least 3.5 GHz | transistors | as above |
 | Band overlap, `band_overlap` (worst adjacent pair) | 13.68 % (ff_cold, 125 C); at least 13.6 % at every point (tt 21.23 / 14.40, ss_hot 21.69 / 14.61, ff_cold 20.23 / 13.68) | at least 5 % | transistors | as above |

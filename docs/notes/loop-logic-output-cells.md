@@ -20,3 +20,12 @@ rstb and the n and sel lines arrive against ck's edges, and removing a stage mov
 **Fix.** Reverted: the logic's outputs keep their BUFx2 cells. A leaner deck has to keep the
 release's timing, or the start has to be placed again and its phase error measured (the loop
 bench prints phase_error_start_ns and phase_error_fb4_ns).
+
+**Since.** The bench now places the start's phase error with a phase step of its reference at
+the release (docs/notes/loop-start-phase-corners.md), so the output cells' timing no longer
+has to be kept: the kit inverters are back (the bridges into them invert, en's does not), and
+the steps were set again for them. With INVx2 and the BUFx2 cells' steps, development runs of
+the deck to 70 ns read the first fb edge +0.632 ns later at tt (two VCO periods), 0.002 ns at
+ss_hot, and 0.923 ns earlier at ff_cold (three periods): rstb arrives about 20 ps earlier, and
+which ck edge the counter's release catches moves with it. The iterations of the 70 ns were the
+same (57 470 against 57 488 at tt).

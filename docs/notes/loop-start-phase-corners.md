@@ -18,7 +18,9 @@ writes the reference as a PWL of the same edges, through the same 100 ohm and ki
 Nothing before the release changes, so the first fb edge falls where it did; the fourth moved by
 0.84 to 0.85 ns a ns of step (the loop takes back part of it in three reference cycles). Two
 rounds of development runs of the bench's deck to 70 ns (`LOOP_SETTLE=-378e-9 signoff sim
-signoff/pasco.toml loop --corner C`) set the steps: 0.205, 0.870 and 0.805 ns give the fourth fb
-edge -0.9996, -0.9997 and -1.0007 ns from the reference's fourth edge after the release. The
+signoff/pasco.toml loop --corner C`) set the steps: 0.205, 0.870 and 0.805 ns gave the fourth fb
+edge -0.9996, -0.9997 and -1.0007 ns from the reference's fourth edge after the release (the
+same in CI on commit f4f5050). With the logic's output cells as kit inverters since, the steps
+were set again the same way (0.838, 0.872 and -0.119 ns: benches/loop_presets.txt). The
 bench stops when its run's figure is more than 0.15 ns from 1 ns, so a change to a block that
 moves the start shows as a stopped bench, not as a lock figure of another scenario.

@@ -3,14 +3,14 @@
 #                the logic's Verilator tests and its d_cosim library
 #   make check   the unit tests: C++ known-answer tests and the logic's tests
 #   make sim     the closed loop on transistors at the typical corner, printing its figures
-#                (bench loop at tt, as CI runs it: about 80 minutes of one core)
+#                (bench loop at tt, as CI runs it: about 57 minutes of one core)
 #   make test    what CI runs: build, unit tests, the whole sign-off, and the pending list
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 NPROC ?= $(shell nproc 2>/dev/null || echo 2)
-# The sign-off's benches run all at once: three loop runs (81 to 90 minutes of one core each in
-# CI on commit e625266), three model runs (39 to 50, up to three decks side by side) and six ring
-# sweeps (23 to 27). With ten jobs, the loop runs at ss_hot and ff_cold once waited about 20
+# The sign-off's benches run all at once: three loop runs (56 to 59 minutes of one core each in
+# CI on commit 13d53e9), three model runs (26 to 31, up to three decks side by side) and six ring
+# sweeps (17 to 21). With ten jobs, the loop runs at ss_hot and ff_cold once waited about 20
 # minutes for ring sweeps to end, and CI's wall time was the sweeps' and the loop's; twelve
 # jobs, one a run, start every run at once on the eight cores, one thread each, so that the
 # loops, the longest path, start first; the others' decks run at niceness 10 (SPICE_NICE).

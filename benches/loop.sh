@@ -85,7 +85,8 @@
 #                    after the first reference edge that the released PFD sees
 #                    (benches/lib/preset_agreement.sh): the model from the same preset and
 #                    start phase error, on the bench model's parameter file at this corner from
-#                    CI (benches/model_params/<corner>.txt, LOOP_MODEL_PARAMS in development
+#                    a run of that bench (benches/model_params/<corner>.txt, whose header names
+#                    the run and its commit; LOOP_MODEL_PARAMS in development
 #                    runs); the reference-cycle-averaged frequencies' rms and largest difference
 #                    as a share of the transistor loop's peak error there
 #   sim_ns_per_min, steps_per_vco_cycle, iterations_per_step, wall_min   the main run's cost

@@ -11,8 +11,9 @@
 # subshell: it sets none of the caller's variables, and a fault ends it (and so a caller under
 # set -e) with a non-zero status and a message on stderr.
 # The bench loop (benches/loop.sh) calls it at every corner on its own run, with PARAMS the
-# bench model's parameter file at the corner from CI (benches/model_params/<corner>.txt, copied
-# by tools/import_model_params.sh; its header names the run): benches share no results, and the
+# bench model's parameter file at the corner from a run of that bench (benches/model_params/
+# <corner>.txt, copied by tools/import_model_params.sh; its header names the run and its
+# commit): benches share no results, and the
 # bench model's own transistor run of this start, which repeated the bench loop's first 195 ns,
 # is gone.
 #
@@ -50,11 +51,14 @@
 # 14.22 %, largest 31.27 % (peaks -5477 and +6381 ppm); ff_cold rms 30.93 %, largest 61.35 %
 # (peaks +5755 and +8425 ppm). The same call on the waveforms of CI's bench loop at commit
 # e625266 (the same loop deck and figures) with that CI's parameter files (the ring's table from
-# its operating point, benches/model_params/ since): tt rms 7.63 %, largest 14.73 %; ss_hot
-# 13.46 / 29.44 %; ff_cold 30.32 / 60.31 %. At tt most of the difference is the model's ring table at the
-# preset (docs/notes/model-ring-preset-gap.md); at ss_hot and ff_cold the two runs' first peaks
-# differ in sign or size, which is not explained yet (the model's preset start at those corners
-# was not compared before).
+# its operating point): tt rms 7.63 %, largest 14.73 %; ss_hot
+# 13.46 / 29.44 %; ff_cold 30.32 / 60.31 %. Most of the difference was the model's ring table at
+# the preset (docs/notes/model-ring-preset-gap.md), and at ss_hot and ff_cold a start of a third
+# of the rows' 1 ns, which made the transistor loop's peak, the share's base, small. With the
+# table at the loop's step and nine points (docs/notes/vco-model-table-step.md) and the start at
+# 1 ns at every corner, CI's bench loop on commit 13d53e9 printed tt rms 1.17 %, largest 2.87 %;
+# ss_hot 1.26 / 2.75 %; ff_cold 1.39 / 3.52 % (the transistor loop's peaks -18621, -20257 and
+# -14652 ppm).
 
 preset_agreement() (
   set -euo pipefail

@@ -71,29 +71,26 @@ development parameter files typed from block headers (`tests/cases/model/`), who
 not results; the logic bench's corner files are still typed from the headers of the blocks
 before the junctions and the ring's re-banding (they test the logic, not the blocks).
 
-CI below means `.ci/run` on a clean clone of commit e625266 (2026-12-21, 8 cores, ../shared
-beside it, an empty HOME): 5612 s (94 minutes), SIGNOFF OPEN, exit 0: every row of the
+CI below means `.ci/run` on a clean clone of commit 13d53e9 (2026-12-21, 8 cores, ../shared
+beside it, an empty HOME): 3664 s (61.1 minutes), SIGNOFF OPEN, exit 0: every row of the
 specification was met or failed under its pending row (11 of 21 items met), and the fault was
-caught. The loop's deck did not change since CI on commit ede54b1, and its figures are the same
-to the last digit; the ring bench's sweep now starts from the operating point, which moved the
-model's ring table and with it four trims. The commits after this CI change the README, the
-notes, signoff/pending (a row for the loop's start at ss_hot and ff_cold, below), the bench
-model's parameter files that the loop bench runs the model on (now this CI's), the time-outs'
-comments and the model bench's time-out (64 to 75 minutes, 1.5 times its slowest corner here),
-and the LDO start deck's measure of en's rise (docs/notes/ldo-start-en-threshold.md: start_ns
-read about 0.5 ns long), which a development run of the deck checked
-(docs/notes/ldo-start-en-threshold.md gives the figures); and a review's folds in the benches'
-shell code (one operating-point check for the loop deck and the ring sweep, the preset agreement
-as one function), checked by a development run of the bench `ring` at tt, -40 C (its band table
-the same as CI's to every digit), of the model bench's ldo stage at tt and of the loop bench's
-script on CI's waveform at tt (its operating point run anew; the same figures). CI was not run
-again on them.
+caught. Against CI on commit e625266 (94 minutes): the loop bench starts from the rows' 1 ns
+phase error at every corner (a phase step of its reference at the release,
+docs/notes/loop-start-phase-corners.md); the logic's output cells in its deck are kit inverters
+(40 devices fewer); the bench model measures the ring's table at the loop's 5 ps step and at
+nine control voltages (docs/notes/vco-model-table-step.md), and its operating-point deck starts
+from a guess (docs/notes/model-op-guess.md). CI on commit f4f5050, the same but for the output
+cells (BUFx2 there, and the steps that placed the start with them), took 3614 s and gave the
+same figures but for the loop's (tt 51.1, ss_hot 32.5, ff_cold 119.8 ppm; the preset agreement's
+figures within 0.32 percentage points of those below). The commits after 13d53e9 change the README, the notes, the
+time-outs (1.5 times this CI's slowest run of each bench), the comments on the cost and
+signoff/pending's row on CI's time; CI was not run again on them.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| Lock at typical, `lock_typical`: mean VCO frequency over the last 100 reference cycles against N_F x 250 MHz, fractional N_F = 12.79999924, the MASH acting, the logic's preset start (software's writes, the release on reference edge 11), a 150 ns settle | 46.9 ppm (signed -46.9 ppm; the 25 cycles before the window -3872 ppm, the tail of the start: the frequency dips to about -1.2 % over the first 50 ns after the release and is within 150 ppm from 245 ns; start phase error -0.14 ns at the first fb edge, -0.83 ns at the fourth; the preset's free-running error -1.5 ppm; vctrl 0.3155 V at the end; the lock flag up at 553 ns) | error at most 200 ppm either way | transistors, logic under d_cosim | CI, bench `loop` at tt |
-| Lock at every corner, `lock_corners` | tt 46.9 ppm; ss_hot 22.2 ppm (signed -22.2; the 25 cycles before -1523 ppm; preset -31.9 ppm); ff_cold 61.8 ppm (signed -61.8; before -1676 ppm; preset +135.4 ppm): met at all three. But at ss_hot and ff_cold the start is short of the rows' 1 ns phase error: the first fb edge lags the reference by 0.535 and 0.474 ns, so the fourth, where the loop's own divisions begin, leads by only 0.263 and 0.321 ns (0.828 ns at tt); the start is to be placed again there (signoff/pending, lock_corners_start_phase) | at most 200 ppm | transistors, logic under d_cosim | CI, bench `loop` at tt, ss_hot and ff_cold |
-| The model against the transistor loop from the loop bench's preset start: the frequency averaged over each reference cycle, over the first 150 ns after the released PFD's first reference edge (37 cycles), both from the same band, trim, vctrl and start phase error; the model on the bench model's parameter files from CI on commit ede54b1 (`benches/model_params/`) | tt: rms difference 8.98 % of the transistor loop's peak error there (-15386 ppm), largest 17.41 % (the model's peak -12780 ppm, the model 938 ppm above on average: most of it the model's ring table, fast against the loop's own ring at the preset: docs/notes/vco-model-table-step.md); ss_hot: rms 14.22 %, largest 31.27 % (peaks -5477 and +6381 ppm); ff_cold: rms 30.93 %, largest 61.35 % (peaks +5755 and +8425 ppm). At ss_hot and ff_cold the first peaks differ in sign or size, which is not explained yet: the comparison ran only at tt before. Since this CI `benches/model_params/` holds the parameter files of this CI's bench model (the ring's table from its operating point); the same comparison on this CI's loop waveforms with them (a development call of benches/lib/preset_agreement.sh's functions, no new simulation): tt rms 7.63 %, largest 14.73 %; ss_hot 13.46 / 29.44 %; ff_cold 30.32 / 60.31 % | the row `model_agreement` judges a fractional-word step, not built yet (pending) | transistors against model | CI, bench `loop` at every corner (preset_agreement_*), on its own run's waveform |
+| Lock at typical, `lock_typical`: mean VCO frequency over the last 100 reference cycles against N_F x 250 MHz, fractional N_F = 12.79999924, the MASH acting, the logic's preset start (software's writes, the release on reference edge 11, the reference's phase step there), a 150 ns settle | 50.9 ppm (signed -50.9 ppm; the 25 cycles before the window -5047 ppm, the tail of the start; start phase error -1.000 ns at the fourth fb edge after the release, fb leading, with the reference's phase step of 0.838 ns at the release; -0.341 ns at the first; the preset's free-running error +1.3 ppm; vctrl 0.3155 V at the end; the lock flag up at 553.9 ns) | error at most 200 ppm either way | transistors, logic under d_cosim | CI, bench `loop` at tt |
+| Lock at every corner, `lock_corners` | tt 50.9 ppm; ss_hot 32.6 ppm (signed -32.6; the 25 cycles before -4316 ppm; preset -35.0 ppm; reference step 0.872 ns); ff_cold 120.5 ppm (signed -120.5; before -5340 ppm; preset +145.6 ppm; reference step -0.119 ns): met at all three, each from a start 1 ns from lock at the fourth fb edge (-1.0000, -1.0006 and -1.0001 ns). Against CI on commit e625266, where ss_hot and ff_cold started only 0.26 and 0.32 ns from lock, ss_hot went from 22.2 to 32.6 ppm and ff_cold from 61.8 to 120.5 ppm: the margin at ff_cold is 40 % | at most 200 ppm | transistors, logic under d_cosim | CI, bench `loop` at tt, ss_hot and ff_cold |
+| The model against the transistor loop from the loop bench's preset start: the frequency averaged over each reference cycle, over the first 150 ns after the released PFD's first reference edge (37 cycles), both from the same band, trim, vctrl and start phase error; the model on the bench model's parameter files of development runs on commit ab2c428 (`benches/model_params/`; the same figures as this CI's bench model) | tt: rms difference 1.17 % of the transistor loop's peak error there (-18621 ppm), largest 2.87 % (the model's peak -18430 ppm; the model 93 ppm above on average); ss_hot: rms 1.26 %, largest 2.75 % (peaks -20257 and -19920 ppm); ff_cold: rms 1.39 %, largest 3.52 % (peaks -14652 and -14136 ppm). Against CI on commit e625266 (tt 7.63 / 14.73 %, ss_hot 13.46 / 29.44 %, ff_cold 30.32 / 60.31 %): the model's ring table is measured at the loop's step and nine points, so that the model's ring at the presets runs +158, -35 and +144 ppm from N_F x f_ref against the loop's own +1.3, -35.0 and +145.6 ppm (docs/notes/vco-model-table-step.md), and the start is 1 ns at every corner | the row `model_agreement` judges a fractional-word step, not built yet (pending) | transistors against model | CI, bench `loop` at every corner (preset_agreement_*), on its own run's waveform |
 | Bandwidth, `bandwidth`: the model's closed-loop -3 dB bandwidth after the sequencer's band search, gain measurement and trim, M = 9 (at N_F = 9.95) to 14 | tt 4.02 / 3.94 / 3.81 / 4.15 / 4.13 / 3.52 MHz at M = 9 / 10 / 11 / 12 / 13 / 14 (bands 15, 15, 12, 9, 7, 6; trims 10, 10, 10, 10, 11, 12); ss_hot 4.24 / 4.05 / 3.78 / 3.32 / 3.73 / 4.41 (bands 8, 8, 6, 4, 2, 0; trims 6, 6, 7, 7, 8, 8); ff_cold 4.96 / 4.67 / 4.44 / 4.32 / 4.11 / 4.33 (bands 15, 15, 15, 14, 12, 10; trims 12, 12, 11, 12, 12, 13): met at every M and corner, 3.32 to 4.96 MHz, but ff_cold M = 9 is 0.04 MHz (0.8 %) under the 5 MHz limit. The aim of 3.6 to 4.4 MHz is missed at five of the eighteen points (tt M = 14, ss_hot M = 12, ff_cold M = 9, 10 and 11): the gain measurement's count of about 20 edges resolves one trim step at best (docs/notes/seq-gain-trim-chord.md), the ring's gain bends across the chord, and at ff_cold M = 9 to 11 the loop locks on band 15 near the window's low end, where the reach correction adds the gain that the ring's nominal curve loses there (docs/notes/seq-reach-gain.md). Against CI on commit e625266 the model's ring table is now measured at the loop's 5 ps step and at nine control voltages (docs/notes/vco-model-table-step.md): its gain near the window's low end is higher with the points at 0.20 and 0.30 V, and ff_cold M = 9 went from 3.15 to 4.96 MHz, tt M = 9 from 3.42 to 4.02, tt M = 14 from 3.66 to 3.52, ss_hot M = 12 from 3.53 to 3.32 | 3 to 5 MHz | model, on the corner's measured parameters | CI, bench `model` at tt, ss_hot and ff_cold |
 | Peaking, `peaking`, the same runs | at most 0.56 dB at tt (M = 14), 0.43 dB at ss_hot (M = 12), 0.71 dB at ff_cold (M = 13) | at most 1.5 dB | model | as above |
 | Spread depth, `spread_depth`: the triangle's drop of the mean frequency, at 2.5 GHz (N_F = 10, its bottom at 2.4875 GHz) and 3.5 GHz | 0.498 and 0.496 % at tt, 0.498 and 0.496 % at ss_hot, 0.499 and 0.496 % at ff_cold (the registers programme 0.499 %) | 0.45 to 0.55 % | model | as above |
@@ -102,16 +99,16 @@ again on them.
 | Highest frequency, `range_high` (band 0 at the high end of the window) | 3.7901 GHz (ss_hot, 125 C; 8.3 % over 3.5); 3.79 to 6.32 GHz (tt 5.2957 / 4.5754, ss_hot 4.4754 / 3.7901, ff_cold 6.3195 / 5.5208) | at least 3.5 GHz | transistors | as above |
 | Band overlap, `band_overlap` (worst adjacent pair) | 13.68 % (ff_cold, 125 C); at least 13.6 % at every point (tt 21.23 / 14.40, ss_hot 21.69 / 14.61, ff_cold 20.23 / 13.68) | at least 5 % | transistors | as above |
 | The ring's start from a power-up (vdd from 0, no initial condition on any node; bias, LDO and ring with the pump on the bias, band 8 at 0.325 V): en through vdd/2 to p0's first full swing from which it keeps swinging | 41.8 ns at tt, 60.2 at ss_hot, 27.4 at ff_cold (each corner at its own temperature); the ring started at all three (the ring bench, which now starts from the operating point, measured it at its six points from its own power-up before: 13.6 to 39.2 ns, CI on commit ede54b1) | (the ring starts by itself) | transistors | CI, bench `model`, its ldo stage (ring_start_ns in the stage's figures) |
-| Presets of the loop bench: band, trim and vctrl where the ring runs at 3.2 GHz in the loop's own deck (the logic's preset start without the release) | tt band 7, trim 9, 0.3162 V; ss_hot band 2, trim 8, 0.3178 V; ff_cold band 11, trim 7, 0.3133 V (`benches/loop_presets.txt`); the bench `vco` put 3.2 GHz at 0.3128, 0.3157 and 0.3078 V on the same bands | (design input) | transistors | `PRESETS_VCTRL="0.27 0.31 0.35" signoff sim signoff/pasco.toml presets --corner C` for C = tt, ss_hot, ff_cold; `signoff sim signoff/pasco.toml vco --corner C` |
+| Presets of the loop bench: band, trim and vctrl where the ring runs at 3.2 GHz in the loop's own deck (the logic's preset start without the release) | tt band 7, trim 9, 0.3162 V; ss_hot band 2, trim 8, 0.3178 V; ff_cold band 11, trim 7, 0.3133 V (`benches/loop_presets.txt`), and the reference's phase step at the release that places the start 1 ns from lock, 0.838, 0.872 and -0.119 ns (set by development runs of the bench's deck to 70 ns, which the file names); the bench `vco` put 3.2 GHz at 0.3128, 0.3157 and 0.3078 V on the same bands | (design input) | transistors | `PRESETS_VCTRL="0.27 0.31 0.35" signoff sim signoff/pasco.toml presets --corner C` for C = tt, ss_hot, ff_cold; `signoff sim signoff/pasco.toml vco --corner C` |
 | Oscillator gain at tt, bands 0, 6 and 15 | 2.722, 2.334 and 1.860 GHz/V | - | transistors | `signoff sim signoff/pasco.toml vco --corner tt` |
 | Pump current at trim 9, vctrl 0.325 V, up / down (tt); its window; up/down mismatch at 0.325 V | 5.40 / 5.43 uA (ss_hot 5.90 / 5.94, ff_cold 5.79 / 5.82); window 0.101 to 0.586 V (ss_hot 0.133 to 0.506, ff_cold 0.081 to 0.643); -0.52 % (ss_hot -0.68, ff_cold -0.52) | - | transistors | `signoff sim signoff/pasco.toml pump --corner C` for C = tt, ss_hot, ff_cold |
 | PFD with the pump: shortest up / dn pulse at zero error; the detector's gain near zero error against Icp | 85.5 / 85.9 ps at tt, 129.3 / 129.9 at ss_hot, 58.4 / 58.7 at ff_cold; no dead zone; from the charge a cycle against phase error at trim 6 (13 errors, -200 to 200 ps, a 1 ps step; the model reads the table): 4.14, 4.59 and 4.43 uA per 2 pi near zero against Icp(6) of about 4.18 uA at tt | - | transistors | as above; the gain and the table from CI, bench `model`, its pump stage |
 | Pump's vctrl hold (band search and gain measurement): level, pump idle and with up on at trim 15; the hold's source resistance from the two; vctrl's drift over 240 ns of a search (ref and fb running, fb 2.9 % slow) with the PFD in reset, and as the earlier wiring had it (PFD running) | 0.3350 / 0.4427 V, 13.78 kohm at tt (ss_hot 0.3094 / 0.4592 V, 17.91 kohm; ff_cold 0.3572 / 0.4462 V, 10.62 kohm); drift 0.003 mV at tt, -0.001 at ss_hot, 0.003 at ff_cold with the PFD in reset, against 35.8, 47.8 and 31.2 mV with it running (docs/notes/pfd-reset-band-search.md). The model's hold: its level with up on at trim 15 0.4428, 0.4582 and 0.4463 V beside the bench's; over its own band search vctrl moves by 0.97, 4.6 and 0.06 mV, the hold still settling from the cold start (pump idle), not the pump | - | transistors; model | `signoff sim signoff/pasco.toml pump --corner C`; CI, bench `model` (cold_*_held_search_drift_mv, cold_*_hold_up_level_v) |
-| LDO output, start-up from en (the bias's fast start included), rejection at 1 / 10 / 25 / 100 MHz, bias included; the rejection from 10 kHz to 1 GHz that the model reads | tt 0.551 V, 58.7 ns, -35.2 / -42.8 / -45.2 / -48.8 dB; ss_hot 0.545 V, 82.3 ns, -29.4 / -32.2 / -36.1 / -45.3 dB; ff_cold 0.550 V, 38.9 ns, -34.0 / -64.1 / -54.2 / -48.9 dB (the start times read about 0.5 ns long: the deck's en threshold, docs/notes/ldo-start-en-threshold.md; 58.21 ns at tt with the fix, a development run); at tt -10.5 dB at 10 kHz, -17.1 at 100 kHz, -35.2 at 1 MHz, -42.8 at 10 MHz, -48.8 at 100 MHz, -52.6 at 1 GHz (16 points) | - | transistors | `signoff sim signoff/pasco.toml ldo --corner tt,ss_hot,ff_cold -j 3` on commit 96288c9; the table from CI, bench `model`, its ldo stage |
+| LDO output, start-up from en (the bias's fast start included), rejection at 1 / 10 / 25 / 100 MHz, bias included; the rejection from 10 kHz to 1 GHz that the model reads | tt 0.551 V, 58.2 ns, -35.2 / -42.8 / -45.2 / -48.8 dB; ss_hot 0.545 V, 81.8 ns, -29.4 / -32.2 / -36.1 / -45.3 dB; ff_cold 0.550 V, 38.4 ns, -34.0 / -64.1 / -54.2 / -48.9 dB (the start times 0.5 ns shorter than CI on commit e625266 read them: the deck's en threshold since, docs/notes/ldo-start-en-threshold.md); at tt -10.5 dB at 10 kHz, -17.1 at 100 kHz, -35.2 at 1 MHz, -42.8 at 10 MHz, -48.8 at 100 MHz, -52.6 at 1 GHz (16 points) | - | transistors | `signoff sim signoff/pasco.toml ldo --corner tt,ss_hot,ff_cold -j 3` on commit 96288c9; the table from CI, bench `model`, its ldo stage |
 | Bias noise at vref and vreg, .noise at the bias point (the bias's and the LDO's device noise): density at 500 kHz, integral over 10 kHz to 125 MHz | vref 8.1 nV/rtHz, 39.4 uV rms at tt (30.7 at ss_hot, 39.6 at ff_cold); vreg 9.9 nV/rtHz, 61.9 uV rms at tt (58.8, 56.8); with the earlier 12 Mohm / 0.25 pF filter vref read 46.3 nV/rtHz and 124.5 uV | - | transistors (.noise: an estimate from the kit's device noise models) | as above |
 | Jitter from the bias's and LDO's noise, an estimate: the ring's gain to vreg and to its footer's gate times the noise through a 4 MHz first-order high-pass on the ring's phase, at 3.5 GHz | 3.8 ps rms at tt, 3.8 at ss_hot, 4.7 at ff_cold (11.5, 13.1 and 14.3 with the earlier filter); the core's flicker noise (its 4-fin diode P1, 50 %) dominates what is left | the row `random_jitter` (6 ps rms) is pending: its noise stage is not built | calculation from transistor figures (no simulation of jitter) | the ldo runs above and `benches/dev/ring_vreg_gain.sh` (spice/pasco_bias.sp) |
-| Supply-induced jitter for 10 mV pp at 25 MHz, an estimate from the rejection at 25 MHz and the ring's gain to vreg | 0.78 ps pp at tt, 2.35 at ss_hot, 0.25 at ff_cold: vreg's ripple (10 mV times the rejection at 25 MHz, -45.2 / -36.1 / -54.2 dB) times the ring's gain to vreg at its 3.5 GHz band (7.76, 8.22 and 7.12 GHz/V, the model bench's kvreg stage in CI), over 2 pi x 25 MHz x 3.5 GHz | at most 15 ps pp (row `supply_jitter`, whose bench is not built: pending) | calculation from transistor figures (no simulation of jitter) | the ldo runs above and CI's bench `model` |
-| Phase mux: each phase's place at ck against k/8 of Tvco, the ring at its 3.5 GHz band, sel held at 0 to 7 in turn, no mismatch: rms of the eight errors; mean delay from phase k's edge to ck | 0.163 ps rms at tt, 0.187 at ss_hot, 0.117 at ff_cold; delay 63.0, 83.2 and 47.1 ps (the pointer's compare in Gray code: docs/notes/pmux-pointer-timing.md) | the row `phase_spacing` (3 ps rms with mismatch) is pending: its bench is not built | transistors | CI, bench `model` (its divider stage) at tt, ss_hot and ff_cold |
+| Supply-induced jitter for 10 mV pp at 25 MHz, an estimate from the rejection at 25 MHz and the ring's gain to vreg | 0.79 ps pp at tt, 2.38 at ss_hot, 0.25 at ff_cold: vreg's ripple (10 mV times the rejection at 25 MHz, -45.2 / -36.1 / -54.2 dB) times the ring's gain to vreg at its 3.5 GHz band (7.82, 8.33 and 7.17 GHz/V, the model bench's kvreg stage in CI, at the 3.5 GHz bands of its table at the loop's step: bands 5, 0 and 9), over 2 pi x 25 MHz x 3.5 GHz | at most 15 ps pp (row `supply_jitter`, whose bench is not built: pending) | calculation from transistor figures (no simulation of jitter) | the ldo runs above and CI's bench `model` |
+| Phase mux: each phase's place at ck against k/8 of Tvco, the ring at its 3.5 GHz band, sel held at 0 to 7 in turn, no mismatch: rms of the eight errors; mean delay from phase k's edge to ck | 0.165 ps rms at tt, 0.185 at ss_hot, 0.119 at ff_cold; delay 63.0, 83.2 and 47.1 ps (the pointer's compare in Gray code: docs/notes/pmux-pointer-timing.md) | the row `phase_spacing` (3 ps rms with mismatch) is pending: its bench is not built | transistors | CI, bench `model` (its divider stage) at tt, ss_hot and ff_cold |
 | Divider bench (the whole divider behind the ring with the logic under d_cosim, its MASH case) | tt, the ring at 3.51 GHz: systematic spacing at ck 0.059 and 0.077 ps rms (cases a and b); ratio errors 0.03 / -0.06 / -0.82 / -1.38 ppm in cases a / b / c (integer) / d (the MASH acting); every division of case d the reference MASH's; shortest ck pulse 125.3 ps (no glitch); clkout's rise 17.96 ps into 50 fF; ss_hot and ff_cold not run on this phase mux | - | transistors, logic under d_cosim | `DIVIDER_JOBS=1 DIVIDER_CASES=X signoff sim signoff/pasco.toml divider --corner tt`, X = a, b, c, d, each its own run (benches/divider.sh) |
 | MASH: period from its odd seed, mean, range | 2^17 for each of 20 fractions tried, the mean exact; -3..+4 | - | logic (Verilator) | `make check` |
 | Sequencer: cold start from the release to the loop's closing; a band search that cannot succeed; the end bands' reach; the gain measurement | 4146 reference cycles (16.58 us; 4291 when the search ends on code 0); a search that cannot succeed ends in calibration failure after 1831 or 1976 cycles (bound 1978), the loop held open; code 15 counted up to 24 edges of 128 fast (18.75 %), or code 0 as slow, is taken and the loop closed on it; Delta = N1 - N0 over 512 cycles at the forced trim 6, the trim from the generated table (K = 28.4 counts), a Delta under 8 counts ends in calibration failure | - | logic (Verilator) | `make check` |
@@ -131,12 +128,12 @@ release of the divider and the PFD on edge 11; fractional mode at
 N_F = 12 + 419430/2^19 = 12.79999924 (3.2 GHz; the fraction is not a multiple of 1/8), from the
 corner's preset band, trim and control voltage (`benches/loop_presets.txt`), for a 150 ns
 settle and 100 measured reference cycles: one main run of 597 ns after an operating point
-(benches/loop.sh). It takes about 80 to 90 minutes of one core (see the cost below) and prints
+(benches/loop.sh). It takes about 56 to 59 minutes of one core (see the cost below) and prints
 `freq_error_ppm` (the size of the error of the mean VCO frequency over the last 100 reference
 cycles against N_F x 250 MHz), the same error with its sign, the signed error over the 25
 cycles before them, the start's phase error, the preset's free-running error, the lock flag,
 the final control voltage, the model against the run's first 150 ns from the same preset start
-(on the bench model's parameter file at the corner from CI, `benches/model_params/`) and the
+(on the bench model's parameter file at the corner from a run of that bench, `benches/model_params/`, whose header names the run) and the
 cost of the run.
 `make build` alone builds the kit-cell copy, the measurement tool, the model, the logic bench,
 the logic's tests and its d_cosim library; `make check` runs the unit tests (C++ known-answer
@@ -163,43 +160,42 @@ bench that runs one ngspice thread at a time and, for the bench `model`, which r
 side by side, the sum of its stages' own minutes (its figure `core_minutes`). CI ran twelve
 jobs at once on eight cores (`SIGNOFF_JOBS`); the benches `ring` and `model` run their decks at
 niceness 10 (`SPICE_NICE`, benches/lib/spice.sh), so that the three loop runs, the longest path,
-keep a core each while the other runs outnumber the cores: in CI each loop run had 99.7 % of a
-core over its first 29 minutes, while the model bench's ring sweeps had about 45 % (CPU time
-against elapsed time of each ngspice process, read with `ps` during that CI's run). Their wall minutes, and so
-their core-minutes here, hold that wait: they are not their CPU time. From CI on commit e625266:
+keep a core each while the other runs outnumber the cores. Their wall minutes, and so their
+core-minutes here, hold that wait: they are not their CPU time. From CI on commit 13d53e9:
 
 | Bench | Corner | Wall minutes | Core-minutes |
 |---|---|---|---|
-| `loop` | tt / ss_hot / ff_cold | 81.3 / 80.7 / 89.7 | the same (7.36, 7.41 and 6.67 simulated ns a wall minute; 63.9 steps a VCO cycle, the 5 ps step the bound; 4.0 to 4.4 Newton iterations a step); the preset agreement on its waveform and the model's run seconds |
-| `model` | tt / ss_hot / ff_cold | 40.8 / 38.8 / 49.5 | 82.2 / 79.1 / 100.9 (at ff_cold: pump 24.4, ldo 25.1, ring 38.9, kvreg 1.8, divider 10.5, the model's runs seconds) |
-| `ring` | tt, ss_hot, ff_cold at -40 / 125 C | 24.3 / 23.0, 24.3 / 23.1, 27.0 / 26.6 | the same: 148.3 for the six (7.6 and 9.4 minutes a point with two runs side by side, no niceness, in development runs: docs/notes/vco-sweep-op-start.md) |
+| `loop` | tt / ss_hot / ff_cold | 57.1 / 55.9 / 59.0 | the same (10.47, 10.69 and 10.12 simulated ns a wall minute; 63.9 steps a VCO cycle, the 5 ps step the bound; 3.99 to 4.42 Newton iterations a step); the preset agreement on its waveform and the model's run seconds |
+| `model` | tt / ss_hot / ff_cold | 27.7 / 26.1 / 31.0 | 57.2 / 54.9 / 69.7 (at ff_cold: pump 18.2, ldo 19.0, ring 22.9, kvreg 1.4, divider 8.0, the model's runs seconds) |
+| `ring` | tt, ss_hot, ff_cold at -40 / 125 C | 18.3 / 17.7, 18.2 / 17.1, 20.6 / 20.0 | the same: 111.9 for the six |
 | `logic`, `reset` | - | 0.1, 0.0 | 0.1, 0.0 |
-| The fault (a rebuild of the logic bench's program and the logic bench on a patched copy) | - | 1.8 | 1.8 |
-| Sum of the sign-off's runs | | | 662.3: 83 minutes of eight cores if packed without a gap |
-| CI (`.ci/run`, 8 cores) | | 94 (5612 s): build and unit tests 2.0 minutes (in parallel now), the sign-off's benches 90 (the longest path the loop at ff_cold), the fault 1.8 | |
+| The fault (a rebuild of the logic bench's program and the logic bench on a patched copy) | - | 0.8 | 0.8 |
+| Sum of the sign-off's runs | | | 465.9: 58 minutes of eight cores if packed without a gap |
+| CI (`.ci/run`, 8 cores) | | 61.1 (3664 s): build and unit tests about 2 minutes, the sign-off's benches 59 (the longest path the loop at ff_cold), the fault 0.8 | |
 
-Against CI on commit ede54b1 (6423 s): the build and unit tests take 2 minutes instead of about
-6 (`make -j` over the Verilator builds); the fault rebuilds only the logic bench's program (1.8
-minutes instead of 5.9); the bench `model` no longer runs the transistor loop of the preset
-agreement at tt, which repeated the loop bench's first 195 ns (34 minutes of a core; the loop
-bench compares its own run with the model now); the ring sweeps start from the operating point
-(147 simulated ns instead of 197, 281 instead of 331 in the model's ring stage); and the loop
-runs, ahead of the others, took 81 to 90 minutes instead of 86 to 95.
+CI on commit f4f5050 (the loop deck with BUFx2 cells at the logic's outputs, 40 devices more,
+the same iterations) took 3614 s: the loop 53.9 / 52.0 / 57.5 minutes, the model 27.1 / 26.0 /
+30.1, the ring 17.0 to 20.9, 458.4 core-minutes in all. The smaller deck did not show as a
+shorter run: the two CIs differ by 5 % in the loop's wall minutes at the same iterations, the
+spread of this machine's speed from run to run. Against CI on commit e625266 (5612 s, 662.3
+core-minutes): the model's ring stage measures at the loop's 5 ps step (22.9 minutes at ff_cold
+for nine points, against 38.9 for five at 1.5 ps), and with less beside them every run went
+faster: the loop from 81 to 90 minutes to 56 to 59, the ring from 23 to 27 a point to 17 to 21.
 
 | What | Figure | Run |
 |---|---|---|
-| One BSIM-CMG evaluation, per device and Newton iteration | about 9.7 us alone on the machine, 11.7 to 12.6 us with two to seventeen other runs on it (in CI: 4869 s for 498 287 iterations at tt); the loop has 835 FinFETs (phase mux 373, counter 115, ring 103, the kit's cells at the edge 96, PFD 66, pump 27, bias 27, retiming flop 13, LDO 11, output buffer 8) | development runs, docs/notes/loop-timestep-cost.md |
+| Where a loop step's time goes | 68.7 % in the kit's BSIM-CMG library (its eval function 61.2 %), 18.2 % in libm's pow, log and exp that it calls, about 10 % in ngspice, KLU and the logic's co-simulation | `perf record` of the bench's deck at tt cut to 8 ns, docs/notes/loop-timestep-cost.md |
+| One BSIM-CMG evaluation, per device and Newton iteration | about 9.7 us alone on the machine, 11.7 to 12.6 us with two to seventeen other runs on it; the loop has 795 FinFETs (phase mux 373, counter 115, ring 103, PFD 66, the kit's cells at the edge 56, pump 27, bias 27, retiming flop 13, LDO 11, output buffer 8) | development runs, docs/notes/loop-timestep-cost.md |
 | The loop deck's cost against its step and tolerances | 6 ps: 11.7 % fewer iterations at tt, 7.5 % at ff_cold, the ring 637 ppm slower; 8 ps: 24.5 % fewer at tt, and ff_cold stopped at 73 ns ("Timestep too small"); reltol, vntol and abstol move the iterations by 3 % at most; the same 30 ns 23 % faster alone on the machine than beside two other loop runs | development runs, docs/notes/loop-timestep-cost.md |
-| The C++ model against the transistor loop | the model runs its scenarios at 289 to 347 simulated us a wall second (model_us_per_s, the slowest of its runs at each corner); the transistor loop at about 0.12 ns a wall second | CI, bench `model`, against the loop runs above |
+| The C++ model against the transistor loop | the model runs its scenarios at 308 to 366 simulated us a wall second (model_us_per_s, the slowest of its runs at each corner); the transistor loop at about 0.17 ns a wall second | CI, bench `model`, against the loop runs above |
 
-CI aims at 60 minutes and takes 94: the loop bench alone takes 81 to 90 minutes of one core a
-corner (835 devices x about 4.1 iterations x 120 000 steps), and it is the longest path. Its
-run's length is set by the rows' scenario (the 1 ns start, a settle of 150 ns, which CI's
-waveforms show cannot shrink by much: a window that starts 20 ns earlier reads -116 ppm at tt
-against -47, and 100 ns earlier -855; then 100 reference cycles), and the step by the models
-(docs/notes/loop-timestep-cost.md). The lever left is the divider's device count: the phase mux
-and the counter are 488 of the 835 devices. The kit cells at the logic's outputs cannot simply
-be made inverters: that moved the start's phase error (docs/notes/loop-logic-output-cells.md).
+CI aims at 60 minutes and took 60.2 and 61.1 (signoff/pending, ci_time): the loop bench takes
+56 to 59 minutes of one core a corner (795 devices x about 4.1 iterations x 120 000 steps), and
+it is the longest path. Its run's length is set by the rows' scenario (the 1 ns start, a settle
+of 150 ns, which CI's waveforms show cannot shrink by much: a window that starts 20 ns earlier
+read -116 ppm at tt against -47 on commit e625266, and 100 ns earlier -855; then 100 reference
+cycles), and the step by the models (docs/notes/loop-timestep-cost.md). The lever left is the
+divider's device count: the phase mux and the counter are 488 of the 795 devices.
 
 ## Layout of the project
 

@@ -107,8 +107,8 @@ reference's falling edge (below), where their delay of about 30 ps does not matt
 
 ## The logic's pins on the analog part
 Every logic output that reaches a block (`n`, `sel`, `band`, `trim`, `en` = `ldo_en`, `hold` =
-`vc_hold`, `rstb` = `div_rstb`, `fst`) is driven by a logic output cell (in the loop bench a
-kit BUFx2) over its route (the bench takes 1 fF); the logic's inputs from the analog part
+`vc_hold`, `rstb` = `div_rstb`, `fst`, `pfd_rstb`) is driven by a logic output cell (in the loop
+bench a kit INVx2, the 6 + 6-fin output stage of a BUFx2) over its route (the bench takes 1 fF); the logic's inputs from the analog part
 (`fb`, `up_ld`, `dn_ld`) each enter a logic cell (in the loop bench `up_ld` and `dn_ld` each a
 kit BUFx2 over 1 fF, whose output carries another 1 fF; `fb` reaches the bench's adc_bridge
 with no cell of its own, a load that the bench does not yet model). `rstb` comes from the logic's

@@ -45,8 +45,8 @@
 # release at every corner: the rows' 1 ns phase error, fb leading. Nothing before the release
 # changes, so the first fb edge falls where it did; the bench stops if the run's phase error at
 # the fourth fb edge (phase_error_fb4_ns) is more than 0.15 ns from 1 ns.
-# The settle: the loop's linear model (spice/pasco_lpf.sp's filter and equation, the pump at the presets' trims, R and C at the
-# corner's scale; a calculation, not a simulation) put the mean frequency error of the 100
+# The settle: the loop's linear model (spice/pasco_lpf.sp's filter and equation, the pump at the
+# presets' trims, R and C at the corner's scale; a calculation, not a simulation) put the mean frequency error of the 100
 # cycles after a 150 ns settle for a 1 ns step at 24 to 42 ppm at tt, within 6 ppm at ss_hot
 # and 71 to 116 ppm at ff_cold, and the last time that a 100-cycle mean is off by more than 200
 # ppm at 114, 95 and 136 ns; the response is linear in the step, so 1.15 ns gives 1.15 times

@@ -58,8 +58,9 @@
 #     point levels. Every one of its outputs that reaches the IP (n, sel, band, trim, en,
 #     vc_hold, div_rstb, fst, pfd_rstb) goes through a dac_bridge (20 ps edges) into a kit
 #     inverter (INVx2, the output stage of the BUFx2 that stood here, 6 + 6 fins: the deck's
-#     cost is linear in its devices, and this saves 40 of them, 4.8 % of the main run's time;
-#     docs/notes/loop-logic-output-cells.md), whose output drives the IP's pin over a route
+#     cost is linear in its devices, and this saves 40 of them, 4.8 % of the evaluations at the
+#     same iterations; a development run measured 4.8 % less time, and CI's wall minutes vary
+#     from run to run by more than that; docs/notes/loop-logic-output-cells.md), whose output drives the IP's pin over a route
 #     estimate of {croute} (1 fF: the logic's cells sit beside the analog part, and the wire
 #     from an output cell to a block's pin is longer than a block's own nets, which carry
 #     {cwire}). Each bridge inverts, so that the pin carries the logic's level; en's, which the
@@ -116,9 +117,10 @@ LOOP_WRITE_EDGE=3                # the first write's edge: the ref domain leaves
 LOOP_REL_EDGE=11                 # the edge on which div_rstb rises: CMD's write (edge 7) + 4
 LOOP_RELEASE=${LOOP_RELEASE:-1}
 # The start's phase step (s): every reference edge after LOOP_REL_EDGE comes this much later,
-# earlier if negative (one reference period of 4 ns + LOOP_REF_STEP at the release), so that the loop starts from the
-# phase error that the bench names whatever the divider's latency and the ring's phase at the
-# release are at the corner (benches/loop.sh, benches/loop_presets.txt); 0: the plain PULSE.
+# earlier if negative (one reference period of 4 ns + LOOP_REF_STEP at the release), so that
+# the loop starts from the phase error that the bench names whatever the divider's latency and
+# the ring's phase at the release are at the corner (benches/loop.sh, benches/loop_presets.txt);
+# 0: the plain PULSE.
 LOOP_REF_STEP=${LOOP_REF_STEP:-0}
 
 loop_ref_edge() {

@@ -29,8 +29,9 @@
 # 3. The comparison (pasco_measure compare, measure/series_compare.h): the model's cycles moved
 #    so that its release (the first reference edge of its series with div_rstb high) falls on
 #    TREL, and half a reference period back (its times are the cycles' ends, the transistor
-#    series' their midpoints; TREL is taken as TPFD0 less 4 ns, so that a phase step of the bench's
-#    reference at the release, benches/lib/loop_deck.sh's LOOP_REF_STEP, moves both alike), matched cycle by cycle to the transistor series over the window
+#    series' their midpoints; TREL is taken as TPFD0 less 4 ns, so that a phase step of the
+#    bench's reference at the release, benches/lib/loop_deck.sh's LOOP_REF_STEP, moves both
+#    alike), matched cycle by cycle to the transistor series over the window
 #    (every reference cycle in it but one at most must be there: AGREE_SPAN / 4 ns - 1).
 # Prints, one `name = number` a line:
 #   preset_agreement_rms_pct   the rms of (model - transistors) over the window's cycles, as a

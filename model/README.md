@@ -118,7 +118,8 @@ transistor loop bench starts (benches/lib/loop_deck.sh): the logic's preset pins
 ratio, band and trim are static levels (with `preset_file`, the loop bench's own presets,
 benches/loop_presets.txt, at the line of `corner`: the model cannot tell the parameter file's
 corner, so it must be given; the line's last field, the bench's reference step at the release,
-is checked and not used: the bench's start phase error is the model's `phase_error_ns`), the LDO is settled, both capacitors sit at the preset vctrl, the
+is checked and not used: the bench's start phase error is the model's `phase_error_ns`), the
+LDO is settled, both capacitors sit at the preset vctrl, the
 logic's ldo_en, vc_hold, pfd_rstb and div_rstb are not wired, and the logic's rst_n, the
 divider and the PFD are released together at the second reference edge; the ring's phase is
 placed so that the first fb edge comes `phase_error_ns` after the reference edge that follows.

@@ -22,7 +22,9 @@
 # start deck (benches/ldo_start.sp: bias, LDO and the ring powered up from 0 V, with the pump on
 # the bias) times it and fails if the ring does not start (ring_start_ns, benches/ldo.sh), in the
 # bench ldo and in the model bench's ldo stage.
-# Cost: 7.6 and 9.4 minutes of one core a point at tt and ff_cold, -40 C (bench_minutes, the two
+# Cost: at the 5 ps step (below) 3.5 to 4.2 minutes a point (bench_minutes: ff_cold at -40 and
+# 125 C, ss_hot at 125 C, three points side by side, nothing else on the machine); at the finer
+# step 7.6 and 9.4 minutes of one core a point at tt and ff_cold, -40 C (the two
 # points side by side on an eight-core machine with other runs on it); the sweep runs 147
 # simulated ns (197 as the power-up that it was before, which took 23.9 and 26.3 minutes at
 # those points in CI beside the loop and model runs, and 579 s against 461 s from the operating
@@ -65,6 +67,11 @@ for t in 0 6 15; do
   echo "window_t${t}_lo_v = ${w% *}"
   echo "window_t${t}_hi_v = ${w#* }"
 done
+# the sweep at the loop deck's largest step, 5 ps (the ring deck's own default is 2 ps, 1.5 ps at
+# ff_cold): a fifth of the cost, and the range figures 0.07 % lower at the window's low end and
+# 0.2 to 0.5 % lower at its high end than at the finer step, against margins of 8 % (development
+# runs at three of the six points: docs/notes/ring-bench-step.md)
+RING_TSTEP=${RING_TSTEP:-5e-12}
 ring_sweep_run "$WIN_LO $WIN_HI"
 awk -v vlo="$WIN_LO" -v vhi="$WIN_HI" '
   $2 + 0 == vlo + 0 { lo[$1] = $3 / 1e9 }

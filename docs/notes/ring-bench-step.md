@@ -1,0 +1,26 @@
+# Ring bench: its sweep at the loop deck's step
+
+**Seen.** The ring bench (rows range_low, range_high, band_overlap) swept the ring at a largest
+step of 2 ps (1.5 ps at ff_cold, where 2 ps had stopped at the window's top), and its six
+points took 17 to 21 minutes each in CI on commit 13d53e9, 112 of the sign-off's 466
+core-minutes, beside the loop runs, the longest path, which the runs beside them slow.
+
+**Change.** The bench sweeps at 5 ps, the loop deck's largest step, which the model's ring table
+also uses now (docs/notes/vco-model-table-step.md). The same ring runs slower at a coarser step
+(the trapezoidal rule's error on its edges), so both ends of the range read lower. Development
+runs, `RING_TSTEP=5e-12 signoff sim signoff/pasco.toml ring --corner C --at temp=T` on commit
+190399a, against CI's run of the bench on 13d53e9 (the finer step):
+
+| point | f_low, GHz | f_high, GHz | worst overlap | minutes a point |
+|---|---|---|---|---|
+| ff_cold, -40 C | 2.2795 against 2.2811 (-0.07 %) | 6.2852 against 6.3195 (-0.54 %) | 20.06 against 20.23 % | 4.2 |
+| ff_cold, 125 C | 2.0825 against 2.0837 (-0.06 %) | 5.4981 against 5.5208 (-0.41 %) | 13.58 against 13.68 % | 3.9 |
+| ss_hot, 125 C | 1.7316 against 1.7323 (-0.04 %) | 3.7832 against 3.7901 (-0.18 %) | 14.56 against 14.61 % | 3.5 |
+
+(the three side by side, nothing else on the machine; the pump's window the same in both). The
+rows' worst points are ff_cold at -40 C for range_low (2.2811 GHz against at most 2.48) and
+ss_hot at 125 C for range_high (3.7901 against at least 3.5): margins of 8 %, which the step moves
+by 0.07 and 0.18 % of frequency. The high end reads lower at 5 ps, the side that the row
+judges; the low end reads lower too, by 0.07 % at most, the optimistic side for range_low. At
+ff_cold, -40 C the window reached 0.633 V at 5 ps with no stop. tt was not run at 5 ps before
+this change went into CI.

@@ -95,9 +95,9 @@ signoff/pending's row on CI's time; CI was not run again on them.
 | Peaking, `peaking`, the same runs | at most 0.56 dB at tt (M = 14), 0.43 dB at ss_hot (M = 12), 0.71 dB at ff_cold (M = 13) | at most 1.5 dB | model | as above |
 | Spread depth, `spread_depth`: the triangle's drop of the mean frequency, at 2.5 GHz (N_F = 10, its bottom at 2.4875 GHz) and 3.5 GHz | 0.498 and 0.496 % at tt, 0.498 and 0.496 % at ss_hot, 0.499 and 0.496 % at ff_cold (the registers programme 0.499 %) | 0.45 to 0.55 % | model | as above |
 | Cold start, `cold_start`: reset release to the lock flag through the LDO's wait, band search, gain measurement and trim, at 2.4875 and 3.5 GHz; beside it the settling time, the last time the 100-cycle mean is more than 200 ppm off | tt 17.10 and 17.10 us (settled to 200 ppm at 18.23 and 17.17 us); ss_hot 17.53 and 17.92 (19.28 and 19.68); ff_cold 18.26 and 17.10 (19.09 and 17.86): the sequencer's 4146 reference cycles (16.58 us) to the loop's closing, 4291 when the search ends on code 0, then the pull-in and the lock detector's 128 clean samples. The margin under 20 us is 1.7 us at ff_cold at 2.4875 GHz | at most 20 us | model | as above |
-| Lowest frequency, `range_low` (band 15 at the low end of the pump's own window at that corner and temperature; the sweep from the bias's, LDO's and ring's operating point, docs/notes/vco-sweep-op-start.md) | 2.2811 GHz (ff_cold, -40 C; 8.0 % under 2.48); 1.73 to 2.28 GHz over the six points (tt 2.1320 / 1.9245 at -40 / 125 C, ss_hot 1.9491 / 1.7323, ff_cold 2.2811 / 2.0837) | at most 2.48 GHz | transistors | CI, bench `ring` at the three corners, each at -40 and 125 C, over the pump's window there |
-| Highest frequency, `range_high` (band 0 at the high end of the window) | 3.7901 GHz (ss_hot, 125 C; 8.3 % over 3.5); 3.79 to 6.32 GHz (tt 5.2957 / 4.5754, ss_hot 4.4754 / 3.7901, ff_cold 6.3195 / 5.5208) | at least 3.5 GHz | transistors | as above |
-| Band overlap, `band_overlap` (worst adjacent pair) | 13.68 % (ff_cold, 125 C); at least 13.6 % at every point (tt 21.23 / 14.40, ss_hot 21.69 / 14.61, ff_cold 20.23 / 13.68) | at least 5 % | transistors | as above |
+| Lowest frequency, `range_low` (band 15 at the low end of the pump's own window at that corner and temperature; the sweep from the bias's, LDO's and ring's operating point, docs/notes/vco-sweep-op-start.md) | 2.2795 GHz (ff_cold, -40 C; 8.1 % under 2.48); 1.73 to 2.28 GHz over the six points (tt 2.1307 / 1.9236 at -40 / 125 C, ss_hot 1.9481 / 1.7316, ff_cold 2.2795 / 2.0825), at the loop deck's 5 ps step: 0.04 to 0.07 % under the finer step's at the points compared (docs/notes/ring-bench-step.md) | at most 2.48 GHz | transistors | CI, bench `ring` at the three corners, each at -40 and 125 C, over the pump's window there |
+| Highest frequency, `range_high` (band 0 at the high end of the window) | 3.7832 GHz (ss_hot, 125 C; 8.1 % over 3.5); 3.78 to 6.29 GHz (tt 5.2769 / 4.5636, ss_hot 4.4639 / 3.7832, ff_cold 6.2852 / 5.4981), 0.2 to 0.5 % under the finer step's | at least 3.5 GHz | transistors | as above |
+| Band overlap, `band_overlap` (worst adjacent pair) | 13.58 % (ff_cold, 125 C); at least 13.5 % at every point (tt 21.12 / 14.33, ss_hot 21.61 / 14.56, ff_cold 20.06 / 13.58) | at least 5 % | transistors | as above |
 | The ring's start from a power-up (vdd from 0, no initial condition on any node; bias, LDO and ring with the pump on the bias, band 8 at 0.325 V): en through vdd/2 to p0's first full swing from which it keeps swinging | 41.8 ns at tt, 60.2 at ss_hot, 27.4 at ff_cold (each corner at its own temperature); the ring started at all three (the ring bench, which now starts from the operating point, measured it at its six points from its own power-up before: 13.6 to 39.2 ns, CI on commit ede54b1) | (the ring starts by itself) | transistors | CI, bench `model`, its ldo stage (ring_start_ns in the stage's figures) |
 | Presets of the loop bench: band, trim and vctrl where the ring runs at 3.2 GHz in the loop's own deck (the logic's preset start without the release) | tt band 7, trim 9, 0.3162 V; ss_hot band 2, trim 8, 0.3178 V; ff_cold band 11, trim 7, 0.3133 V (`benches/loop_presets.txt`), and the reference's phase step at the release that places the start 1 ns from lock, 0.838, 0.872 and -0.119 ns (set by development runs of the bench's deck to 70 ns, which the file names); the bench `vco` put 3.2 GHz at 0.3128, 0.3157 and 0.3078 V on the same bands | (design input) | transistors | `PRESETS_VCTRL="0.27 0.31 0.35" signoff sim signoff/pasco.toml presets --corner C` for C = tt, ss_hot, ff_cold; `signoff sim signoff/pasco.toml vco --corner C` |
 | Oscillator gain at tt, bands 0, 6 and 15 | 2.722, 2.334 and 1.860 GHz/V | - | transistors | `signoff sim signoff/pasco.toml vco --corner tt` |

@@ -11,7 +11,7 @@ also uses now (docs/notes/vco-model-table-step.md). The same ring runs slower at
 runs, `RING_TSTEP=5e-12 signoff sim signoff/pasco.toml ring --corner C --at temp=T` on commit
 190399a, against CI's run of the bench on 13d53e9 (the finer step):
 
-| point | f_low, GHz | f_high, GHz | worst overlap | minutes a point |
+| point | f_low, GHz | f_high, GHz | worst overlap | minutes a point (development) |
 |---|---|---|---|---|
 | ff_cold, -40 C | 2.2795 against 2.2811 (-0.07 %) | 6.2852 against 6.3195 (-0.54 %) | 20.06 against 20.23 % | 4.2 |
 | ff_cold, 125 C | 2.0825 against 2.0837 (-0.06 %) | 5.4981 against 5.5208 (-0.41 %) | 13.58 against 13.68 % | 3.9 |
@@ -23,4 +23,9 @@ ss_hot at 125 C for range_high (3.7901 against at least 3.5): margins of 8 %, wh
 by 0.07 and 0.18 % of frequency. The high end reads lower at 5 ps, the side that the row
 judges; the low end reads lower too, by 0.07 % at most, the optimistic side for range_low. At
 ff_cold, -40 C the window reached 0.633 V at 5 ps with no stop. tt was not run at 5 ps before
-this change went into CI.
+this change went into CI. CI on commit 24707f7 gave the same figures at those three points and,
+at the other three: tt, -40 C 2.1307 against 2.1320 GHz (-0.06 %) and 5.2769 against 5.2957
+(-0.36 %); tt, 125 C 1.9236 against 1.9245 (-0.05 %) and 4.5636 against 4.5754 (-0.26 %);
+ss_hot, -40 C 1.9481 against 1.9491 (-0.05 %) and 4.4639 against 4.4754 (-0.26 %). In that
+CI, beside the loop and model runs at niceness 10, a point took 10.6 to 11.6 minutes (17.1 to
+20.6 at the finer step on commit 13d53e9).

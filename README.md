@@ -71,20 +71,22 @@ development parameter files typed from block headers (`tests/cases/model/`), who
 not results; the logic bench's corner files are still typed from the headers of the blocks
 before the junctions and the ring's re-banding (they test the logic, not the blocks).
 
-CI below means `.ci/run` on a clean clone of commit 13d53e9 (2026-12-21, 8 cores, ../shared
-beside it, an empty HOME): 3664 s (61.1 minutes), SIGNOFF OPEN, exit 0: every row of the
+CI below means `.ci/run` on a clean clone of commit 24707f7 (2026-12-21, 8 cores, ../shared
+beside it, an empty HOME): 3819 s (63.6 minutes), SIGNOFF OPEN, exit 0: every row of the
 specification was met or failed under its pending row (11 of 21 items met), and the fault was
 caught. Against CI on commit e625266 (94 minutes): the loop bench starts from the rows' 1 ns
 phase error at every corner (a phase step of its reference at the release,
 docs/notes/loop-start-phase-corners.md); the logic's output cells in its deck are kit inverters
 (40 devices fewer); the bench model measures the ring's table at the loop's 5 ps step and at
 nine control voltages (docs/notes/vco-model-table-step.md), and its operating-point deck starts
-from a guess (docs/notes/model-op-guess.md). CI on commit f4f5050, the same but for the output
+from a guess (docs/notes/model-op-guess.md); the ring bench sweeps at the loop's 5 ps step
+(docs/notes/ring-bench-step.md). CI on commit 13d53e9 (3664 s) was the same but for the ring
+bench's finer step, and gave the same figures but the ring bench's. CI on commit f4f5050, the same but for the output
 cells (BUFx2 there, and the steps that placed the start with them), took 3614 s and gave the
 same figures but for the loop's (tt 51.1, ss_hot 32.5, ff_cold 119.8 ppm; the preset agreement's
-figures within 0.32 percentage points of those below). The commits after 13d53e9 change the README, the notes, the
-time-outs (1.5 times this CI's slowest run of each bench), the comments on the cost and
-signoff/pending's row on CI's time; CI was not run again on them.
+figures within 0.32 percentage points of those below). The commits after 24707f7 change the README, the notes, the
+loop's and model's time-outs (1.5 times this CI's slowest run of each bench), the comments on
+the cost and signoff/pending's row on CI's time; CI was not run again on them.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
@@ -161,19 +163,21 @@ side by side, the sum of its stages' own minutes (its figure `core_minutes`). CI
 jobs at once on eight cores (`SIGNOFF_JOBS`); the benches `ring` and `model` run their decks at
 niceness 10 (`SPICE_NICE`, benches/lib/spice.sh), so that the three loop runs, the longest path,
 keep a core each while the other runs outnumber the cores. Their wall minutes, and so their
-core-minutes here, hold that wait: they are not their CPU time. From CI on commit 13d53e9:
+core-minutes here, hold that wait: they are not their CPU time. From CI on commit 24707f7:
 
 | Bench | Corner | Wall minutes | Core-minutes |
 |---|---|---|---|
-| `loop` | tt / ss_hot / ff_cold | 57.1 / 55.9 / 59.0 | the same (10.47, 10.69 and 10.12 simulated ns a wall minute; 63.9 steps a VCO cycle, the 5 ps step the bound; 3.99 to 4.42 Newton iterations a step); the preset agreement on its waveform and the model's run seconds |
-| `model` | tt / ss_hot / ff_cold | 27.7 / 26.1 / 31.0 | 57.2 / 54.9 / 69.7 (at ff_cold: pump 18.2, ldo 19.0, ring 22.9, kvreg 1.4, divider 8.0, the model's runs seconds) |
-| `ring` | tt, ss_hot, ff_cold at -40 / 125 C | 18.3 / 17.7, 18.2 / 17.1, 20.6 / 20.0 | the same: 111.9 for the six |
+| `loop` | tt / ss_hot / ff_cold | 55.9 / 54.5 / 61.1 | the same (10.69, 10.96 and 9.76 simulated ns a wall minute; 63.9 steps a VCO cycle, the 5 ps step the bound; 3.99 to 4.42 Newton iterations a step); the preset agreement on its waveform and the model's run seconds |
+| `model` | tt / ss_hot / ff_cold | 25.7 / 24.1 / 28.7 | 54.8 / 52.4 / 63.5 (at ff_cold: pump 16.1, ldo 17.1, ring 20.4, kvreg 1.5, divider 8.2, the model's runs seconds) |
+| `ring` | tt, ss_hot, ff_cold at -40 / 125 C | 11.2 / 10.7, 10.8 / 10.6, 11.6 / 10.8 | the same: 65.7 for the six, at the loop deck's 5 ps step (111.9 at the finer step on commit 13d53e9) |
 | `logic`, `reset` | - | 0.1, 0.0 | 0.1, 0.0 |
-| The fault (a rebuild of the logic bench's program and the logic bench on a patched copy) | - | 0.8 | 0.8 |
-| Sum of the sign-off's runs | | | 465.9: 58 minutes of eight cores if packed without a gap |
-| CI (`.ci/run`, 8 cores) | | 61.1 (3664 s): build and unit tests about 2 minutes, the sign-off's benches 59 (the longest path the loop at ff_cold), the fault 0.8 | |
+| The fault (a rebuild of the logic bench's program and the logic bench on a patched copy) | - | 1.3 | 1.3 |
+| Sum of the sign-off's runs | | | 408.3: 51 minutes of eight cores if packed without a gap |
+| CI (`.ci/run`, 8 cores) | | 63.6 (3819 s): build and unit tests about 2 minutes, the sign-off's benches 61 (the longest path the loop at ff_cold), the fault 1.3 | |
 
-CI on commit f4f5050 (the loop deck with BUFx2 cells at the logic's outputs, 40 devices more,
+CI on commit 13d53e9, the same but for the ring bench's step (2 ps, 1.5 ps at ff_cold), took
+3664 s: the loop 57.1 / 55.9 / 59.0 minutes, the model 27.7 / 26.1 / 31.0, the ring 17.1 to
+20.6 a point, 465.9 core-minutes in all. CI on commit f4f5050 (the loop deck with BUFx2 cells at the logic's outputs, 40 devices more,
 the same iterations) took 3614 s: the loop 53.9 / 52.0 / 57.5 minutes, the model 27.1 / 26.0 /
 30.1, the ring 17.0 to 20.9, 458.4 core-minutes in all. The smaller deck did not show as a
 shorter run: the two CIs differ by 5 % in the loop's wall minutes at the same iterations, the
@@ -189,8 +193,8 @@ faster: the loop from 81 to 90 minutes to 56 to 59, the ring from 23 to 27 a poi
 | The loop deck's cost against its step and tolerances | 6 ps: 11.7 % fewer iterations at tt, 7.5 % at ff_cold, the ring 637 ppm slower; 8 ps: 24.5 % fewer at tt, and ff_cold stopped at 73 ns ("Timestep too small"); reltol, vntol and abstol move the iterations by 3 % at most; the same 30 ns 23 % faster alone on the machine than beside two other loop runs | development runs, docs/notes/loop-timestep-cost.md |
 | The C++ model against the transistor loop | the model runs its scenarios at 308 to 366 simulated us a wall second (model_us_per_s, the slowest of its runs at each corner); the transistor loop at about 0.17 ns a wall second | CI, bench `model`, against the loop runs above |
 
-CI aims at 60 minutes and took 60.2 and 61.1 (signoff/pending, ci_time): the loop bench takes
-56 to 59 minutes of one core a corner (795 devices x about 4.1 iterations x 120 000 steps), and
+CI aims at 60 minutes and took 63.6 here (60.2 and 61.1 on commits f4f5050 and 13d53e9;
+signoff/pending, ci_time): the loop bench takes 55 to 61 minutes of one core a corner (795 devices x about 4.1 iterations x 120 000 steps), and
 it is the longest path. Its run's length is set by the rows' scenario (the 1 ns start, a settle
 of 150 ns, which CI's waveforms show cannot shrink by much: a window that starts 20 ns earlier
 read -116 ppm at tt against -47 on commit e625266, and 100 ns earlier -855; then 100 reference

@@ -72,7 +72,7 @@ not results; the logic bench's corner files are still typed from the headers of 
 before the junctions and the ring's re-banding (they test the logic, not the blocks).
 
 CI below means `.ci/run` on a clean clone of commit 24707f7 (2026-12-21, 8 cores, ../shared
-beside it, an empty HOME): 3819 s (63.6 minutes), SIGNOFF OPEN, exit 0: every row of the
+beside it, an empty HOME): 3819 s (63.7 minutes), SIGNOFF OPEN, exit 0: every row of the
 specification was met or failed under its pending row (11 of 21 items met), and the fault was
 caught. Against CI on commit e625266 (94 minutes): the loop bench starts from the rows' 1 ns
 phase error at every corner (a phase step of its reference at the release,
@@ -173,7 +173,7 @@ core-minutes here, hold that wait: they are not their CPU time. From CI on commi
 | `logic`, `reset` | - | 0.1, 0.0 | 0.1, 0.0 |
 | The fault (a rebuild of the logic bench's program and the logic bench on a patched copy) | - | 1.3 | 1.3 |
 | Sum of the sign-off's runs | | | 408.3: 51 minutes of eight cores if packed without a gap |
-| CI (`.ci/run`, 8 cores) | | 63.6 (3819 s): build and unit tests about 2 minutes, the sign-off's benches 61 (the longest path the loop at ff_cold), the fault 1.3 | |
+| CI (`.ci/run`, 8 cores) | | 63.7 (3819 s): build and unit tests about 2 minutes, the sign-off's benches 61 (the longest path the loop at ff_cold), the fault 1.3 | |
 
 CI on commit 13d53e9, the same but for the ring bench's step (2 ps, 1.5 ps at ff_cold), took
 3664 s: the loop 57.1 / 55.9 / 59.0 minutes, the model 27.7 / 26.1 / 31.0, the ring 17.1 to
@@ -184,7 +184,8 @@ shorter run: the two CIs differ by 5 % in the loop's wall minutes at the same it
 spread of this machine's speed from run to run. Against CI on commit e625266 (5612 s, 662.3
 core-minutes): the model's ring stage measures at the loop's 5 ps step (22.9 minutes at ff_cold
 for nine points, against 38.9 for five at 1.5 ps), and with less beside them every run went
-faster: the loop from 81 to 90 minutes to 56 to 59, the ring from 23 to 27 a point to 17 to 21.
+faster: the loop from 81 to 90 minutes to 52 to 61 over the three CIs above, the ring from
+23 to 27 a point to 17 to 21 at the finer step and 10.6 to 11.6 at the loop's.
 
 | What | Figure | Run |
 |---|---|---|
@@ -193,7 +194,7 @@ faster: the loop from 81 to 90 minutes to 56 to 59, the ring from 23 to 27 a poi
 | The loop deck's cost against its step and tolerances | 6 ps: 11.7 % fewer iterations at tt, 7.5 % at ff_cold, the ring 637 ppm slower; 8 ps: 24.5 % fewer at tt, and ff_cold stopped at 73 ns ("Timestep too small"); reltol, vntol and abstol move the iterations by 3 % at most; the same 30 ns 23 % faster alone on the machine than beside two other loop runs | development runs, docs/notes/loop-timestep-cost.md |
 | The C++ model against the transistor loop | the model runs its scenarios at 308 to 366 simulated us a wall second (model_us_per_s, the slowest of its runs at each corner); the transistor loop at about 0.17 ns a wall second | CI, bench `model`, against the loop runs above |
 
-CI aims at 60 minutes and took 63.6 here (60.2 and 61.1 on commits f4f5050 and 13d53e9;
+CI aims at 60 minutes and took 63.7 here (60.2 and 61.1 on commits f4f5050 and 13d53e9;
 signoff/pending, ci_time): the loop bench takes 55 to 61 minutes of one core a corner (795 devices x about 4.1 iterations x 120 000 steps), and
 it is the longest path. Its run's length is set by the rows' scenario (the 1 ns start, a settle
 of 150 ns, which CI's waveforms show cannot shrink by much: a window that starts 20 ns earlier

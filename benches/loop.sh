@@ -107,8 +107,9 @@ need_file "$AGREE_PARAMS" "the model's parameters at $SIGNOFF_CORNER"
 # release (ns: benches/loop_presets.txt says how it was set).
 read -r BAND TRIM VCTRL0 REFSTEP_NS < <(awk -v c="$SIGNOFF_CORNER" '$1 == c {print $2, $3, $4, $5}' "$PRESETS")
 [ -n "${REFSTEP_NS:-}" ] || { echo "loop: no preset (band, trim, vctrl, reference step) for corner $SIGNOFF_CORNER in $PRESETS" >&2; exit 3; }
-awk -v d="$REFSTEP_NS" 'BEGIN { exit !(d ~ /^-?[0-9.]+$/ && d + 0 > -1 && d + 0 < 3) }' \
-  || { echo "loop: the reference step '$REFSTEP_NS' ns for $SIGNOFF_CORNER in $PRESETS is not -1 to 3 ns" >&2; exit 3; }
+# a number here; its range is benches/lib/loop_deck.sh's (logic_ref_source), which stops the bench
+awk -v d="$REFSTEP_NS" 'BEGIN { exit !(d ~ /^-?[0-9]*\.?[0-9]+$/) }' \
+  || { echo "loop: the reference step '$REFSTEP_NS' ns for $SIGNOFF_CORNER in $PRESETS is not a number" >&2; exit 3; }
 LOOP_REF_STEP=$(awk -v d="$REFSTEP_NS" 'BEGIN{printf "%.4e", d*1e-9}')
 # the start's phase error at the fourth fb edge that the rows name (fb leading), and how far
 # the run's may lie from it before the run is not the rows' scenario

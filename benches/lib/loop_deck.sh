@@ -359,6 +359,10 @@ write_loop_deck() {
   local out=$1 i bits obits b a p k
   [ "${NO_LOGIC:-0}" != 1 ] || { echo "loop: NO_LOGIC decks are not written: the logic drives the boundary" >&2; exit 3; }
   [ -n "${IC:-}" ] || { echo "loop: no initial conditions (IC): every loop deck starts from the operating point" >&2; exit 3; }
+  # the reference's line first: a step out of range stops here (inside the block below a failed
+  # command substitution would pass unseen)
+  local refline
+  refline=$(logic_ref_source "$TSTOP") || exit 3
   {
     echo "* Pasco closed loop: every analog block in pasco_pll, the logic under d_cosim."
     echo "* Written by benches/lib/loop_deck.sh; do not edit."
@@ -366,7 +370,7 @@ write_loop_deck() {
     for i in $NETLISTS; do echo ".include $i"; done
     echo ".include ${KIT:-$ROOT/build/kit/asap7sc7p5t_28_L_schematic.sp}"
     echo ".include ${TOP:-$ROOT/spice/pasco_pll.sp}"
-    _loop_boundary "Vdd vdd 0 {vdd}" "$(logic_ref_source "$TSTOP")"
+    _loop_boundary "Vdd vdd 0 {vdd}" "$refline"
     logic_in_lines up_lk dn_lk
     echo ".model pasco_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=2e-11 t_fall=2e-11)"
     echo "* the bridges into the kit inverters invert (0 to vdd), so that each pin carries its bit;"

@@ -14,5 +14,5 @@ start. The ring sweep's own operating point (benches/lib/ring_sweep.sh) had fail
 at ff_cold until it was given a guess; this deck had none.
 
 **Fix.** The same guess (.nodeset of vreg and vref at 0.55 V and the ring's nodes at 0.29 V) in
-the op deck. With it the failed deck, copied and run by hand, converged (source stepping
+the op deck. With it a copy of the failed deck, run with ngspice directly, converged (source stepping
 completed; vreg 0.5510 V).

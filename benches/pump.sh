@@ -5,7 +5,7 @@
 #      --corner tt,ss_hot,ff_cold -j 3 for the three corners at once)
 #
 # Prints (name = number, on stdout); "the bench's trim" is PUMP_TRIM, 9 unless set (the trim that
-# the lock presets use at tt and ss_hot, benches/loop_presets.txt):
+# the lock presets use at tt, benches/loop_presets.txt):
 #   icp_up_ua_0p15, icp_up_ua_0p325, icp_up_ua_0p50    the bench's trim: up current (uA) with the
 #   icp_dn_ua_0p15, icp_dn_ua_0p325, icp_dn_ua_0p50    output at 0.15, 0.325 and 0.50 V; down likewise
 #   mismatch_pct_0p15, mismatch_pct_0p325, mismatch_pct_0p50

@@ -18,7 +18,11 @@
 * With R and C 20 % off the bandwidth moves with R1 (the proportional path sets the crossover),
 * so the design centres it in the 3 to 5 MHz row: with K 3.8 % off either way (half a trim step
 * at the trims the loop uses) the span over the three scales is 3.01 to 5.01 MHz and the peaking
-* at most 0.95 dB.
+* at most 0.95 dB. The sequencer's gain measurement holds Icp*R1*Kvco/N instead (its count
+* goes through the pump's hold resistance, made of R1's resistors: rtl/pasco_seq.sv), which
+* takes R1's scale out: with that product at 1006 A*Hz/V x 20 kohm the same calculation gives
+* 3.80 / 3.81 / 3.88 MHz and 0.54 / 0.77 / 0.40 dB at nominal / 20 % low / 20 % high R and C.
+* The loop bench's presets take their trims by that product (benches/loop_presets.txt).
 * Why these values: the loop must settle a 1 ns phase error fast (the lock rows take the mean
 * frequency over 100 reference cycles after a settle, and the transistor loop costs about a minute
 * of simulation for every 5 to 10 ns). In a time-domain model of the same linear loop (the pump's

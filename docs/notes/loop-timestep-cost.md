@@ -109,3 +109,31 @@ bsimcmg.osdi (61.2 % its eval function, 5.5 % its Jacobian load), 18.2 % in libm
 exp, called by it), and about 10 % in ngspice itself, KLU's factorisation and the XSPICE event
 code included. So a run's cost is the BSIM-CMG evaluations, FinFETs x Newton iterations x
 steps; the solver, the logic's co-simulation and the tolerances are not where it goes.
+
+**What the loop's wall time is made of (commit a1b900a with the presets' new trims,
+docs/notes/loop-presets-trim-rscale.md).** Three development runs of the whole bench, one a
+corner, side by side on the machine with nothing else running (`signoff sim signoff/pasco.toml
+loop --corner C` in copies of the project; runs in /work/dev, not kept): tt 57.7, ss_hot 56.4 and
+ff_cold 61.3 wall minutes (10.36, 10.6 and 9.73 simulated ns a minute, 4.08, 3.99 and 4.42
+iterations a step), against 55.9, 54.5 and 61.1 in CI on commit 24707f7, where nine more runs
+shared the machine for the first half hour. So the runs beside the loops in CI do not lengthen
+the sign-off's longest path: the loop deck costs an hour of one core by itself.
+- The settle cannot shrink. The 100-cycle mean error from the same runs' waveforms, for a
+  window that starts s ns after the first reference edge that the released PFD sees
+  (`pasco_measure lock --cycles 100 --end-at`): at s = 150 / 140 / 130 / 120 ns, tt -51 / -95 /
+  -133 / -199 ppm, ss_hot -113 / -162 / -203 / -274, ff_cold +19 / -31 / -74 / -150. The bench
+  keeps 150 ns.
+- Saving only the 13 vectors that the bench reads (`.save`) did not make it faster: the deck at
+  tt cut to 20 ns, run twice as a pair beside the three runs above, took 80.5 and 97.3 s as it is
+  and 93.8 and 106.0 s with `.save`, with the same 16 628 iterations each time.
+- What is left is the devices. The phase mux holds 373 of the deck's 795: its input stage,
+  enable flops, combiner and output 186, its pointer, target, compare and increment 187. Options
+  for fewer, none built or simulated yet: the Gray increment straight from the pointer's state
+  (g0' = XNOR(g2, g1); g1' = g2 ? g1 AND NOT g0 : g1 OR g0; g2' = g2 ? g1 OR g0 : g1 AND NOT g0),
+  which needs no parity flop or XOR chain (about 35 devices fewer); the target's flops clocked by
+  tc rather than loaded through muxes at ck (about 14 fewer; the steps then start one VCO period
+  earlier in the division, whose length does not change); enables as latches transparent while
+  their own phase is low (about 24 fewer, and the pointer's change then has until the old
+  phase's next rise, a whole VCO period after that phase's edge, where the flops sample it five
+  eighths of a period after it). Those three are about 9 % of the deck's
+  evaluations, about 5.5 minutes at ff_cold.

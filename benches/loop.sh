@@ -120,7 +120,7 @@ NETLISTS=$SIGNOFF_NETLIST
 M=12; F=419430
 NF=$(awk -v m=$M -v f=$F 'BEGIN{printf "%.12f", m + f/524288}')
 HALF=$(awk -v v="$SIGNOFF_VDD" 'BEGIN{print v/2}')
-TSTEP=${LOOP_TSTEP:-5e-12}     # the largest step (docs/notes/loop-timestep-cost.md)
+TSTEP=${LOOP_TSTEP:-$LOOP_DECK_TSTEP}   # the largest step (benches/lib/spice.sh)
 SETTLE=${LOOP_SETTLE:-150e-9}  # from the first reference edge after the release to the start of the last 100 cycles
 cd "$SIGNOFF_DIR"
 

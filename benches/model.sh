@@ -205,7 +205,7 @@ fi
 # earlier table (0.15, 0.25, 0.325, 0.40, 0.50 V) read by PCHIP were 0.08 to 0.12 % over the
 # direct points between 0.25 and 0.325 V, where the loop's presets lie.
 RING_VLIST="0.15 0.2 0.25 0.3 0.325 0.35 0.4 0.45 0.5"
-RSTEP=5e-12
+RSTEP=$LOOP_DECK_TSTEP   # benches/lib/spice.sh
 if has ring; then
   ( trap 'date +%s > "$D/ring/stage.end"' EXIT
     SIGNOFF_DIR="$D/ring" RING_BANDS="" RING_TSTEP=$RSTEP ring_sweep_run "$RING_VLIST" ) > "$D/ring/stage.out" 2> "$D/ring/stage.err" &

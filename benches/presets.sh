@@ -37,7 +37,7 @@ NETLISTS=$SIGNOFF_NETLIST
 M=12; F=419430
 NF=$(awk -v m=$M -v f=$F 'BEGIN{printf "%.12f", m + f/524288}')
 HALF=$(awk -v v="$SIGNOFF_VDD" 'BEGIN{print v/2}')
-TSTEP=${LOOP_TSTEP:-5e-12}     # the loop bench's step: the ring's frequency moves by 0.06 % from 4 to 5 ps
+TSTEP=${LOOP_TSTEP:-$LOOP_DECK_TSTEP}   # the loop bench's step (benches/lib/spice.sh): the ring's frequency moves by 0.06 % from 4 to 5 ps
 TSTOP=48e-9; LOOP_RELEASE=0
 cd "$SIGNOFF_DIR"
 

@@ -71,7 +71,7 @@ done
 # ff_cold): a fifth of the cost, and the range figures 0.07 % lower at the window's low end and
 # 0.2 to 0.5 % lower at its high end than at the finer step, against margins of 8 % (development
 # runs at three of the six points: docs/notes/ring-bench-step.md)
-RING_TSTEP=${RING_TSTEP:-5e-12}
+RING_TSTEP=${RING_TSTEP:-$LOOP_DECK_TSTEP}   # benches/lib/spice.sh
 ring_sweep_run "$WIN_LO $WIN_HI"
 awk -v vlo="$WIN_LO" -v vhi="$WIN_HI" '
   $2 + 0 == vlo + 0 { lo[$1] = $3 / 1e9 }

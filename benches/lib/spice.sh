@@ -2,6 +2,11 @@
 # Every function that finds a fault prints what it found on stderr and exits non-zero,
 # so a bench never prints a figure from a run that did not finish.
 
+# The whole loop deck's largest step (benches/loop.sh; docs/notes/loop-timestep-cost.md), and the
+# step of the decks whose ring is to match the loop's: the model's ring table (benches/model.sh)
+# and the ring bench's range sweep (benches/ring.sh). One value here, so that they stay together.
+LOOP_DECK_TSTEP=5e-12
+
 # need_file PATH WHAT: stop unless PATH is a non-empty file.
 need_file() {
   [ -s "$1" ] || { echo "bench: $2 is missing or empty: $1" >&2; exit 3; }

@@ -7,7 +7,9 @@
 #   make test    what CI runs: build, unit tests, the whole sign-off, and the pending list
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
-NPROC ?= $(shell nproc 2>/dev/null || echo 2)
+# the cores this process may use; nproc also obeys OMP_NUM_THREADS, which a caller's environment may
+# set to 1 for its own programs (a CI with it set built one job at a time), so it is unset here
+NPROC ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc 2>/dev/null || echo 2)
 # The sign-off's benches run all at once: three loop runs (56 to 59 minutes of one core each in
 # CI on commit 13d53e9), three model runs (26 to 31, up to three decks side by side) and six ring
 # sweeps (17 to 21). With ten jobs, the loop runs at ss_hot and ff_cold once waited about 20

@@ -101,7 +101,7 @@ the cost and signoff/pending's row on CI's time; CI was not run again on them.
 | Highest frequency, `range_high` (band 0 at the high end of the window) | 3.7832 GHz (ss_hot, 125 C; 8.1 % over 3.5); 3.78 to 6.29 GHz (tt 5.2769 / 4.5636, ss_hot 4.4639 / 3.7832, ff_cold 6.2852 / 5.4981), 0.2 to 0.5 % under the finer step's | at least 3.5 GHz | transistors | as above |
 | Band overlap, `band_overlap` (worst adjacent pair) | 13.58 % (ff_cold, 125 C); at least 13.5 % at every point (tt 21.12 / 14.33, ss_hot 21.61 / 14.56, ff_cold 20.06 / 13.58) | at least 5 % | transistors | as above |
 | The ring's start from a power-up (vdd from 0, no initial condition on any node; bias, LDO and ring with the pump on the bias, band 8 at 0.325 V): en through vdd/2 to p0's first full swing from which it keeps swinging | 41.8 ns at tt, 60.2 at ss_hot, 27.4 at ff_cold (each corner at its own temperature); the ring started at all three (the ring bench, which now starts from the operating point, measured it at its six points from its own power-up before: 13.6 to 39.2 ns, CI on commit ede54b1) | (the ring starts by itself) | transistors | CI, bench `model`, its ldo stage (ring_start_ns in the stage's figures) |
-| Presets of the loop bench: band, trim and vctrl where the ring runs at 3.2 GHz in the loop's own deck (the logic's preset start without the release) | tt band 7, trim 9, 0.3162 V; ss_hot band 2, trim 8, 0.3178 V; ff_cold band 11, trim 7, 0.3133 V (`benches/loop_presets.txt`), and the reference's phase step at the release that places the start 1 ns from lock, 0.838, 0.872 and -0.119 ns (set by development runs of the bench's deck to 70 ns, which the file names); the bench `vco` put 3.2 GHz at 0.3128, 0.3157 and 0.3078 V on the same bands | (design input) | transistors | `PRESETS_VCTRL="0.27 0.31 0.35" signoff sim signoff/pasco.toml presets --corner C` for C = tt, ss_hot, ff_cold; `signoff sim signoff/pasco.toml vco --corner C` |
+| Presets of the loop bench: band, trim and vctrl where the ring runs at 3.2 GHz in the loop's own deck (the logic's preset start without the release) | tt band 7, trim 9, 0.3162 V; ss_hot band 2, trim 6, 0.3178 V; ff_cold band 11, trim 10, 0.3133 V (`benches/loop_presets.txt`): each trim the one that holds Icp x R1 x Kvco / N, the product that the sequencer's gain measurement holds, nearest its design value, which the loop's equation puts at 3.88, 3.76 and 3.92 MHz (a calculation; until commit 10d2713 the trims held Icp x Kvco / N without R1's corner scale, 9, 8 and 7, and the bench's loop ran at 4.60 MHz at ss_hot and 3.12 MHz at ff_cold: docs/notes/loop-presets-trim-rscale.md); and the reference's phase step at the release that places the start 1 ns from lock, 0.838, 0.856 and -0.094 ns (set by development runs of the bench, which the file names); the bench `vco` put 3.2 GHz at 0.3128, 0.3157 and 0.3078 V on the same bands | (design input) | transistors | `PRESETS_VCTRL="0.27 0.31 0.35" signoff sim signoff/pasco.toml presets --corner C` for C = tt, ss_hot, ff_cold; `signoff sim signoff/pasco.toml vco --corner C` |
 | Oscillator gain at tt, bands 0, 6 and 15 | 2.722, 2.334 and 1.860 GHz/V | - | transistors | `signoff sim signoff/pasco.toml vco --corner tt` |
 | Pump current at trim 9, vctrl 0.325 V, up / down (tt); its window; up/down mismatch at 0.325 V | 5.40 / 5.43 uA (ss_hot 5.90 / 5.94, ff_cold 5.79 / 5.82); window 0.101 to 0.586 V (ss_hot 0.133 to 0.506, ff_cold 0.081 to 0.643); -0.52 % (ss_hot -0.68, ff_cold -0.52) | - | transistors | `signoff sim signoff/pasco.toml pump --corner C` for C = tt, ss_hot, ff_cold |
 | PFD with the pump: shortest up / dn pulse at zero error; the detector's gain near zero error against Icp | 85.5 / 85.9 ps at tt, 129.3 / 129.9 at ss_hot, 58.4 / 58.7 at ff_cold; no dead zone; from the charge a cycle against phase error at trim 6 (13 errors, -200 to 200 ps, a 1 ps step; the model reads the table): 4.14, 4.59 and 4.43 uA per 2 pi near zero against Icp(6) of about 4.18 uA at tt | - | transistors | as above; the gain and the table from CI, bench `model`, its pump stage |

@@ -3,16 +3,16 @@
 #                the logic's Verilator tests and its d_cosim library
 #   make check   the unit tests: C++ known-answer tests and the logic's tests
 #   make sim     the closed loop on transistors at the typical corner, printing its figures
-#                (bench loop at tt, as CI runs it: about 57 minutes of one core)
+#                (bench loop at tt, as CI runs it: about 55 minutes of one core)
 #   make test    what CI runs: build, unit tests, the whole sign-off, and the pending list
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 # the cores this process may use; nproc also obeys OMP_NUM_THREADS, which a caller's environment may
 # set to 1 for its own programs (a CI with it set built one job at a time), so it is unset here
 NPROC ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc 2>/dev/null || echo 2)
-# The sign-off's benches run all at once: three loop runs (56 to 59 minutes of one core each in
-# CI on commit 13d53e9), three model runs (26 to 31, up to three decks side by side) and six ring
-# sweeps (17 to 21). With ten jobs, the loop runs at ss_hot and ff_cold once waited about 20
+# The sign-off's benches run all at once: three loop runs (54 to 58 minutes of one core each in
+# CI on commit 9c4947a), three model runs (22 to 27, up to three decks side by side) and six ring
+# sweeps (10 to 11). With ten jobs, the loop runs at ss_hot and ff_cold once waited about 20
 # minutes for ring sweeps to end, and CI's wall time was the sweeps' and the loop's; twelve
 # jobs, one a run, start every run at once on the eight cores, one thread each, so that the
 # loops, the longest path, start first; the others' decks run at niceness 10 (SPICE_NICE).

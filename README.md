@@ -71,28 +71,23 @@ development parameter files typed from block headers (`tests/cases/model/`), who
 not results; the logic bench's corner files are still typed from the headers of the blocks
 before the junctions and the ring's re-banding (they test the logic, not the blocks).
 
-CI below means `.ci/run` on a clean clone of commit 24707f7 (2026-12-21, 8 cores, ../shared
-beside it, an empty HOME): 3819 s (63.7 minutes), SIGNOFF OPEN, exit 0: every row of the
+CI below means `.ci/run` on a clean clone of commit 9c4947a (2026-12-21, 8 cores, ../shared
+beside it, an empty HOME): 3601 s (60.0 minutes), SIGNOFF OPEN, exit 0: every row of the
 specification was met or failed under its pending row (11 of 21 items met), and the fault was
-caught. Against CI on commit e625266 (94 minutes): the loop bench starts from the rows' 1 ns
-phase error at every corner (a phase step of its reference at the release,
-docs/notes/loop-start-phase-corners.md); the logic's output cells in its deck are kit inverters
-(40 devices fewer); the bench model measures the ring's table at the loop's 5 ps step and at
-nine control voltages (docs/notes/vco-model-table-step.md), and its operating-point deck starts
-from a guess (docs/notes/model-op-guess.md); the ring bench sweeps at the loop's 5 ps step
-(docs/notes/ring-bench-step.md). CI on commit 13d53e9 (3664 s) was the same but for the ring
-bench's finer step, and gave the same figures but the ring bench's. CI on commit f4f5050, the same but for the output
-cells (BUFx2 there, and the steps that placed the start with them), took 3614 s and gave the
-same figures but for the loop's (tt 51.1, ss_hot 32.5, ff_cold 119.8 ppm; the preset agreement's
-figures within 0.32 percentage points of those below). The commits after 24707f7 change the README, the notes, the
-loop's and model's time-outs (1.5 times this CI's slowest run of each bench), the comments on
-the cost and signoff/pending's row on CI's time; CI was not run again on them.
+caught. Against CI on commit 24707f7 (3819 s; the figures' history before it is in the notes
+that the rows name): the loop bench's presets take their trims by Icp x R1 x Kvco / N, the
+product that the sequencer's gain measurement holds (ss_hot 8 to 6, ff_cold 7 to 10:
+docs/notes/loop-presets-trim-rscale.md), and the reference steps of those two corners moved
+with them; the job count leaves OMP_NUM_THREADS out (docs/notes/ci-nproc-omp.md), so the
+planted fault's build takes eight jobs. Every figure but the loop's at ss_hot and ff_cold came
+out the same to the digit. The commits after 9c4947a change the README and the notes only; CI
+was not run again on them.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
 | Lock at typical, `lock_typical`: mean VCO frequency over the last 100 reference cycles against N_F x 250 MHz, fractional N_F = 12.79999924, the MASH acting, the logic's preset start (software's writes, the release on reference edge 11, the reference's phase step there), a 150 ns settle | 50.9 ppm (signed -50.9 ppm; the 25 cycles before the window -5047 ppm, the tail of the start; start phase error -1.000 ns at the fourth fb edge after the release, fb leading, with the reference's phase step of 0.838 ns at the release; -0.341 ns at the first; the preset's free-running error +1.3 ppm; vctrl 0.3155 V at the end; the lock flag up at 553.9 ns) | error at most 200 ppm either way | transistors, logic under d_cosim | CI, bench `loop` at tt |
-| Lock at every corner, `lock_corners` | tt 50.9 ppm; ss_hot 32.6 ppm (signed -32.6; the 25 cycles before -4316 ppm; preset -35.0 ppm; reference step 0.872 ns); ff_cold 120.5 ppm (signed -120.5; before -5340 ppm; preset +145.6 ppm; reference step -0.119 ns): met at all three, each from a start 1 ns from lock at the fourth fb edge (-1.0000, -1.0006 and -1.0001 ns). Against CI on commit e625266, where ss_hot and ff_cold started only 0.26 and 0.32 ns from lock, ss_hot went from 22.2 to 32.6 ppm and ff_cold from 61.8 to 120.5 ppm: the margin at ff_cold is 40 % | at most 200 ppm | transistors, logic under d_cosim | CI, bench `loop` at tt, ss_hot and ff_cold |
-| The model against the transistor loop from the loop bench's preset start: the frequency averaged over each reference cycle, over the first 150 ns after the released PFD's first reference edge (37 cycles), both from the same band, trim, vctrl and start phase error; the model on the bench model's parameter files of development runs on commit ab2c428 (`benches/model_params/`; the same figures as this CI's bench model) | tt: rms difference 1.17 % of the transistor loop's peak error there (-18621 ppm), largest 2.87 % (the model's peak -18430 ppm; the model 93 ppm above on average); ss_hot: rms 1.26 %, largest 2.75 % (peaks -20257 and -19920 ppm); ff_cold: rms 1.39 %, largest 3.52 % (peaks -14652 and -14136 ppm). Against CI on commit e625266 (tt 7.63 / 14.73 %, ss_hot 13.46 / 29.44 %, ff_cold 30.32 / 60.31 %): the model's ring table is measured at the loop's step and nine points, so that the model's ring at the presets runs +158, -35 and +144 ppm from N_F x f_ref against the loop's own +1.3, -35.0 and +145.6 ppm (docs/notes/vco-model-table-step.md), and the start is 1 ns at every corner | the row `model_agreement` judges a fractional-word step, not built yet (pending) | transistors against model | CI, bench `loop` at every corner (preset_agreement_*), on its own run's waveform |
+| Lock at every corner, `lock_corners` | tt 50.9 ppm; ss_hot 111.5 ppm (signed -111.5; the 25 cycles before -4901 ppm; preset -36.1 ppm; trim 6; reference step 0.856 ns); ff_cold 21.0 ppm (signed +21.0; before -4911 ppm; preset +145.0 ppm; trim 10; reference step -0.094 ns): met at all three, each from a start 1 ns from lock at the fourth fb edge (-1.0000, -0.9999 and -0.9989 ns); the margin at ss_hot, the least, is 44 %. Against CI on commit 24707f7, whose presets' trims (ss_hot 8, ff_cold 7) ran the loop at 4.60 and 3.12 MHz by its equation where the calibrated product runs near 4 MHz (now 3.76 and 3.92; docs/notes/loop-presets-trim-rscale.md): ss_hot 32.6 ppm and ff_cold 120.5 ppm then. The 100-cycle mean with an earlier window, from development runs of this bench at these trims (the same deck, docs/notes/loop-timestep-cost.md): for a settle of 140 / 130 / 120 ns, tt -95 / -133 / -199 ppm, ss_hot -162 / -203 / -274, ff_cold -31 / -74 / -150 | at most 200 ppm | transistors, logic under d_cosim | CI, bench `loop` at tt, ss_hot and ff_cold |
+| The model against the transistor loop from the loop bench's preset start: the frequency averaged over each reference cycle, over the first 150 ns after the released PFD's first reference edge (37 cycles), both from the same band, trim, vctrl and start phase error; the model on the bench model's parameter files of development runs on commit ab2c428 (`benches/model_params/`; equal, but for their headers, to the files that this CI's bench model wrote) | tt: rms difference 1.17 % of the transistor loop's peak error there (-18621 ppm), largest 2.87 % (the model's peak -18430 ppm; the model 93 ppm above on average); ss_hot: rms 1.28 %, largest 2.92 % (peaks -17301 and -17105 ppm); ff_cold: rms 1.59 %, largest 4.38 % (peaks -18124 and -17346 ppm), with the presets' trims 6 and 10 (1.26 / 2.75 % and 1.39 / 3.52 % at trims 8 and 7 in CI on commit 24707f7). Against CI on commit e625266 (tt 7.63 / 14.73 %, ss_hot 13.46 / 29.44 %, ff_cold 30.32 / 60.31 %): the model's ring table is measured at the loop's step and nine points, so that the model's ring at the presets runs +158, -35 and +144 ppm from N_F x f_ref against the loop's own +1.3, -35.0 and +145.6 ppm (docs/notes/vco-model-table-step.md), and the start is 1 ns at every corner | the row `model_agreement` judges a fractional-word step, not built yet (pending) | transistors against model | CI, bench `loop` at every corner (preset_agreement_*), on its own run's waveform |
 | Bandwidth, `bandwidth`: the model's closed-loop -3 dB bandwidth after the sequencer's band search, gain measurement and trim, M = 9 (at N_F = 9.95) to 14 | tt 4.02 / 3.94 / 3.81 / 4.15 / 4.13 / 3.52 MHz at M = 9 / 10 / 11 / 12 / 13 / 14 (bands 15, 15, 12, 9, 7, 6; trims 10, 10, 10, 10, 11, 12); ss_hot 4.24 / 4.05 / 3.78 / 3.32 / 3.73 / 4.41 (bands 8, 8, 6, 4, 2, 0; trims 6, 6, 7, 7, 8, 8); ff_cold 4.96 / 4.67 / 4.44 / 4.32 / 4.11 / 4.33 (bands 15, 15, 15, 14, 12, 10; trims 12, 12, 11, 12, 12, 13): met at every M and corner, 3.32 to 4.96 MHz, but ff_cold M = 9 is 0.04 MHz (0.8 %) under the 5 MHz limit. The aim of 3.6 to 4.4 MHz is missed at five of the eighteen points (tt M = 14, ss_hot M = 12, ff_cold M = 9, 10 and 11): the gain measurement's count of about 20 edges resolves one trim step at best (docs/notes/seq-gain-trim-chord.md), the ring's gain bends across the chord, and at ff_cold M = 9 to 11 the loop locks on band 15 near the window's low end, where the reach correction adds the gain that the ring's nominal curve loses there (docs/notes/seq-reach-gain.md). Against CI on commit e625266 the model's ring table is now measured at the loop's 5 ps step and at nine control voltages (docs/notes/vco-model-table-step.md): its gain near the window's low end is higher with the points at 0.20 and 0.30 V, and ff_cold M = 9 went from 3.15 to 4.96 MHz, tt M = 9 from 3.42 to 4.02, tt M = 14 from 3.66 to 3.52, ss_hot M = 12 from 3.53 to 3.32 | 3 to 5 MHz | model, on the corner's measured parameters | CI, bench `model` at tt, ss_hot and ff_cold |
 | Peaking, `peaking`, the same runs | at most 0.56 dB at tt (M = 14), 0.43 dB at ss_hot (M = 12), 0.71 dB at ff_cold (M = 13) | at most 1.5 dB | model | as above |
 | Spread depth, `spread_depth`: the triangle's drop of the mean frequency, at 2.5 GHz (N_F = 10, its bottom at 2.4875 GHz) and 3.5 GHz | 0.498 and 0.496 % at tt, 0.498 and 0.496 % at ss_hot, 0.499 and 0.496 % at ff_cold (the registers programme 0.499 %) | 0.45 to 0.55 % | model | as above |
@@ -101,7 +96,7 @@ the cost and signoff/pending's row on CI's time; CI was not run again on them.
 | Highest frequency, `range_high` (band 0 at the high end of the window) | 3.7832 GHz (ss_hot, 125 C; 8.1 % over 3.5); 3.78 to 6.29 GHz (tt 5.2769 / 4.5636, ss_hot 4.4639 / 3.7832, ff_cold 6.2852 / 5.4981), 0.2 to 0.5 % under the finer step's | at least 3.5 GHz | transistors | as above |
 | Band overlap, `band_overlap` (worst adjacent pair) | 13.58 % (ff_cold, 125 C); at least 13.5 % at every point (tt 21.12 / 14.33, ss_hot 21.61 / 14.56, ff_cold 20.06 / 13.58) | at least 5 % | transistors | as above |
 | The ring's start from a power-up (vdd from 0, no initial condition on any node; bias, LDO and ring with the pump on the bias, band 8 at 0.325 V): en through vdd/2 to p0's first full swing from which it keeps swinging | 41.8 ns at tt, 60.2 at ss_hot, 27.4 at ff_cold (each corner at its own temperature); the ring started at all three (the ring bench, which now starts from the operating point, measured it at its six points from its own power-up before: 13.6 to 39.2 ns, CI on commit ede54b1) | (the ring starts by itself) | transistors | CI, bench `model`, its ldo stage (ring_start_ns in the stage's figures) |
-| Presets of the loop bench: band, trim and vctrl where the ring runs at 3.2 GHz in the loop's own deck (the logic's preset start without the release) | tt band 7, trim 9, 0.3162 V; ss_hot band 2, trim 6, 0.3178 V; ff_cold band 11, trim 10, 0.3133 V (`benches/loop_presets.txt`): each trim the one that holds Icp x R1 x Kvco / N, the product that the sequencer's gain measurement holds, nearest its design value, which the loop's equation puts at 3.88, 3.76 and 3.92 MHz (a calculation; until commit 10d2713 the trims held Icp x Kvco / N without R1's corner scale, 9, 8 and 7, and the bench's loop ran at 4.60 MHz at ss_hot and 3.12 MHz at ff_cold: docs/notes/loop-presets-trim-rscale.md); and the reference's phase step at the release that places the start 1 ns from lock, 0.838, 0.856 and -0.094 ns (set by development runs of the bench, which the file names); the bench `vco` put 3.2 GHz at 0.3128, 0.3157 and 0.3078 V on the same bands | (design input) | transistors | `PRESETS_VCTRL="0.27 0.31 0.35" signoff sim signoff/pasco.toml presets --corner C` for C = tt, ss_hot, ff_cold; `signoff sim signoff/pasco.toml vco --corner C` |
+| Presets of the loop bench: band, trim and vctrl where the ring runs at 3.2 GHz in the loop's own deck (the logic's preset start without the release) | tt band 7, trim 9, 0.3162 V; ss_hot band 2, trim 6, 0.3178 V; ff_cold band 11, trim 10, 0.3133 V (`benches/loop_presets.txt`): each trim the one that holds Icp x R1 x Kvco / N, the product that the sequencer's gain measurement holds, nearest its design value, which the loop's equation puts at 3.88, 3.76 and 3.92 MHz (a calculation; before commit 8f9cb24 the trims held Icp x Kvco / N without R1's corner scale, 9, 8 and 7, and the bench's loop ran at 4.60 MHz at ss_hot and 3.12 MHz at ff_cold: docs/notes/loop-presets-trim-rscale.md); and the reference's phase step at the release that places the start 1 ns from lock, 0.838, 0.856 and -0.094 ns (set by development runs of the bench, which the file names); the bench `vco` put 3.2 GHz at 0.3128, 0.3157 and 0.3078 V on the same bands | (design input) | transistors | `PRESETS_VCTRL="0.27 0.31 0.35" signoff sim signoff/pasco.toml presets --corner C` for C = tt, ss_hot, ff_cold; `signoff sim signoff/pasco.toml vco --corner C` |
 | Oscillator gain at tt, bands 0, 6 and 15 | 2.722, 2.334 and 1.860 GHz/V | - | transistors | `signoff sim signoff/pasco.toml vco --corner tt` |
 | Pump current at trim 9, vctrl 0.325 V, up / down (tt); its window; up/down mismatch at 0.325 V | 5.40 / 5.43 uA (ss_hot 5.90 / 5.94, ff_cold 5.79 / 5.82); window 0.101 to 0.586 V (ss_hot 0.133 to 0.506, ff_cold 0.081 to 0.643); -0.52 % (ss_hot -0.68, ff_cold -0.52) | - | transistors | `signoff sim signoff/pasco.toml pump --corner C` for C = tt, ss_hot, ff_cold |
 | PFD with the pump: shortest up / dn pulse at zero error; the detector's gain near zero error against Icp | 85.5 / 85.9 ps at tt, 129.3 / 129.9 at ss_hot, 58.4 / 58.7 at ff_cold; no dead zone; from the charge a cycle against phase error at trim 6 (13 errors, -200 to 200 ps, a 1 ps step; the model reads the table): 4.14, 4.59 and 4.43 uA per 2 pi near zero against Icp(6) of about 4.18 uA at tt | - | transistors | as above; the gain and the table from CI, bench `model`, its pump stage |
@@ -130,7 +125,7 @@ release of the divider and the PFD on edge 11; fractional mode at
 N_F = 12 + 419430/2^19 = 12.79999924 (3.2 GHz; the fraction is not a multiple of 1/8), from the
 corner's preset band, trim and control voltage (`benches/loop_presets.txt`), for a 150 ns
 settle and 100 measured reference cycles: one main run of 597 ns after an operating point
-(benches/loop.sh). It takes about 56 to 59 minutes of one core (see the cost below) and prints
+(benches/loop.sh). It takes about 55 to 58 minutes of one core (see the cost below) and prints
 `freq_error_ppm` (the size of the error of the mean VCO frequency over the last 100 reference
 cycles against N_F x 250 MHz), the same error with its sign, the signed error over the 25
 cycles before them, the start's phase error, the preset's free-running error, the lock flag,
@@ -163,19 +158,21 @@ side by side, the sum of its stages' own minutes (its figure `core_minutes`). CI
 jobs at once on eight cores (`SIGNOFF_JOBS`); the benches `ring` and `model` run their decks at
 niceness 10 (`SPICE_NICE`, benches/lib/spice.sh), so that the three loop runs, the longest path,
 keep a core each while the other runs outnumber the cores. Their wall minutes, and so their
-core-minutes here, hold that wait: they are not their CPU time. From CI on commit 24707f7:
+core-minutes here, hold that wait: they are not their CPU time. From CI on commit 9c4947a:
 
 | Bench | Corner | Wall minutes | Core-minutes |
 |---|---|---|---|
-| `loop` | tt / ss_hot / ff_cold | 55.9 / 54.5 / 61.1 | the same (10.69, 10.96 and 9.76 simulated ns a wall minute; 63.9 steps a VCO cycle, the 5 ps step the bound; 3.99 to 4.42 Newton iterations a step); the preset agreement on its waveform and the model's run seconds |
-| `model` | tt / ss_hot / ff_cold | 25.7 / 24.1 / 28.7 | 54.8 / 52.4 / 63.5 (at ff_cold: pump 16.1, ldo 17.1, ring 20.4, kvreg 1.5, divider 8.2, the model's runs seconds) |
-| `ring` | tt, ss_hot, ff_cold at -40 / 125 C | 11.2 / 10.7, 10.8 / 10.6, 11.6 / 10.8 | the same: 65.7 for the six, at the loop deck's 5 ps step (111.9 at the finer step on commit 13d53e9) |
+| `loop` | tt / ss_hot / ff_cold | 55.0 / 54.5 / 58.2 | the same (10.88, 10.99 and 10.27 simulated ns a wall minute; 63.9 steps a VCO cycle, the 5 ps step the bound; 4.08, 3.99 and 4.42 Newton iterations a step); the preset agreement on its waveform and the model's run seconds |
+| `model` | tt / ss_hot / ff_cold | 23.0 / 22.1 / 26.6 | 49.8 / 48.0 / 57.1 (at ff_cold: pump 14.2, ldo 14.8, ring 18.6, kvreg 1.5, divider 7.8, the model's runs seconds) |
+| `ring` | tt, ss_hot, ff_cold at -40 / 125 C | 10.3 / 10.2, 10.4 / 9.6, 11.2 / 10.3 | the same: 62.0 for the six |
 | `logic`, `reset` | - | 0.1, 0.0 | 0.1, 0.0 |
-| The fault (a rebuild of the logic bench's program and the logic bench on a patched copy) | - | 1.3 | 1.3 |
-| Sum of the sign-off's runs | | | 408.3: 51 minutes of eight cores if packed without a gap |
-| CI (`.ci/run`, 8 cores) | | 63.7 (3819 s): build and unit tests about 2 minutes, the sign-off's benches 61 (the longest path the loop at ff_cold), the fault 1.3 | |
+| The fault (a rebuild of the logic bench's program and the logic bench on a patched copy) | - | 0.5 (31 s; 1.3 minutes in CI on commit 24707f7: signoff runs its commands with OMP_NUM_THREADS=1, which the Makefile's nproc read as one job until this commit, docs/notes/ci-nproc-omp.md) | 0.5 |
+| Sum of the sign-off's runs | | | 384.7: 48 minutes of eight cores if packed without a gap |
+| CI (`.ci/run`, 8 cores) | | 60.0 (3601 s): build and unit tests 1.3 minutes, the sign-off's benches 58.2 (the longest path the loop at ff_cold), the fault 0.5 | |
 
-CI on commit 13d53e9, the same but for the ring bench's step (2 ps, 1.5 ps at ff_cold), took
+CI on commit 24707f7 (3819 s; the presets' earlier trims, the fault's build with nproc's one job) took the
+loop 55.9 / 54.5 / 61.1 minutes, the model 25.7 / 24.1 / 28.7, the ring 10.6 to 11.6 a point,
+408.3 core-minutes in all. CI on commit 13d53e9, the same but for the ring bench's step (2 ps, 1.5 ps at ff_cold), took
 3664 s: the loop 57.1 / 55.9 / 59.0 minutes, the model 27.7 / 26.1 / 31.0, the ring 17.1 to
 20.6 a point, 465.9 core-minutes in all. CI on commit f4f5050 (the loop deck with BUFx2 cells at the logic's outputs, 40 devices more,
 the same iterations) took 3614 s: the loop 53.9 / 52.0 / 57.5 minutes, the model 27.1 / 26.0 /
@@ -184,23 +181,28 @@ shorter run: the two CIs differ by 5 % in the loop's wall minutes at the same it
 spread of this machine's speed from run to run. Against CI on commit e625266 (5612 s, 662.3
 core-minutes): the model's ring stage measures at the loop's 5 ps step (22.9 minutes at ff_cold
 for nine points, against 38.9 for five at 1.5 ps), and with less beside them every run went
-faster: the loop from 81 to 90 minutes to 52 to 61 over the three CIs above, the ring from
-23 to 27 a point to 17 to 21 at the finer step and 10.6 to 11.6 at the loop's.
+faster: the loop from 81 to 90 minutes to 52 to 61 over the CIs above, the ring from
+23 to 27 a point to 17 to 21 at the finer step and 9.6 to 11.6 at the loop's.
 
 | What | Figure | Run |
 |---|---|---|
 | Where a loop step's time goes | 68.7 % in the kit's BSIM-CMG library (its eval function 61.2 %), 18.2 % in libm's pow, log and exp that it calls, about 10 % in ngspice, KLU and the logic's co-simulation | `perf record` of the bench's deck at tt cut to 8 ns, docs/notes/loop-timestep-cost.md |
-| One BSIM-CMG evaluation, per device and Newton iteration | about 9.7 us alone on the machine, 11.7 to 12.6 us with two to seventeen other runs on it; the loop has 795 FinFETs (phase mux 373, counter 115, ring 103, PFD 66, the kit's cells at the edge 56, pump 27, bias 27, retiming flop 13, LDO 11, output buffer 8) | development runs, docs/notes/loop-timestep-cost.md |
+| One BSIM-CMG evaluation, per device and Newton iteration | about 9.7 us alone on the machine, 11.7 to 12.6 us with two to seventeen other runs on it; the loop has 795 FinFETs (phase mux 373, counter 115, ring 103, PFD 66, the kit's cells at the edge 52, pump 27, bias 27, retiming flop 13, LDO 11, output buffer 8) | development runs, docs/notes/loop-timestep-cost.md |
 | The loop deck's cost against its step and tolerances | 6 ps: 11.7 % fewer iterations at tt, 7.5 % at ff_cold, the ring 637 ppm slower; 8 ps: 24.5 % fewer at tt, and ff_cold stopped at 73 ns ("Timestep too small"); reltol, vntol and abstol move the iterations by 3 % at most; the same 30 ns 23 % faster alone on the machine than beside two other loop runs | development runs, docs/notes/loop-timestep-cost.md |
 | The C++ model against the transistor loop | the model runs its scenarios at 308 to 366 simulated us a wall second (model_us_per_s, the slowest of its runs at each corner); the transistor loop at about 0.17 ns a wall second | CI, bench `model`, against the loop runs above |
 
-CI aims at 60 minutes and took 63.7 here (60.2 and 61.1 on commits f4f5050 and 13d53e9;
-signoff/pending, ci_time): the loop bench takes 55 to 61 minutes of one core a corner (795 devices x about 4.1 iterations x 120 000 steps), and
-it is the longest path. Its run's length is set by the rows' scenario (the 1 ns start, a settle
-of 150 ns, which CI's waveforms show cannot shrink by much: a window that starts 20 ns earlier
-read -116 ppm at tt against -47 on commit e625266, and 100 ns earlier -855; then 100 reference
-cycles), and the step by the models (docs/notes/loop-timestep-cost.md). The lever left is the
-divider's device count: the phase mux and the counter are 488 of the 795 devices.
+CI aims at 60 minutes and took 60.0 here (60.2, 61.1 and 63.7 on commits f4f5050, 13d53e9 and
+24707f7, 55.0 at the landing of a1b900a; signoff/pending, ci_time): the loop bench takes 54 to 61
+minutes of one core a corner (795 devices x about 4.1 iterations x 120 000 steps), and it is the
+longest path. Three loop runs alone on the machine took as long as in CI (57.7, 56.4 and 61.3
+minutes at tt, ss_hot and ff_cold, development runs: docs/notes/loop-timestep-cost.md), so the
+other benches beside them do not set CI's time. The run's length is set by the rows' scenario
+(the 1 ns start, then a settle of 150 ns, which cannot shrink: a window 10 ns earlier reads
+-95 ppm at tt and -162 at ss_hot, 20 ns earlier -133 and -203; then 100 reference cycles), and
+the step by the models (docs/notes/loop-timestep-cost.md). The lever left is the divider's
+device count: the phase mux and the counter are 488 of the 795 devices, and the note names
+three changes to the mux's pointer logic, not built, that would take about 9 % of the deck's
+evaluations away.
 
 ## Layout of the project
 

@@ -80,8 +80,11 @@ product that the sequencer's gain measurement holds (ss_hot 8 to 6, ff_cold 7 to
 docs/notes/loop-presets-trim-rscale.md), and the reference steps of those two corners moved
 with them; the job count leaves OMP_NUM_THREADS out (docs/notes/ci-nproc-omp.md), so the
 planted fault's build takes eight jobs. Every figure but the loop's at ss_hot and ff_cold came
-out the same to the digit. The commits after 9c4947a change the README and the notes only; CI
-was not run again on them.
+out the same to the digit. CI on the next commit, ffcac38, which changes the README, notes and
+comments only, took 2135 s (35.6 minutes) with every figure the same to the digit and the same
+iterations: its loop runs went at 17.5 to 19.5 simulated ns a minute, against 10.3 to 11.0 an hour
+before, so the machine's own speed moved by 1.7 times between the two (Cost of a run). The
+commit after ffcac38 changes the README and signoff/pending's text only; CI was not run on it.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
@@ -191,8 +194,11 @@ faster: the loop from 81 to 90 minutes to 52 to 61 over the CIs above, the ring 
 | The loop deck's cost against its step and tolerances | 6 ps: 11.7 % fewer iterations at tt, 7.5 % at ff_cold, the ring 637 ppm slower; 8 ps: 24.5 % fewer at tt, and ff_cold stopped at 73 ns ("Timestep too small"); reltol, vntol and abstol move the iterations by 3 % at most; the same 30 ns 23 % faster alone on the machine than beside two other loop runs | development runs, docs/notes/loop-timestep-cost.md |
 | The C++ model against the transistor loop | the model runs its scenarios at 308 to 366 simulated us a wall second (model_us_per_s, the slowest of its runs at each corner); the transistor loop at about 0.17 ns a wall second | CI, bench `model`, against the loop runs above |
 
-CI aims at 60 minutes and took 60.0 here (60.2, 61.1 and 63.7 on commits f4f5050, 13d53e9 and
-24707f7, 55.0 at the landing of a1b900a; signoff/pending, ci_time): the loop bench takes 54 to 61
+CI aims at 60 minutes and took 60.0 here, and 35.6 on the next commit, ffcac38 (the same
+simulations to the iteration: the loop 31.2 / 30.7 / 34.1 minutes, the model 13.5 / 12.9 / 15.4,
+the ring 5.5 to 6.2 a point, 220.7 core-minutes; the same work ran 1.7 times faster that hour); 60.2,
+61.1 and 63.7 on commits f4f5050, 13d53e9 and 24707f7, 55.0 at the landing of a1b900a
+(signoff/pending, ci_time). On this machine at its usual speed the loop bench takes 54 to 61
 minutes of one core a corner (795 devices x about 4.1 iterations x 120 000 steps), and it is the
 longest path. Three loop runs alone on the machine took as long as in CI (57.7, 56.4 and 61.3
 minutes at tt, ss_hot and ff_cold, development runs: docs/notes/loop-timestep-cost.md), so the

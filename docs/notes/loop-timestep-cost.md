@@ -137,3 +137,10 @@ the sign-off's longest path: the loop deck costs an hour of one core by itself.
   phase's next rise, a whole VCO period after that phase's edge, where the flops sample it five
   eighths of a period after it). Those three are about 9 % of the deck's
   evaluations, about 5.5 minutes at ff_cold.
+
+**The machine's speed.** Two clean-clone CIs an hour apart, on commits 9c4947a and ffcac38 (the
+second changes only text), ran the same simulations to the iteration (the same figures to the
+digit, 4.08 / 3.99 / 4.42 iterations a step at tt / ss_hot / ff_cold) in 3601 and 2135 s: the
+loop runs went at 10.88 / 10.99 / 10.27 and then 19.16 / 19.46 / 17.49 simulated ns a wall
+minute. Of the six clean-clone CIs since commit f4f5050, five took 55 to 64 minutes; the machine's
+speed, not the project, set the sixth at 35.6.

@@ -7,9 +7,8 @@
 #   make test    what CI runs: build, unit tests, the whole sign-off, and the pending list
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
-# the cores this process may use; nproc also obeys OMP_NUM_THREADS, which a caller's environment may
-# set to 1 for its own programs (a CI with it set built one job at a time), so it is unset here
-NPROC ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc 2>/dev/null || echo 2)
+# the cores this process may use, whatever OMP_NUM_THREADS says (tools/cores.sh)
+NPROC ?= $(shell bash tools/cores.sh 2>/dev/null || echo 2)
 # The sign-off's benches run all at once: three loop runs (54 to 58 minutes of one core each in
 # CI on commit 9c4947a), three model runs (22 to 27, up to three decks side by side) and six ring
 # sweeps (10 to 11). With ten jobs, the loop runs at ss_hot and ff_cold once waited about 20

@@ -119,12 +119,10 @@ esac
 BAND=${DIVIDER_BAND:-$BAND0}
 VCTRL=${DIVIDER_VCTRL:-$VCTRL0}
 CASES=${DIVIDER_CASES:-a b c d}
-# Every case at once by default: signoff stops a bench after 34 minutes (signoff/pasco.toml), and
-# a case, 114 to 135 simulated ns (the release at 41 ns, then 21 divisions at the bound), took
-# 18.4 to 22.5 wall minutes of one core at tt on a busy machine (the results above), so four
-# cases at once take about 22.5 minutes of four cores; DIVIDER_JOBS bounds the runs at once, and
-# with DIVIDER_CASES a subset of the cases runs (one or two at a time where only two cores may
-# be used: two cases one after the other do not fit the 34 minutes).
+# Every case at once by default, one ngspice run a case (114 to 135 simulated ns each: the
+# release at 41 ns, then 21 divisions at the bound), within the bench's time-out in
+# signoff/pasco.toml (the cost of a case: docs/notes/divider-bench-runs.md); DIVIDER_JOBS bounds
+# the runs at once, and with DIVIDER_CASES a subset of the cases runs.
 JOBS=${DIVIDER_JOBS:-$(wc -w <<< "$CASES")}
 TSTEP=${DIVIDER_TSTEP:-$TSTEP0}
 NMEAS=${DIVIDER_NMEAS:-16}

@@ -74,14 +74,8 @@
 #   core_minutes   the sum of the stages' own minutes: every stage runs one ngspice thread at a
 #                 time, so this is the bench's cost in core-minutes (tools/run_cost.sh)
 # Cost: the bench takes the ring stage, op and the divider stage one after another, the pump and
-# ldo stages beside them. In CI (`.ci/run` on a clean clone of commit 13d53e9, at niceness 10
-# beside the three loop runs and six ring runs) 27.7, 26.1 and 31.0 wall minutes at tt, ss_hot
-# and ff_cold; at ff_cold pump 18.2, ldo 19.0, ring 22.9 (its nine points at 5 ps; 38.9 minutes
-# for five points at 1.5 ps in CI on commit e625266), kvreg 1.4, divider 8.0 (the figures
-# bench_minutes and stage_*_min). Beside three to five other runs and with no niceness, before
-# the ring's sweep started from its operating point: tt 26.0 minutes (ring 17.6), ff_cold 35.7
-# (`MODEL_STAGES="pump ldo ring op kvreg divider params" signoff sim signoff/pasco.toml model
-# --corner C`).
+# ldo stages beside them; it prints its own minutes (bench_minutes, stage_*_min, core_minutes),
+# and the README's Cost of a run gives CI's.
 # Development: MODEL_STAGES (a list of pump ldo ring op kvreg divider params model) runs only
 # those stages in an existing folder; signoff empties the folder, so through signoff every
 # stage runs.

@@ -22,14 +22,9 @@
 # start deck (benches/ldo_start.sp: bias, LDO and the ring powered up from 0 V, with the pump on
 # the bias) times it and fails if the ring does not start (ring_start_ns, benches/ldo.sh), in the
 # bench ldo and in the model bench's ldo stage.
-# Cost: at the 5 ps step (below) 3.5 to 4.2 minutes a point (bench_minutes: ff_cold at -40 and
-# 125 C, ss_hot at 125 C, three points side by side, nothing else on the machine); at the finer
-# step 7.6 and 9.4 minutes of one core a point at tt and ff_cold, -40 C (the two
-# points side by side on an eight-core machine with other runs on it); the sweep runs 147
-# simulated ns (197 as the power-up that it was before, which took 23.9 and 26.3 minutes at
-# those points in CI beside the loop and model runs, and 579 s against 461 s from the operating
-# point at tt, -40 C side by side on one machine: benches/lib/ring_sweep.sh); the deck has 191
-# FinFETs (489 with the whole pasco_pmux and its load in place of the front).
+# Cost: the sweep runs 147 simulated ns at the 5 ps step on a deck of 191 FinFETs (489 with the
+# whole pasco_pmux and its load in place of the front); its minutes a point are CI's, in the
+# README's Cost of a run (the earlier decks' and steps' costs: docs/notes/ring-bench-step.md).
 # Figures (GHz, V and %), one `name = number` line each:
 #   window_lo_v, window_hi_v   the pump's control window (deck 1) over which the ring is swept;
 #                 window_t<T>_lo_v, window_t<T>_hi_v   each trim's own (T = 0, 6, 15)

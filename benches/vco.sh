@@ -5,9 +5,8 @@
 # pasco_bias, pasco_ldo and pasco_vco fed from {vdd}, from the circuit's operating point with
 # the ring's pair q0/q4 set apart, every phase loaded by what it drives in pasco_pmux:
 # benches/lib/pmux_front.sp, p0 also by pasco_outbuf into 50 fF), at five control voltages,
-# 0.15, 0.25, 0.325, 0.40 and 0.50 V, for every band. About 16 minutes of one core at tt for all
-# 16 bands beside other runs, 5 to 8 for three bands (the presets' runs), both as the power-up
-# that the deck was before.
+# 0.15, 0.25, 0.325, 0.40 and 0.50 V, for every band (RING_BANDS: fewer, as the presets' runs
+# use three).
 # Figures, one `name = number` line each:
 #   f_b<b>_<v>_ghz        band b at vctrl = v (v written 0p15, 0p25, 0p325, 0p4, 0p5)
 #   kvco_b<b>_ghz_per_v   band b's gain at the middle of the window, from the 0.25 and 0.40 V

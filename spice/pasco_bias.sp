@@ -91,49 +91,39 @@
 * start less its operating point), rf_drop_mv = -0.027 (the gates' leakage on vref across Rf),
 * psrr_1mhz_db = -35.16, psrr_10mhz_db = -42.75, psrr_25mhz_db = -45.11, psrr_100mhz_db = -48.73
 * (bias included); psrr_worst_db = -10.5, below the filter's corner, where the PLL's loop follows
-* the ring. The bench ran 5.9 wall minutes (353 s) beside other runs.
+* the ring.
 * At ss_hot (signoff sim signoff/pasco.toml ldo --corner ss_hot --out build/signoff/ldo_ss_hot):
 * vref_v = 0.5402, ibias_ua = 10.8, start_ns = 82.83, fst_step_mv = 0.052, vref_start_err_mv =
 * -0.388, rf_drop_mv = -0.029, psrr -29.34 / -32.16 / -36.01 / -45.2 dB at 1 / 10 / 25 / 100 MHz,
-* psrr_worst_db = -6.83; 4.7 wall minutes (282 s).
+* psrr_worst_db = -6.83.
 * At ff_cold (signoff sim signoff/pasco.toml ldo --corner ff_cold --out build/signoff/ldo_ff_cold,
 * its start-up deck at 2 ps):
 * vref_v = 0.5496, ibias_ua = 10.51, start_ns = 38.99, fst_step_mv = -0.009, vref_start_err_mv =
-* 0.037, rf_drop_mv = -0.028, psrr -34.01 / -64.05 / -54.22 / -48.91 dB, psrr_worst_db = -12.03;
-* 12.9 wall minutes (775 s).
-* Not run at the other temperature ends (ss_hot -40 C, ff_cold 125 C). The same command on commit
-* 40c518a (12 Mohm, 0.25 pF; 6.4, 6.5 and 13.4 wall minutes) gave start_ns 45.38 / 64.7 / 28.91,
-* vref_start_err_mv 0.278 / 0.417 / 0.13 and psrr at 1 / 10 / 25 / 100 MHz of -35.94 / -48.5 /
-* -51.25 / -52.72 dB (tt), -30.19 / -33.62 / -37.85 / -47.05 (ss_hot), -34.01 / -47.63 / -44.57
-* / -42.43 (ff_cold). vref now rejects the supply better above its corner (-56 against -50 dB
-* at 10 MHz, a development AC run at tt), but the old vref's feedthrough partly cancelled the
-* LDO's own supply path to vreg at tt and ss_hot, so vreg's rejection at 10 to 100 MHz is now
-* the LDO's own there: 2 to 6 dB less than before (more at ff_cold, where the two added).
+* 0.037, rf_drop_mv = -0.028, psrr -34.01 / -64.05 / -54.22 / -48.91 dB, psrr_worst_db = -12.03.
+* Not run at the other temperature ends (ss_hot -40 C, ff_cold 125 C). Above the filter's corner
+* vreg's rejection at 10 to 100 MHz is the LDO's own: the filtered vref's feedthrough no longer
+* adds to it or cancels it (the earlier filter's figures: docs/notes/bias-header-history.md).
 * Noise (vref_noise_*, vreg_noise_*: density in nV/rtHz at 10 kHz / 100 kHz / 500 kHz / 1 MHz /
 * 10 MHz, its integral over 10 kHz to 125 MHz in uV rms, and that integral through a first-order
 * 4 MHz low-pass, lp4m; the bias's and the LDO's device noise, the ring's own not included), the
-* same runs; before this filter (12 Mohm, 0.25 pF), the same command on commit 40c518a:
+* same runs:
 *   tt:      vref 274.5 / 50.36 / 8.1 / 3.821 / 0.3541 nV/rtHz, int 39.43 uV, lp4m 39.37 uV;
-*            vreg 284.6 / 52.4 / 9.881 / 6.401 / 4.97 nV/rtHz, int 61.85 uV, lp4m 42.58 uV
-*            (before: vref 510.8 / 209.5 / 46.3 / 23.2 / 2.329, 124.5, 123.6; vreg 519.7 / 211.9 /
-*            47.08 / 23.98 / 5.485, 134.2, 125.8);
+*            vreg 284.6 / 52.4 / 9.881 / 6.401 / 4.97 nV/rtHz, int 61.85 uV, lp4m 42.58 uV;
 *   ss_hot:  vref 232 / 34.94 / 5.653 / 2.7 / 0.2534, int 30.74, lp4m 30.7; vreg 264.3 / 40.71 /
-*            10.68 / 8.551 / 7.544, int 58.78, lp4m 39.48 (before: vref 568.6 / 199.5 / 42.45 /
-*            21.26 / 2.133, 126.1, 125.4; vreg 598.4 / 207.3 / 44.8 / 23.4 / 7.764, 139.3, 131.8);
+*            10.68 / 8.551 / 7.544, int 58.78, lp4m 39.48;
 *   ff_cold: vref 237.7 / 60.04 / 11.13 / 5.307 / 0.4997, int 39.57, lp4m 39.45; vreg 240.7 /
-*            60.82 / 11.87 / 6.515 / 3.665, int 56.79, lp4m 40.93 (before: vref 418 / 225.9 /
-*            56.14 / 28.28 / 2.843, 124.9, 123.7; vreg 419.9 / 226.3 / 56.35 / 28.56 / 4.625,
-*            131.5, 124.3).
+*            60.82 / 11.87 / 6.515 / 3.665, int 56.79, lp4m 40.93.
 * vreg's noise above 1 MHz is the LDO's own (its OTA, about 5 nV/rtHz up to its bandwidth).
 * Jitter from this noise, an estimate (a calculation from the simulated device noise above and
 * the ring's gain, not a random-jitter figure): with the loop taken as a first-order high-pass
 * at 4 MHz on the ring's phase, J <= (Kvreg * vreg_lp4m + Kfix * vref_lp4m) / (4 MHz * 2 pi f0)
 * at f0 = 3.5 GHz, Kvreg the ring's gain to vreg with its footer held, Kfix the footer's own:
-*   tt (Kvreg 6.29, Kfix 1.77 GHz/V, band 6 at 0.325 V, 2.96 GHz): 3.8 ps rms (11.5 before);
-*   ss_hot (7.72 and 1.09 GHz/V, band 1 at 0.40 V, 3.22 GHz): 3.8 ps rms (13.1 before);
-*   ff_cold (8.03 and 2.11 GHz/V, band 6 at 0.325 V, 3.55 GHz): 4.7 ps rms (14.3 before).
+*   tt (Kvreg 6.29, Kfix 1.77 GHz/V, band 6 at 0.325 V, 2.96 GHz): 3.8 ps rms;
+*   ss_hot (7.72 and 1.09 GHz/V, band 1 at 0.40 V, 3.22 GHz): 3.8 ps rms;
+*   ff_cold (8.03 and 2.11 GHz/V, band 6 at 0.325 V, 3.55 GHz): 4.7 ps rms.
 * The gains are from `bash benches/dev/ring_vreg_gain.sh HEADER BAND VCTRL` (a development
-* script, transistors) with each corner's header of the runs on commit 40c518a; the ring's
+* script, transistors) with each corner's header (the runs that measured them, and the
+* figures with the earlier filter: docs/notes/bias-header-history.md); the ring's
 * own, the pump's and the divider's noise are not in these figures. What is left is the core's
 * flicker noise (above); docs/notes/bias-vref-noise.md.
 * every FinFET's source and drain junctions, by one rule (fj_area, fj_perim)

@@ -75,11 +75,8 @@
 *   bench: the charge a cycle at 3 and 4 ps"). The gain near zero error is 1.6 % under Icp at
 *   tt, 0.4 % at ss_hot and 8.3 % at ff_cold. The charge at zero error is the pump's offset
 *   (spice/pasco_cp.sp gives the pump's side of these figures).
-*   With the junctions and the wire loads on every net (and these buffers) the shortest pulse
-*   rose from 70.0 / 106.4 / 47.8 ps (this cut without junctions, tt / ss_hot / ff_cold) to the
-*   figures above; without the lock detector's buffers the PFD gave 84.85 / 85.26 ps at tt
-*   (signoff sim signoff/pasco.toml pump --corner tt on commit 40c518a, whose PFD is this one
-*   less the buffers).
+*   The junctions, the wire loads on every net and the lock detector's buffers each lengthen
+*   the shortest pulse (the earlier cuts' figures: docs/notes/pfd-header-history.md).
 *   The bench's dynamic deck steps at 2 ps (the pump's charge per cycle moves by 0.1 fC at 3 and
 *   4 ps: docs/notes/cp-bench-step-error.md); with cshunt in every corner header it runs at 4 ps
 *   too, where without it ngspice had stopped in the PFD's reset (docs/notes/pfd-timestep-limit.md,

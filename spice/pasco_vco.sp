@@ -80,26 +80,21 @@
 * into 50 fF, as in pasco_pll, every phase loaded by what it drives in pasco_pmux (its input
 * inverter r_k with r_k's fan-out, and on p1..p7 the mux's dummy of the output buffer's first
 * stage: benches/lib/pmux_front.sp), every FinFET with its junctions, every net with its wire
-* load, the ring behind pasco_ldo and pasco_bias from a power-up with no initial condition (the
-* ring bench's earlier deck, CI on commit ede54b1; its sweep started 110 ns after the power-up,
-* before the bias's vref filter had settled, so vreg sat up to 2.4 mV high and the frequencies
-* up to 0.59 % high against the deck that now starts from the operating point:
-* docs/notes/vco-sweep-op-start.md; the README gives the bench's figures from CI's latest run):
+* load, the ring behind pasco_ldo and pasco_bias, the sweep from their operating point with the
+* ring's pair q0/q4 set apart, at the loop deck's 5 ps step (benches/ring.sh):
 *   signoff sim signoff/pasco.toml ring --corner tt,ss_hot,ff_cold -j 6, each corner at -40 and
 *   125 C (swept over the pump's window at that point; f_low_ghz is band 15 at its low end,
-*   f_high_ghz band 0 at its high end, overlap_pct the 15 adjacent pairs, start_ns from en's rise
-*   to p0's first full swing: benches/ring.sh; the bias with its 25 pF filter, fst released at
-*   100 ns):
-*     point       window (V)      f_low_ghz  f_high_ghz  overlap_pct    start_ns
-*     tt, -40     0.083 - 0.605   2.1321     5.2961      21.23 - 29.26  24.00
-*     tt, 125     0.138 - 0.526   1.9289     4.5913      14.37 - 22.67  22.26
-*     ss_hot, -40 0.082 - 0.574   1.9468     4.4681      21.64 - 28.33  39.18
-*     ss_hot, 125 0.138 - 0.496   1.7324     3.7905      14.57 - 21.44  34.89
-*     ff_cold, -40 0.085 - 0.633  2.2812     6.3202      20.23 - 30.35  13.73
-*     ff_cold, 125 0.141 - 0.553  2.0906     5.5525      13.63 - 24.06  13.56
-*   The same bench with the bias's earlier filter (12 Mohm, 0.25 pF) and fst released at 40 ns
-*   gave f_low_ghz 1.7265 to 2.2846, f_high_ghz 3.7695 to 6.3227, overlap 13.53 % at least and
-*   start_ns 5.09 to 19.23: the bias's slower start moves the start, not the range.
+*   f_high_ghz band 0 at its high end, overlap_pct the 15 adjacent pairs), in CI (the README
+*   names the run):
+*     point       window (V)      f_low_ghz  f_high_ghz  overlap_pct
+*     tt, -40     0.083 - 0.605   2.1307     5.2769      21.12 - 29.20
+*     tt, 125     0.138 - 0.526   1.9236     4.5636      14.33 - 22.63
+*     ss_hot, -40 0.082 - 0.574   1.9481     4.4639      21.61 - 28.29
+*     ss_hot, 125 0.138 - 0.496   1.7316     3.7832      14.56 - 21.41
+*     ff_cold, -40 0.085 - 0.633  2.2795     6.2852      20.06 - 30.28
+*     ff_cold, 125 0.141 - 0.553  2.0825     5.4981      13.58 - 23.99
+*   (the earlier decks' figures, from a power-up and with the bias's earlier filter:
+*   docs/notes/vco-header-history.md).
 *   The ring also starts with no initial condition in the ldo bench's power-up, where the pump on
 *   the bias slows vreg's start to 39 to 82 ns (`signoff sim signoff/pasco.toml ldo --corner C`,
 *   C = tt, ss_hot, ff_cold; benches/ldo_start.sp).

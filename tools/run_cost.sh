@@ -32,6 +32,6 @@ for d in "$RUN"/spec/*/*/; do
   n=$((n + 1))
 done
 [ "$n" -gt 0 ] || { echo "run_cost: no bench folder under $RUN/spec" >&2; exit 1; }
-cores=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+cores=$(bash "$(dirname "$0")/cores.sh")
 awk -v t="$total_core" -v l="$longest" -v c="$cores" -v n="$n" 'BEGIN{
   printf "runs = %d\ncore_minutes_sum = %.1f\nlongest_run_wall_min = %.1f\npacked_minutes_on_%d_cores = %.1f\n", n, t, l, c, t / c }'

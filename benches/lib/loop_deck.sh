@@ -59,8 +59,7 @@
 #     vc_hold, div_rstb, fst, pfd_rstb) goes through a dac_bridge (20 ps edges) into a kit
 #     inverter (INVx2, the output stage of the BUFx2 that stood here, 6 + 6 fins: the deck's
 #     cost is linear in its devices, and this saves 40 of them, 4.8 % of the evaluations at the
-#     same iterations; a development run measured 4.8 % less time, and CI's wall minutes vary
-#     from run to run by more than that; docs/notes/loop-logic-output-cells.md), whose output drives the IP's pin over a route
+#     same iterations: docs/notes/loop-logic-output-cells.md), whose output drives the IP's pin over a route
 #     estimate of {croute} (1 fF: the logic's cells sit beside the analog part, and the wire
 #     from an output cell to a block's pin is longer than a block's own nets, which carry
 #     {cwire}). Each bridge inverts, so that the pin carries the logic's level; en's, which the

@@ -44,22 +44,10 @@
 #   preset_agreement_cycles    the reference cycles compared
 #   preset_agreement_phase_error_start_ns  the transistor run's start phase error, given to the model
 # Cost: seconds (the model's run and the comparison).
-# Measured (transistors against the model): with these steps on the
-# waveforms of CI's bench loop at commit ede54b1 and the parameter files of the same CI's bench
-# model (a development call, no new simulation): tt rms 8.98 %, largest
-# 17.41 % (37 cycles; the transistor loop's peak error -15386 ppm, the model's -12780 ppm), the
-# same as that CI's bench model printed from its own transistor run of this deck; ss_hot rms
-# 14.22 %, largest 31.27 % (peaks -5477 and +6381 ppm); ff_cold rms 30.93 %, largest 61.35 %
-# (peaks +5755 and +8425 ppm). The same call on the waveforms of CI's bench loop at commit
-# e625266 (the same loop deck and figures) with that CI's parameter files (the ring's table from
-# its operating point): tt rms 7.63 %, largest 14.73 %; ss_hot
-# 13.46 / 29.44 %; ff_cold 30.32 / 60.31 %. Most of the difference was the model's ring table at
-# the preset (docs/notes/model-ring-preset-gap.md), and at ss_hot and ff_cold a start of a third
-# of the rows' 1 ns, which made the transistor loop's peak, the share's base, small. With the
-# table at the loop's step and nine points (docs/notes/vco-model-table-step.md) and the start at
-# 1 ns at every corner, CI's bench loop on commit 13d53e9 printed tt rms 1.17 %, largest 2.87 %;
-# ss_hot 1.26 / 2.75 %; ff_cold 1.39 / 3.52 % (the transistor loop's peaks -18621, -20257 and
-# -14652 ppm).
+# Measured (transistors against the model): CI's bench loop prints these figures at every corner
+# (the README gives them and names the run: tt rms 1.17 %, largest 2.87 %; ss_hot 1.28 / 2.92 %;
+# ff_cold 1.59 / 4.38 %); the earlier runs' figures and what moved them are in
+# docs/notes/model-ring-preset-gap.md.
 
 preset_agreement() (
   set -euo pipefail

@@ -237,7 +237,8 @@ evaluations away.
   tests; `tests/cases/` the inputs the tests use (the model's parameter files with their
   generators, the netlist check's cases); `tests/faults/` the planted faults (patches), which
   the sign-off applies to a copy
-- `tools/` generators of committed files, and `run_cost.sh`, the cost of a sign-off run bench
+- `tools/` generators of committed files, `cores.sh` (the cores a job count may use) and
+  `run_cost.sh`, the cost of a sign-off run bench
   by bench (CI prints it)
 - `signoff/` the configuration (`pasco.toml`), the locked copy of the limits
   (`pasco.limits.toml`) and `pending`

@@ -12,7 +12,7 @@ OMP_NUM_THREADS=1 (seen in the environment of the loop bench's ngspice), and the
 build (`make logic-bench-bin`) is one of its commands: in CI on commit 24707f7 the fault took 1.3
 minutes, and 31 s in CI on commit 9c4947a with this fix. Any other caller may have it set too.
 
-**Fix.** The three read `env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc`: the cores that the
+**Fix.** The three read tools/cores.sh, `env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc`: the cores that the
 process may use, whatever those variables say (`OMP_NUM_THREADS=1 make` now takes 8 jobs on this
 machine). ngspice's own thread count is the start-up file's `num_threads=1`, which this does not
 touch.

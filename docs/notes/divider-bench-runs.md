@@ -19,3 +19,8 @@
    the window's VCO period against the 99 that the logic asked for: the ring is still settling
    then (the periods of ck grow by about 3 % over the first 20 ns). Fix: the comparison starts
    at the sixth fb period; every one from there matched at tt and ss_hot.
+
+**Cost later (moved from benches/divider.sh's header).** A case, 114 to 135 simulated ns (the
+release at 41 ns, then 21 divisions at the bound), took 18.4 to 22.5 wall minutes of one core at
+tt on a busy machine, so four cases at once take about 22.5 minutes of four cores; two cases one
+after the other did not fit the 34-minute time-out of that time.

@@ -24,3 +24,21 @@ same in CI on commit f4f5050). With the logic's output cells as kit inverters si
 were set again the same way (0.838, 0.872 and -0.119 ns: benches/loop_presets.txt). The
 bench stops when its run's figure is more than 0.15 ns from 1 ns, so a change to a block that
 moves the start shows as a stopped bench, not as a lock figure of another scenario.
+
+**Moved from benches/loop_presets.txt (the steps of earlier cuts).**
+to 0.85 ns a ns of step. Set by development runs of the bench's deck to 70 ns (`LOOP_SETTLE=
+-378e-9 signoff sim signoff/pasco.toml loop --corner C`): with the logic's output cells as
+kit inverters (INVx2, benches/lib/loop_deck.sh), steps of 0.829, 0.872 and -0.143 ns put the
+fourth fb edge at -0.9926, -1.0000 and -0.9800 ns from the reference's fourth edge after the
+release at tt, ss_hot and ff_cold (the first fb edge at -0.332, -0.335 and -0.306 ns), and the
+steps below are those moved by the remainder over 0.845: with them CI's bench loop on commit
+13d53e9 read -1.0000, -1.0006 and -1.0001 ns (phase_error_fb4_ns). With the BUFx2 output cells that stood there before, steps of
+0.205, 0.870 and 0.805 ns had given -0.9996, -0.9997 and -1.0007 ns (CI on commit f4f5050);
+the inverters move rstb's arrival by about 20 ps and with it the ck edge that the counter's
+release catches (docs/notes/loop-logic-output-cells.md). The trims of ss_hot and ff_cold
+moved since (8 to 6 and 7 to 10, above), and with them the part of the step that the loop
+takes back before the fourth fb edge: development runs of the whole bench at those trims on
+the steps 0.872 and -0.119 ns (`signoff sim signoff/pasco.toml loop --corner C`, on commit
+a1b900a with this file's trims) read -1.0139 and -0.9785 ns, and the steps below for those two
+corners are those moved by the remainder over 0.845 (tt's trim and step did not move). The
+bench stops if its run's phase error at the fourth fb edge is more than 0.15 ns from 1 ns.

@@ -144,3 +144,12 @@ digit, 4.08 / 3.99 / 4.42 iterations a step at tt / ss_hot / ff_cold) in 3601 an
 loop runs went at 10.88 / 10.99 / 10.27 and then 19.16 / 19.46 / 17.49 simulated ns a wall
 minute. Of the six clean-clone CIs since commit f4f5050, five took 55 to 64 minutes; the machine's
 speed, not the project, set the sixth at 35.6.
+
+**The bench model's cost (moved from benches/model.sh's header).** In CI on commit 13d53e9, at
+niceness 10 beside the three loop runs and six ring runs: 27.7, 26.1 and 31.0 wall minutes at tt,
+ss_hot and ff_cold; at ff_cold pump 18.2, ldo 19.0, ring 22.9 (its nine points at 5 ps; 38.9
+minutes for five points at 1.5 ps in CI on commit e625266), kvreg 1.4, divider 8.0. Beside three
+to five other runs and with no niceness, before the ring's sweep started from its operating
+point: tt 26.0 minutes (ring 17.6), ff_cold 35.7. The bench `vco` took about 16 minutes of one
+core at tt for all 16 bands beside other runs, 5 to 8 for three bands, both as the power-up that
+its deck was before.

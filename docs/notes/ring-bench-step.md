@@ -29,3 +29,10 @@ at the other three: tt, -40 C 2.1307 against 2.1320 GHz (-0.06 %) and 5.2769 aga
 ss_hot, -40 C 1.9481 against 1.9491 (-0.05 %) and 4.4639 against 4.4754 (-0.26 %). In that
 CI, beside the loop and model runs at niceness 10, a point took 10.6 to 11.6 minutes (17.1 to
 20.6 at the finer step on commit 13d53e9).
+
+**Cost (moved from benches/ring.sh's header).** At the 5 ps step 3.5 to 4.2 minutes a point
+(ff_cold at -40 and 125 C, ss_hot at 125 C, three points side by side, nothing else on the
+machine); at the finer step 7.6 and 9.4 minutes of one core a point at tt and ff_cold, -40 C (the
+two points side by side on the eight-core machine with other runs on it). The power-up that the
+sweep was before ran 197 simulated ns, against 147 now, and took 23.9 and 26.3 minutes at those
+points in CI beside the loop and model runs (docs/notes/vco-sweep-op-start.md).

@@ -79,12 +79,15 @@ that the rows name): the loop bench's presets take their trims by Icp x R1 x Kvc
 product that the sequencer's gain measurement holds (ss_hot 8 to 6, ff_cold 7 to 10:
 docs/notes/loop-presets-trim-rscale.md), and the reference steps of those two corners moved
 with them; the job count leaves OMP_NUM_THREADS out (docs/notes/ci-nproc-omp.md), so the
-planted fault's build takes eight jobs. Every figure but the loop's at ss_hot and ff_cold came
+planted fault's build takes eight jobs. Every figure but the loop bench's at ss_hot and ff_cold came
 out the same to the digit. CI on the next commit, ffcac38, which changes the README, notes and
 comments only, took 2135 s (35.6 minutes) with every figure the same to the digit and the same
 iterations: its loop runs went at 17.5 to 19.5 simulated ns a minute, against 10.3 to 11.0 an hour
-before, so the machine's own speed moved by 1.7 times between the two (Cost of a run). The
-commit after ffcac38 changes the README and signoff/pending's text only; CI was not run on it.
+before, so the machine's own speed moved by 1.7 times between the two (Cost of a run). CI on
+commit 2345bf8 (the headers' run histories moved to the notes, the job count from
+tools/cores.sh) took 2038 s (34.0 minutes), SIGNOFF OPEN, exit 0, with the same figures to the
+digit. The commit after 2345bf8 changes the README and signoff/pending's text only; CI was not
+run on it.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
@@ -169,7 +172,7 @@ core-minutes here, hold that wait: they are not their CPU time. From CI on commi
 | `model` | tt / ss_hot / ff_cold | 23.0 / 22.1 / 26.6 | 49.8 / 48.0 / 57.1 (at ff_cold: pump 14.2, ldo 14.8, ring 18.6, kvreg 1.5, divider 7.8, the model's runs seconds) |
 | `ring` | tt, ss_hot, ff_cold at -40 / 125 C | 10.3 / 10.2, 10.4 / 9.6, 11.2 / 10.3 | the same: 62.0 for the six |
 | `logic`, `reset` | - | 0.1, 0.0 | 0.1, 0.0 |
-| The fault (a rebuild of the logic bench's program and the logic bench on a patched copy) | - | 0.5 (31 s; 1.3 minutes in CI on commit 24707f7: signoff runs its commands with OMP_NUM_THREADS=1, which the Makefile's nproc read as one job until this commit, docs/notes/ci-nproc-omp.md) | 0.5 |
+| The fault (a rebuild of the logic bench's program and the logic bench on a patched copy) | - | 0.5 (31 s; 1.3 minutes in CI on commit 24707f7: signoff runs its commands with OMP_NUM_THREADS=1, which the Makefile's nproc read as one job before commit 9c4947a, docs/notes/ci-nproc-omp.md) | 0.5 |
 | Sum of the sign-off's runs | | | 384.7: 48 minutes of eight cores if packed without a gap |
 | CI (`.ci/run`, 8 cores) | | 60.0 (3601 s): build and unit tests 1.3 minutes, the sign-off's benches 58.2 (the longest path the loop at ff_cold), the fault 0.5 | |
 

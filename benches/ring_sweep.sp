@@ -8,7 +8,7 @@
 * points of vctrl and of the four band bits (volts); the analysis' end and its largest time step
 * (seconds); the line marked IC (the initial conditions' include, or the operating point's
 * guess). For the operating point's deck it writes its own .control block in place of this one.
-* The phases' load: in place of the whole pasco_pmux (342 devices), what each phase drives in it
+* The phases' load: in place of the whole pasco_pmux (338 devices), what each phase drives in it
 * (pmux_front, benches/lib/pmux_front.sp): its level-restoring inverter r_k = NOT p_k (2/1
 * fins), r_k's fan-out as one inverter of 4 + 4 fins (the gates that r_k drives in the mux: its
 * enable flop's clock, 2 + 3 fins, and its combiner branch, 2 + 1), on p1..p7 the mux's dummy of

@@ -1,6 +1,6 @@
 * pmux_front: what each phase of pasco_vco drives in pasco_pmux, the phases' load in the ring
 * benches' deck (benches/ring_sweep.sp, shared by the benches ring and vco) in place of the whole
-* mux (342 devices): per phase its level-restoring inverter r_k = NOT p_k with the mux's sizes
+* mux (338 devices): per phase its level-restoring inverter r_k = NOT p_k with the mux's sizes
 * (2 fins NMOS, 1 fin PMOS, on vdd), r_k's fan-out as one inverter of 4 + 4 fins (the gates that
 * r_k drives in pasco_pmux: its enable flop's clock, 1 + 1 fins PMOS and 2 + 1 NMOS, and its
 * combiner branch, 2 PMOS and 1 NMOS), and on p1..p7 the mux's dummy dm_k of pasco_outbuf's first

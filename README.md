@@ -111,8 +111,8 @@ run on it.
 | Bias noise at vref and vreg, .noise at the bias point (the bias's and the LDO's device noise): density at 500 kHz, integral over 10 kHz to 125 MHz | vref 8.1 nV/rtHz, 39.4 uV rms at tt (30.7 at ss_hot, 39.6 at ff_cold); vreg 9.9 nV/rtHz, 61.9 uV rms at tt (58.8, 56.8); with the earlier 12 Mohm / 0.25 pF filter vref read 46.3 nV/rtHz and 124.5 uV | - | transistors (.noise: an estimate from the kit's device noise models) | as above |
 | Jitter from the bias's and LDO's noise, an estimate: the ring's gain to vreg and to its footer's gate times the noise through a 4 MHz first-order high-pass on the ring's phase, at 3.5 GHz | 3.8 ps rms at tt, 3.8 at ss_hot, 4.7 at ff_cold (11.5, 13.1 and 14.3 with the earlier filter); the core's flicker noise (its 4-fin diode P1, 50 %) dominates what is left | the row `random_jitter` (6 ps rms) is pending: its noise stage is not built | calculation from transistor figures (no simulation of jitter) | the ldo runs above and `benches/dev/ring_vreg_gain.sh` (spice/pasco_bias.sp) |
 | Supply-induced jitter for 10 mV pp at 25 MHz, an estimate from the rejection at 25 MHz and the ring's gain to vreg | 0.79 ps pp at tt, 2.38 at ss_hot, 0.25 at ff_cold: vreg's ripple (10 mV times the rejection at 25 MHz, -45.2 / -36.1 / -54.2 dB) times the ring's gain to vreg at its 3.5 GHz band (7.82, 8.33 and 7.17 GHz/V, the model bench's kvreg stage in CI, at the 3.5 GHz bands of its table at the loop's step: bands 5, 0 and 9), over 2 pi x 25 MHz x 3.5 GHz | at most 15 ps pp (row `supply_jitter`, whose bench is not built: pending) | calculation from transistor figures (no simulation of jitter) | the ldo runs above and CI's bench `model` |
-| Phase mux: each phase's place at ck against k/8 of Tvco, the ring at its 3.5 GHz band, sel held at 0 to 7 in turn, no mismatch: rms of the eight errors; mean delay from phase k's edge to ck | 0.165 ps rms at tt, 0.185 at ss_hot, 0.119 at ff_cold; delay 63.0, 83.2 and 47.1 ps (the pointer's compare in Gray code: docs/notes/pmux-pointer-timing.md) | the row `phase_spacing` (3 ps rms with mismatch) is pending: its bench is not built | transistors | CI, bench `model` (its divider stage) at tt, ss_hot and ff_cold |
-| Divider bench (the whole divider behind the ring with the logic under d_cosim, its MASH case) | tt, the ring at 3.51 GHz: systematic spacing at ck 0.059 and 0.077 ps rms (cases a and b); ratio errors 0.03 / -0.06 / -0.82 / -1.38 ppm in cases a / b / c (integer) / d (the MASH acting); every division of case d the reference MASH's; shortest ck pulse 125.3 ps (no glitch); clkout's rise 17.96 ps into 50 fF; ss_hot and ff_cold not run on this phase mux | - | transistors, logic under d_cosim | `DIVIDER_JOBS=1 DIVIDER_CASES=X signoff sim signoff/pasco.toml divider --corner tt`, X = a, b, c, d, each its own run (benches/divider.sh) |
+| Phase mux: each phase's place at ck against k/8 of Tvco, the ring at its 3.5 GHz band, sel held at 0 to 7 in turn, no mismatch: rms of the eight errors; mean delay from phase k's edge to ck | 0.165 ps rms at tt, 0.185 at ss_hot, 0.119 at ff_cold; delay 63.0, 83.2 and 47.1 ps (CI on 2345bf8, the mux before its enable flops moved to r_(i+2); a development copy of the ss_hot deck with the current mux: 0.121 ps rms, 82.96 ps, docs/notes/pmux-handover-timing.md) | the row `phase_spacing` (3 ps rms with mismatch) is pending: its bench is not built | transistors | CI, bench `model` (its divider stage) at tt, ss_hot and ff_cold |
+| Divider bench (the whole divider behind the ring with the logic under d_cosim, its MASH case) | tt, the ring at 3.51 GHz (Tvco 284.92 ps): systematic spacing at ck 0.061 and 0.067 ps rms (cases a and b; largest step error 0.102 and 0.129 ps); ratio errors 2.29 / 2.11 / -0.90 / -0.77 ppm in cases a / b / c (integer) / d (the MASH acting); ss_hot (Tvco 286.01 ps): 0.073 and 0.071 ps rms (0.147 and 0.118 ps); 1.24 / -0.49 / -0.98 / -2.09 ppm; ff_cold (Tvco 285.43 ps): 0.060 and 0.060 ps rms (0.092 and 0.125 ps); -0.05 / 0.62 / -0.47 / -1.67 ppm; at every corner every division of case d the reference MASH's (mash_mismatches_d 0); shortest ck high / low 158.96 / 125.10 ps at tt, 174.21 / 110.72 at ss_hot, 150.46 / 134.11 at ff_cold (no glitch); clkout's rise 17.96, 27.23 and 12.24 ps into 50 fF. The phase mux with its enable flops on r_(i+2) and the Gray increment from the pointer (338 devices): no two enables on together at ss_hot, where the earlier flops on r_(i+1) left two on for 255 ps on four of seven steps (docs/notes/pmux-handover-timing.md) | - | transistors, logic under d_cosim | `signoff sim signoff/pasco.toml divider --corner C` for C = tt, ss_hot, ff_cold, one corner at a time (8.6, 7.8 and 11.9 wall minutes at tt, ss_hot and ff_cold, four cases side by side; development runs of a copy of the project with this phase mux, not kept) |
 | MASH: period from its odd seed, mean, range | 2^17 for each of 20 fractions tried, the mean exact; -3..+4 | - | logic (Verilator) | `make check` |
 | Sequencer: cold start from the release to the loop's closing; a band search that cannot succeed; the end bands' reach; the gain measurement | 4146 reference cycles (16.58 us; 4291 when the search ends on code 0); a search that cannot succeed ends in calibration failure after 1831 or 1976 cycles (bound 1978), the loop held open; code 15 counted up to 24 edges of 128 fast (18.75 %), or code 0 as slow, is taken and the loop closed on it; Delta = N1 - N0 over 512 cycles at the forced trim 6, the trim from the generated table (K = 28.4 counts), a Delta under 8 counts ends in calibration failure | - | logic (Verilator) | `make check` |
 | Logic bench around the model, `logic_bench`: 44 cases (cold starts at N_F 9.95 to 14 at three corners' parameters, every mode, loss of lock and relock, refused register writes, searches that cannot succeed) | 0 failures | 0 | logic (Verilator) in the model, on development parameters | CI, bench `logic` |
@@ -193,7 +193,7 @@ faster: the loop from 81 to 90 minutes to 52 to 61 over the CIs above, the ring 
 | What | Figure | Run |
 |---|---|---|
 | Where a loop step's time goes | 68.7 % in the kit's BSIM-CMG library (its eval function 61.2 %), 18.2 % in libm's pow, log and exp that it calls, about 10 % in ngspice, KLU and the logic's co-simulation | `perf record` of the bench's deck at tt cut to 8 ns, docs/notes/loop-timestep-cost.md |
-| One BSIM-CMG evaluation, per device and Newton iteration | about 9.7 us alone on the machine, 11.7 to 12.6 us with two to seventeen other runs on it; the loop has 795 FinFETs (phase mux 373, counter 115, ring 103, PFD 66, the kit's cells at the edge 52, pump 27, bias 27, retiming flop 13, LDO 11, output buffer 8) | development runs, docs/notes/loop-timestep-cost.md |
+| One BSIM-CMG evaluation, per device and Newton iteration | about 9.7 us alone on the machine, 11.7 to 12.6 us with two to seventeen other runs on it; the loop has 760 FinFETs (phase mux 338, counter 115, ring 103, PFD 66, the kit's cells at the edge 52, pump 27, bias 27, retiming flop 13, LDO 11, output buffer 8) | development runs, docs/notes/loop-timestep-cost.md |
 | The loop deck's cost against its step and tolerances | 6 ps: 11.7 % fewer iterations at tt, 7.5 % at ff_cold, the ring 637 ppm slower; 8 ps: 24.5 % fewer at tt, and ff_cold stopped at 73 ns ("Timestep too small"); reltol, vntol and abstol move the iterations by 3 % at most; the same 30 ns 23 % faster alone on the machine than beside two other loop runs | development runs, docs/notes/loop-timestep-cost.md |
 | The C++ model against the transistor loop | the model runs its scenarios at 308 to 366 simulated us a wall second (model_us_per_s, the slowest of its runs at each corner); the transistor loop at about 0.17 ns a wall second | CI, bench `model`, against the loop runs above |
 
@@ -209,9 +209,13 @@ other benches beside them do not set CI's time. The run's length is set by the r
 (the 1 ns start, then a settle of 150 ns, which cannot shrink: a window 10 ns earlier reads
 -95 ppm at tt and -162 at ss_hot, 20 ns earlier -133 and -203; then 100 reference cycles), and
 the step by the models (docs/notes/loop-timestep-cost.md). The lever left is the divider's
-device count: the phase mux and the counter are 488 of the 795 devices, and the note names
-three changes to the mux's pointer logic, not built, that would take about 9 % of the deck's
-evaluations away.
+device count: the phase mux and the counter were 488 of the deck's 795 devices. Of the three
+changes to the mux's pointer logic that the note names, the Gray increment straight from the
+pointer's state is built (docs/notes/pmux-handover-timing.md: 35 devices fewer, 453 of 760); the
+other two (the target's flops clocked by tc, the enables as latches) are not, because the
+target would then hold its state on dynamic nodes for a whole division, and latches that open
+when their phase falls would leave the old enable's clear and the new one's set a few ps apart
+at ss_hot (an estimate from the mux's measured delays, not simulated).
 
 ## Layout of the project
 

@@ -153,3 +153,13 @@ to five other runs and with no niceness, before the ring's sweep started from it
 point: tt 26.0 minutes (ring 17.6), ff_cold 35.7. The bench `vco` took about 16 minutes of one
 core at tt for all 16 bands beside other runs, 5 to 8 for three bands, both as the power-up that
 its deck was before.
+
+**Built since.** The Gray increment straight from the pointer's state, with the enable flops
+moved one eighth later for the hand-over's margin (docs/notes/pmux-handover-timing.md): the mux
+holds 338 devices, the loop deck 760. Not built: the target's flops clocked by tc (they would hold
+the target on their dynamic nodes through a whole division, up to 14 VCO periods at 2.48 GHz,
+where the flops on ck are refreshed every period) and the enables as latches (a latch opens
+when its phase falls, so the new enable would set when the next phase falls, 179 ps after the
+old phase's edge at ss_hot, while the old one clears when the decode settles, which starts
+123 ps after that edge at the pointer's outputs: the clear and the set a few ps apart, an
+estimate from these delays, not simulated).

@@ -71,29 +71,28 @@ development parameter files typed from block headers (`tests/cases/model/`), who
 not results; the logic bench's corner files are still typed from the headers of the blocks
 before the junctions and the ring's re-banding (they test the logic, not the blocks).
 
-CI below means `.ci/run` on a clean clone of commit 9c4947a (2026-12-21, 8 cores, ../shared
-beside it, an empty HOME): 3601 s (60.0 minutes), SIGNOFF OPEN, exit 0: every row of the
+CI below means `.ci/run` on a clean clone of commit 7aa75f0 (2026-12-22, 8 cores, ../shared
+beside it, an empty HOME): 1774 s (29.6 minutes), SIGNOFF OPEN, exit 0: every row of the
 specification was met or failed under its pending row (11 of 21 items met), and the fault was
-caught. Against CI on commit 24707f7 (3819 s; the figures' history before it is in the notes
-that the rows name): the loop bench's presets take their trims by Icp x R1 x Kvco / N, the
-product that the sequencer's gain measurement holds (ss_hot 8 to 6, ff_cold 7 to 10:
-docs/notes/loop-presets-trim-rscale.md), and the reference steps of those two corners moved
-with them; the job count leaves OMP_NUM_THREADS out (docs/notes/ci-nproc-omp.md), so the
-planted fault's build takes eight jobs. Every figure but the loop bench's at ss_hot and ff_cold came
-out the same to the digit. CI on the next commit, ffcac38, which changes the README, notes and
-comments only, took 2135 s (35.6 minutes) with every figure the same to the digit and the same
-iterations: its loop runs went at 17.5 to 19.5 simulated ns a minute, against 10.3 to 11.0 an hour
-before, so the machine's own speed moved by 1.7 times between the two (Cost of a run). CI on
-commit 2345bf8 (the headers' run histories moved to the notes, the job count from
-tools/cores.sh) took 2038 s (34.0 minutes), SIGNOFF OPEN, exit 0, with the same figures to the
-digit. The commit after 2345bf8 changes the README and signoff/pending's text only; CI was not
-run on it.
+caught. Against CI on commit 2345bf8 (2038 s; the figures' history before it is in the notes
+that the rows name), the phase mux has 35 devices fewer (the Gray increment straight from the
+pointer's state) and its enable flops sample an eighth of a period later, so that no two
+enables are on together at ss_hot (docs/notes/pmux-handover-timing.md); every figure moved by
+less than the digits that the tables below give, but for the lock at ss_hot and ff_cold (111.5
+to 111.6 ppm and 21.0 to 20.9 ppm), the preset agreement's peaks (by 1 to 11 ppm), the start's
+phase error at the fourth fb edge (by 0.3 to 0.5 ps) and the phase mux's own figures. The loop runs took the same
+Newton iterations a step (4.08, 3.99 and 4.42) and the same steps a VCO cycle as on 2345bf8, so
+their 4.4 % fewer device evaluations a step are the design's part of the shorter time; the
+rest, about 14 %, is the machine's speed, which moved CI's time by 1.7 times between two
+clean-clone CIs an hour apart on 9c4947a and ffcac38 (3601 and 2135 s, the same simulations
+to the iteration; Cost of a run). The commit after 7aa75f0 changes the README's and signoff/pending's
+text only; CI was not run on it.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| Lock at typical, `lock_typical`: mean VCO frequency over the last 100 reference cycles against N_F x 250 MHz, fractional N_F = 12.79999924, the MASH acting, the logic's preset start (software's writes, the release on reference edge 11, the reference's phase step there), a 150 ns settle | 50.9 ppm (signed -50.9 ppm; the 25 cycles before the window -5047 ppm, the tail of the start; start phase error -1.000 ns at the fourth fb edge after the release, fb leading, with the reference's phase step of 0.838 ns at the release; -0.341 ns at the first; the preset's free-running error +1.3 ppm; vctrl 0.3155 V at the end; the lock flag up at 553.9 ns) | error at most 200 ppm either way | transistors, logic under d_cosim | CI, bench `loop` at tt |
-| Lock at every corner, `lock_corners` | tt 50.9 ppm; ss_hot 111.5 ppm (signed -111.5; the 25 cycles before -4901 ppm; preset -36.1 ppm; trim 6; reference step 0.856 ns); ff_cold 21.0 ppm (signed +21.0; before -4911 ppm; preset +145.0 ppm; trim 10; reference step -0.094 ns): met at all three, each from a start 1 ns from lock at the fourth fb edge (-1.0000, -0.9999 and -0.9989 ns); the margin at ss_hot, the least, is 44 %. Against CI on commit 24707f7, whose presets' trims (ss_hot 8, ff_cold 7) ran the loop at 4.60 and 3.12 MHz by its equation where the calibrated product runs near 4 MHz (now 3.76 and 3.92; docs/notes/loop-presets-trim-rscale.md): ss_hot 32.6 ppm and ff_cold 120.5 ppm then. The 100-cycle mean with an earlier window, from development runs of this bench at these trims (the same deck, docs/notes/loop-timestep-cost.md): for a settle of 140 / 130 / 120 ns, tt -95 / -133 / -199 ppm, ss_hot -162 / -203 / -274, ff_cold -31 / -74 / -150 | at most 200 ppm | transistors, logic under d_cosim | CI, bench `loop` at tt, ss_hot and ff_cold |
-| The model against the transistor loop from the loop bench's preset start: the frequency averaged over each reference cycle, over the first 150 ns after the released PFD's first reference edge (37 cycles), both from the same band, trim, vctrl and start phase error; the model on the bench model's parameter files of development runs on commit ab2c428 (`benches/model_params/`; equal, but for their headers, to the files that this CI's bench model wrote) | tt: rms difference 1.17 % of the transistor loop's peak error there (-18621 ppm), largest 2.87 % (the model's peak -18430 ppm; the model 93 ppm above on average); ss_hot: rms 1.28 %, largest 2.92 % (peaks -17301 and -17105 ppm); ff_cold: rms 1.59 %, largest 4.38 % (peaks -18124 and -17346 ppm), with the presets' trims 6 and 10 (1.26 / 2.75 % and 1.39 / 3.52 % at trims 8 and 7 in CI on commit 24707f7). Against CI on commit e625266 (tt 7.63 / 14.73 %, ss_hot 13.46 / 29.44 %, ff_cold 30.32 / 60.31 %): the model's ring table is measured at the loop's step and nine points, so that the model's ring at the presets runs +158, -35 and +144 ppm from N_F x f_ref against the loop's own +1.3, -35.0 and +145.6 ppm (docs/notes/vco-model-table-step.md), and the start is 1 ns at every corner | the row `model_agreement` judges a fractional-word step, not built yet (pending) | transistors against model | CI, bench `loop` at every corner (preset_agreement_*), on its own run's waveform |
+| Lock at typical, `lock_typical`: mean VCO frequency over the last 100 reference cycles against N_F x 250 MHz, fractional N_F = 12.79999924, the MASH acting, the logic's preset start (software's writes, the release on reference edge 11, the reference's phase step there), a 150 ns settle | 50.9 ppm (signed -50.9 ppm; the 25 cycles before the window -5048 ppm, the tail of the start; start phase error -1.000 ns at the fourth fb edge after the release, fb leading, with the reference's phase step of 0.838 ns at the release; -0.341 ns at the first; the preset's free-running error +1.3 ppm; vctrl 0.3155 V at the end; the lock flag up at 553.9 ns) | error at most 200 ppm either way | transistors, logic under d_cosim | CI, bench `loop` at tt |
+| Lock at every corner, `lock_corners` | tt 50.9 ppm; ss_hot 111.6 ppm (signed -111.6; the 25 cycles before -4903 ppm; preset -36.1 ppm; trim 6; reference step 0.856 ns); ff_cold 20.9 ppm (signed +20.9; before -4910 ppm; preset +145.0 ppm; trim 10; reference step -0.094 ns): met at all three, each from a start 1 ns from lock at the fourth fb edge (-1.0003, -1.0004 and -0.9988 ns); the margin at ss_hot, the least, is 44 %. Against CI on commit 24707f7, whose presets' trims (ss_hot 8, ff_cold 7) ran the loop at 4.60 and 3.12 MHz by its equation where the calibrated product runs near 4 MHz (now 3.76 and 3.92; docs/notes/loop-presets-trim-rscale.md): ss_hot 32.6 ppm and ff_cold 120.5 ppm then. The 100-cycle mean with an earlier window, from development runs of this bench at these trims (the same deck, docs/notes/loop-timestep-cost.md): for a settle of 140 / 130 / 120 ns, tt -95 / -133 / -199 ppm, ss_hot -162 / -203 / -274, ff_cold -31 / -74 / -150 | at most 200 ppm | transistors, logic under d_cosim | CI, bench `loop` at tt, ss_hot and ff_cold |
+| The model against the transistor loop from the loop bench's preset start: the frequency averaged over each reference cycle, over the first 150 ns after the released PFD's first reference edge (37 cycles), both from the same band, trim, vctrl and start phase error; the model on the bench model's parameter files of development runs on commit ab2c428 (`benches/model_params/`; equal, but for their headers, to the files that this CI's bench model wrote) | tt: rms difference 1.17 % of the transistor loop's peak error there (-18627 ppm), largest 2.87 % (the model's peak -18435 ppm; the model 93 ppm above on average); ss_hot: rms 1.28 %, largest 2.90 % (peaks -17312 and -17113 ppm); ff_cold: rms 1.59 %, largest 4.38 % (peaks -18123 and -17346 ppm), with the presets' trims 6 and 10 (1.26 / 2.75 % and 1.39 / 3.52 % at trims 8 and 7 in CI on commit 24707f7). Against CI on commit e625266 (tt 7.63 / 14.73 %, ss_hot 13.46 / 29.44 %, ff_cold 30.32 / 60.31 %): the model's ring table is measured at the loop's step and nine points, so that the model's ring at the presets runs +158, -35 and +144 ppm from N_F x f_ref against the loop's own +1.3, -35.0 and +145.6 ppm (docs/notes/vco-model-table-step.md), and the start is 1 ns at every corner | the row `model_agreement` judges a fractional-word step, not built yet (pending) | transistors against model | CI, bench `loop` at every corner (preset_agreement_*), on its own run's waveform |
 | Bandwidth, `bandwidth`: the model's closed-loop -3 dB bandwidth after the sequencer's band search, gain measurement and trim, M = 9 (at N_F = 9.95) to 14 | tt 4.02 / 3.94 / 3.81 / 4.15 / 4.13 / 3.52 MHz at M = 9 / 10 / 11 / 12 / 13 / 14 (bands 15, 15, 12, 9, 7, 6; trims 10, 10, 10, 10, 11, 12); ss_hot 4.24 / 4.05 / 3.78 / 3.32 / 3.73 / 4.41 (bands 8, 8, 6, 4, 2, 0; trims 6, 6, 7, 7, 8, 8); ff_cold 4.96 / 4.67 / 4.44 / 4.32 / 4.11 / 4.33 (bands 15, 15, 15, 14, 12, 10; trims 12, 12, 11, 12, 12, 13): met at every M and corner, 3.32 to 4.96 MHz, but ff_cold M = 9 is 0.04 MHz (0.8 %) under the 5 MHz limit. The aim of 3.6 to 4.4 MHz is missed at five of the eighteen points (tt M = 14, ss_hot M = 12, ff_cold M = 9, 10 and 11): the gain measurement's count of about 20 edges resolves one trim step at best (docs/notes/seq-gain-trim-chord.md), the ring's gain bends across the chord, and at ff_cold M = 9 to 11 the loop locks on band 15 near the window's low end, where the reach correction adds the gain that the ring's nominal curve loses there (docs/notes/seq-reach-gain.md). Against CI on commit e625266 the model's ring table is now measured at the loop's 5 ps step and at nine control voltages (docs/notes/vco-model-table-step.md): its gain near the window's low end is higher with the points at 0.20 and 0.30 V, and ff_cold M = 9 went from 3.15 to 4.96 MHz, tt M = 9 from 3.42 to 4.02, tt M = 14 from 3.66 to 3.52, ss_hot M = 12 from 3.53 to 3.32 | 3 to 5 MHz | model, on the corner's measured parameters | CI, bench `model` at tt, ss_hot and ff_cold |
 | Peaking, `peaking`, the same runs | at most 0.56 dB at tt (M = 14), 0.43 dB at ss_hot (M = 12), 0.71 dB at ff_cold (M = 13) | at most 1.5 dB | model | as above |
 | Spread depth, `spread_depth`: the triangle's drop of the mean frequency, at 2.5 GHz (N_F = 10, its bottom at 2.4875 GHz) and 3.5 GHz | 0.498 and 0.496 % at tt, 0.498 and 0.496 % at ss_hot, 0.499 and 0.496 % at ff_cold (the registers programme 0.499 %) | 0.45 to 0.55 % | model | as above |
@@ -111,7 +110,7 @@ run on it.
 | Bias noise at vref and vreg, .noise at the bias point (the bias's and the LDO's device noise): density at 500 kHz, integral over 10 kHz to 125 MHz | vref 8.1 nV/rtHz, 39.4 uV rms at tt (30.7 at ss_hot, 39.6 at ff_cold); vreg 9.9 nV/rtHz, 61.9 uV rms at tt (58.8, 56.8); with the earlier 12 Mohm / 0.25 pF filter vref read 46.3 nV/rtHz and 124.5 uV | - | transistors (.noise: an estimate from the kit's device noise models) | as above |
 | Jitter from the bias's and LDO's noise, an estimate: the ring's gain to vreg and to its footer's gate times the noise through a 4 MHz first-order high-pass on the ring's phase, at 3.5 GHz | 3.8 ps rms at tt, 3.8 at ss_hot, 4.7 at ff_cold (11.5, 13.1 and 14.3 with the earlier filter); the core's flicker noise (its 4-fin diode P1, 50 %) dominates what is left | the row `random_jitter` (6 ps rms) is pending: its noise stage is not built | calculation from transistor figures (no simulation of jitter) | the ldo runs above and `benches/dev/ring_vreg_gain.sh` (spice/pasco_bias.sp) |
 | Supply-induced jitter for 10 mV pp at 25 MHz, an estimate from the rejection at 25 MHz and the ring's gain to vreg | 0.79 ps pp at tt, 2.38 at ss_hot, 0.25 at ff_cold: vreg's ripple (10 mV times the rejection at 25 MHz, -45.2 / -36.1 / -54.2 dB) times the ring's gain to vreg at its 3.5 GHz band (7.82, 8.33 and 7.17 GHz/V, the model bench's kvreg stage in CI, at the 3.5 GHz bands of its table at the loop's step: bands 5, 0 and 9), over 2 pi x 25 MHz x 3.5 GHz | at most 15 ps pp (row `supply_jitter`, whose bench is not built: pending) | calculation from transistor figures (no simulation of jitter) | the ldo runs above and CI's bench `model` |
-| Phase mux: each phase's place at ck against k/8 of Tvco, the ring at its 3.5 GHz band, sel held at 0 to 7 in turn, no mismatch: rms of the eight errors; mean delay from phase k's edge to ck | 0.165 ps rms at tt, 0.185 at ss_hot, 0.119 at ff_cold; delay 63.0, 83.2 and 47.1 ps (CI on 2345bf8, the mux before its enable flops moved to r_(i+2); a development copy of the ss_hot deck with the current mux: 0.121 ps rms, 82.96 ps, docs/notes/pmux-handover-timing.md) | the row `phase_spacing` (3 ps rms with mismatch) is pending: its bench is not built | transistors | CI, bench `model` (its divider stage) at tt, ss_hot and ff_cold |
+| Phase mux: each phase's place at ck against k/8 of Tvco, the ring at its 3.5 GHz band, sel held at 0 to 7 in turn, no mismatch: rms of the eight errors; mean delay from phase k's edge to ck | 0.168 ps rms at tt, 0.121 at ss_hot, 0.120 at ff_cold; delay 62.9, 83.0 and 47.3 ps (the enable flops on r_(i+2) and the Gray increment from the pointer; 0.165, 0.185 and 0.119 ps, 63.0, 83.2 and 47.1 ps in CI on 2345bf8 with the earlier flops on r_(i+1): docs/notes/pmux-handover-timing.md) | the row `phase_spacing` (3 ps rms with mismatch) is pending: its bench is not built | transistors | CI, bench `model` (its divider stage) at tt, ss_hot and ff_cold |
 | Divider bench (the whole divider behind the ring with the logic under d_cosim, its MASH case) | tt, the ring at 3.51 GHz (Tvco 284.92 ps): systematic spacing at ck 0.061 and 0.067 ps rms (cases a and b; largest step error 0.102 and 0.129 ps); ratio errors 2.29 / 2.11 / -0.90 / -0.77 ppm in cases a / b / c (integer) / d (the MASH acting); ss_hot (Tvco 286.01 ps): 0.073 and 0.071 ps rms (0.147 and 0.118 ps); 1.24 / -0.49 / -0.98 / -2.09 ppm; ff_cold (Tvco 285.43 ps): 0.060 and 0.060 ps rms (0.092 and 0.125 ps); -0.05 / 0.62 / -0.47 / -1.67 ppm; at every corner every division of case d the reference MASH's (mash_mismatches_d 0); shortest ck high / low 158.96 / 125.10 ps at tt, 174.21 / 110.72 at ss_hot, 150.46 / 134.11 at ff_cold (no glitch); clkout's rise 17.96, 27.23 and 12.24 ps into 50 fF. The phase mux with its enable flops on r_(i+2) and the Gray increment from the pointer (338 devices): no two enables on together at ss_hot, where the earlier flops on r_(i+1) left two on for 255 ps on four of seven steps (docs/notes/pmux-handover-timing.md) | - | transistors, logic under d_cosim | `signoff sim signoff/pasco.toml divider --corner C` for C = tt, ss_hot, ff_cold, one corner at a time (8.6, 7.8 and 11.9 wall minutes at tt, ss_hot and ff_cold, four cases side by side; development runs of a copy of the project with this phase mux, not kept) |
 | MASH: period from its odd seed, mean, range | 2^17 for each of 20 fractions tried, the mean exact; -3..+4 | - | logic (Verilator) | `make check` |
 | Sequencer: cold start from the release to the loop's closing; a band search that cannot succeed; the end bands' reach; the gain measurement | 4146 reference cycles (16.58 us; 4291 when the search ends on code 0); a search that cannot succeed ends in calibration failure after 1831 or 1976 cycles (bound 1978), the loop held open; code 15 counted up to 24 edges of 128 fast (18.75 %), or code 0 as slow, is taken and the loop closed on it; Delta = N1 - N0 over 512 cycles at the forced trim 6, the trim from the generated table (K = 28.4 counts), a Delta under 8 counts ends in calibration failure | - | logic (Verilator) | `make check` |
@@ -164,17 +163,27 @@ side by side, the sum of its stages' own minutes (its figure `core_minutes`). CI
 jobs at once on eight cores (`SIGNOFF_JOBS`); the benches `ring` and `model` run their decks at
 niceness 10 (`SPICE_NICE`, benches/lib/spice.sh), so that the three loop runs, the longest path,
 keep a core each while the other runs outnumber the cores. Their wall minutes, and so their
-core-minutes here, hold that wait: they are not their CPU time. From CI on commit 9c4947a:
+core-minutes here, hold that wait: they are not their CPU time. From CI on commit 7aa75f0:
 
 | Bench | Corner | Wall minutes | Core-minutes |
 |---|---|---|---|
-| `loop` | tt / ss_hot / ff_cold | 55.0 / 54.5 / 58.2 | the same (10.88, 10.99 and 10.27 simulated ns a wall minute; 63.9 steps a VCO cycle, the 5 ps step the bound; 4.08, 3.99 and 4.42 Newton iterations a step); the preset agreement on its waveform and the model's run seconds |
-| `model` | tt / ss_hot / ff_cold | 23.0 / 22.1 / 26.6 | 49.8 / 48.0 / 57.1 (at ff_cold: pump 14.2, ldo 14.8, ring 18.6, kvreg 1.5, divider 7.8, the model's runs seconds) |
-| `ring` | tt, ss_hot, ff_cold at -40 / 125 C | 10.3 / 10.2, 10.4 / 9.6, 11.2 / 10.3 | the same: 62.0 for the six |
+| `loop` | tt / ss_hot / ff_cold | 26.1 / 26.3 / 28.4 | the same (22.95, 22.76 and 21.07 simulated ns a wall minute; 63.9 steps a VCO cycle, the 5 ps step the bound; 4.08, 3.99 and 4.42 Newton iterations a step; the deck's 760 FinFETs); the preset agreement on its waveform and the model's run seconds |
+| `model` | tt / ss_hot / ff_cold | 12.2 / 11.5 / 13.9 | 26.1 / 25.1 / 30.4 (at ff_cold: pump 7.7, ldo 8.0, ring 9.9, kvreg 0.9, divider 3.9, the model's runs seconds) |
+| `ring` | tt, ss_hot, ff_cold at -40 / 125 C | 5.4 / 5.1, 5.2 / 4.8, 5.5 / 5.2 | the same: 31.2 for the six |
 | `logic`, `reset` | - | 0.1, 0.0 | 0.1, 0.0 |
-| The fault (a rebuild of the logic bench's program and the logic bench on a patched copy) | - | 0.5 (31 s; 1.3 minutes in CI on commit 24707f7: signoff runs its commands with OMP_NUM_THREADS=1, which the Makefile's nproc read as one job before commit 9c4947a, docs/notes/ci-nproc-omp.md) | 0.5 |
-| Sum of the sign-off's runs | | | 384.7: 48 minutes of eight cores if packed without a gap |
-| CI (`.ci/run`, 8 cores) | | 60.0 (3601 s): build and unit tests 1.3 minutes, the sign-off's benches 58.2 (the longest path the loop at ff_cold), the fault 0.5 | |
+| The fault (a rebuild of the logic bench's program and the logic bench on a patched copy) | - | 0.4 (24 s) | 0.4 |
+| Sum of the sign-off's runs | | | 193.7: 24.2 minutes of eight cores if packed without a gap |
+| CI (`.ci/run`, 8 cores) | | 29.6 (1774 s): build and unit tests 0.8 minutes, the sign-off's benches 28.4 (the longest path the loop at ff_cold), the fault 0.4 | |
+
+The same CI at the machine's usual speed, an estimate: CI on commit 9c4947a, the loop deck with
+795 FinFETs and the same iterations, took 3601 s (60.0 minutes: the loop 55.0 / 54.5 / 58.2
+minutes, the model 23.0 / 22.1 / 26.6 wall and 49.8 / 48.0 / 57.1 core-minutes, the ring 9.6 to
+11.2 a point, the fault 0.5 (31 s; 1.3 minutes in CI on commit 24707f7: signoff runs its commands
+with OMP_NUM_THREADS=1, which the Makefile's nproc read as one job before commit 9c4947a,
+docs/notes/ci-nproc-omp.md), 384.7 core-minutes in all); with 4.4 % fewer evaluations a loop
+step, the loop at ff_cold would take about 55.6 minutes at that speed and CI about 57.4. That is
+a scaling of measured figures, not a run: the machine's speed moves more than that from hour
+to hour.
 
 CI on commit 24707f7 (3819 s; the presets' earlier trims, the fault's build with nproc's one job) took the
 loop 55.9 / 54.5 / 61.1 minutes, the model 25.7 / 24.1 / 28.7, the ring 10.6 to 11.6 a point,
@@ -197,13 +206,14 @@ faster: the loop from 81 to 90 minutes to 52 to 61 over the CIs above, the ring 
 | The loop deck's cost against its step and tolerances | 6 ps: 11.7 % fewer iterations at tt, 7.5 % at ff_cold, the ring 637 ppm slower; 8 ps: 24.5 % fewer at tt, and ff_cold stopped at 73 ns ("Timestep too small"); reltol, vntol and abstol move the iterations by 3 % at most; the same 30 ns 23 % faster alone on the machine than beside two other loop runs | development runs, docs/notes/loop-timestep-cost.md |
 | The C++ model against the transistor loop | the model runs its scenarios at 308 to 366 simulated us a wall second (model_us_per_s, the slowest of its runs at each corner); the transistor loop at about 0.17 ns a wall second | CI, bench `model`, against the loop runs above |
 
-CI aims at 60 minutes and took 60.0 here, and 35.6 on the next commit, ffcac38 (the same
-simulations to the iteration: the loop 31.2 / 30.7 / 34.1 minutes, the model 13.5 / 12.9 / 15.4,
-the ring 5.5 to 6.2 a point, 220.7 core-minutes; the same work ran 1.7 times faster that hour); 60.2,
+CI aims at 60 minutes (the specification at 30) and took 29.6 here; 60.0 on commit 9c4947a and
+35.6 on the next, ffcac38 (the same simulations to the iteration: the loop 31.2 / 30.7 / 34.1
+minutes, the model 13.5 / 12.9 / 15.4, the ring 5.5 to 6.2 a point, 220.7 core-minutes; the same
+work ran 1.7 times faster that hour), 34.0 on 2345bf8, 32.5 at the landing of 35674ed; 60.2,
 61.1 and 63.7 on commits f4f5050, 13d53e9 and 24707f7, 55.0 at the landing of a1b900a
-(signoff/pending, ci_time). On this machine at its usual speed the loop bench takes 54 to 61
-minutes of one core a corner (795 devices x about 4.1 iterations x 120 000 steps), and it is the
-longest path. Three loop runs alone on the machine took as long as in CI (57.7, 56.4 and 61.3
+(signoff/pending, ci_time). On this machine at its usual speed the loop bench took 54 to 61
+minutes of one core a corner with the deck's earlier 795 devices (x about 4.1 iterations x
+120 000 steps), and it is the longest path. Three loop runs alone on the machine took as long as in CI (57.7, 56.4 and 61.3
 minutes at tt, ss_hot and ff_cold, development runs: docs/notes/loop-timestep-cost.md), so the
 other benches beside them do not set CI's time. The run's length is set by the rows' scenario
 (the 1 ns start, then a settle of 150 ns, which cannot shrink: a window 10 ns earlier reads

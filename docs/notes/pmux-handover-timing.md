@@ -26,8 +26,8 @@ the ring's tables stand). The same deck with the new cut:
 - e_x of the clearing flop crosses vdd/2 38.8 to 59.1 ps before its sampling edge, of the
   setting flop 71.6 to 100.3 ps before;
 - the old enable is off at least 36.6 ps before its own phase rises again, the new one on at
-  least 41.6 ps before its phase rises (sampling another eighth later would leave the old enable
-  on when its phase rises);
+  least 41.6 ps before its phase rises (sampling another eighth, 35.7 ps, later would leave
+  under 1 ps between the old enable's clear and its phase's rise: a calculation, not a run);
 - ck's high time 172.7 to 177.1 ps on every step; mux delay 82.96 ps (83.17 before) and the
   spacing at ck 0.121 ps rms (0.185 before), by the bench's own reduction of the same deck.
 No mismatch was drawn in these runs.

@@ -85,8 +85,8 @@ Newton iterations a step (4.08, 3.99 and 4.42) and the same steps a VCO cycle as
 their 4.4 % fewer device evaluations a step are the design's part of the shorter time; the
 rest, about 14 %, is the machine's speed, which moved CI's time by 1.7 times between two
 clean-clone CIs an hour apart on 9c4947a and ffcac38 (3601 and 2135 s, the same simulations
-to the iteration; Cost of a run). The commit after 7aa75f0 changes the README's and signoff/pending's
-text only; CI was not run on it.
+to the iteration; Cost of a run). The commits after 7aa75f0 change text only (the README, signoff/pending,
+comments in the phase mux's header and a note); CI was not run on them.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|

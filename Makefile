@@ -3,16 +3,17 @@
 #                the logic's Verilator tests and its d_cosim library
 #   make check   the unit tests: C++ known-answer tests and the logic's tests
 #   make sim     the closed loop on transistors at the typical corner, printing its figures
-#                (bench loop at tt, as CI runs it: about 55 minutes of one core)
+#                (bench loop at tt, as CI runs it: about an hour of one core at the machine's
+#                usual speed; the README's Cost of a run gives CI's)
 #   make test    what CI runs: build, unit tests, the whole sign-off, and the pending list
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 # the cores this process may use, whatever OMP_NUM_THREADS says (tools/cores.sh)
 NPROC ?= $(shell bash tools/cores.sh 2>/dev/null || echo 2)
-# The sign-off's benches run all at once: three loop runs (54 to 58 minutes of one core each in
-# CI on commit 9c4947a), three model runs (22 to 27, up to three decks side by side) and six ring
-# sweeps (10 to 11). With ten jobs, the loop runs at ss_hot and ff_cold once waited about 20
-# minutes for ring sweeps to end, and CI's wall time was the sweeps' and the loop's; twelve
+# The sign-off's benches run all at once: three loop runs (the longest, about an hour of one core
+# each), three model runs (up to three decks side by side) and six ring sweeps (their costs: the
+# README's Cost of a run). With ten jobs, the loop runs at ss_hot and ff_cold once waited for
+# ring sweeps to end, and CI's wall time was the sweeps' and the loop's; twelve
 # jobs, one a run, start every run at once on the eight cores, one thread each, so that the
 # loops, the longest path, start first; the others' decks run at niceness 10 (SPICE_NICE).
 SIGNOFF_JOBS ?= 12

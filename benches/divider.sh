@@ -69,23 +69,19 @@
 # the bench (exit 9) after it has printed every other figure.
 # DIVIDER_CASES runs a subset of the cases and prints that subset's figures (spacing_sys_rms_ps
 # and vreg_v come with case a; ck_min_* and clkout_rise_ps are over the cases run).
-# Results (transistors, the logic under d_cosim), tt only, each case a bench run of its own,
-# two at a time beside six to twelve other runs:
-#   DIVIDER_JOBS=1 DIVIDER_CASES=X signoff sim signoff/pasco.toml divider --corner tt, X = a, b, c, d
-#   release_ns = 41.0493 in every case (49 ps after the reference's edge 11); tvco_ps = 284.92
-#   (3.510 GHz, band 5 at 0.325 V)
-#   spacing_sys_rms_ps_a / _b = 0.0589 / 0.0768 (largest step 0.1184 / 0.1569)
-#   ratio_err_ppm_a / _b / _c / _d = 0.03051 / -0.06069 / -0.8234 / -1.378
-#   mash_mismatches_d = 0 (every fb period from the sixth; K_t over a span of 2)
-#   fb_spread_ps_a / _b / _c = 0.5592 / 0.5722 / 0.2876
-#   ck_min_high_ps / ck_min_low_ps 158.59 / 125.34 (a), 158.6 / 125.37 (b), 158.58 / 125.94 (c),
-#   158.59 / 125.39 (d): no glitch; clkout_rise_ps 17.955 to 17.96
-#   run_minutes 23.3 / 22.0 / 30.7 / 28.3 (a, b: with the d_cosim library built before the
-#   sequencer's last change, which is in its band search, unused here)
-# Not run on this netlist: ss_hot and ff_cold, and case d's failure check (added after these
-# runs). On the phase mux before its Gray-code compare this bench failed: at tt the first ck
-# edge on p4 after each step from 3 to 4 came 25 ps early (docs/notes/pmux-enable-decode-timing.md),
-# at ss_hot the mux lost whole ck pulses (mash_mismatches_d = 12; docs/notes/pmux-pointer-timing.md).
+# Results (transistors, the logic under d_cosim; every case at once, one corner at a time;
+# development runs on the current netlists, named in docs/notes/divider-bench-runs.md):
+#   signoff sim signoff/pasco.toml divider --corner C, C = tt, ss_hot, ff_cold
+#   tt (band 5 at 0.325 V, tvco_ps 284.92): spacing_sys_rms_ps_a / _b = 0.0605 / 0.0665 (largest
+#     step 0.1019 / 0.1289); ratio_err_ppm_a / _b / _c / _d = 2.294 / 2.108 / -0.9039 / -0.7686;
+#     ck_min_high_ps / ck_min_low_ps 158.96 / 125.10; clkout_rise_ps 17.96
+#   ss_hot (band 1 at 0.39 V, 286.01): 0.0732 / 0.0705 (0.1474 / 0.1183); 1.24 / -0.4882 /
+#     -0.9791 / -2.091; 174.21 / 110.72; 27.23
+#   ff_cold (band 10 at 0.37 V, 285.43): 0.0596 / 0.0602 (0.0920 / 0.1247); -0.04788 / 0.6162 /
+#     -0.4674 / -1.665; 150.46 / 134.11; 12.24
+#   mash_mismatches_d = 0 and mash_k_span_d = 2 at every corner; release_ns 41.04 to 41.06.
+#   No mismatch drawn.
+# (The runs on earlier cuts of the phase mux, and how they failed: docs/notes/divider-bench-runs.md.)
 set -euo pipefail
 . benches/lib/spice.sh
 need_signoff_env

@@ -34,11 +34,10 @@
 # release), so the divisions up to the fourth fb edge are by M (12, not 12.8), each 0.8 VCO
 # period (0.25 ns) short, and fb gains about 0.7 ns on the reference by the fourth fb edge, where
 # the loop's own divisions begin (docs/notes/loop-logic-interface.md). Where the first fb edge
-# falls depends on the corner (the divider's latency and the ring's phase at the release): in CI
-# on commits ede54b1 and e625266 it came -0.136 ns from the PFD's first reference edge at tt but
-# +0.535 and +0.474 ns at ss_hot and ff_cold, so the fourth fb edge led by 0.828 ns at tt and only
-# 0.263 and 0.321 ns at the other two (and the logic's output cells, kit inverters since, move it
-# by whole VCO periods). So the reference takes a phase step at the release: every edge after
+# falls depends on the corner (the divider's latency and the ring's phase at the release; without
+# a correction the fourth fb edge led by about a third of the 1 ns at ss_hot and ff_cold, and the
+# logic's output cells move it by whole VCO periods: docs/notes/loop-start-phase-corners.md). So
+# the reference takes a phase step at the release: every edge after
 # edge 11 comes the corner's ref_step_ns later (benches/loop_presets.txt, which says how each was
 # set; benches/lib/loop_deck.sh's LOOP_REF_STEP writes the reference as a PWL of the same
 # edges), which puts the fourth fb edge 1 ns ahead of the reference's fourth edge after the

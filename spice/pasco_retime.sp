@@ -14,25 +14,9 @@
 *   then kept small) and stage 3's PMOS (2 fins, restores qbi fast after that dip).
 * Hold: d (tc) changes a counter flop's delay plus an inverter (about 25 ps at tt) after the
 *   ck edge; stage 2 has decided by then.
-* Measured with the divider bench, the ring at about 3.5 GHz (tt band 4 at 0.29 V, Tvco
-*   287.0 ps; ss_hot band 1 at 0.38 V, 283.9 ps), `signoff sim signoff/pasco.toml divider
-*   --corner tt` and `--corner ss_hot`, cases a and b (a: M 12, Fi 3; b: M 9, Fi 7):
-*   ratio_err_ppm_a / _b = -0.43 / -0.21 (tt), 2.91 / 3.03 (ss_hot); ck_min_high_ps /
-*   ck_min_low_ps = 145.3 / 132.8 (tt), 152.6 / 125.9 (ss_hot), no glitch; clkout_rise_ps =
-*   17.1 (tt), 28.9 (ss_hot), 20-80 % into 50 fF; vreg 0.551 V (tt), 0.545 V (ss_hot).
-*   Case d (M 12, F = 3 * 65536 + 23130, the MASH acting, `DIVIDER_CASES=d` in the same
-*   command): the divider follows the reference MASH's sequence
-*   (K_t = 98 to 100 at this x) in each of the 24 fb periods from the sixth after the reset,
-*   mash_mismatches_d = 0 at tt and ss_hot (at tt also from the third; at ss_hot the third, in
-*   the ring's settling, read 98.42 eighths of the window's Tvco against 99);
-*   ratio_err_ppm_d = -28.7 (tt), -40.0 (ss_hot) over 16 divisions, over which the spacing
-*   errors at the window's two ends do not cancel; ck_min_low_ps 132.8 (tt), 125.9 (ss_hot).
-*   That run stopped on a fault of the bench's own alignment check (a best offset below zero
-*   read as none), fixed since; its figures are the fixed figure code run on its waveforms.
-*   Cases a and b ran in one run of the bench at each corner (DIVIDER_JOBS=1), which signoff's
-*   30-minute limit for a bench stopped during case c: the figures of a and b are the bench's
-*   own figure code run on their waveforms afterwards, and no figure of case c (integer) is from
-*   this netlist. Case d ran in a run of its own. Not run: ff_cold, mismatch.
+* Measured with the divider bench (the whole divider behind the ring, the logic under d_cosim):
+*   `signoff sim signoff/pasco.toml divider --corner C`; its figures at tt, ss_hot and ff_cold
+*   are in benches/divider.sh's header and the README. Not run: mismatch.
 * every FinFET's source and drain junctions, by one rule (fj_area, fj_perim)
 .include pasco_junctions.inc
 .subckt pasco_retime vdd vss d ck q qb

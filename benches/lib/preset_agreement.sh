@@ -44,10 +44,9 @@
 #   preset_agreement_cycles    the reference cycles compared
 #   preset_agreement_phase_error_start_ns  the transistor run's start phase error, given to the model
 # Cost: seconds (the model's run and the comparison).
-# Measured (transistors against the model): CI's bench loop prints these figures at every corner
-# (the README gives them and names the run: tt rms 1.17 %, largest 2.87 %; ss_hot 1.28 / 2.92 %;
-# ff_cold 1.59 / 4.38 %); the earlier runs' figures and what moved them are in
-# docs/notes/model-ring-preset-gap.md.
+# Measured (transistors against the model): CI's bench loop prints these figures at every corner,
+# and the README gives them with the run that made them; the earlier runs' figures and what moved
+# them are in docs/notes/model-ring-preset-gap.md.
 
 preset_agreement() (
   set -euo pipefail

@@ -86,7 +86,7 @@ their 4.4 % fewer device evaluations a step are the design's part of the shorter
 rest, about 14 %, is the machine's speed, which moved CI's time by 1.7 times between two
 clean-clone CIs an hour apart on 9c4947a and ffcac38 (3601 and 2135 s, the same simulations
 to the iteration; Cost of a run). The commits after 7aa75f0 change text only (the README, signoff/pending,
-comments in the phase mux's header and a note); CI was not run on them.
+comments in block, bench and Makefile headers, and notes).
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
@@ -130,7 +130,7 @@ release of the divider and the PFD on edge 11; fractional mode at
 N_F = 12 + 419430/2^19 = 12.79999924 (3.2 GHz; the fraction is not a multiple of 1/8), from the
 corner's preset band, trim and control voltage (`benches/loop_presets.txt`), for a 150 ns
 settle and 100 measured reference cycles: one main run of 597 ns after an operating point
-(benches/loop.sh). It takes about 55 to 58 minutes of one core (see the cost below) and prints
+(benches/loop.sh). It takes 26 to 28 minutes of one core in CI on 7aa75f0, and about twice that at the machine's usual speed (see the cost below), and prints
 `freq_error_ppm` (the size of the error of the mean VCO frequency over the last 100 reference
 cycles against N_F x 250 MHz), the same error with its sign, the signed error over the 25
 cycles before them, the start's phase error, the preset's free-running error, the lock flag,

@@ -86,7 +86,9 @@ their 4.4 % fewer device evaluations a step are the design's part of the shorter
 rest, about 14 %, is the machine's speed, which moved CI's time by 1.7 times between two
 clean-clone CIs an hour apart on 9c4947a and ffcac38 (3601 and 2135 s, the same simulations
 to the iteration; Cost of a run). The commits after 7aa75f0 change text only (the README, signoff/pending,
-comments in block, bench and Makefile headers, and notes).
+comments in block, bench and Makefile headers, and notes). CI on a clean clone of 23356f4, the last of them
+but this README's figures, took 1834 s (30.6 minutes), SIGNOFF OPEN, exit 0, with every figure
+the same to the digit (the loop 27.4 / 26.8 / 29.4 minutes, 198.0 core-minutes).
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|

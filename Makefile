@@ -6,6 +6,10 @@
 #                (bench loop at tt, as CI runs it: about an hour of one core at the machine's
 #                usual speed; the README's Cost of a run gives CI's)
 #   make test    what CI runs: build, unit tests, the whole sign-off, and the pending list
+#   make spacing-200     the spacing bench (row phase_spacing) on mismatch seeds 1 to 200 at
+#                        ss_hot (CI judges the first 20); not in CI
+#   make mismatch-start  power-ups of the 20 mismatch seeds at ss_hot and then ff_cold
+#                        (benches/mismatch_start.sh); not in CI
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 # the cores this process may use, whatever OMP_NUM_THREADS says (tools/cores.sh)
@@ -20,7 +24,7 @@ SIGNOFF_JOBS ?= 12
 
 KIT_CELLS := build/kit/asap7sc7p5t_28_L_schematic.sp
 
-.PHONY: all build check test sim kit cxx cxx-test logic-bench-bin signoff pending clean
+.PHONY: all build check test sim kit cxx cxx-test logic-bench-bin signoff pending clean spacing-200 mismatch-start
 all: build
 
 -include tests/logic/logic.mk
@@ -48,6 +52,14 @@ check: build cxx-test logic-test
 
 sim: build
 	signoff sim signoff/pasco.toml loop --corner tt
+
+spacing-200: build
+	signoff sim signoff/pasco.toml spacing200 --corner ss_hot --out build/signoff/spacing200
+
+# one corner after the other, each in its own folder, the bench's seeds side by side
+mismatch-start: build
+	signoff sim signoff/pasco.toml mismatch_start --corner ss_hot --out build/signoff/mismatch_start_ss_hot
+	signoff sim signoff/pasco.toml mismatch_start --corner ff_cold --out build/signoff/mismatch_start_ff_cold
 
 signoff: build
 	signoff run signoff/pasco.toml -j $(SIGNOFF_JOBS)

@@ -90,9 +90,7 @@
 # with the hold on. The search decks (pump_search.sp) run 264 ns each, the two side by side.
 # Each deck's wall time goes to stderr ("pump: deck NAME took N s").
 #
-# Environment: the signoff command-bench variables. PUMP_BIAS_STANDIN, if set, names a development
-# deck that defines pump_bias_standin (vdd vss vbn vbp) to use in place of pasco_bias;
-# PUMP_STATIC_ONLY, if set, stops the bench after the static figures (development runs);
+# Environment: the signoff command-bench variables. PUMP_STATIC_ONLY, if set, stops the bench after the static figures (development runs);
 # PUMP_MAXSTEP, if set (an ngspice time such as 3p), is the dynamic decks' largest step; PUMP_TRIM,
 # if set (1 to 14), is the bench's trim (9 unless set); PUMP_FOR_MODEL=1 (benches/model.sh) runs
 # only the decks that the model's parameters come from: no hold release, no search decks;
@@ -105,18 +103,10 @@ need_kit_cells
 kit=$KIT
 vdd=${SIGNOFF_VDD:?}
 
-if [ -n "${PUMP_BIAS_STANDIN:-}" ]; then
-  standin=$(cd "$root" && readlink -f "$PUMP_BIAS_STANDIN")
-  need_file "$standin" "the bias stand-in"
-  echo "pump: bias from the development stand-in $standin, not pasco_bias" >&2
-  biasdef=".include \"$standin\""
-  bias="Xbias vdd 0 vbn vbp pump_bias_standin"
-else
-  grep -q '^ *N' "$root/spice/pasco_bias.sp" \
-    || { echo "bench: spice/pasco_bias.sp has no devices yet (set PUMP_BIAS_STANDIN for development)" >&2; exit 3; }
-  biasdef="* bias: pasco_bias from the cell netlist"
-  bias="Xbias vdd 0 vdd vbn vbp vref 0 pasco_bias"
-fi
+grep -q '^ *N' "$root/spice/pasco_bias.sp" \
+  || { echo "bench: spice/pasco_bias.sp has no devices" >&2; exit 3; }
+biasdef="* bias: pasco_bias from the cell netlist"
+bias="Xbias vdd 0 vdd vbn vbp vref 0 pasco_bias"
 
 cd "$SIGNOFF_DIR"
 # PUMP_FOR_MODEL=1 (benches/model.sh's pump stage): only the decks that the model's parameters

@@ -53,20 +53,74 @@
 //       period, t being the period's midpoint (s) and f in Hz.
 //
 //   spacing FILE --col NAME --level V --ref NAME --ref-level V [--hyst V] [--ref-hyst V]
-//           [--from T0] [--to T1] [--min-per-phase N]
+//           [--from T0] [--to T1] [--min-per-phase N] [--by-ref] [--held]
 //       Systematic spacing error of the eight phases at a phase mux's output: NAME's rising
 //       edges in [T0, T1] while the mux walks the phases (each a whole 8 or 9 eighths of the
 //       ring's period after the one before; the ring's period guessed from REF's mean
 //       frequency over the same window), fitted with one intercept a phase and one slope
 //       (pasco::phase_spacing). Every phase needs N edges (default 2).
+//       With --by-ref, REF must be one of the ring's phases (p0), and each edge is read as
+//       the ring's phase, interpolated linearly between REF's rising edges on either side of
+//       it (pasco::phase_spacing_ref): the ring's own phase is the clock, so a ring whose
+//       period drifts over the window (a supply still settling) gives no false step errors.
+//       REF's edges are taken over the window widened by one and a half of its mean periods
+//       on each side, so that the first and last edges are bracketed; an edge that REF's
+//       edges do not bracket (REF starting late in the data, say: give --from) is a fault.
+//       tvco_ps is then REF's mean period over the edges' span, and the residuals are
+//       against the ring's phase.
+//       With --held (with or without --by-ref), the fit uses only the held edges, those that
+//       end a gap of 8 eighths (the mux holding its phase); the step edges, which end a gap of
+//       9 (the first edge after each step, which a mux can make early or late), and the first
+//       edge in the window are left out of it, though every edge still sets the count of
+//       eighths. Every phase then needs N held edges (a phase visited only within a burst of
+//       steps has none: a fault naming it), and the step_edge_shift figures are each step
+//       edge's distance from its phase's held place. Without --held they are the step edges'
+//       residuals against the fit of all the edges (so pulled toward zero by the step edges'
+//       own share of each phase). --held also reads the gaps by the held rule: a gap within
+//       0.25 of 8 eighths (more than 7.75, less than 8.25) is held, one from 8.25 to 9.75
+//       (inclusive) a step, anything else a fault; without it, each gap must lie within 0.4
+//       of 8 or 9 (a held gap holds no spacing error, a step's gap a whole step error, which
+//       on a mismatched die reaches several tenths of an eighth; see pasco_measure.h).
 //         spacing_sys_rms_ps = X    rms of the eight step errors against Tvco/8
 //         spacing_step_max_ps = X   the largest |step error|
 //         spacing_offset_rms_ps = X rms of the eight phase offsets
 //         step_err_ps_J = X         J = 0..7, the step from phase J to J+1 (phase 0 the first edge's)
-//         tvco_ps = X               the fitted period
-//         edges = N, steps = N      edges fitted; gaps of 9 eighths among them
-//         min_edges_per_phase = N
-//         resid_rms_ps = X, resid_max_ps = X   of the fit
+//         tvco_ps = X               the fitted period (with --by-ref, REF's mean period)
+//         edges = N, steps = N      edges in the window; gaps of 9 eighths among them
+//                                   (with --held the fit uses edges - steps - 1 of them)
+//         min_edges_per_phase = N   the fewest edges fitted on a phase (with --held, held edges)
+//         resid_rms_ps = X, resid_max_ps = X   of the fit (with --by-ref, against REF's phase)
+//         step_edge_shift_mean_ps = X   the step edges' mean residual (late positive)
+//         step_edge_shift_max_ps = X    the step edge's residual of largest size, signed
+//         step_edges = N                the step edges (one a gap of 9 eighths; equal to steps)
+//         held_gap_dev_max_eighths = X  the gap counted as 8 farthest from 8: gap - 8 in
+//                                       eighths, signed (0 if none); the held rule's margin,
+//                                       and with --by-ref beyond 0.05 worth a look
+//
+//   handover FILE --level V [--shift S] [--prefix P] [--hyst V] [--from T0] [--to T1]
+//       The phase mux's hand-over timing (pasco::handover_timing), read from the columns
+//       v(ck), v(Pen0)..v(Pen7), v(Pe0_x)..v(Pe7_x), v(Pr0)..v(Pr7), v(Pg0)..v(Pg2) (P defaults
+//       to "xpmux.", so v(xpmux.en3), v(xpmux.e3_x), v(xpmux.r5), v(xpmux.g1)), every one at
+//       V. Each change of a g bit in [T0, T1] is a pointer step, which must go from position
+//       a to a + 1 mod 8 (Gray code, one bit a step). For each, the clearing flop (a, its
+//       e_a_x rising) and the setting flop (a + 1, its e_x falling), each clocked by the rising
+//       edge of r_((flop + S) mod 8) (S defaults to 2): margin = that edge (the first after ck's
+//       last rising edge before the step) - the node's change (the first after the same ck
+//       edge), negative when the node settles late. --hyst defaults to a tenth of V.
+//         handover_steps = N            pointer steps in the window
+//         handover_bursts = N           steps whose ck edge came right after the previous step's
+//         handover_margin_ps = X        the least margin, both flops of every step
+//         handover_margin_clear_ps = X  the least over the clearing flops
+//         handover_margin_set_ps = X    the least over the setting flops
+//         handover_worst_t_ns = T       the g change of the step that set handover_margin_ps
+//         handover_worst_old = N, handover_worst_new = N   its positions
+//         handover_worst_flop = N       its flop that set it (old: clearing, new: setting)
+//         handover_overlap_ps = X       the longest interval with two or more en_i above V (0: none)
+//         handover_overlap_total_ps = X the total time with two or more above V
+//         handover_none_ps = X          the longest interval with no en_i above V (a hand-over's
+//                                       gap, by design)
+//       No step in the window, a pointer change that is not one step forward, or a sampling
+//       edge or node change missing from the data is a fault.
 //
 //   compare FILE_A --with FILE_B ...: two series compared (measure/series_compare.h).
 //
@@ -127,11 +181,31 @@ const char* kHelp =
     "      the VCO's mean frequency over each reference period (phase interpolated linearly\n"
     "      between VCO edges); one 't f' line a period, t its midpoint (s), f in Hz\n"
     "  spacing FILE --col NAME --level V --ref NAME --ref-level V [--hyst V] [--ref-hyst V]\n"
-    "          [--from T0] [--to T1] [--min-per-phase N]\n"
+    "          [--from T0] [--to T1] [--min-per-phase N] [--by-ref] [--held]\n"
     "      systematic eight-phase spacing at a mux output whose edges walk the phases (gaps of\n"
     "      8 or 9 eighths of REF's mean period); prints spacing_sys_rms_ps, spacing_step_max_ps,\n"
     "      spacing_offset_rms_ps, step_err_ps_0..7, tvco_ps, edges, steps, min_edges_per_phase,\n"
-    "      resid_rms_ps, resid_max_ps\n"
+    "      resid_rms_ps, resid_max_ps, step_edge_shift_mean_ps, step_edge_shift_max_ps (largest\n"
+    "      size, signed) and step_edges (the step edges, ending a gap of 9 eighths, against\n"
+    "      their phase's fit); fitted with one period for the window, or with --by-ref\n"
+    "      (REF a ring phase) each edge read as the ring's phase, interpolated between REF's\n"
+    "      rising edges around it (for a ring whose period drifts); every edge must then lie\n"
+    "      between two REF edges, and tvco_ps is REF's mean period; with --held (either way)\n"
+    "      the fit uses only the held edges (those ending a gap of 8 eighths; every phase needs\n"
+    "      N of them), so the step edges' shifts are against their phase's held place, and a\n"
+    "      gap is held within 0.25 of 8 eighths and a step from 8.25 to 9.75 (without --held:\n"
+    "      within 0.4 of 8 or 9); held_gap_dev_max_eighths is the held gap farthest from 8\n"
+    "      (gap - 8, signed)\n"
+    "  handover FILE --level V [--shift S] [--prefix P] [--hyst V] [--from T0] [--to T1]\n"
+    "      the phase mux's hand-over: columns v(ck), v(Pen0..7), v(Pe0_x..e7_x), v(Pr0..7),\n"
+    "      v(Pg0..2) (P default xpmux.), all at V; each g change in [T0,T1] is a pointer step\n"
+    "      a -> a+1 (Gray); margin = rising edge of r_((flop+S) mod 8) (S default 2) minus the\n"
+    "      change of e_flop_x (rising for the clearing flop a, falling for the setting flop a+1),\n"
+    "      both the first after ck's last rise before the step; --hyst defaults to V/10; prints\n"
+    "      handover_steps, handover_bursts, handover_margin_ps, handover_margin_clear_ps,\n"
+    "      handover_margin_set_ps, handover_worst_t_ns, handover_worst_old, handover_worst_new,\n"
+    "      handover_worst_flop, handover_overlap_ps (longest time with two or more en_i above V),\n"
+    "      handover_overlap_total_ps, handover_none_ps (longest with none above V)\n"
     "  compare FILE_A --with FILE_B --target HZ --from T0 --to T1 [...]\n"
     "      two frequency series compared point by point (measure/series_compare.h)\n"
     "  help  this text\n"
@@ -364,7 +438,10 @@ void run(const std::string& cmd, const std::string& file, int argc, char** argv,
     if (cmd == "spacing") {
         std::set<std::string> valued = {"col", "level", "ref", "ref-level", "hyst", "ref-hyst", "from", "to",
                                         "min-per-phase", "tstop"};
-        Options o = parse(argc, argv, 3, valued, {});
+        Options o = parse(argc, argv, 3, valued, {"by-ref", "held"});
+        const bool by_ref = o.flags.count("by-ref") > 0;
+        const pasco::SpacingFit fit =
+            o.flags.count("held") > 0 ? pasco::SpacingFit::HeldOnly : pasco::SpacingFit::AllEdges;
         const std::string col = o.str("col"), ref = o.str("ref");
         const double level = o.num("level"), ref_level = o.num("ref-level");
         const double hyst = o.num_or("hyst", 0.0), ref_hyst = o.num_or("ref-hyst", 0.0);
@@ -382,9 +459,20 @@ void run(const std::string& cmd, const std::string& file, int argc, char** argv,
             std::vector<double> ck = pasco::window_edges(edges_of(w, col, level, e, hyst), from, to, w.t_begin(),
                                                          w.t_end(), 8 * static_cast<std::size_t>(mpp),
                                                          clock_name(col, e, level));
-            std::vector<double> rf = pasco::window_edges(edges_of(w, ref, ref_level, e, ref_hyst), from, to,
-                                                         w.t_begin(), w.t_end(), 2, clock_name(ref, e, ref_level));
-            pasco::Spacing sp = pasco::phase_spacing(ck, 1.0 / pasco::mean_frequency(rf), static_cast<std::size_t>(mpp));
+            const std::vector<double> rf_all = edges_of(w, ref, ref_level, e, ref_hyst);
+            std::vector<double> rf = pasco::window_edges(rf_all, from, to, w.t_begin(), w.t_end(), 2,
+                                                         clock_name(ref, e, ref_level));
+            const double tref = 1.0 / pasco::mean_frequency(rf);
+            pasco::Spacing sp;
+            if (by_ref) {
+                // REF's edges over the window widened on each side, so that REF's edges just
+                // before the first edge and just after the last are among them.
+                const double lo = std::max(from, w.t_begin()), hi = std::min(to, w.t_end());
+                sp = pasco::phase_spacing_ref(ck, pasco::in_window(rf_all, lo - 1.5 * tref, hi + 1.5 * tref),
+                                              static_cast<std::size_t>(mpp), fit);
+            } else {
+                sp = pasco::phase_spacing(ck, tref, static_cast<std::size_t>(mpp), fit);
+            }
             put("spacing_sys_rms_ps = %.4f\n", sp.step_rms * 1e12);
             put("spacing_step_max_ps = %.4f\n", sp.step_max * 1e12);
             put("spacing_offset_rms_ps = %.4f\n", sp.offset_rms * 1e12);
@@ -400,6 +488,58 @@ void run(const std::string& cmd, const std::string& file, int argc, char** argv,
             put("min_edges_per_phase = %.0f\n", static_cast<double>(mn));
             put("resid_rms_ps = %.4f\n", sp.resid_rms * 1e12);
             put("resid_max_ps = %.4f\n", sp.resid_max * 1e12);
+            put("step_edge_shift_mean_ps = %.4f\n", sp.step_edge_shift_mean * 1e12);
+            put("step_edge_shift_max_ps = %.4f\n", sp.step_edge_shift_max * 1e12);
+            put("step_edges = %.0f\n", static_cast<double>(sp.step_edges));
+            put("held_gap_dev_max_eighths = %.5f\n", sp.held_gap_dev_max);
+        } catch (const pasco::MeasureError& x) {
+            throw DataError{file + ": " + x.what()};
+        }
+        return;
+    }
+    if (cmd == "handover") {
+        std::set<std::string> valued = {"level", "shift", "prefix", "hyst", "from", "to", "tstop"};
+        Options o = parse(argc, argv, 3, valued, {});
+        const double level = o.num("level");
+        const int shift = o.has("shift") ? o.integer("shift") : 2;
+        if (shift < 0 || shift > 7) throw UsageError{"--shift must be 0..7"};
+        const std::string p = o.has("prefix") ? o.str("prefix") : "xpmux.";
+        const double hyst = o.num_or("hyst", 0.1 * std::fabs(level));
+        if (hyst < 0) throw UsageError{"--hyst must not be negative"};
+        const double from = o.num_or("from", -inf), to = o.num_or("to", inf);
+        if (!(from <= to)) throw UsageError{"--from must not be after --to"};
+        const double tstop = o.num_or("tstop", -inf);
+        auto col = [&](const std::string& n) { return "v(" + p + n + ")"; };
+        std::vector<std::string> cols = {"v(ck)"};
+        for (int i = 0; i < 8; ++i) cols.push_back(col("en" + std::to_string(i)));
+        for (int i = 0; i < 8; ++i) cols.push_back(col("e" + std::to_string(i) + "_x"));
+        for (int i = 0; i < 8; ++i) cols.push_back(col("r" + std::to_string(i)));
+        for (int k = 0; k < 3; ++k) cols.push_back(col("g" + std::to_string(k)));
+        pasco::Waveform w = pasco::read_wrdata(file, cols);
+        check_tstop(w, tstop);
+        try {
+            pasco::PmuxWaves pw;
+            pw.ck = &w.column("v(ck)");
+            for (int i = 0; i < 8; ++i) {
+                pw.en[i] = &w.column(col("en" + std::to_string(i)));
+                pw.ex[i] = &w.column(col("e" + std::to_string(i) + "_x"));
+                pw.r[i] = &w.column(col("r" + std::to_string(i)));
+            }
+            for (int k = 0; k < 3; ++k) pw.g[k] = &w.column(col("g" + std::to_string(k)));
+            pasco::Handover h = pasco::handover_timing(w.time, pw, level, shift, hyst, from, to);
+            const pasco::HandoverStep& s = h.steps[h.worst];
+            put("handover_steps = %.0f\n", static_cast<double>(h.steps.size()));
+            put("handover_bursts = %.0f\n", static_cast<double>(h.bursts));
+            put("handover_margin_ps = %.4f\n", h.margin * 1e12);
+            put("handover_margin_clear_ps = %.4f\n", h.margin_clear * 1e12);
+            put("handover_margin_set_ps = %.4f\n", h.margin_set * 1e12);
+            put("handover_worst_t_ns = %.6f\n", s.t * 1e9);
+            put("handover_worst_old = %.0f\n", static_cast<double>(s.old_pos));
+            put("handover_worst_new = %.0f\n", static_cast<double>(s.new_pos));
+            put("handover_worst_flop = %.0f\n", static_cast<double>(h.worst_flop()));
+            put("handover_overlap_ps = %.4f\n", h.overlap_max * 1e12);
+            put("handover_overlap_total_ps = %.4f\n", h.overlap_total * 1e12);
+            put("handover_none_ps = %.4f\n", h.none_max * 1e12);
         } catch (const pasco::MeasureError& x) {
             throw DataError{file + ": " + x.what()};
         }

@@ -3,8 +3,9 @@
 *
 * Ports: vdd vss up upb dn dnb vbn vbp trim0 trim1 trim2 trim3 out hold. up high (upb low)
 * sources Icp into out (vctrl), dn high (dnb low) sinks it; between pulses up low and dnb high
-* steer both currents away from out. The pump uses all four of pasco_pfd's outputs. vbn and vbp
-* are the gates of pasco_bias's 4-fin diode-connected mirrors (2.5 uA a fin at tt).
+* steer both currents away from out. The pump uses four of pasco_pfd's six outputs (up_ld and
+* dn_ld go to the logic's lock detector). vbn and vbp are the gates of pasco_bias's 4-fin
+* diode-connected mirrors (2.5 uA a fin at tt).
 * Icp = Iu*(4 + t), t = 8*trim3 + 4*trim2 + 2*trim1 + trim0, Iu = 0.41 uA at tt (bench pump:
 * 1.724 uA at trim 0, 7.875 uA at trim 15). hold high holds out at the middle of the pump's
 * window (the sequencer's band search, with the PFD held in reset so that the pump is idle);

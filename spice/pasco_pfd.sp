@@ -12,7 +12,7 @@
 * logic cell's input over its route, so that up and dn, which steer the pump, carry the lock
 * detector's path as a load in the product as on the bench.
 *
-* Topology (66 FinFETs, one capacitor):
+* Topology (66 FinFETs, one capacitor besides the wire loads):
 *   - input inverters r = not ref, v = not fb: the NAND core acts on falling edges of its inputs,
 *     so the PFD acts on the rising edges of ref and fb (fb carries the mux's edge on its rise).
 *   - per side the classic NAND state machine: a = nand(r, ub), the latch b = nand(a, c),
@@ -25,10 +25,10 @@
 *     have fallen, so the reset ends itself. rstb low holds l1 high and so xd low: the reset
 *     is held. The nand's pull-up (one fin on x) is the one-fin inverter's, so the reset's
 *     delay is unchanged; its series pull-down has two fins a device, as strong as one fin.
-*   - outputs up = not ub (3 fins; drives the reset gate, the pump's 12-fin up-side dump
-*     device and the lock detector's buffer), upb = not up (4 fins, drives the pump's 16-fin
-*     pmos output switch), dn = not db (4 fins, drives the 16-fin nmos output switch, the reset
-*     gate and the lock detector's buffer), dnb = not dn (1 fin, drives the pump's 2-fin
+*   - outputs up = not ub (3 fins; drives the reset gate, the pump's 6-fin up-side dump
+*     device and the lock detector's buffer), upb = not up (4 fins, drives the pump's 8-fin
+*     pmos output switch), dn = not db (4 fins, drives the 8-fin nmos output switch, the reset
+*     gate and the lock detector's buffer), dnb = not dn (1 fin, drives the pump's 1-fin
 *     down-side dump device).
 *   - the lock detector's outputs: per side two inverters, up -> uli -> up_ld and dn -> dli ->
 *     dn_ld, the first of one fin, the second of two.
@@ -40,12 +40,13 @@
 * current: no dead zone), short against the 4 ns period. The pulse runs through the reset
 * loop ub fall -> up -> x -> l1 -> xd -> ub rise: six gate delays and the capacitor's ramp.
 * The lock detector's buffers: the first inverter is one fin so that the path loads up and dn
-* by one fin pair each (about 0.1 fF of gate beside the pump's 12 and 16 fins: the shortest
-* pulse moved by 0.6 ps at tt, 84.85 to 85.45 ps, against the same netlist without them); the
-* second, of two fins, drives a kit buffer's input (four fins of gate) over a 1 fF route: from
-* up to that buffer's output takes 35 ps at tt. The lock detector samples up and dn 2 ns after
-* the reference's edge, so the path's delay and its pulse's width (within 1 ps of up's and
-* dn's) do not matter to it.
+* by one fin pair each (two fins of gate, beside the reset gate's four on each and the pump's
+* 6-fin dump device on up and 8-fin output switch on dn: the shortest pulse moved by 0.6 ps at
+* tt, 84.85 to 85.45 ps, against the same netlist without them); the second, of two fins,
+* drives a kit buffer's input (four fins of gate) over a 1 fF route: from up to that buffer's
+* output takes 35 ps at tt. The lock detector samples up and dn 2 ns after the reference's
+* edge, so the path's delay and its pulse's width (within 1 ps of up's and dn's) do not matter
+* to it.
 *
 * Measured (bench pump: the PFD into pasco_cp at trim 9, biased by pasco_bias, loaded by
 * pasco_lpf held at 0.325 V; ref and fb 250 MHz, 20 ps edges, through 100 ohm and kit BUFx4;

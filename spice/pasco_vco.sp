@@ -163,7 +163,7 @@ Nfix vsn vfix vss vss nmos_lvt nfin=48 l=40n asej={fj_area(48)} adej={fj_area(48
 Nctl vsn vctrl vss vss nmos_lvt nfin=40 l=40n asej={fj_area(40)} adej={fj_area(40)} psej={fj_perim(40)} pdej={fj_perim(40)}
 Npctl vsn vctrl vreg vreg pmos_lvt nfin=20 l=40n asej={fj_area(20)} adej={fj_area(20)} psej={fj_perim(20)} pdej={fj_perim(20)}
 Cvsn vsn vss {1p*cscale}
-* ---- bands: bit b puts a MOS capacitor of 38*2^b fins (gate on the ring node, source and drain
+* ---- bands: bit b puts a MOS capacitor of 31*2^b fins (gate on the ring node, source and drain
 * ---- on xb) on every ring node; xb is vss when the bit is set, vreg (capacitor depleted) when not
 Nsn0 x0 band0 vss vss nmos_lvt nfin=4 l=20n asej={fj_area(4)} adej={fj_area(4)} psej={fj_perim(4)} pdej={fj_perim(4)}
 Nsp0 x0 band0 vreg vreg pmos_lvt nfin=2 l=20n asej={fj_area(2)} adej={fj_area(2)} psej={fj_perim(2)} pdej={fj_perim(2)}

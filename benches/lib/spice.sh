@@ -32,6 +32,10 @@ need_signoff_env() {
 # on the way to an operating point that they then find (seen in the ring's deck with the phase
 # mux); an operating point that is not found ends in "op failed" or "timestep too small", and a
 # transient that stops early fails the TSTOP check.
+# SPICE_PAUSES=1 lets through ngspice's own lines for a transient that the deck's control block
+# pauses on purpose ("stop when ..." and "resume": "doAnalyses: pause requested" and then "tran
+# simulation interrupted" or "simulation interrupted" on lines of their own), and nothing else:
+# the spacing bench tunes its ring that way (benches/spacing_seed.sp).
 # SPICE_NICE, if set (an integer 1 to 19), runs ngspice at that niceness: the benches that run
 # beside the loop bench, the sign-off's longest path, set it (benches/ring.sh, benches/model.sh),
 # so that where CI's runs outnumber its cores the three loop runs keep a core each.
@@ -51,7 +55,8 @@ spice_run() {
   need_file "$log" "the ngspice log"
   local bad
   bad=$(grep -n -i -E '^ *error|error:|aborted|interrupted|timestep too small|no simulations run|failed!|cannot|could not|not found|unknown (sub|model|parameter)|undefined|mismatched xspice/co-simulator' "$log" \
-        | grep -v -i -E 'unrecognized parameter \((version|coremod|capmod|nseg)\)' | head -n 5 || true)
+        | grep -v -i -E 'unrecognized parameter \((version|coremod|capmod|nseg)\)' \
+        | { if [ "${SPICE_PAUSES:-}" = 1 ]; then grep -v -E '^[0-9]+:(tran )?simulation interrupted$'; else cat; fi; } | head -n 5 || true)
   [ -z "$bad" ] || { echo "bench: ngspice reported a fault in $deck (log $log):" >&2; echo "$bad" >&2; exit 5; }
   if [ -n "$tstop" ]; then
     local tend

@@ -28,7 +28,9 @@ junctions by one rule, stated where it is defined (`spice/pasco_junctions.inc`: 
 diffusion nfin x 27 nm wide and 34 nm long; the kit's model cards leave their junction section
 empty, so BSIM-CMG's default junction parameters apply to those areas), and every local net
 carries its wire load `{cwire}`, ports included; `tests/netlist` holds every netlist in
-`spice/` to both rules and names what breaks them. The logic (`rtl/pasco_core.sv` and its
+`spice/` and the benches' stand-in for the phase mux's inputs (`benches/lib/pmux_front.sp`) to
+both rules, checks the junction rule's own definitions and allows no parameter, multiplier or
+dot-line that could undo them, and names what breaks them. The logic (`rtl/pasco_core.sv` and its
 blocks) has two clock domains: the registers (`pasco_regs`), the start-up sequencer
 (`pasco_seq`: LDO enable and the bias's fast start, band search with `vctrl` held and the PFD
 in reset, a measurement of the loop's gain at the searched band and the pump trim taken from it,
@@ -110,7 +112,7 @@ the same to the digit (the loop 27.4 / 26.8 / 29.4 minutes, 198.0 core-minutes).
 | Pump's vctrl hold (band search and gain measurement): level, pump idle and with up on at trim 15; the hold's source resistance from the two; vctrl's drift over 240 ns of a search (ref and fb running, fb 2.9 % slow) with the PFD in reset, and as the earlier wiring had it (PFD running) | 0.3350 / 0.4427 V, 13.78 kohm at tt (ss_hot 0.3094 / 0.4592 V, 17.91 kohm; ff_cold 0.3572 / 0.4462 V, 10.62 kohm); drift 0.003 mV at tt, -0.001 at ss_hot, 0.003 at ff_cold with the PFD in reset, against 35.8, 47.8 and 31.2 mV with it running (docs/notes/pfd-reset-band-search.md). The model's hold: its level with up on at trim 15 0.4428, 0.4582 and 0.4463 V beside the bench's; over its own band search vctrl moves by 0.97, 4.6 and 0.06 mV, the hold still settling from the cold start (pump idle), not the pump | - | transistors; model | `signoff sim signoff/pasco.toml pump --corner C`; CI, bench `model` (cold_*_held_search_drift_mv, cold_*_hold_up_level_v) |
 | LDO output, start-up from en (the bias's fast start included), rejection at 1 / 10 / 25 / 100 MHz, bias included; the rejection from 10 kHz to 1 GHz that the model reads | tt 0.551 V, 58.2 ns, -35.2 / -42.8 / -45.2 / -48.8 dB; ss_hot 0.545 V, 81.8 ns, -29.4 / -32.2 / -36.1 / -45.3 dB; ff_cold 0.550 V, 38.4 ns, -34.0 / -64.1 / -54.2 / -48.9 dB (the start times 0.5 ns shorter than CI on commit e625266 read them: the deck's en threshold since, docs/notes/ldo-start-en-threshold.md); at tt -10.5 dB at 10 kHz, -17.1 at 100 kHz, -35.2 at 1 MHz, -42.8 at 10 MHz, -48.8 at 100 MHz, -52.6 at 1 GHz (16 points) | - | transistors | `signoff sim signoff/pasco.toml ldo --corner tt,ss_hot,ff_cold -j 3` on commit 96288c9; the table from CI, bench `model`, its ldo stage |
 | Bias noise at vref and vreg, .noise at the bias point (the bias's and the LDO's device noise): density at 500 kHz, integral over 10 kHz to 125 MHz | vref 8.1 nV/rtHz, 39.4 uV rms at tt (30.7 at ss_hot, 39.6 at ff_cold); vreg 9.9 nV/rtHz, 61.9 uV rms at tt (58.8, 56.8); with the earlier 12 Mohm / 0.25 pF filter vref read 46.3 nV/rtHz and 124.5 uV | - | transistors (.noise: an estimate from the kit's device noise models) | as above |
-| Jitter from the bias's and LDO's noise, an estimate: the ring's gain to vreg and to its footer's gate times the noise through a 4 MHz first-order high-pass on the ring's phase, at 3.5 GHz | 3.8 ps rms at tt, 3.8 at ss_hot, 4.7 at ff_cold (11.5, 13.1 and 14.3 with the earlier filter); the core's flicker noise (its 4-fin diode P1, 50 %) dominates what is left | the row `random_jitter` (6 ps rms) is pending: its noise stage is not built | calculation from transistor figures (no simulation of jitter) | the ldo runs above and `benches/dev/ring_vreg_gain.sh` (spice/pasco_bias.sp) |
+| Jitter from the bias's and LDO's noise, an estimate: the ring's gain to vreg and to its footer's gate times the noise through a 4 MHz first-order high-pass on the ring's phase, at the frequency where the gains were taken (an earlier cut of the ring, band unit 38 fins: tt band 6 at 2.96 GHz, ss_hot band 1 at 3.22 GHz, ff_cold band 6 at 3.55 GHz; none at 3.5 GHz) | 4.5 ps rms at tt, 4.2 at ss_hot, 4.6 at ff_cold (3.8 / 3.8 / 4.7 as the header once gave them, divided by 3.5 GHz in place of each band's own frequency: docs/notes/bias-jitter-ring-gains.md); with the current ring's gain to vreg at its 3.5 GHz band (the model bench's kvreg stage) the vreg term alone is 3.78 / 3.74 / 3.34 ps, and the footer's gain on the current ring is not measured; the core's flicker noise (its 4-fin diode P1, 50 %) dominates what is left | the row `random_jitter` (6 ps rms) is pending: its noise stage is not built | calculation from transistor figures (no simulation of jitter) | the ldo runs above and `benches/dev/ring_vreg_gain.sh` (spice/pasco_bias.sp) |
 | Supply-induced jitter for 10 mV pp at 25 MHz, an estimate from the rejection at 25 MHz and the ring's gain to vreg | 0.79 ps pp at tt, 2.38 at ss_hot, 0.25 at ff_cold: vreg's ripple (10 mV times the rejection at 25 MHz, -45.2 / -36.1 / -54.2 dB) times the ring's gain to vreg at its 3.5 GHz band (7.82, 8.33 and 7.17 GHz/V, the model bench's kvreg stage in CI, at the 3.5 GHz bands of its table at the loop's step: bands 5, 0 and 9), over 2 pi x 25 MHz x 3.5 GHz | at most 15 ps pp (row `supply_jitter`, whose bench is not built: pending) | calculation from transistor figures (no simulation of jitter) | the ldo runs above and CI's bench `model` |
 | Phase mux: each phase's place at ck against k/8 of Tvco, the ring at its 3.5 GHz band, sel held at 0 to 7 in turn, no mismatch: rms of the eight errors; mean delay from phase k's edge to ck | 0.168 ps rms at tt, 0.121 at ss_hot, 0.120 at ff_cold; delay 62.9, 83.0 and 47.3 ps (the enable flops on r_(i+2) and the Gray increment from the pointer; 0.165, 0.185 and 0.119 ps, 63.0, 83.2 and 47.1 ps in CI on 2345bf8 with the earlier flops on r_(i+1): docs/notes/pmux-handover-timing.md) | the row `phase_spacing` (3 ps rms with mismatch) is pending: its bench is not built | transistors | CI, bench `model` (its divider stage) at tt, ss_hot and ff_cold |
 | Divider bench (the whole divider behind the ring with the logic under d_cosim, its MASH case) | tt, the ring at 3.51 GHz (Tvco 284.92 ps): systematic spacing at ck 0.061 and 0.067 ps rms (cases a and b; largest step error 0.102 and 0.129 ps); ratio errors 2.29 / 2.11 / -0.90 / -0.77 ppm in cases a / b / c (integer) / d (the MASH acting); ss_hot (Tvco 286.01 ps): 0.073 and 0.071 ps rms (0.147 and 0.118 ps); 1.24 / -0.49 / -0.98 / -2.09 ppm; ff_cold (Tvco 285.43 ps): 0.060 and 0.060 ps rms (0.092 and 0.125 ps); -0.05 / 0.62 / -0.47 / -1.67 ppm; at every corner every division of case d the reference MASH's (mash_mismatches_d 0); shortest ck high / low 158.96 / 125.10 ps at tt, 174.21 / 110.72 at ss_hot, 150.46 / 134.11 at ff_cold (no glitch); clkout's rise 17.96, 27.23 and 12.24 ps into 50 fF. The phase mux with its enable flops on r_(i+2) and the Gray increment from the pointer (338 devices): no two enables on together at ss_hot, where the earlier flops on r_(i+1) left two on for 255 ps on four of seven steps (docs/notes/pmux-handover-timing.md) | - | transistors, logic under d_cosim | `signoff sim signoff/pasco.toml divider --corner C` for C = tt, ss_hot, ff_cold, one corner at a time (8.6, 7.8 and 11.9 wall minutes at tt, ss_hot and ff_cold, four cases side by side; development runs of a copy of the project with this phase mux, not kept) |
@@ -238,20 +240,24 @@ at ss_hot (an estimate from the mux's measured delays, not simulated).
   `pasco_triangle`, `pasco_mash`, `pasco_divctl`, the synchronisers), `pasco_logic.sv` its
   d_cosim wrapper
 - `model/` the C++ event-driven loop model around the Verilated `pasco_core` (`model/README.md`)
-- `benches/` the benches' scripts and decks (`loop`, `model`, `ring`, `logic`, `reset`, which
-  the sign-off runs; `presets`, `vco`, `ldo`, `pump`, `divider`, the blocks' own benches), the
+- `benches/` the benches' scripts and decks (`loop`, `model`, `ring`, `spacing`, `logic`,
+  `reset`, which the sign-off runs; `presets`, `vco`, `ldo`, `pump`, `divider`, the blocks' own
+  benches; `spacing200` and `mismatch_start`, the mismatch runs that `make spacing-200` and
+  `make mismatch-start` start), the
   loop's presets (`loop_presets.txt`), the bench model's parameter files from CI that the loop
   bench runs the model on (`model_params/`, copied by `tools/import_model_params.sh`),
   `benches/logic/` the logic bench's program,
   `benches/lib/` their shared shell code, the loop deck's writer, the model's comparison with
-  the transistor loop from the preset start (`preset_agreement.sh`) and the phase mux's input
-  stage as a load (`pmux_front.sp`), `benches/dev/` development decks (no signoff bench uses
-  them)
+  the transistor loop from the preset start (`preset_agreement.sh`), the phase mux's input
+  stage as a load (`pmux_front.sp`) and the mismatch draw with its fixed seeds (`mismatch.sh`),
+  `benches/dev/` development decks (no signoff bench uses them)
 - `measure/` the C++ measurement code (`pasco_measure`: frequency, time-interval error,
-  periods, lock, phase spacing, the comparison of two frequency series), with its known-answer
-  tests in `tests/measure/`
+  periods, lock, phase spacing (by one fitted period, or against the ring's own phase and from
+  held edges only), the phase mux's hand-over timing, the comparison of two frequency series),
+  with its known-answer tests in `tests/measure/`
 - `tests/netlist/` the netlist rules' check (junctions on every FinFET, a wire load on every
-  net) and its known-answer cases; `tests/logic/` the logic's Verilator known-answer tests and
+  net) and its known-answer cases; `tests/mismatch/` the mismatch draw's known-answer test (an
+  independent implementation of its formula, its statistics and its faults); `tests/logic/` the logic's Verilator known-answer tests and
   the Icarus reset bench; `tests/model/` the model's, `tests/logic_bench/` the logic bench's own
   tests; `tests/cases/` the inputs the tests use (the model's parameter files with their
   generators, the netlist check's cases); `tests/faults/` the planted faults (patches), which

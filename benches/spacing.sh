@@ -43,11 +43,21 @@
 #   handover_overlap_ps   the longest time that two enables were on together (0 when never)
 #   handover_bursts_min   the fewest steps on consecutive ck periods that a seed's run held
 #   seeds, seeds_short    seeds run, and those whose band 0 at the window's top is below 3.5 GHz
+#   seeds_dead            of those, the seeds with no spacing to measure (a vreg far low):
+#                         no_spacing_sNN = 1 where the ring does not swing at the start band and
+#                         the hold level (f_top_ghz_sNN = 0), 2 where it runs but its phases do
+#                         not clock the divider; with vreg_op_v_sNN; they count as short
 #   f_top_ghz_min         the lowest band-0 frequency at the window's top over the seeds
 #   and for each seed sNN: f_top_ghz_sNN, band_sNN, vctrl_v_sNN, f_ghz_sNN (the ring's frequency
 #   in the measured window), spacing_rms_ps_sNN, handover_margin_ps_sNN, handover_overlap_ps_sNN,
 #   vreg_v_sNN, run_minutes_sNN
 #   bench_minutes, core_minutes
+# Results (transistors, mismatch; ss_hot): the first 20 seeds of `make spacing-200` on commit
+#   2990ed1: 6 of the 20 short of 3.5 GHz (band 0 at the window's top 2.86 to 3.39 GHz), spacing
+#   1.87 to 7.14 ps rms (mean 3.62), 5.01 the worst of the 14 at 3.5 GHz; hand-over margin
+#   35.00 ps at the least, no overlap; no mismatch (vt_sigma 0): 0.093 ps, 39.90 ps. CI's run
+#   and the 200 seeds are in the README; docs/notes/spacing-bench-measure.md and
+#   docs/notes/spacing-bench-far-seeds.md say how the measure and the far seeds' handling came.
 # Knobs: SPACING_NSEEDS=N runs seeds 1 to N (`make spacing-200`); SPACING_SEEDS (a list of seed
 # numbers, default 1..20, for development runs), SPACING_JOBS (the
 # seeds' runs at once, one ngspice thread each; default the machine's cores, at most 8),
@@ -124,9 +134,26 @@ run_seed() {
     for c in $CELLS; do mismatch_cell "$k" "$c" "${SRC[$c]}" "$c.sp"; echo ".include \"$sd/$c.sp\""; done; } > cells.sp
   fill spacing_op.sp spacing_op.sp HEADER="$SIGNOFF_HEADER" NETLIST="$sd/cells.sp" KIT="$KIT" VCTRL="$VMID" \
        B0="${BITS[0]#*=}" B1="${BITS[1]#*=}" B2="${BITS[2]#*=}" B3="${BITS[3]#*=}"
-  spice_run spacing_op.sp spacing_op.log
-  op_run_ok spacing_op.log "spacing: seed $k"
+  # the operating point: as the deck stands; where it fails (a far seed: Newton's iterates to NaN,
+  # then a time step too small in the transient op), with ngspice's gmin and source stepping on;
+  # then with no guess either. Each try is its own run; the one that found a point is named.
+  local try
+  for try in 1 2 3; do
+    case $try in
+      2) sed -i 's/^\.options method=trap klu gminsteps=0 noopiter$/.options method=trap klu/' spacing_op.sp ;;
+      3) sed -i -e '/^\.nodeset /d' -e '/^+ v(xvco\.q4)=/d' spacing_op.sp ;;
+    esac
+    rm -f spacing_op.ic
+    if ( spice_run spacing_op.sp spacing_op.log && op_run_ok spacing_op.log "spacing: seed $k" ) 2> op_try$try.err; then
+      [ "$try" = 1 ] || echo "spacing: seed $k: the operating point on try $try (op_try*.err)" >&2
+      break
+    fi
+    [ "$try" != 3 ] || { echo "spacing: seed $k: no operating point on any of three tries" >&2; cat op_try*.err >&2; exit 6; }
+  done
   need_file spacing_op.ic "the operating point's node file"
+  # the ring's pair q0/q4 set apart (q0 at 0.8 vdd, q4 at 0): this deck starts from the
+  # operating point, where the ring's own start-up has ended (spice/pasco_vco.sp), so it sets a
+  # pair apart itself; the ring's start from a power-up with these seeds is `make mismatch-start`
   sed -e '/^\*/d' -e "s/^\.ic v(xvco\.q0) = .*/.ic v(xvco.q0) = $Q0/" \
       -e 's/^\.ic v(xvco\.q4) = .*/.ic v(xvco.q4) = 0/' spacing_op.ic > spacing_ic.inc
   grep -q "xvco\.q0) = $Q0" spacing_ic.inc || { echo "spacing: no ring node q0 in seed $k's operating point" >&2; exit 6; }
@@ -139,6 +166,21 @@ run_seed() {
        B0="{${BITS[0]#*=}*vdd}" B1="{${BITS[1]#*=}*vdd}" B2="{${BITS[2]#*=}*vdd}" B3="{${BITS[3]#*=}*vdd}" \
        TSTEP="$TSTEP" TSTOP=200e-9
   SPICE_PAUSES=1 spice_run spacing_seed.sp spacing_seed.log
+  local dead
+  dead=$(log_value spacing_seed.log tune_dead)
+  if [ "$dead" != 0 ]; then
+    # 1: the ring does not swing at the start band (no frequency); 2: it runs but its phases do
+    # not clock the divider (no ck, so no spacing); either way the seed is short
+    { echo "dead = $dead"; echo "vreg_op_v = $vreg"; echo "f_top_hz = $(log_value spacing_seed.log tune_ftop_hz)"
+      echo "run_minutes = $(awk -v s="$(( $(date +%s) - t0 ))" 'BEGIN { printf "%.2f", s / 60 }')"; } > result.txt
+    if [ "$dead" = 1 ]; then
+      echo "spacing: seed $k: the ring does not swing at band $BSTART and the hold level (vreg $vreg V at the operating point)" >&2
+    else
+      echo "spacing: seed $k: the ring runs but tc never rises: the phases do not clock the divider (vreg $vreg V at the operating point)" >&2
+    fi
+    rm -f spacing_seed.dat
+    return 0
+  fi
   local tm tend ftune
   tm=$(log_value spacing_seed.log tmeas0_s)
   ftune=$(log_value spacing_seed.log tune_f_hz)
@@ -177,21 +219,35 @@ done
 for k in $failed; do
   echo "spacing: seed $k failed:" >&2; tail -n 5 "$SIGNOFF_DIR/seed_$k.err" >&2
 done
+# the seeds' own notes (an operating point found on a later try, a ring with no spacing)
+for k in $SEEDS; do
+  case " $failed " in *" $k "*) continue ;; esac
+  grep -h '^spacing: seed' "$SIGNOFF_DIR/seed_$k.err" >&2 || true
+done
 
 # ---- the figures
 fig() { sed -n "s/^$2 = //p" "$1" | tail -n 1; }
-rows=""
+rows=""; dead=""
 for k in $SEEDS; do
   r="$SIGNOFF_DIR/$(printf 's%02d' "$k")/result.txt"
   [ -s "$r" ] || continue
   n=$(printf 's%02d' "$k")
+  d=$(fig "$r" dead)
+  if [ -n "$d" ] && [ "$d" != 0 ]; then dead+="$n $(fig "$r" vreg_op_v) $(fig "$r" run_minutes) $d $(fig "$r" f_top_hz)"$'\n'; continue; fi
   rows+="$n $(fig "$r" f_top_hz) $(fig "$r" band) $(fig "$r" vctrl_v) $(fig "$r" f_hz) $(fig "$r" spacing_sys_rms_ps)"
   rows+=" $(fig "$r" handover_margin_ps) $(fig "$r" handover_margin_clear_ps) $(fig "$r" handover_margin_set_ps)"
   rows+=" $(fig "$r" handover_overlap_ps) $(fig "$r" handover_bursts) $(fig "$r" short) $(fig "$r" vreg_v) $(fig "$r" run_minutes)"
   rows+=" $(fig "$r" spacing_step_edge_shift_max_ps) $(fig "$r" spacing_step_edge_shift_mean_ps)"$'\n'
 done
 printf '%s' "$rows" > "$SIGNOFF_DIR/seeds.txt"
-awk -v nseeds="$(wc -w <<< "$SEEDS")" '
+printf '%s' "$dead" > "$SIGNOFF_DIR/seeds_dead.txt"
+awk 'NF != 5 { print "spacing: a result without spacing is incomplete: " $0 > "/dev/stderr"; exit 1 }
+  { printf "f_top_ghz_%s = %.5g\nno_spacing_%s = %d\nvreg_op_v_%s = %.4f\nrun_minutes_%s = %.2f\n", $1, $5 / 1e9, $1, $4, $1, $2, $1, $3 }' \
+  "$SIGNOFF_DIR/seeds_dead.txt" || fails=1
+ndead=$(grep -c . "$SIGNOFF_DIR/seeds_dead.txt" || true)
+fdead=$(awk 'NR == 1 || $5 < m { m = $5 } END { printf "%.6g", m + 0 }' "$SIGNOFF_DIR/seeds_dead.txt")
+deadmin=$(awk '{ s += $3 } END { printf "%.2f", s + 0 }' "$SIGNOFF_DIR/seeds_dead.txt")
+awk -v nseeds="$(wc -w <<< "$SEEDS")" -v ndead="$ndead" -v deadmin="$deadmin" -v fdead="$fdead" '
   NF != 16 { print "spacing: a seed'\''s result is incomplete: " $0 > "/dev/stderr"; bad = 1; next }
   { n++; s = $6 + 0; sum += s; sq += s * s
     if (n == 1 || s > worst) { worst = s; ws = $1 } if (n == 1 || s < least) least = s
@@ -204,7 +260,7 @@ awk -v nseeds="$(wc -w <<< "$SEEDS")" '
     printf "vreg_v_%s = %.4f\nrun_minutes_%s = %.2f\nstep_edge_shift_max_ps_%s = %.4g\n", $1, $13, $1, $14, $1, $15
     a = ($15 < 0) ? -$15 : $15; if (n == 1 || a > esa) { esa = a; es = $15 }; if (n == 1 || $16 < emn) emn = $16; if (n == 1 || $16 > emx) emx = $16 }
   END {
-    printf "seeds = %d\n", n
+    printf "seeds = %d\nseeds_dead = %d\n", n + ndead, ndead
     if (n == 0) exit 1
     m = sum / n; v = (n > 1) ? (sq - n * m * m) / (n - 1) : 0; if (v < 0) v = 0
     printf "spacing_rms_ps = %.4g\nspacing_mean_ps = %.4g\nspacing_sd_ps = %.4g\nspacing_min_ps = %.4g\n", worst, m, sqrt(v), least
@@ -214,10 +270,11 @@ awk -v nseeds="$(wc -w <<< "$SEEDS")" '
     printf "handover_margin_ps = %.4g\nhandover_margin_clear_ps = %.4g\nhandover_margin_set_ps = %.4g\n", hm, hc, hs
     printf "handover_overlap_ps = %.4g\nhandover_bursts_min = %d\n", ho, hb
     printf "step_edge_shift_max_ps = %.4g\nstep_edge_shift_mean_lo_ps = %.4g\nstep_edge_shift_mean_hi_ps = %.4g\n", es, emn, emx
-    printf "seeds_short = %d\nf_top_ghz_min = %.5g\ncore_minutes = %.1f\n", short, ftm / 1e9, cm
-    if (bad || n < nseeds) exit 1 }' "$SIGNOFF_DIR/seeds.txt" || fails=1
+    if (ndead > 0 && fdead < ftm) ftm = fdead
+    printf "seeds_short = %d\nf_top_ghz_min = %.5g\ncore_minutes = %.1f\n", short + ndead, ftm / 1e9, cm + deadmin
+    if (bad || n + ndead < nseeds) exit 1 }' "$SIGNOFF_DIR/seeds.txt" || fails=1
 echo "bench_minutes = $(awk -v s="$(( $(date +%s) - T_START ))" 'BEGIN { printf "%.1f", s / 60 }')"
 [ -z "$failed" ] || { echo "spacing: seeds that gave no figure:$failed" >&2; exit 9; }
 [ -z "${fails:-}" ] || exit 9
-short=$(awk '{ s += $12 } END { print s + 0 }' "$SIGNOFF_DIR/seeds.txt")
+short=$(awk -v d="$ndead" '{ s += $12 } END { print s + d }' "$SIGNOFF_DIR/seeds.txt")
 [ "$short" = 0 ] || { echo "spacing: $short seed(s) short of 3.5 GHz at band 0 and the window's top (f_top_ghz_sNN)" >&2; exit 9; }

@@ -107,7 +107,9 @@ let vc = vmid
 let fest = ft
 let tend = @TSETTLE@
 let tseg = 7 / fest
-let ta = tend - tseg + 2.8 / fest
+* the settle's frequency from p0's rises after 3 ns, so that a slow ring (a seed whose vreg is
+* low) still shows two periods in it
+let ta = 3e-9
 * phases: 1 the settle, 2 band 0 at the window's top, 3 the band search, 4 the first point of
 * vctrl's search, 5 the secant steps, 6 done
 let ph = 1
@@ -124,6 +126,16 @@ let short = 0
 let bsel = band
 stop when time > $&tend
 tran @TSTEP@ @TSTOP@ 0 @TSTEP@ uic
+* a ring that does not swing at the start band (a seed whose vreg is far low) is not tuned and
+* not stepped: the seed is short of the target, with no frequency
+meas tran p0pp pp v(p0) from=3e-9 to=$&tend
+let dead = 0
+if p0pp < 1.2 * pl
+  let dead = 1
+  let ph = 6
+  let short = 1
+  let f = 0
+end
 while ph < 6
   meas tran tr1 when v(p0)=$&pl rise=1 td=$&ta
   meas tran tr3 when v(p0)=$&pl rise=3 td=$&ta
@@ -205,6 +217,12 @@ while ph < 6
         if ph = 4
           let vb = vc
           let fb = f
+          if band = 0
+            if vc = vtop
+              * band 0 at the window's top again, later and so more settled: the seed's best
+              let ftop = f
+            end
+          end
           if (fb - ft) * (fa - ft) > 0
             if fb < ft
               let short = 1
@@ -264,10 +282,24 @@ echo "tune_ftop_hz = $&ftop"
 echo "tune_fhold_hz = $&fs"
 echo "tune_short = $&short"
 echo "tune_iterations = $&it"
+* a ring whose phases do not clock the divider (tc never rises: a seed whose vreg is so low that
+* the mux's input inverters do not switch) is not stepped either
+if dead = 0
+  meas tran tcpp pp v(tc) from=3e-9 to=$&tend
+  if tcpp < hl
+    let dead = 2
+  end
+end
+echo "tune_dead = $&dead"
 * the steps: sel 1, 2, ..., 7, 0, then 7, each in the middle of a division
-let tdiv = 9 / f
 let k = 0
 let tmeas0 = 0
+if dead > 0
+  let k = 10
+  let tmeas0 = 3e-9
+else
+  let tdiv = 9 / f
+end
 while k < 10
   meas tran ttc when v(tc)=$&hl rise=last
   let tch = ttc + 0.5 * tdiv

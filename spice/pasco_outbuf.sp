@@ -11,15 +11,11 @@
 *   stages 2-4  4/4, 14/14, 48/48 fins: a taper of about 3.5 a stage up to the 50 fF load
 *            (3/3, 10/10, 32/32 fins gave a 25 ps 20-80 % rise at tt,
 *            docs/notes/divider-outbuf-rise.md)
-* Measured with the divider bench at tt on this netlist (with the phase mux before its Gray-code
-*   compare; the output buffer is on p0, apart from the mux), the ring at band 5 and 0.325 V (Tvco
-*   284.92 ps, 3.510 GHz), `DIVIDER_JOBS=1 DIVIDER_CASES=X signoff sim signoff/pasco.toml
-*   divider --corner tt`, X = a, b, c, d, each a run of its own: clkout_rise_ps = 17.95 / 17.95 /
-*   17.96 / 17.95 (cases a / b / c / d; the slowest 20-80 % rise into 50 fF in each case's
-*   window); vreg 0.5506 V. At ss_hot (band 1 at 0.39 V, Tvco 286.01 ps; the same command with
-*   `--corner ss_hot`, cases a and d only): 27.23 / 27.22 ps, vreg 0.5453 V. ff_cold was not run
-*   on this netlist. (Before the junctions and the wire loads, ring band 4 at 0.29 V: 17.1 ps at
-*   tt, 28.9 ps at ss_hot.)
+* Measured with the divider bench (`signoff sim signoff/pasco.toml divider --corner C`, its four
+*   cases side by side; the output buffer on p0 into 50 fF, the ring at its 3.5 GHz point:
+*   benches/divider.sh): clkout_rise_ps, the slowest 20-80 % rise over the cases' windows, 17.96
+*   ps at tt, 27.23 at ss_hot and 12.24 at ff_cold (development runs on the current netlists,
+*   named in docs/notes/divider-bench-runs.md; earlier cuts' figures: docs/notes/divider-outbuf-rise.md).
 * every FinFET's source and drain junctions, by one rule (fj_area, fj_perim)
 .include pasco_junctions.inc
 .subckt pasco_outbuf vdd vss a y

@@ -11,3 +11,11 @@ Fix: stages of 4/4, 14/14 and 48/48 fins (the first stage stays 2/1, the size of
 of pasco_pmux). That first stage is a load on p0 that the other phases did not have, which
 made p0's edge late at the mux's output; pasco_pmux now carries a dummy of it on each of
 p1..p7 (docs/notes/pmux-phase-symmetry.md).
+
+**Earlier figures, moved from the block's header.** Measured with the divider bench at tt with
+the phase mux before its Gray-code compare, the ring at band 5 and 0.325 V (Tvco 284.92 ps,
+3.510 GHz), `DIVIDER_JOBS=1 DIVIDER_CASES=X signoff sim signoff/pasco.toml divider --corner tt`,
+X = a, b, c, d, each a run of its own: clkout_rise_ps = 17.95 / 17.95 / 17.96 / 17.95; vreg
+0.5506 V. At ss_hot (band 1 at 0.39 V, Tvco 286.01 ps; cases a and d only): 27.23 / 27.22 ps,
+vreg 0.5453 V; ff_cold was not run on that cut. Before the junctions and the wire loads, the
+ring at band 4 and 0.29 V: 17.1 ps at tt, 28.9 ps at ss_hot.

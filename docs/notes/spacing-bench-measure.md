@@ -42,3 +42,15 @@ only the ring's frequency, which the tuning puts back), against 5.43 with every 
 (all by ref, before `--held`). The ring's errors alternate in sign from step to step (-7.5,
 +7.6, -6.5, +3.3, -3.1, +2.5, -0.3, +4.0 ps): single phases out of place, each stage's delay
 moved by the thresholds of its devices at the ring's low overdrive.
+
+**Within the ring.** Seed 1 of the current draw (benches/lib/mismatch.sh), every other block and
+the ring's other devices without their delvtrand, measured as the bench measures (by ref, held
+edges; development runs of the bench's seed deck, /work/dev/sp1/v_*, not kept): the ring's main
+inverters (Nmn/Nmp, 32/40 fins) alone 2.30 ps rms, the phase buffers p(k) = NOT q(k) (Nbn/Nbp,
+3/4 fins) alone 2.10, the latch inverters (Nln/Nlp, 12/16 fins) alone 1.20, the band
+capacitors alone 0.12 (the no-mismatch figure), every ring device 3.15; the whole seed with
+every block drawn 3.08. Each instance draws the same 10 mV whatever its fins, so a device's
+share goes with its stage's delay and its overdrive: the phase buffers, a small inverter on
+vreg driving the mux's input and a dummy, take as much as the ring's main inverters. A buffer
+of more fins (its gate is a few fins beside the ring node's 72 of inverters and its band
+capacitors) and a ring with more overdrive are where a repair would start.

@@ -138,16 +138,6 @@ for c in pasco_bias pasco_ldo pasco_vco; do
 done
 cd "$SIGNOFF_DIR"
 
-fill() {  # fill TEMPLATE OUT KEY=VALUE...
-  local tpl=$1 out=$2; shift 2
-  cp "$ROOT/benches/$tpl" "$out"
-  local kv
-  for kv in "$@"; do
-    K="@${kv%%=*}@" V="${kv#*=}" perl -0pi -e 's/\Q$ENV{K}\E/$ENV{V}/g' "$out"
-  done
-  perl -0pi -e 's/\\n/\n/g' "$out"
-  ! grep -q '@[A-Z0-9]*@' "$out" || { echo "divider: unfilled field in $out" >&2; exit 3; }
-}
 bandbits=(B0=$(( BAND & 1 )) B1=$(( (BAND >> 1) & 1 )) B2=$(( (BAND >> 2) & 1 )) B3=$(( (BAND >> 3) & 1 )))
 common=(HEADER="$SIGNOFF_HEADER" NETLIST="$SIGNOFF_NETLIST" RINGCELLS="$RINGCELLS" KIT="$KIT"
         VCTRL="$VCTRL" "${bandbits[@]}")

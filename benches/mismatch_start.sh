@@ -18,7 +18,8 @@
 # on stderr and fails it too.
 # Figures: for each seed sNN ring_start_ns_sNN, vreg_v_sNN, vref_v_sNN, f_ring_ghz_sNN,
 # run_minutes_sNN; over the seeds: seeds, seeds_not_started, ring_start_max_ns, vreg_mean_v,
-# vreg_sd_mv, vref_mean_v, vref_sd_mv, core_minutes, bench_minutes.
+# vreg_sd_mv, vref_mean_v, vref_sd_mv, core_minutes (the seeds' wall minutes summed), cpu_minutes
+# (their processor time), bench_minutes.
 set -euo pipefail
 . benches/lib/spice.sh
 . benches/lib/mismatch.sh
@@ -40,21 +41,10 @@ TEN=4e-9
 TM0=$(awk -v t="$TEND" 'BEGIN { printf "%.6g", t - 15e-9 }')
 HALF=$(awk -v v="$VDD" 'BEGIN { printf "%.4f", v / 2 }')
 CELLS="pasco_bias pasco_ldo pasco_cp pasco_vco pasco_outbuf"
-declare -A SRC
-for c in $CELLS pasco_lpf; do
-  f=$(sed -n "s/^\.include \"\{0,1\}\([^\"]*\/$c\.sp\)\"\{0,1\}$/\1/p" "$SIGNOFF_NETLIST" | head -n 1)
-  [ -n "$f" ] || { echo "mismatch_start: $c is not in the bench's cell netlist ($SIGNOFF_NETLIST)" >&2; exit 3; }
-  SRC[$c]=$f
-done
+declare -A MISMATCH_SRC
+mismatch_sources mismatch_start $CELLS pasco_lpf
 FRONT="$ROOT/benches/lib/pmux_front.sp"
 
-fill() {
-  local tpl=$1 out=$2; shift 2
-  cp "$ROOT/benches/$tpl" "$out"
-  local kv
-  for kv in "$@"; do K="@${kv%%=*}@" V="${kv#*=}" perl -0pi -e 's/\Q$ENV{K}\E/$ENV{V}/g' "$out"; done
-  ! grep -q '@[A-Z0-9]*@' "$out" || { echo "mismatch_start: unfilled placeholder in $out" >&2; exit 3; }
-}
 
 run_seed() {
   local k=$1 sd t0 c
@@ -62,9 +52,9 @@ run_seed() {
   rm -rf "$sd"; mkdir -p "$sd"; cd "$sd"
   t0=$(date +%s)
   { echo "* seed $k: the blocks with every FinFET's delvtrand (benches/lib/mismatch.sh)"
-    for c in $CELLS; do mismatch_cell "$k" "$c" "${SRC[$c]}" "$c.sp"; echo ".include \"$sd/$c.sp\""; done
+    for c in $CELLS; do mismatch_cell "$k" "$c" "${MISMATCH_SRC[$c]}" "$c.sp"; echo ".include \"$sd/$c.sp\""; done
     mismatch_cell "$k" pmux_front "$FRONT" pmux_front.sp pasco_pmux; echo ".include \"$sd/pmux_front.sp\""
-    echo ".include \"${SRC[pasco_lpf]}\""; } > cells.sp
+    echo ".include \"${MISMATCH_SRC[pasco_lpf]}\""; } > cells.sp
   fill mismatch_start.sp mismatch_start.sp HEADER="$SIGNOFF_HEADER" NETLIST="$sd/cells.sp" KIT="$KIT" \
        TEN="$TEN" TSTEP="$TSTEP" TEND="$TEND" TM0="$TM0" VHALF="$HALF"
   spice_run mismatch_start.sp mismatch_start.log "$TEND"
@@ -91,37 +81,30 @@ run_seed() {
   fi
   [ "${MSTART_KEEP:-}" = 1 ] || rm -f mismatch_start.dat
   { echo "ring_start_ns = $st"; echo "vreg_v = $vreg"; echo "vref_v = $vref"; echo "f_ring_hz = $f0"
-    echo "run_minutes = $(awk -v s="$(( $(date +%s) - t0 ))" 'BEGIN { printf "%.2f", s / 60 }')"; } > result.txt
+    echo "run_minutes = $(awk -v s="$(( $(date +%s) - t0 ))" 'BEGIN { printf "%.2f", s / 60 }')"; mismatch_cpu_minutes; } > result.txt
 }
 
-pids=(); names=()
-for k in $SEEDS; do
-  while [ "$(jobs -rp | wc -l)" -ge "$JOBS" ]; do wait -n || true; done
-  ( run_seed "$k" ) > "$SIGNOFF_DIR/seed_$k.out" 2> "$SIGNOFF_DIR/seed_$k.err" &
-  pids+=($!); names+=("$k")
-done
-failed=""
-for i in "${!pids[@]}"; do wait "${pids[$i]}" || failed+=" ${names[$i]}"; done
-for k in $failed; do echo "mismatch_start: seed $k failed:" >&2; tail -n 5 "$SIGNOFF_DIR/seed_$k.err" >&2; done
+mismatch_run_seeds mismatch_start "$JOBS" $SEEDS
+failed=$MISMATCH_FAILED
 
 fig() { sed -n "s/^$2 = //p" "$1" | tail -n 1; }
 rows=""
 for k in $SEEDS; do
   r="$SIGNOFF_DIR/$(printf 's%02d' "$k")/result.txt"
   [ -s "$r" ] || continue
-  rows+="$(printf 's%02d' "$k") $(fig "$r" ring_start_ns) $(fig "$r" vreg_v) $(fig "$r" vref_v) $(fig "$r" f_ring_hz) $(fig "$r" run_minutes)"$'\n'
+  rows+="$(printf 's%02d' "$k") $(fig "$r" ring_start_ns) $(fig "$r" vreg_v) $(fig "$r" vref_v) $(fig "$r" f_ring_hz) $(fig "$r" run_minutes) $(fig "$r" cpu_minutes)"$'\n'
 done
 printf '%s' "$rows" > "$SIGNOFF_DIR/seeds.txt"
 awk '
-  NF != 6 { print "mismatch_start: a seed'\''s result is incomplete: " $0 > "/dev/stderr"; bad = 1; next }
+  NF != 7 { print "mismatch_start: a seed'\''s result is incomplete: " $0 > "/dev/stderr"; bad = 1; next }
   { n++; printf "ring_start_ns_%s = %.4g\nvreg_v_%s = %.4f\nvref_v_%s = %.4f\nf_ring_ghz_%s = %.5g\nrun_minutes_%s = %.2f\n", $1, $2, $1, $3, $1, $4, $1, $5 / 1e9, $1, $6
     if ($2 < 0) dead++; else if ($2 > smax) smax = $2
-    sv += $3; qv += $3 * $3; sr += $4; qr += $4 * $4; cm += $6 }
+    sv += $3; qv += $3 * $3; sr += $4; qr += $4 * $4; cm += $6; cpu += $7 }
   END { printf "seeds = %d\nseeds_not_started = %d\nring_start_max_ns = %.4g\n", n, dead, smax
         if (n > 1) { mv = sv / n; mr = sr / n
           printf "vreg_mean_v = %.4f\nvreg_sd_mv = %.2f\n", mv, 1e3 * sqrt((qv - n * mv * mv) / (n - 1))
           printf "vref_mean_v = %.4f\nvref_sd_mv = %.2f\n", mr, 1e3 * sqrt((qr - n * mr * mr) / (n - 1)) }
-        printf "core_minutes = %.1f\n", cm
+        printf "core_minutes = %.1f\ncpu_minutes = %.1f\n", cm, cpu
         if (bad || dead) exit 1 }' "$SIGNOFF_DIR/seeds.txt" || fails=1
 echo "bench_minutes = $(awk -v s="$(( $(date +%s) - T_START ))" 'BEGIN { printf "%.1f", s / 60 }')"
 [ -z "$failed" ] || { echo "mismatch_start: seeds that gave no figure:$failed" >&2; exit 9; }

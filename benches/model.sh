@@ -153,14 +153,6 @@ table_keys() {
     echo "${dst}_${y}_$i = $(fig "$f" "${src}_${y}_$i")"
   done
 }
-# fill TEMPLATE OUT KEY=VALUE...: the template with every @KEY@ replaced; none may be left
-fill() {
-  local tpl=$1 out=$2; shift 2
-  cp "$ROOT/benches/$tpl" "$out"
-  local kv
-  for kv in "$@"; do K="@${kv%%=*}@" V="${kv#*=}" perl -0pi -e 's/\Q$ENV{K}\E/$ENV{V}/g' "$out"; done
-  ! grep -q '@[A-Z0-9]*@' "$out" || { echo "model: unfilled placeholder in $out" >&2; exit 3; }
-}
 # edges DAT COL LEVEL FROM TO: the rising edges' times (s) in [FROM, TO], one a line
 edges() {
   local first

@@ -122,16 +122,6 @@ pulse_pts() {
     { t=$1; printf " %.4fn 0 %.4fn %s %.4fn %s %.4fn 0", t, t+0.02, v, t+w, v, t+w+0.02 }'
 }
 
-fill() { # TEMPLATE OUT KEY=VALUE...
-  local tpl=$1 out=$2; shift 2
-  cp "$root/benches/$tpl" "$out"
-  local kv k v
-  for kv in "$@"; do
-    k=${kv%%=*}; v=${kv#*=}
-    K="@$k@" V="$v" perl -0pi -e 's/\Q$ENV{K}\E/$ENV{V}/g' "$out"
-  done
-  ! grep -q '@[A-Z0-9]*@' "$out" || { echo "bench: unfilled placeholder in $out" >&2; exit 3; }
-}
 
 common=(HEADER="$SIGNOFF_HEADER" NETLIST="$SIGNOFF_NETLIST" KIT="$kit" BIASDEF="$biasdef" BIAS="$bias")
 bits() { echo "B0=$(( $1 & 1 )) B1=$(( ($1 >> 1) & 1 )) B2=$(( ($1 >> 2) & 1 )) B3=$(( ($1 >> 3) & 1 ))"; }

@@ -51,13 +51,16 @@
 #   and for each seed sNN: f_top_ghz_sNN, band_sNN, vctrl_v_sNN, f_ghz_sNN (the ring's frequency
 #   in the measured window), spacing_rms_ps_sNN, handover_margin_ps_sNN, handover_overlap_ps_sNN,
 #   vreg_v_sNN, run_minutes_sNN
-#   bench_minutes, core_minutes
-# Results (transistors, mismatch; ss_hot): the first 20 seeds of `make spacing-200` on commit
-#   2990ed1: 6 of the 20 short of 3.5 GHz (band 0 at the window's top 2.86 to 3.39 GHz), spacing
-#   1.87 to 7.14 ps rms (mean 3.62), 5.01 the worst of the 14 at 3.5 GHz; hand-over margin
-#   35.00 ps at the least, no overlap; no mismatch (vt_sigma 0): 0.093 ps, 39.90 ps. CI's run
-#   and the 200 seeds are in the README; docs/notes/spacing-bench-measure.md and
-#   docs/notes/spacing-bench-far-seeds.md say how the measure and the far seeds' handling came.
+#   bench_minutes; core_minutes, the seeds' wall minutes summed (the wait for a core included,
+#   where runs outnumber the cores, as tools/run_cost.sh counts every bench); cpu_minutes, their
+#   processor time (benches/lib/mismatch.sh, mismatch_cpu_minutes)
+# Results (transistors, mismatch; ss_hot; `signoff sim signoff/pasco.toml spacing --corner
+#   ss_hot`, and CI's run of it): 6 of the 20 short of 3.5 GHz (band 0 at the window's top 2.86
+#   to 3.39 GHz), spacing 1.86 to 7.14 ps rms (mean 3.62, sd 1.45), 5.02 the worst of the 14 at
+#   3.5 GHz; hand-over margin 35.00 ps at the least, no overlap; no mismatch (vt_sigma 0, a
+#   development run): 0.093 ps and 39.90 ps. The 200 seeds are in the README;
+#   docs/notes/spacing-bench-measure.md and docs/notes/spacing-bench-far-seeds.md say how the
+#   measure and the far seeds' handling came to be.
 # Knobs: SPACING_NSEEDS=N runs seeds 1 to N (`make spacing-200`); SPACING_SEEDS (a list of seed
 # numbers, default 1..20, for development runs), SPACING_JOBS (the
 # seeds' runs at once, one ngspice thread each; default the machine's cores, at most 8),
@@ -103,22 +106,8 @@ echo "window_hi_v = $VTOP"
 echo "hold_level_v = $VMID"
 
 # ---- the block files, from signoff's cell netlist
-declare -A SRC
-for c in $CELLS; do
-  f=$(sed -n "s/^\.include \"\{0,1\}\([^\"]*\/$c\.sp\)\"\{0,1\}$/\1/p" "$SIGNOFF_NETLIST" | head -n 1)
-  [ -n "$f" ] || { echo "spacing: $c is not in the bench's cell netlist ($SIGNOFF_NETLIST)" >&2; exit 3; }
-  need_file "$f" "the netlist of $c"
-  SRC[$c]=$f
-done
-
-# fill TEMPLATE OUT KEY=VALUE...: the template with every @KEY@ replaced; none may be left
-fill() {
-  local tpl=$1 out=$2; shift 2
-  cp "$ROOT/benches/$tpl" "$out"
-  local kv
-  for kv in "$@"; do K="@${kv%%=*}@" V="${kv#*=}" perl -0pi -e 's/\Q$ENV{K}\E/$ENV{V}/g' "$out"; done
-  ! grep -q '@[A-Z0-9]*@' "$out" || { echo "spacing: unfilled placeholder in $out" >&2; exit 3; }
-}
+declare -A MISMATCH_SRC
+mismatch_sources spacing $CELLS
 
 HALF=$(awk -v v="$VDD" 'BEGIN { printf "%.4f", v / 2 }')
 Q0=$(awk -v v="$VDD" 'BEGIN { printf "%.4g", 0.8 * v }')
@@ -131,7 +120,7 @@ run_seed() {
   rm -rf "$sd"; mkdir -p "$sd"; cd "$sd"
   t0=$(date +%s)
   { echo "* seed $k: the bench's blocks with every FinFET's delvtrand (benches/spacing.sh)"
-    for c in $CELLS; do mismatch_cell "$k" "$c" "${SRC[$c]}" "$c.sp"; echo ".include \"$sd/$c.sp\""; done; } > cells.sp
+    for c in $CELLS; do mismatch_cell "$k" "$c" "${MISMATCH_SRC[$c]}" "$c.sp"; echo ".include \"$sd/$c.sp\""; done; } > cells.sp
   fill spacing_op.sp spacing_op.sp HEADER="$SIGNOFF_HEADER" NETLIST="$sd/cells.sp" KIT="$KIT" VCTRL="$VMID" \
        B0="${BITS[0]#*=}" B1="${BITS[1]#*=}" B2="${BITS[2]#*=}" B3="${BITS[3]#*=}"
   # the operating point: as the deck stands; where it fails (a far seed: Newton's iterates to NaN,
@@ -172,7 +161,7 @@ run_seed() {
     # 1: the ring does not swing at the start band (no frequency); 2: it runs but its phases do
     # not clock the divider (no ck, so no spacing); either way the seed is short
     { echo "dead = $dead"; echo "vreg_op_v = $vreg"; echo "f_top_hz = $(log_value spacing_seed.log tune_ftop_hz)"
-      echo "run_minutes = $(awk -v s="$(( $(date +%s) - t0 ))" 'BEGIN { printf "%.2f", s / 60 }')"; } > result.txt
+      echo "run_minutes = $(awk -v s="$(( $(date +%s) - t0 ))" 'BEGIN { printf "%.2f", s / 60 }')"; mismatch_cpu_minutes; } > result.txt
     if [ "$dead" = 1 ]; then
       echo "spacing: seed $k: the ring does not swing at band $BSTART and the hold level (vreg $vreg V at the operating point)" >&2
     else
@@ -199,31 +188,15 @@ run_seed() {
             --from "$tm" --to "$(awk -v t="$tend" -v f="$ftune" 'BEGIN { printf "%.6e", t - 2 / f }')" --by-ref --held \
       | sed -e 's/^/spacing_/' -e 's/^spacing_spacing_/spacing_/'
     "$MEAS" handover spacing_seed.dat --level "$HALF" --from "$tm" --to "$tend"
-    echo "run_minutes = $(awk -v s="$(( $(date +%s) - t0 ))" 'BEGIN { printf "%.2f", s / 60 }')"
+    echo "run_minutes = $(awk -v s="$(( $(date +%s) - t0 ))" 'BEGIN { printf "%.2f", s / 60 }')"; mismatch_cpu_minutes
   } > result.tmp
   [ "${SPACING_KEEP:-}" = 1 ] || rm -f spacing_seed.dat
   mv result.tmp result.txt
 }
 
 # ---- the seeds, JOBS at once
-pids=(); names=()
-for k in $SEEDS; do
-  while [ "$(jobs -rp | wc -l)" -ge "$JOBS" ]; do wait -n || true; done
-  ( run_seed "$k" ) > "$SIGNOFF_DIR/seed_$k.out" 2> "$SIGNOFF_DIR/seed_$k.err" &
-  pids+=($!); names+=("$k")
-done
-failed=""
-for i in "${!pids[@]}"; do
-  wait "${pids[$i]}" || failed+=" ${names[$i]}"
-done
-for k in $failed; do
-  echo "spacing: seed $k failed:" >&2; tail -n 5 "$SIGNOFF_DIR/seed_$k.err" >&2
-done
-# the seeds' own notes (an operating point found on a later try, a ring with no spacing)
-for k in $SEEDS; do
-  case " $failed " in *" $k "*) continue ;; esac
-  grep -h '^spacing: seed' "$SIGNOFF_DIR/seed_$k.err" >&2 || true
-done
+mismatch_run_seeds spacing "$JOBS" $SEEDS
+failed=$MISMATCH_FAILED
 
 # ---- the figures
 fig() { sed -n "s/^$2 = //p" "$1" | tail -n 1; }
@@ -233,28 +206,29 @@ for k in $SEEDS; do
   [ -s "$r" ] || continue
   n=$(printf 's%02d' "$k")
   d=$(fig "$r" dead)
-  if [ -n "$d" ] && [ "$d" != 0 ]; then dead+="$n $(fig "$r" vreg_op_v) $(fig "$r" run_minutes) $d $(fig "$r" f_top_hz)"$'\n'; continue; fi
+  if [ -n "$d" ] && [ "$d" != 0 ]; then dead+="$n $(fig "$r" vreg_op_v) $(fig "$r" run_minutes) $d $(fig "$r" f_top_hz) $(fig "$r" cpu_minutes)"$'\n'; continue; fi
   rows+="$n $(fig "$r" f_top_hz) $(fig "$r" band) $(fig "$r" vctrl_v) $(fig "$r" f_hz) $(fig "$r" spacing_sys_rms_ps)"
   rows+=" $(fig "$r" handover_margin_ps) $(fig "$r" handover_margin_clear_ps) $(fig "$r" handover_margin_set_ps)"
   rows+=" $(fig "$r" handover_overlap_ps) $(fig "$r" handover_bursts) $(fig "$r" short) $(fig "$r" vreg_v) $(fig "$r" run_minutes)"
-  rows+=" $(fig "$r" spacing_step_edge_shift_max_ps) $(fig "$r" spacing_step_edge_shift_mean_ps)"$'\n'
+  rows+=" $(fig "$r" spacing_step_edge_shift_max_ps) $(fig "$r" spacing_step_edge_shift_mean_ps) $(fig "$r" cpu_minutes)"$'\n'
 done
 printf '%s' "$rows" > "$SIGNOFF_DIR/seeds.txt"
 printf '%s' "$dead" > "$SIGNOFF_DIR/seeds_dead.txt"
-awk 'NF != 5 { print "spacing: a result without spacing is incomplete: " $0 > "/dev/stderr"; exit 1 }
+awk 'NF != 6 { print "spacing: a result without spacing is incomplete: " $0 > "/dev/stderr"; exit 1 }
   { printf "f_top_ghz_%s = %.5g\nno_spacing_%s = %d\nvreg_op_v_%s = %.4f\nrun_minutes_%s = %.2f\n", $1, $5 / 1e9, $1, $4, $1, $2, $1, $3 }' \
   "$SIGNOFF_DIR/seeds_dead.txt" || fails=1
 ndead=$(grep -c . "$SIGNOFF_DIR/seeds_dead.txt" || true)
 fdead=$(awk 'NR == 1 || $5 < m { m = $5 } END { printf "%.6g", m + 0 }' "$SIGNOFF_DIR/seeds_dead.txt")
 deadmin=$(awk '{ s += $3 } END { printf "%.2f", s + 0 }' "$SIGNOFF_DIR/seeds_dead.txt")
-awk -v nseeds="$(wc -w <<< "$SEEDS")" -v ndead="$ndead" -v deadmin="$deadmin" -v fdead="$fdead" '
-  NF != 16 { print "spacing: a seed'\''s result is incomplete: " $0 > "/dev/stderr"; bad = 1; next }
+deadcpu=$(awk '{ s += $6 } END { printf "%.2f", s + 0 }' "$SIGNOFF_DIR/seeds_dead.txt")
+awk -v nseeds="$(wc -w <<< "$SEEDS")" -v ndead="$ndead" -v deadmin="$deadmin" -v fdead="$fdead" -v deadcpu="$deadcpu" '
+  NF != 17 { print "spacing: a seed'\''s result is incomplete: " $0 > "/dev/stderr"; bad = 1; next }
   { n++; s = $6 + 0; sum += s; sq += s * s
     if (n == 1 || s > worst) { worst = s; ws = $1 } if (n == 1 || s < least) least = s
     if ($12 == 0) { nr++; if (nr == 1 || s > wr) wr = s }
     if (n == 1 || $7 < hm) hm = $7; if (n == 1 || $8 < hc) hc = $8; if (n == 1 || $9 < hs) hs = $9
     if (n == 1 || $10 > ho) ho = $10; if (n == 1 || $11 < hb) hb = $11
-    if (n == 1 || $2 < ftm) ftm = $2; short += $12; cm += $14
+    if (n == 1 || $2 < ftm) ftm = $2; short += $12; cm += $14; cpu += $17
     printf "f_top_ghz_%s = %.5g\nband_%s = %d\nvctrl_v_%s = %.4f\nf_ghz_%s = %.5g\n", $1, $2 / 1e9, $1, $3, $1, $4, $1, $5 / 1e9
     printf "spacing_rms_ps_%s = %.4g\nhandover_margin_ps_%s = %.4g\nhandover_overlap_ps_%s = %.4g\n", $1, s, $1, $7, $1, $10
     printf "vreg_v_%s = %.4f\nrun_minutes_%s = %.2f\nstep_edge_shift_max_ps_%s = %.4g\n", $1, $13, $1, $14, $1, $15
@@ -271,7 +245,7 @@ awk -v nseeds="$(wc -w <<< "$SEEDS")" -v ndead="$ndead" -v deadmin="$deadmin" -v
     printf "handover_overlap_ps = %.4g\nhandover_bursts_min = %d\n", ho, hb
     printf "step_edge_shift_max_ps = %.4g\nstep_edge_shift_mean_lo_ps = %.4g\nstep_edge_shift_mean_hi_ps = %.4g\n", es, emn, emx
     if (ndead > 0 && fdead < ftm) ftm = fdead
-    printf "seeds_short = %d\nf_top_ghz_min = %.5g\ncore_minutes = %.1f\n", short + ndead, ftm / 1e9, cm + deadmin
+    printf "seeds_short = %d\nf_top_ghz_min = %.5g\ncore_minutes = %.1f\ncpu_minutes = %.1f\n", short + ndead, ftm / 1e9, cm + deadmin, cpu + deadcpu
     if (bad || n + ndead < nseeds) exit 1 }' "$SIGNOFF_DIR/seeds.txt" || fails=1
 echo "bench_minutes = $(awk -v s="$(( $(date +%s) - T_START ))" 'BEGIN { printf "%.1f", s / 60 }')"
 [ -z "$failed" ] || { echo "spacing: seeds that gave no figure:$failed" >&2; exit 9; }

@@ -56,3 +56,57 @@ mismatch_cell() {
     || { rm -f "$out.tmp"; exit 1; }
   mv "$out.tmp" "$out"
 }
+
+# mismatch_sources WHO CELL...: the path of each CELL's file in signoff's cell netlist
+# (SIGNOFF_NETLIST), into the associative array MISMATCH_SRC (declare -A it first); a cell that
+# the netlist does not include stops the bench. WHO names the bench in the message.
+mismatch_sources() {
+  local who=$1 c f; shift
+  for c in "$@"; do
+    f=$(sed -n "s/^\.include \"\{0,1\}\([^\"]*\/$c\.sp\)\"\{0,1\}$/\1/p" "$SIGNOFF_NETLIST" | head -n 1)
+    [ -n "$f" ] || { echo "$who: $c is not in the bench's cell netlist ($SIGNOFF_NETLIST)" >&2; exit 3; }
+    need_file "$f" "the netlist of $c"
+    MISMATCH_SRC[$c]=$f
+  done
+}
+
+# mismatch_run_seeds WHO JOBS SEED...: the caller's function run_seed for each SEED, each in a
+# subshell in the background with its output in $SIGNOFF_DIR/seed_K.out and .err, at most JOBS at
+# once (one ngspice thread each); then the seeds that failed (a non-zero exit) into
+# MISMATCH_FAILED, each named on stderr with the end of its .err, and every other seed's own
+# notes (its lines that start with "WHO: seed") copied to stderr.
+mismatch_run_seeds() {
+  local who=$1 jobs=$2 k i; shift 2
+  local pids=() names=()
+  for k in "$@"; do
+    while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do wait -n || true; done
+    ( run_seed "$k" ) > "$SIGNOFF_DIR/seed_$k.out" 2> "$SIGNOFF_DIR/seed_$k.err" &
+    pids+=($!); names+=("$k")
+  done
+  MISMATCH_FAILED=""
+  for i in "${!pids[@]}"; do wait "${pids[$i]}" || MISMATCH_FAILED+=" ${names[$i]}"; done
+  for k in "$@"; do
+    case " $MISMATCH_FAILED " in
+      *" $k "*) echo "$who: seed $k failed:" >&2; tail -n 5 "$SIGNOFF_DIR/seed_$k.err" >&2 ;;
+      *) grep -h "^$who: seed" "$SIGNOFF_DIR/seed_$k.err" >&2 || true ;;
+    esac
+  done
+}
+
+# mismatch_cpu_minutes: prints "cpu_minutes = X", the processor time (user and system) of the
+# calling shell's finished children so far, in minutes (bash's `times`, its second line). Call it
+# as a command of its own (in $(...) it would run in a fork with no children): a seed's subshell
+# calls it last,
+# so it holds that seed's ngspice runs and measurements. A seed's wall minutes count the wait
+# for a core too where the runs outnumber the cores; this does not.
+mismatch_cpu_minutes() {
+  # `times` in this shell itself (in a pipeline or $(...) it would run in a fork of its own, with
+  # no children of its own to count), written to a file and read back
+  local f; f=$(mktemp)
+  times > "$f"
+  sed -n 2p "$f" | awk '{ t = 0
+    for (i = 1; i <= 2; i++) { if (split($i, a, "m") != 2) { print "mismatch: times gave " $0 > "/dev/stderr"; exit 1 }
+      sub(/s$/, "", a[2]); t += a[1] * 60 + a[2] }
+    printf "cpu_minutes = %.2f\n", t / 60 }'
+  rm -f "$f"
+}

@@ -7,6 +7,22 @@
 # and the ring bench's range sweep (benches/ring.sh). One value here, so that they stay together.
 LOOP_DECK_TSTEP=5e-12
 
+# The project's root: every bench starts there and sources this file before it changes folder.
+PASCO_ROOT=${PASCO_ROOT:-$(pwd)}
+
+# fill TEMPLATE OUT KEY=VALUE...: the deck benches/TEMPLATE copied to OUT with every @KEY@ in it
+# replaced by VALUE (a literal \n in a value becomes a line break, for fields of several lines);
+# a field left unfilled stops the bench.
+fill() {
+  local tpl=$1 out=$2; shift 2
+  need_file "$PASCO_ROOT/benches/$tpl" "the deck template $tpl"
+  cp "$PASCO_ROOT/benches/$tpl" "$out"
+  local kv
+  for kv in "$@"; do K="@${kv%%=*}@" V="${kv#*=}" perl -0pi -e 's/\Q$ENV{K}\E/$ENV{V}/g' "$out"; done
+  perl -0pi -e 's/\\n/\n/g' "$out"
+  ! grep -q '@[A-Z0-9]*@' "$out" || { echo "bench: unfilled field in $out (template benches/$tpl)" >&2; exit 3; }
+}
+
 # need_file PATH WHAT: stop unless PATH is a non-empty file.
 need_file() {
   [ -s "$1" ] || { echo "bench: $2 is missing or empty: $1" >&2; exit 3; }

@@ -35,6 +35,7 @@
 //   --held without --by-ref, --by-ref alone (the all-edge answer); the walk with phase 7 never
 //   held (exit 1, phase 7 named); usage errors.
 #include "pasco_measure.h"
+#include "ring_walk.h"
 #include "testlib.h"
 
 #include <cmath>
@@ -44,48 +45,18 @@
 
 namespace {
 
-const double ps = 1e-12;
-const double T0 = 285e-12, kB = 2e-5, kT0 = 1e-9;
-const int kFirst = 3;    // the walk's first phase
-const double kC = 0.02;  // every ck edge this many periods after its phase's place
-
-double ring_t(double phi, double b) { return kT0 + T0 * (phi + 0.5 * b * phi * phi); }
-
-// A walk: the eighth count of each ck edge and, for each edge, the number of the step whose
-// edge it is (-1 for the first edge and the held ones).
-struct Walk {
-    std::vector<long> e;
-    std::vector<int> step_no;
-};
-
-// From the periods in which the mux steps (true) or holds.
-Walk walk_of(const std::vector<bool>& steps) {
-    Walk w;
-    w.e.push_back(kFirst);
-    w.step_no.push_back(-1);
-    int n = 0;
-    for (bool st : steps) {
-        w.e.push_back(w.e.back() + (st ? 9 : 8));
-        w.step_no.push_back(st ? n++ : -1);
-    }
-    return w;
-}
-
-void hold(std::vector<bool>& p, int n) { p.insert(p.end(), static_cast<std::size_t>(n), false); }
-void step(std::vector<bool>& p, int n) { p.insert(p.end(), static_cast<std::size_t>(n), true); }
-
-// The walk of the header: hold 5, 8 x (step, hold 11), a burst of 7, hold 13.
-Walk standard_walk() {
-    std::vector<bool> p;
-    hold(p, 5);
-    for (int d = 0; d < 8; ++d) {
-        step(p, 1);
-        hold(p, 11);
-    }
-    step(p, 7);
-    hold(p, 13);
-    return walk_of(p);
-}
+using rw::hold;
+using rw::kB;
+using rw::offset_dev;
+using rw::ps;
+using rw::standard_walk;
+using rw::step;
+using rw::step_dev;
+using rw::step_shifts;
+using rw::Walk;
+using rw::walk_of;
+const double T0 = 285e-12;
+const rw::Ring kRing{T0};
 
 // Phase 7 (from the first edge's) visited only within bursts (HELD_ONCE false), or held for
 // one period on the second visit: hold 5, twice (6 x (step, hold 11), then the steps to 7 and
@@ -106,48 +77,17 @@ Walk burst_only_walk(bool held_once) {
     return walk_of(p);
 }
 
-// Shifts of the step edges: the step numbered n gets SHIFT_EVEN or SHIFT_ODD (s).
-std::vector<double> step_shifts(const Walk& w, double shift_even, double shift_odd) {
-    std::vector<double> d(w.e.size(), 0.0);
-    for (std::size_t k = 0; k < w.e.size(); ++k)
-        if (w.step_no[k] >= 0) d[k] = w.step_no[k] % 2 == 0 ? shift_even : shift_odd;
-    return d;
-}
-
-// The ring phases of the edges, offsets O, shifts D (s, scaled by T0).
-std::vector<double> phases_of(const Walk& w, const double* o, const std::vector<double>& d) {
-    std::vector<double> phi;
-    for (std::size_t k = 0; k < w.e.size(); ++k)
-        phi.push_back(static_cast<double>(w.e[k]) / 8 + kC + (o[w.e[k] % 8] + d[k]) / T0);
-    return phi;
-}
-
-std::vector<double> times_of(const std::vector<double>& phi, double b) {
-    std::vector<double> t;
-    for (double p : phi) t.push_back(ring_t(p, b));
-    return t;
-}
-
-// p0's rising edges t(n) for n = n0 .. n1.
-std::vector<double> ref_of(long n0, long n1, double b) {
-    std::vector<double> r;
-    for (long n = n0; n <= n1; ++n) r.push_back(ring_t(static_cast<double>(n), b));
-    return r;
-}
-
 // The known answer for the edges K0..K1 of walk W (offsets O, shifts D, ring drift B), fitted on
 // the held edges (HELD) or on every edge: see the header.
-struct Want {
-    double period = 0, offset[8] = {}, step[8] = {}, step_max = 0;
+struct Want : rw::Known {
     double shift_mean = 0, shift_max = 0, resid_max = 0;
     std::size_t count[8] = {}, steps = 0;
 };
 Want want(const Walk& w, std::size_t k0, std::size_t k1, const double* o, const std::vector<double>& d, double b,
           bool held) {
     Want r;
-    const std::vector<double> phi = phases_of(w, o, d);
-    const double lo = std::floor(phi[k0]), hi = std::ceil(phi[k1]);
-    r.period = (ring_t(hi, b) - ring_t(lo, b)) / (hi - lo);
+    const std::vector<double> phi = kRing.phases_of(w.e, o, d);
+    r.period = kRing.mean_period(phi[k0], phi[k1], b);
     const double scale = r.period / T0;
     const long j0 = w.e[k0] % 8;
     auto phase = [&](std::size_t k) { return static_cast<int>((w.e[k] - j0) % 8); };
@@ -165,10 +105,7 @@ Want want(const Walk& w, std::size_t k0, std::size_t k1, const double* o, const 
         m += place[j] / 8;
     }
     for (int j = 0; j < 8; ++j) r.offset[j] = (place[j] - m) * scale;
-    for (int j = 0; j < 8; ++j) {
-        r.step[j] = r.offset[(j + 1) % 8] - r.offset[j];
-        r.step_max = std::max(r.step_max, std::fabs(r.step[j]));
-    }
+    r.steps_from_offsets();
     for (std::size_t k = k0; k <= k1; ++k) {
         const double res = (d[k] - dbar[phase(k)]) * scale;
         if (fitted(k)) r.resid_max = std::max(r.resid_max, std::fabs(res));
@@ -180,18 +117,6 @@ Want want(const Walk& w, std::size_t k0, std::size_t k1, const double* o, const 
     }
     r.shift_mean /= static_cast<double>(r.steps);
     return r;
-}
-
-// The largest |got - want| over the eight step errors, and over the offsets, s.
-double step_dev(const pasco::Spacing& s, const Want& w) {
-    double x = 0;
-    for (int j = 0; j < 8; ++j) x = std::max(x, std::fabs(s.step_err[j] - w.step[j]));
-    return x;
-}
-double offset_dev(const pasco::Spacing& s, const Want& w) {
-    double x = 0;
-    for (int j = 0; j < 8; ++j) x = std::max(x, std::fabs(s.offset[j] - w.offset[j]));
-    return x;
 }
 
 // Every figure of S against W, to TOL (s).
@@ -243,7 +168,7 @@ int main(int argc, char** argv) {
         for (int j = 0; j < 8; ++j) B[j] = A[7 - j];
         const Walk w = standard_walk();
         const std::size_t last = w.e.size() - 1;
-        const std::vector<double> ref = ref_of(-1, 125, kB);
+        const std::vector<double> ref = kRing.ref_of(-1, 125, kB);
         const std::vector<double> S1 = step_shifts(w, -3.6 * ps, -3.6 * ps), S2 = step_shifts(w, 2.0 * ps, -3.0 * ps),
                                   S3 = step_shifts(w, 3.0 * ps, -2.0 * ps), S4 = step_shifts(w, -7.2 * ps, -7.2 * ps);
         const std::vector<double> none(w.e.size(), 0.0);
@@ -276,7 +201,7 @@ int main(int argc, char** argv) {
             const double* o = oi == 0 ? A : B;
             for (std::size_t si = 0; si < sets.size(); ++si) {
                 const std::vector<double>& d = *sets[si];
-                const std::vector<double> ck = times_of(phases_of(w, o, d), kB);
+                const std::vector<double> ck = kRing.times_of(kRing.phases_of(w.e, o, d), kB);
                 const std::string name = std::string(oi == 0 ? "A" : "B") + ", S" + std::to_string(si + 1);
                 const Want wh = want(w, 0, last, o, d, kB, true), wa = want(w, 0, last, o, d, kB, false);
                 const Want ring = want(w, 0, last, o, none, kB, true);  // the ring alone
@@ -301,7 +226,8 @@ int main(int argc, char** argv) {
         // The sets' figures by name: sign, size, and which one is the largest.
         {
             auto held = [&](const std::vector<double>& d) {
-                return pasco::phase_spacing_ref(times_of(phases_of(w, A, d), kB), ref, 2, SpacingFit::HeldOnly);
+                return pasco::phase_spacing_ref(kRing.times_of(kRing.phases_of(w.e, A, d), kB), ref, 2,
+                                                SpacingFit::HeldOnly);
             };
             const double sc = want(w, 0, last, A, none, kB, true).period / T0;
             const pasco::Spacing s1 = held(S1), s2 = held(S2), s3 = held(S3), s4 = held(S4);
@@ -318,7 +244,7 @@ int main(int argc, char** argv) {
         {
             std::vector<double> d = S2;
             d[0] = 3.0 * ps;
-            const std::vector<double> ck = times_of(phases_of(w, A, d), kB);
+            const std::vector<double> ck = kRing.times_of(kRing.phases_of(w.e, A, d), kB);
             pasco::Spacing h = pasco::phase_spacing_ref(ck, ref, 2, SpacingFit::HeldOnly);
             check_all(h, want(w, 0, last, A, S2, kB, true), 2e-3 * ps, "held, first edge shifted");
             CHECK(h.step_edges == 15);
@@ -331,7 +257,8 @@ int main(int argc, char** argv) {
             std::vector<double> d(w.e.size(), 0.0);
             for (std::size_t k = 1; k < w.e.size(); ++k)
                 if (w.step_no[k - 1] >= 0 && w.step_no[k] < 0) d[k] = -3.6 * ps;
-            pasco::Spacing h = pasco::phase_spacing_ref(times_of(phases_of(w, A, d), kB), ref, 2, SpacingFit::HeldOnly);
+            pasco::Spacing h =
+                pasco::phase_spacing_ref(kRing.times_of(kRing.phases_of(w.e, A, d), kB), ref, 2, SpacingFit::HeldOnly);
             const Want wh = want(w, 0, last, A, d, kB, true);
             check_all(h, wh, 2e-3 * ps, "held, shift on the edge after the step");
             std::printf("shift on the edge after each step: step_edge_shift_mean %+.4f ps, resid_max %.4f ps\n",
@@ -342,14 +269,14 @@ int main(int argc, char** argv) {
 
         // The one-period fit on a ring that does not drift.
         {
-            const std::vector<double> ck = times_of(phases_of(w, A, S2), 0.0);
+            const std::vector<double> ck = kRing.times_of(kRing.phases_of(w.e, A, S2), 0.0);
             const Want wh = want(w, 0, last, A, S2, 0.0, true), ring = want(w, 0, last, A, none, 0.0, true);
             pasco::Spacing h = pasco::phase_spacing(ck, T0 * 1.01, 2, SpacingFit::HeldOnly);
             check_all(h, wh, 1e-6 * ps, "one period, held");
             CHECK(tl::within_ppm(h.period, T0, 0.01));
             CHECK(h.resid_max < 1e-18);
             pasco::Spacing g = pasco::phase_spacing(ck, T0 * 1.01);
-            const std::vector<double> ck1 = times_of(phases_of(w, A, S1), 0.0);
+            const std::vector<double> ck1 = kRing.times_of(kRing.phases_of(w.e, A, S1), 0.0);
             pasco::Spacing g1 = pasco::phase_spacing(ck1, T0);
             std::printf("one period: held: step errors off by %.2e ps, shift mean %+.4f max %+.4f ps; every edge "
                         "(S2): off by %.4f ps, (S1): off by %.4f ps\n",
@@ -359,7 +286,8 @@ int main(int argc, char** argv) {
             CHECK(g.resid_max > 1.5 * ps);
             CHECK(g.step_edges == 15 && std::fabs(g.step_edge_shift_max) < 3.0 * ps);
             // and S3 (the largest positive), by one period
-            pasco::Spacing h3 = pasco::phase_spacing(times_of(phases_of(w, B, S3), 0.0), T0, 2, SpacingFit::HeldOnly);
+            pasco::Spacing h3 =
+                pasco::phase_spacing(kRing.times_of(kRing.phases_of(w.e, B, S3), 0.0), T0, 2, SpacingFit::HeldOnly);
             check_all(h3, want(w, 0, last, B, S3, 0.0, true), 1e-6 * ps, "one period, held, B S3");
         }
 
@@ -367,9 +295,10 @@ int main(int argc, char** argv) {
         for (int once = 0; once < 2; ++once) {
             const Walk bw = burst_only_walk(once == 1);
             const std::vector<double> dz(bw.e.size(), 0.0);
-            const std::vector<double> bref = ref_of(-1, static_cast<long>(bw.e.back() / 8) + 3, kB);
-            const std::vector<double> ck = times_of(phases_of(bw, A, step_shifts(bw, -3.6 * ps, -3.6 * ps)), kB);
-            const std::vector<double> ckf = times_of(phases_of(bw, A, dz), 0.0);
+            const std::vector<double> bref = kRing.ref_of(-1, static_cast<long>(bw.e.back() / 8) + 3, kB);
+            const std::vector<double> ck =
+                kRing.times_of(kRing.phases_of(bw.e, A, step_shifts(bw, -3.6 * ps, -3.6 * ps)), kB);
+            const std::vector<double> ckf = kRing.times_of(kRing.phases_of(bw.e, A, dz), 0.0);
             const std::string part = std::string("phase 7 (counted from the first edge's) has ") +
                                      (once ? "1" : "0") + " held edge(s)";
             CHECK(throws(ck, bref, 2, SpacingFit::HeldOnly, part));
@@ -381,7 +310,7 @@ int main(int argc, char** argv) {
             CHECK(pasco::phase_spacing_ref(ck, bref).count[7] == (once ? 3u : 2u));
         }
         {
-            const std::vector<double> ck = times_of(phases_of(w, A, S1), kB);
+            const std::vector<double> ck = kRing.times_of(kRing.phases_of(w.e, A, S1), kB);
             CHECK(throws(ck, ref, 12, SpacingFit::HeldOnly, "phase 1 (counted from the first edge's) has 11 held"));
             CHECK(!throws(ck, ref, 12, SpacingFit::AllEdges, ""));
             CHECK(!throws(ck, ref, 11, SpacingFit::HeldOnly, ""));
@@ -397,21 +326,18 @@ int main(int argc, char** argv) {
         // Tool: the drifting ring (A, S2) with its p0, a steady ring (B, S3) with its p0, and the
         // walk whose phase 7 is never held, in one file.
         const std::string file = a.scratch + "/spacing_held.txt";
-        const std::vector<double> ckA = times_of(phases_of(w, A, S2), kB);
-        const std::vector<double> ckB = times_of(phases_of(w, B, S3), 0.0), refB = ref_of(-1, 125, 0.0);
+        const std::vector<double> ckA = kRing.times_of(kRing.phases_of(w.e, A, S2), kB);
+        const std::vector<double> ckB = kRing.times_of(kRing.phases_of(w.e, B, S3), 0.0);
+        const std::vector<double> refB = kRing.ref_of(-1, 125, 0.0);
         const Walk bw = burst_only_walk(false);
-        const std::vector<double> ckN = times_of(phases_of(bw, A, step_shifts(bw, -3.6 * ps, -3.6 * ps)), kB);
-        const std::vector<double> refN = ref_of(-1, static_cast<long>(bw.e.back() / 8) + 3, kB);
+        const std::vector<double> ckN =
+            kRing.times_of(kRing.phases_of(bw.e, A, step_shifts(bw, -3.6 * ps, -3.6 * ps)), kB);
+        const std::vector<double> refN = kRing.ref_of(-1, static_cast<long>(bw.e.back() / 8) + 3, kB);
         const double t_end = std::max(refN.back(), ref.back()) + 0.1e-9;
-        const double ck_hi = 0.7, ring_hi = 0.55;
-        auto ckc = [&](const std::vector<double>& r) {
-            return tl::from_rises(r, 0.5, ck_hi, 15e-12, tl::Shape::Linear);
-        };
-        auto p0c = [&](const std::vector<double>& r) {
-            return tl::from_rises(r, 0.5, ring_hi, 25e-12, tl::Shape::Linear);
-        };
         tl::write_wrdata(file, {"v(ck)", "v(p0)", "v(ckb)", "v(p0b)", "v(ckn)", "v(p0n)"},
-                         {ckc(ckA), p0c(ref), ckc(ckB), p0c(refB), ckc(ckN), p0c(refN)}, t_end, 0.3e-12, 1.2e-12);
+                         {rw::mux_clock(ckA), rw::ring_clock(ref), rw::mux_clock(ckB), rw::ring_clock(refB),
+                          rw::mux_clock(ckN), rw::ring_clock(refN)},
+                         t_end, 0.3e-12, 1.2e-12);
         // The window: from between ck edges 9 and 10 to between edges 115 and 116 (the burst in it).
         const std::size_t k0 = 10, k1 = 115;
         const double from = 0.5 * (ckA[k0 - 1] + ckA[k0]), to = 0.5 * (ckA[k1] + ckA[k1 + 1]);
@@ -428,12 +354,7 @@ int main(int argc, char** argv) {
         auto check_out = [&](const tl::Run& r, const Want& wt, double tol, const std::string& what) {
             CHECK_MSG(r.code == 0, what + ": " + r.err);
             if (r.code != 0) return 1e9;
-            double dev = 0;
-            for (int j = 0; j < 8; ++j) {
-                const double got = tl::value(r.out, "step_err_ps_" + std::to_string(j));
-                CHECK_NEAR(got, wt.step[j] / ps, tol);
-                dev = std::max(dev, std::fabs(got - wt.step[j] / ps));
-            }
+            const double dev = rw::check_printed_steps(r.out, wt, tol);
             CHECK_NEAR(tl::value(r.out, "tvco_ps"), wt.period / ps, 0.01);
             CHECK_NEAR(tl::value(r.out, "spacing_step_max_ps"), wt.step_max / ps, tol);
             CHECK_NEAR(tl::value(r.out, "step_edge_shift_mean_ps"), wt.shift_mean / ps, tol);
@@ -461,10 +382,7 @@ int main(int argc, char** argv) {
             tl::Run r = spacing("v(ck)", "v(p0)", from, to, {"--by-ref"});
             check_out(r, wa, 0.005, "--by-ref");
             if (r.code == 0) {
-                double off = 0;
-                for (int j = 0; j < 8; ++j)
-                    off = std::max(off, std::fabs(tl::value(r.out, "step_err_ps_" + std::to_string(j)) -
-                                                  ring.step[j] / ps));
+                const double off = rw::printed_step_dev(r.out, ring);
                 std::printf("tool --by-ref without --held: step errors off by %.4f ps from the ring's\n", off);
                 CHECK(off > 0.03);
             }
@@ -478,11 +396,6 @@ int main(int argc, char** argv) {
                       "--held --by-ref, steady ring");
         }
         // Faults: exit 1 with the phase named and nothing printed; usage errors, exit 2.
-        struct Case {
-            std::vector<std::string> args;
-            int code;
-            std::string part;
-        };
         const std::string lv[] = {"--level", "0.35", "--ref-level", "0.275"};
         auto with = [&](std::vector<std::string> v) {
             v.insert(v.end(), std::begin(lv), std::end(lv));
@@ -492,7 +405,7 @@ int main(int argc, char** argv) {
         // the windows: all of ck's (or ckn's) edges, ck stopping before the data end
         const std::string fa = tl::num(ckA.front() - 0.1 * T0), ta = tl::num(ckA.back() + 0.1 * T0);
         const std::string fn = tl::num(ckN.front() - 0.1 * T0), tn = tl::num(ckN.back() + 0.1 * T0);
-        const std::vector<Case> faults = {
+        rw::check_tool_faults(a, {
             {with({file, "--col", "v(ckn)", "--ref", "v(p0n)", "--from", fn, "--to", tn, "--by-ref", "--held"}), 1,
              never},
             {with({file, "--col", "v(ckn)", "--ref", "v(p0n)", "--from", fn, "--to", tn, "--held"}), 1, never},
@@ -503,16 +416,7 @@ int main(int argc, char** argv) {
             {with({file, "--col", "v(ck)", "--ref", "v(p0)", "--hold"}), 2, "unknown option '--hold'"},
             {with({file, "--col", "v(ck)", "--ref", "v(nope)", "--held"}), 1, "v(nope)"},
             {{file, "--col", "v(ck)", "--level", "0.35", "--held"}, 2, "--ref is required"},
-        };
-        for (const Case& c : faults) {
-            std::vector<std::string> args = {a.tool, "spacing"};
-            args.insert(args.end(), c.args.begin(), c.args.end());
-            tl::Run r = tl::run(args, a.scratch);
-            std::string line;
-            for (const std::string& s : c.args) line += " " + s;
-            CHECK_MSG(r.code == c.code && r.out.empty() && tl::contains(r.err, c.part),
-                      "spacing" + line + ": exit " + std::to_string(r.code) + ", stderr: " + r.err);
-        }
+        });
         // Without --held, the walk whose phase 7 is never held measures (its 2 edges are enough).
         {
             tl::Run r = tl::run(with({a.tool, "spacing", file, "--col", "v(ckn)", "--ref", "v(p0n)", "--from", fn,

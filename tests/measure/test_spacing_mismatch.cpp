@@ -39,6 +39,7 @@
 //   +0.8 eighth throws under --by-ref --held; a garbled, an empty, an absent file and a
 //   missing column fail with their cause named.
 #include "pasco_measure.h"
+#include "ring_walk.h"
 #include "testlib.h"
 
 #include <cmath>
@@ -47,39 +48,16 @@
 
 namespace {
 
-const double ps = 1e-12;
-const double T0 = 1.0 / 3.0e9, E = T0 / 8, kB = 2e-5, kT0 = 1e-9;
-const int kFirst = 3;    // the walk's first phase
-const double kC = 0.02;  // every ck edge this many periods after its phase's place
-const int kBig = 5;      // the ring phase from which the large step goes (to 6)
-
-double ring_t(double phi, double b) { return kT0 + T0 * (phi + 0.5 * b * phi * phi); }
-
-struct Walk {
-    std::vector<long> e;        // each edge's eighth count
-    std::vector<int> step_no;   // the step whose edge it is, -1 for the first edge and held ones
-};
-
-Walk standard_walk() {
-    std::vector<bool> p;
-    auto add = [&](bool st, int n) { p.insert(p.end(), static_cast<std::size_t>(n), st); };
-    add(false, 5);
-    for (int d = 0; d < 8; ++d) {
-        add(true, 1);
-        add(false, 11);
-    }
-    add(true, 7);
-    add(false, 13);
-    Walk w;
-    w.e.push_back(kFirst);
-    w.step_no.push_back(-1);
-    int n = 0;
-    for (bool st : p) {
-        w.e.push_back(w.e.back() + (st ? 9 : 8));
-        w.step_no.push_back(st ? n++ : -1);
-    }
-    return w;
-}
+using rw::kB;
+using rw::kFirst;
+using rw::ps;
+using rw::standard_walk;
+using rw::step_dev;
+using rw::step_shifts;
+using rw::Walk;
+const double T0 = 1.0 / 3.0e9, E = T0 / 8;
+const rw::Ring kRing{T0};
+const int kBig = 5;  // the ring phase from which the large step goes (to 6)
 
 // Offsets (s, mean zero) of the ring phases whose step errors are D (eighths, j to j+1).
 std::vector<double> offsets_of(const double* d) {
@@ -98,37 +76,10 @@ std::vector<double> one_step(double x) {
     return d;
 }
 
-std::vector<double> step_shifts(const Walk& w, double shift_even, double shift_odd) {
-    std::vector<double> d(w.e.size(), 0.0);
-    for (std::size_t k = 0; k < w.e.size(); ++k)
-        if (w.step_no[k] >= 0) d[k] = w.step_no[k] % 2 == 0 ? shift_even : shift_odd;
-    return d;
-}
-
-std::vector<double> phases_of(const Walk& w, const std::vector<double>& o, const std::vector<double>& d) {
-    std::vector<double> phi;
-    for (std::size_t k = 0; k < w.e.size(); ++k)
-        phi.push_back(static_cast<double>(w.e[k]) / 8 + kC + (o[w.e[k] % 8] + d[k]) / T0);
-    return phi;
-}
-
-std::vector<double> times_of(const std::vector<double>& phi, double b) {
-    std::vector<double> t;
-    for (double p : phi) t.push_back(ring_t(p, b));
-    return t;
-}
-
-std::vector<double> ref_of(long n0, long n1, double b) {
-    std::vector<double> r;
-    for (long n = n0; n <= n1; ++n) r.push_back(ring_t(static_cast<double>(n), b));
-    return r;
-}
-
 // The known answer for the fit on the held edges of the whole walk (see the header of
 // test_spacing_held.cpp): the ring's offsets scaled by Tmean / T0, each step edge's shift its
 // own, and the held gaps from the ring's phases.
-struct Want {
-    double period = 0, offset[8] = {}, step[8] = {}, step_max = 0;
+struct Want : rw::Known {
     double shift_mean = 0, shift_max = 0, held_dev = 0;
     std::size_t count[8] = {}, steps = 0;
 };
@@ -136,10 +87,9 @@ struct Want {
 // T0 by one period, on a ring that does not drift).
 Want want(const Walk& w, const std::vector<double>& o, const std::vector<double>& d, double b, double ratio = 1) {
     Want r;
-    const std::vector<double> phi = phases_of(w, o, d);
+    const std::vector<double> phi = kRing.phases_of(w.e, o, d);
     const std::size_t last = w.e.size() - 1;
-    const double lo = std::floor(phi[0]), hi = std::ceil(phi[last]);
-    r.period = (ring_t(hi, b) - ring_t(lo, b)) / (hi - lo);
+    r.period = kRing.mean_period(phi[0], phi[last], b);
     const double scale = r.period / T0;
     const long j0 = w.e[0] % 8;
     auto phase = [&](std::size_t k) { return static_cast<int>((w.e[k] - j0) % 8); };
@@ -148,10 +98,7 @@ Want want(const Walk& w, const std::vector<double>& o, const std::vector<double>
     double m = 0;
     for (int j = 0; j < 8; ++j) m += o[(j + j0) % 8] / 8;
     for (int j = 0; j < 8; ++j) r.offset[j] = (o[(j + j0) % 8] - m) * scale;
-    for (int j = 0; j < 8; ++j) {
-        r.step[j] = r.offset[(j + 1) % 8] - r.offset[j];
-        r.step_max = std::max(r.step_max, std::fabs(r.step[j]));
-    }
+    r.steps_from_offsets();
     for (std::size_t k = 1; k <= last; ++k) {
         if (w.step_no[k] >= 0) {
             ++r.steps;
@@ -166,17 +113,10 @@ Want want(const Walk& w, const std::vector<double>& o, const std::vector<double>
     return r;
 }
 
-double step_dev(const pasco::Spacing& s, const Want& w) {
-    double x = 0;
-    for (int j = 0; j < 8; ++j) x = std::max(x, std::fabs(s.step_err[j] - w.step[j]));
-    return x;
-}
-
 // Every figure of S against W, to TOL (s); the counts of fitted edges (the held ones) with COUNTS.
 void check_all(const pasco::Spacing& s, const Want& w, double tol, const std::string& what, bool counts = true) {
     CHECK_MSG(step_dev(s, w) <= tol, what + ": step errors off by " + tl::num(step_dev(s, w) / ps) + " ps");
-    double od = 0;
-    for (int j = 0; j < 8; ++j) od = std::max(od, std::fabs(s.offset[j] - w.offset[j]));
+    const double od = rw::offset_dev(s, w);
     CHECK_MSG(od <= tol, what + ": offsets off by " + tl::num(od / ps) + " ps");
     CHECK_NEAR(s.period / ps, w.period / ps, 1e-3);
     CHECK_NEAR(s.step_max / ps, w.step_max / ps, tol / ps);
@@ -235,7 +175,7 @@ int main(int argc, char** argv) {
         const SpacingFit H = SpacingFit::HeldOnly, ALL = SpacingFit::AllEdges;
         const Walk w = standard_walk();
         const std::size_t last = w.e.size() - 1;
-        const std::vector<double> ref = ref_of(-1, 125, kB);
+        const std::vector<double> ref = kRing.ref_of(-1, 125, kB);
         const double D1[8] = {0.05, 0.08, 0.06, 0.07, 0.04, -0.45, 0.09, 0.06};
         const double D2[8] = {-0.07, -0.10, -0.08, -0.09, -0.06, 0.60, -0.11, -0.09};
         const double D0[8] = {0.03, -0.02, 0.01, -0.03, 0.02, 0.01, -0.01, -0.01};
@@ -253,7 +193,7 @@ int main(int argc, char** argv) {
             CHECK(w.e.size() == 122 && big == 2 && big_edges.size() == 2);
             CHECK(w.step_no[big_edges[0] - 1] < 0 && w.step_no[big_edges[1] - 1] >= 0);
             auto gap = [&](const std::vector<double>& o, const std::vector<double>& d, std::size_t k) {
-                const std::vector<double> phi = phases_of(w, o, d);
+                const std::vector<double> phi = kRing.phases_of(w.e, o, d);
                 return 8 * (phi[k] - phi[k - 1]);
             };
             CHECK_NEAR(gap(o1, P, big_edges[0]), 8.55 + 0.6 / (E / ps), 1e-9);
@@ -286,7 +226,7 @@ int main(int argc, char** argv) {
                 for (int si = 0; si < 2; ++si) {
                     const std::vector<double>& d = si == 0 ? P : Q;
                     const std::string name = std::string(st.name) + (si == 0 ? ", P" : ", Q");
-                    const std::vector<double> ck = times_of(phases_of(w, *st.o, d), kB);
+                    const std::vector<double> ck = kRing.times_of(kRing.phases_of(w.e, *st.o, d), kB);
                     const Want wh = want(w, *st.o, d, kB);
                     pasco::Spacing h = pasco::phase_spacing_ref(ck, ref, 2, H);
                     check_all(h, wh, 2e-3 * ps, "held " + name);
@@ -312,7 +252,8 @@ int main(int argc, char** argv) {
 
         // held_gap_dev_max with either fit, on a ring whose steps both rules take (D0).
         {
-            const std::vector<double> ckP = times_of(phases_of(w, o0, P), kB), ckQ = times_of(phases_of(w, o0, Q), kB);
+            const std::vector<double> ckP = kRing.times_of(kRing.phases_of(w.e, o0, P), kB);
+            const std::vector<double> ckQ = kRing.times_of(kRing.phases_of(w.e, o0, Q), kB);
             const pasco::Spacing hp = pasco::phase_spacing_ref(ckP, ref, 2, H), ap = pasco::phase_spacing_ref(ckP, ref);
             const pasco::Spacing hq = pasco::phase_spacing_ref(ckQ, ref, 2, H), aq = pasco::phase_spacing_ref(ckQ, ref);
             check_all(hp, want(w, o0, P, kB), 2e-3 * ps, "held D0, P");
@@ -321,14 +262,15 @@ int main(int argc, char** argv) {
             CHECK_NEAR(hq.held_gap_dev_max, -0.9 / (E / ps), 1e-4);
             CHECK_NEAR(aq.held_gap_dev_max, -0.9 / (E / ps), 1e-4);
             // no step edge shift: every held gap within 1e-4 of 8 on the drifting ring
-            const pasco::Spacing hz = pasco::phase_spacing_ref(times_of(phases_of(w, o1, none), kB), ref, 2, H);
+            const pasco::Spacing hz =
+                pasco::phase_spacing_ref(kRing.times_of(kRing.phases_of(w.e, o1, none), kB), ref, 2, H);
             CHECK(std::fabs(hz.held_gap_dev_max) < 1e-4);
         }
 
         // The held rule's bounds: one step 5 -> 6 of X eighths, no step edge shifts.
         {
             auto ck_of = [&](double x, double b = kB) {
-                return times_of(phases_of(w, offsets_of(one_step(x).data()), none), b);
+                return kRing.times_of(kRing.phases_of(w.e, offsets_of(one_step(x).data()), none), b);
             };
             for (double x : {0.7, -0.7, -0.35}) {
                 const std::vector<double> o = offsets_of(one_step(x).data());
@@ -369,7 +311,7 @@ int main(int argc, char** argv) {
             auto glitch = [&](const std::vector<double>& o, std::size_t k, double eighths, double b = kB) {
                 std::vector<double> d(w.e.size(), 0.0);
                 d[k] = eighths * E;
-                return times_of(phases_of(w, o, d), b);
+                return kRing.times_of(kRing.phases_of(w.e, o, d), b);
             };
             std::string msg;
             CHECK(throws(glitch(o1, kg, 0.3), ref, H,
@@ -396,7 +338,8 @@ int main(int argc, char** argv) {
                 std::vector<double> d(w.e.size(), 0.0);
                 d[kg] = t.a * E;
                 d[kg + 1] = t.b * E;
-                const pasco::Spacing s = pasco::phase_spacing_ref(times_of(phases_of(w, o1, d), kB), ref, 2, H);
+                const pasco::Spacing s =
+                    pasco::phase_spacing_ref(kRing.times_of(kRing.phases_of(w.e, o1, d), kB), ref, 2, H);
                 CHECK_NEAR(s.held_gap_dev_max, t.want, 1e-4);
                 CHECK(s.steps == 15);
                 // the edge of 0.2 eighth is its phase's largest residual, less the phase's mean shift
@@ -416,7 +359,7 @@ int main(int argc, char** argv) {
             for (int di = 0; di < 2; ++di) {
                 const std::vector<double>& o = di == 0 ? o1 : o2;
                 const std::vector<double>& d = di == 0 ? P : Q;
-                const std::vector<double> ck = times_of(phases_of(w, o, d), 0.0);
+                const std::vector<double> ck = kRing.times_of(kRing.phases_of(w.e, o, d), 0.0);
                 const Want wh = want(w, o, d, 0.0, 1.005);
                 pasco::Spacing h = pasco::phase_spacing(ck, T0 * 1.005, 2, H);
                 // every held gap reads 8 / 1.005 = 7.960 eighths of the guess; the one after the
@@ -430,11 +373,12 @@ int main(int argc, char** argv) {
 
         // Tool: D1 with P and D2 with Q on the drifting ring, the step of +0.8, and p0.
         const std::string file = a.scratch + "/spacing_mismatch.txt";
-        const std::vector<double> ck1 = times_of(phases_of(w, o1, P), kB), ck2 = times_of(phases_of(w, o2, Q), kB);
-        const std::vector<double> ck8 = times_of(phases_of(w, offsets_of(one_step(0.8).data()), none), kB);
-        auto ckc = [&](const std::vector<double>& r) { return tl::from_rises(r, 0.5, 0.7, 15e-12, tl::Shape::Linear); };
+        const std::vector<double> ck1 = kRing.times_of(kRing.phases_of(w.e, o1, P), kB);
+        const std::vector<double> ck2 = kRing.times_of(kRing.phases_of(w.e, o2, Q), kB);
+        const std::vector<double> ck8 =
+            kRing.times_of(kRing.phases_of(w.e, offsets_of(one_step(0.8).data()), none), kB);
         tl::write_wrdata(file, {"v(ck1)", "v(ck2)", "v(ck8)", "v(p0)"},
-                         {ckc(ck1), ckc(ck2), ckc(ck8), tl::from_rises(ref, 0.5, 0.55, 25e-12, tl::Shape::Linear)},
+                         {rw::mux_clock(ck1), rw::mux_clock(ck2), rw::mux_clock(ck8), rw::ring_clock(ref)},
                          ref.back() + 0.1e-9, 0.3e-12, 1.2e-12);
         const std::vector<std::string> lv = {"--level", "0.35", "--ref-level", "0.275"};
         auto spacing = [&](const std::string& ck, const std::vector<double>& t, const std::vector<std::string>& flags) {
@@ -452,12 +396,7 @@ int main(int argc, char** argv) {
             tl::Run r = spacing(col, t, {"--by-ref", "--held"});
             CHECK_MSG(r.code == 0, col + ": " + r.err);
             if (r.code == 0) {
-                double dev = 0;
-                for (int j = 0; j < 8; ++j) {
-                    const double got = tl::value(r.out, "step_err_ps_" + std::to_string(j));
-                    CHECK_NEAR(got, wt.step[j] / ps, 0.005);
-                    dev = std::max(dev, std::fabs(got - wt.step[j] / ps));
-                }
+                const double dev = rw::check_printed_steps(r.out, wt, 0.005);
                 CHECK_NEAR(tl::value(r.out, "step_err_ps_2"), (di == 0 ? -0.45 : 0.6) * E / ps * wt.period / T0, 0.005);
                 CHECK_NEAR(tl::value(r.out, "tvco_ps"), wt.period / ps, 0.01);
                 CHECK_NEAR(tl::value(r.out, "spacing_step_max_ps"), wt.step_max / ps, 0.005);
@@ -491,26 +430,18 @@ int main(int argc, char** argv) {
         {
             const std::string garbled = a.cases + "/garbled.txt", empty = a.cases + "/empty.txt";
             CHECK_MSG(tl::readable(garbled) && tl::readable(empty), a.cases);
-            struct Case {
-                std::vector<std::string> args;
-                std::string part;
+            auto held = [&](std::vector<std::string> v) {
+                v.insert(v.end(), lv.begin(), lv.end());
+                v.push_back("--by-ref");
+                v.push_back("--held");
+                return v;
             };
-            const std::vector<Case> cases = {
-                {{garbled, "--col", "v(ref)", "--ref", "v(xpll.p0)"}, "'abc' is not a number"},
-                {{empty, "--col", "v(ck1)", "--ref", "v(p0)"}, empty},
-                {{a.scratch + "/absent.txt", "--col", "v(ck1)", "--ref", "v(p0)"}, "absent.txt"},
-                {{file, "--col", "v(ck1)", "--ref", "v(p1)"}, "v(p1)"},
-            };
-            for (const Case& c : cases) {
-                std::vector<std::string> args = {a.tool, "spacing"};
-                args.insert(args.end(), c.args.begin(), c.args.end());
-                args.insert(args.end(), lv.begin(), lv.end());
-                args.push_back("--by-ref");
-                args.push_back("--held");
-                tl::Run r = tl::run(args, a.scratch);
-                CHECK_MSG(r.code == 1 && r.out.empty() && tl::contains(r.err, c.part),
-                          c.args[0] + ": exit " + std::to_string(r.code) + ", " + r.err);
-            }
+            rw::check_tool_faults(a, {
+                {held({garbled, "--col", "v(ref)", "--ref", "v(xpll.p0)"}), 1, "'abc' is not a number"},
+                {held({empty, "--col", "v(ck1)", "--ref", "v(p0)"}), 1, empty},
+                {held({a.scratch + "/absent.txt", "--col", "v(ck1)", "--ref", "v(p0)"}), 1, "absent.txt"},
+                {held({file, "--col", "v(ck1)", "--ref", "v(p1)"}), 1, "v(p1)"},
+            });
         }
     });
 }

@@ -22,6 +22,7 @@
 //   after the first ck edge, one with a missed edge, a missing column, a garbled field, an
 //   empty file and usage errors.
 #include "pasco_measure.h"
+#include "ring_walk.h"
 #include "testlib.h"
 
 #include <cmath>
@@ -30,73 +31,37 @@
 
 namespace {
 
-const double ps = 1e-12;
-const double T0 = 285e-12, kB = 2e-5, kT0 = 1e-9;
-const int kFirst = 3;       // the walk's first phase
-const double kC = 0.02;     // every ck edge this many periods after its phase's place
+using rw::kB;
+using rw::kC;
+using rw::kT0;
+using rw::ps;
+using rw::step_dev;
+const double T0 = 285e-12;
+const rw::Ring kRing{T0};
 
-// The ring's time at phase PHI (periods), and its drifting variant at another frequency.
-double ring_t(double phi, double b = kB) { return kT0 + T0 * (phi + 0.5 * b * phi * phi); }
-
-// The walk: the eighth count of each ck edge, from kFirst, one ck edge a period for PERIODS
+// The walk: the eighth count of each ck edge, from rw::kFirst, one ck edge a period for PERIODS
 // periods; a step (9 eighths) in every fourth period and in five consecutive ones at 40..44,
 // none at all with STEPS false.
 std::vector<long> walk_counts(int periods, bool steps = true) {
-    std::vector<long> e{kFirst};
-    for (int p = 0; p < periods; ++p) {
-        const bool st = steps && (p % 4 == 3 || (p >= 40 && p < 45));
-        e.push_back(e.back() + (st ? 9 : 8));
-    }
-    return e;
+    std::vector<bool> p;
+    for (int k = 0; k < periods; ++k) p.push_back(steps && (k % 4 == 3 || (k >= 40 && k < 45)));
+    return rw::walk_of(p).e;
 }
 
-// The ring phase of each ck edge: eighth e of phase e mod 8, offset O (s, scaled by T0).
-std::vector<double> phases_of(const std::vector<long>& e, const double* o) {
-    std::vector<double> phi;
-    for (long k : e) phi.push_back(static_cast<double>(k) / 8 + kC + o[k % 8] / T0);
-    return phi;
-}
-
-std::vector<double> times_of(const std::vector<double>& phi, double scale = 1.0) {
-    std::vector<double> t;
-    for (double p : phi) t.push_back(ring_t(p * scale));
-    return t;
-}
-
-// p0's rising edges t(n) for n = n0 .. n1.
-std::vector<double> ref_of(long n0, long n1) {
-    std::vector<double> r;
-    for (long n = n0; n <= n1; ++n) r.push_back(ring_t(static_cast<double>(n)));
-    return r;
-}
-
-// The known answer for ck edges at ring phases PHI (counts E): the mean reference period from
-// the bracket of the first edge to that of the last, the offsets in the walk's order from the
-// first edge's phase (mean zero, scaled by that period), and the steps.
-struct Want {
-    double period = 0, offset[8] = {}, step[8] = {}, step_max = 0;
-};
+// The known answer for ck edges at counts E with offsets O (no shifts): the mean reference
+// period from the bracket of the first edge to that of the last, the offsets in the walk's
+// order from the first edge's phase (mean zero, scaled by that period), and the steps.
+using Want = rw::Known;
 Want want(const std::vector<long>& e, const double* o) {
     Want w;
-    const std::vector<double> phi = phases_of(e, o);
-    const double a = std::floor(phi.front()), b = std::ceil(phi.back());
-    w.period = (ring_t(b) - ring_t(a)) / (b - a);
+    const std::vector<double> phi = kRing.phases_of(e, o);
+    w.period = kRing.mean_period(phi.front(), phi.back(), kB);
     const int j0 = static_cast<int>(e.front() % 8);
     double m = 0;
     for (int j = 0; j < 8; ++j) m += o[j] / 8;
     for (int j = 0; j < 8; ++j) w.offset[j] = (o[(j + j0) % 8] - m) / T0 * w.period;
-    for (int j = 0; j < 8; ++j) {
-        w.step[j] = w.offset[(j + 1) % 8] - w.offset[j];
-        w.step_max = std::max(w.step_max, std::fabs(w.step[j]));
-    }
+    w.steps_from_offsets();
     return w;
-}
-
-// The largest |got - want| over the eight step errors, s.
-double step_dev(const pasco::Spacing& s, const Want& w) {
-    double d = 0;
-    for (int j = 0; j < 8; ++j) d = std::max(d, std::fabs(s.step_err[j] - w.step[j]));
-    return d;
 }
 
 // Throws a MeasureError whose message has PART.
@@ -121,11 +86,12 @@ int main(int argc, char** argv) {
         for (int j = 0; j < 8; ++j) B[j] = A[7 - j];
         const double Z[8] = {};
         const std::vector<long> e = walk_counts(96);
-        const std::vector<double> ref = ref_of(-1, 102);
-        const std::vector<double> ckA = times_of(phases_of(e, A)), ckB = times_of(phases_of(e, B));
+        const std::vector<double> ref = kRing.ref_of(-1, 102, kB);
+        const std::vector<double> ckA = kRing.times_of(kRing.phases_of(e, A), kB);
+        const std::vector<double> ckB = kRing.times_of(kRing.phases_of(e, B), kB);
         CHECK(ckA.front() > ref.front() && ckA.back() < ref.back());
         // The drift is as stated: the period at phase 100 is 0.2 % longer than at phase 0.
-        CHECK_NEAR((ring_t(100.5) - ring_t(99.5)) / (ring_t(0.5) - ring_t(-0.5)) - 1, 0.002, 1e-9);
+        CHECK_NEAR((kRing.t(100.5, kB) - kRing.t(99.5, kB)) / (kRing.t(0.5, kB) - kRing.t(-0.5, kB)) - 1, 0.002, 1e-9);
 
         // The known answers themselves, as the header states them (phase order, first at phase 0).
         {
@@ -181,7 +147,7 @@ int main(int argc, char** argv) {
         }
         // An even ring that drifts: no step error by the ring's phase, false ones by one period.
         {
-            const std::vector<double> ck = times_of(phases_of(e, Z));
+            const std::vector<double> ck = kRing.times_of(kRing.phases_of(e, Z), kB);
             pasco::Spacing s = pasco::phase_spacing_ref(ck, ref);
             pasco::Spacing g = pasco::phase_spacing(ck, T0);
             std::printf("even ring: step_rms %.5f ps by ref, %.4f ps by one period\n", s.step_rms / ps,
@@ -203,8 +169,8 @@ int main(int argc, char** argv) {
         {
             const std::vector<double>& ck = ckA;
             // Reference edges that do not bracket the first ck edge (at phase 0.42) or the last.
-            CHECK(throws(ck, ref_of(1, 102), "before the first reference edge"));
-            CHECK(throws(ck, ref_of(-1, 99), "after the last reference edge"));
+            CHECK(throws(ck, kRing.ref_of(1, 102, kB), "before the first reference edge"));
+            CHECK(throws(ck, kRing.ref_of(-1, 99, kB), "after the last reference edge"));
             // A missed reference edge in the span, and an extra one.
             std::vector<double> miss = ref;
             miss.erase(miss.begin() + 50);
@@ -213,7 +179,7 @@ int main(int argc, char** argv) {
             extra.insert(extra.begin() + 50, 0.5 * (ref[49] + ref[50]));
             CHECK(throws(ck, extra, "missed or extra reference edge"));
             // Outside the span a missed reference edge does not matter.
-            std::vector<double> far = ref_of(-4, 102);
+            std::vector<double> far = kRing.ref_of(-4, 102, kB);
             far.erase(far.begin() + 1);
             CHECK_NEAR(pasco::phase_spacing_ref(ck, far).step_max / ps, 1.1, 3e-3);
             std::vector<double> rorder = ref;
@@ -237,11 +203,11 @@ int main(int argc, char** argv) {
             std::vector<double> nan = ck;
             nan[10] = std::nan("");
             CHECK(throws(nan, ref, "edge 10 is not a number"));
-            CHECK(throws(times_of(phases_of(walk_counts(96, false), A)), ref, "fewer than 2"));
+            CHECK(throws(kRing.times_of(kRing.phases_of(walk_counts(96, false), A), kB), ref, "fewer than 2"));
             CHECK(throws(std::vector<double>(ck.begin(), ck.begin() + 15), ref, "fewer than 16"));
             CHECK(throws(ck, ref, "x") == false);  // and the good edges do not throw
             // ck from a ring 1 % faster than the reference's: every gap passes, the phase slides.
-            CHECK(throws(times_of(phases_of(e, A), 1.01), ref, "residual"));
+            CHECK(throws(kRing.times_of(kRing.phases_of(e, A), kB, 1.01), ref, "residual"));
         }
 
         // Tool: the drifting ring (set A) as a mux output ck and the ring's p0, one reference that
@@ -250,13 +216,9 @@ int main(int argc, char** argv) {
         const double t_end = ref.back() + 0.1e-9;
         std::vector<double> late(ref.begin() + 3, ref.end()), missed = ref;
         missed.erase(missed.begin() + 50);
-        const double ck_hi = 0.7, ring_hi = 0.55;
-        tl::Clock ck = tl::from_rises(ckA, 0.5, ck_hi, 15e-12, tl::Shape::Linear);
-        tl::Clock p0 = tl::from_rises(ref, 0.5, ring_hi, 25e-12, tl::Shape::Linear);
-        tl::Clock p0l = tl::from_rises(late, 0.5, ring_hi, 25e-12, tl::Shape::Linear);
-        tl::Clock p0m = tl::from_rises(missed, 0.5, ring_hi, 25e-12, tl::Shape::Linear);
-        tl::write_wrdata(file, {"v(ck)", "v(p0)", "v(p0late)", "v(p0miss)"}, {ck, p0, p0l, p0m}, t_end, 0.3e-12,
-                         1.2e-12);
+        tl::write_wrdata(file, {"v(ck)", "v(p0)", "v(p0late)", "v(p0miss)"},
+                         {rw::mux_clock(ckA), rw::ring_clock(ref), rw::ring_clock(late), rw::ring_clock(missed)},
+                         t_end, 0.3e-12, 1.2e-12);
         // The window: from between ck edges 9 and 10 (phase (3 + e_10) mod 8 known) to between
         // edges 90 and 91.
         const std::size_t k0 = 10, k1 = 90;
@@ -277,12 +239,7 @@ int main(int argc, char** argv) {
             tl::Run r = spacing("v(p0)", true, true);
             CHECK_MSG(r.code == 0, r.err);
             if (r.code == 0) {
-                double dev = 0;
-                for (int j = 0; j < 8; ++j) {
-                    const double got = tl::value(r.out, "step_err_ps_" + std::to_string(j));
-                    CHECK_NEAR(got, w.step[j] / ps, 0.005);
-                    dev = std::max(dev, std::fabs(got - w.step[j] / ps));
-                }
+                const double dev = rw::check_printed_steps(r.out, w, 0.005);
                 CHECK_NEAR(tl::value(r.out, "tvco_ps"), w.period / ps, 0.005);
                 CHECK_NEAR(tl::value(r.out, "spacing_step_max_ps"), w.step_max / ps, 0.005);
                 CHECK_NEAR(tl::value(r.out, "edges"), static_cast<double>(k1 - k0 + 1), 0);
@@ -293,9 +250,7 @@ int main(int argc, char** argv) {
             r = spacing("v(p0)", false, true);
             CHECK_MSG(r.code == 0, r.err);
             if (r.code == 0) {
-                double dev = 0;
-                for (int j = 0; j < 8; ++j)
-                    dev = std::max(dev, std::fabs(tl::value(r.out, "step_err_ps_" + std::to_string(j)) - w.step[j] / ps));
+                const double dev = rw::printed_step_dev(r.out, w);
                 std::printf("tool without --by-ref: largest step error off by %.4f ps, resid_max %.4f ps\n", dev,
                             tl::value(r.out, "resid_max_ps"));
                 CHECK(dev > 0.1);
@@ -304,11 +259,6 @@ int main(int argc, char** argv) {
         }
         // Faults through the tool: exit 1 with the fault named and nothing printed (data),
         // exit 2 (usage).
-        struct Case {
-            std::vector<std::string> args;
-            int code;
-            std::string part;
-        };
         const std::string garbled = a.scratch + "/spacing_ref_garbled.txt";
         {
             // One field of p0, in the middle of the file, made into a non-number.
@@ -336,7 +286,7 @@ int main(int argc, char** argv) {
             v.insert(v.end(), lv.begin(), lv.end());
             return v;
         };
-        const std::vector<Case> faults = {
+        rw::check_tool_faults(a, {
             {with({file, "--col", "v(ck)", "--ref", "v(p0late)", "--to", tl::num(to)}), 1,
              "before the first reference edge"},
             {with({file, "--col", "v(ck)", "--ref", "v(p0miss)", "--from", tl::num(from), "--to", tl::num(to)}), 1,
@@ -349,15 +299,6 @@ int main(int argc, char** argv) {
             {{file, "--col", "v(ck)", "--level", "0.35", "--by-ref"}, 2, "--ref is required"},
             {{file, "--col", "v(ck)", "--ref", "v(p0)", "--level", "0.35", "--ref-level", "0.275", "--by-ref", "yes"},
              2, "unexpected argument 'yes'"},
-        };
-        for (const Case& c : faults) {
-            std::vector<std::string> args = {a.tool, "spacing"};
-            args.insert(args.end(), c.args.begin(), c.args.end());
-            tl::Run r = tl::run(args, a.scratch);
-            std::string line;
-            for (const std::string& s : c.args) line += " " + s;
-            CHECK_MSG(r.code == c.code && r.out.empty() && tl::contains(r.err, c.part),
-                      "spacing" + line + ": exit " + std::to_string(r.code) + ", stderr: " + r.err);
-        }
+        });
     });
 }

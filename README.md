@@ -115,8 +115,8 @@ the same to the digit (the loop 27.4 / 26.8 / 29.4 minutes, 198.0 core-minutes).
 | Jitter from the bias's and LDO's noise, an estimate: the ring's gain to vreg and to its footer's gate times the noise through a 4 MHz first-order high-pass on the ring's phase, at the frequency where the gains were taken (an earlier cut of the ring, band unit 38 fins: tt band 6 at 2.96 GHz, ss_hot band 1 at 3.22 GHz, ff_cold band 6 at 3.55 GHz; none at 3.5 GHz) | 4.5 ps rms at tt, 4.2 at ss_hot, 4.6 at ff_cold (3.8 / 3.8 / 4.7 as the header once gave them, divided by 3.5 GHz in place of each band's own frequency: docs/notes/bias-jitter-ring-gains.md); with the current ring's gain to vreg at its 3.5 GHz band (the model bench's kvreg stage) the vreg term alone is 3.78 / 3.74 / 3.34 ps, and the footer's gain on the current ring is not measured; the core's flicker noise (its 4-fin diode P1, 50 %) dominates what is left | the row `random_jitter` (6 ps rms) is pending: its noise stage is not built | calculation from transistor figures (no simulation of jitter) | the ldo runs above and `benches/dev/ring_vreg_gain.sh` (spice/pasco_bias.sp) |
 | Supply-induced jitter for 10 mV pp at 25 MHz, an estimate from the rejection at 25 MHz and the ring's gain to vreg | 0.79 ps pp at tt, 2.38 at ss_hot, 0.25 at ff_cold: vreg's ripple (10 mV times the rejection at 25 MHz, -45.2 / -36.1 / -54.2 dB) times the ring's gain to vreg at its 3.5 GHz band (7.82, 8.33 and 7.17 GHz/V, the model bench's kvreg stage in CI, at the 3.5 GHz bands of its table at the loop's step: bands 5, 0 and 9), over 2 pi x 25 MHz x 3.5 GHz | at most 15 ps pp (row `supply_jitter`, whose bench is not built: pending) | calculation from transistor figures (no simulation of jitter) | the ldo runs above and CI's bench `model` |
 | Phase mux: each phase's place at ck against k/8 of Tvco, the ring at its 3.5 GHz band, sel held at 0 to 7 in turn, no mismatch: rms of the eight errors; mean delay from phase k's edge to ck | 0.168 ps rms at tt, 0.121 at ss_hot, 0.120 at ff_cold; delay 62.9, 83.0 and 47.3 ps (the enable flops on r_(i+2) and the Gray increment from the pointer; 0.165, 0.185 and 0.119 ps, 63.0, 83.2 and 47.1 ps in CI on 2345bf8 with the earlier flops on r_(i+1): docs/notes/pmux-handover-timing.md) | the row `phase_spacing` (3 ps rms with mismatch) is judged by the bench `spacing` (next rows) | transistors | CI, bench `model` (its divider stage) at tt, ss_hot and ff_cold |
-| Phase spacing with mismatch, `phase_spacing` (bench `spacing` at ss_hot: the eight phases at ck at 3.5 GHz, 20 fixed seeds, every FinFET's threshold drawn with 10 mV, each seed tuned as the sequencer tunes it: its band search at the hold level, vctrl inside the pump's window; each phase's place against the ring's own phase, from the edges that the mux makes while it holds the phase) | the first 20 seeds of `make spacing-200` on commit 2990ed1: 6 of the 20 (seeds 2, 3, 7, 12, 18, 19) cannot reach 3.5 GHz, band 0 at the window's top running at 2.86 to 3.39 GHz: the bench fails. Spacing 1.87 to 7.14 ps rms over the 20 (mean 3.62, sd 1.45; the worst, seed 18, at its best 3.01 GHz), 5.01 ps the worst of the 14 at 3.5 GHz (seed 14): not met. No mismatch (vt_sigma 0, development run): 0.093 ps. Seed 1 with its thresholds drawn on one group of devices at a time: the ring's main inverters 2.30 ps, its phase buffers 2.10, its latch inverters 1.20, its band capacitors 0.12 (docs/notes/spacing-bench-measure.md); the six seeds short of 3.5 GHz are the six lowest in vreg (`make mismatch-start`, below) | at most 3 ps rms, every seed at 3.5 GHz | transistors (mismatch) | CI, bench `spacing` at ss_hot |
-| The phase mux's hand-over under mismatch (the same runs: every pointer step of every seed, eight single steps and a burst of seven in one division): the least time from an enable flop's stage-1 node settling to the edge that samples it, and the longest time two enables were on together | the same 20 seeds: margin 35.00 ps at the least (seed 1, a clearing flop; setting flops 66.9 ps), no overlap on any seed and step, six burst steps on every seed; the first ck edge after a step comes 2.2 to 4.0 ps early on the seeds' means (5.24 ps at the most), a hand-over effect outside the static spacing. Without mismatch: 39.90 ps (development run) | at least 20 ps, no overlap (the design's own bars) | transistors (mismatch) | as above |
+| Phase spacing with mismatch, `phase_spacing` (bench `spacing` at ss_hot: the eight phases at ck at 3.5 GHz, 20 fixed seeds, every FinFET's threshold drawn with 10 mV, each seed tuned as the sequencer tunes it: its band search at the hold level, vctrl inside the pump's window; each phase's place against the ring's own phase, from the edges that the mux makes while it holds the phase) | 6 of the 20 (seeds 2, 3, 7, 12, 18, 19) cannot reach 3.5 GHz, band 0 at the window's top running at 2.86 to 3.39 GHz: the bench fails. Spacing 1.86 to 7.14 ps rms over the 20 (mean 3.62, sd 1.45; the worst, seed 18, at its best 3.01 GHz), 5.02 ps the worst of the 14 at 3.5 GHz (seed 14): not met. (The same seeds in `make spacing-200`, on the bench's first cut: 1.87 to 7.14 and 5.01 ps.) No mismatch (vt_sigma 0, development run): 0.093 ps. Seed 1 with its thresholds drawn on one group of devices at a time: the ring's main inverters 2.30 ps, its phase buffers 2.10, its latch inverters 1.20, its band capacitors 0.12 (docs/notes/spacing-bench-measure.md); the six seeds short of 3.5 GHz are the six lowest in vreg (`make mismatch-start`, below) | at most 3 ps rms, every seed at 3.5 GHz | transistors (mismatch) | CI, bench `spacing` at ss_hot |
+| The phase mux's hand-over under mismatch (the same runs: every pointer step of every seed, eight single steps and a burst of seven in one division): the least time from an enable flop's stage-1 node settling to the edge that samples it, and the longest time two enables were on together | margin 35.00 ps at the least (seed 1, a clearing flop; setting flops 66.85 ps), no overlap on any seed and step, six burst steps on every seed; the first ck edge after a step comes 2.21 to 3.96 ps early on the seeds' means (5.25 ps at the most), a hand-over effect outside the static spacing. Without mismatch: 39.90 ps (development run) | at least 20 ps, no overlap (the design's own bars) | transistors (mismatch) | as above |
 | The spacing bench on 200 seeds (`make spacing-200`, seeds 1 to 200 at ss_hot) | on commit 2990ed1, 191 of the 200 gave figures: spacing 0.67 to 10.09 ps rms (mean 3.69, sd 1.66; 114 of the 191 over 3 ps, 169 over 2 ps); 53 of the 191 short of 3.5 GHz (band 0 at the window's top 2.17 to 3.50 GHz; 65 below 3.6 GHz), and one more (seed 46) at 3.5021 then 3.4996 GHz on two segments, taken as short; the worst of the 137 that reached 3.5 GHz 8.16 ps; hand-over margin 30.43 ps at the least, no overlap on any seed; the first ck edge after a step 1.19 to 3.97 ps early on the seeds' means (5.64 at the most). The other 9 failed on that cut: 2 found no operating point and 7 rings ran too slowly for the tuning's first measure (vreg 0.26 to 0.45 V). With the bench's fallbacks since (the operating point retried with ngspice's stepping and without the guess; the first measure over 3 to 10 ns; a ring that does not swing or does not clock the divider recorded as short with no spacing), those 9 seeds ran again (development run): 8 measured, 7 of them short (band 0 at the window's top 1.09 to 2.71 GHz, spacing 3.4 to 37.3 ps at those frequencies), seed 21 at 3.5 GHz with 3.81 ps, and seed 165 (vreg 0.264 V) with its ring at 0.708 GHz that does not clock the divider: over the 200, 62 short of 3.5 GHz | - | transistors (mismatch) | `make spacing-200` on commit 2990ed1 (72.6 wall minutes beside the mismatch-start runs, 514.7 core-minutes as the seeds' wall minutes); the 9 seeds again with `SPACING_SEEDS` on the bench's next cut, development run |
 | Power-up of the 20 mismatch seeds (`make mismatch-start`: bias, LDO, the pump's hold and the loop filter, the ring at the sequencer's start band 0 with vctrl on the hold, its phases loaded as in the mux; vdd ramped from 0, no initial condition on any node; every FinFET's threshold drawn, benches/lib/mismatch.sh): the ring's start from en to its first full swing on p0 (the ldo bench's definition), and vreg and vref over 235 to 250 ns | every seed's ring started at both corners. ss_hot: 48.4 to 82.4 ns; vreg 0.416 to 0.579 V (mean 0.538, sd 41.7 mV), vref sd 28.3 mV. ff_cold: 19.0 to 51.6 ns; vreg 0.364 to 0.624 V (mean 0.537, sd 69.6 mV), vref sd 62.1 mV. The six seeds lowest in vreg at ss_hot (3, 7, 12, 18, 2 and 19: 0.416 to 0.525 V) are the six whose band 0 cannot reach 3.5 GHz there (the spacing bench): the bias's and the LDO's spread under mismatch sets them apart, not the ring's start | - | transistors | `make mismatch-start` on commit 2990ed1 (`signoff sim signoff/pasco.toml mismatch_start --corner C`, C = ss_hot then ff_cold; eight seeds at a time beside the spacing-200 run: 11.0 and 44.5 wall minutes, 73.5 and 310.1 core-minutes as the seeds' wall minutes, which that wait inflates) |
 | Divider bench (the whole divider behind the ring with the logic under d_cosim, its MASH case) | tt, the ring at 3.51 GHz (Tvco 284.92 ps): systematic spacing at ck 0.061 and 0.067 ps rms (cases a and b; largest step error 0.102 and 0.129 ps); ratio errors 2.29 / 2.11 / -0.90 / -0.77 ppm in cases a / b / c (integer) / d (the MASH acting); ss_hot (Tvco 286.01 ps): 0.073 and 0.071 ps rms (0.147 and 0.118 ps); 1.24 / -0.49 / -0.98 / -2.09 ppm; ff_cold (Tvco 285.43 ps): 0.060 and 0.060 ps rms (0.092 and 0.125 ps); -0.05 / 0.62 / -0.47 / -1.67 ppm; at every corner every division of case d the reference MASH's (mash_mismatches_d 0); shortest ck high / low 158.96 / 125.10 ps at tt, 174.21 / 110.72 at ss_hot, 150.46 / 134.11 at ff_cold (no glitch); clkout's rise 17.96, 27.23 and 12.24 ps into 50 fF. The phase mux with its enable flops on r_(i+2) and the Gray increment from the pointer (338 devices): no two enables on together at ss_hot, where the earlier flops on r_(i+1) left two on for 255 ps on four of seven steps (docs/notes/pmux-handover-timing.md) | - | transistors, logic under d_cosim | `signoff sim signoff/pasco.toml divider --corner C` for C = tt, ss_hot, ff_cold, one corner at a time (8.6, 7.8 and 11.9 wall minutes at tt, ss_hot and ff_cold, four cases side by side; development runs of a copy of the project with this phase mux, not kept) |

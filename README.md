@@ -73,24 +73,16 @@ development parameter files typed from block headers (`tests/cases/model/`), who
 not results; the logic bench's corner files are still typed from the headers of the blocks
 before the junctions and the ring's re-banding (they test the logic, not the blocks).
 
-CI below means `.ci/run` on a clean clone of commit 7aa75f0 (2026-12-22, 8 cores, ../shared
-beside it, an empty HOME): 1774 s (29.6 minutes), SIGNOFF OPEN, exit 0: every row of the
+CI below means `.ci/run` on a clean clone of commit 53b6b2c (2026-12-22, 8 cores, ../shared
+beside it, an empty HOME): 2248 s (37.5 minutes), SIGNOFF OPEN, exit 0: every row of the
 specification was met or failed under its pending row (11 of 21 items met), and the fault was
-caught. Against CI on commit 2345bf8 (2038 s; the figures' history before it is in the notes
-that the rows name), the phase mux has 35 devices fewer (the Gray increment straight from the
-pointer's state) and its enable flops sample an eighth of a period later, so that no two
-enables are on together at ss_hot (docs/notes/pmux-handover-timing.md); every figure moved by
-less than the digits that the tables below give, but for the lock at ss_hot and ff_cold (111.5
-to 111.6 ppm and 21.0 to 20.9 ppm), the preset agreement's peaks (by 1 to 11 ppm), the start's
-phase error at the fourth fb edge (by 0.3 to 0.5 ps) and the phase mux's own figures. The loop runs took the same
-Newton iterations a step (4.08, 3.99 and 4.42) and the same steps a VCO cycle as on 2345bf8, so
-their 4.4 % fewer device evaluations a step are the design's part of the shorter time; the
-rest, about 14 %, is the machine's speed, which moved CI's time by 1.7 times between two
-clean-clone CIs an hour apart on 9c4947a and ffcac38 (3601 and 2135 s, the same simulations
-to the iteration; Cost of a run). The commits after 7aa75f0 change text only (the README, signoff/pending,
-comments in block, bench and Makefile headers, and notes). CI on a clean clone of 23356f4, the last of them
-but this README's figures, took 1834 s (30.6 minutes), SIGNOFF OPEN, exit 0, with every figure
-the same to the digit (the loop 27.4 / 26.8 / 29.4 minutes, 198.0 core-minutes).
+caught. It adds the bench `spacing` (row `phase_spacing`, which fails and is pending: next
+rows) to the sign-off; against CI on commit 7aa75f0 (1774 s) every figure that both ran is the
+same to the digit, and the netlists differ only in their comments. CI on a clean clone of
+7c0e45a, the same benches before one shared copy of the benches' template filler and the
+seeds' processor time, took 2182 s with the same figures. The longest path is still the loop at
+ff_cold (29.1 minutes); the spacing bench's 20 seeds ran 17.2 wall minutes beside it (Cost of a
+run).
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
@@ -140,7 +132,7 @@ release of the divider and the PFD on edge 11; fractional mode at
 N_F = 12 + 419430/2^19 = 12.79999924 (3.2 GHz; the fraction is not a multiple of 1/8), from the
 corner's preset band, trim and control voltage (`benches/loop_presets.txt`), for a 150 ns
 settle and 100 measured reference cycles: one main run of 597 ns after an operating point
-(benches/loop.sh). It takes 26 to 28 minutes of one core in CI on 7aa75f0, and about twice that at the machine's usual speed (see the cost below), and prints
+(benches/loop.sh). It takes 27 to 29 minutes of one core in CI on 53b6b2c, and about twice that at the machine's usual speed (see the cost below), and prints
 `freq_error_ppm` (the size of the error of the mean VCO frequency over the last 100 reference
 cycles against N_F x 250 MHz), the same error with its sign, the signed error over the 25
 cycles before them, the start's phase error, the preset's free-running error, the lock flag,
@@ -173,17 +165,27 @@ side by side, the sum of its stages' own minutes (its figure `core_minutes`). CI
 jobs at once on eight cores (`SIGNOFF_JOBS`); the benches `ring` and `model` run their decks at
 niceness 10 (`SPICE_NICE`, benches/lib/spice.sh), so that the three loop runs, the longest path,
 keep a core each while the other runs outnumber the cores. Their wall minutes, and so their
-core-minutes here, hold that wait: they are not their CPU time. From CI on commit 7aa75f0:
+core-minutes here, hold that wait: they are not their CPU time. The bench `spacing` runs its 20
+seeds eight at a time at niceness 10 and prints both: `core_minutes`, its seeds' wall minutes
+summed (what the table counts), and `cpu_minutes`, their processor time. From CI on commit
+53b6b2c:
 
 | Bench | Corner | Wall minutes | Core-minutes |
 |---|---|---|---|
-| `loop` | tt / ss_hot / ff_cold | 26.1 / 26.3 / 28.4 | the same (22.95, 22.76 and 21.07 simulated ns a wall minute; 63.9 steps a VCO cycle, the 5 ps step the bound; 4.08, 3.99 and 4.42 Newton iterations a step; the deck's 760 FinFETs); the preset agreement on its waveform and the model's run seconds |
-| `model` | tt / ss_hot / ff_cold | 12.2 / 11.5 / 13.9 | 26.1 / 25.1 / 30.4 (at ff_cold: pump 7.7, ldo 8.0, ring 9.9, kvreg 0.9, divider 3.9, the model's runs seconds) |
-| `ring` | tt, ss_hot, ff_cold at -40 / 125 C | 5.4 / 5.1, 5.2 / 4.8, 5.5 / 5.2 | the same: 31.2 for the six |
+| `loop` | tt / ss_hot / ff_cold | 28.1 / 27.4 / 29.1 | the same (63.9 steps a VCO cycle, the 5 ps step the bound; the deck's 760 FinFETs); the preset agreement on its waveform and the model's run seconds |
+| `model` | tt / ss_hot / ff_cold | 19.6 / 18.9 / 21.1 | 42.0 / 40.7 / 49.3 (its stages side by side, beside the spacing bench's seeds) |
+| `ring` | tt, ss_hot, ff_cold at -40 / 125 C | 7.7 / 7.2, 7.3 / 7.0, 8.3 / 7.4 | the same: 44.9 for the six |
+| `spacing` | ss_hot | 17.2 (20 seeds, eight at a time) | 126.0 as the seeds' wall minutes; 41.8 minutes of processor time (`cpu_minutes`) |
 | `logic`, `reset` | - | 0.1, 0.0 | 0.1, 0.0 |
-| The fault (a rebuild of the logic bench's program and the logic bench on a patched copy) | - | 0.4 (24 s) | 0.4 |
-| Sum of the sign-off's runs | | | 193.7: 24.2 minutes of eight cores if packed without a gap |
-| CI (`.ci/run`, 8 cores) | | 29.6 (1774 s): build and unit tests 0.8 minutes, the sign-off's benches 28.4 (the longest path the loop at ff_cold), the fault 0.4 | |
+| The fault (a rebuild of the logic bench's program and the logic bench on a patched copy) | - | 0.4 (25 s) | 0.4 |
+| Sum of the sign-off's runs | | | 387.6: 48.5 minutes of eight cores if packed without a gap (the spacing bench's and the model's counted as wall minutes) |
+| CI (`.ci/run`, 8 cores) | | 37.5 (2248 s): the sign-off's benches 36.1 (2166 s; the longest path the loop at ff_cold, 29.1), the fault 0.4 | |
+
+CI on commit 7aa75f0, before the spacing bench, on a faster hour of the machine: 1774 s (the
+loop 26.1 / 26.3 / 28.4, the model 12.2 / 11.5 / 13.9 wall and 26.1 / 25.1 / 30.4 core-minutes,
+the ring 4.8 to 5.5 a point, 193.7 core-minutes in all). Beside the spacing bench's eight seeds the ring
+took 1.4 to 1.5 times as long and the model 1.5 to 1.6 times, the loop, the longest path, 1.02
+to 1.08 times (two CIs an hour apart, whose machine speed moves too).
 
 The same CI at the machine's usual speed, an estimate: CI on commit 9c4947a, the loop deck with
 795 FinFETs and the same iterations, took 3601 s (60.0 minutes: the loop 55.0 / 54.5 / 58.2
@@ -191,9 +193,10 @@ minutes, the model 23.0 / 22.1 / 26.6 wall and 49.8 / 48.0 / 57.1 core-minutes, 
 11.2 a point, the fault 0.5 (31 s; 1.3 minutes in CI on commit 24707f7: signoff runs its commands
 with OMP_NUM_THREADS=1, which the Makefile's nproc read as one job before commit 9c4947a,
 docs/notes/ci-nproc-omp.md), 384.7 core-minutes in all); with 4.4 % fewer evaluations a loop
-step, the loop at ff_cold would take about 55.6 minutes at that speed and CI about 57.4. That is
-a scaling of measured figures, not a run: the machine's speed moves more than that from hour
-to hour.
+step, the loop at ff_cold would take about 55.6 minutes at that speed and CI about 57.4; with
+the spacing bench beside it, which slowed the loop by 2 to 8 % in CI on 53b6b2c, about 59 to 62.
+That is a scaling of measured figures, not a run: the machine's speed moves more than that from
+hour to hour.
 
 CI on commit 24707f7 (3819 s; the presets' earlier trims, the fault's build with nproc's one job) took the
 loop 55.9 / 54.5 / 61.1 minutes, the model 25.7 / 24.1 / 28.7, the ring 10.6 to 11.6 a point,

@@ -14,11 +14,9 @@
 * enable flop's clock, 2 + 3 fins, and its combiner branch, 2 + 1), on p1..p7 the mux's dummy of
 * pasco_outbuf's first stage (2/1 fins, output on its wire), and the mux's wire loads on p_k,
 * r_k and dm_k. A phase sees exactly the mux's gates and wires; what lies behind r_k reaches it
-* only through r_k's gate-drain capacitance. With the whole mux in its place (and ck into a kit
-* inverter) the ring at ss_hot, 125 C, bands 0 and 15 at 0.138 and 0.496 V, ran at the same
-* frequencies to within 1 ppm (2.846779 against 2.846780 GHz, band 0 at 0.138 V), in 116 s of
-* wall time against 381 s (development runs of benches/dev/ring_points.sh with this deck and
-* with one that held pasco_pmux, on the ring's earlier band unit of 38 fins).
+* only through r_k's gate-drain capacitance: with the whole mux in its place the ring ran at
+* the same frequencies to within 1 ppm, for about three times the deck's cost (the runs that
+* showed it: docs/notes/ring-sweep-pmux-front.md).
 * Boundary: vdd is the supply source, at {vdd} from the start; en follows it through 1 kohm (high
 * from the start); the band bits are levels (PWL sources with 20 ps edges) each through a 1 kohm
 * source resistance; vctrl is a PWL source through 1 kohm (a DC level for each segment, moved

@@ -111,7 +111,8 @@ mismatch_sources spacing $CELLS
 
 HALF=$(awk -v v="$VDD" 'BEGIN { printf "%.4f", v / 2 }')
 Q0=$(awk -v v="$VDD" 'BEGIN { printf "%.4g", 0.8 * v }')
-BITS=(B0=$(( BSTART & 1 )) B1=$(( (BSTART >> 1) & 1 )) B2=$(( (BSTART >> 2) & 1 )) B3=$(( (BSTART >> 3) & 1 )))
+# the start band's code bits b0..b3 (0 or 1)
+BIT=( $(( BSTART & 1 )) $(( (BSTART >> 1) & 1 )) $(( (BSTART >> 2) & 1 )) $(( (BSTART >> 3) & 1 )) )
 
 # run_seed K: one seed in its own folder; writes result.txt there (or fails)
 run_seed() {
@@ -122,7 +123,7 @@ run_seed() {
   { echo "* seed $k: the bench's blocks with every FinFET's delvtrand (benches/spacing.sh)"
     for c in $CELLS; do mismatch_cell "$k" "$c" "${MISMATCH_SRC[$c]}" "$c.sp"; echo ".include \"$sd/$c.sp\""; done; } > cells.sp
   fill spacing_op.sp spacing_op.sp HEADER="$SIGNOFF_HEADER" NETLIST="$sd/cells.sp" KIT="$KIT" VCTRL="$VMID" \
-       B0="${BITS[0]#*=}" B1="${BITS[1]#*=}" B2="${BITS[2]#*=}" B3="${BITS[3]#*=}"
+       B0="${BIT[0]}" B1="${BIT[1]}" B2="${BIT[2]}" B3="${BIT[3]}"
   # the operating point: as the deck stands; where it fails (a far seed: Newton's iterates to NaN,
   # then a time step too small in the transient op), with ngspice's gmin and source stepping on;
   # then with no guess either. Each try is its own run; the one that found a point is named.
@@ -152,7 +153,7 @@ run_seed() {
   fill spacing_seed.sp spacing_seed.sp HEADER="$SIGNOFF_HEADER" NETLIST="$sd/cells.sp" KIT="$KIT" IC="$sd/spacing_ic.inc" \
        TRST=3e-9 TRST2=3.02e-9 TSETTLE=10e-9 BSTART="$BSTART" VMID="$VMID" VTOP="$VTOP" VLOW="$VLOW" FT="$FT" FTOL=2e-3 NITER=4 \
        PLVL="$plvl" HALF="$HALF" VDD="$VDD" \
-       B0="{${BITS[0]#*=}*vdd}" B1="{${BITS[1]#*=}*vdd}" B2="{${BITS[2]#*=}*vdd}" B3="{${BITS[3]#*=}*vdd}" \
+       B0="{${BIT[0]}*vdd}" B1="{${BIT[1]}*vdd}" B2="{${BIT[2]}*vdd}" B3="{${BIT[3]}*vdd}" \
        TSTEP="$TSTEP" TSTOP=200e-9
   SPICE_PAUSES=1 spice_run spacing_seed.sp spacing_seed.log
   local dead

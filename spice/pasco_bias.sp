@@ -117,21 +117,14 @@
 * Jitter from this noise, an estimate (a calculation from the simulated device noise above and
 * the ring's gains, not a random-jitter figure): with the loop taken as a first-order high-pass
 * at 4 MHz on the ring's phase, J <= (Kvreg * vreg_lp4m + Kfix * vref_lp4m) / (4 MHz * 2 pi f0),
-* Kvreg the ring's gain to vreg with its footer held, Kfix the footer's own, f0 the ring's
-* frequency at the band and vctrl where the two gains were taken. They were taken at one band a
-* corner, none at 3.5 GHz, so the estimate is at those bands' frequencies (vreg term + vref term):
-*   tt (Kvreg 6.29, Kfix 1.77 GHz/V, band 6 at 0.325 V, f0 = 2.96 GHz): 3.60 + 0.94 = 4.5 ps rms;
-*   ss_hot (7.72 and 1.09 GHz/V, band 1 at 0.40 V, f0 = 3.22 GHz): 3.77 + 0.41 = 4.2 ps rms;
-*   ff_cold (8.03 and 2.11 GHz/V, band 6 at 0.325 V, f0 = 3.55 GHz): 3.68 + 0.93 = 4.6 ps rms.
-* The gains and those frequencies are from `bash benches/dev/ring_vreg_gain.sh HEADER BAND
-* VCTRL` (a development script, transistors) with each corner's header, on an earlier cut of the
-* ring, its band unit 38 fins (pasco_vco's header gives today's band 6 at 3.37 GHz at 0.325 V
-* at tt, the vco bench); docs note "Bias jitter estimate: the ring gains it rests on". No run
-* has measured Kfix on the current ring. The current ring's gain to vreg at its 3.5 GHz band is
-* 7.82, 8.33 and 7.17 GHz/V at bands 5, 0 and 9 (transistors, the model bench's kvreg stage in
-* CI: the README, section Results, the supply-induced jitter row), which puts the vreg term at
-* 3.5 GHz at 3.78, 3.74 and 3.34 ps rms (calculation); the vref term at 3.5 GHz rests on no
-* measured gain. The ring's own, the pump's and the divider's noise are not in these figures.
+* Kvreg the ring's gain to vreg with its footer held, Kfix the footer's own. On the current ring
+* Kvreg at its 3.5 GHz band is 7.82, 8.33 and 7.17 GHz/V at tt, ss_hot and ff_cold (bands 5, 0
+* and 9; transistors, the model bench's kvreg stage in CI: the README, section Results, the
+* supply-induced jitter row), which puts the vreg term at 3.78, 3.74 and 3.34 ps rms; Kfix is not
+* measured on the current ring, so the vref term has no figure here (the whole estimate on an
+* earlier cut of the ring, 4.5 / 4.2 / 4.6 ps rms at its bands' own frequencies, and its gains:
+* docs/notes/bias-jitter-ring-gains.md). The ring's own, the pump's and the divider's noise are
+* not in these figures.
 * What is left is the core's flicker noise (above); docs/notes/bias-vref-noise.md.
 * every FinFET's source and drain junctions, by one rule (fj_area, fj_perim)
 .include pasco_junctions.inc

@@ -48,9 +48,8 @@
 *   vreg noise through a 4 MHz low-pass (uV)  42.6       39.5        40.9
 * The noise is .noise of the LDO and the bias (every device's noise model as the kit gives it) at
 * the bias point, an estimate from device noise; vref's own noise is in spice/pasco_bias.sp.
-* The other temperature ends (ss_hot at -40 C, ff_cold at 125 C) were run with an earlier cut of
-* the bias (8 Mohm filter with a start-up bypass) only: psrr -33.5 / -53.2 / -46.7 / -49.9 dB and
-* -25.1 / -39.8 / -42.2 / -46.7 dB, pm_deg 81.9 and 81.6; not run again since.
+* The other temperature ends (ss_hot at -40 C, ff_cold at 125 C) are not run on the current bias
+* (an earlier cut's figures: docs/notes/ldo-psrr-pass-gds.md).
 * every FinFET's source and drain junctions, by one rule (fj_area, fj_perim)
 .include pasco_junctions.inc
 .subckt pasco_ldo vdd vss en vref vbn vreg

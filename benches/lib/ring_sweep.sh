@@ -33,12 +33,8 @@
 # p0's rising edges through vreg/2 in its measured window (pasco_measure freq: (edges - 1) /
 # (last edge - first edge)); a window with fewer than 3 edges stops the bench.
 # Cost: the ring bench's 32 segments run 147 simulated ns, the model bench's 80 run 281 ns; the
-# operating point's run about a second. The power-up that this deck was before (the first
-# segment 110 ns longer, for the start and the bias's fast start held 100 ns) ran 197 and 331
-# ns: at tt, -40 C the ring bench's sweep took 579 s of one core as a power-up and 461 s from the
-# operating point, the two side by side on one machine (development runs of
-# benches/dev/ring_points.sh with every band at the window's two ends; the same frequencies as
-# the bench's runs to every digit: docs/notes/vco-sweep-op-start.md).
+# operating point's run about a second (the power-up that this deck replaced, and what each
+# cost: docs/notes/vco-sweep-op-start.md).
 # The phases' load is benches/lib/pmux_front.sp (benches/ring_sweep.sp says why).
 ring_sweep_run() {
   local vlist=$1 root meas vdd tstep tstop

@@ -186,7 +186,7 @@ int main(int argc, char** argv) {
     tl::Args a = tl::args(argc, argv);
     return tl::run_test("measure_handover", [&] {
         const double tol = 0.01 * ps;
-        // The generator against the hand-worked timing of the header.
+        // The generator against the timing worked out in the header.
         const Scene s12 = make(3, {{2, 30, 40}, {5, 12, 45}}, 8);
         CHECK_NEAR(s12.t_ck[0], 1.325e-9, 1e-15);
         CHECK_NEAR(s12.ts_clear[0], 1.455e-9, 1e-15);

@@ -358,7 +358,7 @@ def selftest():
     # Random number generators: good ones are hard to find, Communications of the ACM 31 (1988))
     if lehmer(1, 10000)[-1] != 1043618065:
         fail("the generator from 1: output 10 000 is %d, not 1043618065" % lehmer(1, 10000)[-1])
-    # the hash by hand: "a" is 97, "ab" 97 * 31 + 98 = 3105, "Ab" the same (lower case), ":" 58
+    # the hash worked out from its rule: "a" is 97, "ab" 97 * 31 + 98 = 3105, "Ab" the same (lower case), ":" 58
     for text, want in (("a", 97), ("ab", 3105), ("Ab", 3105), ("a:B", (97 * 31 + 58) * 31 + 98)):
         if string_hash(text) != want:
             fail("the hash of %r is %d, not %d" % (text, string_hash(text), want))

@@ -3,7 +3,8 @@
 # independent implementation of its documented formula (tests/mismatch/mismatch_ref.py). Run from
 # the project's root; prints each failure and exits 1 if there is any.
 #   0. The reference's own known answers: the minimal standard generator's 10 000th output from 1,
-#      the hash of a few strings by hand and of the hash_zero case's device (0), a few pinned values.
+#      the hash of a few strings (worked out from its rule) and of the hash_zero case's device (0),
+#      a few pinned values.
 #   1. Seeds 1, 2 and 17 of spice/pasco_vco.sp and spice/pasco_pmux.sp: every device's printed
 #      delvtrand (%.6e) is the reference's, string for string, at vt_sigma 10 mV (a few named
 #      devices are printed); at 20 mV every one is twice as large; seeds 1 and 2 share no value.

@@ -21,3 +21,8 @@ in the loop-break deck.
 the pass device is now 600 fins with Rg 4 kohm and Cq 2.5 pF
 (docs/notes/ldo-pass-size-light-load.md): the ldo bench gives psrr_25mhz_db = -52.5 at tt
 and -38.0 at ss_hot, bias included.
+
+**The other temperature ends, moved from the block's header.** ss_hot at -40 C and ff_cold at
+125 C were run with an earlier cut of the bias only (an 8 Mohm filter with a start-up bypass):
+psrr at 1 / 10 / 25 / 100 MHz -33.5 / -53.2 / -46.7 / -49.9 dB and -25.1 / -39.8 / -42.2 /
+-46.7 dB, pm_deg 81.9 and 81.6. Not run again since on the current bias.

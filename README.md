@@ -82,7 +82,8 @@ same to the digit, and the netlists differ only in their comments. CI on a clean
 7c0e45a, the same benches before one shared copy of the benches' template filler and the
 seeds' processor time, took 2182 s with the same figures. The longest path is still the loop at
 ff_cold (29.1 minutes); the spacing bench's 20 seeds ran 17.2 wall minutes beside it (Cost of a
-run).
+run). CI on a clean clone of 941997f (headers' run history moved to the notes, the spacing
+bench's band bits as plain numbers) took 2162 s, SIGNOFF OPEN, exit 0, with the same figures.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|

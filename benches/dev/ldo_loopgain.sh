@@ -1,12 +1,20 @@
 #!/bin/bash
 # Development script: loop gain, unity-gain frequency and phase margin of pasco_ldo at each
 # corner and temperature end, at 1.2 kohm (the ring's mean load at tt, 0.46 mA), 300 ohm
-# (1.8 mA) and 5 kohm (0.11 mA). Runs ngspice directly, one run at a time, in
-# /tmp/pasco_runs/ldo/loopgain (or $1). Run from the project's root:
-#   bash benches/dev/ldo_loopgain.sh
+# (1.8 mA) and 5 kohm (0.11 mA). Runs ngspice directly, one run at a time, in the folder it is
+# given: its first argument, or $TMPDIR/ldo_loopgain when called without one (it stops if
+# neither is given). It writes the folder's .spiceinit, the broken-loop copy of pasco_ldo, the
+# deck and its log there, and keeps nothing in the project. Run from the project's root:
+#   bash benches/dev/ldo_loopgain.sh RUN_DIR
 set -euo pipefail
 ROOT=$(pwd)
-RUN=${1:-/tmp/pasco_runs/ldo/loopgain}
+if [ $# -ge 1 ]; then
+  RUN=$1
+elif [ -n "${TMPDIR:-}" ]; then
+  RUN=$TMPDIR/ldo_loopgain
+else
+  echo "usage: bash benches/dev/ldo_loopgain.sh RUN_DIR (or set TMPDIR)" >&2; exit 2
+fi
 mkdir -p "$RUN"
 printf 'set num_threads=1\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n' > "$RUN/.spiceinit"
 sed -e 's/^Nm1 d1 vreg /Nm1 d1 fbi /' -e 's/^\.ends pasco_ldo/Vbrk fbi vreg dc 0 ac 1\n.ends pasco_ldo/' \

@@ -87,35 +87,35 @@ bench's band bits as plain numbers) took 2162 s, SIGNOFF OPEN, exit 0, with the 
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| Lock at typical, `lock_typical`: mean VCO frequency over the last 100 reference cycles against N_F x 250 MHz, fractional N_F = 12.79999924, the MASH acting, the logic's preset start (software's writes, the release on reference edge 11, the reference's phase step there), a 150 ns settle | 50.9 ppm (signed -50.9 ppm; the 25 cycles before the window -5048 ppm, the tail of the start; start phase error -1.000 ns at the fourth fb edge after the release, fb leading, with the reference's phase step of 0.838 ns at the release; -0.341 ns at the first; the preset's free-running error +1.3 ppm; vctrl 0.3155 V at the end; the lock flag up at 553.9 ns) | error at most 200 ppm either way | transistors, logic under d_cosim | CI, bench `loop` at tt |
-| Lock at every corner, `lock_corners` | tt 50.9 ppm; ss_hot 111.6 ppm (signed -111.6; the 25 cycles before -4903 ppm; preset -36.1 ppm; trim 6; reference step 0.856 ns); ff_cold 20.9 ppm (signed +20.9; before -4910 ppm; preset +145.0 ppm; trim 10; reference step -0.094 ns): met at all three, each from a start 1 ns from lock at the fourth fb edge (-1.0003, -1.0004 and -0.9988 ns); the margin at ss_hot, the least, is 44 %. Against CI on commit 24707f7, whose presets' trims (ss_hot 8, ff_cold 7) ran the loop at 4.60 and 3.12 MHz by its equation where the calibrated product runs near 4 MHz (now 3.76 and 3.92; docs/notes/loop-presets-trim-rscale.md): ss_hot 32.6 ppm and ff_cold 120.5 ppm then. The 100-cycle mean with an earlier window, from development runs of this bench at these trims (the same deck, docs/notes/loop-timestep-cost.md): for a settle of 140 / 130 / 120 ns, tt -95 / -133 / -199 ppm, ss_hot -162 / -203 / -274, ff_cold -31 / -74 / -150 | at most 200 ppm | transistors, logic under d_cosim | CI, bench `loop` at tt, ss_hot and ff_cold |
-| The model against the transistor loop from the loop bench's preset start: the frequency averaged over each reference cycle, over the first 150 ns after the released PFD's first reference edge (37 cycles), both from the same band, trim, vctrl and start phase error; the model on the bench model's parameter files of development runs on commit ab2c428 (`benches/model_params/`; equal, but for their headers, to the files that this CI's bench model wrote) | tt: rms difference 1.17 % of the transistor loop's peak error there (-18627 ppm), largest 2.87 % (the model's peak -18435 ppm; the model 93 ppm above on average); ss_hot: rms 1.28 %, largest 2.90 % (peaks -17312 and -17113 ppm); ff_cold: rms 1.59 %, largest 4.38 % (peaks -18123 and -17346 ppm), with the presets' trims 6 and 10 (1.26 / 2.75 % and 1.39 / 3.52 % at trims 8 and 7 in CI on commit 24707f7). Against CI on commit e625266 (tt 7.63 / 14.73 %, ss_hot 13.46 / 29.44 %, ff_cold 30.32 / 60.31 %): the model's ring table is measured at the loop's step and nine points, so that the model's ring at the presets runs +158, -35 and +144 ppm from N_F x f_ref against the loop's own +1.3, -35.0 and +145.6 ppm (docs/notes/vco-model-table-step.md), and the start is 1 ns at every corner | the row `model_agreement` judges a fractional-word step, not built yet (pending) | transistors against model | CI, bench `loop` at every corner (preset_agreement_*), on its own run's waveform |
-| Bandwidth, `bandwidth`: the model's closed-loop -3 dB bandwidth after the sequencer's band search, gain measurement and trim, M = 9 (at N_F = 9.95) to 14 | tt 4.02 / 3.94 / 3.81 / 4.15 / 4.13 / 3.52 MHz at M = 9 / 10 / 11 / 12 / 13 / 14 (bands 15, 15, 12, 9, 7, 6; trims 10, 10, 10, 10, 11, 12); ss_hot 4.24 / 4.05 / 3.78 / 3.32 / 3.73 / 4.41 (bands 8, 8, 6, 4, 2, 0; trims 6, 6, 7, 7, 8, 8); ff_cold 4.96 / 4.67 / 4.44 / 4.32 / 4.11 / 4.33 (bands 15, 15, 15, 14, 12, 10; trims 12, 12, 11, 12, 12, 13): met at every M and corner, 3.32 to 4.96 MHz, but ff_cold M = 9 is 0.04 MHz (0.8 %) under the 5 MHz limit. The aim of 3.6 to 4.4 MHz is missed at five of the eighteen points (tt M = 14, ss_hot M = 12, ff_cold M = 9, 10 and 11): the gain measurement's count of about 20 edges resolves one trim step at best (docs/notes/seq-gain-trim-chord.md), the ring's gain bends across the chord, and at ff_cold M = 9 to 11 the loop locks on band 15 near the window's low end, where the reach correction adds the gain that the ring's nominal curve loses there (docs/notes/seq-reach-gain.md). Against CI on commit e625266 the model's ring table is now measured at the loop's 5 ps step and at nine control voltages (docs/notes/vco-model-table-step.md): its gain near the window's low end is higher with the points at 0.20 and 0.30 V, and ff_cold M = 9 went from 3.15 to 4.96 MHz, tt M = 9 from 3.42 to 4.02, tt M = 14 from 3.66 to 3.52, ss_hot M = 12 from 3.53 to 3.32 | 3 to 5 MHz | model, on the corner's measured parameters | CI, bench `model` at tt, ss_hot and ff_cold |
-| Peaking, `peaking`, the same runs | at most 0.56 dB at tt (M = 14), 0.43 dB at ss_hot (M = 12), 0.71 dB at ff_cold (M = 13) | at most 1.5 dB | model | as above |
-| Spread depth, `spread_depth`: the triangle's drop of the mean frequency, at 2.5 GHz (N_F = 10, its bottom at 2.4875 GHz) and 3.5 GHz | 0.498 and 0.496 % at tt, 0.498 and 0.496 % at ss_hot, 0.499 and 0.496 % at ff_cold (the registers programme 0.499 %) | 0.45 to 0.55 % | model | as above |
-| Cold start, `cold_start`: reset release to the lock flag through the LDO's wait, band search, gain measurement and trim, at 2.4875 and 3.5 GHz; beside it the settling time, the last time the 100-cycle mean is more than 200 ppm off | tt 17.10 and 17.10 us (settled to 200 ppm at 18.23 and 17.17 us); ss_hot 17.53 and 17.92 (19.28 and 19.68); ff_cold 18.26 and 17.10 (19.09 and 17.86): the sequencer's 4146 reference cycles (16.58 us) to the loop's closing, 4291 when the search ends on code 0, then the pull-in and the lock detector's 128 clean samples. The margin under 20 us is 1.7 us at ff_cold at 2.4875 GHz | at most 20 us | model | as above |
-| Lowest frequency, `range_low` (band 15 at the low end of the pump's own window at that corner and temperature; the sweep from the bias's, LDO's and ring's operating point, docs/notes/vco-sweep-op-start.md) | 2.2795 GHz (ff_cold, -40 C; 8.1 % under 2.48); 1.73 to 2.28 GHz over the six points (tt 2.1307 / 1.9236 at -40 / 125 C, ss_hot 1.9481 / 1.7316, ff_cold 2.2795 / 2.0825), at the loop deck's 5 ps step: 0.04 to 0.07 % under the finer step's at the points compared (docs/notes/ring-bench-step.md) | at most 2.48 GHz | transistors | CI, bench `ring` at the three corners, each at -40 and 125 C, over the pump's window there |
-| Highest frequency, `range_high` (band 0 at the high end of the window) | 3.7832 GHz (ss_hot, 125 C; 8.1 % over 3.5); 3.78 to 6.29 GHz (tt 5.2769 / 4.5636, ss_hot 4.4639 / 3.7832, ff_cold 6.2852 / 5.4981), 0.2 to 0.5 % under the finer step's | at least 3.5 GHz | transistors | as above |
-| Band overlap, `band_overlap` (worst adjacent pair) | 13.58 % (ff_cold, 125 C); at least 13.5 % at every point (tt 21.12 / 14.33, ss_hot 21.61 / 14.56, ff_cold 20.06 / 13.58) | at least 5 % | transistors | as above |
-| The ring's start from a power-up (vdd from 0, no initial condition on any node; bias, LDO and ring with the pump on the bias, band 8 at 0.325 V): en through vdd/2 to p0's first full swing from which it keeps swinging | 41.8 ns at tt, 60.2 at ss_hot, 27.4 at ff_cold (each corner at its own temperature); the ring started at all three (the ring bench, which now starts from the operating point, measured it at its six points from its own power-up before: 13.6 to 39.2 ns, CI on commit ede54b1) | (the ring starts by itself) | transistors | CI, bench `model`, its ldo stage (ring_start_ns in the stage's figures) |
-| Presets of the loop bench: band, trim and vctrl where the ring runs at 3.2 GHz in the loop's own deck (the logic's preset start without the release) | tt band 7, trim 9, 0.3162 V; ss_hot band 2, trim 6, 0.3178 V; ff_cold band 11, trim 10, 0.3133 V (`benches/loop_presets.txt`): each trim the one that holds Icp x R1 x Kvco / N, the product that the sequencer's gain measurement holds, nearest its design value, which the loop's equation puts at 3.88, 3.76 and 3.92 MHz (a calculation; before commit 8f9cb24 the trims held Icp x Kvco / N without R1's corner scale, 9, 8 and 7, and the bench's loop ran at 4.60 MHz at ss_hot and 3.12 MHz at ff_cold: docs/notes/loop-presets-trim-rscale.md); and the reference's phase step at the release that places the start 1 ns from lock, 0.838, 0.856 and -0.094 ns (set by development runs of the bench, which the file names); the bench `vco` put 3.2 GHz at 0.3128, 0.3157 and 0.3078 V on the same bands | (design input) | transistors | `PRESETS_VCTRL="0.27 0.31 0.35" signoff sim signoff/pasco.toml presets --corner C` for C = tt, ss_hot, ff_cold; `signoff sim signoff/pasco.toml vco --corner C` |
+| Lock at typical, `lock_typical` ([note](docs/notes/results-lock-typical.md)) | 50.9 ppm at tt (signed -50.9 ppm) | error at most 200 ppm either way | transistors, logic under d_cosim | CI, bench `loop` at tt |
+| Lock at every corner, `lock_corners` ([note](docs/notes/results-lock-corners.md)) | tt 50.9 ppm; ss_hot 111.6 ppm; ff_cold 20.9 ppm | at most 200 ppm | transistors, logic under d_cosim | CI, bench `loop` at tt, ss_hot and ff_cold |
+| The model against the transistor loop from the loop bench's preset start, first 150 ns, `preset_agreement_*` ([note](docs/notes/results-model-agreement.md)) | rms / largest difference, % of the transistor loop's peak error: tt 1.17 / 2.87; ss_hot 1.28 / 2.90; ff_cold 1.59 / 4.38 | - (row `model_agreement`: pending) | transistors against model | CI, bench `loop` at every corner |
+| Bandwidth, `bandwidth`, M = 9 (N_F = 9.95) to 14 ([note](docs/notes/results-bandwidth.md)) | 3.32 to 4.96 MHz: tt 4.02 / 3.94 / 3.81 / 4.15 / 4.13 / 3.52 MHz at M = 9 / 10 / 11 / 12 / 13 / 14; ss_hot 4.24 / 4.05 / 3.78 / 3.32 / 3.73 / 4.41; ff_cold 4.96 / 4.67 / 4.44 / 4.32 / 4.11 / 4.33 | 3 to 5 MHz | model | CI, bench `model` at tt, ss_hot and ff_cold |
+| Peaking, `peaking` | at most 0.56 dB at tt (M = 14), 0.43 dB at ss_hot (M = 12), 0.71 dB at ff_cold (M = 13) | at most 1.5 dB | model | as above |
+| Spread depth, `spread_depth`, at 2.5 and 3.5 GHz ([note](docs/notes/results-spread-depth.md)) | 0.498 and 0.496 % at tt, 0.498 and 0.496 % at ss_hot, 0.499 and 0.496 % at ff_cold | 0.45 to 0.55 % | model | as above |
+| Cold start, `cold_start`, reset release to the lock flag, at 2.4875 and 3.5 GHz ([note](docs/notes/results-cold-start.md)) | tt 17.10 and 17.10 us; ss_hot 17.53 and 17.92 us; ff_cold 18.26 and 17.10 us | at most 20 us | model | as above |
+| Lowest frequency, `range_low` ([note](docs/notes/results-range-low.md)) | 2.2795 GHz at ff_cold, -40 C; at -40 / 125 C: tt 2.1307 / 1.9236, ss_hot 1.9481 / 1.7316, ff_cold 2.2795 / 2.0825 GHz | at most 2.48 GHz | transistors | CI, bench `ring` at tt, ss_hot and ff_cold, each at -40 and 125 C |
+| Highest frequency, `range_high` ([note](docs/notes/results-range-high.md)) | 3.7832 GHz at ss_hot, 125 C; at -40 / 125 C: tt 5.2769 / 4.5636, ss_hot 4.4639 / 3.7832, ff_cold 6.2852 / 5.4981 GHz | at least 3.5 GHz | transistors | as above |
+| Band overlap, `band_overlap`, worst adjacent pair | 13.58 % at ff_cold, 125 C; at -40 / 125 C: tt 21.12 / 14.33, ss_hot 21.61 / 14.56, ff_cold 20.06 / 13.58 % | at least 5 % | transistors | as above |
+| The ring's start from a power-up, en to p0's first full swing, `ring_start_ns` ([note](docs/notes/results-ring-start.md)) | 41.8 ns at tt, 60.2 ns at ss_hot, 27.4 ns at ff_cold | (the ring starts by itself) | transistors | CI, bench `model`, its ldo stage |
+| Presets of the loop bench at 3.2 GHz: band, trim, vctrl, and the reference's phase step at the release ([note](docs/notes/results-presets.md)) | tt band 7, trim 9, 0.3162 V, 0.838 ns; ss_hot band 2, trim 6, 0.3178 V, 0.856 ns; ff_cold band 11, trim 10, 0.3133 V, -0.094 ns | (design input) | transistors | vctrl: `PRESETS_VCTRL="0.27 0.31 0.35" signoff sim signoff/pasco.toml presets --corner C` for C = tt, ss_hot, ff_cold; bands: `signoff sim signoff/pasco.toml vco --corner C`; trims: a calculation; steps: development runs of bench `loop` (all named in `benches/loop_presets.txt`) |
 | Oscillator gain at tt, bands 0, 6 and 15 | 2.722, 2.334 and 1.860 GHz/V | - | transistors | `signoff sim signoff/pasco.toml vco --corner tt` |
-| Pump current at trim 9, vctrl 0.325 V, up / down (tt); its window; up/down mismatch at 0.325 V | 5.40 / 5.43 uA (ss_hot 5.90 / 5.94, ff_cold 5.79 / 5.82); window 0.101 to 0.586 V (ss_hot 0.133 to 0.506, ff_cold 0.081 to 0.643); -0.52 % (ss_hot -0.68, ff_cold -0.52) | - | transistors | `signoff sim signoff/pasco.toml pump --corner C` for C = tt, ss_hot, ff_cold |
-| PFD with the pump: shortest up / dn pulse at zero error; the detector's gain near zero error against Icp | 85.5 / 85.9 ps at tt, 129.3 / 129.9 at ss_hot, 58.4 / 58.7 at ff_cold; no dead zone; from the charge a cycle against phase error at trim 6 (13 errors, -200 to 200 ps, a 1 ps step; the model reads the table): 4.14, 4.59 and 4.43 uA per 2 pi near zero against Icp(6) of about 4.18 uA at tt | - | transistors | as above; the gain and the table from CI, bench `model`, its pump stage |
-| Pump's vctrl hold (band search and gain measurement): level, pump idle and with up on at trim 15; the hold's source resistance from the two; vctrl's drift over 240 ns of a search (ref and fb running, fb 2.9 % slow) with the PFD in reset, and as the earlier wiring had it (PFD running) | 0.3350 / 0.4427 V, 13.78 kohm at tt (ss_hot 0.3094 / 0.4592 V, 17.91 kohm; ff_cold 0.3572 / 0.4462 V, 10.62 kohm); drift 0.003 mV at tt, -0.001 at ss_hot, 0.003 at ff_cold with the PFD in reset, against 35.8, 47.8 and 31.2 mV with it running (docs/notes/pfd-reset-band-search.md). The model's hold: its level with up on at trim 15 0.4428, 0.4582 and 0.4463 V beside the bench's; over its own band search vctrl moves by 0.97, 4.6 and 0.06 mV, the hold still settling from the cold start (pump idle), not the pump | - | transistors; model | `signoff sim signoff/pasco.toml pump --corner C`; CI, bench `model` (cold_*_held_search_drift_mv, cold_*_hold_up_level_v) |
-| LDO output, start-up from en (the bias's fast start included), rejection at 1 / 10 / 25 / 100 MHz, bias included; the rejection from 10 kHz to 1 GHz that the model reads | tt 0.551 V, 58.2 ns, -35.2 / -42.8 / -45.2 / -48.8 dB; ss_hot 0.545 V, 81.8 ns, -29.4 / -32.2 / -36.1 / -45.3 dB; ff_cold 0.550 V, 38.4 ns, -34.0 / -64.1 / -54.2 / -48.9 dB (the start times 0.5 ns shorter than CI on commit e625266 read them: the deck's en threshold since, docs/notes/ldo-start-en-threshold.md); at tt -10.5 dB at 10 kHz, -17.1 at 100 kHz, -35.2 at 1 MHz, -42.8 at 10 MHz, -48.8 at 100 MHz, -52.6 at 1 GHz (16 points) | - | transistors | `signoff sim signoff/pasco.toml ldo --corner tt,ss_hot,ff_cold -j 3` on commit 96288c9; the table from CI, bench `model`, its ldo stage |
-| Bias noise at vref and vreg, .noise at the bias point (the bias's and the LDO's device noise): density at 500 kHz, integral over 10 kHz to 125 MHz | vref 8.1 nV/rtHz, 39.4 uV rms at tt (30.7 at ss_hot, 39.6 at ff_cold); vreg 9.9 nV/rtHz, 61.9 uV rms at tt (58.8, 56.8); with the earlier 12 Mohm / 0.25 pF filter vref read 46.3 nV/rtHz and 124.5 uV | - | transistors (.noise: an estimate from the kit's device noise models) | as above |
-| Jitter from the bias's and LDO's noise, an estimate: the ring's gain to vreg and to its footer's gate times the noise through a 4 MHz first-order high-pass on the ring's phase, at the frequency where the gains were taken (an earlier cut of the ring, band unit 38 fins: tt band 6 at 2.96 GHz, ss_hot band 1 at 3.22 GHz, ff_cold band 6 at 3.55 GHz; none at 3.5 GHz) | 4.5 ps rms at tt, 4.2 at ss_hot, 4.6 at ff_cold (3.8 / 3.8 / 4.7 as the header once gave them, divided by 3.5 GHz in place of each band's own frequency: docs/notes/bias-jitter-ring-gains.md); with the current ring's gain to vreg at its 3.5 GHz band (the model bench's kvreg stage) the vreg term alone is 3.78 / 3.74 / 3.34 ps, and the footer's gain on the current ring is not measured; the core's flicker noise (its 4-fin diode P1, 50 %) dominates what is left | the row `random_jitter` (6 ps rms) is pending: its noise stage is not built | calculation from transistor figures (no simulation of jitter) | the ldo runs above and `benches/dev/ring_vreg_gain.sh` (spice/pasco_bias.sp) |
-| Supply-induced jitter for 10 mV pp at 25 MHz, an estimate from the rejection at 25 MHz and the ring's gain to vreg | 0.79 ps pp at tt, 2.38 at ss_hot, 0.25 at ff_cold: vreg's ripple (10 mV times the rejection at 25 MHz, -45.2 / -36.1 / -54.2 dB) times the ring's gain to vreg at its 3.5 GHz band (7.82, 8.33 and 7.17 GHz/V, the model bench's kvreg stage in CI, at the 3.5 GHz bands of its table at the loop's step: bands 5, 0 and 9), over 2 pi x 25 MHz x 3.5 GHz | at most 15 ps pp (row `supply_jitter`, whose bench is not built: pending) | calculation from transistor figures (no simulation of jitter) | the ldo runs above and CI's bench `model` |
-| Phase mux: each phase's place at ck against k/8 of Tvco, the ring at its 3.5 GHz band, sel held at 0 to 7 in turn, no mismatch: rms of the eight errors; mean delay from phase k's edge to ck | 0.168 ps rms at tt, 0.121 at ss_hot, 0.120 at ff_cold; delay 62.9, 83.0 and 47.3 ps (the enable flops on r_(i+2) and the Gray increment from the pointer; 0.165, 0.185 and 0.119 ps, 63.0, 83.2 and 47.1 ps in CI on 2345bf8 with the earlier flops on r_(i+1): docs/notes/pmux-handover-timing.md) | the row `phase_spacing` (3 ps rms with mismatch) is judged by the bench `spacing` (next rows) | transistors | CI, bench `model` (its divider stage) at tt, ss_hot and ff_cold |
-| Phase spacing with mismatch, `phase_spacing` (bench `spacing` at ss_hot: the eight phases at ck at 3.5 GHz, 20 fixed seeds, every FinFET's threshold drawn with 10 mV, each seed tuned as the sequencer tunes it: its band search at the hold level, vctrl inside the pump's window; each phase's place against the ring's own phase, from the edges that the mux makes while it holds the phase) | 6 of the 20 (seeds 2, 3, 7, 12, 18, 19) cannot reach 3.5 GHz, band 0 at the window's top running at 2.86 to 3.39 GHz: the bench fails. Spacing 1.86 to 7.14 ps rms over the 20 (mean 3.62, sd 1.45; the worst, seed 18, at its best 3.01 GHz), 5.02 ps the worst of the 14 at 3.5 GHz (seed 14): not met. (The same seeds in `make spacing-200`, on the bench's first cut: 1.87 to 7.14 and 5.01 ps.) No mismatch (vt_sigma 0, development run): 0.093 ps. Seed 1 with its thresholds drawn on one group of devices at a time: the ring's main inverters 2.30 ps, its phase buffers 2.10, its latch inverters 1.20, its band capacitors 0.12 (docs/notes/spacing-bench-measure.md); the six seeds short of 3.5 GHz are the six lowest in vreg (`make mismatch-start`, below) | at most 3 ps rms, every seed at 3.5 GHz | transistors (mismatch) | CI, bench `spacing` at ss_hot |
-| The phase mux's hand-over under mismatch (the same runs: every pointer step of every seed, eight single steps and a burst of seven in one division): the least time from an enable flop's stage-1 node settling to the edge that samples it, and the longest time two enables were on together | margin 35.00 ps at the least (seed 1, a clearing flop; setting flops 66.85 ps), no overlap on any seed and step, six burst steps on every seed; the first ck edge after a step comes 2.21 to 3.96 ps early on the seeds' means (5.25 ps at the most), a hand-over effect outside the static spacing. Without mismatch: 39.90 ps (development run) | at least 20 ps, no overlap (the design's own bars) | transistors (mismatch) | as above |
-| The spacing bench on 200 seeds (`make spacing-200`, seeds 1 to 200 at ss_hot) | on commit 2990ed1, 191 of the 200 gave figures: spacing 0.67 to 10.09 ps rms (mean 3.69, sd 1.66; 114 of the 191 over 3 ps, 169 over 2 ps); 53 of the 191 short of 3.5 GHz (band 0 at the window's top 2.17 to 3.50 GHz; 65 below 3.6 GHz), and one more (seed 46) at 3.5021 then 3.4996 GHz on two segments, taken as short; the worst of the 137 that reached 3.5 GHz 8.16 ps; hand-over margin 30.43 ps at the least, no overlap on any seed; the first ck edge after a step 1.19 to 3.97 ps early on the seeds' means (5.64 at the most). The other 9 failed on that cut: 2 found no operating point and 7 rings ran too slowly for the tuning's first measure (vreg 0.26 to 0.45 V). With the bench's fallbacks since (the operating point retried with ngspice's stepping and without the guess; the first measure over 3 to 10 ns; a ring that does not swing or does not clock the divider recorded as short with no spacing), those 9 seeds ran again (development run): 8 measured, 7 of them short (band 0 at the window's top 1.09 to 2.71 GHz, spacing 3.4 to 37.3 ps at those frequencies), seed 21 at 3.5 GHz with 3.81 ps, and seed 165 (vreg 0.264 V) with its ring at 0.708 GHz that does not clock the divider: over the 200, 62 short of 3.5 GHz | - | transistors (mismatch) | `make spacing-200` on commit 2990ed1 (72.6 wall minutes beside the mismatch-start runs, 514.7 core-minutes as the seeds' wall minutes); the 9 seeds again with `SPACING_SEEDS` on the bench's next cut, development run |
-| Power-up of the 20 mismatch seeds (`make mismatch-start`: bias, LDO, the pump's hold and the loop filter, the ring at the sequencer's start band 0 with vctrl on the hold, its phases loaded as in the mux; vdd ramped from 0, no initial condition on any node; every FinFET's threshold drawn, benches/lib/mismatch.sh): the ring's start from en to its first full swing on p0 (the ldo bench's definition), and vreg and vref over 235 to 250 ns | every seed's ring started at both corners. ss_hot: 48.4 to 82.4 ns; vreg 0.416 to 0.579 V (mean 0.538, sd 41.7 mV), vref sd 28.3 mV. ff_cold: 19.0 to 51.6 ns; vreg 0.364 to 0.624 V (mean 0.537, sd 69.6 mV), vref sd 62.1 mV. The six seeds lowest in vreg at ss_hot (3, 7, 12, 18, 2 and 19: 0.416 to 0.525 V) are the six whose band 0 cannot reach 3.5 GHz there (the spacing bench): the bias's and the LDO's spread under mismatch sets them apart, not the ring's start | - | transistors | `make mismatch-start` on commit 2990ed1 (`signoff sim signoff/pasco.toml mismatch_start --corner C`, C = ss_hot then ff_cold; eight seeds at a time beside the spacing-200 run: 11.0 and 44.5 wall minutes, 73.5 and 310.1 core-minutes as the seeds' wall minutes, which that wait inflates) |
-| Divider bench (the whole divider behind the ring with the logic under d_cosim, its MASH case) | tt, the ring at 3.51 GHz (Tvco 284.92 ps): systematic spacing at ck 0.061 and 0.067 ps rms (cases a and b; largest step error 0.102 and 0.129 ps); ratio errors 2.29 / 2.11 / -0.90 / -0.77 ppm in cases a / b / c (integer) / d (the MASH acting); ss_hot (Tvco 286.01 ps): 0.073 and 0.071 ps rms (0.147 and 0.118 ps); 1.24 / -0.49 / -0.98 / -2.09 ppm; ff_cold (Tvco 285.43 ps): 0.060 and 0.060 ps rms (0.092 and 0.125 ps); -0.05 / 0.62 / -0.47 / -1.67 ppm; at every corner every division of case d the reference MASH's (mash_mismatches_d 0); shortest ck high / low 158.96 / 125.10 ps at tt, 174.21 / 110.72 at ss_hot, 150.46 / 134.11 at ff_cold (no glitch); clkout's rise 17.96, 27.23 and 12.24 ps into 50 fF. The phase mux with its enable flops on r_(i+2) and the Gray increment from the pointer (338 devices): no two enables on together at ss_hot, where the earlier flops on r_(i+1) left two on for 255 ps on four of seven steps (docs/notes/pmux-handover-timing.md) | - | transistors, logic under d_cosim | `signoff sim signoff/pasco.toml divider --corner C` for C = tt, ss_hot, ff_cold, one corner at a time (8.6, 7.8 and 11.9 wall minutes at tt, ss_hot and ff_cold, four cases side by side; development runs of a copy of the project with this phase mux, not kept) |
+| Pump current at trim 9, vctrl 0.325 V, up / down; its window; up/down mismatch at 0.325 V | tt 5.40 / 5.43 uA, window 0.101 to 0.586 V, -0.52 %; ss_hot 5.90 / 5.94 uA, 0.133 to 0.506 V, -0.68 %; ff_cold 5.79 / 5.82 uA, 0.081 to 0.643 V, -0.52 % | - | transistors | `signoff sim signoff/pasco.toml pump --corner C` for C = tt, ss_hot, ff_cold |
+| PFD with the pump: shortest up / dn pulse at zero error; the detector's gain near zero error ([note](docs/notes/results-pfd-gain.md)) | pulses 85.5 / 85.9 ps at tt, 129.3 / 129.9 at ss_hot, 58.4 / 58.7 at ff_cold, no dead zone; gain 4.14, 4.59 and 4.43 uA per 2 pi at trim 6 (tt, ss_hot, ff_cold) | - | transistors | the pulses as above; the gain CI, bench `model`, its pump stage |
+| Pump's vctrl hold: level with the pump idle / with up on at trim 15; source resistance; vctrl's drift over 240 ns of a search, PFD in reset ([note](docs/notes/results-pump-hold.md)) | tt 0.3350 / 0.4427 V, 13.78 kohm, 0.003 mV; ss_hot 0.3094 / 0.4592 V, 17.91 kohm, -0.001 mV; ff_cold 0.3572 / 0.4462 V, 10.62 kohm, 0.003 mV | - | transistors | `signoff sim signoff/pasco.toml pump --corner C` |
+| LDO output, start-up from en, rejection at 1 / 10 / 25 / 100 MHz, bias included ([note](docs/notes/results-ldo.md)) | tt 0.551 V, 58.2 ns, -35.2 / -42.8 / -45.2 / -48.8 dB; ss_hot 0.545 V, 81.8 ns, -29.4 / -32.2 / -36.1 / -45.3 dB; ff_cold 0.550 V, 38.4 ns, -34.0 / -64.1 / -54.2 / -48.9 dB | - | transistors | `signoff sim signoff/pasco.toml ldo --corner tt,ss_hot,ff_cold -j 3` on commit 96288c9 |
+| Bias noise at vref and vreg, .noise: density at 500 kHz, integral over 10 kHz to 125 MHz ([note](docs/notes/results-bias-noise.md)) | vref 8.1 nV/rtHz, 39.4 uV rms at tt (30.7 at ss_hot, 39.6 at ff_cold); vreg 9.9 nV/rtHz, 61.9 uV rms at tt (58.8, 56.8) | - | transistors (.noise, an estimate) | the ldo runs above |
+| Jitter from the bias's and LDO's noise, an estimate ([note](docs/notes/results-bias-jitter.md)) | 4.5 ps rms at tt, 4.2 at ss_hot, 4.6 at ff_cold (an earlier cut of the ring); the vreg term on the current ring 3.78 / 3.74 / 3.34 ps | - (row `random_jitter`, 6 ps rms: pending) | calculation from transistor figures | the ldo runs above and `benches/dev/ring_vreg_gain.sh` |
+| Supply-induced jitter for 10 mV pp at 25 MHz, an estimate ([note](docs/notes/results-supply-jitter.md)) | 0.79 ps pp at tt, 2.38 at ss_hot, 0.25 at ff_cold | at most 15 ps pp (row `supply_jitter`: pending) | calculation from transistor figures | the ldo runs above and CI's bench `model` |
+| Phase mux, no mismatch: rms of the eight phases' errors at ck; mean delay from phase k's edge to ck ([note](docs/notes/results-pmux-spacing.md)) | 0.168 ps rms at tt, 0.121 at ss_hot, 0.120 at ff_cold; delay 62.9, 83.0 and 47.3 ps | - (row `phase_spacing`: bench `spacing`, next rows) | transistors | CI, bench `model` (its divider stage) at tt, ss_hot and ff_cold |
+| Phase spacing with mismatch, `phase_spacing`, 20 fixed seeds at ss_hot, 3.5 GHz ([note](docs/notes/results-phase-spacing.md)) | 1.86 to 7.14 ps rms over the 20 (mean 3.62, sd 1.45); the worst at 3.5 GHz 5.02 ps (seed 14); 6 of the 20 short of 3.5 GHz: not met | at most 3 ps rms, every seed at 3.5 GHz | transistors (mismatch) | CI, bench `spacing` at ss_hot |
+| The phase mux's hand-over under mismatch: least margin to the sampling edge, longest overlap of two enables ([note](docs/notes/results-pmux-handover.md)) | margin 35.00 ps (seed 1); no overlap | at least 20 ps, no overlap (the design's own bars) | transistors (mismatch) | as above |
+| The spacing bench on 200 seeds at ss_hot ([note](docs/notes/results-spacing-200.md)) | 191 of 200 with figures: 0.67 to 10.09 ps rms (mean 3.69, sd 1.66), 53 of the 191 short of 3.5 GHz, the worst at 3.5 GHz 8.16 ps; hand-over margin 30.43 ps, no overlap | - | transistors (mismatch) | `make spacing-200` on commit 2990ed1 |
+| Power-up of the 20 mismatch seeds: the ring's start, vreg ([note](docs/notes/results-mismatch-start.md)) | every seed's ring started; ss_hot 48.4 to 82.4 ns, vreg 0.416 to 0.579 V (sd 41.7 mV); ff_cold 19.0 to 51.6 ns, vreg 0.364 to 0.624 V (sd 69.6 mV) | - | transistors | `make mismatch-start` on commit 2990ed1 |
+| Divider bench: systematic spacing at ck (cases a, b); ratio error (cases a / b / c / d); clkout's rise into 50 fF ([note](docs/notes/results-divider.md)) | tt 0.061 and 0.067 ps rms, 2.29 / 2.11 / -0.90 / -0.77 ppm, 17.96 ps; ss_hot 0.073 and 0.071 ps rms, 1.24 / -0.49 / -0.98 / -2.09 ppm, 27.23 ps; ff_cold 0.060 and 0.060 ps rms, -0.05 / 0.62 / -0.47 / -1.67 ppm, 12.24 ps | - | transistors, logic under d_cosim | `signoff sim signoff/pasco.toml divider --corner C` for C = tt, ss_hot, ff_cold (development runs, not kept) |
 | MASH: period from its odd seed, mean, range | 2^17 for each of 20 fractions tried, the mean exact; -3..+4 | - | logic (Verilator) | `make check` |
-| Sequencer: cold start from the release to the loop's closing; a band search that cannot succeed; the end bands' reach; the gain measurement | 4146 reference cycles (16.58 us; 4291 when the search ends on code 0); a search that cannot succeed ends in calibration failure after 1831 or 1976 cycles (bound 1978), the loop held open; code 15 counted up to 24 edges of 128 fast (18.75 %), or code 0 as slow, is taken and the loop closed on it; Delta = N1 - N0 over 512 cycles at the forced trim 6, the trim from the generated table (K = 28.4 counts), a Delta under 8 counts ends in calibration failure | - | logic (Verilator) | `make check` |
-| Logic bench around the model, `logic_bench`: 44 cases (cold starts at N_F 9.95 to 14 at three corners' parameters, every mode, loss of lock and relock, refused register writes, searches that cannot succeed) | 0 failures | 0 | logic (Verilator) in the model, on development parameters | CI, bench `logic` |
+| Sequencer: cold start from the release to the loop's closing; a band search that cannot succeed ([note](docs/notes/results-sequencer.md)) | 4146 reference cycles (16.58 us; 4291 when the search ends on code 0); calibration failure after 1831 or 1976 cycles (bound 1978) | - | logic (Verilator) | `make check` |
+| Logic bench around the model, `logic_bench`, 44 cases ([note](docs/notes/results-logic-bench.md)) | 0 failures | 0 | logic (Verilator) in the model, on development parameters | CI, bench `logic` |
 | Output bits unknown after reset, `logic_reset` | 0 bits | 0 | logic (Icarus) | CI, bench `reset` |
 
 ## Commands

@@ -47,6 +47,66 @@ the ring's fixed footer (`pasco_vco`'s last port, `vfix`); it is filtered at abo
 `pasco_bias`'s last port, `fst`, a logic input from the sequencer, shorts that filter for the
 start-up: high with `en`, held for at least 128 ns after `en` rises, low in operation.
 
+## Power and area plan
+A plan, not a measurement: no power bench is built yet (the power row of the Pasco
+specification, at most 30 mW at typical, 3.5 GHz, spread on, LDO included, stands in
+`signoff/pending` for that reason). Each line says where its figure comes from: a bench command
+(transistors), or a calculation from a block's design and a bench's figures. The ring, the bias
+and the LDO are being redesigned: their lines are today's design's and will be measured again on
+the new design. All at tt (0.70 V, 25 C), the loop locked at 3.5 GHz (N = 14).
+
+### Currents from `vdd`
+| block | current | why | source |
+|---|---|---|---|
+| `pasco_bias`, core | 20 uA (two branches of 10 uA) | the contract's 10 uA in the 4-fin diodes N1 and P1, 2.5 uA a fin, the unit that the pump's and the LDO's mirrors copy; R1 = 6.2 kohm sets it | calculation from spice/pasco_bias.sp's design; `signoff sim signoff/pasco.toml ldo --corner tt --out build/signoff/ldo_tt` reads ibias_ua = 9.96 in a 4-fin mirror of vbn |
+| `pasco_bias`, reference branch | 40 uA | P3 (16 fins on vbp) at four times the core's current feeds r = 4 I R2 + (1 + Ra/Rb) Vgs(Nd) + Vsw, which gives vref to the LDO and the ring's footer | calculation from spice/pasco_bias.sp's design |
+| `pasco_bias`, start-up and fast start | about 0.7 uA in operation | Rsu's 1 Mohm from vdd into y, held near vss once the core runs; the fast start's replica (0.8 mA) runs only while fst is high, 144 ns after en, and carries nothing after | calculation (0.7 V / 1 Mohm; the replica's current from spice/pasco_bias.sp) |
+| `pasco_ldo`, OTA tail | 200 uA | Nt, a 20:1 mirror of the bias's vbn diode: the gm that sets the crossover above Cq's zero and slews Cq at 80 mV/ns | calculation from the mirror ratio (spice/pasco_ldo.sp) |
+| `pasco_ldo`, bleeder | 50 uA | Nbl, a 20-fin vbn mirror: a minimum load on vreg | calculation from the mirror ratio |
+| `pasco_vco` (through the LDO's pass device) | 0.52 mA | the ring's switching current from vreg (0.55 V): eight ring nodes with their band capacitors, latch inverters and phase buffers | bench ldo, iring_ma = 0.462 at band 8, vctrl 0.325 V, 3.10 GHz (`signoff sim signoff/pasco.toml ldo --corner tt`); at 3.5 GHz scaled with frequency, a calculation (not measured at 3.5 GHz; the 3.5 GHz band carries less band capacitance, so the scaling is on the high side) |
+| `pasco_cp` at trim 12 | 60 uA | the trim DAC's Iref = 2.5 uA x (4 + 12) = 40 uA through the p reference, and three output stacks of Icp(12) = 6.62 / 6.66 uA (the p copy into the n reference, the up and the down stacks, whose currents never stop: dumped between pulses); the hold's divider draws only while hold is high (band search) | calculation from spice/pasco_cp.sp's topology and `signoff sim signoff/pasco.toml pump --corner tt` (up / down at trim 12); trim 12 is the sequencer's trim at tt, M = 14 in CI's bench `model` (the README, section Results, row Bandwidth); the pump bench does not measure its supply current |
+| `pasco_outbuf` | at least 0.12 mA | the 50 fF load alone, 50 fF x 0.70 V x 3.5 GHz; its own four stages come on top | calculation (C V f); no bench measured it |
+| `pasco_pfd`, `pasco_pmux`, `pasco_counter`, `pasco_retime` | not measured | switching current: the PFD at 250 MHz; the mux's eight input inverters, combiner and output inverters at 3.5 GHz, its enable flops, pointer and decode; the counter and the retiming flop on ck | no bench measured it |
+| the logic (`pasco_core`) and its output cells | not measured | the registers, sequencer, lock detector and triangle on the 250 MHz reference, the MASH and divider control on fb | no bench or flow figure yet |
+
+What has a figure: 0.89 mA from vdd in operation (bias 61 uA, LDO 250 uA, ring 0.52 mA, pump
+60 uA) and the output buffer's load, 0.12 mA: 1.01 mA, 0.71 mW at 0.70 V (a calculation on the
+figures above), 2.4 % of the specification's 30 mW, which leaves 29.3 mW for the lines without
+a figure (the PFD, the mux, the counter, the retiming flop, the output buffer's own stages and
+the logic). The power bench is to measure every line, locked at 3.5 GHz with the spread on
+(0.5 % down in frequency).
+
+### Capacitors
+The kit models no capacitor but its MOS devices; every explicit capacitor in `spice/` is ideal
+(`{C*cscale}`), and is planned here as a metal capacitor at an assumed 2 fF/um^2 (the bias's
+Cf cannot be a MOS capacitor: its gate leakage would drop 13 to 33 mV across Rf,
+spice/pasco_bias.sp). Nominal values; the corners scale them by cscale. The wire loads
+(`{cwire}`) are estimates of route, not capacitors, and are not in the plan.
+
+| capacitor | block | value | area at 2 fF/um^2 | what for |
+|---|---|---|---|---|
+| Cout | `pasco_ldo` | 120 pF | 60 000 um^2 | vreg's dominant pole, the charge for the ring's current pulses |
+| C1 | `pasco_lpf` | 30 pF | 15 000 um^2 | the loop's zero with R1 (20 kohm) |
+| Cf | `pasco_bias` | 25 pF | 12 500 um^2 | vref's 53 kHz filter with Rf (120 kohm): kT/C noise and supply rejection |
+| Cq | `pasco_ldo` | 2.5 pF | 1 250 um^2 | the lag network with Rg (zero at 16 MHz), to vdd |
+| Cvsn | `pasco_vco` | 1 pF | 500 um^2 | holds the starving node vsn within a cycle |
+| C2 | `pasco_lpf` | 0.25 pF | 125 um^2 | the loop's third pole, smooths the pump's pulses |
+| Cbn, Cbp | `pasco_bias` | 0.2 pF each | 100 um^2 each | hold vbn and vbp against the mirrors' kick |
+| Cfn, Cfp | `pasco_cp` | 0.2 pF each | 100 um^2 each | the cascodes' gate filters (with 20 kohm) |
+| Cap, Can | `pasco_cp` | 0.2 pF each | 100 um^2 each | hold the p and n references' mirror gates, ap (to vdd) and an |
+| Cpu | `pasco_vco` | 0.1 pF | 50 um^2 | the start-up's 30 ns timer with Rpu (300 kohm) |
+| Cd | `pasco_pfd` | 2 fF | 1 um^2 | the PFD's reset delay |
+
+Cout, C1 and Cf: 175 pF, 87 500 um^2 (about 0.088 mm^2). The other eleven: 5.05 pF, about
+2 530 um^2. All explicit capacitors: 180.05 pF, about 90 000 um^2 (0.090 mm^2), a calculation at
+the stated density.
+
+MOS capacitors: the ring's band capacitors (`pasco_vco`, Nc00 to Nc37), `nmos_lvt` at
+l = 40 nm, 31, 62, 124 and 248 fins for bits 0 to 3 on each of the eight ring nodes: 465 fins a
+node, 3 720 fins in all (about 7.4 um^2 of device at a fin pitch of 27 nm by l + 34 nm a gate,
+before wells and routing; a calculation). They switch with the band code and are part of the
+ring's redesign.
+
 ## Phases
 `p0..p7` are the ring's eight phases: `p(k)` lags `p(k-1)` by Tvco/8 and `p(k+4)` is the
 complement of `p(k)`, indices modulo 8. Each phase sees the same load.

@@ -1,6 +1,7 @@
 # Closing the loop: what was run on the way to the transistor loop
 
-What was run, in order, and what it showed. Runs were made in /tmp/pasco_runs/me/ (not kept).
+What was run, in order, and what it showed. The runs were development runs in scratch folders
+(`$TMPDIR/case`), not kept; each item names the command or the deck.
 
 1. **Behavioural stand-ins throughout** (`STANDIN="vco pfd cp divider supply" bash
    benches/behavioural/loop_dev.sh`, tt, N_F = 12.8, run bhA): the MASH and divider control
@@ -31,14 +32,14 @@ What was run, in order, and what it showed. Runs were made in /tmp/pasco_runs/me
    the reference's first edge. No lock figure on transistors came out of them.
 
 5. **Swaps from the behavioural loop, one block back at a time** (`benches/behavioural/loop_dev.sh`
-   with the bench's start from an operating point, tt; runs in /tmp/pr, not kept): with the
+   with the bench's start from an operating point, tt; development runs, not kept): with the
    pump alone behavioural (`STANDIN="cp"`) the run stopped with "Timestep too small" at 67 ns;
    with the PFD and the pump behavioural (`STANDIN="pfd cp"`) it stopped the same way at
    550.6 ns, before its measured window. The cause was not looked into (the behavioural pump,
    a B-source, switches its current in one step); no lock figure came from either, and the
    swap went on to the whole transistor loop.
 6. **The whole transistor loop, first lock** (bench `loop`'s script at tt with the release at
-   40 ns, a 200 ns settle, a largest step of 5 ps and trtol 7; run lead_loop4, build/signoff,
+   40 ns, a 200 ns settle, a largest step of 5 ps and trtol 7; run loop4,
    not kept): it locked. Over the last 100 reference cycles before it stopped the mean
    frequency was -54 ppm from N_F x 250 MHz, the phase error of each cycle within -40 to 0 ps,
    the preset's error -150 ppm. It stopped with "Timestep too small" at 634.7 ns of 644.6 ns,

@@ -2,7 +2,7 @@
 
 **Seen.** The kit's BSIM-CMG devices stopped ngspice with "Timestep too small" (the step falling
 to 1e-23 s, the node it names changing from run to run) wherever a node switched fast, at steps
-that varied with the deck. Development runs in /tmp/pr (not kept), tt:
+that varied with the deck. Development decks at tt (scratch folders, not kept):
 - PFD alone (kit buffers on ref and fb, 5 fF on upb and dn), 33 runs with fb from 40 ps before
   to 40 ps after ref in steps of 2.5 ps, 13 ns each: at a largest step of 3 ps none stopped, at
   4 ps 2, at 6 ps 9. Most stopped at the first edges after the start or at the reset.

@@ -18,7 +18,7 @@ the corner's scale: tt 9 (as before), ss_hot 6, ff_cold 10; the equation gives 3
 3.92 MHz with them. Development runs of the whole bench at ss_hot and ff_cold with the new trims
 and the old reference steps (`signoff sim signoff/pasco.toml loop --corner C` in copies of the
 project at commit a1b900a with the new presets, three corners side by side on the machine alone;
-runs in /work/dev, not kept) read:
+in scratch folders, not kept) read:
 
 | corner | trim | freq_error_ppm | phase_error_fb4_ns | wall minutes |
 |---|---|---|---|---|

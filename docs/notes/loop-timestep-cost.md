@@ -4,7 +4,7 @@
 Newton failing at every step size from the last accepted point) whenever the largest step was
 above 2 to 4 ps; the node that ngspice names changes from run to run. The PFD alone stopped at
 4 ps, the pump bench's deck at 4 ps, the ring bench at 3 ps at ff_cold, -40 C, and the whole
-loop deck at 3 ps at its PFD's first edges (runs in /tmp/pasco_runs/ and /tmp/pr, not kept).
+loop deck at 3 ps at its PFD's first edges (development runs of the benches' decks, not kept).
 No tolerance, integration method or solver option moved it. One BSIM-CMG evaluation costs 7 to
 11 us per device and Newton iteration, so the loop of about 750 devices at 3 ps, 3.8 iterations
 a point and 0.9 us of simulated time needed 2 to 3 hours of one core: more than CI's time.
@@ -17,7 +17,7 @@ a point and 0.9 us of simulated time needed 2 to 3 hours of one core: more than 
 3. `set xtrtol=7` in the loop's decks: ngspice tightens the truncation-error tolerance to trtol 1
    when XSPICE devices (the logic's bridges and d_cosim) are in a deck; xtrtol puts back its
    default of 7. The whole loop deck, 16 ns from its start with the divider held in reset
-   (runs xt_5, xt_6, xt_8 and x8 in /tmp/pr, not kept, tt):
+   (development runs xt_5, xt_6, xt_8 and x8 at tt, not kept):
 
    | largest step, trtol | points | Newton iterations | ring frequency, 13 to 16 ns |
    |---|---|---|---|
@@ -34,7 +34,7 @@ a point and 0.9 us of simulated time needed 2 to 3 hours of one core: more than 
 
 **Which step survives a whole run.** Whether a run ends is a matter of its whole length: a
 stop can come at any fb edge (the PFD's reset, the logic's event, the counter's reload and the
-mux's step all at once) or reference edge. The first lock (run lead_loop4, 5 ps, trtol 7, a
+mux's step all at once) or reference edge. The first lock (run loop4, 5 ps, trtol 7, a
 release at 40 ns and a 200 ns settle: docs/notes/loop-bring-up.md) stopped at 634.7 ns of
 644.6 ns, at a reference edge that met an fb edge. Runs of the bench's own main deck at tt
 (written by `LOOP_SETTLE=-385e-9 signoff sim signoff/pasco.toml loop --corner tt --out
@@ -58,7 +58,7 @@ progress; runs in build/exp/, not kept; six or seven runs side by side on the 8 
 `itl4=30` (Newton's limit of iterations a point, 10 by default) changed nothing: the same 88 809
 iterations to 100 ns as the bench's deck. The three runs that ended agree: -46.2, -45.4 and
 -46.4 ppm over the last 100 reference cycles. Every 50 ns of the bench's run took the same
-44 800 iterations, before lock and after it (4.38 a point), so lead_loop4's 1.137 million
+44 800 iterations, before lock and after it (4.38 a point), so loop4's 1.137 million
 iterations were spent around the stop it met. Larger steps save little (6 ps: 9 % fewer
 iterations to 80 ns) and stopped within 90 ns; 4 ps with trtol 7 stopped sooner than 5 ps. The
 bench keeps 5 ps and trtol 7: the one setting of the bench's own deck that is seen to run
@@ -74,8 +74,8 @@ README's "Cost of a run" has the figures of CI's run.
 
 **Measured again on the current deck (junctions on every device, the PFD's own reset, CI's
 decks of commit ede54b1).** The bench's main deck at tt and ff_cold, copied from CI's run folder
-with its stop cut short and one option changed at a time, run with ngspice directly (runs in
-/tmp/exp, not kept):
+with its stop cut short and one option changed at a time, run with ngspice directly in a scratch
+folder (`$TMPDIR/case`), not kept:
 
 | corner, change | span | iterations | points | wall, runs beside it |
 |---|---|---|---|---|
@@ -113,7 +113,7 @@ steps; the solver, the logic's co-simulation and the tolerances are not where it
 **What the loop's wall time is made of (commit a1b900a with the presets' new trims,
 docs/notes/loop-presets-trim-rscale.md).** Three development runs of the whole bench, one a
 corner, side by side on the machine with nothing else running (`signoff sim signoff/pasco.toml
-loop --corner C` in copies of the project; runs in /work/dev, not kept): tt 57.7, ss_hot 56.4 and
+loop --corner C` in copies of the project in scratch folders, not kept): tt 57.7, ss_hot 56.4 and
 ff_cold 61.3 wall minutes (10.36, 10.6 and 9.73 simulated ns a minute, 4.08, 3.99 and 4.42
 iterations a step), against 55.9, 54.5 and 61.1 in CI on commit 24707f7, where nine more runs
 shared the machine for the first half hour. So the runs beside the loops in CI do not lengthen

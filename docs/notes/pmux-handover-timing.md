@@ -7,7 +7,8 @@ with ck's next edge 7.1 to 7.5 ps after the old phase's place and its high time 
 163 ps. A development copy of the model bench's divider stage deck (the deck that CI's
 clean-clone run of commit 2345bf8 wrote at ss_hot: the ring at band 1 and its 3.5 GHz control
 voltage, sel stepped 0 to 7 one eighth at a time, every enable, every en flop's stage-1 node
-e_i_x and the pointer saved; runs in /work/dev/mux1, not kept) showed the same: 255 ps of
+e_i_x and the pointer saved; development runs with ngspice in a scratch folder `$TMPDIR/mux1`,
+not kept) showed the same: 255 ps of
 overlap at the longest, 771 ps in all over the seven steps, ck's high time 162.0 to 200.3 ps.
 
 **Cause.** The pointer's outputs change about 40 ps after ck, and ck comes 83 ps after its

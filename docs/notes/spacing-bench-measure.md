@@ -1,11 +1,11 @@
 # Spacing bench: what its first runs read, and how it measures
 
 **Seen.** The first runs of the spacing bench (benches/spacing.sh, one seed at ss_hot with
-vt_sigma set to 0, so no mismatch, and the same deck with seed 1 drawn; development runs in
-/work/dev/sp1, not kept) read 0.59 ps rms of step error at ck with no mismatch, where the model
-bench's divider stage reads 0.121 ps on the same blocks. The fit that `pasco_measure spacing`
-makes (one intercept a phase, one slope for the whole window) left residuals of 1.5 ps rms and
-3.5 ps at the most.
+vt_sigma set to 0, so no mismatch, and the same deck with seed 1 drawn; development runs of the
+bench's deck in a scratch folder `$TMPDIR/sp1`, not kept) read 0.59 ps rms of step error at ck
+with no mismatch, where the model bench's divider stage reads 0.121 ps on the same blocks. The fit
+that `pasco_measure spacing` makes (one intercept a phase, one slope for the whole window) left
+residuals of 1.5 ps rms and 3.5 ps at the most.
 
 **Causes.**
 1. The ring's frequency moved by about 0.1 % over the 25 ns measured window (3.5012 GHz at the
@@ -45,12 +45,12 @@ moved by the thresholds of its devices at the ring's low overdrive.
 
 **Within the ring.** Seed 1 of the current draw (benches/lib/mismatch.sh), every other block and
 the ring's other devices without their delvtrand, measured as the bench measures (by ref, held
-edges; development runs of the bench's seed deck, /work/dev/sp1/v_*, not kept): the ring's main
-inverters (Nmn/Nmp, 32/40 fins) alone 2.30 ps rms, the phase buffers p(k) = NOT q(k) (Nbn/Nbp,
-3/4 fins) alone 2.10, the latch inverters (Nln/Nlp, 12/16 fins) alone 1.20, the band
-capacitors alone 0.12 (the no-mismatch figure), every ring device 3.15; the whole seed with
-every block drawn 3.08. Each instance draws the same 10 mV whatever its fins, so a device's
-share goes with its stage's delay and its overdrive: the phase buffers, a small inverter on
-vreg driving the mux's input and a dummy, take as much as the ring's main inverters. A buffer
-of more fins (its gate is a few fins beside the ring node's 72 of inverters and its band
-capacitors) and a ring with more overdrive are where a repair would start.
+edges; development runs of the bench's seed deck, one scratch folder `$TMPDIR/sp1/v_<group>` a
+group of devices, not kept): the ring's main inverters (Nmn/Nmp, 32/40 fins) alone 2.30 ps rms,
+the phase buffers p(k) = NOT q(k) (Nbn/Nbp, 3/4 fins) alone 2.10, the latch inverters (Nln/Nlp,
+12/16 fins) alone 1.20, the band capacitors alone 0.12 (the no-mismatch figure), every ring device
+3.15; the whole seed with every block drawn 3.08. Each instance draws the same 10 mV whatever its
+fins, so a device's share goes with its stage's delay and its overdrive: the phase buffers, a
+small inverter on vreg driving the mux's input and a dummy, take as much as the ring's main
+inverters. A buffer of more fins (its gate is a few fins beside the ring node's 72 of inverters
+and its band capacitors) and a ring with more overdrive are where a repair would start.

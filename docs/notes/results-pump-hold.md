@@ -1,0 +1,20 @@
+# Results: The pump's vctrl hold
+
+CI here is the README's (section Results): `.ci/run` on a clean clone of commit 53b6b2c; the
+README's row gives the figure, its corners and its run, and this note what it measures and the
+figures beside it, from the same runs.
+
+**What is measured.** Pump's vctrl hold (band search and gain measurement): level, pump idle and
+with up on at trim 15; the hold's source resistance from the two; vctrl's drift over 240 ns of a
+search (ref and fb running, fb 2.9 % slow) with the PFD in reset, and as the earlier wiring had it
+(PFD running).
+
+**The figures.** 0.3350 / 0.4427 V, 13.78 kohm at tt (ss_hot 0.3094 / 0.4592 V, 17.91 kohm;
+ff_cold 0.3572 / 0.4462 V, 10.62 kohm); drift 0.003 mV at tt, -0.001 at ss_hot, 0.003 at ff_cold
+with the PFD in reset, against 35.8, 47.8 and 31.2 mV with it running
+(docs/notes/pfd-reset-band-search.md). The model's hold: its level with up on at trim 15 0.4428,
+0.4582 and 0.4463 V beside the bench's; over its own band search vctrl moves by 0.97, 4.6 and 0.06
+mV, the hold still settling from the cold start (pump idle), not the pump.
+
+**Source and run.** Transistors; model; `signoff sim signoff/pasco.toml pump --corner C`; CI,
+bench `model` (cold_*_held_search_drift_mv, cold_*_hold_up_level_v).

@@ -38,9 +38,28 @@ double Ldo::rejection(double f) const {
     return std::pow(10.0, db / 20.0);
 }
 
+double Ldo::settled(double t) const {
+    if (!on_) return std::max(0.0, v1_ - kOffSlewVPerNs * 1e9 * (t - t_off_));
+    return t_en_ < 0 ? v_ : v_ - (v_ - v0_) * std::exp(-(t - t_en_) / tau_);
+}
+
+void Ldo::enable(double t) {
+    if (on_) return;
+    v0_ = settled(t);
+    on_ = true;
+    t_en_ = t;
+}
+
+void Ldo::disable(double t) {
+    if (!on_) return;
+    v1_ = settled(t);
+    on_ = false;
+    t_off_ = t;
+}
+
 double Ldo::vreg(double t) const {
-    if (!on_) return 0.0;
-    double v = t_en_ < 0 ? v_ : v_ * (1.0 - std::exp(-(t - t_en_) / tau_));
+    double v = settled(t);
+    if (!on_) return v;  // the pass device off: no ripple reaches vreg
     if (amp_ != 0.0) v += amp_ * rejection(fr_) * std::cos(2 * kPi * fr_ * t);
     return v;
 }

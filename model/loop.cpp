@@ -84,6 +84,7 @@ void Loop::start(const CoreSetup& s) {
 double Loop::current() const { return cp_.current(pfd_.up(), pfd_.dn(), filter_.vctrl()); }
 
 double Loop::clean_at(double dt, double i) const {
+    if (ring_latched_) return 0.0;
     return vco_.freq(out_.band, filter_.vctrl_at(dt, i), ldo_.vreg(t_ + dt));
 }
 
@@ -128,8 +129,18 @@ void Loop::apply_outputs(const CoreOutputs& oc) {
         o.vc_hold = false;
         o.div_rstb = o.pfd_rstb = k_ref_ > kPresetRelease;
     }
-    if (o.ldo_en && !out_.ldo_en) ldo_.enable(t_);
-    if (!o.ldo_en && out_.ldo_en) ldo_.disable();
+    if (o.ldo_en && !out_.ldo_en) {
+        // a start with the ring's start-up re-armed: vreg at 0 after ldo_en was low long enough
+        if (ldo_.vreg(t_) == 0.0 && t_ - t_ldo_off_ >= kRingRearm) {
+            ++ldo_starts_;
+            ring_latched_ = ldo_starts_ <= cfg_.ring_latched_starts;
+        }
+        ldo_.enable(t_);
+    }
+    if (!o.ldo_en && out_.ldo_en) {
+        ldo_.disable(t_);
+        t_ldo_off_ = t_;
+    }
     cp_.set_trim(o.trim);
     const bool release = o.div_rstb && !out_.div_rstb;
     const bool hold = !o.div_rstb && out_.div_rstb;

@@ -15,7 +15,8 @@
 // loop steps from event to event. At a reference edge the PFD takes the edge (if its reset
 // pfd_rstb is high), then the logic (Core) clocks with the PFD's up and dn as they were just
 // before the edge, and at its fall with them as they are then; its outputs take effect at
-// once: ldo_en starts the LDO, band and trim switch, vc_hold pulls vctrl toward the pump's
+// once: ldo_en starts the LDO (and its fall, the sequencer's restart of the LDO, lets vreg
+// fall: Ldo), band and trim switch, vc_hold pulls vctrl toward the pump's
 // hold level through the hold's resistance (LoopFilter, the pump's current still flowing),
 // pfd_rstb releases or resets the PFD, div_rstb the counter (fb). So with pfd_rstb high and
 // div_rstb low the PFD's up rises at the next reference edge and stays high, and the pump's
@@ -78,6 +79,14 @@ struct LoopConfig {
     // the core says: the shared interface's levels but its forced-up step, for a core that
     // does not have pfd_rstb yet (a what-if; false: the core's pfd_rstb).
     bool pfd_reset_while_held = false;
+    // A ring latched in its still state (spice/pasco_vco.sp: the eight main inverters' loop of
+    // eight inversions also holds a state in which every pair is common and nothing moves) at
+    // its first ring_latched_starts starts of the LDO: its frequency is 0 (no fb edge) until a
+    // later start. A start counts when ldo_en rises with vreg at 0 after ldo_en was low for at
+    // least Loop::kRingRearm (the ring's start-up timer re-armed), or at the first rise. 0: the
+    // ring starts at every start, as its bench proves at a power-up. For the logic's tests of
+    // the sequencer's restart of the LDO (pasco_seq).
+    int ring_latched_starts = 0;
 };
 
 struct RefSample {
@@ -92,6 +101,10 @@ struct RefSample {
 class Loop {
 public:
     static constexpr int64_t kPresetRelease = 1;  // the preset start's release: reference edge 1
+    // The ring's start-up timer (pasco_vco's ps, Rpu Cpu: 30 ns at tt, 43.2 ns at ss_hot with its
+    // rscale and cscale of 1.2) follows vreg down; five of its slowest time constants (216 ns)
+    // with ldo_en low re-arm it (LoopConfig::ring_latched_starts).
+    static constexpr double kRingRearm = 216e-9;
     Loop(const ParamFile& p, Core& core, const LoopConfig& cfg);
     // Resets the logic, programs it and starts the reference.
     void start(const CoreSetup& s);
@@ -153,6 +166,9 @@ private:
     double t_ref_next_ = 0.0, t_ref_last_ = 0.0, phi_ref_last_ = 0.0;
     double t_ref_fall_ = std::numeric_limits<double>::infinity();
     bool running_ = false, released_once_ = false;
+    int ldo_starts_ = 0;          // the LDO's starts with the ring's start-up re-armed
+    bool ring_latched_ = false;   // the ring still (LoopConfig::ring_latched_starts)
+    double t_ldo_off_ = -std::numeric_limits<double>::infinity();  // ldo_en's last fall
     int64_t p_next_ = 0;
     double phi_target_ = 0.0, t_last_ck_ = -1.0;
     int eighths_ = 0;  // the division in progress, in eighths

@@ -124,6 +124,8 @@ Built build(const ParamFile& p, const Scenario& s, int m, long f, Mode mode, dou
     if (s.grid_ps < 0) throw std::runtime_error("scenario: grid_ps must be >= 0");
     cfg.grid = s.grid_ps * 1e-12;
     cfg.pfd_reset_while_held = s.pfd_rstb == "unheld";
+    if (s.ring_latched_starts < 0) throw std::runtime_error("scenario: ring_latched_starts must be >= 0");
+    cfg.ring_latched_starts = s.ring_latched_starts;
     b.setup.mode = mode;
     b.setup.m = m;
     b.setup.f = static_cast<uint32_t>(f);

@@ -53,6 +53,7 @@ void Scenario::set(const std::string& key, const std::string& v, const std::stri
     else if (key == "seed") seed = as_int(v, key, where);
     else if (key == "grid_ps") grid_ps = as_num(v, key, where);
     else if (key == "pfd_rstb") pfd_rstb = one_of(v, key, where, {"core", "unheld"});
+    else if (key == "ring_latched_starts") ring_latched_starts = static_cast<int>(as_int(v, key, where));
     else if (key == "window_cycles") window_cycles = static_cast<int>(as_int(v, key, where));
     else if (key == "settle_tol_ppm") settle_tol_ppm = as_num(v, key, where);
     else if (key == "jitter_window_us") jitter_window_us = as_num(v, key, where);

@@ -33,6 +33,9 @@
 //                 unheld (div_rstb and not vc_hold: the PFD in reset while vctrl is held, the
 //                 shared interface's levels without its forced-up step; a what-if for the RTL
 //                 before it had pfd_rstb)
+// ring_latched_starts  the ring latched (still, no fb edge) at its first so many starts of the
+//                 LDO (Loop's LoopConfig::ring_latched_starts; 0, the default: it starts at
+//                 every start): a cold start then runs the sequencer's restart of the LDO
 // grid_ps         a fixed step grid even with noise off (0, the default: event-driven; a
 //                 noisy run steps on a 50 ps grid whatever it is): for comparing the stepping
 // window_cycles   the mean frequency's window (reference cycles), as the transistor bench's 100
@@ -73,6 +76,7 @@ struct Scenario {
     long seed = 1;
     double grid_ps = 0.0;
     std::string pfd_rstb = "core";
+    int ring_latched_starts = 0;
     int window_cycles = 100;
     double settle_tol_ppm = 200.0;
     double jitter_window_us = 0.0;

@@ -53,7 +53,9 @@
 // Fast start (a port added after the preset pins: fst): the bias's fast-start input
 // (spice/pasco_bias.sp's last port), a flop of pasco_seq in the ref domain: high from the
 // reference edge at which ldo_en rises for 36 reference periods (144 ns; the bias needs at
-// least 128 ns), then low.
+// least 128 ns), then low. ldo_en rises after reset and again after the sequencer's restart
+// of the LDO (pasco_seq: a search that counted no fb edge drops ldo_en for RESTART_OFF = 64
+// cycles, once a start; SEQ reads state 13 meanwhile), and fst rises with it each time.
 //
 // The PFD's own reset (a port added at the end: pfd_rstb), a flop of pasco_seq: low (the PFD
 // in reset, the pump idle) from reset through the LDO's wait, the band search, the gain counts
@@ -126,17 +128,30 @@ module pasco_core (
     localparam int LOCK_TIMEOUT  /*verilator public*/ = 2500;
     localparam int RELOCK_WAIT   /*verilator public*/ = 2048;
     localparam int FST_CYCLES    /*verilator public*/ = 36;
+    // the LDO's restart after a search that counted no fb edge: ldo_en low for RESTART_OFF
+    // cycles (256 ns: pasco_seq gives the discharge that sets it)
+    localparam int RESTART_OFF   /*verilator public*/ = 64;
     // the reach's correction of Delta, BETA = NUM / DEN = 1.25 (pasco_seq: reach)
     localparam int REACH_BETA_NUM /*verilator public*/ = 5;
     localparam int REACH_BETA_DEN /*verilator public*/ = 4;
     // a search that cannot succeed ends in FAIL within this many cycles of the ref domain's
-    // release: IDLE, the LDO's wait, five counts at most, the decision
-    localparam int CAL_FAIL_BOUND /*verilator public*/ = 1 + LDO_WAIT + 5 * (1 + SETTLE + WINDOW) + 2;
+    // release: IDLE, the LDO's wait, five counts at most; when no count saw an fb edge, the
+    // LDO's restart (RESTART_OFF), its wait again and five counts again; the decision
+    // (4017 with the defaults: a ring that never runs ends in FAIL at 4015)
+    localparam int CAL_FAIL_BOUND /*verilator public*/ = 2 * (1 + LDO_WAIT + 5 * (1 + SETTLE + WINDOW)) - 1 +
+                                                         RESTART_OFF + 2;
     // a cold start's cycles from the ref domain's release to the loop's close: the SAR's four
     // trials (COLD_CLOSE), or five counts when it ends on code 0 (COLD_CLOSE_MAX)
     localparam int COLD_CLOSE    /*verilator public*/ = 1 + LDO_WAIT + 4 * (1 + SETTLE + WINDOW) +
                                                         2 * (SETTLE + GAIN_WIN) + GAIN_SETTLE + 1 + CLOSE_RST;
     localparam int COLD_CLOSE_MAX /*verilator public*/ = COLD_CLOSE + 1 + SETTLE + WINDOW;
+    // a start whose first search counted no fb edge and whose ring runs after the LDO's
+    // restart: the first search (five counts), RESTART_OFF, then a cold start's cycles from the
+    // LDO's wait: closed at RETRY_CLOSE (6185 with the defaults), RETRY_CLOSE_MAX (6330) when the
+    // second SAR ends on code 0
+    localparam int RETRY_CLOSE   /*verilator public*/ = 1 + LDO_WAIT + 5 * (1 + SETTLE + WINDOW) + RESTART_OFF +
+                                                        COLD_CLOSE - 1;
+    localparam int RETRY_CLOSE_MAX /*verilator public*/ = RETRY_CLOSE + 1 + SETTLE + WINDOW;
     // CAL_FAIL_BOUND and COLD_CLOSE count the search from the LDO's wait: they hold while the
     // hold's settle (counted from reset, vc_hold high from it) ends within that wait
     if (HOLD_SETTLE > LDO_WAIT) begin : g_hold_settle_check
@@ -234,6 +249,7 @@ module pasco_core (
         .LOCK_TIMEOUT (LOCK_TIMEOUT),
         .RELOCK_WAIT  (RELOCK_WAIT),
         .FST_CYCLES   (FST_CYCLES),
+        .RESTART_OFF  (RESTART_OFF),
         .REACH_BETA_NUM (REACH_BETA_NUM),
         .REACH_BETA_DEN (REACH_BETA_DEN)
     ) u_seq (

@@ -1,8 +1,8 @@
 `timescale 1ns / 1ps
 `default_nettype none
 // pasco_seq: the start-up sequencer, ref domain: the LDO's start, the band search, the
-// measurement of the loop's gain and the pump's trim from it, the loop's close, lock and
-// relock.
+// LDO's restart when the ring did not run, the measurement of the loop's gain and the pump's
+// trim from it, the loop's close, lock and relock.
 //
 // Why it measures the gain. The loop's bandwidth goes as Icp * R1 * Kvco / N, and each factor
 // moves with the corner (the pump's current, the resistors' scale, the ring's gain at its band
@@ -20,8 +20,9 @@
 // FST_CYCLES edges later, so it is high for FST_CYCLES reference periods after ldo_en rises:
 // the bias (spice/pasco_bias.sp) shorts its reference filter while fst is high, and needs it
 // for at least 128 ns (32 cycles) after en rises; the default, 36 cycles (144 ns), leaves four
-// cycles for en's and fst's paths to the bias. ldo_en rises once after each reset (in IDLE) and
-// stays high (a restart leaves it on, so fst does not rise again then).
+// cycles for en's and fst's paths to the bias. ldo_en rises after each reset (in IDLE), and
+// again at the end of the LDO's restart (below), and fst with it each time; a restart command
+// leaves ldo_en on, so fst does not rise then.
 //
 // Cold start (after reset, and after a restart command). Cycles are reference cycles (4 ns).
 //   LDO      ldo_en high, div_rstb and pfd_rstb low (the counter, the fb domain and the PFD in
@@ -51,12 +52,49 @@
 //            (-40 C) N_F = 9.95 counts code 15 15.7 % fast (its trim is then corrected for
 //            the lock below Vh: reach, below). So code 15 counted fast by no more
 //            than REACH = 24 edges of 128 (18.75 %), or code 0 slow by no more, is taken;
-//            beyond that the search ends in FAIL (a dead ring counts no edges: slow). Whether
+//            beyond that the search ends in FAIL (a dead ring counts no edges: slow; a search
+//            that counted no fb edge at all restarts the LDO once first: restart, below). Whether
 //            code 0 is fast is not known from the trials (they count codes 8, 4 or 12, ..., 1
 //            at the least), so a SAR that ends on 0 counts code 0 once more; the other codes
 //            were each counted in their own trial.
 //            With band override (CTRL) the search is skipped and the band is OVR's.
-//   N0       at the band taken, vctrl held at Vh, the PFD in reset: SETTLE cycles, then fb's
+//   restart  A search whose every count (the four trials and code 0's) saw no fb edge at all
+//            found a ring that did not run: dead, or held in the latched state that its loop of
+//            eight inversions allows (spice/pasco_vco.sp), where its start-up, a timer from
+//            vreg racing the LDO's start (38.9 to 82.3 ns from en to vreg, bench ldo), let go
+//            too soon. Such a search does not end in FAIL the first time in a start: the
+//            sequencer restarts the LDO (state OFF, 13): ldo_en (the LDO's and the bias's en)
+//            low for RESTART_OFF = 64 cycles (256 ns), vc_hold high, div_rstb and pfd_rstb low,
+//            band 0 as at power-up, cal_fail low; then ldo_en high again with fst (FST_CYCLES),
+//            the LDO's wait (LDO_WAIT) and the search again, as from reset. Only a second
+//            search with no fb edge in the same start ends in FAIL. A search that counted an
+//            edge anywhere (a slow ring, or one that ran a little) fails as it did: a restart
+//            would not make it faster. A start is reset's release, a restart command, or the
+//            search after a loss of lock: the restart is cleared by a restart command and when
+//            the loop locks (LOCKWAIT to RUN), so a ring that latches after lock gets its own.
+//            A restart command in OFF keeps ldo_en low to the off-time's end (it clears
+//            cal_fail and the restart's use, and the LDO's wait follows as after any restart).
+//            Under op_start ldo_en stays high (the strap) and fst low: the states run the same.
+//            Why 256 ns (a calculation from the blocks' values, no simulation): with en low
+//            the LDO's pass device is off (its gate pulled to vdd) and its en-low switch
+//            (Nvoff, 2 fins, gate at vdd) discharges Cout, 120 pF (144 pF at ss_hot): at
+//            about 20 uA a fin, the kit's slow device at 0.55 V of gate drive, 40 uA takes
+//            vreg from 0.55 V to 0.1 V in 1.6 ns, and the switch in triode (about 4.8 kohm)
+//            takes it on to 1 mV in 3.1 ns more (0.68 ns time constant): vreg is at vss within
+//            5 ns (the ring, latched or running, draws current too, and only speeds it). The
+//            ring's start-up timer node (Rpu Cpu, 30 ns at tt, 43.2 ns at ss_hot, 19.2 ns at
+//            ff_cold with the corners' rscale and cscale) follows vreg down through Rpu; 256 ns
+//            is 5.8 of its slowest time constants after vreg's fall, which leaves it under
+//            0.3 % of vreg (1.6 mV): re-armed, so the restart's forcing runs as at power-up.
+//            The bias: en low holds vbn at vss and vbp at vdd (0.2 pF each: within a few ns),
+//            its start-up node low and r at vss; vref has no pull-down and falls through Rf
+//            towards r with Rf Cf (3.0 us at tt, 4.32 at ss_hot, 1.92 at ff_cold), by 8.2 %,
+//            5.8 % and 12.5 % over 256 ns. fst then shorts Rf again for FST_CYCLES, and vref
+//            joins r with the core as at power-up; the LDO's wait that follows (LDO_WAIT)
+//            covers vref's and the hold's settling as in a cold start. A longer off-time buys
+//            nothing here: vref's 3 to 4.3 us are covered by fst, not by the wait with en low.
+//            The cost is the off-time alone (0.26 us) beside the second LDO wait and search:
+//            a start that needs the restart closes the loop at RETRY_CLOSE (below).      at the band taken, vctrl held at Vh, the PFD in reset: SETTLE cycles, then fb's
 //            edges over GAIN_WIN = 512 cycles.
 //   forced   div_rstb low (the counter in reset: fb low), pfd_rstb high, trim GAIN_TRIM = 6,
 //   up       vc_hold high. The PFD's up rises at the next reference edge and stays high (no fb
@@ -134,7 +172,7 @@
 // FAIL: cal_fail high, ldo_en high, vc_hold high (vctrl at Vh), div_rstb and pfd_rstb low (the
 // divider and the PFD in reset, the pump idle), the band where the search ended (0 or 15, or
 // the band taken when Delta was too small), the trim as it was; it stays there until a
-// restart command.
+// restart command (which is a new start, with a restart of the LDO of its own).
 //
 // Timing of a cold start with the defaults, from the ref domain's release to the loop's close:
 //     1 (IDLE) + LDO_WAIT 1250 + four trials 4 * (1 + SETTLE + WINDOW) = 580
@@ -145,10 +183,18 @@
 // the loop has pulled in from V1 to its lock point. The specification's cold-start row is
 // 20 us from the release to the lock flag: this leaves 2.9 us (2.3 us after a fifth count)
 // for the pull-in. A search that cannot succeed ends in FAIL after 1 + LDO_WAIT + the trials
-// and the decision: 1831 cycles (code 15 too fast) or 1976 (code 0 too slow); the bound
-// CAL_FAIL_BOUND = 1 + LDO_WAIT + 5 * (1 + SETTLE + WINDOW) + 2 = 1978 (as before: two cycles
-// above the longest). A Delta too small ends in FAIL at the TRIM state, 4138 (or 4283) cycles
-// after the release.
+// and the decision: 1831 cycles (code 15 too fast) or 1976 (code 0 too slow, the ring running:
+// an edge counted). A search with no fb edge restarts the LDO at cycle 1976 (ldo_en low from
+// that edge for 64 cycles, high again at 2040), and a ring that still does not run ends in
+// FAIL after the second LDO_WAIT and search: 1976 + RESTART_OFF + LDO_WAIT + 5 * 145 = 4015.
+// The bound, FAIL_BOUND here and CAL_FAIL_BOUND in pasco_core,
+//     2 * (1 + LDO_WAIT + 5 * (1 + SETTLE + WINDOW)) - 1 + RESTART_OFF + 2 = 4017
+// is two cycles above the longest, as before (it was 1978 over 1831 and 1976 when no search
+// restarted the LDO). A ring that runs after the restart closes the loop at
+//     RETRY_CLOSE = 1976 + RESTART_OFF + (4146 - 1) = 6185 cycles (24.74 us; 6330, 25.32 us,
+// when the second SAR ends on code 0), past the cold-start row's 20 us: the restart is a
+// recovery, not a start that the row judges. A Delta too small ends in FAIL at the TRIM
+// state, 4138 (or 4283) cycles after the release.
 //
 // Preset start: with preset_pin high (a strap) the sequencer goes at its release straight to
 // PRESET: ldo_en high, the band from OVR, then trim (OVR's with trim override set, else the
@@ -193,6 +239,7 @@ module pasco_seq #(
     parameter int LOCK_TIMEOUT = 2500,
     parameter int RELOCK_WAIT  = 2048,
     parameter int FST_CYCLES   = 36,
+    parameter int RESTART_OFF  = 64,     // the LDO's restart: ldo_en low this many cycles (above)
     parameter int REACH_BETA_NUM = 5,    // BETA = NUM / DEN = 1.25, the reach's gain loss
     parameter int REACH_BETA_DEN = 4     // (above: reach); GAIN_WIN * DEN a power of two
 ) (
@@ -226,7 +273,7 @@ module pasco_seq #(
     typedef enum logic [3:0] {
         S_IDLE = 4'd0, S_LDO = 4'd1, S_SET = 4'd2, S_SETTLE = 4'd3, S_COUNT = 4'd4,
         S_TRIM = 4'd5, S_CLOSE = 4'd6, S_LOCKWAIT = 4'd7, S_RUN = 4'd8, S_RELOCK = 4'd9,
-        S_FAIL = 4'd10, S_PRESET = 4'd11, S_FORCE = 4'd12
+        S_FAIL = 4'd10, S_PRESET = 4'd11, S_FORCE = 4'd12, S_OFF = 4'd13
     } state_t;
     // what the count in SETTLE and COUNT is for
     typedef enum logic [1:0] {
@@ -234,7 +281,16 @@ module pasco_seq #(
     } phase_t;
 
     localparam int TW = $clog2(LDO_WAIT + LOCK_TIMEOUT + RELOCK_WAIT + WINDOW + GAIN_WIN +
-                               GAIN_SETTLE + SETTLE + 2);
+                               GAIN_SETTLE + SETTLE + RESTART_OFF + 2);
+    // a search that cannot succeed ends in FAIL within this many cycles of the ref domain's
+    // release (above: the bound): a dead ring's search, the LDO's restart, a second search
+    /* verilator lint_off UNUSEDPARAM */
+    localparam int FAIL_BOUND /*verilator public*/ = 2 * (1 + LDO_WAIT + 5 * (1 + SETTLE + WINDOW)) - 1 +
+                                                     RESTART_OFF + 2;
+    /* verilator lint_on UNUSEDPARAM */
+    if (RESTART_OFF < 1) begin : g_restart_off_check
+        $error("pasco_seq: RESTART_OFF must be at least one cycle");
+    end
     localparam int HW = $clog2(HOLD_SETTLE + 1);
     // the reach's correction (above: reach): D0 = N0 - GAIN_WIN held to 0 .. D0_MAX, the
     // reach's own bound REACH / WINDOW of GAIN_WIN; Delta_eff = Delta - ((Delta D0 NUM) >> SH),
@@ -264,13 +320,15 @@ module pasco_seq #(
     logic          ldo_q, hold_q, rstb_q, pfd_q, fail_q;
     logic          closed_q;    // the loop has closed once since reset (op_start's levels end)
     logic          reach_q;     // the band is band 15 taken by the reach (code 15 fast at Vh)
+    logic          seen_q;      // this search has counted an fb edge (the ring runs)
+    logic          retry_q;     // this start has used its one restart of the LDO
 
     logic        fst_q, ldo_rise;
     logic [$clog2(FST_CYCLES + 1) - 1:0] fst_t_q;
 
     logic [11:0] edges;
     logic [12:0] delta_n;       // N1 - N0 at the end of N1's window
-    logic        fast, hold_ok, count_end;
+    logic        fast, hold_ok, count_end, no_edge;
     logic [3:0]  trial_code, acc_next, table_trim;
     logic [11:0] table_delta;   // Delta_eff, the table's input (above: reach)
     logic [11:0] delta_pos;     // Delta, 0 for a negative one
@@ -285,6 +343,7 @@ module pasco_seq #(
     assign hold_ok     = 32'(hs_q) >= HOLD_SETTLE - 1;
     assign count_end   = (ph_q == P_N0 || ph_q == P_N1) ? (32'(t_q) >= GAIN_WIN - 1)
                                                         : (32'(t_q) >= WINDOW - 1);
+    assign no_edge     = !seen_q && edges == 12'd0;     // no fb edge in any count of the search
     assign trial_code  = acc_q | (4'd1 << bit_q);
     assign acc_next    = fast ? band_q : acc_q;
     assign delta_n     = {1'b0, edges} - {1'b0, n0_q};
@@ -325,16 +384,30 @@ module pasco_seq #(
             fail_q     <= 1'b0;
             closed_q   <= 1'b0;
             reach_q    <= 1'b0;
+            seen_q     <= 1'b0;
+            retry_q    <= 1'b0;
         end else if (restart) begin
-            // from an operating point (op_start) the LDO is up: a preset restart skips its wait
-            if (op_start && preset_reg) st_q <= S_PRESET;
-            else                        st_q <= S_LDO;
-            t_q    <= '0;
-            ldo_q  <= 1'b1;
-            hold_q <= 1'b1;
-            rstb_q <= 1'b0;
-            pfd_q  <= 1'b0;
-            fail_q <= 1'b0;
+            retry_q <= 1'b0;        // a new start: its own restart of the LDO
+            fail_q  <= 1'b0;
+            if (st_q == S_OFF) begin
+                // in the LDO's restart the off-time runs to its end (the ring's start-up timer
+                // must re-arm), then the LDO's wait as after any restart
+                t_q <= t_q + 1'b1;
+                if (32'(t_q) >= RESTART_OFF - 1) begin
+                    ldo_q <= 1'b1;
+                    t_q   <= '0;
+                    st_q  <= S_LDO;
+                end
+            end else begin
+                // from an operating point (op_start) the LDO is up: a preset restart skips its wait
+                if (op_start && preset_reg) st_q <= S_PRESET;
+                else                        st_q <= S_LDO;
+                t_q    <= '0;
+                ldo_q  <= 1'b1;
+                hold_q <= 1'b1;
+                rstb_q <= 1'b0;
+                pfd_q  <= 1'b0;
+            end
         end else begin
             t_q <= t_q + 1'b1;
             case (st_q)
@@ -363,10 +436,11 @@ module pasco_seq #(
                             st_q   <= S_SETTLE;
                         end
                     end else begin
-                        acc_q <= 4'd0;
-                        bit_q <= 2'd3;
-                        ph_q  <= P_TRIAL;
-                        st_q  <= S_SET;
+                        acc_q  <= 4'd0;
+                        bit_q  <= 2'd3;
+                        seen_q <= 1'b0;
+                        ph_q   <= P_TRIAL;
+                        st_q   <= S_SET;
                     end
                 end
                 S_SET: begin        // the trial code, the divider running, vctrl held, PFD reset
@@ -390,6 +464,7 @@ module pasco_seq #(
                     case (ph_q)
                         P_TRIAL: begin
                             acc_q <= acc_next;
+                            if (edges != 12'd0) seen_q <= 1'b1;
                             if (bit_q != 2'd0) begin
                                 bit_q <= bit_q - 2'd1;
                                 st_q  <= S_SET;
@@ -415,7 +490,17 @@ module pasco_seq #(
                             end
                         end
                         P_CODE0: begin
-                            if (!fast && edges < 12'(WINDOW - REACH)) begin
+                            if (!fast && edges < 12'(WINDOW - REACH) && no_edge && !retry_q) begin
+                                // no fb edge in the whole search: the ring did not run (dead,
+                                // or latched); restart the LDO once (above: the LDO's restart)
+                                retry_q <= 1'b1;
+                                ldo_q   <= 1'b0;
+                                rstb_q  <= 1'b0;
+                                pfd_q   <= 1'b0;
+                                hold_q  <= 1'b1;
+                                band_q  <= 4'd0;                // as at power-up
+                                st_q    <= S_OFF;
+                            end else if (!fast && edges < 12'(WINDOW - REACH)) begin
                                 rstb_q <= 1'b0;                 // no band reaches the target
                                 fail_q <= 1'b1;
                                 st_q   <= S_FAIL;
@@ -486,10 +571,18 @@ module pasco_seq #(
                     ph_q   <= P_TRIAL;
                     st_q   <= S_TRIM;
                 end
+                // the LDO's restart: ldo_en low (the LDO and the bias off: vreg pulled to vss,
+                // the ring's start-up timer re-arming), vc_hold high, both resets low, band 0
+                S_OFF: if (32'(t_q) >= RESTART_OFF - 1) begin
+                    ldo_q <= 1'b1;                      // fst rises with it (below)
+                    t_q   <= '0;
+                    st_q  <= S_LDO;
+                end
                 S_LOCKWAIT: begin
                     if (lock) begin
-                        t_q  <= '0;
-                        st_q <= S_RUN;
+                        t_q     <= '0;
+                        retry_q <= 1'b0;    // a start that locked: a later search has its own
+                        st_q    <= S_RUN;
                     end else if (32'(t_q) >= LOCK_TIMEOUT - 1) begin
                         rstb_q <= 1'b0;
                         pfd_q  <= 1'b0;
@@ -511,6 +604,7 @@ module pasco_seq #(
                         // LDO left on; the first count waits for the hold's settle
                         acc_q  <= 4'd0;
                         bit_q  <= 2'd3;
+                        seen_q <= 1'b0;
                         ph_q   <= P_TRIAL;
                         hold_q <= 1'b1;
                         pfd_q  <= 1'b0;
@@ -538,7 +632,9 @@ module pasco_seq #(
     // fst: high from the edge at which ldo_en rises (ldo_q is set in IDLE, or by a restart,
     // and cleared only by the reset) for FST_CYCLES reference periods
     // (never under op_start: the bias is already up and settled)
-    assign ldo_rise = !ldo_q && !op_start && (restart || st_q == S_IDLE);
+    assign ldo_rise = !ldo_q && !op_start &&
+                      ((restart && st_q != S_OFF) || st_q == S_IDLE ||
+                       (st_q == S_OFF && 32'(t_q) >= RESTART_OFF - 1));
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             fst_q   <= 1'b0;

@@ -17,7 +17,8 @@
 //   --plant     replace one expectation by a wrong one (the bench's own tests: a planted
 //               expectation must make its cases fail). Keys: lock_max_us, band_offset,
 //               fst_min_cycles, period_cycles, depth_scale, calfail_band_swap, relock_max_us,
-//               freq_tol_ppm.
+//               freq_tol_ppm, restarts (the LDO's restarts expected in restart_C and
+//               deadring_C: 1).
 // Exit status: 0 every case ran (whatever it found: the figure is `failures`); 2 a usage or
 // parameter-file error (no figure printed); 3 a case could not run (an exception in the model
 // or the logic): that case is listed as failed and counted, the rest still run, and the status
@@ -80,7 +81,24 @@
 //                   cycles of the release, the state FAIL, then held 20 us: band 0 (slow) or 15
 //                   (fast), ldo_en high, vc_hold high with vctrl at the hold voltage within 1 mV,
 //                   div_rstb low and no fb edge, no lock; a restart (CMD) clears cal_fail and
-//                   fails again within the same bound.
+//                   fails again within the same bound. These rings run, so the search counts
+//                   edges: no restart of the LDO (ldo_en never falls).
+//   restart_C       the ring latched (still, no fb edge) at its first start of the LDO and
+//                   running after a restart (the model's LoopConfig::ring_latched_starts = 1; a
+//                   start counts when ldo_en rises with vreg at 0 after 216 ns low, the ring's
+//                   start-up timer re-armed): the first search counts no fb edge, ldo_en falls
+//                   once, 1975 cycles after it rose (LDO_WAIT and five counts), stays low
+//                   RESTART_OFF (64) cycles with vc_hold high, div_rstb and pfd_rstb low and SEQ
+//                   state 13, and rises with fst again (at least 32 cycles high; two pulses in
+//                   all); then a cold start from the LDO's wait: the search's band, lock within
+//                   RETRY_CLOSE_MAX cycles (25.32 us) plus the cold-start row's allowance after
+//                   a close (20 us less COLD_CLOSE_MAX's 17.164 us: 28.156 us), 10 ppm at the
+//                   end (its 2000-cycle window from 7.5 us after RETRY_CLOSE_MAX), lock held, no
+//                   lol, cal_fail never set.
+//   deadring_C      a ring that never runs (latched at every start): one restart of the LDO as
+//                   in restart_C, then cal_fail within CAL_FAIL_BOUND (4017) cycles of the
+//                   release, band 0, the state FAIL, held to 20 us with ldo_en high (no second
+//                   restart), vc_hold high, div_rstb low, no fb edge, no lock.
 // The logic's constants (REACH, WINDOW, LDO_WAIT, RELOCK_WAIT, the cal-fail bound, the
 // triangle's period) are read from the Verilated pasco_core (Vpasco_core_pasco_core::NAME),
 // not copied here. The gain measurement needs a model with the hold's source resistance and
@@ -249,6 +267,7 @@ struct Expect {
     int calfail_band_swap = 0;      // 1: expect band 15 where 0 is due and back
     double relock_max_us = Vpasco_core_pasco_core::RELOCK_WAIT * 4e-3;
     double freq_tol_ppm = 10.0;
+    int restarts = 1;               // the LDO's restarts in restart_C and deadring_C
 };
 
 constexpr double kTref = 4e-9;
@@ -261,6 +280,10 @@ constexpr int kLdoWait = static_cast<int>(Vc::LDO_WAIT);
 constexpr int kRelockWait = static_cast<int>(Vc::RELOCK_WAIT);
 constexpr int kHoldSettle = static_cast<int>(Vc::HOLD_SETTLE);
 constexpr int kColdCloseMax = static_cast<int>(Vc::COLD_CLOSE_MAX);  // a cold start's latest close
+constexpr int kRestartOff = static_cast<int>(Vc::RESTART_OFF);        // the LDO's restart: ldo_en low
+constexpr int kRetryCloseMax = static_cast<int>(Vc::RETRY_CLOSE_MAX); // a restarted start's latest close
+// ldo_en's rise to the LDO's restart: the LDO's wait and five counts (SET, SETTLE, WINDOW each)
+constexpr int kSearch5 = static_cast<int>(Vc::LDO_WAIT + 5 * (1 + Vc::SETTLE + Vc::WINDOW));
 // Times after a cold start's latest close. Before the gain measurement the sequencer closed the
 // loop 2625 cycles (10.5 us) after the release, and the cases were timed from it: a cold start's
 // run ended at 26 us (its 2000-cycle window starting 7.5 us after the close), and the writes of
@@ -273,7 +296,7 @@ constexpr double kColdEndUs = kColdCloseUs + 15.5;             // 32.664 us: the
 constexpr double kLockedUs = kColdCloseUs + 5.5;               // 22.664 us: locked, settled
 
 enum SeqState { S_IDLE = 0, S_LDO, S_SET, S_SETTLE, S_COUNT, S_TRIM, S_CLOSE, S_LOCKWAIT, S_RUN, S_RELOCK, S_FAIL, S_PRESET,
-                S_FORCE };
+                S_FORCE, S_OFF };
 
 // ---- one run of the loop around BenchCore -------------------------------------------------------
 struct Sample {
@@ -293,8 +316,9 @@ struct Sim {
     int sel_prev = -1;
     long fb_edges = 0;
 
-    Sim(const ParamFile& p0, Mode mode, int m, uint32_t f, uint16_t depth_raw) : p(p0) {
+    Sim(const ParamFile& p0, Mode mode, int m, uint32_t f, uint16_t depth_raw, int latched_starts = 0) : p(p0) {
         LoopConfig cfg;
+        cfg.ring_latched_starts = latched_starts;
         loop = std::make_unique<Loop>(p, core, cfg);
         p.require_all_used();
         core.depth_raw = depth_raw;
@@ -879,6 +903,9 @@ Result case_calfail(const Ctx& c, const std::string& corner, bool slow) {
     r.need(i_fail > 0 && static_cast<long>(i_fail) <= kCalFailBound, "cal_fail within the bound");
     r.need(held, fmt("FAIL held: band %d, ldo_en, vc_hold at the hold voltage, div_rstb low, no lock", want));
     r.need(fb_after == 0, "no fb edge in FAIL");
+    long en_falls = 0;  // the ring ran (the search counted edges): no restart of the LDO
+    for (size_t i = 1; i < sim.s.size(); ++i) en_falls += sim.s[i - 1].o.ldo_en && !sim.s[i].o.ldo_en;
+    r.need(en_falls == 0, "no restart of the LDO (ldo_en never fell)");
     // a restart: cal_fail cleared at once, then FAIL again within the bound
     sim.core.write(reg::kCmd, 1);
     const size_t i_rs = sim.s.size();
@@ -891,6 +918,93 @@ Result case_calfail(const Ctx& c, const std::string& corner, bool slow) {
         if (sim.s[i].o.cal_fail) { i_again = i; break; }
     r.note(fmt("after a restart: cal_fail again %ld cycles later", i_again ? static_cast<long>(i_again - i_rs) : -1L));
     r.need(cleared && i_again > 0 && static_cast<long>(i_again - i_rs) <= kCalFailBound, "a restart clears cal_fail and fails again within the bound");
+    return r;
+}
+
+// the LDO's restarts: ldo_en's falls after its first rise, the cycles it is low, fst's pulses
+struct Restarts {
+    int falls = 0, fst_pulses = 0;
+    size_t i_rise = 0, i_fall = 0, i_back = 0;   // ldo_en's first rise, its first fall, its rise again
+    long low = 0, low_ok = 0, fst_short = 0;     // cycles low, of them at the restart's levels; short pulses
+};
+Restarts restarts(const Sim& sim, int fst_min) {
+    Restarts q;
+    bool seen = false, fst_prev = false;
+    long fst_len = 0;
+    for (size_t i = 0; i < sim.s.size(); ++i) {
+        const CoreOutputs& o = sim.s[i].o;
+        if (o.ldo_en && !seen) { seen = true; q.i_rise = i; }
+        if (seen && i > 0 && sim.s[i - 1].o.ldo_en && !o.ldo_en && ++q.falls == 1) q.i_fall = i;
+        if (seen && i > 0 && !sim.s[i - 1].o.ldo_en && o.ldo_en && q.falls == 1 && !q.i_back) q.i_back = i;
+        if (seen && !o.ldo_en) {
+            ++q.low;
+            q.low_ok += o.vc_hold && !o.div_rstb && !o.pfd_rstb && sim.s[i].seq == S_OFF && !o.cal_fail;
+        }
+        const bool f = sim.s[i].fst;
+        if (f && !fst_prev) { ++q.fst_pulses; fst_len = 0; }
+        if (f) ++fst_len;
+        if (!f && fst_prev && fst_len < fst_min) ++q.fst_short;
+        fst_prev = f;
+    }
+    return q;
+}
+void check_restart(const Sim& sim, const Expect& e, Result& r) {
+    const Restarts q = restarts(sim, e.fst_min_cycles);
+    r.note(fmt("ldo_en rose at edge %ld, fell %d times (first at edge %ld, %ld after), low %ld cycles (%ld with vc_hold "
+               "high, div_rstb and pfd_rstb low, SEQ 13), rose again at edge %ld; fst %d pulses",
+               static_cast<long>(q.i_rise), q.falls, static_cast<long>(q.i_fall), static_cast<long>(q.i_fall - q.i_rise),
+               q.low, q.low_ok, static_cast<long>(q.i_back), q.fst_pulses));
+    r.need(q.falls == e.restarts, fmt("ldo_en fell %d times (the LDO's restarts)", e.restarts));
+    r.need(q.falls == 0 || static_cast<long>(q.i_fall - q.i_rise) == kSearch5,
+           fmt("the restart %d cycles after ldo_en rose", kSearch5));
+    r.need(q.low == static_cast<long>(e.restarts) * kRestartOff && q.low_ok == q.low,
+           fmt("ldo_en low %d cycles a restart, vc_hold high, div_rstb and pfd_rstb low", kRestartOff));
+    r.need(q.fst_pulses == 1 + e.restarts && q.fst_short == 0 && (q.falls == 0 || sim.s[q.i_back].fst),
+           fmt("fst rising with ldo_en at each rise, at least %d cycles each", e.fst_min_cycles));
+}
+
+// a ring latched at its first start (running after the LDO's restart) or at every start (dead)
+Result case_restart(const Ctx& c, const std::string& corner, bool dead) {
+    Result r;
+    const ParamFile& p = c.corner.at(corner);
+    const int m = 12;
+    const uint32_t f = 419430;
+    const double nf = nf_of(m, f);
+    const double close_us = kRetryCloseMax * kTref * 1e6;           // 25.32 us
+    const double lock_max_us = close_us + (c.e.lock_max_us - kColdCloseUs);
+    Sim sim(p, Mode::Fractional, m, f, 327, dead ? 1000 : 1);
+    sim.run_until_us(dead ? 20.0 : close_us + 15.5);
+    check_restart(sim, c.e, r);
+    if (!dead) {
+        const double tl = sim.lock_time_us(0, sim.s.size());
+        const CoreOutputs& o = sim.s.back().o;
+        const BandCheck bc = expected_band(p, nf);
+        const int want_lo = bc.lo + c.e.band_offset, want_hi = bc.hi + c.e.band_offset;
+        const double err = sim.err_ppm(nf, 2000);
+        long fails = 0;
+        for (const Sample& s : sim.s) fails += s.o.cal_fail;
+        r.note(fmt("lock %.3f us (limit %.3f), band %d (search's rule %d..%d), error %.3f ppm", tl, lock_max_us, o.band,
+                   want_lo, want_hi, err));
+        r.need(std::isfinite(tl) && tl <= lock_max_us, fmt("lock within %.4g us", lock_max_us));
+        r.need(o.band >= want_lo && o.band <= want_hi, "the searched band");
+        r.need(band_reaches(p, o.band, nf), "the band's span holding the target");
+        r.need(std::fabs(err) <= c.e.freq_tol_ppm, fmt("frequency within %.3g ppm", c.e.freq_tol_ppm));
+        r.need(o.lock && !o.lol && fails == 0, "lock held, no lol, cal_fail never set");
+        return r;
+    }
+    size_t i_fail = 0;
+    for (size_t i = 0; i < sim.s.size(); ++i)
+        if (sim.s[i].o.cal_fail) { i_fail = i; break; }
+    bool held = i_fail > 0;
+    for (size_t i = i_fail + 1; i_fail && i < sim.s.size(); ++i) {
+        const Sample& s = sim.s[i];
+        held &= s.o.cal_fail && s.seq == S_FAIL && s.o.band == 0 && s.o.ldo_en && s.o.vc_hold && !s.o.div_rstb && !s.o.lock;
+    }
+    r.note(fmt("cal_fail at reference edge %ld (bound %d), held to %.1f us, %ld fb edges in all", static_cast<long>(i_fail),
+               kCalFailBound, sim.s.back().t * 1e6, sim.fb_edges));
+    r.need(i_fail > 0 && static_cast<long>(i_fail) <= kCalFailBound, "cal_fail within the bound");
+    r.need(held, "FAIL held: band 0, ldo_en, vc_hold, div_rstb low, no lock");
+    r.need(sim.fb_edges == 0, "no fb edge");
     return r;
 }
 
@@ -924,6 +1038,7 @@ int main(int argc, char** argv) {
             else if (k == "calfail_band_swap") c.e.calfail_band_swap = static_cast<int>(v);
             else if (k == "relock_max_us") c.e.relock_max_us = v;
             else if (k == "freq_tol_ppm") c.e.freq_tol_ppm = v;
+            else if (k == "restarts") c.e.restarts = static_cast<int>(v);
             else { std::fprintf(stderr, "pasco_logic_bench: --plant: unknown key %s\n", k.c_str()); return 2; }
             std::printf("planted expectation: %s set to %g\n", k.c_str(), v);
         } else {
@@ -965,6 +1080,8 @@ int main(int argc, char** argv) {
         cases.push_back({"calfail_" + k + "_slow", [&c, k] { return case_calfail(c, k, true); }});
         cases.push_back({"calfail_" + k + "_fast", [&c, k] { return case_calfail(c, k, false); }});
     }
+    for (const std::string& k : corners) cases.push_back({"restart_" + k, [&c, k] { return case_restart(c, k, false); }});
+    for (const std::string& k : corners) cases.push_back({"deadring_" + k, [&c, k] { return case_restart(c, k, true); }});
 
     std::printf("logic bench: pasco_core (Verilated) closed around the loop model; parameters %s/corner_{tt,ss_hot,ff_cold}.txt\n",
                 argv[1]);

@@ -40,6 +40,12 @@
 //      arrived one or two edges before the word: integer at 12.8's word).
 //  X6. up and dn: with both low the lock detector locks after closing; a dn held high for
 //      4 reference cycles drops lock and sets lol (STATUS bit 1).
+//  X10. The LDO's restart through the core: the behavioural ring latched (fb still) until
+//      ldo_en has been low for 54 cycles (216 ns, its start-up timer re-armed), a cold start by
+//      CMD's restart: the search counts no fb edge, SEQ reads state 13 and ldo_en = 0 (SEQ bit
+//      6) for RESTART_OFF = 64 cycles, fst rises again with ldo_en for 36 cycles, the second
+//      search takes band 10 and the loop closes and runs, cal_fail never set; pasco_core's
+//      CAL_FAIL_BOUND (4017) and RESTART_OFF are pasco_seq's.
 //
 // The preset pins (preset_i high, the ratio word on preset_w_i = {M, F}: the C++ model's preset
 // start), fb alone, no reference. The fb domain leaves reset on the second fb edge after rst_n
@@ -69,6 +75,7 @@
 
 #include "Vpasco_core.h"
 #include "Vpasco_core_pasco_core.h"
+#include "Vpasco_core_pasco_seq.h"
 #include "check.h"
 #include "divider_expect.h"
 #include "mash_reference.h"
@@ -128,7 +135,8 @@ struct Sim {
         if (drift < -5e-3) drift = -5e-3;
         return (1 + drift) / f;
     }
-    bool fb_running() const { return top->div_rstb || top->preset_i; }
+    bool latched = false;         // the ring still (X10): no fb edge
+    bool fb_running() const { return (top->div_rstb || top->preset_i) && !latched; }
     // advances to the next event; returns 1 for a ref rising edge, 2 for an fb rising edge
     int step() {
         double t_ref_fall = t_ref - 2e-9;
@@ -461,6 +469,51 @@ int main(int argc, char** argv) {
                         "reset (%ld cycles), the fb domain keeps 12.8 to RUN; the new word reaches it %ld fb edges "
                         "after RUN [%s]\n", ref_n, fb_after_run, ok8 ? "ok" : "FAIL");
         }
+    }
+    // ---- X10: the LDO's restart ------------------------------------------------------------
+    {
+        const bool consts = long(Vpasco_core_pasco_core::CAL_FAIL_BOUND) == long(Vpasco_core_pasco_seq::FAIL_BOUND) &&
+                            long(Vpasco_core_pasco_core::RESTART_OFF) == long(Vpasco_core_pasco_seq::RESTART_OFF) &&
+                            long(Vpasco_core_pasco_core::CAL_FAIL_BOUND) == 4017 &&
+                            long(Vpasco_core_pasco_core::RETRY_CLOSE) == 6185;
+        check(consts, "X10: CAL_FAIL_BOUND %ld, pasco_seq's FAIL_BOUND %ld, RESTART_OFF %ld and %ld, RETRY_CLOSE %ld",
+              long(Vpasco_core_pasco_core::CAL_FAIL_BOUND), long(Vpasco_core_pasco_seq::FAIL_BOUND),
+              long(Vpasco_core_pasco_core::RESTART_OFF), long(Vpasco_core_pasco_seq::RESTART_OFF),
+              long(Vpasco_core_pasco_core::RETRY_CLOSE));
+        Sim s;
+        s.ring = true;
+        s.latched = true;
+        s.reset();
+        s.wr(2, 26214);
+        s.wr(1, (12 << 3) | 6);         // 12.8
+        s.wr(5, 1);                     // restart: a cold start
+        long low = 0, low_seq = 0, st13 = 0, fst_after = 0, fails = 0, falls = 0, fb_latched = 0;
+        bool en_prev = true, rose = false;
+        s.on_ref = [&]() {
+            const bool en = s.top->ldo_en;
+            const int seq = s.rd(7);
+            if (en_prev && !en) ++falls;
+            if (!en) { ++low; low_seq += ((seq >> 6) & 1) == 0; st13 += (seq & 0xF) == 13; }
+            if (!en_prev && en && low >= 54) { s.latched = false; rose = true; }
+            if (rose && s.top->fst) ++fst_after;
+            fails += s.top->cal_fail;
+            en_prev = en;
+        };
+        s.on_fb = [&]() { fb_latched += s.latched; };
+        s.run_until_state(S_LOCKWAIT, 12000);
+        const int band = s.top->band;
+        const bool closed = s.state() == S_LOCKWAIT && s.top->div_rstb && s.top->pfd_rstb && !s.top->vc_hold;
+        s.run_until_state(S_RUN, 2000);
+        s.on_ref = nullptr;
+        s.on_fb = nullptr;
+        const bool ok = consts && closed && s.state() == S_RUN && band == 10 && falls == 1 && low == 64 &&
+                        low_seq == 64 && st13 == 64 && fst_after == 36 && fails == 0 && fb_latched == 0;
+        check(ok, "X10: closed %d band %d, state %d, ldo_en fell %ld times, low %ld (SEQ bit 6 low %ld, state 13 %ld), "
+                  "fst after %ld, cal_fail %ld, fb edges while latched %ld", closed, band, s.state(), falls, low, low_seq,
+              st13, fst_after, fails, fb_latched);
+        std::printf("X10: a ring latched at its first start: ldo_en low %ld cycles (SEQ state 13), fst again %ld cycles, "
+                    "the second search takes band %d, the loop closes and runs, no cal_fail [%s]\n", low, fst_after, band,
+                    ok ? "ok" : "FAIL");
     }
     // ---- X9: the mode and the word together --------------------------------------------------
     {

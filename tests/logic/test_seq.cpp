@@ -1,11 +1,14 @@
 // Known-answer tests of pasco_seq (Verilated, top pasco_seq with its gain table, default
 // parameters: LDO_WAIT 1250, HOLD_SETTLE 1250, SETTLE 16, WINDOW 128, REACH 24, GAIN_WIN 512,
 // GAIN_SETTLE 1250, GAIN_TRIM 6, DELTA_MIN 8, TRIM_RESET 9, CLOSE_RST 8, LOCK_TIMEOUT 2500,
-// RELOCK_WAIT 2048), around a fake of the analog side written here:
+// RELOCK_WAIT 2048, FST_CYCLES 36, RESTART_OFF 64), around a fake of the analog side written here:
 //   ring   f(b, v) = F0 / (1 + 0.06 b) * (1 + KV (v - VH)): a higher code is slower, a higher
 //          vctrl faster; with div_rstb high fb's edges accrue at f / (N_F * 250 MHz) a
 //          reference cycle, and the count restarts from 0 while div_rstb is low (as the core's
-//          Gray count does with the fb domain's reset);
+//          Gray count does with the fb domain's reset); a latched ring (latched_starts) is still,
+//          no fb edge, at its first latched_starts starts of the LDO, a start counting when
+//          ldo_en rises after at least 54 cycles low (216 ns: five of the ring's start-up timer's
+//          time constants at ss_hot, 43.2 ns, spice/pasco_vco.sp), or at its first rise;
 //   hold   vc_hold high pulls vctrl to VH = 0.335 V, or, with the PFD's up on, to
 //          V1 = VH + Icp(trim) * RH, RH = 13.8 kohm, Icp(t) = 0.41 uA * (4.19 + t), with a time
 //          constant of 250 cycles (1 us); the PFD's up is on from the reference edge after
@@ -31,14 +34,21 @@
 //      N0, N1 within 1 of the fake's, Delta = N1 - N0 on delta_o; the trim from the rule; TRIM,
 //      then CLOSE_RST's 8 cycles with both resets low, then div_rstb and pfd_rstb high on one
 //      edge: closed 4146 cycles after the release. Every cycle's levels are checked against the
-//      phase it is in. With lock given, running rises.
+//      phase it is in. With lock given, running rises. A ring that runs at once: no restart of
+//      the LDO (ldo_en never falls, fst rises once): the sequence as before the restart, to the
+//      cycle.
 //  Q2. More Deltas (11, 46, 56, 80: trims 15, 2, 1, 0) and a band search on another ring (Delta
 //      40, trim 3): band, N0, N1 and trim.
 //  Q3. A search that cannot succeed, too fast (F0 = 50 GHz): FAIL after 1831 cycles (the fourth
 //      trial's end: code 15 beyond the reach) with band 15, cal_fail, ldo_en and vc_hold high,
 //      div_rstb and pfd_rstb low, held for 20000 cycles; a restart clears cal_fail and searches
-//      again. A dead ring (no fb edges): FAIL after 1976 cycles (code 0 counted itself, too
-//      slow), band 0. Both within CAL_FAIL_BOUND = 1978.
+//      again. A dead ring (no fb edges): the search's fifth count (code 0) at cycle 1976 saw no
+//      edge in the whole search, so the LDO restarts (ldo_en low 64 cycles from cycle 1976),
+//      then FAIL after 4015 cycles (1976 + 64 + 1250 + 5 * 145), band 0. A ring that counts one
+//      fb edge in the whole search (F0 5.71 MHz: at code 0 1/560 of an edge a cycle, the edge
+//      in code 0's window): FAIL after 1976 cycles, no restart. All within the bound
+//      CAL_FAIL_BOUND = 2 (1 + 1250 + 5 * 145) - 1 + 64 + 2 = 4017 (pasco_seq's FAIL_BOUND,
+//      checked equal), two above the longest (it was 1978 over 1831 and 1976).
 //  Q4. The gain's failures: a pump that pushes too little (Delta about 4), none (a dead pump,
 //      Delta 0) and a ring whose frequency falls with vctrl (Delta negative: N0 and N1 in the
 //      other order) each end in FAIL at the TRIM state (4138 cycles), band kept, vc_hold high,
@@ -84,6 +94,20 @@
 //      Not corrected: the same ring with band override 15 (N0 592, not the reach), a search
 //      ending on c + 1 (band 10, Delta about 22), and band 0 with no code fast (code 0 10 %
 //      slow, N0 about 461: a correction by |D0| would give 20, trim 10, against 9).
+//  Q14. The LDO's restart. A ring latched at its first start (running after the restart): the
+//      search counts no fb edge; ldo_en falls at cycle 1976, stays low exactly RESTART_OFF =
+//      64 cycles (state OFF: vc_hold high, div_rstb and pfd_rstb low, band 0, cal_fail low)
+//      and rises at 2040 with fst, high 36 cycles (two pulses in all, 36 each); the LDO's
+//      wait, the search (band 10), N0, the forced step, N1 (trim 3) and the close at 6185
+//      cycles (1976 + 64 + 4146 - 1); lock gives RUN, cal_fail never high; the fake's ring saw
+//      two starts. The same with a restart command 10 cycles into the off-time: ldo_en still
+//      low 64 cycles, the same close. The ring latching again once locked: lock drops, the
+//      relock search (its first count 1250 cycles after vc_hold rose) counts no edge, the LDO
+//      restarts once more (the start that locked has its own restart), and the loop closes
+//      again 8216 cycles after lock fell (2049 + 1250 + 128 + 4 * 145 + 64 + 4145) on band 10.
+//      A ring that never runs: exactly one restart, cal_fail after 4015 cycles (bound 4017),
+//      held 20000 cycles with no other fall of ldo_en; a restart command is a new start: one
+//      more restart of the LDO, FAIL 4015 cycles after it.
 //  Self-test: the fake's Delta for Q1 with twice the window, with band c instead of c + 1, or
 //  with N0 and N1 swapped, gives another trim (or a failure), so each of those faults fails Q1.
 #include <cmath>
@@ -101,13 +125,22 @@ using pasco_test::check;
 namespace {
 
 enum { S_IDLE = 0, S_LDO, S_SET, S_SETTLE, S_COUNT, S_TRIM, S_CLOSE, S_LOCKWAIT, S_RUN, S_RELOCK, S_FAIL, S_PRESET,
-       S_FORCE };
+       S_FORCE, S_OFF };
 
 constexpr double kVh = 0.335, kRh = 13.8e3, kIu = 0.41e-6, kA = 4.19, kTau = 250.0, kFref = 250e6;
 constexpr int kWin = 128, kGainWin = 512, kGainSettle = 1250;
 constexpr int kT0 = 6;  // the forced trim of the gain measurement (GAIN_TRIM)
 constexpr double kDeltaQ1 = 40;  // Q1's Delta: trim 3 (38..42 all give 3)
 constexpr long kClose = 1 + 1250 + 4 * (1 + 16 + 128) + 2 * (16 + 512) + 1250 + 1 + 8;  // 4146
+// the LDO's restart (RESTART_OFF = 64 cycles with ldo_en low) after a search with no fb edge
+constexpr long kOff = 64;
+constexpr long kSearchFail = 1 + 1250 + 5 * (1 + 16 + 128);               // 1976: five counts, then FAIL
+constexpr long kDeadFail = kSearchFail + kOff + 1250 + 5 * (1 + 16 + 128);  // 4015: the restart, five more
+constexpr long kBound = kDeadFail + 2;                                      // 4017 (CAL_FAIL_BOUND)
+constexpr long kRetryClose = kSearchFail + kOff + kClose - 1;               // 6185
+// the fake ring's start-up timer re-arms only after ldo_en has been low this long: five of its
+// time constants (Rpu Cpu, 43.2 ns at ss_hot: spice/pasco_vco.sp), 216 ns
+constexpr long kRearm = 54;
 
 int rule(double delta) {
     if (delta <= 0) return 15;
@@ -118,6 +151,13 @@ int rule(double delta) {
 struct Plant {
     double f0 = 5e9, nf = 12.8, kv = 1.0, iu = kIu;
     bool dead = false;
+    // a latched ring: still (no fb edge) at its first latched_starts starts of the LDO; a start
+    // counts when ldo_en rises after at least kRearm cycles low (or at the first rise)
+    int latched_starts = 0;
+    int starts = 0;
+    long ldo_low = kRearm;
+    bool ldo_prev = false;
+    bool still() const { return dead || starts <= latched_starts; }
     double v = kVh;    // vctrl
     double acc = 0;    // fb edges, fractional
     bool pfd_prev = false;
@@ -153,6 +193,9 @@ struct Dut {
         p.acc = 0;
         p.v = kVh;
         p.pfd_prev = false;
+        p.starts = 0;
+        p.ldo_low = kRearm;
+        p.ldo_prev = false;
         cyc = 0;
         lock_in = false;
         drive();
@@ -171,11 +214,15 @@ struct Dut {
         // the fake over this reference cycle
         const bool up = top->pfd_rstb && p.pfd_prev && !top->div_rstb;
         p.pfd_prev = top->pfd_rstb;
+        const bool en = top->ldo_en;
+        if (en && !p.ldo_prev && p.ldo_low >= kRearm) ++p.starts;
+        p.ldo_low = en ? 0 : p.ldo_low + 1;
+        p.ldo_prev = en;
         if (top->vc_hold) {
             const double target = kVh + (up ? p.iu * (kA + top->trim_o) * kRh : 0.0);
             p.v += (target - p.v) * (1 - std::exp(-1.0 / kTau));
         }
-        if (top->div_rstb && !p.dead) p.acc += p.f(top->band_o, p.v) / (p.nf * kFref);
+        if (top->div_rstb && !p.still()) p.acc += p.f(top->band_o, p.v) / (p.nf * kFref);
         if (!top->div_rstb) p.acc = 0;
         drive();
     }
@@ -241,8 +288,10 @@ struct Levels {
             case S_CLOSE: ok = !r && !f; break;
             case S_LOCKWAIT: case S_RUN: case S_RELOCK: ok = r && f && !h; break;
             case S_FAIL: ok = h && !r && !f && d.top->cal_fail; break;
+            case S_OFF: ok = h && !r && !f && !d.top->ldo_en && !d.top->cal_fail && d.top->band_o == 0; break;
             default: break;
         }
+        if (s != S_OFF && s != S_IDLE) ok = ok && d.top->ldo_en;  // the LDO on but in its restart
         bad += !ok;
     }
 };
@@ -262,11 +311,15 @@ int main(int argc, char** argv) {
         d.cycle();  // IDLE -> LDO
         const bool ldo_ok = d.top->ldo_en && d.top->vc_hold && !d.top->div_rstb && !d.top->pfd_rstb && d.st() == S_LDO;
         long t = 1, t_ldo = -1, t_n0 = -1, t_force = -1, t_n1 = -1, t_trim = -1, t_close = -1;
-        int band_n0 = -1, hold_in_n1 = 0, n1_cycles = 0;
+        int band_n0 = -1, hold_in_n1 = 0, n1_cycles = 0, en_falls = 0, fst_rises = 0;
         int prev = d.st();
-        bool in_n1 = false;
+        bool in_n1 = false, en_prev = d.top->ldo_en, fst_prev = d.top->fst;
         while (d.st() != S_LOCKWAIT && t < 6000) {
             lv.at(d);
+            en_falls += en_prev && !d.top->ldo_en;
+            fst_rises += !fst_prev && d.top->fst;
+            en_prev = d.top->ldo_en;
+            fst_prev = d.top->fst;
             if (in_n1) { ++n1_cycles; hold_in_n1 += d.top->vc_hold; }
             d.cycle();
             ++t;
@@ -281,7 +334,7 @@ int main(int argc, char** argv) {
         }
         const bool closed = d.st() == S_LOCKWAIT && d.top->div_rstb && d.top->pfd_rstb && !d.top->vc_hold;
         const int n0 = d.n0(), dl = d.delta(), trim = d.top->trim_o;
-        for (int i = 0; i < 300; ++i) { lv.at(d); d.cycle(); }
+        for (int i = 0; i < 300; ++i) { lv.at(d); en_falls += !d.top->ldo_en; d.cycle(); }
         const bool no_run_yet = d.st() == S_LOCKWAIT && !d.top->running;
         d.lock_in = true;
         const long t_lock = d.until(S_RUN, 10);
@@ -290,16 +343,18 @@ int main(int argc, char** argv) {
         const bool ok = ldo_ok && t_ldo == 1250 && t_n0 == 1250 + 580 && band_n0 == 10 && t_force == t_n0 + 528 &&
                         t_n1 == t_force + 1250 && t_trim == t_n1 + 528 && t_close == t_trim + 1 && t == kClose &&
                         closed && counts && trim == rule(dl) && trim == 3 && lv.bad == 0 && hold_in_n1 == 0 &&
-                        n1_cycles == 528 && no_run_yet && t_lock == 1 && running && placed(w.delta);
+                        n1_cycles == 528 && no_run_yet && t_lock == 1 && running && placed(w.delta) &&
+                        en_falls == 0 && fst_rises == 0 && d.top->ldo_en;
         check(ok, "Q1: ldo %d; LDO to %ld (1250), search to %ld (1830), band %d (10), N0 to %ld, forced to %ld, N1 to "
                   "%ld, TRIM %ld, closed at %ld (%ld) %d; N0 %d (%.2f), N1 %d (%.2f), Delta %d, trim %d (rule %d, 3); "
-                  "%d cycles off their phase's levels, vc_hold high %d cycles of N1; run %d",
+                  "%d cycles off their phase's levels, vc_hold high %d cycles of N1; run %d; ldo_en fell %d times "
+                  "(0), fst rose again %d times (0)",
               ldo_ok, t_ldo, t_n0, band_n0, t_force, t_n1, t_trim, t_close, t, kClose, closed, n0, w.n0, n0 + dl, w.n1,
-              dl, trim, rule(dl), lv.bad, hold_in_n1, running);
+              dl, trim, rule(dl), lv.bad, hold_in_n1, running, en_falls, fst_rises);
         std::printf("Q1: cold start: LDO %ld cycles, search to %ld -> band %d (c + 1), N0 %d (fake %.2f), forced step "
                     "1250, N1 %d (fake %.2f), Delta %d -> trim %d; closed %ld cycles after the release (%ld); levels "
-                    "off %d [%s]\n", t_ldo - 1, t_n0, band_n0, n0, w.n0, n0 + dl, w.n1, dl, trim, t, kClose, lv.bad,
-                    ok ? "ok" : "FAIL");
+                    "off %d; no restart of the LDO (ldo_en fell %d times) [%s]\n", t_ldo - 1, t_n0, band_n0, n0, w.n0,
+                    n0 + dl, w.n1, dl, trim, t, kClose, lv.bad, en_falls, ok ? "ok" : "FAIL");
         // self-test: the faults named in the header move the trim
         // (band c = 9 instead of c + 1 fails Q1's band check; its Delta would give the same trim)
         const Want w2 = want(d.p, 10, 2 * kGainWin);
@@ -331,22 +386,39 @@ int main(int argc, char** argv) {
         d.p = Plant();
     }
     // ---- Q3 ---------------------------------------------------------------------------------
-    for (int q = 0; q < 2; ++q) {
+    {
+        const bool bound_ok = long(Vpasco_seq_pasco_seq::FAIL_BOUND) == kBound;
+        check(bound_ok, "Q3: pasco_seq's FAIL_BOUND %ld, the formula's %ld", long(Vpasco_seq_pasco_seq::FAIL_BOUND), kBound);
+    }
+    for (int q = 0; q < 3; ++q) {
+        // too fast; a dead ring (the LDO's restart, then FAIL); a ring that counts one fb edge
+        // in the whole search, in code 0's window (F0 5.71 MHz: 1/560 of an edge a cycle at
+        // code 0): it ran, so FAIL without a restart
         d.reset();
-        d.p.f0 = q == 0 ? 50e9 : 5e9;
+        d.p.f0 = q == 0 ? 50e9 : q == 1 ? 5e9 : 12.8 * kFref / 560;
         d.p.dead = q == 1;
         d.p.kv = kv_for(d.p, 10, kDeltaQ1);
         Levels lv;
-        long t = 0;
-        while (d.st() != S_FAIL && t < 20000) { lv.at(d); d.cycle(); ++t; }
+        long t = 0, t_fall = -1, off = 0;
+        int en_falls = 0;
+        bool en_prev = true;
+        while (d.st() != S_FAIL && t < 20000) {
+            lv.at(d);
+            d.cycle();
+            ++t;
+            if (en_prev && !d.top->ldo_en && t > 1) { ++en_falls; if (t_fall < 0) t_fall = t; }
+            off += !d.top->ldo_en && t > 1;
+            en_prev = d.top->ldo_en;
+        }
         const int want_band = q == 0 ? 15 : 0;
-        const long want_t = q == 0 ? 1831 : 1976;
+        const long want_t = q == 0 ? 1831 : q == 1 ? kDeadFail : kSearchFail;
+        const int want_falls = q == 1 ? 1 : 0;
         const bool st = d.top->cal_fail && d.top->band_o == want_band && d.top->ldo_en && d.top->vc_hold &&
                         !d.top->div_rstb && !d.top->pfd_rstb && !d.top->running;
         int left = 0;
         for (int i = 0; i < 20000; ++i) {
             d.cycle();
-            left += d.st() != S_FAIL || !d.top->cal_fail || d.top->div_rstb || d.top->pfd_rstb;
+            left += d.st() != S_FAIL || !d.top->cal_fail || d.top->div_rstb || d.top->pfd_rstb || !d.top->ldo_en;
         }
         d.p.f0 = 5e9;
         d.p.dead = false;
@@ -355,13 +427,17 @@ int main(int argc, char** argv) {
         d.top->restart = 0;
         const bool restarted = !d.top->cal_fail && d.st() == S_LDO;
         const long t2 = d.until(S_FORCE, 5000);
-        const bool ok = t == want_t && t <= 1978 && st && lv.bad == 0 && left == 0 && restarted && t2 > 0 &&
-                        d.top->band_o == 10;
-        check(ok, "Q3 %s: FAIL after %ld cycles (%ld, bound 1978), state ok %d, levels off %d, left it %d, restart %d, "
-                  "then band %d", q ? "dead" : "fast", t, want_t, st, lv.bad, left, restarted, d.top->band_o);
-        std::printf("Q3: %s: FAIL after %ld cycles (bound 1978): band %d, cal_fail, vc_hold high, both resets low; "
-                    "held; a restart searches again -> band %d [%s]\n", q == 0 ? "too fast" : "dead ring", t,
-                    want_band, d.top->band_o, ok ? "ok" : "FAIL");
+        const bool ok = t == want_t && t <= kBound && st && lv.bad == 0 && left == 0 && restarted && t2 > 0 &&
+                        d.top->band_o == 10 && en_falls == want_falls &&
+                        (q != 1 || (t_fall == kSearchFail && off == kOff));
+        const char* what = q == 0 ? "too fast" : q == 1 ? "dead ring" : "one fb edge in the search";
+        check(ok, "Q3 %s: FAIL after %ld cycles (%ld, bound %ld), state ok %d, levels off %d, left it %d, restart %d, "
+                  "then band %d; ldo_en fell %d times (%d), at %ld (%ld), low %ld cycles (%ld)", what, t, want_t, kBound,
+              st, lv.bad, left, restarted, d.top->band_o, en_falls, want_falls, t_fall, kSearchFail, off,
+              q == 1 ? kOff : 0L);
+        std::printf("Q3: %s: ldo_en fell %d times (low %ld cycles from cycle %ld), FAIL after %ld cycles (bound %ld): "
+                    "band %d, cal_fail, vc_hold high, both resets low; held; a restart searches again -> band %d [%s]\n",
+                    what, en_falls, off, t_fall, t, kBound, want_band, d.top->band_o, ok ? "ok" : "FAIL");
     }
     // ---- Q4 ---------------------------------------------------------------------------------
     {
@@ -649,6 +725,121 @@ int main(int argc, char** argv) {
             std::printf("Q13: %s: band %d, N0 %d, Delta %d -> Delta_eff %d -> trim %d (uncorrected %d) [%s]\n", c.what,
                         d.top->band_o, n0, dl, de, trim, t_raw, ok ? "ok" : "FAIL");
         }
+        d.p = Plant();
+    }
+    // ---- Q14 --------------------------------------------------------------------------------
+    // The LDO's restart. A trace of one start: every cycle's levels, ldo_en's falls and its low
+    // cycles, fst's rises and each pulse's length.
+    struct Trace {
+        long t = 0, t_fall = -1, t_rise = -1, low = 0, fst_high_after = 0, fst_first = 0;
+        int falls = 0, fst_rises = 0, cal_fail = 0;
+        bool en_prev = false, fst_prev = false;
+        void at(Dut& d) {
+            const bool en = d.top->ldo_en, f = d.top->fst;
+            if (en_prev && !en) { ++falls; if (t_fall < 0) t_fall = t; }
+            if (!en_prev && en && t_fall >= 0 && t_rise < 0) t_rise = t;
+            if (!fst_prev && f) ++fst_rises;
+            if (f && t_rise < 0) ++fst_first;
+            if (f && t_rise >= 0) ++fst_high_after;
+            if (!en && t_fall >= 0) ++low;
+            cal_fail += d.top->cal_fail;
+            en_prev = en;
+            fst_prev = f;
+        }
+    };
+    // (a) latched at its first start, running after the restart: one restart, the start as at
+    // power-up, then lock; (b) a CMD restart during the off-time: ldo_en still low for 64
+    // cycles, the same close; (c) a ring that latches again after the loop has locked: the
+    // relock search counts no edge and the LDO restarts again (the start that locked has its
+    // own restart), then the loop closes again
+    for (int q = 0; q < 2; ++q) {
+        d.reset();
+        d.p.latched_starts = 1;
+        d.p.kv = kv_for(d.p, 10, kDeltaQ1);
+        Levels lv;
+        Trace tr;
+        while (d.st() != S_LOCKWAIT && tr.t < 9000) {
+            if (tr.t > 0) lv.at(d);
+            tr.at(d);
+            if (q == 1 && d.st() == S_OFF && tr.t == kSearchFail + 10) d.top->restart = 1;
+            d.cycle();
+            d.top->restart = 0;
+            ++tr.t;
+        }
+        const long t_close = tr.t;
+        tr.at(d);
+        const int band = d.top->band_o, trim = d.top->trim_o;
+        const bool closed = d.st() == S_LOCKWAIT && d.top->div_rstb && d.top->pfd_rstb && !d.top->vc_hold;
+        d.lock_in = true;
+        d.until(S_RUN, 10);
+        const bool run = d.st() == S_RUN && d.top->running && !d.top->cal_fail;
+        const bool ok = t_close == kRetryClose && closed && run && tr.falls == 1 && tr.t_fall == kSearchFail &&
+                        tr.t_rise == kSearchFail + kOff && tr.low == kOff && tr.fst_rises == 2 && tr.fst_first == 36 &&
+                        tr.fst_high_after == 36 && tr.cal_fail == 0 && lv.bad == 0 && band == 10 && trim == 3 &&
+                        d.p.starts == 2;
+        check(ok, "Q14 %s: closed after %ld (%ld) %d, run %d; ldo_en fell %d times (1) at %ld (%ld), rose at %ld (%ld), "
+                  "low %ld (%ld); fst rose %d times (2), high %ld and %ld (36); cal_fail %d cycles; levels off %d; "
+                  "band %d trim %d; starts %d", q ? "restart in the off-time" : "latched once", t_close, kRetryClose,
+              closed, run, tr.falls, tr.t_fall, kSearchFail, tr.t_rise, kSearchFail + kOff, tr.low, kOff, tr.fst_rises,
+              tr.fst_first, tr.fst_high_after, tr.cal_fail, lv.bad, band, trim, d.p.starts);
+        std::printf("Q14: %s: the search counts no fb edge, ldo_en low %ld cycles from cycle %ld, fst again for %ld "
+                    "cycles; closed after %ld cycles (%ld) on band %d, trim %d; lock, no cal_fail [%s]\n",
+                    q ? "a ring latched at its first start, CMD restart in the off-time" : "a ring latched at its first start",
+                    tr.low, tr.t_fall, tr.fst_high_after, t_close, kRetryClose, band, trim, ok ? "ok" : "FAIL");
+        if (q == 0) {
+            // (c): the ring latches in RUN (the fake: still until its next start); lock drops
+            d.p.latched_starts = d.p.starts;
+            d.lock_in = false;
+            Trace t2;
+            t2.en_prev = true;
+            t2.fst_prev = false;
+            t2.fst_first = 0;
+            long n = 0;
+            while (d.st() != S_LOCKWAIT && n < 12000) { t2.at(d); d.cycle(); ++n; ++t2.t; }
+            // vc_hold rises 2049 cycles after lock fell (RELOCK's wait), the first count starts
+            // HOLD_SETTLE = 1250 later, its window, four more counts, the restart, then as from
+            // a cold start's LDO state: 8216
+            const long want = 2049 + 1250 + 128 + 4 * (1 + 16 + 128) + kOff + kClose - 1;
+            const bool ok2 = d.st() == S_LOCKWAIT && n == want && t2.falls == 1 && t2.low == kOff && t2.fst_rises == 1 &&
+                             t2.fst_high_after == 36 && t2.cal_fail == 0 && d.top->band_o == 10 && d.top->trim_o == 3 &&
+                             d.p.starts == 3;
+            check(ok2, "Q14 relock: closed again after %ld cycles (%ld), ldo_en fell %d times (1), low %ld (%ld), fst %d "
+                       "rises, high %ld (36), cal_fail %d, band %d, trim %d, starts %d", n, want, t2.falls, t2.low, kOff,
+                  t2.fst_rises, t2.fst_high_after, t2.cal_fail, d.top->band_o, d.top->trim_o, d.p.starts);
+            std::printf("Q14: the ring latched after lock: the relock search counts no fb edge, the LDO restarts once "
+                        "more, closed again %ld cycles after lock fell (%ld) on band %d [%s]\n", n, want,
+                        d.top->band_o, ok2 ? "ok" : "FAIL");
+        }
+    }
+    // (d) a ring that never runs: one restart, FAIL at 4015 within the bound; a CMD restart is a
+    // new start, with its own restart of the LDO and FAIL 4015 cycles later again
+    {
+        d.reset();
+        d.p.dead = true;
+        Trace tr;
+        Levels lv;
+        while (d.st() != S_FAIL && tr.t < 9000) { if (tr.t > 0) lv.at(d); tr.at(d); d.cycle(); ++tr.t; }
+        const long t_fail = tr.t;
+        for (int i = 0; i < 20000; ++i) { tr.at(d); d.cycle(); }
+        const bool held = d.st() == S_FAIL && d.top->cal_fail && d.top->ldo_en && d.top->band_o == 0 && d.top->vc_hold &&
+                          !d.top->div_rstb && !d.top->pfd_rstb;
+        d.top->restart = 1;
+        d.cycle();
+        d.top->restart = 0;
+        Trace t2;
+        t2.en_prev = true;
+        long n = 1;
+        while (d.st() != S_FAIL && n < 9000) { t2.at(d); d.cycle(); ++n; }
+        const bool ok = t_fail == kDeadFail && t_fail <= kBound && tr.falls == 1 && tr.low == kOff &&
+                        tr.t_fall == kSearchFail && tr.fst_rises == 2 && tr.fst_high_after == 36 && lv.bad == 0 && held &&
+                        n == kDeadFail && t2.falls == 1 && t2.low == kOff && t2.fst_rises == 1;
+        check(ok, "Q14 dead: FAIL after %ld (%ld, bound %ld), ldo_en fell %d times (1) at %ld, low %ld (%ld), fst rose %d "
+                  "(2), held %d; after a CMD restart FAIL after %ld (%ld), ldo_en fell %d, low %ld, fst rose %d",
+              t_fail, kDeadFail, kBound, tr.falls, tr.t_fall, tr.low, kOff, tr.fst_rises, held, n, kDeadFail, t2.falls,
+              t2.low, t2.fst_rises);
+        std::printf("Q14: a ring that never runs: one restart of the LDO (ldo_en low %ld cycles from cycle %ld), "
+                    "cal_fail %ld cycles after the release (bound %ld), held; a CMD restart: one more restart, FAIL "
+                    "%ld cycles later [%s]\n", tr.low, tr.t_fall, t_fail, kBound, n, ok ? "ok" : "FAIL");
         d.p = Plant();
     }
     return pasco_test::finish("test_seq");

@@ -8,6 +8,13 @@
 //   closed on it (4291 cycles, 17.16 us, after the release: the SAR ends on code 0) and the
 //   lock wait's timeout (2500 cycles) ends in FAIL about 27.2 us after the release: over 32 us
 //   cal_fail is high, the logic never locks and the program exits with status 1;
+//   the ring latched at its first start of the LDO (ring_latched_starts = 1): the search counts
+//   no fb edge, the sequencer restarts the LDO (ldo_en low 256 ns, the model's vreg falling to
+//   0 and starting again) and the second search locks the loop, within RETRY_CLOSE_MAX (25.32
+//   us) plus the 2.84 us that the 20 us row leaves a cold start after its latest close, cal_fail
+//   low, 10 ppm over the last 2000 cycles of 36 us; a ring that never runs
+//   (ring_latched_starts = 1000): cal_fail after the one restart (FAIL at 4015 cycles, 16.06
+//   us), no lock, exit status 1;
 //   spread mode (0.5 % asked, 327 / 2^16 = 0.49896 % programmed) over 80 us, on the development
 //   parameters: the mean over the last triangle within 1.5 ppm of N_F (1 - 0.49896 % / 2)
 //   (against 0.5 % the figure would be 5.2 ppm off), and settle_time_us printed beside
@@ -45,6 +52,19 @@ int main(int argc, char** argv) {
             mt::Result sp = mt::run(a, "'" + dev + "' '" + a.scratch + "/cold.scn' mode=spread m=14 f=0 t_end_us=80 window_cycles=100", "spread");
             CHECK_NEAR(sp.fig("spread_depth_programmed_pct"), 327.0 / 65536 * 100, 1e-5);
             CHECK_NEAR(sp.fig("spread_mean_error_ppm"), 0.0, 1.5);
+        }
+        {
+            mt::Result q = mt::run(a, "'" + tt + "' '" + a.scratch + "/cold.scn' ring_latched_starts=1 t_end_us=36", "latched");
+            CHECK(q.status == 0);
+            CHECK(q.fig("lock_time_us") > 24.74 && q.fig("lock_time_us") < 25.32 + 2.84);
+            CHECK(q.fig("cal_fail") == 0);
+            CHECK(q.fig("lock") == 1);
+            CHECK_NEAR(q.fig("freq_error_ppm"), 0.0, 10.0);
+            CHECK(q.fig("final_band") == r.fig("final_band"));
+            mt::Result z = mt::run(a, "'" + tt + "' '" + a.scratch + "/cold.scn' ring_latched_starts=1000 t_end_us=20", "dead");
+            CHECK(z.status == 1);
+            CHECK(z.fig("cal_fail") == 1);
+            CHECK(z.fig("lock") == 0);
         }
         const int band = static_cast<int>(r.fig("final_band"));
         pasco::RingVco vco(pasco::ParamFile::load(tt), 1, false);

@@ -4,6 +4,11 @@
 //   either side (band 6: 2.347 and 2.200 GHz/V); a step of vreg of 10 mV moves the frequency by
 //   kvreg x 10 mV (58.7 MHz with 5.87 GHz/V), upward for a higher vreg.
 //   LDO: vreg is 0 before en, within 2 % of ldo_vreg_v exactly ldo_start_ns after en (0.98 V),
+//   and with en low again (the sequencer's restart of the LDO) it falls at 0.1 V/ns
+//   (Ldo::kOffSlewVPerNs): 0.1 V below its level 1 ns after en's fall, 0 from 5.51 ns on and
+//   while en stays low; en high again 256 ns after the fall (the sequencer's off-time) restarts
+//   it from 0, within 2 % ldo_start_ns later as at the first start; a rise 1 ns into a fall
+//   starts from the level it reached (0.4509 V) and reaches V - 0.02 (V - 0.4509) at ldo_start_ns;
 //   and the rejection is the bench's at 1, 10 and 100 MHz (-10.4, -10.4, -23.4 dB), the mean
 //   of the two in dB at 31.6 MHz (-16.9 dB), held outside 1 .. 100 MHz; a 10 mV peak-to-peak
 //   ripple at 25 MHz gives vreg a peak of 5 mV at -15.6 dB (-10.4 - 13 log10(2.5)), 0.83 mV.
@@ -87,6 +92,25 @@ int main(int argc, char** argv) {
         CHECK_NEAR(ldo.vreg(10e-9), 0.0, 1e-15);
         CHECK_NEAR(ldo.vreg(10e-9 + 11.9e-9), 0.98 * 0.5509, 1e-12);
         CHECK_NEAR(ldo.vreg(1e-6), 0.5509, 1e-9);
+        {
+            // en low at 2 us, high again 256 ns later; a second copy restarted 1 ns into its fall
+            pasco::Ldo off = ldo, quick = ldo;
+            off.disable(2e-6);
+            CHECK(!off.on());
+            CHECK_NEAR(off.vreg(2e-6), 0.5509, 1e-9);
+            CHECK_NEAR(off.vreg(2e-6 + 1e-9), 0.5509 - 0.1, 1e-9);
+            CHECK_NEAR(off.vreg(2e-6 + 5.5e-9), 0.5509 - 0.55, 1e-9);
+            CHECK_NEAR(off.vreg(2e-6 + 5.6e-9), 0.0, 0.0);
+            CHECK_NEAR(off.vreg(2e-6 + 255e-9), 0.0, 0.0);
+            off.enable(2.256e-6);
+            CHECK_NEAR(off.vreg(2.256e-6), 0.0, 1e-15);
+            CHECK_NEAR(off.vreg(2.256e-6 + 11.9e-9), 0.98 * 0.5509, 1e-12);
+            CHECK_NEAR(off.vreg(3e-6), 0.5509, 1e-9);
+            quick.disable(2e-6);
+            quick.enable(2e-6 + 1e-9);
+            CHECK_NEAR(quick.vreg(2e-6 + 1e-9), 0.4509, 1e-9);
+            CHECK_NEAR(quick.vreg(2e-6 + 1e-9 + 11.9e-9), 0.5509 - 0.02 * (0.5509 - 0.4509), 1e-12);
+        }
         CHECK_NEAR(20 * std::log10(ldo.rejection(1e6)), -10.4, 1e-9);
         CHECK_NEAR(20 * std::log10(ldo.rejection(1e7)), -10.4, 1e-9);
         CHECK_NEAR(20 * std::log10(ldo.rejection(1e8)), -23.4, 1e-9);

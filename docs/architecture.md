@@ -292,8 +292,8 @@ sequencer measures that product at the chip's own corner, band and ratio and tak
 from the measurement. From the ref domain's release (and after CMD's restart):
 0. Fast start: `fst` rises with `ldo_en` (the same reference edge, the first after the
    release) and falls `FST_CYCLES` = 36 edges later (the bias needs at least 128 ns, 32
-   cycles). `ldo_en` stays high after it rises, so `fst` does not rise again until the next
-   reset.
+   cycles). `ldo_en` stays high after it rises but in the LDO's restart (step 3a), at whose end
+   it rises again with `fst` for 36 cycles; CMD's restart leaves it on (no `fst`).
 1. LDO: `ldo_en` high, `div_rstb` and `pfd_rstb` low, `vc_hold` high, for `LDO_WAIT` = 1250
    cycles (5 us: three time constants of a 100 kHz vref filter).
 2. Hold settle: no count of the band search or of N0 starts sooner than `HOLD_SETTLE` = 1250
@@ -306,7 +306,34 @@ from the measurement. From the ref domain's release (and after CMD's restart):
    the loop locks above Vh, inside the gain's chord), 15 if code 15 is fast (within `REACH` =
    24 edges, 18.75 %: the reach, whose trim is corrected at step 7), 0 if no code is (code 0 is then counted once more; within 24 edges slow).
    Beyond the reach the search ends in FAIL (1831 cycles after the release too fast, 1976 too
-   slow; `CAL_FAIL_BOUND` = 1978).
+   slow with an edge counted), but a search that counted no `fb` edge at all restarts the LDO
+   first (step 3a).
+3a. LDO restart (state 13 in SEQ[3:0]): when none of the search's counts (the four trials and
+   code 0's) saw an `fb` edge, the ring did not run (dead, or in the latched state of its loop
+   of eight inversions, which its start-up timer racing the LDO's 38.9 to 82.3 ns start can
+   miss). The first such search in a start does not fail: `ldo_en` (the bias's and the LDO's
+   `en`) falls for `RESTART_OFF` = 64 cycles (256 ns) with `vc_hold` high, `div_rstb` and
+   `pfd_rstb` low, band 0 and `cal_fail` low; then `ldo_en` rises with `fst` (step 0), and
+   steps 1 to 3 run again as from reset. Only a second search with no `fb` edge ends in FAIL
+   (or any of the other failures). A search that counts edges but finds no band fails as
+   before. A start is the release, CMD's restart or the search after a loss of lock: the one
+   restart is cleared by CMD's restart and when the loop locks. CMD's restart in the off-time
+   keeps `ldo_en` low to its end. Why 256 ns (a calculation from the blocks' values,
+   `pasco_seq` gives it): with `en` low the LDO's en-low switch (2 fins) discharges Cout
+   (120 pF, 144 pF at ss_hot) to vss within 5 ns; the ring's start-up timer (Rpu Cpu, 43.2 ns
+   at ss_hot, the slowest) follows vreg down and after 256 ns is under 0.3 % of vreg, re-armed
+   for a start as at power-up; the bias's vbn and vbp go to their rails within ns, and vref,
+   which has no pull-down, falls only 5.8 to 12.5 % through Rf Cf (1.9 to 4.3 us) before `fst`
+   shorts Rf again. Timing: the restart at cycle 1976 (`ldo_en` high again at 2040); a ring
+   that never runs ends in FAIL at 4015; the bound on a search that cannot succeed is
+   `CAL_FAIL_BOUND` = 2 (1 + `LDO_WAIT` + 5 (1 + `SETTLE` + `WINDOW`)) - 1 + `RESTART_OFF` + 2
+   = 4017 (two above the longest, as 1978 was above 1976 before the restart); a ring that
+   runs after the restart closes the loop at `RETRY_CLOSE` = 6185 cycles (24.74 us),
+   `RETRY_CLOSE_MAX` = 6330 (25.32 us) when the second SAR ends on code 0 (both public in
+   `pasco_core`, with `RESTART_OFF`): a recovery, past the cold-start row's 20 us. In the loop
+   model with a ring latched at its first start (the logic bench, `signoff sim
+   signoff/pasco.toml logic --corner tt`, cases `restart_*`) the lock flag rose at 25.26 to
+   25.43 us; with a ring that never runs (`deadring_*`) `cal_fail` rose at reference edge 4016.
 4. N0: at the band taken, vctrl held, the PFD in reset: `SETTLE`, then `fb`'s edges over
    `GAIN_WIN` = 512 cycles.
 5. Forced up: `div_rstb` low, `pfd_rstb` high, trim `GAIN_TRIM` = 6, `vc_hold` high for
@@ -348,7 +375,7 @@ for the pull-in.
 
 FAIL leaves `cal_fail` high, `ldo_en` high, `vc_hold` high (vctrl at Vh), `div_rstb` and
 `pfd_rstb` low (divider and PFD in reset, the pump idle), the band where it ended, until a
-restart. The preset start (the `preset_i` strap at the release, or a restart with CTRL's preset)
+restart (a new start, with its own LDO restart). The preset start (the `preset_i` strap at the release, or a restart with CTRL's preset)
 goes to OVR's band, the trim (OVR's with trim override, else the last measured, `TRIM_RESET` =
 9 before any) and the close at once (11 cycles after the release; with the register, after the
 LDO's wait); no gain is measured.

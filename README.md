@@ -114,7 +114,7 @@ bench's band bits as plain numbers) took 2162 s, SIGNOFF OPEN, exit 0, with the 
 | Power-up of the 20 mismatch seeds: the ring's start, vreg ([note](docs/notes/results-mismatch-start.md)) | every seed's ring started; ss_hot 48.4 to 82.4 ns, vreg 0.416 to 0.579 V (sd 41.7 mV); ff_cold 19.0 to 51.6 ns, vreg 0.364 to 0.624 V (sd 69.6 mV) | - | transistors | `make mismatch-start` on commit 2990ed1 |
 | Divider bench: systematic spacing at ck (cases a, b); ratio error (cases a / b / c / d); clkout's rise into 50 fF ([note](docs/notes/results-divider.md)) | tt 0.061 and 0.067 ps rms, 2.29 / 2.11 / -0.90 / -0.77 ppm, 17.96 ps; ss_hot 0.073 and 0.071 ps rms, 1.24 / -0.49 / -0.98 / -2.09 ppm, 27.23 ps; ff_cold 0.060 and 0.060 ps rms, -0.05 / 0.62 / -0.47 / -1.67 ppm, 12.24 ps | - | transistors, logic under d_cosim | `signoff sim signoff/pasco.toml divider --corner C` for C = tt, ss_hot, ff_cold (development runs, not kept) |
 | MASH: period from its odd seed, mean, range | 2^17 for each of 20 fractions tried, the mean exact; -3..+4 | - | logic (Verilator) | `make check` |
-| Sequencer: cold start from the release to the loop's closing; a band search that cannot succeed ([note](docs/notes/results-sequencer.md)) | 4146 reference cycles (16.58 us; 4291 when the search ends on code 0); calibration failure after 1831 or 1976 cycles (bound 1978) | - | logic (Verilator) | `make check` |
+| Sequencer: cold start from the release to the loop's closing; a band search that cannot succeed ([note](docs/notes/results-sequencer.md)) | 4146 reference cycles (16.58 us; 4291 when the search ends on code 0); calibration failure after 1831 or 1976 cycles, or 4015 after one LDO restart when no search counts an fb edge (bound 4017) | - | logic (Verilator) | `make check` |
 | Logic bench around the model, `logic_bench`, 44 cases ([note](docs/notes/results-logic-bench.md)) | 0 failures | 0 | logic (Verilator) in the model, on development parameters | CI, bench `logic` |
 | Output bits unknown after reset, `logic_reset` | 0 bits | 0 | logic (Icarus) | CI, bench `reset` |
 

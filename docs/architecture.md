@@ -205,7 +205,8 @@ cases listed in benches/logic/logic_bench.cpp's header at the three corners' par
 
 Constants: `pasco_core`'s localparams marked `/*verilator public*/` (the word's span `WORD_MIN`,
 `WORD_MAX`; the triangle's `TRI_TICK`, `TRI_STEPS`, `TRI_PERIOD`; `DEPTH_MAX`, `DEPTH_RESET`;
-the sequencer's parameters and `CAL_FAIL_BOUND`, `COLD_CLOSE`, `COLD_CLOSE_MAX`; the lock
+the sequencer's parameters (`RESTART_OFF` among them) and `CAL_FAIL_BOUND`, `COLD_CLOSE`,
+`COLD_CLOSE_MAX`, `RETRY_CLOSE`, `RETRY_CLOSE_MAX`; the lock
 detector's `LOCK_CYCLES`, `LOL_K`, `LOL_N`) are the values the logic uses, passed to its blocks
 from there; a program that Verilates `pasco_core` with the prefix `Vpasco_core` reads them as
 `Vpasco_core_pasco_core::NAME`, and the gain table's K and a (thousandths) as
@@ -267,7 +268,7 @@ reference (259.3 MHz or a behavioural ring, its period drifting by up to 0.5 %).
 | 0x4 | OVR | rw | [3:0] band, [7:4] trim. Reset band 6, trim 4 (where 3.2 GHz sits at tt, and the filter's design point) |
 | 0x5 | CMD | w | [0] restart the sequencer; [1] clear the sticky flags (lol, err_*). Reads 0 |
 | 0x6 | STATUS | r | [0] lock, [1] lol (sticky), [2] cal_fail, [3] err_m, [4] err_nf, [5] err_depth, [6] err_mode, [7] err_wide (the five sticky), [11:8] band, [15:12] trim |
-| 0x7 | SEQ | r | [3:0] the sequencer's state (0 idle, 1 LDO, 2 set, 3 settle, 4 count, 5 trim, 6 close, 7 lock wait, 8 run, 9 relock, 10 fail, 11 preset, 12 forced up), [4] vc_hold, [5] div_rstb, [6] ldo_en, [7] running, [8] pfd_rstb |
+| 0x7 | SEQ | r | [3:0] the sequencer's state (0 idle, 1 LDO, 2 set, 3 settle, 4 count, 5 trim, 6 close, 7 lock wait, 8 run, 9 relock, 10 fail, 11 preset, 12 forced up, 13 LDO restart (off)), [4] vc_hold, [5] div_rstb, [6] ldo_en, [7] running, [8] pfd_rstb |
 | 0x8 | CAL | r | the last gain measurement's Delta = N1 - N0 in fb edges, two's complement, sign-extended to 16 bits; 0 before the first |
 | 0x9..0xF | - | r | 0 |
 

@@ -10,7 +10,10 @@ that runs under ngspice's d_cosim), or a C++ stub of its divider logic. Each blo
 Every figure that a bench measures comes from the parameter file; the model holds only
 physical constants and numerical settings (`model/constants.h`) and the constants that it
 copies from the RTL, gathered in `model/rtl_constants.h` with the RTL parameter each copies
-(the word's clamp, the largest spread depth, the triangle's period).
+(the word's clamp, the largest spread depth, the triangle's period), and two calculations that no
+bench measures yet: vreg's fall with the LDO's enable low (`Ldo::kOffSlewVPerNs`, 0.1 V/ns) and
+the time with the enable low that re-arms the ring's start-up (`Loop::kRingRearm`, 216 ns),
+each derived in its header.
 
 Stepping: with noise off the model steps from event to event (reference edges and their
 falls, the PFD's resets, the counter's reloads, fb edges); between two events the filter is

@@ -55,6 +55,13 @@
 #                 N_F = 9.95, the bottom of the ratio's span); beside them bw_m<M>_band, _trim,
 #                 _vctrl_v, _icp_ua, _kvco_ghz_per_v, and the small-signal equations' bw_m<M>_eq_mhz,
 #                 peaking_m<M>_eq_db, pm_m<M>_eq_deg
+#   vlock_from_hold_mv   the largest |vctrl at lock - Vh| over the bandwidth runs (each M's vctrl
+#                 mean over the last 100 cycles of its lock wait) and over both ends of the spread
+#                 at N_F = 10 and 14 (the largest and smallest 100-cycle mean of vctrl over the last
+#                 triangle of an 80 us spread run from a cold start, in the same model run), Vh the
+#                 hold level cp_vchold_v (vlock_hold_v); which run gave it: vlock_from_hold_m (M),
+#                 vlock_from_hold_spread_end (0 a bandwidth run, 1 the spread's top, -1 its
+#                 bottom), with vlock_from_hold_signed_mv and vlock_from_hold_vctrl_v
 #   spread_depth_pct   two lines, 2.48 GHz (N_F = 9.95: m = 9, f = 498074, its spread reaching
 #                 down to 2.475 GHz) then 3.5 GHz (N_F = 14): spread mode from a cold start, 80 us,
 #                 over the last triangle (spread_<g>_mean_error_ppm beside it)
@@ -453,7 +460,9 @@ if has model; then
   }
   mval() { sed -n "s/^$2 = *//p" "$D/$1.txt" | head -n 1; }
   isnum() { [[ "$1" =~ ^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$ ]]; }
-  mrun bandwidth "$ROOT/benches/model_bandwidth.txt"
+  # bw_spread_m: the same analysis also runs spread mode at the two ratios of the spread runs
+  # below (N_F = 10 and 14, 80 us each) for the lock points at both ends of the spread
+  mrun bandwidth "$ROOT/benches/model_bandwidth.txt" bw_spread_m="10 14"
   for m in 9 10 11 12 13 14; do
     bw=$(mval bandwidth "bw_m${m}_run_mhz"); pk=$(mval bandwidth "peaking_m${m}_run_db")
     band=$(mval bandwidth "bw_m${m}_band"); trim=$(mval bandwidth "bw_m${m}_trim")
@@ -467,6 +476,15 @@ if has model; then
     done
     for k in peaking_m${m}_eq_db pm_m${m}_eq_deg; do v=$(mval bandwidth "$k"); isnum "$v" && echo "$k = $v"; done
   done
+  # the lock point farthest from the hold level over those runs, and which run gave it
+  v=$(mval bandwidth vlock_from_hold_mv)
+  if isnum "$v"; then
+    echo "vlock_from_hold_mv = $v"
+    for k in signed_mv vctrl_v m spread_end; do v=$(mval bandwidth "vlock_from_hold_$k"); isnum "$v" && echo "vlock_from_hold_$k = $v"; done
+    v=$(mval bandwidth vlock_hold_v); isnum "$v" && echo "vlock_hold_v = $v"
+  else
+    echo "model: no vlock_from_hold_mv ($v)" >&2; fail=1
+  fi
   speed=""
   # cold start at the ratio's bottom (N_F = 9.95, 2.4875 GHz) and top (14, 3.5 GHz); spread at
   # the lowest ratio that the register block takes in spread mode (its triangle's bottom

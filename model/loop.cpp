@@ -199,6 +199,7 @@ void Loop::ref_edge() {
     if (!(t_ref_next_ > t_)) throw std::runtime_error("reference edges out of order (jitter larger than a period?)");
     apply_outputs(core_out());
     s.vctrl = filter_.vctrl();
+    s.vmid = filter_.vmid();
     s.phase = phi_;
     s.out = out_;
     if (on_ref) on_ref(s);
@@ -211,6 +212,10 @@ void Loop::reload(double tc) {
     t_last_ck_ = tc;
     const int n = counter_.reload(out_.n);
     const int d = mux_.reload(p_next_, out_.sel);
+    // The pointer steps on the division's ck edges 1 .. d (the target takes sel on this one),
+    // so its first edges on a new phase are edges 2 .. d + 1, and its fb edge is edge n: a
+    // hand-over's first edge only if n <= d + 1 (n = 8 with d = 7; the logic asks n >= 9).
+    if (d > 0 && n <= d + 1) ++fb_on_handover_;
     eighths_ = 8 * n + d;
     p_next_ += eighths_;
     phi_target_ = mux_.edge_phase(p_next_);

@@ -94,6 +94,7 @@ struct RefSample {
     double t;         // its time
     double f_avg;     // the ring's mean frequency over the reference period that ended here
     double vctrl;
+    double vmid;      // C1's voltage (the filter's middle node)
     double phase;     // the ring's phase (cycles) at this edge
     CoreOutputs out;  // the logic's outputs after this edge
 };
@@ -119,6 +120,10 @@ public:
     const Pfd& pfd() const { return pfd_; }
     const LoopFilter& filter() const { return filter_; }
     long divider_timing_violations() const { return counter_.violations(); }
+    // Divisions whose fb edge would be the first ck edge on a phase that the pointer has just
+    // stepped to (n <= d + 1 with d >= 1 steps): the mux's hand-over edge, measured early by
+    // the spacing bench, is not modelled, and it reaches fb only in such a division (PhaseMux).
+    long divider_fb_on_handover() const { return fb_on_handover_; }
     long events() const { return events_; }
     // The pump bench's held level with up on at trim 15 (cp_vchold_up_t15_v), to print beside
     // the model's own (hold_up_level in run.h).
@@ -174,6 +179,7 @@ private:
     int eighths_ = 0;  // the division in progress, in eighths
     double t_fb_pending_ = std::numeric_limits<double>::infinity();
     int64_t k_fb_ = 0;
+    long fb_on_handover_ = 0;
     long events_ = 0;
 };
 

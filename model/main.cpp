@@ -22,7 +22,8 @@ static const char* kUsage =
     "            pasco_model params.txt preset.txt mode=integer t_end_us=4 series=f.txt\n"
     "  analysis = transient: lock_time_us, settle_time_us, freq_error_ppm, ... speed_us_per_s\n"
     "  analysis = bandwidth: bw_m<M>_eq_mhz, peaking_m<M>_eq_db (small-signal equations),\n"
-    "                        bw_m<M>_run_mhz, peaking_m<M>_run_db (linearised run)\n";
+    "                        bw_m<M>_run_mhz, peaking_m<M>_run_db (linearised run),\n"
+    "                        vlock_from_hold_mv (lock points against cp_vchold_v; bw_spread_m)\n";
 
 int main(int argc, char** argv) {
     if (argc < 3) {

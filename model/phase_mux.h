@@ -7,6 +7,13 @@
 // ptr != target, ptr steps by one, so that the mux moves d = (sel - ptr) mod 8 eighths forward
 // in the next d VCO periods (never back, never more than one a period; the counter's n >= 8 > d
 // periods leave it time). The mux has no reset: the model starts it at ptr = target = 0.
+// The hand-over's first edge: the first ck edge on the phase that ptr has stepped to comes
+// early (the branch that takes over starts from another state of its inner nodes; the bench
+// spacing's step_edge_shift_*, 1 to 5 ps at ss_hot with mismatch). The model leaves it out:
+// the steps come on the division's ck edges 1 .. d, their first edges are edges 2 .. d + 1,
+// and fb rises on edge n >= 9 (the logic's K >= 76), a held edge; only n = 8 with d = 7 would
+// put fb on a hand-over, and the loop counts such divisions (Loop::divider_fb_on_handover;
+// docs/notes/handover-first-edge.md).
 // Parameters: div_phase_err_p<k>_ps (k 0..7), the error of p_k's edge at ck against k/8 of the
 // period, measured at div_phase_err_ghz, and taken as that fraction of the period at any
 // frequency; div_mux_delay_ps, from a phase's edge to ck's (a divider bench; none yet).

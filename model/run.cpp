@@ -90,6 +90,19 @@ double hold_up_level(const ParamFile& p, int trim) {
     return f.vctrl();
 }
 
+FromHold farthest_from_hold(const std::vector<LockPoint>& pts, double vh) {
+    FromHold r;
+    for (size_t i = 0; i < pts.size(); ++i) {
+        const double dv = pts[i].vctrl_v - vh;
+        if (!std::isfinite(dv)) continue;
+        if (r.index < 0 || std::fabs(dv) > std::fabs(r.dv)) {
+            r.index = static_cast<int>(i);
+            r.dv = dv;
+        }
+    }
+    return r;
+}
+
 namespace {
 
 // Where the PFD's reset comes from in this run: the logic's own pfd_rstb port ("port"), the
@@ -164,6 +177,17 @@ double window_mean(const std::vector<double>& f, size_t i, int w) {
     double s = 0;
     for (size_t k = a; k <= i; ++k) s += f[k];
     return s / static_cast<double>(i + 1 - a);
+}
+
+// vctrl's time mean over the w reference cycles that end at index i (inclusive), from C1's
+// voltage v1 at the reference edges: v1 barely moves within a cycle (a pulse's charge moves it
+// by q/C1), and C1 dv1/dt = (vctrl - v1)/R1 (noise off) makes vctrl's time mean v1's plus
+// R1 C1 times v1's slope over the window. vctrl itself, sampled at the reference's edges,
+// catches the pulses' course on C2 (with fb first, the dn side's I e / C2 at the edge).
+double vctrl_mean(const std::vector<double>& t, const std::vector<double>& v1, size_t i, int w, double r1c1) {
+    const size_t a = i + 1 >= static_cast<size_t>(w) ? i + 1 - w : 0;
+    const double slope = t[i] > t[a] ? (v1[i] - v1[a]) / (t[i] - t[a]) : 0.0;
+    return window_mean(v1, i, w) + r1c1 * slope;
 }
 
 std::string fmt(double x, int prec = 6) {
@@ -358,6 +382,7 @@ int run_transient(const ParamFile& p, const Scenario& s, std::ostream& out) {
     out << "lol = " << o.lol << "\n";
     out << "cal_fail = " << o.cal_fail << "\n";
     out << "divider_timing_violations = " << loop.divider_timing_violations() << "\n";
+    out << "divider_fb_on_handover = " << loop.divider_fb_on_handover() << "\n";
     out << "events = " << loop.events() << "\n";
     out << "wall_s = " << fmt(wall, 4) << "\n";
     out << "speed_us_per_s = " << fmt(s.t_end_us / wall, 4) << "\n";
@@ -416,6 +441,9 @@ int run_bandwidth(const ParamFile& p, const Scenario& s, std::ostream& out) {
         series << "# m f_mod_hz h_mag_db h_phase_deg  (the linearised run's transfer, reference phase to fb)\n";
     }
     int fails = 0;
+    // The lock points (vctrl at lock) of every run, for their distance from the hold level.
+    const double vh = p.get("cp_vchold_v", 0.0, 2.0);
+    std::vector<LockPoint> locks;
     {
         // The ring's phase noise that the noise parameters give (RingVco: from the ISF).
         RingVco vco(p, 0, false);
@@ -432,8 +460,8 @@ int run_bandwidth(const ParamFile& p, const Scenario& s, std::ostream& out) {
                       : build(p, s, m, 0, Mode::Integer, std::min(static_cast<double>(m), 14.0));
         Loop& loop = *b.loop;
         const double fref = loop.reference().freq();
-        std::vector<double> f;
-        loop.on_ref = [&](const RefSample& r) { f.push_back(r.f_avg); };
+        std::vector<double> f, tv, v1;
+        loop.on_ref = [&](const RefSample& r) { f.push_back(r.f_avg); tv.push_back(r.t); v1.push_back(r.vmid); };
         loop.start(b.setup);
         loop.run_until(s.bw_lock_us * 1e-6);
         loop.on_ref = nullptr;
@@ -464,6 +492,12 @@ int run_bandwidth(const ParamFile& p, const Scenario& s, std::ostream& out) {
         out << "bw" << k << "_band = " << o.band << "\n";
         out << "bw" << k << "_trim = " << o.trim << "\n";
         out << "bw" << k << "_vctrl_v = " << fmt(v) << "\n";
+        // The lock point: vctrl's time mean over the lock wait's last window, against Vh.
+        const double r1c1 = loop.filter().r1() * loop.filter().c1();
+        const double vlock = vctrl_mean(tv, v1, nf - 1, s.window_cycles, r1c1);
+        out << "bw" << k << "_vlock_v = " << fmt(vlock) << "\n";
+        out << "bw" << k << "_vlock_from_hold_mv = " << fmt((vlock - vh) * 1e3, 5) << "\n";
+        locks.push_back({m, 0, vlock});
         out << "bw" << k << "_icp_ua = " << fmt(loop.pump().icp(v) * 1e6) << "\n";
         out << "bw" << k << "_kpd_ua = " << fmt(kpd * 1e6) << "\n";
         out << "bw" << k << "_static_error_ps = " << fmt(loop.pump().static_error(v, 1.0 / fref) * 1e12, 4) << "\n";
@@ -538,6 +572,65 @@ int run_bandwidth(const ParamFile& p, const Scenario& s, std::ostream& out) {
         else ++fails;
         pk_max = std::max(pk_max, pk);
         sim_total += loop.time();
+    }
+    // Spread runs (bw_spread_m): vctrl at both ends of the spread, the largest and the smallest
+    // of its window means (vctrl_mean) over the last triangle (rtl::kTriangleCycles reference
+    // cycles), the ring's frequency rising with vctrl in every band. A run whose mean frequency
+    // over that triangle is off N_F (1 - d/2) (d the programmed depth) by more than
+    // settle_tol_ppm gives no lock point (and counts as a figure not found).
+    for (int m : s.bw_spread_m) {
+        Built b = build(p, s, m, 0, Mode::Spread, static_cast<double>(m));
+        Loop& loop = *b.loop;
+        const double fref = loop.reference().freq();
+        std::vector<double> f, tv, v1;
+        loop.on_ref = [&](const RefSample& r) { f.push_back(r.f_avg); tv.push_back(r.t); v1.push_back(r.vmid); };
+        loop.start(b.setup);
+        loop.run_until(s.bw_spread_us * 1e-6);
+        loop.on_ref = nullptr;
+        sim_total += loop.time();
+        const std::string k = "bw_spread_m" + std::to_string(m);
+        const size_t per = static_cast<size_t>(rtl::kTriangleCycles), n = f.size();
+        const double r1c1 = loop.filter().r1() * loop.filter().c1();
+        double err = NAN, hi = NAN, lo = NAN;
+        if (n >= per + static_cast<size_t>(s.window_cycles)) {
+            double fsum = 0;
+            hi = -1e300;
+            lo = 1e300;
+            for (size_t i = n - per; i < n; ++i) {
+                fsum += f[i];
+                const double w = vctrl_mean(tv, v1, i, s.window_cycles, r1c1);
+                hi = std::max(hi, w);
+                lo = std::min(lo, w);
+            }
+            const double d = rtl::programmed_depth(s.spread_depth_pct / 100.0);
+            err = (fsum / per / (m * fref * (1 - d / 2)) - 1) * 1e6;
+        }
+        out << k << "_band = " << loop.outputs().band << "\n";
+        out << k << "_mean_error_ppm = " << fmt(err) << "\n";
+        if (!(std::fabs(err) <= s.settle_tol_ppm)) {
+            out << k << "_vlock_hi_v = none\n" << k << "_vlock_lo_v = none\n";
+            ++fails;
+            continue;
+        }
+        out << k << "_vlock_hi_v = " << fmt(hi) << "\n";
+        out << k << "_vlock_lo_v = " << fmt(lo) << "\n";
+        locks.push_back({m, 1, hi});
+        locks.push_back({m, -1, lo});
+    }
+    // The lock point farthest from the hold level over every run above.
+    {
+        const FromHold far = farthest_from_hold(locks, vh);
+        out << "vlock_hold_v = " << fmt(vh) << "\n";
+        if (far.index >= 0) {
+            const LockPoint& lp = locks[static_cast<size_t>(far.index)];
+            out << "vlock_from_hold_mv = " << fmt(std::fabs(far.dv) * 1e3, 5) << "\n";
+            out << "vlock_from_hold_signed_mv = " << fmt(far.dv * 1e3, 5) << "\n";
+            out << "vlock_from_hold_vctrl_v = " << fmt(lp.vctrl_v) << "\n";
+            out << "vlock_from_hold_m = " << lp.m << "\n";
+            out << "vlock_from_hold_spread_end = " << lp.spread_end << "\n";
+        } else {
+            out << "vlock_from_hold_mv = none\n";
+        }
     }
     const double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - wall0).count();
     out << "bw_min_mhz = " << fmt(bw_min < 1e300 ? bw_min * 1e-6 : NAN) << "\n";

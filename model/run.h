@@ -2,8 +2,10 @@
 // `key = value` lines to `out`.
 #pragma once
 
+#include <cmath>
 #include <iosfwd>
 #include <memory>
+#include <vector>
 
 #include "core.h"
 #include "params.h"
@@ -30,5 +32,23 @@ void choose_preset(const ParamFile& p, double nf, int& band, double& vctrl);
 // step at the logic's GAIN_TRIM; trim 15 for hold_up_level_v, beside the bench's
 // cp_vchold_up_t15_v): vctrl settled on the filter held at cp_vchold_v through cp_hold_r_kohm (V).
 double hold_up_level(const ParamFile& p, int trim = 15);
+
+// A lock point of the bandwidth analysis, for its distance from the hold level Vh
+// (cp_vchold_v, where the band search holds vctrl): vctrl (V) at lock in the run at ratio M,
+// and which run it is: spread_end 0 a bandwidth run (vctrl's mean over the last window of its
+// lock wait), +1 and -1 a spread run's top and bottom (the largest and the smallest of vctrl's
+// window means over its last triangle).
+struct LockPoint {
+    int m = 0;
+    int spread_end = 0;
+    double vctrl_v = NAN;
+};
+// The lock point farthest from vh: its index in pts (-1 if pts holds no finite vctrl) and its
+// vctrl - vh (V, signed). Of points equally far, the first.
+struct FromHold {
+    int index = -1;
+    double dv = NAN;
+};
+FromHold farthest_from_hold(const std::vector<LockPoint>& pts, double vh);
 
 }  // namespace pasco

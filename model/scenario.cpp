@@ -65,7 +65,18 @@ void Scenario::set(const std::string& key, const std::string& v, const std::stri
         std::string w;
         while (in >> w) bw_m.push_back(static_cast<int>(as_int(w, key, where)));
         if (bw_m.empty()) throw std::runtime_error(where + ": bw_m is empty");
-    } else if (key == "bw_pm_ps") bw_pm_ps = as_num(v, key, where);
+    } else if (key == "bw_spread_m") {
+        // may be empty: no spread runs
+        bw_spread_m.clear();
+        std::istringstream in(v);
+        std::string w;
+        while (in >> w) {
+            const long m = as_int(w, key, where);
+            if (m < 10 || m > 14) throw std::runtime_error(where + ": bw_spread_m = \"" + v + "\": each M must be 10 to 14");
+            bw_spread_m.push_back(static_cast<int>(m));
+        }
+    } else if (key == "bw_spread_us") bw_spread_us = as_num(v, key, where);
+    else if (key == "bw_pm_ps") bw_pm_ps = as_num(v, key, where);
     else if (key == "bw_f_min_mhz") bw_f_min_mhz = as_num(v, key, where);
     else if (key == "bw_f_max_mhz") bw_f_max_mhz = as_num(v, key, where);
     else if (key == "bw_points") bw_points = static_cast<int>(as_int(v, key, where));

@@ -45,6 +45,10 @@
 // series          a file for the time series (empty: none); series_every: every k-th reference cycle
 // bw_m            the ratios of the bandwidth analysis (a list, "9 12 14")
 // bw_pm_ps, bw_f_min_mhz, bw_f_max_mhz, bw_points, bw_settle_us, bw_measure_us, bw_lock_us
+// bw_spread_m     the bandwidth analysis's spread runs, for the lock points' distance from the
+//                 hold level (a list of M from 10 to 14; empty, the default: none): each a run
+//                 in spread mode at N_F = M (f = 0) from the scenario's start, for bw_spread_us
+//                 (80), whose last triangle gives vctrl at both ends of the spread
 #pragma once
 
 #include <map>
@@ -86,6 +90,8 @@ struct Scenario {
     double bw_pm_ps = 10.0, bw_f_min_mhz = 0.3, bw_f_max_mhz = 30.0;
     int bw_points = 16;
     double bw_settle_us = 2.0, bw_measure_us = 2.0, bw_lock_us = 6.0;
+    std::vector<int> bw_spread_m;
+    double bw_spread_us = 80.0;
 
     static Scenario load(const std::string& path, const std::vector<std::string>& overrides);
     // Applies one `key = value` (throws std::runtime_error naming `where`).

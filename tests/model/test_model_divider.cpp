@@ -9,6 +9,11 @@
 //                                   3 eighths of N_F times the count
 //   a phase error of +2 ps at 3.5 GHz on p3: the periods that end on p3 are longer, and those
 //   that start on it shorter, by 2 ps x 3.5 GHz / f0.
+//   the hand-over's first edge (Loop::divider_fb_on_handover): a logic that asks n = 8 and
+//   steps sel by 7 every division (steps on ck edges 1 .. 7, the last first edge the 8th, fb's
+//   edge) puts every division's fb on a hand-over's first edge; n = 8 stepping 6 and n = 9
+//   stepping 7 put none there (fb one edge after the last first edge), nor does the stub at
+//   the ratio's bottom (N_F = 9.95, K = 76 .. 83) or at 12.8.
 #include <vector>
 
 #include "loop.h"
@@ -25,6 +30,48 @@ pasco::ParamFile flat(const mt::Args& a, std::map<std::string, double> extra = {
         for (int k = 0; k < 5; ++k) extra["vco_f_b" + std::to_string(b) + "_" + v[k] + "_ghz"] = kF0 * 1e-9 + 1e-7 * k;
     extra["vco_kvreg_ghz_per_v"] = 0.0;
     return mt::dev_params(a, extra);
+}
+
+// A logic that asks the same n and the same step of sel every division, whatever the ratio
+// (the counter still clamps n to its 8 .. 15).
+class FixedCore : public pasco::Core {
+public:
+    FixedCore(int n, int step) : n_(n), step_(step) { o_.n = n; }
+    std::string name() const override { return "fixed"; }
+    void set_rst_n(bool) override {}
+    void setup(const pasco::CoreSetup&) override {}
+    void set_word(int, uint32_t) override {}
+    void ref_edge(bool, bool) override {}
+    void fb_edge() override { o_.sel = (o_.sel + step_) & 7; o_.n = n_; }
+    pasco::CoreOutputs out() const override { return o_; }
+    bool busy() const override { return false; }
+    bool drives_pfd_rstb() const override { return true; }
+private:
+    int n_, step_;
+    pasco::CoreOutputs o_;
+};
+
+// The fb edges and the count of divisions with fb on a hand-over's first edge, from a core.
+long on_handover(const pasco::ParamFile& p, pasco::Core& core, pasco::Mode mode, int m, uint32_t f, long* fb_edges) {
+    pasco::LoopConfig cfg;
+    cfg.preset = true;
+    cfg.preset_band = 6;
+    cfg.preset_trim = 4;
+    cfg.preset_vctrl = 0.325;
+    pasco::Loop loop(p, core, cfg);
+    long n = 0;
+    loop.on_fb = [&](double, int64_t) { ++n; };
+    pasco::CoreSetup s;
+    s.mode = mode;
+    s.m = m;
+    s.f = f;
+    s.preset = true;
+    s.band = 6;
+    s.trim = 4;
+    loop.start(s);
+    loop.run_until(1e-6);
+    *fb_edges = n;
+    return loop.divider_fb_on_handover();
 }
 
 std::vector<double> fb_times(const pasco::ParamFile& p, pasco::Mode mode, int m, uint32_t f, double t_end) {
@@ -134,6 +181,20 @@ int main(int argc, char** argv) {
             CHECK(shorter >= n / 8 - 1 && shorter <= n / 8 + 1);
             CHECK(late_then_early >= longer - 1 && longer > 10);
             CHECK(longer + shorter + plain == n);
+        }
+        {
+            // fb on a hand-over's first edge: n = 8 stepping 7 only.
+            long fbs = 0;
+            FixedCore c87(8, 7), c86(8, 6), c97(9, 7);
+            const long h87 = on_handover(p, c87, pasco::Mode::Fractional, 12, 0, &fbs);
+            CHECK(fbs > 200);
+            // every reload after the release's first division takes a step of 7
+            CHECK(h87 >= fbs - 2 && h87 <= fbs);
+            CHECK(on_handover(p, c86, pasco::Mode::Fractional, 12, 0, &fbs) == 0 && fbs > 200);
+            CHECK(on_handover(p, c97, pasco::Mode::Fractional, 12, 0, &fbs) == 0 && fbs > 200);
+            pasco::StubCore s1, s2;
+            CHECK(on_handover(p, s1, pasco::Mode::Fractional, 9, 498074, &fbs) == 0 && fbs > 200);
+            CHECK(on_handover(p, s2, pasco::Mode::Fractional, 12, 419430, &fbs) == 0 && fbs > 200);
         }
     });
 }

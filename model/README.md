@@ -79,7 +79,10 @@ last window, a straight line removed, over the fitted frequency: its jitter from
 file's noise sources, in fractional mode also the MASH's shaped phase; `tie_pp_ps` its peak
 to peak, e.g. under `ripple_mv_pp` at `ripple_mhz` on vdd),
 `final_vctrl_v`, `final_band`, `final_trim`, `lock`, `lol`, `cal_fail`,
-`divider_timing_violations`, `events`, `wall_s`, `speed_us_per_s` (simulated microseconds a
+`divider_timing_violations`, `divider_fb_on_handover` (divisions whose fb edge would be the
+first ck edge on a phase that the mux's pointer has just stepped to, n <= d + 1 with d >= 1
+steps: the hand-over's early first edge, which the model leaves out, reaches fb only there; 0
+for any ratio that the logic gives, whose n >= 9: docs/notes/handover-first-edge.md), `events`, `wall_s`, `speed_us_per_s` (simulated microseconds a
 wall second). The time series (`series = FILE`) has one line a reference cycle: time, the
 ring's mean frequency over that cycle, vctrl, band, trim and the logic's status.
 
@@ -106,6 +109,11 @@ the sequencer, the trim), from the operating point that the loop reached (band, 
   `temp_c`, in series with R1, its share C1/((C1 + C2)(1 + s tau)) of vctrl through Kvco and
   |1 - H|^2; `jitter_m<M>_r1_eq_ps` that term alone). An estimate from the noise parameters,
   no better than they are (the development file's are not measured);
+- `bw_m<M>_vlock_v`, `bw_m<M>_vlock_from_hold_mv`: the lock point, vctrl's time mean over the
+  lock wait's last `window_cycles` reference cycles (C1's voltage averaged at the reference's
+  edges plus R1 C1 times its slope over the window: C1 dv1/dt = (vctrl - v1)/R1; vctrl itself at
+  the edges catches the pulses on C2: 3.2 mV low at ff_cold's M = 9), and its signed distance
+  from the hold level Vh (`cp_vchold_v`, where the band search holds vctrl);
 - `bw_m<M>_run_mhz`, `peaking_m<M>_run_db`: a linearised run of the event model itself: the
   reference's phase is modulated by `bw_pm_ps` at `bw_points` frequencies from `bw_f_min_mhz`
   to `bw_f_max_mhz`; after a settle, the complex amplitudes of the modulation and of fb's edge
@@ -113,6 +121,19 @@ the sequencer, the trim), from the operating point that the loop reached (band, 
   bisection runs and a log-linear interpolation, the peaking by a parabola through the largest
   point and its neighbours. It includes what the equations leave out: the PFD's sampling,
   its reset delay, the pump's mismatch and offset charge.
+
+After the ratios of `bw_m`, for each M of `bw_spread_m` (10 to 14; none by default) a run in
+spread mode at N_F = M from the scenario's start, `bw_spread_us` (80) long: `bw_spread_m<M>_band`,
+`bw_spread_m<M>_mean_error_ppm` (the mean frequency over the last triangle against N_F (1 - d/2),
+d the programmed depth; off by more than `settle_tol_ppm`, the run gives no lock point and counts
+as a figure not found), `bw_spread_m<M>_vlock_hi_v` and `_lo_v` (vctrl at both ends of the
+spread: the largest and the smallest of its window means, as above, over the last triangle).
+Then, over every lock point of the analysis (each M's and both ends of each spread run):
+`vlock_from_hold_mv`, the largest |vctrl at lock - Vh|, `vlock_from_hold_signed_mv`,
+`vlock_from_hold_vctrl_v`, and which run gave it, `vlock_from_hold_m` and
+`vlock_from_hold_spread_end` (0 a bandwidth run, 1 the spread's top, -1 its bottom; of equal
+distances the first in that order), beside `vlock_hold_v` (Vh). The bench `model` runs it with
+`bw_spread_m = 10 14`, the ratios of its spread runs.
 
 Starts. `start = cold`: rst_n released before the first reference edge, the registers written
 (mode, ratio, depth), and the sequencer does the rest (LDO wait, band search with vctrl held,
@@ -200,14 +221,18 @@ pump's flicker noise, its offset charge's dependence on trim and the charge tabl
 trim 6 only: the error part is scaled with the current, the offset kept); the hold's own
 noise; the
 LDO's load regulation and the ring's current pulses on vreg; temperature or supply changes
-within a run; the PFD's and pump's edges (currents switch at once).
+within a run; the PFD's and pump's edges (currents switch at once). Left out as it does not
+reach fb: the mux's hand-over edge, the first ck edge on a phase that the pointer has just
+stepped to, which comes early (the bench spacing's step_edge_shift_*): fb rises on a held edge
+of every division that the logic asks for (docs/notes/handover-first-edge.md).
 
 ## Tests (tests/model/, run by ctest)
 
 | test | known answer |
 |---|---|
 | `test_model_filter` | the filter's step response against its closed form, in one interval and in 997 unequal ones; charge conservation; relaxation by e in one tau; the hold against Runge-Kutta, its eigenvalues, its settled level Vh + I Rh; R1's series noise voltage |
-| `test_model_divider` | a ring of constant frequency: fb period 12/f0 (integer), 99/8 f0 (fixed eighths), whole eighths and the MASH's total within 3 eighths (fractional), the ratio clamped as the logic clamps it, a late phase lengthening the period that ends on it |
+| `test_model_divider` | a ring of constant frequency: fb period 12/f0 (integer), 99/8 f0 (fixed eighths), whole eighths and the MASH's total within 3 eighths (fractional), the ratio clamped as the logic clamps it, a late phase lengthening the period that ends on it; fb on a hand-over's first edge in every division for n = 8 with 7 steps, in none for n = 8 with 6, n = 9 with 7, or the stub at N_F = 9.95 and 12.8 |
+| `test_model_vlock` | the lock point farthest from the hold level picked in either order of the list (below and above Vh, ties to the first, no vctrl skipped); on a ring of straight lines (f = 1.9 GHz + 4 GHz/V vctrl) the bandwidth runs' lock points at M = 12 and 14 within 0.05 mV of (M f_ref - 1.9 GHz) / 4 GHz/V and a spread run's ends within 0.1 mV of N_F's and N_F (1 - d)'s, the farthest a bandwidth run (M = 14, +75 mV) or a spread's bottom (M = 10, -178.1 mV) whichever the order of bw_m; a spread ratio outside 10 .. 14 fails |
 | `test_model_lock` | a locked integer loop at 0 ppm (0.01 ppm after 12 us); the first move of vctrl the right way for either sign of the phase error; a fractional loop within 10 ppm over 4000 cycles; the program's figure; event-driven stepping against the 50 ps grid (one cycle, 0.05 ppm, 10 uV; ten times fewer events) |
 | `test_model_bandwidth` | a second-order loop's closed-form -3 dB bandwidth and peaking: the small-signal equations within 1 % and 0.05 dB, the linearised run within 5 % and 0.3 dB; the filter's design figures (3.94 MHz, 0.43 dB, 68.5 degrees) |
 | `test_model_params` | a missing, empty or garbled parameter file, a missing, doubled, stray or out-of-range key, a falling band table, a bad scenario: status 2 and a message naming the fault |

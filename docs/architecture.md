@@ -127,10 +127,11 @@ fractional word and `y` (-3..+4) the MASH output for `F[15:0]`.
   `ptr != target`, `ptr` steps by one, so that the mux moves forward by one eighth in that
   VCO period, which is then 9/8 of Tvco long. It never steps back, and never by more than
   one eighth in a period. The pointer's next state (a Gray code compared with the target in
-  Gray code, its increment from a registered parity) settles within one VCO period at
+  Gray code, its increment the Gray successor taken from the pointer itself) settles within one VCO period at
   3.5 GHz at the slowest corner (spice/pasco_pmux.sp, Timing).
 - Glitch-free stepping: `ck = OR_i(p_i AND en_i)` with one-hot enables; `en_i` is a flop on
-  the rising edge of `p((i+5) mod 8)` (that is, Tvco/8 after `p(i)` falls), with `D = (ptr == i)`.
+  the rising edge of `r_(i+2) = NOT p(i+2)`, that is of `p((i+6) mod 8)` (6/8 Tvco after `p(i)`
+  rises, 2/8 after it falls), with `D = (ptr == i)`.
   A step from phase `p` to `p+1` clears `en_p` while `p` is low and sets `en_(p+1)` an eighth
   later while `p+1` is low, before `p+1` rises: `ck` is low through the hand-over.
 - The counter (`pasco_counter`) counts `n` periods of `ck` and raises `tc` for the last one.

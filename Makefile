@@ -10,6 +10,9 @@
 #                        ss_hot (CI judges the first 20); not in CI
 #   make mismatch-start  power-ups of the 20 mismatch seeds at ss_hot and then ff_cold
 #                        (benches/mismatch_start.sh); not in CI
+#   make mismatch-range  the ring's range ends on the 20 mismatch seeds: band 0 at the pump's
+#                        window top at ss_hot, then band 15 at its bottom at ff_cold
+#                        (benches/mismatch_range.sh); not in CI
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 # the cores this process may use, whatever OMP_NUM_THREADS says (tools/cores.sh)
@@ -24,7 +27,7 @@ SIGNOFF_JOBS ?= 12
 
 KIT_CELLS := build/kit/asap7sc7p5t_28_L_schematic.sp
 
-.PHONY: all build check test sim kit cxx cxx-test logic-bench-bin signoff pending clean spacing-200 mismatch-start
+.PHONY: all build check test sim kit cxx cxx-test logic-bench-bin signoff pending clean spacing-200 mismatch-start mismatch-range
 all: build
 
 -include tests/logic/logic.mk
@@ -60,6 +63,13 @@ spacing-200: build
 mismatch-start: build
 	signoff sim signoff/pasco.toml mismatch_start --corner ss_hot --out build/signoff/mismatch_start_ss_hot
 	signoff sim signoff/pasco.toml mismatch_start --corner ff_cold --out build/signoff/mismatch_start_ff_cold
+
+# one corner after the other, each in its own folder, the bench's seeds side by side; the second
+# corner runs whether or not the first met its goal, and the target fails if either did not
+mismatch-range: build
+	rc=0; signoff sim signoff/pasco.toml mismatch_range --corner ss_hot --out build/signoff/mismatch_range_ss_hot || rc=$$?; \
+	signoff sim signoff/pasco.toml mismatch_range --corner ff_cold --out build/signoff/mismatch_range_ff_cold || rc=$$?; \
+	exit $$rc
 
 signoff: build
 	signoff run signoff/pasco.toml -j $(SIGNOFF_JOBS)

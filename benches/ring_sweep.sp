@@ -2,12 +2,15 @@
 * phase loaded by what it drives in pasco_pmux and p0 also by pasco_outbuf into 50 fF (the
 * serializer's clock input), as in the loop; the ring's footer gate on the bias's vref, as in
 * pasco_pll; one transient that steps the band code and the control voltage through the
-* segments that benches/lib/ring_sweep.sh lists.
+* segments that benches/lib/ring_sweep.sh lists (ring_sweep_run), or, in the ring bench's
+* power-up, the same circuit powered up from 0 V at one band code and control voltage
+* (ring_start_run).
 * benches/lib/ring_sweep.sh fills in the fields marked with at-signs: the corner header, the cell
 * netlist, the kit's standard cells and the phases' load (benches/lib/pmux_front.sp); the PWL
 * points of vctrl and of the four band bits (volts); the analysis' end and its largest time step
 * (seconds); the line marked IC (the initial conditions' include, or the operating point's
-* guess). For the operating point's deck it writes its own .control block in place of this one.
+* guess); the supply's and fst's sources (VDD, FST) and the transient's UIC. For the operating
+* point's deck it writes its own .control block in place of this one.
 * The phases' load: in place of the whole pasco_pmux (338 devices), what each phase drives in it
 * (pmux_front, benches/lib/pmux_front.sp): its level-restoring inverter r_k = NOT p_k (2/1
 * fins), r_k's fan-out as one inverter of 4 + 4 fins (the gates that r_k drives in the mux: its
@@ -17,11 +20,12 @@
 * only through r_k's gate-drain capacitance: with the whole mux in its place the ring ran at
 * the same frequencies to within 1 ppm, for about three times the deck's cost (the runs that
 * showed it: docs/notes/ring-sweep-pmux-front.md).
-* Boundary: vdd is the supply source, at {vdd} from the start; en follows it through 1 kohm (high
-* from the start); the band bits are levels (PWL sources with 20 ps edges) each through a 1 kohm
+* Boundary: vdd is the supply source, at {vdd} from the start (the sweep; the power-up ramps it
+* from 0 V in 1 ns); en follows it through 1 kohm (high from the start); the band bits are levels (PWL sources with 20 ps edges) each through a 1 kohm
 * source resistance; vctrl is a PWL source through 1 kohm (a DC level for each segment, moved
 * with 20 ps edges), a real node. The bias's fast-start input fst comes from a kit buffer (BUFx2)
-* whose input is held low through 1 kohm: the fast start shortens a power-up's settling of vref
+* whose input is held low through 1 kohm (the power-up: high with the supply, low 128 ns after
+* en, as the sequencer drives it): the fast start shortens a power-up's settling of vref
 * (spice/pasco_bias.sp), and this deck starts from the operating point, where vref is at its DC
 * level (as a power-up, with fst released at 100 ns, this sweep met vref still near the fast
 * start's level, 0.04 to 2.4 mV above it: docs/notes/vco-sweep-op-start.md).
@@ -35,17 +39,18 @@
 * point that ngspice computes with every node held at those voltages (.ic, no uic), and the
 * nodes are let go at t = 0. The first segment is longer by the time that vreg and the ring take
 * to settle from that point (benches/lib/ring_sweep.sh; docs/notes/vco-sweep-op-start.md). The
-* ring's own start from a power-up is checked in the ldo bench's start deck
-* (benches/ldo_start.sp: ring_start_ns, benches/ldo.sh).
+* ring's own start from a power-up is the ring bench's power-up (ring_start_run: no initial
+* condition, uic, every node from 0 V) and the ldo bench's start deck (benches/ldo_start.sp:
+* ring_start_ns, benches/ldo.sh).
 .include "@HEADER@"
 .include "@NETLIST@"
 .include "@KIT@"
 @EXTRA@
 .include "@FRONT@"
 .options method=trap klu
-Vdd vdd 0 {vdd}
+Vdd vdd 0 @VDD@
 Ren vdd en 1k
-Vfs fssrc 0 0
+Vfs fssrc 0 @FST@
 Rfs fssrc fsa 1k
 Xfsb fsa vdd 0 fst BUFx2_ASAP7_75t_L
 Xbias vdd 0 en vbn vbp vref fst pasco_bias
@@ -68,13 +73,13 @@ Xmf vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 pmux_front
 * set apart), or in the operating point's deck its guess (benches/lib/ring_sweep.sh)
 @IC@
 .control
-save v(p0) v(vreg) v(vctrl)
-tran @TSTEP@ @TSTOP@ 0 @TSTEP@
+save v(p0) v(vreg) v(vctrl) v(en)
+tran @TSTEP@ @TSTOP@ 0 @TSTEP@ @UIC@
 let pasco_tlast = time[length(time)-1]
 echo "pasco_tend = $&pasco_tlast"
 meas tran vreg_v avg v(vreg) from=@TMEAS0@ to=@TSTOP@
 set wr_singlescale
 set wr_vecnames
-wrdata ring_sweep.dat v(p0) v(vreg)
+wrdata ring_sweep.dat v(p0) v(vreg) v(en)
 .endc
 .end

@@ -90,7 +90,7 @@ ring_sweep_run() {
     # deck FILE IC_LINE: the deck, its fields filled, with IC_LINE in the place of @IC@
     deck() {
       sed -e "s#@HEADER@#$SIGNOFF_HEADER#" -e "s#@NETLIST@#$SIGNOFF_NETLIST#" \
-          -e "s#@KIT@#$kit#" \
+          -e "s#@KIT@#$kit#" -e "s#@VDD@#{vdd}#" -e "s#@FST@#0#" -e "s#@UIC@##" \
           -e "s#@VCTRL@#$(pwl '$3')#" -e "s#@B0@#$(pwl 'int($2 / 1) % 2 * vdd')#" \
           -e "s#@B1@#$(pwl 'int($2 / 2) % 2 * vdd')#" -e "s#@B2@#$(pwl 'int($2 / 4) % 2 * vdd')#" \
           -e "s#@B3@#$(pwl 'int($2 / 8) % 2 * vdd')#" \
@@ -126,7 +126,7 @@ ring_sweep_run() {
     # set apart (q0 at vreg, q4 at 0): at the operating point the symmetric ring sits at its
     # unstable mid-point and would leave it only on numerical noise, and its start-up is off
     # (ps at vreg: spice/pasco_vco.sp); the forced pair starts it at once, in its oscillating
-    # state. The ring's own start from a power-up is the ldo bench's (benches/ldo.sh).
+    # state. The ring's own start from a power-up is ring_start_run's (below) and the ldo bench's.
     local vop
     vop=$(sed -n 's/^\.ic v(vreg) = *\([-+0-9.eE]*\).*/\1/p' ring_op.ic)
     [ -n "$vop" ] || { echo "ring sweep: no vreg in ring_op.ic" >&2; exit 6; }
@@ -157,4 +157,96 @@ ring_sweep_run() {
     echo "$vreg" > ring_vreg.txt
   ) || exit $?
   VREG_V=$(cat "$SIGNOFF_DIR/ring_vreg.txt")
+}
+
+# ring_start_run VHOLD: the ring's power-up at the sequencer's start band with vctrl at the hold
+# level VHOLD (V), in the ring bench's circuit (benches/ring_sweep.sp, filled as a power-up).
+# Source it as for ring_sweep_run; it works in $SIGNOFF_DIR/start and sets START_HOLD_NS (from
+# en's rise through vdd/2 to the ring's start), START_F_HZ (p0's frequency over the run's last
+# RING_START_TAIL), START_VREG_V (vreg's mean there) and START_VREG_UP_NS (en's rise to the last
+# moment that vreg is outside 2 % of START_VREG_V).
+# The case: the product's cold start (rtl/pasco_seq.sv): the band register's reset value, band 0,
+# is the band while the LDO starts (its search begins 1250 reference cycles later), and vc_hold
+# is high from reset, so the pump's hold divider holds vctrl at the middle of its window; the
+# sequencer's fst rises with ldo_en and stays high for at least 128 ns. Here: vdd ramped from
+# 0 V to {vdd} in 1 ns, en following vdd through 1 kohm, fst's buffer input rising with the
+# supply and falling at RING_START_TFST (128.5 ns: 128 ns after en's rise through vdd/2, the
+# ramp's middle), the band bits low through 1 kohm, vctrl rising with the supply to VHOLD (as
+# the hold's divider on vdd does) through 1 kohm, and no initial condition on any node (uic:
+# every node from 0 V), so that bias, LDO and ring start by their own start-ups or not at all.
+# The start, as the ldo bench's ring_start_ns (benches/ldo.sh) and `make mismatch-start` define
+# it: a full swing is a rise of p0 through 90 % of START_VREG_V after p0 was below 10 % of it
+# (pasco_measure first and periods); the start is the first full swing after the last interval
+# between full swings longer than two of the ring's periods at the run's end. The run stops the
+# bench (exit 8) when p0 never swings fully, stops swinging fully more than two periods before
+# the end, or starts later than RING_START_BOUND after en's rise.
+# Defaults: the run RING_START_TEND = 80 ns at RING_START_TSTEP = the loop deck's 5 ps (the
+# sweep's step), RING_START_BOUND = 60 ns, RING_START_TAIL = 10 ns. With nominal devices the ring
+# started 13.4 to 38.4 ns after en at the ring bench's six points, the slowest ss_hot at -40 C
+# (docs/notes/range-ring-start-hold.md): the bound leaves 22 ns, and the end 42 ns of running
+# after that start (the start-up's forcing ends 42 to 48 ns after the supply at ss_hot).
+ring_start_run() {
+  local vh=$1 root meas vdd tstep tend tfst tail bound kit extra="" c
+  root=$(pwd)
+  need_kit_cells
+  kit=$KIT
+  meas="$root/build/cmake/measure/pasco_measure"
+  [ -x "$meas" ] || { echo "ring start: $meas is missing (make build)" >&2; exit 3; }
+  vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
+  for c in pasco_outbuf; do
+    if ! grep -q -i -E "^\.include .*/$c\.sp\"?$" "$SIGNOFF_NETLIST"; then
+      need_file "$root/spice/$c.sp" "the netlist of $c"
+      echo "ring start: $c is not in this bench's cell netlist; taken from spice/$c.sp" >&2
+      extra+=".include \"$root/spice/$c.sp\" "
+    fi
+  done
+  tstep=${RING_START_TSTEP:-$LOOP_DECK_TSTEP}
+  tend=${RING_START_TEND:-80e-9}
+  tfst=${RING_START_TFST:-128.5e-9}
+  tail=${RING_START_TAIL:-10e-9}
+  bound=${RING_START_BOUND:-60e-9}
+  mkdir -p "$SIGNOFF_DIR/start"
+  (
+    cd "$SIGNOFF_DIR/start"
+    local tm0
+    tm0=$(awk -v a="$tend" -v b="$tail" 'BEGIN { printf "%.6e", a - b }')
+    sed -e "s#@HEADER@#$SIGNOFF_HEADER#" -e "s#@NETLIST@#$SIGNOFF_NETLIST#" -e "s#@KIT@#$kit#" \
+        -e "s#@VDD@#PWL(0 0 1e-9 {vdd})#" -e "s#@FST@#PWL(0 0 1e-9 {vdd} $tfst {vdd} $(awk -v t="$tfst" 'BEGIN { printf "%.6e", t + 20e-12 }') 0)#" \
+        -e "s#@UIC@#uic#" -e "s#@VCTRL@#0 0 1e-9 $vh#" \
+        -e "s#@B0@#0 0#" -e "s#@B1@#0 0#" -e "s#@B2@#0 0#" -e "s#@B3@#0 0#" \
+        -e "s#@FRONT@#$root/benches/lib/pmux_front.sp#g" -e "s#@TMEAS0@#$tm0#g" \
+        -e "s#@TSTOP@#$tend#g" -e "s#@TSTEP@#$tstep#g" \
+        -e "s#@EXTRA@#${extra:-* every cell from the cell netlist}#" \
+        -e "s#^@IC@\$#* a power-up: no initial condition, every node from 0 V (uic)#" \
+        "$root/benches/ring_sweep.sp" > ring_start.sp
+    ! grep -v '^\*' ring_start.sp | grep -q '@[A-Z0-9]\+@' || { echo "ring start: a field of benches/ring_sweep.sp was not filled" >&2; exit 3; }
+    spice_run ring_start.sp ring_start.log "$tend"
+    need_file ring_sweep.dat "the power-up's waveform"
+    local vreg lvl t1 ten f0 st up
+    vreg=$(log_value ring_start.log vreg_v)
+    lvl() { awk -v v="$vreg" -v k="$1" 'BEGIN { printf "%.5f", k * v }'; }
+    ten=$("$meas" first ring_sweep.dat --col 'v(en)' --level "$(awk -v v="$vdd" 'BEGIN { printf "%.5f", v / 2 }')" --from 0 --to "$tend" \
+          | sed -n 's/^first_edge_s = *//p') || true
+    [ -n "$ten" ] || { echo "ring start: en never rises through vdd/2" >&2; exit 8; }
+    t1=$("$meas" first ring_sweep.dat --col 'v(p0)' --level "$(lvl 0.9)" --hyst "$(lvl 0.8)" --from 0 --to "$tend" \
+         | sed -n 's/^first_edge_s = *//p') || true
+    [ -n "$t1" ] || { echo "ring start: the ring did not start (no full swing of p0 by $tend s)" >&2; exit 8; }
+    "$meas" periods ring_sweep.dat --col 'v(p0)' --level "$(lvl 0.9)" --hyst "$(lvl 0.8)" --from 0 --to "$tend" \
+      > start_periods.txt || { echo "ring start: the ring did not start (fewer than two full swings of p0)" >&2; exit 8; }
+    f0=$("$meas" freq ring_sweep.dat --col 'v(p0)' --level "$(lvl 0.5)" --hyst "$(lvl 0.4)" --from "$tm0" --to "$tend" \
+         | sed -n 's/^freq_hz = *//p') || true
+    awk -v f="${f0:-0}" 'BEGIN { exit !(f > 0) }' || { echo "ring start: no frequency of p0 over the run's last $tail s" >&2; exit 8; }
+    st=$(awk -v t1="$t1" -v te="$tend" -v f0="$f0" -v ten="$ten" -v b="$bound" '
+      { e += $1; if ($1 > 2 / f0) s = e }
+      END {
+        last = t1 + e
+        if (te - last > 2 / f0) { print "ring start: the ring stopped swinging " (te - last) * 1e9 " ns before the end" > "/dev/stderr"; exit 1 }
+        st = t1 + s - ten
+        if (st > b) { print "ring start: the ring started " st * 1e9 " ns after en, later than the bound " b * 1e9 " ns" > "/dev/stderr"; exit 1 }
+        printf "%.3f\n", st * 1e9 }' start_periods.txt) || exit 8
+    up=$(awk -v ten="$ten" -v v0="$vreg" -v te="$tend" 'NR > 1 && $1 >= ten { d = $3 - v0; if (d < 0) d = -d; if (d > 0.02 * v0) t = $1 }
+           END { if (t == "") t = ten; printf "%.3f\n", (t - ten) * 1e9 }' ring_sweep.dat)
+    echo "$st $f0 $vreg $up" > start_result.txt
+  ) || exit $?
+  read -r START_HOLD_NS START_F_HZ START_VREG_V START_VREG_UP_NS < "$SIGNOFF_DIR/start/start_result.txt"
 }

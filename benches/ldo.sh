@@ -3,7 +3,7 @@
 # corner. Run through signoff:
 #   signoff sim signoff/pasco.toml ldo --corner tt
 # Decks:
-#   benches/ldo_start.sp  transient, 240 ns at a 4 ps step (2 ps at ff_cold): a power-up (vdd ramped from 0 in
+#   benches/ldo_start.sp  transient, 240 ns at a 3 ps step (2 ps at ff_cold): a power-up (vdd ramped from 0 in
 #                         1 ns, every node from 0 V, en following vdd through 1 kohm), the
 #                         bias's fast-start input fst high until LDO_TFST (default 128 ns: the
 #                         time that the sequencer holds it after en), the bias loaded by the
@@ -34,8 +34,8 @@
 #                place of the ring's period here and 135 ns (docs/notes/vco-sweep-op-start.md)
 #   fst_step_mv  vref's step when fst falls (mean over 1-3 ns after against 2-0.1 ns before)
 #   vref_start_err_mv   vref after the start (135-150 ns) less vref at the operating point
-#                (deck 2): the error that the filter then holds and lets go with its 3 us
-#                time constant
+#                (deck 2): the error that the filter then holds and lets go with its
+#                time constant (4.25 us at tt)
 #   rf_drop_mv   vref less r (the filter's input) at the operating point: the leakage of the
 #                gates on vref (the OTA's input, the ring's footer) and of the off switch
 #                across the filter's resistor
@@ -77,9 +77,11 @@ need_kit_cells
 need_file "$ROOT/spice/pasco_ldo.sp" "the LDO's netlist"
 cd "$SIGNOFF_DIR"
 TFST=${LDO_TFST:-128e-9}
-# the start-up deck's largest step: 4 ps; at ff_cold the power-up with the pump on the bias
-# stopped at 4 ps ("Timestep too small" 25 ns in, as vreg rose; docs/notes/ldo-en-edge-newton.md)
-TSTEP=${LDO_TSTEP:-4e-12}
+# the start-up deck's largest step: 3 ps; at ff_cold the power-up with the pump on the bias
+# stopped at 4 ps ("Timestep too small" 25 ns in, as vreg rose; docs/notes/ldo-en-edge-newton.md),
+# and with vreg at 0.86 vdd the tt run stopped at 4 ps too, 87.5 ns in with the ring running
+# (docs/notes/ldo-vreg-086-timestep.md)
+TSTEP=${LDO_TSTEP:-3e-12}
 [ "$SIGNOFF_CORNER" != ff_cold ] || TSTEP=${LDO_TSTEP:-2e-12}
 # pasco_cp loads the bias as in the loop: from the cell netlist if it is there, else from spice/
 EXTRA="* every cell from the cell netlist"

@@ -17,9 +17,15 @@
 # every figure); a seed whose run fails (an operating point of ngspice's, a time step) is named
 # on stderr and fails it too.
 # Figures: for each seed sNN ring_start_ns_sNN, vreg_v_sNN, vref_v_sNN, f_ring_ghz_sNN,
-# run_minutes_sNN; over the seeds: seeds, seeds_not_started, ring_start_max_ns, vreg_mean_v,
-# vreg_sd_mv, vref_mean_v, vref_sd_mv, core_minutes (the seeds' wall minutes summed), cpu_minutes
-# (their processor time), bench_minutes.
+# run_minutes_sNN, ibias_ua_sNN (the current of a 4-fin nmos_lvt on vbn with its drain at 0.3 V,
+# the deck's own device, not drawn: the bias's current as a mirror copies it); over the seeds:
+# seeds, seeds_not_started, ring_start_max_ns, vreg_mean_v, vreg_sd_mv, vref_mean_v, vref_sd_mv,
+# ibias_mean_ua, ibias_sd_ua, ibias_sd_pct, core_minutes (the seeds' wall minutes summed),
+# cpu_minutes (their processor time), bench_minutes.
+# Two quick modes in place of the power-ups (below): MSTART_OP=1, the seeds' operating points of
+# the bias and the LDO (vref, vreg and the bias's current a seed, their mean and sd), and
+# MSTART_SWEEP=1, the bias's loop broken at vbn (its operating points a seed:
+# docs/notes/bias-start-unique.md).
 set -euo pipefail
 . benches/lib/spice.sh
 . benches/lib/mismatch.sh
@@ -45,6 +51,100 @@ declare -A MISMATCH_SRC
 mismatch_sources mismatch_start $CELLS pasco_lpf
 FRONT="$ROOT/benches/lib/pmux_front.sp"
 
+# MSTART_SWEEP=1: in place of the power-ups, the bias's loop broken at vbn for each seed (the
+# bias alone with the seed's draws, en high, fst low): vbn forced by one swept source through a
+# 0 V sense source a seed, 0 to vdd in 0.5 mV steps (one ngspice run for all the seeds). Given
+# vbn, every other node of the bias has one solution (docs/notes/bias-start-unique.md), so the
+# zeros of the current that the bias returns into vbn are all its operating points with fst
+# low. Figures a seed: eq_n_sNN (the zeros: 1 for a bias whose only state is the start-up's
+# operating point; the zero-current state is not one while the start-up pushes), eq_vbn_v_sNN
+# (vbn there), push0_ua_sNN (the current into vbn at vbn = 0: the start-up's push through the
+# core), push_min_ua_sNN (the least push below eq_vbn_v less 20 mV: the margin against a third
+# state), y_eq_v_sNN (the start-up's node y at the zero: its switch Nnk off); over the seeds
+# eq_n_max, eq_n_min, push_min_ua, y_eq_max_v. The bench fails unless every seed has one zero.
+# Run at each temperature end with signoff's --at temp=-40 and --at temp=125.
+# MSTART_OP=1: in place of the power-ups, the operating point of the bias and the LDO for each
+# seed (their seed's draws, en high, fst low), vreg loaded by a resistor of MSTART_RLOAD ohm
+# (default 1.1 kohm, about 0.5 mA: a stand-in for the ring's mean current) and vbn by a 4-fin
+# nmos_lvt with its drain at 0.3 V (the bench's own, not drawn): one ngspice run for all the
+# seeds. Figures a seed: op_vref_v_sNN, op_vreg_v_sNN, op_ibias_ua_sNN (the 4-fin copy's
+# current); over the seeds their mean and sd (op_vref_mean_v, op_vref_sd_mv, op_vreg_mean_v,
+# op_vreg_sd_mv, op_ibias_mean_ua, op_ibias_sd_pct).
+if [ "${MSTART_OP:-0}" = 1 ]; then
+  sd="$SIGNOFF_DIR/op"; rm -rf "$sd"; mkdir -p "$sd"; cd "$sd"
+  RLOAD=${MSTART_RLOAD:-1.1e3}
+  { echo "* the bias and the LDO at their operating point, each seed's draws"
+    echo ".include \"$SIGNOFF_HEADER\""
+    for k in $SEEDS; do
+      for c in pasco_bias pasco_ldo; do
+        mismatch_cell "$k" "$c" "${MISMATCH_SRC[$c]}" "$c$k.sp"
+        sed -i -e "s/^\.subckt $c /.subckt ${c}_s$k /" -e "s/^\.ends $c\$/.ends ${c}_s$k/" "$c$k.sp"
+        echo ".include \"$sd/$c$k.sp\""
+      done
+    done
+    echo "Vdd vdd 0 {vdd}"; echo "Ven en 0 {vdd}"; echo "Vfs fst 0 0"; echo "Vmd dn 0 0.3"
+    for k in $SEEDS; do
+      echo "Xb$k vdd 0 en vbn$k vbp$k vref$k fst pasco_bias_s$k"
+      echo "Xl$k vdd 0 en vref$k vbn$k vreg$k pasco_ldo_s$k"
+      echo "Rl$k vreg$k 0 $RLOAD"
+      echo "Vm$k dn dm$k 0"
+      echo "Nm$k dm$k vbn$k 0 0 nmos_lvt nfin=4 asej={fj_area(4)} adej={fj_area(4)} psej={fj_perim(4)} pdej={fj_perim(4)}"
+    done
+    echo ".control"; echo "op"
+    for k in $SEEDS; do echo "echo \"seed $k \$&v(vref$k) \$&v(vreg$k) \$&i(Vm$k)\""; done
+    echo ".endc"; echo ".end"; } > op.sp
+  spice_run op.sp op.log
+  grep '^seed ' op.log > op.txt || true
+  awk -v n0="$(echo $SEEDS | wc -w)" '
+    NF != 5 { bad = 1; next }
+    { k = sprintf("s%02d", $2); printf "op_vref_v_%s = %.5f\nop_vreg_v_%s = %.5f\nop_ibias_ua_%s = %.4g\n", k, $3, k, $4, k, $5 * 1e6
+      n++; a += $3; aa += $3 * $3; b += $4; bb += $4 * $4; c += $5 * 1e6; cc += ($5 * 1e6) ^ 2 }
+    END { if (bad || n != n0 || n < 2) { print "mismatch_start: the operating points are incomplete (op/op.log)" > "/dev/stderr"; exit 1 }
+          ma = a / n; mb = b / n; mc = c / n
+          printf "seeds = %d\nop_vref_mean_v = %.5f\nop_vref_sd_mv = %.3f\nop_vreg_mean_v = %.5f\nop_vreg_sd_mv = %.3f\n", n, ma, 1e3 * sqrt((aa - n * ma * ma) / (n - 1)), mb, 1e3 * sqrt((bb - n * mb * mb) / (n - 1))
+          printf "op_ibias_mean_ua = %.4g\nop_ibias_sd_ua = %.3g\nop_ibias_sd_pct = %.3g\n", mc, sqrt((cc - n * mc * mc) / (n - 1)), 100 * sqrt((cc - n * mc * mc) / (n - 1)) / mc }' op.txt || exit 9
+  exit 0
+fi
+
+if [ "${MSTART_SWEEP:-0}" = 1 ]; then
+  sd="$SIGNOFF_DIR/sweep"; rm -rf "$sd"; mkdir -p "$sd"; cd "$sd"
+  { echo "* the bias's loop broken at vbn, each seed's draws"
+    echo ".include \"$SIGNOFF_HEADER\""
+    for k in $SEEDS; do
+      mismatch_cell "$k" pasco_bias "${MISMATCH_SRC[pasco_bias]}" "b$k.sp"
+      sed -i -e "s/^\.subckt pasco_bias /.subckt pasco_bias_s$k /" -e "s/^\.ends pasco_bias/.ends pasco_bias_s$k/" "b$k.sp"
+      echo ".include \"$sd/b$k.sp\""
+    done
+    echo "Vdd vdd 0 {vdd}"; echo "Ven en 0 {vdd}"; echo "Vfs fst 0 0"; echo "Vx vx 0 0"
+    for k in $SEEDS; do echo "Vs$k vbn$k vx 0"; echo "Xb$k vdd 0 en vbn$k vbp$k vref$k fst pasco_bias_s$k"; done
+    echo ".control"
+    echo "dc Vx 0 $VDD 0.5m"
+    echo "let pasco_tlast = 1"; echo "echo \"pasco_tend = 1\""
+    echo "set wr_singlescale"; echo "set wr_vecnames"
+    printf 'wrdata sweep.dat'; for k in $SEEDS; do printf ' i(Vs%s) v(xb%s.y)' "$k" "$k"; done; echo
+    echo ".endc"; echo ".end"; } > sweep.sp
+  spice_run sweep.sp sweep.log
+  need_file sweep.dat "the broken loop's sweep"
+  # columns: v(vx), then for each seed i(Vs) and v(y) (wrdata with one scale: vx, i1, y1, i2, y2...)
+  awk -v seeds="$SEEDS" '
+    BEGIN { ns = split(seeds, S, " ") }
+    NR == 1 { next }
+    { v = $1; m++; V[m] = v; for (j = 1; j <= ns; j++) { I[j, m] = $(2 * j); Y[j, m] = $(2 * j + 1) } }
+    END {
+      emax = 0; emin = 99; pmin = 1e9; ymax = 0
+      for (j = 1; j <= ns; j++) {
+        n = 0; ve = -1; ye = 0
+        for (i = 2; i <= m; i++) if ((I[j, i - 1] > 0) != (I[j, i] > 0)) { n++; ve = V[i]; ye = Y[j, i] }
+        p = 1e9; for (i = 1; i <= m; i++) if (V[i] < ve - 0.02 && I[j, i] < p) p = I[j, i]
+        k = sprintf("s%02d", S[j])
+        printf "eq_n_%s = %d\neq_vbn_v_%s = %.4f\npush0_ua_%s = %.4g\npush_min_ua_%s = %.4g\ny_eq_v_%s = %.4g\n", k, n, k, ve, k, I[j, 1] * 1e6, k, p * 1e6, k, ye
+        if (n > emax) emax = n; if (n < emin) emin = n; if (p < pmin) pmin = p; if (ye > ymax) ymax = ye
+      }
+      printf "seeds = %d\neq_n_max = %d\neq_n_min = %d\npush_min_ua = %.4g\ny_eq_max_v = %.4g\n", ns, emax, emin, pmin * 1e6, ymax
+      exit !(emax == 1 && emin == 1) }' sweep.dat || { echo "mismatch_start: a seed's bias has no operating point or more than one (sweep/sweep.dat)" >&2; exit 9; }
+  exit 0
+fi
+
 
 run_seed() {
   local k=$1 sd t0 c
@@ -59,8 +159,9 @@ run_seed() {
        TEN="$TEN" TSTEP="$TSTEP" TEND="$TEND" TM0="$TM0" VHALF="$HALF"
   spice_run mismatch_start.sp mismatch_start.log "$TEND"
   need_file mismatch_start.dat "seed $k's waveform"
-  local vreg vref ten t1 f0 st
+  local vreg vref ten t1 f0 st ib
   vreg=$(log_value mismatch_start.log vreg_v)
+  ib=$(log_value mismatch_start.log ibias_a)
   vref=$(log_value mismatch_start.log vref_v)
   ten=$(log_value mismatch_start.log t_en)
   lvl() { awk -v v="$vreg" -v k="$1" 'BEGIN { printf "%.5f", k * v }'; }
@@ -81,6 +182,7 @@ run_seed() {
   fi
   [ "${MSTART_KEEP:-}" = 1 ] || rm -f mismatch_start.dat
   { echo "ring_start_ns = $st"; echo "vreg_v = $vreg"; echo "vref_v = $vref"; echo "f_ring_hz = $f0"
+    echo "ibias_ua = $(awk -v i="$ib" 'BEGIN { printf "%.5g", -i * 1e6 }')"
     echo "run_minutes = $(awk -v s="$(( $(date +%s) - t0 ))" 'BEGIN { printf "%.2f", s / 60 }')"; mismatch_cpu_minutes; } > result.txt
 }
 
@@ -92,18 +194,19 @@ rows=""
 for k in $SEEDS; do
   r="$SIGNOFF_DIR/$(printf 's%02d' "$k")/result.txt"
   [ -s "$r" ] || continue
-  rows+="$(printf 's%02d' "$k") $(fig "$r" ring_start_ns) $(fig "$r" vreg_v) $(fig "$r" vref_v) $(fig "$r" f_ring_hz) $(fig "$r" run_minutes) $(fig "$r" cpu_minutes)"$'\n'
+  rows+="$(printf 's%02d' "$k") $(fig "$r" ring_start_ns) $(fig "$r" vreg_v) $(fig "$r" vref_v) $(fig "$r" f_ring_hz) $(fig "$r" run_minutes) $(fig "$r" cpu_minutes) $(fig "$r" ibias_ua)"$'\n'
 done
 printf '%s' "$rows" > "$SIGNOFF_DIR/seeds.txt"
 awk '
-  NF != 7 { print "mismatch_start: a seed'\''s result is incomplete: " $0 > "/dev/stderr"; bad = 1; next }
-  { n++; printf "ring_start_ns_%s = %.4g\nvreg_v_%s = %.4f\nvref_v_%s = %.4f\nf_ring_ghz_%s = %.5g\nrun_minutes_%s = %.2f\n", $1, $2, $1, $3, $1, $4, $1, $5 / 1e9, $1, $6
+  NF != 8 { print "mismatch_start: a seed'\''s result is incomplete: " $0 > "/dev/stderr"; bad = 1; next }
+  { n++; printf "ring_start_ns_%s = %.4g\nvreg_v_%s = %.4f\nvref_v_%s = %.4f\nf_ring_ghz_%s = %.5g\nrun_minutes_%s = %.2f\nibias_ua_%s = %.4g\n", $1, $2, $1, $3, $1, $4, $1, $5 / 1e9, $1, $6, $1, $8
     if ($2 < 0) dead++; else if ($2 > smax) smax = $2
-    sv += $3; qv += $3 * $3; sr += $4; qr += $4 * $4; cm += $6; cpu += $7 }
+    sv += $3; qv += $3 * $3; sr += $4; qr += $4 * $4; si += $8; qi += $8 * $8; cm += $6; cpu += $7 }
   END { printf "seeds = %d\nseeds_not_started = %d\nring_start_max_ns = %.4g\n", n, dead, smax
         if (n > 1) { mv = sv / n; mr = sr / n
           printf "vreg_mean_v = %.4f\nvreg_sd_mv = %.2f\n", mv, 1e3 * sqrt((qv - n * mv * mv) / (n - 1))
-          printf "vref_mean_v = %.4f\nvref_sd_mv = %.2f\n", mr, 1e3 * sqrt((qr - n * mr * mr) / (n - 1)) }
+          printf "vref_mean_v = %.4f\nvref_sd_mv = %.2f\n", mr, 1e3 * sqrt((qr - n * mr * mr) / (n - 1))
+          mi = si / n; printf "ibias_mean_ua = %.4g\nibias_sd_ua = %.3g\nibias_sd_pct = %.3g\n", mi, sqrt((qi - n * mi * mi) / (n - 1)), 100 * sqrt((qi - n * mi * mi) / (n - 1)) / mi }
         printf "core_minutes = %.1f\ncpu_minutes = %.1f\n", cm, cpu
         if (bad || dead) exit 1 }' "$SIGNOFF_DIR/seeds.txt" || fails=1
 echo "bench_minutes = $(awk -v s="$(( $(date +%s) - T_START ))" 'BEGIN { printf "%.1f", s / 60 }')"

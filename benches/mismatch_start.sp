@@ -46,14 +46,19 @@ Xv vreg 0 vctrl band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 vref pasco_vco
 Xob vdd 0 p0 clkout pasco_outbuf
 Cload clkout 0 50f
 Xmf vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 pmux_front
+* the bias's current as a mirror copies it: a 4-fin nmos_lvt on vbn, drain at 0.3 V (the bench's
+* own device, not drawn: the core's spread alone)
+Vmn dn 0 0.3
+Nmn dn vbn 0 0 nmos_lvt nfin=4 asej={fj_area(4)} adej={fj_area(4)} psej={fj_perim(4)} pdej={fj_perim(4)}
 .control
-save v(vreg) v(vref) v(vctrl) v(en) v(p0)
+save v(vreg) v(vref) v(vctrl) v(en) v(p0) i(Vmn)
 tran @TSTEP@ @TEND@ 0 @TSTEP@ uic
 let pasco_tlast = time[length(time)-1]
 echo "pasco_tend = $&pasco_tlast"
 meas tran vreg_v avg v(vreg) from=@TM0@ to=@TEND@
 meas tran vref_v avg v(vref) from=@TM0@ to=@TEND@
 meas tran vctrl_v avg v(vctrl) from=@TM0@ to=@TEND@
+meas tran ibias_a avg i(Vmn) from=@TM0@ to=@TEND@
 meas tran t_en when v(en)=@VHALF@ rise=1
 set wr_singlescale
 set wr_vecnames

@@ -54,11 +54,15 @@
 #   bench_minutes; core_minutes, the seeds' wall minutes summed (the wait for a core included,
 #   where runs outnumber the cores, as tools/run_cost.sh counts every bench); cpu_minutes, their
 #   processor time (benches/lib/mismatch.sh, mismatch_cpu_minutes)
-# Results (transistors, mismatch; ss_hot; `signoff sim signoff/pasco.toml spacing --corner
-#   ss_hot`, and CI's run of it): 6 of the 20 short of 3.5 GHz (band 0 at the window's top 2.86
-#   to 3.39 GHz), spacing 1.86 to 7.14 ps rms (mean 3.62, sd 1.45), 5.02 the worst of the 14 at
-#   3.5 GHz; hand-over margin 35.00 ps at the least, no overlap; no mismatch (vt_sigma 0, a
-#   development run): 0.093 ps and 39.90 ps. The 200 seeds are in the README;
+# Results (transistors, mismatch; ss_hot; this bench on seeds 1 to 17 and, past its time-out at
+#   two jobs, SPACING_SEEDS="18 19 20"; the ring of spice/pasco_vco.sp with the bias and LDO of
+#   the 0.86 vdd supply): no seed short of 3.5 GHz (band 0 at the window's top 5.17 GHz or more);
+#   15 seeds measured, 1.45 to 6.42 ps rms (mean 3.86, sd 1.28), hand-over margin 53.6 ps at the
+#   least, no overlap; seeds 2, 13, 15, 18 and 19 stop in the measure (the first edge after a
+#   step too far from its phase's held edges: docs/notes/spacing-step-edge-ring-nodes.md). The
+#   earlier ring (phase buffers, vreg 0.55 V), in CI: 6 of the 20 short of 3.5 GHz, 1.86 to 7.14
+#   ps rms (mean 3.62), hand-over margin 35.00 ps; no mismatch (vt_sigma 0, a development run):
+#   0.093 ps and 39.90 ps. The 200 seeds are in the README;
 #   docs/notes/spacing-bench-measure.md and docs/notes/spacing-bench-far-seeds.md say how the
 #   measure and the far seeds' handling came to be.
 # Knobs: SPACING_NSEEDS=N runs seeds 1 to N (`make spacing-200`); SPACING_SEEDS (a list of seed
@@ -87,12 +91,13 @@ ncores=$(getconf _NPROCESSORS_ONLN 2> /dev/null || echo 2)
 JOBS=${SPACING_JOBS:-$(( ncores < 8 ? ncores : 8 ))}
 TSTEP=${SPACING_TSTEP:-$LOOP_DECK_TSTEP}
 FT=3.5e9
-# the start band: where the ring's nominal 3.5 GHz lies at the hold level (benches/divider.sh's
-# points: tt band 5, ss_hot band 1, ff_cold band 10); the search moves from there
+# the start band: where the ring's nominal 3.5 GHz lies at the hold level (the band tables at the
+# hold level in spice/pasco_vco.sp's header: tt band 7, ss_hot band 4, ff_cold band 10); the
+# search moves from there
 case "${SIGNOFF_CORNER:-tt}" in
-  ss_hot)  BSTART=1 ;;
+  ss_hot)  BSTART=4 ;;
   ff_cold) BSTART=10 ;;
-  *)       BSTART=5 ;;
+  *)       BSTART=7 ;;
 esac
 CELLS="pasco_bias pasco_ldo pasco_vco pasco_pmux pasco_counter pasco_retime pasco_outbuf"
 

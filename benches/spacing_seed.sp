@@ -24,8 +24,10 @@
 * @FT@ Hz, from the start band up or down one code a segment; code 15 fast takes 15, code 0 slow
 * takes 0), then vctrl by the secant method from the hold level and the window's end on the side of
 * the target, to within @FTOL@ of @FT@ Hz or @NITER@ steps. A segment lasts 7 periods of the
-* last frequency measured, its frequency from p0's rising edges 1 and 3 through @PLVL@ V (half
-* the operating point's vreg) after 2.8 periods. A seed whose band 0 at the window's top is
+* last frequency measured (the segment after band 0's: of the start band's, to which it returns;
+* band 0 at the window's top runs far above the target, 5.8 GHz at ss_hot, and 7 of its periods
+* would leave a slower band too few edges), its frequency from p0's rising edges 1 and 3 through
+* @PLVL@ V (half the operating point's vreg) after 2.8 periods. A seed whose band 0 at the window's top is
 * below the target stays there: it is short of the target, and the bench says so.
 * Steps: then sel steps 1, 2, ..., 7, 0 (one eighth a division) and 7 (a burst of seven eighths
 * in one division, the most that the MASH gives), each change in the middle of a division (half
@@ -150,6 +152,9 @@ while ph < 6
   else
     if ph = 2
       let ftop = f
+      * the next segment returns to the start band at the hold level: its length and lead-in
+      * from that band's frequency, not band 0's (band 0 at the window's top can run far above)
+      let fest = fs
       let band = bsel
       let vc = vmid
       if fs > ft

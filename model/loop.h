@@ -102,9 +102,9 @@ struct RefSample {
 class Loop {
 public:
     static constexpr int64_t kPresetRelease = 1;  // the preset start's release: reference edge 1
-    // The ring's start-up timer (pasco_vco's ps, Rpu Cpu: 30 ns at tt, 43.2 ns at ss_hot with its
-    // rscale and cscale of 1.2) follows vreg down; five of its slowest time constants (216 ns)
-    // with ldo_en low re-arm it (LoopConfig::ring_latched_starts).
+    // With ldo_en low for at least this long the model takes the ring as powered down from rest,
+    // so that the next start counts as a new one (LoopConfig::ring_latched_starts, a ring held
+    // still for its first starts): a calculation, forty times vreg's 5 ns fall with en low.
     static constexpr double kRingRearm = 216e-9;
     Loop(const ParamFile& p, Core& core, const LoopConfig& cfg);
     // Resets the logic, programs it and starts the reference.

@@ -59,10 +59,11 @@
 //            were each counted in their own trial.
 //            With band override (CTRL) the search is skipped and the band is OVR's.
 //   restart  A search whose every count (the four trials and code 0's) saw no fb edge at all
-//            found a ring that did not run: dead, or held in the latched state that its loop of
-//            eight inversions allows (spice/pasco_vco.sp), where its start-up, a timer from
-//            vreg racing the LDO's start (38.9 to 82.3 ns from en to vreg, bench ldo), let go
-//            too soon. Such a search does not end in FAIL the first time in a start: the
+//            found a ring that did not run: the ring has no latched state by design (its
+//            latch and skew inverters outvote the main loop's, spice/pasco_vco.sp), so this is
+//            the safety net for a die whose ring did not start for another cause (a supply
+//            that came up wrong, a fault).
+//            Such a search does not end in FAIL the first time in a start: the
 //            sequencer restarts the LDO (state OFF, 13): ldo_en (the LDO's and the bias's en)
 //            low for RESTART_OFF = 64 cycles (256 ns), vc_hold high, div_rstb and pfd_rstb low,
 //            band 0 as at power-up, cal_fail low; then ldo_en high again with fst (FST_CYCLES),
@@ -82,17 +83,16 @@
 //            vreg from 0.55 V to 0.1 V in 1.6 ns, and the switch in triode (about 4.8 kohm)
 //            takes it on to 1 mV in 3.1 ns more (0.68 ns time constant): vreg is at vss within
 //            5 ns (the ring, latched or running, draws current too, and only speeds it). The
-//            ring's start-up timer node (Rpu Cpu, 30 ns at tt, 43.2 ns at ss_hot, 19.2 ns at
-//            ff_cold with the corners' rscale and cscale) follows vreg down through Rpu; 256 ns
-//            is 5.8 of its slowest time constants after vreg's fall, which leaves it under
-//            0.3 % of vreg (1.6 mV): re-armed, so the restart's forcing runs as at power-up.
+//            ring's nodes go with it: its starving node vsn through the footers, its band
+//            nodes through their switches to vreg or vss. 256 ns is fifty times that fall: the
+//            restart powers the ring up from rest as at power-up.
 //            The bias: en low holds vbn at vss and vbp at vdd (0.2 pF each: within a few ns),
-//            its start-up node low and r at vss; vref has no pull-down and falls through Rf
-//            towards r with Rf Cf (3.0 us at tt, 4.32 at ss_hot, 1.92 at ff_cold), by 8.2 %,
-//            5.8 % and 12.5 % over 256 ns. fst then shorts Rf again for FST_CYCLES, and vref
-//            joins r with the core as at power-up; the LDO's wait that follows (LDO_WAIT)
+//            its start-up node low; its divider's foot opens, so r rises to vdd, and vref
+//            follows through Rf Cf (4.25 us at tt, 6.1 at ss_hot, 2.7 at ff_cold) by under
+//            10 % of vdd - vref (about 6 mV) over 256 ns. fst then shorts Rf again for
+//            FST_CYCLES, and vref joins r as at power-up; the LDO's wait that follows (LDO_WAIT)
 //            covers vref's and the hold's settling as in a cold start. A longer off-time buys
-//            nothing here: vref's 3 to 4.3 us are covered by fst, not by the wait with en low.
+//            nothing here: vref's 2.7 to 6.1 us are covered by fst, not by the wait with en low.
 //            The cost is the off-time alone (0.26 us) beside the second LDO wait and search:
 //            a start that needs the restart closes the loop at RETRY_CLOSE (below).      at the band taken, vctrl held at Vh, the PFD in reset: SETTLE cycles, then fb's
 //            edges over GAIN_WIN = 512 cycles.
@@ -390,8 +390,8 @@ module pasco_seq #(
             retry_q <= 1'b0;        // a new start: its own restart of the LDO
             fail_q  <= 1'b0;
             if (st_q == S_OFF) begin
-                // in the LDO's restart the off-time runs to its end (the ring's start-up timer
-                // must re-arm), then the LDO's wait as after any restart
+                // in the LDO's restart the off-time runs to its end (the ring's nodes come to
+                // rest), then the LDO's wait as after any restart
                 t_q <= t_q + 1'b1;
                 if (32'(t_q) >= RESTART_OFF - 1) begin
                     ldo_q <= 1'b1;
@@ -572,7 +572,7 @@ module pasco_seq #(
                     st_q   <= S_TRIM;
                 end
                 // the LDO's restart: ldo_en low (the LDO and the bias off: vreg pulled to vss,
-                // the ring's start-up timer re-arming), vc_hold high, both resets low, band 0
+                // the ring's nodes coming to rest), vc_hold high, both resets low, band 0
                 S_OFF: if (32'(t_q) >= RESTART_OFF - 1) begin
                     ldo_q <= 1'b1;                      // fst rises with it (below)
                     t_q   <= '0;

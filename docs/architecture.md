@@ -7,9 +7,14 @@ gives what the others may rely on. Ports are in the order of the block's `.subck
 ## Supplies and levels
 - `vdd`: 0.70 V (0.665 to 0.735 over corners), shared with digital neighbours. Every block
   but the ring runs from it; logic levels are 0 and `vdd`.
-- `vreg`: the LDO's output, 0.55 V nominal, feeding the ring (`pasco_vco`) alone. The ring's
-  phase buffers also run from `vreg`, so `p0..p7` swing 0 to `vreg`; the blocks that receive
-  them (`pasco_pmux`, `pasco_outbuf`) restore full `vdd` swing in their first stage.
+- `vreg`: the LDO's output, 0.86 `vdd` (0.602 V at tt, 0.572 V at ss_hot, 0.632 V at
+  ff_cold), feeding the ring (`pasco_vco`) alone. It follows `vref`, which a divider of resistors
+  on `vdd` sets behind a low-pass of about 37 kHz (`pasco_bias`): no threshold sets the level, so
+  mismatch moves `vreg` only by the LDO's own offset (about 19 mV sd over the mismatch seeds), and
+  below the filter's corner `vreg` follows `vdd` ratiometrically (0.86 V/V), a drift that the
+  loop follows. The ring's phase buffers also run from `vreg`, so `p0..p7` swing 0 to `vreg`;
+  the blocks that receive them (`pasco_pmux`, `pasco_outbuf`) restore full `vdd` swing in their
+  first stage.
 - `vctrl`: the loop filter's node. The control window, the span over which the charge pump
   holds its current, is nominally 0.15 to 0.50 V; it moves with corner and temperature, and the
   ring bench measures it by the pump's static sweep at its own corner and temperature (the span
@@ -42,36 +47,39 @@ gives what the others may rely on. Ports are in the order of the block's `.subck
 `pasco_bias` gives `vbn` and `vbp` as the gate voltages of diode-connected mirrors: `vbn` that
 of a 4-fin `nmos_lvt` sinking 10 uA, `vbp` that of a 4-fin `pmos_lvt` sourcing 10 uA, at
 typical (so 2.5 uA a fin; the pump's trim DAC is one-fin mirrors of `vbn`, and its output
-stacks carry 20/126 of their sum, `Iu` = 0.41 uA a unit). `vref` sets the LDO's output and biases
-the ring's fixed footer (`pasco_vco`'s last port, `vfix`); it is filtered at about 53 kHz, and
-`pasco_bias`'s last port, `fst`, a logic input from the sequencer, shorts that filter for the
-start-up: high with `en`, held for at least 128 ns after `en` rises, low in operation.
+stacks carry 20/126 of their sum, `Iu` = 0.41 uA a unit). The current comes from a beta
+multiplier whose two degenerated pairs set it in weak inversion, so it rises with temperature:
+about 6.2 uA at ss, -40 C to 17.0 uA at ff, 125 C in the 4-fin copy (spice/pasco_bias.sp); the
+pump's trim and the sequencer's gain measurement take that spread up. `vref` (0.86 `vdd`, from
+resistors) sets the LDO's output and biases the ring's fixed footer (`pasco_vco`'s last port,
+`vfix`); it is filtered at about 37 kHz, and `pasco_bias`'s last port, `fst`, a logic input from
+the sequencer, shorts that filter for the start-up: high with `en`, held for at least 128 ns
+after `en` rises, low in operation.
 
 ## Power and area plan
 A plan, not a measurement: no power bench is built yet (the power row of the Pasco
 specification, at most 30 mW at typical, 3.5 GHz, spread on, LDO included, stands in
 `signoff/pending` for that reason). Each line says where its figure comes from: a bench command
-(transistors), or a calculation from a block's design and a bench's figures. The ring, the bias
-and the LDO are being redesigned: their lines are today's design's and will be measured again on
-the new design. All at tt (0.70 V, 25 C), the loop locked at 3.5 GHz (N = 14).
+(transistors), or a calculation from a block's design and a bench's figures. All at tt (0.70 V,
+25 C), the loop locked at 3.5 GHz (N = 14).
 
 ### Currents from `vdd`
 | block | current | why | source |
 |---|---|---|---|
-| `pasco_bias`, core | 20 uA (two branches of 10 uA) | the contract's 10 uA in the 4-fin diodes N1 and P1, 2.5 uA a fin, the unit that the pump's and the LDO's mirrors copy; R1 = 6.2 kohm sets it | calculation from spice/pasco_bias.sp's design; `signoff sim signoff/pasco.toml ldo --corner tt --out build/signoff/ldo_tt` reads ibias_ua = 9.96 in a 4-fin mirror of vbn |
-| `pasco_bias`, reference branch | 40 uA | P3 (16 fins on vbp) at four times the core's current feeds r = 4 I R2 + (1 + Ra/Rb) Vgs(Nd) + Vsw, which gives vref to the LDO and the ring's footer | calculation from spice/pasco_bias.sp's design |
-| `pasco_bias`, start-up and fast start | about 0.7 uA in operation | Rsu's 1 Mohm from vdd into y, held near vss once the core runs; the fast start's replica (0.8 mA) runs only while fst is high, 144 ns after en, and carries nothing after | calculation (0.7 V / 1 Mohm; the replica's current from spice/pasco_bias.sp) |
-| `pasco_ldo`, OTA tail | 200 uA | Nt, a 20:1 mirror of the bias's vbn diode: the gm that sets the crossover above Cq's zero and slews Cq at 80 mV/ns | calculation from the mirror ratio (spice/pasco_ldo.sp) |
-| `pasco_ldo`, bleeder | 50 uA | Nbl, a 20-fin vbn mirror: a minimum load on vreg | calculation from the mirror ratio |
-| `pasco_vco` (through the LDO's pass device) | 0.52 mA | the ring's switching current from vreg (0.55 V): eight ring nodes with their band capacitors, latch inverters and phase buffers | bench ldo, iring_ma = 0.462 at band 8, vctrl 0.325 V, 3.10 GHz (`signoff sim signoff/pasco.toml ldo --corner tt`); at 3.5 GHz scaled with frequency, a calculation (not measured at 3.5 GHz; the 3.5 GHz band carries less band capacitance, so the scaling is on the high side) |
-| `pasco_cp` at trim 12 | 60 uA | the trim DAC's Iref = 2.5 uA x (4 + 12) = 40 uA through the p reference, and three output stacks of Icp(12) = 6.62 / 6.66 uA (the p copy into the n reference, the up and the down stacks, whose currents never stop: dumped between pulses); the hold's divider draws only while hold is high (band search) | calculation from spice/pasco_cp.sp's topology and `signoff sim signoff/pasco.toml pump --corner tt` (up / down at trim 12); trim 12 is the sequencer's trim at tt, M = 14 in CI's bench `model` (the README, section Results, row Bandwidth); the pump bench does not measure its supply current |
+| `pasco_bias`, core | 20 uA (two branches of 10 uA) | the contract's 10 uA in the 4-fin diodes N1 and P1, 2.5 uA a fin, the unit that the pump's and the LDO's mirrors copy; both pairs degenerated (R1 13.4 kohm, R2 15.4 kohm, K = 64), so that 10 mV draws move it by 9 to 17 % (sd) rather than 27 % | calculation from spice/pasco_bias.sp's design; `signoff sim signoff/pasco.toml ldo --corner tt` reads ibias_ua = 10.21 in a 4-fin mirror of vbn |
+| `pasco_bias`, vref's divider | 0.21 mA | Rt and Rb (3.29 kohm in all) set vref = 0.86 vdd with no threshold in it; their 400 ohm Thevenin resistance lets the fast start settle vref within fst's 128 ns, and the node r at vref's level lets the filter's switch leak nothing | calculation (0.70 V / 3.29 kohm; spice/pasco_bias.sp) |
+| `pasco_bias`, start-up | about 0.7 uA in operation | Rsu's 1 Mohm from vdd into y, held near vss once the core runs | calculation (0.7 V / 1 Mohm) |
+| `pasco_ldo`, OTA tail | 200 uA | Nt, a 20:1 mirror of the bias's vbn diode: the gm that sets the crossover above Cq's zero; Rp3 and Rp4 (6 kohm from vdd) carry part of it past the mirror | calculation from the mirror ratio (spice/pasco_ldo.sp) |
+| `pasco_ldo`, bleeder | 0.2 mA | Nbl, an 80-fin vbn mirror: a minimum load that keeps the OTA's output-side mirror device out of triode at the ring's lightest load | calculation from the mirror ratio |
+| `pasco_vco` (through the LDO's pass device) | 0.99 mA | the ring's current from vreg (0.60 V): the starving footers set it; more current than the range alone needs buys speed over the fixed wire and mux loads and lowers the ring's sensitivity to its thresholds and its noise | bench ldo, iring_ma = 0.937 at band 8, vctrl 0.325 V, 3.32 GHz (`signoff sim signoff/pasco.toml ldo --corner tt`); at 3.5 GHz scaled with frequency, a calculation (the footers set the current, which moves little with the band) |
+| `pasco_cp` at trim 3 | 27 uA | the trim DAC's Iref = 2.5 uA x (4 + 3) = 17.5 uA through the p reference, and three output stacks of Icp(3) = 3.01 / 3.03 uA (the p copy into the n reference, the up and the down stacks, whose currents never stop: dumped between pulses); the hold's divider draws only while hold is high (band search) | calculation from spice/pasco_cp.sp's topology and `signoff sim signoff/pasco.toml pump --corner tt` (up / down at trim 3); trim 3 is the sequencer's trim at tt, M = 14, in the bench model at tt (`signoff sim signoff/pasco.toml model --corner tt`, bw_m14_trim); the pump bench does not measure its supply current |
 | `pasco_outbuf` | at least 0.12 mA | the 50 fF load alone, 50 fF x 0.70 V x 3.5 GHz; its own four stages come on top | calculation (C V f); no bench measured it |
 | `pasco_pfd`, `pasco_pmux`, `pasco_counter`, `pasco_retime` | not measured | switching current: the PFD at 250 MHz; the mux's eight input inverters, combiner and output inverters at 3.5 GHz, its enable flops, pointer and decode; the counter and the retiming flop on ck | no bench measured it |
 | the logic (`pasco_core`) and its output cells | not measured | the registers, sequencer, lock detector and triangle on the 250 MHz reference, the MASH and divider control on fb | no bench or flow figure yet |
 
-What has a figure: 0.89 mA from vdd in operation (bias 61 uA, LDO 250 uA, ring 0.52 mA, pump
-60 uA) and the output buffer's load, 0.12 mA: 1.01 mA, 0.71 mW at 0.70 V (a calculation on the
-figures above), 2.4 % of the specification's 30 mW, which leaves 29.3 mW for the lines without
+What has a figure: 1.65 mA from vdd in operation (bias 0.23 mA, LDO 0.40 mA, ring 0.99 mA, pump
+27 uA) and the output buffer's load, 0.12 mA: 1.77 mA, 1.24 mW at 0.70 V (a calculation on the
+figures above), 4.1 % of the specification's 30 mW, which leaves 28.8 mW for the lines without
 a figure (the PFD, the mux, the counter, the retiming flop, the output buffer's own stages and
 the logic). The power bench is to measure every line, locked at 3.5 GHz with the spread on
 (0.5 % down in frequency).
@@ -87,35 +95,35 @@ spice/pasco_bias.sp). Nominal values; the corners scale them by cscale. The wire
 |---|---|---|---|---|
 | Cout | `pasco_ldo` | 120 pF | 60 000 um^2 | vreg's dominant pole, the charge for the ring's current pulses |
 | C1 | `pasco_lpf` | 30 pF | 15 000 um^2 | the loop's zero with R1 (20 kohm) |
-| Cf | `pasco_bias` | 25 pF | 12 500 um^2 | vref's 53 kHz filter with Rf (120 kohm): kT/C noise and supply rejection |
+| Cf | `pasco_bias` | 25 pF | 12 500 um^2 | vref's 37 kHz filter with Rf (170 kohm): kT/C noise and supply rejection |
 | Cq | `pasco_ldo` | 2.5 pF | 1 250 um^2 | the lag network with Rg (zero at 16 MHz), to vdd |
 | Cvsn | `pasco_vco` | 1 pF | 500 um^2 | holds the starving node vsn within a cycle |
 | C2 | `pasco_lpf` | 0.25 pF | 125 um^2 | the loop's third pole, smooths the pump's pulses |
 | Cbn, Cbp | `pasco_bias` | 0.2 pF each | 100 um^2 each | hold vbn and vbp against the mirrors' kick |
 | Cfn, Cfp | `pasco_cp` | 0.2 pF each | 100 um^2 each | the cascodes' gate filters (with 20 kohm) |
 | Cap, Can | `pasco_cp` | 0.2 pF each | 100 um^2 each | hold the p and n references' mirror gates, ap (to vdd) and an |
-| Cpu | `pasco_vco` | 0.1 pF | 50 um^2 | the start-up's 30 ns timer with Rpu (300 kohm) |
 | Cd | `pasco_pfd` | 2 fF | 1 um^2 | the PFD's reset delay |
 
-Cout, C1 and Cf: 175 pF, 87 500 um^2 (about 0.088 mm^2). The other eleven: 5.05 pF, about
-2 530 um^2. All explicit capacitors: 180.05 pF, about 90 000 um^2 (0.090 mm^2), a calculation at
+Cout, C1 and Cf: 175 pF, 87 500 um^2 (about 0.088 mm^2). The other ten: 4.95 pF, about
+2 480 um^2. All explicit capacitors: 179.95 pF, about 90 000 um^2 (0.090 mm^2), a calculation at
 the stated density.
 
 MOS capacitors: the ring's band capacitors (`pasco_vco`, Nc00 to Nc37), `nmos_lvt` at
-l = 40 nm, 31, 62, 124 and 248 fins for bits 0 to 3 on each of the eight ring nodes: 465 fins a
-node, 3 720 fins in all (about 7.4 um^2 of device at a fin pitch of 27 nm by l + 34 nm a gate,
-before wells and routing; a calculation). They switch with the band code and are part of the
-ring's redesign.
+l = 120 nm, 25, 50, 100 and 200 fins for bits 0 to 3 on each of the eight ring nodes: 375 fins a
+node, 3 000 fins in all (about 12.5 um^2 of device at a fin pitch of 27 nm by l + 34 nm a gate,
+before wells and routing; a calculation). They switch with the band code.
 
 ## Phases
 `p0..p7` are the ring's eight phases: `p(k)` lags `p(k-1)` by Tvco/8 and `p(k+4)` is the
 complement of `p(k)`, indices modulo 8. Each phase sees the same load.
-The ring starts by itself: its main inverters close one loop of eight inversions, which also
-has a latched state, so a start-up inside `pasco_vco` holds the four pairs apart while `vreg`
-comes up (a timer from `vreg`, about 30 ns at tt) and then lets go; a start from an operating
-point, where that timer is already done, must set a pair apart itself (the loop bench does).
-The ring bench proves the start from a power-up with no initial condition at every corner and
-both temperature ends (`start_ns`).
+The ring starts by itself, with no timer: its main inverters close one loop of eight inversions,
+but each node's latch inverter (from its pair's other node) and skew inverter (from two stages
+back) outvote its main inverter in that loop's latched state, so the ring has no state but the
+oscillation (spice/pasco_vco.sp; docs/notes/ring-skew-start.md). A ring that does not run all
+the same (no `fb` edge in a whole band search) gets one restart of the LDO and the bias from the
+sequencer before `cal_fail` (Sequencer, below). The ring bench powers the ring up with no initial
+condition at the sequencer's start band and the hold level at every corner and both temperature
+ends (`start_hold_ns`).
 
 ## Fractional division by multiphase switching
 Each reference cycle the divider must span `K` eighths of a VCO period, with
@@ -311,9 +319,9 @@ from the measurement. From the ref domain's release (and after CMD's restart):
    slow with an edge counted), but a search that counted no `fb` edge at all restarts the LDO
    first (step 3a).
 3a. LDO restart (state 13 in SEQ[3:0]): when none of the search's counts (the four trials and
-   code 0's) saw an `fb` edge, the ring did not run (dead, or in the latched state of its loop
-   of eight inversions, which its start-up timer racing the LDO's 38.9 to 82.3 ns start can
-   miss). The first such search in a start does not fail: `ldo_en` (the bias's and the LDO's
+   code 0's) saw an `fb` edge, the ring did not run (it has no latched state by design, so this is
+   the safety net for a die whose ring did not start for another cause, a supply that came up
+   wrong or a fault). The first such search in a start does not fail: `ldo_en` (the bias's and the LDO's
    `en`) falls for `RESTART_OFF` = 64 cycles (256 ns) with `vc_hold` high, `div_rstb` and
    `pfd_rstb` low, band 0 and `cal_fail` low; then `ldo_en` rises with `fst` (step 0), and
    steps 1 to 3 run again as from reset. Only a second search with no `fb` edge ends in FAIL
@@ -322,11 +330,11 @@ from the measurement. From the ref domain's release (and after CMD's restart):
    restart is cleared by CMD's restart and when the loop locks. CMD's restart in the off-time
    keeps `ldo_en` low to its end. Why 256 ns (a calculation from the blocks' values,
    `pasco_seq` gives it): with `en` low the LDO's en-low switch (2 fins) discharges Cout
-   (120 pF, 144 pF at ss_hot) to vss within 5 ns; the ring's start-up timer (Rpu Cpu, 43.2 ns
-   at ss_hot, the slowest) follows vreg down and after 256 ns is under 0.3 % of vreg, re-armed
-   for a start as at power-up; the bias's vbn and vbp go to their rails within ns, and vref,
-   which has no pull-down, falls only 5.8 to 12.5 % through Rf Cf (1.9 to 4.3 us) before `fst`
-   shorts Rf again. Timing: the restart at cycle 1976 (`ldo_en` high again at 2040); a ring
+   (120 pF, 144 pF at ss_hot) to vss within 5 ns, and the ring's nodes with it (its starving node
+   through the footers, its band nodes through their switches): 256 ns is fifty times that fall,
+   so the restart powers the ring up from rest as at power-up; the bias's vbn and vbp go to their
+   rails within ns, its divider's foot opens and vref drifts up through Rf Cf (2.7 to 6.1 us) by
+   about 6 mV before `fst` shorts Rf again. Timing: the restart at cycle 1976 (`ldo_en` high again at 2040); a ring
    that never runs ends in FAIL at 4015; the bound on a search that cannot succeed is
    `CAL_FAIL_BOUND` = 2 (1 + `LDO_WAIT` + 5 (1 + `SETTLE` + `WINDOW`)) - 1 + `RESTART_OFF` + 2
    = 4017 (two above the longest, as 1978 was above 1976 before the restart); a ring that

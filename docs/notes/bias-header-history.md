@@ -30,3 +30,56 @@ a 4 MHz low-pass):
 11.5, 13.1 and 14.3 ps rms at tt, ss_hot and ff_cold, against 3.8, 3.8 and 4.7 with the current
 filter. The ring's gains in both (Kvreg and Kfix) came from `bash benches/dev/ring_vreg_gain.sh
 HEADER BAND VCTRL` with each corner's header of the runs on commit 40c518a.
+
+**The beta-multiplier reference (vref = 4*I*R2 + (1 + Ra/Rb)*Vgs(Nd), filter 120 kohm and 25 pF,
+replica fast start), before the divider** (docs/notes/bias-beta-multiplier-mismatch.md): the header's
+figures as it had them (transistors; the runs were not kept):
+
+```
+Measured by the bench ldo (a power-up: vdd ramped from 0 in 1 ns, en following it through
+1 kohm, fst high until 128 ns from a kit buffer, the bias loaded by the pump as in pasco_pll;
+the LDO with the real ring running as its load; AC and .noise about the operating point with
+fst low, a stand-in for the ring's footer gate on vref; transistors), with
+  signoff sim signoff/pasco.toml ldo --corner tt --out build/signoff/ldo_tt
+vref_v = 0.5499, ibias_ua = 9.96 (a 4-fin nmos_lvt mirror of vbn, drain at 0.3 V), vbn_v =
+0.2983, vbp_v = 0.3873; the LDO's start_ns = 58.97 (en to vreg within 2 %: vref comes up with
+the core and the replica), fst_step_mv = 0.0045, vref_start_err_mv = 0.178 (vref after the
+start less its operating point), rf_drop_mv = -0.027 (the gates' leakage on vref across Rf),
+psrr_1mhz_db = -35.16, psrr_10mhz_db = -42.75, psrr_25mhz_db = -45.11, psrr_100mhz_db = -48.73
+(bias included); psrr_worst_db = -10.5, below the filter's corner, where the PLL's loop follows
+the ring.
+At ss_hot (signoff sim signoff/pasco.toml ldo --corner ss_hot --out build/signoff/ldo_ss_hot):
+vref_v = 0.5402, ibias_ua = 10.8, start_ns = 82.83, fst_step_mv = 0.052, vref_start_err_mv =
+-0.388, rf_drop_mv = -0.029, psrr -29.34 / -32.16 / -36.01 / -45.2 dB at 1 / 10 / 25 / 100 MHz,
+psrr_worst_db = -6.83.
+At ff_cold (signoff sim signoff/pasco.toml ldo --corner ff_cold --out build/signoff/ldo_ff_cold,
+its start-up deck at 2 ps):
+vref_v = 0.5496, ibias_ua = 10.51, start_ns = 38.99, fst_step_mv = -0.009, vref_start_err_mv =
+0.037, rf_drop_mv = -0.028, psrr -34.01 / -64.05 / -54.22 / -48.91 dB, psrr_worst_db = -12.03.
+Not run at the other temperature ends (ss_hot -40 C, ff_cold 125 C). Above the filter's corner
+vreg's rejection at 10 to 100 MHz is the LDO's own: the filtered vref's feedthrough no longer
+adds to it or cancels it (the earlier filter's figures: docs/notes/bias-header-history.md).
+Noise (vref_noise_*, vreg_noise_*: density in nV/rtHz at 10 kHz / 100 kHz / 500 kHz / 1 MHz /
+10 MHz, its integral over 10 kHz to 125 MHz in uV rms, and that integral through a first-order
+4 MHz low-pass, lp4m; the bias's and the LDO's device noise, the ring's own not included), the
+same runs:
+  tt:      vref 274.5 / 50.36 / 8.1 / 3.821 / 0.3541 nV/rtHz, int 39.43 uV, lp4m 39.37 uV;
+           vreg 284.6 / 52.4 / 9.881 / 6.401 / 4.97 nV/rtHz, int 61.85 uV, lp4m 42.58 uV;
+  ss_hot:  vref 232 / 34.94 / 5.653 / 2.7 / 0.2534, int 30.74, lp4m 30.7; vreg 264.3 / 40.71 /
+           10.68 / 8.551 / 7.544, int 58.78, lp4m 39.48;
+  ff_cold: vref 237.7 / 60.04 / 11.13 / 5.307 / 0.4997, int 39.57, lp4m 39.45; vreg 240.7 /
+           60.82 / 11.87 / 6.515 / 3.665, int 56.79, lp4m 40.93.
+vreg's noise above 1 MHz is the LDO's own (its OTA, about 5 nV/rtHz up to its bandwidth).
+Jitter from this noise, an estimate (a calculation from the simulated device noise above and
+the ring's gains, not a random-jitter figure): with the loop taken as a first-order high-pass
+at 4 MHz on the ring's phase, J <= (Kvreg * vreg_lp4m + Kfix * vref_lp4m) / (4 MHz * 2 pi f0),
+Kvreg the ring's gain to vreg with its footer held, Kfix the footer's own. On the current ring
+Kvreg at its 3.5 GHz band is 7.82, 8.33 and 7.17 GHz/V at tt, ss_hot and ff_cold (bands 5, 0
+and 9; transistors, the model bench's kvreg stage in CI: the README, section Results, the
+supply-induced jitter row), which puts the vreg term at 3.78, 3.74 and 3.34 ps rms; Kfix is not
+measured on the current ring, so the vref term has no figure here (the whole estimate on an
+earlier cut of the ring, 4.5 / 4.2 / 4.6 ps rms at its bands' own frequencies, and its gains:
+docs/notes/bias-jitter-ring-gains.md). The ring's own, the pump's and the divider's noise are
+not in these figures.
+What is left is the core's flicker noise (above); docs/notes/bias-vref-noise.md.
+```

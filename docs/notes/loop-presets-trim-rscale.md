@@ -31,3 +31,9 @@ The loop at ss_hot now has the bandwidth of the product there and settles more s
 the part of the 1 ns start that the loop takes back before the fourth fb edge, so the reference
 steps of ss_hot and ff_cold were moved by the remainder over 0.845 ns a ns (0.872 to 0.856 and
 -0.119 to -0.094 ns); CI's run of the bench gives the figures with them.
+
+**The earlier ring's presets** (vreg 0.55 V, the ring before its skew inverters; benches/loop_presets.txt
+until the ring and the 0.86 vdd supply replaced it): tt band 7, trim 9, 0.3162 V, step 0.838 ns;
+ss_hot band 2, trim 6, 0.3178 V, 0.856 ns; ff_cold band 11, trim 10, 0.3133 V, -0.094 ns, with the
+ring's gain at 3.2 GHz 2.43, 2.29 and 2.65 GHz/V. The present ring's gain there is 1.8 times
+that, so the trims that hold the loop's product are 3, 1 and 4.

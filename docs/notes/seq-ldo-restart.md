@@ -77,3 +77,11 @@ latched state, benches/dev/ring_start.sh) and at ss_hot (the slowest timer and v
 would give the figures above (vreg's fall, the timer's level at the rise, vref's droop) from the
 blocks, and show whether the restart, which starts with vref nearly up rather than from 0,
 brings vreg up fast enough for the timer to outlast it.
+
+**Since.** The ring was redesigned with latch and skew inverters that outvote its main loop's
+latched state, and its start-up timer is gone (spice/pasco_vco.sp; docs/notes/ring-skew-start.md).
+The restart stays as the safety net for a die whose ring does not start for another cause, and
+the off-time's reason is now vreg's fall (under 5 ns, above) with the ring's nodes following it:
+256 ns powers the ring up from rest. The bias's divider (spice/pasco_bias.sp) lets r rise to vdd
+with en low, so vref drifts up by about 6 mV over the off-time instead of falling; `fst` shorts
+Rf again as before.

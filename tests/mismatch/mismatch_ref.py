@@ -245,11 +245,11 @@ def stats(n_want, sigma, outs):
 # The bounds of the correlation check, for the draws of D devices at n = 200 seeds, every pair's
 # Pearson r over the seeds. For two independent normal draws r is about normal with mean 0 and sd
 # 1 / sqrt(n - 1) = 0.071, so |r| has a median of 0.674 / sqrt(199) = 0.048; the median of the
-# 5253 pairs of 103 devices has a standard error near 0.001 (0.0008 were the pairs independent;
-# they share devices), so 0.07 lies some 20 of them above it. The largest of 5253 such |r| is about
+# 5671 pairs of 107 devices has a standard error near 0.001 (0.0008 were the pairs independent;
+# they share devices), so 0.07 lies some 20 of them above it. The largest of 5671 such |r| is about
 # 3.8 / sqrt(199) = 0.27 and rarely above 4.3 / sqrt(199) = 0.30; 0.40 is 5.6 standard errors
 # (5.9 in Fisher's z, atanh(0.40) sqrt(197)), which one independent pair in about 4 x 10^8
-# reaches, so all 5253 stay below it but for about one time in 10^5. The earlier cut gives 0.55 at
+# reaches, so all 5671 stay below it but for about one time in 10^5. The earlier cut gives 0.55 at
 # the median and 1.00 at the largest (its starts lie on a line): far above both.
 CORR_SEEDS = 200
 CORR_MEDIAN_MAX = 0.07

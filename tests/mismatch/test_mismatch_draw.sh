@@ -62,7 +62,7 @@ echo "== 1, 2: the draws of pasco_vco and pasco_pmux (checked below)"
 for seed in 1 2 17; do
   ok "draw pasco_vco seed $seed" draw $seed pasco_vco $VCO "$tmp/vco_$seed.sp"
   ok "draw pasco_pmux seed $seed" draw $seed pasco_pmux $PMUX "$tmp/pmux_$seed.sp"
-  chk "pasco_vco seed $seed" check $VCO "$tmp/vco_$seed.sp" pasco_vco $seed 0.01 Nmn0 Nmp7 Nfix Nc37 Nfp1
+  chk "pasco_vco seed $seed" check $VCO "$tmp/vco_$seed.sp" pasco_vco $seed 0.01 Nmn0 Nmp7 Nfix Nc37 Nkp1
   chk "pasco_pmux seed $seed" check $PMUX "$tmp/pmux_$seed.sp" pasco_pmux $seed 0.01 Nr0n Ndm7p Ne0pc1 Nmg2bp
   SIGNOFF_VT_SIGMA=0.02 ok "draw pasco_vco seed $seed at 20 mV" draw $seed pasco_vco $VCO "$tmp/vco2_$seed.sp"
   SIGNOFF_VT_SIGMA=0.02 ok "draw pasco_pmux seed $seed at 20 mV" draw $seed pasco_pmux $PMUX "$tmp/pmux2_$seed.sp"
@@ -113,7 +113,7 @@ wait $pid_vco || { echo "FAIL: the draws of pasco_vco, seeds 1 to 200"; fail=1; 
 outs=() vouts=()
 for seed in $(seq 1 200); do outs+=("$tmp/s_$seed.sp"); vouts+=("$tmp/v_$seed.sp"); done
 chk "the pooled statistics of pasco_pmux" stats $((200 * 338)) 0.01 "${outs[@]}"
-chk "the correlation of pasco_vco's devices across seeds" corr 103 "${vouts[@]}"
+chk "the correlation of pasco_vco's devices across seeds" corr 107 "${vouts[@]}"
 chk "the correlation check catches the earlier cut" corr_earlier $VCO pasco_vco 200 0.01
 
 echo "== 5: faults"

@@ -73,49 +73,51 @@ development parameter files typed from block headers (`tests/cases/model/`), who
 not results; the logic bench's corner files are still typed from the headers of the blocks
 before the junctions and the ring's re-banding (they test the logic, not the blocks).
 
-CI below means `.ci/run` on a clean clone of commit 53b6b2c (2026-12-22, 8 cores, ../shared
-beside it, an empty HOME): 2248 s (37.5 minutes), SIGNOFF OPEN, exit 0: every row of the
-specification was met or failed under its pending row (11 of 21 items met), and the fault was
-caught. It adds the bench `spacing` (row `phase_spacing`, which fails and is pending: next
-rows) to the sign-off; against CI on commit 7aa75f0 (1774 s) every figure that both ran is the
-same to the digit, and the netlists differ only in their comments. CI on a clean clone of
-7c0e45a, the same benches before one shared copy of the benches' template filler and the
-seeds' processor time, took 2182 s with the same figures. The longest path is still the loop at
-ff_cold (29.1 minutes); the spacing bench's 20 seeds ran 17.2 wall minutes beside it (Cost of a
-run). CI on a clean clone of 941997f (headers' run history moved to the notes, the spacing
-bench's band bits as plain numbers) took 2162 s, SIGNOFF OPEN, exit 0, with the same figures.
+CI below means `.ci/run` on a clean clone of commit 1c5e984 (2026-12-22, 8 cores, ../shared
+beside it, an empty HOME), the current ring (latch and skew inverters, long-channel band
+capacitors, phase buffers), bias (vref = 0.86 vdd from resistors) and LDO. When this was written
+its three loop runs had not ended (tt and ss_hot after 60 minutes, ff_cold, which waited 16
+minutes for a core, after 45: the sign-off's 13 runs outnumber its 12 jobs), so the rows of the
+bench `loop` (the lock at typical and at every corner, the model against the transistor loop)
+below still give CI on commit 53b6b2c, the earlier ring: they are not measured on the current
+design yet. Every other bench of that CI had ended, and its rows below are its figures; where the same
+benches ran on commit 82e41b5 as development runs (ring, model), CI's figures equal them.
+The earlier CI: `.ci/run` on a clean clone of commit 53b6b2c, 2248 s (37.5 minutes), SIGNOFF
+OPEN, exit 0, 11 of 21 items met, the fault caught; on 941997f 2162 s with the same figures.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| Lock at typical, `lock_typical` ([note](docs/notes/results-lock-typical.md)) | 50.9 ppm at tt (signed -50.9 ppm) | error at most 200 ppm either way | transistors, logic under d_cosim | CI, bench `loop` at tt |
-| Lock at every corner, `lock_corners` ([note](docs/notes/results-lock-corners.md)) | tt 50.9 ppm; ss_hot 111.6 ppm; ff_cold 20.9 ppm | at most 200 ppm | transistors, logic under d_cosim | CI, bench `loop` at tt, ss_hot and ff_cold |
-| The model against the transistor loop from the loop bench's preset start, first 150 ns, `preset_agreement_*` ([note](docs/notes/results-model-agreement.md)) | rms / largest difference, % of the transistor loop's peak error: tt 1.17 / 2.87; ss_hot 1.28 / 2.90; ff_cold 1.59 / 4.38 | - (row `model_agreement`: pending) | transistors against model | CI, bench `loop` at every corner |
-| Bandwidth, `bandwidth`, M = 9 (N_F = 9.95) to 14 ([note](docs/notes/results-bandwidth.md)) | 3.32 to 4.96 MHz: tt 4.02 / 3.94 / 3.81 / 4.15 / 4.13 / 3.52 MHz at M = 9 / 10 / 11 / 12 / 13 / 14; ss_hot 4.24 / 4.05 / 3.78 / 3.32 / 3.73 / 4.41; ff_cold 4.96 / 4.67 / 4.44 / 4.32 / 4.11 / 4.33 | 3 to 5 MHz | model | CI, bench `model` at tt, ss_hot and ff_cold |
-| Peaking, `peaking` | at most 0.56 dB at tt (M = 14), 0.43 dB at ss_hot (M = 12), 0.71 dB at ff_cold (M = 13) | at most 1.5 dB | model | as above |
-| Spread depth, `spread_depth`, at 2.5 and 3.5 GHz ([note](docs/notes/results-spread-depth.md)) | 0.498 and 0.496 % at tt, 0.498 and 0.496 % at ss_hot, 0.499 and 0.496 % at ff_cold | 0.45 to 0.55 % | model | as above |
-| Cold start, `cold_start`, reset release to the lock flag, at 2.4875 and 3.5 GHz ([note](docs/notes/results-cold-start.md)) | tt 17.10 and 17.10 us; ss_hot 17.53 and 17.92 us; ff_cold 18.26 and 17.10 us | at most 20 us | model | as above |
-| Lowest frequency, `range_low` ([note](docs/notes/results-range-low.md)) | 2.2795 GHz at ff_cold, -40 C; at -40 / 125 C: tt 2.1307 / 1.9236, ss_hot 1.9481 / 1.7316, ff_cold 2.2795 / 2.0825 GHz | at most 2.48 GHz | transistors | CI, bench `ring` at tt, ss_hot and ff_cold, each at -40 and 125 C |
-| Highest frequency, `range_high` ([note](docs/notes/results-range-high.md)) | 3.7832 GHz at ss_hot, 125 C; at -40 / 125 C: tt 5.2769 / 4.5636, ss_hot 4.4639 / 3.7832, ff_cold 6.2852 / 5.4981 GHz | at least 3.5 GHz | transistors | as above |
-| Band overlap, `band_overlap`, worst adjacent pair | 13.58 % at ff_cold, 125 C; at -40 / 125 C: tt 21.12 / 14.33, ss_hot 21.61 / 14.56, ff_cold 20.06 / 13.58 % | at least 5 % | transistors | as above |
-| The ring's start from a power-up, en to p0's first full swing, `ring_start_ns` ([note](docs/notes/results-ring-start.md)) | 41.8 ns at tt, 60.2 ns at ss_hot, 27.4 ns at ff_cold | (the ring starts by itself) | transistors | CI, bench `model`, its ldo stage |
-| Presets of the loop bench at 3.2 GHz: band, trim, vctrl, and the reference's phase step at the release ([note](docs/notes/results-presets.md)) | tt band 7, trim 9, 0.3162 V, 0.838 ns; ss_hot band 2, trim 6, 0.3178 V, 0.856 ns; ff_cold band 11, trim 10, 0.3133 V, -0.094 ns | (design input) | transistors | vctrl: `PRESETS_VCTRL="0.27 0.31 0.35" signoff sim signoff/pasco.toml presets --corner C` for C = tt, ss_hot, ff_cold; bands: `signoff sim signoff/pasco.toml vco --corner C`; trims: a calculation; steps: development runs of bench `loop` (all named in `benches/loop_presets.txt`) |
-| Oscillator gain at tt, bands 0, 6 and 15 | 2.722, 2.334 and 1.860 GHz/V | - | transistors | `signoff sim signoff/pasco.toml vco --corner tt` |
-| Pump current at trim 9, vctrl 0.325 V, up / down; its window; up/down mismatch at 0.325 V | tt 5.40 / 5.43 uA, window 0.101 to 0.586 V, -0.52 %; ss_hot 5.90 / 5.94 uA, 0.133 to 0.506 V, -0.68 %; ff_cold 5.79 / 5.82 uA, 0.081 to 0.643 V, -0.52 % | - | transistors | `signoff sim signoff/pasco.toml pump --corner C` for C = tt, ss_hot, ff_cold |
+| Lock at typical, `lock_typical` ([note](docs/notes/results-lock-typical.md)) | 50.9 ppm at tt (signed -50.9 ppm) | error at most 200 ppm either way | transistors, logic under d_cosim | CI on commit 53b6b2c (the earlier ring), bench `loop` at tt; not yet on the current ring |
+| Lock at every corner, `lock_corners` ([note](docs/notes/results-lock-corners.md)) | tt 50.9 ppm; ss_hot 111.6 ppm; ff_cold 20.9 ppm | at most 200 ppm | transistors, logic under d_cosim | CI on commit 53b6b2c (the earlier ring), bench `loop` at tt, ss_hot and ff_cold; not yet on the current ring |
+| The model against the transistor loop from the loop bench's preset start, first 150 ns, `preset_agreement_*` ([note](docs/notes/results-model-agreement.md)) | rms / largest difference, % of the transistor loop's peak error: tt 1.17 / 2.87; ss_hot 1.28 / 2.90; ff_cold 1.59 / 4.38 | - (row `model_agreement`: pending) | transistors against model | CI on commit 53b6b2c (the earlier ring), bench `loop` at every corner; not yet on the current ring |
+| Bandwidth, `bandwidth`, M = 9 (N_F = 9.95) to 14 ([note](docs/notes/results-bandwidth.md)) | 3.19 to 3.99 MHz: tt 3.42 / 3.55 / 3.48 / 3.92 / 3.92 / 3.90 MHz at M = 9 / 10 / 11 / 12 / 13 / 14; ss_hot 3.99 / 3.99 / 3.90 / 3.79 / 3.57 / 3.50; ff_cold 3.58 / 3.19 / 3.87 / 3.96 / 3.75 / 3.82 | 3 to 5 MHz | model | CI, bench `model` at tt, ss_hot and ff_cold |
+| Peaking, `peaking` | at most 0.57 dB at tt (M = 9), 0.42 dB at ss_hot (M = 14), 0.89 dB at ff_cold (M = 10) | at most 1.5 dB | model | as above |
+| Spread depth, `spread_depth`, at 2.5 and 3.5 GHz ([note](docs/notes/results-spread-depth.md)) | 0.498 and 0.496 % at tt, 0.498 and 0.496 % at ss_hot, 0.498 and 0.497 % at ff_cold | 0.45 to 0.55 % | model | as above |
+| Cold start, `cold_start`, reset release to the lock flag, at 2.4875 and 3.5 GHz ([note](docs/notes/results-cold-start.md)) | tt 17.39 and 17.10 us; ss_hot 17.85 and 17.10 us; ff_cold 17.68 and 17.31 us | at most 20 us | model | as above |
+| The lock point's largest distance from the hold level over the bandwidth runs and the spread's ends, `vlock_from_hold_mv` ([note](docs/notes/model-vlock-from-hold.md)) | tt 28.2 mV (M = 14), ss_hot 47.9 mV (M = 14), ff_cold 37.2 mV (M = 13) | - (the design's own bar: at most 100 mV) | model | as above |
+| Lowest frequency, `range_low` ([note](docs/notes/results-range-low.md)) | 1.9256 GHz at ff_cold, -40 C; at -40 / 125 C: tt 1.9093 / 1.7593, ss_hot 1.7722 / 1.6169, ff_cold 1.9256 / 1.8024 GHz | at most 2.48 GHz | transistors | CI, bench `ring` at tt, ss_hot and ff_cold, each at -40 and 125 C |
+| Highest frequency, `range_high` ([note](docs/notes/results-range-high.md)) | 5.9375 GHz at ss_hot, 125 C; at -40 / 125 C: tt 9.0417 / 7.5461, ss_hot 6.9597 / 5.9375, ff_cold 11.365 / 9.2945 GHz | at least 3.5 GHz | transistors | as above |
+| Band overlap, `band_overlap`, worst adjacent pair | 14.64 % at ff_cold, 125 C; at -40 / 125 C: tt 28.05 / 17.23, ss_hot 29.87 / 18.84, ff_cold 24.93 / 14.64 % | at least 5 % | transistors | as above |
+| The ring's start from a power-up at the sequencer's start band (0), vctrl at the hold level, en to p0's first full swing, `start_hold_ns` ([note](docs/notes/range-ring-start-hold.md)) | at -40 / 125 C: tt 26.35 / 27.51 ns, ss_hot 37.12 / 38.64 ns, ff_cold 16.76 / 17.77 ns; at band 8, 0.325 V (`ring_start_ns`, bench ldo): tt 27.4, ss_hot 40.5, ff_cold 17.3 ns | (the ring starts by itself; the bench's bound 60 ns) | transistors | CI, bench `ring` at every point; bench ldo as in its row |
+| Presets of the loop bench at 3.2 GHz: band, trim, vctrl, and the reference's phase step at the release ([note](docs/notes/results-presets.md)) | tt band 9, trim 3, 0.3444 V, -0.066 ns; ss_hot band 6, trim 1, 0.3397 V, 0.856 ns; ff_cold band 11, trim 4, 0.3464 V, 0.002 ns | (design input) | transistors | vctrl: `PRESETS_BAND=B PRESETS_VCTRL="0.30 0.34 0.38" signoff sim signoff/pasco.toml presets --corner C`; bands: `signoff sim signoff/pasco.toml vco --corner C`; trims: a calculation; steps: development runs of bench `loop` cut short (all named in `benches/loop_presets.txt`), on commit 82e41b5 |
+| Oscillator gain at tt, bands 0, 9 and 15 | 6.664, 3.958 and 3.031 GHz/V | - | transistors | `signoff sim signoff/pasco.toml vco --corner tt` on commit 82e41b5 |
+| Pump current at trim 9, vctrl 0.325 V, up / down; its window; up/down mismatch at 0.325 V | tt 5.53 / 5.55 uA, window 0.101 to 0.585 V, -0.50 %; ss_hot 6.38 / 6.42 uA, 0.135 to 0.502 V, -0.65 %; ff_cold 5.48 / 5.51 uA, 0.080 to 0.643 V, -0.52 % | - | transistors | `signoff sim signoff/pasco.toml pump --corner C` for C = tt, ss_hot, ff_cold, on commit 82e41b5 |
 | PFD with the pump: shortest up / dn pulse at zero error; the detector's gain near zero error ([note](docs/notes/results-pfd-gain.md)) | pulses 85.5 / 85.9 ps at tt, 129.3 / 129.9 at ss_hot, 58.4 / 58.7 at ff_cold, no dead zone; gain 4.14, 4.59 and 4.43 uA per 2 pi at trim 6 (tt, ss_hot, ff_cold) | - | transistors | the pulses as above; the gain CI, bench `model`, its pump stage |
 | Pump's vctrl hold: level with the pump idle / with up on at trim 15; source resistance; vctrl's drift over 240 ns of a search, PFD in reset ([note](docs/notes/results-pump-hold.md)) | tt 0.3350 / 0.4427 V, 13.78 kohm, 0.003 mV; ss_hot 0.3094 / 0.4592 V, 17.91 kohm, -0.001 mV; ff_cold 0.3572 / 0.4462 V, 10.62 kohm, 0.003 mV | - | transistors | `signoff sim signoff/pasco.toml pump --corner C` |
-| LDO output, start-up from en, rejection at 1 / 10 / 25 / 100 MHz, bias included ([note](docs/notes/results-ldo.md)) | tt 0.551 V, 58.2 ns, -35.2 / -42.8 / -45.2 / -48.8 dB; ss_hot 0.545 V, 81.8 ns, -29.4 / -32.2 / -36.1 / -45.3 dB; ff_cold 0.550 V, 38.4 ns, -34.0 / -64.1 / -54.2 / -48.9 dB | - | transistors | `signoff sim signoff/pasco.toml ldo --corner tt,ss_hot,ff_cold -j 3` on commit 96288c9 |
-| Bias noise at vref and vreg, .noise: density at 500 kHz, integral over 10 kHz to 125 MHz ([note](docs/notes/results-bias-noise.md)) | vref 8.1 nV/rtHz, 39.4 uV rms at tt (30.7 at ss_hot, 39.6 at ff_cold); vreg 9.9 nV/rtHz, 61.9 uV rms at tt (58.8, 56.8) | - | transistors (.noise, an estimate) | the ldo runs above |
-| Jitter from the bias's and LDO's noise, an estimate ([note](docs/notes/results-bias-jitter.md)) | 4.5 ps rms at tt, 4.2 at ss_hot, 4.6 at ff_cold (an earlier cut of the ring); the vreg term on the current ring 3.78 / 3.74 / 3.34 ps | - (row `random_jitter`, 6 ps rms: pending) | calculation from transistor figures | the ldo runs above and `benches/dev/ring_vreg_gain.sh` |
-| Supply-induced jitter for 10 mV pp at 25 MHz, an estimate ([note](docs/notes/results-supply-jitter.md)) | 0.79 ps pp at tt, 2.38 at ss_hot, 0.25 at ff_cold | at most 15 ps pp (row `supply_jitter`: pending) | calculation from transistor figures | the ldo runs above and CI's bench `model` |
-| Phase mux, no mismatch: rms of the eight phases' errors at ck; mean delay from phase k's edge to ck ([note](docs/notes/results-pmux-spacing.md)) | 0.168 ps rms at tt, 0.121 at ss_hot, 0.120 at ff_cold; delay 62.9, 83.0 and 47.3 ps | - (row `phase_spacing`: bench `spacing`, next rows) | transistors | CI, bench `model` (its divider stage) at tt, ss_hot and ff_cold |
-| Phase spacing with mismatch, `phase_spacing`, 20 fixed seeds at ss_hot, 3.5 GHz ([note](docs/notes/results-phase-spacing.md)) | 1.86 to 7.14 ps rms over the 20 (mean 3.62, sd 1.45); the worst at 3.5 GHz 5.02 ps (seed 14); 6 of the 20 short of 3.5 GHz: not met | at most 3 ps rms, every seed at 3.5 GHz | transistors (mismatch) | CI, bench `spacing` at ss_hot |
-| The phase mux's hand-over under mismatch: least margin to the sampling edge, longest overlap of two enables ([note](docs/notes/results-pmux-handover.md)) | margin 35.00 ps (seed 1); no overlap | at least 20 ps, no overlap (the design's own bars) | transistors (mismatch) | as above |
-| The spacing bench on 200 seeds at ss_hot ([note](docs/notes/results-spacing-200.md)) | 191 of 200 with figures: 0.67 to 10.09 ps rms (mean 3.69, sd 1.66), 53 of the 191 short of 3.5 GHz, the worst at 3.5 GHz 8.16 ps; hand-over margin 30.43 ps, no overlap | - | transistors (mismatch) | `make spacing-200` on commit 2990ed1 |
-| Power-up of the 20 mismatch seeds: the ring's start, vreg ([note](docs/notes/results-mismatch-start.md)) | every seed's ring started; ss_hot 48.4 to 82.4 ns, vreg 0.416 to 0.579 V (sd 41.7 mV); ff_cold 19.0 to 51.6 ns, vreg 0.364 to 0.624 V (sd 69.6 mV) | - | transistors | `make mismatch-start` on commit 2990ed1 |
-| Divider bench: systematic spacing at ck (cases a, b); ratio error (cases a / b / c / d); clkout's rise into 50 fF ([note](docs/notes/results-divider.md)) | tt 0.061 and 0.067 ps rms, 2.29 / 2.11 / -0.90 / -0.77 ppm, 17.96 ps; ss_hot 0.073 and 0.071 ps rms, 1.24 / -0.49 / -0.98 / -2.09 ppm, 27.23 ps; ff_cold 0.060 and 0.060 ps rms, -0.05 / 0.62 / -0.47 / -1.67 ppm, 12.24 ps | - | transistors, logic under d_cosim | `signoff sim signoff/pasco.toml divider --corner C` for C = tt, ss_hot, ff_cold (development runs, not kept) |
+| LDO output, start-up from en, rejection at 1 / 10 / 25 / 100 MHz, bias included ([note](docs/notes/results-ldo.md)) | tt 0.599 V, 45.0 ns, -25.1 / -25.5 / -24.0 / -25.1 dB; ss_hot 0.575 V, 66.4 ns, -26.0 / -22.9 / -21.8 / -27.6 dB; ff_cold 0.626 V, 28.5 ns, -22.2 / -24.3 / -23.6 / -22.6 dB | - | transistors | `signoff sim signoff/pasco.toml ldo --corner C` for C = tt, ss_hot, ff_cold, on commit 82e41b5 |
+| Bias noise at vref and vreg, .noise: density at 500 kHz, integral over 10 kHz to 125 MHz ([note](docs/notes/results-bias-noise.md)) | vref 3.95 nV/rtHz, 11.7 uV rms at tt (12.0 at ss_hot, 12.0 at ff_cold); vreg 7.2 nV/rtHz, 51.5 uV rms at tt (54.0, 46.7) | - | transistors (.noise, an estimate) | the ldo runs above |
+| Jitter from the bias's and LDO's noise, an estimate, the vreg term ([note](docs/notes/results-bias-jitter.md)) | 0.27 ps rms at tt, 0.68 at ss_hot, 0.04 at ff_cold (the fixed footer's term on vref not measured) | - (row `random_jitter`, 6 ps rms: pending) | calculation from transistor figures: kvreg_ghz_per_v x vreg_noise_uv_lp4m / (2 pi x 4 MHz x 3.5 GHz) | the ldo runs above and CI's bench `model` (kvreg) |
+| Supply-induced jitter for 10 mV pp at 25 MHz, an estimate ([note](docs/notes/results-supply-jitter.md)) | 1.52 ps pp at tt, 3.89 at ss_hot, 0.25 at ff_cold | at most 15 ps pp (row `supply_jitter`: pending) | calculation from transistor figures: kvreg_ghz_per_v x 5 mV x 10^(psrr_25mhz_db / 20) / (pi x 25 MHz x 3.5 GHz), vreg's path only | the ldo runs above and CI's bench `model` (kvreg) |
+| Phase mux, no mismatch: rms of the eight phases' errors at ck; mean delay from phase k's edge to ck ([note](docs/notes/results-pmux-spacing.md)) | 0.092 ps rms at tt, 0.107 at ss_hot, 0.074 at ff_cold; delay 61.95, 83.97 and 45.67 ps | - (row `phase_spacing`: bench `spacing`, next rows) | transistors | CI, bench `model` (its divider stage) at tt, ss_hot and ff_cold |
+| Phase spacing with mismatch, `phase_spacing`, 20 fixed seeds at ss_hot, 3.5 GHz ([note](docs/notes/results-phase-spacing.md)) | 2.70 to 7.03 ps rms over the 20 (mean 4.00, sd 1.38; the worst seed 2), every seed at 3.5 GHz (band 0 at the window's top 5.26 GHz at the least): not met | at most 3 ps rms, every seed at 3.5 GHz | transistors (mismatch) | CI, bench `spacing` at ss_hot |
+| The phase mux's hand-over under mismatch: least margin to the sampling edge, longest overlap of two enables ([note](docs/notes/results-pmux-handover.md)) | margin 18.09 ps (the clear; the set 50.42 ps); no overlap; the first edge after a step 2.2 to 2.8 ps early on the seeds' means, 3.9 at the most | at least 20 ps, no overlap (the design's own bars; the margin not met: signoff/pending) | transistors (mismatch) | as above |
+| The spacing bench on 200 seeds at ss_hot ([note](docs/notes/results-spacing-200.md)) | 191 of 200 with figures: 0.67 to 10.09 ps rms (mean 3.69, sd 1.66), 53 of the 191 short of 3.5 GHz, the worst at 3.5 GHz 8.16 ps; hand-over margin 30.43 ps, no overlap | - | transistors (mismatch) | `make spacing-200` on commit 2990ed1, the earlier ring; not run on the current ring |
+| Power-up of the 20 mismatch seeds: the ring's start, vreg ([note](docs/notes/results-mismatch-start.md)) | ss_hot, the current bias and LDO with the earlier ring as the load: every seed's ring started, 38.9 to 43.4 ns from en, vreg 0.527 to 0.613 V (sd 18.65 mV); on the current ring and at ff_cold: not run (signoff/pending, mismatch_start_ring) | - | transistors (mismatch) | `MSTART_JOBS=2 MSTART_TEND=200e-9 signoff sim signoff/pasco.toml mismatch_start --corner ss_hot`, a development run on the bias and LDO of commit 82e41b5 |
+| The ring's range on the 20 mismatch seeds: band 0 at the pump window's top at ss_hot, 125 C; band 15 at its bottom at ff_cold, -40 C; vreg's sd ([note](docs/notes/range-mismatch-seeds.md)) | top 5.271 to 6.322 GHz, 20 of 20 at 3.6 GHz or more (the least seed 3), vreg sd 18.25 mV; bottom 1.784 to 2.007 GHz, 20 of 20 at 2.40 GHz or less (the most seed 18), vreg sd 19.04 mV | - (goals: at least 3.6 GHz, at most 2.40 GHz on every seed; vreg sd at most 20 mV) | transistors (mismatch) | `make mismatch-range` on commit 82e41b5 (MRANGE_JOBS=2; 32.2 and 38.6 processor-minutes) |
+| Divider bench: systematic spacing at ck (cases a, b); ratio error (cases a / b / c / d); clkout's rise into 50 fF ([note](docs/notes/results-divider.md)) | tt 0.061 and 0.067 ps rms, 2.29 / 2.11 / -0.90 / -0.77 ppm, 17.96 ps; ss_hot 0.073 and 0.071 ps rms, 1.24 / -0.49 / -0.98 / -2.09 ppm, 27.23 ps; ff_cold 0.060 and 0.060 ps rms, -0.05 / 0.62 / -0.47 / -1.67 ppm, 12.24 ps | - | transistors, logic under d_cosim | `signoff sim signoff/pasco.toml divider --corner C` for C = tt, ss_hot, ff_cold (development runs, not kept), the earlier ring; not run on the current ring |
 | MASH: period from its odd seed, mean, range | 2^17 for each of 20 fractions tried, the mean exact; -3..+4 | - | logic (Verilator) | `make check` |
 | Sequencer: cold start from the release to the loop's closing; a band search that cannot succeed ([note](docs/notes/results-sequencer.md)) | 4146 reference cycles (16.58 us; 4291 when the search ends on code 0); calibration failure after 1831 or 1976 cycles, or 4015 after one LDO restart when no search counts an fb edge (bound 4017) | - | logic (Verilator) | `make check` |
-| Logic bench around the model, `logic_bench`, 44 cases ([note](docs/notes/results-logic-bench.md)) | 0 failures | 0 | logic (Verilator) in the model, on development parameters | CI, bench `logic` |
+| Logic bench around the model, `logic_bench`, 50 cases ([note](docs/notes/results-logic-bench.md)) | 0 failures | 0 | logic (Verilator) in the model, on development parameters | CI, bench `logic` |
 | Output bits unknown after reset, `logic_reset` | 0 bits | 0 | logic (Icarus) | CI, bench `reset` |
 
 ## Commands
@@ -158,6 +160,16 @@ It also needs ngspice 45 with the kit's BSIM-CMG OSDI models (`$PDK_ROOT/asap7`)
 Icarus Verilog, g++, cmake and python3 (the gain table's and the parameter files' generators).
 
 ## Cost of a run
+
+
+CI on a clean clone of commit 1c5e984 (the current ring; the sign-off started at 12:30 UTC):
+the ring's six points 14.8 to 18.7 wall minutes for their sweeps, with their power-ups (7.3 to
+9.0 minutes) beside them; the model 42.3 / 44.0 / 47.7 wall minutes at ss_hot / tt / ff_cold
+(95.1 / 96.8 / 110.4 core-minutes); the spacing bench 37.4 wall minutes (84.5 minutes of
+processor time, against 41.8 on the earlier ring); the loop at tt and ss_hot past 60 minutes and
+at ff_cold, which started 16 minutes late for a free job (13 runs on 12 jobs), past 45, none of
+them ended when this was written. That CI is over the project's 60 minutes (signoff/pending,
+ci_time). The table below is CI on commit 53b6b2c, the earlier ring.
 
 CI prints this table after the sign-off (`tools/run_cost.sh`): each bench run's wall minutes,
 from its deck header's writing to its log's last line, and its core-minutes, the same for a

@@ -19,8 +19,8 @@ gives what the others may rely on. Ports are in the order of the block's `.subck
   holds its current, is nominally 0.15 to 0.50 V; it moves with corner and temperature, and the
   ring bench measures it by the pump's static sweep at its own corner and temperature (the span
   that trims 0, 6 and 15 share) and sweeps the ring over it (benches/ring.sh). The pump's bench measured
-  0.101 to 0.586 V at tt, 0.081 to 0.643 V at ff_cold and 0.133 to 0.506 V at ss_hot at trim 9
-  (spice/pasco_cp.sp).
+  0.101 to 0.585 V at tt, 0.080 to 0.643 V at ff_cold and 0.135 to 0.502 V at ss_hot at trim 9
+  (`signoff sim signoff/pasco.toml pump --corner C` on commit 82e41b5).
 - Every local net carries `{cwire}` to `vss`: each block puts one on every net it has, its
   ports included, so a net between two blocks carries one from each. Resistors and capacitors
   are ideal, `{R*rscale}` and `{C*cscale}`.

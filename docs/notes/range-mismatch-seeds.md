@@ -33,3 +33,11 @@ the top, 2.28 against 2.40 at the bottom) are 5 % each; a vreg spread of 37.5 mV
 what closes it is a vreg and a vref that do not follow the thresholds: a bias and reference of
 lower mismatch sensitivity (larger overdrive, fewer single-device Vgs in the reference). This
 bench is the test for it.
+
+**On the current design** (the ring with skew inverters and long-channel band capacitors, vreg =
+vref = 0.86 vdd from the bias's divider; `MRANGE_JOBS=2 make mismatch-range` on commit 82e41b5,
+transistors, mismatch): band 0 at the window's top at ss_hot, 125 C, 5.271 to 6.322 GHz (mean
+5.898, sd 0.224; the least seed 3), every seed at 3.6 GHz or more; vreg 0.521 to 0.606 V, sd
+18.25 mV. Band 15 at the window's bottom at ff_cold, -40 C, 1.784 to 2.007 GHz (mean 1.927, sd
+0.048; the most seed 18), every seed at 2.40 GHz or less; vreg sd 19.04 mV. No seed failed; 18.8
+and 25.1 wall minutes, 32.2 and 38.6 processor-minutes.

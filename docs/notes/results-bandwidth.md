@@ -24,3 +24,5 @@ the points at 0.20 and 0.30 V, and ff_cold M = 9 went from 3.15 to 4.96 MHz, tt 
 
 **Source and run.** Model, on the corner's measured parameters; CI, bench `model` at tt, ss_hot
 and ff_cold.
+
+**Since commit 82e41b5** (the ring with latch and skew inverters and long-channel band capacitors, vreg = vref = 0.86 vdd from the bias's divider) the row's figures are the README's, from the run that its row names; the figures above are the earlier design's.

@@ -21,3 +21,5 @@ footer's gain on the current ring is not measured; the core's flicker noise (its
 **Source and run.** Calculation from transistor figures (no simulation of jitter); the ldo runs
 (`signoff sim signoff/pasco.toml ldo --corner tt,ss_hot,ff_cold -j 3` on commit 96288c9) and
 `benches/dev/ring_vreg_gain.sh` (spice/pasco_bias.sp).
+
+**Since commit 82e41b5** (the ring with latch and skew inverters and long-channel band capacitors, vreg = vref = 0.86 vdd from the bias's divider) the row's figures are the README's, from the run that its row names; the figures above are the earlier design's.

@@ -13,3 +13,5 @@ nV/rtHz and 124.5 uV.
 
 **Source and run.** Transistors (.noise: an estimate from the kit's device noise models); `signoff
 sim signoff/pasco.toml ldo --corner tt,ss_hot,ff_cold -j 3` on commit 96288c9.
+
+**Since commit 82e41b5** (the ring with latch and skew inverters and long-channel band capacitors, vreg = vref = 0.86 vdd from the bias's divider) the row's figures are the README's, from the run that its row names; the figures above are the earlier design's.

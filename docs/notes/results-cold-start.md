@@ -15,3 +15,5 @@ pull-in and the lock detector's 128 clean samples. The margin under 20 us is 1.7
 2.4875 GHz.
 
 **Source and run.** Model; CI, bench `model` at tt, ss_hot and ff_cold.
+
+**Since commit 82e41b5** (the ring with latch and skew inverters and long-channel band capacitors, vreg = vref = 0.86 vdd from the bias's divider) the row's figures are the README's, from the run that its row names; the figures above are the earlier design's.

@@ -15,3 +15,5 @@ docs/notes/ldo-start-en-threshold.md); at tt -10.5 dB at 10 kHz, -17.1 at 100 kH
 
 **Source and run.** Transistors; `signoff sim signoff/pasco.toml ldo --corner tt,ss_hot,ff_cold -j
 3` on commit 96288c9; the table from CI, bench `model`, its ldo stage.
+
+**Since commit 82e41b5** (the ring with latch and skew inverters and long-channel band capacitors, vreg = vref = 0.86 vdd from the bias's divider) the row's figures are the README's, from the run that its row names; the figures above are the earlier design's.

@@ -18,3 +18,5 @@ same deck, docs/notes/loop-timestep-cost.md): for a settle of 140 / 130 / 120 ns
 -199 ppm, ss_hot -162 / -203 / -274, ff_cold -31 / -74 / -150.
 
 **Source and run.** Transistors, logic under d_cosim; CI, bench `loop` at tt, ss_hot and ff_cold.
+
+**Since commit 82e41b5** (the ring with latch and skew inverters and long-channel band capacitors, vreg = vref = 0.86 vdd from the bias's divider) the row's figures are the README's, from the run that its row names; the figures above are the earlier design's.

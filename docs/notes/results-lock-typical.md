@@ -15,3 +15,5 @@ with the reference's phase step of 0.838 ns at the release; -0.341 ns at the fir
 free-running error +1.3 ppm; vctrl 0.3155 V at the end; the lock flag up at 553.9 ns).
 
 **Source and run.** Transistors, logic under d_cosim; CI, bench `loop` at tt.
+
+**Since commit 82e41b5** (the ring with latch and skew inverters and long-channel band capacitors, vreg = vref = 0.86 vdd from the bias's divider) the row's figures are the README's, from the run that its row names; the figures above are the earlier design's.

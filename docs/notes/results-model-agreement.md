@@ -25,3 +25,5 @@ start is 1 ns at every corner.
 
 **Source and run.** Transistors against model; CI, bench `loop` at every corner
 (preset_agreement_*), on its own run's waveform.
+
+**Since commit 82e41b5** (the ring with latch and skew inverters and long-channel band capacitors, vreg = vref = 0.86 vdd from the bias's divider) the row's figures are the README's, from the run that its row names; the figures above are the earlier design's.

@@ -14,3 +14,5 @@ about 4.18 uA at tt.
 
 **Source and run.** Transistors; `signoff sim signoff/pasco.toml pump --corner C` for C = tt,
 ss_hot, ff_cold; the gain and the table from CI, bench `model`, its pump stage.
+
+**Since commit 82e41b5** (the ring with latch and skew inverters and long-channel band capacitors, vreg = vref = 0.86 vdd from the bias's divider) the row's figures are the README's, from the run that its row names; the figures above are the earlier design's.

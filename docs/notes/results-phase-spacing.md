@@ -21,3 +21,5 @@ the six seeds short of 3.5 GHz are the six lowest in vreg (`make mismatch-start`
 docs/notes/results-mismatch-start.md).
 
 **Source and run.** Transistors (mismatch); CI, bench `spacing` at ss_hot.
+
+**Since commit 82e41b5** (the ring with latch and skew inverters and long-channel band capacitors, vreg = vref = 0.86 vdd from the bias's divider) the row's figures are the README's, from the run that its row names; the figures above are the earlier design's.

@@ -15,3 +15,5 @@ comes 2.21 to 3.96 ps early on the seeds' means (5.25 ps at the most), a hand-ov
 the static spacing. Without mismatch: 39.90 ps (development run).
 
 **Source and run.** Transistors (mismatch); CI, bench `spacing` at ss_hot.
+
+**Since commit 82e41b5** (the ring with latch and skew inverters and long-channel band capacitors, vreg = vref = 0.86 vdd from the bias's divider) the row's figures are the README's, from the run that its row names; the figures above are the earlier design's.

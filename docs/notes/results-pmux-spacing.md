@@ -17,3 +17,5 @@ docs/notes/pmux-handover-timing.md).
 (docs/notes/results-phase-spacing.md).
 
 **Source and run.** Transistors; CI, bench `model` (its divider stage) at tt, ss_hot and ff_cold.
+
+**Since commit 82e41b5** (the ring with latch and skew inverters and long-channel band capacitors, vreg = vref = 0.86 vdd from the bias's divider) the row's figures are the README's, from the run that its row names; the figures above are the earlier design's.

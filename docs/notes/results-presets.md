@@ -19,3 +19,5 @@ development runs of the bench, which the file names); the bench `vco` put 3.2 GH
 
 **Source and run.** Transistors; `PRESETS_VCTRL="0.27 0.31 0.35" signoff sim signoff/pasco.toml
 presets --corner C` for C = tt, ss_hot, ff_cold; `signoff sim signoff/pasco.toml vco --corner C`.
+
+**Since commit 82e41b5** (the ring with latch and skew inverters and long-channel band capacitors, vreg = vref = 0.86 vdd from the bias's divider) the row's figures are the README's, from the run that its row names; the figures above are the earlier design's.

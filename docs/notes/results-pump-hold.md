@@ -18,3 +18,5 @@ mV, the hold still settling from the cold start (pump idle), not the pump.
 
 **Source and run.** Transistors; model; `signoff sim signoff/pasco.toml pump --corner C`; CI,
 bench `model` (cold_*_held_search_drift_mv, cold_*_hold_up_level_v).
+
+**Since commit 82e41b5** (the ring with latch and skew inverters and long-channel band capacitors, vreg = vref = 0.86 vdd from the bias's divider) the row's figures are the README's, from the run that its row names; the figures above are the earlier design's.

@@ -11,3 +11,5 @@ ss_hot 4.4639 / 3.7832, ff_cold 6.2852 / 5.4981), 0.2 to 0.5 % under the finer s
 
 **Source and run.** Transistors; CI, bench `ring` at the three corners, each at -40 and 125 C,
 over the pump's window there.
+
+**Since commit 82e41b5** (the ring with latch and skew inverters and long-channel band capacitors, vreg = vref = 0.86 vdd from the bias's divider) the row's figures are the README's, from the run that its row names; the figures above are the earlier design's.

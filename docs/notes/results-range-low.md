@@ -15,3 +15,5 @@ the loop deck's 5 ps step: 0.04 to 0.07 % under the finer step's at the points c
 
 **Source and run.** Transistors; CI, bench `ring` at the three corners, each at -40 and 125 C,
 over the pump's window there.
+
+**Since commit 82e41b5** (the ring with latch and skew inverters and long-channel band capacitors, vreg = vref = 0.86 vdd from the bias's divider) the row's figures are the README's, from the run that its row names; the figures above are the earlier design's.

@@ -15,3 +15,5 @@ ede54b1).
 
 **Source and run.** Transistors; CI, bench `model`, its ldo stage (ring_start_ns in the stage's
 figures).
+
+**Since commit 82e41b5** (the ring with latch and skew inverters and long-channel band capacitors, vreg = vref = 0.86 vdd from the bias's divider) the row's figures are the README's, from the run that its row names; the figures above are the earlier design's.

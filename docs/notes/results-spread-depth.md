@@ -11,3 +11,5 @@ figures beside it, from the same runs.
 ff_cold (the registers programme 0.499 %).
 
 **Source and run.** Model; CI, bench `model` at tt, ss_hot and ff_cold.
+
+**Since commit 82e41b5** (the ring with latch and skew inverters and long-channel band capacitors, vreg = vref = 0.86 vdd from the bias's divider) the row's figures are the README's, from the run that its row names; the figures above are the earlier design's.

@@ -17,3 +17,5 @@ at the loop's step: bands 5, 0 and 9), over 2 pi x 25 MHz x 3.5 GHz.
 **Source and run.** Calculation from transistor figures (no simulation of jitter); the ldo runs
 (`signoff sim signoff/pasco.toml ldo --corner tt,ss_hot,ff_cold -j 3` on commit 96288c9) and CI's
 bench `model`.
+
+**Since commit 82e41b5** (the ring with latch and skew inverters and long-channel band capacitors, vreg = vref = 0.86 vdd from the bias's divider) the row's figures are the README's, from the run that its row names; the figures above are the earlier design's.

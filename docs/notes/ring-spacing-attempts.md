@@ -55,5 +55,11 @@ overdrive), and no single lever halved it.
 buffers (3/4 fins on vreg, as on the earlier ring) give full-swing phases, so the mux's first
 edge after a step comes back to about 3 ps early and every seed can be measured (seeds 13 and 15
 read 6.24 and 4.14 ps rms with the buffers: docs/notes/spacing-step-edge-ring-nodes.md), at the
-price of the buffers' own draws. Its figures on the 20 seeds are the spacing bench's in CI
-(README, the phase spacing row; signoff/pending).
+price of the buffers' own draws. The spacing bench in CI on commit 1c5e984 (`signoff sim
+signoff/pasco.toml spacing --corner ss_hot` as CI runs it): every seed at 3.5 GHz (band 0 at the
+window's top 5.26 GHz at the least), 2.70 to 7.03 ps rms of step error (mean 4.00, sd 1.38; the
+worst seed 2), hand-over margin 18.09 ps at the least, the first edge after a step 2.2 to 2.8 ps
+early on the seeds' means. Short: the buffers' draws came back with them, and the ring's own
+share (attempt 1) is about 3 ps; the mean rose from the earlier ring's 3.62 ps. The row stays
+pending with this figure; the earlier ring's worst at 3.5 GHz, 5.02 ps on 14 seeds, came with 6
+seeds short of 3.5 GHz.

@@ -75,10 +75,10 @@ before the junctions and the ring's re-banding (they test the logic, not the blo
 
 CI below means `.ci/run` on a clean clone of commit 1c5e984 (2026-12-22, 8 cores, ../shared
 beside it, an empty HOME), the current ring (latch and skew inverters, long-channel band
-capacitors, phase buffers), bias (vref = 0.86 vdd from resistors) and LDO. Its loop runs at tt and
-ss_hot took 61.8 and 60.7 wall minutes; the one at ff_cold, which waited 16 minutes for a free job
-(the sign-off's 13 runs outnumber its 12 jobs), had not ended when this was written, so CI's
-verdict and the loop's row at ff_cold are not here yet. Every other bench of that CI had ended, and its rows below are its figures; where the same
+capacitors, phase buffers), bias (vref = 0.86 vdd from resistors) and LDO. 4778 s (79.6 minutes), SIGNOFF
+OPEN, exit 0: 11 of 21 items met, every other row failed under its pending row, the fault
+caught. Its loop runs took 61.8 / 60.7 / 61.6 wall minutes at tt / ss_hot / ff_cold; the one at
+ff_cold waited 16 minutes for a free job (the sign-off's 13 runs outnumber its 12 jobs). Every other bench of that CI had ended, and its rows below are its figures; where the same
 benches ran on commit 82e41b5 as development runs (ring, model), CI's figures equal them.
 The earlier CI: `.ci/run` on a clean clone of commit 53b6b2c, 2248 s (37.5 minutes), SIGNOFF
 OPEN, exit 0, 11 of 21 items met, the fault caught; on 941997f 2162 s with the same figures.
@@ -86,8 +86,8 @@ OPEN, exit 0, 11 of 21 items met, the fault caught; on 941997f 2162 s with the s
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
 | Lock at typical, `lock_typical` ([note](docs/notes/results-lock-typical.md)) | 57.5 ppm at tt (signed -57.5 ppm) | error at most 200 ppm either way | transistors, logic under d_cosim | CI on commit 1c5e984, bench `loop` at tt (61.8 wall minutes) |
-| Lock at every corner, `lock_corners` ([note](docs/notes/results-lock-corners.md)) | tt 57.5 ppm; ss_hot 95.6 ppm; ff_cold: its run had not ended when this was written (the earlier ring's 20.9 ppm, CI on 53b6b2c) | at most 200 ppm | transistors, logic under d_cosim | CI on commit 1c5e984, bench `loop` at tt and ss_hot |
-| The model against the transistor loop from the loop bench's preset start, first 150 ns, `preset_agreement_*` ([note](docs/notes/results-model-agreement.md)) | rms / largest difference, % of the transistor loop's peak error: tt 1.42 / 3.06; ss_hot 1.71 / 3.40; ff_cold not ended | - (row `model_agreement`: pending) | transistors against model | CI on commit 1c5e984, bench `loop` at tt and ss_hot |
+| Lock at every corner, `lock_corners` ([note](docs/notes/results-lock-corners.md)) | tt 57.5 ppm; ss_hot 95.6 ppm; ff_cold 4.8 ppm | at most 200 ppm | transistors, logic under d_cosim | CI on commit 1c5e984, bench `loop` at tt, ss_hot and ff_cold |
+| The model against the transistor loop from the loop bench's preset start, first 150 ns, `preset_agreement_*` ([note](docs/notes/results-model-agreement.md)) | rms / largest difference, % of the transistor loop's peak error: tt 1.42 / 3.06; ss_hot 1.71 / 3.40; ff_cold 1.37 / 3.23 | - (row `model_agreement`: pending) | transistors against model | CI on commit 1c5e984, bench `loop` at every corner |
 | Bandwidth, `bandwidth`, M = 9 (N_F = 9.95) to 14 ([note](docs/notes/results-bandwidth.md)) | 3.19 to 3.99 MHz: tt 3.42 / 3.55 / 3.48 / 3.92 / 3.92 / 3.90 MHz at M = 9 / 10 / 11 / 12 / 13 / 14; ss_hot 3.99 / 3.99 / 3.90 / 3.79 / 3.57 / 3.50; ff_cold 3.58 / 3.19 / 3.87 / 3.96 / 3.75 / 3.82 | 3 to 5 MHz | model | CI, bench `model` at tt, ss_hot and ff_cold |
 | Peaking, `peaking` | at most 0.57 dB at tt (M = 9), 0.42 dB at ss_hot (M = 14), 0.89 dB at ff_cold (M = 10) | at most 1.5 dB | model | as above |
 | Spread depth, `spread_depth`, at 2.5 and 3.5 GHz ([note](docs/notes/results-spread-depth.md)) | 0.498 and 0.496 % at tt, 0.498 and 0.496 % at ss_hot, 0.498 and 0.497 % at ff_cold | 0.45 to 0.55 % | model | as above |
@@ -164,9 +164,8 @@ CI on a clean clone of commit 1c5e984 (the current ring; the sign-off started at
 the ring's six points 14.8 to 18.7 wall minutes for their sweeps, with their power-ups (7.3 to
 9.0 minutes) beside them; the model 42.3 / 44.0 / 47.7 wall minutes at ss_hot / tt / ff_cold
 (95.1 / 96.8 / 110.4 core-minutes); the spacing bench 37.4 wall minutes (84.5 minutes of
-processor time, against 41.8 on the earlier ring); the loop 61.8 and 60.7 minutes at tt and ss_hot;
-at ff_cold, which started 16 minutes late for a free job (13 runs on 12 jobs), past 52 minutes
-and not ended when this was written. That CI is over the project's 60 minutes (signoff/pending,
+processor time, against 41.8 on the earlier ring); the loop 61.8 / 60.7 / 61.6 minutes at tt / ss_hot /
+ff_cold, the last started 16 minutes late for a free job (13 runs on 12 jobs); CI 4778 s. That CI is over the project's 60 minutes (signoff/pending,
 ci_time). The table below is CI on commit 53b6b2c, the earlier ring.
 
 CI prints this table after the sign-off (`tools/run_cost.sh`): each bench run's wall minutes,

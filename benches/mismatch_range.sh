@@ -44,23 +44,15 @@
 #   seeds_failed_<case>; core_minutes (the runs' wall minutes summed), cpu_minutes (their
 #   processor time: benches/lib/mismatch.sh, mismatch_cpu_minutes), bench_minutes.
 # The bench exits 9, after every figure, when a seed fails or misses its case's goal.
-# Results (transistors, mismatch; `signoff sim signoff/pasco.toml mismatch_range --corner C
-# --out DIR` on the shared eight-core machine, MRANGE_JOBS as given):
-#   ss_hot (top, 0.496 V): 13 of the 20 at 3.6 GHz or more; f_top_min_ghz 2.8532 (seed 3), the
-#     others short seeds 18 (2.9976), 7 (3.2798), 12 (3.3327), 2 (3.3748), 19 (3.3965) and
-#     6 (3.5983); mean 3.7122, sd 0.4025; vreg 0.4601 to 0.5872 V (mean 0.5406, sd 37.46 mV);
-#     settle within 58 ppm; MRANGE_JOBS=2: 19.0 wall minutes, cpu_minutes 36.7, 1.5 to 2.3 wall
-#     minutes a seed (an earlier run of the same figures at MRANGE_JOBS=1: 36.3 wall minutes).
-#   ff_cold (bot, 0.085 V): 13 of the 20 at 2.40 GHz or less; f_bot_max_ghz 2.5455 (seed 5),
-#     the others over seeds 13 (2.4913), 4 (2.4429), 9 (2.4364), 20 (2.4319), 15 (2.4265) and
-#     10 (2.4252); mean 2.1711, sd 0.3029; vreg 0.4152 to 0.6294 V (mean 0.5416, sd 62.37 mV);
-#     settle within 16.6 ppm; seed 1's operating point on try 2, seed 4's on try 3; MRANGE_JOBS=1:
-#     42.4 wall minutes, cpu_minutes 41.6, 1.6 to 3.6 wall minutes a seed.
-#   Both ends miss their goals on the seeds whose vreg the bias's mismatch moves furthest:
-#   docs/notes/range-mismatch-seeds.md. With no mismatch (`--at vt_sigma=0`, development runs)
-#   the bench gives the ring bench's figures: 3.7849 GHz at ss_hot (its f_high_ghz 3.7832) and
-#   2.2795 at ff_cold (its f_low_ghz to the digit); docs/notes/range-mismatch-settle.md says why
-#   the run is 75 ns.
+# Results (transistors, mismatch; `MRANGE_JOBS=2 make mismatch-range`):
+#   ss_hot (top, 0.492 V): 20 of the 20 at 3.6 GHz or more; f_top_min_ghz 5.2711 (seed 3), mean
+#     5.8975, sd 0.2242; vreg sd 18.25 mV; cpu_minutes 32.2.
+#   ff_cold (bot, 0.084 V): 20 of the 20 at 2.40 GHz or less; f_bot_max_ghz 2.0073 (seed 18),
+#     mean 1.9271, sd 0.0482; vreg sd 19.04 mV; cpu_minutes 38.6.
+#   The earlier ring's and bias's figures, where both ends missed on the seeds whose vreg the
+#   bias's mismatch moved furthest: docs/notes/range-mismatch-seeds.md. With no mismatch
+#   (`--at vt_sigma=0`) it gave the ring bench's figures on the earlier ring (the same note);
+#   docs/notes/range-mismatch-settle.md says why the run is 75 ns.
 # Knobs: MRANGE_SEEDS (a list of seed numbers, default 1..20), MRANGE_JOBS (runs at once, one
 # ngspice thread each; default the machine's cores, at most 8), MRANGE_CASES, MRANGE_TSTEP
 # (default 5 ps), MRANGE_TSTOP, MRANGE_TMEAS0, MRANGE_KEEP=1 keeps each waveform.

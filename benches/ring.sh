@@ -38,13 +38,7 @@
 # whole pasco_pmux and its load in place of the front); its minutes a point are CI's, in the
 # README's Cost of a run (the earlier decks' and steps' costs: docs/notes/ring-bench-step.md).
 # The power-up (deck 3) runs 80 simulated ns at the same step beside it, about 40 % of the
-# sweep's work: `signoff sim signoff/pasco.toml ring --corner C --at temp=T` at the six points,
-# one at a time on the shared eight-core machine, took 3.2 to 5.4 wall minutes (bench_minutes),
-# the sweep 3.2 to 5.3 (sweep_minutes, its operating point included) and the power-up 1.7 to 3.4
-# beside it (start_minutes), ff_cold at -40 C the slowest in all three; the range figures were
-# CI's to the digit (docs/notes/range-ring-start-hold.md). Where no core is free
-# for it, it adds up to that 40 % to the bench's wall time: at CI's slowest point so far (11.6
-# minutes) about 16 minutes against the 24-minute time-out.
+# sweep's work (its costs: the README's Cost of a run; docs/notes/range-ring-start-hold.md).
 # Figures (GHz, V and %), one `name = number` line each:
 #   window_lo_v, window_hi_v   the pump's control window (deck 1) over which the ring is swept;
 #                 window_t<T>_lo_v, window_t<T>_hi_v   each trim's own (T = 0, 6, 15)

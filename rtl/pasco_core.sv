@@ -21,7 +21,10 @@
 //               that came with it); pasco_divctl reads the MASH's output as 0 in integer mode,
 //               from the division that takes it. While the sequencer holds the start word
 //               (pasco_seq's word_hold: from the search's start, or the preset's, to RUN) the
-//               source registers keep what they took at the interval's first tick;
+//               source registers keep what they took at the interval's first tick, which is
+//               the un-spread word: the triangle gives the programmed word from the cycle in
+//               which its run falls (RELOCK's time-out drops run with hold on one edge, and
+//               the first tick may fall in that very cycle);
 //   div_rstb    ref -> fb: asserts the fb domain's reset; pasco_rstsync releases it on fb;
 //   fb count    fb -> ref: a 12-bit Gray counter of fb's edges, through pasco_sync (one bit
 //               changes an edge, so a sample is the count before or after an edge), then
@@ -298,7 +301,8 @@ module pasco_core (
     );
 
     // the triangle runs in spread mode while the loop is locked, and stands still while the
-    // sequencer waits for a relock (pasco_triangle's hold)
+    // sequencer waits for a relock (pasco_triangle's hold); with run low its output is word,
+    // in the cycle in which run falls too (a new search after RELOCK's time-out holds word)
     pasco_triangle #(.STEPS(TRI_STEPS)) u_tri (
         .clk     (ref_clk),
         .rst_n   (rst_ref_n),

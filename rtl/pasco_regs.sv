@@ -39,7 +39,8 @@
 //   err_m      M in 9..14;
 //   err_nf     N_F in 9.95..14 (the word from 5216666 to 7340032 in units of 2^-19); in
 //              integer mode the ratio that the divider gives, M + F[18:16]/8; in spread
-//              mode also the triangle's bottom, N_F * (1 - d/2^16), at or above 9.95;
+//              mode also the triangle's bottom, N_F * (1 - d/2^16) with d as written (below),
+//              at or above 9.95;
 //   err_depth  d at most 327 (0.5 % of N_F at most);
 //   err_mode   mode 0, 1 or 2.
 // Bits above the fields. A write to CTRL, WORD_HI, DEPTH, OVR or CMD with a bit set above
@@ -52,7 +53,12 @@
 // for, with no sign of it but the flag; a refusal leaves the chip as it was, as every other
 // out-of-range write does, and software reads why. The value as written (with its high bits)
 // is also checked against the fields' limits, so M = 28 sets err_m and err_nf as well (N_F
-// would be above 14) and DEPTH 600 sets err_depth. F_LO has no bits above its field.
+// would be above 14) and DEPTH 600 sets err_depth; in spread mode the triangle's bottom is
+// computed from the depth as written too, so DEPTH 0x264 (612, whose low 9 bits are 100) at
+// N_F 9.97 sets err_nf with err_wide and err_depth (100 would pass, bottom 9.955; 612 gives
+// 9.877). A written depth always exceeds its low 9 bits and the bottom falls as d grows, so no
+// written depth passes the bottom while its low bits would fail it. F_LO has no bits above its
+// field.
 module pasco_regs #(
     parameter logic [22:0] W_MIN = 23'd5216666,  // ceil(9.95 * 2^19): N_F at least (err_nf)
     parameter logic [22:0] W_MAX = 23'd7340032,  // 14 * 2^19: N_F at most
@@ -108,9 +114,10 @@ module pasco_regs #(
     logic [1:0]  c_mode;
     logic [22:0] c_word;
     logic [8:0]  c_depth;
+    logic [15:0] c_depth_w;     // d as written: a DEPTH write's 16 bits, high bits and all
     logic [22:0] c_ratio;       // the ratio the divider would give (integer: F[15:0] dropped)
     /* verilator lint_off UNUSEDSIGNAL */
-    logic [31:0] c_prod;        // word * depth; its low 16 bits are the fraction dropped
+    logic [38:0] c_prod;        // word * d as written; its low 16 bits are the fraction dropped
     /* verilator lint_on UNUSEDSIGNAL */
     logic [22:0] c_bottom;
     logic        bad_m, bad_nf, bad_depth, bad_mode, checked;
@@ -132,10 +139,15 @@ module pasco_regs #(
     assign c_mode   = wr_ctrl  ? reg_wdata[1:0] : mode_q;
     assign c_word   = wr_hi    ? {reg_wdata[6:0], f_lo_q} : word_q;
     assign c_depth  = wr_depth ? reg_wdata[8:0] : depth_q;
+    assign c_depth_w = wr_depth ? reg_wdata : {7'd0, depth_q};
 
     assign c_ratio   = (c_mode == MODE_INT) ? {c_word[22:16], 16'd0} : c_word;
-    assign c_prod    = 32'(c_word) * 32'(c_depth);
-    assign c_bottom  = c_word - {7'd0, c_prod[31:16]};
+    // the spread's bottom for the depth as written (a DEPTH write with bits above the field is
+    // refused with err_wide and err_depth, and with err_nf too when that depth's bottom is
+    // under 9.95, as for any other write); floor(w * d / 2^16) < w for d < 2^16, so the
+    // difference does not wrap
+    assign c_prod    = 39'(c_word) * 39'(c_depth_w);
+    assign c_bottom  = c_word - c_prod[38:16];
     assign bad_m     = (c_word[22:19] < 4'd9) || (c_word[22:19] > 4'd14) || wide_hi;
     assign bad_mode  = (c_mode == 2'd3);
     assign bad_depth = (c_depth > D_MAX) || (wr_depth && reg_wdata[15:9] != '0);

@@ -223,7 +223,9 @@
 // close and the lock wait, word_hold is high: pasco_core's crossing then keeps the ratio word
 // and the mode that it took at the first tick of that interval (within 8 cycles of its start,
 // before any count), so that the band, the gain and the lock are all for one word; a register
-// write in the interval reaches the fb domain once the sequencer is in RUN.
+// write in the interval reaches the fb domain once the sequencer is in RUN. After RELOCK's
+// time-out that word is the un-spread one at every phase of the tick (pasco_triangle's output
+// is the programmed word from the cycle in which running and relock_o fall; test_core X11).
 module pasco_seq #(
     parameter int LDO_WAIT     = 1250,
     parameter int HOLD_SETTLE  = 1250,

@@ -18,16 +18,21 @@
 // and the way up retraces the same steps back to 0 exactly. q and A mod 500 come from a
 // 16-cycle restoring division when the triangle starts.
 //
-// Control. While run is low v = 0 (w_o = w) and the triangle waits at its top. When run
-// rises, or w or d changes while it runs, the triangle restarts from its top: w_o = w for
-// the division's 16 cycles and until the next tick, which is step 0 of the period. The
-// cycle in which w or d changes still gives the old word less the old v, a valid word.
+// Control. While run is low w_o = w, from the cycle in which run falls (w_o is gated by run
+// itself, not by the state that the next edge clears: pasco_core's crossing may take the word
+// in that very cycle, at a tick, and then hold it through a whole search), and the triangle
+// waits at its top (v = 0 from the next edge). When run rises, or w or d changes while it
+// runs, the triangle restarts from its top: w_o = w for the division's 16 cycles and until the
+// next tick, which is step 0 of the period; the first step, at the tick after it, is A div 500
+// (A mod 500 < 500: no carry yet). The cycle in which w or d changes still gives the old word
+// less the old v, a valid word.
 // Hold. While run and hold are both high (pasco_core: the sequencer waits for the loop to
 // relock after a loss of lock) the triangle stands still: no step, no restart, w_o the word
 // where it was, so that a loss of lock does not move the ratio by up to the whole depth in
 // one cycle. When hold falls with run still high (the loop relocked) it goes on from there,
 // in the same direction, with the same steps (a change of w or d made meanwhile then
-// restarts it from its top); when run falls (a new search) it returns to its top.
+// restarts it from its top); when run falls (a new search: run and hold fall on one edge) w_o
+// is w in that cycle already, and the triangle returns to its top.
 // STEPS (the steps a half period) is at most 511 (the widths of rem_q, r_q and step_q).
 module pasco_triangle #(
     parameter int STEPS = 500       // steps a half period: 2 * 8 * STEPS cycles a period
@@ -133,7 +138,8 @@ module pasco_triangle #(
         end
     end
 
-    assign w_o     = (st_q == T_RUN) ? w_q - {7'd0, v_q} : w;
+    // run low: w (above); the spread word only while run is high
+    assign w_o     = (run && st_q == T_RUN) ? w_q - {7'd0, v_q} : w;
     assign depth_o = a_q;
 endmodule
 `default_nettype wire

@@ -46,6 +46,18 @@
 //      6) for RESTART_OFF = 64 cycles, fst rises again with ldo_en for 36 cycles, the second
 //      search takes band 10 and the loop closes and runs, cal_fail never set; pasco_core's
 //      CAL_FAIL_BOUND (4017) and RESTART_OFF are pasco_seq's.
+//  X11. The word that a search after RELOCK's time-out holds, at each of the tick's 8 phases:
+//      spread at N_F 10.0, depth 327 (A = 26160, the triangle's first step A div 500 = 52), a
+//      cold start with the behavioural ring (F0 = 5 GHz * 10 / 12.8: band 10), then 3000 + k
+//      cycles of RUN (k = 0..7: the triangle near 9.963 on its way down), then dn held high
+//      until RELOCK times out (2048 cycles), so that the time-out falls at a phase of the tick
+//      that moves with k (all 8 seen). The triangle stands still in RELOCK, mid-ramp; from the
+//      first tick after the time-out to RUN (search, gain measurement, close, lock wait) word_x
+//      is the programmed word 10.0 at every reference edge, and the fb domain's word at every
+//      fb edge from 24 reference cycles after the time-out; the search takes band 10, passes
+//      the forced-up step and locks. At RUN the word starts at 10.0 and then falls only by the
+//      triangle's steps: its first change is the first step (52 down), and every change in the
+//      60 ticks after RUN is 52 or 53 down.
 //
 // The preset pins (preset_i high, the ratio word on preset_w_i = {M, F}: the C++ model's preset
 // start), fb alone, no reference. The fb domain leaves reset on the second fb edge after rst_n
@@ -514,6 +526,102 @@ int main(int argc, char** argv) {
         std::printf("X10: a ring latched at its first start: ldo_en low %ld cycles (SEQ state 13), fst again %ld cycles, "
                     "the second search takes band %d, the loop closes and runs, no cal_fail [%s]\n", low, fst_after, band,
                     ok ? "ok" : "FAIL");
+    }
+    // ---- X11: the word that a search after RELOCK's time-out holds ----------------------------
+    {
+        const uint32_t w = 10u << 19, dep = 327;
+        const uint32_t a = uint32_t((uint64_t(w) * dep) >> 16);  // 26160
+        const uint32_t step1 = a / 500;                           // 52, the first step (no carry yet)
+        bool phase_seen[8] = {};
+        int bad_cases = 0;
+        for (int k = 0; k < 8; ++k) {
+            Sim s;
+            s.ring = true;
+            s.ring_f0 = 5e9 * 10.0 / 12.8;  // band 10 at N_F 10.0, as X5's ring at 12.8
+            s.nf = 10.0;
+            s.reset();
+            s.wr(3, int(dep));
+            s.wr(2, 0);
+            s.wr(1, 10 << 3);               // N_F 10.0
+            s.wr(0, 2);                     // spread; the band searched and the gain measured
+            s.wr(5, 1);                     // restart: a cold start
+            s.run_until_state(S_RUN, 20000);
+            const bool ran = s.state() == S_RUN;
+            s.run_ref(3000 + k);            // the triangle on its way down
+            // lock lost (dn high), and kept lost until RELOCK times out into a new search
+            long t_out = -1;                // reference cycles since the time-out
+            int phase = -1, prev_state = s.state();
+            uint32_t held_relock = 0, at_run = 0, prev_x = 0;
+            long x_off = 0, fb_off = 0, fb_checked = 0, run_cycles = -1, changes = 0, bad_steps = 0;
+            long first_change = -1;
+            bool saw_force = false, saw_lockwait = false;
+            s.dn = true;
+            s.on_ref = [&]() {
+                auto* c = s.r();
+                const int st = int(c->seq_state);
+                if (st == 9) held_relock = c->word_tri;       // the triangle, standing still
+                if (prev_state == 9 && st != 9 && t_out < 0) {
+                    // the time-out's edge: run has fallen; the crossing's next edge takes
+                    // word_tri if the tick is high now (pre_q == 7)
+                    t_out = 0;
+                    phase = int(c->pre_q);
+                    s.dn = false;
+                } else if (t_out >= 0) {
+                    ++t_out;
+                }
+                if (t_out >= 0 && run_cycles < 0) {
+                    if (st == 12) saw_force = true;
+                    if (st == S_LOCKWAIT) saw_lockwait = true;
+                    if (t_out > 8 && c->word_x != w) ++x_off;  // after the interval's first tick
+                    if (st == S_RUN) { run_cycles = 0; at_run = c->word_x; prev_x = at_run; }
+                } else if (run_cycles >= 0 && run_cycles < 60 * 8) {
+                    ++run_cycles;
+                    const uint32_t x = c->word_x;
+                    if (x != prev_x) {
+                        const int64_t dx = int64_t(prev_x) - int64_t(x);  // a step down
+                        if (changes == 0) first_change = dx;
+                        ++changes;
+                        bad_steps += !(dx == int64_t(step1) || dx == int64_t(step1) + 1);
+                        prev_x = x;
+                    }
+                }
+                prev_state = st;
+            };
+            s.on_fb = [&]() {
+                if (t_out > 24 && run_cycles < 0) {
+                    ++fb_checked;
+                    fb_off += s.r()->w_fb != w;
+                }
+            };
+            s.run_until_state(2, 2200);     // RELOCK's time-out into a new search (SET)
+            const bool timed_out = t_out >= 0;
+            s.run_until_state(S_RUN, 8000);
+            const int band = s.top->band;
+            s.run_ref(60 * 8 + 8);
+            s.on_ref = nullptr;
+            s.on_fb = nullptr;
+            if (phase >= 0 && phase < 8) phase_seen[phase] = true;
+            const bool ok = ran && timed_out && held_relock != w && held_relock > w - a && saw_force &&
+                            saw_lockwait && band == 10 && run_cycles >= 60 * 8 && x_off == 0 && fb_checked > 1000 &&
+                            fb_off == 0 && at_run == w && first_change == int64_t(step1) && changes >= 50 &&
+                            bad_steps == 0;
+            bad_cases += !ok;
+            check(ok, "X11 k=%d: ran %d, timed out %d at tick phase %d, RELOCK's word %u, forced step %d, lock wait %d, "
+                      "band %d; word_x off 10.0 in %ld cycles, the fb word off in %ld of %ld fb edges; at RUN %u, first "
+                      "change %ld (%u), %ld changes, %ld not a step", k, ran, timed_out, phase, held_relock, saw_force,
+                  saw_lockwait, band, x_off, fb_off, fb_checked, at_run, first_change, step1, changes, bad_steps);
+            std::printf("X11: k=%d, time-out at tick phase %d (pre_q in the cycle after it; 7: a tick in that cycle): "
+                        "RELOCK held %u (N_F %.5f); search to RUN: word_x off %u (10.0) in %ld cycles, fb's word off in "
+                        "%ld of %ld edges; at RUN %u, first step %ld down, %ld steps of %u or %u in 60 ticks, %ld other "
+                        "[%s]\n", k, phase, held_relock, held_relock / 524288.0, w, x_off, fb_off, fb_checked, at_run,
+                        first_change, changes, step1, step1 + 1, bad_steps, ok ? "ok" : "FAIL");
+        }
+        int phases = 0;
+        for (bool p : phase_seen) phases += p;
+        check(phases == 8 && bad_cases == 0, "X11: %d of 8 tick phases at the time-out, %d cases failed", phases,
+              bad_cases);
+        std::printf("X11: RELOCK's time-out at %d of 8 tick phases, the search's word 10.0 at every one: %d cases "
+                    "failed [%s]\n", phases, bad_cases, phases == 8 && bad_cases == 0 ? "ok" : "FAIL");
     }
     // ---- X9: the mode and the word together --------------------------------------------------
     {

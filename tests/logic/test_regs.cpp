@@ -19,9 +19,28 @@
 //      refused whole (every register as before, no CMD pulse), err_wide (STATUS[7]) set, with
 //      err_depth for DEPTH 600 and err_m and err_nf for M = 28 and no other flag; CMD[1] clears
 //      err_wide.
+//  R7. A DEPTH write with bits above the field in spread mode: its spread-bottom check reads the
+//      value as written, not its low 9 bits. 0x264 (612; its low bits 100) at N_F 9.97, where
+//      DEPTH 100 passes (bottom 9.955) and 612 would put the bottom at 9.877: refused with
+//      err_wide, err_depth and err_nf. 0x80C8 (32968; its low bits 200) at N_F 14.0: 200 passes,
+//      the value as written would put the bottom at 6.96: err_nf too. The reverse (a written
+//      value that passes while its low 9 bits fail) cannot happen: the low bits are less than
+//      the value and the bottom falls as d grows. Every one of the 65024 values with a bit above
+//      the field, at five words in spread mode (N_F at 9.95's word, 9.97, 10.0, 12.0, 14.0),
+//      against the reference rule (below): no disagreement, no value of the reverse kind, and
+//      the count of the first kind (truncation passes, value fails) printed.
+//  R8. 400000 random writes (fixed seed; CTRL, WORD_HI, F_LO, DEPTH, OVR and CMD, with values
+//      drawn near the limits and with bits above the fields) against a reference of the register
+//      block written here from the register map's rules, each write after a clear of the flags:
+//      after each write the five sticky flags, every rw register, the word and the CMD pulses
+//      (after a disagreement the reference goes on from the block's state, so each write counts
+//      once); 0 disagreements expected, the count printed with the number of wide DEPTH writes
+//      in spread mode whose low 9 bits pass and whose written value fails the bottom (each of
+//      them a disagreement when the bottom was computed from the low 9 bits: 44114).
 #include <cstdint>
 #include <cstdio>
 #include <memory>
+#include <random>
 
 #include "Vpasco_regs.h"
 #include "check.h"
@@ -72,6 +91,81 @@ struct Dut {
 };
 
 uint32_t nf_word(double nf) { return uint32_t(nf * 524288.0 + 0.5); }
+
+// The register block's write rules, from the register map (docs/architecture.md, "Registers"),
+// written here without the RTL's signals: a write to CTRL, WORD_HI or DEPTH is judged on the
+// value as written, every bit of it; a write with a bit above its register's fields is refused
+// and sets err_wide; a refused write changes nothing but the flags.
+struct RefRegs {
+    int mode = 1, preset = 0, band_ovr = 0, trim_ovr = 0;
+    uint32_t word = 12u << 19, f_lo = 0, depth = 327;
+    int ovr_band = 6, ovr_trim = 4;
+    int flags = 0;              // bit 0 err_m, 1 err_nf, 2 err_depth, 3 err_mode, 4 err_wide
+    bool restart = false, clear = false;
+
+    // 9.95 <= x / 2^19, exactly: 100 x >= 995 * 2^19
+    static bool at_least_995(uint64_t x) { return 100 * x >= 995ull * 524288ull; }
+    // the spread's bottom for a word and a depth as written: the triangle's lowest word,
+    // x - floor(x d / 2^16) (pasco_triangle), at or above 9.95
+    static bool bottom_ok(uint64_t x, uint64_t d) { return at_least_995(x - (x * d) / 65536); }
+    // the flags that the candidate (mode, word, depth) as written would raise
+    static int judge(int mode, uint64_t word, uint64_t d) {
+        const uint64_t m = word >> 19;
+        const uint64_t ratio = mode == 0 ? (word >> 16) << 16 : word;  // integer: M + F[18:16]/8
+        int f = 0;
+        if (m < 9 || m > 14) f |= 1;
+        if (!at_least_995(ratio) || ratio > 14ull * 524288ull || (mode == 2 && !bottom_ok(word, d))) f |= 2;
+        if (d > 327) f |= 4;
+        if (mode == 3) f |= 8;
+        return f;
+    }
+    // bits above the fields: CTRL[15:5], WORD_HI[15:7], DEPTH[15:9], OVR[15:8], CMD[15:2]
+    static bool wide_of(int a, uint32_t v) {
+        switch (a) {
+            case 0: return v >> 5;
+            case 1: return v >> 7;
+            case 3: return v >> 9;
+            case 4: return v >> 8;
+            case 5: return v >> 2;
+            default: return false;
+        }
+    }
+    void write(int a, uint32_t v) {
+        restart = clear = false;
+        const bool wide = wide_of(a, v);
+        int errs = 0;
+        if (a == 0) errs = judge(int(v & 3), word, depth);
+        else if (a == 1) errs = judge(mode, (uint64_t(v) << 16) | f_lo, depth);
+        else if (a == 3) errs = judge(mode, word, v);
+        if (wide || errs) {
+            flags |= errs | (wide ? 16 : 0);
+            return;
+        }
+        switch (a) {
+            case 0: mode = int(v & 3); preset = (v >> 2) & 1; band_ovr = (v >> 3) & 1; trim_ovr = (v >> 4) & 1; break;
+            case 1: word = ((v & 0x7F) << 16) | f_lo; break;
+            case 2: f_lo = v & 0xFFFF; break;
+            case 3: depth = v; break;
+            case 4: ovr_band = int(v & 15); ovr_trim = int((v >> 4) & 15); break;
+            case 5:
+                restart = v & 1;
+                clear = (v >> 1) & 1;
+                if (clear) flags = 0;
+                break;
+            default: break;
+        }
+    }
+};
+
+// the block's state against the reference's after a write: true when they agree
+bool agrees(Dut& d, const RefRegs& r) {
+    const bool pulses = bool(d.top->restart_o) == r.restart && bool(d.top->clear_o) == r.clear;
+    return pulses && d.flags() == r.flags &&
+           d.rd(0) == (r.mode | r.preset << 2 | r.band_ovr << 3 | r.trim_ovr << 4) &&
+           d.rd(1) == int(r.word >> 16) && d.rd(2) == int(r.word & 0xFFFF) && d.rd(3) == int(r.depth) &&
+           d.rd(4) == (r.ovr_band | r.ovr_trim << 4) && d.top->word_o == r.word && d.top->depth_o == r.depth &&
+           d.top->mode_o == r.mode;
+}
 
 }  // namespace
 
@@ -240,6 +334,135 @@ int main(int argc, char** argv) {
         check(kept == 0x14 && cleared == 0, "R6: flags after a wide clear 0x%x (0x14), after CMD[1] 0x%x (0)", kept,
               cleared);
         std::printf("R6: a wide CMD clear refused (flags 0x%x kept); CMD[1] clears err_wide (0x%x)\n", kept, cleared);
+    }
+    // ---- R7 --------------------------------------------------------------------------------
+    {
+        // spread at a word with DEPTH first set to dep0 (so that the state passes), the flags cleared
+        auto spread_at = [&](uint32_t w, int dep0) {
+            d.reset();
+            d.wr(3, dep0);
+            d.set_word(w);
+            d.wr(0, 2);
+            d.wr(5, 2);
+        };
+        struct Wide { const char* what; uint32_t word; int dep0; int value; };
+        const Wide ws[] = {{"0x264 at N_F 9.97", nf_word(9.97), 100, 0x264},
+                           {"0x80C8 at N_F 14.0", 14u << 19, 200, 0x80C8}};
+        int bad7 = 0;
+        for (const Wide& w : ws) {
+            spread_at(w.word, w.dep0);
+            const int f0 = d.flags();
+            const uint32_t low = uint32_t(w.value) & 0x1FF;
+            const bool low_passes = RefRegs::judge(2, w.word, low) == 0;
+            const bool value_fails = !RefRegs::bottom_ok(w.word, uint32_t(w.value));
+            d.wr(3, w.value);
+            const int f = d.flags();
+            // err_wide, err_depth and err_nf; no err_m, no err_mode; DEPTH and the mode kept
+            const bool ok = f0 == 0 && low_passes && value_fails && f == (0x10 | 0x4 | 0x2) && d.rd(3) == w.dep0 &&
+                            d.top->mode_o == 2 && d.top->word_o == w.word;
+            bad7 += !ok;
+            std::printf("R7: DEPTH %-20s (low 9 bits %3u pass %d, the value's bottom fails %d): flags "
+                        "wide/mode/depth/nf/m = %d%d%d%d%d (expected 10110), DEPTH kept %d [%s]\n", w.what, low,
+                        low_passes, value_fails, (f >> 4) & 1, (f >> 3) & 1, (f >> 2) & 1, (f >> 1) & 1, f & 1,
+                        d.rd(3) == w.dep0, ok ? "ok" : "FAIL");
+        }
+        check(bad7 == 0, "R7: %d of 2 wide DEPTH writes in spread without their err_nf", bad7);
+        // every wide value at five words, in spread mode from DEPTH 0 (each state passes)
+        const uint32_t words[] = {5216666u, nf_word(9.97), 10u << 19, 12u << 19, 14u << 19};
+        long disagree = 0, first_kind = 0, reverse_kind = 0, writes = 0;
+        for (uint32_t w : words) {
+            spread_at(w, 0);
+            RefRegs ref;
+            ref.write(3, 0);
+            ref.write(2, w & 0xFFFF);
+            ref.write(1, w >> 16);
+            ref.write(0, 2);
+            ref.write(5, 2);
+            disagree += !agrees(d, ref);
+            for (uint32_t v = 0x200; v <= 0xFFFF; ++v) {
+                const bool low_bottom = RefRegs::bottom_ok(w, v & 0x1FF);
+                const bool val_bottom = RefRegs::bottom_ok(w, v);
+                first_kind += low_bottom && !val_bottom;
+                reverse_kind += !low_bottom && val_bottom;
+                d.wr(3, int(v));
+                ref.write(3, v);
+                ++writes;
+                disagree += !agrees(d, ref);
+                d.wr(5, 2);
+                ref.write(5, 2);
+            }
+        }
+        const bool ok = disagree == 0 && reverse_kind == 0 && first_kind > 0 && writes == 5 * 65024;
+        check(ok, "R7: %ld wide DEPTH writes at 5 words: %ld disagree with the reference, %ld whose low bits pass "
+                  "and value fails, %ld of the reverse kind", writes, disagree, first_kind, reverse_kind);
+        std::printf("R7: every wide DEPTH value (0x200..0xFFFF) at 5 words in spread: %ld writes, %ld disagree with "
+                    "the reference; low 9 bits pass and the value fails %ld, the reverse %ld [%s]\n", writes, disagree,
+                    first_kind, reverse_kind, ok ? "ok" : "FAIL");
+    }
+    // ---- R8 --------------------------------------------------------------------------------
+    {
+        d.reset();
+        RefRegs ref;
+        std::mt19937 rng(20261222u);  // fixed seed
+        auto pick = [&](uint32_t n) { return uint32_t(rng() % n); };
+        long disagree = 0, kind = 0, spread_writes = 0;
+        const long n_writes = 400000;
+        for (long i = 0; i < n_writes; ++i) {
+            const uint32_t r = pick(100);
+            int a;
+            uint32_t v;
+            if (r < 15) {           // CTRL: spread half the time, some with bits above the field
+                a = 0;
+                v = pick(10) == 0 ? pick(65536) : (pick(2) ? 2u : pick(4)) | (pick(8) << 2);
+            } else if (r < 35) {    // WORD_HI: M 9 .. 14 mostly (9.875 .. 10.125 often), some wide
+                a = 1;
+                const uint32_t q = pick(10);
+                v = q == 0 ? pick(65536) : q < 4 ? (9u << 3) | 7u : q < 6 ? (10u << 3) : ((8 + pick(8)) << 3) | pick(8);
+            } else if (r < 55) {    // F_LO
+                a = 2;
+                v = pick(65536);
+            } else if (r < 85) {    // DEPTH: in the field, anywhere, or low bits that pass with high bits set
+                a = 3;
+                const uint32_t q = pick(10);
+                v = q < 4 ? pick(512) : q < 7 ? pick(65536) : ((1 + pick(127)) << 9) | pick(328);
+            } else if (r < 92) {    // OVR
+                a = 4;
+                v = pick(8) == 0 ? pick(65536) : pick(256);
+            } else {                // CMD: mostly a clear
+                a = 5;
+                v = pick(8) == 0 ? pick(65536) : 2u | pick(2);
+            }
+            if (a == 3 && ref.mode == 2 && (v >> 9)) {
+                ++spread_writes;
+                kind += RefRegs::bottom_ok(ref.word, v & 0x1FF) && !RefRegs::bottom_ok(ref.word, v);
+            }
+            // the flags cleared first (a write of CMD[1], in both), so that each write's flags are its own
+            d.wr(5, 2);
+            ref.write(5, 2);
+            d.wr(a, int(v));
+            ref.write(a, v);
+            if (!agrees(d, ref)) {
+                if (disagree < 3)
+                    check(false, "R8: write %ld (addr %d, 0x%04x): flags 0x%x, reference 0x%x", i, a, v, d.flags(),
+                          ref.flags);
+                ++disagree;
+                // go on from the block's state, so that each write is counted on its own
+                const int ctrl = d.rd(0), ovr = d.rd(4);
+                ref.flags = d.flags();
+                ref.mode = ctrl & 3;
+                ref.preset = (ctrl >> 2) & 1;
+                ref.band_ovr = (ctrl >> 3) & 1;
+                ref.trim_ovr = (ctrl >> 4) & 1;
+                ref.word = d.top->word_o;
+                ref.depth = d.top->depth_o;
+                ref.ovr_band = ovr & 15;
+                ref.ovr_trim = (ovr >> 4) & 15;
+            }
+        }
+        check(disagree == 0, "R8: %ld of %ld random writes disagree with the reference", disagree, n_writes);
+        std::printf("R8: %ld random writes (seed 20261222) against the reference rule: %ld disagree; %ld wide DEPTH "
+                    "writes in spread, %ld of them with low 9 bits that pass and a value that fails the bottom [%s]\n",
+                    n_writes, disagree, spread_writes, kind, disagree == 0 ? "ok" : "FAIL");
     }
     return pasco_test::finish("test_regs");
 }

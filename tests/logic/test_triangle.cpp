@@ -17,6 +17,11 @@
 //      of the hold (no step, no snap to the top); when hold falls the triangle goes on from
 //      there: every w_o after it equals the run without a hold 2000 cycles earlier; run low
 //      then returns it to its top (w_o = w).
+//  T5. run falling with the triangle mid-ramp (the sequencer's RELOCK timing out into a new
+//      search: run and hold fall on one edge): w_o = w in that very cycle, before any clock edge
+//      (the crossing may take the word at that cycle's tick), and at every cycle after it; also
+//      from the run without a hold (a restart or a change of mode). Then, run raised again, w_o
+//      stays w until the first step, which is A div 500 (52 at N_F 10.0, d 327) down.
 //  Self-test: the formula check, given the sequence of a triangle one step off, must fail.
 #include <cstdint>
 #include <cstdio>
@@ -198,6 +203,42 @@ int main(int argc, char** argv) {
               moved, after_bad, at_hold, top_back);
         std::printf("T4: hold 2000 cycles at %u (N_F %.5f): %d cycles moved; after it %d off the run without a hold; "
                     "run low: top [%s]\n", at_hold, at_hold / 524288.0, moved, after_bad, ok ? "ok" : "FAIL");
+    }
+    // ---- T5: run falls mid-ramp ---------------------------------------------------------------
+    {
+        const uint32_t w = 10u << 19;
+        int bad = 0;
+        uint32_t mid[2] = {0, 0}, first_step = 0;
+        for (int with_hold = 1; with_hold >= 0; --with_hold) {
+            d.reset();
+            d.top->w = w;
+            d.top->d = 327;
+            d.top->run = 1;
+            for (int i = 0; i < 3000; ++i) d.cycle();  // on the way down
+            d.top->hold = with_hold;
+            for (int i = 0; i < 100; ++i) d.cycle();
+            mid[with_hold] = d.top->w_o;
+            // run (and hold) fall: the word is w in this cycle already, at the eval before the edge
+            d.top->run = 0;
+            d.top->hold = 0;
+            d.top->eval();
+            bad += d.top->w_o != w;
+            for (int i = 0; i < 40; ++i) bad += d.cycle() != w;
+        }
+        // run again: the top until the first step, then A div 500 down
+        d.top->run = 1;
+        uint32_t prev = d.top->w_o;
+        for (int i = 0; i < 400 && first_step == 0; ++i) {
+            const uint32_t x = d.cycle();
+            if (x != prev) first_step = prev - x;
+            bad += prev != w && first_step == 0;
+            prev = x;
+        }
+        const bool ok = bad == 0 && mid[0] < w && mid[1] < w && first_step == 26160 / 500;
+        check(ok, "T5: run falling mid-ramp (%u held, %u running): %d cycles with w_o != w; first step after run %u "
+                  "(52)", mid[1], mid[0], bad, first_step);
+        std::printf("T5: run falls mid-ramp (held at %u, running at %u): w_o = w in that cycle and after (%d off); run "
+                    "again: the top, then a first step of %u [%s]\n", mid[1], mid[0], bad, first_step, ok ? "ok" : "FAIL");
     }
     return pasco_test::finish("test_triangle");
 }

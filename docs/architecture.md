@@ -248,7 +248,9 @@ reference (259.3 MHz or a behavioural ring, its period drifting by up to 0.5 %).
   the close and the lock wait (`pasco_seq`'s `word_hold`) the crossing's source registers keep
   the word and mode they took at the interval's first tick (within 8 cycles of its start, before
   any count): the band, the gain and the lock are for one word, and a register write in that
-  interval reaches the fb domain once the sequencer is in RUN (test X8).
+  interval reaches the fb domain once the sequencer is in RUN (test X8). After RELOCK's time-out
+  that word is the un-spread word at every phase of the tick (the triangle's output is the
+  programmed word from the cycle in which its `run` falls; test X11).
 - `div_rstb`, ref to fb: it asserts the fb domain's reset at once (with `fb` stopped), and the
   fb domain's synchroniser releases it on the second `fb` edge (test X4).
 - `fb`'s edge count, fb to ref: a 12-bit Gray counter, registered in the fb domain, through a
@@ -291,7 +293,13 @@ A write with a bit set above its register's fields (CTRL[15:5], WORD_HI[15:7], D
 OVR[15:8], CMD[15:2]) is refused whole in the same way (the register keeps its value; CMD gives
 no restart and no clear) and sets the sticky `err_wide`, STATUS bit 7 (`running` moved to SEQ
 bit 7 to make room). The value as written is also checked against the fields' limits: WORD_HI
-with M = 28 sets err_m and err_nf as well, DEPTH 600 err_depth. Refused rather than truncated
+with M = 28 sets err_m and err_nf as well, DEPTH 600 err_depth, and in spread mode the
+triangle's bottom is computed from the depth as written, all 16 bits: DEPTH 0x264 (612, low 9
+bits 100) at N_F 9.97 sets err_nf with err_wide and err_depth (100 would give a bottom of 9.955,
+612 gives 9.877). A written depth always exceeds its low 9 bits and the bottom falls as d
+grows, so no written depth passes the bottom while its low bits would fail it (test_regs R7,
+every such value at five words; R8, 400000 random writes against a reference rule written in
+the test: 0 disagreements). Refused rather than truncated
 (M = 28 would have become 12 and DEPTH 600 would have become 88, values that pass every check)
 or saturated (a frequency or a depth that software did not ask for): a refusal leaves the chip
 as it was, as every other out-of-range write does, and software reads why (test_regs R6).
@@ -423,7 +431,14 @@ Down-spread on the whole word: `w - v`, `v` from 0 to `A = floor(w*d/2^16)` and 
 remainder of `A mod 500` a step passes 500). With N_F 10.0 at d = 327 the bottom is 9.95001,
 M = 9. While the sequencer waits for a relock (RELOCK) the triangle stands still where it was
 (no snap to its top); if the loop relocks it goes on from there, and if a new search starts it
-returns to its top, whose word the search then holds.
+returns to its top, whose word the search then holds. The triangle's output is the programmed
+word whenever its `run` is low, from the very cycle in which `run` falls (the output is gated by
+`run` itself): RELOCK's time-out drops `run` and `hold` on one edge, and the crossing may take
+the word at a tick in that cycle and keep it through the whole search (`word_hold`), so the
+search, the gain measurement and the lock are for the un-spread word at every phase of the tick
+(test_core X11 forces the time-out at each of the 8 phases; test_triangle T5). In RUN the
+triangle restarts from its top: the word stays `w` until its first step, `A div 500` down (52
+at N_F 10.0, d = 327), and then moves by its steps alone.
 
 ### `pasco_logic`'s vectors (bit 0 first)
 | bits | field |

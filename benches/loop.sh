@@ -80,10 +80,12 @@
 #                    and lock_flag_ns, when it rose
 #   vctrl_end_v      the control voltage at the end
 #   preset_agreement_rms_pct, _max_pct, _tr_peak_ppm, _model_peak_ppm, _mean_diff_ppm,
-#                    _cycles, _phase_error_start_ns   the model against this run's first 150 ns
-#                    after the first reference edge that the released PFD sees
-#                    (benches/lib/preset_agreement.sh): the model from the same preset and
-#                    start phase error, on the bench model's parameter file at this corner from
+#                    _cycles, _phase_error_start_ns, _ref_delay_ps   the model against this
+#                    run's first 150 ns after the first reference edge that the released PFD
+#                    sees (benches/lib/preset_agreement.sh): the model from the same preset and
+#                    start phase error, taken at the PFD's inputs (fb1 less that edge at the
+#                    PFD's ref input, after the kit's BUFx4: _ref_delay_ps later than its
+#                    source's edge, from which phase_error_start_ns above is taken), on the bench model's parameter file at this corner from
 #                    a run of that bench (benches/model_params/<corner>.txt, whose header names
 #                    the run and its commit; LOOP_MODEL_PARAMS in development
 #                    runs); the reference-cycle-averaged frequencies' rms and largest difference

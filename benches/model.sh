@@ -52,7 +52,8 @@
 #   bw_mhz, peaking_db   six lines each, M = 9 to 14 in order: the model's linearised run
 #                 (bw_m<M>_run_mhz, peaking_m<M>_run_db) after a cold start through the
 #                 sequencer's band search and trim (benches/model_bandwidth.txt; M = 9 runs at
-#                 N_F = 9.95, the bottom of the ratio's span); beside them bw_m<M>_band, _trim,
+#                 N_F = 9.95, the bottom of the ratio's span, its linearised run over 40 us windows
+#                 where the MASH's dither averages out); beside them bw_m<M>_band, _trim,
 #                 _vctrl_v, _icp_ua, _kvco_ghz_per_v, and the small-signal equations' bw_m<M>_eq_mhz,
 #                 peaking_m<M>_eq_db, pm_m<M>_eq_deg
 #   vlock_from_hold_mv   the largest |vctrl at lock - Vh| over the bandwidth runs (each M's vctrl
@@ -87,8 +88,9 @@
 # those stages in an existing folder; signoff empties the folder, so through signoff every
 # stage runs.
 # The script stops with a non-zero exit when a deck fails, a figure is missing (the parameter
-# file must be whole) or the model fails; a scenario without its figure exits 1 after printing
-# the others.
+# file must be whole) or the model fails (status 4 among them: a run whose vctrl left the ring's
+# table or the pump's window, which gives no figure: model/README.md, What the model knows); a
+# scenario without its figure exits 1 after printing the others.
 set -euo pipefail
 . benches/lib/spice.sh
 . benches/lib/ring_sweep.sh

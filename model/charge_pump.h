@@ -7,9 +7,12 @@
 // I_s(trim, 0.325 V): the bench's currents at trims 0, 6 and 15, linear in the trim between
 // them (the design's Icp = Iu (4 + t) is close to this but not exact); r_s(v): the trim-6
 // current at 0.15, 0.325 and 0.50 V over its value at 0.325 V, linear between the points and
-// beyond them; w_s: the pump's collapse outside its window, 1 inside, falling linearly to 0
-// at the rail that starves that side (up at vdd above the window's top, dn at 0 V below its
-// bottom).
+// beyond them; w_s: 1 inside the pump's window (cp_window_lo_v .. cp_window_hi_v, the pump
+// bench's: both currents within 10 % of their values at 0.325 V and within 5 % of each other).
+// Outside the window the current is not known: no bench measures it there. A run whose pump
+// conducts outside it stops (Loop, LoopConfig::outside), or, where leaving is the scenario's
+// purpose, goes on with a guess that is flagged, not a figure: w_s falling linearly to 0 at the
+// rail that starves that side (up at vdd above the window's top, dn at 0 V below its bottom).
 // The charge of a cycle. The currents above are the pump's static ones; in a short pulse the
 // switches and the steering nodes do not deliver them (the bench measured 3.6 uA of charge per
 // second of phase error near zero error at tt, against a static 4.18 uA). So the charge that a
@@ -53,6 +56,11 @@ public:
     double i_dn(double v) const;          // A
     double current(bool up, bool dn, double v) const { return (up ? i_up(v) : 0.0) - (dn ? i_dn(v) : 0.0) + leak_; }
     double leak() const { return leak_; }
+    // The pump's window (V): cp_window_lo_v .. cp_window_hi_v, where the bench measured both
+    // currents within 10 % of their values at 0.325 V and within 5 % of each other. Outside it
+    // the current is not known (Loop stops or flags a run whose pump conducts there).
+    double window_lo() const { return win_lo_; }
+    double window_hi() const { return win_hi_; }
     // Q(e, trim, v): the charge (C) of a pair of pulses with phase error e (s), at this trim.
     double cycle_charge(double e, double v) const;
     // The detector's gain (A) at vctrl v, at the error where the charge of a cycle of the

@@ -2,7 +2,9 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <stdexcept>
+#include <string>
 
 #include "constants.h"
 
@@ -104,9 +106,83 @@ double Loop::phase_gain(double dt, double i) const {
     return sum + df_noise_ * dt;
 }
 
+const char* Loop::broken(double dt, double i, bool pump, double& v, const char*& key) {
+    v = filter_.vctrl_at(dt, i);
+    const bool ring = running_ && !ring_latched_ && ldo_.vreg(t_ + dt) > 0.0;
+    if (ring || pump) {
+        outside_.vmin = std::min(outside_.vmin, v);
+        outside_.vmax = std::max(outside_.vmax, v);
+    }
+    ring_out_ = ring && (v < vco_.table_lo() || v > vco_.table_hi());
+    pump_out_ = pump && (v < cp_.window_lo() || v > cp_.window_hi());
+    if (ring && v < vco_.table_lo()) { key = "ring_table_lo"; return "below the ring table's first point"; }
+    if (ring && v > vco_.table_hi()) { key = "ring_table_hi"; return "above the ring table's last point"; }
+    if (pump && v < cp_.window_lo()) { key = "pump_window_lo"; return "below the pump's window (cp_window_lo_v) with the pump on"; }
+    if (pump && v > cp_.window_hi()) { key = "pump_window_hi"; return "above the pump's window (cp_window_hi_v) with the pump on"; }
+    key = "";
+    return nullptr;
+}
+
+void Loop::check_limits(double dt, double i) {
+    const bool pump = pfd_.up() || pfd_.dn();
+    const int m = std::max(1, static_cast<int>(std::ceil(dt / panel_ - 1e-9)));
+    const double h = dt / m;
+    double v = 0.0;
+    const char* key = "";
+    const char* prev = broken(0.0, i, pump, v, key);
+    bool ring0 = ring_out_, pump0 = pump_out_;
+    for (int k = 0; k < m; ++k) {
+        double v1 = 0.0;
+        const char* key1 = "";
+        const char* now = broken((k + 1) * h, i, pump, v1, key1);
+        const bool ring1 = ring_out_, pump1 = pump_out_;
+        if (ring0 || ring1) outside_.time_ring += h;
+        if (pump0 || pump1) outside_.time_pump += h;
+        ring0 = ring1;
+        pump0 = pump1;
+        if (prev || now) {
+            outside_.time += h;
+            if (!std::isfinite(outside_.t_first)) {
+                // The crossing: the start of the panel if it is outside there, else by bisection.
+                double a = k * h, b = (k + 1) * h, vb = v1;
+                const char* lim = now;
+                const char* lkey = key1;
+                if (prev) { b = a; vb = v; lim = prev; lkey = key; }
+                else {
+                    for (int it = 0; it < 40; ++it) {
+                        const double c = 0.5 * (a + b);
+                        double vc = 0.0;
+                        const char* kc = "";
+                        const char* l = broken(c, i, pump, vc, kc);
+                        if (l) { b = c; vb = vc; lim = l; lkey = kc; } else a = c;
+                    }
+                }
+                outside_.t_first = t_ + b;
+                outside_.v_first = vb;
+                outside_.limit_first = lim;
+                outside_.key_first = lkey;
+                if (!cfg_.outside) {
+                    const bool ring = std::string(lkey).rfind("ring", 0) == 0;
+                    char msg[320];
+                    std::snprintf(msg, sizeof msg,
+                                  "the run left what the model knows at t = %.4f us: vctrl = %.4f V, %s (%s %.4f .. %.4f V); "
+                                  "no figure of this analysis is given",
+                                  outside_.t_first * 1e6, vb, lim, ring ? "the table's span" : "the window",
+                                  ring ? vco_.table_lo() : cp_.window_lo(), ring ? vco_.table_hi() : cp_.window_hi());
+                    throw OutsideTables(msg);
+                }
+            }
+        }
+        prev = now;
+        v = v1;
+        key = key1;
+    }
+}
+
 void Loop::advance_to(double t1, double i) {
     const double dt = t1 - t_;
     if (dt <= 0) return;
+    check_limits(dt, i);
     phi_ += phase_gain(dt, i);
     filter_.advance(dt, i);
     if (pfd_.up() || pfd_.dn()) q_pulse_ += (i - cp_.leak()) * dt;

@@ -27,6 +27,20 @@
 // currents delivered. A step of the ratio is the scenario's, between two calls of run_until.
 // vreg: the LDO's start and ripple about the ring table's vreg (vco_table_vreg_v), the level
 // that the ring bench measured with the LDO carrying the ring (Ldo::set_level).
+// What the model knows: the ring's frequency is measured over its table's span of vctrl
+// (RingVco::table_lo() .. table_hi(), 0.15 to 0.50 V) and the pump's current over its window
+// (ChargePump::window_lo() .. window_hi(), the pump bench's cp_window_lo_v .. cp_window_hi_v).
+// vctrl is checked over every interval, at its start and end and at the phase integral's
+// panel points (no more than a panel apart, 1 ns at most), against the table's span while the
+// ring's frequency reaches the loop (the divider running, vreg above 0, the ring not latched:
+// before the divider's release, in the LDO's wait of a cold start, the counter is held and
+// the ring's frequency reaches no fb edge and no figure) and against the window while up or
+// dn is on.
+// The first sample outside either (the crossing found by bisection within its panel) stops the
+// run with OutsideTables, which names the time, vctrl and the limit (LoopConfig::outside
+// false); with LoopConfig::outside true the run goes on (the table's end slopes continued, the
+// pump's guess of ChargePump) and counts the time outside (a panel counts whole when either
+// of its ends is outside), for the analysis to flag what depends on it (outside()).
 // R1's thermal noise (noisy runs): a voltage of one-sided density 4 k T R1 in series with R1,
 // held over each noise step (variance 4 k T R1 / (2 h)), T the corner's temperature.
 // Parameters of its own: cp_vchold_v (the hold's level, the pump idle), cp_hold_r_kohm (the
@@ -39,6 +53,8 @@
 #include <functional>
 #include <limits>
 #include <memory>
+#include <stdexcept>
+#include <string>
 
 #include "charge_pump.h"
 #include "core.h"
@@ -55,8 +71,30 @@
 
 namespace pasco {
 
+// A run that left the ring's measured table or the pump's window (Loop, LoopConfig::outside
+// false): what() names the time, vctrl and the limit.
+struct OutsideTables : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+// Where a run went outside what the model knows (LoopConfig::outside true), and vctrl's
+// extremes over the samples where it was checked (the divider running or the pump on).
+struct Outside {
+    double time = 0.0;                                            // s outside
+    double time_ring = 0.0, time_pump = 0.0;                      // of it, the table's and the window's
+    double t_first = std::numeric_limits<double>::quiet_NaN();    // the first crossing (s)
+    double v_first = std::numeric_limits<double>::quiet_NaN();    // vctrl there (V)
+    std::string limit_first;                                      // which limit, in words
+    std::string key_first;                                        // the same as a key
+    double vmin = std::numeric_limits<double>::infinity();
+    double vmax = -std::numeric_limits<double>::infinity();
+};
+
 struct LoopConfig {
     bool noisy = false;
+    // false: a run that leaves the ring's measured table or the pump's window stops
+    // (OutsideTables); true: it goes on and counts its time outside (Loop::outside()).
+    bool outside = false;
     uint64_t seed = 1;
     double ripple_v_pp = 0.0, ripple_hz = 25e6;   // on vdd
     double t_ref0 = 1e-9;                         // the first reference edge
@@ -125,6 +163,8 @@ public:
     // the spacing bench, is not modelled, and it reaches fb only in such a division (PhaseMux).
     long divider_fb_on_handover() const { return fb_on_handover_; }
     long events() const { return events_; }
+    // vctrl's extremes where it was checked and the time outside the tables (LoopConfig::outside).
+    const Outside& outside() const { return outside_; }
     // The pump bench's held level with up on at trim 15 (cp_vchold_up_t15_v), to print beside
     // the model's own (hold_up_level in run.h).
     double hold_up_bench() const { return hold_up_bench_; }
@@ -143,6 +183,10 @@ private:
     double current() const;
     CoreOutputs core_out() const;  // the core's outputs, pfd_rstb from div_rstb if it has none
     void advance_to(double t1, double i);
+    // The check of vctrl over the interval of dt from t_ with the pump's current i (above).
+    void check_limits(double dt, double i);
+    // The limit that vctrl breaks dt into the interval (nullptr: none), and its key.
+    const char* broken(double dt, double i, bool pump, double& v, const char*& key);
     void apply_outputs(const CoreOutputs& oc);
     void ref_edge();
     void reload(double tc);
@@ -181,6 +225,8 @@ private:
     int64_t k_fb_ = 0;
     long fb_on_handover_ = 0;
     long events_ = 0;
+    Outside outside_;
+    bool ring_out_ = false, pump_out_ = false;  // the last broken() call's: outside the table, the window
 };
 
 }  // namespace pasco

@@ -4,13 +4,17 @@
 // (model/scenario.h), its keys overridable on the command line. Prints `key = value` figures.
 // Exit status: 0 the run ended and every figure was found, 1 a figure could not be found
 // (a loop that did not lock, a bandwidth with no -3 dB crossing), 2 a usage, parameter or
-// scenario error, 3 any other failure of the run.
+// scenario error, 3 any other failure of the run, 4 the run left what the model knows (the
+// ring's measured table or the pump's window: Loop) and gives no figure. The figures are
+// printed once the analysis has ended: a run that stops prints none.
 #include <cstdio>
 #include <exception>
 #include <iostream>
+#include <sstream>
 #include <string>
 #include <vector>
 
+#include "loop.h"
 #include "params.h"
 #include "run.h"
 #include "scenario.h"
@@ -46,8 +50,13 @@ int main(int argc, char** argv) {
         return 2;
     }
     try {
-        const int fails = s.analysis == "bandwidth" ? pasco::run_bandwidth(p, s, std::cout) : pasco::run_transient(p, s, std::cout);
+        std::ostringstream out;
+        const int fails = s.analysis == "bandwidth" ? pasco::run_bandwidth(p, s, out) : pasco::run_transient(p, s, out);
+        std::cout << out.str();
         return fails ? 1 : 0;
+    } catch (const pasco::OutsideTables& e) {
+        std::fprintf(stderr, "pasco_model: %s\n", e.what());
+        return 4;
     } catch (const pasco::ParamError& e) {
         std::fprintf(stderr, "pasco_model: %s\n", e.what());
         return 2;

@@ -4,10 +4,11 @@
 //     f(t) = f_b(vctrl) + kvreg * (vreg - vreg_table) + df_noise(t)
 // f_b is the band's measured frequency against vctrl at five control voltages (0.15, 0.25,
 // 0.325, 0.40, 0.50 V: the vco bench's) or at nine (those and 0.20, 0.30, 0.35, 0.45 V: the
-// bench model's ring stage, where the five read by PCHIP were 0.08 to 0.12 % over the ring
-// between 0.25 and 0.325 V: docs/notes/vco-model-table-step.md), interpolated by a monotone piecewise cubic
-// (Fritsch-Carlson) and continued outside the window by straight lines with the end slopes;
-// it never goes below zero, and it is zero while vreg is (the LDO off). vreg_table is vreg in
+// bench model's ring stage: five points read by PCHIP lie 0.08 to 0.12 % over the ring
+// between 0.25 and 0.325 V, docs/notes/vco-model-table-step.md), interpolated by a monotone piecewise cubic
+// (Fritsch-Carlson) and continued outside the table's span (0.15 .. 0.50 V) by straight lines
+// with the end slopes, which no bench measured: a run that goes there stops, or is flagged
+// where leaving is its purpose (Loop, LoopConfig::outside); it never goes below zero, and it is zero while vreg is (the LDO off). vreg_table is vreg in
 // the run that measured f_b, kvreg the ring's frequency against vreg, so that ripple on vdd
 // reaches the frequency through the LDO's rejection (Ldo); in the loop vreg settles at
 // vreg_table (Loop), so kvreg moves the frequency only by vreg's start and ripple.
@@ -69,6 +70,11 @@ public:
     // The noise offset (Hz) to hold over the next step of h seconds.
     double noise_step(double h) { return noise_.step(h); }
     double table_vreg() const { return vreg_table_; }
+    // The measured table's span of vctrl (V): its first and last points, 0.15 and 0.50 V.
+    // Outside it the frequency is the end slopes' extrapolation, not a measurement (Loop stops
+    // or flags a run that goes there: LoopConfig::outside).
+    double table_lo() const { return kTableV.front(); }
+    double table_hi() const { return kTableV.back(); }
     // The phase noise's frequency-noise levels from the parameters (whether or not the run is
     // noisy): S_w (Hz^2/Hz) and the flicker corner (Hz); L(f) in dBc/Hz.
     double phase_noise_dbc_hz(double f) const;

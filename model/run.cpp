@@ -90,6 +90,15 @@ double hold_up_level(const ParamFile& p, int trim) {
     return f.vctrl();
 }
 
+double chord_gain(const RingVco& vco, int band, double va, double vb) {
+    const double vreg = vco.table_vreg();
+    return (vco.freq(band, vb, vreg) - vco.freq(band, va, vreg)) / (vb - va);
+}
+
+double pump_noise_on_time(const Pfd& pfd, const ChargePump& cp, double v, double t_ref) {
+    return pfd.d_up() + pfd.d_dn() + std::fabs(cp.static_error(v, t_ref));
+}
+
 FromHold farthest_from_hold(const std::vector<LockPoint>& pts, double vh) {
     FromHold r;
     for (size_t i = 0; i < pts.size(); ++i) {
@@ -137,6 +146,7 @@ Built build(const ParamFile& p, const Scenario& s, int m, long f, Mode mode, dou
     if (s.grid_ps < 0) throw std::runtime_error("scenario: grid_ps must be >= 0");
     cfg.grid = s.grid_ps * 1e-12;
     cfg.pfd_reset_while_held = s.pfd_rstb == "unheld";
+    cfg.outside = s.outside == "flag";
     if (s.ring_latched_starts < 0) throw std::runtime_error("scenario: ring_latched_starts must be >= 0");
     cfg.ring_latched_starts = s.ring_latched_starts;
     b.setup.mode = mode;
@@ -349,6 +359,7 @@ int run_transient(const ParamFile& p, const Scenario& s, std::ostream& out) {
         out << "tie_pp_ps = " << fmt((rmax - rmin) / slope * 1e12) << "\n";
         out << "tie_window_us = " << fmt(s.jitter_window_us) << "\n";
     }
+    double t_held_end = NAN;
     if (s.start == "cold") {
         // The held search: the first stretch of reference edges with vctrl held and the divider
         // running (the band search's counts); vctrl's change over it, and whether the PFD was
@@ -362,6 +373,7 @@ int run_transient(const ParamFile& p, const Scenario& s, std::ostream& out) {
             ++z;
         }
         if (z > a + 1) {
+            t_held_end = tr.t[z - 1];
             out << "held_search_us = " << fmt((tr.t[z - 1] - tr.t[a]) * 1e6) << "\n";
             out << "held_search_start_vctrl_v = " << fmt(tr.v[a]) << "\n";
             out << "held_search_drift_mv = " << fmt((tr.v[z - 1] - tr.v[a]) * 1e3, 4) << "\n";
@@ -383,6 +395,38 @@ int run_transient(const ParamFile& p, const Scenario& s, std::ostream& out) {
     out << "cal_fail = " << o.cal_fail << "\n";
     out << "divider_timing_violations = " << loop.divider_timing_violations() << "\n";
     out << "divider_fb_on_handover = " << loop.divider_fb_on_handover() << "\n";
+    // What the model knows (Loop: the ring's table while it runs, the pump's window while it
+    // conducts): vctrl's extremes where it was checked, and the time outside (0 unless the
+    // scenario says outside = flag: a run that leaves them stops).
+    const Outside& ox = loop.outside();
+    out << "vctrl_min_v = " << fmt(ox.vmin) << "\n";
+    out << "vctrl_max_v = " << fmt(ox.vmax) << "\n";
+    out << "time_outside_tables_us = " << fmt(ox.time * 1e6) << "\n";
+    if (s.outside == "flag") {
+        out << "time_outside_ring_table_us = " << fmt(ox.time_ring * 1e6) << "\n";
+        out << "time_outside_pump_window_us = " << fmt(ox.time_pump * 1e6) << "\n";
+        const bool left = std::isfinite(ox.t_first);
+        out << "outside_tables = " << (left ? 1 : 0) << "\n";
+        std::string flagged;
+        if (left) {
+            out << "outside_tables_first_us = " << fmt(ox.t_first * 1e6) << "\n";
+            out << "outside_tables_first_vctrl_v = " << fmt(ox.v_first) << "\n";
+            out << "outside_tables_first_limit = " << ox.key_first << "\n";
+            // The figures whose measurement ends after the first crossing rest on what the
+            // model did outside its tables: the settling before a step if it came first, the
+            // held search if it ended after it, and every figure of the run's end.
+            auto add = [&](const char* k) { flagged += (flagged.empty() ? "" : " ") + std::string(k); };
+            if (s.mode != Mode::Spread && (!step || ox.t_first < s.step_time_us * 1e-6)) add("settle_time_us");
+            if (step && s.mode != Mode::Spread) add("settle_after_step_us");
+            add("lock_time_us");
+            if (s.mode != Mode::Spread) add("freq_error_ppm");
+            else add("spread_depth_pct spread_mean_error_ppm");
+            if (s.jitter_window_us > 0) add("tie_rms_ps tie_pp_ps");
+            if (std::isfinite(t_held_end) && ox.t_first < t_held_end) add("held_search_drift_mv held_search_span_mv");
+            add("final_vctrl_v final_band final_trim lock lol cal_fail");
+        }
+        out << "outside_tables_flagged = " << (flagged.empty() ? "none" : flagged) << "\n";
+    }
     out << "events = " << loop.events() << "\n";
     out << "wall_s = " << fmt(wall, 4) << "\n";
     out << "speed_us_per_s = " << fmt(s.t_end_us / wall, 4) << "\n";
@@ -431,7 +475,12 @@ std::complex<double> measure_h(Loop& loop, double fm, double amp, double settle,
 }  // namespace
 
 int run_bandwidth(const ParamFile& p, const Scenario& s, std::ostream& out) {
+    // The bandwidth analysis's figures are a loop's at its lock point: a run that leaves the
+    // ring's table or the pump's window has none to give, so it always stops (Loop).
+    if (s.outside != "stop")
+        throw std::runtime_error("scenario: outside = " + s.outside + " is for transient runs; the bandwidth analysis stops at its limits");
     const auto wall0 = std::chrono::steady_clock::now();
+    double vmin_all = INFINITY, vmax_all = -INFINITY;
     double sim_total = 0;
     double bw_min = 1e300, bw_max = 0, pk_max = -1e300;
     std::ofstream series;
@@ -465,10 +514,13 @@ int run_bandwidth(const ParamFile& p, const Scenario& s, std::ostream& out) {
         loop.start(b.setup);
         loop.run_until(s.bw_lock_us * 1e-6);
         loop.on_ref = nullptr;
+        vmin_all = std::min(vmin_all, loop.outside().vmin);
+        vmax_all = std::max(vmax_all, loop.outside().vmax);
         const std::string k = "_m" + std::to_string(m);
         // The ratio that the logic gave (the RTL clamps N_F to 9.95 .. 14: M = 9 runs at 9.95),
         // from the mean frequency; locked if two successive windows agree within the tolerance
-        // and the ratio is within an eighth of M.
+        // and the ratio is within 1 of M (M = 9's 9.95 included; a band or lock gone wrong
+        // lands farther off).
         const size_t nf = f.size();
         if (nf < 2 * static_cast<size_t>(s.window_cycles) + 2) throw std::runtime_error("bandwidth: bw_lock_us is shorter than two windows");
         const double fa = window_mean(f, nf - 1, s.window_cycles), fb = window_mean(f, nf - 1 - s.window_cycles, s.window_cycles);
@@ -508,10 +560,7 @@ int run_bandwidth(const ParamFile& p, const Scenario& s, std::ostream& out) {
         // 1 the chord's gain is lower, and the trim comes out larger); also for trim 15's chord.
         {
             const double vh = p.get("cp_vchold_v");
-            auto chord = [&](int t) {
-                const double v1 = hold_up_level(p, t);
-                return (loop.vco().freq(o.band, v1, 1.0) - loop.vco().freq(o.band, vh, 1.0)) / (v1 - vh);
-            };
+            auto chord = [&](int t) { return chord_gain(loop.vco(), o.band, vh, hold_up_level(p, t)); };
             const double c0 = chord(rtl::kGainTrim), c15 = chord(15);
             out << "bw" << k << "_chord_mv = " << fmt((hold_up_level(p, rtl::kGainTrim) - vh) * 1e3, 4) << "\n";
             out << "bw" << k << "_chord_gain_ratio = " << fmt(ss.kvco_hz_per_v / c0, 4) << "\n";
@@ -521,12 +570,14 @@ int run_bandwidth(const ParamFile& p, const Scenario& s, std::ostream& out) {
         out << "peaking" << k << "_eq_db = " << fmt(ss.peaking_db(), 4) << "\n";
         out << "pm" << k << "_eq_deg = " << fmt(ss.phase_margin_deg(), 4) << "\n";
         // The jitter from 10 kHz to f_ref/2 with the parameter file's noise figures (ring,
-        // reference, pump on for the PFD's two shortest pulses a cycle).
+        // reference, pump on for the PFD's two shortest pulses a cycle and the static error on
+        // the leading side: pump_noise_on_time).
         // R1's thermal noise, 4 k T R1 at the corner's temperature (temp_c; without it the
         // figures that need it are none).
         const double f0 = n_eff * fref;
         const double s_r1 = p.has("temp_c") ? 4 * kBoltzmann * (p.get("temp_c") + kZeroCelsius) * loop.filter().r1() : NAN;
-        const double ton = loop.pfd().d_up() + loop.pfd().d_dn();
+        const double ton = pump_noise_on_time(loop.pfd(), loop.pump(), v, 1.0 / fref);
+        out << "bw" << k << "_pump_on_ps = " << fmt(ton * 1e12, 4) << "\n";
         out << "jitter" << k << "_eq_ps = "
             << fmt(ss.jitter(f0, loop.vco().noise_sw(), loop.vco().noise_corner(), loop.reference().jitter_param(), fref,
                              loop.pump().noise_density(), ton, 1e4, fref / 2, s_r1) * 1e12, 4)
@@ -534,11 +585,16 @@ int run_bandwidth(const ParamFile& p, const Scenario& s, std::ostream& out) {
         out << "jitter" << k << "_r1_eq_ps = "
             << fmt(ss.jitter(f0, 0.0, 0.0, 0.0, fref, 0.0, ton, 1e4, fref / 2, s_r1) * 1e12, 4) << "\n";
         // The linearised run: |H| on a logarithmic sweep, then bisection on the -3 dB crossing.
+        // At a fractional ratio (M = 9) over bw_measure_frac_us, long enough for the MASH's
+        // dither of fb's edges to average out of the modulation's amplitude; integer ratios,
+        // which have no dither, over bw_measure_us.
         const double amp = s.bw_pm_ps * 1e-12;
+        const double t_meas = (low ? s.bw_measure_frac_us : s.bw_measure_us) * 1e-6;
+        out << "bw" << k << "_measure_us = " << fmt(t_meas * 1e6) << "\n";
         std::vector<double> fm(s.bw_points), db(s.bw_points);
         for (int i = 0; i < s.bw_points; ++i) {
             fm[i] = s.bw_f_min_mhz * 1e6 * std::pow(s.bw_f_max_mhz / s.bw_f_min_mhz, i / (s.bw_points - 1.0));
-            const std::complex<double> h = measure_h(loop, fm[i], amp, s.bw_settle_us * 1e-6, s.bw_measure_us * 1e-6);
+            const std::complex<double> h = measure_h(loop, fm[i], amp, s.bw_settle_us * 1e-6, t_meas);
             db[i] = 20 * std::log10(std::abs(h));
             if (series.is_open()) series << m << ' ' << fm[i] << ' ' << db[i] << ' ' << std::arg(h) * 180 / kPi << '\n';
         }
@@ -551,7 +607,7 @@ int run_bandwidth(const ParamFile& p, const Scenario& s, std::ostream& out) {
             double lo = fm[ic], hi = fm[ic + 1], dlo = db[ic], dhi = db[ic + 1];
             for (int it = 0; it < 5; ++it) {
                 const double mid = std::sqrt(lo * hi);
-                const double d = 20 * std::log10(std::abs(measure_h(loop, mid, amp, s.bw_settle_us * 1e-6, s.bw_measure_us * 1e-6)));
+                const double d = 20 * std::log10(std::abs(measure_h(loop, mid, amp, s.bw_settle_us * 1e-6, t_meas)));
                 if (d >= m3) { lo = mid; dlo = d; } else { hi = mid; dhi = d; }
             }
             // Within the last bracket, |H| in dB is taken as linear in log f.
@@ -572,6 +628,8 @@ int run_bandwidth(const ParamFile& p, const Scenario& s, std::ostream& out) {
         else ++fails;
         pk_max = std::max(pk_max, pk);
         sim_total += loop.time();
+        vmin_all = std::min(vmin_all, loop.outside().vmin);
+        vmax_all = std::max(vmax_all, loop.outside().vmax);
     }
     // Spread runs (bw_spread_m): vctrl at both ends of the spread, the largest and the smallest
     // of its window means (vctrl_mean) over the last triangle (rtl::kTriangleCycles reference
@@ -588,6 +646,8 @@ int run_bandwidth(const ParamFile& p, const Scenario& s, std::ostream& out) {
         loop.run_until(s.bw_spread_us * 1e-6);
         loop.on_ref = nullptr;
         sim_total += loop.time();
+        vmin_all = std::min(vmin_all, loop.outside().vmin);
+        vmax_all = std::max(vmax_all, loop.outside().vmax);
         const std::string k = "bw_spread_m" + std::to_string(m);
         const size_t per = static_cast<size_t>(rtl::kTriangleCycles), n = f.size();
         const double r1c1 = loop.filter().r1() * loop.filter().c1();
@@ -636,6 +696,10 @@ int run_bandwidth(const ParamFile& p, const Scenario& s, std::ostream& out) {
     out << "bw_min_mhz = " << fmt(bw_min < 1e300 ? bw_min * 1e-6 : NAN) << "\n";
     out << "bw_max_mhz = " << fmt(bw_max > 0 ? bw_max * 1e-6 : NAN) << "\n";
     out << "peaking_max_db = " << fmt(pk_max > -1e300 ? pk_max : NAN, 4) << "\n";
+    // vctrl's extremes over every run of the analysis where it was checked (Loop), all within
+    // the ring's table and the pump's window (a run that leaves them stops)
+    out << "vctrl_min_v = " << fmt(vmin_all) << "\n";
+    out << "vctrl_max_v = " << fmt(vmax_all) << "\n";
     out << "wall_s = " << fmt(wall, 4) << "\n";
     out << "speed_us_per_s = " << fmt(sim_total * 1e6 / wall, 4) << "\n";
     return fails;

@@ -7,8 +7,11 @@
 #include <memory>
 #include <vector>
 
+#include "charge_pump.h"
 #include "core.h"
 #include "params.h"
+#include "pfd.h"
+#include "ring_vco.h"
 #include "scenario.h"
 
 namespace pasco {
@@ -32,6 +35,17 @@ void choose_preset(const ParamFile& p, double nf, int& band, double& vctrl);
 // step at the logic's GAIN_TRIM; trim 15 for hold_up_level_v, beside the bench's
 // cp_vchold_up_t15_v): vctrl settled on the filter held at cp_vchold_v through cp_hold_r_kohm (V).
 double hold_up_level(const ParamFile& p, int trim = 15);
+
+// The ring's mean gain (Hz/V) of band `band` over the chord from va to vb, at the vreg where
+// the loop's LDO settles (the ring table's own, RingVco::table_vreg(): Loop), so that kvreg
+// does not enter it.
+double chord_gain(const RingVco& vco, int band, double va, double vb);
+
+// The pump's noise on-time a reference cycle of t_ref at vctrl v (s), the sum of its two sides'
+// pulses as the loop's own are at lock: the PFD's shortest up and dn pulses (its reset delays)
+// and, on the side that leads, the static phase error (ChargePump::static_error), so
+// d_up + d_dn + |static error|.
+double pump_noise_on_time(const Pfd& pfd, const ChargePump& cp, double v, double t_ref);
 
 // A lock point of the bandwidth analysis, for its distance from the hold level Vh
 // (cp_vchold_v, where the band search holds vctrl): vctrl (V) at lock in the run at ratio M,

@@ -53,6 +53,7 @@ void Scenario::set(const std::string& key, const std::string& v, const std::stri
     else if (key == "seed") seed = as_int(v, key, where);
     else if (key == "grid_ps") grid_ps = as_num(v, key, where);
     else if (key == "pfd_rstb") pfd_rstb = one_of(v, key, where, {"core", "unheld"});
+    else if (key == "outside") outside = one_of(v, key, where, {"stop", "flag"});
     else if (key == "ring_latched_starts") ring_latched_starts = static_cast<int>(as_int(v, key, where));
     else if (key == "window_cycles") window_cycles = static_cast<int>(as_int(v, key, where));
     else if (key == "settle_tol_ppm") settle_tol_ppm = as_num(v, key, where);
@@ -82,6 +83,7 @@ void Scenario::set(const std::string& key, const std::string& v, const std::stri
     else if (key == "bw_points") bw_points = static_cast<int>(as_int(v, key, where));
     else if (key == "bw_settle_us") bw_settle_us = as_num(v, key, where);
     else if (key == "bw_measure_us") bw_measure_us = as_num(v, key, where);
+    else if (key == "bw_measure_frac_us") bw_measure_frac_us = as_num(v, key, where);
     else if (key == "bw_lock_us") bw_lock_us = as_num(v, key, where);
     else throw std::runtime_error(where + ": unknown scenario key \"" + key + "\"");
 }
@@ -152,6 +154,10 @@ Scenario Scenario::load(const std::string& path, const std::vector<std::string>&
     if (s.f < 0 || s.f >= (1L << 19)) throw std::runtime_error("scenario: f is outside 0 .. 2^19-1");
     if (s.step_f < 0 || s.step_f >= (1L << 19)) throw std::runtime_error("scenario: step_f is outside 0 .. 2^19-1");
     if (s.window_cycles < 1 || s.series_every < 1 || s.bw_points < 2) throw std::runtime_error("scenario: window_cycles, series_every must be >= 1 and bw_points >= 2");
+    // The bandwidth analysis's figures are a loop's at its lock point: it always stops at the
+    // model's limits (model/README.md, What the model knows).
+    if (s.analysis == "bandwidth" && s.outside != "stop")
+        throw std::runtime_error("scenario: outside = " + s.outside + " is for transient runs; the bandwidth analysis stops at its limits");
     return s;
 }
 

@@ -36,6 +36,12 @@
 // ring_latched_starts  the ring latched (still, no fb edge) at its first so many starts of the
 //                 LDO (Loop's LoopConfig::ring_latched_starts; 0, the default: it starts at
 //                 every start): a cold start then runs the sequencer's restart of the LDO
+// outside         stop (the default) | flag: a run whose vctrl leaves the ring's measured table
+//                 (0.15 .. 0.50 V) while the ring runs, or the pump's window (cp_window_lo_v ..
+//                 cp_window_hi_v) while the pump is on, stops with a message on stderr and no
+//                 figure (exit status 4); flag (transient runs only, for a scenario whose purpose
+//                 is to leave them: a forced loss of lock) goes on, prints time_outside_tables_us
+//                 and flags the figures that depend on it (model/README.md)
 // grid_ps         a fixed step grid even with noise off (0, the default: event-driven; a
 //                 noisy run steps on a 50 ps grid whatever it is): for comparing the stepping
 // window_cycles   the mean frequency's window (reference cycles), as the transistor bench's 100
@@ -45,6 +51,11 @@
 // series          a file for the time series (empty: none); series_every: every k-th reference cycle
 // bw_m            the ratios of the bandwidth analysis (a list, "9 12 14")
 // bw_pm_ps, bw_f_min_mhz, bw_f_max_mhz, bw_points, bw_settle_us, bw_measure_us, bw_lock_us
+// bw_measure_frac_us  the linearised run's window at a fractional ratio (M = 9 runs at N_F =
+//                 9.95), whose MASH dithers fb's edges: 40 us, where the -3 dB figure is within
+//                 0.07 % of an 80 us window's at the three corners (2 us: -2.9 to +0.6 %;
+//                 docs/notes/model-bandwidth-dither.md); integer ratios have no dither and keep
+//                 bw_measure_us
 // bw_spread_m     the bandwidth analysis's spread runs, for the lock points' distance from the
 //                 hold level (a list of M from 10 to 14; empty, the default: none): each a run
 //                 in spread mode at N_F = M (f = 0) from the scenario's start, for bw_spread_us
@@ -80,6 +91,7 @@ struct Scenario {
     long seed = 1;
     double grid_ps = 0.0;
     std::string pfd_rstb = "core";
+    std::string outside = "stop";
     int ring_latched_starts = 0;
     int window_cycles = 100;
     double settle_tol_ppm = 200.0;
@@ -90,6 +102,7 @@ struct Scenario {
     double bw_pm_ps = 10.0, bw_f_min_mhz = 0.3, bw_f_max_mhz = 30.0;
     int bw_points = 16;
     double bw_settle_us = 2.0, bw_measure_us = 2.0, bw_lock_us = 6.0;
+    double bw_measure_frac_us = 40.0;
     std::vector<int> bw_spread_m;
     double bw_spread_us = 80.0;
 

@@ -56,9 +56,9 @@ VerilatedCore::VerilatedCore() : ctx_(std::make_unique<VerilatedContext>()) {
 // The model's scopes unregister themselves from the thread's current context
 // (Verilated::threadContextp(), VerilatedScope's destructor), which is the context constructed
 // last, not necessarily this core's: with two cores alive at once and the later destroyed first,
-// the earlier one's model then erased its scopes from a freed context and its mutex, and the
-// thread waited on it for ever (test_model_core hung at its first block's end). So the thread's
-// context is set to this core's own before its model is finished and destroyed.
+// the earlier one's model would erase its scopes from a freed context and wait on its mutex for
+// ever (docs/notes/model-verilated-context.md). So the thread's context is set to this core's
+// own before its model is finished and destroyed.
 VerilatedCore::~VerilatedCore() {
     if (!top_) return;
     Verilated::threadContextp(ctx_.get());
@@ -72,7 +72,13 @@ void VerilatedCore::set_rst_n(bool rst_n) {
     top_->eval();
 }
 
-// The register map of rtl/pasco_regs.sv (docs/architecture.md, "Registers").
+// The register map: rtl/pasco_regs.sv's localparams A_CTRL (0x0), A_WORD_HI (0x1), A_F_LO (0x2),
+// A_DEPTH (0x3), A_OVR (0x4) and A_STATUS (0x6), CTRL's trim override (bit 4) and STATUS's five
+// sticky error bits (3 to 7, rd_status); docs/architecture.md, "Registers", gives the same map.
+// pasco_regs does not expose them to Verilator (they are not public parameters of pasco_core,
+// as model/rtl_constants.h's are), so they are written here from that RTL, and checked against
+// it at every cold start: the word is read back through WORD_HI and F_LO, and STATUS's error
+// bits must stay clear (ref_edge), so a word's register that has moved fails the run.
 namespace reg {
 constexpr int kCtrl = 0x0, kWordHi = 0x1, kFLo = 0x2, kDepth = 0x3, kOvr = 0x4, kStatus = 0x6;
 constexpr uint16_t kCtrlTrimOvr = 1u << 4;
@@ -128,8 +134,12 @@ void VerilatedCore::queue_word(int m, uint32_t f) {
 void VerilatedCore::ref_edge(bool pfd_up, bool pfd_dn) {
     top_->pfd_up = pfd_up;
     top_->pfd_dn = pfd_dn;
-    // The register block leaves its reset two reference edges after rst_n (pasco_rstsync):
-    // writes start at the fourth edge.
+    // The ref domain leaves its reset on the second reference edge after rst_n rises
+    // (pasco_core's u_rst_ref, a pasco_rstsync: two flops), so the third edge is the first that
+    // can take a write; the model writes from the fourth (edges_ counts the edges with rst_n
+    // high), one edge later than the loop deck's software (LOOP_WRITE_EDGE = 3 in
+    // benches/lib/loop_deck.sh). A logic whose domain left reset later would drop the first
+    // writes (the word's: F_LO, WORD_HI), which the word's read-back below catches.
     if (top_->rst_n) ++edges_;
     if (!writes_.empty() && edges_ >= 4) {
         top_->reg_we = 1;

@@ -61,7 +61,10 @@
 //                   premise, checked): lock lost, lol set, a new search (vc_hold high again) after
 //                   RELOCK_WAIT, the band the search's rule gives for 10.0, lock again within
 //                   28.2 us of the step (the search's and the gain's cycles and the cold-start
-//                   row's allowance after a close: case_research), 10 ppm.
+//                   row's allowance after a close: case_research), 10 ppm. The step takes vctrl
+//                   beyond the ring's table and the pump's window: this case alone runs on there
+//                   (the model's outside = flag) and notes how long; any other case that leaves
+//                   them cannot run.
 //   badwrite_tt_frac  once locked at 12.8 (5.5 us after a cold start's latest close): WORD_HI with M = 8 and M = 15 (err_m, and err_nf:
 //                   N_F is then outside 9.95 .. 14 too), N_F 9.9 and 14.01 (err_nf), DEPTH 328
 //                   and 511 (err_depth), CTRL mode 3 (err_mode): each refused with its flags
@@ -316,9 +319,14 @@ struct Sim {
     int sel_prev = -1;
     long fb_edges = 0;
 
-    Sim(const ParamFile& p0, Mode mode, int m, uint32_t f, uint16_t depth_raw, int latched_starts = 0) : p(p0) {
+    // outside: the run goes on where vctrl leaves the ring's measured table or the pump's
+    // window (the model's LoopConfig::outside), for a case whose premise takes it there; any
+    // other case that leaves them stops there and cannot run (model/README.md).
+    Sim(const ParamFile& p0, Mode mode, int m, uint32_t f, uint16_t depth_raw, int latched_starts = 0, bool outside = false)
+        : p(p0) {
         LoopConfig cfg;
         cfg.ring_latched_starts = latched_starts;
+        cfg.outside = outside;
         loop = std::make_unique<Loop>(p, core, cfg);
         p.require_all_used();
         core.depth_raw = depth_raw;
@@ -687,7 +695,10 @@ Result case_relock(const Ctx& c, const std::string& corner, double jump_ns) {
 Result case_research(const Ctx& c, const std::string& corner) {
     Result r;
     const ParamFile& p = c.corner.at(corner);
-    Sim sim(p, Mode::Fractional, 14, 0, 327);
+    // The step takes vctrl toward 0 V, beyond the ring's table and the pump's window (the
+    // premise): the plant goes on there with the model's guesses, and the note says how long;
+    // what is judged is the logic's answer (lock lost, lol, the new search and its lock).
+    Sim sim(p, Mode::Fractional, 14, 0, 327, 0, true);
     sim.run_until_us(kLockedUs);
     const double t_step = kLockedUs;
     const size_t i0 = sim.s.size();
@@ -716,8 +727,10 @@ Result case_research(const Ctx& c, const std::string& corner) {
     const double err = sim.err_ppm(nf, 2000);
     const long wait = i_hold && i_drop ? static_cast<long>(i_hold - i_drop) : -1;
     r.note(fmt("step to 10.0 from band %d: lock dropped after %ld cycles, search %ld cycles after that, band %d (rule %d..%d), "
-               "lock %.3f us after the step (bound %.3f), error %.3f ppm", band0, i_drop ? static_cast<long>(i_drop - i0) : -1L,
-               wait, band, bc.lo + c.e.band_offset, bc.hi + c.e.band_offset, tl - t_step, bound_us, err));
+               "lock %.3f us after the step (bound %.3f), error %.3f ppm; vctrl outside the ring's table or the pump's "
+               "window for %.3f us (the model's guesses there), down to %.4f V", band0, i_drop ? static_cast<long>(i_drop - i0) : -1L,
+               wait, band, bc.lo + c.e.band_offset, bc.hi + c.e.band_offset, tl - t_step, bound_us, err,
+               sim.loop->outside().time * 1e6, sim.loop->outside().vmin));
     r.need(locked, "locked before the step");
     r.need(i_drop > 0 && sim.s.back().o.lol, "lock lost, lol set");
     r.need(wait >= kRelockWait && wait <= kRelockWait + 16, "a new search after RELOCK_WAIT");

@@ -7,7 +7,9 @@
 //   counts within the search's reach (pasco_seq's REACH, 24 edges of 128), so the loop is
 //   closed on it (4291 cycles, 17.16 us, after the release: the SAR ends on code 0) and the
 //   lock wait's timeout (2500 cycles) ends in FAIL about 27.2 us after the release: over 32 us
-//   cal_fail is high, the logic never locks and the program exits with status 1;
+//   cal_fail is high, the logic never locks and the program exits with status 1 (closed on
+//   band 0, the loop drives vctrl past the ring's table: the run says outside = flag, and its
+//   time outside is above 0);
 //   the ring latched at its first start of the LDO (ring_latched_starts = 1): the search counts
 //   no fb edge, the sequencer restarts the LDO (ldo_en low 256 ns, the model's vreg falling to
 //   0 and starting again) and the second search locks the loop, within RETRY_CLOSE_MAX (25.32
@@ -82,10 +84,14 @@ int main(int argc, char** argv) {
             slow += line + "\n";
         }
         mt::write_text(a.scratch + "/slow.txt", slow);
-        mt::Result f = mt::run(a, "'" + a.scratch + "/slow.txt' '" + a.scratch + "/cold.scn' t_end_us=32 window_cycles=100", "slow");
+        // Closed on band 0, the loop drives vctrl past the ring's table toward the rail: the
+        // scenario's purpose (the sequencer's FAIL), so it goes on there (outside = flag).
+        mt::Result f = mt::run(a, "'" + a.scratch + "/slow.txt' '" + a.scratch + "/cold.scn' t_end_us=32 window_cycles=100 outside=flag", "slow");
         CHECK(f.status == 1);
         CHECK(f.fig("cal_fail") == 1);
         CHECK(f.fig("lock") == 0);
         CHECK(f.figures.at("lock_time_us") == "none");
+        CHECK(f.fig("outside_tables") == 1);
+        CHECK(f.fig("time_outside_tables_us") > 0);
     });
 }

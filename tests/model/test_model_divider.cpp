@@ -58,6 +58,9 @@ long on_handover(const pasco::ParamFile& p, pasco::Core& core, pasco::Mode mode,
     cfg.preset_band = 6;
     cfg.preset_trim = 4;
     cfg.preset_vctrl = 0.325;
+    // The divider's count is what is checked here, at ratios that are not the ring's at this
+    // band: vctrl drifts where it will, beyond the ring's table too (LoopConfig::outside).
+    cfg.outside = true;
     pasco::Loop loop(p, core, cfg);
     long n = 0;
     loop.on_fb = [&](double, int64_t) { ++n; };
@@ -81,6 +84,9 @@ std::vector<double> fb_times(const pasco::ParamFile& p, pasco::Mode mode, int m,
     cfg.preset_band = 6;
     cfg.preset_trim = 4;
     cfg.preset_vctrl = 0.325;
+    // The divider's count is what is checked here, at ratios that are not the ring's at this
+    // band: vctrl drifts where it will, beyond the ring's table too (LoopConfig::outside).
+    cfg.outside = true;
     pasco::Loop loop(p, core, cfg);
     std::vector<double> t;
     loop.on_fb = [&](double tt, int64_t) { t.push_back(tt); };

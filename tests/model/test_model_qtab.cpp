@@ -10,7 +10,10 @@
 //   it, 3.804 uA (against a static current of 12.5 uA in this file);
 //   a locked integer loop (stub logic) holds fb the static error at its vctrl (where q0(v)
 //   differs from 0.325 V's) from the reference edges (within 0.2 ps);
-//   a table without zero inside, falling in ps or missing a point fails (status 2).
+//   a table without zero inside, falling in ps or missing a point fails (status 2);
+//   the pump's noise on-time (run.h's pump_noise_on_time) at 0.325 V is the PFD's two shortest
+//   pulses and the static error's size, 70.77 + 71.33 + 1.580 ps = 143.680 ps, and with the
+//   zero-error charge at 0.5 fC (a static error of some tens of ps) d_up + d_dn + |e| again.
 #include <cmath>
 #include <vector>
 
@@ -18,6 +21,7 @@
 #include "loop.h"
 #include "model_test.h"
 #include "pfd.h"
+#include "run.h"
 #include "stub_core.h"
 
 int main(int argc, char** argv) {
@@ -40,6 +44,17 @@ int main(int argc, char** argv) {
         const double e_st = cp.static_error(0.325, 4e-9);
         CHECK_NEAR(e_st, -1.58020e-12, 0.002e-12);  // the leak, -0.0053 nA x 4 ns, moves it by 0.005 ps
         CHECK_NEAR(cp.kpd(0.325, 4e-9), 3.8044e-6, 0.002e-6);
+        CHECK_NEAR(pasco::pump_noise_on_time(pfd, cp, 0.325, 4e-9), 143.680e-12, 0.002e-12);
+        {
+            std::map<std::string, double> s2 = set;
+            s2["cp_q0_v0p325_fc"] = 0.5;
+            const pasco::ParamFile p2 = mt::dev_params(a, s2);
+            pasco::ChargePump c2(p2);
+            c2.set_trim(6);
+            const double e2 = c2.static_error(0.325, 4e-9);
+            CHECK(std::fabs(e2) > 20e-12);
+            CHECK_NEAR(pasco::pump_noise_on_time(pasco::Pfd(p2), c2, 0.325, 4e-9), 70.77e-12 + 71.33e-12 + std::fabs(e2), 1e-18);
+        }
         cp.set_trim(15);
         CHECK_NEAR(cp.cycle_charge(20e-12, 0.325) - 0.0065e-15, (0.0863 - 0.0065) * 23.5009 / 12.4809 * 1e-15, 1e-21);
         CHECK_NEAR(cp.cycle_charge(-20e-12, 0.325) - 0.0065e-15, (-0.0779 - 0.0065) * 23.6614 / 12.548 * 1e-15, 1e-21);

@@ -61,6 +61,9 @@ int main(int argc, char** argv) {
         pasco::RingVco vco(p, 1, false);
         ScriptCore core;
         pasco::LoopConfig cfg;
+        // The held vctrl's course from 0 V is what is checked, with the divider running from
+        // below the ring's table (LoopConfig::outside: the run goes on).
+        cfg.outside = true;
         pasco::Loop loop(p, core, cfg);
         std::vector<double> tr, f, v, tfb;
         loop.on_ref = [&](const pasco::RefSample& r) { tr.push_back(r.t); f.push_back(r.f_avg); v.push_back(r.vctrl); };

@@ -21,12 +21,16 @@
 //   preset (band 6, 0.325 V) runs at the table's 3.232 GHz, not 58.7 MHz faster.
 //   The nine-point table (the bench model's ring stage): its four more points are read where
 //   all 64 are there, reproduced exactly, and a partial set or a falling one fails.
+//   The gain measurement's chord (run.h's chord_gain, at the loop's vreg, the table's): band 6
+//   from 0.25 to 0.40 V is the table's (3.397 - 3.056) GHz / 0.15 V = 2.2733 GHz/V, with kvreg
+//   at 0 or at 50 GHz/V alike.
 //   In the loop (the program, stub logic, integer N = 12, no noise): that ripple moves the ring
 //   by kvreg x 0.83 mV = 4.89 MHz peak, a phase of 4.89 MHz / (2 pi 25 MHz) cycles peak, which
 //   the loop passes as |1 - H(25 MHz)|: a peak-to-peak time-interval error of
 //   2 x 0.0311 / 3 GHz x |1 - H| = 20.7 ps x |1 - H|, within 5 %.
 #include "charge_pump.h"
 #include "ldo.h"
+#include "run.h"
 #include "small_signal.h"
 #include "model_test.h"
 #include "ring_vco.h"
@@ -41,6 +45,11 @@ int main(int argc, char** argv) {
         for (int k = 0; k < 5; ++k) CHECK_NEAR(vco.freq(6, pasco::RingVco::kTableV[k], vr), b6[k] * 1e9, 1.0);
         CHECK_NEAR(vco.freq(0, 0.15, vr), 4.143e9, 1.0);
         CHECK_NEAR(vco.freq(15, 0.50, vr), 2.461e9, 1.0);
+        CHECK_NEAR(pasco::chord_gain(vco, 6, 0.25, 0.40), (3.397 - 3.056) * 1e9 / 0.15, 10.0);
+        for (double kv : {0.0, 50.0}) {
+            pasco::RingVco k(mt::dev_params(a, {{"vco_kvreg_ghz_per_v", kv}}), 1, false);
+            CHECK_NEAR(pasco::chord_gain(k, 6, 0.25, 0.40), (3.397 - 3.056) * 1e9 / 0.15, 10.0);
+        }
         bool mono = true;
         for (int b = 0; b < 16; ++b)
             for (double v = 0.10; v < 0.55; v += 0.001) mono = mono && vco.freq(b, v + 0.001, vr) > vco.freq(b, v, vr);

@@ -3,15 +3,16 @@
 //     either order of the list; of 65 mV above against 55 and 10 below the one above, in either
 //     order; of two points equally far the first; a point without a vctrl skipped; no points,
 //     no index.
-//   The program on a ring whose every band is the straight line f = 1.9 GHz + 4 GHz/V x vctrl
-//   (the table's five points on it; the table's end slopes continue it), kvreg 0, the stub
-//   logic's preset start at 0.30 V: the loop must lock where f = N_F f_ref, so at
-//     M = 12: (3.0 - 1.9) / 4 = 0.275 V,   M = 14: (3.5 - 1.9) / 4 = 0.400 V,
-//   and a spread run at N_F = M between the top (M f_ref - 1.9 GHz) / 4 GHz/V and the bottom
-//   (M (1 - d) f_ref - 1.9 GHz) / 4 GHz/V, d the programmed depth 327 / 2^16. Vh is the
+//   The program on a ring whose every band is the straight line f = 1.8 GHz + 4 GHz/V x vctrl
+//   (the table's five points on it; every lock point inside the table's 0.15 to 0.50 V, where
+//   the model runs), kvreg 0, the stub logic's preset start at 0.30 V: the loop must lock where
+//   f = N_F f_ref, so at
+//     M = 12: (3.0 - 1.8) / 4 = 0.300 V,   M = 14: (3.5 - 1.8) / 4 = 0.425 V,
+//   and a spread run at N_F = M between the top (M f_ref - 1.8 GHz) / 4 GHz/V and the bottom
+//   (M (1 - d) f_ref - 1.8 GHz) / 4 GHz/V, d the programmed depth 327 / 2^16. Vh is the
 //   development file's 0.325 V. With bw_m = 12 14 and a spread at 13 the farthest is M = 14,
-//   75 mV above (a bandwidth run); with bw_m = 14 12 (the other order) and a spread at 10 it is
-//   the spread's bottom at M = 10, (2.5 (1 - d) - 1.9) / 4 - 0.325 = -178.1 mV. Within 0.05 mV
+//   100 mV above (a bandwidth run); with bw_m = 14 12 (the other order) and a spread at 10 it is
+//   the spread's bottom at M = 10, (2.5 (1 - d) - 1.8) / 4 - 0.325 = -153.1 mV. Within 0.05 mV
 //   for the bandwidth runs (vctrl's time mean over the lock wait's last window) and 0.1 mV for
 //   the spread's ends (a 100-cycle mean at the triangle's corner sits inside it by about a
 //   quarter of the window times the slope: 0.025 mV here). vctrl sampled at the reference's
@@ -80,14 +81,14 @@ int main(int argc, char** argv) {
         const char* v[5] = {"0p15", "0p25", "0p325", "0p4", "0p5"};
         const double vv[5] = {0.15, 0.25, 0.325, 0.40, 0.50};
         for (int b = 0; b < 16; ++b)
-            for (int j = 0; j < 5; ++j) set["vco_f_b" + std::to_string(b) + "_" + v[j] + "_ghz"] = 1.9 + 4.0 * vv[j];
+            for (int j = 0; j < 5; ++j) set["vco_f_b" + std::to_string(b) + "_" + v[j] + "_ghz"] = 1.8 + 4.0 * vv[j];
         set["vco_kvreg_ghz_per_v"] = 0;
         const std::string params = a.scratch + "/vlock_params.txt";
         write_params(a, set, params);
         const double vhd = mt::dev_params(a).get("cp_vchold_v");
         CHECK_NEAR(vhd, 0.325, 1e-12);
         const double d = 327.0 / 65536.0;
-        auto lock_v = [](double nf) { return (nf * 0.25 - 1.9) / 4.0; };
+        auto lock_v = [](double nf) { return (nf * 0.25 - 1.8) / 4.0; };
         const std::string scn =
             "analysis = bandwidth\ncore = stub\nstart = preset\npreset_band = 6\npreset_trim = 4\npreset_vctrl_v = 0.30\n"
             "bw_lock_us = 10\nbw_points = 4\nbw_f_min_mhz = 0.3\nbw_f_max_mhz = 30\nbw_settle_us = 1\nbw_measure_us = 1\n"

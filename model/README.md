@@ -8,9 +8,13 @@ in eighths of the VCO period, and the logic itself, `rtl/pasco_core.sv` Verilate
 that runs under ngspice's d_cosim), or a C++ stub of its divider logic. Each block is one class
 (`model/<block>.h`, `.cpp`) whose opening comment gives its equation and the keys it reads.
 Every figure that a bench measures comes from the parameter file; the model holds only
-physical constants and numerical settings (`model/constants.h`) and the constants that it
-copies from the RTL, gathered in `model/rtl_constants.h` with the RTL parameter each copies
-(the word's clamp, the largest spread depth, the triangle's period), and two calculations that no
+physical constants and numerical settings (`model/constants.h`), the logic's constants that it
+needs outside the logic (the word's clamp, the largest spread depth, the triangle's period, the
+gain measurement's trim), read from the Verilated pasco_core's public parameters in
+`model/rtl_constants.h` (none copied: a change in the RTL reaches the model at its next build),
+the register map and the first write's edge, written in `model/verilated_core.cpp` from
+rtl/pasco_regs.sv and pasco_rstsync (which expose no public parameter; the comment there names
+each, and the word's read-back checks them at every cold start), and two calculations that no
 bench measures yet: vreg's fall with the LDO's enable low (`Ldo::kOffSlewVPerNs`, 0.1 V/ns) and
 the time with the enable low that re-arms the ring's start-up (`Loop::kRingRearm`, 216 ns),
 each derived in its header.
@@ -19,13 +23,8 @@ Stepping: with noise off the model steps from event to event (reference edges an
 falls, the PFD's resets, the counter's reloads, fb edges); between two events the filter is
 solved in closed form and the ring's phase integrated by composite Simpson's rule in panels no
 longer than half the filter's and the LDO's shortest time constants (1 ns at most). A noisy run
-adds a 50 ps grid on which the noise sources are held. `grid_ps = 50` puts the old fixed grid
-back for comparison: at tt, on the parameter file that CI's bench model wrote with this
-round's new keys added (some of them estimates), the fractional preset start (2 us), the cold
-start (25 us) and the bandwidth at M = 12 gave the same figures within 0.0002 ppm of frequency
-error, none in settling and lock time, under 1 uV of vctrl, 0.002 % of bandwidth and 0.0001 dB
-of peaking, with 14 to 16 times fewer events and 4.2 to 5.5 times less wall time (model runs
-`pasco_model P SCENARIO` with and without `grid_ps=50`; docs/notes/model-event-stepping.md).
+adds a 50 ps grid on which the noise sources are held. `grid_ps = 50` puts a fixed grid back
+for comparison (the two agree: docs/notes/model-event-stepping.md).
 
 Build and test: `make cxx`, `make cxx-test` (ctest runs `tests/model/` among the others).
 
@@ -38,7 +37,46 @@ keys, defaults and meanings are in `model/scenario.h`); any scenario key may be 
 the command line. It prints `key = value` figures on stdout; a figure that could not be found
 prints `none`. Exit status: 0 the run ended and every figure was found, 1 a figure could not be
 found (no lock, no -3 dB crossing), 2 a usage, parameter or scenario error (the message names
-the file, line and key), 3 any other failure.
+the file, line and key), 3 any other failure, 4 the run left what the model knows (below) and
+gives no figure. The figures are printed once the analysis has ended: a run that stops prints
+none.
+
+## What the model knows: the ring's table and the pump's window
+
+The ring's frequency is measured at nine (or five) points of vctrl a band from 0.15 to 0.50 V,
+and the pump's current inside its window, `cp_window_lo_v` .. `cp_window_hi_v` (the pump
+bench's: both currents within 10 % of their values at 0.325 V and within 5 % of each other; the
+bench model writes the narrowest of trims 0, 6 and 15). Outside the table the model has only
+the end slopes' extrapolation, and outside the window the pump's current is not known (the
+transistor pump there gives little or none). So the loop (`model/loop.h`) checks vctrl over
+every interval, at its ends and at the phase integral's panel points (1 ns apart at most): against
+the table while the ring's frequency reaches the loop (the divider running; in a cold start's
+LDO wait the counter is held and the ring reaches no fb edge and no figure) and against the
+window while the PFD's up or dn is on. What a run does when vctrl leaves them is the scenario's
+`outside`:
+- `stop` (the default, and the only choice for the bandwidth analysis): the run stops at the
+  first crossing (found by bisection within its panel) with a message on stderr that names the
+  time, vctrl and the limit, e.g. `the run left what the model knows at t = 0.0286 us: vctrl =
+  0.5000 V, above the ring table's last point (the table's span 0.1500 .. 0.5000 V)`, prints no
+  figure, and exits with status 4. The bandwidth analysis's figures are the loop's at its lock
+  point (small-signal equations at the band's slope and the pump's gain there, a linearised run
+  about it, the lock points against Vh): a lock point or a run outside the tables has none to
+  give, so a partial analysis is not printed either.
+- `flag` (transient runs, for a scenario whose purpose is to leave them: a forced loss of lock,
+  `tests/cases/model/loss_of_lock.txt`; the sequencer's FAIL with a ring too slow): the run goes
+  on (the table's end slopes continued; the pump's currents falling linearly to 0 at the rail
+  that starves each side, a guess) and prints `outside_tables` (1 if it left them),
+  `time_outside_tables_us` (the panels with either end outside), of it
+  `time_outside_ring_table_us` and `time_outside_pump_window_us` (the time that the pump
+  conducted outside its window), the first crossing (`outside_tables_first_us`, `_vctrl_v`,
+  `_limit`: ring_table_lo, ring_table_hi, pump_window_lo or pump_window_hi) and
+  `outside_tables_flagged`, the figures whose measurement ends after the first crossing and so
+  rest on the guesses: the settling before a step if the crossing came first, the held search if
+  it ended after it, and every figure of the run's end (lock, lock time, frequency error, final
+  band, trim and vctrl, lol, cal_fail).
+Every run prints `vctrl_min_v` and `vctrl_max_v`, vctrl's extremes where it was checked (the
+bandwidth analysis: over all its runs), and a transient run `time_outside_tables_us` (0 in a
+run that stops at its limits).
 
 Examples, with the development parameters:
 
@@ -105,7 +143,8 @@ the sequencer, the trim), from the operating point that the loop reached (band, 
 - `jitter_m<M>_eq_ps`: the jitter integrated from 10 kHz to f_ref/2 from the same
   equations and the parameter file's noise figures: the ring's S_w (1 + f_c/f) / (2 pi f)^2
   through |1 - H|^2, the reference's white edge jitter and the pump's white noise (on for the
-  PFD's two shortest pulses a cycle) through N^2 |H|^2, and R1's thermal noise (4 k T R1 at
+  PFD's two pulses a cycle as the loop's own are at lock: the two shortest, d_up + d_dn, and the
+  static error on the side that leads, `bw_m<M>_pump_on_ps`) through N^2 |H|^2, and R1's thermal noise (4 k T R1 at
   `temp_c`, in series with R1, its share C1/((C1 + C2)(1 + s tau)) of vctrl through Kvco and
   |1 - H|^2; `jitter_m<M>_r1_eq_ps` that term alone). An estimate from the noise parameters,
   no better than they are (the development file's are not measured);
@@ -117,7 +156,10 @@ the sequencer, the trim), from the operating point that the loop reached (band, 
 - `bw_m<M>_run_mhz`, `peaking_m<M>_run_db`: a linearised run of the event model itself: the
   reference's phase is modulated by `bw_pm_ps` at `bw_points` frequencies from `bw_f_min_mhz`
   to `bw_f_max_mhz`; after a settle, the complex amplitudes of the modulation and of fb's edge
-  displacement over whole modulation periods give |H|; the -3 dB point is refined by five
+  displacement over whole modulation periods (at least `bw_measure_us`, 2 us, at an integer
+  ratio; `bw_measure_frac_us`, 40 us, at M = 9's fractional N_F = 9.95, where the MASH dithers
+  fb's edges: the window printed as `bw_m<M>_measure_us`; docs/notes/model-bandwidth-dither.md)
+  give |H|; the -3 dB point is refined by five
   bisection runs and a log-linear interpolation, the peaking by a parabola through the largest
   point and its neighbours. It includes what the equations leave out: the PFD's sampling,
   its reset delay, the pump's mismatch and offset charge.
@@ -206,7 +248,8 @@ development only.
 ## What is modelled and what is not
 
 In: the PFD's reset delay per side and lost edges during a reset, its own reset (pfd_rstb); the
-pump's up and down currents against trim and vctrl, its collapse outside the window, leakage,
+pump's up and down currents against trim and vctrl inside its window (outside it: above, What
+the model knows), leakage,
 its charge a cycle against the phase error (the bench's table) and offset charge; the filter
 and the resistive hold exactly; the ring's nonlinear band tables, vreg's start and ripple
 through the LDO's rejection; the mux's stepping, phase errors and delays; the counter's reload after
@@ -232,15 +275,16 @@ of every division that the logic asks for (docs/notes/handover-first-edge.md).
 |---|---|
 | `test_model_filter` | the filter's step response against its closed form, in one interval and in 997 unequal ones; charge conservation; relaxation by e in one tau; the hold against Runge-Kutta, its eigenvalues, its settled level Vh + I Rh; R1's series noise voltage |
 | `test_model_divider` | a ring of constant frequency: fb period 12/f0 (integer), 99/8 f0 (fixed eighths), whole eighths and the MASH's total within 3 eighths (fractional), the ratio clamped as the logic clamps it, a late phase lengthening the period that ends on it; fb on a hand-over's first edge in every division for n = 8 with 7 steps, in none for n = 8 with 6, n = 9 with 7, or the stub at N_F = 9.95 and 12.8 |
-| `test_model_vlock` | the lock point farthest from the hold level picked in either order of the list (below and above Vh, ties to the first, no vctrl skipped); on a ring of straight lines (f = 1.9 GHz + 4 GHz/V vctrl) the bandwidth runs' lock points at M = 12 and 14 within 0.05 mV of (M f_ref - 1.9 GHz) / 4 GHz/V and a spread run's ends within 0.1 mV of N_F's and N_F (1 - d)'s, the farthest a bandwidth run (M = 14, +75 mV) or a spread's bottom (M = 10, -178.1 mV) whichever the order of bw_m; a spread ratio outside 10 .. 14 fails |
+| `test_model_vlock` | the lock point farthest from the hold level picked in either order of the list (below and above Vh, ties to the first, no vctrl skipped); on a ring of straight lines (f = 1.8 GHz + 4 GHz/V vctrl, every lock point inside the table) the bandwidth runs' lock points at M = 12 and 14 within 0.05 mV of (M f_ref - 1.8 GHz) / 4 GHz/V and a spread run's ends within 0.1 mV of N_F's and N_F (1 - d)'s, the farthest a bandwidth run (M = 14, +100 mV) or a spread's bottom (M = 10, -153.1 mV) whichever the order of bw_m; a spread ratio outside 10 .. 14 fails |
 | `test_model_lock` | a locked integer loop at 0 ppm (0.01 ppm after 12 us); the first move of vctrl the right way for either sign of the phase error; a fractional loop within 10 ppm over 4000 cycles; the program's figure; event-driven stepping against the 50 ps grid (one cycle, 0.05 ppm, 10 uV; ten times fewer events) |
 | `test_model_bandwidth` | a second-order loop's closed-form -3 dB bandwidth and peaking: the small-signal equations within 1 % and 0.05 dB, the linearised run within 5 % and 0.3 dB; the filter's design figures (3.94 MHz, 0.43 dB, 68.5 degrees) |
 | `test_model_params` | a missing, empty or garbled parameter file, a missing, doubled, stray or out-of-range key, a falling band table, a bad scenario: status 2 and a message naming the fault |
 | `test_model_noise` | white FM's period jitter sqrt(L df^2 / f0^3) within 5 %; flicker FM's Allan variance 2 ln2 S_w f_c within 25 %; seeds; the loop's jitter in a noisy run against the small-signal integral, for the ring, the pump, the reference, R1's thermal noise (at 25 and 125 C, going as sqrt(T)) alone and all together (10 to 15 %); a noisy run without temp_c fails |
-| `test_model_supply` | the band tables through their points, monotone, gain between the neighbouring slopes, vreg's term; the LDO's start and rejection, a rejection table interpolated in log f and held outside 10 kHz to 1 GHz, tables that fail; the loop's vreg at the ring table's; 10 mV of 25 MHz ripple on vdd giving the time-interval error that the rejection, kvreg and the loop's 1 - H predict (5 %) |
+| `test_model_supply` | the band tables through their points, monotone, gain between the neighbouring slopes, vreg's term; the LDO's start and rejection, a rejection table interpolated in log f and held outside 10 kHz to 1 GHz, tables that fail; the loop's vreg at the ring table's; the gain measurement's chord at the loop's vreg, the table's, whatever kvreg; 10 mV of 25 MHz ripple on vdd giving the time-interval error that the rejection, kvreg and the loop's 1 - H predict (5 %) |
+| `test_model_limits` | on the development file (stub logic, preset start at N_F = 12.8): a run inside the ring's table and the pump's window runs with no time outside and no message; forced above the table (band 15) or below it (band 0) it stops with status 4, no figure and a message naming the time, vctrl (0.5000 / 0.1500 V) and the limit; with outside = flag the same run goes on and gives the same crossing, its time outside and the flagged figures; the window read from the file (its top or bottom moved 10 mV past the lock point stops the run there; without cp_window_lo_v or cp_window_hi_v: status 2 naming the key); the bandwidth analysis refuses outside = flag |
 | `test_model_pump` | the PFD's pulse widths for either edge first, lost edges, rstb, the pair's error; the pump's currents against trim and vctrl, its window, the charge at zero error at every trim |
-| `test_model_qtab` | the charge table at its points and between, beyond its ends, scaled at trim 15; the static error and the gain (3.804 uA against 12.5 static); a locked loop holding that static error (0.2 ps); tables that fail |
+| `test_model_qtab` | the charge table at its points and between, beyond its ends, scaled at trim 15; the static error and the gain (3.804 uA against 12.5 static); the pump's noise on-time, d_up + d_dn + |static error| (143.68 ps); a locked loop holding that static error (0.2 ps); tables that fail |
 | `test_model_preset` | the preset start from benches/loop_presets.txt at each corner (band, trim, vctrl), a file of its own; no corner, a missing corner, a garbled or doubled line, a missing file: status 2 |
 | `test_model_sequence` | a scripted start: the ring still before ldo_en, vreg's start, the held vctrl against Runge-Kutta with the PFD in reset, fb's period while held, the forced-up step's settled level (pfd_rstb high, div_rstb low), hold_up_level, lock after the release, fb stopped by div_rstb |
 | `test_model_core` | the Verilated pasco_core in the loop: fb periods for integer and fractional ratios, the seeded MASH's dither and total, a step on the preset pins |
-| `test_model_cold` | a cold start through the sequencer on tt's corner file (the development file holds the previous loop filter, for which the sequencer's waits are too short): lock within 20 us, the band's span holds the target, 10 ppm over 2000 cycles, the settling time beside the lock time; spread mode's mean within 1.5 ppm against the programmed depth; a ring 40 % slow: cal_fail, no lock, status 1 |
+| `test_model_cold` | a cold start through the sequencer on tt's corner file (the development file holds the previous loop filter, for which the sequencer's waits are too short): lock within 20 us, the band's span holds the target, 10 ppm over 2000 cycles, the settling time beside the lock time; spread mode's mean within 1.5 ppm against the programmed depth; a ring 40 % slow: cal_fail, no lock, status 1, its time outside the ring's table flagged (outside = flag) |

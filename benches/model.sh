@@ -54,8 +54,14 @@
 #                 sequencer's band search and trim (benches/model_bandwidth.txt; M = 9 runs at
 #                 N_F = 9.95, the bottom of the ratio's span, its linearised run over 40 us windows
 #                 where the MASH's dither averages out); beside them bw_m<M>_band, _trim,
-#                 _vctrl_v, _icp_ua, _kvco_ghz_per_v, and the small-signal equations' bw_m<M>_eq_mhz,
+#                 _delta (the gain measurement's N1 - N0, the CAL register), _hold_share_pct (the
+#                 band's frequency at the hold level over the target's, less 1, in %), _vctrl_v,
+#                 _icp_ua, _kvco_ghz_per_v, and the small-signal equations' bw_m<M>_eq_mhz,
 #                 peaking_m<M>_eq_db, pm_m<M>_eq_deg
+#   bw_ring_pm3_min_mhz, bw_ring_pm3_max_mhz   the same runs with every band table's
+#                 frequencies times 0.97 and times 1.03 (a ring 3 % off its tables: the
+#                 calibration's robustness), the least and the largest of the twelve; beside
+#                 them bw_ring_<0p97|1p03>_m<M>_band, _trim, _delta, _run_mhz
 #   vlock_from_hold_mv   the largest |vctrl at lock - Vh| over the bandwidth runs (each M's vctrl
 #                 mean over the last 100 cycles of its lock wait) and over both ends of the spread
 #                 at N_F = 10 and 14 (the largest and smallest 100-cycle mean of vctrl over the last
@@ -473,10 +479,20 @@ if has model; then
     else
       echo "model: no bandwidth or peaking at M = $m ($bw, $pk)" >&2; fail=1
     fi
-    for k in band trim vctrl_v icp_ua kvco_ghz_per_v eq_mhz; do
+    for k in band trim delta hold_share_pct vctrl_v icp_ua kvco_ghz_per_v eq_mhz; do
       v=$(mval bandwidth "bw_m${m}_$k"); isnum "$v" && echo "bw_m${m}_$k = $v"
     done
+    for x in 0p97 1p03; do
+      for k in band trim delta run_mhz; do
+        v=$(mval bandwidth "bw_ring_${x}_m${m}_$k"); isnum "$v" && echo "bw_ring_${x}_m${m}_$k = $v"
+      done
+    done
     for k in peaking_m${m}_eq_db pm_m${m}_eq_deg; do v=$(mval bandwidth "$k"); isnum "$v" && echo "$k = $v"; done
+  done
+  # the same runs with every band table scaled by 0.97 and by 1.03 (benches/model_bandwidth.txt)
+  for k in min max; do
+    v=$(mval bandwidth "bw_ring_scaled_${k}_mhz")
+    if isnum "$v"; then echo "bw_ring_pm3_${k}_mhz = $v"; else echo "model: no bw_ring_scaled_${k}_mhz ($v)" >&2; fail=1; fi
   done
   # the lock point farthest from the hold level over those runs, and which run gave it
   v=$(mval bandwidth vlock_from_hold_mv)

@@ -4,8 +4,9 @@
 # Run: signoff sim signoff/pasco.toml pump --corner tt   (cells pasco_bias pasco_pfd pasco_cp pasco_lpf;
 #      --corner tt,ss_hot,ff_cold -j 3 for the three corners at once)
 #
-# Prints (name = number, on stdout); "the bench's trim" is PUMP_TRIM, 9 unless set (the trim that
-# the lock presets use at tt, benches/loop_presets.txt):
+# Prints (name = number, on stdout); "the bench's trim" is PUMP_TRIM, 9 unless set (a trim in the
+# middle of the loop's: the lock presets' are 6, 2 and 8 at tt, ss_hot and ff_cold,
+# benches/loop_presets.txt):
 #   icp_up_ua_0p15, icp_up_ua_0p325, icp_up_ua_0p50    the bench's trim: up current (uA) with the
 #   icp_dn_ua_0p15, icp_dn_ua_0p325, icp_dn_ua_0p50    output at 0.15, 0.325 and 0.50 V; down likewise
 #   mismatch_pct_0p15, mismatch_pct_0p325, mismatch_pct_0p50

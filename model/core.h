@@ -51,6 +51,10 @@ public:
     // True if out() sets pfd_rstb. A core written before the PFD had its own reset leaves it
     // false, and the loop then resets the PFD with div_rstb, as the PFD was wired then.
     virtual bool drives_pfd_rstb() const { return false; }
+    // The last gain measurement's Delta = N1 - N0 in fb edges (the CAL register), or
+    // kNoDelta where the core has no such register.
+    static constexpr int kNoDelta = -100000;
+    virtual int cal_delta() { return kNoDelta; }
 };
 
 }  // namespace pasco

@@ -105,4 +105,20 @@ ParamFile ParamFile::with(const std::string& key, double value) const {
     return p;
 }
 
+ParamFile ParamFile::scaled(const std::string& prefix, const std::string& suffix, double factor) const {
+    ParamFile p = *this;
+    int n = 0;
+    for (auto& kv : p.values_) {
+        const std::string& k = kv.first;
+        if (k.size() >= prefix.size() + suffix.size() && k.compare(0, prefix.size(), prefix) == 0 &&
+            k.compare(k.size() - suffix.size(), suffix.size(), suffix) == 0) {
+            kv.second *= factor;
+            ++n;
+        }
+    }
+    if (n == 0) throw ParamError(name_ + ": no key " + prefix + "..." + suffix + " to scale");
+    p.used_.clear();
+    return p;
+}
+
 }  // namespace pasco

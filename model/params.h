@@ -38,6 +38,10 @@ public:
     void require_all_used() const;
     // A copy with `key` set (tests and the bandwidth search override a key this way).
     ParamFile with(const std::string& key, double value) const;
+    // A copy with every key that starts with `prefix` and ends with `suffix` multiplied by
+    // `factor` (the bandwidth analysis's scaled rings: every band table at once); throws
+    // ParamError if no key matches.
+    ParamFile scaled(const std::string& prefix, const std::string& suffix, double factor) const;
     const std::string& name() const { return name_; }
 
 private:

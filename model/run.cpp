@@ -499,14 +499,17 @@ int run_bandwidth(const ParamFile& p, const Scenario& s, std::ostream& out) {
         out << "vco_pn_1mhz_dbc_hz = " << fmt(vco.phase_noise_dbc_hz(1e6), 5) << "\n";
         out << "vco_pn_corner_mhz = " << fmt(vco.noise_corner() * 1e-6, 4) << "\n";
     }
-    for (int m : s.bw_m) {
+    // One bandwidth run at M on the parameters pp; k the figures' infix ("_m9"); full: every
+    // figure (the nominal ring), else those of a scaled ring (band, trim, Delta, vctrl, gain,
+    // the run's bandwidth and peaking). Returns the run's bandwidth (Hz), NaN if none.
+    auto one = [&](const ParamFile& pp, int m, const std::string& k, bool full) -> double {
         // Integer mode at M; below the specification's span of N_F (9.95 .. 14, which the
         // register block enforces and pasco_divctl clamps to) the lowest ratio, N_F = 9.95
         // (the word rtl::kWordMin = 5216666 / 2^19), in fractional mode.
         const long w = static_cast<long>(m) << 19;
         const bool low = w < rtl::kWordMin;
-        Built b = low ? build(p, s, 9, rtl::kWordMin - (9L << 19), Mode::Fractional, rtl::kWordMin / 524288.0)
-                      : build(p, s, m, 0, Mode::Integer, std::min(static_cast<double>(m), 14.0));
+        Built b = low ? build(pp, s, 9, rtl::kWordMin - (9L << 19), Mode::Fractional, rtl::kWordMin / 524288.0)
+                      : build(pp, s, m, 0, Mode::Integer, std::min(static_cast<double>(m), 14.0));
         Loop& loop = *b.loop;
         const double fref = loop.reference().freq();
         std::vector<double> f, tv, v1;
@@ -516,7 +519,6 @@ int run_bandwidth(const ParamFile& p, const Scenario& s, std::ostream& out) {
         loop.on_ref = nullptr;
         vmin_all = std::min(vmin_all, loop.outside().vmin);
         vmax_all = std::max(vmax_all, loop.outside().vmax);
-        const std::string k = "_m" + std::to_string(m);
         // The ratio that the logic gave (the RTL clamps N_F to 9.95 .. 14: M = 9 runs at 9.95),
         // from the mean frequency; locked if two successive windows agree within the tolerance
         // and the ratio is within 1 of M (M = 9's 9.95 included; a band or lock gone wrong
@@ -530,10 +532,10 @@ int run_bandwidth(const ParamFile& p, const Scenario& s, std::ostream& out) {
         out << "bw" << k << "_lock_drift_ppm = " << fmt(drift) << "\n";
         if (std::fabs(drift) > s.settle_tol_ppm || std::fabs(n_eff - m) > 1.0) {
             out << "bw" << k << "_run_mhz = none\n";
-            ++fails;
-            continue;
+            sim_total += loop.time();
+            return NAN;
         }
-        if (m == s.bw_m.front()) print_hold(b, out);
+        if (full && m == s.bw_m.front()) print_hold(b, out);
         const CoreOutputs o = loop.outputs();
         const double v = loop.vctrl();
         // The detector's gain from the pump's charge table at the static error (ChargePump::kpd),
@@ -543,29 +545,36 @@ int run_bandwidth(const ParamFile& p, const Scenario& s, std::ostream& out) {
                        loop.filter().r1(), loop.filter().c1(), loop.filter().c2()};
         out << "bw" << k << "_band = " << o.band << "\n";
         out << "bw" << k << "_trim = " << o.trim << "\n";
+        if (const int d = b.core->cal_delta(); d != Core::kNoDelta) out << "bw" << k << "_delta = " << d << "\n";
         out << "bw" << k << "_vctrl_v = " << fmt(v) << "\n";
+        if (full) {
         // The lock point: vctrl's time mean over the lock wait's last window, against Vh.
         const double r1c1 = loop.filter().r1() * loop.filter().c1();
         const double vlock = vctrl_mean(tv, v1, nf - 1, s.window_cycles, r1c1);
         out << "bw" << k << "_vlock_v = " << fmt(vlock) << "\n";
         out << "bw" << k << "_vlock_from_hold_mv = " << fmt((vlock - vh) * 1e3, 5) << "\n";
         locks.push_back({m, 0, vlock});
+        }
         out << "bw" << k << "_icp_ua = " << fmt(loop.pump().icp(v) * 1e6) << "\n";
         out << "bw" << k << "_kpd_ua = " << fmt(kpd * 1e6) << "\n";
         out << "bw" << k << "_static_error_ps = " << fmt(loop.pump().static_error(v, 1.0 / fref) * 1e12, 4) << "\n";
         out << "bw" << k << "_kvco_ghz_per_v = " << fmt(ss.kvco_hz_per_v * 1e-9) << "\n";
+        // The band's frequency at the hold level over the target's, less 1 (what the search's
+        // counts at Vh see: D0 / GAIN_WIN where the band is taken by the reach).
+        out << "bw" << k << "_hold_share_pct = " << fmt((loop.vco().freq(o.band, pp.get("cp_vchold_v"), loop.vco().table_vreg()) / (n_eff * fref) - 1) * 100, 4) << "\n";
         // The gain measurement's chord at this band: the ring's gain from the hold level Vh to
         // V1, the held level with the pump's up on at the logic's forced trim (GAIN_TRIM), and
         // the gain at the lock point over it (1: the chord measures the lock point's gain; above
         // 1 the chord's gain is lower, and the trim comes out larger); also for trim 15's chord.
-        {
-            const double vh = p.get("cp_vchold_v");
-            auto chord = [&](int t) { return chord_gain(loop.vco(), o.band, vh, hold_up_level(p, t)); };
+        if (full) {
+            const double vh = pp.get("cp_vchold_v");
+            auto chord = [&](int t) { return chord_gain(loop.vco(), o.band, vh, hold_up_level(pp, t)); };
             const double c0 = chord(rtl::kGainTrim), c15 = chord(15);
-            out << "bw" << k << "_chord_mv = " << fmt((hold_up_level(p, rtl::kGainTrim) - vh) * 1e3, 4) << "\n";
+            out << "bw" << k << "_chord_mv = " << fmt((hold_up_level(pp, rtl::kGainTrim) - vh) * 1e3, 4) << "\n";
             out << "bw" << k << "_chord_gain_ratio = " << fmt(ss.kvco_hz_per_v / c0, 4) << "\n";
             out << "bw" << k << "_chord15_gain_ratio = " << fmt(ss.kvco_hz_per_v / c15, 4) << "\n";
         }
+        if (full) {
         out << "bw" << k << "_eq_mhz = " << fmt(ss.bandwidth() * 1e-6) << "\n";
         out << "peaking" << k << "_eq_db = " << fmt(ss.peaking_db(), 4) << "\n";
         out << "pm" << k << "_eq_deg = " << fmt(ss.phase_margin_deg(), 4) << "\n";
@@ -575,7 +584,7 @@ int run_bandwidth(const ParamFile& p, const Scenario& s, std::ostream& out) {
         // R1's thermal noise, 4 k T R1 at the corner's temperature (temp_c; without it the
         // figures that need it are none).
         const double f0 = n_eff * fref;
-        const double s_r1 = p.has("temp_c") ? 4 * kBoltzmann * (p.get("temp_c") + kZeroCelsius) * loop.filter().r1() : NAN;
+        const double s_r1 = pp.has("temp_c") ? 4 * kBoltzmann * (pp.get("temp_c") + kZeroCelsius) * loop.filter().r1() : NAN;
         const double ton = pump_noise_on_time(loop.pfd(), loop.pump(), v, 1.0 / fref);
         out << "bw" << k << "_pump_on_ps = " << fmt(ton * 1e12, 4) << "\n";
         out << "jitter" << k << "_eq_ps = "
@@ -584,6 +593,7 @@ int run_bandwidth(const ParamFile& p, const Scenario& s, std::ostream& out) {
             << "\n";
         out << "jitter" << k << "_r1_eq_ps = "
             << fmt(ss.jitter(f0, 0.0, 0.0, 0.0, fref, 0.0, ton, 1e4, fref / 2, s_r1) * 1e12, 4) << "\n";
+        }
         // The linearised run: |H| on a logarithmic sweep, then bisection on the -3 dB crossing.
         // At a fractional ratio (M = 9) over bw_measure_frac_us, long enough for the MASH's
         // dither of fb's edges to average out of the modulation's amplitude; integer ratios,
@@ -624,12 +634,33 @@ int run_bandwidth(const ParamFile& p, const Scenario& s, std::ostream& out) {
         }
         out << "bw" << k << "_run_mhz = " << fmt(bw * 1e-6) << "\n";
         out << "peaking" << k << "_run_db = " << fmt(pk, 4) << "\n";
+        if (full) pk_max = std::max(pk_max, pk);
+        sim_total += loop.time();
+        return bw;
+    };
+    for (int m : s.bw_m) {
+        const double bw = one(p, m, "_m" + std::to_string(m), true);
         if (std::isfinite(bw)) { bw_min = std::min(bw_min, bw); bw_max = std::max(bw_max, bw); }
         else ++fails;
-        pk_max = std::max(pk_max, pk);
-        sim_total += loop.time();
-        vmin_all = std::min(vmin_all, loop.outside().vmin);
-        vmax_all = std::max(vmax_all, loop.outside().vmax);
+    }
+    // The scaled rings (bw_ring_scales): every band table's frequencies times the factor, the
+    // same runs; a run with no figure counts as a figure not found.
+    double sc_min = 1e300, sc_max = 0;
+    for (double x : s.bw_ring_scales) {
+        char tag[32];
+        std::snprintf(tag, sizeof tag, "%.4g", x);
+        std::string t = tag;
+        for (char& c : t) if (c == '.') c = 'p';
+        const ParamFile pp = p.scaled("vco_f_b", "_ghz", x);
+        for (int m : s.bw_m) {
+            const double bw = one(pp, m, "_ring_" + t + "_m" + std::to_string(m), false);
+            if (std::isfinite(bw)) { sc_min = std::min(sc_min, bw); sc_max = std::max(sc_max, bw); }
+            else ++fails;
+        }
+    }
+    if (!s.bw_ring_scales.empty()) {
+        out << "bw_ring_scaled_min_mhz = " << fmt(sc_min < 1e300 ? sc_min * 1e-6 : NAN) << "\n";
+        out << "bw_ring_scaled_max_mhz = " << fmt(sc_max > 0 ? sc_max * 1e-6 : NAN) << "\n";
     }
     // Spread runs (bw_spread_m): vctrl at both ends of the spread, the largest and the smallest
     // of its window means (vctrl_mean) over the last triangle (rtl::kTriangleCycles reference

@@ -76,6 +76,16 @@ void Scenario::set(const std::string& key, const std::string& v, const std::stri
             if (m < 10 || m > 14) throw std::runtime_error(where + ": bw_spread_m = \"" + v + "\": each M must be 10 to 14");
             bw_spread_m.push_back(static_cast<int>(m));
         }
+    } else if (key == "bw_ring_scales") {
+        // may be empty: no scaled rings
+        bw_ring_scales.clear();
+        std::istringstream in(v);
+        std::string w;
+        while (in >> w) {
+            const double x = as_num(w, key, where);
+            if (!(x >= 0.8 && x <= 1.2)) throw std::runtime_error(where + ": bw_ring_scales = \"" + v + "\": each factor must be 0.8 to 1.2");
+            bw_ring_scales.push_back(x);
+        }
     } else if (key == "bw_spread_us") bw_spread_us = as_num(v, key, where);
     else if (key == "bw_pm_ps") bw_pm_ps = as_num(v, key, where);
     else if (key == "bw_f_min_mhz") bw_f_min_mhz = as_num(v, key, where);

@@ -56,6 +56,11 @@
 //                 0.07 % of an 80 us window's at the three corners (2 us: -2.9 to +0.6 %;
 //                 docs/notes/model-bandwidth-dither.md); integer ratios have no dither and keep
 //                 bw_measure_us
+// bw_ring_scales  the bandwidth analysis's scaled rings (a list of factors, each 0.8 to 1.2;
+//                 empty, the default: none): the bw_m runs again with every band table's
+//                 frequencies multiplied by the factor (the calibration's robustness to a ring a
+//                 few percent off its tables), their figures bw_ring_<factor>_m<M>_..., and over
+//                 all of them bw_ring_scaled_min_mhz and bw_ring_scaled_max_mhz
 // bw_spread_m     the bandwidth analysis's spread runs, for the lock points' distance from the
 //                 hold level (a list of M from 10 to 14; empty, the default: none): each a run
 //                 in spread mode at N_F = M (f = 0) from the scenario's start, for bw_spread_us
@@ -104,6 +109,7 @@ struct Scenario {
     double bw_settle_us = 2.0, bw_measure_us = 2.0, bw_lock_us = 6.0;
     double bw_measure_frac_us = 40.0;
     std::vector<int> bw_spread_m;
+    std::vector<double> bw_ring_scales;
     double bw_spread_us = 80.0;
 
     static Scenario load(const std::string& path, const std::vector<std::string>& overrides);

@@ -80,7 +80,7 @@ void VerilatedCore::set_rst_n(bool rst_n) {
 // it at every cold start: the word is read back through WORD_HI and F_LO, and STATUS's error
 // bits must stay clear (ref_edge), so a word's register that has moved fails the run.
 namespace reg {
-constexpr int kCtrl = 0x0, kWordHi = 0x1, kFLo = 0x2, kDepth = 0x3, kOvr = 0x4, kStatus = 0x6;
+constexpr int kCtrl = 0x0, kWordHi = 0x1, kFLo = 0x2, kDepth = 0x3, kOvr = 0x4, kStatus = 0x6, kCal = 0x8;
 constexpr uint16_t kCtrlTrimOvr = 1u << 4;
 constexpr uint16_t kStatusErrs = 0x1f << 3;  // err_m, err_nf, err_depth, err_mode, err_wide (sticky)
 }  // namespace reg
@@ -178,6 +178,20 @@ void VerilatedCore::ref_edge(bool pfd_up, bool pfd_dn) {
             throw std::runtime_error(m);
         }
     }
+}
+
+int VerilatedCore::cal_delta() {
+    // CAL: Delta in bits 11:0, its sign repeated in bits 15:12 (rtl/pasco_regs.sv).
+    const auto we = top_->reg_we;
+    const auto addr = top_->reg_addr;
+    top_->reg_we = 0;
+    top_->reg_addr = reg::kCal;
+    top_->eval();
+    const int d = static_cast<int16_t>(top_->reg_rdata);
+    top_->reg_we = we;
+    top_->reg_addr = addr;
+    top_->eval();
+    return d;
 }
 
 void VerilatedCore::ref_fall(bool pfd_up, bool pfd_dn) {

@@ -42,6 +42,8 @@ public:
     CoreOutputs out() const override;
     bool drives_pfd_rstb() const override { return true; }
     bool busy() const override { return !writes_.empty(); }
+    // The CAL register (read on the port between edges: a read changes no state).
+    int cal_delta() override;
     // True if the Verilated pasco_core has its own pfd_rstb port (else the PFD follows div_rstb).
     static bool has_pfd_rstb_port();
 private:

@@ -124,9 +124,9 @@ module pasco_core (
     localparam int REACH         /*verilator public*/ = 24;
     localparam int GAIN_WIN      /*verilator public*/ = 512;
     localparam int GAIN_SETTLE   /*verilator public*/ = 1250;
-    localparam int GAIN_TRIM     /*verilator public*/ = 6;   // tools/gen_gain_table.py checks it (pasco_seq: why 6)
+    localparam int GAIN_TRIM     /*verilator public*/ = 12;   // tools/gen_gain_table.py checks it (pasco_seq: why 12)
     localparam int DELTA_MIN     /*verilator public*/ = 8;
-    localparam int TRIM_RESET    /*verilator public*/ = 9;
+    localparam int TRIM_RESET    /*verilator public*/ = 6;
     localparam int CLOSE_RST     /*verilator public*/ = 8;
     localparam int LOCK_TIMEOUT  /*verilator public*/ = 2500;
     localparam int RELOCK_WAIT   /*verilator public*/ = 2048;
@@ -134,9 +134,9 @@ module pasco_core (
     // the LDO's restart after a search that counted no fb edge: ldo_en low for RESTART_OFF
     // cycles (256 ns: pasco_seq gives the discharge that sets it)
     localparam int RESTART_OFF   /*verilator public*/ = 64;
-    // the reach's correction of Delta, BETA = NUM / DEN = 1.25 (pasco_seq: reach)
-    localparam int REACH_BETA_NUM /*verilator public*/ = 5;
-    localparam int REACH_BETA_DEN /*verilator public*/ = 4;
+    // the reach's correction of Delta, BETA = NUM / DEN = 3.5 (pasco_seq: reach)
+    localparam int REACH_BETA_NUM /*verilator public*/ = 7;
+    localparam int REACH_BETA_DEN /*verilator public*/ = 2;
     // a search that cannot succeed ends in FAIL within this many cycles of the ref domain's
     // release: IDLE, the LDO's wait, five counts at most; when no count saw an fb edge, the
     // LDO's restart (RESTART_OFF), its wait again and five counts again; the decision

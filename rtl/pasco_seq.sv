@@ -47,9 +47,9 @@
 //            chord Vh .. V1 over which the gain is measured (below). The ends: c = 15 (code 15
 //            fast) takes band 15, and no code fast takes band 0; the loop may still lock on
 //            band 15 below Vh, or on band 0 above it, as far as the band's reach over the
-//            pump's window: band 15 reaches 16.5 % below its frequency at Vh at tt, 14 % at
-//            ss_hot and 18 % at ff_cold (the model bench's ring tables), and at ff_cold
-//            (-40 C) N_F = 9.95 counts code 15 15.7 % fast (its trim is then corrected for
+//            pump's window: down to 0.15 V band 15 falls 17 % below its frequency at Vh at tt,
+//            15 % at ss_hot and 20 % at ff_cold (the model bench's ring tables), and at ff_cold
+//            (-40 C) N_F = 9.95 counts code 15 5.1 % fast (its trim is then corrected for
 //            the lock below Vh: reach, below). So code 15 counted fast by no more
 //            than REACH = 24 edges of 128 (18.75 %), or code 0 slow by no more, is taken;
 //            beyond that the search ends in FAIL (a dead ring counts no edges: slow; a search
@@ -94,41 +94,40 @@
 //            covers vref's and the hold's settling as in a cold start. A longer off-time buys
 //            nothing here: vref's 2.7 to 6.1 us are covered by fst, not by the wait with en low.
 //            The cost is the off-time alone (0.26 us) beside the second LDO wait and search:
-//            a start that needs the restart closes the loop at RETRY_CLOSE (below).      at the band taken, vctrl held at Vh, the PFD in reset: SETTLE cycles, then fb's
+//            a start that needs the restart closes the loop at RETRY_CLOSE (below).
+//   N0       at the band taken, vctrl held at Vh, the PFD in reset: SETTLE cycles, then fb's
 //            edges over GAIN_WIN = 512 cycles.
-//   forced   div_rstb low (the counter in reset: fb low), pfd_rstb high, trim GAIN_TRIM = 6,
+//   forced   div_rstb low (the counter in reset: fb low), pfd_rstb high, trim GAIN_TRIM = 12,
 //   up       vc_hold high. The PFD's up rises at the next reference edge and stays high (no fb
 //            edge resets it), so the pump pushes Icp(GAIN_TRIM) into the hold: vctrl settles to
-//            V1 = Vh + Icp(GAIN_TRIM) * Rh. GAIN_SETTLE = 1250 cycles (5 us, over three of the
-//            hold's time constants at ss_hot).
-//            Why trim 6 and not 15: the ring's frequency against vctrl bends (its gain falls
-//            above about 0.4 V), so the gain measured over the chord Vh .. V1 is the gain at the
-//            lock point only if the chord is short and sits where the loop locks. The band taken
-//            is c + 1, which locks just above Vh. Trim 15's chord, Icp(15) * Rh, is about 110 mV
-//            at tt and reaches into the bend; trim 6's, 57 mV at tt (82 at ss_hot, 47 at
-//            ff_cold), sits where the loop locks. In the model, at the lock points of its
-//            bandwidth runs (build/cmake/model/pasco_model P benches/model_bandwidth.txt, P the
-//            model bench's parameter files at tt, ss_hot and ff_cold; bw_m<M>_chord_gain_ratio
-//            and bw_m<M>_chord15_gain_ratio, M = 9 .. 14), the gain at the lock point over the
-//            chord's is 1.01 to 1.44 for trim 15's chord and 0.89 to 1.22 for trim 6's (but at
-//            ff_cold M = 9 and 10, band 15 locking at 0.157 V, below Vh: 0.77 and 0.78 against
-//            0.67 and 0.68); the bandwidth at M = 9 .. 14 moved from tt 3.87-4.51, ss_hot
-//            4.47-5.42, ff_cold 3.01-4.64 MHz (trim 15) to tt 3.48-4.15, ss_hot 3.75-4.63,
-//            ff_cold 2.62-4.17 MHz (trim 6; ff_cold's M = 9 and 10 under 3 MHz). The table's K
-//            does not move with GAIN_TRIM (see trim, below).
+//            V1 = Vh + Icp(GAIN_TRIM) * Rh. GAIN_SETTLE = 1250 cycles (5 us: five of the hold's
+//            time constants at tt, 3.4 at ss_hot, where V1 is then about 3 % short of its end).
+//            Why trim 12: the ring's frequency against vctrl bends (its gain falls above about
+//            0.4 V), so the gain measured over the chord Vh .. V1 is the gain at the lock point
+//            only if the chord is short and sits where the loop locks; the band taken is c + 1,
+//            which locks just above Vh. Trim 12's chord, Icp(12) * Rh, is 57 mV at tt, 82 at
+//            ss_hot and 47 at ff_cold (bench pump: 4.2 uA and the hold's 13.8, 18.0 and 10.6
+//            kohm). The model's bandwidth runs (bench model, bw_m<M>_chord_gain_ratio: the gain
+//            at the lock point over the chord's) read 0.97 to 1.03 at M = 9 to 14 at every
+//            corner, but where band 15 locks below Vh (reach, below).
 //   N1       pfd_rstb low and vc_hold low on the same edge (vctrl floats at V1 on C1 and C2,
 //            the pump idle), div_rstb high; SETTLE cycles, then fb's edges over GAIN_WIN.
 //   trim     Delta = N1 - N0 = GAIN_WIN * Icp(GAIN_TRIM) * Rh * (Kvco / N) / f_ref, the product
 //            that sets the bandwidth, with the corner's resistors, pump and ring in it. The trim
 //            is pasco_gain_table's for Delta (generated by tools/gen_gain_table.py:
-//            t = round((a + GAIN_TRIM) K / Delta - a), held to 0..15, K the design's Delta: the
-//            Delta for which GAIN_TRIM itself is the right trim, GAIN_WIN Rh 1006 A*Hz/V / f_ref
-//            = 28.4 whatever GAIN_TRIM is, since on target Icp(GAIN_TRIM) Kvco / N is the design
-//            value 1006 A*Hz/V). The generator checks that GAIN_TRIM here (pasco_core's) is its
-//            own. A Delta under DELTA_MIN = 8 counts ends in FAIL: a dead pump or hold gives 0
-//            (each count +-1), a pump pushing the wrong way a negative one, and at Delta = 8 even
-//            trim 15 would give (a + 15) / (a + 6) * 8 / K = 0.53 of the target bandwidth,
-//            under the bandwidth row's floor (3 of about 4 MHz).
+//            t = round((a + GAIN_TRIM) K / Delta - a), held to 0..15, a = 8.42 the pump's trim-0
+//            current in units of its step, K = 30.7 the Delta at which GAIN_TRIM itself is the
+//            right trim, tuned on the model at tt; the table is generated for GAIN_WIN and
+//            GAIN_TRIM and fails to elaborate with any other). A step of the trim is 1 / (a + t)
+//            of the pump's current, 8.8 to 5.0 % at the trims 2 to 11 that the loop takes, so
+//            rounding holds the bandwidth within 4.4 % of the rule's. The model's bandwidth runs
+//            (bench model, on the parameter files that CI's run of it writes) give the figures
+//            and the corners' spread that the rule leaves: the hold's Rh over R1 moves with the
+//            corner, since the hold's switches add their on-resistance (docs/notes/
+//            seq-trim-step.md). A Delta under DELTA_MIN = 8 counts ends in FAIL: a dead pump
+//            or hold gives 0 (each count +-1), a pump pushing the wrong way a negative one, and
+//            at Delta = 8 even trim 15 would give (a + 15) / (a + 12) * 8 / K = 0.30 of the
+//            target bandwidth, under the bandwidth row's floor (3 of about 4 MHz).
 //            With trim override (CTRL) N0, the forced step and N1 are skipped and the trim is
 //            OVR's; vctrl then stays held at Vh until the close.
 //   reach    When the search runs out of bands (code 15 fast at Vh, band 15 taken by the
@@ -138,27 +137,22 @@
 //            GAIN_WIN, a share D0 / GAIN_WIN of the frequency. In that case, and only then,
 //            the table reads
 //                Delta_eff = Delta (1 - BETA D0 / GAIN_WIN),  BETA = REACH_BETA_NUM /
-//                REACH_BETA_DEN = 5 / 4 = 1.25,
+//                REACH_BETA_DEN = 7 / 2 = 3.5,
 //            exactly in integers as Delta - ((Delta D0 NUM) >> SH), 2^SH = GAIN_WIN DEN
-//            (Delta - ((Delta D0 5) >> 11) with the defaults; GAIN_WIN DEN must be a power of
+//            (Delta - ((Delta D0 7) >> 10) with the defaults; GAIN_WIN DEN must be a power of
 //            two, and BETA under GAIN_WIN / D0's bound, both checked at elaboration), D0 held
 //            to 0 .. REACH / WINDOW of GAIN_WIN (96: the reach's own bound), never negative.
 //            A smaller Delta_eff takes a larger trim: the pump's current rises by the gain's
 //            loss. The DELTA_MIN check reads the raw Delta, and so does CAL (delta_o): the
 //            16-bit CAL register has no free field for Delta_eff (its bits 15:12 carry the
-//            sign), so Delta_eff is not exposed. Why 1.25 (a calculation, no simulation): the
-//            model bench's band-15 ring tables at tt, ss_hot and ff_cold from the last CI
-//            (five points, 0.15 to 0.5 V, through the model's monotone cubic, model/ring_vco),
-//            the lock where band 15's frequency is a share s below its frequency at Vh: at tt
-//            the gain there over the chord's (Vh .. Vh + 57 mV, what Delta measures) is 0.96 at
-//            s = 6.6 %, 0.89 at 10 % and 0.81 at 12.6 % (over the slope at Vh: 0.92, 0.85,
-//            0.78); ss_hot 0.94 at 11.9 % (chord 82 mV; slope 0.81); ff_cold, whose curve
-//            falls faster, 0.68 at 13.3 % (chord 47 mV; slope 0.60). At tt the loss is 0.6 to
-//            1.5 times the share over the chord, 1.2 to 1.8 over the slope; BETA = 1.25 sits
-//            inside. At ff_cold the correction is partial: N_F = 9.95 counts code 15 15.7 %
-//            fast (D0 about 80), so Delta_eff is 0.80 Delta against a gain at the lock 0.67 of
-//            the chord's (the model's bw_m9_chord_gain_ratio, bench model_bandwidth).
-//            override, or band 0 (no code fast) or c + 1, Delta is used as it is.
+//            sign), so Delta_eff is not exposed. Why 3.5 (the model's bandwidth runs on the
+//            ring tables of CI's model bench): at ff_cold, N_F = 9.95 and 10, band 15 at Vh
+//            runs 5.1 and 4.5 % above the target (D0 about 26 and 23) and the gain at the lock
+//            over the chord's is 0.81 and 0.83, a loss of 3.7 and 3.6 times the share; with
+//            the ring 3 % faster (bw_ring_1p03) the shares are 8.2 and 7.7 %. BETA = 3.5 gives
+//            4.16 and 4.03 MHz there (3.70 and 3.97 with the faster ring), 4 gave 4.35 and 4.03
+//            (4.25 and 4.33), and no correction 3.58 and 3.60 (3.08 and 3.23).
+//            With override, or band 0 (no code fast) or c + 1, Delta is used as it is.
 //   close    div_rstb and pfd_rstb low for CLOSE_RST = 8 cycles, then vc_hold low (already low
 //            after N1) and div_rstb and pfd_rstb high on one reference edge: the loop closes
 //            from wherever vctrl is (V1 after N1), with the divider and the PFD released by the
@@ -198,7 +192,7 @@
 //
 // Preset start: with preset_pin high (a strap) the sequencer goes at its release straight to
 // PRESET: ldo_en high, the band from OVR, then trim (OVR's with trim override set, else the
-// trim of the last gain measurement since reset, TRIM_RESET = 9 before any: tt's design point)
+// trim of the last gain measurement since reset, TRIM_RESET = 6 before any: tt's design point)
 // and close as above, the loop closed 11 cycles after the release; then lock and run. No
 // gain is measured. The pin is read at the release only: a later restart follows CTRL. A
 // restart with preset (CTRL) set does the same after the LDO's wait.
@@ -234,16 +228,16 @@ module pasco_seq #(
     parameter int REACH        = 24,
     parameter int GAIN_WIN     = 512,
     parameter int GAIN_SETTLE  = 1250,
-    parameter int GAIN_TRIM    = 6,
+    parameter int GAIN_TRIM    = 12,
     parameter int DELTA_MIN    = 8,
-    parameter int TRIM_RESET   = 9,
+    parameter int TRIM_RESET   = 6,
     parameter int CLOSE_RST    = 8,
     parameter int LOCK_TIMEOUT = 2500,
     parameter int RELOCK_WAIT  = 2048,
     parameter int FST_CYCLES   = 36,
     parameter int RESTART_OFF  = 64,     // the LDO's restart: ldo_en low this many cycles (above)
-    parameter int REACH_BETA_NUM = 5,    // BETA = NUM / DEN = 1.25, the reach's gain loss
-    parameter int REACH_BETA_DEN = 4     // (above: reach); GAIN_WIN * DEN a power of two
+    parameter int REACH_BETA_NUM = 7,    // BETA = NUM / DEN = 3.5, the reach's gain loss
+    parameter int REACH_BETA_DEN = 2     // (above: reach); GAIN_WIN * DEN a power of two
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -299,8 +293,8 @@ module pasco_seq #(
     // 2^SH = GAIN_WIN * DEN
     localparam int D0_MAX = (REACH * GAIN_WIN) / WINDOW;            // 96
     localparam int D0W    = $clog2(D0_MAX + 1);                     // 7
-    localparam int BD0W   = $clog2(D0_MAX * REACH_BETA_NUM + 1);    // 9: D0 NUM <= 480
-    localparam int SH     = $clog2(GAIN_WIN * REACH_BETA_DEN);      // 11
+    localparam int BD0W   = $clog2(D0_MAX * REACH_BETA_NUM + 1);    // 10: D0 NUM <= 672
+    localparam int SH     = $clog2(GAIN_WIN * REACH_BETA_DEN);      // 10
     if ((1 << SH) != GAIN_WIN * REACH_BETA_DEN) begin : g_beta_den_check
         $error("pasco_seq: GAIN_WIN * REACH_BETA_DEN must be a power of two");
     end
@@ -358,7 +352,7 @@ module pasco_seq #(
     assign corr        = 12'(prod >> SH);
     assign table_delta = delta_pos - corr;
 
-    pasco_gain_table u_table (.delta(table_delta), .trim(table_trim));
+    pasco_gain_table #(.GAIN_WIN(GAIN_WIN), .T0(GAIN_TRIM)) u_table (.delta(table_delta), .trim(table_trim));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) hs_q <= '0;

@@ -10,39 +10,34 @@ trim T0 = GAIN_TRIM pushed the hold (Rh the hold's source resistance). So
 the product Icp * Kvco / N that sets the loop's bandwidth (with R1, which is made of the same
 resistors as Rh), measured at the corner with trim T0's current.
 
-Why T0 = GAIN_TRIM = 6 (it was 15). The ring's frequency against vctrl bends (its gain falls
-above about 0.4 V), so the chord Vh .. V1 gives the gain at the lock point only where the chord
-is short and sits where the loop locks (the band c + 1 locks just above Vh). Trim 15's chord,
-Icp(15) * Rh, is about 110 mV at tt; trim 6's 57 mV (82 at ss_hot, 47 at ff_cold). In the
-model, at the lock points of its bandwidth runs (build/cmake/model/pasco_model P
-benches/model_bandwidth.txt, P the model bench's parameter files at tt, ss_hot and ff_cold;
-its bw_m<M>_chord_gain_ratio and bw_m<M>_chord15_gain_ratio, M = 9 .. 14), the gain at the
-lock point over the chord's is 1.01 to 1.44 with trim 15's chord and 0.89 to 1.22 with trim
-6's (but at ff_cold M = 9 and 10, where band 15 locks at 0.157 V, below Vh: 0.77 and 0.78
-against 0.67 and 0.68). The same runs' bandwidth at M = 9 .. 14 went from tt 3.87-4.51, ss_hot
-4.47-5.42, ff_cold 3.01-4.64 MHz (trim 15) to tt 3.48-4.15, ss_hot 3.75-4.63, ff_cold
-2.62-4.17 MHz (trim 6; ff_cold's M = 9 and 10 under the 3 MHz floor), with K unchanged.
+Why T0 = GAIN_TRIM = 12. The ring's frequency against vctrl bends (its gain falls above about
+0.4 V), so the chord Vh .. V1 gives the gain at the lock point only where the chord is short and
+sits where the loop locks (the band c + 1 locks just above Vh). Trim 12's chord, Icp(12) * Rh,
+is 57 mV at tt (82 at ss_hot, 47 at ff_cold); the model's bandwidth runs read the gain at the
+lock point over the chord's (bw_m<M>_chord_gain_ratio, bench model) at 0.97 to 1.03, but where
+band 15 locks below Vh (pasco_seq's reach correction).
 
 The rule. The pump's current is Icp(t) = Iu * (a + t), a = I(trim 0) / Iu, so trim t gives
 the product (a + t) / (a + T0) of trim T0's. The bandwidth is on target when that product is
-the loop filter's design value; K is the Delta that the design value gives at trim T0, so
+the loop filter's design value; K is the Delta at which trim T0 is the right trim, so
     t = round((a + T0) * K / Delta - a),   held to 0..15.
-K does not depend on T0: on target Icp(T0) * Kvco / N is the design value 1006 A*Hz/V, so
-K = GAIN_WIN * Rh * 1006 A*Hz/V / f_ref whatever T0 is. A larger Delta (a faster ring or a
-larger pump or hold resistance at the corner) takes a smaller trim; Delta = K takes trim T0;
-Delta at or above (a + T0) K / (a - 0.5) takes 0, at or below (a + T0) K / (a + 14.5) takes 15.
+A larger Delta (a faster ring or a larger pump or hold resistance at the corner) takes a smaller
+trim; Delta = K takes trim T0; Delta at or above (a + T0) K / (a - 0.5) takes 0, at or below
+(a + T0) K / (a + 14.5) takes 15.
 
-The constants (K_COUNTS is the one number to retune; GAIN_TRIM must equal pasco_core's, which
-this script checks, failing if they differ; then rerun this script):
-    GAIN_TRIM = 6, the forced trim T0 (rtl/pasco_core.sv's GAIN_TRIM, passed to pasco_seq).
-    K_COUNTS = 1006 A*Hz/V * GAIN_WIN * Rh / f_ref = 1006 * 512 * 13.8e3 / 250e6 = 28.43
-      1006 A*Hz/V: the loop filter's design value of Icp * Kvco / N (spice/pasco_lpf.sp);
-      GAIN_WIN = 512 reference cycles (pasco_seq's default: a change of GAIN_WIN scales K);
-      Rh = 13.8 kohm, the hold's source resistance at tt (bench pump);
-      f_ref = 250 MHz.
-      28.4 is its first value; it is to be tuned on the model at tt (the Delta that the model
-      measures where the bandwidth is on target, times (a + T0) / (a + t) at the trim t there).
-    A_RATIO = 4.19 = I(trim 0) / Iu = 1.72 uA / 0.41 uA at tt (spice/pasco_cp.sp, bench pump).
+The constants (GAIN_TRIM and GAIN_WIN must equal pasco_core's, which this script checks,
+failing if they differ; the table it writes takes both as parameters from pasco_seq and fails to
+elaborate with other values; then rerun this script):
+    GAIN_TRIM = 12, the forced trim T0 (rtl/pasco_core.sv's GAIN_TRIM, passed to pasco_seq).
+    GAIN_WIN = 512, the counts' window in reference cycles: K scales with it.
+    K_COUNTS = 30.7, tuned on the model at tt: its bandwidth runs (build/cmake/model/pasco_model
+      P benches/model_bandwidth.txt, P the parameter file that CI's bench model writes at tt,
+      commit 1c5e984's, with the pump's present DAC) put (a + t) * Delta, where t is the
+      continuous trim that would give 4.0 MHz, at 630 on the six M at tt (within 1.3 %), 658 at
+      ss_hot and 610 at ff_cold (band 15's reach aside: docs/notes/seq-trim-step.md);
+      (a + T0) K = 20.42 * 30.7 = 627.
+    A_RATIO = 8.42 = I(trim 0) / Iu = 1.761 uA / 0.2091 uA at tt (spice/pasco_cp.sp, bench
+      pump: trim 0 and trim 15 up currents at 0.325 V, Iu their difference over 15).
 
 The table is written as fifteen thresholds on Delta: trim >= k exactly when
 Delta <= TH[k] = floor((a + T0) K / (k + a - 0.5)), so the trim is the number of thresholds at
@@ -55,23 +50,24 @@ import os
 import re
 import sys
 
-GAIN_TRIM = 6     # the forced trim T0 of the gain measurement: must be rtl/pasco_core.sv's
-K_COUNTS = 28.4   # the design's Delta (derivation above, any T0): the one number to retune
-A_RATIO = 4.19    # I(trim 0) / I(unit)
+GAIN_TRIM = 12    # the forced trim T0 of the gain measurement: must be rtl/pasco_core.sv's
+GAIN_WIN = 512    # the gain counts' window (reference cycles): must be rtl/pasco_core.sv's
+K_COUNTS = 30.7   # the Delta at which T0 is the right trim (above): the one number to retune
+A_RATIO = 8.42    # I(trim 0) / I(unit)
 DELTA_BITS = 12
 CORE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "rtl", "pasco_core.sv")
 
 
-def core_gain_trim(path=CORE):
-    """pasco_core's GAIN_TRIM (its localparam), or an error if it is not there once."""
+def core_localparam(name, path=CORE):
+    """pasco_core's localparam NAME (an integer), or an error if it is not there once."""
     try:
         with open(path) as f:
             text = f.read()
     except OSError as e:
         raise SystemExit(f"gen_gain_table: cannot read {path}: {e}")
-    found = re.findall(r"localparam\s+int\s+GAIN_TRIM\b[^=]*=\s*(\d+)\s*;", text)
+    found = re.findall(r"localparam\s+int\s+" + name + r"\b[^=]*=\s*(\d+)\s*;", text)
     if len(found) != 1:
-        raise SystemExit(f"gen_gain_table: {path}: expected one localparam GAIN_TRIM, found {len(found)}")
+        raise SystemExit(f"gen_gain_table: {path}: expected one localparam {name}, found {len(found)}")
     return int(found[0])
 
 
@@ -94,18 +90,17 @@ def by_thresholds(delta, th):
 
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else os.path.join("rtl", "pasco_gain_table.sv")
-    core = core_gain_trim()
-    if core != GAIN_TRIM:
-        raise SystemExit(f"gen_gain_table: rtl/pasco_core.sv's GAIN_TRIM is {core}, this script's {GAIN_TRIM}: "
-                         "make them one")
+    for name, mine in (("GAIN_TRIM", GAIN_TRIM), ("GAIN_WIN", GAIN_WIN)):
+        core = core_localparam(name)
+        if core != mine:
+            raise SystemExit(f"gen_gain_table: rtl/pasco_core.sv's {name} is {core}, this script's {mine}: "
+                             "make them one (K rests on both)")
     if not 0 <= GAIN_TRIM <= 15:
         raise SystemExit(f"gen_gain_table: GAIN_TRIM {GAIN_TRIM} is not a trim code (0..15)")
     th = thresholds()
     for d in range(1, 1 << DELTA_BITS):
         if by_thresholds(d, th) != rule(d):
             raise SystemExit(f"gen_gain_table: the thresholds disagree with the rule at Delta {d}")
-    k_milli = int(round(K_COUNTS * 1000))
-    a_milli = int(round(A_RATIO * 1000))
     lines = [
         "`timescale 1ns / 1ps",
         "`default_nettype none",
@@ -116,17 +111,22 @@ def main():
         f"// trim, pasco_core's), K = {K_COUNTS} counts, a = {A_RATIO},",
         "// as thresholds: trim >= k exactly when Delta <= TH_k = floor((a + T0) K / (k + a - 0.5)).",
         "// Delta of 0 or less gives 15 (pasco_seq ends in cal_fail below its DELTA_MIN).",
-        "// K_MILLI and A_MILLI (K and a in thousandths) and T0 are public to Verilator:",
-        "// Vpasco_core_pasco_gain_table::K_MILLI in a model that Verilates pasco_core.",
-        "module pasco_gain_table (",
+        f"// K rests on the gain window ({GAIN_WIN} reference cycles) and on the forced trim T0: pasco_seq",
+        "// passes its own GAIN_WIN and GAIN_TRIM, and elaboration fails where either is not the",
+        "// generator's (then rerun the generator with the new value and K retuned).",
+        "module pasco_gain_table #(",
+        f"    parameter int GAIN_WIN /*verilator public*/ = {GAIN_WIN},",
+        f"    parameter int T0       /*verilator public*/ = {GAIN_TRIM}",
+        ") (",
         f"    input  logic [{DELTA_BITS - 1}:0] delta,   // Delta, 0 for a negative one",
         "    output logic [3:0]  trim",
         ");",
-        "    /* verilator lint_off UNUSEDPARAM */",
-        f"    localparam int K_MILLI /*verilator public*/ = {k_milli};",
-        f"    localparam int A_MILLI /*verilator public*/ = {a_milli};",
-        f"    localparam int T0      /*verilator public*/ = {GAIN_TRIM};",
-        "    /* verilator lint_on UNUSEDPARAM */",
+        f"    if (GAIN_WIN != {GAIN_WIN}) begin : g_win_check",
+        f"        $error(\"pasco_gain_table: generated for GAIN_WIN {GAIN_WIN} (tools/gen_gain_table.py)\");",
+        "    end",
+        f"    if (T0 != {GAIN_TRIM}) begin : g_t0_check",
+        f"        $error(\"pasco_gain_table: generated for the forced trim {GAIN_TRIM} (tools/gen_gain_table.py)\");",
+        "    end",
         "    always_comb begin",
     ]
     for k in range(15, 0, -1):

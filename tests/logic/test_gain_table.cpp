@@ -1,21 +1,19 @@
 // Known-answer test of pasco_gain_table (Verilated, top pasco_gain_table), the generated table
 // of the pump's trim from the gain measurement Delta = N1 - N0 (tools/gen_gain_table.py),
-// against the rule worked out here again from its constants: the forced trim T0 = GAIN_TRIM = 6
-// (the gain is measured with the pump at trim 6, not 15: trim 15's 110 mV chord reached into the
-// bend of the ring's frequency against vctrl, above about 0.4 V, and measured a gain up to 1.44
-// times below the lock point's (the model's bandwidth runs: rtl/pasco_seq.sv); trim 6's 57 mV chord sits where the loop locks), K = 28.4 counts
-// (the design's Delta, the same for any T0: 1006 A*Hz/V * 512 * 13.8 kohm / 250 MHz = 28.43) and
-// a = 4.19 (I(trim 0) / I(unit), 1.72 / 0.41 uA):
+// against the rule worked out here again from its constants: the forced trim T0 = GAIN_TRIM = 12
+// (trim 12's current, a chord of 57 mV at tt, sits where the loop locks: rtl/pasco_seq.sv),
+// K = 30.7 counts (the Delta at which trim T0 is right, tuned on the model at tt) and a = 8.38
+// (I(trim 0) / I(unit) of the pump's DAC, a base of 8 units: spice/pasco_cp.sp):
 //     trim = round((a + T0) * K / Delta - a), held to 0..15 (15 for Delta <= 0).
 //  G1. Every Delta of 0..4095 gives the rule's trim; the trim never rises with Delta.
-//  G2. Known points: Delta = K (28) -> 6 (T0 itself); 22 (tt's design point, band 6, N_F 12.8:
-//      trim 9 is right there, so trim 6's product is (a + 6) / (a + 9) = 0.773 of the design
-//      value, K * 0.773 = 21.9) -> 9; 15 and below -> 15, 16 -> 14; 62 and above -> 0; 61 -> 1.
-//  G3. The constants that the table exports to the C++ side: K_MILLI = 28400, A_MILLI = 4190,
-//      T0 = 6.
+//  G2. Known points: 27 and below -> 15, 28 -> 14; 30 and 31 (about K) -> 12 (T0 itself); 44
+//      (tt's Delta at M = 9 to 11 in the model's bandwidth runs) -> 6; 59 (ss_hot's) -> 2;
+//      70 -> 1, 71 and above -> 0.
+//  G3. The table's parameters as pasco_seq passes them: GAIN_WIN 512, T0 12 (the table's
+//      elaboration fails for any other).
 //  Self-test: the rule with twice the window (Delta read as twice itself), the rule with K and
-//  a swapped for each other's role (trim = round((K + T0) a / Delta - K)), and the rule with the
-//  old forced trim 15 (trim = round((a + 15) K / Delta - a)) each disagree with the table.
+//  a swapped for each other's role (trim = round((K + T0) a / Delta - K)), and the rule with
+//  the forced trim 6 (trim = round((a + 6) K / Delta - a)) each disagree with the table.
 #include <cmath>
 #include <cstdio>
 #include <memory>
@@ -28,8 +26,8 @@
 using pasco_test::check;
 
 namespace {
-constexpr double kK = 28.4, kA = 4.19;
-constexpr int kT0 = 6;  // the forced trim (pasco_core's GAIN_TRIM)
+constexpr double kK = 30.7, kA = 8.38;
+constexpr int kT0 = 12;  // the forced trim (pasco_core's GAIN_TRIM)
 int rule(int delta, double scale = 1.0, int t0 = kT0) {
     if (delta <= 0) return 15;
     const double t = std::floor((kA + t0) * kK / (delta * scale) - kA + 0.5);
@@ -59,23 +57,20 @@ int main(int argc, char** argv) {
         prev = t;
         diff2 += t != rule(d, 2.0);
         diffs += t != swapped(d);
-        diff15 += t != rule(d, 1.0, 15);
+        diff15 += t != rule(d, 1.0, 6);
     }
     check(bad == 0, "G1: %d of 4096 entries differ from the rule", bad);
     check(rises == 0, "G1: the trim rises %d times with Delta", rises);
-    const bool g2 = look(0) == 15 && look(15) == 15 && look(16) == 14 && look(22) == 9 && look(28) == 6 &&
-                    look(61) == 1 && look(62) == 0 && look(4095) == 0;
-    check(g2, "G2: Delta 0 -> %d (15), 15 -> %d (15), 16 -> %d (14), 22 -> %d (9), 28 -> %d (6), 61 -> %d (1), "
-          "62 -> %d (0), 4095 -> %d (0)", look(0), look(15), look(16), look(22), look(28), look(61), look(62), look(4095));
-    const bool g3 = Vpasco_gain_table_pasco_gain_table::K_MILLI == 28400 &&
-                    Vpasco_gain_table_pasco_gain_table::A_MILLI == 4190 && Vpasco_gain_table_pasco_gain_table::T0 == kT0;
-    check(g3, "G3: K_MILLI %u (28400), A_MILLI %u (4190), T0 %u (6)", unsigned(Vpasco_gain_table_pasco_gain_table::K_MILLI),
-          unsigned(Vpasco_gain_table_pasco_gain_table::A_MILLI), unsigned(Vpasco_gain_table_pasco_gain_table::T0));
+    const bool g2 = look(0) == 15 && look(27) == 15 && look(28) == 14 && look(30) == 12 && look(31) == 12 &&
+                    look(44) == 6 && look(59) == 2 && look(70) == 1 && look(71) == 0 && look(4095) == 0;
+    check(g2, "G2: Delta 0 -> %d (15), 27 -> %d (15), 28 -> %d (14), 30 -> %d (12), 31 -> %d (12), 44 -> %d (6), "
+          "59 -> %d (2), 70 -> %d (1), 71 -> %d (0), 4095 -> %d (0)", look(0), look(27), look(28), look(30), look(31),
+          look(44), look(59), look(70), look(71), look(4095));
+    const unsigned win = Vpasco_gain_table_pasco_gain_table::GAIN_WIN, t0 = Vpasco_gain_table_pasco_gain_table::T0;
+    check(win == 512 && t0 == unsigned(kT0), "G3: GAIN_WIN %u (512), T0 %u (12)", win, t0);
     check(diff2 > 0 && diffs > 0 && diff15 > 0, "self-test: a rule with twice the window (%d differ), K and a swapped "
-          "(%d) or the forced trim 15 (%d) agrees with the table", diff2, diffs, diff15);
-    std::printf("G1: 4096 entries against the rule: %d differ, %d rises; G2: 22 -> %d, 28 -> %d, 61 -> %d, 62 -> %d; "
-                "G3: K_MILLI %u, A_MILLI %u\n", bad, rises, look(22), look(28), look(61), look(62),
-                unsigned(Vpasco_gain_table_pasco_gain_table::K_MILLI),
-                unsigned(Vpasco_gain_table_pasco_gain_table::A_MILLI));
+          "(%d) or the forced trim 6 (%d) agrees with the table", diff2, diffs, diff15);
+    std::printf("G1: 4096 entries against the rule: %d differ, %d rises; G2: 28 -> %d, 31 -> %d, 44 -> %d, 71 -> %d; "
+                "G3: GAIN_WIN %u, T0 %u\n", bad, rises, look(28), look(31), look(44), look(71), win, t0);
     return pasco_test::finish("test_gain_table");
 }

@@ -28,3 +28,14 @@ model bench's parameter files at the three corners): ff_cold M = 9 and 10 moved 
 reach). The cold start at ff_cold, N_F 9.95 (`pasco_model P benches/model_cold.txt
 mode=fractional m=9 f=498074 t_end_us=25`): lock flag at 18.35 us (was 18.80), settled at
 19.11 us (was 19.50), band 15, trim 11.
+
+**BETA re-derived on the ring of commit 82e41b5 (BETA 7/2).** CI on a clean clone of commit
+1c5e984 (the bench model's parameter files, nine points a band) put ff_cold's M = 9 and 10 at
+3.58 and 3.19 MHz (trims 4 and 3 of the earlier DAC) with BETA 5/4: band 15 at Vh runs 5.1 and
+4.5 % above the target there (D0 about 26 and 23; the model's bw_m<M>_hold_share_pct) and the
+gain at the lock is 0.81 and 0.83 of the chord's, a loss of 3.7 and 3.6 times the share, where
+the earlier tables had put it at about 1.25. The model's bandwidth runs on those files with the
+finer pump DAC (docs/notes/seq-trim-step.md) and K = 30.7: BETA 3.5 gives 4.16 and 4.03 MHz
+(3.70 and 3.97 with every band table scaled by 1.03, where the shares are 8.2 and 7.7 %), 4
+gave 4.35 and 4.03 (4.25 and 4.33), 5/4 gave 3.58 and 3.60 (3.08 and 3.23). 7/2 keeps DEN a
+power of two: Delta - ((Delta D0 7) >> 10), and 7 x 96 < 2 x 512 at the reach's bound.

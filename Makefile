@@ -18,12 +18,13 @@ SHELL := /bin/bash
 # the cores this process may use, whatever OMP_NUM_THREADS says (tools/cores.sh)
 NPROC ?= $(shell bash tools/cores.sh 2>/dev/null || echo 2)
 # The sign-off's benches run all at once: three loop runs (the longest, about an hour of one core
-# each), three model runs (up to three decks side by side) and six ring sweeps (their costs: the
-# README's Cost of a run). With ten jobs, the loop runs at ss_hot and ff_cold once waited for
-# ring sweeps to end, and CI's wall time was the sweeps' and the loop's; twelve
-# jobs, one a run, start every run at once on the eight cores, one thread each, so that the
-# loops, the longest path, start first; the others' decks run at niceness 10 (SPICE_NICE).
-SIGNOFF_JOBS ?= 12
+# each), three model runs (up to three decks side by side), six ring sweeps, the spacing bench
+# (eight seeds at a time), the logic and reset benches (their costs: the README's Cost of a run):
+# fifteen runs. With twelve jobs the loop at ff_cold waited 16 minutes for a free job (CI on
+# commit 1c5e984), so every run gets a job: fifteen, one thread each on the eight cores; the
+# loops, the longest path, keep their cores while the others' decks run at niceness 10
+# (SPICE_NICE).
+SIGNOFF_JOBS ?= 15
 
 KIT_CELLS := build/kit/asap7sc7p5t_28_L_schematic.sp
 

@@ -48,11 +48,12 @@ The calibration (`rtl/pasco_seq.sv`, `docs/architecture.md`). Bandwidth goes as
 Icp x R1 x Kvco / N, and all four move with the corner and the band. After the band search the
 sequencer counts fb's edges over 512 reference cycles twice at the searched band: N0 with vctrl
 held at the hold's level Vh and the PFD in reset, and N1 with vctrl left floating at the level
-V1 = Vh + Icp(6) x Rh to which the pump's up current at trim 6 pushed the hold (the divider in
-reset, so the PFD's up stays on). Rh, the hold's source resistance, is made of the same
+V1 = Vh + Icp(12) x Rh to which the pump's up current at trim 12 pushed the hold (the divider
+in reset, so the PFD's up stays on). Rh, the hold's source resistance, is made of the same
 resistors as R1, so Delta = N1 - N0 is the product that sets the bandwidth, measured at the
 corner; the trim is the one that brings it to the loop filter's design value (a generated
-table, `tools/gen_gain_table.py`). The band search takes the band just slow at Vh, so that the
+table, `tools/gen_gain_table.py`), in steps of 8.8 to 5.0 % of the pump's current where the
+loop works (`docs/notes/seq-trim-step.md`). The band search takes the band just slow at Vh, so that the
 loop locks inside the measured chord; where it runs out of bands (band 15 still fast) the loop
 locks below the chord on the ring's starved end, and the trim adds the gain that the ring's
 nominal curve loses there (`docs/notes/seq-reach-gain.md`). Modes: integer (the MASH cleared and held), fractional, spread.

@@ -21,8 +21,8 @@
 //   0x3 DEPTH    rw  [8:0] the spread depth d, in units of 2^-16 of N_F (A = N_F*d/2^16).
 //                    Reset: 327 (0.499 %; 328 would be 0.5005 %).
 //   0x4 OVR      rw  [3:0] band, [7:4] trim, the overrides (and the preset start's codes).
-//                    Reset: band 6 and trim 4 (where 3.2 GHz sits at tt, and the loop
-//                    filter's design point: benches/loop_presets.txt).
+//                    Reset: band 6 and trim 4, codes inside the loop's (the presets at
+//                    each corner: benches/loop_presets.txt).
 //   0x5 CMD      w   [0] restart the sequencer; [1] clear the sticky flags. Reads 0.
 //   0x6 STATUS   r   [0] lock, [1] lol (sticky), [2] cal_fail, [3] err_m, [4] err_nf,
 //                    [5] err_depth, [6] err_mode, [7] err_wide (the five sticky), [11:8] band,

@@ -89,7 +89,7 @@
 # Band and trim at the operating point are 0, the logic's reset values (d_cosim's outputs are
 # 0 until its first step); the sequencer, waiting for software, gives OVR's reset values
 # (band 6, trim 4) from the third reference edge and the preset from the fourth, once OVR is
-# written: at tt band 6 is the preset itself.
+# written.
 # The kit's cells are its schematic cells (ports A VDD VSS Y): the extracted ones made the
 # transient ten times slower (docs/notes/loop-kit-buffer-cost.md).
 #

@@ -41,7 +41,7 @@
 //                   through the LDO's 1250 cycles, vc_hold high to the gain measurement's N1, then low,
 //                   and div_rstb high from the close; pfd_rstb low before the close but for the
 //                   forced-up step (GAIN_SETTLE cycles high, div_rstb low), high from the close. (The trim is not checked against the table
-//                   here: tests/logic/test_trim_table.cpp holds the table.)
+//                   here: tests/logic/test_gain_table.cpp holds the table, test_seq.cpp the rule.)
 //   preset_tt       the preset start through the registers (OVR band and trim 5, CTRL preset and
 //                   trim override, CMD restart, in the LDO's wait): closed 1252 to 1262 cycles
 //                   after the restart's write,
@@ -902,11 +902,17 @@ Result case_calfail(const Ctx& c, const std::string& corner, bool slow) {
     bool held = i_fail > 0;
     long fb_after = 0;
     const double vh = p.get("cp_vchold_v");
+    // vctrl held at the hold level: never farther from it than 1 mV or than at FAIL's entry,
+    // whichever is larger (7.3 us after the power-up from 0 V it may still be about 1 mV short:
+    // the hold's time constant (Rh + R1) C1 is 1.5 us at ss_hot), and within 1 mV at the end
+    // (docs/notes/logic-bench-calfail-hold-settle.md)
+    const double dv0 = i_fail + 1 < sim.s.size() ? std::fabs(sim.s[i_fail + 1].v - vh) : 0.0;
     for (size_t i = i_fail + 1; i_fail && i < sim.s.size(); ++i) {
         const Sample& s = sim.s[i];
         held &= s.o.cal_fail && s.seq == S_FAIL && s.o.band == want && s.o.ldo_en && s.o.vc_hold && !s.o.div_rstb &&
-                !s.o.lock && std::fabs(s.v - vh) < 1e-3;
+                !s.o.lock && std::fabs(s.v - vh) <= std::max(dv0, 1e-3) + 1e-6;
     }
+    held &= i_fail > 0 && std::fabs(sim.s.back().v - vh) < 1e-3;
     const long fb_at_fail = sim.fb_edges;
     sim.run_until_us(33.0);
     fb_after = sim.fb_edges - fb_at_fail;

@@ -111,7 +111,8 @@ struct Sim {
     double ring_f0 = 5e9, nf = 12.8;
     // the analog fake of test_seq: f = ring_f0 / (1 + 0.06 b) * (1 + kv (v - 0.335)); vc_hold
     // pulls v to 0.335 V, or with the PFD's up on (pfd_rstb high a cycle, div_rstb low) to
-    // 0.335 + Icp(trim) * 13.8 kohm, Icp(t) = 0.41 uA (4.19 + t), tau 1 us; else v floats
+    // 0.335 + Icp(trim) * 13.8 kohm, Icp(t) = 0.209 uA (8.42 + t) (the pump's trim DAC, a base of
+    // 8 units: spice/pasco_cp.sp), tau 1 us; else v floats
     double kv = 1.4, v = 0.335;
     bool pfd_prev = false;
     double drift = 0;
@@ -164,7 +165,7 @@ struct Sim {
             const bool up_on = top->pfd_rstb && pfd_prev && !top->div_rstb;
             pfd_prev = top->pfd_rstb;
             if (top->vc_hold) {
-                const double tgt = 0.335 + (up_on ? 0.41e-6 * (4.19 + top->trim) * 13.8e3 : 0.0);
+                const double tgt = 0.335 + (up_on ? 0.209e-6 * (8.42 + top->trim) * 13.8e3 : 0.0);
                 v += (tgt - v) * (1 - std::exp(-4e-9 / 1e-6));
             }
             t_ref += 4e-9;

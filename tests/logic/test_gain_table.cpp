@@ -2,8 +2,9 @@
 // of the pump's trim from the gain measurement Delta = N1 - N0 (tools/gen_gain_table.py),
 // against the rule worked out here again from its constants: the forced trim T0 = GAIN_TRIM = 12
 // (trim 12's current, a chord of 57 mV at tt, sits where the loop locks: rtl/pasco_seq.sv),
-// K = 30.7 counts (the Delta at which trim T0 is right, tuned on the model at tt) and a = 8.38
-// (I(trim 0) / I(unit) of the pump's DAC, a base of 8 units: spice/pasco_cp.sp):
+// K = 30.7 counts (the Delta at which trim T0 is right, tuned on the model at tt) and a = 8.42
+// (I(trim 0) / I(unit) of the pump's DAC, a base of 8 units: spice/pasco_cp.sp; bench pump at
+// tt, trim 0 1.761 uA, trim 15 4.897 uA, so Iu = 3.136 / 15 = 0.209 uA and a = 1.761 / 0.209):
 //     trim = round((a + T0) * K / Delta - a), held to 0..15 (15 for Delta <= 0).
 //  G1. Every Delta of 0..4095 gives the rule's trim; the trim never rises with Delta.
 //  G2. Known points: 27 and below -> 15, 28 -> 14; 30 and 31 (about K) -> 12 (T0 itself); 44
@@ -26,7 +27,7 @@
 using pasco_test::check;
 
 namespace {
-constexpr double kK = 30.7, kA = 8.38;
+constexpr double kK = 30.7, kA = 8.42;  // tools/gen_gain_table.py's K_COUNTS, A_RATIO
 constexpr int kT0 = 12;  // the forced trim (pasco_core's GAIN_TRIM)
 int rule(int delta, double scale = 1.0, int t0 = kT0) {
     if (delta <= 0) return 15;

@@ -3,11 +3,11 @@
 // high (in[5]), rst_n low at t = 0 and high at 0.5 ns, the reference's rising edges every 4 ns
 // from 1 ns, and software's writes on the register port as the deck makes them (one a
 // reference edge from the third, each level changing at the falling edge before its rising
-// edge and back at the one after): OVR (band 6, trim 9: tt's preset), F_LO, WORD_HI (M = 12,
-// F = 419430), CTRL (fractional, preset, trim override), CMD (restart). fb's rising edges
-// start once the logic has released the divider (div_rstb, out[17]), 3.6 ns after the
-// reference edge on which it rose (the first fb edge after the release in the earlier deck's
-// first run, bench loop in CI on commit 1cb4942), each division lasting K/8 of a VCO period
+// edge and back at the one after): OVR (band 9, trim 6: tt's preset, benches/loop_presets.txt),
+// F_LO, WORD_HI (M = 12, F = 419430), CTRL (fractional, preset, trim override), CMD (restart).
+// fb's rising edges start once the logic has released the divider (div_rstb, out[17]), 3.6 ns
+// after the reference edge on which it rose (the first fb edge after the release in the
+// earlier deck's first run, bench loop in CI on commit 1cb4942), each division lasting K/8 of a VCO period
 // of 4 ns / 12.8, with K the pair that the logic gave for it, as the divider does. The PFD's
 // up and dn (its lock-detector outputs) are pulsed for 50 ps after every reference and fb
 // edge once the divider runs. In this start the fb domain's outputs depend only on the order
@@ -19,7 +19,7 @@
 //      point hold its levels from the start to the release: en high (out[15], ldo_en
 //      inverted, 0), vc_hold and fst low, pfd_rstb (out[22]) equal to div_rstb at every sample
 //      (low until the release, rising with it on edge 11); band and trim 0 before the third edge, OVR's reset
-//      values (6, 4) after it and the preset (6, 9) from the fourth edge on; after the release
+//      values (6, 4) after it and the preset (9, 6) from the fourth edge on; after the release
 //      vc_hold and fst stay low, en high; the lock flag rises once 128 clean samples have
 //      passed (the edge is printed: the bench's run can see it near its end).
 //  D2. Two runs: the bench's, and one with a step of the word by software (F_LO, then
@@ -75,7 +75,7 @@ struct Result {
 Result replay(double wstep_t, uint32_t wstep_f) {
     auto ctx = std::make_unique<VerilatedContext>();
     auto top = std::make_unique<Vpasco_logic>(ctx.get());
-    const uint32_t m = 12, f0 = 419430, band = 6, trim = 9;
+    const uint32_t m = 12, f0 = 419430, band = 9, trim = 6;  // tt's preset
     const double trstn = 0.5e-9, tref0 = 1e-9, tref = 4e-9, tfb_lat = 3.6e-9;
     const double tvco = tref / 12.8, pulse = 50e-12;
     std::vector<Write> writes = {{3, 4, band | trim << 4},

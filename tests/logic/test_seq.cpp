@@ -1,7 +1,8 @@
 // Known-answer tests of pasco_seq (Verilated, top pasco_seq with its gain table, default
 // parameters: LDO_WAIT 1250, HOLD_SETTLE 1250, SETTLE 16, WINDOW 128, REACH 24, GAIN_WIN 512,
-// GAIN_SETTLE 1250, GAIN_TRIM 6, DELTA_MIN 8, TRIM_RESET 9, CLOSE_RST 8, LOCK_TIMEOUT 2500,
-// RELOCK_WAIT 2048, FST_CYCLES 36, RESTART_OFF 64), around a fake of the analog side written here:
+// GAIN_SETTLE 1250, GAIN_TRIM 12, DELTA_MIN 8, TRIM_RESET 6, CLOSE_RST 8, LOCK_TIMEOUT 2500,
+// RELOCK_WAIT 2048, FST_CYCLES 36, RESTART_OFF 64, REACH_BETA_NUM / DEN 7 / 2), around a fake of
+// the analog side written here:
 //   ring   f(b, v) = F0 / (1 + 0.06 b) * (1 + KV (v - VH)): a higher code is slower, a higher
 //          vctrl faster; with div_rstb high fb's edges accrue at f / (N_F * 250 MHz) a
 //          reference cycle, and the count restarts from 0 while div_rstb is low (as the core's
@@ -10,35 +11,39 @@
 //          ldo_en rises after at least 54 cycles low (216 ns: five of the ring's start-up timer's
 //          time constants at ss_hot, 43.2 ns, spice/pasco_vco.sp), or at its first rise;
 //   hold   vc_hold high pulls vctrl to VH = 0.335 V, or, with the PFD's up on, to
-//          V1 = VH + Icp(trim) * RH, RH = 13.8 kohm, Icp(t) = 0.41 uA * (4.19 + t), with a time
-//          constant of 250 cycles (1 us); the PFD's up is on from the reference edge after
-//          pfd_rstb rose while div_rstb is low (no fb edge resets it); vc_hold low and pfd_rstb
-//          low leave vctrl where it is (floating).
+//          V1 = VH + Icp(trim) * RH, RH = 13.8 kohm, Icp(t) = Iu (a + t), Iu = 0.209 uA and
+//          a = 8.42 (the pump's trim DAC, a base of 8 units: spice/pasco_cp.sp; trim 0 1.761 uA
+//          at tt), with a time constant of 250 cycles (1 us); the PFD's up is on from the
+//          reference edge after pfd_rstb rose while div_rstb is low (no fb edge resets it);
+//          vc_hold low and pfd_rstb low leave vctrl where it is (floating).
 // The expected counts come from the fake: N0 = GAIN_WIN f(band, VH) / (N_F f_ref) and N1 the
 // same at V1 less its settling (exp(-1249 / 250)), each within 1 edge; the trim is the rule
-// trim = round((4.19 + 6) * 28.4 / Delta - 4.19) held to 0..15, worked out here, and each
-// case's Delta is placed where every Delta within 2 of it gives the same trim (checked).
-// The forced trim is GAIN_TRIM = 6 (it was 15: trim 15's chord Vh .. V1, about 110 mV, reached
-// into the bend of the ring's frequency against vctrl and measured a gain up to 1.44 times below
-// the lock point's (the model's bandwidth runs: rtl/pasco_seq.sv); trim 6's, about 57 mV, sits where the loop locks). So V1 = VH + Icp(6) RH and
-// Delta is (4.19 + 6) / (4.19 + 15) of what it was for the same ring: the cases' Deltas moved
-// with it (Q1's trim 3 from 76 to 40), and where the rule's steps are narrower than 4 counts
-// (trims 4 to 14) no Delta is placed, so Q2 takes trims 15, 2, 1 and 0 and a second ring at 3.
+// (tools/gen_gain_table.py) trim = round((a + T0) K / Delta - a) held to 0..15, a = 8.42,
+// T0 = GAIN_TRIM = 12, K = 30.7 counts, so (a + T0) K = 20.42 * 30.7 = 626.894, worked out
+// here; as thresholds: 15 for Delta <= 27, 14 28, 13 29, 12 30..31, 11 32..33, 10 34, 9 35..37,
+// 8 38..39, 7 40..42, 6 43..45, 5 46..48, 4 49..52, 3 53..57, 2 58..63, 1 64..70, 0 from 71.
+// Each case's Delta is placed where every Delta within 2 of it gives the same trim (checked).
+// That needs a step of 5 counts or more: only trims 15 (Delta 25 and below), 3 (55), 2 (60, 61),
+// 1 (66 .. 68) and 0 (73 and above) have one, so every case takes one of those, and no case
+// is placed at trims 4 to 14, whose steps are 1 to 4 counts wide. The forced trim GAIN_TRIM =
+// 12 gives V1 = VH + Icp(12) RH = 0.335 + 0.209 uA * 20.42 * 13.8 kohm = 0.335 + 58.9 mV.
 //
-//  Q1. Cold start, F0 = 5 GHz, N_F 12.8, KV chosen for Delta 40 (trim 3): ldo_en rises at the
-//      release; the LDO's 1250 cycles with vc_hold high, div_rstb and pfd_rstb low; the search
-//      (four trials, 580 cycles) ends on c = 9 (3.289 GHz, the largest code faster than 3.2)
+//  Q1. Cold start, F0 = 5 GHz, N_F 12.8, KV chosen for Delta 55 (trim 3: 626.894 / 55 - 8.42 =
+//      2.98; 53 .. 57 all give 3): ldo_en rises at the release; the LDO's 1250 cycles with
+//      vc_hold high, div_rstb and pfd_rstb low; the search (four trials, 580 cycles) ends on
+//      c = 9 (3.289 GHz, the largest code faster than 3.2)
 //      and takes band 10 (c + 1: 3.125 GHz, slow at VH); N0 (528 cycles) at band 10 with vctrl
 //      held and the PFD in reset; the forced step (1250 cycles): div_rstb low, pfd_rstb high,
-//      vc_hold high, trim GAIN_TRIM = 6; N1 (528): pfd_rstb and vc_hold low on one edge, div_rstb high;
+//      vc_hold high, trim GAIN_TRIM = 12; N1 (528): pfd_rstb and vc_hold low on one edge, div_rstb high;
 //      N0, N1 within 1 of the fake's, Delta = N1 - N0 on delta_o; the trim from the rule; TRIM,
 //      then CLOSE_RST's 8 cycles with both resets low, then div_rstb and pfd_rstb high on one
 //      edge: closed 4146 cycles after the release. Every cycle's levels are checked against the
 //      phase it is in. With lock given, running rises. A ring that runs at once: no restart of
 //      the LDO (ldo_en never falls, fst rises once): the sequence as before the restart, to the
 //      cycle.
-//  Q2. More Deltas (11, 46, 56, 80: trims 15, 2, 1, 0) and a band search on another ring (Delta
-//      40, trim 3): band, N0, N1 and trim.
+//  Q2. More Deltas (11, 60, 67, 80: trims 15 (626.894 / 11 - 8.42 = 48.6, held to 15), 2
+//      (2.03), 1 (0.94) and 0 (-0.58, held to 0)) and a band search on another ring (Delta 55,
+//      trim 3): band, N0, N1 and trim.
 //  Q3. A search that cannot succeed, too fast (F0 = 50 GHz): FAIL after 1831 cycles (the fourth
 //      trial's end: code 15 beyond the reach) with band 15, cal_fail, ldo_en and vc_hold high,
 //      div_rstb and pfd_rstb low, held for 20000 cycles; a restart clears cal_fail and searches
@@ -48,13 +53,13 @@
 //      fb edge in the whole search (F0 5.71 MHz: at code 0 1/560 of an edge a cycle, the edge
 //      in code 0's window): FAIL after 1976 cycles, no restart. All within the bound
 //      CAL_FAIL_BOUND = 2 (1 + 1250 + 5 * 145) - 1 + 64 + 2 = 4017 (pasco_seq's FAIL_BOUND,
-//      checked equal), two above the longest (it was 1978 over 1831 and 1976).
+//      checked equal), two above the longest (the dead ring's 4015).
 //  Q4. The gain's failures: a pump that pushes too little (Delta about 4), none (a dead pump,
 //      Delta 0) and a ring whose frequency falls with vctrl (Delta negative: N0 and N1 in the
 //      other order) each end in FAIL at the TRIM state (4138 cycles), band kept, vc_hold high,
 //      both resets low; the one with Delta 11 just above the bound closes (trim 15).
 //  Q5. The preset pin: band from OVR (11), the loop closed 11 cycles after the release (IDLE,
-//      PRESET, TRIM, CLOSE's 8), no search and no gain; trim TRIM_RESET = 9 (no measurement
+//      PRESET, TRIM, CLOSE's 8), no search and no gain; trim TRIM_RESET = 6 (no measurement
 //      yet) or, with trim override, OVR's (13); div_rstb and pfd_rstb rise on one edge.
 //  Q6. Band override: no search; N0, forced step and N1 at OVR's band: closed after 3566 cycles,
 //      the trim from the rule. Trim override: the search, then TRIM at once (no gain): closed
@@ -80,25 +85,40 @@
 //      A restart without preset is a cold start (the LDO's wait), fst still low, and its close
 //      holds both resets low for 8 cycles.
 //  Q13. The reach's correction of Delta (rtl/pasco_seq.sv: reach): when band 15 is taken by the
-//      reach, the table reads Delta_eff = Delta - ((Delta D0 5) >> 11), D0 = N0 - GAIN_WIN held
-//      to 0..96 (REACH / WINDOW of GAIN_WIN), BETA = 5/4. Known answers on the combinational
-//      path (N0, Delta, the reach flag written into the flops): (592, 22, reach) gives 18 (trim
-//      12); the same without the reach 22 (trim 9); N0 500 (slow: D0 held at 0) 22; N0 700 (D0
-//      held at 96) with Delta 40 gives 31; Delta 4095 at D0 96 gives 3136; a negative Delta 0.
+//      reach, the table reads Delta_eff = Delta - ((Delta D0 7) >> 10), D0 = N0 - GAIN_WIN held
+//      to 0..96 (REACH / WINDOW of GAIN_WIN), BETA = NUM / DEN = 7/2, SH = clog2(GAIN_WIN DEN)
+//      = clog2(1024) = 10. Known answers on the combinational path (N0, Delta, the reach flag
+//      written into the flops):
+//        (592, 146, reach): D0 80, 146 * 80 * 7 = 81760, >> 10 = 79 (79 * 1024 = 80896, 864
+//          left: the shift truncates, rounding would give 80), Delta_eff 146 - 79 = 67 (trim 1:
+//          626.894 / 67 - 8.42 = 0.94);
+//        the same without the reach: 146 (trim 0: 4.29 - 8.42 < 0);
+//        N0 500 (slow: D0 negative, held at 0) and N0 512 (D0 0): 146;
+//        N0 700 (D0 188, held at 96) and N0 608 (D0 96): 146 * 96 * 7 = 98112, >> 10 = 95
+//          (95 * 1024 = 97280, 832 left), 146 - 95 = 51;
+//        Delta 4095 at N0 608 (D0 96): 4095 * 96 * 7 = 2751840, >> 10 = 2687 (2687 * 1024 =
+//          2751488, 352 left), 4095 - 2687 = 1408;
+//        a negative Delta (-40): 0.
 //      Through the fake: F0 7.03 GHz puts code 15 at VH 15.6 % fast (N0 about 592, 148 edges of
-//      128 in a trial: within the reach) and KV a Delta of about 22: band 15, and the trim is
-//      the rule's for Delta_eff of the measured N0 and Delta (the fake counts N0 593 and Delta
-//      21: Delta_eff 17, trim 13), not for Delta (10), for BETA doubled (13: 15), for its sign
-//      swapped (25: 7) or for D0 taken as GAIN_WIN - N0 (negative, held at 0: 10), each
-//      checked to differ on the measured counts; N0 within 1 of 592 and Delta within 1 of 22.
-//      Not corrected: the same ring with band override 15 (N0 592, not the reach), a search
-//      ending on c + 1 (band 10, Delta about 22), and band 0 with no code fast (code 0 10 %
-//      slow, N0 about 461: a correction by |D0| would give 20, trim 10, against 9).
+//      128 in a trial: within the reach) and KV a Delta of about 146: band 15, and the trim is
+//      the rule's for Delta_eff of the measured N0 and Delta (67 at 592 and 146: trim 1; every
+//      N0 within 2 of 592 with every Delta within 2 of 146 gives 64 .. 70, all trim 1, checked;
+//      the fake counts N0 593 and Delta 145: 145 * 81 * 7 = 82215, >> 10 = 80, Delta_eff 65),
+//      not for
+//      Delta (146: trim 0), for BETA doubled (7/1: 146 * 80 * 7 >> 9 = 159, Delta_eff -13: trim
+//      15), for its sign swapped (146 + 79 = 225: trim 0) or for D0 taken as GAIN_WIN - N0
+//      (negative, held at 0: 146, trim 0), each checked to differ on the measured counts; N0
+//      within 1 of 592 and Delta within 1 of 146. Not corrected: the same ring with band
+//      override 15 (N0 592, Delta 146, not the reach: trim 0, where the correction would give
+//      1), a search ending on c + 1 (band 10, N0 about 500, Delta about 55: trim 3), and band 0
+//      with no code fast (code 0 10 % slow, N0 about 461, Delta about 55: trim 3; a correction
+//      by |D0| = 512 - 461 = 51 would give 55 - (55 * 51 * 7 >> 10) = 55 - 19 = 36, trim
+//      9).
 //  Q14. The LDO's restart. A ring latched at its first start (running after the restart): the
 //      search counts no fb edge; ldo_en falls at cycle 1976, stays low exactly RESTART_OFF =
 //      64 cycles (state OFF: vc_hold high, div_rstb and pfd_rstb low, band 0, cal_fail low)
 //      and rises at 2040 with fst, high 36 cycles (two pulses in all, 36 each); the LDO's
-//      wait, the search (band 10), N0, the forced step, N1 (trim 3) and the close at 6185
+//      wait, the search (band 10), N0, the forced step, N1 (trim 3, Q1's Delta 55) and the close at 6185
 //      cycles (1976 + 64 + 4146 - 1); lock gives RUN, cal_fail never high; the fake's ring saw
 //      two starts. The same with a restart command 10 cycles into the off-time: ldo_en still
 //      low 64 cycles, the same close. The ring latching again once locked: lock drops, the
@@ -127,10 +147,13 @@ namespace {
 enum { S_IDLE = 0, S_LDO, S_SET, S_SETTLE, S_COUNT, S_TRIM, S_CLOSE, S_LOCKWAIT, S_RUN, S_RELOCK, S_FAIL, S_PRESET,
        S_FORCE, S_OFF };
 
-constexpr double kVh = 0.335, kRh = 13.8e3, kIu = 0.41e-6, kA = 4.19, kTau = 250.0, kFref = 250e6;
+// the pump: Icp(t) = kIu (kA + t) (spice/pasco_cp.sp's trim DAC, a base of 8 units)
+constexpr double kVh = 0.335, kRh = 13.8e3, kIu = 0.209e-6, kA = 8.42, kTau = 250.0, kFref = 250e6;
+constexpr double kK = 30.7;  // the table's K (counts): tools/gen_gain_table.py
 constexpr int kWin = 128, kGainWin = 512, kGainSettle = 1250;
-constexpr int kT0 = 6;  // the forced trim of the gain measurement (GAIN_TRIM)
-constexpr double kDeltaQ1 = 40;  // Q1's Delta: trim 3 (38..42 all give 3)
+constexpr int kT0 = 12;  // the forced trim of the gain measurement (GAIN_TRIM)
+constexpr int kBetaNum = 7, kBetaDen = 2;  // REACH_BETA_NUM / REACH_BETA_DEN
+constexpr double kDeltaQ1 = 55;  // Q1's Delta: trim 3 (53..57 all give 3)
 constexpr long kClose = 1 + 1250 + 4 * (1 + 16 + 128) + 2 * (16 + 512) + 1250 + 1 + 8;  // 4146
 // the LDO's restart (RESTART_OFF = 64 cycles with ldo_en low) after a search with no fb edge
 constexpr long kOff = 64;
@@ -144,7 +167,7 @@ constexpr long kRearm = 54;
 
 int rule(double delta) {
     if (delta <= 0) return 15;
-    const double t = std::floor((kA + kT0) * 28.4 / delta - kA + 0.5);
+    const double t = std::floor((kA + kT0) * kK / delta - kA + 0.5);
     return t < 0 ? 0 : t > 15 ? 15 : int(t);
 }
 
@@ -258,17 +281,29 @@ double kv_for(const Plant& p0, int b, double d) {
     return d / want(p, b).delta;
 }
 // Delta_eff, the table's input, as pasco_seq computes it (reach: band 15 taken by the reach),
-// with BETA = num / den and D0 held to 0..96; the variants are the faults Q13 must catch
-int delta_eff(int n0, int delta, bool reach, int num = 5, int den = 4, bool swap_d0 = false, int sign = 1) {
+// with BETA = num / den and D0 held to 0..96: Delta - ((Delta D0 num) >> SH), 2^SH = GAIN_WIN
+// den (1024 for den 2: SH 10; 512 for den 1), written as a division by 2^SH, exact for these
+// non-negative products; the variants are the faults Q13 must catch
+int delta_eff(int n0, int delta, bool reach, int num = kBetaNum, int den = kBetaDen, bool swap_d0 = false,
+              int sign = 1) {
     if (delta <= 0) return 0;
     int d0 = swap_d0 ? kGainWin - n0 : n0 - kGainWin;
     if (!reach || d0 < 0) d0 = 0;
     if (d0 > 96) d0 = 96;
-    const long corr = (long(delta) * d0 * num) / (long(kGainWin) * den);  // a shift for den 4
+    const long corr = (long(delta) * d0 * num) / (long(kGainWin) * den);
     return int(delta - sign * corr);
 }
 // the trim is the same for every Delta within 2 of d (the case is well placed)
 bool placed(double d) { return rule(d - 2) == rule(d + 2); }
+// the same for the reach's correction: every N0 within 2 of n0 with every Delta within 2 of d
+// gives the same trim for Delta_eff
+bool placed_reach(int n0, int d) {
+    const int t = rule(delta_eff(n0, d, true));
+    for (int i = -2; i <= 2; ++i)
+        for (int j = -2; j <= 2; ++j)
+            if (rule(delta_eff(n0 + i, d + j, true)) != t) return false;
+    return true;
+}
 
 // levels by phase: returns true if the outputs are what the state says
 struct Levels {
@@ -365,8 +400,8 @@ int main(int argc, char** argv) {
     // ---- Q2 ---------------------------------------------------------------------------------
     {
         struct G { double f0, nf, delta; int band, trim; };
-        const G gs[] = {{5e9, 12.8, 11, 10, 15}, {5e9, 12.8, 46, 10, 2}, {5e9, 12.8, 56, 10, 1},
-                        {5e9, 12.8, 80, 10, 0}, {4.2e9, 10.3, 40, 11, 3}};
+        const G gs[] = {{5e9, 12.8, 11, 10, 15}, {5e9, 12.8, 60, 10, 2}, {5e9, 12.8, 67, 10, 1},
+                        {5e9, 12.8, 80, 10, 0}, {4.2e9, 10.3, 55, 11, 3}};
         for (const G& g : gs) {
             d.reset();
             d.p.f0 = g.f0;
@@ -467,7 +502,7 @@ int main(int argc, char** argv) {
         int early = 0;
         long t = 0;
         while (d.st() != S_LOCKWAIT && t < 100) { early += d.top->div_rstb || d.top->pfd_rstb; d.cycle(); ++t; }
-        const int want_trim = trim_ovr ? 13 : 9;
+        const int want_trim = trim_ovr ? 13 : 6;  // TRIM_RESET 6 without a measurement
         const bool ok = t == 11 && early == 0 && d.top->band_o == 11 && d.top->trim_o == want_trim && d.top->div_rstb &&
                         d.top->pfd_rstb && !d.top->vc_hold && d.top->ldo_en;
         check(ok, "Q5: preset pin (trim override %d): closed after %ld cycles (11), band %d trim %d (%d), early %d",
@@ -673,8 +708,9 @@ int main(int argc, char** argv) {
     {
         // known answers on the combinational path: N0, Delta and the reach flag in the flops
         struct K { int n0, delta; bool reach; int want; };
-        const K ks[] = {{592, 22, true, 18}, {592, 22, false, 22}, {500, 22, true, 22}, {512, 22, true, 22},
-                        {700, 40, true, 31}, {608, 40, true, 31}, {608, 4095, true, 3136}, {592, -40, true, 0}};
+        // (the arithmetic: the header's Q13)
+        const K ks[] = {{592, 146, true, 67}, {592, 146, false, 146}, {500, 146, true, 146}, {512, 146, true, 146},
+                        {700, 146, true, 51}, {608, 146, true, 51}, {608, 4095, true, 1408}, {592, -40, true, 0}};
         for (const K& k : ks) {
             d.reset();
             d.top->pasco_seq->n0_q = uint32_t(k.n0);
@@ -688,15 +724,20 @@ int main(int argc, char** argv) {
             std::printf("Q13: N0 %d, Delta %d, reach %d: Delta_eff %d (%d) [%s]\n", k.n0, k.delta, k.reach, got, k.want,
                         ok ? "ok" : "FAIL");
         }
-        const bool known = delta_eff(592, 22, true) == 18 && rule(18) == 12 && rule(22) == 9;
-        check(known, "Q13: the worked case (592, 22) gives %d, trim %d", delta_eff(592, 22, true), rule(18));
+        const bool known = delta_eff(592, 146, true) == 67 && rule(67) == 1 && rule(146) == 0 &&
+                           delta_eff(592, 146, true, 7, 1) == -13 && delta_eff(2 * kGainWin - 461, 55, true) == 36 &&
+                           rule(36) == 9 && rule(55) == 3;
+        check(known, "Q13: the worked case (592, 146) gives %d (67), trim %d (1); uncorrected trim %d (0); BETA "
+                     "doubled %d (-13); |D0| 51 on Delta 55 %d (36), trim %d (9) against %d (3)",
+              delta_eff(592, 146, true), rule(67), rule(146), delta_eff(592, 146, true, 7, 1),
+              delta_eff(2 * kGainWin - 461, 55, true), rule(36), rule(55));
         // through the fake
         struct C { const char* what; double f0; int band_ovr; int band; bool reach; double delta; };
         const double f15 = 592.3 / 512 * 1.9 * 3.2e9;  // F0: N0 about 592 at band 15, 12.8, VH
-        const C cs[] = {{"reach: band 15, code 15 15.6 % fast", f15, -1, 15, true, 22},
-                        {"band override 15 on the same ring", f15, 15, 15, false, 22},
-                        {"c + 1 (band 10)", 5e9, -1, 10, false, 22},
-                        {"band 0, no code fast (code 0 10 % slow)", 3.2e9 * 0.90, -1, 0, false, 22}};
+        const C cs[] = {{"reach: band 15, code 15 15.6 % fast", f15, -1, 15, true, 146},
+                        {"band override 15 on the same ring", f15, 15, 15, false, 146},
+                        {"c + 1 (band 10)", 5e9, -1, 10, false, 55},
+                        {"band 0, no code fast (code 0 10 % slow)", 3.2e9 * 0.90, -1, 0, false, 55}};
         for (const C& c : cs) {
             d.reset();
             d.p.f0 = c.f0;
@@ -707,21 +748,28 @@ int main(int argc, char** argv) {
             const int de = delta_eff(n0, dl, c.reach);
             const int want = rule(de);
             // the faults that must give another trim on these counts
-            const int t_raw = rule(dl), t_2b = rule(delta_eff(n0, dl, true, 10, 4)),
-                      t_neg = rule(delta_eff(n0, dl, true, 5, 4, false, -1)), t_swap = rule(delta_eff(n0, dl, true, 5, 4, true)),
+            // (BETA doubled: 7/1; its sign swapped; D0 as GAIN_WIN - N0; |D0|)
+            const int t_raw = rule(dl), t_2b = rule(delta_eff(n0, dl, true, 2 * kBetaNum, kBetaDen)),
+                      t_neg = rule(delta_eff(n0, dl, true, kBetaNum, kBetaDen, false, -1)),
+                      t_swap = rule(delta_eff(n0, dl, true, kBetaNum, kBetaDen, true)),
                       t_abs = rule(delta_eff(n0 < kGainWin ? 2 * kGainWin - n0 : n0, dl, true));
             bool apart;
             if (c.reach) apart = want != t_raw && want != t_2b && want != t_neg && want != t_swap;
             else apart = c.band_ovr >= 0 ? want != rule(delta_eff(n0, dl, true)) : (c.band != 0 || want != t_abs);
             const bool counts_ok = std::fabs(dl - c.delta) <= 1 &&
                                    (c.reach || c.band_ovr >= 0 ? std::abs(n0 - 592) <= 1 : true);
+            // the case's design point is placed: every Delta within 2 (and for the reach every N0
+            // within 2 of 592 with it) gives the same trim
+            const bool well_placed = c.reach ? placed_reach(592, int(c.delta)) : placed(c.delta);
             const bool ok = t > 0 && d.top->band_o == c.band && d.top->pasco_seq->reach_q == c.reach && trim == want &&
-                            int(d.top->pasco_seq->table_delta) == de && apart && counts_ok &&
+                            int(d.top->pasco_seq->table_delta) == de && apart && counts_ok && well_placed &&
                             (c.reach ? de < dl : de == dl) && (c.band != 0 || n0 < kGainWin);
             check(ok, "Q13: %s: closed %ld, band %d (%d), reach %d, N0 %d, Delta %d, Delta_eff %d (table %d), trim %d "
-                      "(%d; uncorrected %d, BETA doubled %d, sign swapped %d, D0 swapped %d, |D0| %d), apart %d",
+                      "(%d; uncorrected %d, BETA doubled %d, sign swapped %d, D0 swapped %d, |D0| %d), apart %d, "
+                      "placed %d",
                   c.what, t, d.top->band_o, c.band, int(d.top->pasco_seq->reach_q), n0, dl, de,
-                  int(d.top->pasco_seq->table_delta), trim, want, t_raw, t_2b, t_neg, t_swap, t_abs, apart);
+                  int(d.top->pasco_seq->table_delta), trim, want, t_raw, t_2b, t_neg, t_swap, t_abs, apart,
+                  well_placed);
             std::printf("Q13: %s: band %d, N0 %d, Delta %d -> Delta_eff %d -> trim %d (uncorrected %d) [%s]\n", c.what,
                         d.top->band_o, n0, dl, de, trim, t_raw, ok ? "ok" : "FAIL");
         }

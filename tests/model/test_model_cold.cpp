@@ -51,7 +51,9 @@ int main(int argc, char** argv) {
         CHECK(r.fig("settle_time_us") > 0 && r.fig("settle_time_us") < 30);
         CHECK(r.out.find("lock_time_us = ") + 0 < r.out.find("settle_time_us = "));
         {
-            mt::Result sp = mt::run(a, "'" + dev + "' '" + a.scratch + "/cold.scn' mode=spread m=14 f=0 t_end_us=80 window_cycles=100", "spread");
+            // the tt corner's file (the pump's DAC as designed: the development file's pump, 5 to
+            // 24 uA, pushes the gain measurement's forced step at GAIN_TRIM 12 past the ring's table)
+            mt::Result sp = mt::run(a, "'" + tt + "' '" + a.scratch + "/cold.scn' mode=spread m=14 f=0 t_end_us=80 window_cycles=100", "spread");
             CHECK_NEAR(sp.fig("spread_depth_programmed_pct"), 327.0 / 65536 * 100, 1e-5);
             CHECK_NEAR(sp.fig("spread_mean_error_ppm"), 0.0, 1.5);
         }

@@ -1,8 +1,11 @@
 // The preset start from the transistor loop bench's presets (benches/loop_presets.txt), as
 // tests/cases/model/preset_frac.txt runs it (stub logic, 0.6 us):
-//   corner=tt starts on tt's line, band 9, trim 3 (final_band, final_trim), vctrl 0.3444 V
+//   corner=tt starts on tt's line, band 9, trim 6 (final_band, final_trim), vctrl 0.3444 V
 //   (the first reference cycle's vctrl in the series, before the first pump pulse);
-//   ss_hot and ff_cold on theirs (bands 6 and 11, trims 1 and 4; 0.3397 and 0.3464 V);
+//   ss_hot and ff_cold on theirs (bands 6 and 11, trims 2 and 8; 0.3397 and 0.3464 V): the
+//   trims nearest the pump's current wanted at each corner (2.92, 2.67 and 3.42 uA: the presets
+//   file's header) on the trim DAC Icp(t) = Iu (8.42 + t) (spice/pasco_cp.sp); at tt, Iu =
+//   0.209 uA, trim 6 gives 0.209 * 14.42 = 3.014 uA (3.2 % over; trim 5 2.805, 3.9 % under);
 //   a file of its own with "tt 3 5 0.300 -0.2" gives band 3, trim 5, vctrl 0.300 V;
 //   no corner, a corner that the file lacks, a garbled line (four fields, or a reference step
 //   of 3 ns or more, or of -1 ns or less), a corner given twice and a missing file fail with status 2 and a message naming the fault.
@@ -26,7 +29,7 @@ int main(int argc, char** argv) {
             return -1.0;
         };
         struct Want { const char* c; int band, trim; double v; };
-        for (const Want& w : {Want{"tt", 9, 3, 0.3444}, Want{"ss_hot", 6, 1, 0.3397}, Want{"ff_cold", 11, 4, 0.3464}}) {
+        for (const Want& w : {Want{"tt", 9, 6, 0.3444}, Want{"ss_hot", 6, 2, 0.3397}, Want{"ff_cold", 11, 8, 0.3464}}) {
             const std::string ser = a.scratch + "/series_" + w.c + ".txt";
             const mt::Result r = mt::run(a, P + "corner=" + w.c + " series=" + ser, std::string("preset_") + w.c);
             CHECK(r.status == 0 || r.status == 1);  // the stub has no lock detector

@@ -108,7 +108,7 @@ reset all along),
 `hold_up_level_v` (the model's held level with the pump's up on at trim 15, the filter held
 at `cp_vchold_v` through `cp_hold_r_kohm`) beside `hold_up_bench_v` (the bench's
 `cp_vchold_up_t15_v`) and their difference `hold_up_diff_mv` (a check of the hold against the
-bench at trim 15; the sequencer's forced-up step is now at trim 6, GAIN_TRIM, whose chord the
+bench at trim 15; the sequencer's forced-up step is at trim 12, GAIN_TRIM, whose chord the
 bandwidth figures give as `bw_m<M>_chord_mv`), `pfd_rstb_from` (where the
 PFD's reset came from: the logic's port, its div_rstb, the stub's, or the what-if `unheld`),
 `tie_rms_ps` (spread off, with `jitter_window_us` > 0: the ring's phase at the reference's edges over the

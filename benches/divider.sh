@@ -8,15 +8,15 @@
 # signoff lists the bench's cells as the four divider blocks; the ring's cells (pasco_bias,
 # pasco_ldo, pasco_vco) are taken from the cell netlist when it holds them and else included
 # from spice/ (the script says so on stderr).
-# The ring runs at a fixed band and vctrl, by corner where it runs at about 3.5 GHz (the
-# specification's frequency for the phase-spacing row): tt band 5 at 0.325 V, ss_hot band 1 at
-# 0.39 V, ff_cold band 10 at 0.37 V (the vco bench's points on the ring of 16 bands, unit 31
-# fins, below); DIVIDER_BAND and DIVIDER_VCTRL override them. Four cases, each an ngspice run
-# of its own (one d_cosim a process), at most DIVIDER_JOBS at once (default: all). In a, b and c
-# the fraction is an exact number of eighths, so that the MASH's output is 0 and K = 8*M + Fi
-# is constant (F = Fi * 65536; a and b in fractional mode, where with x = 0 the MASH, seeded at
-# 1, first gives a nonzero output at its 362nd edge, far past these runs; c in integer mode); in
-# d the MASH acts:
+# The ring runs at a fixed band and vctrl, by corner where the earlier ring ran at about 3.5 GHz
+# (the specification's frequency for the phase-spacing row): tt band 5 at 0.325 V, ss_hot band 1
+# at 0.39 V, ff_cold band 10 at 0.37 V (the vco bench's points on that ring of 16 bands, unit 31
+# fins, below; not set again for the current ring); DIVIDER_BAND and DIVIDER_VCTRL override
+# them. Four cases, each an ngspice run of its own (one d_cosim a process), at most DIVIDER_JOBS
+# at once (default: all). In a, b and c the fraction is an exact number of eighths, so that the
+# MASH's output is 0 and K = 8*M + Fi is constant (F = Fi * 65536; a and b in fractional mode,
+# where with x = 0 the MASH, seeded at 1, first gives a nonzero output at its 362nd edge, far
+# past these runs; c in integer mode); in d the MASH acts:
 #   a  M = 12, Fi = 3  (K =  99, 12.375 VCO periods a division, 3 steps a division)
 #   b  M = 10, Fi = 7  (K =  87, 10.875, 7 steps in 10 periods: the most steps a division
 #      inside the specification's N_F of 9.95 to 14, which the logic holds N_F to)
@@ -69,19 +69,11 @@
 # the bench (exit 9) after it has printed every other figure.
 # DIVIDER_CASES runs a subset of the cases and prints that subset's figures (spacing_sys_rms_ps
 # and vreg_v come with case a; ck_min_* and clkout_rise_ps are over the cases run).
-# Results (transistors, the logic under d_cosim; every case at once, one corner at a time;
-# development runs on the current netlists, named in docs/notes/divider-bench-runs.md):
-#   signoff sim signoff/pasco.toml divider --corner C, C = tt, ss_hot, ff_cold
-#   tt (band 5 at 0.325 V, tvco_ps 284.92): spacing_sys_rms_ps_a / _b = 0.0605 / 0.0665 (largest
-#     step 0.1019 / 0.1289); ratio_err_ppm_a / _b / _c / _d = 2.294 / 2.108 / -0.9039 / -0.7686;
-#     ck_min_high_ps / ck_min_low_ps 158.96 / 125.10; clkout_rise_ps 17.96
-#   ss_hot (band 1 at 0.39 V, 286.01): 0.0732 / 0.0705 (0.1474 / 0.1183); 1.24 / -0.4882 /
-#     -0.9791 / -2.091; 174.21 / 110.72; 27.23
-#   ff_cold (band 10 at 0.37 V, 285.43): 0.0596 / 0.0602 (0.0920 / 0.1247); -0.04788 / 0.6162 /
-#     -0.4674 / -1.665; 150.46 / 134.11; 12.24
-#   mash_mismatches_d = 0 and mash_k_span_d = 2 at every corner; release_ns 41.04 to 41.06.
-#   No mismatch drawn.
-# (The runs on earlier cuts of the phase mux, and how they failed: docs/notes/divider-bench-runs.md.)
+# Results (transistors, the logic under d_cosim): `signoff sim signoff/pasco.toml divider
+# --corner C`, C = tt, ss_hot, ff_cold, is not run on the current ring (vreg = 0.86 vdd, latch
+# and skew inverters); its runs on the earlier ring with the current phase mux, counter, retime
+# flop and output buffer, and the runs on earlier cuts of the phase mux and how they failed:
+# docs/notes/divider-bench-runs.md.
 set -euo pipefail
 . benches/lib/spice.sh
 need_signoff_env
@@ -97,14 +89,15 @@ MASHSEQ="$ROOT/build/logic/mash_sequence"
 XFINE=${DIVIDER_XFINE:-23130}
 need_file "$COSIM_LIB" "the logic's d_cosim library (make build)"
 VDD=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
-# Band and vctrl where the ring runs at about 3.5 GHz at each corner (the specification's
+# Band and vctrl where the earlier ring ran at about 3.5 GHz at each corner (the specification's
 # frequency for the spacing row), from the vco bench's points (`signoff sim signoff/pasco.toml
 # vco --corner tt`, and at ss_hot and ff_cold with RING_BANDS="1 2 3" and "10 11 12", on the
-# current ring, 16 bands of unit 31 fins): tt band 5 3.514 GHz at 0.325 V (this bench's windows
-# read Tvco 284.92 ps, 3.510 GHz); ss_hot band 1 3.3753 / 3.5108 GHz at 0.325 / 0.40 V, 0.39 V
-# between them (3.5 GHz at 0.394 V by a straight line); ff_cold band 10 3.3712 / 3.5814 GHz at
-# 0.325 / 0.40 V, 0.37 V between them (3.5 GHz at 0.371 V). The bench prints the ring's period
-# that it measured (tvco_ps_*). Another corner takes tt's.
+# earlier ring, 16 bands of unit 31 fins, before commit 82e41b5; not set again for the current
+# ring): tt band 5 3.514 GHz at 0.325 V (this bench's windows read Tvco 284.92 ps, 3.510 GHz);
+# ss_hot band 1 3.3753 / 3.5108 GHz at 0.325 / 0.40 V, 0.39 V between them (3.5 GHz at 0.394 V
+# by a straight line); ff_cold band 10 3.3712 / 3.5814 GHz at 0.325 / 0.40 V, 0.37 V between
+# them (3.5 GHz at 0.371 V). The bench prints the ring's period that it measured (tvco_ps_*).
+# Another corner takes tt's.
 # The largest step: 3 ps, and 2 ps at ff_cold, where 3 ps stopped both runs of cases a and b
 # with "Timestep too small" at an edge of fb (20.8 and 27.5 ns; docs/notes/divider-ff-cold-step.md).
 case "${SIGNOFF_CORNER:-tt}" in

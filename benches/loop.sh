@@ -22,12 +22,12 @@
 #      software's five writes on the reference's edges 3 to 7, and the loop's release by the
 #      logic on edge 11 (41 ns, the earliest after the ratio word's tick on edge 10); then
 #      SETTLE (150 ns) from the next reference edge (45 ns, the first that the released PFD
-#      sees) and 100 more reference cycles: 597 ns in all, where the earlier start took a first
-#      run of 36 ns and a main run of 585 ns. The ring runs free at the preset band from edge 4
+#      sees) and 100 more reference cycles: 597 ns in all (the earlier start's runs:
+#      docs/notes/loop-header-history.md). The ring runs free at the preset band from edge 4
 #      (13 ns; at tt band 6 from edge 3) with the pump off, so the preset's free-running
-#      frequency is measured before the release, over edges 7 to 11 (25 to 41 ns; in a run of
-#      this deck at tt, clkout's mean frequency over 20 to 69 ns and over 41 to 69 ns, the
-#      release then on edge 18, differed by 130 ppm).
+#      frequency is measured before the release, over edges 7 to 11 (25 to 41 ns; how far it
+#      moved over a longer window on an earlier cut of this deck:
+#      docs/notes/loop-header-history.md).
 # The start's phase error. No first run is needed to place it: the divider is released by the
 # reference's edge 11, and its first fb edge follows n = 12 VCO periods later less its
 # latency; the logic's fb domain leaves its reset two fb edges after the release (a synchronous

@@ -83,11 +83,12 @@
 # fb come from sources with 20 ps edges through 100 ohm into the kit's BUFx4 cells.
 # The dynamic deck runs 120 ns (three cycles to settle from the static deck's operating point,
 # then two a phase error) with a largest step of 2 ps, PUMP_MAXSTEP if set (3p and 4p, the loop
-# deck's steps, ran through as well with the previous cut of the pump, but the charge a cycle
-# then moved by up to 0.13 and 0.15 fC from the 2 ps run's, against the 0.065 fC that 5 ps of
-# error gave at 13 uA: the figures come from 2 ps); the two short runs at 0.15 and 0.50 V take
-# 24 ns each. The hold's release (pump_hold.sp) is a 12 ns transient from the operating point
-# with the hold on. The search decks (pump_search.sp) run 264 ns each, the two side by side.
+# deck's steps, ran through as well, but the charge a cycle moved by more than 5 ps of phase
+# error gives, on the previous cut of the pump: docs/notes/cp-bench-step-error.md and
+# docs/notes/pump-header-history.md; the figures come from 2 ps); the two short runs at 0.15
+# and 0.50 V take 24 ns each. The hold's release (pump_hold.sp) is a 12 ns transient from the
+# operating point with the hold on. The search decks (pump_search.sp) run 264 ns each, the two
+# side by side.
 # Each deck's wall time goes to stderr ("pump: deck NAME took N s").
 #
 # Environment: the signoff command-bench variables. PUMP_STATIC_ONLY, if set, stops the bench after the static figures (development runs);

@@ -27,10 +27,9 @@
 #      the sequencer holds it, and no initial condition on any node (uic). It runs beside the
 #      sweep (deck 2), one more ngspice run, so that the bench's wall time stays the sweep's.
 #      The ring must start (the ldo bench's definition, below) within 60 ns of en's rise and
-#      keep swinging to the run's end at 80 ns; the bench fails otherwise. At the six points
-#      (transistors, `signoff sim signoff/pasco.toml ring --corner C --at temp=T`) it started
-#      13.384 to 38.384 ns after en: ff_cold 13.740 (-40 C) and 13.384 (125 C), tt 23.760 and
-#      22.119, ss_hot 38.384 and 34.949, vreg within 2 % of its level 20.5 to 57.6 ns after en.
+#      keep swinging to the run's end at 80 ns; the bench fails otherwise. Its figures at the six
+#      points (start_hold_ns, `signoff sim signoff/pasco.toml ring --corner C --at temp=T`) are
+#      in spice/pasco_vco.sp's header (the earlier ring's: docs/notes/ring-header-history.md).
 # The ldo bench's start deck (benches/ldo_start.sp: band 8 at 0.325 V, with the pump on the bias,
 # whose load slows vreg's start) times the ring's start too (ring_start_ns, benches/ldo.sh), and
 # `make mismatch-start` on the mismatch seeds with the pump's hold and the loop filter from 0 V.
@@ -88,9 +87,9 @@ for t in 0 6 15; do
   echo "window_t${t}_hi_v = ${w#* }"
 done
 # the sweep at the loop deck's largest step, 5 ps (the ring deck's own default is 2 ps, 1.5 ps at
-# ff_cold): a fifth of the cost, and the range figures 0.07 % lower at the window's low end and
-# 0.2 to 0.5 % lower at its high end than at the finer step, against margins of 8 % (development
-# runs at three of the six points: docs/notes/ring-bench-step.md)
+# ff_cold): a fifth of the cost, and the range figures lower by a fraction of a percent than at
+# the finer step, well inside the range rows' margins (development runs on an earlier ring:
+# docs/notes/ring-bench-step.md, docs/notes/ring-header-history.md)
 RING_TSTEP=${RING_TSTEP:-$LOOP_DECK_TSTEP}   # benches/lib/spice.sh
 # deck 3, the power-up at band 0 and the hold level, in the background beside the sweep; its
 # processes are ended with the bench if the bench stops first

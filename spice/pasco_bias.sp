@@ -10,8 +10,8 @@
 * 0.1641 V for nmos_lvt, 0.3160 against 0.1620 V for pmos_lvt; a development operating point),
 * against which the four devices' threshold draws (10 mV each, 20 mV rms summed) act: the
 * current spreads by 9.2 % (sd) at ss_hot and 16.9 % at ff_cold (-40 C, where the weak-inversion
-* part of the sum is smallest: 110 + 126 mV), against 27 % on the earlier core with one pair,
-* K = 4 and 77 mV (docs/notes/bias-beta-multiplier-mismatch.md). N1 and P1 are the 4-fin
+* part of the sum is smallest: 110 + 126 mV); the earlier core, one pair with K = 4, spread
+* more (docs/notes/bias-beta-multiplier-mismatch.md). N1 and P1 are the 4-fin
 * diodes of the contract (docs/architecture.md, Bias currents): 2.5 uA a fin at tt, so a
 * one-fin minimum-length mirror copies Iu. Headroom at ss_hot (0.665 V, 125 C): P2 has
 * 0.145 V across it (sp 0.448 V, vbn 0.303 V), N2 0.173 V (vbp 0.357 V, sn 0.184 V), both
@@ -80,13 +80,9 @@
 *   vref noise, 10 kHz-125 MHz (uV)      11.71      12.03       11.97
 *   vref noise, 4 MHz low-pass (uV)      11.64      11.97       11.87
 * (vreg's figures, the supply rejection and the loop: spice/pasco_ldo.sp.)
-* With the earlier ring as the LDO's load: at ss, -40 C (signoff sim signoff/pasco.toml ldo
-* --corner ss_hot --at temp=-40): vref_v 0.5716,
-* ibias_ua 6.56, vbn/vbp 0.3122/0.3343 V, start_ns 65.45, fst_step_mv 0.041, vref_start_err_mv
-* -0.143, rf_drop_mv -0.071, psrr_worst_db -1.85, vref noise lp4m 9.02 uV. At ff, 125 C
-* (--corner ff_cold --at temp=125): vref_v 0.6324, ibias_ua 17.55, vbn/vbp 0.2883/0.4343 V,
-* start_ns 28.81, fst_step_mv 0.118, vref_start_err_mv 0.242, rf_drop_mv -0.124, vref noise
-* lp4m 15.5 uV.
+* At the other temperature ends (ss, -40 C: `--corner ss_hot --at temp=-40`; ff, 125 C:
+* `--corner ff_cold --at temp=125`) the bench's figures are of the earlier ring as the LDO's
+* load: docs/notes/bias-header-history.md.
 * Mismatch (the 20 seeds of benches/lib/mismatch.sh, every FinFET's threshold drawn with
 * 10 mV), operating points of the bias and the LDO with vreg on 1.1 kohm:
 *   MSTART_OP=1 signoff sim signoff/pasco.toml mismatch_start --corner C [--at temp=T]
@@ -96,14 +92,10 @@
 *   tt             0.60189 V / 0.005 mV   9.74 uA / 13.1 %      0.6018 V / 19.55 mV
 *   ss, -40 C      0.57177 V / 0.006 mV   6.19 uA / 17.0 %      0.5650 V / 19.38 mV
 *   ff, 125 C      0.63213 V / 0.025 mV  16.97 uA / 9.2 %       0.6421 V / 19.40 mV
-* Power-ups of the same seeds with the LDO, the pump's hold and the earlier ring (no initial
-* condition):
+* Power-ups of the same seeds with the LDO and the pump's hold (no initial condition):
 *   MSTART_JOBS=2 MSTART_TEND=200e-9 signoff sim signoff/pasco.toml mismatch_start --corner ss_hot
-*   every seed's ring started, 38.9 to 43.4 ns from en (ring_start_max_ns 43.37); vref 0.5720 V
-*   mean, 0.01 mV sd; vreg 0.5266 to 0.6131 V (mean 0.5787 V, sd 18.65 mV); ibias 11.32 uA mean,
-*   9.22 % sd; the ring at band 0 on the hold level 3.13 to 3.83 GHz (134 core-minutes; the
-*   seeds' figures, summed by the bench's own code: its summary step stopped on an edit of the
-*   script during the run). Not run at ff_cold (2 ps steps, about 300 core-minutes).
+*   its figures are of the earlier ring as the load (they and the runs' cost:
+*   docs/notes/bias-header-history.md). Not run at ff_cold.
 * every FinFET's source and drain junctions, by one rule (fj_area, fj_perim)
 .include pasco_junctions.inc
 .subckt pasco_bias vdd vss en vbn vbp vref fst

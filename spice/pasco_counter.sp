@@ -20,8 +20,9 @@
 *   and the NOR gates' series PMOS (2 fins). The longest path (ck -> c0 -> b2 -> b3 -> dec3
 *   -> d3) is about seven gate delays, far inside a VCO period (250 ps at 4 GHz).
 * Measured with the divider bench (the whole divider behind the ring, the logic under d_cosim):
-*   `signoff sim signoff/pasco.toml divider --corner C`; its figures at tt, ss_hot and ff_cold
-*   are in benches/divider.sh's header and the README. Not run: mismatch.
+*   `signoff sim signoff/pasco.toml divider --corner C`; not run on the current ring (its
+*   figures at tt, ss_hot and ff_cold on the earlier ring: docs/notes/divider-bench-runs.md and
+*   the README). Not run: mismatch.
 * every FinFET's source and drain junctions, by one rule (fj_area, fj_perim)
 .include pasco_junctions.inc
 .subckt pasco_counter vdd vss ck n0 n1 n2 n3 rstb tc

@@ -32,11 +32,11 @@
 * that the 100-cycle mean is off by more than 200 ppm is 112, 132 and 92 ns after the step.
 * A search over R1 8 to 50 kohm, C1 5 to 100 pF, C2 0.25 to 3 pF and K (bandwidth centred in
 * 3 to 5 MHz over the scales and K 3.5 to 5 % off, peaking under 1.5 dB) found none faster:
-* the bandwidth row, not the filter, bounds the settling. The previous filter (R1 10 kohm,
-* C1 100 pF, C2 2 pF at K 1778) came to 2.96 MHz with R and C 20 % low, under the row, and left
-* 208 ppm at 150 ns there and -197 ppm 20 % high. C2 is small: a charge q a reference cycle
-* moves vctrl by q/C2 (0.4 mV for 0.1 fC), and the reference spur that it gives (its 250 MHz
-* component through C2 into the ring's gain) is near -65 dBc for 0.1 fC (from that relation and the ring's gain; not simulated).
+* the bandwidth row, not the filter, bounds the settling. The previous filter fell under the
+* bandwidth row with R and C 20 % low (its figures: docs/notes/lpf-header-history.md). C2 is
+* small: a charge q a reference cycle moves vctrl by q/C2 (0.4 mV for 0.1 fC), and the
+* reference spur that it gives (its 250 MHz component through C2 into the ring's gain) is near
+* -65 dBc for 0.1 fC (from that relation and the ring's gain; not simulated).
 * The development scripts of this calculation are not kept; the C++ model is to redo it.
 *
 * Run as the load of the pump in bench pump (`signoff sim signoff/pasco.toml pump --corner tt`),

@@ -9,13 +9,13 @@
 *            each of p1..p7, so that every phase carries the same two inverters (before the
 *            dummies, p0 carried one inverter more than the others and its edge came late).
 *   stages 2-4  4/4, 14/14, 48/48 fins: a taper of about 3.5 a stage up to the 50 fF load
-*            (3/3, 10/10, 32/32 fins gave a 25 ps 20-80 % rise at tt,
-*            docs/notes/divider-outbuf-rise.md)
+*            (the earlier, smaller taper rose too slowly: docs/notes/divider-outbuf-rise.md,
+*            docs/notes/outbuf-header-history.md)
 * Measured with the divider bench (`signoff sim signoff/pasco.toml divider --corner C`, its four
-*   cases side by side; the output buffer on p0 into 50 fF, the ring at its 3.5 GHz point:
-*   benches/divider.sh): clkout_rise_ps, the slowest 20-80 % rise over the cases' windows, 17.96
-*   ps at tt, 27.23 at ss_hot and 12.24 at ff_cold (development runs on the current netlists,
-*   named in docs/notes/divider-bench-runs.md; earlier cuts' figures: docs/notes/divider-outbuf-rise.md).
+*   cases side by side; the output buffer on p0 into 50 fF: benches/divider.sh): clkout_rise_ps,
+*   the slowest 20-80 % rise over the cases' windows. Not run on the current ring (vreg = 0.86
+*   vdd); this buffer's figures on the earlier ring: docs/notes/outbuf-header-history.md; earlier
+*   cuts' figures: docs/notes/divider-outbuf-rise.md.
 * every FinFET's source and drain junctions, by one rule (fj_area, fj_perim)
 .include pasco_junctions.inc
 .subckt pasco_outbuf vdd vss a y

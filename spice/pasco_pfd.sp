@@ -42,11 +42,11 @@
 * The lock detector's buffers: the first inverter is one fin so that the path loads up and dn
 * by one fin pair each (two fins of gate, beside the reset gate's four on each and the pump's
 * 6-fin dump device on up and 8-fin output switch on dn: the shortest pulse moved by 0.6 ps at
-* tt, 84.85 to 85.45 ps, against the same netlist without them); the second, of two fins,
-* drives a kit buffer's input (four fins of gate) over a 1 fF route: from up to that buffer's
-* output takes 35 ps at tt. The lock detector samples up and dn 2 ns after the reference's
-* edge, so the path's delay and its pulse's width (within 1 ps of up's and dn's) do not matter
-* to it.
+* tt against the same netlist without them, docs/notes/pfd-header-history.md); the second, of
+* two fins, drives a kit buffer's input (four fins of gate) over a 1 fF route: from up to that
+* buffer's output takes 35 ps at tt. The lock detector samples up and dn 2 ns after the
+* reference's edge, so the path's delay and its pulse's width (within 1 ps of up's and dn's) do
+* not matter to it.
 *
 * Measured (bench pump: the PFD into pasco_cp at trim 9, biased by pasco_bias, loaded by
 * pasco_lpf held at 0.325 V; ref and fb 250 MHz, 20 ps edges, through 100 ohm and kit BUFx4;

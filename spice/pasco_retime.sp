@@ -15,8 +15,9 @@
 * Hold: d (tc) changes a counter flop's delay plus an inverter (about 25 ps at tt) after the
 *   ck edge; stage 2 has decided by then.
 * Measured with the divider bench (the whole divider behind the ring, the logic under d_cosim):
-*   `signoff sim signoff/pasco.toml divider --corner C`; its figures at tt, ss_hot and ff_cold
-*   are in benches/divider.sh's header and the README. Not run: mismatch.
+*   `signoff sim signoff/pasco.toml divider --corner C`; not run on the current ring (its
+*   figures at tt, ss_hot and ff_cold on the earlier ring: docs/notes/divider-bench-runs.md and
+*   the README). Not run: mismatch.
 * every FinFET's source and drain junctions, by one rule (fj_area, fj_perim)
 .include pasco_junctions.inc
 .subckt pasco_retime vdd vss d ck q qb

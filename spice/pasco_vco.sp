@@ -41,19 +41,20 @@
 * minimum length (l = 40 nm): flicker noise sets a ring's phase noise and the longer channel cuts
 * it; the three kinds at fixed ratios (the start's margins, above) and P/N 5/4. The ring is 1.25
 * times the size that the range alone needs: about 0.6 mA at ss_hot and 2.0 mA at ff_cold,
-* -40 C, band 0 at the window's top (below), within the LDO's 3 mA, buys speed over the fixed wire
-* and mux loads and lowers the noise. Footers: 50 fins fixed (vfix), 50 on vctrl and a 20-fin PMOS
-* lift, all at l = 40 nm: vctrl moves the frequency by about 10 to 14 % over the 100 mV above the
-* hold level, more than the band step of 4 to 9 % in the bands where 2.48 to 3.5 GHz lie, so
-* every output frequency locks within 100 mV of the hold level (below, and
-* docs/notes/vco-range-centring.md); the gain is about 1.7 to 2.2 times the earlier ring's.
+* -40 C, band 0 at the window's top (the ring current: docs/notes/vco-header-history.md), within
+* the LDO's 3 mA, buys speed over the fixed wire and mux loads and lowers the noise. Footers:
+* 50 fins fixed (vfix), 50 on vctrl and a 20-fin PMOS lift, all at l = 40 nm: vctrl moves the
+* frequency by about 10 to 14 % over the 100 mV above the hold level, more than the band step
+* of 4 to 9 % in the bands where 2.48 to 3.5 GHz lie, so every output frequency locks within
+* 100 mV of the hold level (below, and docs/notes/vco-range-centring.md; the earlier ring's
+* gain beside this one's: docs/notes/vco-header-history.md).
 * Band capacitors 25, 50, 100 and 200 fins a node at l = 120 nm: a MOS capacitor's depleted value
 * goes with its fins only and its inverted value with its fins and its length, so the long
 * channel gives a set/clear ratio of about 3.8 at ss_hot and 6.0 at ff_cold (2.0 and 2.7 at
 * 40 nm: docs/notes/vco-band-cap-length.md): band 15 reaches low at ff_cold while band 0 keeps its
 * speed, and the ratio, lower at the slow corner, keeps the steps small there. Band switches
 * 5/3 to 40/24 fins (n/p) at l = 20 nm, scaled with the capacitance they carry.
-* Devices: 107 FinFETs (103 in the earlier ring with its timer).
+* Devices: 107 FinFETs.
 *
 * Measured (transistors) with the bias and LDO of pasco_pll (vreg = vref = 0.86 vdd), the
 * footer's gate on vfix (the bias's vref) and pasco_outbuf on p0 into 50 fF, as in pasco_pll,
@@ -98,25 +99,16 @@
 *   margin that a doubled wire load or extraction eats first. The sequencer's SAR never counts
 *   below code 8 where no ratio needs it, but it counts code 0 once when its search ends there;
 *   the phase mux and counter are characterised at 3.5 GHz only.
-*   Ring current (development runs before the phase buffers were put back, ideal vreg at
-*   0.86 vdd, the same loads; the current from vreg): tt, 25 C 0.90 mA (band 15 at 0.12 V) to
-*   1.23 mA (band 0 at 0.55 V); ss_hot, 125 C 0.59 to 0.78 mA; ff_cold, -40 C 1.42 to 1.99 mA
-*   (the footers set it: it moves with vctrl and little with the band).
-* Start: power-ups with no initial condition through the real bias and LDO (development runs on
-*   the ring before its phase buffers were put back, not rerun since; `RING_SHIFT=X RING_ALTER=... bash benches/dev/ring_start.sh RUNDIR OUT 0 VH 150e-9`, the
-*   corner header of a signoff run at each temperature end; the ring's main, latch and skew NMOS
-*   thresholds shifted by +X on the even nodes and -X on the odd, X = +-30 mV, towards either
-*   latched state; band 0, the band register's start, and vctrl at the hold level):
-*     point (shift)       vreg at 95 %   p0's first full swing   p0 at 148 to 150 ns
-*     tt, -40 C (-30 mV)     35.2 ns           27.7 ns              7.178 GHz
-*     tt, 125 C (+30 mV)     35.6 ns           28.0 ns              6.394 GHz
-*     ss_hot, -40 C (-30 mV) 50.9 ns           40.3 ns              5.338 GHz
-*     ss_hot, 125 C (+30 mV) 51.3 ns           40.4 ns              4.936 GHz
-*     ff_cold, -40 C (-30 mV) 22.5 ns          17.9 ns              9.289 GHz
-*     ff_cold, 125 C (+30 mV) 22.8 ns          17.9 ns              7.975 GHz
-*   (times from the supply's start; the ring swings before vreg's last 5 %). The ring with its
-*   latch at 12/16 fins and no skew inverters (a control, ideal vreg) stayed latched in both
-*   shifted cases: docs/notes/ring-skew-start.md.
+*   Ring current: measured on the ring before its phase buffers were put back, not on this
+*   netlist (the footers set it: it moves with vctrl and little with the band; the figures:
+*   docs/notes/vco-header-history.md).
+* Start: the power-up at band 0 and the hold level with nominal devices is the ring bench's
+*   start_hold_ns (above). The power-ups with the ring's NMOS thresholds shifted by 30 mV towards
+*   a latched state, through the real bias and LDO, ran on the ring before its phase buffers
+*   were put back and are not rerun on this netlist (their command and figures:
+*   docs/notes/vco-header-history.md). The ring with its latch at 12/16 fins and no skew
+*   inverters (a control, ideal vreg) stayed latched in both shifted cases:
+*   docs/notes/ring-skew-start.md.
 * Mismatch: the spacing bench (row phase_spacing, `signoff sim signoff/pasco.toml spacing --corner
 *   ss_hot`) and `make mismatch-range` give the ring's spread over the 20 mismatch seeds (the
 *   README); the ring without its phase buffers, on 15 of the 20 seeds, and the attempts at the

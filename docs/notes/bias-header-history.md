@@ -83,3 +83,40 @@ docs/notes/bias-jitter-ring-gains.md). The ring's own, the pump's and the divide
 not in these figures.
 What is left is the core's flicker noise (above); docs/notes/bias-vref-noise.md.
 ```
+
+**Moved from the header of the current design (vref from a divider of resistors, the
+degenerated core; the text came in with commit 82e41b5; the runs were not kept), as it stood:**
+
+The core's spread against the earlier core's (docs/notes/bias-beta-multiplier-mismatch.md):
+
+```
+the current spreads by 9.2 % (sd) at ss_hot and 16.9 % at ff_cold (-40 C, where the weak-inversion
+part of the sum is smallest: 110 + 126 mV), against 27 % on the earlier core with one pair,
+K = 4 and 77 mV (docs/notes/bias-beta-multiplier-mismatch.md).
+```
+
+The bench ldo at the other temperature ends, with the earlier ring (before its skew inverters)
+as the LDO's load:
+
+```
+With the earlier ring as the LDO's load: at ss, -40 C (signoff sim signoff/pasco.toml ldo
+--corner ss_hot --at temp=-40): vref_v 0.5716,
+ibias_ua 6.56, vbn/vbp 0.3122/0.3343 V, start_ns 65.45, fst_step_mv 0.041, vref_start_err_mv
+-0.143, rf_drop_mv -0.071, psrr_worst_db -1.85, vref noise lp4m 9.02 uV. At ff, 125 C
+(--corner ff_cold --at temp=125): vref_v 0.6324, ibias_ua 17.55, vbn/vbp 0.2883/0.4343 V,
+start_ns 28.81, fst_step_mv 0.118, vref_start_err_mv 0.242, rf_drop_mv -0.124, vref noise
+lp4m 15.5 uV.
+```
+
+The mismatch seeds' power-ups, with the earlier ring as the load, and their cost:
+
+```
+Power-ups of the same seeds with the LDO, the pump's hold and the earlier ring (no initial
+condition):
+  MSTART_JOBS=2 MSTART_TEND=200e-9 signoff sim signoff/pasco.toml mismatch_start --corner ss_hot
+  every seed's ring started, 38.9 to 43.4 ns from en (ring_start_max_ns 43.37); vref 0.5720 V
+  mean, 0.01 mV sd; vreg 0.5266 to 0.6131 V (mean 0.5787 V, sd 18.65 mV); ibias 11.32 uA mean,
+  9.22 % sd; the ring at band 0 on the hold level 3.13 to 3.83 GHz (134 core-minutes; the
+  seeds' figures, summed by the bench's own code: its summary step stopped on an edit of the
+  script during the run). Not run at ff_cold (2 ps steps, about 300 core-minutes).
+```

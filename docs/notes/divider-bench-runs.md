@@ -74,3 +74,25 @@ copy of the project whose netlists' device lines are those of commit 7aa75f0 (it
 were edited after), `signoff sim signoff/pasco.toml divider --corner C`, one corner at a time, the four cases side by side, nothing else on the
 machine; not kept) took 6.5 to 7.8 wall minutes a case at ss_hot, 7.1 to 8.6 at tt and 9.9 to
 11.9 at ff_cold (its 2 ps step), the bench 7.8, 8.6 and 11.9 minutes.
+
+**Moved from benches/divider.sh's header (the runs above on the current mux, on the earlier
+ring).** The phase mux, counter, retime flop and output buffer of these runs are today's; the
+ring, bias and LDO are those before commit 82e41b5 (band unit 31 fins, vreg from the earlier
+beta-multiplier reference: docs/notes/ldo-header-history.md), and the bench's band and vctrl
+points (tt band 5 at 0.325 V, ss_hot band 1 at 0.39 V, ff_cold band 10 at 0.37 V) put that ring
+at about 3.5 GHz. As it stood:
+
+```
+Results (transistors, the logic under d_cosim; every case at once, one corner at a time;
+development runs on the current netlists, named in docs/notes/divider-bench-runs.md):
+  signoff sim signoff/pasco.toml divider --corner C, C = tt, ss_hot, ff_cold
+  tt (band 5 at 0.325 V, tvco_ps 284.92): spacing_sys_rms_ps_a / _b = 0.0605 / 0.0665 (largest
+    step 0.1019 / 0.1289); ratio_err_ppm_a / _b / _c / _d = 2.294 / 2.108 / -0.9039 / -0.7686;
+    ck_min_high_ps / ck_min_low_ps 158.96 / 125.10; clkout_rise_ps 17.96
+  ss_hot (band 1 at 0.39 V, 286.01): 0.0732 / 0.0705 (0.1474 / 0.1183); 1.24 / -0.4882 /
+    -0.9791 / -2.091; 174.21 / 110.72; 27.23
+  ff_cold (band 10 at 0.37 V, 285.43): 0.0596 / 0.0602 (0.0920 / 0.1247); -0.04788 / 0.6162 /
+    -0.4674 / -1.665; 150.46 / 134.11; 12.24
+  mash_mismatches_d = 0 and mash_k_span_d = 2 at every corner; release_ns 41.04 to 41.06.
+  No mismatch drawn.
+```

@@ -33,3 +33,40 @@ the bias point, an estimate from device noise; vref's own noise is in spice/pasc
 The other temperature ends (ss_hot at -40 C, ff_cold at 125 C) are not run on the current bias
 (an earlier cut's figures: docs/notes/ldo-psrr-pass-gds.md).
 ```
+
+**Moved from the header of the current design (OTA mirror of 768 fins degenerated and shunted,
+pass device 1200 fins, vreg = vref = 0.86 vdd; the text came in with commit 82e41b5; the runs
+were not kept), as it stood.** The earlier design's figures that the header set
+beside today's (docs/notes/ldo-offset-mirror.md, docs/notes/ldo-psrr-vreg-086.md):
+
+```
+the mirror's at 0.25 (+2.5 and +2.4 mV), where the undegenerated 96-fin mirror passed 0.8 to 1.0
+(development operating points at 1 mA; docs/notes/ldo-offset-mirror.md).
+...
+1 to 3.5 mV at 1 mA (docs/notes/ldo-offset-mirror.md); 600 fins lost regulation at 3 mA
+(63 mV at ss_hot).
+...
+at 10 to 100 MHz it is the LDO's own, about -22 to -28 dB with the ring of today as the load,
+where it was -32 to -49 dB with vreg at 0.55 V
+```
+
+The bench ldo at the other temperature ends, with the earlier ring as the load:
+
+```
+With the earlier ring (before its skew inverters) as the load: at ss, -40 C (signoff sim
+signoff/pasco.toml ldo --corner ss_hot --at temp=-40): vreg_v 0.5684,
+start_ns 65.5, ring_start_ns 39.3, psrr -29.1 / -29.5 / -28.5 / -31.8 dB at 1 / 10 / 25 /
+100 MHz, load_reg 7.93 mV/mA, loop 35.5 dB / 59.2 MHz / 82.2 deg, iring 0.413 mA at 3.09 GHz,
+vreg noise lp4m 16.1 uV. At ff, 125 C (--corner ff_cold --at temp=125): vreg_v 0.6390, start_ns
+28.8, psrr -24.7 / -38.7 / -30.1 / -28.1 dB, load_reg 11.3 mV/mA, loop 23.5 dB / 87.5 MHz /
+85.3 deg, iring 0.881 mA at 3.66 GHz, vreg noise lp4m 23.8 uV.
+```
+
+The mismatch seeds' power-ups, with the earlier ring as the load (the bias's side of the same
+runs: docs/notes/bias-header-history.md):
+
+```
+Power-ups of the same seeds with the earlier ring (MSTART_JOBS=2 MSTART_TEND=200e-9 signoff sim
+signoff/pasco.toml mismatch_start --corner ss_hot): vreg 0.5266 to 0.6131 V, mean 0.5787 V,
+sd 18.65 mV; every seed's ring started (spice/pasco_bias.sp has the rest). Not run at ff_cold.
+```

@@ -48,3 +48,10 @@ vbn and vbp, brings vreg up later (39 to 82 ns), at band 8.
 (about 40 % of the sweep's 147 ns of work), and the bench's wall time stayed within 0.1 minute of
 the sweep's at every point. Where no core is free for it, it adds up to that 40 %: at CI's
 slowest point so far (11.6 minutes) about 16 minutes, against the bench's 24-minute time-out.
+
+**Which ring.** These runs are of the ring before commit 82e41b5 (its start-up timer and forcing
+devices, band unit 31 fins at l = 40 nm). Where this note names spice/pasco_vco.sp's header, it
+means that ring's header; its start-up figures are now in docs/notes/vco-header-history.md. The
+current ring's power-ups at the six points are in spice/pasco_vco.sp's header (start_hold_ns);
+benches/ring.sh's header carried the figures above until they moved to
+docs/notes/ring-header-history.md.

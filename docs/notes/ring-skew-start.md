@@ -45,4 +45,5 @@ not at all):**
   - the design: oscillating in all three cases at tt (25 C and -40 C), at ss_hot (125 C) and at
     ff_cold (-40 C, a 1 ns ramp too), and at ss_hot, -40 C with band 15; the first full swing of
     p0 within 0.3 to 1 ns of vreg's end of ramp.
-The same check through the real bias and LDO is in pasco_vco.sp's header.
+The same check through the real bias and LDO (on the ring before its phase buffers were put
+back) is in docs/notes/vco-header-history.md.

@@ -47,3 +47,43 @@ band 2 at 0.3157 V (2.296 GHz/V), at ff_cold (-40 C) band 11 at 0.3078 V (2.232 
 latched state): the forcing ended 18 to 20 ns after the supply at ff_cold, 28 to 32 ns at tt and
 42 to 48 ns at ss_hot; without the timer the same deck left the ring latched
 (docs/notes/vco-ring-dead-state.md).
+
+## Moved from the header of the current ring (latch and skew inverters, phase buffers)
+
+The header of commit 82e41b5 brought in this text; the runs were not kept. As it stood:
+
+- Beside the footers' tuning: "the gain is about 1.7 to 2.2 times the earlier ring's"
+  (docs/notes/vco-range-centring.md gives about 1.7 at the preset band).
+- "Devices: 107 FinFETs (103 in the earlier ring with its timer)."
+- The ring current, on the ring before its phase buffers were put back, the figure to which
+  the header's "about 0.6 mA at ss_hot and 2.0 mA at ff_cold, -40 C, band 0 at the window's
+  top" pointed:
+
+```
+Ring current (development runs before the phase buffers were put back, ideal vreg at
+0.86 vdd, the same loads; the current from vreg): tt, 25 C 0.90 mA (band 15 at 0.12 V) to
+1.23 mA (band 0 at 0.55 V); ss_hot, 125 C 0.59 to 0.78 mA; ff_cold, -40 C 1.42 to 1.99 mA
+(the footers set it: it moves with vctrl and little with the band).
+```
+
+- The start with the thresholds shifted towards the latched state, through the real bias and
+  LDO (the check that docs/notes/ring-skew-start.md ran with an ideal vreg):
+
+```
+Start: power-ups with no initial condition through the real bias and LDO (development runs on
+  the ring before its phase buffers were put back, not rerun since; `RING_SHIFT=X
+  RING_ALTER=... bash benches/dev/ring_start.sh RUNDIR OUT 0 VH 150e-9`, the
+  corner header of a signoff run at each temperature end; the ring's main, latch and skew NMOS
+  thresholds shifted by +X on the even nodes and -X on the odd, X = +-30 mV, towards either
+  latched state; band 0, the band register's start, and vctrl at the hold level):
+    point (shift)       vreg at 95 %   p0's first full swing   p0 at 148 to 150 ns
+    tt, -40 C (-30 mV)     35.2 ns           27.7 ns              7.178 GHz
+    tt, 125 C (+30 mV)     35.6 ns           28.0 ns              6.394 GHz
+    ss_hot, -40 C (-30 mV) 50.9 ns           40.3 ns              5.338 GHz
+    ss_hot, 125 C (+30 mV) 51.3 ns           40.4 ns              4.936 GHz
+    ff_cold, -40 C (-30 mV) 22.5 ns          17.9 ns              9.289 GHz
+    ff_cold, 125 C (+30 mV) 22.8 ns          17.9 ns              7.975 GHz
+  (times from the supply's start; the ring swings before vreg's last 5 %). The ring with its
+  latch at 12/16 fins and no skew inverters (a control, ideal vreg) stayed latched in both
+  shifted cases: docs/notes/ring-skew-start.md.
+```

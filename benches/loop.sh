@@ -24,7 +24,7 @@
 #      SETTLE (150 ns) from the next reference edge (45 ns, the first that the released PFD
 #      sees) and 100 more reference cycles: 597 ns in all (the earlier start's runs:
 #      docs/notes/loop-header-history.md). The ring runs free at the preset band from edge 4
-#      (13 ns; at tt band 6 from edge 3) with the pump off, so the preset's free-running
+#      (13 ns) with the pump off, so the preset's free-running
 #      frequency is measured before the release, over edges 7 to 11 (25 to 41 ns; how far it
 #      moved over a longer window on an earlier cut of this deck:
 #      docs/notes/loop-header-history.md).

@@ -19,14 +19,12 @@
 # pump's at this corner and temperature, as the ring bench measures it (benches/lib/
 # pump_window.sh: the pump's static DC sweeps in this run; the pump is not in the deck and draws
 # no mismatch here).
-# Each seed and case is one operating point and one transient of MRANGE_TSTOP (40 ns) at the loop
+# Each seed and case is one operating point and one transient of MRANGE_TSTOP (75 ns) at the loop
 # deck's 5 ps step (the ring bench's), as the ring sweep starts (benches/lib/ring_sweep.sh): the
 # operating point with a guess of vreg, vref and the ring's nodes (where it fails: no guess, then
 # the guess at either side of the seeds' spread of vreg; each try its own run), then the
-# transient from it with the ring's pair q0/q4 set apart. The first MRANGE_TMEAS0 (25 ns) lets vreg and the ring settle from the
-# operating point (from it band 0's frequency rises as f_inf - A exp(-t/tau), tau 13 ns at
-# ss_hot, 125 C, within 100 ppm of f_inf from 47 ns, so within about 0.05 % at 25 ns:
-# docs/notes/vco-sweep-op-start.md, nominal devices); the frequency is that of p0's rising
+# transient from it with the ring's pair q0/q4 set apart. The first MRANGE_TMEAS0 (60 ns) lets vreg and the ring settle from the
+# operating point (docs/notes/range-mismatch-settle.md: the window from 60 to 75 ns); the frequency is that of p0's rising
 # edges through vreg/2 from there to the end (pasco_measure freq), and settle_ppm the change of
 # the frequency from the window's first half to its second (the settling left in the window).
 # A seed whose run fails (ngspice stops, a time step too small), whose operating point is found

@@ -4,7 +4,7 @@
 //
 // Window. The PFD's up and dn are sampled at the reference's falling edge, half a period
 // (2 ns) after its rising edge. In lock both are short pulses (the PFD's reset delay, about
-// 70 ps at tt) that start at the reference's rising edge or at fb's, so both are low at
+// 85 ps at tt: spice/pasco_pfd.sp) that start at the reference's rising edge or at fb's, so both are low at
 // the falling edge unless the phase error is more than about T_ref/2 less the reset delay
 // (1.9 ns, 6 VCO periods at 3.2 GHz) either way: up still high if the reference leads by
 // that much, dn high from an fb edge more than that ahead of the reference's next edge. A

@@ -6,8 +6,8 @@
 * carries {cwire}.
 *
 * Sizes: R1 = 20 kohm, C1 = 30 pF, C2 = 0.25 pF (zero at 265 kHz, pole at 32 MHz, C1/C2 = 120).
-* The loop holds K = Icp*Kvco/N at 1006 A*Hz/V (the sequencer's trim, spice/pasco_cp.sp: 5.66 uA
-* at band 6's 2.275 GHz/V and N = 12.8). The type-II third-order loop
+* The loop holds K = Icp*Kvco/N at 1006 A*Hz/V (the sequencer's trim, spice/pasco_cp.sp: about
+* 2.9 uA at tt's band 9 and 4.41 GHz/V and N = 12.8, benches/loop_presets.txt). The type-II third-order loop
 *   G(s) = K * (1 + s*R1*C1) / (s^2 * (C1 + C2) * (1 + s*R1*C1*C2/(C1 + C2)))
 * then has, at K exactly (a calculation of the equation above, not a simulation; the rows
 * bandwidth and peaking are the C++ loop model's, bench model, whose figures the README gives):

@@ -6,8 +6,8 @@
 * carries {cwire}.
 *
 * Sizes: R1 = 20 kohm, C1 = 30 pF, C2 = 0.25 pF (zero at 265 kHz, pole at 32 MHz, C1/C2 = 120).
-* The loop holds K = Icp*Kvco/N at 1006 A*Hz/V (the sequencer's trim, spice/pasco_cp.sp: 5.66 uA
-* at band 6's 2.275 GHz/V and N = 12.8). The type-II third-order loop
+* The loop holds K = Icp*Kvco/N at 1006 A*Hz/V (the sequencer's trim, spice/pasco_cp.sp: about
+* 2.9 uA at tt's band 9 and 4.41 GHz/V and N = 12.8, benches/loop_presets.txt). The type-II third-order loop
 *   G(s) = K * (1 + s*R1*C1) / (s^2 * (C1 + C2) * (1 + s*R1*C1*C2/(C1 + C2)))
 * then has, at K exactly (a calculation of the equation above, not a simulation; the rows
 * bandwidth and peaking are the C++ loop model's, bench model, whose figures the README gives):
@@ -32,11 +32,11 @@
 * that the 100-cycle mean is off by more than 200 ppm is 112, 132 and 92 ns after the step.
 * A search over R1 8 to 50 kohm, C1 5 to 100 pF, C2 0.25 to 3 pF and K (bandwidth centred in
 * 3 to 5 MHz over the scales and K 3.5 to 5 % off, peaking under 1.5 dB) found none faster:
-* the bandwidth row, not the filter, bounds the settling. The previous filter (R1 10 kohm,
-* C1 100 pF, C2 2 pF at K 1778) came to 2.96 MHz with R and C 20 % low, under the row, and left
-* 208 ppm at 150 ns there and -197 ppm 20 % high. C2 is small: a charge q a reference cycle
-* moves vctrl by q/C2 (0.4 mV for 0.1 fC), and the reference spur that it gives (its 250 MHz
-* component through C2 into the ring's gain) is near -65 dBc for 0.1 fC (from that relation and the ring's gain; not simulated).
+* the bandwidth row, not the filter, bounds the settling. The previous filter fell under the
+* bandwidth row with R and C 20 % low (its figures: docs/notes/lpf-header-history.md). C2 is
+* small: a charge q a reference cycle moves vctrl by q/C2 (0.4 mV for 0.1 fC), and the
+* reference spur that it gives (its 250 MHz component through C2 into the ring's gain) is near
+* -65 dBc for 0.1 fC (from that relation and the ring's gain; not simulated).
 * The development scripts of this calculation are not kept; the C++ model is to redo it.
 *
 * Run as the load of the pump in bench pump (`signoff sim signoff/pasco.toml pump --corner tt`),

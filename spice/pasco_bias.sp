@@ -92,10 +92,10 @@
 *   tt             0.60189 V / 0.005 mV   9.74 uA / 13.1 %      0.6018 V / 19.55 mV
 *   ss, -40 C      0.57177 V / 0.006 mV   6.19 uA / 17.0 %      0.5650 V / 19.38 mV
 *   ff, 125 C      0.63213 V / 0.025 mV  16.97 uA / 9.2 %       0.6421 V / 19.40 mV
-* Power-ups of the same seeds with the LDO and the pump's hold (no initial condition):
-*   MSTART_JOBS=2 MSTART_TEND=200e-9 signoff sim signoff/pasco.toml mismatch_start --corner ss_hot
-*   its figures are of the earlier ring as the load (they and the runs' cost:
-*   docs/notes/bias-header-history.md). Not run at ff_cold.
+* Power-ups of the same seeds with the LDO, the pump's hold and the ring (no initial condition;
+* `make mismatch-start`: signoff sim signoff/pasco.toml mismatch_start --corner C): every seed's
+* ring started, ss_hot 39.82 to 43.23 ns from en, vreg sd 18.64 mV; ff_cold 16.6 to 38.52 ns,
+* vreg sd 19.01 mV; vref's sd 0.01 mV at both (docs/notes/results-mismatch-start.md).
 * every FinFET's source and drain junctions, by one rule (fj_area, fj_perim)
 .include pasco_junctions.inc
 .subckt pasco_bias vdd vss en vbn vbp vref fst

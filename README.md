@@ -111,7 +111,7 @@ OPEN, exit 0, 11 of 21 items met, the fault caught; on 941997f 2162 s with the s
 | Phase spacing with mismatch, `phase_spacing`, 20 fixed seeds at ss_hot, 3.5 GHz ([note](docs/notes/results-phase-spacing.md)) | 2.70 to 7.03 ps rms over the 20 (mean 4.00, sd 1.38; the worst seed 2), every seed at 3.5 GHz (band 0 at the window's top 5.26 GHz at the least): not met | at most 3 ps rms, every seed at 3.5 GHz | transistors (mismatch) | CI, bench `spacing` at ss_hot |
 | The phase mux's hand-over under mismatch: least margin to the sampling edge, longest overlap of two enables ([note](docs/notes/results-pmux-handover.md)) | margin 18.09 ps (the clear; the set 50.42 ps); no overlap; the first edge after a step 2.2 to 2.8 ps early on the seeds' means, 3.9 at the most | at least 20 ps, no overlap (the design's own bars; the margin not met: signoff/pending) | transistors (mismatch) | as above |
 | The spacing bench on 200 seeds at ss_hot ([note](docs/notes/results-spacing-200.md)) | 191 of 200 with figures: 0.67 to 10.09 ps rms (mean 3.69, sd 1.66), 53 of the 191 short of 3.5 GHz, the worst at 3.5 GHz 8.16 ps; hand-over margin 30.43 ps, no overlap | - | transistors (mismatch) | `make spacing-200` on commit 2990ed1, the earlier ring; not run on the current ring |
-| Power-up of the 20 mismatch seeds: the ring's start, vreg ([note](docs/notes/results-mismatch-start.md)) | ss_hot, the current bias and LDO with the earlier ring as the load: every seed's ring started, 38.9 to 43.4 ns from en, vreg 0.527 to 0.613 V (sd 18.65 mV); on the current ring and at ff_cold: not run (signoff/pending, mismatch_start_ring) | - | transistors (mismatch) | `MSTART_JOBS=2 MSTART_TEND=200e-9 signoff sim signoff/pasco.toml mismatch_start --corner ss_hot`, a development run on the bias and LDO of commit 82e41b5 |
+| Power-up of the 20 mismatch seeds: the ring's start, vreg ([note](docs/notes/results-mismatch-start.md)) | every seed's ring started: ss_hot 39.82 to 43.23 ns from en, vreg 0.523 to 0.610 V (sd 18.64 mV); ff_cold 16.6 to 38.52 ns, vreg 0.573 to 0.662 V (sd 19.01 mV) | - | transistors (mismatch) | `make mismatch-start` on commit decedf8 (171.2 and 344.9 processor-minutes) |
 | The ring's range on the 20 mismatch seeds: band 0 at the pump window's top at ss_hot, 125 C; band 15 at its bottom at ff_cold, -40 C; vreg's sd ([note](docs/notes/range-mismatch-seeds.md)) | top 5.271 to 6.322 GHz, 20 of 20 at 3.6 GHz or more (the least seed 3), vreg sd 18.25 mV; bottom 1.784 to 2.007 GHz, 20 of 20 at 2.40 GHz or less (the most seed 18), vreg sd 19.04 mV | - (goals: at least 3.6 GHz, at most 2.40 GHz on every seed; vreg sd at most 20 mV) | transistors (mismatch) | `make mismatch-range` on commit 82e41b5 (MRANGE_JOBS=2; 32.2 and 38.6 processor-minutes) |
 | Divider bench: systematic spacing at ck (cases a, b); ratio error (cases a / b / c / d); clkout's rise into 50 fF ([note](docs/notes/results-divider.md)) | tt 0.061 and 0.067 ps rms, 2.29 / 2.11 / -0.90 / -0.77 ppm, 17.96 ps; ss_hot 0.073 and 0.071 ps rms, 1.24 / -0.49 / -0.98 / -2.09 ppm, 27.23 ps; ff_cold 0.060 and 0.060 ps rms, -0.05 / 0.62 / -0.47 / -1.67 ppm, 12.24 ps | - | transistors, logic under d_cosim | `signoff sim signoff/pasco.toml divider --corner C` for C = tt, ss_hot, ff_cold (development runs, not kept), the earlier ring; not run on the current ring |
 | MASH: period from its odd seed, mean, range | 2^17 for each of 20 fractions tried, the mean exact; -3..+4 | - | logic (Verilator) | `make check` |

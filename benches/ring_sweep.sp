@@ -13,8 +13,8 @@
 * point's deck it writes its own .control block in place of this one.
 * The phases' load: in place of the whole pasco_pmux (338 devices), what each phase drives in it
 * (pmux_front, benches/lib/pmux_front.sp): its level-restoring inverter r_k = NOT p_k (2/1
-* fins), r_k's fan-out as one inverter of 4 + 4 fins (the gates that r_k drives in the mux: its
-* enable flop's clock, 2 + 3 fins, and its combiner branch, 2 + 1), on p1..p7 the mux's dummy of
+* fins), r_k's fan-out as one inverter of 5 + 4 fins (the gates that r_k drives in the mux: its
+* enable flop's clock, 3 + 3 fins, and its combiner branch, 2 + 1), on p1..p7 the mux's dummy of
 * pasco_outbuf's first stage (2/1 fins, output on its wire), and the mux's wire loads on p_k,
 * r_k and dm_k. A phase sees exactly the mux's gates and wires; what lies behind r_k reaches it
 * only through r_k's gate-drain capacitance: with the whole mux in its place the ring ran at

@@ -26,10 +26,14 @@
 //
 // Cold start (after reset, and after a restart command). Cycles are reference cycles (4 ns).
 //   LDO      ldo_en high, div_rstb and pfd_rstb low (the counter, the fb domain and the PFD in
-//            reset), vc_hold high; LDO_WAIT = 1250 cycles (5 us). The LDO alone starts in about
-//            11 ns (bench ldo), but its reference comes through the bias's vref filter, slowed
-//            to 100 kHz or lower against noise: a 100 kHz pole has a time constant of 1.6 us, so
-//            5 us is three of them. The wait also covers the hold's settling (below).
+//            reset), vc_hold high; LDO_WAIT = 1250 cycles (5 us). vref and vreg need far less:
+//            fst shorts the bias's filter for its first 36 cycles, and both are within 1 mV of
+//            their final values 11 to 27 cycles after en and within 0.05 mV at the wait's end
+//            (transistors, bias, LDO, the pump's hold and the filter, the ring's current as the
+//            ldo bench's load: docs/notes/seq-ldo-wait-vref.md). The wait is the hold's: it must
+//            be at least HOLD_SETTLE (below), and from a power-up vctrl starts at 0 V, so at the
+//            wait's end it is still 1 mV short of Vh at tt and 4.9 mV at ss_hot (the same runs),
+//            about 0.6 % of the ring's frequency against the search's 0.8 % resolution.
 //   hold     No count of the band search or of N0 starts sooner than HOLD_SETTLE = 1250
 //   settle   cycles after vc_hold last rose: the hold pulls vctrl to Vh through Rh on the loop
 //            filter, a time constant (Rh + R1) * C1 of about 1.0 us at tt and 1.46 us at

@@ -19,10 +19,11 @@
 //               fst_min_cycles, period_cycles, depth_scale, calfail_band_swap, relock_max_us,
 //               freq_tol_ppm, restarts (the LDO's restarts expected in restart_C and
 //               deadring_C: 1).
-// Exit status: 0 every case ran (whatever it found: the figure is `failures`); 2 a usage or
-// parameter-file error (no figure printed); 3 a case could not run (an exception in the model
-// or the logic): that case is listed as failed and counted, the rest still run, and the status
-// is 3 so that the run is not taken for a clean one.
+// Exit status: 0 every case ran (whatever it found: the figure is `failures`; a case whose loop
+// left the model's limits, the ring's table or the pump's window, ran and failed); 2 a usage or
+// parameter-file error (no figure printed); 3 a case could not run (any other exception in the
+// model or the logic): that case is listed as failed and counted, the rest still run, and the
+// status is 3 so that the run is not taken for a clean one.
 //
 // Cases (a corner's name in each; tt, ss_hot, ff_cold):
 //   cold_C_nfX      cold start, fractional, N_F = 9.95, 10.3, 11.6, 12.8, 13.45 (F not 0) and 14:
@@ -1114,6 +1115,12 @@ int main(int argc, char** argv) {
         Result r;
         try {
             r = cs.second();
+        } catch (const OutsideTables& e) {
+            // the loop drove vctrl out of the ring's measured table or the pump's window, which
+            // no case expects of the logic under test (the research_* cases, which leave on
+            // purpose, run on past the limits): the case ran, and failed
+            r.pass = false;
+            r.detail = std::string("the loop left the model's limits: ") + e.what();
         } catch (const std::exception& e) {
             r.pass = false;
             r.detail = std::string("could not run: ") + e.what();

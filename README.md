@@ -74,42 +74,45 @@ development parameter files typed from block headers (`tests/cases/model/`), who
 not results; the logic bench's corner files are still typed from the headers of the blocks
 before the junctions and the ring's re-banding (they test the logic, not the blocks).
 
-CI below means `.ci/run` on a clean clone of commit 1c5e984 (2026-12-22, 8 cores, ../shared
-beside it, an empty HOME), the current ring (latch and skew inverters, long-channel band
-capacitors, phase buffers), bias (vref = 0.86 vdd from resistors) and LDO. 4778 s (79.6 minutes), SIGNOFF
-OPEN, exit 0: 11 of 21 items met, every other row failed under its pending row, the fault
-caught. Its loop runs took 61.8 / 60.7 / 61.6 wall minutes at tt / ss_hot / ff_cold; the one at
-ff_cold waited 16 minutes for a free job (the sign-off's 13 runs outnumber its 12 jobs). Every other bench of that CI had ended, and its rows below are its figures; where the same
-benches ran on commit 82e41b5 as development runs (ring, model), CI's figures equal them.
+CI below means `.ci/run` on a clean clone of commit 3791aed (2026-12-22, 8 cores, ../shared
+beside it, an empty HOME): the current ring, bias and LDO, the pump's DAC at half the step and
+the retuned gain table, the phase mux's 2-fin enable pull-up. 4420 s (73.7 minutes), exit 2:
+11 of 21 items met, every other row failed under its pending row, but the planted fault was not
+caught (the logic bench exited 3 on the patched copy, an error, where it must fail the row: the
+model's new stop at its tables made the fault's case a case that could not run). Commit 8d72d59
+counts such a case as run and failed (the fault's logic bench, run by hand on a patched copy:
+failures = 2, none without the patch); every row's figure below is from CI on 3791aed, whose
+benches 8d72d59 does not change; CI on a clean clone of 8d72d59 had not ended when this table
+was written. Before: CI on 1c5e984, 4778 s, 11 of 21, the fault caught.
 The earlier CI: `.ci/run` on a clean clone of commit 53b6b2c, 2248 s (37.5 minutes), SIGNOFF
 OPEN, exit 0, 11 of 21 items met, the fault caught; on 941997f 2162 s with the same figures.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| Lock at typical, `lock_typical` ([note](docs/notes/results-lock-typical.md)) | 57.5 ppm at tt (signed -57.5 ppm) | error at most 200 ppm either way | transistors, logic under d_cosim | CI on commit 1c5e984, bench `loop` at tt (61.8 wall minutes) |
-| Lock at every corner, `lock_corners` ([note](docs/notes/results-lock-corners.md)) | tt 57.5 ppm; ss_hot 95.6 ppm; ff_cold 4.8 ppm | at most 200 ppm | transistors, logic under d_cosim | CI on commit 1c5e984, bench `loop` at tt, ss_hot and ff_cold |
-| The model against the transistor loop from the loop bench's preset start, first 150 ns, `preset_agreement_*` ([note](docs/notes/results-model-agreement.md)) | rms / largest difference, % of the transistor loop's peak error: tt 1.42 / 3.06; ss_hot 1.71 / 3.40; ff_cold 1.37 / 3.23 | - (row `model_agreement`: pending) | transistors against model | CI on commit 1c5e984, bench `loop` at every corner |
-| Bandwidth, `bandwidth`, M = 9 (N_F = 9.95) to 14 ([note](docs/notes/results-bandwidth.md)) | 3.19 to 3.99 MHz: tt 3.42 / 3.55 / 3.48 / 3.92 / 3.92 / 3.90 MHz at M = 9 / 10 / 11 / 12 / 13 / 14; ss_hot 3.99 / 3.99 / 3.90 / 3.79 / 3.57 / 3.50; ff_cold 3.58 / 3.19 / 3.87 / 3.96 / 3.75 / 3.82 | 3 to 5 MHz | model | CI, bench `model` at tt, ss_hot and ff_cold |
-| Peaking, `peaking` | at most 0.57 dB at tt (M = 9), 0.42 dB at ss_hot (M = 14), 0.89 dB at ff_cold (M = 10) | at most 1.5 dB | model | as above |
+| Lock at typical, `lock_typical` ([note](docs/notes/results-lock-typical.md)) | 57.35 ppm at tt (signed -57.35 ppm) | error at most 200 ppm either way | transistors, logic under d_cosim | CI on commit 3791aed, bench `loop` at tt |
+| Lock at every corner, `lock_corners` ([note](docs/notes/results-lock-corners.md)) | tt 57.35 ppm; ss_hot 96.00 ppm; ff_cold 4.58 ppm | at most 200 ppm | transistors, logic under d_cosim | CI on commit 3791aed, bench `loop` at every corner |
+| The model against the transistor loop from the loop bench's preset start, first 150 ns, the start phase error at the PFD's own reference input, `preset_agreement_*` ([note](docs/notes/results-model-agreement.md)) | rms / largest difference, % of the transistor loop's peak error: tt 0.93 / 2.44; ss_hot 1.04 / 2.90; ff_cold 0.95 / 3.10 (the reference 23.2, 25.6 and 21.4 ps late at the PFD) | - (row `model_agreement`: pending) | transistors against model | CI on commit 3791aed, bench `loop` at every corner |
+| Bandwidth, `bandwidth`, M = 9 (N_F = 9.95) to 14 ([note](docs/notes/results-bandwidth.md)) | 3.88 to 4.18 MHz: tt 4.09 / 4.12 / 4.03 / 3.90 / 3.89 / 4.16 MHz at M = 9 / 10 / 11 / 12 / 13 / 14; ss_hot 3.94 / 3.98 / 3.88 / 4.16 / 3.92 / 4.17; ff_cold 4.18 / 4.00 / 3.99 / 4.15 / 3.94 / 3.99; with every band table scaled by 0.97 and 1.03 (`bw_ring_pm3_min_mhz`, `_max_mhz`): 3.70 to 4.32 MHz | 3 to 5 MHz (the design's goals: 3.6 to 4.4, and 3.3 to 4.7 with the scaled rings) | model | CI on commit 3791aed, bench `model` at tt, ss_hot and ff_cold |
+| Peaking, `peaking` | at most 0.52 dB at tt (M = 13), 0.38 dB at ss_hot (M = 11), 0.76 dB at ff_cold (M = 14) | at most 1.5 dB | model | as above |
 | Spread depth, `spread_depth`, at 2.5 and 3.5 GHz ([note](docs/notes/results-spread-depth.md)) | 0.498 and 0.496 % at tt, 0.498 and 0.496 % at ss_hot, 0.498 and 0.497 % at ff_cold | 0.45 to 0.55 % | model | as above |
-| Cold start, `cold_start`, reset release to the lock flag, at 2.4875 and 3.5 GHz ([note](docs/notes/results-cold-start.md)) | tt 17.39 and 17.10 us; ss_hot 17.85 and 17.10 us; ff_cold 17.68 and 17.31 us | at most 20 us | model | as above |
-| The lock point's largest distance from the hold level over the bandwidth runs and the spread's ends, `vlock_from_hold_mv` ([note](docs/notes/model-vlock-from-hold.md)) | tt 28.2 mV (M = 14), ss_hot 47.9 mV (M = 14), ff_cold 37.2 mV (M = 13) | - (the design's own bar: at most 100 mV) | model | as above |
-| Lowest frequency, `range_low` ([note](docs/notes/results-range-low.md)) | 1.9256 GHz at ff_cold, -40 C; at -40 / 125 C: tt 1.9093 / 1.7593, ss_hot 1.7722 / 1.6169, ff_cold 1.9256 / 1.8024 GHz | at most 2.48 GHz | transistors | CI, bench `ring` at tt, ss_hot and ff_cold, each at -40 and 125 C |
-| Highest frequency, `range_high` ([note](docs/notes/results-range-high.md)) | 5.9375 GHz at ss_hot, 125 C; at -40 / 125 C: tt 9.0417 / 7.5461, ss_hot 6.9597 / 5.9375, ff_cold 11.365 / 9.2945 GHz | at least 3.5 GHz | transistors | as above |
-| Band overlap, `band_overlap`, worst adjacent pair | 14.64 % at ff_cold, 125 C; at -40 / 125 C: tt 28.05 / 17.23, ss_hot 29.87 / 18.84, ff_cold 24.93 / 14.64 % | at least 5 % | transistors | as above |
-| The ring's start from a power-up at the sequencer's start band (0), vctrl at the hold level, en to p0's first full swing, `start_hold_ns` ([note](docs/notes/range-ring-start-hold.md)) | at -40 / 125 C: tt 26.35 / 27.51 ns, ss_hot 37.12 / 38.64 ns, ff_cold 16.76 / 17.77 ns; at band 8, 0.325 V (`ring_start_ns`, bench ldo): tt 27.4, ss_hot 40.5, ff_cold 17.3 ns | (the ring starts by itself; the bench's bound 60 ns) | transistors | CI, bench `ring` at every point; bench ldo as in its row |
-| Presets of the loop bench at 3.2 GHz: band, trim, vctrl, and the reference's phase step at the release ([note](docs/notes/results-presets.md)) | tt band 9, trim 3, 0.3444 V, -0.066 ns; ss_hot band 6, trim 1, 0.3397 V, 0.856 ns; ff_cold band 11, trim 4, 0.3464 V, 0.002 ns | (design input) | transistors | vctrl: `PRESETS_BAND=B PRESETS_VCTRL="0.30 0.34 0.38" signoff sim signoff/pasco.toml presets --corner C`; bands: `signoff sim signoff/pasco.toml vco --corner C`; trims: a calculation; steps: development runs of bench `loop` cut short (all named in `benches/loop_presets.txt`), on commit 82e41b5 |
+| Cold start, `cold_start`, reset release to the lock flag, at 2.4875 and 3.5 GHz ([note](docs/notes/results-cold-start.md)) | tt 17.29 and 17.10 us; ss_hot 17.85 and 17.10 us; ff_cold 17.53 and 17.29 us | at most 20 us | model | as above |
+| The lock point's largest distance from the hold level over the bandwidth runs and the spread's ends, `vlock_from_hold_mv` ([note](docs/notes/model-vlock-from-hold.md)) | tt 28.2 mV (M = 14), ss_hot 47.9 mV (M = 14), ff_cold 32.8 mV (M = 9) | - (the design's own bar: at most 100 mV) | model | as above |
+| Lowest frequency, `range_low` ([note](docs/notes/results-range-low.md)) | 1.9151 GHz at ff_cold, -40 C; at -40 / 125 C: tt 1.8989 / 1.7494, ss_hot 1.7624 / 1.6077, ff_cold 1.9151 / 1.7920 GHz | at most 2.48 GHz | transistors | CI on commit 3791aed, bench `ring` at every corner and temperature end |
+| Highest frequency, `range_high` ([note](docs/notes/results-range-high.md)) | 5.9529 GHz at ss_hot, 125 C; at -40 / 125 C: tt 9.061 / 7.5471, ss_hot 6.9743 / 5.9529, ff_cold 11.383 / 9.2925 GHz | at least 3.5 GHz | transistors | as above |
+| Band overlap, `band_overlap`, worst adjacent pair | 15.06 % at ff_cold, 125 C; at -40 / 125 C: tt 28.69 / 17.65, ss_hot 30.54 / 19.54, ff_cold 25.53 / 15.06 % | at least 5 % | transistors | as above |
+| The ring's start from a power-up at the sequencer's start band (0), vctrl at the hold level, en to p0's first full swing, `start_hold_ns` ([note](docs/notes/range-ring-start-hold.md)) | at -40 / 125 C: tt 26.17 / 27.56 ns, ss_hot 37.10 / 38.66 ns, ff_cold 16.85 / 17.80 ns; at band 8, 0.325 V (`ring_start_ns`, bench ldo): tt 27.4, ss_hot 40.5, ff_cold 17.3 ns | (the ring starts by itself; the bench's bound 60 ns) | transistors | CI, bench `ring` at every point; bench ldo as in its row |
+| Presets of the loop bench at 3.2 GHz: band, trim, vctrl, and the reference's phase step at the release ([note](docs/notes/results-presets.md)) | tt band 9, trim 6, 0.3444 V, -0.066 ns; ss_hot band 6, trim 2, 0.3397 V, 0.856 ns; ff_cold band 11, trim 8, 0.3464 V, 0.002 ns (the trims of the half-step DAC: the former 3, 1, 4's currents) | (design input) | transistors | vctrl: `PRESETS_BAND=B PRESETS_VCTRL="0.30 0.34 0.38" signoff sim signoff/pasco.toml presets --corner C`; bands: `signoff sim signoff/pasco.toml vco --corner C`; trims: a calculation; steps: development runs of bench `loop` cut short (all named in `benches/loop_presets.txt`), on commit 82e41b5 |
 | Oscillator gain at tt, bands 0, 9 and 15 | 6.664, 3.958 and 3.031 GHz/V | - | transistors | `signoff sim signoff/pasco.toml vco --corner tt` on commit 82e41b5 |
-| Pump current at trim 9, vctrl 0.325 V, up / down; its window; up/down mismatch at 0.325 V | tt 5.53 / 5.55 uA, window 0.101 to 0.585 V, -0.50 %; ss_hot 6.38 / 6.42 uA, 0.135 to 0.502 V, -0.65 %; ff_cold 5.48 / 5.51 uA, 0.080 to 0.643 V, -0.52 % | - | transistors | `signoff sim signoff/pasco.toml pump --corner C` for C = tt, ss_hot, ff_cold, on commit 82e41b5 |
-| PFD with the pump: shortest up / dn pulse at zero error; the detector's gain near zero error ([note](docs/notes/results-pfd-gain.md)) | pulses 85.5 / 85.9 ps at tt, 129.3 / 129.9 at ss_hot, 58.4 / 58.7 at ff_cold, no dead zone; gain 4.14, 4.59 and 4.43 uA per 2 pi at trim 6 (tt, ss_hot, ff_cold) | - | transistors | the pulses as above; the gain CI, bench `model`, its pump stage |
-| Pump's vctrl hold: level with the pump idle / with up on at trim 15; source resistance; vctrl's drift over 240 ns of a search, PFD in reset ([note](docs/notes/results-pump-hold.md)) | tt 0.3350 / 0.4427 V, 13.78 kohm, 0.003 mV; ss_hot 0.3094 / 0.4592 V, 17.91 kohm, -0.001 mV; ff_cold 0.3572 / 0.4462 V, 10.62 kohm, 0.003 mV | - | transistors | `signoff sim signoff/pasco.toml pump --corner C` |
+| Pump current at trim 9, vctrl 0.325 V, up / down; its window; up/down mismatch at 0.325 V; trims 0 and 15 | tt 3.64 / 3.66 uA, window 0.099 to 0.589 V, -0.47 %, trim 0 1.76 uA, trim 15 4.90 uA; ss_hot 4.26 / 4.29 uA, 0.131 to 0.507 V, -0.78 %, 2.13 / 5.67 uA; ff_cold 3.61 / 3.63 uA, 0.079 to 0.647 V, -0.47 %, 1.73 / 4.86 uA | - | transistors | `signoff sim signoff/pasco.toml pump --corner C` for C = tt, ss_hot, ff_cold, on the netlist of commit b2e3fe2 (the DAC's half step) |
+| PFD with the pump: shortest up / dn pulse at zero error; the detector's gain near zero error ([note](docs/notes/results-pfd-gain.md)) | pulses 85.5 / 85.9 ps at tt, 129.3 / 129.9 at ss_hot, 58.4 / 58.7 at ff_cold, no dead zone; gain 2.98, 3.55 and 2.93 uA per 2 pi at trim 6 (tt, ss_hot, ff_cold; 3.0 uA of the half-step DAC) | - | transistors | the pulses as above; the gain CI on commit 3791aed, bench `model`, its pump stage |
+| Pump's vctrl hold: level with the pump idle / with up on at trim 15; source resistance; vctrl's drift over 240 ns of a search, PFD in reset ([note](docs/notes/results-pump-hold.md)) | tt 0.3350 / 0.4024 V, 13.79 kohm, 0.003 mV; ss_hot 0.3094 / 0.4105 V, 17.91 kohm, -0.001 mV; ff_cold 0.3572 / 0.4087 V, 10.62 kohm, 0.003 mV | - | transistors | as above |
 | LDO output, start-up from en, rejection at 1 / 10 / 25 / 100 MHz, bias included ([note](docs/notes/results-ldo.md)) | tt 0.599 V, 45.0 ns, -25.1 / -25.5 / -24.0 / -25.1 dB; ss_hot 0.575 V, 66.4 ns, -26.0 / -22.9 / -21.8 / -27.6 dB; ff_cold 0.626 V, 28.5 ns, -22.2 / -24.3 / -23.6 / -22.6 dB | - | transistors | `signoff sim signoff/pasco.toml ldo --corner C` for C = tt, ss_hot, ff_cold, on commit 82e41b5 |
 | Bias noise at vref and vreg, .noise: density at 500 kHz, integral over 10 kHz to 125 MHz ([note](docs/notes/results-bias-noise.md)) | vref 3.95 nV/rtHz, 11.7 uV rms at tt (12.0 at ss_hot, 12.0 at ff_cold); vreg 7.2 nV/rtHz, 51.5 uV rms at tt (54.0, 46.7) | - | transistors (.noise, an estimate) | the ldo runs above |
 | Jitter from the bias's and LDO's noise, an estimate, the vreg term ([note](docs/notes/results-bias-jitter.md)) | 0.27 ps rms at tt, 0.68 at ss_hot, 0.04 at ff_cold (the fixed footer's term on vref not measured) | - (row `random_jitter`, 6 ps rms: pending) | calculation from transistor figures: kvreg_ghz_per_v x vreg_noise_uv_lp4m / (2 pi x 4 MHz x 3.5 GHz) | the ldo runs above and CI's bench `model` (kvreg) |
 | Supply-induced jitter for 10 mV pp at 25 MHz, an estimate ([note](docs/notes/results-supply-jitter.md)) | 1.52 ps pp at tt, 3.89 at ss_hot, 0.25 at ff_cold | at most 15 ps pp (row `supply_jitter`: pending) | calculation from transistor figures: kvreg_ghz_per_v x 5 mV x 10^(psrr_25mhz_db / 20) / (pi x 25 MHz x 3.5 GHz), vreg's path only | the ldo runs above and CI's bench `model` (kvreg) |
 | Phase mux, no mismatch: rms of the eight phases' errors at ck; mean delay from phase k's edge to ck ([note](docs/notes/results-pmux-spacing.md)) | 0.092 ps rms at tt, 0.107 at ss_hot, 0.074 at ff_cold; delay 61.95, 83.97 and 45.67 ps | - (row `phase_spacing`: bench `spacing`, next rows) | transistors | CI, bench `model` (its divider stage) at tt, ss_hot and ff_cold |
-| Phase spacing with mismatch, `phase_spacing`, 20 fixed seeds at ss_hot, 3.5 GHz ([note](docs/notes/results-phase-spacing.md)) | 2.70 to 7.03 ps rms over the 20 (mean 4.00, sd 1.38; the worst seed 2), every seed at 3.5 GHz (band 0 at the window's top 5.26 GHz at the least): not met | at most 3 ps rms, every seed at 3.5 GHz | transistors (mismatch) | CI, bench `spacing` at ss_hot |
-| The phase mux's hand-over under mismatch: least margin to the sampling edge, longest overlap of two enables ([note](docs/notes/results-pmux-handover.md)) | margin 18.09 ps (the clear; the set 50.42 ps); no overlap; the first edge after a step 2.2 to 2.8 ps early on the seeds' means, 3.9 at the most | at least 20 ps, no overlap (the design's own bars; the margin not met: signoff/pending) | transistors (mismatch) | as above |
+| Phase spacing with mismatch, `phase_spacing`, 20 fixed seeds at ss_hot, 3.5 GHz ([note](docs/notes/results-phase-spacing.md)) | 2.72 to 7.04 ps rms over the 20 (mean 4.02, sd 1.39; the worst seed 2), every seed at 3.5 GHz (band 0 at the window's top 5.28 GHz at the least): not met | at most 3 ps rms, every seed at 3.5 GHz | transistors (mismatch) | CI on commit 3791aed, bench `spacing` at ss_hot |
+| The phase mux's hand-over under mismatch: least margin to the sampling edge, longest overlap of two enables ([note](docs/notes/results-pmux-handover.md)) | margin 28.94 ps (the clear; the set 37.49 ps); no overlap; the first edge after a step 2.3 to 2.8 ps early on the seeds' means, 4.0 at the most | at least 20 ps, no overlap (the design's own bars) | transistors (mismatch) | as above |
 | The spacing bench on 200 seeds at ss_hot ([note](docs/notes/results-spacing-200.md)) | 191 of 200 with figures: 0.67 to 10.09 ps rms (mean 3.69, sd 1.66), 53 of the 191 short of 3.5 GHz, the worst at 3.5 GHz 8.16 ps; hand-over margin 30.43 ps, no overlap | - | transistors (mismatch) | `make spacing-200` on commit 2990ed1, the earlier ring; not run on the current ring |
 | Power-up of the 20 mismatch seeds: the ring's start, vreg ([note](docs/notes/results-mismatch-start.md)) | every seed's ring started: ss_hot 39.82 to 43.23 ns from en, vreg 0.523 to 0.610 V (sd 18.64 mV); ff_cold 16.6 to 38.52 ns, vreg 0.573 to 0.662 V (sd 19.01 mV) | - | transistors (mismatch) | `make mismatch-start` on commit decedf8 (171.2 and 344.9 processor-minutes) |
 | The ring's range on the 20 mismatch seeds: band 0 at the pump window's top at ss_hot, 125 C; band 15 at its bottom at ff_cold, -40 C; vreg's sd ([note](docs/notes/range-mismatch-seeds.md)) | top 5.271 to 6.322 GHz, 20 of 20 at 3.6 GHz or more (the least seed 3), vreg sd 18.25 mV; bottom 1.784 to 2.007 GHz, 20 of 20 at 2.40 GHz or less (the most seed 18), vreg sd 19.04 mV | - (goals: at least 3.6 GHz, at most 2.40 GHz on every seed; vreg sd at most 20 mV) | transistors (mismatch) | `make mismatch-range` on commit 82e41b5 (MRANGE_JOBS=2; 32.2 and 38.6 processor-minutes) |
@@ -160,6 +163,13 @@ Icarus Verilog, g++, cmake and python3 (the gain table's and the parameter files
 
 ## Cost of a run
 
+
+CI on a clean clone of commit 3791aed (fifteen sign-off jobs, every run started at once): the
+ring's six points 23.4 to 27.0 wall minutes (sweeps and power-ups); the model 49.2 / 47.9 /
+54.0 wall minutes at tt / ss_hot / ff_cold (116.6 / 115.0 / 128.9 core-minutes); the spacing
+bench 43.7 wall minutes (87.1 minutes of processor time); the loop 63.8 / 62.4 / 70.5 minutes
+at tt / ss_hot / ff_cold, the longest path; the fault 48 s; CI 4420 s (73.7 minutes), over the
+project's 60 (signoff/pending, ci_time).
 
 CI on a clean clone of commit 1c5e984 (the current ring; the sign-off started at 12:30 UTC):
 the ring's six points 14.8 to 18.7 wall minutes for their sweeps, with their power-ups (7.3 to

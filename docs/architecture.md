@@ -73,14 +73,14 @@ specification, at most 30 mW at typical, 3.5 GHz, spread on, LDO included, stand
 | `pasco_ldo`, OTA tail | 200 uA | Nt, a 20:1 mirror of the bias's vbn diode: the gm that sets the crossover above Cq's zero; Rp3 and Rp4 (6 kohm from vdd) carry part of it past the mirror | calculation from the mirror ratio (spice/pasco_ldo.sp) |
 | `pasco_ldo`, bleeder | 0.2 mA | Nbl, an 80-fin vbn mirror: a minimum load that keeps the OTA's output-side mirror device out of triode at the ring's lightest load | calculation from the mirror ratio |
 | `pasco_vco` (through the LDO's pass device) | 0.99 mA | the ring's current from vreg (0.60 V): the starving footers set it; more current than the range alone needs buys speed over the fixed wire and mux loads and lowers the ring's sensitivity to its thresholds and its noise | bench ldo, iring_ma = 0.937 at band 8, vctrl 0.325 V, 3.32 GHz (`signoff sim signoff/pasco.toml ldo --corner tt`); at 3.5 GHz scaled with frequency, a calculation (the footers set the current, which moves little with the band) |
-| `pasco_cp` at trim 3 | 27 uA | the trim DAC's Iref = 2.5 uA x (4 + 3) = 17.5 uA through the p reference, and three output stacks of Icp(3) = 3.01 / 3.03 uA (the p copy into the n reference, the up and the down stacks, whose currents never stop: dumped between pulses); the hold's divider draws only while hold is high (band search) | calculation from spice/pasco_cp.sp's topology and `signoff sim signoff/pasco.toml pump --corner tt` (up / down at trim 3); trim 3 is the sequencer's trim at tt, M = 14, in the bench model at tt (`signoff sim signoff/pasco.toml model --corner tt`, bw_m14_trim); the pump bench does not measure its supply current |
+| `pasco_cp` at trim 6 | 44 uA | the trim DAC's Iref = 2.5 uA x (8 + 6) = 35 uA through the p reference (a base of 8 units, so that a trim step is 8.8 to 5.0 % of the pump's current where the loop works), and three output stacks of Icp(6) = 3.01 / 3.03 uA (the p copy into the n reference, the up and the down stacks, whose currents never stop: dumped between pulses); the hold's divider draws only while hold is high (band search) | calculation from spice/pasco_cp.sp's topology and `signoff sim signoff/pasco.toml pump --corner tt` (up / down at trim 6); trim 6 is tt's preset (benches/loop_presets.txt), and the sequencer takes 6 and 7 at tt in the bench model (`signoff sim signoff/pasco.toml model --corner tt`, bw_m<M>_trim); the pump bench does not measure its supply current |
 | `pasco_outbuf` | at least 0.12 mA | the 50 fF load alone, 50 fF x 0.70 V x 3.5 GHz; its own four stages come on top | calculation (C V f); no bench measured it |
 | `pasco_pfd`, `pasco_pmux`, `pasco_counter`, `pasco_retime` | not measured | switching current: the PFD at 250 MHz; the mux's eight input inverters, combiner and output inverters at 3.5 GHz, its enable flops, pointer and decode; the counter and the retiming flop on ck | no bench measured it |
 | the logic (`pasco_core`) and its output cells | not measured | the registers, sequencer, lock detector and triangle on the 250 MHz reference, the MASH and divider control on fb | no bench or flow figure yet |
 
-What has a figure: 1.65 mA from vdd in operation (bias 0.23 mA, LDO 0.40 mA, ring 0.99 mA, pump
-27 uA) and the output buffer's load, 0.12 mA: 1.77 mA, 1.24 mW at 0.70 V (a calculation on the
-figures above), 4.1 % of the specification's 30 mW, which leaves 28.8 mW for the lines without
+What has a figure: 1.66 mA from vdd in operation (bias 0.23 mA, LDO 0.40 mA, ring 0.99 mA, pump
+44 uA) and the output buffer's load, 0.12 mA: 1.78 mA, 1.25 mW at 0.70 V (a calculation on the
+figures above), 4.2 % of the specification's 30 mW, which leaves 28.7 mW for the lines without
 a figure (the PFD, the mux, the counter, the retiming flop, the output buffer's own stages and
 the logic). The power bench is to measure every line, locked at 3.5 GHz with the spread on
 (0.5 % down in frequency).

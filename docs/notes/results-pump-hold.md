@@ -20,3 +20,9 @@ mV, the hold still settling from the cold start (pump idle), not the pump.
 bench `model` (cold_*_held_search_drift_mv, cold_*_hold_up_level_v).
 
 **Since commit 82e41b5** (the ring with latch and skew inverters and long-channel band capacitors, vreg = vref = 0.86 vdd from the bias's divider) the row's figures are the README's, from the run that its row names; the figures above are the earlier design's.
+
+**Since commit b2e3fe2** (the pump's DAC at half the step: trim 15 is the former trim 7.5's
+current, 4.90 uA at tt) the level with up on at trim 15 is 0.4024, 0.4105 and 0.4087 V
+(`signoff sim signoff/pasco.toml pump --corner C` on that netlist); the idle level, the source
+resistance and the drift are the same to their digits, and the PFD running pulls vctrl 24.1,
+34.5 and 19.4 mV off in the 240 ns (a smaller current).

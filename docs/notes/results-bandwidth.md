@@ -26,3 +26,13 @@ the points at 0.20 and 0.30 V, and ff_cold M = 9 went from 3.15 to 4.96 MHz, tt 
 and ff_cold.
 
 **Since commit 82e41b5** (the ring with latch and skew inverters and long-channel band capacitors, vreg = vref = 0.86 vdd from the bias's divider) the row's figures are the README's, from the run that its row names; the figures above are the earlier design's.
+
+**Since commit b2e3fe2** (the pump's DAC at half the step, the gain table retuned: K 30.7,
+BETA 7/2; docs/notes/seq-trim-step.md) the bench also prints the same runs with every band table
+scaled by 0.97 and by 1.03 (`bw_ring_pm3_min_mhz`, `bw_ring_pm3_max_mhz`, and each run's band,
+trim, Delta and bandwidth beside them), and each run's Delta (`bw_m<M>_delta`, the CAL
+register) and `bw_m<M>_hold_share_pct`. CI on a clean clone of commit 3791aed: 3.88 to 4.18 MHz
+over the 18 runs (the design's goal 3.6 to 4.4), 3.70 to 4.32 MHz over the 36 scaled runs (goal
+3.3 to 4.7); the trims 6 and 7 at tt, 2 to 4 at ss_hot, 9 to 11 at ff_cold. M = 9's run is
+measured over 40 us windows, where the modulator's dither averages out
+(docs/notes/model-bandwidth-dither.md).

@@ -82,8 +82,7 @@ caught (the logic bench exited 3 on the patched copy, an error, where it must fa
 model's new stop at its tables made the fault's case a case that could not run). Commit 8d72d59
 counts such a case as run and failed (the fault's logic bench, run by hand on a patched copy:
 failures = 2, none without the patch); every row's figure below is from CI on 3791aed, whose
-benches 8d72d59 does not change; CI on a clean clone of 8d72d59 had not ended when this table
-was written. Before: CI on 1c5e984, 4778 s, 11 of 21, the fault caught.
+benches 8d72d59 does not change; CI on a clean clone of 8d72d59: 4436 s (73.9 minutes), exit 0, SIGNOFF OPEN, 11 of 21 items met, the fault caught. Before: CI on 1c5e984, 4778 s, 11 of 21, the fault caught.
 The earlier CI: `.ci/run` on a clean clone of commit 53b6b2c, 2248 s (37.5 minutes), SIGNOFF
 OPEN, exit 0, 11 of 21 items met, the fault caught; on 941997f 2162 s with the same figures.
 

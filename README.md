@@ -80,7 +80,7 @@ the retuned gain table, the phase mux's 2-fin enable pull-up. 4420 s (73.7 minut
 11 of 21 items met, every other row failed under its pending row, but the planted fault was not
 caught (the logic bench exited 3 on the patched copy, an error, where it must fail the row: the
 model's new stop at its tables made the fault's case a case that could not run). Commit 8d72d59
-counts such a case as run and failed (the fault's logic bench, run by hand on a patched copy:
+counts such a case as run and failed (the fault's logic bench, run directly on a patched copy:
 failures = 2, none without the patch); every row's figure below is from CI on 3791aed, whose
 benches 8d72d59 does not change; CI on a clean clone of 8d72d59: 4436 s (73.9 minutes), exit 0, SIGNOFF OPEN, 11 of 21 items met, the fault caught. Before: CI on 1c5e984, 4778 s, 11 of 21, the fault caught.
 The earlier CI: `.ci/run` on a clean clone of commit 53b6b2c, 2248 s (37.5 minutes), SIGNOFF

@@ -22,7 +22,12 @@
 #      software's five writes on the reference's edges 3 to 7, and the loop's release by the
 #      logic on edge 11 (41 ns, the earliest after the ratio word's tick on edge 10); then
 #      SETTLE (150 ns) from the next reference edge (45 ns, the first that the released PFD
-#      sees) and 100 more reference cycles: 597 ns in all (the earlier start's runs:
+#      sees) and 100 more reference cycles, the lock's window (to 597 ns); then the
+#      fractional-word step: software writes F = 419430 - 16384 (F_LO on edge 151, WORD_HI on
+#      edge 152), which the logic's crossing takes at its tick on edge 154 (613 ns), N_F from
+#      12.79999924 to 12.76874924 (-2441.4 ppm, -7.8125 MHz at 250 MHz), and STEP_SPAN (120
+#      ns) of its response: 735 ns in all (597 before the step was added; the earlier start's
+#      runs:
 #      docs/notes/loop-header-history.md). The ring runs free at the preset band from edge 4
 #      (13 ns) with the pump off, so the preset's free-running
 #      frequency is measured before the release, over edges 7 to 11 (25 to 41 ns; how far it
@@ -44,6 +49,23 @@
 # release at every corner: the rows' 1 ns phase error, fb leading. Nothing before the release
 # changes, so the first fb edge falls where it did; the bench stops if the run's phase error at
 # the fourth fb edge (phase_error_fb4_ns) is more than 0.15 ns from 1 ns.
+# The step. Why after the lock's window: the logic holds the start word from the preset's
+# start through the lock wait (rtl/pasco_seq.sv, "The start word": a word written then reaches
+# the divider once the sequencer is in RUN), and its lock detector counts 128 clean samples
+# from the release, so the flag rises at about 553 ns at every corner (CI on commit 8d72d59);
+# a step that the rows' 100 cycles followed would need the run to about 1.15 us (+60 % of the
+# loop's time, which CI's 120 minutes do not hold), so the lock's window stays the 100 cycles
+# after the 150 ns settle, where it was, and the step follows it: the first tick whose writes
+# fall after the window's end (edge 150), with the lock flag high from before the first write
+# to the end (the bench stops otherwise). Its size was set on the model's agreement with the
+# transistor loop without a step (CI's runs on commit 8d72d59, 440 to 590 ns: single reference
+# cycles differ by up to 91, 120 and 136 ppm at tt, ss_hot and ff_cold, a few tenths of a ps of
+# an edge in 4 ns): 1/32 of a unit reads 3.7 to 5.6 % of itself from that floor, 1/64 7.5 to
+# 11 %; 1/16 would take the PFD's phase error toward the end of the model's pump table (200
+# ps). STEP_SPAN is three of the loop's time constants (1 / (2 pi 4 MHz), 40 ns). The agreement
+# (row model_agreement: benches/lib/preset_agreement.sh, step_agreement) is the largest
+# difference of the reference-cycle-averaged frequencies over STEP_SPAN from the tick's edge,
+# as a share of the step's 7.8125 MHz.
 # The settle: the loop's linear model (spice/pasco_lpf.sp's filter and equation, the pump at the
 # presets' trims, R and C at the corner's scale; a calculation, not a simulation) put the mean frequency error of the 100
 # cycles after a 150 ns settle for a 1 ns step at 24 to 42 ppm at tt, within 6 ppm at ss_hot
@@ -55,7 +77,8 @@
 #
 # Prints (pasco_measure, from the waveforms the runs write):
 #   freq_error_ppm   the size of the error of the mean VCO frequency over the last 100
-#                    reference cycles against N_F x f_ref, in ppm (rows lock_typical,
+#                    reference cycles before the step (after the 150 ns settle, to 597 ns)
+#                    against N_F x f_ref, in ppm (rows lock_typical,
 #                    lock_corners, whose limit is a maximum: an error either way counts)
 #   freq_error_signed_ppm  the same error with its sign (negative: the VCO runs slow)
 #   freq_error_prev_ppm  the signed error over the 25 reference cycles before them
@@ -75,10 +98,21 @@
 #                    rises on the same edge
 #   en_min_v, vchold_max_v, fst_max_v  the IP's en at its lowest and hold and fst at their
 #                    highest over the run (the operating point's levels: vdd, 0 and 0)
-#   lock_flag        1 if the logic's lock flag rose in the run (its detector counts 128 clean
-#                    samples from the release, so it can rise only in the last 10 cycles or so),
-#                    and lock_flag_ns, when it rose
+#   lock_flag        1: the logic's lock flag rose before the step's first write (its detector
+#                    counts 128 clean samples from the release, so at about 553 ns) and stayed
+#                    high to the end, or the bench stops; lock_flag_ns, when it rose
 #   vctrl_end_v      the control voltage at the end
+#   agreement_pct    the model against this run on the fractional-word step: the largest
+#                    difference of the reference-cycle-averaged frequencies over STEP_SPAN
+#                    (120 ns) from the tick's reference edge at the PFD, as a share of the step (row
+#                    model_agreement); beside it step_agreement_max_pct (the same),
+#                    _rms_pct, _step_ppm, _tr_peak_ppm, _model_peak_ppm (each one's largest
+#                    error against the stepped N_F x f_ref there), _mean_diff_ppm, _cycles,
+#                    _max_at_ns, _fb_edge (the first fb edge after the tick's reference edge,
+#                    counted from the release: the first division to sample the new word, on
+#                    which the model takes it too) and _tick_fb_ps (the fb edge nearest the
+#                    tick's edge; within 3 ps the bench stops), on the same parameter file as
+#                    below (benches/lib/preset_agreement.sh, step_agreement)
 #   preset_agreement_rms_pct, _max_pct, _tr_peak_ppm, _model_peak_ppm, _mean_diff_ppm,
 #                    _cycles, _phase_error_start_ns, _ref_delay_ps   the model against this
 #                    run's first 150 ns after the first reference edge that the released PFD
@@ -119,10 +153,18 @@ PE_WANT_NS=-1.0; PE_TOL_NS=0.15
 HEADER=$SIGNOFF_HEADER
 NETLISTS=$SIGNOFF_NETLIST
 M=12; F=419430
-NF=$(awk -v m=$M -v f=$F 'BEGIN{printf "%.12f", m + f/524288}')
+NF0=$(awk -v m=$M -v f=$F 'BEGIN{printf "%.12f", m + f/524288}')
+# The fractional-word step (row model_agreement): F less 16384 (N_F down by 1/32, -2441.4 ppm:
+# the down-spread's direction), written by software after the lock window so that the crossing
+# takes it at the tick on reference edge 154 (613 ns), then STEP_SPAN of the step's response
+# to the run's end (the header, The step).
+LOOP_STEP_TICK=${LOOP_STEP_TICK:-154}
+LOOP_STEP_F=$((F - 16384))
+STEP_SPAN=${LOOP_STEP_SPAN:-120e-9}
+NF=$NF0   # the ratio of the lock's window (before the step)
 HALF=$(awk -v v="$SIGNOFF_VDD" 'BEGIN{print v/2}')
 TSTEP=${LOOP_TSTEP:-$LOOP_DECK_TSTEP}   # the largest step (benches/lib/spice.sh)
-SETTLE=${LOOP_SETTLE:-150e-9}  # from the first reference edge after the release to the start of the last 100 cycles
+SETTLE=${LOOP_SETTLE:-150e-9}  # from the first reference edge after the release to the start of the lock's 100 cycles
 cd "$SIGNOFF_DIR"
 
 # 1. The operating point of the analog part and its initial conditions; the schedule (TREL,
@@ -136,7 +178,7 @@ spice_run "$SIGNOFF_DIR/loop.sp" "$SIGNOFF_DIR/loop.log" "$TSTOP"
 wall=$(( $(date +%s) - t0 ))
 
 "$MEAS" lock "$WAVE" --vco 'v(clkout)' --ref 'v(ref)' --level "$HALF" --ref-level "$HALF" \
-  --cycles 100 --ratio "$NF" --tstop "$TSTOP" > lock.txt
+  --cycles 100 --ratio "$NF" --tstop "$TSTOP" --end-at "$TLOCKEND" > lock.txt
 # the 25 reference periods that end where the last 100 begin: the end of the settling
 wfrom=$(sed -n 's/^window_from_s = //p' lock.txt)
 [ -n "$wfrom" ] || { echo "loop: no window start in lock.txt" >&2; exit 8; }
@@ -178,10 +220,22 @@ if lk=$("$MEAS" first "$WAVE" --col 'v(lockflag)' --level "$HALF" --from "$TREL"
 else
   lock_ns=""
 fi
-# the model against this run's first 150 ns after TPFD0, from the same preset start
+# the model against this run from the same preset start: its first SETTLE after TPFD0 (to the
+# step's tick), and the step's response over STEP_SETTLE from the tick
 # (benches/lib/preset_agreement.sh, run from the project's root)
 ( cd "$ROOT" && preset_agreement "$AGREE_PARAMS" "$WAVE" "$SIGNOFF_DIR/agree" "$TREL" "$TPFD0" "$fb1" "$TSTOP" ) \
   > "$SIGNOFF_DIR/agree.txt"
+# the step is taken only in the sequencer's RUN (the lock flag high from before its first write
+# to the run's end): otherwise the crossing holds the start word and the tick is not the step's
+[ -n "$lock_ns" ] && awk -v l="$lock_ns" -v w="$(loop_ref_edge $((LOOP_STEP_TICK - 3)))" 'BEGIN { exit !(l < w - 4e-9) }' \
+  || { echo "loop: the lock flag did not rise before the step's first write (reference edge $((LOOP_STEP_TICK - 3))): the logic holds the start word until lock, so the step's tick would not be edge $LOOP_STEP_TICK" >&2; exit 8; }
+lk_low=$("$MEAS" first "$WAVE" --col 'v(lockflag)' --level "$HALF" --edge fall --from "$lock_ns" --tstop "$TSTOP" 2> /dev/null \
+         | sed -n 's/^first_edge_s = //p') || true
+[ -z "$lk_low" ] || { echo "loop: the lock flag fell at $lk_low s (a loss of lock: the sequencer left RUN)" >&2; exit 8; }
+( cd "$ROOT" && step_agreement "$AGREE_PARAMS" "$WAVE" "$SIGNOFF_DIR/agree_step" "$TREL" "$TPFD0" "$fb1" "$TSTOP" \
+    "$TSTEPREF" "$M" "$F" "$LOOP_STEP_F" "$STEP_SPAN" ) > "$SIGNOFF_DIR/agree_step.txt"
+agree=$(sed -n 's/^step_agreement_max_pct = //p' "$SIGNOFF_DIR/agree_step.txt")
+[ -n "$agree" ] || { echo "loop: no step_agreement_max_pct in agree_step.txt" >&2; exit 8; }
 points=$(sed -n 's/^Transient timepoints = *//p' "$SIGNOFF_DIR/loop.log" | tail -n 1)
 iters=$(sed -n 's/^Transient iterations = *//p' "$SIGNOFF_DIR/loop.log" | tail -n 1)
 [ -n "$points" ] && [ -n "$iters" ] || { echo "loop: no time-point count in loop.log" >&2; exit 8; }
@@ -196,7 +250,7 @@ echo "freq_error_prev_ppm = $prev"
 awk -v f="$fb1" -v r="$TPFD0" 'BEGIN{printf "phase_error_start_ns = %.4f\n", (f - r)*1e9}'
 echo "phase_error_fb4_ns = $pe4"
 echo "ref_step_ns = $REFSTEP_NS"
-awk -v f="$fpre" -v nf="$NF" 'BEGIN{printf "preset_error_ppm = %.1f\n", (f/(nf*250e6) - 1)*1e6}'
+awk -v f="$fpre" -v nf="$NF0" 'BEGIN{printf "preset_error_ppm = %.1f\n", (f/(nf*250e6) - 1)*1e6}'
 awk -v r="$rel" 'BEGIN{printf "release_ns = %.4f\n", r*1e9}'
 awk -v r="$prel" 'BEGIN{printf "pfd_release_ns = %.4f\n", r*1e9}'
 echo "en_min_v = $(log_value "$SIGNOFF_DIR/loop.log" en_min)"
@@ -210,6 +264,8 @@ else
 fi
 echo "vctrl_end_v = $(log_value "$SIGNOFF_DIR/loop.log" vctrl_end)"
 grep -E '^preset_agreement_[a-z_]+ = ' "$SIGNOFF_DIR/agree.txt"
+echo "agreement_pct = $agree"
+grep -E '^step_agreement_[a-z_]+ = ' "$SIGNOFF_DIR/agree_step.txt"
 awk -v t="$TSTOP" -v w="$wall" -v p="$points" -v it="$iters" -v f="$vco_hz" 'BEGIN{
   printf "sim_ns_per_min = %.2f\n", t*1e9/(w/60.0);
   printf "steps_per_vco_cycle = %.1f\n", p/(t*f);

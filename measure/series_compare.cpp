@@ -182,7 +182,7 @@ int series_compare_main(int argc, char** argv) {
         if (argc < 3) throw Usage{"a file is needed: compare FILE_A --with FILE_B --target HZ --from T0 --to T1"};
         const std::string fa = argv[2];
         const std::vector<std::string> keys = {"with", "target", "from", "to", "shift", "tol", "a-col", "b-col",
-                                               "a-time-scale", "b-time-scale", "min-points"};
+                                               "a-time-scale", "b-time-scale", "min-points", "step"};
         std::map<std::string, std::string> o;
         for (int i = 3; i < argc; ++i) {
             const std::string arg = argv[i];
@@ -205,6 +205,9 @@ int series_compare_main(int argc, char** argv) {
         if (!(sa > 0) || !(sb > 0)) throw Usage{"--a-time-scale and --b-time-scale must be positive"};
         if (mp < 2) throw Usage{"--min-points must be 2 or more"};
         if (o.count("tol") && !(num(o, "tol", 0, true) > 0)) throw Usage{"--tol must be positive"};
+        const bool has_step = o.count("step") > 0;
+        const double step = has_step ? num(o, "step", 0, true) : 0.0;
+        if (has_step && !(std::fabs(step) > 0)) throw Usage{"--step must not be 0"};
         try {
             Series a = read_series(fa, ca, sa);
             Series b = read_series(fb, cb, sb);
@@ -242,6 +245,12 @@ int series_compare_main(int argc, char** argv) {
             put("a_peak_at_s = %.9e\n", c.a_peak_at);
             put("b_peak_error_ppm = %.3f\n", c.b_peak / target * 1e6);
             put("b_peak_at_s = %.9e\n", c.b_peak_at);
+            if (has_step) {
+                // the disagreement as a share of a stated step's size (its sign does not count)
+                put("step_hz = %.6g\n", step);
+                put("step_rms_diff_pct = %.4f\n", c.rms_diff / std::fabs(step) * 100);
+                put("step_max_diff_pct = %.4f\n", c.max_diff / std::fabs(step) * 100);
+            }
         } catch (const MeasureError& x) {
             std::fprintf(stderr, "pasco_measure compare: %s\n", x.what());
             return 1;

@@ -57,6 +57,7 @@ SeriesComparison compare_series(const Series& a, const Series& b, double shift, 
 //
 //   compare FILE_A --with FILE_B --target HZ --from T0 --to T1 [--shift S] [--tol S]
 //           [--a-col K] [--b-col K] [--a-time-scale X] [--b-time-scale X] [--min-points N]
+//           [--step HZ]
 //
 // FILE_A's points in [T0, T1] against FILE_B's, B's times (times its scale) moved by S
 // (default 0); TOL defaults to a quarter of A's median spacing in the window; the columns
@@ -68,6 +69,10 @@ SeriesComparison compare_series(const Series& a, const Series& b, double shift, 
 //   max_diff_at_s = T     A's time of the largest difference
 //   a_peak_error_ppm = X, a_peak_at_s = T   A's largest error against TARGET (signed) and its time
 //   b_peak_error_ppm = X, b_peak_at_s = T   B's, over its matched points
+// and with --step HZ (a frequency step's size in Hz, not 0; its sign does not count: the loop
+// bench's fractional-word step, N_F's change times f_ref):
+//   step_hz = X           the step as given
+//   step_rms_diff_pct = X, step_max_diff_pct = X   rms and largest |f_B - f_A| over |HZ|, in %
 // Exit status: 0 with the figures; 1 a fault in the data (message on stderr naming the file,
 // nothing on stdout); 2 a usage error.
 int series_compare_main(int argc, char** argv);

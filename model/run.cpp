@@ -244,11 +244,30 @@ int run_transient(const ParamFile& p, const Scenario& s, std::ostream& out) {
     };
     loop.start(b.setup);
     const double t_end = s.t_end_us * 1e-6;
-    const bool step = s.step_time_us >= 0 && s.step_time_us * 1e-6 < t_end;
+    const bool step_fb = s.step_fb_edge > 0;
+    const bool step = step_fb || (s.step_time_us >= 0 && s.step_time_us * 1e-6 < t_end);
     size_t k_step = 0;
-    if (step) {
+    double t_step = t_end;  // where the word changed
+    if (step_fb) {
+        // after fb edge step_fb_edge - 1 (on_fb counts the divider's edges from 0)
+        bool stepped = false;
+        loop.on_fb = [&](double, int64_t k) {
+            if (!stepped && k + 2 == s.step_fb_edge) {
+                loop.set_word(s.step_m, static_cast<uint32_t>(s.step_f));
+                k_step = tr.t.size();
+                t_step = loop.time();
+                stepped = true;
+            }
+        };
+        loop.run_until(t_end);
+        loop.on_fb = nullptr;
+        if (!stepped)
+            throw std::runtime_error("scenario: the run ended before fb edge " + std::to_string(s.step_fb_edge - 1) +
+                                     ", after which step_fb_edge changes the word");
+    } else if (step) {
         loop.run_until(s.step_time_us * 1e-6);
         k_step = tr.t.size();
+        t_step = loop.time();
         loop.set_word(s.step_m, static_cast<uint32_t>(s.step_f));
     }
     loop.run_until(t_end);
@@ -416,7 +435,7 @@ int run_transient(const ParamFile& p, const Scenario& s, std::ostream& out) {
             // model did outside its tables: the settling before a step if it came first, the
             // held search if it ended after it, and every figure of the run's end.
             auto add = [&](const char* k) { flagged += (flagged.empty() ? "" : " ") + std::string(k); };
-            if (s.mode != Mode::Spread && (!step || ox.t_first < s.step_time_us * 1e-6)) add("settle_time_us");
+            if (s.mode != Mode::Spread && (!step || ox.t_first < t_step)) add("settle_time_us");
             if (step && s.mode != Mode::Spread) add("settle_after_step_us");
             add("lock_time_us");
             if (s.mode != Mode::Spread) add("freq_error_ppm");

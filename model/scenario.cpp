@@ -45,6 +45,7 @@ void Scenario::set(const std::string& key, const std::string& v, const std::stri
     else if (key == "phase_error_ns") phase_error_ns = as_num(v, key, where);
     else if (key == "t_end_us") t_end_us = as_num(v, key, where);
     else if (key == "step_time_us") step_time_us = as_num(v, key, where);
+    else if (key == "step_fb_edge") step_fb_edge = as_int(v, key, where);
     else if (key == "step_m") step_m = static_cast<int>(as_int(v, key, where));
     else if (key == "step_f") step_f = as_int(v, key, where);
     else if (key == "ripple_mv_pp") ripple_mv_pp = as_num(v, key, where);
@@ -163,6 +164,8 @@ Scenario Scenario::load(const std::string& path, const std::vector<std::string>&
     if (s.m < 9 || s.m > 14) throw std::runtime_error("scenario: m = " + std::to_string(s.m) + " is outside 9..14");
     if (s.f < 0 || s.f >= (1L << 19)) throw std::runtime_error("scenario: f is outside 0 .. 2^19-1");
     if (s.step_f < 0 || s.step_f >= (1L << 19)) throw std::runtime_error("scenario: step_f is outside 0 .. 2^19-1");
+    if (s.step_fb_edge != -1 && s.step_fb_edge < 2) throw std::runtime_error("scenario: step_fb_edge must be 2 or more (or -1: none)");
+    if (s.step_fb_edge > 0 && s.step_time_us >= 0) throw std::runtime_error("scenario: step_fb_edge and step_time_us are two places for one step: give one");
     if (s.window_cycles < 1 || s.series_every < 1 || s.bw_points < 2) throw std::runtime_error("scenario: window_cycles, series_every must be >= 1 and bw_points >= 2");
     // The bandwidth analysis's figures are a loop's at its lock point: it always stops at the
     // model's limits (model/README.md, What the model knows).

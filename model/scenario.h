@@ -27,6 +27,13 @@
 // phase_error_ns  the preset start's phase error (positive: fb late)
 // t_end_us        length of a transient run
 // step_time_us, step_m, step_f   a ratio step at a stated time (step_time_us < 0: none)
+// step_fb_edge    the ratio step (step_m, step_f) placed by fb's edges instead: the word changes
+//                 right after the divider's (step_fb_edge - 1)-th fb edge since its release, so
+//                 that the fb domain first samples it on edge step_fb_edge (2 or more; -1: none;
+//                 not with step_time_us). The transistor loop bench's step: its logic's crossing
+//                 takes the word on a reference edge and its fb domain samples it on the next fb
+//                 edge, so the model takes the word on the same division whatever its few ps of
+//                 difference in fb's timing (benches/lib/preset_agreement.sh, step_agreement)
 // ripple_mv_pp, ripple_mhz       a sinusoid on vdd
 // noise (0/1), seed
 // pfd_rstb        core (the default: the logic's pfd_rstb, or div_rstb for a logic without it) |
@@ -89,6 +96,7 @@ struct Scenario {
     double phase_error_ns = 1.0;
     double t_end_us = 2.0;
     double step_time_us = -1.0;
+    long step_fb_edge = -1;
     int step_m = 12;
     long step_f = 0;
     double ripple_mv_pp = 0.0, ripple_mhz = 25.0;

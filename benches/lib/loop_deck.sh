@@ -42,6 +42,14 @@
 #               free at the preset with the pump off (benches/presets.sh)
 #   LOOP_MODE   CTRL's mode field in software's writes: 1 (default) fractional, 0 integer (the
 #               MASH cleared and held; the divider bench's integer case)
+#   LOOP_STEP_TICK, LOOP_STEP_F  a fractional-word step by software after the release (the loop
+#               bench's): F_LO (F = LOOP_STEP_F, M unchanged) on reference edge LOOP_STEP_TICK - 3
+#               and WORD_HI, which commits it, on LOOP_STEP_TICK - 2, so that the crossing's
+#               source register takes the new word at the tick on edge LOOP_STEP_TICK (the logic's
+#               ticks fall on edges 10 + 8 j: rtl/pasco_core.sv, one reference cycle in 8 from the
+#               ref domain's reset; a tick after the release's writes, 18 or later), if the
+#               sequencer is in RUN by then (it holds the start word through the lock wait:
+#               rtl/pasco_seq.sv, "The start word"); 0 or unset: no step
 # The development deck's divider stand-in (NO_LOGIC=1, whose top carries the logic itself) and
 # a power-up without initial conditions are no longer written: the logic drives the boundary,
 # and only a start from the operating point is timed for it.
@@ -313,6 +321,20 @@ _loop_writes() {
   echo "$((e + 2)) 1 $(( ((M & 15) << 3) | ((F >> 16) & 7) ))"       # WORD_HI: commits {M, F}
   echo "$((e + 3)) 0 $(( ${LOOP_MODE:-1} | (1 << 2) | (1 << 4) ))"   # CTRL: mode (fractional), preset, trim override
   [ "$LOOP_RELEASE" = 0 ] || echo "$((e + 4)) 5 1"                   # CMD: restart
+  if [ "${LOOP_STEP_TICK:-0}" != 0 ]; then                           # the fractional-word step
+    echo "$((LOOP_STEP_TICK - 3)) 2 $(( LOOP_STEP_F & 0xffff ))"     # F_LO
+    echo "$((LOOP_STEP_TICK - 2)) 1 $(( ((M & 15) << 3) | ((LOOP_STEP_F >> 16) & 7) ))"  # WORD_HI
+  fi
+}
+
+# loop_step_check: LOOP_STEP_TICK (if set) is a tick of the logic after the start's writes and
+# LOOP_STEP_F a fraction of 19 bits; otherwise a message and status 3.
+loop_step_check() {
+  [ "${LOOP_STEP_TICK:-0}" != 0 ] || return 0
+  [[ "$LOOP_STEP_TICK" =~ ^[0-9]+$ ]] && [ "$LOOP_STEP_TICK" -ge 18 ] && [ $(( (LOOP_STEP_TICK - 10) % 8 )) = 0 ] \
+    || { echo "loop: LOOP_STEP_TICK '$LOOP_STEP_TICK' is not a tick of the logic after the release (18, 26, 34, ...)" >&2; return 3; }
+  [[ "${LOOP_STEP_F:-}" =~ ^[0-9]+$ ]] && [ "$LOOP_STEP_F" -lt 524288 ] \
+    || { echo "loop: LOOP_STEP_F '${LOOP_STEP_F:-}' is not a fraction of 0 to 2^19 - 1" >&2; return 3; }
 }
 
 # _loop_write_pwl BIT: the PWL points of the write port's input bit BIT (0 we, 1..4 addr[3:0],
@@ -442,8 +464,11 @@ loop_tools() {
 #      release TREL (the reference's edge LOOP_REL_EDGE, where div_rstb rises), TPFD0 (the
 #      edge after it, the first that the released PFD sees; the first fb edge follows the
 #      release by about 3.6 ns, n = 12 VCO periods less the divider's latency, so the loop
-#      starts with fb leading the reference by about 0.4 ns: benches/loop.sh), TSTOP = TPFD0 +
-#      SETTLE + 100 reference cycles + 2 ns, and WAVE = DIR/loop.txt.
+#      starts with fb leading the reference by about 0.4 ns: benches/loop.sh), TLOCKEND = TPFD0
+#      + SETTLE + 100 reference cycles + 2 ns (the end of the lock's window), TSTOP = TLOCKEND,
+#      and WAVE = DIR/loop.txt; with a fractional-word step (LOOP_STEP_TICK, whose writes must
+#      fall after TLOCKEND), TSTEPREF = the tick's reference edge and TSTOP = TSTEPREF +
+#      STEP_SPAN + 2 ns.
 loop_start() {
   local dir=$1
   ICRAW=$dir/loop_op.ic
@@ -454,6 +479,14 @@ loop_start() {
   loop_ic_from_op "$ICRAW" "$IC"
   TREL=$(loop_ref_edge "$LOOP_REL_EDGE")
   TPFD0=$(loop_ref_edge $((LOOP_REL_EDGE + 1)))
-  TSTOP=$(awk -v t="$TPFD0" -v s="$SETTLE" 'BEGIN{printf "%.6e", t + s + 100*4e-9 + 2e-9}')
+  TLOCKEND=$(awk -v t="$TPFD0" -v s="$SETTLE" 'BEGIN{printf "%.6e", t + s + 100*4e-9 + 2e-9}')
+  TSTOP=$TLOCKEND
+  if [ "${LOOP_STEP_TICK:-0}" != 0 ]; then
+    loop_step_check || exit 3
+    awk -v w="$(loop_ref_edge $((LOOP_STEP_TICK - 3)))" -v e="$TLOCKEND" 'BEGIN { exit !(w > e) }' \
+      || { echo "loop: the step's first write (reference edge $((LOOP_STEP_TICK - 3))) falls before the lock window's end $TLOCKEND s" >&2; exit 3; }
+    TSTEPREF=$(loop_ref_edge "$LOOP_STEP_TICK")
+    TSTOP=$(awk -v t="$TSTEPREF" -v s="${STEP_SPAN:?}" 'BEGIN{printf "%.6e", t + s + 2e-9}')
+  fi
   WAVE=$dir/loop.txt
 }

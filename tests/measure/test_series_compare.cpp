@@ -11,6 +11,10 @@
 //   B's -11800 ppm; shares 1.61520 % and 5.83333 %. A factor of 2 in any of them, a swapped sign
 //   (mean or peaks), B's times taken as midpoints, or a shift one cycle off (checked: the rms
 //   then reads over 500 ppm) all miss the tolerances.
+// - With --step: a step of -4000 ppm of 3.2 GHz (-12.8 MHz) gives shares of the step's size of
+//   193.8244 / 4000 = 4.84561 % (rms) and 700 / 4000 = 17.5 % (largest), the same for +12.8 MHz
+//   (the sign does not count), and 2 times those for a step of half the size; a step of 0 is a
+//   usage error (status 2). Without --step no step_ figure is printed.
 // - Faults: a missing, empty, garbled, non-finite or ragged file, times that fall, a missing
 //   cycle in A's window, a window past A's end, a shift that leaves no match, a tolerance that
 //   makes a match ambiguous, an A series at the target throughout: status 1, nothing on
@@ -99,6 +103,25 @@ int main(int argc, char** argv) {
             CHECK_NEAR(tl::value(r.out, "b_peak_error_ppm"), -11800, 0.01);
             CHECK_NEAR(tl::value(r.out, "rms_diff_pct"), 1.61520, 0.0005);
             CHECK_NEAR(tl::value(r.out, "max_diff_pct"), 5.83333, 0.0005);
+        }
+        // Shares of a stated step (either sign), and half the step doubles them.
+        for (const char* st : {"-12.8e6", "12.8e6"}) {
+            tl::Run r = cmp(fa, fb, "34e-9", {"--step", st});
+            CHECK_MSG(r.code == 0, r.err);
+            CHECK_NEAR(tl::value(r.out, "step_rms_diff_pct"), 4.84561, 0.0005);
+            CHECK_NEAR(tl::value(r.out, "step_max_diff_pct"), 17.5, 0.0005);
+            CHECK_NEAR(tl::value(r.out, "max_diff_pct"), 5.83333, 0.0005);  // the peak's share unchanged
+        }
+        {
+            tl::Run r = cmp(fa, fb, "34e-9", {"--step", "6.4e6"});
+            CHECK_MSG(r.code == 0, r.err);
+            CHECK_NEAR(tl::value(r.out, "step_max_diff_pct"), 35.0, 0.0005);
+            CHECK_NEAR(tl::value(r.out, "step_rms_diff_pct"), 9.69122, 0.0005);
+        }
+        {
+            tl::Run r = cmp(fa, fb, "34e-9");
+            CHECK_MSG(r.code == 0, r.err);
+            CHECK_MSG(!tl::contains(r.out, "step_"), r.out);
         }
         // The library gives the same.
         {
@@ -193,6 +216,8 @@ int main(int argc, char** argv) {
         usage({fa, "--with", fb, "--target", "3.2e9", "--from", "193e-9", "--to", "45e-9"});       // empty window
         usage({fa, "--with", fb, "--target", "3.2e9", "--from", "45e-9", "--to", "193e-9", "--b-col", "1"});
         usage({fa, "--with", fb, "--target", "3.2e9", "--from", "45e-9", "--to", "193e-9", "--bogus", "1"});
+        usage({fa, "--with", fb, "--target", "3.2e9", "--from", "45e-9", "--to", "193e-9", "--step", "0"});
+        usage({fa, "--with", fb, "--target", "3.2e9", "--from", "45e-9", "--to", "193e-9", "--step", "x"});
         usage({});
     });
 }

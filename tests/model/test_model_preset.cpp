@@ -9,6 +9,14 @@
 //   a file of its own with "tt 3 5 0.300 -0.2" gives band 3, trim 5, vctrl 0.300 V;
 //   no corner, a corner that the file lacks, a garbled line (four fields, or a reference step
 //   of 3 ns or more, or of -1 ns or less), a corner given twice and a missing file fail with status 2 and a message naming the fault.
+// The ratio step placed by fb's edges (step_fb_edge, the loop bench's step_agreement), on the
+// Verilated core at tt's line, N_F from 12.79999924 down by 1/32 (F 419430 to 403046), 0.9 us:
+//   the run's n_f is the stepped word's (12.76874924); steps on fb edges 140 and 141 give the
+//   same series up to the reference cycle in which fb edge 140 falls (near 565 ns, the series'
+//   line 141) and differ within 60 cycles after it (the later step takes the word one division
+//   later; the MASH's carries and then the pump show it some cycles on: line 161 when written);
+//   a step_fb_edge of 1 or of 0, and one beside step_time_us, fail with status 2; one past the
+//   run's end fails (status 3) naming the edge.
 #include <sstream>
 
 #include "model_test.h"
@@ -68,5 +76,41 @@ int main(int argc, char** argv) {
         mt::write_text(d, "tt 7 9 0.31 0\ntt 6 9 0.31 0\n");
         fails("corner=tt preset_file=" + d, "twice", "line 2: corner tt is given twice");
         fails("corner=tt preset_file=" + a.scratch + "/none.txt", "missing", "cannot be opened");
+
+        // The step by fb edges.
+        const std::string V = "'" + a.cases + "/dev_params.txt' '" + a.cases +
+                              "/preset_frac.txt' corner=tt t_end_us=0.9 step_m=12 step_f=403046 ";
+        auto series_lines = [&](const std::string& f) {
+            std::vector<std::string> v;
+            std::istringstream in(mt::read_text(f));
+            std::string line;
+            while (std::getline(in, line))
+                if (!line.empty() && line[0] != '#') v.push_back(line);
+            return v;
+        };
+        const std::string s140 = a.scratch + "/fb140.txt", s141 = a.scratch + "/fb141.txt";
+        const mt::Result r140 = mt::run(a, V + "step_fb_edge=140 series=" + s140, "fb140");
+        const mt::Result r141 = mt::run(a, V + "step_fb_edge=141 series=" + s141, "fb141");
+        CHECK(r140.status == 0 || r140.status == 1);
+        CHECK(r141.status == 0 || r141.status == 1);
+        CHECK_NEAR(r140.fig("n_f"), 12 + 403046.0 / 524288.0, 1e-8);
+        const std::vector<std::string> l140 = series_lines(s140), l141 = series_lines(s141);
+        CHECK(l140.size() == l141.size() && l140.size() > 200);
+        size_t first_diff = l140.size();
+        for (size_t i = 0; i < l140.size() && i < l141.size(); ++i)
+            if (l140[i] != l141[i]) { first_diff = i; break; }
+        // fb edge 140 falls near 5 + 3.6 + 4 * 139 ns = 565 ns: reference cycle 141 ends at 565 ns
+        CHECK(first_diff >= 140 && first_diff < 200);
+        if (!(first_diff >= 140 && first_diff < 200)) std::fprintf(stderr, "  fb140/141: first difference at line %zu\n", first_diff);
+        fails("corner=tt step_fb_edge=1 step_f=403046", "fb1", "step_fb_edge must be 2 or more");
+        fails("corner=tt step_fb_edge=0 step_f=403046", "fb0", "step_fb_edge must be 2 or more");
+        fails("corner=tt step_fb_edge=140 step_time_us=0.3 step_f=403046", "fb_and_time", "give one");
+        {
+            const mt::Result r = mt::run(a, V + "step_fb_edge=900", "fb_past");
+            CHECK(r.status == 3);
+            const bool named = r.err.find("before fb edge 899") != std::string::npos;
+            CHECK(named);
+            if (!named) std::fprintf(stderr, "  fb_past: %s\n", r.err.c_str());
+        }
     });
 }

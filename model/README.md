@@ -90,6 +90,10 @@ Examples, with the development parameters:
     pasco_model $P tests/cases/model/preset_frac.txt corner=tt t_end_us=0.597 series=build/exp/model/preset.txt
     # a fractional-word step at 3 us
     pasco_model $P tests/cases/model/preset_frac.txt corner=tt t_end_us=8 step_time_us=3 step_m=12 step_f=450000
+    # the same step placed by fb's edges: the word changes after the divider's 140th fb edge, so
+    # its 141st is the first to sample it (the transistor loop bench's step: step_agreement in
+    # benches/lib/preset_agreement.sh counts its own run's fb edges to the tick)
+    pasco_model $P tests/cases/model/preset_frac.txt corner=tt t_end_us=0.9 step_fb_edge=141 step_m=12 step_f=403046
     # bandwidth and peaking at M = 9, 12, 14
     pasco_model $P tests/cases/model/bandwidth.txt
 

@@ -6,7 +6,8 @@
 # build/cmake/model/pasco_model on it. It runs only what the parameter file takes. Stages,
 # each in its own folder of the run; pump, ldo and ring run side by side as background jobs
 # (one ngspice thread each), op waits for ring, kvreg and divider run side by side after op,
-# params waits for every one of them, and the bench fails if any stage fails:
+# noise runs beside them after op, params waits for every one of them, and the bench fails if any
+# stage fails:
 #   pump/     benches/pump.sh's decks (pasco_bias, pasco_pfd, pasco_cp, pasco_lpf; PUMP_TRIM = 6,
 #             PUMP_FOR_MODEL = 1, PUMP_MAXSTEP = 1p): up and down current at 0.325 V for every trim, trim 6 at 0.15
 #             and 0.50 V, each trim's window, leakage, the hold's level (pump idle; and with up
@@ -20,7 +21,7 @@
 #             ring does not start), the supply rejection at 3 points a decade from 10 kHz to
 #             1 GHz. Left out
 #             (no parameter comes from them): the start deck's 100 MHz ripple after 150 ns and
-#             the noise deck (the noise keys are not measured yet, below)
+#             the noise deck (no parameter takes vreg's noise: the noise stage's Noise, below)
 #   ring/     every band at vctrl 0.15 to 0.50 V by 0.05 V and at 0.325 V (the model's nine-point
 #             table), at the loop deck's largest step of 5 ps (below), in one
 #             transient (benches/lib/ring_sweep.sh, the ring bench's deck): pasco_bias,
@@ -43,9 +44,38 @@
 #             ring, pasco_outbuf on p0, sel stepped 0..7 by levels through kit buffers (no
 #             logic): the mean delay from phase k's edge to ck, each phase's error at ck against
 #             k/8 of the ring's period (mean removed), ck to tc, ck to fb
-# Noise: no .noise of the pump or the ring and no impulse sensitivity function is run yet. The
-# parameter file's noise keys carry the development file's values, marked "not measured"; no
-# figure that rests on them is printed: no rj_ps (the row random_jitter stays pending), and no
+#   noise/    from that point, beside kvreg and divider: the ring's impulse sensitivity function
+#             (benches/model_isf.sp: the ring loaded as in kvreg/, 32 charge kicks of 0.3 fC into
+#             its node q0, five periods apart and a 32nd of the period later in the cycle each
+#             time, against the same deck with the opposite kicks, the two side by side;
+#             pasco_measure isf reads each kick's phase shift from p0's edges), the node's noise
+#             at 32 bias points of the cycle (benches/model_noise.sp: .noise of q0's current
+#             with the ring's nodes held at their values of one cycle before the first kick, at
+#             the kicks' phases, and its capacitance; and vsn's footers' noise referred to vctrl;
+#             pasco_measure ringnoise), the pump's output noise with up and dn on
+#             (benches/model_cpnoise.sp; pasco_measure noisefit): the parameter file's noise keys
+# Noise: random jitter is an estimate from simulated sensitivities and device noise (ngspice has no
+# periodic noise analysis and its devices are silent in transient). The ring's: the ISF
+# Gamma(x) = 2 pi dphi q_max / q_kick (dphi in cycles, positive when the edges come earlier;
+# q_max the node's mean capacitance over the cycle times its swing) of node q0 stands for the
+# eight nodes (the ring's symmetry: the same devices and loads on every node, p0's extra load
+# behind its buffer; the nodes' noise uncorrelated); with q0's white noise S_w(x) and flicker
+# K(x)/f at the kicks' phases, L(f) = 8 Gamma_eff_rms^2 S_w / (2 q_max^2 (2 pi f)^2) (1 + f_1
+# (Gamma_eff_dc / Gamma_eff_rms)^2 / f) (A. Hajimiri and T. H. Lee, "A General Theory of Phase
+# Noise in Electrical Oscillators", IEEE JSSC 1998, Sections III to V; measure/phase_noise.h has
+# the cycle's averages). vsn's footers (held steady by Cvsn, their bias the same all cycle): their
+# noise current into vsn as the noise voltage on vctrl that moves their current as much
+# (benches/model_noise.sp), white plus flicker. The kit's BSIM-CMG has its flicker model on (the card's noise section
+# is empty: NOIA, NOIB, NOIC at the model's defaults), so .noise gives both. The pump's white
+# density (one side on: the both-on figure over sqrt(2)) and its flicker corner, fitted up to
+# 125 MHz. R1: 4 k T R1 at the corner's temperature and R scale (the model). The reference's
+# own jitter is an input of the specification's system, not the IP's, and the specification
+# states none: ref_jitter_fs_rms = 0, rj_ref_ps = 0 (the reason on stderr). The model's analytic
+# noise stage (model/loop_noise.h) shapes each source by the linearised loop at M = 14 (3.5 GHz,
+# integer mode, spread off) and writes the spectrum (noise/pn_spectrum.txt); pasco_measure
+# pnjitter integrates it from 10 kHz to 125 MHz: rj_ps = sqrt(2 integral L df) / (2 pi f0). Not
+# in it: the noise of the supply chain (bias, LDO: the README's separate estimate), the ring's nodes'
+# correlations, the PFD's own noise, and the PFD's sampling (a continuous-time model). No
 # ref_spur_dbc or ppr_db (they need C++ spectrum code with known-answer tests in measure/, which
 # does not exist yet).
 # Figures, one `name = number` line each (figures of the rows first):
@@ -82,15 +112,33 @@
 #   (the model against the transistor loop from the loop bench's preset start is the bench
 #   loop's, on this bench's parameter files copied from CI: benches/lib/preset_agreement.sh)
 #   model_us_per_s  the model's speed, the slowest of its four transient runs
+#   rj_ps         random jitter, 10 kHz to 125 MHz at 3.5 GHz, spread off (row random_jitter): an
+#                 estimate from simulated sensitivities and device noise through the linearised
+#                 loop (above); beside it each source's share rj_vco_ps (the ring's nodes),
+#                 rj_footer_ps (vsn's footers), rj_cp_ps, rj_r1_ps, rj_ref_ps (0: no reference
+#                 noise stated), the loop's noise_f0_hz, noise_kpd_ua,
+#                 noise_kvco_ghz_per_v, noise_pump_duty, the ring's free-running phase noise
+#                 ring_pn_1mhz_dbc_hz and ring_pn_10mhz_dbc_hz (the noise stage's, and the model's
+#                 noise_vco_pn_*: the same from the parameter file), ring_gamma_rms,
+#                 ring_gamma_dc, ring_gamma_eff_rms, ring_gamma_eff_dc, ring_q_max_fc,
+#                 ring_s_white_pa2_per_hz, ring_f_flicker_mhz, ring_f_corner_mhz (the 1/f^3
+#                 corner), ring_fit_rms_max, isf_kicks, isf_period_ps, isf_dphi_max_cycles,
+#                 isf_spread_max_fs (the largest spread of a kick's settled offsets),
+#                 isf_phase_gap_max (the widest gap between the kicks' phases: the stage fails
+#                 above 0.1 of the cycle), isf_kick_share_pct (q_kick / q_max: the stage fails
+#                 above 3 %),
+#                 cp_noise_pa_rthz, cp_noise_flicker_corner_mhz, ring_footer_nv_rthz,
+#                 ring_footer_flicker_corner_mhz, ring_footer_fit_rms
 #   band_3p5ghz, vctrl_3p5ghz_v, kvreg_*, div_*   the op, kvreg and divider stages' figures
 #   bench_minutes   the bench's wall time
 #   stage_<name>_min   each stage's wall minutes (the background stages' from their start)
 #   core_minutes   the sum of the stages' own minutes: every stage runs one ngspice thread at a
 #                 time, so this is the bench's cost in core-minutes (tools/run_cost.sh)
 # Cost: the bench takes the ring stage, op and the divider stage one after another, the pump and
-# ldo stages beside them; it prints its own minutes (bench_minutes, stage_*_min, core_minutes),
+# ldo stages beside them, the noise stage (two transient decks side by side, then two .noise decks)
+# beside kvreg and divider; it prints its own minutes (bench_minutes, stage_*_min, core_minutes),
 # and the README's Cost of a run gives CI's.
-# Development: MODEL_STAGES (a list of pump ldo ring op kvreg divider params model) runs only
+# Development: MODEL_STAGES (a list of pump ldo ring op kvreg divider noise params model) runs only
 # those stages in an existing folder; signoff empties the folder, so through signoff every
 # stage runs.
 # The script stops with a non-zero exit when a deck fails, a figure is missing (the parameter
@@ -112,7 +160,7 @@ MEAS="$ROOT/build/cmake/measure/pasco_measure"
 MODEL="$ROOT/build/cmake/model/pasco_model"
 [ -x "$MEAS" ] || { echo "model: $MEAS is missing (make build)" >&2; exit 3; }
 [ -x "$MODEL" ] || { echo "model: $MODEL is missing (make build)" >&2; exit 3; }
-STAGES=${MODEL_STAGES:-pump ldo ring op kvreg divider params model}
+STAGES=${MODEL_STAGES:-pump ldo ring op kvreg divider noise params model}
 T_START=$(date +%s)
 declare -A JPID JT0 SSEC
 # stage_done NAME: a stage run in the foreground has ended (its time from T_STAGE)
@@ -177,12 +225,12 @@ edges() {
     | awk 'NR == 1 { t = $1; print t; next } { t += $1; printf "%.12e\n", t }'
 }
 
-mkdir -p "$D/pump" "$D/ldo" "$D/ring" "$D/op" "$D/kvreg" "$D/divider"
+mkdir -p "$D/pump" "$D/ldo" "$D/ring" "$D/op" "$D/kvreg" "$D/divider" "$D/noise"
 rm -f "$D"/*/stage.end
 
 # Stages 1 to 3 are independent and run side by side, each a background job (one ngspice
-# thread at a time) in its own folder; 4 waits for 3; 5 and 6 run side by side after 4; 7 waits
-# for all of them.
+# thread at a time, the noise stage two) in its own folder; 4 waits for 3; 5, 6 and 7 run side by
+# side after 4; 8 waits for all of them.
 # ---- 1. pump and PFD: the pump bench's decks at trim 6, only those that parameters come from
 if has pump; then
   # the phase decks at a 1 ps step: at 2 ps the bench's own error in a cycle's charge is of the
@@ -359,16 +407,132 @@ if has divider; then
     echo "div_vreg_v = $vreg" >> figures.txt ) > "$D/divider/stage.out" 2> "$D/divider/stage.err" &
   job_started divider $!
 fi
-for j in kvreg divider pump ldo; do job_wait "$j"; done
+# ---- 7. noise: the ring's ISF, the ring's node noise and the pump's, at the 3.5 GHz band
+# (the design and the equations: benches/model_isf.sp, model_noise.sp, model_cpnoise.sp and
+# measure/phase_noise.h). NK kicks of QKICK each (a triangle KHW wide each side of its centre),
+# KSP ring periods apart, each a 1/NK of the period later in the cycle than the one before; the
+# phase shift is read from p0's edges from KSETTLE periods after the kick on; the node noise at
+# the NK phases of the kicks (the centres of NK equal parts of one cycle before the first kick,
+# p0's rising edge at phase 0). Largest step ISTEP: about 190 a cycle at 3.5 GHz.
+NK=32; KSP=5; KSETTLE=2; QKICK=0.3e-15; KHW=3e-12; KT0=10e-9; ISTEP=1.5e-12
+[ "${SIGNOFF_CORNER:-}" != ff_cold ] || ISTEP=1e-12
+if has noise; then
+  ( trap 'date +%s > "$D/noise/stage.end"' EXIT
+    cd "$D/noise"
+    need_file "$IC" "the operating point's initial conditions"
+    tv=$(awk -v b="$B35" -v x="$V35" '$1 == b { V[++n] = $2; F[n] = $3 }
+         END { for (k = 1; k < n; k++) if ((V[k] - x) * (V[k + 1] - x) <= 0) { f = F[k] + (F[k + 1] - F[k]) * (x - V[k]) / (V[k + 1] - V[k]); printf "%.6e", 1 / f; exit } }' "$D/ring/ring_freq.txt")
+    [ -n "$tv" ] || { echo "model: no ring period at band $B35, $V35 V" >&2; exit 9; }
+    awk -v t0="$KT0" -v n="$NK" -v sp="$KSP" -v T="$tv" 'BEGIN { for (k = 0; k < n; k++) printf "%.9e\n", t0 + k * sp * T + (k + 0.5) / n * T }' > kicks.txt
+    tstop=$(awk -v t0="$KT0" -v n="$NK" -v sp="$KSP" -v T="$tv" 'BEGIN { printf "%.6e", t0 + (n * sp + 1) * T }')
+    # the kicks' current: +QKICK each in one run, -QKICK in the other (the same breakpoints)
+    kpwl() { awk -v h="$KHW" -v q="$1" -v te="$tstop" 'BEGIN { printf "0 0" } { printf " %.9e 0 %.9e %.6e %.9e 0", $1 - h, $1, q / h, $1 + h } END { printf " %.9e 0", te }' kicks.txt; }
+    dk=(HEADER="$SIGNOFF_HEADER" NETLIST="$SIGNOFF_NETLIST" KIT="$KIT" VCTRL="$V35" "${BITS[@]}" FRONT="$ROOT/benches/lib/pmux_front.sp"
+        IC="$IC" KWIDTH="$(num "2 * $KHW")" QKICK="$QKICK" TSTEP="$ISTEP" TSTOP="$tstop")
+    fill model_isf.sp isf_pos.sp "${dk[@]}" KPWL="$(kpwl "$QKICK")" OUT=isf_pos.dat
+    fill model_isf.sp isf_neg.sp "${dk[@]}" KPWL="$(kpwl "-$QKICK")" OUT=isf_neg.dat
+    # the two transients side by side, one ngspice thread each
+    ( spice_run isf_pos.sp isf_pos.log "$tstop" ) & pk=$!
+    rc=0; ( spice_run isf_neg.sp isf_neg.log "$tstop" ) || rc=$?
+    wait "$pk" || rc=$?
+    [ "$rc" = 0 ] || { echo "model: an ISF deck failed (noise/isf_*.log)" >&2; exit 5; }
+    need_file isf_pos.dat "the +q run's waveform"; need_file isf_neg.dat "the -q run's waveform"
+    # vreg's mean before the kicks: p0's level
+    vreg=$(awk -v a="$(num "$KT0 - 4 * $tv")" -v b="$KT0" 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(vreg)") c = i; next }
+           $1 >= a && $1 <= b { s += $c; n++ } END { if (n) printf "%.6g", s / n }' isf_neg.dat)
+    [ -n "$vreg" ] || { echo "model: no vreg in the ISF runs" >&2; exit 8; }
+    lvl=$(num "$vreg / 2")
+    "$MEAS" isf isf_pos.dat --ref isf_neg.dat --ref-kick -1 --col 'v(p0)' --level "$lvl" --hyst 0.05 --kicks kicks.txt \
+      --half-width "$KHW" --settle "$KSETTLE" --table isf_table.txt --tstop "$tstop" > isf.txt
+    # the bias points: p0's last two rising edges before the first kick bound one cycle (the two
+    # runs are the same until then: the -q run's); NK points at the kicks' phases in it
+    edges isf_neg.dat 'v(p0)' "$lvl" "$(num "$KT0 - 4 * $tv")" "$KT0" > ref_cycle.txt
+    read -r ta tb < <(tail -n 2 ref_cycle.txt | awk '{ t[NR] = $1 } END { print t[1], t[2] }')
+    [ -n "${ta:-}" ] && [ -n "${tb:-}" ] || { echo "model: no reference cycle before the kicks" >&2; exit 8; }
+    awk -v ta="$ta" -v tb="$tb" -v n="$NK" '
+      NR == 1 { for (i = 1; i <= NF; i++) col[$i] = i; nc = NF; next }
+      { for (i = 1; i <= nc; i++) x[NR, i] = $i; rows = NR }
+      END {
+        split("v(xvco.q0) v(xvco.q1) v(xvco.q2) v(xvco.q3) v(xvco.q4) v(xvco.q5) v(xvco.q6) v(xvco.q7) v(xvco.vsn) v(vreg) v(vctrl) v(vref)", want, " ")
+        for (w = 1; w <= 12; w++) if (!(want[w] in col)) { print "model: no column " want[w] " in isf_neg.dat" > "/dev/stderr"; exit 8 }
+        r = 2; qmin = 1e9; qmax = -1e9
+        for (k = 2; k <= rows; k++) if (x[k, 1] >= ta && x[k, 1] <= tb) { v = x[k, col["v(xvco.q0)"]]; if (v < qmin) qmin = v; if (v > qmax) qmax = v }
+        printf "swing %.6g\n", qmax - qmin
+        for (j = 0; j < n; j++) {
+          ph = (j + 0.5) / n; t = ta + ph * (tb - ta)
+          while (r < rows && x[r + 1, 1] < t) r++
+          a = x[r, 1]; b = x[r + 1, 1]; u = (b > a) ? (t - a) / (b - a) : 0
+          printf "%.6f", ph
+          for (w = 1; w <= 12; w++) { c = col[want[w]]; printf " %.6g", x[r, c] + u * (x[r + 1, c] - x[r, c]) }
+          printf "\n"
+        } }' isf_neg.dat > bias.txt
+    swing=$(sed -n 's/^swing //p' bias.txt)
+    pts=$(awk '$1 != "swing" { j = NR - 2
+        printf "alter vq0 dc = %s\nalter vq1 dc = %s\nalter vq2 dc = %s\nalter vq3 dc = %s\nalter vq4 dc = %s\nalter vq5 dc = %s\nalter vq6 dc = %s\nalter vq7 dc = %s\n", $2, $3, $4, $5, $6, $7, $8, $9
+        printf "alter vsn dc = %s\nalter vreg dc = %s\nalter vctl dc = %s\nalter vfix dc = %s\n", $10, $11, $12, $13
+        printf "noise v(hq0) Vq0 dec 2 1e3 1e9\nsetplot noise%d\nwrdata nz_%d.txt onoise_spectrum\n", 2 * j + 1, j
+        printf "ac lin 1 1e9 1e9\nlet cq = -imag(i(vq0)) / (2 * pi * 1e9)\necho \"cnode_%d = $&cq\"\n", j
+        n++; for (c = 10; c <= 13; c++) m[c] += $c }
+      END { # the point of the footers: the means over the cycle, every ring node at vsn
+        for (c = 10; c <= 13; c++) m[c] /= n
+        for (k = 0; k < 8; k++) printf "alter vq%d dc = %.6g\n", k, m[10]
+        printf "alter vsn dc = %.6g\nalter vreg dc = %.6g\nalter vctl dc = %.6g\nalter vfix dc = %.6g\n", m[10], m[11], m[12], m[13]
+        printf "noise v(hsn) Vctl dec 2 1e3 1e9\nsetplot noise%d\nwrdata nz_foot.txt inoise_spectrum\n", 2 * n + 1 }' bias.txt)
+    fill model_noise.sp model_noise.sp HEADER="$SIGNOFF_HEADER" NETLIST="$SIGNOFF_NETLIST" "${BITS[@]}" POINTS="$pts"
+    spice_run model_noise.sp model_noise.log
+    grep -q '^pasco_noise_done = 1' model_noise.log || { echo "model: the ring noise deck did not finish (noise/model_noise.log)" >&2; exit 6; }
+    : > noise_table.txt
+    awk '$1 != "swing" { print NR - 2, $1 }' bias.txt | while read -r j ph; do
+      c=$(log_value model_noise.log "cnode_$j")
+      need_file "nz_$j.txt" "the noise spectrum of point $j"
+      awk -v ph="$ph" -v c="$c" 'NR > 1 { printf "%s %s %s %.8e\n", ph, c, $1, $2 * $2 }' "nz_$j.txt" >> noise_table.txt
+    done
+    "$MEAS" ringnoise isf_table.txt --noise noise_table.txt --qkick "$QKICK" --nodes 8 --swing "$swing" > ring_noise.txt
+    # the footers' noise referred to vctrl (V^2/Hz), white plus flicker
+    need_file nz_foot.txt "the footers' noise spectrum"
+    awk 'NR > 1 { printf "%s %.8e\n", $1, $2 * $2 }' nz_foot.txt > foot_noise_table.txt
+    "$MEAS" noisefit foot_noise_table.txt > foot_fit.txt
+    # the pump: up and dn on at trim 6, the output held at vctrl
+    fill model_cpnoise.sp model_cpnoise.sp HEADER="$SIGNOFF_HEADER" NETLIST="$SIGNOFF_NETLIST" KIT="$KIT" VCTRL="$V35" \
+         T0=0 T1=1 T2=1 T3=0
+    spice_run model_cpnoise.sp model_cpnoise.log
+    grep -q '^pasco_noise_done = 1' model_cpnoise.log || { echo "model: the pump noise deck did not finish (noise/model_cpnoise.log)" >&2; exit 6; }
+    need_file nz_cp.txt "the pump's noise spectrum"
+    # the fit up to 125 MHz (the band's top): above some 30 MHz the pump's output noise rolls off
+    awk 'NR > 1 && $1 <= 1.25e8 { printf "%s %.8e\n", $1, $2 * $2 }' nz_cp.txt > cp_noise_table.txt
+    "$MEAS" noisefit cp_noise_table.txt > cp_fit.txt
+    {
+      cat isf.txt
+      sed 's/^/ring_/' ring_noise.txt
+      echo "isf_vreg_v = $vreg"
+      echo "isf_swing_v = $swing"
+      awk -v q="$QKICK" '/^q_max_fc = / { printf "isf_kick_share_pct = %.4g\n", 100 * q * 1e15 / $3 }' ring_noise.txt
+      awk '/^s_white_pa2_per_hz = / { printf "cp_noise_both_pa_rthz = %.5g\ncp_noise_pa_rthz = %.5g\n", sqrt($3), sqrt($3 / 2) }
+           /^f_flicker_mhz = / { printf "cp_noise_flicker_corner_mhz = %.5g\n", $3 }' cp_fit.txt
+      # the fit's white in (1e-12 V)^2/Hz: its root in nV/rtHz is that over 1e3
+      awk '/^s_white_pa2_per_hz = / { printf "ring_footer_nv_rthz = %.5g\n", sqrt($3) / 1e3 }
+           /^f_flicker_mhz = / { printf "ring_footer_flicker_corner_mhz = %.5g\n", $3 }
+           /^fit_rms = / { printf "ring_footer_fit_rms = %.4g\n", $3 }' foot_fit.txt
+    } > figures.txt
+    gap=$(fig figures.txt isf_phase_gap_max)
+    awk -v g="$gap" 'BEGIN { exit !(g <= 0.1) }' \
+      || { echo "model: the kicks' phases leave a gap of $gap of the cycle (0.1 at most)" >&2; exit 9; }
+    share=$(fig figures.txt isf_kick_share_pct)
+    awk -v s="$share" 'BEGIN { exit !(s > 0 && s <= 3) }' \
+      || { echo "model: the kick's charge is $share % of the node's swing charge (0 to 3 % wanted)" >&2; exit 9; } ) \
+    > "$D/noise/stage.out" 2> "$D/noise/stage.err" &
+  job_started noise $!
+fi
+for j in kvreg divider noise pump ldo; do job_wait "$j"; done
 echo "band_3p5ghz = $B35"
 echo "vctrl_3p5ghz_v = $V35"
 cat "$D/kvreg/figures.txt" "$D/divider/figures.txt"
 echo "ring_table_vreg_v = $(cat "$D/ring/ring_vreg.txt")"
 
-# ---- 7. the parameter file: every key from this run's decks but the noise's
+# ---- 8. the parameter file: every key from this run's decks
 P="$D/model_params.txt"
 if has params; then
-  PF="$D/pump/figures.txt"; LF="$D/ldo/figures.txt"; KF="$D/kvreg/figures.txt"; DF="$D/divider/figures.txt"
+  PF="$D/pump/figures.txt"; LF="$D/ldo/figures.txt"; KF="$D/kvreg/figures.txt"; DF="$D/divider/figures.txt"; NF="$D/noise/figures.txt"
   # the filter's values at this corner: pasco_lpf's .param line, times rscale and cscale
   lpf=$(sed -n 's/^\.include "\(.*\/pasco_lpf\.sp\)"$/\1/p' "$SIGNOFF_NETLIST" | head -n 1)
   need_file "$lpf" "pasco_lpf's netlist (from the cell netlist)"
@@ -391,7 +555,7 @@ if has params; then
   {
     echo "# Generated by benches/model.sh (bench model) at corner ${SIGNOFF_CORNER:-?}, ${SIGNOFF_TEMP:-?} C, vdd $VDD V,"
     echo "# rscale ${SIGNOFF_RSCALE} and cscale ${SIGNOFF_CSCALE}: every figure from this run's decks (the"
-    echo "# folders beside this file) but the noise keys at the end, which no deck measures yet."
+    echo "# folders beside this file) but ref_freq_mhz and ref_jitter_fs_rms (the specification's)."
     echo "ref_freq_mhz = 250                # the specification's reference"
     echo "vdd_v = $VDD"
     echo "temp_c = ${SIGNOFF_TEMP:?SIGNOFF_TEMP is not set}              # the corner's temperature (R1's thermal noise in the model)"
@@ -439,16 +603,21 @@ if has params; then
     for k in mux_delay counter_delay retime_delay; do echo "div_${k}_ps = $(fig "$DF" div_${k}_ps)"; done
     echo "div_phase_err_ghz = $(fig "$DF" div_phase_err_ghz)"
     for k in 0 1 2 3 4 5 6 7; do echo "div_phase_err_p${k}_ps = $(fig "$DF" div_phase_err_p${k}_ps)"; done
-    echo "# Noise: NOT MEASURED. No .noise of the pump or the ring and no impulse sensitivity function"
-    echo "# run in this bench yet: the values below are the development file's"
-    echo "# (tests/cases/model/dev_params.sh), so that the parameter file is whole. No figure that rests"
-    echo "# on them is printed (no rj_ps; the row random_jitter stays pending)."
-    for k in ref_jitter_fs_rms cp_noise_pa_rthz vco_noise_nodes vco_noise_in_pa2_per_hz \
-             vco_noise_flicker_corner_mhz vco_isf_eff_rms vco_isf_eff_dc vco_qmax_fc; do
-      v=$(sed -n "s/^$k = *\([-+0-9.eE]*\).*/\1/p" "$ROOT/tests/cases/model/dev_params.txt")
-      [ -n "$v" ] || { echo "model: no development value of $k" >&2; exit 7; }
-      echo "$k = $v          # not measured"
-    done
+    echo "# Noise: the noise stage's decks (noise/), at band $B35, vctrl $V35 V: the ring's ISF from"
+    echo "# $NK charge kicks, its node noise from .noise at $NK bias points of the cycle, the pump's output"
+    echo "# noise with up and dn on (benches/model_isf.sp, model_noise.sp, model_cpnoise.sp): estimates"
+    echo "# from simulated sensitivities and device noise"
+    echo "ref_jitter_fs_rms = 0          # the specification states no reference noise (an input of the system, not the IP's)"
+    echo "cp_noise_pa_rthz = $(fig "$NF" cp_noise_pa_rthz)          # one side on: both sides' density over sqrt(2)"
+    echo "cp_noise_flicker_corner_mhz = $(fig "$NF" cp_noise_flicker_corner_mhz)"
+    echo "vco_noise_nodes = 8               # the ring's eight equal nodes, q0's standing for each"
+    echo "vco_noise_in_pa2_per_hz = $(fig "$NF" ring_s_white_pa2_per_hz)          # q0's white current noise, the cycle's mean"
+    echo "vco_noise_flicker_corner_mhz = $(fig "$NF" ring_f_flicker_mhz)          # its flicker over its white, the cycle's means"
+    echo "vco_isf_eff_rms = $(fig "$NF" ring_gamma_eff_rms)"
+    echo "vco_isf_eff_dc = $(fig "$NF" ring_gamma_eff_dc)"
+    echo "vco_qmax_fc = $(fig "$NF" ring_q_max_fc)"
+    echo "vco_footer_noise_nv_rthz = $(fig "$NF" ring_footer_nv_rthz)          # vsn's footers' noise as a noise voltage on vctrl, white"
+    echo "vco_footer_flicker_corner_mhz = $(fig "$NF" ring_footer_flicker_corner_mhz)"
   } > "$P.tmp"
   mv "$P.tmp" "$P"
   echo "cp_window_lo_v = $wlo"; echo "cp_window_hi_v = $whi"
@@ -456,7 +625,7 @@ if has params; then
 fi
 need_file "$P" "the model's parameter file"
 
-# ---- 8. the model's scenarios
+# ---- 9. the model's scenarios
 if has model; then
   fail=0
   mrun() { # OUT SCENARIO KEY=VALUE...: one model run; its status is kept, not fatal here
@@ -470,7 +639,41 @@ if has model; then
   isnum() { [[ "$1" =~ ^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$ ]]; }
   # bw_spread_m: the same analysis also runs spread mode at the two ratios of the spread runs
   # below (N_F = 10 and 14, 80 us each) for the lock points at both ends of the spread
-  mrun bandwidth "$ROOT/benches/model_bandwidth.txt" bw_spread_m="10 14"
+  rm -f "$D/noise/pn_spectrum.txt"
+  mrun bandwidth "$ROOT/benches/model_bandwidth.txt" bw_spread_m="10 14" noise_spectrum="$D/noise/pn_spectrum.txt"
+  # random jitter (row random_jitter): an estimate from simulated sensitivities and device noise,
+  # the analytic noise stage's spectrum at M = 14 (3.5 GHz, spread off; model/loop_noise.h)
+  # integrated from 10 kHz to 125 MHz (pasco_measure pnjitter), each source's share beside it
+  if [ -s "$D/noise/pn_spectrum.txt" ]; then
+    f0=$(mval bandwidth noise_f0_hz)
+    for c in total vco footer cp r1; do
+      o=$("$MEAS" pnjitter "$D/noise/pn_spectrum.txt" --col "l_$c" --from 1e4 --to 125e6 --f0 "$f0") \
+        || { echo "model: no jitter from the noise spectrum's l_$c" >&2; fail=1; continue; }
+      v=$(echo "$o" | sed -n 's/^jitter_ps = //p')
+      if [ "$c" = total ]; then echo "rj_ps = $v"; else echo "rj_${c}_ps = $v"; fi
+    done
+    # the reference's own jitter: the specification states none (an input of the system, not the
+    # IP's), so ref_jitter_fs_rms is 0 and so is its share
+    rf=$(sed -n 's/^ref_jitter_fs_rms = *\([-+0-9.eE]*\).*/\1/p' "$P")
+    if [ "$rf" = 0 ]; then
+      echo "rj_ref_ps = 0"
+      echo "model: rj_ref_ps = 0: the specification states no reference noise (ref_jitter_fs_rms = 0)" >&2
+    else
+      o=$("$MEAS" pnjitter "$D/noise/pn_spectrum.txt" --col l_ref --from 1e4 --to 125e6 --f0 "$f0") || fail=1
+      echo "rj_ref_ps = $(echo "$o" | sed -n 's/^jitter_ps = //p')"
+    fi
+    for k in noise_f0_hz noise_kpd_ua noise_kvco_ghz_per_v noise_pump_duty noise_vco_pn_1mhz_dbc_hz noise_vco_pn_10mhz_dbc_hz; do
+      v=$(mval bandwidth "$k"); isnum "$v" && echo "$k = $v"
+    done
+    for k in ring_gamma_rms ring_gamma_dc ring_gamma_eff_rms ring_gamma_eff_dc ring_q_max_fc ring_pn_1mhz_dbc_hz ring_pn_10mhz_dbc_hz \
+             ring_f_flicker_mhz ring_f_corner_mhz ring_s_white_pa2_per_hz ring_fit_rms_max isf_kicks isf_period_ps isf_dphi_max_cycles \
+             isf_spread_max_fs isf_phase_gap_max isf_kick_share_pct cp_noise_pa_rthz cp_noise_flicker_corner_mhz \
+             ring_footer_nv_rthz ring_footer_flicker_corner_mhz ring_footer_fit_rms; do
+      v=$(sed -n "s/^$k = *//p" "$D/noise/figures.txt" | head -n 1); isnum "$v" && echo "$k = $v"
+    done
+  else
+    echo "model: no noise spectrum from the bandwidth analysis (no rj_ps)" >&2; fail=1
+  fi
   for m in 9 10 11 12 13 14; do
     bw=$(mval bandwidth "bw_m${m}_run_mhz"); pk=$(mval bandwidth "peaking_m${m}_run_db")
     band=$(mval bandwidth "bw_m${m}_band"); trim=$(mval bandwidth "bw_m${m}_trim")
@@ -529,7 +732,7 @@ if has model; then
   [ -n "$speed" ] && echo "model_us_per_s = $(echo "$speed" | awk '{ m = $1; for (i = 2; i <= NF; i++) if ($i < m) m = $i; print m }')"
   stage_done model
 fi
-for j in pump ldo ring op kvreg divider params model; do
+for j in pump ldo ring op kvreg divider noise params model; do
   [ -z "${SSEC[$j]:-}" ] || echo "stage_${j}_min = $(awk -v s="${SSEC[$j]}" 'BEGIN { printf "%.1f", s / 60 }')"
 done
 # core-minutes: every stage runs one ngspice thread at a time, so the bench's core time is the

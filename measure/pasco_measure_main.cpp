@@ -97,6 +97,41 @@
 //                                       eighths, signed (0 if none); the held rule's margin,
 //                                       and with --by-ref beyond 0.05 worth a look
 //
+//   isf KICKED --ref REF --col NAME --level V --kicks FILE --half-width S --settle N
+//       [--hyst V] [--ref-kick K] [--table OUT]
+//       The ring's impulse sensitivity from charge kicks (pasco::isf_from_kicks, measure/
+//       phase_noise.h): NAME's rising edges in the kicked run KICKED and in the reference run
+//       REF (the same deck without kicks), paired edge for edge; FILE holds the kicks' centre
+//       times (s), one a line. Each kick's phase shift (cycles, positive: the edges come
+//       earlier) from the edge offsets after the kick (from N periods after it) against before.
+//       --ref-kick K: REF carries the same kicks times K (default 0: none; -1: the opposite
+//       kicks, and the shift is the offsets' over 1 - K = 2).
+//         isf_kicks = N
+//         isf_period_ps = X          the reference's mean period over the kicks
+//         isf_dphi_max_cycles = X    the largest |shift|
+//         isf_spread_max_fs = X      the largest spread of the offsets after a kick (settling)
+//         isf_phase_gap_max = X      the widest gap between the kicks' phases (cycles), round the cycle
+//       With --table, OUT gets one "phase_cycles dphi_cycles t_kick_s spread_s" line a kick.
+//
+//   ringnoise ISFTABLE --noise FILE --qkick C --nodes N --swing V
+//       The ring's free-running phase noise (pasco::ring_noise): ISFTABLE as isf --table writes
+//       it, FILE one "phase_cycles c_node_f freq_hz s_a2_per_hz" line a frequency of a bias
+//       point (the points uniform in phase), Q the kicks' charge, N equal nodes, V the node's
+//       swing. Prints q_max_fc, gamma_rms, gamma_dc, gamma_eff_rms, gamma_eff_dc,
+//       s_white_pa2_per_hz, f_flicker_mhz, f_corner_mhz, fit_rms_max, pn_1mhz_dbc_hz,
+//       pn_10mhz_dbc_hz, noise_points, isf_points.
+//
+//   noisefit FILE
+//       S(f) = S_w + K / f fitted to FILE's "freq_hz s_a2_per_hz" lines (pasco::fit_white_flicker).
+//         s_white_pa2_per_hz = X, k_flicker_a2 = X, f_flicker_mhz = X (K / S_w), fit_rms = X
+//
+//   pnjitter SPECTRUM --col NAME --from F1 --to F2 --f0 F0
+//       The rms jitter of a phase-noise spectrum (pasco::integrate_phase_noise): SPECTRUM a
+//       first line "freq_hz NAME...", then rows; column NAME in dBc/Hz, integrated from F1 to
+//       F2 Hz with its power law between points: jitter = sqrt(2 * integral) / (2 pi F0).
+//         jitter_ps = X
+//         pn_integral_dbc = X        10 log10 of the integral
+//
 //   handover FILE --level V [--shift S] [--prefix P] [--hyst V] [--from T0] [--to T1]
 //       The phase mux's hand-over timing (pasco::handover_timing), read from the columns
 //       v(ck), v(Pen0)..v(Pen7), v(Pe0_x)..v(Pe7_x), v(Pr0)..v(Pr7), v(Pg0)..v(Pg2) (P defaults
@@ -140,6 +175,7 @@
 // nothing on stdout; 2 for a usage error (unknown command or option, a missing or
 // non-numeric value), with a message on stderr.
 #include "pasco_measure.h"
+#include "phase_noise.h"
 #include "series_compare.h"
 
 #include <algorithm>
@@ -147,6 +183,8 @@
 #include <cmath>
 #include <cstdio>
 #include <cstring>
+#include <fstream>
+#include <sstream>
 #include <map>
 #include <set>
 #include <string>
@@ -206,6 +244,14 @@ const char* kHelp =
     "      handover_margin_set_ps, handover_worst_t_ns, handover_worst_old, handover_worst_new,\n"
     "      handover_worst_flop, handover_overlap_ps (longest time with two or more en_i above V),\n"
     "      handover_overlap_total_ps, handover_none_ps (longest with none above V)\n"
+    "  isf KICKED --ref REF --col NAME --level V --kicks FILE --half-width S --settle N [--ref-kick K] [--table OUT]\n"
+    "      each charge kick's phase shift from NAME's edges, kicked against reference run\n"
+    "  ringnoise ISFTABLE --noise FILE --qkick C --nodes N --swing V\n"
+    "      the ring's phase noise from the ISF and the node noise at the cycle's bias points\n"
+    "  noisefit FILE\n"
+    "      white plus flicker fitted to a noise density's \"f s\" lines\n"
+    "  pnjitter SPECTRUM --col NAME --from F1 --to F2 --f0 F0\n"
+    "      rms jitter of a phase-noise spectrum (dBc/Hz) integrated from F1 to F2\n"
     "  compare FILE_A --with FILE_B --target HZ --from T0 --to T1 [...]\n"
     "      two frequency series compared point by point (measure/series_compare.h)\n"
     "  help  this text\n"
@@ -305,6 +351,170 @@ std::string clock_name(const std::string& col, pasco::Edge e, double level) {
     char buf[64];
     std::snprintf(buf, sizeof buf, "%.6g", level);
     return "column '" + col + "' (" + edge_name(e) + " edges at " + buf + " V)";
+}
+
+// Rows of numbers from PATH (lines starting with '#' and blank lines skipped), each WIDTH wide.
+std::vector<std::vector<double>> numeric_rows(const std::string& path, size_t width) {
+    std::ifstream in(path);
+    if (!in) throw DataError{path + ": cannot open"};
+    std::vector<std::vector<double>> rows;
+    std::string line;
+    int ln = 0;
+    while (std::getline(in, line)) {
+        ++ln;
+        size_t b = line.find_first_not_of(" \t\r");
+        if (b == std::string::npos || line[b] == '#') continue;
+        std::istringstream r(line);
+        std::vector<double> row;
+        std::string w;
+        while (r >> w) {
+            double x = 0;
+            if (!pasco::parse_number(w.data(), w.data() + w.size(), x) || !std::isfinite(x))
+                throw DataError{path + ":" + std::to_string(ln) + ": '" + w + "' is not a number"};
+            row.push_back(x);
+        }
+        if (row.size() != width)
+            throw DataError{path + ":" + std::to_string(ln) + ": ragged row (" + std::to_string(row.size()) + " fields, " + std::to_string(width) + " wanted)"};
+        rows.push_back(row);
+    }
+    if (rows.empty()) throw DataError{path + ": no data rows"};
+    return rows;
+}
+
+void run_noise(const std::string& cmd, const std::string& file, int argc, char** argv, std::string& out) {
+    char line[256];
+    auto put = [&](const char* f, double x) {
+        std::snprintf(line, sizeof line, f, x);
+        out += line;
+    };
+    if (cmd == "isf") {
+        Options o = parse(argc, argv, 3, {"ref", "col", "level", "hyst", "kicks", "half-width", "settle", "table", "tstop", "ref-kick"}, {});
+        const std::string col = o.str("col");
+        const double level = o.num("level"), hyst = o.num_or("hyst", 0.0);
+        const double hw = o.num("half-width"), settle = o.num("settle");
+        if (hyst < 0 || hw < 0 || !(settle > 0)) throw UsageError{"--hyst and --half-width must not be negative, --settle must be positive"};
+        if (!(o.num_or("ref-kick", 0.0) < 1)) throw UsageError{"--ref-kick must be below 1 (0: no kicks in REF, -1: the opposite kicks)"};
+        const std::string ref = o.str("ref"), kf = o.str("kicks");
+        std::vector<double> kicks;
+        for (const auto& r : numeric_rows(kf, 1)) kicks.push_back(r[0]);
+        pasco::Waveform wk = pasco::read_wrdata(file, {col});
+        pasco::Waveform wr = pasco::read_wrdata(ref, {col});
+        const double tstop = o.num_or("tstop", -pasco::kNoLimit);
+        check_tstop(wk, tstop);
+        check_tstop(wr, tstop);
+        const std::vector<double> ek = edges_of(wk, col, level, pasco::Edge::Rise, hyst);
+        const std::vector<double> er = edges_of(wr, col, level, pasco::Edge::Rise, hyst);
+        std::vector<pasco::IsfPoint> pts;
+        try {
+            pts = pasco::isf_from_kicks(er, ek, kicks, hw, settle, o.num_or("ref-kick", 0.0));
+        } catch (const pasco::MeasureError& x) {
+            throw DataError{file + " against " + ref + ": " + x.what()};
+        }
+        double dmax = 0, smax = 0;
+        for (const auto& p : pts) { dmax = std::max(dmax, std::fabs(p.dphi)); smax = std::max(smax, p.spread); }
+        size_t n = std::min(er.size(), ek.size());
+        size_t i0 = 0, i1 = n - 1;
+        while (i0 + 1 < n && er[i0 + 1] <= kicks.front()) ++i0;
+        while (i1 > 0 && er[i1 - 1] >= kicks.back()) --i1;
+        put("isf_kicks = %.0f\n", static_cast<double>(pts.size()));
+        put("isf_period_ps = %.6f\n", (er[i1] - er[i0]) / static_cast<double>(i1 - i0) * 1e12);
+        put("isf_dphi_max_cycles = %.6g\n", dmax);
+        put("isf_spread_max_fs = %.4f\n", smax * 1e15);
+        // the widest gap between the kicks' phases, round the cycle
+        std::vector<double> ph;
+        for (const auto& p : pts) ph.push_back(p.phase);
+        std::sort(ph.begin(), ph.end());
+        double gap = ph.front() + 1 - ph.back();
+        for (size_t i = 1; i < ph.size(); ++i) gap = std::max(gap, ph[i] - ph[i - 1]);
+        put("isf_phase_gap_max = %.6g\n", gap);
+        if (o.has("table")) {
+            std::string t = "# phase_cycles dphi_cycles t_kick_s spread_s  (pasco_measure isf " + file + ")\n";
+            for (const auto& p : pts) {
+                std::snprintf(line, sizeof line, "%.9g %.9g %.12g %.6g\n", p.phase, p.dphi, p.t_kick, p.spread);
+                t += line;
+            }
+            std::ofstream tf(o.str("table"));
+            if (!(tf << t) || !(tf.flush())) throw DataError{o.str("table") + ": cannot write"};
+        }
+        return;
+    }
+    if (cmd == "ringnoise") {
+        Options o = parse(argc, argv, 3, {"noise", "qkick", "nodes", "swing"}, {});
+        const double q = o.num("qkick"), swing = o.num("swing");
+        const int nodes = o.integer("nodes");
+        if (!(q > 0) || !(swing > 0) || nodes < 1) throw UsageError{"--qkick, --swing and --nodes must be positive"};
+        std::vector<pasco::IsfPoint> isf;
+        for (const auto& r : numeric_rows(file, 4)) {
+            pasco::IsfPoint p;
+            p.phase = r[0]; p.dphi = r[1]; p.t_kick = r[2]; p.spread = r[3];
+            isf.push_back(p);
+        }
+        const std::string nf = o.str("noise");
+        std::vector<pasco::NoisePoint> pts;
+        for (const auto& r : numeric_rows(nf, 4)) {
+            if (pts.empty() || pts.back().phase != r[0]) {
+                for (const auto& p : pts)
+                    if (p.phase == r[0]) throw DataError{nf + ": the rows of phase " + pasco::fmt_number(r[0]) + " are not together"};
+                pasco::NoisePoint p;
+                p.phase = r[0];
+                p.c_node = r[1];
+                pts.push_back(p);
+            } else if (pts.back().c_node != r[1]) {
+                throw DataError{nf + ": two capacitances at phase " + pasco::fmt_number(r[0])};
+            }
+            pts.back().f.push_back(r[2]);
+            pts.back().s.push_back(r[3]);
+        }
+        pasco::RingNoise rn;
+        try {
+            rn = pasco::ring_noise(isf, q, pts, nodes, swing);
+        } catch (const pasco::MeasureError& x) {
+            throw DataError{file + ", " + nf + ": " + x.what()};
+        }
+        put("q_max_fc = %.6g\n", rn.q_max * 1e15);
+        put("gamma_rms = %.6g\n", rn.gamma_rms);
+        put("gamma_dc = %.6g\n", rn.gamma_dc);
+        put("gamma_eff_rms = %.6g\n", rn.gamma_eff_rms);
+        put("gamma_eff_dc = %.6g\n", rn.gamma_eff_dc);
+        put("s_white_pa2_per_hz = %.6g\n", rn.s_white * 1e24);
+        put("f_flicker_mhz = %.6g\n", rn.f_flicker * 1e-6);
+        put("f_corner_mhz = %.6g\n", rn.f_corner * 1e-6);
+        put("fit_rms_max = %.4g\n", rn.fit_rms_max);
+        put("pn_1mhz_dbc_hz = %.4f\n", rn.l_dbc_hz(1e6));
+        put("pn_10mhz_dbc_hz = %.4f\n", rn.l_dbc_hz(1e7));
+        put("noise_points = %.0f\n", static_cast<double>(pts.size()));
+        put("isf_points = %.0f\n", static_cast<double>(isf.size()));
+        return;
+    }
+    if (cmd == "noisefit") {
+        parse(argc, argv, 3, {}, {});
+        std::vector<double> f, sd;
+        for (const auto& r : numeric_rows(file, 2)) { f.push_back(r[0]); sd.push_back(r[1]); }
+        pasco::WhiteFlicker w;
+        try {
+            w = pasco::fit_white_flicker(f, sd);
+        } catch (const pasco::MeasureError& x) {
+            throw DataError{file + ": " + x.what()};
+        }
+        put("s_white_pa2_per_hz = %.6g\n", w.s_white * 1e24);
+        put("k_flicker_a2 = %.6g\n", w.k_flicker);
+        put("f_flicker_mhz = %.6g\n", w.k_flicker / w.s_white * 1e-6);
+        put("fit_rms = %.4g\n", w.fit_rms);
+        return;
+    }
+    // pnjitter
+    Options o = parse(argc, argv, 3, {"col", "from", "to", "f0"}, {});
+    const double f1 = o.num("from"), f2 = o.num("to"), f0 = o.num("f0");
+    if (!(f1 > 0) || !(f2 > f1) || !(f0 > 0)) throw UsageError{"--from, --to and --f0 must be positive, --to above --from"};
+    std::vector<double> f, l;
+    try {
+        pasco::read_spectrum(file, o.str("col"), f, l);
+        const double in = pasco::integrate_phase_noise(f, l, f1, f2);
+        put("jitter_ps = %.6g\n", pasco::jitter_from_phase_noise(in, f0) * 1e12);
+        put("pn_integral_dbc = %.4f\n", 10 * std::log10(in));
+    } catch (const pasco::MeasureError& x) {
+        throw DataError{std::string(x.what()).rfind(file, 0) == 0 ? x.what() : file + ": " + x.what()};
+    }
 }
 
 // Runs one command, appending its output lines to OUT; figures reach stdout only if it returns.
@@ -543,6 +753,10 @@ void run(const std::string& cmd, const std::string& file, int argc, char** argv,
         } catch (const pasco::MeasureError& x) {
             throw DataError{file + ": " + x.what()};
         }
+        return;
+    }
+    if (cmd == "isf" || cmd == "ringnoise" || cmd == "pnjitter" || cmd == "noisefit") {
+        run_noise(cmd, file, argc, argv, out);
         return;
     }
     throw UsageError{"unknown command '" + cmd + "'"};

@@ -33,6 +33,8 @@ ChargePump::ChargePump(const ParamFile& p) {
     win_hi_ = p.get("cp_window_hi_v", win_lo_, vdd_);
     leak_ = p.get("cp_leak_na", -1e6, 1e6) * 1e-9;
     in_ = p.get("cp_noise_pa_rthz", 0.0, 1e6) * 1e-12;
+    // its flicker corner: the analytic noise stage's only (LoopNoise); absent, none (-1 marks it)
+    fc_ = p.has("cp_noise_flicker_corner_mhz") ? p.get("cp_noise_flicker_corner_mhz", 0.0, 1e6) * 1e6 : -1.0;
     const int n = static_cast<int>(p.get("cp_qtab_n", 2, 1000));
     if (n != p.get("cp_qtab_n")) throw ParamError("parameter file " + p.name() + ": cp_qtab_n is not an integer");
     for (int i = 0; i < n; ++i) {

@@ -38,7 +38,9 @@
 // cp_up_trim6_v0p15_ua, cp_up_trim6_v0p5_ua, cp_dn_trim6_v0p15_ua, cp_dn_trim6_v0p5_ua,
 // cp_window_lo_v, cp_window_hi_v, cp_leak_na, cp_q0_v0p15_fc, cp_q0_v0p325_fc, cp_q0_v0p5_fc,
 // cp_qtab_n, cp_qtab_ps_<i>, cp_qtab_fc_<i> (i = 0 .. n-1, ascending in ps, holding 0 inside;
-// bench pump), cp_noise_pa_rthz (a pump noise bench; none yet), vdd_v (the corner's supply).
+// bench pump), cp_noise_pa_rthz (the model bench's noise stage: benches/model_cpnoise.sp, one side's
+// density) and, optional, cp_noise_flicker_corner_mhz (its flicker corner, for LoopNoise only),
+// vdd_v (the corner's supply).
 #pragma once
 
 #include <vector>
@@ -69,6 +71,9 @@ public:
     // That error (s).
     double static_error(double v, double t_ref) const;
     double noise_density() const { return in_; }
+    // The flicker corner of that noise (Hz; -1 if the parameter file has none). The event
+    // model's pump noise is white: only the analytic noise stage (LoopNoise) uses it.
+    double noise_flicker_corner() const { return fc_; }
     // The pump's mean static current at trim t, vctrl v: (I_up + I_dn)/2.
     double icp(double v) const { return 0.5 * (i_up(v) + i_dn(v)); }
 private:
@@ -80,6 +85,7 @@ private:
     std::vector<double> qe_, qq_;  // the table: error (s), charge (C)
     double q6_0_ = 0.0;            // Q_6(0)
     double win_lo_, win_hi_, leak_, in_, vdd_;
+    double fc_ = -1.0;
     int trim_ = 0;
 };
 

@@ -3,7 +3,8 @@
 // T = 1/f_ref, A and f_m an optional phase modulation (the bandwidth measurement's stimulus),
 // s the reference's white edge jitter (w_k independent unit normal deviates, fixed seed).
 // Parameters: ref_freq_mhz (the loop's reference), ref_jitter_fs_rms (the reference
-// source's jitter; none measured yet).
+// source's jitter: an input of the specification's system, which states none, so the model
+// bench writes 0).
 #pragma once
 
 #include <cstdint>

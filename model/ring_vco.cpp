@@ -83,6 +83,13 @@ RingVco::RingVco(const ParamFile& p, uint64_t seed, bool noisy)
     const double qmax = p.get("vco_qmax_fc", 1e-6, 1e6) * 1e-15;
     sw_ = nodes * g_rms * g_rms * si / (4 * kPi * kPi * qmax * qmax);
     fc_ = f1 * (g_dc / g_rms) * (g_dc / g_rms);
+    // vsn's footers' noise as a noise voltage on vctrl: the analytic noise stage's only
+    // (LoopNoise); absent, none (-1 marks it)
+    if (p.has("vco_footer_noise_nv_rthz") || p.has("vco_footer_flicker_corner_mhz")) {
+        const double v = p.get("vco_footer_noise_nv_rthz", 0.0, 1e6) * 1e-9;
+        footer_sv_ = v * v;
+        footer_fc_ = p.get("vco_footer_flicker_corner_mhz", 0.0, 1e6) * 1e6;
+    }
     noise_ = FmNoise(noisy ? sw_ : 0.0, fc_, seed);
     // the fine table: all four of its points at every band, or none at any
     int fine = 0;

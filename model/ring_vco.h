@@ -15,9 +15,9 @@
 // Noise: df_noise is the ring's phase noise as a frequency noise (FmNoise), from its devices'
 // noise weighted by the impulse sensitivity function (Hajimiri and Lee). With n nodes, each
 // with a white noise current of one-sided density S_i (the devices on the node, from .noise
-// at the cycle's bias points: the largest over the cycle), an effective ISF Gamma_eff(x) =
+// at the cycle's bias points: the cycle's mean), an effective ISF Gamma_eff(x) =
 // Gamma(x) alpha(x) (the ISF times the noise's modulation over the cycle, normalised to that
-// largest), q_max the node's charge swing: the excess phase diffuses at
+// mean: measure/phase_noise.h), q_max the node's charge swing: the excess phase diffuses at
 // Gamma_rms^2 S_i / (2 q_max^2) rad^2/s a node, so that
 //     L(f) = n Gamma_rms^2 S_i / (8 pi^2 f^2 q_max^2),    S_w = 2 L f^2 = n Gamma_rms^2 S_i / (4 pi^2 q_max^2)
 // (white FM, Hz^2/Hz), and the devices' flicker below their corner f_1 comes up through
@@ -33,7 +33,9 @@
 //   vco_kvreg_ghz_per_v  frequency against vreg (a ring bench sweeping vreg; none yet)
 //   vco_noise_nodes, vco_noise_in_pa2_per_hz, vco_noise_flicker_corner_mhz (.noise at the
 //   cycle's bias points), vco_isf_eff_rms, vco_isf_eff_dc, vco_qmax_fc (charge kicks in one
-//   transient: the ISF; none of these benches exists yet)
+//   transient: the ISF): the bench model's noise stage (benches/model_isf.sp, model_noise.sp)
+//   vco_footer_noise_nv_rthz, vco_footer_flicker_corner_mhz (optional, both or neither; needed
+//   by noise_spectrum): vsn's footers' noise as a noise voltage on vctrl (benches/model_noise.sp)
 #pragma once
 
 #include <array>
@@ -80,12 +82,18 @@ public:
     double phase_noise_dbc_hz(double f) const;
     double noise_sw() const { return sw_; }
     double noise_corner() const { return fc_; }
+    // vsn's footers' noise referred to vctrl: white (V^2/Hz) and its flicker corner (Hz); -1
+    // if the parameter file has none. The event model does not inject it: only the analytic
+    // noise stage (LoopNoise) uses it.
+    double footer_sv() const { return footer_sv_; }
+    double footer_corner() const { return footer_fc_; }
 
 private:
     std::array<Pchip, kBands> tables_;
     double vreg_table_, kvreg_;
     double sw_ = 0.0, fc_ = 0.0;
     FmNoise noise_;
+    double footer_sv_ = -1.0, footer_fc_ = -1.0;
 };
 
 }  // namespace pasco

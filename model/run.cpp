@@ -16,6 +16,7 @@
 #include "ldo.h"
 #include "loop.h"
 #include "loop_filter.h"
+#include "loop_noise.h"
 #include "charge_pump.h"
 #include "pfd.h"
 #include "rtl_constants.h"
@@ -612,6 +613,36 @@ int run_bandwidth(const ParamFile& p, const Scenario& s, std::ostream& out) {
             << "\n";
         out << "jitter" << k << "_r1_eq_ps = "
             << fmt(ss.jitter(f0, 0.0, 0.0, 0.0, fref, 0.0, ton, 1e4, fref / 2, s_r1) * 1e12, 4) << "\n";
+        // The analytic noise stage's spectrum at 3.5 GHz (M = 14, integer mode: spread off), for
+        // the bench's integration (pasco_measure pnjitter): every source from the parameter file.
+        if (!s.noise_spectrum.empty() && m == 14) {
+            if (!std::isfinite(s_r1)) throw std::runtime_error("noise_spectrum: the parameter file has no temp_c (R1's noise)");
+            LoopNoise ln;
+            ln.ss = ss;
+            ln.f0 = f0;
+            ln.fref = fref;
+            ln.vco_sw = loop.vco().noise_sw();
+            ln.vco_fc = loop.vco().noise_corner();
+            if (loop.vco().footer_sv() < 0) throw std::runtime_error("noise_spectrum: the parameter file has no vco_footer_noise_nv_rthz");
+            ln.foot_sv = loop.vco().footer_sv();
+            ln.foot_fc = loop.vco().footer_corner();
+            ln.cp_in = loop.pump().noise_density();
+            const double cpf = loop.pump().noise_flicker_corner();
+            if (cpf < 0) throw std::runtime_error("noise_spectrum: the parameter file has no cp_noise_flicker_corner_mhz");
+            ln.cp_kf = ln.cp_in * ln.cp_in * cpf;
+            ln.cp_duty = ton * fref;
+            ln.s_r1 = s_r1;
+            ln.ref_sigma = loop.reference().jitter_param();
+            std::ofstream sp(s.noise_spectrum);
+            if (!sp) throw std::runtime_error("cannot write the noise spectrum " + s.noise_spectrum);
+            ln.write(sp, 1e3, 1e9, 20);
+            out << "noise_f0_hz = " << fmt(f0, 9) << "\n";
+            out << "noise_kpd_ua = " << fmt(ss.icp_a * 1e6, 6) << "\n";
+            out << "noise_kvco_ghz_per_v = " << fmt(ss.kvco_hz_per_v * 1e-9, 6) << "\n";
+            out << "noise_pump_duty = " << fmt(ln.cp_duty, 5) << "\n";
+            out << "noise_vco_pn_1mhz_dbc_hz = " << fmt(10 * std::log10(ln.vco_free(1e6)), 5) << "\n";
+            out << "noise_vco_pn_10mhz_dbc_hz = " << fmt(10 * std::log10(ln.vco_free(1e7)), 5) << "\n";
+        }
         }
         // The linearised run: |H| on a logarithmic sweep, then bisection on the -3 dB crossing.
         // At a fractional ratio (M = 9) over bw_measure_frac_us, long enough for the MASH's

@@ -60,6 +60,7 @@ void Scenario::set(const std::string& key, const std::string& v, const std::stri
     else if (key == "settle_tol_ppm") settle_tol_ppm = as_num(v, key, where);
     else if (key == "jitter_window_us") jitter_window_us = as_num(v, key, where);
     else if (key == "series") series = v;
+    else if (key == "noise_spectrum") noise_spectrum = v;
     else if (key == "series_every") series_every = static_cast<int>(as_int(v, key, where));
     else if (key == "bw_m") {
         bw_m.clear();

@@ -56,6 +56,9 @@
 // jitter_window_us  the jitter figure's window, the last so many us (0: none): tie_rms_ps, the
 //                 ring's phase at the reference's edges against a straight line over it
 // series          a file for the time series (empty: none); series_every: every k-th reference cycle
+// noise_spectrum  the bandwidth analysis's phase-noise spectrum at M = 14 (3.5 GHz, spread off),
+//                 1 kHz to 1 GHz, from the analytic noise stage (LoopNoise, model/loop_noise.h) at
+//                 that run's lock point (empty, the default: none)
 // bw_m            the ratios of the bandwidth analysis (a list, "9 12 14")
 // bw_pm_ps, bw_f_min_mhz, bw_f_max_mhz, bw_points, bw_settle_us, bw_measure_us, bw_lock_us
 // bw_measure_frac_us  the linearised run's window at a fractional ratio (M = 9 runs at N_F =
@@ -110,6 +113,7 @@ struct Scenario {
     double settle_tol_ppm = 200.0;
     double jitter_window_us = 0.0;
     std::string series;
+    std::string noise_spectrum;
     int series_every = 1;
     std::vector<int> bw_m = {9, 12, 14};
     double bw_pm_ps = 10.0, bw_f_min_mhz = 0.3, bw_f_max_mhz = 30.0;

@@ -47,6 +47,7 @@ cp_q0_v0p15_fc = 0.4302
 cp_q0_v0p325_fc = 0.0547
 cp_q0_v0p5_fc = -0.4287
 cp_noise_pa_rthz = 0.5         # no figure: a development value (noise runs only)
+cp_noise_flicker_corner_mhz = 0  # no figure: a development value (the analytic noise stage, noise_spectrum, only)
 cp_vchold_v = 0.325            # no figure: the middle of the control window 0.15 to 0.50 V
                                # (the architecture's section on supplies and levels)
 cp_hold_r_kohm = 13.8          # the hold's source resistance: the shared interface's figure at tt
@@ -111,6 +112,8 @@ vco_noise_flicker_corner_mhz = 6.25
 vco_isf_eff_rms = 0.25
 vco_isf_eff_dc = 0.1
 vco_qmax_fc = 5.5
+vco_footer_noise_nv_rthz = 0      # no figure: a development value (the analytic noise stage, noise_spectrum, only)
+vco_footer_flicker_corner_mhz = 0
 # Band tables. Typed: band 6 at all five points (3.056 / 3.232 / 3.397 GHz at 0.25 / 0.325 / 0.40 V
 # among them); band 0 and band 15 at 0.15 and 0.50 V only (4.143 / 4.962 and 1.942 / 2.461 GHz).
 # Derived here, not measured: bands 0 and 15 at 0.25, 0.325 and 0.40 V from band 6's shape

@@ -151,7 +151,18 @@ the sequencer, the trim), from the operating point that the loop reached (band, 
   static error on the side that leads, `bw_m<M>_pump_on_ps`) through N^2 |H|^2, and R1's thermal noise (4 k T R1 at
   `temp_c`, in series with R1, its share C1/((C1 + C2)(1 + s tau)) of vctrl through Kvco and
   |1 - H|^2; `jitter_m<M>_r1_eq_ps` that term alone). An estimate from the noise parameters,
-  no better than they are (the development file's are not measured);
+  no better than they are (the bench model measures them in its noise stage; the row's figure
+  is the bench's rj_ps, from `noise_spectrum` below, which adds the pump's flicker);
+- with `noise_spectrum = FILE`, at M = 14 (3.5 GHz, integer mode: spread off): the analytic
+  noise stage's spectrum (LoopNoise, model/loop_noise.h, whose comment gives its equations): the
+  ring's free-running L through |1 - H|^2, vsn's footers' noise on vctrl through Kvco and
+  |1 - H|^2, the pump's white and flicker noise gated at its duty
+  through N^2 |H|^2, R1's thermal noise, the reference's edge jitter, at the run's own lock point
+  (the detector's gain from the charge table, the band's Kvco, N, R1, C1, C2), 1 kHz to 1 GHz, 20
+  points a decade, one column each and their sum in dBc/Hz; beside it `noise_f0_hz`,
+  `noise_kpd_ua`, `noise_kvco_ghz_per_v`, `noise_pump_duty` and the ring's free-running
+  `noise_vco_pn_1mhz_dbc_hz`, `noise_vco_pn_10mhz_dbc_hz`. The bench integrates it (pasco_measure
+  pnjitter: rj_ps). An estimate from simulated sensitivities and device noise;
 - `bw_m<M>_vlock_v`, `bw_m<M>_vlock_from_hold_mv`: the lock point, vctrl's time mean over the
   lock wait's last `window_cycles` reference cycles (C1's voltage averaged at the reference's
   edges plus R1 C1 times its slope over the window: C1 dv1/dt = (vctrl - v1)/R1; vctrl itself at
@@ -217,7 +228,7 @@ rscale and cscale):
 | keys | meaning | measured by |
 |---|---|---|
 | `ref_freq_mhz` | reference frequency | the specification (250) |
-| `ref_jitter_fs_rms` | reference edge jitter, white | the reference source's data (none yet) |
+| `ref_jitter_fs_rms` | reference edge jitter, white | the reference source's data: the specification states none, so the model bench writes 0 |
 | `vdd_v` | the corner's supply | the corner |
 | `lpf_r1_kohm`, `lpf_c1_pf`, `lpf_c2_pf` | the filter, rscale and cscale applied | spice/pasco_lpf.sp's values at the corner |
 | `pfd_up_min_ps`, `pfd_dn_min_ps` | shortest up / dn pulse at zero error (the reset delay) | bench pump |
@@ -227,7 +238,8 @@ rscale and cscale):
 | `cp_leak_na` | leakage with both switches off | bench pump |
 | `cp_q0_v0p15_fc`, `cp_q0_v0p325_fc`, `cp_q0_v0p5_fc` | charge a cycle at zero phase error, PFD and pump | bench pump |
 | `cp_qtab_n`, `cp_qtab_ps_<i>`, `cp_qtab_fc_<i>` | the pump's net charge a reference cycle (fC) against the phase error (ps, ascending, zero inside) at trim 6 and 0.325 V: its error part scaled with the side's current at other trims and vctrl, its zero-error offset as `cp_q0_*` (`model/charge_pump.h`) | bench pump (the PFD-and-pump deck) |
-| `cp_noise_pa_rthz` | pump noise current density while on | `.noise` of the pump (not built) |
+| `cp_noise_pa_rthz` | pump noise current density while a side is on (white, one side) | the model bench's noise stage: `.noise` of the pump with up and dn on (benches/model_cpnoise.sp), the both-on density over sqrt(2) |
+| `cp_noise_flicker_corner_mhz` (optional; needed by `noise_spectrum`) | that noise's flicker corner (the analytic noise stage only: the event model's pump noise is white) | the same deck, white plus flicker fitted up to 125 MHz |
 | `cp_vchold_v` | the hold's level, pump idle | bench pump |
 | `cp_hold_r_kohm` | the hold's source resistance | bench pump (the hold's operating points) |
 | `cp_vchold_up_t15_v` | the hold's level with the pump's up on at trim 15 (printed beside the model's `hold_up_level_v`) | bench pump (operating point) |
@@ -237,8 +249,9 @@ rscale and cscale):
 | `vco_f_b<b>_<v>_ghz` (b 0..15, v 0p15 0p25 0p325 0p4 0p5) | each band's frequency at five vctrl | bench vco (its `f_b<b>_<v>_ghz`) |
 | `vco_table_vreg_v` | vreg during that sweep (the LDO carrying the ring): in the loop vreg settles at it, so `vco_kvreg` acts on vreg's start and ripple only | bench vco (`vreg_v`) |
 | `vco_kvreg_ghz_per_v` | ring frequency against vreg | a ring sweep of vreg (none yet) |
-| `vco_noise_nodes`, `vco_noise_in_pa2_per_hz`, `vco_noise_flicker_corner_mhz` | ring nodes with their own sources; a node's white noise current density (one-sided, the largest over the cycle) and the devices' 1/f corner | `.noise` at the cycle's bias points (none yet) |
-| `vco_isf_eff_rms`, `vco_isf_eff_dc`, `vco_qmax_fc` | the effective ISF (the ISF times the noise's modulation over the cycle), its rms and mean; the node's charge swing | 20 to 50 charge kicks in one transient, and the bias points' noise (none yet) |
+| `vco_noise_nodes`, `vco_noise_in_pa2_per_hz`, `vco_noise_flicker_corner_mhz` | ring nodes with their own sources (8); a node's white noise current density (one-sided, the cycle's mean) and the corner of its flicker (the cycle's mean flicker over that white) | the model bench's noise stage: `.noise` of q0's current at 32 bias points of the cycle (benches/model_noise.sp) |
+| `vco_footer_noise_nv_rthz`, `vco_footer_flicker_corner_mhz` (optional, both or neither; needed by `noise_spectrum`) | vsn's footers' noise as a noise voltage on vctrl, white, and its flicker corner (the analytic noise stage only) | the noise stage: `.noise` of vsn's current referred to vctrl, every ring node at vsn (benches/model_noise.sp) |
+| `vco_isf_eff_rms`, `vco_isf_eff_dc`, `vco_qmax_fc` | the effective ISF (the ISF times the noise's modulation over the cycle: the white's for the rms, the flicker's for the mean), its rms and mean; the node's charge swing (mean capacitance times swing) | the noise stage: 32 charge kicks in one transient against the same deck without them (benches/model_isf.sp, pasco_measure isf), and the bias points' noise (pasco_measure ringnoise; measure/phase_noise.h has the equations) |
 | `div_phase_err_p<k>_ps` (k 0..7), `div_phase_err_ghz` | each phase's edge error at ck against k/8, and the frequency of that measurement | the mismatch bench (none yet) |
 | `div_mux_delay_ps` | phase edge to ck | a divider bench (none yet) |
 | `div_counter_delay_ps` | ck to tc (checked against the ck period) | a divider bench (none yet) |
@@ -264,7 +277,7 @@ The ring's noise: L(f) = n Gamma_rms^2 S_i / (8 pi^2 f^2 q_max^2) from the effec
 the nodes' noise (model/ring_vco.h), flicker FM below f_1 (Gamma_dc / Gamma_rms)^2; injected
 as a frequency noise of the same spectrum. Not in (yet): the noise's own cyclostationary
 course beyond the effective ISF's rms and mean, correlated sources; the rejection's phase (vreg's ripple is taken in phase with vdd's); the
-pump's flicker noise, its offset charge's dependence on trim and the charge table's (measured at
+pump's flicker noise in the event model (the analytic noise stage has it), its offset charge's dependence on trim and the charge table's (measured at
 trim 6 only: the error part is scaled with the current, the offset kept); the hold's own
 noise; the
 LDO's load regulation and the ring's current pulses on vreg; temperature or supply changes
@@ -284,6 +297,7 @@ of every division that the logic asks for (docs/notes/handover-first-edge.md).
 | `test_model_bandwidth` | a second-order loop's closed-form -3 dB bandwidth and peaking: the small-signal equations within 1 % and 0.05 dB, the linearised run within 5 % and 0.3 dB; the filter's design figures (3.94 MHz, 0.43 dB, 68.5 degrees) |
 | `test_model_params` | a missing, empty or garbled parameter file, a missing, doubled, stray or out-of-range key, a falling band table, a bad scenario: status 2 and a message naming the fault |
 | `test_model_noise` | white FM's period jitter sqrt(L df^2 / f0^3) within 5 %; flicker FM's Allan variance 2 ln2 S_w f_c within 25 %; seeds; the loop's jitter in a noisy run against the small-signal integral, for the ring, the pump, the reference, R1's thermal noise (at 25 and 125 C, going as sqrt(T)) alone and all together (10 to 15 %); a noisy run without temp_c fails |
+| `test_model_loop_noise` | the analytic noise stage against the small-signal jitter integral of the same sources (each alone and all, within 0.2 %); the ring's share far above the bandwidth its free-running L, the pump's far below it N^2 (2 pi)^2 d i_n^2 / (2 Icp^2) and its flicker's d^2 k / f; the spectrum file's header, rows and -400 dBc/Hz floor; the bandwidth analysis writes it at M = 14 only and fails without `cp_noise_flicker_corner_mhz` or `vco_footer_noise_nv_rthz`; the footers' term far above the bandwidth and, white, against R1's integral with all of it on vctrl |
 | `test_model_supply` | the band tables through their points, monotone, gain between the neighbouring slopes, vreg's term; the LDO's start and rejection, a rejection table interpolated in log f and held outside 10 kHz to 1 GHz, tables that fail; the loop's vreg at the ring table's; the gain measurement's chord at the loop's vreg, the table's, whatever kvreg; 10 mV of 25 MHz ripple on vdd giving the time-interval error that the rejection, kvreg and the loop's 1 - H predict (5 %) |
 | `test_model_limits` | on the development file (stub logic, preset start at N_F = 12.8): a run inside the ring's table and the pump's window runs with no time outside and no message; forced above the table (band 15) or below it (band 0) it stops with status 4, no figure and a message naming the time, vctrl (0.5000 / 0.1500 V) and the limit; with outside = flag the same run goes on and gives the same crossing, its time outside and the flagged figures; the window read from the file (its top or bottom moved 10 mV past the lock point stops the run there; without cp_window_lo_v or cp_window_hi_v: status 2 naming the key); the bandwidth analysis refuses outside = flag |
 | `test_model_pump` | the PFD's pulse widths for either edge first, lost edges, rstb, the pair's error; the pump's currents against trim and vctrl, its window, the charge at zero error at every trim |

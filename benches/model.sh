@@ -204,6 +204,15 @@ fig() {
   echo "$v"
 }
 num() { awk "BEGIN { printf \"%.6g\", $1 }"; }
+# ring_period: the ring's period (s) at the 3.5 GHz band B35 and vctrl V35, from the band table
+# (linear between its points); no crossing stops the stage
+ring_period() {
+  local t
+  t=$(awk -v b="$B35" -v x="$V35" '$1 == b { V[++n] = $2; F[n] = $3 }
+       END { for (k = 1; k < n; k++) if ((V[k] - x) * (V[k + 1] - x) <= 0) { f = F[k] + (F[k + 1] - F[k]) * (x - V[k]) / (V[k + 1] - V[k]); printf "%.6e", 1 / f; exit } }' "$D/ring/ring_freq.txt")
+  [ -n "$t" ] || { echo "model: no ring period at band $B35, $V35 V" >&2; exit 9; }
+  echo "$t"
+}
 # table_keys FILE SRC DST X Y: a stage's table (SRC_n points, SRC_X_i and SRC_Y_i, i from 0) as
 # the parameter file's DST_n, DST_X_i and DST_Y_i; five points at least, each a number
 table_keys() {
@@ -347,9 +356,7 @@ if has divider; then
     cd "$D/divider"
     need_file "$IC" "the operating point's initial conditions"
     # the ring's period there, from the band table (the bench measures it below)
-    tv=$(awk -v b="$B35" -v x="$V35" '$1 == b { V[++n] = $2; F[n] = $3 }
-         END { for (k = 1; k < n; k++) if ((V[k] - x) * (V[k + 1] - x) <= 0) { f = F[k] + (F[k + 1] - F[k]) * (x - V[k]) / (V[k + 1] - V[k]); printf "%.6e", 1 / f; exit } }' "$D/ring/ring_freq.txt")
-    [ -n "$tv" ] || { echo "model: no ring period at band $B35, $V35 V" >&2; exit 9; }
+    tv=$(ring_period)
     trst=3e-9
     tseg=$(num "2 * 9.125 * $tv")
     t1=$(num "$trst + 10 * $tv")      # the first segment's start: one division after the release
@@ -420,9 +427,7 @@ if has noise; then
   ( trap 'date +%s > "$D/noise/stage.end"' EXIT
     cd "$D/noise"
     need_file "$IC" "the operating point's initial conditions"
-    tv=$(awk -v b="$B35" -v x="$V35" '$1 == b { V[++n] = $2; F[n] = $3 }
-         END { for (k = 1; k < n; k++) if ((V[k] - x) * (V[k + 1] - x) <= 0) { f = F[k] + (F[k + 1] - F[k]) * (x - V[k]) / (V[k + 1] - V[k]); printf "%.6e", 1 / f; exit } }' "$D/ring/ring_freq.txt")
-    [ -n "$tv" ] || { echo "model: no ring period at band $B35, $V35 V" >&2; exit 9; }
+    tv=$(ring_period)
     awk -v t0="$KT0" -v n="$NK" -v sp="$KSP" -v T="$tv" 'BEGIN { for (k = 0; k < n; k++) printf "%.9e\n", t0 + k * sp * T + (k + 0.5) / n * T }' > kicks.txt
     tstop=$(awk -v t0="$KT0" -v n="$NK" -v sp="$KSP" -v T="$tv" 'BEGIN { printf "%.6e", t0 + (n * sp + 1) * T }')
     # the kicks' current: +QKICK each in one run, -QKICK in the other (the same breakpoints)

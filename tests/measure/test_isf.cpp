@@ -9,16 +9,6 @@
 #include "phase_noise.h"
 #include "testlib.h"
 
-namespace {
-
-void write_lines(const std::string& path, const std::string& text) {
-    std::ofstream o(path);
-    o << text;
-    if (!o) throw std::runtime_error("cannot write " + path);
-}
-
-}  // namespace
-
 int main(int argc, char** argv) {
     tl::Args a = tl::args(argc, argv);
     return tl::run_test("measure_isf", [&] {
@@ -51,7 +41,7 @@ int main(int argc, char** argv) {
         std::string kt;
         for (double k : kicks) kt += tl::num(k) + "\n";
         const std::string fkicks = a.scratch + "/kicks.txt", table = a.scratch + "/isf_table.txt";
-        write_lines(fkicks, kt);
+        tl::write_text(fkicks, kt);
         std::vector<std::string> cmd = {a.tool, "isf", fk, "--ref", fr, "--col", "v(p0)", "--level", "0.275",
                                         "--kicks", fkicks, "--half-width", "3e-12", "--settle", "2", "--table", table};
         tl::Run r = tl::run(cmd, a.scratch);
@@ -80,38 +70,28 @@ int main(int argc, char** argv) {
                 CHECK_NEAR(rows[k][3], 0, 1e-16);
             }
         }
-        // the kick's sign: the same steps with the edges moved later read as negative shifts
+        // the same steps mirrored about the reference's edges (each edge moved later by as much
+        // as the kicked run's came earlier): the kick's sign, and the opposite kicks' run below
+        std::vector<double> mirrored;
+        for (size_t i = 0; i < ref.rise.size(); ++i) mirrored.push_back(2 * ref.rise[i] - rises[i]);
+        const tl::Clock mclk = tl::from_rises(mirrored, 0.5, 0.55, 20e-12, tl::Shape::Linear);
+        // the kick's sign: the mirrored edges read as negative shifts
         {
-            std::vector<double> late;
-            for (size_t i = 0; i < ref.rise.size(); ++i) late.push_back(2 * ref.rise[i] - rises[i]);
-            tl::Clock lk = tl::from_rises(late, 0.5, 0.55, 20e-12, tl::Shape::Linear);
             const std::string fl = a.scratch + "/isf_late.txt", tl2 = a.scratch + "/isf_late_table.txt";
-            tl::write_wrdata(fl, {"v(p0)"}, {lk}, t_end, 0.5e-12, 2e-12, 99);
+            tl::write_wrdata(fl, {"v(p0)"}, {mclk}, t_end, 0.5e-12, 2e-12, 99);
             std::vector<std::string> c2 = cmd;
             c2[2] = fl;
             c2.back() = tl2;
             tl::Run r2 = tl::run(c2, a.scratch);
             CHECK_MSG(r2.code == 0, r2.err);
-            std::ifstream in(tl2);
-            std::string line;
-            int k = 0;
-            while (std::getline(in, line)) {
-                if (line.empty() || line[0] == '#') continue;
-                std::istringstream s(line);
-                double ph = 0, d = 0;
-                s >> ph >> d;
-                if (k < nk) CHECK_NEAR(d, -dphi[k], 2e-6);
-                ++k;
-            }
-            CHECK(k == nk);
+            const auto rows = tl::read_pairs(tl2);
+            for (int k = 0; k < nk && k < int(rows.size()); ++k) CHECK_NEAR(rows[k].second, -dphi[k], 2e-6);
+            CHECK(int(rows.size()) == nk);
         }
         // the opposite kicks in the reference (--ref-kick -1): the offsets over two
         {
-            std::vector<double> neg;
-            for (size_t i = 0; i < ref.rise.size(); ++i) neg.push_back(2 * ref.rise[i] - rises[i]);
-            tl::Clock nk2 = tl::from_rises(neg, 0.5, 0.55, 20e-12, tl::Shape::Linear);
             const std::string fn = a.scratch + "/isf_neg.txt", tn = a.scratch + "/isf_neg_table.txt";
-            tl::write_wrdata(fn, {"v(p0)"}, {nk2}, t_end, 0.5e-12, 2e-12, 4242);
+            tl::write_wrdata(fn, {"v(p0)"}, {mclk}, t_end, 0.5e-12, 2e-12, 4242);
             std::vector<std::string> c3 = cmd;
             c3[4] = fn;
             c3.back() = tn;
@@ -119,18 +99,9 @@ int main(int argc, char** argv) {
             c3.push_back("-1");
             tl::Run r3 = tl::run(c3, a.scratch);
             CHECK_MSG(r3.code == 0, r3.err);
-            std::ifstream in(tn);
-            std::string line;
-            int k = 0;
-            while (std::getline(in, line)) {
-                if (line.empty() || line[0] == '#') continue;
-                std::istringstream s(line);
-                double ph = 0, d = 0;
-                s >> ph >> d;
-                if (k < nk) CHECK_NEAR(d, dphi[k], 2e-6);
-                ++k;
-            }
-            CHECK(k == nk);
+            const auto rows = tl::read_pairs(tn);
+            for (int k = 0; k < nk && k < int(rows.size()); ++k) CHECK_NEAR(rows[k].second, dphi[k], 2e-6);
+            CHECK(int(rows.size()) == nk);
             c3.back() = "1";
             tl::Run r4 = tl::run(c3, a.scratch);
             CHECK_MSG(r4.code == 2, r4.err);
@@ -148,13 +119,13 @@ int main(int argc, char** argv) {
             f = tl::run(c, a.scratch);
             CHECK_MSG(f.code == 1 && f.out.empty() && tl::contains(f.err, "is not a number"), f.err);
             const std::string badk = a.scratch + "/kicks_bad.txt";
-            write_lines(badk, "3e-9\nabc\n");
+            tl::write_text(badk, "3e-9\nabc\n");
             c = cmd;
             c[10] = badk;
             f = tl::run(c, a.scratch);
             CHECK_MSG(f.code == 1 && f.out.empty() && tl::contains(f.err, "'abc' is not a number"), f.err);
             const std::string farkicks = a.scratch + "/kicks_far.txt";
-            write_lines(farkicks, "50e-9\n");
+            tl::write_text(farkicks, "50e-9\n");
             c[10] = farkicks;
             f = tl::run(c, a.scratch);
             CHECK_MSG(f.code == 1 && f.out.empty() && tl::contains(f.err, "do not lie inside"), f.err);
@@ -186,8 +157,8 @@ int main(int argc, char** argv) {
             }
             const double ger = std::sqrt(e2 / np / swm), ged = e1 / np / std::sqrt(km);
             const std::string fi = a.scratch + "/rn_isf.txt", fn = a.scratch + "/rn_noise.txt";
-            write_lines(fi, it);
-            write_lines(fn, nt);
+            tl::write_text(fi, it);
+            tl::write_text(fn, nt);
             std::vector<std::string> rc = {a.tool, "ringnoise", fi, "--noise", fn, "--qkick", "1e-15", "--nodes", "8", "--swing", "0.5"};
             tl::Run q = tl::run(rc, a.scratch);
             CHECK_MSG(q.code == 0, q.err);
@@ -207,7 +178,7 @@ int main(int argc, char** argv) {
             }
             // a garbled noise file fails
             const std::string fg = a.scratch + "/rn_noise_bad.txt";
-            write_lines(fg, "0 20e-15 1e3 1e-20\n0 20e-15 1e4 x\n");
+            tl::write_text(fg, "0 20e-15 1e3 1e-20\n0 20e-15 1e4 x\n");
             rc[4] = fg;
             tl::Run g = tl::run(rc, a.scratch);
             CHECK_MSG(g.code == 1 && g.out.empty() && tl::contains(g.err, "'x' is not a number"), g.err);

@@ -11,14 +11,6 @@
 #include "phase_noise.h"
 #include "testlib.h"
 
-namespace {
-void write_lines(const std::string& path, const std::string& text) {
-    std::ofstream o(path);
-    o << text;
-    if (!o) throw std::runtime_error("cannot write " + path);
-}
-}  // namespace
-
 int main(int argc, char** argv) {
     tl::Args a = tl::args(argc, argv);
     return tl::run_test("measure_pnjitter", [&] {
@@ -30,7 +22,7 @@ int main(int argc, char** argv) {
                  tl::num(-110 - 10 * std::log10(f / 1e6)) + " " + tl::num(-120 + 10 * std::log10(2.0)) + "\n";
         }
         const std::string fs = a.scratch + "/spectrum.txt";
-        write_lines(fs, t);
+        tl::write_text(fs, t);
         auto run = [&](const std::string& file, const std::string& col, double lo, double hi) {
             return tl::run({a.tool, "pnjitter", file, "--col", col, "--from", tl::num(lo), "--to", tl::num(hi), "--f0", tl::num(f0)}, a.scratch);
         };
@@ -76,7 +68,7 @@ int main(int argc, char** argv) {
         };
         for (const Bad& b : bad) {
             const std::string p = a.scratch + "/" + b.name;
-            write_lines(p, b.text);
+            tl::write_text(p, b.text);
             tl::Run f = run(p, "white", f1, f2);
             CHECK_MSG(f.code == 1 && f.out.empty() && tl::contains(f.err, b.words) && tl::contains(f.err, p), std::string(b.name) + ": " + f.err);
         }

@@ -20,6 +20,7 @@
 #include <sstream>
 #include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 extern char** environ;
@@ -158,6 +159,28 @@ private:
     std::vector<Ev> ev_;
     std::size_t next_ = 0;
 };
+
+// Writes TEXT to PATH as it is (a test's input file), or throws.
+inline void write_text(const std::string& path, const std::string& text) {
+    std::ofstream o(path);
+    o << text;
+    if (!o) throw std::runtime_error("cannot write " + path);
+}
+
+// The "x y" pairs of a two-column table (lines that are empty or begin with '#' skipped).
+inline std::vector<std::pair<double, double>> read_pairs(const std::string& path) {
+    std::vector<std::pair<double, double>> v;
+    std::ifstream in(path);
+    std::string line;
+    while (std::getline(in, line)) {
+        if (line.empty() || line[0] == '#') continue;
+        std::istringstream s(line);
+        double x = 0, y = 0;
+        s >> x >> y;
+        v.emplace_back(x, y);
+    }
+    return v;
+}
 
 // Writes PATH as ngspice's wrdata does with wr_singlescale and wr_vecnames: a header line
 // " time            v(a) ...", then " %.8e " fields. Time steps are drawn between step_min

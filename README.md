@@ -64,12 +64,16 @@ Every figure below is from a simulation of the transistor netlists (transistors)
 or of the C++ loop model (model), or, where so marked, from a calculation with an equation (no
 simulation). The run that made each figure is named. Every transistor figure here is with
 every FinFET's junctions and every net's wire load. Rows of the specification not met or not
-built are in `signoff/pending`, which CI prints. No figure here is a random jitter: the jitter
-figures below are estimates from simulated device noise or supply rejection and the ring's
-gain, by a calculation, and say so. The model's figures come from the bench `model`, which
-measures every block at the corner with short decks of its own and runs the model on the
-parameter file it writes; the model's noise and spectrum are not built, so it gives no jitter,
-spur or peak power reduction figure yet. The logic bench and the model's tests run on
+built are in `signoff/pending`, which CI prints. The random jitter (row `random_jitter`) is an
+estimate from simulated sensitivities and device noise, not a noise transient: the bench
+`model`'s noise stage measures the ring's impulse sensitivity from small charge kicks in one
+transient, the ring's node noise by `.noise` at the cycle's bias points and the pump's output
+noise on transistors, and the model shapes them and R1's thermal noise through the linearised
+loop (docs/notes/model-noise-stage.md); the other jitter figures below are estimates from
+simulated device noise or supply rejection and the ring's gain, by a calculation, and say so.
+The model's figures come from the bench `model`, which measures every block at the corner
+with short decks of its own and runs the model on the parameter file it writes; the model's
+spectrum is not built, so it gives no spur or peak power reduction figure yet. The logic bench and the model's tests run on
 development parameter files typed from block headers (`tests/cases/model/`), whose figures are
 not results; the logic bench's corner files are still typed from the headers of the blocks
 before the junctions and the ring's re-banding (they test the logic, not the blocks).
@@ -107,7 +111,8 @@ OPEN, exit 0, 11 of 21 items met, the fault caught; on 941997f 2162 s with the s
 | Pump's vctrl hold: level with the pump idle / with up on at trim 15; source resistance; vctrl's drift over 240 ns of a search, PFD in reset ([note](docs/notes/results-pump-hold.md)) | tt 0.3350 / 0.4024 V, 13.79 kohm, 0.003 mV; ss_hot 0.3094 / 0.4105 V, 17.91 kohm, -0.001 mV; ff_cold 0.3572 / 0.4087 V, 10.62 kohm, 0.003 mV | - | transistors | as above |
 | LDO output, start-up from en, rejection at 1 / 10 / 25 / 100 MHz, bias included ([note](docs/notes/results-ldo.md)) | tt 0.599 V, 45.0 ns, -25.1 / -25.5 / -24.0 / -25.1 dB; ss_hot 0.575 V, 66.4 ns, -26.0 / -22.9 / -21.8 / -27.6 dB; ff_cold 0.626 V, 28.5 ns, -22.2 / -24.3 / -23.6 / -22.6 dB | - | transistors | `signoff sim signoff/pasco.toml ldo --corner C` for C = tt, ss_hot, ff_cold, on commit 82e41b5 |
 | Bias noise at vref and vreg, .noise: density at 500 kHz, integral over 10 kHz to 125 MHz ([note](docs/notes/results-bias-noise.md)) | vref 3.95 nV/rtHz, 11.7 uV rms at tt (12.0 at ss_hot, 12.0 at ff_cold); vreg 7.2 nV/rtHz, 51.5 uV rms at tt (54.0, 46.7) | - | transistors (.noise, an estimate) | the ldo runs above |
-| Jitter from the bias's and LDO's noise, an estimate, the vreg term ([note](docs/notes/results-bias-jitter.md)) | 0.27 ps rms at tt, 0.68 at ss_hot, 0.04 at ff_cold (the fixed footer's term on vref not measured) | - (row `random_jitter`, 6 ps rms: pending) | calculation from transistor figures: kvreg_ghz_per_v x vreg_noise_uv_lp4m / (2 pi x 4 MHz x 3.5 GHz) | the ldo runs above and CI's bench `model` (kvreg) |
+| Random jitter, `random_jitter`, 10 kHz to 125 MHz at 3.5 GHz, spread off, M = 14 ([note](docs/notes/model-noise-stage.md)) | 4.30 ps rms at ss_hot: ring nodes 2.59, the ring's footers 1.22, pump 1.26, R1 2.95, reference 0 ps (the specification states no reference noise); the ring's free-running phase noise -84.97 dBc/Hz at 1 MHz, -105.07 at 10 MHz; ISF rms 0.326 | at most 6 ps (ss_hot) | model on transistor noise (an estimate from .noise and the ISF, not a noise transient) | `signoff sim signoff/pasco.toml model --corner ss_hot` on commit e0a4fec (a development run; tt and ff_cold not run there) |
+| Jitter from the bias's and LDO's noise, an estimate, the vreg term ([note](docs/notes/results-bias-jitter.md)) | 0.27 ps rms at tt, 0.68 at ss_hot, 0.04 at ff_cold (the fixed footer's term on vref not measured) | - (not in `random_jitter`'s 4.30 ps; about +0.05 ps in quadrature at ss_hot) | calculation from transistor figures: kvreg_ghz_per_v x vreg_noise_uv_lp4m / (2 pi x 4 MHz x 3.5 GHz) | the ldo runs above and CI's bench `model` (kvreg) |
 | Supply-induced jitter for 10 mV pp at 25 MHz, an estimate ([note](docs/notes/results-supply-jitter.md)) | 1.52 ps pp at tt, 3.89 at ss_hot, 0.25 at ff_cold | at most 15 ps pp (row `supply_jitter`: pending) | calculation from transistor figures: kvreg_ghz_per_v x 5 mV x 10^(psrr_25mhz_db / 20) / (pi x 25 MHz x 3.5 GHz), vreg's path only | the ldo runs above and CI's bench `model` (kvreg) |
 | Phase mux, no mismatch: rms of the eight phases' errors at ck; mean delay from phase k's edge to ck ([note](docs/notes/results-pmux-spacing.md)) | 0.092 ps rms at tt, 0.107 at ss_hot, 0.074 at ff_cold; delay 61.95, 83.97 and 45.67 ps | - (row `phase_spacing`: bench `spacing`, next rows) | transistors | CI, bench `model` (its divider stage) at tt, ss_hot and ff_cold |
 | Phase spacing with mismatch, `phase_spacing`, 20 fixed seeds at ss_hot, 3.5 GHz ([note](docs/notes/results-phase-spacing.md)) | 2.72 to 7.04 ps rms over the 20 (mean 4.02, sd 1.39; the worst seed 2), every seed at 3.5 GHz (band 0 at the window's top 5.28 GHz at the least): not met | at most 3 ps rms, every seed at 3.5 GHz | transistors (mismatch) | CI on commit 3791aed, bench `spacing` at ss_hot |

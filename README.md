@@ -94,7 +94,8 @@ OPEN, exit 0, 11 of 21 items met, the fault caught; on 941997f 2162 s with the s
 |---|---|---|---|---|
 | Lock at typical, `lock_typical` ([note](docs/notes/results-lock-typical.md)) | 57.35 ppm at tt (signed -57.35 ppm) | error at most 200 ppm either way | transistors, logic under d_cosim | CI on commit 3791aed, bench `loop` at tt |
 | Lock at every corner, `lock_corners` ([note](docs/notes/results-lock-corners.md)) | tt 57.35 ppm; ss_hot 96.00 ppm; ff_cold 4.58 ppm | at most 200 ppm | transistors, logic under d_cosim | CI on commit 3791aed, bench `loop` at every corner |
-| The model against the transistor loop from the loop bench's preset start, first 150 ns, the start phase error at the PFD's own reference input, `preset_agreement_*` ([note](docs/notes/results-model-agreement.md)) | rms / largest difference, % of the transistor loop's peak error: tt 0.93 / 2.44; ss_hot 1.04 / 2.90; ff_cold 0.95 / 3.10 (the reference 23.2, 25.6 and 21.4 ps late at the PFD) | - (row `model_agreement`: pending) | transistors against model | CI on commit 3791aed, bench `loop` at every corner |
+| The model against the transistor loop on the fractional-word step, `model_agreement`: N_F down by 1/32 (-2441 ppm) after the lock's window, the step's first 120 ns, reference-cycle-averaged frequency ([note](docs/notes/loop-step-after-lock.md)) | largest difference 3.80 % of the step at tt (rms 1.72 %; peak error after the step 2883 ppm on transistors, 2886 ppm in the model); ss_hot and ff_cold: CI at landing | at most 20 % | transistors against model | `signoff sim signoff/pasco.toml loop --corner tt` on commit bb9e6de (a development run) |
+| The model against the transistor loop from the loop bench's preset start, first 150 ns, the start phase error at the PFD's own reference input, `preset_agreement_*` ([note](docs/notes/results-model-agreement.md)) | rms / largest difference, % of the transistor loop's peak error: tt 0.93 / 2.44; ss_hot 1.04 / 2.90; ff_cold 0.95 / 3.10 (the reference 23.2, 25.6 and 21.4 ps late at the PFD) | - (the row `model_agreement` judges the fractional-word step, above) | transistors against model | CI on commit 3791aed, bench `loop` at every corner |
 | Bandwidth, `bandwidth`, M = 9 (N_F = 9.95) to 14 ([note](docs/notes/results-bandwidth.md)) | 3.88 to 4.18 MHz: tt 4.09 / 4.12 / 4.03 / 3.90 / 3.89 / 4.16 MHz at M = 9 / 10 / 11 / 12 / 13 / 14; ss_hot 3.94 / 3.98 / 3.88 / 4.16 / 3.92 / 4.17; ff_cold 4.18 / 4.00 / 3.99 / 4.15 / 3.94 / 3.99; with every band table scaled by 0.97 and 1.03 (`bw_ring_pm3_min_mhz`, `_max_mhz`): 3.70 to 4.32 MHz | 3 to 5 MHz (the design's goals: 3.6 to 4.4, and 3.3 to 4.7 with the scaled rings) | model | CI on commit 3791aed, bench `model` at tt, ss_hot and ff_cold |
 | Peaking, `peaking` | at most 0.52 dB at tt (M = 13), 0.38 dB at ss_hot (M = 11), 0.76 dB at ff_cold (M = 14) | at most 1.5 dB | model | as above |
 | Spread depth, `spread_depth`, at 2.5 and 3.5 GHz ([note](docs/notes/results-spread-depth.md)) | 0.498 and 0.496 % at tt, 0.498 and 0.496 % at ss_hot, 0.498 and 0.497 % at ff_cold | 0.45 to 0.55 % | model | as above |

@@ -21,7 +21,12 @@ points, so that the model's ring at the presets runs +158, -35 and +144 ppm from
 against the loop's own +1.3, -35.0 and +145.6 ppm (docs/notes/vco-model-table-step.md), and the
 start is 1 ns at every corner.
 
-**Limit.** The row `model_agreement` judges a fractional-word step, not built yet (pending).
+**Limit.** None: the row `model_agreement` judges the fractional-word step that follows the
+lock's window (benches/loop.sh, The step; docs/notes/loop-step-after-lock.md), not this start.
+Since the step was added the preset start's window is unchanged (the first 150 ns after the
+released PFD's first edge), and so are these figures: `signoff sim signoff/pasco.toml loop
+--corner tt` on commit bb9e6de gave rms 0.9308 % and largest 2.4415 %, CI's figures on commit
+3791aed to the digit.
 
 **Source and run.** Transistors against model; CI, bench `loop` at every corner
 (preset_agreement_*), on its own run's waveform.

@@ -1,7 +1,8 @@
 * divider bench, deck 2: one case of the ratio, the divider on transistors behind the real ring,
 * the logic under d_cosim, driven as a chip drives it.
 * pasco_bias, pasco_ldo and pasco_vco from {vdd} (en through 1 kohm into BUFx2; band code and
-* vctrl DC levels through 1 kohm: the ring at a fixed point, with no pump or filter) give p0..p7
+* vctrl levels through 1 kohm: the ring at a fixed point, with no pump or filter; in case e the
+* band's levels step at the counter's release, as the sequencer's band search sets them) give p0..p7
 * to pasco_pmux -> ck -> pasco_counter -> tc -> pasco_retime -> fb, wired as in
 * spice/pasco_pll.sp (ld = tc, retime clocked by ck); p0 also drives pasco_outbuf into 50 fF,
 * the serializer's clock input. fb loads a kit inverter (INVx2) for the PFD's input and drives
@@ -40,10 +41,10 @@ Xbias vdd 0 en vbn vbp vref fst pasco_bias
 Xldo vdd 0 en vref vbn vreg pasco_ldo
 Vctl vcsrc 0 @VCTRL@
 Rctl vcsrc vctrl 1k
-Vb0 bsrc0 0 {@B0@*vdd}
-Vb1 bsrc1 0 {@B1@*vdd}
-Vb2 bsrc2 0 {@B2@*vdd}
-Vb3 bsrc3 0 {@B3@*vdd}
+Vb0 bsrc0 0 @VB0@
+Vb1 bsrc1 0 @VB1@
+Vb2 bsrc2 0 @VB2@
+Vb3 bsrc3 0 @VB3@
 Rb0 bsrc0 band0 1k
 Rb1 bsrc1 band1 1k
 Rb2 bsrc2 band2 1k

@@ -32,7 +32,7 @@ Rb3 bsrc3 band3 1k
 Xvco vreg 0 vctrl band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 vref pasco_vco
 .control
 op
-wrnodev divider_op.ic
+wrnodev @OPIC@
 echo "pasco_op_done = 1"
 .endc
 .end

@@ -28,9 +28,9 @@ Rfst fstsrc fst 1k noisy=0
 Xb vdd 0 en vbn vbp vref fst pasco_bias
 Xl vdd 0 en vref vbn vreg pasco_ldo
 Rl vreg 0 @RLOAD@ noisy=0
-* the ring's fixed footer's gate on vref (pasco_vco's Nfix, 48 fins at l = 40 nm; drain and
+* the ring's fixed footer's gate on vref (pasco_vco's Nfix, 50 fins at l = 40 nm; drain and
 * source at vss)
-Nfx 0 vref 0 0 nmos_lvt nfin=48 l=40n asej={fj_area(48)} adej={fj_area(48)} psej={fj_perim(48)} pdej={fj_perim(48)}
+Nfx 0 vref 0 0 nmos_lvt nfin=50 l=40n asej={fj_area(50)} adej={fj_area(50)} psej={fj_perim(50)} pdej={fj_perim(50)}
 * probes: noiseless 4 MHz low-passes of vref and vreg (R = 1 kohm, C = 1/(2 pi 4 MHz 1 kohm))
 Epf pfi 0 vref 0 1
 Rpf pfi pfo 1k noisy=0

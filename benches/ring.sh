@@ -33,8 +33,10 @@
 # The ldo bench's start deck (benches/ldo_start.sp: band 8 at 0.325 V, with the pump on the bias,
 # whose load slows vreg's start) times the ring's start too (ring_start_ns, benches/ldo.sh), and
 # `make mismatch-start` on the mismatch seeds with the pump's hold and the loop filter from 0 V.
-# Cost: the sweep runs 147 simulated ns at the 5 ps step on a deck of 191 FinFETs (489 with the
-# whole pasco_pmux and its load in place of the front); its minutes a point are CI's, in the
+# Cost: the sweep runs 147 simulated ns at the 5 ps step on a deck of 193 FinFETs (the deck's N
+# lines with every subcircuit instance expanded: pasco_bias 17, pasco_ldo 11, pasco_vco 107,
+# pasco_outbuf 8, the phases' load benches/lib/pmux_front.sp 46 and the kit's BUFx2 on fst 4;
+# 485 with the whole pasco_pmux, 338, in place of the front); its minutes a point are CI's, in the
 # README's Cost of a run (the earlier decks' and steps' costs: docs/notes/ring-bench-step.md).
 # The power-up (deck 3) runs 80 simulated ns at the same step beside it, about 40 % of the
 # sweep's work (its costs: the README's Cost of a run; docs/notes/range-ring-start-hold.md).

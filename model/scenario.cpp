@@ -26,6 +26,26 @@ static std::string one_of(const std::string& v, const std::string& key, const st
     for (const char* o : ok) list += std::string(list.empty() ? "" : " | ") + o;
     throw std::runtime_error(where + ": " + key + " = \"" + v + "\" is not one of " + list);
 }
+// A list key of numbers (words apart by spaces; it may be empty), each word read by conv
+// (as_num or as_int) and each number within lo .. hi, else an error that names the key, the
+// whole value and what each must be ("each M must be 10 to 14").
+template <typename T, typename Conv>
+static std::vector<T> bounded_list(const std::string& v, const std::string& key, const std::string& where,
+                                   const char* each, double lo, double hi, Conv conv) {
+    std::vector<T> out;
+    std::istringstream in(v);
+    std::string w;
+    while (in >> w) {
+        const auto x = conv(w, key, where);
+        if (!(x >= lo && x <= hi)) {
+            std::ostringstream range;
+            range << lo << " to " << hi;
+            throw std::runtime_error(where + ": " + key + " = \"" + v + "\": each " + each + " must be " + range.str());
+        }
+        out.push_back(static_cast<T>(x));
+    }
+    return out;
+}
 
 void Scenario::set(const std::string& key, const std::string& v, const std::string& where) {
     if (key == "analysis") analysis = one_of(v, key, where, {"transient", "bandwidth"});
@@ -69,25 +89,9 @@ void Scenario::set(const std::string& key, const std::string& v, const std::stri
         while (in >> w) bw_m.push_back(static_cast<int>(as_int(w, key, where)));
         if (bw_m.empty()) throw std::runtime_error(where + ": bw_m is empty");
     } else if (key == "bw_spread_m") {
-        // may be empty: no spread runs
-        bw_spread_m.clear();
-        std::istringstream in(v);
-        std::string w;
-        while (in >> w) {
-            const long m = as_int(w, key, where);
-            if (m < 10 || m > 14) throw std::runtime_error(where + ": bw_spread_m = \"" + v + "\": each M must be 10 to 14");
-            bw_spread_m.push_back(static_cast<int>(m));
-        }
+        bw_spread_m = bounded_list<int>(v, key, where, "M", 10, 14, as_int);   // may be empty: no spread runs
     } else if (key == "bw_ring_scales") {
-        // may be empty: no scaled rings
-        bw_ring_scales.clear();
-        std::istringstream in(v);
-        std::string w;
-        while (in >> w) {
-            const double x = as_num(w, key, where);
-            if (!(x >= 0.8 && x <= 1.2)) throw std::runtime_error(where + ": bw_ring_scales = \"" + v + "\": each factor must be 0.8 to 1.2");
-            bw_ring_scales.push_back(x);
-        }
+        bw_ring_scales = bounded_list<double>(v, key, where, "factor", 0.8, 1.2, as_num);   // may be empty: no scaled rings
     } else if (key == "bw_spread_us") bw_spread_us = as_num(v, key, where);
     else if (key == "bw_pm_ps") bw_pm_ps = as_num(v, key, where);
     else if (key == "bw_f_min_mhz") bw_f_min_mhz = as_num(v, key, where);

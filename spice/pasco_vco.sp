@@ -40,8 +40,11 @@
 * Sizes and why. Main inverters 40/50 fins (n/p), latch 24/30, skew 20/25, all at twice the
 * minimum length (l = 40 nm): flicker noise sets a ring's phase noise and the longer channel cuts
 * it; the three kinds at fixed ratios (the start's margins, above) and P/N 5/4. The ring is 1.25
-* times the size that the range alone needs: about 0.6 mA at ss_hot and 2.0 mA at ff_cold,
-* -40 C, band 0 at the window's top (the ring current: docs/notes/vco-header-history.md), within
+* times the size that the range alone needs: its current from vreg, 0.936 mA at tt, 0.657 at
+* ss_hot and 1.403 at ff_cold at band 8 and 0.325 V (iring_ma of `signoff sim signoff/pasco.toml
+* ldo --corner C`, this netlist; the footers set it, so it moves with vctrl and little with the
+* band; over bands and vctrl on the ring before its phase buffers were put back 0.59 to 0.78 mA
+* at ss_hot and 1.42 to 1.99 mA at ff_cold, -40 C: docs/notes/vco-header-history.md), within
 * the LDO's 3 mA, buys speed over the fixed wire and mux loads and lowers the noise. Footers:
 * 50 fins fixed (vfix), 50 on vctrl and a 20-fin PMOS lift, all at l = 40 nm: vctrl moves the
 * frequency by about 10 to 14 % over the 100 mV above the hold level, more than the band step
@@ -96,12 +99,15 @@
 *   level over its bandwidth runs and the spread's ends (vlock_from_hold_mv; the README); the
 *   band steps and the tuning per 100 mV behind it: docs/notes/vco-range-centring.md.
 *   The top band is far above the range (9.5 GHz at ff_cold, -40 C, at the hold level): the
-*   margin that a doubled wire load or extraction eats first. The sequencer's SAR never counts
-*   below code 8 where no ratio needs it, but it counts code 0 once when its search ends there;
-*   the phase mux and counter are characterised at 3.5 GHz only.
-*   Ring current: measured on the ring before its phase buffers were put back, not on this
-*   netlist (the footers set it: it moves with vctrl and little with the band; the figures:
-*   docs/notes/vco-header-history.md).
+*   margin that a doubled wire load or extraction eats first. The sequencer's search counts the
+*   ring at the hold level on codes 8, then 4 or 12, ... (code 0 only when code 1 counted slow):
+*   its fastest count is code 4 at tt (4.55 GHz), code 8 at ff_cold (3.98 GHz) and at ss_hot
+*   the gain's count at band 5 (3.66 GHz); with its first trial the divider leaves its reset
+*   while the ring still runs in band 0. The divider bench's case e runs the phase mux, counter
+*   and retime flop there (benches/divider.sh: its points, figures and what it leaves out).
+*   Ring current: on this netlist at one point only (band 8 at 0.325 V, the ldo bench's load:
+*   above); over bands and vctrl only on the ring before its phase buffers were put back (the
+*   figures: docs/notes/vco-header-history.md).
 * Start: the power-up at band 0 and the hold level with nominal devices is the ring bench's
 *   start_hold_ns (above). The power-ups with the ring's NMOS thresholds shifted by 30 mV towards
 *   a latched state, through the real bias and LDO, ran on the ring before its phase buffers

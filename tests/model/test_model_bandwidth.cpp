@@ -46,13 +46,17 @@ int main(int argc, char** argv) {
             set[std::string("cp_") + side + "_trim6_v0p5_ua"] = 10.0;
         }
         set["cp_q0_v0p15_fc"] = 0; set["cp_q0_v0p325_fc"] = 0; set["cp_q0_v0p5_fc"] = 0;
-        // The charge table of the same pump: 10 uA x the error, no offset.
+        // The charge table of the same pump: 10 uA x the error, no offset (five points: the
+        // table's size is set here, not taken from the development file's).
         const double qps[5] = {-200, -20, 0, 20, 200};
+        set["cp_qtab_n"] = 5;
         for (int i = 0; i < 5; ++i) {
             set["cp_qtab_ps_" + std::to_string(i)] = qps[i];
             set["cp_qtab_fc_" + std::to_string(i)] = 10e-6 * qps[i] * 1e-12 * 1e15;
         }
         set["cp_leak_na"] = 0;
+        // equal up and dn pulses (no offset), both set here
+        set["pfd_up_min_ps"] = 70.77;
         set["pfd_dn_min_ps"] = 70.77;
         set["vco_kvreg_ghz_per_v"] = 0;
         set["lpf_r1_kohm"] = 3; set["lpf_c1_pf"] = 100; set["lpf_c2_pf"] = 0.1;
@@ -63,7 +67,9 @@ int main(int argc, char** argv) {
             while (std::getline(in, line)) {
                 const std::string body = pasco::trim(line.substr(0, line.find('#')));
                 const size_t eq = body.find('=');
-                if (eq != std::string::npos && set.count(pasco::trim(body.substr(0, eq)))) continue;
+                // the keys set here, and the whole charge table of the file (replaced here)
+                const std::string key = eq != std::string::npos ? pasco::trim(body.substr(0, eq)) : "";
+                if (!key.empty() && (set.count(key) || key.rfind("cp_qtab_", 0) == 0)) continue;
                 out += line + "\n";
             }
             for (const auto& kv : set) out += kv.first + " = " + mt::num(kv.second) + "\n";

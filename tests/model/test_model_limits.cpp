@@ -1,16 +1,18 @@
 // What the model knows: the ring's measured table (0.15 .. 0.50 V) while the ring runs and the
-// pump's window (cp_window_lo_v .. cp_window_hi_v, 0.102 .. 0.583 V in the development file)
+// pump's window (cp_window_lo_v .. cp_window_hi_v, 0.099 .. 0.589 V in the development file)
 // while the pump is on (Loop, LoopConfig::outside). On the development file with the stub core,
 // a preset start at N_F = 12.79999924 (3.2 GHz):
 //   - inside: the band and vctrl that the ring's table gives run 2 us with status 0, no time
 //     outside, vctrl's extremes inside 0.15 .. 0.50 V, and no message;
-//   - forced above the table: band 15 (2.461 GHz at 0.50 V) from 0.45 V; the loop pulls vctrl up
+//   - forced above the table: band 15 (2.461 GHz at 0.50 V) from 0.47 V; the loop pulls vctrl up
 //     through 0.50 V: status 4, nothing on stdout, and a message naming the time, vctrl =
 //     0.5000 V and the table's last point; with outside = flag the same run goes on, prints
 //     its first crossing at the same time (within 1 ns), the limit ring_table_hi, a time outside
 //     above 0 and the figures that rest on it;
-//   - forced below the table: band 0 (4.143 GHz at 0.15 V) from 0.20 V: status 4, the table's
-//     first point;
+//   - forced below the table: band 0 (4.143 GHz at 0.15 V) from 0.18 V: status 4, the table's
+//     first point (the forced starts lie 30 mV inside the table's ends: on the development
+//     file's pump, 3.0 uA at trim 6, the loop crosses them at 0.68 and 0.78 us; from 50 mV, as
+//     on the earlier file's 12.5 uA, it took 1.93 us above and did not cross below in 2 us);
 //   - the window from the file: the inside run with cp_window_hi_v set 10 mV below its lock
 //     point stops at the pump's window's top (cp_window_hi_v), with cp_window_lo_v 10 mV above
 //     it at its bottom; without cp_window_lo_v or cp_window_hi_v in the file the run fails with
@@ -67,7 +69,7 @@ int main(int argc, char** argv) {
         CHECK(vlock > 0.16 && vlock < 0.49);
 
         // Forced above the table's last point.
-        const std::string hi = " '" + scn + "' preset_band=15 preset_vctrl_v=0.45";
+        const std::string hi = " '" + scn + "' preset_band=15 preset_vctrl_v=0.47";
         const mt::Result up = mt::run(a, pdev + hi, "above");
         CHECK(up.status == 4);
         CHECK(up.out.empty());
@@ -86,7 +88,7 @@ int main(int argc, char** argv) {
         CHECK(fl.figures.count("outside_tables_flagged") && fl.figures.at("outside_tables_flagged").find("freq_error_ppm") != std::string::npos);
 
         // Forced below the table's first point.
-        const mt::Result dn = mt::run(a, pdev + " '" + scn + "' preset_band=0 preset_vctrl_v=0.20", "below");
+        const mt::Result dn = mt::run(a, pdev + " '" + scn + "' preset_band=0 preset_vctrl_v=0.18", "below");
         CHECK(dn.status == 4);
         CHECK(dn.out.empty());
         CHECK(dn.err.find("below the ring table's first point") != std::string::npos);

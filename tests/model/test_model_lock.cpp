@@ -89,14 +89,16 @@ int main(int argc, char** argv) {
         }
         {
             // Event-driven stepping against the 50 ps grid that the model stepped on before
-            // (grid_ps = 50): the fractional preset start, 3 us, the same figures within the
+            // (grid_ps = 50): the fractional preset start, 6 us, the same figures within the
             // stated tolerance (settle time within one reference cycle, frequency error within
-            // 0.05 ppm, vctrl within 10 uV), with at least ten times fewer events.
+            // 0.05 ppm, vctrl within 10 uV), with at least ten times fewer events. The run
+            // settles at 4.45 us on the development file's pump (trim 9, about 3.6 uA), where 3 us was
+            // enough on the earlier file's four-times-larger pump, so 3 us left no settle time.
             // Its preset of its own (band 7, trim 9, 0.3162 V: where the development parameters'
             // ring runs at 3.2 GHz), not the transistor bench's presets, which follow the ring.
             const std::string own = a.scratch + "/event_presets.txt";
             mt::write_text(own, "# corner band trim vctrl ref_step\ntt 7 9 0.3162 0.838\n");
-            const std::string args = "'" + a.cases + "/dev_params.txt' '" + a.cases + "/preset_frac.txt' core=stub corner=tt t_end_us=3 preset_file=" + own;
+            const std::string args = "'" + a.cases + "/dev_params.txt' '" + a.cases + "/preset_frac.txt' core=stub corner=tt t_end_us=6 preset_file=" + own;
             mt::Result ev = mt::run(a, args, "event");
             mt::Result gr = mt::run(a, args + " grid_ps=50", "grid");
             CHECK_NEAR(ev.fig("settle_time_us"), gr.fig("settle_time_us"), 0.0041);

@@ -16,7 +16,9 @@
 //   ring's phase jitter at the reference's edges over 60 us of an 80 us noisy run against the
 //   small-signal integral of the same sources, S_w / (2 pi f)^2 |1 - H|^2 (and the reference's
 //   and the pump's through N^2 |H|^2), from 10 kHz to 125 MHz: ring white FM alone within
-//   10 % (0.65 ps; a phase PSD taken as S_w / f^2 would give 6.3 times more); the pump alone
+//   10 % (1.146 ps, the loop at 0.99 MHz on the development file's pump, trim 4, 2.60 uA; on the
+//   earlier file's 10.06 uA, 4.13 MHz, it was 0.65 ps, and a phase PSD taken as S_w / f^2 would
+//   have given 6.3 times more); the pump alone
 //   (20 pA/rtHz while on), the reference alone (3 ps rms an edge) and every source of the
 //   development file (flicker corner 1 MHz, reference 100 fs, pump 0.5 pA/rtHz, R1 at 25 C)
 //   within 15 %; R1's thermal noise alone (4 k T R1 in series with R1, 10 kohm at 25 C and at
@@ -111,7 +113,7 @@ int main(int argc, char** argv) {
                 CHECK(run.status == 0);
                 const double j_run = run.fig("tie_rms_ps"), j_eq = eq.fig("jitter_m12_eq_ps");
                 mt::check(std::fabs(j_run - j_eq) <= c.tol * j_eq, c.tag + ": run " + mt::num(j_run) + " ps against " + mt::num(j_eq) + " ps", __FILE__, __LINE__);
-                if (c.tag == "white") CHECK_NEAR(j_eq, 0.65, 0.05);
+                if (c.tag == "white") CHECK_NEAR(j_eq, 1.146, 0.05);
                 if (c.tag == "r1" || c.tag == "r1_hot") CHECK_NEAR(eq.fig("jitter_m12_r1_eq_ps"), j_eq, 1e-3);
                 eqs[c.tag] = j_eq;
             }

@@ -2,7 +2,10 @@
 // exits with status 2 and says what is wrong for a file that is missing, empty, has a line
 // without '=', a value that is not a number (or is infinite), a key given twice, a key that
 // is missing, a key that no block reads, or a value outside its range; and the development
-// file itself runs. A scenario with an unknown key or a bad value also fails with status 2.
+// file itself runs (a preset start, 1 us: the loop settles at 0.86 us on the file's pump, 2.6 uA
+// at the preset's trim 4, and settled at 0.51 us on the earlier file's 10.0 uA, for which 0.6 us
+// was enough). A
+// scenario with an unknown key or a bad value also fails with status 2.
 #include "model_test.h"
 
 namespace {
@@ -29,7 +32,7 @@ int main(int argc, char** argv) {
     return mt::run_test("test_model_params", argc, argv, [](const mt::Args& a) {
         const std::string good = mt::read_text(a.cases + "/dev_params.txt");
         const std::string scn = a.scratch + "/short.scn";
-        mt::write_text(scn, "core = stub\nstart = preset\nmode = integer\nt_end_us = 0.6\npreset_band = 6\n");
+        mt::write_text(scn, "core = stub\nstart = preset\nmode = integer\nt_end_us = 1\npreset_band = 6\n");
         auto try_params = [&](const std::string& text, const std::string& tag) {
             const std::string path = a.scratch + "/" + tag + ".txt";
             mt::write_text(path, text);

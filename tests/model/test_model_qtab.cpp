@@ -2,17 +2,17 @@
 // table of the model bench at tt (CI figures: -0.8187, -0.0779, -0.0140, 0.0065, 0.0223,
 // 0.0863, 0.8396 fC at -200, -20, -5, 0, 5, 20, 200 ps; trim 6, 0.325 V):
 //   at trim 6 and 0.325 V, Q at the table's points is the table, linear between (at 2.5 ps
-//   0.0144 fC); beyond its ends Q grows with the side's static current (at 400 ps
-//   0.8396 fC + 12.4809 uA x 200 ps = 3.3358 fC; at -400 ps -0.8187 - 12.548 x 0.2 = -3.3283 fC);
-//   at trim 15 the error's part scales with trim 15's current over trim 6's (23.5009/12.4809 up,
-//   23.6614/12.548 dn), the zero-error charge unchanged;
-//   the static error (Q + leak T = 0) is -1.580 ps and the gain, the chord over +-5 ps about
-//   it, 3.804 uA (against a static current of 12.5 uA in this file);
+//   0.0144 fC); beyond its ends Q grows with the side's static current, the development file's
+//   (at 400 ps 0.8396 fC + 3.01 uA x 200 ps = 1.4416 fC; at -400 ps -0.8187 - 3.03 x 0.2 =
+//   -1.4247 fC); at trim 15 the error's part scales with trim 15's current over trim 6's
+//   (4.90/3.01 up, 4.92/3.03 dn), the zero-error charge unchanged;
+//   the static error (Q + leak T = 0, the file's leak +0.0187 nA) is -1.6036 ps and the gain,
+//   the chord over +-5 ps about it, 3.8064 uA (against a static current of 3.02 uA in the file);
 //   a locked integer loop (stub logic) holds fb the static error at its vctrl (where q0(v)
 //   differs from 0.325 V's) from the reference edges (within 0.2 ps);
 //   a table without zero inside, falling in ps or missing a point fails (status 2);
 //   the pump's noise on-time (run.h's pump_noise_on_time) at 0.325 V is the PFD's two shortest
-//   pulses and the static error's size, 70.77 + 71.33 + 1.580 ps = 143.680 ps, and with the
+//   pulses and the static error's size, 85.5 + 85.9 + 1.6036 ps = 173.0036 ps, and with the
 //   zero-error charge at 0.5 fC (a static error of some tens of ps) d_up + d_dn + |e| again.
 #include <cmath>
 #include <vector>
@@ -39,12 +39,12 @@ int main(int argc, char** argv) {
         cp.set_trim(6);
         for (int i = 0; i < 7; ++i) CHECK_NEAR(cp.cycle_charge(ps[i] * 1e-12, 0.325), fc[i] * 1e-15, 1e-21);
         CHECK_NEAR(cp.cycle_charge(2.5e-12, 0.325), 0.0144e-15, 1e-21);
-        CHECK_NEAR(cp.cycle_charge(400e-12, 0.325), 3.33578e-15, 1e-20);
-        CHECK_NEAR(cp.cycle_charge(-400e-12, 0.325), -3.3283e-15, 1e-20);
+        CHECK_NEAR(cp.cycle_charge(400e-12, 0.325), 1.4416e-15, 1e-20);
+        CHECK_NEAR(cp.cycle_charge(-400e-12, 0.325), -1.4247e-15, 1e-20);
         const double e_st = cp.static_error(0.325, 4e-9);
-        CHECK_NEAR(e_st, -1.58020e-12, 0.002e-12);  // the leak, -0.0053 nA x 4 ns, moves it by 0.005 ps
-        CHECK_NEAR(cp.kpd(0.325, 4e-9), 3.8044e-6, 0.002e-6);
-        CHECK_NEAR(pasco::pump_noise_on_time(pfd, cp, 0.325, 4e-9), 143.680e-12, 0.002e-12);
+        CHECK_NEAR(e_st, -1.60361e-12, 0.002e-12);  // the leak, +0.0187 nA x 4 ns, moves it by -0.018 ps
+        CHECK_NEAR(cp.kpd(0.325, 4e-9), 3.8064e-6, 0.002e-6);
+        CHECK_NEAR(pasco::pump_noise_on_time(pfd, cp, 0.325, 4e-9), 173.0036e-12, 0.002e-12);
         {
             std::map<std::string, double> s2 = set;
             s2["cp_q0_v0p325_fc"] = 0.5;
@@ -53,11 +53,11 @@ int main(int argc, char** argv) {
             c2.set_trim(6);
             const double e2 = c2.static_error(0.325, 4e-9);
             CHECK(std::fabs(e2) > 20e-12);
-            CHECK_NEAR(pasco::pump_noise_on_time(pasco::Pfd(p2), c2, 0.325, 4e-9), 70.77e-12 + 71.33e-12 + std::fabs(e2), 1e-18);
+            CHECK_NEAR(pasco::pump_noise_on_time(pasco::Pfd(p2), c2, 0.325, 4e-9), 85.5e-12 + 85.9e-12 + std::fabs(e2), 1e-18);
         }
         cp.set_trim(15);
-        CHECK_NEAR(cp.cycle_charge(20e-12, 0.325) - 0.0065e-15, (0.0863 - 0.0065) * 23.5009 / 12.4809 * 1e-15, 1e-21);
-        CHECK_NEAR(cp.cycle_charge(-20e-12, 0.325) - 0.0065e-15, (-0.0779 - 0.0065) * 23.6614 / 12.548 * 1e-15, 1e-21);
+        CHECK_NEAR(cp.cycle_charge(20e-12, 0.325) - 0.0065e-15, (0.0863 - 0.0065) * 4.90 / 3.01 * 1e-15, 1e-21);
+        CHECK_NEAR(cp.cycle_charge(-20e-12, 0.325) - 0.0065e-15, (-0.0779 - 0.0065) * 4.92 / 3.03 * 1e-15, 1e-21);
         CHECK_NEAR(cp.cycle_charge(0.0, 0.325), 0.0065e-15, 1e-21);
 
         // The loop holds the static error: fb's edges against the reference's, integer N = 12,
@@ -108,8 +108,8 @@ int main(int argc, char** argv) {
             CHECK(r.status == 2);
             CHECK(r.err.find(says) != std::string::npos);
         };
-        fails("cp_qtab_n = 5", "cp_qtab_n = 2", "qtab_nozero", "zero error inside");
+        fails("cp_qtab_n = 7", "cp_qtab_n = 2", "qtab_nozero", "zero error inside");
         fails("cp_qtab_ps_1 = -20", "cp_qtab_ps_1 = -300", "qtab_falls", "cp_qtab_ps_1 does not rise");
-        fails("cp_qtab_fc_4 = 2.55088", "", "qtab_missing", "missing key cp_qtab_fc_4");
+        fails("cp_qtab_fc_4 = 0.0157", "", "qtab_missing", "missing key cp_qtab_fc_4");
     });
 }

@@ -1,6 +1,7 @@
 // The loop's handling of the logic's start-up outputs, with a scripted logic (the sequence a
 // sequencer makes, at fixed reference edges, edge k at 1 ns + 4 ns (k - 1)) and the development
-// parameters (hold: 0.325 V behind 13.8 kohm; R1 10 kohm, C1 100 pF, C2 2 pF):
+// parameters (hold: 0.335 V behind 13.81 kohm, the pump's leakage +0.0187 nA; R1 10 kohm, C1 100
+// pF, C2 2 pF):
 //   edge 5: ldo_en and vc_hold; the ring is still (vreg 0) before it, and 11.9 ns after it vreg is
 //     within 2 % (the ring's frequency then kvreg x 2 % of vreg under its full value at that vctrl);
 //   edges 5 .. 4000: vctrl, from 0 V, follows the held filter's response, integrated here
@@ -11,9 +12,10 @@
 //   edge 40: div_rstb, band 8 (the band that N = 12 needs), trim 4: fb runs at N / f_b8(vctrl);
 //   edge 4000: div_rstb low, pfd_rstb high (the forced-up step): up rises at the next
 //     reference edge and stays high, fb stops, and at edge 7999 vctrl has settled to the level
-//     v = Vh + Rh (I_up(trim 4, v) + I_leak) within 0.1 mV (0.4636 V, 139 mV above the hold);
-//   the program's hold_up_level (trim 15) is that level at trim 15 (0.60 V here: above the
-//   window's top, where the up current falls);
+//     v = Vh + Rh (I_up(trim 4, v) + I_leak) within 0.1 mV (0.3708 V, 36 mV above the hold:
+//     2.59 uA x 13.81 kohm);
+//   the program's hold_up_level (trim 15) is that level at trim 15 (0.4025 V here, inside the
+//   pump's window; the file's cp_vchold_up_t15_v, a calculation, is 0.4027 V);
 //   edge 8000: vc_hold low, div_rstb high: the loop closes and the mean frequency over the
 //     last 100 cycles of 48 us is 12 x 250 MHz within 0.05 ppm; lowering div_rstb (and
 //     pfd_rstb) again at edge 12100 stops fb.
@@ -81,7 +83,7 @@ int main(int argc, char** argv) {
         CHECK_NEAR(f_now, f_full - 5.87e9 * 0.02 * 0.5509, 2e6);
 
         // The held filter's response from 0 V at edge 5, by Runge-Kutta.
-        const double vh = 0.325, rh = 13.8e3, r1 = 10e3, c1 = 100e-12, c2 = 2e-12, leak = -0.0053e-9;
+        const double vh = 0.335, rh = 13.81e3, r1 = 10e3, c1 = 100e-12, c2 = 2e-12, leak = 0.0187e-9;
         auto deriv = [&](double x2, double x1, double& d2, double& d1) {
             const double ir = (x2 - x1) / r1;
             d2 = ((vh - x2) / rh - ir + leak) / c2;
@@ -112,10 +114,10 @@ int main(int argc, char** argv) {
         double vs = vh;
         for (int it = 0; it < 50; ++it) vs = vh + rh * (cp.current(true, false, vs));
         CHECK_NEAR(loop.vctrl(), vs, 0.1e-3);
-        CHECK_NEAR(vs, 0.4636, 0.001);
+        CHECK_NEAR(vs, 0.3708, 0.001);
         CHECK(loop.pfd().up() && !loop.pfd().dn());
         // The program's hold_up_level (trim 15) against the same level found by bisection
-        // (above the window's top at 0.583 V the up current falls: v = vh + rh I(v) has one root).
+        // (the up current falls as v rises: v = vh + rh I(v) has one root).
         {
             cp.set_trim(15);
             double lo = vh, hi = 0.7;
@@ -124,7 +126,7 @@ int main(int argc, char** argv) {
                 if (vh + rh * cp.current(true, false, mid) > mid) lo = mid; else hi = mid;
             }
             CHECK_NEAR(pasco::hold_up_level(p), 0.5 * (lo + hi), 0.1e-3);
-            CHECK(0.5 * (lo + hi) > 0.59 && 0.5 * (lo + hi) < 0.61);
+            CHECK(0.5 * (lo + hi) > 0.40 && 0.5 * (lo + hi) < 0.41);
         }
         CHECK(tfb.back() < 16.05e-6);  // fb stopped at the forced-up step
         loop.run_until(48e-6);

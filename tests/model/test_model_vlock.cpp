@@ -10,9 +10,12 @@
 //     M = 12: (3.0 - 1.8) / 4 = 0.300 V,   M = 14: (3.5 - 1.8) / 4 = 0.425 V,
 //   and a spread run at N_F = M between the top (M f_ref - 1.8 GHz) / 4 GHz/V and the bottom
 //   (M (1 - d) f_ref - 1.8 GHz) / 4 GHz/V, d the programmed depth 327 / 2^16. Vh is the
-//   development file's 0.325 V. With bw_m = 12 14 and a spread at 13 the farthest is M = 14,
-//   100 mV above (a bandwidth run); with bw_m = 14 12 (the other order) and a spread at 10 it is
-//   the spread's bottom at M = 10, (2.5 (1 - d) - 1.8) / 4 - 0.325 = -153.1 mV. Within 0.05 mV
+//   development file's 0.335 V. With bw_m = 12 14 and a spread at 13 the farthest is M = 14,
+//   90 mV above (a bandwidth run); with bw_m = 14 12 (the other order) and a spread at 10 it is
+//   the spread's bottom at M = 10, (2.5 (1 - d) - 1.8) / 4 - 0.335 = -163.1 mV. The lock wait is
+//   30 us: from the preset at 0.30 V to M = 14's 0.425 V the file's pump at trim 4 (2.6 uA)
+//   takes about four times as long as the earlier file's 10 uA, for which 10 us was enough
+//   (M = 14 still 289 ppm off at 10 us with this pump). Within 0.05 mV
 //   for the bandwidth runs (vctrl's time mean over the lock wait's last window) and 0.1 mV for
 //   the spread's ends (a 100-cycle mean at the triangle's corner sits inside it by about a
 //   quarter of the window times the slope: 0.025 mV here). vctrl sampled at the reference's
@@ -86,12 +89,12 @@ int main(int argc, char** argv) {
         const std::string params = a.scratch + "/vlock_params.txt";
         write_params(a, set, params);
         const double vhd = mt::dev_params(a).get("cp_vchold_v");
-        CHECK_NEAR(vhd, 0.325, 1e-12);
+        CHECK_NEAR(vhd, 0.335, 1e-12);
         const double d = 327.0 / 65536.0;
         auto lock_v = [](double nf) { return (nf * 0.25 - 1.8) / 4.0; };
         const std::string scn =
             "analysis = bandwidth\ncore = stub\nstart = preset\npreset_band = 6\npreset_trim = 4\npreset_vctrl_v = 0.30\n"
-            "bw_lock_us = 10\nbw_points = 4\nbw_f_min_mhz = 0.3\nbw_f_max_mhz = 30\nbw_settle_us = 1\nbw_measure_us = 1\n"
+            "bw_lock_us = 30\nbw_points = 4\nbw_f_min_mhz = 0.3\nbw_f_max_mhz = 30\nbw_settle_us = 1\nbw_measure_us = 1\n"
             "bw_spread_us = 80\n";
         mt::write_text(a.scratch + "/vlock.scn", scn);
         const std::string base = "'" + params + "' '" + a.scratch + "/vlock.scn' ";
@@ -122,8 +125,14 @@ int main(int argc, char** argv) {
         CHECK(r.fig("vlock_from_hold_spread_end") == -1);
         CHECK_NEAR(r.fig("vlock_from_hold_vctrl_v"), r.fig("bw_spread_m10_vlock_lo_v"), 1e-9);
 
-        // A spread ratio outside 10 .. 14 is a scenario error.
+        // A spread ratio outside 10 .. 14 is a scenario error, and so is a ring scale outside
+        // 0.8 .. 1.2 (both lists read by one helper of the scenario's), each message naming the
+        // key, its whole value and the range.
         r = mt::run(a, base + "bw_m=12 bw_spread_m=9", "vlock_bad");
         CHECK(r.status == 2);
+        CHECK(r.err.find("bw_spread_m = \"9\": each M must be 10 to 14") != std::string::npos);
+        r = mt::run(a, base + "bw_m=12 'bw_ring_scales=0.97 1.3'", "vlock_bad_scale");
+        CHECK(r.status == 2);
+        CHECK(r.err.find("bw_ring_scales = \"0.97 1.3\": each factor must be 0.8 to 1.2") != std::string::npos);
     });
 }

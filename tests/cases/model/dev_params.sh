@@ -24,50 +24,57 @@ lpf_r1_kohm = 10
 lpf_c1_pf = 100
 lpf_c2_pf = 2
 
-# PFD, spice/pasco_pfd.sp: up / dn pulse at zero error, tt
-#   (signoff sim signoff/pasco.toml pump --corner tt,ss_hot,ff_cold -j 2 --out build/signoff/cp_pump)
-pfd_up_min_ps = 70.77
-pfd_dn_min_ps = 71.33
+# PFD with the pump: up / dn pulse at zero error, spice/pasco_cp.sp's table (signoff sim
+#   signoff/pasco.toml pump --corner tt); the same keys and values as the tt corner file
+#   (tests/cases/model/corner_params.py writes it from that table)
+pfd_up_min_ps = 85.5
+pfd_dn_min_ps = 85.9
 
-# Charge pump, spice/pasco_cp.sp, tt (same command as the PFD's)
-cp_up_trim0_ua = 5.1331
-cp_dn_trim0_ua = 5.1582
-cp_up_trim6_ua = 12.4809
-cp_dn_trim6_ua = 12.5480
-cp_up_trim15_ua = 23.5009
-cp_dn_trim15_ua = 23.6614
-cp_up_trim6_v0p15_ua = 12.5125
-cp_dn_trim6_v0p15_ua = 12.3648
-cp_up_trim6_v0p5_ua = 12.3889
-cp_dn_trim6_v0p5_ua = 12.5968
-cp_window_lo_v = 0.1020
-cp_window_hi_v = 0.5830
-cp_leak_na = -0.0053
-cp_q0_v0p15_fc = 0.4302
-cp_q0_v0p325_fc = 0.0547
-cp_q0_v0p5_fc = -0.4287
-cp_noise_pa_rthz = 0.5         # no figure: a development value (noise runs only)
+# Charge pump, spice/pasco_cp.sp's table (signoff sim signoff/pasco.toml pump --corner tt), up / down at 0.325 V
+cp_up_trim0_ua = 1.76
+cp_dn_trim0_ua = 1.77
+cp_up_trim6_ua = 3.01
+cp_dn_trim6_ua = 3.03
+cp_up_trim15_ua = 4.9
+cp_dn_trim15_ua = 4.92
+# trim 6 at 0.15 and 0.50 V: no figure at trim 6; the table's trim-9 currents there over
+# trim 9's at 0.325 V, times trim 6's at 0.325 V
+cp_up_trim6_v0p15_ua = 3.0183
+cp_up_trim6_v0p5_ua = 2.9935
+cp_dn_trim6_v0p15_ua = 2.9886
+cp_dn_trim6_v0p5_ua = 3.0383
+cp_window_lo_v = 0.099              # the table's window (trim 9)
+cp_window_hi_v = 0.589
+cp_leak_na = 0.0187                  # leakage, both switches off, 0.325 V
+# charge a cycle at zero error at 0.15, 0.325 and 0.50 V (the table's, at trim 9; the model
+# takes it at every trim)
+cp_q0_v0p15_fc = 0.6191
+cp_q0_v0p325_fc = 0.0046
+cp_q0_v0p5_fc = -0.7249
+cp_noise_pa_rthz = 0.5           # no figure: a development value (noise runs only)
 cp_noise_flicker_corner_mhz = 0  # no figure: a development value (the analytic noise stage, noise_spectrum, only)
-cp_vchold_v = 0.325            # no figure: the middle of the control window 0.15 to 0.50 V
-                               # (the architecture's section on supplies and levels)
-cp_hold_r_kohm = 13.8          # the hold's source resistance: the shared interface's figure at tt
-                               # (the model bench's hold_res_kohm, 13.809 kohm, with R1 at 20 kohm)
-cp_vchold_up_t15_v = 0.6493    # no figure: a calculation, cp_vchold_v + cp_up_trim15_ua x cp_hold_r_kohm
-                               # (0.325 + 23.5009 uA x 13.8 kohm; above the window's top)
-# The pump's charge a cycle against the phase error at trim 6, 0.325 V: no figure at these
-# currents; a development table, q0 + I e with this file's trim-6 currents (up for e > 0, dn
-# for e < 0) and cp_q0_v0p325_fc, so that it gives the static currents' gain
-cp_qtab_n = 5
+cp_vchold_v = 0.335               # the table's hold level, pump idle
+cp_hold_r_kohm = 13.81            # the table's hold source resistance
+cp_vchold_up_t15_v = 0.4027        # no figure: a calculation, the hold level + trim 15's up current x
+                               # the source resistance
+# The pump's charge a cycle against the phase error at trim 6, 0.325 V: derived, not measured
+# there: q0 (cp_q0_v0p325_fc) + (q - q0)/error x error, the table's (q - q0)/error at trim 9
+# times trim 6's current over trim 9's (the up side for e > 0, dn for e < 0)
+cp_qtab_n = 7
 cp_qtab_ps_0 = -200
-cp_qtab_fc_0 = -2.4549
+cp_qtab_fc_0 = -0.5974
 cp_qtab_ps_1 = -20
-cp_qtab_fc_1 = -0.19626
-cp_qtab_ps_2 = 0
-cp_qtab_fc_2 = 0.0547
-cp_qtab_ps_3 = 20
-cp_qtab_fc_3 = 0.304318
-cp_qtab_ps_4 = 200
-cp_qtab_fc_4 = 2.55088
+cp_qtab_fc_1 = -0.0541
+cp_qtab_ps_2 = -5
+cp_qtab_fc_2 = -0.0101
+cp_qtab_ps_3 = 0
+cp_qtab_fc_3 = 0.0046
+cp_qtab_ps_4 = 5
+cp_qtab_fc_4 = 0.0157
+cp_qtab_ps_5 = 20
+cp_qtab_fc_5 = 0.0621
+cp_qtab_ps_6 = 200
+cp_qtab_fc_6 = 0.6073
 
 # LDO, spice/pasco_ldo.sp, tt (signoff sim signoff/pasco.toml ldo --corner tt --out build/signoff/ldo_tt2)
 ldo_vreg_v = 0.5509

@@ -96,3 +96,67 @@ development runs on the current netlists, named in docs/notes/divider-bench-runs
   mash_mismatches_d = 0 and mash_k_span_d = 2 at every corner; release_ns 41.04 to 41.06.
   No mismatch drawn.
 ```
+
+5. Case e's operating point in band 0. The first run of the new case e at tt
+   (`DIVIDER_JOBS=1 DIVIDER_CASES=e signoff sim signoff/pasco.toml divider --corner tt`) stopped
+   with exit 4 before its transient: deck 1 at band 0 (every band bit clear) and vctrl 0.335 V
+   failed its source stepping ("singular matrix" at n.xvco.nc15#di, the inner drain node of a
+   band-3 MOS capacitor, then "Transient op failed, timestep too small"), so there was no
+   operating point and no case deck. The same deck at band 4 and at band 7 converged (one
+   singular-matrix warning on the way, as the bench allows). Cause not traced further than
+   that: the stepping meets singular matrices at the band capacitors' inner nodes at every band,
+   and from band 0's start it did not recover. Fix: case e's deck 1 is at the case's band
+   (EBAND), and its band sources hold band 0 from t = 0 to the counter's release, so the ring
+   runs in band 0 for 41 ns before it (fvco_pre_ghz_e 6.9672 GHz over the last 5 ns at tt,
+   against 6.960 GHz in the model bench's table at the hold level).
+
+6. No operating point at ff_cold at today's point. The first run of case e at ff_cold
+   (`DIVIDER_JOBS=1 DIVIDER_CASES=e signoff sim signoff/pasco.toml divider --corner ff_cold`)
+   stopped with exit 4 in deck 1 of cases a to d, band 9 at 0.3165 V (today's 3.5 GHz point;
+   the earlier ring's band 10 at 0.37 V had converged): source stepping alone (`gminsteps=0
+   noopiter`) met a singular matrix at n.xvco.nc35#di, a band capacitor's inner node, and the
+   transient op stopped ("Timestep too small"). The model bench's guess of the nodes (its
+   `.nodeset` of vreg, vref and the ring, benches/model_op.sp) did not help here; ngspice's
+   default stepping (dynamic gmin stepping) converged at once, with or without the guess, to
+   the same node voltages (vreg 0.6295 V, vref 0.6319 V). Fix: benches/divider.sh finds each
+   operating point with source stepping alone as before and, where that fails, once more with
+   the default stepping, and says so on stderr. Every case at tt and ss_hot ran with its first
+   operating point (no retry), so their decks are unchanged by it.
+
+**Today's ring (the runs in benches/divider.sh's header).** The ring, bias and LDO of commit
+82e41b5 and after (vreg = 0.86 vdd, latch and skew inverters, band unit 25 fins at l = 120 nm),
+today's phase mux, counter, retime flop and output buffer. The points of cases a to d are the
+bench model's op stage's (`signoff sim signoff/pasco.toml model --corner C`, CI on a clean
+clone of commit 8d72d59: band_3p5ghz, vctrl_3p5ghz_v): tt band 7 at 0.3130 V, ss_hot band 4 at
+0.2975 V, ff_cold band 9 at 0.3165 V, where its divider stage read 3.4977, 3.4986 and 3.4979
+GHz. DIVIDER_TBOUND's 0.32 ns holds the 0.2857 ns of 3.5 GHz with 12 % to spare. Case e (new:
+the top of what the divider counts while the sequencer calibrates, the counter released into
+band 0's speed) is described in the bench's header. Each case ran as a run of its own, one or
+two at a time, beside eight to twelve other simulations on the eight cores:
+`DIVIDER_JOBS=1 DIVIDER_CASES=X signoff sim signoff/pasco.toml divider --corner C` (a and b at
+tt together, `DIVIDER_JOBS=2 DIVIDER_CASES="a b"`); figures as the header gives them, and:
+
+- tt, cases a to d: Tvco 285.86 ps (3.498 GHz); spacing 0.0637 / 0.0659 ps rms; ratio errors
+  -0.8561 / 2.44 / 1.026 / 0.4614 ppm (the earlier ring's 2.294 / 2.108 / -0.9039 / -0.7686);
+  mash_mismatches_d 0; shortest ck pulses 148.29 high, 136.67 low; clkout's rise 17.966 ps.
+- tt, case e: band 0 at 0.335 V 6.9672 GHz before the release, band 4 4.550 GHz in the window;
+  mash_mismatches_e 0 over the 18 fb periods from the sixth; the first three fb periods 104
+  eighths (M = 13 at sel 0, as the fb domain's reset gives), then K_t 110 to 112 as the logic's
+  MASH; ck's pulses in band 0 before the release 51.56 low / 91.96 high, at the release 50.87
+  low (no glitch), from 1 ns after it 97.15 / 121.69 at the least.
+- ss_hot: Tvco 285.74 ps (3.500 GHz); spacing 0.0785 / 0.09 ps rms (a, b), ratio errors a / b /
+  c / d 1.23 / -1.825 / 0.2451 / -0.9046 ppm; mash_mismatches_d 0; shortest ck pulses 156.7 /
+  127.99 ps; case e at band 5, 0.3973 V (V1): 5.577 GHz in band 0 before the release, 3.667 GHz in the window,
+  mash_mismatches_e 0, ck at the release 54.73 ps low against 55.31 in band 0 before it.
+- ff_cold: deck 1 by the default stepping (item 6); Tvco 285.88 ps (3.498 GHz); case a spacing
+  0.0577 ps rms, ratio error 1.595 ppm, shortest ck pulses 140.5 / 144.56 ps; case e at band 8,
+  0.3572 V: 9.604 GHz in band 0 before the release, 3.982 GHz in the window,
+  mash_mismatches_e 0, ck at the release 34.46 ps low against 35.5 in band 0 before it.
+- ff at 125 C, case e with band 4 at 0.3572 V (code 4 at ff_cold's hold level: the fastest
+  trial over the temperature ends in the ring bench's tables; `DIVIDER_JOBS=1 DIVIDER_CASES=e
+  DIVIDER_E_BAND=4 DIVIDER_E_VCTRL=0.3572 DIVIDER_E_TBOUND=0.24e-9 signoff sim
+  signoff/pasco.toml divider --corner ff_cold --at temp=125`): 8.300 GHz in band 0, 4.912 GHz in
+  the window, mash_mismatches_e 0, from 1 ns after the release ck 110.58 / 92.06 ps at the least.
+- Cost: 17.6 to 19.8 wall minutes a case at tt (e 18.6), 14.8 to 17.3 at ss_hot, 26.9 and
+  28.5 at ff_cold (a, e; its 2 ps step), 21.4 at ff, 125 C.
+- Not run on today's ring: ff_cold cases b, c and d (the MASH case d among them); the other temperature ends but ff, 125 C (case e only); mismatch.

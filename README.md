@@ -121,7 +121,7 @@ OPEN, exit 0, 11 of 21 items met, the fault caught; on 941997f 2162 s with the s
 | The spacing bench on 200 seeds at ss_hot ([note](docs/notes/results-spacing-200.md)) | 191 of 200 with figures: 0.67 to 10.09 ps rms (mean 3.69, sd 1.66), 53 of the 191 short of 3.5 GHz, the worst at 3.5 GHz 8.16 ps; hand-over margin 30.43 ps, no overlap | - | transistors (mismatch) | `make spacing-200` on commit 2990ed1, the earlier ring; not run on the current ring |
 | Power-up of the 20 mismatch seeds: the ring's start, vreg ([note](docs/notes/results-mismatch-start.md)) | every seed's ring started: ss_hot 39.82 to 43.23 ns from en, vreg 0.523 to 0.610 V (sd 18.64 mV); ff_cold 16.6 to 38.52 ns, vreg 0.573 to 0.662 V (sd 19.01 mV) | - | transistors (mismatch) | `make mismatch-start` on commit decedf8 (171.2 and 344.9 processor-minutes) |
 | The ring's range on the 20 mismatch seeds: band 0 at the pump window's top at ss_hot, 125 C; band 15 at its bottom at ff_cold, -40 C; vreg's sd ([note](docs/notes/range-mismatch-seeds.md)) | top 5.271 to 6.322 GHz, 20 of 20 at 3.6 GHz or more (the least seed 3), vreg sd 18.25 mV; bottom 1.784 to 2.007 GHz, 20 of 20 at 2.40 GHz or less (the most seed 18), vreg sd 19.04 mV | - (goals: at least 3.6 GHz, at most 2.40 GHz on every seed; vreg sd at most 20 mV) | transistors (mismatch) | `make mismatch-range` on commit 82e41b5 (MRANGE_JOBS=2; 32.2 and 38.6 processor-minutes) |
-| Divider bench: systematic spacing at ck (cases a, b); ratio error (cases a / b / c / d); clkout's rise into 50 fF; case e, the sequencer's fastest count with the counter released in band 0: divisions off the logic's MASH ([note](docs/notes/results-divider.md)) | tt 0.064 and 0.066 ps rms, -0.86 / 2.44 / 1.03 / 0.46 ppm, 17.97 ps, e at 4.550 GHz 0 off; ss_hot 0.079 and 0.090 ps rms, 1.23 / -1.83 / 0.25 / -0.90 ppm, 27.22 ps, e at 3.667 GHz 0 off; ff_cold 0.058 ps rms, 1.60 ppm (case a), 12.25 ps, e at 3.982 GHz 0 off; ff at 125 C e at 4.912 GHz 0 off | - | transistors, logic under d_cosim | `DIVIDER_JOBS=1 DIVIDER_CASES=X signoff sim signoff/pasco.toml divider --corner C`, each case a run of its own (development runs, not kept), today's ring; not run: ff_cold cases b, c and d (the MASH case d among them); the other temperature ends but ff, 125 C (case e only); mismatch |
+| Divider bench: systematic spacing at ck (cases a, b); ratio error (cases a / b / c / d); clkout's rise into 50 fF; case e, the sequencer's fastest count with the counter released in band 0: divisions off the logic's MASH ([note](docs/notes/results-divider.md)) | tt 0.064 and 0.066 ps rms, -0.86 / 2.44 / 1.03 / 0.46 ppm, 17.97 ps, e at 4.550 GHz 0 off; ss_hot 0.079 and 0.090 ps rms, 1.23 / -1.83 / 0.25 / -0.90 ppm, 27.22 ps, e at 3.667 GHz 0 off; ff_cold 0.058 ps rms, 1.60 ppm (case a), 12.25 ps, e at 3.982 GHz 0 off; ff at 125 C e at 4.912 GHz 0 off | - | transistors, logic under d_cosim | `DIVIDER_JOBS=1 DIVIDER_CASES=X signoff sim signoff/pasco.toml divider --corner C`, each case a run of its own (development runs, not kept), today's ring, the bench as in commit 0edd76f; not run: ff_cold cases b, c and d (the MASH case d among them); the other temperature ends but ff, 125 C (case e only); mismatch |
 | MASH: period from its odd seed, mean, range | 2^17 for each of 20 fractions tried, the mean exact; -3..+4 | - | logic (Verilator) | `make check` |
 | Sequencer: cold start from the release to the loop's closing; a band search that cannot succeed ([note](docs/notes/results-sequencer.md)) | 4146 reference cycles (16.58 us; 4291 when the search ends on code 0); calibration failure after 1831 or 1976 cycles, or 4015 after one LDO restart when no search counts an fb edge (bound 4017) | - | logic (Verilator) | `make check` |
 | Logic bench around the model, `logic_bench`, 50 cases ([note](docs/notes/results-logic-bench.md)) | 0 failures | 0 | logic (Verilator) in the model, on development parameters | CI, bench `logic` |

@@ -45,9 +45,12 @@
 #             logic): the mean delay from phase k's edge to ck, each phase's error at ck against
 #             k/8 of the ring's period (mean removed), ck to tc, ck to fb
 #   noise/    from that point, beside kvreg and divider: the ring's impulse sensitivity function
-#             (benches/model_isf.sp: the ring loaded as in kvreg/, 32 charge kicks of 0.3 fC into
-#             its node q0, five periods apart and a 32nd of the period later in the cycle each
-#             time, against the same deck with the opposite kicks, the two side by side;
+#             (benches/model_isf.sp: the ring loaded as in kvreg/, first run without kicks to
+#             24 periods past 10 ns for the ring's own period in this deck, then 32 charge kicks
+#             of 0.3 fC into its node q0, five of those periods apart and a 32nd of one later in
+#             the cycle each time, against the same deck with the opposite kicks, the two side
+#             by side (isf_table_period_ps, isf_pre_period_ps: the band table's period and the
+#             unkicked run's);
 #             pasco_measure isf reads each kick's phase shift from p0's edges), the node's noise
 #             at 32 bias points of the cycle (benches/model_noise.sp: .noise of q0's current
 #             with the ring's nodes held at their values of one cycle before the first kick, at
@@ -421,19 +424,39 @@ fi
 # phase shift is read from p0's edges from KSETTLE periods after the kick on; the node noise at
 # the NK phases of the kicks (the centres of NK equal parts of one cycle before the first kick,
 # p0's rising edge at phase 0). Largest step ISTEP: about 190 a cycle at 3.5 GHz.
-NK=32; KSP=5; KSETTLE=2; QKICK=0.3e-15; KHW=3e-12; KT0=10e-9; ISTEP=1.5e-12
+NK=32; KSP=5; KSETTLE=2; QKICK=0.3e-15; KHW=3e-12; KT0=10e-9; ISTEP=1.5e-12; KPRE=24
 [ "${SIGNOFF_CORNER:-}" != ff_cold ] || ISTEP=1e-12
 if has noise; then
   ( trap 'date +%s > "$D/noise/stage.end"' EXIT
     cd "$D/noise"
     need_file "$IC" "the operating point's initial conditions"
+    # The ring's period in this deck: the band table's (linear between its 50 mV points) is off
+    # by a few 1e-4 where the curve bends, which over the kicks' 161 periods moves the last
+    # kicks' phases by a tenth of a cycle (CI on commit a9f92ed: a gap of 0.103 at tt and 0.116
+    # at ff_cold), so an unkicked run of the same deck to KPRE periods past KT0 measures it first
+    # (p0 at vreg/2 over the KPRE periods), and the kicks are placed on that period.
     tv=$(ring_period)
+    tpre=$(num "$KT0 + ($KPRE + 1) * $tv")
+    dk=(HEADER="$SIGNOFF_HEADER" NETLIST="$SIGNOFF_NETLIST" KIT="$KIT" VCTRL="$V35" "${BITS[@]}" FRONT="$ROOT/benches/lib/pmux_front.sp"
+        IC="$IC" KWIDTH="$(num "2 * $KHW")" QKICK="$QKICK" TSTEP="$ISTEP")
+    fill model_isf.sp isf_pre.sp "${dk[@]}" TSTOP="$tpre" KPWL="0 0 $tpre 0" OUT=isf_pre.dat
+    spice_run isf_pre.sp isf_pre.log "$tpre" || { echo "model: the ISF deck's unkicked run failed (noise/isf_pre.log)" >&2; exit 5; }
+    need_file isf_pre.dat "the unkicked run's waveform"
+    vpre=$(awk -v a="$(num "$KT0 - 4 * $tv")" -v b="$KT0" 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(vreg)") c = i; next }
+           $1 >= a && $1 <= b { s += $c; n++ } END { if (n) printf "%.6g", s / n }' isf_pre.dat)
+    [ -n "$vpre" ] || { echo "model: no vreg in the ISF deck's unkicked run" >&2; exit 8; }
+    tend=$(log_value isf_pre.log pasco_tend)
+    fpre=$("$MEAS" freq isf_pre.dat --col 'v(p0)' --level "$(num "$vpre / 2")" --hyst 0.05 --from "$KT0" --to "$tend" --tstop "$tend" \
+           | sed -n 's/^freq_hz = //p')
+    [ -n "$fpre" ] || { echo "model: no p0 frequency in the ISF deck's unkicked run" >&2; exit 8; }
+    echo "isf_table_period_ps = $(num "$tv * 1e12")" > period.txt
+    tv=$(num "1 / $fpre")
+    echo "isf_pre_period_ps = $(num "$tv * 1e12")" >> period.txt
     awk -v t0="$KT0" -v n="$NK" -v sp="$KSP" -v T="$tv" 'BEGIN { for (k = 0; k < n; k++) printf "%.9e\n", t0 + k * sp * T + (k + 0.5) / n * T }' > kicks.txt
     tstop=$(awk -v t0="$KT0" -v n="$NK" -v sp="$KSP" -v T="$tv" 'BEGIN { printf "%.6e", t0 + (n * sp + 1) * T }')
     # the kicks' current: +QKICK each in one run, -QKICK in the other (the same breakpoints)
     kpwl() { awk -v h="$KHW" -v q="$1" -v te="$tstop" 'BEGIN { printf "0 0" } { printf " %.9e 0 %.9e %.6e %.9e 0", $1 - h, $1, q / h, $1 + h } END { printf " %.9e 0", te }' kicks.txt; }
-    dk=(HEADER="$SIGNOFF_HEADER" NETLIST="$SIGNOFF_NETLIST" KIT="$KIT" VCTRL="$V35" "${BITS[@]}" FRONT="$ROOT/benches/lib/pmux_front.sp"
-        IC="$IC" KWIDTH="$(num "2 * $KHW")" QKICK="$QKICK" TSTEP="$ISTEP" TSTOP="$tstop")
+    dk+=(TSTOP="$tstop")
     fill model_isf.sp isf_pos.sp "${dk[@]}" KPWL="$(kpwl "$QKICK")" OUT=isf_pos.dat
     fill model_isf.sp isf_neg.sp "${dk[@]}" KPWL="$(kpwl "-$QKICK")" OUT=isf_neg.dat
     # the two transients side by side, one ngspice thread each
@@ -507,7 +530,7 @@ if has noise; then
     awk 'NR > 1 && $1 <= 1.25e8 { printf "%s %.8e\n", $1, $2 * $2 }' nz_cp.txt > cp_noise_table.txt
     "$MEAS" noisefit cp_noise_table.txt > cp_fit.txt
     {
-      cat isf.txt
+      cat isf.txt period.txt
       sed 's/^/ring_/' ring_noise.txt
       echo "isf_vreg_v = $vreg"
       echo "isf_swing_v = $swing"

@@ -194,7 +194,7 @@ preset_agreement() (
 #    input on ref), so the first fb edge after TTK is the first to see it: K, its count from the
 #    release (TREL; fb's first edge after it is 1). An fb edge within 3 ps of TTK (either side)
 #    leaves the order to the waveform's interpolation: the function stops (status 8).
-# 2. The transistor series over [TTK, TTK + SPAN].
+# 2. The transistor series over [TICKREF, TICKREF + SPAN].
 # 3. The model on PARAMS from the same preset start (tests/cases/model/preset_frac.txt, the
 #    transistor run's start phase error as above), the word stepped to (M, F1) after its fb
 #    edge K - 1 (step_fb_edge = K), so that its fb domain first samples the new word on the same
@@ -234,22 +234,26 @@ step_agreement() (
               --tstop "$tstop" | sed -n 's/^edges = //p')
   [[ "${nbefore:-}" =~ ^[0-9]+$ ]] && [ "$nbefore" -ge 1 ] \
     || { echo "step_agreement: no fb edge between the release $TREL s and the tick's edge $ttk s" >&2; exit 8; }
-  fbb=$("$MEAS" first "$wave" --col 'v(fb)' --level "$half" --edge rise \
-          --from "$(awk -v t="$ttk" 'BEGIN{printf "%.6e", t - 3.5e-9}')" --to "$ttk" --tstop "$tstop" 2> /dev/null \
-        | sed -n 's/^first_edge_s = //p') || true
+  # (fb's period is 4 ns give or take the MASH's eighths, up to about 4.2 ns: the last edge
+  # before TTK from the edges of the 9 ns before it, the first after it within 5 ns)
+  fbb=$("$MEAS" freq "$wave" --col 'v(fb)' --level "$half" --edge rise \
+          --from "$(awk -v t="$ttk" 'BEGIN{printf "%.6e", t - 9e-9}')" --to "$ttk" --tstop "$tstop" \
+        | sed -n 's/^last_edge_s = //p')
+  [ -n "$fbb" ] || { echo "step_agreement: no fb edge in the 9 ns before the tick's edge $ttk s" >&2; exit 8; }
   fba=$("$MEAS" first "$wave" --col 'v(fb)' --level "$half" --edge rise --from "$ttk" \
-          --to "$(awk -v t="$ttk" 'BEGIN{printf "%.6e", t + 4e-9}')" --tstop "$tstop" \
+          --to "$(awk -v t="$ttk" 'BEGIN{printf "%.6e", t + 5e-9}')" --tstop "$tstop" \
         | sed -n 's/^first_edge_s = //p')
-  [ -n "$fba" ] || { echo "step_agreement: no fb edge within 4 ns after the tick's edge $ttk s" >&2; exit 8; }
-  near=$(awk -v a="${fbb:-}" -v b="$fba" -v t="$ttk" 'BEGIN {
-           db = (b - t)*1e12; if (a == "") { printf "%.2f", db; exit }
-           da = (a - t)*1e12; printf "%.2f", (-da < db) ? da : db }')
+  [ -n "$fba" ] || { echo "step_agreement: no fb edge within 5 ns after the tick's edge $ttk s" >&2; exit 8; }
+  near=$(awk -v a="$fbb" -v b="$fba" -v t="$ttk" 'BEGIN {
+           db = (b - t)*1e12; da = (a - t)*1e12; printf "%.2f", (-da < db) ? da : db }')
   awk -v d="$near" 'BEGIN { if (d < 0) d = -d; exit !(d >= 3) }' \
     || { echo "step_agreement: an fb edge $near ps from the tick's reference edge at the PFD: which division first samples the new word is not decided by the waveform" >&2; exit 8; }
   k=$((nbefore + 1))
 
   # 2. The transistor series.
-  _agree_series step_agreement "$wave" "$tstop" "$ttk" "$span"
+  # (from the tick's edge at its source, TICKREF, a few tens of ps before TTK, as the preset
+  # start's window runs from TPFD0: the series' first cycle is the one that TTK begins)
+  _agree_series step_agreement "$wave" "$tstop" "$tickref" "$span"
   pe=$(awk -v f="$fb1" -v r="$tpfd" 'BEGIN{printf "%.4f", (f - r)*1e9}')
 
   # 3. The model with the step on fb edge K.
@@ -267,7 +271,7 @@ step_agreement() (
 
   # 4. The comparison.
   "$MEAS" compare "$dir/transistor_series.txt" --with "$dir/model_series.txt" --b-time-scale 1e-6 \
-    --shift "$shift" --from "$ttk" --to "$wto" --target "$(awk -v n="$nf1" 'BEGIN{printf "%.6f", n*250e6}')" \
+    --shift "$shift" --from "$tickref" --to "$wto" --target "$(awk -v n="$nf1" 'BEGIN{printf "%.6f", n*250e6}')" \
     --step "$(awk -v a="$nf0" -v b="$nf1" 'BEGIN{printf "%.6f", (b - a)*250e6}')" \
     --min-points "$(awk -v s="$span" 'BEGIN { printf "%d", s/4e-9 - 1 }')" > "$dir/compare.txt"
   local v

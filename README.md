@@ -78,7 +78,20 @@ development parameter files typed from block headers (`tests/cases/model/`), who
 not results; the logic bench's corner files are still typed from the headers of the blocks
 before the junctions and the ring's re-banding (they test the logic, not the blocks).
 
-CI below means `.ci/run` on a clean clone of commit 3791aed (2026-12-22, 8 cores, ../shared
+The latest CI: `.ci/run` on a clean clone of commit a9f92ed (2026-12-23, 8 cores, ../shared
+beside it, an empty HOME; the fractional-word step, the noise stage, the divider's and the
+development file's updates): 4955 s (82.6 minutes), exit 2, SIGNOFF FAIL, 7 of 21 items passed.
+Two benches errored and every row they feed had no value: the bench model at tt and ff_cold (its
+noise stage's kicks left a gap in the cycle: docs/notes/model-noise-kick-phases.md) and the
+bench loop at ff_cold after its whole run (the step's agreement looked for fb's edges in too
+short a window: docs/notes/loop-step-fb-window.md); the faults check did not run. Both are
+mended in the commit after it, checked on that CI's own stage folders and waveforms (development
+runs and recomputations, below), and not yet run through CI on a clean clone. From that CI: the
+loop's lock at tt, ss_hot and ff_cold as in the rows below (the lock's window unchanged, to the
+digit), the step's agreement at tt and ss_hot, random_jitter at ss_hot, the ring's and the
+spacing bench's rows as below, the logic and reset rows.
+
+The CI before: `.ci/run` on a clean clone of commit 3791aed (2026-12-22, 8 cores, ../shared
 beside it, an empty HOME): the current ring, bias and LDO, the pump's DAC at half the step and
 the retuned gain table, the phase mux's 2-fin enable pull-up. 4420 s (73.7 minutes), exit 2:
 11 of 21 items met, every other row failed under its pending row, but the planted fault was not
@@ -94,7 +107,7 @@ OPEN, exit 0, 11 of 21 items met, the fault caught; on 941997f 2162 s with the s
 |---|---|---|---|---|
 | Lock at typical, `lock_typical` ([note](docs/notes/results-lock-typical.md)) | 57.35 ppm at tt (signed -57.35 ppm) | error at most 200 ppm either way | transistors, logic under d_cosim | CI on commit 3791aed, bench `loop` at tt |
 | Lock at every corner, `lock_corners` ([note](docs/notes/results-lock-corners.md)) | tt 57.35 ppm; ss_hot 96.00 ppm; ff_cold 4.58 ppm | at most 200 ppm | transistors, logic under d_cosim | CI on commit 3791aed, bench `loop` at every corner |
-| The model against the transistor loop on the fractional-word step, `model_agreement`: N_F down by 1/32 (-2441 ppm) after the lock's window, the step's first 120 ns, reference-cycle-averaged frequency ([note](docs/notes/loop-step-after-lock.md)) | largest difference 3.80 % of the step at tt (rms 1.72 %; peak error after the step 2883 ppm on transistors, 2886 ppm in the model); ss_hot and ff_cold: CI at landing | at most 20 % | transistors against model | `signoff sim signoff/pasco.toml loop --corner tt` on commit bb9e6de (a development run) |
+| The model against the transistor loop on the fractional-word step, `model_agreement`: N_F down by 1/32 (-2441 ppm) after the lock's window, the step's first 120 ns, reference-cycle-averaged frequency ([note](docs/notes/loop-step-after-lock.md)) | largest difference, % of the step: tt 3.80 (rms 1.63), ss_hot 3.59 (rms 1.60), ff_cold 8.21 (rms 4.06) | at most 20 % | transistors against model | tt, ss_hot: CI on commit a9f92ed, bench `loop`; ff_cold: that CI's waveform with the mended step_agreement of the commit after it (a recomputation; the bench stopped there in CI) |
 | The model against the transistor loop from the loop bench's preset start, first 150 ns, the start phase error at the PFD's own reference input, `preset_agreement_*` ([note](docs/notes/results-model-agreement.md)) | rms / largest difference, % of the transistor loop's peak error: tt 0.93 / 2.44; ss_hot 1.04 / 2.90; ff_cold 0.95 / 3.10 (the reference 23.2, 25.6 and 21.4 ps late at the PFD) | - (the row `model_agreement` judges the fractional-word step, above) | transistors against model | CI on commit 3791aed, bench `loop` at every corner |
 | Bandwidth, `bandwidth`, M = 9 (N_F = 9.95) to 14 ([note](docs/notes/results-bandwidth.md)) | 3.88 to 4.18 MHz: tt 4.09 / 4.12 / 4.03 / 3.90 / 3.89 / 4.16 MHz at M = 9 / 10 / 11 / 12 / 13 / 14; ss_hot 3.94 / 3.98 / 3.88 / 4.16 / 3.92 / 4.17; ff_cold 4.18 / 4.00 / 3.99 / 4.15 / 3.94 / 3.99; with every band table scaled by 0.97 and 1.03 (`bw_ring_pm3_min_mhz`, `_max_mhz`): 3.70 to 4.32 MHz | 3 to 5 MHz (the design's goals: 3.6 to 4.4, and 3.3 to 4.7 with the scaled rings) | model | CI on commit 3791aed, bench `model` at tt, ss_hot and ff_cold |
 | Peaking, `peaking` | at most 0.52 dB at tt (M = 13), 0.38 dB at ss_hot (M = 11), 0.76 dB at ff_cold (M = 14) | at most 1.5 dB | model | as above |
@@ -112,13 +125,13 @@ OPEN, exit 0, 11 of 21 items met, the fault caught; on 941997f 2162 s with the s
 | Pump's vctrl hold: level with the pump idle / with up on at trim 15; source resistance; vctrl's drift over 240 ns of a search, PFD in reset ([note](docs/notes/results-pump-hold.md)) | tt 0.3350 / 0.4024 V, 13.79 kohm, 0.003 mV; ss_hot 0.3094 / 0.4105 V, 17.91 kohm, -0.001 mV; ff_cold 0.3572 / 0.4087 V, 10.62 kohm, 0.003 mV | - | transistors | as above |
 | LDO output, start-up from en, rejection at 1 / 10 / 25 / 100 MHz, bias included ([note](docs/notes/results-ldo.md)) | tt 0.599 V, 45.0 ns, -25.1 / -25.5 / -24.0 / -25.1 dB; ss_hot 0.575 V, 66.4 ns, -26.0 / -22.9 / -21.8 / -27.6 dB; ff_cold 0.626 V, 28.5 ns, -22.2 / -24.3 / -23.6 / -22.6 dB | - | transistors | `signoff sim signoff/pasco.toml ldo --corner C` for C = tt, ss_hot, ff_cold, on commit 82e41b5 |
 | Bias noise at vref and vreg, .noise: density at 500 kHz, integral over 10 kHz to 125 MHz ([note](docs/notes/results-bias-noise.md)) | vref 3.95 nV/rtHz, 11.7 uV rms at tt (12.0 at ss_hot, 12.0 at ff_cold); vreg 7.2 nV/rtHz, 51.5 uV rms at tt (54.0, 46.7) | - | transistors (.noise, an estimate) | the ldo runs above |
-| Random jitter, `random_jitter`, 10 kHz to 125 MHz at 3.5 GHz, spread off, M = 14 ([note](docs/notes/model-noise-stage.md)) | 4.30 ps rms at ss_hot: ring nodes 2.59, the ring's footers 1.22, pump 1.26, R1 2.95, reference 0 ps (the specification states no reference noise); the ring's free-running phase noise -84.97 dBc/Hz at 1 MHz, -105.07 at 10 MHz; ISF rms 0.326 | at most 6 ps (ss_hot) | model on transistor noise (an estimate from .noise and the ISF, not a noise transient) | `signoff sim signoff/pasco.toml model --corner ss_hot` on commit e0a4fec (a development run; tt and ff_cold not run there) |
+| Random jitter, `random_jitter`, 10 kHz to 125 MHz at 3.5 GHz, spread off, M = 14 ([note](docs/notes/model-noise-stage.md)) | 4.30 ps rms at ss_hot: ring nodes 2.59, the ring's footers 1.22, pump 1.26, R1 2.95, reference 0 ps (the specification states no reference noise); the ring's free-running phase noise -84.97 dBc/Hz at 1 MHz, -105.07 at 10 MHz; ISF rms 0.326; beside it (not judged) tt 3.62 ps, ff_cold 3.11 ps | at most 6 ps (ss_hot) | model on transistor noise (an estimate from .noise and the ISF, not a noise transient) | ss_hot: CI on commit a9f92ed, bench `model` (the same 4.30 ps in a development run on commit e0a4fec); tt, ff_cold: the noise, params and model stages of the commit after it rerun on that CI's own stage folders (development runs) |
 | Jitter from the bias's and LDO's noise, an estimate, the vreg term ([note](docs/notes/results-bias-jitter.md)) | 0.27 ps rms at tt, 0.68 at ss_hot, 0.04 at ff_cold (the fixed footer's term on vref not measured) | - (not in `random_jitter`'s 4.30 ps; about +0.05 ps in quadrature at ss_hot) | calculation from transistor figures: kvreg_ghz_per_v x vreg_noise_uv_lp4m / (2 pi x 4 MHz x 3.5 GHz) | the ldo runs above and CI's bench `model` (kvreg) |
 | Supply-induced jitter for 10 mV pp at 25 MHz, an estimate ([note](docs/notes/results-supply-jitter.md)) | 1.52 ps pp at tt, 3.89 at ss_hot, 0.25 at ff_cold | at most 15 ps pp (row `supply_jitter`: pending) | calculation from transistor figures: kvreg_ghz_per_v x 5 mV x 10^(psrr_25mhz_db / 20) / (pi x 25 MHz x 3.5 GHz), vreg's path only | the ldo runs above and CI's bench `model` (kvreg) |
 | Phase mux, no mismatch: rms of the eight phases' errors at ck; mean delay from phase k's edge to ck ([note](docs/notes/results-pmux-spacing.md)) | 0.092 ps rms at tt, 0.107 at ss_hot, 0.074 at ff_cold; delay 61.95, 83.97 and 45.67 ps | - (row `phase_spacing`: bench `spacing`, next rows) | transistors | CI, bench `model` (its divider stage) at tt, ss_hot and ff_cold |
 | Phase spacing with mismatch, `phase_spacing`, 20 fixed seeds at ss_hot, 3.5 GHz ([note](docs/notes/results-phase-spacing.md)) | 2.72 to 7.04 ps rms over the 20 (mean 4.02, sd 1.39; the worst seed 2), every seed at 3.5 GHz (band 0 at the window's top 5.28 GHz at the least): not met | at most 3 ps rms, every seed at 3.5 GHz | transistors (mismatch) | CI on commit 3791aed, bench `spacing` at ss_hot |
 | The phase mux's hand-over under mismatch: least margin to the sampling edge, longest overlap of two enables ([note](docs/notes/results-pmux-handover.md)) | margin 28.94 ps (the clear; the set 37.49 ps); no overlap; the first edge after a step 2.3 to 2.8 ps early on the seeds' means, 4.0 at the most | at least 20 ps, no overlap (the design's own bars) | transistors (mismatch) | as above |
-| The spacing bench on 200 seeds at ss_hot ([note](docs/notes/results-spacing-200.md)) | 191 of 200 with figures: 0.67 to 10.09 ps rms (mean 3.69, sd 1.66), 53 of the 191 short of 3.5 GHz, the worst at 3.5 GHz 8.16 ps; hand-over margin 30.43 ps, no overlap | - | transistors (mismatch) | `make spacing-200` on commit 2990ed1, the earlier ring; not run on the current ring |
+| The spacing bench on 200 seeds at ss_hot ([note](docs/notes/results-spacing-200.md)) | 199 of 200 with figures: 0.89 to 8.97 ps rms (mean 3.93, sd 1.45), 143 over 3 ps, 188 over 2 ps, the worst seed 143; every seed reaches 3.5 GHz (band 0 at the window's top 5.28 GHz at the least); hand-over margin 24.53 ps at the least, no overlap; seed 184 gave no figure (no held edge of phase 4 in its window) | - | transistors (mismatch) | `make spacing-200` on commit 05bbdcf: a failure, its 220-minute time-out on a machine shared with CI and development runs, 193 seeds done; seeds 195 to 200 and 184 again with `SPACING_SEEDS` on commit a9f92ed (the same netlists) |
 | Power-up of the 20 mismatch seeds: the ring's start, vreg ([note](docs/notes/results-mismatch-start.md)) | every seed's ring started: ss_hot 39.82 to 43.23 ns from en, vreg 0.523 to 0.610 V (sd 18.64 mV); ff_cold 16.6 to 38.52 ns, vreg 0.573 to 0.662 V (sd 19.01 mV) | - | transistors (mismatch) | `make mismatch-start` on commit decedf8 (171.2 and 344.9 processor-minutes) |
 | The ring's range on the 20 mismatch seeds: band 0 at the pump window's top at ss_hot, 125 C; band 15 at its bottom at ff_cold, -40 C; vreg's sd ([note](docs/notes/range-mismatch-seeds.md)) | top 5.271 to 6.322 GHz, 20 of 20 at 3.6 GHz or more (the least seed 3), vreg sd 18.25 mV; bottom 1.784 to 2.007 GHz, 20 of 20 at 2.40 GHz or less (the most seed 18), vreg sd 19.04 mV | - (goals: at least 3.6 GHz, at most 2.40 GHz on every seed; vreg sd at most 20 mV) | transistors (mismatch) | `make mismatch-range` on commit 82e41b5 (MRANGE_JOBS=2; 32.2 and 38.6 processor-minutes) |
 | Divider bench: systematic spacing at ck (cases a, b); ratio error (cases a / b / c / d); clkout's rise into 50 fF; case e, the sequencer's fastest count with the counter released in band 0: divisions off the logic's MASH ([note](docs/notes/results-divider.md)) | tt 0.064 and 0.066 ps rms, -0.86 / 2.44 / 1.03 / 0.46 ppm, 17.97 ps, e at 4.550 GHz 0 off; ss_hot 0.079 and 0.090 ps rms, 1.23 / -1.83 / 0.25 / -0.90 ppm, 27.22 ps, e at 3.667 GHz 0 off; ff_cold 0.058 ps rms, 1.60 ppm (case a), 12.25 ps, e at 3.982 GHz 0 off; ff at 125 C e at 4.912 GHz 0 off | - | transistors, logic under d_cosim | `DIVIDER_JOBS=1 DIVIDER_CASES=X signoff sim signoff/pasco.toml divider --corner C`, each case a run of its own (development runs, not kept), today's ring, the bench as in commit 0edd76f; not run: ff_cold cases b, c and d (the MASH case d among them); the other temperature ends but ff, 125 C (case e only); mismatch |
@@ -168,6 +181,15 @@ Icarus Verilog, g++, cmake and python3 (the gain table's and the parameter files
 
 ## Cost of a run
 
+
+CI on a clean clone of commit a9f92ed (fifteen sign-off jobs; the loop's run of 735 ns with the
+fractional-word step, the model's noise stage; the tail of a 200-seed spacing sweep at niceness
+19 beside it): the ring's six points 19.2 to 23.5 wall minutes; the model 49.4 wall minutes at
+ss_hot (its stages: pump 33.6, ldo 27.4, ring 39.4, kvreg 3.0, divider 9.7, noise 6.7; tt and
+ff_cold stopped in their noise stage); the spacing bench 42.3 wall minutes (79.8 minutes of
+processor time); the loop 70.4 / 70.0 wall minutes at tt / ss_hot (10.44 and 10.52 simulated ns
+a minute) and 79.6 minutes of transient at ff_cold, the longest path; CI 4955 s (82.6 minutes),
+exit 2, over the project's 60 (signoff/pending, ci_time).
 
 CI on a clean clone of commit 3791aed (fifteen sign-off jobs, every run started at once): the
 ring's six points 23.4 to 27.0 wall minutes (sweeps and power-ups); the model 49.2 / 47.9 /

@@ -24,3 +24,22 @@ those frequencies), seed 21 at 3.5 GHz with 3.81 ps, and seed 165 (vreg 0.264 V)
 **Source and run.** Transistors (mismatch); `make spacing-200` on commit 2990ed1 (72.6 wall
 minutes beside the mismatch-start runs, 514.7 core-minutes as the seeds' wall minutes); the 9
 seeds again with `SPACING_SEEDS` on the bench's next cut, development run.
+
+**On the current ring (commit 05bbdcf).** `make spacing-200` ran from 21:11 and met its
+220-minute time-out (`minutes = 220` in signoff/pasco.toml, set for eight free cores: about 845
+processor-minutes) with 193 of the 200 seeds finished: the machine was shared with development
+runs of the loop and model benches and, for its last hour, with CI, and the sweep's seeds ran at
+niceness 0 and then 19 beside them. A failure of the run, recorded here; the netlists are the
+same at commit a9f92ed (spice/pasco_vco.sp's comments only differ), where the seeds left (184,
+195 to 200) ran again with `SPACING_SEEDS="184 195 196 197 198 199 200" signoff sim
+signoff/pasco.toml spacing --corner ss_hot` (24.1 processor-minutes). Figures over the 199
+seeds that gave one, read from each seed's own figures (its result file, the bench's C++
+measure; the two runs' summaries do not cover the 200): 0.89 to 8.97 ps rms (mean 3.93, sd
+1.45; the worst seed 143, the least 82), 143 of the 199 over 3 ps and 188 over 2 ps; every seed
+reaches 3.5 GHz (band 0 at the window's top 5.28 GHz at the least); the hand-over margin 24.53 ps
+at the least, no overlap on any seed; the first ck edge after a pointer step 2.20 to 2.91 ps
+early on the seeds' means (5.09 ps at the most). Seed 184 gave no figure in either run: its
+window holds no held edge of phase 4 (the mux visits that phase only within a burst of steps
+there), which the bench's held-edge measure needs; without that filter its waveform reads 5.19
+ps rms and its hand-over 29.6 ps of margin with no overlap (a development read, not the bench's
+figure). The 193 seeds took 832.1 processor-minutes.

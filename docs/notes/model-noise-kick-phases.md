@@ -30,4 +30,6 @@ development runs), not a clean-clone CI: the kicks' widest gap 0.0334 of the cyc
 every other model figure equal to CI's on commit 3791aed to the README's digits (bandwidth 3.89 to
 4.16 MHz at tt, 3.94 to 4.18 at ff_cold; peaking 0.52 and 0.76 dB at the most; cold start 17.29
 and 17.53 us at 2.4875 GHz). The stage took 218 s at tt on a machine shared with one other
-corner's rerun.
+corner's rerun. At ss_hot, rerun the same way on that CI's folder: the unkicked run's period
+285.845 ps (the table's 285.716, the kicked runs' 285.729), the widest gap 0.0344, rj_ps 4.302
+ps against CI's 4.300 with the table's period.

@@ -62,8 +62,8 @@
 #      3.5 GHz times code 0's ratio to code 1 at Vh (1.131, 1.109 and 1.171 in the same tables),
 #      4.10 GHz or less.
 #      Left out: the other temperature ends (the range rows' second temperature). In the ring
-#      bench's tables there (`signoff sim signoff/pasco.toml ring --corner C --at temp=T`, CI on
-#      commit 8d72d59), read at each corner's own Vh (the pump's hold level is not measured at
+#      bench's tables there (`signoff sim signoff/pasco.toml ring --corner C --at temp=T`), read
+#      at each corner's own Vh (the pump's hold level is not measured at
 #      the other ends), code 8 runs below 3.5 GHz at tt, 125 C (3.21), ss, -40 C (3.20) and ff,
 #      125 C (3.48), so code 4 is tried there: 4.33, 4.12 and 4.89 GHz; at tt, -40 C code 8 runs
 #      at 3.70 GHz, the first and fastest trial. ff, 125 C's 4.89 GHz lies above tt's 4.55: case
@@ -162,10 +162,9 @@
 #     fvco_pre_ghz_e 8.2996 (band 0), fvco_post_ghz_e 4.9473, tvco_ps_e 203.59 (4.912 GHz);
 #     mash_mismatches_e = 0 (the same K_t), ratio_err_ppm_e -0.8073; ck_min_high_ps /
 #     ck_min_low_ps 80.31 / 52.94 at the release (40.3 low, 80.1 high in band 0 before it; from
-#     1 ns after it 110.58 / 92.06); clkout_rise_ps 15.225; 21.4 minutes
+#     1 ns after it 110.58 / 92.06); clkout_rise_ps 15.225
 #   release_ns 41.044 to 41.055 in every case (44 to 55 ps after the reference's edge 11).
-#   run_minutes (one core a case): tt a 18.6, b 17.6, c 19.3, d 19.8, e 18.6; ss_hot a 14.8,
-#     b 15.2, d 15.9, e 16.0, c 17.3; ff_cold (2 ps step) a 26.9, e 28.5.
+#   run_minutes (one core a case): docs/notes/divider-bench-runs.md.
 #   Not run on today's ring: ff_cold cases b, c and d (the MASH case d among them); the other temperature ends but ff, 125 C (case e only); mismatch.
 # The earlier ring's runs with today's phase mux, counter, retime flop and output buffer, and
 # the runs on earlier cuts of the phase mux and how they failed: docs/notes/divider-bench-runs.md.
@@ -187,8 +186,7 @@ VDD=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
 # Band and vctrl where today's ring runs at 3.5 GHz at each corner (the specification's frequency
 # for the spacing row): the bench model's op stage, which takes of the bands that reach 3.5 GHz
 # inside 0.15 to 0.50 V the one whose crossing lies nearest 0.325 V (`signoff sim
-# signoff/pasco.toml model --corner C`, CI on a clean clone of commit 8d72d59: band_3p5ghz and
-# vctrl_3p5ghz_v), tt band 7 at 0.3130 V, ss_hot band 4 at 0.2975 V, ff_cold band 9 at 0.3165
+# signoff/pasco.toml model --corner C`: band_3p5ghz and vctrl_3p5ghz_v), tt band 7 at 0.3130 V, ss_hot band 4 at 0.2975 V, ff_cold band 9 at 0.3165
 # V; its divider stage ran the ring there at 3.4977, 3.4986 and 3.4979 GHz (div_phase_err_ghz).
 # The bench prints the ring's period that it measured (tvco_ps_*). Case e's points: above.
 # Another corner takes tt's.

@@ -25,10 +25,8 @@ Xba vdda 0 en vbna vbpa vrefa fst pasco_bias
 Xla vdda 0 en vrefa vbna vrega pasco_ldo
 Rla vrega 0 @RLOAD@
 * the ring's fixed footer's gate on vref (pasco_vco's Nfix, 50 fins at l = 40 nm; its drain
-* and source at vss here): its gate leakage and capacitance on the reference's filter (50 fins
-* against the 48 it had: this deck as the bench model's ldo stage wrote it at tt in CI on
-* commit 8d72d59, run with each: vreg 0.598963 / 0.598962 V, rf_drop 0.1013 / 0.1015 mV,
-* rejection and loop gain within 0.0001 dB; a development run)
+* and source at vss here): its gate leakage and capacitance on the reference's filter (the
+* stand-in's earlier 48 fins against 50: docs/notes/results-ldo.md)
 Nfxa 0 vrefa 0 0 nmos_lvt nfin=50 l=40n asej={fj_area(50)} adej={fj_area(50)} psej={fj_perim(50)} pdej={fj_perim(50)}
 Xbb vdd 0 en vbnb vbpb vrefb fst pasco_bias
 Xlb vdd 0 en vrefb vbnb vregb pasco_ldo_brk

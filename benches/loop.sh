@@ -52,17 +52,15 @@
 # The step. Why after the lock's window: the logic holds the start word from the preset's
 # start through the lock wait (rtl/pasco_seq.sv, "The start word": a word written then reaches
 # the divider once the sequencer is in RUN), and its lock detector counts 128 clean samples
-# from the release, so the flag rises at about 553 ns at every corner (CI on commit 8d72d59);
-# a step that the rows' 100 cycles followed would need the run to about 1.15 us (+60 % of the
-# loop's time, which CI's 120 minutes do not hold), so the lock's window stays the 100 cycles
+# from the release, so the flag rises at about 553 ns at every corner (this bench's
+# lock_flag_ns); a step that the rows' 100 cycles followed would need the run to about 1.15 us
+# (docs/notes/loop-step-after-lock.md), so the lock's window stays the 100 cycles
 # after the 150 ns settle, where it was, and the step follows it: the first tick whose writes
 # fall after the window's end (edge 150), with the lock flag high from before the first write
-# to the end (the bench stops otherwise). Its size was set on the model's agreement with the
-# transistor loop without a step (CI's runs on commit 8d72d59, 440 to 590 ns: single reference
-# cycles differ by up to 91, 120 and 136 ppm at tt, ss_hot and ff_cold, a few tenths of a ps of
-# an edge in 4 ns): 1/32 of a unit reads 3.7 to 5.6 % of itself from that floor, 1/64 7.5 to
-# 11 %; 1/16 would take the PFD's phase error toward the end of the model's pump table (200
-# ps). STEP_SPAN is three of the loop's time constants (1 / (2 pi 4 MHz), 40 ns). The agreement
+# to the end (the bench stops otherwise). Its size: single reference cycles of the model and
+# the transistor loop differ by about a hundred ppm without any step (a few tenths of a ps of an
+# edge in 4 ns), a few % of a 1/32 step; 1/16 would take the PFD's phase error toward the end of
+# the model's pump table (200 ps) (the figures: docs/notes/loop-step-after-lock.md). STEP_SPAN is three of the loop's time constants (1 / (2 pi 4 MHz), 40 ns). The agreement
 # (row model_agreement: benches/lib/preset_agreement.sh, step_agreement) is the largest
 # difference of the reference-cycle-averaged frequencies over STEP_SPAN from the tick's edge,
 # as a share of the step's 7.8125 MHz.

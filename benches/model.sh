@@ -432,8 +432,8 @@ if has noise; then
     need_file "$IC" "the operating point's initial conditions"
     # The ring's period in this deck: the band table's (linear between its 50 mV points) is off
     # by a few 1e-4 where the curve bends, which over the kicks' 161 periods moves the last
-    # kicks' phases by a tenth of a cycle (CI on commit a9f92ed: a gap of 0.103 at tt and 0.116
-    # at ff_cold), so an unkicked run of the same deck to KPRE periods past KT0 measures it first
+    # kicks' phases by a tenth of a cycle (docs/notes/model-noise-kick-phases.md), so an
+    # unkicked run of the same deck to KPRE periods past KT0 measures it first
     # (p0 at vreg/2 over the KPRE periods), and the kicks are placed on that period.
     tv=$(ring_period)
     tpre=$(num "$KT0 + ($KPRE + 1) * $tv")

@@ -38,3 +38,8 @@ differ from there on (thousands of ppm a reference cycle). So the model takes th
 edges (its scenario key step_fb_edge): the bench counts the transistor run's fb edges from the
 release to the first one after the tick's edge at the PFD, and the model's word changes after
 its fb edge before that one (benches/lib/preset_agreement.sh, step_agreement).
+
+**The step's size.** Set on the model's agreement with the transistor loop without a step (CI's
+loop runs on commit 8d72d59, 440 to 590 ns): single reference cycles differ by up to 91, 120 and
+136 ppm at tt, ss_hot and ff_cold, so a step of 1/32 of a unit (2441 ppm) reads 3.7 to 5.6 % of
+itself from that floor and 1/64 7.5 to 11 %.

@@ -17,3 +17,9 @@ docs/notes/ldo-start-en-threshold.md); at tt -10.5 dB at 10 kHz, -17.1 at 100 kH
 3` on commit 96288c9; the table from CI, bench `model`, its ldo stage.
 
 **Since commit 82e41b5** (the ring with latch and skew inverters and long-channel band capacitors, vreg = vref = 0.86 vdd from the bias's divider) the row's figures are the README's, from the run that its row names; the figures above are the earlier design's.
+
+**The footer stand-in's fins (benches/ldo_ac.sp, benches/ldo_noise.sp).** The decks' stand-in for
+pasco_vco's fixed footer (Nfix) had 48 fins against the block's 50; it has 50 since commit
+0edd76f. The ldo_ac deck as the bench model's ldo stage wrote it at tt in CI on commit 8d72d59,
+run with each (a development run): vreg 0.598963 / 0.598962 V, rf_drop 0.1013 / 0.1015 mV,
+rejection and loop gain within 0.0001 dB.

@@ -4,6 +4,7 @@
 #include <vector>
 
 #include "constants.h"
+#include "loop_noise.h"
 
 namespace pasco {
 
@@ -77,17 +78,21 @@ double SmallSignal::phase_margin_deg() const {
 
 double SmallSignal::jitter(double f0, double s_w, double f_c, double s_ref, double fref, double i_n, double t_on,
                            double f1, double f2, double s_r1) const {
+    // The same sources through the same transfers as the analytic noise stage's (LoopNoise,
+    // whose L(f) is half the phase's density in rad^2/Hz): S_out (cycles^2/Hz) = 2 L / (2 pi)^2.
+    LoopNoise ln;
+    ln.ss = *this;
+    ln.f0 = f0;
+    ln.fref = fref;
+    ln.vco_sw = s_w;
+    ln.vco_fc = f_c;
+    ln.cp_in = i_n;
+    ln.cp_duty = t_on * fref;
+    ln.s_r1 = s_r1;
+    ln.ref_sigma = s_ref;
     const int per_decade = 200;
     const int count = static_cast<int>(std::ceil(std::log10(f2 / f1) * per_decade));
-    auto s_out = [&](double f) {
-        const std::complex<double> hh = h(f);
-        const double ring = s_w * (1 + f_c / f) / (4 * kPi * kPi * f * f) * std::norm(1.0 - hh);
-        const double in = n * n * std::norm(hh) * (2 * s_ref * s_ref * fref + i_n * i_n * t_on * fref / (icp_a * icp_a));
-        const double tau = r1 * c1 * c2 / (c1 + c2);
-        const double share = std::norm(c1 / (c1 + c2) / std::complex<double>(1.0, 2 * kPi * f * tau));
-        const double r1n = s_r1 * kvco_hz_per_v * kvco_hz_per_v * share / (4 * kPi * kPi * f * f) * std::norm(1.0 - hh);
-        return ring + in + r1n;
-    };
+    auto s_out = [&](double f) { return 2 * ln.total(f) / (4 * kPi * kPi); };
     double sum = 0, fa = f1, sa = s_out(f1);
     for (int k = 1; k <= count; ++k) {
         const double fb = f1 * std::pow(f2 / f1, static_cast<double>(k) / count);

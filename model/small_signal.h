@@ -32,6 +32,8 @@ struct SmallSignal {
     //                                                             share of vctrl, tau = R1 C1 C2 / (C1 + C2)
     // (phases in cycles of the ring and of the reference; the reference's and the pump's white
     // over 0 .. f_ref/2), jitter = sqrt(integral S_out df) / f0. Trapezoids in log f, 200 a decade.
+    // The sources' shaping is LoopNoise's (model/loop_noise.h), with no footer noise and a white
+    // pump: S_out = 2 L / (2 pi)^2.
     double jitter(double f0, double s_w, double f_c, double s_ref, double fref, double i_n, double t_on,
                   double f1, double f2, double s_r1 = 0.0) const;
 };

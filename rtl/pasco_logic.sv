@@ -17,6 +17,10 @@
 //     in[6]      reg_we      the register write port, taken at ref_clk's rising edge
 //     in[10:7]   reg_addr
 //     in[26:11]  reg_wdata
+// In ngspice, bridge every input at one threshold (adc_bridge in_low = in_high, vdd/2, as
+// benches/lib/loop_deck.sh does): an input that passes through the unknown state is two
+// rising edges to the logic, so ref and fb would clock it twice (two MASH steps in one
+// division, a sequencer and register port on doubled reference edges).
 // Output fields, bit 0 first:
 //     out[3:0]   n           the counter's count for the next division
 //     out[6:4]   sel         the phase mux's select for the next division

@@ -26,13 +26,10 @@
 #      fractional-word step: software writes F = 419430 - 16384 (F_LO on edge 151, WORD_HI on
 #      edge 152), which the logic's crossing takes at its tick on edge 154 (613 ns), N_F from
 #      12.79999924 to 12.76874924 (-2441.4 ppm, -7.8125 MHz at 250 MHz), and STEP_SPAN (120
-#      ns) of its response: 735 ns in all (597 before the step was added; the earlier start's
-#      runs:
-#      docs/notes/loop-header-history.md). The ring runs free at the preset band from edge 4
-#      (13 ns) with the pump off, so the preset's free-running
-#      frequency is measured before the release, over edges 7 to 11 (25 to 41 ns; how far it
-#      moved over a longer window on an earlier cut of this deck:
-#      docs/notes/loop-header-history.md).
+#      ns) of its response: 735 ns in all. The ring runs free at the preset band from edge 4
+#      (13 ns) with the pump off, so the preset's free-running frequency is measured before the
+#      release, over edges 7 to 11 (25 to 41 ns). Earlier cuts of this deck and their figures:
+#      docs/notes/loop-header-history.md.
 # The start's phase error. No first run is needed to place it: the divider is released by the
 # reference's edge 11, and its first fb edge follows n = 12 VCO periods later less its
 # latency; the logic's fb domain leaves its reset two fb edges after the release (a synchronous

@@ -28,10 +28,8 @@
 #             pasco_ldo and pasco_vco from {vdd}, p0 into pasco_outbuf and 50 fF, and every phase
 #             loaded by what it drives in the phase mux (benches/lib/pmux_front.sp: its
 #             level-restoring inverter, whose own fan-out is one 8-fin inverter, and on p1..p7 the
-#             mux's dummy of the outbuf's first stage) in place of the whole mux. With the earlier,
-#             unsymmetric mux (no dummies) that load gave band 6 at 0.15 and 0.50 V within 0.05 %
-#             of the bench `vco`'s deck with that whole mux at tt (2.8441 / 3.5170 against
-#             2.8436 / 3.5155 GHz). The pump's window at each trim is printed by the pump stage; the table's
+#             mux's dummy of the outbuf's first stage) in place of the whole mux (how close that
+#             load came to the whole mux: docs/notes/bench-header-history.md). The pump's window at each trim is printed by the pump stage; the table's
 #             points are the model's fixed keys (model/ring_vco.h), and the window's ends are the
 #             model's cp_window keys, not a table point.
 #   op/       the supply chain's operating point at the band and vctrl where the ring runs at
@@ -262,9 +260,9 @@ fi
 # The model's table is to match the transistor loop, so it is measured at the loop deck's largest
 # step (5 ps, benches/loop.sh): the same ring runs 0.12 to 0.13 % slower at 5 ps than at 2 ps, and
 # the loop's ring is the one at 5 ps (docs/notes/vco-model-table-step.md). The ring bench keeps its
-# finer step for the range rows. Nine points, 0.05 V apart and 0.325 V, where the five of the
-# earlier table (0.15, 0.25, 0.325, 0.40, 0.50 V) read by PCHIP were 0.08 to 0.12 % over the
-# direct points between 0.25 and 0.325 V, where the loop's presets lie.
+# finer step for the range rows. Nine points, 0.05 V apart and 0.325 V, so that the table read by
+# PCHIP follows the ring between 0.25 and 0.325 V, where the loop's presets lie (why five points
+# were too few: docs/notes/bench-header-history.md).
 RING_VLIST="0.15 0.2 0.25 0.3 0.325 0.35 0.4 0.45 0.5"
 RSTEP=$LOOP_DECK_TSTEP   # benches/lib/spice.sh
 if has ring; then

@@ -60,9 +60,7 @@
 #   15 seeds measured, 1.45 to 6.42 ps rms (mean 3.86, sd 1.28), hand-over margin 53.6 ps at the
 #   least, no overlap; seeds 2, 13, 15, 18 and 19 stop in the measure (the first edge after a
 #   step too far from its phase's held edges: docs/notes/spacing-step-edge-ring-nodes.md). The
-#   earlier ring (phase buffers, vreg 0.55 V), in CI: 6 of the 20 short of 3.5 GHz, 1.86 to 7.14
-#   ps rms (mean 3.62), hand-over margin 35.00 ps; no mismatch (vt_sigma 0, a development run):
-#   0.093 ps and 39.90 ps. The 200 seeds are in the README;
+#   earlier ring's figures: docs/notes/bench-header-history.md. The 200 seeds are in the README;
 #   docs/notes/spacing-bench-measure.md and docs/notes/spacing-bench-far-seeds.md say how the
 #   measure and the far seeds' handling came to be.
 # Knobs: SPACING_NSEEDS=N runs seeds 1 to N (`make spacing-200`); SPACING_SEEDS (a list of seed

@@ -15,10 +15,9 @@
 # in lower case (x <- 31 x + character code, mod 2^31 - 1; 0 taken as 1), and seed k takes the
 # stream's outputs 2k + 1 and 2k + 2 as u1 and u2. So each device's draw depends on its cell's
 # name, its own name and the seed alone: an edit elsewhere in a netlist leaves every other
-# device's draw as it was. (A start of hash + 7919 k, an earlier cut, made two devices' draws
-# correlated across seeds, the generator being linear in its start: |r| 0.55 at the median
-# over pasco_vco's pairs, where the streams give 0.05, which independent draws give at 200
-# seeds; tests/mismatch/test_mismatch_draw.sh.) AS names the cell whose draws a stand-in takes:
+# device's draw as it was. (A start linear in the seed would correlate two devices' draws across
+# seeds, the generator being linear in its start; tests/mismatch/test_mismatch_draw.sh checks the
+# streams' correlation; the earlier cut's figures: docs/notes/bench-header-history.md.) AS names the cell whose draws a stand-in takes:
 # benches/lib/pmux_front.sp drawn AS pasco_pmux gives its input inverters r_k and dummies dm_k
 # the mux's own draws (same names), and its lumped fan-out inverters l_k draws of their own.
 # Nothing is drawn in a .param (ngspice evaluates a gauss() .param anew at every use), and the

@@ -689,9 +689,8 @@ Result case_relock(const Ctx& c, const std::string& corner, double jump_ns) {
 // rose and the rest as in a cold start after its LDO wait, then the pull-in and the lock flag,
 // allowed what the cold-start row allows a cold start after its latest close:
 //     bound = (RELOCK_WAIT + 8 + HOLD_SETTLE + COLD_CLOSE_MAX - 1 - LDO_WAIT) cycles
-//             + (20 us - COLD_CLOSE_MAX cycles) = 28.2 us from the step
-// (it was 25 us, before the hold's settle and the gain measurement made the search 2771 cycles,
-// 11.1 us, longer). The run goes on 15.5 us after the new search's latest close, as a cold
+//             + (20 us - COLD_CLOSE_MAX cycles) = 28.2 us from the step.
+// The run goes on 15.5 us after the new search's latest close, as a cold
 // start's does.
 Result case_research(const Ctx& c, const std::string& corner) {
     Result r;
@@ -867,9 +866,7 @@ Result case_calfail(const Ctx& c, const std::string& corner, bool slow) {
     Result r;
     ParamFile p = c.corner.at(corner);
     // 0.4 and 2: the end band at the hold voltage beyond the search's reach (pasco_seq's REACH,
-    // 24 edges of 128) at every corner, so the search itself must fail. (At 0.5, the factor
-    // while REACH was 20 edges, band 0 at ff_cold counted 17 % slow, within today's REACH: a
-    // target just beyond the band's reach, which fails at the lock wait's timeout instead.)
+    // 24 edges of 128) at every corner, so the search itself must fail.
     const double k = slow ? 0.4 : 2.0;
     const char* pts[] = {"0p15", "0p25", "0p325", "0p4", "0p5"};
     for (int b = 0; b < 16; ++b)

@@ -79,29 +79,12 @@ not results; the logic bench's corner files are still typed from the headers of 
 before the junctions and the ring's re-banding (they test the logic, not the blocks).
 
 The latest CI: `.ci/run` on a clean clone of commit a9f92ed (2026-12-23, 8 cores, ../shared
-beside it, an empty HOME; the fractional-word step, the noise stage, the divider's and the
-development file's updates): 4955 s (82.6 minutes), exit 2, SIGNOFF FAIL, 7 of 21 items passed.
-Two benches errored and every row they feed had no value: the bench model at tt and ff_cold (its
-noise stage's kicks left a gap in the cycle: docs/notes/model-noise-kick-phases.md) and the
-bench loop at ff_cold after its whole run (the step's agreement looked for fb's edges in too
-short a window: docs/notes/loop-step-fb-window.md); the faults check did not run. Both are
-mended in the commit after it, checked on that CI's own stage folders and waveforms (development
-runs and recomputations, below), and not yet run through CI on a clean clone. From that CI: the
-loop's lock at tt, ss_hot and ff_cold as in the rows below (the lock's window unchanged, to the
-digit), the step's agreement at tt and ss_hot, random_jitter at ss_hot, the ring's and the
-spacing bench's rows as below, the logic and reset rows.
-
-The CI before: `.ci/run` on a clean clone of commit 3791aed (2026-12-22, 8 cores, ../shared
-beside it, an empty HOME): the current ring, bias and LDO, the pump's DAC at half the step and
-the retuned gain table, the phase mux's 2-fin enable pull-up. 4420 s (73.7 minutes), exit 2:
-11 of 21 items met, every other row failed under its pending row, but the planted fault was not
-caught (the logic bench exited 3 on the patched copy, an error, where it must fail the row: the
-model's new stop at its tables made the fault's case a case that could not run). Commit 8d72d59
-counts such a case as run and failed (the fault's logic bench, run directly on a patched copy:
-failures = 2, none without the patch); every row's figure below is from CI on 3791aed, whose
-benches 8d72d59 does not change; CI on a clean clone of 8d72d59: 4436 s (73.9 minutes), exit 0, SIGNOFF OPEN, 11 of 21 items met, the fault caught. Before: CI on 1c5e984, 4778 s, 11 of 21, the fault caught.
-The earlier CI: `.ci/run` on a clean clone of commit 53b6b2c, 2248 s (37.5 minutes), SIGNOFF
-OPEN, exit 0, 11 of 21 items met, the fault caught; on 941997f 2162 s with the same figures.
+beside it, an empty HOME): 4955 s (82.6 minutes), exit 2, SIGNOFF FAIL, 7 of 21 items passed.
+The bench model at tt and ff_cold and the bench loop at ff_cold errored (the noise stage's kick
+placement, docs/notes/model-noise-kick-phases.md; the step's fb window,
+docs/notes/loop-step-fb-window.md), both mended in the commit after it and checked on that CI's
+own stage folders and waveforms (the rows below say which figures). The earlier CIs:
+docs/notes/ci-history.md.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
@@ -125,13 +108,13 @@ OPEN, exit 0, 11 of 21 items met, the fault caught; on 941997f 2162 s with the s
 | Pump's vctrl hold: level with the pump idle / with up on at trim 15; source resistance; vctrl's drift over 240 ns of a search, PFD in reset ([note](docs/notes/results-pump-hold.md)) | tt 0.3350 / 0.4024 V, 13.79 kohm, 0.003 mV; ss_hot 0.3094 / 0.4105 V, 17.91 kohm, -0.001 mV; ff_cold 0.3572 / 0.4087 V, 10.62 kohm, 0.003 mV | - | transistors | as above |
 | LDO output, start-up from en, rejection at 1 / 10 / 25 / 100 MHz, bias included ([note](docs/notes/results-ldo.md)) | tt 0.599 V, 45.0 ns, -25.1 / -25.5 / -24.0 / -25.1 dB; ss_hot 0.575 V, 66.4 ns, -26.0 / -22.9 / -21.8 / -27.6 dB; ff_cold 0.626 V, 28.5 ns, -22.2 / -24.3 / -23.6 / -22.6 dB | - | transistors | `signoff sim signoff/pasco.toml ldo --corner C` for C = tt, ss_hot, ff_cold, on commit 82e41b5 |
 | Bias noise at vref and vreg, .noise: density at 500 kHz, integral over 10 kHz to 125 MHz ([note](docs/notes/results-bias-noise.md)) | vref 3.95 nV/rtHz, 11.7 uV rms at tt (12.0 at ss_hot, 12.0 at ff_cold); vreg 7.2 nV/rtHz, 51.5 uV rms at tt (54.0, 46.7) | - | transistors (.noise, an estimate) | the ldo runs above |
-| Random jitter, `random_jitter`, 10 kHz to 125 MHz at 3.5 GHz, spread off, M = 14 ([note](docs/notes/model-noise-stage.md)) | 4.30 ps rms at ss_hot: ring nodes 2.59, the ring's footers 1.22, pump 1.26, R1 2.95, reference 0 ps (the specification states no reference noise); the ring's free-running phase noise -84.97 dBc/Hz at 1 MHz, -105.07 at 10 MHz; ISF rms 0.326; beside it (not judged) tt 3.62 ps, ff_cold 3.11 ps | at most 6 ps (ss_hot) | model on transistor noise (an estimate from .noise and the ISF, not a noise transient) | ss_hot: CI on commit a9f92ed, bench `model` (the same 4.30 ps in a development run on commit e0a4fec); tt, ff_cold: the noise, params and model stages of the commit after it rerun on that CI's own stage folders (development runs) |
+| Random jitter, `random_jitter`, 10 kHz to 125 MHz at 3.5 GHz, spread off, M = 14 ([note](docs/notes/model-noise-stage.md)) | 4.30 ps rms at ss_hot: ring nodes 2.59, the ring's footers 1.22, pump 1.26, R1 2.95, reference 0 ps (the specification states no reference noise); the ring's free-running phase noise -84.97 dBc/Hz at 1 MHz, -105.07 at 10 MHz; ISF rms 0.326; beside it (not judged) tt 3.62 ps, ff_cold 3.11 ps | at most 6 ps (ss_hot) | model on transistor noise (an estimate from .noise and the ISF, not a noise transient) | ss_hot: CI on commit a9f92ed, bench `model`; tt, ff_cold: the noise, params and model stages of the commit after it rerun on that CI's own stage folders (development runs) |
 | Jitter from the bias's and LDO's noise, an estimate, the vreg term ([note](docs/notes/results-bias-jitter.md)) | 0.27 ps rms at tt, 0.68 at ss_hot, 0.04 at ff_cold (the fixed footer's term on vref not measured) | - (not in `random_jitter`'s 4.30 ps; about +0.05 ps in quadrature at ss_hot) | calculation from transistor figures: kvreg_ghz_per_v x vreg_noise_uv_lp4m / (2 pi x 4 MHz x 3.5 GHz) | the ldo runs above and CI's bench `model` (kvreg) |
 | Supply-induced jitter for 10 mV pp at 25 MHz, an estimate ([note](docs/notes/results-supply-jitter.md)) | 1.52 ps pp at tt, 3.89 at ss_hot, 0.25 at ff_cold | at most 15 ps pp (row `supply_jitter`: pending) | calculation from transistor figures: kvreg_ghz_per_v x 5 mV x 10^(psrr_25mhz_db / 20) / (pi x 25 MHz x 3.5 GHz), vreg's path only | the ldo runs above and CI's bench `model` (kvreg) |
 | Phase mux, no mismatch: rms of the eight phases' errors at ck; mean delay from phase k's edge to ck ([note](docs/notes/results-pmux-spacing.md)) | 0.092 ps rms at tt, 0.107 at ss_hot, 0.074 at ff_cold; delay 61.95, 83.97 and 45.67 ps | - (row `phase_spacing`: bench `spacing`, next rows) | transistors | CI, bench `model` (its divider stage) at tt, ss_hot and ff_cold |
 | Phase spacing with mismatch, `phase_spacing`, 20 fixed seeds at ss_hot, 3.5 GHz ([note](docs/notes/results-phase-spacing.md)) | 2.72 to 7.04 ps rms over the 20 (mean 4.02, sd 1.39; the worst seed 2), every seed at 3.5 GHz (band 0 at the window's top 5.28 GHz at the least): not met | at most 3 ps rms, every seed at 3.5 GHz | transistors (mismatch) | CI on commit 3791aed, bench `spacing` at ss_hot |
 | The phase mux's hand-over under mismatch: least margin to the sampling edge, longest overlap of two enables ([note](docs/notes/results-pmux-handover.md)) | margin 28.94 ps (the clear; the set 37.49 ps); no overlap; the first edge after a step 2.3 to 2.8 ps early on the seeds' means, 4.0 at the most | at least 20 ps, no overlap (the design's own bars) | transistors (mismatch) | as above |
-| The spacing bench on 200 seeds at ss_hot ([note](docs/notes/results-spacing-200.md)) | 199 of 200 with figures: 0.89 to 8.97 ps rms (mean 3.93, sd 1.45), 143 over 3 ps, 188 over 2 ps, the worst seed 143; every seed reaches 3.5 GHz (band 0 at the window's top 5.28 GHz at the least); hand-over margin 24.53 ps at the least, no overlap; seed 184 gave no figure (no held edge of phase 4 in its window) | - | transistors (mismatch) | `make spacing-200` on commit 05bbdcf: a failure, its 220-minute time-out on a machine shared with CI and development runs, 193 seeds done; seeds 195 to 200 and 184 again with `SPACING_SEEDS` on commit a9f92ed (the same netlists) |
+| The spacing bench on 200 seeds at ss_hot ([note](docs/notes/results-spacing-200.md)) | 199 of 200 with figures: 0.89 to 8.97 ps rms (mean 3.93, sd 1.45), 143 over 3 ps, 188 over 2 ps, the worst seed 143; every seed reaches 3.5 GHz (band 0 at the window's top 5.28 GHz at the least); hand-over margin 24.53 ps at the least, no overlap; seed 184 gave no figure (no held edge of phase 4 in its window) | - | transistors (mismatch) | `make spacing-200` on commit 05bbdcf (193 seeds before its time-out) and `SPACING_SEEDS` on commit a9f92ed for the rest (the same netlists; the note) |
 | Power-up of the 20 mismatch seeds: the ring's start, vreg ([note](docs/notes/results-mismatch-start.md)) | every seed's ring started: ss_hot 39.82 to 43.23 ns from en, vreg 0.523 to 0.610 V (sd 18.64 mV); ff_cold 16.6 to 38.52 ns, vreg 0.573 to 0.662 V (sd 19.01 mV) | - | transistors (mismatch) | `make mismatch-start` on commit decedf8 (171.2 and 344.9 processor-minutes) |
 | The ring's range on the 20 mismatch seeds: band 0 at the pump window's top at ss_hot, 125 C; band 15 at its bottom at ff_cold, -40 C; vreg's sd ([note](docs/notes/range-mismatch-seeds.md)) | top 5.271 to 6.322 GHz, 20 of 20 at 3.6 GHz or more (the least seed 3), vreg sd 18.25 mV; bottom 1.784 to 2.007 GHz, 20 of 20 at 2.40 GHz or less (the most seed 18), vreg sd 19.04 mV | - (goals: at least 3.6 GHz, at most 2.40 GHz on every seed; vreg sd at most 20 mV) | transistors (mismatch) | `make mismatch-range` on commit 82e41b5 (MRANGE_JOBS=2; 32.2 and 38.6 processor-minutes) |
 | Divider bench: systematic spacing at ck (cases a, b); ratio error (cases a / b / c / d); clkout's rise into 50 fF; case e, the sequencer's fastest count with the counter released in band 0: divisions off the logic's MASH ([note](docs/notes/results-divider.md)) | tt 0.064 and 0.066 ps rms, -0.86 / 2.44 / 1.03 / 0.46 ppm, 17.97 ps, e at 4.550 GHz 0 off; ss_hot 0.079 and 0.090 ps rms, 1.23 / -1.83 / 0.25 / -0.90 ppm, 27.22 ps, e at 3.667 GHz 0 off; ff_cold 0.058 ps rms, 1.60 ppm (case a), 12.25 ps, e at 3.982 GHz 0 off; ff at 125 C e at 4.912 GHz 0 off | - | transistors, logic under d_cosim | `DIVIDER_JOBS=1 DIVIDER_CASES=X signoff sim signoff/pasco.toml divider --corner C`, each case a run of its own (development runs, not kept), today's ring, the bench as in commit 0edd76f; not run: ff_cold cases b, c and d (the MASH case d among them); the other temperature ends but ff, 125 C (case e only); mismatch |
@@ -154,12 +137,13 @@ chip's logic acting under `d_cosim`: software's register writes on the reference
 release of the divider and the PFD on edge 11; fractional mode at
 N_F = 12 + 419430/2^19 = 12.79999924 (3.2 GHz; the fraction is not a multiple of 1/8), from the
 corner's preset band, trim and control voltage (`benches/loop_presets.txt`), for a 150 ns
-settle and 100 measured reference cycles: one main run of 597 ns after an operating point
-(benches/loop.sh). It takes 27 to 29 minutes of one core in CI on 53b6b2c, and about twice that at the machine's usual speed (see the cost below), and prints
+settle and 100 measured reference cycles, then the fractional-word step and 120 ns of its
+response: one run of 735 ns after an operating point (benches/loop.sh). It takes 70 to 80
+minutes of one core in CI (the cost below), and prints
 `freq_error_ppm` (the size of the error of the mean VCO frequency over the last 100 reference
 cycles against N_F x 250 MHz), the same error with its sign, the signed error over the 25
 cycles before them, the start's phase error, the preset's free-running error, the lock flag,
-the final control voltage, the model against the run's first 150 ns from the same preset start
+the final control voltage, the model against the step's response and against the run's first 150 ns from the same preset start
 (on the bench model's parameter file at the corner from a run of that bench, `benches/model_params/`, whose header names the run) and the
 cost of the run.
 `make build` alone builds the kit-cell copy, the measurement tool, the model, the logic bench,
@@ -181,112 +165,15 @@ Icarus Verilog, g++, cmake and python3 (the gain table's and the parameter files
 
 ## Cost of a run
 
-
-CI on a clean clone of commit a9f92ed (fifteen sign-off jobs; the loop's run of 735 ns with the
-fractional-word step, the model's noise stage; the tail of a 200-seed spacing sweep at niceness
-19 beside it): the ring's six points 19.2 to 23.5 wall minutes; the model 49.4 wall minutes at
-ss_hot (its stages: pump 33.6, ldo 27.4, ring 39.4, kvreg 3.0, divider 9.7, noise 6.7; tt and
-ff_cold stopped in their noise stage); the spacing bench 42.3 wall minutes (79.8 minutes of
-processor time); the loop 70.4 / 70.0 wall minutes at tt / ss_hot (10.44 and 10.52 simulated ns
-a minute) and 79.6 minutes of transient at ff_cold, the longest path; CI 4955 s (82.6 minutes),
-exit 2, over the project's 60 (signoff/pending, ci_time).
-
-CI on a clean clone of commit 3791aed (fifteen sign-off jobs, every run started at once): the
-ring's six points 23.4 to 27.0 wall minutes (sweeps and power-ups); the model 49.2 / 47.9 /
-54.0 wall minutes at tt / ss_hot / ff_cold (116.6 / 115.0 / 128.9 core-minutes); the spacing
-bench 43.7 wall minutes (87.1 minutes of processor time); the loop 63.8 / 62.4 / 70.5 minutes
-at tt / ss_hot / ff_cold, the longest path; the fault 48 s; CI 4420 s (73.7 minutes), over the
-project's 60 (signoff/pending, ci_time).
-
-CI on a clean clone of commit 1c5e984 (the current ring; the sign-off started at 12:30 UTC):
-the ring's six points 14.8 to 18.7 wall minutes for their sweeps, with their power-ups (7.3 to
-9.0 minutes) beside them; the model 42.3 / 44.0 / 47.7 wall minutes at ss_hot / tt / ff_cold
-(95.1 / 96.8 / 110.4 core-minutes); the spacing bench 37.4 wall minutes (84.5 minutes of
-processor time, against 41.8 on the earlier ring); the loop 61.8 / 60.7 / 61.6 minutes at tt / ss_hot /
-ff_cold, the last started 16 minutes late for a free job (13 runs on 12 jobs); CI 4778 s. That CI is over the project's 60 minutes (signoff/pending,
-ci_time). The table below is CI on commit 53b6b2c, the earlier ring.
-
-CI prints this table after the sign-off (`tools/run_cost.sh`): each bench run's wall minutes,
-from its deck header's writing to its log's last line, and its core-minutes, the same for a
-bench that runs one ngspice thread at a time and, for the bench `model`, which runs its stages
-side by side, the sum of its stages' own minutes (its figure `core_minutes`). CI ran twelve
-jobs at once on eight cores (`SIGNOFF_JOBS`); the benches `ring` and `model` run their decks at
-niceness 10 (`SPICE_NICE`, benches/lib/spice.sh), so that the three loop runs, the longest path,
-keep a core each while the other runs outnumber the cores. Their wall minutes, and so their
-core-minutes here, hold that wait: they are not their CPU time. The bench `spacing` runs its 20
-seeds eight at a time at niceness 10 and prints both: `core_minutes`, its seeds' wall minutes
-summed (what the table counts), and `cpu_minutes`, their processor time. From CI on commit
-53b6b2c:
-
-| Bench | Corner | Wall minutes | Core-minutes |
-|---|---|---|---|
-| `loop` | tt / ss_hot / ff_cold | 28.1 / 27.4 / 29.1 | the same (63.9 steps a VCO cycle, the 5 ps step the bound; the deck's 760 FinFETs); the preset agreement on its waveform and the model's run seconds |
-| `model` | tt / ss_hot / ff_cold | 19.6 / 18.9 / 21.1 | 42.0 / 40.7 / 49.3 (its stages side by side, beside the spacing bench's seeds) |
-| `ring` | tt, ss_hot, ff_cold at -40 / 125 C | 7.7 / 7.2, 7.3 / 7.0, 8.3 / 7.4 | the same: 44.9 for the six |
-| `spacing` | ss_hot | 17.2 (20 seeds, eight at a time) | 126.0 as the seeds' wall minutes; 41.8 minutes of processor time (`cpu_minutes`) |
-| `logic`, `reset` | - | 0.1, 0.0 | 0.1, 0.0 |
-| The fault (a rebuild of the logic bench's program and the logic bench on a patched copy) | - | 0.4 (25 s) | 0.4 |
-| Sum of the sign-off's runs | | | 387.6: 48.5 minutes of eight cores if packed without a gap (the spacing bench's and the model's counted as wall minutes) |
-| CI (`.ci/run`, 8 cores) | | 37.5 (2248 s): the sign-off's benches 36.1 (2166 s; the longest path the loop at ff_cold, 29.1), the fault 0.4 | |
-
-CI on commit 7aa75f0, before the spacing bench, on a faster hour of the machine: 1774 s (the
-loop 26.1 / 26.3 / 28.4, the model 12.2 / 11.5 / 13.9 wall and 26.1 / 25.1 / 30.4 core-minutes,
-the ring 4.8 to 5.5 a point, 193.7 core-minutes in all). Beside the spacing bench's eight seeds the ring
-took 1.4 to 1.5 times as long and the model 1.5 to 1.6 times, the loop, the longest path, 1.02
-to 1.08 times (two CIs an hour apart, whose machine speed moves too).
-
-The same CI at the machine's usual speed, an estimate: CI on commit 9c4947a, the loop deck with
-795 FinFETs and the same iterations, took 3601 s (60.0 minutes: the loop 55.0 / 54.5 / 58.2
-minutes, the model 23.0 / 22.1 / 26.6 wall and 49.8 / 48.0 / 57.1 core-minutes, the ring 9.6 to
-11.2 a point, the fault 0.5 (31 s; 1.3 minutes in CI on commit 24707f7: signoff runs its commands
-with OMP_NUM_THREADS=1, which the Makefile's nproc read as one job before commit 9c4947a,
-docs/notes/ci-nproc-omp.md), 384.7 core-minutes in all); with 4.4 % fewer evaluations a loop
-step, the loop at ff_cold would take about 55.6 minutes at that speed and CI about 57.4; with
-the spacing bench beside it, which slowed the loop by 2 to 8 % in CI on 53b6b2c, about 59 to 62.
-That is a scaling of measured figures, not a run: the machine's speed moves more than that from
-hour to hour.
-
-CI on commit 24707f7 (3819 s; the presets' earlier trims, the fault's build with nproc's one job) took the
-loop 55.9 / 54.5 / 61.1 minutes, the model 25.7 / 24.1 / 28.7, the ring 10.6 to 11.6 a point,
-408.3 core-minutes in all. CI on commit 13d53e9, the same but for the ring bench's step (2 ps, 1.5 ps at ff_cold), took
-3664 s: the loop 57.1 / 55.9 / 59.0 minutes, the model 27.7 / 26.1 / 31.0, the ring 17.1 to
-20.6 a point, 465.9 core-minutes in all. CI on commit f4f5050 (the loop deck with BUFx2 cells at the logic's outputs, 40 devices more,
-the same iterations) took 3614 s: the loop 53.9 / 52.0 / 57.5 minutes, the model 27.1 / 26.0 /
-30.1, the ring 17.0 to 20.9, 458.4 core-minutes in all. The smaller deck did not show as a
-shorter run: the two CIs differ by 5 % in the loop's wall minutes at the same iterations, the
-spread of this machine's speed from run to run. Against CI on commit e625266 (5612 s, 662.3
-core-minutes): the model's ring stage measures at the loop's 5 ps step (22.9 minutes at ff_cold
-for nine points, against 38.9 for five at 1.5 ps), and with less beside them every run went
-faster: the loop from 81 to 90 minutes to 52 to 61 over the CIs above, the ring from
-23 to 27 a point to 17 to 21 at the finer step and 9.6 to 11.6 at the loop's.
-
-| What | Figure | Run |
-|---|---|---|
-| Where a loop step's time goes | 68.7 % in the kit's BSIM-CMG library (its eval function 61.2 %), 18.2 % in libm's pow, log and exp that it calls, about 10 % in ngspice, KLU and the logic's co-simulation | `perf record` of the bench's deck at tt cut to 8 ns, docs/notes/loop-timestep-cost.md |
-| One BSIM-CMG evaluation, per device and Newton iteration | about 9.7 us alone on the machine, 11.7 to 12.6 us with two to seventeen other runs on it; the loop has 760 FinFETs (phase mux 338, counter 115, ring 103, PFD 66, the kit's cells at the edge 52, pump 27, bias 27, retiming flop 13, LDO 11, output buffer 8) | development runs, docs/notes/loop-timestep-cost.md |
-| The loop deck's cost against its step and tolerances | 6 ps: 11.7 % fewer iterations at tt, 7.5 % at ff_cold, the ring 637 ppm slower; 8 ps: 24.5 % fewer at tt, and ff_cold stopped at 73 ns ("Timestep too small"); reltol, vntol and abstol move the iterations by 3 % at most; the same 30 ns 23 % faster alone on the machine than beside two other loop runs | development runs, docs/notes/loop-timestep-cost.md |
-| The C++ model against the transistor loop | the model runs its scenarios at 308 to 366 simulated us a wall second (model_us_per_s, the slowest of its runs at each corner); the transistor loop at about 0.17 ns a wall second | CI, bench `model`, against the loop runs above |
-
-CI aims at 60 minutes (the specification at 30) and took 29.6 here; 60.0 on commit 9c4947a and
-35.6 on the next, ffcac38 (the same simulations to the iteration: the loop 31.2 / 30.7 / 34.1
-minutes, the model 13.5 / 12.9 / 15.4, the ring 5.5 to 6.2 a point, 220.7 core-minutes; the same
-work ran 1.7 times faster that hour), 34.0 on 2345bf8, 32.5 at the landing of 35674ed; 60.2,
-61.1 and 63.7 on commits f4f5050, 13d53e9 and 24707f7, 55.0 at the landing of a1b900a
-(signoff/pending, ci_time). On this machine at its usual speed the loop bench took 54 to 61
-minutes of one core a corner with the deck's earlier 795 devices (x about 4.1 iterations x
-120 000 steps), and it is the longest path. Three loop runs alone on the machine took as long as in CI (57.7, 56.4 and 61.3
-minutes at tt, ss_hot and ff_cold, development runs: docs/notes/loop-timestep-cost.md), so the
-other benches beside them do not set CI's time. The run's length is set by the rows' scenario
-(the 1 ns start, then a settle of 150 ns, which cannot shrink: a window 10 ns earlier reads
--95 ppm at tt and -162 at ss_hot, 20 ns earlier -133 and -203; then 100 reference cycles), and
-the step by the models (docs/notes/loop-timestep-cost.md). The lever left is the divider's
-device count: the phase mux and the counter were 488 of the deck's 795 devices. Of the three
-changes to the mux's pointer logic that the note names, the Gray increment straight from the
-pointer's state is built (docs/notes/pmux-handover-timing.md: 35 devices fewer, 453 of 760); the
-other two (the target's flops clocked by tc, the enables as latches) are not, because the
-target would then hold its state on dynamic nodes for a whole division, and latches that open
-when their phase falls would leave the old enable's clear and the new one's set a few ps apart
-at ss_hot (an estimate from the mux's measured delays, not simulated).
+CI prints, after the sign-off, each bench run's wall minutes and core-minutes
+(`tools/run_cost.sh`). CI on a clean clone of commit a9f92ed (fifteen sign-off jobs on eight
+cores, `SIGNOFF_JOBS`; the benches `ring`, `model` and `spacing` run their decks at niceness 10,
+so that the three loop runs keep a core each): the loop 70.4 / 70.0 wall minutes at tt / ss_hot
+and 79.6 minutes of transient at ff_cold, the longest path; the model 49.4 at ss_hot; the
+ring's six points 19.2 to 23.5; the spacing bench 42.3 (79.8 minutes of processor time); CI
+4955 s (82.6 minutes), over the project's 60 (signoff/pending, ci_time). Where a loop step's
+time goes and what sets the run's length: docs/notes/loop-timestep-cost.md; the earlier CIs'
+costs: docs/notes/ci-history.md.
 
 ## Layout of the project
 

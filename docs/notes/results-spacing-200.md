@@ -43,3 +43,5 @@ window holds no held edge of phase 4 (the mux visits that phase only within a bu
 there), which the bench's held-edge measure needs; without that filter its waveform reads 5.19
 ps rms and its hand-over 29.6 ps of margin with no overlap (a development read, not the bench's
 figure). The 193 seeds took 832.1 processor-minutes.
+
+The bench's time-out was raised to 460 minutes after this run (twice the 228 minutes that the 200 seeds would take at that run's pace, a scaling).

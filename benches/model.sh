@@ -29,7 +29,8 @@
 #             loaded by what it drives in the phase mux (benches/lib/pmux_front.sp: its
 #             level-restoring inverter, whose own fan-out is one 8-fin inverter, and on p1..p7 the
 #             mux's dummy of the outbuf's first stage) in place of the whole mux (how close that
-#             load came to the whole mux: docs/notes/bench-header-history.md). The pump's window at each trim is printed by the pump stage; the table's
+#             load came to the whole mux: docs/notes/bench-header-history.md). The pump's
+#             window at each trim is printed by the pump stage; the table's
 #             points are the model's fixed keys (model/ring_vco.h), and the window's ends are the
 #             model's cp_window keys, not a table point.
 #   op/       the supply chain's operating point at the band and vctrl where the ring runs at

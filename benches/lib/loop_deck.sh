@@ -73,9 +73,9 @@
 #     {cwire}). Each bridge inverts, so that the pin carries the logic's level; en's, which the
 #     wrapper carries inverted, does not: every d_cosim output is 0 until its first step, so
 #     this keeps en high from the operating point on (rtl/pasco_logic.sv);
-#   - the logic's inputs through adc_bridge at one threshold, vdd/2 (rtl/pasco_logic.sv says why;
-#     every delay 1 ps; the step bound TSTEP bounds its timing jitter): the reference (ref, after the kit buffer), fb, the PFD's lock-detector
-#     outputs up_ld and dn_ld, each over {croute} into a kit buffer (BUFx2) as into the logic's
+#   - the logic's inputs through adc_bridge at one threshold, vdd/2 (rtl/pasco_logic.sv says
+#     why; every delay 1 ps; the step bound TSTEP bounds its timing jitter): the reference
+#     (ref, after the kit buffer), fb, the PFD's lock-detector outputs up_ld and dn_ld, each over {croute} into a kit buffer (BUFx2) as into the logic's
 #     input cell, whose output drives the lock detector's first flop over another {croute}, the reset rst_n (a source: low at t = 0, high at LOOP_TRSTN, 0.5 ns), the
 #     op_start strap (high), and the register write port (we, addr, wdata), driven by sources
 #     that change at the reference's falling edges, so that each write is taken at the rising

@@ -17,7 +17,8 @@
 # name, its own name and the seed alone: an edit elsewhere in a netlist leaves every other
 # device's draw as it was. (A start linear in the seed would correlate two devices' draws across
 # seeds, the generator being linear in its start; tests/mismatch/test_mismatch_draw.sh checks the
-# streams' correlation; the earlier cut's figures: docs/notes/bench-header-history.md.) AS names the cell whose draws a stand-in takes:
+# streams' correlation; the earlier cut's figures: docs/notes/bench-header-history.md.) AS names
+# the cell whose draws a stand-in takes:
 # benches/lib/pmux_front.sp drawn AS pasco_pmux gives its input inverters r_k and dummies dm_k
 # the mux's own draws (same names), and its lumped fan-out inverters l_k draws of their own.
 # Nothing is drawn in a .param (ngspice evaluates a gauss() .param anew at every use), and the

@@ -1,7 +1,8 @@
 # Bench headers: earlier cuts' figures, moved out of the headers
 
 The headers of these benches give today's design, command and figures. They carried the
-following figures of earlier cuts, moved here as they stood (the runs were not kept).
+following figures of earlier cuts, moved here as they stood; the headers named no commit for
+these runs, and the runs were not kept.
 
 - `benches/logic/logic_bench.cpp`, the new search after a forced loss of lock: its bound, today
   28.2 us from the step, "was 25 us, before the hold's settle and the gain measurement made the

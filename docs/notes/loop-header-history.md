@@ -1,8 +1,8 @@
 # benches/loop.sh: earlier decks' figures, moved out of the bench's header
 
-The bench's header gives today's run (the release on the reference's edge 11; 735 simulated ns in
-all, 597 before the fractional-word step) and what it prints. It carried these figures of earlier cuts of the deck; the text came
-in with commit 40912d8, which moved the release from edge 18 to edge 11. The runs were not kept.
+The bench's header gives today's run (the release on the reference's edge 11; 735 simulated ns
+in all, 597 before the fractional-word step) and what it prints. It carried these figures of
+earlier cuts of the deck; the text came in with commit 40912d8, which moved the release from edge 18 to edge 11. The runs were not kept.
 As they stood:
 
 - The run's length against the earlier start: "597 ns in all, where the earlier start took a

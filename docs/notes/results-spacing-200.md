@@ -44,4 +44,5 @@ there), which the bench's held-edge measure needs; without that filter its wavef
 ps rms and its hand-over 29.6 ps of margin with no overlap (a development read, not the bench's
 figure). The 193 seeds took 832.1 processor-minutes.
 
-The bench's time-out was raised to 460 minutes after this run (twice the 228 minutes that the 200 seeds would take at that run's pace, a scaling).
+The bench's time-out was raised to 460 minutes after this run: twice the 228 minutes that the
+200 seeds would take at that run's pace (a scaling of its 193 seeds in 220 minutes, not a run).

@@ -138,3 +138,9 @@ other two (the target's flops clocked by tc, the enables as latches) are not, be
 target would then hold its state on dynamic nodes for a whole division, and latches that open
 when their phase falls would leave the old enable's clear and the new one's set a few ps apart
 at ss_hot (an estimate from the mux's measured delays, not simulated).
+
+## The pending row ci_time before CI on commit 04a18ba
+
+As `signoff/pending` stated it, moved here when the row was cut to the latest CI:
+
+> CI aims at 30 minutes (the specification) and the project at 60: CI on a clean clone of commit a9f92ed took 4955 s (82.6 minutes), exit 2 (the model bench errored at tt and ff_cold and the loop at ff_cold: README), with the loop bench's run at 735 ns (the fractional-word step after the lock's window, 1.23 times the 597 ns run) and the model's noise stage: the loop runs took 70.4 and 70.0 wall minutes at tt and ss_hot and 79.6 minutes of transient at ff_cold, the model 49.4 at ss_hot; before it CI on a clean clone of commit 3791aed took 4420 s (73.7 minutes) with fifteen sign-off jobs, one a run (the Makefile's SIGNOFF_JOBS, a fifth attempt: no run waited for a job; the loop runs took 63.8, 62.4 and 70.5 wall minutes at tt, ss_hot and ff_cold, the longest path, 128.8 minutes of eight cores packed); before it CI on commit 1c5e984 took 4778 s (79.6 minutes): its loop runs took 61.8 / 60.7 / 61.6 wall minutes and the one at ff_cold started 16 minutes late (13 runs on 12 jobs), the model took 42 to 48 wall minutes and the spacing bench 37.4 (84.5 processor-minutes, against its 41.8 on the earlier ring) with the machine loaded by up to 30 simulations at once (docs/notes/ci-history.md); before it, CI on clean clones took 36.0, 37.5 and 36.4 minutes (2162, 2248 and 2182 s) on commits 941997f, 53b6b2c and 7c0e45a, with the bench spacing (20 mismatch seeds, 17.2 wall minutes beside the loop, 41.8 minutes of processor time) added, 29.6 and 30.6 minutes (1774 and 1834 s) on commits 7aa75f0 and 23356f4 (text only after 7aa75f0), 34.0 and 35.6 on 2345bf8 and ffcac38, and 60.2, 61.1, 63.7 and 60.0 on f4f5050, 13d53e9, 24707f7 and 9c4947a (55.0 and 32.5 at the landings of a1b900a and 35674ed); its longest path is the bench loop at ff_cold (28.4 minutes on 7aa75f0, 57.5 to 61.1 at the machine's usual speed). The machine's speed moves CI's time by up to 1.7 times from hour to hour (the same simulations to the iteration took 3601 and 2135 s an hour apart), and at its usual speed CI would end at about 57 minutes with the current deck (a scaling of 9c4947a's figures by the loop's 4.4 % fewer device evaluations, not a run), and at 59 to 62 with the spacing bench beside the loop (which slowed it by 2 to 8 % in CI on 53b6b2c; a scaling, not a run): at the project's 60, not the specification's 30. Four attempts are recorded (docs/notes/ci-history.md, docs/notes/loop-timestep-cost.md): the loop's first run and the model bench's copy of it taken off the path, the ring's sweeps at the loop's step, the logic's output cells as inverters and the fault's build at eight jobs; the measurement that the loop deck's time is its own (three loop runs alone took as long as in CI; the 150 ns settle cannot shrink; saving fewer vectors gained nothing); the phase mux's Gray increment from the pointer's state (35 devices fewer, 760 in the deck). What is left is the deck's devices, every one a part of the product that the loop row judges

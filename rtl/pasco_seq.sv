@@ -187,8 +187,7 @@
 // FAIL after the second LDO_WAIT and search: 1976 + RESTART_OFF + LDO_WAIT + 5 * 145 = 4015.
 // The bound, FAIL_BOUND here and CAL_FAIL_BOUND in pasco_core,
 //     2 * (1 + LDO_WAIT + 5 * (1 + SETTLE + WINDOW)) - 1 + RESTART_OFF + 2 = 4017
-// is two cycles above the longest, as before (it was 1978 over 1831 and 1976 when no search
-// restarted the LDO). A ring that runs after the restart closes the loop at
+// is two cycles above the longest. A ring that runs after the restart closes the loop at
 //     RETRY_CLOSE = 1976 + RESTART_OFF + (4146 - 1) = 6185 cycles (24.74 us; 6330, 25.32 us,
 // when the second SAR ends on code 0), past the cold-start row's 20 us: the restart is a
 // recovery, not a start that the row judges. A Delta too small ends in FAIL at the TRIM

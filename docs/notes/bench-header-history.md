@@ -1,6 +1,6 @@
-# Bench headers: earlier cuts' figures, moved out of the headers
+# Bench and logic headers: earlier cuts' figures, moved out of the headers
 
-The headers of these benches give today's design, command and figures. They carried the
+The headers of these benches and logic blocks give today's design, command and figures. They carried the
 following figures of earlier cuts, moved here as they stood; the headers named no commit for
 these runs, and the runs were not kept.
 
@@ -25,3 +25,6 @@ these runs, and the runs were not kept.
   two devices' draws correlated across seeds, the generator being linear in its start: |r| 0.55
   at the median over pasco_vco's pairs, where the streams give 0.05, which independent draws
   give at 200 seeds."
+- `rtl/pasco_seq.sv`, the calibration-failure bound (today 4017 cycles, two above the longest
+  failing search): "as before (it was 1978 over 1831 and 1976 when no search restarted the
+  LDO)".
